@@ -1,0 +1,37 @@
+# KNIQ: make targets. Each calls a Tcl script (decks, RTL, flow) or the project's Python.
+#   make setup                       install what the project uses (apt and Python packages)
+#   make test                        set up, build the RTL, run the tests
+#   make signoff                     set up, build the RTL, run the whole sign-off (the main job)
+#   make sim BENCH=line CORNER=tt_0.70V_25C [WIRE=2]   one bench at one corner, decks written by Tcl
+#   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
+#   make plots                       the plots of docs/plots from fresh runs at tt
+PYTHON ?= python3
+BENCH  ?= line
+CORNER ?= tt_0.70V_25C
+WIRE   ?= 1
+export TMPDIR ?= /tmp
+
+.PHONY: setup rtl test sim signoff wire2x plots
+
+setup:
+	bash scripts/setup.sh
+
+rtl:
+	tclsh scripts/rtl.tcl
+
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+sim: rtl
+	tclsh scripts/deck.tcl $(BENCH) $(CORNER) $(WIRE)
+
+signoff: setup rtl
+	signoff run signoff/kniq.toml
+
+wire2x: setup rtl
+	signoff run signoff/kniq.toml -D wire=2 --out build/signoff/kniq-wire2
+
+plots: rtl
+	tclsh scripts/deck.tcl loop tt_0.70V_25C
+	tclsh scripts/deck.tcl line tt_0.70V_25C
+	$(PYTHON) scripts/plots.py build/sim/loop/tt_0.70V_25C build/sim/line/tt_0.70V_25C docs/plots

@@ -1,0 +1,338 @@
+* KNIQ line bench: band coverage, overlap, tuning curves and line gain of kniq_line (transistors)
+*
+* The receiver, four delay cells with their band switches and the dummy cell (kniq_line), biased
+* by kniq_bias from a held VCTRL. Each tap (T0, T2, T4, both sides) drives a kniq_buf with 8 fF,
+* its next stage. The link clock comes from a pulse with 15 ps edges through 50 ohm on each side.
+* The band code is driven through kit inverters. For every band code and every VCTRL point,
+* the operating point is solved with the input low, then one input pulse is sent: the line delay
+* is T0P to T4P at vdd/2, the rising and the falling edge averaged; f = 1 / (2 x delay).
+* The first band's stop time is generous; each next band's stop time is set from the slowest
+* delay of the band before it (a larger code is slower).
+* At tt (r_scale = c_scale = 1) every band gets npts_tt points across the window (its ends
+* included), written to line_tuning.dat in the run folder (columns: VCTRL in V, band, VCTRL
+* again, delay in ps);
+* at the other corners only the window's two ends are simulated.
+* Window: the pump's control-voltage window, where its up and down currents match within 10 %;
+* held here as parameters vwin_lo and vwin_hi (the contract's least window, 0.20 to 0.45 V).
+* Figures: f_lo_bK, f_hi_bK (GHz, at the window's low and high end), delay_lo_ps_bK,
+* delay_hi_ps_bK, f_low_ghz, f_high_ghz, overlap_min_pct (figures' definition),
+* harmonic_margin_ratio (least 3 x delay_min / delay_max of a band: above 1, no harmonic lock),
+* bad_points (points whose edges were not all found: each reads 0 ps), vwin_lo_v, vwin_hi_v,
+* band_4g (the band whose window centre is nearest 125 ps), vlock_v (its VCTRL of 125 ps, linear
+* between points) and kdl_ps_per_v (d delay / d VCTRL of the segment that holds 125 ps: from
+* npts_tt points at tt, from the two window ends elsewhere), and the average supply power and
+* current of the line and of the bias at 4 GHz in band_4g at vlock_v.
+
+.include ../cells/kniq_line.sp
+.include ../cells/kniq_rx.sp
+.include ../cells/kniq_dcell.sp
+.include ../cells/kniq_bandcap.sp
+.include ../cells/kniq_bias.sp
+.include ../cells/kniq_buf.sp
+
+.param vwin_lo=0.20 vwin_hi=0.45
+.param t_edge=15p r_src=50 t_lead=20p t_high=300p per=2n
+.param c_load=8f
+.param vctrl_0=0.3
+
+* supplies: the line alone on vddl and the bias alone on vddb (for their power), all else on vdd
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+Vddb vddb 0 {vdd}
+* link clock: a pulse on each side through its source impedance
+Vsrcp srcp 0 pulse(0 {vdd} {t_lead} {t_edge} {t_edge} {t_high-t_edge} {per})
+Vsrcn srcn 0 pulse({vdd} 0 {t_lead} {t_edge} {t_edge} {t_high-t_edge} {per})
+Rsrcp srcp ckp {r_src}
+Rsrcn srcn ckn {r_src}
+* held control voltage and bias enable
+Vctrl vctrl 0 {vctrl_0}
+Ven en 0 {vdd}
+* band code: sources drive kit inverters, whose outputs are the code bits (source high = bit 0)
+Vb0 b0n 0 {vdd}
+Vb1 b1n 0 {vdd}
+Vb2 b2n 0 {vdd}
+Vb3 b3n 0 {vdd}
+xib0 0 vdd b0n b0 INVx1_ASAP7_75t_R
+xib1 0 vdd b1n b1 INVx1_ASAP7_75t_R
+xib2 0 vdd b2n b2 INVx1_ASAP7_75t_R
+xib3 0 vdd b3n b3 INVx1_ASAP7_75t_R
+* the corner's values, read back by the control section
+Vwlo nwlo 0 {vwin_lo}
+Vwhi nwhi 0 {vwin_hi}
+Vcs ncs 0 {c_scale}
+Vrs nrs 0 {r_scale}
+
+xbias vctrl en vbn vbp vbncp vbpcp vmid vddb 0 kniq_bias
+xdut ckp ckn t0p t0n t2p t2n t4p t4n b0 b1 b2 b3 vbn vbp vddl 0 kniq_line
+
+* loads: each tap drives a phase buffer with its 8 fF
+xbuf0p t0p ph0p vdd 0 kniq_buf
+xbuf0n t0n ph0n vdd 0 kniq_buf
+xbuf2p t2p ph2p vdd 0 kniq_buf
+xbuf2n t2n ph2n vdd 0 kniq_buf
+xbuf4p t4p ph4p vdd 0 kniq_buf
+xbuf4n t4n ph4n vdd 0 kniq_buf
+Cl0p ph0p 0 {c_load}
+Cl0n ph0n 0 {c_load}
+Cl2p ph2p 0 {c_load}
+Cl2n ph2n 0 {c_load}
+Cl4p ph4p 0 {c_load}
+Cl4n ph4n 0 {c_load}
+
+.options gminsteps=0
+
+.control
+set noaskquit
+* every vector that lives across the analyses is made here, in the constants plot
+let npts_tt = 5
+let d_first = 600e-12
+let t_lat = 80e-12
+let vddv = 0
+let vhv = 0
+let vlo = 0
+let vhi = 0
+let is_tt = 0
+let npv = 2
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let dlo = vector(16)*0
+let dhi = vector(16)*0
+let tv = vector(16*npts_tt)*0
+let td = vector(16*npts_tt)*0
+let tb = vector(16*npts_tt)*0
+let tm = vector(4)*0
+let dmax_prev = d_first
+let dmax_b = 0
+let code = 0
+let k = 0
+let nbad = 0
+let d = 0
+op
+let vddv[0] = v(vdd)
+let vhv[0] = v(vdd)/2
+let vlo[0] = v(nwlo)
+let vhi[0] = v(nwhi)
+let is_tt[0] = (abs(v(ncs)-1) lt 1e-6) & (abs(v(nrs)-1) lt 1e-6)
+destroy all
+set vdds = "$&vddv"
+set vh = "$&vhv"
+if is_tt
+  let npv = npts_tt
+end
+let nrows = 16*npv
+while code lt 16
+  let c = code
+  let bit3 = floor(c/8)
+  let c = c - 8*bit3
+  let bit2 = floor(c/4)
+  let c = c - 4*bit2
+  let bit1 = floor(c/2)
+  let bit0 = c - 2*bit1
+* a source high gives a low bit through its inverter
+  if bit0
+    alter vb0 dc = 0
+  else
+    alter vb0 dc = $vdds
+  end
+  if bit1
+    alter vb1 dc = 0
+  else
+    alter vb1 dc = $vdds
+  end
+  if bit2
+    alter vb2 dc = 0
+  else
+    alter vb2 dc = $vdds
+  end
+  if bit3
+    alter vb3 dc = 0
+  else
+    alter vb3 dc = $vdds
+  end
+* this band's pulse width and stop time, from the slowest delay of the band before
+  let th = 0.75*dmax_prev + 120e-12
+  let tstop = 20e-12 + th + 1.3*dmax_prev + t_lat
+  let pr = 2*tstop
+  let thl = th - 15e-12
+  alter @vsrcp[pulse] = [ 0 $&vddv 20e-12 15e-12 15e-12 $&thl $&pr ]
+  alter @vsrcn[pulse] = [ $&vddv 0 20e-12 15e-12 15e-12 $&thl $&pr ]
+  let dmax_b = 0
+  let k = 0
+  while k lt npv
+    let vc = vlo + k*(vhi-vlo)/(npv-1)
+    alter vctrl dc = $&vc
+    tran 1p $&tstop
+    let t0r = -1
+    let t4r = -1
+    let t0f = -1
+    let t4f = -1
+    meas tran t0r when v(t0p)=$vh rise=1 > /dev/null
+    meas tran t4r when v(t4p)=$vh rise=1 > /dev/null
+    meas tran t0f when v(t0p)=$vh fall=1 > /dev/null
+    meas tran t4f when v(t4p)=$vh fall=1 > /dev/null
+    let tm[0] = t0r
+    let tm[1] = t4r
+    let tm[2] = t0f
+    let tm[3] = t4f
+    destroy all
+    let ok = (tm[0] gt 0) & (tm[1] gt tm[0]) & (tm[2] gt tm[0]) & (tm[3] gt tm[2]) & (tm[3] gt tm[1])
+    if ok
+      let d = 0.5*(tm[1] - tm[0] + tm[3] - tm[2])
+    else
+      let d = 0
+      let nbad = nbad + 1
+    end
+    let dps = d*1e12
+    echo delay_point code $&code vctrl $&vc delay_ps $&dps
+    let idx = code*npv + k
+    let tb[idx] = code
+    let tv[idx] = vc
+    let td[idx] = dps
+    if k eq 0
+      let dlo[code] = d
+    end
+    if k eq npv - 1
+      let dhi[code] = d
+    end
+    if d gt dmax_b
+      let dmax_b = d
+    end
+    let k = k + 1
+  end
+  let dmax_prev = dmax_b
+  let code = code + 1
+end
+* tuning curves for the plot, in a plot of their own with VCTRL as its scale; the columns of
+* line_tuning.dat: VCTRL (V), band, VCTRL (V), delay (ps)
+setplot new
+let vctrl_v = const.tv[0,nrows-1]
+let band = const.tb[0,nrows-1]
+let delay_ps = const.td[0,nrows-1]
+setscale vctrl_v
+wrdata line_tuning.dat band delay_ps
+setplot const
+* figures
+let flo = 1e-9/(2*dlo)
+let fhi = 1e-9/(2*dhi)
+let code = 0
+while code lt 16
+  let x = flo[code]
+  let y = fhi[code]
+  let dl = dlo[code]*1e12
+  let dh = dhi[code]*1e12
+  echo f_lo_b$&code = $&x
+  echo f_hi_b$&code = $&y
+  echo delay_lo_ps_b$&code = $&dl
+  echo delay_hi_ps_b$&code = $&dh
+  let code = code + 1
+end
+let f_low = vecmin(flo)
+let f_high = vecmax(fhi)
+let ov = vector(15)
+let k = 0
+while k lt 15
+  let sa = fhi[k] - flo[k]
+  let sb = fhi[k+1] - flo[k+1]
+  let sm = sa
+  if sb lt sa
+    let sm = sb
+  end
+  let ov[k] = (fhi[k+1] - flo[k])/sm*100
+  let k = k + 1
+end
+let ovmin = vecmin(ov)
+* harmonic-lock margin: the least of 3 x delay_min(b) / delay_max(b) over the bands
+let hr = vecmin(3*dhi/dlo)
+echo f_low_ghz = $&f_low
+echo f_high_ghz = $&f_high
+echo overlap_min_pct = $&ovmin
+echo harmonic_margin_ratio = $&hr
+echo vwin_lo_v = $&vlo
+echo vwin_hi_v = $&vhi
+echo bad_points = $&nbad
+* the band that locks 4 GHz (125 ps): the one whose window centre is nearest 125 ps
+let dt = 125e-12
+let best = -1
+let bestd = 1
+let code = 0
+while code lt 16
+  let a = dhi[code]
+  let b = dlo[code]
+  if (a le dt) & (b ge dt)
+    let mid = abs(0.5*(a+b) - dt)
+    if mid lt bestd
+      let bestd = mid
+      let best = code
+    end
+  end
+  let code = code + 1
+end
+echo band_4g = $&best
+* VCTRL of 125 ps and the slope of the tuning curve there, from this band's points
+let vlock = -1
+let kdl = 0
+if best ge 0
+  let k = 0
+  while k lt npv - 1
+    let i0 = best*npv + k
+    let da = td[i0]
+    let db = td[i0+1]
+    if (da ge 125) & (db le 125)
+      let va = tv[i0]
+      let vb = tv[i0+1]
+      let kdl = (db - da)/(vb - va)
+      let vlock = va + (125 - da)/kdl
+    end
+    let k = k + 1
+  end
+end
+echo vlock_v = $&vlock
+echo kdl_ps_per_v = $&kdl
+* power at 4 GHz: band_4g at vlock_v, a 4 GHz input with 50 % duty, averaged over 4 cycles
+* after 2 cycles of settling
+if best ge 0
+  let c = best
+  let bit3 = floor(c/8)
+  let c = c - 8*bit3
+  let bit2 = floor(c/4)
+  let c = c - 4*bit2
+  let bit1 = floor(c/2)
+  let bit0 = c - 2*bit1
+  if bit0
+    alter vb0 dc = 0
+  else
+    alter vb0 dc = $vdds
+  end
+  if bit1
+    alter vb1 dc = 0
+  else
+    alter vb1 dc = $vdds
+  end
+  if bit2
+    alter vb2 dc = 0
+  else
+    alter vb2 dc = $vdds
+  end
+  if bit3
+    alter vb3 dc = 0
+  else
+    alter vb3 dc = $vdds
+  end
+  alter vctrl dc = $&vlock
+  alter @vsrcp[pulse] = [ 0 $&vddv 20e-12 15e-12 15e-12 110e-12 250e-12 ]
+  alter @vsrcn[pulse] = [ $&vddv 0 20e-12 15e-12 15e-12 110e-12 250e-12 ]
+  tran 1p 1.52n
+  meas tran i_line avg i(vddl) from=0.52n to=1.52n > /dev/null
+  meas tran i_bias avg i(vddb) from=0.52n to=1.52n > /dev/null
+  let p_line = -i_line*vddv*1e6
+  let p_bias = -i_bias*vddv*1e6
+  let i_l = -i_line*1e6
+  let i_b = -i_bias*1e6
+  echo p_line_4g_uw = $&p_line
+  echo i_line_4g_ua = $&i_l
+  echo p_bias_4g_uw = $&p_bias
+  echo i_bias_4g_ua = $&i_b
+end
+quit
+.endc
+.end

@@ -1,0 +1,127 @@
+* KNIQ bench loop: the whole analog IP closed at 4 GHz, from preset codes with a phase error
+*
+* Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop), which puts the
+* corner's header and the leaf blocks in front of this body and measures what wrdata writes.
+* The input is the link clock, CKP/CKN, pulses with 15 ps edges through 50 ohm. The band, pump and
+* enable codes are preset through kit buffers; PRESET holds VCTRL at VMID until t_release, so
+* that the phase error starts at the band's offset from lock (20 ps or more), then the loop runs
+* free. The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout,
+* through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
+* with the detector and comparator in the loop. Each phase drives 8 fF.
+
+* ---- includes (the leaf blocks come with the netlist that the runner puts in front)
+.include ../cells/kniq_line.sp
+.include ../cells/kniq_ana.sp
+
+* ---- parameters
+.param fin=4g tedge=15p rsrc=50
+.param band=3 icp=4
+.param t_rst=1n t_release=2n t_stop=26n
+.param tstep=0.5p tmax=1p
+.param cload=8f
+
+* ---- sources
+* The IP's supply (its current is the power figure) and the bench's own (drivers, loads).
+vdd_ip vdd_ip 0 {vdd}
+vdd_tb vdd_tb 0 {vdd}
+* The link clock: differential, real edges, 50 ohm source impedance.
+vckp ckp_s 0 pulse(0 {vdd} {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vckn ckn_s 0 pulse({vdd} 0 {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+rckp ckp_s ckp {rsrc}
+rckn ckn_s ckn {rsrc}
+* Preset codes, each through a kit inverter (the source gives the complement), so that it reaches
+* the IP from a kit cell; PRESET falls with a real edge at t_release.
+vb0 b0_b 0 {vdd*(1-(floor(band/1)-2*floor(band/2)))}
+vb1 b1_b 0 {vdd*(1-(floor(band/2)-2*floor(band/4)))}
+vb2 b2_b 0 {vdd*(1-(floor(band/4)-2*floor(band/8)))}
+vb3 b3_b 0 {vdd*(1-(floor(band/8)-2*floor(band/16)))}
+vi0 i0_b 0 {vdd*(1-(floor(icp/1)-2*floor(icp/2)))}
+vi1 i1_b 0 {vdd*(1-(floor(icp/2)-2*floor(icp/4)))}
+vi2 i2_b 0 {vdd*(1-(floor(icp/4)-2*floor(icp/8)))}
+vi3 i3_b 0 {vdd*(1-(floor(icp/8)-2*floor(icp/16)))}
+ven_b en_b 0 0
+vpre pre_b 0 pwl(0 0 {t_release} 0 {t_release+20p} {vdd})
+xdb0 0 vdd_tb b0_b b0 INVx1_ASAP7_75t_R
+xdb1 0 vdd_tb b1_b b1 INVx1_ASAP7_75t_R
+xdb2 0 vdd_tb b2_b b2 INVx1_ASAP7_75t_R
+xdb3 0 vdd_tb b3_b b3 INVx1_ASAP7_75t_R
+xdi0 0 vdd_tb i0_b icp0 INVx1_ASAP7_75t_R
+xdi1 0 vdd_tb i1_b icp1 INVx1_ASAP7_75t_R
+xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
+xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
+xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
+xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
+* The logic's enable and reset (its reset is released after a few CKL cycles).
+ven en_s 0 {vdd}
+vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})
+
+* The correction integrators in the logic, co-simulated through d_cosim (rtl/kniq_integ_cosim.sv
+* gives the vector order: the first net of a vector is its most significant bit):
+*   in  = {hold, det, en, rst_n, clk}
+*   out = {settled, sel[1:0], dac_d, dac_c, dac_b, dac_a}, each code {S, D4..D0}.
+* The image is the short schedule (2 cycles of wait, 4 of count a slot), so that the integrators
+* make their first decisions within this run. The inverting dac_bridge drives one kit inverter a
+* bit, whose output is the true bit: the codes reach the IP through kit cells with real edges.
+vhold hold_s 0 0
+abr_in [hold_s det en_s rst_s ckl] [hold_l det_l en_l rst_l ckl_l] bridge_in
+aint [hold_l det_l en_l rst_l ckl_l] [settled_l sel1_l sel0_l
++ dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2_l dc1_l dc0_l
++ dbs_l db4_l db3_l db2_l db1_l db0_l das_l da4_l da3_l da2_l da1_l da0_l] integ
+abr_out [sel1_l sel0_l dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2_l dc1_l dc0_l
++ dbs_l db4_l db3_l db2_l db1_l db0_l das_l da4_l da3_l da2_l da1_l da0_l]
++ [sel1_b sel0_b dds_b dd4_b dd3_b dd2_b dd1_b dd0_b dcs_b dc4_b dc3_b dc2_b dc1_b dc0_b
++ dbs_b db4_b db3_b db2_b db1_b db0_b das_b da4_b da3_b da2_b da1_b da0_b] bridge_out
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model bridge_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
+.model integ d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kniq_integ_cosim_short.vvp"] delay=10p
+xds1 0 vdd_tb sel1_b sel1 INVx1_ASAP7_75t_R
+xds0 0 vdd_tb sel0_b sel0 INVx1_ASAP7_75t_R
+xdas 0 vdd_tb das_b a_s INVx1_ASAP7_75t_R
+xda4 0 vdd_tb da4_b a_d4 INVx1_ASAP7_75t_R
+xda3 0 vdd_tb da3_b a_d3 INVx1_ASAP7_75t_R
+xda2 0 vdd_tb da2_b a_d2 INVx1_ASAP7_75t_R
+xda1 0 vdd_tb da1_b a_d1 INVx1_ASAP7_75t_R
+xda0 0 vdd_tb da0_b a_d0 INVx1_ASAP7_75t_R
+xdbs 0 vdd_tb dbs_b b_s INVx1_ASAP7_75t_R
+xdb4c 0 vdd_tb db4_b b_d4 INVx1_ASAP7_75t_R
+xdb3c 0 vdd_tb db3_b b_d3 INVx1_ASAP7_75t_R
+xdb2c 0 vdd_tb db2_b b_d2 INVx1_ASAP7_75t_R
+xdb1c 0 vdd_tb db1_b b_d1 INVx1_ASAP7_75t_R
+xdb0c 0 vdd_tb db0_b b_d0 INVx1_ASAP7_75t_R
+xdcs 0 vdd_tb dcs_b c_s INVx1_ASAP7_75t_R
+xdc4 0 vdd_tb dc4_b c_d4 INVx1_ASAP7_75t_R
+xdc3 0 vdd_tb dc3_b c_d3 INVx1_ASAP7_75t_R
+xdc2 0 vdd_tb dc2_b c_d2 INVx1_ASAP7_75t_R
+xdc1 0 vdd_tb dc1_b c_d1 INVx1_ASAP7_75t_R
+xdc0 0 vdd_tb dc0_b c_d0 INVx1_ASAP7_75t_R
+xdds 0 vdd_tb dds_b d_s INVx1_ASAP7_75t_R
+xdd4 0 vdd_tb dd4_b d_d4 INVx1_ASAP7_75t_R
+xdd3 0 vdd_tb dd3_b d_d3 INVx1_ASAP7_75t_R
+xdd2 0 vdd_tb dd2_b d_d2 INVx1_ASAP7_75t_R
+xdd1 0 vdd_tb dd1_b d_d1 INVx1_ASAP7_75t_R
+xdd0 0 vdd_tb dd0_b d_d0 INVx1_ASAP7_75t_R
+
+* ---- device under test
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
++ a_s a_d0 a_d1 a_d2 a_d3 a_d4 b_s b_d0 b_d1 b_d2 b_d3 b_d4 c_s c_d0 c_d1 c_d2 c_d3 c_d4
++ d_s d_d0 d_d1 d_d2 d_d3 d_d4 vdd_ip 0 kniq_ana
+
+* ---- loads: 8 fF on each phase; the logic's clock and EARLY inputs as kit-cell inputs
+cph0 ph0 0 {cload}
+cph90 ph90 0 {cload}
+cph180 ph180 0 {cload}
+cph270 ph270 0 {cload}
+xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R
+xlearly 0 vdd_tb ckl early early_q DFFHQNx1_ASAP7_75t_R
+xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
+
+* ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current
+.option method=trap
+.tran {tstep} {t_stop} 0 {tmax}
+
+* ---- control
+.control
+run
+wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.vctrl) i(vdd_ip)
+.endc
+.end

@@ -1,0 +1,48 @@
+* kniq_bandcap: 4-bit binary capacitor load (band switch) on one delay cell's outputs.
+*
+* What it does: adds (B3 B2 B1 B0) x 0.62 fF to each of OUTP and OUTN; a larger code is slower.
+* B3 is the MSB. The bit inputs come from kit cells in the users of this block.
+*
+* Topology: for each bit and each output, an ideal capacitor from the output to a switch node,
+* and an NMOS from the switch node to VSS with the bit on its gate.
+*
+* Devices:
+*   capacitors: 0.62, 1.24, 2.48, 4.96 fF (times c_scale). The unit sets the step between bands:
+*     the step from band 0 to band 1 is the largest in frequency and must stay inside one band's
+*     tuning span with the specification's overlap at the slow corner; the sum sets the slowest
+*     band, which must reach 2 GHz at the fast corner. 0.8 fF left too little overlap at the slow
+*     corner; 0.5 fF left the slowest band at 239 ps (2.09 GHz) at ff, 100 C.
+*   switches: nmos_lvt l=20n, nfin 1, 1, 2, 4 (a few ps of RC on each bit when on, and a small
+*     off capacitance that band 0 carries too).
+*
+.subckt kniq_bandcap OUTP OUTN B0 B1 B2 B3 VDD VSS
+* bit 0
+Cb0p OUTP sw0p {0.62f*c_scale}
+Nsw0p sw0p B0 VSS VSS nmos_lvt l=20n nfin=1
+Cb0n OUTN sw0n {0.62f*c_scale}
+Nsw0n sw0n B0 VSS VSS nmos_lvt l=20n nfin=1
+* bit 1
+Cb1p OUTP sw1p {1.24f*c_scale}
+Nsw1p sw1p B1 VSS VSS nmos_lvt l=20n nfin=1
+Cb1n OUTN sw1n {1.24f*c_scale}
+Nsw1n sw1n B1 VSS VSS nmos_lvt l=20n nfin=1
+* bit 2
+Cb2p OUTP sw2p {2.48f*c_scale}
+Nsw2p sw2p B2 VSS VSS nmos_lvt l=20n nfin=2
+Cb2n OUTN sw2n {2.48f*c_scale}
+Nsw2n sw2n B2 VSS VSS nmos_lvt l=20n nfin=2
+* bit 3
+Cb3p OUTP sw3p {4.96f*c_scale}
+Nsw3p sw3p B3 VSS VSS nmos_lvt l=20n nfin=4
+Cb3n OUTN sw3n {4.96f*c_scale}
+Nsw3n sw3n B3 VSS VSS nmos_lvt l=20n nfin=4
+* wire loads on every local net (OUTP and OUTN carry theirs from the delay cell that drives them)
+Cw_sw0p sw0p VSS {c_wire*wire_k}
+Cw_sw0n sw0n VSS {c_wire*wire_k}
+Cw_sw1p sw1p VSS {c_wire*wire_k}
+Cw_sw1n sw1n VSS {c_wire*wire_k}
+Cw_sw2p sw2p VSS {c_wire*wire_k}
+Cw_sw2n sw2n VSS {c_wire*wire_k}
+Cw_sw3p sw3p VSS {c_wire*wire_k}
+Cw_sw3n sw3n VSS {c_wire*wire_k}
+.ends kniq_bandcap

@@ -1,0 +1,33 @@
+* kniq_line: the delay line (parent block).
+*
+* What it does: the receiver turns the link clock INP/INN into T0; four delay cells, each loaded
+* by its band switch (all four share B0..B3), give T2 after cell 2 and T4 after cell 4. In lock
+* the line T0 to T4 is half an input period. A dummy delay cell on T4 gives T4 the same cell
+* input load that T2 sees, so that every cell drives the same load.
+*
+* Figures (benches/line.sp, transistors, taps each driving kniq_buf with 8 fF, VCTRL window
+* 0.20 to 0.45 V; delay T0 to T4 at VCTRL 0.20 V / 0.45 V):
+*   tt_0.70V_25C   0 C: band 0  94 /  63 ps, band 15 481 / 301 ps; 1.04 to 7.92 GHz, overlap >= 55 %
+*                100 C: band 0  90 /  67 ps, band 15 425 / 303 ps; 1.18 to 7.49 GHz, overlap >= 43 %
+*   ss_0.665V_100C 0 C: band 0 116 /  79 ps, band 15 735 / 468 ps; 0.68 to 6.31 GHz, overlap >= 41 %
+*                100 C: band 0 111 /  84 ps, band 15 650 / 472 ps; 0.77 to 5.98 GHz, overlap >= 23 %
+*   ff_0.735V_0C   0 C: band 0  76 /  51 ps, band 15 303 / 189 ps; 1.65 to 9.82 GHz, overlap >= 67 %
+*                100 C: band 0  72 /  54 ps, band 15 269 / 190 ps; 1.86 to 9.33 GHz, overlap >= 59 %
+*   At 4 GHz (tt, band 3, VCTRL of 125 ps): the line draws 120 uA (0 C) to 127 uA (100 C) from VDD.
+*
+* Wire loads: every net here is an output of a child block, which carries its {c_wire*wire_k}
+* (the receiver on T0, each delay cell on its outputs, the dummy cell on dum_p/dum_n), so this
+* parent adds none of its own. The dummy's outputs carry only their wire loads.
+*
+.subckt kniq_line INP INN T0P T0N T2P T2N T4P T4N B0 B1 B2 B3 VBN VBP VDD VSS
+xrx INP INN T0P T0N VDD VSS kniq_rx
+xcell1 T0P T0N t1p t1n VBN VBP VDD VSS kniq_dcell
+xband1 t1p t1n B0 B1 B2 B3 VDD VSS kniq_bandcap
+xcell2 t1p t1n T2P T2N VBN VBP VDD VSS kniq_dcell
+xband2 T2P T2N B0 B1 B2 B3 VDD VSS kniq_bandcap
+xcell3 T2P T2N t3p t3n VBN VBP VDD VSS kniq_dcell
+xband3 t3p t3n B0 B1 B2 B3 VDD VSS kniq_bandcap
+xcell4 t3p t3n T4P T4N VBN VBP VDD VSS kniq_dcell
+xband4 T4P T4N B0 B1 B2 B3 VDD VSS kniq_bandcap
+xdummy T4P T4N dum_p dum_n VBN VBP VDD VSS kniq_dcell
+.ends kniq_line

@@ -1,0 +1,114 @@
+* kniq_pfd: tri-state phase-frequency detector with a reset delay, complementary outputs for the
+* pump's switches, and a sampled early/late decision.
+*
+* What it does: UP rises on REF's rising edge, DN on FB's; when both are high the reset (the AND of
+* the two, through a kit NAND and inverter) ends both, so the width difference UP - DN is the phase
+* offset and both carry a short equal pulse at zero offset. UPB and DNB are the complements, aligned
+* with UP and DN, for the pump's transmission-gate steering switches. EARLY is FB sampled by a kit
+* flip-flop on REF's rising edge: 1 when FB rose before REF (the line is too fast), held for a cycle.
+* Its DC operating point expects REF and FB low (the precharged, not-fired state).
+*
+* Topology:
+*   inputs:    REF and FB each through a kit INVx1 and INVx2 (ref_ck, fb_ck), so that the receiver
+*              and the line see a small load and both paths are equal.
+*   edge cell: (one for REF, one for FB) up_pre is precharged high through two PMOS in series (gates
+*              rst and ref_ck) and pulled low by rst; up_fire_n is pulled high by a PMOS on up_pre
+*              and low by an NMOS stack (gates ref_ck and up_pre), so REF rising fires it and rst
+*              clears it; a weak keeper (inverter of up_i back onto up_fire_n) holds it in between.
+*   outputs:   up_fire_n -> inverter (up_i) -> inverter -> UPB, and up_fire_n -> always-on
+*              transmission gate (up_t) -> inverter -> UP: two stages each, so UP and UPB cross
+*              together. DN and DNB the same from dn_fire_n.
+*   reset:     rst = AND(up_i, dn_i) by a kit NAND2xp5 and INVx1; its delay with the edge cell's
+*              sets the overlap pulse.
+*   EARLY:     kit DFFHQNx1 (CLK = ref_ck, D = fb_ck) and a kit INVx1; dummy kit inverters on
+*              ref_ck (INVx1) and fb_ck (INVxp67) make the gate load on the two paths equal
+*              (7 fins each: two flip-flop clock or D inputs plus the dummy).
+*
+* Devices (all l=20n unless stated):
+*   edge cells: precharge PMOS lvt 3 fins, clear NMOS lvt 3 fins, fire stack NMOS lvt 4 + 4 fins,
+*     pull-up PMOS lvt 4 fins: REF (buffered) to up_fire_n falling in about 8 ps at tt.
+*     Keeper rvt l=40n 1 fin each side: weak enough that the fire stack and pull-up win at once.
+*   up_i / dn_i inverters lvt 4 fins (they drive the output inverter and the NAND);
+*   output inverters lvt 8 fins: UP/UPB/DN/DNB each drive two 24-fin transmission-gate gates of the pump.
+*   Alignment gates lvt 1 fin (NMOS and PMOS): sized so that the gate plus inverter matches the two
+*     inverters; with 2 fins UP led UPB by 3.3 ps, with 1 fin by under 1 ps (scratch transient, tt,
+*     1.5 fF loads).
+* FIGURES_PFD
+.subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS
+* input buffers, equal on both inputs
+xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R
+xref_b2 VSS VDD ref_b ref_ck INVx2_ASAP7_75t_R
+xfb_b1 VSS VDD FB fb_b INVx1_ASAP7_75t_R
+xfb_b2 VSS VDD fb_b fb_ck INVx2_ASAP7_75t_R
+* up edge cell: up_pre precharged high while rst and REF are low; REF rising pulls up_fire_n low
+Nup_h up_head rst VDD VDD pmos_lvt l=20n nfin=3
+Nup_hr up_pre ref_ck up_head VDD pmos_lvt l=20n nfin=3
+Nup_r up_pre rst VSS VSS nmos_lvt l=20n nfin=3
+Nup_p up_fire_n up_pre VDD VDD pmos_lvt l=20n nfin=4
+Nup_e up_fire_n ref_ck up_foot VSS nmos_lvt l=20n nfin=4
+Nup_f up_foot up_pre VSS VSS nmos_lvt l=20n nfin=4
+Nup_kp up_fire_n up_i VDD VDD pmos_rvt l=40n nfin=1
+Nup_kn up_fire_n up_i VSS VSS nmos_rvt l=40n nfin=1
+* dn edge cell, the same on FB
+Ndn_h dn_head rst VDD VDD pmos_lvt l=20n nfin=3
+Ndn_hr dn_pre fb_ck dn_head VDD pmos_lvt l=20n nfin=3
+Ndn_r dn_pre rst VSS VSS nmos_lvt l=20n nfin=3
+Ndn_p dn_fire_n dn_pre VDD VDD pmos_lvt l=20n nfin=4
+Ndn_e dn_fire_n fb_ck dn_foot VSS nmos_lvt l=20n nfin=4
+Ndn_f dn_foot dn_pre VSS VSS nmos_lvt l=20n nfin=4
+Ndn_kp dn_fire_n dn_i VDD VDD pmos_rvt l=40n nfin=1
+Ndn_kn dn_fire_n dn_i VSS VSS nmos_rvt l=40n nfin=1
+* up outputs: UPB through two inverters, UP through an always-on transmission gate and one inverter
+Nup_ip up_i up_fire_n VDD VDD pmos_lvt l=20n nfin=4
+Nup_in up_i up_fire_n VSS VSS nmos_lvt l=20n nfin=4
+Nupb_p UPB up_i VDD VDD pmos_lvt l=20n nfin=8
+Nupb_n UPB up_i VSS VSS nmos_lvt l=20n nfin=8
+Nup_tn up_fire_n VDD up_t VSS nmos_lvt l=20n nfin=1
+Nup_tp up_fire_n VSS up_t VDD pmos_lvt l=20n nfin=1
+Nup_op UP up_t VDD VDD pmos_lvt l=20n nfin=8
+Nup_on UP up_t VSS VSS nmos_lvt l=20n nfin=8
+* dn outputs, the same
+Ndn_ip dn_i dn_fire_n VDD VDD pmos_lvt l=20n nfin=4
+Ndn_in dn_i dn_fire_n VSS VSS nmos_lvt l=20n nfin=4
+Ndnb_p DNB dn_i VDD VDD pmos_lvt l=20n nfin=8
+Ndnb_n DNB dn_i VSS VSS nmos_lvt l=20n nfin=8
+Ndn_tn dn_fire_n VDD dn_t VSS nmos_lvt l=20n nfin=1
+Ndn_tp dn_fire_n VSS dn_t VDD pmos_lvt l=20n nfin=1
+Ndn_op DN dn_t VDD VDD pmos_lvt l=20n nfin=8
+Ndn_on DN dn_t VSS VSS nmos_lvt l=20n nfin=8
+* reset: both fired, through a kit NAND and inverter
+xrst_nand VSS VDD up_i dn_i rst_b NAND2xp5_ASAP7_75t_R
+xrst_inv VSS VDD rst_b rst INVx1_ASAP7_75t_R
+* EARLY: FB sampled on REF rising; dummy inverters even out the loads on ref_ck and fb_ck
+xearly_ff VSS VDD ref_ck fb_ck early_qn DFFHQNx1_ASAP7_75t_R
+xearly_inv VSS VDD early_qn EARLY INVx1_ASAP7_75t_R
+xref_dummy VSS VDD ref_ck ref_dummy INVx1_ASAP7_75t_R
+xfb_dummy VSS VDD fb_ck fb_dummy INVxp67_ASAP7_75t_R
+* wire loads
+Cw_ref_b ref_b VSS {c_wire*wire_k}
+Cw_ref_ck ref_ck VSS {c_wire*wire_k}
+Cw_fb_b fb_b VSS {c_wire*wire_k}
+Cw_fb_ck fb_ck VSS {c_wire*wire_k}
+Cw_up_head up_head VSS {c_wire*wire_k}
+Cw_up_pre up_pre VSS {c_wire*wire_k}
+Cw_up_fire_n up_fire_n VSS {c_wire*wire_k}
+Cw_up_foot up_foot VSS {c_wire*wire_k}
+Cw_dn_head dn_head VSS {c_wire*wire_k}
+Cw_dn_pre dn_pre VSS {c_wire*wire_k}
+Cw_dn_fire_n dn_fire_n VSS {c_wire*wire_k}
+Cw_dn_foot dn_foot VSS {c_wire*wire_k}
+Cw_up_i up_i VSS {c_wire*wire_k}
+Cw_up_t up_t VSS {c_wire*wire_k}
+Cw_dn_i dn_i VSS {c_wire*wire_k}
+Cw_dn_t dn_t VSS {c_wire*wire_k}
+Cw_rst_b rst_b VSS {c_wire*wire_k}
+Cw_rst rst VSS {c_wire*wire_k}
+Cw_early_qn early_qn VSS {c_wire*wire_k}
+Cw_ref_dummy ref_dummy VSS {c_wire*wire_k}
+Cw_fb_dummy fb_dummy VSS {c_wire*wire_k}
+Cw_up UP VSS {c_wire*wire_k}
+Cw_upb UPB VSS {c_wire*wire_k}
+Cw_dn DN VSS {c_wire*wire_k}
+Cw_dnb DNB VSS {c_wire*wire_k}
+Cw_early EARLY VSS {c_wire*wire_k}
+.ends kniq_pfd
