@@ -12,12 +12,22 @@
 * included), written to line_tuning.dat in the run folder (columns: VCTRL in V, band, VCTRL
 * again, delay in ps);
 * at the other corners only the window's two ends are simulated.
-* Window: the pump's control-voltage window, where its up and down currents match within 10 %;
-* held here as parameters vwin_lo and vwin_hi (the contract's least window, 0.20 to 0.45 V).
+* Window: the pump's control-voltage window at this corner and temperature, where its up and down
+* currents match within 10 %, found in this deck by the search of benches/pump.sp: six kniq_cp
+* (codes 5, the lock code at 4 GHz, 0 and 15, each once sourcing with UP=1 and once sinking with
+* DN=1) on their own kniq_bias, one .dc sweep of their VCTRL from 0 to vdd in 5 mV steps; a code's
+* window is the
+* unbroken range around VMID where |Iup - Idn| / max(Iup, Idn) <= 0.10, its ends interpolated
+* between sweep points; the window is the narrowest over the three codes. The pumps stand in an
+* .if on the parameter find_win and are taken out (alterparam, reset) before the first transient,
+* so they cost the line's transients nothing. If VMID is not inside every code's window, or if any
+* point's edges are not all found (the line does not switch at a window end), the deck prints an
+* error line, which voids the run, and none of the frequency figures.
 * Figures: f_lo_bK, f_hi_bK (GHz, at the window's low and high end), delay_lo_ps_bK,
 * delay_hi_ps_bK, f_low_ghz, f_high_ghz, overlap_min_pct (figures' definition),
 * harmonic_margin_ratio (least 3 x delay_min / delay_max of a band: above 1, no harmonic lock),
-* bad_points (points whose edges were not all found: each reads 0 ps), vwin_lo_v, vwin_hi_v,
+* bad_points (points whose edges were not all found; any such point voids the run), vwin_lo_v,
+* vwin_hi_v (the window found here),
 * band_4g (the band whose window centre is nearest 125 ps), vlock_v (its VCTRL of 125 ps, linear
 * between points) and kdl_ps_per_v (d delay / d VCTRL of the segment that holds 125 ps: from
 * npts_tt points at tt, from the two window ends elsewhere), and the average supply power and
@@ -29,8 +39,10 @@
 .include ../cells/kniq_bandcap.sp
 .include ../cells/kniq_bias.sp
 .include ../cells/kniq_buf.sp
+.include ../cells/kniq_cp.sp
 
-.param vwin_lo=0.20 vwin_hi=0.45
+* find_win = 1: the window search's pumps are in the deck (the .dc); 0: taken out (the transients)
+.param find_win=1
 .param t_edge=15p r_src=50 t_lead=20p t_high=300p per=2n
 .param c_load=8f
 .param vctrl_0=0.3
@@ -57,8 +69,6 @@ xib1 0 vdd b1n b1 INVx1_ASAP7_75t_R
 xib2 0 vdd b2n b2 INVx1_ASAP7_75t_R
 xib3 0 vdd b3n b3 INVx1_ASAP7_75t_R
 * the corner's values, read back by the control section
-Vwlo nwlo 0 {vwin_lo}
-Vwhi nwhi 0 {vwin_hi}
 Vcs ncs 0 {c_scale}
 Vrs nrs 0 {r_scale}
 
@@ -78,6 +88,30 @@ Cl2p ph2p 0 {c_load}
 Cl2n ph2n 0 {c_load}
 Cl4p ph4p 0 {c_load}
 Cl4n ph4n 0 {c_load}
+
+* window search (as benches/pump.sp): its own bias, the swept VCTRL vwin, 0 V ammeters to six pumps
+.if (find_win == 1)
+Vddw vddw 0 {vdd}
+Vwin vwin 0 {vctrl_0}
+xw_en 0 vddw w_en TIEHIx1_ASAP7_75t_R
+xw_pr 0 vddw w_preset TIELOx1_ASAP7_75t_R
+xw_hi 0 vddw w_hi TIEHIx1_ASAP7_75t_R
+xw_lo 0 vddw w_lo TIELOx1_ASAP7_75t_R
+xw_bias vwin w_en w_vbn w_vbp w_vbncp w_vbpcp w_vmid vddw 0 kniq_bias
+Vam_ulk vwin w_ulk 0
+Vam_dlk vwin w_dlk 0
+Vam_ulo vwin w_ulo 0
+Vam_dlo vwin w_dlo 0
+Vam_uhi vwin w_uhi 0
+Vam_dhi vwin w_dhi 0
+* ports: UP UPB DN DNB ICP0..ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS; code 5 (lk), 0 (lo), 15 (hi)
+xw_cp_ulk w_hi w_lo w_lo w_hi w_hi w_lo w_hi w_lo w_preset w_ulk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_dlk w_lo w_hi w_hi w_lo w_hi w_lo w_hi w_lo w_preset w_dlk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_ulo w_hi w_lo w_lo w_hi w_lo w_lo w_lo w_lo w_preset w_ulo w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_dlo w_lo w_hi w_hi w_lo w_lo w_lo w_lo w_lo w_preset w_dlo w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_uhi w_hi w_lo w_lo w_hi w_hi w_hi w_hi w_hi w_preset w_uhi w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_dhi w_lo w_hi w_hi w_lo w_hi w_hi w_hi w_hi w_preset w_dhi w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+.endif
 
 .options gminsteps=0
 
@@ -107,13 +141,80 @@ let code = 0
 let k = 0
 let nbad = 0
 let d = 0
+* the window search's results: low end, high end, 1 while VMID is inside every code's matched range
+let wres = vector(3)*0
 op
 let vddv[0] = v(vdd)
 let vhv[0] = v(vdd)/2
-let vlo[0] = v(nwlo)
-let vhi[0] = v(nwhi)
 let is_tt[0] = (abs(v(ncs)-1) lt 1e-6) & (abs(v(nrs)-1) lt 1e-6)
 destroy all
+* the pump's window: one .dc sweep of the six pumps' VCTRL
+dc vwin 0 $&vddv 0.005
+let vv = v(vwin)
+let vmall = v(w_vmid)
+let vmid_w = vmall[0]
+let n = length(vv)
+let im = 0
+let k = 0
+while k lt n
+  if vv[k] le vmid_w
+    let im = k
+  end
+  let k = k + 1
+end
+let wres[1] = vddv
+let wres[2] = 1
+if (im lt 1) | (im gt n - 3)
+  let wres[2] = 0
+  let im = 1
+end
+foreach cw lk lo hi
+  let iu = -i(vam_u$cw)
+  let id = i(vam_d$cw)
+  let mm = abs(iu - id)/((iu + id + abs(iu - id))/2)
+* VMID itself must be inside: both sweep points around it matched
+  if (mm[im] gt 0.1) | (mm[im+1] gt 0.1)
+    let wres[2] = 0
+  end
+  let j = im
+  while j gt 0
+    if mm[j-1] gt 0.1
+      break
+    end
+    let j = j - 1
+  end
+  let wl = vv[0]
+  if j gt 0
+    let wl = vv[j-1] + (0.1 - mm[j-1])/(mm[j] - mm[j-1])*(vv[j] - vv[j-1])
+  end
+  let j = im
+  while j lt n - 1
+    if mm[j+1] gt 0.1
+      break
+    end
+    let j = j + 1
+  end
+  let wh = vv[n-1]
+  if j lt n - 1
+    let wh = vv[j] + (0.1 - mm[j])/(mm[j+1] - mm[j])*(vv[j+1] - vv[j])
+  end
+  echo window_code $cw vwin_lo $&wl vwin_hi $&wh
+  if wl gt wres[0]
+    let wres[0] = wl
+  end
+  if wh lt wres[1]
+    let wres[1] = wh
+  end
+end
+destroy all
+let vlo = wres[0]
+let vhi = wres[1]
+if wres[2] eq 0
+  echo Error: the window search found VMID outside the matched range of a pump code
+end
+* the pumps out of the deck for the line's transients
+alterparam find_win = 0
+reset
 set vdds = "$&vddv"
 set vh = "$&vhv"
 if is_tt
@@ -211,42 +312,46 @@ let delay_ps = const.td[0,nrows-1]
 setscale vctrl_v
 wrdata line_tuning.dat band delay_ps
 setplot const
-* figures
-let flo = 1e-9/(2*dlo)
-let fhi = 1e-9/(2*dhi)
-let code = 0
-while code lt 16
-  let x = flo[code]
-  let y = fhi[code]
-  let dl = dlo[code]*1e12
-  let dh = dhi[code]*1e12
-  echo f_lo_b$&code = $&x
-  echo f_hi_b$&code = $&y
-  echo delay_lo_ps_b$&code = $&dl
-  echo delay_hi_ps_b$&code = $&dh
-  let code = code + 1
-end
-let f_low = vecmin(flo)
-let f_high = vecmax(fhi)
-let ov = vector(15)
-let k = 0
-while k lt 15
-  let sa = fhi[k] - flo[k]
-  let sb = fhi[k+1] - flo[k+1]
-  let sm = sa
-  if sb lt sa
-    let sm = sb
+* figures: only when every point was found; a point whose edges were not all found voids the run
+if nbad gt 0
+  echo Error: at $&nbad points the line gave no edges, so it does not switch at a window end, and no frequency figure is printed
+else
+  let flo = 1e-9/(2*dlo)
+  let fhi = 1e-9/(2*dhi)
+  let code = 0
+  while code lt 16
+    let x = flo[code]
+    let y = fhi[code]
+    let dl = dlo[code]*1e12
+    let dh = dhi[code]*1e12
+    echo f_lo_b$&code = $&x
+    echo f_hi_b$&code = $&y
+    echo delay_lo_ps_b$&code = $&dl
+    echo delay_hi_ps_b$&code = $&dh
+    let code = code + 1
   end
-  let ov[k] = (fhi[k+1] - flo[k])/sm*100
-  let k = k + 1
-end
-let ovmin = vecmin(ov)
+  let f_low = vecmin(flo)
+  let f_high = vecmax(fhi)
+  let ov = vector(15)
+  let k = 0
+  while k lt 15
+    let sa = fhi[k] - flo[k]
+    let sb = fhi[k+1] - flo[k+1]
+    let sm = sa
+    if sb lt sa
+      let sm = sb
+    end
+    let ov[k] = (fhi[k+1] - flo[k])/sm*100
+    let k = k + 1
+  end
+  let ovmin = vecmin(ov)
 * harmonic-lock margin: the least of 3 x delay_min(b) / delay_max(b) over the bands
-let hr = vecmin(3*dhi/dlo)
-echo f_low_ghz = $&f_low
-echo f_high_ghz = $&f_high
-echo overlap_min_pct = $&ovmin
-echo harmonic_margin_ratio = $&hr
+  let hr = vecmin(3*dhi/dlo)
+  echo f_low_ghz = $&f_low
+  echo f_high_ghz = $&f_high
+  echo overlap_min_pct = $&ovmin
+  echo harmonic_margin_ratio = $&hr
+end
 echo vwin_lo_v = $&vlo
 echo vwin_hi_v = $&vhi
 echo bad_points = $&nbad

@@ -12,8 +12,11 @@ and prints, as the figure definitions say, over the last 20 input cycles:
     lock_wander_ps         max minus min of that phase error
     static_phase_error_ps  its mean
     power_mw               average power from the IP's VDD over the same window
-and, to read the run by: start_error_ps (the first cycle's error after the preset is released),
-settle_ns (when |error| last left 1 ps), cycles (REF cycles measured), vctrl_end_v.
+and, to read the run by: start_error_ps (the first measured cycle's error, two input cycles after the link clock starts),
+settle_ns (from that cycle to when |error| last left 1 ps; not printed when it never stayed within 1 ps), cycles (REF
+cycles measured), vctrl_end_v, and the integrators' activity: sel_changes (changes of the
+detector's select SEL), dac_a_moves and dac_b_moves (changes of the codes of DAC A and DAC B, read
+at REF's rising edges), dac_a_code and dac_b_code (the codes at the end).
 
 It exits non-zero when ngspice reports an error, stops short of the end, or a waveform cannot be
 measured. Data for the lock-transient plot go to $SIGNOFF_DIR/loop_trace.txt.
@@ -25,15 +28,18 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
-                          settle_time, window_stats)
+                          settle_time, sign_magnitude_codes, window_stats)
 
 DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 WINDOW_CYCLES = 20
+START_CYCLES = 2       # the first measured REF edge comes this many input cycles after t_clk
 SETTLE_BAND_S = 1e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
@@ -113,11 +119,12 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    vvp = ROOT / "build" / "rtl" / "kniq_integ_cosim.vvp"
+    vvp = ROOT / "build" / "rtl" / "kniq_integ_cosim_short.vvp"
     if not vvp.exists():
         fail(f"{vvp.relative_to(ROOT)} is missing: build the RTL first (make rtl)")
     deck_text = DECK.read_text()
-    t_release = param(deck_text, "t_release")
+    period = 1.0 / param(deck_text, "fin")
+    t_start = param(deck_text, "t_clk") + START_CYCLES * period
     t_stop = param(deck_text, "t_stop")
     folder.mkdir(parents=True, exist_ok=True)
     parent = standin_parent(standins, folder) if standins else None
@@ -132,28 +139,36 @@ def main():
         fail(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; log in {folder}/loop_run.log")
 
     try:
-        t, (ref, fb, vctrl, isup) = read_wrdata(folder / "loop_wave.txt", 4)
+        t, columns = read_wrdata(folder / "loop_wave.txt", 18)
+        ref, fb, vctrl, isup, sel1, sel0 = columns[:6]
+        bits_a, bits_b = columns[6:12], columns[12:18]
         if t[-1] < 0.999 * t_stop:
             fail(f"the run stopped at {t[-1]:.4g} s, short of {t_stop:.4g} s")
         ref_rise = edges(t, ref, vdd / 2, "rise", "REF")
         fb_rise = edges(t, fb, vdd / 2, "rise", "FB")
-        period = 1.0 / param(deck_text, "fin")
-        ref_rise = ref_rise[ref_rise > t_release + period]
+        ref_rise = ref_rise[ref_rise > t_start]
         times, err = phase_errors(ref_rise, fb_rise, period)
         lock_error, wander, mean = window_stats(err, WINDOW_CYCLES)
         t_from = times[-WINDOW_CYCLES]
         t_to = min(t[-1], times[-1] + period)
         power = average_power(t, -isup, vdd, t_from, t_to)
+        # The codes change a little after CKL's edges, which follow REF's: read them at REF's
+        # rising edges, where they are settled.
+        def at_ref(v):
+            return np.interp(ref_rise, t, v)
+        code_a = sign_magnitude_codes([at_ref(b) for b in bits_a], vdd)
+        code_b = sign_magnitude_codes([at_ref(b) for b in bits_b], vdd)
+        sel = 2 * (at_ref(sel1) > vdd / 2) + (at_ref(sel0) > vdd / 2)
         try:
             settled = settle_time(times, err, SETTLE_BAND_S)
-            settle_text = f"{(settled - t_release) * 1e9:.4f}"
+            settle_text = f"{(settled - t_start) * 1e9:.4f}"
         except MeasureError:
-            settled, settle_text = None, "nan"
+            settled, settle_text = None, None
     except MeasureError as error:
         fail(str(error))
 
     with open(folder / "loop_trace.txt", "w") as trace:
-        trace.write("# t_s phase_error_s vctrl_v  (REF rising edges after the preset's release)\n")
+        trace.write("# t_s phase_error_s vctrl_v  (REF rising edges from t_start)\n")
         for when, e in zip(times, err):
             trace.write(f"{when:.6e} {e:.6e} {float(vctrl[min(len(t) - 1, t.searchsorted(when))]):.6f}\n")
 
@@ -162,12 +177,18 @@ def main():
               f"before the last {WINDOW_CYCLES} cycles", file=sys.stderr)
     print(f"cycles = {len(err)}")
     print(f"start_error_ps = {err[0] * 1e12:.4f}")
-    print(f"settle_ns = {settle_text}")
+    if settle_text is not None:
+        print(f"settle_ns = {settle_text}")
     print(f"vctrl_end_v = {float(vctrl[-1]):.5f}")
     print(f"lock_error_ps = {lock_error * 1e12:.4f}")
     print(f"lock_wander_ps = {wander * 1e12:.4f}")
     print(f"static_phase_error_ps = {mean * 1e12:.4f}")
     print(f"power_mw = {power * 1e3:.5f}")
+    print(f"sel_changes = {int(np.count_nonzero(np.diff(sel)))}")
+    print(f"dac_a_moves = {int(np.count_nonzero(np.diff(code_a)))}")
+    print(f"dac_b_moves = {int(np.count_nonzero(np.diff(code_b)))}")
+    print(f"dac_a_code = {int(code_a[-1])}")
+    print(f"dac_b_code = {int(code_b[-1])}")
 
 
 if __name__ == "__main__":

@@ -2,12 +2,18 @@
 *
 * Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop), which puts the
 * corner's header and the leaf blocks in front of this body and measures what wrdata writes.
-* The input is the link clock, CKP/CKN, pulses with 15 ps edges through 50 ohm. The band, pump and
-* enable codes are preset through kit buffers; PRESET holds VCTRL at VMID until t_release, so
-* that the phase error starts at the band's offset from lock (20 ps or more), then the loop runs
-* free. The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout,
-* through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
-* with the detector and comparator in the loop. Each phase drives 8 fF.
+* The input is the link clock, CKP/CKN, pulses with 15 ps edges through 50 ohm. The run starts
+* from zero with the supplies ramping up in t_ramp (a power-up: the operating point of the whole
+* IP does not converge, see the design note "Closed loop: no operating point"), with the band,
+* pump and enable codes preset through kit inverters and VCTRL preset on the loop capacitor to
+* vctrl0 by an initial condition, below the voltage of lock, so that the line is slow and the
+* phase error starts at 20 ps or more. PRESET stays low: it would pull VCTRL to VMID, which at tt
+* is within a few ps of lock in the band of 4 GHz. The link clock starts at t_clk, once the bias
+* has settled; until then the PFD sees no edge and the pump leaves VCTRL where it was preset. The
+* figures count from two input cycles after t_clk (benches/loop.py). The correction integrators
+* (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout, through d_cosim, clocked by CKL
+* from the TSPC divider, choosing SEL and driving the four DACs, with the detector and comparator
+* in the loop. Each phase drives 8 fF.
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front)
 .include ../cells/kniq_line.sp
@@ -16,21 +22,22 @@
 * ---- parameters
 .param fin=4g tedge=15p rsrc=50
 .param band=3 icp=4
-.param t_rst=1n t_release=2n t_stop=26n
-.param tstep=0.5p tmax=1p
+.param vctrl0=0.22
+.param t_ramp=100p t_rst=1n t_clk=2n t_stop=22n
+.param tstep=1p tmax=2p
 .param cload=8f
 
 * ---- sources
 * The IP's supply (its current is the power figure) and the bench's own (drivers, loads).
-vdd_ip vdd_ip 0 {vdd}
-vdd_tb vdd_tb 0 {vdd}
+vdd_ip vdd_ip 0 pwl(0 0 {t_ramp} {vdd})
+vdd_tb vdd_tb 0 pwl(0 0 {t_ramp} {vdd})
 * The link clock: differential, real edges, 50 ohm source impedance.
-vckp ckp_s 0 pulse(0 {vdd} {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-vckn ckn_s 0 pulse({vdd} 0 {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vckp ckp_s 0 pulse(0 {vdd} {t_clk} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vckn ckn_s 0 pulse({vdd} 0 {t_clk} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 rckp ckp_s ckp {rsrc}
 rckn ckn_s ckn {rsrc}
 * Preset codes, each through a kit inverter (the source gives the complement), so that it reaches
-* the IP from a kit cell; PRESET falls with a real edge at t_release.
+* the IP from a kit cell; PRESET is held low.
 vb0 b0_b 0 {vdd*(1-(floor(band/1)-2*floor(band/2)))}
 vb1 b1_b 0 {vdd*(1-(floor(band/2)-2*floor(band/4)))}
 vb2 b2_b 0 {vdd*(1-(floor(band/4)-2*floor(band/8)))}
@@ -40,7 +47,7 @@ vi1 i1_b 0 {vdd*(1-(floor(icp/2)-2*floor(icp/4)))}
 vi2 i2_b 0 {vdd*(1-(floor(icp/4)-2*floor(icp/8)))}
 vi3 i3_b 0 {vdd*(1-(floor(icp/8)-2*floor(icp/16)))}
 ven_b en_b 0 0
-vpre pre_b 0 pwl(0 0 {t_release} 0 {t_release+20p} {vdd})
+vpre pre_b 0 pwl(0 0 {t_ramp} {vdd})
 xdb0 0 vdd_tb b0_b b0 INVx1_ASAP7_75t_R
 xdb1 0 vdd_tb b1_b b1 INVx1_ASAP7_75t_R
 xdb2 0 vdd_tb b2_b b2 INVx1_ASAP7_75t_R
@@ -106,22 +113,24 @@ xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 
 + a_s a_d0 a_d1 a_d2 a_d3 a_d4 b_s b_d0 b_d1 b_d2 b_d3 b_d4 c_s c_d0 c_d1 c_d2 c_d3 c_d4
 + d_s d_d0 d_d1 d_d2 d_d3 d_d4 vdd_ip 0 kniq_ana
 
-* ---- loads: 8 fF on each phase; the logic's clock and EARLY inputs as kit-cell inputs
+* ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET inputs as kit-cell inputs
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}
 cph270 ph270 0 {cload}
 xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R
-xlearly 0 vdd_tb ckl early early_q DFFHQNx1_ASAP7_75t_R
+xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
 xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 
 * ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current
 .option method=trap
-.tran {tstep} {t_stop} 0 {tmax}
+.ic v(xdut.vctrl)={vctrl0}
+.tran {tstep} {t_stop} 0 {tmax} uic
 
 * ---- control
 .control
 run
-wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.vctrl) i(vdd_ip)
+wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.vctrl) i(vdd_ip) v(sel1) v(sel0)
++ v(a_s) v(a_d4) v(a_d3) v(a_d2) v(a_d1) v(a_d0) v(b_s) v(b_d4) v(b_d3) v(b_d2) v(b_d1) v(b_d0)
 .endc
 .end

@@ -1,9 +1,9 @@
 * kniq_pfd bench: pulse-width difference against phase offset at 4 GHz, reset pulse, dead zone, EARLY
 *
 * REF and FB are pulses with 15 ps edges, each through two kit inverters, at 4 GHz; FB is delayed by
-* off from REF (off > 0: FB late, the line too slow). The PFD drives a kniq_cp (lock code 8, preset
-* off, VCTRL held at vctrl_0 by a source, biased by kniq_bias) on UP/UPB/DN/DNB, and EARLY drives the
-* D input of a kit flip-flop clocked by REF.
+* off from REF (off > 0: FB late, the line too slow). The PFD drives a kniq_cp (code 8: its steering
+* gates, the PFD's load, are the same at every code; preset off, VCTRL held at vctrl_0 by a source,
+* biased by kniq_bias) on UP/UPB/DN/DNB, and EARLY drives the D input of a kit flip-flop clocked by REF.
 * For each offset (+-60, 40, 20, 10, 5, 2, 1, 0.5 ps and 0) one transient of ncyc cycles is run; UP and
 * DN pulse widths are taken at vdd/2 over the last nmeas cycles and averaged.
 * Printed figures:
@@ -12,10 +12,12 @@
 * - pfd_offset_ps: the intercept of the least-squares line of d over |off| >= 10 ps (the PFD's
 *   static offset; > 0: UP wider at zero offset).
 * - reset_ps: the UP/DN overlap pulse at off = 0, the mean of the UP and DN widths there.
-* - deadzone_ps: the smallest swept |off| such that at it and at every larger swept |off|, of both
-*   signs, d is within 20 % of proportional, |d - (g off + b)| <= 0.2 g |off|, where g and b are the
-*   slope and intercept of that line over |off| >= 10 ps. 0.5 (the finest step swept) means no dead
-*   zone was found down to 0.5 ps; 100 means that even +-60 ps missed the band.
+* - nonlin_ps: the largest distance of any swept point (0 included) from the line g off + b, where g
+*   and b are the slope and intercept of the least-squares line of d over |off| >= 10 ps.
+* - deadzone_ps: the smallest swept |off| such that at it and at every larger swept |off| the gain of
+*   the pair, (d(+off) - d(-off)) / (2 off), is within 20 % of g (the static offset cancels in the
+*   pair, so only a loss of gain near zero counts). 0.5 (the finest step swept) means no dead zone
+*   was found down to 0.5 ps; 100 means that even +-60 ps missed the band.
 * - early_ok: 1 when EARLY (averaged over the last two cycles) is above vdd/2 at off = -20 ps
 *   and below vdd/2 at off = +20 ps, else 0.
 * - bad_meas: count of width measures that found no pulse (0: every width was measured; a failed
@@ -41,7 +43,7 @@ xref2 0 vdd ref_b ref INVx2_ASAP7_75t_R
 xfb1 0 vdd fb_src fb_b INVx2_ASAP7_75t_R
 xfb2 0 vdd fb_b fb INVx2_ASAP7_75t_R
 xdut ref fb up upb dn dnb early vdd 0 kniq_pfd
-* loads: the pump (lock code 8 = 1000, preset off) and a kit flip-flop on EARLY
+* loads: the pump (code 8 = 1000, preset off) and a kit flip-flop on EARLY
 xen 0 vdd en TIEHIx1_ASAP7_75t_R
 xc0 0 vdd icp0 TIELOx1_ASAP7_75t_R
 xc1 0 vdd icp1 TIELOx1_ASAP7_75t_R
@@ -165,19 +167,29 @@ while i < 4
 end
 let g_big = num / den
 let pfd_offset_ps = sdd / 8
-* dead zone: walk down from the largest magnitude while both signs stay within 20 %
+* dead zone: walk down from the largest magnitude while the gain of each +-off pair stays within 20 %
 let deadzone_ps = 100
+let i = 0
+while i < nm
+  let gp = (dp[i] - dn[i]) / (2 * magp[i])
+  if abs(gp - g_big) > 0.2 * g_big
+    break
+  end
+  let deadzone_ps = magp[i]
+  let i = i + 1
+end
+* nonlinearity: the largest distance of any point from the line over |off| >= 10 ps
+let nonlin_ps = abs(d0 - pfd_offset_ps)
 let i = 0
 while i < nm
   let ep = abs(dp[i] - (g_big * magp[i] + pfd_offset_ps))
   let en = abs(dn[i] - (- g_big * magp[i] + pfd_offset_ps))
-  if ep > 0.2 * g_big * magp[i]
-    break
+  if ep > nonlin_ps
+    let nonlin_ps = ep
   end
-  if en > 0.2 * g_big * magp[i]
-    break
+  if en > nonlin_ps
+    let nonlin_ps = en
   end
-  let deadzone_ps = magp[i]
   let i = i + 1
 end
 * EARLY at +20 ps (run 4) and -20 ps (run 5)
@@ -190,8 +202,17 @@ if eall[5] > vh
 end
 let reset_ps = $resv
 let bad_meas = $nbad
-print magp dp dn
-print d0 g_big
-print gain_ps_per_ps pfd_offset_ps reset_ps deadzone_ps early_ok bad_meas
+* the measured points, one line each (offset, d at +offset, d at -offset, in ps)
+let i = 0
+while i < nm
+  let x = magp[i]
+  let y = dp[i]
+  let z = dn[i]
+  echo pfd_point off_ps $&x d_plus_ps $&y d_minus_ps $&z
+  let i = i + 1
+end
+echo pfd_point off_ps 0 d_ps $&d0
+print g_big
+print gain_ps_per_ps pfd_offset_ps nonlin_ps reset_ps deadzone_ps early_ok bad_meas
 .endc
 .end

@@ -2,16 +2,18 @@
 *
 * What it measures (tt, ss, ff), with the pump biased by kniq_bias (EN high) and every input from kit cells:
 * - Six pumps share one .dc sweep of VCTRL (a voltage source, 0 to vdd, 5 mV steps); for each of three
-*   ICP codes (lock code 8 at 4 GHz, lowest 0, highest 15) one pump has UP=1/DN=0 (it sources Iup into
+*   ICP codes (lock code 5 at 4 GHz, lowest 0, highest 15) one pump has UP=1/DN=0 (it sources Iup into
 *   VCTRL) and one has UP=0/DN=1 (it sinks Idn from VCTRL). Ammeters of 0 V put both pumps on the swept node.
 * - Window: m(V) = |Iup - Idn| / max(Iup, Idn). The window of a code is the range of VCTRL around VMID
 *   over which m <= 0.10 without a break; its ends are interpolated linearly between sweep points.
 *   vwin_lo_v and vwin_hi_v are the narrowest over the three codes (largest low end, smallest high end);
-*   vwin_lo_CODE_v and vwin_hi_CODE_v give each code's (lk = 8, lo = 0, hi = 15).
+*   vwin_lo_CODE_v and vwin_hi_CODE_v give each code's (lk = 5, lo = 0, hi = 15).
 * - iup_ua and idn_ua: the lock code's currents at VCTRL = VMID (VMID as kniq_bias makes it).
 *   icp_min_ua and icp_max_ua: mean of Iup and Idn at VMID for codes 0 and 15.
 * - ivdd_ua: current that the lock-code pump (UP=1) draws from its own VDD at VCTRL = VMID.
 * - clcap_ff: charge into kniq_lcap for a 10 mV step of its VCTRL, centred on VMID, divided by 10 mV.
+*   clcap_NNNmv_ff: the same, centred on NNN mV (150 to 500 mV in 50 mV steps), each on a
+*   kniq_lcap of its own in the same transient: the capacitance across the window, for the loop design.
 * - preset_settle_ns: a seventh pump (lock code, UP=DN=0) on its own kniq_lcap, VCTRL started at
 *   vpre0 (.ic), PRESET raised at tpre through a kit inverter: time from PRESET at vdd/2 until VCTRL
 *   is within 5 mV of VMID (its value from the sweep, before PRESET) for the rest of the run
@@ -29,15 +31,24 @@ vdd vdd 0 {vdd}
 vdd_lk vdd_lk 0 {vdd}
 vctl vctrl 0 {vc_dc}
 vcs vcap 0 pwl(0 {vcap0-vstep/2} {tstep0} {vcap0-vstep/2} {tstep0+tedge} {vcap0+vstep/2})
+* the same step at fixed centres across the window, for the capacitance against VCTRL
+vcs150 vcap150 0 pwl(0 {0.15-vstep/2} {tstep0} {0.15-vstep/2} {tstep0+tedge} {0.15+vstep/2})
+vcs200 vcap200 0 pwl(0 {0.20-vstep/2} {tstep0} {0.20-vstep/2} {tstep0+tedge} {0.20+vstep/2})
+vcs250 vcap250 0 pwl(0 {0.25-vstep/2} {tstep0} {0.25-vstep/2} {tstep0+tedge} {0.25+vstep/2})
+vcs300 vcap300 0 pwl(0 {0.30-vstep/2} {tstep0} {0.30-vstep/2} {tstep0+tedge} {0.30+vstep/2})
+vcs350 vcap350 0 pwl(0 {0.35-vstep/2} {tstep0} {0.35-vstep/2} {tstep0+tedge} {0.35+vstep/2})
+vcs400 vcap400 0 pwl(0 {0.40-vstep/2} {tstep0} {0.40-vstep/2} {tstep0+tedge} {0.40+vstep/2})
+vcs450 vcap450 0 pwl(0 {0.45-vstep/2} {tstep0} {0.45-vstep/2} {tstep0+tedge} {0.45+vstep/2})
+vcs500 vcap500 0 pwl(0 {0.50-vstep/2} {tstep0} {0.50-vstep/2} {tstep0+tedge} {0.50+vstep/2})
 * constant inputs through kit tie cells
 xen 0 vdd en TIEHIx1_ASAP7_75t_R
 * preset settling: PRESET from a pulse through a kit inverter
 vpre_src pre_src 0 pulse({vdd} 0 {tpre} 15p 15p 100n 200n)
 xpre_inv 0 vdd pre_src preset_on INVx1_ASAP7_75t_R
-xc_lk0 0 vdd icp_lk0 TIELOx1_ASAP7_75t_R
+xc_lk0 0 vdd icp_lk0 TIEHIx1_ASAP7_75t_R
 xc_lk1 0 vdd icp_lk1 TIELOx1_ASAP7_75t_R
-xc_lk2 0 vdd icp_lk2 TIELOx1_ASAP7_75t_R
-xc_lk3 0 vdd icp_lk3 TIEHIx1_ASAP7_75t_R
+xc_lk2 0 vdd icp_lk2 TIEHIx1_ASAP7_75t_R
+xc_lk3 0 vdd icp_lk3 TIELOx1_ASAP7_75t_R
 xc_lo0 0 vdd icp_lo0 TIELOx1_ASAP7_75t_R
 xc_lo1 0 vdd icp_lo1 TIELOx1_ASAP7_75t_R
 xc_lo2 0 vdd icp_lo2 TIELOx1_ASAP7_75t_R
@@ -69,6 +80,14 @@ xup_hi up_on upb_on up_off upb_off icp_hi0 icp_hi1 icp_hi2 icp_hi3 preset_off vu
 xdn_hi up_off upb_off up_on upb_on icp_hi0 icp_hi1 icp_hi2 icp_hi3 preset_off vd_hi vmid vbncp vbpcp vdd 0 kniq_cp
 * loads: the loop capacitor under test, and the preset pump's own loop capacitor
 xcap vcap vdd 0 kniq_lcap
+xcap150 vcap150 vdd 0 kniq_lcap
+xcap200 vcap200 vdd 0 kniq_lcap
+xcap250 vcap250 vdd 0 kniq_lcap
+xcap300 vcap300 vdd 0 kniq_lcap
+xcap350 vcap350 vdd 0 kniq_lcap
+xcap400 vcap400 vdd 0 kniq_lcap
+xcap450 vcap450 vdd 0 kniq_lcap
+xcap500 vcap500 vdd 0 kniq_lcap
 * the preset pump (lock code, UP = DN = 0)
 xpre up_off upb_off up_off upb_off icp_lk0 icp_lk1 icp_lk2 icp_lk3 preset_on vc_pre vmid vbncp vbpcp vdd 0 kniq_cp
 xcap_pre vc_pre vdd 0 kniq_lcap
@@ -207,6 +226,22 @@ reset
 tran 1p $&tstop_pre_c
 meas tran qcap INTEG i(vcs) FROM=$&tint0_c TO=$&tint1_c
 let clcap_ff = -qcap / vstep_c * 1e15
+meas tran q150 INTEG i(vcs150) FROM=$&tint0_c TO=$&tint1_c
+meas tran q200 INTEG i(vcs200) FROM=$&tint0_c TO=$&tint1_c
+meas tran q250 INTEG i(vcs250) FROM=$&tint0_c TO=$&tint1_c
+meas tran q300 INTEG i(vcs300) FROM=$&tint0_c TO=$&tint1_c
+meas tran q350 INTEG i(vcs350) FROM=$&tint0_c TO=$&tint1_c
+meas tran q400 INTEG i(vcs400) FROM=$&tint0_c TO=$&tint1_c
+meas tran q450 INTEG i(vcs450) FROM=$&tint0_c TO=$&tint1_c
+meas tran q500 INTEG i(vcs500) FROM=$&tint0_c TO=$&tint1_c
+let clcap_150mv_ff = -q150 / vstep_c * 1e15
+let clcap_200mv_ff = -q200 / vstep_c * 1e15
+let clcap_250mv_ff = -q250 / vstep_c * 1e15
+let clcap_300mv_ff = -q300 / vstep_c * 1e15
+let clcap_350mv_ff = -q350 / vstep_c * 1e15
+let clcap_400mv_ff = -q400 / vstep_c * 1e15
+let clcap_450mv_ff = -q450 / vstep_c * 1e15
+let clcap_500mv_ff = -q500 / vstep_c * 1e15
 * settling: the last time that |VCTRL - VMID| exceeds 5 mV
 let err = abs(v(vc_pre) - $vms) - 5e-3
 let tt_v = time
@@ -229,5 +264,6 @@ if tlast < tt_v[nt-1] - 1e-9
   end
 end
 print clcap_ff preset_settle_ns
+print clcap_150mv_ff clcap_200mv_ff clcap_250mv_ff clcap_300mv_ff clcap_350mv_ff clcap_400mv_ff clcap_450mv_ff clcap_500mv_ff
 .endc
 .end

@@ -1,9 +1,18 @@
 * kniq_line: the delay line (parent block).
 *
-* What it does: the receiver turns the link clock INP/INN into T0; four delay cells, each loaded
-* by its band switch (all four share B0..B3), give T2 after cell 2 and T4 after cell 4. In lock
-* the line T0 to T4 is half an input period. A dummy delay cell on T4 gives T4 the same cell
-* input load that T2 sees, so that every cell drives the same load.
+* What it does: the receiver turns the link clock INP/INN into full-swing rx_p/rx_n; a first
+* delay cell (cell 0, the shaper) makes T0 from it, and four delay cells, each loaded by its band
+* switch (all five share B0..B3), give T2 after cell 2 and T4 after cell 4. In lock the line T0 to
+* T4 is half an input period. A dummy delay cell on T4 gives T4 the same cell input load that T2
+* sees, so that every cell drives the same load.
+*
+* Why cell 0: T0 is both the PFD's REF and the source of PH0/PH180, while FB = T4N and PH90/PH270
+* come from cell outputs. With T0 taken straight from the receiver, T0's edges took about 10 ps
+* (10 to 90 %) against some 55 ps for a cell's at 4 GHz in band 3, and the inverters after the taps
+* (the PFD's input buffers, the output buffers) are slower on a slow edge: the first closed loop
+* locked with FB 10.5 ps before REF at the pins (design note "Closed loop: static phase error from
+* unequal tap edges"). With cell 0 every tap is a cell output with its band load, so the taps'
+* edges, and the delays of whatever follows them, match.
 *
 * Figures (benches/line.sp, transistors, taps each driving kniq_buf with 8 fF, VCTRL window
 * 0.20 to 0.45 V; delay T0 to T4 at VCTRL 0.20 V / 0.45 V):
@@ -16,11 +25,13 @@
 *   At 4 GHz (tt, band 3, VCTRL of 125 ps): the line draws 120 uA (0 C) to 127 uA (100 C) from VDD.
 *
 * Wire loads: every net here is an output of a child block, which carries its {c_wire*wire_k}
-* (the receiver on T0, each delay cell on its outputs, the dummy cell on dum_p/dum_n), so this
-* parent adds none of its own. The dummy's outputs carry only their wire loads.
+* (the receiver on rx_p/rx_n, each delay cell on its outputs, the dummy cell on dum_p/dum_n), so
+* this parent adds none of its own. The dummy's outputs carry only their wire loads.
 *
 .subckt kniq_line INP INN T0P T0N T2P T2N T4P T4N B0 B1 B2 B3 VBN VBP VDD VSS
-xrx INP INN T0P T0N VDD VSS kniq_rx
+xrx INP INN rx_p rx_n VDD VSS kniq_rx
+xcell0 rx_p rx_n T0P T0N VBN VBP VDD VSS kniq_dcell
+xband0 T0P T0N B0 B1 B2 B3 VDD VSS kniq_bandcap
 xcell1 T0P T0N t1p t1n VBN VBP VDD VSS kniq_dcell
 xband1 t1p t1n B0 B1 B2 B3 VDD VSS kniq_bandcap
 xcell2 t1p t1n T2P T2N VBN VBP VDD VSS kniq_dcell

@@ -4,8 +4,9 @@
     python3 scripts/plots.py LOOP_RUN_DIR LINE_RUN_DIR OUT_DIR
 
 LOOP_RUN_DIR holds loop_trace.txt, written by benches/loop.py (bench loop): the phase error at each
-REF rising edge after the preset's release, and VCTRL there. LINE_RUN_DIR holds line_tuning.txt,
-written by benches/line.sp (bench line): the line delay T0 to T4 against VCTRL for every band.
+REF rising edge after the preset's release, and VCTRL there. LINE_RUN_DIR holds line_tuning.dat,
+written by benches/line.sp (bench line) with wrdata: four columns, VCTRL (V), band, VCTRL (V) again,
+and the line delay T0 to T4 (ps), one row a VCTRL point and band.
 Writes lock_transient_tt.png and tuning_curves_tt.png, each titled with the run it came from.
 """
 
@@ -40,9 +41,11 @@ def lock_transient(run, out):
 
 
 def tuning_curves(run, out):
-    data = np.loadtxt(run / "line_tuning.txt", ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        sys.exit(f"plots: {run}/line_tuning.txt is not three columns (band, VCTRL, delay) of numbers")
+    data = np.loadtxt(run / "line_tuning.dat", ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 4 or not np.allclose(data[:, 0], data[:, 2]):
+        sys.exit(f"plots: {run}/line_tuning.dat is not four columns (VCTRL, band, VCTRL, delay) of numbers")
+    data = data[:, [1, 0, 3]]
+    data[:, 2] *= 1e-12
     fig, axis = plt.subplots(figsize=(6.4, 4.8), dpi=100)
     for band in np.unique(data[:, 0]).astype(int):
         rows = data[data[:, 0] == band]

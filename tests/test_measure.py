@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata, settle_time,
-                          window_stats)
+                          sign_magnitude_codes, window_stats)
 
 VDD = 0.7
 
@@ -141,3 +141,31 @@ def test_read_wrdata(tmp_path):
         read_wrdata(bad, 1)
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_sign_magnitude_codes_known_values():
+    vdd = 0.7
+    hi, lo = vdd, 0.0
+    # +5 (S=1, 00101), -18 (S=0, 10010), +31, 0
+    s = np.array([hi, lo, hi, lo])
+    d4 = np.array([lo, hi, hi, lo])
+    d3 = np.array([lo, lo, hi, lo])
+    d2 = np.array([hi, lo, hi, lo])
+    d1 = np.array([lo, hi, hi, lo])
+    d0 = np.array([hi, lo, hi, lo])
+    codes = sign_magnitude_codes([s, d4, d3, d2, d1, d0], vdd)
+    assert list(codes) == [5, -18, 31, 0]
+    # the bit order matters: D0 first would read +5 as +20
+    swapped = sign_magnitude_codes([s, d0, d1, d2, d3, d4], vdd)
+    assert list(swapped) == [20, -9, 31, 0]
+
+
+def test_sign_magnitude_codes_refuse_bad_input():
+    vdd = 0.7
+    good = [np.array([0.0, 0.7])] * 6
+    with pytest.raises(MeasureError):
+        sign_magnitude_codes(good[:5], vdd)
+    with pytest.raises(MeasureError):
+        sign_magnitude_codes(good[:5] + [np.array([0.0, 0.36])], vdd)
+    with pytest.raises(MeasureError):
+        sign_magnitude_codes(good[:5] + [np.array([0.0, np.nan])], vdd)

@@ -133,3 +133,28 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * columns} for {columns} vectors")
     t = data[:, 0]
     return t, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def sign_magnitude_codes(bits, vdd):
+    """Signed DAC codes from the sampled levels of their bits {S, D4..D0}, most significant first.
+
+    bits: a sequence of arrays (V), one a bit in the order S, D4, D3, D2, D1, D0, sampled at the
+    same instants; a level above vdd/2 is a one. Returns an integer array: +magnitude where S = 1
+    (the DAC sources), -magnitude where S = 0. A level within 10 % of vdd of vdd/2 is neither a
+    clean one nor a clean zero and raises MeasureError, as does a wrong number of bits.
+    """
+    bits = [np.asarray(b, dtype=float) for b in bits]
+    if len(bits) != 6:
+        raise MeasureError(f"a sign-magnitude code has 6 bits (S, D4..D0), got {len(bits)}")
+    if any(b.shape != bits[0].shape or b.ndim != 1 for b in bits):
+        raise MeasureError("the bits of a code must be 1-D arrays of one length")
+    stacked = np.vstack(bits)
+    if not np.all(np.isfinite(stacked)):
+        raise MeasureError("a bit's level is not a finite number")
+    if np.any(np.abs(stacked - vdd / 2) < 0.1 * vdd):
+        raise MeasureError("a bit's level is between a clean zero and a clean one")
+    ones = stacked > vdd / 2
+    magnitude = np.zeros(bits[0].shape, dtype=int)
+    for weight, bit in zip((16, 8, 4, 2, 1), ones[1:]):
+        magnitude += weight * bit
+    return np.where(ones[0], magnitude, -magnitude)

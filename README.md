@@ -1,0 +1,79 @@
+# KNIQ
+
+KNIQ is a 2 to 4 GHz quadrature clock generator for the quarter-rate transmitter of a 16 Gb/s
+serial link, on ASAP7 0.7 V FinFETs (predictive models, pre-layout). It takes the link clock and
+gives the serializer four phases 90 degrees apart. A delay-locked loop locks four differential
+current-starved delay cells with cross-coupled latches to 180 degrees; taps every two cells give
+the four phases. A 4-bit capacitor band code sets the line's range; a tri-state PFD with a reset
+delay drives a current-steering charge pump into a MOS loop capacitor. One detector, stacked
+source-coupled pairs with a self-biased common mode, serves a duty-cycle loop and a quadrature
+loop, whose integrators in the logic drive current-steering DACs at the output buffers.
+
+The circuits are hand-written SPICE on the kit's devices and cells (`cells/`), the logic is
+SystemVerilog (`rtl/`), the benches are plain ngspice decks (`benches/`), and the measurement code
+is Python (`model/kniq/`).
+
+## Block diagram
+
+```
+ CKP/CKN --[kniq_rx]--T0--[dcell]--[dcell]--T2--[dcell]--[dcell]--T4   (kniq_line; each cell loaded
+ (link clock,          |                                          |     by kniq_bandcap, B[3:0])
+  50 ohm, 15 ps edges) +--REF---------->[kniq_pfd]<------FB = T4N--+
+                       |                  | UP/UPB, DN/DNB   EARLY --------------> logic
+                       |              [kniq_cp] <-- ICP[3:0], PRESET
+                       |                  |
+                       |               VCTRL == [kniq_lcap]
+                       |                  |
+                       |              [kniq_bias] -- VBN/VBP --> cells; VBNCP/VBPCP --> pump, DACs,
+                       |                                          detector; VMID --> pump (preset)
+                       +--[kniq_div8]-- CKL (f/8) --> logic clock, comparator clock
+ T0P, T2P, T0N, T2N --[kniq_buf] x4--> PH0, PH90, PH180, PH270 (8 fF each)
+                   ^ kniq_dac at each buffer input <-- codes from the correction integrators
+ PH0..PH270 --[kniq_qdet](SEL)-- OUTP/OUTN --[kniq_cmp](CKL)-- DET --> logic (rtl/kniq_integ.sv)
+```
+
+The ports of every block and the contract between them are in `docs/datasheet.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+KNIQ needs the sign-off command `signoff`, installed on this machine (it is not part of this
+project). Its configuration is `signoff/kniq.toml`, which includes the project's copy of the locked
+limits, `signoff/kniq.limits.toml`. Every row that is not met yet, and every part of the
+specification not built yet, stands in `signoff/pending` with its reason; CI prints that list. The
+last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, which is not a sign-off.
+
+## Set-up and use
+
+On a fresh machine of this kind (ngspice with OSDI and d_cosim, Icarus Verilog, the ASAP7 kit
+under `$PDK_ROOT`, `signoff`), two commands do all the set-up and run everything:
+
+    make signoff     # installs what the project uses, builds the RTL, runs the whole sign-off
+    make test        # installs what the project uses, builds the RTL, runs the tests
+
+`.ci/run` installs the Debian and Python packages, calls `make test`, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+
+While designing:
+
+    make sim BENCH=line CORNER=tt_0.70V_25C      # one bench at one corner; decks written by Tcl
+    make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop (about MINUTES_LOOP minutes)
+    make wire2x                                   # the whole sign-off with doubled wire loads
+    make plots                                    # docs/plots from fresh runs at tt
+
+## Layout of the project
+
+| Folder | What it holds |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
+| `benches/` | ngspice decks, one a block, and the closed loop (`loop.sp`, run by `loop.py`); behavioural stand-ins used while closing the loop (`standins/`) |
+| `rtl/` | the logic in SystemVerilog; `kniq_integ_cosim.sv` is the d_cosim wrapper |
+| `model/kniq/` | measurement code of the benches (edge times, phase error, windows, power) |
+| `scripts/` | Tcl scripts that write corner decks and build the RTL; the plots' generator |
+| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `tests/` | tests of the measurement code and the logic (`make test`) |
+| `docs/` | datasheet, design notes (`docs/notes/`: each failure met, its cause and fix), plots |
