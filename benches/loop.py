@@ -119,7 +119,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    vvp = ROOT / "build" / "rtl" / "kniq_integ_cosim_short.vvp"
+    vvp = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
     if not vvp.exists():
         fail(f"{vvp.relative_to(ROOT)} is missing: build the RTL first (make rtl)")
     deck_text = DECK.read_text()

@@ -5,15 +5,15 @@
 * The input is the link clock, CKP/CKN, pulses with 15 ps edges through 50 ohm. The run starts
 * from zero with the supplies ramping up in t_ramp (a power-up: the operating point of the whole
 * IP does not converge, see the design note "Closed loop: no operating point"), with the band,
-* pump and enable codes preset through kit inverters and VCTRL preset on the loop capacitor to
-* vctrl0 by an initial condition, below the voltage of lock, so that the line is slow and the
-* phase error starts at 20 ps or more. PRESET stays low: it would pull VCTRL to VMID, which at tt
-* is within a few ps of lock in the band of 4 GHz. The link clock starts at t_clk, once the bias
-* has settled; until then the PFD sees no edge and the pump leaves VCTRL where it was preset. The
-* figures count from two input cycles after t_clk (benches/loop.py). The correction integrators
-* (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout, through d_cosim, clocked by CKL
-* from the TSPC divider, choosing SEL and driving the four DACs, with the detector and comparator
-* in the loop. Each phase drives 8 fF.
+* pump and enable codes preset through kit inverters and the loop capacitor preset discharged
+* (VCTRL = vctrl0 = 0 V by an initial condition), so that the line is at its slowest and the phase
+* error starts at 20 ps or more. PRESET stays low: it would pull VCTRL to VMID, which at tt is
+* within a few ps of lock in the band of 4 GHz. The link clock starts at t_clk, once the bias has
+* settled. Until then the PFD sees no edge and keeps the state it powered up in; a DN left high
+* only holds VCTRL at 0 V. The figures count from two input cycles after t_clk (benches/loop.py).
+* The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout,
+* through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
+* with the detector and comparator in the loop. Each phase drives 8 fF.
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front)
 .include ../cells/kniq_line.sp
@@ -22,7 +22,7 @@
 * ---- parameters
 .param fin=4g tedge=15p rsrc=50
 .param band=3 icp=4
-.param vctrl0=0.22
+.param vctrl0=0
 .param t_ramp=100p t_rst=1n t_clk=2n t_stop=22n
 .param tstep=1p tmax=2p
 .param cload=8f
@@ -66,9 +66,10 @@ vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})
 * gives the vector order: the first net of a vector is its most significant bit):
 *   in  = {hold, det, en, rst_n, clk}
 *   out = {settled, sel[1:0], dac_d, dac_c, dac_b, dac_a}, each code {S, D4..D0}.
-* The image is the short schedule (2 cycles of wait, 4 of count a slot), so that the integrators
-* make their first decisions within this run. The inverting dac_bridge drives one kit inverter a
-* bit, whose output is the true bit: the codes reach the IP through kit cells with real edges.
+* The image is the short schedule (2 cycles of wait, 4 of count a slot, a first step of one
+* code), so that the integrators make their first decision within this run. The inverting
+* dac_bridge drives one kit inverter a bit, whose output is the true bit: the codes reach the IP
+* through kit cells with real edges.
 vhold hold_s 0 0
 abr_in [hold_s det en_s rst_s ckl] [hold_l det_l en_l rst_l ckl_l] bridge_in
 aint [hold_l det_l en_l rst_l ckl_l] [settled_l sel1_l sel0_l
@@ -80,7 +81,7 @@ abr_out [sel1_l sel0_l dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2
 + dbs_b db4_b db3_b db2_b db1_b db0_b das_b da4_b da3_b da2_b da1_b da0_b] bridge_out
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
-.model integ d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kniq_integ_cosim_short.vvp"] delay=10p
+.model integ d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kniq_integ_cosim_loop.vvp"] delay=10p
 xds1 0 vdd_tb sel1_b sel1 INVx1_ASAP7_75t_R
 xds0 0 vdd_tb sel0_b sel0 INVx1_ASAP7_75t_R
 xdas 0 vdd_tb das_b a_s INVx1_ASAP7_75t_R

@@ -9,7 +9,10 @@
 # parameter overrides of the top module (iverilog -P). A file with a `timescale comes before the
 # files that have none, so that they inherit it. kniq_integ_cosim_short is the d_cosim image with
 # a short schedule (2 cycles of wait, 4 of count, steps of 5), so that benches/cosim_integ.sp shows
-# two whole rounds in 110 ns of transistor simulation. The
+# two whole rounds in 110 ns of transistor simulation. kniq_integ_cosim_loop is the image of the
+# closed-loop bench (benches/loop.sp): the same short schedule with a first step of one code, so
+# that its first decision lands within the run and moves each DAC by one code, as near balance.
+# The
 # compiler's messages go to build/rtl/NAME.log; Icarus prints "sorry" notes for constant selects
 # of packed structs inside always_comb and for the unique qualifier, which it ignores: the log
 # keeps them and the summary counts them.
@@ -21,6 +24,8 @@ set images {
   {kniq_integ_cosim kniq_integ_cosim {rtl/kniq_integ_cosim.sv rtl/kniq_integ.sv} {}}
   {kniq_integ_cosim_short kniq_integ_cosim {rtl/kniq_integ_cosim.sv rtl/kniq_integ.sv}
     {WaitCycles=2 MeasCycles=4 StepInit=5}}
+  {kniq_integ_cosim_loop kniq_integ_cosim {rtl/kniq_integ_cosim.sv rtl/kniq_integ.sv}
+    {WaitCycles=2 MeasCycles=4 StepInit=1}}
   {tb_kniq_integ tb_kniq_integ
     {tests/rtl/tb_kniq_integ.sv tests/rtl/kniq_integ_plant.sv rtl/kniq_integ.sv} {}}
 }
