@@ -195,7 +195,9 @@ if {[dict exists $b deck]} {
         lappend body $line
     }
     spit [file join $dir run.sp] "* $bench_name at $corner_name\n.include header.spice\n.include cells.spice\n[join [lrange $body 1 end] \n]\n"
-    set status [catch {exec -ignorestderr ngspice -b [file join $dir run.sp] 2>@1} log]
+    # in the run folder, as signoff runs a deck: files that the deck writes (wrdata) land there
+    cd $dir
+    set status [catch {exec -ignorestderr ngspice -b run.sp 2>@1} log]
     spit [file join $dir run.log] $log
 } else {
     dict for {key value} [dict get $c params] { set ::env(SIGNOFF_[string toupper $key]) $value }

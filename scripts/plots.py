@@ -20,6 +20,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+WINDOW_CYCLES = 20  # the window of the lock figures (benches/loop.py)
+
+
 def lock_transient(run, out):
     data = np.loadtxt(run / "loop_trace.txt", ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 3:
@@ -35,6 +38,9 @@ def lock_transient(run, out):
     b.set_xlabel("time (ns)")
     for axis in (a, b):
         axis.grid(alpha=0.3)
+        if len(t_ns) > WINDOW_CYCLES:
+            axis.axvspan(t_ns[-WINDOW_CYCLES], t_ns[-1], color="grey", alpha=0.15, lw=0)
+    a.text(t_ns[-WINDOW_CYCLES], a.get_ylim()[1], " last 20 cycles", va="top", fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "lock_transient_tt.png")
     plt.close(fig)
@@ -50,7 +56,8 @@ def tuning_curves(run, out):
     for band in np.unique(data[:, 0]).astype(int):
         rows = data[data[:, 0] == band]
         rows = rows[np.argsort(rows[:, 1])]
-        axis.plot(rows[:, 1], rows[:, 2] * 1e12, ".-", lw=0.8, ms=3, label=f"{band}")
+        axis.plot(rows[:, 1], rows[:, 2] * 1e12, ".-", lw=0.8, ms=3, label=f"{band}",
+                  color=plt.cm.viridis(band / 15))
     axis.axhline(125, color="grey", lw=0.6, ls="--")
     axis.axhline(250, color="grey", lw=0.6, ls="--")
     axis.set_xlabel("VCTRL (V)")
