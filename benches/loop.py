@@ -12,11 +12,18 @@ and prints, as the figure definitions say, over the last 20 input cycles:
     lock_wander_ps         max minus min of that phase error
     static_phase_error_ps  its mean
     power_mw               average power from the IP's VDD over the same window
-and, to read the run by: start_error_ps (the first measured cycle's error, two input cycles after the link clock starts),
-settle_ns (from that cycle to when |error| last left 1 ps; not printed when it never stayed within 1 ps), cycles (REF
-cycles measured), vctrl_end_v, and the integrators' activity: sel_changes (changes of the
-detector's select SEL), dac_a_moves and dac_b_moves (changes of the codes of DAC A and DAC B, read
-at REF's rising edges), dac_a_code and dac_b_code (the codes at the end).
+and, to read the run by:
+    start_error_ps         the first measured cycle's error (two input cycles after the link clock
+                           starts, or later where unpaired_start_cycles is not zero)
+    unpaired_start_cycles  REF cycles left out at the start because no FB edge came within half a
+                           period (the line more than half a period off)
+    settle_ns              from the first measured cycle to when |error| last left 1 ps; not
+                           printed when it never stayed within 1 ps
+    cycles, vctrl_end_v    REF cycles measured; VCTRL at the end
+    sel_changes            changes of the detector's select SEL (the integrators' schedule)
+    dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
+                           changes of the codes of DAC A and DAC B, read at REF's rising edges,
+                           and the codes at the end.
 
 It exits non-zero when ngspice reports an error, stops short of the end, or a waveform cannot be
 measured. Data for the lock-transient plot go to $SIGNOFF_DIR/loop_trace.txt.
@@ -34,7 +41,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
-                          settle_time, sign_magnitude_codes, window_stats)
+                          first_paired, settle_time, sign_magnitude_codes, window_stats)
 
 DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
@@ -147,6 +154,11 @@ def main():
         ref_rise = edges(t, ref, vdd / 2, "rise", "REF")
         fb_rise = edges(t, fb, vdd / 2, "rise", "FB")
         ref_rise = ref_rise[ref_rise > t_start]
+        # Where the line starts more than half a period off (a slow corner from a discharged
+        # loop capacitor), no phase error can be given: measure from the first REF edge from
+        # which every edge pairs, and print how many were left out.
+        unpaired = first_paired(ref_rise, fb_rise, period)
+        ref_rise = ref_rise[unpaired:]
         times, err = phase_errors(ref_rise, fb_rise, period)
         lock_error, wander, mean = window_stats(err, WINDOW_CYCLES)
         t_from = times[-WINDOW_CYCLES]
@@ -176,6 +188,7 @@ def main():
         print(f"loop bench: note: the phase error had not stayed within {SETTLE_BAND_S * 1e12:g} ps "
               f"before the last {WINDOW_CYCLES} cycles", file=sys.stderr)
     print(f"cycles = {len(err)}")
+    print(f"unpaired_start_cycles = {unpaired}")
     print(f"start_error_ps = {err[0] * 1e12:.4f}")
     if settle_text is not None:
         print(f"settle_ns = {settle_text}")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata, settle_time,
-                          sign_magnitude_codes, window_stats)
+                          first_paired, sign_magnitude_codes, window_stats)
 
 VDD = 0.7
 
@@ -169,3 +169,28 @@ def test_sign_magnitude_codes_refuse_bad_input():
         sign_magnitude_codes(good[:5] + [np.array([0.0, 0.36])], vdd)
     with pytest.raises(MeasureError):
         sign_magnitude_codes(good[:5] + [np.array([0.0, np.nan])], vdd)
+
+
+def test_first_paired_skips_an_unpaired_start():
+    period = 250e-12
+    ref = np.arange(6) * period
+    # the line gives no edge in the first two cycles: those REF edges cannot be paired
+    assert first_paired(ref, ref[2:] + 10e-12, period) == 2
+    # FB 200 ps late at the first edge only: REF 0 is unpaired, REF 1 pairs with that FB edge
+    late = ref + np.array([200e-12, 10e-12, 10e-12, 10e-12, 10e-12, 10e-12])
+    assert first_paired(ref, late, period) == 1
+    # twice the period (half a period 250 ps) pairs every edge: a factor of 2 shows
+    assert first_paired(2 * ref, 2 * ref + 200e-12, 2 * period) == 0
+    assert first_paired(ref, ref + 10e-12, period) == 0
+
+
+def test_first_paired_refuses_an_unpaired_end_and_no_edges():
+    period = 250e-12
+    ref = np.arange(4) * period
+    fb = ref + np.array([10e-12, 10e-12, 10e-12, 130e-12])
+    with pytest.raises(MeasureError):
+        first_paired(ref, fb, period)
+    with pytest.raises(MeasureError):
+        first_paired(ref, np.array([]), period)
+    with pytest.raises(MeasureError):
+        first_paired(ref, fb, -period)

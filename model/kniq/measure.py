@@ -75,6 +75,32 @@ def phase_errors(ref_edges, fb_edges, period):
     return ref, err
 
 
+def first_paired(ref_edges, fb_edges, period):
+    """Index of the first REF edge from which every REF edge has an FB edge within half a period.
+
+    At the start of a lock transient the line may be more than half a period off, where no phase
+    error can be given; the caller measures from this index on and says how many edges it left
+    out. Raises MeasureError when the last REF edge itself has no FB edge within half a period
+    (the loop did not come near lock) or when there is no edge at all.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if ref.size == 0 or fb.size == 0:
+        raise MeasureError("no REF or no FB edge")
+    pos = np.searchsorted(fb, ref)
+    before = fb[np.clip(pos - 1, 0, fb.size - 1)]
+    after = fb[np.clip(pos, 0, fb.size - 1)]
+    distance = np.minimum(np.abs(after - ref), np.abs(before - ref))
+    unpaired = np.flatnonzero(distance >= period / 2)
+    if unpaired.size == 0:
+        return 0
+    if unpaired[-1] == ref.size - 1:
+        raise MeasureError("the last REF edge has no FB edge within half a period: the loop is not near lock")
+    return int(unpaired[-1] + 1)
+
+
 def window_stats(errors, count):
     """(largest |e|, max - min, mean) over the last `count` values of errors."""
     e = np.asarray(errors, dtype=float)
