@@ -14,15 +14,16 @@
 * at the other corners only the window's two ends are simulated.
 * Window: the pump's control-voltage window at this corner and temperature, where its up and down
 * currents match within 10 %, found in this deck by the search of benches/pump.sp: six kniq_cp
-* (codes 5, the lock code at 4 GHz, 0 and 15, each once sourcing with UP=1 and once sinking with
+* (codes 8, the lock code at 4 GHz, 0 and 15, each once sourcing with UP=1 and once sinking with
 * DN=1) on their own kniq_bias, one .dc sweep of their VCTRL from 0 to vdd in 5 mV steps; a code's
-* window is the
-* unbroken range around VMID where |Iup - Idn| / max(Iup, Idn) <= 0.10, its ends interpolated
-* between sweep points; the window is the narrowest over the three codes. The pumps stand in an
-* .if on the parameter find_win and are taken out (alterparam, reset) before the first transient,
-* so they cost the line's transients nothing. If VMID is not inside every code's window, or if any
-* point's edges are not all found (the line does not switch at a window end), the deck prints an
-* error line, which voids the run, and none of the frequency figures.
+* window is the unbroken range around VMID where |Iup - Idn| / max(Iup, Idn) <= 0.10, its ends
+* interpolated between sweep points; the window is the narrowest over the three codes. The pumps
+* stand in place of the line (.if / .else on the parameter find_win) for the first op and the sweep,
+* which use ngspice's gmin stepping; then alterparam find_win = 0 and reset bring in the line alone,
+* whose operating points use source stepping only (option gminsteps=0), so the pumps cost the line's
+* transients nothing. If VMID is not inside every code's window, or if any point's edges are not all
+* found (the line does not switch at a window end), the deck prints an error line, which voids the
+* run, and none of the frequency figures.
 * Figures: f_lo_bK, f_hi_bK (GHz, at the window's low and high end), delay_lo_ps_bK,
 * delay_hi_ps_bK, f_low_ghz, f_high_ghz, overlap_min_pct (figures' definition),
 * harmonic_margin_ratio (least 3 x delay_min / delay_max of a band: above 1, no harmonic lock),
@@ -41,7 +42,8 @@
 .include ../cells/kniq_buf.sp
 .include ../cells/kniq_cp.sp
 
-* find_win = 1: the window search's pumps are in the deck (the .dc); 0: taken out (the transients)
+* find_win = 1: the window search's pumps stand in the deck in place of the line (the .dc); 0: the
+* line (the transients)
 .param find_win=1
 .param t_edge=15p r_src=50 t_lead=20p t_high=300p per=2n
 .param c_load=8f
@@ -72,6 +74,8 @@ xib3 0 vdd b3n b3 INVx1_ASAP7_75t_R
 Vcs ncs 0 {c_scale}
 Vrs nrs 0 {r_scale}
 
+* the line with its loads while find_win = 0; the window search's pumps in their place while 1
+.if (find_win == 0)
 xbias vctrl en vbn vbp vbncp vbpcp vmid vddb 0 kniq_bias
 xdut ckp ckn t0p t0n t2p t2n t4p t4n b0 b1 b2 b3 vbn vbp vddl 0 kniq_line
 
@@ -88,9 +92,8 @@ Cl2p ph2p 0 {c_load}
 Cl2n ph2n 0 {c_load}
 Cl4p ph4p 0 {c_load}
 Cl4n ph4n 0 {c_load}
-
+.else
 * window search (as benches/pump.sp): its own bias, the swept VCTRL vwin, 0 V ammeters to six pumps
-.if (find_win == 1)
 Vddw vddw 0 {vdd}
 Vwin vwin 0 {vctrl_0}
 xw_en 0 vddw w_en TIEHIx1_ASAP7_75t_R
@@ -104,16 +107,15 @@ Vam_ulo vwin w_ulo 0
 Vam_dlo vwin w_dlo 0
 Vam_uhi vwin w_uhi 0
 Vam_dhi vwin w_dhi 0
-* ports: UP UPB DN DNB ICP0..ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS; code 5 (lk), 0 (lo), 15 (hi)
-xw_cp_ulk w_hi w_lo w_lo w_hi w_hi w_lo w_hi w_lo w_preset w_ulk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
-xw_cp_dlk w_lo w_hi w_hi w_lo w_hi w_lo w_hi w_lo w_preset w_dlk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+* ports: UP UPB DN DNB ICP0..ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS; code 8 (lk), 0 (lo), 15 (hi)
+xw_cp_ulk w_hi w_lo w_lo w_hi w_lo w_lo w_lo w_hi w_preset w_ulk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
+xw_cp_dlk w_lo w_hi w_hi w_lo w_lo w_lo w_lo w_hi w_preset w_dlk w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
 xw_cp_ulo w_hi w_lo w_lo w_hi w_lo w_lo w_lo w_lo w_preset w_ulo w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
 xw_cp_dlo w_lo w_hi w_hi w_lo w_lo w_lo w_lo w_lo w_preset w_dlo w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
 xw_cp_uhi w_hi w_lo w_lo w_hi w_hi w_hi w_hi w_hi w_preset w_uhi w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
 xw_cp_dhi w_lo w_hi w_hi w_lo w_hi w_hi w_hi w_hi w_preset w_dhi w_vmid w_vbncp w_vbpcp vddw 0 kniq_cp
 .endif
 
-.options gminsteps=0
 
 .control
 set noaskquit
@@ -148,7 +150,7 @@ let vddv[0] = v(vdd)
 let vhv[0] = v(vdd)/2
 let is_tt[0] = (abs(v(ncs)-1) lt 1e-6) & (abs(v(nrs)-1) lt 1e-6)
 destroy all
-* the pump's window: one .dc sweep of the six pumps' VCTRL
+* the pump's window: one .dc sweep of the six pumps' VCTRL (dynamic gmin stepping for the pumps)
 dc vwin 0 $&vddv 0.005
 let vv = v(vwin)
 let vmall = v(w_vmid)
@@ -215,6 +217,8 @@ end
 * the pumps out of the deck for the line's transients
 alterparam find_win = 0
 reset
+* the line's operating points by source stepping alone (the pumps' search above keeps gmin stepping)
+option gminsteps=0
 set vdds = "$&vddv"
 set vh = "$&vhv"
 if is_tt

@@ -2,12 +2,13 @@
 *
 * What it measures (tt, ss, ff), with the pump biased by kniq_bias (EN high) and every input from kit cells:
 * - Six pumps share one .dc sweep of VCTRL (a voltage source, 0 to vdd, 5 mV steps); for each of three
-*   ICP codes (lock code 5 at 4 GHz, lowest 0, highest 15) one pump has UP=1/DN=0 (it sources Iup into
-*   VCTRL) and one has UP=0/DN=1 (it sinks Idn from VCTRL). Ammeters of 0 V put both pumps on the swept node.
+*   ICP codes (lock code 8 at 4 GHz in band 3 at tt, lowest 0, highest 15) one pump has UP=1/DN=0
+*   (it sources Iup into VCTRL) and one has UP=0/DN=1 (it sinks Idn from VCTRL). Ammeters of 0 V
+*   put both pumps on the swept node.
 * - Window: m(V) = |Iup - Idn| / max(Iup, Idn). The window of a code is the range of VCTRL around VMID
 *   over which m <= 0.10 without a break; its ends are interpolated linearly between sweep points.
 *   vwin_lo_v and vwin_hi_v are the narrowest over the three codes (largest low end, smallest high end);
-*   vwin_lo_CODE_v and vwin_hi_CODE_v give each code's (lk = 5, lo = 0, hi = 15).
+*   vwin_lo_CODE_v and vwin_hi_CODE_v give each code's (lk = 8, lo = 0, hi = 15).
 * - iup_ua and idn_ua: the lock code's currents at VCTRL = VMID (VMID as kniq_bias makes it).
 *   icp_min_ua and icp_max_ua: mean of Iup and Idn at VMID for codes 0 and 15.
 * - ivdd_ua: current that the lock-code pump (UP=1) draws from its own VDD at VCTRL = VMID.
@@ -45,10 +46,10 @@ xen 0 vdd en TIEHIx1_ASAP7_75t_R
 * preset settling: PRESET from a pulse through a kit inverter
 vpre_src pre_src 0 pulse({vdd} 0 {tpre} 15p 15p 100n 200n)
 xpre_inv 0 vdd pre_src preset_on INVx1_ASAP7_75t_R
-xc_lk0 0 vdd icp_lk0 TIEHIx1_ASAP7_75t_R
+xc_lk0 0 vdd icp_lk0 TIELOx1_ASAP7_75t_R
 xc_lk1 0 vdd icp_lk1 TIELOx1_ASAP7_75t_R
-xc_lk2 0 vdd icp_lk2 TIEHIx1_ASAP7_75t_R
-xc_lk3 0 vdd icp_lk3 TIELOx1_ASAP7_75t_R
+xc_lk2 0 vdd icp_lk2 TIELOx1_ASAP7_75t_R
+xc_lk3 0 vdd icp_lk3 TIEHIx1_ASAP7_75t_R
 xc_lo0 0 vdd icp_lo0 TIELOx1_ASAP7_75t_R
 xc_lo1 0 vdd icp_lo1 TIELOx1_ASAP7_75t_R
 xc_lo2 0 vdd icp_lo2 TIELOx1_ASAP7_75t_R

@@ -27,7 +27,8 @@
 *
 * Devices (l=20n unless stated):
 *   Current slices: units of nmos_lvt / pmos_lvt l=40n nfin=2 (the contract's unit); 2 units a code
-*     step so that 4..128 uA covers the loop's needs across bands and corners (loop design below).
+*     step so that 8 to 128 uA (tt) covers the loop's needs across bands and corners (loop design
+*     below).
 *   Slice gate switches: lvt 2 fins (transmission gate), 1-fin pull-off; they carry no DC current.
 *   Steering gates: lvt 24 fins NMOS + 24 fins PMOS each. With 12 fins the highest code's window
 *     ended at 0.412 V at ss; 24 fins keep the gate's drop small at 128 uA (benches/pump.sp).
@@ -46,7 +47,47 @@
 *     overshot VMID by 40 mV meanwhile); dum to VCTRL lvt 8 fins (its drop is small against the
 *     buffer's 32 uA).
 *
-* FIGURES_CP
+* Figures (benches/pump.sp at each corner's own temperature; window: the unbroken range of VCTRL
+* around VMID where |Iup - Idn| / max(Iup, Idn) <= 10 %, the narrowest of codes 0, 8 and 15;
+* currents at VCTRL = VMID; supply: the code-8 pump with UP=1; preset: PRESET raised with VCTRL at
+* 0.05 V on a kniq_lcap, time until VCTRL stays within 5 mV of VMID):
+*   corner          VMID     window            code 0    code 8 up / down   code 15   supply    preset
+*   tt_0.70V_25C    0.325 V  0.123 to 0.517 V   8.12 uA   72.67 / 72.58 uA  128.4 uA  123.8 uA  3.26 ns
+*   ss_0.665V_100C  0.307 V  0.144 to 0.469 V   6.31 uA   56.15 / 55.87 uA   98.8 uA   95.9 uA  2.81 ns
+*   ff_0.735V_0C    0.341 V  0.121 to 0.553 V  11.03 uA   98.81 / 98.67 uA  174.6 uA  168.4 uA  3.23 ns
+*   Code 15 sets both ends at every corner; code 8 alone matches over 0.111 to 0.535 V (tt),
+*   0.131 to 0.493 V (ss), 0.108 to 0.570 V (ff). The step I_step = Icp / (1 + code) is 8.07 uA (tt),
+*   6.2 uA (ss) and 11.0 uA (ff): it follows the bias's resistor reference and r_scale.
+*
+* Loop design (4 GHz, band 3, tt_0.70V_25C), from measured figures:
+*   Line gain Kdl: benches/line.sp at tt_0.70V_25C run at 25 C (signoff sim ... --at temp=25),
+*     line_tuning.dat, band 3: 134.0 ps at VCTRL = 0.320 V, 115.2 ps at 0.419 V (chord -190 ps/V),
+*     so 125 ps lies near 0.36 V. A scratch run of the same deck, band 3 at 0.34 to 0.40 V in 15 mV
+*     steps, put 125 ps at 0.357 V with a local slope of -200 ps/V (-202 ps/V over 0.34 to 0.37 V,
+*     -185 ps/V over 0.355 to 0.385 V). Kdl = -200 ps/V at VCTRL = 0.357 V is used.
+*   C: kniq_lcap at 0.357 V, 179 fF (benches/pump.sp, tt: 177 fF at 0.35 V, 191 fF at 0.40 V).
+*   Kpfd: 1.036 ps of width difference per ps of phase (benches/pfd.sp, tt, |off| <= 10 ps).
+*   Icp: (1 + code) x I_step; code 8 gives 72.6 uA (benches/pump.sp, tt, mean of up and down).
+*   Loop gain per input cycle a = Kpfd x Icp x |Kdl| / C = 1.036 x 72.6 uA x 200 ps/V / 179 fF
+*     = 0.084 (0.081 without the PFD's gain).
+*   Bandwidth f_bw = a x f_ref / (2 pi) = 0.084 x 4 GHz / (2 pi) = 53 MHz. Codes 7 and 9 give 47 and
+*     59 MHz; with the chord (-190 ps/V, lock at 0.367 V, C = 182 fF) code 8 gives 50 MHz.
+*   Time constant T_ref / a = 250 ps / 0.084 = 3.0 ns, 12 input cycles.
+*   Stability: a = 0.084 << 1. The charge of cycle n moves the delay of the edge compared at cycle
+*     n + 1, so the error obeys e[n+1] = (1 - a) e[n]: stable for 0 < a < 2 and free of ringing for
+*     a < 1 (margin: a may grow twelvefold); even with one more cycle of latency,
+*     e[n+1] = e[n] - a e[n-1], it stays stable up to a = 1. The sampling costs about a / 2 rad
+*     (2.4 degrees) of phase margin, leaving about 88 degrees.
+*   Code to use: ICP[3:0] = 8 (1000) in band 3 at 4 GHz at tt; in benches/loop.sp (band 3, 4 GHz)
+*     that is the parameter icp=8.
+*   At tt, 0 C and 100 C (benches/line.sp, band 3, chord through 125 ps: -210 and -141 ps/V, lock
+*     near 0.369 and 0.363 V; C and Icp at 25 C) code 8 gives about 55 and 37 MHz.
+*   The same code at the other corners, rough (benches/line.sp gives kdl there from the two window
+*     ends only, a chord; lock VCTRL linear between them): ss_0.665V_100C at 100 C, band 1, lock near
+*     0.386 V, chord -148 ps/V, C = 141 fF, Icp = 56.0 uA, Kpfd = 1.037: a = 0.061, 39 MHz;
+*     ff_0.735V_0C at 0 C, band 5, lock near 0.359 V, chord -168 ps/V, C = 247 fF, Icp = 98.7 uA,
+*     Kpfd = 1.044: a = 0.070, 45 MHz. The pump-current table of the logic is the place to hold
+*     the bandwidth across bands and rates; the model takes these parameters from the benches.
 .subckt kniq_cp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS
 * code and preset complements (kit inverters)
 xicp0_inv VSS VDD ICP0 icp0_b INVx1_ASAP7_75t_R

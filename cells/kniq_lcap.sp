@@ -5,13 +5,17 @@
 * Topology: one NMOS, gate on VCTRL, source, drain and body on VSS (so that VDD ripple does not
 * couple into VCTRL through it). VDD is not used; it is a port for the datasheet's order.
 *
-* Device: nmos_slvt l=200n nfin=500. slvt so that the channel is inverted over the pump's window
-* (its threshold is the lowest of the kit), l=200n for capacitance per fin (long enough for a stack of
-* fins, short enough that the channel's own RC stays well below a 4 GHz cycle).
-*   Small-signal capacitance (scratch .ac, tt, 25 C): 83 fF at 0.20 V, 138 fF at 0.263 V,
-*   169 fF at 0.325 V (VMID), 184 fF at 0.372 V, 202 fF at 0.45 V: it falls by half towards the
-*   window's low end, which the loop design in kniq_cp's header takes into account.
-*   Charge over a 10 mV step at VMID (benches/pump.sp, clcap_ff): CLCAP_FIGURES.
+* Device: nmos_slvt l=200n nfin=500. slvt so that the channel is inverted over most of the pump's
+* window (its threshold is the lowest of the kit), l=200n for capacitance per fin (long enough for a
+* stack of fins, short enough that the channel's own RC stays well below a 4 GHz cycle).
+*   Capacitance, charge over a 10 mV step divided by 10 mV (benches/pump.sp, clcap_ff at VMID and
+*   clcap_NNNmv_ff at fixed centres; the corner's own temperature):
+*     centre           0.15   0.20   0.25   0.30   0.35   0.40   0.45   0.50 V    VMID
+*     tt_0.70V_25C      35     83    129    158    177    191    202    209 fF   168.5 fF at 0.325 V
+*     ss_0.665V_100C    42     75    103    122    134    143    150    156 fF   123.4 fF at 0.307 V
+*     ff_0.735V_0C      38    102    168    213    243    265    281    293 fF   238.6 fF at 0.341 V
+*   It falls steeply below 0.25 V (to a fifth or a third of its mid-window value at 0.15 V), as the
+*   channel leaves inversion; the loop design in kniq_cp's header uses the value at the lock voltage.
 *
 .subckt kniq_lcap VCTRL VDD VSS
 Ncap VSS VCTRL VSS VSS nmos_slvt l=200n nfin=500

@@ -33,7 +33,19 @@
 *   Alignment gates lvt 1 fin (NMOS and PMOS): sized so that the gate plus inverter matches the two
 *     inverters; with 2 fins UP led UPB by 3.3 ps, with 1 fin by under 1 ps (scratch transient, tt,
 *     1.5 fF loads).
-* FIGURES_PFD
+*
+* Figures (benches/pfd.sp: 4 GHz, 15 ps edges through two kit inverters, the pump and a kit
+* flip-flop as loads; d = mean UP width - mean DN width, off = FB delay after REF):
+*   corner          gain (|off|<=10)  slope (|off|>=10)  offset  d at 0   bow     reset pulse  dead zone
+*   tt_0.70V_25C    1.036 ps/ps       1.011 ps/ps        0.90 ps  1.13 ps  0.42 ps  40.0 ps     none
+*   ss_0.665V_100C  1.037 ps/ps       1.013 ps/ps        1.36 ps  1.70 ps  0.54 ps  54.5 ps     none
+*   ff_0.735V_0C    1.044 ps/ps       1.013 ps/ps        0.60 ps  0.79 ps  0.41 ps  31.4 ps     none
+*   offset: the intercept of the line over |off| >= 10 ps (UP wider); bow: the largest distance of
+*   any point from that line (nonlin_ps); reset pulse: the equal UP and DN pulse at off = 0; dead
+*   zone: none means the gain of every +-off pair down to 0.5 ps stays within 20 % of the slope.
+*   d crosses zero at off = -1.0 ps (tt), -1.6 ps (ss), -0.8 ps (ff): with matched pump currents the
+*   loop settles with FB that much before REF. EARLY is high at off = -20 ps and low at +20 ps at
+*   every corner (early_ok = 1), and every pulse width was found (bad_meas = 0).
 .subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS
 * input buffers, equal on both inputs
 xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R
