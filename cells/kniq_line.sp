@@ -14,15 +14,19 @@
 * unequal tap edges"). With cell 0 every tap is a cell output with its band load, so the taps'
 * edges, and the delays of whatever follows them, match.
 *
-* Figures (benches/line.sp, transistors, taps each driving kniq_buf with 8 fF, VCTRL window
-* 0.20 to 0.45 V; delay T0 to T4 at VCTRL 0.20 V / 0.45 V):
-*   tt_0.70V_25C   0 C: band 0  94 /  63 ps, band 15 481 / 301 ps; 1.04 to 7.92 GHz, overlap >= 55 %
-*                100 C: band 0  90 /  67 ps, band 15 425 / 303 ps; 1.18 to 7.49 GHz, overlap >= 43 %
-*   ss_0.665V_100C 0 C: band 0 116 /  79 ps, band 15 735 / 468 ps; 0.68 to 6.31 GHz, overlap >= 41 %
-*                100 C: band 0 111 /  84 ps, band 15 650 / 472 ps; 0.77 to 5.98 GHz, overlap >= 23 %
-*   ff_0.735V_0C   0 C: band 0  76 /  51 ps, band 15 303 / 189 ps; 1.65 to 9.82 GHz, overlap >= 67 %
-*                100 C: band 0  72 /  54 ps, band 15 269 / 190 ps; 1.86 to 9.33 GHz, overlap >= 59 %
-*   At 4 GHz (tt, band 3, VCTRL of 125 ps): the line draws 120 uA (0 C) to 127 uA (100 C) from VDD.
+* Figures (benches/line.sp, transistors, taps each driving kniq_buf with 8 fF; delay T0 to T4 at
+* the two ends of the pump's control-voltage window, which the bench finds in its own deck; with
+* cell 0 in place):
+*   corner          temp   window            range of f = 1 / (2 x delay)   least band overlap
+*   tt_0.70V_25C      0 C  0.115 to 0.522 V  0.94 to 7.67 GHz               64.5 %
+*                   100 C  0.148 to 0.503 V  1.06 to 7.08 GHz               55.6 %
+*   ss_0.665V_100C    0 C  0.111 to 0.489 V  0.61 to 5.95 GHz               49.7 %
+*                   100 C  0.144 to 0.469 V  0.69 to 5.55 GHz               38.0 %
+*   ff_0.735V_0C      0 C  0.121 to 0.553 V  1.49 to 9.80 GHz               75.8 %
+*                   100 C  0.154 to 0.535 V  1.68 to 9.03 GHz               68.8 %
+*   At tt, 25 C, band 3 gives 125 ps near VCTRL = 0.357 V with a local gain of -200 ps/V (the
+*   loop design in kniq_cp's header). Before cell 0 (window then fixed at 0.20 to 0.45 V) the line
+*   drew 120 to 127 uA from VDD at 4 GHz in band 3.
 *
 * Wire loads: every net here is an output of a child block, which carries its {c_wire*wire_k}
 * (the receiver on rx_p/rx_n, each delay cell on its outputs, the dummy cell on dum_p/dum_n), so

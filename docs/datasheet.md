@@ -61,3 +61,75 @@ These are the conventions every block and bench keeps.
 - Detector select SEL[1:0]: 0 = duty of the pair PH0/PH180, 1 = duty of the pair PH90/PH270,
   2 = quadrature (PH0/PH180 against PH90/PH270), 3 = quadrature with the inputs swapped, so that the
   logic can cancel the detector's own offset. DET = 1 means OUTP > OUTN when CKL rose.
+
+## Figures by block
+
+Every figure below comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
+estimated wire loads), from the named bench at the named corner. The sign-off run re-measures
+them; `build/signoff/kniq/` holds its report.
+
+### Line (kniq_line: receiver, five delay cells, band switches; bench line)
+
+The bench finds the pump's control-voltage window in its own deck (up and down currents within
+10 %, the narrowest over ICP codes 0, 8 and 15), then measures the delay T0 to T4 of every band at
+both ends of it. f = 1 / (2 x delay).
+
+| Corner | Temp | Window | Range | Least overlap of adjacent bands |
+|---|---|---|---|---|
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.94 to 7.67 GHz | 64.5 % |
+| tt_0.70V_25C | 100 C | 0.148 to 0.503 V | 1.06 to 7.08 GHz | 55.6 % |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.61 to 5.95 GHz | 49.7 % |
+| ss_0.665V_100C | 100 C | 0.144 to 0.469 V | 0.69 to 5.55 GHz | 38.0 % |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.49 to 9.80 GHz | 75.8 % |
+| ff_0.735V_0C | 100 C | 0.154 to 0.535 V | 1.68 to 9.03 GHz | 68.8 % |
+
+At tt, 25 C, band 3 gives 125 ps (4 GHz) near VCTRL = 0.357 V, with a line gain of -200 ps/V.
+The tuning curves of every band at tt, 25 C are in `docs/plots/tuning_curves_tt.png`.
+
+### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
+
+| Corner | Gain near zero | Offset (UP wider) | Reset pulse | Dead zone | EARLY |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | 1.036 | 0.90 ps | 40.0 ps | none down to 0.5 ps | correct |
+| ss_0.665V_100C | 1.037 | 1.36 ps | 54.5 ps | none down to 0.5 ps | correct |
+| ff_0.735V_0C | 1.044 | 0.60 ps | 31.4 ps | none down to 0.5 ps | correct |
+
+REF and FB should both be low at power-up; EARLY is FB sampled on REF's rising edge.
+
+### Charge pump (kniq_cp; bench pump)
+
+Icp = (1 + code) x I_step, code = ICP[3:0]. Window: the range of VCTRL around VMID where
+|Iup - Idn| / max(Iup, Idn) <= 10 %, the narrowest of codes 0, 8 and 15.
+
+| Corner | VMID | Window | I_step | Code 8 up / down | Code 15 | Supply (code 8, UP) |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 0.325 V | 0.123 to 0.517 V | 8.07 uA | 72.67 / 72.58 uA | 128.4 uA | 123.8 uA |
+| ss_0.665V_100C | 0.307 V | 0.144 to 0.469 V | 6.2 uA | 56.15 / 55.87 uA | 98.8 uA | 95.9 uA |
+| ff_0.735V_0C | 0.341 V | 0.121 to 0.553 V | 11.0 uA | 98.81 / 98.67 uA | 174.6 uA | 168.4 uA |
+
+PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.26 ns at tt).
+
+### Loop capacitor (kniq_lcap; bench pump), capacitance in fF
+
+| Corner | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | 0.50 V |
+|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 35 | 83 | 129 | 158 | 177 | 191 | 202 | 209 |
+| ss_0.665V_100C | 42 | 75 | 103 | 122 | 134 | 143 | 150 | 156 |
+| ff_0.735V_0C | 38 | 102 | 168 | 213 | 243 | 265 | 281 | 293 |
+
+### Loop design (4 GHz, band 3, tt_0.70V_25C)
+
+From the measured figures above (the calculation is in kniq_cp's header): line gain -200 ps/V at
+0.357 V, C = 179 fF there, PFD gain 1.036, ICP code 8 (72.6 uA). Loop gain a = 0.084 per input
+cycle, bandwidth a x f / (2 pi) = 53 MHz, time constant 3.0 ns (12 input cycles). The
+specification's bandwidth rows are the model's, which is not built yet.
+
+### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
+
+| Corner | Quadrature gain | Quadrature offset SEL=2 / SEL=3 / mean | Duty gain | Duty offset | Settle | Detector current |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 7.89 mV/ps | +4.12 / -3.78 / 0.17 ps | 4.42 mV/ps | 0.70 ps | 7.9 ns | 15.1 uA |
+| ss_0.665V_100C | 6.61 mV/ps | +4.60 / -3.98 / 0.31 ps | 3.53 mV/ps | 1.22 ps | 9.2 ns | 11.5 uA |
+
+DET followed the sign of OUTP - OUTN at -3 and +3 ps at both corners (the comparator draws 2.0 uA
+at 500 MHz, tt). The ff corner of this bench was not run yet.
