@@ -133,3 +133,29 @@ specification's bandwidth rows are the model's, which is not built yet.
 
 DET followed the sign of OUTP - OUTN at -3 and +3 ps at both corners (the comparator draws 2.0 uA
 at 500 MHz, tt). The ff corner of this bench was not run yet.
+
+### Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF plus 1 fF for the detector)
+
+Two CMOS inverters (slvt, 2/2 then 10 N / 12 P fins), non-inverting. With a kit-inverter input
+edge (first row of each corner) and with an edge of about 41 ps (20 to 80 %, `_slow`, near a
+delay cell's):
+
+| Corner | Rise / fall | Delay | Duty in to out | Input load | Power | Delay, slow edge |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 11.87 / 11.85 ps | 21.88 ps | 49.07 to 49.75 % | 0.247 fF | 23.2 uW | 25.19 ps |
+| ss_0.665V_100C | 17.07 / 16.14 ps | 29.41 ps | 48.33 to 49.03 % | 0.212 fF | 20.9 uW | 34.10 ps |
+| ff_0.735V_0C | 9.01 / 9.30 ps | 17.33 ps | 49.44 to 50.05 % | 0.292 fF | 26.4 uW | 19.74 ps |
+
+The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); the duty correction
+trims it.
+
+### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
+
+Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; CKO rises on every eighth rising
+edge of CK (T0P).
+
+| Corner | Ratio at 1.5 / 2 / 4 / 5 GHz | Duty at 4 GHz | Current at 2 / 4 GHz | CKO rise / fall | Starts from all 8 states |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | 8 / 8 / 8 / 8 | 49.83 % | 3.85 / 7.68 uA | 12.0 / 9.9 ps | yes |
+| ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
+| ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
