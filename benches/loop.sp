@@ -21,7 +21,9 @@
 
 * ---- parameters
 .param fin=4g tedge=15p rsrc=50
-.param band=3 icp=4
+* band: the band that locks 4 GHz at tt (benches/line.sp); benches/loop.py sets the band of the
+* run's corner (its table BAND). icp: the pump's design code (kniq_cp's loop design: 42 MHz).
+.param band=3 icp=6
 .param vctrl0=0
 .param t_ramp=100p t_rst=1n t_clk=2n t_stop=22n
 .param tstep=1p tmax=2p

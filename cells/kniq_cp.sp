@@ -78,15 +78,20 @@
 *     a < 1 (margin: a may grow twelvefold); even with one more cycle of latency,
 *     e[n+1] = e[n] - a e[n-1], it stays stable up to a = 1. The sampling costs about a / 2 rad
 *     (2.4 degrees) of phase margin, leaving about 88 degrees.
-*   Code to use: ICP[3:0] = 8 (1000) in band 3 at 4 GHz at tt; in benches/loop.sp (band 3, 4 GHz)
-*     that is the parameter icp=8.
+*   Code to use: ICP[3:0] = 6 (0110), 56.5 uA: a = 0.065, 42 MHz, time constant 3.8 ns; in
+*     benches/loop.sp (band 3, 4 GHz) the parameter icp=6. Code 8 (53 MHz by the calculation above)
+*     was run first: the closed loop (benches/loop.sp, tt) undershot by 4.0 ps after a 28 ps start
+*     (14 %) and took some 8 ns to come back, a second, slower pole that this first-order
+*     calculation leaves out; code 6 undershot by 2.6 ps after a 33 ps start (8 %). Design note
+*     "Closed loop: a second pole makes the lock ring".
 *   At tt, 0 C and 100 C (benches/line.sp, band 3, chord through 125 ps: -210 and -141 ps/V, lock
-*     near 0.369 and 0.363 V; C and Icp at 25 C) code 8 gives about 55 and 37 MHz.
+*     near 0.369 and 0.363 V; C and Icp at 25 C) code 8 gives about 55 and 37 MHz (code 6: 7/9 of
+*     these, 43 and 29 MHz).
 *   The same code at the other corners, rough (benches/line.sp gives kdl there from the two window
 *     ends only, a chord; lock VCTRL linear between them): ss_0.665V_100C at 100 C, band 1, lock near
-*     0.386 V, chord -148 ps/V, C = 141 fF, Icp = 56.0 uA, Kpfd = 1.037: a = 0.061, 39 MHz;
+*     0.386 V, chord -148 ps/V, C = 141 fF, Icp = 56.0 uA, Kpfd = 1.037: a = 0.061, 39 MHz (code 6: 30 MHz);
 *     ff_0.735V_0C at 0 C, band 5, lock near 0.359 V, chord -168 ps/V, C = 247 fF, Icp = 98.7 uA,
-*     Kpfd = 1.044: a = 0.070, 45 MHz. The pump-current table of the logic is the place to hold
+*     Kpfd = 1.044: a = 0.070, 45 MHz (code 6: 35 MHz). The pump-current table of the logic is the place to hold
 *     the bandwidth across bands and rates; the model takes these parameters from the benches.
 .subckt kniq_cp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS
 * code and preset complements (kit inverters)
