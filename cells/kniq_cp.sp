@@ -33,8 +33,11 @@
 *   Steering gates: lvt 24 fins NMOS + 24 fins PMOS each. With 12 fins the highest code's window
 *     ended at 0.412 V at ss; 24 fins keep the gate's drop small at 128 uA (benches/pump.sp).
 *   Replica: sources and sinks of 2 units with 2-fin always-on gates (one code step, its gate drop
-*     about that of the steering gates at the lock code); rep capacitor nmos_slvt l=200n nfin=160
-*     (about 55 fF), the matching loop's dominant pole.
+*     about that of the steering gates at the lock code); rep capacitor nmos_slvt l=200n nfin=40
+*     (about 14 fF), the matching loop's dominant pole. With 160 fins (about 55 fF) the matching
+*     loop was slow enough to be a second pole of the DLL: the closed loop undershot and crept back
+*     over some 8 ns (design note "Closed loop: a second pole makes the lock ring"); with 40 fins
+*     it settled without undershoot (benches/loop.sp, tt, ICP code 6).
 *   Matching amplifier: tail pmos_lvt l=40n 2 fins on VBPCP (one unit), pair pmos_slvt 4 fins each
 *     (PMOS, because the window's low end near 0.15 V is where the sources and sinks mismatch
 *     most and where an NMOS pair would have no headroom), mirrors nmos_lvt l=40n 2 fins; vpg diode
@@ -82,8 +85,9 @@
 *     benches/loop.sp (band 3, 4 GHz) the parameter icp=6. Code 8 (53 MHz by the calculation above)
 *     was run first: the closed loop (benches/loop.sp, tt) undershot by 4.0 ps after a 28 ps start
 *     (14 %) and took some 8 ns to come back, a second, slower pole that this first-order
-*     calculation leaves out; code 6 undershot by 2.6 ps after a 33 ps start (8 %). Design note
-*     "Closed loop: a second pole makes the lock ring".
+*     calculation leaves out; code 6 undershot by 2.6 ps after a 33 ps start (8 %). The pole was
+*     the replica's matching loop: with its capacitor cut from 160 to 40 fins, code 6 settled
+*     without undershoot. Design note "Closed loop: a second pole makes the lock ring".
 *   At tt, 0 C and 100 C (benches/line.sp, band 3, chord through 125 ps: -210 and -141 ps/V, lock
 *     near 0.369 and 0.363 V; C and Icp at 25 C) code 8 gives about 55 and 37 MHz (code 6: 7/9 of
 *     these, 43 and 29 MHz).
@@ -152,7 +156,7 @@ Nrep_tp rep_src VSS rep VDD pmos_lvt l=20n nfin=2
 Nrep_kn rep VDD rep_snk VSS nmos_lvt l=20n nfin=2
 Nrep_kp rep VSS rep_snk VDD pmos_lvt l=20n nfin=2
 Nrep_snk rep_snk VBNCP VSS VSS nmos_lvt l=40n nfin=4
-Nrep_cap VSS rep VSS VSS nmos_slvt l=200n nfin=160
+Nrep_cap VSS rep VSS VSS nmos_slvt l=200n nfin=40
 * matching amplifier: PMOS pair compares rep with VCTRL; the rep side, mirrored, adds to the vpg diode current
 Nma_tail ma_tail VBPCP VDD VDD pmos_lvt l=40n nfin=2
 Nma_r ma_mir rep ma_tail VDD pmos_slvt l=20n nfin=4

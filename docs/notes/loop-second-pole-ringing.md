@@ -6,13 +6,13 @@ tt_0.70V_25C (benches/loop.sp, band 3) did not settle as a first-order loop: fro
 28.4 ps it undershot to -4.0 ps at about 7.5 ns and crept back to +1.3 ps over the next 8 ns.
 Code 4 (the first runs, before the loop design) undershot by about 1.1 ps after a 39 ps start.
 
-**Cause.** A second pole near the loop's bandwidth that the sampled first-order model leaves out.
-Candidates, not yet separated: the pump's replica matching loop (its 55 fF replica capacitor is
-its dominant pole; while VCTRL moves fast the replica lags, and up and down currents differ for a
-while) and the bias's path from VCTRL to VBN/VBP (the diode nodes drive the gates of all five
-cells).
+**Cause.** A second pole near the loop's bandwidth that the sampled first-order model leaves out:
+the pump's replica matching loop. Its 55 fF replica capacitor (nmos_slvt l=200n nfin=160) was its
+dominant pole; while VCTRL moved fast the replica lagged, and the up and down currents differed
+for some nanoseconds. With ICP code 6 the loop still undershot by 2.6 ps after a 33 ps start (8 %).
+A run with the pump as its behavioural stand-in (ideal, equal currents) showed no undershoot.
 
-**Fix (first cut).** ICP code 6 (42 MHz by the same calculation, still inside the 40 to 60 MHz of
-the design target): the undershoot fell to 2.6 ps after a 33 ps start (8 %). Separating and moving
-the second pole (a faster matching loop, or a bias node with more current) is left for the
-corner work; the phase-domain model must include it to agree with the transistors.
+**Fix.** The replica capacitor went to 40 fins (about 14 fF). With ICP code 6 (42 MHz by the
+first-order calculation) the loop at tt then settled from 52 ps without undershoot, and the
+phase error stayed within 0.25 ps over the last 20 cycles (scratch copy of the project with the
+DAC's bias filters at 10 fF, same deck).
