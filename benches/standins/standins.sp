@@ -7,9 +7,9 @@
 * kniq_cp_bhv: ideal up/down currents of icp_bhv, switched by UP and DN at vdd/2 (tanh, 20 mV wide);
 *   PRESET pulls VCTRL to VMID through 1 kohm without loading VMID.
 * kniq_lcap_bhv: an ideal capacitor of clcap_bhv.
-* icp_bhv and clcap_bhv are the transistor blocks' figures at tt (benches/pump.sp: 40 uA at ICP code 4,
+* icp_bhv and clcap_bhv are the transistor blocks' figures at tt (benches/pump.sp: 56.5 uA at ICP code 6,
 * 168.5 fF at VMID), so that each swap changes the circuit and not the loop's design.
-.param icp_bhv=40u clcap_bhv=170f
+.param icp_bhv=56.5u clcap_bhv=170f
 
 .subckt kniq_pfd_bhv REF FB UP UPB DN DNB EARLY VDD VSS
 abr_in [REF FB] [ref_d fb_d] bhv_adc

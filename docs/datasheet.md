@@ -107,7 +107,7 @@ Icp = (1 + code) x I_step, code = ICP[3:0]. Window: the range of VCTRL around VM
 | ss_0.665V_100C | 0.307 V | 0.144 to 0.469 V | 6.2 uA | 56.15 / 55.87 uA | 98.8 uA | 95.9 uA |
 | ff_0.735V_0C | 0.341 V | 0.121 to 0.553 V | 11.0 uA | 98.81 / 98.67 uA | 174.6 uA | 168.4 uA |
 
-PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.26 ns at tt).
+PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.31 ns at tt).
 
 ### Loop capacitor (kniq_lcap; bench pump), capacitance in fF
 
