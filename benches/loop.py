@@ -17,8 +17,8 @@ and, to read the run by:
                            starts, or later where unpaired_start_cycles is not zero)
     unpaired_start_cycles  REF cycles left out at the start because no FB edge came within half a
                            period (the line more than half a period off)
-    settle_ns              from the first measured cycle to when |error| last left 1 ps; not
-                           printed when it never stayed within 1 ps
+    settle_ns              from the first measured cycle to when the error last left a band of
+                           1 ps about the static error; not printed when it never stayed in it
     cycles, vctrl_end_v    REF cycles measured; VCTRL at the end
     sel_changes            changes of the detector's select SEL (the integrators' schedule)
     dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
@@ -47,6 +47,11 @@ DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 WINDOW_CYCLES = 20
 START_CYCLES = 2       # the first measured REF edge comes this many input cycles after t_clk
+# The preset band of each process corner: the band whose 4 GHz point lies inside the pump's window
+# nearest its middle at the corner's temperature (benches/line.sp and the loop design in
+# kniq_cp's header: band 3 at tt 25 C, band 1 at ss 100 C, band 5 at ff 0 C), as the band search
+# would leave it. The deck's own .param band is tt's.
+BAND = {"tt": 3, "ss": 1, "ff": 5}
 SETTLE_BAND_S = 1e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
@@ -135,6 +140,12 @@ def main():
     t_stop = param(deck_text, "t_stop")
     folder.mkdir(parents=True, exist_ok=True)
     parent = standin_parent(standins, folder) if standins else None
+    process = environment("SIGNOFF_PROCESS")
+    if process not in BAND:
+        fail(f"no preset band for process {process}")
+    deck_text, count = re.subn(r"(?m)^\.param band=\d+ ", f".param band={BAND[process]} ", deck_text)
+    if count != 1:
+        fail("benches/loop.sp has no single '.param band=N icp=M' line")
     run = folder / "loop_run.sp"
     run.write_text(f"* KNIQ closed loop at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
                    f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
@@ -172,8 +183,9 @@ def main():
         code_b = sign_magnitude_codes([at_ref(b) for b in bits_b], vdd)
         sel = 2 * (at_ref(sel1) > vdd / 2) + (at_ref(sel0) > vdd / 2)
         try:
-            settled = settle_time(times, err, SETTLE_BAND_S)
-            settle_text = f"{(settled - t_start) * 1e9:.4f}"
+            # settled: within 1 ps of the static error (the mean over the last 20 cycles)
+            settled = settle_time(times, err - mean, SETTLE_BAND_S)
+            settle_text = f"{(settled - times[0]) * 1e9:.4f}"
         except MeasureError:
             settled, settle_text = None, None
     except MeasureError as error:
@@ -185,7 +197,7 @@ def main():
             trace.write(f"{when:.6e} {e:.6e} {float(vctrl[min(len(t) - 1, t.searchsorted(when))]):.6f}\n")
 
     if settled is None or settled > t_from:
-        print(f"loop bench: note: the phase error had not stayed within {SETTLE_BAND_S * 1e12:g} ps "
+        print(f"loop bench: note: the phase error had not stayed within {SETTLE_BAND_S * 1e12:g} ps of its mean "
               f"before the last {WINDOW_CYCLES} cycles", file=sys.stderr)
     print(f"cycles = {len(err)}")
     print(f"unpaired_start_cycles = {unpaired}")

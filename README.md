@@ -36,7 +36,42 @@ The ports of every block and the contract between them are in `docs/datasheet.md
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first closed loop, all from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
+estimated wire loads), 4 GHz input, band 3 at tt (1 at ss, 5 at ff), ICP code 6, 8 fF on each
+phase, the correction integrators (rtl/kniq_integ.sv) acting through d_cosim. Each was made by
+`tclsh scripts/deck.tcl loop CORNER 1` (what `make sim` calls; benches/loop.py) in a scratch copy
+of the project whose netlists and benches equal the committed ones line for line, comments aside;
+`signoff run` makes them again in CI, and its report (build/signoff/kniq/report.json) holds the
+figures of that run.
+
+| Row of the specification | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Status |
+|---|---|---|---|---|---|
+| lock_typical_error (loop.lock_error_ps) | <= 10 ps | 3.10 ps | | | met |
+| lock_typical_wander (loop.lock_wander_ps) | <= 2 ps | 0.24 ps | | | met |
+| lock_error (every corner) | <= 10 ps | 3.10 ps | 5.65 ps | 1.38 ps | met |
+| lock_wander (every corner) | <= 2 ps | 0.24 ps | 1.47 ps | 0.10 ps | met |
+| static_phase_error (reported) | | +2.98 ps | +4.76 ps | +1.32 ps | reported |
+| power (loop.power_mw, tt) | <= 4 mW | 0.396 mW | | | met |
+
+Start of each run: 52.2 ps (tt), 60.9 ps (ss), 20.2 ps (ff) of phase error at the first measured
+cycle; within 1 ps of the static error 11.5 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later.
+The lock transient at tt is in `docs/plots/lock_transient_tt.png`.
+
+Range rows (bench line, transistors, both ends of the pump's window that the bench finds; runs of
+`signoff sim signoff/kniq.toml line` at each corner, 0 and 100 C):
+
+| Row | Limit | Worst over corners and temperatures | Status |
+|---|---|---|---|
+| range_low (line.f_low_ghz) | <= 2.0 GHz | 1.68 GHz (ff, 100 C) | met |
+| range_high (line.f_high_ghz) | >= 4.0 GHz | 5.55 GHz (ss, 100 C) | met |
+| band_overlap (line.overlap_min_pct) | >= 10 % | 38.0 % (ss, 100 C) | met |
+
+Not built yet, and listed in `signoff/pending`: the quadrature and duty benches with mismatch, the
+deterministic-jitter bench, the phase-domain model (bandwidth, random jitter, cold start, its
+agreement with the transistors), the rest of the logic (sequencer, band search, lock detection,
+registers), the OpenROAD flow, the faults, and the run with doubled wire loads. The tuning curves
+of every band at tt are in `docs/plots/tuning_curves_tt.png`; the figures of every block are in
+`docs/datasheet.md`.
 
 ## Sign-off
 
@@ -61,7 +96,7 @@ configuration in `signoff/` and prints `signoff/pending`.
 While designing:
 
     make sim BENCH=line CORNER=tt_0.70V_25C      # one bench at one corner; decks written by Tcl
-    make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop (about MINUTES_LOOP minutes)
+    make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop (about 7 minutes on one core)
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
 

@@ -159,3 +159,16 @@ edge of CK (T0P).
 | tt_0.70V_25C | 8 / 8 / 8 / 8 | 49.83 % | 3.85 / 7.68 uA | 12.0 / 9.9 ps | yes |
 | ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
 | ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
+
+### Correction DAC (kniq_dac; bench dac, on a line tap in band 3 at VCTRL = 0.325 V)
+
+38 devices: a shared sign switch, one current device a bit (binary by fin count, nmos_rvt l=60n /
+pmos_sram l=50n), a bit switch in series, a dummy a bit that keeps the joined nets on OUT the
+same for every code, and a 100 kohm / 10 fF filter on each bias line. At tt_0.70V_25C (run with
+100 fF filters, before they went to 10 fF): a step of 0.33 ps of PH0's edge a code (0.26 % of
+duty), a range of +6.5 / -8.0 ps at code +-31, monotonic over all codes, 0.27 uA a code, 3.1 uW
+at full code, 1 nW at code 0. The bench runs again in CI at every corner.
+
+### Closed loop (kniq_ana; bench loop)
+
+See the README's table. At tt the whole IP draws 0.396 mW at 4 GHz with 8 fF on each phase.
