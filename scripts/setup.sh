@@ -11,7 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
-python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 for tool in ngspice iverilog vvp signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; this machine cannot run KNIQ's benches" >&2; exit 1; }
 done
