@@ -47,10 +47,11 @@ DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 WINDOW_CYCLES = 20
 START_CYCLES = 2       # the first measured REF edge comes this many input cycles after t_clk
-# The preset band of each process corner: the band whose 4 GHz point lies inside the pump's window
-# nearest its middle at the corner's temperature (benches/line.sp and the loop design in
-# kniq_cp's header: band 3 at tt 25 C, band 1 at ss 100 C, band 5 at ff 0 C), as the band search
-# would leave it. The deck's own .param band is tt's.
+# The preset band of each process corner, as the loop design in kniq_cp's header takes it: the band
+# whose 4 GHz point lies inside the pump's window near VMID at the corner's temperature (from the
+# line bench's tuning data: band 3 at tt 25 C, 125 ps at 0.357 V; band 1 at ss 100 C; band 5 at
+# ff 0 C). The line bench's own band_4g figure picks band 2 at tt 25 C (125 ps at 0.281 V). The
+# deck's own .param band is tt's.
 BAND = {"tt": 3, "ss": 1, "ff": 5}
 SETTLE_BAND_S = 1e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"

@@ -164,10 +164,11 @@ edge of CK (T0P).
 
 38 devices: a shared sign switch, one current device a bit (binary by fin count, nmos_rvt l=60n /
 pmos_sram l=50n), a bit switch in series, a dummy a bit that keeps the joined nets on OUT the
-same for every code, and a 100 kohm / 10 fF filter on each bias line. At tt_0.70V_25C (run with
-100 fF filters, before they went to 10 fF): a step of 0.33 ps of PH0's edge a code (0.26 % of
-duty), a range of +6.5 / -8.0 ps at code +-31, monotonic over all codes, 0.27 uA a code, 3.1 uW
-at full code, 1 nW at code 0. The bench runs again in CI at every corner.
+same for every code, and a 100 kohm / 10 fF filter on each bias line. At tt_0.70V_25C: a step
+of 0.33 ps of PH0's edge a code (0.26 % of duty), a range of +7.7 / -9.2 ps at code +-31,
+monotonic over all codes, 0.27 uA a code, 3.5 uW at full code, 1 nW at code 0, 2.6 mV of ripple
+on the shared bias at full code (with the earlier 100 fF filters: 0.84 mV). The bench runs
+again in CI at every corner.
 
 ### Closed loop (kniq_ana; bench loop)
 

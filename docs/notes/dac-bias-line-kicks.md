@@ -14,9 +14,9 @@ every half period, and a bit switching on or off does the same once. Each time t
 under the gate changes; at l=400n that charge is large (about 1 fC for 31 fins), and the shared
 bias node, a 4 uA diode with all the DACs' gates on it, has about 10 kohm and 150 fF (1.5 ns).
 
-**Fix.** Short, high-Vt current devices (nmos_rvt l=60n, pmos_sram l=50n: the same 0.26 uA a fin
-at tt): at a fixed current the channel charge falls with the square of the length, and a code
-change then settled within one period. The kicks from the tap's own swing remained (18 to 35 mV
+**Fix.** Short, high-Vt current devices (first nmos_rvt l=60n and pmos_sram l=50n, the same
+0.26 uA a fin at tt; now l=66n and l=42n, see the cell's header): at a fixed current the channel
+charge falls with the square of the length, and a code change then settled within one period. The kicks from the tap's own swing remained (18 to 35 mV
 peak-to-peak on an unfiltered shared line at full code), so each DAC now takes its gate biases
 through its own RC low-pass (100 kohm, 100 fF to the rail, both scaled with the corner): the
 shared lines kept below 1 mV peak-to-peak at every code in the same run.

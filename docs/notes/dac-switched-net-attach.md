@@ -17,4 +17,10 @@ that are on (four legs at 15, one at 16), not the code.
 passes current with the tap up to about 0.55 V), so both buses join the tap over the same part of
 the swing: the sign flip at zero now moves the edges by 0.2 ps or less. Each bit has a dummy nmos,
 gated by the bit's complement, that joins a net of the same kind to the tap while the bit is off,
-so the number of joined nets stays five whatever the code; the move then rises at every step.
+so the number of joined nets stays five whatever the code; the move then rises at every step
+(benches/dac.sp, all three corners).
+
+**Still open.** A single edge still steps back at the MSB carry: at tt the rising edge at +16 is
+0.33 ps later than at +15, and the falling edge at -16 0.85 ps later than at -15. Each leg's net
+still adds a small fixed share to its edge on top of its weighted current (about 0.1 ps rising,
+0.3 ps falling a leg), and the carry from 15 to 16 swaps four legs for one.
