@@ -51,12 +51,8 @@ def edges(t, v, level, direction="rise", name="signal"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def phase_errors(ref_edges, fb_edges, period):
-    """Per REF cycle, FB's edge minus REF's edge (s), the FB edge taken nearest to each REF edge.
-
-    Returns (times of the REF edges, errors). A REF edge with no FB edge within half a period is
-    an error of measurement: the loop is not near lock there, and no error can be given.
-    """
+def _nearest_errors(ref_edges, fb_edges, period):
+    """REF edges and, for each, the FB edge nearest to it minus the REF edge (s)."""
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
     if period <= 0:
@@ -67,7 +63,16 @@ def phase_errors(ref_edges, fb_edges, period):
     before = fb[np.clip(pos - 1, 0, fb.size - 1)]
     after = fb[np.clip(pos, 0, fb.size - 1)]
     nearest = np.where(np.abs(after - ref) < np.abs(before - ref), after, before)
-    err = nearest - ref
+    return ref, nearest - ref
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Per REF cycle, FB's edge minus REF's edge (s), the FB edge taken nearest to each REF edge.
+
+    Returns (times of the REF edges, errors). A REF edge with no FB edge within half a period is
+    an error of measurement: the loop is not near lock there, and no error can be given.
+    """
+    ref, err = _nearest_errors(ref_edges, fb_edges, period)
     keep = np.abs(err) < period / 2
     if not np.all(keep):
         bad = ref[~keep]
@@ -83,17 +88,8 @@ def first_paired(ref_edges, fb_edges, period):
     out. Raises MeasureError when the last REF edge itself has no FB edge within half a period
     (the loop did not come near lock) or when there is no edge at all.
     """
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
-    if period <= 0:
-        raise MeasureError("period must be positive")
-    if ref.size == 0 or fb.size == 0:
-        raise MeasureError("no REF or no FB edge")
-    pos = np.searchsorted(fb, ref)
-    before = fb[np.clip(pos - 1, 0, fb.size - 1)]
-    after = fb[np.clip(pos, 0, fb.size - 1)]
-    distance = np.minimum(np.abs(after - ref), np.abs(before - ref))
-    unpaired = np.flatnonzero(distance >= period / 2)
+    ref, err = _nearest_errors(ref_edges, fb_edges, period)
+    unpaired = np.flatnonzero(np.abs(err) >= period / 2)
     if unpaired.size == 0:
         return 0
     if unpaired[-1] == ref.size - 1:
