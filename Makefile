@@ -4,6 +4,7 @@
 #   make signoff                     set up, build the RTL, run the whole sign-off (the main job)
 #   make sim BENCH=line CORNER=tt_0.70V_25C [WIRE=2]   one bench at one corner, decks written by Tcl
 #   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
+#   make benches                     every block bench at every corner (decks by Tcl; not part of CI)
 #   make plots                       the plots of docs/plots from fresh runs at tt
 PYTHON ?= python3
 BENCH  ?= line
@@ -11,7 +12,7 @@ CORNER ?= tt_0.70V_25C
 WIRE   ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup rtl test sim signoff wire2x plots
+.PHONY: setup rtl test sim signoff wire2x benches plots
 
 setup:
 	bash scripts/setup.sh
@@ -30,6 +31,13 @@ signoff: setup rtl
 
 wire2x: setup rtl
 	signoff run signoff/kniq.toml -D wire=2 --out build/signoff/kniq-wire2
+
+# signoff run skips the benches that no row uses: this target runs them, one deck a corner.
+BLOCK_BENCHES = pfd pump div buf dac det cosim_integ
+CORNERS = tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C
+benches: rtl
+	@status=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
+	  tclsh scripts/deck.tcl $$b $$c $(WIRE) || status=1; done; done; exit $$status
 
 plots: rtl
 	tclsh scripts/deck.tcl loop tt_0.70V_25C

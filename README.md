@@ -97,6 +97,7 @@ While designing:
 
     make sim BENCH=line CORNER=tt_0.70V_25C      # one bench at one corner; decks written by Tcl
     make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop (about 7 minutes on one core)
+    make benches                                  # every block bench at every corner (not in CI)
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
 

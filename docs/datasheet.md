@@ -65,8 +65,10 @@ These are the conventions every block and bench keeps.
 ## Figures by block
 
 Every figure below comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
-estimated wire loads), from the named bench at the named corner. The sign-off run re-measures
-them; `build/signoff/kniq/` holds its report.
+estimated wire loads), from the named bench at the named corner, run with `signoff sim
+signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs only the benches that
+a row of the specification uses (line and loop); the block benches (pfd, pump, div, buf, dac, det,
+cosim_integ) run with `make benches`, every bench at every corner.
 
 ### Line (kniq_line: receiver, five delay cells, band switches; bench line)
 
@@ -167,8 +169,8 @@ pmos_sram l=50n), a bit switch in series, a dummy a bit that keeps the joined ne
 same for every code, and a 100 kohm / 10 fF filter on each bias line. At tt_0.70V_25C: a step
 of 0.33 ps of PH0's edge a code (0.26 % of duty), a range of +7.7 / -9.2 ps at code +-31,
 monotonic over all codes, 0.27 uA a code, 3.5 uW at full code, 1 nW at code 0, 2.6 mV of ripple
-on the shared bias at full code (with the earlier 100 fF filters: 0.84 mV). The bench runs
-again in CI at every corner.
+on the shared bias at full code (with the earlier 100 fF filters: 0.84 mV). Only the tt corner
+of this bench was run on the final DAC.
 
 ### Closed loop (kniq_ana; bench loop)
 
