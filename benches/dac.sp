@@ -47,7 +47,8 @@
 *   ifs_src_ua, ifs_snk_ua   DC current at +31 and -31
 *   ileak_code0_na   DC current at the two zero codes, the larger
 *   zero_sign_ps     largest edge shift at +0 (the sign switch flipped, no magnitude)
-*   repeat_ps        largest difference between the code-0 segments: the line's own drift
+*   repeat_ps        largest difference between the code-0 segments (the line and the shared bias
+*                    settle over the run); the shifts are corrected for it
 *   power_uw         supply power that the DAC adds at +31 or -31 (its own supply and the line's
 *                    extra), the larger; power_zero_uw: its own supply at code 0
 *   bias_shift_mv    largest change of mean VBNCP or VBPCP over the segments
@@ -228,9 +229,9 @@ Cl2n ph2n 0 {cload}
 .endif
 
 * ---- measures: all in the control section (vdd/2 crossings and window means of the vectors)
-* rshunt (1 Tohm from every node to ground, under 1 pA) lets every code's operating point converge
-* at ff_0.735V_0C, where the off keepers leave the dummy nets with only fA of leakage
-.option method=trap rshunt=1e12
+* rshunt (10 Gohm from every node to ground, under 0.1 nA) lets every code's operating point
+* converge at ff_0.735V_0C (with 1 Tohm, one code still failed there)
+.option method=trap rshunt=1e10
 
 * ---- control
 .control

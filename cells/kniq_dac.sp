@@ -3,47 +3,72 @@
 * What it does: adds a small current to the tap OUT while the line drives it. S = 1 sources
 * current into OUT (the tap's rising edges come earlier and its falling edges later: the phase's
 * high time grows); S = 0 sinks it (the reverse). D4..D0 is the magnitude, D4 the MSB; a zero
-* magnitude connects no current device to OUT, whatever S.
+* magnitude joins no current device to OUT, whatever S.
 *
 * Topology (44 transistors: 32 devices and 6 kit inverters of 2):
 *   complements: kit inverters INVxp33 make sb (for the sink sign switch) and d0b..d4b (for the
 *     dummies).
 *   bias filters: VBNCP -> 100k -> gn (10 fF to VSS) and VBPCP -> 100k -> gp (10 fF to VDD)
 *     feed the current devices' gates.
-*   sign switch, shared: nmos OUT-snk_bus (gate sb, on for S = 0), nmos OUT-src_bus (gate S, on
-*     for S = 1).
-*   bit k, both sides: a bit switch nmos (gate Dk) from the side's bus to its leg node, in series
+*   sign switch, shared: nmos OUT-snk_bus (gate sb, on for S = 0) and nmos OUT-src_bus (gate S,
+*     on for S = 1).
+*   bit k, both sides: a bit switch nmos (gate Dk) from the side's bus to its leg net, in series
 *     with one current device: nmos_rvt on gn to VSS (sink leg), pmos_sram on gp from VDD (source
 *     leg). The current devices' sources stay on the rails.
-*   dummy k: nmos (gate dkb) from OUT to a node dumK, with a keeper nmos_rvt (gate and source at
+*   dummy k: nmos (gate dkb) from OUT to a net dumK, with a keeper nmos_rvt (gate and source on
 *     VSS) that gives dumK its DC level.
 *
-* Why it is built so (each point a failure met on the line's taps, see docs/notes/dac-*.md):
+* Why it is built so (each point a failure met on the line's taps; docs/notes/dac-*.md):
 *   - The taps are weak nodes (edges of about 60 ps): a net of 0.15 fF of wire that a switch joins
-*     to OUT moves an edge by about 1 ps, four LSBs. So every switched net is balanced: the sign
-*     switches are both nmos, so that the sink bus (S = 0) and the source bus (S = 1) join OUT over
-*     the same part of the swing; and each bit's leg, when off, is replaced by its dummy, so that
-*     OUT always carries the same number of joined nets. Without these, flipping S at zero moved
-*     the edges by 1.1 ps and the move fell at the MSB carry (15 to 16).
-*   - The current devices are short and high-Vt (rvt l=60n, sram l=50n) rather than lvt l=400n:
-*     their channel charge, which the swinging leg nodes push into the gates, is far smaller, and
-*     each code change settles within a period.
-*   - The RC filters keep each DAC's own gate kicks (tens of mV at full code on an unfiltered
-*     line) off the shared VBNCP/VBPCP, which also bias the pump and, through kniq_bias, the cells.
+*     to OUT moves an edge by about 1 ps, four LSBs. So every switched net is balanced: both sign
+*     switches are nmos, so that the sink bus (S = 0) and the source bus (S = 1) join OUT over the
+*     same part of the swing; and each bit's leg, when off, is replaced by its dummy, so that OUT
+*     always carries the same number of joined nets. Without these, flipping S at zero moved the
+*     edges by 1.1 ps, and the edge move fell from code 15 to 16.
+*   - The current devices are short and high-Vt rather than lvt l=400n: far less channel charge,
+*     which the swinging leg nets push into the gates, so a code change settles within a period.
+*   - The RC filters keep each DAC's own gate kicks (tens of mV at full code on an unfiltered line)
+*     off the shared VBNCP/VBPCP, which also bias the pump and, through kniq_bias, the cells.
+*   - All switches are on the drain side: switches at the current devices' sources left those
+*     sources floating and kicked the bias lines when the sign changed.
 *
 * Devices:
-*   current devices: nmos_rvt l=60n and pmos_sram l=50n, nfin 1, 2, 4, 8, 16 for bits 0 to 4 (one
-*     device a bit, binary by fin count). On the bias of the contract one fin carries 0.26 uA at
-*     tt (0.27 ss, 0.33 ff; pmos 0.26, 0.29, 0.31): the LSB. The taps move about 1 ps per uA at tt.
-*   switches: nmos_slvt l=20n (the low Vt lets the nmos source current up to about 0.55 V on OUT);
-*     sign nfin 4; bits and dummies nfin 1, 1, 1, 2, 4.
+*   current devices: nmos_rvt l=66n and pmos_sram l=42n, nfin 1, 2, 4, 8 and 17 for bits 0 to 4
+*     (one device a bit, weighted by fin count). On the contract's bias, with the drain at vdd/2,
+*     a fin carries 0.243 / 0.247 / 0.308 uA (nmos) and 0.298 / 0.339 / 0.354 uA (pmos) at
+*     tt / ss / ff. The source side is about 20 % stronger because its current passes nmos
+*     switches, which stop conducting near 0.55 V on OUT, so its move flattens at high codes: with
+*     equal 0.26 uA LSBs the move at +31 was 5.8 ps at tt. Bit 4 has 17 fins, not 16: each leg's
+*     net adds a small fixed share to its edge besides its current, and the carry from 15 to 16
+*     swaps four legs for one; with 16 fins the move from -15 to -16 was 0.02 ps for an LSB of
+*     0.30 ps (benches/dac.sp, tt), with 17 fins 0.30 ps. The DC current's step at that carry is
+*     then two LSBs (dnl_lsb 0.94).
+*   switches: nmos_slvt l=20n (the low Vt lets them pass source current with OUT up to about
+*     0.55 V); sign nfin 4; bits and dummies nfin 1, 1, 1, 2, 4.
 *   keepers: nmos_rvt l=20n nfin=1, off (8 pA at tt, 0.1 nA at ss).
 *   inverters: INVxp33, the smallest kit inverter; each drives one or two gates.
-*   filters: 100k and 10 fF (1 ns): 4 GHz kicks are attenuated about 25 times on the shared line.
-*     With 100 fF (10 ns) the four DACs' filters (400 fF behind 25k in all) held VBNCP near
-*     0.15 V and VBPCP at VDD for tens of ns after power-up, and in the closed loop the line did
-*     not start (design note "DAC: bias filters stall the bias at power-up"); at 10 fF the loop
-*     started and locked (benches/loop.sp, tt).
+*   filters: 100k and 10 fF (1 ns), scaled by r_scale and c_scale: the DAC's 4 GHz kicks reach
+*     the shared lines attenuated about 25 times. With 100 fF (10 ns) the four DACs' filters
+*     (400 fF behind 25k in all) held VBNCP near 0.15 V and VBPCP at VDD for tens of ns after
+*     power-up, and in the closed loop the line did not start (design note "DAC: bias filters
+*     stall the bias at power-up"); at 10 fF the loop started and locked (benches/loop.sp, tt).
+*
+* Figures (benches/dac.sp: the DAC on T2P of the transistor line at 4 GHz, held at its lock point
+* by band and VCTRL, the tap driving kniq_buf and 8 fF; move = half the change of PH2's high time,
+* positive for S = 1; step = the LSB at zero; range = move at +31 / -31; edge shifts in ps,
+* positive = later):
+*   corner          lock point        step   duty/LSB  range           rise +31/-31    fall +31/-31
+*   tt_0.70V_25C    band 3, 0.325 V   0.326  0.26 %    +7.98 /  -9.48  -10.57 / +6.34  +5.39 /-12.62
+*   ss_0.665V_100C  band 1, 0.261 V   0.519  0.42 %   +11.60 / -13.07  -16.19 / +9.31  +7.01 /-16.83
+*   ff_0.735V_0C    band 5, 0.297 V   0.300  0.24 %    +7.62 /  -9.33  -10.09 / +5.95  +5.15 /-12.71
+*   At every corner the DC current (OUT at vdd/2) rises over all 63 codes (LSB 0.277 / 0.298 /
+*   0.339 uA; dnl_lsb 0.94 / 0.96 / 0.93, at the MSB carry) and the move rises over the 15 codes
+*   of the transient (dnl_t_lsb 0.32 / 1.07 / 0.18). The falling edge alone does not: at the MSB
+*   carry it steps back by 0.55 / 0.74 / 0.34 ps from -15 to -16; the rising edge alone rises at
+*   ss and ff and steps back by 0.06 ps at tt. Zero codes: 10.5 / 55 / 6.8 nA; flipping S at zero
+*   moves the edges by 0.08 / 0.26 / 0.05 ps. Shared bias lines: mean moves by up to 0.6 mV with
+*   the code, ripple 2.4 to 3.0 mV. Power added at +-31: 3.6 / 3.1 / 5.0 uW. The same cell on T0P
+*   moves PH0 by +6.76 / -8.24 ps at +-31 (tt).
 *
 .subckt kniq_dac S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS
 * complements of the sign and of the bits (kit inverters)
@@ -91,9 +116,9 @@ Ndum3 OUT d3b dum3 VSS nmos_slvt l=20n nfin=2
 Nkeep3 dum3 VSS VSS VSS nmos_rvt l=20n nfin=1
 * bit 4: weight 16; sink leg, source leg, and the dummy that replaces their attach when D4 = 0
 Nbit_snk4 snk_bus D4 snk4 VSS nmos_slvt l=20n nfin=4
-Ncur_snk4 snk4 gn VSS VSS nmos_rvt l=66n nfin=16
+Ncur_snk4 snk4 gn VSS VSS nmos_rvt l=66n nfin=17
 Nbit_src4 src_bus D4 src4 VSS nmos_slvt l=20n nfin=4
-Ncur_src4 src4 gp VDD VDD pmos_sram l=42n nfin=16
+Ncur_src4 src4 gp VDD VDD pmos_sram l=42n nfin=17
 Ndum4 OUT d4b dum4 VSS nmos_slvt l=20n nfin=4
 Nkeep4 dum4 VSS VSS VSS nmos_rvt l=20n nfin=1
 * wire load on every local net and on the output

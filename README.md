@@ -46,15 +46,15 @@ figures of that run.
 
 | Row of the specification | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Status |
 |---|---|---|---|---|---|
-| lock_typical_error (loop.lock_error_ps) | <= 10 ps | 3.10 ps | | | met |
-| lock_typical_wander (loop.lock_wander_ps) | <= 2 ps | 0.24 ps | | | met |
-| lock_error (every corner) | <= 10 ps | 3.10 ps | 5.65 ps | 1.38 ps | met |
-| lock_wander (every corner) | <= 2 ps | 0.24 ps | 1.47 ps | 0.10 ps | met |
-| static_phase_error (reported) | | +2.98 ps | +4.76 ps | +1.32 ps | reported |
+| lock_typical_error (loop.lock_error_ps) | <= 10 ps | 3.09 ps | | | met |
+| lock_typical_wander (loop.lock_wander_ps) | <= 2 ps | 0.28 ps | | | met |
+| lock_error (every corner) | <= 10 ps | 3.09 ps | 5.65 ps | 1.38 ps | met |
+| lock_wander (every corner) | <= 2 ps | 0.28 ps | 1.47 ps | 0.10 ps | met |
+| static_phase_error (reported) | | +2.97 ps | +4.76 ps | +1.32 ps | reported |
 | power (loop.power_mw, tt) | <= 4 mW | 0.396 mW | | | met |
 
-Start of each run: 52.2 ps (tt), 60.9 ps (ss), 20.2 ps (ff) of phase error at the first measured
-cycle; within 1 ps of the static error 11.5 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later.
+Start of each run: 52.7 ps (tt), 61.1 ps (ss), 20.2 ps (ff) of phase error at the first measured
+cycle; within 1 ps of the static error 11.7 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later.
 The lock transient at tt is in `docs/plots/lock_transient_tt.png`.
 
 Range rows (bench line, transistors, both ends of the pump's window that the bench finds; runs of
@@ -69,7 +69,9 @@ Range rows (bench line, transistors, both ends of the pump's window that the ben
 Not built yet, and listed in `signoff/pending`: the quadrature and duty benches with mismatch, the
 deterministic-jitter bench, the phase-domain model (bandwidth, random jitter, cold start, its
 agreement with the transistors), the rest of the logic (sequencer, band search, lock detection,
-registers), the OpenROAD flow, the faults, and the run with doubled wire loads. The tuning curves
+registers), the OpenROAD flow and the faults. With every wire load doubled (`make wire2x`,
+recorded in `docs/wire2x.md`) the range rows still hold but the loop misses lock at tt and ss
+with the fixed preset bands. The tuning curves
 of every band at tt are in `docs/plots/tuning_curves_tt.png`; the figures of every block are in
 `docs/datasheet.md`.
 

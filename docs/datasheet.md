@@ -162,16 +162,34 @@ edge of CK (T0P).
 | ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
 | ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
 
-### Correction DAC (kniq_dac; bench dac, on a line tap in band 3 at VCTRL = 0.325 V)
+### Correction DAC (kniq_dac; bench dac, on T2P of the transistor line at its 4 GHz lock point)
 
-38 devices: a shared sign switch, one current device a bit (binary by fin count, nmos_rvt l=60n /
-pmos_sram l=50n), a bit switch in series, a dummy a bit that keeps the joined nets on OUT the
-same for every code, and a 100 kohm / 10 fF filter on each bias line. At tt_0.70V_25C: a step
-of 0.33 ps of PH0's edge a code (0.26 % of duty), a range of +7.7 / -9.2 ps at code +-31,
-monotonic over all codes, 0.27 uA a code, 3.5 uW at full code, 1 nW at code 0, 2.6 mV of ripple
-on the shared bias at full code (with the earlier 100 fF filters: 0.84 mV). Only the tt corner
-of this bench was run on the final DAC.
+Sign-magnitude code {S, D4..D0}: S = 1 sources into OUT (rising edges earlier, falling edges
+later, high time grows), S = 0 sinks; a zero magnitude joins no current device, whatever S.
+44 transistors: one current device a bit (nmos_rvt l=66n / pmos_sram l=42n, 1, 2, 4, 8, 17 fins)
+behind an nmos bit switch, a shared nmos sign switch a side, a dummy switch a bit that keeps the
+nets joined to OUT the same for every code, and a 100 kohm / 10 fF filter on each bias input.
+"Move" is half the change of the phase's high time, positive for S = 1.
+
+| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| lock point used | band 3, 0.325 V | band 1, 0.261 V | band 5, 0.297 V |
+| step at zero (edge time) | 0.326 ps | 0.519 ps | 0.300 ps |
+| duty change a code | 0.26 % | 0.42 % | 0.24 % |
+| move at +31 / -31 | +7.98 / -9.48 ps | +11.60 / -13.07 ps | +7.62 / -9.33 ps |
+| monotonic: current and move / rising edge / falling edge | yes / no / no | yes / yes / no | yes / yes / no |
+| DNL, current / move | 0.94 / 0.32 LSB | 0.96 / 1.07 LSB | 0.93 / 0.18 LSB |
+| LSB current; full scale source / sink | 0.277 uA; 9.45 / 7.72 uA | 0.298 uA; 10.66 / 7.84 uA | 0.339 uA; 11.24 / 9.79 uA |
+| current at code 0 | 10.5 nA | 55 nA | 6.8 nA |
+| power added at +-31 | 3.6 uW | 3.1 uW | 5.0 uW |
+| shared bias: shift / ripple at full code | 0.59 / 2.65 mV | 0.53 / 2.43 mV | 0.63 / 3.05 mV |
+
+A single edge is not monotonic at the MSB carry: the falling edge steps back 0.55 / 0.74 /
+0.34 ps from -15 to -16 (tt / ss / ff). The sourcing side is weaker on the falling edge (its nmos
+switches stop near 0.55 V on OUT). Mismatch was not simulated: with one fin an LSB, the DAC is
+likely not monotonic under mismatch.
 
 ### Closed loop (kniq_ana; bench loop)
 
-See the README's table. At tt the whole IP draws 0.396 mW at 4 GHz with 8 fF on each phase.
+See the README's table. At tt the whole IP draws 0.396 mW at 4 GHz with 8 fF on each phase. With every wire load
+doubled, see `docs/wire2x.md`.

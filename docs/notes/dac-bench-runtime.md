@@ -15,7 +15,7 @@ alone, then `alterparam dc_part = 0` and `reset` load the line with two DACs onl
 Segments are three periods, measured in the last one; code 0 is repeated at segments 0, 10 and
 19, and each shift is taken against the code-0 time interpolated between them (the largest
 difference between the code-0 segments, repeat_ps, is 0.08 to 0.36 ps over the corners). A run
-now takes 5 min 45 s at each corner.
+now takes 4 to 6 minutes at each corner.
 
 **A second fault of the lock search.** The search first took T4P's first edge after T0P's first
 edge as its answer. At ss_0.665V_100C the line's latches started in the other state, T4P's first

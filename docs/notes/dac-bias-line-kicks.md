@@ -17,6 +17,14 @@ bias node, a 4 uA diode with all the DACs' gates on it, has about 10 kohm and 15
 **Fix.** Short, high-Vt current devices (first nmos_rvt l=60n and pmos_sram l=50n, the same
 0.26 uA a fin at tt; now l=66n and l=42n, see the cell's header): at a fixed current the channel
 charge falls with the square of the length, and a code change then settled within one period. The kicks from the tap's own swing remained (18 to 35 mV
-peak-to-peak on an unfiltered shared line at full code), so each DAC now takes its gate biases
-through its own RC low-pass (100 kohm, 100 fF to the rail, both scaled with the corner): the
-shared lines kept below 1 mV peak-to-peak at every code in the same run.
+peak-to-peak on an unfiltered shared line at full code), so each DAC takes its gate biases
+through its own RC low-pass, both parts scaled with the corner. With 100 kohm and 100 fF the
+shared lines stayed below 1 mV peak-to-peak at every code, but four such filters stalled the bias
+at power-up (design note "DAC: bias filters stall the bias at power-up"); with 100 kohm and
+10 fF (1 ns) the shared lines carry 2.4 to 3.0 mV peak-to-peak and their mean moves by up to
+0.6 mV with the code (benches/dac.sp, three corners).
+
+**Still open.** Through those 0.6 mV the cells' bias moves too: with the DAC on T2P at -31, PH0
+(on T0P, whose own DAC is at 0) moves by up to 0.4 ps at tt, so the four DACs are not quite
+independent. A larger resistor with the same 10 fF (say 300 kohm) would attenuate the kicks
+three times more without adding start-up charge; it was not run in the closed loop.

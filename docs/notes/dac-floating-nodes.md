@@ -15,7 +15,12 @@ a current device's source that moves couples its whole gate-source capacitance i
 dummy net has a keeper, an off nmos_rvt (gate and source at VSS), which gives it a DC level; its
 leakage is 8 pA at tt and 0.1 nA at ss. A .dc sweep that steps from code to code still lost
 convergence once at ff (code 57), although that code's own operating point converges: the bench
-takes one operating point a code, each from scratch.
+takes one operating point a code, each from scratch. At ff_0.735V_0C, where the off keepers leak
+only fA, single codes still failed now and then (codes 43, 61, 63 in different versions), each
+time with "trouble with node" inside a kit cell of the bench; `.option rshunt=1e12` cured one
+version and not the next, and `rshunt=1e10` (10 Gohm from every node to ground, under 0.1 nA)
+lets all 64 codes converge at ss and ff. A deck that asks for an operating point with DAC codes
+other than 0 may need the same option.
 
 A second operating-point failure came from the bench itself: with kniq_bias enabled by a kit tie
 cell (TIEHIx1), the operating point of code 63 at ff_0.735V_0C failed ("trouble with node" inside

@@ -20,7 +20,11 @@ gated by the bit's complement, that joins a net of the same kind to the tap whil
 so the number of joined nets stays five whatever the code; the move then rises at every step
 (benches/dac.sp, all three corners).
 
-**Still open.** A single edge still steps back at the MSB carry: at tt the rising edge at +16 is
-0.33 ps later than at +15, and the falling edge at -16 0.85 ps later than at -15. Each leg's net
-still adds a small fixed share to its edge on top of its weighted current (about 0.1 ps rising,
-0.3 ps falling a leg), and the carry from 15 to 16 swaps four legs for one.
+**What remained, and the MSB's 17 fins.** Each leg's net still adds a small fixed share to its
+edge on top of its weighted current (about 0.1 ps rising, 0.3 ps falling a leg), and the carry
+from 15 to 16 swaps four legs for one: with 16 fins on bit 4 the move from -15 to -16 was only
+0.02 ps against an LSB of 0.30 ps (tt), and single edges stepped back (the rising edge at +16
+0.36 ps later than at +15, the falling edge at -16 0.86 ps later than at -15). Bit 4 now has 17
+fins on both sides: the move steps by 0.30 to 0.33 ps at that carry, the rising edge by -0.06 ps
+(back, but small), the falling edge still 0.55 ps back (tt); the DC current's step there is two
+LSBs (DNL 0.94). Single edges stay non-monotonic at the MSB carry.

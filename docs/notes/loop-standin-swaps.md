@@ -5,8 +5,10 @@ and the loop capacitor (benches/standins/standins.sp, run by `benches/loop.py --
 then each stand-in was swapped for its transistor block. The stand-ins carry the transistor
 blocks' figures at tt (56.5 uA at ICP code 6, 170 fF). Every other block was transistors
 throughout. Runs at tt_0.70V_25C, 4 GHz, band 3, ICP code 6, from a discharged loop capacitor,
-on the final blocks (pump replica capacitor of 40 fins, DAC bias filters of 10 fF), in scratch
-copies of the project:
+with the pump's replica capacitor at 40 fins and the DAC's bias filters at 10 fF, the DAC at its
+intermediate sizing (current devices l=60n / 50n, 16-fin MSB), in scratch copies of the project.
+The final DAC (l=66n / 42n, 17-fin MSB) gave, all as transistors: start 52.73 ps, lock_error
+3.09 ps, lock_wander 0.28 ps, static error 2.97 ps.
 
 | Stand-ins | start error | lock_error | lock_wander | static error | VCTRL at the end |
 |---|---|---|---|---|---|
