@@ -5,6 +5,11 @@
 * Topology: one NMOS, gate on VCTRL, source, drain and body on VSS (so that VDD ripple does not
 * couple into VCTRL through it). VDD is not used; it is a port for the datasheet's order.
 *
+* Wire load: the block has no local net. Its only net, VCTRL, is an input here; by the contract
+* (docs/datasheet.md) an input's wire load sits at its driver, and kniq_cp puts {c_wire*wire_k} on
+* VCTRL (Cw_vctrl), with kniq_ana's cw_vctrl for the wire between the blocks. A third one here
+* would count the same wire twice.
+*
 * Device: nmos_slvt l=200n nfin=500. slvt so that the channel is inverted over most of the pump's
 * window (its threshold is the lowest of the kit), l=200n for capacitance per fin (long enough for a
 * stack of fins, short enough that the channel's own RC stays well below a 4 GHz cycle).
