@@ -41,11 +41,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
-                          first_paired, settle_time, sign_magnitude_codes, window_stats)
+                          LOCK_WINDOW_CYCLES, first_paired, settle_time, sign_magnitude_codes,
+                          window_stats)
 
 DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
-WINDOW_CYCLES = 20
 START_CYCLES = 2       # the first measured REF edge comes this many input cycles after t_clk
 # The preset band of each process corner, as the loop design in kniq_cp's header takes it: the band
 # whose 4 GHz point lies inside the pump's window near VMID at the corner's temperature (from the
@@ -172,8 +172,8 @@ def main():
         unpaired = first_paired(ref_rise, fb_rise, period)
         ref_rise = ref_rise[unpaired:]
         times, err = phase_errors(ref_rise, fb_rise, period)
-        lock_error, wander, mean = window_stats(err, WINDOW_CYCLES)
-        t_from = times[-WINDOW_CYCLES]
+        lock_error, wander, mean = window_stats(err, LOCK_WINDOW_CYCLES)
+        t_from = times[-LOCK_WINDOW_CYCLES]
         t_to = min(t[-1], times[-1] + period)
         power = average_power(t, -isup, vdd, t_from, t_to)
         # The codes change a little after CKL's edges, which follow REF's: read them at REF's
@@ -199,7 +199,7 @@ def main():
 
     if settled is None or settled > t_from:
         print(f"loop bench: note: the phase error had not stayed within {SETTLE_BAND_S * 1e12:g} ps of its mean "
-              f"before the last {WINDOW_CYCLES} cycles", file=sys.stderr)
+              f"before the last {LOCK_WINDOW_CYCLES} cycles", file=sys.stderr)
     print(f"cycles = {len(err)}")
     print(f"unpaired_start_cycles = {unpaired}")
     print(f"start_error_ps = {err[0] * 1e12:.4f}")

@@ -20,7 +20,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-WINDOW_CYCLES = 20  # the window of the lock figures (benches/loop.py)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+from kniq.measure import LOCK_WINDOW_CYCLES as WINDOW_CYCLES  # noqa: E402
 
 
 def lock_transient(run, out):

@@ -15,6 +15,9 @@ Every function raises MeasureError on input it cannot measure, rather than retur
 
 import numpy as np
 
+# The window of the lock figures: the last this many input cycles of the closed-loop run.
+LOCK_WINDOW_CYCLES = 20
+
 
 class MeasureError(ValueError):
     """A waveform that cannot give the figure asked of it."""
