@@ -38,11 +38,13 @@ The ports of every block and the contract between them are in `docs/datasheet.md
 
 Figures of the first closed loop, all from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
 estimated wire loads), 4 GHz input, band 3 at tt (1 at ss, 5 at ff), ICP code 6, 8 fF on each
-phase, the correction integrators (rtl/kniq_integ.sv) acting through d_cosim. Each was made by
-`tclsh scripts/deck.tcl loop CORNER 1` (what `make sim` calls; benches/loop.py) in a scratch copy
-of the project whose netlists and benches equal the committed ones line for line, comments aside;
-`signoff run` makes them again in CI, and its report (build/signoff/kniq/report.json) holds the
-figures of that run.
+phase, the correction integrators (rtl/kniq_integ.sv) acting through d_cosim. All were made by
+the CI run (`bash .ci/run` on a clean clone beside a copy of the shared folder, `signoff run
+signoff/kniq.toml`, report in build/signoff/kniq/report.json) of commit 3b4f0d9, the last commit
+that changed a device line or a bench deck (later commits changed comments, documents, the CI
+script's set-up and where benches/loop.py takes its window length from);
+`tclsh scripts/deck.tcl loop CORNER 1` (what `make sim` calls) gave the same figures on the same
+netlists.
 
 | Row of the specification | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Status |
 |---|---|---|---|---|---|
@@ -54,11 +56,12 @@ figures of that run.
 | power (loop.power_mw, tt) | <= 4 mW | 0.396 mW | | | met |
 
 Start of each run: 52.7 ps (tt), 61.1 ps (ss), 20.2 ps (ff) of phase error at the first measured
-cycle; within 1 ps of the static error 11.7 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later.
+cycle; within 1 ps of the static error 11.7 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later (the
+deck.tcl runs named above).
 The lock transient at tt is in `docs/plots/lock_transient_tt.png`.
 
-Range rows (bench line, transistors, both ends of the pump's window that the bench finds; runs of
-`signoff sim signoff/kniq.toml line` at each corner, 0 and 100 C):
+Range rows (bench line, transistors, both ends of the pump's window that the bench finds, at each
+corner at 0 and 100 C; the same CI run):
 
 | Row | Limit | Worst over corners and temperatures | Status |
 |---|---|---|---|
