@@ -57,11 +57,10 @@
 *   corner          VMID     window            code 0    code 8 up / down   code 15   supply    preset
 *   tt_0.70V_25C    0.325 V  0.123 to 0.517 V   8.12 uA   72.67 / 72.58 uA  128.4 uA  123.8 uA  3.31 ns
 *   ss_0.665V_100C  0.307 V  0.144 to 0.469 V   6.31 uA   56.15 / 55.87 uA   98.8 uA   95.9 uA  2.81 ns
-*   ff_0.735V_0C    0.341 V  0.121 to 0.553 V  11.03 uA   98.81 / 98.67 uA  174.6 uA  168.4 uA  3.23 ns
-*   Preset times at ss and ff were measured with the earlier 160-fin replica capacitor (tt: 3.26 ns
-*   then, 3.31 ns with 40 fins; the DC figures did not move). Code 15 sets both ends at every
-*   corner; code 8 alone matches over 0.111 to 0.535 V (tt),
-*   0.131 to 0.493 V (ss), 0.108 to 0.570 V (ff). The step I_step = Icp / (1 + code) is 8.07 uA (tt),
+*   ff_0.735V_0C    0.341 V  0.121 to 0.553 V  11.03 uA   98.81 / 98.67 uA  174.6 uA  168.4 uA  3.30 ns
+*   With the earlier 160-fin replica capacitor the preset times were 3.26 / 2.81 / 3.23 ns and
+*   every DC figure was the same. Code 15 sets both ends at every corner; code 8 alone matches
+*   over 0.111 to 0.535 V (tt), 0.131 to 0.493 V (ss), 0.108 to 0.570 V (ff). The step I_step = Icp / (1 + code) is 8.07 uA (tt),
 *   6.2 uA (ss) and 11.0 uA (ff): it follows the bias's resistor reference and r_scale.
 *
 * Loop design (4 GHz, band 3, tt_0.70V_25C), from measured figures:

@@ -72,6 +72,8 @@ cosim_integ) run with `make benches`, every bench at every corner.
 
 ### Line (kniq_line: receiver, five delay cells, band switches; bench line)
 
+Run: the CI run (`signoff run`) of commit 3b4f0d9, transistors.
+
 The bench finds the pump's control-voltage window in its own deck (up and down currents within
 10 %, the narrowest over ICP codes 0, 8 and 15), then measures the delay T0 to T4 of every band at
 both ends of it. f = 1 / (2 x delay).
@@ -100,6 +102,9 @@ REF and FB should both be low at power-up; EARLY is FB sampled on REF's rising e
 
 ### Charge pump (kniq_cp; bench pump)
 
+Runs: `signoff sim signoff/kniq.toml pump --corner ...` at each corner on the committed pump,
+transistors.
+
 Icp = (1 + code) x I_step, code = ICP[3:0]. Window: the range of VCTRL around VMID where
 |Iup - Idn| / max(Iup, Idn) <= 10 %, the narrowest of codes 0, 8 and 15.
 
@@ -109,9 +114,12 @@ Icp = (1 + code) x I_step, code = ICP[3:0]. Window: the range of VCTRL around VM
 | ss_0.665V_100C | 0.307 V | 0.144 to 0.469 V | 6.2 uA | 56.15 / 55.87 uA | 98.8 uA | 95.9 uA |
 | ff_0.735V_0C | 0.341 V | 0.121 to 0.553 V | 11.0 uA | 98.81 / 98.67 uA | 174.6 uA | 168.4 uA |
 
-PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.31 ns at tt).
+PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.31 / 2.81 / 3.30 ns at
+tt / ss / ff).
 
 ### Loop capacitor (kniq_lcap; bench pump), capacitance in fF
+
+Runs: the pump bench's runs above, transistors.
 
 | Corner | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | 0.50 V |
 |---|---|---|---|---|---|---|---|---|
@@ -121,10 +129,13 @@ PRESET high drives VCTRL to VMID (from 0.05 V, within 5 mV in 3.31 ns at tt).
 
 ### Loop design (4 GHz, band 3, tt_0.70V_25C)
 
-From the measured figures above (the calculation is in kniq_cp's header): line gain -200 ps/V at
-0.357 V, C = 179 fF there, PFD gain 1.036, ICP code 8 (72.6 uA). Loop gain a = 0.084 per input
-cycle, bandwidth a x f / (2 pi) = 53 MHz, time constant 3.0 ns (12 input cycles). The
-specification's bandwidth rows are the model's, which is not built yet.
+A calculation (in kniq_cp's header) from the transistor figures above: line gain -200 ps/V at
+0.357 V, C = 179 fF there, PFD gain 1.036. ICP code 6 (56.5 uA), which the loop uses: loop gain
+a = 0.065 per input cycle, bandwidth a x f / (2 pi) = 42 MHz, time constant 3.8 ns. Code 8
+(72.6 uA, a = 0.084, 53 MHz) was tried first and rang in the closed loop through a second pole of
+the pump, since removed (design note "Closed loop: a second pole makes the lock ring"). The
+specification's bandwidth rows are the model's, which is not built yet: no bandwidth here is a
+measured one.
 
 ### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
 
@@ -137,6 +148,8 @@ DET followed the sign of OUTP - OUTN at -3 and +3 ps at both corners (the compar
 at 500 MHz, tt). The ff corner of this bench was not run yet.
 
 ### Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF plus 1 fF for the detector)
+
+Runs: `signoff sim signoff/kniq.toml buf --corner ...` at each corner on the committed circuit, transistors.
 
 Two CMOS inverters (slvt, 2/2 then 10 N / 12 P fins), non-inverting. With a kit-inverter input
 edge (first row of each corner) and with an edge of about 41 ps (20 to 80 %, `_slow`, near a
@@ -153,6 +166,8 @@ trims it.
 
 ### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
 
+Runs: `signoff sim signoff/kniq.toml div --corner ...` at each corner on the committed circuit, transistors.
+
 Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; CKO rises on every eighth rising
 edge of CK (T0P).
 
@@ -163,6 +178,8 @@ edge of CK (T0P).
 | ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
 
 ### Correction DAC (kniq_dac; bench dac, on T2P of the transistor line at its 4 GHz lock point)
+
+Runs: `signoff sim signoff/kniq.toml dac --corner ...` at each corner on the committed DAC, transistors.
 
 Sign-magnitude code {S, D4..D0}: S = 1 sources into OUT (rising edges earlier, falling edges
 later, high time grows), S = 0 sinks; a zero magnitude joins no current device, whatever S.
@@ -191,5 +208,5 @@ likely not monotonic under mismatch.
 
 ### Closed loop (kniq_ana; bench loop)
 
-See the README's table. At tt the whole IP draws 0.396 mW at 4 GHz with 8 fF on each phase. With every wire load
-doubled, see `docs/wire2x.md`.
+Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
+0.396 mW at 4 GHz with 8 fF on each phase. With every wire load doubled, see `docs/wire2x.md`.
