@@ -61,7 +61,8 @@
 *   With the earlier 160-fin replica capacitor the preset times were 3.26 / 2.81 / 3.23 ns and
 *   every DC figure was the same. Code 15 sets both ends at every corner; code 8 alone matches
 *   over 0.111 to 0.535 V (tt), 0.131 to 0.493 V (ss), 0.108 to 0.570 V (ff). The step
-*   I_step = Icp / (1 + code) is 8.07 uA (tt), 6.2 uA (ss) and 11.0 uA (ff): it follows the bias's resistor reference and r_scale.
+*   I_step = Icp / (1 + code) is 8.07 uA (tt), 6.2 uA (ss) and 11.0 uA (ff): it follows the
+*   bias's resistor reference and r_scale.
 *
 * Loop design (4 GHz, band 3, tt_0.70V_25C), from measured figures:
 *   Line gain Kdl: benches/line.sp at tt_0.70V_25C run at 25 C (signoff sim ... --at temp=25),

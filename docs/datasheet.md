@@ -92,6 +92,9 @@ The tuning curves of every band at tt, 25 C are in `docs/plots/tuning_curves_tt.
 
 ### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
 
+Runs: `signoff sim signoff/kniq.toml pfd --corner ...` at each corner on the committed PFD and
+pump, transistors.
+
 | Corner | Gain near zero | Offset (UP wider) | Reset pulse | Dead zone | EARLY |
 |---|---|---|---|---|---|
 | tt_0.70V_25C | 1.036 | 0.90 ps | 40.0 ps | none down to 0.5 ps | correct |
