@@ -142,13 +142,17 @@ measured one.
 
 ### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
 
+Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
+transistors.
+
 | Corner | Quadrature gain | Quadrature offset SEL=2 / SEL=3 / mean | Duty gain | Duty offset | Settle | Detector current |
 |---|---|---|---|---|---|---|
 | tt_0.70V_25C | 7.89 mV/ps | +4.12 / -3.78 / 0.17 ps | 4.42 mV/ps | 0.70 ps | 7.9 ns | 15.1 uA |
 | ss_0.665V_100C | 6.61 mV/ps | +4.60 / -3.98 / 0.31 ps | 3.53 mV/ps | 1.22 ps | 9.2 ns | 11.5 uA |
+| ff_0.735V_0C | 8.84 mV/ps | +3.53 / -3.42 / 0.05 ps | 5.04 mV/ps | 0.47 ps | 6.1 ns | 20.5 uA |
 
-DET followed the sign of OUTP - OUTN at -3 and +3 ps at both corners (the comparator draws 2.0 uA
-at 500 MHz, tt). The ff corner of this bench was not run yet.
+DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the comparator draws 2.0,
+1.8 and 2.3 uA at 500 MHz at tt, ss and ff).
 
 ### Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF plus 1 fF for the detector)
 
