@@ -52,6 +52,8 @@
 *                   15.1 uA; output common mode 0.28 V.
 *   ss_0.665V_100C: gain_q 6.61, offsets +4.60 / -3.98, mean 0.31 ps; gain_d 3.53, offset_d
 *                   1.22 ps; settle 9.2 ns; 11.5 uA; 0.28 V.
+*   ff_0.735V_0C:   gain_q 8.84, offsets +3.53 / -3.42, mean 0.05 ps; gain_d 5.04, offset_d
+*                   0.47 ps; settle 6.1 ns; 20.5 uA; 0.28 V.
 *   Mismatch (scratch run of the bench deck, tt, SEL=0): +14.1 mV (one sigma, 2 fins) on one
 *     bottom device moved the duty output by 2.64 mV, 0.60 ps of high time; about 0.85 ps sigma
 *     for the pair. Other devices' mismatch was not run.
