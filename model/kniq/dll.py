@@ -1,0 +1,356 @@
+"""The phase-domain model of KNIQ's delay-locked loop: block parameters and the sampled loop.
+
+Symbols (as a textbook on sampled charge-pump loops writes them):
+
+    T        input period (s); f_in = 1 / T
+    D        line delay T0 -> T4 (s); lock at D = T / 2
+    e        phase error of one comparison: FB's rising edge minus REF's rising edge at a PFD's
+             inputs (s); e > 0: FB late, the line too slow, UP wider
+    Kpfd     PFD gain: UP width minus DN width per second of phase error (s/s)
+    off      PFD offset: UP width minus DN width at e = 0 (s)
+    Icp      pump current (A), (1 + code) * I_step
+    C        loop capacitance at the lock voltage (F)
+    Kdl      line gain dD/dVCTRL at the lock voltage (s/V, negative: a higher VCTRL is faster)
+    a        loop gain of one comparison, a = Kpfd * Icp * |Kdl| / C (dimensionless)
+    G        open-loop transfer, H = 1 / (1 + G) the closed loop from a disturbance of the line
+             delay to the line delay (a high-pass: the loop removes slow disturbances), E the error
+
+The line locks on both edges (two PFDs, one on the rising edges REF/FB, one on the falling edges
+REF_N/FB_N): each input cycle has two comparisons, half a period apart, each moving VCTRL by
+Icp * (Kpfd * e + off) / C. The sampled loop, one sample a comparison (interval T / 2), is
+
+    D[k+1] = D[k] - a * ((1 - x) * e[k] + x * e[k-1]) + d[k+1] - d[k],   e[k] = D[k] - T/2 + ...
+
+where x (0 to 1) is the share of a correction that reaches the line one comparison late: the edge
+that the next comparison uses is launched into the line at the instant of the present one, and it
+sees the change only where the change reaches the cells (through the bias path) before the edge
+has passed them. Per input cycle the loop gain is about 2 a: e[n+1] = (1 - 2a) e[n] + ...
+With one PFD (pfd_count = 1) the sample is the input cycle and e[n+1] = (1 - a) e[n] + ...
+
+Every figure of BlockParams names the bench that measured it in BlockParams.sources; a parameter
+file (tests/cases/params_<corner>.json) is written by scripts/params.py.
+"""
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+
+N_BANDS = 16
+
+
+class ModelError(ValueError):
+    """Parameters or inputs that the model cannot use."""
+
+
+def _finite(name, value, positive=False):
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: not a number: {value!r}") from None
+    if not math.isfinite(v):
+        raise ModelError(f"{name}: not finite: {value!r}")
+    if positive and v <= 0:
+        raise ModelError(f"{name}: must be positive, got {v}")
+    return v
+
+
+def _table(name, points, min_len=2):
+    """[[x, y], ...] with x strictly increasing, as two float arrays."""
+    try:
+        arr = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: not a table of numbers") from None
+    if arr.ndim != 2 or arr.shape[1] != 2 or arr.shape[0] < min_len:
+        raise ModelError(f"{name}: needs at least {min_len} [x, y] pairs, got shape {arr.shape}")
+    if not np.all(np.isfinite(arr)):
+        raise ModelError(f"{name}: a value is not finite")
+    if np.any(np.diff(arr[:, 0]) <= 0):
+        raise ModelError(f"{name}: x does not increase strictly")
+    return arr[:, 0].copy(), arr[:, 1].copy()
+
+
+def _interp(x, xs, ys):
+    """Piecewise-linear interpolation, extrapolated linearly from the end segments."""
+    x = float(x)
+    if x <= xs[0]:
+        return float(ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]))
+    if x >= xs[-1]:
+        return float(ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]))
+    return float(np.interp(x, xs, ys))
+
+
+@dataclasses.dataclass
+class BlockParams:
+    """The block figures of one corner that the loop model needs. Units are in the names:
+    _s seconds, _v volts, _a amperes, _f farads, _v_per_s volts per second of time error.
+
+    line_delay_s       per band (0..15, a larger code slower), a table [[VCTRL_v, delay_s], ...] of
+                       the line delay T0 -> T4 (both edges averaged), VCTRL increasing (line bench)
+    vwin_lo_v, vwin_hi_v  the pump's control-voltage window, up and down within 10 % (pump bench)
+    vmid_v             VMID, the preset level of VCTRL (pump bench)
+    i_step_a           pump current step: Icp = (1 + code) * i_step_a (pump bench)
+    cap_f              loop capacitance, a table [[VCTRL_v, C_f], ...] (pump bench, kniq_lcap)
+    kpfd               PFD gain, UP minus DN width per phase error (s/s) (PFD bench)
+    pfd_offset_s       UP minus DN width at zero phase error (s) (PFD bench)
+    pfd_count          1: the rising edges only; 2: both edges lock the line (two PFDs)
+    bias_delay_s       time from a VCTRL step to the line's cells (bias path), 0 where unmeasured
+    reset_pulse_s      the PFD's reset pulse: the pump's charge lands about this long after REF
+    dac_move_pos_s, dac_move_neg_s  edge move per DAC code, sourcing (S = 1) and sinking (S = 0):
+                       a code x moves its phase's rising edge x * move earlier and its falling edge
+                       x * move later (the high time grows by 2 x move) (DAC bench, +-31 codes)
+    dac_max_code       largest magnitude of a DAC code (31 for 6-bit sign-magnitude)
+    det_gain_d_v_per_s, det_off_d_s    detector's duty gain and offset (SEL 0, 1) (det bench)
+    det_gain_q_v_per_s, det_off_q2_s, det_off_q3_s  quadrature gain and the trip points of SEL 2
+                       and SEL 3 (det bench)
+    det_tau_s          the detector's two output time constants (integrator, ripple filter)
+    cmp_offset_v       comparator input offset (det bench; 0 where unmeasured)
+    buf_duty_offset    duty the output buffers add (fraction of the period) (buf bench)
+    tap_skew_s         the four spacing errors PH0->PH90, ..., PH270->PH0 at codes 0 (s)
+    vdd_v              supply of the corner
+    """
+    corner: str
+    line_delay_s: list
+    vwin_lo_v: float
+    vwin_hi_v: float
+    vmid_v: float
+    i_step_a: float
+    cap_f: list
+    kpfd: float
+    pfd_offset_s: float
+    pfd_count: int = 2
+    bias_delay_s: float = 0.0
+    reset_pulse_s: float = 40e-12
+    dac_move_pos_s: float = 0.26e-12
+    dac_move_neg_s: float = 0.31e-12
+    dac_max_code: int = 31
+    det_gain_d_v_per_s: float = 4.42e9
+    det_off_d_s: float = 0.70e-12
+    det_gain_q_v_per_s: float = 7.89e9
+    det_off_q2_s: float = 4.12e-12
+    det_off_q3_s: float = -3.78e-12
+    det_tau_s: tuple = (1.7e-9, 1.6e-9)
+    cmp_offset_v: float = 0.0
+    buf_duty_offset: float = 0.0
+    tap_skew_s: tuple = (0.0, 0.0, 0.0, 0.0)
+    vdd_v: float = 0.7
+    sources: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ModelError("corner: a name is needed")
+        if not isinstance(self.line_delay_s, (list, tuple)) or len(self.line_delay_s) != N_BANDS:
+            raise ModelError(f"line_delay_s: one table for each of the {N_BANDS} bands")
+        self._line = [_table(f"line_delay_s[{b}]", t) for b, t in enumerate(self.line_delay_s)]
+        for b, (vs, ds) in enumerate(self._line):
+            if np.any(ds <= 0):
+                raise ModelError(f"line_delay_s[{b}]: a delay is not positive")
+        self._cap = _table("cap_f", self.cap_f)
+        if np.any(self._cap[1] <= 0):
+            raise ModelError("cap_f: a capacitance is not positive")
+        for name in ("vwin_lo_v", "vwin_hi_v", "vmid_v", "pfd_offset_s", "bias_delay_s",
+                     "reset_pulse_s", "det_off_d_s", "det_off_q2_s", "det_off_q3_s", "cmp_offset_v",
+                     "buf_duty_offset"):
+            setattr(self, name, _finite(name, getattr(self, name)))
+        for name in ("i_step_a", "kpfd", "dac_move_pos_s", "dac_move_neg_s", "det_gain_d_v_per_s",
+                     "det_gain_q_v_per_s", "vdd_v"):
+            setattr(self, name, _finite(name, getattr(self, name), positive=True))
+        if not self.vwin_lo_v < self.vmid_v < self.vwin_hi_v:
+            raise ModelError(f"VMID {self.vmid_v} V is not inside the window {self.vwin_lo_v} to {self.vwin_hi_v} V")
+        if self.pfd_count not in (1, 2):
+            raise ModelError(f"pfd_count: 1 or 2, got {self.pfd_count!r}")
+        if not isinstance(self.dac_max_code, int) or self.dac_max_code < 1:
+            raise ModelError(f"dac_max_code: a positive integer, got {self.dac_max_code!r}")
+        self.det_tau_s = tuple(_finite("det_tau_s", t, positive=True) for t in self.det_tau_s)
+        if len(self.tap_skew_s) != 4:
+            raise ModelError("tap_skew_s: four spacing errors")
+        self.tap_skew_s = tuple(_finite("tap_skew_s", t) for t in self.tap_skew_s)
+
+    # ---- the blocks' curves
+    def delay_s(self, band, vctrl_v):
+        """Line delay T0 -> T4 (s) of `band` at VCTRL (V), piecewise linear in the band's table."""
+        vs, ds = self._line[self._band(band)]
+        return max(1e-13, _interp(vctrl_v, vs, ds))
+
+    def kdl_s_per_v(self, band, vctrl_v, dv=10e-3):
+        """Local line gain dD/dVCTRL (s/V) from the points VCTRL +- dv."""
+        return (self.delay_s(band, vctrl_v + dv) - self.delay_s(band, vctrl_v - dv)) / (2 * dv)
+
+    def cap_at_f(self, vctrl_v):
+        """Loop capacitance (F) at VCTRL (V), clamped to the table's ends outside it."""
+        vs, cs = self._cap
+        return float(np.interp(vctrl_v, vs, cs))
+
+    def icp_a(self, code):
+        """Pump current (A) of ICP code 0..15: (1 + code) * I_step."""
+        if not isinstance(code, (int, np.integer)) or not 0 <= code <= 15:
+            raise ModelError(f"ICP code must be an integer 0 to 15, got {code!r}")
+        return (1 + int(code)) * self.i_step_a
+
+    def lock_vctrl_v(self, band, f_in_hz):
+        """VCTRL (V) where the band's delay is half a period, or None when the band cannot reach it
+        inside the pump's window."""
+        half = 0.5 / _finite("f_in_hz", f_in_hz, positive=True)
+        lo, hi = self.vwin_lo_v, self.vwin_hi_v
+        d_lo, d_hi = self.delay_s(band, lo) - half, self.delay_s(band, hi) - half
+        if d_lo * d_hi > 0:
+            return None
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            d_mid = self.delay_s(band, mid) - half
+            if d_mid * d_lo > 0:
+                lo, d_lo = mid, d_mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+    def loop_gain(self, band, icp_code, f_in_hz, vctrl_v=None):
+        """a = Kpfd * Icp * |Kdl| / C of one comparison, at the lock voltage of `band` (or at
+        vctrl_v). Raises ModelError when the band cannot lock f_in."""
+        v = self.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+        if v is None:
+            raise ModelError(f"band {band} cannot lock {f_in_hz / 1e9:.3g} GHz inside the window")
+        return self.kpfd * self.icp_a(icp_code) * abs(self.kdl_s_per_v(band, v)) / self.cap_at_f(v)
+
+    def late_share(self, band, f_in_hz, vctrl_v=None):
+        """x: the share of a correction that reaches the line one comparison late (0 to 1).
+
+        The next comparison's FB edge enters the line at the instant of the present comparison and
+        takes D to cross it; the correction reaches the cells reset_pulse_s + bias_delay_s later.
+        The edge sees the new delay in the part of its flight after that: a share
+        1 - (reset + bias) / D, the rest comes one comparison later."""
+        v = self.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+        d = self.delay_s(band, v if v is not None else self.vmid_v)
+        return min(1.0, max(0.0, (self.reset_pulse_s + self.bias_delay_s) / d))
+
+    def _band(self, band):
+        if not isinstance(band, (int, np.integer)) or not 0 <= band < N_BANDS:
+            raise ModelError(f"band must be an integer 0 to {N_BANDS - 1}, got {band!r}")
+        return int(band)
+
+    # ---- files
+    def to_dict(self):
+        out = {}
+        for f in dataclasses.fields(self):
+            value = getattr(self, f.name)
+            out[f.name] = list(value) if isinstance(value, tuple) else value
+        return out
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ModelError("block parameters: a JSON object is needed")
+        names = {f.name for f in dataclasses.fields(cls)}
+        unknown = set(data) - names - {"generated_by"}
+        if unknown:
+            raise ModelError(f"block parameters: unknown keys {sorted(unknown)}")
+        try:
+            return cls(**{k: v for k, v in data.items() if k in names})
+        except TypeError as error:
+            raise ModelError(f"block parameters: {error}") from None
+
+    @classmethod
+    def load(cls, path):
+        """Read a parameter file (tests/cases/params_<corner>.json)."""
+        try:
+            with open(path) as f:
+                data = json.load(f)
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"{path}: {error}") from None
+        return cls.from_dict(data)
+
+
+class SampledDLL:
+    """The sampled first-order DLL, one sample a comparison.
+
+    a           loop gain of one comparison (Kpfd Icp |Kdl| / C)
+    f_sample_hz comparisons a second: 2 f_in with both edges, f_in with one
+    x           share of a correction that lands one comparison late (0: none)
+
+    With x = 0: e[k+1] = (1 - a) e[k] + d[k+1] - d[k] (d: a disturbance of the line delay),
+    G(z) = a z^-1 / (1 - z^-1), H = E / d = 1 / (1 + G) = (1 - z^-1) / (1 - (1 - a) z^-1).
+    """
+
+    def __init__(self, a, f_sample_hz, x=0.0):
+        self.a = _finite("a", a, positive=True)
+        self.f_sample_hz = _finite("f_sample_hz", f_sample_hz, positive=True)
+        self.x = _finite("x", x)
+        if not 0 <= self.x <= 1:
+            raise ModelError(f"x must lie in 0 to 1, got {x}")
+
+    @classmethod
+    def from_params(cls, params, band, icp_code, f_in_hz):
+        a = params.loop_gain(band, icp_code, f_in_hz)
+        return cls(a, params.pfd_count * f_in_hz, params.late_share(band, f_in_hz))
+
+    def open_loop(self, f_hz):
+        """G(e^{j 2 pi f / fs}) = a ((1 - x) z^-1 + x z^-2) / (1 - z^-1)."""
+        z1 = np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) / self.f_sample_hz)
+        return self.a * ((1 - self.x) * z1 + self.x * z1 * z1) / (1 - z1)
+
+    def closed_loop(self, f_hz):
+        """H = 1 / (1 + G): the line delay's response to a disturbance of the line delay."""
+        return 1.0 / (1.0 + self.open_loop(f_hz))
+
+    def is_stable(self):
+        """True when every pole of H lies inside the unit circle."""
+        # 1 + G = 0: z^2 - z + a ((1 - x) z + x) = 0
+        roots = np.roots([1.0, self.a * (1 - self.x) - 1.0, self.a * self.x])
+        return bool(np.all(np.abs(roots) < 1 - 1e-12))
+
+    def bandwidth_hz(self):
+        """The -3 dB frequency of H: the lowest f where |H| rises to 1 / sqrt(2) (the loop then
+        passes the disturbance with half its power). Found on a fine grid, then by bisection.
+        Raises ModelError for an unstable loop."""
+        if not self.is_stable():
+            raise ModelError(f"a = {self.a:.4g}, x = {self.x:.3g}: the sampled loop is unstable")
+        target = 1 / math.sqrt(2)
+        grid = np.geomspace(self.f_sample_hz * 1e-6, self.f_sample_hz / 2, 4000)
+        mag = np.abs(self.closed_loop(grid))
+        above = np.flatnonzero(mag >= target)
+        if above.size == 0:
+            raise ModelError("|H| never reaches -3 dB below half the sample rate")
+        i = int(above[0])
+        if i == 0:
+            raise ModelError("|H| is above -3 dB at the lowest frequency: no loop")
+        lo, hi = grid[i - 1], grid[i]
+        for _ in range(60):
+            mid = math.sqrt(lo * hi)
+            if abs(self.closed_loop(mid)) >= target:
+                hi = mid
+            else:
+                lo = mid
+        return float(math.sqrt(lo * hi))
+
+    def time_constant_s(self):
+        """Decay time of the error: the sample interval over -ln(1 - a) (x = 0)."""
+        return 1.0 / (self.f_sample_hz * -math.log(abs(1 - self.a)))
+
+    def step_response(self, e0_s, n, e_static_s=0.0, kick=None):
+        """e[k] for k = 0..n-1 from e[0] = e0_s, settling towards e_static_s.
+
+        kick: optional array of disturbances of the line delay added at each sample."""
+        e = np.empty(int(n))
+        prev = e0_s - e_static_s
+        prev2 = prev
+        cur = prev
+        for k in range(int(n)):
+            e[k] = cur + e_static_s
+            nxt = cur - self.a * ((1 - self.x) * cur + self.x * prev2)
+            if kick is not None and k + 1 < len(kick):
+                nxt += kick[k + 1] - kick[k]
+            prev2, cur = cur, nxt
+        return e
+
+
+def bandwidth_first_order(a, f_sample_hz):
+    """The -3 dB frequency (Hz) of H = (1 - z^-1) / (1 - (1 - a) z^-1), in closed form:
+    |H|^2 = 1/2 where 2 (1 - cos w) = (1 - (1 - a))^2 ... solved for cos w."""
+    a = _finite("a", a, positive=True)
+    # |1 - z^-1|^2 = 2 - 2c; |1 - (1-a) z^-1|^2 = 1 + (1-a)^2 - 2 (1-a) c; set 2 (2 - 2c) = that.
+    b = 1 - a
+    c = (3 - b * b) / (4 - 2 * b)
+    if not -1 <= c <= 1:
+        raise ModelError(f"a = {a}: no -3 dB point below half the sample rate")
+    return float(math.acos(c) * f_sample_hz / (2 * math.pi))

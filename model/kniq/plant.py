@@ -1,0 +1,321 @@
+"""The analog plant of KNIQ as the logic sees it, one logic cycle (8 input cycles) a call.
+
+AnalogPlant follows the edges: each input edge enters the line (T0), crosses it in the delay D that
+VCTRL gives (model/kniq/dll.py, BlockParams), and leaves it at T4. Two tri-state PFDs compare them,
+as the line locks on both edges:
+
+    rising PFD   REF = T0P rising  against FB = T4N rising (made by T0P's falling edge)
+    falling PFD  REF_N = T0N rising against FB_N = T4P rising (made by T0P's rising edge)
+
+Each PFD is a state machine over its two inputs (idle, UP since t, DN since t): the first edge
+after a clear opens UP (REF) or DN (FB), the other one closes it. A closed pulse of phase error
+e = t_FB - t_REF puts the charge Icp * (Kpfd * e + off) on the loop capacitor C(VCTRL) a reset
+pulse later; a higher VCTRL makes the line faster. An edge enters the line with the delay of the
+VCTRL of that instant, D(VCTRL); a change of VCTRL during its flight moves its arrival by the change
+of D times the share of the flight still ahead when the change reaches the cells (bias_delay_s
+after it lands): the cells it has passed keep their old delay.
+
+EARLY is a flip-flop that samples FB (T4N) on REF's rising edge: 1 when FB rose in the half period
+before REF (the line too fast). DET is the comparator's bit: the detector's output for the
+selected SEL, through the detector's two time constants, against the comparator's offset.
+
+The detector's inputs are the four phases at the buffers' outputs, from the line's taps (PH0 from
+T0P, PH90 from T2P = T0P + D/2, PH180 from T0N, PH270 from T2N), the input's duty, the buffers'
+own duty offset, the taps' skew and the DAC codes: a code x moves its phase's rising edge x * move
+earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back).
+
+Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
+settling the model leaves out); EARLY still samples. With EN low the bias is off: no edge crosses
+the line, the PFDs are cleared, VCTRL holds, EARLY and DET read 0.
+
+Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
+the CKL edge that ends the call. Units: s, V, A, F, Hz.
+"""
+
+import heapq
+import math
+
+import numpy as np
+
+from kniq.dll import BlockParams, ModelError, N_BANDS
+
+INPUT_CYCLES_PER_CKL = 8
+N_PHASES = 4
+
+_REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
+
+
+class _PFD:
+    """A tri-state PFD: idle (0), UP open (+1) or DN open (-1) since `since`."""
+
+    def __init__(self):
+        self.state, self.since = 0, 0.0
+
+    def clear(self):
+        self.state = 0
+
+    def ref(self, t):
+        """REF edge at t: returns a closed pulse's phase error t_FB - t_REF (< 0), or None."""
+        if self.state == -1:
+            self.state = 0
+            return self.since - t
+        if self.state == 0:
+            self.state, self.since = 1, t
+        return None
+
+    def fb(self, t):
+        """FB edge at t: returns a closed pulse's phase error (> 0), or None."""
+        if self.state == 1:
+            self.state = 0
+            return t - self.since
+        if self.state == 0:
+            self.state, self.since = -1, t
+        return None
+
+
+class AnalogPlant:
+    """The line, both PFDs, the pump, the loop capacitor, the DACs, the detector and comparator.
+
+    params   BlockParams of one corner
+    f_in_hz  input frequency (Hz)
+    duty_in  input duty (high time over period), 0 < duty_in < 1
+    vctrl_v  VCTRL at the start (V); default 0 (the loop capacitor discharged)
+    """
+
+    def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0):
+        if not isinstance(params, BlockParams):
+            raise ModelError("AnalogPlant needs BlockParams")
+        self.p = params
+        f = float(f_in_hz)
+        if not math.isfinite(f) or f <= 0:
+            raise ModelError(f"f_in_hz must be positive, got {f_in_hz!r}")
+        d = float(duty_in)
+        if not 0.05 < d < 0.95:
+            raise ModelError(f"duty_in must lie between 0.05 and 0.95, got {duty_in!r}")
+        self.period_s = 1.0 / f
+        self.duty_in = d
+        self.t_s = 0.0
+        self.vctrl_v = float(vctrl_v)
+        self.input_shift_s = 0.0       # an input phase step moves every later input edge
+        self._next_launch = 0          # index of the next input cycle to enter the line
+        self._queue = []
+        self._flight = []              # edges in the line: [t_arrival, t_launch, D at launch, name]
+        self._seq = 0
+        self._pfd = (_PFD(), _PFD())   # rising, falling
+        self._t4n_high = False
+        self._early = 0
+        self._det_state = [0.0, 0.0]
+        self._band = None
+        self._icp_a = 0.0
+        self._preset = False
+        self._en = False
+        self.trace = []                # (t_REF_s, pfd 0 rising / 1 falling, e_s) of closed pulses
+        self.codes = (0, 0, 0, 0)
+
+    # ---- inputs and state that a bench may read
+    def step_input_phase(self, shift_s):
+        """Delay every input edge from now on by shift_s (both inputs at once)."""
+        self.input_shift_s += float(shift_s)
+
+    def delay_s(self):
+        """The line's delay T0 -> T4 at the present VCTRL in the present band (s)."""
+        return self.p.delay_s(self._band if self._band is not None else 0, self.vctrl_v)
+
+    def phase_edges_s(self, codes=None):
+        """Rising and falling times (s) of PH0, PH90, PH180, PH270 within one period, PH0's
+        rising edge without correction at 0: a list of four (rise, fall), fall > rise."""
+        codes = self.codes if codes is None else self._check_codes(codes)
+        T, d, D = self.period_s, self.duty_in, self.delay_s()
+        taps = ((0.0, d * T), (D / 2, d * T + D / 2), (d * T, T), (d * T + D / 2, T + D / 2))
+        s = self.p.tap_skew_s
+        skew = (0.0, s[0], s[0] + s[1], s[0] + s[1] + s[2])
+        widen = self.p.buf_duty_offset * T / 2
+        out = []
+        for (rise, fall), k, code in zip(taps, skew, codes):
+            m = self._move_s(code)
+            out.append((rise + k - widen - m, fall + k + widen + m))
+        return out
+
+    def spacing_errors_s(self, codes=None):
+        """The four spacing errors PH0->PH90, PH90->PH180, PH180->PH270, PH270->next PH0,
+        each minus a quarter period (s)."""
+        rises = [r for r, _ in self.phase_edges_s(codes)] + [self.phase_edges_s(codes)[0][0] + self.period_s]
+        return [rises[k + 1] - rises[k] - self.period_s / 4 for k in range(N_PHASES)]
+
+    def duties(self, codes=None):
+        """High time over period of each phase."""
+        return [(f - r) / self.period_s for r, f in self.phase_edges_s(codes)]
+
+    def detector_input_s(self, sel, codes=None):
+        """The time error that the detector sees for SEL (s), from the differential crossings:
+        SEL 0, 1: high time of (PH0 > PH180), (PH90 > PH270) minus half a period;
+        SEL 2, 3: spacing of pair B's crossings after pair A's, minus a quarter period."""
+        e = self.phase_edges_s(codes)
+        T = self.period_s
+
+        def crossings(p, n):
+            # p rises, n falls (its fall one period earlier) -> differential rises at the mean
+            (rp, fp), (rn, fn) = e[p], e[n]
+            return (rp + fn - T) / 2, (fp + rn) / 2
+        a_r, a_f = crossings(0, 2)
+        b_r, b_f = crossings(1, 3)
+        if sel in (0, 1):
+            r, f = (a_r, a_f) if sel == 0 else (b_r, b_f)
+            return (f - r) - T / 2
+        if sel in (2, 3):
+            return ((b_r - a_r) + (b_f - a_f)) / 2 - T / 4
+        raise ModelError(f"SEL must be 0 to 3, got {sel!r}")
+
+    def detector_output_v(self, sel, codes=None):
+        """The detector's settled differential output OUTP - OUTN (V) for SEL."""
+        x = self.detector_input_s(sel, codes)
+        p = self.p
+        if sel in (0, 1):
+            return p.det_gain_d_v_per_s * (x - p.det_off_d_s)
+        if sel == 2:
+            return p.det_gain_q_v_per_s * (x - p.det_off_q2_s)
+        return -p.det_gain_q_v_per_s * (x - p.det_off_q3_s)
+
+    # ---- one logic cycle
+    def ckl_cycle(self, band, icp, preset, en, sel, codes):
+        """Advance one logic cycle (8 input periods) with these inputs held; returns (early, det).
+
+        band 0..15, icp 0..15, preset and en 0/1, sel 0..3, codes: four signed DAC codes
+        (PH0, PH90, PH180, PH270), each within +-dac_max_code (sign-magnitude S = 1: positive)."""
+        band = self._int("band", band, 0, N_BANDS - 1)
+        icp = self._int("icp", icp, 0, 15)
+        preset = self._int("preset", preset, 0, 1)
+        en = self._int("en", en, 0, 1)
+        sel = self._int("sel", sel, 0, 3)
+        self.codes = self._check_codes(codes)
+        self._band, self._icp_a = band, self.p.icp_a(icp)
+        self._preset, self._en = bool(preset), bool(en)
+        T = self.period_s
+        t_end = self.t_s + INPUT_CYCLES_PER_CKL * T
+        if not en:
+            self._queue.clear()
+            self._flight.clear()
+            for pfd in self._pfd:
+                pfd.clear()
+            self._t4n_high = False
+            self._early = 0
+            self._next_launch = int(math.ceil((t_end - self.input_shift_s) / T - 1e-9))
+            self._det_state = [0.0, 0.0]
+            self.t_s = t_end
+            return 0, 0
+        if preset:
+            self.vctrl_v = self.p.vmid_v
+            for pfd in self._pfd:
+                pfd.clear()
+        # input edges of the cycles that start before t_end
+        while True:
+            t_rise = self._next_launch * T + self.input_shift_s
+            if t_rise >= t_end:
+                break
+            if t_rise >= self.t_s - 1e-18:
+                self._push(t_rise, _REF_RISE, None)
+                self._push(t_rise + self.duty_in * T, _REF_FALL, None)
+            self._next_launch += 1
+        while True:
+            t_q = self._queue[0][0] if self._queue else math.inf
+            i_f = min(range(len(self._flight)), key=lambda i: self._flight[i][0], default=None)
+            t_f = self._flight[i_f][0] if i_f is not None else math.inf
+            if min(t_q, t_f) >= t_end:
+                break
+            if t_f < t_q:
+                t, _, _, edge = self._flight.pop(i_f)
+                self._event(t, _ARRIVE, edge)
+            else:
+                t, _, kind, data = heapq.heappop(self._queue)
+                self._event(t, kind, data)
+        self.t_s = t_end
+        det = self._detector(sel, INPUT_CYCLES_PER_CKL * T)
+        return self._early, det
+
+    # ---- internals
+    def _push(self, t, kind, data):
+        self._seq += 1
+        heapq.heappush(self._queue, (t, self._seq, kind, data))
+
+    def _event(self, t, kind, data):
+        p = self.p
+        if kind in (_REF_RISE, _REF_FALL):
+            # the edge enters the line with the delay of the present VCTRL; a later change of
+            # VCTRL moves its arrival by the share of its flight still ahead where the change
+            # reaches the cells (bias_delay_s after it lands)
+            d_now = self.delay_s()
+            edge = "t4p_rise" if kind == _REF_RISE else "t4n_rise"
+            self._flight.append([t + d_now, t, d_now, edge])
+            if kind == _REF_RISE:
+                self._early = 1 if self._t4n_high else 0
+                self._pulse(0, self._pfd[0].ref(t), t)
+            else:
+                self._pulse(1, self._pfd[1].ref(t), t)
+        elif kind == _ARRIVE:
+            if data == "t4n_rise":       # FB of the rising PFD
+                self._t4n_high = True
+                self._pulse(0, self._pfd[0].fb(t), t)
+            else:                         # T4P rises: FB_N of the falling PFD; T4N falls
+                self._t4n_high = False
+                if p.pfd_count == 2:
+                    self._pulse(1, self._pfd[1].fb(t), t)
+        elif kind == _CHARGE:
+            if self._preset:
+                return
+            d_old = self.delay_s()
+            self.vctrl_v = min(p.vdd_v, max(0.0, self.vctrl_v + data / p.cap_at_f(self.vctrl_v)))
+            d_change = self.delay_s() - d_old
+            t_cells = t + p.bias_delay_s
+            for edge in self._flight:
+                share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
+                edge[0] += d_change * share
+
+    def _pulse(self, which, err, t):
+        """A PFD closed a pulse of phase error err (s) at t: its charge lands a reset pulse later."""
+        if err is None or self._preset:
+            return
+        if which == 1 and self.p.pfd_count == 1:
+            return
+        t_ref = t if err <= 0 else t - err
+        self.trace.append((t_ref, which, err))
+        charge = self._icp_a * (self.p.kpfd * err + self.p.pfd_offset_s)
+        self._push(t + self.p.reset_pulse_s, _CHARGE, charge)
+
+    def _detector(self, sel, dt):
+        """The detector's output through its two first-order stages over dt, then the comparator."""
+        u = self.detector_output_v(sel)
+        tau1, tau2 = self.p.det_tau_s
+        y1, y2 = self._det_state
+        # exact response of two cascaded first-order stages to a constant input over dt
+        e1, e2 = math.exp(-dt / tau1), math.exp(-dt / tau2)
+        if abs(tau1 - tau2) < 1e-15:
+            tau2 = tau2 * (1 + 1e-9)
+            e2 = math.exp(-dt / tau2)
+        y1_new = u + (y1 - u) * e1
+        c = (y1 - u) * tau1 / (tau1 - tau2)
+        y2_new = u + c * e1 + (y2 - u - c) * e2
+        self._det_state = [y1_new, y2_new]
+        return 1 if y2_new > self.p.cmp_offset_v else 0
+
+    def _move_s(self, code):
+        if code >= 0:
+            return code * self.p.dac_move_pos_s
+        return code * self.p.dac_move_neg_s
+
+    def _check_codes(self, codes):
+        try:
+            codes = tuple(codes)
+        except TypeError:
+            raise ModelError("codes: four signed DAC codes are needed") from None
+        if len(codes) != N_PHASES:
+            raise ModelError(f"codes: four signed DAC codes are needed, got {len(codes)}")
+        m = self.p.dac_max_code
+        return tuple(self._int("DAC code", c, -m, m) for c in codes)
+
+    @staticmethod
+    def _int(name, value, lo, hi):
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if not isinstance(value, (int, np.integer)) or not lo <= value <= hi:
+            raise ModelError(f"{name} must be an integer {lo} to {hi}, got {value!r}")
+        return int(value)

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Write the model's block-parameter files tests/cases/params_<corner>.json.
+
+    python3 scripts/params.py datasheet          from the datasheet's transistor figures (below)
+    python3 scripts/params.py run FILE [FILE..]  from the params.json that bench model writes in
+                                                 its run folder (the block runs of that corner)
+
+The files are generated: each holds a "generated_by" entry that names this script and the figures'
+runs. The logic's bench reads them, as it cannot run block benches itself.
+
+From the datasheet (`datasheet`): every figure below is typed in from the KNIQ datasheet (sections
+Charge pump, Loop capacitor, PFD, Correction DAC, Detector and comparator, Output buffer, Line)
+and the headers of the cells it names (kniq_cp's loop design, kniq_line, kniq_qdet), all from
+transistor runs of the block benches at each corner. The datasheet gives the line's delay only at
+a few points (the range ends, the lock points), so the line's table per band is a fit of
+D(b, V) = k (c0 + b) / (V - Vt)^alpha to them (the fit's largest miss is recorded in the file).
+"""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from kniq.dll import BlockParams, ModelError, N_BANDS  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS, UA, FF = 1e-12, 1e-6, 1e-15
+
+CAP_V = [0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+
+# Each corner's figures: (value, where it comes from).
+DATASHEET = {
+    "tt_0.70V_25C": {
+        "vdd_v": 0.70,
+        "vmid_v": 0.325, "vwin_lo_v": 0.123, "vwin_hi_v": 0.517, "i_step_a": 8.07 * UA,
+        "cap_ff": [35, 83, 129, 158, 177, 191, 202, 209],
+        "kpfd": 1.036, "pfd_offset_ps": 0.90, "reset_ps": 40.0,
+        "dac31_ps": (7.98, 9.48),
+        "det": (4.42, 0.70, 7.89, 4.12, -3.78), "rc_scale": 1.0,
+        "buf_duty_pct": 49.75 - 49.07,
+        # line: (band, VCTRL V, delay ps), weight
+        "line": [((3, 0.320, 134.0), 3), ((3, 0.357, 125.0), 3), ((3, 0.419, 115.2), 3),
+                 ((2, 0.281, 125.0), 3),
+                 # range ends at 25 C, between the 0 C and 100 C rows: 0.97 and 7.52 GHz
+                 ((15, 0.123, 1e12 / (2 * 0.97e9)), 1), ((0, 0.517, 1e12 / (2 * 7.52e9)), 1)],
+    },
+    "ss_0.665V_100C": {
+        "vdd_v": 0.665,
+        "vmid_v": 0.307, "vwin_lo_v": 0.144, "vwin_hi_v": 0.469, "i_step_a": 6.2 * UA,
+        "cap_ff": [42, 75, 103, 122, 134, 143, 150, 156],
+        "kpfd": 1.037, "pfd_offset_ps": 1.36, "reset_ps": 54.5,
+        "dac31_ps": (11.60, 13.07),
+        "det": (3.53, 1.22, 6.61, 4.60, -3.98), "rc_scale": 1.2,
+        "buf_duty_pct": 49.03 - 48.33,
+        # range ends at 100 C (0.69 and 5.55 GHz); the DAC bench's 4 GHz lock point
+        "line": [((15, 0.144, 1e12 / (2 * 0.69e9)), 1), ((0, 0.469, 1e12 / (2 * 5.55e9)), 1),
+                 ((1, 0.261, 125.0), 3)],
+    },
+    "ff_0.735V_0C": {
+        "vdd_v": 0.735,
+        "vmid_v": 0.341, "vwin_lo_v": 0.121, "vwin_hi_v": 0.553, "i_step_a": 11.0 * UA,
+        "cap_ff": [38, 102, 168, 213, 243, 265, 281, 293],
+        "kpfd": 1.044, "pfd_offset_ps": 0.60, "reset_ps": 31.4,
+        "dac31_ps": (7.62, 9.33),
+        "det": (5.04, 0.47, 8.84, 3.53, -3.42), "rc_scale": 0.8,
+        "buf_duty_pct": 50.05 - 49.44,
+        # range ends at 0 C (1.49 and 9.80 GHz); the DAC bench's 4 GHz lock point
+        "line": [((15, 0.121, 1e12 / (2 * 1.49e9)), 1), ((0, 0.553, 1e12 / (2 * 9.80e9)), 1),
+                 ((5, 0.297, 125.0), 3)],
+    },
+}
+
+
+def line_fit(points):
+    """Fit D(b, V) = k (c0 + b) / (V - Vt)^alpha (ps) to weighted (band, V, ps) points.
+    Returns (function of band and V, largest relative miss)."""
+    def model(q, b, v):
+        lk, c0, vt, alpha = q
+        return math.exp(lk) * (c0 + b) / max(v - vt, 1e-3) ** alpha
+
+    def residuals(q):
+        return [w * math.log(model(q, b, v) / d) for (b, v, d), w in points]
+
+    fit = least_squares(residuals, [math.log(20), 5.0, 0.0, 0.57],
+                        bounds=([-10, 0.5, -0.2, 0.3], [20, 50, 0.1, 1.5]))
+    miss = max(abs(model(fit.x, b, v) / d - 1) for (b, v, d), _ in points)
+    return (lambda b, v: model(fit.x, b, v)), miss, [float(x) for x in fit.x]
+
+
+def from_datasheet(corner, fig):
+    delay, miss, q = line_fit(fig["line"])
+    grid = np.linspace(fig["vwin_lo_v"] - 0.05, fig["vwin_hi_v"] + 0.05, 15)
+    line = [[[float(v), delay(b, v) * PS] for v in grid] for b in range(N_BANDS)]
+    g_d, o_d, g_q, o_q2, o_q3 = fig["det"]
+    rs = fig["rc_scale"]
+    params = BlockParams(
+        corner=corner, line_delay_s=line,
+        vwin_lo_v=fig["vwin_lo_v"], vwin_hi_v=fig["vwin_hi_v"], vmid_v=fig["vmid_v"],
+        i_step_a=fig["i_step_a"], cap_f=[[v, c * FF] for v, c in zip(CAP_V, fig["cap_ff"])],
+        kpfd=fig["kpfd"], pfd_offset_s=fig["pfd_offset_ps"] * PS, pfd_count=2,
+        bias_delay_s=0.0, reset_pulse_s=fig["reset_ps"] * PS,
+        dac_move_pos_s=fig["dac31_ps"][0] / 31 * PS, dac_move_neg_s=fig["dac31_ps"][1] / 31 * PS,
+        dac_max_code=31,
+        det_gain_d_v_per_s=g_d * 1e-3 / PS, det_off_d_s=o_d * PS,
+        det_gain_q_v_per_s=g_q * 1e-3 / PS, det_off_q2_s=o_q2 * PS, det_off_q3_s=o_q3 * PS,
+        # kniq_qdet's header: 56 kohm x 30 fF and 40 kohm x 40 fF, times r_scale x c_scale
+        det_tau_s=(56e3 * 30 * FF * rs * rs, 40e3 * 40 * FF * rs * rs),
+        cmp_offset_v=0.0, buf_duty_offset=fig["buf_duty_pct"] / 100,
+        tap_skew_s=(0.0, 0.0, 0.0, 0.0), vdd_v=fig["vdd_v"],
+        sources={
+            "line_delay_s": "fit to the datasheet's line figures (section Line; kniq_cp's loop design), "
+                            f"k, c0, Vt, alpha = {q}, largest miss {miss * 100:.1f} %",
+            "pump": "datasheet, Charge pump (VMID, window, I_step) and Loop capacitor tables",
+            "pfd": "datasheet, PFD (gain near zero, offset, reset pulse); pfd_count 2: both edges lock",
+            "dac": "datasheet, Correction DAC (move at +31 / -31, over 31)",
+            "detector": "datasheet, Detector and comparator; time constants from kniq_qdet's header",
+            "buffer": "datasheet, Output buffer (duty in to out)",
+            "not measured": "bias_delay_s, cmp_offset_v and tap_skew_s are 0",
+        })
+    return params
+
+
+def write(params, generated_by):
+    data = {"generated_by": generated_by}
+    data.update(params.to_dict())
+    path = CASES / f"params_{params.corner}.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def main(argv):
+    if len(argv) >= 1 and argv[0] == "datasheet" and len(argv) == 1:
+        for corner, fig in DATASHEET.items():
+            write(from_datasheet(corner, fig),
+                  "scripts/params.py datasheet: the datasheet's transistor figures of each block "
+                  "(generated file; do not edit)")
+        return 0
+    if len(argv) >= 2 and argv[0] == "run":
+        for name in argv[1:]:
+            try:
+                data = json.loads(pathlib.Path(name).read_text())
+                params = BlockParams.from_dict(data)
+            except (OSError, json.JSONDecodeError, ModelError) as error:
+                print(f"params.py: {name}: {error}", file=sys.stderr)
+                return 1
+            write(params, f"scripts/params.py run: the block runs of bench model at {params.corner} "
+                          f"({data.get('generated_by', 'run not named')}) (generated file; do not edit)")
+        return 0
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
