@@ -104,7 +104,7 @@ def from_datasheet(corner, fig):
         vwin_lo_v=fig["vwin_lo_v"], vwin_hi_v=fig["vwin_hi_v"], vmid_v=fig["vmid_v"],
         i_step_a=fig["i_step_a"], cap_f=[[v, c * FF] for v, c in zip(CAP_V, fig["cap_ff"])],
         kpfd=fig["kpfd"], pfd_offset_s=fig["pfd_offset_ps"] * PS, pfd_count=2,
-        bias_delay_s=0.0, reset_pulse_s=fig["reset_ps"] * PS,
+        bias_delay_s=0.0, reset_pulse_s=fig["reset_ps"] * PS, release_delay_s=100 * PS,
         dac_move_pos_s=fig["dac31_ps"][0] / 31 * PS, dac_move_neg_s=fig["dac31_ps"][1] / 31 * PS,
         dac_max_code=31,
         det_gain_d_v_per_s=g_d * 1e-3 / PS, det_off_d_s=o_d * PS,
@@ -121,7 +121,8 @@ def from_datasheet(corner, fig):
             "dac": "datasheet, Correction DAC (move at +31 / -31, over 31)",
             "detector": "datasheet, Detector and comparator; time constants from kniq_qdet's header",
             "buffer": "datasheet, Output buffer (duty in to out)",
-            "not measured": "bias_delay_s, cmp_offset_v and tap_skew_s are 0",
+            "not measured": "bias_delay_s, cmp_offset_v and tap_skew_s are 0; release_delay_s "
+                            "100 ps is an estimate (the divider's ripple and the logic's clock to output)",
         })
     return params
 

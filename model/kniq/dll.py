@@ -97,6 +97,8 @@ class BlockParams:
     pfd_count          1: the rising edges only; 2: both edges lock the line (two PFDs)
     bias_delay_s       time from a VCTRL step to the line's cells (bias path), 0 where unmeasured
     reset_pulse_s      the PFD's reset pulse: the pump's charge lands about this long after REF
+    release_delay_s    from the CKL edge that releases PRESET to the PFDs' leaving their cleared
+                       state (divider and logic delays after REF's edge; an estimate)
     dac_move_pos_s, dac_move_neg_s  edge move per DAC code, sourcing (S = 1) and sinking (S = 0):
                        a code x moves its phase's rising edge x * move earlier and its falling edge
                        x * move later (the high time grows by 2 x move) (DAC bench, +-31 codes)
@@ -122,6 +124,7 @@ class BlockParams:
     pfd_count: int = 2
     bias_delay_s: float = 0.0
     reset_pulse_s: float = 40e-12
+    release_delay_s: float = 100e-12
     dac_move_pos_s: float = 0.26e-12
     dac_move_neg_s: float = 0.31e-12
     dac_max_code: int = 31
@@ -150,7 +153,7 @@ class BlockParams:
         if np.any(self._cap[1] <= 0):
             raise ModelError("cap_f: a capacitance is not positive")
         for name in ("vwin_lo_v", "vwin_hi_v", "vmid_v", "pfd_offset_s", "bias_delay_s",
-                     "reset_pulse_s", "det_off_d_s", "det_off_q2_s", "det_off_q3_s", "cmp_offset_v",
+                     "reset_pulse_s", "release_delay_s", "det_off_d_s", "det_off_q2_s", "det_off_q3_s", "cmp_offset_v",
                      "buf_duty_offset"):
             setattr(self, name, _finite(name, getattr(self, name)))
         for name in ("i_step_a", "kpfd", "dac_move_pos_s", "dac_move_neg_s", "det_gain_d_v_per_s",
@@ -324,8 +327,13 @@ class SampledDLL:
         return float(math.sqrt(lo * hi))
 
     def time_constant_s(self):
-        """Decay time of the error: the sample interval over -ln(1 - a) (x = 0)."""
-        return 1.0 / (self.f_sample_hz * -math.log(abs(1 - self.a)))
+        """Decay time of the error (s): the sample interval over -ln|r| of the dominant pole r of
+        H (r = 1 - a for x = 0)."""
+        roots = np.roots([1.0, self.a * (1 - self.x) - 1.0, self.a * self.x])
+        r = float(np.max(np.abs(roots)))
+        if not 0 < r < 1:
+            raise ModelError(f"a = {self.a:.4g}: the loop does not settle")
+        return 1.0 / (self.f_sample_hz * -math.log(r))
 
     def step_response(self, e0_s, n, e_static_s=0.0, kick=None):
         """e[k] for k = 0..n-1 from e[0] = e0_s, settling towards e_static_s.
@@ -354,3 +362,35 @@ def bandwidth_first_order(a, f_sample_hz):
     if not -1 <= c <= 1:
         raise ModelError(f"a = {a}: no -3 dB point below half the sample rate")
     return float(math.acos(c) * f_sample_hz / (2 * math.pi))
+
+
+def model_error_pct(transistor_s, model_s, step_index, tau_cycles, pre_cycles=20):
+    """loop.model_error_pct: the model's miss on the response to an input phase step (%).
+
+    transistor_s, model_s: per-cycle phase errors (s), aligned so that index step_index is the
+    cycle of the step in both. The static error is the transistors' mean over the pre_cycles
+    cycles before the step. Over the cycles from step_index + 1 to step_index + ceil(5 tau_cycles)
+    (five model time constants, tau in input cycles): the largest |model - transistors| over the
+    transistors' largest |deviation from the static error|, times 100.
+    """
+    t = np.asarray(transistor_s, dtype=float)
+    m = np.asarray(model_s, dtype=float)
+    if t.ndim != 1 or t.shape != m.shape:
+        raise ModelError(f"the two responses must be 1-D of one length, got {t.shape} and {m.shape}")
+    tau = _finite("tau_cycles", tau_cycles, positive=True)
+    if not isinstance(step_index, (int, np.integer)) or step_index < pre_cycles:
+        raise ModelError(f"the step at cycle {step_index!r} leaves fewer than {pre_cycles} cycles before it")
+    last = int(step_index) + int(math.ceil(5 * tau))
+    if last >= t.size:
+        raise ModelError(f"five time constants ({5 * tau:.1f} cycles) after the step run past the "
+                         f"{t.size - step_index - 1} cycles measured")
+    span = slice(int(step_index) - pre_cycles, last + 1)
+    if not (np.all(np.isfinite(t[span])) and np.all(np.isfinite(m[span]))):
+        raise ModelError("a phase error in the compared cycles is not finite")
+    static = float(np.mean(t[step_index - pre_cycles:step_index]))
+    window = slice(int(step_index) + 1, last + 1)
+    deviation = float(np.max(np.abs(t[window] - static)))
+    if deviation < 1e-15:
+        raise ModelError("the transistors show no response to the step: nothing to compare")
+    miss = float(np.max(np.abs(m[window] - t[window])))
+    return 100.0 * miss / deviation

@@ -25,7 +25,11 @@ own duty offset, the taps' skew and the DAC codes: a code x moves its phase's ri
 earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
-settling the model leaves out); EARLY still samples. With EN low the bias is off: no edge crosses
+settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
+release_delay_s after the CKL edge that drops PRESET (or raises EN); the first edge each then sees
+sets how it pairs REF with FB from there on: an FB that comes after the release and before the next
+REF opens DN and stays paired with the REF after it, which is a phase error of almost a period (the
+tri-state PFD's lock range in a DLL). With EN low the bias is off: no edge crosses
 the line, the PFDs are cleared, VCTRL holds, EARLY and DET read 0.
 
 Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
@@ -109,6 +113,7 @@ class AnalogPlant:
         self._icp_a = 0.0
         self._preset = False
         self._en = False
+        self._armed_at = 0.0
         self.trace = []                # (t_REF_s, pfd 0 rising / 1 falling, e_s) of closed pulses
         self.codes = (0, 0, 0, 0)
 
@@ -189,6 +194,10 @@ class AnalogPlant:
         sel = self._int("sel", sel, 0, 3)
         self.codes = self._check_codes(codes)
         self._band, self._icp_a = band, self.p.icp_a(icp)
+        if (self._preset or not self._en) and en and not preset:
+            # the PFDs leave their cleared state when PRESET falls (or EN rises), which the
+            # logic changes on CKL's edge, itself after REF's: release_delay_s into the cycle
+            self._armed_at = self.t_s + self.p.release_delay_s
         self._preset, self._en = bool(preset), bool(en)
         T = self.period_s
         t_end = self.t_s + INPUT_CYCLES_PER_CKL * T
@@ -248,16 +257,16 @@ class AnalogPlant:
             self._flight.append([t + d_now, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
-                self._pulse(0, self._pfd[0].ref(t), t)
-            else:
-                self._pulse(1, self._pfd[1].ref(t), t)
+            if self._armed(t):           # under PRESET both PFDs are held cleared
+                self._pulse(kind - _REF_RISE, self._pfd[kind - _REF_RISE].ref(t), t)
         elif kind == _ARRIVE:
             if data == "t4n_rise":       # FB of the rising PFD
                 self._t4n_high = True
-                self._pulse(0, self._pfd[0].fb(t), t)
+                if self._armed(t):
+                    self._pulse(0, self._pfd[0].fb(t), t)
             else:                         # T4P rises: FB_N of the falling PFD; T4N falls
                 self._t4n_high = False
-                if p.pfd_count == 2:
+                if p.pfd_count == 2 and self._armed(t):
                     self._pulse(1, self._pfd[1].fb(t), t)
         elif kind == _CHARGE:
             if self._preset:
@@ -269,6 +278,9 @@ class AnalogPlant:
             for edge in self._flight:
                 share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
                 edge[0] += d_change * share
+
+    def _armed(self, t):
+        return not self._preset and t >= self._armed_at
 
     def _pulse(self, which, err, t):
         """A PFD closed a pulse of phase error err (s) at t: its charge lands a reset pulse later."""
@@ -319,3 +331,35 @@ class AnalogPlant:
         if not isinstance(value, (int, np.integer)) or not lo <= value <= hi:
             raise ModelError(f"{name} must be an integer {lo} to {hi}, got {value!r}")
         return int(value)
+
+
+def step_prediction(params, band, icp, f_in_hz, step_s, cycles_after, static_s, pre_cycles=20,
+                    settle_ckl=150, vctrl_v=None):
+    """The model's per-cycle phase error (s) of the rising PFD around an input phase step.
+
+    The plant is locked in `band` with ICP code `icp` (from vctrl_v, default the lock voltage),
+    its PFD offsets set so that its static error is the transistors' static_s (the same start),
+    codes held at zero. Returns pre_cycles errors before the step, the step's cycle (index
+    pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's response.
+    The step delays every input edge from a logic-cycle boundary on by step_s.
+    """
+    data = params.to_dict()
+    data["pfd_offset_s"] = -params.kpfd * float(static_s)
+    p = BlockParams.from_dict(data)
+    v0 = p.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+    if v0 is None:
+        raise ModelError(f"band {band} cannot lock {f_in_hz / 1e9:.3g} GHz")
+    plant = AnalogPlant(p, f_in_hz, vctrl_v=v0)
+    zero = (0,) * N_PHASES
+    for _ in range(settle_ckl):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    n0 = sum(1 for x in plant.trace if x[1] == 0)
+    if n0 < pre_cycles:
+        raise ModelError("too few cycles before the step")
+    plant.step_input_phase(step_s)
+    n_ckl = int(math.ceil((cycles_after + 2) / INPUT_CYCLES_PER_CKL)) + 1
+    for _ in range(n_ckl):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    rising = sorted((x for x in plant.trace if x[1] == 0), key=lambda x: x[0])
+    e = np.array([x[2] for x in rising])
+    return e[n0 - pre_cycles:n0 + 1 + cycles_after]

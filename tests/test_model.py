@@ -1,0 +1,294 @@
+"""Tests of the phase-domain model (model/kniq/dll.py, model/kniq/plant.py): known answers, a
+factor of 2 and swapped signs caught, both orders where a worst is picked, and garbled input."""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from kniq.dll import BlockParams, ModelError, SampledDLL, bandwidth_first_order, model_error_pct
+from kniq.plant import AnalogPlant, step_prediction
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ZERO = (0, 0, 0, 0)
+
+
+def params(**change):
+    data = json.loads((CASES / "params_tt_0.70V_25C.json").read_text())
+    data.update(change)
+    return BlockParams.from_dict(data)
+
+
+# ---- the sampled loop: known answers
+def test_first_order_bandwidth_known_answer():
+    # a = 0.065 a cycle at 4 GHz: a f / (2 pi) = 41.4 MHz for a small a
+    dll = SampledDLL(0.065, 4e9)
+    assert dll.bandwidth_hz() == pytest.approx(0.065 * 4e9 / (2 * math.pi), rel=0.05)
+    assert dll.bandwidth_hz() == pytest.approx(bandwidth_first_order(0.065, 4e9), rel=1e-6)
+    assert 39e6 < dll.bandwidth_hz() < 44e6
+
+
+def test_bandwidth_doubles_with_the_gain():
+    # a loop gain off by 2 moves the bandwidth by 2, not by a few %
+    b1 = SampledDLL(0.03, 4e9).bandwidth_hz()
+    b2 = SampledDLL(0.06, 4e9).bandwidth_hz()
+    assert b2 / b1 == pytest.approx(2.0, rel=0.05)
+
+
+def test_closed_loop_is_a_high_pass_of_the_line_disturbance():
+    dll = SampledDLL(0.065, 4e9)
+    assert abs(dll.closed_loop(1e5)) < 0.01          # slow disturbances removed
+    assert abs(dll.closed_loop(1e9)) > 0.95          # fast ones pass
+    f3 = dll.bandwidth_hz()
+    assert abs(dll.closed_loop(f3)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+
+
+def test_both_edges_double_the_sample_rate_and_the_bandwidth():
+    p = params()
+    one = SampledDLL.from_params(params(pfd_count=1), 3, 3, 4e9)
+    two = SampledDLL.from_params(p, 3, 3, 4e9)
+    assert one.a == pytest.approx(two.a)
+    assert two.bandwidth_hz() / one.bandwidth_hz() == pytest.approx(2.0, rel=0.1)
+
+
+def test_loop_gain_from_the_block_figures():
+    # kniq_cp's loop design: Kpfd 1.036, Icp code 6 = 7 x 8.07 uA, |Kdl| near 200 ps/V, C 179 fF
+    p = params()
+    a = p.loop_gain(3, 6, 4e9)
+    v = p.lock_vctrl_v(3, 4e9)
+    assert a == pytest.approx(p.kpfd * 7 * 8.07e-6 * abs(p.kdl_s_per_v(3, v)) / p.cap_at_f(v))
+    assert 0.05 < a < 0.08
+    assert p.delay_s(3, v) == pytest.approx(125e-12, rel=1e-6)
+
+
+def test_unstable_loop_has_no_bandwidth():
+    with pytest.raises(ModelError):
+        SampledDLL(2.5, 4e9).bandwidth_hz()
+    assert not SampledDLL(2.5, 4e9).is_stable()
+    assert SampledDLL(0.1, 4e9, x=0.3).is_stable()
+
+
+def test_time_constant_of_a_first_order_loop():
+    # 1 / (f ln(1 / (1 - a))): a = 0.065 at 4 GHz gives 3.72 ns (about T / a = 3.85 ns)
+    assert SampledDLL(0.065, 4e9).time_constant_s() == pytest.approx(1 / (4e9 * -math.log(0.935)), rel=1e-9)
+
+
+def test_step_response_decays_with_one_minus_a():
+    e = SampledDLL(0.1, 4e9).step_response(10e-12, 5, e_static_s=1e-12)
+    assert np.allclose(e - 1e-12, 9e-12 * 0.9 ** np.arange(5))
+
+
+# ---- the event plant against the sampled loop
+def locked_plant(p, band=3, icp=3, cycles=200, f=4e9):
+    plant = AnalogPlant(p, f)
+    plant.ckl_cycle(band, icp, 1, 1, 0, ZERO)
+    for _ in range(cycles):
+        plant.ckl_cycle(band, icp, 0, 1, 0, ZERO)
+    return plant
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_plant_decay_matches_the_sampled_loop(count):
+    p = params(pfd_count=count)
+    plant = locked_plant(p)
+    n0 = len([x for x in plant.trace if x[1] == 0])
+    plant.step_input_phase(10e-12)
+    for _ in range(10):
+        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    e = np.array([x[2] for x in plant.trace if x[1] == 0])
+    dev = e[n0:] - e[n0 - 20:n0].mean()
+    # the cycle of the step sees the step itself: FB early by 10 ps
+    assert dev[0] == pytest.approx(-10e-12, abs=0.2e-12)
+    ratio = dev[4:10] / dev[3:9]
+    dll = SampledDLL.from_params(p, 3, 3, 4e9)
+    pole = max(abs(np.roots([1.0, dll.a * (1 - dll.x) - 1, dll.a * dll.x]))) ** count
+    assert np.allclose(ratio, pole, atol=0.005)
+    # and the kick after the step is about one comparison's loop gain times the step: a step at
+    # REF's rising edge moves REF_N and FB_N alike, so only the rising PFD sees it
+    assert dev[1] == pytest.approx(dll.a * 10e-12, rel=0.25)
+
+
+def test_plant_static_error_follows_the_pfd_offset():
+    for off in (+1e-12, -1e-12):
+        plant = locked_plant(params(pfd_offset_s=off))
+        e = np.array([x[2] for x in plant.trace if x[1] == 0])[-20:]
+        # UP wider by off: the loop settles with FB early by off / Kpfd
+        assert e.mean() == pytest.approx(-off / plant.p.kpfd, abs=0.05e-12)
+
+
+def test_early_sign():
+    p = params()
+    # band 0 is far too fast for 2 GHz at VMID, band 15 too slow
+    for band, want in ((0, 1), (15, 0)):
+        plant = AnalogPlant(p, 2e9)
+        early = [plant.ckl_cycle(band, 3, 1, 1, 0, ZERO)[0] for _ in range(4)]
+        assert early[-1] == want
+
+
+def test_preset_holds_vmid_and_en_low_is_silent():
+    p = params()
+    plant = AnalogPlant(p, 4e9, vctrl_v=0.1)
+    plant.ckl_cycle(3, 3, 1, 1, 0, ZERO)
+    assert plant.vctrl_v == p.vmid_v
+    plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    v = plant.vctrl_v
+    assert v != p.vmid_v
+    assert plant.ckl_cycle(3, 3, 0, 0, 0, ZERO) == (0, 0)
+    assert plant.vctrl_v == v
+
+
+def test_detector_signs_and_dac_moves():
+    p = params(det_off_d_s=0.0, det_off_q2_s=0.0, det_off_q3_s=0.0, buf_duty_offset=0.0)
+    plant = locked_plant(p)
+    # a positive code on PH0 lengthens its high time: SEL 0 reads 1; a negative one reads 0
+    for code, want in ((+8, 1), (-8, 0)):
+        det = [plant.ckl_cycle(3, 3, 0, 1, 0, (code, 0, -code, 0))[1] for _ in range(10)]
+        assert det[-1] == want
+    # PH90's rising edge earlier (positive codes on PH90 and PH270): the spacing PH0 -> PH90 shrinks
+    before = plant.spacing_errors_s(ZERO)[0]
+    after = plant.spacing_errors_s((0, 8, 0, 8))[0]
+    assert after == pytest.approx(before - 8 * p.dac_move_pos_s, rel=1e-6)
+    for sel, want in ((2, 0), (3, 1)):
+        det = [plant.ckl_cycle(3, 3, 0, 1, sel, (0, 8, 0, 8))[1] for _ in range(10)]
+        assert det[-1] == want
+    assert plant.duties((8, 0, 0, 0))[0] - 0.5 == pytest.approx(2 * 8 * p.dac_move_pos_s / plant.period_s,
+                                                                 rel=0.02, abs=0.005)
+
+
+def test_input_duty_does_not_move_the_two_edge_lock():
+    for duty in (0.45, 0.55):
+        plant = AnalogPlant(params(pfd_offset_s=0.0), 4e9, duty_in=duty)
+        plant.ckl_cycle(3, 3, 1, 1, 0, ZERO)
+        for _ in range(200):
+            plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+        # within the ripple of the two comparisons' opposite kicks (a x 12.5 ps)
+        assert plant.delay_s() == pytest.approx(125e-12, abs=0.5e-12)
+    # with the rising edges alone the lock moves to (1 - d) T
+    plant = AnalogPlant(params(pfd_offset_s=0.0, pfd_count=1), 4e9, duty_in=0.45)
+    plant.ckl_cycle(3, 3, 1, 1, 0, ZERO)
+    for _ in range(300):
+        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    assert plant.delay_s() == pytest.approx(0.55 * 250e-12, abs=0.5e-12)
+
+
+# ---- the step comparison (loop.model_error_pct)
+def response(a, n=80, step=40e-12, static=2e-12, pre=20):
+    """Per-cycle errors: pre cycles at the static error, the step's cycle, then the decay."""
+    e = [static] * pre + [static - step]
+    dev = a * step
+    for _ in range(n):
+        e.append(static + dev)
+        dev *= 1 - a
+    return np.array(e)
+
+
+def test_model_error_known_answers():
+    truth = response(0.1)
+    assert model_error_pct(truth, response(0.1), step_index=20, tau_cycles=10) == pytest.approx(0, abs=1e-9)
+    # a model whose loop gain is off by 2 either way misses by 50 % or more
+    assert model_error_pct(truth, response(0.2), step_index=20, tau_cycles=10) >= 50
+    assert model_error_pct(truth, response(0.05), step_index=20, tau_cycles=10) >= 49.99
+
+
+def test_model_error_picks_the_worst_in_both_orders():
+    truth = response(0.1)
+    model = truth.copy()
+    model[22] += 0.1e-12
+    model[30] += 0.3e-12
+    first = model_error_pct(truth, model, step_index=20, tau_cycles=10)
+    model2 = truth.copy()
+    model2[22] += 0.3e-12
+    model2[30] += 0.1e-12
+    second = model_error_pct(truth, model2, step_index=20, tau_cycles=10)
+    peak = 0.1 * 40e-12
+    assert first == pytest.approx(100 * 0.3e-12 / peak, rel=1e-6)
+    assert second == pytest.approx(first, rel=1e-6)
+
+
+def test_step_prediction_of_the_plant_matches_a_first_order_loop():
+    p = params()
+    e = step_prediction(p, band=3, icp=3, f_in_hz=4e9, step_s=40e-12, cycles_after=40,
+                        static_s=1.5e-12)
+    dll = SampledDLL.from_params(p, 3, 3, 4e9)
+    assert e[20] == pytest.approx(1.5e-12 - 40e-12, abs=0.5e-12)
+    assert np.mean(e[:20]) == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert e[21] - 1.5e-12 == pytest.approx(dll.a * 40e-12, rel=0.25)
+
+
+# ---- garbled inputs
+def test_garbled_parameters_fail():
+    good = json.loads((CASES / "params_tt_0.70V_25C.json").read_text())
+    bad = dict(good)
+    del bad["kpfd"]
+    with pytest.raises(ModelError):
+        BlockParams.from_dict(bad)
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "kpfd": "fast"})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "i_step_a": float("nan")})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "cap_f": [[0.3, 1e-13], [0.2, 1e-13]]})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "line_delay_s": good["line_delay_s"][:15]})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "vmid_v": 0.9})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict({**good, "surprise": 1})
+    with pytest.raises(ModelError):
+        BlockParams.from_dict([1, 2])
+
+
+def test_missing_or_unreadable_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        BlockParams.load(tmp_path / "none.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{ not json")
+    with pytest.raises(ModelError):
+        BlockParams.load(broken)
+
+
+def test_garbled_plant_inputs_fail():
+    plant = AnalogPlant(params(), 4e9)
+    for args in ((16, 3, 0, 1, 0, ZERO), (3, 16, 0, 1, 0, ZERO), (3, 3, 2, 1, 0, ZERO),
+                 (3, 3, 0, 1, 4, ZERO), (3, 3, 0, 1, 0, (0, 0, 32, 0)), (3, 3, 0, 1, 0, (0, 0, 0)),
+                 (3.0, 3, 0, 1, 0, ZERO)):
+        with pytest.raises(ModelError):
+            plant.ckl_cycle(*args)
+    with pytest.raises(ModelError):
+        AnalogPlant(params(), -4e9)
+    with pytest.raises(ModelError):
+        AnalogPlant(params(), 4e9, duty_in=1.2)
+
+
+def test_garbled_comparison_inputs_fail():
+    truth = response(0.1)
+    with pytest.raises(ModelError):
+        model_error_pct(truth, truth[:-5], step_index=20, tau_cycles=10)
+    with pytest.raises(ModelError):
+        model_error_pct(truth, truth, step_index=10, tau_cycles=10)     # fewer than 20 before
+    with pytest.raises(ModelError):
+        model_error_pct(truth, truth, step_index=20, tau_cycles=100)    # run too short
+    nan = truth.copy()
+    nan[25] = np.nan
+    with pytest.raises(ModelError):
+        model_error_pct(nan, truth, step_index=20, tau_cycles=10)
+    flat = np.full_like(truth, 2e-12)
+    with pytest.raises(ModelError):
+        model_error_pct(flat, truth, step_index=20, tau_cycles=10)     # no response to compare
+
+
+def test_a_model_with_its_loop_gain_off_by_2_misses_by_half_or_more():
+    # the transistors stand in as the plant with the measured parameters; models with the pump's
+    # current doubled or halved (the loop gain off by 2) must miss by 50 % or more
+    p = params()
+    dll = SampledDLL.from_params(p, 3, 3, 4e9)
+    tau = dll.time_constant_s() * 4e9
+    truth = step_prediction(p, 3, 3, 4e9, 40e-12, int(5 * tau) + 5, 2e-12)
+    same = step_prediction(p, 3, 3, 4e9, 40e-12, int(5 * tau) + 5, 2e-12)
+    assert model_error_pct(truth, same, 20, tau) < 1
+    for scale in (2.0, 0.5):
+        off = step_prediction(params(i_step_a=p.i_step_a * scale), 3, 3, 4e9, 40e-12,
+                              int(5 * tau) + 5, 2e-12)
+        assert model_error_pct(truth, off, 20, tau) >= 50
