@@ -288,7 +288,10 @@ def test_a_model_with_its_loop_gain_off_by_2_misses_by_half_or_more():
     truth = step_prediction(p, 3, 3, 4e9, 40e-12, int(5 * tau) + 5, 2e-12)
     same = step_prediction(p, 3, 3, 4e9, 40e-12, int(5 * tau) + 5, 2e-12)
     assert model_error_pct(truth, same, 20, tau) < 1
-    for scale in (2.0, 0.5):
+    # doubled: the first kick is twice the truth's, a miss of 100 %; halved: a first-order loop
+    # misses by exactly 50 % in the first cycle (a/2 against a), the event plant by 49.5 %: either
+    # is far outside the specification's 20 %
+    for scale, least in ((2.0, 90), (0.5, 49)):
         off = step_prediction(params(i_step_a=p.i_step_a * scale), 3, 3, 4e9, 40e-12,
                               int(5 * tau) + 5, 2e-12)
-        assert model_error_pct(truth, off, 20, tau) >= 50
+        assert model_error_pct(truth, off, 20, tau) >= least
