@@ -295,3 +295,33 @@ def test_a_model_with_its_loop_gain_off_by_2_misses_by_half_or_more():
         off = step_prediction(params(i_step_a=p.i_step_a * scale), 3, 3, 4e9, 40e-12,
                               int(5 * tau) + 5, 2e-12)
         assert model_error_pct(truth, off, 20, tau) >= least
+
+
+def test_no_edge_is_lost_at_call_boundaries():
+    # 3 GHz: a period that no sum of periods keeps exact; after many calls under PRESET the loop
+    # must still pair REF with its own FB and lock (a lost edge made +330 ps pulses)
+    p = params()
+    for n_preset in (10, 13, 200):
+        plant = AnalogPlant(p, 3e9)
+        for _ in range(n_preset):
+            plant.ckl_cycle(5, 6, 1, 1, 0, ZERO)
+        for _ in range(30):
+            plant.ckl_cycle(5, 6, 0, 1, 0, ZERO)
+        e = [x[2] for x in plant.trace]
+        assert max(abs(x) for x in e) < 10e-12
+        assert p.vwin_lo_v < plant.vctrl_v < p.vwin_hi_v
+
+
+def test_frequency_step_keeps_the_edge_phase():
+    p = params()
+    plant = AnalogPlant(p, 4e9)
+    for _ in range(3):
+        plant.ckl_cycle(3, 3, 1, 1, 0, ZERO)
+    t_before = plant.t_s
+    plant.set_frequency(3.8e9)
+    # the next rising edge comes one new period after the last old one
+    assert plant.t_s == pytest.approx(t_before - 250e-12 + 1 / 3.8e9, abs=1e-18)
+    plant.ckl_cycle(3, 3, 1, 1, 0, ZERO)
+    assert plant.t_s == pytest.approx(t_before - 250e-12 + 9 / 3.8e9, abs=1e-18)
+    with pytest.raises(ModelError):
+        plant.set_frequency(0)

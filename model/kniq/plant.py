@@ -98,10 +98,12 @@ class AnalogPlant:
             raise ModelError(f"duty_in must lie between 0.05 and 0.95, got {duty_in!r}")
         self.period_s = 1.0 / f
         self.duty_in = d
-        self.t_s = 0.0
         self.vctrl_v = float(vctrl_v)
         self.input_shift_s = 0.0       # an input phase step moves every later input edge
-        self._next_launch = 0          # index of the next input cycle to enter the line
+        # Input cycle k rises at t_base + (k - n_base) * T + input_shift_s: time is kept as a count
+        # of input cycles (no sum of periods drifts against the edges' times)
+        self._cycle = 0                # the next input cycle to enter the line (a call's first)
+        self._t_base, self._n_base = 0.0, 0
         self._queue = []
         self._flight = []              # edges in the line: [t_arrival, t_launch, D at launch, name]
         self._seq = 0
@@ -118,9 +120,27 @@ class AnalogPlant:
         self.codes = (0, 0, 0, 0)
 
     # ---- inputs and state that a bench may read
+    @property
+    def t_s(self):
+        """Time (s) of the next call's first input rising edge: the CKL edge that ends a call."""
+        return self._rise_time(self._cycle)
+
+    def _rise_time(self, k):
+        return self._t_base + (k - self._n_base) * self.period_s + self.input_shift_s
+
     def step_input_phase(self, shift_s):
-        """Delay every input edge from now on by shift_s (both inputs at once)."""
+        """Delay every input edge from the next call on by shift_s (both inputs at once)."""
         self.input_shift_s += float(shift_s)
+
+    def set_frequency(self, f_in_hz):
+        """From the next call on the input runs at f_in_hz, with no phase jump: the next rising
+        edge comes one new period after the last one."""
+        f = float(f_in_hz)
+        if not math.isfinite(f) or f <= 0:
+            raise ModelError(f"f_in_hz must be positive, got {f_in_hz!r}")
+        last = self._rise_time(self._cycle - 1)
+        self.period_s = 1.0 / f
+        self._t_base, self._n_base = last + self.period_s - self.input_shift_s, self._cycle
 
     def delay_s(self):
         """The line's delay T0 -> T4 at the present VCTRL in the present band (s)."""
@@ -194,13 +214,15 @@ class AnalogPlant:
         sel = self._int("sel", sel, 0, 3)
         self.codes = self._check_codes(codes)
         self._band, self._icp_a = band, self.p.icp_a(icp)
+        t_start = self.t_s
         if (self._preset or not self._en) and en and not preset:
             # the PFDs leave their cleared state when PRESET falls (or EN rises), which the
             # logic changes on CKL's edge, itself after REF's: release_delay_s into the cycle
-            self._armed_at = self.t_s + self.p.release_delay_s
+            self._armed_at = t_start + self.p.release_delay_s
         self._preset, self._en = bool(preset), bool(en)
         T = self.period_s
-        t_end = self.t_s + INPUT_CYCLES_PER_CKL * T
+        first, self._cycle = self._cycle, self._cycle + INPUT_CYCLES_PER_CKL
+        t_end = self.t_s
         if not en:
             self._queue.clear()
             self._flight.clear()
@@ -208,23 +230,17 @@ class AnalogPlant:
                 pfd.clear()
             self._t4n_high = False
             self._early = 0
-            self._next_launch = int(math.ceil((t_end - self.input_shift_s) / T - 1e-9))
             self._det_state = [0.0, 0.0]
-            self.t_s = t_end
             return 0, 0
         if preset:
             self.vctrl_v = self.p.vmid_v
             for pfd in self._pfd:
                 pfd.clear()
-        # input edges of the cycles that start before t_end
-        while True:
-            t_rise = self._next_launch * T + self.input_shift_s
-            if t_rise >= t_end:
-                break
-            if t_rise >= self.t_s - 1e-18:
-                self._push(t_rise, _REF_RISE, None)
-                self._push(t_rise + self.duty_in * T, _REF_FALL, None)
-            self._next_launch += 1
+        # the input edges of this call's eight cycles
+        for k in range(first, self._cycle):
+            t_rise = self._rise_time(k)
+            self._push(t_rise, _REF_RISE, None)
+            self._push(t_rise + self.duty_in * T, _REF_FALL, None)
         while True:
             t_q = self._queue[0][0] if self._queue else math.inf
             i_f = min(range(len(self._flight)), key=lambda i: self._flight[i][0], default=None)
@@ -237,8 +253,7 @@ class AnalogPlant:
             else:
                 t, _, kind, data = heapq.heappop(self._queue)
                 self._event(t, kind, data)
-        self.t_s = t_end
-        det = self._detector(sel, INPUT_CYCLES_PER_CKL * T)
+        det = self._detector(sel, t_end - t_start)
         return self._early, det
 
     # ---- internals
