@@ -1,0 +1,597 @@
+"""Cycle-accurate Python mirror of KNIQ's logic (rtl/kniq_ctrl.sv and its blocks).
+
+Each class holds the registers of one RTL module and computes their next values at a rising
+edge of CKL from the present registers and inputs, as the module's ``always_comb`` does; nothing
+here is a behavioural shortcut. The constants come from rtl/kniq_pkg.sv through
+:mod:`kniq.rtlparams`, so that the model's cold start runs the RTL's schedule, windows and steps.
+The logic bench (benches/logic.py) runs this mirror beside the RTL in Icarus on the same inputs
+and compares every output every cycle.
+
+Use::
+
+    ctrl = KniqCtrl()                  # registers as after reset
+    out = ctrl.outputs()               # what the RTL drives during this cycle
+    early, det = plant.ckl_cycle(out.band, out.icp, out.preset, out.en, out.sel, out.codes)
+    ctrl.step(early, det)              # the rising edge at the end of the cycle
+    ctrl.step(early, det, write=(addr, data))   # with a register write at that edge
+
+Codes are sign-magnitude as in the RTL ({S, magnitude}, S = 1 sourcing); ``Outputs.codes`` gives
+them as signed integers.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+from kniq.rtlparams import RtlParams, load
+
+# Sequencer states (kniq_pkg's seq_state_e).
+SEQ_IDLE, SEQ_BIAS, SEQ_SEARCH, SEQ_LOCK, SEQ_CORR, SEQ_DONE, SEQ_PARK = range(7)
+SEQ_NAMES = ("idle", "bias", "search", "lock", "corr", "done", "park")
+
+
+def sign_mag(value: int, dac_bits: int) -> int:
+    """Signed value to sign-magnitude {S, magnitude}; zero is S = 0."""
+    mag = abs(value)
+    if mag >= 1 << (dac_bits - 1):
+        raise ValueError(f"{value} does not fit a {dac_bits}-bit sign-magnitude code")
+    return ((1 << (dac_bits - 1)) if value > 0 else 0) | mag
+
+
+def from_sign_mag(code: int, dac_bits: int) -> int:
+    """Sign-magnitude {S, magnitude} to a signed value."""
+    mag = code & ((1 << (dac_bits - 1)) - 1)
+    return mag if code >> (dac_bits - 1) & 1 else -mag
+
+
+@dataclass(frozen=True)
+class Outputs:
+    """The outputs of kniq_ctrl during one cycle (the values its registers hold)."""
+
+    band: int
+    icp: int
+    preset: int
+    en: int
+    sel: int
+    dac_a: int
+    dac_b: int
+    dac_c: int
+    dac_d: int
+    lock: int
+    lol: int
+    cal_fail: int
+    done: int
+    dac_bits: int = 6
+
+    @property
+    def codes(self) -> tuple[int, int, int, int]:
+        """DAC codes A to D (PH0, PH90, PH180, PH270) as signed integers."""
+        return tuple(from_sign_mag(c, self.dac_bits)
+                     for c in (self.dac_a, self.dac_b, self.dac_c, self.dac_d))
+
+    def as_dict(self) -> dict[str, int]:
+        return {k: getattr(self, k) for k in
+                ("band", "icp", "preset", "en", "sel", "dac_a", "dac_b", "dac_c", "dac_d",
+                 "lock", "lol", "cal_fail", "done")}
+
+
+# ---- kniq_integ -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Loop:
+    val: int
+    step: int
+    dir: int
+    calm: int
+    hits: int
+
+
+class Integ:
+    """Mirror of kniq_integ (the correction integrators)."""
+
+    IDLE, WAIT, COUNT = range(3)
+
+    def __init__(self, p: RtlParams, dac_bits=None, code_max=None, wait=None, meas=None,
+                 step_init=None):
+        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
+        self.code_max = p.CodeMax if code_max is None else code_max
+        self.wait = p.CorrWaitCycles if wait is None else wait
+        self.meas = p.CorrMeasCycles if meas is None else meas
+        self.step_init = p.CorrStepInit if step_init is None else step_init
+        self.duty_db = p.CorrDutyDeadBand
+        self.quad_db = p.CorrQuadDeadBand
+        self.settle = p.CorrSettleDecisions
+        self.satn = p.CorrSatDecisions
+        self.duty_inv = p.CorrDutyInvert
+        self.quad_inv = p.CorrQuadInvert
+        self.init = Loop(0, self.step_init, 0, 0, 0)
+        self.reset()
+
+    def reset(self):
+        self.state, self.sel, self.cyc, self.ones, self.ones_quad = self.IDLE, 0, 0, 0, 0
+        self.a = self.b = self.q = self.init
+        self.settled = self.sat = 0
+        self.dac = (0, 0, 0, 0)
+
+    def _loop_step(self, l: Loop, d: int, lim: int) -> Loop:
+        reversal = d != 0 and l.dir != 0 and d != l.dir
+        step = l.step >> 1 if l.step > 1 else l.step
+        val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
+        if d == 0:
+            calm = min(l.calm + 1, self.settle)
+            hits = 0
+        else:
+            target = l.val + d * l.step
+            if target > lim:
+                val, hits = lim, min(l.hits + 1, self.satn)
+            elif target < -lim:
+                val, hits = -lim, min(l.hits + 1, self.satn)
+            else:
+                val, hits = target, 0
+            ndir = d
+            calm = min(l.calm + 1, self.settle) if (reversal and l.step == 1) else 0
+        return Loop(val, step, ndir, calm, hits)
+
+    def _restart(self, l: Loop) -> Loop:
+        return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
+
+    def next(self, clr: int, en: int, hold: int, det: int) -> dict:
+        """Next register values (a dict of attribute values) at the rising edge."""
+        ones_total = self.ones + det
+        duty_excess = 2 * ones_total - self.meas
+        quad_excess = self.ones_quad - ones_total
+        duty_dir = 0
+        if duty_excess > 2 * self.duty_db:
+            duty_dir = 1 if self.duty_inv else -1
+        elif duty_excess < -2 * self.duty_db:
+            duty_dir = -1 if self.duty_inv else 1
+        quad_dir = 0
+        if quad_excess > self.quad_db:
+            quad_dir = -1 if self.quad_inv else 1
+        elif quad_excess < -self.quad_db:
+            quad_dir = 1 if self.quad_inv else -1
+        lim_b = self.code_max - abs(self.q.val)
+        lim_q = self.code_max - abs(self.b.val)
+
+        n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
+                 ones_quad=self.ones_quad, a=self.a, b=self.b, q=self.q,
+                 settled=self.settled, sat=self.sat)
+        if self.state == self.IDLE:
+            if en:
+                n.update(state=self.WAIT, sel=0, cyc=0)
+        elif self.state == self.WAIT:
+            if self.cyc == self.wait - 1:
+                n.update(state=self.COUNT, cyc=0, ones=0)
+            else:
+                n["cyc"] = self.cyc + 1
+        else:
+            if self.cyc == self.meas - 1:
+                n.update(state=self.WAIT, cyc=0, ones=0)
+                if self.sel == 0:
+                    n.update(sel=1, a=self._loop_step(self.a, duty_dir, self.code_max))
+                elif self.sel == 1:
+                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, lim_b))
+                elif self.sel == 2:
+                    n.update(sel=3, ones_quad=ones_total)
+                else:
+                    n.update(sel=0, q=self._loop_step(self.q, quad_dir, lim_q))
+            else:
+                n.update(cyc=self.cyc + 1, ones=ones_total)
+        n["settled"] = int(all(x.calm == self.settle for x in (n["a"], n["b"], n["q"])))
+        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q"])))
+        if not en:
+            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, a=self._restart(self.a),
+                     b=self._restart(self.b), q=self._restart(self.q), settled=0, sat=0)
+        if clr:
+            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, ones_quad=0, a=self.init,
+                     b=self.init, q=self.init, settled=0, sat=0)
+        if hold:
+            n.update(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
+                     ones_quad=self.ones_quad, a=self.a, b=self.b, q=self.q,
+                     settled=self.settled, sat=self.sat)
+            n["dac"] = self.dac
+        else:
+            sm = self.dac_bits
+            n["dac"] = (sign_mag(self.a.val, sm), sign_mag(self.b.val + self.q.val, sm),
+                        sign_mag(-self.a.val, sm), sign_mag(self.q.val - self.b.val, sm))
+        return n
+
+
+# ---- kniq_bandsearch ------------------------------------------------------------------------
+
+class BandSearch:
+    """Mirror of kniq_bandsearch (binary search of the band on counts of EARLY)."""
+
+    IDLE, SETTLE, COUNT = range(3)
+
+    def __init__(self, p: RtlParams, settle=None, window=None, reset_band=None):
+        self.bits = p.BandBits
+        self.settle = p.BandSettleCycles if settle is None else settle
+        self.window = p.BandWindowCycles if window is None else window
+        self.reset_band = p.ParkBand if reset_band is None else reset_band
+        self.reset()
+
+    def reset(self):
+        self.state, self.cyc, self.ones, self.trial = self.IDLE, 0, 0, 0
+        self.band, self.done, self.fail = self.reset_band, 0, 0
+
+    def next(self, start: int, hold: int, early: int) -> dict:
+        ones_total = self.ones + early
+        early_major = 2 * ones_total > self.window
+        mask = (1 << (self.bits - 1 - self.trial)) & ((1 << self.bits) - 1) \
+            if self.trial <= self.bits - 1 else 0
+        code_next = self.band if early_major else self.band & ~mask
+        top = 1 << (self.bits - 1)
+        n = dict(state=self.state, cyc=self.cyc, ones=self.ones, trial=self.trial,
+                 band=self.band, done=0, fail=self.fail)
+        if self.state == self.IDLE:
+            if start:
+                n.update(state=self.SETTLE, cyc=0, ones=0, trial=0, band=top, fail=0)
+        elif self.state == self.SETTLE:
+            if self.cyc == self.settle - 1:
+                n.update(state=self.COUNT, cyc=0, ones=0)
+            else:
+                n["cyc"] = self.cyc + 1
+        else:
+            if self.cyc == self.window - 1:
+                n.update(cyc=0, ones=0)
+                if self.trial == self.bits:
+                    all_ones = (1 << self.bits) - 1
+                    n.update(state=self.IDLE, done=1,
+                             fail=int((self.band == all_ones and early_major)
+                                      or (self.band == 0 and not early_major)))
+                else:
+                    n.update(state=self.SETTLE, trial=self.trial + 1)
+                    n["band"] = code_next if self.trial == self.bits - 1 \
+                        else code_next | (mask >> 1)
+            else:
+                n.update(cyc=self.cyc + 1, ones=ones_total)
+        if start and self.state != self.IDLE:
+            n.update(state=self.SETTLE, cyc=0, ones=0, trial=0, band=top, done=0, fail=0)
+        if hold:
+            n.update(state=self.state, cyc=self.cyc, ones=self.ones, trial=self.trial,
+                     band=self.band, done=0, fail=self.fail)
+        return n
+
+    @property
+    def busy(self) -> int:
+        return int(self.state != self.IDLE)
+
+
+# ---- kniq_lockdet ---------------------------------------------------------------------------
+
+class LockDet:
+    """Mirror of kniq_lockdet (lock after quiet windows of EARLY counts; loss of lock)."""
+
+    def __init__(self, p: RtlParams, window=None, quiet=None):
+        self.window = p.LockWindowCycles if window is None else window
+        self.dead = p.LockDeadBand
+        self.quiet_n = p.LockQuietWindows if quiet is None else quiet
+        self.timeout_n = p.LockTimeoutWindows
+        self.lol_dead = p.LolDeadBand
+        self.lol_n = p.LolWindows
+        self.reset()
+
+    def reset(self):
+        self.cyc = self.ones = self.prev = self.have_prev = 0
+        self.quiet = self.win = self.off = 0
+        self.lock = self.lost = self.timeout = 0
+
+    def next(self, en: int, hold: int, early: int) -> dict:
+        ones_total = self.ones + early
+        diff = abs(ones_total - self.prev)
+        n = dict(cyc=self.cyc, ones=self.ones, prev=self.prev, have_prev=self.have_prev,
+                 quiet=self.quiet, win=self.win, off=self.off, lock=self.lock, lost=0,
+                 timeout=0)
+        if self.cyc == self.window - 1:
+            n.update(cyc=0, ones=0)
+            if not self.lock:
+                quiet_now = self.have_prev and diff <= self.dead
+                n["quiet"] = self.quiet + 1 if quiet_now else 0
+                n.update(prev=ones_total, have_prev=1)
+                if quiet_now and self.quiet == self.quiet_n - 1:
+                    n.update(lock=1, off=0)
+                elif self.win == self.timeout_n - 1:
+                    n.update(timeout=1, win=0)
+                else:
+                    n["win"] = self.win + 1
+            else:
+                if diff > self.lol_dead:
+                    if self.off == self.lol_n - 1:
+                        n.update(lost=1, lock=0, off=0, quiet=0, win=0, have_prev=0)
+                    else:
+                        n["off"] = self.off + 1
+                else:
+                    n["off"] = 0
+        else:
+            n.update(cyc=self.cyc + 1, ones=ones_total)
+        if not en:
+            n.update(cyc=0, ones=0, prev=0, have_prev=0, quiet=0, win=0, off=0, lock=0,
+                     lost=0, timeout=0)
+        if hold:
+            n.update(cyc=self.cyc, ones=self.ones, prev=self.prev, have_prev=self.have_prev,
+                     quiet=self.quiet, win=self.win, off=self.off, lock=self.lock, lost=0,
+                     timeout=0)
+        return n
+
+
+# ---- kniq_seq -------------------------------------------------------------------------------
+
+class Seq:
+    """Mirror of kniq_seq (the start-up sequencer)."""
+
+    def __init__(self, p: RtlParams, bias_wait=None, skip_search=False):
+        self.bias_wait = p.BiasWaitCycles if bias_wait is None else bias_wait
+        self.skip = bool(skip_search)
+        self.reset()
+
+    def reset(self):
+        self.state, self.cyc, self.start, self.clr, self.lol = SEQ_IDLE, 0, 0, 0, 0
+
+    def next(self, run, restart, hold, search_done, search_fail, lock, lost, timeout, settled,
+             sat) -> dict:
+        s = self.state
+        n = dict(state=s, cyc=self.cyc, start=0, clr=0, lol=0)
+        if s == SEQ_IDLE:
+            if run:
+                n.update(state=SEQ_BIAS, cyc=0)
+        elif s == SEQ_BIAS:
+            if self.cyc == self.bias_wait - 1:
+                n.update(cyc=0, clr=1)
+                if self.skip:
+                    n["state"] = SEQ_LOCK
+                else:
+                    n.update(state=SEQ_SEARCH, start=1)
+            else:
+                n["cyc"] = self.cyc + 1
+        elif s == SEQ_SEARCH:
+            if search_done and search_fail:
+                n["state"] = SEQ_PARK
+            elif search_done:
+                n["state"] = SEQ_LOCK
+        elif s == SEQ_LOCK:
+            if lock:
+                n["state"] = SEQ_CORR
+            elif timeout:
+                n["state"] = SEQ_PARK
+        elif s == SEQ_CORR:
+            if lost:
+                n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
+            elif sat:
+                n["state"] = SEQ_PARK
+            elif settled:
+                n["state"] = SEQ_DONE
+        elif s == SEQ_DONE:
+            if lost or sat:
+                n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
+        if restart and s != SEQ_IDLE:
+            n.update(state=SEQ_BIAS, cyc=0, start=0, clr=1, lol=0)
+        if not run:
+            n.update(state=SEQ_IDLE, cyc=0, start=0, clr=0, lol=0)
+        if hold:
+            n.update(state=s, cyc=self.cyc, start=0, clr=0, lol=0)
+        return n
+
+    en = property(lambda self: int(self.state != SEQ_IDLE))
+    preset = property(lambda self: int(self.state in (SEQ_IDLE, SEQ_BIAS, SEQ_SEARCH, SEQ_PARK)))
+    lockdet_en = property(lambda self: int(self.state in (SEQ_LOCK, SEQ_CORR, SEQ_DONE)))
+    integ_en = property(lambda self: int(self.state in (SEQ_CORR, SEQ_DONE)))
+    park = property(lambda self: int(self.state == SEQ_PARK))
+    done = property(lambda self: int(self.state == SEQ_DONE))
+    cal_fail = property(lambda self: int(self.state == SEQ_PARK))
+
+
+# ---- kniq_regs ------------------------------------------------------------------------------
+
+class Regs:
+    """Mirror of kniq_regs (register port, modes, pump-current table)."""
+
+    def __init__(self, p: RtlParams, dac_bits=None):
+        self.p = p
+        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
+        self.reset()
+
+    def reset(self):
+        p = self.p
+        self.mode, self.run, self.rate = p.ModeNormal, 1, p.RateReset
+        self.lol = self.err = self.restart = 0
+        self.byp_band, self.byp_icp = p.ParkBand, p.ParkIcp
+        self.byp_dac = [0, 0, 0, 0]
+        self.byp_sel = 0
+        self.tbl_idx = 0
+        self.table = [p.icp_table[r][b] for r in range(4) for b in range(16)]
+
+    def icp(self, band: int) -> int:
+        return self.table[(self.rate << self.p.BandBits) | band]
+
+    @staticmethod
+    def _fits(v: int, n: int) -> bool:
+        return (v >> n) == 0
+
+    def next(self, write, lol_set: int) -> dict:
+        p = self.p
+        n = dict(mode=self.mode, run=self.run, rate=self.rate, lol=self.lol | lol_set,
+                 err=self.err, restart=0, byp_band=self.byp_band, byp_icp=self.byp_icp,
+                 byp_dac=list(self.byp_dac), byp_sel=self.byp_sel, tbl_idx=self.tbl_idx,
+                 table=list(self.table))
+        if write is not None:
+            addr, data = write
+            data &= (1 << p.RegDataBits) - 1
+            ok = True
+            if addr == p.AddrCtrl:
+                ok = self._fits(data, 3) and (data & 3) != 3
+                if ok:
+                    n.update(mode=data & 3, run=data >> 2 & 1)
+            elif addr == p.AddrRate:
+                ok = self._fits(data, p.RateBits)
+                if ok:
+                    n["rate"] = data
+            elif addr == p.AddrClear:
+                ok = self._fits(data, 3)
+                if ok:
+                    if data & 1:
+                        n["err"] = 0
+                    if data & 2:
+                        n["lol"] = lol_set
+                    n["restart"] = data >> 2 & 1
+            elif addr == p.AddrBypBand:
+                ok = self._fits(data, p.BandBits)
+                if ok:
+                    n["byp_band"] = data
+            elif addr == p.AddrBypIcp:
+                ok = self._fits(data, p.IcpBits)
+                if ok:
+                    n["byp_icp"] = data
+            elif addr in (p.AddrBypDacA, p.AddrBypDacB, p.AddrBypDacC, p.AddrBypDacD):
+                ok = self._fits(data, self.dac_bits)
+                if ok:
+                    n["byp_dac"][addr - p.AddrBypDacA] = data
+            elif addr == p.AddrBypSel:
+                ok = self._fits(data, 2)
+                if ok:
+                    n["byp_sel"] = data
+            elif addr == p.AddrTblIdx:
+                ok = self._fits(data, p.RateBits + p.BandBits)
+                if ok:
+                    n["tbl_idx"] = data
+            elif addr == p.AddrTblData:
+                ok = self._fits(data, p.IcpBits)
+                if ok:
+                    n["table"][self.tbl_idx] = data
+            else:
+                ok = False
+            if not ok:
+                n["err"] = 1
+        return n
+
+
+# ---- kniq_ctrl ------------------------------------------------------------------------------
+
+class KniqCtrl:
+    """Mirror of kniq_ctrl: the blocks above, the EARLY synchronizer and the output stage.
+
+    The keyword arguments are kniq_ctrl's parameters (None: kniq_pkg's value)."""
+
+    def __init__(self, p: RtlParams | None = None, *, dac_bits=None, code_max=None,
+                 bias_wait=None, band_settle=None, band_window=None, lock_window=None,
+                 lock_quiet=None, corr_wait=None, corr_meas=None, corr_step_init=None,
+                 skip_search=False, start_band=None):
+        self.p = p = load() if p is None else p
+        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
+        start_band = p.ParkBand if start_band is None else start_band
+        self.regs = Regs(p, self.dac_bits)
+        self.seq = Seq(p, bias_wait, skip_search)
+        self.bs = BandSearch(p, band_settle, band_window, start_band)
+        self.ld = LockDet(p, lock_window, lock_quiet)
+        self.ig = Integ(p, self.dac_bits, code_max, corr_wait, corr_meas, corr_step_init)
+        self.cycle = 0
+        self.reset()
+
+    def reset(self):
+        """Every register to its reset value (rst_ni low)."""
+        p = self.p
+        for block in (self.regs, self.seq, self.bs, self.ld, self.ig):
+            block.reset()
+        self.sync = [0] * p.EarlySyncStages
+        self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=0, sel=0,
+                        dac=(0, 0, 0, 0))
+        self.cycle = 0
+
+    def outputs(self) -> Outputs:
+        o = self.out
+        return Outputs(band=o["band"], icp=o["icp"], preset=o["preset"], en=o["en"],
+                       sel=o["sel"], dac_a=o["dac"][0], dac_b=o["dac"][1], dac_c=o["dac"][2],
+                       dac_d=o["dac"][3], lock=self.ld.lock, lol=self.regs.lol,
+                       cal_fail=self.seq.cal_fail, done=self.seq.done, dac_bits=self.dac_bits)
+
+    @property
+    def state(self) -> int:
+        return self.seq.state
+
+    def read(self, addr: int) -> int:
+        """reg_rdata_o for reg_addr_i = addr (combinational, present registers)."""
+        p, r, o = self.p, self.regs, self.out
+        table = {
+            p.AddrCtrl: r.run << 2 | r.mode,
+            p.AddrRate: r.rate,
+            p.AddrStatus: (r.err << 4 | self.seq.cal_fail << 3 | self.seq.done << 2
+                           | r.lol << 1 | self.ld.lock),
+            p.AddrBypBand: r.byp_band,
+            p.AddrBypIcp: r.byp_icp,
+            p.AddrBypDacA: r.byp_dac[0],
+            p.AddrBypDacB: r.byp_dac[1],
+            p.AddrBypDacC: r.byp_dac[2],
+            p.AddrBypDacD: r.byp_dac[3],
+            p.AddrBypSel: r.byp_sel,
+            p.AddrBand: o["band"],
+            p.AddrIcp: o["icp"],
+            p.AddrDacA: o["dac"][0],
+            p.AddrDacB: o["dac"][1],
+            p.AddrDacC: o["dac"][2],
+            p.AddrDacD: o["dac"][3],
+            p.AddrTblIdx: r.tbl_idx,
+            p.AddrTblData: r.table[r.tbl_idx],
+            p.AddrState: self.seq.state,
+        }
+        return table.get(addr, 0)
+
+    def step(self, early: int, det: int, write: tuple[int, int] | None = None) -> None:
+        """One rising edge of CKL with early_i, det_i (and a register write) as given."""
+        p, r = self.p, self.regs
+        early, det = int(bool(early)), int(bool(det))
+        early_s = self.sync[-1]
+        hold = int(r.mode == p.ModeHold)
+        bypass = int(r.mode == p.ModeBypass)
+        seq, bs, ld, ig = self.seq, self.bs, self.ld, self.ig
+
+        n_seq = seq.next(run=int(r.run and not bypass), restart=r.restart, hold=hold,
+                         search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
+                         timeout=ld.timeout, settled=ig.settled, sat=ig.sat)
+        n_bs = bs.next(start=seq.start, hold=hold, early=early_s)
+        n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
+        n_ig = ig.next(clr=seq.clr, en=seq.integ_en, hold=hold, det=det)
+        n_regs = r.next(write, lol_set=seq.lol)
+
+        # Output stage.
+        if hold:
+            n_out = dict(self.out)
+        elif bypass:
+            n_out = dict(band=r.byp_band, icp=r.byp_icp, preset=0, en=1, sel=r.byp_sel,
+                         dac=tuple(r.byp_dac))
+        elif seq.park:
+            n_out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=0,
+                         dac=(0, 0, 0, 0))
+        else:
+            n_out = dict(band=bs.band, icp=r.icp(bs.band), preset=seq.preset, en=seq.en,
+                         sel=ig.sel, dac=ig.dac)
+
+        # Commit every register at once.
+        self.sync = [early] + self.sync[:-1]
+        for block, n in ((seq, n_seq), (bs, n_bs), (ld, n_ld), (ig, n_ig), (r, n_regs)):
+            for k, v in n.items():
+                setattr(block, k, v)
+        self.out = n_out
+        self.cycle += 1
+
+
+def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
+               rate: int | None = None) -> dict:
+    """Run the logic's mirror from reset release around ``plant`` (an object with
+    ``ckl_cycle(band, icp, preset, en, sel, codes) -> (early, det)``) until done or cal_fail.
+
+    rate: written to the RATE register at the first edge (None: the reset value).
+    Returns cycles to done (None if not reached), the final outputs, and the final state."""
+    ctrl = KniqCtrl() if ctrl is None else ctrl
+    p = ctrl.p
+    done_at = None
+    for cycle in range(max_cycles):
+        o = ctrl.outputs()
+        if o.done:
+            done_at = cycle
+            break
+        if o.cal_fail:
+            break
+        early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes)
+        write = (p.AddrRate, rate) if (cycle == 0 and rate is not None) else None
+        ctrl.step(early, det, write)
+    return dict(cycles=done_at, outputs=ctrl.outputs(), state=SEQ_NAMES[ctrl.state])

@@ -1,0 +1,134 @@
+// kniq_pkg: every constant of KNIQ's logic, in one place.
+//
+// The schedule's windows, waits, steps, dead bands and lock counts, the register map and the
+// reset values of the pump-current table live here and only here. The modules take them as
+// parameter defaults (kniq_ctrl passes them down), so that an image for a short closed-loop run can
+// override them at build time without a copy of the RTL. model/kniq/rtlparams.py parses this file
+// (and the table include) for model/kniq/logic.py, the cycle-accurate Python mirror of kniq_ctrl.
+//
+// Format that rtlparams.py reads: one `localparam int unsigned Name = value;` (or `int`, `bit`)
+// a line, value a decimal integer, an expression of earlier names with + - * / and parentheses, or
+// a sized literal (4'd3, 1'b0, 5'h10). Keep to it.
+//
+// Units: cycles of CKL (the logic clock, the input divided by 8: 4 ns at 2 GHz, 2 ns at 4 GHz).
+// The cold-start budget that these numbers give is in kniq_seq's header.
+package kniq_pkg;
+
+  // ---- Code widths -----------------------------------------------------------------------------
+  localparam int unsigned BandBits = 4;   // band code B[3:0]; a larger code is a slower line
+  localparam int unsigned IcpBits  = 4;   // pump current code ICP[3:0], Icp = (1 + code) * I_step
+  localparam int unsigned RateBits = 2;   // rate field of the pump-current table (see below)
+  localparam int unsigned DacBits  = 6;   // DAC code, sign-magnitude {S, magnitude}
+  localparam int unsigned CodeMax  = 31;  // largest DAC magnitude, 2 ** (DacBits - 1) - 1
+
+  // ---- Register port ---------------------------------------------------------------------------
+  localparam int unsigned RegAddrBits = 5;
+  localparam int unsigned RegDataBits = 8;
+
+  // ---- Sequencer (kniq_seq) --------------------------------------------------------------------
+  // Cycles with EN high and PRESET high before the band search: the bias settles and VCTRL is
+  // driven to VMID (3.3 ns at tt from 0.05 V, the pump bench).
+  localparam int unsigned BiasWaitCycles = 8;
+
+  // ---- Early synchronizer (kniq_ctrl) ----------------------------------------------------------
+  // EARLY comes from a flip-flop clocked by REF; two flip-flops on CKL resynchronise it. Its
+  // latency is counted in the settle times below.
+  localparam int unsigned EarlySyncStages = 2;
+
+  // ---- Band search (kniq_bandsearch) -----------------------------------------------------------
+  // A trial: the band code is set, VCTRL held at VMID by PRESET, BandSettleCycles of wait (the
+  // line's new delay, the EARLY flip-flop and the synchronizer), then EARLY counted over
+  // BandWindowCycles. EARLY in more than half of the window: the line is too fast at VMID, the
+  // trial's bit is kept (a larger code is slower). The binary search tries bits 3 to 0, then one
+  // confirming trial at the band found; ending at band 15 still early or band 0 still late is a
+  // failed calibration.
+  localparam int unsigned BandSettleCycles = 3;
+  localparam int unsigned BandWindowCycles = 8;
+  localparam int unsigned BandTrials       = BandBits + 1;
+
+  // ---- Lock detection (kniq_lockdet) -----------------------------------------------------------
+  // After PRESET is released, EARLY is counted over windows of LockWindowCycles. A window is quiet
+  // when its count differs from the previous window's by at most LockDeadBand (the loop has
+  // stopped slewing: its time constant is about one CKL cycle). Lock after LockQuietWindows quiet
+  // windows in a row; no lock within LockTimeoutWindows windows is a failed calibration. In lock,
+  // the count of the window that declared lock is the reference: LolWindows windows in a row
+  // whose counts differ from it by more than LolDeadBand are a loss of lock.
+  localparam int unsigned LockWindowCycles   = 8;
+  localparam int unsigned LockDeadBand       = 2;
+  localparam int unsigned LockQuietWindows   = 3;
+  localparam int unsigned LockTimeoutWindows = 32;
+  localparam int unsigned LolDeadBand        = 3;
+  localparam int unsigned LolWindows         = 2;
+
+  // ---- Correction integrators (kniq_integ) -----------------------------------------------------
+  // Four slots a round (SEL 0, 1, 2, 3), each CorrWaitCycles of wait after the SEL change (the
+  // detector settles in about 8 ns: 4 cycles at 500 MHz) and CorrMeasCycles of counting DET.
+  // Each integrator moves once a round: first by CorrStepInit, halving after every decision down
+  // to 1 (successive approximation), then by one LSB. Settled after CorrSettleDecisions calm
+  // decisions in a row of every loop; CorrSatDecisions decisions in a row that the code range cut
+  // short are a saturated correction (a failed calibration).
+  localparam int unsigned CorrWaitCycles      = 4;
+  localparam int unsigned CorrMeasCycles      = 8;
+  localparam int unsigned CorrStepInit        = 16;  // 2 ** (DacBits - 2)
+  localparam int unsigned CorrDutyDeadBand    = 1;
+  localparam int unsigned CorrQuadDeadBand    = 1;
+  localparam int unsigned CorrSettleDecisions = 2;
+  localparam int unsigned CorrSatDecisions    = 2;
+  localparam bit          CorrDutyInvert      = 1'b0;
+  localparam bit          CorrQuadInvert      = 1'b0;
+
+  // ---- Parked codes (after a failed calibration) -----------------------------------------------
+  // Band and pump current at these codes, PRESET high (VCTRL at VMID), every DAC code 0, SEL 0,
+  // EN kept high (the bias stays on).
+  localparam int unsigned ParkBand = 8;
+  localparam int unsigned ParkIcp  = 0;
+
+  // ---- Register map (kniq_regs' header and the datasheet give the fields) ----------------------
+  localparam int unsigned AddrCtrl    = 0;   // rw  [1:0] mode, [2] run
+  localparam int unsigned AddrRate    = 1;   // rw  [1:0] rate
+  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err
+  localparam int unsigned AddrClear   = 3;   // wo  [0] clears err, [1] clears lol, [2] restarts
+  localparam int unsigned AddrBypBand = 4;   // rw  [3:0] band code in bypass
+  localparam int unsigned AddrBypIcp  = 5;   // rw  [3:0] pump code in bypass
+  localparam int unsigned AddrBypDacA = 6;   // rw  [5:0] DAC A code in bypass
+  localparam int unsigned AddrBypDacB = 7;   // rw  [5:0] DAC B code in bypass
+  localparam int unsigned AddrBypDacC = 8;   // rw  [5:0] DAC C code in bypass
+  localparam int unsigned AddrBypDacD = 9;   // rw  [5:0] DAC D code in bypass
+  localparam int unsigned AddrBypSel  = 10;  // rw  [1:0] SEL in bypass
+  localparam int unsigned AddrBand    = 11;  // ro  band code at the outputs
+  localparam int unsigned AddrIcp     = 12;  // ro  pump code at the outputs
+  localparam int unsigned AddrDacA    = 13;  // ro  DAC A code at the outputs
+  localparam int unsigned AddrDacB    = 14;  // ro  DAC B code at the outputs
+  localparam int unsigned AddrDacC    = 15;  // ro  DAC C code at the outputs
+  localparam int unsigned AddrDacD    = 16;  // ro  DAC D code at the outputs
+  localparam int unsigned AddrTblIdx  = 17;  // rw  [5:0] table index {rate, band}
+  localparam int unsigned AddrTblData = 18;  // rw  [3:0] table entry at the index
+  localparam int unsigned AddrState   = 19;  // ro  [2:0] sequencer state
+
+  localparam int unsigned ModeNormal = 0;
+  localparam int unsigned ModeHold   = 1;
+  localparam int unsigned ModeBypass = 2;
+
+  localparam int unsigned RateReset = 3;     // 3.5 to 4.0 GHz
+
+  // ---- Pump-current table ----------------------------------------------------------------------
+  // Rate field: 0 = 2.0 to 2.5 GHz, 1 = 2.5 to 3.0 GHz, 2 = 3.0 to 3.5 GHz, 3 = 3.5 to 4.0 GHz.
+  // Entry {rate, band} is the ICP code; the reset values come from kniq_icp_table.svh (generated:
+  // its first lines name its generator), which defines IcpTableRate0..IcpTableRate3, each 16 ICP
+  // codes of 4 bits, band 15 first (most significant) and band 0 last.
+`include "kniq_icp_table.svh"
+  localparam logic [4*16*4-1:0] IcpTableInit = {IcpTableRate3, IcpTableRate2, IcpTableRate1,
+                                                IcpTableRate0};
+
+  // ---- Sequencer states (read back at AddrState) -----------------------------------------------
+  typedef enum logic [2:0] {
+    SeqIdle   = 3'd0,
+    SeqBias   = 3'd1,
+    SeqSearch = 3'd2,
+    SeqLock   = 3'd3,
+    SeqCorr   = 3'd4,
+    SeqDone   = 3'd5,
+    SeqPark   = 3'd6
+  } seq_state_e;
+
+endpackage

@@ -1,0 +1,203 @@
+// kniq_seq: KNIQ's start-up sequencer.
+//
+// States and outputs (EN, PRESET; the parent's output stage adds one register)
+//   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
+//   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCycles.
+//   Search  PRESET high; the band search runs (kniq_bandsearch), the integrators are cleared.
+//           Its end: a failed search parks, otherwise Lock.
+//   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
+//   Corr    the correction integrators run (first calibration after a search). Settled: Done.
+//           A saturated correction: Park. A loss of lock: lol pulse, Search again.
+//   Done    done_o high; the integrators go on tracking. A loss of lock, or a correction at the
+//           end of its range (the line no longer at half a period): lol pulse, Search again.
+//   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
+//           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
+//   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
+//   hold_i: nothing changes and no pulse is given.
+//
+// Cold-start budget (reset release to done_o; the model's cold start, specification limit 3 us at
+//   a 2 GHz input, CKL = 250 MHz, 4 ns a cycle, 750 cycles). With kniq_pkg's numbers:
+//     reset release to Bias                       1 cycle
+//     Bias (EN, PRESET; VCTRL to VMID 3.3 ns)     8
+//     Search: 5 trials x (3 settle + 8 count)     55 (+1 for the start pulse)
+//     Lock: first window + 3 quiet windows        4 x 8 = 32 (a loop that settles within a
+//           window; time constant about 4 ns = 1 cycle; each slow window adds 8)
+//     Corr: successive approximation, 5 decisions a loop, one decision a round, then 2 calm
+//           decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further decision
+//           adds a round, 48)
+//     output register                             1
+//   Total about 434 cycles = 1.74 us at 2 GHz (0.87 us at 4 GHz): 1.26 us of margin, room for
+//   five extra rounds of the corrections or 32 slow lock windows. The detector settles in about
+//   8 ns after a SEL change (4 cycles at 500 MHz, the wait); the loop's time constant is about
+//   4 ns; VCTRL preset takes about 3.3 ns (pump bench), inside the Bias wait and each trial's
+//   settle, as PRESET stays high during the search.
+module kniq_seq import kniq_pkg::*; #(
+  parameter int unsigned BiasWaitCycles = kniq_pkg::BiasWaitCycles,
+  parameter bit          SkipSearch     = 1'b0
+) (
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic       run_i,
+  input  logic       restart_i,
+  input  logic       hold_i,
+  input  logic       search_done_i,
+  input  logic       search_fail_i,
+  input  logic       lock_i,
+  input  logic       lost_i,
+  input  logic       timeout_i,
+  input  logic       settled_i,
+  input  logic       sat_i,
+  output logic       en_o,
+  output logic       preset_o,
+  output logic       search_start_o,
+  output logic       lockdet_en_o,
+  output logic       integ_en_o,
+  output logic       integ_clr_o,
+  output logic       park_o,
+  output logic       done_o,
+  output logic       cal_fail_o,
+  output logic       lol_o,
+  output seq_state_e state_o
+);
+
+  localparam int unsigned CycW = $clog2(BiasWaitCycles + 1);
+
+  seq_state_e      state_d, state_q;
+  logic [CycW-1:0] cyc_d, cyc_q;
+  logic            start_d, start_q;   // pulse to the band search
+  logic            clr_d, clr_q;       // pulse to the integrators
+  logic            lol_d, lol_q;       // pulse: a loss of lock
+
+  always_comb begin
+    // Defaults: hold; pulses last one cycle.
+    state_d = state_q;
+    cyc_d   = cyc_q;
+    start_d = 1'b0;
+    clr_d   = 1'b0;
+    lol_d   = 1'b0;
+
+    unique case (state_q)
+      SeqIdle: begin
+        if (run_i) begin
+          state_d = SeqBias;
+          cyc_d   = '0;
+        end
+      end
+
+      SeqBias: begin
+        if (cyc_q == CycW'(BiasWaitCycles - 1)) begin
+          cyc_d = '0;
+          clr_d = 1'b1;
+          if (SkipSearch) begin
+            state_d = SeqLock;
+          end else begin
+            state_d = SeqSearch;
+            start_d = 1'b1;
+          end
+        end else begin
+          cyc_d = cyc_q + CycW'(1);
+        end
+      end
+
+      SeqSearch: begin
+        if (search_done_i && search_fail_i) begin
+          state_d = SeqPark;
+        end else if (search_done_i) begin
+          state_d = SeqLock;
+        end
+      end
+
+      SeqLock: begin
+        if (lock_i) begin
+          state_d = SeqCorr;
+        end else if (timeout_i) begin
+          state_d = SeqPark;
+        end
+      end
+
+      SeqCorr: begin
+        if (lost_i) begin
+          state_d = SeqSearch;
+          start_d = 1'b1;
+          clr_d   = 1'b1;
+          lol_d   = 1'b1;
+        end else if (sat_i) begin
+          state_d = SeqPark;
+        end else if (settled_i) begin
+          state_d = SeqDone;
+        end
+      end
+
+      SeqDone: begin
+        if (lost_i || sat_i) begin
+          state_d = SeqSearch;
+          start_d = 1'b1;
+          clr_d   = 1'b1;
+          lol_d   = 1'b1;
+        end
+      end
+
+      SeqPark: begin
+        // Stays until restart_i or run_i low.
+      end
+
+      default: begin
+        state_d = SeqIdle;
+      end
+    endcase
+
+    if (restart_i && (state_q != SeqIdle)) begin
+      state_d = SeqBias;
+      cyc_d   = '0;
+      start_d = 1'b0;
+      clr_d   = 1'b1;
+      lol_d   = 1'b0;
+    end
+
+    if (!run_i) begin
+      state_d = SeqIdle;
+      cyc_d   = '0;
+      start_d = 1'b0;
+      clr_d   = 1'b0;
+      lol_d   = 1'b0;
+    end
+
+    if (hold_i) begin
+      state_d = state_q;
+      cyc_d   = cyc_q;
+      start_d = 1'b0;
+      clr_d   = 1'b0;
+      lol_d   = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= SeqIdle;
+      cyc_q   <= '0;
+      start_q <= 1'b0;
+      clr_q   <= 1'b0;
+      lol_q   <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      cyc_q   <= cyc_d;
+      start_q <= start_d;
+      clr_q   <= clr_d;
+      lol_q   <= lol_d;
+    end
+  end
+
+  assign en_o           = (state_q != SeqIdle);
+  assign preset_o       = (state_q == SeqIdle) || (state_q == SeqBias) ||
+                          (state_q == SeqSearch) || (state_q == SeqPark);
+  assign search_start_o = start_q;
+  assign lockdet_en_o   = (state_q == SeqLock) || (state_q == SeqCorr) || (state_q == SeqDone);
+  assign integ_en_o     = (state_q == SeqCorr) || (state_q == SeqDone);
+  assign integ_clr_o    = clr_q;
+  assign park_o         = (state_q == SeqPark);
+  assign done_o         = (state_q == SeqDone);
+  assign cal_fail_o     = (state_q == SeqPark);
+  assign lol_o          = lol_q;
+  assign state_o        = state_q;
+
+endmodule
