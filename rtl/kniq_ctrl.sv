@@ -129,6 +129,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .lol_set_i   (lol_set),
     .done_i      (seq_done),
     .cal_fail_i  (seq_cal_fail),
+    .edge_i      (search_fail),
     .state_i     (seq_state),
     .band_out_i  (band_q),
     .icp_out_i   (icp_q),

@@ -38,13 +38,16 @@ package kniq_pkg;
   // ---- Band search (kniq_bandsearch) -----------------------------------------------------------
   // A trial: the band code is set, VCTRL held at VMID by PRESET, BandSettleCycles of wait (the
   // line's new delay, the EARLY flip-flop and the synchronizer), then EARLY counted over
-  // BandWindowCycles. EARLY in more than half of the window: the line is too fast at VMID, the
-  // trial's bit is kept (a larger code is slower). The binary search tries bits 3 to 0, then one
-  // confirming trial at the band found; ending at band 15 still early or band 0 still late is a
-  // failed calibration.
+  // BandWindowCycles. EARLY in more than half of the window: the line is too fast at VMID and
+  // must be slower (a larger code is slower). Trials at bands 1, 3, 7, 15 bracket the
+  // crossing from the fast end, a binary search inside the bracket finds the largest band still
+  // early, and one trial confirms it (kniq_bandsearch's header). Ending at band 15 still early or
+  // band 0 still late is flagged (STATUS.edge); the lock is tried there all the same, and a
+  // loop that cannot lock there fails the calibration through its corrections (kniq_seq).
+  // At most BandTrialsMax trials.
   localparam int unsigned BandSettleCycles = 3;
   localparam int unsigned BandWindowCycles = 8;
-  localparam int unsigned BandTrials       = BandBits + 1;
+  localparam int unsigned BandTrialsMax    = 2 * BandBits;  // bracket, refine, confirm
 
   // ---- Lock detection (kniq_lockdet) -----------------------------------------------------------
   // After PRESET is released, EARLY is counted over windows of LockWindowCycles. A window is quiet
@@ -86,7 +89,7 @@ package kniq_pkg;
   // ---- Register map (kniq_regs' header and the datasheet give the fields) ----------------------
   localparam int unsigned AddrCtrl    = 0;   // rw  [1:0] mode, [2] run
   localparam int unsigned AddrRate    = 1;   // rw  [1:0] rate
-  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err
+  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err [5] edge
   localparam int unsigned AddrClear   = 3;   // wo  [0] clears err, [1] clears lol, [2] restarts
   localparam int unsigned AddrBypBand = 4;   // rw  [3:0] band code in bypass
   localparam int unsigned AddrBypIcp  = 5;   // rw  [3:0] pump code in bypass

@@ -14,7 +14,9 @@
 //   1    RATE      rw      [1:0]   3      rate field of the pump-current table: 0 = 2.0-2.5 GHz,
 //                                         1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz
 //   2    STATUS    ro      [0] lock, [1] lol (sticky: a loss of lock since it was last cleared),
-//                          [2] done, [3] cal_fail, [4] err (sticky: a write was refused)
+//                          [2] done, [3] cal_fail, [4] err (sticky: a write was refused),
+//                          [5] edge (the last band search ended at an end band still early or
+//                          late at VMID)
 //   3    CLEAR     wo      [0] clears err, [1] clears lol, [2] restarts the calibration; reads 0
 //   4    BYP_BAND  rw      [3:0]   8      band code in bypass
 //   5    BYP_ICP   rw      [3:0]   0      pump code in bypass
@@ -48,6 +50,7 @@ module kniq_regs import kniq_pkg::*; #(
   input  logic                   lol_set_i,
   input  logic                   done_i,
   input  logic                   cal_fail_i,
+  input  logic                   edge_i,
   input  seq_state_e             state_i,
   input  logic [BandBits-1:0]    band_out_i,
   input  logic [IcpBits-1:0]     icp_out_i,
@@ -271,7 +274,7 @@ module kniq_regs import kniq_pkg::*; #(
     unique case (int'(reg_addr_i))
       AddrCtrl:    reg_rdata_o = RegDataBits'({run_q, mode_q});
       AddrRate:    reg_rdata_o = RegDataBits'(rate_q);
-      AddrStatus:  reg_rdata_o = RegDataBits'({err_q, cal_fail_i, done_i, lol_q, lock_i});
+      AddrStatus:  reg_rdata_o = RegDataBits'({edge_i, err_q, cal_fail_i, done_i, lol_q, lock_i});
       AddrBypBand: reg_rdata_o = RegDataBits'(byp_band_q);
       AddrBypIcp:  reg_rdata_o = RegDataBits'(byp_icp_q);
       AddrBypDacA: reg_rdata_o = RegDataBits'(byp_dac_a_q);

@@ -4,7 +4,11 @@
 //   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
 //   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCycles.
 //   Search  PRESET high; the band search runs (kniq_bandsearch), the integrators are cleared.
-//           Its end: a failed search parks, otherwise Lock.
+//           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
+//           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
+//           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
+//           at VMID in band 15 and locks there at 0.28 V). Where it cannot, the loop rails, the
+//           quadrature correction runs to the end of its range and Corr parks (cal_fail).
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
 //           A saturated correction: Park. A loss of lock: lol pulse, Search again.
@@ -41,7 +45,7 @@ module kniq_seq import kniq_pkg::*; #(
   input  logic       restart_i,
   input  logic       hold_i,
   input  logic       search_done_i,
-  input  logic       search_fail_i,
+  input  logic       search_fail_i,   // unused here: the parent shows it in STATUS
   input  logic       lock_i,
   input  logic       lost_i,
   input  logic       timeout_i,
@@ -100,9 +104,7 @@ module kniq_seq import kniq_pkg::*; #(
       end
 
       SeqSearch: begin
-        if (search_done_i && search_fail_i) begin
-          state_d = SeqPark;
-        end else if (search_done_i) begin
+        if (search_done_i) begin
           state_d = SeqLock;
         end
       end
@@ -199,5 +201,8 @@ module kniq_seq import kniq_pkg::*; #(
   assign cal_fail_o     = (state_q == SeqPark);
   assign lol_o          = lol_q;
   assign state_o        = state_q;
+
+  logic unused_search_fail;
+  assign unused_search_fail = search_fail_i;
 
 endmodule

@@ -200,9 +200,11 @@ class Integ:
 # ---- kniq_bandsearch ------------------------------------------------------------------------
 
 class BandSearch:
-    """Mirror of kniq_bandsearch (binary search of the band on counts of EARLY)."""
+    """Mirror of kniq_bandsearch: a doubling search from the fast end brackets the crossing, a
+    binary search inside the bracket finds the largest band still early, one trial confirms."""
 
     IDLE, SETTLE, COUNT = range(3)
+    BRACKET, REFINE, CONFIRM = range(3)
 
     def __init__(self, p: RtlParams, settle=None, window=None, reset_band=None):
         self.bits = p.BandBits
@@ -212,45 +214,55 @@ class BandSearch:
         self.reset()
 
     def reset(self):
-        self.state, self.cyc, self.ones, self.trial = self.IDLE, 0, 0, 0
+        self.state, self.phase, self.cyc, self.ones = self.IDLE, self.BRACKET, 0, 0
+        self.k = self.j = self.x = 0
         self.band, self.done, self.fail = self.reset_band, 0, 0
 
     def next(self, start: int, hold: int, early: int) -> dict:
+        all_ones = (1 << self.bits) - 1
         ones_total = self.ones + early
         early_major = 2 * ones_total > self.window
-        mask = (1 << (self.bits - 1 - self.trial)) & ((1 << self.bits) - 1) \
-            if self.trial <= self.bits - 1 else 0
-        code_next = self.band if early_major else self.band & ~mask
-        top = 1 << (self.bits - 1)
-        n = dict(state=self.state, cyc=self.cyc, ones=self.ones, trial=self.trial,
-                 band=self.band, done=0, fail=self.fail)
-        if self.state == self.IDLE:
-            if start:
-                n.update(state=self.SETTLE, cyc=0, ones=0, trial=0, band=top, fail=0)
-        elif self.state == self.SETTLE:
+        base = ((1 << self.k) - 1) & all_ones
+        x_next = (self.x | (1 << self.j)) & all_ones if early_major else self.x
+        n = dict(state=self.state, phase=self.phase, cyc=self.cyc, ones=self.ones, k=self.k,
+                 j=self.j, x=self.x, band=self.band, done=0, fail=self.fail)
+        if self.state == self.SETTLE:
             if self.cyc == self.settle - 1:
                 n.update(state=self.COUNT, cyc=0, ones=0)
             else:
                 n["cyc"] = self.cyc + 1
-        else:
+        elif self.state == self.COUNT:
             if self.cyc == self.window - 1:
-                n.update(cyc=0, ones=0)
-                if self.trial == self.bits:
-                    all_ones = (1 << self.bits) - 1
-                    n.update(state=self.IDLE, done=1,
-                             fail=int((self.band == all_ones and early_major)
-                                      or (self.band == 0 and not early_major)))
+                n.update(state=self.SETTLE, cyc=0, ones=0)
+                if self.phase == self.BRACKET:
+                    if early_major and self.band == all_ones:
+                        n.update(state=self.IDLE, done=1, fail=1)
+                    elif early_major:
+                        n.update(k=self.k + 1, band=((self.band << 1) | 1) & all_ones)
+                    elif self.k == 0:
+                        n.update(phase=self.CONFIRM, band=0)
+                    else:
+                        n.update(phase=self.REFINE, j=self.k - 1, x=0,
+                                 band=(base + (1 << (self.k - 1))) & all_ones)
+                elif self.phase == self.REFINE:
+                    n["x"] = x_next
+                    if self.j == 0:
+                        n.update(phase=self.CONFIRM, band=(base + x_next) & all_ones)
+                    else:
+                        n.update(j=self.j - 1,
+                                 band=(base + (x_next | (1 << (self.j - 1)))) & all_ones)
                 else:
-                    n.update(state=self.SETTLE, trial=self.trial + 1)
-                    n["band"] = code_next if self.trial == self.bits - 1 \
-                        else code_next | (mask >> 1)
+                    n.update(state=self.IDLE, done=1,
+                             fail=int((self.band == 0 and not early_major)
+                                      or (self.band == all_ones and early_major)))
             else:
                 n.update(cyc=self.cyc + 1, ones=ones_total)
-        if start and self.state != self.IDLE:
-            n.update(state=self.SETTLE, cyc=0, ones=0, trial=0, band=top, done=0, fail=0)
+        if start:
+            n.update(state=self.SETTLE, phase=self.BRACKET, cyc=0, ones=0, k=0, j=0, x=0,
+                     band=1, done=0, fail=0)
         if hold:
-            n.update(state=self.state, cyc=self.cyc, ones=self.ones, trial=self.trial,
-                     band=self.band, done=0, fail=self.fail)
+            n.update(state=self.state, phase=self.phase, cyc=self.cyc, ones=self.ones, k=self.k,
+                     j=self.j, x=self.x, band=self.band, done=0, fail=self.fail)
         return n
 
     @property
@@ -345,9 +357,7 @@ class Seq:
             else:
                 n["cyc"] = self.cyc + 1
         elif s == SEQ_SEARCH:
-            if search_done and search_fail:
-                n["state"] = SEQ_PARK
-            elif search_done:
+            if search_done:
                 n["state"] = SEQ_LOCK
         elif s == SEQ_LOCK:
             if lock:
@@ -514,8 +524,8 @@ class KniqCtrl:
         table = {
             p.AddrCtrl: r.run << 2 | r.mode,
             p.AddrRate: r.rate,
-            p.AddrStatus: (r.err << 4 | self.seq.cal_fail << 3 | self.seq.done << 2
-                           | r.lol << 1 | self.ld.lock),
+            p.AddrStatus: (self.bs.fail << 5 | r.err << 4 | self.seq.cal_fail << 3
+                           | self.seq.done << 2 | r.lol << 1 | self.ld.lock),
             p.AddrBypBand: r.byp_band,
             p.AddrBypIcp: r.byp_icp,
             p.AddrBypDacA: r.byp_dac[0],
