@@ -98,7 +98,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                lock, lost, timeout;
   logic [1:0]          integ_sel;
   logic [DacBitsP-1:0] integ_a, integ_b, integ_c, integ_d;
-  logic                settled, sat;
+  logic                settled, sat, drift;
   logic [BandBits-1:0] band_sel;
 
   // ---- Output stage ----
@@ -169,6 +169,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .timeout_i      (timeout),
     .settled_i      (settled),
     .sat_i          (sat),
+    .drift_i        (drift),
     .en_o           (seq_en),
     .preset_o       (seq_preset),
     .search_start_o (search_start),
@@ -232,7 +233,8 @@ module kniq_ctrl import kniq_pkg::*; #(
     .dac_c_o   (integ_c),
     .dac_d_o   (integ_d),
     .settled_o (settled),
-    .sat_o     (sat)
+    .sat_o     (sat),
+    .drift_o   (drift)
   );
 
   // ---- Output stage: next values ----

@@ -66,10 +66,14 @@ package kniq_pkg;
   // ---- Correction integrators (kniq_integ) -----------------------------------------------------
   // Four slots a round (SEL 0, 1, 2, 3), each CorrWaitCycles of wait after the SEL change (the
   // detector settles in about 8 ns: 4 cycles at 500 MHz) and CorrMeasCycles of counting DET.
-  // Each integrator moves once a round: first by CorrStepInit, halving after every decision down
-  // to 1 (successive approximation), then by one LSB. Settled after CorrSettleDecisions calm
-  // decisions in a row of every loop; CorrSatDecisions decisions in a row that the code range cut
-  // short are a saturated correction (a failed calibration).
+  // Four integrators (duty A, duty B, the quadrature detector's SEL 2 and SEL 3 trip points) each
+  // decide once a round: first by CorrStepInit, halving after every decision down to 1
+  // (successive approximation), then by one LSB; a count within CorrDutyDeadBand (duty) or
+  // CorrQuadDeadBand (quadrature) of half the window moves nothing. Settled after
+  // CorrSettleDecisions calm decisions in a row of every loop (the quadrature code then frozen at
+  // the mean of its two trip points); CorrSatDecisions decisions in a row that the code range cut
+  // short are a saturated correction (a failed calibration), as many rounds in a row with SEL 2
+  // and SEL 3 differing at the frozen code are a drift (recalibration).
   localparam int unsigned CorrWaitCycles      = 4;
   localparam int unsigned CorrMeasCycles      = 8;
   localparam int unsigned CorrStepInit        = 16;  // 2 ** (DacBits - 2)

@@ -12,8 +12,10 @@
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
 //           A saturated correction: Park. A loss of lock: lol pulse, Search again.
-//   Done    done_o high; the integrators go on tracking. A loss of lock, or a correction at the
-//           end of its range (the line no longer at half a period): lol pulse, Search again.
+//   Done    done_o high; the duty integrators go on tracking, the quadrature code is frozen
+//           (kniq_integ). A loss of lock, or the quadrature detector's drift (the spacing out of
+//           its offset window: the line no longer at half a period): lol pulse, Search again.
+//           A saturated correction: Park.
 //   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
 //           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
@@ -51,6 +53,7 @@ module kniq_seq import kniq_pkg::*; #(
   input  logic       timeout_i,
   input  logic       settled_i,
   input  logic       sat_i,
+  input  logic       drift_i,
   output logic       en_o,
   output logic       preset_o,
   output logic       search_start_o,
@@ -131,7 +134,9 @@ module kniq_seq import kniq_pkg::*; #(
       end
 
       SeqDone: begin
-        if (lost_i || sat_i) begin
+        if (sat_i) begin
+          state_d = SeqPark;
+        end else if (lost_i || drift_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;

@@ -87,7 +87,7 @@ class Loop:
 
 
 class Integ:
-    """Mirror of kniq_integ (the correction integrators)."""
+    """Mirror of kniq_integ (duty integrators and the two-point quadrature search)."""
 
     IDLE, WAIT, COUNT = range(3)
 
@@ -108,10 +108,18 @@ class Integ:
         self.reset()
 
     def reset(self):
-        self.state, self.sel, self.cyc, self.ones, self.ones_quad = self.IDLE, 0, 0, 0, 0
-        self.a = self.b = self.q = self.init
-        self.settled = self.sat = 0
+        self.state, self.sel, self.cyc, self.ones, self.maj2 = self.IDLE, 0, 0, 0, 0
+        self.a = self.b = self.q2 = self.q3 = self.init
+        self.frozen = self.drift = self.sat = 0
         self.dac = (0, 0, 0, 0)
+
+    @property
+    def settled(self) -> int:
+        return self.frozen
+
+    @property
+    def drift_out(self) -> int:
+        return int(self.drift == self.satn)
 
     def _loop_step(self, l: Loop, d: int, lim: int) -> Loop:
         reversal = d != 0 and l.dir != 0 and d != l.dir
@@ -135,27 +143,31 @@ class Integ:
     def _restart(self, l: Loop) -> Loop:
         return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
 
+    @staticmethod
+    def _dir(excess: int, dead: int) -> int:
+        if excess > 2 * dead:
+            return 1
+        if excess < -2 * dead:
+            return -1
+        return 0
+
     def next(self, clr: int, en: int, hold: int, det: int) -> dict:
         """Next register values (a dict of attribute values) at the rising edge."""
         ones_total = self.ones + det
-        duty_excess = 2 * ones_total - self.meas
-        quad_excess = self.ones_quad - ones_total
-        duty_dir = 0
-        if duty_excess > 2 * self.duty_db:
-            duty_dir = 1 if self.duty_inv else -1
-        elif duty_excess < -2 * self.duty_db:
-            duty_dir = -1 if self.duty_inv else 1
-        quad_dir = 0
-        if quad_excess > self.quad_db:
-            quad_dir = -1 if self.quad_inv else 1
-        elif quad_excess < -self.quad_db:
-            quad_dir = 1 if self.quad_inv else -1
-        lim_b = self.code_max - abs(self.q.val)
+        excess = 2 * ones_total - self.meas
+        maj = int(excess > 0)
+        up = self._dir(excess, self.duty_db)
+        duty_dir = up if self.duty_inv else -up
+        q2_dir = self._dir(excess, self.quad_db)
+        if self.quad_inv:
+            q2_dir = -q2_dir
+        q3_dir = -q2_dir
+        lim_b = self.code_max - max(abs(self.q2.val), abs(self.q3.val))
         lim_q = self.code_max - abs(self.b.val)
 
-        n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
-                 ones_quad=self.ones_quad, a=self.a, b=self.b, q=self.q,
-                 settled=self.settled, sat=self.sat)
+        n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, maj2=self.maj2,
+                 a=self.a, b=self.b, q2=self.q2, q3=self.q3, frozen=self.frozen,
+                 drift=self.drift, sat=self.sat)
         if self.state == self.IDLE:
             if en:
                 n.update(state=self.WAIT, sel=0, cyc=0)
@@ -172,28 +184,44 @@ class Integ:
                 elif self.sel == 1:
                     n.update(sel=2, b=self._loop_step(self.b, duty_dir, lim_b))
                 elif self.sel == 2:
-                    n.update(sel=3, ones_quad=ones_total)
+                    n.update(sel=3, maj2=maj)
+                    if not self.frozen:
+                        n["q2"] = self._loop_step(self.q2, q2_dir, lim_q)
                 else:
-                    n.update(sel=0, q=self._loop_step(self.q, quad_dir, lim_q))
+                    n["sel"] = 0
+                    if not self.frozen:
+                        n["q3"] = self._loop_step(self.q3, q3_dir, lim_q)
+                    elif self.maj2 != maj:
+                        n["drift"] = min(self.drift + 1, self.satn)
+                    else:
+                        n["drift"] = 0
             else:
                 n.update(cyc=self.cyc + 1, ones=ones_total)
-        n["settled"] = int(all(x.calm == self.settle for x in (n["a"], n["b"], n["q"])))
-        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q"])))
+        if all(x.calm == self.settle for x in (n["a"], n["b"], n["q2"], n["q3"])):
+            n["frozen"] = 1
+        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q2"], n["q3"])))
         if not en:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=0, a=self._restart(self.a),
-                     b=self._restart(self.b), q=self._restart(self.q), settled=0, sat=0)
+                     b=self._restart(self.b), q2=self._restart(self.q2),
+                     q3=self._restart(self.q3), frozen=0, drift=0, sat=0)
         if clr:
-            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, ones_quad=0, a=self.init,
-                     b=self.init, q=self.init, settled=0, sat=0)
+            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, maj2=0, a=self.init, b=self.init,
+                     q2=self.init, q3=self.init, frozen=0, drift=0, sat=0)
         if hold:
             n.update(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
-                     ones_quad=self.ones_quad, a=self.a, b=self.b, q=self.q,
-                     settled=self.settled, sat=self.sat)
+                     maj2=self.maj2, a=self.a, b=self.b, q2=self.q2, q3=self.q3,
+                     frozen=self.frozen, drift=self.drift, sat=self.sat)
             n["dac"] = self.dac
         else:
-            sm = self.dac_bits
-            n["dac"] = (sign_mag(self.a.val, sm), sign_mag(self.b.val + self.q.val, sm),
-                        sign_mag(-self.a.val, sm), sign_mag(self.q.val - self.b.val, sm))
+            q_app = (n["q2"].val + n["q3"].val) >> 1
+            if not n["frozen"] and n["state"] != self.IDLE:
+                if n["sel"] == 2:
+                    q_app = n["q2"].val
+                elif n["sel"] == 3:
+                    q_app = n["q3"].val
+            sm, a, b = self.dac_bits, n["a"].val, n["b"].val
+            n["dac"] = (sign_mag(a, sm), sign_mag(b + q_app, sm), sign_mag(-a, sm),
+                        sign_mag(q_app - b, sm))
         return n
 
 
@@ -341,7 +369,7 @@ class Seq:
         self.state, self.cyc, self.start, self.clr, self.lol = SEQ_IDLE, 0, 0, 0, 0
 
     def next(self, run, restart, hold, search_done, search_fail, lock, lost, timeout, settled,
-             sat) -> dict:
+             sat, drift) -> dict:
         s = self.state
         n = dict(state=s, cyc=self.cyc, start=0, clr=0, lol=0)
         if s == SEQ_IDLE:
@@ -372,7 +400,9 @@ class Seq:
             elif settled:
                 n["state"] = SEQ_DONE
         elif s == SEQ_DONE:
-            if lost or sat:
+            if sat:
+                n["state"] = SEQ_PARK
+            elif lost or drift:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
         if restart and s != SEQ_IDLE:
             n.update(state=SEQ_BIAS, cyc=0, start=0, clr=1, lol=0)
@@ -556,7 +586,8 @@ class KniqCtrl:
 
         n_seq = seq.next(run=int(r.run and not bypass), restart=r.restart, hold=hold,
                          search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
-                         timeout=ld.timeout, settled=ig.settled, sat=ig.sat)
+                         timeout=ld.timeout, settled=ig.settled, sat=ig.sat,
+                         drift=ig.drift_out)
         n_bs = bs.next(start=seq.start, hold=hold, early=early_s)
         n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
         n_ig = ig.next(clr=seq.clr, en=seq.integ_en, hold=hold, det=det)
