@@ -98,7 +98,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                lock, lost, timeout;
   logic [1:0]          integ_sel;
   logic [DacBitsP-1:0] integ_a, integ_b, integ_c, integ_d;
-  logic                settled, sat, drift;
+  logic                settled, sat, quad_bad;
   logic [BandBits-1:0] band_sel;
 
   // ---- Output stage ----
@@ -169,7 +169,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .timeout_i      (timeout),
     .settled_i      (settled),
     .sat_i          (sat),
-    .drift_i        (drift),
+    .quad_bad_i     (quad_bad),
     .en_o           (seq_en),
     .preset_o       (seq_preset),
     .search_start_o (search_start),
@@ -234,7 +234,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .dac_d_o   (integ_d),
     .settled_o (settled),
     .sat_o     (sat),
-    .drift_o   (drift)
+    .quad_bad_o(quad_bad)
   );
 
   // ---- Output stage: next values ----

@@ -1,41 +1,41 @@
-// kniq_integ: the duty-cycle and quadrature correction integrators of KNIQ.
+// kniq_integ: the duty-cycle correction integrators of KNIQ and the quadrature check.
 //
 // What it does
 //   One detector (kniq_qdet) and its clocked comparator (kniq_cmp) serve both corrections. This
 //   block time-shares them through SEL in a fixed schedule, counts the comparator's bit DET over a
-//   window, and moves four signed integrators (duty A, duty B, and the two trip points of the
-//   quadrature detector), one decision a round each, in the direction that reduces the error: a successive approximation first (the step halves after every
-//   decision), then a one-LSB bang-bang loop with a dead band. The four DAC codes are sums of the
-//   integrators in sign-magnitude; the integrators are kept inside the code range, so that no code
-//   is ever clipped silently: a move that the range cuts short is counted, and SatDecisions such
-//   decisions in a row raise sat_o (the parent's cal_fail).
+//   window, and moves two signed integrators (duty of pair A = PH0/PH180, duty of pair B =
+//   PH90/PH270), one decision a round each, in the direction that reduces the error: a successive
+//   approximation first (the step halves after every decision), then a one-LSB bang-bang loop
+//   with a dead band. It also reads the quadrature detector (SEL 2 and 3) every round as a check.
+//
+// Why the quadrature has no integrator here
+//   A DAC code moves its phase's rising edge earlier and its falling edge later by the same
+//   amount: it widens or narrows the phase about its centre, which stays put. The detector's
+//   quadrature mode measures XOR(PH0, PH90), the spacing of the pair centres, which no DAC code
+//   moves. With both edges of the input locking the line to half a period (the loop's two PFDs),
+//   the centres sit where the line's taps put them, and the duty loops, by setting every high
+//   time to half a period, put the rising edges a quarter period apart (the datasheet's
+//   architecture notes): duty and spacing are trimmed together. What is left of the quadrature
+//   error is the taps' own skew, which no code can trim.
 //
 // Schedule (CKL cycles; the defaults are kniq_pkg's)
 //   SEL = 0 (duty of PH0/PH180), 1 (duty of PH90/PH270), 2 (quadrature), 3 (quadrature with the
 //   detector's inputs swapped), then again from 0. Each slot waits WaitCycles after its SEL change
 //   (the detector settles in about 8 ns; the parent's output register adds one cycle) and then
 //   counts the ones of DET over MeasCycles cycles. A round is 4 * (WaitCycles + MeasCycles) cycles
-//   (48 with the defaults: 192 ns at 250 MHz). Duty A moves at the end of slot 0, duty B at the end
-//   of slot 1, q2 at the end of slot 2, q3 at the end of slot 3.
+//   (48 with the defaults: 192 ns at 250 MHz). Duty A decides at the end of slot 0, duty B at the
+//   end of slot 1, the quadrature check at the end of slot 3.
 //
 // Decisions
 //   Duty (SEL = 0 or 1): with n the count of ones, excess = 2 n - MeasCycles. |excess| <=
 //   2 DutyDeadBand: no move. With DutyInvert = 0, excess > 0 means that the pair's first phase is
 //   high for more than half a period, so its duty integrator steps down; excess < 0 steps it up.
-//   Quadrature: the detector's own offset keeps its sign in SEL = 2 and SEL = 3, so that SEL = 2
-//   trips at x = +o2 and SEL = 3 at x = -o3 (x the spacing PH0 -> PH90 less a quarter period; at
-//   tt about +4.1 and -3.8 ps, the detector bench) and the mean of the two trip points cancels
-//   the offset. A one-bit comparator without noise says nothing between the two trip points, so
-//   the quadrature correction is a two-point search: integrator q2 finds the code where SEL = 2
-//   trips (its own slot runs with q = q2), q3 the code where SEL = 3 trips (its slot with q = q3),
-//   and the code applied outside those slots is their mean, (q2 + q3) / 2 rounded down. With
-//   QuadInvert = 0, SEL = 2 ones in more than half of the window (pair B late) step q2 up, and
-//   SEL = 3 ones in more than half step q3 down; the same dead band as the duty decisions.
-//   Once every loop is settled the quadrature code is frozen at the mean (settled_o high); the
-//   duty loops go on tracking. Frozen, SEL = 2 and SEL = 3 still run with the mean code, where both
-//   should read alike (both below or both above their trip points): SatDecisions rounds in a row
-//   in which they differ raise drift_o (the spacing left the detector's offset window: the line
-//   is no longer at half a period, or the phases drifted); the parent recalibrates.
+//   Quadrature check (SEL = 2 then 3): the detector's own offset keeps its sign in both modes, so
+//   SEL = 2 trips at a centre spacing x = +o2 and SEL = 3 at x = -o3 (about +4.1 and -3.8 ps at
+//   tt, the detector bench): while x lies between the two, both windows have their majority
+//   alike (both below half, or both above); a difference says that x is beyond one trip point, by
+//   far the case of a line not at half a period (a false lock, a railed loop, a lost lock). The
+//   check agrees or disagrees once a round.
 //
 // Step (successive approximation, then bang-bang)
 //   Each integrator starts at 0 with a step of StepInit (2 ** (DacBits - 2)); every decision (a
@@ -43,30 +43,28 @@
 //   decisions the integrator is within one LSB of its balance; later decisions dither by one LSB.
 //
 // Codes (sign-magnitude {S, magnitude}; S = 1 sources current into the buffer input)
-//   dac_a (PH0) = +d_a    dac_c (PH180) = -d_a    dac_b (PH90) = d_b + q    dac_d (PH270) = q - d_b
-//   q = q2 during the SEL = 2 slot and q3 during the SEL = 3 slot while the search runs, else the
-//   mean. Sourcing into a buffer input makes the phase's rising edge earlier and its falling edge
-//   later: +d_a lengthens PH0's high time and shortens PH180's; q moves pair B's rising edges
-//   against pair A's. Range: |d_a| <= CodeMax and |d_b| + |q2|, |d_b| + |q3| <= CodeMax, so every
-//   sum fits. A move beyond the range stops at its edge and counts as cut. Zero is output as
-//   S = 0. The codes are registered and change on the same edge as SEL.
+//   dac_a (PH0) = +d_a    dac_c (PH180) = -d_a    dac_b (PH90) = +d_b    dac_d (PH270) = -d_b
+//   +d_a lengthens PH0's high time and shortens PH180's (per code about twice the DAC's edge move
+//   in high time). Range: |d_a|, |d_b| <= CodeMax. A move beyond the range stops at its edge and
+//   counts as cut: nothing is clipped silently. Zero is output as S = 0. The codes are registered:
+//   they change one cycle after the integrator.
 //
 // Status
-//   A loop is calm after a dead-band decision, or after a reversal made with a step of 1; any
-//   other move clears its calm count. settled_o: every loop has made SettleDecisions calm
-//   decisions in a row (each correction within one LSB of its balance), then stays high (the
-//   quadrature code frozen) until clr_i or en_i low. sat_o: a loop has had SatDecisions cut
-//   decisions in a row (its correction is at the end of the range). drift_o: as above.
+//   A duty loop is calm after a dead-band decision, or after a reversal made with a step of 1; any
+//   other move clears its calm count. settled_o rises when both duty loops have made
+//   SettleDecisions calm decisions in a row and the quadrature check has agreed SettleDecisions
+//   rounds in a row, and then stays high until clr_i or en_i low (the duty loops go on tracking).
+//   sat_o: a duty loop has had SatDecisions cut decisions in a row (the duty error is beyond the
+//   DAC's range). quad_bad_o: the quadrature check has disagreed SatDecisions rounds in a row.
 //
 // Controls
 //   clr_i (a pulse): every integrator, code and count back to its reset value, schedule idle.
-//   en_i low: the schedule stops (SEL = 0), codes kept, steps back to StepInit, calm and cut
-//   counts, the freeze and drift_o cleared. en_i high starts the schedule at SEL = 0 with a
-//   wait. hold_i high: nothing changes (every register frozen). rst_ni low (asynchronous): as
-//   clr_i.
+//   en_i low: the schedule stops (SEL = 0), codes kept, steps back to StepInit, counts and
+//   settled_o cleared. en_i high starts the schedule at SEL = 0 with a wait. hold_i high: nothing
+//   changes (every register frozen). rst_ni low (asynchronous): as clr_i.
 //
 // Parameters must satisfy WaitCycles >= 1, 2 <= MeasCycles <= 63, 1 <= StepInit <= CodeMax,
-// CodeMax = 2 ** (DacBits - 1) - 1, DacBits <= 7.
+// CodeMax = 2 ** (DacBits - 1) - 1, DacBits <= 8.
 module kniq_integ #(
   parameter int unsigned DacBits         = kniq_pkg::DacBits,
   parameter int unsigned CodeMax         = kniq_pkg::CodeMax,
@@ -74,11 +72,9 @@ module kniq_integ #(
   parameter int unsigned MeasCycles      = kniq_pkg::CorrMeasCycles,
   parameter int unsigned StepInit        = kniq_pkg::CorrStepInit,
   parameter int unsigned DutyDeadBand    = kniq_pkg::CorrDutyDeadBand,
-  parameter int unsigned QuadDeadBand    = kniq_pkg::CorrQuadDeadBand,
   parameter int unsigned SettleDecisions = kniq_pkg::CorrSettleDecisions,
   parameter int unsigned SatDecisions    = kniq_pkg::CorrSatDecisions,
-  parameter bit          DutyInvert      = kniq_pkg::CorrDutyInvert,
-  parameter bit          QuadInvert      = kniq_pkg::CorrQuadInvert
+  parameter bit          DutyInvert      = kniq_pkg::CorrDutyInvert
 ) (
   input  logic               clk_i,
   input  logic               rst_ni,
@@ -93,7 +89,7 @@ module kniq_integ #(
   output logic [DacBits-1:0] dac_d_o,
   output logic               settled_o,
   output logic               sat_o,
-  output logic               drift_o
+  output logic               quad_bad_o
 );
 
   // Widths.
@@ -103,7 +99,7 @@ module kniq_integ #(
   localparam int unsigned StepW  = $clog2(StepInit + 1);
   localparam int unsigned CalmW  = $clog2(SettleDecisions + 1);
   localparam int unsigned HitW   = $clog2(SatDecisions + 1);
-  localparam int unsigned ValW   = 9;  // signed arithmetic: sums of two integrators fit +-255
+  localparam int unsigned ValW   = 9;  // signed arithmetic, room for +-CodeMax plus a step
   localparam int unsigned MagW   = DacBits - 1;
 
   localparam logic signed [ValW-1:0] CodeHi = ValW'(CodeMax);
@@ -200,14 +196,6 @@ module kniq_integ #(
     return n;
   endfunction
 
-  // Mean of the two trip-point codes, rounded down.
-  function automatic logic signed [ValW-1:0] mean2(logic signed [ValW-1:0] a,
-                                                   logic signed [ValW-1:0] b);
-    logic signed [ValW:0] sum;
-    sum = {a[ValW-1], a} + {b[ValW-1], b};
-    return sum[ValW:1];
-  endfunction
-
   // Registers.
   integ_state_e       state_d, state_q;
   integ_sel_e         sel_d, sel_q;
@@ -216,10 +204,9 @@ module kniq_integ #(
   logic               maj2_d, maj2_q;      // SEL = 2 ones in more than half of its window
   loop_t              duty_a_d, duty_a_q;
   loop_t              duty_b_d, duty_b_q;
-  loop_t              q2_d, q2_q;          // code where SEL = 2 trips
-  loop_t              q3_d, q3_q;          // code where SEL = 3 trips
-  logic               frozen_d, frozen_q;  // quadrature code frozen at the mean (settled)
-  logic [HitW-1:0]    drift_d, drift_q;    // rounds in a row with SEL = 2 and SEL = 3 differing
+  logic [CalmW-1:0]   agree_d, agree_q;    // rounds in a row with the quadrature check agreeing
+  logic [HitW-1:0]    differ_d, differ_q;  // rounds in a row with it disagreeing
+  logic               settled_d, settled_q;
   logic               sat_d, sat_q;
   logic [DacBits-1:0] dac_a_d, dac_a_q;
   logic [DacBits-1:0] dac_b_d, dac_b_q;
@@ -230,58 +217,35 @@ module kniq_integ #(
   logic [OnesW-1:0]       ones_total;
   logic signed [ValW-1:0] excess;
   logic                   maj;
-  logic signed [1:0]      up_dir;    // +1 when the count is above half (beyond the dead band)
   logic signed [1:0]      duty_dir;
-  logic signed [1:0]      q2_dir;
-  logic signed [1:0]      q3_dir;
-  logic signed [ValW-1:0] lim_b;
-  logic signed [ValW-1:0] lim_q;
-  logic signed [ValW-1:0] q_app;     // the quadrature code applied in the next cycle
 
   always_comb begin
     ones_total = ones_q + OnesW'(det_i);
     excess     = $signed(ValW'({ones_total, 1'b0})) - $signed(ValW'(MeasCycles));
     maj        = (excess > 0);
 
-    up_dir = 2'sd0;
+    duty_dir = 2'sd0;
     if (excess > $signed(ValW'(2 * DutyDeadBand))) begin
-      up_dir = 2'sd1;
+      duty_dir = DutyInvert ? 2'sd1 : -2'sd1;
     end else if (excess < -$signed(ValW'(2 * DutyDeadBand))) begin
-      up_dir = -2'sd1;
+      duty_dir = DutyInvert ? -2'sd1 : 2'sd1;
     end
-    duty_dir = DutyInvert ? up_dir : -up_dir;
-
-    q2_dir = 2'sd0;
-    if (excess > $signed(ValW'(2 * QuadDeadBand))) begin
-      q2_dir = 2'sd1;
-    end else if (excess < -$signed(ValW'(2 * QuadDeadBand))) begin
-      q2_dir = -2'sd1;
-    end
-    if (QuadInvert) begin
-      q2_dir = -q2_dir;
-    end
-    q3_dir = -q2_dir;
-
-    // Range left to duty B and to q2, q3: |d_b| + |q2|, |d_b| + |q3| <= CodeMax.
-    lim_b = CodeHi - ((absv(q2_q.val) > absv(q3_q.val)) ? absv(q2_q.val) : absv(q3_q.val));
-    lim_q = CodeHi - absv(duty_b_q.val);
   end
 
   // Schedule and integrators: next state.
   always_comb begin
     // Defaults: hold every register.
-    state_d  = state_q;
-    sel_d    = sel_q;
-    cyc_d    = cyc_q;
-    ones_d   = ones_q;
-    maj2_d   = maj2_q;
-    duty_a_d = duty_a_q;
-    duty_b_d = duty_b_q;
-    q2_d     = q2_q;
-    q3_d     = q3_q;
-    frozen_d = frozen_q;
-    drift_d  = drift_q;
-    sat_d    = sat_q;
+    state_d   = state_q;
+    sel_d     = sel_q;
+    cyc_d     = cyc_q;
+    ones_d    = ones_q;
+    maj2_d    = maj2_q;
+    duty_a_d  = duty_a_q;
+    duty_b_d  = duty_b_q;
+    agree_d   = agree_q;
+    differ_d  = differ_q;
+    settled_d = settled_q;
+    sat_d     = sat_q;
 
     unique case (state_q)
       StIdle: begin
@@ -315,25 +279,24 @@ module kniq_integ #(
             end
             SelDutyB: begin
               sel_d    = SelQuad;
-              duty_b_d = loop_step(duty_b_q, duty_dir, lim_b);
+              duty_b_d = loop_step(duty_b_q, duty_dir, CodeHi);
             end
             SelQuad: begin
               sel_d  = SelQuadSwap;
               maj2_d = maj;
-              if (!frozen_q) begin
-                q2_d = loop_step(q2_q, q2_dir, lim_q);
-              end
             end
             SelQuadSwap: begin
               sel_d = SelDutyA;
-              if (!frozen_q) begin
-                q3_d = loop_step(q3_q, q3_dir, lim_q);
-              end else if (maj2_q != maj) begin
-                if (drift_q != HitW'(SatDecisions)) begin
-                  drift_d = drift_q + HitW'(1);
+              if (maj2_q == maj) begin
+                differ_d = '0;
+                if (agree_q != CalmW'(SettleDecisions)) begin
+                  agree_d = agree_q + CalmW'(1);
                 end
               end else begin
-                drift_d = '0;
+                agree_d = '0;
+                if (differ_q != HitW'(SatDecisions)) begin
+                  differ_d = differ_q + HitW'(1);
+                end
               end
             end
             default: begin
@@ -353,76 +316,62 @@ module kniq_integ #(
 
     if ((duty_a_d.calm == CalmW'(SettleDecisions)) &&
         (duty_b_d.calm == CalmW'(SettleDecisions)) &&
-        (q2_d.calm == CalmW'(SettleDecisions)) &&
-        (q3_d.calm == CalmW'(SettleDecisions))) begin
-      frozen_d = 1'b1;
+        (agree_d == CalmW'(SettleDecisions))) begin
+      settled_d = 1'b1;
     end
-    sat_d = (duty_a_d.hits == HitW'(SatDecisions)) ||
-            (duty_b_d.hits == HitW'(SatDecisions)) ||
-            (q2_d.hits == HitW'(SatDecisions)) ||
-            (q3_d.hits == HitW'(SatDecisions));
+    sat_d = (duty_a_d.hits == HitW'(SatDecisions)) || (duty_b_d.hits == HitW'(SatDecisions));
 
     // Enable low: stop and restart the loops (codes kept).
     if (!en_i) begin
-      state_d  = StIdle;
-      sel_d    = SelDutyA;
-      cyc_d    = '0;
-      ones_d   = '0;
-      duty_a_d = loop_restart(duty_a_q);
-      duty_b_d = loop_restart(duty_b_q);
-      q2_d     = loop_restart(q2_q);
-      q3_d     = loop_restart(q3_q);
-      frozen_d = 1'b0;
-      drift_d  = '0;
-      sat_d    = 1'b0;
+      state_d   = StIdle;
+      sel_d     = SelDutyA;
+      cyc_d     = '0;
+      ones_d    = '0;
+      duty_a_d  = loop_restart(duty_a_q);
+      duty_b_d  = loop_restart(duty_b_q);
+      agree_d   = '0;
+      differ_d  = '0;
+      settled_d = 1'b0;
+      sat_d     = 1'b0;
     end
 
     // Clear: everything to its reset value.
     if (clr_i) begin
-      state_d  = StIdle;
-      sel_d    = SelDutyA;
-      cyc_d    = '0;
-      ones_d   = '0;
-      maj2_d   = 1'b0;
-      duty_a_d = LoopInit;
-      duty_b_d = LoopInit;
-      q2_d     = LoopInit;
-      q3_d     = LoopInit;
-      frozen_d = 1'b0;
-      drift_d  = '0;
-      sat_d    = 1'b0;
+      state_d   = StIdle;
+      sel_d     = SelDutyA;
+      cyc_d     = '0;
+      ones_d    = '0;
+      maj2_d    = 1'b0;
+      duty_a_d  = LoopInit;
+      duty_b_d  = LoopInit;
+      agree_d   = '0;
+      differ_d  = '0;
+      settled_d = 1'b0;
+      sat_d     = 1'b0;
     end
 
     // Hold: nothing changes.
     if (hold_i) begin
-      state_d  = state_q;
-      sel_d    = sel_q;
-      cyc_d    = cyc_q;
-      ones_d   = ones_q;
-      maj2_d   = maj2_q;
-      duty_a_d = duty_a_q;
-      duty_b_d = duty_b_q;
-      q2_d     = q2_q;
-      q3_d     = q3_q;
-      frozen_d = frozen_q;
-      drift_d  = drift_q;
-      sat_d    = sat_q;
+      state_d   = state_q;
+      sel_d     = sel_q;
+      cyc_d     = cyc_q;
+      ones_d    = ones_q;
+      maj2_d    = maj2_q;
+      duty_a_d  = duty_a_q;
+      duty_b_d  = duty_b_q;
+      agree_d   = agree_q;
+      differ_d  = differ_q;
+      settled_d = settled_q;
+      sat_d     = sat_q;
     end
   end
 
-  // Codes from the next state, so that they change on the same edge as SEL: the quadrature code
-  // of a search slot is its own integrator's, else the mean.
+  // Codes: antisymmetric per pair, sign-magnitude, registered (frozen under hold).
   always_comb begin
-    q_app = mean2(q2_d.val, q3_d.val);
-    if (!frozen_d && (sel_d == SelQuad) && (state_d != StIdle)) begin
-      q_app = q2_d.val;
-    end else if (!frozen_d && (sel_d == SelQuadSwap) && (state_d != StIdle)) begin
-      q_app = q3_d.val;
-    end
-    dac_a_d = to_sign_mag(duty_a_d.val);
-    dac_c_d = to_sign_mag(-duty_a_d.val);
-    dac_b_d = to_sign_mag(duty_b_d.val + q_app);
-    dac_d_d = to_sign_mag(q_app - duty_b_d.val);
+    dac_a_d = to_sign_mag(duty_a_q.val);
+    dac_c_d = to_sign_mag(-duty_a_q.val);
+    dac_b_d = to_sign_mag(duty_b_q.val);
+    dac_d_d = to_sign_mag(-duty_b_q.val);
     if (hold_i) begin
       dac_a_d = dac_a_q;
       dac_b_d = dac_b_q;
@@ -433,49 +382,47 @@ module kniq_integ #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q  <= StIdle;
-      sel_q    <= SelDutyA;
-      cyc_q    <= '0;
-      ones_q   <= '0;
-      maj2_q   <= 1'b0;
-      duty_a_q <= LoopInit;
-      duty_b_q <= LoopInit;
-      q2_q     <= LoopInit;
-      q3_q     <= LoopInit;
-      frozen_q <= 1'b0;
-      drift_q  <= '0;
-      sat_q    <= 1'b0;
-      dac_a_q  <= '0;
-      dac_b_q  <= '0;
-      dac_c_q  <= '0;
-      dac_d_q  <= '0;
+      state_q   <= StIdle;
+      sel_q     <= SelDutyA;
+      cyc_q     <= '0;
+      ones_q    <= '0;
+      maj2_q    <= 1'b0;
+      duty_a_q  <= LoopInit;
+      duty_b_q  <= LoopInit;
+      agree_q   <= '0;
+      differ_q  <= '0;
+      settled_q <= 1'b0;
+      sat_q     <= 1'b0;
+      dac_a_q   <= '0;
+      dac_b_q   <= '0;
+      dac_c_q   <= '0;
+      dac_d_q   <= '0;
     end else begin
-      state_q  <= state_d;
-      sel_q    <= sel_d;
-      cyc_q    <= cyc_d;
-      ones_q   <= ones_d;
-      maj2_q   <= maj2_d;
-      duty_a_q <= duty_a_d;
-      duty_b_q <= duty_b_d;
-      q2_q     <= q2_d;
-      q3_q     <= q3_d;
-      frozen_q <= frozen_d;
-      drift_q  <= drift_d;
-      sat_q    <= sat_d;
-      dac_a_q  <= dac_a_d;
-      dac_b_q  <= dac_b_d;
-      dac_c_q  <= dac_c_d;
-      dac_d_q  <= dac_d_d;
+      state_q   <= state_d;
+      sel_q     <= sel_d;
+      cyc_q     <= cyc_d;
+      ones_q    <= ones_d;
+      maj2_q    <= maj2_d;
+      duty_a_q  <= duty_a_d;
+      duty_b_q  <= duty_b_d;
+      agree_q   <= agree_d;
+      differ_q  <= differ_d;
+      settled_q <= settled_d;
+      sat_q     <= sat_d;
+      dac_a_q   <= dac_a_d;
+      dac_b_q   <= dac_b_d;
+      dac_c_q   <= dac_c_d;
+      dac_d_q   <= dac_d_d;
     end
   end
 
-  assign sel_o     = sel_q;
-  assign dac_a_o   = dac_a_q;
-  assign dac_b_o   = dac_b_q;
-  assign dac_c_o   = dac_c_q;
-  assign dac_d_o   = dac_d_q;
-  assign settled_o = frozen_q;
-  assign sat_o     = sat_q;
-  assign drift_o   = (drift_q == HitW'(SatDecisions));
+  assign sel_o      = sel_q;
+  assign dac_a_o    = dac_a_q;
+  assign dac_b_o    = dac_b_q;
+  assign dac_c_o    = dac_c_q;
+  assign dac_d_o    = dac_d_q;
+  assign settled_o  = settled_q;
+  assign sat_o      = sat_q;
+  assign quad_bad_o = (differ_q == HitW'(SatDecisions));
 
 endmodule

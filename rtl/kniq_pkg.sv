@@ -66,23 +66,26 @@ package kniq_pkg;
   // ---- Correction integrators (kniq_integ) -----------------------------------------------------
   // Four slots a round (SEL 0, 1, 2, 3), each CorrWaitCycles of wait after the SEL change (the
   // detector settles in about 8 ns: 4 cycles at 500 MHz) and CorrMeasCycles of counting DET.
-  // Four integrators (duty A, duty B, the quadrature detector's SEL 2 and SEL 3 trip points) each
-  // decide once a round: first by CorrStepInit, halving after every decision down to 1
-  // (successive approximation), then by one LSB; a count within CorrDutyDeadBand (duty) or
-  // CorrQuadDeadBand (quadrature) of half the window moves nothing. Settled after
-  // CorrSettleDecisions calm decisions in a row of every loop (the quadrature code then frozen at
-  // the mean of its two trip points); CorrSatDecisions decisions in a row that the code range cut
-  // short are a saturated correction (a failed calibration), as many rounds in a row with SEL 2
-  // and SEL 3 differing at the frozen code are a drift (recalibration).
+  // Two duty integrators (pairs A and B) decide once a round: first by CorrStepInit, halving after
+  // every decision down to 1 (successive approximation), then by one LSB; a count within
+  // CorrDutyDeadBand of half the window moves nothing. The quadrature check (SEL 2 against SEL 3)
+  // decides once a round too. Settled after CorrSettleDecisions calm decisions in a row of both
+  // duty loops and as many agreeing checks; CorrSatDecisions decisions in a row that the code
+  // range cut short are a saturated correction (a failed calibration); as many disagreeing checks
+  // in a row are a line not at half a period (kniq_seq: a retry, then a failed calibration while
+  // calibrating; a loss of lock once done).
   localparam int unsigned CorrWaitCycles      = 4;
   localparam int unsigned CorrMeasCycles      = 8;
   localparam int unsigned CorrStepInit        = 16;  // 2 ** (DacBits - 2)
   localparam int unsigned CorrDutyDeadBand    = 1;
-  localparam int unsigned CorrQuadDeadBand    = 1;
   localparam int unsigned CorrSettleDecisions = 2;
   localparam int unsigned CorrSatDecisions    = 2;
   localparam bit          CorrDutyInvert      = 1'b0;
-  localparam bit          CorrQuadInvert      = 1'b0;
+
+  // ---- Retries (kniq_seq) ----------------------------------------------------------------------
+  // A calibration whose quadrature check fails (a false lock) searches again this many times
+  // before it fails.
+  localparam int unsigned CalRetries = 1;
 
   // ---- Parked codes (after a failed calibration) -----------------------------------------------
   // Band and pump current at these codes, PRESET high (VCTRL at VMID), every DAC code 0, SEL 0,

@@ -8,14 +8,15 @@
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
 //           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
 //           at VMID in band 15 and locks there at 0.28 V). Where it cannot, the loop rails, the
-//           quadrature correction runs to the end of its range and Corr parks (cal_fail).
+//           quadrature check fails and Corr parks (cal_fail) after its retry.
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
-//           A saturated correction: Park. A loss of lock: lol pulse, Search again.
-//   Done    done_o high; the duty integrators go on tracking, the quadrature code is frozen
-//           (kniq_integ). A loss of lock, or the quadrature detector's drift (the spacing out of
-//           its offset window: the line no longer at half a period): lol pulse, Search again.
-//           A saturated correction: Park.
+//           A saturated correction: Park. A loss of lock: lol pulse, Search again. A failed
+//           quadrature check (the line not at half a period: a false lock, e.g. a loop railed at
+//           the end of its window): Search again, CalRetries times, then Park.
+//   Done    done_o high; the duty integrators go on tracking, the quadrature check goes on.
+//           A loss of lock, or a failed quadrature check (the line no longer at half a period):
+//           lol pulse, Search again. A saturated correction: Park.
 //   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
 //           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
@@ -39,7 +40,8 @@
 //   settle, as PRESET stays high during the search.
 module kniq_seq import kniq_pkg::*; #(
   parameter int unsigned BiasWaitCycles = kniq_pkg::BiasWaitCycles,
-  parameter bit          SkipSearch     = 1'b0
+  parameter bit          SkipSearch     = 1'b0,
+  parameter int unsigned CalRetries     = kniq_pkg::CalRetries
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
@@ -53,7 +55,7 @@ module kniq_seq import kniq_pkg::*; #(
   input  logic       timeout_i,
   input  logic       settled_i,
   input  logic       sat_i,
-  input  logic       drift_i,
+  input  logic       quad_bad_i,
   output logic       en_o,
   output logic       preset_o,
   output logic       search_start_o,
@@ -68,12 +70,14 @@ module kniq_seq import kniq_pkg::*; #(
 );
 
   localparam int unsigned CycW = $clog2(BiasWaitCycles + 1);
+  localparam int unsigned TryW = $clog2(CalRetries + 2);
 
   seq_state_e      state_d, state_q;
   logic [CycW-1:0] cyc_d, cyc_q;
   logic            start_d, start_q;   // pulse to the band search
   logic            clr_d, clr_q;       // pulse to the integrators
   logic            lol_d, lol_q;       // pulse: a loss of lock
+  logic [TryW-1:0] try_d, try_q;       // retries made in this calibration
 
   always_comb begin
     // Defaults: hold; pulses last one cycle.
@@ -82,12 +86,14 @@ module kniq_seq import kniq_pkg::*; #(
     start_d = 1'b0;
     clr_d   = 1'b0;
     lol_d   = 1'b0;
+    try_d   = try_q;
 
     unique case (state_q)
       SeqIdle: begin
         if (run_i) begin
           state_d = SeqBias;
           cyc_d   = '0;
+          try_d   = '0;
         end
       end
 
@@ -128,15 +134,23 @@ module kniq_seq import kniq_pkg::*; #(
           lol_d   = 1'b1;
         end else if (sat_i) begin
           state_d = SeqPark;
+        end else if (quad_bad_i && (try_q == TryW'(CalRetries))) begin
+          state_d = SeqPark;
+        end else if (quad_bad_i) begin
+          state_d = SeqSearch;
+          start_d = 1'b1;
+          clr_d   = 1'b1;
+          try_d   = try_q + TryW'(1);
         end else if (settled_i) begin
           state_d = SeqDone;
+          try_d   = '0;
         end
       end
 
       SeqDone: begin
         if (sat_i) begin
           state_d = SeqPark;
-        end else if (lost_i || drift_i) begin
+        end else if (lost_i || quad_bad_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;
@@ -156,6 +170,7 @@ module kniq_seq import kniq_pkg::*; #(
     if (restart_i && (state_q != SeqIdle)) begin
       state_d = SeqBias;
       cyc_d   = '0;
+      try_d   = '0;
       start_d = 1'b0;
       clr_d   = 1'b1;
       lol_d   = 1'b0;
@@ -172,6 +187,7 @@ module kniq_seq import kniq_pkg::*; #(
     if (hold_i) begin
       state_d = state_q;
       cyc_d   = cyc_q;
+      try_d   = try_q;
       start_d = 1'b0;
       clr_d   = 1'b0;
       lol_d   = 1'b0;
@@ -185,12 +201,14 @@ module kniq_seq import kniq_pkg::*; #(
       start_q <= 1'b0;
       clr_q   <= 1'b0;
       lol_q   <= 1'b0;
+      try_q   <= '0;
     end else begin
       state_q <= state_d;
       cyc_q   <= cyc_d;
       start_q <= start_d;
       clr_q   <= clr_d;
       lol_q   <= lol_d;
+      try_q   <= try_d;
     end
   end
 

@@ -87,7 +87,7 @@ class Loop:
 
 
 class Integ:
-    """Mirror of kniq_integ (duty integrators and the two-point quadrature search)."""
+    """Mirror of kniq_integ (the two duty integrators and the quadrature check)."""
 
     IDLE, WAIT, COUNT = range(3)
 
@@ -99,27 +99,21 @@ class Integ:
         self.meas = p.CorrMeasCycles if meas is None else meas
         self.step_init = p.CorrStepInit if step_init is None else step_init
         self.duty_db = p.CorrDutyDeadBand
-        self.quad_db = p.CorrQuadDeadBand
         self.settle = p.CorrSettleDecisions
         self.satn = p.CorrSatDecisions
         self.duty_inv = p.CorrDutyInvert
-        self.quad_inv = p.CorrQuadInvert
         self.init = Loop(0, self.step_init, 0, 0, 0)
         self.reset()
 
     def reset(self):
         self.state, self.sel, self.cyc, self.ones, self.maj2 = self.IDLE, 0, 0, 0, 0
-        self.a = self.b = self.q2 = self.q3 = self.init
-        self.frozen = self.drift = self.sat = 0
+        self.a = self.b = self.init
+        self.agree = self.differ = self.settled = self.sat = 0
         self.dac = (0, 0, 0, 0)
 
     @property
-    def settled(self) -> int:
-        return self.frozen
-
-    @property
-    def drift_out(self) -> int:
-        return int(self.drift == self.satn)
+    def quad_bad(self) -> int:
+        return int(self.differ == self.satn)
 
     def _loop_step(self, l: Loop, d: int, lim: int) -> Loop:
         reversal = d != 0 and l.dir != 0 and d != l.dir
@@ -143,31 +137,19 @@ class Integ:
     def _restart(self, l: Loop) -> Loop:
         return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
 
-    @staticmethod
-    def _dir(excess: int, dead: int) -> int:
-        if excess > 2 * dead:
-            return 1
-        if excess < -2 * dead:
-            return -1
-        return 0
-
     def next(self, clr: int, en: int, hold: int, det: int) -> dict:
         """Next register values (a dict of attribute values) at the rising edge."""
         ones_total = self.ones + det
         excess = 2 * ones_total - self.meas
         maj = int(excess > 0)
-        up = self._dir(excess, self.duty_db)
-        duty_dir = up if self.duty_inv else -up
-        q2_dir = self._dir(excess, self.quad_db)
-        if self.quad_inv:
-            q2_dir = -q2_dir
-        q3_dir = -q2_dir
-        lim_b = self.code_max - max(abs(self.q2.val), abs(self.q3.val))
-        lim_q = self.code_max - abs(self.b.val)
-
+        duty_dir = 0
+        if excess > 2 * self.duty_db:
+            duty_dir = 1 if self.duty_inv else -1
+        elif excess < -2 * self.duty_db:
+            duty_dir = -1 if self.duty_inv else 1
         n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, maj2=self.maj2,
-                 a=self.a, b=self.b, q2=self.q2, q3=self.q3, frozen=self.frozen,
-                 drift=self.drift, sat=self.sat)
+                 a=self.a, b=self.b, agree=self.agree, differ=self.differ,
+                 settled=self.settled, sat=self.sat)
         if self.state == self.IDLE:
             if en:
                 n.update(state=self.WAIT, sel=0, cyc=0)
@@ -182,46 +164,35 @@ class Integ:
                 if self.sel == 0:
                     n.update(sel=1, a=self._loop_step(self.a, duty_dir, self.code_max))
                 elif self.sel == 1:
-                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, lim_b))
+                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, self.code_max))
                 elif self.sel == 2:
                     n.update(sel=3, maj2=maj)
-                    if not self.frozen:
-                        n["q2"] = self._loop_step(self.q2, q2_dir, lim_q)
                 else:
                     n["sel"] = 0
-                    if not self.frozen:
-                        n["q3"] = self._loop_step(self.q3, q3_dir, lim_q)
-                    elif self.maj2 != maj:
-                        n["drift"] = min(self.drift + 1, self.satn)
+                    if self.maj2 == maj:
+                        n.update(differ=0, agree=min(self.agree + 1, self.settle))
                     else:
-                        n["drift"] = 0
+                        n.update(agree=0, differ=min(self.differ + 1, self.satn))
             else:
                 n.update(cyc=self.cyc + 1, ones=ones_total)
-        if all(x.calm == self.settle for x in (n["a"], n["b"], n["q2"], n["q3"])):
-            n["frozen"] = 1
-        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q2"], n["q3"])))
+        if (n["a"].calm == self.settle and n["b"].calm == self.settle
+                and n["agree"] == self.settle):
+            n["settled"] = 1
+        n["sat"] = int(n["a"].hits == self.satn or n["b"].hits == self.satn)
         if not en:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=0, a=self._restart(self.a),
-                     b=self._restart(self.b), q2=self._restart(self.q2),
-                     q3=self._restart(self.q3), frozen=0, drift=0, sat=0)
+                     b=self._restart(self.b), agree=0, differ=0, settled=0, sat=0)
         if clr:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=0, maj2=0, a=self.init, b=self.init,
-                     q2=self.init, q3=self.init, frozen=0, drift=0, sat=0)
+                     agree=0, differ=0, settled=0, sat=0)
         if hold:
             n.update(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
-                     maj2=self.maj2, a=self.a, b=self.b, q2=self.q2, q3=self.q3,
-                     frozen=self.frozen, drift=self.drift, sat=self.sat)
+                     maj2=self.maj2, a=self.a, b=self.b, agree=self.agree,
+                     differ=self.differ, settled=self.settled, sat=self.sat)
             n["dac"] = self.dac
         else:
-            q_app = (n["q2"].val + n["q3"].val) >> 1
-            if not n["frozen"] and n["state"] != self.IDLE:
-                if n["sel"] == 2:
-                    q_app = n["q2"].val
-                elif n["sel"] == 3:
-                    q_app = n["q3"].val
-            sm, a, b = self.dac_bits, n["a"].val, n["b"].val
-            n["dac"] = (sign_mag(a, sm), sign_mag(b + q_app, sm), sign_mag(-a, sm),
-                        sign_mag(q_app - b, sm))
+            sm, a, b = self.dac_bits, self.a.val, self.b.val
+            n["dac"] = (sign_mag(a, sm), sign_mag(b, sm), sign_mag(-a, sm), sign_mag(-b, sm))
         return n
 
 
@@ -363,18 +334,20 @@ class Seq:
     def __init__(self, p: RtlParams, bias_wait=None, skip_search=False):
         self.bias_wait = p.BiasWaitCycles if bias_wait is None else bias_wait
         self.skip = bool(skip_search)
+        self.retries = p.CalRetries
         self.reset()
 
     def reset(self):
         self.state, self.cyc, self.start, self.clr, self.lol = SEQ_IDLE, 0, 0, 0, 0
+        self.tries = 0
 
     def next(self, run, restart, hold, search_done, search_fail, lock, lost, timeout, settled,
-             sat, drift) -> dict:
+             sat, quad_bad) -> dict:
         s = self.state
-        n = dict(state=s, cyc=self.cyc, start=0, clr=0, lol=0)
+        n = dict(state=s, cyc=self.cyc, start=0, clr=0, lol=0, tries=self.tries)
         if s == SEQ_IDLE:
             if run:
-                n.update(state=SEQ_BIAS, cyc=0)
+                n.update(state=SEQ_BIAS, cyc=0, tries=0)
         elif s == SEQ_BIAS:
             if self.cyc == self.bias_wait - 1:
                 n.update(cyc=0, clr=1)
@@ -397,19 +370,23 @@ class Seq:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
             elif sat:
                 n["state"] = SEQ_PARK
+            elif quad_bad and self.tries == self.retries:
+                n["state"] = SEQ_PARK
+            elif quad_bad:
+                n.update(state=SEQ_SEARCH, start=1, clr=1, tries=self.tries + 1)
             elif settled:
-                n["state"] = SEQ_DONE
+                n.update(state=SEQ_DONE, tries=0)
         elif s == SEQ_DONE:
             if sat:
                 n["state"] = SEQ_PARK
-            elif lost or drift:
+            elif lost or quad_bad:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
         if restart and s != SEQ_IDLE:
-            n.update(state=SEQ_BIAS, cyc=0, start=0, clr=1, lol=0)
+            n.update(state=SEQ_BIAS, cyc=0, start=0, clr=1, lol=0, tries=0)
         if not run:
             n.update(state=SEQ_IDLE, cyc=0, start=0, clr=0, lol=0)
         if hold:
-            n.update(state=s, cyc=self.cyc, start=0, clr=0, lol=0)
+            n.update(state=s, cyc=self.cyc, start=0, clr=0, lol=0, tries=self.tries)
         return n
 
     en = property(lambda self: int(self.state != SEQ_IDLE))
@@ -587,7 +564,7 @@ class KniqCtrl:
         n_seq = seq.next(run=int(r.run and not bypass), restart=r.restart, hold=hold,
                          search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
                          timeout=ld.timeout, settled=ig.settled, sat=ig.sat,
-                         drift=ig.drift_out)
+                         quad_bad=ig.quad_bad)
         n_bs = bs.next(start=seq.start, hold=hold, early=early_s)
         n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
         n_ig = ig.next(clr=seq.clr, en=seq.integ_en, hold=hold, det=det)
