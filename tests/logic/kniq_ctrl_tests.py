@@ -1,0 +1,550 @@
+"""cocotb tests of kniq_ctrl (Icarus Verilog), closed around the phase-domain model's plant.
+
+Run by benches/logic.py (bench `logic`), which builds the RTL and reads the results this module
+writes to $KNIQ_LOGIC_RESULTS (a JSON list, one entry per check). Every cycle of every case also
+runs the cycle-accurate Python mirror (model/kniq/logic.py) on the same inputs and compares all
+outputs and the register read-back with the RTL's.
+
+Timing of a cycle: the RTL's outputs are read at the falling edge of clk_i; the plant
+(kniq.plant.AnalogPlant, or the factory in $KNIQ_LOGIC_PLANT for the bench's own tests) advances
+one logic cycle with them and gives early and det, which are driven with any register write
+before the next rising edge, the edge at which the mirror steps too.
+
+Cases: reset (every output known, asynchronous assertion), cold start at 2, 3 and 4 GHz with each
+corner's block parameters (tests/cases/params_<corner>.json), a rate where no band can lock
+(cal_fail and parked codes), loss of lock by input frequency steps both ways and the relock,
+hold (every code frozen), bypass (codes from the registers), refused and accepted writes.
+"""
+
+from __future__ import annotations
+
+import importlib
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.types import Logic
+
+from kniq.logic import SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_NAMES, KniqCtrl, from_sign_mag
+from kniq.rtlparams import load
+
+ROOT = Path(__file__).resolve().parents[2]
+P = load()
+CORNERS = ("tt_0.70V_25C", "ss_0.665V_100C", "ff_0.735V_0C")
+RATE_OF = {1.8e9: 0, 2.0e9: 0, 2.5e9: 1, 3.0e9: 2, 4.0e9: 3}  # nearest rate field
+COLD_START_LIMIT_S = 3e-6     # the specification's cold-start limit (model), used as a time-out
+OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "dac_a_o", "dac_b_o", "dac_c_o",
+           "dac_d_o", "lock_o", "lol_o", "cal_fail_o", "done_o", "reg_rdata_o")
+MIRROR_NAMES = dict(band_o="band", icp_o="icp", preset_o="preset", en_o="en", sel_o="sel",
+                    dac_a_o="dac_a", dac_b_o="dac_b", dac_c_o="dac_c", dac_d_o="dac_d",
+                    lock_o="lock", lol_o="lol", cal_fail_o="cal_fail", done_o="done")
+CODE_OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "dac_a_o", "dac_b_o", "dac_c_o",
+                "dac_d_o")
+
+RESULTS: list[dict] = []
+FIGURES: dict[str, float] = {}
+
+
+def _save():
+    path = os.environ.get("KNIQ_LOGIC_RESULTS")
+    if path:
+        Path(path).write_text(json.dumps({"checks": RESULTS, "figures": FIGURES}, indent=1))
+
+
+def check(case: str, what: str, ok: bool, detail: str = ""):
+    RESULTS.append(dict(case=case, check=what, ok=bool(ok), detail=str(detail)))
+    _save()
+
+
+# ---- the plant ----------------------------------------------------------------------------------
+
+def params_of(corner: str):
+    from kniq.dll import BlockParams
+    return BlockParams.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
+
+
+def make_plant(params, f_hz: float):
+    """The model's plant, or the factory named by $KNIQ_LOGIC_PLANT (module:function)."""
+    spec = os.environ.get("KNIQ_LOGIC_PLANT")
+    if spec:
+        mod, fn = spec.split(":")
+        return getattr(importlib.import_module(mod), fn)(params, f_hz)
+    from kniq.plant import AnalogPlant
+    return AnalogPlant(params, f_hz)
+
+
+def set_frequency(plant, f_hz: float):
+    """An input frequency step from the next input edge on, without a phase jump of that edge:
+    the plant's own set_frequency where it has one, else through its period and edge count."""
+    if hasattr(plant, "set_frequency"):
+        plant.set_frequency(f_hz)
+        return
+    t_next = plant._next_launch * plant.period_s + plant.input_shift_s
+    plant.period_s = 1.0 / f_hz
+    plant.input_shift_s = t_next - plant._next_launch * plant.period_s
+
+
+# ---- the bench ----------------------------------------------------------------------------------
+
+def _value(handle):
+    """Integer value of a port, or None when any bit is x or z."""
+    s = str(handle.value).strip().lower()
+    if not s or any(ch not in "01" for ch in s):
+        return None
+    return int(s, 2)
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.mirror = KniqCtrl(P)
+        self.addr = P.AddrStatus     # the address on the port while no write is made
+        self.cycle = 0
+        self.mismatches = 0
+        self.first_mismatch = ""
+        self.unknown = 0
+
+    def outputs(self) -> dict:
+        return {name: _value(getattr(self.dut, name)) for name in OUTPUTS}
+
+    def expected(self) -> dict:
+        exp = {k: v for k, v in
+               ((rtl, self.mirror.outputs().as_dict()[m]) for rtl, m in MIRROR_NAMES.items())}
+        exp["reg_rdata_o"] = self.mirror.read(self.addr)
+        return exp
+
+    def compare(self, got: dict):
+        exp = self.expected()
+        bad = [f"{k} rtl={got[k]} mirror={exp[k]}" for k in OUTPUTS if got[k] != exp[k]]
+        if bad:
+            self.mismatches += 1
+            if not self.first_mismatch:
+                self.first_mismatch = (f"cycle {self.cycle} state "
+                                       f"{SEQ_NAMES[self.mirror.state]}: " + ", ".join(bad))
+        if any(v is None for v in got.values()):
+            self.unknown += 1
+
+    async def start(self):
+        self.dut.early_i.value = 0
+        self.dut.det_i.value = 0
+        self.dut.reg_we_i.value = 0
+        self.dut.reg_addr_i.value = self.addr
+        self.dut.reg_wdata_i.value = 0
+        self.dut.rst_ni.value = 0
+        self.clock = Clock(self.dut.clk_i, 4, unit="ns")
+        self.clock.start()
+        await Timer(1, unit="ns")
+
+    async def reset(self, cycles: int = 3):
+        """rst_ni low for some cycles, released after a falling edge (synchronous release)."""
+        self.dut.rst_ni.value = 0
+        self.dut.reg_we_i.value = 0
+        for _ in range(cycles):
+            await FallingEdge(self.dut.clk_i)
+        self.dut.rst_ni.value = 1
+        self.mirror.reset()
+        self.cycle = 0
+        self.mismatches = 0
+        self.first_mismatch = ""
+        self.unknown = 0
+
+    async def cycle_once(self, plant, write=None):
+        """One logic cycle: read and compare at the falling edge, plant, drive, rising edge."""
+        got = self.outputs()
+        self.compare(got)
+        use = {}
+        for name in CODE_OUTPUTS:
+            use[name] = got[name] if got[name] is not None else self.expected()[name]
+        codes = tuple(from_sign_mag(use[n], P.DacBits)
+                      for n in ("dac_a_o", "dac_b_o", "dac_c_o", "dac_d_o"))
+        early, det = plant.ckl_cycle(use["band_o"], use["icp_o"], use["preset_o"], use["en_o"],
+                                     use["sel_o"], codes)
+        self.dut.early_i.value = int(early)
+        self.dut.det_i.value = int(det)
+        if write is not None:
+            addr, data = write
+            self.dut.reg_we_i.value = 1
+            self.dut.reg_addr_i.value = addr
+            self.dut.reg_wdata_i.value = data & 0xFF
+        else:
+            self.dut.reg_we_i.value = 0
+            self.dut.reg_addr_i.value = self.addr
+        self.mirror.step(early, det, write)
+        await RisingEdge(self.dut.clk_i)
+        await FallingEdge(self.dut.clk_i)
+        if write is not None:
+            # the port returns to the watched address before the next compare
+            self.dut.reg_we_i.value = 0
+            self.dut.reg_addr_i.value = self.addr
+            await Timer(1, unit="ps")
+        self.cycle += 1
+        return got
+
+    async def run(self, plant, cycles: int, until=None, write_at: dict | None = None):
+        """Up to `cycles` cycles; stops when until(outputs) is true. Returns (cycles run, last)."""
+        last = None
+        for n in range(cycles):
+            last = self.outputs()
+            if until is not None and until(last):
+                return n, last
+            w = write_at.get(n) if write_at else None
+            await self.cycle_once(plant, w)
+        return cycles, self.outputs()
+
+    async def read(self, plant, addr: int) -> int | None:
+        """The register at addr, read over one cycle (compared with the mirror as well)."""
+        self.addr = addr
+        self.dut.reg_addr_i.value = addr
+        await Timer(1, unit="ps")
+        got = self.outputs()
+        self.compare(got)
+        value = got["reg_rdata_o"]
+        self.addr = P.AddrStatus
+        self.dut.reg_addr_i.value = self.addr
+        await Timer(1, unit="ps")
+        return value
+
+    def mirror_check(self, case: str):
+        check(case, "RTL agrees with the Python mirror every cycle", self.mismatches == 0,
+              f"{self.mismatches} cycles differ; first: {self.first_mismatch}"
+              if self.mismatches else f"{self.cycle} cycles")
+        check(case, "no output unknown after reset", self.unknown == 0,
+              f"{self.unknown} cycles with an x or z output")
+
+
+def lockable(params, band: int, f_hz: float) -> bool:
+    """The band reaches half the input's period inside the pump's window (the model)."""
+    return params.lock_vctrl_v(band, f_hz) is not None
+
+
+def reachable(params, band: int, f_hz: float) -> bool:
+    """The band reaches half the input's period anywhere from VCTRL = 0 to VDD: the plant's
+    VCTRL is not held to the pump's window, so this is what it can lock to."""
+    half = 0.5 / f_hz
+    n = 141
+    d = [params.delay_s(band, params.vdd_v * k / (n - 1)) for k in range(n)]
+    return min(d) <= half <= max(d)
+
+
+def trimmed_within_lsb(params, plant) -> tuple[bool, str]:
+    """Both duty corrections within one LSB of the detector's trip point (the comparator's
+    input offset included): the high-time error that the detector sees for SEL 0 and SEL 1 at
+    most one code's change of it (two edge moves)."""
+    lsb = 2 * max(params.dac_move_pos_s, params.dac_move_neg_s)
+    out = []
+    ok = True
+    for sel in (0, 1):
+        v = plant.detector_output_v(sel) - params.cmp_offset_v
+        x = v / params.det_gain_d_v_per_s
+        out.append(f"SEL{sel} {x * 1e12:+.3f} ps")
+        ok &= abs(x) <= 1.001 * lsb
+    v2 = plant.detector_output_v(2) - params.cmp_offset_v
+    v3 = plant.detector_output_v(3) - params.cmp_offset_v
+    out.append(f"quadrature check SEL2 {'+' if v2 > 0 else '-'} SEL3 {'+' if v3 > 0 else '-'}")
+    ok &= (v2 > 0) == (v3 > 0)
+    return ok, f"{', '.join(out)} (LSB {lsb * 1e12:.3f} ps of high time)"
+
+
+async def cold_start(bench: Bench, params, f_hz: float, case: str, rate: int | None,
+                     plant=None):
+    """From reset release to done; returns (plant, cycles to done or None)."""
+    plant = make_plant(params, f_hz) if plant is None else plant
+    limit = int(COLD_START_LIMIT_S * f_hz / 8) + 1
+    write = {0: (P.AddrRate, rate)} if rate is not None else None
+    n, last = await bench.run(plant, limit, until=lambda o: o["done_o"] == 1 or
+                              o["cal_fail_o"] == 1, write_at=write)
+    done = last["done_o"] == 1
+    return plant, (n if done else None), last
+
+
+# ---- the tests ----------------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_test(dut):
+    """Every output known after reset; the reset asserts without a clock edge."""
+    case = "reset"
+    bench = Bench(dut)
+    dut.early_i.value = 0
+    dut.det_i.value = 0
+    dut.reg_we_i.value = 0
+    dut.reg_addr_i.value = P.AddrStatus
+    dut.reg_wdata_i.value = 0
+    dut.rst_ni.value = 0
+    # early_i and det_i at z during reset: no output may depend on them.
+    dut.early_i.value = Logic("Z")
+    dut.det_i.value = Logic("Z")
+    Clock(dut.clk_i, 4, unit="ns").start()
+    for _ in range(3):
+        await FallingEdge(dut.clk_i)
+    got = bench.outputs()
+    unknown = [k for k, v in got.items() if v is None]
+    FIGURES["reset_unknown_outputs"] = len(unknown)
+    check(case, "no output x or z after reset", not unknown, ", ".join(unknown) or "all known")
+    exp = bench.expected()
+    wrong = [f"{k}={got[k]} (reset value {exp[k]})" for k in OUTPUTS if got[k] != exp[k]]
+    check(case, "every output at its reset value", not wrong, "; ".join(wrong) or "all")
+
+    # Run a while, then assert reset between edges: the outputs go to their reset values at once.
+    dut.early_i.value = 0
+    dut.det_i.value = 0
+    await bench.reset(1)
+    plant = make_plant(params_of("tt_0.70V_25C"), 4e9)
+    await bench.run(plant, 120)
+    before = bench.outputs()
+    await Timer(1, unit="ns")          # inside the low half of the clock
+    dut.rst_ni.value = 0
+    await Timer(100, unit="ps")
+    got = bench.outputs()
+    bench.mirror.reset()
+    exp = bench.expected()
+    wrong = [f"{k}={got[k]} (reset value {exp[k]})" for k in OUTPUTS if got[k] != exp[k]]
+    unknown2 = [k for k, v in got.items() if v is None]
+    FIGURES["reset_unknown_outputs"] += len(unknown2)
+    check(case, "asynchronous reset: outputs at reset values before any clock edge",
+          not wrong and before != got, "; ".join(wrong) or "all, and they changed")
+    check(case, "no output x or z under an asynchronous reset", not unknown2,
+          ", ".join(unknown2) or "all known")
+
+
+@cocotb.test()
+async def cold_start_test(dut):
+    """Cold start at 2, 3 and 4 GHz with each corner's parameters."""
+    bench = Bench(dut)
+    await bench.start()
+    for corner in CORNERS:
+        params = params_of(corner)
+        for f in (2.0e9, 3.0e9, 4.0e9):
+            case = f"cold_start {corner} {f / 1e9:.0f} GHz"
+            await bench.reset()
+            plant, n, last = await cold_start(bench, params, f, case, RATE_OF[f])
+            t_us = None if n is None else n * 8 / f * 1e6
+            FIGURES[f"cold_start_{corner.split('_')[0]}_{f / 1e9:.0f}ghz_us"] = (
+                t_us if t_us is not None else -1)
+            check(case, "done within the specification's 3 us (model time)", n is not None,
+                  f"{t_us:.3f} us ({n} cycles)" if n is not None else
+                  f"not done after {bench.cycle} cycles, state {SEQ_NAMES[bench.mirror.state]},"
+                  f" cal_fail {last['cal_fail_o']}")
+            if n is None:
+                bench.mirror_check(case)
+                continue
+            check(case, "lock_o high at done", last["lock_o"] == 1, last["lock_o"])
+            check(case, "no cal_fail", last["cal_fail_o"] == 0, last["cal_fail_o"])
+            band = last["band_o"]
+            check(case, "the band found can lock this input (model)", lockable(params, band, f),
+                  f"band {band}, lock VCTRL {params.lock_vctrl_v(band, f)}")
+            check(case, "ICP from the table entry {rate, band}",
+                  last["icp_o"] == P.icp_table[RATE_OF[f]][band], last["icp_o"])
+            ok, detail = trimmed_within_lsb(params, plant)
+            check(case, "both duty corrections within one LSB, quadrature check agrees", ok,
+                  detail)
+            codes0 = [from_sign_mag(last[k], P.DacBits) for k in ("dac_a_o", "dac_b_o")]
+            spread = 0
+            stays = True
+            for _ in range(150):
+                o = await bench.cycle_once(plant)
+                stays &= o["done_o"] == 1 and o["lock_o"] == 1
+                for k, c0 in zip(("dac_a_o", "dac_b_o"), codes0):
+                    spread = max(spread, abs(from_sign_mag(o[k], P.DacBits) - c0))
+            check(case, "done and lock hold for 150 cycles, codes within one LSB", stays and
+                  spread <= 1, f"largest code change {spread}")
+            err = [round(e * 1e12, 2) for e in plant.spacing_errors_s()]
+            duty = [round(100 * d, 2) for d in plant.duties()]
+            check(case, "report: spacing errors (ps) and duties (%) after trim (model)", True,
+                  f"{err} {duty}")
+            bench.mirror_check(case)
+
+
+@cocotb.test()
+async def out_of_range_test(dut):
+    """A rate where no band can lock: cal_fail_o and every code parked."""
+    bench = Bench(dut)
+    await bench.start()
+    for corner, f in (("tt_0.70V_25C", 0.5e9), ("ff_0.735V_0C", 16.0e9)):
+        params = params_of(corner)
+        case = f"out_of_range {corner} {f / 1e9:.1f} GHz"
+        check(case, "precondition: no band reaches half a period at any VCTRL (model)",
+              not any(reachable(params, b, f) for b in range(16)), "")
+        await bench.reset()
+        plant = make_plant(params, f)
+        n, last = await bench.run(plant, 3000, until=lambda o: o["cal_fail_o"] == 1)
+        check(case, "cal_fail_o set", last["cal_fail_o"] == 1, f"after {n} cycles")
+        await bench.run(plant, 50)
+        o = bench.outputs()
+        parked = dict(band_o=P.ParkBand, icp_o=P.ParkIcp, dac_a_o=0, dac_b_o=0, dac_c_o=0,
+                      dac_d_o=0, sel_o=0, preset_o=1, en_o=1, done_o=0, cal_fail_o=1, lock_o=0)
+        wrong = [f"{k}={o[k]} (parked {v})" for k, v in parked.items() if o[k] != v]
+        check(case, "every code parked, 50 cycles later", not wrong, "; ".join(wrong) or "all")
+        bench.mirror_check(case)
+
+
+async def relock_case(bench, params, f0, f1, case):
+    await bench.reset()
+    plant, n, last = await cold_start(bench, params, f0, case, RATE_OF[f0])
+    check(case, f"locked and done at {f0 / 1e9:.1f} GHz first", n is not None, n)
+    if n is None:
+        return
+    check(case, "lol_o low before the step", last["lol_o"] == 0, last["lol_o"])
+    check(case, "precondition: the band in use cannot reach the new input at any VCTRL",
+          not reachable(params, last["band_o"], f1), f"band {last['band_o']}")
+    set_frequency(plant, f1)
+    limit = int(COLD_START_LIMIT_S * f1 / 8) + 1
+    n_lol, o = await bench.run(plant, 1000, until=lambda o: o["lol_o"] == 1,
+                               write_at={0: (P.AddrRate, RATE_OF[f1])})
+    check(case, "loss of lock seen (lol_o set)", o["lol_o"] == 1, f"after {n_lol} cycles")
+    n2, o = await bench.run(plant, limit, until=lambda o: o["done_o"] == 1 or
+                            o["cal_fail_o"] == 1)
+    t_us = n2 * 8 / f1 * 1e6
+    check(case, "relocked and done again within 3 us", o["done_o"] == 1 and o["lock_o"] == 1,
+          f"{t_us:.3f} us, band {o['band_o']}")
+    check(case, "the new band can lock the new input (model)", lockable(params, o["band_o"], f1),
+          f"band {o['band_o']}")
+    check(case, "lol_o stays set (sticky) after the relock", o["lol_o"] == 1, o["lol_o"])
+    n3, o = await bench.run(plant, 2, write_at={0: (P.AddrClear, 0x02)})
+    check(case, "CLEAR bit 1 clears lol_o", o["lol_o"] == 0, o["lol_o"])
+    bench.mirror_check(case)
+
+
+@cocotb.test()
+async def loss_of_lock_test(dut):
+    """Input frequency steps both ways: loss of lock, restart, relock."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("ff_0.735V_0C")
+    # 4 -> 1.8 GHz: the line too fast by about 30 ps, EARLY keeps the value it had in lock: the
+    # quadrature check sees it (its window is the detector's offset, about +-3.5 ps of spacing,
+    # twice that of line delay). 2 -> 4 GHz: the line too slow, EARLY turns over: the lock
+    # detector sees it.
+    await relock_case(bench, params, 4.0e9, 1.8e9, "loss_of_lock ff 4 -> 1.8 GHz")
+    await relock_case(bench, params, 2.0e9, 4.0e9, "loss_of_lock ff 2 -> 4 GHz")
+
+
+@cocotb.test()
+async def hold_test(dut):
+    """Hold freezes every code, also through an input step; normal mode goes on to done."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("tt_0.70V_25C")
+    case = "hold"
+    await bench.reset()
+    plant = make_plant(params, 2.0e9)
+    n, o = await bench.run(plant, 2000, until=lambda o: bench.mirror.state == SEQ_CORR,
+                           write_at={0: (P.AddrRate, 0)})
+    check(case, "reached the corrections", bench.mirror.state == SEQ_CORR, n)
+    await bench.run(plant, 70)
+    await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b101)})
+    frozen = bench.outputs()
+    state0 = await bench.read(plant, P.AddrState)
+    set_frequency(plant, 2.2e9)
+    moved = set()
+    for _ in range(200):
+        o = await bench.cycle_once(plant)
+        moved |= {k for k in CODE_OUTPUTS if o[k] != frozen[k]}
+    state1 = await bench.read(plant, P.AddrState)
+    check(case, "every code frozen for 200 cycles (input stepped to 2.2 GHz meanwhile)",
+          not moved, ", ".join(sorted(moved)) or "none moved")
+    check(case, "sequencer state frozen", state0 == state1, f"{state0} -> {state1}")
+    set_frequency(plant, 2.0e9)
+    await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b100)})
+    n, o = await bench.run(plant, 1000, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
+    check(case, "after hold, normal mode goes on to done", o["done_o"] == 1, f"{n} cycles")
+    bench.mirror_check(case)
+
+
+@cocotb.test()
+async def bypass_test(dut):
+    """Bypass takes the codes from the registers; leaving it recalibrates."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("tt_0.70V_25C")
+    case = "bypass"
+    await bench.reset()
+    plant, n, last = await cold_start(bench, params, 4.0e9, case, 3)
+    check(case, "done first", n is not None, n)
+    regs = {P.AddrBypBand: 5, P.AddrBypIcp: 9, P.AddrBypDacA: 0x25, P.AddrBypDacB: 0x03,
+            P.AddrBypDacC: 0x1F, P.AddrBypDacD: 0x3F, P.AddrBypSel: 2}
+    for addr, data in regs.items():
+        await bench.run(plant, 1, write_at={0: (addr, data)})
+    await bench.run(plant, 1, write_at={0: (P.AddrCtrl, 0b110)})
+    await bench.run(plant, 3)
+    o = bench.outputs()
+    want = dict(band_o=5, icp_o=9, dac_a_o=0x25, dac_b_o=0x03, dac_c_o=0x1F, dac_d_o=0x3F,
+                sel_o=2, preset_o=0, en_o=1, done_o=0)
+    wrong = [f"{k}={o[k]} (register {v})" for k, v in want.items() if o[k] != v]
+    check(case, "outputs are the bypass registers (PRESET low, EN high)", not wrong,
+          "; ".join(wrong) or "all")
+    back = {addr: await bench.read(plant, addr) for addr in regs}
+    check(case, "bypass registers read back", back == regs, back)
+    outs = {a: await bench.read(plant, a) for a in (P.AddrBand, P.AddrIcp, P.AddrDacA)}
+    check(case, "output read-back registers show the bypass codes",
+          outs == {P.AddrBand: 5, P.AddrIcp: 9, P.AddrDacA: 0x25}, outs)
+    state = await bench.read(plant, P.AddrState)
+    check(case, "sequencer stopped (idle) in bypass", state == SEQ_IDLE, state)
+    await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b100)})
+    state = await bench.read(plant, P.AddrState)
+    check(case, "leaving bypass starts a calibration (bias)", state == SEQ_BIAS, state)
+    n, o = await bench.run(plant, 1000, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
+    check(case, "and reaches done", o["done_o"] == 1, f"{n} cycles")
+    bench.mirror_check(case)
+
+
+@cocotb.test()
+async def register_test(dut):
+    """Writes out of range are refused and flagged, never clipped; valid ones are taken."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("tt_0.70V_25C")
+    case = "registers"
+    await bench.reset()
+    plant = make_plant(params, 4.0e9)
+    readable = [a for a in range(32)]
+
+    async def snapshot():
+        return {a: await bench.read(plant, a) for a in readable
+                if a not in (P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrDacA,
+                             P.AddrDacB, P.AddrDacC, P.AddrDacD)}
+
+    refused = [(P.AddrCtrl, 0x03, "MODE 3"), (P.AddrCtrl, 0x08, "CTRL bit 3"),
+               (P.AddrRate, 0x04, "RATE 4"), (P.AddrStatus, 0x00, "STATUS is read-only"),
+               (P.AddrClear, 0x08, "CLEAR bit 3"), (P.AddrBypBand, 0x10, "band 16"),
+               (P.AddrBypIcp, 0x10, "ICP 16"), (P.AddrBypDacA, 0x40, "DAC code 64"),
+               (P.AddrBypDacD, 0x80, "DAC code 128"), (P.AddrBypSel, 0x04, "SEL 4"),
+               (P.AddrBand, 0x01, "BAND is read-only"), (P.AddrDacA, 0x00, "DAC_A read-only"),
+               (P.AddrState, 0x00, "STATE is read-only"), (P.AddrTblIdx, 0x40, "index 64"),
+               (P.AddrTblData, 0x10, "table entry 16"), (25, 0x00, "unmapped 25"),
+               (31, 0xFF, "unmapped 31")]
+    for addr, data, what in refused:
+        await bench.run(plant, 1, write_at={0: (P.AddrClear, 0x01)})
+        err0 = (await bench.read(plant, P.AddrStatus) >> 4) & 1
+        before = await snapshot()
+        await bench.run(plant, 1, write_at={0: (addr, data)})
+        err = (await bench.read(plant, P.AddrStatus) >> 4) & 1
+        after = await snapshot()
+        changed = {a: (before[a], after[a]) for a in before if before[a] != after[a]}
+        check(case, f"refused: {what} (addr {addr}, data {data:#04x})",
+              err0 == 0 and err == 1 and not changed,
+              f"err {err0} -> {err}; changed {changed}")
+    # Accepted writes, err stays low.
+    await bench.run(plant, 1, write_at={0: (P.AddrClear, 0x01)})
+    accepted = [(P.AddrRate, 2), (P.AddrBypDacB, 0x3F), (P.AddrBypSel, 3), (P.AddrTblIdx, 0x23)]
+    for addr, data in accepted:
+        await bench.run(plant, 1, write_at={0: (addr, data)})
+        back = await bench.read(plant, addr)
+        check(case, f"accepted: addr {addr} data {data:#04x} reads back", back == data, back)
+    await bench.run(plant, 1, write_at={0: (P.AddrTblData, 11)})
+    back = await bench.read(plant, P.AddrTblData)
+    check(case, "table entry {rate 2, band 3} written and read back", back == 11, back)
+    err = (await bench.read(plant, P.AddrStatus) >> 4) & 1
+    check(case, "no err after accepted writes", err == 0, err)
+    # The table drives icp_o: the entry of the band in use at the rate set.
+    n, o = await bench.run(plant, 1500, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
+    band = o["band_o"]
+    await bench.run(plant, 1, write_at={0: (P.AddrTblIdx, (2 << 4) | band)})
+    await bench.run(plant, 1, write_at={0: (P.AddrTblData, 13)})
+    await bench.run(plant, 2)
+    o = bench.outputs()
+    check(case, "icp_o follows the table entry {rate, band} in use", o["icp_o"] == 13,
+          f"band {band}, icp {o['icp_o']}")
+    bench.mirror_check(case)
