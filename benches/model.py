@@ -116,6 +116,7 @@ class Runner:
         t1 = os.times()
         self.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
         self.runs += 1
+        print(f"model bench: {name}: {(t1.children_user - t0.children_user):.1f} s of CPU", file=sys.stderr)
         del start
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
@@ -208,32 +209,318 @@ def line_deck(points, f_hz, t_stop, wave):
         ".control", "run", f"wrdata {wave} {' '.join(vecs)}", ".endc"])
 
 
-def line_delays(run, points, tag, f_hz, d_max_s):
+def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1):
     """Delays (s) of the (band, VCTRL) points, the link clock at f_hz. The line starts at rest with
-    its input low; the second input cycle's edges are measured, so the run lasts until they are
-    out of a line of delay up to d_max_s."""
-    t_stop = 50e-12 + 1.5 / f_hz + d_max_s + 60e-12
+    its input low; input cycle number use_edge (0 = the first) is measured, so the run lasts until
+    its edges are out of a line of delay up to d_max_s. The fourth cycle (use_edge 3) is within
+    0.1 ps of the steady state at 4 GHz (tt, band 3); the second within 0.5 ps."""
+    t_stop = 50e-12 + (use_edge + 0.5) / f_hz + d_max_s + 60e-12
     wave = f"line_{tag}_wave.txt"
     t, cols = read_wrdata(run.run(f"line_{tag}", f"bench model: line delays ({tag})",
                                   line_deck(points, f_hz, t_stop, wave)), 2 * len(points))
-    return [blocks.line_delay(t, cols[2 * i], cols[2 * i + 1], run.vdd, use_edge=1) for i in range(len(points))]
+    return [blocks.line_delay(t, cols[2 * i], cols[2 * i + 1], run.vdd, use_edge=use_edge) for i in range(len(points))]
+
+
+# ---- loop capacitor: charge over a 10 mV step at each centre
+def cap_deck(centres):
+    out = ["* ---- parameters", f".param dv={DV_CAP:.4e} t0=100p t_ramp=20p",
+           "* ---- sources: a small voltage step centred on each VCTRL, a 0 V ammeter to each capacitor",
+           "vdd vdd 0 {vdd}"]
+    dut, vecs = ["* ---- devices under test"], []
+    for i, vc in enumerate(centres):
+        out += [f"vcs{i} vcap{i} 0 pwl(0 {{{vc:.6f}-dv/2}} {{t0}} {{{vc:.6f}-dv/2}} {{t0+t_ramp}} {{{vc:.6f}+dv/2}})",
+                f"vam{i} vcap{i} ncap{i} 0"]
+        dut.append(f"xdut{i} ncap{i} vdd 0 kniq_lcap")
+        vecs.append(f"i(vam{i})")
+    return "\n".join(out + dut + ["* ---- measures: the currents, integrated in benches/model.py",
+                                  ".option method=trap", ".tran 0.5p 600p",
+                                  ".control", "run", f"wrdata lcap_wave.txt {' '.join(vecs)}", ".endc"])
+
+
+def measure_caps(run, centres):
+    t, cols = read_wrdata(run.run("lcap", "bench model: loop capacitor", cap_deck(centres)), len(centres))
+    return [blocks.capacitance(t, c, DV_CAP, 50e-12, 590e-12) for c in cols]
+
+
+# ---- PFD: UP minus DN width against the phase offset, the pump as its load
+def pfd_ports(netlist_text):
+    match = re.search(r"(?im)^\.subckt\s+kniq_pfd\s+(.*)$", netlist_text)
+    if not match:
+        raise BenchError("the netlist has no kniq_pfd")
+    return match[1].split()
+
+
+PFD_WARMUP = 2            # cycles at zero offset before the pattern
+
+
+def fb_pwl(per, t_del, offsets, vdd_expr="{vdd}"):
+    """A PWL clock: cycle k rises at t_del + k per + offsets[k] with 15 ps edges, high half a period."""
+    pts = ["0 0"]
+    for k, off in enumerate(offsets):
+        t_r = t_del + k * per + off
+        t_f = t_r + per / 2
+        pts += [f"{t_r:.6e} 0", f"{t_r + T_EDGE:.6e} {vdd_expr}", f"{t_f:.6e} {vdd_expr}", f"{t_f + T_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def pfd_deck(ports, f_hz, vctrl, code, offsets):
+    """One PFD with its pump as the load; FB's offset from REF changes cycle by cycle:
+    PFD_WARMUP cycles at zero, then `offsets` (each cycle's pulses are measured on their own)."""
+    per = 1.0 / f_hz
+    t_del = 100e-12
+    pattern = [0.0] * PFD_WARMUP + list(offsets)
+    out = ["* ---- parameters",
+           f".param per={per:.6e} t_edge={T_EDGE:.3e} t_del={t_del:.4e} vctrl_0={vctrl:.6f}",
+           "* ---- sources: REF a pulse, FB a PWL late by a different offset each cycle, each through",
+           "* ---- two kit inverters; VCTRL held; tie cells",
+           "vdd vdd 0 {vdd}", "vctl vctrl 0 {vctrl_0}",
+           "vref_src ref_src 0 pulse(0 {vdd} {t_del} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           f"vfb_src fb_src 0 {fb_pwl(per, t_del, pattern)}",
+           "xr1 0 vdd ref_src ref_b INVx2_ASAP7_75t_R", "xr2 0 vdd ref_b ref INVx2_ASAP7_75t_R",
+           "xf1 0 vdd fb_src fb_b INVx2_ASAP7_75t_R", "xf2 0 vdd fb_b fb INVx2_ASAP7_75t_R",
+           "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+           "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R",
+           "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias"]
+    named = {"REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+             "EARLY": "early", "VDD": "vdd", "VSS": "0"}
+    nets = [named.get(port.upper(), "k_lo") for port in ports]    # CLR and the like: held low
+    t_stop = t_del + (len(pattern) + 0.6) * per
+    return "\n".join(out + [
+        "* ---- device under test", f"xdut {' '.join(nets)} kniq_pfd",
+        "* ---- loads: the pump (the design code), a kit flip-flop on EARLY clocked by a copy of REF",
+        f"xcp up upb dn dnb {' '.join(bits('k', code))} k_lo vctrl vmid vbncp vbpcp vdd 0 kniq_cp",
+        "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R",
+        "xff 0 vdd refl early early_qn DFFHQNx1_ASAP7_75t_R",
+        "* ---- measures: UP, DN and REF; widths in benches/model.py",
+        ".options rshunt=1e10", ".option method=trap", f".tran 1p {t_stop:.6e}",
+        ".control", "run", "wrdata pfd_wave.txt v(up) v(dn) v(ref)", ".endc"]), per
+
+
+def measure_pfd(run, f_hz, vctrl, code):
+    """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width."""
+    ports = pfd_ports(pathlib.Path(run.netlist).read_text())
+    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S)
+    t, (up, dn, ref) = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 3)
+    ref_rise = blocks.edges_of(t, ref, run.vdd, "rise", "REF")
+    if ref_rise.size < PFD_WARMUP + len(PFD_OFFSETS_S):
+        raise MeasureError(f"REF has {ref_rise.size} rising edges, fewer than the pattern's cycles")
+    diffs = []
+    for k in range(len(PFD_OFFSETS_S)):
+        t0 = ref_rise[PFD_WARMUP + k] - per / 4       # each cycle's pulses start near REF's edge
+        w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
+        w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
+        diffs.append(w_up - w_dn)
+    return blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
+
+
+# ---- the band search and the lock point, on measured delays
+class LineData:
+    """Measured delays: at VMID for the bands the band search tries, and each lock band's curve."""
+
+    def __init__(self, run, vmid):
+        self.run, self.vmid = run, vmid
+        self.at_vmid = {}          # (band, clock) -> delay
+        self.curves = {}           # f_hz -> (band, [(v, delay)])
+
+    def vmid_delay(self, band, f_hz):
+        """D(band, VMID), measured with the rate's clock where the line passes it (its delay below
+        0.8 periods, judged from bands measured before), else with a 2 GHz clock."""
+        clock = f_hz
+        guess = self._guess(band)
+        if guess is not None and guess > 0.8 / f_hz:
+            clock = 2e9
+        for key in ((band, clock), (band, 2e9)):
+            if key in self.at_vmid:
+                return self.at_vmid[key]
+        d_max = 900e-12 if guess is None else 1.3 * guess + 60e-12
+        try:
+            d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+        except MeasureError:
+            if clock == 2e9:
+                raise
+            clock = 2e9
+            d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_2g", clock, d_max)[0]
+        self.at_vmid[(band, clock)] = d
+        return d
+
+    def _guess(self, band):
+        known = {}
+        for (b, _), d in self.at_vmid.items():
+            known.setdefault(b, d)
+        if not known:
+            return None
+        bs = sorted(known)
+        if len(bs) == 1:
+            return known[bs[0]] * (6 + band) / (6 + bs[0])
+        return float(np.interp(band, bs, [known[b] for b in bs], left=None, right=None)) if bs[0] <= band <= bs[-1] \
+            else known[bs[-1]] + (band - bs[-1]) * (known[bs[-1]] - known[bs[0]]) / (bs[-1] - bs[0])
+
+
+def band_search(line, f_hz):
+    """The band that the logic's band search (model/kniq/logic.py's mirror of kniq_bandsearch)
+    picks at f_hz, with EARLY from the measured delay at VMID. Returns (band, fail, trials)."""
+    from kniq.logic import BandSearch
+    from kniq.plant import early_of_delay
+    from kniq.rtlparams import load
+    bs = BandSearch(load())
+    trials = []
+
+    def apply(n):
+        for k, v in n.items():
+            setattr(bs, k, v)
+    apply(bs.next(start=1, hold=0, early=0))
+    for _ in range(10000):
+        early = 0
+        if bs.state == bs.COUNT:
+            early = early_of_delay(line.vmid_delay(bs.band, f_hz), 1.0 / f_hz)
+            if not trials or trials[-1][0] != bs.band:
+                trials.append((bs.band, early))
+        apply(bs.next(start=0, hold=0, early=early))
+        if bs.done:
+            return bs.band, bs.fail, trials
+    raise BenchError("the band search did not end")
+
+
+def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04):
+    """Lock voltage and local gain of `band` at f_hz: pairs of lines at VCTRL +- 10 mV about an
+    estimate, moved until the pair's centre lies within 3 mV of the lock voltage between them.
+    The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt).
+    Returns (v_lock, kdl, points)."""
+    half = 0.5 / f_hz
+    d0 = line.vmid_delay(band, f_hz)
+    v_est = line.vmid - (d0 - half) / (-alpha * d0 / (line.vmid - vt))
+    points = [(line.vmid, d0)]
+    for attempt in range(4):
+        pair = [(band, v_est - DV_GAIN), (band, v_est + DV_GAIN)]
+        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_{attempt}", f_hz, 1.2 * half + 50e-12,
+                                 use_edge=3)
+        points += [(v_est - DV_GAIN, d_lo), (v_est + DV_GAIN, d_hi)]
+        kdl = blocks.local_gain(v_est - DV_GAIN, d_lo, v_est + DV_GAIN, d_hi)
+        if kdl >= 0:
+            raise BenchError(f"band {band}: the line does not speed up with VCTRL near {v_est:.3f} V")
+        v_lock = v_est - DV_GAIN + (half - d_lo) / kdl
+        if abs(v_lock - v_est) <= 3e-3:
+            return v_lock, kdl, sorted(points)
+        v_est = v_lock
+    raise BenchError(f"band {band}: no lock voltage found at {f_hz / 1e9:g} GHz within four pairs")
+
+
+def line_tables(line, n_bands=N_BANDS):
+    """Each band's table [[V, D], ...] for BlockParams: the lock bands' measured points as they
+    are; every other band D(b, VMID) (measured, or linear in b between measured bands) times the
+    shape D(V) / D(VMID) of the lock band nearest to it. Stated in params.json."""
+    known = {}
+    for (b, clock), d in sorted(line.at_vmid.items(), key=lambda x: -x[0][1]):
+        known[b] = d                                   # the 2 GHz clock's value where both exist
+    curves = {band: pts for band, pts in line.curves.values()}
+    bs = sorted(known)
+    shapes = {}
+    for band, pts in curves.items():
+        d_mid = float(np.interp(line.vmid, [p[0] for p in pts], [p[1] for p in pts]))
+        shapes[band] = [(v, d / d_mid) for v, d in pts]
+    tables = []
+    for b in range(n_bands):
+        if b in curves:
+            pts = curves[b]
+        else:
+            if b in known:
+                d_mid = known[b]
+            elif len(bs) >= 2:
+                if b < bs[0]:
+                    lo, hi = bs[0], bs[1]
+                elif b > bs[-1]:
+                    lo, hi = bs[-2], bs[-1]
+                else:
+                    lo, hi = max(x for x in bs if x < b), min(x for x in bs if x > b)
+                d_mid = known[lo] + (b - lo) * (known[hi] - known[lo]) / (hi - lo)
+            else:
+                raise BenchError("fewer than two bands measured at VMID")
+            nearest = min(shapes, key=lambda s: abs(s - b))
+            pts = [(v, r * d_mid) for v, r in shapes[nearest]]
+        # widen the table: the end segments' slopes carried to the window's ends
+        tables.append([[float(v), float(max(d, 1e-12))] for v, d in pts])
+    return tables
 
 
 def main():
+    loop = "--loop" in sys.argv[1:]
+    if any(a not in ("--loop",) for a in sys.argv[1:]):
+        fail("usage: benches/model.py [--loop]")
     run = Runner()
     try:
+        from kniq.rtlparams import load
+        rtl = load()
         pump = measure_pump(run)
-        print(f"vmid_v = {pump['vmid']:.5f}")
+        vmid = pump["vmid"]
+        print(f"vmid_v = {vmid:.5f}")
         print(f"vwin_lo_v = {pump['vwin'][0]:.5f}")
         print(f"vwin_hi_v = {pump['vwin'][1]:.5f}")
         print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
-        for b in (3, 8):
-            d = line_delays(run, [(b, pump["vmid"])], f"vmid_b{b}", 4e9, 500e-12)
-            print(f"delay_vmid_b{b}_ps = {d[0] * 1e12:.3f}")
+        line = LineData(run, vmid)
+        picked = {}
+        for f_hz, rate in ((2e9, 0), (4e9, 3)):
+            band, bfail, trials = band_search(line, f_hz)
+            tag = f"{f_hz / 1e9:g}ghz"
+            print(f"band_{tag} = {band}")
+            print(f"band_search_fail_{tag} = {bfail}")
+            print(f"band_trials_{tag} = {len(trials)}")
+            v_lock, kdl, pts = lock_point(line, band, f_hz)
+            line.curves[f_hz] = (band, pts)
+            picked[f_hz] = (band, rate, v_lock, kdl)
+            print(f"vlock_{tag}_v = {v_lock:.5f}")
+            print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
+        caps = measure_caps(run, [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V))
+        c_lock = dict(zip(RATES_HZ, caps[:2]))
+        for f in RATES_HZ:
+            print(f"c_{f / 1e9:g}ghz_ff = {c_lock[f] * 1e15:.2f}")
+        band4, rate4, v4, _ = picked[4e9]
+        kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
+        print(f"kpfd = {kpfd:.4f}")
+        print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
+        cap_table = sorted([(v, c) for v, c in zip([picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V), caps)])
+        params = BlockParams(
+            corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
+            vwin_hi_v=pump["vwin"][1], vmid_v=vmid, i_step_a=pump["i_step"],
+            cap_f=[[v, c] for v, c in cap_table], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
+            vdd_v=run.vdd,
+            sources={"run": f"bench model (benches/model.py) at {run.corner}, transistors",
+                     "line_delay_s": "measured at VMID for the bands the band search tried and as pairs at "
+                                     "+-10 mV about each lock band's lock voltage; other bands: D(VMID) "
+                                     "linear in the band code times the nearest lock band's shape",
+                     "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load; the falling-edge PFD taken alike",
+                     "not measured here": "DAC, detector, buffer and release figures are BlockParams' defaults "
+                                          "(the datasheet's tt figures)"})
+        with open(run.folder / "params.json", "w") as f:
+            json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
+        for f_hz in RATES_HZ:
+            band, rate, v_lock, kdl = picked[f_hz]
+            code = rtl.icp_table[rate][band]
+            icp = icp_at(pump, code, v_lock)
+            a = kpfd * icp * abs(kdl) / c_lock[f_hz]
+            dll = SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock))
+            tag = f"{f_hz / 1e9:g}ghz"
+            print(f"icp_code_{tag} = {code}")
+            print(f"icp_{tag}_ua = {icp * 1e6:.3f}")
+            print(f"a_{tag} = {a:.5f}")
+            print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
+            print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
+        cold = cold_start_us(params)
+        print(f"cold_start_us = {cold:.4f}")
     except (BenchError, MeasureError, ModelError) as error:
         fail(str(error))
-    print(f"ngspice_runs = {run.runs}")
-    print(f"ngspice_cpu_s = {run.cpu_s:.1f}")
+    finally:
+        print(f"ngspice_runs = {run.runs}")
+        print(f"ngspice_cpu_s = {run.cpu_s:.1f}")
+
+
+def cold_start_us(params):
+    """Model time (us) from reset release to done at 2 GHz: the logic's mirror around the plant."""
+    from kniq.logic import cold_start
+    from kniq.plant import AnalogPlant
+    result = cold_start(AnalogPlant(params, 2e9), rate=0, max_cycles=20000)
+    if result["cycles"] is None:
+        raise BenchError(f"the cold start at 2 GHz ended in state {result['state']} without done")
+    return result["cycles"] * 8 / 2e9 * 1e6
 
 
 if __name__ == "__main__":

@@ -325,3 +325,16 @@ def test_frequency_step_keeps_the_edge_phase():
     assert plant.t_s == pytest.approx(t_before - 250e-12 + 9 / 3.8e9, abs=1e-18)
     with pytest.raises(ModelError):
         plant.set_frequency(0)
+
+
+def test_early_of_delay_matches_the_plant():
+    from kniq.plant import early_of_delay
+    p = params()
+    for band in (0, 2, 3, 4, 8, 15):
+        plant = AnalogPlant(p, 4e9)
+        for _ in range(3):
+            early, _ = plant.ckl_cycle(band, 3, 1, 1, 0, ZERO)
+        assert early == early_of_delay(p.delay_s(band, p.vmid_v), 250e-12)
+    assert early_of_delay(100e-12, 250e-12) == 1 and early_of_delay(150e-12, 250e-12) == 0
+    # beyond a period the sampled flip-flop sees the delay modulo the period
+    assert early_of_delay(350e-12, 250e-12) == 1

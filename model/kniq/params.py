@@ -140,3 +140,23 @@ def local_gain(v_lo, d_lo, v_hi, d_hi):
     if not v_hi > v_lo:
         raise MeasureError("the two points of a local gain must be in increasing VCTRL")
     return float((d_hi - d_lo) / (v_hi - v_lo))
+
+
+def high_widths(t, v, vdd, t_from, name="pulse"):
+    """Widths (s) of the high pulses of v (at vdd/2) that rise after t_from and fall in the run."""
+    rise = edges(t, v, vdd / 2, "rise", name)
+    fall = edges(t, v, vdd / 2, "fall", name)
+    rise = rise[rise > t_from]
+    out = []
+    for r in rise:
+        k = np.searchsorted(fall, r)
+        if k < fall.size:
+            out.append(fall[k] - r)
+    if not out:
+        raise MeasureError(f"{name}: no whole high pulse after {t_from:.4g} s")
+    return np.array(out)
+
+
+def edges_of(t, v, vdd, direction, name):
+    """Edges at vdd/2 (kniq.measure.edges)."""
+    return edges(t, v, vdd / 2, direction, name)

@@ -49,6 +49,13 @@ N_PHASES = 4
 _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
 
 
+def early_of_delay(delay_s, period_s, duty=0.5):
+    """EARLY in steady state for a line delay: FB (T4N) sampled on REF's rising edge. T4N rises
+    at d T + D and stays high for (1 - d) T; REF rises at 0 (mod T). 1: the line too fast."""
+    x = (-(duty * period_s + delay_s)) % period_s
+    return 1 if x < (1 - duty) * period_s else 0
+
+
 class _PFD:
     """A tri-state PFD: idle (0), UP open (+1) or DN open (-1) since `since`."""
 
