@@ -184,7 +184,43 @@ def icp_at(pump, code, vctrl):
 
 
 # ---- line: delays of (band, VCTRL) points, several lines in one deck
+def line_ports():
+    """kniq_line's ports, from its file (a parent block, which the netlist does not hold)."""
+    text = (ROOT / "cells" / "kniq_line.sp").read_text()
+    match = re.search(r"(?im)^\.subckt\s+kniq_line\s+(.*)$", text)
+    if not match:
+        raise BenchError("cells/kniq_line.sp has no .subckt kniq_line")
+    return [p.upper() for p in match[1].split()]
+
+
+def line_instance(i, band, ports):
+    """The line instance of point i, its loads, and the two nodes whose delay is the line's:
+    T0P -> T4P on the cell outputs (each loaded by a phase buffer with 8 fF), or REF -> FB_N on
+    the loop-side taps where the line has its own tap stages (REF, FB, REF_N, FB_N each loaded
+    by a kit inverter alike, as the PFDs' inputs; BI0..BI270 by the phase buffers)."""
+    nets = {"INP": f"ckp{i}", "INN": f"ckn{i}", "VBN": f"vbn{i}", "VBP": f"vbp{i}", "VDD": "vdd", "VSS": "0"}
+    for k, b in enumerate(bits("k", band)):
+        nets[f"B{k}"] = b
+    loads = []
+    if "REF" in ports:
+        for port in ("REF", "REF_N", "FB", "FB_N"):
+            nets[port] = f"{port.lower()}{i}"
+            loads.append(f"xld_{port.lower()}{i} 0 vdd {port.lower()}{i} ld_{port.lower()}{i} INVx1_ASAP7_75t_R")
+        taps, probe = ("BI0", "BI90", "BI180", "BI270"), (f"ref{i}", f"fb_n{i}")
+    else:
+        taps, probe = ("T0P", "T0N", "T2P", "T2N", "T4P", "T4N"), (f"t0p{i}", f"t4p{i}")
+    for port in taps:
+        nets[port] = f"{port.lower()}{i}"
+        loads += [f"xbuf_{port.lower()}{i} {port.lower()}{i} ph_{port.lower()}{i} vdd 0 kniq_buf",
+                  f"cl_{port.lower()}{i} ph_{port.lower()}{i} 0 {{c_load}}"]
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"kniq_line has ports this bench does not know: {missing}")
+    return f"xdut{i} {' '.join(nets[p] for p in ports)} kniq_line", loads, probe
+
+
 def line_deck(points, f_hz, t_stop, wave):
+    ports = line_ports()
     out = ["* ---- parameters",
            f".param per={1.0 / f_hz:.6e} t_edge={T_EDGE:.3e} r_src={R_SRC} c_load={C_PHASE:.3e} t_lead=50p",
            "* ---- sources: supply, the link clock (pulses through 50 ohm to each line), tie cells",
@@ -196,14 +232,12 @@ def line_deck(points, f_hz, t_stop, wave):
     dut, loads, vecs = ["* ---- devices under test: one line a point, each on its own bias"], ["* ---- loads"], []
     for i, (band, vc) in enumerate(points):
         out += [f"vc{i} vc{i} 0 {vc:.6f}", f"rp{i} srcp ckp{i} {{r_src}}", f"rn{i} srcn ckn{i} {{r_src}}"]
-        dut += [f"xbias{i} vc{i} en vbn{i} vbp{i} vbncp{i} vbpcp{i} vmid{i} vdd 0 kniq_bias",
-                f"xdut{i} ckp{i} ckn{i} t0p{i} t0n{i} t2p{i} t2n{i} t4p{i} t4n{i} "
-                f"{' '.join(bits('k', band))} vbn{i} vbp{i} vdd 0 kniq_line"]
-        for tap in ("t0p", "t0n", "t2p", "t2n", "t4p", "t4n"):
-            loads += [f"xbuf_{tap}{i} {tap}{i} ph_{tap}{i} vdd 0 kniq_buf", f"cl_{tap}{i} ph_{tap}{i} 0 {{c_load}}"]
-        vecs += [f"v(t0p{i})", f"v(t4p{i})"]
+        inst, ld, probe = line_instance(i, band, ports)
+        dut += [f"xbias{i} vc{i} en vbn{i} vbp{i} vbncp{i} vbpcp{i} vmid{i} vdd 0 kniq_bias", inst]
+        loads += ld
+        vecs += [f"v({probe[0]})", f"v({probe[1]})"]
     return "\n".join(out + dut + loads + [
-        "* ---- measures: T0P and T4P of each line, edges in benches/model.py",
+        "* ---- measures: the line's input and output tap of each line, edges in benches/model.py",
         ".option method=trap gminsteps=0",
         f".tran 1p {t_stop:.6e}",
         ".control", "run", f"wrdata {wave} {' '.join(vecs)}", ".endc"])
@@ -321,6 +355,7 @@ class LineData:
         self.run, self.vmid = run, vmid
         self.at_vmid = {}          # (band, clock) -> delay
         self.curves = {}           # f_hz -> (band, [(v, delay)])
+        self.ends = {}             # f_hz -> [(v, delay)] of its lock band near the window's ends
 
     def vmid_delay(self, band, f_hz):
         """D(band, VMID), measured with the rate's clock where the line passes it (its delay below
@@ -329,9 +364,8 @@ class LineData:
         guess = self._guess(band)
         if guess is not None and guess > 0.8 / f_hz:
             clock = 2e9
-        for key in ((band, clock), (band, 2e9)):
-            if key in self.at_vmid:
-                return self.at_vmid[key]
+        if (band, clock) in self.at_vmid:
+            return self.at_vmid[(band, clock)]
         d_max = 900e-12 if guess is None else 1.3 * guess + 60e-12
         try:
             d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
@@ -412,6 +446,9 @@ def line_tables(line, n_bands=N_BANDS):
     known = {}
     for (b, clock), d in sorted(line.at_vmid.items(), key=lambda x: -x[0][1]):
         known[b] = d                                   # the 2 GHz clock's value where both exist
+    for f_hz, (band, pts) in line.curves.items():
+        pts += line.ends.get(f_hz, [])
+        pts.sort()
     curves = {band: pts for band, pts in line.curves.values()}
     bs = sorted(known)
     shapes = {}
@@ -442,75 +479,192 @@ def line_tables(line, n_bands=N_BANDS):
     return tables
 
 
+def model_params(run, pump, line, caps, kpfd, pfd_off, note):
+    """BlockParams of this run: the measured line tables, pump, capacitor table and PFD."""
+    return BlockParams(
+        corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
+        vwin_hi_v=pump["vwin"][1], vmid_v=pump["vmid"], i_step_a=pump["i_step"],
+        cap_f=[[v, c] for v, c in sorted(caps)], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
+        vdd_v=run.vdd,
+        sources={"run": f"bench model (benches/model.py{note}) at {run.corner}, transistors",
+                 "line_delay_s": "measured at VMID for the bands the band search tried, as pairs at "
+                                 "+-10 mV about each lock band's lock voltage and near the window's ends; "
+                                 "other bands: D(VMID) linear in the band code times the nearest lock "
+                                 "band's shape",
+                 "pump": "kniq_cp on kniq_bias, codes 0, 8, 15, one .dc sweep: VMID, window, I_step",
+                 "cap_f": "kniq_lcap, charge over a 10 mV step at each centre",
+                 "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load, offsets -10 to +10 ps; the "
+                        "falling-edge PFD taken alike (the same cell, loaded alike)",
+                 "not measured here": "DAC, detector, buffer, bias delay and release figures are "
+                                      "BlockParams' defaults (the datasheet's tt figures)"})
+
+
+def loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock):
+    """The sampled loop at a lock point from the measured figures: a = Kpfd Icp |Kdl| / C."""
+    icp = icp_at(pump, code, v_lock)
+    a = params.kpfd * icp * abs(kdl) / c_lock
+    return SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock)), icp
+
+
+def per_cycle_gain(dll, f_hz):
+    """The per-input-cycle gain of the loop's dominant pole: 1 - r^(samples a cycle)."""
+    r = math.exp(-1.0 / (dll.time_constant_s() * dll.f_sample_hz))
+    return 1.0 - r ** (dll.f_sample_hz / f_hz)
+
+
 def main():
-    loop = "--loop" in sys.argv[1:]
-    if any(a not in ("--loop",) for a in sys.argv[1:]):
+    args = sys.argv[1:]
+    if args not in ([], ["--loop"]):
         fail("usage: benches/model.py [--loop]")
     run = Runner()
     try:
         from kniq.rtlparams import load
         rtl = load()
         pump = measure_pump(run)
-        vmid = pump["vmid"]
-        print(f"vmid_v = {vmid:.5f}")
+        print(f"vmid_v = {pump['vmid']:.5f}")
         print(f"vwin_lo_v = {pump['vwin'][0]:.5f}")
         print(f"vwin_hi_v = {pump['vwin'][1]:.5f}")
         print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
-        line = LineData(run, vmid)
-        picked = {}
-        for f_hz, rate in ((2e9, 0), (4e9, 3)):
-            band, bfail, trials = band_search(line, f_hz)
-            tag = f"{f_hz / 1e9:g}ghz"
-            print(f"band_{tag} = {band}")
-            print(f"band_search_fail_{tag} = {bfail}")
-            print(f"band_trials_{tag} = {len(trials)}")
-            v_lock, kdl, pts = lock_point(line, band, f_hz)
-            line.curves[f_hz] = (band, pts)
-            picked[f_hz] = (band, rate, v_lock, kdl)
-            print(f"vlock_{tag}_v = {v_lock:.5f}")
-            print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
-        caps = measure_caps(run, [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V))
-        c_lock = dict(zip(RATES_HZ, caps[:2]))
-        for f in RATES_HZ:
-            print(f"c_{f / 1e9:g}ghz_ff = {c_lock[f] * 1e15:.2f}")
-        band4, rate4, v4, _ = picked[4e9]
-        kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
-        print(f"kpfd = {kpfd:.4f}")
-        print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
-        cap_table = sorted([(v, c) for v, c in zip([picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V), caps)])
-        params = BlockParams(
-            corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
-            vwin_hi_v=pump["vwin"][1], vmid_v=vmid, i_step_a=pump["i_step"],
-            cap_f=[[v, c] for v, c in cap_table], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
-            vdd_v=run.vdd,
-            sources={"run": f"bench model (benches/model.py) at {run.corner}, transistors",
-                     "line_delay_s": "measured at VMID for the bands the band search tried and as pairs at "
-                                     "+-10 mV about each lock band's lock voltage; other bands: D(VMID) "
-                                     "linear in the band code times the nearest lock band's shape",
-                     "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load; the falling-edge PFD taken alike",
-                     "not measured here": "DAC, detector, buffer and release figures are BlockParams' defaults "
-                                          "(the datasheet's tt figures)"})
-        with open(run.folder / "params.json", "w") as f:
-            json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
-        for f_hz in RATES_HZ:
-            band, rate, v_lock, kdl = picked[f_hz]
-            code = rtl.icp_table[rate][band]
-            icp = icp_at(pump, code, v_lock)
-            a = kpfd * icp * abs(kdl) / c_lock[f_hz]
-            dll = SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock))
-            tag = f"{f_hz / 1e9:g}ghz"
-            print(f"icp_code_{tag} = {code}")
-            print(f"icp_{tag}_ua = {icp * 1e6:.3f}")
-            print(f"a_{tag} = {a:.5f}")
-            print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
-            print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
-        cold = cold_start_us(params)
-        print(f"cold_start_us = {cold:.4f}")
+        line = LineData(run, pump["vmid"])
+        if args == ["--loop"]:
+            loop_bench(run, rtl, pump, line)
+        else:
+            model_bench(run, rtl, pump, line)
     except (BenchError, MeasureError, ModelError) as error:
         fail(str(error))
     finally:
-        print(f"ngspice_runs = {run.runs}")
-        print(f"ngspice_cpu_s = {run.cpu_s:.1f}")
+        print(f"ngspice_runs = {run.runs}", file=sys.stderr)
+        print(f"ngspice_cpu_s = {run.cpu_s:.1f}", file=sys.stderr)
+
+
+def model_bench(run, rtl, pump, line):
+    """Bench model: the band search's bands at 2 and 4 GHz, their lock points, the bandwidths,
+    the cold start at 2 GHz and the random-jitter estimate."""
+    picked = {}
+    for f_hz, rate in ((2e9, 0), (4e9, 3)):
+        band, bfail, trials = band_search(line, f_hz)
+        tag = f"{f_hz / 1e9:g}ghz"
+        print(f"band_{tag} = {band}")
+        print(f"band_search_fail_{tag} = {bfail}")
+        print(f"band_trials_{tag} = {len(trials)}")
+        v_lock, kdl, pts = lock_point(line, band, f_hz)
+        line.curves[f_hz] = (band, pts)
+        picked[f_hz] = (band, rate, v_lock, kdl)
+        print(f"vlock_{tag}_v = {v_lock:.5f}")
+        print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
+    # each lock band near the window's two ends (2 GHz clock), for the model's table there
+    lo_end, hi_end = pump["vwin"][0] + 0.01, pump["vwin"][1] - 0.01
+    end_points = [(picked[f][0], v) for f in RATES_HZ for v in (lo_end, hi_end)]
+    ends = line_delays(run, end_points, "ends", 2e9, 2.5 * 0.5 / RATES_HZ[0] + 60e-12)
+    for k, f in enumerate(RATES_HZ):
+        line.ends[f] = [(lo_end, ends[2 * k]), (hi_end, ends[2 * k + 1])]
+    centres = [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V)
+    caps = measure_caps(run, centres)
+    c_lock = dict(zip(RATES_HZ, caps[:2]))
+    for f in RATES_HZ:
+        print(f"c_{f / 1e9:g}ghz_ff = {c_lock[f] * 1e15:.2f}")
+    band4, rate4, v4, _ = picked[4e9]
+    kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
+    print(f"kpfd = {kpfd:.4f}")
+    print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "")
+    with open(run.folder / "params.json", "w") as f:
+        json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
+    loops = {}
+    for f_hz in RATES_HZ:
+        band, rate, v_lock, kdl = picked[f_hz]
+        code = rtl.icp_table[rate][band]
+        dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock[f_hz])
+        loops[f_hz] = dll
+        tag = f"{f_hz / 1e9:g}ghz"
+        print(f"icp_code_{tag} = {code}")
+        print(f"icp_{tag}_ua = {icp * 1e6:.3f}")
+        print(f"a_{tag} = {dll.a:.5f}")
+        print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
+        print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
+    print(f"cold_start_us = {cold_start_us(params):.4f}")
+    random_jitter(run, picked[4e9], per_cycle_gain(loops[4e9], 4e9))
+
+
+def random_jitter(run, picked4, a_cycle):
+    """rj_rms_ps from model/kniq/noise.py at the 4 GHz lock point; no figure while it is absent."""
+    try:
+        from kniq import noise
+    except ImportError:
+        print("model bench: note: model/kniq/noise.py is not there yet: no rj_rms_ps", file=sys.stderr)
+        return
+    band, _, v_lock, _ = picked4
+    before = time.process_time()
+    t0 = os.times()
+    try:
+        result = noise.rj_estimate(run.header, run.netlist, run.folder / "noise", band, v_lock, a_cycle,
+                                   4e9, run.vdd)
+    except noise.NoiseError as error:
+        raise BenchError(f"random-jitter estimate: {error}") from None
+    t1 = os.times()
+    run.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    del before
+    rj = float(result["rj_rms_ps"])
+    if not math.isfinite(rj) or rj <= 0:
+        raise BenchError(f"the random-jitter estimate came back {rj!r}")
+    print(f"model bench: rj_rms_ps is an estimate (.noise sources weighted by sensitivities from "
+          f"charge kicks, shaped by the loop), worst phase {result.get('worst_phase', '?')}", file=sys.stderr)
+    print(f"rj_rms_ps = {rj:.4f}")
+
+
+def loop_bench(run, rtl, pump, line):
+    """Bench loop: the block runs at the transistor loop's band and 4 GHz lock point, the whole
+    loop (benches/loop.py), and the model's prediction of its response to the input phase step."""
+    import loop as loopbench
+    from kniq.dll import model_error_pct
+    from kniq.plant import step_prediction
+    f_hz = 4e9
+    process = environment("SIGNOFF_PROCESS")
+    band = loopbench.run_band(process)
+    code = loopbench.ICP
+    v_lock, kdl, pts = lock_point(line, band, f_hz)
+    line.curves[f_hz] = (band, pts)
+    centres = [v_lock] + list(CAP_GRID_V)
+    caps = measure_caps(run, centres)
+    c_lock = caps[0]
+    kpfd, pfd_off = measure_pfd(run, f_hz, v_lock, code)
+    # a second band for the model's tables (the band search's neighbour), at VMID
+    line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop")
+    dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock)
+    print(f"model_band = {band}")
+    print(f"model_vlock_v = {v_lock:.5f}")
+    print(f"model_kdl_ps_per_v = {kdl * 1e12:.2f}")
+    print(f"model_c_ff = {c_lock * 1e15:.2f}")
+    print(f"model_icp_ua = {icp * 1e6:.3f}")
+    print(f"model_kpfd = {kpfd:.4f}")
+    print(f"model_a = {dll.a:.5f}")
+    tau_cycles = dll.time_constant_s() * f_hz
+    print(f"model_tau_cycles = {tau_cycles:.3f}")
+    try:
+        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
+                                    vdd=run.vdd)
+    except loopbench.LoopError as error:
+        raise BenchError(f"the transistor loop: {error}") from None
+    loopbench.print_figures(result)
+    loopbench.write_trace(result, run.folder / "loop_trace.txt")
+    n, e_t = result.step_response()
+    k = int(np.flatnonzero(n == 0)[0])
+    after = e_t.size - k - 1
+    if after < math.ceil(5 * tau_cycles):
+        raise BenchError(f"the loop run gives {after} cycles after the step, fewer than five model time "
+                         f"constants ({5 * tau_cycles:.1f})")
+    # the model from the same start: the transistors' static error, the same step, codes held
+    e_m = step_prediction(params, band, code, f_hz, result.step_s, after, result.static_error_s,
+                          pre_cycles=k, vctrl_v=v_lock)
+    with open(run.folder / "step_compare.txt", "w") as f:
+        f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
+        for row in zip(n, e_t, e_m):
+            f.write("{:d} {:.6e} {:.6e}\n".format(*row))
+    err = model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles)
+    print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_error_pct = {err:.3f}")
 
 
 def cold_start_us(params):

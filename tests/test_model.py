@@ -338,3 +338,17 @@ def test_early_of_delay_matches_the_plant():
     assert early_of_delay(100e-12, 250e-12) == 1 and early_of_delay(150e-12, 250e-12) == 0
     # beyond a period the sampled flip-flop sees the delay modulo the period
     assert early_of_delay(350e-12, 250e-12) == 1
+
+
+def test_q_dac_moves_pair_b_centre():
+    p = params(det_off_q2_s=0.0, det_off_q3_s=0.0)
+    plant = locked_plant(p)
+    base = plant.detector_input_s(2, ZERO + (0,))
+    # q > 0: PH90 and PH270 earlier by q * move, so the spacing PH0 -> PH90 shrinks by that much
+    assert plant.detector_input_s(2, ZERO + (6,)) == pytest.approx(base - 6 * p.dac_q_move_s, rel=1e-6)
+    assert plant.detector_input_s(2, ZERO + (-6,)) == pytest.approx(base + 6 * p.dac_q_move_s, rel=1e-6)
+    # the duties stay
+    assert plant.duties(ZERO + (6,)) == pytest.approx(plant.duties(ZERO + (0,)))
+    assert plant.ckl_cycle(3, 3, 0, 1, 2, (0, 0, 0, 0, 5)) in ((0, 0), (0, 1), (1, 0), (1, 1))
+    with pytest.raises(ModelError):
+        plant.ckl_cycle(3, 3, 0, 1, 2, (0, 0, 0, 0, 32))

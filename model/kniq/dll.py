@@ -103,6 +103,8 @@ class BlockParams:
                        a code x moves its phase's rising edge x * move earlier and its falling edge
                        x * move later (the high time grows by 2 x move) (DAC bench, +-31 codes)
     dac_max_code       largest magnitude of a DAC code (31 for 6-bit sign-magnitude)
+    dac_q_move_s       the quadrature DAC's move of pair B's centre per code, earlier for q > 0
+                       (not measured yet: the duty DAC's sourcing move stands in)
     det_gain_d_v_per_s, det_off_d_s    detector's duty gain and offset (SEL 0, 1) (det bench)
     det_gain_q_v_per_s, det_off_q2_s, det_off_q3_s  quadrature gain and the trip points of SEL 2
                        and SEL 3 (det bench)
@@ -128,6 +130,7 @@ class BlockParams:
     dac_move_pos_s: float = 0.26e-12
     dac_move_neg_s: float = 0.31e-12
     dac_max_code: int = 31
+    dac_q_move_s: float = 0.26e-12
     det_gain_d_v_per_s: float = 4.42e9
     det_off_d_s: float = 0.70e-12
     det_gain_q_v_per_s: float = 7.89e9
@@ -156,7 +159,7 @@ class BlockParams:
                      "reset_pulse_s", "release_delay_s", "det_off_d_s", "det_off_q2_s", "det_off_q3_s", "cmp_offset_v",
                      "buf_duty_offset"):
             setattr(self, name, _finite(name, getattr(self, name)))
-        for name in ("i_step_a", "kpfd", "dac_move_pos_s", "dac_move_neg_s", "det_gain_d_v_per_s",
+        for name in ("i_step_a", "kpfd", "dac_move_pos_s", "dac_move_neg_s", "dac_q_move_s", "det_gain_d_v_per_s",
                      "det_gain_q_v_per_s", "vdd_v"):
             setattr(self, name, _finite(name, getattr(self, name), positive=True))
         if not self.vwin_lo_v < self.vmid_v < self.vwin_hi_v:

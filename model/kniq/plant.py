@@ -22,7 +22,9 @@ selected SEL, through the detector's two time constants, against the comparator'
 The detector's inputs are the four phases at the buffers' outputs, from the line's taps (PH0 from
 T0P, PH90 from T2P = T0P + D/2, PH180 from T0N, PH270 from T2N), the input's duty, the buffers'
 own duty offset, the taps' skew and the DAC codes: a code x moves its phase's rising edge x * move
-earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back).
+earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back). A fifth
+code q (the quadrature DAC on pair B) moves PH90's and PH270's centre q * dac_q_move_s earlier
+(both edges; q > 0: S = 1).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
 settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
@@ -124,7 +126,8 @@ class AnalogPlant:
         self._en = False
         self._armed_at = 0.0
         self.trace = []                # (t_REF_s, pfd 0 rising / 1 falling, e_s) of closed pulses
-        self.codes = (0, 0, 0, 0)
+        self.codes = (0, 0, 0, 0, 0)
+        self.has_q_dac = True          # codes may carry a fifth, the q-DAC's
 
     # ---- inputs and state that a bench may read
     @property
@@ -160,10 +163,11 @@ class AnalogPlant:
         T, d, D = self.period_s, self.duty_in, self.delay_s()
         taps = ((0.0, d * T), (D / 2, d * T + D / 2), (d * T, T), (d * T + D / 2, T + D / 2))
         s = self.p.tap_skew_s
-        skew = (0.0, s[0], s[0] + s[1], s[0] + s[1] + s[2])
+        q = self._q_centre_s(codes)
+        skew = (0.0, s[0] - q, s[0] + s[1], s[0] + s[1] + s[2] - q)
         widen = self.p.buf_duty_offset * T / 2
         out = []
-        for (rise, fall), k, code in zip(taps, skew, codes):
+        for (rise, fall), k, code in zip(taps, skew, codes[:N_PHASES]):
             m = self._move_s(code)
             out.append((rise + k - widen - m, fall + k + widen + m))
         return out
@@ -331,6 +335,10 @@ class AnalogPlant:
         self._det_state = [y1_new, y2_new]
         return 1 if y2_new > self.p.cmp_offset_v else 0
 
+    def _q_centre_s(self, codes):
+        """How much earlier the q-DAC puts pair B's centre (PH90 and PH270 alike), s."""
+        return codes[N_PHASES] * self.p.dac_q_move_s if len(codes) > N_PHASES else 0.0
+
     def _move_s(self, code):
         if code >= 0:
             return code * self.p.dac_move_pos_s
@@ -340,9 +348,9 @@ class AnalogPlant:
         try:
             codes = tuple(codes)
         except TypeError:
-            raise ModelError("codes: four signed DAC codes are needed") from None
-        if len(codes) != N_PHASES:
-            raise ModelError(f"codes: four signed DAC codes are needed, got {len(codes)}")
+            raise ModelError("codes: four or five signed DAC codes are needed") from None
+        if len(codes) not in (N_PHASES, N_PHASES + 1):
+            raise ModelError(f"codes: four signed DAC codes (and the q code) are needed, got {len(codes)}")
         m = self.p.dac_max_code
         return tuple(self._int("DAC code", c, -m, m) for c in codes)
 

@@ -1,0 +1,94 @@
+"""Tests of bench model's own steps that need no simulator (benches/model.py): the band search on
+measured delays, the model's line tables, the PFD's FB pattern, the per-cycle loop gain."""
+
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from kniq.dll import SampledDLL
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+class FakeLine:
+    """Delays at VMID linear in the band code, as a LineData would measure them."""
+
+    def __init__(self, d0, step, vmid=0.325):
+        self.d0, self.step, self.vmid = d0, step, vmid
+        self.asked = []
+        self.at_vmid, self.curves, self.ends = {}, {}, {}
+
+    def vmid_delay(self, band, f_hz):
+        self.asked.append(band)
+        d = self.d0 + self.step * band
+        self.at_vmid[(band, 2e9)] = d
+        return d
+
+
+@pytest.mark.parametrize("f_hz,want", [(4e9, 2), (2e9, 8)])
+def test_band_search_picks_the_slowest_band_still_early(f_hz, want):
+    # 70 ps + 22 ps a band: 4 GHz (125 ps) -> band 2 (114 ps), 2 GHz (250 ps) -> band 8 (246 ps)
+    line = FakeLine(70e-12, 22e-12)
+    band, fail, trials = bench.band_search(line, f_hz)
+    assert band == want and fail == 0
+    # the next band is late, this one early
+    assert line.vmid_delay(want, f_hz) < 0.5 / f_hz < line.vmid_delay(want + 1, f_hz)
+    assert len(trials) <= 9
+
+
+def test_band_search_flags_an_end_band():
+    line = FakeLine(140e-12, 5e-12)            # every band too slow for 4 GHz (within a period)
+    band, fail, _ = bench.band_search(line, 4e9)
+    assert band == 0 and fail == 1
+
+
+def test_line_tables_interpolate_unmeasured_bands():
+    line = FakeLine(70e-12, 20e-12)
+    for b in (1, 3, 7):
+        line.vmid_delay(b, 2e9)
+    # band 3's curve: 10 % slower 40 mV below VMID
+    line.curves[4e9] = (3, [(0.285, 143e-12), (0.325, 130e-12)])
+    tables = bench.line_tables(line)
+    assert len(tables) == 16
+    assert tables[3] == [[0.285, 143e-12], [0.325, 130e-12]]
+    # band 5 (not measured): 170 ps at VMID by interpolation, the same shape as band 3
+    v, d = np.array(tables[5]).T
+    assert np.interp(0.325, v, d) == pytest.approx(170e-12)
+    assert np.interp(0.285, v, d) == pytest.approx(170e-12 * 1.1, rel=1e-9)
+    # band 0 extrapolated below the measured bands
+    assert np.interp(0.325, *np.array(tables[0]).T) == pytest.approx(70e-12)
+
+
+def test_fb_pattern_puts_each_offset_on_its_cycle():
+    pwl = bench.fb_pwl(250e-12, 100e-12, [0.0, -10e-12, 5e-12])
+    nums = [float(x) for x in pwl[4:-1].replace("{vdd}", "1").split()]
+    times = nums[0::2][1:]
+    rises = times[0::4]
+    assert rises == pytest.approx([100e-12, 340e-12, 605e-12])
+
+
+def test_per_cycle_gain_of_a_both_edge_loop():
+    # one sample a cycle: 1 - r = a
+    assert bench.per_cycle_gain(SampledDLL(0.05, 4e9), 4e9) == pytest.approx(0.05, rel=1e-9)
+    # two samples a cycle: about 2 a
+    g = bench.per_cycle_gain(SampledDLL(0.05, 8e9), 4e9)
+    assert g == pytest.approx(1 - 0.95 ** 2, rel=1e-9)
+
+
+def test_line_instance_of_either_port_list():
+    old = ["INP", "INN", "T0P", "T0N", "T2P", "T2N", "T4P", "T4N", "B0", "B1", "B2", "B3", "VBN", "VBP", "VDD", "VSS"]
+    inst, loads, probe = bench.line_instance(0, 5, old)
+    assert probe == ("t0p0", "t4p0") and inst.endswith("kniq_line")
+    assert "k_hi k_lo k_hi k_lo" in inst                     # band 5 = 0101, B0 first
+    new = ["INP", "INN", "REF", "REF_N", "FB", "FB_N", "BI0", "BI90", "BI180", "BI270",
+           "B0", "B1", "B2", "B3", "VBN", "VBP", "VDD", "VSS"]
+    inst, loads, probe = bench.line_instance(1, 0, new)
+    assert probe == ("ref1", "fb_n1")
+    with pytest.raises(bench.BenchError):
+        bench.line_instance(0, 0, old + ["SURPRISE"])
