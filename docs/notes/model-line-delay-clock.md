@@ -1,0 +1,17 @@
+# Bench model: the line's delay depends on the clock it is measured with
+
+**What failed.** Band 3 at VMID (tt) measured 119.2 ps with a 2 GHz clock (third edge) and 121.65 ps
+in the steady state of a 4 GHz clock; at 4 GHz the first edges after rest took 144.8 / 109.6 ps
+(rise / fall), the second 122.9 / 119.6 ps, the fourth 122.1 / 121.0 ps. A 2.4 ps error at 4 GHz
+moves the lock voltage by about 10 mV. At 4 GHz the slow bands (band 8, 238 ps) do not pass the
+clock at all: the cells' swing collapses to a third of VDD, and no delay can be measured.
+
+**Cause.** The latching cells' internal nodes do not settle within half a period at 4 GHz, so the
+delay depends on the time since the previous edge; at rest (the operating point with the input
+low) the first edge sees other nodes than in operation.
+
+**Fix.** Lock points are measured with the rate's own clock on the fourth input cycle (within
+0.1 ps of the steady state at tt, band 3); the band search's trials use the rate's clock where the
+line passes it (its delay below 0.8 periods, judged from the bands measured before) and a 2 GHz
+clock otherwise, on the second cycle (within 0.5 ps). The model's tables state which points are
+which (params.json's sources).
