@@ -276,6 +276,33 @@ def measure_caps(run, centres):
     return [blocks.capacitance(t, c, DV_CAP, 50e-12, 590e-12) for c in cols]
 
 
+# ---- bias path: VBN and VBP after a VCTRL step, the line as their load
+def bias_deck(band, vctrl, dv=10e-3):
+    ports = line_ports()
+    inst, loads, _ = line_instance(0, band, ports)
+    return "\n".join([
+        "* ---- parameters", f".param v0={vctrl:.6f} dv={dv:.4e} t0=200p t_ramp=20p r_src={R_SRC} c_load={C_PHASE:.3e}",
+        "* ---- sources: VCTRL steps by dv at t0; the link clock held (input low) through 50 ohm",
+        "vdd vdd 0 {vdd}", "vc0 vc0 0 pwl(0 {v0-dv/2} {t0} {v0-dv/2} {t0+t_ramp} {v0+dv/2})",
+        "vsrcp srcp 0 0", "vsrcn srcn 0 {vdd}", "rp0 srcp ckp0 {r_src}", "rn0 srcn ckn0 {r_src}",
+        "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+        "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R",
+        "* ---- device under test: the bias; the line is its load",
+        "xdut_bias vc0 en vbn0 vbp0 vbncp0 vbpcp0 vmid0 vdd 0 kniq_bias", inst,
+        "* ---- loads"] + loads + [
+        "* ---- measures: VBN and VBP, their delay in benches/model.py",
+        ".option method=trap gminsteps=0", ".tran 0.5p 1.2n",
+        ".control", "run", "wrdata bias_wave.txt v(vbn0) v(vbp0)", ".endc"])
+
+
+def measure_bias_delay(run, band, vctrl):
+    """The bias path's delay (s): from the middle of a 10 mV VCTRL ramp to half of VBN's and
+    VBP's change, their mean."""
+    t, (vbn, vbp) = read_wrdata(run.run("bias", "bench model: bias path delay", bias_deck(band, vctrl)), 2)
+    t_mid = 200e-12 + 10e-12
+    return float(np.mean([blocks.step_delay(t, x, t_mid, 190e-12, name) for x, name in ((vbn, "VBN"), (vbp, "VBP"))]))
+
+
 # ---- PFD: UP minus DN width against the phase offset, the pump as its load
 def pfd_ports(netlist_text):
     match = re.search(r"(?im)^\.subckt\s+kniq_pfd\s+(.*)$", netlist_text)
@@ -354,28 +381,34 @@ class LineData:
     def __init__(self, run, vmid):
         self.run, self.vmid = run, vmid
         self.at_vmid = {}          # (band, clock) -> delay
+        self.clock_of = {}         # (band, rate) -> the clock its VMID delay was measured with
         self.curves = {}           # f_hz -> (band, [(v, delay)])
         self.ends = {}             # f_hz -> [(v, delay)] of its lock band near the window's ends
 
     def vmid_delay(self, band, f_hz):
         """D(band, VMID), measured with the rate's clock where the line passes it (its delay below
-        0.8 periods, judged from bands measured before), else with a 2 GHz clock."""
+        0.8 periods, judged from bands measured before, and the run finding its edges), else with
+        a 2 GHz clock. Each band and rate is measured once."""
+        if (band, f_hz) in self.clock_of:
+            return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
         clock = f_hz
         guess = self._guess(band)
         if guess is not None and guess > 0.8 / f_hz:
             clock = 2e9
-        if (band, clock) in self.at_vmid:
-            return self.at_vmid[(band, clock)]
         d_max = 900e-12 if guess is None else 1.3 * guess + 60e-12
-        try:
-            d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
-        except MeasureError:
-            if clock == 2e9:
-                raise
-            clock = 2e9
-            d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_2g", clock, d_max)[0]
-        self.at_vmid[(band, clock)] = d
-        return d
+        if (band, clock) not in self.at_vmid:
+            try:
+                self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
+                                                          f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+            except MeasureError:
+                if clock == 2e9:
+                    raise
+                clock = 2e9
+                if (band, clock) not in self.at_vmid:
+                    self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
+                                                              f"vmid_b{band}_2g", clock, d_max)[0]
+        self.clock_of[(band, f_hz)] = clock
+        return self.at_vmid[(band, clock)]
 
     def _guess(self, band):
         known = {}
@@ -479,13 +512,13 @@ def line_tables(line, n_bands=N_BANDS):
     return tables
 
 
-def model_params(run, pump, line, caps, kpfd, pfd_off, note):
+def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0):
     """BlockParams of this run: the measured line tables, pump, capacitor table and PFD."""
     return BlockParams(
         corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
         vwin_hi_v=pump["vwin"][1], vmid_v=pump["vmid"], i_step_a=pump["i_step"],
         cap_f=[[v, c] for v, c in sorted(caps)], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
-        vdd_v=run.vdd,
+        bias_delay_s=bias_delay, vdd_v=run.vdd,
         sources={"run": f"bench model (benches/model.py{note}) at {run.corner}, transistors",
                  "line_delay_s": "measured at VMID for the bands the band search tried, as pairs at "
                                  "+-10 mV about each lock band's lock voltage and near the window's ends; "
@@ -495,7 +528,9 @@ def model_params(run, pump, line, caps, kpfd, pfd_off, note):
                  "cap_f": "kniq_lcap, charge over a 10 mV step at each centre",
                  "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load, offsets -10 to +10 ps; the "
                         "falling-edge PFD taken alike (the same cell, loaded alike)",
-                 "not measured here": "DAC, detector, buffer, bias delay and release figures are "
+                 "bias_delay_s": "kniq_bias with the line as its load: a 10 mV VCTRL ramp to half "
+                                 "of VBN's and VBP's change, at the 4 GHz lock point",
+                 "not measured here": "DAC, detector, buffer and release figures are "
                                       "BlockParams' defaults (the datasheet's tt figures)"})
 
 
@@ -567,7 +602,9 @@ def model_bench(run, rtl, pump, line):
     kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
     print(f"kpfd = {kpfd:.4f}")
     print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "")
+    bias_delay = measure_bias_delay(run, band4, v4)
+    print(f"bias_delay_ps = {bias_delay * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias_delay)
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
     loops = {}
@@ -630,7 +667,9 @@ def loop_bench(run, rtl, pump, line):
     kpfd, pfd_off = measure_pfd(run, f_hz, v_lock, code)
     # a second band for the model's tables (the band search's neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop")
+    bias_delay = measure_bias_delay(run, band, v_lock)
+    print(f"model_bias_delay_ps = {bias_delay * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay)
     dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock)
     print(f"model_band = {band}")
     print(f"model_vlock_v = {v_lock:.5f}")

@@ -103,7 +103,7 @@ def test_plant_decay_matches_the_sampled_loop(count):
     assert dev[0] == pytest.approx(-10e-12, abs=0.2e-12)
     ratio = dev[4:10] / dev[3:9]
     dll = SampledDLL.from_params(p, 3, 3, 4e9)
-    pole = max(abs(np.roots([1.0, dll.a * (1 - dll.x) - 1, dll.a * dll.x]))) ** count
+    pole = max(abs(dll.poles())) ** count
     assert np.allclose(ratio, pole, atol=0.005)
     # and the kick after the step is about one comparison's loop gain times the step: a step at
     # REF's rising edge moves REF_N and FB_N alike, so only the rising PFD sees it
@@ -352,3 +352,30 @@ def test_q_dac_moves_pair_b_centre():
     assert plant.ckl_cycle(3, 3, 0, 1, 2, (0, 0, 0, 0, 5)) in ((0, 0), (0, 1), (1, 0), (1, 1))
     with pytest.raises(ModelError):
         plant.ckl_cycle(3, 3, 0, 1, 2, (0, 0, 0, 0, 32))
+
+
+def test_a_late_correction_slows_and_rings_the_loop():
+    # x = 0: first order; x = 1.5: the correction lands one and a half comparisons late
+    prompt, late = SampledDLL(0.3, 8e9), SampledDLL(0.3, 8e9, x=1.5)
+    assert late.weights == pytest.approx([0.0, 0.5, 0.5])
+    e = late.step_response(10e-12, 6)
+    # e[1] = e[0] (nothing landed), e[2] = e[1] - a (0.5 e[0]) ...
+    assert e[1] == pytest.approx(10e-12)
+    assert e[2] == pytest.approx(10e-12 - 0.3 * 0.5 * 10e-12)
+    assert max(abs(late.closed_loop(np.geomspace(1e6, 4e9, 400)))) > max(abs(prompt.closed_loop(np.geomspace(1e6, 4e9, 400))))
+    assert not SampledDLL(1.2, 8e9, x=2.0).is_stable()
+
+
+def test_plant_with_a_slow_bias_path_matches_the_sampled_loop():
+    p = params(bias_delay_s=100e-12)
+    plant = locked_plant(p)
+    n0 = len([x for x in plant.trace if x[1] == 0])
+    plant.step_input_phase(10e-12)
+    for _ in range(10):
+        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    e = np.array([x[2] for x in plant.trace if x[1] == 0])
+    dev = e[n0:] - e[n0 - 20:n0].mean()
+    dll = SampledDLL.from_params(p, 3, 3, 4e9)
+    assert dll.x > 1
+    pole = max(abs(dll.poles())) ** 2
+    assert np.allclose(dev[5:10] / dev[4:9], pole, atol=0.01)

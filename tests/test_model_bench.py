@@ -22,7 +22,7 @@ class FakeLine:
     def __init__(self, d0, step, vmid=0.325):
         self.d0, self.step, self.vmid = d0, step, vmid
         self.asked = []
-        self.at_vmid, self.curves, self.ends = {}, {}, {}
+        self.at_vmid, self.curves, self.ends, self.clock_of = {}, {}, {}, {}
 
     def vmid_delay(self, band, f_hz):
         self.asked.append(band)

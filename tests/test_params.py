@@ -113,3 +113,19 @@ def test_high_widths():
     assert np.allclose(w, 40e-12, atol=0.05e-12)
     with pytest.raises(MeasureError):
         high_widths(t, np.zeros_like(t), VDD, 0)
+
+
+def test_step_delay_of_a_first_order_response():
+    from kniq.params import step_delay
+    t = np.linspace(0, 1e-9, 20001)
+    tau = 50e-12
+    # a falling first-order step from 0.4 V by 10 mV at 200 ps: half the change after tau ln 2
+    v = 0.4 - 0.01 * np.where(t > 200e-12, 1 - np.exp(-(t - 200e-12) / tau), 0)
+    assert step_delay(t, v, 200e-12, 150e-12) == pytest.approx(tau * np.log(2), rel=1e-3)
+    # twice the time constant, twice the delay; rising the same
+    v2 = 0.4 + 0.01 * np.where(t > 200e-12, 1 - np.exp(-(t - 200e-12) / (2 * tau)), 0)
+    assert step_delay(t, v2, 200e-12, 150e-12) == pytest.approx(2 * tau * np.log(2), rel=1e-3)
+    with pytest.raises(MeasureError):
+        step_delay(t, np.full_like(t, 0.4), 200e-12, 150e-12)
+    with pytest.raises(MeasureError):
+        step_delay(t, v, 2e-9, 150e-12)

@@ -220,15 +220,16 @@ class BlockParams:
         return self.kpfd * self.icp_a(icp_code) * abs(self.kdl_s_per_v(band, v)) / self.cap_at_f(v)
 
     def late_share(self, band, f_in_hz, vctrl_v=None):
-        """x: the share of a correction that reaches the line one comparison late (0 to 1).
+        """x: how late a correction reaches the line, in comparisons (0: at once).
 
         The next comparison's FB edge enters the line at the instant of the present comparison and
         takes D to cross it; the correction reaches the cells reset_pulse_s + bias_delay_s later.
         The edge sees the new delay in the part of its flight after that: a share
-        1 - (reset + bias) / D, the rest comes one comparison later."""
+        1 - (reset + bias) / D, the rest comes with later edges (SampledDLL's x, in comparisons,
+        where D is half a period: the comparisons' spacing)."""
         v = self.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
         d = self.delay_s(band, v if v is not None else self.vmid_v)
-        return min(1.0, max(0.0, (self.reset_pulse_s + self.bias_delay_s) / d))
+        return max(0.0, (self.reset_pulse_s + self.bias_delay_s) / d)
 
     def _band(self, band):
         if not isinstance(band, (int, np.integer)) or not 0 <= band < N_BANDS:
@@ -272,28 +273,42 @@ class SampledDLL:
 
     a           loop gain of one comparison (Kpfd Icp |Kdl| / C)
     f_sample_hz comparisons a second: 2 f_in with both edges, f_in with one
-    x           share of a correction that lands one comparison late (0: none)
+    x           how late a correction reaches the line, in comparisons (0: at once). The edge that
+                comparison k + 1 + j uses enters the line j comparisons after comparison k and sees
+                the share c_j = clip(j + 1 - x, 0, 1) of its correction; x = (reset + bias delay)
+                / D (BlockParams.late_share).
 
     With x = 0: e[k+1] = (1 - a) e[k] + d[k+1] - d[k] (d: a disturbance of the line delay),
     G(z) = a z^-1 / (1 - z^-1), H = E / d = 1 / (1 + G) = (1 - z^-1) / (1 - (1 - a) z^-1).
+    In general G(z) = a sum_j w_j z^-(j+1) / (1 - z^-1), w_j = c_j - c_(j-1).
     """
 
     def __init__(self, a, f_sample_hz, x=0.0):
         self.a = _finite("a", a, positive=True)
         self.f_sample_hz = _finite("f_sample_hz", f_sample_hz, positive=True)
         self.x = _finite("x", x)
-        if not 0 <= self.x <= 1:
-            raise ModelError(f"x must lie in 0 to 1, got {x}")
+        if not 0 <= self.x <= 8:
+            raise ModelError(f"x must lie in 0 to 8 comparisons, got {x}")
+        n = int(math.floor(self.x)) + 2
+        c = [min(1.0, max(0.0, j + 1 - self.x)) for j in range(n)]
+        self.weights = np.diff([0.0] + c)
 
     @classmethod
     def from_params(cls, params, band, icp_code, f_in_hz):
         a = params.loop_gain(band, icp_code, f_in_hz)
         return cls(a, params.pfd_count * f_in_hz, params.late_share(band, f_in_hz))
 
+    def poles(self):
+        # z^n - z^(n-1) + a sum_j w_j z^(n-1-j) = 0
+        coeffs = np.concatenate(([1.0, -1.0], np.zeros(len(self.weights) - 1)))
+        coeffs[1:] += self.a * self.weights
+        return np.roots(coeffs)
+
     def open_loop(self, f_hz):
-        """G(e^{j 2 pi f / fs}) = a ((1 - x) z^-1 + x z^-2) / (1 - z^-1)."""
+        """G(e^{j 2 pi f / fs}) = a sum_j w_j z^-(j+1) / (1 - z^-1)."""
         z1 = np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) / self.f_sample_hz)
-        return self.a * ((1 - self.x) * z1 + self.x * z1 * z1) / (1 - z1)
+        num = sum(w * z1 ** (j + 1) for j, w in enumerate(self.weights))
+        return self.a * num / (1 - z1)
 
     def closed_loop(self, f_hz):
         """H = 1 / (1 + G): the line delay's response to a disturbance of the line delay."""
@@ -301,9 +316,7 @@ class SampledDLL:
 
     def is_stable(self):
         """True when every pole of H lies inside the unit circle."""
-        # 1 + G = 0: z^2 - z + a ((1 - x) z + x) = 0
-        roots = np.roots([1.0, self.a * (1 - self.x) - 1.0, self.a * self.x])
-        return bool(np.all(np.abs(roots) < 1 - 1e-12))
+        return bool(np.all(np.abs(self.poles()) < 1 - 1e-12))
 
     def bandwidth_hz(self):
         """The -3 dB frequency of H: the lowest f where |H| rises to 1 / sqrt(2) (the loop then
@@ -332,26 +345,23 @@ class SampledDLL:
     def time_constant_s(self):
         """Decay time of the error (s): the sample interval over -ln|r| of the dominant pole r of
         H (r = 1 - a for x = 0)."""
-        roots = np.roots([1.0, self.a * (1 - self.x) - 1.0, self.a * self.x])
-        r = float(np.max(np.abs(roots)))
+        r = float(np.max(np.abs(self.poles())))
         if not 0 < r < 1:
             raise ModelError(f"a = {self.a:.4g}: the loop does not settle")
         return 1.0 / (self.f_sample_hz * -math.log(r))
 
     def step_response(self, e0_s, n, e_static_s=0.0, kick=None):
-        """e[k] for k = 0..n-1 from e[0] = e0_s, settling towards e_static_s.
-
-        kick: optional array of disturbances of the line delay added at each sample."""
+        """e[k] for k = 0..n-1 from e[0] = e0_s, settling towards e_static_s (the errors before
+        k = 0 at the static error: the deviation starts at k = 0). kick: optional disturbances of
+        the line delay, one a sample."""
+        hist = [e0_s - e_static_s] + [0.0] * (len(self.weights) - 1)   # e[k], e[k-1], ...
         e = np.empty(int(n))
-        prev = e0_s - e_static_s
-        prev2 = prev
-        cur = prev
         for k in range(int(n)):
-            e[k] = cur + e_static_s
-            nxt = cur - self.a * ((1 - self.x) * cur + self.x * prev2)
+            e[k] = hist[0] + e_static_s
+            nxt = hist[0] - self.a * sum(w * h for w, h in zip(self.weights, hist))
             if kick is not None and k + 1 < len(kick):
                 nxt += kick[k + 1] - kick[k]
-            prev2, cur = cur, nxt
+            hist = [nxt] + hist[:-1]
         return e
 
 

@@ -160,3 +160,28 @@ def high_widths(t, v, vdd, t_from, name="pulse"):
 def edges_of(t, v, vdd, direction, name):
     """Edges at vdd/2 (kniq.measure.edges)."""
     return edges(t, v, vdd / 2, direction, name)
+
+
+def step_delay(t, v, t_ref, t_before, name="node"):
+    """Time (s) from t_ref until v has made half of its change from its value at t_before to its
+    value at the end of the run: the delay of a step's response (first crossing of the midpoint)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)):
+        raise MeasureError(f"{name}: a step response needs time and finite values of one length")
+    if not t[0] <= t_before <= t_ref < t[-1]:
+        raise MeasureError(f"{name}: the step lies outside the run")
+    v0 = float(np.interp(t_before, t, v))
+    v1 = float(v[-1])
+    if abs(v1 - v0) < 1e-6:
+        raise MeasureError(f"{name}: the node does not move with the step")
+    mid = (v0 + v1) / 2
+    after = t >= t_ref
+    tt, vv = t[after], v[after]
+    s = (vv - mid) * np.sign(v1 - v0)
+    k = np.flatnonzero(s >= 0)
+    if k.size == 0 or k[0] == 0:
+        raise MeasureError(f"{name}: no midpoint crossing after the step")
+    i = k[0]
+    t_cross = tt[i - 1] + (0 - s[i - 1]) / (s[i] - s[i - 1]) * (tt[i] - tt[i - 1])
+    return float(t_cross - t_ref)

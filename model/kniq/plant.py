@@ -115,6 +115,7 @@ class AnalogPlant:
         self._t_base, self._n_base = 0.0, 0
         self._queue = []
         self._flight = []              # edges in the line: [t_arrival, t_launch, D at launch, name]
+        self._changes = []             # (time a VCTRL change reaches the cells, change of D)
         self._seq = 0
         self._pfd = (_PFD(), _PFD())   # rising, falling
         self._t4n_high = False
@@ -237,6 +238,7 @@ class AnalogPlant:
         if not en:
             self._queue.clear()
             self._flight.clear()
+            self._changes.clear()
             for pfd in self._pfd:
                 pfd.clear()
             self._t4n_high = False
@@ -280,7 +282,15 @@ class AnalogPlant:
             # reaches the cells (bias_delay_s after it lands)
             d_now = self.delay_s()
             edge = "t4p_rise" if kind == _REF_RISE else "t4n_rise"
-            self._flight.append([t + d_now, t, d_now, edge])
+            arrival = t + d_now
+            # changes of VCTRL that have not reached the cells yet: only the share of the flight
+            # after they do
+            self._changes = [c for c in self._changes if c[0] > t - 2e-9]
+            for t_cells, d_change in self._changes:
+                if t_cells > t:
+                    share = min(1.0, max(0.0, 1.0 - (t_cells - t) / d_now))
+                    arrival += d_change * (share - 1.0)
+            self._flight.append([arrival, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
             if self._armed(t):           # under PRESET both PFDs are held cleared
@@ -304,6 +314,7 @@ class AnalogPlant:
             for edge in self._flight:
                 share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
                 edge[0] += d_change * share
+            self._changes.append((t_cells, d_change))
 
     def _armed(self, t):
         return not self._preset and t >= self._armed_at
