@@ -653,8 +653,6 @@ def loop_bench(run, rtl, pump, line):
     """Bench loop: the block runs at the transistor loop's band and 4 GHz lock point, the whole
     loop (benches/loop.py), and the model's prediction of its response to the input phase step."""
     import loop as loopbench
-    from kniq.dll import model_error_pct
-    from kniq.plant import step_prediction
     f_hz = 4e9
     process = environment("SIGNOFF_PROCESS")
     band = loopbench.run_band(process)
@@ -687,23 +685,31 @@ def loop_bench(run, rtl, pump, line):
         raise BenchError(f"the transistor loop: {error}") from None
     loopbench.print_figures(result)
     loopbench.write_trace(result, run.folder / "loop_trace.txt")
+    err, n, e_t, e_m, k = compare_step(params, band, code, f_hz, v_lock, result, tau_cycles)
+    with open(run.folder / "step_compare.txt", "w") as f:
+        f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
+        for row in zip(n, e_t, e_m):
+            f.write("{:d} {:.6e} {:.6e}\n".format(*row))
+    print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_error_pct = {err:.3f}")
+
+
+def compare_step(params, band, code, f_hz, v_lock, result, tau_cycles):
+    """loop.model_error_pct of a transistor run: the plant with these block parameters, from the
+    run's static error, the same step at the same cycle, codes held. Returns (error in %, cycle
+    numbers, transistor errors, model errors, index of the step cycle)."""
+    from kniq.dll import model_error_pct
+    from kniq.plant import step_prediction
     n, e_t = result.step_response()
     k = int(np.flatnonzero(n == 0)[0])
     after = e_t.size - k - 1
     if after < math.ceil(5 * tau_cycles):
         raise BenchError(f"the loop run gives {after} cycles after the step, fewer than five model time "
                          f"constants ({5 * tau_cycles:.1f})")
-    # the model from the same start: the transistors' static error, the same step, codes held
     e_m = step_prediction(params, band, code, f_hz, result.step_s, after, result.static_error_s,
                           pre_cycles=k, vctrl_v=v_lock)
-    with open(run.folder / "step_compare.txt", "w") as f:
-        f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
-        for row in zip(n, e_t, e_m):
-            f.write("{:d} {:.6e} {:.6e}\n".format(*row))
-    err = model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles)
-    print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
-    print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
-    print(f"model_error_pct = {err:.3f}")
+    return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k
 
 
 def cold_start_us(params):

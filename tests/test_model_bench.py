@@ -92,3 +92,37 @@ def test_line_instance_of_either_port_list():
     assert probe == ("ref1", "fb_n1")
     with pytest.raises(bench.BenchError):
         bench.line_instance(0, 0, old + ["SURPRISE"])
+
+
+class FakeRun:
+    """A loop run's result as benches/loop.py's LoopResult gives it: per-cycle errors with the
+    step cycle at index 20 of step_response()."""
+
+    def __init__(self, errors, step_s, static_s):
+        self.errors, self.step_s, self.static_error_s = np.asarray(errors), step_s, static_s
+
+    def step_response(self, before=20):
+        return np.arange(self.errors.size) - before, self.errors.copy()
+
+
+def test_compare_step_catches_a_loop_gain_off_by_2():
+    from kniq.dll import BlockParams
+    from kniq.plant import step_prediction
+    p = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    band, code, f = 3, 2, 4e9
+    v = p.lock_vctrl_v(band, f)
+    dll = SampledDLL.from_params(p, band, code, f)
+    tau = dll.time_constant_s() * f
+    n_after = int(5 * tau) + 10
+    # the "transistors": the plant itself with these parameters
+    truth = step_prediction(p, band, code, f, 40e-12, n_after, 1.5e-12, pre_cycles=20, vctrl_v=v)
+    run = FakeRun(truth, 40e-12, 1.5e-12)
+    err, n, e_t, e_m, k = bench.compare_step(p, band, code, f, v, run, tau)
+    assert k == 20 and err < 1
+    for scale in (2.0, 0.5):
+        off = BlockParams.from_dict({**p.to_dict(), "i_step_a": p.i_step_a * scale})
+        err_off = bench.compare_step(off, band, code, f, v, run, tau)[0]
+        assert err_off >= 49
+    short = FakeRun(truth[:20 + int(tau)], 40e-12, 1.5e-12)
+    with pytest.raises(bench.BenchError):
+        bench.compare_step(p, band, code, f, v, short, tau)
