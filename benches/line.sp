@@ -38,6 +38,7 @@
 .include ../cells/kniq_rx.sp
 .include ../cells/kniq_dcell.sp
 .include ../cells/kniq_bandcap.sp
+.include ../cells/kniq_tap.sp
 .include ../cells/kniq_bias.sp
 .include ../cells/kniq_buf.sp
 .include ../cells/kniq_cp.sp
@@ -77,21 +78,22 @@ Vrs nrs 0 {r_scale}
 * the line with its loads while find_win = 0; the window search's pumps in their place while 1
 .if (find_win == 0)
 xbias vctrl en vbn vbp vbncp vbpcp vmid vddb 0 kniq_bias
-xdut ckp ckn t0p t0n t2p t2n t4p t4n b0 b1 b2 b3 vbn vbp vddl 0 kniq_line
+xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 b0 b1 b2 b3 vbn vbp vddl 0 kniq_line
 
-* loads: each tap drives a phase buffer with its 8 fF
-xbuf0p t0p ph0p vdd 0 kniq_buf
-xbuf0n t0n ph0n vdd 0 kniq_buf
-xbuf2p t2p ph2p vdd 0 kniq_buf
-xbuf2n t2n ph2n vdd 0 kniq_buf
-xbuf4p t4p ph4p vdd 0 kniq_buf
-xbuf4n t4n ph4n vdd 0 kniq_buf
-Cl0p ph0p 0 {c_load}
-Cl0n ph0n 0 {c_load}
-Cl2p ph2p 0 {c_load}
-Cl2n ph2n 0 {c_load}
-Cl4p ph4p 0 {c_load}
-Cl4n ph4n 0 {c_load}
+* loads: each phase-side tap output drives a phase buffer with its 8 fF; each loop-side one a
+* PFD input gate (kit INVx1)
+xbuf0 bi0 ph0 vdd 0 kniq_buf
+xbuf90 bi90 ph90 vdd 0 kniq_buf
+xbuf180 bi180 ph180 vdd 0 kniq_buf
+xbuf270 bi270 ph270 vdd 0 kniq_buf
+Cl0 ph0 0 {c_load}
+Cl90 ph90 0 {c_load}
+Cl180 ph180 0 {c_load}
+Cl270 ph270 0 {c_load}
+xpref 0 vdd ref pref INVx1_ASAP7_75t_R
+xpren 0 vdd ref_n pren INVx1_ASAP7_75t_R
+xpfb 0 vdd fb pfb INVx1_ASAP7_75t_R
+xpfbn 0 vdd fb_n pfbn INVx1_ASAP7_75t_R
 .else
 * window search (as benches/pump.sp): its own bias, the swept VCTRL vwin, 0 V ammeters to six pumps
 Vddw vddw 0 {vdd}
@@ -271,10 +273,10 @@ while code lt 16
     let t4r = -1
     let t0f = -1
     let t4f = -1
-    meas tran t0r when v(t0p)=$vh rise=1 > /dev/null
-    meas tran t4r when v(t4p)=$vh rise=1 > /dev/null
-    meas tran t0f when v(t0p)=$vh fall=1 > /dev/null
-    meas tran t4f when v(t4p)=$vh fall=1 > /dev/null
+    meas tran t0r when v(xdut.t0p)=$vh rise=1 > /dev/null
+    meas tran t4r when v(xdut.t4p)=$vh rise=1 > /dev/null
+    meas tran t0f when v(xdut.t0p)=$vh fall=1 > /dev/null
+    meas tran t4f when v(xdut.t4p)=$vh fall=1 > /dev/null
     let tm[0] = t0r
     let tm[1] = t4r
     let tm[2] = t0f

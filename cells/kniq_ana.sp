@@ -1,13 +1,20 @@
 * kniq_ana: the whole analog IP of KNIQ (parent; benches .include it, with kniq_line.sp).
 *
 * Topology (the block diagram of the datasheet):
-*   CKP/CKN -> kniq_line (receiver, four delay cells, band switches) -> taps T0, T2, T4
-*   REF = T0P and FB = T4N -> kniq_pfd -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
+*   CKP/CKN -> kniq_line (receiver, delay cells with band switches, a kniq_tap on every cell
+*   output) -> the tap outputs: ref (t0p), ref_n (t0n), fb (t4n), fb_n (t4p) on the loop side;
+*   bi0 (t0p), bi90 (t2p), bi180 (t0n), bi270 (t2n) on the phase side
+*   ref and fb -> kniq_pfd -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
-*   REF -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
-*   T0P, T2P, T0N, T2N -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac at each buffer input
+*   ref -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
+*   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac on each
+*   buffer input; each bi node is seen by its buffer and its DAC alone, so no code moves ref, fb,
+*   ref_n, fb_n, CKL or a cell's input
 *   PH0..PH270 -> kniq_qdet (SEL) -> kniq_cmp (CKL) -> DET
+* Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
+* divider's clock input (kniq_div8 on ref, a dummy kniq_div8 with its output on its wire load on
+* the other three), so that the PFDs compare edges made alike.
 * Every code input (B, ICP, PRESET, EN, SEL, the DAC codes) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
@@ -15,32 +22,43 @@
 + PRESET EN SEL0 SEL1 A_S A_D0 A_D1 A_D2 A_D3 A_D4 B_S B_D0 B_D1 B_D2 B_D3 B_D4
 + C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 VDD VSS
 * The reference loop
-xline CKP CKN t0p t0n t2p t2n t4p t4n B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
-xpfd t0p t4n up upb dn dnb EARLY VDD VSS kniq_pfd
+xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
+xpfd ref fb up upb dn dnb EARLY VDD VSS kniq_pfd
 xcp up upb dn dnb ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
 xlcap vctrl VDD VSS kniq_lcap
 xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
 * The logic clock
-xdiv t0p CKL VDD VSS kniq_div8
+xdiv ref CKL VDD VSS kniq_div8
+* Equal loads on the loop-side taps: a dummy divider on fb, ref_n and fb_n; a dummy PFD input (kit
+* INVx1, the PFD's input gate) on ref_n and fb_n, which the second PFD replaces
+xdum_div_fb fb dckl_fb VDD VSS kniq_div8
+xdum_div_rn ref_n dckl_rn VDD VSS kniq_div8
+xdum_div_fn fb_n dckl_fn VDD VSS kniq_div8
+xdum_pfd_rn VSS VDD ref_n dpfd_rn INVx1_ASAP7_75t_R
+xdum_pfd_fn VSS VDD fb_n dpfd_fn INVx1_ASAP7_75t_R
 * The output buffers and the correction DACs at their inputs
-xbuf0 t0p PH0 VDD VSS kniq_buf
-xbuf90 t2p PH90 VDD VSS kniq_buf
-xbuf180 t0n PH180 VDD VSS kniq_buf
-xbuf270 t2n PH270 VDD VSS kniq_buf
-xdaca A_S A_D0 A_D1 A_D2 A_D3 A_D4 t0p vbncp vbpcp VDD VSS kniq_dac
-xdacb B_S B_D0 B_D1 B_D2 B_D3 B_D4 t2p vbncp vbpcp VDD VSS kniq_dac
-xdacc C_S C_D0 C_D1 C_D2 C_D3 C_D4 t0n vbncp vbpcp VDD VSS kniq_dac
-xdacd D_S D_D0 D_D1 D_D2 D_D3 D_D4 t2n vbncp vbpcp VDD VSS kniq_dac
+xbuf0 bi0 PH0 VDD VSS kniq_buf
+xbuf90 bi90 PH90 VDD VSS kniq_buf
+xbuf180 bi180 PH180 VDD VSS kniq_buf
+xbuf270 bi270 PH270 VDD VSS kniq_buf
+xdaca A_S A_D0 A_D1 A_D2 A_D3 A_D4 bi0 vbncp vbpcp VDD VSS kniq_dac
+xdacb B_S B_D0 B_D1 B_D2 B_D3 B_D4 bi90 vbncp vbpcp VDD VSS kniq_dac
+xdacc C_S C_D0 C_D1 C_D2 C_D3 C_D4 bi180 vbncp vbpcp VDD VSS kniq_dac
+xdacd D_S D_D0 D_D1 D_D2 D_D3 D_D4 bi270 vbncp vbpcp VDD VSS kniq_dac
 * The shared detector and its comparator
 xqdet PH0 PH90 PH180 PH270 SEL0 SEL1 detp detn vbncp VDD VSS kniq_qdet
 xcmp detp detn CKL DET VDD VSS kniq_cmp
 * Wire between the blocks
-cw_t0p t0p VSS {c_wire*wire_k}
-cw_t0n t0n VSS {c_wire*wire_k}
-cw_t2p t2p VSS {c_wire*wire_k}
-cw_t2n t2n VSS {c_wire*wire_k}
-cw_t4p t4p VSS {c_wire*wire_k}
-cw_t4n t4n VSS {c_wire*wire_k}
+cw_ref ref VSS {c_wire*wire_k}
+cw_ref_n ref_n VSS {c_wire*wire_k}
+cw_fb fb VSS {c_wire*wire_k}
+cw_fb_n fb_n VSS {c_wire*wire_k}
+cw_bi0 bi0 VSS {c_wire*wire_k}
+cw_bi90 bi90 VSS {c_wire*wire_k}
+cw_bi180 bi180 VSS {c_wire*wire_k}
+cw_bi270 bi270 VSS {c_wire*wire_k}
+cw_dpfd_rn dpfd_rn VSS {c_wire*wire_k}
+cw_dpfd_fn dpfd_fn VSS {c_wire*wire_k}
 cw_up up VSS {c_wire*wire_k}
 cw_upb upb VSS {c_wire*wire_k}
 cw_dn dn VSS {c_wire*wire_k}

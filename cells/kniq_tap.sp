@@ -1,0 +1,45 @@
+* kniq_tap: the tap stage of the delay line, one on every delay-cell output.
+*
+* What it does: takes one cell output IN (a slow, weak node) to two separate full-swing outputs
+* that follow it: OUTL for the loop and logic side (a PFD input; for REF also the divider's
+* clock) and OUTB for the phase side (a phase buffer's input, where a correction DAC sits).
+* Every cell output of kniq_line carries one kniq_tap, whether a phase or a loop input is taken
+* from it or not, so that every cell drives the same load; what hangs on OUTL and OUTB does not
+* reach the cell's output except through the gate-drain capacitance of two inverters in series.
+*
+* Topology: two independent two-inverter paths from IN:
+*   IN -> (NL1, PL1) -> midl -> (NL2, PL2) -> OUTL
+*   IN -> (NB1, PB1) -> midb -> (NB2, PB2) -> OUTB
+* Separate first inverters keep the phase side off the loop side: a DAC code on OUTB moves
+* midb's edge through NB2/PB2's gate-drain capacitance, but midl and OUTL only through IN, a
+* cell output held by the cell's own drive.
+*
+* Devices (all l=20n):
+*   NL1/PL1, NB1/PB1: slvt nfin=1 each, so the cell sees 2 + 2 slvt fins, the same load as the
+*     phase buffer's input that the taps T0, T2 and T4 used to drive (0.25 fF at tt, benches/buf.sp).
+*   NL2/PL2: lvt nfin=3, so that OUTL's edges stay near 10 ps into a kit INVx1 (the PFD's input) and
+*     the divider's clock input (4 gates of 2 fins).
+*   NB2/PB2: lvt nfin=1, the weakest stage that keeps OUTB's edges like those of a delay cell's
+*     output (about 45 ps, 10 to 90 %, at tt into kniq_buf and kniq_dac): the correction DAC on
+*     OUTB moves an edge by a share of its own current against this stage's.
+*   {c_wire*wire_k} on midl, midb, OUTL and OUTB.
+*
+* Figures: see kniq_line.sp (benches/line.py, transistors).
+*
+.subckt kniq_tap IN OUTL OUTB VDD VSS
+* loop side
+NL1n midl IN VSS VSS nmos_slvt l=20n nfin=1
+NL1p midl IN VDD VDD pmos_slvt l=20n nfin=1
+NL2n OUTL midl VSS VSS nmos_lvt l=20n nfin=3
+NL2p OUTL midl VDD VDD pmos_lvt l=20n nfin=3
+* phase side
+NB1n midb IN VSS VSS nmos_slvt l=20n nfin=1
+NB1p midb IN VDD VDD pmos_slvt l=20n nfin=1
+NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=1
+NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=1
+* wire loads on every local net and on the outputs
+Cw_midl midl VSS {c_wire*wire_k}
+Cw_midb midb VSS {c_wire*wire_k}
+Cw_outl OUTL VSS {c_wire*wire_k}
+Cw_outb OUTB VSS {c_wire*wire_k}
+.ends kniq_tap
