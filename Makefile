@@ -5,6 +5,7 @@
 #   make sim BENCH=line CORNER=tt_0.70V_25C [WIRE=2]   one bench at one corner, decks written by Tcl
 #   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
 #   make benches                     every block bench at every corner (decks by Tcl; not part of CI)
+#   make line-skew                   the line bench with its 4 GHz spacing run, every corner (recorded)
 #   make plots                       the plots of docs/plots from fresh runs at tt
 PYTHON ?= python3
 BENCH  ?= line
@@ -12,7 +13,7 @@ CORNER ?= tt_0.70V_25C
 WIRE   ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup rtl test sim signoff wire2x benches plots
+.PHONY: setup rtl test sim signoff wire2x benches plots line-skew
 
 setup:
 	bash scripts/setup.sh
@@ -39,7 +40,12 @@ benches: rtl
 	@status=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
 	  tclsh scripts/deck.tcl $$b $$c $(WIRE) || status=1; done; done; exit $$status
 
+# The line bench with its 4 GHz run of every tap's real load (spacings and duties at the lock
+# point): at every corner, at the corner's own temperature (not part of CI, for its CPU time).
+line-skew: rtl
+	@status=0; for c in $(CORNERS); do tclsh scripts/deck.tcl line $$c $(WIRE) --skew || status=1; done; exit $$status
+
 plots: rtl
 	tclsh scripts/deck.tcl loop tt_0.70V_25C
-	tclsh scripts/deck.tcl line tt_0.70V_25C
+	tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7
 	$(PYTHON) scripts/plots.py build/sim/loop/tt_0.70V_25C build/sim/line/tt_0.70V_25C docs/plots

@@ -8,56 +8,68 @@
 *
 * Topology:
 *   enable:    a kit-device inverter makes enb from EN.
-*   reference: VDD - PMOS switch (gate enb) - Rref - diode NMOS (VBNCP). I_U = (VDD - Vgs) / Rref.
-*   PMOS leg:  a unit NMOS on VBNCP feeds a diode PMOS: VBPCP.
+*   reference: VDD - PMOS switch (gate enb) - Rref - diode NMOS (VBNCP). Its current is 16 I_U,
+*              I_U = (VDD - Vgs) / (16 Rref), into 16 unit diodes in parallel.
+*   PMOS leg:  16 unit NMOS on VBNCP feed 16 unit diode PMOS: VBPCP.
 *   VMID:      VDD - PMOS switch - 112k - VMID - 100k - VSS (0.47 of VDD; the ratio does not move
 *              with r_scale).
 *   cells:     replica: a fixed NMOS on VBNCP and a source-degenerated NMOS on VCTRL feed one
 *              diode PMOS (VBP); a PMOS on VBP copies that current into a diode NMOS (VBN). The
-*              cells' heads and feet are 4 times these diodes.
+*              cells' heads and feet (8 fins each) are a quarter of these diodes (32 fins).
+*
+* Sized for matching: every device that carries a bias current is 16 times the first design's
+* (fins and current; same lengths, so the same current densities, mirror ratios and bias
+* voltages): a diode's threshold offset, 20 mV / sqrt(nfin), falls by 4. The first design (2-fin
+* diodes and mirrors) spread the line's delay by 17 % (sigma over 20 seeds, band 3, VCTRL 0.39 V)
+* through the bias alone, against 2 % from every other device; the DC currents of a cell's head and
+* foot moved by 18 % and 22 % (sigma, sum of each device's share) and a unit sink's by 22 %.
+* Now (DC, tt, VCTRL 0.39 V, each device at +1 sigma in turn): head 4.5 %, foot 5.6 %, unit sink
+* 5.8 %; the largest shares are Nref's (3.0 % on the cells, 5.8 % on a unit sink), Nvbn_d's (3.2 %
+* on the feet), Nrep_fix's and Nrep_d's (2.3 % each). The line's delay spread: benches/line_mismatch.py
+* (MISMATCH). The price is the bias's current, 16 times the first design's.
 *
 * Devices (figures from a DC run of this block at tt, 25 C, on its own):
-*   Nref, Npm_n: nmos_lvt l=40n nfin=2, the unit sink of the contract; Npm_d: pmos_lvt l=40n nfin=2,
-*     the unit source. Rref = 94k: a unit sink with its drain at 0.3 V sinks 4.03 uA and a unit
-*     source with its drain at VDD - 0.3 V sources 4.06 uA; 0.1 V from the rail they give 3.4 uA
-*     and 4.4 uA (the output resistance of the l=40n devices).
-*   Switches: lvt l=20n, 2 to 4 fins, only fully on or off.
+*   Nref: nmos_lvt l=40n nfin=32, 16 unit sinks of the contract (nmos_lvt l=40n nfin=2); Npm_n
+*     (32 fins) on VBNCP into Npm_d (pmos_lvt l=40n nfin=32), 16 unit sources. Rref = 94k / 16
+*     = 5.875k. A unit sink with its drain at 0.35 V sinks 4.09 uA (the contract's I_U = 4 uA).
+*   Switches carrying current (Nref_sw, Nrep_en): lvt l=20n nfin=64, 16 times the first design's,
+*     so that their drops stay as they were; the off switches (2 fins) carry no current.
 *   VMID divider: 212k in all, 3.3 uA; VMID = 0.325 V at tt (the switch's drop included).
-*   Nrep_fix: nmos_lvt l=40n nfin=5 on VBNCP, 10 uA: the fixed part of the cells' current, which
-*     keeps the line lightly starved (the window moves a band's delay by about a quarter).
-*   Nrep: nmos_slvt l=40n nfin=2 on VCTRL with 15k of source resistance: slvt so that it still
-*     conducts at VCTRL = 0.20 V, degenerated so that its current rises close to linearly over
-*     the window. The replica current is 10.7 uA at VCTRL = 0.20 V, 14 uA at 0.325 V, 17 uA at
-*     0.45 V; the bias draws 33 to 46 uA in all.
-*   Diodes Nrep_d (pmos_lvt), Nvbn_d (nmos_lvt) and mirror Nvbn_m: l=40n nfin=2.
-*   VBN = 0.373 / 0.393 / 0.412 V and VBP = 0.282 / 0.253 / 0.223 V at VCTRL = 0.20 / 0.325 / 0.45 V.
+*   Nrep_fix: nmos_lvt l=40n nfin=80 on VBNCP, 160 uA: the fixed part of the cells' current,
+*     which keeps the line lightly starved.
+*   Nrep: nmos_slvt l=40n nfin=32 on VCTRL with 937.5 ohm of source resistance (15k / 16): slvt so
+*     that it still conducts at VCTRL = 0.20 V, degenerated so that its current rises close to
+*     linearly over the window.
+*   Diodes Nrep_d (pmos_lvt), Nvbn_d (nmos_lvt) and mirror Nvbn_m: l=40n nfin=32.
+*   The replica current is 16 x 10.7 uA at VCTRL = 0.20 V, 16 x 14 uA at 0.325 V, 16 x 17 uA at
+*     0.45 V, as in the first design a sixteenth the size. BIASCURRENT
 *
 .subckt kniq_bias VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS
 * enable inverter
 Nenb_p enb EN VDD VDD pmos_rvt l=20n nfin=2
 Nenb_n enb EN VSS VSS nmos_rvt l=20n nfin=2
 * resistor reference into the unit diode NMOS
-Nref_sw ref_top enb VDD VDD pmos_lvt l=20n nfin=4
-Rref ref_top VBNCP {94k*r_scale}
-Nref VBNCP VBNCP VSS VSS nmos_lvt l=40n nfin=2
+Nref_sw ref_top enb VDD VDD pmos_lvt l=20n nfin=64
+Rref ref_top VBNCP {5.875k*r_scale}
+Nref VBNCP VBNCP VSS VSS nmos_lvt l=40n nfin=32
 Nref_off VBNCP enb VSS VSS nmos_lvt l=20n nfin=2
 * PMOS leg: unit sink into the unit diode PMOS
-Npm_n VBPCP VBNCP VSS VSS nmos_lvt l=40n nfin=2
-Npm_d VBPCP VBPCP VDD VDD pmos_lvt l=40n nfin=2
+Npm_n VBPCP VBNCP VSS VSS nmos_lvt l=40n nfin=32
+Npm_d VBPCP VBPCP VDD VDD pmos_lvt l=40n nfin=32
 Npm_off VBPCP EN VDD VDD pmos_lvt l=20n nfin=2
 * VMID divider
 Nmid_sw mid_top enb VDD VDD pmos_lvt l=20n nfin=2
 Rmid_hi mid_top VMID {112k*r_scale}
 Rmid_lo VMID VSS {100k*r_scale}
 * cells' biases: replica of VCTRL plus a fixed part into diode PMOS (VBP), mirrored to diode NMOS (VBN)
-Nrep_en rep_src EN VSS VSS nmos_lvt l=20n nfin=4
-Nrep VBP VCTRL rep_deg VSS nmos_slvt l=40n nfin=2
-Rdeg rep_deg rep_src {15k*r_scale}
-Nrep_fix VBP VBNCP VSS VSS nmos_lvt l=40n nfin=5
-Nrep_d VBP VBP VDD VDD pmos_lvt l=40n nfin=2
+Nrep_en rep_src EN VSS VSS nmos_lvt l=20n nfin=64
+Nrep VBP VCTRL rep_deg VSS nmos_slvt l=40n nfin=32
+Rdeg rep_deg rep_src {937.5*r_scale}
+Nrep_fix VBP VBNCP VSS VSS nmos_lvt l=40n nfin=80
+Nrep_d VBP VBP VDD VDD pmos_lvt l=40n nfin=32
 Nvbp_off VBP EN VDD VDD pmos_lvt l=20n nfin=2
-Nvbn_m VBN VBP VDD VDD pmos_lvt l=40n nfin=2
-Nvbn_d VBN VBN VSS VSS nmos_lvt l=40n nfin=2
+Nvbn_m VBN VBP VDD VDD pmos_lvt l=40n nfin=32
+Nvbn_d VBN VBN VSS VSS nmos_lvt l=40n nfin=32
 Nvbn_off VBN enb VSS VSS nmos_lvt l=20n nfin=2
 * wire loads on every local net
 Cw_enb enb VSS {c_wire*wire_k}

@@ -1,10 +1,12 @@
-* kniq_buf: output buffer of KNIQ, one a phase: a tap of the line (T0P, T2P, T0N, T2N) to its
-* phase output (PH0, PH90, PH180, PH270) into 8 fF.
+* kniq_buf: output buffer of KNIQ, one a phase: the phase side of a tap stage (bi0, bi90, bi180,
+* bi270, from the line's cell outputs t0p, t2p, t0n, t2n through kniq_tap) to its phase output
+* (PH0, PH90, PH180, PH270) into 8 fF.
 *
 * What it does: two CMOS inverters in series, so OUT follows IN (non-inverting). The first is
-* small, so that the tap (which also drives the next delay cell, the correction DAC and, for T0P,
-* the divider and the PFD) sees little load; the second drives the phase load with edges near
-* 12 ps. The correction DAC at IN moves IN's edges, and the buffer passes the move to OUT.
+* small, so that IN (driven by the tap stage's 1-fin inverter, with the correction DAC on it)
+* sees little load; the second drives the phase load with edges near 12 ps. The correction DAC at
+* IN moves IN's edges, and the buffer passes the move to OUT. IN's edges (about 45 ps, 10 to 90 %,
+* at tt) are those of the tap stage, near the _slow input of the bench below.
 *
 * Devices and why (all slvt l=20n: the most drive a fin at 0.7 V, so the fewest fins, the least
 * input load and power for the edge):

@@ -14,10 +14,11 @@
 *   REF_N = loop side of t0n's tap, FB = loop side of t4n's tap, FB_N = loop side of t4p's tap
 *   BI0, BI90, BI180, BI270 = phase side of the taps of t0p, t2p, t0n, t2n (the phase buffers'
 *   inputs, where the correction DACs sit)
-* Where a tap output has no user, it carries a dummy of its users' input: a kniq_buf (output on
-* its wire load alone) on a phase side, a kit INVx1 (the PFD's input gate) on a loop side. The
-* divider and the DACs are not copied onto unused outputs: a tap output's load reaches the cell's
-* output only through the gate-drain capacitance of the tap's two inverters in series.
+* A tap output with no user (the loop side of ts, t1, t2 and t3, the phase side of ts, t1, t3 and
+* t4) carries only its wire: a tap output's load reaches the cell's output only through the
+* gate-drain capacitance of the tap's two inverters in series. Measured (one input pulse, band 9,
+* VCTRL 0.40 V, tt, time step 1 ps): a kniq_buf on each unused phase side and an INVx1 on each
+* unused loop side moved the line delay t0p to t4p by 0.007 ps of 186.6 ps.
 *
 * Why cell s: with t0 driven straight by the receiver (edges near 10 ps), cell 1 saw a sharper
 * input edge than cell 3 and the first half of the line differed from the second; and before
@@ -26,9 +27,8 @@
 *
 * FIGURES
 *
-* Wire loads: rx_p/rx_n, the cell outputs and the dummy cell's outputs carry the {c_wire*wire_k}
-* of the block that drives them (receiver, delay cells); the dummy INVx1s' outputs (local nets of
-* this parent) carry one each here.
+* Wire loads: every net here is an output of a child block (receiver, delay cells, tap stages),
+* which carries its {c_wire*wire_k}, so this parent adds none of its own.
 *
 .subckt kniq_line INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS
 xrx INP INN rx_p rx_n VDD VSS kniq_rx
@@ -61,30 +61,4 @@ xtap3p t3p dl3_p db3_p VDD VSS kniq_tap
 xtap3n t3n dl3_n db3_n VDD VSS kniq_tap
 xtap4p t4p FB_N db4_p VDD VSS kniq_tap
 xtap4n t4n FB db4_n VDD VSS kniq_tap
-* dummy users of unused tap outputs: phase side, a phase buffer; loop side, a kit INVx1
-xdb_dbs_p dbs_p dbs_p_o VDD VSS kniq_buf
-xdb_dbs_n dbs_n dbs_n_o VDD VSS kniq_buf
-xdb_db1_p db1_p db1_p_o VDD VSS kniq_buf
-xdb_db1_n db1_n db1_n_o VDD VSS kniq_buf
-xdb_db3_p db3_p db3_p_o VDD VSS kniq_buf
-xdb_db3_n db3_n db3_n_o VDD VSS kniq_buf
-xdb_db4_p db4_p db4_p_o VDD VSS kniq_buf
-xdb_db4_n db4_n db4_n_o VDD VSS kniq_buf
-xdl_dls_p VSS VDD dls_p dls_p_o INVx1_ASAP7_75t_R
-xdl_dls_n VSS VDD dls_n dls_n_o INVx1_ASAP7_75t_R
-xdl_dl1_p VSS VDD dl1_p dl1_p_o INVx1_ASAP7_75t_R
-xdl_dl1_n VSS VDD dl1_n dl1_n_o INVx1_ASAP7_75t_R
-xdl_dl2_p VSS VDD dl2_p dl2_p_o INVx1_ASAP7_75t_R
-xdl_dl2_n VSS VDD dl2_n dl2_n_o INVx1_ASAP7_75t_R
-xdl_dl3_p VSS VDD dl3_p dl3_p_o INVx1_ASAP7_75t_R
-xdl_dl3_n VSS VDD dl3_n dl3_n_o INVx1_ASAP7_75t_R
-* wire loads on the dummy inverters' outputs
-Cw_dls_p_o dls_p_o VSS {c_wire*wire_k}
-Cw_dls_n_o dls_n_o VSS {c_wire*wire_k}
-Cw_dl1_p_o dl1_p_o VSS {c_wire*wire_k}
-Cw_dl1_n_o dl1_n_o VSS {c_wire*wire_k}
-Cw_dl2_p_o dl2_p_o VSS {c_wire*wire_k}
-Cw_dl2_n_o dl2_n_o VSS {c_wire*wire_k}
-Cw_dl3_p_o dl3_p_o VSS {c_wire*wire_k}
-Cw_dl3_n_o dl3_n_o VSS {c_wire*wire_k}
 .ends kniq_line

@@ -9,11 +9,13 @@
 *
 * Devices:
 *   first stage (N1*, N2*): lvt l=20n nfin=2 each side: a light load on the 50 ohm source.
-*   second stage (N3*, N4*): lvt l=20n nfin=6: drives the first delay cell's input (4+4 fins),
-*     the tap's buffer and its wire.
+*   second stage (N3*, N4*): lvt l=20n nfin=6: drives the shaping delay cell's input (6+6 fins)
+*     and its wire. (Sized when it drove cell 0 and a phase buffer; the shaping cell now takes
+*     both from it.)
 *   keepers (N5*..N8*): rvt l=20n nfin=1, weak enough to flip with the input.
-*   Figures: benches/line.sp drives it from a 15 ps-edge pulse through 50 ohm on each side; T0
-*   is the line's reference point, so the receiver's own delay is not part of the line delay.
+*   Figures: benches/line.py drives it from a 15 ps-edge pulse through 50 ohm on each side; t0
+*   (cell 0's output) is the line's reference point, so the receiver's own delay is not part of
+*   the line delay.
 *
 .subckt kniq_rx INP INN OUTP OUTN VDD VSS
 * first stage

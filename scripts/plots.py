@@ -5,8 +5,9 @@
 
 LOOP_RUN_DIR holds loop_trace.txt, written by benches/loop.py (bench loop): the phase error at each
 REF rising edge after the preset's release, and VCTRL there. LINE_RUN_DIR holds line_tuning.dat,
-written by benches/line.sp (bench line) with wrdata: four columns, VCTRL (V), band, VCTRL (V) again,
-and the line delay T0 to T4 (ps), one row a VCTRL point and band.
+written by benches/line.py (bench line, run with --points 7 by make plots): four columns, VCTRL (V),
+band, VCTRL (V) again, and the line delay t0 to t4 (ps, one input pulse, rising and falling edges
+averaged), one row a VCTRL point and band; lines starting with # are comments.
 Writes lock_transient_tt.png and tuning_curves_tt.png, each titled with the run it came from.
 """
 
@@ -51,6 +52,9 @@ def tuning_curves(run, out):
     data = np.loadtxt(run / "line_tuning.dat", ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 4 or not np.allclose(data[:, 0], data[:, 2]):
         sys.exit(f"plots: {run}/line_tuning.dat is not four columns (VCTRL, band, VCTRL, delay) of numbers")
+    counts = np.unique(data[:, 1], return_counts=True)[1]
+    if counts.min() < 5:
+        sys.exit(f"plots: {run}/line_tuning.dat has fewer than five points in a band: run the line bench with --points 5 or more")
     data = data[:, [1, 0, 3]]
     data[:, 2] *= 1e-12
     fig, axis = plt.subplots(figsize=(6.4, 4.8), dpi=100)
