@@ -246,8 +246,9 @@ def line_deck(points, f_hz, t_stop, wave):
 def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1):
     """Delays (s) of the (band, VCTRL) points, the link clock at f_hz. The line starts at rest with
     its input low; input cycle number use_edge (0 = the first) is measured, so the run lasts until
-    its edges are out of a line of delay up to d_max_s. The fourth cycle (use_edge 3) is within
-    0.1 ps of the steady state at 4 GHz (tt, band 3); the second within 0.5 ps."""
+    its edges are out of a line of delay up to d_max_s. At 4 GHz (tt, band 3, before the tap
+    stages) the second cycle (use_edge 1) was 0.4 ps, the third (2) 0.2 ps and the fourth (3) 0.1 ps
+    short of the steady state."""
     t_stop = 50e-12 + (use_edge + 0.5) / f_hz + d_max_s + 60e-12
     wave = f"line_{tag}_wave.txt"
     t, cols = read_wrdata(run.run(f"line_{tag}", f"bench model: line delays ({tag})",
@@ -395,18 +396,18 @@ class LineData:
         guess = self._guess(band)
         if guess is not None and guess > 0.8 / f_hz:
             clock = 2e9
-        d_max = 900e-12 if guess is None else 1.3 * guess + 60e-12
+        d_max = 900e-12 if guess is None else 1.5 * guess + 150e-12
         if (band, clock) not in self.at_vmid:
             try:
                 self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
                                                           f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
             except MeasureError:
-                if clock == 2e9:
-                    raise
+                # the rate's clock did not pass, or the run ended before the edges were out:
+                # once more with a 2 GHz clock and twice the time
                 clock = 2e9
                 if (band, clock) not in self.at_vmid:
                     self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
-                                                              f"vmid_b{band}_2g", clock, d_max)[0]
+                                                              f"vmid_b{band}_2g_long", clock, 2 * d_max)[0]
         self.clock_of[(band, f_hz)] = clock
         return self.at_vmid[(band, clock)]
 
@@ -459,8 +460,8 @@ def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04):
     points = [(line.vmid, d0)]
     for attempt in range(4):
         pair = [(band, v_est - DV_GAIN), (band, v_est + DV_GAIN)]
-        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_{attempt}", f_hz, 1.2 * half + 50e-12,
-                                 use_edge=3)
+        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_{attempt}", f_hz, 2 * half + 100e-12,
+                                 use_edge=2)
         points += [(v_est - DV_GAIN, d_lo), (v_est + DV_GAIN, d_hi)]
         kdl = blocks.local_gain(v_est - DV_GAIN, d_lo, v_est + DV_GAIN, d_hi)
         if kdl >= 0:
