@@ -387,27 +387,31 @@ class LineData:
         self.ends = {}             # f_hz -> [(v, delay)] of its lock band near the window's ends
 
     def vmid_delay(self, band, f_hz):
-        """D(band, VMID), measured with the rate's clock where the line passes it (its delay below
-        0.8 periods, judged from bands measured before, and the run finding its edges), else with
-        a 2 GHz clock. Each band and rate is measured once."""
+        """D(band, VMID), measured with the rate's clock where the line's delay is below 0.8 of its
+        period (judged from the bands measured before), else with a 2 GHz or a 1 GHz clock; a
+        clock on which the edges are not found gives way to the next slower one. Each band and
+        rate is measured once."""
         if (band, f_hz) in self.clock_of:
             return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
-        clock = f_hz
         guess = self._guess(band)
-        if guess is not None and guess > 0.8 / f_hz:
-            clock = 2e9
+        # the slowest clock needed: each edge must come out within a period (pairing by time)
+        clocks = [c for c in (f_hz, 2e9, 1e9) if c <= f_hz]
+        if guess is not None:
+            clocks = [c for c in clocks if guess < 0.8 / c] or [1e9]
         d_max = 900e-12 if guess is None else 1.5 * guess + 150e-12
-        if (band, clock) not in self.at_vmid:
+        for clock in clocks:
+            if (band, clock) in self.at_vmid:
+                break
             try:
                 self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
                                                           f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+                break
             except MeasureError:
-                # the rate's clock did not pass, or the run ended before the edges were out:
-                # once more with a 2 GHz clock and twice the time
-                clock = 2e9
-                if (band, clock) not in self.at_vmid:
-                    self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
-                                                              f"vmid_b{band}_2g_long", clock, 2 * d_max)[0]
+                # the clock did not pass, or the run ended before the edges were out: the next
+                # slower clock, with twice the time
+                if clock == clocks[-1]:
+                    raise
+                d_max *= 2
         self.clock_of[(band, f_hz)] = clock
         return self.at_vmid[(band, clock)]
 
@@ -588,10 +592,12 @@ def model_bench(run, rtl, pump, line):
         picked[f_hz] = (band, rate, v_lock, kdl)
         print(f"vlock_{tag}_v = {v_lock:.5f}")
         print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
-    # each lock band near the window's two ends (2 GHz clock), for the model's table there
-    lo_end, hi_end = pump["vwin"][0] + 0.01, pump["vwin"][1] - 0.01
+    # each lock band 0.1 V either side of VMID (inside the window), 2 GHz clock, for the model's
+    # table over the range the loop works in
+    lo_end = max(pump["vwin"][0] + 0.01, pump["vmid"] - 0.1)
+    hi_end = min(pump["vwin"][1] - 0.01, pump["vmid"] + 0.1)
     end_points = [(picked[f][0], v) for f in RATES_HZ for v in (lo_end, hi_end)]
-    ends = line_delays(run, end_points, "ends", 2e9, 2.5 * 0.5 / RATES_HZ[0] + 60e-12)
+    ends = line_delays(run, end_points, "ends", 2e9, 1.6 * 0.5 / RATES_HZ[0] + 60e-12)
     for k, f in enumerate(RATES_HZ):
         line.ends[f] = [(lo_end, ends[2 * k]), (hi_end, ends[2 * k + 1])]
     centres = [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V)

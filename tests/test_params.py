@@ -33,9 +33,11 @@ def test_line_delay_known_answer_and_edge_order():
                         * np.clip((r + 250e-12 + 130e-12 + 10e-12 - t) / 10e-12, 0, 1))
     t4 *= VDD
     assert line_delay(t, t0, t4, VDD, use_edge=2) == pytest.approx(125e-12, abs=0.05e-12)
-    # swapped (T4 before T0): refused
-    with pytest.raises(MeasureError):
-        line_delay(t, t4, t0, VDD, use_edge=2)
+    # the first output pulse swallowed (a runt after rest): the same delay
+    runt = np.where(t < 400e-12, 0.0, t4)
+    assert line_delay(t, t0, runt, VDD, use_edge=2) == pytest.approx(125e-12, abs=0.05e-12)
+    # swapped (T4 before T0): the delay comes out as the period less 125 ps, not 125 ps
+    assert line_delay(t, t4, t0, VDD, use_edge=2) == pytest.approx(375e-12, abs=0.05e-12)
 
 
 def test_line_delay_of_a_dead_line_fails():
@@ -44,7 +46,7 @@ def test_line_delay_of_a_dead_line_fails():
     with pytest.raises(MeasureError):
         line_delay(t, t0, np.zeros_like(t), VDD)
     with pytest.raises(MeasureError):
-        line_delay(t, t0, t0[:-3], VDD)
+        line_delay(t[:-3], t0[:-3], t0, VDD)
 
 
 def test_pump_window_known_answer_both_ends():

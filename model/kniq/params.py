@@ -22,23 +22,22 @@ MATCH = 0.10
 
 
 def line_delay(t, t0p, t4p, vdd, use_edge=2):
-    """The delay T0P -> T4P (s) of input edge number use_edge (0 = the first), rising and falling
-    averaged. Raises MeasureError when T4P has fewer edges than T0P (the line does not switch)."""
+    """The delay T0 -> T4 (s) of input edge number use_edge (0 = the first), rising and falling
+    averaged: each T0 edge with the first T4 edge of its direction after it. The caller keeps the
+    delay below a period (its clock's), so that this is the edge's own; the first pulses after rest
+    may be swallowed by the line (a runt), which pairing by time rather than by count survives.
+    Raises MeasureError when T4 has no such edge (the line does not pass the input)."""
     delays = []
     for direction in ("rise", "fall"):
-        e0 = edges(t, t0p, vdd / 2, direction, "T0P")
-        e4 = edges(t, t4p, vdd / 2, direction, "T4P")
+        e0 = edges(t, t0p, vdd / 2, direction, "T0")
+        e4 = edges(t, t4p, vdd / 2, direction, "T4")
         if e0.size <= use_edge:
-            raise MeasureError(f"T0P has {e0.size} {direction} edges, fewer than {use_edge + 1}")
-        if e4.size <= use_edge:
-            raise MeasureError(f"T4P has {e4.size} {direction} edges, fewer than {use_edge + 1}: "
-                               "the line does not pass the input")
-        if e4.size > e0.size:
-            raise MeasureError(f"T4P has more {direction} edges ({e4.size}) than T0P ({e0.size})")
-        d = e4[use_edge] - e0[use_edge]
-        if d <= 0:
-            raise MeasureError(f"T4P's {direction} edge comes before T0P's")
-        delays.append(d)
+            raise MeasureError(f"T0 has {e0.size} {direction} edges, fewer than {use_edge + 1}")
+        k = int(np.searchsorted(e4, e0[use_edge]))
+        if k >= e4.size:
+            raise MeasureError(f"T4 has no {direction} edge after T0's edge {use_edge}: the line does not "
+                               "pass the input, or the run ends too soon")
+        delays.append(e4[k] - e0[use_edge])
     return float(np.mean(delays))
 
 
