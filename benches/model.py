@@ -393,12 +393,19 @@ class LineData:
         rate is measured once."""
         if (band, f_hz) in self.clock_of:
             return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
+        half = 0.5 / f_hz
+        for (b, clock), d in self.at_vmid.items():
+            # measured with another clock, and far (10 %) from half this rate's period: the
+            # clock's 2 ps cannot change the band search's decision
+            if b == band and abs(d - half) > 0.1 * half:
+                self.clock_of[(band, f_hz)] = clock
+                return d
         guess = self._guess(band)
         # the slowest clock needed: each edge must come out within a period (pairing by time)
         clocks = [c for c in (f_hz, 2e9, 1e9) if c <= f_hz]
         if guess is not None:
             clocks = [c for c in clocks if guess < 0.8 / c] or [1e9]
-        d_max = 900e-12 if guess is None else 1.5 * guess + 150e-12
+        d_max = 600e-12 if guess is None else 1.5 * guess + 150e-12
         for clock in clocks:
             if (band, clock) in self.at_vmid:
                 break
@@ -453,10 +460,11 @@ def band_search(line, f_hz):
     raise BenchError("the band search did not end")
 
 
-def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04):
+def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3):
     """Lock voltage and local gain of `band` at f_hz: pairs of lines at VCTRL +- 10 mV about an
-    estimate, moved until the pair's centre lies within 3 mV of the lock voltage between them.
-    The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt).
+    estimate, moved until the pair's centre lies within 5 mV of the lock voltage between them.
+    The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt)
+    (alpha from a lock point measured before, where there is one).
     Returns (v_lock, kdl, points)."""
     half = 0.5 / f_hz
     d0 = line.vmid_delay(band, f_hz)
@@ -471,7 +479,7 @@ def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04):
         if kdl >= 0:
             raise BenchError(f"band {band}: the line does not speed up with VCTRL near {v_est:.3f} V")
         v_lock = v_est - DV_GAIN + (half - d_lo) / kdl
-        if abs(v_lock - v_est) <= 3e-3:
+        if abs(v_lock - v_est) <= tolerance:
             return v_lock, kdl, sorted(points)
         v_est = v_lock
     raise BenchError(f"band {band}: no lock voltage found at {f_hz / 1e9:g} GHz within four pairs")
@@ -581,25 +589,25 @@ def model_bench(run, rtl, pump, line):
     """Bench model: the band search's bands at 2 and 4 GHz, their lock points, the bandwidths,
     the cold start at 2 GHz and the random-jitter estimate."""
     picked = {}
-    for f_hz, rate in ((2e9, 0), (4e9, 3)):
+    alpha = 0.57
+    for f_hz, rate in ((4e9, 3), (2e9, 0)):
         band, bfail, trials = band_search(line, f_hz)
         tag = f"{f_hz / 1e9:g}ghz"
         print(f"band_{tag} = {band}")
         print(f"band_search_fail_{tag} = {bfail}")
         print(f"band_trials_{tag} = {len(trials)}")
-        v_lock, kdl, pts = lock_point(line, band, f_hz)
+        v_lock, kdl, pts = lock_point(line, band, f_hz, alpha=alpha)
+        alpha = -kdl * (v_lock + 0.04) / (0.5 / f_hz)      # the starved cell's exponent, for the next
         line.curves[f_hz] = (band, pts)
         picked[f_hz] = (band, rate, v_lock, kdl)
         print(f"vlock_{tag}_v = {v_lock:.5f}")
         print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
-    # each lock band 0.1 V either side of VMID (inside the window), 2 GHz clock, for the model's
-    # table over the range the loop works in
+    # each lock band 0.1 V below VMID (inside the window), 2 GHz clock, for the model's table
+    # over the range the loop works in (the band search leaves VCTRL above the lock voltage)
     lo_end = max(pump["vwin"][0] + 0.01, pump["vmid"] - 0.1)
-    hi_end = min(pump["vwin"][1] - 0.01, pump["vmid"] + 0.1)
-    end_points = [(picked[f][0], v) for f in RATES_HZ for v in (lo_end, hi_end)]
-    ends = line_delays(run, end_points, "ends", 2e9, 1.6 * 0.5 / RATES_HZ[0] + 60e-12)
+    ends = line_delays(run, [(picked[f][0], lo_end) for f in RATES_HZ], "ends", 2e9, 1.6 * 0.5 / RATES_HZ[0] + 60e-12)
     for k, f in enumerate(RATES_HZ):
-        line.ends[f] = [(lo_end, ends[2 * k]), (hi_end, ends[2 * k + 1])]
+        line.ends[f] = [(lo_end, ends[k])]
     centres = [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
     c_lock = dict(zip(RATES_HZ, caps[:2]))
