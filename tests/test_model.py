@@ -54,13 +54,14 @@ def test_both_edges_double_the_sample_rate_and_the_bandwidth():
 
 
 def test_loop_gain_from_the_block_figures():
-    # kniq_cp's loop design: Kpfd 1.036, Icp code 6 = 7 x 8.07 uA, |Kdl| near 200 ps/V, C 179 fF
+    # a = Kpfd Icp |Kdl| / C at the lock voltage; at tt, 4 GHz, the band bench model's search picks
+    # (band 2) and the table's code 2: about 0.046 a comparison (bench model, tt)
     p = params()
-    a = p.loop_gain(3, 6, 4e9)
-    v = p.lock_vctrl_v(3, 4e9)
-    assert a == pytest.approx(p.kpfd * 7 * 8.07e-6 * abs(p.kdl_s_per_v(3, v)) / p.cap_at_f(v))
-    assert 0.05 < a < 0.08
-    assert p.delay_s(3, v) == pytest.approx(125e-12, rel=1e-6)
+    a = p.loop_gain(2, 2, 4e9)
+    v = p.lock_vctrl_v(2, 4e9)
+    assert a == pytest.approx(p.kpfd * 3 * p.i_step_a * abs(p.kdl_s_per_v(2, v)) / p.cap_at_f(v))
+    assert 0.03 < a < 0.07
+    assert p.delay_s(2, v) == pytest.approx(125e-12, rel=1e-6)
 
 
 def test_unstable_loop_has_no_bandwidth():
