@@ -243,8 +243,9 @@ its bias from a held VCTRL (each loop tap loaded by a kit inverter, each phase t
 (its mirror, model/kniq/logic.py) tries, and as pairs at the lock voltage +-10 mV of the band it
 picks; kniq_lcap (charge over a 10 mV step); one kniq_pfd with its pump as the load, FB offset by
 -10 to +10 ps cycle by cycle (Kpfd and offset); kniq_bias with the line as its load (VBN and VBP
-after a 10 mV VCTRL step). Figures: bench model's runs on commit d1a6679's design (tap-stage line,
-resized bias), with the ICP table below (code 2 in the picked bands), model:
+after a 10 mV VCTRL step). Figures: bench model's runs (`make sim BENCH=model CORNER=...`) of commit
+af5808e (tap-stage line, resized bias), transistor block runs and the model; the ICP table then in
+rtl/ had code 2 in every band picked here, as the table below has:
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
