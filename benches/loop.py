@@ -1,34 +1,46 @@
 #!/usr/bin/env python3
 """Bench loop: the whole analog IP as transistors, closed, at 4 GHz, with the correction
-integrators of the logic acting through ngspice's d_cosim.
+integrators of the logic acting through ngspice's d_cosim; after lock, a 40 ps phase step of the
+input with the correction codes held.
 
-Run by the sign-off command as a command bench (one run a corner), or by `make sim BENCH=loop`,
-which gives it the same variables. It writes the corner deck into $SIGNOFF_DIR from
-$SIGNOFF_HEADER (models, temperature, corner parameters), $SIGNOFF_NETLIST (the leaf blocks and the
-kit cells) and the body of benches/loop.sp with its parents (kniq_line, kniq_ana), runs ngspice,
-and prints, as the figure definitions say, over the last 20 input cycles:
+Run alone by the sign-off command as a command bench (one run a corner) or by `make sim
+BENCH=loop`, which gives it the same variables; benches/model.py --loop calls run_loop() and
+compares the step response with the model's. It writes the corner deck into the run folder from
+the header (models, temperature, corner parameters), the netlist (the leaf blocks and the kit
+cells) and the body of benches/loop.sp with its parents (kniq_line, kniq_ana), runs ngspice and
+measures. Printed figures (main), the lock figures over the last 20 input cycles before the step:
 
     lock_error_ps          largest |FB rising - REF rising| at the PFD's inputs
     lock_wander_ps         max minus min of that phase error
     static_phase_error_ps  its mean
     power_mw               average power from the IP's VDD over the same window
 and, to read the run by:
-    start_error_ps         the first measured cycle's error (two input cycles after the link clock
-                           starts, or later where unpaired_start_cycles is not zero)
-    unpaired_start_cycles  REF cycles left out at the start because no FB edge came within half a
-                           period (the line more than half a period off)
-    settle_ns              from the first measured cycle to when the error last left a band of
-                           1 ps about the static error; not printed when it never stayed in it
-    cycles, vctrl_end_v    REF cycles measured; VCTRL at the end
-    sel_changes            changes of the detector's select SEL (the integrators' schedule)
-    dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
-                           changes of the codes of DAC A and DAC B, read at REF's rising edges,
-                           and the codes at the end.
+    band, icp              the run's band and pump code (both pumps)
+    start_error_ps         the phase error of the first cycle after PRESET's release
+    vctrl_release_v, vmid_v  VCTRL and VMID at PRESET's release
+    unpaired_start_cycles  cycles after the release left out because no FB edge came within half
+                           a period
+    settle_ns              from the release to when the error last left a band of 1 ps about the
+                           static error; not printed when it never stayed in it
+    falling_error_ps       the mean over the same window of the falling-edge PFD's error
+                           (FB_N rising - REF_N rising); with the rising one's, the line delay:
+    line_delay_error_ps    mean line delay T0 to T4 minus half a period (the both-edge lock: 0
+                           whatever the input duty), from the two errors
+    step_peak_ps           the largest deviation of the phase error from the static error after
+                           the step cycle; step_cycle_error_ps the error of the step cycle itself
+    step_settle_ns         from the step to when the error last left the 1 ps band
+    cycles, vctrl_end_v    REF cycles measured after the release; VCTRL at the end
+    sel_changes, dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
+                           the integrators' select changes and DAC A and B code changes, read at
+                           REF's rising edges, and the codes at the end
+    repeated_instants      rows of the waveform file that repeat the instant before them
 
 It exits non-zero when ngspice reports an error, stops short of the end, or a waveform cannot be
-measured. Data for the lock-transient plot go to $SIGNOFF_DIR/loop_trace.txt.
+measured. The per-cycle trace (time, rising and falling errors, VCTRL) goes to loop_trace.txt in
+the run folder.
 """
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -41,21 +53,335 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
-                          LOCK_WINDOW_CYCLES, first_paired, settle_time, sign_magnitude_codes,
-                          window_stats)
+                          LOCK_WINDOW_CYCLES, first_paired, repeated_instants, settle_time,
+                          sign_magnitude_codes, window_stats)
 
 DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
-START_CYCLES = 2       # the first measured REF edge comes this many input cycles after t_clk
-# The preset band of each process corner, as the loop design in kniq_cp's header takes it: the band
-# whose 4 GHz point lies inside the pump's window near VMID at the corner's temperature (from the
-# line bench's tuning data: band 3 at tt 25 C, 125 ps at 0.357 V; band 1 at ss 100 C; band 5 at
-# ff 0 C). The line bench's own band_4g figure picks band 2 at tt 25 C (125 ps at 0.281 V). The
-# deck's own .param band is tt's.
-BAND = {"tt": 3, "ss": 1, "ff": 5}
+IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
+IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
+# The band of each process corner whose 4 GHz point lies nearest VMID: the band a band search
+# ends on, with PRESET giving VCTRL = VMID. From a scratch run of the line with its bias, VCTRL
+# held at VMID, phase buffers and PFD inputs as loads (no DACs), delay T0 to T4 (125 ps is half
+# a period): tt 108.2 / 125.8 / 148.7 ps in bands 2 / 3 / 4; ss 93.4 / 118.5 / 139.8 / 166.2 ps
+# in bands 0 to 3; ff 105.6 / 115.9 / 127.3 / 137.4 ps in bands 4 to 7.
+LOCK_BAND = {"tt": 3, "ss": 1, "ff": 6}
+# The run starts in the next slower band, so that at PRESET's release the line is 20 ps or more
+# longer than half a period (VCTRL then rises to lock, inside the pump's window).
+RUN_BAND_OFFSET = {"tt": 1, "ss": 1, "ff": 1}
+ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
+WAVE = "loop_wave.txt"
+# v(...) columns of the deck's wrdata, in order
+COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",
+           "a_s", "a_d4", "a_d3", "a_d2", "a_d1", "a_d0", "b_s", "b_d4", "b_d3", "b_d2", "b_d1", "b_d0")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
+STANDINS = ROOT / "benches" / "standins" / "standins.sp"
+STANDIN_BLOCKS = ("pfd", "cp", "lcap")
+
+
+class LoopError(RuntimeError):
+    """The loop bench could not run or measure."""
+
+
+@dataclasses.dataclass
+class LoopResult:
+    """One closed-loop run. Times in s, voltages in V, power in W. Per-cycle arrays hold one value
+    a REF rising edge from PRESET's release on (cycle_times_s); step_index is the index of the
+    step cycle (the first REF edge of the stepped input) in them."""
+    corner: str
+    band: int
+    icp: int
+    period_s: float
+    duty: float
+    step_s: float
+    t_release_s: float
+    t_step_s: float
+    cycle_times_s: np.ndarray
+    errors_s: np.ndarray            # FB rising - REF rising (the rising-edge PFD's inputs)
+    falling_errors_s: np.ndarray    # FB_N rising - REF_N rising (the falling-edge PFD's inputs)
+    vctrl_v: np.ndarray             # VCTRL at each REF edge
+    step_index: int
+    unpaired_start_cycles: int
+    start_error_s: float
+    vctrl_release_v: float
+    vmid_v: float
+    settle_s: float | None          # from the release; None when it never settled
+    lock_error_s: float
+    lock_wander_s: float
+    static_error_s: float
+    falling_static_error_s: float
+    line_delay_error_s: float
+    power_w: float
+    step_cycle_error_s: float
+    step_peak_s: float
+    step_settle_s: float | None     # from the step; None when it never settled
+    vctrl_end_v: float
+    sel_changes: int
+    dac_a_moves: int
+    dac_b_moves: int
+    dac_a_code: int
+    dac_b_code: int
+    repeated_instants: int
+
+    def step_response(self, before=LOCK_WINDOW_CYCLES):
+        """(cycle numbers relative to the step cycle, errors in s) from `before` cycles before
+        the step cycle to the end of the run: the step cycle is cycle 0."""
+        k0 = self.step_index - before
+        if k0 < 0:
+            raise LoopError(f"only {self.step_index} cycles before the step")
+        n = np.arange(k0, self.errors_s.size) - self.step_index
+        return n, self.errors_s[k0:].copy()
+
+
+def rtl_link(folder, image, name):
+    """Link `name` in `folder` to the compiled RTL `image` and return name.
+
+    ngspice lowercases the deck, the file names in d_cosim's sim_args too: an image reached by a
+    path with a capital letter is not found, and the run goes on without the logic. The deck names
+    the image by this link, relative to the run folder (ngspice's working directory), so the name
+    must be lowercase.
+    """
+    if name != name.lower() or "/" in name:
+        raise ValueError(f"the link name {name!r} must be a lowercase plain file name")
+    image = pathlib.Path(image)
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is missing: build the RTL first (make rtl)")
+    link = pathlib.Path(folder) / name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image.resolve())
+    return name
+
+
+def standin_parent(blocks, folder):
+    """A copy of cells/kniq_ana.sp in the run folder with the named blocks' instances turned into
+    their behavioural stand-ins (benches/standins/standins.sp), for closing the loop before a
+    transistor block was ready. The sign-off never asks for it."""
+    text = (ROOT / "cells" / "kniq_ana.sp").read_text()
+    for block in blocks:
+        text, count = re.subn(rf"(?m)^(x\S+ .*) kniq_{block}\s*$", rf"\1 kniq_{block}_bhv", text)
+        if count < 1:
+            raise LoopError(f"kniq_ana has no instance of kniq_{block}")
+    path = folder / "kniq_ana_standin.sp"
+    path.write_text(f"* kniq_ana with stand-ins for {', '.join(blocks)} (written by benches/loop.py)\n"
+                    f".include {STANDINS}\n{text}")
+    return path
+
+
+def body(deck_text, parent=None):
+    """The deck less its title and its own leaf-block includes; parents and $ROOT made absolute.
+
+    parent, where given, is read in place of cells/kniq_ana.sp.
+    """
+    out = []
+    for line in deck_text.split("\n")[1:]:
+        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            path = pathlib.Path(match[1])
+            if path.name not in PARENTS and path.parent.name == "cells":
+                continue
+            target = (DECK.parent / path).resolve()
+            if parent and path.name == "kniq_ana.sp":
+                target = parent
+            line = f".include {target}"
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out)
+
+
+_SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_PARAM = r"(?im)^(\.param\b.*?\b{name}\s*=\s*)([0-9.eE+-]+[a-z]*)"
+
+
+def param(deck_text, name):
+    """The value of `name` in the deck's .param lines (SI suffixes read); LoopError if absent."""
+    found = re.findall(_PARAM.format(name=re.escape(name)), deck_text)
+    if len(found) != 1:
+        raise LoopError(f"benches/loop.sp has {len(found)} .param {name}, not one")
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", found[0][1], re.I)
+    unit = match[2].lower()
+    unit = "meg" if unit.startswith("meg") else unit[:1]
+    return float(match[1]) * _SCALE[unit]
+
+
+def set_params(deck_text, values):
+    """The deck with each name=value of `values` (numbers, SI units) written into its .param line."""
+    for name, value in values.items():
+        param(deck_text, name)
+        deck_text = re.sub(_PARAM.format(name=re.escape(name)), lambda m: f"{m[1]}{value:.12g}", deck_text)
+    return deck_text
+
+
+def run_band(process):
+    """The band a run at this process corner starts (and locks) in: next to LOCK_BAND."""
+    if process not in LOCK_BAND:
+        raise LoopError(f"no band for process {process!r}")
+    return LOCK_BAND[process] + RUN_BAND_OFFSET[process]
+
+
+def header_vdd(header):
+    """The supply (V) that a corner's header sets (its `.param vdd=...` line)."""
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", pathlib.Path(header).read_text())
+    if len(found) != 1:
+        raise LoopError(f"{header}: {len(found)} '.param vdd=' lines, not one")
+    return float(found[0])
+
+
+def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5, step_s=40e-12,
+             times=None, image=IMAGE, standins=()):
+    """Write, run and measure the closed loop at one corner; returns a LoopResult.
+
+    header, netlist: the corner's header and the leaf blocks with their kit cells (the sign-off's
+    $SIGNOFF_HEADER and $SIGNOFF_NETLIST); folder: the run folder (made); corner: its name (for
+    the deck's title); band, icp: the codes of the run (run_band() gives the corner's band; icp
+    is both pumps' code); vdd: the corner's supply (V; read from the header when None); duty: the
+    input's duty; step_s: the input's phase step (s, later for > 0); times: a dict of the deck's
+    time parameters to change (t_rel, t_hold, t_step, t_stop, ...: s); image: the compiled RTL;
+    standins: blocks to replace by their behavioural stand-ins (designing only).
+    Raises LoopError when ngspice fails or a waveform cannot be measured.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if vdd is None:
+        vdd = header_vdd(header)
+    deck_text = DECK.read_text()
+    values = {"band": band, "icp": icp, "duty": duty, "step": step_s}
+    values.update(times or {})
+    deck_text = set_params(deck_text, values)
+    period = 1.0 / param(deck_text, "fin")
+    t_clk, t_rel, t_hold, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rel", "t_hold", "t_step", "t_stop"))
+    whole = (t_step - t_clk) / period
+    if abs(whole - round(whole)) > 1e-6 or not t_rel < t_step - (LOCK_WINDOW_CYCLES + 1) * period:
+        raise LoopError("t_step must be a rising edge of the input (t_clk plus whole periods) with the lock window after t_rel")
+    if not t_hold <= t_step - LOCK_WINDOW_CYCLES * period:
+        raise LoopError("the codes must be held (t_hold) before the lock window")
+    try:
+        rtl_link(folder, image, IMAGE_LINK)
+    except (ValueError, FileNotFoundError) as error:
+        raise LoopError(str(error)) from None
+    parent = standin_parent(list(standins), folder) if standins else None
+    run = folder / "loop_run.sp"
+    run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}\n"
+                   f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
+    wave = folder / WAVE
+    if wave.exists():
+        wave.unlink()
+    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "loop_run.log").write_text(log)
+    if done.returncode != 0 or ERROR_LINE.search(log):
+        first = ERROR_LINE.search(log)
+        raise LoopError(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; "
+                        f"log in {folder}/loop_run.log")
+    try:
+        return measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t_stop)
+    except MeasureError as error:
+        raise LoopError(str(error)) from None
+
+
+def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t_stop):
+    """The figures of one run from its wrdata file (see LoopResult). Raises MeasureError."""
+    t, columns = read_wrdata(wave, len(COLUMNS))
+    v = dict(zip(COLUMNS, columns))
+    if t[-1] < 0.999 * t_stop:
+        raise MeasureError(f"the run stopped at {t[-1]:.4g} s, short of {t_stop:.4g} s")
+    ref_rise = edges(t, v["ref"], vdd / 2, "rise", "REF")
+    fb_rise = edges(t, v["fb"], vdd / 2, "rise", "FB")
+    refn_rise = edges(t, v["ref_n"], vdd / 2, "rise", "REF_N")
+    fbn_rise = edges(t, v["fb_n"], vdd / 2, "rise", "FB_N")
+    # from the first REF edge after PRESET's release (the PFDs are cleared until then)
+    # and up to a period before the end (the partners of a later edge, at FB and at the falling
+    # PFD, may lie beyond it)
+    ref_rise = ref_rise[(ref_rise > t_rel + 20e-12) & (ref_rise < t[-1] - period)]
+    unpaired = first_paired(ref_rise, fb_rise, period)
+    ref_rise = ref_rise[unpaired:]
+    times, err = phase_errors(ref_rise, fb_rise, period)
+    # the falling-edge PFD's error of the same cycle: its REF_N edge is the first after REF's
+    pos = np.searchsorted(refn_rise, times)
+    if pos[-1] >= refn_rise.size:
+        times, err, pos = times[:-1], err[:-1], pos[:-1]
+    _, err_n = phase_errors(refn_rise[pos], fbn_rise, period)
+    # the step cycle: the first REF edge after t_step, which must come a step late
+    k = int(np.searchsorted(times, t_step))
+    if k < LOCK_WINDOW_CYCLES + 1 or k >= times.size - 2:
+        raise MeasureError(f"the step cycle {k} leaves no lock window or no response")
+    if abs(times[k] - times[k - 1] - period - step_s) > 0.25 * abs(step_s) + 2e-12:
+        raise MeasureError(f"the REF period at the step is {(times[k] - times[k - 1]) * 1e12:.2f} ps, "
+                           f"not the period plus the step")
+    lock_error, wander, mean = window_stats(err[:k], LOCK_WINDOW_CYCLES)
+    _, _, mean_n = window_stats(err_n[:k], LOCK_WINDOW_CYCLES)
+    t_from = times[k - LOCK_WINDOW_CYCLES]
+    t_to = times[k - 1] + period
+    power = average_power(t, -v["i_vdd"], vdd, t_from, t_to)
+    at = lambda when, name: np.interp(when, t, v[name])  # noqa: E731
+    code_a = sign_magnitude_codes([at(times, b) for b in COLUMNS[9:15]], vdd)
+    code_b = sign_magnitude_codes([at(times, b) for b in COLUMNS[15:21]], vdd)
+    sel = 2 * (at(times, "sel1") > vdd / 2) + (at(times, "sel0") > vdd / 2)
+    try:
+        settled = settle_time(times[:k], err[:k] - mean, SETTLE_BAND_S) - t_rel
+    except MeasureError:
+        settled = None
+    after = err[k + 1:] - mean
+    try:
+        step_settle = settle_time(times[k + 1:], after, SETTLE_BAND_S) - times[k]
+    except MeasureError:
+        step_settle = None
+    repeated, _ = repeated_instants(wave)
+    return LoopResult(
+        corner=corner, band=band, icp=icp, period_s=period, duty=duty, step_s=step_s,
+        t_release_s=t_rel, t_step_s=t_step, cycle_times_s=times, errors_s=err,
+        falling_errors_s=err_n, vctrl_v=at(times, "vctrl"), step_index=k,
+        unpaired_start_cycles=unpaired, start_error_s=float(err[0]),
+        vctrl_release_v=float(at(t_rel, "vctrl")), vmid_v=float(at(t_rel, "vmid")),
+        settle_s=settled, lock_error_s=lock_error, lock_wander_s=wander, static_error_s=mean,
+        falling_static_error_s=mean_n, line_delay_error_s=(mean + mean_n) / 2, power_w=power,
+        step_cycle_error_s=float(err[k]), step_peak_s=float(np.max(np.abs(after))),
+        step_settle_s=step_settle, vctrl_end_v=float(v["vctrl"][-1]),
+        sel_changes=int(np.count_nonzero(np.diff(sel))),
+        dac_a_moves=int(np.count_nonzero(np.diff(code_a))),
+        dac_b_moves=int(np.count_nonzero(np.diff(code_b))),
+        dac_a_code=int(code_a[-1]), dac_b_code=int(code_b[-1]), repeated_instants=repeated)
+
+
+def write_trace(result, path):
+    """The per-cycle record of a run: time, both PFDs' errors, VCTRL (the lock-transient plot's data)."""
+    with open(path, "w") as trace:
+        trace.write(f"# written by benches/loop.py: {result.corner}, band {result.band}, icp {result.icp}; "
+                    f"one line a REF rising edge from PRESET's release; the step cycle is line {result.step_index + 1}\n")
+        trace.write("# t_s phase_error_s falling_error_s vctrl_v\n")
+        for row in zip(result.cycle_times_s, result.errors_s, result.falling_errors_s, result.vctrl_v):
+            trace.write("{:.6e} {:.6e} {:.6e} {:.6f}\n".format(*row))
+
+
+def print_figures(r):
+    ps = 1e12
+    print(f"band = {r.band}")
+    print(f"icp = {r.icp}")
+    print(f"cycles = {r.errors_s.size}")
+    print(f"unpaired_start_cycles = {r.unpaired_start_cycles}")
+    print(f"vctrl_release_v = {r.vctrl_release_v:.5f}")
+    print(f"vmid_v = {r.vmid_v:.5f}")
+    print(f"start_error_ps = {r.start_error_s * ps:.4f}")
+    if r.settle_s is not None:
+        print(f"settle_ns = {r.settle_s * 1e9:.4f}")
+    print(f"lock_error_ps = {r.lock_error_s * ps:.4f}")
+    print(f"lock_wander_ps = {r.lock_wander_s * ps:.4f}")
+    print(f"static_phase_error_ps = {r.static_error_s * ps:.4f}")
+    print(f"falling_error_ps = {r.falling_static_error_s * ps:.4f}")
+    print(f"line_delay_error_ps = {r.line_delay_error_s * ps:.4f}")
+    print(f"power_mw = {r.power_w * 1e3:.5f}")
+    print(f"step_cycle_error_ps = {r.step_cycle_error_s * ps:.4f}")
+    print(f"step_peak_ps = {r.step_peak_s * ps:.4f}")
+    if r.step_settle_s is not None:
+        print(f"step_settle_ns = {r.step_settle_s * 1e9:.4f}")
+    print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
+    print(f"sel_changes = {r.sel_changes}")
+    print(f"dac_a_moves = {r.dac_a_moves}")
+    print(f"dac_b_moves = {r.dac_b_moves}")
+    print(f"dac_a_code = {r.dac_a_code}")
+    print(f"dac_b_code = {r.dac_b_code}")
+    print(f"repeated_instants = {r.repeated_instants}")
 
 
 def fail(message):
@@ -70,152 +396,39 @@ def environment(name):
     return value
 
 
-STANDINS = ROOT / "benches" / "standins" / "standins.sp"
-STANDIN_BLOCKS = ("pfd", "cp", "lcap")
-
-
-def standin_parent(blocks, folder):
-    """A copy of cells/kniq_ana.sp in the run folder with the named blocks' instances turned into
-    their behavioural stand-ins (benches/standins/standins.sp), for closing the loop before a
-    transistor block was ready. The sign-off never asks for it."""
-    text = (ROOT / "cells" / "kniq_ana.sp").read_text()
-    for block in blocks:
-        text, count = re.subn(rf"(?m)^(x\S+ .*) kniq_{block}\s*$", rf"\1 kniq_{block}_bhv", text)
-        if count != 1:
-            fail(f"kniq_ana has {count} instances of kniq_{block}, not one")
-    path = folder / "kniq_ana_standin.sp"
-    path.write_text(f"* kniq_ana with stand-ins for {', '.join(blocks)} (written by benches/loop.py)\n"
-                    f".include {STANDINS}\n{text}")
-    return path
-
-
-def body(deck_text, parent=None):
-    """The deck less its title and its own leaf-block includes; parents and $ROOT made absolute.
-
-    parent, where given, is read in place of cells/kniq_ana.sp.
-    """
-    lines = deck_text.split("\n")[1:]
-    out = []
-    for line in lines:
-        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
-        if match:
-            path = pathlib.Path(match[1])
-            if path.name not in PARENTS and path.parent.name == "cells":
-                continue
-            target = (DECK.parent / path).resolve()
-            if parent and path.name == "kniq_ana.sp":
-                target = parent
-            line = f".include {target}"
-        out.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(out)
-
-
-def param(deck_text, name):
-    match = re.search(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)([a-z]*)", deck_text)
-    if not match:
-        fail(f"benches/loop.sp has no .param {name}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    unit = match[2].lower()
-    unit = "meg" if unit.startswith("meg") else unit[:1]
-    return float(match[1]) * scale[unit]
-
-
-def main():
-    standins = []
-    if len(sys.argv) == 3 and sys.argv[1] == "--standins":
-        standins = sys.argv[2].split(",")
-        if not set(standins) <= set(STANDIN_BLOCKS):
-            fail(f"stand-ins exist for {', '.join(STANDIN_BLOCKS)} only")
-    elif len(sys.argv) != 1:
-        fail("usage: benches/loop.py [--standins pfd,cp,lcap]")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    vvp = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
-    if not vvp.exists():
-        fail(f"{vvp.relative_to(ROOT)} is missing: build the RTL first (make rtl)")
-    deck_text = DECK.read_text()
-    period = 1.0 / param(deck_text, "fin")
-    t_start = param(deck_text, "t_clk") + START_CYCLES * period
-    t_stop = param(deck_text, "t_stop")
-    folder.mkdir(parents=True, exist_ok=True)
-    parent = standin_parent(standins, folder) if standins else None
+def main(argv):
+    """benches/loop.py [--standins pfd,cp,lcap] [--duty D] [--band B]"""
+    standins, duty, band = [], 0.5, None
+    args = list(argv)
+    while args:
+        flag = args.pop(0)
+        if flag in ("--standins", "--duty", "--band") and args:
+            value = args.pop(0)
+            if flag == "--standins":
+                standins = value.split(",")
+                if not set(standins) <= set(STANDIN_BLOCKS):
+                    fail(f"stand-ins exist for {', '.join(STANDIN_BLOCKS)} only")
+            elif flag == "--duty":
+                duty = float(value)
+            else:
+                band = int(value)
+        else:
+            fail(main.__doc__)
+    corner = environment("SIGNOFF_CORNER")
     process = environment("SIGNOFF_PROCESS")
-    if process not in BAND:
-        fail(f"no preset band for process {process}")
-    deck_text, count = re.subn(r"(?m)^\.param band=\d+ ", f".param band={BAND[process]} ", deck_text)
-    if count != 1:
-        fail("benches/loop.sp has no single '.param band=N icp=M' line")
-    run = folder / "loop_run.sp"
-    run.write_text(f"* KNIQ closed loop at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
-                   f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "loop_run.log").write_text(log)
-    if done.returncode != 0 or ERROR_LINE.search(log):
-        first = ERROR_LINE.search(log)
-        fail(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; log in {folder}/loop_run.log")
-
     try:
-        t, columns = read_wrdata(folder / "loop_wave.txt", 18)
-        ref, fb, vctrl, isup, sel1, sel0 = columns[:6]
-        bits_a, bits_b = columns[6:12], columns[12:18]
-        if t[-1] < 0.999 * t_stop:
-            fail(f"the run stopped at {t[-1]:.4g} s, short of {t_stop:.4g} s")
-        ref_rise = edges(t, ref, vdd / 2, "rise", "REF")
-        fb_rise = edges(t, fb, vdd / 2, "rise", "FB")
-        ref_rise = ref_rise[ref_rise > t_start]
-        # Where the line starts more than half a period off (a slow corner from a discharged
-        # loop capacitor), no phase error can be given: measure from the first REF edge from
-        # which every edge pairs, and print how many were left out.
-        unpaired = first_paired(ref_rise, fb_rise, period)
-        ref_rise = ref_rise[unpaired:]
-        times, err = phase_errors(ref_rise, fb_rise, period)
-        lock_error, wander, mean = window_stats(err, LOCK_WINDOW_CYCLES)
-        t_from = times[-LOCK_WINDOW_CYCLES]
-        t_to = min(t[-1], times[-1] + period)
-        power = average_power(t, -isup, vdd, t_from, t_to)
-        # The codes change a little after CKL's edges, which follow REF's: read them at REF's
-        # rising edges, where they are settled.
-        def at_ref(v):
-            return np.interp(ref_rise, t, v)
-        code_a = sign_magnitude_codes([at_ref(b) for b in bits_a], vdd)
-        code_b = sign_magnitude_codes([at_ref(b) for b in bits_b], vdd)
-        sel = 2 * (at_ref(sel1) > vdd / 2) + (at_ref(sel0) > vdd / 2)
-        try:
-            # settled: within 1 ps of the static error (the mean over the last 20 cycles)
-            settled = settle_time(times, err - mean, SETTLE_BAND_S)
-            settle_text = f"{(settled - times[0]) * 1e9:.4f}"
-        except MeasureError:
-            settled, settle_text = None, None
-    except MeasureError as error:
+        result = run_loop(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                          environment("SIGNOFF_DIR"), corner,
+                          band if band is not None else run_band(process), vdd=float(environment("SIGNOFF_VDD")),
+                          duty=duty, standins=standins)
+    except LoopError as error:
         fail(str(error))
-
-    with open(folder / "loop_trace.txt", "w") as trace:
-        trace.write("# t_s phase_error_s vctrl_v  (REF rising edges from t_start)\n")
-        for when, e in zip(times, err):
-            trace.write(f"{when:.6e} {e:.6e} {float(vctrl[min(len(t) - 1, t.searchsorted(when))]):.6f}\n")
-
-    if settled is None or settled > t_from:
+    write_trace(result, pathlib.Path(environment("SIGNOFF_DIR")) / "loop_trace.txt")
+    if result.settle_s is None or result.t_release_s + result.settle_s > result.cycle_times_s[result.step_index - LOCK_WINDOW_CYCLES]:
         print(f"loop bench: note: the phase error had not stayed within {SETTLE_BAND_S * 1e12:g} ps of its mean "
-              f"before the last {LOCK_WINDOW_CYCLES} cycles", file=sys.stderr)
-    print(f"cycles = {len(err)}")
-    print(f"unpaired_start_cycles = {unpaired}")
-    print(f"start_error_ps = {err[0] * 1e12:.4f}")
-    if settle_text is not None:
-        print(f"settle_ns = {settle_text}")
-    print(f"vctrl_end_v = {float(vctrl[-1]):.5f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.4f}")
-    print(f"lock_wander_ps = {wander * 1e12:.4f}")
-    print(f"static_phase_error_ps = {mean * 1e12:.4f}")
-    print(f"power_mw = {power * 1e3:.5f}")
-    print(f"sel_changes = {int(np.count_nonzero(np.diff(sel)))}")
-    print(f"dac_a_moves = {int(np.count_nonzero(np.diff(code_a)))}")
-    print(f"dac_b_moves = {int(np.count_nonzero(np.diff(code_b)))}")
-    print(f"dac_a_code = {int(code_a[-1])}")
-    print(f"dac_b_code = {int(code_b[-1])}")
+              f"before the lock window", file=sys.stderr)
+    print_figures(result)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

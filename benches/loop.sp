@@ -1,17 +1,24 @@
-* KNIQ bench loop: the whole analog IP closed at 4 GHz, from preset codes with a phase error
+* KNIQ bench loop: the whole analog IP closed at 4 GHz, started as the sequencer starts it, then a
+* 40 ps phase step of the input with the correction codes held
 *
-* Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop), which puts the
-* corner's header and the leaf blocks in front of this body and measures what wrdata writes.
-* The input is the link clock, CKP/CKN, pulses with 15 ps edges through 50 ohm. The run starts
-* from zero with the supplies ramping up in t_ramp (a power-up: the operating point of the whole
-* IP does not converge, see the design note "Closed loop: no operating point"), with the band,
-* pump and enable codes preset through kit inverters and the loop capacitor preset discharged
-* (VCTRL = vctrl0 = 0 V by an initial condition), so that the line is at its slowest and the phase
-* error starts at 20 ps or more. PRESET stays low: it would pull VCTRL to VMID, which at tt is
-* within a few ps of lock in the band of 4 GHz. The link clock starts at t_clk, once the bias has
-* settled. Until then the PFD sees no edge and keeps the state it powered up in; a DN left high
-* only holds VCTRL at 0 V. The figures count from two input cycles after t_clk (benches/loop.py).
-* The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act throughout,
+* Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop; benches/model.py
+* --loop calls its functions), which puts the corner's header and the leaf blocks in front of this
+* body, sets the run's band, pump code and times in the .param lines, links the compiled RTL into
+* the run folder under a lowercase name, and measures what wrdata writes.
+* The input is the link clock CKP/CKN, pulses with 15 ps edges through 50 ohm, duty `duty`. Its
+* phase steps by `step` at t_step (a rising edge of CKP): each side is the sum of three pulse
+* sources in series, the clock itself and two trains that from t_step on hold every rising and
+* every falling edge back by `step`, so that every edge from t_step on comes `step` later.
+* The start is the sequencer's: the supplies ramp up in t_ramp with EN high (the bias starts),
+* PRESET is high from power-up (the pumps tie VCTRL to VMID and the PFDs are cleared, UP and DN
+* low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near
+* VMID, so that the preset does not spend 3 ns slewing from 0 V); PRESET has settled it at VMID by
+* t_rel. The band is one next to the band whose 4 GHz point lies nearest VMID (benches/loop.py,
+* its table RUN_BAND), so that at release the line is 20 ps or more off half a period.
+* Both PFDs (rising edges T0P/T4N, falling edges as T0N/T4P) pump into VCTRL: the line locks at
+* half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
+* taken; from t_hold on, the logic's hold input freezes every correction code.
+* The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act until t_hold,
 * through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
 * with the detector and comparator in the loop. Each phase drives 8 fF.
 
@@ -20,12 +27,13 @@
 .include ../cells/kniq_ana.sp
 
 * ---- parameters
-.param fin=4g tedge=15p rsrc=50
-* band: the band that locks 4 GHz at tt (benches/line.sp); benches/loop.py sets the band of the
-* run's corner (its table BAND). icp: the pump's design code (kniq_cp's loop design: 42 MHz).
-.param band=3 icp=6
-.param vctrl0=0
-.param t_ramp=100p t_rst=1n t_clk=2n t_stop=22n
+.param fin=4g duty=0.5 tedge=15p rsrc=50
+* band, icp: set by benches/loop.py for the run's corner (band: its table RUN_BAND; icp: the pump
+* code, the same on both pumps: 2 x (1 + icp) x I_step in all, see kniq_cp's loop design).
+.param band=4 icp=3
+.param vctrl0=0.3
+* t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
+.param t_ramp=100p t_rst=1n t_clk=1n t_rel=3n t_hold=12.5n t_step=18n step=40p t_stop=34n
 .param tstep=1p tmax=2p
 .param cload=8f
 
@@ -33,13 +41,19 @@
 * The IP's supply (its current is the power figure) and the bench's own (drivers, loads).
 vdd_ip vdd_ip 0 pwl(0 0 {t_ramp} {vdd})
 vdd_tb vdd_tb 0 pwl(0 0 {t_ramp} {vdd})
-* The link clock: differential, real edges, 50 ohm source impedance.
-vckp ckp_s 0 pulse(0 {vdd} {t_clk} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-vckn ckn_s 0 pulse({vdd} 0 {t_clk} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+* The link clock: differential, real edges, 50 ohm source impedance; the phase step by two edge
+* trains in series (each a pulse per period from t_step on: the rising edge held back, the falling
+* edge held back).
+vckp ckp_s ckp_r pulse(0 {vdd} {t_clk} {tedge} {tedge} {duty/fin-tedge} {1/fin})
+vckp_r ckp_r ckp_f pulse(0 {-vdd} {t_step} {tedge} {tedge} {step-tedge} {1/fin})
+vckp_f ckp_f 0 pulse(0 {vdd} {t_step+duty/fin} {tedge} {tedge} {step-tedge} {1/fin})
+vckn ckn_s ckn_r pulse({vdd} 0 {t_clk} {tedge} {tedge} {duty/fin-tedge} {1/fin})
+vckn_r ckn_r ckn_f pulse(0 {vdd} {t_step} {tedge} {tedge} {step-tedge} {1/fin})
+vckn_f ckn_f 0 pulse(0 {-vdd} {t_step+duty/fin} {tedge} {tedge} {step-tedge} {1/fin})
 rckp ckp_s ckp {rsrc}
 rckn ckn_s ckn {rsrc}
-* Preset codes, each through a kit inverter (the source gives the complement), so that it reaches
-* the IP from a kit cell; PRESET is held low.
+* Codes, each through a kit inverter (the source gives the complement), so that it reaches the IP
+* from a kit cell: band, pump code, EN high from power-up, PRESET high from power-up until t_rel.
 vb0 b0_b 0 {vdd*(1-(floor(band/1)-2*floor(band/2)))}
 vb1 b1_b 0 {vdd*(1-(floor(band/2)-2*floor(band/4)))}
 vb2 b2_b 0 {vdd*(1-(floor(band/4)-2*floor(band/8)))}
@@ -49,7 +63,7 @@ vi1 i1_b 0 {vdd*(1-(floor(icp/2)-2*floor(icp/4)))}
 vi2 i2_b 0 {vdd*(1-(floor(icp/4)-2*floor(icp/8)))}
 vi3 i3_b 0 {vdd*(1-(floor(icp/8)-2*floor(icp/16)))}
 ven_b en_b 0 0
-vpre pre_b 0 pwl(0 0 {t_ramp} {vdd})
+vpre pre_b 0 pwl(0 0 {t_rel} 0 {t_rel+20p} {vdd})
 xdb0 0 vdd_tb b0_b b0 INVx1_ASAP7_75t_R
 xdb1 0 vdd_tb b1_b b1 INVx1_ASAP7_75t_R
 xdb2 0 vdd_tb b2_b b2 INVx1_ASAP7_75t_R
@@ -68,11 +82,13 @@ vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})
 * gives the vector order: the first net of a vector is its most significant bit):
 *   in  = {hold, det, en, rst_n, clk}
 *   out = {settled, sel[1:0], dac_d, dac_c, dac_b, dac_a}, each code {S, D4..D0}.
-* The image is the short schedule (2 cycles of wait, 4 of count a slot, a first step of one
+* The image is reached through rtl_loop.vvp, a link that benches/loop.py makes in the run folder
+* (ngspice lowercases sim_args: a path with a capital letter would not be found). It is the short
+* schedule (2 cycles of wait, 4 of count a slot, a first step of one
 * code), so that the integrators make their first decision within this run. The inverting
 * dac_bridge drives one kit inverter a bit, whose output is the true bit: the codes reach the IP
 * through kit cells with real edges.
-vhold hold_s 0 0
+vhold hold_s 0 pwl(0 0 {t_hold} 0 {t_hold+20p} {vdd})
 abr_in [hold_s det en_s rst_s ckl] [hold_l det_l en_l rst_l ckl_l] bridge_in
 aint [hold_l det_l en_l rst_l ckl_l] [settled_l sel1_l sel0_l
 + dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2_l dc1_l dc0_l
@@ -83,7 +99,7 @@ abr_out [sel1_l sel0_l dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2
 + dbs_b db4_b db3_b db2_b db1_b db0_b das_b da4_b da3_b da2_b da1_b da0_b] bridge_out
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
-.model integ d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kniq_integ_cosim_loop.vvp"] delay=10p
+.model integ d_cosim simulation="ivlng" sim_args=["rtl_loop.vvp"] delay=10p
 xds1 0 vdd_tb sel1_b sel1 INVx1_ASAP7_75t_R
 xds0 0 vdd_tb sel0_b sel0 INVx1_ASAP7_75t_R
 xdas 0 vdd_tb das_b a_s INVx1_ASAP7_75t_R
@@ -133,7 +149,9 @@ xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 * ---- control
 .control
 run
-wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.vctrl) i(vdd_ip) v(sel1) v(sel0)
+set numdgt=15
+wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.t0n) v(xdut.t4p) v(xdut.vctrl) i(vdd_ip)
++ v(xdut.vmid) v(sel1) v(sel0)
 + v(a_s) v(a_d4) v(a_d3) v(a_d2) v(a_d1) v(a_d0) v(b_s) v(b_d4) v(b_d3) v(b_d2) v(b_d1) v(b_d0)
 .endc
 .end

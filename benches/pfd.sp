@@ -22,11 +22,14 @@
 *   and below vdd/2 at off = +20 ps, else 0.
 * - bad_meas: count of width measures that found no pulse (0: every width was measured; a failed
 *   measure is counted, never averaged in).
+* - clr_up_mv, clr_dn_mv: the largest UP and DN over a last run with CLR high (through a kit
+*   inverter) and off = -20 ps (a case that pulses DN when not cleared), operating point included;
+*   clr_ok: 1 when both stay below vdd/10, else 0. In every other run CLR is low.
 .include ../cells/kniq_pfd.sp
 .include ../cells/kniq_cp.sp
 .include ../cells/kniq_bias.sp
 
-.param per=250p tedge=15p tdel=100p off=0 vctrl_0=0.33
+.param per=250p tedge=15p tdel=100p off=0 vctrl_0=0.33 clr_on=0
 .param ncyc=8 nmeas=4 tstep=1p
 .csparam per_c={per}
 .csparam tdel_c={tdel}
@@ -42,7 +45,10 @@ xref1 0 vdd ref_src ref_b INVx2_ASAP7_75t_R
 xref2 0 vdd ref_b ref INVx2_ASAP7_75t_R
 xfb1 0 vdd fb_src fb_b INVx2_ASAP7_75t_R
 xfb2 0 vdd fb_b fb INVx2_ASAP7_75t_R
-xdut ref fb up upb dn dnb early vdd 0 kniq_pfd
+* CLR (high = cleared) from a kit inverter; low except in the last run
+vclr clr_b 0 {vdd*(1-clr_on)}
+xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R
+xdut ref fb up upb dn dnb early vdd 0 clr kniq_pfd
 * loads: the pump (code 8 = 1000, preset off) and a kit flip-flop on EARLY
 xen 0 vdd en TIEHIx1_ASAP7_75t_R
 xc0 0 vdd icp0 TIELOx1_ASAP7_75t_R
@@ -214,5 +220,19 @@ end
 echo pfd_point off_ps 0 d_ps $&d0
 print g_big
 print gain_ps_per_ps pfd_offset_ps nonlin_ps reset_ps deadzone_ps early_ok bad_meas
+* the cleared PFD: CLR high, FB 20 ps early
+alterparam clr_on = 1
+alterparam off = -20e-12
+reset
+tran $&tstep_c $&tstop
+let clr_up_mv = 1000 * vecmax(v(up))
+let clr_dn_mv = 1000 * vecmax(v(dn))
+let clr_ok = 0
+if clr_up_mv < 100 * vdd_c
+  if clr_dn_mv < 100 * vdd_c
+    let clr_ok = 1
+  end
+end
+print clr_up_mv clr_dn_mv clr_ok
 .endc
 .end

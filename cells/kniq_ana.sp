@@ -2,7 +2,11 @@
 *
 * Topology (the block diagram of the datasheet):
 *   CKP/CKN -> kniq_line (receiver, four delay cells, band switches) -> taps T0, T2, T4
-*   REF = T0P and FB = T4N -> kniq_pfd -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
+*   REF = T0P and FB = T4N -> kniq_pfd (rising edges) -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
+*   REF_N = T0N and FB_N = T4P -> a second kniq_pfd (the falling edges of T0P and T4N) -> a
+*   second kniq_cp at the same code into the same VCTRL: the line locks at half a period
+*   whatever the input duty (the first PFD alone would lock it at (1 - duty) x period)
+*   CLR of both PFDs = PRESET or not EN (kit cells): cleared, UP and DN low, during the preset
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
 *   REF -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
@@ -16,10 +20,19 @@
 + C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 VDD VSS
 * The reference loop
 xline CKP CKN t0p t0n t2p t2n t4p t4n B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
-xpfd t0p t4n up upb dn dnb EARLY VDD VSS kniq_pfd
+* rising-edge PFD (REF = T0P, FB = T4N); its EARLY is the band search's
+xpfd t0p t4n up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
+* falling-edge PFD (REF_N = T0N, FB_N = T4P); its EARLY drives only a dummy load equal to EARLY's
+xpfdn t0n t4p upn upbn dnn dnbn early_n VDD VSS pfd_clr kniq_pfd
+xearly_n_load VSS VDD early_n early_n_dummy INVx1_ASAP7_75t_R
+* one pump a PFD, both at ICP, into the one loop capacitor
 xcp up upb dn dnb ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
+xcpn upn upbn dnn dnbn ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
 xlcap vctrl VDD VSS kniq_lcap
 xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
+* the PFDs' clear: pfd_clr = NAND(EN, not PRESET), high while PRESET is high or EN low
+xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
+xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
 * The logic clock
 xdiv t0p CKL VDD VSS kniq_div8
 * The output buffers and the correction DACs at their inputs
@@ -45,6 +58,14 @@ cw_up up VSS {c_wire*wire_k}
 cw_upb upb VSS {c_wire*wire_k}
 cw_dn dn VSS {c_wire*wire_k}
 cw_dnb dnb VSS {c_wire*wire_k}
+cw_upn upn VSS {c_wire*wire_k}
+cw_upbn upbn VSS {c_wire*wire_k}
+cw_dnn dnn VSS {c_wire*wire_k}
+cw_dnbn dnbn VSS {c_wire*wire_k}
+cw_early_n early_n VSS {c_wire*wire_k}
+cw_early_n_dummy early_n_dummy VSS {c_wire*wire_k}
+cw_preset_n preset_n VSS {c_wire*wire_k}
+cw_pfd_clr pfd_clr VSS {c_wire*wire_k}
 cw_vctrl vctrl VSS {c_wire*wire_k}
 cw_vmid vmid VSS {c_wire*wire_k}
 cw_vbn vbn VSS {c_wire*wire_k}

@@ -46,7 +46,7 @@
 *   d crosses zero at off = -1.0 ps (tt), -1.6 ps (ss), -0.8 ps (ff): with matched pump currents the
 *   loop settles with FB that much before REF. EARLY is high at off = -20 ps and low at +20 ps at
 *   every corner (early_ok = 1), and every pulse width was found (bad_meas = 0).
-.subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS
+.subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS CLR
 * input buffers, equal on both inputs
 xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R
 xref_b2 VSS VDD ref_b ref_ck INVx2_ASAP7_75t_R
@@ -88,9 +88,11 @@ Ndn_tn dn_fire_n VDD dn_t VSS nmos_lvt l=20n nfin=1
 Ndn_tp dn_fire_n VSS dn_t VDD pmos_lvt l=20n nfin=1
 Ndn_op DN dn_t VDD VDD pmos_lvt l=20n nfin=8
 Ndn_on DN dn_t VSS VSS nmos_lvt l=20n nfin=8
-* reset: both fired, through a kit NAND and inverter
+* reset: both fired, through a kit NAND and a second kit NAND that CLR (inverted) also holds
+* high: rst = AND(up_i, dn_i) OR CLR
 xrst_nand VSS VDD up_i dn_i rst_b NAND2xp5_ASAP7_75t_R
-xrst_inv VSS VDD rst_b rst INVx1_ASAP7_75t_R
+xrst_clr VSS VDD rst_b clr_b rst NAND2x1_ASAP7_75t_R
+xclr_inv VSS VDD CLR clr_b INVx1_ASAP7_75t_R
 * EARLY: FB sampled on REF rising; dummy inverters even out the loads on ref_ck and fb_ck
 xearly_ff VSS VDD ref_ck fb_ck early_qn DFFHQNx1_ASAP7_75t_R
 xearly_inv VSS VDD early_qn EARLY INVx1_ASAP7_75t_R
@@ -115,6 +117,7 @@ Cw_dn_i dn_i VSS {c_wire*wire_k}
 Cw_dn_t dn_t VSS {c_wire*wire_k}
 Cw_rst_b rst_b VSS {c_wire*wire_k}
 Cw_rst rst VSS {c_wire*wire_k}
+Cw_clr_b clr_b VSS {c_wire*wire_k}
 Cw_early_qn early_qn VSS {c_wire*wire_k}
 Cw_ref_dummy ref_dummy VSS {c_wire*wire_k}
 Cw_fb_dummy fb_dummy VSS {c_wire*wire_k}

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata, settle_time,
-                          first_paired, sign_magnitude_codes, window_stats)
+                          first_paired, repeated_instants, sign_magnitude_codes, window_stats)
 
 VDD = 0.7
 
@@ -141,6 +141,50 @@ def test_read_wrdata(tmp_path):
         read_wrdata(bad, 1)
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_read_wrdata_takes_the_last_sample_of_a_repeated_instant(tmp_path):
+    # rows 2 and 3 share one printed instant (a step below the printed resolution): the second
+    # row's values are the ones kept, in whichever order the values come
+    for first, last in ((5.0, 7.0), (7.0, 5.0)):
+        path = tmp_path / "rep.txt"
+        t = np.array([0.0, 1e-12, 1e-12, 2e-12])
+        v = np.array([0.0, first, last, 9.0])
+        np.savetxt(path, np.column_stack([t, v, t, 2 * v]), fmt="%.8e")
+        time, (a, b) = read_wrdata(path, 2)
+        assert np.array_equal(time, [0.0, 1e-12, 2e-12])
+        assert np.array_equal(a, [0.0, last, 9.0]) and np.array_equal(b, [0.0, 2 * last, 18.0])
+        assert repeated_instants(path) == (1, 1e-12)
+    # and the edges of the kept record are found (edges() refuses a repeated time itself)
+    tt = np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12])
+    vv = np.array([0.0, 0.2, 0.3, 0.5, 0.7])
+    path = tmp_path / "edge.txt"
+    np.savetxt(path, np.column_stack([tt, vv]))
+    time, (v,) = read_wrdata(path, 1)
+    assert edges(time, v, 0.35, "rise")[0] == pytest.approx(1.25e-12)
+    with pytest.raises(MeasureError):
+        edges(tt, vv, 0.35, "rise")
+
+
+def test_read_wrdata_refuses_time_going_backwards_and_unequal_scales(tmp_path):
+    path = tmp_path / "back.txt"
+    t = np.array([0.0, 2e-12, 1e-12, 3e-12])
+    np.savetxt(path, np.column_stack([t, t]))
+    with pytest.raises(MeasureError, match="backwards"):
+        read_wrdata(path, 1)
+    path = tmp_path / "scale.txt"
+    t = np.array([0.0, 1e-12, 2e-12])
+    np.savetxt(path, np.column_stack([t, t, t + 1e-13, t]))
+    with pytest.raises(MeasureError, match="scale"):
+        read_wrdata(path, 2)
+    path = tmp_path / "one.txt"
+    np.savetxt(path, np.column_stack([[1e-12, 1e-12], [0.0, 1.0]]))
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 1)
+    path = tmp_path / "nan.txt"
+    path.write_text("0 0\n1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 1)
 
 
 def test_sign_magnitude_codes_known_values():

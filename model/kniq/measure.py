@@ -145,8 +145,14 @@ def settle_time(times, errors, band):
 def read_wrdata(path, columns):
     """Read an ngspice `wrdata` file of `columns` vectors: returns (time, [values, ...]).
 
-    wrdata writes each vector as a pair of columns (its scale, its value). A file with another
-    number of columns, a non-numeric line or no rows is refused.
+    wrdata writes each vector as a pair of columns (its scale, its value); every scale column must
+    equal the first. A file with another number of columns, a non-numeric line, no rows, scale
+    columns that differ, or a time that goes backwards is refused.
+
+    Near a co-simulation event the simulator's step can shrink below what wrdata prints (8 digits
+    by default; decks set numdgt for more), and one instant then appears on several rows. Such a
+    repeated instant is one sample: the last row of it is kept (the solution the simulator
+    accepted last at that time), so that the time returned increases strictly.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -156,8 +162,31 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: fewer than two rows")
     if data.shape[1] != 2 * columns:
         raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * columns} for {columns} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not a finite number")
     t = data[:, 0]
-    return t, [data[:, 2 * k + 1] for k in range(columns)]
+    for k in range(1, columns):
+        if not np.array_equal(data[:, 2 * k], t):
+            raise MeasureError(f"{path}: the scale of vector {k + 1} differs from the first vector's")
+    step = np.diff(t)
+    if np.any(step < 0):
+        where = int(np.flatnonzero(step < 0)[0])
+        raise MeasureError(f"{path}: time goes backwards at row {where + 2} ({t[where]:.10g} to {t[where + 1]:.10g} s)")
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct instants")
+    return t[keep], [data[keep, 2 * k + 1] for k in range(columns)]
+
+
+def repeated_instants(path):
+    """(count of rows that repeat the instant before them, the first such instant in s or None)
+    in a wrdata file: to report where the simulator's step fell below the printed resolution."""
+    try:
+        t = np.loadtxt(path, ndmin=2)[:, 0]
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: cannot read it as numbers: {error}") from None
+    same = np.flatnonzero(np.diff(t) == 0)
+    return int(same.size), (float(t[same[0]]) if same.size else None)
 
 
 def sign_magnitude_codes(bits, vdd):

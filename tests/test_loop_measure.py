@@ -1,0 +1,125 @@
+"""Tests of the loop bench's measurement of one run (benches/loop.py: measure) on a synthetic
+waveform file with known phase errors, lock figures, step and power; and of its deck helpers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop  # noqa: E402
+from kniq.measure import MeasureError  # noqa: E402
+
+VDD = 0.7
+T = 250e-12
+T_CLK, T_REL, T_STEP, T_STOP = 0.5e-9, 1.0e-9, 10.5e-9, 16e-9
+STEP = 40e-12
+
+
+def clock(rises, width, t):
+    """A clock on grid t rising (10 ps linear edges, centred) at each time of rises, high for width."""
+    knots_t, knots_v = [0.0], [0.0]
+    for r in rises:
+        knots_t += [r - 5e-12, r + 5e-12, r + width - 5e-12, r + width + 5e-12]
+        knots_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, knots_t, knots_v)
+
+
+def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3):
+    """REF rises at T_CLK + n T (+ step from T_STEP on); FB at REF's edge + err_fn(n) (n counted
+    from the first REF edge after T_REL); REF_N half a period after REF, FB_N at REF_N + errn_fn(n)."""
+    t = np.arange(0.0, T_STOP + 0.5e-12, 1e-12)
+    n_all = np.arange(0, int(T_STOP / T) + 2)
+    ref = T_CLK + n_all * T
+    ref = np.where(ref >= T_STEP - 1e-15, ref + step, ref)
+    first = int(np.searchsorted(ref, T_REL + 20e-12))
+    n = n_all - first
+    fb = ref + np.array([err_fn(k) for k in n])
+    refn = ref + T / 2
+    fbn = refn + np.array([errn_fn(k) for k in n])
+    cols = {"ref": clock(ref, T / 2, t), "fb": clock(fb, T / 2, t), "ref_n": clock(refn, T / 2, t),
+            "fb_n": clock(fbn, T / 2, t), "vctrl": np.full_like(t, 0.4), "i_vdd": np.full_like(t, -power_a),
+            "vmid": np.full_like(t, 0.325)}
+    data = []
+    for name in loop.COLUMNS:
+        data += [t, cols.get(name, np.zeros_like(t))]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e")
+    return ref[first:]
+
+
+def k_step():
+    return int(round((T_STEP - T_CLK) / T)) - int(np.ceil((T_REL + 20e-12 - T_CLK) / T))
+
+
+def known_errors(k):
+    ks = k_step()
+    if k < ks:
+        return 3e-12 + (1e-12 if k % 2 else -0.5e-12) + (20e-12 if k == 0 else 0.0)
+    if k == ks:
+        return -STEP + 3e-12
+    return 3e-12 - 0.1 * STEP * 0.9 ** (k - ks - 1)
+
+
+def measure(path):
+    return loop.measure(path, "test", VDD, 4, 3, 0.5, STEP, T, T_REL, T_STEP, T_STOP)
+
+
+def test_measure_known_run(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12)
+    r = measure(path)
+    ks = k_step()
+    assert r.step_index == ks
+    assert r.start_error_s == pytest.approx(22.5e-12, abs=0.05e-12)
+    assert r.lock_error_s == pytest.approx(4e-12, abs=0.05e-12)
+    assert r.lock_wander_s == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert r.static_error_s == pytest.approx(3.25e-12, abs=0.05e-12)
+    assert r.falling_static_error_s == pytest.approx(-2e-12, abs=0.05e-12)
+    assert r.line_delay_error_s == pytest.approx(0.625e-12, abs=0.05e-12)
+    assert r.step_cycle_error_s == pytest.approx(-37e-12, abs=0.05e-12)
+    assert r.step_peak_s == pytest.approx(4.25e-12, abs=0.05e-12)   # 4 ps kick plus 0.25 ps below the static error
+    assert r.power_w == pytest.approx(0.7e-3, rel=1e-6)
+    n, e = r.step_response()
+    assert n[0] == -20 and n[20] == 0 and e[20] == pytest.approx(-37e-12, abs=0.05e-12)
+    assert r.vctrl_release_v == pytest.approx(0.4) and r.vmid_v == pytest.approx(0.325)
+
+
+def test_measure_sign_of_a_late_fb_and_of_the_falling_pfd(tmp_path):
+    # FB late everywhere by 6 ps (line too slow): positive; the falling PFD 6 ps early: negative
+    path = tmp_path / "wave.txt"
+    write_wave(path, lambda k: -STEP + 6e-12 if k == k_step() else 6e-12, lambda k: -6e-12)
+    r = measure(path)
+    assert r.static_error_s == pytest.approx(6e-12, abs=0.05e-12)
+    assert r.falling_static_error_s == pytest.approx(-6e-12, abs=0.05e-12)
+    assert r.line_delay_error_s == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_measure_refuses_a_run_without_the_step_and_a_short_run(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, lambda k: 2e-12, lambda k: 0.0, step=0.0)
+    with pytest.raises(MeasureError, match="step"):
+        measure(path)
+    write_wave(path, known_errors, lambda k: 0.0)
+    with pytest.raises(MeasureError, match="short"):
+        loop.measure(path, "test", VDD, 4, 3, 0.5, STEP, T, T_REL, T_STEP, 2 * T_STOP)
+
+
+def test_params_and_link(tmp_path):
+    deck = loop.DECK.read_text()
+    changed = loop.set_params(deck, {"t_step": 20e-9, "band": 5})
+    assert loop.param(changed, "t_step") == pytest.approx(20e-9) and loop.param(changed, "band") == 5
+    assert loop.param(changed, "t_stop") == loop.param(deck, "t_stop")
+    with pytest.raises(loop.LoopError):
+        loop.param(deck, "no_such_param")
+    with pytest.raises(loop.LoopError):
+        loop.set_params(deck, {"no_such_param": 1})
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.665\n")
+    assert loop.header_vdd(header) == 0.665
+    header.write_text(".temp 25\n")
+    with pytest.raises(loop.LoopError):
+        loop.header_vdd(header)
