@@ -61,14 +61,12 @@ PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
 IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
 # The band of each process corner whose 4 GHz point lies nearest VMID: the band a band search
-# ends on, with PRESET giving VCTRL = VMID. From a scratch run of the line with its bias, VCTRL
-# held at VMID, phase buffers and PFD inputs as loads (no DACs), delay T0 to T4 (125 ps is half
-# a period): tt 108.2 / 125.8 / 148.7 ps in bands 2 / 3 / 4; ss 93.4 / 118.5 / 139.8 / 166.2 ps
-# in bands 0 to 3; ff 105.6 / 115.9 / 127.3 / 137.4 ps in bands 4 to 7.
-LOCK_BAND = {"tt": 3, "ss": 1, "ff": 6}
-# The run starts in the next slower band, so that at PRESET's release the line is 20 ps or more
-# longer than half a period (VCTRL then rises to lock, inside the pump's window).
-RUN_BAND_OFFSET = {"tt": 1, "ss": 1, "ff": 1}
+# ends on, where PRESET gives VCTRL = VMID. From the line bench's tuning data of the first loop
+# (kniq_cp's loop design): band 3 at tt 25 C (125 ps at 0.357 V, VMID 0.325 V), band 1 at ss
+# 100 C (lock near 0.386 V, VMID 0.307 V), band 5 at ff 0 C (lock near 0.297 V, VMID 0.341 V).
+# The next slower band at tt (band 4) starts 30 ps or more off but does not lock inside the pump's
+# window (design note "Closed loop: a 20 ps start from VMID"); the run starts in this band.
+LOCK_BAND = {"tt": 3, "ss": 1, "ff": 5}
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
 WAVE = "loop_wave.txt"
@@ -214,10 +212,10 @@ def set_params(deck_text, values):
 
 
 def run_band(process):
-    """The band a run at this process corner starts (and locks) in: next to LOCK_BAND."""
+    """The band a run at this process corner starts (and locks) in: LOCK_BAND's."""
     if process not in LOCK_BAND:
         raise LoopError(f"no band for process {process!r}")
-    return LOCK_BAND[process] + RUN_BAND_OFFSET[process]
+    return LOCK_BAND[process]
 
 
 def header_vdd(header):

@@ -99,6 +99,20 @@
 *     ff_0.735V_0C at 0 C, band 5, lock near 0.359 V, chord -168 ps/V, C = 247 fF, Icp = 98.7 uA,
 *     Kpfd = 1.044: a = 0.070, 45 MHz (code 6: 35 MHz). The pump-current table of the logic is the place to hold
 *     the bandwidth across bands and rates; the model takes these parameters from the benches.
+*   Both-edge lock (two pumps, the figures above are of one pump with one PFD): kniq_ana has a
+*     second PFD on the falling edges (T0N against T4P) and a second kniq_cp at the same ICP code
+*     into the same VCTRL, so that the line locks at half a period whatever the input's duty. In
+*     lock at 50 % duty both PFDs see the same error, so the charge a cycle doubles:
+*     a = Kpfd x 2 Icp x |Kdl| / C. A second pump rather than a second steering pair on one set of
+*     current slices: during acquisition the two PFDs' pulses overlap (errors up to half a period),
+*     and a shared source would then split its current between the two pairs (a gain that changes
+*     with the error); two pumps keep each PFD's charge its own, and the pump is the block the pump
+*     bench measures. The cost is a second pump's supply (the matching amplifier, the buffer's
+*     32 uA tail and the replica; at code 3 about 70 uA at tt, estimated from the code-8 figure).
+*     To keep the loop design's gain (code 6 on one pump: 7 I_step, 42 MHz), both pumps run at
+*     code 3: 2 x 4 = 8 I_step = 64.6 uA at tt, a = 1.036 x 64.6 uA x 200 ps/V / 179 fF = 0.075,
+*     f_bw = 48 MHz, time constant 3.3 ns (13 input cycles); code 2 would give 6 I_step (36 MHz).
+*     The pump-current table (the logic, from the model) sets one code for both pumps.
 .subckt kniq_cp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS
 * code and preset complements (kit inverters)
 xicp0_inv VSS VDD ICP0 icp0_b INVx1_ASAP7_75t_R

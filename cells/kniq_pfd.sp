@@ -2,11 +2,19 @@
 * pump's switches, and a sampled early/late decision.
 *
 * What it does: UP rises on REF's rising edge, DN on FB's; when both are high the reset (the AND of
-* the two, through a kit NAND and inverter) ends both, so the width difference UP - DN is the phase
+* the two, through two kit NANDs) ends both, so the width difference UP - DN is the phase
 * offset and both carry a short equal pulse at zero offset. UPB and DNB are the complements, aligned
 * with UP and DN, for the pump's transmission-gate steering switches. EARLY is FB sampled by a kit
 * flip-flop on REF's rising edge: 1 when FB rose before REF (the line is too fast), held for a cycle.
-* Its DC operating point expects REF and FB low (the precharged, not-fired state).
+* CLR high holds the reset: both edge cells cleared, UP and DN low, UPB and DNB high, whatever REF
+* and FB do; the pump then steers both currents into its dummy node. kniq_ana drives CLR high while
+* PRESET is high or EN low, so the IP has a defined state from power-up (before CLR the PFD could
+* power up with DN high and drain VCTRL). With CLR low its DC operating point expects REF and FB
+* low (the precharged, not-fired state); with CLR high it has one.
+*
+* Two instances in kniq_ana: one on the rising edges (REF = T0P, FB = T4N), whose EARLY goes to
+* the logic, and one on the falling edges (REF_N = T0N, FB_N = T4P), whose EARLY only loads a
+* dummy; each drives its own kniq_cp.
 *
 * Topology:
 *   inputs:    REF and FB each through a kit INVx1 and INVx2 (ref_ck, fb_ck), so that the receiver
@@ -18,8 +26,10 @@
 *   outputs:   up_fire_n -> inverter (up_i) -> inverter -> UPB, and up_fire_n -> always-on
 *              transmission gate (up_t) -> inverter -> UP: two stages each, so UP and UPB cross
 *              together. DN and DNB the same from dn_fire_n.
-*   reset:     rst = AND(up_i, dn_i) by a kit NAND2xp5 and INVx1; its delay with the edge cell's
-*              sets the overlap pulse.
+*   reset:     rst = AND(up_i, dn_i) OR CLR: a kit NAND2xp5 (rst_b = NAND(up_i, dn_i)) and a kit
+*              NAND2x1 (rst = NAND(rst_b, clr_b)), clr_b = CLR through a kit INVx1. The NAND2x1
+*              stands where an INVx1 was: one 3-fin PMOS raises rst, as the inverter's did, so the
+*              overlap pulse is kept; its delay with the edge cell's sets the pulse.
 *   EARLY:     kit DFFHQNx1 (CLK = ref_ck, D = fb_ck) and a kit INVx1; dummy kit inverters on
 *              ref_ck (INVx1) and fb_ck (INVxp67) make the gate load on the two paths equal
 *              (7 fins each: two flip-flop clock or D inputs plus the dummy).
@@ -35,7 +45,9 @@
 *     1.5 fF loads).
 *
 * Figures (benches/pfd.sp: 4 GHz, 15 ps edges through two kit inverters, the pump and a kit
-* flip-flop as loads; d = mean UP width - mean DN width, off = FB delay after REF):
+* flip-flop as loads, CLR low from a kit inverter; d = mean UP width - mean DN width, off = FB
+* delay after REF). The table is from the design before CLR (an INVx1 in the reset); the run of
+* the design with CLR is below it:
 *   corner          gain (|off|<=10)  slope (|off|>=10)  offset  d at 0   bow     reset pulse  dead zone
 *   tt_0.70V_25C    1.036 ps/ps       1.011 ps/ps        0.90 ps  1.13 ps  0.42 ps  40.0 ps     none
 *   ss_0.665V_100C  1.037 ps/ps       1.013 ps/ps        1.36 ps  1.70 ps  0.54 ps  54.5 ps     none

@@ -3,14 +3,16 @@
 
     python3 scripts/plots.py LOOP_RUN_DIR LINE_RUN_DIR OUT_DIR
 
-LOOP_RUN_DIR holds loop_trace.txt, written by benches/loop.py (bench loop): the phase error at each
-REF rising edge after the preset's release, and VCTRL there. LINE_RUN_DIR holds line_tuning.dat,
+LOOP_RUN_DIR holds loop_trace.txt, written by benches/loop.py (bench loop): at each REF rising edge
+after PRESET's release, the phase errors at both PFDs' inputs and VCTRL; its first line names the
+step cycle. LINE_RUN_DIR holds line_tuning.dat,
 written by benches/line.sp (bench line) with wrdata: four columns, VCTRL (V), band, VCTRL (V) again,
 and the line delay T0 to T4 (ps), one row a VCTRL point and band.
 Writes lock_transient_tt.png and tuning_curves_tt.png, each titled with the run it came from.
 """
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -25,23 +27,32 @@ from kniq.measure import LOCK_WINDOW_CYCLES as WINDOW_CYCLES  # noqa: E402
 
 
 def lock_transient(run, out):
-    data = np.loadtxt(run / "loop_trace.txt", ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        sys.exit(f"plots: {run}/loop_trace.txt is not three columns of numbers")
-    t_ns, err_ps, vctrl = data[:, 0] * 1e9, data[:, 1] * 1e12, data[:, 2]
+    path = run / "loop_trace.txt"
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 4:
+        sys.exit(f"plots: {path} is not four columns of numbers")
+    found = re.search(r"the step cycle is line (\d+)", path.read_text().split("\n")[0])
+    if not found:
+        sys.exit(f"plots: {path} does not say which line is the step cycle")
+    k = int(found[1]) - 1
+    if not WINDOW_CYCLES <= k < data.shape[0]:
+        sys.exit(f"plots: {path}: the step cycle {k + 1} leaves no lock window")
+    t_ns, err_ps, errn_ps, vctrl = data[:, 0] * 1e9, data[:, 1] * 1e12, data[:, 2] * 1e12, data[:, 3]
     fig, (a, b) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    a.plot(t_ns, err_ps, ".-", ms=3, lw=0.8)
+    a.plot(t_ns, err_ps, ".-", ms=3, lw=0.8, label="rising edges: FB - REF")
+    a.plot(t_ns, errn_ps, ".-", ms=2, lw=0.6, label="falling edges: FB_N - REF_N")
     a.axhline(0, color="grey", lw=0.5)
-    a.set_ylabel("phase error FB - REF (ps)")
-    a.set_title("KNIQ lock transient, 4 GHz, tt_0.70V_25C (transistors, bench loop)", fontsize=9)
-    b.plot(t_ns, vctrl, ".-", ms=3, lw=0.8, color="C1")
+    a.set_ylabel("phase error (ps)")
+    a.legend(fontsize=7)
+    a.set_title("KNIQ lock from PRESET and a 40 ps input step, 4 GHz, tt_0.70V_25C\n"
+                "(transistors, bench loop)", fontsize=9)
+    b.plot(t_ns, vctrl, ".-", ms=3, lw=0.8, color="C2")
     b.set_ylabel("VCTRL (V)")
     b.set_xlabel("time (ns)")
     for axis in (a, b):
         axis.grid(alpha=0.3)
-        if len(t_ns) > WINDOW_CYCLES:
-            axis.axvspan(t_ns[-WINDOW_CYCLES], t_ns[-1], color="grey", alpha=0.15, lw=0)
-    a.text(t_ns[-WINDOW_CYCLES], a.get_ylim()[1], " last 20 cycles", va="top", fontsize=7)
+        axis.axvspan(t_ns[k - WINDOW_CYCLES], t_ns[k], color="grey", alpha=0.15, lw=0)
+    a.text(t_ns[k - WINDOW_CYCLES], a.get_ylim()[1], " lock window", va="top", fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "lock_transient_tt.png")
     plt.close(fig)
