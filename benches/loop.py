@@ -60,13 +60,17 @@ DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
 IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
-# The band of each process corner whose 4 GHz point lies nearest VMID: the band a band search
-# ends on, where PRESET gives VCTRL = VMID. From the line bench's tuning data of the first loop
-# (kniq_cp's loop design): band 3 at tt 25 C (125 ps at 0.357 V, VMID 0.325 V), band 1 at ss
-# 100 C (lock near 0.386 V, VMID 0.307 V), band 5 at ff 0 C (lock near 0.297 V, VMID 0.341 V).
-# The next slower band at tt (band 4) starts 30 ps or more off but does not lock inside the pump's
-# window (design note "Closed loop: a 20 ps start from VMID"); the run starts in this band.
-LOCK_BAND = {"tt": 3, "ss": 1, "ff": 5}
+# The band a run starts and locks in, by process corner. The band search ends on the band whose
+# 4 GHz point lies nearest VMID (where PRESET puts VCTRL); the run starts in a slower band, so that
+# at PRESET's release the line is 20 ps or more longer than half a period and VCTRL rises to lock
+# inside the pump's window. Estimated from a scratch run of the line alone at VCTRL = VMID (T0 to
+# T4, no DACs, detector or divider: tt bands 2 / 3 / 4 at 108.2 / 125.8 / 148.7 ps; ss bands 0 / 1 /
+# 2 at 93.4 / 118.5 / 139.8 ps; ff bands 4 / 5 / 6 at 105.6 / 115.9 / 127.3 ps) and the loop run at
+# tt, which locked band 3 at VCTRL = 0.434 V: the whole IP's line is some 28 ps slower than the
+# bare line there. So the band nearest VMID is about 2 at tt, 0 at ss, 4 at ff; the run takes the
+# next slower band at tt and ss (3, 1) and two up at ff (6), where the next one is only about
+# 14 ps off. Design note "Closed loop: a 20 ps start from VMID".
+RUN_BAND = {"tt": 3, "ss": 1, "ff": 6}
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
 WAVE = "loop_wave.txt"
@@ -212,10 +216,10 @@ def set_params(deck_text, values):
 
 
 def run_band(process):
-    """The band a run at this process corner starts (and locks) in: LOCK_BAND's."""
-    if process not in LOCK_BAND:
+    """The band a run at this process corner starts (and locks) in: RUN_BAND's."""
+    if process not in RUN_BAND:
         raise LoopError(f"no band for process {process!r}")
-    return LOCK_BAND[process]
+    return RUN_BAND[process]
 
 
 def header_vdd(header):

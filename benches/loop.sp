@@ -12,11 +12,11 @@
 * The start is the sequencer's: the supplies ramp up in t_ramp with EN high (the bias starts),
 * PRESET is high from power-up (the pumps tie VCTRL to VMID and the PFDs are cleared, UP and DN
 * low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near
-* VMID, so that the preset does not spend 3 ns slewing from 0 V); the bias's mirrors take some
-* 4 ns to settle in the whole IP (VBPCP, the pumps' buffer tails, is near VDD until then and VCTRL
-* sags), and PRESET has brought VCTRL back to VMID by t_rel. The band is the one whose 4 GHz point
-* lies nearest VMID (benches/loop.py, its table LOCK_BAND): the phase error at release is what VMID
-* gives there (design note "Closed loop: a 20 ps start from VMID").
+* VMID); the bias's mirrors take some 4 ns to settle in the whole IP (VBPCP, the pumps' buffer
+* tails, is near VDD until then, and VCTRL sags to about 0.12 V at tt), and PRESET has brought
+* VCTRL back to VMID by t_rel. The band is a slower one than the band search's (benches/loop.py,
+* its table RUN_BAND), so that at release the line is 20 ps or more off half a period (design note
+* "Closed loop: a 20 ps start from VMID").
 * Both PFDs (rising edges T0P/T4N, falling edges as T0N/T4P) pump into VCTRL: the line locks at
 * half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
 * taken; from t_hold on, the logic's hold input freezes every correction code.
@@ -30,13 +30,13 @@
 
 * ---- parameters
 .param fin=4g duty=0.5 tedge=15p rsrc=50
-* band, icp: set by benches/loop.py for the run's corner (band: its table LOCK_BAND; icp: the pump
+* band, icp: set by benches/loop.py for the run's corner (band: its table RUN_BAND; icp: the pump
 * code, the same on both pumps: 2 x (1 + icp) x I_step in all, see kniq_cp's loop design).
 .param band=3 icp=3
 .param vctrl0=0.3
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
-.param t_ramp=100p t_rst=1n t_clk=1n t_rel=6n t_hold=13.5n t_step=19n step=40p t_stop=36n
-.param tstep=1p tmax=2p
+.param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=41n
+.param tstep=1p tmax=4p
 .param cload=8f
 
 * ---- sources

@@ -24,12 +24,14 @@
 *   measure is counted, never averaged in).
 * - clr_up_mv, clr_dn_mv: the largest UP and DN over a last run with CLR high (through a kit
 *   inverter) and off = -20 ps (a case that pulses DN when not cleared), operating point included;
-*   clr_ok: 1 when both stay below vdd/10, else 0. In every other run CLR is low.
+*   clr_ok: 1 when both stay below vdd/10, else 0. In every other run CLR is high at the operating
+*   point and falls at t_clr = 20 ps, before any input edge (FB's earliest starts at tdel + off =
+*   40 ps); the measured cycles are the last nmeas of ncyc.
 .include ../cells/kniq_pfd.sp
 .include ../cells/kniq_cp.sp
 .include ../cells/kniq_bias.sp
 
-.param per=250p tedge=15p tdel=100p off=0 vctrl_0=0.33 clr_on=0
+.param per=250p tedge=15p tdel=100p off=0 vctrl_0=0.33 clr_on=0 t_clr=20p
 .param ncyc=8 nmeas=4 tstep=1p
 .csparam per_c={per}
 .csparam tdel_c={tdel}
@@ -45,8 +47,10 @@ xref1 0 vdd ref_src ref_b INVx2_ASAP7_75t_R
 xref2 0 vdd ref_b ref INVx2_ASAP7_75t_R
 xfb1 0 vdd fb_src fb_b INVx2_ASAP7_75t_R
 xfb2 0 vdd fb_b fb INVx2_ASAP7_75t_R
-* CLR (high = cleared) from a kit inverter; low except in the last run
-vclr clr_b 0 {vdd*(1-clr_on)}
+* CLR (high = cleared) from a kit inverter: high at the operating point (the PFD's defined state;
+* with CLR low its reset loop has more than one DC solution and the operating point fails), low
+* from t_clr on, before REF's first edge; it stays high in the last run (clr_on = 1)
+vclr clr_b 0 pwl(0 0 {t_clr} 0 {t_clr+10p} {vdd*(1-clr_on)})
 xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R
 xdut ref fb up upb dn dnb early vdd 0 clr kniq_pfd
 * loads: the pump (code 8 = 1000, preset off) and a kit flip-flop on EARLY

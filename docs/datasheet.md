@@ -15,8 +15,8 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_rx | INP INN OUTP OUTN VDD VSS | Input receiver: the differential link clock, through its source impedance, to the line's full-swing complementary input T0. OUTP is also REF. |
 | kniq_dcell | INP INN OUTP OUTN VBN VBP VDD VSS | Differential current-starved delay cell, cross-coupled inverter latch between OUTP and OUTN; OUTP follows INP (non-inverting). 31 to 63 ps a cell in lock (45 degrees). |
 | kniq_bandcap | OUTP OUTN B0 B1 B2 B3 VDD VSS | 4-bit capacitor-load band switch on one cell's outputs; B3 is the MSB; a larger code is slower. |
-| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is a sampled bang-bang decision (FB before REF). |
-| kniq_cp | UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS | Current-steering charge pump, current set by ICP[3:0]; PRESET ties VCTRL to VMID. |
+| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS CLR | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is a sampled bang-bang decision (FB before REF); CLR high clears it (UP and DN low). Two in kniq_ana: rising edges (T0P, T4N) and falling edges (T0N, T4P). |
+| kniq_cp | UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS | Current-steering charge pump, current set by ICP[3:0]; PRESET ties VCTRL to VMID. Two in kniq_ana, one a PFD, at the same code. |
 | kniq_lcap | VCTRL VDD VSS | MOS loop capacitor. |
 | kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pump, DACs and detector, and VMID. EN low powers it down. |
 | kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of REF; CKO is the logic clock CKL. |
@@ -43,8 +43,14 @@ These are the conventions every block and bench keeps.
   leads FB (the line is too slow); UP makes the pump source current into VCTRL. DN is high while FB
   leads REF; DN sinks. EARLY is 1 when FB's rising edge came before REF's (the line is too fast, so
   the band search raises the band code).
-- Lock point: FB = T4N. With the line delay T0 to T4 at half a period, T4N rises with the next REF
-  rising edge.
+- Lock point: FB = T4N against REF = T0P (rising edges) and FB_N = T4P against REF_N = T0N
+  (falling edges of T0P and T4N), each PFD with its own pump into VCTRL. With the line delay T0 to
+  T4 at half a period, T4N rises with the next REF rising edge and T4P with the next T0N rising
+  edge. With one PFD an input duty d would lock the line at (1 - d) T; with both the line locks at
+  T / 2 (the two errors are then (d - 1/2) T and (1/2 - d) T, and their charges cancel).
+- PFD clear: both PFDs' CLR is high while PRESET is high or EN low (kit cells in kniq_ana): UP and
+  DN low, both pumps' currents steered into their dummy nodes, so VCTRL is held at VMID by the
+  preset from power-up.
 - Bias (kniq_bias), fixed mirrors from the resistor reference:
   - VBNCP: the gate of NMOS current sinks. A unit sink, `nmos_lvt l=40n nfin=2` with its gate at VBNCP,
     its source at VSS and its drain at 0.1 V or more, sinks I_U = 4 uA at tt.

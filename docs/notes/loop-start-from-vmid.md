@@ -1,0 +1,29 @@
+# Closed loop: a 20 ps start from VMID
+
+**What failed.** The loop bench was changed to start as the sequencer starts the IP (EN high from
+power-up, PRESET high so that the pumps hold VCTRL at VMID and both PFDs are cleared, then PRESET
+released), with 20 ps or more of phase error left to settle. Two runs at tt_0.70V_25C (both-edge
+lock, ICP code 3 on both pumps, VCTRL started at 0.30 V by an initial condition):
+1. Band 4, PRESET released at 3 ns. VCTRL was 0.198 V at the release, not VMID (0.325 V): it had
+   sagged from 0.30 V during the preset. Band 4 then drove VCTRL to 0.57 V, above the pump's window
+   (0.123 to 0.517 V), where the pumps no longer match, and the error stayed near 10.5 ps (lock
+   error 11.5 ps): band 4 is too slow for 4 GHz at tt.
+2. Band 3, PRESET released at 6 ns. VCTRL had sagged to 0.12 V at 4 ns and was 0.264 V at the
+   release; start error 47 ps, lock error 3.46 ps, wander 1.86 ps (limit 2), static error
+   2.42 ps; VCTRL in lock 0.434 V.
+
+**Cause.** The bias settles slowly in the whole IP: a scratch run of the same start with every
+probe on (tt) had VBPCP, the gate of the pumps' buffer tails, at 0.666 V at 0.5 ns and still
+0.537 V at 3 ns (0.362 V settled), with VBNCP rising from 0.18 to 0.29 V meanwhile; so the preset
+buffers were starved while the sinks ran, and VCTRL sagged. Bias, pump and loop capacitor alone
+(no line, DACs or detector) held VCTRL within 4 mV of VMID by 3 ns. The line of the whole IP is
+also much slower than the bare line: band 3 locked at 0.434 V, where the bare line (scratch run,
+VCTRL at VMID, no DACs) is at 125.8 ps, so the band nearest VMID at tt is band 2, and no band's
+VMID point is 20 ps off with its lock inside the window except the next slower one.
+
+**Fix.** PRESET is released at 7.5 ns, after the bias has settled and the preset has brought
+VCTRL back to VMID (the bench prints vctrl_release_v and vmid_v). The run starts in the band next
+slower to the band search's (RUN_BAND in benches/loop.py: tt 3, ss 1, ff 6, the last two from
+the line's scratch run and the tt offset), so that the start error from VMID is 20 ps or more and
+VCTRL rises to lock inside the window. The bias's slow start in the whole IP is the bias's to
+mend; the sequencer's bias wait must cover it.
