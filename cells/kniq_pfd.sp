@@ -58,6 +58,13 @@
 *   d crosses zero at off = -1.0 ps (tt), -1.6 ps (ss), -0.8 ps (ff): with matched pump currents the
 *   loop settles with FB that much before REF. EARLY is high at off = -20 ps and low at +20 ps at
 *   every corner (early_ok = 1), and every pulse width was found (bad_meas = 0).
+*   With CLR (this netlist; benches/pfd.sp at tt_0.70V_25C, CLR high at the operating point and
+*   released at 20 ps; ss and ff not re-run):
+*   tt_0.70V_25C    1.016 ps/ps       1.006 ps/ps        0.90 ps  1.12 ps  0.30 ps  47.7 ps     none
+*   The NAND2x1 in the reset is slower than the INVx1 it replaced: the reset pulse grew by 7.7 ps;
+*   the offset did not move. EARLY correct, bad_meas = 0. With CLR high and FB 20 ps early, UP and DN
+*   stayed at or below 0.11 mV (clr_ok = 1). The offset's cause is the pump's unequal load on UP
+*   and DN (design note "PFD: UP wider than DN at zero offset").
 .subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS CLR
 * input buffers, equal on both inputs
 xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R

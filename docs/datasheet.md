@@ -107,7 +107,16 @@ pump, transistors.
 | ss_0.665V_100C | 1.037 | 1.36 ps | 54.5 ps | none down to 0.5 ps | correct |
 | ff_0.735V_0C | 1.044 | 0.60 ps | 31.4 ps | none down to 0.5 ps | correct |
 
-REF and FB should both be low at power-up; EARLY is FB sampled on REF's rising edge.
+With CLR (the committed PFD: a kit NAND2x1 in the reset in place of an INVx1), run at tt only
+(`signoff sim signoff/kniq.toml pfd --corner tt_0.70V_25C`, transistors; the rows above are the
+design before CLR): gain 1.016, offset 0.90 ps (d at zero 1.12 ps), reset pulse 47.7 ps, no dead
+zone down to 0.5 ps, EARLY correct; with CLR high UP and DN stay at 0.11 mV or less (clr_ok).
+
+CLR high clears the PFD (UP and DN low); the bench holds it high at the operating point, where
+the PFD with CLR low has more than one DC solution. EARLY is FB sampled on REF's rising edge. The
+offset comes from the pump's unequal load on UP and DN (with 2 fF loads in place of the pump the
+width difference at zero is -0.15 ps); it is left, since the loop integrates charge, not widths at
+vdd/2: the closed loop's static phase error is the figure that counts.
 
 ### Charge pump (kniq_cp; bench pump)
 
