@@ -42,7 +42,11 @@
 *     linearly over the window.
 *   Diodes Nrep_d (pmos_lvt), Nvbn_d (nmos_lvt) and mirror Nvbn_m: l=40n nfin=32.
 *   The replica current is 16 x 10.7 uA at VCTRL = 0.20 V, 16 x 14 uA at 0.325 V, 16 x 17 uA at
-*     0.45 V, as in the first design a sixteenth the size. BIASCURRENT
+*     0.45 V, as in the first design a sixteenth the size. The bias draws 471 / 570 / 677 uA
+*     from VDD at VCTRL = 0.20 / 0.325 / 0.45 V (0.33 to 0.47 mW; the first design 33 to 46 uA).
+*   VBN = 0.373 / 0.393 / 0.412 V and VBP = 0.282 / 0.253 / 0.223 V at VCTRL = 0.20 / 0.325 / 0.45 V,
+*     the first design's to the millivolt; VBNCP = 0.312 V, VBPCP = 0.362 V; a unit source
+*     (pmos_lvt l=40n nfin=2, drain at 0.35 V) sources 4.12 uA.
 *
 .subckt kniq_bias VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS
 * enable inverter
