@@ -59,7 +59,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
-from kniq.linebench import (LineError, band_figures, band_for, duty, mean_delay, narrowest,  # noqa: E402
+from kniq.linebench import (LineError, band_figures, bands_for, duty, mean_delay, narrowest,  # noqa: E402
                             phase_spacings, pulse_delays, pump_window, secant)
 
 LINE = ROOT / "cells" / "kniq_line.sp"
@@ -387,21 +387,27 @@ def main():
     lock = {}
     for tag, f_in in (("4g", F_4G), ("2g", 2e9)):
         target = 0.5 / f_in
-        band = band_for(d_low, d_high, target)
-        if band is None:
-            fail(f"no band holds {target * 1e12:.0f} ps inside the window")
-        dl, dh = d_low[band], d_high[band]
-        v0 = vlo + (target - dl) / (dh - dl) * (vhi - vlo)
-        v1 = v0 + 0.02 if v0 + 0.02 < vhi else v0 - 0.02
-        count = iter(range(1000))
-        if tag == "4g":
-            f = lambda x: running_delay(band, x, f"lock_{next(count)}")
+        # the band whose window centre is nearest half a period first; where the lock lies outside
+        # the window in it (a running line is some ps faster than one pulse), the next nearest
+        tried = []
+        for band in bands_for(d_low, d_high, target):
+            dl, dh = d_low[band], d_high[band]
+            v0 = vlo + (target - dl) / (dh - dl) * (vhi - vlo)
+            v1 = v0 + 0.02 if v0 + 0.02 < vhi else v0 - 0.02
+            count = iter(range(1000))
+            if tag == "4g":
+                f = lambda x: running_delay(band, x, f"lock_{next(count)}")
+            else:
+                f = lambda x: delay(band, x, target, LOCK_STEP, f"lock{tag}_{next(count)}")
+            try:
+                vl, dlock, _ = secant(f, target, v0, v1, LOCK_TOL_S, 6, vlo, vhi)
+                break
+            except LineError as error:
+                tried.append(f"band {band}: {error}")
         else:
-            f = lambda x: delay(band, x, target, LOCK_STEP, f"lock{tag}_{next(count)}")
-        try:
-            vl, dlock, _ = secant(f, target, v0, v1, LOCK_TOL_S, 6, vlo, vhi)
-        except LineError as error:
-            fail(f"{tag} lock in band {band}: {error}")
+            fail(f"{tag}: no band locks inside the window ({'; '.join(tried) or 'none holds half a period'})")
+        for line in tried:
+            print(f"note: {tag} lock not found in {line}")
         if tag == "4g":
             d_plus = running_delay(band, vl + GAIN_STEP_V, "gain_p")
             d_minus = running_delay(band, vl - GAIN_STEP_V, "gain_m")

@@ -5,7 +5,7 @@ input, which must fail."""
 import numpy as np
 import pytest
 
-from kniq.linebench import (LineError, band_figures, band_for, duty, mean_delay, narrowest,
+from kniq.linebench import (LineError, band_figures, band_for, bands_for, duty, mean_delay, narrowest,
                             phase_spacings, pulse_delays, pump_window, secant)
 from kniq.measure import MeasureError
 
@@ -142,6 +142,9 @@ def test_band_for_picks_the_nearest_centre_in_both_orders():
     assert band_for(d_low, d_high, 125e-12) == 1
     assert band_for(d_low[::-1], d_high[::-1], 125e-12) == 0
     assert band_for(d_low, d_high, 200e-12) is None
+    assert bands_for(d_low, d_high, 125e-12) == [1, 0]
+    assert bands_for(d_low[::-1], d_high[::-1], 125e-12) == [0, 1]
+    assert bands_for(d_low, d_high, 200e-12) == []
 
 
 # ---- secant
@@ -159,6 +162,16 @@ def test_secant_fails_when_out_of_evaluations_or_flat():
         secant(lambda v: 1.0, 0.0, 0.1, 0.2, 1e-3, 5, 0, 1)
     with pytest.raises(LineError):
         secant(lambda v: v * v + 1, 0.0, 0.1, 0.2, 1e-6, 5, 0, 1)   # no root
+
+
+def test_secant_stops_at_a_bound_it_cannot_pass():
+    calls = []
+    def f(v):
+        calls.append(v)
+        return 200e-12 - 100e-12 * v                        # 125 ps would need v = 0.75
+    with pytest.raises(LineError, match="beyond the bound"):
+        secant(f, 125e-12, 0.2, 0.3, 0.01e-12, 10, 0.0, 0.5)
+    assert len(calls) == 3                                  # two starts, the bound once, then it points past it again
 
 
 # ---- phases at lock

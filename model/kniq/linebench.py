@@ -141,20 +141,33 @@ def band_for(d_low, d_high, target):
     return best
 
 
+def bands_for(d_low, d_high, target):
+    """Every band that holds a delay target (s) inside its window, the one whose window centre
+    lies nearest it first (band_for's choice), then the others by that distance."""
+    held = [(abs(0.5 * (lo + hi) - target), b) for b, (lo, hi) in enumerate(zip(d_low, d_high)) if hi <= target <= lo]
+    return [b for _, b in sorted(held)]
+
+
 def secant(f, target, v0, v1, tol, max_iter, v_min, v_max):
     """v where f(v) = target within tol, by the secant method from v0 and v1, kept inside
     [v_min, v_max]. Returns (v, f(v), evaluations); raises LineError when it does not reach tol in
-    max_iter evaluations or f is flat."""
+    max_iter evaluations, when f is flat, or when two steps in a row end on the same bound (the
+    target lies outside the range)."""
     y0, y1 = f(v0), f(v1)
     n = 2
     if abs(y0 - target) < abs(y1 - target):
         v0, v1, y0, y1 = v1, v0, y1, y0
+    at_bound = None
     while abs(y1 - target) > tol:
         if n >= max_iter:
             raise LineError(f"secant: {target!r} not reached within {tol!r} in {max_iter} evaluations (last {y1!r} at {v1!r})")
         if y1 == y0:
             raise LineError("secant: flat between two points")
         v2 = v1 + (target - y1) * (v1 - v0) / (y1 - y0)
+        bound = v_min if v2 <= v_min else v_max if v2 >= v_max else None
+        if bound is not None and bound == at_bound:
+            raise LineError(f"secant: {target!r} lies beyond the bound {bound!r} (f there {y1!r})")
+        at_bound = bound
         v2 = min(max(v2, v_min), v_max)
         v0, y0 = v1, y1
         v1, y1 = v2, f(v2)

@@ -20,14 +20,18 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_lcap | VCTRL VDD VSS | MOS loop capacitor. |
 | kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pump, DACs and detector, and VMID. EN low powers it down. |
 | kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of REF; CKO is the logic clock CKL. |
-| kniq_buf | IN OUT VDD VSS | CMOS inverter buffer, non-inverting, one a phase, driving 8 fF. |
+| kniq_tap | IN OUTL OUTB VDD VSS | Tap stage, one on every delay-cell output: two separate two-inverter paths from IN, to the loop side OUTL (a PFD input; the divider's clock) and to the phase side OUTB (a phase buffer's input, where a DAC sits). Non-inverting. |
+| kniq_buf | IN OUT VDD VSS | CMOS inverter buffer, non-inverting, one a phase (its input the phase side of a tap stage), driving 8 fF. |
 | kniq_dac | S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS | Current-steering DAC at a buffer input: sign S, magnitude D4..D0; sources (S=1) or sinks (S=0) into OUT. |
 | kniq_qdet | P0 P90 P180 P270 SEL0 SEL1 OUTP OUTN VBNCP VDD VSS | The shared detector: stacked source-coupled pairs with a self-biased common mode, after a select that feeds it one phase pair (duty) or two quadrature pairs (quadrature). |
 | kniq_cmp | INP INN CK Q VDD VSS | Clocked comparator: one bit a logic cycle from the detector's output. |
-| kniq_line (parent) | INP INN T0P T0N T2P T2N T4P T4N B0 B1 B2 B3 VBN VBP VDD VSS | Receiver output T0 through four cells, each loaded by its band switch; a dummy load on T4 equal to what T2 sees. |
+| kniq_line (parent) | INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS | Receiver, a shaping cell, cells 0 to 4 (cell outputs t0 to t4) and a dummy cell on t4, each with its band switch, and a kniq_tap on every cell output. REF, REF_N, FB, FB_N: loop sides of the taps of t0p, t0n, t4n, t4p; BI0, BI90, BI180, BI270: phase sides of the taps of t0p, t2p, t0n, t2n. |
 | kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 VDD VSS | The whole analog IP. |
 
-Phases: PH0 from T0P, PH90 from T2P, PH180 from T0N, PH270 from T2N.
+Phases: PH0 from t0p, PH90 from t2p, PH180 from t0n, PH270 from t2n, each through its tap stage's
+phase side (bi0, bi90, bi180, bi270) and its buffer. The PFDs compare ref with fb and ref_n with
+fb_n (loop sides of the taps of t0p, t4n, t0n and t4p); ref also clocks the divider, and fb,
+ref_n and fb_n each carry a dummy divider, so that the four loop nodes carry the same load.
 
 ## Electrical contract between blocks
 
@@ -70,25 +74,75 @@ signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `si
 a row of the specification uses (line and loop); the block benches (pfd, pump, div, buf, dac, det,
 cosim_integ) run with `make benches`, every bench at every corner.
 
-### Line (kniq_line: receiver, five delay cells, band switches; bench line)
+### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
-Run: the CI run (`signoff run`) of commit 3b4f0d9, transistors.
+Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows)
+on commit LINECOMMIT, transistors. The bench (benches/line.py) finds the pump's control-voltage
+window (up and down currents within 10 %, the narrowest over ICP codes 0, 8 and 15), measures the
+delay t0 to t4 (cell outputs) of every band at both ends of it by one input pulse (rising and
+falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window centre is
+nearest half a period, the lock voltage of 4 GHz (on the running line, a continuous 4 GHz input)
+and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
 
-The bench finds the pump's control-voltage window in its own deck (up and down currents within
-10 %, the narrowest over ICP codes 0, 8 and 15), then measures the delay T0 to T4 of every band at
-both ends of it. f = 1 / (2 x delay).
+| Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
+|---|---|---|---|---|---|---|---|
+LINEROWS
 
-| Corner | Temp | Window | Range | Least overlap of adjacent bands |
-|---|---|---|---|---|
-| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.94 to 7.67 GHz | 64.5 % |
-| tt_0.70V_25C | 100 C | 0.148 to 0.503 V | 1.06 to 7.08 GHz | 55.6 % |
-| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.61 to 5.95 GHz | 49.7 % |
-| ss_0.665V_100C | 100 C | 0.144 to 0.469 V | 0.69 to 5.55 GHz | 38.0 % |
-| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.49 to 9.80 GHz | 75.8 % |
-| ff_0.735V_0C | 100 C | 0.154 to 0.535 V | 1.68 to 9.03 GHz | 68.8 % |
+The harmonic margin is the least 3 x delay(window top) / delay(window bottom) of a band: above 1,
+every band's longest line is below 1.5 periods of its fastest input. The tuning curves of every
+band at tt, 25 C (seven points a band) are in `docs/plots/tuning_curves_tt.png`.
 
-At tt, 25 C, band 3 gives 125 ps (4 GHz) near VCTRL = 0.357 V, with a line gain of -200 ps/V.
-The tuning curves of every band at tt, 25 C are in `docs/plots/tuning_curves_tt.png`.
+Output spacings at nominal (`make line-skew`: the same bench with `--skew`, at each corner's own
+temperature, transistors): at the 4 GHz lock point (running line within 0.5 ps of 125 ps), codes 0,
+50 % input, no mismatch, each tap output with its real load (two PFDs, the divider and three dummy
+dividers, four DACs at code 0, four buffers with 8 fF). Spacing error k: PH_k's rising (falling)
+edge to the next phase's, minus 62.5 ps, mean over 6 cycles; the tap skew is the worst absolute
+value of the rising edges' (line.tap_skew_ps).
+
+| Corner | Band, VCTRL | Line delay | Rising: PH0->90, 90->180, 180->270, 270->0 | Falling | Duty PH0 / 90 / 180 / 270 | Tap skew |
+|---|---|---|---|---|---|---|
+SKEWROWS
+
+Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +8.5, -12.8, +11.0
+and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
+The duties below 50 % are the line's own (the input receiver and cells make PH0 high shorter than
+low); the duty correction trims them.
+
+Power at 4 GHz (tt, 25 C, band 2 at lock, the --skew run): the line with its tap stages LINEPOWER;
+the bias BIASPOWER.
+
+Mismatch (benches/line_mismatch.py, `make sim BENCH=line_mismatch CORNER=tt_0.70V_25C`,
+transistors): delvtrand on every transistor of a set, sigma 20 mV / sqrt(nfin), 20 fixed seeds,
+band 3, VCTRL 0.39 V, no DACs, one input pulse, delay t0 to t4:
+
+| Set with mismatch | Bias of the first design (2-fin mirrors) | Bias now (16 times) |
+|---|---|---|
+| kniq_bias's 17 devices alone | sigma 18.63 ps (14.2 %) | 5.14 ps (4.0 %) |
+| every other device (303) | 1.38 ps (1.1 %) | 1.65 ps (1.3 %) |
+| all (320) | 15.21 ps (11.9 %) | 5.12 ps (4.0 %) |
+
+Every seed drew a distinct delay in each set. The two columns' nominal delays differ (122.7 and
+126.3 ps) because the runs used input pulses of different widths (design note "Line bench: one
+pulse's delay is not the running line's"), not because of the bias.
+
+### Tap stage (kniq_tap)
+
+One on every cell output of the line (12). Its input is two 1-fin slvt inverters (about the load of
+a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges near 10 ps
+(10 to 90 %, tt) into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges of about
+46 ps rising and 43 ps falling (10 to 90 %, tt, into a kniq_buf and a kniq_dac at code 0), set by
+the stage and not by band or VCTRL: the node the correction DAC moves. From the 4 GHz run above:
+t0p to bi0 about 34 ps, t0p to ref about 13 ps (tt; scratch run of the first tap structure).
+
+### Bias (kniq_bias)
+
+DC, tt, 25 C, the block on its own (transistors): VBN = 0.373 / 0.393 / 0.412 V and VBP = 0.282 /
+0.253 / 0.223 V at VCTRL = 0.20 / 0.325 / 0.45 V; VBNCP = 0.312 V, VBPCP = 0.362 V, VMID = 0.325 V;
+a unit sink (nmos_lvt l=40n nfin=2, drain at 0.35 V) sinks 4.09 uA, a unit source 4.12 uA. It
+draws 471 / 570 / 677 uA at those VCTRL (16 times the first design's devices; the first design
+drew 33 to 46 uA). One sigma of each device's offset in turn moves a cell head's current by 4.5 %,
+a foot's by 5.6 % and a unit sink's by 5.8 % (root sum of squares; the first design 17.6, 22.0 and
+21.9 %).
 
 ### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
 
