@@ -12,12 +12,13 @@
 *   input inverters (Np*, Nn*): lvt l=20n nfin=6. With 4 fins the cell at the window's high end
 *     was limited by its inputs at the slow corner, and the band's span shrank below the step
 *     between bands 0 and 1; with 6 fins the starving devices limit it at every corner.
-*   heads and feet (Nh*, Nf*): lvt l=40n nfin=8, four times the bias block's 2-fin diodes: a
-*     limit of about 43 uA at VCTRL = 0.20 V to 69 uA at 0.45 V a side (tt). Twice the minimum
+*   heads and feet (Nh*, Nf*): lvt l=40n nfin=8, a quarter of the bias block's 32-fin diodes
+*     (four times its first design's 2-fin diodes; the currents are the same): a limit of about
+*     43 uA at VCTRL = 0.20 V to 69 uA at 0.45 V a side (tt). Twice the minimum
 *     length for lower flicker noise. Lightly starved: the fixed part of the bias carries most
 *     of the current, and the window moves a band's delay by a quarter to a third.
 *   latch (Nl*): rvt l=20n nfin=1, weak against the inputs so that it flips with them.
-*   Figures (benches/line.sp, transistors, four cells): see kniq_line.sp.
+*   Figures (benches/line.py, transistors, the line's cells): see kniq_line.sp.
 *
 .subckt kniq_dcell INP INN OUTP OUTN VBN VBP VDD VSS
 * starved inverter A: INP -> OUTN
