@@ -17,8 +17,8 @@
 * VCTRL back to VMID by t_rel. The band is a slower one than the band search's (benches/loop.py,
 * its table RUN_BAND), so that at release the line is 20 ps or more off half a period (design note
 * "Closed loop: a 20 ps start from VMID").
-* Both PFDs (rising edges T0P/T4N, falling edges as T0N/T4P) pump into VCTRL: the line locks at
-* half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
+* Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
+* the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
 * taken; from t_hold on, the logic's hold input freezes every correction code.
 * The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act until t_hold,
 * through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
@@ -152,7 +152,7 @@ xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 .control
 run
 set numdgt=15
-wrdata loop_wave.txt v(xdut.t0p) v(xdut.t4n) v(xdut.t0n) v(xdut.t4p) v(xdut.vctrl) i(vdd_ip)
+wrdata loop_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.vctrl) i(vdd_ip)
 + v(xdut.vmid) v(sel1) v(sel0)
 + v(a_s) v(a_d4) v(a_d3) v(a_d2) v(a_d1) v(a_d0) v(b_s) v(b_d4) v(b_d3) v(b_d2) v(b_d1) v(b_d0)
 .endc
