@@ -61,16 +61,16 @@ PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
 IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
 # The band a run starts and locks in, by process corner. The band search ends on the band whose
-# 4 GHz point lies nearest VMID (where PRESET puts VCTRL); the run starts in a slower band, so that
-# at PRESET's release the line is 20 ps or more longer than half a period and VCTRL rises to lock
-# inside the pump's window. Estimated from a scratch run of the line alone at VCTRL = VMID (T0 to
-# T4, no DACs, detector or divider: tt bands 2 / 3 / 4 at 108.2 / 125.8 / 148.7 ps; ss bands 0 / 1 /
-# 2 at 93.4 / 118.5 / 139.8 ps; ff bands 4 / 5 / 6 at 105.6 / 115.9 / 127.3 ps) and the loop run at
-# tt, which locked band 3 at VCTRL = 0.434 V: the whole IP's line is some 28 ps slower than the
-# bare line there. So the band nearest VMID is about 2 at tt, 0 at ss, 4 at ff; the run takes the
-# next slower band at tt and ss (3, 1) and two up at ff (6), where the next one is only about
-# 14 ps off. Design note "Closed loop: a 20 ps start from VMID".
-RUN_BAND = {"tt": 3, "ss": 1, "ff": 6}
+# 4 GHz point lies nearest VMID (where PRESET puts VCTRL); the run starts in another band, so that
+# at PRESET's release the line is about 20 ps off half a period, and the lock still lies inside the
+# pump's window. From bench model's block runs of the line with its taps (REF to FB_N at VMID and
+# lock voltages; tests/cases/params_<corner>.json on the model's branch), D(VMID) - T/2 and lock:
+#   tt: band 2 -23.0 ps (lock 0.203 V), band 3 -3.8 ps (0.309 V), band 4 +18.7 ps (0.440 V)
+#   ss: band 1 -12.9 ps (0.237 V), band 2 +9.6 ps (0.386 V), band 3 +40.9 ps (no lock in the window)
+#   ff: band 6 -1.2 ps (0.336 V), band 8 +20.7 ps (0.467 V), band 4 -26.9 ps (0.200 V)
+# At ss no band starts 20 ps off with its lock inside the window (0.144 to 0.469 V): band 1 is the
+# largest start there. Design note "Closed loop: a 20 ps start from VMID".
+RUN_BAND = {"tt": 4, "ss": 1, "ff": 8}
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
 WAVE = "loop_wave.txt"

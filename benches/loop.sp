@@ -14,8 +14,8 @@
 * low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near
 * VMID); the bias's mirrors take some 4 ns to settle in the whole IP (VBPCP, the pumps' buffer
 * tails, is near VDD until then, and VCTRL sags to about 0.12 V at tt), and PRESET has brought
-* VCTRL back to VMID by t_rel. The band is a slower one than the band search's (benches/loop.py,
-* its table RUN_BAND), so that at release the line is 20 ps or more off half a period (design note
+* VCTRL back to VMID by t_rel. The band is another than the band search's (benches/loop.py, its
+* table RUN_BAND), so that at release the line is about 20 ps off half a period (design note
 * "Closed loop: a 20 ps start from VMID").
 * Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
 * the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
@@ -32,7 +32,7 @@
 .param fin=4g duty=0.5 tedge=15p rsrc=50
 * band, icp: set by benches/loop.py for the run's corner (band: its table RUN_BAND; icp: the pump
 * code, the same on both pumps: 2 x (1 + icp) x I_step in all, see kniq_cp's loop design).
-.param band=3 icp=3
+.param band=4 icp=3
 .param vctrl0=0.3
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
 .param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=41n

@@ -22,8 +22,14 @@ VCTRL at VMID, no DACs) is at 125.8 ps, so the band nearest VMID at tt is band 2
 VMID point is 20 ps off with its lock inside the window except the next slower one.
 
 **Fix.** PRESET is released at 7.5 ns, after the bias has settled and the preset has brought
-VCTRL back to VMID (the bench prints vctrl_release_v and vmid_v). The run starts in the band next
-slower to the band search's (RUN_BAND in benches/loop.py: tt 3, ss 1, ff 6, the last two from
-the line's scratch run and the tt offset), so that the start error from VMID is 20 ps or more and
-VCTRL rises to lock inside the window. The bias's slow start in the whole IP is the bias's to
-mend; the sequencer's bias wait must cover it.
+VCTRL back to VMID (the bench prints vctrl_release_v and vmid_v). The line then changed (a tap
+stage on every cell output), and the bands were taken again from bench model's block runs of the
+tapped line (D(VMID) - T/2 and the 4 GHz lock voltage): tt band 2 -23.0 ps (lock 0.203 V), band 3
+-3.8 ps (0.309 V, the band search's), band 4 +18.7 ps (0.440 V); ss band 1 -12.9 ps (0.237 V),
+band 2 +9.6 ps (0.386 V, the band search's), band 3 +40.9 ps (no lock inside 0.144 to 0.469 V);
+ff band 6 -1.2 ps (the band search's), band 8 +20.7 ps (0.467 V). The run starts in tt band 4, ss
+band 1, ff band 8 (RUN_BAND in benches/loop.py): about 20 ps at tt and ff; at ss no band starts
+20 ps off with its lock inside the window, and band 1 (13 ps) is the largest start there. A start
+of 20 ps at every corner from the sequencer's VMID needs bands that overlap less or a VMID away
+from the window's middle, neither of which the loop should give up for a bench. The bias's slow
+start in the whole IP is the bias's to mend; the sequencer's bias wait must cover it.
