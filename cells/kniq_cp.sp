@@ -112,7 +112,9 @@
 *     To keep the loop design's gain (code 6 on one pump: 7 I_step, 42 MHz), both pumps run at
 *     code 3: 2 x 4 = 8 I_step = 64.6 uA at tt, a = 1.036 x 64.6 uA x 200 ps/V / 179 fF = 0.075,
 *     f_bw = 48 MHz, time constant 3.3 ns (13 input cycles); code 2 would give 6 I_step (36 MHz).
-*     The pump-current table (the logic, from the model) sets one code for both pumps.
+*     The pump-current table (the logic, from the model) sets one code for both pumps; for the
+*     line with its tap stages the model's table holds code 2 in most entries (its own gain
+*     figures), and benches/loop.py runs code 3 unless told another.
 .subckt kniq_cp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS
 * code and preset complements (kit inverters)
 xicp0_inv VSS VDD ICP0 icp0_b INVx1_ASAP7_75t_R
