@@ -59,7 +59,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
-from kniq.linebench import (LineError, band_figures, band_for, duty, mean_delay, narrowest,  # noqa: E402
+from kniq.linebench import (LineError, band_figures, bands_for, duty, mean_delay, narrowest,  # noqa: E402
                             phase_spacings, pulse_delays, pump_window, secant)
 
 LINE = ROOT / "cells" / "kniq_line.sp"
@@ -74,6 +74,7 @@ T_LATENCY = 150e-12
 RANGE_STEP = "4p"
 FINE_STEP = "2p"
 LOCK_STEP = "4p"
+RETRY_STEP = "1p"
 SKEW_STEP = "2p"
 SKEW_FROM = 1.2e-9
 SKEW_CYCLES = 6
@@ -117,7 +118,10 @@ class Runner:
             fail(f"ngspice failed on {name}.sp ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {name}.log")
         return log
 
-    def run(self, name, body, columns):
+    def run(self, name, body, columns, retry=None):
+        """Run a deck and read its wrdata file. retry: another body for the same measurement, run
+        once in its place when ngspice stops on a time step too small (a convergence failure at
+        one point, seen at ff, 0 C, at the window's top with a 4 ps step)."""
         path = self.folder / f"{name}.sp"
         path.write_text(f"* KNIQ line bench: {name}\n{self.head}{body}\n.end\n")
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
@@ -125,6 +129,9 @@ class Runner:
         (self.folder / f"{name}.log").write_text(log)
         self.runs += 1
         bad = ERROR_LINE.search(log)
+        if (done.returncode or bad) and retry is not None and "Timestep too small" in log:
+            print(f"note: {name}: time step too small; run again with its retry deck")
+            return self.run(f"{name}_retry", retry, columns)
         if done.returncode or bad:
             fail(f"ngspice failed on {name}.sp ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {name}.log")
         try:
@@ -334,7 +341,8 @@ def main():
     def delay(band, vc, guess, step, tag):
         name = f"pt_b{band}_{tag}"
         body = point_deck(band, vc, guess, step).replace("{dat}", f"{name}.dat")
-        t, (t0, t4) = runner.run(name, body, 2)
+        retry = point_deck(band, vc, guess, RETRY_STEP).replace("{dat}", f"{name}_retry.dat")
+        t, (t0, t4) = runner.run(name, body, 2, retry)
         try:
             d_r, d_f = pulse_delays(t, t0, t4, level)
         except MeasureError as error:
@@ -377,7 +385,8 @@ def main():
         period = 1 / F_4G
         name = f"run_b{band}_{tag}"
         t_stop = (RUN_FROM_CYCLES + RUN_CYCLES + 1) * period + 20e-12
-        t, (t0, t4) = runner.run(name, run_deck(band, vc, period, t_stop, LOCK_STEP).replace("{dat}", f"{name}.dat"), 2)
+        t, (t0, t4) = runner.run(name, run_deck(band, vc, period, t_stop, LOCK_STEP).replace("{dat}", f"{name}.dat"), 2,
+                                 run_deck(band, vc, period, t_stop, RETRY_STEP).replace("{dat}", f"{name}_retry.dat"))
         t_from = RUN_FROM_CYCLES * period
         try:
             return 0.5 * (mean_delay(t, t0, t4, level, t_from, "rise") + mean_delay(t, t0, t4, level, t_from, "fall"))
@@ -387,21 +396,27 @@ def main():
     lock = {}
     for tag, f_in in (("4g", F_4G), ("2g", 2e9)):
         target = 0.5 / f_in
-        band = band_for(d_low, d_high, target)
-        if band is None:
-            fail(f"no band holds {target * 1e12:.0f} ps inside the window")
-        dl, dh = d_low[band], d_high[band]
-        v0 = vlo + (target - dl) / (dh - dl) * (vhi - vlo)
-        v1 = v0 + 0.02 if v0 + 0.02 < vhi else v0 - 0.02
-        count = iter(range(1000))
-        if tag == "4g":
-            f = lambda x: running_delay(band, x, f"lock_{next(count)}")
+        # the band whose window centre is nearest half a period first; where the lock lies outside
+        # the window in it (a running line is some ps faster than one pulse), the next nearest
+        tried = []
+        for band in bands_for(d_low, d_high, target):
+            dl, dh = d_low[band], d_high[band]
+            v0 = vlo + (target - dl) / (dh - dl) * (vhi - vlo)
+            v1 = v0 + 0.02 if v0 + 0.02 < vhi else v0 - 0.02
+            count = iter(range(1000))
+            if tag == "4g":
+                f = lambda x: running_delay(band, x, f"lock_{next(count)}")
+            else:
+                f = lambda x: delay(band, x, target, LOCK_STEP, f"lock{tag}_{next(count)}")
+            try:
+                vl, dlock, _ = secant(f, target, v0, v1, LOCK_TOL_S, 6, vlo, vhi)
+                break
+            except LineError as error:
+                tried.append(f"band {band}: {error}")
         else:
-            f = lambda x: delay(band, x, target, LOCK_STEP, f"lock{tag}_{next(count)}")
-        try:
-            vl, dlock, _ = secant(f, target, v0, v1, LOCK_TOL_S, 6, vlo, vhi)
-        except LineError as error:
-            fail(f"{tag} lock in band {band}: {error}")
+            fail(f"{tag}: no band locks inside the window ({'; '.join(tried) or 'none holds half a period'})")
+        for line in tried:
+            print(f"note: {tag} lock not found in {line}")
         if tag == "4g":
             d_plus = running_delay(band, vl + GAIN_STEP_V, "gain_p")
             d_minus = running_delay(band, vl - GAIN_STEP_V, "gain_m")

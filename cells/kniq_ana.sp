@@ -4,7 +4,11 @@
 *   CKP/CKN -> kniq_line (receiver, delay cells with band switches, a kniq_tap on every cell
 *   output) -> the tap outputs: ref (t0p), ref_n (t0n), fb (t4n), fb_n (t4p) on the loop side;
 *   bi0 (t0p), bi90 (t2p), bi180 (t0n), bi270 (t2n) on the phase side
-*   ref and fb -> kniq_pfd -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
+*   ref and fb -> kniq_pfd (rising edges of t0p, t4n) -> UP/DN -> kniq_cp -> VCTRL on kniq_lcap
+*   ref_n and fb_n -> a second kniq_pfd (the falling edges of t0p and t4n) -> a second kniq_cp at
+*   the same code into the same VCTRL: the line locks at half a period whatever the input duty
+*   (the first PFD alone would lock it at (1 - duty) x period)
+*   CLR of both PFDs = PRESET or not EN (kit cells): cleared, UP and DN low, during the preset
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
 *   ref -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
@@ -23,19 +27,26 @@
 + C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 VDD VSS
 * The reference loop
 xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
-xpfd ref fb up upb dn dnb EARLY VDD VSS kniq_pfd
+* rising-edge PFD (ref, fb); its EARLY is the band search's
+xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
+* falling-edge PFD (ref_n, fb_n); its EARLY drives only a dummy load equal to EARLY's
+xpfdn ref_n fb_n upn upbn dnn dnbn early_n VDD VSS pfd_clr kniq_pfd
+xearly_n_load VSS VDD early_n early_n_dummy INVx1_ASAP7_75t_R
+* one pump a PFD, both at ICP, into the one loop capacitor
 xcp up upb dn dnb ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
+xcpn upn upbn dnn dnbn ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
 xlcap vctrl VDD VSS kniq_lcap
 xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
+* the PFDs' clear: pfd_clr = NAND(EN, not PRESET), high while PRESET is high or EN low
+xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
+xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
 * The logic clock
 xdiv ref CKL VDD VSS kniq_div8
-* Equal loads on the loop-side taps: a dummy divider on fb, ref_n and fb_n; a dummy PFD input (kit
-* INVx1, the PFD's input gate) on ref_n and fb_n, which the second PFD replaces
+* Equal loads on the loop-side taps: a dummy divider on fb, ref_n and fb_n (each of the four drives
+* one PFD input and one divider clock input)
 xdum_div_fb fb dckl_fb VDD VSS kniq_div8
 xdum_div_rn ref_n dckl_rn VDD VSS kniq_div8
 xdum_div_fn fb_n dckl_fn VDD VSS kniq_div8
-xdum_pfd_rn VSS VDD ref_n dpfd_rn INVx1_ASAP7_75t_R
-xdum_pfd_fn VSS VDD fb_n dpfd_fn INVx1_ASAP7_75t_R
 * The output buffers and the correction DACs at their inputs
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xbuf90 bi90 PH90 VDD VSS kniq_buf
@@ -57,9 +68,15 @@ cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
 cw_bi180 bi180 VSS {c_wire*wire_k}
 cw_bi270 bi270 VSS {c_wire*wire_k}
-cw_dpfd_rn dpfd_rn VSS {c_wire*wire_k}
-cw_dpfd_fn dpfd_fn VSS {c_wire*wire_k}
 cw_up up VSS {c_wire*wire_k}
+cw_upn upn VSS {c_wire*wire_k}
+cw_upbn upbn VSS {c_wire*wire_k}
+cw_dnn dnn VSS {c_wire*wire_k}
+cw_dnbn dnbn VSS {c_wire*wire_k}
+cw_early_n early_n VSS {c_wire*wire_k}
+cw_early_n_dummy early_n_dummy VSS {c_wire*wire_k}
+cw_preset_n preset_n VSS {c_wire*wire_k}
+cw_pfd_clr pfd_clr VSS {c_wire*wire_k}
 cw_upb upb VSS {c_wire*wire_k}
 cw_dn dn VSS {c_wire*wire_k}
 cw_dnb dnb VSS {c_wire*wire_k}

@@ -2,11 +2,19 @@
 * pump's switches, and a sampled early/late decision.
 *
 * What it does: UP rises on REF's rising edge, DN on FB's; when both are high the reset (the AND of
-* the two, through a kit NAND and inverter) ends both, so the width difference UP - DN is the phase
+* the two, through two kit NANDs) ends both, so the width difference UP - DN is the phase
 * offset and both carry a short equal pulse at zero offset. UPB and DNB are the complements, aligned
 * with UP and DN, for the pump's transmission-gate steering switches. EARLY is FB sampled by a kit
 * flip-flop on REF's rising edge: 1 when FB rose before REF (the line is too fast), held for a cycle.
-* Its DC operating point expects REF and FB low (the precharged, not-fired state).
+* CLR high holds the reset: both edge cells cleared, UP and DN low, UPB and DNB high, whatever REF
+* and FB do; the pump then steers both currents into its dummy node. kniq_ana drives CLR high while
+* PRESET is high or EN low, so the IP has a defined state from power-up (before CLR the PFD could
+* power up with DN high and drain VCTRL). With CLR low its DC operating point expects REF and FB
+* low (the precharged, not-fired state); with CLR high it has one.
+*
+* Two instances in kniq_ana: one on the rising edges (REF = T0P, FB = T4N), whose EARLY goes to
+* the logic, and one on the falling edges (REF_N = T0N, FB_N = T4P), whose EARLY only loads a
+* dummy; each drives its own kniq_cp.
 *
 * Topology:
 *   inputs:    REF and FB each through a kit INVx1 and INVx2 (ref_ck, fb_ck), so that the receiver
@@ -18,8 +26,10 @@
 *   outputs:   up_fire_n -> inverter (up_i) -> inverter -> UPB, and up_fire_n -> always-on
 *              transmission gate (up_t) -> inverter -> UP: two stages each, so UP and UPB cross
 *              together. DN and DNB the same from dn_fire_n.
-*   reset:     rst = AND(up_i, dn_i) by a kit NAND2xp5 and INVx1; its delay with the edge cell's
-*              sets the overlap pulse.
+*   reset:     rst = AND(up_i, dn_i) OR CLR: a kit NAND2xp5 (rst_b = NAND(up_i, dn_i)) and a kit
+*              NAND2x1 (rst = NAND(rst_b, clr_b)), clr_b = CLR through a kit INVx1. The NAND2x1
+*              stands where an INVx1 was: one 3-fin PMOS raises rst, as the inverter's did, so the
+*              overlap pulse is kept; its delay with the edge cell's sets the pulse.
 *   EARLY:     kit DFFHQNx1 (CLK = ref_ck, D = fb_ck) and a kit INVx1; dummy kit inverters on
 *              ref_ck (INVx1) and fb_ck (INVxp67) make the gate load on the two paths equal
 *              (7 fins each: two flip-flop clock or D inputs plus the dummy).
@@ -35,7 +45,9 @@
 *     1.5 fF loads).
 *
 * Figures (benches/pfd.sp: 4 GHz, 15 ps edges through two kit inverters, the pump and a kit
-* flip-flop as loads; d = mean UP width - mean DN width, off = FB delay after REF):
+* flip-flop as loads, CLR low from a kit inverter; d = mean UP width - mean DN width, off = FB
+* delay after REF). The table is from the design before CLR (an INVx1 in the reset); the run of
+* the design with CLR is below it:
 *   corner          gain (|off|<=10)  slope (|off|>=10)  offset  d at 0   bow     reset pulse  dead zone
 *   tt_0.70V_25C    1.036 ps/ps       1.011 ps/ps        0.90 ps  1.13 ps  0.42 ps  40.0 ps     none
 *   ss_0.665V_100C  1.037 ps/ps       1.013 ps/ps        1.36 ps  1.70 ps  0.54 ps  54.5 ps     none
@@ -46,7 +58,14 @@
 *   d crosses zero at off = -1.0 ps (tt), -1.6 ps (ss), -0.8 ps (ff): with matched pump currents the
 *   loop settles with FB that much before REF. EARLY is high at off = -20 ps and low at +20 ps at
 *   every corner (early_ok = 1), and every pulse width was found (bad_meas = 0).
-.subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS
+*   With CLR (this netlist; benches/pfd.sp at tt_0.70V_25C, CLR high at the operating point and
+*   released at 20 ps; ss and ff not re-run):
+*   tt_0.70V_25C    1.016 ps/ps       1.006 ps/ps        0.90 ps  1.12 ps  0.30 ps  47.7 ps     none
+*   The NAND2x1 in the reset is slower than the INVx1 it replaced: the reset pulse grew by 7.7 ps;
+*   the offset did not move. EARLY correct, bad_meas = 0. With CLR high and FB 20 ps early, UP and DN
+*   stayed at or below 0.11 mV (clr_ok = 1). The offset's cause is the pump's unequal load on UP
+*   and DN (design note "PFD: UP wider than DN at zero offset").
+.subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS CLR
 * input buffers, equal on both inputs
 xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R
 xref_b2 VSS VDD ref_b ref_ck INVx2_ASAP7_75t_R
@@ -88,9 +107,11 @@ Ndn_tn dn_fire_n VDD dn_t VSS nmos_lvt l=20n nfin=1
 Ndn_tp dn_fire_n VSS dn_t VDD pmos_lvt l=20n nfin=1
 Ndn_op DN dn_t VDD VDD pmos_lvt l=20n nfin=8
 Ndn_on DN dn_t VSS VSS nmos_lvt l=20n nfin=8
-* reset: both fired, through a kit NAND and inverter
+* reset: both fired, through a kit NAND and a second kit NAND that CLR (inverted) also holds
+* high: rst = AND(up_i, dn_i) OR CLR
 xrst_nand VSS VDD up_i dn_i rst_b NAND2xp5_ASAP7_75t_R
-xrst_inv VSS VDD rst_b rst INVx1_ASAP7_75t_R
+xrst_clr VSS VDD rst_b clr_b rst NAND2x1_ASAP7_75t_R
+xclr_inv VSS VDD CLR clr_b INVx1_ASAP7_75t_R
 * EARLY: FB sampled on REF rising; dummy inverters even out the loads on ref_ck and fb_ck
 xearly_ff VSS VDD ref_ck fb_ck early_qn DFFHQNx1_ASAP7_75t_R
 xearly_inv VSS VDD early_qn EARLY INVx1_ASAP7_75t_R
@@ -115,6 +136,7 @@ Cw_dn_i dn_i VSS {c_wire*wire_k}
 Cw_dn_t dn_t VSS {c_wire*wire_k}
 Cw_rst_b rst_b VSS {c_wire*wire_k}
 Cw_rst rst VSS {c_wire*wire_k}
+Cw_clr_b clr_b VSS {c_wire*wire_k}
 Cw_early_qn early_qn VSS {c_wire*wire_k}
 Cw_ref_dummy ref_dummy VSS {c_wire*wire_k}
 Cw_fb_dummy fb_dummy VSS {c_wire*wire_k}
