@@ -1,8 +1,10 @@
 // kniq_integ_cosim: kniq_integ with one input vector and one output vector, for ngspice's d_cosim
-// code model running Icarus Verilog (simulation="ivlng"). Simulation only; not synthesised.
+// code model running Icarus Verilog (simulation="ivlng"). Simulation only; not synthesised. The
+// integrators alone (no sequencer), for the open-loop deck benches/cosim_integ.sp and the loop
+// deck until it takes kniq_ctrl_cosim. The DAC codes are 6 bits here (the vector below).
 //
-// Build: iverilog -g2012 -s kniq_integ_cosim -o build/rtl/kniq_integ_cosim.vvp
-//        rtl/kniq_integ_cosim.sv rtl/kniq_integ.sv   (scripts/rtl.tcl does it)
+// Build: iverilog -g2012 -I rtl -s kniq_integ_cosim -o build/rtl/kniq_integ_cosim.vvp
+//        rtl/kniq_integ_cosim.sv rtl/kniq_pkg.sv rtl/kniq_integ.sv   (scripts/rtl.tcl does it)
 //
 // Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in
 // declaration order, most significant bit first: the first net of the A-device's input vector is
@@ -22,15 +24,13 @@
 `timescale 1ps / 1ps
 
 module kniq_integ_cosim #(
-  parameter int unsigned WaitCycles      = 8,
-  parameter int unsigned MeasCycles      = 16,
-  parameter int unsigned StepInit        = 4,
-  parameter int unsigned DutyDeadBand    = 1,
-  parameter int unsigned QuadDeadBand    = 1,
-  parameter int unsigned SettleDecisions = 3,
-  parameter int unsigned IntMax          = 31,
-  parameter bit          DutyInvert      = 1'b0,
-  parameter bit          QuadInvert      = 1'b0
+  parameter int unsigned WaitCycles      = kniq_pkg::CorrWaitCycles,
+  parameter int unsigned MeasCycles      = kniq_pkg::CorrMeasCycles,
+  parameter int unsigned StepInit        = kniq_pkg::CorrStepInit,
+  parameter int unsigned DutyDeadBand    = kniq_pkg::CorrDutyDeadBand,
+  parameter int unsigned SettleDecisions = kniq_pkg::CorrSettleDecisions,
+  parameter int unsigned SatDecisions    = kniq_pkg::CorrSatDecisions,
+  parameter bit          DutyInvert      = kniq_pkg::CorrDutyInvert
 ) (
   input  wire [4:0]  in_i,
   output wire [26:0] out_o
@@ -50,18 +50,19 @@ module kniq_integ_cosim #(
   wire       settled;
 
   kniq_integ #(
+    .DacBits        (6),
+    .CodeMax        (31),
     .WaitCycles     (WaitCycles),
     .MeasCycles     (MeasCycles),
     .StepInit       (StepInit),
     .DutyDeadBand   (DutyDeadBand),
-    .QuadDeadBand   (QuadDeadBand),
     .SettleDecisions(SettleDecisions),
-    .IntMax         (IntMax),
-    .DutyInvert     (DutyInvert),
-    .QuadInvert     (QuadInvert)
+    .SatDecisions   (SatDecisions),
+    .DutyInvert     (DutyInvert)
   ) u_integ (
     .clk_i    (clk),
     .rst_ni   (rst_n),
+    .clr_i    (1'b0),
     .en_i     (en),
     .hold_i   (hold),
     .det_i    (det),
@@ -70,7 +71,9 @@ module kniq_integ_cosim #(
     .dac_b_o  (dac_b),
     .dac_c_o  (dac_c),
     .dac_d_o  (dac_d),
-    .settled_o(settled)
+    .settled_o(settled),
+    .sat_o    (),
+    .quad_bad_o()
   );
 
   assign out_o = rst_n ? {settled, sel, dac_d, dac_c, dac_b, dac_a} : 27'd0;

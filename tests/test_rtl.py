@@ -1,5 +1,6 @@
-"""Runs the self-checking RTL bench of the correction integrators (tests/rtl/tb_kniq_integ.sv) in
-Icarus Verilog, built by scripts/rtl.tcl, and checks its verdict and printed figures."""
+"""Builds every RTL image with scripts/rtl.tcl and runs the plain-Icarus bench of kniq_ctrl
+(tests/rtl/tb_kniq_ctrl.sv: reset, band search on a known answer, registers, bypass, hold), and
+checks its verdict and printed figures. The closed-loop bench around the model is bench logic."""
 
 import re
 import subprocess
@@ -23,26 +24,30 @@ def bench_output():
     build = subprocess.run(["tclsh", "scripts/rtl.tcl"], cwd=ROOT, capture_output=True,
                            text=True, timeout=300)
     assert build.returncode == 0, build.stdout + build.stderr
-    assert (ROOT / "build/rtl/kniq_integ_cosim.vvp").is_file()
-    run = subprocess.run(["vvp", "-n", "build/rtl/tb_kniq_integ.vvp"], cwd=ROOT,
+    images = ["kniq_ctrl_cosim", "kniq_integ_cosim", "kniq_integ_cosim_short",
+              "kniq_integ_cosim_loop", "tb_kniq_ctrl"] + [f"kniq_ctrl_cosim_loop_b{b}"
+                                                          for b in range(16)]
+    for name in images:
+        assert (ROOT / f"build/rtl/{name}.vvp").is_file(), name
+    run = subprocess.run(["vvp", "-n", "build/rtl/tb_kniq_ctrl.vvp"], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
     return run
 
 
-def test_integ_bench_passes(bench_output):
+def test_ctrl_bench_passes(bench_output):
     out = bench_output.stdout + bench_output.stderr
     assert bench_output.returncode == 0, out
     assert figure(out, "failures") == 0, out
     assert "FAIL" not in out
 
 
-def test_integ_bench_ran_its_checks(bench_output):
+def test_ctrl_bench_ran_its_checks(bench_output):
     out = bench_output.stdout
-    assert figure(out, "checks") >= 40, out
+    assert figure(out, "checks") >= 30, out
     assert re.search(r"^\d+ passed, 0 failed$", out, re.M), out
 
 
-def test_integ_reset_leaves_no_unknown_output(bench_output):
+def test_ctrl_reset_leaves_no_unknown_output(bench_output):
     assert figure(bench_output.stdout, "reset_unknown_outputs") == 0
 
 

@@ -1,0 +1,108 @@
+// kniq_ctrl_cosim: kniq_ctrl with one input vector and one output vector, for ngspice's d_cosim
+// code model running Icarus Verilog (simulation="ivlng"), the logic of the closed-loop deck.
+// Simulation only; not synthesised.
+//
+// Register port tied off: no write is ever made, so the registers keep their reset values (mode
+// normal, run, RATE 3 = 3.5 to 4.0 GHz, the pump table's reset values from kniq_icp_table.svh).
+//
+// Build (scripts/rtl.tcl does it, images in build/rtl/):
+//   kniq_ctrl_cosim.vvp          the full schedule of kniq_pkg (band search, lock, corrections)
+//   kniq_ctrl_cosim_loop_bN.vvp  N = 0 .. 15: the short schedule of the closed-loop deck, no band
+//                                search, starting at band N (SkipSearch = 1, StartBand = N):
+//                                BiasWaitCycles 4, LockWindowCycles 2, LockQuietWindows 1,
+//                                CorrWaitCycles 2, CorrMeasCycles 4, CorrStepInit 1.
+//   At CKL = 500 MHz (4 GHz input) the short image, from rst_n rising at a CKL edge: EN high and
+//   PRESET high from the first edge for 4 cycles (8 ns), PRESET released at the 5th edge
+//   (~10 ns), lock after two windows of 2 cycles (the first and one quiet; ~18 ns), then the
+//   corrections: SEL 0 for 2 + 4 cycles, the first duty decision at ~30 ns, codes of one LSB.
+//   A loss of lock in the short image starts a band search (kniq_pkg's windows).
+//
+// Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in
+// declaration order, most significant bit first: the first net of the A-device's input vector is
+// in_i[3], the first net of its output vector out_o[OutW-1].
+//   in_i  = {det, early, rst_n, clk}          A-device inputs:  [det early rst_n ckl]
+//   out_o = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0],
+//            dac_d, dac_c, dac_b, dac_a}, each dac {S, D4..D0} with DacBits = 6 (40 bits)
+//           A-device outputs, in this order:
+//           [done cal_fail lol lock en preset sel1 sel0 icp3 icp2 icp1 icp0 b3 b2 b1 b0
+//            d_s d_d4 .. d_d0 c_s c_d4 .. c_d0 b_s b_d4 .. b_d0 a_s a_d4 .. a_d0]
+//   (a = PH0, b = PH90, c = PH180, d = PH270; b3..b0 is the band code B3..B0.)
+//
+// Known outputs from the start: d_cosim sets every input to 0 when the simulation starts, so
+// rst_n is low; while rst_n is low, out_o is forced to kniq_ctrl's reset values here (band
+// ParkBand, icp ParkIcp, PRESET high, everything else 0), whatever the registers hold, and
+// kniq_ctrl resets asynchronously. Release rst_n after a few CKL cycles, between CKL edges.
+//
+// The timescale sets the tick of the Icarus simulation that d_cosim steps (1 ps).
+`timescale 1ps / 1ps
+
+module kniq_ctrl_cosim #(
+  parameter int unsigned BiasWaitCycles   = kniq_pkg::BiasWaitCycles,
+  parameter int unsigned LockWindowCycles = kniq_pkg::LockWindowCycles,
+  parameter int unsigned LockQuietWindows = kniq_pkg::LockQuietWindows,
+  parameter int unsigned CorrWaitCycles   = kniq_pkg::CorrWaitCycles,
+  parameter int unsigned CorrMeasCycles   = kniq_pkg::CorrMeasCycles,
+  parameter int unsigned CorrStepInit     = kniq_pkg::CorrStepInit,
+  parameter bit          SkipSearch       = 1'b0,
+  parameter int unsigned StartBand        = kniq_pkg::ParkBand
+) (
+  input  wire [3:0]  in_i,
+  output wire [39:0] out_o
+);
+
+  localparam int unsigned DacBits = 6;
+
+  wire clk   = in_i[0];
+  wire rst_n = in_i[1];
+  wire early = in_i[2];
+  wire det   = in_i[3];
+
+  wire [3:0]         band;
+  wire [3:0]         icp;
+  wire               preset, en, lock, lol, cal_fail, done;
+  wire [1:0]         sel;
+  wire [DacBits-1:0] dac_a, dac_b, dac_c, dac_d;
+  wire [7:0]         rdata_unused;
+
+  kniq_ctrl #(
+    .DacBitsP         (DacBits),
+    .CodeMaxP         (31),
+    .BiasWaitCyclesP  (BiasWaitCycles),
+    .LockWindowCyclesP(LockWindowCycles),
+    .LockQuietWindowsP(LockQuietWindows),
+    .CorrWaitCyclesP  (CorrWaitCycles),
+    .CorrMeasCyclesP  (CorrMeasCycles),
+    .CorrStepInitP    (CorrStepInit),
+    .SkipSearchP      (SkipSearch),
+    .StartBandP       (StartBand)
+  ) u_ctrl (
+    .clk_i       (clk),
+    .rst_ni      (rst_n),
+    .early_i     (early),
+    .det_i       (det),
+    .band_o      (band),
+    .icp_o       (icp),
+    .preset_o    (preset),
+    .en_o        (en),
+    .sel_o       (sel),
+    .dac_a_o     (dac_a),
+    .dac_b_o     (dac_b),
+    .dac_c_o     (dac_c),
+    .dac_d_o     (dac_d),
+    .lock_o      (lock),
+    .lol_o       (lol),
+    .cal_fail_o  (cal_fail),
+    .done_o      (done),
+    .reg_addr_i  (5'd0),
+    .reg_wdata_i (8'd0),
+    .reg_we_i    (1'b0),
+    .reg_rdata_o (rdata_unused)
+  );
+
+  localparam logic [39:0] ResetOut = {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp),
+                                      4'(kniq_pkg::ParkBand), 24'd0};
+
+  assign out_o = rst_n ? {done, cal_fail, lol, lock, en, preset, sel, icp, band,
+                          dac_d, dac_c, dac_b, dac_a} : ResetOut;
+
+endmodule
