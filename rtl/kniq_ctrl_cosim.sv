@@ -11,10 +11,13 @@
 //                                search, starting at band N (SkipSearch = 1, StartBand = N):
 //                                BiasWaitCycles 4, LockWindowCycles 2, LockQuietWindows 1,
 //                                CorrWaitCycles 2, CorrMeasCycles 4, CorrStepInit 1.
-//   At CKL = 500 MHz (4 GHz input) the short image, from rst_n rising at a CKL edge: EN high and
-//   PRESET high from the first edge for 4 cycles (8 ns), PRESET released at the 5th edge
-//   (~10 ns), lock after two windows of 2 cycles (the first and one quiet; ~18 ns), then the
-//   corrections: SEL 0 for 2 + 4 cycles, the first duty decision at ~30 ns, codes of one LSB.
+//   The short image's timeline, in CKL rising edges after rst_n's release (edge 1 the first):
+//   edge 1 the sequencer leaves Idle; edge 2 EN rises (PRESET high since reset); edge 6 PRESET
+//   falls (the loop released); edge 9 lock_o rises (the first window and one quiet window of 2
+//   cycles; EARLY's synchronizer adds nothing to a steady EARLY); edge 18 SEL goes to 1 after the
+//   first duty decision; edge 19 the DAC codes show it (one LSB). At CKL = 500 MHz (4 GHz input):
+//   PRESET released about 11 ns after rst_n, lock 6 ns later, the first code step about 26 ns
+//   after the release.
 //   A loss of lock in the short image starts a band search (kniq_pkg's windows).
 //
 // Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in

@@ -24,20 +24,24 @@
 //
 // Cold-start budget (reset release to done_o; the model's cold start, specification limit 3 us at
 //   a 2 GHz input, CKL = 250 MHz, 4 ns a cycle, 750 cycles). With kniq_pkg's numbers:
-//     reset release to Bias                       1 cycle
-//     Bias (EN, PRESET; VCTRL to VMID 3.3 ns)     8
-//     Search: 5 trials x (3 settle + 8 count)     55 (+1 for the start pulse)
-//     Lock: first window + 3 quiet windows        4 x 8 = 32 (a loop that settles within a
-//           window; time constant about 4 ns = 1 cycle; each slow window adds 8)
-//     Corr: successive approximation, 5 decisions a loop, one decision a round, then 2 calm
-//           decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further decision
-//           adds a round, 48)
-//     output register                             1
-//   Total about 434 cycles = 1.74 us at 2 GHz (0.87 us at 4 GHz): 1.26 us of margin, room for
-//   five extra rounds of the corrections or 32 slow lock windows. The detector settles in about
-//   8 ns after a SEL change (4 cycles at 500 MHz, the wait); the loop's time constant is about
-//   4 ns; VCTRL preset takes about 3.3 ns (pump bench), inside the Bias wait and each trial's
-//   settle, as PRESET stays high during the search.
+//     reset release to Bias                        1 cycle
+//     Bias (EN, PRESET; VCTRL to VMID, 3.3 ns)     8
+//     Search: start pulse, then at most 8 trials   1 + 8 x (3 settle + 8 count) = 89
+//           (bracket 1, 3, 7, 15; binary search inside; confirm; 2 GHz at tt takes all 8)
+//     Lock: first window + 3 quiet windows         4 x 8 = 32 (the loop's time constant is
+//           about 4 ns, one cycle: it settles inside the first window; each slow window adds 8)
+//     Corr: successive approximation, 5 decisions a duty loop (steps 16, 8, 4, 2, 1), one a
+//           round, then 2 calm decisions (and 2 agreeing quadrature checks, in the same rounds):
+//           7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further decision adds 48)
+//     output register                              1
+//   Total 467 cycles = 1.87 us at 2 GHz (0.93 us at 4 GHz): 1.13 us of margin, room for two
+//   more rounds of the corrections and a few slow lock windows. One retry after a false lock
+//   (CalRetries) adds a search, a lock and the two rounds of the failed check: about 217 cycles,
+//   2.74 us in all at 2 GHz, still inside 3 us. Bench logic measured 402 cycles at 4 GHz and 1.80
+//   to 2.67 us at 2 GHz over the three corners' parameters (model plant; the longer ones took
+//   the retry). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
+//   wait); VCTRL's preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays
+//   high through the search.
 module kniq_seq import kniq_pkg::*; #(
   parameter int unsigned BiasWaitCycles = kniq_pkg::BiasWaitCycles,
   parameter bit          SkipSearch     = 1'b0,

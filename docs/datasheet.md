@@ -217,3 +217,101 @@ likely not monotonic under mismatch.
 
 Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
 0.396 mW at 4 GHz with 8 fF on each phase. With every wire load doubled, see `docs/wire2x.md`.
+
+## Logic (kniq_ctrl; rtl/)
+
+`kniq_ctrl` runs on CKL (the input divided by 8: 250 to 500 MHz). Reset `rst_ni` asserts
+asynchronously and is released synchronously to CKL. Ports:
+
+| Port | Dir | Width | What |
+|---|---|---|---|
+| clk_i | in | 1 | CKL |
+| rst_ni | in | 1 | reset, active low |
+| early_i | in | 1 | EARLY from the PFD (1: FB before REF, the line too fast); two flip-flops resynchronise it |
+| det_i | in | 1 | DET from the comparator (clocked by CKL) |
+| band_o | out | 4 | band code B[3:0] |
+| icp_o | out | 4 | pump current code ICP[3:0] |
+| preset_o | out | 1 | PRESET (VCTRL to VMID, PFDs cleared) |
+| en_o | out | 1 | EN (bias on) |
+| sel_o | out | 2 | detector select SEL[1:0] |
+| dac_a_o .. dac_d_o | out | 6 each | DAC codes {S, D4..D0} of PH0, PH90, PH180, PH270 |
+| lock_o, lol_o, cal_fail_o, done_o | out | 1 each | lock; loss of lock (sticky); failed calibration (codes parked); calibration done |
+| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 5, 8, 1, 8 | register port (below) |
+
+Every constant (waits, windows, steps, dead bands, lock counts, the register map, the pump table's
+reset values) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
+the logic (`model/kniq/logic.py`) and the model's cold start.
+
+Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
+search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from
+the fast end, a binary search inside the bracket finds the largest band still early at VMID, one
+trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first
+window and 3 quiet windows of 8 cycles (kniq_lockdet), then the duty corrections (kniq_integ: four
+slots of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes,
+then one-LSB bang-bang; settled after 2 calm decisions of each duty loop and 2 agreeing quadrature
+checks), done. The cold-start budget is in kniq_seq's header: 467 cycles with one try, 1.87 us
+at 2 GHz, against the specification's 3 us.
+
+Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
+(dac_c = -dac_a, dac_d = -dac_b). A DAC code widens its phase about its centre; the detector's
+quadrature mode (SEL 2/3) measures the pair centres, which no code moves, so the quadrature
+measurement is a check, not an integrator: with the line at half a period (both edges lock) the
+duty loops trim duty and spacing together and what remains is the taps' skew. SEL 2 and SEL 3
+agree while the centre spacing lies between their trip points (the detector's offset, about +4.1 and
+-3.8 ps at tt); a disagreement is a line not at half a period: one more search, then cal_fail while
+calibrating, a loss of lock (restart) once done.
+
+Failed calibration (cal_fail_o, STATUS.cal_fail): a duty correction cut short by the code range
+twice in a row, the quadrature check failing after the retry, or no lock within 32 windows. The
+codes are then parked: band 8, ICP 0, DAC codes 0, SEL 0, PRESET high, EN high, until CLEAR's
+restart bit, RUN low or a reset. A search that ends at band 15 still early or band 0 still late sets
+STATUS.edge and is tried all the same (the model's fast-corner parameters put 2 GHz early at VMID in
+band 15, which locks there at 0.28 V); a rate that no band can reach then fails through the checks.
+
+### Register map
+
+Writes take effect at the CKL edge while reg_we_i is high; reads are combinational
+(reg_rdata_o is the register at reg_addr_i). A write is **refused** when its address is read-only
+or unmapped, or when its value does not fit the field (any bit set above the field, or MODE = 3):
+no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR bit 0).
+
+| Addr | Name | Access | Bits | Reset | Field | A refused write |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | rw | [1:0] | 0 | MODE: 0 normal, 1 hold (every code and the sequence frozen), 2 bypass (codes from BYP_*), 3 refused | MODE 3 or any of [7:3] set |
+| | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (EN low) | |
+| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table: 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
+| 2 | STATUS | ro | [0] lock, [1] lol (sticky), [2] done, [3] cal_fail, [4] err (sticky), [5] edge | 0 | | every write |
+| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration | 0 | | any of [7:3] set |
+| 4 | BYP_BAND | rw | [3:0] | 8 | band code in bypass | a value above 15 |
+| 5 | BYP_ICP | rw | [3:0] | 0 | pump code in bypass | a value above 15 |
+| 6-9 | BYP_DAC_A..D | rw | [5:0] | 0 | DAC codes {S, D4..D0} in bypass | a value above 63 |
+| 10 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
+| 11 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
+| 12 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
+| 13-16 | DAC_A..D | ro | [5:0] | 0 | DAC codes at the outputs | every write |
+| 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
+| 18 | TBL_DATA | rw | [3:0] | table | the pump-table entry at TBL_IDX; the table's reset values are `rtl/kniq_icp_table.svh` (now ICP 6 everywhere, a first cut) | a value above 15 |
+| 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
+| 20-31 | | | | | reads 0 | every write |
+
+In normal mode icp_o is the table entry {RATE, band in use}. In bypass, PRESET is low and EN high,
+the sequencer stops (idle) and starts again from the bias wait when bypass is left.
+
+### Figures of the logic bench (bench logic; model plant, not transistors)
+
+Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
+around the model's plant (`model/kniq/plant.py`, block parameters `tests/cases/params_<corner>.json`)
+and runs the Python mirror beside it every cycle. Run of this section: 165 checks, 0 failures,
+reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle. Cold start,
+model time from reset release to done (RATE set at the first cycle):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.668 us | 1.661 us | 0.804 us |
+| ss_0.665V_100C | 2.492 us | 1.544 us | 0.804 us |
+| ff_0.735V_0C | 1.800 us | 1.317 us | 1.342 us |
+
+The runs above 1.74 us at 2 GHz and some at 3 and 4 GHz took the retry: the plant's first lock
+after PRESET release was a false one (VCTRL at the supply), which the quadrature check caught. That
+false lock comes from the plant dropping an input edge at a call boundary (a model issue, reported);
+without it every cold start takes one try.
