@@ -18,9 +18,10 @@
 //   det_i from the comparator clocked by CKL: used as it is.
 //
 // Outputs (all registered in an output stage, frozen in hold mode)
-//   normal: band from the search, icp = table[{rate, band}], SEL and DAC codes from the
-//           integrators, EN and PRESET from the sequencer.
-//   park (a failed calibration): band ParkBand, icp ParkIcp, DAC codes 0, SEL 0, PRESET 1, EN 1.
+//   normal: band from the search, icp = table[{rate, band}], SEL and the DAC codes (a .. d, q)
+//           from the integrators, EN and PRESET from the sequencer.
+//   park (a failed calibration): band ParkBand, icp ParkIcp, every DAC code 0 (q too), SEL 0,
+//           PRESET 1, EN 1.
 //   bypass: band, icp, DAC codes and SEL from the BYP_* registers, PRESET 0, EN 1; the sequencer
 //           is stopped (Idle) and starts again from Bias when bypass is left.
 //   hold: every output and every state of the sequence frozen (the register port still works).
@@ -54,6 +55,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   output logic [DacBitsP-1:0]    dac_b_o,
   output logic [DacBitsP-1:0]    dac_c_o,
   output logic [DacBitsP-1:0]    dac_d_o,
+  output logic [DacBitsP-1:0]    dac_q_o,
   // Status
   output logic                   lock_o,
   output logic                   lol_o,
@@ -84,7 +86,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                run, restart, lol_sticky, err;
   logic [BandBits-1:0] byp_band;
   logic [IcpBits-1:0]  byp_icp;
-  logic [DacBitsP-1:0] byp_dac_a, byp_dac_b, byp_dac_c, byp_dac_d;
+  logic [DacBitsP-1:0] byp_dac_a, byp_dac_b, byp_dac_c, byp_dac_d, byp_dac_q;
   logic [1:0]          byp_sel;
   logic [IcpBits-1:0]  icp_table;
   logic                hold, bypass;
@@ -97,7 +99,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                search_busy, search_done, search_fail;
   logic                lock, lost, timeout;
   logic [1:0]          integ_sel;
-  logic [DacBitsP-1:0] integ_a, integ_b, integ_c, integ_d;
+  logic [DacBitsP-1:0] integ_a, integ_b, integ_c, integ_d, integ_q;
   logic                settled, sat, quad_bad;
   logic [BandBits-1:0] band_sel;
 
@@ -108,6 +110,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                en_d, en_q;
   logic [1:0]          sel_d, sel_q;
   logic [DacBitsP-1:0] dac_a_d, dac_a_q, dac_b_d, dac_b_q, dac_c_d, dac_c_q, dac_d_d, dac_d_q;
+  logic [DacBitsP-1:0] dac_q_d, dac_q_q;
 
   assign hold   = (mode == 2'(ModeHold));
   assign bypass = (mode == 2'(ModeBypass));
@@ -137,6 +140,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .dac_b_out_i (dac_b_q),
     .dac_c_out_i (dac_c_q),
     .dac_d_out_i (dac_d_q),
+    .dac_q_out_i (dac_q_q),
     .band_i      (band_sel),
     .icp_o       (icp_table),
     .mode_o      (mode),
@@ -150,6 +154,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .byp_dac_b_o (byp_dac_b),
     .byp_dac_c_o (byp_dac_c),
     .byp_dac_d_o (byp_dac_d),
+    .byp_dac_q_o (byp_dac_q),
     .byp_sel_o   (byp_sel)
   );
 
@@ -232,6 +237,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .dac_b_o   (integ_b),
     .dac_c_o   (integ_c),
     .dac_d_o   (integ_d),
+    .dac_q_o   (integ_q),
     .settled_o (settled),
     .sat_o     (sat),
     .quad_bad_o(quad_bad)
@@ -249,6 +255,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     dac_b_d  = integ_b;
     dac_c_d  = integ_c;
     dac_d_d  = integ_d;
+    dac_q_d  = integ_q;
 
     if (bypass) begin
       band_d   = byp_band;
@@ -260,6 +267,7 @@ module kniq_ctrl import kniq_pkg::*; #(
       dac_b_d  = byp_dac_b;
       dac_c_d  = byp_dac_c;
       dac_d_d  = byp_dac_d;
+      dac_q_d  = byp_dac_q;
     end else if (park) begin
       band_d   = BandBits'(ParkBand);
       icp_d    = IcpBits'(ParkIcp);
@@ -270,6 +278,7 @@ module kniq_ctrl import kniq_pkg::*; #(
       dac_b_d  = '0;
       dac_c_d  = '0;
       dac_d_d  = '0;
+      dac_q_d  = '0;
     end
 
     if (hold) begin
@@ -282,6 +291,7 @@ module kniq_ctrl import kniq_pkg::*; #(
       dac_b_d  = dac_b_q;
       dac_c_d  = dac_c_q;
       dac_d_d  = dac_d_q;
+      dac_q_d  = dac_q_q;
     end
   end
 
@@ -296,6 +306,7 @@ module kniq_ctrl import kniq_pkg::*; #(
       dac_b_q  <= '0;
       dac_c_q  <= '0;
       dac_d_q  <= '0;
+      dac_q_q  <= '0;
     end else begin
       band_q   <= band_d;
       icp_q    <= icp_d;
@@ -306,6 +317,7 @@ module kniq_ctrl import kniq_pkg::*; #(
       dac_b_q  <= dac_b_d;
       dac_c_q  <= dac_c_d;
       dac_d_q  <= dac_d_d;
+      dac_q_q  <= dac_q_d;
     end
   end
 
@@ -318,6 +330,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   assign dac_b_o    = dac_b_q;
   assign dac_c_o    = dac_c_q;
   assign dac_d_o    = dac_d_q;
+  assign dac_q_o    = dac_q_q;
   assign lock_o     = lock;
   assign lol_o      = lol_sticky;
   assign cal_fail_o = seq_cal_fail;

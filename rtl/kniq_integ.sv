@@ -1,22 +1,20 @@
-// kniq_integ: the duty-cycle correction integrators of KNIQ and the quadrature check.
+// kniq_integ: the duty-cycle and quadrature correction integrators of KNIQ.
 //
 // What it does
 //   One detector (kniq_qdet) and its clocked comparator (kniq_cmp) serve both corrections. This
 //   block time-shares them through SEL in a fixed schedule, counts the comparator's bit DET over a
-//   window, and moves two signed integrators (duty of pair A = PH0/PH180, duty of pair B =
-//   PH90/PH270), one decision a round each, in the direction that reduces the error: a successive
-//   approximation first (the step halves after every decision), then a one-LSB bang-bang loop
-//   with a dead band. It also reads the quadrature detector (SEL 2 and 3) every round as a check.
+//   window, and moves four signed integrators, one decision a round each: the duty of pair A
+//   (PH0/PH180) and of pair B (PH90/PH270), and the two trip points of the quadrature detector.
+//   Each makes a successive approximation first (the step halves after every decision), then a
+//   one-LSB bang-bang loop with a dead band.
 //
-// Why the quadrature has no integrator here
-//   A DAC code moves its phase's rising edge earlier and its falling edge later by the same
-//   amount: it widens or narrows the phase about its centre, which stays put. The detector's
-//   quadrature mode measures XOR(PH0, PH90), the spacing of the pair centres, which no DAC code
-//   moves. With both edges of the input locking the line to half a period (the loop's two PFDs),
-//   the centres sit where the line's taps put them, and the duty loops, by setting every high
-//   time to half a period, put the rising edges a quarter period apart (the datasheet's
-//   architecture notes): duty and spacing are trimmed together. What is left of the quadrature
-//   error is the taps' own skew, which no code can trim.
+// Actuators
+//   The four phase DACs (dac_a .. dac_d) widen or narrow their phase about its centre: a code
+//   moves the rising edge earlier and the falling edge later by the same amount. They trim duty,
+//   and with the line at half a period (both edges lock) the rising edges with it. The pair
+//   centres, which the detector's quadrature mode measures (XOR of PH0 and PH90), only the
+//   quadrature DAC moves (dac_q: one signed code for pair B's two q-DACs, moving pair B's centre
+//   against pair A's).
 //
 // Schedule (CKL cycles; the defaults are kniq_pkg's)
 //   SEL = 0 (duty of PH0/PH180), 1 (duty of PH90/PH270), 2 (quadrature), 3 (quadrature with the
@@ -24,18 +22,26 @@
 //   (the detector settles in about 8 ns; the parent's output register adds one cycle) and then
 //   counts the ones of DET over MeasCycles cycles. A round is 4 * (WaitCycles + MeasCycles) cycles
 //   (48 with the defaults: 192 ns at 250 MHz). Duty A decides at the end of slot 0, duty B at the
-//   end of slot 1, the quadrature check at the end of slot 3.
+//   end of slot 1, q2 at the end of slot 2, q3 at the end of slot 3.
 //
-// Decisions
-//   Duty (SEL = 0 or 1): with n the count of ones, excess = 2 n - MeasCycles. |excess| <=
-//   2 DutyDeadBand: no move. With DutyInvert = 0, excess > 0 means that the pair's first phase is
-//   high for more than half a period, so its duty integrator steps down; excess < 0 steps it up.
-//   Quadrature check (SEL = 2 then 3): the detector's own offset keeps its sign in both modes, so
-//   SEL = 2 trips at a centre spacing x = +o2 and SEL = 3 at x = -o3 (about +4.1 and -3.8 ps at
-//   tt, the detector bench): while x lies between the two, both windows have their majority
-//   alike (both below half, or both above); a difference says that x is beyond one trip point, by
-//   far the case of a line not at half a period (a false lock, a railed loop, a lost lock). The
-//   check agrees or disagrees once a round.
+// Decisions (n the count of ones, excess = 2 n - MeasCycles)
+//   Duty (SEL = 0 or 1): |excess| <= 2 DutyDeadBand: no move. With DutyInvert = 0, excess > 0
+//   means that the pair's first phase is high for more than half a period, so its duty
+//   integrator steps down; excess < 0 steps it up.
+//   Quadrature (SEL = 2 and 3), a two-point search: the detector's own offset keeps its sign in
+//   both modes, so SEL = 2 trips at a centre spacing x = +o2 and SEL = 3 at x = -o3 (x the spacing
+//   PH0 -> PH90 less a quarter period; about +4.1 and -3.8 ps at tt, the detector bench). A
+//   one-bit comparator with little noise says nothing between the two: plain chopping (n2 - n3)
+//   would stop anywhere inside that window. So q2 finds the code where SEL = 2 trips (its slot
+//   runs with q = q2) and q3 the code where SEL = 3 trips (its slot with q = q3); the code
+//   applied in the other slots is their mean, (q2 + q3) / 2 rounded down, which cancels the
+//   offset. With QuadInvert = 0, SEL = 2 ones in more than half of the window (pair B late) step
+//   q2 up and SEL = 3 ones in more than half (pair B early) step q3 down; the dead band is
+//   QuadDeadBand, counted as the duty's.
+//   Settled (below): q frozen at the mean. SEL = 2 and 3 still run with it, as a check: both
+//   should read alike (inside the offset window); SatDecisions rounds in a row in which they
+//   differ raise quad_bad_o (the spacing left the window: the line no longer at half a period,
+//   or a drift), and the parent recalibrates.
 //
 // Step (successive approximation, then bang-bang)
 //   Each integrator starts at 0 with a step of StepInit (2 ** (DacBits - 2)); every decision (a
@@ -44,24 +50,23 @@
 //
 // Codes (sign-magnitude {S, magnitude}; S = 1 sources current into the buffer input)
 //   dac_a (PH0) = +d_a    dac_c (PH180) = -d_a    dac_b (PH90) = +d_b    dac_d (PH270) = -d_b
-//   +d_a lengthens PH0's high time and shortens PH180's (per code about twice the DAC's edge move
-//   in high time). Range: |d_a|, |d_b| <= CodeMax. A move beyond the range stops at its edge and
-//   counts as cut: nothing is clipped silently. Zero is output as S = 0. The codes are registered:
-//   they change one cycle after the integrator.
+//   dac_q = q2 in the SEL = 2 slot and q3 in the SEL = 3 slot while the search runs, else the
+//   mean. +d_a lengthens PH0's high time and shortens PH180's. Every integrator stays within
+//   +-CodeMax; a move beyond stops at the edge and counts as cut: nothing is clipped silently.
+//   Zero is output as S = 0. The codes are registered and change on the same edge as SEL.
 //
 // Status
-//   A duty loop is calm after a dead-band decision, or after a reversal made with a step of 1; any
-//   other move clears its calm count. settled_o rises when both duty loops have made
-//   SettleDecisions calm decisions in a row and the quadrature check has agreed SettleDecisions
-//   rounds in a row, and then stays high until clr_i or en_i low (the duty loops go on tracking).
-//   sat_o: a duty loop has had SatDecisions cut decisions in a row (the duty error is beyond the
-//   DAC's range). quad_bad_o: the quadrature check has disagreed SatDecisions rounds in a row.
+//   A loop is calm after a dead-band decision, or after a reversal made with a step of 1; any
+//   other move clears its calm count. settled_o rises when every loop has made SettleDecisions
+//   calm decisions in a row, then stays high (q frozen, the duty loops tracking) until clr_i or
+//   en_i low. sat_o: a loop has had SatDecisions cut decisions in a row (its correction at the
+//   end of the range, or a line not at half a period, which no code can trim). quad_bad_o: above.
 //
 // Controls
 //   clr_i (a pulse): every integrator, code and count back to its reset value, schedule idle.
-//   en_i low: the schedule stops (SEL = 0), codes kept, steps back to StepInit, counts and
-//   settled_o cleared. en_i high starts the schedule at SEL = 0 with a wait. hold_i high: nothing
-//   changes (every register frozen). rst_ni low (asynchronous): as clr_i.
+//   en_i low: the schedule stops (SEL = 0), codes kept, steps back to StepInit, counts, the
+//   freeze and the flags cleared. en_i high starts the schedule at SEL = 0 with a wait. hold_i
+//   high: nothing changes (every register frozen). rst_ni low (asynchronous): as clr_i.
 //
 // Parameters must satisfy WaitCycles >= 1, 2 <= MeasCycles <= 63, 1 <= StepInit <= CodeMax,
 // CodeMax = 2 ** (DacBits - 1) - 1, DacBits <= 8.
@@ -74,7 +79,9 @@ module kniq_integ #(
   parameter int unsigned DutyDeadBand    = kniq_pkg::CorrDutyDeadBand,
   parameter int unsigned SettleDecisions = kniq_pkg::CorrSettleDecisions,
   parameter int unsigned SatDecisions    = kniq_pkg::CorrSatDecisions,
-  parameter bit          DutyInvert      = kniq_pkg::CorrDutyInvert
+  parameter int unsigned QuadDeadBand    = kniq_pkg::CorrQuadDeadBand,
+  parameter bit          DutyInvert      = kniq_pkg::CorrDutyInvert,
+  parameter bit          QuadInvert      = kniq_pkg::CorrQuadInvert
 ) (
   input  logic               clk_i,
   input  logic               rst_ni,
@@ -87,6 +94,7 @@ module kniq_integ #(
   output logic [DacBits-1:0] dac_b_o,
   output logic [DacBits-1:0] dac_c_o,
   output logic [DacBits-1:0] dac_d_o,
+  output logic [DacBits-1:0] dac_q_o,
   output logic               settled_o,
   output logic               sat_o,
   output logic               quad_bad_o
@@ -196,6 +204,14 @@ module kniq_integ #(
     return n;
   endfunction
 
+  // Mean of two codes, rounded down.
+  function automatic logic signed [ValW-1:0] mean2(logic signed [ValW-1:0] a,
+                                                   logic signed [ValW-1:0] b);
+    logic signed [ValW:0] sum;
+    sum = {a[ValW-1], a} + {b[ValW-1], b};
+    return sum[ValW:1];
+  endfunction
+
   // Registers.
   integ_state_e       state_d, state_q;
   integ_sel_e         sel_d, sel_q;
@@ -204,20 +220,25 @@ module kniq_integ #(
   logic               maj2_d, maj2_q;      // SEL = 2 ones in more than half of its window
   loop_t              duty_a_d, duty_a_q;
   loop_t              duty_b_d, duty_b_q;
-  logic [CalmW-1:0]   agree_d, agree_q;    // rounds in a row with the quadrature check agreeing
-  logic [HitW-1:0]    differ_d, differ_q;  // rounds in a row with it disagreeing
+  loop_t              q2_d, q2_q;          // code where SEL = 2 trips
+  loop_t              q3_d, q3_q;          // code where SEL = 3 trips
+  logic [HitW-1:0]    differ_d, differ_q;  // checks in a row with SEL = 2 and 3 differing
   logic               settled_d, settled_q;
   logic               sat_d, sat_q;
   logic [DacBits-1:0] dac_a_d, dac_a_q;
   logic [DacBits-1:0] dac_b_d, dac_b_q;
   logic [DacBits-1:0] dac_c_d, dac_c_q;
   logic [DacBits-1:0] dac_d_d, dac_d_q;
+  logic [DacBits-1:0] dac_q_d, dac_q_q;
 
   // Decision signals of the slot that ends this cycle.
   logic [OnesW-1:0]       ones_total;
   logic signed [ValW-1:0] excess;
   logic                   maj;
   logic signed [1:0]      duty_dir;
+  logic signed [1:0]      q2_dir;
+  logic signed [1:0]      q3_dir;
+  logic signed [ValW-1:0] q_app;     // the quadrature code of the next cycle
 
   always_comb begin
     ones_total = ones_q + OnesW'(det_i);
@@ -230,6 +251,14 @@ module kniq_integ #(
     end else if (excess < -$signed(ValW'(2 * DutyDeadBand))) begin
       duty_dir = DutyInvert ? -2'sd1 : 2'sd1;
     end
+
+    q2_dir = 2'sd0;
+    if (excess > $signed(ValW'(2 * QuadDeadBand))) begin
+      q2_dir = QuadInvert ? -2'sd1 : 2'sd1;
+    end else if (excess < -$signed(ValW'(2 * QuadDeadBand))) begin
+      q2_dir = QuadInvert ? 2'sd1 : -2'sd1;
+    end
+    q3_dir = -q2_dir;
   end
 
   // Schedule and integrators: next state.
@@ -242,7 +271,8 @@ module kniq_integ #(
     maj2_d    = maj2_q;
     duty_a_d  = duty_a_q;
     duty_b_d  = duty_b_q;
-    agree_d   = agree_q;
+    q2_d      = q2_q;
+    q3_d      = q3_q;
     differ_d  = differ_q;
     settled_d = settled_q;
     sat_d     = sat_q;
@@ -284,19 +314,20 @@ module kniq_integ #(
             SelQuad: begin
               sel_d  = SelQuadSwap;
               maj2_d = maj;
+              if (!settled_q) begin
+                q2_d = loop_step(q2_q, q2_dir, CodeHi);
+              end
             end
             SelQuadSwap: begin
               sel_d = SelDutyA;
-              if (maj2_q == maj) begin
-                differ_d = '0;
-                if (agree_q != CalmW'(SettleDecisions)) begin
-                  agree_d = agree_q + CalmW'(1);
-                end
-              end else begin
-                agree_d = '0;
+              if (!settled_q) begin
+                q3_d = loop_step(q3_q, q3_dir, CodeHi);
+              end else if (maj2_q != maj) begin
                 if (differ_q != HitW'(SatDecisions)) begin
                   differ_d = differ_q + HitW'(1);
                 end
+              end else begin
+                differ_d = '0;
               end
             end
             default: begin
@@ -316,10 +347,12 @@ module kniq_integ #(
 
     if ((duty_a_d.calm == CalmW'(SettleDecisions)) &&
         (duty_b_d.calm == CalmW'(SettleDecisions)) &&
-        (agree_d == CalmW'(SettleDecisions))) begin
+        (q2_d.calm == CalmW'(SettleDecisions)) &&
+        (q3_d.calm == CalmW'(SettleDecisions))) begin
       settled_d = 1'b1;
     end
-    sat_d = (duty_a_d.hits == HitW'(SatDecisions)) || (duty_b_d.hits == HitW'(SatDecisions));
+    sat_d = (duty_a_d.hits == HitW'(SatDecisions)) || (duty_b_d.hits == HitW'(SatDecisions)) ||
+            (q2_d.hits == HitW'(SatDecisions)) || (q3_d.hits == HitW'(SatDecisions));
 
     // Enable low: stop and restart the loops (codes kept).
     if (!en_i) begin
@@ -329,7 +362,8 @@ module kniq_integ #(
       ones_d    = '0;
       duty_a_d  = loop_restart(duty_a_q);
       duty_b_d  = loop_restart(duty_b_q);
-      agree_d   = '0;
+      q2_d      = loop_restart(q2_q);
+      q3_d      = loop_restart(q3_q);
       differ_d  = '0;
       settled_d = 1'b0;
       sat_d     = 1'b0;
@@ -344,7 +378,8 @@ module kniq_integ #(
       maj2_d    = 1'b0;
       duty_a_d  = LoopInit;
       duty_b_d  = LoopInit;
-      agree_d   = '0;
+      q2_d      = LoopInit;
+      q3_d      = LoopInit;
       differ_d  = '0;
       settled_d = 1'b0;
       sat_d     = 1'b0;
@@ -359,24 +394,33 @@ module kniq_integ #(
       maj2_d    = maj2_q;
       duty_a_d  = duty_a_q;
       duty_b_d  = duty_b_q;
-      agree_d   = agree_q;
+      q2_d      = q2_q;
+      q3_d      = q3_q;
       differ_d  = differ_q;
       settled_d = settled_q;
       sat_d     = sat_q;
     end
   end
 
-  // Codes: antisymmetric per pair, sign-magnitude, registered (frozen under hold).
+  // Codes from the next state, so that they change on the same edge as SEL.
   always_comb begin
-    dac_a_d = to_sign_mag(duty_a_q.val);
-    dac_c_d = to_sign_mag(-duty_a_q.val);
-    dac_b_d = to_sign_mag(duty_b_q.val);
-    dac_d_d = to_sign_mag(-duty_b_q.val);
+    q_app = mean2(q2_d.val, q3_d.val);
+    if (!settled_d && (state_d != StIdle) && (sel_d == SelQuad)) begin
+      q_app = q2_d.val;
+    end else if (!settled_d && (state_d != StIdle) && (sel_d == SelQuadSwap)) begin
+      q_app = q3_d.val;
+    end
+    dac_a_d = to_sign_mag(duty_a_d.val);
+    dac_c_d = to_sign_mag(-duty_a_d.val);
+    dac_b_d = to_sign_mag(duty_b_d.val);
+    dac_d_d = to_sign_mag(-duty_b_d.val);
+    dac_q_d = to_sign_mag(q_app);
     if (hold_i) begin
       dac_a_d = dac_a_q;
       dac_b_d = dac_b_q;
       dac_c_d = dac_c_q;
       dac_d_d = dac_d_q;
+      dac_q_d = dac_q_q;
     end
   end
 
@@ -389,7 +433,8 @@ module kniq_integ #(
       maj2_q    <= 1'b0;
       duty_a_q  <= LoopInit;
       duty_b_q  <= LoopInit;
-      agree_q   <= '0;
+      q2_q      <= LoopInit;
+      q3_q      <= LoopInit;
       differ_q  <= '0;
       settled_q <= 1'b0;
       sat_q     <= 1'b0;
@@ -397,6 +442,7 @@ module kniq_integ #(
       dac_b_q   <= '0;
       dac_c_q   <= '0;
       dac_d_q   <= '0;
+      dac_q_q   <= '0;
     end else begin
       state_q   <= state_d;
       sel_q     <= sel_d;
@@ -405,7 +451,8 @@ module kniq_integ #(
       maj2_q    <= maj2_d;
       duty_a_q  <= duty_a_d;
       duty_b_q  <= duty_b_d;
-      agree_q   <= agree_d;
+      q2_q      <= q2_d;
+      q3_q      <= q3_d;
       differ_q  <= differ_d;
       settled_q <= settled_d;
       sat_q     <= sat_d;
@@ -413,6 +460,7 @@ module kniq_integ #(
       dac_b_q   <= dac_b_d;
       dac_c_q   <= dac_c_d;
       dac_d_q   <= dac_d_d;
+      dac_q_q   <= dac_q_d;
     end
   end
 
@@ -421,6 +469,7 @@ module kniq_integ #(
   assign dac_b_o    = dac_b_q;
   assign dac_c_o    = dac_c_q;
   assign dac_d_o    = dac_d_q;
+  assign dac_q_o    = dac_q_q;
   assign settled_o  = settled_q;
   assign sat_o      = sat_q;
   assign quad_bad_o = (differ_q == HitW'(SatDecisions));

@@ -66,25 +66,28 @@ package kniq_pkg;
   // ---- Correction integrators (kniq_integ) -----------------------------------------------------
   // Four slots a round (SEL 0, 1, 2, 3), each CorrWaitCycles of wait after the SEL change (the
   // detector settles in about 8 ns: 4 cycles at 500 MHz) and CorrMeasCycles of counting DET.
-  // Two duty integrators (pairs A and B) decide once a round: first by CorrStepInit, halving after
-  // every decision down to 1 (successive approximation), then by one LSB; a count within
-  // CorrDutyDeadBand of half the window moves nothing. The quadrature check (SEL 2 against SEL 3)
-  // decides once a round too. Settled after CorrSettleDecisions calm decisions in a row of both
-  // duty loops and as many agreeing checks; CorrSatDecisions decisions in a row that the code
-  // range cut short are a saturated correction (a failed calibration); as many disagreeing checks
-  // in a row are a line not at half a period (kniq_seq: a retry, then a failed calibration while
-  // calibrating; a loss of lock once done).
+  // Four integrators (duty of pairs A and B; the codes where the quadrature detector's SEL 2 and
+  // SEL 3 trip, whose mean is the quadrature code) each decide once a round: first by
+  // CorrStepInit, halving after every decision down to 1 (successive approximation), then by one
+  // LSB; a count within CorrDutyDeadBand (duty) or CorrQuadDeadBand (quadrature) of half the
+  // window moves nothing. Settled after CorrSettleDecisions calm decisions in a row of every loop
+  // (the quadrature code then frozen at the mean); CorrSatDecisions decisions in a row that the
+  // code range cut short are a saturated correction; as many rounds in a row with SEL 2 and SEL 3
+  // differing at the frozen code are a drift (kniq_seq recalibrates).
   localparam int unsigned CorrWaitCycles      = 4;
   localparam int unsigned CorrMeasCycles      = 8;
   localparam int unsigned CorrStepInit        = 16;  // 2 ** (DacBits - 2)
   localparam int unsigned CorrDutyDeadBand    = 1;
+  localparam int unsigned CorrQuadDeadBand    = 1;
   localparam int unsigned CorrSettleDecisions = 2;
   localparam int unsigned CorrSatDecisions    = 2;
   localparam bit          CorrDutyInvert      = 1'b0;
+  localparam bit          CorrQuadInvert      = 1'b0;
 
   // ---- Retries (kniq_seq) ----------------------------------------------------------------------
-  // A calibration whose quadrature check fails (a false lock) searches again this many times
-  // before it fails.
+  // A calibration whose correction saturates (a false lock: a line not at half a period, which no
+  // code trims, runs the quadrature search to the end of its range) searches again this many
+  // times before it fails.
   localparam int unsigned CalRetries = 1;
 
   // ---- Parked codes (after a failed calibration) -----------------------------------------------
@@ -114,6 +117,8 @@ package kniq_pkg;
   localparam int unsigned AddrTblIdx  = 17;  // rw  [5:0] table index {rate, band}
   localparam int unsigned AddrTblData = 18;  // rw  [3:0] table entry at the index
   localparam int unsigned AddrState   = 19;  // ro  [2:0] sequencer state
+  localparam int unsigned AddrDacQ    = 20;  // ro  quadrature DAC code at the outputs
+  localparam int unsigned AddrBypDacQ = 21;  // rw  [5:0] quadrature DAC code in bypass
 
   localparam int unsigned ModeNormal = 0;
   localparam int unsigned ModeHold   = 1;

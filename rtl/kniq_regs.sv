@@ -29,6 +29,8 @@
 //   18   TBL_DATA  rw      [3:0]   table  the pump-table entry at TBL_IDX (reset values from
 //                                         kniq_icp_table.svh)
 //   19   STATE     ro      [2:0]          sequencer state (kniq_pkg's seq_state_e)
+//   20   DAC_Q     ro      quadrature DAC code at the outputs
+//   21   BYP_DAC_Q rw      [5:0]   0      quadrature DAC code in bypass
 //   others         refused on write, read 0
 // A refused write changes no register and sets err. A write is refused when its address is
 // read-only or unmapped, or when its value does not fit the field: any bit set above the field,
@@ -58,6 +60,7 @@ module kniq_regs import kniq_pkg::*; #(
   input  logic [DacBits-1:0]     dac_b_out_i,
   input  logic [DacBits-1:0]     dac_c_out_i,
   input  logic [DacBits-1:0]     dac_d_out_i,
+  input  logic [DacBits-1:0]     dac_q_out_i,
   // Table look-up
   input  logic [BandBits-1:0]    band_i,
   output logic [IcpBits-1:0]     icp_o,
@@ -73,6 +76,7 @@ module kniq_regs import kniq_pkg::*; #(
   output logic [DacBits-1:0]     byp_dac_b_o,
   output logic [DacBits-1:0]     byp_dac_c_o,
   output logic [DacBits-1:0]     byp_dac_d_o,
+  output logic [DacBits-1:0]     byp_dac_q_o,
   output logic [1:0]             byp_sel_o
 );
 
@@ -92,6 +96,7 @@ module kniq_regs import kniq_pkg::*; #(
   logic [DacBits-1:0]    byp_dac_b_d, byp_dac_b_q;
   logic [DacBits-1:0]    byp_dac_c_d, byp_dac_c_q;
   logic [DacBits-1:0]    byp_dac_d_d, byp_dac_d_q;
+  logic [DacBits-1:0]    byp_dac_q_d, byp_dac_q_q;
   logic [1:0]            byp_sel_d, byp_sel_q;
   logic [TblIdxBits-1:0] tbl_idx_d, tbl_idx_q;
   logic [IcpBits-1:0]    tbl_q [TblSize];
@@ -116,6 +121,7 @@ module kniq_regs import kniq_pkg::*; #(
     byp_dac_b_d = byp_dac_b_q;
     byp_dac_c_d = byp_dac_c_q;
     byp_dac_d_d = byp_dac_d_q;
+    byp_dac_q_d = byp_dac_q_q;
     byp_sel_d   = byp_sel_q;
     tbl_idx_d   = tbl_idx_q;
     tbl_we      = 1'b0;
@@ -192,6 +198,13 @@ module kniq_regs import kniq_pkg::*; #(
             err_d = 1'b1;
           end
         end
+        AddrBypDacQ: begin
+          if (fits(reg_wdata_i, DacBits)) begin
+            byp_dac_q_d = reg_wdata_i[DacBits-1:0];
+          end else begin
+            err_d = 1'b1;
+          end
+        end
         AddrBypSel: begin
           if (fits(reg_wdata_i, 2)) begin
             byp_sel_d = reg_wdata_i[1:0];
@@ -235,6 +248,7 @@ module kniq_regs import kniq_pkg::*; #(
       byp_dac_b_q <= '0;
       byp_dac_c_q <= '0;
       byp_dac_d_q <= '0;
+      byp_dac_q_q <= '0;
       byp_sel_q   <= '0;
       tbl_idx_q   <= '0;
     end else begin
@@ -250,6 +264,7 @@ module kniq_regs import kniq_pkg::*; #(
       byp_dac_b_q <= byp_dac_b_d;
       byp_dac_c_q <= byp_dac_c_d;
       byp_dac_d_q <= byp_dac_d_d;
+      byp_dac_q_q <= byp_dac_q_d;
       byp_sel_q   <= byp_sel_d;
       tbl_idx_q   <= tbl_idx_d;
     end
@@ -291,6 +306,8 @@ module kniq_regs import kniq_pkg::*; #(
       AddrTblIdx:  reg_rdata_o = RegDataBits'(tbl_idx_q);
       AddrTblData: reg_rdata_o = RegDataBits'(tbl_q[tbl_idx_q]);
       AddrState:   reg_rdata_o = RegDataBits'(state_i);
+      AddrDacQ:    reg_rdata_o = RegDataBits'(dac_q_out_i);
+      AddrBypDacQ: reg_rdata_o = RegDataBits'(byp_dac_q_q);
       default:     reg_rdata_o = '0;
     endcase
   end
@@ -306,6 +323,7 @@ module kniq_regs import kniq_pkg::*; #(
   assign byp_dac_b_o = byp_dac_b_q;
   assign byp_dac_c_o = byp_dac_c_q;
   assign byp_dac_d_o = byp_dac_d_q;
+  assign byp_dac_q_o = byp_dac_q_q;
   assign byp_sel_o   = byp_sel_q;
 
 endmodule

@@ -8,15 +8,17 @@
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
 //           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
 //           at VMID in band 15 and locks there at 0.28 V). Where it cannot, the loop rails, the
-//           quadrature check fails and Corr parks (cal_fail) after its retry.
+//           quadrature search runs to its end and Corr parks (cal_fail) after its retry.
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
-//           A saturated correction: Park. A loss of lock: lol pulse, Search again. A failed
-//           quadrature check (the line not at half a period: a false lock, e.g. a loop railed at
-//           the end of its window): Search again, CalRetries times, then Park.
-//   Done    done_o high; the duty integrators go on tracking, the quadrature check goes on.
-//           A loss of lock, or a failed quadrature check (the line no longer at half a period):
-//           lol pulse, Search again. A saturated correction: Park.
+//           A loss of lock: lol pulse, Search again. A saturated correction (a duty beyond the
+//           DACs' range, or a line not at half a period, a false lock such as a loop railed at
+//           the end of its window, which runs the quadrature search to its end): Search again,
+//           CalRetries times, then Park.
+//   Done    done_o high; the duty integrators go on tracking, the quadrature code is frozen and
+//           SEL 2/3 go on as a check. A loss of lock, or the check failing (the spacing out of
+//           the detector's offset window: the line no longer at half a period, or a drift): lol
+//           pulse, Search again. A saturated correction: Park.
 //   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
 //           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
@@ -136,11 +138,9 @@ module kniq_seq import kniq_pkg::*; #(
           start_d = 1'b1;
           clr_d   = 1'b1;
           lol_d   = 1'b1;
-        end else if (sat_i) begin
+        end else if ((sat_i || quad_bad_i) && (try_q == TryW'(CalRetries))) begin
           state_d = SeqPark;
-        end else if (quad_bad_i && (try_q == TryW'(CalRetries))) begin
-          state_d = SeqPark;
-        end else if (quad_bad_i) begin
+        end else if (sat_i || quad_bad_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;

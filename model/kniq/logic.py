@@ -57,6 +57,7 @@ class Outputs:
     dac_b: int
     dac_c: int
     dac_d: int
+    dac_q: int
     lock: int
     lol: int
     cal_fail: int
@@ -69,10 +70,15 @@ class Outputs:
         return tuple(from_sign_mag(c, self.dac_bits)
                      for c in (self.dac_a, self.dac_b, self.dac_c, self.dac_d))
 
+    @property
+    def q(self) -> int:
+        """The quadrature DAC code as a signed integer."""
+        return from_sign_mag(self.dac_q, self.dac_bits)
+
     def as_dict(self) -> dict[str, int]:
         return {k: getattr(self, k) for k in
                 ("band", "icp", "preset", "en", "sel", "dac_a", "dac_b", "dac_c", "dac_d",
-                 "lock", "lol", "cal_fail", "done")}
+                 "dac_q", "lock", "lol", "cal_fail", "done")}
 
 
 # ---- kniq_integ -----------------------------------------------------------------------------
@@ -87,7 +93,7 @@ class Loop:
 
 
 class Integ:
-    """Mirror of kniq_integ (the two duty integrators and the quadrature check)."""
+    """Mirror of kniq_integ (the duty integrators and the two-point quadrature search)."""
 
     IDLE, WAIT, COUNT = range(3)
 
@@ -99,17 +105,19 @@ class Integ:
         self.meas = p.CorrMeasCycles if meas is None else meas
         self.step_init = p.CorrStepInit if step_init is None else step_init
         self.duty_db = p.CorrDutyDeadBand
+        self.quad_db = p.CorrQuadDeadBand
         self.settle = p.CorrSettleDecisions
         self.satn = p.CorrSatDecisions
         self.duty_inv = p.CorrDutyInvert
+        self.quad_inv = p.CorrQuadInvert
         self.init = Loop(0, self.step_init, 0, 0, 0)
         self.reset()
 
     def reset(self):
         self.state, self.sel, self.cyc, self.ones, self.maj2 = self.IDLE, 0, 0, 0, 0
-        self.a = self.b = self.init
-        self.agree = self.differ = self.settled = self.sat = 0
-        self.dac = (0, 0, 0, 0)
+        self.a = self.b = self.q2 = self.q3 = self.init
+        self.differ = self.settled = self.sat = 0
+        self.dac = (0, 0, 0, 0, 0)
 
     @property
     def quad_bad(self) -> int:
@@ -137,18 +145,28 @@ class Integ:
     def _restart(self, l: Loop) -> Loop:
         return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
 
+    @staticmethod
+    def _dir(excess: int, dead: int) -> int:
+        if excess > 2 * dead:
+            return 1
+        if excess < -2 * dead:
+            return -1
+        return 0
+
     def next(self, clr: int, en: int, hold: int, det: int) -> dict:
         """Next register values (a dict of attribute values) at the rising edge."""
         ones_total = self.ones + det
         excess = 2 * ones_total - self.meas
         maj = int(excess > 0)
-        duty_dir = 0
-        if excess > 2 * self.duty_db:
-            duty_dir = 1 if self.duty_inv else -1
-        elif excess < -2 * self.duty_db:
-            duty_dir = -1 if self.duty_inv else 1
+        up = self._dir(excess, self.duty_db)
+        duty_dir = up if self.duty_inv else -up
+        q2_dir = self._dir(excess, self.quad_db)
+        if self.quad_inv:
+            q2_dir = -q2_dir
+        q3_dir = -q2_dir
+        cm = self.code_max
         n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, maj2=self.maj2,
-                 a=self.a, b=self.b, agree=self.agree, differ=self.differ,
+                 a=self.a, b=self.b, q2=self.q2, q3=self.q3, differ=self.differ,
                  settled=self.settled, sat=self.sat)
         if self.state == self.IDLE:
             if en:
@@ -162,37 +180,48 @@ class Integ:
             if self.cyc == self.meas - 1:
                 n.update(state=self.WAIT, cyc=0, ones=0)
                 if self.sel == 0:
-                    n.update(sel=1, a=self._loop_step(self.a, duty_dir, self.code_max))
+                    n.update(sel=1, a=self._loop_step(self.a, duty_dir, cm))
                 elif self.sel == 1:
-                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, self.code_max))
+                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, cm))
                 elif self.sel == 2:
                     n.update(sel=3, maj2=maj)
+                    if not self.settled:
+                        n["q2"] = self._loop_step(self.q2, q2_dir, cm)
                 else:
                     n["sel"] = 0
-                    if self.maj2 == maj:
-                        n.update(differ=0, agree=min(self.agree + 1, self.settle))
+                    if not self.settled:
+                        n["q3"] = self._loop_step(self.q3, q3_dir, cm)
+                    elif self.maj2 != maj:
+                        n["differ"] = min(self.differ + 1, self.satn)
                     else:
-                        n.update(agree=0, differ=min(self.differ + 1, self.satn))
+                        n["differ"] = 0
             else:
                 n.update(cyc=self.cyc + 1, ones=ones_total)
-        if (n["a"].calm == self.settle and n["b"].calm == self.settle
-                and n["agree"] == self.settle):
+        if all(x.calm == self.settle for x in (n["a"], n["b"], n["q2"], n["q3"])):
             n["settled"] = 1
-        n["sat"] = int(n["a"].hits == self.satn or n["b"].hits == self.satn)
+        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q2"], n["q3"])))
         if not en:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=0, a=self._restart(self.a),
-                     b=self._restart(self.b), agree=0, differ=0, settled=0, sat=0)
+                     b=self._restart(self.b), q2=self._restart(self.q2),
+                     q3=self._restart(self.q3), differ=0, settled=0, sat=0)
         if clr:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=0, maj2=0, a=self.init, b=self.init,
-                     agree=0, differ=0, settled=0, sat=0)
+                     q2=self.init, q3=self.init, differ=0, settled=0, sat=0)
         if hold:
             n.update(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
-                     maj2=self.maj2, a=self.a, b=self.b, agree=self.agree,
+                     maj2=self.maj2, a=self.a, b=self.b, q2=self.q2, q3=self.q3,
                      differ=self.differ, settled=self.settled, sat=self.sat)
             n["dac"] = self.dac
         else:
-            sm, a, b = self.dac_bits, self.a.val, self.b.val
-            n["dac"] = (sign_mag(a, sm), sign_mag(b, sm), sign_mag(-a, sm), sign_mag(-b, sm))
+            q_app = (n["q2"].val + n["q3"].val) >> 1
+            if not n["settled"] and n["state"] != self.IDLE:
+                if n["sel"] == 2:
+                    q_app = n["q2"].val
+                elif n["sel"] == 3:
+                    q_app = n["q3"].val
+            sm, a, b = self.dac_bits, n["a"].val, n["b"].val
+            n["dac"] = (sign_mag(a, sm), sign_mag(b, sm), sign_mag(-a, sm), sign_mag(-b, sm),
+                        sign_mag(q_app, sm))
         return n
 
 
@@ -368,11 +397,9 @@ class Seq:
         elif s == SEQ_CORR:
             if lost:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
-            elif sat:
+            elif (sat or quad_bad) and self.tries == self.retries:
                 n["state"] = SEQ_PARK
-            elif quad_bad and self.tries == self.retries:
-                n["state"] = SEQ_PARK
-            elif quad_bad:
+            elif sat or quad_bad:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, tries=self.tries + 1)
             elif settled:
                 n.update(state=SEQ_DONE, tries=0)
@@ -413,7 +440,7 @@ class Regs:
         self.mode, self.run, self.rate = p.ModeNormal, 1, p.RateReset
         self.lol = self.err = self.restart = 0
         self.byp_band, self.byp_icp = p.ParkBand, p.ParkIcp
-        self.byp_dac = [0, 0, 0, 0]
+        self.byp_dac = [0, 0, 0, 0, 0]   # A, B, C, D, Q
         self.byp_sel = 0
         self.tbl_idx = 0
         self.table = [p.icp_table[r][b] for r in range(4) for b in range(16)]
@@ -463,6 +490,10 @@ class Regs:
                 ok = self._fits(data, self.dac_bits)
                 if ok:
                     n["byp_dac"][addr - p.AddrBypDacA] = data
+            elif addr == p.AddrBypDacQ:
+                ok = self._fits(data, self.dac_bits)
+                if ok:
+                    n["byp_dac"][4] = data
             elif addr == p.AddrBypSel:
                 ok = self._fits(data, 2)
                 if ok:
@@ -511,14 +542,14 @@ class KniqCtrl:
             block.reset()
         self.sync = [0] * p.EarlySyncStages
         self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=0, sel=0,
-                        dac=(0, 0, 0, 0))
+                        dac=(0, 0, 0, 0, 0))
         self.cycle = 0
 
     def outputs(self) -> Outputs:
         o = self.out
         return Outputs(band=o["band"], icp=o["icp"], preset=o["preset"], en=o["en"],
                        sel=o["sel"], dac_a=o["dac"][0], dac_b=o["dac"][1], dac_c=o["dac"][2],
-                       dac_d=o["dac"][3], lock=self.ld.lock, lol=self.regs.lol,
+                       dac_d=o["dac"][3], dac_q=o["dac"][4], lock=self.ld.lock, lol=self.regs.lol,
                        cal_fail=self.seq.cal_fail, done=self.seq.done, dac_bits=self.dac_bits)
 
     @property
@@ -549,6 +580,8 @@ class KniqCtrl:
             p.AddrTblIdx: r.tbl_idx,
             p.AddrTblData: r.table[r.tbl_idx],
             p.AddrState: self.seq.state,
+            p.AddrDacQ: o["dac"][4],
+            p.AddrBypDacQ: r.byp_dac[4],
         }
         return table.get(addr, 0)
 
@@ -578,7 +611,7 @@ class KniqCtrl:
                          dac=tuple(r.byp_dac))
         elif seq.park:
             n_out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=0,
-                         dac=(0, 0, 0, 0))
+                         dac=(0, 0, 0, 0, 0))
         else:
             n_out = dict(band=bs.band, icp=r.icp(bs.band), preset=seq.preset, en=seq.en,
                          sel=ig.sel, dac=ig.dac)
@@ -590,6 +623,11 @@ class KniqCtrl:
                 setattr(block, k, v)
         self.out = n_out
         self.cycle += 1
+
+
+def plant_cycle(plant, o: Outputs) -> tuple[int, int]:
+    """One logic cycle of the plant with the outputs o: codes (A, B, C, D, Q) as signed ints."""
+    return plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes + (o.q,))
 
 
 def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
@@ -609,7 +647,7 @@ def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
             break
         if o.cal_fail:
             break
-        early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes)
+        early, det = plant_cycle(plant, o)
         write = (p.AddrRate, rate) if (cycle == 0 and rate is not None) else None
         ctrl.step(early, det, write)
     return dict(cycles=done_at, outputs=ctrl.outputs(), state=SEQ_NAMES[ctrl.state])
