@@ -25,7 +25,11 @@ own duty offset, the taps' skew and the DAC codes: a code x moves its phase's ri
 earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
-settling the model leaves out); EARLY still samples. With EN low the bias is off: no edge crosses
+settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
+release_delay_s after the CKL edge that drops PRESET (or raises EN); the first edge each then sees
+sets how it pairs REF with FB from there on: an FB that comes after the release and before the next
+REF opens DN and stays paired with the REF after it, which is a phase error of almost a period (the
+tri-state PFD's lock range in a DLL). With EN low the bias is off: no edge crosses
 the line, the PFDs are cleared, VCTRL holds, EARLY and DET read 0.
 
 Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
@@ -94,10 +98,12 @@ class AnalogPlant:
             raise ModelError(f"duty_in must lie between 0.05 and 0.95, got {duty_in!r}")
         self.period_s = 1.0 / f
         self.duty_in = d
-        self.t_s = 0.0
         self.vctrl_v = float(vctrl_v)
         self.input_shift_s = 0.0       # an input phase step moves every later input edge
-        self._next_launch = 0          # index of the next input cycle to enter the line
+        # Input cycle k rises at t_base + (k - n_base) * T + input_shift_s: time is kept as a count
+        # of input cycles (no sum of periods drifts against the edges' times)
+        self._cycle = 0                # the next input cycle to enter the line (a call's first)
+        self._t_base, self._n_base = 0.0, 0
         self._queue = []
         self._flight = []              # edges in the line: [t_arrival, t_launch, D at launch, name]
         self._seq = 0
@@ -109,13 +115,32 @@ class AnalogPlant:
         self._icp_a = 0.0
         self._preset = False
         self._en = False
+        self._armed_at = 0.0
         self.trace = []                # (t_REF_s, pfd 0 rising / 1 falling, e_s) of closed pulses
         self.codes = (0, 0, 0, 0)
 
     # ---- inputs and state that a bench may read
+    @property
+    def t_s(self):
+        """Time (s) of the next call's first input rising edge: the CKL edge that ends a call."""
+        return self._rise_time(self._cycle)
+
+    def _rise_time(self, k):
+        return self._t_base + (k - self._n_base) * self.period_s + self.input_shift_s
+
     def step_input_phase(self, shift_s):
-        """Delay every input edge from now on by shift_s (both inputs at once)."""
+        """Delay every input edge from the next call on by shift_s (both inputs at once)."""
         self.input_shift_s += float(shift_s)
+
+    def set_frequency(self, f_in_hz):
+        """From the next call on the input runs at f_in_hz, with no phase jump: the next rising
+        edge comes one new period after the last one."""
+        f = float(f_in_hz)
+        if not math.isfinite(f) or f <= 0:
+            raise ModelError(f"f_in_hz must be positive, got {f_in_hz!r}")
+        last = self._rise_time(self._cycle - 1)
+        self.period_s = 1.0 / f
+        self._t_base, self._n_base = last + self.period_s - self.input_shift_s, self._cycle
 
     def delay_s(self):
         """The line's delay T0 -> T4 at the present VCTRL in the present band (s)."""
@@ -189,9 +214,15 @@ class AnalogPlant:
         sel = self._int("sel", sel, 0, 3)
         self.codes = self._check_codes(codes)
         self._band, self._icp_a = band, self.p.icp_a(icp)
+        t_start = self.t_s
+        if (self._preset or not self._en) and en and not preset:
+            # the PFDs leave their cleared state when PRESET falls (or EN rises), which the
+            # logic changes on CKL's edge, itself after REF's: release_delay_s into the cycle
+            self._armed_at = t_start + self.p.release_delay_s
         self._preset, self._en = bool(preset), bool(en)
         T = self.period_s
-        t_end = self.t_s + INPUT_CYCLES_PER_CKL * T
+        first, self._cycle = self._cycle, self._cycle + INPUT_CYCLES_PER_CKL
+        t_end = self.t_s
         if not en:
             self._queue.clear()
             self._flight.clear()
@@ -199,23 +230,17 @@ class AnalogPlant:
                 pfd.clear()
             self._t4n_high = False
             self._early = 0
-            self._next_launch = int(math.ceil((t_end - self.input_shift_s) / T - 1e-9))
             self._det_state = [0.0, 0.0]
-            self.t_s = t_end
             return 0, 0
         if preset:
             self.vctrl_v = self.p.vmid_v
             for pfd in self._pfd:
                 pfd.clear()
-        # input edges of the cycles that start before t_end
-        while True:
-            t_rise = self._next_launch * T + self.input_shift_s
-            if t_rise >= t_end:
-                break
-            if t_rise >= self.t_s - 1e-18:
-                self._push(t_rise, _REF_RISE, None)
-                self._push(t_rise + self.duty_in * T, _REF_FALL, None)
-            self._next_launch += 1
+        # the input edges of this call's eight cycles
+        for k in range(first, self._cycle):
+            t_rise = self._rise_time(k)
+            self._push(t_rise, _REF_RISE, None)
+            self._push(t_rise + self.duty_in * T, _REF_FALL, None)
         while True:
             t_q = self._queue[0][0] if self._queue else math.inf
             i_f = min(range(len(self._flight)), key=lambda i: self._flight[i][0], default=None)
@@ -228,8 +253,7 @@ class AnalogPlant:
             else:
                 t, _, kind, data = heapq.heappop(self._queue)
                 self._event(t, kind, data)
-        self.t_s = t_end
-        det = self._detector(sel, INPUT_CYCLES_PER_CKL * T)
+        det = self._detector(sel, t_end - t_start)
         return self._early, det
 
     # ---- internals
@@ -248,16 +272,16 @@ class AnalogPlant:
             self._flight.append([t + d_now, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
-                self._pulse(0, self._pfd[0].ref(t), t)
-            else:
-                self._pulse(1, self._pfd[1].ref(t), t)
+            if self._armed(t):           # under PRESET both PFDs are held cleared
+                self._pulse(kind - _REF_RISE, self._pfd[kind - _REF_RISE].ref(t), t)
         elif kind == _ARRIVE:
             if data == "t4n_rise":       # FB of the rising PFD
                 self._t4n_high = True
-                self._pulse(0, self._pfd[0].fb(t), t)
+                if self._armed(t):
+                    self._pulse(0, self._pfd[0].fb(t), t)
             else:                         # T4P rises: FB_N of the falling PFD; T4N falls
                 self._t4n_high = False
-                if p.pfd_count == 2:
+                if p.pfd_count == 2 and self._armed(t):
                     self._pulse(1, self._pfd[1].fb(t), t)
         elif kind == _CHARGE:
             if self._preset:
@@ -269,6 +293,9 @@ class AnalogPlant:
             for edge in self._flight:
                 share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
                 edge[0] += d_change * share
+
+    def _armed(self, t):
+        return not self._preset and t >= self._armed_at
 
     def _pulse(self, which, err, t):
         """A PFD closed a pulse of phase error err (s) at t: its charge lands a reset pulse later."""
@@ -319,3 +346,35 @@ class AnalogPlant:
         if not isinstance(value, (int, np.integer)) or not lo <= value <= hi:
             raise ModelError(f"{name} must be an integer {lo} to {hi}, got {value!r}")
         return int(value)
+
+
+def step_prediction(params, band, icp, f_in_hz, step_s, cycles_after, static_s, pre_cycles=20,
+                    settle_ckl=150, vctrl_v=None):
+    """The model's per-cycle phase error (s) of the rising PFD around an input phase step.
+
+    The plant is locked in `band` with ICP code `icp` (from vctrl_v, default the lock voltage),
+    its PFD offsets set so that its static error is the transistors' static_s (the same start),
+    codes held at zero. Returns pre_cycles errors before the step, the step's cycle (index
+    pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's response.
+    The step delays every input edge from a logic-cycle boundary on by step_s.
+    """
+    data = params.to_dict()
+    data["pfd_offset_s"] = -params.kpfd * float(static_s)
+    p = BlockParams.from_dict(data)
+    v0 = p.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+    if v0 is None:
+        raise ModelError(f"band {band} cannot lock {f_in_hz / 1e9:.3g} GHz")
+    plant = AnalogPlant(p, f_in_hz, vctrl_v=v0)
+    zero = (0,) * N_PHASES
+    for _ in range(settle_ckl):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    n0 = sum(1 for x in plant.trace if x[1] == 0)
+    if n0 < pre_cycles:
+        raise ModelError("too few cycles before the step")
+    plant.step_input_phase(step_s)
+    n_ckl = int(math.ceil((cycles_after + 2) / INPUT_CYCLES_PER_CKL)) + 1
+    for _ in range(n_ckl):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    rising = sorted((x for x in plant.trace if x[1] == 0), key=lambda x: x[0])
+    e = np.array([x[2] for x in rising])
+    return e[n0 - pre_cycles:n0 + 1 + cycles_after]
