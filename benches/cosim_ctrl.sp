@@ -3,7 +3,7 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): the closed-loop deck's short-schedule im
 * Icarus Verilog, runs inside ngspice (simulation="ivlng") with the vector order that the
 * closed-loop deck uses, and its short schedule reaches PRESET, release, lock and the first
 * correction within the times the wrapper's header gives. CKL (a 500 MHz pulse with 20 ps edges
-* through two kit inverters), RST_N, EARLY and DET enter through an adc_bridge; the 40 output bits
+* through two kit inverters), RST_N, EARLY and DET enter through an adc_bridge; the 46 output bits
 * leave through an inverting dac_bridge with 15 ps edges; the ten bits measured here go through
 * one kit inverter each (INVx1_ASAP7_75t_R), whose output is the true bit, the others end in
 * their next stage's input capacitance. Every delay is set: d_cosim 10 ps, adc_bridge 1 ps,
@@ -18,7 +18,7 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): the closed-loop deck's short-schedule im
 * PRESET low at 15 ns, lock at 21 ns, SEL = 1 at 39 ns, code A = +1 from 41 ns; band 3.
 * Vectors (most significant bit first; see rtl/kniq_ctrl_cosim.sv):
 *   inputs  [det early rst_n ckl]
-*   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0
+*   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0
 *            d_s d_d4..d_d0 c_s c_d4..c_d0 b_s b_d4..b_d0 a_s a_d4..a_d0]
 * Figures: t_en_ns, t_preset_release_ns, t_lock_ns, t_sel1_ns (times at vdd/2 of the kit
 * inverters' outputs), band (B1 B0 at the end with B3 B2 from the bridge), code_a (A's sign and
@@ -31,17 +31,20 @@ aadc [det early rst_n ckl] [det_l early_l rst_n_l ckl_l] adc_logic
 .model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 acosim [det_l early_l rst_n_l ckl_l]
 + [done_l cal_fail_l lol_l lock_l en_l preset_l sel1_l sel0_l icp3_l icp2_l icp1_l icp0_l
-+ bb3_l bb2_l bb1_l bb0_l d_s_l d_d4_l d_d3_l d_d2_l d_d1_l d_d0_l c_s_l c_d4_l c_d3_l c_d2_l
++ bb3_l bb2_l bb1_l bb0_l q_s_l q_d4_l q_d3_l q_d2_l q_d1_l q_d0_l
++ d_s_l d_d4_l d_d3_l d_d2_l d_d1_l d_d0_l c_s_l c_d4_l c_d3_l c_d2_l
 + c_d1_l c_d0_l b_s_l b_d4_l b_d3_l b_d2_l b_d1_l b_d0_l a_s_l a_d4_l a_d3_l a_d2_l a_d1_l
 + a_d0_l] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kniq_ctrl_cosim_loop_b3.vvp"]
 + delay=10p
 adac [done_l cal_fail_l lol_l lock_l en_l preset_l sel1_l sel0_l icp3_l icp2_l icp1_l icp0_l
-+ bb3_l bb2_l bb1_l bb0_l d_s_l d_d4_l d_d3_l d_d2_l d_d1_l d_d0_l c_s_l c_d4_l c_d3_l c_d2_l
++ bb3_l bb2_l bb1_l bb0_l q_s_l q_d4_l q_d3_l q_d2_l q_d1_l q_d0_l
++ d_s_l d_d4_l d_d3_l d_d2_l d_d1_l d_d0_l c_s_l c_d4_l c_d3_l c_d2_l
 + c_d1_l c_d0_l b_s_l b_d4_l b_d3_l b_d2_l b_d1_l b_d0_l a_s_l a_d4_l a_d3_l a_d2_l a_d1_l
 + a_d0_l]
 + [done_b cal_fail_b lol_b lock_b en_b preset_b sel1_b sel0_b icp3_b icp2_b icp1_b icp0_b
-+ bb3_b bb2_b bb1_b bb0_b d_s_b d_d4_b d_d3_b d_d2_b d_d1_b d_d0_b c_s_b c_d4_b c_d3_b c_d2_b
++ bb3_b bb2_b bb1_b bb0_b q_s_b q_d4_b q_d3_b q_d2_b q_d1_b q_d0_b
++ d_s_b d_d4_b d_d3_b d_d2_b d_d1_b d_d0_b c_s_b c_d4_b c_d3_b c_d2_b
 + c_d1_b c_d0_b b_s_b b_d4_b b_d3_b b_d2_b b_d1_b b_d0_b a_s_b a_d4_b a_d3_b a_d2_b a_d1_b
 + a_d0_b] dac_inv
 .model dac_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p
@@ -75,6 +78,12 @@ cicp1 icp1_b vss {c_next}
 cicp0 icp0_b vss {c_next}
 cbb3 bb3_b vss {c_next}
 cbb2 bb2_b vss {c_next}
+cq_s q_s_b vss {c_next}
+cq_d4 q_d4_b vss {c_next}
+cq_d3 q_d3_b vss {c_next}
+cq_d2 q_d2_b vss {c_next}
+cq_d1 q_d1_b vss {c_next}
+cq_d0 q_d0_b vss {c_next}
 cd_s d_s_b vss {c_next}
 cd_d4 d_d4_b vss {c_next}
 cd_d3 d_d3_b vss {c_next}

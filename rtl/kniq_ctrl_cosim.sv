@@ -25,11 +25,13 @@
 // in_i[3], the first net of its output vector out_o[OutW-1].
 //   in_i  = {det, early, rst_n, clk}          A-device inputs:  [det early rst_n ckl]
 //   out_o = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0],
-//            dac_d, dac_c, dac_b, dac_a}, each dac {S, D4..D0} with DacBits = 6 (40 bits)
+//            dac_q, dac_d, dac_c, dac_b, dac_a}, each dac {S, D4..D0} with DacBits = 6 (46 bits)
 //           A-device outputs, in this order:
 //           [done cal_fail lol lock en preset sel1 sel0 icp3 icp2 icp1 icp0 b3 b2 b1 b0
-//            d_s d_d4 .. d_d0 c_s c_d4 .. c_d0 b_s b_d4 .. b_d0 a_s a_d4 .. a_d0]
-//   (a = PH0, b = PH90, c = PH180, d = PH270; b3..b0 is the band code B3..B0.)
+//            q_s q_d4 .. q_d0 d_s d_d4 .. d_d0 c_s c_d4 .. c_d0 b_s b_d4 .. b_d0
+//            a_s a_d4 .. a_d0]
+//   (a = PH0, b = PH90, c = PH180, d = PH270, q = the quadrature DAC of pair B; b3..b0 is the
+//   band code B3..B0.)
 //
 // Known outputs from the start: d_cosim sets every input to 0 when the simulation starts, so
 // rst_n is low; while rst_n is low, out_o is forced to kniq_ctrl's reset values here (band
@@ -50,7 +52,7 @@ module kniq_ctrl_cosim #(
   parameter int unsigned StartBand        = kniq_pkg::ParkBand
 ) (
   input  wire [3:0]  in_i,
-  output wire [39:0] out_o
+  output wire [45:0] out_o
 );
 
   localparam int unsigned DacBits = 6;
@@ -64,7 +66,7 @@ module kniq_ctrl_cosim #(
   wire [3:0]         icp;
   wire               preset, en, lock, lol, cal_fail, done;
   wire [1:0]         sel;
-  wire [DacBits-1:0] dac_a, dac_b, dac_c, dac_d;
+  wire [DacBits-1:0] dac_a, dac_b, dac_c, dac_d, dac_q;
   wire [7:0]         rdata_unused;
 
   kniq_ctrl #(
@@ -92,6 +94,7 @@ module kniq_ctrl_cosim #(
     .dac_b_o     (dac_b),
     .dac_c_o     (dac_c),
     .dac_d_o     (dac_d),
+    .dac_q_o     (dac_q),
     .lock_o      (lock),
     .lol_o       (lol),
     .cal_fail_o  (cal_fail),
@@ -102,10 +105,10 @@ module kniq_ctrl_cosim #(
     .reg_rdata_o (rdata_unused)
   );
 
-  localparam logic [39:0] ResetOut = {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp),
-                                      4'(kniq_pkg::ParkBand), 24'd0};
+  localparam logic [45:0] ResetOut = {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp),
+                                      4'(kniq_pkg::ParkBand), 30'd0};
 
   assign out_o = rst_n ? {done, cal_fail, lol, lock, en, preset, sel, icp, band,
-                          dac_d, dac_c, dac_b, dac_a} : ResetOut;
+                          dac_q, dac_d, dac_c, dac_b, dac_a} : ResetOut;
 
 endmodule

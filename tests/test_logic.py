@@ -4,17 +4,20 @@ bench logic (benches/logic.py). The RTL itself is checked by tests/test_rtl.py a
 
 import importlib.util
 import json
+import sys
 from pathlib import Path
 
 import pytest
 
 from kniq import rtlparams
-from kniq.logic import (SEQ_CORR, SEQ_DONE, SEQ_LOCK, SEQ_PARK, KniqCtrl, from_sign_mag,
+from kniq.logic import (SEQ_CORR, SEQ_LOCK, SEQ_PARK, KniqCtrl, from_sign_mag, plant_cycle,
                         sign_mag)
 from kniq.rtlparams import RtlParamError, parse_package, parse_table
 
 ROOT = Path(__file__).resolve().parents[1]
 P = rtlparams.load()
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+from standins import QDacStandin  # noqa: E402
 
 ROW = "localparam logic [63:0] IcpTableRate{r} = {{{items}}};"
 
@@ -131,16 +134,18 @@ def test_band_search_ignores_a_band_longer_than_a_period():
 
 
 class DutyPlant:
-    """A plant with a known balance: the detector reads PH0 (PH90) high too long while code A
-    (B) is above a_bal (b_bal); EARLY toggles every cycle (a locked loop with noise)."""
+    """A plant with known balances: the detector reads PH0 (PH90) high too long while code A
+    (B) is above a_bal (b_bal); SEL 2 reads 1 (pair B late) while the q code is below q2_bal,
+    SEL 3 reads 1 (pair B early) while it is above q3_bal; EARLY toggles every cycle (a locked
+    loop with noise)."""
 
-    def __init__(self, a_bal, b_bal):
-        self.a_bal, self.b_bal, self.n = a_bal, b_bal, 0
+    def __init__(self, a_bal, b_bal, q2_bal=-10, q3_bal=6):
+        self.a_bal, self.b_bal, self.q2_bal, self.q3_bal, self.n = a_bal, b_bal, q2_bal, q3_bal, 0
 
     def ckl_cycle(self, band, icp, preset, en, sel, codes):
         self.n += 1
-        a, b = codes[0], codes[1]
-        det = {0: a > self.a_bal, 1: b > self.b_bal, 2: 0, 3: 0}[sel]
+        a, b, q = codes[0], codes[1], codes[4]
+        det = {0: a > self.a_bal, 1: b > self.b_bal, 2: q < self.q2_bal, 3: q > self.q3_bal}[sel]
         return self.n & 1, int(det)
 
 
@@ -152,12 +157,14 @@ def test_duty_loops_settle_within_one_lsb(a_bal, b_bal):
         o = c.outputs()
         if o.done:
             break
-        c.step(*plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes))
+        c.step(*plant_cycle(plant, o))
     o = c.outputs()
     assert o.done and not o.cal_fail
     a, b, cc, d = o.codes
     assert a_bal <= a <= a_bal + 1 and b_bal <= b <= b_bal + 1
     assert cc == -a and d == -b
+    # q2 finds -10 or -11 (SEL 2 trips below -10), q3 6 or 7: the mean, rounded down, -3 to -2
+    assert -3 <= o.q <= -2
 
 
 def test_duty_beyond_the_range_fails_the_calibration():
@@ -167,7 +174,7 @@ def test_duty_beyond_the_range_fails_the_calibration():
         o = c.outputs()
         if o.cal_fail:
             break
-        c.step(*plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes))
+        c.step(*plant_cycle(plant, o))
     assert c.outputs().cal_fail and c.state == SEQ_PARK
     c.step(0, 0)                      # the output register parks the codes one cycle later
     o = c.outputs()
@@ -175,8 +182,9 @@ def test_duty_beyond_the_range_fails_the_calibration():
     assert o.codes == (0, 0, 0, 0) and o.band == P.ParkBand and o.preset == 1
 
 
-def test_quadrature_check_disagreeing_retries_then_parks():
-    """SEL 2 reads 1 and SEL 3 reads 0: the line is not at half a period. The first calibration
+def test_quadrature_beyond_the_range_retries_then_parks():
+    """SEL 2 reads 1 and SEL 3 reads 0 whatever the q code (a line not at half a period, which no
+    code trims): the quadrature search runs to the end of its range; the first calibration
     searches again once (CalRetries), then parks."""
     class Plant(DutyPlant):
         def ckl_cycle(self, band, icp, preset, en, sel, codes):
@@ -193,7 +201,7 @@ def test_quadrature_check_disagreeing_retries_then_parks():
         o = c.outputs()
         if o.cal_fail:
             break
-        c.step(*plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes))
+        c.step(*plant_cycle(plant, o))
     assert c.outputs().cal_fail and corr_entries == 1 + P.CalRetries
 
 
@@ -217,7 +225,7 @@ def test_cold_start_on_the_model_plant_within_the_limit():
     from kniq.logic import cold_start
     from kniq.plant import AnalogPlant
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
-    r = cold_start(AnalogPlant(params, 4e9), rate=3)
+    r = cold_start(QDacStandin(AnalogPlant(params, 4e9)), rate=3)
     assert r["state"] == "done" and r["cycles"] * 8 / 4e9 < 3e-6
     assert params.lock_vctrl_v(r["outputs"].band, 4e9) is not None
 

@@ -30,6 +30,7 @@ from cocotb.types import Logic
 
 from kniq.logic import SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_NAMES, KniqCtrl, from_sign_mag
 from kniq.rtlparams import load
+from standins import QDacStandin
 
 ROOT = Path(__file__).resolve().parents[2]
 P = load()
@@ -37,12 +38,14 @@ CORNERS = ("tt_0.70V_25C", "ss_0.665V_100C", "ff_0.735V_0C")
 RATE_OF = {1.8e9: 0, 2.0e9: 0, 2.5e9: 1, 3.0e9: 2, 4.0e9: 3}  # nearest rate field
 COLD_START_LIMIT_S = 3e-6     # the specification's cold-start limit (model), used as a time-out
 OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "dac_a_o", "dac_b_o", "dac_c_o",
-           "dac_d_o", "lock_o", "lol_o", "cal_fail_o", "done_o", "reg_rdata_o")
+           "dac_d_o", "dac_q_o", "lock_o", "lol_o", "cal_fail_o", "done_o", "reg_rdata_o")
 MIRROR_NAMES = dict(band_o="band", icp_o="icp", preset_o="preset", en_o="en", sel_o="sel",
                     dac_a_o="dac_a", dac_b_o="dac_b", dac_c_o="dac_c", dac_d_o="dac_d",
-                    lock_o="lock", lol_o="lol", cal_fail_o="cal_fail", done_o="done")
+                    dac_q_o="dac_q", lock_o="lock", lol_o="lol", cal_fail_o="cal_fail",
+                    done_o="done")
 CODE_OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "dac_a_o", "dac_b_o", "dac_c_o",
-                "dac_d_o")
+                "dac_d_o", "dac_q_o")
+DACS = ("dac_a_o", "dac_b_o", "dac_c_o", "dac_d_o", "dac_q_o")
 
 RESULTS: list[dict] = []
 FIGURES: dict[str, float] = {}
@@ -67,13 +70,18 @@ def params_of(corner: str):
 
 
 def make_plant(params, f_hz: float):
-    """The model's plant, or the factory named by $KNIQ_LOGIC_PLANT (module:function)."""
+    """The model's plant (with the q-DAC stand-in while it has none), or the factory named by
+    $KNIQ_LOGIC_PLANT (module:function)."""
     spec = os.environ.get("KNIQ_LOGIC_PLANT")
     if spec:
         mod, fn = spec.split(":")
         return getattr(importlib.import_module(mod), fn)(params, f_hz)
+    import copy
     from kniq.plant import AnalogPlant
-    return AnalogPlant(params, f_hz)
+    plant = AnalogPlant(copy.deepcopy(params), f_hz)
+    if getattr(plant, "has_q_dac", False):
+        return plant
+    return QDacStandin(plant)
 
 
 def set_frequency(plant, f_hz: float):
@@ -158,8 +166,7 @@ class Bench:
         use = {}
         for name in CODE_OUTPUTS:
             use[name] = got[name] if got[name] is not None else self.expected()[name]
-        codes = tuple(from_sign_mag(use[n], P.DacBits)
-                      for n in ("dac_a_o", "dac_b_o", "dac_c_o", "dac_d_o"))
+        codes = tuple(from_sign_mag(use[n], P.DacBits) for n in DACS)
         early, det = plant.ckl_cycle(use["band_o"], use["icp_o"], use["preset_o"], use["en_o"],
                                      use["sel_o"], codes)
         self.dut.early_i.value = int(early)
@@ -229,23 +236,36 @@ def reachable(params, band: int, f_hz: float) -> bool:
     return min(d) <= half <= max(d)
 
 
-def trimmed_within_lsb(params, plant) -> tuple[bool, str]:
+def trimmed_within_lsb(params, plant, codes) -> tuple[bool, str]:
     """Both duty corrections within one LSB of the detector's trip point (the comparator's
     input offset included): the high-time error that the detector sees for SEL 0 and SEL 1 at
-    most one code's change of it (two edge moves)."""
+    most one code's change of it (two edge moves). The quadrature code within 1.5 LSB of the mean
+    of the SEL 2 and SEL 3 trip points (each trip point found within one LSB, the mean rounded
+    down), and both checks reading alike there. codes: the five final codes (A, B, C, D, Q)."""
+    if isinstance(plant, QDacStandin):
+        plant._apply(codes[4])
+        codes = tuple(codes[:4])
     lsb = 2 * max(params.dac_move_pos_s, params.dac_move_neg_s)
     out = []
     ok = True
     for sel in (0, 1):
-        v = plant.detector_output_v(sel) - params.cmp_offset_v
+        v = plant.detector_output_v(sel, codes) - params.cmp_offset_v
         x = v / params.det_gain_d_v_per_s
         out.append(f"SEL{sel} {x * 1e12:+.3f} ps")
         ok &= abs(x) <= 1.001 * lsb
-    v2 = plant.detector_output_v(2) - params.cmp_offset_v
-    v3 = plant.detector_output_v(3) - params.cmp_offset_v
-    out.append(f"quadrature check SEL2 {'+' if v2 > 0 else '-'} SEL3 {'+' if v3 > 0 else '-'}")
+    g = params.det_gain_q_v_per_s
+    trip2 = params.det_off_q2_s + params.cmp_offset_v / g
+    trip3 = params.det_off_q3_s - params.cmp_offset_v / g
+    xq = plant.detector_input_s(2, codes) - (trip2 + trip3) / 2
+    q_lsb = getattr(plant, "move_s", params.dac_move_pos_s)
+    out.append(f"quadrature {xq * 1e12:+.3f} ps from the trip points' mean "
+               f"(q LSB {q_lsb * 1e12:.3f} ps)")
+    ok &= abs(xq) <= 1.5 * q_lsb * 1.001
+    v2 = plant.detector_output_v(2, codes) - params.cmp_offset_v
+    v3 = plant.detector_output_v(3, codes) - params.cmp_offset_v
+    out.append(f"check SEL2 {'+' if v2 > 0 else '-'} SEL3 {'+' if v3 > 0 else '-'}")
     ok &= (v2 > 0) == (v3 > 0)
-    return ok, f"{', '.join(out)} (LSB {lsb * 1e12:.3f} ps of high time)"
+    return ok, f"{', '.join(out)} (duty LSB {lsb * 1e12:.3f} ps of high time)"
 
 
 async def cold_start(bench: Bench, params, f_hz: float, case: str, rate: int | None,
@@ -337,9 +357,6 @@ async def cold_start_test(dut):
                   f"band {band}, lock VCTRL {params.lock_vctrl_v(band, f)}")
             check(case, "ICP from the table entry {rate, band}",
                   last["icp_o"] == P.icp_table[RATE_OF[f]][band], last["icp_o"])
-            ok, detail = trimmed_within_lsb(params, plant)
-            check(case, "both duty corrections within one LSB, quadrature check agrees", ok,
-                  detail)
             codes0 = [from_sign_mag(last[k], P.DacBits) for k in ("dac_a_o", "dac_b_o")]
             spread = 0
             stays = True
@@ -348,8 +365,14 @@ async def cold_start_test(dut):
                 stays &= o["done_o"] == 1 and o["lock_o"] == 1
                 for k, c0 in zip(("dac_a_o", "dac_b_o"), codes0):
                     spread = max(spread, abs(from_sign_mag(o[k], P.DacBits) - c0))
-            check(case, "done and lock hold for 150 cycles, codes within one LSB", stays and
-                  spread <= 1, f"largest code change {spread}")
+            check(case, "done and lock hold for 150 cycles, duty codes within one LSB",
+                  stays and spread <= 1, f"largest code change {spread}")
+            final = tuple(from_sign_mag(bench.outputs()[k], P.DacBits) for k in DACS)
+            ok, detail = trimmed_within_lsb(params, plant, final)
+            check(case, "duty corrections within one LSB, quadrature within 1.5 LSB of the "
+                  "detector's offset-free point", ok, f"codes {final}: {detail}")
+            if isinstance(plant, QDacStandin):
+                plant._apply(final[4])
             err = [round(e * 1e12, 2) for e in plant.spacing_errors_s()]
             duty = [round(100 * d, 2) for d in plant.duties()]
             check(case, "report: spacing errors (ps) and duties (%) after trim (model)", True,
@@ -374,7 +397,8 @@ async def out_of_range_test(dut):
         await bench.run(plant, 50)
         o = bench.outputs()
         parked = dict(band_o=P.ParkBand, icp_o=P.ParkIcp, dac_a_o=0, dac_b_o=0, dac_c_o=0,
-                      dac_d_o=0, sel_o=0, preset_o=1, en_o=1, done_o=0, cal_fail_o=1, lock_o=0)
+                      dac_d_o=0, dac_q_o=0, sel_o=0, preset_o=1, en_o=1, done_o=0, cal_fail_o=1,
+                      lock_o=0)
         wrong = [f"{k}={o[k]} (parked {v})" for k, v in parked.items() if o[k] != v]
         check(case, "every code parked, 50 cycles later", not wrong, "; ".join(wrong) or "all")
         bench.mirror_check(case)
@@ -464,22 +488,23 @@ async def bypass_test(dut):
     plant, n, last = await cold_start(bench, params, 4.0e9, case, 3)
     check(case, "done first", n is not None, n)
     regs = {P.AddrBypBand: 5, P.AddrBypIcp: 9, P.AddrBypDacA: 0x25, P.AddrBypDacB: 0x03,
-            P.AddrBypDacC: 0x1F, P.AddrBypDacD: 0x3F, P.AddrBypSel: 2}
+            P.AddrBypDacC: 0x1F, P.AddrBypDacD: 0x3F, P.AddrBypDacQ: 0x2A, P.AddrBypSel: 2}
     for addr, data in regs.items():
         await bench.run(plant, 1, write_at={0: (addr, data)})
     await bench.run(plant, 1, write_at={0: (P.AddrCtrl, 0b110)})
     await bench.run(plant, 3)
     o = bench.outputs()
     want = dict(band_o=5, icp_o=9, dac_a_o=0x25, dac_b_o=0x03, dac_c_o=0x1F, dac_d_o=0x3F,
-                sel_o=2, preset_o=0, en_o=1, done_o=0)
+                dac_q_o=0x2A, sel_o=2, preset_o=0, en_o=1, done_o=0)
     wrong = [f"{k}={o[k]} (register {v})" for k, v in want.items() if o[k] != v]
     check(case, "outputs are the bypass registers (PRESET low, EN high)", not wrong,
           "; ".join(wrong) or "all")
     back = {addr: await bench.read(plant, addr) for addr in regs}
     check(case, "bypass registers read back", back == regs, back)
-    outs = {a: await bench.read(plant, a) for a in (P.AddrBand, P.AddrIcp, P.AddrDacA)}
+    outs = {a: await bench.read(plant, a) for a in (P.AddrBand, P.AddrIcp, P.AddrDacA,
+                                                    P.AddrDacQ)}
     check(case, "output read-back registers show the bypass codes",
-          outs == {P.AddrBand: 5, P.AddrIcp: 9, P.AddrDacA: 0x25}, outs)
+          outs == {P.AddrBand: 5, P.AddrIcp: 9, P.AddrDacA: 0x25, P.AddrDacQ: 0x2A}, outs)
     state = await bench.read(plant, P.AddrState)
     check(case, "sequencer stopped (idle) in bypass", state == SEQ_IDLE, state)
     await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b100)})
@@ -504,13 +529,14 @@ async def register_test(dut):
     async def snapshot():
         return {a: await bench.read(plant, a) for a in readable
                 if a not in (P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrDacA,
-                             P.AddrDacB, P.AddrDacC, P.AddrDacD)}
+                             P.AddrDacB, P.AddrDacC, P.AddrDacD, P.AddrDacQ)}
 
     refused = [(P.AddrCtrl, 0x03, "MODE 3"), (P.AddrCtrl, 0x08, "CTRL bit 3"),
                (P.AddrRate, 0x04, "RATE 4"), (P.AddrStatus, 0x00, "STATUS is read-only"),
                (P.AddrClear, 0x08, "CLEAR bit 3"), (P.AddrBypBand, 0x10, "band 16"),
                (P.AddrBypIcp, 0x10, "ICP 16"), (P.AddrBypDacA, 0x40, "DAC code 64"),
-               (P.AddrBypDacD, 0x80, "DAC code 128"), (P.AddrBypSel, 0x04, "SEL 4"),
+               (P.AddrBypDacD, 0x80, "DAC code 128"), (P.AddrBypDacQ, 0x40, "q code 64"),
+               (P.AddrBypSel, 0x04, "SEL 4"), (P.AddrDacQ, 0x00, "DAC_Q is read-only"),
                (P.AddrBand, 0x01, "BAND is read-only"), (P.AddrDacA, 0x00, "DAC_A read-only"),
                (P.AddrState, 0x00, "STATE is read-only"), (P.AddrTblIdx, 0x40, "index 64"),
                (P.AddrTblData, 0x10, "table entry 16"), (25, 0x00, "unmapped 25"),

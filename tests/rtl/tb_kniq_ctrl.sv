@@ -26,7 +26,7 @@ module tb_kniq_ctrl;
   logic [3:0] band, icp;
   logic       preset, en, lock, lol, cal_fail, done;
   logic [1:0] sel;
-  logic [5:0] dac_a, dac_b, dac_c, dac_d;
+  logic [5:0] dac_a, dac_b, dac_c, dac_d, dac_q;
   logic [7:0] rdata;
 
   always #2 clk = ~clk;
@@ -34,7 +34,7 @@ module tb_kniq_ctrl;
   kniq_ctrl dut (
     .clk_i(clk), .rst_ni(rst_n), .early_i(early), .det_i(det),
     .band_o(band), .icp_o(icp), .preset_o(preset), .en_o(en), .sel_o(sel),
-    .dac_a_o(dac_a), .dac_b_o(dac_b), .dac_c_o(dac_c), .dac_d_o(dac_d),
+    .dac_a_o(dac_a), .dac_b_o(dac_b), .dac_c_o(dac_c), .dac_d_o(dac_d), .dac_q_o(dac_q),
     .lock_o(lock), .lol_o(lol), .cal_fail_o(cal_fail), .done_o(done),
     .reg_addr_i(addr), .reg_wdata_i(wdata), .reg_we_i(we), .reg_rdata_o(rdata)
   );
@@ -58,14 +58,14 @@ module tb_kniq_ctrl;
   endtask
 
   function automatic logic [63:0] outs();
-    return {band, icp, preset, en, sel, dac_a, dac_b, dac_c, dac_d, lock, lol, cal_fail, done,
-            rdata, 10'd0};
+    return {band, icp, preset, en, sel, dac_a, dac_b, dac_c, dac_d, dac_q, lock, lol, cal_fail,
+            done, rdata, 4'd0};
   endfunction
 
   task automatic count_unknown();
     logic [63:0] o;
     o = outs();
-    for (int i = 10; i < 64; i++) begin
+    for (int i = 4; i < 64; i++) begin
       if ($isunknown(o[i])) begin
         reset_unknown++;
       end
@@ -123,7 +123,7 @@ module tb_kniq_ctrl;
     count_unknown();
     check(reset_unknown == 0, "reset: no output x or z (early_i, det_i at z)");
     check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && !en && sel == 0 &&
-          dac_a == 0 && dac_b == 0 && dac_c == 0 && dac_d == 0 && !lock && !lol &&
+          dac_a == 0 && dac_b == 0 && dac_c == 0 && dac_d == 0 && dac_q == 0 && !lock && !lol &&
           !cal_fail && !done, "reset: every output at its reset value");
 
     // ---- Band search against the stand-in, every threshold.
@@ -193,11 +193,13 @@ module tb_kniq_ctrl;
     write(AddrBypDacB, 8'h02);
     write(AddrBypDacC, 8'h3F);
     write(AddrBypDacD, 8'h1F);
+    write(AddrBypDacQ, 8'h2C);
     write(AddrBypSel, 1);
     write(AddrCtrl, 6);
     repeat (2) @(negedge clk);
     check(band == 12 && icp == 3 && dac_a == 6'h21 && dac_b == 6'h02 && dac_c == 6'h3F &&
-          dac_d == 6'h1F && sel == 1 && !preset && en, "bypass: outputs from the registers");
+          dac_d == 6'h1F && dac_q == 6'h2C && sel == 1 && !preset && en,
+          "bypass: outputs from the registers");
     read(AddrStatus, st);
     check(!st[4], "bypass writes accepted");
 
