@@ -13,8 +13,10 @@
 //   Locked: a window whose count differs from the reference by more than LolDeadBand is off;
 //   LolWindows off windows in a row: lost_o pulses, lock_o falls, and acquiring starts again.
 //   What this cannot see: a loss of lock that leaves EARLY at the value it had in lock (an input
-//   step towards the side of the loop's static phase error). The quadrature correction then runs
-//   to the end of its range, which the sequencer takes as a loss of lock once calibrated.
+//   step towards the side of the loop's static phase error), nor a loop railed at the end of its
+//   window (EARLY steady there too). The quadrature detector sees both (the line's error from
+//   half a period moves the centre spacing): kniq_integ's check once calibrated, its search
+//   running to the end of its range while calibrating; kniq_seq acts on them.
 //
 // Controls
 //   en_i low: every count cleared, lock_o low. hold_i: nothing changes, no pulse.

@@ -32,16 +32,17 @@
 //           (bracket 1, 3, 7, 15; binary search inside; confirm; 2 GHz at tt takes all 8)
 //     Lock: first window + 3 quiet windows         4 x 8 = 32 (the loop's time constant is
 //           about 4 ns, one cycle: it settles inside the first window; each slow window adds 8)
-//     Corr: successive approximation, 5 decisions a duty loop (steps 16, 8, 4, 2, 1), one a
-//           round, then 2 calm decisions (and 2 agreeing quadrature checks, in the same rounds):
-//           7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further decision adds 48)
+//     Corr: successive approximation, 5 decisions a loop (steps 16, 8, 4, 2, 1), one a round
+//           for each of the four loops (duty A, duty B, the two quadrature trip points), then 2
+//           calm decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further
+//           decision adds 48)
 //     output register                              1
 //   Total 467 cycles = 1.87 us at 2 GHz (0.93 us at 4 GHz): 1.13 us of margin, room for two
-//   more rounds of the corrections and a few slow lock windows. One retry after a false lock
-//   (CalRetries) adds a search, a lock and the two rounds of the failed check: about 217 cycles,
-//   2.74 us in all at 2 GHz, still inside 3 us. Bench logic measured 402 cycles at 4 GHz and 1.80
-//   to 2.67 us at 2 GHz over the three corners' parameters (model plant; the longer ones took
-//   the retry). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
+//   more rounds of the corrections and a few slow lock windows. A retry after a false lock
+//   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
+//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 414 to
+//   496 cycles at 4 GHz and 1.90 to 2.07 us at 2 GHz over the three corners' parameters (model
+//   plant, quadrature DAC stand-in; no retry taken). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
 //   wait); VCTRL's preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays
 //   high through the search.
 module kniq_seq import kniq_pkg::*; #(

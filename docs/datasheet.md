@@ -235,6 +235,7 @@ asynchronously and is released synchronously to CKL. Ports:
 | en_o | out | 1 | EN (bias on) |
 | sel_o | out | 2 | detector select SEL[1:0] |
 | dac_a_o .. dac_d_o | out | 6 each | DAC codes {S, D4..D0} of PH0, PH90, PH180, PH270 |
+| dac_q_o | out | 6 | quadrature DAC code {S, D4..D0} (pair B's centre against pair A's; S = 1 earlier) |
 | lock_o, lol_o, cal_fail_o, done_o | out | 1 each | lock; loss of lock (sticky); failed calibration (codes parked); calibration done |
 | reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 5, 8, 1, 8 | register port (below) |
 
@@ -246,27 +247,28 @@ Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCT
 search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from
 the fast end, a binary search inside the bracket finds the largest band still early at VMID, one
 trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first
-window and 3 quiet windows of 8 cycles (kniq_lockdet), then the duty corrections (kniq_integ: four
-slots of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes,
-then one-LSB bang-bang; settled after 2 calm decisions of each duty loop and 2 agreeing quadrature
-checks), done. The cold-start budget is in kniq_seq's header: 467 cycles with one try, 1.87 us
-at 2 GHz, against the specification's 3 us.
+window and 3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots
+of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then
+one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget is in
+kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, against the specification's 3 us.
 
 Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
-(dac_c = -dac_a, dac_d = -dac_b). A DAC code widens its phase about its centre; the detector's
-quadrature mode (SEL 2/3) measures the pair centres, which no code moves, so the quadrature
-measurement is a check, not an integrator: with the line at half a period (both edges lock) the
-duty loops trim duty and spacing together and what remains is the taps' skew. SEL 2 and SEL 3
-agree while the centre spacing lies between their trip points (the detector's offset, about +4.1 and
--3.8 ps at tt); a disagreement is a line not at half a period: one more search, then cal_fail while
-calibrating, a loss of lock (restart) once done.
+(dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
+detector (SEL 2/3) measures the pair centres, which only the quadrature DAC (dac_q) moves. Its own
+offset keeps its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
+tt), and a one-bit comparator says nothing between the two, so the quadrature integrator is a
+two-point search: one code where SEL 2 trips, one where SEL 3 trips (each applied in its own slot
+while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then go on as a
+check: they read alike inside the offset window; differing twice in a row is a line no longer at
+half a period (a lost lock) or a drift, and the logic recalibrates.
 
-Failed calibration (cal_fail_o, STATUS.cal_fail): a duty correction cut short by the code range
-twice in a row, the quadrature check failing after the retry, or no lock within 32 windows. The
-codes are then parked: band 8, ICP 0, DAC codes 0, SEL 0, PRESET high, EN high, until CLEAR's
-restart bit, RUN low or a reset. A search that ends at band 15 still early or band 0 still late sets
+Failed calibration (cal_fail_o, STATUS.cal_fail): a correction cut short by the code range twice in
+a row, again after one more search (a false lock, a line not at half a period, runs the quadrature
+search to the end of its range), or no lock within 32 windows. The codes are then parked: band 8,
+ICP 0, every DAC code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset. A search that ends at band 15 still early or band 0 still late sets
 STATUS.edge and is tried all the same (the model's fast-corner parameters put 2 GHz early at VMID in
-band 15, which locks there at 0.28 V); a rate that no band can reach then fails through the checks.
+band 15, which locks there at 0.28 V); a rate that no band can reach then fails through the
+corrections.
 
 ### Register map
 
@@ -292,7 +294,9 @@ no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared 
 | 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
 | 18 | TBL_DATA | rw | [3:0] | table | the pump-table entry at TBL_IDX; the table's reset values are `rtl/kniq_icp_table.svh` (now ICP 6 everywhere, a first cut) | a value above 15 |
 | 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
-| 20-31 | | | | | reads 0 | every write |
+| 20 | DAC_Q | ro | [5:0] | 0 | quadrature DAC code at the outputs | every write |
+| 21 | BYP_DAC_Q | rw | [5:0] | 0 | quadrature DAC code in bypass | a value above 63 |
+| 22-31 | | | | | reads 0 | every write |
 
 In normal mode icp_o is the table entry {RATE, band in use}. In bypass, PRESET is low and EN high,
 the sequencer stops (idle) and starts again from the bias wait when bypass is left.
@@ -301,17 +305,17 @@ the sequencer stops (idle) and starts again from the bias wait when bypass is le
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py`, block parameters `tests/cases/params_<corner>.json`)
-and runs the Python mirror beside it every cycle. Run of this section: 165 checks, 0 failures,
-reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle. Cold start,
-model time from reset release to done (RATE set at the first cycle):
+and runs the Python mirror beside it every cycle. The plant has no quadrature DAC yet: the bench
+models it by a stand-in (tests/logic/standins.py: a q code moves pair B's centre by the phase DAC's
+edge move per code). Run of this section (commit after "Bench and tests with the quadrature DAC"):
+167 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
+cycle. Cold start, model time from reset release to done (RATE set at the first cycle):
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
-| tt_0.70V_25C | 2.668 us | 1.661 us | 0.804 us |
-| ss_0.665V_100C | 2.492 us | 1.544 us | 0.804 us |
-| ff_0.735V_0C | 1.800 us | 1.317 us | 1.342 us |
+| tt_0.70V_25C | 2.072 us | 1.323 us | 0.828 us |
+| ss_0.665V_100C | 1.984 us | 1.264 us | 0.948 us |
+| ff_0.735V_0C | 1.896 us | 1.381 us | 0.992 us |
 
-The runs above 1.74 us at 2 GHz and some at 3 and 4 GHz took the retry: the plant's first lock
-after PRESET release was a false one (VCTRL at the supply), which the quadrature check caught. That
-false lock comes from the plant dropping an input edge at a call boundary (a model issue, reported);
-without it every cold start takes one try.
+After trim (same run, model): duty errors within one LSB of the detector's trip point, the
+quadrature code within 0.17 ps of the mean of the two trip points.

@@ -8,4 +8,5 @@ fails the calibration, the cold start at 2 GHz with the fast-corner parameters f
 model's lock_vctrl_v). The end band misses at VMID but locks inside the window.
 
 **Fix.** The search flags the end (STATUS.edge) and the sequencer tries the lock there; where no
-VCTRL can reach, the loop rails and the quadrature check fails the calibration (after its retry).
+VCTRL can reach, the loop rails and the quadrature search runs to the end of its range, which
+fails the calibration (after one more search).

@@ -11,10 +11,11 @@ its owner with a reproduction. (2) The logic's: EARLY alone cannot tell a locked
 phase error sits on the early side from a loop railed early: both give a steady EARLY.
 
 **Fix.** The quadrature detector (SEL 2 and SEL 3) reads the line's error from half a period
-(half of it appears in the centre spacing): while calibrating, two rounds in a row in which the
-two disagree send the sequencer back to the band search once (CalRetries), then to a failed
-calibration; once done, to a restart with lol. With the plant as it is, the cold starts that hit
-the dropped edge take the retry and still finish within 2.7 us at 2 GHz.
+(half of it appears in the centre spacing). While calibrating, a false lock runs the quadrature
+search to the end of its range (no code trims a line at the wrong delay): the sequencer then
+searches once more (CalRetries) before it fails the calibration; once done, SEL 2 and SEL 3
+differing at the frozen code restart the calibration with lol. The model's plant no longer drops
+the edge (fixed by its owner); with the earlier plant the cold starts that hit it took the retry.
 
 **Left as is.** The check's window is the detector's offset (about +-3.5 ps of centre spacing,
 +-7 ps of line delay): a loop railed closer than that to half a period passes as locked (seen with

@@ -1,4 +1,4 @@
-# Corrections: the quadrature integrator ran to the end of its range in every run
+# Corrections: the first quadrature integrator ran to the end of its range in every run
 
 **What failed.** With the integrators as first written (dac_b = d_b + q, dac_d = q - d_b, q moved
 by SEL 2 / SEL 3), every cold start in the Python mirror around the model's plant ended with q at
@@ -14,9 +14,10 @@ difference n2 - n3 is zero anywhere between the two trip points of SEL 2 and SEL
 +4.1 ps at tt), so even a working actuator would have stopped anywhere in that window; a two-point
 search (the code where each trips, their mean applied) was written first and is in git history.
 
-**Fix.** Two duty loops, antisymmetric per pair (dac_c = -dac_a, dac_d = -dac_b), as the
-architecture's decision on both-edge locking says: with the line at half a period, trimming every
-high time to half a period also puts the rising edges a quarter period apart. SEL 2 and SEL 3
-remain as a check: they read alike while the centre spacing lies between their trip points, and
-differ when the line is not at half a period (a false or lost lock), which the sequencer acts on.
-What is left of the quadrature error is the taps' own skew, which no code can trim.
+**Fix.** The duty loops are antisymmetric per pair (dac_c = -dac_a, dac_d = -dac_b): with the
+line at half a period, trimming every high time to half a period also puts the rising edges a
+quarter period apart. The centre spacing gets its own actuator, a quadrature DAC on pair B
+(dac_q_o, a new output), driven by a two-point search: the code where SEL 2 trips and the code
+where SEL 3 trips, each found in its own slot, and their mean applied after (the detector's offset
+cancels in it), frozen once settled; SEL 2 and SEL 3 then go on as a check for a lost lock or a
+drift. Until the model's plant has the q-DAC, bench logic models it by a stand-in.
