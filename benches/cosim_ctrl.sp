@@ -15,7 +15,7 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): the closed-loop deck's short-schedule im
 * comes after the first two windows); DET is SEL0 through two kit inverters (a stand-in for the
 * comparator), so the first duty decision (SEL 0, DET = 0) steps code A up by one.
 * Expected (RTL timeline, CKL rising at 1 + 2 n ns, RST_N released at 4 ns): EN high at 7 ns,
-* PRESET low at 15 ns, lock at 21 ns, SEL = 1 at 39 ns, code A = +1 from 41 ns; band 3.
+* PRESET low at 15 ns, lock at 21 ns, SEL = 1 and code A = +1 at 39 ns; band 3.
 * Vectors (most significant bit first; see rtl/kniq_ctrl_cosim.sv):
 *   inputs  [det early rst_n ckl]
 *   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0

@@ -14,17 +14,21 @@
 //   The short image's timeline, in CKL rising edges after rst_n's release (edge 1 the first):
 //   edge 1 the sequencer leaves Idle; edge 2 EN rises (PRESET high since reset); edge 6 PRESET
 //   falls (the loop released); edge 9 lock_o rises (the first window and one quiet window of 2
-//   cycles; EARLY's synchronizer adds nothing to a steady EARLY); edge 18 SEL goes to 1 after the
-//   first duty decision; edge 19 the DAC codes show it (one LSB). At CKL = 500 MHz (4 GHz input):
-//   PRESET released about 11 ns after rst_n, lock 6 ns later, the first code step about 26 ns
-//   after the release.
+//   cycles; EARLY's synchronizer adds nothing to a steady EARLY); edge 18 SEL goes to 1 and the
+//   DAC codes show the first duty decision (one LSB). At CKL = 500 MHz (4 GHz input): PRESET
+//   released about 11 ns after rst_n, lock 6 ns later, the first code step 24 ns after the
+//   release (a bare d_cosim deck with this image: EN 7.03 ns, PRESET low 15.03 ns, lock
+//   21.03 ns, SEL 1 and code A = +1 at 39.03 ns, CKL rising at 1 + 2 n ns, rst_n up at 4 ns).
 //   A loss of lock in the short image starts a band search (kniq_pkg's windows).
 //
 // Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in
 // declaration order, most significant bit first: the first net of the A-device's input vector is
-// in_i[3], the first net of its output vector out_o[OutW-1].
+// in_i[3]; its output vector runs out_hi_o[13] .. out_hi_o[0], then out_lo_o[31] .. out_lo_o[0].
+// No port is wider than 32 bits: with one 46-bit output port, ngspice's d_cosim (ivlng) stalled
+// at the first change of the outputs (tried here: 33 bits stall, 32 run; design note "d_cosim:
+// a port wider than 32 bits stalls the simulation").
 //   in_i  = {det, early, rst_n, clk}          A-device inputs:  [det early rst_n ckl]
-//   out_o = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0],
+//   {out_hi_o, out_lo_o} = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0],
 //            dac_q, dac_d, dac_c, dac_b, dac_a}, each dac {S, D4..D0} with DacBits = 6 (46 bits)
 //           A-device outputs, in this order:
 //           [done cal_fail lol lock en preset sel1 sel0 icp3 icp2 icp1 icp0 b3 b2 b1 b0
@@ -34,7 +38,7 @@
 //   band code B3..B0.)
 //
 // Known outputs from the start: d_cosim sets every input to 0 when the simulation starts, so
-// rst_n is low; while rst_n is low, out_o is forced to kniq_ctrl's reset values here (band
+// rst_n is low; while rst_n is low, the outputs are forced to kniq_ctrl's reset values here (band
 // ParkBand, icp ParkIcp, PRESET high, everything else 0), whatever the registers hold, and
 // kniq_ctrl resets asynchronously. Release rst_n after a few CKL cycles, between CKL edges.
 //
@@ -52,7 +56,8 @@ module kniq_ctrl_cosim #(
   parameter int unsigned StartBand        = kniq_pkg::ParkBand
 ) (
   input  wire [3:0]  in_i,
-  output wire [45:0] out_o
+  output wire [13:0] out_hi_o,  // the first 14 nets of the output vector
+  output wire [31:0] out_lo_o   // the last 32
 );
 
   localparam int unsigned DacBits = 6;
@@ -108,7 +113,9 @@ module kniq_ctrl_cosim #(
   localparam logic [45:0] ResetOut = {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp),
                                       4'(kniq_pkg::ParkBand), 30'd0};
 
-  assign out_o = rst_n ? {done, cal_fail, lol, lock, en, preset, sel, icp, band,
-                          dac_q, dac_d, dac_c, dac_b, dac_a} : ResetOut;
+  wire [45:0] out = rst_n ? {done, cal_fail, lol, lock, en, preset, sel, icp, band,
+                             dac_q, dac_d, dac_c, dac_b, dac_a} : ResetOut;
+
+  assign {out_hi_o, out_lo_o} = out;
 
 endmodule
