@@ -163,7 +163,7 @@ meas tran t_en_s when v(en)=$&half rise=1
 meas tran t_preset_s when v(preset)=$&half fall=1
 meas tran t_lock_s when v(lock)=$&half rise=1
 meas tran t_sel1_s when v(sel0)=$&half rise=1
-meas tran t_ck_s when v(ckl)=$&half rise=7
+meas tran t_ck_s when v(ckl)=$&half rise=8
 let t_en_ns = t_en_s * 1e9
 let t_preset_release_ns = t_preset_s * 1e9
 let t_lock_ns = t_lock_s * 1e9

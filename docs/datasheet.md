@@ -301,6 +301,26 @@ no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared 
 In normal mode icp_o is the table entry {RATE, band in use}. In bypass, PRESET is low and EN high,
 the sequencer stops (idle) and starts again from the bias wait when bypass is left.
 
+### Co-simulation images (d_cosim, Icarus)
+
+`scripts/rtl.tcl` builds `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full schedule, register port
+tied off: registers at their reset values) and `kniq_ctrl_cosim_loop_b0.vvp` .. `_b15.vvp` (the
+closed-loop deck's short schedule, no band search, starting at band N; rtl/kniq_ctrl_cosim.sv gives
+its timeline). A-device vectors, first net the most significant: inputs `[det early rst_n ckl]`,
+outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0 d_s..d_d0
+c_s..c_d0 b_s..b_d0 a_s..a_d0]` (46 nets, through two Verilog ports of 14 and 32 bits: d_cosim
+stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values.
+
+Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY held low,
+DET = SEL0 through two kit inverters, the measured bits through kit inverters), run
+`signoff sim signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` on this branch: EN rises at
+7.04 ns, PRESET falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 and code A = +1
+at 39.04 ns, band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to PRESET at its kit
+inverter 16.7 ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image
+alone, benches/cosim_integ.sp), same corner: code_a = +7, code_b = -7, code_c = -7, code_d = +7,
+SEL 0, slot_cycles 6, as its header predicts for the integrators that halve their step after
+every decision.
+
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
