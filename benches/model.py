@@ -116,6 +116,7 @@ class Runner:
         t1 = os.times()
         self.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
         self.runs += 1
+        print(f"model bench: {name}: {(t1.children_user - t0.children_user):.1f} s of CPU", file=sys.stderr)
         del start
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
@@ -183,7 +184,43 @@ def icp_at(pump, code, vctrl):
 
 
 # ---- line: delays of (band, VCTRL) points, several lines in one deck
+def line_ports():
+    """kniq_line's ports, from its file (a parent block, which the netlist does not hold)."""
+    text = (ROOT / "cells" / "kniq_line.sp").read_text()
+    match = re.search(r"(?im)^\.subckt\s+kniq_line\s+(.*)$", text)
+    if not match:
+        raise BenchError("cells/kniq_line.sp has no .subckt kniq_line")
+    return [p.upper() for p in match[1].split()]
+
+
+def line_instance(i, band, ports):
+    """The line instance of point i, its loads, and the two nodes whose delay is the line's:
+    T0P -> T4P on the cell outputs (each loaded by a phase buffer with 8 fF), or REF -> FB_N on
+    the loop-side taps where the line has its own tap stages (REF, FB, REF_N, FB_N each loaded
+    by a kit inverter alike, as the PFDs' inputs; BI0..BI270 by the phase buffers)."""
+    nets = {"INP": f"ckp{i}", "INN": f"ckn{i}", "VBN": f"vbn{i}", "VBP": f"vbp{i}", "VDD": "vdd", "VSS": "0"}
+    for k, b in enumerate(bits("k", band)):
+        nets[f"B{k}"] = b
+    loads = []
+    if "REF" in ports:
+        for port in ("REF", "REF_N", "FB", "FB_N"):
+            nets[port] = f"{port.lower()}{i}"
+            loads.append(f"xld_{port.lower()}{i} 0 vdd {port.lower()}{i} ld_{port.lower()}{i} INVx1_ASAP7_75t_R")
+        taps, probe = ("BI0", "BI90", "BI180", "BI270"), (f"ref{i}", f"fb_n{i}")
+    else:
+        taps, probe = ("T0P", "T0N", "T2P", "T2N", "T4P", "T4N"), (f"t0p{i}", f"t4p{i}")
+    for port in taps:
+        nets[port] = f"{port.lower()}{i}"
+        loads += [f"xbuf_{port.lower()}{i} {port.lower()}{i} ph_{port.lower()}{i} vdd 0 kniq_buf",
+                  f"cl_{port.lower()}{i} ph_{port.lower()}{i} 0 {{c_load}}"]
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"kniq_line has ports this bench does not know: {missing}")
+    return f"xdut{i} {' '.join(nets[p] for p in ports)} kniq_line", loads, probe
+
+
 def line_deck(points, f_hz, t_stop, wave):
+    ports = line_ports()
     out = ["* ---- parameters",
            f".param per={1.0 / f_hz:.6e} t_edge={T_EDGE:.3e} r_src={R_SRC} c_load={C_PHASE:.3e} t_lead=50p",
            "* ---- sources: supply, the link clock (pulses through 50 ohm to each line), tie cells",
@@ -195,45 +232,501 @@ def line_deck(points, f_hz, t_stop, wave):
     dut, loads, vecs = ["* ---- devices under test: one line a point, each on its own bias"], ["* ---- loads"], []
     for i, (band, vc) in enumerate(points):
         out += [f"vc{i} vc{i} 0 {vc:.6f}", f"rp{i} srcp ckp{i} {{r_src}}", f"rn{i} srcn ckn{i} {{r_src}}"]
-        dut += [f"xbias{i} vc{i} en vbn{i} vbp{i} vbncp{i} vbpcp{i} vmid{i} vdd 0 kniq_bias",
-                f"xdut{i} ckp{i} ckn{i} t0p{i} t0n{i} t2p{i} t2n{i} t4p{i} t4n{i} "
-                f"{' '.join(bits('k', band))} vbn{i} vbp{i} vdd 0 kniq_line"]
-        for tap in ("t0p", "t0n", "t2p", "t2n", "t4p", "t4n"):
-            loads += [f"xbuf_{tap}{i} {tap}{i} ph_{tap}{i} vdd 0 kniq_buf", f"cl_{tap}{i} ph_{tap}{i} 0 {{c_load}}"]
-        vecs += [f"v(t0p{i})", f"v(t4p{i})"]
+        inst, ld, probe = line_instance(i, band, ports)
+        dut += [f"xbias{i} vc{i} en vbn{i} vbp{i} vbncp{i} vbpcp{i} vmid{i} vdd 0 kniq_bias", inst]
+        loads += ld
+        vecs += [f"v({probe[0]})", f"v({probe[1]})"]
     return "\n".join(out + dut + loads + [
-        "* ---- measures: T0P and T4P of each line, edges in benches/model.py",
+        "* ---- measures: the line's input and output tap of each line, edges in benches/model.py",
         ".option method=trap gminsteps=0",
         f".tran 1p {t_stop:.6e}",
         ".control", "run", f"wrdata {wave} {' '.join(vecs)}", ".endc"])
 
 
-def line_delays(run, points, tag, f_hz, d_max_s):
+def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1):
     """Delays (s) of the (band, VCTRL) points, the link clock at f_hz. The line starts at rest with
-    its input low; the second input cycle's edges are measured, so the run lasts until they are
-    out of a line of delay up to d_max_s."""
-    t_stop = 50e-12 + 1.5 / f_hz + d_max_s + 60e-12
+    its input low; input cycle number use_edge (0 = the first) is measured, so the run lasts until
+    its edges are out of a line of delay up to d_max_s. At 4 GHz (tt, band 3, before the tap
+    stages) the second cycle (use_edge 1) was 0.4 ps, the third (2) 0.2 ps and the fourth (3) 0.1 ps
+    short of the steady state."""
+    t_stop = 50e-12 + (use_edge + 0.5) / f_hz + d_max_s + 60e-12
     wave = f"line_{tag}_wave.txt"
     t, cols = read_wrdata(run.run(f"line_{tag}", f"bench model: line delays ({tag})",
                                   line_deck(points, f_hz, t_stop, wave)), 2 * len(points))
-    return [blocks.line_delay(t, cols[2 * i], cols[2 * i + 1], run.vdd, use_edge=1) for i in range(len(points))]
+    return [blocks.line_delay(t, cols[2 * i], cols[2 * i + 1], run.vdd, use_edge=use_edge) for i in range(len(points))]
+
+
+# ---- loop capacitor: charge over a 10 mV step at each centre
+def cap_deck(centres):
+    out = ["* ---- parameters", f".param dv={DV_CAP:.4e} t0=100p t_ramp=20p",
+           "* ---- sources: a small voltage step centred on each VCTRL, a 0 V ammeter to each capacitor",
+           "vdd vdd 0 {vdd}"]
+    dut, vecs = ["* ---- devices under test"], []
+    for i, vc in enumerate(centres):
+        out += [f"vcs{i} vcap{i} 0 pwl(0 {{{vc:.6f}-dv/2}} {{t0}} {{{vc:.6f}-dv/2}} {{t0+t_ramp}} {{{vc:.6f}+dv/2}})",
+                f"vam{i} vcap{i} ncap{i} 0"]
+        dut.append(f"xdut{i} ncap{i} vdd 0 kniq_lcap")
+        vecs.append(f"i(vam{i})")
+    return "\n".join(out + dut + ["* ---- measures: the currents, integrated in benches/model.py",
+                                  ".option method=trap", ".tran 0.5p 600p",
+                                  ".control", "run", f"wrdata lcap_wave.txt {' '.join(vecs)}", ".endc"])
+
+
+def measure_caps(run, centres):
+    t, cols = read_wrdata(run.run("lcap", "bench model: loop capacitor", cap_deck(centres)), len(centres))
+    return [blocks.capacitance(t, c, DV_CAP, 50e-12, 590e-12) for c in cols]
+
+
+# ---- bias path: VBN and VBP after a VCTRL step, the line as their load
+def bias_deck(band, vctrl, dv=10e-3):
+    ports = line_ports()
+    inst, loads, _ = line_instance(0, band, ports)
+    return "\n".join([
+        "* ---- parameters", f".param v0={vctrl:.6f} dv={dv:.4e} t0=200p t_ramp=20p r_src={R_SRC} c_load={C_PHASE:.3e}",
+        "* ---- sources: VCTRL steps by dv at t0; the link clock held (input low) through 50 ohm",
+        "vdd vdd 0 {vdd}", "vc0 vc0 0 pwl(0 {v0-dv/2} {t0} {v0-dv/2} {t0+t_ramp} {v0+dv/2})",
+        "vsrcp srcp 0 0", "vsrcn srcn 0 {vdd}", "rp0 srcp ckp0 {r_src}", "rn0 srcn ckn0 {r_src}",
+        "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+        "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R",
+        "* ---- device under test: the bias; the line is its load",
+        "xdut_bias vc0 en vbn0 vbp0 vbncp0 vbpcp0 vmid0 vdd 0 kniq_bias", inst,
+        "* ---- loads"] + loads + [
+        "* ---- measures: VBN and VBP, their delay in benches/model.py",
+        ".option method=trap gminsteps=0", ".tran 0.5p 1.2n",
+        ".control", "run", "wrdata bias_wave.txt v(vbn0) v(vbp0)", ".endc"])
+
+
+def measure_bias_delay(run, band, vctrl):
+    """The bias path's delay (s): from the middle of a 10 mV VCTRL ramp to half of VBN's and
+    VBP's change, their mean."""
+    t, (vbn, vbp) = read_wrdata(run.run("bias", "bench model: bias path delay", bias_deck(band, vctrl)), 2)
+    t_mid = 200e-12 + 10e-12
+    return float(np.mean([blocks.step_delay(t, x, t_mid, 190e-12, name) for x, name in ((vbn, "VBN"), (vbp, "VBP"))]))
+
+
+# ---- PFD: UP minus DN width against the phase offset, the pump as its load
+def pfd_ports(netlist_text):
+    match = re.search(r"(?im)^\.subckt\s+kniq_pfd\s+(.*)$", netlist_text)
+    if not match:
+        raise BenchError("the netlist has no kniq_pfd")
+    return match[1].split()
+
+
+PFD_WARMUP = 2            # cycles at zero offset before the pattern
+
+
+def fb_pwl(per, t_del, offsets, vdd_expr="{vdd}"):
+    """A PWL clock: cycle k rises at t_del + k per + offsets[k] with 15 ps edges, high half a period."""
+    pts = ["0 0"]
+    for k, off in enumerate(offsets):
+        t_r = t_del + k * per + off
+        t_f = t_r + per / 2
+        pts += [f"{t_r:.6e} 0", f"{t_r + T_EDGE:.6e} {vdd_expr}", f"{t_f:.6e} {vdd_expr}", f"{t_f + T_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def pfd_deck(ports, f_hz, vctrl, code, offsets):
+    """One PFD with its pump as the load; FB's offset from REF changes cycle by cycle:
+    PFD_WARMUP cycles at zero, then `offsets` (each cycle's pulses are measured on their own)."""
+    per = 1.0 / f_hz
+    t_del = 100e-12
+    pattern = [0.0] * PFD_WARMUP + list(offsets)
+    out = ["* ---- parameters",
+           f".param per={per:.6e} t_edge={T_EDGE:.3e} t_del={t_del:.4e} vctrl_0={vctrl:.6f}",
+           "* ---- sources: REF a pulse, FB a PWL late by a different offset each cycle, each through",
+           "* ---- two kit inverters; VCTRL held; tie cells",
+           "vdd vdd 0 {vdd}", "vctl vctrl 0 {vctrl_0}",
+           "vref_src ref_src 0 pulse(0 {vdd} {t_del} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           f"vfb_src fb_src 0 {fb_pwl(per, t_del, pattern)}",
+           "xr1 0 vdd ref_src ref_b INVx2_ASAP7_75t_R", "xr2 0 vdd ref_b ref INVx2_ASAP7_75t_R",
+           "xf1 0 vdd fb_src fb_b INVx2_ASAP7_75t_R", "xf2 0 vdd fb_b fb INVx2_ASAP7_75t_R",
+           "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+           "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R",
+           "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias"]
+    named = {"REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+             "EARLY": "early", "VDD": "vdd", "VSS": "0"}
+    nets = [named.get(port.upper(), "k_lo") for port in ports]    # CLR and the like: held low
+    t_stop = t_del + (len(pattern) + 0.6) * per
+    return "\n".join(out + [
+        "* ---- device under test", f"xdut {' '.join(nets)} kniq_pfd",
+        "* ---- loads: the pump (the design code), a kit flip-flop on EARLY clocked by a copy of REF",
+        f"xcp up upb dn dnb {' '.join(bits('k', code))} k_lo vctrl vmid vbncp vbpcp vdd 0 kniq_cp",
+        "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R",
+        "xff 0 vdd refl early early_qn DFFHQNx1_ASAP7_75t_R",
+        "* ---- measures: UP, DN and REF; widths in benches/model.py",
+        ".options rshunt=1e10", ".option method=trap", f".tran 1p {t_stop:.6e}",
+        ".control", "run", "wrdata pfd_wave.txt v(up) v(dn) v(ref)", ".endc"]), per
+
+
+def measure_pfd(run, f_hz, vctrl, code):
+    """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width."""
+    ports = pfd_ports(pathlib.Path(run.netlist).read_text())
+    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S)
+    t, (up, dn, ref) = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 3)
+    ref_rise = blocks.edges_of(t, ref, run.vdd, "rise", "REF")
+    if ref_rise.size < PFD_WARMUP + len(PFD_OFFSETS_S):
+        raise MeasureError(f"REF has {ref_rise.size} rising edges, fewer than the pattern's cycles")
+    diffs = []
+    for k in range(len(PFD_OFFSETS_S)):
+        t0 = ref_rise[PFD_WARMUP + k] - per / 4       # each cycle's pulses start near REF's edge
+        w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
+        w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
+        diffs.append(w_up - w_dn)
+    return blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
+
+
+# ---- the band search and the lock point, on measured delays
+class LineData:
+    """Measured delays: at VMID for the bands the band search tries, and each lock band's curve."""
+
+    def __init__(self, run, vmid):
+        self.run, self.vmid = run, vmid
+        self.at_vmid = {}          # (band, clock) -> delay
+        self.clock_of = {}         # (band, rate) -> the clock its VMID delay was measured with
+        self.curves = {}           # f_hz -> (band, [(v, delay)])
+        self.ends = {}             # f_hz -> [(v, delay)] of its lock band near the window's ends
+
+    def vmid_delay(self, band, f_hz):
+        """D(band, VMID), measured with the rate's clock where the line's delay is below 0.8 of its
+        period (judged from the bands measured before), else with a 2 GHz or a 1 GHz clock; a
+        clock on which the edges are not found gives way to the next slower one. Each band and
+        rate is measured once."""
+        if (band, f_hz) in self.clock_of:
+            return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
+        guess = self._guess(band)
+        # the slowest clock needed: each edge must come out within a period (pairing by time)
+        clocks = [c for c in (f_hz, 2e9, 1e9) if c <= f_hz]
+        if guess is not None:
+            clocks = [c for c in clocks if guess < 0.8 / c] or [1e9]
+        d_max = 900e-12 if guess is None else 1.5 * guess + 150e-12
+        for clock in clocks:
+            if (band, clock) in self.at_vmid:
+                break
+            try:
+                self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
+                                                          f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+                break
+            except MeasureError:
+                # the clock did not pass, or the run ended before the edges were out: the next
+                # slower clock, with twice the time
+                if clock == clocks[-1]:
+                    raise
+                d_max *= 2
+        self.clock_of[(band, f_hz)] = clock
+        return self.at_vmid[(band, clock)]
+
+    def _guess(self, band):
+        known = {}
+        for (b, _), d in self.at_vmid.items():
+            known.setdefault(b, d)
+        if not known:
+            return None
+        bs = sorted(known)
+        if len(bs) == 1:
+            return known[bs[0]] * (6 + band) / (6 + bs[0])
+        return float(np.interp(band, bs, [known[b] for b in bs], left=None, right=None)) if bs[0] <= band <= bs[-1] \
+            else known[bs[-1]] + (band - bs[-1]) * (known[bs[-1]] - known[bs[0]]) / (bs[-1] - bs[0])
+
+
+def band_search(line, f_hz):
+    """The band that the logic's band search (model/kniq/logic.py's mirror of kniq_bandsearch)
+    picks at f_hz, with EARLY from the measured delay at VMID. Returns (band, fail, trials)."""
+    from kniq.logic import BandSearch
+    from kniq.plant import early_of_delay
+    from kniq.rtlparams import load
+    bs = BandSearch(load())
+    trials = []
+
+    def apply(n):
+        for k, v in n.items():
+            setattr(bs, k, v)
+    apply(bs.next(start=1, hold=0, early=0))
+    for _ in range(10000):
+        early = 0
+        if bs.state == bs.COUNT:
+            early = early_of_delay(line.vmid_delay(bs.band, f_hz), 1.0 / f_hz)
+            if not trials or trials[-1][0] != bs.band:
+                trials.append((bs.band, early))
+        apply(bs.next(start=0, hold=0, early=early))
+        if bs.done:
+            return bs.band, bs.fail, trials
+    raise BenchError("the band search did not end")
+
+
+def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04):
+    """Lock voltage and local gain of `band` at f_hz: pairs of lines at VCTRL +- 10 mV about an
+    estimate, moved until the pair's centre lies within 3 mV of the lock voltage between them.
+    The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt).
+    Returns (v_lock, kdl, points)."""
+    half = 0.5 / f_hz
+    d0 = line.vmid_delay(band, f_hz)
+    v_est = line.vmid - (d0 - half) / (-alpha * d0 / (line.vmid - vt))
+    points = [(line.vmid, d0)]
+    for attempt in range(4):
+        pair = [(band, v_est - DV_GAIN), (band, v_est + DV_GAIN)]
+        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_{attempt}", f_hz, 2 * half + 100e-12,
+                                 use_edge=2)
+        points += [(v_est - DV_GAIN, d_lo), (v_est + DV_GAIN, d_hi)]
+        kdl = blocks.local_gain(v_est - DV_GAIN, d_lo, v_est + DV_GAIN, d_hi)
+        if kdl >= 0:
+            raise BenchError(f"band {band}: the line does not speed up with VCTRL near {v_est:.3f} V")
+        v_lock = v_est - DV_GAIN + (half - d_lo) / kdl
+        if abs(v_lock - v_est) <= 3e-3:
+            return v_lock, kdl, sorted(points)
+        v_est = v_lock
+    raise BenchError(f"band {band}: no lock voltage found at {f_hz / 1e9:g} GHz within four pairs")
+
+
+def line_tables(line, n_bands=N_BANDS):
+    """Each band's table [[V, D], ...] for BlockParams: the lock bands' measured points as they
+    are; every other band D(b, VMID) (measured, or linear in b between measured bands) times the
+    shape D(V) / D(VMID) of the lock band nearest to it. Stated in params.json."""
+    known = {}
+    for (b, clock), d in sorted(line.at_vmid.items(), key=lambda x: -x[0][1]):
+        known[b] = d                                   # the 2 GHz clock's value where both exist
+    for f_hz, (band, pts) in line.curves.items():
+        pts += line.ends.get(f_hz, [])
+        pts.sort()
+    curves = {band: pts for band, pts in line.curves.values()}
+    bs = sorted(known)
+    shapes = {}
+    for band, pts in curves.items():
+        d_mid = float(np.interp(line.vmid, [p[0] for p in pts], [p[1] for p in pts]))
+        shapes[band] = [(v, d / d_mid) for v, d in pts]
+    tables = []
+    for b in range(n_bands):
+        if b in curves:
+            pts = curves[b]
+        else:
+            if b in known:
+                d_mid = known[b]
+            elif len(bs) >= 2:
+                if b < bs[0]:
+                    lo, hi = bs[0], bs[1]
+                elif b > bs[-1]:
+                    lo, hi = bs[-2], bs[-1]
+                else:
+                    lo, hi = max(x for x in bs if x < b), min(x for x in bs if x > b)
+                d_mid = known[lo] + (b - lo) * (known[hi] - known[lo]) / (hi - lo)
+            else:
+                raise BenchError("fewer than two bands measured at VMID")
+            nearest = min(shapes, key=lambda s: abs(s - b))
+            pts = [(v, r * d_mid) for v, r in shapes[nearest]]
+        # widen the table: the end segments' slopes carried to the window's ends
+        tables.append([[float(v), float(max(d, 1e-12))] for v, d in pts])
+    return tables
+
+
+def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0):
+    """BlockParams of this run: the measured line tables, pump, capacitor table and PFD."""
+    return BlockParams(
+        corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
+        vwin_hi_v=pump["vwin"][1], vmid_v=pump["vmid"], i_step_a=pump["i_step"],
+        cap_f=[[v, c] for v, c in sorted(caps)], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
+        bias_delay_s=bias_delay, vdd_v=run.vdd,
+        sources={"run": f"bench model (benches/model.py{note}) at {run.corner}, transistors",
+                 "line_delay_s": "measured at VMID for the bands the band search tried, as pairs at "
+                                 "+-10 mV about each lock band's lock voltage and near the window's ends; "
+                                 "other bands: D(VMID) linear in the band code times the nearest lock "
+                                 "band's shape",
+                 "pump": "kniq_cp on kniq_bias, codes 0, 8, 15, one .dc sweep: VMID, window, I_step",
+                 "cap_f": "kniq_lcap, charge over a 10 mV step at each centre",
+                 "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load, offsets -10 to +10 ps; the "
+                        "falling-edge PFD taken alike (the same cell, loaded alike)",
+                 "bias_delay_s": "kniq_bias with the line as its load: a 10 mV VCTRL ramp to half "
+                                 "of VBN's and VBP's change, at the 4 GHz lock point",
+                 "not measured here": "DAC, detector, buffer and release figures are "
+                                      "BlockParams' defaults (the datasheet's tt figures)"})
+
+
+def loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock):
+    """The sampled loop at a lock point from the measured figures: a = Kpfd Icp |Kdl| / C."""
+    icp = icp_at(pump, code, v_lock)
+    a = params.kpfd * icp * abs(kdl) / c_lock
+    return SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock)), icp
+
+
+def per_cycle_gain(dll, f_hz):
+    """The per-input-cycle gain of the loop's dominant pole: 1 - r^(samples a cycle)."""
+    r = math.exp(-1.0 / (dll.time_constant_s() * dll.f_sample_hz))
+    return 1.0 - r ** (dll.f_sample_hz / f_hz)
 
 
 def main():
+    args = sys.argv[1:]
+    if args not in ([], ["--loop"]):
+        fail("usage: benches/model.py [--loop]")
     run = Runner()
     try:
+        from kniq.rtlparams import load
+        rtl = load()
         pump = measure_pump(run)
         print(f"vmid_v = {pump['vmid']:.5f}")
         print(f"vwin_lo_v = {pump['vwin'][0]:.5f}")
         print(f"vwin_hi_v = {pump['vwin'][1]:.5f}")
         print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
-        for b in (3, 8):
-            d = line_delays(run, [(b, pump["vmid"])], f"vmid_b{b}", 4e9, 500e-12)
-            print(f"delay_vmid_b{b}_ps = {d[0] * 1e12:.3f}")
+        line = LineData(run, pump["vmid"])
+        if args == ["--loop"]:
+            loop_bench(run, rtl, pump, line)
+        else:
+            model_bench(run, rtl, pump, line)
     except (BenchError, MeasureError, ModelError) as error:
         fail(str(error))
-    print(f"ngspice_runs = {run.runs}")
-    print(f"ngspice_cpu_s = {run.cpu_s:.1f}")
+    finally:
+        print(f"ngspice_runs = {run.runs}", file=sys.stderr)
+        print(f"ngspice_cpu_s = {run.cpu_s:.1f}", file=sys.stderr)
+
+
+def model_bench(run, rtl, pump, line):
+    """Bench model: the band search's bands at 2 and 4 GHz, their lock points, the bandwidths,
+    the cold start at 2 GHz and the random-jitter estimate."""
+    picked = {}
+    for f_hz, rate in ((2e9, 0), (4e9, 3)):
+        band, bfail, trials = band_search(line, f_hz)
+        tag = f"{f_hz / 1e9:g}ghz"
+        print(f"band_{tag} = {band}")
+        print(f"band_search_fail_{tag} = {bfail}")
+        print(f"band_trials_{tag} = {len(trials)}")
+        v_lock, kdl, pts = lock_point(line, band, f_hz)
+        line.curves[f_hz] = (band, pts)
+        picked[f_hz] = (band, rate, v_lock, kdl)
+        print(f"vlock_{tag}_v = {v_lock:.5f}")
+        print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
+    # each lock band 0.1 V either side of VMID (inside the window), 2 GHz clock, for the model's
+    # table over the range the loop works in
+    lo_end = max(pump["vwin"][0] + 0.01, pump["vmid"] - 0.1)
+    hi_end = min(pump["vwin"][1] - 0.01, pump["vmid"] + 0.1)
+    end_points = [(picked[f][0], v) for f in RATES_HZ for v in (lo_end, hi_end)]
+    ends = line_delays(run, end_points, "ends", 2e9, 1.6 * 0.5 / RATES_HZ[0] + 60e-12)
+    for k, f in enumerate(RATES_HZ):
+        line.ends[f] = [(lo_end, ends[2 * k]), (hi_end, ends[2 * k + 1])]
+    centres = [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V)
+    caps = measure_caps(run, centres)
+    c_lock = dict(zip(RATES_HZ, caps[:2]))
+    for f in RATES_HZ:
+        print(f"c_{f / 1e9:g}ghz_ff = {c_lock[f] * 1e15:.2f}")
+    band4, rate4, v4, _ = picked[4e9]
+    kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
+    print(f"kpfd = {kpfd:.4f}")
+    print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
+    bias_delay = measure_bias_delay(run, band4, v4)
+    print(f"bias_delay_ps = {bias_delay * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias_delay)
+    with open(run.folder / "params.json", "w") as f:
+        json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
+    loops = {}
+    for f_hz in RATES_HZ:
+        band, rate, v_lock, kdl = picked[f_hz]
+        code = rtl.icp_table[rate][band]
+        dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock[f_hz])
+        loops[f_hz] = dll
+        tag = f"{f_hz / 1e9:g}ghz"
+        print(f"icp_code_{tag} = {code}")
+        print(f"icp_{tag}_ua = {icp * 1e6:.3f}")
+        print(f"a_{tag} = {dll.a:.5f}")
+        print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
+        print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
+    print(f"cold_start_us = {cold_start_us(params):.4f}")
+    random_jitter(run, picked[4e9], per_cycle_gain(loops[4e9], 4e9))
+
+
+def random_jitter(run, picked4, a_cycle):
+    """rj_rms_ps from model/kniq/noise.py at the 4 GHz lock point; no figure while it is absent."""
+    try:
+        from kniq import noise
+    except ImportError:
+        print("model bench: note: model/kniq/noise.py is not there yet: no rj_rms_ps", file=sys.stderr)
+        return
+    band, _, v_lock, _ = picked4
+    before = time.process_time()
+    t0 = os.times()
+    try:
+        result = noise.rj_estimate(run.header, run.netlist, run.folder / "noise", band, v_lock, a_cycle,
+                                   4e9, run.vdd)
+    except noise.NoiseError as error:
+        raise BenchError(f"random-jitter estimate: {error}") from None
+    t1 = os.times()
+    run.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    del before
+    rj = float(result["rj_rms_ps"])
+    if not math.isfinite(rj) or rj <= 0:
+        raise BenchError(f"the random-jitter estimate came back {rj!r}")
+    print(f"model bench: rj_rms_ps is an estimate (.noise sources weighted by sensitivities from "
+          f"charge kicks, shaped by the loop), worst phase {result.get('worst_phase', '?')}", file=sys.stderr)
+    print(f"rj_rms_ps = {rj:.4f}")
+
+
+def loop_bench(run, rtl, pump, line):
+    """Bench loop: the block runs at the transistor loop's band and 4 GHz lock point, the whole
+    loop (benches/loop.py), and the model's prediction of its response to the input phase step."""
+    import loop as loopbench
+    f_hz = 4e9
+    process = environment("SIGNOFF_PROCESS")
+    band = loopbench.run_band(process)
+    code = loopbench.ICP
+    v_lock, kdl, pts = lock_point(line, band, f_hz)
+    line.curves[f_hz] = (band, pts)
+    centres = [v_lock] + list(CAP_GRID_V)
+    caps = measure_caps(run, centres)
+    c_lock = caps[0]
+    kpfd, pfd_off = measure_pfd(run, f_hz, v_lock, code)
+    # a second band for the model's tables (the band search's neighbour), at VMID
+    line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
+    bias_delay = measure_bias_delay(run, band, v_lock)
+    print(f"model_bias_delay_ps = {bias_delay * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay)
+    dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock)
+    print(f"model_band = {band}")
+    print(f"model_vlock_v = {v_lock:.5f}")
+    print(f"model_kdl_ps_per_v = {kdl * 1e12:.2f}")
+    print(f"model_c_ff = {c_lock * 1e15:.2f}")
+    print(f"model_icp_ua = {icp * 1e6:.3f}")
+    print(f"model_kpfd = {kpfd:.4f}")
+    print(f"model_a = {dll.a:.5f}")
+    tau_cycles = dll.time_constant_s() * f_hz
+    print(f"model_tau_cycles = {tau_cycles:.3f}")
+    try:
+        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
+                                    vdd=run.vdd)
+    except loopbench.LoopError as error:
+        raise BenchError(f"the transistor loop: {error}") from None
+    loopbench.print_figures(result)
+    loopbench.write_trace(result, run.folder / "loop_trace.txt")
+    err, n, e_t, e_m, k = compare_step(params, band, code, f_hz, v_lock, result, tau_cycles)
+    with open(run.folder / "step_compare.txt", "w") as f:
+        f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
+        for row in zip(n, e_t, e_m):
+            f.write("{:d} {:.6e} {:.6e}\n".format(*row))
+    print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_error_pct = {err:.3f}")
+
+
+def compare_step(params, band, code, f_hz, v_lock, result, tau_cycles):
+    """loop.model_error_pct of a transistor run: the plant with these block parameters, from the
+    run's static error, the same step at the same cycle, codes held. Returns (error in %, cycle
+    numbers, transistor errors, model errors, index of the step cycle)."""
+    from kniq.dll import model_error_pct
+    from kniq.plant import step_prediction
+    n, e_t = result.step_response()
+    k = int(np.flatnonzero(n == 0)[0])
+    after = e_t.size - k - 1
+    if after < math.ceil(5 * tau_cycles):
+        raise BenchError(f"the loop run gives {after} cycles after the step, fewer than five model time "
+                         f"constants ({5 * tau_cycles:.1f})")
+    e_m = step_prediction(params, band, code, f_hz, result.step_s, after, result.static_error_s,
+                          pre_cycles=k, vctrl_v=v_lock)
+    return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k
+
+
+def cold_start_us(params):
+    """Model time (us) from reset release to done at 2 GHz: the logic's mirror around the plant."""
+    from kniq.logic import cold_start
+    from kniq.plant import AnalogPlant
+    result = cold_start(AnalogPlant(params, 2e9), rate=0, max_cycles=20000)
+    if result["cycles"] is None:
+        raise BenchError(f"the cold start at 2 GHz ended in state {result['state']} without done")
+    return result["cycles"] * 8 / 2e9 * 1e6
 
 
 if __name__ == "__main__":

@@ -22,23 +22,22 @@ MATCH = 0.10
 
 
 def line_delay(t, t0p, t4p, vdd, use_edge=2):
-    """The delay T0P -> T4P (s) of input edge number use_edge (0 = the first), rising and falling
-    averaged. Raises MeasureError when T4P has fewer edges than T0P (the line does not switch)."""
+    """The delay T0 -> T4 (s) of input edge number use_edge (0 = the first), rising and falling
+    averaged: each T0 edge with the first T4 edge of its direction after it. The caller keeps the
+    delay below a period (its clock's), so that this is the edge's own; the first pulses after rest
+    may be swallowed by the line (a runt), which pairing by time rather than by count survives.
+    Raises MeasureError when T4 has no such edge (the line does not pass the input)."""
     delays = []
     for direction in ("rise", "fall"):
-        e0 = edges(t, t0p, vdd / 2, direction, "T0P")
-        e4 = edges(t, t4p, vdd / 2, direction, "T4P")
+        e0 = edges(t, t0p, vdd / 2, direction, "T0")
+        e4 = edges(t, t4p, vdd / 2, direction, "T4")
         if e0.size <= use_edge:
-            raise MeasureError(f"T0P has {e0.size} {direction} edges, fewer than {use_edge + 1}")
-        if e4.size <= use_edge:
-            raise MeasureError(f"T4P has {e4.size} {direction} edges, fewer than {use_edge + 1}: "
-                               "the line does not pass the input")
-        if e4.size > e0.size:
-            raise MeasureError(f"T4P has more {direction} edges ({e4.size}) than T0P ({e0.size})")
-        d = e4[use_edge] - e0[use_edge]
-        if d <= 0:
-            raise MeasureError(f"T4P's {direction} edge comes before T0P's")
-        delays.append(d)
+            raise MeasureError(f"T0 has {e0.size} {direction} edges, fewer than {use_edge + 1}")
+        k = int(np.searchsorted(e4, e0[use_edge]))
+        if k >= e4.size:
+            raise MeasureError(f"T4 has no {direction} edge after T0's edge {use_edge}: the line does not "
+                               "pass the input, or the run ends too soon")
+        delays.append(e4[k] - e0[use_edge])
     return float(np.mean(delays))
 
 
@@ -140,3 +139,48 @@ def local_gain(v_lo, d_lo, v_hi, d_hi):
     if not v_hi > v_lo:
         raise MeasureError("the two points of a local gain must be in increasing VCTRL")
     return float((d_hi - d_lo) / (v_hi - v_lo))
+
+
+def high_widths(t, v, vdd, t_from, name="pulse"):
+    """Widths (s) of the high pulses of v (at vdd/2) that rise after t_from and fall in the run."""
+    rise = edges(t, v, vdd / 2, "rise", name)
+    fall = edges(t, v, vdd / 2, "fall", name)
+    rise = rise[rise > t_from]
+    out = []
+    for r in rise:
+        k = np.searchsorted(fall, r)
+        if k < fall.size:
+            out.append(fall[k] - r)
+    if not out:
+        raise MeasureError(f"{name}: no whole high pulse after {t_from:.4g} s")
+    return np.array(out)
+
+
+def edges_of(t, v, vdd, direction, name):
+    """Edges at vdd/2 (kniq.measure.edges)."""
+    return edges(t, v, vdd / 2, direction, name)
+
+
+def step_delay(t, v, t_ref, t_before, name="node"):
+    """Time (s) from t_ref until v has made half of its change from its value at t_before to its
+    value at the end of the run: the delay of a step's response (first crossing of the midpoint)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)):
+        raise MeasureError(f"{name}: a step response needs time and finite values of one length")
+    if not t[0] <= t_before <= t_ref < t[-1]:
+        raise MeasureError(f"{name}: the step lies outside the run")
+    v0 = float(np.interp(t_before, t, v))
+    v1 = float(v[-1])
+    if abs(v1 - v0) < 1e-6:
+        raise MeasureError(f"{name}: the node does not move with the step")
+    mid = (v0 + v1) / 2
+    after = t >= t_ref
+    tt, vv = t[after], v[after]
+    s = (vv - mid) * np.sign(v1 - v0)
+    k = np.flatnonzero(s >= 0)
+    if k.size == 0 or k[0] == 0:
+        raise MeasureError(f"{name}: no midpoint crossing after the step")
+    i = k[0]
+    t_cross = tt[i - 1] + (0 - s[i - 1]) / (s[i] - s[i - 1]) * (tt[i] - tt[i - 1])
+    return float(t_cross - t_ref)

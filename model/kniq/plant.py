@@ -22,7 +22,9 @@ selected SEL, through the detector's two time constants, against the comparator'
 The detector's inputs are the four phases at the buffers' outputs, from the line's taps (PH0 from
 T0P, PH90 from T2P = T0P + D/2, PH180 from T0N, PH270 from T2N), the input's duty, the buffers'
 own duty offset, the taps' skew and the DAC codes: a code x moves its phase's rising edge x * move
-earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back).
+earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back). A fifth
+code q (the quadrature DAC on pair B) moves PH90's and PH270's centre q * dac_q_move_s earlier
+(both edges; q > 0: S = 1).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
 settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
@@ -47,6 +49,13 @@ INPUT_CYCLES_PER_CKL = 8
 N_PHASES = 4
 
 _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
+
+
+def early_of_delay(delay_s, period_s, duty=0.5):
+    """EARLY in steady state for a line delay: FB (T4N) sampled on REF's rising edge. T4N rises
+    at d T + D and stays high for (1 - d) T; REF rises at 0 (mod T). 1: the line too fast."""
+    x = (-(duty * period_s + delay_s)) % period_s
+    return 1 if x < (1 - duty) * period_s else 0
 
 
 class _PFD:
@@ -106,6 +115,7 @@ class AnalogPlant:
         self._t_base, self._n_base = 0.0, 0
         self._queue = []
         self._flight = []              # edges in the line: [t_arrival, t_launch, D at launch, name]
+        self._changes = []             # (time a VCTRL change reaches the cells, change of D)
         self._seq = 0
         self._pfd = (_PFD(), _PFD())   # rising, falling
         self._t4n_high = False
@@ -117,7 +127,8 @@ class AnalogPlant:
         self._en = False
         self._armed_at = 0.0
         self.trace = []                # (t_REF_s, pfd 0 rising / 1 falling, e_s) of closed pulses
-        self.codes = (0, 0, 0, 0)
+        self.codes = (0, 0, 0, 0, 0)
+        self.has_q_dac = True          # codes may carry a fifth, the q-DAC's
 
     # ---- inputs and state that a bench may read
     @property
@@ -153,10 +164,11 @@ class AnalogPlant:
         T, d, D = self.period_s, self.duty_in, self.delay_s()
         taps = ((0.0, d * T), (D / 2, d * T + D / 2), (d * T, T), (d * T + D / 2, T + D / 2))
         s = self.p.tap_skew_s
-        skew = (0.0, s[0], s[0] + s[1], s[0] + s[1] + s[2])
+        q = self._q_centre_s(codes)
+        skew = (0.0, s[0] - q, s[0] + s[1], s[0] + s[1] + s[2] - q)
         widen = self.p.buf_duty_offset * T / 2
         out = []
-        for (rise, fall), k, code in zip(taps, skew, codes):
+        for (rise, fall), k, code in zip(taps, skew, codes[:N_PHASES]):
             m = self._move_s(code)
             out.append((rise + k - widen - m, fall + k + widen + m))
         return out
@@ -226,6 +238,7 @@ class AnalogPlant:
         if not en:
             self._queue.clear()
             self._flight.clear()
+            self._changes.clear()
             for pfd in self._pfd:
                 pfd.clear()
             self._t4n_high = False
@@ -269,7 +282,15 @@ class AnalogPlant:
             # reaches the cells (bias_delay_s after it lands)
             d_now = self.delay_s()
             edge = "t4p_rise" if kind == _REF_RISE else "t4n_rise"
-            self._flight.append([t + d_now, t, d_now, edge])
+            arrival = t + d_now
+            # changes of VCTRL that have not reached the cells yet: only the share of the flight
+            # after they do
+            self._changes = [c for c in self._changes if c[0] > t - 2e-9]
+            for t_cells, d_change in self._changes:
+                if t_cells > t:
+                    share = min(1.0, max(0.0, 1.0 - (t_cells - t) / d_now))
+                    arrival += d_change * (share - 1.0)
+            self._flight.append([arrival, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
             if self._armed(t):           # under PRESET both PFDs are held cleared
@@ -293,6 +314,7 @@ class AnalogPlant:
             for edge in self._flight:
                 share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
                 edge[0] += d_change * share
+            self._changes.append((t_cells, d_change))
 
     def _armed(self, t):
         return not self._preset and t >= self._armed_at
@@ -324,6 +346,10 @@ class AnalogPlant:
         self._det_state = [y1_new, y2_new]
         return 1 if y2_new > self.p.cmp_offset_v else 0
 
+    def _q_centre_s(self, codes):
+        """How much earlier the q-DAC puts pair B's centre (PH90 and PH270 alike), s."""
+        return codes[N_PHASES] * self.p.dac_q_move_s if len(codes) > N_PHASES else 0.0
+
     def _move_s(self, code):
         if code >= 0:
             return code * self.p.dac_move_pos_s
@@ -333,9 +359,9 @@ class AnalogPlant:
         try:
             codes = tuple(codes)
         except TypeError:
-            raise ModelError("codes: four signed DAC codes are needed") from None
-        if len(codes) != N_PHASES:
-            raise ModelError(f"codes: four signed DAC codes are needed, got {len(codes)}")
+            raise ModelError("codes: four or five signed DAC codes are needed") from None
+        if len(codes) not in (N_PHASES, N_PHASES + 1):
+            raise ModelError(f"codes: four signed DAC codes (and the q code) are needed, got {len(codes)}")
         m = self.p.dac_max_code
         return tuple(self._int("DAC code", c, -m, m) for c in codes)
 
