@@ -225,7 +225,8 @@ def test_cold_start_on_the_model_plant_within_the_limit():
     from kniq.logic import cold_start
     from kniq.plant import AnalogPlant
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
-    r = cold_start(QDacStandin(AnalogPlant(params, 4e9)), rate=3)
+    plant = AnalogPlant(params, 4e9)
+    r = cold_start(plant if getattr(plant, "has_q_dac", False) else QDacStandin(plant), rate=3)
     assert r["state"] == "done" and r["cycles"] * 8 / 4e9 < 3e-6
     assert params.lock_vctrl_v(r["outputs"].band, 4e9) is not None
 

@@ -268,6 +268,16 @@ def trimmed_within_lsb(params, plant, codes) -> tuple[bool, str]:
     return ok, f"{', '.join(out)} (duty LSB {lsb * 1e12:.3f} ps of high time)"
 
 
+def out_of_range_rate(params, side: str) -> float:
+    """An input frequency 25 % beyond the plant's reach: below the slowest line (side "slow") or
+    above the fastest (side "fast"), over every band and VCTRL from 0 to VDD."""
+    n = 141
+    d = [params.delay_s(b, params.vdd_v * k / (n - 1)) for b in range(16) for k in range(n)]
+    if side == "slow":
+        return 0.5 / (1.25 * max(d))
+    return 0.5 / (0.8 * min(d))
+
+
 async def cold_start(bench: Bench, params, f_hz: float, case: str, rate: int | None,
                      plant=None):
     """From reset release to done; returns (plant, cycles to done or None)."""
@@ -385,9 +395,12 @@ async def out_of_range_test(dut):
     """A rate where no band can lock: cal_fail_o and every code parked."""
     bench = Bench(dut)
     await bench.start()
-    for corner, f in (("tt_0.70V_25C", 0.5e9), ("ff_0.735V_0C", 16.0e9)):
+    # One rate below and one above what any band reaches at any VCTRL from 0 to VDD (the plant's
+    # reach), each 25 % beyond it: the loop rails far from half a period.
+    for corner, side in (("tt_0.70V_25C", "slow"), ("ff_0.735V_0C", "fast")):
         params = params_of(corner)
-        case = f"out_of_range {corner} {f / 1e9:.1f} GHz"
+        f = out_of_range_rate(params, side)
+        case = f"out_of_range {corner} {f / 1e9:.2f} GHz"
         check(case, "precondition: no band reaches half a period at any VCTRL (model)",
               not any(reachable(params, b, f) for b in range(16)), "")
         await bench.reset()

@@ -324,18 +324,20 @@ every decision.
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
-around the model's plant (`model/kniq/plant.py`, block parameters `tests/cases/params_<corner>.json`)
-and runs the Python mirror beside it every cycle. The plant has no quadrature DAC yet: the bench
-models it by a stand-in (tests/logic/standins.py: a q code moves pair B's centre by the phase DAC's
-edge move per code). Run of this section (commit after "Bench and tests with the quadrature DAC"):
+around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
+`tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. Run of this
+section (branch logic after merging the model's plant with its q-DAC and the generated ICP table):
 167 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
-cycle. Cold start, model time from reset release to done (RATE set at the first cycle):
+cycle; 23 s of CPU. Cold start, model time from reset release to done (RATE set at the first
+cycle):
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
-| tt_0.70V_25C | 2.072 us | 1.323 us | 0.828 us |
-| ss_0.665V_100C | 1.984 us | 1.264 us | 0.948 us |
-| ff_0.735V_0C | 1.896 us | 1.381 us | 0.992 us |
+| tt_0.70V_25C | 2.072 us | 1.323 us | 0.992 us |
+| ss_0.665V_100C | 1.984 us | 1.323 us | 0.948 us |
+| ff_0.735V_0C | 1.656 us | 1.221 us | 0.872 us |
 
 After trim (same run, model): duty errors within one LSB of the detector's trip point, the
-quadrature code within 0.17 ps of the mean of the two trip points.
+quadrature code within 1.5 LSB of the mean of the two trip points. Out of range: 0.67 GHz at tt and
+20.5 GHz at ff (25 % beyond what any band reaches at any VCTRL) end in cal_fail with every code
+parked.
