@@ -40,9 +40,9 @@
 //   Total 467 cycles = 1.87 us at 2 GHz (0.93 us at 4 GHz): 1.13 us of margin, room for two
 //   more rounds of the corrections and a few slow lock windows. A retry after a false lock
 //   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
-//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 414 to
-//   496 cycles at 4 GHz and 1.90 to 2.07 us at 2 GHz over the three corners' parameters (model
-//   plant, quadrature DAC stand-in; no retry taken). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
+//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 436 to
+//   496 cycles at 4 GHz and 1.66 to 2.07 us at 2 GHz (518 cycles at tt: one round more than the
+//   seven above) over the three corners' parameters (model plant with its q-DAC; no retry). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
 //   wait); VCTRL's preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays
 //   high through the search.
 module kniq_seq import kniq_pkg::*; #(

@@ -250,7 +250,8 @@ trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock a
 window and 3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots
 of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then
 one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget is in
-kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, against the specification's 3 us.
+kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, when every loop settles in seven rounds (48 cycles
+a round more otherwise), against the specification's 3 us.
 
 Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
 (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
