@@ -46,7 +46,6 @@ module kniq_bandsearch #(
   input  logic                hold_i,
   input  logic                early_i,
   output logic [BandBits-1:0] band_o,
-  output logic                busy_o,
   output logic                done_o,
   output logic                fail_o
 );
@@ -232,7 +231,6 @@ module kniq_bandsearch #(
   end
 
   assign band_o = band_q;
-  assign busy_o = (state_q != BsIdle);
   assign done_o = done_q;
   assign fail_o = fail_q;
 

@@ -96,7 +96,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic                seq_en, seq_preset, search_start, lockdet_en, integ_en, integ_clr;
   logic                park, seq_done, seq_cal_fail, lol_set;
   logic [BandBits-1:0] search_band;
-  logic                search_busy, search_done, search_fail;
+  logic                search_done, search_fail;
   logic                lock, lost, timeout;
   logic [1:0]          integ_sel;
   logic [DacBitsP-1:0] integ_a, integ_b, integ_c, integ_d, integ_q;
@@ -120,7 +120,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   assign band_sel = search_band;
 
   kniq_regs #(
-    .DacBits(DacBitsP)
+    .DacBitsP(DacBitsP)
   ) u_regs (
     .clk_i,
     .rst_ni,
@@ -159,8 +159,8 @@ module kniq_ctrl import kniq_pkg::*; #(
   );
 
   kniq_seq #(
-    .BiasWaitCycles(BiasWaitCyclesP),
-    .SkipSearch    (SkipSearchP)
+    .BiasWaitCyclesP(BiasWaitCyclesP),
+    .SkipSearch     (SkipSearchP)
   ) u_seq (
     .clk_i,
     .rst_ni,
@@ -200,7 +200,6 @@ module kniq_ctrl import kniq_pkg::*; #(
     .hold_i  (hold),
     .early_i (early_s),
     .band_o  (search_band),
-    .busy_o  (search_busy),
     .done_o  (search_done),
     .fail_o  (search_fail)
   );

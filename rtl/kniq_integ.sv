@@ -207,9 +207,11 @@ module kniq_integ #(
   // Mean of two codes, rounded down.
   function automatic logic signed [ValW-1:0] mean2(logic signed [ValW-1:0] a,
                                                    logic signed [ValW-1:0] b);
-    logic signed [ValW:0] sum;
-    sum = {a[ValW-1], a} + {b[ValW-1], b};
-    return sum[ValW:1];
+    // verilator lint_off UNUSEDSIGNAL
+    logic signed [ValW:0] sum;  // its top bit is a copy of the sign after the shift
+    // verilator lint_on UNUSEDSIGNAL
+    sum = ({a[ValW-1], a} + {b[ValW-1], b}) >>> 1;
+    return sum[ValW-1:0];
   endfunction
 
   // Registers.

@@ -44,10 +44,9 @@ package kniq_pkg;
   // early, and one trial confirms it (kniq_bandsearch's header). Ending at band 15 still early or
   // band 0 still late is flagged (STATUS.edge); the lock is tried there all the same, and a
   // loop that cannot lock there fails the calibration through its corrections (kniq_seq).
-  // At most BandTrialsMax trials.
+  // At most 2 * BandBits trials.
   localparam int unsigned BandSettleCycles = 3;
   localparam int unsigned BandWindowCycles = 8;
-  localparam int unsigned BandTrialsMax    = 2 * BandBits;  // bracket, refine, confirm
 
   // ---- Lock detection (kniq_lockdet) -----------------------------------------------------------
   // After PRESET is released, EARLY is counted over windows of LockWindowCycles. A window is quiet

@@ -38,7 +38,7 @@
 //
 // Pump-table look-up: icp_o = table[{rate, band_i}], combinational.
 module kniq_regs import kniq_pkg::*; #(
-  parameter int unsigned DacBits = kniq_pkg::DacBits
+  parameter int unsigned DacBitsP = kniq_pkg::DacBits
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -56,11 +56,11 @@ module kniq_regs import kniq_pkg::*; #(
   input  seq_state_e             state_i,
   input  logic [BandBits-1:0]    band_out_i,
   input  logic [IcpBits-1:0]     icp_out_i,
-  input  logic [DacBits-1:0]     dac_a_out_i,
-  input  logic [DacBits-1:0]     dac_b_out_i,
-  input  logic [DacBits-1:0]     dac_c_out_i,
-  input  logic [DacBits-1:0]     dac_d_out_i,
-  input  logic [DacBits-1:0]     dac_q_out_i,
+  input  logic [DacBitsP-1:0]     dac_a_out_i,
+  input  logic [DacBitsP-1:0]     dac_b_out_i,
+  input  logic [DacBitsP-1:0]     dac_c_out_i,
+  input  logic [DacBitsP-1:0]     dac_d_out_i,
+  input  logic [DacBitsP-1:0]     dac_q_out_i,
   // Table look-up
   input  logic [BandBits-1:0]    band_i,
   output logic [IcpBits-1:0]     icp_o,
@@ -72,11 +72,11 @@ module kniq_regs import kniq_pkg::*; #(
   output logic                   err_o,
   output logic [BandBits-1:0]    byp_band_o,
   output logic [IcpBits-1:0]     byp_icp_o,
-  output logic [DacBits-1:0]     byp_dac_a_o,
-  output logic [DacBits-1:0]     byp_dac_b_o,
-  output logic [DacBits-1:0]     byp_dac_c_o,
-  output logic [DacBits-1:0]     byp_dac_d_o,
-  output logic [DacBits-1:0]     byp_dac_q_o,
+  output logic [DacBitsP-1:0]     byp_dac_a_o,
+  output logic [DacBitsP-1:0]     byp_dac_b_o,
+  output logic [DacBitsP-1:0]     byp_dac_c_o,
+  output logic [DacBitsP-1:0]     byp_dac_d_o,
+  output logic [DacBitsP-1:0]     byp_dac_q_o,
   output logic [1:0]             byp_sel_o
 );
 
@@ -92,11 +92,11 @@ module kniq_regs import kniq_pkg::*; #(
   logic                  restart_d, restart_q;
   logic [BandBits-1:0]   byp_band_d, byp_band_q;
   logic [IcpBits-1:0]    byp_icp_d, byp_icp_q;
-  logic [DacBits-1:0]    byp_dac_a_d, byp_dac_a_q;
-  logic [DacBits-1:0]    byp_dac_b_d, byp_dac_b_q;
-  logic [DacBits-1:0]    byp_dac_c_d, byp_dac_c_q;
-  logic [DacBits-1:0]    byp_dac_d_d, byp_dac_d_q;
-  logic [DacBits-1:0]    byp_dac_q_d, byp_dac_q_q;
+  logic [DacBitsP-1:0]    byp_dac_a_d, byp_dac_a_q;
+  logic [DacBitsP-1:0]    byp_dac_b_d, byp_dac_b_q;
+  logic [DacBitsP-1:0]    byp_dac_c_d, byp_dac_c_q;
+  logic [DacBitsP-1:0]    byp_dac_d_d, byp_dac_d_q;
+  logic [DacBitsP-1:0]    byp_dac_q_d, byp_dac_q_q;
   logic [1:0]            byp_sel_d, byp_sel_q;
   logic [TblIdxBits-1:0] tbl_idx_d, tbl_idx_q;
   logic [IcpBits-1:0]    tbl_q [TblSize];
@@ -171,36 +171,36 @@ module kniq_regs import kniq_pkg::*; #(
           end
         end
         AddrBypDacA: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_a_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_a_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacB: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_b_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_b_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacC: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_c_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_c_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacD: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_d_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_d_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacQ: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_q_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_q_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end

@@ -46,9 +46,9 @@
 //   wait); VCTRL's preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays
 //   high through the search.
 module kniq_seq import kniq_pkg::*; #(
-  parameter int unsigned BiasWaitCycles = kniq_pkg::BiasWaitCycles,
+  parameter int unsigned BiasWaitCyclesP = kniq_pkg::BiasWaitCycles,
   parameter bit          SkipSearch     = 1'b0,
-  parameter int unsigned CalRetries     = kniq_pkg::CalRetries
+  parameter int unsigned CalRetriesP     = kniq_pkg::CalRetries
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
@@ -76,8 +76,8 @@ module kniq_seq import kniq_pkg::*; #(
   output seq_state_e state_o
 );
 
-  localparam int unsigned CycW = $clog2(BiasWaitCycles + 1);
-  localparam int unsigned TryW = $clog2(CalRetries + 2);
+  localparam int unsigned CycW = $clog2(BiasWaitCyclesP + 1);
+  localparam int unsigned TryW = $clog2(CalRetriesP + 2);
 
   seq_state_e      state_d, state_q;
   logic [CycW-1:0] cyc_d, cyc_q;
@@ -105,7 +105,7 @@ module kniq_seq import kniq_pkg::*; #(
       end
 
       SeqBias: begin
-        if (cyc_q == CycW'(BiasWaitCycles - 1)) begin
+        if (cyc_q == CycW'(BiasWaitCyclesP - 1)) begin
           cyc_d = '0;
           clr_d = 1'b1;
           if (SkipSearch) begin
@@ -139,7 +139,7 @@ module kniq_seq import kniq_pkg::*; #(
           start_d = 1'b1;
           clr_d   = 1'b1;
           lol_d   = 1'b1;
-        end else if ((sat_i || quad_bad_i) && (try_q == TryW'(CalRetries))) begin
+        end else if ((sat_i || quad_bad_i) && (try_q == TryW'(CalRetriesP))) begin
           state_d = SeqPark;
         end else if (sat_i || quad_bad_i) begin
           state_d = SeqSearch;
