@@ -12,7 +12,8 @@ KNIQ correction integrators (RTL in d_cosim): CKL and DET in through bridges, co
 * the same ports.
 * DET is SEL0 through two kit inverters (a stand-in for the comparator). In each round: SEL 0 sees
 * DET = 0 (duty of PH0 short: d_a steps up), SEL 1 sees DET = 1 (d_b steps down), SEL 2 counts no
-* ones and SEL 3 counts 4 (the quadrature check disagrees; it moves no code). The step starts at 5
+* ones and SEL 3 counts 4 (the quadrature search moves the q code, which this image does not
+* output). The step starts at 5
 * and halves after every decision (successive approximation): after two rounds code_a = +5 + 2 =
 * +7, code_c = -7, code_b = d_b = -7, code_d = -d_b = +7, SEL = 0, settled = 0.
 * Vectors (most significant bit first; see rtl/kniq_integ_cosim.sv):

@@ -1,7 +1,8 @@
 // kniq_integ_cosim: kniq_integ with one input vector and one output vector, for ngspice's d_cosim
 // code model running Icarus Verilog (simulation="ivlng"). Simulation only; not synthesised. The
 // integrators alone (no sequencer), for the open-loop deck benches/cosim_integ.sp and the loop
-// deck until it takes kniq_ctrl_cosim. The DAC codes are 6 bits here (the vector below).
+// deck until it takes kniq_ctrl_cosim. The DAC codes are 6 bits here (the vector below); the
+// quadrature DAC's code is not among the outputs.
 //
 // Build: iverilog -g2012 -I rtl -s kniq_integ_cosim -o build/rtl/kniq_integ_cosim.vvp
 //        rtl/kniq_integ_cosim.sv rtl/kniq_pkg.sv rtl/kniq_integ.sv   (scripts/rtl.tcl does it)
@@ -71,6 +72,7 @@ module kniq_integ_cosim #(
     .dac_b_o  (dac_b),
     .dac_c_o  (dac_c),
     .dac_d_o  (dac_d),
+    .dac_q_o  (),
     .settled_o(settled),
     .sat_o    (),
     .quad_bad_o()
