@@ -320,7 +320,7 @@ at 39.04 ns, band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to
 inverter 16.7 ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image
 alone, benches/cosim_integ.sp), same corner: code_a = +7, code_b = -7, code_c = -7, code_d = +7,
 SEL 0, slot_cycles 6, as its header predicts for the integrators that halve their step after
-every decision.
+every decision; CKL to the first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
