@@ -98,7 +98,8 @@ package kniq_pkg;
   // ---- Register map (kniq_regs' header and the datasheet give the fields) ----------------------
   localparam int unsigned AddrCtrl    = 0;   // rw  [1:0] mode, [2] run
   localparam int unsigned AddrRate    = 1;   // rw  [1:0] rate
-  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err [5] edge
+  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err
+                                             //     [5] edge
   localparam int unsigned AddrClear   = 3;   // wo  [0] clears err, [1] clears lol, [2] restarts
   localparam int unsigned AddrBypBand = 4;   // rw  [3:0] band code in bypass
   localparam int unsigned AddrBypIcp  = 5;   // rw  [3:0] pump code in bypass

@@ -9,7 +9,7 @@
 //   0    CTRL      rw      [1:0]   0      MODE: 0 normal, 1 hold (every code and every state of the
 //                                         sequence frozen), 2 bypass (codes from the BYP_*
 //                                         registers), 3 refused
-//                          [2]     1      RUN: 1 runs the sequence (from reset), 0 stops it (EN low)
+//                          [2]     1      RUN: 1 runs the sequence (from reset), 0 stops it
 //                          [7:3]   0      must be 0
 //   1    RATE      rw      [1:0]   3      rate field of the pump-current table: 0 = 2.0-2.5 GHz,
 //                                         1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz

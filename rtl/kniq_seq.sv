@@ -2,7 +2,7 @@
 //
 // States and outputs (EN, PRESET; the parent's output stage adds one register)
 //   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
-//   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCycles.
+//   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCyclesP.
 //   Search  PRESET high; the band search runs (kniq_bandsearch), the integrators are cleared.
 //           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
@@ -19,8 +19,8 @@
 //           SEL 2/3 go on as a check. A loss of lock, or the check failing (the spacing out of
 //           the detector's offset window: the line no longer at half a period, or a drift): lol
 //           pulse, Search again. A saturated correction: Park.
-//   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
-//           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
+//   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, every
+//           DAC code 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
 //   hold_i: nothing changes and no pulse is given.
 //
@@ -42,12 +42,13 @@
 //   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
 //   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 436 to
 //   496 cycles at 4 GHz and 1.66 to 2.07 us at 2 GHz (518 cycles at tt: one round more than the
-//   seven above) over the three corners' parameters (model plant with its q-DAC; no retry). The detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the
-//   wait); VCTRL's preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays
-//   high through the search.
+//   seven above) over the three corners' parameters (model plant with its q-DAC; no retry). The
+//   detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the wait); VCTRL's
+//   preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays high through
+//   the search.
 module kniq_seq import kniq_pkg::*; #(
   parameter int unsigned BiasWaitCyclesP = kniq_pkg::BiasWaitCycles,
-  parameter bit          SkipSearch     = 1'b0,
+  parameter bit          SkipSearch      = 1'b0,
   parameter int unsigned CalRetriesP     = kniq_pkg::CalRetries
 ) (
   input  logic       clk_i,
