@@ -29,8 +29,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["kniq_pkg.sv", "kniq_integ.sv", "kniq_bandsearch.sv", "kniq_lockdet.sv", "kniq_seq.sv",
        "kniq_regs.sv", "kniq_ctrl.sv"]
 TEST_MODULE = "kniq_ctrl_tests"
-TESTS = ("reset_test", "cold_start_test", "out_of_range_test", "loss_of_lock_test", "hold_test",
-         "bypass_test", "register_test")
+TESTS = ("reset_test", "cold_start_test", "noisy_cold_start_test", "out_of_range_test",
+         "loss_of_lock_test", "hold_test", "bypass_test", "register_test")
 
 
 def fail(msg: str) -> None:

@@ -30,7 +30,7 @@ from cocotb.types import Logic
 
 from kniq.logic import SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_NAMES, KniqCtrl, from_sign_mag
 from kniq.rtlparams import load
-from standins import QDacStandin
+from standins import NoisyBits, QDacStandin
 
 ROOT = Path(__file__).resolve().parents[2]
 P = load()
@@ -236,12 +236,20 @@ def reachable(params, band: int, f_hz: float) -> bool:
     return min(d) <= half <= max(d)
 
 
+def inner_plant(plant):
+    """The plant under the bench's wrappers."""
+    while isinstance(plant, NoisyBits):
+        plant = plant.plant
+    return plant
+
+
 def trimmed_within_lsb(params, plant, codes) -> tuple[bool, str]:
     """Both duty corrections within one LSB of the detector's trip point (the comparator's
     input offset included): the high-time error that the detector sees for SEL 0 and SEL 1 at
     most one code's change of it (two edge moves). The quadrature code within 1.5 LSB of the mean
     of the SEL 2 and SEL 3 trip points (each trip point found within one LSB, the mean rounded
     down), and both checks reading alike there. codes: the five final codes (A, B, C, D, Q)."""
+    plant = inner_plant(plant)
     if isinstance(plant, QDacStandin):
         plant._apply(codes[4])
         codes = tuple(codes[:4])
@@ -388,6 +396,31 @@ async def cold_start_test(dut):
             check(case, "report: spacing errors (ps) and duties (%) after trim (model)", True,
                   f"{err} {duty}")
             bench.mirror_check(case)
+
+
+@cocotb.test()
+async def noisy_cold_start_test(dut):
+    """Cold start with EARLY and DET each flipped in 5 % of the cycles (seeded): the windows'
+    dead bands and the successive approximation must still settle within the limit."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("tt_0.70V_25C")
+    for f, seed in ((2.0e9, 1), (4.0e9, 2)):
+        case = f"noisy_cold_start tt {f / 1e9:.0f} GHz (5 % flips, seed {seed})"
+        await bench.reset()
+        plant = NoisyBits(make_plant(params, f), 0.05, seed)
+        plant, n, last = await cold_start(bench, params, f, case, RATE_OF[f], plant=plant)
+        check(case, "done within the specification's 3 us (model time)", n is not None,
+              f"{n * 8 / f * 1e6:.3f} us ({n} cycles)" if n is not None else
+              f"not done, state {SEQ_NAMES[bench.mirror.state]}")
+        if n is not None:
+            check(case, "the band found can lock this input (model)",
+                  lockable(params, last["band_o"], f), f"band {last['band_o']}")
+            final = tuple(from_sign_mag(last[k], P.DacBits) for k in DACS)
+            ok, detail = trimmed_within_lsb(params, plant, final)
+            check(case, "duty within one LSB, quadrature within 1.5 LSB (at done)", ok,
+                  f"codes {final}: {detail}")
+        bench.mirror_check(case)
 
 
 @cocotb.test()

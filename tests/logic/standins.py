@@ -25,3 +25,23 @@ class QDacStandin:
     def ckl_cycle(self, band, icp, preset, en, sel, codes):
         self._apply(codes[4])
         return self.plant.ckl_cycle(band, icp, preset, en, sel, tuple(codes[:4]))
+
+
+class NoisyBits:
+    """Flips EARLY and DET, each with probability p a cycle, from a seeded generator (tests only):
+    a comparator and an EARLY flip-flop with noise, which the model's plant does not have."""
+
+    def __init__(self, plant, p, seed):
+        import random
+        self.plant, self.p, self.rng = plant, p, random.Random(seed)
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def ckl_cycle(self, *args):
+        early, det = self.plant.ckl_cycle(*args)
+        if self.rng.random() < self.p:
+            early ^= 1
+        if self.rng.random() < self.p:
+            det ^= 1
+        return early, det

@@ -328,8 +328,8 @@ Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) clos
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
 `tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. Run of this
 section (branch logic after merging the model's plant with its q-DAC and the generated ICP table):
-167 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
-cycle; 23 s of CPU. Cold start, model time from reset release to done (RATE set at the first
+177 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
+cycle; 25 s of CPU. Cold start, model time from reset release to done (RATE set at the first
 cycle):
 
 | | 2 GHz | 3 GHz | 4 GHz |
@@ -341,4 +341,7 @@ cycle):
 After trim (same run, model): duty errors within one LSB of the detector's trip point, the
 quadrature code within 1.5 LSB of the mean of the two trip points. Out of range: 0.67 GHz at tt and
 20.5 GHz at ff (25 % beyond what any band reaches at any VCTRL) end in cal_fail with every code
-parked.
+parked. With EARLY and DET each flipped in 5 % of the cycles (a seeded stand-in for noise, which the
+plant lacks), tt: done in 2.072 us at 2 GHz and 0.992 us at 4 GHz, trimmed as without noise. (A
+scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
+up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
