@@ -18,6 +18,8 @@
 #   kniq_integ_cosim_loop        the same short schedule with a first step of one code: the
 #                                integrators' image of the closed-loop bench (benches/loop.sp)
 #   tb_kniq_ctrl                 the plain-Icarus bench of kniq_ctrl (tests/rtl/tb_kniq_ctrl.sv)
+#   tb_kniq_ctrl_cosim           the short image's timeline and vector order (tests/rtl/
+#                                tb_kniq_ctrl_cosim.sv)
 # The compiler's messages go to build/rtl/NAME.log; Icarus prints "sorry" notes for constant
 # selects of packed structs inside always_comb and for the unique qualifier, which it ignores:
 # the log keeps them and the summary counts them. The closed-loop bench around the model is
@@ -39,14 +41,16 @@ set images [list \
     {WaitCycles=2 MeasCycles=4 StepInit=5}] \
   [list kniq_integ_cosim_loop kniq_integ_cosim [concat rtl/kniq_pkg.sv rtl/kniq_integ_cosim.sv $integ_srcs] \
     {WaitCycles=2 MeasCycles=4 StepInit=1}] \
-  [list tb_kniq_ctrl tb_kniq_ctrl [concat rtl/kniq_pkg.sv tests/rtl/tb_kniq_ctrl.sv $ctrl_srcs] {}]]
+  [list tb_kniq_ctrl tb_kniq_ctrl [concat rtl/kniq_pkg.sv tests/rtl/tb_kniq_ctrl.sv $ctrl_srcs] {}] \
+  [list tb_kniq_ctrl_cosim tb_kniq_ctrl_cosim \
+    [concat rtl/kniq_pkg.sv tests/rtl/tb_kniq_ctrl_cosim.sv rtl/kniq_ctrl_cosim.sv $ctrl_srcs] {}]]
 for {set band 0} {$band < 16} {incr band} {
   lappend images [list kniq_ctrl_cosim_loop_b$band kniq_ctrl_cosim \
     [concat rtl/kniq_pkg.sv rtl/kniq_ctrl_cosim.sv $ctrl_srcs] [concat $loop_params StartBand=$band]]
 }
 
 # Benches run by "test": image name.
-set benches {tb_kniq_ctrl}
+set benches {tb_kniq_ctrl tb_kniq_ctrl_cosim}
 
 proc build {root out name top sources params} {
   set files {}

@@ -25,7 +25,8 @@ def bench_output():
                            text=True, timeout=300)
     assert build.returncode == 0, build.stdout + build.stderr
     images = ["kniq_ctrl_cosim", "kniq_integ_cosim", "kniq_integ_cosim_short",
-              "kniq_integ_cosim_loop", "tb_kniq_ctrl"] + [f"kniq_ctrl_cosim_loop_b{b}"
+              "kniq_integ_cosim_loop", "tb_kniq_ctrl", "tb_kniq_ctrl_cosim"] + [
+                  f"kniq_ctrl_cosim_loop_b{b}"
                                                           for b in range(16)]
     for name in images:
         assert (ROOT / f"build/rtl/{name}.vvp").is_file(), name
@@ -49,6 +50,16 @@ def test_ctrl_bench_ran_its_checks(bench_output):
 
 def test_ctrl_reset_leaves_no_unknown_output(bench_output):
     assert figure(bench_output.stdout, "reset_unknown_outputs") == 0
+
+
+def test_cosim_image_keeps_its_timeline():
+    """The closed-loop deck's short image: vector order and the timeline of its header."""
+    run = subprocess.run(["vvp", "-n", "build/rtl/tb_kniq_ctrl_cosim.vvp"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=120)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0, out
+    assert figure(out, "failures") == 0, out
+    assert figure(out, "checks") >= 10, out
 
 
 def test_figure_parser_rejects_missing_and_garbled():
