@@ -25,9 +25,8 @@ def bench_output():
                            text=True, timeout=300)
     assert build.returncode == 0, build.stdout + build.stderr
     images = ["kniq_ctrl_cosim", "kniq_integ_cosim", "kniq_integ_cosim_short",
-              "kniq_integ_cosim_loop", "tb_kniq_ctrl", "tb_kniq_ctrl_cosim"] + [
-                  f"kniq_ctrl_cosim_loop_b{b}"
-                                                          for b in range(16)]
+              "kniq_integ_cosim_loop", "tb_kniq_ctrl", "tb_kniq_ctrl_cosim"]
+    images += [f"kniq_ctrl_cosim_loop_b{b}" for b in range(16)]
     for name in images:
         assert (ROOT / f"build/rtl/{name}.vvp").is_file(), name
     run = subprocess.run(["vvp", "-n", "build/rtl/tb_kniq_ctrl.vvp"], cwd=ROOT,
