@@ -9,3 +9,6 @@ rising edges from 1 and included the edge that moves the schedule from idle to i
 
 **Fix.** The enable test now steps over P0 before counting. With that, both tests see the first
 SEL change 24 CKL cycles after P0 (8 of wait, 16 of count), the default slot length.
+
+**Later.** That bench (tests/rtl/tb_kniq_integ.sv and its plant) was retired with the integrators it
+tested; kniq_ctrl is checked by tests/rtl/tb_kniq_ctrl.sv and by bench logic.
