@@ -9,7 +9,7 @@
 //   0    CTRL      rw      [1:0]   0      MODE: 0 normal, 1 hold (every code and every state of the
 //                                         sequence frozen), 2 bypass (codes from the BYP_*
 //                                         registers), 3 refused
-//                          [2]     1      RUN: 1 runs the sequence (from reset), 0 stops it (EN low)
+//                          [2]     1      RUN: 1 runs the sequence (from reset), 0 stops it
 //                          [7:3]   0      must be 0
 //   1    RATE      rw      [1:0]   3      rate field of the pump-current table: 0 = 2.0-2.5 GHz,
 //                                         1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz
@@ -29,6 +29,8 @@
 //   18   TBL_DATA  rw      [3:0]   table  the pump-table entry at TBL_IDX (reset values from
 //                                         kniq_icp_table.svh)
 //   19   STATE     ro      [2:0]          sequencer state (kniq_pkg's seq_state_e)
+//   20   DAC_Q     ro      quadrature DAC code at the outputs
+//   21   BYP_DAC_Q rw      [5:0]   0      quadrature DAC code in bypass
 //   others         refused on write, read 0
 // A refused write changes no register and sets err. A write is refused when its address is
 // read-only or unmapped, or when its value does not fit the field: any bit set above the field,
@@ -36,7 +38,7 @@
 //
 // Pump-table look-up: icp_o = table[{rate, band_i}], combinational.
 module kniq_regs import kniq_pkg::*; #(
-  parameter int unsigned DacBits = kniq_pkg::DacBits
+  parameter int unsigned DacBitsP = kniq_pkg::DacBits
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -54,10 +56,11 @@ module kniq_regs import kniq_pkg::*; #(
   input  seq_state_e             state_i,
   input  logic [BandBits-1:0]    band_out_i,
   input  logic [IcpBits-1:0]     icp_out_i,
-  input  logic [DacBits-1:0]     dac_a_out_i,
-  input  logic [DacBits-1:0]     dac_b_out_i,
-  input  logic [DacBits-1:0]     dac_c_out_i,
-  input  logic [DacBits-1:0]     dac_d_out_i,
+  input  logic [DacBitsP-1:0]     dac_a_out_i,
+  input  logic [DacBitsP-1:0]     dac_b_out_i,
+  input  logic [DacBitsP-1:0]     dac_c_out_i,
+  input  logic [DacBitsP-1:0]     dac_d_out_i,
+  input  logic [DacBitsP-1:0]     dac_q_out_i,
   // Table look-up
   input  logic [BandBits-1:0]    band_i,
   output logic [IcpBits-1:0]     icp_o,
@@ -69,10 +72,11 @@ module kniq_regs import kniq_pkg::*; #(
   output logic                   err_o,
   output logic [BandBits-1:0]    byp_band_o,
   output logic [IcpBits-1:0]     byp_icp_o,
-  output logic [DacBits-1:0]     byp_dac_a_o,
-  output logic [DacBits-1:0]     byp_dac_b_o,
-  output logic [DacBits-1:0]     byp_dac_c_o,
-  output logic [DacBits-1:0]     byp_dac_d_o,
+  output logic [DacBitsP-1:0]     byp_dac_a_o,
+  output logic [DacBitsP-1:0]     byp_dac_b_o,
+  output logic [DacBitsP-1:0]     byp_dac_c_o,
+  output logic [DacBitsP-1:0]     byp_dac_d_o,
+  output logic [DacBitsP-1:0]     byp_dac_q_o,
   output logic [1:0]             byp_sel_o
 );
 
@@ -88,10 +92,11 @@ module kniq_regs import kniq_pkg::*; #(
   logic                  restart_d, restart_q;
   logic [BandBits-1:0]   byp_band_d, byp_band_q;
   logic [IcpBits-1:0]    byp_icp_d, byp_icp_q;
-  logic [DacBits-1:0]    byp_dac_a_d, byp_dac_a_q;
-  logic [DacBits-1:0]    byp_dac_b_d, byp_dac_b_q;
-  logic [DacBits-1:0]    byp_dac_c_d, byp_dac_c_q;
-  logic [DacBits-1:0]    byp_dac_d_d, byp_dac_d_q;
+  logic [DacBitsP-1:0]    byp_dac_a_d, byp_dac_a_q;
+  logic [DacBitsP-1:0]    byp_dac_b_d, byp_dac_b_q;
+  logic [DacBitsP-1:0]    byp_dac_c_d, byp_dac_c_q;
+  logic [DacBitsP-1:0]    byp_dac_d_d, byp_dac_d_q;
+  logic [DacBitsP-1:0]    byp_dac_q_d, byp_dac_q_q;
   logic [1:0]            byp_sel_d, byp_sel_q;
   logic [TblIdxBits-1:0] tbl_idx_d, tbl_idx_q;
   logic [IcpBits-1:0]    tbl_q [TblSize];
@@ -116,6 +121,7 @@ module kniq_regs import kniq_pkg::*; #(
     byp_dac_b_d = byp_dac_b_q;
     byp_dac_c_d = byp_dac_c_q;
     byp_dac_d_d = byp_dac_d_q;
+    byp_dac_q_d = byp_dac_q_q;
     byp_sel_d   = byp_sel_q;
     tbl_idx_d   = tbl_idx_q;
     tbl_we      = 1'b0;
@@ -165,29 +171,36 @@ module kniq_regs import kniq_pkg::*; #(
           end
         end
         AddrBypDacA: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_a_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_a_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacB: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_b_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_b_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacC: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_c_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_c_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
         end
         AddrBypDacD: begin
-          if (fits(reg_wdata_i, DacBits)) begin
-            byp_dac_d_d = reg_wdata_i[DacBits-1:0];
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_d_d = reg_wdata_i[DacBitsP-1:0];
+          end else begin
+            err_d = 1'b1;
+          end
+        end
+        AddrBypDacQ: begin
+          if (fits(reg_wdata_i, DacBitsP)) begin
+            byp_dac_q_d = reg_wdata_i[DacBitsP-1:0];
           end else begin
             err_d = 1'b1;
           end
@@ -235,6 +248,7 @@ module kniq_regs import kniq_pkg::*; #(
       byp_dac_b_q <= '0;
       byp_dac_c_q <= '0;
       byp_dac_d_q <= '0;
+      byp_dac_q_q <= '0;
       byp_sel_q   <= '0;
       tbl_idx_q   <= '0;
     end else begin
@@ -250,6 +264,7 @@ module kniq_regs import kniq_pkg::*; #(
       byp_dac_b_q <= byp_dac_b_d;
       byp_dac_c_q <= byp_dac_c_d;
       byp_dac_d_q <= byp_dac_d_d;
+      byp_dac_q_q <= byp_dac_q_d;
       byp_sel_q   <= byp_sel_d;
       tbl_idx_q   <= tbl_idx_d;
     end
@@ -291,6 +306,8 @@ module kniq_regs import kniq_pkg::*; #(
       AddrTblIdx:  reg_rdata_o = RegDataBits'(tbl_idx_q);
       AddrTblData: reg_rdata_o = RegDataBits'(tbl_q[tbl_idx_q]);
       AddrState:   reg_rdata_o = RegDataBits'(state_i);
+      AddrDacQ:    reg_rdata_o = RegDataBits'(dac_q_out_i);
+      AddrBypDacQ: reg_rdata_o = RegDataBits'(byp_dac_q_q);
       default:     reg_rdata_o = '0;
     endcase
   end
@@ -306,6 +323,7 @@ module kniq_regs import kniq_pkg::*; #(
   assign byp_dac_b_o = byp_dac_b_q;
   assign byp_dac_c_o = byp_dac_c_q;
   assign byp_dac_d_o = byp_dac_d_q;
+  assign byp_dac_q_o = byp_dac_q_q;
   assign byp_sel_o   = byp_sel_q;
 
 endmodule

@@ -2,46 +2,54 @@
 //
 // States and outputs (EN, PRESET; the parent's output stage adds one register)
 //   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
-//   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCycles.
+//   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCyclesP.
 //   Search  PRESET high; the band search runs (kniq_bandsearch), the integrators are cleared.
 //           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
 //           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
 //           at VMID in band 15 and locks there at 0.28 V). Where it cannot, the loop rails, the
-//           quadrature check fails and Corr parks (cal_fail) after its retry.
+//           quadrature search runs to its end and Corr parks (cal_fail) after its retry.
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
-//           A saturated correction: Park. A loss of lock: lol pulse, Search again. A failed
-//           quadrature check (the line not at half a period: a false lock, e.g. a loop railed at
-//           the end of its window): Search again, CalRetries times, then Park.
-//   Done    done_o high; the duty integrators go on tracking, the quadrature check goes on.
-//           A loss of lock, or a failed quadrature check (the line no longer at half a period):
-//           lol pulse, Search again. A saturated correction: Park.
-//   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, DAC
-//           codes 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
+//           A loss of lock: lol pulse, Search again. A saturated correction (a duty beyond the
+//           DACs' range, or a line not at half a period, a false lock such as a loop railed at
+//           the end of its window, which runs the quadrature search to its end): Search again,
+//           CalRetries times, then Park.
+//   Done    done_o high; the duty integrators go on tracking, the quadrature code is frozen and
+//           SEL 2/3 go on as a check. A loss of lock, or the check failing (the spacing out of
+//           the detector's offset window: the line no longer at half a period, or a drift): lol
+//           pulse, Search again. A saturated correction: Park.
+//   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, every
+//           DAC code 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
 //   hold_i: nothing changes and no pulse is given.
 //
 // Cold-start budget (reset release to done_o; the model's cold start, specification limit 3 us at
 //   a 2 GHz input, CKL = 250 MHz, 4 ns a cycle, 750 cycles). With kniq_pkg's numbers:
-//     reset release to Bias                       1 cycle
-//     Bias (EN, PRESET; VCTRL to VMID 3.3 ns)     8
-//     Search: 5 trials x (3 settle + 8 count)     55 (+1 for the start pulse)
-//     Lock: first window + 3 quiet windows        4 x 8 = 32 (a loop that settles within a
-//           window; time constant about 4 ns = 1 cycle; each slow window adds 8)
-//     Corr: successive approximation, 5 decisions a loop, one decision a round, then 2 calm
-//           decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further decision
-//           adds a round, 48)
-//     output register                             1
-//   Total about 434 cycles = 1.74 us at 2 GHz (0.87 us at 4 GHz): 1.26 us of margin, room for
-//   five extra rounds of the corrections or 32 slow lock windows. The detector settles in about
-//   8 ns after a SEL change (4 cycles at 500 MHz, the wait); the loop's time constant is about
-//   4 ns; VCTRL preset takes about 3.3 ns (pump bench), inside the Bias wait and each trial's
-//   settle, as PRESET stays high during the search.
+//     reset release to Bias                        1 cycle
+//     Bias (EN, PRESET; VCTRL to VMID, 3.3 ns)     8
+//     Search: start pulse, then at most 8 trials   1 + 8 x (3 settle + 8 count) = 89
+//           (bracket 1, 3, 7, 15; binary search inside; confirm; 2 GHz at tt takes all 8)
+//     Lock: first window + 3 quiet windows         4 x 8 = 32 (the loop's time constant is
+//           about 4 ns, one cycle: it settles inside the first window; each slow window adds 8)
+//     Corr: successive approximation, 5 decisions a loop (steps 16, 8, 4, 2, 1), one a round
+//           for each of the four loops (duty A, duty B, the two quadrature trip points), then 2
+//           calm decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further
+//           decision adds 48)
+//     output register                              1
+//   Total 467 cycles = 1.87 us at 2 GHz (0.93 us at 4 GHz): 1.13 us of margin, room for two
+//   more rounds of the corrections and a few slow lock windows. A retry after a false lock
+//   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
+//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 436 to
+//   496 cycles at 4 GHz and 1.66 to 2.07 us at 2 GHz (518 cycles at tt: one round more than the
+//   seven above) over the three corners' parameters (model plant with its q-DAC; no retry). The
+//   detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the wait); VCTRL's
+//   preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays high through
+//   the search.
 module kniq_seq import kniq_pkg::*; #(
-  parameter int unsigned BiasWaitCycles = kniq_pkg::BiasWaitCycles,
-  parameter bit          SkipSearch     = 1'b0,
-  parameter int unsigned CalRetries     = kniq_pkg::CalRetries
+  parameter int unsigned BiasWaitCyclesP = kniq_pkg::BiasWaitCycles,
+  parameter bit          SkipSearch      = 1'b0,
+  parameter int unsigned CalRetriesP     = kniq_pkg::CalRetries
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
@@ -69,8 +77,8 @@ module kniq_seq import kniq_pkg::*; #(
   output seq_state_e state_o
 );
 
-  localparam int unsigned CycW = $clog2(BiasWaitCycles + 1);
-  localparam int unsigned TryW = $clog2(CalRetries + 2);
+  localparam int unsigned CycW = $clog2(BiasWaitCyclesP + 1);
+  localparam int unsigned TryW = $clog2(CalRetriesP + 2);
 
   seq_state_e      state_d, state_q;
   logic [CycW-1:0] cyc_d, cyc_q;
@@ -98,7 +106,7 @@ module kniq_seq import kniq_pkg::*; #(
       end
 
       SeqBias: begin
-        if (cyc_q == CycW'(BiasWaitCycles - 1)) begin
+        if (cyc_q == CycW'(BiasWaitCyclesP - 1)) begin
           cyc_d = '0;
           clr_d = 1'b1;
           if (SkipSearch) begin
@@ -132,11 +140,9 @@ module kniq_seq import kniq_pkg::*; #(
           start_d = 1'b1;
           clr_d   = 1'b1;
           lol_d   = 1'b1;
-        end else if (sat_i) begin
+        end else if ((sat_i || quad_bad_i) && (try_q == TryW'(CalRetriesP))) begin
           state_d = SeqPark;
-        end else if (quad_bad_i && (try_q == TryW'(CalRetries))) begin
-          state_d = SeqPark;
-        end else if (quad_bad_i) begin
+        end else if (sat_i || quad_bad_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;
