@@ -1,0 +1,822 @@
+"""Random jitter of the line: an estimate from impulse sensitivities and device noise.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
+jitter that KNIQ adds is estimated, never simulated as jitter:
+
+1. One transient of the line (receiver, delay cells with their band loads, the dummy cell, the
+   phase buffers with 8 fF, the bias from a held VCTRL at the band's 4 GHz lock point) with small
+   charge kicks (triangular current pulses of Q_KICK_C through an ideal current source, a bench
+   stimulus) into the nodes that matter, one kick at a time at phases spread across the cycle.
+   The shift of every tap's and phase's following rising edges per kick charge is the impulse
+   sensitivity function (ISF) h(phase, lag) of that node, in s/C. At the end the held VCTRL steps
+   by VCTRL_STEP_V: the shift of each phase against the shift of the line delay is the share of a
+   loop correction that the phase sees.
+2. One deck of .noise runs at the cycle's bias points: at N_BIAS phases of a clean cycle of the
+   same transient every node of the line and the buffers is held by a voltage source at its value
+   there, and the noise current into each held node (its Norton current, A/sqrt(Hz)) is the noise
+   of the devices on it at that point of the cycle. Each spectrum is split into a white part W
+   (A^2/Hz) and a flicker part F/f.
+3. The combination (pure functions below, tested in tests/test_noise.py): with T the input period,
+   for each noise source (node) the one-sided PSD of the phase's time error, s^2/Hz, is
+       white:   S(f) = T * integral over the cycle of W(phase) |E(phase, f)|^2 d phase
+       flicker: S(f) = |integral over the cycle of E(phase, f) sqrt(F(phase)) d phase|^2 / f
+   (the effective ISF; flicker through its mean), where E is the ISF with the loop applied:
+       E = H_X - c_X L(z) H_D,  L(z) = a / (z - 1 + a),  z = exp(j 2 pi f T),
+   H_X and H_D the ISF's transforms over lags (cycles) for the phase X and for the line delay D
+   that the PFDs see, c_X the phase's share of a correction and a the model's loop gain per cycle.
+   The DLL high-passes the line's own noise; the reference's jitter passes a DLL unchanged and is
+   not added jitter, so it is not included; nor is the pump's noise on VCTRL. The rms is the
+   integral of S from F_LO_HZ to min(F_HI_HZ, f_in / 2), worst of the four phases.
+
+Sources by symmetry: the line is differential and symmetric, so a kick on a P-side node at phase
+phi and its N-side twin at phi + T/2 act alike on mirrored taps; the N twins are derived from the
+P kicks (mirror). Delay cells 1 to 4 are alike, so t3p's ISF is t1p's and T4P's is T2P's, both
+moved by two cell delays; the buffers of PH90/PH270 take PH0's buffer ISF moved to their tap.
+
+Units: seconds, volts, amperes, coulombs and hertz inside; the results name their units.
+Every function raises NoiseError on input it cannot use, rather than return a number.
+"""
+
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+import time
+
+import numpy as np
+
+from kniq.measure import MeasureError, edges, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+LINE = ROOT / "cells" / "kniq_line.sp"
+
+F_LO_HZ = 1e6            # integration band of the row (figures: 1 MHz to 2 GHz)
+F_HI_HZ = 2e9
+N_KICK_LINE = 20         # kicks a line node, spread across the cycle
+N_KICK_BIAS = 10         # kicks a bias node (VBN, VBP vary slowly with the phase)
+Q_KICK_C = 0.1e-15       # charge of one kick (C): some 30 mV on a 3 fF node, small against the swing
+KICK_RISE_S = 1e-12      # the kick's current rises and falls in this time (triangle, 2 ps base)
+VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction's share
+SETTLE_CYCLES = 8        # cycles after the clock starts before the reference cycles
+REF_CYCLES = 3           # clean cycles before the kicks and after them: reference edges, drift
+STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
+N_BIAS = 12              # bias points (.noise operating points) across the cycle
+NOISE_FREQS = "dec 2 1meg 1g"   # the .noise sweep: 1 MHz to 1 GHz, two points a decade
+T_EDGE_S = 15e-12        # link clock edges (through 50 ohm each side), as in the line bench
+R_SRC_OHM = 50
+C_LOAD_F = 8e-15         # each phase's load
+TSTEP_S = 1.25e-12       # 200 steps a cycle at 4 GHz
+
+# The phases: name -> (buffer output node, its N-side twin's phase)
+PHASES = {"PH0": "ph0p", "PH90": "ph2p", "PH180": "ph0n", "PH270": "ph2n"}
+# Rising edges measured in the transient: the taps (for the line delay D) and the phase outputs
+EDGE_NODES = ("t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "ph0p", "ph0n", "ph2p", "ph2n")
+# Nodes held at their transient values in the .noise runs (every node of the line and buffers)
+HELD_NODES = ("rx_p", "rx_n", "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "t4p", "t4n",
+              "dum_p", "dum_n", "vbn", "vbp",
+              "xbuf0p_mid", "xbuf0n_mid", "xbuf2p_mid", "xbuf2n_mid", "xbuf4p_mid", "xbuf4n_mid",
+              "ph0p", "ph0n", "ph2p", "ph2n", "ph4p", "ph4n")
+# Noise ports: the P-side nodes whose Norton noise current is measured (N twins by mirror)
+NOISE_PORTS = ("rx_p", "t0p", "t1p", "t2p", "t3p", "t4p", "xbuf0p_mid", "ph0p", "xbuf2p_mid", "ph2p",
+               "vbn", "vbp")
+# Where each port's noise is reported (the sources of the plot)
+SOURCE_OF = {"rx_p": "receiver", "t0p": "cell 0", "t1p": "cells 1-4", "t2p": "cells 1-4",
+             "t3p": "cells 1-4", "t4p": "cells 1-4", "vbn": "bias VBN", "vbp": "bias VBP",
+             "xbuf0p_mid": "buffers", "ph0p": "buffers", "xbuf2p_mid": "buffers", "ph2p": "buffers"}
+# Kick groups, one transient section each: nodes kicked together (their effects are disjoint:
+# a buffer's nodes move only its own phase, which the line node of the group does not reach)
+KICK_GROUPS = (("t0p",), ("t1p", "xbuf0p_mid"), ("t2p", "ph0p"), ("rx_p",), ("vbn",), ("vbp",))
+BIAS_NODES = ("vbn", "vbp")
+# The taps each kicked node is credited with (a group's other node owns the rest)
+BUFFER_TAPS = ("ph0p",)
+
+
+class NoiseError(ValueError):
+    """A run or an input from which no noise estimate can be made."""
+
+
+def mirror(node):
+    """The N-side twin of a node of the differential line: the last p or n of its name (before a
+    _mid suffix) flips (t1p -> t1n, rx_p -> rx_n, xbuf0p_mid -> xbuf0n_mid); bias nodes are their
+    own twin."""
+    if node in BIAS_NODES:
+        return node
+    stem, suffix = (node[:-4], "_mid") if node.endswith("_mid") else (node, "")
+    if not stem or stem[-1] not in "pn":
+        raise NoiseError(f"node {node!r} has no side (p or n) to mirror")
+    return stem[:-1] + ("n" if stem[-1] == "p" else "p") + suffix
+
+
+# ---------------------------------------------------------------------------------------------
+# The combination: pure functions on arrays
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Response:
+    """One source's impulse sensitivity, sampled at kick phases across the cycle.
+
+    phase_s: kick phases (s, ascending, in [0, T)), uniformly spaced;
+    taps: tap or phase name -> array (n_phases, n_lags) of edge shift per charge (s/C), lag l the
+          l-th cycle after the kick's cycle;
+    delay: the same for the line delay D that the PFDs see (s/C);
+    port: the P-side node whose .noise gives this source's spectrum, read at noise_phase_s (s).
+    """
+    node: str
+    phase_s: np.ndarray
+    taps: dict
+    delay: np.ndarray
+    port: str
+    noise_phase_s: np.ndarray
+
+
+def loop_transfer(f_hz, period_s, a):
+    """L(z) = a / (z - 1 + a) at z = exp(j 2 pi f T): the DLL's correction of the line delay per
+    unit delay error (first-order sampled loop e[n+1] = (1 - a) e[n]); 1 at DC, small at f_in/2."""
+    if not (0 < a < 2):
+        raise NoiseError(f"loop gain a = {a} is outside (0, 2): the sampled loop is not stable")
+    z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) * period_s)
+    return a / (z - 1 + a)
+
+
+def lag_transform(h, f_hz, period_s):
+    """H(phase, f) = sum over lags l of h(phase, l) exp(-j 2 pi f T l): h (n_phases, n_lags) in
+    s/C, returns (n_phases, n_freqs) complex s/C."""
+    h = np.asarray(h, dtype=float)
+    if h.ndim != 2:
+        raise NoiseError(f"an ISF must be (phases, lags), not shape {h.shape}")
+    lags = np.arange(h.shape[1])
+    w = np.exp(-2j * np.pi * np.outer(lags, np.asarray(f_hz, dtype=float)) * period_s)
+    return h @ w
+
+
+def closed_loop_isf(h_x, h_d, c_x, f_hz, period_s, a):
+    """E(phase, f) = H_X - c_X L H_D (s/C): the phase's sensitivity with the loop's correction.
+
+    a = None gives the open line (no loop)."""
+    hx = lag_transform(h_x, f_hz, period_s)
+    if a is None:
+        return hx
+    hd = lag_transform(h_d, f_hz, period_s)
+    return hx - c_x * loop_transfer(f_hz, period_s, a)[None, :] * hd
+
+
+def time_error_psd(e, phase_s, white_a2_hz, flicker_a2, f_hz, period_s):
+    """One-sided PSD (s^2/Hz) of a phase's time error from one cyclostationary current source.
+
+    e: (n_phases, n_freqs) effective ISF in s/C at uniformly spaced phases across one period;
+    white_a2_hz: the source's white one-sided PSD at each phase (A^2/Hz);
+    flicker_a2: its flicker coefficient F at each phase (PSD F / f, A^2);
+    white: T * sum over phases of W |E|^2 dphi; flicker: |sum of E sqrt(F) dphi|^2 / f.
+    """
+    e = np.asarray(e)
+    phase_s = np.asarray(phase_s, dtype=float)
+    w = np.asarray(white_a2_hz, dtype=float)
+    fl = np.asarray(flicker_a2, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    n = phase_s.size
+    if e.shape != (n, f.size) or w.shape != (n,) or fl.shape != (n,):
+        raise NoiseError(f"shapes do not agree: ISF {e.shape}, phases {n}, freqs {f.size}, "
+                         f"white {w.shape}, flicker {fl.shape}")
+    if n < 4:
+        raise NoiseError("fewer than four phases in a cycle: no ISF")
+    if np.any(w < 0) or np.any(fl < 0) or not np.all(np.isfinite(e)):
+        raise NoiseError("a noise density is negative or an ISF is not finite")
+    dphi = period_s / n
+    if np.any(np.abs(np.diff(phase_s) - dphi) > 1e-3 * dphi) or phase_s[0] < 0 or phase_s[-1] >= period_s:
+        raise NoiseError("the kick phases are not uniformly spaced across one period")
+    white = period_s * dphi * np.sum(w[:, None] * np.abs(e) ** 2, axis=0)
+    coherent = dphi * np.sum(np.sqrt(fl)[:, None] * e, axis=0)
+    return white + np.abs(coherent) ** 2 / f
+
+
+def integrate_rms(f_hz, psd_s2_hz, f_lo=F_LO_HZ, f_hi=F_HI_HZ):
+    """rms (s) of a one-sided PSD (s^2/Hz) integrated from f_lo to f_hi (trapezoids on the
+    given grid, which must span the band)."""
+    f = np.asarray(f_hz, dtype=float)
+    s = np.asarray(psd_s2_hz, dtype=float)
+    if f.ndim != 1 or s.shape != f.shape or f.size < 2:
+        raise NoiseError("a PSD must be a 1-D array over a 1-D frequency grid")
+    if np.any(np.diff(f) <= 0) or f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise NoiseError(f"the grid {f[0]:.3g} to {f[-1]:.3g} Hz does not span {f_lo:.3g} to {f_hi:.3g} Hz")
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise NoiseError("a PSD value is negative or not finite")
+    keep = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    ff, ss = f[keep], s[keep]
+    return float(np.sqrt(np.sum(0.5 * (ss[1:] + ss[:-1]) * np.diff(ff))))
+
+
+def worst(rms_by_phase):
+    """The phase with the largest rms (ties: the first); an empty table fails."""
+    if not rms_by_phase:
+        raise NoiseError("no phase to pick a worst from")
+    best = None
+    for name, value in rms_by_phase.items():
+        if not np.isfinite(value):
+            raise NoiseError(f"{name}: rms is not finite")
+        if best is None or value > rms_by_phase[best]:
+            best = name
+    return best
+
+
+def frequency_grid(f_in_hz, points=241):
+    """Log-spaced grid (Hz) over the integration band, 1 MHz to min(2 GHz, f_in / 2)."""
+    return np.geomspace(F_LO_HZ, min(F_HI_HZ, f_in_hz / 2), points)
+
+
+def split_white_flicker(f_hz, density):
+    """Fit S(f) = W + F / f to one .noise spectrum (density in A/sqrt(Hz), one-sided): returns
+    (W in A^2/Hz, F in A^2). The fit is least squares in relative error; a spectrum that the
+    model does not fit within 25 % at every point is refused."""
+    f = np.asarray(f_hz, dtype=float)
+    d = np.asarray(density, dtype=float)
+    if f.ndim != 1 or d.shape != f.shape or f.size < 3:
+        raise NoiseError("a noise spectrum needs three or more points")
+    if not (np.all(np.isfinite(d)) and np.all(d >= 0) and np.all(f > 0)):
+        raise NoiseError("a noise spectrum holds a negative or non-finite value")
+    s = d ** 2
+    if np.all(s == 0):
+        return 0.0, 0.0
+    scale = np.maximum(s, 1e-30)
+    m = np.column_stack([1 / scale, 1 / (f * scale)])
+    (w, fl), *_ = np.linalg.lstsq(m, np.ones_like(s), rcond=None)
+    if w < 0 or fl < 0:      # one term alone
+        w1 = max(float(np.mean(s)), 0.0)
+        f1 = max(float(np.mean(s * f)), 0.0)
+        r1 = np.max(np.abs(w1 - s) / scale)
+        r2 = np.max(np.abs(f1 / f - s) / scale)
+        w, fl = (w1, 0.0) if r1 <= r2 else (0.0, f1)
+    fit = w + fl / f
+    if np.max(np.abs(fit - s) / scale) > 0.25:
+        raise NoiseError(f"a noise spectrum is not white plus 1/f within 25 %: {np.sqrt(s)}")
+    return float(w), float(fl)
+
+
+def periodic_interp(x, xp, fp, period):
+    """Linear interpolation of fp(xp), periodic with `period`, at x."""
+    xp = np.asarray(xp, dtype=float)
+    fp = np.asarray(fp, dtype=float)
+    order = np.argsort(np.mod(xp, period))
+    xs = np.mod(xp, period)[order]
+    fs = fp[order]
+    xs = np.concatenate([xs[-1:] - period, xs, xs[:1] + period])
+    fs = np.concatenate([fs[-1:], fs, fs[:1]])
+    return np.interp(np.mod(x, period), xs, fs)
+
+
+def source_psd(resp, phase, c_x, noise, f_hz, period_s, a):
+    """One-sided time-error PSD (s^2/Hz) of one phase from one Response; noise: port ->
+    (bias phases s, W array, F array)."""
+    if resp.port not in noise:
+        raise NoiseError(f"no .noise spectra for port {resp.port}")
+    bp, w, fl = noise[resp.port]
+    wi = periodic_interp(resp.noise_phase_s, bp, w, period_s)
+    fi = periodic_interp(resp.noise_phase_s, bp, fl, period_s)
+    h_x = resp.taps.get(phase)
+    if h_x is None:
+        h_x = np.zeros_like(resp.delay)
+    e = closed_loop_isf(h_x, resp.delay, c_x, f_hz, period_s, a)
+    return time_error_psd(e, resp.phase_s, wi, fi, f_hz, period_s)
+
+
+# ---------------------------------------------------------------------------------------------
+# From kick events to responses
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Event:
+    """One kick and what it moved: shifts[tap] = list of (reference edge time s, shift s)."""
+    node: str
+    time_s: float
+    shifts: dict
+    charge_c: float
+    port: str
+    noise_time_s: float
+
+
+def event_rows(event, ref_phase, t0, period_s, n_lags, pairs):
+    """Per tap, the shift per charge at lags 0..n_lags-1 after the kick's cycle, and the line
+    delay D's (the mean of the two PFDs' FB minus REF shifts)."""
+    n = int(np.floor((event.time_s - t0) / period_s + 1e-9))
+    rows = {}
+    index = {}
+    for tap, items in event.shifts.items():
+        row = np.zeros(n_lags)
+        by_k = {}
+        for t_edge, shift in items:
+            k = int(np.rint((t_edge - t0 - ref_phase[tap]) / period_s))
+            by_k[k] = shift / event.charge_c
+            lag = k - n
+            if 0 <= lag < n_lags:
+                row[lag] += shift / event.charge_c
+            elif lag >= n_lags and abs(shift) > 0:
+                raise NoiseError(f"kick on {event.node} at {event.time_s:.4g} s moves {tap} {lag} cycles later")
+        rows[tap] = row
+        index[tap] = by_k
+    d = np.zeros(n_lags)
+    # D at the REF edge k: FB's shift at its paired edge minus REF's, both PFDs averaged
+    for lag in range(n_lags):
+        k = n + lag
+        total = 0.0
+        for ref, fb, k_off in pairs:
+            total += index.get(fb, {}).get(k + k_off, 0.0) - index.get(ref, {}).get(k, 0.0)
+        d[lag] = total / len(pairs)
+    return rows, d
+
+
+def responses(events, ref_phase, t0, period_s, n_lags=3):
+    """Group events by node into Responses (kick phases must be uniform over one cycle)."""
+    pairs = pfd_pairs(ref_phase, period_s)
+    by_node = {}
+    for ev in events:
+        by_node.setdefault(ev.node, []).append(ev)
+    out = {}
+    for node, evs in by_node.items():
+        evs = sorted(evs, key=lambda e: np.mod(e.time_s - t0, period_s))
+        phases = np.array([np.mod(e.time_s - t0, period_s) for e in evs])
+        taps = {}
+        delay = []
+        for ev in evs:
+            rows, d = event_rows(ev, ref_phase, t0, period_s, n_lags, pairs)
+            for tap, row in rows.items():
+                taps.setdefault(tap, []).append(row)
+            delay.append(d)
+        taps = {k: np.array(v) for k, v in taps.items() if len(v) == len(evs)}
+        noise_phase = np.array([np.mod(e.noise_time_s - t0, period_s) for e in evs])
+        ports = {e.port for e in evs}
+        if len(ports) != 1:
+            raise NoiseError(f"kicks on {node} read more than one noise port: {ports}")
+        out[node] = Response(node, phases, taps, np.array(delay), ports.pop(), noise_phase)
+    return out
+
+
+def pfd_pairs(ref_phase, period_s):
+    """The PFDs' inputs as (REF tap, FB tap, index offset of FB's edge paired with REF's edge k):
+    T0P rising with T4N rising, T0N rising with T4P rising (FB edge nearest REF edge)."""
+    pairs = []
+    for ref, fb in (("t0p", "t4n"), ("t0n", "t4p")):
+        if ref not in ref_phase or fb not in ref_phase:
+            raise NoiseError(f"no reference edges of {ref} or {fb}")
+        pairs.append((ref, fb, int(np.rint((ref_phase[ref] - ref_phase[fb]) / period_s))))
+    return pairs
+
+
+def mirrored(event, period_s):
+    """The N-side twin of a P-side kick: half a period later, on mirrored taps."""
+    shifts = {mirror(tap): [(t + period_s / 2, s) for t, s in items] for tap, items in event.shifts.items()}
+    return Event(mirror(event.node), event.time_s + period_s / 2, shifts, event.charge_c, event.port,
+                 event.noise_time_s)
+
+
+def moved(event, node, dt, tap_map, port, noise_dt=None):
+    """A kick like `event` on a like node `dt` later (s), its taps renamed by tap_map (taps not in
+    the map are not reached); its noise read at port `port` at its own time."""
+    shifts = {tap_map[tap]: [(t + dt, s) for t, s in items]
+              for tap, items in event.shifts.items() if tap in tap_map}
+    for tap in set(tap_map.values()):
+        shifts.setdefault(tap, [])
+    return Event(node, event.time_s + dt, shifts, event.charge_c, port, event.time_s + dt)
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks and runs
+# ---------------------------------------------------------------------------------------------
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
+                        r"doAnalyses: .*failed|Gmin stepping failed|source stepping failed", re.M)
+
+
+def _subckts(text):
+    """Subcircuit bodies of a netlist text: name -> (ports, body lines), continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out = {}
+    cur = None
+    for line in lines:
+        s = line.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            parts = s.split()
+            cur = parts[1]
+            out[cur] = (parts[2:], [])
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and s and not s.startswith("*"):
+            out[cur][1].append(s)
+    return out
+
+
+def flatten(instance, subckt, nets, library):
+    """The body of one instance of `subckt` with its ports on `nets`, as top-level lines: internal
+    nets named INSTANCE_NET, elements renamed NAME_INSTANCE (so the first letter, the element's
+    kind, is kept). Internal nodes of the flattened block can then be kicked and held."""
+    if subckt not in library:
+        raise NoiseError(f"no subcircuit {subckt} in the netlist")
+    ports, body = library[subckt]
+    if len(ports) != len(nets):
+        raise NoiseError(f"{instance}: {subckt} has {len(ports)} ports, given {len(nets)}")
+    local = {p.lower(): n for p, n in zip(ports, nets)}
+    local["0"] = "0"
+    out = []
+    for line in body:
+        toks = line.split()
+        name = toks[0]
+        kind = name[0].lower()
+        if kind == "x":
+            n_nodes = len(toks) - 2
+            while n_nodes > 0 and "=" in toks[1 + n_nodes]:
+                n_nodes -= 1
+        elif kind in "rcl":
+            n_nodes = 2
+        elif kind == "n":
+            n_nodes = 4
+        else:
+            raise NoiseError(f"{subckt}: element {name} of a kind this flattener does not know")
+        mapped = []
+        for tok in toks[1:1 + n_nodes]:
+            key = tok.lower()
+            mapped.append(local.get(key, f"{instance}_{key}"))
+        out.append(" ".join([f"{name}_{instance}"] + mapped + toks[1 + n_nodes:]))
+    return out
+
+
+def _band_sources(band, vdd_param="{vdd}"):
+    if not (0 <= band <= 15):
+        raise NoiseError(f"band {band} is not a 4-bit code")
+    lines = ["* band code through kit inverters (source high = bit 0)"]
+    for bit in range(4):
+        on = (band >> bit) & 1
+        lines.append(f"Vb{bit} b{bit}n 0 {'0' if on else vdd_param}")
+    for bit in range(4):
+        lines.append(f"xib{bit} 0 vdd b{bit}n b{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def circuit(netlist_text, line_text):
+    """The line (flattened one level), its bias and the buffer loads, as top-level lines."""
+    library = _subckts(netlist_text)
+    library.update(_subckts(line_text))
+    lines = ["* DUT: kniq_line flattened (its children as top-level instances), bias from a held VCTRL",
+             "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
+             "* EN high through a kit inverter",
+             "Ven enb 0 0", "xien 0 vdd enb en INVx1_ASAP7_75t_R"]
+    lines += flatten("xdut", "kniq_line", ["ckp", "ckn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n",
+                                            "b0", "b1", "b2", "b3", "vbn", "vbp", "vdd", "0"], library)
+    # the flattened line's internal nets are xdut_NET: name the ones the decks use plainly
+    rename = {f"xdut_{n}": n for n in ("rx_p", "rx_n", "t1p", "t1n", "t3p", "t3n", "dum_p", "dum_n")}
+    lines = [" ".join(rename.get(tok, tok) for tok in ln.split()) for ln in lines]
+    lines.append("* loads: each tap drives a phase buffer with its 8 fF (flattened, for their inner node)")
+    for tap in ("0p", "0n", "2p", "2n", "4p", "4n"):
+        lines += flatten(f"xbuf{tap}", "kniq_buf", [f"t{tap}", f"ph{tap}", "vdd", "0"], library)
+        lines.append(f"Cl{tap} ph{tap} 0 {{c_load}}")
+    text = "\n".join(lines)
+    for node in HELD_NODES:
+        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", text):
+            raise NoiseError(f"the circuit has no node {node}: the line's structure changed")
+    return lines
+
+
+def _triangle_pwl(times, charge, rise=KICK_RISE_S):
+    """PWL points of triangular current pulses of `charge` (C) starting at `times` (s)."""
+    peak = charge / rise
+    pts = ["0 0"]
+    for t in sorted(times):
+        pts.append(f"{t:.6e} 0 {t + rise:.6e} {peak:.6e} {t + 2 * rise:.6e} 0")
+    return " ".join(pts)
+
+
+@dataclasses.dataclass
+class Plan:
+    """The transient's timing: kick times per node, the reference cycles and the VCTRL step."""
+    period_s: float
+    t_lead_s: float
+    t0_s: float                  # start of the first reference cycles (before the kicks)
+    t1_s: float                  # start of the second reference cycles (after the kicks)
+    kicks: dict                  # node -> kick times (s)
+    windows: dict                # node -> list of (kick time, end of its window) (s)
+    t_step_s: float
+    t_stop_s: float
+
+
+def plan(period_s, t_lead_s=20e-12, n_line=None, n_bias=None):
+    """Kick times: each group in turn, its n kicks one a period plus period/n apart, so the
+    phases step evenly across the cycle and each kick has a period and more to itself. Clean
+    reference cycles come before and after the kicks; then the VCTRL step."""
+    n_line = N_KICK_LINE if n_line is None else n_line
+    n_bias = N_KICK_BIAS if n_bias is None else n_bias
+    t0 = t_lead_s + SETTLE_CYCLES * period_s
+    t = t0 + REF_CYCLES * period_s
+    kicks, windows = {}, {}
+    for group in KICK_GROUPS:
+        n = n_bias if group[0] in BIAS_NODES else n_line
+        spacing = period_s * (1 + 1.0 / n)
+        times = [t + j * spacing for j in range(n)]
+        for node in group:
+            kicks[node] = times
+            windows[node] = [(tk, tk + spacing) for tk in times]
+        t = times[-1] + spacing
+        t = t0 + np.ceil((t - t0) / period_s - 1e-9) * period_s
+    t1 = t + period_s
+    t_step = t1 + REF_CYCLES * period_s + 0.3 * period_s
+    t_stop = t1 + REF_CYCLES * period_s + (STEP_CYCLES + 3 + 1) * period_s
+    return Plan(period_s, t_lead_s, t0, t1, kicks, windows, t_step, t_stop)
+
+
+def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat",
+              bias_file="kick_bias.dat"):
+    """The charge-kick transient, as text (sections: title, includes, parameters, sources, DUT,
+    loads, kicks (bench stimuli), control)."""
+    period = 1.0 / f_in_hz
+    lines = [f"* KNIQ noise: charge-kick transient of the line at {f_in_hz / 1e9:g} GHz, band {band} "
+             f"(written by model/kniq/noise.py)",
+             f".include {header}", f".include {netlist}",
+             f".param per={period:.6e} t_edge={T_EDGE_S:.3e} r_src={R_SRC_OHM} t_lead={pl.t_lead_s:.3e}",
+             f".param c_load={C_LOAD_F:.3e} vctrl_0={vctrl_v:.6f} dv_step={VCTRL_STEP_V:.3e} t_step={pl.t_step_s:.6e}",
+             "Vdd vdd 0 {vdd}",
+             "* link clock: a 50 % pulse on each side through 50 ohm",
+             "Vsrcp srcp 0 pulse(0 {vdd} {t_lead} {t_edge} {t_edge} {per/2-t_edge} {per})",
+             "Vsrcn srcn 0 pulse({vdd} 0 {t_lead} {t_edge} {t_edge} {per/2-t_edge} {per})",
+             "Rsrcp srcp ckp {r_src}", "Rsrcn srcn ckn {r_src}",
+             "* held VCTRL, stepped by dv_step at t_step (the correction's share)",
+             "Vctrl vctrl 0 pwl(0 {vctrl_0} {t_step} {vctrl_0} {t_step+10p} {vctrl_0+dv_step})"]
+    lines += _band_sources(band)
+    lines += circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    lines.append(f"* charge kicks (bench stimuli): {Q_KICK_C:.3g} C triangles, one source a node")
+    for node, times in pl.kicks.items():
+        lines.append(f"Ik_{node} 0 {node} pwl({_triangle_pwl(times, Q_KICK_C)})")
+    vecs = " ".join(f"v({n})" for n in EDGE_NODES)
+    held = " ".join(f"v({n})" for n in HELD_NODES + ("ckp", "ckn"))
+    lines += [".control", "set noaskquit", "set numdgt=12",
+              f"tran {TSTEP_S:.4e} {pl.t_stop_s:.6e}",
+              f"wrdata {data_file} {vecs}",
+              f"wrdata {bias_file} {held}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, band, vctrl_v, points, files):
+    """The .noise runs: points is a list of {node: voltage} (HELD_NODES plus ckp, ckn); for each
+    point and each NOISE_PORTS port one .noise of the Norton current into that held node."""
+    lines = ["* KNIQ noise: .noise at the cycle's bias points (written by model/kniq/noise.py)",
+             f".include {header}", f".include {netlist}",
+             "* every node is held: the operating point needs no gmin stepping (which took 4/5 of the time)",
+             ".option gminsteps=0",
+             f".param c_load={C_LOAD_F:.3e} vctrl_0={vctrl_v:.6f}",
+             "Vdd vdd 0 {vdd}",
+             "* link clock held at the point's value; its source resistors noiseless (the reference's noise is not added jitter)",
+             "Vsrcp srcp 0 dc 0 ac 1", "Vsrcn srcn 0 dc 0",
+             f"Rsrcp srcp ckp {R_SRC_OHM} noisy=0", f"Rsrcn srcn ckn {R_SRC_OHM} noisy=0",
+             "Vctrl vctrl 0 {vctrl_0}"]
+    lines += _band_sources(band)
+    lines += circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    lines.append("* every node held at its transient value; H senses the noise current into it (1 V/A)")
+    for node in HELD_NODES:
+        lines.append(f"Vh_{node} {node} 0 dc 0")
+        if node in NOISE_PORTS:
+            lines.append(f"Hs_{node} s_{node} 0 Vh_{node} 1")
+    lines += [".control", "set noaskquit", "set numdgt=12"]
+    for p, values in enumerate(points):
+        lines.append(f"* bias point {p}")
+        lines.append(f"alter vsrcp dc = {values['ckp']:.6f}")
+        lines.append(f"alter vsrcn dc = {values['ckn']:.6f}")
+        for node in HELD_NODES:
+            lines.append(f"alter vh_{node} dc = {values[node]:.6f}")
+        for port in NOISE_PORTS:
+            lines.append(f"noise v(s_{port}) vsrcp {NOISE_FREQS}")
+            lines.append(f"wrdata {files[(p, port)]} noise1.onoise_spectrum")
+            lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    """A .noise spectrum written by wrdata: (frequencies Hz, density A/sqrt(Hz))."""
+    try:
+        f, (d,) = read_wrdata(path, 1)
+    except MeasureError as error:
+        raise NoiseError(str(error)) from None
+    return f, d
+
+
+def run_ngspice(deck_text, folder, name):
+    """Write the deck, run ngspice in the folder, check its log; returns the CPU seconds."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    t = time.process_time()
+    r0 = os.times()
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    r1 = os.times()
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ERROR_LINE.search(log)
+    if proc.returncode != 0 or bad:
+        raise NoiseError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(proc.returncode)}")
+    return (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement of the transient
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Reference:
+    """A tap's unkicked rising edges: phase_s (s, in [0, T) from t0) at time t_mid_s, drifting by
+    drift (s per s) between the reference cycles before and after the kicks."""
+    phase_s: float
+    t_mid_s: float
+    drift: float
+    spread_s: float
+
+    def time(self, t_near, t0, period_s):
+        """The unkicked edge nearest t_near (s)."""
+        ph = self.phase_s + self.drift * (t_near - self.t_mid_s)
+        k = np.rint((t_near - t0 - ph) / period_s)
+        return t0 + ph + k * period_s
+
+
+def _block_phase(e, start, period_s, name):
+    sel = e[(e >= start) & (e < start + REF_CYCLES * period_s)]
+    if sel.size != REF_CYCLES:
+        raise NoiseError(f"{name}: {sel.size} rising edges in {REF_CYCLES} reference cycles")
+    ph = sel - start - np.arange(REF_CYCLES) * period_s
+    return ph
+
+
+def reference_edges(t, v, vdd, pl, name):
+    """A tap's Reference from the clean cycles before and after the kicks; spread_s is the
+    largest departure of a clean edge from the drift line (the numerical floor of an edge)."""
+    e = edges(t, v, vdd / 2, "rise", name)
+    a = _block_phase(e, pl.t0_s, pl.period_s, name)
+    b = _block_phase(e, pl.t1_s, pl.period_s, name)
+    # both blocks measured from their own start: the same phase unless the line drifts
+    b = b + np.rint((np.mean(a) - np.mean(b)) / pl.period_s) * pl.period_s
+    ta = pl.t0_s + np.arange(REF_CYCLES) * pl.period_s + a
+    tb = pl.t1_s + np.arange(REF_CYCLES) * pl.period_s + b
+    drift = (np.mean(b) - np.mean(a)) / (np.mean(tb) - np.mean(ta))
+    t_mid = 0.5 * (np.mean(ta) + np.mean(tb))
+    phase = 0.5 * (np.mean(a) + np.mean(b))
+    spread = max(np.ptp(a), np.ptp(b))
+    return Reference(float(np.mod(phase, pl.period_s)), float(t_mid), float(drift), float(spread))
+
+
+def kick_events(t, waves, vdd, pl, refs):
+    """The measured kick events (P-side nodes, per group's ownership of taps)."""
+    tap_edges = {}
+    for node, v in waves.items():
+        tap_edges[node] = edges(t, v, vdd / 2, "rise", node)
+    events = []
+    for node, wins in pl.windows.items():
+        own = set(BUFFER_TAPS) if node in ("xbuf0p_mid", "ph0p") else set(EDGE_NODES) - {"ph0p", "ph0n"}
+        for (t_kick, t_end) in wins:
+            shifts = {}
+            for tap in own:
+                e = tap_edges[tap]
+                sel = e[(e > t_kick) & (e < t_end + 0.5 * pl.period_s)]
+                items = []
+                for te in sel:
+                    t_ref = refs[tap].time(te, pl.t0_s, pl.period_s)
+                    if t_ref < t_kick - 0.5e-12 or t_ref >= t_end:
+                        continue
+                    items.append((t_ref, te - t_ref))
+                shifts[tap] = items
+            events.append(Event(node, t_kick, shifts, Q_KICK_C, node, t_kick))
+    return events
+
+
+def derived_events(events, ref_phase, period_s):
+    """The events that symmetry gives: t3p from t1p and t4p from t2p (two cells later), the
+    buffers of t2p from those of t0p, then every P-side event's N twin."""
+    two_cells = np.mod(ref_phase["t4p"] - ref_phase["t2p"], period_s)
+    buf_dt = np.mod(ref_phase["ph2p"] - ref_phase["ph0p"], period_s)
+    out = list(events)
+    for ev in events:
+        if ev.node == "t1p":
+            out.append(moved(ev, "t3p", two_cells, {"t2p": "t4p", "t2n": "t4n"}, "t3p"))
+        elif ev.node == "t2p":
+            out.append(moved(ev, "t4p", two_cells, {"t2p": "t4p", "t2n": "t4n"}, "t4p"))
+        elif ev.node == "xbuf0p_mid":
+            out.append(moved(ev, "xbuf2p_mid", buf_dt, {"ph0p": "ph2p"}, "xbuf2p_mid"))
+        elif ev.node == "ph0p":
+            out.append(moved(ev, "ph2p", buf_dt, {"ph0p": "ph2p"}, "ph2p"))
+    twins = [mirrored(ev, period_s) for ev in out if ev.node not in BIAS_NODES]
+    return out + twins
+
+
+def correction_share(t, waves, vdd, pl, refs):
+    """Each phase's share c_X of a change of the line delay D from the VCTRL step, and the line's
+    gain dD/dVCTRL (s/V), read over 3 cycles starting STEP_CYCLES after the step."""
+    start = pl.t_step_s + STEP_CYCLES * pl.period_s
+    shift = {}
+    for tap in EDGE_NODES:
+        e = edges(t, waves[tap], vdd / 2, "rise", tap)
+        e = e[(e >= start) & (e < start + 3 * pl.period_s)]
+        if e.size != 3:
+            raise NoiseError(f"{tap}: {e.size} edges after the VCTRL step, expected 3")
+        shift[tap] = float(np.mean([te - refs[tap].time(te, pl.t0_s, pl.period_s) for te in e]))
+    d = 0.5 * ((shift["t4n"] - shift["t0p"]) + (shift["t4p"] - shift["t0n"]))
+    if abs(d) < 1e-15:
+        raise NoiseError("the VCTRL step did not move the line delay")
+    share = {ph: shift[node] / d for ph, node in PHASES.items()}
+    return share, d / VCTRL_STEP_V
+
+
+# ---------------------------------------------------------------------------------------------
+# The estimate
+# ---------------------------------------------------------------------------------------------
+
+def combine(resps, noise, share, f_hz, period_s, a):
+    """Closed-loop time-error PSDs (s^2/Hz): phase -> source -> array, summed over the nodes of
+    each source (independent sources add in power)."""
+    out = {}
+    for phase, node in PHASES.items():
+        per = {}
+        for resp in resps.values():
+            s = source_psd(resp, node, share[phase], noise, f_hz, period_s, a)
+            src = SOURCE_OF[resp.port]
+            per[src] = per.get(src, 0) + s
+        out[phase] = per
+    return out
+
+
+def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_hz, vdd_v):
+    """Estimate of the random jitter that the line and buffers add, at one corner.
+
+    header, netlist: $SIGNOFF_HEADER and $SIGNOFF_NETLIST (paths); folder: the run folder (made
+    if missing); band: the band code that locks f_in_hz; vctrl_lock_v: its VCTRL of lock (V);
+    loop_gain_a: the model's loop gain a per input cycle; f_in_hz: the input frequency (Hz);
+    vdd_v: the supply (V). Returns a dict (see the module's docstring and interfaces): rj_rms_ps
+    is the worst phase's rms (ps), an estimate, not a simulated jitter.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for p in (header, netlist):
+        if not pathlib.Path(p).is_file():
+            raise NoiseError(f"{p} is missing")
+    if not (f_in_hz > 0 and vdd_v > 0):
+        raise NoiseError("f_in_hz and vdd_v must be positive")
+    period = 1.0 / f_in_hz
+    loop_transfer(0.0, period, loop_gain_a)      # checks a
+    pl = plan(period)
+    cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl), folder, "kick")
+    try:
+        t, vals = read_wrdata(folder / "kick_edges.dat", len(EDGE_NODES))
+        tb, bias = read_wrdata(folder / "kick_bias.dat", len(HELD_NODES) + 2)
+    except MeasureError as error:
+        raise NoiseError(str(error)) from None
+    t, keep = np.unique(t, return_index=True)
+    waves = {n: v[keep] for n, v in zip(EDGE_NODES, vals)}
+    refs = {n: reference_edges(t, waves[n], vdd_v, pl, n) for n in EDGE_NODES}
+    floor = max(r.spread_s for r in refs.values())
+    drift = max(abs(r.drift) * (pl.t1_s - pl.t0_s) for r in refs.values())
+    ref_phase = {n: r.phase_s for n, r in refs.items()}
+    events = kick_events(t, waves, vdd_v, pl, refs)
+    events = derived_events(events, ref_phase, period)
+    resps = responses(events, ref_phase, pl.t0_s, period)
+    share, kdl = correction_share(t, waves, vdd_v, pl, refs)
+    # bias points: N_BIAS phases of the first clean cycle
+    tb, keep = np.unique(tb, return_index=True)
+    names = HELD_NODES + ("ckp", "ckn")
+    bias_phase = np.arange(N_BIAS) * period / N_BIAS
+    points = [{n: float(np.interp(pl.t0_s + ph, tb, v[keep])) for n, v in zip(names, bias)}
+              for ph in bias_phase]
+    files = {(p, port): f"noise_{p}_{port}.dat" for p in range(N_BIAS) for port in NOISE_PORTS}
+    cpu += run_ngspice(noise_deck(header, netlist, band, vctrl_lock_v, points, files), folder, "noise")
+    noise = {}
+    for port in NOISE_PORTS:
+        w, fl = [], []
+        for p in range(N_BIAS):
+            fr, dens = read_spectrum(folder / files[(p, port)])
+            wp, fp = split_white_flicker(fr, dens)
+            w.append(wp)
+            fl.append(fp)
+        noise[port] = (bias_phase, np.array(w), np.array(fl))
+    f = frequency_grid(f_in_hz)
+    closed = combine(resps, noise, share, f, period, loop_gain_a)
+    opened = combine(resps, noise, share, f, period, None)
+    f_hi = min(F_HI_HZ, f_in_hz / 2)
+    rms = {ph: integrate_rms(f, sum(per.values()), F_LO_HZ, f_hi) for ph, per in closed.items()}
+    worst_phase = worst(rms)
+    return {
+        "estimate": True,
+        "rj_rms_ps": rms[worst_phase] * 1e12,
+        "worst_phase": worst_phase,
+        "rms_ps_by_phase": {k: v * 1e12 for k, v in rms.items()},
+        "rms_ps_by_source": {s: integrate_rms(f, v, F_LO_HZ, f_hi) * 1e12 for s, v in closed[worst_phase].items()},
+        "open_rms_ps_by_phase": {k: integrate_rms(f, sum(per.values()), F_LO_HZ, f_hi) * 1e12
+                                 for k, per in opened.items()},
+        "f_hz": f,
+        "psd_s2_per_hz": closed[worst_phase],
+        "psd_open_s2_per_hz": opened[worst_phase],
+        "share": share,
+        "kdl_ps_per_v": kdl * 1e12 / 1.0,
+        "isf_floor_ps": floor * 1e12,
+        "reference_drift_ps": drift * 1e12,
+        "isf_peak_s_per_c": max(float(np.max(np.abs(h))) for r in resps.values() for h in r.taps.values()),
+        "cpu_s": cpu,
+    }

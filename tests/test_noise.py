@@ -1,0 +1,217 @@
+"""Tests of the random-jitter estimate's combination: signals with known answers, tight enough to
+catch a factor of 2; both orders where a worst is picked; missing or garbled input, which must
+fail."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kniq import noise as nz
+from kniq.noise import NoiseError
+
+T = 250e-12          # 4 GHz
+N = 20               # phases a cycle
+
+
+def phases(n=N):
+    return np.arange(n) * T / n
+
+
+def window_isf(h0, first, count, n=N, lags=1):
+    """An ISF of h0 s/C over `count` consecutive phases from `first`, zero elsewhere, lag 0."""
+    h = np.zeros((n, lags))
+    h[first:first + count, 0] = h0
+    return h
+
+
+def test_white_source_with_known_isf_gives_known_rms():
+    h0, w = 2e4, 1e-22          # 20 ps/fC over 5 phases (62.5 ps); 1e-22 A^2/Hz white
+    count = 5
+    f = np.geomspace(1e6, 2e9, 400)
+    e = nz.closed_loop_isf(window_isf(h0, 3, count), np.zeros((N, 1)), 0.0, f, T, None)
+    psd = nz.time_error_psd(e, phases(), np.full(N, w), np.zeros(N), f, T)
+    rms = nz.integrate_rms(f, psd, 1e6, 2e9)
+    # variance per edge: two-sided density W/2 times the integral of h^2 over the window, of
+    # which the band 1 MHz to 1/(2T) holds the share 1 - 2 T 1 MHz
+    width = count * T / N
+    expected = math.sqrt(w / 2 * h0 ** 2 * width * (1 - 2 * T * 1e6))
+    assert rms == pytest.approx(expected, rel=1e-3)
+    assert psd == pytest.approx(np.full(f.size, T * w * h0 ** 2 * width), rel=1e-9)
+
+
+def test_white_rms_agrees_with_a_seeded_monte_carlo():
+    """Each edge's error is the integral of h i over the cycle with white i of one-sided PSD W."""
+    rng = np.random.default_rng(7)
+    h0, w, count = 3e4, 4e-22, 4
+    sub = 50                                  # samples a phase step
+    dt = T / N / sub
+    h = np.repeat(window_isf(h0, 2, count)[:, 0], sub)
+    i = rng.normal(0.0, math.sqrt(w / 2 / dt), size=(4000, h.size))
+    y = i @ h * dt
+    f = np.linspace(1 / (4 * T) * 1e-6, 1 / (2 * T), 50)
+    e = nz.closed_loop_isf(window_isf(h0, 2, count), np.zeros((N, 1)), 0.0, f, T, None)
+    psd = nz.time_error_psd(e, phases(), np.full(N, w), np.zeros(N), f, T)
+    rms = nz.integrate_rms(f, psd, f[0], f[-1])
+    assert np.std(y) == pytest.approx(rms, rel=0.05)
+
+
+def test_twice_the_sensitivity_twice_the_rms_and_twice_the_noise_root_two():
+    f = nz.frequency_grid(4e9)
+    base = window_isf(1e4, 0, 6)
+    def rms(h, w):
+        e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+        return nz.integrate_rms(f, nz.time_error_psd(e, phases(), np.full(N, w), np.full(N, w * 1e7), f, T),
+                                1e6, 2e9)
+    r = rms(base, 1e-22)
+    assert rms(2 * base, 1e-22) == pytest.approx(2 * r, rel=1e-9)
+    assert rms(base, 4e-22) == pytest.approx(2 * r, rel=1e-9)
+    assert rms(base, 2e-22) == pytest.approx(math.sqrt(2) * r, rel=1e-9)
+
+
+def test_flicker_follows_the_isf_mean():
+    f = np.array([1e6, 1e7])
+    fl = np.full(N, 1e-15)                      # F / f, A^2
+    balanced = window_isf(1e4, 0, 3) - window_isf(1e4, 10, 3)   # rising and falling cancel
+    one_signed = window_isf(1e4, 0, 3)
+    for h, mean in ((balanced, 0.0), (one_signed, 1e4 * 3 / N)):
+        e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+        psd = nz.time_error_psd(e, phases(), np.zeros(N), fl, f, T)
+        expected = (mean * T) ** 2 * 1e-15 / f
+        assert psd == pytest.approx(expected, rel=1e-9, abs=1e-60)
+
+
+def test_loop_high_passes_what_it_corrects_and_passes_the_rest():
+    a = 0.065
+    f = np.array([1e6, a / (2 * np.pi * T), 2e9])
+    l = nz.loop_transfer(f, T, a)
+    assert abs(l[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(1 - l[1]) == pytest.approx(1 / math.sqrt(2), rel=0.05)   # -3 dB at a f_in / 2 pi
+    assert abs(l[2]) == pytest.approx(a / (2 - a), rel=1e-6)            # z = -1
+    # a source that moves the phase by exactly its share of the line delay is removed at low f
+    h_d = window_isf(1e4, 4, 4)
+    share = 0.75
+    e = nz.closed_loop_isf(share * h_d, h_d, share, f, T, a)
+    e_open = nz.closed_loop_isf(share * h_d, h_d, share, f, T, None)
+    z = np.exp(2j * np.pi * f[0] * T)
+    high_pass = abs(z - 1) / abs(z - 1 + a)             # about 2 pi f T / a = 0.024 at 1 MHz
+    assert np.max(np.abs(e[:, 0])) == pytest.approx(high_pass * np.max(np.abs(e_open[:, 0])), rel=1e-6)
+    assert high_pass < 0.03
+    assert np.max(np.abs(e[:, 2])) == pytest.approx(np.max(np.abs(e_open[:, 2])) * 2 / (2 - a), rel=1e-6)
+    # with the share's sign wrong the low frequencies double instead
+    e_bad = nz.closed_loop_isf(share * h_d, h_d, -share, f, T, a)
+    assert np.max(np.abs(e_bad[:, 0])) == pytest.approx(2 * np.max(np.abs(e_open[:, 0])), rel=1e-3)
+
+
+def test_lags_delay_the_response():
+    f = np.array([1e8])
+    h = np.zeros((N, 2))
+    h[0, 1] = 1.0
+    hx = nz.lag_transform(h, f, T)
+    assert hx[0, 0] == pytest.approx(np.exp(-2j * np.pi * 1e8 * T))
+
+
+def test_split_white_flicker_recovers_both_parts():
+    f = np.geomspace(1e6, 1e9, 7)
+    w, fl = 2e-24, 3e-17
+    d = np.sqrt(w + fl / f)
+    rw, rf = nz.split_white_flicker(f, d)
+    assert rw == pytest.approx(w, rel=1e-6)
+    assert rf == pytest.approx(fl, rel=1e-6)
+    assert nz.split_white_flicker(f, np.sqrt(np.full(7, w))) == pytest.approx((w, 0.0), rel=1e-6, abs=1e-40)
+
+
+def test_worst_phase_in_both_orders():
+    assert nz.worst({"PH0": 0.2, "PH90": 0.4}) == "PH90"
+    assert nz.worst({"PH90": 0.4, "PH0": 0.2}) == "PH90"
+    assert nz.worst({"PH0": 0.5, "PH90": 0.4}) == "PH0"
+    with pytest.raises(NoiseError):
+        nz.worst({})
+
+
+def test_event_rows_lags_and_line_delay():
+    t0 = 0.0
+    ref = {"t0p": 10e-12, "t0n": 135e-12, "t4n": 9e-12, "t4p": 134e-12}
+    pairs = nz.pfd_pairs(ref, T)
+    # a kick in cycle 3 at phase 100 ps: T4P's edge of cycle 3 moves by +2 fs... per 0.1 fC
+    ev = nz.Event("x", 3 * T + 100e-12, {"t4p": [(3 * T + 134e-12, 2e-12)], "t0n": [(3 * T + 135e-12, 0.0)],
+                                          "t0p": [(4 * T + 10e-12, 0.0)], "t4n": [(4 * T + 9e-12, 1e-12)]},
+                  0.1e-15, "x", 3 * T + 100e-12)
+    rows, d = nz.event_rows(ev, ref, t0, T, 3, pairs)
+    assert rows["t4p"] == pytest.approx([2e-12 / 0.1e-15, 0, 0])
+    assert rows["t4n"] == pytest.approx([0, 1e-12 / 0.1e-15, 0])
+    # D: half of T4P - T0N at lag 0, half of T4N - T0P at lag 1
+    assert d == pytest.approx([1e-12 / 0.1e-15, 0.5e-12 / 0.1e-15, 0])
+
+
+def test_mirror_names_and_twin_events():
+    assert nz.mirror("t1p") == "t1n"
+    assert nz.mirror("rx_n") == "rx_p"
+    assert nz.mirror("xbuf0p_mid") == "xbuf0n_mid"
+    assert nz.mirror("vbn") == "vbn"
+    with pytest.raises(NoiseError):
+        nz.mirror("vctrl")
+    ev = nz.Event("t1p", 1e-9, {"t2p": [(1.05e-9, 1e-12)]}, 1e-16, "t1p", 1e-9)
+    tw = nz.mirrored(ev, T)
+    assert tw.node == "t1n" and tw.time_s == pytest.approx(1e-9 + T / 2)
+    assert tw.shifts == {"t2n": [(pytest.approx(1.05e-9 + T / 2), 1e-12)]}
+    assert tw.port == "t1p"
+
+
+def test_flatten_names_inner_nets_and_keeps_the_kind():
+    lib = nz._subckts(".subckt inv A Y VDD VSS\nNp Y A VDD VDD pmos_lvt l=20n nfin=2\n"
+                      "Nn Y A VSS VSS nmos_lvt l=20n\n+ nfin=2\nCw mid VSS {c_wire*wire_k}\n.ends inv\n")
+    lines = nz.flatten("xb", "inv", ["a", "y", "vdd", "0"], lib)
+    assert lines == ["Np_xb y a vdd vdd pmos_lvt l=20n nfin=2", "Nn_xb y a 0 0 nmos_lvt l=20n nfin=2",
+                     "Cw_xb xb_mid 0 {c_wire*wire_k}"]
+    with pytest.raises(NoiseError):
+        nz.flatten("xb", "inv", ["a", "y"], lib)
+    with pytest.raises(NoiseError):
+        nz.flatten("xb", "nothere", ["a"], lib)
+
+
+def test_reference_edges_follow_a_drift():
+    pl = nz.plan(T, n_line=4, n_bias=4)
+    t = np.arange(0, pl.t_stop_s, 0.5e-12)
+    drift = 1e-4                                  # 0.1 ps a ns
+    phase = 60e-12 + drift * t
+    v = np.where(np.mod(t - phase, T) < T / 2, 0.7, 0.0)
+    # a smooth edge: a steep ramp instead of a step
+    ramp = np.clip(np.mod(t - phase, T) / 10e-12, 0, 1) * (np.mod(t - phase, T) < T / 2)
+    fall = np.clip(1 - (np.mod(t - phase, T) - T / 2) / 10e-12, 0, 1) * (np.mod(t - phase, T) >= T / 2)
+    v = 0.7 * (ramp + fall)
+    r = nz.reference_edges(t, v, 0.7, pl, "x")
+    assert r.drift == pytest.approx(drift, rel=0.02)
+    t_edge = 20e-9
+    assert r.time(t_edge, pl.t0_s, T) == pytest.approx(pl.t0_s + np.rint((t_edge - pl.t0_s) / T) * T
+                                                      + np.mod(60e-12 + 5e-12 + drift * t_edge - pl.t0_s, T),
+                                                      abs=0.05e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: nz.time_error_psd(np.zeros((N, 3)), phases(), np.ones(N), np.ones(N), np.ones(2), T),
+    lambda: nz.time_error_psd(np.zeros((N, 2)), phases(), -np.ones(N), np.ones(N), np.ones(2), T),
+    lambda: nz.time_error_psd(np.full((N, 2), np.nan), phases(), np.ones(N), np.ones(N), np.ones(2), T),
+    lambda: nz.time_error_psd(np.zeros((N, 2)), phases()[::-1], np.ones(N), np.ones(N), np.ones(2), T),
+    lambda: nz.integrate_rms(np.geomspace(1e7, 2e9, 10), np.ones(10)),
+    lambda: nz.integrate_rms(np.geomspace(1e6, 2e9, 10), np.r_[np.ones(9), np.nan]),
+    lambda: nz.integrate_rms(np.geomspace(1e6, 2e9, 10), np.ones(9)),
+    lambda: nz.split_white_flicker(np.geomspace(1e6, 1e9, 7), np.r_[np.ones(6), np.inf]),
+    lambda: nz.split_white_flicker(np.geomspace(1e6, 1e9, 2), np.ones(2)),
+    lambda: nz.split_white_flicker(np.geomspace(1e6, 1e9, 7), np.array([1, 5, 1, 5, 1, 5, 1.0])),
+    lambda: nz.loop_transfer(1e6, T, 0.0),
+    lambda: nz.loop_transfer(1e6, T, 2.5),
+    lambda: nz.lag_transform(np.zeros(5), np.ones(2), T),
+])
+def test_garbled_input_fails(call):
+    with pytest.raises(NoiseError):
+        call()
+
+
+def test_a_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        nz.rj_estimate(tmp_path / "no_header", tmp_path / "no_netlist", tmp_path / "run", 3, 0.35, 0.065, 4e9, 0.7)
+    bad = tmp_path / "noise.dat"
+    bad.write_text("1e6 2e-12\n1e7 garbled\n")
+    with pytest.raises(NoiseError):
+        nz.read_spectrum(bad)
