@@ -175,17 +175,17 @@ def test_reference_edges_follow_a_drift():
     t = np.arange(0, pl.t_stop_s, 0.5e-12)
     drift = 1e-4                                  # 0.1 ps a ns
     phase = 60e-12 + drift * t
-    v = np.where(np.mod(t - phase, T) < T / 2, 0.7, 0.0)
-    # a smooth edge: a steep ramp instead of a step
-    ramp = np.clip(np.mod(t - phase, T) / 10e-12, 0, 1) * (np.mod(t - phase, T) < T / 2)
-    fall = np.clip(1 - (np.mod(t - phase, T) - T / 2) / 10e-12, 0, 1) * (np.mod(t - phase, T) >= T / 2)
-    v = 0.7 * (ramp + fall)
+    x = np.mod(t - phase, T)
+    # trapezoid clock, 10 ps edges: the rising crossing is 5 ps after the phase
+    v = 0.7 * np.where(x < T / 2, np.clip(x / 10e-12, 0, 1), np.clip(1 - (x - T / 2) / 10e-12, 0, 1))
     r = nz.reference_edges(t, v, 0.7, pl, "x")
-    assert r.drift == pytest.approx(drift, rel=0.02)
-    t_edge = 20e-9
-    assert r.time(t_edge, pl.t0_s, T) == pytest.approx(pl.t0_s + np.rint((t_edge - pl.t0_s) / T) * T
-                                                      + np.mod(60e-12 + 5e-12 + drift * t_edge - pl.t0_s, T),
-                                                      abs=0.05e-12)
+    assert r.spread_s == pytest.approx(drift * T, rel=0.05)      # the drift within one block
+    for t_edge in (pl.refs[0] + 3e-9, 0.5 * (pl.refs[0] + pl.refs[-1]), pl.refs[-1]):
+        expected = 60e-12 + 5e-12 + drift * t_edge
+        k = np.rint((t_edge - expected) / T)
+        assert r.time(t_edge, pl.t0_s, T) == pytest.approx(expected + k * T, abs=0.02e-12)
+    with pytest.raises(NoiseError):
+        nz.reference_edges(t, np.zeros_like(t), 0.7, pl, "flat")
 
 
 @pytest.mark.parametrize("call", [

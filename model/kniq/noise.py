@@ -54,12 +54,15 @@ LINE = ROOT / "cells" / "kniq_line.sp"
 F_LO_HZ = 1e6            # integration band of the row (figures: 1 MHz to 2 GHz)
 F_HI_HZ = 2e9
 N_KICK_LINE = 20         # kicks a line node, spread across the cycle
-N_KICK_BIAS = 10         # kicks a bias node (VBN, VBP vary slowly with the phase)
+N_KICK_BIAS = 8          # kicks a bias node (VBN, VBP vary slowly with the phase)
+BIAS_WINDOW_CYCLES = 2   # a bias node's kick moves the next edges for about a cycle: 2 cycles each
 Q_KICK_C = 0.1e-15       # charge of one kick (C): some 30 mV on a 3 fF node, small against the swing
 KICK_RISE_S = 1e-12      # the kick's current rises and falls in this time (triangle, 2 ps base)
 VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction's share
-SETTLE_CYCLES = 8        # cycles after the clock starts before the reference cycles
-REF_CYCLES = 3           # clean cycles before the kicks and after them: reference edges, drift
+SETTLE_CYCLES = 16       # cycles after the clock starts before the first reference cycles
+REF_CYCLES = 2           # clean cycles before, between and after the kick groups: the reference
+                         # edges, followed through the slow settling of the line (0.2 ps over 25 ns)
+N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
 N_BIAS = 12              # bias points (.noise operating points) across the cycle
 NOISE_FREQS = "dec 2 1meg 1g"   # the .noise sweep: 1 MHz to 1 GHz, two points a decade
@@ -324,7 +327,7 @@ def event_rows(event, ref_phase, t0, period_s, n_lags, pairs):
     return rows, d
 
 
-def responses(events, ref_phase, t0, period_s, n_lags=3):
+def responses(events, ref_phase, t0, period_s, n_lags=N_LAGS):
     """Group events by node into Responses (kick phases must be uniform over one cycle)."""
     pairs = pfd_pairs(ref_phase, period_s)
     by_node = {}
@@ -495,8 +498,8 @@ class Plan:
     """The transient's timing: kick times per node, the reference cycles and the VCTRL step."""
     period_s: float
     t_lead_s: float
-    t0_s: float                  # start of the first reference cycles (before the kicks)
-    t1_s: float                  # start of the second reference cycles (after the kicks)
+    t0_s: float                  # start of the first reference cycles; cycle n starts at t0 + n T
+    refs: list                   # start times of the blocks of REF_CYCLES clean cycles (s)
     kicks: dict                  # node -> kick times (s)
     windows: dict                # node -> list of (kick time, end of its window) (s)
     t_step_s: float
@@ -504,27 +507,31 @@ class Plan:
 
 
 def plan(period_s, t_lead_s=20e-12, n_line=None, n_bias=None):
-    """Kick times: each group in turn, its n kicks one a period plus period/n apart, so the
-    phases step evenly across the cycle and each kick has a period and more to itself. Clean
-    reference cycles come before and after the kicks; then the VCTRL step."""
+    """Kick times: each group in turn, its n kicks one window (a period, two for a bias node,
+    plus period/n) apart, so the phases step evenly across the cycle and each kick has its window
+    to itself. Blocks of clean reference cycles come before, between and after the groups; then
+    the VCTRL step."""
     n_line = N_KICK_LINE if n_line is None else n_line
     n_bias = N_KICK_BIAS if n_bias is None else n_bias
     t0 = t_lead_s + SETTLE_CYCLES * period_s
+    refs = [t0]
     t = t0 + REF_CYCLES * period_s
     kicks, windows = {}, {}
     for group in KICK_GROUPS:
-        n = n_bias if group[0] in BIAS_NODES else n_line
-        spacing = period_s * (1 + 1.0 / n)
+        bias = group[0] in BIAS_NODES
+        n = n_bias if bias else n_line
+        spacing = period_s * ((BIAS_WINDOW_CYCLES if bias else 1) + 1.0 / n)
         times = [t + j * spacing for j in range(n)]
         for node in group:
             kicks[node] = times
             windows[node] = [(tk, tk + spacing) for tk in times]
         t = times[-1] + spacing
         t = t0 + np.ceil((t - t0) / period_s - 1e-9) * period_s
-    t1 = t + period_s
-    t_step = t1 + REF_CYCLES * period_s + 0.3 * period_s
-    t_stop = t1 + REF_CYCLES * period_s + (STEP_CYCLES + 3 + 1) * period_s
-    return Plan(period_s, t_lead_s, t0, t1, kicks, windows, t_step, t_stop)
+        refs.append(t)
+        t += REF_CYCLES * period_s
+    t_step = t + 0.3 * period_s
+    t_stop = t + (STEP_CYCLES + 3 + 1) * period_s
+    return Plan(period_s, t_lead_s, t0, refs, kicks, windows, t_step, t_stop)
 
 
 def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat",
@@ -549,6 +556,8 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
     lines.append(f"* charge kicks (bench stimuli): {Q_KICK_C:.3g} C triangles, one source a node")
     for node, times in pl.kicks.items():
         lines.append(f"Ik_{node} 0 {node} pwl({_triangle_pwl(times, Q_KICK_C)})")
+    lines += ["* KLU: some 10 % faster here than the default solver, the same edges (never for .noise)",
+              ".option klu"]
     vecs = " ".join(f"v({n})" for n in EDGE_NODES)
     held = " ".join(f"v({n})" for n in HELD_NODES + ("ckp", "ckn"))
     lines += [".control", "set noaskquit", "set numdgt=12",
@@ -626,43 +635,46 @@ def run_ngspice(deck_text, folder, name):
 
 @dataclasses.dataclass
 class Reference:
-    """A tap's unkicked rising edges: phase_s (s, in [0, T) from t0) at time t_mid_s, drifting by
-    drift (s per s) between the reference cycles before and after the kicks."""
-    phase_s: float
-    t_mid_s: float
-    drift: float
+    """A tap's unkicked rising edges: their phase (s, from t0, modulo T) at the mean time of each
+    block of clean cycles, followed between blocks by linear interpolation; spread_s is the
+    largest spread of the phase within a block (the numerical floor of an edge)."""
+    times_s: np.ndarray
+    phases_s: np.ndarray
     spread_s: float
+
+    @property
+    def phase_s(self):
+        return float(np.mean(self.phases_s))
+
+    @property
+    def drift_s(self):
+        return float(np.ptp(self.phases_s))
 
     def time(self, t_near, t0, period_s):
         """The unkicked edge nearest t_near (s)."""
-        ph = self.phase_s + self.drift * (t_near - self.t_mid_s)
+        ph = float(np.interp(t_near, self.times_s, self.phases_s))
         k = np.rint((t_near - t0 - ph) / period_s)
         return t0 + ph + k * period_s
 
 
-def _block_phase(e, start, period_s, name):
-    sel = e[(e >= start) & (e < start + REF_CYCLES * period_s)]
-    if sel.size != REF_CYCLES:
-        raise NoiseError(f"{name}: {sel.size} rising edges in {REF_CYCLES} reference cycles")
-    ph = sel - start - np.arange(REF_CYCLES) * period_s
-    return ph
-
-
 def reference_edges(t, v, vdd, pl, name):
-    """A tap's Reference from the clean cycles before and after the kicks; spread_s is the
-    largest departure of a clean edge from the drift line (the numerical floor of an edge)."""
+    """A tap's Reference from the blocks of clean cycles of the plan."""
     e = edges(t, v, vdd / 2, "rise", name)
-    a = _block_phase(e, pl.t0_s, pl.period_s, name)
-    b = _block_phase(e, pl.t1_s, pl.period_s, name)
-    # both blocks measured from their own start: the same phase unless the line drifts
-    b = b + np.rint((np.mean(a) - np.mean(b)) / pl.period_s) * pl.period_s
-    ta = pl.t0_s + np.arange(REF_CYCLES) * pl.period_s + a
-    tb = pl.t1_s + np.arange(REF_CYCLES) * pl.period_s + b
-    drift = (np.mean(b) - np.mean(a)) / (np.mean(tb) - np.mean(ta))
-    t_mid = 0.5 * (np.mean(ta) + np.mean(tb))
-    phase = 0.5 * (np.mean(a) + np.mean(b))
-    spread = max(np.ptp(a), np.ptp(b))
-    return Reference(float(np.mod(phase, pl.period_s)), float(t_mid), float(drift), float(spread))
+    times, phases, spread = [], [], 0.0
+    for start in pl.refs:
+        sel = e[(e >= start) & (e < start + REF_CYCLES * pl.period_s)]
+        if sel.size != REF_CYCLES:
+            raise NoiseError(f"{name}: {sel.size} rising edges in the {REF_CYCLES} reference cycles at "
+                             f"{start * 1e9:.3f} ns")
+        ph = np.mod(sel - pl.t0_s, pl.period_s)
+        if phases:                       # keep the phase continuous from block to block
+            ph = ph + np.rint((phases[-1] - np.mean(ph)) / pl.period_s) * pl.period_s
+        elif np.ptp(ph) > pl.period_s / 2:
+            ph = np.where(ph > pl.period_s / 2, ph - pl.period_s, ph)
+        times.append(float(np.mean(sel)))
+        phases.append(float(np.mean(ph)))
+        spread = max(spread, float(np.ptp(ph)))
+    return Reference(np.array(times), np.array(phases), spread)
 
 
 def kick_events(t, waves, vdd, pl, refs):
@@ -750,8 +762,9 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
     header, netlist: $SIGNOFF_HEADER and $SIGNOFF_NETLIST (paths); folder: the run folder (made
     if missing); band: the band code that locks f_in_hz; vctrl_lock_v: its VCTRL of lock (V);
     loop_gain_a: the model's loop gain a per input cycle; f_in_hz: the input frequency (Hz);
-    vdd_v: the supply (V). Returns a dict (see the module's docstring and interfaces): rj_rms_ps
-    is the worst phase's rms (ps), an estimate, not a simulated jitter.
+    vdd_v: the supply (V). Runs the kick transient and the .noise deck (one ngspice at a time),
+    then `analyse`. Returns analyse's dict; rj_rms_ps is the worst phase's rms (ps), an estimate,
+    not a simulated jitter.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -764,29 +777,52 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
     loop_transfer(0.0, period, loop_gain_a)      # checks a
     pl = plan(period)
     cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl), folder, "kick")
+    points = bias_points(folder, pl)
+    cpu += run_ngspice(noise_deck(header, netlist, band, vctrl_lock_v, points, noise_files()), folder, "noise")
+    result = analyse(folder, f_in_hz, vdd_v, loop_gain_a)
+    result["cpu_s"] = cpu
+    return result
+
+
+def noise_files():
+    """The .noise spectra's files: (bias point, port) -> file name."""
+    return {(p, port): f"noise_{p}_{port}.dat" for p in range(N_BIAS) for port in NOISE_PORTS}
+
+
+def _read(path, count):
     try:
-        t, vals = read_wrdata(folder / "kick_edges.dat", len(EDGE_NODES))
-        tb, bias = read_wrdata(folder / "kick_bias.dat", len(HELD_NODES) + 2)
+        t, vals = read_wrdata(path, count)
     except MeasureError as error:
         raise NoiseError(str(error)) from None
-    t, keep = np.unique(t, return_index=True)
-    waves = {n: v[keep] for n, v in zip(EDGE_NODES, vals)}
+    t, keep = np.unique(t, return_index=True)     # a repeated instant is one sample
+    return t, [v[keep] for v in vals]
+
+
+def bias_points(folder, pl):
+    """Every held node's voltage at N_BIAS phases of the first clean cycle of the transient."""
+    names = HELD_NODES + ("ckp", "ckn")
+    tb, bias = _read(pathlib.Path(folder) / "kick_bias.dat", len(names))
+    phases = np.arange(N_BIAS) * pl.period_s / N_BIAS
+    return [{n: float(np.interp(pl.t0_s + ph, tb, v)) for n, v in zip(names, bias)} for ph in phases]
+
+
+def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
+    """The estimate from the runs in folder (kick_edges.dat and the noise_*.dat spectra)."""
+    folder = pathlib.Path(folder)
+    period = 1.0 / f_in_hz
+    pl = plan(period)
+    t, vals = _read(folder / "kick_edges.dat", len(EDGE_NODES))
+    waves = dict(zip(EDGE_NODES, vals))
     refs = {n: reference_edges(t, waves[n], vdd_v, pl, n) for n in EDGE_NODES}
     floor = max(r.spread_s for r in refs.values())
-    drift = max(abs(r.drift) * (pl.t1_s - pl.t0_s) for r in refs.values())
-    ref_phase = {n: r.phase_s for n, r in refs.items()}
+    drift = max(r.drift_s for r in refs.values())
+    ref_phase = {n: float(np.mod(r.phase_s, period)) for n, r in refs.items()}
     events = kick_events(t, waves, vdd_v, pl, refs)
     events = derived_events(events, ref_phase, period)
     resps = responses(events, ref_phase, pl.t0_s, period)
     share, kdl = correction_share(t, waves, vdd_v, pl, refs)
-    # bias points: N_BIAS phases of the first clean cycle
-    tb, keep = np.unique(tb, return_index=True)
-    names = HELD_NODES + ("ckp", "ckn")
     bias_phase = np.arange(N_BIAS) * period / N_BIAS
-    points = [{n: float(np.interp(pl.t0_s + ph, tb, v[keep])) for n, v in zip(names, bias)}
-              for ph in bias_phase]
-    files = {(p, port): f"noise_{p}_{port}.dat" for p in range(N_BIAS) for port in NOISE_PORTS}
-    cpu += run_ngspice(noise_deck(header, netlist, band, vctrl_lock_v, points, files), folder, "noise")
+    files = noise_files()
     noise = {}
     for port in NOISE_PORTS:
         w, fl = [], []
@@ -814,9 +850,10 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
         "psd_s2_per_hz": closed[worst_phase],
         "psd_open_s2_per_hz": opened[worst_phase],
         "share": share,
-        "kdl_ps_per_v": kdl * 1e12 / 1.0,
+        "kdl_ps_per_v": kdl * 1e12,
         "isf_floor_ps": floor * 1e12,
         "reference_drift_ps": drift * 1e12,
         "isf_peak_s_per_c": max(float(np.max(np.abs(h))) for r in resps.values() for h in r.taps.values()),
-        "cpu_s": cpu,
+        "responses": resps,
+        "noise": noise,
     }
