@@ -131,16 +131,17 @@ def test_worst_phase_in_both_orders():
 
 def test_event_rows_lags_and_line_delay():
     t0 = 0.0
-    ref = {"t0p": 10e-12, "t0n": 135e-12, "t4n": 9e-12, "t4p": 134e-12}
+    ref = {"ref": 10e-12, "ref_n": 135e-12, "fb": 9e-12, "fb_n": 134e-12}
     pairs = nz.pfd_pairs(ref, T)
-    # a kick in cycle 3 at phase 100 ps: T4P's edge of cycle 3 moves by +2 fs... per 0.1 fC
-    ev = nz.Event("x", 3 * T + 100e-12, {"t4p": [(3 * T + 134e-12, 2e-12)], "t0n": [(3 * T + 135e-12, 0.0)],
-                                          "t0p": [(4 * T + 10e-12, 0.0)], "t4n": [(4 * T + 9e-12, 1e-12)]},
+    # a kick in cycle 3 at phase 100 ps: FB_N's edge of cycle 3 moves by +2 ps, FB's of cycle 4
+    # by +1 ps (for 0.1 fC)
+    ev = nz.Event("x", 3 * T + 100e-12, {"fb_n": [(3 * T + 134e-12, 2e-12)], "ref_n": [(3 * T + 135e-12, 0.0)],
+                                          "ref": [(4 * T + 10e-12, 0.0)], "fb": [(4 * T + 9e-12, 1e-12)]},
                   0.1e-15, "x", 3 * T + 100e-12)
     rows, d = nz.event_rows(ev, ref, t0, T, 3, pairs)
-    assert rows["t4p"] == pytest.approx([2e-12 / 0.1e-15, 0, 0])
-    assert rows["t4n"] == pytest.approx([0, 1e-12 / 0.1e-15, 0])
-    # D: half of T4P - T0N at lag 0, half of T4N - T0P at lag 1
+    assert rows["fb_n"] == pytest.approx([2e-12 / 0.1e-15, 0, 0])
+    assert rows["fb"] == pytest.approx([0, 1e-12 / 0.1e-15, 0])
+    # D: half of FB_N - REF_N at lag 0, half of FB - REF at lag 1
     assert d == pytest.approx([1e-12 / 0.1e-15, 0.5e-12 / 0.1e-15, 0])
 
 
@@ -149,6 +150,9 @@ def test_mirror_names_and_twin_events():
     assert nz.mirror("rx_n") == "rx_p"
     assert nz.mirror("xbuf0p_mid") == "xbuf0n_mid"
     assert nz.mirror("vbn") == "vbn"
+    assert nz.mirror("ref") == "ref_n" and nz.mirror("fb_n") == "fb"
+    assert nz.mirror("ph90") == "ph270" and nz.mirror("bi180") == "bi0"
+    assert nz.mirror("tap0p_midl") == "tap0n_midl"
     with pytest.raises(NoiseError):
         nz.mirror("vctrl")
     ev = nz.Event("t1p", 1e-9, {"t2p": [(1.05e-9, 1e-12)]}, 1e-16, "t1p", 1e-9)
@@ -171,7 +175,7 @@ def test_flatten_names_inner_nets_and_keeps_the_kind():
 
 
 def test_reference_edges_follow_a_drift():
-    pl = nz.plan(T, n_line=4, n_bias=4)
+    pl = nz.plan(T)
     t = np.arange(0, pl.t_stop_s, 0.5e-12)
     drift = 1e-4                                  # 0.1 ps a ns
     phase = 60e-12 + drift * t
@@ -180,7 +184,8 @@ def test_reference_edges_follow_a_drift():
     v = 0.7 * np.where(x < T / 2, np.clip(x / 10e-12, 0, 1), np.clip(1 - (x - T / 2) / 10e-12, 0, 1))
     r = nz.reference_edges(t, v, 0.7, pl, "x")
     assert r.spread_s == pytest.approx(drift * T, rel=0.05)      # the drift within one block
-    for t_edge in (pl.refs[0] + 3e-9, 0.5 * (pl.refs[0] + pl.refs[-1]), pl.refs[-1]):
+    first, last = pl.refs[0][0], pl.refs[-1][0]
+    for t_edge in (first + 3e-9, 0.5 * (first + last), last):
         expected = 60e-12 + 5e-12 + drift * t_edge
         k = np.rint((t_edge - expected) / T)
         assert r.time(t_edge, pl.t0_s, T) == pytest.approx(expected + k * T, abs=0.02e-12)
@@ -215,3 +220,26 @@ def test_a_missing_or_garbled_run_fails(tmp_path):
     bad.write_text("1e6 2e-12\n1e7 garbled\n")
     with pytest.raises(NoiseError):
         nz.read_spectrum(bad)
+
+
+def test_plan_steps_every_group_evenly_across_the_cycle():
+    pl = nz.plan(T)
+    for node, times in pl.kicks.items():
+        ph = np.sort(np.mod(np.array(times) - pl.t0_s, T))
+        n = len(times)
+        assert ph == pytest.approx(np.arange(n) * T / n + ph[0], abs=1e-18)
+        gaps = np.diff(times)
+        assert np.all(gaps >= 0.55 * T - 1e-18)          # each kick has its window to itself
+    with pytest.raises(NoiseError):
+        nz.plan(T, n_bias=8)                              # 2.2 x 8 is not a whole number of steps
+
+
+def test_upstream_edges_move_with_ref_and_ph0():
+    ref = {"ref": 10e-12, "ref_n": 135e-12, "fb": 9e-12, "fb_n": 134e-12,
+           "ph0": 40e-12, "ph90": 102e-12, "ph180": 165e-12, "ph270": 227e-12}
+    ev = nz.Event("t0p", 1e-9, {"ref": [(1.01e-9, 1e-12)], "ref_n": [], "ph0": [(1.04e-9, 2e-12)], "ph180": []},
+                  1e-16, "t0p", 1e-9)
+    up = nz.upstream(ev, ref, T)
+    assert up.shifts["ph90"] == [(pytest.approx(1.04e-9 + 62e-12), 2e-12)]
+    assert up.shifts["fb_n"] == [(pytest.approx(1.01e-9 + 124e-12), 1e-12)]
+    assert up.shifts["fb"] == [] and up.shifts["ph270"] == []

@@ -7,7 +7,8 @@ decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, and:
 
 1. finds the VCTRL of lock at 4 GHz in the corner's preset band (LOCK_BAND, as the loop bench
    presets it): short transients of the line, a secant search on the line delay T0 to T4 (both
-   sides averaged) until it is half a period within 0.2 ps;
+   sides averaged) until it is half a period within 0.2 ps (or takes it from --vlock V, a lock
+   point that an earlier run found);
 2. runs rj_estimate there with the loop gain LOOP_GAIN_A (the loop design's a at tt, ICP code 6,
    from the pump's header; at ss and ff the same a, which the model's own figure replaces);
 3. prints, all of them estimates (ngspice has no periodic noise analysis; the figures come from
@@ -59,17 +60,18 @@ def environment(name):
 
 
 def line_delay(header, netlist, folder, band, vctrl, vdd, step):
-    """The line delay T0 to T4 (s) with VCTRL held at vctrl: a short transient, no kicks, both
-    sides' rising edges averaged over the last 3 of 10 cycles."""
+    """The line delay T0 to T4 (s) with VCTRL held at vctrl: a short transient, no kicks; REF to
+    the next FB_N and REF_N to the next FB (both through a tap stage's loop side), rising edges,
+    averaged over the last 3 of 10 cycles."""
     period = 1.0 / F_IN_HZ
-    pl = nz.Plan(period, 20e-12, 0.0, 0.0, {}, {}, 1.0, 20e-12 + 10 * period)
+    pl = nz.Plan(period, 20e-12, 0.0, [], {}, {}, {}, 1.0, 20e-12 + 10 * period)
     nz.run_ngspice(nz.kick_deck(header, netlist, band, vctrl, F_IN_HZ, pl), folder, f"lock_{step}")
     try:
         t, vals = read_wrdata(folder / "kick_edges.dat", len(nz.EDGE_NODES))
         t, keep = np.unique(t, return_index=True)
         w = {n: v[keep] for n, v in zip(nz.EDGE_NODES, vals)}
         d = []
-        for a, b in (("t0p", "t4p"), ("t0n", "t4n")):
+        for a, b in (("ref", "fb_n"), ("ref_n", "fb")):
             ea = edges(t, w[a], vdd / 2, "rise", a)
             eb = edges(t, w[b], vdd / 2, "rise", b)
             for x in ea[ea > t[-1] - 4 * period][:3]:
@@ -111,7 +113,12 @@ def main():
         fail(f"no preset band for process {process}")
     folder.mkdir(parents=True, exist_ok=True)
     band = LOCK_BAND[process]
-    vlock = lock_point(header, netlist, folder, band, vdd, V_GUESS[process])
+    if len(sys.argv) == 3 and sys.argv[1] == "--vlock":
+        vlock = float(sys.argv[2])            # a lock point found by an earlier run of this bench
+    elif len(sys.argv) == 1:
+        vlock = lock_point(header, netlist, folder, band, vdd, V_GUESS[process])
+    else:
+        fail("usage: benches/noise/noise.py [--vlock VCTRL_V]")
     try:
         r = nz.rj_estimate(header, netlist, folder, band, vlock, LOOP_GAIN_A, F_IN_HZ, vdd)
     except nz.NoiseError as error:

@@ -54,45 +54,82 @@ LINE = ROOT / "cells" / "kniq_line.sp"
 F_LO_HZ = 1e6            # integration band of the row (figures: 1 MHz to 2 GHz)
 F_HI_HZ = 2e9
 N_KICK_LINE = 20         # kicks a line node, spread across the cycle
-N_KICK_BIAS = 8          # kicks a bias node (VBN, VBP vary slowly with the phase)
-BIAS_WINDOW_CYCLES = 2   # a bias node's kick moves the next edges for about a cycle: 2 cycles each
+N_KICK_BIAS = 5          # kicks a bias node (VBN, VBP: a slow node, its ISF smooth in the phase)
 Q_KICK_C = 0.1e-15       # charge of one kick (C): some 30 mV on a 3 fF node, small against the swing
 KICK_RISE_S = 1e-12      # the kick's current rises and falls in this time (triangle, 2 ps base)
 VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction's share
-SETTLE_CYCLES = 16       # cycles after the clock starts before the first reference cycles
-REF_CYCLES = 2           # clean cycles before, between and after the kick groups: the reference
-                         # edges, followed through the slow settling of the line (0.2 ps over 25 ns)
+SETTLE_CYCLES = 14       # cycles after the clock starts before the first reference cycles
+REF_CYCLES = 2           # clean cycles before and after the kick groups (one between groups): the
+                         # reference edges, followed through the slow settling of the line
 N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
-N_BIAS = 12              # bias points (.noise operating points) across the cycle
+N_BIAS = 10              # bias points (.noise operating points) across the cycle
 NOISE_FREQS = "dec 2 1meg 1g"   # the .noise sweep: 1 MHz to 1 GHz, two points a decade
 T_EDGE_S = 15e-12        # link clock edges (through 50 ohm each side), as in the line bench
 R_SRC_OHM = 50
 C_LOAD_F = 8e-15         # each phase's load
 TSTEP_S = 1.25e-12       # 200 steps a cycle at 4 GHz
 
-# The phases: name -> (buffer output node, its N-side twin's phase)
-PHASES = {"PH0": "ph0p", "PH90": "ph2p", "PH180": "ph0n", "PH270": "ph2n"}
-# Rising edges measured in the transient: the taps (for the line delay D) and the phase outputs
-EDGE_NODES = ("t0p", "t0n", "t2p", "t2n", "t4p", "t4n", "ph0p", "ph0n", "ph2p", "ph2n")
-# Nodes held at their transient values in the .noise runs (every node of the line and buffers)
-HELD_NODES = ("rx_p", "rx_n", "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "t4p", "t4n",
-              "dum_p", "dum_n", "vbn", "vbp",
-              "xbuf0p_mid", "xbuf0n_mid", "xbuf2p_mid", "xbuf2n_mid", "xbuf4p_mid", "xbuf4n_mid",
-              "ph0p", "ph0n", "ph2p", "ph2n", "ph4p", "ph4n")
-# Noise ports: the P-side nodes whose Norton noise current is measured (N twins by mirror)
-NOISE_PORTS = ("rx_p", "t0p", "t1p", "t2p", "t3p", "t4p", "xbuf0p_mid", "ph0p", "xbuf2p_mid", "ph2p",
-               "vbn", "vbp")
-# Where each port's noise is reported (the sources of the plot)
-SOURCE_OF = {"rx_p": "receiver", "t0p": "cell 0", "t1p": "cells 1-4", "t2p": "cells 1-4",
-             "t3p": "cells 1-4", "t4p": "cells 1-4", "vbn": "bias VBN", "vbp": "bias VBP",
-             "xbuf0p_mid": "buffers", "ph0p": "buffers", "xbuf2p_mid": "buffers", "ph2p": "buffers"}
-# Kick groups, one transient section each: nodes kicked together (their effects are disjoint:
-# a buffer's nodes move only its own phase, which the line node of the group does not reach)
-KICK_GROUPS = (("t0p",), ("t1p", "xbuf0p_mid"), ("t2p", "ph0p"), ("rx_p",), ("vbn",), ("vbp",))
+# The phases and the outputs whose rising edges the transient measures: the phase buffers'
+# outputs (8 fF each) and the PFDs' inputs (REF, FB; REF_N, FB_N), which give the line delay D
+PHASES = {"PH0": "ph0", "PH90": "ph90", "PH180": "ph180", "PH270": "ph270"}
+EDGE_NODES = ("ref", "ref_n", "fb", "fb_n", "ph0", "ph90", "ph180", "ph270")
+PFD_INPUTS = (("ref", "fb"), ("ref_n", "fb_n"))
+# Kick groups, one after the other in the transient; each group's nodes are kicked together
+# (their effects are disjoint), each node credited with the edges it moves. window: a kick's
+# share of the time, in periods (the phase steps by its fractional part, whose numerator over
+# the group's kick count is prime to it, so the kicks cover the cycle evenly).
+#   tsp, t0p: upstream of REF, read on REF, REF_N, PH0 and PH180 (the edges after them are taken
+#     to move with these: see UPSTREAM); the receiver (rx_p) is left out: in a run with its kicks
+#     and .noise (tt_0.70V_25C, band 3) it gave 0.011 ps of the worst phase's 0.95 ps;
+#   t1p, t2p: the line between REF and FB; with them the nodes that only one of PH0, PH180, REF
+#     sees (PH0's tap stage and buffer, kicked on the P or the N side: their twins act alike);
+#   vbn, vbp: the bias, read for two cycles after each kick.
+UP = ("ref", "ref_n", "ph0", "ph180")
+LINE_TAPS = ("fb", "fb_n", "ph90", "ph270")
+KICK_GROUPS = (
+    (0.55, {"tsp": UP}),
+    (0.55, {"t0p": UP}),
+    (0.65, {"t1p": LINE_TAPS, "tap0p_midb": ("ph0",), "xbuf180_mid": ("ph180",), "tap0p_midl": ("ref",)}),
+    (0.65, {"t2p": LINE_TAPS, "bi0": ("ph0",), "ph180": ("ph180",), "ref": ("ref",)}),
+    (2.2, {"vbn": EDGE_NODES}),
+    (2.2, {"vbp": EDGE_NODES}),
+)
+# Upstream of REF a kick moves the whole traversal that follows: the edges after REF and PH0 (of
+# the same traversal) move as they do, and the line delay D does not change (a delay shift
+# passes unchanged along a chain of switching stages). Edge -> (the edge it moves with).
+UPSTREAM = {"ph90": "ph0", "ph270": "ph180", "fb_n": "ref", "fb": "ref_n"}
 BIAS_NODES = ("vbn", "vbp")
-# The taps each kicked node is credited with (a group's other node owns the rest)
-BUFFER_TAPS = ("ph0p",)
+# Kicks that symmetry gives (node, from node, shift, tap map): cells 1 to 4 are alike and carry
+# equal loads, so t3p acts on FB_N / FB as t1p on PH90 / PH270, two cells later, and t4p as t2p;
+# PH90's tap and buffer act on PH90 as PH0's on PH0, and FB_N's tap on FB_N as REF's on REF.
+# The shift is (a, b, k): k times the spacing from edge a to edge b (REF to FB_N is four cells).
+DERIVED = (
+    ("t3p", "t1p", ("ref", "fb_n", 0.5), {"ph90": "fb_n", "ph270": "fb"}),
+    ("t4p", "t2p", ("ref", "fb_n", 0.5), {"ph90": "fb_n", "ph270": "fb"}),
+    ("tap2p_midb", "tap0p_midb", ("ph0", "ph90", 1.0), {"ph0": "ph90"}),
+    ("bi90", "bi0", ("ph0", "ph90", 1.0), {"ph0": "ph90"}),
+    ("xbuf90_mid", "xbuf0_mid", ("ph0", "ph90", 1.0), {"ph0": "ph90"}),
+    ("ph90", "ph0", ("ph0", "ph90", 1.0), {"ph0": "ph90"}),
+    ("tap4p_midl", "tap0p_midl", ("ref", "fb_n", 1.0), {"ref": "fb_n"}),
+    ("fb_n", "ref", ("ref", "fb_n", 1.0), {"ref": "fb_n"}),
+)
+# Noise ports: the P-side nodes whose Norton noise current .noise measures (a derived node reads
+# its source node's spectrum at the source kick's phase; N twins read their P twin's)
+NOISE_PORTS = ("tsp", "t0p", "t1p", "t2p", "tap0p_midb", "bi0", "xbuf0_mid", "ph0",
+               "tap0p_midl", "ref", "vbn", "vbp")
+SOURCE_OF = {"tsp": "shaping cell", "t0p": "delay cells", "t1p": "delay cells",
+             "t2p": "delay cells", "tap0p_midb": "tap stages", "bi0": "tap stages",
+             "tap0p_midl": "tap stages (loop side)", "ref": "tap stages (loop side)",
+             "xbuf0_mid": "phase buffers", "ph0": "phase buffers", "vbn": "bias VBN", "vbp": "bias VBP"}
+# Named twins; other nodes mirror by their last p or n (t1p -> t1n, tap0p_midb -> tap0n_midb)
+TWINS = {"ref": "ref_n", "fb": "fb_n", "ph0": "ph180", "ph90": "ph270", "bi0": "bi180", "bi90": "bi270",
+         "xbuf0_mid": "xbuf180_mid", "xbuf90_mid": "xbuf270_mid"}
+TWINS.update({v: k for k, v in list(TWINS.items())})
+# Nets never held in the .noise runs: supplies, the held VCTRL, codes, the bias block's own nets,
+# the link clock (set through its sources)
+NOT_HELD = {"vdd", "0", "vctrl", "en", "enb", "b0", "b1", "b2", "b3", "b0n", "b1n", "b2n", "b3n",
+            "vbncp", "vbpcp", "vmid", "srcp", "srcn", "ckp", "ckn"}
 
 
 class NoiseError(ValueError):
@@ -100,15 +137,17 @@ class NoiseError(ValueError):
 
 
 def mirror(node):
-    """The N-side twin of a node of the differential line: the last p or n of its name (before a
-    _mid suffix) flips (t1p -> t1n, rx_p -> rx_n, xbuf0p_mid -> xbuf0n_mid); bias nodes are their
-    own twin."""
+    """The N-side twin of a node of the differential line: a named twin (REF and REF_N, PH0 and
+    PH180, ...), else the last p or n of its name before a _mid suffix flips (t1p -> t1n, rx_p ->
+    rx_n, tap0p_midb -> tap0n_midb); bias nodes are their own twin."""
     if node in BIAS_NODES:
         return node
-    stem, suffix = (node[:-4], "_mid") if node.endswith("_mid") else (node, "")
-    if not stem or stem[-1] not in "pn":
+    if node in TWINS:
+        return TWINS[node]
+    m = re.fullmatch(r"(.*?)([pn])(_mid[a-z]*)?", node)
+    if not m or not m[1]:
         raise NoiseError(f"node {node!r} has no side (p or n) to mirror")
-    return stem[:-1] + ("n" if stem[-1] == "p" else "p") + suffix
+    return m[1] + ("n" if m[2] == "p" else "p") + (m[3] or "")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -355,9 +394,9 @@ def responses(events, ref_phase, t0, period_s, n_lags=N_LAGS):
 
 def pfd_pairs(ref_phase, period_s):
     """The PFDs' inputs as (REF tap, FB tap, index offset of FB's edge paired with REF's edge k):
-    T0P rising with T4N rising, T0N rising with T4P rising (FB edge nearest REF edge)."""
+    REF rising with FB rising, REF_N rising with FB_N rising (FB edge nearest REF edge)."""
     pairs = []
-    for ref, fb in (("t0p", "t4n"), ("t0n", "t4p")):
+    for ref, fb in PFD_INPUTS:
         if ref not in ref_phase or fb not in ref_phase:
             raise NoiseError(f"no reference edges of {ref} or {fb}")
         pairs.append((ref, fb, int(np.rint((ref_phase[ref] - ref_phase[fb]) / period_s))))
@@ -371,14 +410,14 @@ def mirrored(event, period_s):
                  event.noise_time_s)
 
 
-def moved(event, node, dt, tap_map, port, noise_dt=None):
+def moved(event, node, dt, tap_map):
     """A kick like `event` on a like node `dt` later (s), its taps renamed by tap_map (taps not in
-    the map are not reached); its noise read at port `port` at its own time."""
+    the map are not reached); its noise is its source's (the same port at the same phase)."""
     shifts = {tap_map[tap]: [(t + dt, s) for t, s in items]
               for tap, items in event.shifts.items() if tap in tap_map}
     for tap in set(tap_map.values()):
         shifts.setdefault(tap, [])
-    return Event(node, event.time_s + dt, shifts, event.charge_c, port, event.time_s + dt)
+    return Event(node, event.time_s + dt, shifts, event.charge_c, event.port, event.noise_time_s)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -460,28 +499,74 @@ def _band_sources(band, vdd_param="{vdd}"):
     return lines
 
 
+def _short_name(net):
+    """Flattened nets read plainly: xdut_t1p -> t1p, xtap0p_xdut_midb -> tap0p_midb."""
+    m = re.fullmatch(r"x(\w+?)_xdut_(\w+)", net)
+    if m:
+        return f"{m[1]}_{m[2]}"
+    m = re.fullmatch(r"xdut_(\w+)", net)
+    return m[1] if m else net
+
+
 def circuit(netlist_text, line_text):
-    """The line (flattened one level), its bias and the buffer loads, as top-level lines."""
+    """The line (flattened, its tap stages and their dummy buffers too), its bias and loads, as
+    top-level lines; and the nets that the .noise runs hold (every signal net of the line and
+    the buffers)."""
     library = _subckts(netlist_text)
     library.update(_subckts(line_text))
-    lines = ["* DUT: kniq_line flattened (its children as top-level instances), bias from a held VCTRL",
-             "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
-             "* EN high through a kit inverter",
-             "Ven enb 0 0", "xien 0 vdd enb en INVx1_ASAP7_75t_R"]
-    lines += flatten("xdut", "kniq_line", ["ckp", "ckn", "t0p", "t0n", "t2p", "t2n", "t4p", "t4n",
-                                            "b0", "b1", "b2", "b3", "vbn", "vbp", "vdd", "0"], library)
-    # the flattened line's internal nets are xdut_NET: name the ones the decks use plainly
-    rename = {f"xdut_{n}": n for n in ("rx_p", "rx_n", "t1p", "t1n", "t3p", "t3n", "dum_p", "dum_n")}
-    lines = [" ".join(rename.get(tok, tok) for tok in ln.split()) for ln in lines]
-    lines.append("* loads: each tap drives a phase buffer with its 8 fF (flattened, for their inner node)")
-    for tap in ("0p", "0n", "2p", "2n", "4p", "4n"):
-        lines += flatten(f"xbuf{tap}", "kniq_buf", [f"t{tap}", f"ph{tap}", "vdd", "0"], library)
-        lines.append(f"Cl{tap} ph{tap} 0 {{c_load}}")
-    text = "\n".join(lines)
-    for node in HELD_NODES:
-        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", text):
+    top = ["xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
+           "xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 b0 b1 b2 b3 vbn vbp vdd 0 kniq_line"]
+    for phase, bi in (("0", "bi0"), ("90", "bi90"), ("180", "bi180"), ("270", "bi270")):
+        top.append(f"xbuf{phase} {bi} ph{phase} vdd 0 kniq_buf")
+    # flatten every instance of these, outermost first, until none is left
+    inline = ("kniq_line", "kniq_tap", "kniq_buf")
+    done = False
+    while not done:
+        done = True
+        out = []
+        for line in top:
+            toks = line.split()
+            if toks[0][0].lower() == "x" and toks[-1] in inline:
+                out += flatten(toks[0], toks[-1], toks[1:-1], library)
+                done = False
+            else:
+                out.append(line)
+        top = out
+    top = [" ".join([ln.split()[0]] + [_short_name(t) if "=" not in t and not t.startswith("{") else t
+                                        for t in ln.split()[1:]]) for ln in top]
+    lines = ["* EN high through a kit inverter", "Ven enb 0 0", "xien 0 vdd enb en INVx1_ASAP7_75t_R",
+             "* DUT: kniq_line with its tap stages flattened (so that their nodes can be kicked and held),",
+             "* biased by kniq_bias from the held VCTRL"]
+    lines += top
+    lines.append("* loads: each phase 8 fF; each PFD input a kit INVx1 (the PFD's and divider's stand-in)")
+    for phase in ("0", "90", "180", "270"):
+        lines.append(f"Cl{phase} ph{phase} 0 {{c_load}}")
+    for node in ("ref", "ref_n", "fb", "fb_n"):
+        lines.append(f"xld_{node} 0 vdd {node} ld_{node} INVx1_ASAP7_75t_R")
+        lines.append(f"Cw_ld_{node} ld_{node} 0 {{c_wire*wire_k}}")
+    nets = set()
+    for ln in lines:
+        toks = ln.split()
+        if not toks or toks[0].startswith("*"):
+            continue
+        kind = toks[0][0].lower()
+        if kind == "x":
+            nodes = toks[1:-1]
+            # kit cells' port order is VSS VDD ...: their nets are the same top-level nets
+        elif kind in "rcl":
+            nodes = toks[1:3]
+        elif kind == "n":
+            nodes = toks[1:5]
+        elif kind in "vi":
+            nodes = toks[1:3]
+        else:
+            continue
+        nets.update(n for n in nodes if "=" not in n)
+    held = sorted(n for n in nets if n not in NOT_HELD)
+    for node in set(NOISE_PORTS) | set(EDGE_NODES) | set(g for _, grp in KICK_GROUPS for g in grp):
+        if node not in nets:
             raise NoiseError(f"the circuit has no node {node}: the line's structure changed")
-    return lines
+    return lines, held
 
 
 def _triangle_pwl(times, charge, rise=KICK_RISE_S):
@@ -499,45 +584,52 @@ class Plan:
     period_s: float
     t_lead_s: float
     t0_s: float                  # start of the first reference cycles; cycle n starts at t0 + n T
-    refs: list                   # start times of the blocks of REF_CYCLES clean cycles (s)
+    refs: list                   # the blocks of clean cycles: (start time s, number of cycles)
     kicks: dict                  # node -> kick times (s)
     windows: dict                # node -> list of (kick time, end of its window) (s)
+    credit: dict                 # node -> the edges it is credited with moving
     t_step_s: float
     t_stop_s: float
 
 
 def plan(period_s, t_lead_s=20e-12, n_line=None, n_bias=None):
-    """Kick times: each group in turn, its n kicks one window (a period, two for a bias node,
-    plus period/n) apart, so the phases step evenly across the cycle and each kick has its window
-    to itself. Blocks of clean reference cycles come before, between and after the groups; then
-    the VCTRL step."""
+    """Kick times: each group in turn, its n kicks one window (a share of the period given by the
+    group) apart, so that the phases step evenly across the cycle and each kick has its window to
+    itself. Blocks of clean reference cycles come before, between and after the groups; then the
+    VCTRL step."""
     n_line = N_KICK_LINE if n_line is None else n_line
     n_bias = N_KICK_BIAS if n_bias is None else n_bias
     t0 = t_lead_s + SETTLE_CYCLES * period_s
-    refs = [t0]
+    refs = [(t0, REF_CYCLES)]
     t = t0 + REF_CYCLES * period_s
-    kicks, windows = {}, {}
-    for group in KICK_GROUPS:
-        bias = group[0] in BIAS_NODES
+    kicks, windows, credit = {}, {}, {}
+    for window, group in KICK_GROUPS:
+        bias = any(node in BIAS_NODES for node in group)
         n = n_bias if bias else n_line
-        spacing = period_s * ((BIAS_WINDOW_CYCLES if bias else 1) + 1.0 / n)
+        steps = window * n
+        if abs(steps - round(steps)) > 1e-9 or np.gcd(int(round(steps)), n) != 1:
+            raise NoiseError(f"a window of {window} periods does not step {n} kicks evenly across the cycle")
+        spacing = period_s * window
         times = [t + j * spacing for j in range(n)]
-        for node in group:
+        for node, taps in group.items():
             kicks[node] = times
             windows[node] = [(tk, tk + spacing) for tk in times]
+            credit[node] = tuple(taps)
         t = times[-1] + spacing
         t = t0 + np.ceil((t - t0) / period_s - 1e-9) * period_s
-        refs.append(t)
-        t += REF_CYCLES * period_s
+        refs.append((t, 1))
+        t += period_s
+    refs[-1] = (refs[-1][0], REF_CYCLES)
+    t += (REF_CYCLES - 1) * period_s
     t_step = t + 0.3 * period_s
     t_stop = t + (STEP_CYCLES + 3 + 1) * period_s
-    return Plan(period_s, t_lead_s, t0, refs, kicks, windows, t_step, t_stop)
+    return Plan(period_s, t_lead_s, t0, refs, kicks, windows, credit, t_step, t_stop)
 
 
-def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat",
-              bias_file="kick_bias.dat"):
+def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat"):
     """The charge-kick transient, as text (sections: title, includes, parameters, sources, DUT,
-    loads, kicks (bench stimuli), control)."""
+    loads, kicks (bench stimuli), measures, control). The held nets' values at the N_BIAS bias
+    points of the first clean cycle are measured (bias point p, net n: h{p}_{n})."""
     period = 1.0 / f_in_hz
     lines = [f"* KNIQ noise: charge-kick transient of the line at {f_in_hz / 1e9:g} GHz, band {band} "
              f"(written by model/kniq/noise.py)",
@@ -552,24 +644,28 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
              "* held VCTRL, stepped by dv_step at t_step (the correction's share)",
              "Vctrl vctrl 0 pwl(0 {vctrl_0} {t_step} {vctrl_0} {t_step+10p} {vctrl_0+dv_step})"]
     lines += _band_sources(band)
-    lines += circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    lines += body
     lines.append(f"* charge kicks (bench stimuli): {Q_KICK_C:.3g} C triangles, one source a node")
     for node, times in pl.kicks.items():
         lines.append(f"Ik_{node} 0 {node} pwl({_triangle_pwl(times, Q_KICK_C)})")
+    lines.append("* the held nets at the bias points")
+    for p in range(N_BIAS):
+        at = pl.t0_s + p * period / N_BIAS
+        for node in held + ["ckp", "ckn"]:
+            lines.append(f".meas tran h{p}_{node} find v({node}) at={at:.6e}")
     lines += ["* KLU: some 10 % faster here than the default solver, the same edges (never for .noise)",
               ".option klu"]
     vecs = " ".join(f"v({n})" for n in EDGE_NODES)
-    held = " ".join(f"v({n})" for n in HELD_NODES + ("ckp", "ckn"))
     lines += [".control", "set noaskquit", "set numdgt=12",
               f"tran {TSTEP_S:.4e} {pl.t_stop_s:.6e}",
               f"wrdata {data_file} {vecs}",
-              f"wrdata {bias_file} {held}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def noise_deck(header, netlist, band, vctrl_v, points, files):
-    """The .noise runs: points is a list of {node: voltage} (HELD_NODES plus ckp, ckn); for each
+    """The .noise runs: points is a list of {net: voltage} (the held nets and ckp, ckn); for each
     point and each NOISE_PORTS port one .noise of the Norton current into that held node."""
     lines = ["* KNIQ noise: .noise at the cycle's bias points (written by model/kniq/noise.py)",
              f".include {header}", f".include {netlist}",
@@ -582,18 +678,22 @@ def noise_deck(header, netlist, band, vctrl_v, points, files):
              f"Rsrcp srcp ckp {R_SRC_OHM} noisy=0", f"Rsrcn srcn ckn {R_SRC_OHM} noisy=0",
              "Vctrl vctrl 0 {vctrl_0}"]
     lines += _band_sources(band)
-    lines += circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
-    lines.append("* every node held at its transient value; H senses the noise current into it (1 V/A)")
-    for node in HELD_NODES:
+    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    lines += body
+    lines.append("* every signal net held at its transient value; H senses the noise current into a port (1 V/A)")
+    for node in held:
         lines.append(f"Vh_{node} {node} 0 dc 0")
         if node in NOISE_PORTS:
             lines.append(f"Hs_{node} s_{node} 0 Vh_{node} 1")
     lines += [".control", "set noaskquit", "set numdgt=12"]
     for p, values in enumerate(points):
+        missing = [n for n in held + ["ckp", "ckn"] if n not in values]
+        if missing:
+            raise NoiseError(f"bias point {p} has no value for {', '.join(missing[:5])}")
         lines.append(f"* bias point {p}")
         lines.append(f"alter vsrcp dc = {values['ckp']:.6f}")
         lines.append(f"alter vsrcn dc = {values['ckn']:.6f}")
-        for node in HELD_NODES:
+        for node in held:
             lines.append(f"alter vh_{node} dc = {values[node]:.6f}")
         for port in NOISE_PORTS:
             lines.append(f"noise v(s_{port}) vsrcp {NOISE_FREQS}")
@@ -637,7 +737,7 @@ def run_ngspice(deck_text, folder, name):
 class Reference:
     """A tap's unkicked rising edges: their phase (s, from t0, modulo T) at the mean time of each
     block of clean cycles, followed between blocks by linear interpolation; spread_s is the
-    largest spread of the phase within a block (the numerical floor of an edge)."""
+    spread of the phase within the last block (settled: the numerical floor of an edge)."""
     times_s: np.ndarray
     phases_s: np.ndarray
     spread_s: float
@@ -661,10 +761,10 @@ def reference_edges(t, v, vdd, pl, name):
     """A tap's Reference from the blocks of clean cycles of the plan."""
     e = edges(t, v, vdd / 2, "rise", name)
     times, phases, spread = [], [], 0.0
-    for start in pl.refs:
-        sel = e[(e >= start) & (e < start + REF_CYCLES * pl.period_s)]
-        if sel.size != REF_CYCLES:
-            raise NoiseError(f"{name}: {sel.size} rising edges in the {REF_CYCLES} reference cycles at "
+    for start, count in pl.refs:
+        sel = e[(e >= start) & (e < start + count * pl.period_s)]
+        if sel.size != count:
+            raise NoiseError(f"{name}: {sel.size} rising edges in the {count} reference cycles at "
                              f"{start * 1e9:.3f} ns")
         ph = np.mod(sel - pl.t0_s, pl.period_s)
         if phases:                       # keep the phase continuous from block to block
@@ -673,21 +773,23 @@ def reference_edges(t, v, vdd, pl, name):
             ph = np.where(ph > pl.period_s / 2, ph - pl.period_s, ph)
         times.append(float(np.mean(sel)))
         phases.append(float(np.mean(ph)))
-        spread = max(spread, float(np.ptp(ph)))
+        spread = float(np.ptp(ph))
     return Reference(np.array(times), np.array(phases), spread)
 
 
 def kick_events(t, waves, vdd, pl, refs):
-    """The measured kick events (P-side nodes, per group's ownership of taps)."""
-    tap_edges = {}
-    for node, v in waves.items():
-        tap_edges[node] = edges(t, v, vdd / 2, "rise", node)
+    """The measured kick events, each node credited with its group's edges for it. A kick on an
+    N-side node reads its P twin's noise half a period earlier (the line's symmetry)."""
+    tap_edges = {node: edges(t, v, vdd / 2, "rise", node) for node, v in waves.items()}
     events = []
     for node, wins in pl.windows.items():
-        own = set(BUFFER_TAPS) if node in ("xbuf0p_mid", "ph0p") else set(EDGE_NODES) - {"ph0p", "ph0n"}
+        n_side = node not in NOISE_PORTS and mirror(node) in NOISE_PORTS
+        port = mirror(node) if n_side else node
+        if port not in NOISE_PORTS:
+            raise NoiseError(f"kicked node {node} has no noise port")
         for (t_kick, t_end) in wins:
             shifts = {}
-            for tap in own:
+            for tap in pl.credit[node]:
                 e = tap_edges[tap]
                 sel = e[(e > t_kick) & (e < t_end + 0.5 * pl.period_s)]
                 items = []
@@ -697,27 +799,45 @@ def kick_events(t, waves, vdd, pl, refs):
                         continue
                     items.append((t_ref, te - t_ref))
                 shifts[tap] = items
-            events.append(Event(node, t_kick, shifts, Q_KICK_C, node, t_kick))
+            noise_time = t_kick - pl.period_s / 2 if n_side else t_kick
+            events.append(Event(node, t_kick, shifts, Q_KICK_C, port, noise_time))
     return events
 
 
+def upstream(event, ref_phase, period_s):
+    """An upstream kick's event with the edges after REF and PH0 added (UPSTREAM): each moves as
+    the edge it follows, at its own place in the cycle."""
+    shifts = dict(event.shifts)
+    for tap, like in UPSTREAM.items():
+        if tap in shifts:
+            continue
+        if like not in shifts:
+            raise NoiseError(f"upstream kick on {event.node} has no {like} edges")
+        dt = float(np.mod(ref_phase[tap] - ref_phase[like], period_s))
+        shifts[tap] = [(t + dt, s) for t, s in shifts[like]]
+    return Event(event.node, event.time_s, shifts, event.charge_c, event.port, event.noise_time_s)
+
+
 def derived_events(events, ref_phase, period_s):
-    """The events that symmetry gives: t3p from t1p and t4p from t2p (two cells later), the
-    buffers of t2p from those of t0p, then every P-side event's N twin."""
-    two_cells = np.mod(ref_phase["t4p"] - ref_phase["t2p"], period_s)
-    buf_dt = np.mod(ref_phase["ph2p"] - ref_phase["ph0p"], period_s)
-    out = list(events)
+    """Every P-side event and its N twin: the measured P-side kicks (upstream ones completed),
+    the P twins of the measured N-side kicks, the kicks that symmetry gives (DERIVED), and then
+    the mirror of each (an N-side kick measured is replaced by its twin's mirror, the same data)."""
+    p_side = []
     for ev in events:
-        if ev.node == "t1p":
-            out.append(moved(ev, "t3p", two_cells, {"t2p": "t4p", "t2n": "t4n"}, "t3p"))
-        elif ev.node == "t2p":
-            out.append(moved(ev, "t4p", two_cells, {"t2p": "t4p", "t2n": "t4n"}, "t4p"))
-        elif ev.node == "xbuf0p_mid":
-            out.append(moved(ev, "xbuf2p_mid", buf_dt, {"ph0p": "ph2p"}, "xbuf2p_mid"))
-        elif ev.node == "ph0p":
-            out.append(moved(ev, "ph2p", buf_dt, {"ph0p": "ph2p"}, "ph2p"))
-    twins = [mirrored(ev, period_s) for ev in out if ev.node not in BIAS_NODES]
-    return out + twins
+        if ev.port != ev.node and ev.node not in BIAS_NODES:       # measured on the N side
+            p_side.append(mirrored(ev, period_s))
+        elif set(ev.shifts) == set(UP):
+            p_side.append(upstream(ev, ref_phase, period_s))
+        else:
+            p_side.append(ev)
+    for node, source, (a, b, k), tap_map in DERIVED:
+        dt = k * float(np.mod(ref_phase[b] - ref_phase[a], period_s))
+        src = [ev for ev in p_side if ev.node == source]
+        if not src:
+            raise NoiseError(f"no kicks on {source} to derive {node} from")
+        p_side += [moved(ev, node, dt, tap_map) for ev in src]
+    twins = [mirrored(ev, period_s) for ev in p_side if ev.node not in BIAS_NODES]
+    return p_side + twins
 
 
 def correction_share(t, waves, vdd, pl, refs):
@@ -731,7 +851,7 @@ def correction_share(t, waves, vdd, pl, refs):
         if e.size != 3:
             raise NoiseError(f"{tap}: {e.size} edges after the VCTRL step, expected 3")
         shift[tap] = float(np.mean([te - refs[tap].time(te, pl.t0_s, pl.period_s) for te in e]))
-    d = 0.5 * ((shift["t4n"] - shift["t0p"]) + (shift["t4p"] - shift["t0n"]))
+    d = np.mean([shift[fb] - shift[ref] for ref, fb in PFD_INPUTS])
     if abs(d) < 1e-15:
         raise NoiseError("the VCTRL step did not move the line delay")
     share = {ph: shift[node] / d for ph, node in PHASES.items()}
@@ -798,12 +918,23 @@ def _read(path, count):
     return t, [v[keep] for v in vals]
 
 
+MEAS_LINE = re.compile(r"^\s*h(\d+)_(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
 def bias_points(folder, pl):
-    """Every held node's voltage at N_BIAS phases of the first clean cycle of the transient."""
-    names = HELD_NODES + ("ckp", "ckn")
-    tb, bias = _read(pathlib.Path(folder) / "kick_bias.dat", len(names))
-    phases = np.arange(N_BIAS) * pl.period_s / N_BIAS
-    return [{n: float(np.interp(pl.t0_s + ph, tb, v)) for n, v in zip(names, bias)} for ph in phases]
+    """Every held net's voltage at the N_BIAS bias points, from the kick run's measures."""
+    log = (pathlib.Path(folder) / "kick.log").read_text()
+    points = [dict() for _ in range(N_BIAS)]
+    for m in MEAS_LINE.finditer(log):
+        p = int(m[1])
+        if p >= N_BIAS:
+            raise NoiseError(f"a bias point {p} that the plan does not have")
+        points[p][m[2]] = float(m[3])
+    if any(len(pt) == 0 for pt in points):
+        raise NoiseError("the kick run's log holds no bias-point measures")
+    if any(len(pt) != len(points[0]) for pt in points):
+        raise NoiseError("the bias points do not all have every net")
+    return points
 
 
 def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
