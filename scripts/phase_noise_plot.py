@@ -41,7 +41,7 @@ def main():
         sys.exit(f"phase_noise_plot: {path} holds no spectra")
     fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
     total = np.zeros_like(f)
-    for name, s in sorted(closed.items(), key=lambda kv: -np.trapz(kv[1], f)):
+    for name, s in sorted(closed.items(), key=lambda kv: -d['rms_ps_by_source'][kv[0]]):
         s = np.asarray(s, dtype=float)
         if s.shape != f.shape:
             sys.exit(f"phase_noise_plot: {name}: {s.size} points against {f.size} frequencies")

@@ -64,6 +64,9 @@ REF_CYCLES = 2           # clean cycles before and after the kick groups (one be
 N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
 N_BIAS = 10              # bias points (.noise operating points) across the cycle
+# Ports whose noise does not follow the cycle (the bias block's devices sit at DC: VBN and VBP
+# varied by less than 4 % over 10 bias points at tt): read at two bias points only
+STATIONARY_PORTS = ("vbn", "vbp")
 NOISE_FREQS = "dec 2 1meg 1g"   # the .noise sweep: 1 MHz to 1 GHz, two points a decade
 T_EDGE_S = 15e-12        # link clock edges (through 50 ohm each side), as in the line bench
 R_SRC_OHM = 50
@@ -619,8 +622,9 @@ def plan(period_s, t_lead_s=20e-12, n_line=None, n_bias=None):
         t = t0 + np.ceil((t - t0) / period_s - 1e-9) * period_s
         refs.append((t, 1))
         t += period_s
-    refs[-1] = (refs[-1][0], REF_CYCLES)
-    t += (REF_CYCLES - 1) * period_s
+    # the last block one cycle later (a guard cycle for the bias kicks' tails), and longer
+    refs[-1] = (refs[-1][0] + period_s, REF_CYCLES)
+    t += REF_CYCLES * period_s
     t_step = t + 0.3 * period_s
     t_stop = t + (STEP_CYCLES + 3 + 1) * period_s
     return Plan(period_s, t_lead_s, t0, refs, kicks, windows, credit, t_step, t_stop)
@@ -696,6 +700,8 @@ def noise_deck(header, netlist, band, vctrl_v, points, files):
         for node in held:
             lines.append(f"alter vh_{node} dc = {values[node]:.6f}")
         for port in NOISE_PORTS:
+            if (p, port) not in files:
+                continue
             lines.append(f"noise v(s_{port}) vsrcp {NOISE_FREQS}")
             lines.append(f"wrdata {files[(p, port)]} noise1.onoise_spectrum")
             lines.append("destroy all")
@@ -904,9 +910,14 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
     return result
 
 
+def port_points(port):
+    """The bias points (indices) at which a port's noise is measured."""
+    return (0, N_BIAS // 2) if port in STATIONARY_PORTS else tuple(range(N_BIAS))
+
+
 def noise_files():
     """The .noise spectra's files: (bias point, port) -> file name."""
-    return {(p, port): f"noise_{p}_{port}.dat" for p in range(N_BIAS) for port in NOISE_PORTS}
+    return {(p, port): f"noise_{p}_{port}.dat" for port in NOISE_PORTS for p in port_points(port)}
 
 
 def _read(path, count):
@@ -957,12 +968,13 @@ def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
     noise = {}
     for port in NOISE_PORTS:
         w, fl = [], []
-        for p in range(N_BIAS):
+        points = port_points(port)
+        for p in points:
             fr, dens = read_spectrum(folder / files[(p, port)])
             wp, fp = split_white_flicker(fr, dens)
             w.append(wp)
             fl.append(fp)
-        noise[port] = (bias_phase, np.array(w), np.array(fl))
+        noise[port] = (bias_phase[list(points)], np.array(w), np.array(fl))
     f = frequency_grid(f_in_hz)
     closed = combine(resps, noise, share, f, period, loop_gain_a)
     opened = combine(resps, noise, share, f, period, None)
