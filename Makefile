@@ -43,3 +43,5 @@ plots: rtl
 	tclsh scripts/deck.tcl loop tt_0.70V_25C
 	tclsh scripts/deck.tcl line tt_0.70V_25C
 	$(PYTHON) scripts/plots.py build/sim/loop/tt_0.70V_25C build/sim/line/tt_0.70V_25C docs/plots
+	tclsh scripts/deck.tcl noise tt_0.70V_25C
+	$(PYTHON) scripts/phase_noise_plot.py build/sim/noise/tt_0.70V_25C docs/plots/phase_noise_tt.png

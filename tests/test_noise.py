@@ -243,3 +243,29 @@ def test_upstream_edges_move_with_ref_and_ph0():
     assert up.shifts["ph90"] == [(pytest.approx(1.04e-9 + 62e-12), 2e-12)]
     assert up.shifts["fb_n"] == [(pytest.approx(1.01e-9 + 124e-12), 1e-12)]
     assert up.shifts["fb"] == [] and up.shifts["ph270"] == []
+
+
+def test_derived_events_give_every_twin_and_like_node_once():
+    ref = {"ref": 10e-12, "ref_n": 135e-12, "fb": 9e-12, "fb_n": 134e-12,
+           "ph0": 40e-12, "ph90": 102e-12, "ph180": 165e-12, "ph270": 227e-12}
+    def ev(node, taps, port=None, t=1e-9):
+        return nz.Event(node, t, {tap: [(t + 50e-12, 1e-12)] for tap in taps}, 1e-16, port or node, t)
+    measured = [ev("tsp", nz.UP), ev("t0p", nz.UP), ev("t1p", nz.LINE_TAPS), ev("t2p", nz.LINE_TAPS),
+                ev("tap0p_midb", ("ph0",)), ev("xbuf180_mid", ("ph180",), port="xbuf0_mid"),
+                ev("tap0p_midl", ("ref",)), ev("bi0", ("ph0",)), ev("ph180", ("ph180",), port="ph0"),
+                ev("ref", ("ref",)), ev("vbn", nz.EDGE_NODES), ev("vbp", nz.EDGE_NODES)]
+    out = nz.derived_events(measured, ref, T)
+    nodes = sorted(e.node for e in out)
+    assert len(nodes) == len(set(nodes))
+    # 10 P-side line nodes measured or twinned, 8 derived, each with an N twin, and 2 bias nodes
+    assert len(nodes) == 2 * (10 + len(nz.DERIVED)) + 2
+    by = {e.node: e for e in out}
+    # xbuf180_mid was kicked: its P twin xbuf0_mid is half a period later, on PH0, reading xbuf0_mid
+    assert by["xbuf0_mid"].time_s == pytest.approx(1e-9 + T / 2)
+    assert set(by["xbuf0_mid"].shifts) == {"ph0"} and by["xbuf0_mid"].port == "xbuf0_mid"
+    # t3p acts on FB_N as t1p on PH90, two cells (half of REF to FB_N) later, reading t1p's noise
+    assert set(by["t3p"].shifts) == {"fb_n", "fb"} and by["t3p"].port == "t1p"
+    assert by["t3p"].time_s == pytest.approx(1e-9 + 62e-12)
+    # upstream kicks move the edges after REF and PH0
+    assert set(by["t0p"].shifts) == set(nz.EDGE_NODES)
+    assert set(by["t0n"].shifts) == set(nz.EDGE_NODES)
