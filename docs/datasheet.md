@@ -227,12 +227,14 @@ each PFD input. Not included: the reference's jitter (it passes a DLL; it is not
 pump's noise on VCTRL (by a calculation, not a run: 4kT gm of the code-6 sources during the PFD's
 40 ps reset pulse, through the loop's low pass, some 0.07 ps at tt), the DACs on the buffers' inputs, and the receiver (0.011
 ps at tt in a run with it). Runs: `make sim BENCH=noise CORNER=...` (benches/noise/noise.py finds
-its own lock point), commit aa8c275 (taps' structure 80a25f3), transistors for the sensitivities
-and the noise, the combination a model.
+its own lock point; at tt the run took the lock point 0.331 V from an earlier run of it with
+`--vlock`), commit aa8c275 (taps' structure 80a25f3), transistors for the sensitivities and the
+noise, the combination a model. CPU: the estimate alone (kick transient and .noise runs); the lock
+search of bench noise adds some 2 minutes (bench model passes its own lock point).
 
 | Corner | Band | VCTRL | rms PH0 / PH90 / PH180 / PH270 | Without loop (worst) | Line gain (10 mV step) | CPU |
 |---|---|---|---|---|---|---|
-| tt_0.70V_25C | 3 | 0.331 V | TT_ROW |
+| tt_0.70V_25C | 3 | 0.331 V | 0.57 / 0.95 / 0.58 / 0.96 ps | 0.96 ps | -219 ps/V | 393 s |
 | ss_0.665V_100C | 1 | 0.270 V | 0.66 / 1.05 / 0.68 / 1.06 ps | 1.06 ps | -187 ps/V | 390 s |
 | ff_0.735V_0C | 5 | 0.305 V | 0.56 / 0.95 / 0.57 / 0.96 ps | 0.96 ps | -245 ps/V | 373 s |
 
@@ -240,7 +242,7 @@ Parts of the worst phase (PH270), rms with the loop:
 
 | Corner | Bias VBP | Bias VBN | Delay cells | Shaping cell | Tap stages | Phase buffers |
 |---|---|---|---|---|---|---|
-| tt_0.70V_25C | TT_PARTS |
+| tt_0.70V_25C | 0.79 | 0.33 | 0.35 | 0.19 | 0.17 | 0.07 ps |
 | ss_0.665V_100C | 0.82 | 0.36 | 0.43 | 0.24 | 0.27 | 0.11 ps |
 | ff_0.735V_0C | 0.83 | 0.32 | 0.31 | 0.17 | 0.09 | 0.05 ps |
 
