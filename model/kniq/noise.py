@@ -3,19 +3,20 @@
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
 jitter that KNIQ adds is estimated, never simulated as jitter:
 
-1. One transient of the line (receiver, delay cells with their band loads, the dummy cell, the
-   phase buffers with 8 fF, the bias from a held VCTRL at the band's 4 GHz lock point) with small
-   charge kicks (triangular current pulses of Q_KICK_C through an ideal current source, a bench
-   stimulus) into the nodes that matter, one kick at a time at phases spread across the cycle.
-   The shift of every tap's and phase's following rising edges per kick charge is the impulse
+1. One transient of the line (kniq_line: receiver, shaping cell, delay cells with their band loads,
+   the dummy cell, a tap stage on every cell output; the phase buffers with 8 fF; a kit INVx1 on
+   each PFD input; the bias from VCTRL held at the band's lock point) with small charge kicks
+   (triangular current pulses of Q_KICK_C through an ideal current source, a bench stimulus)
+   into the nodes that matter, at phases spread evenly across the cycle (KICK_GROUPS). The shift
+   of the PFD inputs' and the phases' following rising edges per kick charge is the impulse
    sensitivity function (ISF) h(phase, lag) of that node, in s/C. At the end the held VCTRL steps
-   by VCTRL_STEP_V: the shift of each phase against the shift of the line delay is the share of a
-   loop correction that the phase sees.
+   by VCTRL_STEP_V: the shift of each phase against the shift of the line delay D is the share of
+   a loop correction that the phase sees.
 2. One deck of .noise runs at the cycle's bias points: at N_BIAS phases of a clean cycle of the
-   same transient every node of the line and the buffers is held by a voltage source at its value
-   there, and the noise current into each held node (its Norton current, A/sqrt(Hz)) is the noise
-   of the devices on it at that point of the cycle. Each spectrum is split into a white part W
-   (A^2/Hz) and a flicker part F/f.
+   same transient every signal net of the line and the buffers is held by a voltage source at its
+   value there, and the noise current into each held node (its Norton current, A/sqrt(Hz)) is the
+   noise of the devices on it at that point of the cycle. Each spectrum is split into a white part
+   W (A^2/Hz) and a flicker part F/f.
 3. The combination (pure functions below, tested in tests/test_noise.py): with T the input period,
    for each noise source (node) the one-sided PSD of the phase's time error, s^2/Hz, is
        white:   S(f) = T * integral over the cycle of W(phase) |E(phase, f)|^2 d phase
@@ -25,13 +26,21 @@ jitter that KNIQ adds is estimated, never simulated as jitter:
    H_X and H_D the ISF's transforms over lags (cycles) for the phase X and for the line delay D
    that the PFDs see, c_X the phase's share of a correction and a the model's loop gain per cycle.
    The DLL high-passes the line's own noise; the reference's jitter passes a DLL unchanged and is
-   not added jitter, so it is not included; nor is the pump's noise on VCTRL. The rms is the
-   integral of S from F_LO_HZ to min(F_HI_HZ, f_in / 2), worst of the four phases.
+   not added jitter, so it is not included; nor is the pump's noise on VCTRL, nor the DACs on the
+   buffers' inputs. The rms is the integral of S from F_LO_HZ to min(F_HI_HZ, f_in / 2), worst of
+   the four phases.
 
-Sources by symmetry: the line is differential and symmetric, so a kick on a P-side node at phase
-phi and its N-side twin at phi + T/2 act alike on mirrored taps; the N twins are derived from the
-P kicks (mirror). Delay cells 1 to 4 are alike, so t3p's ISF is t1p's and T4P's is T2P's, both
-moved by two cell delays; the buffers of PH90/PH270 take PH0's buffer ISF moved to their tap.
+What the transient kicks, and what symmetry gives (to keep the run near 25 ns of the line):
+- the line is differential and symmetric, so a kick on a P-side node at phase phi and on its
+  N-side twin at phi + T/2 act alike on mirrored edges: the N twins come from the P kicks, and a
+  node kicked on the N side gives its P twin;
+- delay cells 1 to 4 are alike with equal loads: t3p and t4p act on FB_N and FB as t1p and t2p on
+  PH90 and PH270, two cells later; PH90's tap stage and buffer act on PH90 as PH0's on PH0, and
+  FB_N's tap on FB_N as REF's on REF (DERIVED);
+- kicks before REF (the shaping cell's output, cell 0's output) are read on REF, REF_N, PH0 and
+  PH180; the edges after them move as these do and the line delay D does not change (UPSTREAM);
+- nodes that only one of PH0, PH180 or REF sees are kicked together with t1p and t2p;
+- the receiver is left out (0.011 ps of 0.95 ps at tt in a run with it).
 
 Units: seconds, volts, amperes, coulombs and hertz inside; the results name their units.
 Every function raises NoiseError on input it cannot use, rather than return a number.
@@ -56,6 +65,7 @@ F_HI_HZ = 2e9
 N_KICK_LINE = 20         # kicks a line node, spread across the cycle
 N_KICK_BIAS = 5          # kicks a bias node (VBN, VBP: a slow node, its ISF smooth in the phase)
 Q_KICK_C = 0.1e-15       # charge of one kick (C): some 30 mV on a 3 fF node, small against the swing
+Q_KICK_BIAS_C = 0.1e-15  # charge of a bias node's kick (C): moves PH270 by some 2.5 ps at tt
 KICK_RISE_S = 1e-12      # the kick's current rises and falls in this time (triangle, 2 ps base)
 VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction's share
 SETTLE_CYCLES = 14       # cycles after the clock starts before the first reference cycles
@@ -572,6 +582,11 @@ def circuit(netlist_text, line_text):
     return lines, held
 
 
+def kick_charge(node):
+    """The charge (C) of one kick on a node."""
+    return Q_KICK_BIAS_C if node in BIAS_NODES else Q_KICK_C
+
+
 def _triangle_pwl(times, charge, rise=KICK_RISE_S):
     """PWL points of triangular current pulses of `charge` (C) starting at `times` (s)."""
     peak = charge / rise
@@ -652,7 +667,7 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
     lines += body
     lines.append(f"* charge kicks (bench stimuli): {Q_KICK_C:.3g} C triangles, one source a node")
     for node, times in pl.kicks.items():
-        lines.append(f"Ik_{node} 0 {node} pwl({_triangle_pwl(times, Q_KICK_C)})")
+        lines.append(f"Ik_{node} 0 {node} pwl({_triangle_pwl(times, kick_charge(node))})")
     lines.append("* the held nets at the bias points")
     for p in range(N_BIAS):
         at = pl.t0_s + p * period / N_BIAS
@@ -806,7 +821,7 @@ def kick_events(t, waves, vdd, pl, refs):
                     items.append((t_ref, te - t_ref))
                 shifts[tap] = items
             noise_time = t_kick - pl.period_s / 2 if n_side else t_kick
-            events.append(Event(node, t_kick, shifts, Q_KICK_C, port, noise_time))
+            events.append(Event(node, t_kick, shifts, kick_charge(node), port, noise_time))
     return events
 
 
