@@ -1,43 +1,58 @@
 #!/usr/bin/env python3
-"""Bench model: the block runs that the phase-domain model needs, at the corner, then the model.
+"""Benches model and loop: the block runs that the phase-domain model needs, at the corner, then
+the model; with --loop, the whole transistor loop and the model's prediction of its phase step.
 
 Run by the sign-off command as a command bench (one run a corner), or by `make sim BENCH=model`
-(scripts/deck.tcl gives it the same variables). It writes each block deck into $SIGNOFF_DIR from
-$SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the leaf blocks and
-the kit cells), runs ngspice on it (one at a time), and measures what the deck writes with
-model/kniq/params.py. No result of another bench is read: every figure comes from these runs.
+(`BENCH=loop` for --loop; scripts/deck.tcl gives it the same variables). It writes each block deck
+into $SIGNOFF_DIR from $SIGNOFF_HEADER (models, temperature, corner parameters) and
+$SIGNOFF_NETLIST (the leaf blocks and the kit cells), runs ngspice on it (one at a time), and
+measures what the deck writes with model/kniq/params.py. No result of another bench is read:
+every figure comes from these runs.
 
 Block runs (transistors):
   pump     kniq_cp on kniq_bias, codes 0, 8 and 15, each once sourcing (UP) and once sinking (DN),
            one .dc sweep of VCTRL: VMID, the pump's window (up and down within 10 %, the
            narrowest of the three codes), I_step (the least-squares slope of Icp over the codes,
            at VMID), Icp of each code at any VCTRL (linear in the code between measured codes)
-  line     kniq_line with kniq_bias from a held VCTRL, each tap loaded by a kniq_buf with 8 fF,
-           the link clock through 50 ohm with 15 ps edges; several lines in one deck, each with its
-           own bias and VCTRL. Delay T0P -> T4P, rising and falling edges averaged.
-             a. every band at VMID: what the band search sees (EARLY: delay below half a period)
-             b. the band the band search picks at 2 and at 4 GHz, at points across the window: its
-                curve, and the lock voltage (half a period) on it
-             c. that band at the lock voltage +-10 mV: the local gain Kdl
+  line     kniq_line with kniq_bias from a held VCTRL, the link clock through 50 ohm with 15 ps
+           edges; each loop tap (REF, REF_N, FB, FB_N) loaded by a kit inverter alike, each phase
+           tap (BI0..BI270) by kniq_buf and 8 fF; one line a point, several in a deck. Delay REF ->
+           FB_N (T0 to T4 through equal taps), rising and falling edges averaged, each input edge
+           paired with the first output edge after it:
+             a. at VMID, each band that the logic's band search tries (its mirror,
+                model/kniq/logic.py), first at 4 then at 2 GHz; on the rate's clock where the line
+                is faster than 0.8 of its period, else on a 2 or 1 GHz clock; second input cycle
+             b. the band it picks, at the lock voltage +-10 mV (third cycle of the rate's clock;
+                pairs moved until their centre lies within 5 mV of the lock voltage): Kdl
+             c. each picked band 0.1 V below VMID (2 GHz clock): the model's table there
   lcap     kniq_lcap: charge over a 10 mV step centred on each lock voltage, and on a grid
-  pfd      kniq_pfd driving a kniq_cp (its load), REF and FB through kit inverters at each rate,
-           FB offset by -10, -5, 0, +5, +10 ps: UP minus DN width, its slope (Kpfd) and intercept
+  pfd      one kniq_pfd driving a kniq_cp (its load) at 4 GHz, REF and FB through kit inverters,
+           FB's offset changing cycle by cycle (-10, -5, 0, +5, +10 ps): UP minus DN width, its
+           slope (Kpfd) and intercept (offset); a CLR port is held low
+  bias     kniq_bias with the line as its load: VBN and VBP after a 10 mV VCTRL step, the time to
+           half their change (the bias path's delay)
 
 Model (model/kniq/dll.py, plant.py; figures.md's definitions):
   bw_2ghz_mhz, bw_4ghz_mhz   closed-loop -3 dB from a line-delay disturbance to the line delay,
                              in the band the band search picks, with the pump-current table's code
+                             (rtl/kniq_icp_table.svh), both edges locking
   cold_start_us              model time from reset release to done at 2 GHz, the logic's
                              algorithm (model/kniq/logic.py) around the plant with these parameters
-  rj_rms_ps                  the random-jitter estimate of model/kniq/noise.py
-Each figure that cannot be made (a module missing, a failed run) fails the bench: it exits
-non-zero and prints no number for it.
-Also printed, to read the run by: the block figures (vmid_v, vwin_lo_v, vwin_hi_v, i_step_ua,
-kpfd, pfd_offset_ps, band_2ghz, band_4ghz, vlock_2ghz_v, vlock_4ghz_v, kdl_2ghz_ps_per_v,
-kdl_4ghz_ps_per_v, c_2ghz_ff, c_4ghz_ff, icp_code_2ghz, icp_code_4ghz, a_2ghz, a_4ghz), and
-$SIGNOFF_DIR/params.json, the block parameters (scripts/params.py run FILE copies it to
-tests/cases/).
+  rj_rms_ps                  the random-jitter estimate of model/kniq/noise.py at the 4 GHz lock
+                             point (an estimate: .noise sources weighted by charge-kick
+                             sensitivities, shaped by the loop); not printed while the module is absent
+Each figure that cannot be made (a failed run, a waveform that cannot be measured) fails the
+bench: it exits non-zero. Also printed, to read the run by: the block figures and the loops'
+gains and time constants; $SIGNOFF_DIR/params.json holds the block parameters (scripts/params.py
+run FILE copies it to tests/cases/).
 
-With --loop (bench loop) it goes on to the whole transistor loop through benches/loop.py.
+With --loop (bench loop): the same pump run, then at benches/loop.py's band for the corner
+(run_band) and its ICP code, the band's 4 GHz lock point, the capacitor, the PFD and the bias path;
+then benches/loop.py's run_loop (the whole IP as transistors with the logic in d_cosim, PRESET
+released, lock, a 40 ps input phase step with the codes held), its lock figures, and
+model_error_pct: the plant with this run's block parameters, from the run's static error, the same
+step at the same cycle; the largest |model - transistors| from the cycle after the step to five
+model time constants, over the transistors' largest deviation from the static error there.
 """
 
 import json
