@@ -74,7 +74,7 @@ T_LATENCY = 150e-12
 RANGE_STEP = "4p"
 FINE_STEP = "2p"
 LOCK_STEP = "4p"
-RETRY_STEP = "1p"
+RETRY_STEPS = ("3p", "1p")
 SKEW_STEP = "2p"
 SKEW_FROM = 1.2e-9
 SKEW_CYCLES = 6
@@ -118,10 +118,10 @@ class Runner:
             fail(f"ngspice failed on {name}.sp ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {name}.log")
         return log
 
-    def run(self, name, body, columns, retry=None):
-        """Run a deck and read its wrdata file. retry: another body for the same measurement, run
-        once in its place when ngspice stops on a time step too small (a convergence failure at
-        one point, seen at ff, 0 C, at the window's top with a 4 ps step)."""
+    def run(self, name, body, columns, retry=()):
+        """Run a deck and read its wrdata file. retry: other bodies for the same measurement, run
+        in turn in its place when ngspice stops on a time step too small (a convergence failure
+        at the input's edge, seen at ff, 0 C, in 18 of 65 decks with a 4 ps step; none with 3 ps)."""
         path = self.folder / f"{name}.sp"
         path.write_text(f"* KNIQ line bench: {name}\n{self.head}{body}\n.end\n")
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
@@ -129,9 +129,9 @@ class Runner:
         (self.folder / f"{name}.log").write_text(log)
         self.runs += 1
         bad = ERROR_LINE.search(log)
-        if (done.returncode or bad) and retry is not None and "Timestep too small" in log:
-            print(f"note: {name}: time step too small; run again with its retry deck")
-            return self.run(f"{name}_retry", retry, columns)
+        if (done.returncode or bad) and retry and "Timestep too small" in log:
+            print(f"note: {name}: time step too small; run again with a smaller step")
+            return self.run(f"{name}_r", retry[0], columns, retry[1:])
         if done.returncode or bad:
             fail(f"ngspice failed on {name}.sp ({bad[0].strip() if bad else 'exit ' + str(done.returncode)}); see {name}.log")
         try:
@@ -341,7 +341,7 @@ def main():
     def delay(band, vc, guess, step, tag):
         name = f"pt_b{band}_{tag}"
         body = point_deck(band, vc, guess, step).replace("{dat}", f"{name}.dat")
-        retry = point_deck(band, vc, guess, RETRY_STEP).replace("{dat}", f"{name}_retry.dat")
+        retry = [point_deck(band, vc, guess, s).replace("{dat}", f"{name}_r{'_r' * k}.dat") for k, s in enumerate(RETRY_STEPS)]
         t, (t0, t4) = runner.run(name, body, 2, retry)
         try:
             d_r, d_f = pulse_delays(t, t0, t4, level)
@@ -386,7 +386,8 @@ def main():
         name = f"run_b{band}_{tag}"
         t_stop = (RUN_FROM_CYCLES + RUN_CYCLES + 1) * period + 20e-12
         t, (t0, t4) = runner.run(name, run_deck(band, vc, period, t_stop, LOCK_STEP).replace("{dat}", f"{name}.dat"), 2,
-                                 run_deck(band, vc, period, t_stop, RETRY_STEP).replace("{dat}", f"{name}_retry.dat"))
+                                 [run_deck(band, vc, period, t_stop, s).replace("{dat}", f"{name}_r{'_r' * k}.dat")
+                                  for k, s in enumerate(RETRY_STEPS)])
         t_from = RUN_FROM_CYCLES * period
         try:
             return 0.5 * (mean_delay(t, t0, t4, level, t_from, "rise") + mean_delay(t, t0, t4, level, t_from, "fall"))

@@ -24,7 +24,13 @@
 *     OUTB moves an edge by a share of its own current against this stage's.
 *   {c_wire*wire_k} on midl, midb, OUTL and OUTB.
 *
-* Figures: see kniq_line.sp (benches/line.py, transistors).
+* Figures (transistors, tt, 4 GHz, band 3, VCTRL 0.40 V, with the loads of benches/line.py's
+* --skew run: PFDs, divider and dummy dividers on the loop side, kniq_dac at code 0 and kniq_buf
+* with 8 fF on the phase side; a scratch run of this block): OUTL edges 11.1 ps rising / 9.1 ps
+* falling, OUTB edges 46.4 / 43.4 ps (10 to 90 %); the cell outputs' own edges 48 to 51 ps. A
+* kniq_buf on every unused OUTB and a kit INVx1 on every unused OUTL moved the line's delay by
+* 0.007 ps of 186.6 ps (one pulse, band 9, VCTRL 0.40 V, 1 ps step). The spacings this gives at
+* the 4 GHz lock point: kniq_line.sp and the datasheet's Line section.
 *
 .subckt kniq_tap IN OUTL OUTB VDD VSS
 * loop side

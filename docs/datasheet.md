@@ -77,7 +77,8 @@ cosim_integ) run with `make benches`, every bench at every corner.
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
 Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows)
-on commit LINECOMMIT, transistors. The bench (benches/line.py) finds the pump's control-voltage
+on the circuits of commit 569758a (later commits change only the bench script and headers),
+transistors; the --skew runs below on the same circuits. The bench (benches/line.py) finds the pump's control-voltage
 window (up and down currents within 10 %, the narrowest over ICP codes 0, 8 and 15), measures the
 delay t0 to t4 (cell outputs) of every band at both ends of it by one input pulse (rising and
 falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window centre is
@@ -86,7 +87,12 @@ and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-LINEROWS
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.92 to 7.09 GHz | 70.5 % | 1.72 | 2, 0.263 V, -265 ps/V | 7, 0.273 V, -534 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.04 to 6.58 GHz | 62.3 % | 1.99 | 2, 0.209 V, -184 ps/V | 8, 0.301 V, -379 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.61 to 5.59 GHz | 52.8 % | 1.81 | 1, 0.304 V, -248 ps/V | 4, 0.292 V, -521 ps/V |
+| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.68 to 5.24 GHz | 39.5 % | 2.06 | 1, 0.267 V, -184 ps/V | 4, 0.251 V, -383 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.46 to 9.02 GHz | 80.8 % | 1.68 | 4, 0.260 V, -257 ps/V | 14, 0.307 V, -508 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.64 to 8.30 GHz | 73.9 % | 1.96 | 4, 0.206 V, -180 ps/V | 15, 0.291 V, -382 ps/V |
 
 The harmonic margin is the least 3 x delay(window top) / delay(window bottom) of a band: above 1,
 every band's longest line is below 1.5 periods of its fastest input. The tuning curves of every
@@ -101,15 +107,18 @@ value of the rising edges' (line.tap_skew_ps).
 
 | Corner | Band, VCTRL | Line delay | Rising: PH0->90, 90->180, 180->270, 270->0 | Falling | Duty PH0 / 90 / 180 / 270 | Tap skew |
 |---|---|---|---|---|---|---|
-SKEWROWS
+| tt_0.70V_25C (25 C) | 2, 0.251 V | 125.28 ps | +0.46, -0.46, +0.46, -0.46 ps | +0.59, -0.59, +0.58, -0.59 ps | 47.81 / 47.86 / 47.81 / 47.86 % | 0.46 ps |
+| ss_0.665V_100C (100 C) | 1, 0.271 V | 124.97 ps | +0.25, -0.25, +0.25, -0.25 ps | +0.28, -0.28, +0.28, -0.28 ps | 46.42 / 46.43 / 46.42 / 46.43 % | 0.25 ps |
+| ff_0.735V_0C (0 C) | 4, 0.260 V | 125.09 ps | +0.39, -0.39, +0.39, -0.39 ps | +0.49, -0.50, +0.49, -0.50 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 0.39 ps |
 
 Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +8.5, -12.8, +11.0
 and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
-The duties below 50 % are the line's own (the input receiver and cells make PH0 high shorter than
-low); the duty correction trims them.
+The duties below 50 % with a 50 % input come from the receiver, the line, the tap stages and the
+buffers together (not separated here); the duty correction must trim them with the input's.
 
-Power at 4 GHz (tt, 25 C, band 2 at lock, the --skew run): the line with its tap stages LINEPOWER;
-the bias BIASPOWER.
+Power at 4 GHz (the --skew runs, mean over the 6 cycles; the line's supply carries the receiver,
+the cells and the tap stages, not the loads): the line 179.9 uW and the bias 352.4 uW at tt (25 C),
+139.4 and 271.2 uW at ss (100 C), 249.5 and 509.9 uW at ff (0 C).
 
 Mismatch (benches/line_mismatch.py, `make sim BENCH=line_mismatch CORNER=tt_0.70V_25C`,
 transistors): delvtrand on every transistor of a set, sigma 20 mV / sqrt(nfin), 20 fixed seeds,
@@ -223,7 +232,8 @@ delay cell's):
 | ff_0.735V_0C | 9.01 / 9.30 ps | 17.33 ps | 49.44 to 50.05 % | 0.292 fF | 26.4 uW | 19.74 ps |
 
 The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); the duty correction
-trims it.
+trims it. In the IP its input is the phase side of a tap stage (bi0 to bi270: edges of about 46 ps
+rising and 43 ps falling, 10 to 90 %, at tt), closer to the slow-edge rows.
 
 ### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
 
