@@ -272,6 +272,17 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "loop_run.log").write_text(log)
+    if "Timestep too small" in log and param(deck_text, "tmax") > 2e-12:
+        # the solver gave up at a step it could not take (seen at ff with tmax = 4 ps, 1.27 ns in,
+        # as the clock and the logic start): run once more with the largest step at 2 ps
+        print(f"loop bench: note: time step too small at tmax = {param(deck_text, 'tmax') * 1e12:g} ps; "
+              f"running again at 2 ps", file=sys.stderr)
+        deck_text = set_params(deck_text, {"tmax": 2e-12})
+        run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}, tmax 2 ps\n"
+                       f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
+        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "loop_run.log").write_text(log)
     if done.returncode != 0 or ERROR_LINE.search(log):
         first = ERROR_LINE.search(log)
         raise LoopError(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; "

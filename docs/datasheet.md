@@ -202,12 +202,19 @@ Runs: the pump bench's runs above, transistors.
 ### Loop design (4 GHz, band 3, tt_0.70V_25C)
 
 A calculation (in kniq_cp's header) from the transistor figures above: line gain -200 ps/V at
-0.357 V, C = 179 fF there, PFD gain 1.036. ICP code 6 (56.5 uA), which the loop uses: loop gain
-a = 0.065 per input cycle, bandwidth a x f / (2 pi) = 42 MHz, time constant 3.8 ns. Code 8
-(72.6 uA, a = 0.084, 53 MHz) was tried first and rang in the closed loop through a second pole of
-the pump, since removed (design note "Closed loop: a second pole makes the lock ring"). The
-specification's bandwidth rows are the model's, which is not built yet: no bandwidth here is a
-measured one.
+0.357 V, C = 179 fF there, PFD gain 1.036. The first loop, one PFD and one pump at ICP code 6
+(56.5 uA): loop gain a = 0.065 per input cycle, bandwidth a x f / (2 pi) = 42 MHz, time constant
+3.8 ns. Code 8 (72.6 uA, a = 0.084, 53 MHz) was tried first and rang in the closed loop through a
+second pole of the pump, since removed (design note "Closed loop: a second pole makes the lock
+ring").
+
+Both-edge lock: two PFDs (rising edges ref/fb, falling edges ref_n/fb_n), each with its own
+kniq_cp at the same ICP code into the one VCTRL. In lock at 50 % duty both see the error, so
+a = Kpfd x 2 Icp x |Kdl| / C per input cycle. Both pumps at code 3 give 2 x 4 I_step = 64.6 uA at
+tt, a = 0.075, 48 MHz, 3.3 ns by the same figures (code 2: 6 I_step, 36 MHz). A second pump rather
+than a second steering pair on one pump's current slices: during acquisition the two PFDs' pulses
+overlap, and a shared source would split between the pairs. The specification's bandwidth rows
+are the model's (bench model), with the pump-current table it generates.
 
 ### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
 
@@ -284,5 +291,31 @@ likely not monotonic under mismatch.
 
 ### Closed loop (kniq_ana; bench loop)
 
-Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
-0.396 mW at 4 GHz with 8 fF on each phase. With every wire load doubled, see `docs/wire2x.md`.
+Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
+as the sign-off's) on branch loop after the merge of the tap stages (commit 3913336 and its
+successors with the same circuit), transistors, every leaf block, the correction integrators in
+d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
+EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
+lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
+codes held from 17 ns; the run ends 74 cycles after the step.
+
+| Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 4 | 0.3217 / 0.3247 V | +25.83 ps | 1.15 ps | 1.69 ps | +0.37 ps | +0.32 ps | +0.35 ps | 1.048 mW | 0.491 V | 19.6 min |
+| ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
+| ff_0.735V_0C | 8 | FFROW |
+
+CPU: user time of the whole bench on a machine with seven other simulations running.
+
+At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
+the line's gain is low: the error crossed zero about 2.5 ns before the step and kept creeping
+(-0.5 ps at the step, -2.4 ps 10 ns later, VCTRL still rising), so the step's response there is a
+slow drift with a small kick (VCTRL fell 4.2 mV in the step cycle, the error moved by +0.3 ps).
+At ss band 1 started only 6 ps off (bench model's block runs predicted 12.9 ps) and locked in
+1.6 ns; its static error of -4.4 ps is the same at both PFDs (the line 4.4 ps short of half a
+period), within the row's 10 ps. In the step cycle the rising PFD sees the step itself (-40.8 ps
+at tt, -44.4 ps at ss); the falling PFD half a cycle later sees REF_N and FB_N both shifted.
+
+With a 45 % input (tt, band 3, a scratch run of the same bench, `duty=0.45`): DUTYROW
+
+With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
