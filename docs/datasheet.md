@@ -308,7 +308,7 @@ codes held from 17 ns; the run ends 74 cycles after the step.
 CPU: user time of the whole bench on a machine with seven other simulations running.
 
 At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
-the line's gain is low: the error crossed zero about 2.5 ns before the step and kept creeping
+the line's gain is low: the error crossed zero about 1.5 ns before the step and kept creeping
 (-0.5 ps at the step, -2.4 ps 10 ns later, VCTRL still rising), so the step's response there is a
 slow drift with a small kick (VCTRL fell 4.2 mV in the step cycle, the error moved by +0.3 ps).
 At ss band 1 started only 6 ps off (bench model's block runs predicted 12.9 ps) and locked in
