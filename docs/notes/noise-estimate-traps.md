@@ -46,3 +46,11 @@ and buffer take PH0's; nodes that only one of PH0, PH180 or REF sees ride along 
 t1p and t2p; kicks upstream of REF are read on REF and PH0, and the edges after them move with
 those. The receiver is left out (0.011 ps of 0.95 ps in the run with it). A 2.5 ps time step saved
 27 % but added 0.01 to 0.08 ps of scatter between cycles: the step stays 1.25 ps.
+
+**A check of the method.** `benches/noise/check.py` injects a known noise where the devices are
+silent: a seeded white current of 4e-23 A^2/Hz (a PWL source, a new Gaussian value every 2 ps)
+into t1p, VCTRL held, 81 cycles at tt (the line of the estimate's run at commit aa8c275). The rms
+deviation of PH90's rising edges from their own straight line was 0.294 ps against 0.271 ps that
+t1p's kick ISF gives for that current (ratio 1.08), PH270's 0.351 against 0.364 ps (0.97): within
+the statistical error of 81 edges (about 8 %). The check took 13 CPU minutes (the PWL's
+breakpoints every 2 ps) and is not part of any bench.
