@@ -5,8 +5,7 @@ Bench model prints the row's figure (model.rj_rms_ps) from the same function wit
 of its own block runs; this bench is for designing and for the phase-noise plot. It writes its
 decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, and:
 
-1. finds the VCTRL of lock at 4 GHz in the corner's preset band (LOCK_BAND, as the loop bench
-   presets it): short transients of the line, a secant search on the line delay T0 to T4 (both
+1. finds the VCTRL of lock at 4 GHz in the band the loop bench runs at this corner (LOCK_BAND): short transients of the line, a secant search on the line delay T0 to T4 (both
    sides averaged) until it is half a period within 0.2 ps (or takes it from --vlock V, a lock
    point that an earlier run found);
 2. runs rj_estimate there with the loop gain LOOP_GAIN_A (the loop design's a at tt, ICP code 6,
@@ -40,8 +39,8 @@ from kniq import noise as nz  # noqa: E402
 from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
 
 F_IN_HZ = 4e9
-LOCK_BAND = {"tt": 3, "ss": 1, "ff": 5}        # the loop bench's preset bands (benches/loop.py)
-V_GUESS = {"tt": 0.357, "ss": 0.33, "ff": 0.33}
+LOCK_BAND = {"tt": 4, "ss": 1, "ff": 8}        # the loop bench's run bands (RUN_BAND, branch loop)
+V_GUESS = {"tt": 0.36, "ss": 0.30, "ff": 0.36}
 LOOP_GAIN_A = 0.065                            # kniq_cp's loop design, tt, ICP code 6
 LOCK_TOL_S = 0.2e-12
 LOCK_STEPS = 6
