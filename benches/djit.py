@@ -23,13 +23,18 @@ Figures:
     dj_ph0_ps .. dj_ph270_ps each phase's peak-to-peak TIE
     dj_t0_ps, dj_t4_ps       the same for the taps T0P and T4P (where the ripple enters: the taps
                              against the buffers)
-    band, vlock_v            the band and the lock voltage found; search_runs
-    delay_lock_ps            T0 to T4 at vlock_v in the last search run
+    band, vpre_v             the band and the preset level found; search_runs
+    vlock_v                  VCTRL at that preset level (the pump's buffer holds VCTRL a little
+                             off its input), the mean over the last search run's window
+    delay_lock_ps            T0 to T4 there
     delay_ripple_ps          mean T0 to T4 over the ripple run's window (the preset's release and
-                             the drift move it)
+                             the drift move it); more than DELAY_SLIP_S off half a period voids
+                             the run (not at lock)
     vctrl_pp_mv              VCTRL's peak-to-peak over the window (ripple coupled onto it, drift)
     vctrl_drift_mv           VCTRL at the window's end minus its start
     vdd_pp_mv                the IP's VDD peak-to-peak over the window (the ripple as applied)
+    worst_phase              0, 90, 180 or 270: the phase of dj_pp_ps
+    cpu_s                    the CPU time of this bench's ngspice runs
 
 It exits non-zero when ngspice reports an error or stops short, when an edge is missing, or when the
 search does not converge.
@@ -38,6 +43,7 @@ search does not converge.
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -57,13 +63,13 @@ PERIOD = 1 / F_IN
 # corner's temperature (the preset band of the loop bench at that corner), and a first guess of
 # its lock voltage (V).
 BAND = {"tt": 3, "ss": 1, "ff": 5}
-GUESS_V = {"tt": 0.419, "ss": 0.42, "ff": 0.40}
+GUESS_V = {"tt": 0.44, "ss": 0.44, "ff": 0.44}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
-KDL_GUESS = -200e-12     # s/V, the first secant step's slope (the line bench at tt)
+KDL_GUESS = -110e-12     # s/V, the first secant step's slope of the delay against vpre (tt)
 SEARCH_TOL_S = 0.5e-12
-SEARCH_RUNS = 5
+SEARCH_RUNS = 6
 SEARCH_STOP_S = 1.1e-9   # the search runs' length (the input starts at 0.1 ns)
 LOCK_CYCLES = 2          # the search's delay: the mean over this many last input cycles
 T_REL = 0.3e-9           # PRESET falls
@@ -71,6 +77,7 @@ SETTLE_S = 0.7e-9        # from PRESET's fall to the window's start
 F_RIPPLE = 200e6
 V_RIPPLE = 10e-3         # pp
 RIPPLE_PERIODS = 4
+DELAY_SLIP_S = 5e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
                         r"[Uu]nknown subckt|[Cc]ould not find", re.M)
@@ -316,9 +323,15 @@ def main():
     vctrl = w["vctrl"][window]
     vdd_ip = w["vdd_ip"][window]
     delay_ripple = bench.delay(t, w, t_from, t_to)
+    if abs(delay_ripple - PERIOD / 2) > DELAY_SLIP_S:
+        fail(f"T0 to T4 is {delay_ripple * 1e12:.2f} ps in the ripple run: more than "
+             f"{DELAY_SLIP_S * 1e12:g} ps off half a period, not at lock")
+    vctrl_lock = float(np.mean(w_s["vctrl"][t_s >= from_s]))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"band = {BAND[bench.process]}")
-    print(f"vlock_v = {vlock:.5f}")
+    print(f"vpre_v = {vlock:.5f}")
+    print(f"vlock_v = {vctrl_lock:.5f}")
     print(f"search_runs = {runs}")
     print(f"delay_lock_ps = {delay_lock * 1e12:.3f}")
     print(f"delay_ripple_ps = {delay_ripple * 1e12:.3f}")
@@ -330,6 +343,7 @@ def main():
     print(f"vctrl_drift_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.4f}")
     print(f"vdd_pp_mv = {np.ptp(vdd_ip) * 1e3:.4f}")
     print(f"worst_phase = {PHASES.index(name) * 90}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"dj_pp_ps = {dj * 1e12:.4f}")
 
 

@@ -13,9 +13,9 @@
 * inside the copy, in place of the PFD's outputs, and its VMID input (the preset level) comes from
 * the copy's last pin VPRE in place of the bias's VMID. So VCTRL is held by the loop capacitor
 * alone once PRESET falls, and whatever the ripple couples onto it counts.
-* Sequence: the operating point is solved with the supplies at vdd, the input static, PRESET
-* high and VCTRL clamped at vpre, so the bias starts settled; from t = 0 the pump's buffer holds
-* VCTRL near vpre (within its offset); the link
+* Sequence: the operating point is solved with the supplies at vdd, the input static and PRESET
+* high, so the bias starts settled and the pump's buffer holds VCTRL near vpre (its offset: 9 mV
+* below at 0.36 V, 30 mV below at 0.44 V at tt, from this bench's operating points); the link
 * clock starts at t_clk; PRESET falls at t_rel and the pump is idle from then on. The ripple, vrip
 * pp at frip, is on the IP's VDD from t = 0 (vrip = 0 for the script's lock-voltage search runs,
 * which hold PRESET to the end: t_rel > t_stop).
@@ -89,10 +89,10 @@ cph180 ph180 0 {cload}
 cph270 ph270 0 {cload}
 
 * ---- measures: the script reads the taps, the phases, VCTRL and the IP's supply from wrdata
-.option method=trap
-* VCTRL clamped at vpre while the operating point is solved (it converges then; without, it fails
-* at some vpre), and released for the transient, where the pump's buffer holds it
-.ic v(xdut.vctrl)={vpre}
+* rshunt: 1e12 ohm from every node to ground, without which the operating point fails at some vpre
+* (the pump's MOS capacitors leave nodes that its Newton iteration finds singular); 0.4 pA at
+* 0.4 V, which moves VCTRL by 0.05 uV over the run
+.option method=trap rshunt=1e12
 .tran {tstep} {t_stop} 0 {tmax}
 
 * ---- control
