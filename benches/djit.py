@@ -21,8 +21,9 @@ benches/djit.sp, and runs ngspice one run at a time.
 Figures:
     dj_pp_ps                 the worst phase's peak-to-peak TIE (the row's figure)
     dj_ph0_ps .. dj_ph270_ps each phase's peak-to-peak TIE
-    dj_t0_ps, dj_t4_ps       the same for the taps T0P and T4P (where the ripple enters: the taps
-                             against the buffers)
+    dj_t0_ps, dj_t4_ps       the same for the line's cell outputs t0p and t4p (inside kniq_line,
+                             before the tap stages): the line's share against the taps' and
+                             buffers'
     band, vpre_v             the band and the preset level found; search_runs
     vlock_v                  VCTRL at that preset level (the pump's buffer holds VCTRL a little
                              off its input), the mean over the last search run's window
@@ -63,14 +64,15 @@ PERIOD = 1 / F_IN
 # corner's temperature (the preset band of the loop bench at that corner), and a first guess of
 # its lock voltage (V).
 BAND = {"tt": 3, "ss": 1, "ff": 5}
-GUESS_V = {"tt": 0.44, "ss": 0.44, "ff": 0.44}
+GUESS_V = {"tt": 0.3335, "ss": 0.34, "ff": 0.34}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
-KDL_GUESS = -110e-12     # s/V, the first secant step's slope of the delay against vpre (tt)
-SEARCH_TOL_S = 0.5e-12
+KDL_GUESS = -190e-12     # s/V, the first secant step's slope of the delay against vpre (tt)
+SEARCH_TOL_S = 1.0e-12
 SEARCH_RUNS = 6
 SEARCH_STOP_S = 1.1e-9   # the search runs' length (the input starts at 0.1 ns)
+VCTRL_STEADY_V = 1e-3    # a search run whose VCTRL moves more than this in its window is void
 LOCK_CYCLES = 2          # the search's delay: the mean over this many last input cycles
 T_REL = 0.3e-9           # PRESET falls
 SETTLE_S = 0.7e-9        # from PRESET's fall to the window's start
@@ -284,6 +286,10 @@ class Bench:
         for k in range(SEARCH_RUNS):
             t, w = self.run(f"search{k}", band=band, vpre=f"{v:.6f}", vrip=0, t_rel=1, t_stop=SEARCH_STOP_S)
             d = self.delay(t, w, t_from, SEARCH_STOP_S)
+            held = w["vctrl"][t >= t_from]
+            if np.ptp(held) > VCTRL_STEADY_V:
+                fail(f"search run {k}: VCTRL moved by {np.ptp(held) * 1e3:.2f} mV in the delay's window "
+                     "(the pump's buffer had not settled)")
             print(f"djit bench: search run {k}: vpre = {v:.5f} V, T0 to T4 = {d * 1e12:.3f} ps", file=sys.stderr)
             points.append((v, d))
             if abs(d - PERIOD / 2) <= SEARCH_TOL_S:

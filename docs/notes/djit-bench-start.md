@@ -1,0 +1,29 @@
+# Bench djit: the start of the run (bias settling, operating point, preset level)
+
+**What failed.** The first djit deck started like the loop bench: from zero with the supplies
+ramping (`uic`), VCTRL set by an initial condition and PRESET high. At tt_0.70V_25C the line gave
+no T4 edge within 2.3 ns and VCTRL fell from 0.36 V to 0.30 V: VBNCP was still rising (0.14 V at
+0.1 ns, 0.27 V at 2.2 ns), so the pump's buffer had too little tail current to hold VCTRL and the
+line's fixed current was low. Waiting for the bias would cost some 3 ns of simulated time on every
+run (about 75 s of CPU each with the whole IP).
+Solving the operating point instead (supplies at vdd, input static, PRESET high) failed at some
+preset levels (vpre = 0.41 V at tt: dynamic and true gmin stepping and source stepping failed, then
+"Transient op failed, timestep too small") and passed at others. Clamping VCTRL by `.ic` during the
+operating point let it converge, but then by different routes (gmin stepping at one level, the
+transient operating point at the next), which started VCTRL either at the clamp or at the buffer's
+own hold point: at ss_0.665V_100C two search runs 11 mV apart gave delays in the wrong order, and
+the search stopped ("the line's delay does not fall with VCTRL").
+
+**Cause.** The pump's MOS capacitors (on rep and dum) leave internal device nodes that the Newton
+iteration finds singular (ngspice's warnings name n.xcp.nrep_cap#t and n.xcp.ndum_cap#di); gmin
+stepping does not reach those OSDI-internal nodes. The clamp fights the pump's preset buffer, whose
+hold point lies below its input: 9 mV below at 0.36 V, 24 mV at 0.42 V, 30 mV at 0.44 V (tt), 57 mV
+at 0.48 V (ss), from this bench's operating points. The buffer is made for VMID (about 0.33 V), not
+for the higher levels that the line needed before its tap stages.
+
+**Fix.** `.option rshunt=1e12` (1 Tohm from every node to ground: 0.4 pA at 0.4 V, a drift of
+0.05 uV on VCTRL over the run) and no clamp: the operating point then converged by dynamic gmin
+stepping at every level tried (0.36 to 0.48 V, tt and ss), with VCTRL at the buffer's hold point
+from t = 0. The search's variable is the buffer's input vpre; the bench prints VCTRL itself as
+vlock_v, voids a search run whose VCTRL moves by more than 1 mV in its window, and voids the
+ripple run when its line delay is more than 5 ps off half a period.
