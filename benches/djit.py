@@ -63,12 +63,12 @@ PERIOD = 1 / F_IN
 # The band of each process corner whose 4 GHz point lies inside the pump's window near VMID at the
 # corner's temperature (the preset band of the loop bench at that corner), and a first guess of
 # its lock voltage (V).
-BAND = {"tt": 3, "ss": 1, "ff": 5}
-GUESS_V = {"tt": 0.3335, "ss": 0.34, "ff": 0.34}
+BAND = {"tt": 2, "ss": 1, "ff": 5}
+GUESS_V = {"tt": 0.255, "ss": 0.30, "ff": 0.30}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
-KDL_GUESS = -190e-12     # s/V, the first secant step's slope of the delay against vpre (tt)
+KDL_GUESS = -245e-12     # s/V, the first secant step's slope of the delay against vpre (tt)
 SEARCH_TOL_S = 1.0e-12
 SEARCH_RUNS = 6
 SEARCH_STOP_S = 1.1e-9   # the search runs' length (the input starts at 0.1 ns)
@@ -83,7 +83,7 @@ DELAY_SLIP_S = 5e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
                         r"[Uu]nknown subckt|[Cc]ould not find", re.M)
-COLUMNS = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270", "vctrl", "vdd_ip")
+COLUMNS = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270", "vctrl", "vdd_ip", "vmid")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 
 
@@ -278,22 +278,23 @@ class Bench:
                 fail(f"{name.upper()}: {error}")
         return figures
 
-    def search(self):
-        """(vlock, delay at vlock, last run's waveforms, runs) for T0 -> T4 = PERIOD / 2."""
-        band = BAND[self.process]
+    def search(self, band, v):
+        """(vpre, delay there, last run's waveforms) for T0 -> T4 = PERIOD / 2 in `band`, from the
+        first guess v (V)."""
         t_from = SEARCH_STOP_S - (LOCK_CYCLES + 1) * PERIOD
-        v, points = GUESS_V[self.process], []
+        points = []
         for k in range(SEARCH_RUNS):
-            t, w = self.run(f"search{k}", band=band, vpre=f"{v:.6f}", vrip=0, t_rel=1, t_stop=SEARCH_STOP_S)
+            t, w = self.run(f"search{self.runs}", band=band, vpre=f"{v:.6f}", vrip=0, t_rel=1, t_stop=SEARCH_STOP_S)
             d = self.delay(t, w, t_from, SEARCH_STOP_S)
             held = w["vctrl"][t >= t_from]
             if np.ptp(held) > VCTRL_STEADY_V:
                 fail(f"search run {k}: VCTRL moved by {np.ptp(held) * 1e3:.2f} mV in the delay's window "
                      "(the pump's buffer had not settled)")
-            print(f"djit bench: search run {k}: vpre = {v:.5f} V, T0 to T4 = {d * 1e12:.3f} ps", file=sys.stderr)
+            print(f"djit bench: search run {k}: band {band}, vpre = {v:.5f} V, T0 to T4 = {d * 1e12:.3f} ps",
+                  file=sys.stderr)
             points.append((v, d))
             if abs(d - PERIOD / 2) <= SEARCH_TOL_S:
-                return v, d, (t, w, t_from), k + 1
+                return v, d, (t, w, t_from)
             if len(points) == 1:
                 slope = KDL_GUESS
             else:
@@ -311,16 +312,28 @@ def main():
     if len(sys.argv) != 1:
         fail("usage: benches/djit.py")
     bench = Bench()
-    vlock, delay_lock, (t_s, w_s, from_s), runs = bench.search()
+    band, guess = BAND[bench.process], GUESS_V[bench.process]
+    while True:
+        vlock, delay_lock, (t_s, w_s, from_s) = bench.search(band, guess)
+        vctrl_lock = float(np.mean(w_s["vctrl"][t_s >= from_s]))
+        vmid = float(np.mean(w_s["vmid"][t_s >= from_s]))
+        # The band search picks the largest band still early at VMID (the line faster than half a
+        # period there): in it the lock voltage lies below VMID.
+        if vctrl_lock <= vmid or band == 0:
+            break
+        print(f"djit bench: band {band} locks at {vctrl_lock:.4f} V, above VMID {vmid:.4f} V: band {band - 1}",
+              file=sys.stderr)
+        band, guess = band - 1, vmid
     lo, hi = WINDOW_V[bench.process]
-    if not lo <= vlock <= hi:
-        fail(f"the lock voltage {vlock:.4f} V of band {BAND[bench.process]} lies outside the window "
-             f"{lo} to {hi} V")
+    if not lo <= vctrl_lock <= hi:
+        fail(f"the lock voltage {vctrl_lock:.4f} V of band {band} lies outside the window {lo} to {hi} V")
+    if vctrl_lock > vmid:
+        fail(f"band 0 locks at {vctrl_lock:.4f} V, above VMID {vmid:.4f} V: no band is early at VMID")
 
     t_from = T_REL + SETTLE_S
     t_to = t_from + RIPPLE_PERIODS / F_RIPPLE
     t_stop = t_to + PERIOD
-    t, w = bench.run("ripple", band=BAND[bench.process], vpre=f"{vlock:.6f}", vrip=V_RIPPLE,
+    t, w = bench.run("ripple", band=band, vpre=f"{vlock:.6f}", vrip=V_RIPPLE,
                      t_rel=T_REL, t_stop=t_stop)
     figures = bench.pp_figures(t, w, t_from, t_to, PHASES)
     taps = bench.pp_figures(t, w, t_from, t_to, ("t0p", "t4p"))
@@ -332,13 +345,13 @@ def main():
     if abs(delay_ripple - PERIOD / 2) > DELAY_SLIP_S:
         fail(f"T0 to T4 is {delay_ripple * 1e12:.2f} ps in the ripple run: more than "
              f"{DELAY_SLIP_S * 1e12:g} ps off half a period, not at lock")
-    vctrl_lock = float(np.mean(w_s["vctrl"][t_s >= from_s]))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"band = {BAND[bench.process]}")
+    print(f"band = {band}")
+    print(f"vmid_v = {vmid:.5f}")
     print(f"vpre_v = {vlock:.5f}")
     print(f"vlock_v = {vctrl_lock:.5f}")
-    print(f"search_runs = {runs}")
+    print(f"search_runs = {bench.runs - 1}")
     print(f"delay_lock_ps = {delay_lock * 1e12:.3f}")
     print(f"delay_ripple_ps = {delay_ripple * 1e12:.3f}")
     for phase in PHASES:

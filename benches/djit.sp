@@ -98,6 +98,6 @@ cph270 ph270 0 {cload}
 * ---- control
 .control
 run
-wrdata djit_wave.txt v(xdut.xline.t0p) v(xdut.xline.t4p) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.vctrl) v(vdd_ip)
+wrdata djit_wave.txt v(xdut.xline.t0p) v(xdut.xline.t4p) v(ph0) v(ph90) v(ph180) v(ph270) v(xdut.vctrl) v(vdd_ip) v(xdut.vmid)
 .endc
 .end
