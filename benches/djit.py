@@ -7,12 +7,14 @@ which gives it the same variables. It writes its decks into $SIGNOFF_DIR from $S
 parents kniq_line and a copy of kniq_ana with the pump idle (see benches/djit.sp), and the body of
 benches/djit.sp, and runs ngspice one run at a time.
 
-1. The lock voltage (a search, clean supply, PRESET held so the pump's buffer holds VCTRL at the
-   preset level): in the band of the corner (table BAND), the preset level vpre for which the
-   line's delay T0 to T4 (T0P to T4P at vdd/2, rising and falling edges averaged over the last
-   LOCK_CYCLES input cycles or so) is half the 4 GHz period, within SEARCH_TOL_S; secant steps from a
-   first guess, at most SEARCH_RUNS runs. A lock voltage outside the corner's control-voltage
-   window (table WINDOW_V) voids the run.
+1. The lock voltage (a search, clean supply, PRESET held so the pump's buffer holds VCTRL near the
+   preset level vpre): in the band of the corner (table BAND), the vpre for which the line's delay
+   T0 to T4 (the cell outputs t0p to t4p inside kniq_line at vdd/2, rising and falling edges
+   averaged over the last LOCK_CYCLES input cycles or so) is half the 4 GHz period within
+   SEARCH_TOL_S; secant steps from a first guess, at most SEARCH_RUNS runs. The band search picks
+   the largest band still early at VMID, in which the lock voltage lies below VMID: when the
+   table's band locks above VMID, the search moves one band down and starts again. A lock voltage
+   outside the corner's control-voltage window (table WINDOW_V) voids the run.
 2. The ripple run: 10 mV pp at 200 MHz on the IP's VDD, VCTRL preset to that voltage, PRESET
    released at T_REL and the pump idle from then on; the rising edges of PH0, PH90, PH180 and
    PH270 from T_REL + SETTLE_S over RIPPLE_PERIODS ripple periods; for each phase the peak-to-peak
@@ -24,7 +26,8 @@ Figures:
     dj_t0_ps, dj_t4_ps       the same for the line's cell outputs t0p and t4p (inside kniq_line,
                              before the tap stages): the line's share against the taps' and
                              buffers'
-    band, vpre_v             the band and the preset level found; search_runs
+    band, vpre_v             the band and the preset level found; search_runs; vmid_v (VMID, the
+                             bias's output, which the band rule compares with)
     vlock_v                  VCTRL at that preset level (the pump's buffer holds VCTRL a little
                              off its input), the mean over the last search run's window
     delay_lock_ps            T0 to T4 there
