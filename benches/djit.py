@@ -67,7 +67,7 @@ PERIOD = 1 / F_IN
 # corner's temperature (the preset band of the loop bench at that corner), and a first guess of
 # its lock voltage (V).
 BAND = {"tt": 2, "ss": 1, "ff": 5}
-GUESS_V = {"tt": 0.255, "ss": 0.30, "ff": 0.30}
+GUESS_V = {"tt": 0.2376, "ss": 0.2482, "ff": 0.25}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
@@ -78,7 +78,7 @@ SEARCH_STOP_S = 1.1e-9   # the search runs' length (the input starts at 0.1 ns)
 VCTRL_STEADY_V = 1e-3    # a search run whose VCTRL moves more than this in its window is void
 LOCK_CYCLES = 2          # the search's delay: the mean over this many last input cycles
 T_REL = 0.3e-9           # PRESET falls
-SETTLE_S = 0.7e-9        # from PRESET's fall to the window's start
+SETTLE_S = 5.0e-9          # from PRESET's fall to the window's start: one ripple period (PH270 settles over ~5 ns)
 F_RIPPLE = 200e6
 V_RIPPLE = 10e-3         # pp
 RIPPLE_PERIODS = 4
