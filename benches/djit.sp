@@ -14,9 +14,10 @@
 * the copy's last pin VPRE in place of the bias's VMID. So VCTRL is held by the loop capacitor
 * alone once PRESET falls, and whatever the ripple couples onto it counts.
 * Sequence: the operating point is solved with the supplies at vdd, the input static and PRESET
-* high, so the bias starts settled and the pump's buffer holds VCTRL near vpre (its offset: 9 mV
-* below at 0.36 V, 30 mV below at 0.44 V at tt, from this bench's operating points); the link
-* clock starts at t_clk; PRESET falls at t_rel and the pump is idle from then on. The ripple, vrip
+* high, so the bias starts settled and the pump's buffer holds VCTRL near vpre (15 mV above it at
+* vpre = 0.24 V at tt and at ss, in this bench's runs); the link clock starts at t_clk; PRESET
+* falls at t_rel and the pump is idle from then on; the script measures from one ripple period
+* after t_rel, over four ripple periods. The ripple, vrip
 * pp at frip, is on the IP's VDD from t = 0 (vrip = 0 for the script's lock-voltage search runs,
 * which hold PRESET to the end: t_rel > t_stop).
 * The input is clean: pulses with 15 ps edges through 50 ohm on each side, from the bench's own
@@ -33,7 +34,7 @@
 .param band=3 icp=6
 .param vpre=0.36
 .param vrip=10m frip=200meg
-.param t_clk=100p t_rel=300p t_stop=21.5n
+.param t_clk=100p t_rel=300p t_stop=25.55n
 .param tstep=1p tmax=1.25p
 .param cload=8f
 

@@ -27,3 +27,20 @@ stepping at every level tried (0.36 to 0.48 V, tt and ss), with VCTRL at the buf
 from t = 0. The search's variable is the buffer's input vpre; the bench prints VCTRL itself as
 vlock_v, voids a search run whose VCTRL moves by more than 1 mV in its window, and voids the
 ripple run when its line delay is more than 5 ps off half a period.
+
+## A settling tail on PH180 and PH270
+
+**What failed.** With the window starting 0.7 ns after PRESET's release, ss_0.665V_100C gave
+dj_pp_ps = 4.52 ps (PH270), over the row's 4 ps. PH270's time-interval error over the first
+ripple period sat up to 1.8 ps below its value in the later periods, decaying over some 5 ns;
+from the second ripple period on its peak-to-peak was 2.77 ps. PH180 showed the same (0.3 ps at
+tt); PH0, PH90 and the cell outputs t0p, t4p settled within a few cycles.
+
+**Cause.** Not isolated. PH180 and PH270 come from bi180 and bi270, which the operating point
+(static input) leaves high while bi0 and bi90 are low; the slow part lies between the cell outputs
+and the phases (the tap stage's phase side, the DAC at code 0, whose dummy nets take their level
+through keepers, and the buffer), not in the line or the bias, and not on VCTRL (which moved by
+0.02 mV).
+
+**Fix.** The window starts one ripple period (5 ns) after PRESET's release; the same ss run then
+gives 2.78 ps (PH270). The tail over the window's first edges is then under 0.1 ps.
