@@ -38,6 +38,7 @@ Figures:
     vctrl_drift_mv           VCTRL at the window's end minus its start
     vdd_pp_mv                the IP's VDD peak-to-peak over the window (the ripple as applied)
     worst_phase              0, 90, 180 or 270: the phase of dj_pp_ps
+    rshunt_ohm               the rshunt of the ripple run (RSHUNT_OHM)
     cpu_s                    the CPU time of this bench's ngspice runs
 
 It exits non-zero when ngspice reports an error or stops short, when an edge is missing, or when the
@@ -67,7 +68,7 @@ PERIOD = 1 / F_IN
 # corner's temperature (the preset band of the loop bench at that corner), and a first guess of
 # its lock voltage (V).
 BAND = {"tt": 2, "ss": 1, "ff": 5}
-GUESS_V = {"tt": 0.2376, "ss": 0.2482, "ff": 0.25}
+GUESS_V = {"tt": 0.2376, "ss": 0.2482, "ff": 0.2986}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
@@ -86,6 +87,11 @@ DELAY_SLIP_S = 5e-12
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
                         r"[Uu]nknown subckt|[Cc]ould not find", re.M)
+# ngspice's rshunt (ohm from every node to ground), in the order tried where the operating point
+# fails: 1e12 leaks 0.25 pA from VCTRL at 0.25 V (0.05 uV over the run on 130 fF), 1e11 ten times
+# that (0.5 mV; vctrl_drift_mv shows it)
+RSHUNT_OHM = (1e12, 1e11)
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
 COLUMNS = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270", "vctrl", "vdd_ip", "vmid")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 
@@ -216,19 +222,33 @@ class Bench:
         self.ana_copy.write_text(bench_parent((ROOT / "cells" / "kniq_ana.sp").read_text(), cp_ports))
         self.deck_text = DECK.read_text()
         self.runs = 0
+        self.rshunt_from = 0
 
     def run(self, name, **values):
-        """One ngspice run of the deck with these parameters; returns (t, {column: values})."""
+        """One ngspice run of the deck with these parameters; returns (t, {column: values}).
+        Where the operating point fails, the run is repeated with the next entry of RSHUNT_OHM."""
         self.runs += 1
-        deck = set_params(self.deck_text, values)
-        path = self.folder / f"{name}.sp"
-        path.write_text(f"* KNIQ djit bench, run {name}, at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
-                        f".include {self.header}\n.include {self.netlist}\n{body(deck, self.ana_copy)}\n")
-        wave = self.folder / "djit_wave.txt"
-        wave.unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        for k, rshunt in enumerate(RSHUNT_OHM[self.rshunt_from:], self.rshunt_from):
+            deck = set_params(self.deck_text, values)
+            deck, count = re.subn(r"(?m)^(\.option\b.*\brshunt=)\S+", rf"\g<1>{rshunt:g}", deck)
+            if count != 1:
+                fail("benches/djit.sp has no single '.option ... rshunt=' line")
+            path = self.folder / f"{name}.sp"
+            path.write_text(f"* KNIQ djit bench, run {name}, at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
+                            f".include {self.header}\n.include {self.netlist}\n{body(deck, self.ana_copy)}\n")
+            wave = self.folder / "djit_wave.txt"
+            wave.unlink(missing_ok=True)
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (self.folder / f"{name}.log").write_text(log)
+            if OP_FAILED.search(log) and k + 1 < len(RSHUNT_OHM):
+                print(f"djit bench: run {name}: no operating point with rshunt = {rshunt:g} ohm; "
+                      f"again with {RSHUNT_OHM[k + 1]:g}", file=sys.stderr)
+                continue
+            break
+        # later runs start from the rshunt that worked, so that the ripple run's operating point is
+        # found as the last search run's was
+        self.rshunt_from = k
         if done.returncode != 0 or ERROR_LINE.search(log):
             first = ERROR_LINE.search(log)
             fail(f"ngspice failed in run {name} (exit {done.returncode}): {first[0] if first else 'see log'}; "
@@ -365,6 +385,7 @@ def main():
     print(f"vctrl_drift_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.4f}")
     print(f"vdd_pp_mv = {np.ptp(vdd_ip) * 1e3:.4f}")
     print(f"worst_phase = {PHASES.index(name) * 90}")
+    print(f"rshunt_ohm = {RSHUNT_OHM[bench.rshunt_from]:g}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"dj_pp_ps = {dj * 1e12:.4f}")
 

@@ -91,8 +91,9 @@ cph270 ph270 0 {cload}
 
 * ---- measures: the script reads the taps, the phases, VCTRL and the IP's supply from wrdata
 * rshunt: 1e12 ohm from every node to ground, without which the operating point fails at some vpre
-* (the pump's MOS capacitors leave nodes that its Newton iteration finds singular); 0.4 pA at
-* 0.4 V, which moves VCTRL by 0.05 uV over the run
+* (the pump's MOS capacitors leave nodes that its Newton iteration finds singular); 0.25 pA at
+* 0.25 V, which moves VCTRL by 0.05 uV over the run. Where it still fails (ff), the script
+* repeats the run with 1e11 ohm (its table RSHUNT_OHM).
 .option method=trap rshunt=1e12
 .tran {tstep} {t_stop} 0 {tmax}
 

@@ -43,4 +43,4 @@ through keepers, and the buffer), not in the line or the bias, and not on VCTRL 
 0.02 mV).
 
 **Fix.** The window starts one ripple period (5 ns) after PRESET's release; the same ss run then
-gives 2.78 ps (PH270). The tail over the window's first edges is then under 0.1 ps.
+gives 2.78 ps (PH270). What is left of the tail over the window's first edges is about 0.1 ps (the second ripple period against the fourth in the first run).
