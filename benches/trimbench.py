@@ -1,0 +1,929 @@
+"""The machinery of benches quad and duty: decks of the analog IP at a held control voltage, the
+line's lock, the phases' edges, the detector's and the comparator's trip points, and the
+correction's settling point as the logic's algorithm reaches it.
+
+Both benches are command benches: they write their decks from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST into $SIGNOFF_DIR and run ngspice on them (up to three at once, one thread
+each). Nothing is cached: every figure comes from the simulations of the run that prints it.
+
+The circuit (every block as transistors, kit devices and kit cells only): the analog top
+cells/kniq_ana.sp less its reference loop (PFD, pump, loop capacitor, divider): a copy of it in
+the run folder, kniq_ana_q, in which VCTRL is held by the bench at the lock that the bench finds
+(the figure definitions allow "VCTRL found so that T0 to T4 is half a period"), and CKL, the
+comparator's clock, comes from a kit-cell clock. The lock condition is the both-edge lock of the
+line: the mean of the rising-edge and the falling-edge delays from T0P to T4P is half a period
+(what two PFDs, one on each edge, settle to); with a 50 % input this is also the one-edge lock.
+Each phase drives 8 fF and the detector. The link clock is a differential pulse pair with 15 ps
+edges through 50 ohm. Code inputs come from sources through kit inverters.
+
+Mismatch (bench quad): delvtrand = agauss(0, 20 mV / sqrt(nfin), 1) on every transistor of the
+netlist copy (kniq.mismatch), kit cells' too, `.option seed=N` before the header's include. The
+decks of one seed hold the comparator, the detector and the bias as their first instances, in
+the same order, so that ngspice draws the same offsets for them in every deck of the seed (a
+prefix of the same draw sequence); the bench prints devices' offsets from each deck and stops if
+they differ.
+
+Per seed (or per input duty) the procedure is:
+  1. lock: one transient at three VCTRL levels (a staircase), the line delay T0 -> T4 (both
+     edges) at each, VCTRL for half a period by interpolation (quadratic through the three);
+     where that VCTRL lies outside the pump's window of the band, the next band is taken;
+  2. at that VCTRL, one transient with every code at 0 (the pre-trim phases, 8 cycles), then all
+     four DAC codes at +8 and at -8: each phase's edge moves against its code;
+  3. the detector (SEL = 0..3) on replayed phases: the four phases rebuilt from sources through
+     kit inverters and kniq_buf, with known errors (two points a mode), its settled output
+     estimated from its integrating nodes (below); the comparator alone on a slow ramp through
+     the detector's output filter gives its trip voltage; together: the trip point of each mode
+     in ps of the quantity that the mode measures;
+  4. the logic's algorithm (the integrators of rtl/kniq_integ.sv, emulated here in
+     `settle_codes`) run on decisions taken from the phases' measured edge moves against the
+     trip points, until it dithers: the codes of the dither's two ends;
+  5. one transient at those two ends (8 cycles each); where the measured decisions at the two
+     ends do not change sign as the emulation said, the measured moves are added to the model and
+     steps 4 and 5 repeat (at most twice more);
+  6. the spacings and duties at the ends of the dither: the trimmed figures take, for each
+     phase, the end with the larger error.
+
+The quantities each detector mode measures, from the phases' vdd/2 crossings (r rising, f
+falling, high the high time, s and g the rising and falling spacing errors of kniq.spacing):
+  SEL 0: x0 = (high(PH0) - high(PH180)) / 2     SEL 1: x1 = (high(PH90) - high(PH270)) / 2
+  SEL 2 and 3: xq = (s0 + s2 + g0 + g2) / 4, the quadrature error PH0 -> PH90 seen on both
+  differential edges (the bottom pair switches at the PH0/PH180 crossings, the top pair at the
+  PH90/PH270 crossings).
+Settled detector output from a short window (the integrating node int obeys C dV/dt =
+(VDD - V)/Rload - I - (V - Vout)/Rflt): V_settled = mean(V) + Rload C dV/dt + (Rload / Rflt) mean(V -
+Vout), differentially, with C = 30 fF (c_scale) plus the wire load; the tail current's steering
+I is what the transistors give during the window.
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
+from kniq.mismatch import with_mismatch  # noqa: E402
+from kniq.spacing import duty, line_delay, spacing_errors  # noqa: E402
+
+FIN_HZ = 4e9
+PERIOD = 1 / FIN_HZ
+TEDGE = 15e-12
+RSRC = 50.0
+CLOAD = 8e-15
+T_START = 0.2e-9          # the link clock starts (the supplies ramp over the first 0.1 ns)
+T_SETTLE0 = 0.7e-9        # from the start (an operating point) to the first measured segment
+MEAS_CYCLES = 8           # cycles a spacing or duty is averaged over (figure definitions: 8 or more)
+LOCK_TOL_S = 0.5e-12      # |T0 -> T4 - T/2| allowed at the lock (figure definitions)
+CODE_STEP = 8             # the code of the edge-move segments
+MAX_VERIFY = 3            # transients at the dither's ends, at most
+PARALLEL = 3              # ngspice processes at once
+# The preset band at 4 GHz of each process corner (the bands benches/loop.py presets), and the
+# pump's control-voltage window (kniq_line's header, the line bench) within which a lock must lie.
+BAND = {"tt": 3, "ss": 1, "ff": 5}
+WINDOW_V = {"tt": (0.148, 0.503), "ss": (0.144, 0.469), "ff": (0.154, 0.535)}
+VCTRL_START = {"tt": 0.30, "ss": 0.30, "ff": 0.30}
+STAIR_DV = 0.04           # V: the staircase's steps about the start
+DET_RLOAD = 56e3          # kniq_qdet's load and filter resistors and integrating capacitor
+DET_RFLT = 40e3
+DET_CINT = 30e-15
+DET_DELTA_S = 3e-12       # the replayed errors of the detector's two points a mode
+CMP_RAMP_V = 0.024        # the comparator's ramp spans +-this (4 sigma of its offset)
+CMP_RAMP_CYCLES = 40       # decisions on the ramp (1.2 mV apart)
+FCK_HZ = FIN_HZ / 8       # CKL, the comparator's clock
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
+                        r"singular matrix", re.M | re.I)
+LOOP_BLOCKS = ("kniq_pfd", "kniq_cp", "kniq_lcap", "kniq_div8")
+FIRST_BLOCKS = ("kniq_cmp", "kniq_qdet", "kniq_bias")   # first in every deck, in this order
+SEED_PROBES = ("xcmp.nin_p", "xqdet.ntail", "xbias.nref")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
+
+
+def fail(bench, message):
+    print(f"{bench} bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff or make sim")
+    return value
+
+
+# ---------------------------------------------------------------------------------------------
+# Corner, netlist and the analog top less its loop
+
+
+class Corner:
+    """What the sign-off command gives a command bench, and the netlist copies of this run."""
+
+    def __init__(self, mismatch):
+        self.header = environment("SIGNOFF_HEADER")
+        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.process = environment("SIGNOFF_PROCESS")
+        self.name = os.environ.get("SIGNOFF_CORNER", self.process)
+        self.r_scale = float(os.environ.get("SIGNOFF_R_SCALE", "1"))
+        self.c_scale = float(os.environ.get("SIGNOFF_C_SCALE", "1"))
+        self.c_wire = float(os.environ.get("SIGNOFF_C_WIRE", "0.15e-15"))
+        self.wire_k = wire_factor()
+        if self.process not in BAND:
+            raise BenchError(f"no preset band for process {self.process}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+        self.devices = None
+        if mismatch:
+            text, self.devices = with_mismatch(text)
+        self.netlist = self.folder / ("cells_mismatch.spice" if mismatch else "cells.spice_copy")
+        self.netlist.write_text(text)
+        self.mismatch = mismatch
+        self.parent, self.ports, self.dac_bits = analog_top(self.folder)
+
+    def det_cint(self):
+        return DET_CINT * self.c_scale + self.c_wire * self.wire_k
+
+
+def wire_factor():
+    """wire_k of the run's wire-load file (signoff/wire_N.inc through the header)."""
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    match = re.search(r"\.include\s+\"?([^\"\s]*wire_\w+\.inc)", header)
+    if not match:
+        return 1.0
+    inc = pathlib.Path(match[1])
+    found = re.search(r"wire_k\s*=\s*([0-9.eE+-]+)", inc.read_text()) if inc.exists() else None
+    return float(found[1]) if found else 1.0
+
+
+def analog_top(folder):
+    """kniq_ana_q: cells/kniq_ana.sp less the reference loop's blocks, the comparator, detector
+    and bias first. Returns (path of the parent copy, its port names, DAC magnitude bits)."""
+    text = (ROOT / "cells" / "kniq_ana.sp").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.split("\n")
+    start = next((i for i, l in enumerate(lines) if re.match(r"(?i)^\.subckt\s+kniq_ana\b", l)), None)
+    end = next((i for i, l in enumerate(lines) if re.match(r"(?i)^\.ends\b", l)), None)
+    if start is None or end is None:
+        raise BenchError("cells/kniq_ana.sp has no .subckt kniq_ana ... .ends")
+    ports = lines[start].split()[2:]
+    body = lines[start + 1:end]
+    instances = [l for l in body if re.match(r"(?i)^x", l)]
+    first, rest, dropped = [], [], []
+    for block in FIRST_BLOCKS:
+        found = [l for l in instances if l.split()[-1] == block]
+        if len(found) != 1:
+            raise BenchError(f"kniq_ana has {len(found)} instances of {block}, not one")
+        first += found
+    for l in instances:
+        cell = l.split()[-1]
+        if cell in LOOP_BLOCKS:
+            dropped.append(l)
+        elif cell not in FIRST_BLOCKS:
+            rest.append(l)
+    kept = first + rest
+    used = set()
+    for l in kept:
+        used.update(n.lower() for n in l.split()[1:-1])
+    used.update(p.lower() for p in ports)
+    others = []
+    for l in body:
+        if re.match(r"(?i)^x", l) or not l.strip() or l.startswith("*"):
+            continue
+        if re.match(r"(?i)^c", l):
+            nodes = l.split()[1:3]
+            if not all(n.lower() in used or n == "0" or n.upper() == "VSS" for n in nodes):
+                continue      # a wire load on a net of the reference loop, which is left out
+        others.append(l)
+    # the DAC code ports: A_S A_D0 .. A_Dn
+    bits = sorted(int(m[1]) for p in ports for m in [re.match(r"(?i)^A_D(\d+)$", p)] if m)
+    if not bits or bits != list(range(len(bits))):
+        raise BenchError("kniq_ana's ports have no A_D0.. A_Dn bits")
+    out = ["* kniq_ana_q: cells/kniq_ana.sp less its reference loop (written by benches/trimbench.py)",
+           "* left out: " + "; ".join(l.split()[0] + " " + l.split()[-1] for l in dropped),
+           f".subckt kniq_ana_q {' '.join(ports)}"] + kept + others + [".ends kniq_ana_q", ""]
+    path = folder / "kniq_ana_q.sp"
+    path.write_text("\n".join(out))
+    return path, ports, len(bits)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck writing and running
+
+
+def pwl(points):
+    """A PWL value list from (time, value) pairs, times strictly increasing."""
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def step_pwl(levels, times, rise=10e-12):
+    """Piecewise-constant levels[i] from times[i] on (times[0] = 0), with `rise` transitions."""
+    points = [(0.0, levels[0])]
+    for t, v in zip(times[1:], levels[1:]):
+        points += [(t, points[-1][1]), (t + rise, v)]
+    return pwl(points)
+
+
+def sign_magnitude(code, bits):
+    """(S, [D0..Dn-1]) of a signed code; S = 1 when the code is positive (the DAC sources)."""
+    top = 2 ** bits - 1
+    if abs(code) > top:
+        raise BenchError(f"code {code} is out of the DAC's range +-{top}")
+    mag = abs(int(code))
+    return int(code > 0), [(mag >> k) & 1 for k in range(bits)]
+
+
+def header_lines(corner, seed, title):
+    lines = [f"* {title} ({corner.name}; written by benches/trimbench.py)"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {corner.header}", f".include {corner.netlist}"]
+    return lines
+
+
+def clock_sources(duty_in, t_start=T_START):
+    """The link clock: CKP high for duty_in of the period, CKN its complement, 15 ps edges,
+    50 ohm each."""
+    high = duty_in * PERIOD
+    return [f"vckp ckp_s 0 pulse(0 {{vdd}} {t_start:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+            f"vckn ckn_s 0 pulse({{vdd}} 0 {t_start:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+            f"rckp ckp_s ckp {RSRC}", f"rckn ckn_s ckn {RSRC}"]
+
+
+def driver(name, source_value, net):
+    """A code or level input: a source giving the complement through a kit inverter."""
+    return [f"v{name} {name}_b 0 {source_value}", f"xd{name} 0 vdd_tb {name}_b {net} INVx1_ASAP7_75t_R"]
+
+
+def probe_lines(prefix, names=SEED_PROBES):
+    return [f"print @n.{prefix}{p}[delvtrand]" for p in names]
+
+
+def phase_deck(corner, seed, band, segments, duty_in, path):
+    """The analog IP (kniq_ana_q) at held VCTRL through segments of (t_start, vctrl, codes),
+    codes the four signed DAC codes (A, B, C, D). Writes the deck; returns the wave file name."""
+    times = [s[0] for s in segments]
+    t_stop = segments[-1][3]                  # the run's stop
+    wave = path.with_suffix(".txt").name
+    lines = header_lines(corner, seed, "phases at held VCTRL")
+    lines += [f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {corner.parent}",
+              f".param cload={CLOAD}",
+              "vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
+    lines += clock_sources(duty_in)
+    lines.append(f"vvctrl xdut.vctrl 0 pwl({step_pwl([s[1] for s in segments], times)})")
+    nets = {}
+    levels = {"b": [(band >> k) & 1 for k in range(4)], "icp": [0, 1, 1, 0], "preset": [0], "en": [1],
+              "sel": [0, 0]}
+    static = {}
+    for k in range(4):
+        static[f"B{k}"] = levels["b"][k]
+        static[f"ICP{k}"] = levels["icp"][k]
+    static.update({"PRESET": 0, "EN": 1, "SEL0": 0, "SEL1": 0})
+    for port, value in static.items():
+        net = port.lower()
+        lines += driver(f"s_{net}", "{vdd}" if value == 0 else "0", net)
+        nets[port] = net
+    for d, dac in enumerate("ABCD"):
+        words = [sign_magnitude(s[2][d], corner.dac_bits) for s in segments]
+        for bit in ["S"] + [f"D{k}" for k in range(corner.dac_bits)]:
+            port = f"{dac}_{bit}"
+            values = [w[0] if bit == "S" else w[1][int(bit[1:])] for w in words]
+            comp = [corner.vdd * (1 - v) for v in values]
+            net = port.lower()
+            lines += driver(f"c_{net}", f"pwl({step_pwl(comp, times)})", net)
+            nets[port] = net
+    nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
+                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "DET": "det", "VDD": "vdd_ip",
+                 "VSS": "0"})
+    missing = [p for p in corner.ports if p not in nets]
+    if missing:
+        raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")
+    # CKL held low (the comparator stays in reset: its decisions are taken in the comparator deck)
+    lines += driver("s_ckl", "{vdd}", "ckl")
+    xdut = "xdut " + " ".join(nets[p] for p in corner.ports) + " kniq_ana_q"
+    lines.insert(lines.index(f".include {corner.parent}") + 1, xdut)   # the DUT's draws come first
+    lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
+    lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
+              "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
+              ".option method=trap",
+              f".tran 1p {t_stop:.6e} 0 4p",
+              ".control", "run",
+              f"wrdata {wave} v(xdut.t0p) v(xdut.t4p) v(ph0) v(ph90) v(ph180) v(ph270)"]
+    lines += probe_lines("xdut.") + [".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave
+
+
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
+TIMESTEP = re.compile(r"Timestep too small", re.I)
+
+
+def run(path):
+    """Run one deck in its folder; returns the log. Raises BenchError on any failure.
+
+    Where the operating point of a deck does not converge (some seeds' draws), the deck runs once
+    more with `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node: a
+    convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if TIMESTEP.search(log) and not OP_FAILED.search(log):
+        # a time step that collapses mid-run (seen at a kit inverter's inner node): the same
+        # deck once more with half the largest step
+        text = path.read_text()
+        match = re.search(r"(?m)^(\.tran \S+ \S+ 0 )(\d+)p$", text)
+        if not match:
+            raise BenchError(f"{path.name}: its .tran line has no largest step to halve")
+        path.write_text(text.replace(match[0], f"{match[1]}{int(match[2]) / 2:g}p", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the time step collapsed; rerun with half the largest step\n" + done.stdout + done.stderr
+    if OP_FAILED.search(log):
+        text = path.read_text()
+        if ".option method=trap\n" not in text:
+            raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
+        path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the operating point failed; rerun with rshunt=1e12\n" + done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    bad = ERROR_LINE.search(log)
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): "
+                         f"{bad[0] if bad else 'see log'}; log in {path.with_suffix('.log')}")
+    return log
+
+
+def probes(log):
+    """The devices' delvtrand printed by a deck, keyed by the probe's last two names."""
+    out = {}
+    for m in re.finditer(r"@n\.(?:xdut\.)?(\S+?)\[delvtrand\]\s*=\s*(\S+)", log):
+        out[m[1]] = float(m[2])
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Edges of one segment
+
+
+def phase_offsets(e, t_from, cycles):
+    """Mean of (edge - n T) over `cycles` edges from t_from, n the nearest cycle: the edge's place
+    in the period against the input clock (s)."""
+    e = e[e >= t_from][:cycles]
+    if e.size < cycles:
+        raise MeasureError(f"{e.size} edges after {t_from:.4g} s, {cycles} wanted")
+    base = e[0] - PERIOD * np.round((e[0] - T_START) / PERIOD)
+    n = np.round((e - base) / PERIOD)
+    return float(np.mean(e - n * PERIOD))
+
+
+class Segment:
+    """Edges of the taps and the phases over one window of a phase deck."""
+
+    def __init__(self, t, v, vdd, t_from, cycles):
+        names = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270")
+        self.rise = {n: edges(t, v[i], vdd / 2, "rise", n) for i, n in enumerate(names)}
+        self.fall = {n: edges(t, v[i], vdd / 2, "fall", n) for i, n in enumerate(names)}
+        for n in names:
+            self.rise[n] = self.rise[n][self.rise[n] >= t_from]
+            self.fall[n] = self.fall[n][self.fall[n] >= t_from]
+        self.delay, self.delay_rise, self.delay_fall = line_delay(
+            self.rise["t0p"], self.fall["t0p"], self.rise["t4p"], self.fall["t4p"], PERIOD, cycles)
+        ph = names[2:]
+        self.s = spacing_errors([self.rise[n] for n in ph], PERIOD, cycles)
+        self.g = spacing_errors([self.fall[n] for n in ph], PERIOD, cycles)
+        self.duty = [duty(self.rise[n], self.fall[n], PERIOD, cycles) for n in ph]
+        self.r_off = [phase_offsets(self.rise[n], t_from, cycles) for n in ph]
+        self.f_off = [phase_offsets(self.fall[n], t_from, cycles) for n in ph]
+
+    def x(self):
+        """(x0, x1, xq): the quantities of the detector's modes (s)."""
+        high = [d * PERIOD for d in self.duty]
+        return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2,
+                (self.s[0] + self.s[2] + self.g[0] + self.g[2]) / 4)
+
+
+def read_segments(path, vdd, windows, cycles):
+    """Segments of a phase deck's waves; cycles: one count for all windows or one a window."""
+    t, v = read_wrdata(path, 6)
+    if isinstance(cycles, int):
+        cycles = [cycles] * len(windows)
+    out = []
+    for (t_from, t_to), n in zip(windows, cycles):
+        if t[-1] < t_to * 0.999:
+            raise BenchError(f"{path.name}: the run stopped at {t[-1]:.4g} s, short of {t_to:.4g} s")
+        out.append(Segment(t, v, vdd, t_from, n))
+    return out
+
+
+def plan(lengths, settle, margin=PERIOD):
+    """Segments of a transient: (starts, windows, stop). Segment k starts at starts[k]; its
+    window opens `settle` later (T_SETTLE0 for the first) and lasts lengths[k]; the next segment
+    starts `margin` after the window closes, so that the edges that follow the window's last
+    cycle (T4 after T0, the next phase's edge) come before anything changes."""
+    starts, windows = [0.0], []
+    t = 0.0
+    for k, length in enumerate(lengths):
+        t_from = T_SETTLE0 if k == 0 else t + settle
+        windows.append((t_from, t_from + length))
+        t = t_from + length + margin
+        starts.append(t)
+    return starts[:-1], windows, t
+
+
+# ---------------------------------------------------------------------------------------------
+# Lock and the edges' moves
+
+
+class Interpolated:
+    """A Segment's measured quantities interpolated in VCTRL (quadratic through three levels)."""
+
+    def __init__(self, levels, segments, v):
+        def at(values):
+            return float(np.polyval(np.polyfit(levels, values, 2), v))
+        self.delay = at([g.delay for g in segments])
+        self.s = [at([g.s[k] for g in segments]) for k in range(4)]
+        self.g = [at([g.g[k] for g in segments]) for k in range(4)]
+        self.duty = [at([g.duty[k] for g in segments]) for k in range(4)]
+        self.r_off = [at([g.r_off[k] for g in segments]) for k in range(4)]
+        self.f_off = [at([g.f_off[k] for g in segments]) for k in range(4)]
+
+
+def lock(corner, seed, band, duty_in, tag):
+    """One transient: VCTRL at three levels (codes 0), then all DAC codes at +CODE_STEP and
+    -CODE_STEP at the middle level. VCTRL for a line delay T0 -> T4 (both edges) of half a
+    period by quadratic interpolation; where it lies outside the pump's window of the band, the
+    next band is taken, and where it lies beyond the staircase, the staircase moves to it.
+    Returns (vctrl, band, the interpolated codes-0 quantities at vctrl, the segments at
+    -step, 0, +step and their codes, the staircase (levels, delays), transients run, last log)."""
+    lo, hi = WINDOW_V[corner.process]
+    v0 = VCTRL_START[corner.process]
+    runs = 0
+    for _ in range(4):
+        levels = [v0 - STAIR_DV, v0, v0 + STAIR_DV]
+        lengths = [2 * PERIOD] * 5
+        starts, windows, t_stop = plan(lengths, PERIOD)
+        vset = levels + [v0, v0]
+        codes = [(0, 0, 0, 0)] * 3 + [(CODE_STEP,) * 4, (-CODE_STEP,) * 4]
+        segs = [(starts[k], vset[k], codes[k], t_stop) for k in range(5)]
+        path = corner.folder / f"{tag}_lock{runs}.sp"
+        wave = phase_deck(corner, seed, band, segs, duty_in, path)
+        log = run(path)
+        runs += 1
+        data = read_segments(path.parent / wave, corner.vdd, windows, 2)
+        delays = [g.delay for g in data[:3]]
+        coef = np.polyfit(levels, delays, 2)
+        roots = np.roots(coef - np.array([0, 0, PERIOD / 2]))
+        real = [r.real for r in roots if abs(r.imag) < 1e-9]
+        slope = (delays[2] - delays[0]) / (levels[2] - levels[0])
+        linear = v0 + (PERIOD / 2 - delays[1]) / slope
+        v = min(real, key=lambda r: abs(r - linear)) if real else linear
+        if abs(v - linear) > 2 * STAIR_DV:
+            v = linear
+        if v < lo and band < 15:
+            band += 1          # faster than half a period even at the window's low end: slower band
+            v0 = VCTRL_START[corner.process]
+        elif v > hi and band > 0:
+            band -= 1
+            v0 = VCTRL_START[corner.process]
+        elif abs(v - v0) > 1.5 * STAIR_DV:
+            v0 = min(max(v, lo), hi)
+        else:
+            base = Interpolated(levels, data[:3], v)
+            moves = {0: data[1], CODE_STEP: data[3], -CODE_STEP: data[4]}
+            return v, band, base, moves, (levels, delays), runs, log
+    raise BenchError(f"{tag}: no lock found within the window {lo}..{hi} V "
+                     f"(last estimate {v:.3f} V, band {band})")
+
+
+# ---------------------------------------------------------------------------------------------
+# Detector and comparator trip points
+
+
+def replay_edges(errors, seg_times, t_stop):
+    """PWL points of the four replayed phases (as the complement that a kit inverter turns
+    round). errors(seg) gives, for a segment, each phase's (rising, falling) shift (s)."""
+    out = []
+    for k in range(4):
+        points = [(0.0, 1.0)]
+        n = 0
+        while True:
+            r = T_START + n * PERIOD + k * PERIOD / 4
+            if r + PERIOD > t_stop:
+                break
+            seg = max(i for i, s in enumerate(seg_times) if s <= r) if r >= seg_times[0] else 0
+            dr, df = errors(seg)[k]
+            rr, ff = r + dr, r + PERIOD / 2 + df
+            points += [(rr - TEDGE / 2, 1.0), (rr + TEDGE / 2, 0.0), (ff - TEDGE / 2, 0.0), (ff + TEDGE / 2, 1.0)]
+            n += 1
+        out.append(points)
+    return out
+
+
+def mode_errors(mode, delta):
+    """Each phase's (rising, falling) shift for an error delta of the quantity of a mode."""
+    e = [(0.0, 0.0)] * 4
+    if mode == 0:
+        e[0], e[2] = (-delta / 2, delta / 2), (delta / 2, -delta / 2)
+    elif mode == 1:
+        e[1], e[3] = (-delta / 2, delta / 2), (delta / 2, -delta / 2)
+    else:
+        e[1], e[3] = (delta, delta), (delta, delta)
+    return e
+
+
+def first_blocks(vctrl):
+    return ["xcmp detp detn ckl det vdd_ip 0 kniq_cmp",
+            "xqdet ph0 ph90 ph180 ph270 sel0 sel1 detp detn vbncp vdd_ip 0 kniq_qdet",
+            "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd_ip 0 kniq_bias",
+            f"vvctrl vctrl 0 {vctrl:.6f}"]
+
+
+def ckl_lines():
+    half = 0.5 / FCK_HZ
+    return [f"vckl ckl_g 0 pulse(0 {{vdd}} {T_START + 0.3 * PERIOD:.6e} 20p 20p {half - 20e-12:.6e} {1 / FCK_HZ:.6e})",
+            "xckla 0 vdd_tb ckl_g ckl_m INVx1_ASAP7_75t_R", "xcklb 0 vdd_tb ckl_m ckl INVx2_ASAP7_75t_R",
+            "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R"]
+
+
+def detector_deck(corner, seed, vctrl, path, cm_guess):
+    """The detector and comparator on replayed phases, two points a mode. Returns (wave file,
+    windows, the (mode, delta) of each segment)."""
+    cases = [(m, d) for m in range(4) for d in (-DET_DELTA_S, DET_DELTA_S)]
+    starts, windows, t_stop = plan([5 * PERIOD] * len(cases), 2 * PERIOD, PERIOD)
+    phases = replay_edges(lambda seg: mode_errors(*cases[seg]), starts, t_stop + PERIOD)
+    lines = header_lines(corner, seed, "detector on replayed phases")
+    lines += first_blocks(vctrl)
+    lines += ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
+    lines += driver("s_en", "0", "en")
+    sel0 = [corner.vdd * (1 - (m & 1)) for m, _ in cases]
+    sel1 = [corner.vdd * (1 - (m >> 1)) for m, _ in cases]
+    lines += driver("s_sel0", f"pwl({step_pwl(sel0, starts)})", "sel0")
+    lines += driver("s_sel1", f"pwl({step_pwl(sel1, starts)})", "sel1")
+    for k, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
+        pts = pwl([(t, v * corner.vdd) for t, v in phases[k]])
+        lines += [f"vg_{name} g_{name} 0 pwl({pts})",
+                  f"xdg_{name} 0 vdd_tb g_{name} bi_{name} INVx1_ASAP7_75t_R",
+                  f"xbuf_{name} bi_{name} {name} vdd_tb 0 kniq_buf",
+                  f"c{name} {name} 0 {CLOAD}"]
+    lines += ckl_lines()
+    ic = " ".join(f"v({n})={cm_guess:.4f}" for n in ("xqdet.int_p", "xqdet.int_n", "detp", "detn"))
+    wave = path.with_suffix(".txt").name
+    lines += [f".ic {ic}", ".option method=trap", f".tran 1p {t_stop + 10e-12:.6e} 0 4p", ".control", "run",
+              f"wrdata {wave} v(ph0) v(ph90) v(ph180) v(ph270) v(xqdet.int_p) v(xqdet.int_n) v(detp) v(detn)"]
+    lines += probe_lines("") + [".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave, windows, cases
+
+
+def settled_estimate(t, vp, vn, op, on, t_from, t_to, cint):
+    """The detector's settled differential output (V) from a window of its integrating nodes
+    (vp, vn) and outputs (op, on): see the module's docstring."""
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 10:
+        raise MeasureError("too few samples in a detector window")
+    grid = np.concatenate(([t_from], t[sel], [t_to]))
+    vd = np.interp(grid, t, vp - vn)
+    vo = np.interp(grid, t, op - on)
+    span = t_to - t_from
+    mean_vd = np.trapezoid(vd, grid) / span
+    mean_gap = np.trapezoid(vd - vo, grid) / span
+    return float(mean_vd + DET_RLOAD * cint * (vd[-1] - vd[0]) / span + DET_RLOAD / DET_RFLT * mean_gap)
+
+
+def x_of_phases(t, v, vdd, t_from, cycles):
+    """(x0, x1, xq) (s) of four phase waveforms over cycles from t_from."""
+    rise = [edges(t, v[k], vdd / 2, "rise", f"ph{k}") for k in range(4)]
+    fall = [edges(t, v[k], vdd / 2, "fall", f"ph{k}") for k in range(4)]
+    rise = [r[r >= t_from] for r in rise]
+    fall = [f[f >= t_from] for f in fall]
+    s = spacing_errors(rise, PERIOD, cycles)
+    g = spacing_errors(fall, PERIOD, cycles)
+    high = [duty(rise[k], fall[k], PERIOD, cycles) * PERIOD for k in range(4)]
+    return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2, (s[0] + s[2] + g[0] + g[2]) / 4)
+
+
+def comparator_deck(corner, seed, vcm, path):
+    """The comparator alone, its inputs through copies of the detector's output filter, on a
+    slow differential ramp up (one decision a CKL cycle; each decision starts from the latch's
+    reset, so one direction suffices). Returns (wave file, ramp start, ramp end)."""
+    ncyc = CMP_RAMP_CYCLES
+    tck = 1 / FCK_HZ
+    t0 = T_START + 2 * tck
+    t_up = t0 + ncyc * tck
+    t_stop = t_up + tck
+    vd = [(0.0, -CMP_RAMP_V), (t0, -CMP_RAMP_V), (t_up, CMP_RAMP_V)]
+    lines = header_lines(corner, seed, "comparator on a slow ramp")
+    lines += ["xcmp inp inn ckl det vdd_ip 0 kniq_cmp",
+              "vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}",
+              f"vinp inp_s 0 pwl({pwl([(t, vcm + v / 2) for t, v in vd])})",
+              f"vinn inn_s 0 pwl({pwl([(t, vcm - v / 2) for t, v in vd])})",
+              "rinp inp_s inp {40k*r_scale}", "rinn inn_s inn {40k*r_scale}",
+              "cinp inp 0 {40f*c_scale}", "cinn inn 0 {40f*c_scale}"]
+    lines += ckl_lines()
+    wave = path.with_suffix(".txt").name
+    lines += [".option method=trap", f".tran 2p {t_stop:.6e} 0 4p", ".control", "run",
+              f"wrdata {wave} v(ckl) v(det) v(inp) v(inn)"]
+    lines += probe_lines("", SEED_PROBES[:1]) + [".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave, t0, t_up
+
+
+def comparator_trip(path, vdd, t0, t_up):
+    """The comparator's trip voltage INP - INN (V) on the ramp: midway between the last input
+    decided low and the first decided high, both read at CKL's rising edge."""
+    t, (ck, q, inp, inn) = read_wrdata(path, 4)
+    clk = edges(t, ck, vdd / 2, "rise", "CKL")
+    clk = clk[(clk > t0) & (clk < t_up)]
+    if clk.size < CMP_RAMP_CYCLES - 2:
+        raise MeasureError(f"{clk.size} CKL edges on the ramp")
+    vd_at = np.interp(clk, t, inp - inn)
+    # Q holds the decision of an edge until the next edge: read it just before the next one
+    q_at = np.interp(clk + 0.9 / FCK_HZ, t, q) > vdd / 2
+    flips = np.flatnonzero(q_at[1:] != q_at[:-1])
+    if flips.size != 1 or q_at[0]:
+        raise MeasureError(f"the comparator's decision changes {flips.size} times on the ramp "
+                           f"(first decision {int(q_at[0])}), not once from 0 to 1")
+    k = flips[0]
+    return float(vd_at[k] + vd_at[k + 1]) / 2, (float(vd_at[k]), float(vd_at[k + 1]))
+
+
+def detector_trips(corner, t, v, windows, cases, vos):
+    """Per mode: (gain V/s, trip x (s), settled outputs) from the detector deck's waveforms."""
+    ph = v[:4]
+    vp, vn, op, on = v[4:8]
+    points = {m: [] for m in range(4)}
+    for (t_from, t_to), (mode, _) in zip(windows, cases):
+        x = x_of_phases(t, ph, corner.vdd, t_from, 5)
+        xm = x[0] if mode == 0 else x[1] if mode == 1 else x[2]
+        est = settled_estimate(t, vp, vn, op, on, t_from, t_to, corner.det_cint())
+        points[mode].append((xm, est))
+    trips = {}
+    for m, pts in points.items():
+        (xa, va), (xb, vb) = pts
+        gain = (vb - va) / (xb - xa)
+        if gain == 0:
+            raise MeasureError(f"the detector's mode {m} does not respond")
+        trips[m] = (gain, xa + (vos - va) / gain, pts)
+    return trips
+
+
+# ---------------------------------------------------------------------------------------------
+# The logic's algorithm (rtl/kniq_integ.sv) on a model of the phases' edges against the codes
+
+
+RTL = {"StepInit": 4, "DutyDeadBand": 1, "QuadDeadBand": 1, "IntMax": 31, "MeasCycles": 16,
+       "DutyInvert": 0, "QuadInvert": 0}
+
+
+def rtl_constants():
+    """The integrators' constants: rtl/kniq_integ.sv's parameter defaults (read from the file)."""
+    text = (ROOT / "rtl" / "kniq_integ.sv").read_text()
+    out = dict(RTL)
+    for name in out:
+        m = re.search(rf"parameter\s+\w+(?:\s+unsigned)?\s+{name}\s*=\s*(?:1'b)?(\d+)", text)
+        if not m:
+            raise BenchError(f"rtl/kniq_integ.sv has no parameter {name}")
+        out[name] = int(m[1])
+    return out
+
+
+class Loop:
+    """One integrator of kniq_integ: value, step, last direction (the gear shift)."""
+
+    def __init__(self, step):
+        self.val, self.step, self.dir, self.init = 0, step, 0, step
+
+    def move(self, direction, limit):
+        reversal = direction != 0 and self.dir != 0 and direction != self.dir
+        if reversal and self.step > 1:
+            self.step >>= 1
+        if direction != 0:
+            self.val = max(-limit, min(limit, self.val + direction * self.step))
+            self.dir = direction
+
+
+def dac_codes(da, db, q, top):
+    sat = lambda v: max(-top, min(top, v))
+    return (sat(da), sat(db + q), sat(-da), sat(q - db))
+
+
+class EdgeModel:
+    """Each phase's rising and falling shift (s) against its own DAC's code, piecewise linear
+    through the measured codes (linear beyond the ends), on a base of measured spacings."""
+
+    def __init__(self, base):
+        self.base = base                     # the Segment at codes 0
+        self.points = [dict() for _ in range(4)]
+        for k in range(4):
+            self.points[k][0] = (0.0, 0.0)
+
+    def add(self, segment, codes):
+        """A segment measured at codes, at the base's VCTRL."""
+        for k in range(4):
+            self.points[k][codes[k]] = (segment.r_off[k] - self.base.r_off[k],
+                                        segment.f_off[k] - self.base.f_off[k])
+
+    def add_moved(self, segment, zero, codes):
+        """A segment at codes against a codes-0 segment of its own transient (the moves only)."""
+        for k in range(4):
+            self.points[k][codes[k]] = (segment.r_off[k] - zero.r_off[k], segment.f_off[k] - zero.f_off[k])
+
+    def rebase(self, base):
+        """A measured codes-0 segment in place of the base (the moves are kept)."""
+        self.base = base
+
+    def shift(self, k, code):
+        cs = sorted(self.points[k])
+        rs = [self.points[k][c][0] for c in cs]
+        fs = [self.points[k][c][1] for c in cs]
+        if len(cs) == 1:
+            return 0.0, 0.0
+        def lin(ys):
+            if code <= cs[0]:
+                return ys[0] + (code - cs[0]) * (ys[1] - ys[0]) / (cs[1] - cs[0])
+            if code >= cs[-1]:
+                return ys[-1] + (code - cs[-1]) * (ys[-1] - ys[-2]) / (cs[-1] - cs[-2])
+            return float(np.interp(code, cs, ys))
+        return lin(rs), lin(fs)
+
+    def x(self, codes):
+        b = self.base
+        dr, df = zip(*[self.shift(k, codes[k]) for k in range(4)])
+        s = [b.s[k] + dr[(k + 1) % 4] - dr[k] for k in range(4)]
+        g = [b.g[k] + df[(k + 1) % 4] - df[k] for k in range(4)]
+        high = [b.duty[k] * PERIOD + df[k] - dr[k] for k in range(4)]
+        return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2, (s[0] + s[2] + g[0] + g[2]) / 4)
+
+
+def bit(trips, mode, x):
+    """The comparator's bit in a mode for the quantity x: 1 when the settled output exceeds the
+    comparator's trip."""
+    gain, trip, _ = trips[mode]
+    return int(gain * (x - trip) > 0)
+
+
+def settle_codes(model, trips, rtl, top, rounds=48, tail=8):
+    """Run the integrators of kniq_integ (its schedule SEL 0, 1, 2, 3; bang-bang with the gear
+    shift; dead bands) on bits from the model, from every integrator at 0. Returns the integrator
+    states (d_a, d_b, q) visited over the last `tail` rounds and whether any integrator sat at
+    its limit."""
+    n = rtl["MeasCycles"]
+    limit = rtl["IntMax"]
+    da, db, q = Loop(rtl["StepInit"]), Loop(rtl["StepInit"]), Loop(rtl["StepInit"])
+    seen = []
+    for r in range(rounds):
+        for mode, loop in ((0, da), (1, db)):
+            ones = n * bit(trips, mode, model.x(dac_codes(da.val, db.val, q.val, top))[mode])
+            excess = 2 * ones - n
+            direction = 0
+            if excess > 2 * rtl["DutyDeadBand"]:
+                direction = 1 if rtl["DutyInvert"] else -1
+            elif excess < -2 * rtl["DutyDeadBand"]:
+                direction = -1 if rtl["DutyInvert"] else 1
+            loop.move(direction, limit)
+        xq = model.x(dac_codes(da.val, db.val, q.val, top))[2]
+        excess = n * bit(trips, 2, xq) - n * bit(trips, 3, xq)
+        direction = 0
+        if excess > rtl["QuadDeadBand"]:
+            direction = -1 if rtl["QuadInvert"] else 1
+        elif excess < -rtl["QuadDeadBand"]:
+            direction = 1 if rtl["QuadInvert"] else -1
+        q.move(direction, limit)
+        if r >= rounds - tail:
+            seen.append((da.val, db.val, q.val))
+    saturated = any(abs(v) >= limit for state in seen for v in state)
+    return seen, saturated
+
+
+def dither_ends(seen):
+    lo = tuple(min(s[i] for s in seen) for i in range(3))
+    hi = tuple(max(s[i] for s in seen) for i in range(3))
+    return lo, hi
+
+
+# ---------------------------------------------------------------------------------------------
+# One seed (or one input duty): lock, edges, trips, settling, the trimmed phases
+
+
+def phases_at(corner, seed, band, vctrl, duty_in, codes_list, path, cycles=MEAS_CYCLES):
+    """One transient at vctrl through the codes of codes_list (each 2 periods to settle, then
+    `cycles` measured): the Segments."""
+    starts, windows, t_stop = plan([cycles * PERIOD] * len(codes_list), PERIOD)
+    segs = [(starts[k], vctrl, codes_list[k], t_stop) for k in range(len(codes_list))]
+    wave = phase_deck(corner, seed, band, segs, duty_in, path)
+    log = run(path)
+    return read_segments(path.parent / wave, corner.vdd, windows, cycles), log
+
+
+def trim_one(corner, seed, duty_in, tag, rtl):
+    """Everything for one seed or one input duty; returns a dict of results (seconds, volts)."""
+    top = 2 ** corner.dac_bits - 1
+    rec = {"seed": seed, "duty_in": duty_in, "transients": 0}
+    vctrl, band, guess, moves, (levels, stair), runs, log = lock(corner, seed, BAND[corner.process],
+                                                                 duty_in, tag)
+    rec["transients"] += runs
+    seen_probes = [probes(log)]
+    model = EdgeModel(guess)
+    for code in (CODE_STEP, -CODE_STEP):
+        model.add_moved(moves[code], moves[0], (code,) * 4)
+    rec["move"] = [(moves[CODE_STEP].r_off[k] - moves[0].r_off[k], moves[CODE_STEP].f_off[k] - moves[0].f_off[k],
+                    moves[-CODE_STEP].r_off[k] - moves[0].r_off[k], moves[-CODE_STEP].f_off[k] - moves[0].f_off[k])
+                   for k in range(4)]
+
+    # detector on replayed phases, then the comparator at the detector's output common mode
+    dpath = corner.folder / f"{tag}_det.sp"
+    wave, windows, cases = detector_deck(corner, seed, vctrl, dpath, 0.28)
+    log = run(dpath)
+    seen_probes.append(probes(log))
+    t, v = read_wrdata(dpath.parent / wave, 8)
+    last = (t >= windows[-1][0]) & (t <= windows[-1][1])
+    vcm = float(np.mean((v[6][last] + v[7][last]) / 2))
+    cpath = corner.folder / f"{tag}_cmp.sp"
+    cwave, t0, t_up = comparator_deck(corner, seed, vcm, cpath)
+    log = run(cpath)
+    seen_probes.append(probes(log))
+    vos, ramps = comparator_trip(cpath.parent / cwave, corner.vdd, t0, t_up)
+    trips = detector_trips(corner, t, v, windows, cases, vos)
+    rec.update(vcm=vcm, vos=vos, vos_ramps=ramps, trips=trips)
+
+    # the logic's settling on the model, then the phases at lock: codes 0 and the dither's ends
+    seen, saturated = settle_codes(model, trips, rtl, top)
+    ends_state = dither_ends(seen)
+    with_base = True
+    for attempt in range(MAX_VERIFY + 2):
+        codes = [dac_codes(*e, top) for e in ends_state]
+        plan_codes = ([(0, 0, 0, 0)] if with_base else []) + codes
+        segs, log = phases_at(corner, seed, band, vctrl, duty_in, plan_codes,
+                              corner.folder / f"{tag}_trim{attempt}.sp")
+        rec["transients"] += 1
+        seen_probes.append(probes(log))
+        if with_base:
+            base = segs[0]
+            error = base.delay - PERIOD / 2
+            if abs(error) > LOCK_TOL_S:
+                slope = np.polyval(np.polyder(np.polyfit(levels, stair, 2)), vctrl)
+                vctrl -= error / slope
+                continue
+            model.rebase(base)
+            with_base = False
+            segs = segs[1:]
+        for seg, c in zip(segs, codes):
+            model.add(seg, c)
+        seen, saturated = settle_codes(model, trips, rtl, top)
+        new_state = dither_ends(seen)
+        if new_state == ends_state:
+            break
+        ends_state = new_state
+        if attempt >= MAX_VERIFY:
+            break
+    if with_base:
+        raise BenchError(f"{tag}: the line's delay stays {error * 1e12:.2f} ps from half a period")
+    rec.update(vctrl=vctrl, band=band, delay=base.delay, pre=base, lo=ends_state[0], hi=ends_state[1],
+               codes=codes, ends=segs, saturated=saturated, settled=new_state == ends_state,
+               stair=(levels, stair))
+    rec["bits"] = [[bit(trips, m, seg.x()[min(m, 2)]) for m in range(4)] for seg in segs]
+    # the seed's draws are the same in every deck (the first blocks' devices)
+    ref = seen_probes[0]
+    for other in seen_probes[1:]:
+        for key, value in other.items():
+            if key in ref and ref[key] != value:
+                raise BenchError(f"{tag}: {key} draws {ref[key]} in one deck and {value} in another")
+        ref = {**ref, **other}
+    rec["probes"] = ref
+    return rec
+
+
+def worse(a, b, target):
+    """The one of a and b farther from target."""
+    return a if abs(a - target) >= abs(b - target) else b
+
+
+def trimmed(rec):
+    """Per phase: the spacing error (s) and the duty (fraction) at the end of the dither with the
+    larger error."""
+    lo, hi = rec["ends"]
+    s = [worse(lo.s[k], hi.s[k], 0.0) for k in range(4)]
+    d = [worse(lo.duty[k], hi.duty[k], 0.5) for k in range(4)]
+    return s, d
+
+
+def run_all(jobs, bench):
+    """Run trim_one for each (corner, seed, duty, tag, rtl) with PARALLEL processes at once."""
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(trim_one, *job) for job in jobs]
+        for f in futures:
+            try:
+                results.append(f.result())
+            except (BenchError, MeasureError) as error:
+                for other in futures:
+                    other.cancel()
+                fail(bench, str(error))
+    return results
