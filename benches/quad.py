@@ -80,14 +80,22 @@ def main():
             print(f"seed_{n}_pre_duty{k}_pct = {r['pre'].duty[k] * 100:.3f}")
             print(f"seed_{n}_trim_duty{k}_pct = {d[k] * 100:.3f}")
         for end, codes in zip(("lo", "hi"), r["codes"]):
-            for dac, c in zip("abcd", codes):
+            for dac, c in zip("abcdq", codes):
                 print(f"seed_{n}_code_{dac}_{end} = {c}")
+        for k in range(4):
+            for c, moves in r["duty_moves"].items():
+                print(f"seed_{n}_duty_dac{k}_at{c:+d}_rise_ps = {moves[k][0] * 1e12:.3f}")
+                print(f"seed_{n}_duty_dac{k}_at{c:+d}_fall_ps = {moves[k][1] * 1e12:.3f}")
+            for c, moves in r["q_moves"].items():
+                print(f"seed_{n}_qdac_ph{k}_at{c:+d}_rise_ps = {moves[k][0] * 1e12:.3f}")
+                print(f"seed_{n}_qdac_ph{k}_at{c:+d}_fall_ps = {moves[k][1] * 1e12:.3f}")
         print(f"seed_{n}_cmp_trip_mv = {r['vos'] * 1e3:.3f}")
         for m in range(4):
             gain, trip, _ = r["trips"][m]
             print(f"seed_{n}_det_trip_sel{m}_ps = {trip * 1e12:.3f}")
             print(f"seed_{n}_det_gain_sel{m}_mv_per_ps = {gain * 1e-12 * 1e3:.3f}")
         print(f"seed_{n}_settled = {int(r['settled'])}")
+        print(f"seed_{n}_converged = {int(r['converged'])}")
         print(f"seed_{n}_saturated = {int(r['saturated'])}")
         print(f"seed_{n}_transients = {r['transients']}")
     for name, table in (("pretrim", pre), ("trim", post)):

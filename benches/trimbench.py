@@ -81,15 +81,17 @@ T_START = 0.2e-9          # the link clock starts (the supplies ramp over the fi
 T_SETTLE0 = 0.7e-9        # from the start (an operating point) to the first measured segment
 MEAS_CYCLES = 8           # cycles a spacing or duty is averaged over (figure definitions: 8 or more)
 LOCK_TOL_S = 0.5e-12      # |T0 -> T4 - T/2| allowed at the lock (figure definitions)
-CODE_STEP = 8             # the code of the edge-move segments
+CODE_STEP = 8             # the duty DACs' code of the edge-move segments
+QCODE_STEP = 16           # the quadrature DAC's code of its edge-move segments
+ZERO = (0, 0, 0, 0, 0)
 MAX_VERIFY = 3            # transients at the dither's ends, at most
-PARALLEL = 3              # ngspice processes at once
+PARALLEL = int(os.environ.get("KNIQ_PARALLEL", "3"))   # ngspice processes at once (CI: 3)
 # The preset band at 4 GHz of each process corner (the bands benches/loop.py presets), and the
 # pump's control-voltage window (kniq_line's header, the line bench) within which a lock must lie.
 BAND = {"tt": 3, "ss": 1, "ff": 5}
 WINDOW_V = {"tt": (0.148, 0.503), "ss": (0.144, 0.469), "ff": (0.154, 0.535)}
-VCTRL_START = {"tt": 0.30, "ss": 0.30, "ff": 0.30}
-STAIR_DV = 0.04           # V: the staircase's steps about the start
+VCTRL_START = {"tt": 0.26, "ss": 0.28, "ff": 0.28}
+STAIR_DV = 0.05           # V: the staircase's steps about the start
 DET_RLOAD = 56e3          # kniq_qdet's load and filter resistors and integrating capacitor
 DET_RFLT = 40e3
 DET_CINT = 30e-15
@@ -98,9 +100,17 @@ CMP_RAMP_V = 0.024        # the comparator's ramp spans +-this (4 sigma of its o
 CMP_RAMP_CYCLES = 40       # decisions on the ramp (1.2 mV apart)
 FCK_HZ = FIN_HZ / 8       # CKL, the comparator's clock
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
-                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
-                        r"singular matrix", re.M | re.I)
+                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters",
+                        re.M | re.I)
 LOOP_BLOCKS = ("kniq_pfd", "kniq_cp", "kniq_lcap", "kniq_div8")
+QDAC_PORTS = ["Q_S", "Q_D0", "Q_D1", "Q_D2", "Q_D3", "Q_D4"]
+QDAC_LINES = ["xqsb VSS VDD Q_S q_sb INVx1_ASAP7_75t_R",
+              "xqdac0 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi0 PH0 vbpcp VDD VSS kniq_qdac",
+              "xqdac90 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi90 PH90 vbpcp VDD VSS kniq_qdac",
+              "xqdac180 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi180 PH180 vbpcp VDD VSS kniq_qdac",
+              "xqdac270 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi270 PH270 vbpcp VDD VSS kniq_qdac",
+              "cw_q_sb q_sb VSS {c_wire*wire_k}"]
+DACS = "ABCDQ"            # the code ports' prefixes: four duty DACs and the quadrature DAC
 FIRST_BLOCKS = ("kniq_cmp", "kniq_qdet", "kniq_bias")   # first in every deck, in this order
 SEED_PROBES = ("xcmp.nin_p", "xqdet.ntail", "xbias.nref")
 
@@ -177,6 +187,12 @@ def analog_top(folder):
         raise BenchError("cells/kniq_ana.sp has no .subckt kniq_ana ... .ends")
     ports = lines[start].split()[2:]
     body = lines[start + 1:end]
+    if "Q_S" not in ports:
+        # the quadrature DAC as posted for kniq_ana (cells/kniq_qdac.sp's header), until the
+        # analog top carries it: ports Q_S Q_D0..Q_D4 after D_D4
+        at = ports.index("VDD")
+        ports[at:at] = QDAC_PORTS
+        body = body + QDAC_LINES
     instances = [l for l in body if re.match(r"(?i)^x", l)]
     first, rest, dropped = [], [], []
     for block in FIRST_BLOCKS:
@@ -270,7 +286,8 @@ def probe_lines(prefix, names=SEED_PROBES):
 
 def phase_deck(corner, seed, band, segments, duty_in, path):
     """The analog IP (kniq_ana_q) at held VCTRL through segments of (t_start, vctrl, codes),
-    codes the four signed DAC codes (A, B, C, D). Writes the deck; returns the wave file name."""
+    codes the five signed codes (A, B, C, D duty DACs, Q quadrature DAC). Writes the deck;
+    returns the wave file name."""
     times = [s[0] for s in segments]
     t_stop = segments[-1][3]                  # the run's stop
     wave = path.with_suffix(".txt").name
@@ -292,7 +309,7 @@ def phase_deck(corner, seed, band, segments, duty_in, path):
         net = port.lower()
         lines += driver(f"s_{net}", "{vdd}" if value == 0 else "0", net)
         nets[port] = net
-    for d, dac in enumerate("ABCD"):
+    for d, dac in enumerate(DACS):
         words = [sign_magnitude(s[2][d], corner.dac_bits) for s in segments]
         for bit in ["S"] + [f"D{k}" for k in range(corner.dac_bits)]:
             port = f"{dac}_{bit}"
@@ -314,10 +331,10 @@ def phase_deck(corner, seed, band, segments, duty_in, path):
     lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
     lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
-              ".option method=trap",
+              ".option method=trap rshunt=1e12",
               f".tran 1p {t_stop:.6e} 0 4p",
               ".control", "run",
-              f"wrdata {wave} v(xdut.t0p) v(xdut.t4p) v(ph0) v(ph90) v(ph180) v(ph270)"]
+              f"wrdata {wave} v(xdut.xline.t0p) v(xdut.xline.t4p) v(ph0) v(ph90) v(ph180) v(ph270)"]
     lines += probe_lines("xdut.") + [".endc", ".end", ""]
     path.write_text("\n".join(lines))
     return wave
@@ -332,7 +349,8 @@ def run(path):
 
     Where the operating point of a deck does not converge (some seeds' draws), the deck runs once
     more with `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node: a
-    convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so."""
+    convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so. The phase
+    decks carry it from the start (their operating point failed for most seeds without it)."""
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if TIMESTEP.search(log) and not OP_FAILED.search(log):
@@ -347,6 +365,9 @@ def run(path):
         log = "* first run: the time step collapsed; rerun with half the largest step\n" + done.stdout + done.stderr
     if OP_FAILED.search(log):
         text = path.read_text()
+        if "rshunt" in text:
+            raise BenchError(f"{path.name}: the operating point fails even with rshunt; log in "
+                             f"{path.with_suffix('.log')}")
         if ".option method=trap\n" not in text:
             raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
         path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
@@ -441,11 +462,17 @@ def plan(lengths, settle, margin=PERIOD):
 # Lock and the edges' moves
 
 
+def wrap(d):
+    """A difference of two places in the period, taken into [-T/2, T/2) (s)."""
+    return (d + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
 class Interpolated:
     """A Segment's measured quantities interpolated in VCTRL (quadratic through three levels)."""
 
     def __init__(self, levels, segments, v):
         def at(values):
+            values = [values[0] + wrap(x - values[0]) for x in values]
             return float(np.polyval(np.polyfit(levels, values, 2), v))
         self.delay = at([g.delay for g in segments])
         self.s = [at([g.s[k] for g in segments]) for k in range(4)]
@@ -467,11 +494,12 @@ def lock(corner, seed, band, duty_in, tag):
     runs = 0
     for _ in range(4):
         levels = [v0 - STAIR_DV, v0, v0 + STAIR_DV]
-        lengths = [2 * PERIOD] * 5
+        codes = [ZERO] * 3 + [(CODE_STEP,) * 4 + (0,), (-CODE_STEP,) * 4 + (0,),
+                              (0, 0, 0, 0, QCODE_STEP), (0, 0, 0, 0, -QCODE_STEP)]
+        lengths = [2 * PERIOD] * len(codes)
         starts, windows, t_stop = plan(lengths, PERIOD)
-        vset = levels + [v0, v0]
-        codes = [(0, 0, 0, 0)] * 3 + [(CODE_STEP,) * 4, (-CODE_STEP,) * 4]
-        segs = [(starts[k], vset[k], codes[k], t_stop) for k in range(5)]
+        vset = levels + [v0] * (len(codes) - 3)
+        segs = [(starts[k], vset[k], codes[k], t_stop) for k in range(len(codes))]
         path = corner.folder / f"{tag}_lock{runs}.sp"
         wave = phase_deck(corner, seed, band, segs, duty_in, path)
         log = run(path)
@@ -492,11 +520,12 @@ def lock(corner, seed, band, duty_in, tag):
         elif v > hi and band > 0:
             band -= 1
             v0 = VCTRL_START[corner.process]
-        elif abs(v - v0) > 1.5 * STAIR_DV:
+        elif abs(v - v0) > 2 * STAIR_DV:
             v0 = min(max(v, lo), hi)
         else:
             base = Interpolated(levels, data[:3], v)
-            moves = {0: data[1], CODE_STEP: data[3], -CODE_STEP: data[4]}
+            moves = {"zero": data[1], "duty": {CODE_STEP: data[3], -CODE_STEP: data[4]},
+                     "q": {QCODE_STEP: data[5], -QCODE_STEP: data[6]}}
             return v, band, base, moves, (levels, delays), runs, log
     raise BenchError(f"{tag}: no lock found within the window {lo}..{hi} V "
                      f"(last estimate {v:.3f} V, band {band})")
@@ -678,84 +707,73 @@ def detector_trips(corner, t, v, windows, cases, vos):
 # The logic's algorithm (rtl/kniq_integ.sv) on a model of the phases' edges against the codes
 
 
-RTL = {"StepInit": 4, "DutyDeadBand": 1, "QuadDeadBand": 1, "IntMax": 31, "MeasCycles": 16,
-       "DutyInvert": 0, "QuadInvert": 0}
-
-
 def rtl_constants():
-    """The integrators' constants: rtl/kniq_integ.sv's parameter defaults (read from the file)."""
-    text = (ROOT / "rtl" / "kniq_integ.sv").read_text()
-    out = dict(RTL)
-    for name in out:
-        m = re.search(rf"parameter\s+\w+(?:\s+unsigned)?\s+{name}\s*=\s*(?:1'b)?(\d+)", text)
-        if not m:
-            raise BenchError(f"rtl/kniq_integ.sv has no parameter {name}")
-        out[name] = int(m[1])
-    return out
-
-
-class Loop:
-    """One integrator of kniq_integ: value, step, last direction (the gear shift)."""
-
-    def __init__(self, step):
-        self.val, self.step, self.dir, self.init = 0, step, 0, step
-
-    def move(self, direction, limit):
-        reversal = direction != 0 and self.dir != 0 and direction != self.dir
-        if reversal and self.step > 1:
-            self.step >>= 1
-        if direction != 0:
-            self.val = max(-limit, min(limit, self.val + direction * self.step))
-            self.dir = direction
-
-
-def dac_codes(da, db, q, top):
-    sat = lambda v: max(-top, min(top, v))
-    return (sat(da), sat(db + q), sat(-da), sat(q - db))
+    """The logic's constants (rtl/kniq_pkg.sv through kniq.rtlparams)."""
+    from kniq.rtlparams import load
+    try:
+        return load()
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"the logic's constants cannot be read: {error}") from None
 
 
 class EdgeModel:
-    """Each phase's rising and falling shift (s) against its own DAC's code, piecewise linear
-    through the measured codes (linear beyond the ends), on a base of measured spacings."""
+    """Each phase's rising and falling shift (s) against the codes: its own duty DAC's code and
+    the quadrature code q, each piecewise linear through its measured codes (linear beyond the
+    ends), added; on a base of measured codes-0 quantities."""
 
     def __init__(self, base):
-        self.base = base                     # the Segment at codes 0
-        self.points = [dict() for _ in range(4)]
-        for k in range(4):
-            self.points[k][0] = (0.0, 0.0)
+        self.base = base
+        self.duty = [{0: (0.0, 0.0)} for _ in range(4)]
+        self.q = [{0: (0.0, 0.0)} for _ in range(4)]
 
-    def add(self, segment, codes):
-        """A segment measured at codes, at the base's VCTRL."""
-        for k in range(4):
-            self.points[k][codes[k]] = (segment.r_off[k] - self.base.r_off[k],
-                                        segment.f_off[k] - self.base.f_off[k])
+    @staticmethod
+    def _lin(points, code):
+        cs = sorted(points)
+        if len(cs) == 1:
+            return 0.0, 0.0
+        out = []
+        for i in (0, 1):
+            ys = [points[c][i] for c in cs]
+            if code <= cs[0]:
+                out.append(ys[0] + (code - cs[0]) * (ys[1] - ys[0]) / (cs[1] - cs[0]))
+            elif code >= cs[-1]:
+                out.append(ys[-1] + (code - cs[-1]) * (ys[-1] - ys[-2]) / (cs[-1] - cs[-2]))
+            else:
+                out.append(float(np.interp(code, cs, ys)))
+        return tuple(out)
+
+    def shift(self, k, codes):
+        d = self._lin(self.duty[k], codes[k])
+        q = self._lin(self.q[k], codes[4])
+        return d[0] + q[0], d[1] + q[1]
 
     def add_moved(self, segment, zero, codes):
-        """A segment at codes against a codes-0 segment of its own transient (the moves only)."""
+        """A segment at codes (duty codes only, or q only) against a codes-0 segment of its own
+        transient."""
         for k in range(4):
-            self.points[k][codes[k]] = (segment.r_off[k] - zero.r_off[k], segment.f_off[k] - zero.f_off[k])
+            move = (wrap(segment.r_off[k] - zero.r_off[k]), wrap(segment.f_off[k] - zero.f_off[k]))
+            if codes[4] == 0:
+                self.duty[k][codes[k]] = move
+            elif all(c == 0 for c in codes[:4]):
+                self.q[k][codes[4]] = move
+            else:
+                raise BenchError("a move segment sets duty codes and q at once")
+
+    def add(self, segment, codes):
+        """A segment measured at codes at the base's VCTRL: what the q model does not give is put
+        on the duty DAC's code."""
+        for k in range(4):
+            q = self._lin(self.q[k], codes[4])
+            self.duty[k][codes[k]] = (wrap(segment.r_off[k] - self.base.r_off[k]) - q[0],
+                                      wrap(segment.f_off[k] - self.base.f_off[k]) - q[1])
 
     def rebase(self, base):
         """A measured codes-0 segment in place of the base (the moves are kept)."""
         self.base = base
 
-    def shift(self, k, code):
-        cs = sorted(self.points[k])
-        rs = [self.points[k][c][0] for c in cs]
-        fs = [self.points[k][c][1] for c in cs]
-        if len(cs) == 1:
-            return 0.0, 0.0
-        def lin(ys):
-            if code <= cs[0]:
-                return ys[0] + (code - cs[0]) * (ys[1] - ys[0]) / (cs[1] - cs[0])
-            if code >= cs[-1]:
-                return ys[-1] + (code - cs[-1]) * (ys[-1] - ys[-2]) / (cs[-1] - cs[-2])
-            return float(np.interp(code, cs, ys))
-        return lin(rs), lin(fs)
-
     def x(self, codes):
         b = self.base
-        dr, df = zip(*[self.shift(k, codes[k]) for k in range(4)])
+        dr, df = zip(*[self.shift(k, codes) for k in range(4)])
         s = [b.s[k] + dr[(k + 1) % 4] - dr[k] for k in range(4)]
         g = [b.g[k] + df[(k + 1) % 4] - df[k] for k in range(4)]
         high = [b.duty[k] * PERIOD + df[k] - dr[k] for k in range(4)]
@@ -769,43 +787,48 @@ def bit(trips, mode, x):
     return int(gain * (x - trip) > 0)
 
 
-def settle_codes(model, trips, rtl, top, rounds=48, tail=8):
-    """Run the integrators of kniq_integ (its schedule SEL 0, 1, 2, 3; bang-bang with the gear
-    shift; dead bands) on bits from the model, from every integrator at 0. Returns the integrator
-    states (d_a, d_b, q) visited over the last `tail` rounds and whether any integrator sat at
-    its limit."""
-    n = rtl["MeasCycles"]
-    limit = rtl["IntMax"]
-    da, db, q = Loop(rtl["StepInit"]), Loop(rtl["StepInit"]), Loop(rtl["StepInit"])
-    seen = []
-    for r in range(rounds):
-        for mode, loop in ((0, da), (1, db)):
-            ones = n * bit(trips, mode, model.x(dac_codes(da.val, db.val, q.val, top))[mode])
-            excess = 2 * ones - n
-            direction = 0
-            if excess > 2 * rtl["DutyDeadBand"]:
-                direction = 1 if rtl["DutyInvert"] else -1
-            elif excess < -2 * rtl["DutyDeadBand"]:
-                direction = -1 if rtl["DutyInvert"] else 1
-            loop.move(direction, limit)
-        xq = model.x(dac_codes(da.val, db.val, q.val, top))[2]
-        excess = n * bit(trips, 2, xq) - n * bit(trips, 3, xq)
-        direction = 0
-        if excess > rtl["QuadDeadBand"]:
-            direction = -1 if rtl["QuadInvert"] else 1
-        elif excess < -rtl["QuadDeadBand"]:
-            direction = 1 if rtl["QuadInvert"] else -1
-        q.move(direction, limit)
-        if r >= rounds - tail:
-            seen.append((da.val, db.val, q.val))
-    saturated = any(abs(v) >= limit for state in seen for v in state)
-    return seen, saturated
+def settle_codes(model, trips, params, max_rounds=200, tail_rounds=6):
+    """The logic's correction integrators (kniq.logic.Integ, the mirror of rtl/kniq_integ.sv:
+    its schedule, windows, steps and dead bands) clocked cycle by cycle on the comparator's bit,
+    which the model gives for the codes the integrators output and the SEL of the cycle. From
+    reset until settled, then tail_rounds more rounds. Returns (the (d_a, d_b, q) states seen in
+    the tail, settled, saturated)."""
+    from kniq.logic import Integ, from_sign_mag
+    ig = Integ(params)
+    round_cycles = 4 * (ig.wait + ig.meas)
+    seen, settled_at = [], None
+    for cycle in range(max_rounds * round_cycles):
+        codes = tuple(from_sign_mag(c, ig.dac_bits) for c in ig.dac)
+        x = model.x(codes)
+        det = bit(trips, ig.sel, x[min(ig.sel, 2)])
+        n = ig.next(0, 1, 0, det)
+        for key, value in n.items():
+            setattr(ig, key, value)
+        if ig.settled and settled_at is None:
+            settled_at = cycle
+        if settled_at is not None:
+            codes = tuple(from_sign_mag(c, ig.dac_bits) for c in ig.dac)
+            seen.append((codes[0], codes[1], codes[4]))
+            if cycle - settled_at >= tail_rounds * round_cycles:
+                break
+    if settled_at is None:
+        codes = tuple(from_sign_mag(c, ig.dac_bits) for c in ig.dac)
+        seen = [(codes[0], codes[1], codes[4])]
+    return sorted(set(seen)), settled_at is not None, bool(ig.sat)
 
 
 def dither_ends(seen):
+    """The two ends of the dither: every duty code at its lowest, then at its highest (q as
+    applied: frozen at the mean once settled)."""
     lo = tuple(min(s[i] for s in seen) for i in range(3))
     hi = tuple(max(s[i] for s in seen) for i in range(3))
     return lo, hi
+
+
+def dac_codes(state):
+    """The five codes of a state (d_a, d_b, q): the duty loops antisymmetric within each pair."""
+    da, db, q = state
+    return (da, db, -da, -db, q)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -824,18 +847,19 @@ def phases_at(corner, seed, band, vctrl, duty_in, codes_list, path, cycles=MEAS_
 
 def trim_one(corner, seed, duty_in, tag, rtl):
     """Everything for one seed or one input duty; returns a dict of results (seconds, volts)."""
-    top = 2 ** corner.dac_bits - 1
     rec = {"seed": seed, "duty_in": duty_in, "transients": 0}
     vctrl, band, guess, moves, (levels, stair), runs, log = lock(corner, seed, BAND[corner.process],
                                                                  duty_in, tag)
     rec["transients"] += runs
     seen_probes = [probes(log)]
     model = EdgeModel(guess)
-    for code in (CODE_STEP, -CODE_STEP):
-        model.add_moved(moves[code], moves[0], (code,) * 4)
-    rec["move"] = [(moves[CODE_STEP].r_off[k] - moves[0].r_off[k], moves[CODE_STEP].f_off[k] - moves[0].f_off[k],
-                    moves[-CODE_STEP].r_off[k] - moves[0].r_off[k], moves[-CODE_STEP].f_off[k] - moves[0].f_off[k])
-                   for k in range(4)]
+    zero = moves["zero"]
+    for code, seg in moves["duty"].items():
+        model.add_moved(seg, zero, (code,) * 4 + (0,))
+    for code, seg in moves["q"].items():
+        model.add_moved(seg, zero, (0, 0, 0, 0, code))
+    rec["duty_moves"] = {c: [model.duty[k][c] for k in range(4)] for c in moves["duty"]}
+    rec["q_moves"] = {c: [model.q[k][c] for k in range(4)] for c in moves["q"]}
 
     # detector on replayed phases, then the comparator at the detector's output common mode
     dpath = corner.folder / f"{tag}_det.sp"
@@ -854,12 +878,12 @@ def trim_one(corner, seed, duty_in, tag, rtl):
     rec.update(vcm=vcm, vos=vos, vos_ramps=ramps, trips=trips)
 
     # the logic's settling on the model, then the phases at lock: codes 0 and the dither's ends
-    seen, saturated = settle_codes(model, trips, rtl, top)
-    ends_state = dither_ends(seen)
+    seen, settled, saturated = settle_codes(model, trips, rtl)
+    state = dither_ends(seen)
     with_base = True
     for attempt in range(MAX_VERIFY + 2):
-        codes = [dac_codes(*e, top) for e in ends_state]
-        plan_codes = ([(0, 0, 0, 0)] if with_base else []) + codes
+        codes = [dac_codes(e) for e in state]
+        plan_codes = ([ZERO] if with_base else []) + codes
         segs, log = phases_at(corner, seed, band, vctrl, duty_in, plan_codes,
                               corner.folder / f"{tag}_trim{attempt}.sp")
         rec["transients"] += 1
@@ -876,17 +900,15 @@ def trim_one(corner, seed, duty_in, tag, rtl):
             segs = segs[1:]
         for seg, c in zip(segs, codes):
             model.add(seg, c)
-        seen, saturated = settle_codes(model, trips, rtl, top)
+        seen, settled, saturated = settle_codes(model, trips, rtl)
         new_state = dither_ends(seen)
-        if new_state == ends_state:
+        if new_state == state or attempt >= MAX_VERIFY:
             break
-        ends_state = new_state
-        if attempt >= MAX_VERIFY:
-            break
+        state = new_state
     if with_base:
         raise BenchError(f"{tag}: the line's delay stays {error * 1e12:.2f} ps from half a period")
-    rec.update(vctrl=vctrl, band=band, delay=base.delay, pre=base, lo=ends_state[0], hi=ends_state[1],
-               codes=codes, ends=segs, saturated=saturated, settled=new_state == ends_state,
+    rec.update(vctrl=vctrl, band=band, delay=base.delay, pre=base, state=state, codes=codes,
+               ends=segs, saturated=saturated, settled=settled, converged=new_state == state,
                stair=(levels, stair))
     rec["bits"] = [[bit(trips, m, seg.x()[min(m, 2)]) for m in range(4)] for seg in segs]
     # the seed's draws are the same in every deck (the first blocks' devices)

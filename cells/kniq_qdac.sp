@@ -1,0 +1,65 @@
+* kniq_qdac: 5-bit rising-edge current DAC at a phase buffer's input: the quadrature actuator.
+*
+* What it does: while its phase output G is still low, it sources a current of D4..D0 LSBs into
+* OUT (the buffer's input bi), so that OUT's rising edge comes earlier; once the buffer's output
+* has risen (about one buffer delay after OUT crossed), the gating switch opens and the falling
+* edge of OUT is left alone (the current is off while G is high, which lasts past OUT's falling
+* edge by the same buffer delay). One edge moves, so the phase's centre moves by half the edge's
+* move: a correction the symmetric duty DAC (kniq_dac, rising earlier and falling later by the
+* same amount) cannot make. The duty loop then trims the phase's high time back, and the net
+* effect is a shift of both edges by half the rising edge's move. EN low (or a zero magnitude)
+* joins no current.
+*
+* Use in the analog top: one kniq_qdac on each of bi0, bi90, bi180, bi270 (equal loads), G on the
+* phase output that node's buffer drives; one signed code q (Q_S, Q_D4..Q_D0). Q_S = 1 enables the
+* pair B cells (bi90, bi270): pair B's centre moves earlier against pair A; Q_S = 0 enables the
+* pair A cells (bi0, bi180) through a kit inverter: pair A earlier, i.e. pair B later.
+*
+* Topology (per bit k): a current device pmos_sram l=42n on the filtered VBPCP (gp) from VDD to
+* leg k; a bit switch nmos_slvt (gate Dk) from leg k to the bus; then, shared, an enable switch
+* nmos_slvt (gate EN) from the bus to gnode and the gating switch pmos_slvt (gate G) from gnode to
+* OUT. nmos switches pass the current well while OUT is low, which is when it is wanted.
+*
+* Devices:
+*   current devices: pmos_sram l=42n, nfin 1, 2, 4, 8, 17 (bits 0 to 4; as kniq_dac's source
+*     legs, about 0.3 uA a fin at tt; 17 fins for the MSB as there). The first cut had twice
+*     these fins: at q = +16 it moved PH90's rising edge by about 18 ps (bench quad, tt, seed 1,
+*     transistors), 1.1 ps a code, too coarse for the quadrature row; halved, about 0.55 ps of
+*     rising edge (0.28 ps of centre) a code is expected, to be confirmed by the bench's printed
+*     qdac moves.
+*   switches: nmos_slvt l=20n nfin 1, 1, 1, 2, 4 (bits), nfin 4 (enable); pmos_slvt l=20n nfin 2
+*     (gating; its gate is the only load on the phase output, 2 fins on each of the four phases).
+*   filter: 100k and 10 fF (as kniq_dac), scaled by r_scale and c_scale.
+*
+* Figures: not yet characterised on its own bench; bench quad prints the edge moves of q = +-16
+* at each seed (transistors).
+*
+.subckt kniq_qdac EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS
+* bias filter: the shared line feeds the current devices' gates through an RC low-pass
+Rfp VBPCP gp {100k*r_scale}
+Cfp gp VDD {10f*c_scale}
+* bits: current device and bit switch
+Ncur0 leg0 gp VDD VDD pmos_sram l=42n nfin=1
+Nbit0 bus D0 leg0 VSS nmos_slvt l=20n nfin=1
+Ncur1 leg1 gp VDD VDD pmos_sram l=42n nfin=2
+Nbit1 bus D1 leg1 VSS nmos_slvt l=20n nfin=1
+Ncur2 leg2 gp VDD VDD pmos_sram l=42n nfin=4
+Nbit2 bus D2 leg2 VSS nmos_slvt l=20n nfin=1
+Ncur3 leg3 gp VDD VDD pmos_sram l=42n nfin=8
+Nbit3 bus D3 leg3 VSS nmos_slvt l=20n nfin=2
+Ncur4 leg4 gp VDD VDD pmos_sram l=42n nfin=17
+Nbit4 bus D4 leg4 VSS nmos_slvt l=20n nfin=4
+* enable and gating switches
+Nen gnode EN bus VSS nmos_slvt l=20n nfin=4
+Ngate OUT G gnode VDD pmos_slvt l=20n nfin=2
+* wire load on every local net and on the output
+Cw_gp gp VSS {c_wire*wire_k}
+Cw_leg0 leg0 VSS {c_wire*wire_k}
+Cw_leg1 leg1 VSS {c_wire*wire_k}
+Cw_leg2 leg2 VSS {c_wire*wire_k}
+Cw_leg3 leg3 VSS {c_wire*wire_k}
+Cw_leg4 leg4 VSS {c_wire*wire_k}
+Cw_bus bus VSS {c_wire*wire_k}
+Cw_gnode gnode VSS {c_wire*wire_k}
+Cw_out OUT VSS {c_wire*wire_k}
+.ends kniq_qdac
