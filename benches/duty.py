@@ -40,7 +40,9 @@ def main():
     except tb.BenchError as error:
         tb.fail(BENCH, str(error))
     jobs = [(corner, None, d, f"d{round(d * 100)}", rtl) for d in DUTIES]
-    results = tb.run_all(jobs, BENCH)
+    results, failures = tb.run_all(jobs, BENCH)
+    if not results:
+        tb.fail(BENCH, "no job ran through")
     values = []
     for r in results:
         tag = f"in{round(r['duty_in'] * 100)}"
@@ -64,6 +66,8 @@ def main():
         print(f"duty_pct = {v:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if failures:
+        tb.fail(BENCH, f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -53,7 +53,9 @@ def main():
     except tb.BenchError as error:
         tb.fail(BENCH, str(error))
     jobs = [(corner, seed, 0.5, f"s{seed:02d}", rtl) for seed in range(1, seeds + 1)]
-    results = tb.run_all(jobs, BENCH)
+    results, failures = tb.run_all(jobs, BENCH)
+    if not results:
+        tb.fail(BENCH, "no job ran through")
 
     pre = np.array([r["pre"].s for r in results]) * 1e12
     post = np.array([tb.trimmed(r)[0] for r in results]) * 1e12
@@ -98,7 +100,7 @@ def main():
         print(f"seed_{n}_converged = {int(r['converged'])}")
         print(f"seed_{n}_saturated = {int(r['saturated'])}")
         print(f"seed_{n}_transients = {r['transients']}")
-    for name, table in (("pretrim", pre), ("trim", post)):
+    for name, table in (("pretrim", pre), ("trim", post)) if len(results) >= 2 else ():
         worst, k, figs = worst_over_phases(table)
         for j in range(4):
             print(f"qerr_{name}_ph{j}_ps = {figs[j]:.4f}")
@@ -117,6 +119,8 @@ def main():
     print(f"saturated_seeds = {sum(r['saturated'] for r in results)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if failures:
+        tb.fail(BENCH, f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

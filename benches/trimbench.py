@@ -119,6 +119,10 @@ class BenchError(RuntimeError):
     """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
 
 
+class OperatingPointError(BenchError):
+    """A deck's operating point does not converge (a phase deck then starts from a power-up)."""
+
+
 def fail(bench, message):
     print(f"{bench} bench: {message}", file=sys.stderr)
     sys.exit(1)
@@ -138,7 +142,7 @@ def environment(name):
 class Corner:
     """What the sign-off command gives a command bench, and the netlist copies of this run."""
 
-    def __init__(self, mismatch):
+    def __init__(self, mismatch, netlist_name=None):
         self.header = environment("SIGNOFF_HEADER")
         self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
         self.vdd = float(environment("SIGNOFF_VDD"))
@@ -155,9 +159,10 @@ class Corner:
         self.devices = None
         if mismatch:
             text, self.devices = with_mismatch(text)
-        self.netlist = self.folder / ("cells_mismatch.spice" if mismatch else "cells.spice_copy")
+        self.netlist = self.folder / (netlist_name or ("cells_mismatch.spice" if mismatch else "cells_nominal.spice"))
         self.netlist.write_text(text)
         self.mismatch = mismatch
+        self.power_up = set()             # (seed, duty) whose phase decks start from a power-up
         self.parent, self.ports, self.dac_bits = analog_top(self.folder)
 
     def det_cint(self):
@@ -284,17 +289,25 @@ def probe_lines(prefix, names=SEED_PROBES):
     return [f"print @n.{prefix}{p}[delvtrand]" for p in names]
 
 
-def phase_deck(corner, seed, band, segments, duty_in, path):
+UIC_SHIFT = 5e-9           # the power-up start's extra settling (the line starts near 2.8 ns and
+                           # settles near 5.5 ns from 0 V: bench quad, tt, seed 1)
+
+
+def phase_deck(corner, seed, band, segments, duty_in, path, shift=0.0):
     """The analog IP (kniq_ana_q) at held VCTRL through segments of (t_start, vctrl, codes),
     codes the five signed codes (A, B, C, D duty DACs, Q quadrature DAC). Writes the deck;
     returns the wave file name."""
-    times = [s[0] for s in segments]
-    t_stop = segments[-1][3]                  # the run's stop
+    # shift > 0: a power-up start (supplies ramp, uic), everything after it later by shift
+    times = [0.0] + [s[0] + shift for s in segments[1:]]
+    t_stop = segments[-1][3] + shift          # the run's stop
     wave = path.with_suffix(".txt").name
     lines = header_lines(corner, seed, "phases at held VCTRL")
     lines += [f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {corner.parent}",
-              f".param cload={CLOAD}",
-              "vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
+              f".param cload={CLOAD}"]
+    if shift:
+        lines += ["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
+    else:
+        lines += ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
     lines += clock_sources(duty_in)
     lines.append(f"vvctrl xdut.vctrl 0 pwl({step_pwl([s[1] for s in segments], times)})")
     nets = {}
@@ -331,8 +344,8 @@ def phase_deck(corner, seed, band, segments, duty_in, path):
     lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
     lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
-              ".option method=trap rshunt=1e12",
-              f".tran 1p {t_stop:.6e} 0 4p",
+              ".option method=trap rshunt=1e10",
+              f".tran 1p {t_stop:.6e} 0 4p" + (" uic" if shift else ""),
               ".control", "run",
               f"wrdata {wave} v(xdut.xline.t0p) v(xdut.xline.t4p) v(ph0) v(ph90) v(ph180) v(ph270)"]
     lines += probe_lines("xdut.") + [".endc", ".end", ""]
@@ -350,7 +363,8 @@ def run(path):
     Where the operating point of a deck does not converge (some seeds' draws), the deck runs once
     more with `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node: a
     convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so. The phase
-    decks carry it from the start (their operating point failed for most seeds without it)."""
+    decks carry `rshunt=1e10` from the start (10 Gohm, at most 70 pA a node): their operating
+    point failed for most seeds without it and for some with 1e12."""
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if TIMESTEP.search(log) and not OP_FAILED.search(log):
@@ -366,8 +380,9 @@ def run(path):
     if OP_FAILED.search(log):
         text = path.read_text()
         if "rshunt" in text:
-            raise BenchError(f"{path.name}: the operating point fails even with rshunt; log in "
-                             f"{path.with_suffix('.log')}")
+            path.with_suffix(".log").write_text(log)
+            raise OperatingPointError(f"{path.name}: the operating point fails even with rshunt; log in "
+                                      f"{path.with_suffix('.log')}")
         if ".option method=trap\n" not in text:
             raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
         path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
@@ -428,6 +443,25 @@ class Segment:
         high = [d * PERIOD for d in self.duty]
         return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2,
                 (self.s[0] + self.s[2] + self.g[0] + self.g[2]) / 4)
+
+
+def run_phases(corner, seed, band, segs, windows, duty_in, path, cycles):
+    """Write and run a phase deck; where its operating point fails, once more from a power-up
+    (supplies ramping, uic) with every time UIC_SHIFT later. Returns (Segments, log)."""
+    key = (seed, duty_in)
+    shift = 0.0
+    if key not in corner.power_up:
+        wave = phase_deck(corner, seed, band, segs, duty_in, path)
+        try:
+            log = run(path)
+        except OperatingPointError:
+            corner.power_up.add(key)      # this seed's later phase decks start so at once
+    if key in corner.power_up:
+        wave = phase_deck(corner, seed, band, segs, duty_in, path, UIC_SHIFT)
+        log = "* the operating point failed: a power-up start\n" + run(path)
+        shift = UIC_SHIFT
+    moved = [(a + shift, b + shift) for a, b in windows]
+    return read_segments(path.parent / wave, corner.vdd, moved, cycles), log
 
 
 def read_segments(path, vdd, windows, cycles):
@@ -501,10 +535,8 @@ def lock(corner, seed, band, duty_in, tag):
         vset = levels + [v0] * (len(codes) - 3)
         segs = [(starts[k], vset[k], codes[k], t_stop) for k in range(len(codes))]
         path = corner.folder / f"{tag}_lock{runs}.sp"
-        wave = phase_deck(corner, seed, band, segs, duty_in, path)
-        log = run(path)
+        data, log = run_phases(corner, seed, band, segs, windows, duty_in, path, 2)
         runs += 1
-        data = read_segments(path.parent / wave, corner.vdd, windows, 2)
         delays = [g.delay for g in data[:3]]
         coef = np.polyfit(levels, delays, 2)
         roots = np.roots(coef - np.array([0, 0, PERIOD / 2]))
@@ -840,9 +872,7 @@ def phases_at(corner, seed, band, vctrl, duty_in, codes_list, path, cycles=MEAS_
     `cycles` measured): the Segments."""
     starts, windows, t_stop = plan([cycles * PERIOD] * len(codes_list), PERIOD)
     segs = [(starts[k], vctrl, codes_list[k], t_stop) for k in range(len(codes_list))]
-    wave = phase_deck(corner, seed, band, segs, duty_in, path)
-    log = run(path)
-    return read_segments(path.parent / wave, corner.vdd, windows, cycles), log
+    return run_phases(corner, seed, band, segs, windows, duty_in, path, cycles)
 
 
 def trim_one(corner, seed, duty_in, tag, rtl):
@@ -937,15 +967,15 @@ def trimmed(rec):
 
 
 def run_all(jobs, bench):
-    """Run trim_one for each (corner, seed, duty, tag, rtl) with PARALLEL processes at once."""
-    results = []
+    """Run trim_one for each (corner, seed, duty, tag, rtl) with PARALLEL processes at once.
+    Returns (results of the jobs that ran through, messages of those that failed)."""
+    results, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = [pool.submit(trim_one, *job) for job in jobs]
-        for f in futures:
+        futures = [(job[3], pool.submit(trim_one, *job)) for job in jobs]
+        for tag, f in futures:
             try:
                 results.append(f.result())
             except (BenchError, MeasureError) as error:
-                for other in futures:
-                    other.cancel()
-                fail(bench, str(error))
-    return results
+                failures.append(f"{tag}: {error}")
+                print(f"{bench} bench: {tag}: {error}", file=sys.stderr)
+    return results, failures
