@@ -78,7 +78,8 @@ TEDGE = 15e-12
 RSRC = 50.0
 CLOAD = 8e-15
 T_START = 0.2e-9          # the link clock starts (the supplies ramp over the first 0.1 ns)
-T_SETTLE0 = 0.7e-9        # from the start (an operating point) to the first measured segment
+T_SETTLE0 = 1.5e-9        # from the start (an operating point) to the first measured segment: at
+                          # 40 % input the line settled only after about 1.3 ns (bench duty, tt)
 MEAS_CYCLES = 8           # cycles a spacing or duty is averaged over (figure definitions: 8 or more)
 LOCK_TOL_S = 0.5e-12      # |T0 -> T4 - T/2| allowed at the lock (figure definitions)
 CODE_STEP = 8             # the duty DACs' code of the edge-move segments

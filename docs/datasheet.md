@@ -184,34 +184,51 @@ edge of CK (T0P).
 | ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
 | ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
 
-### Correction DAC (kniq_dac; bench dac, on T2P of the transistor line at its 4 GHz lock point)
+### Correction: duty DACs, quadrature DAC, and the trim benches
 
-Runs: `signoff sim signoff/kniq.toml dac --corner ...` at each corner on the committed DAC, transistors.
+The correction has two kinds of actuator on each buffer input bi0, bi90, bi180, bi270 (nodes that
+only their buffer sees, behind the line's tap stages):
 
-Sign-magnitude code {S, D4..D0}: S = 1 sources into OUT (rising edges earlier, falling edges
-later, high time grows), S = 0 sinks; a zero magnitude joins no current device, whatever S.
-44 transistors: one current device a bit (nmos_rvt l=66n / pmos_sram l=42n, 1, 2, 4, 8, 17 fins)
-behind an nmos bit switch, a shared nmos sign switch a side, a dummy switch a bit that keeps the
-nets joined to OUT the same for every code, and a 100 kohm / 10 fF filter on each bias input.
-"Move" is half the change of the phase's high time, positive for S = 1.
+- kniq_dac, the duty DAC, one a phase: 6-bit sign-magnitude {S, D4..D0}; S = 1 sources into bi
+  (rising edge earlier, falling edge later: the high time grows), S = 0 sinks. The logic drives
+  each pair antisymmetrically (dac_a = +d_a, dac_c = -d_a; dac_b = +d_b, dac_d = -d_b).
+- kniq_qdac, the quadrature DAC, one a buffer input, one code q {Q_S, Q_D4..Q_D0} for all four:
+  it sources into bi only while that buffer's output is still low, so only the rising edge
+  moves (earlier); Q_S = 1 acts on pair B (PH90, PH270: centre earlier against pair A), Q_S = 0 on
+  pair A. With the duty loops re-trimming the high time, a phase shifts as a whole by half its
+  rising edge's move. Why it exists: the duty DAC moves a phase's two edges by nearly opposite
+  amounts and cannot move the pair centres that the detector's quadrature modes measure (design
+  note "Quadrature: the duty DAC cannot trim the quadrature error").
 
-| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
-|---|---|---|---|
-| lock point used | band 3, 0.325 V | band 1, 0.261 V | band 5, 0.297 V |
-| step at zero (edge time) | 0.326 ps | 0.519 ps | 0.300 ps |
-| duty change a code | 0.26 % | 0.42 % | 0.24 % |
-| move at +31 / -31 | +7.98 / -9.48 ps | +11.60 / -13.07 ps | +7.62 / -9.33 ps |
-| monotonic: current and move / rising edge / falling edge | yes / no / no | yes / yes / no | yes / yes / no |
-| DNL, current / move | 0.94 / 0.32 LSB | 0.96 / 1.07 LSB | 0.93 / 0.18 LSB |
-| LSB current; full scale source / sink | 0.277 uA; 9.45 / 7.72 uA | 0.298 uA; 10.66 / 7.84 uA | 0.339 uA; 11.24 / 9.79 uA |
-| current at code 0 | 10.5 nA | 55 nA | 6.8 nA |
-| power added at +-31 | 3.6 uW | 3.1 uW | 5.0 uW |
-| shared bias: shift / ripple at full code | 0.59 / 2.65 mV | 0.53 / 2.43 mV | 0.63 / 3.05 mV |
+Edge moves on the tap structure (bench quad, tt_0.70V_25C, seed 1 with mismatch, band 3 at
+0.26 V, transistors; a first look, not a corner table): duty codes +8 on all four DACs moved the
+rising edges by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps; -8 by +4.3 to +7.9 and
+-6.3 to -7.5 ps: about 0.66 ps of high time change a code per edge, twice the move on the old cell
+taps, and not symmetric (sourcing moves the rising edge about three times as far as the falling
+one). q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps with their falling edges
+within 0.4 ps; q = -16 moved PH0's and PH180's by -16.1 and -17.8 ps (first cut with 2, 4, 8, 16,
+34 fins; halved since to 1, 2, 4, 8, 17 fins, not yet re-measured).
 
-A single edge is not monotonic at the MSB carry: the falling edge steps back 0.55 / 0.74 /
-0.34 ps from -15 to -16 (tt / ss / ff). The sourcing side is weaker on the falling edge (its nmos
-switches stop near 0.55 V on OUT). Mismatch was not simulated: with one fin an LSB, the DAC is
-likely not monotonic under mismatch.
+The DAC bench is now a command bench, benches/dac.py (the 833 lines of deck control code of
+benches/dac.sp are retired): the four duty DACs and the quadrature DAC on the analog top less its
+reference loop at the corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one
+transient, and the duty DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Its
+corner table (range and LSB by corner) is not yet run: see the pending list.
+
+The figures of the DAC on the old cell taps (benches/dac.sp, on T2P, before the tap stages) for
+reference: step at zero 0.326 / 0.519 / 0.300 ps, move at +31 / -31 +7.98 / -9.48,
++11.60 / -13.07 and +7.62 / -9.33 ps at tt / ss / ff; the falling edge stepped back by
+0.55 / 0.74 / 0.34 ps at the MSB carry (-15 to -16).
+
+Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py):
+VCTRL held at the both-edge lock (mean of the rising and falling delays T0P -> T4P = T/2 within
+0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left out of
+their copy of the analog top; the detector's and comparator's trip points measured on their own
+(the detector on replayed phases, two points a mode, its settled output estimated from its
+integrating nodes; the comparator on a slow ramp through copies of the detector's output filter),
+with the same mismatch draws as the seed's other decks; the logic's integrators (kniq.logic.Integ,
+the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
+points until settled; the phases then measured on transistors at both ends of the final dither.
 
 ### Closed loop (kniq_ana; bench loop)
 

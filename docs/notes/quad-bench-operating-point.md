@@ -11,5 +11,11 @@ all failed; "trouble with node xcmp.xck_b") and, on the tap structure, for most 
 DC solutions, and some draws leave the Newton iteration without a path.
 
 **Fix.** `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node, far below
-the DAC's 10 nA zero-code leakage): with it dynamic gmin stepping completes. The phase decks carry
-it; the other decks add it only when their operating point fails (the log says so).
+the DAC's 10 nA zero-code leakage) let seed 1's first deck converge, but on the tap structure
+the operating point still failed for seeds 1 and 2 at some VCTRL levels (band 4 for seed 1).
+With `rshunt=1e10` (10 Gohm, at most 70 pA a node) source stepping completed for the deck that
+failed with 1e12 (46 s of operating point). The phase decks carry 1e10 from the start; the other
+decks add 1e12 only when their operating point fails. Where a phase deck's operating point still
+fails, it runs from a power-up (supplies ramping, `uic`) with everything 5 ns later: from 0 V the
+line first switched near 2.8 ns and settled near 5.5 ns (seed 1, band 4, tt); a 2.5 ns allowance
+left the first windows in the start-up transient and the lock check chased its delays.
