@@ -22,6 +22,9 @@
 *   Input-referred offset sigma: 6.0 mV, from one-device threshold shifts in a scratch run at
 *     tt_0.70V_25C (slow 16 mV ramp over 64 cycles at 500 MHz, common mode 0.27 V), summed over
 *     the device pairs: sqrt(2 x (3.5^2 + 2.25^2 + 1.0^2)) mV. Systematic trip point 0.28 mV.
+*   Under mismatch (bench quad, tt_0.70V_25C, 20 mV/sqrt(nfin) on every device, inputs through
+*     copies of the detector's 40k/40f filter, clocked at 500 MHz): trip -11.3 mV (seed 1, at a
+*     0.155 V common mode) and -1.6 mV (seed 2); about 2 sigma and 0.3 sigma of the 6 mV estimate.
 *   In benches/det.sp (tt_0.70V_25C and ss_0.665V_100C) DET followed the sign of OUTP-OUTN at
 *     -3 and +3 ps (cmp_ok = 1); 2.0 uA (tt), 1.8 uA (ss) from VDD at 500 MHz.
 .subckt kniq_cmp INP INN CK Q VDD VSS

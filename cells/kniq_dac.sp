@@ -53,7 +53,15 @@
 *     power-up, and in the closed loop the line did not start (design note "DAC: bias filters
 *     stall the bias at power-up"); at 10 fF the loop started and locked (benches/loop.sp, tt).
 *
-* Figures (benches/dac.sp: the DAC on T2P of the transistor line at 4 GHz, held at its lock point
+* On the tap structure (the DAC on a buffer input bi*, driven by the tap stage's 1-fin lvt
+* inverter) the moves are about twice those below and not symmetric: +8 on all four DACs moved the
+* rising edges by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps, -8 by +4.3 to +7.9 and
+* -6.3 to -7.5 ps (bench quad, tt_0.70V_25C, seed 1 with mismatch, band 3 at 0.26 V,
+* transistors). Range at +-31 and the corner table on bi* are not yet measured: benches/dac.py (a
+* command bench with its sweeps in Python, which replaces benches/dac.sp) is written and not run.
+* The table below is from the earlier design, on the old cell taps.
+*
+* Figures (benches/dac.sp, retired: the DAC on T2P of the transistor line at 4 GHz, held at its lock point
 * by band and VCTRL, the tap driving kniq_buf and 8 fF; move = half the change of PH2's high time,
 * positive for S = 1; step = the LSB at zero; range = move at +31 / -31; edge shifts in ps,
 * positive = later):

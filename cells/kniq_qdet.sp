@@ -54,6 +54,11 @@
 *                   1.22 ps; settle 9.2 ns; 11.5 uA; 0.28 V.
 *   ff_0.735V_0C:   gain_q 8.84, offsets +3.53 / -3.42, mean 0.05 ps; gain_d 5.04, offset_d
 *                   0.47 ps; settle 6.1 ns; 20.5 uA; 0.28 V.
+*   Mismatch in bench quad (tt_0.70V_25C, transistors, 20 mV/sqrt(nfin) on every device, on
+*     replayed phases; trip points in ps of each mode's quantity, with the seed's comparator):
+*     seed 2: SEL 0 -0.57, SEL 1 -1.19, SEL 2 +2.94, SEL 3 -2.74 ps (the SEL 2/3 mean +0.10 ps);
+*     gains 6.5, 6.1, 12.9, -12.0 mV/ps; output common mode near 0.155 V (seed 1), below the
+*     0.28 V of the nominal design: the tail's and the bias's draws set it.
 *   Mismatch (scratch run of the bench deck, tt, SEL=0): +14.1 mV (one sigma, 2 fins) on one
 *     bottom device moved the duty output by 2.64 mV, 0.60 ps of high time; about 0.85 ps sigma
 *     for the pair. Other devices' mismatch was not run.
