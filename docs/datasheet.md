@@ -137,11 +137,19 @@ pulse's delay is not the running line's"), not because of the bias.
 ### Tap stage (kniq_tap)
 
 One on every cell output of the line (12). Its input is two 1-fin slvt inverters (about the load of
-a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges near 10 ps
-(10 to 90 %, tt) into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges of about
-46 ps rising and 43 ps falling (10 to 90 %, tt, into a kniq_buf and a kniq_dac at code 0), set by
-the stage and not by band or VCTRL: the node the correction DAC moves. From the 4 GHz run above:
-t0p to bi0 about 34 ps, t0p to ref about 13 ps (tt; scratch run of the first tap structure).
+a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges of 11.1 ps
+rising and 9.1 ps falling into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges
+of 46.4 ps rising and 43.4 ps falling into a kniq_buf and a kniq_dac at code 0 (10 to 90 %, tt,
+band 3, VCTRL 0.40 V, a scratch 4 GHz run with the loads of the --skew run), set by the stage and
+not by band or VCTRL: the node the correction DAC moves.
+
+A code moves only its own phase (a scratch run of the --skew deck at tt, 25 C, band 2, 0.251 V,
+the committed kniq_dac as DAC A on bi0 at +31 and at -31 against code 0, shifts of the mean edge
+time over 6 cycles): ref, fb, ref_n, fb_n, t0p (cell 0's output) and t1p moved by at most 0.002 ps
+at +31 and 0.083 ps at -31; PH90 by at most 0.002 / 0.093 ps. bi0 itself moved by -0.07 ps
+(rising) and -5.47 ps (falling) at +31, +7.18 and -10.05 ps at -31; PH0 by +0.28 / -1.90 ps at +31
+and +9.46 / -10.7 ps at -31. Before the tap stages, one code of DAC A (then on T0P, which was also
+REF) kicked the loop's phase error by about 1.5 ps.
 
 ### Bias (kniq_bias)
 
