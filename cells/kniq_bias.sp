@@ -20,13 +20,16 @@
 * Sized for matching: every device that carries a bias current is 16 times the first design's
 * (fins and current; same lengths, so the same current densities, mirror ratios and bias
 * voltages): a diode's threshold offset, 20 mV / sqrt(nfin), falls by 4. The first design (2-fin
-* diodes and mirrors) spread the line's delay by 17 % (sigma over 20 seeds, band 3, VCTRL 0.39 V)
-* through the bias alone, against 2 % from every other device; the DC currents of a cell's head and
-* foot moved by 18 % and 22 % (sigma, sum of each device's share) and a unit sink's by 22 %.
+* diodes and mirrors) spread the line's delay by 18.6 ps, 14.2 % (sigma over 20 seeds, band 3,
+* VCTRL 0.39 V, tt) through the bias alone, against 1.4 ps from every other device; the DC
+* currents of a cell's head and foot moved by 17.6 % and 22.0 % (root sum of each device's share)
+* and a unit sink's by 21.9 %.
 * Now (DC, tt, VCTRL 0.39 V, each device at +1 sigma in turn): head 4.5 %, foot 5.6 %, unit sink
 * 5.8 %; the largest shares are Nref's (3.0 % on the cells, 5.8 % on a unit sink), Nvbn_d's (3.2 %
-* on the feet), Nrep_fix's and Nrep_d's (2.3 % each). The line's delay spread: benches/line_mismatch.py
-* (MISMATCH). The price is the bias's current, 16 times the first design's.
+* on the feet), Nrep_fix's and Nrep_d's (2.3 % each). The line's delay spread (benches/line_mismatch.py,
+* tt, same seeds): 5.14 ps (4.0 %) from the bias alone, 1.65 ps from every other device, 5.12 ps
+* from all: still three times the cells' own (design note "Bias: threshold mismatch of its 2-fin
+* mirrors spread the line's delay"). The price is the bias's current, 16 times the first design's.
 *
 * Devices (figures from a DC run of this block at tt, 25 C, on its own):
 *   Nref: nmos_lvt l=40n nfin=32, 16 unit sinks of the contract (nmos_lvt l=40n nfin=2); Npm_n
