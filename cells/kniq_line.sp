@@ -20,8 +20,9 @@
 * VCTRL 0.40 V, tt, time step 1 ps): a kniq_buf on each unused phase side and an INVx1 on each
 * unused loop side moved the line delay t0p to t4p by 0.007 ps of 186.6 ps.
 *
-* Why cell s: with t0 driven straight by the receiver (edges near 10 ps), cell 1 saw a sharper
-* input edge than cell 3 and the first half of the line differed from the second; and before
+* Why cell s: with cell 0 driven straight by the receiver (edges near 10 ps), t0's edges were
+* sharper than t2's (48.6 against 52.3 ps rising, 10 to 90 %, a scratch run at tt), so cell 1 saw
+* another input edge than cell 3 and the two halves of the line differed; and before
 * that, T0 taken at the receiver's output was far faster than the taps after it (design note
 * "Closed loop: static phase error from unequal tap edges").
 *
