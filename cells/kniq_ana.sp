@@ -9,18 +9,18 @@
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
 *   ref -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
 *   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac on each
-*   buffer input; each bi node is seen by its buffer and its DAC alone, so no code moves ref, fb,
+*   buffer input and a kniq_qdac (the quadrature DAC, gated by its phase output); each bi node is seen by its buffer and its DAC alone, so no code moves ref, fb,
 *   ref_n, fb_n, CKL or a cell's input
 *   PH0..PH270 -> kniq_qdet (SEL) -> kniq_cmp (CKL) -> DET
 * Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
 * divider's clock input (kniq_div8 on ref, a dummy kniq_div8 with its output on its wire load on
 * the other three), so that the PFDs compare edges made alike.
-* Every code input (B, ICP, PRESET, EN, SEL, the DAC codes) arrives from kit cells outside.
+* Every code input (B, ICP, PRESET, EN, SEL, the DAC codes, the q code) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
 .subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3
 + PRESET EN SEL0 SEL1 A_S A_D0 A_D1 A_D2 A_D3 A_D4 B_S B_D0 B_D1 B_D2 B_D3 B_D4
-+ C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 VDD VSS
++ C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 VDD VSS
 * The reference loop
 xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
 xpfd ref fb up upb dn dnb EARLY VDD VSS kniq_pfd
@@ -45,6 +45,13 @@ xdaca A_S A_D0 A_D1 A_D2 A_D3 A_D4 bi0 vbncp vbpcp VDD VSS kniq_dac
 xdacb B_S B_D0 B_D1 B_D2 B_D3 B_D4 bi90 vbncp vbpcp VDD VSS kniq_dac
 xdacc C_S C_D0 C_D1 C_D2 C_D3 C_D4 bi180 vbncp vbpcp VDD VSS kniq_dac
 xdacd D_S D_D0 D_D1 D_D2 D_D3 D_D4 bi270 vbncp vbpcp VDD VSS kniq_dac
+* The quadrature DACs (kniq_qdac): one signed code q, rising edges only; Q_S = 1 enables pair B's
+* cells (bi90, bi270: pair B's centre earlier), Q_S = 0 pair A's (bi0, bi180) through a kit inverter
+xqsb VSS VDD Q_S q_sb INVx1_ASAP7_75t_R
+xqdac0 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi0 PH0 vbpcp VDD VSS kniq_qdac
+xqdac90 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi90 PH90 vbpcp VDD VSS kniq_qdac
+xqdac180 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi180 PH180 vbpcp VDD VSS kniq_qdac
+xqdac270 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi270 PH270 vbpcp VDD VSS kniq_qdac
 * The shared detector and its comparator
 xqdet PH0 PH90 PH180 PH270 SEL0 SEL1 detp detn vbncp VDD VSS kniq_qdet
 xcmp detp detn CKL DET VDD VSS kniq_cmp
@@ -53,6 +60,7 @@ cw_ref ref VSS {c_wire*wire_k}
 cw_ref_n ref_n VSS {c_wire*wire_k}
 cw_fb fb VSS {c_wire*wire_k}
 cw_fb_n fb_n VSS {c_wire*wire_k}
+cw_q_sb q_sb VSS {c_wire*wire_k}
 cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
 cw_bi180 bi180 VSS {c_wire*wire_k}
