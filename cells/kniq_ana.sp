@@ -8,9 +8,10 @@
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
 *   ref -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
-*   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac on each
-*   buffer input and a kniq_qdac (the quadrature DAC, gated by its phase output); each bi node is seen by its buffer and its DAC alone, so no code moves ref, fb,
-*   ref_n, fb_n, CKL or a cell's input
+*   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac (duty) and a
+*   kniq_qdac (quadrature, gated by its phase output) on each buffer input; each bi node is seen
+*   by its buffer and its two DACs alone, so no code moves ref, fb, ref_n, fb_n, CKL or a cell's
+*   input
 *   PH0..PH270 -> kniq_qdet (SEL) -> kniq_cmp (CKL) -> DET
 * Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
 * divider's clock input (kniq_div8 on ref, a dummy kniq_div8 with its output on its wire load on
