@@ -316,6 +316,13 @@ At ss band 1 started only 6 ps off (bench model's block runs predicted 12.9 ps) 
 period), within the row's 10 ps. In the step cycle the rising PFD sees the step itself (-40.8 ps
 at tt, -44.4 ps at ss); the falling PFD half a cycle later sees REF_N and FB_N both shifted.
 
-With a 45 % input (tt, band 3, a scratch run of the same bench, `duty=0.45`): DUTYROW
+With a 45 % input (tt, band 3, a scratch run of the same deck through `run_loop(..., duty=0.45)`,
+transistors): start -11.13 ps, VCTRL at lock 0.337 V; over the 20 cycles before the step the
+rising PFD's error is -14.46 ps and the falling PFD's +11.84 ps (a single rising-edge PFD would
+have locked the line at (1 - d) T, 12.5 ps long); the line delay is 1.31 ps short of half a
+period (1.0 %), wander 0.05 ps, power 0.975 mW. That is the loop's static error with these
+unequal pulses (the PFDs' offset and gain with the two pumps' up and down currents), not the
+duty: a 1 ps target is missed by 0.31 ps. The step there settled within 1 ps in 0.75 ns
+(peak deviation 1.42 ps): band 3 locks mid-window.
 
 With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
