@@ -83,7 +83,8 @@ cosim_integ) run with `make benches`, every bench at every corner.
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
 Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows)
-on commit LINECOMMIT, transistors. The bench (benches/line.py) finds the pump's control-voltage
+on the circuits of commit 569758a (later commits change only the bench script and headers),
+transistors; the --skew runs below on the same circuits. The bench (benches/line.py) finds the pump's control-voltage
 window (up and down currents within 10 %, the narrowest over ICP codes 0, 8 and 15), measures the
 delay t0 to t4 (cell outputs) of every band at both ends of it by one input pulse (rising and
 falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window centre is
@@ -92,7 +93,12 @@ and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-LINEROWS
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.92 to 7.09 GHz | 70.5 % | 1.72 | 2, 0.263 V, -265 ps/V | 7, 0.273 V, -534 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.04 to 6.58 GHz | 62.3 % | 1.99 | 2, 0.209 V, -184 ps/V | 8, 0.301 V, -379 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.61 to 5.59 GHz | 52.8 % | 1.81 | 1, 0.304 V, -248 ps/V | 4, 0.292 V, -521 ps/V |
+| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.68 to 5.24 GHz | 39.5 % | 2.06 | 1, 0.267 V, -184 ps/V | 4, 0.251 V, -383 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.46 to 9.02 GHz | 80.8 % | 1.68 | 4, 0.260 V, -257 ps/V | 14, 0.307 V, -508 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.64 to 8.30 GHz | 73.9 % | 1.96 | 4, 0.206 V, -180 ps/V | 15, 0.291 V, -382 ps/V |
 
 The harmonic margin is the least 3 x delay(window top) / delay(window bottom) of a band: above 1,
 every band's longest line is below 1.5 periods of its fastest input. The tuning curves of every
@@ -107,15 +113,18 @@ value of the rising edges' (line.tap_skew_ps).
 
 | Corner | Band, VCTRL | Line delay | Rising: PH0->90, 90->180, 180->270, 270->0 | Falling | Duty PH0 / 90 / 180 / 270 | Tap skew |
 |---|---|---|---|---|---|---|
-SKEWROWS
+| tt_0.70V_25C (25 C) | 2, 0.251 V | 125.28 ps | +0.46, -0.46, +0.46, -0.46 ps | +0.59, -0.59, +0.58, -0.59 ps | 47.81 / 47.86 / 47.81 / 47.86 % | 0.46 ps |
+| ss_0.665V_100C (100 C) | 1, 0.271 V | 124.97 ps | +0.25, -0.25, +0.25, -0.25 ps | +0.28, -0.28, +0.28, -0.28 ps | 46.42 / 46.43 / 46.42 / 46.43 % | 0.25 ps |
+| ff_0.735V_0C (0 C) | 4, 0.260 V | 125.09 ps | +0.39, -0.39, +0.39, -0.39 ps | +0.49, -0.50, +0.49, -0.50 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 0.39 ps |
 
 Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +8.5, -12.8, +11.0
 and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
-The duties below 50 % are the line's own (the input receiver and cells make PH0 high shorter than
-low); the duty correction trims them.
+The duties below 50 % with a 50 % input come from the receiver, the line, the tap stages and the
+buffers together (not separated here); the duty correction must trim them with the input's.
 
-Power at 4 GHz (tt, 25 C, band 2 at lock, the --skew run): the line with its tap stages LINEPOWER;
-the bias BIASPOWER.
+Power at 4 GHz (the --skew runs, mean over the 6 cycles; the line's supply carries the receiver,
+the cells and the tap stages, not the loads): the line 179.9 uW and the bias 352.4 uW at tt (25 C),
+139.4 and 271.2 uW at ss (100 C), 249.5 and 509.9 uW at ff (0 C).
 
 Mismatch (benches/line_mismatch.py, `make sim BENCH=line_mismatch CORNER=tt_0.70V_25C`,
 transistors): delvtrand on every transistor of a set, sigma 20 mV / sqrt(nfin), 20 fixed seeds,
@@ -134,11 +143,19 @@ pulse's delay is not the running line's"), not because of the bias.
 ### Tap stage (kniq_tap)
 
 One on every cell output of the line (12). Its input is two 1-fin slvt inverters (about the load of
-a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges near 10 ps
-(10 to 90 %, tt) into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges of about
-46 ps rising and 43 ps falling (10 to 90 %, tt, into a kniq_buf and a kniq_dac at code 0), set by
-the stage and not by band or VCTRL: the node the correction DAC moves. From the 4 GHz run above:
-t0p to bi0 about 34 ps, t0p to ref about 13 ps (tt; scratch run of the first tap structure).
+a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges of 11.1 ps
+rising and 9.1 ps falling into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges
+of 46.4 ps rising and 43.4 ps falling into a kniq_buf and a kniq_dac at code 0 (10 to 90 %, tt,
+band 3, VCTRL 0.40 V, a scratch 4 GHz run with the loads of the --skew run), set by the stage and
+not by band or VCTRL: the node the correction DAC moves.
+
+A code moves only its own phase (a scratch run of the --skew deck at tt, 25 C, band 2, 0.251 V,
+the committed kniq_dac as DAC A on bi0 at +31 and at -31 against code 0, shifts of the mean edge
+time over 6 cycles): ref, fb, ref_n, fb_n, t0p (cell 0's output) and t1p moved by at most 0.002 ps
+at +31 and 0.083 ps at -31; PH90 by at most 0.002 / 0.093 ps. bi0 itself moved by -0.07 ps
+(rising) and -5.47 ps (falling) at +31, +7.18 and -10.05 ps at -31; PH0 by +0.28 / -1.90 ps at +31
+and +9.46 / -10.7 ps at -31. Before the tap stages, one code of DAC A (then on T0P, which was also
+REF) kicked the loop's phase error by about 1.5 ps.
 
 ### Bias (kniq_bias)
 
@@ -245,7 +262,8 @@ delay cell's):
 | ff_0.735V_0C | 9.01 / 9.30 ps | 17.33 ps | 49.44 to 50.05 % | 0.292 fF | 26.4 uW | 19.74 ps |
 
 The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); the duty correction
-trims it.
+trims it. In the IP its input is the phase side of a tap stage (bi0 to bi270: edges of about 46 ps
+rising and 43 ps falling, 10 to 90 %, at tt), closer to the slow-edge rows.
 
 ### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
 
@@ -260,34 +278,51 @@ edge of CK (T0P).
 | ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
 | ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
 
-### Correction DAC (kniq_dac; bench dac, on T2P of the transistor line at its 4 GHz lock point)
+### Correction: duty DACs, quadrature DAC, and the trim benches
 
-Runs: `signoff sim signoff/kniq.toml dac --corner ...` at each corner on the committed DAC, transistors.
+The correction has two kinds of actuator on each buffer input bi0, bi90, bi180, bi270 (nodes that
+only their buffer sees, behind the line's tap stages):
 
-Sign-magnitude code {S, D4..D0}: S = 1 sources into OUT (rising edges earlier, falling edges
-later, high time grows), S = 0 sinks; a zero magnitude joins no current device, whatever S.
-44 transistors: one current device a bit (nmos_rvt l=66n / pmos_sram l=42n, 1, 2, 4, 8, 17 fins)
-behind an nmos bit switch, a shared nmos sign switch a side, a dummy switch a bit that keeps the
-nets joined to OUT the same for every code, and a 100 kohm / 10 fF filter on each bias input.
-"Move" is half the change of the phase's high time, positive for S = 1.
+- kniq_dac, the duty DAC, one a phase: 6-bit sign-magnitude {S, D4..D0}; S = 1 sources into bi
+  (rising edge earlier, falling edge later: the high time grows), S = 0 sinks. The logic drives
+  each pair antisymmetrically (dac_a = +d_a, dac_c = -d_a; dac_b = +d_b, dac_d = -d_b).
+- kniq_qdac, the quadrature DAC, one a buffer input, one code q {Q_S, Q_D4..Q_D0} for all four:
+  it sources into bi only while that buffer's output is still low, so only the rising edge
+  moves (earlier); Q_S = 1 acts on pair B (PH90, PH270: centre earlier against pair A), Q_S = 0 on
+  pair A. With the duty loops re-trimming the high time, a phase shifts as a whole by half its
+  rising edge's move. Why it exists: the duty DAC moves a phase's two edges by nearly opposite
+  amounts and cannot move the pair centres that the detector's quadrature modes measure (design
+  note "Quadrature: the duty DAC cannot trim the quadrature error").
 
-| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
-|---|---|---|---|
-| lock point used | band 3, 0.325 V | band 1, 0.261 V | band 5, 0.297 V |
-| step at zero (edge time) | 0.326 ps | 0.519 ps | 0.300 ps |
-| duty change a code | 0.26 % | 0.42 % | 0.24 % |
-| move at +31 / -31 | +7.98 / -9.48 ps | +11.60 / -13.07 ps | +7.62 / -9.33 ps |
-| monotonic: current and move / rising edge / falling edge | yes / no / no | yes / yes / no | yes / yes / no |
-| DNL, current / move | 0.94 / 0.32 LSB | 0.96 / 1.07 LSB | 0.93 / 0.18 LSB |
-| LSB current; full scale source / sink | 0.277 uA; 9.45 / 7.72 uA | 0.298 uA; 10.66 / 7.84 uA | 0.339 uA; 11.24 / 9.79 uA |
-| current at code 0 | 10.5 nA | 55 nA | 6.8 nA |
-| power added at +-31 | 3.6 uW | 3.1 uW | 5.0 uW |
-| shared bias: shift / ripple at full code | 0.59 / 2.65 mV | 0.53 / 2.43 mV | 0.63 / 3.05 mV |
+Edge moves on the tap structure (bench quad, tt_0.70V_25C, seed 1 with mismatch, band 3 at
+0.26 V, transistors; a first look, not a corner table): duty codes +8 on all four DACs moved the
+rising edges by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps; -8 by +4.3 to +7.9 and
+-6.3 to -7.5 ps: about 0.66 ps of high time change a code per edge, twice the move on the old cell
+taps, and not symmetric (sourcing moves the rising edge about three times as far as the falling
+one). q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps with their falling edges
+within 0.4 ps; q = -16 moved PH0's and PH180's by -16.1 and -17.8 ps (first cut with 2, 4, 8, 16,
+34 fins; halved since to 1, 2, 4, 8, 17 fins, not yet re-measured).
 
-A single edge is not monotonic at the MSB carry: the falling edge steps back 0.55 / 0.74 /
-0.34 ps from -15 to -16 (tt / ss / ff). The sourcing side is weaker on the falling edge (its nmos
-switches stop near 0.55 V on OUT). Mismatch was not simulated: with one fin an LSB, the DAC is
-likely not monotonic under mismatch.
+The DAC bench is now a command bench, benches/dac.py (the 833 lines of deck control code of
+benches/dac.sp are retired): the four duty DACs and the quadrature DAC on the analog top less its
+reference loop at the corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one
+transient, and the duty DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Its
+corner table (range and LSB by corner) is not yet run: see the pending list.
+
+The figures of the DAC on the old cell taps (benches/dac.sp, on T2P, before the tap stages) for
+reference: step at zero 0.326 / 0.519 / 0.300 ps, move at +31 / -31 +7.98 / -9.48,
++11.60 / -13.07 and +7.62 / -9.33 ps at tt / ss / ff; the falling edge stepped back by
+0.55 / 0.74 / 0.34 ps at the MSB carry (-15 to -16).
+
+Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py):
+VCTRL held at the both-edge lock (mean of the rising and falling delays T0P -> T4P = T/2 within
+0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left out of
+their copy of the analog top; the detector's and comparator's trip points measured on their own
+(the detector on replayed phases, two points a mode, its settled output estimated from its
+integrating nodes; the comparator on a slow ramp through copies of the detector's output filter),
+with the same mismatch draws as the seed's other decks; the logic's integrators (kniq.logic.Integ,
+the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
+points until settled; the phases then measured on transistors at both ends of the final dither.
 
 ### Closed loop (kniq_ana; bench loop)
 
@@ -326,3 +361,105 @@ duty: a 1 ps target is missed by 0.31 ps. The step there settled within 1 ps in 
 (peak deviation 1.42 ps): band 3 locks mid-window.
 
 With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
+
+## Logic (kniq_ctrl; rtl/)
+
+`kniq_ctrl` runs on CKL (the input divided by 8: 250 to 500 MHz). Reset `rst_ni` asserts
+asynchronously and is released synchronously to CKL. Ports:
+
+| Port | Dir | Width | What |
+|---|---|---|---|
+| clk_i | in | 1 | CKL |
+| rst_ni | in | 1 | reset, active low |
+| early_i | in | 1 | EARLY from the PFD (1: FB before REF, the line too fast); two flip-flops resynchronise it |
+| det_i | in | 1 | DET from the comparator (clocked by CKL) |
+| band_o | out | 4 | band code B[3:0] |
+| icp_o | out | 4 | pump current code ICP[3:0] |
+| preset_o | out | 1 | PRESET (VCTRL to VMID, PFDs cleared) |
+| en_o | out | 1 | EN (bias on) |
+| sel_o | out | 2 | detector select SEL[1:0] |
+| dac_a_o .. dac_d_o | out | 6 each | DAC codes {S, D4..D0} of PH0, PH90, PH180, PH270 |
+| dac_q_o | out | 6 | quadrature DAC code {S, D4..D0} (pair B's centre against pair A's; S = 1 earlier) |
+| lock_o, lol_o, cal_fail_o, done_o | out | 1 each | lock; loss of lock (sticky); failed calibration (codes parked); calibration done |
+| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 5, 8, 1, 8 | register port (below) |
+
+Every constant (waits, windows, steps, dead bands, lock counts, the register map, the pump table's
+reset values) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
+the logic (`model/kniq/logic.py`) and the model's cold start.
+
+Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
+search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from
+the fast end, a binary search inside the bracket finds the largest band still early at VMID, one
+trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first
+window and 3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots
+of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then
+one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget is in
+kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, against the specification's 3 us.
+
+Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
+(dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
+detector (SEL 2/3) measures the pair centres, which only the quadrature DAC (dac_q) moves. Its own
+offset keeps its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
+tt), and a one-bit comparator says nothing between the two, so the quadrature integrator is a
+two-point search: one code where SEL 2 trips, one where SEL 3 trips (each applied in its own slot
+while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then go on as a
+check: they read alike inside the offset window; differing twice in a row is a line no longer at
+half a period (a lost lock) or a drift, and the logic recalibrates.
+
+Failed calibration (cal_fail_o, STATUS.cal_fail): a correction cut short by the code range twice in
+a row, again after one more search (a false lock, a line not at half a period, runs the quadrature
+search to the end of its range), or no lock within 32 windows. The codes are then parked: band 8,
+ICP 0, every DAC code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset. A search that ends at band 15 still early or band 0 still late sets
+STATUS.edge and is tried all the same (the model's fast-corner parameters put 2 GHz early at VMID in
+band 15, which locks there at 0.28 V); a rate that no band can reach then fails through the
+corrections.
+
+### Register map
+
+Writes take effect at the CKL edge while reg_we_i is high; reads are combinational
+(reg_rdata_o is the register at reg_addr_i). A write is **refused** when its address is read-only
+or unmapped, or when its value does not fit the field (any bit set above the field, or MODE = 3):
+no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR bit 0).
+
+| Addr | Name | Access | Bits | Reset | Field | A refused write |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | rw | [1:0] | 0 | MODE: 0 normal, 1 hold (every code and the sequence frozen), 2 bypass (codes from BYP_*), 3 refused | MODE 3 or any of [7:3] set |
+| | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (EN low) | |
+| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table: 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
+| 2 | STATUS | ro | [0] lock, [1] lol (sticky), [2] done, [3] cal_fail, [4] err (sticky), [5] edge | 0 | | every write |
+| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration | 0 | | any of [7:3] set |
+| 4 | BYP_BAND | rw | [3:0] | 8 | band code in bypass | a value above 15 |
+| 5 | BYP_ICP | rw | [3:0] | 0 | pump code in bypass | a value above 15 |
+| 6-9 | BYP_DAC_A..D | rw | [5:0] | 0 | DAC codes {S, D4..D0} in bypass | a value above 63 |
+| 10 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
+| 11 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
+| 12 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
+| 13-16 | DAC_A..D | ro | [5:0] | 0 | DAC codes at the outputs | every write |
+| 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
+| 18 | TBL_DATA | rw | [3:0] | table | the pump-table entry at TBL_IDX; the table's reset values are `rtl/kniq_icp_table.svh` (now ICP 6 everywhere, a first cut) | a value above 15 |
+| 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
+| 20 | DAC_Q | ro | [5:0] | 0 | quadrature DAC code at the outputs | every write |
+| 21 | BYP_DAC_Q | rw | [5:0] | 0 | quadrature DAC code in bypass | a value above 63 |
+| 22-31 | | | | | reads 0 | every write |
+
+In normal mode icp_o is the table entry {RATE, band in use}. In bypass, PRESET is low and EN high,
+the sequencer stops (idle) and starts again from the bias wait when bypass is left.
+
+### Figures of the logic bench (bench logic; model plant, not transistors)
+
+Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
+around the model's plant (`model/kniq/plant.py`, block parameters `tests/cases/params_<corner>.json`)
+and runs the Python mirror beside it every cycle. The plant has no quadrature DAC yet: the bench
+models it by a stand-in (tests/logic/standins.py: a q code moves pair B's centre by the phase DAC's
+edge move per code). Run of this section (commit after "Bench and tests with the quadrature DAC"):
+167 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
+cycle. Cold start, model time from reset release to done (RATE set at the first cycle):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.072 us | 1.323 us | 0.828 us |
+| ss_0.665V_100C | 1.984 us | 1.264 us | 0.948 us |
+| ff_0.735V_0C | 1.896 us | 1.381 us | 0.992 us |
+
+After trim (same run, model): duty errors within one LSB of the detector's trip point, the
+quadrature code within 0.17 ps of the mean of the two trip points.
