@@ -338,7 +338,7 @@ codes held from 17 ns; the run ends 74 cycles after the step.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_0.70V_25C | 4 | 0.3217 / 0.3247 V | +25.83 ps | 1.15 ps | 1.69 ps | +0.37 ps | +0.32 ps | +0.35 ps | 1.048 mW | 0.491 V | 19.6 min |
 | ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
-| ff_0.735V_0C | 8 | FFROW |
+| ff_0.735V_0C | 8 | not finished in this session: the run at tmax 4 ps stopped on a time step too small at 1.27 ns, and its rerun at 2 ps was still going | | | | | | | | | |
 
 CPU: user time of the whole bench on a machine with seven other simulations running.
 
