@@ -338,10 +338,11 @@ codes held from 17 ns; the run ends 74 cycles after the step.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_0.70V_25C | 4 | 0.3217 / 0.3247 V | +25.83 ps | 1.15 ps | 1.69 ps | +0.37 ps | +0.32 ps | +0.35 ps | 1.048 mW | 0.491 V | 19.6 min |
 | ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
-| ff_0.735V_0C | 8 | not finished in this session: the run at tmax 4 ps stopped on a time step too small at 1.27 ns, and its rerun at 2 ps was still going | | | | | | | | | |
+| ff_0.735V_0C | 8 | 0.3381 / 0.3413 V | +33.31 ps | 2.54 ps | 1.66 ps | +1.60 ps | +1.56 ps | +1.58 ps | 1.470 mW | 0.560 V | 31.5 min (a first try at tmax 4 ps stopped on a time step too small at 1.27 ns; rerun at 2 ps) |
 
 CPU: user time of the whole bench on a machine with seven other simulations running.
 
+At ff band 8 ends at 0.560 V, past the window's top (0.553 V), and creeps like tt.
 At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
 the line's gain is low: the error crossed zero about 1.5 ns before the step and kept creeping
 (-0.5 ps at the step, -2.4 ps 10 ns later, VCTRL still rising), so the step's response there is a
