@@ -332,7 +332,8 @@ successors with the same circuit), transistors, every leaf block, the correction
 d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
 EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
 lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
-codes held from 17 ns; the run ends 74 cycles after the step.
+codes held from 17 ns; the run ends 74 cycles after the step. The quadrature DACs (kniq_qdac), merged after
+these runs, were not in them (only a 60 ps parse run of the deck with them was made).
 
 | Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
