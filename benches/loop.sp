@@ -78,6 +78,14 @@ xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
 xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
 xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
 xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
+* The quadrature DACs' code Q (kniq_integ has none): held at 0, each bit from a kit inverter
+vq q_b 0 {vdd}
+xdqs 0 vdd_tb q_b q_s INVx1_ASAP7_75t_R
+xdq0 0 vdd_tb q_b q_d0 INVx1_ASAP7_75t_R
+xdq1 0 vdd_tb q_b q_d1 INVx1_ASAP7_75t_R
+xdq2 0 vdd_tb q_b q_d2 INVx1_ASAP7_75t_R
+xdq3 0 vdd_tb q_b q_d3 INVx1_ASAP7_75t_R
+xdq4 0 vdd_tb q_b q_d4 INVx1_ASAP7_75t_R
 * The logic's enable and reset (its reset is released after a few CKL cycles).
 ven en_s 0 {vdd}
 vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})
@@ -134,7 +142,7 @@ xdd0 0 vdd_tb dd0_b d_d0 INVx1_ASAP7_75t_R
 * ---- device under test
 xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
 + a_s a_d0 a_d1 a_d2 a_d3 a_d4 b_s b_d0 b_d1 b_d2 b_d3 b_d4 c_s c_d0 c_d1 c_d2 c_d3 c_d4
-+ d_s d_d0 d_d1 d_d2 d_d3 d_d4 vdd_ip 0 kniq_ana
++ d_s d_d0 d_d1 d_d2 d_d3 d_d4 q_s q_d0 q_d1 q_d2 q_d3 q_d4 vdd_ip 0 kniq_ana
 
 * ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET inputs as kit-cell inputs
 cph0 ph0 0 {cload}

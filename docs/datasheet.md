@@ -369,8 +369,43 @@ scripts/phase_noise_plot.py from the tt run above).
 
 ### Closed loop (kniq_ana; bench loop)
 
-Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
-0.396 mW at 4 GHz with 8 fF on each phase. With every wire load doubled, see `docs/wire2x.md`.
+Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
+as the sign-off's) on branch loop after the merge of the tap stages (commit 3913336 and its
+successors with the same circuit), transistors, every leaf block, the correction integrators in
+d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
+EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
+lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
+codes held from 17 ns; the run ends 74 cycles after the step. The quadrature DACs (kniq_qdac), merged after
+these runs, were not in them (only a 60 ps parse run of the deck with them was made).
+
+| Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 4 | 0.3217 / 0.3247 V | +25.83 ps | 1.15 ps | 1.69 ps | +0.37 ps | +0.32 ps | +0.35 ps | 1.048 mW | 0.491 V | 19.6 min |
+| ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
+| ff_0.735V_0C | 8 | 0.3381 / 0.3413 V | +33.31 ps | 2.54 ps | 1.66 ps | +1.60 ps | +1.56 ps | +1.58 ps | 1.470 mW | 0.560 V | 31.5 min (a first try at tmax 4 ps stopped on a time step too small at 1.27 ns; rerun at 2 ps) |
+
+CPU: user time of the whole bench on a machine with seven other simulations running.
+
+At ff band 8 ends at 0.560 V, past the window's top (0.553 V), and creeps like tt.
+At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
+the line's gain is low: the error crossed zero about 1.5 ns before the step and kept creeping
+(-0.5 ps at the step, -2.4 ps 10 ns later, VCTRL still rising), so the step's response there is a
+slow drift with a small kick (VCTRL fell 4.2 mV in the step cycle, the error moved by +0.3 ps).
+At ss band 1 started only 6 ps off (bench model's block runs predicted 12.9 ps) and locked in
+1.6 ns; its static error of -4.4 ps is the same at both PFDs (the line 4.4 ps short of half a
+period), within the row's 10 ps. In the step cycle the rising PFD sees the step itself (-40.8 ps
+at tt, -44.4 ps at ss); the falling PFD half a cycle later sees REF_N and FB_N both shifted.
+
+With a 45 % input (tt, band 3, a scratch run of the same deck through `run_loop(..., duty=0.45)`,
+transistors): start -11.13 ps, VCTRL at lock 0.337 V; over the 20 cycles before the step the
+rising PFD's error is -14.46 ps and the falling PFD's +11.84 ps (a single rising-edge PFD would
+have locked the line at (1 - d) T, 12.5 ps long); the line delay is 1.31 ps short of half a
+period (1.0 %), wander 0.05 ps, power 0.975 mW. That is the loop's static error with these
+unequal pulses (the PFDs' offset and gain with the two pumps' up and down currents), not the
+duty: a 1 ps target is missed by 0.31 ps. The step there settled within 1 ps in 0.75 ns
+(peak deviation 1.42 ps): band 3 locks mid-window.
+
+With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
 
 ## Phase-domain model (model/kniq; bench model)
 
@@ -556,31 +591,3 @@ parked. With EARLY and DET each flipped in 5 % of the cycles (a seeded stand-in 
 plant lacks), tt: done in 2.072 us at 2 GHz and 0.992 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
-Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
-as the sign-off's) on branch loop after the merge of the tap stages (commit 3913336 and its
-successors with the same circuit), transistors, every leaf block, the correction integrators in
-d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
-EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
-lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
-codes held from 17 ns; the run ends 74 cycles after the step.
-
-| Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 4 | 0.3217 / 0.3247 V | +25.83 ps | 1.15 ps | 1.69 ps | +0.37 ps | +0.32 ps | +0.35 ps | 1.048 mW | 0.491 V | 19.6 min |
-| ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
-| ff_0.735V_0C | 8 | FFROW |
-
-CPU: user time of the whole bench on a machine with seven other simulations running.
-
-At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
-the line's gain is low: the error crossed zero about 1.5 ns before the step and kept creeping
-(-0.5 ps at the step, -2.4 ps 10 ns later, VCTRL still rising), so the step's response there is a
-slow drift with a small kick (VCTRL fell 4.2 mV in the step cycle, the error moved by +0.3 ps).
-At ss band 1 started only 6 ps off (bench model's block runs predicted 12.9 ps) and locked in
-1.6 ns; its static error of -4.4 ps is the same at both PFDs (the line 4.4 ps short of half a
-period), within the row's 10 ps. In the step cycle the rising PFD sees the step itself (-40.8 ps
-at tt, -44.4 ps at ss); the falling PFD half a cycle later sees REF_N and FB_N both shifted.
-
-With a 45 % input (tt, band 3, a scratch run of the same bench, `duty=0.45`): DUTYROW
-
-With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
