@@ -45,7 +45,11 @@ later; cells 1 to 4 are alike, so t3p and t4p take t1p's and t2p's ISFs two cell
 and buffer take PH0's; nodes that only one of PH0, PH180 or REF sees ride along in the groups of
 t1p and t2p; kicks upstream of REF are read on REF and PH0, and the edges after them move with
 those. The receiver is left out (0.011 ps of 0.95 ps in the run with it). A 2.5 ps time step saved
-27 % but added 0.01 to 0.08 ps of scatter between cycles: the step stays 1.25 ps.
+27 % but added 0.01 to 0.08 ps of scatter between cycles: the step stays 1.25 ps. With the plan
+as it stands (about 25 ns of the line, 102 .noise runs) the estimate took 6.6 CPU minutes at tt
+on the first tap structure, and 4.7 (tt) and 5.6 (ss) once the line's dummy loads were gone
+(taps f9e8734), against a budget of about 5; the constants at the top of model/kniq/noise.py
+(kick counts, windows, N_BIAS) are where it can be cut.
 
 **A check of the method.** `benches/noise/check.py` injects a known noise where the devices are
 silent: a seeded white current of 4e-23 A^2/Hz (a PWL source, a new Gaussian value every 2 ps)
