@@ -51,7 +51,6 @@ import os
 import pathlib
 import re
 import subprocess
-import time
 
 import numpy as np
 
@@ -738,7 +737,6 @@ def run_ngspice(deck_text, folder, name):
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    t = time.process_time()
     r0 = os.times()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     r1 = os.times()
