@@ -290,7 +290,7 @@ lock search of bench noise adds some 2 minutes (bench model passes its own lock 
 |---|---|---|---|---|---|---|
 | tt_0.70V_25C | 4 | 0.456 V | 0.32 / 0.42 / 0.34 / 0.46 ps | 0.45 ps | -93 ps/V | 284 s |
 | ss_0.665V_100C | 1 | 0.270 V | 0.49 / 0.65 / 0.53 / 0.69 ps | 0.68 ps | -186 ps/V | 339 s |
-| FF_ROW |
+| ff_0.735V_0C | 8 | 0.543 V | 0.22 / 0.31 / 0.25 / 0.33 ps | 0.33 ps | -46 ps/V | 313 s |
 
 Parts of the worst phase (PH270), rms with the loop:
 
@@ -298,12 +298,12 @@ Parts of the worst phase (PH270), rms with the loop:
 |---|---|---|---|---|---|---|
 | tt_0.70V_25C | 0.30 | 0.23 | 0.17 | 0.16 | 0.10 | 0.07 ps |
 | ss_0.665V_100C | 0.42 | 0.37 | 0.24 | 0.27 | 0.15 | 0.11 ps |
-| FF_PARTS |
+| ff_0.735V_0C | 0.23 | 0.16 | 0.13 | 0.09 | 0.07 | 0.05 ps |
 
 Every port's noise is white above 1 MHz (flicker corners at or below about 1 MHz, 13 MHz at two
 bias points of PH0's buffer, in the first tap structure's run at tt), so the loop (about 40 MHz)
-takes little of it: with the loop and without differ by 1 to 2 %. The row (0.5 ps) is met at tt
-and missed at ss. On the first tap structure (taps 80a25f3, bias of 2-fin mirrors, band 3) the
+takes little of it: with the loop and without differ by 1 to 2 %. The row (0.5 ps) is met at tt and ff
+and missed at ss (0.69 ps), where the delay cells (0.42 ps) and VBP (0.37 ps) lead. On the first tap structure (taps 80a25f3, bias of 2-fin mirrors, band 3) the
 same bench gave 0.96 (tt), 1.06 (ss) and 0.96 ps (ff), 0.78 to 0.83 ps of it from VBP alone: the
 bias sized for matching (16 times the current and fins) took the bias part down about four times.
 A check of the method on transistors (a seeded white current into t1p, VCTRL held, 81 cycles, tt,
