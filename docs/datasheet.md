@@ -217,3 +217,32 @@ likely not monotonic under mismatch.
 
 Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
 0.396 mW at 4 GHz with 8 fF on each phase. With every wire load doubled, see `docs/wire2x.md`.
+
+### Deterministic jitter (bench djit, transistors)
+
+Bench djit (benches/djit.py with benches/djit.sp; measurement in model/kniq/tie.py): the analog IP
+as transistors less the PFDs, dividers, detector and comparator (the phases do not pass through
+them), the pumps idle (UP and DN low from kit inverters) and VCTRL held by the loop capacitor
+after PRESET preset it; DACs at code 0 on the buffer inputs, 8 fF on each phase, a clean 4 GHz
+input. VDD of the IP carries 10 mV pp at 200 MHz. The script first finds, with a clean supply,
+the preset level at which the line's delay t0p to t4p is half a period (within 1 ps) in the band
+the band search would pick (the largest band early at VMID), then runs the ripple: PRESET falls at
+0.3 ns, and from one ripple period later, over four ripple periods (80 rising edges a phase), the
+peak-to-peak time-interval error of each phase against an ideal 4 GHz clock of least-squares phase.
+Time step at most 1.25 ps, trap integration.
+
+| corner | band | VCTRL at lock | PH0 | PH90 | PH180 | PH270 | dj_pp_ps | t0p | t4p | VCTRL pp | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 0.252 V | 1.42 | 2.05 | 1.45 | 2.07 | **2.07** | 0.87 | 2.17 | 0.10 mV | 656 s |
+| ss_0.665V_100C | 1 | 0.263 V | 1.96 | 2.70 | 2.01 | 2.78 | **2.78** | 1.01 | 2.54 | 0.13 mV | 589 s |
+| ff_0.735V_0C | 5 | 0.304 V | 0.98 | 1.46 | 0.99 | 1.47 | **1.47** | 0.71 | 1.71 | 0.08 mV | 742 s |
+
+Figures in ps pp; t0p and t4p are the line's cell outputs (inside kniq_line, before the tap
+stages). Runs: `make sim BENCH=djit CORNER=...` on branch djit at the commit that added this
+table (the taps' line and resized bias merged; one pump, the loop's second pump not yet merged).
+The limit is 4 ps. Where it comes from: VCTRL moves by 0.1 mV pp, which at the line's gain (about
+250 ps/V) is some 0.03 ps, so the coupling onto VCTRL does not count; the error is the line's own
+supply sensitivity, growing along it (t0p to t4p), plus the tap stage and buffer of each phase
+(PH0 against t0p). PH90 and PH270 come from the middle of the line and carry more than PH0 and
+PH180. The ff run needed rshunt = 1e11 ohm for its operating point (design note "Bench djit: the
+start of the run").
