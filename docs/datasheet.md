@@ -246,3 +246,13 @@ supply sensitivity, growing along it (t0p to t4p), plus the tap stage and buffer
 (PH0 against t0p). PH90 and PH270 come from the middle of the line and carry more than PH0 and
 PH180. The ff run needed rshunt = 1e11 ohm for its operating point (design note "Bench djit: the
 start of the run").
+
+### Planted faults (tests/faults/, [[fault]] entries of signoff/kniq.toml)
+
+Each is a patch that signoff applies to a copy of the project; none is part of the design.
+
+| fault | slip | row it must fail | checked |
+|---|---|---|---|
+| lcap_short_length | kniq_lcap's device at l=20n in place of l=200n (capacitance 5 to 6 times smaller) | bandwidth_4ghz (bench model) | `signoff sim ... model` at tt on a patched copy of the model at 8e8254a: C at lock 23.5 fF, bw_4ghz_mhz 260.8 and bw_2ghz_mhz 221.1 (56.6 MHz at 4 GHz without, in that branch's datasheet) |
+| vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS | deterministic_jitter (bench djit) | `signoff sim ... djit` at tt on a patched copy: 9.63 ps (2.07 ps without) |
+| bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (bench logic) | `signoff sim ... logic` on a patched copy of the logic at b2e3efd: 29 failures (0 without) |
