@@ -230,6 +230,23 @@ with the same mismatch draws as the seed's other decks; the logic's integrators 
 the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
 points until settled; the phases then measured on transistors at both ends of the final dither.
 
+Bench duty, first run (`tclsh scripts/deck.tcl duty tt_0.70V_25C`, what `make sim BENCH=duty` calls,
+on the benches and cells of commit d47d5ec (later commits changed comments and documents only); transistors, no mismatch, band 3; 3472 s of CPU, 33 min wall with
+two ngspice at once). Duties of PH0 / PH90 / PH180 / PH270 in %, at the end of the dither farther
+from 50 %; codes d_a, d_b (their dither) and q:
+
+| Input duty | VCTRL at lock | Duty, codes 0 | Duty after trim | Spacing errors after trim (ps) | d_a, d_b, q | Settled |
+|---|---|---|---|---|---|---|
+| 40 % | 0.324 V | 34.8 / 34.1 / 57.3 / 59.4 | 43.7 / 43.9 / 49.1 / 54.7 | -2.7 / -2.5 / -10.7 / +15.8 | 31..31, 31..31, 17 | no (saturated) |
+| 45 % | 0.328 V | 40.3 / 40.4 / 51.5 / 53.2 | 46.7 / 46.4 / 46.6 / 46.5 | +1.1 / +1.6 / +1.5 / -4.2 | 20..21, 23..24, -6 | yes |
+| 50 % | 0.330 V | 45.7 / 46.4 / 46.1 / 47.3 | 45.8 / 46.7 / 45.7 / 46.5 | -1.6 / +2.0 / -1.5 / +2.1 | 0..1, 1..2, -1 | yes |
+| 55 % | 0.329 V | 51.1 / 52.3 / 40.7 / 41.3 | 46.4 / 47.2 / 46.6 / 46.6 | -1.6 / -1.3 / -0.5 / +3.4 | -19..-18, -19..-18, 7 | yes |
+| 60 % | 0.327 V | 56.9 / 58.5 / 35.1 / 35.1 | 48.1 / 52.8 / 44.7 / 45.3 | -9.2 / +11.4 / -3.2 / +2.9 | -31..-31, -31..-31, 15 | no (saturated) |
+
+Every trimmed duty misses 49 to 51 %: the common duty of each pair (about -4 % a phase at 50 %
+input) is neither measured nor moved (design note "Duty: the loops trim a pair's difference, not
+each phase's duty"), and at 40 and 60 % the duty codes reach +-31.
+
 ### Closed loop (kniq_ana; bench loop)
 
 Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
