@@ -16,9 +16,13 @@
 * pair A cells (bi0, bi180) through a kit inverter: pair A earlier, i.e. pair B later.
 *
 * Topology (per bit k): a current device pmos_sram l=42n on the filtered VBPCP (gp) from VDD to
-* leg k; a bit switch nmos_slvt (gate Dk) from leg k to the bus; then, shared, an enable switch
-* nmos_slvt (gate EN) from the bus to gnode and the gating switch pmos_slvt (gate G) from gnode to
-* OUT. nmos switches pass the current well while OUT is low, which is when it is wanted.
+* leg k; a bit switch nmos_slvt (gate Dk AND EN, from a kit NAND2xp5 and INVxp33) from leg k to
+* the bus; then, shared, the gating switch pmos_slvt (gate G) from the bus to OUT. nmos switches
+* pass the current well while OUT is low, which is when it is wanted. The enable acts at the bit
+* switches, not on the bus: with a shared enable switch on the bus (the first cut) the enabled
+* pair's inputs carried the bus's capacitance during their rising edges and the other pair's did
+* not, so the pairs were 2 ps apart at code 0 and the centre jumped by 1.7 ps (6 LSB) from q = -1
+* to +1 (benches/dac.py, tt_0.70V_25C, transistors).
 *
 * Devices:
 *   current devices: pmos_sram l=42n, nfin 1, 2, 4, 8, 17 (bits 0 to 4; as kniq_dac's source
@@ -27,31 +31,43 @@
 *     transistors), 1.1 ps a code, too coarse for the quadrature row; halved, about 0.55 ps of
 *     rising edge (0.28 ps of centre) a code is expected, to be confirmed by the bench's printed
 *     qdac moves.
-*   switches: nmos_slvt l=20n nfin 1, 1, 1, 2, 4 (bits), nfin 4 (enable); pmos_slvt l=20n nfin 2
-*     (gating; its gate is the only load on the phase output, 2 fins on each of the four phases).
+*   switches: nmos_slvt l=20n nfin 1, 1, 1, 2, 4 (bits); pmos_slvt l=20n nfin 2 (gating; its
+*     gate is the only load on the phase output, 2 fins on each of the four phases).
+*   enables: kit NAND2xp5 and INVxp33 a bit.
 *   filter: 100k and 10 fF (as kniq_dac), scaled by r_scale and c_scale.
 *
 * Figures: not yet characterised on its own bench; bench quad prints the edge moves of q = +-16
 * at each seed (transistors).
 *
 .subckt kniq_qdac EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS
+* bit enables: Dk AND EN (kit NAND2 and inverter), so that the bus joins OUT through the gating
+* switch whatever EN is (the same load on every buffer input for every code)
+xn0 VSS VDD D0 EN e0b NAND2xp5_ASAP7_75t_R
+xi0 VSS VDD e0b e0 INVxp33_ASAP7_75t_R
+xn1 VSS VDD D1 EN e1b NAND2xp5_ASAP7_75t_R
+xi1 VSS VDD e1b e1 INVxp33_ASAP7_75t_R
+xn2 VSS VDD D2 EN e2b NAND2xp5_ASAP7_75t_R
+xi2 VSS VDD e2b e2 INVxp33_ASAP7_75t_R
+xn3 VSS VDD D3 EN e3b NAND2xp5_ASAP7_75t_R
+xi3 VSS VDD e3b e3 INVxp33_ASAP7_75t_R
+xn4 VSS VDD D4 EN e4b NAND2xp5_ASAP7_75t_R
+xi4 VSS VDD e4b e4 INVxp33_ASAP7_75t_R
 * bias filter: the shared line feeds the current devices' gates through an RC low-pass
 Rfp VBPCP gp {100k*r_scale}
 Cfp gp VDD {10f*c_scale}
 * bits: current device and bit switch
 Ncur0 leg0 gp VDD VDD pmos_sram l=42n nfin=1
-Nbit0 bus D0 leg0 VSS nmos_slvt l=20n nfin=1
+Nbit0 bus e0 leg0 VSS nmos_slvt l=20n nfin=1
 Ncur1 leg1 gp VDD VDD pmos_sram l=42n nfin=2
-Nbit1 bus D1 leg1 VSS nmos_slvt l=20n nfin=1
+Nbit1 bus e1 leg1 VSS nmos_slvt l=20n nfin=1
 Ncur2 leg2 gp VDD VDD pmos_sram l=42n nfin=4
-Nbit2 bus D2 leg2 VSS nmos_slvt l=20n nfin=1
+Nbit2 bus e2 leg2 VSS nmos_slvt l=20n nfin=1
 Ncur3 leg3 gp VDD VDD pmos_sram l=42n nfin=8
-Nbit3 bus D3 leg3 VSS nmos_slvt l=20n nfin=2
+Nbit3 bus e3 leg3 VSS nmos_slvt l=20n nfin=2
 Ncur4 leg4 gp VDD VDD pmos_sram l=42n nfin=17
-Nbit4 bus D4 leg4 VSS nmos_slvt l=20n nfin=4
-* enable and gating switches
-Nen gnode EN bus VSS nmos_slvt l=20n nfin=4
-Ngate OUT G gnode VDD pmos_slvt l=20n nfin=2
+Nbit4 bus e4 leg4 VSS nmos_slvt l=20n nfin=4
+* gating switch: the bus joins OUT while the phase output G is low
+Ngate OUT G bus VDD pmos_slvt l=20n nfin=2
 * wire load on every local net and on the output
 Cw_gp gp VSS {c_wire*wire_k}
 Cw_leg0 leg0 VSS {c_wire*wire_k}
@@ -60,6 +76,15 @@ Cw_leg2 leg2 VSS {c_wire*wire_k}
 Cw_leg3 leg3 VSS {c_wire*wire_k}
 Cw_leg4 leg4 VSS {c_wire*wire_k}
 Cw_bus bus VSS {c_wire*wire_k}
-Cw_gnode gnode VSS {c_wire*wire_k}
+Cw_e0b e0b VSS {c_wire*wire_k}
+Cw_e1b e1b VSS {c_wire*wire_k}
+Cw_e2b e2b VSS {c_wire*wire_k}
+Cw_e3b e3b VSS {c_wire*wire_k}
+Cw_e4b e4b VSS {c_wire*wire_k}
+Cw_e0 e0 VSS {c_wire*wire_k}
+Cw_e1 e1 VSS {c_wire*wire_k}
+Cw_e2 e2 VSS {c_wire*wire_k}
+Cw_e3 e3 VSS {c_wire*wire_k}
+Cw_e4 e4 VSS {c_wire*wire_k}
 Cw_out OUT VSS {c_wire*wire_k}
 .ends kniq_qdac

@@ -212,8 +212,22 @@ within 0.4 ps; q = -16 moved PH0's and PH180's by -16.1 and -17.8 ps (first cut 
 The DAC bench is now a command bench, benches/dac.py (the 833 lines of deck control code of
 benches/dac.sp are retired): the four duty DACs and the quadrature DAC on the analog top less its
 reference loop at the corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one
-transient, and the duty DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Its
-corner table (range and LSB by corner) is not yet run: see the pending list.
+transient, and the duty DAC's DC current over all 63 codes under mismatch (3 fixed seeds).
+Run at tt only so far (`tclsh scripts/deck.tcl dac tt_0.70V_25C`, transistors, band 3 at
+0.330 V, 403 s of CPU; with the first cut of kniq_qdac on the same nodes); ss and ff not run:
+
+| Duty DAC on bi* (tt_0.70V_25C) | Figure |
+|---|---|
+| move at +31 / -31, smallest of the four phases | +11.77 / -12.62 ps (decision 2 asks +-18 ps at the weakest corner: short) |
+| step at zero (largest / smallest of the four) | 0.51 / 0.35 ps |
+| MSB carry (-15 to -16 and +15 to +16), worst of the four | the move still rises (+0.16 ps); the rising edge alone steps back 0.28 ps, the falling edge 0.99 ps |
+| DC current over the 63 codes with mismatch (3 seeds) | not monotonic at any seed: worst step 11.7 LSB against the mean LSB (seed 2), 4.9 and 1.3 LSB at seeds 1 and 3; the steps back sit at the bit-3 and bit-4 carries |
+
+The quadrature DAC's first cut (its enable a switch on the shared bus) moved PH0's and PH180's
+rising edges by -16.9 and -16.3 ps at q = -31 and PH90's and PH270's by -14.9 and -13.7 ps at
++31, falling edges within 1.1 ps, but at code 0 it left pair A loaded by the bus and pair B not:
+the pair centres jumped 1.7 ps from q = -1 to +1. It now enables at its bit switches (cell
+header); that version's figures are not yet measured.
 
 The figures of the DAC on the old cell taps (benches/dac.sp, on T2P, before the tap stages) for
 reference: step at zero 0.326 / 0.519 / 0.300 ps, move at +31 / -31 +7.98 / -9.48,
