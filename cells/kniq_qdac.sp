@@ -36,8 +36,11 @@
 *   enables: kit NAND2xp5 and INVxp33 a bit.
 *   filter: 100k and 10 fF (as kniq_dac), scaled by r_scale and c_scale.
 *
-* Figures: not yet characterised on its own bench; bench quad prints the edge moves of q = +-16
-* at each seed (transistors).
+* Figures (benches/dac.py, tt_0.70V_25C, transistors, no mismatch, band 3 at 0.330 V, this
+* version): q = +31 moves PH90's / PH270's rising edges by -14.5 / -13.4 ps, their falling edges
+* by +1.1 / -0.3 ps, pair B's centre by -6.87 ps against pair A; q = -31 moves PH0's / PH180's
+* rising edges by -14.7 / -14.0 ps, pair B's centre +7.37 ps: 0.23 ps of centre a code. ss and ff
+* not run. Bench quad prints the moves of q = +-16 at each seed.
 *
 .subckt kniq_qdac EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS
 * bit enables: Dk AND EN (kit NAND2 and inverter), so that the bus joins OUT through the gating

@@ -227,7 +227,15 @@ The quadrature DAC's first cut (its enable a switch on the shared bus) moved PH0
 rising edges by -16.9 and -16.3 ps at q = -31 and PH90's and PH270's by -14.9 and -13.7 ps at
 +31, falling edges within 1.1 ps, but at code 0 it left pair A loaded by the bus and pair B not:
 the pair centres jumped 1.7 ps from q = -1 to +1. It now enables at its bit switches (cell
-header); that version's figures are not yet measured.
+header). That version (benches/dac.py again, tt, 591 s of CPU, same lock point): q = +31 moves
+PH90's and PH270's rising edges by -14.5 and -13.4 ps (falling edges within 1.1 ps) and pair B's
+centre by -6.87 ps against pair A; q = -31 moves PH0's and PH180's rising edges by -14.7 and
+-14.0 ps, pair B's centre by +7.37 ps: 0.23 ps of centre a code, +-7 ps of range; at +-1 the
+centre reads +0.29 / -0.01 ps, no longer a jump at zero. Duty DAC in the same run: +11.82 /
+-12.75 ps at +-31, step 0.35 to 0.51 ps, falling edge back 1.02 ps at the MSB carry.
+The code-0 reference of these moves is the transient's first segment; the shifts of phases that a
+code does not drive (up to about 1 ps, for example PH270's rising edge at q = +-1) show how far
+the line still drifts after it, so figures at +-1 code are uncertain by that much.
 
 The figures of the DAC on the old cell taps (benches/dac.sp, on T2P, before the tap stages) for
 reference: step at zero 0.326 / 0.519 / 0.300 ps, move at +31 / -31 +7.98 / -9.48,
