@@ -28,9 +28,8 @@
 *   current devices: pmos_sram l=42n, nfin 1, 2, 4, 8, 17 (bits 0 to 4; as kniq_dac's source
 *     legs, about 0.3 uA a fin at tt; 17 fins for the MSB as there). The first cut had twice
 *     these fins: at q = +16 it moved PH90's rising edge by about 18 ps (bench quad, tt, seed 1,
-*     transistors), 1.1 ps a code, too coarse for the quadrature row; halved, about 0.55 ps of
-*     rising edge (0.28 ps of centre) a code is expected, to be confirmed by the bench's printed
-*     qdac moves.
+*     transistors), 1.1 ps a code, too coarse for the quadrature row; halved: 0.47 ps of rising
+*     edge, 0.23 ps of centre, a code (figures below).
 *   switches: nmos_slvt l=20n nfin 1, 1, 1, 2, 4 (bits); pmos_slvt l=20n nfin 2 (gating; its
 *     gate is the only load on the phase output, 2 fins on each of the four phases).
 *   enables: kit NAND2xp5 and INVxp33 a bit.
