@@ -269,6 +269,22 @@ Every trimmed duty misses 49 to 51 %: the common duty of each pair (about -4 % a
 input) is neither measured nor moved (design note "Duty: the loops trim a pair's difference, not
 each phase's duty"), and at 40 and 60 % the duty codes reach +-31.
 
+Bench quad, first run on the tap structure (`tclsh scripts/deck.tcl quad tt_0.70V_25C 1 --seeds 2`,
+transistors, 20 mV / sqrt(nfin) on all 332 devices, 2 seeds only, one ngspice at a time; 1520 s
+of CPU): spacing errors PH0->PH90, PH90->PH180, PH180->PH270, PH270->PH0 in ps.
+
+| Seed | Band, VCTRL | Codes 0 | After trim (end of the dither with the larger error) | Duties after trim (%) | Detector trips SEL 0/1/2/3 (ps), comparator (mV) |
+|---|---|---|---|---|---|
+| 1 | 4, 0.318 V | +0.6 / +6.4 / -3.5 / -3.4 | +4.6 / -3.1 / -1.0 / -3.4 | 47.1 / 46.1 / 48.7 / 46.6 | -2.0 / -0.9 / -0.5 / -0.8, -12.5 |
+| 2 | 3, 0.274 V | -8.4 / +4.3 / -3.5 / +7.7 | -4.4 / +3.1 / -4.1 / +6.3 | 44.2 / 47.9 / 45.2 / 49.1 | -0.7 / -0.6 / +2.9 / -3.4, -1.6 |
+
+Two seeds give no 3-sigma figure worth the name (the bench printed qerr_trim_ps = 22.2 and
+qerr_pretrim_ps = 25.7 from them); what they show: after trim the spacing errors stay at 3 to
+6 ps, the duties at 44 to 49 % (the common duty of each pair is not trimmed), seed 2's
+quadrature search did not settle (a loop at its limit), and seed 1's SEL 2 and SEL 3 trip points
+lie on the same side of zero (-0.5 and -0.8 ps). The lock voltage moved from 0.274 to 0.318 V and
+the band from 3 to 4 between the two seeds.
+
 ### Closed loop (kniq_ana; bench loop)
 
 Run: the CI run of commit 3b4f0d9, transistors; see the README's table. At tt the whole IP draws
