@@ -177,18 +177,33 @@ def measure_pump(run):
     v, cols = read_wrdata(run.run("pump", "bench model: pump sweep", pump_deck(run.vdd)), 1 + 2 * len(PUMP_CODES))
     vmid = float(np.median(cols[0]))
     # ammeter currents flow from the swept node into the pump: sourcing pumps give negative values
-    icp = {}
+    icp, mismatch = {}, {}
     windows = []
     for k, code in enumerate(PUMP_CODES):
         up = -cols[1 + 2 * k]
         dn = cols[2 + 2 * k]
         windows.append(blocks.pump_window(v, up, dn, vmid))
         icp[code] = (up + dn) / 2
+        mismatch[code] = (up - dn) / np.maximum((up + dn) / 2, 1e-12)
     lo = max(w[0] for w in windows)
     hi = min(w[1] for w in windows)
     at_vmid = [float(np.interp(vmid, v, icp[c])) for c in PUMP_CODES]
     slope = float(np.polyfit([1 + c for c in PUMP_CODES], at_vmid, 1)[0])
-    return {"vmid": vmid, "vwin": (lo, hi), "i_step": slope, "v": v, "icp": icp}
+    return {"vmid": vmid, "vwin": (lo, hi), "i_step": slope, "v": v, "icp": icp, "mismatch": mismatch}
+
+
+def mismatch_table(pump, code, span=0.06):
+    """(Iup - Idn) / Icp of a code against VCTRL over the window (widened by span), each sweep
+    point, linear in (1 + code) between the measured codes: BlockParams.pump_mismatch."""
+    v = pump["v"]
+    lo, hi = pump["vwin"][0] - span, pump["vwin"][1] + span
+    xs = [1 + c for c in PUMP_CODES]
+    out = []
+    for i in range(v.size):
+        if lo <= v[i] <= hi:
+            ms = [float(pump["mismatch"][c][i]) for c in PUMP_CODES]
+            out.append([float(v[i]), float(np.interp(1 + code, xs, ms))])
+    return out
 
 
 def icp_at(pump, code, vctrl):
@@ -540,19 +555,20 @@ def line_tables(line, n_bands=N_BANDS):
     return tables
 
 
-def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0):
+def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0, code=2):
     """BlockParams of this run: the measured line tables, pump, capacitor table and PFD."""
     return BlockParams(
         corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
         vwin_hi_v=pump["vwin"][1], vmid_v=pump["vmid"], i_step_a=pump["i_step"],
         cap_f=[[v, c] for v, c in sorted(caps)], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
-        bias_delay_s=bias_delay, vdd_v=run.vdd,
+        bias_delay_s=bias_delay, pump_mismatch=mismatch_table(pump, code), vdd_v=run.vdd,
         sources={"run": f"bench model (benches/model.py{note}) at {run.corner}, transistors",
                  "line_delay_s": "measured at VMID for the bands the band search tried, as pairs at "
                                  "+-10 mV about each lock band's lock voltage and near the window's ends; "
                                  "other bands: D(VMID) linear in the band code times the nearest lock "
                                  "band's shape",
-                 "pump": "kniq_cp on kniq_bias, codes 0, 8, 15, one .dc sweep: VMID, window, I_step",
+                 "pump": "kniq_cp on kniq_bias, codes 0, 8, 15, one .dc sweep: VMID, window, I_step; "
+                         f"pump_mismatch for ICP code {code} (linear in the code between them)",
                  "cap_f": "kniq_lcap, charge over a 10 mV step at each centre",
                  "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load, offsets -10 to +10 ps; the "
                         "falling-edge PFD taken alike (the same cell, loaded alike)",
@@ -634,7 +650,8 @@ def model_bench(run, rtl, pump, line):
     print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
     bias_delay = measure_bias_delay(run, band4, v4)
     print(f"bias_delay_ps = {bias_delay * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias_delay)
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias_delay,
+                          rtl.icp_table[rate4][band4])
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
     loops = {}
@@ -697,7 +714,9 @@ def loop_bench(run, rtl, pump, line):
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
     bias_delay = measure_bias_delay(run, band, v_lock)
     print(f"model_bias_delay_ps = {bias_delay * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay)
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay, code)
+    with open(run.folder / "params.json", "w") as f:
+        json.dump({"generated_by": f"benches/model.py --loop at {run.corner}", **params.to_dict()}, f, indent=1)
     dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock)
     print(f"model_band = {band}")
     print(f"model_vlock_v = {v_lock:.5f}")
@@ -737,8 +756,14 @@ def compare_step(params, band, code, f_hz, v_lock, result, tau_cycles):
     if after < math.ceil(5 * tau_cycles):
         raise BenchError(f"the loop run gives {after} cycles after the step, fewer than five model time "
                          f"constants ({5 * tau_cycles:.1f})")
+    # the same start: the transistors' VCTRL and error three logic cycles before the step
+    k_run = result.step_index
+    back = 3 * 8
+    if k_run < back:
+        raise BenchError(f"only {k_run} cycles before the step")
+    start = (float(result.vctrl_v[k_run - back]), float(result.errors_s[k_run - back]), back)
     e_m = step_prediction(params, band, code, f_hz, result.step_s, after, result.static_error_s,
-                          pre_cycles=k, vctrl_v=v_lock)
+                          pre_cycles=k, vctrl_v=v_lock, start=start)
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k
 
 

@@ -380,3 +380,13 @@ def test_plant_with_a_slow_bias_path_matches_the_sampled_loop():
     assert dll.x > 1
     pole = max(abs(dll.poles())) ** 2
     assert np.allclose(dev[5:10] / dev[4:9], pole, atol=0.01)
+
+
+def test_pump_mismatch_moves_the_lock_by_its_share_of_the_reset_pulse():
+    # up 5 % stronger than down: the loop settles with DN wider by about 5 % of the reset pulse
+    for m in (0.05, -0.05):
+        p = params(pfd_offset_s=0.0, pump_mismatch=[[0.0, m], [1.0, m]])
+        plant = locked_plant(p)
+        e = np.array([x[2] for x in plant.trace if x[1] == 0])[-20:]
+        want = -m * p.reset_pulse_s / (1 + abs(m) / 2) / p.kpfd
+        assert e.mean() == pytest.approx(want, rel=0.05)

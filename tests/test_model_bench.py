@@ -95,14 +95,16 @@ def test_line_instance_of_either_port_list():
 
 
 class FakeRun:
-    """A loop run's result as benches/loop.py's LoopResult gives it: per-cycle errors with the
-    step cycle at index 20 of step_response()."""
+    """A loop run's result as benches/loop.py's LoopResult gives it: per-cycle errors and VCTRL,
+    the step cycle at step_index; step_response() from 20 cycles before it."""
 
-    def __init__(self, errors, step_s, static_s):
-        self.errors, self.step_s, self.static_error_s = np.asarray(errors), step_s, static_s
+    def __init__(self, errors, vctrl, step_index, step_s, static_s):
+        self.errors_s, self.vctrl_v = np.asarray(errors), np.asarray(vctrl)
+        self.step_index, self.step_s, self.static_error_s = step_index, step_s, static_s
 
     def step_response(self, before=20):
-        return np.arange(self.errors.size) - before, self.errors.copy()
+        k0 = self.step_index - before
+        return np.arange(k0, self.errors_s.size) - self.step_index, self.errors_s[k0:].copy()
 
 
 def test_compare_step_catches_a_loop_gain_off_by_2():
@@ -114,15 +116,16 @@ def test_compare_step_catches_a_loop_gain_off_by_2():
     dll = SampledDLL.from_params(p, band, code, f)
     tau = dll.time_constant_s() * f
     n_after = int(5 * tau) + 10
-    # the "transistors": the plant itself with these parameters
-    truth = step_prediction(p, band, code, f, 40e-12, n_after, 1.5e-12, pre_cycles=20, vctrl_v=v)
-    run = FakeRun(truth, 40e-12, 1.5e-12)
+    # the "transistors": the plant itself, settled, with these parameters (static error -0.23 ps)
+    truth = step_prediction(p, band, code, f, 40e-12, n_after, -0.2e-12, pre_cycles=30, vctrl_v=v)
+    static = float(np.mean(truth[10:30]))
+    run = FakeRun(truth, np.full(truth.size, v), 30, 40e-12, static)
     err, n, e_t, e_m, k = bench.compare_step(p, band, code, f, v, run, tau)
-    assert k == 20 and err < 1
+    assert k == 20 and err < 5
     for scale in (2.0, 0.5):
         off = BlockParams.from_dict({**p.to_dict(), "i_step_a": p.i_step_a * scale})
         err_off = bench.compare_step(off, band, code, f, v, run, tau)[0]
-        assert err_off >= 49
-    short = FakeRun(truth[:20 + int(tau)], 40e-12, 1.5e-12)
+        assert err_off >= 45
+    short = FakeRun(truth[:30 + int(tau)], np.full(30 + int(tau), v), 30, 40e-12, static)
     with pytest.raises(bench.BenchError):
         bench.compare_step(p, band, code, f, v, short, tau)

@@ -112,6 +112,8 @@ class BlockParams:
     cmp_offset_v       comparator input offset (det bench; 0 where unmeasured)
     buf_duty_offset    duty the output buffers add (fraction of the period) (buf bench)
     tap_skew_s         the four spacing errors PH0->PH90, ..., PH270->PH0 at codes 0 (s)
+    pump_mismatch      (Iup - Idn) / Icp against VCTRL, a table [[VCTRL_v, ratio], ...] (pump bench);
+                       with the reset pulse it moves the lock by about -ratio x reset / Kpfd
     vdd_v              supply of the corner
     """
     corner: str
@@ -140,6 +142,7 @@ class BlockParams:
     cmp_offset_v: float = 0.0
     buf_duty_offset: float = 0.0
     tap_skew_s: tuple = (0.0, 0.0, 0.0, 0.0)
+    pump_mismatch: list = dataclasses.field(default_factory=lambda: [[0.0, 0.0], [1.0, 0.0]])
     vdd_v: float = 0.7
     sources: dict = dataclasses.field(default_factory=dict)
 
@@ -153,6 +156,7 @@ class BlockParams:
             if np.any(ds <= 0):
                 raise ModelError(f"line_delay_s[{b}]: a delay is not positive")
         self._cap = _table("cap_f", self.cap_f)
+        self._mismatch = _table("pump_mismatch", self.pump_mismatch)
         if np.any(self._cap[1] <= 0):
             raise ModelError("cap_f: a capacitance is not positive")
         for name in ("vwin_lo_v", "vwin_hi_v", "vmid_v", "pfd_offset_s", "bias_delay_s",
@@ -187,6 +191,11 @@ class BlockParams:
         """Loop capacitance (F) at VCTRL (V), clamped to the table's ends outside it."""
         vs, cs = self._cap
         return float(np.interp(vctrl_v, vs, cs))
+
+    def mismatch_at(self, vctrl_v):
+        """(Iup - Idn) / Icp at VCTRL, clamped to the table's ends."""
+        vs, ms = self._mismatch
+        return float(np.interp(vctrl_v, vs, ms))
 
     def icp_a(self, code):
         """Pump current (A) of ICP code 0..15: (1 + code) * I_step."""

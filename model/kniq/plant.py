@@ -9,8 +9,8 @@ as the line locks on both edges:
 
 Each PFD is a state machine over its two inputs (idle, UP since t, DN since t): the first edge
 after a clear opens UP (REF) or DN (FB), the other one closes it. A closed pulse of phase error
-e = t_FB - t_REF puts the charge Icp * (Kpfd * e + off) on the loop capacitor C(VCTRL) a reset
-pulse later; a higher VCTRL makes the line faster. An edge enters the line with the delay of the
+e = t_FB - t_REF puts the charge Icp * (d + m (reset + |d| / 2)), d = Kpfd * e + off, on the loop
+capacitor C(VCTRL) a reset pulse later (m: the pump's up/down mismatch at VCTRL); a higher VCTRL makes the line faster. An edge enters the line with the delay of the
 VCTRL of that instant, D(VCTRL); a change of VCTRL during its flight moves its arrival by the change
 of D times the share of the flight still ahead when the change reaches the cells (bias_delay_s
 after it lands): the cells it has passed keep their old delay.
@@ -327,7 +327,11 @@ class AnalogPlant:
             return
         t_ref = t if err <= 0 else t - err
         self.trace.append((t_ref, which, err))
-        charge = self._icp_a * (self.p.kpfd * err + self.p.pfd_offset_s)
+        # UP lasts reset + max(0, d), DN reset + max(0, -d), d = Kpfd e + off; the pump's up and
+        # down currents differ by m Icp: Q = Icp (d + m (reset + |d| / 2))
+        d = self.p.kpfd * err + self.p.pfd_offset_s
+        m = self.p.mismatch_at(self.vctrl_v)
+        charge = self._icp_a * (d + m * (self.p.reset_pulse_s + abs(d) / 2))
         self._push(t + self.p.reset_pulse_s, _CHARGE, charge)
 
     def _detector(self, sel, dt):
@@ -375,25 +379,44 @@ class AnalogPlant:
 
 
 def step_prediction(params, band, icp, f_in_hz, step_s, cycles_after, static_s, pre_cycles=20,
-                    settle_ckl=150, vctrl_v=None):
+                    settle_ckl=150, vctrl_v=None, start=None):
     """The model's per-cycle phase error (s) of the rising PFD around an input phase step.
 
-    The plant is locked in `band` with ICP code `icp` (from vctrl_v, default the lock voltage),
-    its PFD offsets set so that its static error is the transistors' static_s (the same start),
-    codes held at zero. Returns pre_cycles errors before the step, the step's cycle (index
-    pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's response.
-    The step delays every input edge from a logic-cycle boundary on by step_s.
+    Without `start`: the plant is locked in `band` with ICP code `icp` (from vctrl_v, default the
+    lock voltage), its PFD offsets set so that its static error is the transistors' static_s,
+    codes held at zero. With start = (vctrl_v, error_s, cycles): the transistors' VCTRL and phase
+    error `cycles` input cycles before the step (a multiple of 8, at least pre_cycles): the plant
+    starts there (its band's delays moved by a constant so that its error there is error_s, its
+    PFDs freshly released) and runs on by itself, offsets and pump mismatch as measured: the same
+    start. Returns pre_cycles errors before the step, the step's cycle (index pre_cycles: the PFD
+    sees the step itself), then cycles_after cycles of the loop's response. The step delays every
+    input edge from a logic-cycle boundary on by step_s.
     """
-    data = params.to_dict()
-    data["pfd_offset_s"] = -params.kpfd * float(static_s)
-    p = BlockParams.from_dict(data)
-    v0 = p.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
-    if v0 is None:
-        raise ModelError(f"band {band} cannot lock {f_in_hz / 1e9:.3g} GHz")
-    plant = AnalogPlant(p, f_in_hz, vctrl_v=v0)
     zero = (0,) * N_PHASES
-    for _ in range(settle_ckl):
-        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    data = params.to_dict()
+    if start is None:
+        data["pfd_offset_s"] = -params.kpfd * float(static_s)
+        p = BlockParams.from_dict(data)
+        v0 = p.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+        if v0 is None:
+            raise ModelError(f"band {band} cannot lock {f_in_hz / 1e9:.3g} GHz")
+        plant = AnalogPlant(p, f_in_hz, vctrl_v=v0)
+        for _ in range(settle_ckl):
+            plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    else:
+        v0, e0, cycles = float(start[0]), float(start[1]), int(start[2])
+        if cycles % INPUT_CYCLES_PER_CKL or cycles < pre_cycles:
+            raise ModelError("the start must lie a whole number of logic cycles, at least pre_cycles, before the step")
+        shift = 0.5 / f_in_hz + e0 - params.delay_s(band, v0)
+        data["line_delay_s"] = [[[v, d + shift] for v, d in tab] if b == band else tab
+                                for b, tab in enumerate(params.line_delay_s)]
+        p = BlockParams.from_dict(data)
+        plant = AnalogPlant(p, f_in_hz, vctrl_v=v0)
+        plant.ckl_cycle(band, icp, 1, 1, 0, zero)         # the PFDs cleared, then released
+        plant.vctrl_v = v0
+        plant.trace.clear()
+        for _ in range(cycles // INPUT_CYCLES_PER_CKL):
+            plant.ckl_cycle(band, icp, 0, 1, 0, zero)
     n0 = sum(1 for x in plant.trace if x[1] == 0)
     if n0 < pre_cycles:
         raise ModelError("too few cycles before the step")
