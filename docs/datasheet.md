@@ -372,7 +372,15 @@ rtl/ had code 2 in every band picked here, as the table below has:
 The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
 the plant with these parameters at 2 GHz; the DAC, detector and buffer figures in the plant are
 the datasheet's tt figures above (not measured by bench model). The random-jitter estimate
-(model/kniq/noise.py) is not yet part of the bench's runs above.
+(model/kniq/noise.py) is not part of the runs above.
+
+A later run of bench model at tt_0.70V_25C on commit 2233236 (with the both-edge PFDs and their
+clear port, the logic's final mirror and the noise module merged; the pump's mismatch not yet in the
+plant): the same bands and lock points; Kpfd 1.014 (offset 0.23 ps), bandwidth 44.8 MHz at 2 GHz
+and 55.5 MHz at 4 GHz, cold start 2.02 us at 2 GHz (the final mirror's schedule), and
+rj_rms_ps = 0.70 ps, an estimate (worst phase PH270; .noise sources weighted by charge-kick
+sensitivities, shaped by the loop), above the specification's 0.5 ps; 610 s of CPU in all, about
+half of it the noise estimate. ss and ff were not rerun on that commit.
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
