@@ -380,7 +380,9 @@ plant): the same bands and lock points; Kpfd 1.014 (offset 0.23 ps), bandwidth 4
 and 55.5 MHz at 4 GHz, cold start 2.02 us at 2 GHz (the final mirror's schedule), and
 rj_rms_ps = 0.70 ps, an estimate (worst phase PH270; .noise sources weighted by charge-kick
 sensitivities, shaped by the loop), above the specification's 0.5 ps; 610 s of CPU in all, about
-half of it the noise estimate. ss and ff were not rerun on that commit.
+half of it the noise estimate. At ss_0.665V_100C on commit 8e8254a (the same tree with the
+pump's mismatch in the plant): bands and lock points as above, bandwidth 39.3 MHz at 2 GHz and
+39.4 MHz at 4 GHz, cold start 1.98 us, rj_rms_ps = 0.71 ps (estimate), 667 s of CPU.
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
