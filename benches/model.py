@@ -28,7 +28,7 @@ Block runs (transistors):
   lcap     kniq_lcap: charge over a 10 mV step centred on each lock voltage, and on a grid
   pfd      one kniq_pfd driving a kniq_cp (its load) at 4 GHz, REF and FB through kit inverters,
            FB's offset changing cycle by cycle (-10, -5, 0, +5, +10 ps): UP minus DN width, its
-           slope (Kpfd) and intercept (offset); a CLR port is held low
+           slope (Kpfd) and intercept (offset); CLR high at the operating point, low from 20 ps
   bias     kniq_bias with the line as its load: VBN and VBP after a 10 mV VCTRL step, the time to
            half their change (the bias path's delay)
 
@@ -374,8 +374,15 @@ def pfd_deck(ports, f_hz, vctrl, code, offsets):
            "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R",
            "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias"]
     named = {"REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
-             "EARLY": "early", "VDD": "vdd", "VSS": "0"}
-    nets = [named.get(port.upper(), "k_lo") for port in ports]    # CLR and the like: held low
+             "EARLY": "early", "VDD": "vdd", "VSS": "0", "CLR": "clr"}
+    unknown = [p for p in ports if p.upper() not in named]
+    if unknown:
+        raise BenchError(f"kniq_pfd has ports this bench does not know: {unknown}")
+    nets = [named[port.upper()] for port in ports]
+    if "CLR" in (p.upper() for p in ports):
+        # CLR high at the operating point (the PFD's defined state: with CLR low its reset loop has
+        # more than one DC solution), low from 20 ps on, before REF's first edge; from a kit inverter
+        out += ["vclr clr_b 0 pwl(0 0 20p 0 30p {vdd})", "xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R"]
     t_stop = t_del + (len(pattern) + 0.6) * per
     return "\n".join(out + [
         "* ---- device under test", f"xdut {' '.join(nets)} kniq_pfd",
