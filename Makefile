@@ -6,6 +6,7 @@
 #   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
 #   make benches                     every block bench at every corner (decks by Tcl; not part of CI)
 #   make line-skew                   the line bench with its 4 GHz spacing run, every corner (recorded)
+#   make quad, make duty             the quadrature and duty benches (benches/sweeps.toml), every corner
 #   make plots                       the plots of docs/plots from fresh runs at tt
 PYTHON ?= python3
 BENCH  ?= line
@@ -13,7 +14,7 @@ CORNER ?= tt_0.70V_25C
 WIRE   ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup rtl test sim signoff wire2x benches plots line-skew
+.PHONY: setup rtl test sim signoff wire2x benches plots line-skew quad duty
 
 setup:
 	bash scripts/setup.sh
@@ -34,7 +35,7 @@ wire2x: setup rtl
 	signoff run signoff/kniq.toml -D wire=2 --out build/signoff/kniq-wire2
 
 # signoff run skips the benches that no row uses: this target runs them, one deck a corner.
-BLOCK_BENCHES = pfd pump div buf dac det cosim_integ
+BLOCK_BENCHES = pfd pump div buf dac det cosim_integ cosim_ctrl line_mismatch noise
 CORNERS = tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C
 benches: rtl
 	@status=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
@@ -44,6 +45,10 @@ benches: rtl
 # point): at every corner, at the corner's own temperature (not part of CI, for its CPU time).
 line-skew: rtl
 	@status=0; for c in $(CORNERS); do tclsh scripts/deck.tcl line $$c $(WIRE) --skew || status=1; done; exit $$status
+
+# The quadrature and duty rows' benches, too long for CI (benches/sweeps.toml): every corner.
+quad duty: rtl
+	@status=0; for c in $(CORNERS); do tclsh scripts/deck.tcl $@ $$c $(WIRE) || status=1; done; exit $$status
 
 plots: rtl
 	tclsh scripts/deck.tcl loop tt_0.70V_25C

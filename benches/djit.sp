@@ -75,13 +75,13 @@ xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
 xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
 xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
 xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
-* one kit inverter holds every code bit at 0 (SEL and the DACs' S, D4..D0)
+* one kit inverter holds every code bit at 0 (SEL, the DACs' S, D4..D0 and the q code Q_S, Q_D0..Q_D4)
 xdzero 0 vdd_tb zero_b zero INVx4_ASAP7_75t_R
 
 * ---- device under test
 xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero zero vdd_ip 0 vpre kniq_ana_djit
++ zero zero zero zero zero zero zero zero zero zero zero zero vdd_ip 0 vpre kniq_ana_djit
 
 * ---- loads: 8 fF on each phase (CKL, EARLY and DET have no driver in the copy and no load here)
 cph0 ph0 0 {cload}

@@ -93,6 +93,11 @@ class BenchError(RuntimeError):
     pass
 
 
+class StepTooShort(Exception):
+    """The transistor run holds fewer than five model time constants after the step: no
+    comparison can be made from it."""
+
+
 def fail(message):
     print(f"model bench: {message}", file=sys.stderr)
     sys.exit(1)
@@ -604,6 +609,9 @@ def main():
         fail("usage: benches/model.py [--loop]")
     run = Runner()
     try:
+        # Bench loop: the transistor loop first, so that its lock figures stand on their own run;
+        # the model's block runs at the same band and lock point follow.
+        transistors = transistor_loop(run) if args == ["--loop"] else None
         from kniq.rtlparams import load
         rtl = load()
         pump = measure_pump(run)
@@ -613,7 +621,7 @@ def main():
         print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
         line = LineData(run, pump["vmid"])
         if args == ["--loop"]:
-            loop_bench(run, rtl, pump, line)
+            loop_bench(run, rtl, pump, line, transistors)
         else:
             model_bench(run, rtl, pump, line)
     except (BenchError, MeasureError, ModelError) as error:
@@ -703,14 +711,30 @@ def random_jitter(run, picked4, a_cycle):
     print(f"rj_rms_ps = {rj:.4f}")
 
 
-def loop_bench(run, rtl, pump, line):
-    """Bench loop: the block runs at the transistor loop's band and 4 GHz lock point, the whole
-    loop (benches/loop.py), and the model's prediction of its response to the input phase step."""
+def transistor_loop(run):
+    """The whole transistor loop (benches/loop.py) at 4 GHz in this corner's band: prints the lock
+    figures and returns (band, ICP code, the run's LoopResult)."""
     import loop as loopbench
-    f_hz = 4e9
-    process = environment("SIGNOFF_PROCESS")
-    band = loopbench.run_band(process)
+    band = loopbench.run_band(environment("SIGNOFF_PROCESS"))
     code = loopbench.ICP
+    try:
+        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
+                                    vdd=run.vdd)
+    except loopbench.LoopError as error:
+        raise BenchError(f"the transistor loop: {error}") from None
+    loopbench.print_figures(result)
+    loopbench.write_trace(result, run.folder / "loop_trace.txt")
+    sys.stdout.flush()
+    return band, code, result
+
+
+def loop_bench(run, rtl, pump, line, transistors):
+    """Bench loop: after the transistor loop (transistor_loop), the block runs at its band and
+    4 GHz lock point and the model's prediction of its response to the input phase step. Where the
+    run is too short for the comparison (fewer than five model time constants after the step), no
+    model_error_pct is printed and stderr says why: the row stays open, the lock figures stand."""
+    f_hz = 4e9
+    band, code, result = transistors
     v_lock, kdl, pts = lock_point(line, band, f_hz)
     line.curves[f_hz] = (band, pts)
     centres = [v_lock] + list(CAP_GRID_V)
@@ -735,13 +759,10 @@ def loop_bench(run, rtl, pump, line):
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
-        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
-                                    vdd=run.vdd)
-    except loopbench.LoopError as error:
-        raise BenchError(f"the transistor loop: {error}") from None
-    loopbench.print_figures(result)
-    loopbench.write_trace(result, run.folder / "loop_trace.txt")
-    err, n, e_t, e_m, k = compare_step(params, band, code, f_hz, v_lock, result, tau_cycles)
+        err, n, e_t, e_m, k = compare_step(params, band, code, f_hz, v_lock, result, tau_cycles)
+    except StepTooShort as error:
+        print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
+        return
     with open(run.folder / "step_compare.txt", "w") as f:
         f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
         for row in zip(n, e_t, e_m):
@@ -761,7 +782,7 @@ def compare_step(params, band, code, f_hz, v_lock, result, tau_cycles):
     k = int(np.flatnonzero(n == 0)[0])
     after = e_t.size - k - 1
     if after < math.ceil(5 * tau_cycles):
-        raise BenchError(f"the loop run gives {after} cycles after the step, fewer than five model time "
+        raise StepTooShort(f"the loop run gives {after} cycles after the step, fewer than five model time "
                          f"constants ({5 * tau_cycles:.1f})")
     # the same start: the transistors' VCTRL and error three logic cycles before the step
     k_run = result.step_index

@@ -3,8 +3,8 @@
 #
 #   tclsh scripts/deck.tcl BENCH CORNER ?WIRE?
 #
-# BENCH is a [[bench]] of signoff/kniq.toml, CORNER a [[corner]] of signoff/kniq.limits.toml, WIRE
-# the wire-load factor file signoff/wire_WIRE.inc (default 1). In build/sim/BENCH/CORNER it writes:
+# BENCH is a [[bench]] of signoff/kniq.toml or benches/sweeps.toml, CORNER a [[corner]] of
+# signoff/kniq.limits.toml, WIRE the wire-load factor file signoff/wire_WIRE.inc (default 1). In build/sim/BENCH/CORNER it writes:
 #   header.spice  the corner's models, temperature, vdd, r_scale, c_scale, c_wire and wire_k
 #   cells.spice   the twelve leaf blocks and the kit cells they use (transistors renamed M to N and
 #                 W dropped, as BSIM-CMG through OSDI wants)
@@ -129,8 +129,10 @@ if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 
 set limits [slurp [file join $root signoff kniq.limits.toml]]
 set config [slurp [file join $root signoff kniq.toml]]
+# benches/sweeps.toml: benches too long for CI (make quad, make duty), looked up after kniq.toml's
+set sweeps [slurp [file join $root benches sweeps.toml]]
 set c [corner $limits $corner_name]
-set b [bench $config $bench_name]
+set b [bench "$config\n$sweeps" $bench_name]
 set wire_inc [file join $root signoff wire_$wire.inc]
 if {![file exists $wire_inc]} { fail "no wire-load file $wire_inc" }
 
