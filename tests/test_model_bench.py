@@ -127,5 +127,5 @@ def test_compare_step_catches_a_loop_gain_off_by_2():
         err_off = bench.compare_step(off, band, code, f, v, run, tau)[0]
         assert err_off >= 45
     short = FakeRun(truth[:30 + int(tau)], np.full(30 + int(tau), v), 30, 40e-12, static)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.StepTooShort):
         bench.compare_step(p, band, code, f, v, short, tau)
