@@ -2,8 +2,39 @@
 
 KNIQ is a 2 to 4 GHz quadrature clock generator for the quarter-rate transmitter of a 16 Gb/s serial
 link, on ASAP7 0.7 V FinFETs (predictive models, pre-layout). This page gives the blocks, their ports
-and the electrical contract between them. Figures name the run that made them and say whether they
-come from transistors (ngspice, schematic with estimated wire loads) or the model.
+and the electrical contract between them, the figures of every block and of the closed loop, the
+model, the logic and its registers. Figures name the run that made them (bench, corner, commit) and
+say whether they come from transistors (ngspice, schematic with estimated wire loads) or the model.
+A figure marked "earlier design" is from a circuit that has since changed; it is kept for reference.
+
+## Block diagram
+
+```
+ CKP/CKN (link clock, through its source impedance)
+   |
+ kniq_line: kniq_rx -> cell s -> cell 0 -> cell 1 -> cell 2 -> cell 3 -> cell 4 -> dummy cell
+            (each cell: kniq_dcell with its kniq_bandcap on B[3:0]; a kniq_tap on each of the
+             12 cell outputs; cell outputs t0 to t4, the line t0 -> t4 locked to half a period)
+   |  loop side of the taps:  ref (t0p)   ref_n (t0n)   fb (t4n)    fb_n (t4p)
+   |  phase side of the taps: bi0 (t0p)   bi90 (t2p)    bi180 (t0n) bi270 (t2n)
+   |
+ ref,   fb   --> kniq_pfd (rising edges)  -- UP/DN --> kniq_cp --+
+ ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
+                 CLR of both PFDs = PRESET or not EN (kit cells)  |
+ EARLY of the rising-edge PFD --> logic                            v
+                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
+                                     VMID --> pumps (preset level of VCTRL)
+ ref --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
+ fb, ref_n, fb_n --> a dummy kniq_div8 each (the four loop nodes carry equal loads)
+
+ bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
+ bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)
+ bi180 --> kniq_buf --> PH180      kniq_qdac (quadrature; one code Q, gated by its phase output)
+ bi270 --> kniq_buf --> PH270    8 fF on each phase
+
+ PH0..PH270 --> kniq_qdet (SEL[1:0]) --> kniq_cmp (clocked by CKL) --> DET --> logic
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D, code Q (through kit cells)
+```
 
 ## Blocks and ports
 
@@ -12,26 +43,31 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 
 | Block | Ports, in order | What it is |
 |---|---|---|
-| kniq_rx | INP INN OUTP OUTN VDD VSS | Input receiver: the differential link clock, through its source impedance, to the line's full-swing complementary input T0. OUTP is also REF. |
+| kniq_rx | INP INN OUTP OUTN VDD VSS | Input receiver: the differential link clock, through its source impedance, to full-swing complementary outputs that drive the line's shaping cell. |
 | kniq_dcell | INP INN OUTP OUTN VBN VBP VDD VSS | Differential current-starved delay cell, cross-coupled inverter latch between OUTP and OUTN; OUTP follows INP (non-inverting). 31 to 63 ps a cell in lock (45 degrees). |
 | kniq_bandcap | OUTP OUTN B0 B1 B2 B3 VDD VSS | 4-bit capacitor-load band switch on one cell's outputs; B3 is the MSB; a larger code is slower. |
-| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS CLR | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is a sampled bang-bang decision (FB before REF); CLR high clears it (UP and DN low). Two in kniq_ana: rising edges (T0P, T4N) and falling edges (T0N, T4P). |
+| kniq_tap | IN OUTL OUTB VDD VSS | Tap stage, one on every delay-cell output: two separate two-inverter paths from IN, to the loop side OUTL (a PFD input; the divider's clock) and to the phase side OUTB (a phase buffer's input, where the DACs sit). Non-inverting. |
+| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS CLR | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is FB sampled on REF's rising edge (1: FB before REF); CLR high clears it (UP and DN low). Two in kniq_ana: rising edges (REF = ref, FB = fb; its EARLY goes to the logic) and falling edges (REF = ref_n, FB = fb_n; its EARLY drives a dummy load). |
 | kniq_cp | UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS | Current-steering charge pump, current set by ICP[3:0]; PRESET ties VCTRL to VMID. Two in kniq_ana, one a PFD, at the same code. |
 | kniq_lcap | VCTRL VDD VSS | MOS loop capacitor. |
-| kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pump, DACs and detector, and VMID. EN low powers it down. |
-| kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of REF; CKO is the logic clock CKL. |
-| kniq_tap | IN OUTL OUTB VDD VSS | Tap stage, one on every delay-cell output: two separate two-inverter paths from IN, to the loop side OUTL (a PFD input; the divider's clock) and to the phase side OUTB (a phase buffer's input, where a DAC sits). Non-inverting. |
+| kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pumps, DACs and detector, and VMID. EN low powers it down. |
+| kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of ref (the loop side of t0p's tap); CKO is the logic clock CKL. |
 | kniq_buf | IN OUT VDD VSS | CMOS inverter buffer, non-inverting, one a phase (its input the phase side of a tap stage), driving 8 fF. |
-| kniq_dac | S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS | Current-steering DAC at a buffer input: sign S, magnitude D4..D0; sources (S=1) or sinks (S=0) into OUT. |
+| kniq_dac | S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS | Duty DAC, current-steering, at a buffer input bi*: sign S, magnitude D4..D0; sources (S = 1) or sinks (S = 0) into OUT. |
+| kniq_qdac | EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS | Quadrature DAC at a buffer input bi*: sources D4..D0 LSBs into OUT only while G (that buffer's phase output) is low, so only OUT's rising edge moves (earlier). EN is Q_S on bi90 and bi270, its complement (a kit inverter) on bi0 and bi180. |
 | kniq_qdet | P0 P90 P180 P270 SEL0 SEL1 OUTP OUTN VBNCP VDD VSS | The shared detector: stacked source-coupled pairs with a self-biased common mode, after a select that feeds it one phase pair (duty) or two quadrature pairs (quadrature). |
 | kniq_cmp | INP INN CK Q VDD VSS | Clocked comparator: one bit a logic cycle from the detector's output. |
-| kniq_line (parent) | INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS | Receiver, a shaping cell, cells 0 to 4 (cell outputs t0 to t4) and a dummy cell on t4, each with its band switch, and a kniq_tap on every cell output. REF, REF_N, FB, FB_N: loop sides of the taps of t0p, t0n, t4n, t4p; BI0, BI90, BI180, BI270: phase sides of the taps of t0p, t2p, t0n, t2n. |
-| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 VDD VSS | The whole analog IP. |
+| kniq_line (parent) | INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS | Receiver, a shaping cell (cell s), cells 0 to 4 (cell outputs t0 to t4) and a dummy cell on t4, each with its band switch, and a kniq_tap on every cell output (12). REF, REF_N, FB, FB_N: loop sides of the taps of t0p, t0n, t4n, t4p; BI0, BI90, BI180, BI270: phase sides of the taps of t0p, t2p, t0n, t2n. Cell outputs are internal (xline.t0p .. xline.t4n). |
+| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 Q_S Q_D0..Q_D4 VDD VSS | The whole analog IP. A..D: the duty DACs of PH0, PH90, PH180, PH270; Q: the quadrature code of the four kniq_qdac. |
 
-Phases: PH0 from t0p, PH90 from t2p, PH180 from t0n, PH270 from t2n, each through its tap stage's
-phase side (bi0, bi90, bi180, bi270) and its buffer. The PFDs compare ref with fb and ref_n with
-fb_n (loop sides of the taps of t0p, t4n, t0n and t4p); ref also clocks the divider, and fb,
-ref_n and fb_n each carry a dummy divider, so that the four loop nodes carry the same load.
+Nodes inside kniq_ana: `ref` (loop side of t0p's tap: the rising-edge PFD's REF and the divider's
+clock), `fb` (t4n's: its FB), `ref_n` (t0n's) and `fb_n` (t4p's): the falling-edge PFD's inputs;
+`bi0`, `bi90`, `bi180`, `bi270` (phase sides of the taps of t0p, t2p, t0n, t2n): the buffers'
+inputs, each seen only by its buffer, its kniq_dac and its kniq_qdac, so that no code moves ref, fb,
+ref_n, fb_n, CKL or a cell's input. Phases: PH0 from t0p, PH90 from t2p, PH180 from t0n, PH270 from
+t2n. fb, ref_n and fb_n each carry a dummy divider, so that the four loop nodes carry the same load
+(a PFD input and a divider clock input each). Benches probe `xdut.ref`, `xdut.fb`, `xdut.ref_n`,
+`xdut.fb_n` and the cell outputs `xdut.xline.t0p` .. `xdut.xline.t4n`.
 
 ## Electrical contract between blocks
 
@@ -47,38 +83,45 @@ These are the conventions every block and bench keeps.
   leads FB (the line is too slow); UP makes the pump source current into VCTRL. DN is high while FB
   leads REF; DN sinks. EARLY is 1 when FB's rising edge came before REF's (the line is too fast, so
   the band search raises the band code).
-- Lock point: FB = T4N against REF = T0P (rising edges) and FB_N = T4P against REF_N = T0N
-  (falling edges of T0P and T4N), each PFD with its own pump into VCTRL. With the line delay T0 to
-  T4 at half a period, T4N rises with the next REF rising edge and T4P with the next T0N rising
-  edge. With one PFD an input duty d would lock the line at (1 - d) T; with both the line locks at
-  T / 2 (the two errors are then (d - 1/2) T and (1/2 - d) T, and their charges cancel).
+- Lock point: the rising-edge PFD compares fb (t4n's tap) against ref (t0p's tap), the falling-edge
+  PFD fb_n (t4p's tap) against ref_n (t0n's tap), each with its own pump into VCTRL. With the line
+  delay t0 to t4 at half a period, t4n rises with the next rising edge of t0p and t4p with the next
+  rising edge of t0n. With one PFD an input duty d would lock the line at (1 - d) T; with both the
+  line locks at T / 2 (the two errors are then (d - 1/2) T and (1/2 - d) T, and their charges
+  cancel).
 - PFD clear: both PFDs' CLR is high while PRESET is high or EN low (kit cells in kniq_ana): UP and
   DN low, both pumps' currents steered into their dummy nodes, so VCTRL is held at VMID by the
-  preset from power-up.
+  preset from power-up. The rising-edge PFD's EARLY keeps working while CLR is high (the band search
+  counts it with PRESET high).
 - Bias (kniq_bias), fixed mirrors from the resistor reference:
   - VBNCP: the gate of NMOS current sinks. A unit sink, `nmos_lvt l=40n nfin=2` with its gate at VBNCP,
     its source at VSS and its drain at 0.1 V or more, sinks I_U = 4 uA at tt.
   - VBPCP: the gate of PMOS current sources. A unit source, `pmos_lvt l=40n nfin=2` with its gate at
     VBPCP, its source at VDD and its drain at VDD - 0.1 V or less, sources I_U = 4 uA at tt.
   - VMID: the preset level of VCTRL, near the middle of the pump's control-voltage window, from a
-    high-impedance divider; only the pump's preset switch loads it.
+    high-impedance divider; only the pumps' preset inputs load it.
   - VBN and VBP: the cells' starving biases, derived from VCTRL (the line's design).
   - EN low: every bias current off, VBN and VBNCP at VSS, VBP and VBPCP at VDD.
 - Control-voltage window: the pump's up and down currents match within 10 % over it; the target is
   at least 0.20 to 0.45 V at every corner. The line's bands must cover 2 to 4 GHz inside it.
-- DAC codes: 6 bits, sign-magnitude, `{S, D4..D0}`; S = 1 sources into OUT, S = 0 sinks; code 0
-  (either sign) gives no current.
+- Duty DAC codes (A, B, C, D): 6 bits, sign-magnitude, `{S, D4..D0}`; S = 1 sources into OUT, S = 0
+  sinks; code 0 (either sign) gives no current.
+- Quadrature code (Q): 6 bits, sign-magnitude, `{Q_S, Q_D4..Q_D0}`, one code for the four kniq_qdac;
+  Q_S = 1 moves pair B's centre (PH90, PH270) earlier against pair A (PH0, PH180), Q_S = 0 moves
+  pair A's earlier; a zero magnitude gives no current either way.
 - Detector select SEL[1:0]: 0 = duty of the pair PH0/PH180, 1 = duty of the pair PH90/PH270,
   2 = quadrature (PH0/PH180 against PH90/PH270), 3 = quadrature with the inputs swapped, so that the
   logic can cancel the detector's own offset. DET = 1 means OUTP > OUTN when CKL rose.
 
 ## Figures by block
 
-Every figure below comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
+Every figure in this part comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
 estimated wire loads), from the named bench at the named corner, run with `signoff sim
-signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs only the benches that
-a row of the specification uses (line and loop); the block benches (pfd, pump, div, buf, dac, det,
-cosim_integ) run with `make benches`, every bench at every corner.
+signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs the
+benches that a row of the specification uses (line, loop, model, djit, logic); the other benches
+(pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run with `make
+benches`, every bench at every corner; the line's 4 GHz spacing run with `make line-skew`; the trim
+benches quad and duty, too long for CI, with `make quad` and `make duty` (benches/sweeps.toml).
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
@@ -169,19 +212,18 @@ a foot's by 5.6 % and a unit sink's by 5.8 % (root sum of squares; the first des
 
 ### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
 
-Runs: `signoff sim signoff/kniq.toml pfd --corner ...` at each corner on the committed PFD and
-pump, transistors.
+Runs: `signoff sim signoff/kniq.toml pfd --corner ...`, transistors. The PFD as it is (with CLR: a
+kit NAND2x1 in the reset in place of an INVx1) was run at tt only; the ss and ff rows are the
+earlier design before CLR, not re-run.
 
-| Corner | Gain near zero | Offset (UP wider) | Reset pulse | Dead zone | EARLY |
-|---|---|---|---|---|---|
-| tt_0.70V_25C | 1.036 | 0.90 ps | 40.0 ps | none down to 0.5 ps | correct |
-| ss_0.665V_100C | 1.037 | 1.36 ps | 54.5 ps | none down to 0.5 ps | correct |
-| ff_0.735V_0C | 1.044 | 0.60 ps | 31.4 ps | none down to 0.5 ps | correct |
+| Corner | Design | Gain near zero | Offset (UP wider) | Reset pulse | Dead zone | EARLY |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | with CLR | 1.016 | 0.90 ps (d at zero 1.12 ps) | 47.7 ps | none down to 0.5 ps | correct |
+| ss_0.665V_100C | earlier design, before CLR | 1.037 | 1.36 ps | 54.5 ps | none down to 0.5 ps | correct |
+| ff_0.735V_0C | earlier design, before CLR | 1.044 | 0.60 ps | 31.4 ps | none down to 0.5 ps | correct |
 
-With CLR (the committed PFD: a kit NAND2x1 in the reset in place of an INVx1), run at tt only
-(`signoff sim signoff/kniq.toml pfd --corner tt_0.70V_25C`, transistors; the rows above are the
-design before CLR): gain 1.016, offset 0.90 ps (d at zero 1.12 ps), reset pulse 47.7 ps, no dead
-zone down to 0.5 ps, EARLY correct; with CLR high UP and DN stay at 0.11 mV or less (clr_ok).
+Earlier design at tt (before CLR): gain 1.036, offset 0.90 ps, reset pulse 40.0 ps. With CLR high
+UP and DN stay at 0.11 mV or less (clr_ok, tt).
 
 CLR high clears the PFD (UP and DN low); the bench holds it high at the operating point, where
 the PFD with CLR low has more than one DC solution. EARLY is FB sampled on REF's rising edge. The
@@ -216,36 +258,37 @@ Runs: the pump bench's runs above, transistors.
 | ss_0.665V_100C | 42 | 75 | 103 | 122 | 134 | 143 | 150 | 156 |
 | ff_0.735V_0C | 38 | 102 | 168 | 213 | 243 | 265 | 281 | 293 |
 
-### Loop design (4 GHz, band 3, tt_0.70V_25C)
+### Loop design (a calculation; 4 GHz, band 3, tt_0.70V_25C)
 
-A calculation (in kniq_cp's header) from the transistor figures above: line gain -200 ps/V at
-0.357 V, C = 179 fF there, PFD gain 1.036. The first loop, one PFD and one pump at ICP code 6
-(56.5 uA): loop gain a = 0.065 per input cycle, bandwidth a x f / (2 pi) = 42 MHz, time constant
-3.8 ns. Code 8 (72.6 uA, a = 0.084, 53 MHz) was tried first and rang in the closed loop through a
-second pole of the pump, since removed (design note "Closed loop: a second pole makes the lock
-ring").
+A calculation in kniq_cp's header from transistor figures of the earlier line (before the tap
+stages): line gain -200 ps/V at 0.357 V, C = 179 fF there, PFD gain 1.036 (before CLR).
 
-Both-edge lock: two PFDs (rising edges ref/fb, falling edges ref_n/fb_n), each with its own
-kniq_cp at the same ICP code into the one VCTRL. In lock at 50 % duty both see the error, so
+Both-edge lock, as built: two PFDs (rising edges ref/fb, falling edges ref_n/fb_n), each with its
+own kniq_cp at the same ICP code into the one VCTRL. In lock at 50 % duty both see the error, so
 a = Kpfd x 2 Icp x |Kdl| / C per input cycle. Both pumps at code 3 give 2 x 4 I_step = 64.6 uA at
 tt, a = 0.075, 48 MHz, 3.3 ns by the same figures (code 2: 6 I_step, 36 MHz). A second pump rather
 than a second steering pair on one pump's current slices: during acquisition the two PFDs' pulses
-overlap, and a shared source would split between the pairs. The specification's bandwidth rows
-are the model's (bench model), with the pump-current table it generates.
+overlap, and a shared source would split between the pairs. The closed-loop runs below use code 3
+on both pumps; the logic's pump-current table (from the model) holds code 2 in most entries. The
+specification's bandwidth rows are the model's (bench model).
 
-### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
+Earlier design: one PFD and one pump at ICP code 6 (56.5 uA): a = 0.065 per input cycle, bandwidth
+a x f / (2 pi) = 42 MHz, time constant 3.8 ns. Code 8 (72.6 uA, a = 0.084, 53 MHz) was tried first
+and rang in the closed loop through a second pole of the pump, since removed (design note "Closed
+loop: a second pole makes the lock ring").
 
-Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
-transistors.
+### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
 
-| Corner | Quadrature gain | Quadrature offset SEL=2 / SEL=3 / mean | Duty gain | Duty offset | Settle | Detector current |
-|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 7.89 mV/ps | +4.12 / -3.78 / 0.17 ps | 4.42 mV/ps | 0.70 ps | 7.9 ns | 15.1 uA |
-| ss_0.665V_100C | 6.61 mV/ps | +4.60 / -3.98 / 0.31 ps | 3.53 mV/ps | 1.22 ps | 9.2 ns | 11.5 uA |
-| ff_0.735V_0C | 8.84 mV/ps | +3.53 / -3.42 / 0.05 ps | 5.04 mV/ps | 0.47 ps | 6.1 ns | 20.5 uA |
+Runs: `signoff sim signoff/kniq.toml div --corner ...` at each corner on the committed circuit, transistors.
 
-DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the comparator draws 2.0,
-1.8 and 2.3 uA at 500 MHz at tt, ss and ff).
+Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; CKO rises on every eighth rising
+edge of CK (ref, the loop side of t0p's tap).
+
+| Corner | Ratio at 1.5 / 2 / 4 / 5 GHz | Duty at 4 GHz | Current at 2 / 4 GHz | CKO rise / fall | Starts from all 8 states |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | 8 / 8 / 8 / 8 | 49.83 % | 3.85 / 7.68 uA | 12.0 / 9.9 ps | yes |
+| ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
+| ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
 
 ### Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF plus 1 fF for the detector)
 
@@ -265,20 +308,7 @@ The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); th
 trims it. In the IP its input is the phase side of a tap stage (bi0 to bi270: edges of about 46 ps
 rising and 43 ps falling, 10 to 90 %, at tt), closer to the slow-edge rows.
 
-### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
-
-Runs: `signoff sim signoff/kniq.toml div --corner ...` at each corner on the committed circuit, transistors.
-
-Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; CKO rises on every eighth rising
-edge of CK (T0P).
-
-| Corner | Ratio at 1.5 / 2 / 4 / 5 GHz | Duty at 4 GHz | Current at 2 / 4 GHz | CKO rise / fall | Starts from all 8 states |
-|---|---|---|---|---|---|
-| tt_0.70V_25C | 8 / 8 / 8 / 8 | 49.83 % | 3.85 / 7.68 uA | 12.0 / 9.9 ps | yes |
-| ss_0.665V_100C | 8 / 8 / 8 / 8 | 49.76 % | 3.52 / 6.96 uA | 17.4 / 14.1 ps | yes |
-| ff_0.735V_0C | 8 / 8 / 8 / 8 | 49.87 % | 4.41 / 8.78 uA | 9.2 / 7.9 ps | yes |
-
-### Correction: duty DACs, quadrature DAC, and the trim benches
+### Correction DACs (kniq_dac, kniq_qdac; bench dac)
 
 The correction has two kinds of actuator on each buffer input bi0, bi90, bi180, bi270 (nodes that
 only their buffer sees, behind the line's tap stages):
@@ -292,49 +322,73 @@ only their buffer sees, behind the line's tap stages):
   pair A. With the duty loops re-trimming the high time, a phase shifts as a whole by half its
   rising edge's move. Why it exists: the duty DAC moves a phase's two edges by nearly opposite
   amounts and cannot move the pair centres that the detector's quadrature modes measure (design
-  note "Quadrature: the duty DAC cannot trim the quadrature error").
+  note "Quadrature: the duty DAC cannot trim the quadrature error"). It enables at its bit
+  switches, so that every buffer input carries the same load whatever the sign.
 
-Edge moves on the tap structure (bench quad, tt_0.70V_25C, seed 1 with mismatch, band 3 at
-0.26 V, transistors; a first look, not a corner table): duty codes +8 on all four DACs moved the
-rising edges by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps; -8 by +4.3 to +7.9 and
--6.3 to -7.5 ps: about 0.66 ps of high time change a code per edge, twice the move on the old cell
-taps, and not symmetric (sourcing moves the rising edge about three times as far as the falling
-one). q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps with their falling edges
-within 0.4 ps; q = -16 moved PH0's and PH180's by -16.1 and -17.8 ps (first cut with 2, 4, 8, 16,
-34 fins; halved since to 1, 2, 4, 8, 17 fins, not yet re-measured).
+Bench dac (benches/dac.py, a command bench; benches/dac.sp, with 833 lines of deck control code, is
+retired): the four duty DACs and the quadrature DAC on the analog top less its reference loop at the
+corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one transient, and the duty
+DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Run at tt only
+(`tclsh scripts/deck.tcl dac tt_0.70V_25C`, transistors, no mismatch in the transient, band 3 at
+0.330 V); ss and ff not run on the buffer inputs.
 
-The DAC bench is now a command bench, benches/dac.py (the 833 lines of deck control code of
-benches/dac.sp are retired): the four duty DACs and the quadrature DAC on the analog top less its
-reference loop at the corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one
-transient, and the duty DAC's DC current over all 63 codes under mismatch (3 fixed seeds).
-Run at tt only so far (`tclsh scripts/deck.tcl dac tt_0.70V_25C`, transistors, band 3 at
-0.330 V, 403 s of CPU; with the first cut of kniq_qdac on the same nodes); ss and ff not run:
+Range and LSB by corner (move of an edge at +-31; the duty DAC's figure is the smallest of the four
+phases; "centre" is pair B's centre against pair A's):
 
-| Duty DAC on bi* (tt_0.70V_25C) | Figure |
-|---|---|
-| move at +31 / -31, smallest of the four phases | +11.77 / -12.62 ps (decision 2 asks +-18 ps at the weakest corner: short) |
-| step at zero (largest / smallest of the four) | 0.51 / 0.35 ps |
-| MSB carry (-15 to -16 and +15 to +16), worst of the four | the move still rises (+0.16 ps); the rising edge alone steps back 0.28 ps, the falling edge 0.99 ps |
-| DC current over the 63 codes with mismatch (3 seeds) | not monotonic at any seed: worst step 11.7 LSB against the mean LSB (seed 2), 4.9 and 1.3 LSB at seeds 1 and 3; the steps back sit at the bit-3 and bit-4 carries |
+| Actuator, figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| Duty DAC on bi*: move at +31 / -31 | +11.82 / -12.75 ps | not run | not run |
+| Duty DAC on bi*: step at zero (LSB), smallest to largest of the four | 0.35 to 0.51 ps | not run | not run |
+| Duty DAC on bi*: MSB carry | the falling edge steps back 1.02 ps | not run | not run |
+| Quadrature DAC: centre move at q = +31 / -31 | -6.87 / +7.37 ps | not run | not run |
+| Quadrature DAC: centre LSB | 0.23 ps a code | not run | not run |
+| Quadrature DAC: rising edges at q = +31 (PH90 / PH270), at -31 (PH0 / PH180) | -14.5 / -13.4 ps, -14.7 / -14.0 ps (falling edges within 1.1 ps) | not run | not run |
+| Earlier design: duty DAC on the old cell taps (T2P, benches/dac.sp), move at +31 / -31 | +7.98 / -9.48 ps | +11.60 / -13.07 ps | +7.62 / -9.33 ps |
+| Earlier design: same, step at zero | 0.326 ps | 0.519 ps | 0.300 ps |
 
-The quadrature DAC's first cut (its enable a switch on the shared bus) moved PH0's and PH180's
-rising edges by -16.9 and -16.3 ps at q = -31 and PH90's and PH270's by -14.9 and -13.7 ps at
-+31, falling edges within 1.1 ps, but at code 0 it left pair A loaded by the bus and pair B not:
-the pair centres jumped 1.7 ps from q = -1 to +1. It now enables at its bit switches (cell
-header). That version (benches/dac.py again, tt, 591 s of CPU, same lock point): q = +31 moves
-PH90's and PH270's rising edges by -14.5 and -13.4 ps (falling edges within 1.1 ps) and pair B's
-centre by -6.87 ps against pair A; q = -31 moves PH0's and PH180's rising edges by -14.7 and
--14.0 ps, pair B's centre by +7.37 ps: 0.23 ps of centre a code, +-7 ps of range; at +-1 the
-centre reads +0.29 / -0.01 ps, no longer a jump at zero. Duty DAC in the same run: +11.82 /
--12.75 ps at +-31, step 0.35 to 0.51 ps, falling edge back 1.02 ps at the MSB carry.
-The code-0 reference of these moves is the transient's first segment; the shifts of phases that a
-code does not drive (up to about 1 ps, for example PH270's rising edge at q = +-1) show how far
-the line still drifts after it, so figures at +-1 code are uncertain by that much.
+Run of the tt column: bench dac recorded at commit 3db3d72 (the quadrature DAC as it is, enabling at
+its bit switches; 591 s of CPU). At +-1 the centre reads +0.29 / -0.01 ps. The code-0 reference of
+these moves is the transient's first segment; the shifts of phases that a code does not drive (up
+to about 1 ps, for example PH270's rising edge at q = +-1) show how far the line still drifts after
+it, so figures at +-1 code are uncertain by that much. The earlier design's falling edge stepped
+back by 0.55 / 0.74 / 0.34 ps at the MSB carry (-15 to -16) at tt / ss / ff.
 
-The figures of the DAC on the old cell taps (benches/dac.sp, on T2P, before the tap stages) for
-reference: step at zero 0.326 / 0.519 / 0.300 ps, move at +31 / -31 +7.98 / -9.48,
-+11.60 / -13.07 and +7.62 / -9.33 ps at tt / ss / ff; the falling edge stepped back by
-0.55 / 0.74 / 0.34 ps at the MSB carry (-15 to -16).
+What the range must cover: a 40 or 60 % input needs 12.5 ps a edge at 4 GHz; the line, tap stages
+and buffers give duties of 47.81 to 47.86 % (tt) and 46.42 to 46.43 % (ss) with a 50 % input (the
+--skew runs of the line bench, above), about 2.7 to 4.5 ps a edge more; with mismatch the design
+target is at least about +-18 ps at the weakest corner. The duty DAC's +11.82 / -12.75 ps at tt is
+short of it.
+
+Duty DAC under mismatch (bench dac's earlier run at tt, recorded at commit 11e58dc, 403 s of CPU):
+the DC current over the 63 codes is not monotonic at any of 3 seeds: worst step 11.7 LSB against
+the mean LSB (seed 2), 4.9 and 1.3 LSB at seeds 1 and 3; the steps back sit at the bit-3 and bit-4
+carries. The same run, with the quadrature DAC's earlier design (its enable a switch on the shared
+bus), gave a 1.7 ps jump of the pair centres from q = -1 to +1 (pair A loaded by the bus at code 0,
+pair B not): the reason for the enable at the bit switches.
+
+Edge moves of the duty DAC with mismatch (bench quad, tt_0.70V_25C, seed 1, band 3 at 0.26 V,
+transistors; a first look, not a corner table): codes +8 on all four DACs moved the rising edges
+by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps; -8 by +4.3 to +7.9 and -6.3 to
+-7.5 ps: about 0.66 ps of high time change a code per edge, twice the move on the old cell taps,
+and not symmetric (sourcing moves the rising edge about three times as far as the falling one), so
+a duty code also moves a phase's centre. Earlier design of kniq_qdac (twice the fins, 2 to 34): in
+the same run q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps.
+
+### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
+
+Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
+transistors.
+
+| Corner | Quadrature gain | Quadrature offset SEL=2 / SEL=3 / mean | Duty gain | Duty offset | Settle | Detector current |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 7.89 mV/ps | +4.12 / -3.78 / 0.17 ps | 4.42 mV/ps | 0.70 ps | 7.9 ns | 15.1 uA |
+| ss_0.665V_100C | 6.61 mV/ps | +4.60 / -3.98 / 0.31 ps | 3.53 mV/ps | 1.22 ps | 9.2 ns | 11.5 uA |
+| ff_0.735V_0C | 8.84 mV/ps | +3.53 / -3.42 / 0.05 ps | 5.04 mV/ps | 0.47 ps | 6.1 ns | 20.5 uA |
+
+DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the comparator draws 2.0,
+1.8 and 2.3 uA at 500 MHz at tt, ss and ff).
+
+### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py):
 VCTRL held at the both-edge lock (mean of the rising and falling delays T0P -> T4P = T/2 within
@@ -346,54 +400,15 @@ with the same mismatch draws as the seed's other decks; the logic's integrators 
 the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
 points until settled; the phases then measured on transistors at both ends of the final dither.
 
-### Random jitter (an estimate; bench noise, model/kniq/noise.py)
+Both run with `make quad` and `make duty` (benches/sweeps.toml, every corner; too long for CI). Only
+the two first runs below were made, at tt only. The duty run's cells (commit d47d5ec) have the
+quadrature DAC's earlier design (its enable a switch on the shared bus, changed at commit 11e58dc);
+the quad run was recorded at commit c47914e, after that change, without naming the commit of its
+cells.
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the added
-random jitter is an estimate, never a simulated jitter: impulse sensitivity functions from 0.1 fC
-charge kicks in one transient of the line (20 phases a line node, 5 a bias node), device noise
-from `.noise` at 10 bias points of the cycle (the Norton noise current into each held node),
-combined with the DLL's noise transfer (the line's own noise high-passed, a = 0.065 per cycle
-here; bench model uses its own a) and integrated from 1 MHz to 2 GHz. Circuit: kniq_line (receiver,
-shaping cell, five cells with band loads, the dummy cell, a tap stage on every cell output), biased
-by kniq_bias from VCTRL held at the band's 4 GHz lock point, phase buffers with 8 fF, a kit INVx1 on
-each PFD input. Not included: the reference's jitter (it passes a DLL; it is not added jitter), the
-pump's noise on VCTRL (by a calculation, not a run: 4kT gm of the code-6 sources during the PFD's
-40 ps reset pulse, through the loop's low pass, some 0.07 ps at tt), the DACs on the buffers'
-inputs, and the receiver (0.011 ps at tt in a run with it). Runs: `make sim BENCH=noise
-CORNER=...` (benches/noise/noise.py finds its own lock point in the loop bench's band), commit
-6f8231b (taps f9e8734 merged: the bias sized for matching), transistors for the sensitivities and
-the noise, the combination a model. CPU: the estimate alone (kick transient and .noise runs); the
-lock search of bench noise adds some 2 minutes (bench model passes its own lock point).
-
-| Corner | Band | VCTRL | rms PH0 / PH90 / PH180 / PH270 | Without loop (worst) | Line gain (10 mV step) | CPU |
-|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 4 | 0.456 V | 0.32 / 0.42 / 0.34 / 0.46 ps | 0.45 ps | -93 ps/V | 284 s |
-| ss_0.665V_100C | 1 | 0.270 V | 0.49 / 0.65 / 0.53 / 0.69 ps | 0.68 ps | -186 ps/V | 339 s |
-| ff_0.735V_0C | 8 | 0.543 V | 0.22 / 0.31 / 0.25 / 0.33 ps | 0.33 ps | -46 ps/V | 313 s |
-
-Parts of the worst phase (PH270), rms with the loop:
-
-| Corner | Delay cells | Bias VBP | Shaping cell | Tap stages | Bias VBN | Phase buffers |
-|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 0.30 | 0.23 | 0.17 | 0.16 | 0.10 | 0.07 ps |
-| ss_0.665V_100C | 0.42 | 0.37 | 0.24 | 0.27 | 0.15 | 0.11 ps |
-| ff_0.735V_0C | 0.23 | 0.16 | 0.13 | 0.09 | 0.07 | 0.05 ps |
-
-The noise is mostly white in the band: the flicker corners (where F / f = W) of the cells' and the
-bias's ports are 0.3 to 1.6 MHz, of the tap stages' up to 5 MHz, of the phase buffers' 3.5 to 16
-MHz (the three runs above), so the loop (about 40 MHz) takes little of it: with the loop and
-without differ by 1 to 2 %. The row (0.5 ps) is met at tt and ff and missed at ss (0.69 ps), where
-the delay cells (0.42 ps) and VBP (0.37 ps) lead. On the first tap structure (taps 80a25f3, bias of
-2-fin mirrors, band 3) the same bench gave 0.96 (tt), 1.06 (ss) and 0.96 ps (ff), 0.78 to 0.83 ps
-of it from VBP alone: the bias sized for matching (16 times the current and fins) took the bias
-part down about four times. A check of the method on transistors (a seeded white current into t1p,
-VCTRL held, 81 cycles, tt, first tap structure) gave the rms edge deviations that the kick ISF
-predicts within 8 % (PH90 1.08, PH270 0.97 of the prediction; design note "Random-jitter estimate:
-traps ..."). The phase-noise plot by source at tt is `docs/plots/phase_noise_tt.png` (generated by
-scripts/phase_noise_plot.py from the tt run above).
-Bench duty, first run (`tclsh scripts/deck.tcl duty tt_0.70V_25C`, what `make sim BENCH=duty` calls,
-on the benches and cells of commit d47d5ec (later commits changed comments and documents only); transistors, no mismatch, band 3; 3472 s of CPU, 33 min wall with
-two ngspice at once). Duties of PH0 / PH90 / PH180 / PH270 in %, at the end of the dither farther
+Bench duty, first run (`tclsh scripts/deck.tcl duty tt_0.70V_25C`, on the benches and cells of
+commit d47d5ec; transistors, no mismatch, band 3; 3472 s of CPU, 33 min wall with two ngspice at
+once). Duties of PH0 / PH90 / PH180 / PH270 in %, at the end of the dither farther
 from 50 %; codes d_a, d_b (their dither) and q:
 
 | Input duty | VCTRL at lock | Duty, codes 0 | Duty after trim | Spacing errors after trim (ps) | d_a, d_b, q | Settled |
@@ -424,16 +439,19 @@ quadrature search did not settle (a loop at its limit), and seed 1's SEL 2 and S
 lie on the same side of zero (-0.5 and -0.8 ps). The lock voltage moved from 0.274 to 0.318 V and
 the band from 3 to 4 between the two seeds.
 
-### Closed loop (kniq_ana; bench loop)
+## Closed loop (kniq_ana; bench loop)
 
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
-as the sign-off's) on branch loop after the merge of the tap stages (commit 3913336 and its
-successors with the same circuit), transistors, every leaf block, the correction integrators in
+as the sign-off's) on the circuit of commit 3913336 (the tap stages and both PFDs; later commits
+with the same circuit), transistors, every leaf block, the correction integrators in
 d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
 EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
 lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
-codes held from 17 ns; the run ends 74 cycles after the step. The quadrature DACs (kniq_qdac), merged after
-these runs, were not in them (only a 60 ps parse run of the deck with them was made).
+codes held from 17 ns; the run ends 74 cycles after the step. The run band is benches/loop.py's RUN_BAND (tt 4, ss 1,
+ff 8: a band next to the band search's, or two from it at ff, so that the start from VMID is far
+off). The quadrature DACs (kniq_qdac), merged after these runs, were not in them (only a 60 ps
+parse run of the deck with them was made; the deck ties Q_S, Q_D0..Q_D4 low through kit
+inverters).
 
 | Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -441,7 +459,9 @@ these runs, were not in them (only a 60 ps parse run of the deck with them was m
 | ss_0.665V_100C | 1 | 0.3054 / 0.3072 V | -5.98 ps | 4.41 ps | 0.02 ps | -4.40 ps | -4.40 ps | -4.40 ps | 0.734 mW | 0.297 V | 17.5 min |
 | ff_0.735V_0C | 8 | 0.3381 / 0.3413 V | +33.31 ps | 2.54 ps | 1.66 ps | +1.60 ps | +1.56 ps | +1.58 ps | 1.470 mW | 0.560 V | 31.5 min (a first try at tmax 4 ps stopped on a time step too small at 1.27 ns; rerun at 2 ps) |
 
-CPU: user time of the whole bench on a machine with seven other simulations running.
+CPU: user time of the whole bench on a machine with seven other simulations running. Power is the
+specification's power row (the whole analog IP in lock at 4 GHz, 8 fF a phase): 1.048 mW at tt,
+limit 4 mW.
 
 At ff band 8 ends at 0.560 V, past the window's top (0.553 V), and creeps like tt.
 At tt band 4 locks near the top of the pump's window (0.46 V at the step, 0.49 V at the end), where
@@ -462,7 +482,98 @@ unequal pulses (the PFDs' offset and gain with the two pumps' up and down curren
 duty: a 1 ps target is missed by 0.31 ps. The step there settled within 1 ps in 0.75 ns
 (peak deviation 1.42 ps): band 3 locks mid-window.
 
-With every wire load doubled (the first loop), see `docs/wire2x.md`; not re-run here.
+Bench loop as the sign-off runs it (`python3 benches/model.py --loop`: the transistor loop above,
+then the model's block runs at its band and lock point and the model's step response) was run once
+at tt (scratch, `make sim BENCH=loop`, band 4, ICP code 3): lock error 1.16 ps, wander 1.67 ps,
+static error 0.38 ps, power 1.048 mW, step_peak 3.10 ps (the drift after the step; the kick itself is about +0.34 ps), as the run above to within 0.02 ps. It
+made no model comparison: band 4 locks at 0.455 V near the window's top (Kdl -103 ps/V, C 202 fF,
+a = 0.017 a comparison), a model time constant of 28.7 cycles, and the deck gives 72 cycles after
+the step, fewer than five of them (design note "Bench loop: the model's step comparison does not
+pass on the first transistor run"). Since commit 0206b8e the bench prints the lock figures of such
+a run and no model_error_pct.
+
+With every wire load doubled: earlier design only (the first loop, one PFD, fixed preset bands;
+`docs/wire2x.md`); not re-run on this circuit.
+
+## Deterministic jitter (bench djit, transistors)
+
+Bench djit (benches/djit.py with benches/djit.sp; measurement in model/kniq/tie.py): the analog IP
+as transistors less the PFDs, dividers, detector and comparator (the phases do not pass through
+them), the pumps idle (UP and DN low from kit inverters) and VCTRL held by the loop capacitor
+after PRESET preset it; DACs at code 0 on the buffer inputs, 8 fF on each phase, a clean 4 GHz
+input. VDD of the IP carries 10 mV pp at 200 MHz. The script first finds, with a clean supply,
+the preset level at which the line's delay t0p to t4p is half a period (within 1 ps) in the band
+the band search would pick (the largest band early at VMID), then runs the ripple: PRESET falls at
+0.3 ns, and from one ripple period later, over four ripple periods (80 rising edges a phase), the
+peak-to-peak time-interval error of each phase against an ideal 4 GHz clock of least-squares phase.
+Time step at most 1.25 ps, trap integration.
+
+| corner | band | VCTRL at lock | PH0 | PH90 | PH180 | PH270 | dj_pp_ps | t0p | t4p | VCTRL pp | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 0.252 V | 1.42 | 2.05 | 1.45 | 2.07 | **2.07** | 0.87 | 2.17 | 0.10 mV | 656 s |
+| ss_0.665V_100C | 1 | 0.263 V | 1.96 | 2.70 | 2.01 | 2.78 | **2.78** | 1.01 | 2.54 | 0.13 mV | 589 s |
+| ff_0.735V_0C | 5 | 0.304 V | 0.98 | 1.46 | 0.99 | 1.47 | **1.47** | 0.71 | 1.71 | 0.08 mV | 742 s |
+
+Figures in ps pp; t0p and t4p are the line's cell outputs (inside kniq_line, before the tap
+stages). Runs: `make sim BENCH=djit CORNER=...` at commit f8d09b4 (the tap-stage line and the
+resized bias; one pump: the second pump and the quadrature DACs were merged after these runs, and
+since commit 0206b8e the bench also ties the Q code low; not re-run since).
+The limit is 4 ps. Where it comes from: VCTRL moves by 0.1 mV pp, which at the line's gain (about
+250 ps/V) is some 0.03 ps, so the coupling onto VCTRL does not count; the error is the line's own
+supply sensitivity, growing along it (t0p to t4p), plus the tap stage and buffer of each phase
+(PH0 against t0p). PH90 and PH270 come from the middle of the line and carry more than PH0 and
+PH180. The ff run needed rshunt = 1e11 ohm for its operating point (design note "Bench djit: the
+start of the run").
+
+## Random jitter (an estimate; bench noise, model/kniq/noise.py)
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the added
+random jitter is an estimate, never a simulated jitter: impulse sensitivity functions from 0.1 fC
+charge kicks in one transient of the line (20 phases a line node, 5 a bias node), device noise
+from `.noise` at 10 bias points of the cycle (the Norton noise current into each held node),
+combined with the DLL's noise transfer (the line's own noise high-passed, a = 0.065 per cycle
+here; bench model uses its own a) and integrated from 1 MHz to 2 GHz. Circuit: kniq_line (receiver,
+shaping cell, five cells with band loads, the dummy cell, a tap stage on every cell output), biased
+by kniq_bias from VCTRL held at the band's 4 GHz lock point, phase buffers with 8 fF, a kit INVx1 on
+each PFD input. Not included: the reference's jitter (it passes a DLL; it is not added jitter), the
+pump's noise on VCTRL (by a calculation for the earlier design's single pump at code 6, not a
+run: 4kT gm of its sources during the PFD's 40 ps reset pulse, through the loop's low pass, some
+0.07 ps at tt), the DACs on the buffers'
+inputs, and the receiver (0.011 ps at tt in a run with it). Runs: `make sim BENCH=noise
+CORNER=...` (benches/noise/noise.py finds its own lock point in the loop bench's band), commit
+6f8231b (with the tap stages of commit f9e8734: the bias sized for matching), transistors for the sensitivities and
+the noise, the combination a model. CPU: the estimate alone (kick transient and .noise runs); the
+lock search of bench noise adds some 2 minutes (bench model passes its own lock point).
+
+| Corner | Band | VCTRL | rms PH0 / PH90 / PH180 / PH270 | Without loop (worst) | Line gain (10 mV step) | CPU |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 4 | 0.456 V | 0.32 / 0.42 / 0.34 / 0.46 ps | 0.45 ps | -93 ps/V | 284 s |
+| ss_0.665V_100C | 1 | 0.270 V | 0.49 / 0.65 / 0.53 / 0.69 ps | 0.68 ps | -186 ps/V | 339 s |
+| ff_0.735V_0C | 8 | 0.543 V | 0.22 / 0.31 / 0.25 / 0.33 ps | 0.33 ps | -46 ps/V | 313 s |
+
+Parts of the worst phase (PH270), rms with the loop:
+
+| Corner | Delay cells | Bias VBP | Shaping cell | Tap stages | Bias VBN | Phase buffers |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 0.30 | 0.23 | 0.17 | 0.16 | 0.10 | 0.07 ps |
+| ss_0.665V_100C | 0.42 | 0.37 | 0.24 | 0.27 | 0.15 | 0.11 ps |
+| ff_0.735V_0C | 0.23 | 0.16 | 0.13 | 0.09 | 0.07 | 0.05 ps |
+
+The noise is mostly white in the band: the flicker corners (where F / f = W) of the cells' and the
+bias's ports are 0.3 to 1.6 MHz, of the tap stages' up to 5 MHz, of the phase buffers' 3.5 to 16
+MHz (the three runs above), so the loop (about 40 MHz) takes little of it: with the loop and
+without differ by 1 to 2 %. In these bands (the loop bench's, with a = 0.065) the estimate is below
+0.5 ps at tt and ff and 0.69 ps at ss, where the delay cells (0.42 ps) and VBP (0.37 ps) lead.
+The specification's row reads bench model's estimate instead (below, "Phase-domain model"), made
+in the band the band search picks with the model's own a: 0.70 ps at tt (commit 2233236) and
+0.71 ps at ss (commit 8e8254a), above the 0.5 ps limit; ff not run on that tree. Earlier design: on the first tap structure (commit 80a25f3, bias of
+2-fin mirrors, band 3) the same bench gave 0.96 (tt), 1.06 (ss) and 0.96 ps (ff), 0.78 to 0.83 ps
+of it from VBP alone: the bias sized for matching (16 times the current and fins) took the bias
+part down about four times. A check of the method on transistors (a seeded white current into t1p,
+VCTRL held, 81 cycles, tt, first tap structure) gave the rms edge deviations that the kick ISF
+predicts within 8 % (PH90 1.08, PH270 0.97 of the prediction; design note "Random-jitter estimate:
+traps ..."). The phase-noise plot by source at tt is `docs/plots/phase_noise_tt.png` (generated by
+scripts/phase_noise_plot.py from the tt run above).
 
 ## Phase-domain model (model/kniq; bench model)
 
@@ -489,9 +600,34 @@ its bias from a held VCTRL (each loop tap loaded by a kit inverter, each phase t
 (its mirror, model/kniq/logic.py) tries, and as pairs at the lock voltage +-10 mV of the band it
 picks; kniq_lcap (charge over a 10 mV step); one kniq_pfd with its pump as the load, FB offset by
 -10 to +10 ps cycle by cycle (Kpfd and offset); kniq_bias with the line as its load (VBN and VBP
-after a 10 mV VCTRL step). Figures: bench model's runs (`make sim BENCH=model CORNER=...`) of commit
-af5808e (tap-stage line, resized bias), transistor block runs and the model; the ICP table then in
-rtl/ had code 2 in every band picked here, as the table below has:
+after a 10 mV VCTRL step); then the model's bandwidths at 2 and 4 GHz, the cold start (the logic's
+mirror around the plant) and the random-jitter estimate (model/kniq/noise.py, in the 4 GHz band and
+lock point it found, with its own a).
+
+The model's figures, the latest run at each corner (`make sim BENCH=model CORNER=...`; transistor
+block runs, the figures below from the model); ICP code 2 on both pumps in every band picked here,
+as the pump-current table has:
+
+| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| Run (commit) | 2233236: both-edge PFDs with their clear port, the logic's final mirror, the noise estimate | 8e8254a: the same tree with the pump's up/down mismatch in the plant | af5808e: tap-stage line, resized bias; before the PFDs' clear port, the final mirror and the noise estimate |
+| Bandwidth at 2 GHz (row 20 to 100 MHz) | 44.8 MHz | 39.3 MHz | 43.9 MHz |
+| Bandwidth at 4 GHz (row 20 to 100 MHz) | 55.5 MHz | 39.4 MHz | 49.0 MHz |
+| Cold start at 2 GHz, reset release to done (row 3 us) | 2.02 us | 1.98 us | 1.61 us |
+| rj_rms_ps, an estimate (row 0.5 ps) | 0.70 ps (worst phase PH270) | 0.71 ps | not run |
+| Kpfd; offset (UP wider) | 1.014; 0.23 ps | not given | 1.043; 0.23 ps |
+| CPU of the bench | 610 s (about half the noise estimate) | 667 s | 240 s |
+
+The tt and ss runs found the same bands and lock points as the block parameters below. The random
+jitter is an estimate (.noise sources weighted by charge-kick sensitivities, shaped by the loop),
+never a simulated jitter. ff was not re-run on the merged tree: its PFD deck's operating point
+failed once the PFD had its clear port; the deck now holds CLR high at the operating point
+(commit 0efda04; the PFD deck alone at ff then gave Kpfd 1.017, offset 0.23 ps), and the whole
+bench at ff was not run after that fix (design note "Bench model: the PFD deck's operating point
+failed at ff once the PFD had its clear port").
+
+Block parameters and the model's loop from bench model's runs of commit af5808e (the tap-stage
+line, the resized bias), transistor block runs and the model:
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
@@ -500,26 +636,17 @@ rtl/ had code 2 in every band picked here, as the table below has:
 | Kpfd; offset (UP wider) | 1.035; 0.23 ps | 1.033; 0.45 ps | 1.043; 0.23 ps |
 | bias path delay | 12.1 ps | 14.1 ps | 10.4 ps |
 | 4 GHz: band, lock VCTRL, Kdl, C | 2, 0.250 V, -242 ps/V, 128 fF | 1, 0.262 V, -181 ps/V, 108 fF | 5, 0.305 V, -253 ps/V, 216 fF |
-| 4 GHz: a a comparison; time constant; bandwidth | 0.046; 2.58 ns; 56.6 MHz | 0.032; 3.74 ns; 40.1 MHz | 0.040; 3.02 ns; 49.0 MHz |
+| 4 GHz: a a comparison; time constant | 0.046; 2.58 ns | 0.032; 3.74 ns | 0.040; 3.02 ns |
 | 2 GHz: band, lock VCTRL, Kdl, C | 8, 0.308 V, -488 ps/V, 162 fF | 5, 0.282 V, -391 ps/V, 116 fF | 15 (still early at VMID), 0.328 V, -488 ps/V, 231 fF |
-| 2 GHz: a; time constant; bandwidth | 0.076; 3.13 ns; 45.7 MHz | 0.066; 3.62 ns; 40.0 MHz | 0.072; 3.27 ns; 43.9 MHz |
-| cold start at 2 GHz (reset release to done) | 1.78 us | 1.70 us | 1.61 us |
-| CPU of the bench (ngspice) | 298 s | 346 s | 240 s |
+| 2 GHz: a; time constant | 0.076; 3.13 ns | 0.066; 3.62 ns | 0.072; 3.27 ns |
+
+Earlier runs (af5808e) at tt and ss, superseded by the table above: bandwidth 45.7 / 56.6 MHz
+(tt, 2 / 4 GHz) and 40.0 / 40.1 MHz (ss), cold start 1.78 us (tt) and 1.70 us (ss), CPU 298 s and
+346 s.
 
 The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
-the plant with these parameters at 2 GHz; the DAC, detector and buffer figures in the plant are
-the datasheet's tt figures above (not measured by bench model). The random-jitter estimate
-(model/kniq/noise.py) is not part of the runs above.
-
-A later run of bench model at tt_0.70V_25C on commit 2233236 (with the both-edge PFDs and their
-clear port, the logic's final mirror and the noise module merged; the pump's mismatch not yet in the
-plant): the same bands and lock points; Kpfd 1.014 (offset 0.23 ps), bandwidth 44.8 MHz at 2 GHz
-and 55.5 MHz at 4 GHz, cold start 2.02 us at 2 GHz (the final mirror's schedule), and
-rj_rms_ps = 0.70 ps, an estimate (worst phase PH270; .noise sources weighted by charge-kick
-sensitivities, shaped by the loop), above the specification's 0.5 ps; 610 s of CPU in all, about
-half of it the noise estimate. At ss_0.665V_100C on commit 8e8254a (the same tree with the
-pump's mismatch in the plant): bands and lock points as above, bandwidth 39.3 MHz at 2 GHz and
-39.4 MHz at 4 GHz, cold start 1.98 us, rj_rms_ps = 0.71 ps (estimate), 667 s of CPU.
+the plant with the bench's parameters at 2 GHz; the DAC, detector and buffer figures in the plant
+are the datasheet's tt figures (not measured by bench model).
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
@@ -540,7 +667,7 @@ asynchronously and is released synchronously to CKL. Ports:
 |---|---|---|---|
 | clk_i | in | 1 | CKL |
 | rst_ni | in | 1 | reset, active low |
-| early_i | in | 1 | EARLY from the PFD (1: FB before REF, the line too fast); two flip-flops resynchronise it |
+| early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast); two flip-flops resynchronise it |
 | det_i | in | 1 | DET from the comparator (clocked by CKL) |
 | band_o | out | 4 | band code B[3:0] |
 | icp_o | out | 4 | pump current code ICP[3:0] |
@@ -556,15 +683,23 @@ Every constant (waits, windows, steps, dead bands, lock counts, the register map
 reset values) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
 the logic (`model/kniq/logic.py`) and the model's cold start.
 
+
+### Start-up sequence and cold-start time
+
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
 search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from
 the fast end, a binary search inside the bracket finds the largest band still early at VMID, one
 trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first
 window and 3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots
 of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then
-one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget is in
+one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget, a count in
 kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, when every loop settles in seven rounds (48 cycles
 a round more otherwise), against the specification's 3 us.
+
+Cold start at 2 GHz, reset release to done (model: the logic's mirror around the plant; the
+specification's row reads bench model's figure): 2.02 us at tt (commit 2233236), 1.98 us at ss
+(commit 8e8254a), 1.61 us at ff (commit af5808e); limit 3 us. The logic bench (RTL around the
+plant, below) gives the cold start at 2, 3 and 4 GHz.
 
 Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
 (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
@@ -576,13 +711,6 @@ while searching), and their mean applied after, frozen once settled. SEL 2 and S
 check: they read alike inside the offset window; differing twice in a row is a line no longer at
 half a period (a lost lock) or a drift, and the logic recalibrates.
 
-Failed calibration (cal_fail_o, STATUS.cal_fail): a correction cut short by the code range twice in
-a row, again after one more search (a false lock, a line not at half a period, runs the quadrature
-search to the end of its range), or no lock within 32 windows. The codes are then parked: band 8,
-ICP 0, every DAC code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset. A search that ends at band 15 still early or band 0 still late sets
-STATUS.edge and is tried all the same (the model's fast-corner parameters put 2 GHz early at VMID in
-band 15, which locks there at 0.28 V); a rate that no band can reach then fails through the
-corrections.
 
 ### Register map
 
@@ -606,7 +734,7 @@ no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared 
 | 12 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
 | 13-16 | DAC_A..D | ro | [5:0] | 0 | DAC codes at the outputs | every write |
 | 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
-| 18 | TBL_DATA | rw | [3:0] | table | the pump-table entry at TBL_IDX; the table's reset values are `rtl/kniq_icp_table.svh` (now ICP 6 everywhere, a first cut) | a value above 15 |
+| 18 | TBL_DATA | rw | [3:0] | table | the pump-table entry at TBL_IDX; the table's reset values are `rtl/kniq_icp_table.svh`, generated by scripts/icp_table.py from the model (code 2 in every entry except code 1 in bands 0 to 3 of rate 0 and bands 0 to 2 of rate 1) | a value above 15 |
 | 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
 | 20 | DAC_Q | ro | [5:0] | 0 | quadrature DAC code at the outputs | every write |
 | 21 | BYP_DAC_Q | rw | [5:0] | 0 | quadrature DAC code in bypass | a value above 63 |
@@ -627,11 +755,11 @@ stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ct
 
 Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY held low,
 DET = SEL0 through two kit inverters, the measured bits through kit inverters), run
-`signoff sim signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` on this branch: EN rises at
+`signoff sim signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at
 7.04 ns, PRESET falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 and code A = +1
 at 39.04 ns, band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to PRESET at its kit
 inverter 16.7 ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image
-alone, benches/cosim_integ.sp), same corner: code_a = +7, code_b = -7, code_c = -7, code_d = +7,
+alone, benches/cosim_integ.sp), same corner, at commit cf0c323: code_a = +7, code_b = -7, code_c = -7, code_d = +7,
 SEL 0, slot_cycles 6, as its header predicts for the integrators that halve their step after
 every decision; CKL to the first code bit 17.3 ps; 3 min 34 s of CPU.
 
@@ -640,7 +768,7 @@ every decision; CKL to the first code bit 17.3 ps; 3 min 34 s of CPU.
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
 `tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. Run of this
-section (branch logic after merging the model's plant with its q-DAC and the generated ICP table):
+section at commit 1778a0f (the model's plant with its q-DAC and the generated ICP table):
 177 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
 cycle; 25 s of CPU. Cold start, model time from reset release to done (RATE set at the first
 cycle):
@@ -659,34 +787,24 @@ plant lacks), tt: done in 2.072 us at 2 GHz and 0.992 us at 4 GHz, trimmed as wi
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
 
-### Deterministic jitter (bench djit, transistors)
+## Faults
 
-Bench djit (benches/djit.py with benches/djit.sp; measurement in model/kniq/tie.py): the analog IP
-as transistors less the PFDs, dividers, detector and comparator (the phases do not pass through
-them), the pumps idle (UP and DN low from kit inverters) and VCTRL held by the loop capacitor
-after PRESET preset it; DACs at code 0 on the buffer inputs, 8 fF on each phase, a clean 4 GHz
-input. VDD of the IP carries 10 mV pp at 200 MHz. The script first finds, with a clean supply,
-the preset level at which the line's delay t0p to t4p is half a period (within 1 ps) in the band
-the band search would pick (the largest band early at VMID), then runs the ripple: PRESET falls at
-0.3 ns, and from one ripple period later, over four ripple periods (80 rising edges a phase), the
-peak-to-peak time-interval error of each phase against an ideal 4 GHz clock of least-squares phase.
-Time step at most 1.25 ps, trap integration.
+### Fault conditions the logic reports
 
-| corner | band | VCTRL at lock | PH0 | PH90 | PH180 | PH270 | dj_pp_ps | t0p | t4p | VCTRL pp | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 2 | 0.252 V | 1.42 | 2.05 | 1.45 | 2.07 | **2.07** | 0.87 | 2.17 | 0.10 mV | 656 s |
-| ss_0.665V_100C | 1 | 0.263 V | 1.96 | 2.70 | 2.01 | 2.78 | **2.78** | 1.01 | 2.54 | 0.13 mV | 589 s |
-| ff_0.735V_0C | 5 | 0.304 V | 0.98 | 1.46 | 0.99 | 1.47 | **1.47** | 0.71 | 1.71 | 0.08 mV | 742 s |
+| Condition | Flag | When | What the logic does |
+|---|---|---|---|
+| Failed calibration | cal_fail_o, STATUS.cal_fail | a correction cut short by the code range twice in a row, again after one more search (a false lock, a line not at half a period, runs the quadrature search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every DAC code and the Q code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
+| Loss of lock | lol_o (a pulse), STATUS.lol (sticky, CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
+| End band | STATUS.edge | the band search ended at band 15 still early or band 0 still late at VMID | the band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
+| Refused write | STATUS.err (sticky, CLEAR bit 0) | a register write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
-Figures in ps pp; t0p and t4p are the line's cell outputs (inside kniq_line, before the tap
-stages). Runs: `make sim BENCH=djit CORNER=...` on branch djit at the commit that added this
-table (the taps' line and resized bias merged; one pump, the loop's second pump not yet merged).
-The limit is 4 ps. Where it comes from: VCTRL moves by 0.1 mV pp, which at the line's gain (about
-250 ps/V) is some 0.03 ps, so the coupling onto VCTRL does not count; the error is the line's own
-supply sensitivity, growing along it (t0p to t4p), plus the tap stage and buffer of each phase
-(PH0 against t0p). PH90 and PH270 come from the middle of the line and carry more than PH0 and
-PH180. The ff run needed rshunt = 1e11 ohm for its operating point (design note "Bench djit: the
-start of the run").
+What the lock detector cannot see: a loss of lock that leaves EARLY at the value it had in lock (an
+input step towards the side of the loop's static phase error), nor a loop railed at the end of its
+window (EARLY steady there too). The quadrature detector sees both (the line's error from half a
+period moves the centre spacing): the SEL 2/3 check once calibrated, the quadrature search running
+to the end of its range while calibrating. Bench logic (model plant) ran the out-of-range cases:
+0.67 GHz at tt and 20.5 GHz at ff end in cal_fail with every code parked. In the example of bench
+model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which locks there at 0.328 V.
 
 ### Planted faults (tests/faults/, [[fault]] entries of signoff/kniq.toml)
 
@@ -694,6 +812,26 @@ Each is a patch that signoff applies to a copy of the project; none is part of t
 
 | fault | slip | row it must fail | checked |
 |---|---|---|---|
-| lcap_short_length | kniq_lcap's device at l=20n in place of l=200n (capacitance 5 to 6 times smaller) | bandwidth_4ghz (bench model) | `signoff sim ... model` at tt on a patched copy of the model at 8e8254a: C at lock 23.5 fF, bw_4ghz_mhz 260.8 and bw_2ghz_mhz 221.1 (56.6 MHz at 4 GHz without, in that branch's datasheet) |
-| vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS | deterministic_jitter (bench djit) | `signoff sim ... djit` at tt on a patched copy: 9.63 ps (2.07 ps without) |
-| bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (bench logic) | `signoff sim ... logic` on a patched copy of the logic at b2e3efd: 29 failures (0 without) |
+| lcap_short_length | kniq_lcap's device at l=20n in place of l=200n (capacitance 5 to 6 times smaller) | bandwidth_4ghz (bench model) | `signoff sim ... model` at tt on a patched copy of commit 8e8254a: C at lock 23.5 fF, bw_4ghz_mhz 260.8 and bw_2ghz_mhz 221.1 (without the patch, bench model at tt on commit 2233236: 55.5 MHz at 4 GHz, 44.8 MHz at 2 GHz) |
+| vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS | deterministic_jitter (bench djit) | `signoff sim ... djit` at tt on a patched copy: 9.63 ps (2.07 ps without: the tt run of the section "Deterministic jitter") |
+| bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (bench logic) | `signoff sim ... logic` on a patched copy of commit b2e3efd: 29 failures (0 without) |
+
+## What is not met or not run
+
+`signoff/pending` lists every row of the specification not yet met and every part not yet built,
+with its reason; CI prints it. From the runs on this page:
+
+- Quadrature error after trim (bench quad): run at tt with 2 seeds only (the row asks 20 fixed
+  seeds at every corner); after trim the spacing errors stay at 3 to 6 ps.
+- Duty after trim (bench duty): every trimmed duty misses 49 to 51 % at tt; the duty loops do not
+  see a pair's common duty, and at 40 and 60 % input the duty codes reach +-31.
+- Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
+  design target; neither DAC was run at ss or ff on the buffer inputs.
+- Random jitter: bench model's estimate is 0.70 ps (tt) and 0.71 ps (ss) against 0.5 ps; ff not run
+  on the merged tree.
+- Model agreement: no comparison of the model with the transistor loop's phase step has been made
+  (the run at tt gives fewer than five model time constants after the step).
+- The closed-loop runs predate the quadrature DACs; the deterministic-jitter runs predate the
+  second pump and the quadrature DACs; bench model at ff predates the PFDs' clear port.
+- Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
+- The logic's OpenROAD flow rows: no flow script in this tree.
