@@ -146,6 +146,8 @@ and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
 The harmonic margin is the least 3 x delay(window top) / delay(window bottom) of a band: above 1,
 every band's longest line is below 1.5 periods of its fastest input. The tuning curves of every
 band at tt, 25 C (seven points a band) are in `docs/plots/tuning_curves_tt.png`.
+At tt, 25 C (a scratch run of the same bench): window 0.123 to 0.517 V, 4 GHz in band 2 at 0.251 V
+(-245 ps/V), 2 GHz in band 7 at 0.262 V (-495 ps/V).
 
 Output spacings at nominal (`make line-skew`: the same bench with `--skew`, at each corner's own
 temperature, transistors): at the 4 GHz lock point (running line within 0.5 ps of 125 ps), codes 0,
@@ -163,7 +165,8 @@ value of the rising edges' (line.tap_skew_ps).
 Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +8.5, -12.8, +11.0
 and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
 The duties below 50 % with a 50 % input come from the receiver, the line, the tap stages and the
-buffers together (not separated here); the duty correction must trim them with the input's.
+buffers together (not separated here); the duty correction must trim them with the input's (the
+duty loops see only a pair's difference: section "Trim benches").
 
 Power at 4 GHz (the --skew runs, mean over the 6 cycles; the line's supply carries the receiver,
 the cells and the tap stages, not the loads): the line 179.9 uW and the bias 352.4 uW at tt (25 C),
@@ -448,8 +451,9 @@ d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start 
 EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
 lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
 codes held from 17 ns; the run ends 74 cycles after the step. The run band is benches/loop.py's RUN_BAND (tt 4, ss 1,
-ff 8: a band next to the band search's, or two from it at ff, so that the start from VMID is far
-off). The quadrature DACs (kniq_qdac), merged after these runs, were not in them (only a 60 ps
+ff 8), chosen from bench model's block runs so that the start from VMID is about 20 ps off with the
+lock inside the pump's window (at ss no band gives both); the band search picks other bands at
+4 GHz (bench model: tt 2, ss 1, ff 5). The quadrature DACs (kniq_qdac), merged after these runs, were not in them (only a 60 ps
 parse run of the deck with them was made; the deck ties Q_S, Q_D0..Q_D4 low through kit
 inverters).
 
@@ -683,7 +687,6 @@ Every constant (waits, windows, steps, dead bands, lock counts, the register map
 reset values) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
 the logic (`model/kniq/logic.py`) and the model's cold start.
 
-
 ### Start-up sequence and cold-start time
 
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
@@ -698,8 +701,11 @@ a round more otherwise), against the specification's 3 us.
 
 Cold start at 2 GHz, reset release to done (model: the logic's mirror around the plant; the
 specification's row reads bench model's figure): 2.02 us at tt (commit 2233236), 1.98 us at ss
-(commit 8e8254a), 1.61 us at ff (commit af5808e); limit 3 us. The logic bench (RTL around the
-plant, below) gives the cold start at 2, 3 and 4 GHz.
+(commit 8e8254a), 1.61 us at ff (commit af5808e); limit 3 us. The logic bench (the RTL around the
+plant, below) gives the cold start at 2, 3 and 4 GHz on the parameter files
+tests/cases/params_<corner>.json rather than on block runs of its own (2.072 us at tt, 2 GHz). The
+bias wait covers VCTRL's preset: from 0.05 V to within 5 mV of VMID in 3.31 / 2.81 / 3.30 ns at
+tt / ss / ff (bench pump).
 
 Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
 (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
@@ -709,8 +715,8 @@ tt), and a one-bit comparator says nothing between the two, so the quadrature in
 two-point search: one code where SEL 2 trips, one where SEL 3 trips (each applied in its own slot
 while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then go on as a
 check: they read alike inside the offset window; differing twice in a row is a line no longer at
-half a period (a lost lock) or a drift, and the logic recalibrates.
-
+half a period (a lost lock) or a drift, and the logic recalibrates. The fault conditions and what
+the logic does on each: section "Faults".
 
 ### Register map
 
@@ -794,7 +800,7 @@ up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
 | Condition | Flag | When | What the logic does |
 |---|---|---|---|
 | Failed calibration | cal_fail_o, STATUS.cal_fail | a correction cut short by the code range twice in a row, again after one more search (a false lock, a line not at half a period, runs the quadrature search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every DAC code and the Q code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
-| Loss of lock | lol_o (a pulse), STATUS.lol (sticky, CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
+| Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
 | End band | STATUS.edge | the band search ended at band 15 still early or band 0 still late at VMID | the band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
 | Refused write | STATUS.err (sticky, CLEAR bit 0) | a register write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
