@@ -1,11 +1,12 @@
 # KNIQ datasheet
 
 KNIQ is a 2 to 4 GHz quadrature clock generator for the quarter-rate transmitter of a 16 Gb/s serial
-link, on ASAP7 0.7 V FinFETs (predictive models, pre-layout). This page gives the blocks, their ports
-and the electrical contract between them, the figures of every block and of the closed loop, the
-model, the logic and its registers. Figures name the run that made them (bench, corner, commit) and
-say whether they come from transistors (ngspice, schematic with estimated wire loads) or the model.
-A figure marked "earlier design" is from a circuit that has since changed; it is kept for reference.
+link, on ASAP7 0.7 V FinFETs (predictive models, pre-layout). This page gives the blocks, their
+ports and the electrical contract between them, the figures of every block and of the closed loop,
+the model, the logic and its registers. Figures name the run that made them (bench, corner, commit)
+and say whether they come from transistors (ngspice, schematic with estimated wire loads) or the
+model. A figure marked "earlier design" is from a circuit that has since changed; it is kept for
+reference.
 
 ## Block diagram
 
@@ -33,7 +34,7 @@ A figure marked "earlier design" is from a circuit that has since changed; it is
  bi270 --> kniq_buf --> PH270    8 fF on each phase
 
  PH0..PH270 --> kniq_qdet (SEL[1:0]) --> kniq_cmp (clocked by CKL) --> DET --> logic
- logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D, code Q (through kit cells)
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D and Q (via kit cells)
 ```
 
 ## Blocks and ports
@@ -125,14 +126,14 @@ benches quad and duty, too long for CI, with `make quad` and `make duty` (benche
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
-Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows)
-on the circuits of commit 569758a (later commits change only the bench script and headers),
-transistors; the --skew runs below on the same circuits. The bench (benches/line.py) finds the pump's control-voltage
-window (up and down currents within 10 %, the narrowest over ICP codes 0, 8 and 15), measures the
-delay t0 to t4 (cell outputs) of every band at both ends of it by one input pulse (rising and
-falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window centre is
-nearest half a period, the lock voltage of 4 GHz (on the running line, a continuous 4 GHz input)
-and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
+Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows) on
+the circuits of commit 569758a (later commits change only the bench script and headers),
+transistors; the --skew runs below on the same circuits. The bench (benches/line.py) finds the
+pump's control-voltage window (up and down currents within 10 %, the narrowest over ICP codes 0, 8
+and 15), measures the delay t0 to t4 (cell outputs) of every band at both ends of it by one input
+pulse (rising and falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window
+centre is nearest half a period, the lock voltage of 4 GHz (on the running line, a continuous 4 GHz
+input) and of 2 GHz (one pulse), and the local gain there from two points at +-10 mV.
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
@@ -282,7 +283,8 @@ loop: a second pole makes the lock ring").
 
 ### Divider (kniq_div8; bench div, CKO loaded by a kit INVx2 and a kniq_cmp)
 
-Runs: `signoff sim signoff/kniq.toml div --corner ...` at each corner on the committed circuit, transistors.
+Runs: `signoff sim signoff/kniq.toml div --corner ...` at each corner on the committed circuit,
+transistors.
 
 Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; CKO rises on every eighth rising
 edge of CK (ref, the loop side of t0p's tap).
@@ -295,7 +297,8 @@ edge of CK (ref, the loop side of t0p's tap).
 
 ### Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF plus 1 fF for the detector)
 
-Runs: `signoff sim signoff/kniq.toml buf --corner ...` at each corner on the committed circuit, transistors.
+Runs: `signoff sim signoff/kniq.toml buf --corner ...` at each corner on the committed circuit,
+transistors.
 
 Two CMOS inverters (slvt, 2/2 then 10 N / 12 P fins), non-inverting. With a kit-inverter input
 edge (first row of each corner) and with an edge of about 41 ps (20 to 80 %, `_slow`, near a
@@ -446,16 +449,16 @@ the band from 3 to 4 between the two seeds.
 
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
 as the sign-off's) on the circuit of commit 3913336 (the tap stages and both PFDs; later commits
-with the same circuit), transistors, every leaf block, the correction integrators in
-d_cosim. 4 GHz, 50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's:
-EN high from power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the
-lock figures over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the
-codes held from 17 ns; the run ends 74 cycles after the step. The run band is benches/loop.py's RUN_BAND (tt 4, ss 1,
-ff 8), chosen from bench model's block runs so that the start from VMID is about 20 ps off with the
-lock inside the pump's window (at ss no band gives both); the band search picks other bands at
-4 GHz (bench model: tt 2, ss 1, ff 5). The quadrature DACs (kniq_qdac), merged after these runs, were not in them (only a 60 ps
-parse run of the deck with them was made; the deck ties Q_S, Q_D0..Q_D4 low through kit
-inverters).
+with the same circuit), transistors, every leaf block, the correction integrators in d_cosim. 4 GHz,
+50 % input, both PFDs with their pumps at ICP code 3. The start is the sequencer's: EN high from
+power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released; the lock figures
+over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the codes held from
+17 ns; the run ends 74 cycles after the step. The run band is benches/loop.py's RUN_BAND (tt 4, ss
+1, ff 8), chosen from bench model's block runs so that the start from VMID is about 20 ps off with
+the lock inside the pump's window (at ss no band gives both); at 4 GHz the band search picks
+bands 2, 1 and 5 at tt, ss and ff (bench model). The quadrature DACs (kniq_qdac), merged after these runs, were
+not in them (only a 60 ps parse run of the deck with them was made; the deck ties Q_S, Q_D0..Q_D4
+low through kit inverters).
 
 | Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -489,12 +492,12 @@ duty: a 1 ps target is missed by 0.31 ps. The step there settled within 1 ps in 
 Bench loop as the sign-off runs it (`python3 benches/model.py --loop`: the transistor loop above,
 then the model's block runs at its band and lock point and the model's step response) was run once
 at tt (scratch, `make sim BENCH=loop`, band 4, ICP code 3): lock error 1.16 ps, wander 1.67 ps,
-static error 0.38 ps, power 1.048 mW, step_peak 3.10 ps (the drift after the step; the kick itself is about +0.34 ps), as the run above to within 0.02 ps. It
-made no model comparison: band 4 locks at 0.455 V near the window's top (Kdl -103 ps/V, C 202 fF,
-a = 0.017 a comparison), a model time constant of 28.7 cycles, and the deck gives 72 cycles after
-the step, fewer than five of them (design note "Bench loop: the model's step comparison does not
-pass on the first transistor run"). Since commit 0206b8e the bench prints the lock figures of such
-a run and no model_error_pct.
+static error 0.38 ps, power 1.048 mW, step_peak 3.10 ps (the drift after the step; the kick itself
+is about +0.34 ps), as the run above to within 0.02 ps. It made no model comparison: band 4 locks at
+0.455 V near the window's top (Kdl -103 ps/V, C 202 fF, a = 0.017 a comparison), a model time
+constant of 28.7 cycles, and the deck gives 72 cycles after the step, fewer than five of them
+(design note "Bench loop: the model's step comparison does not pass on the first transistor run").
+Since commit 0206b8e the bench prints the lock figures of such a run and no model_error_pct.
 
 With every wire load doubled: earlier design only (the first loop, one PFD, fixed preset bands;
 `docs/wire2x.md`); not re-run on this circuit.
@@ -533,21 +536,21 @@ start of the run").
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the added
 random jitter is an estimate, never a simulated jitter: impulse sensitivity functions from 0.1 fC
-charge kicks in one transient of the line (20 phases a line node, 5 a bias node), device noise
-from `.noise` at 10 bias points of the cycle (the Norton noise current into each held node),
-combined with the DLL's noise transfer (the line's own noise high-passed, a = 0.065 per cycle
-here; bench model uses its own a) and integrated from 1 MHz to 2 GHz. Circuit: kniq_line (receiver,
-shaping cell, five cells with band loads, the dummy cell, a tap stage on every cell output), biased
-by kniq_bias from VCTRL held at the band's 4 GHz lock point, phase buffers with 8 fF, a kit INVx1 on
+charge kicks in one transient of the line (20 phases a line node, 5 a bias node), device noise from
+`.noise` at 10 bias points of the cycle (the Norton noise current into each held node), combined
+with the DLL's noise transfer (the line's own noise high-passed, a = 0.065 per cycle here; bench
+model uses its own a) and integrated from 1 MHz to 2 GHz. Circuit: kniq_line (receiver, shaping
+cell, five cells with band loads, the dummy cell, a tap stage on every cell output), biased by
+kniq_bias from VCTRL held at the band's 4 GHz lock point, phase buffers with 8 fF, a kit INVx1 on
 each PFD input. Not included: the reference's jitter (it passes a DLL; it is not added jitter), the
-pump's noise on VCTRL (by a calculation for the earlier design's single pump at code 6, not a
-run: 4kT gm of its sources during the PFD's 40 ps reset pulse, through the loop's low pass, some
-0.07 ps at tt), the DACs on the buffers'
-inputs, and the receiver (0.011 ps at tt in a run with it). Runs: `make sim BENCH=noise
-CORNER=...` (benches/noise/noise.py finds its own lock point in the loop bench's band), commit
-6f8231b (with the tap stages of commit f9e8734: the bias sized for matching), transistors for the sensitivities and
-the noise, the combination a model. CPU: the estimate alone (kick transient and .noise runs); the
-lock search of bench noise adds some 2 minutes (bench model passes its own lock point).
+pump's noise on VCTRL (by a calculation for the earlier design's single pump at code 6, not a run:
+4kT gm of its sources during the PFD's 40 ps reset pulse, through the loop's low pass, some 0.07 ps
+at tt), the DACs on the buffers' inputs, and the receiver (0.011 ps at tt in a run with it). Runs:
+`make sim BENCH=noise CORNER=...` (benches/noise/noise.py finds its own lock point in the loop
+bench's band), commit 6f8231b (with the tap stages of commit f9e8734: the bias sized for matching),
+transistors for the sensitivities and the noise, the combination a model. CPU: the estimate alone
+(kick transient and .noise runs); the lock search of bench noise adds some 2 minutes (bench model
+passes its own lock point).
 
 | Corner | Band | VCTRL | rms PH0 / PH90 / PH180 / PH270 | Without loop (worst) | Line gain (10 mV step) | CPU |
 |---|---|---|---|---|---|---|
@@ -564,20 +567,20 @@ Parts of the worst phase (PH270), rms with the loop:
 | ff_0.735V_0C | 0.23 | 0.16 | 0.13 | 0.09 | 0.07 | 0.05 ps |
 
 The noise is mostly white in the band: the flicker corners (where F / f = W) of the cells' and the
-bias's ports are 0.3 to 1.6 MHz, of the tap stages' up to 5 MHz, of the phase buffers' 3.5 to 16
-MHz (the three runs above), so the loop (about 40 MHz) takes little of it: with the loop and
-without differ by 1 to 2 %. In these bands (the loop bench's, with a = 0.065) the estimate is below
-0.5 ps at tt and ff and 0.69 ps at ss, where the delay cells (0.42 ps) and VBP (0.37 ps) lead.
-The specification's row reads bench model's estimate instead (below, "Phase-domain model"), made
-in the band the band search picks with the model's own a: 0.70 ps at tt (commit 2233236) and
-0.71 ps at ss (commit 8e8254a), above the 0.5 ps limit; ff not run on that tree. Earlier design: on the first tap structure (commit 80a25f3, bias of
-2-fin mirrors, band 3) the same bench gave 0.96 (tt), 1.06 (ss) and 0.96 ps (ff), 0.78 to 0.83 ps
-of it from VBP alone: the bias sized for matching (16 times the current and fins) took the bias
-part down about four times. A check of the method on transistors (a seeded white current into t1p,
-VCTRL held, 81 cycles, tt, first tap structure) gave the rms edge deviations that the kick ISF
-predicts within 8 % (PH90 1.08, PH270 0.97 of the prediction; design note "Random-jitter estimate:
-traps ..."). The phase-noise plot by source at tt is `docs/plots/phase_noise_tt.png` (generated by
-scripts/phase_noise_plot.py from the tt run above).
+bias's ports are 0.3 to 1.6 MHz, of the tap stages' up to 5 MHz, of the phase buffers' 3.5 to 16 MHz
+(the three runs above), so the loop (about 40 MHz) takes little of it: with the loop and without
+differ by 1 to 2 %. In these bands (the loop bench's, with a = 0.065) the estimate is below 0.5 ps
+at tt and ff and 0.69 ps at ss, where the delay cells (0.42 ps) and VBP (0.37 ps) lead. The
+specification's row reads bench model's estimate instead (below, "Phase-domain model"), made in the
+band the band search picks with the model's own a: 0.70 ps at tt (commit 2233236) and 0.71 ps at ss
+(commit 8e8254a), above the 0.5 ps limit; ff not run on that tree. Earlier design: on the first tap
+structure (commit 80a25f3, bias of 2-fin mirrors, band 3) the same bench gave 0.96 (tt), 1.06 (ss)
+and 0.96 ps (ff), 0.78 to 0.83 ps of it from VBP alone: the bias sized for matching (16 times the
+current and fins) took the bias part down about four times. A check of the method on transistors (a
+seeded white current into t1p, VCTRL held, 81 cycles, tt, first tap structure) gave the rms edge
+deviations that the kick ISF predicts within 8 % (PH90 1.08, PH270 0.97 of the prediction; design
+note "Random-jitter estimate: traps ..."). The phase-noise plot by source at tt is
+`docs/plots/phase_noise_tt.png` (generated by scripts/phase_noise_plot.py from the tt run above).
 
 ## Phase-domain model (model/kniq; bench model)
 
@@ -690,12 +693,12 @@ the logic (`model/kniq/logic.py`) and the model's cold start.
 ### Start-up sequence and cold-start time
 
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
-search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from
-the fast end, a binary search inside the bracket finds the largest band still early at VMID, one
-trial confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first
-window and 3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots
-of 4 + 8 cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then
-one-LSB bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget, a count in
+search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from the
+fast end, a binary search inside the bracket finds the largest band still early at VMID, one trial
+confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first window and
+3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots of 4 + 8
+cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then one-LSB
+bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget, a count in
 kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, when every loop settles in seven rounds (48 cycles
 a round more otherwise), against the specification's 3 us.
 
@@ -760,14 +763,14 @@ c_s..c_d0 b_s..b_d0 a_s..a_d0]` (46 nets, through two Verilog ports of 14 and 32
 stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values.
 
 Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY held low,
-DET = SEL0 through two kit inverters, the measured bits through kit inverters), run
-`signoff sim signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at
-7.04 ns, PRESET falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 and code A = +1
-at 39.04 ns, band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to PRESET at its kit
-inverter 16.7 ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image
-alone, benches/cosim_integ.sp), same corner, at commit cf0c323: code_a = +7, code_b = -7, code_c = -7, code_d = +7,
-SEL 0, slot_cycles 6, as its header predicts for the integrators that halve their step after
-every decision; CKL to the first code bit 17.3 ps; 3 min 34 s of CPU.
+DET = SEL0 through two kit inverters, the measured bits through kit inverters), run `signoff sim
+signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at 7.04 ns, PRESET
+falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 and code A = +1 at 39.04 ns,
+band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to PRESET at its kit inverter 16.7
+ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image alone, benches/cosim_integ.sp), same
+corner, at commit cf0c323: code_a = +7, code_b = -7, code_c = -7, code_d = +7, SEL 0, slot_cycles 6,
+as its header predicts for the integrators that halve their step after every decision; CKL to the
+first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
