@@ -338,8 +338,8 @@ DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Run at tt onl
 (`tclsh scripts/deck.tcl dac tt_0.70V_25C`, transistors, no mismatch in the transient, band 3 at
 0.330 V); ss and ff not run on the buffer inputs.
 
-Range and LSB by corner (move of an edge at +-31; the duty DAC's figure is the smallest of the four
-phases; "centre" is pair B's centre against pair A's):
+Range and LSB by corner (moves at +-31 against code 0; "centre" is pair B's centre against pair
+A's):
 
 | Actuator, figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
@@ -397,8 +397,8 @@ DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the compar
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py):
-VCTRL held at the both-edge lock (mean of the rising and falling delays T0P -> T4P = T/2 within
-0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left out of
+VCTRL held at the both-edge lock (mean of the rising and falling delays t0p -> t4p, cell outputs,
+= T/2 within 0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left out of
 their copy of the analog top; the detector's and comparator's trip points measured on their own
 (the detector on replayed phases, two points a mode, its settled output estimated from its
 integrating nodes; the comparator on a slow ramp through copies of the detector's output filter),
