@@ -396,11 +396,11 @@ DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the compar
 
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
-Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py):
-VCTRL held at the both-edge lock (mean of the rising and falling delays t0p -> t4p, cell outputs,
-= T/2 within 0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left out of
-their copy of the analog top; the detector's and comparator's trip points measured on their own
-(the detector on replayed phases, two points a mode, its settled output estimated from its
+Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): VCTRL
+held at the both-edge lock (mean of the rising and falling delays t0p -> t4p, cell outputs, = T/2
+within 0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left
+out of their copy of the analog top; the detector's and comparator's trip points measured on their
+own (the detector on replayed phases, two points a mode, its settled output estimated from its
 integrating nodes; the comparator on a slow ramp through copies of the detector's output filter),
 with the same mismatch draws as the seed's other decks; the logic's integrators (kniq.logic.Integ,
 the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
@@ -455,10 +455,10 @@ power-up, PRESET high (VCTRL at VMID, PFDs cleared) until 7.5 ns, then released;
 over the 20 input cycles before a 40 ps phase step of the input at 22.5 ns, with the codes held from
 17 ns; the run ends 74 cycles after the step. The run band is benches/loop.py's RUN_BAND (tt 4, ss
 1, ff 8), chosen from bench model's block runs so that the start from VMID is about 20 ps off with
-the lock inside the pump's window (at ss no band gives both); at 4 GHz the band search picks
-bands 2, 1 and 5 at tt, ss and ff (bench model). The quadrature DACs (kniq_qdac), merged after these runs, were
-not in them (only a 60 ps parse run of the deck with them was made; the deck ties Q_S, Q_D0..Q_D4
-low through kit inverters).
+the lock inside the pump's window (at ss no band gives both); at 4 GHz the band search picks bands
+2, 1 and 5 at tt, ss and ff (bench model). The quadrature DACs (kniq_qdac), merged after these runs,
+were not in them (only a 60 ps parse run of the deck with them was made; the deck ties Q_S,
+Q_D0..Q_D4 low through kit inverters).
 
 | Corner | Band | VCTRL at release / VMID | Start error | Lock error | Wander | Static error | Falling PFD's static error | Line delay - T/2 | Power | VCTRL at the end | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
