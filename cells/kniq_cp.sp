@@ -83,7 +83,7 @@
 *     a < 1 (margin: a may grow twelvefold); even with one more cycle of latency,
 *     e[n+1] = e[n] - a e[n-1], it stays stable up to a = 1. The sampling costs about a / 2 rad
 *     (2.4 degrees) of phase margin, leaving about 88 degrees.
-*   Code to use: ICP[3:0] = 6 (0110), 56.5 uA: a = 0.065, 42 MHz, time constant 3.8 ns; in
+*   Code of the first loop (one pump; earlier design): ICP[3:0] = 6 (0110), 56.5 uA: a = 0.065, 42 MHz, time constant 3.8 ns; in
 *     benches/loop.sp (band 3, 4 GHz) the parameter icp=6. Code 8 (53 MHz by the calculation above)
 *     was run first: the closed loop (benches/loop.sp, tt) undershot by 4.0 ps after a 28 ps start
 *     (14 %) and took some 8 ns to come back, a second, slower pole that this first-order

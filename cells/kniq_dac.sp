@@ -57,8 +57,9 @@
 * inverter) the moves are about twice those below and not symmetric: +8 on all four DACs moved the
 * rising edges by -7.2 to -9.5 ps and the falling edges by +2.2 to +3.3 ps, -8 by +4.3 to +7.9 and
 * -6.3 to -7.5 ps (bench quad, tt_0.70V_25C, seed 1 with mismatch, band 3 at 0.26 V,
-* transistors). Range at +-31 and the corner table on bi* are not yet measured: benches/dac.py (a
-* command bench with its sweeps in Python, which replaces benches/dac.sp) is written and not run.
+* transistors). On bi*, benches/dac.py (a command bench with its sweeps in Python, which replaces
+* benches/dac.sp) was run at tt only: +11.82 / -12.75 ps at +-31 (the datasheet's correction table
+* names the run); it was not run at ss or ff.
 * The table below is from the earlier design, on the old cell taps.
 *
 * Figures (benches/dac.sp, retired: the DAC on T2P of the transistor line at 4 GHz, held at its lock point

@@ -1,4 +1,4 @@
-* kniq_div8: TSPC divide-by-8 of KNIQ: CK (the tap T0P, 2 to 4 GHz) to CKO, the logic clock CKL
+* kniq_div8: TSPC divide-by-8 of KNIQ: CK (ref, the loop-side tap output of T0P, 2 to 4 GHz) to CKO, the logic clock CKL
 * (250 to 500 MHz), which also clocks the comparator.
 *
 * What it does: a ripple counter of three true-single-phase-clock (TSPC) toggle flip-flops. Each

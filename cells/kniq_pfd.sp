@@ -12,8 +12,9 @@
 * power up with DN high and drain VCTRL). With CLR low its DC operating point expects REF and FB
 * low (the precharged, not-fired state); with CLR high it has one.
 *
-* Two instances in kniq_ana: one on the rising edges (REF = T0P, FB = T4N), whose EARLY goes to
-* the logic, and one on the falling edges (REF_N = T0N, FB_N = T4P), whose EARLY only loads a
+* Two instances in kniq_ana: one on the rising edges (REF = ref, FB = fb: the loop-side tap outputs of T0P
+* and T4N), whose EARLY goes to the logic, and one on the falling edges (ref_n and fb_n, of T0N
+* and T4P), whose EARLY only loads a
 * dummy; each drives its own kniq_cp.
 *
 * Topology:

@@ -1,7 +1,8 @@
 * kniq_rx: input receiver of the link clock.
 *
 * What it does: takes the differential link clock INP/INN (from its source impedance) to the
-* full-swing complementary line input T0 (OUTP follows INP, OUTN follows INN). OUTP is also REF.
+* full-swing complementary line input T0 (OUTP follows INP, OUTN follows INN). In kniq_line a shaping cell follows it; REF is the
+* loop-side tap output of cell 0's T0P (kniq_ana's ref), not this block's output.
 *
 * Topology: two two-inverter chains, INP -> xn -> OUTP and INN -> xp -> OUTN, with a weak
 * cross-coupled inverter pair on the middle nodes (xn, xp) and another on the outputs, so that a

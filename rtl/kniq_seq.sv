@@ -7,7 +7,7 @@
 //           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
 //           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
-//           at VMID in band 15 and locks there at 0.28 V). Where it cannot, the loop rails, the
+//           at VMID in band 15 and locks inside the window, at 0.328 V in bench model). Where it cannot, the loop rails, the
 //           quadrature search runs to its end and Corr parks (cal_fail) after its retry.
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
 //   Corr    the correction integrators run (first calibration after a search). Settled: Done.
