@@ -1,5 +1,9 @@
 # KNIQ with every wire load doubled (make wire2x)
 
+This record is of the first loop (commit a866336). The design has changed since (tap stages behind
+every cell output, two PFDs and pumps, the 16x bias, the quadrature DACs, the logic with its band
+search); `make wire2x` was not re-run on it, so nothing below describes the present design.
+
 The specification asks how every margin moves when wire loads double. `make wire2x` runs the whole
 sign-off with `-D wire=2`, which sets `wire_k = 2` (signoff/wire_2.inc): every `{c_wire*wire_k}`
 carries 0.30 fF in place of 0.15 fF. It is a recorded run, not part of CI.
