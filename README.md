@@ -2,90 +2,113 @@
 
 KNIQ is a 2 to 4 GHz quadrature clock generator for the quarter-rate transmitter of a 16 Gb/s
 serial link, on ASAP7 0.7 V FinFETs (predictive models, pre-layout). It takes the link clock and
-gives the serializer four phases 90 degrees apart. A delay-locked loop locks four differential
-current-starved delay cells with cross-coupled latches to 180 degrees; taps every two cells give
-the four phases. A 4-bit capacitor band code sets the line's range; a tri-state PFD with a reset
-delay drives a current-steering charge pump into a MOS loop capacitor. One detector, stacked
-source-coupled pairs with a self-biased common mode, serves a duty-cycle loop and a quadrature
-loop, whose integrators in the logic drive current-steering DACs at the output buffers.
+gives the serializer four phases 90 degrees apart. A delay-locked loop locks a line of four
+differential current-starved delay cells with cross-coupled latches (after a shaping cell) to 180
+degrees on both edges of the input: one tri-state PFD compares the rising edges, a second the
+falling ones, each with its current-steering pump into one MOS loop capacitor, so that the line is
+half a period whatever the input's duty. A 4-bit capacitor band code sets the line's range; the
+logic finds it by a binary search on counts of the rising-edge PFD's EARLY decision. Every cell
+output carries the same tap stage; behind the taps, the loop nodes (ref, fb, ref_n, fb_n) and the
+phase buffers' inputs (bi0 to bi270) are separate, so no correction code moves the loop. One
+detector, stacked source-coupled pairs with a self-biased common mode, serves the duty loops and
+the quadrature loop; the logic integrates its decisions into current-steering DACs at the buffer
+inputs: a duty DAC on each phase and a quadrature DAC that moves only the rising edge (so a pair's
+centre) of each phase.
 
 The circuits are hand-written SPICE on the kit's devices and cells (`cells/`), the logic is
-SystemVerilog (`rtl/`), the benches are plain ngspice decks (`benches/`), and the measurement code
-is Python (`model/kniq/`).
+SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured by Python scripts
+(`benches/`), and the phase-domain model and the measurement code are Python (`model/kniq/`).
 
 ## Block diagram
 
 ```
- CKP/CKN --[kniq_rx]--T0--[dcell]--[dcell]--T2--[dcell]--[dcell]--T4   (kniq_line; each cell loaded
- (link clock,          |                                          |     by kniq_bandcap, B[3:0])
-  50 ohm, 15 ps edges) +--REF---------->[kniq_pfd]<------FB = T4N--+
-                       |                  | UP/UPB, DN/DNB   EARLY --------------> logic
-                       |              [kniq_cp] <-- ICP[3:0], PRESET
-                       |                  |
-                       |               VCTRL == [kniq_lcap]
-                       |                  |
-                       |              [kniq_bias] -- VBN/VBP --> cells; VBNCP/VBPCP --> pump, DACs,
-                       |                                          detector; VMID --> pump (preset)
-                       +--[kniq_div8]-- CKL (f/8) --> logic clock, comparator clock
- T0P, T2P, T0N, T2N --[kniq_buf] x4--> PH0, PH90, PH180, PH270 (8 fF each)
-                   ^ kniq_dac at each buffer input <-- codes from the correction integrators
- PH0..PH270 --[kniq_qdet](SEL)-- OUTP/OUTN --[kniq_cmp](CKL)-- DET --> logic (rtl/kniq_integ.sv)
+ CKP/CKN (link clock, through its source impedance)
+   |
+ kniq_line: kniq_rx -> cell s -> cell 0 -> cell 1 -> cell 2 -> cell 3 -> cell 4 -> dummy cell
+            (each cell a kniq_dcell with its kniq_bandcap on B[3:0]; a kniq_tap on each of the
+             12 cell outputs; the line t0 -> t4 locked to half a period)
+   |  loop side of the taps:  ref (t0p)   ref_n (t0n)   fb (t4n)    fb_n (t4p)
+   |  phase side of the taps: bi0 (t0p)   bi90 (t2p)    bi180 (t0n) bi270 (t2n)
+   |
+ ref,   fb   --> kniq_pfd (rising edges)  -- UP/DN --> kniq_cp --+
+ ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
+                 CLR of both PFDs = PRESET or not EN (kit cells)  |
+ EARLY of the rising-edge PFD --> logic                            v
+                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
+                                     VMID --> pumps (preset level of VCTRL)
+ ref --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
+
+ bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
+ bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)
+ bi180 --> kniq_buf --> PH180      kniq_qdac (quadrature; one code Q, gated by its phase output)
+ bi270 --> kniq_buf --> PH270    8 fF on each phase
+
+ PH0..PH270 --> kniq_qdet (SEL[1:0]) --> kniq_cmp (clocked by CKL) --> DET --> logic
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D and Q (via kit cells)
 ```
 
-The ports of every block and the contract between them are in `docs/datasheet.md`.
+The ports of every block, the contract between them, the register map and the start-up sequence
+are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the first closed loop, all from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
-estimated wire loads), 4 GHz input, band 3 at tt (1 at ss, 5 at ff), ICP code 6, 8 fF on each
-phase, the correction integrators (rtl/kniq_integ.sv) acting through d_cosim. All were made by
-the CI run (`bash .ci/run` on a clean clone beside a copy of the shared folder, `signoff run
-signoff/kniq.toml`, report in build/signoff/kniq/report.json) of commit 3b4f0d9, the last commit
-that changed a device line or a bench deck (later commits changed comments, documents, the CI
-script's set-up and where benches/loop.py takes its window length from);
-`tclsh scripts/deck.tcl loop CORNER 1` (what `make sim` calls) gave the same figures on the same
-netlists.
+Figures of the run `bash .ci/run` on a clean clone of commit 808a07a beside a copy of the shared
+folder (HOME an empty folder; `signoff run signoff/kniq.toml`, report in
+build/signoff/kniq/report.json). Later commits changed no device line and no bench deck or script
+but one: the logic fault's [[fault]] entry (see signoff/pending). "T" is from transistors (ngspice,
+ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model with its
+parameters from transistor block runs of the same bench at the same corner, "E" an estimate (model
+with transistor sensitivities and `.noise`).
 
-| Row of the specification | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Status |
-|---|---|---|---|---|---|
-| lock_typical_error (loop.lock_error_ps) | <= 10 ps | 3.09 ps | | | met |
-| lock_typical_wander (loop.lock_wander_ps) | <= 2 ps | 0.28 ps | | | met |
-| lock_error (every corner) | <= 10 ps | 3.09 ps | 5.65 ps | 1.38 ps | met |
-| lock_wander (every corner) | <= 2 ps | 0.28 ps | 1.47 ps | 0.10 ps | met |
-| static_phase_error (reported) | | +2.97 ps | +4.76 ps | +1.32 ps | reported |
-| power (loop.power_mw, tt) | <= 4 mW | 0.396 mW | | | met |
+| Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
+|---|---|---|---|---|---|---|
+| range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.92 / 1.04 GHz | 0.61 / 0.68 GHz | 1.46 / 1.64 GHz | T | met |
+| range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.09 / 6.58 GHz | 5.59 / 5.24 GHz | 8.98 / 8.30 GHz | T | met |
+| band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 70.5 / 62.3 % | 52.8 / 39.5 % | 80.7 / 73.9 % | T | met |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 22.2 ps over 2 of the 20 seeds (trimmed spacing errors 3 to 6 ps; one run of bench quad on the tap structure before the final merge, its commit not recorded; not in CI) | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | 25.7 ps over the same 2 seeds | not run | not run | T | reported |
+| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 43.7 to 54.7 % (one run of bench duty at commit d47d5ec, no mismatch; not in CI) | not run | not run | T | not met (pending) |
+| bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 44.8 MHz | 39.3 MHz | 42.9 MHz | M | met |
+| bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 55.5 MHz | 39.4 MHz | 47.8 MHz | M | met |
+| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 2.14 ps | 2.85 ps | 1.50 ps | T | met |
+| random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.70 ps | 0.71 ps | 0.52 ps | E | not met (pending) |
+| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
+| power (loop.power_mw) | <= 4 mW | 1.05 mW (ss 0.74, ff 1.47 mW, reported) | | | T | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.16 ps | 4.41 ps | 2.55 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 1.69 ps | 0.02 ps | 1.66 ps | T | met |
+| static_phase_error (reported) | | +0.38 ps | -4.40 ps | +1.61 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | no figure (the run holds fewer than five model time constants after the step) | 273 % (model kick 4.27 ps against 1.29 ps) | no figure (tau 65 cycles, band 8 near the window top) | M against T | not met (pending) |
+| logic_bench (logic.failures) | 0 | 4 (one case, listed) | | | RTL around M | not met (pending) |
+| logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
+| flow rows (flow.*) | | not built | | | | pending |
 
-Start of each run: 52.7 ps (tt), 61.1 ps (ss), 20.2 ps (ff) of phase error at the first measured
-cycle; within 1 ps of the static error 11.7 ns (tt), 11.7 ns (ss) and 2.5 ns (ff) later (the
-deck.tcl runs named above).
-The lock transient at tt is in `docs/plots/lock_transient_tt.png`.
-
-Range rows (bench line, transistors, both ends of the pump's window that the bench finds, at each
-corner at 0 and 100 C; the same CI run):
-
-| Row | Limit | Worst over corners and temperatures | Status |
-|---|---|---|---|
-| range_low (line.f_low_ghz) | <= 2.0 GHz | 1.68 GHz (ff, 100 C) | met |
-| range_high (line.f_high_ghz) | >= 4.0 GHz | 5.55 GHz (ss, 100 C) | met |
-| band_overlap (line.overlap_min_pct) | >= 10 % | 38.0 % (ss, 100 C) | met |
-
-Not built yet, and listed in `signoff/pending`: the quadrature and duty benches with mismatch, the
-deterministic-jitter bench, the phase-domain model (bandwidth, random jitter, cold start, its
-agreement with the transistors), the rest of the logic (sequencer, band search, lock detection,
-registers), the OpenROAD flow and the faults. With every wire load doubled (`make wire2x`,
-recorded in `docs/wire2x.md`) the range rows still hold but the loop misses lock at tt and ss
-with the fixed preset bands. The tuning curves
-of every band at tt are in `docs/plots/tuning_curves_tt.png`; the figures of every block are in
-`docs/datasheet.md`.
+Reported beside the rows (same run unless named):
+- Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
+  at the buffers' outputs; `make line-skew`, recorded at the circuits of this commit, T): 0.46 ps
+  (tt, 25 C), 0.25 ps (ss, 100 C), 0.39 ps (ff, 0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of
+  the first loop. The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
+  which the duty loops do not see (signoff/pending, duty-common-mode).
+- Loop starts (bench loop, T): +25.8 ps at tt (band 4), -5.9 ps at ss (band 1), +33.3 ps at ff
+  (band 8); the loop's band is a table by process (signoff/pending, loop-band-rule).
+- The figures of every block, the correction's range and LSB, and the register map are in
+  `docs/datasheet.md`; the lock transient at tt in `docs/plots/lock_transient_tt.png`, the tuning
+  curves in `docs/plots/tuning_curves_tt.png`, the noise estimate by source in
+  `docs/plots/phase_noise_tt.png`.
+- With every wire load doubled: recorded for the first loop only (`docs/wire2x.md`), not re-run.
 
 ## Sign-off
 
 KNIQ needs the sign-off command `signoff`, installed on this machine (it is not part of this
 project). Its configuration is `signoff/kniq.toml`, which includes the project's copy of the locked
 limits, `signoff/kniq.limits.toml`. Every row that is not met yet, and every part of the
-specification not built yet, stands in `signoff/pending` with its reason; CI prints that list. The
-last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which is not a sign-off.
+specification not built yet, stands in `signoff/pending` with its reason and best figure; CI prints
+that list. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+
+The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`) take hours a
+corner (about 13 core-minutes a mismatch seed, 20 seeds; duty about an hour a corner), so they are
+not in the sign-off configuration: `benches/sweeps.toml` holds them, `make quad` and `make duty`
+run them, and both rows stand in `signoff/pending` with the figures of their recorded runs.
 
 ## Set-up and use
 
@@ -95,14 +118,19 @@ under `$PDK_ROOT`, `signoff`), two commands do all the set-up and run everything
     make signoff     # installs what the project uses, builds the RTL, runs the whole sign-off
     make test        # installs what the project uses, builds the RTL, runs the tests
 
-`.ci/run` installs the Debian and Python packages, calls `make test`, runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs the Debian and Python packages (NumPy, SciPy, Matplotlib, pytest, cocotb),
+calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`.
 
 While designing:
 
     make sim BENCH=line CORNER=tt_0.70V_25C      # one bench at one corner; decks written by Tcl
-    make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop (about 7 minutes on one core)
+    make sim BENCH=loop CORNER=tt_0.70V_25C      # the closed loop and the model's step comparison
+    make sim BENCH=model CORNER=ss_0.665V_100C   # block runs, the model's rows, the noise estimate
     make benches                                  # every block bench at every corner (not in CI)
+    make line-skew                                # the output spacings at nominal, every corner
+    make quad                                     # quadrature with mismatch, 20 seeds, every corner
+    make duty                                     # duty after trim, 40 to 60 % input, every corner
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
 
@@ -111,10 +139,10 @@ While designing:
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | ngspice decks, one a block, and the closed loop (`loop.sp`, run by `loop.py`); behavioural stand-ins used while closing the loop (`standins/`) |
-| `rtl/` | the logic in SystemVerilog; `kniq_integ_cosim.sv` is the d_cosim wrapper |
-| `model/kniq/` | measurement code of the benches (edge times, phase error, windows, power) |
-| `scripts/` | Tcl scripts that write corner decks and build the RTL; the plots' generator |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `noise/`); `sweeps.toml`, the benches too long for CI |
+| `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
+| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), and the benches' measurement code |
+| `scripts/` | Tcl scripts that write corner decks and build the RTL; generators of the parameter files, the pump-current table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `tests/` | tests of the measurement code and the logic (`make test`) |
+| `tests/` | tests of the measurement code, the model and the logic (`make test`); `tests/logic/` the cocotb bench; `tests/cases/` parameter files the project writes; `tests/faults/` the planted faults |
 | `docs/` | datasheet, design notes (`docs/notes/`: each failure met, its cause and fix), plots |
