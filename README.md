@@ -53,9 +53,11 @@ are in `docs/datasheet.md`.
 ## Results
 
 Figures of the run `bash .ci/run` on a clean clone of commit 808a07a beside a copy of the shared
-folder (HOME an empty folder; `signoff run signoff/kniq.toml`, report in
-build/signoff/kniq/report.json). Later commits changed no device line and no bench deck or script
-but one: the logic fault's [[fault]] entry (see signoff/pending). "T" is from transistors (ngspice,
+folder (HOME an empty folder; `signoff run signoff/kniq.toml`), read from each bench's log in
+build/signoff/kniq/spec; that run was stopped after every bench had printed, before its faults
+check, to make room for the run of the next commit. Later commits changed no device line, bench
+deck or bench script: they changed comments, documents, the pending list and the logic fault's
+[[fault]] entry (see signoff/pending). "T" is from transistors (ngspice,
 ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model with its
 parameters from transistor block runs of the same bench at the same corner, "E" an estimate (model
 with transistor sensitivities and `.noise`).
