@@ -390,3 +390,34 @@ def test_pump_mismatch_moves_the_lock_by_its_share_of_the_reset_pulse():
         e = np.array([x[2] for x in plant.trace if x[1] == 0])[-20:]
         want = -m * p.reset_pulse_s / (1 + abs(m) / 2) / p.kpfd
         assert e.mean() == pytest.approx(want, rel=0.05)
+
+
+def test_pump_window_bound_stops_a_railed_loop_at_the_window():
+    # every band 200 ps at 0 V to 150 ps at 0.7 V: at 4 GHz too slow at any VCTRL but within a
+    # period (UP wins every comparison): VCTRL climbs to the window's top with the bound, to VDD
+    # without it; at 2 GHz too fast (DN wins): down to the window's bottom, or to 0
+    p = params(line_delay_s=[[[0.0, 200e-12], [0.7, 150e-12]]] * 16)
+    for band, f, bound_end, free_end in ((15, 4e9, p.vwin_hi_v, p.vdd_v), (0, 2e9, p.vwin_lo_v, 0.0)):
+        for bound, end in ((True, bound_end), (False, free_end)):
+            plant = AnalogPlant(p, f, pump_window_bound=bound)
+            plant.ckl_cycle(band, 15, 1, 1, 0, ZERO)
+            for _ in range(400):
+                plant.ckl_cycle(band, 15, 0, 1, 0, ZERO)
+            assert plant.vctrl_v == pytest.approx(end, abs=1e-9), (band, bound)
+            assert plant.vctrl_range_v() == ((p.vwin_lo_v, p.vwin_hi_v) if bound else (0.0, p.vdd_v))
+
+
+def test_pump_window_bound_keeps_a_start_outside_the_window():
+    # a VCTRL beyond the window's top stays where it is when pushed further out, and comes back
+    # in when pushed in; inside, a push past an end stops at the end
+    p = params()
+    plant = AnalogPlant(p, 4e9, vctrl_v=p.vwin_hi_v + 0.02, pump_window_bound=True)
+    v = plant.vctrl_v
+    assert plant._bounded_vctrl(v + 0.01) == pytest.approx(v)
+    assert plant._bounded_vctrl(v - 0.01) == pytest.approx(v - 0.01)
+    plant.vctrl_v = p.vmid_v
+    assert plant._bounded_vctrl(p.vwin_hi_v + 0.05) == pytest.approx(p.vwin_hi_v)
+    assert plant._bounded_vctrl(p.vwin_lo_v - 0.05) == pytest.approx(p.vwin_lo_v)
+    assert plant._bounded_vctrl(p.vmid_v + 0.01) == pytest.approx(p.vmid_v + 0.01)
+    plant.vctrl_v = 0.0
+    assert plant._bounded_vctrl(-0.01) == 0.0

@@ -34,6 +34,9 @@ REF opens DN and stays paired with the REF after it, which is a phase error of a
 tri-state PFD's lock range in a DLL). With EN low the bias is off: no edge crosses
 the line, the PFDs are cleared, VCTRL holds, EARLY and DET read 0.
 
+VCTRL stays within 0 to VDD; with pump_window_bound (AnalogPlant) the pump cannot drive it further
+out of its control-voltage window, and the line's reach is its delay at the window's ends.
+
 Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
 the CKL edge that ends the call. Units: s, V, A, F, Hz.
 """
@@ -93,9 +96,20 @@ class AnalogPlant:
     f_in_hz  input frequency (Hz)
     duty_in  input duty (high time over period), 0 < duty_in < 1
     vctrl_v  VCTRL at the start (V); default 0 (the loop capacitor discharged)
+    pump_window_bound  False (default): the pump's charge moves VCTRL anywhere from 0 to VDD.
+             True: the pump cannot drive VCTRL further out of its control-voltage window
+             (params.vwin_lo_v to vwin_hi_v): a charge that would carry VCTRL past an end leaves
+             it at that end, or where it was if it was already beyond (a VCTRL outside the window,
+             the start or a start given by a bench, is kept, and moves back in freely). The line
+             then spans D(band, vwin_hi_v) to D(band, vwin_lo_v), what the transistors can be
+             tuned over: outside the window the pump's up and down currents part by more than
+             10 % (pump bench), the parameter files hold no pump or line figure there, and the
+             line's table, extrapolated linearly from a segment near VMID, runs far faster than
+             the line (at ff band 15: 145 ps at the window's top from the table, 192 ps measured
+             by bench line there for one pulse; 125 ps from the table at 0.59 V).
     """
 
-    def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0):
+    def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0, pump_window_bound=False):
         if not isinstance(params, BlockParams):
             raise ModelError("AnalogPlant needs BlockParams")
         self.p = params
@@ -108,6 +122,7 @@ class AnalogPlant:
         self.period_s = 1.0 / f
         self.duty_in = d
         self.vctrl_v = float(vctrl_v)
+        self.pump_window_bound = bool(pump_window_bound)
         self.input_shift_s = 0.0       # an input phase step moves every later input edge
         # Input cycle k rises at t_base + (k - n_base) * T + input_shift_s: time is kept as a count
         # of input cycles (no sum of periods drifts against the edges' times)
@@ -308,13 +323,28 @@ class AnalogPlant:
             if self._preset:
                 return
             d_old = self.delay_s()
-            self.vctrl_v = min(p.vdd_v, max(0.0, self.vctrl_v + data / p.cap_at_f(self.vctrl_v)))
+            self.vctrl_v = self._bounded_vctrl(self.vctrl_v + data / p.cap_at_f(self.vctrl_v))
             d_change = self.delay_s() - d_old
             t_cells = t + p.bias_delay_s
             for edge in self._flight:
                 share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
                 edge[0] += d_change * share
             self._changes.append((t_cells, d_change))
+
+    def vctrl_range_v(self):
+        """(lowest, highest) VCTRL (V) that the pump's charge can bring the loop to: the pump's
+        window with pump_window_bound, else 0 to VDD."""
+        if self.pump_window_bound:
+            return self.p.vwin_lo_v, self.p.vwin_hi_v
+        return 0.0, self.p.vdd_v
+
+    def _bounded_vctrl(self, v_new):
+        """VCTRL after a charge moved it to v_new: within 0 to VDD, and with pump_window_bound
+        no further out of the window than it was."""
+        lo, hi = self.vctrl_range_v()
+        v = self.vctrl_v
+        v_new = min(max(hi, v), max(min(lo, v), v_new))
+        return min(self.p.vdd_v, max(0.0, v_new))
 
     def _armed(self, t):
         return not self._preset and t >= self._armed_at

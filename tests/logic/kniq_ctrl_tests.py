@@ -71,14 +71,16 @@ def params_of(corner: str):
 
 def make_plant(params, f_hz: float):
     """The model's plant (with the q-DAC stand-in while it has none), or the factory named by
-    $KNIQ_LOGIC_PLANT (module:function)."""
+    $KNIQ_LOGIC_PLANT (module:function). The plant's pump cannot drive VCTRL out of its window
+    (pump_window_bound): the line is tuned over what the transistors can be, not over the
+    parameter table's straight extrapolation from VMID to the supply."""
     spec = os.environ.get("KNIQ_LOGIC_PLANT")
     if spec:
         mod, fn = spec.split(":")
         return getattr(importlib.import_module(mod), fn)(params, f_hz)
     import copy
     from kniq.plant import AnalogPlant
-    plant = AnalogPlant(copy.deepcopy(params), f_hz)
+    plant = AnalogPlant(copy.deepcopy(params), f_hz, pump_window_bound=True)
     if getattr(plant, "has_q_dac", False):
         return plant
     return QDacStandin(plant)
@@ -227,13 +229,20 @@ def lockable(params, band: int, f_hz: float) -> bool:
     return params.lock_vctrl_v(band, f_hz) is not None
 
 
-def reachable(params, band: int, f_hz: float) -> bool:
-    """The band reaches half the input's period anywhere from VCTRL = 0 to VDD: the plant's
-    VCTRL is not held to the pump's window, so this is what it can lock to."""
+def reachable(params, band: int, f_hz: float, vrange=None) -> bool:
+    """The band reaches half the input's period anywhere in VCTRL's range vrange (V, default 0
+    to VDD, wider than the plant's: whatever fails to reach there cannot reach in the plant)."""
     half = 0.5 / f_hz
+    lo, hi = (0.0, params.vdd_v) if vrange is None else vrange
     n = 141
-    d = [params.delay_s(band, params.vdd_v * k / (n - 1)) for k in range(n)]
+    d = [params.delay_s(band, lo + (hi - lo) * k / (n - 1)) for k in range(n)]
     return min(d) <= half <= max(d)
+
+
+def plant_vrange(plant) -> tuple[float, float]:
+    """The VCTRL range the plant's pump can drive (the pump's window for the model's plant; the
+    bench's wrappers pass the call on)."""
+    return plant.vctrl_range_v()
 
 
 def inner_plant(plant):
@@ -457,8 +466,14 @@ async def relock_case(bench, params, f0, f1, case):
     if n is None:
         return
     check(case, "lol_o low before the step", last["lol_o"] == 0, last["lol_o"])
-    check(case, "precondition: the band in use cannot reach the new input at any VCTRL",
-          not reachable(params, last["band_o"], f1), f"band {last['band_o']}")
+    # Reach over the VCTRL that the plant's pump can drive (its window): the plant's line table
+    # beyond it is a straight extrapolation from near VMID, much faster than the line (the
+    # datasheet's line range: at ff band 15 is 192 ps at the window's top, one pulse), and the
+    # pump's up and down currents part there.
+    lo, hi = plant_vrange(plant)
+    check(case, "precondition: the band in use cannot reach the new input at any VCTRL the pump "
+          "can drive", not reachable(params, last["band_o"], f1, (lo, hi)),
+          f"band {last['band_o']}, VCTRL {lo:.3f} to {hi:.3f} V")
     set_frequency(plant, f1)
     limit = int(COLD_START_LIMIT_S * f1 / 8) + 1
     n_lol, o = await bench.run(plant, 1000, until=lambda o: o["lol_o"] == 1,
