@@ -776,23 +776,29 @@ first code bit 17.3 ps; 3 min 34 s of CPU.
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
-`tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. Run of this
-section at commit 1778a0f (the model's plant with its q-DAC and the generated ICP table):
-177 checks, 0 failures, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every
-cycle; 25 s of CPU. Cold start, model time from reset release to done (RATE set at the first
-cycle):
+`tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. The plant's
+pump cannot drive VCTRL out of its window (pump_window_bound; design note "Logic bench: the plant's
+line reached 4 GHz in the band that locks 2 GHz"). Run of this section: `signoff sim
+signoff/kniq.toml logic` at commit 52d04c2, 177 checks, 0 failures, reset_unknown_outputs 0; the
+RTL and the mirror agreed on every output every cycle; 22 s of CPU. Cold start, model time from
+reset release to done (RATE set at the first cycle):
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
-| tt_0.70V_25C | 2.072 us | 1.323 us | 0.992 us |
-| ss_0.665V_100C | 1.984 us | 1.323 us | 0.948 us |
-| ff_0.735V_0C | 1.656 us | 1.221 us | 0.872 us |
+| tt_0.70V_25C | 2.024 us | 1.291 us | 0.924 us |
+| ss_0.665V_100C | 1.936 us | 1.232 us | 0.924 us |
+| ff_0.735V_0C | 1.848 us | 1.349 us | 0.968 us |
 
 After trim (same run, model): duty errors within one LSB of the detector's trip point, the
-quadrature code within 1.5 LSB of the mean of the two trip points. Out of range: 0.67 GHz at tt and
-20.5 GHz at ff (25 % beyond what any band reaches at any VCTRL) end in cal_fail with every code
-parked. With EARLY and DET each flipped in 5 % of the cycles (a seeded stand-in for noise, which the
-plant lacks), tt: done in 2.072 us at 2 GHz and 0.992 us at 4 GHz, trimmed as without noise. (A
+quadrature code within 1.5 LSB of the mean of the two trip points. The plant's DAC, detector and
+buffer figures are the datasheet's tt ones at every corner, so the trimmed spacings and duties
+come out alike at tt and ff. Out of range: 0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with
+every code parked. Each rate is 25 % beyond what any band reaches at any VCTRL from 0 to VDD in the
+parameter table's linear extrapolation: at ff, band 0 extrapolates to 12 ps at VDD. Loss of lock at
+ff, each followed by the relock and done again: 4 -> 1.8 GHz is seen after 109 cycles (relock in
+band 15 in 2.009 us), and 2 -> 4 GHz after 19 cycles (relock in band 5 in 0.948 us). With EARLY
+and DET each flipped in 5 % of the cycles (a seeded stand-in for noise, which the plant lacks), tt:
+done in 2.024 us at 2 GHz and 0.924 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
 
@@ -812,7 +818,7 @@ input step towards the side of the loop's static phase error), nor a loop railed
 window (EARLY steady there too). The quadrature detector sees both (the line's error from half a
 period moves the centre spacing): the SEL 2/3 check once calibrated, the quadrature search running
 to the end of its range while calibrating. Bench logic (model plant) ran the out-of-range cases:
-0.67 GHz at tt and 20.5 GHz at ff end in cal_fail with every code parked. In the example of bench
+0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with every code parked (run of commit 52d04c2). In the example of bench
 model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which locks there at 0.328 V.
 
 ### Planted faults (tests/faults/, [[fault]] entries of signoff/kniq.toml)

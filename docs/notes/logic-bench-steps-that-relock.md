@@ -12,3 +12,7 @@ in use, reaches half the new period anywhere from 0 to VDD), and the steps are c
 ff 4 -> 1.8 GHz (the line too fast: EARLY keeps its value, the quadrature check sees it) and ff
 2 -> 4 GHz (the line too slow: EARLY turns over, the lock detector sees it); out of range at
 tt 0.5 GHz and ff 16 GHz.
+
+**Later.** The plant's reach beyond the pump's window (the line table's extrapolation) also let
+band 15 reach 4 GHz at ff; the logic bench's plant now holds VCTRL to the pump's window (design
+note "Logic bench: the plant's line reached 4 GHz in the band that locks 2 GHz").
