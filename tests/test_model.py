@@ -253,7 +253,7 @@ def test_missing_or_unreadable_parameter_file_fails(tmp_path):
 def test_garbled_plant_inputs_fail():
     plant = AnalogPlant(params(), 4e9)
     for args in ((16, 3, 0, 1, 0, ZERO), (3, 16, 0, 1, 0, ZERO), (3, 3, 2, 1, 0, ZERO),
-                 (3, 3, 0, 1, 4, ZERO), (3, 3, 0, 1, 0, (0, 0, 32, 0)), (3, 3, 0, 1, 0, (0, 0, 0)),
+                 (3, 3, 0, 1, 8, ZERO), (3, 3, 0, 1, 0, (0, 0, 32, 0)), (3, 3, 0, 1, 0, (0, 0, 0)),
                  (3.0, 3, 0, 1, 0, ZERO)):
         with pytest.raises(ModelError):
             plant.ckl_cycle(*args)
@@ -421,3 +421,44 @@ def test_pump_window_bound_keeps_a_start_outside_the_window():
     assert plant._bounded_vctrl(p.vmid_v + 0.01) == pytest.approx(p.vmid_v + 0.01)
     plant.vctrl_v = 0.0
     assert plant._bounded_vctrl(-0.01) == 0.0
+
+
+def test_single_ended_duty_modes_known_answer_and_sign():
+    # 45 % input at 4 GHz: PH0 and PH90 high 112.5 ps, PH180 and PH270 137.5 ps: x = -12.5 ps,
+    # -12.5, +12.5, +12.5 at codes 0; +10 on PH0 (sourcing) widens PH0 by 2 x 10 moves, -10 on
+    # PH180 (sinking) narrows PH180 by 2 x 10 sinking moves; the differential mode SEL 0 sees half
+    # the pair's difference
+    p = params()
+    plant = AnalogPlant(p, 4e9, duty_in=0.45)
+    x = [plant.detector_input_s(4 + k, (0, 0, 0, 0)) for k in range(4)]
+    assert x == pytest.approx([-12.5e-12, -12.5e-12, 12.5e-12, 12.5e-12], abs=1e-15)
+    codes = (10, 0, -10, 0)
+    x = [plant.detector_input_s(4 + k, codes) for k in range(4)]
+    assert x[0] == pytest.approx(-12.5e-12 + 20 * p.dac_move_pos_s, abs=1e-15)
+    assert x[2] == pytest.approx(12.5e-12 - 20 * p.dac_move_neg_s, abs=1e-15)
+    assert x[1] == pytest.approx(-12.5e-12, abs=1e-15)
+    assert plant.detector_input_s(0, codes) == pytest.approx((x[0] - x[2]) / 2, abs=1e-15)
+    # output: the duty gain against the duty offset; high too long reads positive
+    v = plant.detector_output_v(6, codes)
+    assert v == pytest.approx(p.det_gain_d_v_per_s * (x[2] - p.det_off_d_s))
+    assert plant.detector_output_v(4, codes) < 0 < v
+    for sel in (4, 7):
+        plant.ckl_cycle(2, 2, 1, 1, sel, codes)
+    with pytest.raises(ModelError):
+        plant.ckl_cycle(2, 2, 1, 1, 8, codes)
+    with pytest.raises(ModelError):
+        plant.detector_input_s(8)
+
+
+def test_q_code_has_its_own_range():
+    # the duty codes reach +-dac_max_code, the q code +-Q_MAX_CODE (31) whatever dac_max_code is
+    from kniq.plant import Q_MAX_CODE
+    p = params(dac_max_code=63)
+    plant = AnalogPlant(p, 4e9)
+    plant.ckl_cycle(2, 2, 1, 1, 0, (63, -63, 0, 0, Q_MAX_CODE))
+    with pytest.raises(ModelError):
+        plant.ckl_cycle(2, 2, 1, 1, 0, (0, 0, 0, 0, Q_MAX_CODE + 1))
+    with pytest.raises(ModelError):
+        plant.ckl_cycle(2, 2, 1, 1, 0, (64, 0, 0, 0, 0))
+    with pytest.raises(ModelError):
+        AnalogPlant(params(), 4e9).ckl_cycle(2, 2, 1, 1, 0, (32, 0, 0, 0))

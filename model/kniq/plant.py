@@ -24,7 +24,8 @@ T0P, PH90 from T2P = T0P + D/2, PH180 from T0N, PH270 from T2N), the input's dut
 own duty offset, the taps' skew and the DAC codes: a code x moves its phase's rising edge x * move
 earlier and its falling edge x * move later (sourcing, S = 1; sinking moves them back). A fifth
 code q (the quadrature DAC on pair B) moves PH90's and PH270's centre q * dac_q_move_s earlier
-(both edges; q > 0: S = 1).
+(both edges; q > 0: S = 1), within +-Q_MAX_CODE. SEL 4..7 select the single-ended duty of PH0,
+PH90, PH180 and PH270 (each phase's high time against half a period).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
 settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
@@ -50,6 +51,8 @@ from kniq.dll import BlockParams, ModelError, N_BANDS
 
 INPUT_CYCLES_PER_CKL = 8
 N_PHASES = 4
+Q_MAX_CODE = 31                # the quadrature DAC's code {Q_S, Q_D4..Q_D0} (datasheet, Correction DACs)
+N_SEL = 8                      # detector modes: 0..3, and 4..7 the single-ended duty of each phase
 
 _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
 
@@ -201,9 +204,13 @@ class AnalogPlant:
     def detector_input_s(self, sel, codes=None):
         """The time error that the detector sees for SEL (s), from the differential crossings:
         SEL 0, 1: high time of (PH0 > PH180), (PH90 > PH270) minus half a period;
-        SEL 2, 3: spacing of pair B's crossings after pair A's, minus a quarter period."""
+        SEL 2, 3: spacing of pair B's crossings after pair A's, minus a quarter period;
+        SEL 4..7: high time of PH0, PH90, PH180, PH270 alone (against vdd/2) minus half a period."""
         e = self.phase_edges_s(codes)
         T = self.period_s
+        if sel in range(4, N_SEL):
+            rise, fall = e[sel - 4]
+            return (fall - rise) - T / 2
 
         def crossings(p, n):
             # p rises, n falls (its fall one period earlier) -> differential rises at the mean
@@ -216,13 +223,15 @@ class AnalogPlant:
             return (f - r) - T / 2
         if sel in (2, 3):
             return ((b_r - a_r) + (b_f - a_f)) / 2 - T / 4
-        raise ModelError(f"SEL must be 0 to 3, got {sel!r}")
+        raise ModelError(f"SEL must be 0 to {N_SEL - 1}, got {sel!r}")
 
     def detector_output_v(self, sel, codes=None):
-        """The detector's settled differential output OUTP - OUTN (V) for SEL."""
+        """The detector's settled differential output OUTP - OUTN (V) for SEL. The single-ended
+        duty modes (SEL 4..7) take the duty modes' gain and offset until the parameters carry
+        their own (bench det has not measured them)."""
         x = self.detector_input_s(sel, codes)
         p = self.p
-        if sel in (0, 1):
+        if sel in (0, 1) or sel in range(4, N_SEL):
             return p.det_gain_d_v_per_s * (x - p.det_off_d_s)
         if sel == 2:
             return p.det_gain_q_v_per_s * (x - p.det_off_q2_s)
@@ -232,13 +241,14 @@ class AnalogPlant:
     def ckl_cycle(self, band, icp, preset, en, sel, codes):
         """Advance one logic cycle (8 input periods) with these inputs held; returns (early, det).
 
-        band 0..15, icp 0..15, preset and en 0/1, sel 0..3, codes: four signed DAC codes
-        (PH0, PH90, PH180, PH270), each within +-dac_max_code (sign-magnitude S = 1: positive)."""
+        band 0..15, icp 0..15, preset and en 0/1, sel 0..7, codes: four signed DAC codes
+        (PH0, PH90, PH180, PH270), each within +-dac_max_code (sign-magnitude S = 1: positive),
+        and optionally the q code, within +-Q_MAX_CODE."""
         band = self._int("band", band, 0, N_BANDS - 1)
         icp = self._int("icp", icp, 0, 15)
         preset = self._int("preset", preset, 0, 1)
         en = self._int("en", en, 0, 1)
-        sel = self._int("sel", sel, 0, 3)
+        sel = self._int("sel", sel, 0, N_SEL - 1)
         self.codes = self._check_codes(codes)
         self._band, self._icp_a = band, self.p.icp_a(icp)
         t_start = self.t_s
@@ -397,7 +407,10 @@ class AnalogPlant:
         if len(codes) not in (N_PHASES, N_PHASES + 1):
             raise ModelError(f"codes: four signed DAC codes (and the q code) are needed, got {len(codes)}")
         m = self.p.dac_max_code
-        return tuple(self._int("DAC code", c, -m, m) for c in codes)
+        out = tuple(self._int("DAC code", c, -m, m) for c in codes[:N_PHASES])
+        if len(codes) > N_PHASES:
+            out += (self._int("q code", codes[N_PHASES], -Q_MAX_CODE, Q_MAX_CODE),)
+        return out
 
     @staticmethod
     def _int(name, value, lo, hi):
