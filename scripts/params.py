@@ -3,7 +3,12 @@
 
     python3 scripts/params.py datasheet          from the datasheet's transistor figures (below)
     python3 scripts/params.py run FILE [FILE..]  from the params.json that bench model writes in
-                                                 its run folder (the block runs of that corner)
+                                                 its run folder (the block runs of that corner),
+                                                 with the block figures below for what it does
+                                                 not measure
+    python3 scripts/params.py blocks CORNER [..]  puts the block figures below into the committed
+                                                 tests/cases/params_CORNER.json (bench model's
+                                                 figures kept)
 
 The files are generated: each holds a "generated_by" entry that names this script and the figures'
 runs. The logic's bench reads them, as it cannot run block benches itself.
@@ -14,6 +19,14 @@ and the headers of the cells it names (kniq_cp's loop design, kniq_line, kniq_qd
 transistor runs of the block benches at each corner. The datasheet gives the line's delay only at
 a few points (the range ends, the lock points), so the line's table per band is a fit of
 D(b, V) = k (c0 + b) / (V - Vt)^alpha to them (the fit's largest miss is recorded in the file).
+
+Block figures that bench model does not measure (`run` and `blocks`), from the datasheet's
+transistor runs of the block benches on the present circuits, at each corner where they were run
+(BLOCKS): the detector's gains and offsets (bench det, every corner) and its time constants
+(kniq_qdet's header, times r_scale x c_scale); the output buffer's duty in to out (bench buf, every
+corner, kit-edge input at 4 GHz); the four spacing errors at the buffers' outputs (bench line's
+--skew runs, every corner, 4 GHz lock point, rising edges); the duty DAC on the buffer inputs and
+the quadrature DAC (bench dac, tt only: ss and ff take tt's figures, and say so).
 """
 
 import json
@@ -75,6 +88,64 @@ DATASHEET = {
                  ((5, 0.297, 125.0), 3)],
     },
 }
+
+
+# The block figures that bench model does not measure, typed in from the datasheet (sections
+# Detector and comparator, Output buffer, Line (output spacings), Correction DACs), transistors.
+DAC_TT = {"duty31_ps": (11.82, 12.75), "q_centre31_ps": (6.87, 7.37)}   # bench dac, tt, commit 3db3d72
+BLOCKS = {
+    "tt_0.70V_25C": {"det": DATASHEET["tt_0.70V_25C"]["det"], "rc_scale": 1.0,
+                     "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.46, -0.46, 0.46, -0.46),
+                     "dac": DAC_TT, "dac_run": "bench dac at tt"},
+    "ss_0.665V_100C": {"det": DATASHEET["ss_0.665V_100C"]["det"], "rc_scale": 1.2,
+                       "buf_duty_pct": 49.03 - 48.33, "tap_skew_ps": (0.25, -0.25, 0.25, -0.25),
+                       "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ss on the buffer inputs)"},
+    "ff_0.735V_0C": {"det": DATASHEET["ff_0.735V_0C"]["det"], "rc_scale": 0.8,
+                     "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (0.39, -0.39, 0.39, -0.39),
+                     "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ff on the buffer inputs)"},
+}
+
+
+def block_figures(corner):
+    """BlockParams fields for the figures that bench model does not measure, at `corner`, and
+    the sources entry that names them. Raises ModelError for a corner with no figures here."""
+    if corner not in BLOCKS:
+        raise ModelError(f"no block figures for corner {corner!r} (BLOCKS in scripts/params.py)")
+    b = BLOCKS[corner]
+    g_d, o_d, g_q, o_q2, o_q3 = b["det"]
+    rs = b["rc_scale"]
+    pos, neg = b["dac"]["duty31_ps"]
+    q_pos, q_neg = b["dac"]["q_centre31_ps"]
+    fields = dict(
+        det_gain_d_v_per_s=g_d * 1e-3 / PS, det_off_d_s=o_d * PS,
+        det_gain_q_v_per_s=g_q * 1e-3 / PS, det_off_q2_s=o_q2 * PS, det_off_q3_s=o_q3 * PS,
+        # kniq_qdet's header: 56 kohm x 30 fF and 40 kohm x 40 fF, times r_scale x c_scale
+        det_tau_s=[56e3 * 30 * FF * rs * rs, 40e3 * 40 * FF * rs * rs],
+        buf_duty_offset=b["buf_duty_pct"] / 100,
+        tap_skew_s=[x * PS for x in b["tap_skew_ps"]],
+        dac_move_pos_s=pos / 31 * PS, dac_move_neg_s=neg / 31 * PS, dac_max_code=31,
+        # the quadrature DAC's centre move a code, the mean of +31 and -31
+        dac_q_move_s=(q_pos + q_neg) / 2 / 31 * PS)
+    source = (f"the datasheet's transistor runs at {corner}: detector from bench det, time constants "
+              "from kniq_qdet's header times r_scale x c_scale; buffer duty in to out from bench buf "
+              "(kit-edge input, 4 GHz); tap_skew_s from bench line's --skew run (rising edges at the "
+              f"4 GHz lock point); duty and quadrature DACs on the buffer inputs from {b['dac_run']}. "
+              "Not measured here: cmp_offset_v 0, release_delay_s 100 ps (an estimate), and "
+              "reset_pulse_s and pump_mismatch wherever bench model's run did not give them "
+              "(BlockParams' defaults, 40 ps and none)")
+    return fields, source
+
+
+def with_block_figures(params):
+    """params with block_figures(params.corner) in place of BlockParams' defaults."""
+    fields, source = block_figures(params.corner)
+    data = params.to_dict()
+    data.update(fields)
+    sources = dict(data.get("sources") or {})
+    sources.pop("not measured here", None)
+    sources["blocks"] = source
+    data["sources"] = sources
+    return BlockParams.from_dict(data)
 
 
 def line_fit(points):
@@ -146,12 +217,30 @@ def main(argv):
         for name in argv[1:]:
             try:
                 data = json.loads(pathlib.Path(name).read_text())
-                params = BlockParams.from_dict(data)
+                params = with_block_figures(BlockParams.from_dict(data))
             except (OSError, json.JSONDecodeError, ModelError) as error:
                 print(f"params.py: {name}: {error}", file=sys.stderr)
                 return 1
             write(params, f"scripts/params.py run: the block runs of bench model at {params.corner} "
-                          f"({data.get('generated_by', 'run not named')}) (generated file; do not edit)")
+                          f"({data.get('generated_by', 'run not named')}), block figures of the "
+                          "datasheet (generated file; do not edit)")
+        return 0
+    if len(argv) >= 2 and argv[0] == "blocks":
+        for corner in argv[1:]:
+            path = CASES / f"params_{corner}.json"
+            try:
+                data = json.loads(path.read_text())
+                params = BlockParams.from_dict(data)
+                if params.corner != corner:
+                    raise ModelError(f"{path.name} is of corner {params.corner}")
+                params = with_block_figures(params)
+            except (OSError, json.JSONDecodeError, ModelError) as error:
+                print(f"params.py: {corner}: {error}", file=sys.stderr)
+                return 1
+            base = data.get("generated_by", "").replace(" (generated file; do not edit)", "")
+            if "block figures of the datasheet" not in base:
+                base += ", block figures of the datasheet (scripts/params.py blocks)"
+            write(params, f"{base} (generated file; do not edit)")
         return 0
     print(__doc__, file=sys.stderr)
     return 2

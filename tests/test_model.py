@@ -141,7 +141,8 @@ def test_preset_holds_vmid_and_en_low_is_silent():
 
 
 def test_detector_signs_and_dac_moves():
-    p = params(det_off_d_s=0.0, det_off_q2_s=0.0, det_off_q3_s=0.0, buf_duty_offset=0.0)
+    p = params(det_off_d_s=0.0, det_off_q2_s=0.0, det_off_q3_s=0.0, buf_duty_offset=0.0,
+               tap_skew_s=(0.0, 0.0, 0.0, 0.0))
     plant = locked_plant(p)
     # a positive code on PH0 lengthens its high time: SEL 0 reads 1; a negative one reads 0
     for code, want in ((+8, 1), (-8, 0)):
@@ -427,8 +428,8 @@ def test_single_ended_duty_modes_known_answer_and_sign():
     # 45 % input at 4 GHz: PH0 and PH90 high 112.5 ps, PH180 and PH270 137.5 ps: x = -12.5 ps,
     # -12.5, +12.5, +12.5 at codes 0; +10 on PH0 (sourcing) widens PH0 by 2 x 10 moves, -10 on
     # PH180 (sinking) narrows PH180 by 2 x 10 sinking moves; the differential mode SEL 0 sees half
-    # the pair's difference
-    p = params()
+    # the pair's difference (the buffers' duty and the taps' skew set to zero)
+    p = params(buf_duty_offset=0.0, tap_skew_s=(0.0, 0.0, 0.0, 0.0))
     plant = AnalogPlant(p, 4e9, duty_in=0.45)
     x = [plant.detector_input_s(4 + k, (0, 0, 0, 0)) for k in range(4)]
     assert x == pytest.approx([-12.5e-12, -12.5e-12, 12.5e-12, 12.5e-12], abs=1e-15)

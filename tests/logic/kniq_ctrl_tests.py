@@ -274,7 +274,7 @@ def trimmed_within_lsb(params, plant, codes) -> tuple[bool, str]:
     trip2 = params.det_off_q2_s + params.cmp_offset_v / g
     trip3 = params.det_off_q3_s - params.cmp_offset_v / g
     xq = plant.detector_input_s(2, codes) - (trip2 + trip3) / 2
-    q_lsb = getattr(plant, "move_s", params.dac_move_pos_s)
+    q_lsb = plant.move_s if isinstance(plant, QDacStandin) else params.dac_q_move_s
     out.append(f"quadrature {xq * 1e12:+.3f} ps from the trip points' mean "
                f"(q LSB {q_lsb * 1e12:.3f} ps)")
     ok &= abs(xq) <= 1.5 * q_lsb * 1.001
