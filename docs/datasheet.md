@@ -652,8 +652,10 @@ Earlier runs (af5808e) at tt and ss, superseded by the table above: bandwidth 45
 346 s.
 
 The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
-the plant with the bench's parameters at 2 GHz; the DAC, detector and buffer figures in the plant
-are the datasheet's tt figures (not measured by bench model).
+the plant with the bench's parameters at 2 GHz. The DAC, detector and buffer figures in that plant
+are BlockParams' defaults, the datasheet's tt figures of the earlier DAC, because bench model does
+not measure them. The committed parameter files (tests/cases) carry each corner's figures instead
+(`scripts/params.py blocks`).
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
@@ -778,25 +780,28 @@ Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) clos
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
 `tests/cases/params_<corner>.json`) and runs the Python mirror beside it every cycle. The plant's
 pump cannot drive VCTRL out of its window (pump_window_bound; design note "Logic bench: the plant's
-line reached 4 GHz in the band that locks 2 GHz"). Run of this section: `signoff sim
-signoff/kniq.toml logic` at commit 52d04c2, 177 checks, 0 failures, reset_unknown_outputs 0; the
-RTL and the mirror agreed on every output every cycle; 22 s of CPU. Cold start, model time from
-reset release to done (RATE set at the first cycle):
+line reached 4 GHz in the band that locks 2 GHz"). The parameter files carry each corner's
+detector, buffer-duty and tap-skew figures from the block benches above. The DACs are the
+buffer-input DACs' tt figures at every corner (not run at ss and ff). Run of this section:
+`signoff sim signoff/kniq.toml logic` at commit d5b57bb, 177 checks, 0 failures,
+reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle; 29 s of CPU.
+Cold start, model time from reset release to done (RATE set at the first cycle):
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
 | tt_0.70V_25C | 2.024 us | 1.291 us | 0.924 us |
 | ss_0.665V_100C | 1.936 us | 1.232 us | 0.924 us |
-| ff_0.735V_0C | 1.848 us | 1.349 us | 0.968 us |
+| ff_0.735V_0C | 1.896 us | 1.381 us | 0.992 us |
 
-After trim (same run, model): duty errors within one LSB of the detector's trip point, the
-quadrature code within 1.5 LSB of the mean of the two trip points. The plant's DAC, detector and
-buffer figures are the datasheet's tt ones at every corner, so the trimmed spacings and duties
-come out alike at tt and ff. Out of range: 0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with
+After trim (same run, model): duty errors within one LSB of the detector's trip point (SEL 0 and 1
+at +0.09, -0.43 and +0.32 ps of high time at tt, ss and ff, against an LSB of 0.82 ps). The
+quadrature code is within 1.5 LSB of the mean of the two trip points (+0.18, +0.18 and -0.01 ps,
+against an LSB of 0.23 ps). The trimmed spacing errors at the outputs are -1.14 to +0.44 ps at tt,
+-1.28 to +0.49 ps at ss and -0.84 to +0.74 ps at ff (model). Out of range: 0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with
 every code parked. Each rate is 25 % beyond what any band reaches at any VCTRL from 0 to VDD in the
 parameter table's linear extrapolation: at ff, band 0 extrapolates to 12 ps at VDD. Loss of lock at
-ff, each followed by the relock and done again: 4 -> 1.8 GHz is seen after 109 cycles (relock in
-band 15 in 2.009 us), and 2 -> 4 GHz after 19 cycles (relock in band 5 in 0.948 us). With EARLY
+ff, each followed by the relock and done again: 4 -> 1.8 GHz is seen after 97 cycles (relock in
+band 15 in 2.062 us), and 2 -> 4 GHz after 23 cycles (relock in band 5 in 0.972 us). With EARLY
 and DET each flipped in 5 % of the cycles (a seeded stand-in for noise, which the plant lacks), tt:
 done in 2.024 us at 2 GHz and 0.924 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
@@ -818,7 +823,7 @@ input step towards the side of the loop's static phase error), nor a loop railed
 window (EARLY steady there too). The quadrature detector sees both (the line's error from half a
 period moves the centre spacing): the SEL 2/3 check once calibrated, the quadrature search running
 to the end of its range while calibrating. Bench logic (model plant) ran the out-of-range cases:
-0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with every code parked (run of commit 52d04c2). In the example of bench
+0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with every code parked (run of commit d5b57bb). In the example of bench
 model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which locks there at 0.328 V.
 
 ### Planted faults (tests/faults/, [[fault]] entries of signoff/kniq.toml)
