@@ -92,7 +92,9 @@ DATASHEET = {
 
 # The block figures that bench model does not measure, typed in from the datasheet (sections
 # Detector and comparator, Output buffer, Line (output spacings), Correction DACs), transistors.
-DAC_TT = {"duty31_ps": (11.82, 12.75), "q_centre31_ps": (6.87, 7.37)}   # bench dac, tt, commit 3db3d72
+# bench dac at tt (commit 3db3d72): the duty DAC's edge move and the quadrature DAC's centre move at
+# codes +31 / -31; max_code, the duty DAC's largest magnitude (kniq_dac's five magnitude bits)
+DAC_TT = {"duty31_ps": (11.82, 12.75), "q_centre31_ps": (6.87, 7.37), "max_code": 31}
 BLOCKS = {
     "tt_0.70V_25C": {"det": DATASHEET["tt_0.70V_25C"]["det"], "rc_scale": 1.0,
                      "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.46, -0.46, 0.46, -0.46),
@@ -123,7 +125,7 @@ def block_figures(corner):
         det_tau_s=[56e3 * 30 * FF * rs * rs, 40e3 * 40 * FF * rs * rs],
         buf_duty_offset=b["buf_duty_pct"] / 100,
         tap_skew_s=[x * PS for x in b["tap_skew_ps"]],
-        dac_move_pos_s=pos / 31 * PS, dac_move_neg_s=neg / 31 * PS, dac_max_code=31,
+        dac_move_pos_s=pos / 31 * PS, dac_move_neg_s=neg / 31 * PS, dac_max_code=b["dac"]["max_code"],
         # the quadrature DAC's centre move a code, the mean of +31 and -31
         dac_q_move_s=(q_pos + q_neg) / 2 / 31 * PS)
     source = (f"the datasheet's transistor runs at {corner}: detector from bench det, time constants "

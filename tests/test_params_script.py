@@ -35,6 +35,7 @@ def test_block_figures_known_answers():
     # bench dac at tt: +11.82 / -12.75 ps at +-31, the centre -6.87 / +7.37 ps
     assert (f["dac_move_pos_s"], f["dac_move_neg_s"]) == pytest.approx((11.82 / 31 * PS, 12.75 / 31 * PS))
     assert f["dac_q_move_s"] == pytest.approx(7.12 / 31 * PS)
+    assert f["dac_max_code"] == 31
     assert "not run at ff" in source
 
 
