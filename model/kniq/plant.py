@@ -109,7 +109,7 @@ class AnalogPlant:
              10 % (pump bench), the parameter files hold no pump or line figure there, and the
              line's table, extrapolated linearly from a segment near VMID, runs far faster than
              the line (at ff band 15: 145 ps at the window's top from the table, 192 ps measured
-             by bench line there for one pulse; 125 ps from the table at 0.59 V).
+             by bench line there for one pulse; 125 ps from the table at 0.60 V).
     """
 
     def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0, pump_window_bound=False):

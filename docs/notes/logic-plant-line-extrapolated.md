@@ -3,14 +3,14 @@
 **What failed.** Bench logic at commit 3a3b795 (`signoff sim signoff/kniq.toml logic`): 4 failures
 of 177 checks, all in the case loss_of_lock ff 2 -> 4 GHz. Band 15, which locks 2 GHz with the
 fast-corner parameters, reached the 125 ps half period of 4 GHz in the plant at a VCTRL of about
-0.59 V: the loop relocked in its band, no loss of lock was seen in 1000 cycles, and the case's
+0.60 V: the loop relocked in its band, no loss of lock was seen in 1000 cycles, and the case's
 precondition (the band in use cannot reach the new input at any VCTRL from 0 to VDD) was false.
 
 **Cause.** The plant let the pump's charge carry VCTRL anywhere from 0 to VDD, and read the line
 there from the parameter file's table. Bench model measures that table only from about VMID - 0.1 V
 to VMID (0.241 to 0.341 V at ff), and BlockParams extrapolates it linearly from its end segments.
 Band 15's last segment at ff (-460 ps/V) gave 145 ps at the pump's window top (0.553 V) and 125 ps
-at about 0.59 V. The transistors do neither:
+at about 0.60 V. The transistors do neither:
 - the pump's up and down currents part outside its window (10 % at its ends, pump bench), so VCTRL
   cannot be driven far past it;
 - a starved cell's delay flattens as VCTRL rises. Bench line at ff, 0 C (transistors, commit
