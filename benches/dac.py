@@ -52,7 +52,7 @@ T_AVG = 100e-12
 
 
 def part1(corner):
-    vctrl, band, _, _, _, _, _ = tb.lock(corner, None, tb.BAND[corner.process], 0.5, "nom")
+    vctrl, band, _, _, _, _, _ = tb.lock_fixed(corner, None, tb.BAND[corner.process], 0.5, "nom")
     codes = [tb.ZERO] + [(c, c, c, c, 0) for c in CODES] + [(0, 0, 0, 0, q) for q in QCODES]
     starts, windows, t_stop = tb.plan([2 * tb.PERIOD] * len(codes), tb.PERIOD)
     segs = [(starts[k], vctrl, codes[k], t_stop) for k in range(len(codes))]

@@ -61,7 +61,11 @@ def main():
                 print(f"{tag}_code_{dac}_{end} = {c}")
         print(f"{tag}_settled = {int(r['settled'])}")
         print(f"{tag}_saturated = {int(r['saturated'])}")
-        print(f"{tag}_transients = {r['transients']}")
+        print(f"{tag}_windows = {r['windows']}")
+        print(f"{tag}_sim_ns = {r['sim_ns']:.3f}")
+        print(f"{tag}_verify_rounds = {r['verify_rounds']}")
+        print(f"{tag}_converged = {int(r['converged'])}")
+        print(f"{tag}_power_up = {int(r['power_up'])}")
     for v in values:
         print(f"duty_pct = {v:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

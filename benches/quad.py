@@ -99,7 +99,10 @@ def main():
         print(f"seed_{n}_settled = {int(r['settled'])}")
         print(f"seed_{n}_converged = {int(r['converged'])}")
         print(f"seed_{n}_saturated = {int(r['saturated'])}")
-        print(f"seed_{n}_transients = {r['transients']}")
+        print(f"seed_{n}_windows = {r['windows']}")
+        print(f"seed_{n}_sim_ns = {r['sim_ns']:.3f}")
+        print(f"seed_{n}_verify_rounds = {r['verify_rounds']}")
+        print(f"seed_{n}_power_up = {int(r['power_up'])}")
     for name, table in (("pretrim", pre), ("trim", post)) if len(results) >= 2 else ():
         worst, k, figs = worst_over_phases(table)
         for j in range(4):

@@ -78,14 +78,17 @@ TEDGE = 15e-12
 RSRC = 50.0
 CLOAD = 8e-15
 T_START = 0.2e-9          # the link clock starts (the supplies ramp over the first 0.1 ns)
-T_SETTLE0 = 1.5e-9        # from the start (an operating point) to the first measured segment: at
-                          # 40 % input the line settled only after about 1.3 ns (bench duty, tt)
+T_SETTLE0 = 1.5e-9        # the fixed-segment decks (bench dac, the detector deck): from the start
+                          # to the first window; at 40 % input the line settled only after about
+                          # 1.3 ns (bench duty, tt)
 MEAS_CYCLES = 8           # cycles a spacing or duty is averaged over (figure definitions: 8 or more)
 LOCK_TOL_S = 0.5e-12      # |T0 -> T4 - T/2| allowed at the lock (figure definitions)
 CODE_STEP = 8             # the duty DACs' code of the edge-move segments
 QCODE_STEP = 16           # the quadrature DAC's code of its edge-move segments
 ZERO = (0, 0, 0, 0, 0)
-MAX_VERIFY = 3            # transients at the dither's ends, at most
+MAX_VERIFY = 3            # rounds of 8-cycle windows at the dither's ends, at most
+MAX_PROBE_ROUNDS = 6      # rounds of short windows at candidate ends before each of them
+PROBE_CYCLES = 1          # cycles of a short window of the search over codes
 PARALLEL = int(os.environ.get("KNIQ_PARALLEL", "3"))   # ngspice processes at once (CI: 3)
 # The preset band at 4 GHz of each process corner (the bands benches/loop.py presets), and the
 # pump's control-voltage window (kniq_line's header, the line bench) within which a lock must lie.
@@ -292,6 +295,430 @@ def probe_lines(prefix, names=SEED_PROBES):
 
 UIC_SHIFT = 5e-9           # the power-up start's extra settling (the line starts near 2.8 ns and
                            # settles near 5.5 ns from 0 V: bench quad, tt, seed 1)
+T_STOP_MAX = 60e-9         # the session deck's .tran stop: a bound that no session reaches
+START_MIN = 0.7e-9         # the first cycle that may count as settled (the link clock starts at
+                           # 0.2 ns; at 50 % input the line delay T0 -> T4 was within 0.1 ps of its
+                           # later value from 0.7 ns on: bench quad, tt, seed 1)
+START_TOL_S = 0.2e-12      # three successive one-cycle line delays within this: the line has started
+START_MAX_CYCLES = 24      # cycles after START_MIN within which the line must start
+SETTLE = PERIOD            # from a change of VCTRL or of a code to the window that measures it
+DELAY_MARGIN = 0.75 * PERIOD   # after a window of the line delay: the T4 edges of its last T0 edges
+FULL_MARGIN = PERIOD       # after a window of spacings and duties: the next PH0 edge of its last cycle
+GUARD = 0.1 * PERIOD       # after a window of edge places only: the buffer's delay behind bi
+MOVE_CYCLES = 1            # cycles of an edge-move window (after SETTLE, the second cycle agreed
+                           # with the first within 0.05 ps: bench quad, tt, seed 1)
+LOCK_CYCLES = 2            # cycles of a lock-search window
+LOCK_AIM_S = 0.2e-12       # the search stops here; the 8-cycle pre-trim window then checks LOCK_TOL_S
+LOCK_NEAR_S = 4e-12        # a secant through two windows, the last this near, goes straight to the
+                           # pre-trim window (secants landed 0.02 and 0.2 ps from half a period
+                           # from 0.46 and 2.56 ps off: bench quad, tt, seeds 1 and 2)
+MAX_LOCK_STEPS = 8         # lock-search windows, at most (band changes included)
+MAX_BASE = 3               # 8-cycle codes-0 windows, at most, until the lock holds within LOCK_TOL_S
+DELAY_SLOPE = -0.2e-9      # s/V: d(T0 -> T4)/dVCTRL for the search's first step only (bench quad, tt,
+                           # seed 1, band 3: 144.3 to 123.4 ps from 0.21 to 0.31 V); later steps are secants
+WAVES = "v(xdut.xline.t0p) v(xdut.xline.t4p) v(ph0) v(ph90) v(ph180) v(ph270)"
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
+TIMESTEP = re.compile(r"Timestep too small", re.I)
+
+
+class TimestepError(BenchError):
+    """A session's time step collapsed (the seed is run again with half the largest step)."""
+
+
+def session_deck(corner, seed, band, vctrl, duty_in, path, max_step, power_up):
+    """The analog IP (kniq_ana_q) for one session: VCTRL, the band and the five signed codes (A, B,
+    C, D duty DACs, Q quadrature DAC) from DC sources that the session alters between windows.
+    The deck has no control section: the session drives ngspice through its pipe. Returns the
+    wave file's name."""
+    wave = path.with_suffix(".txt").name
+    lines = header_lines(corner, seed, "phases at held VCTRL, one continuous transient")
+    lines += [f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {corner.parent}",
+              f".param cload={CLOAD}"]
+    if power_up:
+        lines += ["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
+    else:
+        lines += ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
+    lines += clock_sources(duty_in)
+    lines.append(f"vvctrl xdut.vctrl 0 {vctrl:.6f}")
+    nets = {}
+    static = {f"ICP{k}": v for k, v in enumerate([0, 1, 1, 0])}
+    static.update({"PRESET": 0, "EN": 1, "SEL0": 0, "SEL1": 0})
+    for port, value in static.items():
+        net = port.lower()
+        lines += driver(f"s_{net}", "{vdd}" if value == 0 else "0", net)
+        nets[port] = net
+    for port, value in band_levels(corner, band).items():
+        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
+        nets[port] = port.lower()
+    for port, value in code_levels(corner, ZERO).items():
+        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
+        nets[port] = port.lower()
+    nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
+                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "DET": "det", "VDD": "vdd_ip",
+                 "VSS": "0"})
+    missing = [p for p in corner.ports if p not in nets]
+    if missing:
+        raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")
+    # CKL held low (the comparator stays in reset: its decisions are taken in the comparator deck)
+    lines += driver("s_ckl", "{vdd}", "ckl")
+    xdut = "xdut " + " ".join(nets[p] for p in corner.ports) + " kniq_ana_q"
+    lines.insert(lines.index(f".include {corner.parent}") + 1, xdut)   # the DUT's draws come first
+    lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
+    lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
+              "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
+              # KLU: the same edges as the default solver within 0.01 ps on this deck and about a
+              # third less CPU (bench quad, tt, seed 1)
+              # gminsteps=0: straight to source stepping, where the operating point was found
+              # anyway (gmin stepping failed first; the same solution in 1.6 s, not 13.8 s: bench
+              # quad, tt, seed 2)
+              ".option method=trap rshunt=1e10 klu gminsteps=0",
+              f".tran 1p {T_STOP_MAX:.6e} 0 {max_step}" + (" uic" if power_up else ""),
+              ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave
+
+
+def band_levels(corner, band):
+    """The band ports' driver inputs (V): the complement of each bit (a kit inverter turns it)."""
+    return {f"B{k}": corner.vdd * (1 - ((band >> k) & 1)) for k in range(4)}
+
+
+def code_levels(corner, codes):
+    """The DAC code ports' driver inputs (V) for five signed codes (A, B, C, D, Q)."""
+    out = {}
+    for d, dac in enumerate(DACS):
+        s, mag = sign_magnitude(codes[d], corner.dac_bits)
+        out[f"{dac}_S"] = corner.vdd * (1 - s)
+        for k in range(corner.dac_bits):
+            out[f"{dac}_D{k}"] = corner.vdd * (1 - mag[k])
+    return out
+
+
+class Session:
+    """One continuous transient of the analog IP at held VCTRL, driven through ngspice's pipe: the
+    session runs to the end of a window, reads the waves so far, and alters VCTRL, the band or the
+    codes before it resumes. One operating point a seed; the line never restarts."""
+
+    def __init__(self, corner, seed, band, vctrl, duty_in, path, max_step="4p"):
+        self.corner, self.seed, self.duty_in, self.path, self.max_step = corner, seed, duty_in, path, max_step
+        self.band, self.vctrl, self.codes = band, vctrl, ZERO
+        self.log, self.proc, self.sync, self.windows = [], None, 0, 0
+        self._open(power_up=False)
+
+    def _open(self, power_up):
+        self.power_up = power_up
+        self.shift = UIC_SHIFT if power_up else 0.0
+        self.wave = session_deck(self.corner, self.seed, self.band, self.vctrl, self.duty_in, self.path,
+                                 self.max_step, power_up)
+        self.proc = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.path.parent, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     bufsize=1)
+        self.started, self.now = False, 0.0
+
+    def _send(self, commands):
+        self.sync += 1
+        tag = f"kniq_sync_{self.sync}"
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {tag}"]) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise BenchError(f"{self.path.name}: ngspice ended; log in {self._dump()}") from None
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.append("".join(out))
+                raise BenchError(f"{self.path.name}: ngspice ended (exit {self.proc.wait()}); "
+                                 f"log in {self._dump()}")
+            if line.strip() == tag:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.append(text)
+        return text
+
+    def _dump(self):
+        log_path = self.path.with_suffix(".log")
+        log_path.write_text("".join(self.log))
+        return log_path
+
+    def _check(self, text):
+        if TIMESTEP.search(text):
+            self.kill()
+            raise TimestepError(f"{self.path.name}: the time step collapsed (largest step {self.max_step}); "
+                                f"log in {self._dump()}")
+        bad = ERROR_LINE.search(text)
+        if bad:
+            self.kill()
+            raise BenchError(f"ngspice failed on {self.path.name}: {bad[0]}; log in {self._dump()}")
+
+    def advance(self, t_to, alters=()):
+        """Alter what changes, then simulate on to t_to (s, before the power-up shift)."""
+        stop = t_to + self.shift
+        if stop > 0.98 * T_STOP_MAX:
+            raise BenchError(f"{self.path.name}: the session would run past {T_STOP_MAX:.3g} s")
+        text = self._send(list(alters) + ["delete all", f"stop when time > {stop:.6e}",
+                                          "resume" if self.started else "run"])
+        if not self.started and OP_FAILED.search(text):
+            if self.power_up:
+                self.kill()
+                raise BenchError(f"{self.path.name}: the operating point fails and the power-up start "
+                                 f"fails too; log in {self._dump()}")
+            # some draws leave the operating point without a path: a power-up start, everything
+            # UIC_SHIFT later
+            self.kill()
+            self.log.append("* the operating point failed: a power-up start\n")
+            self._open(power_up=True)
+            return self.advance(t_to, alters)
+        self._check(text)
+        self.started = True
+        self.now = t_to
+
+    def read(self):
+        """The waves from time 0 up to now: (t, [t0p, t4p, ph0, ph90, ph180, ph270]), shift removed."""
+        self._check(self._send([f"wrdata {self.wave} {WAVES}"]))
+        t, v = read_wrdata(self.path.parent / self.wave, 6)
+        if t[-1] + 1e-15 < self.now + self.shift:
+            raise BenchError(f"{self.path.name}: the run stopped at {t[-1]:.4g} s, short of "
+                             f"{self.now + self.shift:.4g} s")
+        return t - self.shift, v
+
+    def window(self, vctrl, codes, cycles, kind, band=None):
+        """Set VCTRL, the codes (and the band), let them settle, and measure `cycles` cycles: a
+        Segment of parts `kind` ("delay", "offsets" or "all")."""
+        codes = tuple(int(c) for c in codes)
+        alters = []
+        if band is not None and band != self.band:
+            alters += [f"alter @vc_{p.lower()}[dc] = {v:.6g}" for p, v in band_levels(self.corner, band).items()]
+            self.band = band
+        if vctrl != self.vctrl:
+            alters.append(f"alter @vvctrl[dc] = {vctrl:.6f}")
+            self.vctrl = vctrl
+        if codes != self.codes:
+            new, old = code_levels(self.corner, codes), code_levels(self.corner, self.codes)
+            alters += [f"alter @vc_{p.lower()}[dc] = {v:.6g}" for p, v in new.items() if v != old[p]]
+            self.codes = codes
+        t_from = self.now + (SETTLE if alters else 0.0)
+        margin = {"delay": DELAY_MARGIN, "offsets": GUARD, "all": FULL_MARGIN}[kind]
+        self.advance(t_from + cycles * PERIOD + margin, alters)
+        t, v = self.read()
+        self.windows += 1
+        return Segment(t, v, self.corner.vdd, t_from, cycles, kind)
+
+    def start(self):
+        """Run until the line has started (three successive one-cycle delays T0 -> T4 within
+        START_TOL_S) and return the Segment of the last two of them."""
+        t_first = START_MIN
+        for extra in range(START_MAX_CYCLES):
+            n = 3 + extra
+            self.advance(t_first + n * PERIOD + DELAY_MARGIN)
+            t, v = self.read()
+            delays = []
+            for j in range(n):
+                try:
+                    delays.append(Segment(t, v, self.corner.vdd, t_first + j * PERIOD, 1, "delay").delay)
+                except MeasureError:
+                    delays.append(math.nan)
+            last = delays[-3:]
+            if all(math.isfinite(d) for d in last) and max(last) - min(last) <= START_TOL_S:
+                self.windows += 1
+                return Segment(t, v, self.corner.vdd, t_first + (n - 2) * PERIOD, 2, "delay")
+        raise BenchError(f"{self.path.name}: the line has not started {START_MAX_CYCLES} cycles after "
+                         f"{START_MIN * 1e9:.2f} ns (last one-cycle delays {[round(d * 1e12, 2) for d in last]} ps)")
+
+    def close(self):
+        """Print the seed probes, quit, and return the session's log."""
+        text = self._send(probe_lines("xdut."))
+        self._check(text)
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass
+        rest, _ = self.proc.communicate(timeout=None)
+        self.log.append(rest or "")
+        self._dump()
+        return "".join(self.log)
+
+    def kill(self):
+        if self.proc is not None and self.proc.poll() is None:
+            self.proc.kill()
+        if self.proc is not None:
+            self.proc.communicate()
+
+
+def run(path):
+    """Run one deck in its folder; returns the log. Raises BenchError on any failure.
+
+    Where the operating point of a deck does not converge (some seeds' draws), the deck runs once
+    more with `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node: a
+    convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if TIMESTEP.search(log) and not OP_FAILED.search(log):
+        # a time step that collapses mid-run (seen at a kit inverter's inner node): the same
+        # deck once more with half the largest step
+        text = path.read_text()
+        match = re.search(r"(?m)^(\.tran \S+ \S+ 0 )(\d+)p$", text)
+        if not match:
+            raise BenchError(f"{path.name}: its .tran line has no largest step to halve")
+        path.write_text(text.replace(match[0], f"{match[1]}{int(match[2]) / 2:g}p", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the time step collapsed; rerun with half the largest step\n" + done.stdout + done.stderr
+    if OP_FAILED.search(log):
+        text = path.read_text()
+        if "rshunt" in text:
+            path.with_suffix(".log").write_text(log)
+            raise OperatingPointError(f"{path.name}: the operating point fails even with rshunt; log in "
+                                      f"{path.with_suffix('.log')}")
+        if ".option method=trap\n" not in text:
+            raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
+        path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the operating point failed; rerun with rshunt=1e12\n" + done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    bad = ERROR_LINE.search(log)
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): "
+                         f"{bad[0] if bad else 'see log'}; log in {path.with_suffix('.log')}")
+    return log
+
+
+def probes(log):
+    """The devices' delvtrand printed by a deck, keyed by the probe's last two names."""
+    out = {}
+    for m in re.finditer(r"@n\.(?:xdut\.)?(\S+?)\[delvtrand\]\s*=\s*(\S+)", log):
+        out[m[1]] = float(m[2])
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Edges of one window
+
+
+def phase_offsets(e, t_from, cycles):
+    """Mean of (edge - n T) over `cycles` edges from t_from, n the nearest cycle: the edge's place
+    in the period against the input clock (s)."""
+    e = e[e >= t_from][:cycles]
+    if e.size < cycles:
+        raise MeasureError(f"{e.size} edges after {t_from:.4g} s, {cycles} wanted")
+    base = e[0] - PERIOD * np.round((e[0] - T_START) / PERIOD)
+    n = np.round((e - base) / PERIOD)
+    return float(np.mean(e - n * PERIOD))
+
+
+class Segment:
+    """Edges of the taps and the phases over one window of a session, from t_from on, `cycles`
+    cycles. kind "delay": the line delay only; "offsets": each phase's edge places only; "all":
+    line delay, spacings, duties and edge places."""
+
+    def __init__(self, t, v, vdd, t_from, cycles, kind="all"):
+        names = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270")
+        ph = names[2:]
+        self.kind, self.t_from, self.cycles = kind, t_from, cycles
+        self.rise = {n: edges(t, v[i], vdd / 2, "rise", n) for i, n in enumerate(names)}
+        self.fall = {n: edges(t, v[i], vdd / 2, "fall", n) for i, n in enumerate(names)}
+        for n in names:
+            self.rise[n] = self.rise[n][self.rise[n] >= t_from]
+            self.fall[n] = self.fall[n][self.fall[n] >= t_from]
+        if kind in ("delay", "all"):
+            self.delay, self.delay_rise, self.delay_fall = line_delay(
+                self.rise["t0p"], self.fall["t0p"], self.rise["t4p"], self.fall["t4p"], PERIOD, cycles)
+        if kind == "all":
+            self.s = spacing_errors([self.rise[n] for n in ph], PERIOD, cycles)
+            self.g = spacing_errors([self.fall[n] for n in ph], PERIOD, cycles)
+            self.duty = [duty(self.rise[n], self.fall[n], PERIOD, cycles) for n in ph]
+        if kind in ("offsets", "all"):
+            self.r_off = [phase_offsets(self.rise[n], t_from, cycles) for n in ph]
+            self.f_off = [phase_offsets(self.fall[n], t_from, cycles) for n in ph]
+        if kind not in ("delay", "offsets", "all"):
+            raise BenchError(f"unknown window kind {kind}")
+
+    def x(self):
+        """(x0, x1, xq): the quantities of the detector's modes (s)."""
+        high = [d * PERIOD for d in self.duty]
+        return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2,
+                (self.s[0] + self.s[2] + self.g[0] + self.g[2]) / 4)
+
+
+def plan(lengths, settle, margin=PERIOD, first=T_SETTLE0):
+    """Segments of a transient of fixed segments (the detector deck): (starts, windows, stop).
+    Segment k starts at starts[k]; its window opens `settle` later (at `first` for the first)
+    and lasts lengths[k]; the next segment starts `margin` after the window closes."""
+    starts, windows = [0.0], []
+    t = 0.0
+    for k, length in enumerate(lengths):
+        t_from = first if k == 0 else t + settle
+        windows.append((t_from, t_from + length))
+        t = t_from + length + margin
+        starts.append(t)
+    return starts[:-1], windows, t
+
+
+# ---------------------------------------------------------------------------------------------
+# Lock and the edges' moves
+
+
+def wrap(d):
+    """A difference of two places in the period, taken into [-T/2, T/2) (s)."""
+    return (d + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def next_vctrl(levels, delays, window):
+    """The search's next VCTRL for a line delay of half a period: a secant through the last two
+    levels (their delays), or a first step with DELAY_SLOPE from one; at most 2 STAIR_DV a step
+    and within the pump's window (lo, hi). Returns (VCTRL, the unclamped estimate)."""
+    lo, hi = window
+    err = delays[-1] - PERIOD / 2
+    if len(levels) >= 2 and levels[-1] != levels[-2]:
+        slope = (delays[-1] - delays[-2]) / (levels[-1] - levels[-2])
+        if not (math.isfinite(slope) and slope < 0):
+            raise MeasureError(f"the line delay does not fall with VCTRL (slope {slope * 1e3:.3g} ps/mV)")
+    else:
+        slope = DELAY_SLOPE
+    estimate = levels[-1] - err / slope
+    step = min(max(estimate - levels[-1], -2 * STAIR_DV), 2 * STAIR_DV)
+    return min(max(levels[-1] + step, lo), hi), estimate
+
+
+def lock_search(session, process, tag):
+    """The lock search in a running session (codes 0): one-cycle delays until the line has
+    started, then secant steps in VCTRL; where the lock lies outside the pump's window of the
+    band (a secant through two levels says so), the next band is taken. The search ends at a
+    window within LOCK_AIM_S of half a period, or where a secant through two windows, the last
+    within LOCK_NEAR_S, gives the lock (the pre-trim window then measures there). Returns
+    (VCTRL of the lock, levels, delays) of the band locked in."""
+    lo, hi = WINDOW_V[process]
+    first = session.start()
+    levels, delays = [session.vctrl], [first.delay]
+    for _ in range(MAX_LOCK_STEPS):
+        err = delays[-1] - PERIOD / 2
+        if abs(err) <= LOCK_AIM_S:
+            return levels[-1], levels, delays
+        v, estimate = next_vctrl(levels, delays, (lo, hi))
+        band = session.band
+        if len(levels) >= 2 and estimate < lo and v == lo and levels[-1] == lo:
+            if band >= 15:
+                break
+            band, v = band + 1, VCTRL_START[process]       # too fast at the window's low end
+            levels, delays = [], []
+        elif len(levels) >= 2 and estimate > hi and v == hi and levels[-1] == hi:
+            if band <= 0:
+                break
+            band, v = band - 1, VCTRL_START[process]
+            levels, delays = [], []
+        elif len(levels) >= 2 and abs(err) <= LOCK_NEAR_S and v == estimate:
+            return v, levels, delays
+        seg = session.window(v, ZERO, LOCK_CYCLES, "delay", band=band)
+        levels.append(v)
+        delays.append(seg.delay)
+    raise BenchError(f"{tag}: no lock within the window {lo}..{hi} V in {MAX_LOCK_STEPS} steps "
+                     f"(levels {[round(x, 4) for x in levels]} V, delays "
+                     f"{[round(d * 1e12, 2) for d in delays]} ps, band {session.band})")
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks of fixed segments (bench dac): one transient a deck, every VCTRL and code planned ahead
 
 
 def phase_deck(corner, seed, band, segments, duty_in, path, shift=0.0):
@@ -354,98 +781,6 @@ def phase_deck(corner, seed, band, segments, duty_in, path, shift=0.0):
     return wave
 
 
-OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
-TIMESTEP = re.compile(r"Timestep too small", re.I)
-
-
-def run(path):
-    """Run one deck in its folder; returns the log. Raises BenchError on any failure.
-
-    Where the operating point of a deck does not converge (some seeds' draws), the deck runs once
-    more with `.option rshunt=1e12` (1 Tohm from every node to ground, at most 0.7 pA a node: a
-    convergence aid, far below the DAC's 10 nA zero-code leakage); the log says so. The phase
-    decks carry `rshunt=1e10` from the start (10 Gohm, at most 70 pA a node): their operating
-    point failed for most seeds without it and for some with 1e12."""
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if TIMESTEP.search(log) and not OP_FAILED.search(log):
-        # a time step that collapses mid-run (seen at a kit inverter's inner node): the same
-        # deck once more with half the largest step
-        text = path.read_text()
-        match = re.search(r"(?m)^(\.tran \S+ \S+ 0 )(\d+)p$", text)
-        if not match:
-            raise BenchError(f"{path.name}: its .tran line has no largest step to halve")
-        path.write_text(text.replace(match[0], f"{match[1]}{int(match[2]) / 2:g}p", 1))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-        log = "* first run: the time step collapsed; rerun with half the largest step\n" + done.stdout + done.stderr
-    if OP_FAILED.search(log):
-        text = path.read_text()
-        if "rshunt" in text:
-            path.with_suffix(".log").write_text(log)
-            raise OperatingPointError(f"{path.name}: the operating point fails even with rshunt; log in "
-                                      f"{path.with_suffix('.log')}")
-        if ".option method=trap\n" not in text:
-            raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
-        path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-        log = "* first run: the operating point failed; rerun with rshunt=1e12\n" + done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    bad = ERROR_LINE.search(log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): "
-                         f"{bad[0] if bad else 'see log'}; log in {path.with_suffix('.log')}")
-    return log
-
-
-def probes(log):
-    """The devices' delvtrand printed by a deck, keyed by the probe's last two names."""
-    out = {}
-    for m in re.finditer(r"@n\.(?:xdut\.)?(\S+?)\[delvtrand\]\s*=\s*(\S+)", log):
-        out[m[1]] = float(m[2])
-    return out
-
-
-# ---------------------------------------------------------------------------------------------
-# Edges of one segment
-
-
-def phase_offsets(e, t_from, cycles):
-    """Mean of (edge - n T) over `cycles` edges from t_from, n the nearest cycle: the edge's place
-    in the period against the input clock (s)."""
-    e = e[e >= t_from][:cycles]
-    if e.size < cycles:
-        raise MeasureError(f"{e.size} edges after {t_from:.4g} s, {cycles} wanted")
-    base = e[0] - PERIOD * np.round((e[0] - T_START) / PERIOD)
-    n = np.round((e - base) / PERIOD)
-    return float(np.mean(e - n * PERIOD))
-
-
-class Segment:
-    """Edges of the taps and the phases over one window of a phase deck."""
-
-    def __init__(self, t, v, vdd, t_from, cycles):
-        names = ("t0p", "t4p", "ph0", "ph90", "ph180", "ph270")
-        self.rise = {n: edges(t, v[i], vdd / 2, "rise", n) for i, n in enumerate(names)}
-        self.fall = {n: edges(t, v[i], vdd / 2, "fall", n) for i, n in enumerate(names)}
-        for n in names:
-            self.rise[n] = self.rise[n][self.rise[n] >= t_from]
-            self.fall[n] = self.fall[n][self.fall[n] >= t_from]
-        self.delay, self.delay_rise, self.delay_fall = line_delay(
-            self.rise["t0p"], self.fall["t0p"], self.rise["t4p"], self.fall["t4p"], PERIOD, cycles)
-        ph = names[2:]
-        self.s = spacing_errors([self.rise[n] for n in ph], PERIOD, cycles)
-        self.g = spacing_errors([self.fall[n] for n in ph], PERIOD, cycles)
-        self.duty = [duty(self.rise[n], self.fall[n], PERIOD, cycles) for n in ph]
-        self.r_off = [phase_offsets(self.rise[n], t_from, cycles) for n in ph]
-        self.f_off = [phase_offsets(self.fall[n], t_from, cycles) for n in ph]
-
-    def x(self):
-        """(x0, x1, xq): the quantities of the detector's modes (s)."""
-        high = [d * PERIOD for d in self.duty]
-        return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2,
-                (self.s[0] + self.s[2] + self.g[0] + self.g[2]) / 4)
-
-
 def run_phases(corner, seed, band, segs, windows, duty_in, path, cycles):
     """Write and run a phase deck; where its operating point fails, once more from a power-up
     (supplies ramping, uic) with every time UIC_SHIFT later. Returns (Segments, log)."""
@@ -478,30 +813,6 @@ def read_segments(path, vdd, windows, cycles):
     return out
 
 
-def plan(lengths, settle, margin=PERIOD):
-    """Segments of a transient: (starts, windows, stop). Segment k starts at starts[k]; its
-    window opens `settle` later (T_SETTLE0 for the first) and lasts lengths[k]; the next segment
-    starts `margin` after the window closes, so that the edges that follow the window's last
-    cycle (T4 after T0, the next phase's edge) come before anything changes."""
-    starts, windows = [0.0], []
-    t = 0.0
-    for k, length in enumerate(lengths):
-        t_from = T_SETTLE0 if k == 0 else t + settle
-        windows.append((t_from, t_from + length))
-        t = t_from + length + margin
-        starts.append(t)
-    return starts[:-1], windows, t
-
-
-# ---------------------------------------------------------------------------------------------
-# Lock and the edges' moves
-
-
-def wrap(d):
-    """A difference of two places in the period, taken into [-T/2, T/2) (s)."""
-    return (d + PERIOD / 2) % PERIOD - PERIOD / 2
-
-
 class Interpolated:
     """A Segment's measured quantities interpolated in VCTRL (quadratic through three levels)."""
 
@@ -517,7 +828,7 @@ class Interpolated:
         self.f_off = [at([g.f_off[k] for g in segments]) for k in range(4)]
 
 
-def lock(corner, seed, band, duty_in, tag):
+def lock_fixed(corner, seed, band, duty_in, tag):
     """One transient: VCTRL at three levels (codes 0), then all DAC codes at +CODE_STEP and
     -CODE_STEP at the middle level. VCTRL for a line delay T0 -> T4 (both edges) of half a
     period by quadratic interpolation; where it lies outside the pump's window of the band, the
@@ -868,89 +1179,125 @@ def dac_codes(state):
 # One seed (or one input duty): lock, edges, trips, settling, the trimmed phases
 
 
-def phases_at(corner, seed, band, vctrl, duty_in, codes_list, path, cycles=MEAS_CYCLES):
-    """One transient at vctrl through the codes of codes_list (each 2 periods to settle, then
-    `cycles` measured): the Segments."""
-    starts, windows, t_stop = plan([cycles * PERIOD] * len(codes_list), PERIOD)
-    segs = [(starts[k], vctrl, codes_list[k], t_stop) for k in range(len(codes_list))]
-    return run_phases(corner, seed, band, segs, windows, duty_in, path, cycles)
-
-
-def trim_one(corner, seed, duty_in, tag, rtl):
-    """Everything for one seed or one input duty; returns a dict of results (seconds, volts)."""
-    rec = {"seed": seed, "duty_in": duty_in, "transients": 0}
-    vctrl, band, guess, moves, (levels, stair), runs, log = lock(corner, seed, BAND[corner.process],
-                                                                 duty_in, tag)
-    rec["transients"] += runs
-    seen_probes = [probes(log)]
-    model = EdgeModel(guess)
-    zero = moves["zero"]
-    for code, seg in moves["duty"].items():
-        model.add_moved(seg, zero, (code,) * 4 + (0,))
-    for code, seg in moves["q"].items():
-        model.add_moved(seg, zero, (0, 0, 0, 0, code))
-    rec["duty_moves"] = {c: [model.duty[k][c] for k in range(4)] for c in moves["duty"]}
-    rec["q_moves"] = {c: [model.q[k][c] for k in range(4)] for c in moves["q"]}
-
-    # detector on replayed phases, then the comparator at the detector's output common mode
+def trips_of(corner, seed, vctrl, tag):
+    """The detector on replayed phases, then the comparator at the detector's output common mode:
+    (trips, vcm, vos, the comparator's two ramp points, the probes of both decks)."""
     dpath = corner.folder / f"{tag}_det.sp"
     wave, windows, cases = detector_deck(corner, seed, vctrl, dpath, 0.28)
-    log = run(dpath)
-    seen_probes.append(probes(log))
+    seen = [probes(run(dpath))]
     t, v = read_wrdata(dpath.parent / wave, 8)
     last = (t >= windows[-1][0]) & (t <= windows[-1][1])
     vcm = float(np.mean((v[6][last] + v[7][last]) / 2))
     cpath = corner.folder / f"{tag}_cmp.sp"
     cwave, t0, t_up = comparator_deck(corner, seed, vcm, cpath)
-    log = run(cpath)
-    seen_probes.append(probes(log))
+    seen.append(probes(run(cpath)))
     vos, ramps = comparator_trip(cpath.parent / cwave, corner.vdd, t0, t_up)
-    trips = detector_trips(corner, t, v, windows, cases, vos)
-    rec.update(vcm=vcm, vos=vos, vos_ramps=ramps, trips=trips)
+    return detector_trips(corner, t, v, windows, cases, vos), vcm, vos, ramps, seen
 
-    # the logic's settling on the model, then the phases at lock: codes 0 and the dither's ends
-    seen, settled, saturated = settle_codes(model, trips, rtl)
-    state = dither_ends(seen)
-    with_base = True
-    for attempt in range(MAX_VERIFY + 2):
-        codes = [dac_codes(e) for e in state]
-        plan_codes = ([ZERO] if with_base else []) + codes
-        segs, log = phases_at(corner, seed, band, vctrl, duty_in, plan_codes,
-                              corner.folder / f"{tag}_trim{attempt}.sp")
-        rec["transients"] += 1
-        seen_probes.append(probes(log))
-        if with_base:
-            base = segs[0]
+
+def trim_session(corner, seed, duty_in, tag, rtl, max_step):
+    """The session of one seed or input duty; returns a dict of results (seconds, volts)."""
+    rec = {"seed": seed, "duty_in": duty_in}
+    session = Session(corner, seed, BAND[corner.process], VCTRL_START[corner.process], duty_in,
+                      corner.folder / f"{tag}_phases.sp", max_step)
+    try:
+        # 1. lock: the line at half a period (codes 0)
+        vctrl, levels, delays = lock_search(session, corner.process, tag)
+        # 2. the pre-trim window (8 cycles, codes 0), which also checks the lock
+        for _ in range(MAX_BASE):
+            base = session.window(vctrl, ZERO, MEAS_CYCLES, "all")
             error = base.delay - PERIOD / 2
-            if abs(error) > LOCK_TOL_S:
-                slope = np.polyval(np.polyder(np.polyfit(levels, stair, 2)), vctrl)
-                vctrl -= error / slope
-                continue
-            model.rebase(base)
-            with_base = False
-            segs = segs[1:]
-        for seg, c in zip(segs, codes):
-            model.add(seg, c)
+            levels.append(vctrl)
+            delays.append(base.delay)
+            if abs(error) <= LOCK_TOL_S:
+                break
+            vctrl, _ = next_vctrl(levels, delays, WINDOW_V[corner.process])
+        else:
+            raise BenchError(f"{tag}: the line's delay stays {error * 1e12:.2f} ps from half a period")
+        # 3. each DAC's edge moves against the codes-0 window
+        model = EdgeModel(base)
+        moves = {"duty": {}, "q": {}}
+        for codes in ((CODE_STEP,) * 4 + (0,), (-CODE_STEP,) * 4 + (0,),
+                      (0, 0, 0, 0, QCODE_STEP), (0, 0, 0, 0, -QCODE_STEP)):
+            seg = session.window(vctrl, codes, MOVE_CYCLES, "offsets")
+            model.add_moved(seg, base, codes)
+            if codes[4] == 0:
+                moves["duty"][codes[0]] = seg
+            else:
+                moves["q"][codes[4]] = seg
+        rec["duty_moves"] = {c: [model.duty[k][c] for k in range(4)] for c in moves["duty"]}
+        rec["q_moves"] = {c: [model.q[k][c] for k in range(4)] for c in moves["q"]}
+
+        # 4. the detector's and comparator's trip points (their own decks, the seed's draws)
+        trips, vcm, vos, ramps, seen_probes = trips_of(corner, seed, vctrl, tag)
+        rec.update(vcm=vcm, vos=vos, vos_ramps=ramps, trips=trips)
+
+        # 5. the logic's settling on the model; a search over codes in short windows (the
+        # candidate ends of the dither, one cycle each, put into the model) until the settling
+        # lands on ends already tried; then the ends measured over 8 cycles and put into the
+        # model, until the settling lands on two ends that both have their 8-cycle windows
         seen, settled, saturated = settle_codes(model, trips, rtl)
-        new_state = dither_ends(seen)
-        if new_state == state or attempt >= MAX_VERIFY:
-            break
-        state = new_state
-    if with_base:
-        raise BenchError(f"{tag}: the line's delay stays {error * 1e12:.2f} ps from half a period")
-    rec.update(vctrl=vctrl, band=band, delay=base.delay, pre=base, state=state, codes=codes,
-               ends=segs, saturated=saturated, settled=settled, converged=new_state == state,
-               stair=(levels, stair))
+        state = dither_ends(seen)
+        probed, measured, rounds, converged = set(), {}, [], False
+        for _ in range(MAX_PROBE_ROUNDS):
+            new = [dac_codes(e) for e in state if dac_codes(e) not in probed]
+            if not new:
+                break
+            for c in new:
+                model.add(session.window(vctrl, c, PROBE_CYCLES, "offsets"), c)
+                probed.add(c)
+            seen, settled, saturated = settle_codes(model, trips, rtl)
+            state = dither_ends(seen)
+            rounds.append(("probe", state))
+        for attempt in range(MAX_VERIFY):
+            for c in [dac_codes(e) for e in state]:
+                if c not in measured:
+                    measured[c] = session.window(vctrl, c, MEAS_CYCLES, "all")
+                    model.add(measured[c], c)
+            seen, settled, saturated = settle_codes(model, trips, rtl)
+            new_state = dither_ends(seen)
+            rounds.append(("ends", state, new_state))
+            state = new_state
+            if all(dac_codes(e) in measured for e in state):
+                converged = True
+                break
+        if not converged:
+            raise BenchError(f"{tag}: the settling moves on after {MAX_VERIFY} rounds of 8-cycle windows "
+                             f"at the dither's ends (rounds {rounds})")
+        codes = [dac_codes(e) for e in state]
+        segs = [measured[c] for c in codes]
+        rec["rounds"] = rounds
+        rec["verify_rounds"] = attempt + 1
+        log = session.close()
+    except BaseException:
+        session.kill()
+        raise
+    rec.update(vctrl=vctrl, band=session.band, delay=base.delay, pre=base, state=state, codes=codes,
+               ends=segs, saturated=saturated, settled=settled, converged=converged,
+               stair=(levels, delays), windows=session.windows, power_up=session.power_up,
+               sim_ns=session.now * 1e9)
     rec["bits"] = [[bit(trips, m, seg.x()[min(m, 2)]) for m in range(4)] for seg in segs]
     # the seed's draws are the same in every deck (the first blocks' devices)
-    ref = seen_probes[0]
-    for other in seen_probes[1:]:
+    ref = probes(log)
+    for other in seen_probes:
         for key, value in other.items():
             if key in ref and ref[key] != value:
                 raise BenchError(f"{tag}: {key} draws {ref[key]} in one deck and {value} in another")
         ref = {**ref, **other}
     rec["probes"] = ref
     return rec
+
+
+def trim_one(corner, seed, duty_in, tag, rtl):
+    """trim_session with the largest step of 4 ps; where the time step collapses (seen at a kit
+    inverter's inner node), once more from the start with 2 ps."""
+    try:
+        return trim_session(corner, seed, duty_in, tag, rtl, "4p")
+    except TimestepError as error:
+        print(f"{tag}: {error}; the session runs again with a largest step of 2 ps", file=sys.stderr)
+        rec = trim_session(corner, seed, duty_in, tag, rtl, "2p")
+        rec["max_step_ps"] = 2
+        return rec
 
 
 def worse(a, b, target):

@@ -134,3 +134,76 @@ def test_sign_magnitude():
     assert tb.sign_magnitude(0, 5) == (0, [0] * 5)
     with pytest.raises(tb.BenchError):
         tb.sign_magnitude(32, 5)
+
+
+def test_next_vctrl_secant_first_step_and_limits():
+    window = (0.15, 0.50)
+    # a straight line delay(v) = 150 ps - 200 ps/V (v - 0.25): half a period at v = 0.375 V
+    line = lambda v: 150e-12 - 200e-12 * (v - 0.25) / 1.0  # noqa: E731
+    v, est = tb.next_vctrl([0.25, 0.30], [line(0.25), line(0.30)], window)
+    assert est == pytest.approx(0.375) and v == pytest.approx(0.375)
+    # the two levels in the other order give the same secant, but 2 STAIR_DV from 0.25 V at most
+    v2, est2 = tb.next_vctrl([0.30, 0.25], [line(0.30), line(0.25)], window)
+    assert est2 == pytest.approx(0.375) and v2 == pytest.approx(0.35)
+    # one level: the first step uses DELAY_SLOPE (-0.2 ns/V): 10 ps too slow -> +50 mV
+    v3, est3 = tb.next_vctrl([0.30], [135e-12], window)
+    assert est3 == pytest.approx(0.30 + 10e-12 / 0.2e-9) and v3 == pytest.approx(0.35)
+    # clamped to the pump's window
+    v4, est4 = tb.next_vctrl([0.17, 0.16], [110e-12, 112e-12], window)
+    assert est4 < 0.15 and v4 == pytest.approx(0.15)
+    # a delay that rises with VCTRL is no line to lock: it raises
+    with pytest.raises(MeasureError):
+        tb.next_vctrl([0.25, 0.30], [120e-12, 130e-12], window)
+
+
+class FakeCorner:
+    vdd = VDD
+    dac_bits = 5
+
+
+def test_code_and_band_levels_are_complements():
+    lv = tb.code_levels(FakeCorner, (5, -3, 0, 31, -31))
+    # kit inverters turn each source round: a 1 bit is a 0 V source
+    assert lv["A_S"] == 0.0 and lv["A_D0"] == 0.0 and lv["A_D1"] == VDD and lv["A_D2"] == 0.0
+    assert lv["B_S"] == VDD and lv["B_D0"] == 0.0 and lv["B_D1"] == 0.0 and lv["B_D2"] == VDD
+    assert all(lv[f"C_D{k}"] == VDD for k in range(5)) and lv["C_S"] == VDD
+    assert all(lv[f"D_D{k}"] == 0.0 for k in range(5)) and lv["D_S"] == 0.0
+    assert all(lv[f"Q_D{k}"] == 0.0 for k in range(5)) and lv["Q_S"] == VDD
+    assert len(lv) == 30
+    bl = tb.band_levels(FakeCorner, 5)
+    assert bl == {"B0": 0.0, "B1": VDD, "B2": 0.0, "B3": VDD}
+    with pytest.raises(tb.BenchError):
+        tb.code_levels(FakeCorner, (32, 0, 0, 0, 0))
+
+
+def taps_and_phases(delay, dr, df, cycles=6):
+    """t0p rising at 20 ps + n T, t4p `delay` later; the phases as in phases()."""
+    t, ph = phases(dr, df, cycles)
+    t0 = square(t, 20e-12, 20e-12 + T / 2)
+    t4 = square(t, 20e-12 + delay, 20e-12 + delay + T / 2)
+    return t, [t0, t4] + ph
+
+
+def test_segment_kinds():
+    dr, df = (1e-12, -2e-12, 0, 3e-12), (0, 1e-12, -1e-12, 2e-12)
+    t, v = taps_and_phases(128e-12, dr, df)
+    full = tb.Segment(t, v, VDD, T, 2, "all")
+    assert full.delay == pytest.approx(128e-12, abs=0.02e-12)
+    assert full.s[0] == pytest.approx(dr[1] - dr[0], abs=0.02e-12)
+    assert full.s[3] == pytest.approx(dr[0] - dr[3], abs=0.02e-12)
+    assert full.duty[1] == pytest.approx((T / 2 + df[1] - dr[1]) / T, abs=1e-4)
+    # delay only: no spacing is asked for, so a short record (one cycle and the T4 edges) measures
+    short = t <= 2 * T + 0.75 * T
+    d = tb.Segment(t[short], [x[short] for x in v], VDD, T, 1, "delay")
+    assert d.delay == pytest.approx(128e-12, abs=0.02e-12) and not hasattr(d, "s")
+    # edge places only, right up to the window's end
+    short = t <= 2 * T + 0.1 * T
+    o = tb.Segment(t[short], [x[short] for x in v], VDD, T, 1, "offsets")
+    for k in range(4):
+        assert tb.wrap(o.r_off[k] - full.r_off[k]) == pytest.approx(0, abs=0.02e-12)
+    assert tb.wrap(o.r_off[1] - o.r_off[0]) == pytest.approx(T / 4 + dr[1] - dr[0], abs=0.02e-12)
+    # the same short record cannot give spacings: it raises
+    with pytest.raises(MeasureError):
+        tb.Segment(t[short], [x[short] for x in v], VDD, T, 1, "all")
+    with pytest.raises(tb.BenchError):
+        tb.Segment(t, v, VDD, T, 1, "spacings")
