@@ -100,8 +100,9 @@ DET_RLOAD = 56e3          # kniq_qdet's load and filter resistors and integratin
 DET_RFLT = 40e3
 DET_CINT = 30e-15
 DET_DELTA_S = 3e-12       # the replayed errors of the detector's two points a mode
-CMP_RAMP_V = 0.024        # the comparator's ramp spans +-this (4 sigma of its offset)
-CMP_RAMP_CYCLES = 40       # decisions on the ramp (1.2 mV apart)
+CMP_RAMP_V = 0.040        # the comparator's ramp spans +-this: its trips under mismatch spread from
+                          # -11 to +20 mV over 16 seeds, and one seed's lay below -24 mV (bench quad, tt)
+CMP_RAMP_CYCLES = 66       # decisions on the ramp (1.2 mV apart)
 FCK_HZ = FIN_HZ / 8       # CKL, the comparator's clock
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters",

@@ -107,10 +107,11 @@ specification not built yet, stands in `signoff/pending` with its reason and bes
 that list. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
-The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`) take hours a
-corner (about 13 core-minutes a mismatch seed, 20 seeds; duty about an hour a corner), so they are
-not in the sign-off configuration: `benches/sweeps.toml` holds them, `make quad` and `make duty`
-run them, and both rows stand in `signoff/pending` with the figures of their recorded runs.
+The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`) are in the
+sign-off configuration: one continuous transient a mismatch seed or input duty, driven through
+ngspice's pipe (benches/trimbench.py). They are still the longest benches: see signoff/pending
+(quad-duty-ci) for their CPU time a corner and which corners have been run; `make quad` and `make
+duty` run them at every corner outside the sign-off.
 
 ## Set-up and use
 
@@ -141,7 +142,7 @@ While designing:
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `noise/`); `sweeps.toml`, the benches too long for CI |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `noise/`); `sweeps.toml`, for benches too long for CI (none at present) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
 | `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), and the benches' measurement code |
 | `scripts/` | Tcl scripts that write corner decks and build the RTL; generators of the parameter files, the pump-current table and the plots |
