@@ -542,10 +542,13 @@ class Session:
         return "".join(self.log)
 
     def kill(self):
+        """End the session's ngspice (a failed seed) and keep its log."""
         if self.proc is not None and self.proc.poll() is None:
             self.proc.kill()
         if self.proc is not None:
-            self.proc.communicate()
+            rest, _ = self.proc.communicate()
+            self.log.append(rest or "")
+        self._dump()
 
 
 def run(path):
