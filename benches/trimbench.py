@@ -173,6 +173,11 @@ class Corner:
     def det_cint(self):
         return DET_CINT * self.c_scale + self.c_wire * self.wire_k
 
+    def det_rload(self):
+        """kniq_qdet's load resistor at this corner ({56k*r_scale}); the ratio to its filter
+        resistor ({40k*r_scale}) does not move with r_scale."""
+        return DET_RLOAD * self.r_scale
+
 
 def wire_factor():
     """wire_k of the run's wire-load file (signoff/wire_N.inc through the header)."""
@@ -959,7 +964,7 @@ def detector_deck(corner, seed, vctrl, path, cm_guess):
     return wave, windows, cases
 
 
-def settled_estimate(t, vp, vn, op, on, t_from, t_to, cint):
+def settled_estimate(t, vp, vn, op, on, t_from, t_to, cint, rload=DET_RLOAD):
     """The detector's settled differential output (V) from a window of its integrating nodes
     (vp, vn) and outputs (op, on): see the module's docstring."""
     sel = (t >= t_from) & (t <= t_to)
@@ -971,7 +976,7 @@ def settled_estimate(t, vp, vn, op, on, t_from, t_to, cint):
     span = t_to - t_from
     mean_vd = np.trapezoid(vd, grid) / span
     mean_gap = np.trapezoid(vd - vo, grid) / span
-    return float(mean_vd + DET_RLOAD * cint * (vd[-1] - vd[0]) / span + DET_RLOAD / DET_RFLT * mean_gap)
+    return float(mean_vd + rload * cint * (vd[-1] - vd[0]) / span + DET_RLOAD / DET_RFLT * mean_gap)
 
 
 def x_of_phases(t, v, vdd, t_from, cycles):
@@ -1039,7 +1044,7 @@ def detector_trips(corner, t, v, windows, cases, vos):
     for (t_from, t_to), (mode, _) in zip(windows, cases):
         x = x_of_phases(t, ph, corner.vdd, t_from, 5)
         xm = x[0] if mode == 0 else x[1] if mode == 1 else x[2]
-        est = settled_estimate(t, vp, vn, op, on, t_from, t_to, corner.det_cint())
+        est = settled_estimate(t, vp, vn, op, on, t_from, t_to, corner.det_cint(), corner.det_rload())
         points[mode].append((xm, est))
     trips = {}
     for m, pts in points.items():

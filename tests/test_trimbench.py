@@ -68,6 +68,12 @@ def test_settled_estimate_of_a_first_order_approach():
     assert est == pytest.approx(-12e-3, rel=0.01)
     with pytest.raises(MeasureError):
         tb.settled_estimate(t, vp, vn, vp, vn, 3e-9, 4e-9, c)
+    # at ss the load is 56k x 1.2: the same approach with that tau needs that load to settle it
+    r = 1.2 * tb.DET_RLOAD
+    vd = -12e-3 * (1 - np.exp(-t / (r * c)))
+    vp, vn = 0.3 + vd / 2, 0.3 - vd / 2
+    assert tb.settled_estimate(t, vp, vn, vp, vn, 0.5e-9, 1.5e-9, c, r) == pytest.approx(-12e-3, rel=0.01)
+    assert tb.settled_estimate(t, vp, vn, vp, vn, 0.5e-9, 1.5e-9, c) != pytest.approx(-12e-3, rel=0.01)
 
 
 def write_wrdata(path, t, columns):

@@ -119,10 +119,10 @@ These are the conventions every block and bench keeps.
 Every figure in this part comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
 estimated wire loads), from the named bench at the named corner, run with `signoff sim
 signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs the
-benches that a row of the specification uses (line, loop, model, djit, logic); the other benches
-(pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run with `make
-benches`, every bench at every corner; the line's 4 GHz spacing run with `make line-skew`; the trim
-benches quad and duty, too long for CI, with `make quad` and `make duty` (benches/sweeps.toml).
+benches that a row of the specification uses (line, loop, model, djit, logic, quad, duty); the
+other benches (pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run
+with `make benches`, every bench at every corner; the line's 4 GHz spacing run with `make
+line-skew`; the trim benches quad and duty also with `make quad` and `make duty`.
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
@@ -396,18 +396,24 @@ DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the compar
 
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
-Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): VCTRL
-held at the both-edge lock (mean of the rising and falling delays t0p -> t4p, cell outputs, = T/2
-within 0.5 ps, found by a staircase of VCTRL and interpolation); the reference loop's blocks left
-out of their copy of the analog top; the detector's and comparator's trip points measured on their
-own (the detector on replayed phases, two points a mode, its settled output estimated from its
-integrating nodes; the comparator on a slow ramp through copies of the detector's output filter),
-with the same mismatch draws as the seed's other decks; the logic's integrators (kniq.logic.Integ,
-the mirror of rtl/kniq_integ.sv) run on decisions from the measured edge moves against those trip
-points until settled; the phases then measured on transistors at both ends of the final dither.
+Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the
+analog top less its reference loop (line, taps, buffers, DACs, detector, comparator, bias as
+transistors) at held VCTRL, one continuous transient a seed or input duty, driven through
+ngspice's pipe (one operating point; the transient stops at the end of each window, and VCTRL, the
+band and the code sources are altered before it resumes). VCTRL is found by secant steps for the
+both-edge lock (mean of the rising and falling delays t0p -> t4p, cell outputs, = T/2 within
+0.5 ps, checked on the 8-cycle pre-trim window at codes 0); the DACs' edge moves and a search over
+codes are one-cycle windows; the two ends of the final dither are 8-cycle windows. The detector's
+and comparator's trip points are measured on their own (the detector on replayed phases, two
+points for each mode the logic uses, its settled output estimated from its integrating nodes; the
+comparator on a slow ramp through copies of the detector's output filter), with the same mismatch
+draws as the seed's session; the logic's integrators (kniq.logic.Integ, the mirror of
+rtl/kniq_integ.sv) run on decisions from a model of the phases' edges (every window put into it)
+against those trip points until settled. Both benches are in the sign-off configuration
+(signoff/kniq.toml; `make quad` and `make duty` run them at every corner too).
 
-Both run with `make quad` and `make duty` (benches/sweeps.toml, every corner; too long for CI). Only
-the two first runs below were made, at tt only. The duty run's cells (commit d47d5ec) have the
+The first runs below (at tt only, before the continuous transient) cost 13 core-minutes a mismatch
+seed (quad) and about an hour a corner (duty). The duty run's cells (commit d47d5ec) have the
 quadrature DAC's earlier design (its enable a switch on the shared bus, changed at commit 11e58dc);
 the quad run was recorded at commit c47914e, after that change, without naming the commit of its
 cells.
