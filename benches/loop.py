@@ -60,17 +60,9 @@ DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
 IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
-# The band a run starts and locks in, by process corner. The band search ends on the band whose
-# 4 GHz point lies nearest VMID (where PRESET puts VCTRL); the run starts in another band, so that
-# at PRESET's release the line is about 20 ps off half a period, and the lock still lies inside the
-# pump's window. From bench model's block runs of the line with its taps (REF to FB_N at VMID and
-# lock voltages; tests/cases/params_<corner>.json on the model's branch), D(VMID) - T/2 and lock:
-#   tt: band 2 -23.0 ps (lock 0.203 V), band 3 -3.8 ps (0.309 V), band 4 +18.7 ps (0.440 V)
-#   ss: band 1 -12.9 ps (0.237 V), band 2 +9.6 ps (0.386 V), band 3 +40.9 ps (no lock in the window)
-#   ff: band 6 -1.2 ps (0.336 V), band 8 +20.7 ps (0.467 V), band 4 -26.9 ps (0.200 V)
-# At ss no band starts 20 ps off with its lock inside the window (0.144 to 0.469 V): band 1 is the
-# largest start there. Design note "Closed loop: a 20 ps start from VMID".
-RUN_BAND = {"tt": 4, "ss": 1, "ff": 8}
+# The band of a run is bench model's (benches/model.py --loop, loop_band): the band search's band
+# at 4 GHz or a neighbour, by a rule on the block runs of the same run; run alone, this script
+# takes it from --band.
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
 WAVE = "loop_wave.txt"
@@ -215,13 +207,6 @@ def set_params(deck_text, values):
     return deck_text
 
 
-def run_band(process):
-    """The band a run at this process corner starts (and locks) in: RUN_BAND's."""
-    if process not in RUN_BAND:
-        raise LoopError(f"no band for process {process!r}")
-    return RUN_BAND[process]
-
-
 def header_vdd(header):
     """The supply (V) that a corner's header sets (its `.param vdd=...` line)."""
     found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", pathlib.Path(header).read_text())
@@ -236,8 +221,8 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
 
     header, netlist: the corner's header and the leaf blocks with their kit cells (the sign-off's
     $SIGNOFF_HEADER and $SIGNOFF_NETLIST); folder: the run folder (made); corner: its name (for
-    the deck's title); band, icp: the codes of the run (run_band() gives the corner's band; icp
-    is both pumps' code); vdd: the corner's supply (V; read from the header when None); duty: the
+    the deck's title); band, icp: the codes of the run (bench model's loop_band gives the band;
+    icp is both pumps' code); vdd: the corner's supply (V; read from the header when None); duty: the
     input's duty; step_s: the input's phase step (s, later for > 0); times: a dict of the deck's
     time parameters to change (t_rel, t_hold, t_step, t_stop, ...: s); image: the compiled RTL;
     standins: blocks to replace by their behavioural stand-ins (designing only).
@@ -410,7 +395,7 @@ def environment(name):
 
 
 def main(argv):
-    """benches/loop.py [--standins pfd,cp,lcap] [--duty D] [--band B]"""
+    """benches/loop.py --band B [--standins pfd,cp,lcap] [--duty D]"""
     standins, duty, band = [], 0.5, None
     args = list(argv)
     while args:
@@ -427,12 +412,13 @@ def main(argv):
                 band = int(value)
         else:
             fail(main.__doc__)
+    if band is None:
+        fail("--band is needed: the run's band is bench model's (benches/model.py --loop) " + main.__doc__)
     corner = environment("SIGNOFF_CORNER")
-    process = environment("SIGNOFF_PROCESS")
     try:
         result = run_loop(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                           environment("SIGNOFF_DIR"), corner,
-                          band if band is not None else run_band(process), vdd=float(environment("SIGNOFF_VDD")),
+                          band, vdd=float(environment("SIGNOFF_VDD")),
                           duty=duty, standins=standins)
     except LoopError as error:
         fail(str(error))

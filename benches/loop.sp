@@ -14,9 +14,10 @@
 * low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near
 * VMID); the bias's mirrors take some 4 ns to settle in the whole IP (VBPCP, the pumps' buffer
 * tails, is near VDD until then, and VCTRL sags to about 0.12 V at tt), and PRESET has brought
-* VCTRL back to VMID by t_rel. The band is another than the band search's (benches/loop.py, its
-* table RUN_BAND), so that at release the line is about 20 ps off half a period (design note
-* "Closed loop: a 20 ps start from VMID").
+* VCTRL back to VMID by t_rel. The band is bench model's (benches/model.py --loop, its band rule:
+* the band search's band or a neighbour, whichever starts farthest from lock with its lock well
+* inside the pump's window), so that at release the line is as far off half a period as a band
+* with a good lock allows (design note "Closed loop: a 20 ps start from VMID").
 * Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
 * the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
 * taken; from t_hold on, the logic's hold input freezes every correction code.
@@ -30,7 +31,7 @@
 
 * ---- parameters
 .param fin=4g duty=0.5 tedge=15p rsrc=50
-* band, icp: set by benches/loop.py for the run's corner (band: its table RUN_BAND; icp: the pump
+* band, icp: set by benches/loop.py for the run (band: bench model's band rule; icp: the pump
 * code, the same on both pumps: 2 x (1 + icp) x I_step in all, see kniq_cp's loop design).
 .param band=4 icp=3
 .param vctrl0=0.3

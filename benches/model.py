@@ -46,11 +46,15 @@ bench: it exits non-zero. Also printed, to read the run by: the block figures an
 gains and time constants; $SIGNOFF_DIR/params.json holds the block parameters (scripts/params.py
 run FILE copies it to tests/cases/).
 
-With --loop (bench loop): the same pump run, then at benches/loop.py's band for the corner
-(run_band) and its ICP code, the band's 4 GHz lock point, the capacitor, the PFD and the bias path;
-then benches/loop.py's run_loop (the whole IP as transistors with the logic in d_cosim, PRESET
-released, lock, a 40 ps input phase step with the codes held), its lock figures, and
-model_error_pct: the plant with this run's block parameters, from the run's static error, the same
+With --loop (bench loop): the same pump run, the band search at 4 GHz on the measured line, and
+the band rule (loop_band, choose_loop_band): of the searched band and its two neighbours, the one
+whose delay at VMID (where PRESET leaves VCTRL) lies farthest from half a period, with its 4 GHz
+lock voltage 15 % of the pump's window or more inside it (20 ps or more is the aim: printed as
+loop_band_start_ok). Then benches/loop.py's run_loop in that band at its ICP code (the whole IP as
+transistors with the logic in d_cosim, PRESET released, lock, a 40 ps input phase step with the
+codes held), its lock figures; then the block runs at the VCTRL where the transistors locked (the
+line's gain there, the capacitor, the PFD, the bias path), and model_error_pct: the plant with
+this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), the same
 step at the same cycle; the largest |model - transistors| from the cycle after the step to five
 model time constants, over the transistors' largest deviation from the static error there.
 """
@@ -91,6 +95,36 @@ PS = 1e-12
 
 class BenchError(RuntimeError):
     pass
+
+
+# Bench loop's band rule (loop_band): the band search's band at 4 GHz or a neighbour, whichever
+# starts START_MIN_S or more from lock (the line's delay at VMID, where PRESET leaves VCTRL, minus
+# half a period) with its lock voltage WINDOW_MARGIN of the pump's window or more from either end
+# (near the ends the line's gain falls and the pump's mismatch grows: design note "Closed loop: the
+# lock creeps near the top of the pump's window").
+START_MIN_S = 20e-12
+WINDOW_MARGIN = 0.15
+
+
+def choose_loop_band(candidates, vwin, start_min_s=START_MIN_S, margin=WINDOW_MARGIN):
+    """The band of bench loop's run from the measured candidates.
+
+    candidates: {band: (start_s, v_lock or None)}, start_s the line's delay at VMID minus half a
+    period (s), v_lock its 4 GHz lock voltage (V; None where it has none); vwin: the pump's window
+    (lo, hi) in V. A candidate is inside when its lock lies margin x the window's width or more
+    from either end. The inside candidate that starts farthest off (of equals, the lower band).
+    Returns (band, meets), meets 1 when it starts start_min_s or more off. Raises BenchError when
+    no candidate is inside."""
+    lo, hi = float(vwin[0]), float(vwin[1])
+    if not hi > lo:
+        raise BenchError(f"the pump's window {lo} to {hi} V is empty")
+    inside = [b for b, (start_s, v) in candidates.items()
+              if v is not None and np.isfinite(start_s) and min(v - lo, hi - v) >= margin * (hi - lo)]
+    if not inside:
+        raise BenchError(f"no band of {sorted(candidates)} locks 4 GHz {margin:.0%} of the window or more "
+                         f"inside it ({lo:.3f} to {hi:.3f} V)")
+    band = max(inside, key=lambda b: (abs(candidates[b][0]), -b))
+    return band, int(abs(candidates[band][0]) >= start_min_s)
 
 
 class StepTooShort(Exception):
@@ -502,19 +536,23 @@ def band_search(line, f_hz):
     raise BenchError("the band search did not end")
 
 
-def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3):
+def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3, bounds=None):
     """Lock voltage and local gain of `band` at f_hz: pairs of lines at VCTRL +- 10 mV about an
     estimate, moved until the pair's centre lies within 5 mV of the lock voltage between them.
     The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt)
     (alpha from a lock point measured before, where there is one).
+    bounds (lo, hi) in V, where given: a BenchError as soon as an estimate falls outside them.
     Returns (v_lock, kdl, points)."""
     half = 0.5 / f_hz
     d0 = line.vmid_delay(band, f_hz)
     v_est = line.vmid - (d0 - half) / (-alpha * d0 / (line.vmid - vt))
     points = [(line.vmid, d0)]
     for attempt in range(4):
+        if bounds is not None and not bounds[0] <= v_est <= bounds[1]:
+            raise BenchError(f"band {band}: the lock estimate {v_est:.3f} V lies outside {bounds[0]:.3f} to "
+                             f"{bounds[1]:.3f} V")
         pair = [(band, v_est - DV_GAIN), (band, v_est + DV_GAIN)]
-        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_{attempt}", f_hz, 2 * half + 100e-12,
+        d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_b{band}_{attempt}", f_hz, 2 * half + 100e-12,
                                  use_edge=2)
         points += [(v_est - DV_GAIN, d_lo), (v_est + DV_GAIN, d_hi)]
         kdl = blocks.local_gain(v_est - DV_GAIN, d_lo, v_est + DV_GAIN, d_hi)
@@ -609,9 +647,6 @@ def main():
         fail("usage: benches/model.py [--loop]")
     run = Runner()
     try:
-        # Bench loop: the transistor loop first, so that its lock figures stand on their own run;
-        # the model's block runs at the same band and lock point follow.
-        transistors = transistor_loop(run) if args == ["--loop"] else None
         from kniq.rtlparams import load
         rtl = load()
         pump = measure_pump(run)
@@ -621,7 +656,11 @@ def main():
         print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
         line = LineData(run, pump["vmid"])
         if args == ["--loop"]:
-            loop_bench(run, rtl, pump, line, transistors)
+            # Bench loop: the band by its rule from the band search on these block runs, then the
+            # whole transistor loop in that band, then the rest of the block runs at its lock point
+            band, locks = loop_band(line, pump)
+            transistors = transistor_loop(run, band)
+            loop_bench(run, rtl, pump, line, transistors, locks.get(band))
         else:
             model_bench(run, rtl, pump, line)
     except (BenchError, MeasureError, ModelError) as error:
@@ -711,11 +750,63 @@ def random_jitter(run, picked4, a_cycle):
     print(f"rj_rms_ps = {rj:.4f}")
 
 
-def transistor_loop(run):
-    """The whole transistor loop (benches/loop.py) at 4 GHz in this corner's band: prints the lock
-    figures and returns (band, ICP code, the run's LoopResult)."""
+def loop_band(line, pump, f_hz=4e9):
+    """Bench loop's band by its rule (choose_loop_band) from this run's block runs: the band search
+    at f_hz on the measured line, each candidate's delay at VMID (the searched band and its two
+    neighbours), and the lock points of those that need one. Prints the candidates' starts and
+    lock voltages; returns (band, {band: (v_lock, kdl, points)} of the lock points measured)."""
+    searched, bfail, trials = band_search(line, f_hz)
+    print(f"band_search_4ghz = {searched}")
+    print(f"band_search_fail_4ghz = {bfail}")
+    half = 0.5 / f_hz
+    lo, hi = pump["vwin"]
+    bands = [b for b in (searched - 1, searched, searched + 1) if 0 <= b < N_BANDS]
+    starts = {b: line.vmid_delay(b, f_hz) - half for b in bands}
+    locks = {}
+
+    def candidates(which):
+        out = {}
+        for b in which:
+            if b not in locks:
+                try:
+                    locks[b] = lock_point(line, b, f_hz, bounds=(lo - 0.05, hi + 0.05))
+                except (BenchError, MeasureError) as error:
+                    print(f"model bench: band {b}: no 4 GHz lock point ({error})", file=sys.stderr)
+                    locks[b] = None
+            v = locks[b][0] if locks[b] is not None else None
+            out[b] = (starts[b], v if v is not None and lo <= v <= hi else None)
+        return out
+    # lock points in the order of the starts, the largest first, until one lies inside the
+    # window: the rule's choice (a band that starts less far off cannot win after it)
+    chosen = None
+    for b in sorted(bands, key=lambda b: (-abs(starts[b]), b)):
+        cands = candidates([b])
+        try:
+            chosen = choose_loop_band(cands, (lo, hi))
+        except BenchError:
+            continue
+        break
+    if chosen is None:
+        raise BenchError(f"no band of {bands} locks 4 GHz with its lock {WINDOW_MARGIN:.0%} of the pump's "
+                         f"window or more inside it")
+    band, meets = chosen
+    for b in bands:
+        lock = locks.get(b)
+        shown = "not measured" if b not in locks else f"{lock[0]:.5f} V" if lock is not None else "none"
+        print(f"model bench: band {b}: start {starts[b] * 1e12:+.2f} ps from VMID, 4 GHz lock {shown}",
+              file=sys.stderr)
+    print(f"loop_band_start_model_ps = {starts[band] * 1e12:.3f}")
+    print(f"loop_band_start_ok = {meets}")
+    if not meets:
+        print(f"model bench: note: no band of {bands} starts {START_MIN_S * 1e12:g} ps or more from lock "
+              f"with its lock inside the window: band {band}, the largest start", file=sys.stderr)
+    return band, {b: v for b, v in locks.items() if v is not None}
+
+
+def transistor_loop(run, band):
+    """The whole transistor loop (benches/loop.py) at 4 GHz in `band`: prints the lock figures and
+    returns (band, ICP code, the run's LoopResult)."""
     import loop as loopbench
-    band = loopbench.run_band(environment("SIGNOFF_PROCESS"))
     code = loopbench.ICP
     try:
         result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
@@ -728,71 +819,83 @@ def transistor_loop(run):
     return band, code, result
 
 
-def loop_bench(run, rtl, pump, line, transistors):
-    """Bench loop: after the transistor loop (transistor_loop), the block runs at its band and
-    4 GHz lock point and the model's prediction of its response to the input phase step. Where the
-    run is too short for the comparison (fewer than five model time constants after the step), no
-    model_error_pct is printed and stderr says why: the row stays open, the lock figures stand."""
+def loop_bench(run, rtl, pump, line, transistors, lock=None):
+    """Bench loop: after the transistor loop (transistor_loop), the block runs at its band and at
+    the VCTRL where the transistors locked (the line's gain from a pair at +-10 mV there, the
+    capacitor, the PFD, the bias path), and the model's prediction of the response to the input
+    phase step from the transistors' lock (model/kniq/stepmodel.py). Where the run is too short for
+    the comparison (fewer than five model time constants after the step), no model_error_pct is
+    printed and stderr says why: the row stays open, the lock figures stand."""
     f_hz = 4e9
     band, code, result = transistors
-    v_lock, kdl, pts = lock_point(line, band, f_hz)
+    v_lock, kdl, pts = lock if lock is not None else lock_point(line, band, f_hz)
+    k_run = result.step_index
+    v0 = float(np.mean(result.vctrl_v[k_run - PRE_CYCLES:k_run]))
+    print(f"model_vlock_blocks_v = {v_lock:.5f}")
+    print(f"model_v0_v = {v0:.5f}")
+    if abs(v0 - v_lock) > DV_GAIN / 2:
+        # the whole IP locks elsewhere than the bare line: the gain where it locked
+        d_lo, d_hi = line_delays(run, [(band, v0 - DV_GAIN), (band, v0 + DV_GAIN)], f"v0_b{band}", f_hz,
+                                 1 / f_hz + 100e-12, use_edge=2)
+        pts = sorted(pts + [(v0 - DV_GAIN, d_lo), (v0 + DV_GAIN, d_hi)])
+        kdl = blocks.local_gain(v0 - DV_GAIN, d_lo, v0 + DV_GAIN, d_hi)
     line.curves[f_hz] = (band, pts)
-    centres = [v_lock] + list(CAP_GRID_V)
+    centres = [v0] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
-    c_lock = caps[0]
-    kpfd, pfd_off = measure_pfd(run, f_hz, v_lock, code)
-    # a second band for the model's tables (the band search's neighbour), at VMID
+    c0 = caps[0]
+    kpfd, pfd_off = measure_pfd(run, f_hz, v0, code)
+    # a second band for the model's tables (a neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
-    bias_delay = measure_bias_delay(run, band, v_lock)
+    bias_delay = measure_bias_delay(run, band, v0)
     print(f"model_bias_delay_ps = {bias_delay * 1e12:.3f}")
     params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay, code)
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py --loop at {run.corner}", **params.to_dict()}, f, indent=1)
-    dll, icp = loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock)
+    dll, icp = loop_of(params, pump, band, code, f_hz, v0, kdl, c0)
     print(f"model_band = {band}")
-    print(f"model_vlock_v = {v_lock:.5f}")
     print(f"model_kdl_ps_per_v = {kdl * 1e12:.2f}")
-    print(f"model_c_ff = {c_lock * 1e15:.2f}")
+    print(f"model_c_ff = {c0 * 1e15:.2f}")
     print(f"model_icp_ua = {icp * 1e6:.3f}")
     print(f"model_kpfd = {kpfd:.4f}")
+    print(f"model_pfd_offset_ps = {pfd_off * 1e12:.3f}")
     print(f"model_a = {dll.a:.5f}")
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
-        err, n, e_t, e_m, k = compare_step(params, band, code, f_hz, v_lock, result, tau_cycles)
+        err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
     with open(run.folder / "step_compare.txt", "w") as f:
-        f.write("# cycle (0 = the step) transistors_s model_s (benches/model.py --loop)\n")
+        f.write("# written by benches/model.py --loop: cycle (0 = the step) transistors_s model_s\n")
         for row in zip(n, e_t, e_m):
             f.write("{:d} {:.6e} {:.6e}\n".format(*row))
+    print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
     print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_error_pct = {err:.3f}")
 
 
-def compare_step(params, band, code, f_hz, v_lock, result, tau_cycles):
-    """loop.model_error_pct of a transistor run: the plant with these block parameters, from the
-    run's static error, the same step at the same cycle, codes held. Returns (error in %, cycle
-    numbers, transistor errors, model errors, index of the step cycle)."""
+PRE_CYCLES = 20           # the static error's cycles before the step (figures.md)
+
+
+def compare_step(params, band, code, f_hz, v0, result, tau_cycles):
+    """loop.model_error_pct of a transistor run: the plant with these block parameters, started
+    at rest at the transistors' lock (VCTRL v0, the rising and falling PFDs' static errors), the
+    same step at the same cycle, codes held (model/kniq/stepmodel.py). Returns (error in %, cycle
+    numbers, transistor errors, model errors, index of the step cycle, the PFD offset that holds
+    the model's lock)."""
     from kniq.dll import model_error_pct
-    from kniq.plant import step_prediction
-    n, e_t = result.step_response()
+    from kniq.stepmodel import step_from_lock
+    n, e_t = result.step_response(PRE_CYCLES)
     k = int(np.flatnonzero(n == 0)[0])
     after = e_t.size - k - 1
     if after < math.ceil(5 * tau_cycles):
         raise StepTooShort(f"the loop run gives {after} cycles after the step, fewer than five model time "
-                         f"constants ({5 * tau_cycles:.1f})")
-    # the same start: the transistors' VCTRL and error three logic cycles before the step
-    k_run = result.step_index
-    back = 3 * 8
-    if k_run < back:
-        raise BenchError(f"only {k_run} cycles before the step")
-    start = (float(result.vctrl_v[k_run - back]), float(result.errors_s[k_run - back]), back)
-    e_m = step_prediction(params, band, code, f_hz, result.step_s, after, result.static_error_s,
-                          pre_cycles=k, vctrl_v=v_lock, start=start)
-    return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k
+                           f"constants ({5 * tau_cycles:.1f})")
+    e_m, hold = step_from_lock(params, band, code, f_hz, result.step_s, after, v0, result.static_error_s,
+                               result.falling_static_error_s, pre_cycles=k)
+    return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 
 def cold_start_us(params):

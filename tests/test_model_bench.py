@@ -98,9 +98,10 @@ class FakeRun:
     """A loop run's result as benches/loop.py's LoopResult gives it: per-cycle errors and VCTRL,
     the step cycle at step_index; step_response() from 20 cycles before it."""
 
-    def __init__(self, errors, vctrl, step_index, step_s, static_s):
+    def __init__(self, errors, vctrl, step_index, step_s, static_s, falling_static_s):
         self.errors_s, self.vctrl_v = np.asarray(errors), np.asarray(vctrl)
         self.step_index, self.step_s, self.static_error_s = step_index, step_s, static_s
+        self.falling_static_error_s = falling_static_s
 
     def step_response(self, before=20):
         k0 = self.step_index - before
@@ -109,23 +110,53 @@ class FakeRun:
 
 def test_compare_step_catches_a_loop_gain_off_by_2():
     from kniq.dll import BlockParams
-    from kniq.plant import step_prediction
+    from kniq.stepmodel import step_from_lock
     p = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
     band, code, f = 3, 2, 4e9
-    v = p.lock_vctrl_v(band, f)
-    dll = SampledDLL.from_params(p, band, code, f)
+    v = p.lock_vctrl_v(band, f) + 0.02          # the whole IP locks 20 mV off the bare line
+    dll = SampledDLL(p.loop_gain(band, code, f, v), 2 * f, p.late_share(band, f, v))
     tau = dll.time_constant_s() * f
     n_after = int(5 * tau) + 10
-    # the "transistors": the plant itself, settled, with these parameters (static error -0.23 ps)
-    truth = step_prediction(p, band, code, f, 40e-12, n_after, -0.2e-12, pre_cycles=30, vctrl_v=v)
+    # the "transistors": the model itself at rest at a lock of -1.5 ps (rising) and +0.9 ps (falling)
+    truth, _ = step_from_lock(p, band, code, f, 40e-12, n_after, v, -1.5e-12, 0.9e-12, pre_cycles=30)
     static = float(np.mean(truth[10:30]))
-    run = FakeRun(truth, np.full(truth.size, v), 30, 40e-12, static)
-    err, n, e_t, e_m, k = bench.compare_step(p, band, code, f, v, run, tau)
+    assert static == pytest.approx(-1.5e-12, abs=0.05e-12)
+    run = FakeRun(truth, np.full(truth.size, v), 30, 40e-12, static, 0.9e-12)
+    err, n, e_t, e_m, k, hold = bench.compare_step(p, band, code, f, v, run, tau)
     assert k == 20 and err < 5
     for scale in (2.0, 0.5):
         off = BlockParams.from_dict({**p.to_dict(), "i_step_a": p.i_step_a * scale})
         err_off = bench.compare_step(off, band, code, f, v, run, tau)[0]
         assert err_off >= 45
-    short = FakeRun(truth[:30 + int(tau)], np.full(30 + int(tau), v), 30, 40e-12, static)
+    # a step of the other sign: the model kicks the other way
+    swapped = FakeRun(truth, np.full(truth.size, v), 30, -40e-12, static, 0.9e-12)
+    assert bench.compare_step(p, band, code, f, v, swapped, tau)[0] >= 150
+    short = FakeRun(truth[:30 + int(tau)], np.full(30 + int(tau), v), 30, 40e-12, static, 0.9e-12)
     with pytest.raises(bench.StepTooShort):
         bench.compare_step(p, band, code, f, v, short, tau)
+
+
+def test_loop_band_rule_takes_the_largest_start_inside_the_window():
+    win = (0.12, 0.52)                       # 15 % of it: 0.06 V from either end
+    # both neighbours start 20 ps off; the slower one's lock is too near the top: the faster one
+    cands = {1: (-23e-12, 0.20), 2: (-3e-12, 0.31), 3: (+26e-12, 0.47)}
+    assert bench.choose_loop_band(cands, win) == (1, 1)
+    # the same starts in the other order of the bands: the rule follows the start, not the code
+    cands = {1: (-26e-12, 0.47), 2: (-3e-12, 0.31), 3: (+23e-12, 0.20)}
+    assert bench.choose_loop_band(cands, win) == (3, 1)
+    # both inside: the larger start, whichever side
+    assert bench.choose_loop_band({1: (-21e-12, 0.25), 3: (+24e-12, 0.40)}, win) == (3, 1)
+    assert bench.choose_loop_band({1: (-24e-12, 0.25), 3: (+21e-12, 0.40)}, win) == (1, 1)
+
+
+def test_loop_band_rule_flags_a_short_start_and_refuses_no_lock():
+    win = (0.12, 0.52)
+    # no band both starts 20 ps off and locks inside: the largest start inside, flagged
+    cands = {0: (-35e-12, None), 1: (-13e-12, 0.24), 2: (+10e-12, 0.39)}
+    assert bench.choose_loop_band(cands, win) == (1, 0)
+    # a lock 0.05 V from the bottom end is not inside (0.06 V needed)
+    assert bench.choose_loop_band({1: (-30e-12, 0.17), 2: (-5e-12, 0.3)}, win) == (2, 0)
+    with pytest.raises(bench.BenchError):
+        bench.choose_loop_band({1: (-30e-12, 0.17), 3: (30e-12, None)}, win)
+    with pytest.raises(bench.BenchError):
+        bench.choose_loop_band({1: (-30e-12, 0.3)}, (0.4, 0.4))

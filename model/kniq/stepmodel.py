@@ -1,0 +1,96 @@
+"""The model's prediction of bench loop's input phase step, started from the transistors' lock.
+
+loop.model_error_pct compares the model with the transistor loop on the response to a 40 ps input
+phase step. The model's block figures (model/kniq/dll.py, BlockParams, from bench model's block
+runs) set the loop's dynamics: the PFD gain Kpfd, the pump's Icp and mismatch, the capacitor C and
+the line's gain Kdl at the lock voltage, the bias path's delay. The lock state the step starts
+from is the transistors': the model starts at their VCTRL and at their two static errors, and at
+rest there:
+
+    v0       VCTRL (V): the transistors' mean over the cycles before the step
+    e_r      static error of the rising PFD (FB rising - REF rising, s)
+    e_f      static error of the falling PFD (FB_N rising - REF_N rising, s)
+    c = (e_r + e_f) / 2      the line's delay minus half a period: D(v0) = T / 2 + c
+    h = (e_r - e_f) / 2      the skew of REF_N's rising edge from half a period after REF's
+                             (the taps' duty and the two paths' difference): in the plant an
+                             input duty of 1/2 + h / T gives e_r = c + h and e_f = c - h
+
+The band's delay table is moved by a constant so that D(v0) = T / 2 + c (its slope, Kdl, is the
+block runs'), and the PFDs' offset is the one that holds the lock there: both PFDs' charges,
+Icp (d + m (reset + |d| / 2)) with d = Kpfd e + off (model/kniq/plant.py), sum to zero at e_r
+and e_f. Without this a model whose own static error is off by a picosecond (against a kick of
+one or two) would miss by 50 % before the step; the offset it takes is returned, so that a bench
+can print how far the block runs' offset lies from it.
+Units: s, V, A, F, Hz.
+"""
+
+import math
+
+import numpy as np
+
+from kniq.dll import BlockParams, ModelError
+from kniq.plant import INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
+
+
+def holding_offset_s(params, vctrl_v, e_rising_s, e_falling_s, iterations=20):
+    """The PFD offset (s) at which the two PFDs' charges cancel with these static errors: the
+    plant's charge Icp (d + m (reset + |d| / 2)), d = Kpfd e + off, summed over both PFDs."""
+    k = params.kpfd
+    m = params.mismatch_at(vctrl_v)
+    r = params.reset_pulse_s
+    off = -k * (e_rising_s + e_falling_s) / 2
+    for _ in range(iterations):
+        d1, d2 = k * e_rising_s + off, k * e_falling_s + off
+        off = -(k * (e_rising_s + e_falling_s) + m * (2 * r + (abs(d1) + abs(d2)) / 2)) / 2
+    return float(off)
+
+
+def lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s):
+    """(BlockParams, input duty) of a model at rest at this lock state (see the module)."""
+    for name, value in (("f_in_hz", f_in_hz), ("vctrl_v", vctrl_v), ("e_rising_s", e_rising_s),
+                        ("e_falling_s", e_falling_s)):
+        if not math.isfinite(float(value)):
+            raise ModelError(f"{name}: not finite: {value!r}")
+    if params.pfd_count != 2:
+        raise ModelError("the lock state of two PFDs needs pfd_count 2")
+    period = 1.0 / float(f_in_hz)
+    c = (e_rising_s + e_falling_s) / 2
+    h = (e_rising_s - e_falling_s) / 2
+    if not abs(h) < 0.2 * period:
+        raise ModelError(f"the two static errors differ by {2 * h * 1e12:.1f} ps: not one lock")
+    data = params.to_dict()
+    shift = period / 2 + c - params.delay_s(band, vctrl_v)
+    data["line_delay_s"] = [[[v, d + shift] for v, d in tab] if b == band else tab
+                            for b, tab in enumerate(params.line_delay_s)]
+    data["pfd_offset_s"] = holding_offset_s(params, vctrl_v, e_rising_s, e_falling_s)
+    return BlockParams.from_dict(data), 0.5 + h / period
+
+
+def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_rising_s,
+                   e_falling_s, pre_cycles=20):
+    """The model's rising-PFD phase errors (s) around an input phase step, from the lock state
+    (vctrl_v, e_rising_s, e_falling_s) of the transistors: pre_cycles cycles at rest, the step's
+    cycle (index pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's
+    response. The step delays every input edge (both inputs) from a logic-cycle boundary on.
+    Returns (errors, the PFD offset that holds the lock)."""
+    p, duty = lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s)
+    zero = (0,) * N_PHASES
+    plant = AnalogPlant(p, f_in_hz, duty_in=duty, vctrl_v=vctrl_v)
+    plant.ckl_cycle(band, icp, 1, 1, 0, zero)          # PRESET: the PFDs cleared, then released
+    plant.vctrl_v = float(vctrl_v)
+    plant.trace.clear()
+    # one logic cycle for the release, then enough for pre_cycles whole comparisons
+    for _ in range(int(math.ceil(pre_cycles / INPUT_CYCLES_PER_CKL)) + 2):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    n0 = sum(1 for x in plant.trace if x[1] == 0)
+    if n0 < pre_cycles:
+        raise ModelError("too few cycles before the step")
+    plant.step_input_phase(step_s)
+    for _ in range(int(math.ceil((cycles_after + 2) / INPUT_CYCLES_PER_CKL)) + 1):
+        plant.ckl_cycle(band, icp, 0, 1, 0, zero)
+    rising = sorted((x for x in plant.trace if x[1] == 0), key=lambda x: x[0])
+    e = np.array([x[2] for x in rising])
+    out = e[n0 - pre_cycles:n0 + 1 + cycles_after]
+    if out.size != pre_cycles + 1 + cycles_after:
+        raise ModelError(f"the model gives {out.size} cycles, not {pre_cycles + 1 + cycles_after}")
+    return out, p.pfd_offset_s

@@ -1,0 +1,82 @@
+"""Tests of the model's step prediction from the transistors' lock (model/kniq/stepmodel.py): the
+lock state it rests at (both PFDs' static errors, in both orders), the kick of a first-order loop,
+the offset that holds the lock, and garbled input."""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from kniq.dll import BlockParams, ModelError, SampledDLL
+from kniq.plant import AnalogPlant
+from kniq.stepmodel import holding_offset_s, lock_params, step_from_lock
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ZERO = (0, 0, 0, 0)
+
+
+def params(**change):
+    data = json.loads((CASES / "params_tt_0.70V_25C.json").read_text())
+    data.update(change)
+    return BlockParams.from_dict(data)
+
+
+def falling_errors(p, duty, band, v, n_ckl=6):
+    plant = AnalogPlant(p, 4e9, duty_in=duty, vctrl_v=v)
+    plant.ckl_cycle(band, 3, 1, 1, 0, ZERO)
+    plant.vctrl_v = v
+    plant.trace.clear()
+    for _ in range(n_ckl):
+        plant.ckl_cycle(band, 3, 0, 1, 0, ZERO)
+    rising = [x[2] for x in plant.trace if x[1] == 0]
+    falling = [x[2] for x in plant.trace if x[1] == 1]
+    return np.mean(rising[8:]), np.mean(falling[8:])
+
+
+@pytest.mark.parametrize("e_r,e_f", [(-4.4e-12, 1.0e-12), (1.0e-12, -4.4e-12)])
+def test_the_model_rests_at_both_static_errors(e_r, e_f):
+    p = params()
+    v = p.lock_vctrl_v(3, 4e9) + 0.015
+    q, duty = lock_params(p, 3, 4e9, v, e_r, e_f)
+    assert duty == pytest.approx(0.5 + (e_r - e_f) / 2 * 4e9)
+    r, f = falling_errors(q, duty, 3, v)
+    assert r == pytest.approx(e_r, abs=0.05e-12)
+    assert f == pytest.approx(e_f, abs=0.05e-12)
+
+
+def test_kick_of_the_step_is_the_loop_gain_times_the_step():
+    p = params(pump_mismatch=[[0.0, 0.0], [1.0, 0.0]], bias_delay_s=0.0)
+    v = p.lock_vctrl_v(3, 4e9)
+    e, hold = step_from_lock(p, 3, 3, 4e9, 40e-12, 30, v, -2e-12, 2e-12)
+    assert e.size == 20 + 1 + 30
+    assert np.mean(e[:20]) == pytest.approx(-2e-12, abs=0.05e-12)
+    assert e[20] == pytest.approx(-42e-12, abs=0.1e-12)        # the step cycle: the step itself
+    a = p.loop_gain(3, 3, 4e9, v)
+    assert e[21] + 2e-12 == pytest.approx(a * 40e-12, rel=0.25)   # FB late: the line slowed
+    # a step the other way kicks the other way
+    e2, _ = step_from_lock(p, 3, 3, 4e9, -40e-12, 30, v, -2e-12, 2e-12)
+    assert e2[21] + 2e-12 == pytest.approx(-(e[21] + 2e-12), rel=0.05)
+    # no mismatch: the offset that holds the lock is -Kpfd times the mean error (0 here)
+    assert hold == pytest.approx(0.0, abs=1e-16)
+
+
+def test_holding_offset_known_answers():
+    p = params(pump_mismatch=[[0.0, 0.0], [1.0, 0.0]])
+    assert holding_offset_s(p, 0.3, 1e-12, 3e-12) == pytest.approx(-p.kpfd * 2e-12, rel=1e-9)
+    # a pump that sources 5 % more: the lock needs a negative offset of 5 % of the reset pulse more
+    m = params(pump_mismatch=[[0.0, 0.05], [1.0, 0.05]])
+    off = holding_offset_s(m, 0.3, 0.0, 0.0)
+    assert off == pytest.approx(-0.05 * m.reset_pulse_s / (1 + 0.025), rel=0.02)
+
+
+def test_garbled_lock_state_fails():
+    p = params()
+    v = p.lock_vctrl_v(3, 4e9)
+    with pytest.raises(ModelError):
+        lock_params(p, 3, 4e9, v, math.nan, 0.0)
+    with pytest.raises(ModelError):
+        lock_params(p, 3, 4e9, v, 60e-12, -60e-12)          # 120 ps apart: not one lock
+    with pytest.raises(ModelError):
+        lock_params(params(pfd_count=1), 3, 4e9, v, 0.0, 0.0)
