@@ -394,9 +394,12 @@ def fb_pwl(per, t_del, offsets, vdd_expr="{vdd}"):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def pfd_deck(ports, f_hz, vctrl, code, offsets):
+def pfd_deck(ports, f_hz, vctrl, code, offsets, dv_charge=None):
     """One PFD with its pump as the load; FB's offset from REF changes cycle by cycle:
-    PFD_WARMUP cycles at zero, then `offsets` (each cycle's pulses are measured on their own)."""
+    PFD_WARMUP cycles at zero, then `offsets` (each cycle's pulses are measured on their own).
+    VCTRL is a source, whose current is the pump's charge. With dv_charge (V), a second PFD and
+    pump, driven alike from their own kit inverters, on a VCTRL dv_charge higher (the charge's
+    dependence on VCTRL)."""
     per = 1.0 / f_hz
     t_del = 100e-12
     pattern = [0.0] * PFD_WARMUP + list(offsets)
@@ -423,32 +426,59 @@ def pfd_deck(ports, f_hz, vctrl, code, offsets):
         # more than one DC solution), low from 20 ps on, before REF's first edge; from a kit inverter
         out += ["vclr clr_b 0 pwl(0 0 20p 0 30p {vdd})", "xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R"]
     t_stop = t_del + (len(pattern) + 0.6) * per
-    return "\n".join(out + [
-        "* ---- device under test", f"xdut {' '.join(nets)} kniq_pfd",
-        "* ---- loads: the pump (the design code), a kit flip-flop on EARLY clocked by a copy of REF",
-        f"xcp up upb dn dnb {' '.join(bits('k', code))} k_lo vctrl vmid vbncp vbpcp vdd 0 kniq_cp",
-        "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R",
-        "xff 0 vdd refl early early_qn DFFHQNx1_ASAP7_75t_R",
-        "* ---- measures: UP, DN and REF; widths in benches/model.py",
+    dut = ["* ---- device under test", f"xdut {' '.join(nets)} kniq_pfd"]
+    loads = ["* ---- loads: the pump (the design code), a kit flip-flop on EARLY clocked by a copy of REF",
+             f"xcp up upb dn dnb {' '.join(bits('k', code))} k_lo vctrl vmid vbncp vbpcp vdd 0 kniq_cp",
+             "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R",
+             "xff 0 vdd refl early early_qn DFFHQNx1_ASAP7_75t_R"]
+    vecs = "v(up) v(dn) v(ref) i(vctl)"
+    if dv_charge is not None:
+        out += [f"vctl2 vctrl2 0 {{vctrl_0+{dv_charge:.6e}}}",
+                "xr1b 0 vdd ref_src ref_b2 INVx2_ASAP7_75t_R", "xr2b 0 vdd ref_b2 ref2 INVx2_ASAP7_75t_R",
+                "xf1b 0 vdd fb_src fb_b2 INVx2_ASAP7_75t_R", "xf2b 0 vdd fb_b2 fb2 INVx2_ASAP7_75t_R"]
+        nets2 = [{"ref": "ref2", "fb": "fb2", "up": "up2", "upb": "upb2", "dn": "dn2", "dnb": "dnb2",
+                  "early": "early2"}.get(n, n) for n in nets]
+        dut.append(f"xdut2 {' '.join(nets2)} kniq_pfd")
+        loads += [f"xcp2 up2 upb2 dn2 dnb2 {' '.join(bits('k', code))} k_lo vctrl2 vmid vbncp vbpcp vdd 0 kniq_cp",
+                  "xff2 0 vdd refl early2 early_qn2 DFFHQNx1_ASAP7_75t_R"]
+        vecs += " i(vctl2)"
+    return "\n".join(out + dut + loads + [
+        "* ---- measures: UP, DN, REF and the charge into each VCTRL; widths in benches/model.py",
         ".options rshunt=1e10", ".option method=trap", f".tran 1p {t_stop:.6e}",
-        ".control", "run", "wrdata pfd_wave.txt v(up) v(dn) v(ref)", ".endc"]), per
+        ".control", "run", f"wrdata pfd_wave.txt {vecs}", ".endc"]), per
 
 
-def measure_pfd(run, f_hz, vctrl, code):
-    """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width."""
+DV_CHARGE = 10e-3         # the second PFD and pump's VCTRL above the first's
+
+
+def measure_pfd(run, f_hz, vctrl, code, charge=False):
+    """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width. With
+    charge, also (Kq, q0, dq0/dV): the least-squares line of the charge one comparison puts on
+    VCTRL (C, into the node) against the offset, its slope (C/s) and intercept (C), and the
+    intercept's change with VCTRL (C/V) from the second PFD and pump DV_CHARGE higher."""
     ports = pfd_ports(pathlib.Path(run.netlist).read_text())
-    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S)
-    t, (up, dn, ref) = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 3)
+    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S, DV_CHARGE if charge else None)
+    t, cols = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 5 if charge else 4)
+    up, dn, ref, i_ctl = cols[:4]
     ref_rise = blocks.edges_of(t, ref, run.vdd, "rise", "REF")
     if ref_rise.size < PFD_WARMUP + len(PFD_OFFSETS_S):
         raise MeasureError(f"REF has {ref_rise.size} rising edges, fewer than the pattern's cycles")
-    diffs = []
+    diffs, windows = [], []
     for k in range(len(PFD_OFFSETS_S)):
         t0 = ref_rise[PFD_WARMUP + k] - per / 4       # each cycle's pulses start near REF's edge
         w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
         w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
         diffs.append(w_up - w_dn)
-    return blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
+        windows.append((t0, t0 + per))
+    kpfd, off = blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
+    if not charge:
+        return kpfd, off
+    lines = []
+    for i in (cols[3], cols[4]):
+        q = [blocks.charge(t, i, t0, t1) for t0, t1 in windows]
+        lines.append(blocks.charge_line(PFD_OFFSETS_S, q))
+    (kq, q0), (_, q0_hi) = lines
+    return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE
 
 
 # ---- the band search and the lock point, on measured delays
@@ -843,7 +873,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     centres = [v0] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
     c0 = caps[0]
-    kpfd, pfd_off = measure_pfd(run, f_hz, v0, code)
+    kpfd, pfd_off, kq, q0, q_slope = measure_pfd(run, f_hz, v0, code, charge=True)
     # a second band for the model's tables (a neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
     bias_delay = measure_bias_delay(run, band, v0)
@@ -858,11 +888,16 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_icp_ua = {icp * 1e6:.3f}")
     print(f"model_kpfd = {kpfd:.4f}")
     print(f"model_pfd_offset_ps = {pfd_off * 1e12:.3f}")
+    print(f"model_charge_gain_ua = {kq * 1e6:.4f}")
+    print(f"model_charge_offset_fc = {q0 * 1e15:.5f}")
+    print(f"model_charge_slope_fc_per_v = {q_slope * 1e15:.4f}")
+    # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py)
+    dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x)
     print(f"model_a = {dll.a:.5f}")
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
-        err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles)
+        err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
@@ -879,10 +914,11 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
 PRE_CYCLES = 20           # the static error's cycles before the step (figures.md)
 
 
-def compare_step(params, band, code, f_hz, v0, result, tau_cycles):
+def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0):
     """loop.model_error_pct of a transistor run: the plant with these block parameters, started
     at rest at the transistors' lock (VCTRL v0, the rising and falling PFDs' static errors), the
-    same step at the same cycle, codes held (model/kniq/stepmodel.py). Returns (error in %, cycle
+    same step at the same cycle, codes held, with the pump's charge slope against VCTRL (C/V a
+    comparison; model/kniq/stepmodel.py). Returns (error in %, cycle
     numbers, transistor errors, model errors, index of the step cycle, the PFD offset that holds
     the model's lock)."""
     from kniq.dll import model_error_pct
@@ -894,7 +930,8 @@ def compare_step(params, band, code, f_hz, v0, result, tau_cycles):
         raise StepTooShort(f"the loop run gives {after} cycles after the step, fewer than five model time "
                            f"constants ({5 * tau_cycles:.1f})")
     e_m, hold = step_from_lock(params, band, code, f_hz, result.step_s, after, v0, result.static_error_s,
-                               result.falling_static_error_s, pre_cycles=k)
+                               result.falling_static_error_s, pre_cycles=k,
+                               charge_slope_c_per_v=charge_slope_c_per_v)
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 

@@ -131,3 +131,25 @@ def test_step_delay_of_a_first_order_response():
         step_delay(t, np.full_like(t, 0.4), 200e-12, 150e-12)
     with pytest.raises(MeasureError):
         step_delay(t, v, 2e-9, 150e-12)
+
+
+def test_charge_of_a_known_current_and_its_line():
+    from kniq.params import charge, charge_line
+    t = np.linspace(0, 1e-9, 1001)
+    i = np.where((t > 0.2e-9) & (t < 0.3e-9), 20e-6, 0.0)        # 20 uA for 100 ps: 2 fC
+    assert charge(t, i, 0.0, 0.5e-9) == pytest.approx(2e-15, rel=0.02)
+    assert charge(t, -i, 0.0, 0.5e-9) == pytest.approx(-2e-15, rel=0.02)
+    assert charge(t, i, 0.5e-9, 1e-9) == pytest.approx(0.0, abs=1e-20)
+    offs = np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12])
+    kq, q0 = charge_line(offs, 25e-6 * offs + 0.1e-15)
+    assert kq == pytest.approx(25e-6) and q0 == pytest.approx(0.1e-15)
+    # the offsets in the other order give the same line
+    assert charge_line(offs[::-1], (25e-6 * offs + 0.1e-15)[::-1]) == pytest.approx((kq, q0))
+    with pytest.raises(MeasureError):
+        charge_line(offs, -25e-6 * offs)                           # a swapped sign
+    with pytest.raises(MeasureError):
+        charge_line(offs[:2], offs[:2])
+    with pytest.raises(MeasureError):
+        charge(t, i, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        charge(t, np.full(t.size, np.nan), 0.0, 0.5e-9)

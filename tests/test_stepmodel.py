@@ -11,7 +11,7 @@ import pytest
 
 from kniq.dll import BlockParams, ModelError, SampledDLL
 from kniq.plant import AnalogPlant
-from kniq.stepmodel import holding_offset_s, lock_params, step_from_lock
+from kniq.stepmodel import holding_offset_s, lock_params, loop_gain_with_slope, step_from_lock
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ZERO = (0, 0, 0, 0)
@@ -80,3 +80,22 @@ def test_garbled_lock_state_fails():
         lock_params(p, 3, 4e9, v, 60e-12, -60e-12)          # 120 ps apart: not one lock
     with pytest.raises(ModelError):
         lock_params(params(pfd_count=1), 3, 4e9, v, 0.0, 0.0)
+
+
+def test_a_restoring_charge_slope_speeds_the_decay_and_keeps_the_kick():
+    p = params(pump_mismatch=[[0.0, 0.0], [1.0, 0.0]], bias_delay_s=0.0)
+    v = p.lock_vctrl_v(3, 4e9)
+    plain, _ = step_from_lock(p, 3, 3, 4e9, 40e-12, 40, v, 0.0, 0.0)
+    a = p.loop_gain(3, 3, 4e9, v)
+    slope = -a * p.cap_at_f(v)                 # as much again as the phase error's own charge
+    fast, _ = step_from_lock(p, 3, 3, 4e9, 40e-12, 40, v, 0.0, 0.0, charge_slope_c_per_v=slope)
+    assert loop_gain_with_slope(p, 3, 3, 4e9, v, slope) == pytest.approx(2 * a)
+    assert fast[21] == pytest.approx(plain[21], rel=0.1)          # the kick is the step's charge
+    # ten cycles on, the deviation has decayed about twice as fast
+    ratio = math.log(fast[31] / fast[21]) / math.log(plain[31] / plain[21])
+    assert 1.6 < ratio < 2.4
+    # the other sign holds VCTRL away: slower
+    slow, _ = step_from_lock(p, 3, 3, 4e9, 40e-12, 40, v, 0.0, 0.0, charge_slope_c_per_v=-slope / 2)
+    assert slow[31] > plain[31]
+    with pytest.raises(ModelError):
+        step_from_lock(p, 3, 3, 4e9, 40e-12, 40, v, 0.0, 0.0, charge_slope_c_per_v=math.inf)

@@ -10,6 +10,8 @@ raises kniq.measure.MeasureError where the data cannot give it:
   DC sweep;
 - capacitance: charge into the loop capacitor over a small voltage step, over the step;
 - pfd_gain_offset: the least-squares line of UP width minus DN width against the phase offset;
+- charge, charge_line: the charge a pump puts on a held VCTRL in a window (its source's current
+  integrated), and the least-squares line of the charge per comparison against the phase offset;
 - lock_voltage: the VCTRL of half a period on a band's measured delay curve;
 - local_gain: the slope of two points.
 """
@@ -184,3 +186,34 @@ def step_delay(t, v, t_ref, t_before, name="node"):
     i = k[0]
     t_cross = tt[i - 1] + (0 - s[i - 1]) / (s[i] - s[i - 1]) * (tt[i] - tt[i - 1])
     return float(t_cross - t_ref)
+
+
+def charge(t, i_into, t_from, t_to):
+    """Charge (C) that the current i_into (A, into the node) carries between t_from and t_to."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i_into, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2:
+        raise MeasureError("a charge needs time and current of one length")
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise MeasureError("the charge window lies outside the run")
+    if not np.all(np.isfinite(i)):
+        raise MeasureError("a current is not finite")
+    grid = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
+    return float(np.trapezoid(np.interp(grid, t, i), grid))
+
+
+def charge_line(offsets_s, charges_c):
+    """(Kq, q0): the least-squares line of the charge per comparison (C, into VCTRL) against the
+    phase offset (s, FB late positive): slope (C/s, positive: a late FB charges VCTRL up) and
+    intercept (C)."""
+    x = np.asarray(offsets_s, dtype=float)
+    y = np.asarray(charges_c, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3 or np.ptp(x) <= 0:
+        raise MeasureError("a charge line needs three or more distinct offsets, one charge each")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a charge is not finite")
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope <= 0:
+        raise MeasureError(f"the pump's charge comes out {slope:.3g} C/s against the offset: a late FB "
+                           "does not charge VCTRL up")
+    return float(slope), float(intercept)

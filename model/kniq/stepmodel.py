@@ -21,6 +21,13 @@ Icp (d + m (reset + |d| / 2)) with d = Kpfd e + off (model/kniq/plant.py), sum t
 and e_f. Without this a model whose own static error is off by a picosecond (against a kick of
 one or two) would miss by 50 % before the step; the offset it takes is returned, so that a bench
 can print how far the block runs' offset lies from it.
+
+The pump's charge also depends on VCTRL itself: with the phase offset held, a PFD driving its pump
+puts dq0/dV x dV more on a VCTRL held dV away (bench model's PFD run with a second PFD and pump
+10 mV higher; at ss_0.665V_100C -1.8 fC/V a comparison, against the pump sweep's mismatch slope,
+which gives -0.09 fC/V: the switching pump is not the two DC currents). A negative slope pulls
+VCTRL back to where it was, on top of the phase error's charge: the loop gain of one comparison
+becomes a - (dq0/dV) / C. The plant takes it as an extra charge (dq0/dV) (VCTRL - v0) a comparison.
 Units: s, V, A, F, Hz.
 """
 
@@ -29,7 +36,20 @@ import math
 import numpy as np
 
 from kniq.dll import BlockParams, ModelError
-from kniq.plant import INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
+from kniq.plant import _CHARGE, INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
+
+
+class _SlopePlant(AnalogPlant):
+    """AnalogPlant whose every comparison's charge carries slope x (VCTRL - v0) more (C)."""
+
+    def __init__(self, params, f_in_hz, duty_in, vctrl_v, slope_c_per_v):
+        super().__init__(params, f_in_hz, duty_in=duty_in, vctrl_v=vctrl_v)
+        self.slope_c_per_v, self.v_ref = float(slope_c_per_v), float(vctrl_v)
+
+    def _push(self, t, kind, data):
+        if kind == _CHARGE:
+            data = data + self.slope_c_per_v * (self.vctrl_v - self.v_ref)
+        super()._push(t, kind, data)
 
 
 def holding_offset_s(params, vctrl_v, e_rising_s, e_falling_s, iterations=20):
@@ -67,15 +87,19 @@ def lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s):
 
 
 def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_rising_s,
-                   e_falling_s, pre_cycles=20):
+                   e_falling_s, pre_cycles=20, charge_slope_c_per_v=0.0):
     """The model's rising-PFD phase errors (s) around an input phase step, from the lock state
     (vctrl_v, e_rising_s, e_falling_s) of the transistors: pre_cycles cycles at rest, the step's
     cycle (index pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's
     response. The step delays every input edge (both inputs) from a logic-cycle boundary on.
+    charge_slope_c_per_v: dq0/dV of the PFD and pump (C/V a comparison; see the module).
     Returns (errors, the PFD offset that holds the lock)."""
     p, duty = lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s)
+    slope = float(charge_slope_c_per_v)
+    if not math.isfinite(slope):
+        raise ModelError(f"charge_slope_c_per_v: not finite: {charge_slope_c_per_v!r}")
     zero = (0,) * N_PHASES
-    plant = AnalogPlant(p, f_in_hz, duty_in=duty, vctrl_v=vctrl_v)
+    plant = _SlopePlant(p, f_in_hz, duty, vctrl_v, slope)
     plant.ckl_cycle(band, icp, 1, 1, 0, zero)          # PRESET: the PFDs cleared, then released
     plant.vctrl_v = float(vctrl_v)
     plant.trace.clear()
@@ -94,3 +118,10 @@ def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_
     if out.size != pre_cycles + 1 + cycles_after:
         raise ModelError(f"the model gives {out.size} cycles, not {pre_cycles + 1 + cycles_after}")
     return out, p.pfd_offset_s
+
+
+def loop_gain_with_slope(params, band, icp, f_in_hz, vctrl_v, charge_slope_c_per_v):
+    """The loop gain of one comparison at vctrl_v with the pump's VCTRL slope:
+    a = Kpfd Icp |Kdl| / C - (dq0/dV) / C (dimensionless)."""
+    a = params.loop_gain(band, icp, f_in_hz, vctrl_v)
+    return a - float(charge_slope_c_per_v) / params.cap_at_f(vctrl_v)
