@@ -65,6 +65,7 @@ IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lower
 # takes it from --band.
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
+TMAX_RETRY_S = (3e-12, 2e-12)    # the largest time steps of the runs after a "Timestep too small"
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
 COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",
@@ -254,20 +255,24 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     wave = folder / WAVE
     if wave.exists():
         wave.unlink()
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "loop_run.log").write_text(log)
-    if "Timestep too small" in log and param(deck_text, "tmax") > 2e-12:
-        # the solver gave up at a step it could not take (seen at ff with tmax = 4 ps, 1.27 ns in,
-        # as the clock and the logic start): run once more with the largest step at 2 ps
-        print(f"loop bench: note: time step too small at tmax = {param(deck_text, 'tmax') * 1e12:g} ps; "
-              f"running again at 2 ps", file=sys.stderr)
-        deck_text = set_params(deck_text, {"tmax": 2e-12})
-        run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}, tmax 2 ps\n"
-                       f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
+    # the solver may give up at a step it cannot take as the clock and the logic start (seen at ff
+    # with tmax = 4 ps, 1.2 to 1.4 ns in; with t_clk at 1.5 ns, 0.41 ns after it; a wire load on
+    # CKP/CKN or an earlier logic reset did not help): the run goes again with the largest step
+    # at 3 ps (ff's start passes there), then at 2 ps
+    ladder = [param(deck_text, "tmax")] + [x for x in TMAX_RETRY_S if x < param(deck_text, "tmax")]
+    for attempt, tmax in enumerate(ladder):
+        if attempt:
+            print(f"loop bench: note: time step too small at tmax = {ladder[attempt - 1] * 1e12:g} ps; "
+                  f"running again at {tmax * 1e12:g} ps", file=sys.stderr)
+            deck_text = set_params(deck_text, {"tmax": tmax})
+            run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}, "
+                           f"tmax {tmax * 1e12:g} ps\n"
+                           f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / "loop_run.log").write_text(log)
+        if "Timestep too small" not in log:
+            break
     if done.returncode != 0 or ERROR_LINE.search(log):
         first = ERROR_LINE.search(log)
         raise LoopError(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; "

@@ -37,7 +37,7 @@
 .param vctrl0=0.3
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
 .param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=41n
-* tmax: 62 steps a cycle at 4 GHz; benches/loop.py runs once more at 2 ps where the solver stops
+* tmax: 62 steps a cycle at 4 GHz; benches/loop.py runs again at 3 ps, then 2 ps, where the solver stops
 * on a time step too small (seen at ff)
 .param tstep=1p tmax=4p
 .param cload=8f
