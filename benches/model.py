@@ -49,7 +49,7 @@ run FILE copies it to tests/cases/).
 With --loop (bench loop): the same pump run, the band search at 4 GHz on the measured line, and
 the band rule (loop_band, choose_loop_band): of the searched band and its two neighbours, the one
 whose delay at VMID (where PRESET leaves VCTRL) lies farthest from half a period, with its 4 GHz
-lock voltage 15 % of the pump's window or more inside it (20 ps or more is the aim: printed as
+lock voltage 25 % of the pump's window or more inside it (20 ps or more is the aim: printed as
 loop_band_start_ok). Then benches/loop.py's run_loop in that band at its ICP code (the whole IP as
 transistors with the logic in d_cosim, PRESET released, lock, a 40 ps input phase step with the
 codes held), its lock figures; then the block runs at the VCTRL where the transistors locked (the
@@ -101,9 +101,11 @@ class BenchError(RuntimeError):
 # starts START_MIN_S or more from lock (the line's delay at VMID, where PRESET leaves VCTRL, minus
 # half a period) with its lock voltage WINDOW_MARGIN of the pump's window or more from either end
 # (near the ends the line's gain falls and the pump's mismatch grows: design note "Closed loop: the
-# lock creeps near the top of the pump's window").
+# lock creeps near the top of the pump's window"). With 15 % the rule took band 2 at ss (bare-line
+# lock 0.396 V, 22 % from the top): the whole IP locked at 0.41 V and crept to 0.43 V, the model's
+# time constant 34 cycles.
 START_MIN_S = 20e-12
-WINDOW_MARGIN = 0.15
+WINDOW_MARGIN = 0.25
 
 
 def choose_loop_band(candidates, vwin, start_min_s=START_MIN_S, margin=WINDOW_MARGIN):

@@ -137,12 +137,12 @@ def test_compare_step_catches_a_loop_gain_off_by_2():
 
 
 def test_loop_band_rule_takes_the_largest_start_inside_the_window():
-    win = (0.12, 0.52)                       # 15 % of it: 0.06 V from either end
+    win = (0.12, 0.52)                       # 25 % of it: 0.10 V from either end
     # both neighbours start 20 ps off; the slower one's lock is too near the top: the faster one
-    cands = {1: (-23e-12, 0.20), 2: (-3e-12, 0.31), 3: (+26e-12, 0.47)}
+    cands = {1: (-23e-12, 0.23), 2: (-3e-12, 0.31), 3: (+26e-12, 0.44)}
     assert bench.choose_loop_band(cands, win) == (1, 1)
     # the same starts in the other order of the bands: the rule follows the start, not the code
-    cands = {1: (-26e-12, 0.47), 2: (-3e-12, 0.31), 3: (+23e-12, 0.20)}
+    cands = {1: (-26e-12, 0.44), 2: (-3e-12, 0.31), 3: (+23e-12, 0.23)}
     assert bench.choose_loop_band(cands, win) == (3, 1)
     # both inside: the larger start, whichever side
     assert bench.choose_loop_band({1: (-21e-12, 0.25), 3: (+24e-12, 0.40)}, win) == (3, 1)
@@ -154,8 +154,10 @@ def test_loop_band_rule_flags_a_short_start_and_refuses_no_lock():
     # no band both starts 20 ps off and locks inside: the largest start inside, flagged
     cands = {0: (-35e-12, None), 1: (-13e-12, 0.24), 2: (+10e-12, 0.39)}
     assert bench.choose_loop_band(cands, win) == (1, 0)
-    # a lock 0.05 V from the bottom end is not inside (0.06 V needed)
-    assert bench.choose_loop_band({1: (-30e-12, 0.17), 2: (-5e-12, 0.3)}, win) == (2, 0)
+    # ss as run: the slower band starts farther off but locks 22 % from the top: the other one
+    assert bench.choose_loop_band({1: (-7.6e-12, 0.262), 2: (12.5e-12, 0.396)}, (0.144, 0.468)) == (1, 0)
+    # a lock 0.09 V from the bottom end is not inside (0.10 V needed)
+    assert bench.choose_loop_band({1: (-30e-12, 0.21), 2: (-5e-12, 0.3)}, win) == (2, 0)
     with pytest.raises(bench.BenchError):
         bench.choose_loop_band({1: (-30e-12, 0.17), 3: (30e-12, None)}, win)
     with pytest.raises(bench.BenchError):
