@@ -57,7 +57,11 @@ folder (HOME an empty folder; `signoff run signoff/kniq.toml`), read from each b
 build/signoff/kniq/spec; that run was stopped after every bench had printed, before its faults
 check, to make room for the run of the next commit. Later commits changed no device line, bench
 deck or bench script: they changed comments, documents, the pending list and the logic fault's
-[[fault]] entry (see signoff/pending). "T" is from transistors (ngspice,
+[[fault]] entry (see signoff/pending), except the loop rows (power, lock, wander, static error,
+model agreement), which come from single runs of bench loop on its later design (the band by its
+rule, the model from the transistors' lock): `signoff sim signoff/kniq.toml loop --corner C`, tt
+at commit f4339d9, ss at commit d73559b and ff at commit 75fe1eb (its rule's margin was 15 %, which
+picks the same band at ff as the 25 % of later commits). "T" is from transistors (ngspice,
 ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model with its
 parameters from transistor block runs of the same bench at the same corner, "E" an estimate (model
 with transistor sensitivities and `.noise`).
@@ -75,11 +79,11 @@ with transistor sensitivities and `.noise`).
 | deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 2.14 ps | 2.85 ps | 1.50 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.70 ps | 0.71 ps | 0.52 ps | E | not met (pending) |
 | cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
-| power (loop.power_mw) | <= 4 mW | 1.05 mW (ss 0.74, ff 1.47 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.16 ps | 4.41 ps | 2.55 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 1.69 ps | 0.02 ps | 1.66 ps | T | met |
-| static_phase_error (reported) | | +0.38 ps | -4.40 ps | +1.61 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | no figure (the run holds fewer than five model time constants after the step) | 273 % (model kick 4.27 ps against 1.29 ps) | no figure (tau 65 cycles, band 8 near the window top) | M against T | not met (pending) |
+| power (loop.power_mw) | <= 4 mW | 0.93 mW (ss 0.74, ff 1.26 mW, reported) | | | T | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 5.06 ps | 4.41 ps | 6.07 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.12 ps | 0.02 ps | 0.04 ps | T | met |
+| static_phase_error (reported) | | -4.97 ps | -4.40 ps | -6.05 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 40.6 % (model kick 2.07 ps against 1.64 ps) | 16.1 % (model kick 1.36 ps against 1.29 ps) | 33.3 % (model kick 2.12 ps against 2.10 ps; 24.8 % in a run with a 2 ps time step) | M against T | not met (pending) |
 | logic_bench (logic.failures) | 0 | 4 (one case, listed) | | | RTL around M | not met (pending) |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow rows (flow.*) | | not built | | | | pending |
@@ -90,8 +94,12 @@ Reported beside the rows (same run unless named):
   (tt, 25 C), 0.25 ps (ss, 100 C), 0.39 ps (ff, 0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of
   the first loop. The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
   which the duty loops do not see (signoff/pending, duty-common-mode).
-- Loop starts (bench loop, T): +25.8 ps at tt (band 4), -5.9 ps at ss (band 1), +33.3 ps at ff
-  (band 8); the loop's band is a table by process (signoff/pending, loop-band-rule).
+- Loop starts (bench loop, T, the runs above): -15.5 ps at tt (band 2, the band search's), -5.9 ps
+  at ss (band 1, the band search's), -18.2 ps at ff (band 4, the search's 5 less one): the figure
+  asks 20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py
+  (the band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of
+  the pump's window or more inside it), from the block runs of the same run. CPU of bench loop
+  (user time of the runs above): 26 (tt), 26 (ss), 34 (ff) core-minutes.
 - The figures of every block, the correction's range and LSB, and the register map are in
   `docs/datasheet.md`; the lock transient at tt in `docs/plots/lock_transient_tt.png`, the tuning
   curves in `docs/plots/tuning_curves_tt.png`, the noise estimate by source in

@@ -18,3 +18,9 @@ with the bands as they are that gives a start of only about 4 ps at tt (band 3).
 overlap less, or a lock band chosen nearer the middle at the cost of the start error, are the
 choices; the model's per-band gain (local, at the lock voltage) makes the loop's time constant
 in each band visible before a transistor run.
+
+**Seen again at ss.** With the band rule's first margin (15 % of the window) bench loop at
+ss_0.665V_100C ran band 2 (commit f4339d9, `--out build/signoff/ss3`): its bare-line lock is
+0.396 V (window 0.144 to 0.468 V), the whole IP locked at 0.410 V and crept to 0.433 V by the end,
+the line's gain there -86 ps/V against -160 ps/V in band 1, and the model's time constant 34 cycles
+(no model_error_pct). Lock error 0.89 ps, wander 1.28 ps. The rule's margin is now 25 %.

@@ -33,3 +33,13 @@ band 1, ff band 8 (RUN_BAND in benches/loop.py): about 20 ps at tt and ff; at ss
 of 20 ps at every corner from the sequencer's VMID needs bands that overlap less or a VMID away
 from the window's middle, neither of which the loop should give up for a bench. The bias's slow
 start in the whole IP is the bias's to mend; the sequencer's bias wait must cover it.
+
+**Later: the band by a rule.** The table RUN_BAND is gone: bench loop takes the band search's band
+on its own block runs and its two neighbours, and runs the one whose delay at VMID lies farthest
+from half a period with its 4 GHz lock voltage 25 % of the pump's window or more inside it
+(benches/model.py, `choose_loop_band`). Runs of bench loop (`signoff sim signoff/kniq.toml loop
+--corner C`): tt band 2 (the search's; bare line -17.4 ps, transistors -15.5 ps), ff band 4 (the
+search's 5 is -8.8 ps; bare -19.3 ps, transistors -18.3 ps); at ss the faster neighbour (band 0,
+-32.5 ps) has no lock inside the window and the slower (band 2, +12.5 ps, bare-line lock 0.396 V)
+lies 22 % from its top, so the rule takes the search's band 1 (-7.6 ps bare). No corner starts
+20 ps off (signoff/pending, loop-start-20ps).

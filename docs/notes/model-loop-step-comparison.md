@@ -26,3 +26,7 @@ time constant about 10 cycles at tt with the table's code 2), with 100 or more c
 150 or more after the step; measure the pump's mismatch with both pumps and both PFDs as in
 kniq_ana, or take the static error and its drift from the run itself, and compare again. The row
 loop.model_error_pct stays open until then.
+
+**Later.** The run band is now the band rule's (lock well inside the window) and the model starts at
+rest at the transistors' lock: design note "Bench loop: the model's step response against the
+transistors" holds the attempts since and their figures.

@@ -32,7 +32,11 @@ transistors, T):
    second PFD and pump 10 mV higher in its PFD run and takes it into the model. Offline on the ss
    run of attempt 1 (-1.83 fC/V): 15.6 %. Bench loop at tt (run tt2, `--out build/signoff/tt2`,
    band 2): dq0/dV = -2.26 fC/V, a = 0.069, tau 6.8 cycles, model kick 2.07 ps against 1.64 ps,
-   model_error_pct = 40.6 %.
+   model_error_pct = 40.6 %. At ff (run ff2, same commit, band 4, largest time step 2 ps after
+   the 4 ps run stopped): -2.60 fC/V, model kick 2.11 ps against 1.98 ps, 24.8 %. At ss (run ss4,
+   commit d73559b, band 1): -1.71 fC/V, tau 9.7 cycles, model kick 1.36 ps against 1.29 ps,
+   16.1 %, within the limit. At ff again (run ff3, commit 75fe1eb, the same circuit with the
+   largest step 3 ps): model kick 2.12 ps against 2.10 ps, 33.3 %.
 
 **Cause, as far as the runs show.** At tt three things the model does not hold:
 - The transistors' kick moves VCTRL by 7.6 mV, the model's by 8.5 mV (charge gain 30.7 uA from
@@ -42,9 +46,14 @@ transistors, T):
   0.87: the charge a comparison per picosecond of error in the closed loop is about twice the block
   run's for errors of 1 to 2 ps, while the 40 ps kick's charge agrees with it within 10 %. The held
   VCTRL of the block run does not show it; not found yet.
-- The static error after the step is 0.22 ps (tt) and 0.1 ps (ss) further from zero than before it,
-  with VCTRL back within 0.1 mV: an offset of the line or the PFDs that the 40 ps step leaves
-  behind, 13 % of the tt kick on its own. Every figure of the steady state repeats with a period of
+- The static error after the step differs from the one before it, with VCTRL back within 0.1 mV:
+  -0.22 ps at tt, -0.09 ps at ss, +0.45 ps at ff with the largest time step at 2 ps and +0.71 ps
+  with it at 3 ps (runs above), 13 %, 7 %, 23 % and 34 % of the kicks on their own. That it moves
+  with the time step points at the solver's grid rather than the circuit: the step is made by two
+  pulse trains in series with the clock, whose cancelled edges add breakpoints from the step on.
+  Reading the edges of the tt run by a cubic through four samples instead of a line through two
+  moved the shift only from -0.22 to -0.18 ps. Not tried: one PWL source for the whole input (the
+  same breakpoints before and after the step), or a smaller largest step. Every figure of the steady state repeats with a period of
   two input cycles (falling PFD 0.67 ps at tt, VCTRL 0.2 mV at REF's edges), which points at the
   dividers on the four loop nodes; not separated.
 
