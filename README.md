@@ -60,8 +60,9 @@ deck or bench script: they changed comments, documents, the pending list and the
 [[fault]] entry (see signoff/pending), except the loop rows (power, lock, wander, static error,
 model agreement), which come from single runs of bench loop on its later design (the band by its
 rule, the model from the transistors' lock): `signoff sim signoff/kniq.toml loop --corner C`, tt
-at commit f4339d9, ss at commit d73559b and ff at commit 75fe1eb (its rule's margin was 15 %, which
-picks the same band at ff as the 25 % of later commits). "T" is from transistors (ngspice,
+at commit f4339d9, ss at commit d73559b and ff at commit 75fe1eb (at tt and ff the rule's margin
+was still 15 %, which picks the same bands there as the 25 % of later commits; tt passes at its
+first time step, so the later 3 ps retry does not touch its run). "T" is from transistors (ngspice,
 ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model with its
 parameters from transistor block runs of the same bench at the same corner, "E" an estimate (model
 with transistor sensitivities and `.noise`).
