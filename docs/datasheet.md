@@ -499,6 +499,27 @@ constant of 28.7 cycles, and the deck gives 72 cycles after the step, fewer than
 (design note "Bench loop: the model's step comparison does not pass on the first transistor run").
 Since commit 0206b8e the bench prints the lock figures of such a run and no model_error_pct.
 
+### Bench loop with its band rule and the model from the transistors' lock
+
+The table above is of the earlier band table. Bench loop now picks its band by a rule on the band
+search of its own block runs (benches/model.py, `choose_loop_band`: the searched band or a
+neighbour, the largest start from VMID with the 4 GHz lock 25 % of the pump's window or more
+inside it), and compares the model started at rest at the transistors' lock (design note "Bench
+loop: the model's step response against the transistors"). Runs: `signoff sim signoff/kniq.toml
+loop --corner C --out build/signoff/RUN`, same deck and times as above, transistors (T) and model (M).
+
+| Corner | Run (commit) | Band (searched) | Start | Lock error | Wander | Static error | Power | VCTRL in lock | Model kick / T kick | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | tt2 (f4339d9) | 2 (2) | -15.54 ps | 5.06 ps | 0.12 ps | -4.97 ps | 0.927 mW | 0.273 V | 2.07 / 1.64 ps | 40.6 % | 26.2 min |
+| ss_0.665V_100C | ss4 (d73559b) | 1 (1) | -5.94 ps | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.36 / 1.29 ps | 16.1 % | 25.9 min |
+| ff_0.735V_0C | ff3 (75fe1eb) | 4 (5) | -18.16 ps | 6.07 ps | 0.04 ps | -6.05 ps | 1.262 mW | 0.284 V | 2.12 / 2.10 ps | 33.3 % | 34.3 min (4 ps stopped at 1.4 ns; rerun at 3 ps) |
+
+At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
+model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
+start, lock error 0.89 ps, wander 1.28 ps), which locked at 0.41 V near the window's top and crept
+(model time constant 34 cycles, no model_error_pct). CPU: user time of the whole bench, on a
+machine shared with other simulations.
+
 With every wire load doubled: earlier design only (the first loop, one PFD, fixed preset bands;
 `docs/wire2x.md`); not re-run on this circuit.
 
