@@ -39,9 +39,10 @@ transistors, T):
    largest step 3 ps): model kick 2.12 ps against 2.10 ps, 33.3 %.
 
 **Cause, as far as the runs show.** At tt three things the model does not hold:
-- The transistors' kick moves VCTRL by 7.6 mV, the model's by 8.5 mV (charge gain 30.7 uA from
-  the block run, C = 144 fF of kniq_lcap alone): the pumps' and the bias's own capacitance on VCTRL
-  in the whole IP, about 10 % more, is not in the capacitor run.
+- The transistors' kick moves VCTRL by 7.6 mV, the model's by 9.0 mV (Icp Kpfd = 32.3 uA; the
+  block run's charge gain is 30.7 uA; C = 144 fF of kniq_lcap alone): 26 % too large a kick at tt,
+  while at ss and ff the kicks agree within 5 %. Not found: the pumps' and the bias's own
+  capacitance on VCTRL, which the capacitor run leaves out, would act at every corner.
 - After the kick the transistors' VCTRL comes back by a factor of about 0.75 a cycle, the model's by
   0.87: the charge a comparison per picosecond of error in the closed loop is about twice the block
   run's for errors of 1 to 2 ps, while the 40 ps kick's charge agrees with it within 10 %. The held
