@@ -11,7 +11,8 @@
 #   run.sp        for a deck bench: header, cells and the deck, less its own copies of leaf blocks
 # and runs ngspice there (a deck bench) or the bench's command with the SIGNOFF_* variables that the
 # sign-off command would give it (a command bench). It prints the figures `name = number` and exits
-# non-zero when ngspice reports an error or the command fails. It is for designing and for sweeps; the
+# non-zero when ngspice reports an error or the command fails. With DECK_TEMP=T in the environment
+# the corner runs at T degrees C instead of its own (in build/sim/BENCH/CORNER_tT). It is for designing and for sweeps; the
 # sign-off itself is `signoff run signoff/kniq.toml`.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -136,7 +137,15 @@ set b [bench "$config\n$sweeps" $bench_name]
 set wire_inc [file join $root signoff wire_$wire.inc]
 if {![file exists $wire_inc]} { fail "no wire-load file $wire_inc" }
 
-set dir [file join $root build sim $bench_name $corner_name]
+# DECK_TEMP=T runs the corner at temperature T instead of its own (the range rows are judged at
+# 0 and 100 C at every corner), in build/sim/BENCH/CORNER_tT
+set run_name $corner_name
+if {[info exists ::env(DECK_TEMP)] && $::env(DECK_TEMP) ne ""} {
+    if {![string is double -strict $::env(DECK_TEMP)]} { fail "DECK_TEMP $::env(DECK_TEMP) is not a number" }
+    dict set c temp $::env(DECK_TEMP)
+    set run_name "${corner_name}_t$::env(DECK_TEMP)"
+}
+set dir [file join $root build sim $bench_name $run_name]
 file delete -force $dir
 file mkdir $dir
 

@@ -269,3 +269,51 @@ def test_derived_events_give_every_twin_and_like_node_once():
     # upstream kicks move the edges after REF and PH0
     assert set(by["t0p"].shifts) == set(nz.EDGE_NODES)
     assert set(by["t0n"].shifts) == set(nz.EDGE_NODES)
+
+
+def test_a_flat_spectrum_gives_the_white_formula_and_a_lowpass_cuts_above_its_pole():
+    f = nz.frequency_grid(4e9)
+    h = window_isf(2e4, 3, 5)
+    e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+    w = 1e-22
+    white = nz.time_error_psd(e, phases(), np.full(N, w), np.zeros(N), f, T)
+    flat = nz.spectrum_psd(e, phases(), np.full((N, f.size), w), f, T)
+    assert flat == pytest.approx(white, rel=1e-12)
+    pole = 100e6
+    low = nz.spectrum_psd(e, phases(), np.tile(w / (1 + (f / pole) ** 2), (N, 1)), f, T)
+    assert low[0] == pytest.approx(white[0], rel=1e-3)
+    k = np.argmin(np.abs(f - pole))
+    assert low[k] / white[k] == pytest.approx(1 / (1 + (f[k] / pole) ** 2), rel=1e-9)
+    rms_low = nz.integrate_rms(f, low, 1e6, 2e9)
+    rms_white = nz.integrate_rms(f, white, 1e6, 2e9)
+    # the share of a one-pole spectrum's power from 1 MHz to 2 GHz: pole (atan(2G/pole) - atan(1M/pole)) / 2 GHz
+    share = pole * (math.atan(2e9 / pole) - math.atan(1e6 / pole)) / (2e9 - 1e6)
+    assert (rms_low / rms_white) ** 2 == pytest.approx(share, rel=0.01)
+
+
+def test_a_stationary_port_uses_its_spectrum_and_matches_a_white_port():
+    f = nz.frequency_grid(4e9)
+    h = window_isf(3e4, 0, N)
+    resp = nz.Response("vbp", phases(), {"ph270": h}, np.zeros((N, 1)), "vbp", phases())
+    bp = np.array([0.0, T / 2])
+    w = np.array([2e-22, 2e-22])
+    plain = nz.source_psd(resp, "ph270", 1.0, {"vbp": (bp, w, np.zeros(2))}, f, T, None)
+    spec = nz.source_psd(resp, "ph270", 1.0, {"vbp": (bp, w, np.zeros(2), np.tile(w[:, None], (1, f.size)))}, f, T, None)
+    assert spec == pytest.approx(plain, rel=1e-12)
+    half = nz.source_psd(resp, "ph270", 1.0, {"vbp": (bp, w, np.zeros(2), np.tile(w[:, None] / 2, (1, f.size)))}, f, T, None)
+    assert half == pytest.approx(plain / 2, rel=1e-12)
+    with pytest.raises(NoiseError):                       # a spectrum on another grid
+        nz.source_psd(resp, "ph270", 1.0, {"vbp": (bp, w, np.zeros(2), np.ones((2, 3)))}, f, T, None)
+
+
+def test_resample_spectrum_is_exact_for_a_power_law_and_refuses_a_short_or_bad_one():
+    fm = np.geomspace(1e6, 3e9, 36)
+    d = np.sqrt(1e-16 / fm)                          # PSD 1e-16 / f
+    f = nz.frequency_grid(4e9)
+    assert nz.resample_spectrum(fm, d, f) == pytest.approx(1e-16 / f, rel=1e-9)
+    with pytest.raises(NoiseError):
+        nz.resample_spectrum(fm[fm < 1.99e9], d[fm < 1.99e9], f)      # ends short of 2 GHz
+    with pytest.raises(NoiseError):
+        nz.resample_spectrum(fm, np.r_[d[:-1], 0.0], f)
+    with pytest.raises(NoiseError):
+        nz.resample_spectrum(fm[::-1], d, f)

@@ -5,11 +5,13 @@ Bench model prints the row's figure (model.rj_rms_ps) from the same function wit
 of its own block runs; this bench is for designing and for the phase-noise plot. It writes its
 decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, and:
 
-1. finds the VCTRL of lock at 4 GHz in the band the loop bench runs at this corner (LOCK_BAND): short transients of the line, a secant search on the line delay T0 to T4 (both
+1. finds the VCTRL of lock at 4 GHz in the band the loop bench runs at this corner (LOCK_BAND, or
+   the band of --band N; --vguess V starts the search there): short transients of the line, a secant search on the line delay T0 to T4 (both
    sides averaged) until it is half a period within 0.2 ps (or takes it from --vlock V, a lock
    point that an earlier run found);
 2. runs rj_estimate there with the loop gain LOOP_GAIN_A (the loop design's a at tt, ICP code 6,
-   from the pump's header; at ss and ff the same a, which the model's own figure replaces);
+   from the pump's header; at ss and ff the same a, which the model's own figure replaces), or
+   the a of --a A (bench model prints its own as a_4ghz);
 3. prints, all of them estimates (ngspice has no periodic noise analysis; the figures come from
    impulse sensitivities and .noise, not from a noisy transient):
      rj_rms_ps                worst phase, closed loop, 1 MHz to 2 GHz
@@ -102,6 +104,27 @@ def lock_point(header, netlist, folder, band, vdd, v0):
     fail(f"no lock point within {LOCK_TOL_S * 1e12} ps after {LOCK_STEPS} steps")
 
 
+USAGE = "usage: benches/noise/noise.py [--band N] [--vlock VCTRL_V] [--vguess VCTRL_V] [--a A]"
+
+
+def options(argv):
+    """The bench's options: --band N (another band than the loop bench's, e.g. the one the band
+    search of bench model picks), --vlock V (a lock point found by an earlier run), --vguess V
+    (the lock search's first VCTRL), --a A (the loop gain per cycle, e.g. bench model's)."""
+    if len(argv) % 2:
+        fail(USAGE)
+    kinds = {"--band": int, "--vlock": float, "--vguess": float, "--a": float}
+    out = {}
+    for key, value in zip(argv[::2], argv[1::2]):
+        if key not in kinds:
+            fail(USAGE)
+        try:
+            out[key[2:]] = kinds[key](value)
+        except ValueError:
+            fail(f"{key} {value!r} is not a number")
+    return out
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -111,15 +134,15 @@ def main():
     if process not in LOCK_BAND:
         fail(f"no preset band for process {process}")
     folder.mkdir(parents=True, exist_ok=True)
-    band = LOCK_BAND[process]
-    if len(sys.argv) == 3 and sys.argv[1] == "--vlock":
-        vlock = float(sys.argv[2])            # a lock point found by an earlier run of this bench
-    elif len(sys.argv) == 1:
-        vlock = lock_point(header, netlist, folder, band, vdd, V_GUESS[process])
+    opts = options(sys.argv[1:])
+    band = opts.get("band", LOCK_BAND[process])
+    loop_gain_a = opts.get("a", LOOP_GAIN_A)
+    if "vlock" in opts:
+        vlock = opts["vlock"]                 # a lock point found by an earlier run of this bench
     else:
-        fail("usage: benches/noise/noise.py [--vlock VCTRL_V]")
+        vlock = lock_point(header, netlist, folder, band, vdd, opts.get("vguess", V_GUESS[process]))
     try:
-        r = nz.rj_estimate(header, netlist, folder, band, vlock, LOOP_GAIN_A, F_IN_HZ, vdd)
+        r = nz.rj_estimate(header, netlist, folder, band, vlock, loop_gain_a, F_IN_HZ, vdd)
     except nz.NoiseError as error:
         fail(str(error))
     worst = r["worst_phase"]
@@ -137,9 +160,9 @@ def main():
         print(f"{key} = {r[key]:.5g}")
     print(f"vlock_v = {vlock:.5f}")
     print(f"band = {band}")
-    print(f"loop_gain_a = {LOOP_GAIN_A}")
+    print(f"loop_gain_a = {loop_gain_a}")
     data = {"generator": "benches/noise/noise.py", "corner": os.environ.get("SIGNOFF_CORNER", ""),
-            "f_in_hz": F_IN_HZ, "band": band, "vlock_v": vlock, "loop_gain_a": LOOP_GAIN_A,
+            "f_in_hz": F_IN_HZ, "band": band, "vlock_v": vlock, "loop_gain_a": loop_gain_a,
             "worst_phase": worst, "rj_rms_ps": r["rj_rms_ps"], "f_hz": list(r["f_hz"]),
             "closed": {k: list(v) for k, v in r["psd_s2_per_hz"].items()},
             "open": {k: list(v) for k, v in r["psd_open_s2_per_hz"].items()},

@@ -70,13 +70,20 @@ VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction
 SETTLE_CYCLES = 14       # cycles after the clock starts before the first reference cycles
 REF_CYCLES = 2           # clean cycles before and after the kick groups (one between groups): the
                          # reference edges, followed through the slow settling of the line
-N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in
+N_LAGS = 8               # cycles after a kick's own that its shifts are recorded in (a bias kick's
+                         # window, BIAS_WINDOW, and one more)
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
 N_BIAS = 10              # bias points (.noise operating points) across the cycle
 # Ports whose noise does not follow the cycle (the bias block's devices sit at DC: VBN and VBP
-# varied by less than 4 % over 10 bias points at tt): read at two bias points only
+# varied by less than 4 % over 10 bias points at tt): read at two bias points only. Their spectra
+# are used as measured, frequency by frequency (NOISE_FREQS_STATIONARY, up to 2 GHz), not as
+# white plus 1/f: the bias's own nets are not held, so noise from behind a filter of the bias
+# (the reference VBNCP and its capacitor, mirrored into VBP by the fixed part) reaches the port
+# low-passed. For a stationary source whose ISF hardly varies over the cycle the white formula
+# with the spectrum at f in place of W holds (aliases of a low-passed part are negligible).
 STATIONARY_PORTS = ("vbn", "vbp")
 NOISE_FREQS = "dec 2 1meg 1g"   # the .noise sweep: 1 MHz to 1 GHz, two points a decade
+NOISE_FREQS_STATIONARY = "dec 10 1meg 3g"   # the bias ports: ten a decade, the last at 2.51 GHz
 T_EDGE_S = 15e-12        # link clock edges (through 50 ohm each side), as in the line bench
 R_SRC_OHM = 50
 C_LOAD_F = 8e-15         # each phase's load
@@ -96,16 +103,20 @@ PFD_INPUTS = (("ref", "fb"), ("ref_n", "fb_n"))
 #     and .noise (tt_0.70V_25C, band 3) it gave 0.011 ps of the worst phase's 0.95 ps;
 #   t1p, t2p: the line between REF and FB; with them the nodes that only one of PH0, PH180, REF
 #     sees (PH0's tap stage and buffer, kicked on the P or the N side: their twins act alike);
-#   vbn, vbp: the bias, read for two cycles after each kick.
+#   vbn, vbp: the bias, each kick read over BIAS_WINDOW periods: with the filter capacitors on
+#     VBP and VBN (kniq_bias) a kick's shift decays with a time constant of about a cycle at 4 GHz
+#     (0.17 to 0.27 ns), and 6.2 periods leave under 1 % of it to the next kick (2.2 periods
+#     before the filters, when VBP recovered within a cycle).
 UP = ("ref", "ref_n", "ph0", "ph180")
+BIAS_WINDOW = 6.2        # periods a bias kick (5 kicks: 31 steps, prime to 5)
 LINE_TAPS = ("fb", "fb_n", "ph90", "ph270")
 KICK_GROUPS = (
     (0.55, {"tsp": UP}),
     (0.55, {"t0p": UP}),
     (0.65, {"t1p": LINE_TAPS, "tap0p_midb": ("ph0",), "xbuf180_mid": ("ph180",), "tap0p_midl": ("ref",)}),
     (0.65, {"t2p": LINE_TAPS, "bi0": ("ph0",), "ph180": ("ph180",), "ref": ("ref",)}),
-    (2.2, {"vbn": EDGE_NODES}),
-    (2.2, {"vbp": EDGE_NODES}),
+    (BIAS_WINDOW, {"vbn": EDGE_NODES}),
+    (BIAS_WINDOW, {"vbp": EDGE_NODES}),
 )
 # Upstream of REF a kick moves the whole traversal that follows: the edges after REF and PH0 (of
 # the same traversal) move as they do, and the line delay D does not change (a delay shift
@@ -323,14 +334,55 @@ def source_psd(resp, phase, c_x, noise, f_hz, period_s, a):
     (bias phases s, W array, F array)."""
     if resp.port not in noise:
         raise NoiseError(f"no .noise spectra for port {resp.port}")
-    bp, w, fl = noise[resp.port]
-    wi = periodic_interp(resp.noise_phase_s, bp, w, period_s)
-    fi = periodic_interp(resp.noise_phase_s, bp, fl, period_s)
+    bp, w, fl = noise[resp.port][:3]
     h_x = resp.taps.get(phase)
     if h_x is None:
         h_x = np.zeros_like(resp.delay)
     e = closed_loop_isf(h_x, resp.delay, c_x, f_hz, period_s, a)
+    if len(noise[resp.port]) == 4:          # a stationary port's spectrum on the grid f_hz
+        spec = np.asarray(noise[resp.port][3], dtype=float)
+        if spec.shape != (len(bp), np.size(f_hz)):
+            raise NoiseError(f"{resp.port}: spectrum of shape {spec.shape} for {len(bp)} points and "
+                             f"{np.size(f_hz)} frequencies")
+        si = np.column_stack([periodic_interp(resp.noise_phase_s, bp, spec[:, k], period_s)
+                              for k in range(spec.shape[1])])
+        return spectrum_psd(e, resp.phase_s, si, f_hz, period_s)
+    wi = periodic_interp(resp.noise_phase_s, bp, w, period_s)
+    fi = periodic_interp(resp.noise_phase_s, bp, fl, period_s)
     return time_error_psd(e, resp.phase_s, wi, fi, f_hz, period_s)
+
+
+def spectrum_psd(e, phase_s, s_a2_hz, f_hz, period_s):
+    """One-sided PSD (s^2/Hz) of a phase's time error from a stationary source whose one-sided
+    current PSD at each phase is given frequency by frequency: s_a2_hz (n_phases, n_freqs),
+    A^2/Hz. S(f) = T * sum over phases of S_i(phase, f) |E(phase, f)|^2 dphi: the white formula
+    with the spectrum at f; for a white spectrum it is time_error_psd's white part."""
+    e = np.asarray(e)
+    s = np.asarray(s_a2_hz, dtype=float)
+    n = np.size(phase_s)
+    if e.shape != s.shape or e.shape != (n, np.size(f_hz)):
+        raise NoiseError(f"shapes do not agree: ISF {e.shape}, spectrum {s.shape}, phases {n}")
+    if np.any(s < 0) or not np.all(np.isfinite(s)) or not np.all(np.isfinite(e)):
+        raise NoiseError("a spectrum is negative or not finite, or an ISF is not finite")
+    zero = np.zeros(n)
+    time_error_psd(e, phase_s, zero, zero, f_hz, period_s)     # checks the phases
+    return period_s * (period_s / n) * np.sum(s * np.abs(e) ** 2, axis=0)
+
+
+def resample_spectrum(f_meas, density, f_hz):
+    """A measured spectrum (density in A/sqrt(Hz) at f_meas) as a PSD (A^2/Hz) on the grid f_hz,
+    interpolated linearly in log f and log PSD; the measurement must span the grid."""
+    f_meas = np.asarray(f_meas, dtype=float)
+    d = np.asarray(density, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    if f_meas.ndim != 1 or d.shape != f_meas.shape or f_meas.size < 2 or np.any(np.diff(f_meas) <= 0):
+        raise NoiseError("a measured spectrum needs two or more points at rising frequencies")
+    if not (np.all(np.isfinite(d)) and np.all(d > 0)):
+        raise NoiseError("a measured spectrum holds a zero, negative or non-finite value")
+    if f_meas[0] > f[0] * (1 + 1e-9) or f_meas[-1] < f[-1] * (1 - 1e-9):
+        raise NoiseError(f"the spectrum {f_meas[0]:.3g} to {f_meas[-1]:.3g} Hz does not span the grid "
+                         f"{f[0]:.3g} to {f[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(f_meas), np.log(d ** 2)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -716,7 +768,8 @@ def noise_deck(header, netlist, band, vctrl_v, points, files):
         for port in NOISE_PORTS:
             if (p, port) not in files:
                 continue
-            lines.append(f"noise v(s_{port}) vsrcp {NOISE_FREQS}")
+            sweep = NOISE_FREQS_STATIONARY if port in STATIONARY_PORTS else NOISE_FREQS
+            lines.append(f"noise v(s_{port}) vsrcp {sweep}")
             lines.append(f"wrdata {files[(p, port)]} noise1.onoise_spectrum")
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -978,17 +1031,24 @@ def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
     share, kdl = correction_share(t, waves, vdd_v, pl, refs)
     bias_phase = np.arange(N_BIAS) * period / N_BIAS
     files = noise_files()
+    f = frequency_grid(f_in_hz)
     noise = {}
     for port in NOISE_PORTS:
-        w, fl = [], []
+        w, fl, spec = [], [], []
         points = port_points(port)
         for p in points:
             fr, dens = read_spectrum(folder / files[(p, port)])
-            wp, fp = split_white_flicker(fr, dens)
+            if port in STATIONARY_PORTS:
+                spec.append(resample_spectrum(fr, dens, f))
+                low = fr <= 100e6 * (1 + 1e-9)        # white and flicker below the filters' poles
+                wp, fp = split_white_flicker(fr[low], dens[low])
+            else:
+                wp, fp = split_white_flicker(fr, dens)
             w.append(wp)
             fl.append(fp)
         noise[port] = (bias_phase[list(points)], np.array(w), np.array(fl))
-    f = frequency_grid(f_in_hz)
+        if port in STATIONARY_PORTS:
+            noise[port] += (np.array(spec),)
     closed = combine(resps, noise, share, f, period, loop_gain_a)
     opened = combine(resps, noise, share, f, period, None)
     f_hi = min(F_HI_HZ, f_in_hz / 2)
