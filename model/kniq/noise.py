@@ -70,8 +70,8 @@ VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction
 SETTLE_CYCLES = 14       # cycles after the clock starts before the first reference cycles
 REF_CYCLES = 2           # clean cycles before and after the kick groups (one between groups): the
                          # reference edges, followed through the slow settling of the line
-N_LAGS = 8               # cycles after a kick's own that its shifts are recorded in (a bias kick's
-                         # window, BIAS_WINDOW, and one more)
+N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in (with filter
+                         # capacitors on VBP and VBN: 8, BIAS_WINDOW and one more)
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
 N_BIAS = 10              # bias points (.noise operating points) across the cycle
 # Ports whose noise does not follow the cycle (the bias block's devices sit at DC: VBN and VBP
@@ -103,12 +103,15 @@ PFD_INPUTS = (("ref", "fb"), ("ref_n", "fb_n"))
 #     and .noise (tt_0.70V_25C, band 3) it gave 0.011 ps of the worst phase's 0.95 ps;
 #   t1p, t2p: the line between REF and FB; with them the nodes that only one of PH0, PH180, REF
 #     sees (PH0's tap stage and buffer, kicked on the P or the N side: their twins act alike);
-#   vbn, vbp: the bias, each kick read over BIAS_WINDOW periods: with the filter capacitors on
-#     VBP and VBN (kniq_bias) a kick's shift decays with a time constant of about a cycle at 4 GHz
-#     (0.17 to 0.27 ns), and 6.2 periods leave under 1 % of it to the next kick (2.2 periods
-#     before the filters, when VBP recovered within a cycle).
+#   vbn, vbp: the bias, each kick read over BIAS_WINDOW periods: 2.2, as VBP recovers within a
+#     cycle; with filter capacitors on VBP and VBN (tried: design note "Random jitter, attempt 1:
+#     filter capacitors on the bias (VBNCP, VBP, VBN)") a kick's shift decays with a time constant
+#     of about a cycle at 4 GHz (0.17 to 0.27 ns), and 6.2 periods, with N_LAGS 8, leave under 1 %
+#     of it to the next kick.
 UP = ("ref", "ref_n", "ph0", "ph180")
-BIAS_WINDOW = 6.2        # periods a bias kick (5 kicks: 31 steps, prime to 5)
+BIAS_WINDOW = 2.2        # periods a bias kick (5 kicks: 11 steps, prime to 5); with filter
+                         # capacitors on VBP and VBN (design note "Random jitter, attempt 1:
+                         # filter capacitors on the bias (VBNCP, VBP, VBN)") 6.2 (31 steps)
 LINE_TAPS = ("fb", "fb_n", "ph90", "ph270")
 KICK_GROUPS = (
     (0.55, {"tsp": UP}),

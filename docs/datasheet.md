@@ -837,7 +837,13 @@ with its reason; CI prints it. From the runs on this page:
 - Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
   design target; neither DAC was run at ss or ff on the buffer inputs.
 - Random jitter: bench model's estimate is 0.70 ps (tt) and 0.71 ps (ss) against 0.5 ps; ff not run
-  on the merged tree.
+  on the merged tree. Its parts at tt are white noise above the loop's bandwidth. Three recorded
+  attempts (design notes "Random jitter, attempt 1: filter capacitors on the bias (VBNCP, VBP,
+  VBN)", "... attempt 2: twice the cells' current and devices, band capacitors doubled", "...
+  attempt 3: a fixed capacitor for the load that did not grow"): the best, bias filters with the
+  cells at twice their fins, gave 0.434 (tt), 0.470 (ss) and 0.335 ps (ff) in bench model, but bench
+  loop at tt (band 4) missed the wander row (2.65 ps), so the cells of this datasheet are the
+  earlier ones.
 - Model agreement: no comparison of the model with the transistor loop's phase step has been made
   (the run at tt gives fewer than five model time constants after the step).
 - The closed-loop runs predate the quadrature DACs; the deterministic-jitter runs predate the

@@ -35,7 +35,11 @@ ten points a decade to 2.5 GHz, in the white formula at each frequency (model/kn
 (the filtered VBP recovers with a time constant near one cycle), with eight lags. On the design
 before the filters the changed method gave 0.6954 ps against 0.6953 ps (VBP 0.4620 against
 0.4619 ps): the change does not move an unfiltered estimate. The bias kicks cost time: 398 s of
-CPU for the estimate against 218 s.
+CPU for the estimate against 218 s. As the filters did not land (attempt 3's note), the committed
+module keeps the measured spectra but reads a bias kick over 2.2 periods with four lags again;
+BIAS_WINDOW = 6.2 and N_LAGS = 8 are what a filtered bias needs. That committed state on the
+cells as they are (bench noise, tt, band 2, VCTRL 0.2513 V, a = 0.075): 0.6953 ps, VBP 0.4619 ps,
+as before the change; 254 s of CPU against 218 s (the bias ports' finer sweep).
 
 **The run.** Same bench, same band and VCTRL (the filters change no DC point), tt_0.70V_25C:
 rj_rms_ps 0.535 (PH270; PH0 0.393, PH90 0.529, PH180 0.394), without the loop 0.525. By source:

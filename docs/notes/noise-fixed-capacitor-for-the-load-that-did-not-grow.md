@@ -1,0 +1,59 @@
+# Random jitter, attempt 3: a fixed capacitor for the load that did not grow
+
+**What was changed** (on top of attempts 1 and 2: the bias filters, and the cells, band
+capacitors and receiver at twice their fins; design notes "Random jitter, attempt 1: filter
+capacitors on the bias (VBNCP, VBP, VBN)" and "Random jitter, attempt 2: twice the cells' current
+and devices, band capacitors doubled"). kniq_bandcap got a fixed capacitor on each output, for the
+part of a cell output's load that does not grow with the cells (the tap stage's input, the wire,
+the switch nodes' own capacitance in series with each bit's capacitor). A first value of 1.0 fF
+made the line 5 to 9 ps slower than the earlier design at VMID in bands 0 to 5 (bench model, tt:
+band 4 154.9 ps against 146.8 ps), which would have put band 4's 4 GHz lock, the loop bench's at
+tt, above the pump's window (an extrapolation of that run's table; the loop run was stopped);
+bench line at ss_0.665V_100C, 100 C, gave 0.65 to 4.77 GHz there. The attempt's value is 0.65 fF
+(about 21 ps a femtofarad at VMID, bench model, tt).
+
+**The runs** (0.65 fF; `tclsh scripts/deck.tcl BENCH CORNER`, DECK_TEMP for the line's 0 and
+100 C; transistors for the blocks, the model's figures from the model with their parameters):
+
+| Bench, corner | Figures |
+|---|---|
+| model, tt_0.70V_25C | rj_rms_ps 0.434 (PH270; delay cells 0.284, tap stages 0.195, bias VBP 0.170, shaping cell 0.160, bias VBN 0.092, phase buffers 0.073 ps); band 2 at 4 GHz, lock 0.2425 V, -242 ps/V; bandwidth 54.6 MHz (4 GHz), 43.1 MHz (2 GHz); bias path delay 175 ps; cold start 2.02 us. Band delays at VMID: band 0 74.1, band 2 106.0, band 3 126.0, band 4 147.9, band 15 386.2 ps (earlier design 75.7, 107.6, 125.7, 146.8, 381.0 ps) |
+| model, ss_0.665V_100C | rj_rms_ps 0.470 (delay cells 0.299, tap stages 0.268, shaping cell 0.172, bias VBP 0.109, phase buffers 0.108, bias VBN 0.075 ps); band 1, lock 0.2678 V; bandwidth 36.3 / 35.9 MHz; bias path delay 273 ps; cold start 1.98 us |
+| model, ff_0.735V_0C | rj_rms_ps 0.335; band 5, lock 0.2967 V; bandwidth 48.4 / 41.4 MHz; bias path delay 100 ps; cold start 1.85 us |
+| line, tt, 0 C | window 0.115 to 0.522 V; 0.91 to 7.32 GHz; overlap 66.8 % (earlier design 0.92 to 7.09 GHz, 70.5 %) |
+| line, tt, 100 C | window 0.148 to 0.502 V; 1.03 to 6.80 GHz; overlap 57.5 % (earlier 1.04 to 6.58 GHz, 62.3 %) |
+| line, ss, 0 C | window 0.111 to 0.489 V; 0.60 to 5.59 GHz; overlap 48.7 % (earlier 0.61 to 5.59 GHz, 52.8 %) |
+| line, ss, 100 C | window 0.144 to 0.468 V; 0.67 to 5.25 GHz; overlap 34.0 % (earlier 0.68 to 5.24 GHz, 39.5 %) |
+| line, ff, 0 C | window 0.121 to 0.553 V; 1.45 to 9.57 GHz; overlap 77.0 % (earlier 1.46 to 9.02 GHz, 80.8 %) |
+| line, ff, 100 C | window 0.155 to 0.534 V; 1.63 to 8.82 GHz; overlap 70.2 % (earlier 1.64 to 8.30 GHz, 73.9 %) |
+| djit, tt | dj_pp_ps 1.89 (PH270; band 2; earlier design 2.07 ps) |
+| djit, ss | dj_pp_ps 2.04 (band 1) |
+| djit, ff | not run (the check ran out of time) |
+| loop, tt | band 4, ICP code 3: start error +24.5 ps, lock error 1.65 ps, wander 2.65 ps, static error -0.49 ps, power 1.198 mW (earlier design 1.048 mW) |
+
+The by-source parts come from each run's noise folder through the module's analysis (worst
+phase). The ICP table generator (scripts/icp_table.py), fed with parameter files written by
+scripts/params.py from these three bench model runs (in a scratch copy, not committed), would move
+rate 0's bands 4 and 5 from code 2 to 3; the committed table and parameter files stay with the
+cells as they are.
+
+**What failed.** Bench loop at tt_0.70V_25C (band 4, the loop bench's table) missed the wander
+row: lock_wander_ps 2.65 against 2 ps (lock error 1.65 ps, start error +24.5 ps, power 1.20 mW;
+the earlier design: wander 1.69 ps, lock error 1.15 ps, 1.05 mW, in the CI run of 808a07a). Cause:
+in band 4 the lock sits near the top of the pump's window (VCTRL 0.429 V 30 cycles after the
+release, 0.459 V at the step, 0.465 V at the end of the run), where the pump's up current exceeds
+its down current and VCTRL keeps creeping up; the phase error follows the creep through the line's
+gain (30 mV over the last 30 cycles before the step, with the model's -119 ps/V at the lock about
+3.6 ps), and crossed zero about 16 cycles before the window's end, falling about 0.13 ps a cycle
+(the earlier design's wander over the same 20 cycles was 1.69 ps; the datasheet's closed-loop
+section records that its error crossed zero before the step and kept creeping too). The doubled
+line locks band 4 lower in VCTRL than the earlier one (the loop bench's model lock 0.441 V; bench
+noise's lock search on the earlier design found 0.456 V), where the line's gain is steeper, so the same kind of creep moves the phase faster. The
+creep is the loop bench's band rule's weak point (open list: loop-band-rule); the band search's
+own band at tt (2) locks at 0.275 V, mid-window. Since a cell change lands only when every one of
+the checks passes, the cells were left as they were; the attempt stays here with its figures.
+
+**What was not reached.** The tap stages are the next source (0.19 ps at tt, 0.27 ps at ss, as
+large as the five delay cells at ss): their 1-fin first inverters see the cells' slow edges. And
+in band 4 at tt the loop bench would need the band search's band, or a band rule that keeps the
+lock inside the pump's window, before a line of this kind can pass the wander row.
