@@ -72,8 +72,8 @@ with transistor sensitivities and `.noise`).
 | range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.92 / 1.04 GHz | 0.61 / 0.68 GHz | 1.46 / 1.64 GHz | T | met |
 | range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.09 / 6.58 GHz | 5.59 / 5.24 GHz | 8.98 / 8.30 GHz | T | met |
 | band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 70.5 / 62.3 % | 52.8 / 39.5 % | 80.7 / 73.9 % | T | met |
-| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 22.2 ps over 2 of the 20 seeds (trimmed spacing errors 3 to 6 ps; one run of bench quad on the tap structure before the final merge, its commit not recorded; not in CI) | not run | not run | T | not met (pending) |
-| quadrature_pretrim (reported) | | 25.7 ps over the same 2 seeds | not run | not run | T | reported |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 14.96 ps over 16 of 20 fixed seeds (4 seeds failed; `tclsh scripts/deck.tcl quad tt_0.70V_25C` at commit 0e74438, not in CI) | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | 16.24 ps over the same 16 seeds | not run | not run | T | reported |
 | duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 43.7 to 54.7 % (one run of bench duty at commit d47d5ec, no mismatch; not in CI) | not run | not run | T | not met (pending) |
 | bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 44.8 MHz | 39.3 MHz | 42.9 MHz | M | met |
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 55.5 MHz | 39.4 MHz | 47.8 MHz | M | met |
@@ -116,11 +116,13 @@ specification not built yet, stands in `signoff/pending` with its reason and bes
 that list. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
-The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`) are in the
-sign-off configuration: one continuous transient a mismatch seed or input duty, driven through
-ngspice's pipe (benches/trimbench.py). They are still the longest benches: see signoff/pending
-(quad-duty-ci) for their CPU time a corner and which corners have been run; `make quad` and `make
-duty` run them at every corner outside the sign-off.
+The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`, on
+benches/trimbench.py: one continuous transient a mismatch seed or input duty, driven through
+ngspice's pipe) are not in the sign-off configuration: bench quad costs about 5.8 core-minutes a
+seed at tt (6915 s of CPU for 20 seeds, commit 0e74438), some 115 a corner, more than CI's 120
+minutes have room for at three corners. `benches/sweeps.toml` holds both, `make quad` and `make
+duty` run them at every corner, and both rows stand in `signoff/pending` with the figures of their
+recorded runs (quad-duty-ci).
 
 ## Set-up and use
 

@@ -119,10 +119,10 @@ These are the conventions every block and bench keeps.
 Every figure in this part comes from transistors (ngspice, ASAP7 BSIM-CMG models, schematics with
 estimated wire loads), from the named bench at the named corner, run with `signoff sim
 signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs the
-benches that a row of the specification uses (line, loop, model, djit, logic, quad, duty); the
+benches that a row of the specification uses (line, loop, model, djit, logic; not quad and duty, whose CPU time does not fit CI); the
 other benches (pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run
 with `make benches`, every bench at every corner; the line's 4 GHz spacing run with `make
-line-skew`; the trim benches quad and duty also with `make quad` and `make duty`.
+line-skew`; the trim benches quad and duty with `make quad` and `make duty` (benches/sweeps.toml).
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
@@ -409,8 +409,9 @@ points for each mode the logic uses, its settled output estimated from its integ
 comparator on a slow ramp through copies of the detector's output filter), with the same mismatch
 draws as the seed's session; the logic's integrators (kniq.logic.Integ, the mirror of
 rtl/kniq_integ.sv) run on decisions from a model of the phases' edges (every window put into it)
-against those trip points until settled. Both benches are in the sign-off configuration
-(signoff/kniq.toml; `make quad` and `make duty` run them at every corner too).
+against those trip points until settled. Neither bench is in the sign-off configuration:
+benches/sweeps.toml holds them, and `make quad` and `make duty` run them at every corner (bench
+quad costs about 5.8 core-minutes a seed at tt, some 115 a corner: three corners do not fit CI).
 
 The first runs below (at tt only, before the continuous transient) cost 13 core-minutes a mismatch
 seed (quad) and about an hour a corner (duty). The duty run's cells (commit d47d5ec) have the
@@ -443,6 +444,26 @@ of CPU): spacing errors PH0->PH90, PH90->PH180, PH180->PH270, PH270->PH0 in ps.
 |---|---|---|---|---|---|
 | 1 | 4, 0.318 V | +0.6 / +6.4 / -3.5 / -3.4 | +4.6 / -3.1 / -1.0 / -3.4 | 47.1 / 46.1 / 48.7 / 46.6 | -2.0 / -0.9 / -0.5 / -0.8, -12.5 |
 | 2 | 3, 0.274 V | -8.4 / +4.3 / -3.5 / +7.7 | -4.4 / +3.1 / -4.1 / +6.3 | 44.2 / 47.9 / 45.2 / 49.1 | -0.7 / -0.6 / +2.9 / -3.4, -1.6 |
+
+Bench quad, continuous transient (`tclsh scripts/deck.tcl quad tt_0.70V_25C`, commit 0e74438, the
+cells of this design; transistors, 20 fixed seeds, 20 mV / sqrt(nfin) on every device; three
+ngspice at once; 6915 s of CPU, 43.7 min wall): 16 seeds ran through, 4 failed (seeds 6, 7 and 17:
+the settling still moved after three rounds of 8-cycle ends, the quadrature code by one to three;
+seed 16: the comparator's trip lay beyond its +-24 mV ramp, since widened to +-40 mV, not re-run).
+Over the 16 seeds (band 3 for all, VCTRL 0.298 to 0.393 V, sessions of 14.3 to 28.6 ns), spacing
+errors PH0->PH90, PH90->PH180, PH180->PH270, PH270->PH0, abs(mean) + 3 sigma (mean, sigma) in ps:
+
+| | PH0->PH90 | PH90->PH180 | PH180->PH270 | PH270->PH0 | Figure |
+|---|---|---|---|---|---|
+| Codes 0 (qerr_pretrim_ps) | 11.62 (+0.18, 3.81) | 13.90 (-0.30, 4.53) | 14.68 (+0.47, 4.73) | 16.24 (-0.36, 5.29) | 16.24 |
+| After trim (qerr_trim_ps) | 12.76 (-2.80, 3.32) | 14.96 (+2.78, 4.06) | 13.68 (-2.14, 3.85) | 14.37 (+2.61, 3.92) | 14.96 |
+
+Single spacing errors spread from -10.0 to +10.0 ps at codes 0 and from -10.7 to +11.0 ps after
+trim; trimmed duties 43.5 to 51.4 %; comparator trips -11.2 to +20.3 mV; detector trips in SEL 2
+and 3 from -5.1 to +4.1 ps. After trim the means alternate by about +-2.7 ps round the four
+intervals and the sigmas shrink little (not studied; the quadrature loop nulls
+(s0 + s2 + g0 + g2) / 4, rising and falling edges, with a DAC that moves rising edges only). The
+row asks 2 ps: not met. Not run at ss and ff (the CPU time).
 
 Two seeds give no 3-sigma figure worth the name (the bench printed qerr_trim_ps = 22.2 and
 qerr_pretrim_ps = 25.7 from them); what they show: after trim the spacing errors stay at 3 to
@@ -868,8 +889,8 @@ Each is a patch that signoff applies to a copy of the project; none is part of t
 `signoff/pending` lists every row of the specification not yet met and every part not yet built,
 with its reason; CI prints it. From the runs on this page:
 
-- Quadrature error after trim (bench quad): run at tt with 2 seeds only (the row asks 20 fixed
-  seeds at every corner); after trim the spacing errors stay at 3 to 6 ps.
+- Quadrature error after trim (bench quad, not in CI): 14.96 ps at tt over 16 of 20 fixed seeds
+  (4 seeds failed to settle or to trip; commit 0e74438), pre-trim 16.24 ps; ss and ff not run.
 - Duty after trim (bench duty): every trimmed duty misses 49 to 51 % at tt; the duty loops do not
   see a pair's common duty, and at 40 and 60 % input the duty codes reach +-31.
 - Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
