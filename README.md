@@ -85,7 +85,7 @@ with transistor sensitivities and `.noise`).
 | lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.12 ps | 0.02 ps | 0.04 ps | T | met |
 | static_phase_error (reported) | | -4.97 ps | -4.40 ps | -6.05 ps | T | reported |
 | model_agreement (loop.model_error_pct) | <= 20 % | 40.6 % (model kick 2.07 ps against 1.64 ps) | 16.1 % (model kick 1.36 ps against 1.29 ps) | 33.3 % (model kick 2.12 ps against 2.10 ps; 24.8 % in a run with a 2 ps time step) | M against T | not met (pending) |
-| logic_bench (logic.failures) | 0 | 4 (one case, listed) | | | RTL around M | not met (pending) |
+| logic_bench (logic.failures) | 0 | 0 of 177 checks (`signoff sim signoff/kniq.toml logic` at commit 994dd12 and on the merge that follows it) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow rows (flow.*) | | not built | | | | pending |
 
