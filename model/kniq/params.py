@@ -79,18 +79,9 @@ def pump_window(v, i_up, i_dn, vmid):
 
 def capacitance(t, i_into, dv, t_from, t_to):
     """Charge (C) into a capacitor between t_from and t_to over the voltage step dv (V): F."""
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i_into, dtype=float)
-    if t.ndim != 1 or t.shape != i.shape or t.size < 2:
-        raise MeasureError("a charge needs time and current of one length")
-    if not (t[0] <= t_from < t_to <= t[-1]):
-        raise MeasureError("the charge window lies outside the run")
-    if not np.all(np.isfinite(i)):
-        raise MeasureError("a current is not finite")
     if dv == 0:
         raise MeasureError("no voltage step")
-    grid = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
-    q = np.trapezoid(np.interp(grid, t, i), grid)
+    q = charge(t, i_into, t_from, t_to)
     c = float(q / dv)
     if c <= 0:
         raise MeasureError(f"the capacitance comes out {c:.3g} F: not positive")
