@@ -57,3 +57,15 @@ the checks passes, the cells were left as they were; the attempt stays here with
 large as the five delay cells at ss): their 1-fin first inverters see the cells' slow edges. And
 in band 4 at tt the loop bench would need the band search's band, or a band rule that keeps the
 lock inside the pump's window, before a line of this kind can pass the wander row.
+
+**A later run with the band rule.** The attempt's change as this note and attempts 1 and 2
+describe it (every nfin of kniq_dcell and kniq_rx and every device and capacitor of kniq_bandcap
+doubled, 0.65 fF times c_scale from each band-switch output to VSS, 0.5 / 0.3 / 0.2 pF times
+c_scale on VBNCP to VSS, VBP to VDD and VBN to VSS, the estimate's bias window 6.2 periods with 8
+lags), made again on a scratch copy of commit fcc9acb, whose bench loop takes its band by the band
+rule: `tclsh scripts/deck.tcl loop tt_0.70V_25C` (transistors) gave band 2, start -17.3 ps, lock
+error 7.30 ps, wander 0.017 ps, static error -7.30 ps, power 1.04 mW, model_error_pct 97.3 % (the
+model's kick 0.62 ps against the transistors' 0.45 ps, time constant 6.1 cycles). The lock rows at
+tt hold with this line in the band the rule takes; its static error is 2.3 ps larger than the
+present design's (-4.97 ps), and the model's agreement is worse. Not run: bench loop at ss and ff,
+djit at ff, the whole sign-off; the cells stay as they were.
