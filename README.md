@@ -52,20 +52,15 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 808a07a beside a copy of the shared
-folder (HOME an empty folder; `signoff run signoff/kniq.toml`), read from each bench's log in
-build/signoff/kniq/spec; that run was stopped after every bench had printed, before its faults
-check, to make room for the run of the next commit. Later commits changed no device line, bench
-deck or bench script: they changed comments, documents, the pending list and the logic fault's
-[[fault]] entry (see signoff/pending), except the loop rows (power, lock, wander, static error,
-model agreement), which come from single runs of bench loop on its later design (the band by its
-rule, the model from the transistors' lock): `signoff sim signoff/kniq.toml loop --corner C`, tt
-at commit f4339d9, ss at commit d73559b and ff at commit 75fe1eb (at tt and ff the rule's margin
-was still 15 %, which picks the same bands there as the 25 % of later commits; tt passes at its
-first time step, so the later 3 ps retry does not touch its run). "T" is from transistors (ngspice,
-ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model with its
-parameters from transistor block runs of the same bench at the same corner, "E" an estimate (model
-with transistor sensitivities and `.noise`).
+Figures of the run `bash .ci/run` on a clean clone of commit fcc9acb beside a copy of the shared
+folder (HOME an empty folder): make test passed (227 tests), and `signoff run signoff/kniq.toml`
+ended SIGNOFF OPEN, every failing item on the pending list (spec: 14 of 25 items passed, 2642 s;
+faults: 3 of 3 caught, 2224 s; 4891 s in all on 8 cores). The figures are read from each bench's log
+in build/signoff/kniq/spec; later commits change documents and the wording of pending reasons only.
+Benches quad and duty are not in that run (benches/sweeps.toml): their rows give the recorded runs
+named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire
+loads), "M" from the phase-domain model with its parameters from transistor block runs of the same
+bench at the same corner, "E" an estimate (model with transistor sensitivities and `.noise`).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -85,7 +80,7 @@ with transistor sensitivities and `.noise`).
 | lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.12 ps | 0.02 ps | 0.04 ps | T | met |
 | static_phase_error (reported) | | -4.97 ps | -4.40 ps | -6.05 ps | T | reported |
 | model_agreement (loop.model_error_pct) | <= 20 % | 40.6 % (model kick 2.07 ps against 1.64 ps) | 16.1 % (model kick 1.36 ps against 1.29 ps) | 33.3 % (model kick 2.12 ps against 2.10 ps; 24.8 % in a run with a 2 ps time step) | M against T | not met (pending) |
-| logic_bench (logic.failures) | 0 | 0 of 177 checks (`signoff sim signoff/kniq.toml logic` at commit 994dd12 and on the merge that follows it) | | | RTL around M | met |
+| logic_bench (logic.failures) | 0 | 0 (of 177 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow rows (flow.*) | | not built | | | | pending |
 
