@@ -7,8 +7,8 @@ against 3a3b795). It was not landed because its detector modes trip some 17 ps o
 of half a period (below), so the duty row is no nearer; because its six-slot schedule leaves the
 2 GHz cold start without margin once the plant takes each corner's measured block figures (bench
 logic: 3 failures of 170, the tt 2 GHz cold start in 758 cycles against 750, the ff 4 -> 1.8 GHz
-relock in 3.004 us, against 0 of 177 for the present logic); and because benches det and dac grew
-to about 50 and 20 CPU minutes a corner with it, which CI has no room for.
+relock in 3.004 us, against 0 of 177 for the present logic). Benches det and dac (run by `make
+benches`, not by CI, as no row reads them) grew to about 50 and 20 CPU minutes a corner with it.
 
 **What failed.** The duty row (each phase's high time 49 to 51 % after trim, 40 to 60 % input)
 missed at every input in bench duty's first run (tt_0.70V_25C, no mismatch, transistors, commit
