@@ -876,7 +876,8 @@ model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which lock
 
 ### Planted faults (tests/faults/, [[fault]] entries of signoff/kniq.toml)
 
-Each is a patch that signoff applies to a copy of the project; none is part of the design.
+Each is a patch that signoff applies to a copy of the project; none is part of the design. In the
+clean-clone CI run of commit fcc9acb all three were caught (faults: 3 of 3 items passed, 2224 s).
 
 | fault | slip | row it must fail | checked |
 |---|---|---|---|
