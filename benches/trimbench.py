@@ -331,34 +331,36 @@ class TimestepError(BenchError):
     """A session's time step collapsed (the seed is run again with half the largest step)."""
 
 
-def session_deck(corner, seed, band, vctrl, duty_in, path, max_step, power_up):
-    """The analog IP (kniq_ana_q) for one session: VCTRL, the band and the five signed codes (A, B,
-    C, D duty DACs, Q quadrature DAC) from DC sources that the session alters between windows.
-    The deck has no control section: the session drives ngspice through its pipe. Returns the
-    wave file's name."""
-    wave = path.with_suffix(".txt").name
-    lines = header_lines(corner, seed, "phases at held VCTRL, one continuous transient")
+def ip_deck_head(corner, seed, title, duty_in, power_up):
+    """The first lines of a deck of kniq_ana_q: header, includes, supplies (ramped from 0 for a
+    power-up start) and the link clock."""
+    lines = header_lines(corner, seed, title)
     lines += [f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {corner.parent}",
               f".param cload={CLOAD}"]
     if power_up:
         lines += ["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
     else:
         lines += ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
-    lines += clock_sources(duty_in)
-    lines.append(f"vvctrl xdut.vctrl 0 {vctrl:.6f}")
-    nets = {}
+    return lines + clock_sources(duty_in)
+
+
+def static_drivers(nets):
+    """Drivers of the ports held through a run (pump current code 6, PRESET low, EN high, SEL 0);
+    their nets are entered in nets."""
     static = {f"ICP{k}": v for k, v in enumerate([0, 1, 1, 0])}
     static.update({"PRESET": 0, "EN": 1, "SEL0": 0, "SEL1": 0})
+    lines = []
     for port, value in static.items():
         net = port.lower()
         lines += driver(f"s_{net}", "{vdd}" if value == 0 else "0", net)
         nets[port] = net
-    for port, value in band_levels(corner, band).items():
-        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
-        nets[port] = port.lower()
-    for port, value in code_levels(corner, ZERO).items():
-        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
-        nets[port] = port.lower()
+    return lines
+
+
+def ip_deck_dut(corner, lines, nets):
+    """Adds kniq_ana_q as xdut (first after its include, so that its draws come first), CKL held
+    low, and the phases' loads (8 fF each, EARLY and DET into kit inverters) to lines; raises
+    BenchError where a port of kniq_ana has no net in nets."""
     nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
                  "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "DET": "det", "VDD": "vdd_ip",
                  "VSS": "0"})
@@ -368,10 +370,31 @@ def session_deck(corner, seed, band, vctrl, duty_in, path, max_step, power_up):
     # CKL held low (the comparator stays in reset: its decisions are taken in the comparator deck)
     lines += driver("s_ckl", "{vdd}", "ckl")
     xdut = "xdut " + " ".join(nets[p] for p in corner.ports) + " kniq_ana_q"
-    lines.insert(lines.index(f".include {corner.parent}") + 1, xdut)   # the DUT's draws come first
+    lines.insert(lines.index(f".include {corner.parent}") + 1, xdut)
     lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
     lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
-              "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
+              "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R"]
+
+
+def session_deck(corner, seed, band, vctrl, duty_in, path, max_step, power_up):
+    """The analog IP (kniq_ana_q) for one session: VCTRL, the band and the five signed codes (A, B,
+    C, D duty DACs, Q quadrature DAC) from DC sources that the session alters between windows.
+    The deck has no control section: the session drives ngspice through its pipe. Returns the
+    wave file's name."""
+    wave = path.with_suffix(".txt").name
+    lines = ip_deck_head(corner, seed, "phases at held VCTRL, one continuous transient", duty_in,
+                         power_up)
+    lines.append(f"vvctrl xdut.vctrl 0 {vctrl:.6f}")
+    nets = {}
+    lines += static_drivers(nets)
+    for port, value in band_levels(corner, band).items():
+        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
+        nets[port] = port.lower()
+    for port, value in code_levels(corner, ZERO).items():
+        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
+        nets[port] = port.lower()
+    ip_deck_dut(corner, lines, nets)
+    lines += [
               # KLU: the same edges as the default solver within 0.01 ps on this deck and about a
               # third less CPU (bench quad, tt, seed 1)
               # gminsteps=0: straight to source stepping, where the operating point was found
@@ -738,27 +761,13 @@ def phase_deck(corner, seed, band, segments, duty_in, path, shift=0.0):
     times = [0.0] + [s[0] + shift for s in segments[1:]]
     t_stop = segments[-1][3] + shift          # the run's stop
     wave = path.with_suffix(".txt").name
-    lines = header_lines(corner, seed, "phases at held VCTRL")
-    lines += [f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {corner.parent}",
-              f".param cload={CLOAD}"]
-    if shift:
-        lines += ["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
-    else:
-        lines += ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
-    lines += clock_sources(duty_in)
+    lines = ip_deck_head(corner, seed, "phases at held VCTRL", duty_in, bool(shift))
     lines.append(f"vvctrl xdut.vctrl 0 pwl({step_pwl([s[1] for s in segments], times)})")
     nets = {}
-    levels = {"b": [(band >> k) & 1 for k in range(4)], "icp": [0, 1, 1, 0], "preset": [0], "en": [1],
-              "sel": [0, 0]}
-    static = {}
-    for k in range(4):
-        static[f"B{k}"] = levels["b"][k]
-        static[f"ICP{k}"] = levels["icp"][k]
-    static.update({"PRESET": 0, "EN": 1, "SEL0": 0, "SEL1": 0})
-    for port, value in static.items():
-        net = port.lower()
-        lines += driver(f"s_{net}", "{vdd}" if value == 0 else "0", net)
-        nets[port] = net
+    lines += static_drivers(nets)
+    for port, value in band_levels(corner, band).items():
+        lines += driver(f"c_{port.lower()}", f"{value:.6g}", port.lower())
+        nets[port] = port.lower()
     for d, dac in enumerate(DACS):
         words = [sign_magnitude(s[2][d], corner.dac_bits) for s in segments]
         for bit in ["S"] + [f"D{k}" for k in range(corner.dac_bits)]:
@@ -768,19 +777,8 @@ def phase_deck(corner, seed, band, segments, duty_in, path, shift=0.0):
             net = port.lower()
             lines += driver(f"c_{net}", f"pwl({step_pwl(comp, times)})", net)
             nets[port] = net
-    nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
-                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "DET": "det", "VDD": "vdd_ip",
-                 "VSS": "0"})
-    missing = [p for p in corner.ports if p not in nets]
-    if missing:
-        raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")
-    # CKL held low (the comparator stays in reset: its decisions are taken in the comparator deck)
-    lines += driver("s_ckl", "{vdd}", "ckl")
-    xdut = "xdut " + " ".join(nets[p] for p in corner.ports) + " kniq_ana_q"
-    lines.insert(lines.index(f".include {corner.parent}") + 1, xdut)   # the DUT's draws come first
-    lines += [f"c{p} {p} 0 {{cload}}" for p in ("ph0", "ph90", "ph180", "ph270")]
-    lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
-              "xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R",
+    ip_deck_dut(corner, lines, nets)
+    lines += [
               ".option method=trap rshunt=1e10",
               f".tran 1p {t_stop:.6e} 0 4p" + (" uic" if shift else ""),
               ".control", "run",
