@@ -56,11 +56,13 @@ Figures of the run `bash .ci/run` on a clean clone of commit fcc9acb beside a co
 folder (HOME an empty folder): make test passed (227 tests), and `signoff run signoff/kniq.toml`
 ended SIGNOFF OPEN, every failing item on the pending list (spec: 14 of 25 items passed, 2642 s;
 faults: 3 of 3 caught, 2224 s; 4891 s in all on 8 cores). The figures are read from each bench's log
-in build/signoff/kniq/spec; later commits change documents and the wording of pending reasons only.
-Benches quad and duty are not in that run (benches/sweeps.toml): their rows give the recorded runs
-named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire
-loads), "M" from the phase-domain model with its parameters from transistor block runs of the same
-bench at the same corner, "E" an estimate (model with transistor sensitivities and `.noise`).
+in build/signoff/kniq/spec; later commits change documents, the wording of pending reasons and, in
+one commit, how benches/trimbench.py writes its decks (benches dac, quad and duty; none of them in
+CI: make test and bench dac at tt were run after it). Benches quad and duty are not in that run
+(benches/sweeps.toml): their rows give the recorded runs named in them. "T" is from transistors
+(ngspice, ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the phase-domain model
+with its parameters from transistor block runs of the same bench at the same corner, "E" an estimate
+(model with transistor sensitivities and `.noise`).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
