@@ -17,25 +17,28 @@
 *
 .subckt kniq_bandcap OUTP OUTN B0 B1 B2 B3 VDD VSS
 * bit 0
-Cb0p OUTP sw0p {0.62f*c_scale}
-Nsw0p sw0p B0 VSS VSS nmos_lvt l=20n nfin=1
-Cb0n OUTN sw0n {0.62f*c_scale}
-Nsw0n sw0n B0 VSS VSS nmos_lvt l=20n nfin=1
+Cb0p OUTP sw0p {1.24f*c_scale}
+Nsw0p sw0p B0 VSS VSS nmos_lvt l=20n nfin=2
+Cb0n OUTN sw0n {1.24f*c_scale}
+Nsw0n sw0n B0 VSS VSS nmos_lvt l=20n nfin=2
 * bit 1
-Cb1p OUTP sw1p {1.24f*c_scale}
-Nsw1p sw1p B1 VSS VSS nmos_lvt l=20n nfin=1
-Cb1n OUTN sw1n {1.24f*c_scale}
-Nsw1n sw1n B1 VSS VSS nmos_lvt l=20n nfin=1
+Cb1p OUTP sw1p {2.48f*c_scale}
+Nsw1p sw1p B1 VSS VSS nmos_lvt l=20n nfin=2
+Cb1n OUTN sw1n {2.48f*c_scale}
+Nsw1n sw1n B1 VSS VSS nmos_lvt l=20n nfin=2
 * bit 2
-Cb2p OUTP sw2p {2.48f*c_scale}
-Nsw2p sw2p B2 VSS VSS nmos_lvt l=20n nfin=2
-Cb2n OUTN sw2n {2.48f*c_scale}
-Nsw2n sw2n B2 VSS VSS nmos_lvt l=20n nfin=2
+Cb2p OUTP sw2p {4.96f*c_scale}
+Nsw2p sw2p B2 VSS VSS nmos_lvt l=20n nfin=4
+Cb2n OUTN sw2n {4.96f*c_scale}
+Nsw2n sw2n B2 VSS VSS nmos_lvt l=20n nfin=4
 * bit 3
-Cb3p OUTP sw3p {4.96f*c_scale}
-Nsw3p sw3p B3 VSS VSS nmos_lvt l=20n nfin=4
-Cb3n OUTN sw3n {4.96f*c_scale}
-Nsw3n sw3n B3 VSS VSS nmos_lvt l=20n nfin=4
+Cb3p OUTP sw3p {9.92f*c_scale}
+Nsw3p sw3p B3 VSS VSS nmos_lvt l=20n nfin=8
+Cb3n OUTN sw3n {9.92f*c_scale}
+Nsw3n sw3n B3 VSS VSS nmos_lvt l=20n nfin=8
+* fixed load on each output: the part of a cell output's load that does not grow with the cells
+Cfix_p OUTP VSS {0.65f*c_scale}
+Cfix_n OUTN VSS {0.65f*c_scale}
 * wire loads on every local net (OUTP and OUTN carry theirs from the delay cell that drives them)
 Cw_sw0p sw0p VSS {c_wire*wire_k}
 Cw_sw0n sw0n VSS {c_wire*wire_k}

@@ -78,6 +78,10 @@ Nvbp_off VBP EN VDD VDD pmos_lvt l=20n nfin=2
 Nvbn_m VBN VBP VDD VDD pmos_lvt l=40n nfin=32
 Nvbn_d VBN VBN VSS VSS nmos_lvt l=40n nfin=32
 Nvbn_off VBN enb VSS VSS nmos_lvt l=20n nfin=2
+* filter capacitors on the bias nets (each on the rail its mirror's sources sit on)
+Cf_vbncp VBNCP VSS {0.5p*c_scale}
+Cf_vbp VBP VDD {0.3p*c_scale}
+Cf_vbn VBN VSS {0.2p*c_scale}
 * wire loads on every local net
 Cw_enb enb VSS {c_wire*wire_k}
 Cw_ref_top ref_top VSS {c_wire*wire_k}

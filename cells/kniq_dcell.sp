@@ -22,20 +22,20 @@
 *
 .subckt kniq_dcell INP INN OUTP OUTN VBN VBP VDD VSS
 * starved inverter A: INP -> OUTN
-Nha head_a VBP VDD VDD pmos_lvt l=40n nfin=8
-Npa OUTN INP head_a VDD pmos_lvt l=20n nfin=6
-Nna OUTN INP foot_a VSS nmos_lvt l=20n nfin=6
-Nfa foot_a VBN VSS VSS nmos_lvt l=40n nfin=8
+Nha head_a VBP VDD VDD pmos_lvt l=40n nfin=16
+Npa OUTN INP head_a VDD pmos_lvt l=20n nfin=12
+Nna OUTN INP foot_a VSS nmos_lvt l=20n nfin=12
+Nfa foot_a VBN VSS VSS nmos_lvt l=40n nfin=16
 * starved inverter B: INN -> OUTP
-Nhb head_b VBP VDD VDD pmos_lvt l=40n nfin=8
-Npb OUTP INN head_b VDD pmos_lvt l=20n nfin=6
-Nnb OUTP INN foot_b VSS nmos_lvt l=20n nfin=6
-Nfb foot_b VBN VSS VSS nmos_lvt l=40n nfin=8
+Nhb head_b VBP VDD VDD pmos_lvt l=40n nfin=16
+Npb OUTP INN head_b VDD pmos_lvt l=20n nfin=12
+Nnb OUTP INN foot_b VSS nmos_lvt l=20n nfin=12
+Nfb foot_b VBN VSS VSS nmos_lvt l=40n nfin=16
 * cross-coupled latch between OUTP and OUTN
-Nlatch_pp OUTP OUTN VDD VDD pmos_rvt l=20n nfin=1
-Nlatch_pn OUTP OUTN VSS VSS nmos_rvt l=20n nfin=1
-Nlatch_np OUTN OUTP VDD VDD pmos_rvt l=20n nfin=1
-Nlatch_nn OUTN OUTP VSS VSS nmos_rvt l=20n nfin=1
+Nlatch_pp OUTP OUTN VDD VDD pmos_rvt l=20n nfin=2
+Nlatch_pn OUTP OUTN VSS VSS nmos_rvt l=20n nfin=2
+Nlatch_np OUTN OUTP VDD VDD pmos_rvt l=20n nfin=2
+Nlatch_nn OUTN OUTP VSS VSS nmos_rvt l=20n nfin=2
 * wire loads on every local net
 Cw_head_a head_a VSS {c_wire*wire_k}
 Cw_foot_a foot_a VSS {c_wire*wire_k}

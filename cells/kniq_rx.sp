@@ -20,25 +20,25 @@
 *
 .subckt kniq_rx INP INN OUTP OUTN VDD VSS
 * first stage
-N1p xn INP VDD VDD pmos_lvt l=20n nfin=2
-N1n xn INP VSS VSS nmos_lvt l=20n nfin=2
-N2p xp INN VDD VDD pmos_lvt l=20n nfin=2
-N2n xp INN VSS VSS nmos_lvt l=20n nfin=2
+N1p xn INP VDD VDD pmos_lvt l=20n nfin=4
+N1n xn INP VSS VSS nmos_lvt l=20n nfin=4
+N2p xp INN VDD VDD pmos_lvt l=20n nfin=4
+N2n xp INN VSS VSS nmos_lvt l=20n nfin=4
 * second stage
-N3p OUTP xn VDD VDD pmos_lvt l=20n nfin=6
-N3n OUTP xn VSS VSS nmos_lvt l=20n nfin=6
-N4p OUTN xp VDD VDD pmos_lvt l=20n nfin=6
-N4n OUTN xp VSS VSS nmos_lvt l=20n nfin=6
+N3p OUTP xn VDD VDD pmos_lvt l=20n nfin=12
+N3n OUTP xn VSS VSS nmos_lvt l=20n nfin=12
+N4p OUTN xp VDD VDD pmos_lvt l=20n nfin=12
+N4n OUTN xp VSS VSS nmos_lvt l=20n nfin=12
 * cross-coupled keepers on the middle nodes
-N5p xn xp VDD VDD pmos_rvt l=20n nfin=1
-N5n xn xp VSS VSS nmos_rvt l=20n nfin=1
-N6p xp xn VDD VDD pmos_rvt l=20n nfin=1
-N6n xp xn VSS VSS nmos_rvt l=20n nfin=1
+N5p xn xp VDD VDD pmos_rvt l=20n nfin=2
+N5n xn xp VSS VSS nmos_rvt l=20n nfin=2
+N6p xp xn VDD VDD pmos_rvt l=20n nfin=2
+N6n xp xn VSS VSS nmos_rvt l=20n nfin=2
 * cross-coupled keepers on the outputs
-N7p OUTP OUTN VDD VDD pmos_rvt l=20n nfin=1
-N7n OUTP OUTN VSS VSS nmos_rvt l=20n nfin=1
-N8p OUTN OUTP VDD VDD pmos_rvt l=20n nfin=1
-N8n OUTN OUTP VSS VSS nmos_rvt l=20n nfin=1
+N7p OUTP OUTN VDD VDD pmos_rvt l=20n nfin=2
+N7n OUTP OUTN VSS VSS nmos_rvt l=20n nfin=2
+N8p OUTN OUTP VDD VDD pmos_rvt l=20n nfin=2
+N8n OUTN OUTP VSS VSS nmos_rvt l=20n nfin=2
 * wire loads on every local net
 Cw_xn xn VSS {c_wire*wire_k}
 Cw_xp xp VSS {c_wire*wire_k}

@@ -70,7 +70,7 @@ VCTRL_STEP_V = 10e-3     # step of the held VCTRL at the end, for the correction
 SETTLE_CYCLES = 14       # cycles after the clock starts before the first reference cycles
 REF_CYCLES = 2           # clean cycles before and after the kick groups (one between groups): the
                          # reference edges, followed through the slow settling of the line
-N_LAGS = 4               # cycles after a kick's own that its shifts are recorded in (with filter
+N_LAGS = 8               # cycles after a kick's own that its shifts are recorded in (with filter
                          # capacitors on VBP and VBN: 8, BIAS_WINDOW and one more)
 STEP_CYCLES = 4          # cycles after the VCTRL step before its shift is read (and read over 3)
 N_BIAS = 10              # bias points (.noise operating points) across the cycle
@@ -109,7 +109,7 @@ PFD_INPUTS = (("ref", "fb"), ("ref_n", "fb_n"))
 #     of about a cycle at 4 GHz (0.17 to 0.27 ns), and 6.2 periods, with N_LAGS 8, leave under 1 %
 #     of it to the next kick.
 UP = ("ref", "ref_n", "ph0", "ph180")
-BIAS_WINDOW = 2.2        # periods a bias kick (5 kicks: 11 steps, prime to 5); with filter
+BIAS_WINDOW = 6.2        # periods a bias kick (5 kicks: 11 steps, prime to 5); with filter
                          # capacitors on VBP and VBN (design note "Random jitter, attempt 1:
                          # filter capacitors on the bias (VBNCP, VBP, VBN)") 6.2 (31 steps)
 LINE_TAPS = ("fb", "fb_n", "ph90", "ph270")
