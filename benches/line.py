@@ -246,15 +246,23 @@ def bias_op_deck(vctrl):
 
 
 def skew_deck(band, vctrl, period, bias_v):
-    """The 4 GHz run with every tap output's real load, from the supplies' ramp; the bias nodes and
-    the DACs' bias filters start at the bias's operating point (bias_v: vbn, vbp, vbncp, vbpcp), so
-    the filters (100 kohm, 10 fF each) do not hold the shared lines low for the first nanoseconds."""
+    """The 4 GHz run with every tap output's real load, the supplies, EN and VCTRL on from t = 0; the
+    bias nodes and the DACs' bias filters start at the bias's operating point (bias_v: vbn, vbp,
+    vbncp, vbpcp), so the filters (100 kohm, 10 fF each) do not hold the shared lines low for the
+    first nanoseconds. The supply nodes start at VDD too (DC sources, and in .ic): under uic a
+    capacitor starts at the difference of its nodes' initial values, and the bias's filter
+    capacitor on VBP sits on VDD; with VDD's node starting at 0 (or ramped from 0) VBP was lifted
+    above VDD at once, and the fixed part of the bias pulled it back in about a nanosecond with
+    the heads off (the line's first edges came out 1.1 ns late at tt, and irregular into the
+    measured cycles)."""
     tie = []
     for ph in ("a", "b", "c", "d"):
         tie.append(f"xtie_{ph} 0 vdd lo_{ph} TIELOx1_ASAP7_75t_R")
+    # the PFDs' clear port (CLR, high clears) held low by a kit tie cell, as in lock
+    tie.append("xtie_clr 0 vdd lo_clr TIELOx1_ASAP7_75t_R")
     loads = [
-        "xpfd ref fb up upb dn dnb early vdd 0 kniq_pfd",
-        "xpfd_n ref_n fb_n up_n upb_n dn_n dnb_n early_n vdd 0 kniq_pfd",
+        "xpfd ref fb up upb dn dnb early vdd 0 lo_clr kniq_pfd",
+        "xpfd_n ref_n fb_n up_n upb_n dn_n dnb_n early_n vdd 0 lo_clr kniq_pfd",
         "xdiv ref ckl vdd 0 kniq_div8",
         "xdum_div_fb fb dckl_fb vdd 0 kniq_div8",
         "xdum_div_rn ref_n dckl_rn vdd 0 kniq_div8",
@@ -268,18 +276,18 @@ def skew_deck(band, vctrl, period, bias_v):
         loads.append(f"xbuf_{ph} {bi} {out} vdd 0 kniq_buf")
         loads.append(f"Cl_{ph} {out} 0 {C_LOAD}")
     vbn, vbp, vbncp, vbpcp = bias_v
-    ics = [f"v(vbn)={vbn:.5f}", f"v(vbp)={vbp:.5f}", f"v(vbncp)={vbncp:.5f}", f"v(vbpcp)={vbpcp:.5f}"]
+    ics = ["v(vdd)={vdd}", "v(vddl)={vdd}", "v(vddb)={vdd}", f"v(vbn)={vbn:.5f}", f"v(vbp)={vbp:.5f}", f"v(vbncp)={vbncp:.5f}", f"v(vbpcp)={vbpcp:.5f}"]
     for ph in "abcd":
         ics += [f"v(xdac_{ph}.gn)={vbncp:.5f}", f"v(xdac_{ph}.gp)={vbpcp:.5f}"]
     t_start = 200e-12
     t_stop = SKEW_FROM + SKEW_CYCLES * period + 20e-12
     t_high = period / 2 - T_EDGE
     return "\n".join([
-        "Vdd vdd 0 pwl(0 0 100p {vdd})", "Vddl vddl 0 pwl(0 0 100p {vdd})", "Vddb vddb 0 pwl(0 0 100p {vdd})",
+        "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", "Vddb vddb 0 {vdd}",
         f"Vsrcp srcp 0 pulse(0 {{vdd}} {t_start} {T_EDGE} {T_EDGE} {t_high} {period})",
         f"Vsrcn srcn 0 pulse({{vdd}} 0 {t_start} {T_EDGE} {T_EDGE} {t_high} {period})",
         f"Rsrcp srcp ckp {R_SRC}", f"Rsrcn srcn ckn {R_SRC}",
-        f"Vctrl vctrl 0 pwl(0 0 100p {vctrl:.6f})", "Ven en 0 pwl(0 0 100p {vdd})",
+        f"Vctrl vctrl 0 {vctrl:.6f}", "Ven en 0 {vdd}",
         band_sources(band),
         line_instance(),
         *tie, *loads,
