@@ -1,18 +1,32 @@
 * kniq_bandcap: 4-bit binary capacitor load (band switch) on one delay cell's outputs.
 *
-* What it does: adds (B3 B2 B1 B0) x 0.62 fF to each of OUTP and OUTN; a larger code is slower.
-* B3 is the MSB. The bit inputs come from kit cells in the users of this block.
+* What it does: adds (B3 B2 B1 B0) x 1.24 fF to each of OUTP and OUTN, on top of a fixed 0.65 fF on
+* each; a larger code is slower. B3 is the MSB. The bit inputs come from kit cells in the users of
+* this block.
 *
 * Topology: for each bit and each output, an ideal capacitor from the output to a switch node,
-* and an NMOS from the switch node to VSS with the bit on its gate.
+* and an NMOS from the switch node to VSS with the bit on its gate; and a fixed capacitor from each
+* output to VSS.
 *
-* Devices:
-*   capacitors: 0.62, 1.24, 2.48, 4.96 fF (times c_scale). The unit sets the step between bands:
+* Devices (twice the first design's capacitors and switches, with the delay cells at twice their
+* fins and current: design notes "Random jitter, attempt 2: twice the cells' current and devices,
+* band capacitors doubled" and "Random jitter, attempt 3: a fixed capacitor for the load that did
+* not grow"):
+*   capacitors: 1.24, 2.48, 4.96, 9.92 fF (times c_scale). The unit sets the step between bands:
 *     the step from band 0 to band 1 is the largest in frequency and must stay inside one band's
 *     tuning span with the specification's overlap at the slow corner; the sum sets the slowest
-*     band, which must reach 2 GHz at the fast corner. 0.8 fF left too little overlap at the slow
-*     corner; 0.5 fF left the slowest band at 239 ps (2.09 GHz) at ff, 100 C.
-*   switches: nmos_lvt l=20n, nfin 1, 1, 2, 4 (a few ps of RC on each bit when on, and a small
+*     band, which must reach 2 GHz at the fast corner. In the first design (cells at half the
+*     fins) 0.8 fF a unit left too little overlap at the slow corner, 0.5 fF left the slowest band
+*     at 239 ps (2.09 GHz) at ff, 100 C; 0.62 fF was kept, and is doubled here with the cells.
+*   fixed capacitors (Cfix_p, Cfix_n): 0.65 fF (times c_scale) from each output to VSS: the part of
+*     a cell output's load that does not grow with the cells (the tap stage's input, the wire, the
+*     switch nodes' own capacitance in series with each bit's capacitor). Without it the doubled
+*     line was faster than the first design (bench model, tt, at VMID: band 0 59.1 against 75.7 ps,
+*     band 2 94.9 against 107.6 ps); 1.0 fF made bands 0 to 5 5 to 9 ps slower than the first
+*     design (band 4 154.9 against 146.8 ps); with 0.65 fF (about 21 ps a femtofarad at VMID) bench
+*     model at tt (commit fc829be) gives band 0 74.1, band 2 106.0, band 4 147.9, band 15
+*     386.2 ps (the earlier design 75.7, 107.6, 146.8, 381.0 ps). Range and overlap: kniq_line.sp.
+*   switches: nmos_lvt l=20n, nfin 2, 2, 4, 8 (a few ps of RC on each bit when on, and a small
 *     off capacitance that band 0 carries too).
 *
 .subckt kniq_bandcap OUTP OUTN B0 B1 B2 B3 VDD VSS

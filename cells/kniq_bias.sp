@@ -15,7 +15,10 @@
 *              with r_scale).
 *   cells:     replica: a fixed NMOS on VBNCP and a source-degenerated NMOS on VCTRL feed one
 *              diode PMOS (VBP); a PMOS on VBP copies that current into a diode NMOS (VBN). The
-*              cells' heads and feet (8 fins each) are a quarter of these diodes (32 fins).
+*              cells' heads and feet (16 fins each) are half of these diodes (32 fins).
+*   filters:   0.5 pF from VBNCP to VSS, 0.3 pF from VBP to VDD, 0.2 pF from VBN to VSS (times
+*              c_scale), each on the rail its mirror's sources sit on, so that a supply ripple is
+*              not coupled into the gate-source voltage.
 *
 * Sized for matching: every device that carries a bias current is 16 times the first design's
 * (fins and current; same lengths, so the same current densities, mirror ratios and bias
@@ -47,6 +50,16 @@
 *   The replica current is 16 x 10.7 uA at VCTRL = 0.20 V, 16 x 14 uA at 0.325 V, 16 x 17 uA at
 *     0.45 V, as in the first design a sixteenth the size. The bias draws 471 / 570 / 677 uA
 *     from VDD at VCTRL = 0.20 / 0.325 / 0.45 V (0.33 to 0.47 mW; the first design 33 to 46 uA).
+*   Filter capacitors, for the random jitter (design note "Random jitter, attempt 1: filter
+*     capacitors on the bias (VBNCP, VBP, VBN)"): the bias's white noise above the loop's bandwidth
+*     reached the cells through VBP (0.46 ps of the estimate's 0.70 ps at tt, over half of it the
+*     reference's through the fixed part's 2.5 times mirror). VBNCP's node impedance is 700 ohm at
+*     tt: 0.5 pF puts a pole near 450 MHz on the reference (VBNCP is not on the loop's path). On VBP
+*     and VBN the capacitors sit on the loop's path: an AC run of the bias with the line (tt,
+*     VCTRL 0.2513 V) gave the VCTRL-to-VBP pole at 0.93 GHz with 0.3 pF, and VCTRL-to-VBN at
+*     0.66 GHz with 0.3 pF on each (0.2 pF chosen for VBN), more than ten times the loop's
+*     bandwidth. They took VBP's share of the estimate from 0.46 to 0.17 ps and VBN's from 0.15 to
+*     0.09 ps (bench noise, tt, band 2, the cells of the first design).
 *   VBN = 0.373 / 0.393 / 0.412 V and VBP = 0.282 / 0.253 / 0.223 V at VCTRL = 0.20 / 0.325 / 0.45 V,
 *     the first design's to the millivolt; VBNCP = 0.312 V, VBPCP = 0.362 V; a unit source
 *     (pmos_lvt l=40n nfin=2, drain at 0.35 V) sources 4.12 uA.

@@ -8,16 +8,21 @@
 * A cross-coupled inverter latch between OUTP and OUTN keeps the outputs complementary and
 * sharpens their crossing.
 *
-* Devices:
-*   input inverters (Np*, Nn*): lvt l=20n nfin=6. With 4 fins the cell at the window's high end
-*     was limited by its inputs at the slow corner, and the band's span shrank below the step
-*     between bands 0 and 1; with 6 fins the starving devices limit it at every corner.
-*   heads and feet (Nh*, Nf*): lvt l=40n nfin=8, a quarter of the bias block's 32-fin diodes
-*     (four times its first design's 2-fin diodes; the currents are the same): a limit of about
-*     43 uA at VCTRL = 0.20 V to 69 uA at 0.45 V a side (tt). Twice the minimum
-*     length for lower flicker noise. Lightly starved: the fixed part of the bias carries most
-*     of the current, and the window moves a band's delay by a quarter to a third.
-*   latch (Nl*): rvt l=20n nfin=1, weak against the inputs so that it flips with them.
+* Devices (twice the fins of the first design throughout, for the random jitter: a cell's white
+* noise at the same delay falls with the square root of its current when its load grows with it;
+* the band capacitors are doubled with it, kniq_bandcap; design notes "Random jitter, attempt 2:
+* twice the cells' current and devices, band capacitors doubled" and "Random jitter, attempt 3: a
+* fixed capacitor for the load that did not grow"):
+*   input inverters (Np*, Nn*): lvt l=20n nfin=12. At 4 fins (a quarter of that) the cell at the
+*     window's high end was limited by its inputs at the slow corner, and the band's span shrank
+*     below the step between bands 0 and 1; at 6 fins, and now 12 with heads and feet of twice
+*     their fins, the starving devices limit it at every corner.
+*   heads and feet (Nh*, Nf*): lvt l=40n nfin=16, half of the bias block's 32-fin diodes (8 fins,
+*     a quarter, in the first design): a limit of twice the 8-fin cell's (43 uA at VCTRL = 0.20 V
+*     to 69 uA at 0.45 V a side, tt, at the same bias voltages: the fins are in parallel). Twice
+*     the minimum length for lower flicker noise. Lightly starved: the fixed part of the bias
+*     carries most of the current, and the window moves a band's delay by a quarter to a third.
+*   latch (Nl*): rvt l=20n nfin=2, weak against the inputs so that it flips with them.
 *   Figures (benches/line.py, transistors, the line's cells): see kniq_line.sp.
 *
 .subckt kniq_dcell INP INN OUTP OUTN VBN VBP VDD VSS

@@ -26,25 +26,30 @@
 * that, T0 taken at the receiver's output was far faster than the taps after it (design note
 * "Closed loop: static phase error from unequal tap edges").
 *
-* Figures (benches/line.py through signoff sim, transistors, each tap output driving its next
-* stage; delay t0p to t4p by one input pulse at the two ends of the pump's window, which the bench
-* finds itself; 4 GHz lock and its local gain on the running line, +-10 mV):
+* Figures (benches/line.py, `tclsh scripts/deck.tcl line CORNER` with DECK_TEMP for the other
+* temperature, commit fc829be: the cells, band capacitors and receiver at twice their fins, a fixed
+* 0.65 fF a cell output, the bias filters; transistors, each tap output driving its next stage;
+* delay t0p to t4p by one input pulse at the two ends of the pump's window, which the bench finds
+* itself; 4 GHz lock and its local gain on the running line, +-10 mV):
 *   corner          temp   window            range of f = 1/(2 x delay)  overlap  4 GHz: band, VCTRL, gain
-*   tt_0.70V_25C      0 C  0.115 to 0.522 V  0.92 to 7.09 GHz            70.5 %   2, 0.263 V, -265 ps/V
-*                   100 C  0.148 to 0.502 V  1.04 to 6.58 GHz            62.3 %   2, 0.209 V, -184 ps/V
-*   ss_0.665V_100C    0 C  0.111 to 0.489 V  0.61 to 5.59 GHz            52.8 %   1, 0.304 V, -248 ps/V
-*                   100 C  0.144 to 0.468 V  0.68 to 5.24 GHz            39.5 %   1, 0.267 V, -184 ps/V
-*   ff_0.735V_0C      0 C  0.121 to 0.553 V  1.46 to 9.02 GHz            80.8 %   4, 0.260 V, -257 ps/V
-*                   100 C  0.155 to 0.534 V  1.64 to 8.30 GHz            73.9 %   4, 0.206 V, -180 ps/V
+*   tt_0.70V_25C      0 C  0.115 to 0.522 V  0.91 to 7.32 GHz            66.8 %   2, 0.257 V, -265 ps/V
+*                   100 C  0.148 to 0.502 V  1.03 to 6.80 GHz            57.5 %   2, 0.199 V, -178 ps/V
+*   ss_0.665V_100C    0 C  0.111 to 0.489 V  0.60 to 5.59 GHz            48.7 %   1, 0.312 V, -245 ps/V
+*                   100 C  0.144 to 0.468 V  0.67 to 5.25 GHz            34.0 %   1, 0.273 V, -184 ps/V
+*   ff_0.735V_0C      0 C  0.121 to 0.553 V  1.45 to 9.57 GHz            77.0 %   4, 0.245 V, -252 ps/V
+*                   100 C  0.155 to 0.534 V  1.63 to 8.82 GHz            70.2 %   5, 0.254 V, -195 ps/V
 *   Spacings at the 4 GHz lock point with every tap's real load (line.py --skew, rising edges, PH0
 *   to PH90, 90 to 180, 180 to 270, 270 to 0; duties PH0 / PH90):
-*     tt_0.70V_25C, 25 C, band 2, 0.251 V: +0.46 / -0.46 / +0.46 / -0.46 ps; 47.81 / 47.86 %
-*     ss_0.665V_100C, 100 C, band 1, 0.271 V: +0.25 / -0.25 / +0.25 / -0.25 ps; 46.42 / 46.43 %
-*     ff_0.735V_0C, 0 C, band 4, 0.260 V: +0.39 / -0.39 / +0.39 / -0.39 ps; 48.54 / 48.58 %
-*   (falling edges within 0.6 ps). The line with its tap stages draws 180 uW at 4 GHz (tt).
+*     tt_0.70V_25C, 25 C, band 2, 0.244 V: +0.08 / -0.08 / +0.08 / -0.08 ps; 47.82 / 47.86 %
+*     ss_0.665V_100C, 100 C, band 1, 0.278 V: -0.07 / +0.05 / -0.05 / +0.03 ps; 46.42 / 46.43 %
+*     ff_0.735V_0C, 0 C, band 4, 0.245 V: -0.02 / +0.02 / -0.02 / +0.02 ps; 48.54 / 48.58 %
+*   (falling edges within 0.2 ps). The line with its tap stages draws 294 uW at 4 GHz (tt).
+*   The earlier design (cells at half their fins, no bias filters): 0.92 to 7.09 GHz, 70.5 % (tt,
+*   0 C); 0.68 to 5.24 GHz, 39.5 % (ss, 100 C); spacings within 0.46 ps; 180 uW.
 *   Before the tap stages (closed loop, tt, 4 GHz) the spacings were off by +8.5, -12.8, +11.0 and
-*   -6.7 ps. Mismatch (benches/line_mismatch.py, 20 seeds, band 3, VCTRL 0.39 V, tt): the delay's
-*   sigma is 1.65 ps (1.3 %) from every device but the bias's, 5.1 ps (4.0 %) from the bias's.
+*   -6.7 ps. Mismatch (benches/line_mismatch.py, 20 seeds, band 3, VCTRL 0.39 V, tt, the earlier
+*   design's cells): the delay's sigma is 1.65 ps (1.3 %) from every device but the bias's, 5.1 ps
+*   (4.0 %) from the bias's.
 *
 * Wire loads: every net here is an output of a child block (receiver, delay cells, tap stages),
 * which carries its {c_wire*wire_k}, so this parent adds none of its own.

@@ -8,12 +8,13 @@
 * cross-coupled inverter pair on the middle nodes (xn, xp) and another on the outputs, so that a
 * skew between INP and INN is pulled out and OUTP/OUTN stay complementary.
 *
-* Devices:
-*   first stage (N1*, N2*): lvt l=20n nfin=2 each side: a light load on the 50 ohm source.
-*   second stage (N3*, N4*): lvt l=20n nfin=6: drives the shaping delay cell's input (6+6 fins)
-*     and its wire. (Sized when it drove cell 0 and a phase buffer; the shaping cell now takes
-*     both from it.)
-*   keepers (N5*..N8*): rvt l=20n nfin=1, weak enough to flip with the input.
+* Devices (twice the fins of the first design, since the shaping cell it drives has twice its fins;
+*   design note "Random jitter, attempt 2: twice the cells' current and devices, band capacitors
+*   doubled"):
+*   first stage (N1*, N2*): lvt l=20n nfin=4 each side: a light load on the 50 ohm source.
+*   second stage (N3*, N4*): lvt l=20n nfin=12: drives the shaping delay cell's input (12+12 fins)
+*     and its wire, with the edge that the 6-fin stage gave the 6-fin cell's input.
+*   keepers (N5*..N8*): rvt l=20n nfin=2, weak enough to flip with the input.
 *   Figures: benches/line.py drives it from a 15 ps-edge pulse through 50 ohm on each side; t0
 *   (cell 0's output) is the line's reference point, so the receiver's own delay is not part of
 *   the line delay.

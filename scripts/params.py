@@ -95,15 +95,20 @@ DATASHEET = {
 # bench dac at tt (commit 3db3d72): the duty DAC's edge move and the quadrature DAC's centre move at
 # codes +31 / -31; max_code, the duty DAC's largest magnitude (kniq_dac's five magnitude bits)
 DAC_TT = {"duty31_ps": (11.82, 12.75), "q_centre31_ps": (6.87, 7.37), "max_code": 31}
+# tap_skew_ps: bench line's --skew runs at commit fc829be (the cells at twice their fins, the bias
+# filters), rising spacing errors PH0->90, 90->180, 180->270, 270->0, each less the four's mean so
+# that they close the cycle (means -0.002 ps at tt, -0.011 ps at ss, 0 at ff: the runs' drift).
+# Measured: tt +0.075 / -0.078 / +0.078 / -0.082, ss -0.069 / +0.046 / -0.053 / +0.032,
+# ff -0.024 / +0.024 / -0.024 / +0.024 ps.
 BLOCKS = {
     "tt_0.70V_25C": {"det": DATASHEET["tt_0.70V_25C"]["det"], "rc_scale": 1.0,
-                     "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.46, -0.46, 0.46, -0.46),
+                     "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.07675, -0.07625, 0.07975, -0.08025),
                      "dac": DAC_TT, "dac_run": "bench dac at tt"},
     "ss_0.665V_100C": {"det": DATASHEET["ss_0.665V_100C"]["det"], "rc_scale": 1.2,
-                       "buf_duty_pct": 49.03 - 48.33, "tap_skew_ps": (0.25, -0.25, 0.25, -0.25),
+                       "buf_duty_pct": 49.03 - 48.33, "tap_skew_ps": (-0.058, 0.057, -0.042, 0.043),
                        "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ss on the buffer inputs)"},
     "ff_0.735V_0C": {"det": DATASHEET["ff_0.735V_0C"]["det"], "rc_scale": 0.8,
-                     "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (0.39, -0.39, 0.39, -0.39),
+                     "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (-0.024, 0.024, -0.024, 0.024),
                      "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ff on the buffer inputs)"},
 }
 

@@ -210,7 +210,10 @@ def test_model_error_picks_the_worst_in_both_orders():
 
 
 def test_step_prediction_of_the_plant_matches_a_first_order_loop():
-    p = params()
+    # the known answer (the kick a x step in the first cycle after the step) holds for a correction
+    # that reaches the line within the cycle: the bias path delay is pinned at 0, as the committed
+    # file's (175 ps at tt, the bias's filter capacitors: 1.4 comparisons late) delays the kick
+    p = params(bias_delay_s=0.0)
     e = step_prediction(p, band=3, icp=3, f_in_hz=4e9, step_s=40e-12, cycles_after=40,
                         static_s=1.5e-12)
     dll = SampledDLL.from_params(p, 3, 3, 4e9)

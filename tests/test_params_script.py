@@ -30,7 +30,8 @@ def test_block_figures_known_answers():
     assert f["det_tau_s"] == pytest.approx([1.6800e-9 * 0.64, 1.6e-9 * 0.64])
     # bench buf at ff: 49.44 % in, 50.05 % out
     assert f["buf_duty_offset"] == pytest.approx(0.0061)
-    assert f["tap_skew_s"] == pytest.approx([0.39 * PS, -0.39 * PS, 0.39 * PS, -0.39 * PS])
+    # bench line --skew at ff on the present cells (commit fc829be): -0.024 / +0.024 ps alternating
+    assert f["tap_skew_s"] == pytest.approx([-0.024 * PS, 0.024 * PS, -0.024 * PS, 0.024 * PS])
     assert sum(f["tap_skew_s"]) == pytest.approx(0.0, abs=1e-18)     # the four close the cycle
     # bench dac at tt: +11.82 / -12.75 ps at +-31, the centre -6.87 / +7.37 ps
     assert (f["dac_move_pos_s"], f["dac_move_neg_s"]) == pytest.approx((11.82 / 31 * PS, 12.75 / 31 * PS))
@@ -46,8 +47,10 @@ def test_block_figures_differ_by_corner():
     assert ss["det_gain_d_v_per_s"] == pytest.approx(3.53e9)
     assert ss["det_off_d_s"] == pytest.approx(1.22 * PS)
     assert ss["det_tau_s"][0] == pytest.approx(1.68e-9 * 1.44)
-    assert tt["tap_skew_s"][0] == pytest.approx(0.46 * PS)
-    assert ss["tap_skew_s"][0] == pytest.approx(0.25 * PS)
+    # the --skew runs at commit fc829be, each less its four's mean (tt -0.002 ps, ss -0.011 ps)
+    assert tt["tap_skew_s"][0] == pytest.approx(0.07675 * PS)
+    assert ss["tap_skew_s"][0] == pytest.approx(-0.058 * PS)
+    assert sum(ss["tap_skew_s"]) == pytest.approx(0.0, abs=1e-18)
     assert "not run at ss" in src
 
 

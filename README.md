@@ -64,40 +64,56 @@ CI: make test and bench dac at tt were run after it). Benches quad and duty are 
 with its parameters from transistor block runs of the same bench at the same corner, "E" an estimate
 (model with transistor sensitivities and `.noise`).
 
+The rows marked "(h-rj)" follow the random-jitter design (the delay cells, band capacitors and
+receiver at twice their fins, a fixed 0.65 fF on each cell output, filter capacitors on the bias;
+design note "Random jitter, attempt 3: a fixed capacitor for the load that did not grow", section
+Landed) and come from scratch runs on branch h-rj commit fc829be, not the CI run: bench model and
+bench loop through `signoff sim signoff/kniq.toml BENCH --corner C` (model at ss and ff, and every
+djit and line run, through `tclsh scripts/deck.tcl BENCH C`, DECK_TEMP for the line's other
+temperature; bench model at ss once more after the pump-current table was regenerated). The CI
+run's figures of the same rows on the earlier design: range 0.92 / 1.04, 0.61 / 0.68, 1.46 / 1.64
+to 7.09 / 6.58, 5.59 / 5.24, 8.98 / 8.30 GHz, overlap 70.5 / 62.3, 52.8 / 39.5, 80.7 / 73.9 %,
+bandwidths 44.8 / 55.5, 39.3 / 39.4, 42.9 / 47.8 MHz, djit 2.14, 2.85, 1.50 ps, random jitter 0.70,
+0.71, 0.52 ps, cold start 2.02, 1.98, 1.85 us, power 0.93 mW, lock error 5.06, 4.41, 6.07 ps,
+wander 0.12, 0.02, 0.04 ps, static error -4.97, -4.40, -6.05 ps, model_error_pct 40.6, 16.1,
+33.3 %.
+
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
-| range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.92 / 1.04 GHz | 0.61 / 0.68 GHz | 1.46 / 1.64 GHz | T | met |
-| range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.09 / 6.58 GHz | 5.59 / 5.24 GHz | 8.98 / 8.30 GHz | T | met |
-| band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 70.5 / 62.3 % | 52.8 / 39.5 % | 80.7 / 73.9 % | T | met |
+| range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T (h-rj) | met |
+| range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T (h-rj) | met |
+| band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T (h-rj) | met |
 | quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 14.96 ps over 16 of 20 fixed seeds (4 seeds failed; `tclsh scripts/deck.tcl quad tt_0.70V_25C` at commit 0e74438, not in CI) | not run | not run | T | not met (pending) |
 | quadrature_pretrim (reported) | | 16.24 ps over the same 16 seeds | not run | not run | T | reported |
 | duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 43.7 to 54.7 % (one run of bench duty at commit d47d5ec, no mismatch; not in CI) | not run | not run | T | not met (pending) |
-| bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 44.8 MHz | 39.3 MHz | 42.9 MHz | M | met |
-| bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 55.5 MHz | 39.4 MHz | 47.8 MHz | M | met |
-| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 2.14 ps | 2.85 ps | 1.50 ps | T | met |
-| random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.70 ps | 0.71 ps | 0.52 ps | E | not met (pending) |
-| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
-| power (loop.power_mw) | <= 4 mW | 0.93 mW (ss 0.74, ff 1.26 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 5.06 ps | 4.41 ps | 6.07 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.12 ps | 0.02 ps | 0.04 ps | T | met |
-| static_phase_error (reported) | | -4.97 ps | -4.40 ps | -6.05 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 40.6 % (model kick 2.07 ps against 1.64 ps) | 16.1 % (model kick 1.36 ps against 1.29 ps) | 33.3 % (model kick 2.12 ps against 2.10 ps; 24.8 % in a run with a 2 ps time step) | M against T | not met (pending) |
+| bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 43.1 MHz | 46.4 MHz | 41.4 MHz | M (h-rj) | met |
+| bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 54.6 MHz | 36.3 MHz | 48.4 MHz | M (h-rj) | met |
+| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.89 ps | 2.04 ps | 1.45 ps | T (h-rj) | met |
+| random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.434 ps | 0.470 ps | 0.335 ps | E (h-rj) | met |
+| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M (h-rj) | met |
+| power (loop.power_mw) | <= 4 mW | 1.04 mW (ss 0.82, ff 1.41 mW, reported) | | | T (h-rj) | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 7.30 ps | 4.08 ps | 6.38 ps | T (h-rj) | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.017 ps | 0.025 ps | 0.025 ps | T (h-rj) | met |
+| static_phase_error (reported) | | -7.30 ps | -4.06 ps | -6.37 ps | T (h-rj) | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 97.3 % (model kick 0.62 ps against 0.45 ps) | 37.3 % (model kick 0.00 ps against 0.09 ps) | 47.4 % (model kick 1.99 ps against 0.99 ps) | M against T (h-rj) | not met (pending) |
 | logic_bench (logic.failures) | 0 | 0 (of 177 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow rows (flow.*) | | not built | | | | pending |
 
 Reported beside the rows (same run unless named):
 - Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
-  at the buffers' outputs; `make line-skew`, recorded at the circuits of this commit, T): 0.46 ps
-  (tt, 25 C), 0.25 ps (ss, 100 C), 0.39 ps (ff, 0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of
-  the first loop. The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
+  at the buffers' outputs; `make line-skew`, T, scratch runs on branch h-rj commit fc829be with the
+  skew deck's start mended, not the CI run): 0.08 ps (tt, 25 C), 0.07 ps (ss, 100 C), 0.02 ps (ff,
+  0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of the first loop (the earlier design: 0.46, 0.25,
+  0.39 ps). The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
   which the duty loops do not see (signoff/pending, duty-common-mode).
-- Loop starts (bench loop, T, the runs above): -15.5 ps at tt (band 2, the band search's), -5.9 ps
-  at ss (band 1, the band search's), -18.2 ps at ff (band 4, the search's 5 less one): the figure
-  asks 20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py
-  (the band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of
-  the pump's window or more inside it), from the block runs of the same run. CPU of bench loop
-  (user time of the runs above): 26 (tt), 26 (ss), 34 (ff) core-minutes.
+- Loop starts (bench loop, T, the h-rj runs above): -17.3 ps at tt (band 2, the band search's),
+  -3.8 ps at ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the
+  figure asks 20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of
+  benches/model.py (the band search's band or a neighbour, the largest start from VMID with its
+  4 GHz lock 25 % of the pump's window or more inside it), from the block runs of the same run.
+  Wall time of bench loop in those runs (a machine shared with other simulations): 28 (tt), 28
+  (ss), 35 (ff) minutes; CPU in the CI run of fcc9acb: 26 (tt), 26 (ss), 34 (ff) core-minutes.
 - The figures of every block, the correction's range and LSB, and the register map are in
   `docs/datasheet.md`; the lock transient at tt in `docs/plots/lock_transient_tt.png`, the tuning
   curves in `docs/plots/tuning_curves_tt.png`, the noise estimate by source in

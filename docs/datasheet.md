@@ -126,9 +126,11 @@ line-skew`; the trim benches quad and duty with `make quad` and `make duty` (ben
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
-Runs: `signoff sim signoff/kniq.toml line --corner CORNER` (both temperatures of the range rows) on
-the circuits of commit 569758a (later commits change only the bench script and headers),
-transistors; the --skew runs below on the same circuits. The bench (benches/line.py) finds the
+Runs on the present design (the cells, band capacitors and receiver at twice their fins, a fixed
+0.65 fF a cell output, the bias filters), commit fc829be: `tclsh scripts/deck.tcl line CORNER`
+with DECK_TEMP=0 or 100 for the temperature that is not the corner's own (the same bench and
+variables as `signoff sim signoff/kniq.toml line --corner CORNER`), transistors; the corner's own
+temperature from its --skew run below (ss at 100 C, ff at 0 C). The bench (benches/line.py) finds the
 pump's control-voltage window (up and down currents within 10 %, the narrowest over ICP codes 0, 8
 and 15), measures the delay t0 to t4 (cell outputs) of every band at both ends of it by one input
 pulse (rising and falling edges averaged; f = 1 / (2 x delay)), then finds, in the band whose window
@@ -137,18 +139,24 @@ input) and of 2 GHz (one pulse), and the local gain there from two points at +-1
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.92 to 7.09 GHz | 70.5 % | 1.72 | 2, 0.263 V, -265 ps/V | 7, 0.273 V, -534 ps/V |
-| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.04 to 6.58 GHz | 62.3 % | 1.99 | 2, 0.209 V, -184 ps/V | 8, 0.301 V, -379 ps/V |
-| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.61 to 5.59 GHz | 52.8 % | 1.81 | 1, 0.304 V, -248 ps/V | 4, 0.292 V, -521 ps/V |
-| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.68 to 5.24 GHz | 39.5 % | 2.06 | 1, 0.267 V, -184 ps/V | 4, 0.251 V, -383 ps/V |
-| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.46 to 9.02 GHz | 80.8 % | 1.68 | 4, 0.260 V, -257 ps/V | 14, 0.307 V, -508 ps/V |
-| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.64 to 8.30 GHz | 73.9 % | 1.96 | 4, 0.206 V, -180 ps/V | 15, 0.291 V, -382 ps/V |
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.91 to 7.32 GHz | 66.8 % | 1.72 | 2, 0.257 V, -265 ps/V | 7, 0.280 V, -533 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.03 to 6.80 GHz | 57.5 % | 1.99 | 2, 0.199 V, -178 ps/V | 8, 0.299 V, -380 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.59 GHz | 48.7 % | 1.81 | 1, 0.312 V, -245 ps/V | 4, 0.299 V, -516 ps/V |
+| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.25 GHz | 34.0 % | 2.06 | 1, 0.273 V, -184 ps/V | 4, 0.258 V, -381 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.45 to 9.57 GHz | 77.0 % | 1.67 | 4, 0.245 V, -252 ps/V | 13, 0.282 V, -520 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.63 to 8.82 GHz | 70.2 % | 1.96 | 5, 0.254 V, -195 ps/V | 15, 0.295 V, -379 ps/V |
+
+The earlier design (cells at half their fins, no bias filters; commit 569758a): 0.92 / 1.04 to
+7.09 / 6.58 GHz, overlap 70.5 / 62.3 % (tt, 0 / 100 C); 0.61 / 0.68 to 5.59 / 5.24 GHz, 52.8 /
+39.5 % (ss); 1.46 / 1.64 to 9.02 / 8.30 GHz, 80.8 / 73.9 % (ff). The doubled line spans more at
+the fast end and overlaps less; the least overlap, ss at 100 C, is 34.0 % against the row's 10 %.
 
 The harmonic margin is the least 3 x delay(window top) / delay(window bottom) of a band: above 1,
 every band's longest line is below 1.5 periods of its fastest input. The tuning curves of every
 band at tt, 25 C (seven points a band) are in `docs/plots/tuning_curves_tt.png`.
-At tt, 25 C (a scratch run of the same bench): window 0.123 to 0.517 V, 4 GHz in band 2 at 0.251 V
-(-245 ps/V), 2 GHz in band 7 at 0.262 V (-495 ps/V).
+At tt, 25 C (the --skew run of the same bench below): window 0.123 to 0.517 V, 0.93 to 7.18 GHz,
+overlap 65.0 %, 4 GHz in band 2 at 0.244 V (-243 ps/V), 2 GHz in band 7 at 0.270 V (-496 ps/V).
+The tuning-curve plot is of the earlier design (not re-made).
 
 Output spacings at nominal (`make line-skew`: the same bench with `--skew`, at each corner's own
 temperature, transistors): at the 4 GHz lock point (running line within 0.5 ps of 125 ps), codes 0,
@@ -159,9 +167,15 @@ value of the rising edges' (line.tap_skew_ps).
 
 | Corner | Band, VCTRL | Line delay | Rising: PH0->90, 90->180, 180->270, 270->0 | Falling | Duty PH0 / 90 / 180 / 270 | Tap skew |
 |---|---|---|---|---|---|---|
-| tt_0.70V_25C (25 C) | 2, 0.251 V | 125.28 ps | +0.46, -0.46, +0.46, -0.46 ps | +0.59, -0.59, +0.58, -0.59 ps | 47.81 / 47.86 / 47.81 / 47.86 % | 0.46 ps |
-| ss_0.665V_100C (100 C) | 1, 0.271 V | 124.97 ps | +0.25, -0.25, +0.25, -0.25 ps | +0.28, -0.28, +0.28, -0.28 ps | 46.42 / 46.43 / 46.42 / 46.43 % | 0.25 ps |
-| ff_0.735V_0C (0 C) | 4, 0.260 V | 125.09 ps | +0.39, -0.39, +0.39, -0.39 ps | +0.49, -0.50, +0.49, -0.50 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 0.39 ps |
+| tt_0.70V_25C (25 C) | 2, 0.244 V | 125.25 ps | +0.08, -0.08, +0.08, -0.08 ps | +0.19, -0.20, +0.19, -0.19 ps | 47.82 / 47.86 / 47.82 / 47.86 % | 0.08 ps |
+| ss_0.665V_100C (100 C) | 1, 0.278 V | 124.97 ps | -0.07, +0.05, -0.05, +0.03 ps | -0.02, -0.01, -0.03, +0.01 ps | 46.42 / 46.43 / 46.42 / 46.42 % | 0.07 ps |
+| ff_0.735V_0C (0 C) | 4, 0.245 V | 124.94 ps | -0.02, +0.02, -0.02, +0.02 ps | +0.09, -0.09, +0.09, -0.09 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 0.02 ps |
+
+Runs: `tclsh scripts/deck.tcl line CORNER 1 --skew` at commit fc829be with the deck's start mended
+(design note "Line bench: the --skew deck wired the PFDs without their clear port, and ramped the
+supplies past the bias filters"); ss took a second run at a corrected VCTRL. The earlier design
+(cells at half their fins, no bias filters): tap skew 0.46 (tt), 0.25 (ss), 0.39 ps (ff), duties
+47.8, 46.4 and 48.5 %.
 
 Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +8.5, -12.8, +11.0
 and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
@@ -170,11 +184,12 @@ buffers together (not separated here); the duty correction must trim them with t
 duty loops see only a pair's difference: section "Trim benches").
 
 Power at 4 GHz (the --skew runs, mean over the 6 cycles; the line's supply carries the receiver,
-the cells and the tap stages, not the loads): the line 179.9 uW and the bias 352.4 uW at tt (25 C),
-139.4 and 271.2 uW at ss (100 C), 249.5 and 509.9 uW at ff (0 C).
+the cells and the tap stages, not the loads): the line 293.7 uW and the bias 352.1 uW at tt (25 C),
+224.0 and 278.0 uW at ss (100 C), 413.4 and 501.0 uW at ff (0 C) (the earlier design's line 179.9,
+139.4 and 249.5 uW).
 
 Mismatch (benches/line_mismatch.py, `make sim BENCH=line_mismatch CORNER=tt_0.70V_25C`,
-transistors): delvtrand on every transistor of a set, sigma 20 mV / sqrt(nfin), 20 fixed seeds,
+transistors, on the earlier design's cells at half their fins; not re-run): delvtrand on every transistor of a set, sigma 20 mV / sqrt(nfin), 20 fixed seeds,
 band 3, VCTRL 0.39 V, no DACs, one input pulse, delay t0 to t4:
 
 | Set with mismatch | Bias of the first design (2-fin mirrors) | Bias now (16 times) |
@@ -193,7 +208,8 @@ One on every cell output of the line (12). Its input is two 1-fin slvt inverters
 a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges of 11.1 ps
 rising and 9.1 ps falling into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges
 of 46.4 ps rising and 43.4 ps falling into a kniq_buf and a kniq_dac at code 0 (10 to 90 %, tt,
-band 3, VCTRL 0.40 V, a scratch 4 GHz run with the loads of the --skew run), set by the stage and
+band 3, VCTRL 0.40 V, a scratch 4 GHz run with the loads of the --skew run, the earlier design's
+cells at half their fins), set by the stage and
 not by band or VCTRL: the node the correction DAC moves.
 
 A code moves only its own phase (a scratch run of the --skew deck at tt, 25 C, band 2, 0.251 V,
@@ -213,6 +229,15 @@ draws 471 / 570 / 677 uA at those VCTRL (16 times the first design's devices; th
 drew 33 to 46 uA). One sigma of each device's offset in turn moves a cell head's current by 4.5 %,
 a foot's by 5.6 % and a unit sink's by 5.8 % (root sum of squares; the first design 17.6, 22.0 and
 21.9 %).
+
+Filter capacitors (for the random jitter; design note "Random jitter, attempt 1: filter capacitors
+on the bias (VBNCP, VBP, VBN)"): 0.5 pF from VBNCP to VSS, 0.3 pF from VBP to VDD and 0.2 pF from
+VBN to VSS, times c_scale, each on the rail its mirror's sources sit on. They change no DC figure
+above. An AC run of the bias with the line (tt, VCTRL 0.2513 V, the cells of the earlier design)
+put the VCTRL-to-VBP pole at 0.93 GHz and VCTRL-to-VBN at 0.66 GHz (with 0.3 pF on each), more
+than ten times the loop's bandwidth; bench model's bias path delay (VBN and VBP after a 10 mV VCTRL
+step, with the line as the load) is 175 ps at tt, 273 ps at ss and 100 ps at ff (commit fc829be;
+12 ps at tt without the filters), which the model's loop carries.
 
 ### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
 
@@ -541,6 +566,22 @@ loop --corner C --out build/signoff/RUN`, same deck and times as above, transist
 | ss_0.665V_100C | ss4 (d73559b) | 1 (1) | -5.94 ps | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.36 / 1.29 ps | 16.1 % | 25.9 min |
 | ff_0.735V_0C | ff3 (75fe1eb) | 4 (5) | -18.16 ps | 6.07 ps | 0.04 ps | -6.05 ps | 1.262 mW | 0.284 V | 2.12 / 2.10 ps | 33.3 % | 34.3 min (4 ps stopped at 1.4 ns; rerun at 3 ps) |
 
+On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
+0.65 fF a cell output, the bias filters), commit fc829be, the same command with `--out
+build/signoff/loop-CORNER` (wall time on a machine shared with other simulations):
+
+| Corner | Band (searched) | Start | Lock error | Wander | Static error | Power | VCTRL at the end | Model kick / T kick | model_error_pct | Wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 (2) | -17.27 ps | 7.30 ps | 0.017 ps | -7.30 ps | 1.040 mW | 0.267 V | 0.62 / 0.45 ps | 97.3 % | 28.4 min |
+| ss_0.665V_100C | 1 (1) | -3.80 ps | 4.08 ps | 0.025 ps | -4.06 ps | 0.824 mW | 0.301 V | 0.00 / 0.09 ps | 37.3 % | 27.6 min |
+| ff_0.735V_0C | 4 (5) | -21.71 ps | 6.38 ps | 0.025 ps | -6.37 ps | 1.411 mW | 0.268 V | 1.99 / 0.99 ps | 47.4 % | 35.4 min (4 ps stopped; rerun at 3 ps) |
+
+Every lock row holds at every corner (lock error at most 10 ps, wander at most 2 ps, power 1.04 mW
+at tt against 4 mW). The static error is 2.3 ps larger at tt than on the earlier design (-4.97 ps),
+and the model's step comparison is further off at every corner (model_agreement is not met on
+either design; at ss the model's kick is 0.00 ps against the transistors' 0.09 ps, with a bias
+path delay of 273 ps in the model; the cause was not examined).
+
 At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
 model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
 start, lock error 0.89 ps, wander 1.28 ps), which locked at 0.41 V near the window's top and crept
@@ -573,6 +614,16 @@ Figures in ps pp; t0p and t4p are the line's cell outputs (inside kniq_line, bef
 stages). Runs: `make sim BENCH=djit CORNER=...` at commit f8d09b4 (the tap-stage line and the
 resized bias; one pump: the second pump and the quadrature DACs were merged after these runs, and
 since commit 0206b8e the bench also ties the Q code low; not re-run since).
+On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
+0.65 fF a cell output, the bias filters), commit fc829be, `tclsh scripts/deck.tcl djit CORNER`
+(the bench as above, with the second pump and the quadrature DACs; CPU of ngspice):
+
+| corner | band | VCTRL at lock | PH0 | PH90 | PH180 | PH270 | dj_pp_ps | t0p | t4p | VCTRL pp | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 0.2435 V | 1.26 | 1.83 | 1.27 | 1.89 | **1.89** | 0.82 | 2.18 | 0.16 mV | 1280 s |
+| ss_0.665V_100C | 1 | 0.2681 V | 1.51 | 1.96 | 1.57 | 2.04 | **2.04** | 0.73 | 1.91 | 0.19 mV | 1083 s |
+| ff_0.735V_0C | 5 | 0.2974 V | 0.94 | 1.43 | 0.96 | 1.45 | **1.45** | 0.69 | 1.72 | 0.12 mV | 1310 s |
+
 The limit is 4 ps. Where it comes from: VCTRL moves by 0.1 mV pp, which at the line's gain (about
 250 ps/V) is some 0.03 ps, so the coupling onto VCTRL does not count; the error is the line's own
 supply sensitivity, growing along it (t0p to t4p), plus the tap stage and buffer of each phase
@@ -613,6 +664,24 @@ Parts of the worst phase (PH270), rms with the loop:
 | tt_0.70V_25C | 0.30 | 0.23 | 0.17 | 0.16 | 0.10 | 0.07 ps |
 | ss_0.665V_100C | 0.42 | 0.37 | 0.24 | 0.27 | 0.15 | 0.11 ps |
 | ff_0.735V_0C | 0.23 | 0.16 | 0.13 | 0.09 | 0.07 | 0.05 ps |
+
+**The present design** (the cells, band capacitors and receiver at twice their fins, a fixed
+0.65 fF on each cell output, the bias filters; design note "Random jitter, attempt 3: a fixed
+capacitor for the load that did not grow", section Landed). The row's figure, bench model's
+estimate in the band its band search picks at 4 GHz with the model's own a (`signoff sim
+signoff/kniq.toml model --corner tt_0.70V_25C` and `tclsh scripts/deck.tcl model CORNER` at
+commit fc829be; transistors for the sensitivities and the noise, the combination a model), and
+its parts for the worst phase (PH270), from each run's noise folder through the module's analysis:
+
+| Corner | Band, VCTRL | rj_rms_ps (PH0 / PH90 / PH180 / PH270) | Delay cells | Tap stages | Bias VBP | Shaping cell | Bias VBN | Phase buffers | Taps' loop side |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2, 0.2425 V | **0.434** (0.323 / 0.430 / 0.325 / 0.434) | 0.285 | 0.195 | 0.169 | 0.160 | 0.091 | 0.073 | 0.039 ps |
+| ss_0.665V_100C | 1, 0.2678 V | **0.470** (0.383 / 0.466 / 0.384 / 0.470) | 0.299 | 0.268 | 0.109 | 0.172 | 0.075 | 0.108 | 0.034 ps |
+| ff_0.735V_0C | 5, 0.2967 V | **0.335** (0.227 / 0.332 / 0.228 / 0.335) | 0.220 | 0.088 | 0.175 | 0.120 | 0.088 | 0.049 | 0.027 ps |
+
+The limit is 0.5 ps. The tap stages (their 1-fin first inverters see the cells' slow edges) are
+now the second source, at ss as large as the five delay cells. The other tables and figures of this section are of
+the earlier design (cells at half these fins, no bias filters).
 
 The noise is mostly white in the band: the flicker corners (where F / f = W) of the cells' and the
 bias's ports are 0.3 to 1.6 MHz, of the tap stages' up to 5 MHz, of the phase buffers' 3.5 to 16 MHz
@@ -659,45 +728,31 @@ after a 10 mV VCTRL step); then the model's bandwidths at 2 and 4 GHz, the cold 
 mirror around the plant) and the random-jitter estimate (model/kniq/noise.py, in the 4 GHz band and
 lock point it found, with its own a).
 
-The model's figures, the latest run at each corner (`make sim BENCH=model CORNER=...`; transistor
-block runs, the figures below from the model); ICP code 2 on both pumps in every band picked here,
-as the pump-current table has:
+The model's figures at each corner on the present design (bench model at commit fc829be: `signoff
+sim signoff/kniq.toml model --corner tt_0.70V_25C`, `tclsh scripts/deck.tcl model CORNER` at ss and
+ff, the ss run again after the pump-current table below was regenerated, so that its 2 GHz band 5
+runs at that table's code 3; transistor block runs, the figures from the model):
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| Run (commit) | 2233236: both-edge PFDs with their clear port, the logic's final mirror, the noise estimate | 8e8254a: the same tree with the pump's up/down mismatch in the plant | af5808e: tap-stage line, resized bias; before the PFDs' clear port, the final mirror and the noise estimate |
-| Bandwidth at 2 GHz (row 20 to 100 MHz) | 44.8 MHz | 39.3 MHz | 43.9 MHz |
-| Bandwidth at 4 GHz (row 20 to 100 MHz) | 55.5 MHz | 39.4 MHz | 49.0 MHz |
-| Cold start at 2 GHz, reset release to done (row 3 us) | 2.02 us | 1.98 us | 1.61 us |
-| rj_rms_ps, an estimate (row 0.5 ps) | 0.70 ps (worst phase PH270) | 0.71 ps | not run |
-| Kpfd; offset (UP wider) | 1.014; 0.23 ps | not given | 1.043; 0.23 ps |
-| CPU of the bench | 610 s (about half the noise estimate) | 667 s | 240 s |
+| Bandwidth at 2 GHz (row 20 to 100 MHz) | 43.1 MHz (band 8, ICP code 2) | 46.4 MHz (band 5, code 3; 35.9 MHz at code 2 in the run before the table) | 41.4 MHz (band 15, still early at VMID; code 2) |
+| Bandwidth at 4 GHz (row 20 to 100 MHz) | 54.6 MHz (band 2, code 2) | 36.3 MHz (band 1, code 2) | 48.4 MHz (band 5, code 2) |
+| Cold start at 2 GHz, reset release to done (row 3 us) | 2.02 us | 1.98 us | 1.85 us |
+| rj_rms_ps, an estimate (row 0.5 ps) | 0.434 ps (worst phase PH270) | 0.470 ps | 0.335 ps |
+| Kpfd; offset (UP wider) | 1.014; 0.22 ps | 1.015; 0.48 ps | 1.017; 0.22 ps |
+| VMID; window; I_step | 0.325 V; 0.123 to 0.517 V; 8.03 uA | 0.307 V; 0.144 to 0.468 V; 6.23 uA | 0.341 V; 0.121 to 0.553 V; 10.91 uA |
+| bias path delay (the bias's filter capacitors) | 175 ps | 273 ps | 100 ps |
+| 4 GHz: lock VCTRL, Kdl, C; a a comparison; time constant | 0.2425 V, -242 ps/V, 123 fF; 0.047; 2.36 ns | 0.2678 V, -180 ps/V, 110 fF; 0.031; 3.63 ns | 0.2967 V, -257 ps/V, 210 fF; 0.040; 2.88 ns |
+| 2 GHz: lock VCTRL, Kdl, C; a; time constant | 0.3049 V, -486 ps/V, 160 fF; 0.074; 3.01 ns | 0.2935 V, -388 ps/V, 119 fF; 0.083; 2.54 ns | 0.3312 V, -485 ps/V, 233 fF; 0.070; 3.31 ns |
+| CPU of the bench (ngspice) | 889 s | 787 s (691 s again) | 778 s |
 
-The tt and ss runs found the same bands and lock points as the block parameters below. The random
-jitter is an estimate (.noise sources weighted by charge-kick sensitivities, shaped by the loop),
-never a simulated jitter. ff was not re-run on the merged tree: its PFD deck's operating point
-failed once the PFD had its clear port; the deck now holds CLR high at the operating point
-(commit 0efda04; the PFD deck alone at ff then gave Kpfd 1.017, offset 0.23 ps), and the whole
-bench at ff was not run after that fix (design note "Bench model: the PFD deck's operating point
-failed at ff once the PFD had its clear port").
+Band delays at VMID (bench model, tt): band 0 74.1, band 2 106.0, band 3 126.0, band 4 147.9,
+band 15 386.2 ps (the earlier design 75.7, 107.6, 125.7, 146.8, 381.0 ps).
 
-Block parameters and the model's loop from bench model's runs of commit af5808e (the tap-stage
-line, the resized bias), transistor block runs and the model:
-
-| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
-|---|---|---|---|
-| VMID; window | 0.325 V; 0.123 to 0.517 V | 0.307 V; 0.144 to 0.468 V | 0.341 V; 0.121 to 0.553 V |
-| I_step | 8.03 uA | 6.23 uA | 10.91 uA |
-| Kpfd; offset (UP wider) | 1.035; 0.23 ps | 1.033; 0.45 ps | 1.043; 0.23 ps |
-| bias path delay | 12.1 ps | 14.1 ps | 10.4 ps |
-| 4 GHz: band, lock VCTRL, Kdl, C | 2, 0.250 V, -242 ps/V, 128 fF | 1, 0.262 V, -181 ps/V, 108 fF | 5, 0.305 V, -253 ps/V, 216 fF |
-| 4 GHz: a a comparison; time constant | 0.046; 2.58 ns | 0.032; 3.74 ns | 0.040; 3.02 ns |
-| 2 GHz: band, lock VCTRL, Kdl, C | 8, 0.308 V, -488 ps/V, 162 fF | 5, 0.282 V, -391 ps/V, 116 fF | 15 (still early at VMID), 0.328 V, -488 ps/V, 231 fF |
-| 2 GHz: a; time constant | 0.076; 3.13 ns | 0.066; 3.62 ns | 0.072; 3.27 ns |
-
-Earlier runs (af5808e) at tt and ss, superseded by the table above: bandwidth 45.7 / 56.6 MHz
-(tt, 2 / 4 GHz) and 40.0 / 40.1 MHz (ss), cold start 1.78 us (tt) and 1.70 us (ss), CPU 298 s and
-346 s.
+The earlier design (cells at half their fins, no bias filters; runs 2233236 at tt, 8e8254a at ss,
+af5808e at ff): bandwidths 44.8 / 55.5 MHz (tt, 2 / 4 GHz), 39.3 / 39.4 MHz (ss), 43.9 / 49.0 MHz
+(ff); cold start 2.02, 1.98 and 1.61 us; rj_rms_ps 0.70 (tt) and 0.71 ps (ss); bias path delay
+12.1, 14.1 and 10.4 ps.
 
 The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
 the plant with the bench's parameters at 2 GHz. The DAC, detector and buffer figures in that plant
@@ -711,9 +766,11 @@ Generated by `python3 scripts/icp_table.py` from tests/cases/params_<corner>.jso
 `python3 scripts/params.py run ...` writes from bench model's runs (the files name them). For every
 band that the band search picks (the slowest band still early at VMID) at each rate field's ends
 and middle (2.0 to 4.0 GHz in four fields) at each corner, the code whose worst model bandwidth lies
-nearest 45 MHz; bands that no case picks take the nearest band's code. Result: code 2 (3 x I_step
-in each of the two pumps) everywhere except code 1 in bands 0 to 3 of rate field 0 and bands 0 to
-2 of field 1; the model's bandwidths over all cases lie between 36 and 74 MHz.
+nearest 45 MHz; bands that no case picks take the nearest band's code. Result, from the parameter
+files of bench model's runs at commit fc829be: code 2 (3 x I_step in each of the two pumps)
+everywhere except code 1 in bands 0 to 3 of rate field 0 and bands 0 to 2 of field 1, and code 3
+in bands 4 and 5 of rate field 0 (code 2 on the earlier design's files); the model's bandwidths
+over all cases lie between 31.8 and 66.6 MHz.
 
 ## Logic (kniq_ctrl; rtl/)
 
@@ -833,13 +890,17 @@ detector, buffer-duty and tap-skew figures from the block benches above. The DAC
 buffer-input DACs' tt figures at every corner (not run at ss and ff). Run of this section:
 `signoff sim signoff/kniq.toml logic` at commit d5b57bb, 177 checks, 0 failures,
 reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle; 29 s of CPU.
-Cold start, model time from reset release to done (RATE set at the first cycle):
+Cold start, model time from reset release to done (RATE set at the first cycle), that run and, on
+the parameter files and pump-current table of the random-jitter design (the same command on branch
+h-rj after commit fc829be: 177 checks, 0 failures, reset_unknown_outputs 0), the second figure:
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
-| tt_0.70V_25C | 2.024 us | 1.291 us | 0.924 us |
-| ss_0.665V_100C | 1.936 us | 1.232 us | 0.924 us |
-| ff_0.735V_0C | 1.896 us | 1.381 us | 0.992 us |
+| tt_0.70V_25C | 2.024 / 2.072 us | 1.291 / 1.323 us | 0.924 / 0.948 us |
+| ss_0.665V_100C | 1.936 / 1.984 us | 1.232 / 1.232 us | 0.924 / 0.948 us |
+| ff_0.735V_0C | 1.896 / 1.848 us | 1.381 / 1.349 us | 0.992 / 0.968 us |
+
+The other figures of this section are of the d5b57bb run (not read from the later one).
 
 After trim (same run, model): duty errors within one LSB of the detector's trip point (SEL 0 and 1
 at +0.09, -0.43 and +0.32 ps of high time at tt, ss and ff, against an LSB of 0.82 ps). The
@@ -882,7 +943,7 @@ clean-clone CI run of commit fcc9acb all three were caught (faults: 3 of 3 items
 | fault | slip | row it must fail | checked |
 |---|---|---|---|
 | lcap_short_length | kniq_lcap's device at l=20n in place of l=200n (capacitance 5 to 6 times smaller) | bandwidth_4ghz (bench model) | `signoff sim ... model` at tt on a patched copy of commit 8e8254a: C at lock 23.5 fF, bw_4ghz_mhz 260.8 and bw_2ghz_mhz 221.1 (without the patch, bench model at tt on commit 2233236: 55.5 MHz at 4 GHz, 44.8 MHz at 2 GHz) |
-| vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS | deterministic_jitter (bench djit) | `signoff sim ... djit` at tt on a patched copy: 9.63 ps (2.07 ps without: the tt run of the section "Deterministic jitter") |
+| vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS (beside the bias's own 0.3 pF to VDD) | deterministic_jitter (bench djit) | `tclsh scripts/deck.tcl djit tt_0.70V_25C` on a patched copy of commit fc829be: 9.04 ps (1.89 ps without: the present design's tt run of the section "Deterministic jitter"); on the earlier design 9.63 ps (2.07 ps without) |
 | bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (bench logic) | `signoff sim ... logic` on a patched copy of commit b2e3efd: 29 failures (0 without) |
 
 ## What is not met or not run
@@ -896,17 +957,14 @@ with its reason; CI prints it. From the runs on this page:
   see a pair's common duty, and at 40 and 60 % input the duty codes reach +-31.
 - Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
   design target; neither DAC was run at ss or ff on the buffer inputs.
-- Random jitter: bench model's estimate is 0.70 ps (tt) and 0.71 ps (ss) against 0.5 ps; ff not run
-  on the merged tree. Its parts at tt are white noise above the loop's bandwidth. Three recorded
-  attempts (design notes "Random jitter, attempt 1: filter capacitors on the bias (VBNCP, VBP,
-  VBN)", "... attempt 2: twice the cells' current and devices, band capacitors doubled", "...
-  attempt 3: a fixed capacitor for the load that did not grow"): the best, bias filters with the
-  cells at twice their fins, gave 0.434 (tt), 0.470 (ss) and 0.335 ps (ff) in bench model, but bench
-  loop at tt (band 4) missed the wander row (2.65 ps), so the cells of this datasheet are the
-  earlier ones.
+- Random jitter: met on the present design by bench model's estimate (0.434, 0.470 and 0.335 ps at
+  tt, ss and ff, commit fc829be; design note "Random jitter, attempt 3: a fixed capacitor for the
+  load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its
+  tables above are of the earlier design) and the phase-noise plot; the tap stage's edge figures,
+  the line's mismatch runs and bench dac were made with the earlier cells.
 - Model agreement: no comparison of the model with the transistor loop's phase step has been made
   (the run at tt gives fewer than five model time constants after the step).
-- The closed-loop runs predate the quadrature DACs; the deterministic-jitter runs predate the
-  second pump and the quadrature DACs; bench model at ff predates the PFDs' clear port.
+- The first closed-loop table predates the quadrature DACs and the first deterministic-jitter
+  table the second pump and the quadrature DACs; the present design's runs of both have them.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
 - The logic's OpenROAD flow rows: no flow script in this tree.

@@ -69,3 +69,43 @@ model's kick 0.62 ps against the transistors' 0.45 ps, time constant 6.1 cycles)
 tt hold with this line in the band the rule takes; its static error is 2.3 ps larger than the
 present design's (-4.97 ps), and the model's agreement is worse. Not run: bench loop at ss and ff,
 djit at ff, the whole sign-off; the cells stay as they were.
+
+## Landed
+
+The change as the paragraph above describes it, made on commit be4d58d (bench loop taking its band
+by the band rule, the PFDs with their clear port, two pumps, the quadrature DACs): commit fc829be
+(the netlists; headers, data and documents in the commit that follows). Runs at that commit,
+transistors for the blocks, the model's figures from the model with their parameters, the
+estimate a model; `signoff sim signoff/kniq.toml BENCH --corner C --out build/signoff/RUN` for
+bench loop and for bench model at tt, `tclsh scripts/deck.tcl BENCH C` (DECK_TEMP for the line's
+other temperature) for the rest; every log checked for aborted runs:
+
+| Bench, corner | Figures (limits) |
+|---|---|
+| model, tt_0.70V_25C | rj_rms_ps 0.434 (0.5; PH270; delay cells 0.285, tap stages 0.195, bias VBP 0.169, shaping cell 0.160, bias VBN 0.091, phase buffers 0.073, taps' loop side 0.039 ps); bw 43.1 MHz at 2 GHz (band 8), 54.6 MHz at 4 GHz (band 2, lock 0.2425 V, -242 ps/V) (20 to 100); cold start 2.02 us (3); bias path delay 175 ps |
+| model, ss_0.665V_100C | rj_rms_ps 0.470 (delay cells 0.299, tap stages 0.268, shaping cell 0.172, VBP 0.109, buffers 0.108, VBN 0.075 ps); bw 46.4 MHz at 2 GHz (band 5 at the regenerated table's code 3; 35.9 MHz at code 2 in the run before), 36.3 MHz at 4 GHz (band 1, 0.2678 V); cold start 1.98 us; bias path delay 273 ps |
+| model, ff_0.735V_0C | rj_rms_ps 0.335 (delay cells 0.220, VBP 0.175, shaping cell 0.120, VBN 0.088, tap stages 0.088, buffers 0.049 ps); bw 41.4 MHz (band 15), 48.4 MHz (band 5, 0.2967 V); cold start 1.85 us; bias path delay 100 ps |
+| line, tt, 0 / 100 C | 0.91 to 7.32 GHz, overlap 66.8 %; 1.03 to 6.80 GHz, 57.5 % (range_low 2 GHz, range_high 4 GHz, overlap 10 %) |
+| line, ss, 0 / 100 C | 0.60 to 5.59 GHz, 48.7 %; 0.67 to 5.25 GHz, 34.0 % |
+| line, ff, 0 / 100 C | 1.45 to 9.57 GHz, 77.0 %; 1.63 to 8.82 GHz, 70.2 % |
+| line --skew, tt 25 C / ss 100 C / ff 0 C | tap skew 0.08 / 0.07 / 0.02 ps (the deck's start mended: design note "Line bench: the --skew deck wired the PFDs without their clear port, and ramped the supplies past the bias filters") |
+| djit, tt / ss / ff | dj_pp_ps 1.89 (band 2) / 2.04 (band 1) / 1.45 ps (band 5) (4 ps) |
+| loop, tt_0.70V_25C | band 2: start -17.27 ps, lock error 7.30 ps (10), wander 0.017 ps (2), static error -7.30 ps, power 1.040 mW (4), model_error_pct 97.3 % (20; model kick 0.62 ps against 0.45 ps) |
+| loop, ss_0.665V_100C | band 1: start -3.80 ps, lock error 4.08 ps, wander 0.025 ps, static error -4.06 ps, power 0.824 mW, model_error_pct 37.3 % (model kick 0.00 ps against 0.09 ps) |
+| loop, ff_0.735V_0C | band 4: start -21.71 ps, lock error 6.38 ps, wander 0.025 ps, static error -6.37 ps, power 1.411 mW, model_error_pct 47.4 % (model kick 1.99 ps against 0.99 ps; the 4 ps time step stopped, rerun at 3 ps) |
+| djit at tt on a copy with the planted fault vbp_filter_to_vss | 9.04 ps: caught (its patch's context follows the new filter lines) |
+
+Every row that was met before is met at every corner, and random_jitter is met at all three. Not
+met as before: model_agreement, further off than on the earlier design (40.6, 16.1, 33.3 %). The
+static error at tt grew from -4.97 to -7.30 ps.
+
+Data that follows the cells: the parameter files (scripts/params.py run on the three bench model
+runs, the tap-skew figures of the --skew runs), and the pump-current table (scripts/icp_table.py:
+rate 0's bands 4 and 5 from code 2 to 3, as expected). Bench logic on them (`signoff sim
+signoff/kniq.toml logic`, the RTL closed around the model's plant): 177 checks, failures 0, reset
+unknown outputs 0; its cold starts at 2 GHz 2.07 (tt), 1.98 (ss) and 1.85 us (ff).
+
+Not run on this design: bench noise (the design aid) and the phase-noise plot, the tuning-curve
+plot, bench line_mismatch, benches det, dac, quad and duty (bench det includes kniq_bias, whose DC
+point the filters do not move; the parameter files keep the detector's and the DACs' figures of the
+earlier runs), doubled wire loads, and the whole sign-off.
