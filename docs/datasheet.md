@@ -946,6 +946,11 @@ clean-clone CI run of commit fcc9acb all three were caught (faults: 3 of 3 items
 | vbp_filter_to_vss | a 4 pF filter capacitor on VBP returned to VSS (beside the bias's own 0.3 pF to VDD) | deterministic_jitter (bench djit) | `tclsh scripts/deck.tcl djit tt_0.70V_25C` on a patched copy of commit fc829be: 9.04 ps (1.89 ps without: the present design's tt run of the section "Deterministic jitter"); on the earlier design 9.63 ps (2.07 ps without) |
 | bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (bench logic) | `signoff sim ... logic` on a patched copy of commit b2e3efd: 29 failures (0 without) |
 
+On the random-jitter design (patched copies of commit 87b99a0, scratch runs): lcap_short_length,
+`signoff sim ... model --corner tt_0.70V_25C`: C at the 4 GHz lock 23.0 fF, bw_4ghz_mhz 221.6 and
+bw_2ghz_mhz 191.3 (caught); vbp_filter_to_vss, djit at tt: 9.04 ps (caught; the run named in the
+table, on fc829be); bandsearch_compare_inverted, `signoff sim ... logic`: 32 failures (caught).
+
 ## What is not met or not run
 
 `signoff/pending` lists every row of the specification not yet met and every part not yet built,
