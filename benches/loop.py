@@ -208,6 +208,48 @@ def set_params(deck_text, values):
     return deck_text
 
 
+# The input's six pulse sources (the clock and, on each side, the two edge trains of the step)
+INPUT_LINES = re.compile(r"(?m)^vck(p|n)(_r|_f)? .*\n")
+
+
+def input_pwl(deck_text):
+    """The deck with the link clock's pulse sources (vckp, vckn and the step's edge trains
+    vckp_r, vckp_f, vckn_r, vckn_f) replaced by one PWL source a side with the same edges: the
+    clock at t_clk plus whole periods, 15 ps edges, high for duty/fin, every edge from t_step on
+    `step` later, up to t_stop. The solver then meets the same breakpoints, one at each end of every
+    edge, before the step and after it (the pulse trains put two more in each flat stretch from
+    the step on). Values in the deck's units: V from {vdd}, times in s."""
+    found = INPUT_LINES.findall(deck_text)
+    if len(found) != 6:
+        raise LoopError(f"benches/loop.sp has {len(found)} of the input's six pulse sources")
+    fin, duty, tedge, t_clk, t_step, step, t_stop = (param(deck_text, n) for n in
+                                                     ("fin", "duty", "tedge", "t_clk", "t_step", "step", "t_stop"))
+    per = 1.0 / fin
+    if not (0 < tedge < duty * per - tedge and 0 <= step < (1 - duty) * per - tedge and t_clk < t_step):
+        raise LoopError("the input's edges, duty and step do not fit in a period")
+    points = {"p": ["0 0"], "n": ["0 {vdd}"]}
+    k = 0
+    while True:
+        t_rise = t_clk + k * per
+        if t_rise > t_stop:
+            break
+        if t_rise >= t_step - 1e-15:
+            t_rise += step
+        t_fall = t_rise + duty * per
+        for side, (lo, hi) in (("p", ("0", "{vdd}")), ("n", ("{vdd}", "0"))):
+            points[side] += [f"{t_rise:.9e} {lo}", f"{t_rise + tedge:.9e} {hi}",
+                             f"{t_fall:.9e} {hi}", f"{t_fall + tedge:.9e} {lo}"]
+        k += 1
+    text = INPUT_LINES.sub("", deck_text)
+    lines = []
+    for side in ("p", "n"):
+        pts = points[side]
+        rows = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+        lines.append(f"vck{side} ck{side}_s 0 pwl(" + "\n+ ".join(rows) + ")\n")
+    at = text.index("rckp ")
+    return text[:at] + "".join(lines) + text[at:]
+
+
 def header_vdd(header):
     """The supply (V) that a corner's header sets (its `.param vdd=...` line)."""
     found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", pathlib.Path(header).read_text())
@@ -236,7 +278,7 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     deck_text = DECK.read_text()
     values = {"band": band, "icp": icp, "duty": duty, "step": step_s}
     values.update(times or {})
-    deck_text = set_params(deck_text, values)
+    deck_text = input_pwl(set_params(deck_text, values))
     period = 1.0 / param(deck_text, "fin")
     t_clk, t_rel, t_hold, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rel", "t_hold", "t_step", "t_stop"))
     whole = (t_step - t_clk) / period

@@ -451,36 +451,104 @@ def pfd_deck(ports, f_hz, vctrl, code, offsets, dv_charge=None):
 
 
 DV_CHARGE = 10e-3         # the second PFD and pump's VCTRL above the first's
+# Bench loop's PFD run goes on after PFD_OFFSETS_S with offsets of the input step's size (FB early
+# by the 40 ps step and the static error about it): the charge curve q(e) of the model's step
+# (model/kniq/stepmodel.py), which the 40 ps pulse's charge per picosecond leaves below the small
+# offsets' (at tt_0.70V_25C 29.6 against 31.4 uA, scratch runs of commit be4d58d)
+STEP_OFFSETS_S = (-30e-12, -40e-12, -50e-12)
 
 
 def measure_pfd(run, f_hz, vctrl, code, charge=False):
     """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width. With
-    charge, also (Kq, q0, dq0/dV): the least-squares line of the charge one comparison puts on
-    VCTRL (C, into the node) against the offset, its slope (C/s) and intercept (C), and the
-    intercept's change with VCTRL (C/V) from the second PFD and pump DV_CHARGE higher."""
+    charge, also (Kq, q0, dq0/dV, curve): the least-squares line of the charge one comparison puts
+    on VCTRL (C, into the node) against the offsets of PFD_OFFSETS_S, its slope (C/s) and
+    intercept (C), the intercept's change with VCTRL (C/V) from the second PFD and pump DV_CHARGE
+    higher, and the first pump's charge at every offset of the run, PFD_OFFSETS_S and then
+    STEP_OFFSETS_S: [(offset_s, charge_c), ...]."""
     ports = pfd_ports(pathlib.Path(run.netlist).read_text())
-    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S, DV_CHARGE if charge else None)
+    offsets = PFD_OFFSETS_S + (STEP_OFFSETS_S if charge else ())
+    body, per = pfd_deck(ports, f_hz, vctrl, code, offsets, DV_CHARGE if charge else None)
     t, cols = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 5 if charge else 4)
     up, dn, ref, i_ctl = cols[:4]
     ref_rise = blocks.edges_of(t, ref, run.vdd, "rise", "REF")
-    if ref_rise.size < PFD_WARMUP + len(PFD_OFFSETS_S):
+    if ref_rise.size < PFD_WARMUP + len(offsets):
         raise MeasureError(f"REF has {ref_rise.size} rising edges, fewer than the pattern's cycles")
     diffs, windows = [], []
-    for k in range(len(PFD_OFFSETS_S)):
+    for k in range(len(offsets)):
         t0 = ref_rise[PFD_WARMUP + k] - per / 4       # each cycle's pulses start near REF's edge
-        w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
-        w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
-        diffs.append(w_up - w_dn)
         windows.append((t0, t0 + per))
+        if k < len(PFD_OFFSETS_S):
+            w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
+            w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
+            diffs.append(w_up - w_dn)
     kpfd, off = blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
     if not charge:
         return kpfd, off
-    lines = []
-    for i in (cols[3], cols[4]):
-        q = [blocks.charge(t, i, t0, t1) for t0, t1 in windows]
-        lines.append(blocks.charge_line(PFD_OFFSETS_S, q))
-    (kq, q0), (_, q0_hi) = lines
-    return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE
+    small = len(PFD_OFFSETS_S)
+    q_first = [blocks.charge(t, cols[3], t0, t1) for t0, t1 in windows]
+    q_second = [blocks.charge(t, cols[4], t0, t1) for t0, t1 in windows[:small]]
+    kq, q0 = blocks.charge_line(PFD_OFFSETS_S, q_first[:small])
+    _, q0_hi = blocks.charge_line(PFD_OFFSETS_S, q_second)
+    curve = [(float(e), float(q)) for e, q in zip(offsets, q_first)]
+    return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE, curve
+
+
+# ---- the charge side after the step: both PFDs and pumps on a free VCTRL
+KICK_BEFORE = 8           # cycles at the holding offset before the kicked one (the first two settle)
+KICK_AFTER = 10           # cycles after it (the restoring charge's decay)
+
+
+def kick_deck(ports, f_hz, vctrl, code, hold_s, step_s):
+    """The charge side of kniq_ana without the line: two PFDs, each driving its pump, into one
+    kniq_lcap with kniq_bias on it; VCTRL free from vctrl (V) on. The rising PFD's FB comes hold_s
+    (s, FB late positive) off its REF every cycle but the kicked one (cycle KICK_BEFORE after the
+    warm-up), where REF comes step_s later as the input's step makes it; the falling PFD's REF_N
+    and FB_N are half a period later, hold_s apart throughout. Every input through two kit
+    inverters, as in pfd_deck."""
+    per = 1.0 / f_hz
+    t_del = 100e-12
+    n = PFD_WARMUP + KICK_BEFORE + 1 + KICK_AFTER
+    kicked = PFD_WARMUP + KICK_BEFORE
+    rising = [hold_s] * n
+    rising[kicked] = hold_s - step_s
+    named = {"REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+             "EARLY": "early", "VDD": "vdd", "VSS": "0", "CLR": "clr"}
+    unknown = [p for p in ports if p.upper() not in named]
+    if unknown:
+        raise BenchError(f"kniq_pfd has ports this bench does not know: {unknown}")
+    out = ["* ---- parameters",
+           f".param per={per:.6e} t_edge={T_EDGE:.3e} t_del={t_del:.4e} vctrl_0={vctrl:.6f}",
+           "* ---- sources: REF a pulse, FB a PWL hold_s off it (the kicked cycle step_s early); REF_N",
+           "* ---- and FB_N alike half a period later, hold_s apart; each through two kit inverters",
+           "vdd vdd 0 {vdd}",
+           "vref_src ref_src 0 pulse(0 {vdd} {t_del} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           f"vfb_src fb_src 0 {fb_pwl(per, t_del, rising)}",
+           "vrefn_src refn_src 0 pulse(0 {vdd} {t_del+per/2} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           f"vfbn_src fbn_src 0 {fb_pwl(per, t_del + per / 2, [hold_s] * n)}",
+           "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+           "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R"]
+    for tag in ("", "n"):
+        out += [f"xr1{tag} 0 vdd ref{tag}_src ref{tag}_b INVx2_ASAP7_75t_R",
+                f"xr2{tag} 0 vdd ref{tag}_b ref{tag} INVx2_ASAP7_75t_R",
+                f"xf1{tag} 0 vdd fb{tag}_src fb{tag}_b INVx2_ASAP7_75t_R",
+                f"xf2{tag} 0 vdd fb{tag}_b fb{tag} INVx2_ASAP7_75t_R"]
+    if "CLR" in (p.upper() for p in ports):
+        out += ["vclr clr_b 0 pwl(0 0 20p 0 30p {vdd})", "xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R"]
+    dut = ["* ---- devices under test: kniq_ana's VCTRL node less the line (the bias's outputs unloaded)"]
+    for tag in ("", "n"):
+        nets = [{"ref": f"ref{tag}", "fb": f"fb{tag}", "up": f"up{tag}", "upb": f"upb{tag}", "dn": f"dn{tag}",
+                 "dnb": f"dnb{tag}", "early": f"early{tag}"}.get(named[p.upper()], named[p.upper()]) for p in ports]
+        dut += [f"xdut{tag} {' '.join(nets)} kniq_pfd",
+                f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} {' '.join(bits('k', code))} k_lo vctrl vmid vbncp "
+                f"vbpcp vdd 0 kniq_cp",
+                f"xff{tag} 0 vdd refl early{tag} early{tag}_qn DFFHQNx1_ASAP7_75t_R"]
+    dut += ["xlcap vctrl vdd 0 kniq_lcap", "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
+            "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R"]
+    t_stop = t_del + (n + 0.6) * per
+    return "\n".join(out + dut + [
+        "* ---- measures: VCTRL and REF; the per-cycle VCTRL in benches/model.py",
+        ".options rshunt=1e10", ".option method=trap", ".ic v(vctrl)={vctrl_0}", f".tran 1p {t_stop:.6e}",
+        ".control", "run", "wrdata kick_wave.txt v(vctrl) v(ref)", ".endc"]), per
 
 
 # ---- the band search and the lock point, on measured delays
@@ -875,7 +943,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     centres = [v0] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
     c0 = caps[0]
-    kpfd, pfd_off, kq, q0, q_slope = measure_pfd(run, f_hz, v0, code, charge=True)
+    kpfd, pfd_off, kq, q0, q_slope, curve = measure_pfd(run, f_hz, v0, code, charge=True)
     # a second band for the model's tables (a neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
     bias_delay = measure_bias_delay(run, band, v0)
@@ -893,6 +961,16 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_charge_gain_ua = {kq * 1e6:.4f}")
     print(f"model_charge_offset_fc = {q0 * 1e15:.5f}")
     print(f"model_charge_slope_fc_per_v = {q_slope * 1e15:.4f}")
+    from kniq.stepmodel import ChargeCurve
+    q_curve = ChargeCurve(curve)
+    e_zero = q_curve.holding_shift_s(0.0, 0.0)        # the block's own zero-charge offset
+    print(f"model_charge_zero_ps = {e_zero * 1e12:.3f}")
+    print(f"model_step_charge_gain_ua = {q_curve.gain(e_zero, -result.step_s) * 1e6:.4f}")
+    with open(run.folder / "charge_curve.txt", "w") as f:
+        f.write("# written by benches/model.py --loop: the PFD run's offset_s and charge_c (first pump, "
+                f"VCTRL {v0:.5f} V held)\n")
+        for e, q in curve:
+            f.write(f"{e:.6e} {q:.6e}\n")
     # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py)
     dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x)
     print(f"model_a = {dll.a:.5f}")
@@ -900,6 +978,8 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
         err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
+        err_c, _, _, e_c, _, shift = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
+                                                  q_curve)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
@@ -908,6 +988,9 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
         for row in zip(n, e_t, e_m):
             f.write("{:d} {:.6e} {:.6e}\n".format(*row))
     print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
+    print(f"model_charge_shift_ps = {shift * 1e12:.3f}")
+    print(f"model_curve_kick_ps = {(e_c[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_curve_error_pct = {err_c:.3f}")
     print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_error_pct = {err:.3f}")
@@ -916,13 +999,15 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
 PRE_CYCLES = 20           # the static error's cycles before the step (figures.md)
 
 
-def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0):
+def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0,
+                 charge_curve=None):
     """loop.model_error_pct of a transistor run: the plant with these block parameters, started
     at rest at the transistors' lock (VCTRL v0, the rising and falling PFDs' static errors), the
     same step at the same cycle, codes held, with the pump's charge slope against VCTRL (C/V a
-    comparison; model/kniq/stepmodel.py). Returns (error in %, cycle
-    numbers, transistor errors, model errors, index of the step cycle, the PFD offset that holds
-    the model's lock)."""
+    comparison) and, where given, the PFD and pump's measured charge curve in place of the linear
+    charge (model/kniq/stepmodel.py). Returns (error in %, cycle numbers, transistor errors, model
+    errors, index of the step cycle, the PFD offset or the curve's shift that holds the model's
+    lock)."""
     from kniq.dll import model_error_pct
     from kniq.stepmodel import step_from_lock
     n, e_t = result.step_response(PRE_CYCLES)
@@ -933,7 +1018,7 @@ def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_
                            f"constants ({5 * tau_cycles:.1f})")
     e_m, hold = step_from_lock(params, band, code, f_hz, result.step_s, after, v0, result.static_error_s,
                                result.falling_static_error_s, pre_cycles=k,
-                               charge_slope_c_per_v=charge_slope_c_per_v)
+                               charge_slope_c_per_v=charge_slope_c_per_v, charge_curve=charge_curve)
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 

@@ -28,6 +28,17 @@ puts dq0/dV x dV more on a VCTRL held dV away (bench model's PFD run with a seco
 which gives -0.09 fC/V: the switching pump is not the two DC currents). A negative slope pulls
 VCTRL back to where it was, on top of the phase error's charge: the loop gain of one comparison
 becomes a - (dq0/dV) / C. The plant takes it as an extra charge (dq0/dV) (VCTRL - v0) a comparison.
+
+With a charge curve (step_from_lock's charge_curve), the charge of a comparison is not the line
+Icp (Kpfd e + off) but the PFD and pump's own measured charge q(e) (C, into VCTRL, FB late
+positive), piecewise linear through the points of bench model's PFD run at v0 (offsets of -10 to
++10 ps and at the step's size: one 40 ps pulse gives less charge per picosecond than a few
+picoseconds do, 29.6 against 31.4 uA at tt_0.70V_25C, scratch runs of commit be4d58d), moved
+along e so that both PFDs' charges cancel at the transistors' static errors:
+
+    Q(e, VCTRL) = q(e + de) + (dq0/dV) (VCTRL - v0),   q(e_r + de) + q(e_f + de) = 0
+
+Each PFD's comparison takes it in its own half cycle, as the plant's events fall.
 Units: s, V, A, F, Hz.
 """
 
@@ -50,6 +61,76 @@ class _SlopePlant(AnalogPlant):
         if kind == _CHARGE:
             data = data + self.slope_c_per_v * (self.vctrl_v - self.v_ref)
         super()._push(t, kind, data)
+
+
+class ChargeCurve:
+    """q(e): the charge (C, into VCTRL) that one comparison of phase error e (s, FB late
+    positive) puts on VCTRL, linear between measured points and carried on beyond the end points
+    with the end segments' slopes. points: (e_s, q_c) pairs, three or more, distinct e, q rising
+    with e (a late FB charges VCTRL up)."""
+
+    def __init__(self, points):
+        try:
+            pts = sorted((float(e), float(q)) for e, q in points)
+        except (TypeError, ValueError):
+            raise ModelError("a charge curve needs (offset_s, charge_c) pairs") from None
+        if len(pts) < 3:
+            raise ModelError(f"a charge curve needs three or more points, got {len(pts)}")
+        e = np.array([x[0] for x in pts])
+        q = np.array([x[1] for x in pts])
+        if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+            raise ModelError("a charge curve point is not finite")
+        if np.any(np.diff(e) <= 0):
+            raise ModelError("a charge curve has two points at one offset")
+        if np.any(np.diff(q) <= 0):
+            raise ModelError("a charge curve must rise with the offset (a late FB charges VCTRL up)")
+        self.e, self.q = e, q
+
+    def __call__(self, e_s):
+        e = float(e_s)
+        if e < self.e[0]:
+            k = 0
+        elif e > self.e[-1]:
+            k = self.e.size - 2
+        else:
+            return float(np.interp(e, self.e, self.q))
+        slope = (self.q[k + 1] - self.q[k]) / (self.e[k + 1] - self.e[k])
+        return float(self.q[k] + slope * (e - self.e[k]))
+
+    def gain(self, e_s, de_s):
+        """The chord (C/s, i.e. A) from e_s to e_s + de_s."""
+        return (self(e_s + de_s) - self(e_s)) / float(de_s)
+
+    def holding_shift_s(self, e_rising_s, e_falling_s):
+        """de (s): q(e_r + de) + q(e_f + de) = 0 (q rises with e: one root, by bisection)."""
+        def total(de):
+            return self(e_rising_s + de) + self(e_falling_s + de)
+        lo, hi = -1e-9, 1e-9
+        if not total(lo) < 0 < total(hi):
+            raise ModelError("the charge curve has no lock within 1 ns")
+        for _ in range(200):
+            mid = (lo + hi) / 2
+            if total(mid) < 0:
+                lo = mid
+            else:
+                hi = mid
+        return (lo + hi) / 2
+
+
+class _CurvePlant(_SlopePlant):
+    """AnalogPlant whose comparisons put Q(e, VCTRL) = q(e + de) + slope (VCTRL - v0) on VCTRL
+    (see the module), in place of Icp (Kpfd e + off + mismatch), a reset pulse after the pulse."""
+
+    def __init__(self, params, f_in_hz, duty_in, vctrl_v, slope_c_per_v, curve, shift_s):
+        super().__init__(params, f_in_hz, duty_in, vctrl_v, slope_c_per_v)
+        self.curve, self.shift_s = curve, float(shift_s)
+
+    def _pulse(self, which, err, t):
+        if err is None or self._preset:
+            return
+        t_ref = t if err <= 0 else t - err
+        self.trace.append((t_ref, which, err))
+        self._push(t + self.p.reset_pulse_s, _CHARGE, self.curve(err + self.shift_s))
 
 
 def holding_offset_s(params, vctrl_v, e_rising_s, e_falling_s, iterations=20):
@@ -87,19 +168,27 @@ def lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s):
 
 
 def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_rising_s,
-                   e_falling_s, pre_cycles=20, charge_slope_c_per_v=0.0):
+                   e_falling_s, pre_cycles=20, charge_slope_c_per_v=0.0, charge_curve=None):
     """The model's rising-PFD phase errors (s) around an input phase step, from the lock state
     (vctrl_v, e_rising_s, e_falling_s) of the transistors: pre_cycles cycles at rest, the step's
     cycle (index pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's
     response. The step delays every input edge (both inputs) from a logic-cycle boundary on.
     charge_slope_c_per_v: dq0/dV of the PFD and pump (C/V a comparison; see the module).
-    Returns (errors, the PFD offset that holds the lock)."""
+    charge_curve: a ChargeCurve (or its points) in place of the plant's linear charge; the shift
+    along e that holds the lock is then returned in place of the PFD offset.
+    Returns (errors, the PFD offset that holds the lock, or the curve's shift de in s)."""
     p, duty = lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s)
     slope = float(charge_slope_c_per_v)
     if not math.isfinite(slope):
         raise ModelError(f"charge_slope_c_per_v: not finite: {charge_slope_c_per_v!r}")
     zero = (0,) * N_PHASES
-    plant = _SlopePlant(p, f_in_hz, duty, vctrl_v, slope)
+    if charge_curve is None:
+        plant = _SlopePlant(p, f_in_hz, duty, vctrl_v, slope)
+        hold = p.pfd_offset_s
+    else:
+        curve = charge_curve if isinstance(charge_curve, ChargeCurve) else ChargeCurve(charge_curve)
+        hold = curve.holding_shift_s(e_rising_s, e_falling_s)
+        plant = _CurvePlant(p, f_in_hz, duty, vctrl_v, slope, curve, hold)
     plant.ckl_cycle(band, icp, 1, 1, 0, zero)          # PRESET: the PFDs cleared, then released
     plant.vctrl_v = float(vctrl_v)
     plant.trace.clear()
@@ -117,7 +206,7 @@ def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_
     out = e[n0 - pre_cycles:n0 + 1 + cycles_after]
     if out.size != pre_cycles + 1 + cycles_after:
         raise ModelError(f"the model gives {out.size} cycles, not {pre_cycles + 1 + cycles_after}")
-    return out, p.pfd_offset_s
+    return out, hold
 
 
 def loop_gain_with_slope(params, band, icp, f_in_hz, vctrl_v, charge_slope_c_per_v):
