@@ -493,64 +493,6 @@ def measure_pfd(run, f_hz, vctrl, code, charge=False):
     return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE, curve
 
 
-# ---- the charge side after the step: both PFDs and pumps on a free VCTRL
-KICK_BEFORE = 8           # cycles at the holding offset before the kicked one (the first two settle)
-KICK_AFTER = 10           # cycles after it (the restoring charge's decay)
-
-
-def kick_deck(ports, f_hz, vctrl, code, hold_s, step_s):
-    """The charge side of kniq_ana without the line: two PFDs, each driving its pump, into one
-    kniq_lcap with kniq_bias on it; VCTRL free from vctrl (V) on. The rising PFD's FB comes hold_s
-    (s, FB late positive) off its REF every cycle but the kicked one (cycle KICK_BEFORE after the
-    warm-up), where REF comes step_s later as the input's step makes it; the falling PFD's REF_N
-    and FB_N are half a period later, hold_s apart throughout. Every input through two kit
-    inverters, as in pfd_deck."""
-    per = 1.0 / f_hz
-    t_del = 100e-12
-    n = PFD_WARMUP + KICK_BEFORE + 1 + KICK_AFTER
-    kicked = PFD_WARMUP + KICK_BEFORE
-    rising = [hold_s] * n
-    rising[kicked] = hold_s - step_s
-    named = {"REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
-             "EARLY": "early", "VDD": "vdd", "VSS": "0", "CLR": "clr"}
-    unknown = [p for p in ports if p.upper() not in named]
-    if unknown:
-        raise BenchError(f"kniq_pfd has ports this bench does not know: {unknown}")
-    out = ["* ---- parameters",
-           f".param per={per:.6e} t_edge={T_EDGE:.3e} t_del={t_del:.4e} vctrl_0={vctrl:.6f}",
-           "* ---- sources: REF a pulse, FB a PWL hold_s off it (the kicked cycle step_s early); REF_N",
-           "* ---- and FB_N alike half a period later, hold_s apart; each through two kit inverters",
-           "vdd vdd 0 {vdd}",
-           "vref_src ref_src 0 pulse(0 {vdd} {t_del} {t_edge} {t_edge} {per/2-t_edge} {per})",
-           f"vfb_src fb_src 0 {fb_pwl(per, t_del, rising)}",
-           "vrefn_src refn_src 0 pulse(0 {vdd} {t_del+per/2} {t_edge} {t_edge} {per/2-t_edge} {per})",
-           f"vfbn_src fbn_src 0 {fb_pwl(per, t_del + per / 2, [hold_s] * n)}",
-           "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
-           "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R"]
-    for tag in ("", "n"):
-        out += [f"xr1{tag} 0 vdd ref{tag}_src ref{tag}_b INVx2_ASAP7_75t_R",
-                f"xr2{tag} 0 vdd ref{tag}_b ref{tag} INVx2_ASAP7_75t_R",
-                f"xf1{tag} 0 vdd fb{tag}_src fb{tag}_b INVx2_ASAP7_75t_R",
-                f"xf2{tag} 0 vdd fb{tag}_b fb{tag} INVx2_ASAP7_75t_R"]
-    if "CLR" in (p.upper() for p in ports):
-        out += ["vclr clr_b 0 pwl(0 0 20p 0 30p {vdd})", "xclr 0 vdd clr_b clr INVx1_ASAP7_75t_R"]
-    dut = ["* ---- devices under test: kniq_ana's VCTRL node less the line (the bias's outputs unloaded)"]
-    for tag in ("", "n"):
-        nets = [{"ref": f"ref{tag}", "fb": f"fb{tag}", "up": f"up{tag}", "upb": f"upb{tag}", "dn": f"dn{tag}",
-                 "dnb": f"dnb{tag}", "early": f"early{tag}"}.get(named[p.upper()], named[p.upper()]) for p in ports]
-        dut += [f"xdut{tag} {' '.join(nets)} kniq_pfd",
-                f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} {' '.join(bits('k', code))} k_lo vctrl vmid vbncp "
-                f"vbpcp vdd 0 kniq_cp",
-                f"xff{tag} 0 vdd refl early{tag} early{tag}_qn DFFHQNx1_ASAP7_75t_R"]
-    dut += ["xlcap vctrl vdd 0 kniq_lcap", "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
-            "xl1 0 vdd ref_src refl_b INVx2_ASAP7_75t_R", "xl2 0 vdd refl_b refl INVx2_ASAP7_75t_R"]
-    t_stop = t_del + (n + 0.6) * per
-    return "\n".join(out + dut + [
-        "* ---- measures: VCTRL and REF; the per-cycle VCTRL in benches/model.py",
-        ".options rshunt=1e10", ".option method=trap", ".ic v(vctrl)={vctrl_0}", f".tran 1p {t_stop:.6e}",
-        ".control", "run", "wrdata kick_wave.txt v(vctrl) v(ref)", ".endc"]), per
-
-
 # ---- the band search and the lock point, on measured delays
 class LineData:
     """Measured delays: at VMID for the bands the band search tries, and each lock band's curve."""

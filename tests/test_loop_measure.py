@@ -123,3 +123,38 @@ def test_params_and_link(tmp_path):
     header.write_text(".temp 25\n")
     with pytest.raises(loop.LoopError):
         loop.header_vdd(header)
+
+
+def pwl_points(deck_text, name):
+    """(times, values with vdd = 1) of the PWL source `name` in a deck written by input_pwl."""
+    text = deck_text.split(f"\n{name} ", 1)[1]
+    body = text[text.index("pwl(") + 4:text.index(")")].replace("\n+", " ").replace("{vdd}", "1")
+    nums = [float(x) for x in body.split()]
+    return np.array(nums[0::2]), np.array(nums[1::2])
+
+
+def test_input_pwl_puts_every_edge_where_the_pulse_sources_do():
+    deck = loop.set_params(loop.DECK.read_text(), {"t_stop": 24e-9})
+    out = loop.input_pwl(deck)
+    assert "vckp_r" not in out and "vckn_f" not in out and out.count("\nrckp ") == 1
+    t, v = pwl_points(out, "vckp")
+    per, t_clk, t_step = 250e-12, loop.param(deck, "t_clk"), loop.param(deck, "t_step")
+    rises = t[1:][(np.diff(v) > 0)]                       # the ends of the rising ramps' starts
+    starts = t[:-1][np.diff(v) > 0]
+    k_step = round((t_step - t_clk) / per)
+    # before the step on the clock's grid, from it on 40 ps later; 15 ps edges; high for half a period
+    assert starts[0] == pytest.approx(t_clk, abs=1e-15)
+    assert starts[k_step - 1] == pytest.approx(t_clk + (k_step - 1) * per, abs=1e-15)
+    assert starts[k_step] == pytest.approx(t_step + 40e-12, abs=1e-15)
+    assert starts[k_step + 3] - starts[k_step + 2] == pytest.approx(per, abs=1e-15)
+    assert np.allclose(rises - starts, 15e-12, atol=1e-15)
+    falls = t[:-1][np.diff(v) < 0]
+    assert falls[k_step] - starts[k_step] == pytest.approx(per / 2, abs=1e-15)
+    # CKN is the complement
+    tn, vn = pwl_points(out, "vckn")
+    assert np.array_equal(tn, t) and np.allclose(vn, 1 - v)
+    # a step the other way (earlier) is refused, as is a deck without the six sources
+    with pytest.raises(loop.LoopError):
+        loop.input_pwl(loop.set_params(deck, {"step": -40e-12}))
+    with pytest.raises(loop.LoopError):
+        loop.input_pwl(out)

@@ -99,3 +99,49 @@ def test_a_restoring_charge_slope_speeds_the_decay_and_keeps_the_kick():
     assert slow[31] > plain[31]
     with pytest.raises(ModelError):
         step_from_lock(p, 3, 3, 4e9, 40e-12, 40, v, 0.0, 0.0, charge_slope_c_per_v=math.inf)
+
+
+def test_charge_curve_known_answers_and_its_lock():
+    from kniq.stepmodel import ChargeCurve
+    # 30 uA about zero charge at -7 ps, 25 uA on the way to -47 ps
+    c = ChargeCurve([(-47e-12, -1.2e-15 - 0.0), (-10e-12, -0.09e-15), (-7e-12, 0.0), (-4e-12, 0.09e-15)])
+    assert c(-7e-12) == pytest.approx(0.0, abs=1e-22)
+    assert c(-5.5e-12) == pytest.approx(0.045e-15, rel=1e-9)
+    assert c(-1e-12) == pytest.approx(0.18e-15, rel=1e-9)          # carried on at the end slope
+    assert c.gain(-7e-12, 3e-12) == pytest.approx(30e-6, rel=1e-9)
+    assert c.gain(-10e-12, -37e-12) == pytest.approx(1.11e-15 / 37e-12, rel=1e-9)
+    # the shift that holds a lock: both PFDs' charges cancel
+    de = c.holding_shift_s(-5e-12, -4e-12)
+    assert de == pytest.approx(-2.5e-12, abs=1e-16)
+    assert c(-5e-12 + de) + c(-4e-12 + de) == pytest.approx(0.0, abs=1e-22)
+    # unequal errors in both orders give the one shift
+    assert c.holding_shift_s(-4e-12, -5e-12) == pytest.approx(de, abs=1e-16)
+
+
+@pytest.mark.parametrize("points", [
+    [(-1e-12, 0.0), (1e-12, 1e-16)],                          # too few
+    [(-1e-12, 1e-16), (0.0, 0.0), (1e-12, -1e-16)],           # falls with a later FB: a swapped sign
+    [(-1e-12, 0.0), (-1e-12, 1e-16), (1e-12, 2e-16)],         # two charges at one offset
+    [(-1e-12, 0.0), (0.0, math.nan), (1e-12, 2e-16)],
+    [(-1e-12, 0.0), ("x", 1e-16), (1e-12, 2e-16)],
+])
+def test_garbled_charge_curve_fails(points):
+    from kniq.stepmodel import ChargeCurve
+    with pytest.raises(ModelError):
+        ChargeCurve(points)
+
+
+def test_a_linear_curve_gives_the_linear_models_step():
+    p = params(pump_mismatch=[[0.0, 0.0], [1.0, 0.0]], bias_delay_s=0.0)
+    v = p.lock_vctrl_v(3, 4e9)
+    plain, hold = step_from_lock(p, 3, 3, 4e9, 40e-12, 30, v, -2e-12, 1e-12)
+    # the plant's linear charge Icp Kpfd (e + off / Kpfd) as a curve: the same response
+    g = p.icp_a(3) * p.kpfd
+    line = [(e, g * (e + hold / p.kpfd)) for e in (-60e-12, -10e-12, 0.0, 10e-12)]
+    curved, shift = step_from_lock(p, 3, 3, 4e9, 40e-12, 30, v, -2e-12, 1e-12, charge_curve=line)
+    assert shift == pytest.approx(0.0, abs=1e-15)
+    assert np.allclose(curved, plain, atol=0.02e-12)
+    # two thirds of the gain below -10 ps: the step of -40 ps from -2 ps gets 8 + 32 x 2 / 3 of 40
+    bent = [(-60e-12, g * (-10e-12 + hold / p.kpfd) + g * 2 / 3 * -50e-12)] + line[1:]
+    small, _ = step_from_lock(p, 3, 3, 4e9, 40e-12, 30, v, -2e-12, 1e-12, charge_curve=bent)
+    assert small[21] + 2e-12 == pytest.approx((plain[21] + 2e-12) * (1 - 32 / 40 / 3), rel=0.05)
