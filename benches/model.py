@@ -451,36 +451,46 @@ def pfd_deck(ports, f_hz, vctrl, code, offsets, dv_charge=None):
 
 
 DV_CHARGE = 10e-3         # the second PFD and pump's VCTRL above the first's
+# Bench loop's PFD run goes on after PFD_OFFSETS_S with offsets of the input step's size (FB early
+# by the 40 ps step and the static error about it): the charge curve q(e) of the model's step
+# (model/kniq/stepmodel.py), which the 40 ps pulse's charge per picosecond leaves below the small
+# offsets' (at tt_0.70V_25C 29.6 against 31.4 uA, scratch runs of commit be4d58d)
+STEP_OFFSETS_S = (-30e-12, -40e-12, -50e-12)
 
 
 def measure_pfd(run, f_hz, vctrl, code, charge=False):
     """(Kpfd, offset) from one PFD: per cycle of the pattern, UP width minus DN width. With
-    charge, also (Kq, q0, dq0/dV): the least-squares line of the charge one comparison puts on
-    VCTRL (C, into the node) against the offset, its slope (C/s) and intercept (C), and the
-    intercept's change with VCTRL (C/V) from the second PFD and pump DV_CHARGE higher."""
+    charge, also (Kq, q0, dq0/dV, curve): the least-squares line of the charge one comparison puts
+    on VCTRL (C, into the node) against the offsets of PFD_OFFSETS_S, its slope (C/s) and
+    intercept (C), the intercept's change with VCTRL (C/V) from the second PFD and pump DV_CHARGE
+    higher, and the first pump's charge at every offset of the run, PFD_OFFSETS_S and then
+    STEP_OFFSETS_S: [(offset_s, charge_c), ...]."""
     ports = pfd_ports(pathlib.Path(run.netlist).read_text())
-    body, per = pfd_deck(ports, f_hz, vctrl, code, PFD_OFFSETS_S, DV_CHARGE if charge else None)
+    offsets = PFD_OFFSETS_S + (STEP_OFFSETS_S if charge else ())
+    body, per = pfd_deck(ports, f_hz, vctrl, code, offsets, DV_CHARGE if charge else None)
     t, cols = read_wrdata(run.run("pfd", "bench model: PFD gain and offset", body), 5 if charge else 4)
     up, dn, ref, i_ctl = cols[:4]
     ref_rise = blocks.edges_of(t, ref, run.vdd, "rise", "REF")
-    if ref_rise.size < PFD_WARMUP + len(PFD_OFFSETS_S):
+    if ref_rise.size < PFD_WARMUP + len(offsets):
         raise MeasureError(f"REF has {ref_rise.size} rising edges, fewer than the pattern's cycles")
     diffs, windows = [], []
-    for k in range(len(PFD_OFFSETS_S)):
+    for k in range(len(offsets)):
         t0 = ref_rise[PFD_WARMUP + k] - per / 4       # each cycle's pulses start near REF's edge
-        w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
-        w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
-        diffs.append(w_up - w_dn)
         windows.append((t0, t0 + per))
+        if k < len(PFD_OFFSETS_S):
+            w_up = blocks.high_widths(t, up, run.vdd, t0, "UP")[0]
+            w_dn = blocks.high_widths(t, dn, run.vdd, t0, "DN")[0]
+            diffs.append(w_up - w_dn)
     kpfd, off = blocks.pfd_gain_offset(PFD_OFFSETS_S, diffs)
     if not charge:
         return kpfd, off
-    lines = []
-    for i in (cols[3], cols[4]):
-        q = [blocks.charge(t, i, t0, t1) for t0, t1 in windows]
-        lines.append(blocks.charge_line(PFD_OFFSETS_S, q))
-    (kq, q0), (_, q0_hi) = lines
-    return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE
+    small = len(PFD_OFFSETS_S)
+    q_first = [blocks.charge(t, cols[3], t0, t1) for t0, t1 in windows]
+    q_second = [blocks.charge(t, cols[4], t0, t1) for t0, t1 in windows[:small]]
+    kq, q0 = blocks.charge_line(PFD_OFFSETS_S, q_first[:small])
+    _, q0_hi = blocks.charge_line(PFD_OFFSETS_S, q_second)
+    curve = [(float(e), float(q)) for e, q in zip(offsets, q_first)]
+    return kpfd, off, kq, q0, (q0_hi - q0) / DV_CHARGE, curve
 
 
 # ---- the band search and the lock point, on measured delays
@@ -875,7 +885,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     centres = [v0] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
     c0 = caps[0]
-    kpfd, pfd_off, kq, q0, q_slope = measure_pfd(run, f_hz, v0, code, charge=True)
+    kpfd, pfd_off, kq, q0, q_slope, curve = measure_pfd(run, f_hz, v0, code, charge=True)
     # a second band for the model's tables (a neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
     bias_delay = measure_bias_delay(run, band, v0)
@@ -893,6 +903,16 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_charge_gain_ua = {kq * 1e6:.4f}")
     print(f"model_charge_offset_fc = {q0 * 1e15:.5f}")
     print(f"model_charge_slope_fc_per_v = {q_slope * 1e15:.4f}")
+    from kniq.stepmodel import ChargeCurve
+    q_curve = ChargeCurve(curve)
+    e_zero = q_curve.holding_shift_s(0.0, 0.0)        # the block's own zero-charge offset
+    print(f"model_charge_zero_ps = {e_zero * 1e12:.3f}")
+    print(f"model_step_charge_gain_ua = {q_curve.gain(e_zero, -result.step_s) * 1e6:.4f}")
+    with open(run.folder / "charge_curve.txt", "w") as f:
+        f.write("# written by benches/model.py --loop: the PFD run's offset_s and charge_c (first pump, "
+                f"VCTRL {v0:.5f} V held)\n")
+        for e, q in curve:
+            f.write(f"{e:.6e} {q:.6e}\n")
     # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py)
     dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x)
     print(f"model_a = {dll.a:.5f}")
@@ -900,6 +920,8 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
         err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
+        err_c, _, _, e_c, _, shift = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
+                                                  q_curve)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
@@ -908,6 +930,9 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
         for row in zip(n, e_t, e_m):
             f.write("{:d} {:.6e} {:.6e}\n".format(*row))
     print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
+    print(f"model_charge_shift_ps = {shift * 1e12:.3f}")
+    print(f"model_curve_kick_ps = {(e_c[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_curve_error_pct = {err_c:.3f}")
     print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_error_pct = {err:.3f}")
@@ -916,13 +941,15 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
 PRE_CYCLES = 20           # the static error's cycles before the step (figures.md)
 
 
-def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0):
+def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0,
+                 charge_curve=None):
     """loop.model_error_pct of a transistor run: the plant with these block parameters, started
     at rest at the transistors' lock (VCTRL v0, the rising and falling PFDs' static errors), the
     same step at the same cycle, codes held, with the pump's charge slope against VCTRL (C/V a
-    comparison; model/kniq/stepmodel.py). Returns (error in %, cycle
-    numbers, transistor errors, model errors, index of the step cycle, the PFD offset that holds
-    the model's lock)."""
+    comparison) and, where given, the PFD and pump's measured charge curve in place of the linear
+    charge (model/kniq/stepmodel.py). Returns (error in %, cycle numbers, transistor errors, model
+    errors, index of the step cycle, the PFD offset or the curve's shift that holds the model's
+    lock)."""
     from kniq.dll import model_error_pct
     from kniq.stepmodel import step_from_lock
     n, e_t = result.step_response(PRE_CYCLES)
@@ -933,7 +960,7 @@ def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_
                            f"constants ({5 * tau_cycles:.1f})")
     e_m, hold = step_from_lock(params, band, code, f_hz, result.step_s, after, v0, result.static_error_s,
                                result.falling_static_error_s, pre_cycles=k,
-                               charge_slope_c_per_v=charge_slope_c_per_v)
+                               charge_slope_c_per_v=charge_slope_c_per_v, charge_curve=charge_curve)
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 
