@@ -363,16 +363,17 @@ def bias_deck(band, vctrl, dv=10e-3):
         "xdut_bias vc0 en vbn0 vbp0 vbncp0 vbpcp0 vmid0 vdd 0 kniq_bias", inst,
         "* ---- loads"] + loads + [
         "* ---- measures: VBN and VBP, their delay in benches/model.py",
-        ".option method=trap gminsteps=0", ".tran 0.5p 1.2n",
+        ".option method=trap gminsteps=0", ".tran 0.5p 3n",
         ".control", "run", "wrdata bias_wave.txt v(vbn0) v(vbp0)", ".endc"])
 
 
-def measure_bias_delay(run, band, vctrl):
-    """The bias path's delay (s): from the middle of a 10 mV VCTRL ramp to half of VBN's and
-    VBP's change, their mean."""
-    t, (vbn, vbp) = read_wrdata(run.run("bias", "bench model: bias path delay", bias_deck(band, vctrl)), 2)
+def measure_bias_path(run, band, vctrl):
+    """The bias path's dead time and time constant (s, s): VBN's and VBP's changes after a 10 mV
+    VCTRL ramp, each normalised, their mean read as a first-order lag from the ramp's middle
+    (model/kniq/params.py, step_lag: its half and nine-tenths points)."""
+    t, (vbn, vbp) = read_wrdata(run.run("bias", "bench model: bias path", bias_deck(band, vctrl)), 2)
     t_mid = 200e-12 + 10e-12
-    return float(np.mean([blocks.step_delay(t, x, t_mid, 190e-12, name) for x, name in ((vbn, "VBN"), (vbp, "VBP"))]))
+    return blocks.step_lag(t, (vbn, vbp), t_mid, 190e-12, ("VBN", "VBP"))
 
 
 # ---- PFD: UP minus DN width against the phase offset, the pump as its load
@@ -647,13 +648,13 @@ def line_tables(line, n_bands=N_BANDS):
     return tables
 
 
-def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0, code=2):
+def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias=(0.0, 0.0), code=2):
     """BlockParams of this run: the measured line tables, pump, capacitor table and PFD."""
     return BlockParams(
         corner=run.corner, line_delay_s=line_tables(line), vwin_lo_v=pump["vwin"][0],
         vwin_hi_v=pump["vwin"][1], vmid_v=pump["vmid"], i_step_a=pump["i_step"],
         cap_f=[[v, c] for v, c in sorted(caps)], kpfd=kpfd, pfd_offset_s=pfd_off, pfd_count=2,
-        bias_delay_s=bias_delay, pump_mismatch=mismatch_table(pump, code), vdd_v=run.vdd,
+        bias_delay_s=bias[0], bias_tau_s=bias[1], pump_mismatch=mismatch_table(pump, code), vdd_v=run.vdd,
         sources={"run": f"bench model (benches/model.py{note}) at {run.corner}, transistors",
                  "line_delay_s": "measured at VMID for the bands the band search tried, as pairs at "
                                  "+-10 mV about each lock band's lock voltage and near the window's ends; "
@@ -664,8 +665,10 @@ def model_params(run, pump, line, caps, kpfd, pfd_off, note, bias_delay=0.0, cod
                  "cap_f": "kniq_lcap, charge over a 10 mV step at each centre",
                  "pfd": "one kniq_pfd at 4 GHz with kniq_cp as its load, offsets -10 to +10 ps; the "
                         "falling-edge PFD taken alike (the same cell, loaded alike)",
-                 "bias_delay_s": "kniq_bias with the line as its load: a 10 mV VCTRL ramp to half "
-                                 "of VBN's and VBP's change, at the 4 GHz lock point",
+                 "bias_delay_s": "kniq_bias with the line as its load: a 10 mV VCTRL ramp, VBN's and "
+                                 "VBP's normalised changes read as a first-order lag (its dead time), "
+                                 "at the 4 GHz lock point",
+                 "bias_tau_s": "the same run: the lag's time constant",
                  "not measured here": "DAC, detector, buffer and release figures are "
                                       "BlockParams' defaults (the datasheet's tt figures)"})
 
@@ -674,7 +677,8 @@ def loop_of(params, pump, band, code, f_hz, v_lock, kdl, c_lock):
     """The sampled loop at a lock point from the measured figures: a = Kpfd Icp |Kdl| / C."""
     icp = icp_at(pump, code, v_lock)
     a = params.kpfd * icp * abs(kdl) / c_lock
-    return SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock)), icp
+    return SampledDLL(a, params.pfd_count * f_hz, params.late_share(band, f_hz, v_lock),
+                      params.lag_share(band, f_hz, v_lock)), icp
 
 
 def per_cycle_gain(dll, f_hz):
@@ -744,9 +748,10 @@ def model_bench(run, rtl, pump, line):
     kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
     print(f"kpfd = {kpfd:.4f}")
     print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
-    bias_delay = measure_bias_delay(run, band4, v4)
-    print(f"bias_delay_ps = {bias_delay * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias_delay,
+    bias = measure_bias_path(run, band4, v4)
+    print(f"bias_delay_ps = {bias[0] * 1e12:.3f}")
+    print(f"bias_tau_ps = {bias[1] * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias,
                           rtl.icp_table[rate4][band4])
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
@@ -888,9 +893,10 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     kpfd, pfd_off, kq, q0, q_slope, curve = measure_pfd(run, f_hz, v0, code, charge=True)
     # a second band for the model's tables (a neighbour), at VMID
     line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
-    bias_delay = measure_bias_delay(run, band, v0)
-    print(f"model_bias_delay_ps = {bias_delay * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias_delay, code)
+    bias = measure_bias_path(run, band, v0)
+    print(f"model_bias_delay_ps = {bias[0] * 1e12:.3f}")
+    print(f"model_bias_tau_ps = {bias[1] * 1e12:.3f}")
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias, code)
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py --loop at {run.corner}", **params.to_dict()}, f, indent=1)
     dll, icp = loop_of(params, pump, band, code, f_hz, v0, kdl, c0)
@@ -914,7 +920,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
         for e, q in curve:
             f.write(f"{e:.6e} {q:.6e}\n")
     # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py)
-    dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x)
+    dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x, dll.y)
     print(f"model_a = {dll.a:.5f}")
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")

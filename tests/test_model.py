@@ -466,3 +466,56 @@ def test_q_code_has_its_own_range():
         plant.ckl_cycle(2, 2, 1, 1, 0, (64, 0, 0, 0, 0))
     with pytest.raises(ModelError):
         AnalogPlant(params(), 4e9).ckl_cycle(2, 2, 1, 1, 0, (32, 0, 0, 0))
+
+
+def test_flight_share_known_answers():
+    from kniq.dll import flight_share
+    # a step (tau 0): the share of the flight after the change reaches the cells
+    assert flight_share(0.0, 1.0, 0.25, 0.0) == pytest.approx(0.75)
+    assert flight_share(0.0, 1.0, 1.5, 0.0) == 0.0
+    assert flight_share(2.0, 1.0, 0.25, 0.0) == pytest.approx(1.0)
+    # a lag from the edge's launch: (1 - tau (1 - exp(-d / tau))) / d; tau = d gives exp(-1)
+    assert flight_share(0.0, 1.0, 0.0, 1.0) == pytest.approx(math.exp(-1), rel=1e-12)
+    assert flight_share(0.0, 2.0, 0.0, 1.0) == pytest.approx((2 - (1 - math.exp(-2))) / 2, rel=1e-12)
+    # long after the change the edge sees all of it; a longer lag, less of it
+    assert flight_share(50.0, 1.0, 0.0, 1.0) == pytest.approx(1.0, abs=1e-12)
+    assert flight_share(0.0, 1.0, 0.0, 2.0) < flight_share(0.0, 1.0, 0.0, 1.0)
+
+
+def test_sampled_loop_with_a_lag_keeps_its_weights_and_slows():
+    step = SampledDLL(0.1, 8e9, x=0.5)
+    lag = SampledDLL(0.1, 8e9, x=0.5, y=1.0)
+    assert sum(lag.weights) == pytest.approx(1.0, abs=1e-9)
+    assert list(SampledDLL(0.1, 8e9, x=0.5, y=0.0).weights) == pytest.approx(list(step.weights))
+    assert lag.weights[0] < step.weights[0]          # less of the correction in the first comparison
+    assert lag.bandwidth_hz() != pytest.approx(step.bandwidth_hz(), rel=1e-3)
+    with pytest.raises(ModelError):
+        SampledDLL(0.1, 8e9, x=0.5, y=-0.1)
+    with pytest.raises(ModelError):
+        params(bias_tau_s=-1e-12)
+
+
+def test_plant_with_a_lagging_bias_path_matches_the_sampled_loop():
+    # dead time 20 ps and a 150 ps time constant: the plant's decay after a step follows the
+    # sampled loop's slowest pole with the same x and y
+    p = params(bias_delay_s=20e-12, bias_tau_s=150e-12)
+    plant = locked_plant(p)
+    n0 = len([x for x in plant.trace if x[1] == 0])
+    plant.step_input_phase(10e-12)
+    for _ in range(12):
+        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    e = np.array([x[2] for x in plant.trace if x[1] == 0])
+    dev = e[n0:] - e[n0 - 20:n0].mean()
+    dll = SampledDLL.from_params(p, 3, 3, 4e9)
+    assert dll.y > 0.5
+    pole = max(abs(dll.poles())) ** 2
+    assert np.allclose(dev[8:14] / dev[7:13], pole, atol=0.01)
+    # without the lag the first comparison after the step sees more of the correction (tt file,
+    # band 3: a kick of 0.52 ps against 0.29 ps with the lag, a 10 ps step)
+    step = locked_plant(params(bias_delay_s=20e-12))
+    step.step_input_phase(10e-12)
+    for _ in range(2):
+        step.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    e0 = np.array([x[2] for x in step.trace if x[1] == 0])
+    kick_step = e0[n0 + 1] - e0[n0 - 20:n0].mean()
+    assert dev[1] < 0.7 * kick_step

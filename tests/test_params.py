@@ -117,20 +117,43 @@ def test_high_widths():
         high_widths(t, np.zeros_like(t), VDD, 0)
 
 
-def test_step_delay_of_a_first_order_response():
-    from kniq.params import step_delay
-    t = np.linspace(0, 1e-9, 20001)
-    tau = 50e-12
-    # a falling first-order step from 0.4 V by 10 mV at 200 ps: half the change after tau ln 2
-    v = 0.4 - 0.01 * np.where(t > 200e-12, 1 - np.exp(-(t - 200e-12) / tau), 0)
-    assert step_delay(t, v, 200e-12, 150e-12) == pytest.approx(tau * np.log(2), rel=1e-3)
-    # twice the time constant, twice the delay; rising the same
-    v2 = 0.4 + 0.01 * np.where(t > 200e-12, 1 - np.exp(-(t - 200e-12) / (2 * tau)), 0)
-    assert step_delay(t, v2, 200e-12, 150e-12) == pytest.approx(2 * tau * np.log(2), rel=1e-3)
+def test_step_lag_of_a_first_order_response_with_dead_time():
+    from kniq.params import step_lag
+    t = np.linspace(0, 3e-9, 12001)
+    t_ref, t0, tau = 210e-12, 40e-12, 250e-12
+    g = np.where(t > t_ref + t0, 1 - np.exp(-(t - t_ref - t0) / tau), 0)
+    vbn = 0.3 + 0.01 * g            # rising
+    vbp = 0.45 - 0.02 * g           # falling, twice the swing: each normalised to its change
+    d, k = step_lag(t, (vbn, vbp), t_ref, 190e-12, ("VBN", "VBP"))
+    assert d == pytest.approx(t0, abs=0.5e-12)
+    assert k == pytest.approx(tau, rel=2e-3)
+    # twice the time constant, twice tau and the same dead time; one node alone (a run long
+    # enough for the end value to be the settled one: 12 time constants)
+    t_long = np.linspace(0, 6e-9, 24001)
+    g2 = np.where(t_long > t_ref + t0, 1 - np.exp(-(t_long - t_ref - t0) / (2 * tau)), 0)
+    d2, k2 = step_lag(t_long, (0.3 + 0.01 * g2,), t_ref, 190e-12)
+    assert k2 == pytest.approx(2 * tau, rel=5e-3) and d2 == pytest.approx(t0, abs=1e-12)
+    # a pure step 60 ps late: no time constant to speak of, the dead time 60 ps
+    d3, k3 = step_lag(t, (0.3 + 0.01 * (t > t_ref + 60e-12),), t_ref, 190e-12)
+    assert k3 < 1e-12 and d3 == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_step_lag_refuses_garbled_input():
+    from kniq.params import step_lag
+    t = np.linspace(0, 3e-9, 12001)
+    v = 0.3 + 0.01 * np.where(t > 250e-12, 1 - np.exp(-(t - 250e-12) / 250e-12), 0)
     with pytest.raises(MeasureError):
-        step_delay(t, np.full_like(t, 0.4), 200e-12, 150e-12)
+        step_lag(t, (np.full_like(t, 0.4),), 210e-12, 190e-12)          # does not move
     with pytest.raises(MeasureError):
-        step_delay(t, v, 2e-9, 150e-12)
+        step_lag(t, (v,), 4e-9, 190e-12)                                 # step outside the run
+    with pytest.raises(MeasureError):
+        step_lag(t, (np.where(t > 1e-9, np.nan, v),), 210e-12, 190e-12)  # not finite
+    with pytest.raises(MeasureError):
+        step_lag(t, (v[:-1],), 210e-12, 190e-12)                         # length differs
+    with pytest.raises(MeasureError):
+        step_lag(t[::-1], (v,), 210e-12, 190e-12)                        # time runs backwards
+    with pytest.raises(MeasureError):
+        step_lag(t, (), 210e-12, 190e-12)                                # no waveform
 
 
 def test_charge_of_a_known_current_and_its_line():

@@ -95,7 +95,10 @@ class BlockParams:
     kpfd               PFD gain, UP minus DN width per phase error (s/s) (PFD bench)
     pfd_offset_s       UP minus DN width at zero phase error (s) (PFD bench)
     pfd_count          1: the rising edges only; 2: both edges lock the line (two PFDs)
-    bias_delay_s       time from a VCTRL step to the line's cells (bias path), 0 where unmeasured
+    bias_delay_s       dead time from a VCTRL step to the line's cells (bias path), 0 where unmeasured
+    bias_tau_s         the bias path's time constant: after bias_delay_s the cells' bias follows a
+                       VCTRL step as 1 - exp(-t / bias_tau_s) (the filter capacitors on VBN and VBP);
+                       0: a step, where unmeasured (model bench, the bias path's step response)
     reset_pulse_s      the PFD's reset pulse: the pump's charge lands about this long after REF
     release_delay_s    from the CKL edge that releases PRESET to the PFDs' leaving their cleared
                        state (divider and logic delays after REF's edge; an estimate)
@@ -127,6 +130,7 @@ class BlockParams:
     pfd_offset_s: float
     pfd_count: int = 2
     bias_delay_s: float = 0.0
+    bias_tau_s: float = 0.0
     reset_pulse_s: float = 40e-12
     release_delay_s: float = 100e-12
     dac_move_pos_s: float = 0.26e-12
@@ -176,6 +180,9 @@ class BlockParams:
         if len(self.tap_skew_s) != 4:
             raise ModelError("tap_skew_s: four spacing errors")
         self.tap_skew_s = tuple(_finite("tap_skew_s", t) for t in self.tap_skew_s)
+        self.bias_tau_s = _finite("bias_tau_s", self.bias_tau_s)
+        if self.bias_tau_s < 0:
+            raise ModelError(f"bias_tau_s: not negative, got {self.bias_tau_s!r}")
 
     # ---- the blocks' curves
     def delay_s(self, band, vctrl_v):
@@ -240,6 +247,11 @@ class BlockParams:
         d = self.delay_s(band, v if v is not None else self.vmid_v)
         return max(0.0, (self.reset_pulse_s + self.bias_delay_s) / d)
 
+    def lag_share(self, band, f_in_hz, vctrl_v=None):
+        """y: the bias path's time constant in comparisons (bias_tau_s / D; 0: a step)."""
+        v = self.lock_vctrl_v(band, f_in_hz) if vctrl_v is None else vctrl_v
+        return self.bias_tau_s / self.delay_s(band, v if v is not None else self.vmid_v)
+
     def _band(self, band):
         if not isinstance(band, (int, np.integer)) or not 0 <= band < N_BANDS:
             raise ModelError(f"band must be an integer 0 to {N_BANDS - 1}, got {band!r}")
@@ -277,6 +289,26 @@ class BlockParams:
         return cls.from_dict(data)
 
 
+def flight_share(t_launch, d, t_cells, tau):
+    """The share of a change of the line's delay that an edge in flight sees (0 to 1).
+
+    The edge enters the line at t_launch and crosses it in d; the cells' bias follows the change
+    from t_cells on as g(t) = 1 - exp(-(t - t_cells) / tau) (a step at t_cells for tau = 0), and the
+    edge's delay moves by the mean of g over its flight (each part of the line holds the edge for an
+    equal share of d):
+
+        S = (1 / d) * integral from a to b of g(t) dt,  a = max(t_launch, t_cells),  b = t_launch + d
+          = ((b - a) - tau (exp(-(a - t_cells) / tau) - exp(-(b - t_cells) / tau))) / d
+
+    Any consistent time unit (s, or comparisons in SampledDLL)."""
+    a, b = max(t_launch, t_cells), t_launch + d
+    if b <= a:
+        return 0.0
+    if tau <= 0:
+        return (b - a) / d
+    return ((b - a) - tau * (math.exp(-(a - t_cells) / tau) - math.exp(-(b - t_cells) / tau))) / d
+
+
 class SampledDLL:
     """The sampled first-order DLL, one sample a comparison.
 
@@ -286,26 +318,34 @@ class SampledDLL:
                 comparison k + 1 + j uses enters the line j comparisons after comparison k and sees
                 the share c_j = clip(j + 1 - x, 0, 1) of its correction; x = (reset + bias delay)
                 / D (BlockParams.late_share).
+    y           the bias path's time constant, in comparisons (BlockParams.lag_share; 0: a step):
+                c_j = flight_share(j, 1, x, y), the mean over the edge's flight of the share
+                1 - exp(-(u - x) / y) that has reached the cells at u.
 
     With x = 0: e[k+1] = (1 - a) e[k] + d[k+1] - d[k] (d: a disturbance of the line delay),
     G(z) = a z^-1 / (1 - z^-1), H = E / d = 1 / (1 + G) = (1 - z^-1) / (1 - (1 - a) z^-1).
     In general G(z) = a sum_j w_j z^-(j+1) / (1 - z^-1), w_j = c_j - c_(j-1).
     """
 
-    def __init__(self, a, f_sample_hz, x=0.0):
+    def __init__(self, a, f_sample_hz, x=0.0, y=0.0):
         self.a = _finite("a", a, positive=True)
         self.f_sample_hz = _finite("f_sample_hz", f_sample_hz, positive=True)
         self.x = _finite("x", x)
+        self.y = _finite("y", y)
         if not 0 <= self.x <= 8:
             raise ModelError(f"x must lie in 0 to 8 comparisons, got {x}")
-        n = int(math.floor(self.x)) + 2
-        c = [min(1.0, max(0.0, j + 1 - self.x)) for j in range(n)]
+        if not 0 <= self.y <= 8:
+            raise ModelError(f"y must lie in 0 to 8 comparisons, got {y}")
+        # terms until the lag has settled to exp(-30) of the change
+        n = int(math.floor(self.x + 30 * self.y)) + 2
+        c = [flight_share(j, 1.0, self.x, self.y) for j in range(n)]
         self.weights = np.diff([0.0] + c)
 
     @classmethod
     def from_params(cls, params, band, icp_code, f_in_hz):
         a = params.loop_gain(band, icp_code, f_in_hz)
-        return cls(a, params.pfd_count * f_in_hz, params.late_share(band, f_in_hz))
+        return cls(a, params.pfd_count * f_in_hz, params.late_share(band, f_in_hz),
+                   params.lag_share(band, f_in_hz))
 
     def poles(self):
         # z^n - z^(n-1) + a sum_j w_j z^(n-1-j) = 0

@@ -16,6 +16,8 @@ raises kniq.measure.MeasureError where the data cannot give it:
 - local_gain: the slope of two points.
 """
 
+import math
+
 import numpy as np
 
 from kniq.measure import MeasureError, edges
@@ -154,29 +156,50 @@ def edges_of(t, v, vdd, direction, name):
     return edges(t, v, vdd / 2, direction, name)
 
 
-def step_delay(t, v, t_ref, t_before, name="node"):
-    """Time (s) from t_ref until v has made half of its change from its value at t_before to its
-    value at the end of the run: the delay of a step's response (first crossing of the midpoint)."""
+def step_lag(t, nodes, t_ref, t_before, names=None):
+    """Dead time and time constant (s, s) of a step's response through a first-order lag.
+
+    nodes: one or more waveforms on the time axis t that follow one step (at t_ref); each is
+    normalised to its change, from its value at t_before to its value at the end of the run, and
+    their mean r(t) is taken as 1 - exp(-(t - t_ref - t0) / tau) after a dead time t0. From the
+    first crossings of one half and nine tenths after t_ref:
+
+        t50 = t0 + tau ln 2,  t90 = t0 + tau ln 10   ->   tau = (t90 - t50) / ln 5,  t0 = t50 - tau ln 2
+
+    t0 is returned as it comes (a response quicker than a lag gives a small negative t0)."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)):
-        raise MeasureError(f"{name}: a step response needs time and finite values of one length")
+    nodes = [np.asarray(v, dtype=float) for v in nodes]
+    names = list(names) if names is not None else [f"node {k}" for k in range(len(nodes))]
+    if not nodes:
+        raise MeasureError("step_lag: no waveform")
+    if t.ndim != 1 or t.size < 3 or np.any(np.diff(t) < 0):
+        raise MeasureError("step_lag: the time axis must be one increasing column")
     if not t[0] <= t_before <= t_ref < t[-1]:
-        raise MeasureError(f"{name}: the step lies outside the run")
-    v0 = float(np.interp(t_before, t, v))
-    v1 = float(v[-1])
-    if abs(v1 - v0) < 1e-6:
-        raise MeasureError(f"{name}: the node does not move with the step")
-    mid = (v0 + v1) / 2
+        raise MeasureError("step_lag: the step lies outside the run")
+    rs = []
+    for v, name in zip(nodes, names):
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise MeasureError(f"{name}: a step response needs finite values on the time axis")
+        v0, v1 = float(np.interp(t_before, t, v)), float(v[-1])
+        if abs(v1 - v0) < 1e-6:
+            raise MeasureError(f"{name}: the node does not move with the step")
+        rs.append((v - v0) / (v1 - v0))
+    r = np.mean(rs, axis=0)
     after = t >= t_ref
-    tt, vv = t[after], v[after]
-    s = (vv - mid) * np.sign(v1 - v0)
-    k = np.flatnonzero(s >= 0)
-    if k.size == 0 or k[0] == 0:
-        raise MeasureError(f"{name}: no midpoint crossing after the step")
-    i = k[0]
-    t_cross = tt[i - 1] + (0 - s[i - 1]) / (s[i] - s[i - 1]) * (tt[i] - tt[i - 1])
-    return float(t_cross - t_ref)
+    tt, rr = t[after], r[after]
+
+    def crossing(level):
+        k = np.flatnonzero(rr >= level)
+        if k.size == 0 or k[0] == 0:
+            raise MeasureError(f"step_lag: the response does not cross {level:g} of its change after the step")
+        i = k[0]
+        return tt[i - 1] + (level - rr[i - 1]) / (rr[i] - rr[i - 1]) * (tt[i] - tt[i - 1]) - t_ref
+
+    t50, t90 = crossing(0.5), crossing(0.9)
+    tau = (t90 - t50) / math.log(5.0)
+    if not tau > 0:
+        raise MeasureError("step_lag: nine tenths is not reached after one half")
+    return float(t50 - tau * math.log(2.0)), float(tau)
 
 
 def charge(t, i_into, t_from, t_to):

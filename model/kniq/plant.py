@@ -12,8 +12,9 @@ after a clear opens UP (REF) or DN (FB), the other one closes it. A closed pulse
 e = t_FB - t_REF puts the charge Icp * (d + m (reset + |d| / 2)), d = Kpfd * e + off, on the loop
 capacitor C(VCTRL) a reset pulse later (m: the pump's up/down mismatch at VCTRL); a higher VCTRL makes the line faster. An edge enters the line with the delay of the
 VCTRL of that instant, D(VCTRL); a change of VCTRL during its flight moves its arrival by the change
-of D times the share of the flight still ahead when the change reaches the cells (bias_delay_s
-after it lands): the cells it has passed keep their old delay.
+of D times the share of it that the cells hold during the flight (dll.flight_share): the change
+reaches the cells bias_delay_s after it lands and then follows the bias path's time constant
+bias_tau_s (0: at once); the cells an edge has passed keep their old delay.
 
 EARLY is a flip-flop that samples FB (T4N) on REF's rising edge: 1 when FB rose in the half period
 before REF (the line too fast). DET is the comparator's bit: the detector's output for the
@@ -47,7 +48,7 @@ import math
 
 import numpy as np
 
-from kniq.dll import BlockParams, ModelError, N_BANDS
+from kniq.dll import BlockParams, ModelError, N_BANDS, flight_share
 
 INPUT_CYCLES_PER_CKL = 8
 N_PHASES = 4
@@ -303,18 +304,19 @@ class AnalogPlant:
         p = self.p
         if kind in (_REF_RISE, _REF_FALL):
             # the edge enters the line with the delay of the present VCTRL; a later change of
-            # VCTRL moves its arrival by the share of its flight still ahead where the change
-            # reaches the cells (bias_delay_s after it lands)
+            # VCTRL moves its arrival by the share of it that the cells hold during the flight
+            # (bias_delay_s after it lands, then bias_tau_s)
             d_now = self.delay_s()
             edge = "t4p_rise" if kind == _REF_RISE else "t4n_rise"
             arrival = t + d_now
-            # changes of VCTRL that have not reached the cells yet: only the share of the flight
-            # after they do
-            self._changes = [c for c in self._changes if c[0] > t - 2e-9]
+            # changes of VCTRL that have not fully reached the cells yet: only the share of them
+            # that the cells hold during the flight (flight_share: the bias path's dead time and
+            # time constant)
+            tau = p.bias_tau_s
+            self._changes = [c for c in self._changes if c[0] > t - 2e-9 - 30 * tau]
             for t_cells, d_change in self._changes:
-                if t_cells > t:
-                    share = min(1.0, max(0.0, 1.0 - (t_cells - t) / d_now))
-                    arrival += d_change * (share - 1.0)
+                if t_cells > t or tau > 0:
+                    arrival += d_change * (flight_share(t, d_now, t_cells, tau) - 1.0)
             self._flight.append([arrival, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
@@ -337,8 +339,7 @@ class AnalogPlant:
             d_change = self.delay_s() - d_old
             t_cells = t + p.bias_delay_s
             for edge in self._flight:
-                share = min(1.0, max(0.0, 1.0 - (t_cells - edge[1]) / edge[2]))
-                edge[0] += d_change * share
+                edge[0] += d_change * flight_share(edge[1], edge[2], t_cells, p.bias_tau_s)
             self._changes.append((t_cells, d_change))
 
     def vctrl_range_v(self):
