@@ -7,7 +7,8 @@ Run alone by the sign-off command as a command bench (one run a corner) or by `m
 BENCH=loop`, which gives it the same variables; benches/model.py --loop calls run_loop() and
 compares the step response with the model's. It writes the corner deck into the run folder from
 the header (models, temperature, corner parameters), the netlist (the leaf blocks and the kit
-cells) and the body of benches/loop.sp with its parents (kniq_line, kniq_ana), runs ngspice and
+cells) and the body of benches/loop.sp with its parents (kniq_line, kniq_ana), the input written
+as one PWL source a side (input_pwl), runs ngspice and
 measures. Printed figures (main), the lock figures over the last 20 input cycles before the step:
 
     lock_error_ps          largest |FB rising - REF rising| at the PFD's inputs

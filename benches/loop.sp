@@ -9,6 +9,10 @@
 * phase steps by `step` at t_step (a rising edge of CKP): each side is the sum of three pulse
 * sources in series, the clock itself and two trains that from t_step on hold every rising and
 * every falling edge back by `step`, so that every edge from t_step on comes `step` later.
+* benches/loop.py runs it with these six sources replaced by one PWL source a side with the same
+* edges (input_pwl): the pulse trains put two more breakpoints in every flat stretch from t_step on,
+* which moved the static error after the step by -0.22 ps at tt and +0.71 ps at ff (design note
+* "Bench loop: the model's step response against the transistors", attempt 4).
 * The start is the sequencer's: the supplies ramp up in t_ramp with EN high (the bias starts),
 * PRESET is high from power-up (the pumps tie VCTRL to VMID and the PFDs are cleared, UP and DN
 * low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near

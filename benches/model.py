@@ -54,9 +54,12 @@ loop_band_start_ok). Then benches/loop.py's run_loop in that band at its ICP cod
 transistors with the logic in d_cosim, PRESET released, lock, a 40 ps input phase step with the
 codes held), its lock figures; then the block runs at the VCTRL where the transistors locked (the
 line's gain there, the capacitor, the PFD, the bias path), and model_error_pct: the plant with
-this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), the same
-step at the same cycle; the largest |model - transistors| from the cycle after the step to five
-model time constants, over the transistors' largest deviation from the static error there.
+this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), each
+comparison's charge from the PFD run's charge curve (offsets -10 to +10 ps and -30 to -50 ps, the
+step's size), the same step at the same cycle; the largest |model - transistors| from the cycle
+after the step to five model time constants, over the transistors' largest deviation from the
+static error there. Printed beside it: model_linear_error_pct and model_linear_kick_ps, the same
+with the line Icp (Kpfd e + off) as each comparison's charge.
 """
 
 import json
@@ -919,9 +922,11 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")
     try:
-        err, n, e_t, e_m, k, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
-        err_c, _, _, e_c, _, shift = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
+        # the figure: the model with the PFD and pump's charge curve; beside it, to read the run
+        # by, the model with the line Icp (Kpfd e + off) in its place
+        err, n, e_t, e_m, k, shift = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
                                                   q_curve)
+        err_l, _, _, e_l, _, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
@@ -929,10 +934,10 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
         f.write("# written by benches/model.py --loop: cycle (0 = the step) transistors_s model_s\n")
         for row in zip(n, e_t, e_m):
             f.write("{:d} {:.6e} {:.6e}\n".format(*row))
-    print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
     print(f"model_charge_shift_ps = {shift * 1e12:.3f}")
-    print(f"model_curve_kick_ps = {(e_c[k + 1] - result.static_error_s) * 1e12:.4f}")
-    print(f"model_curve_error_pct = {err_c:.3f}")
+    print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
+    print(f"model_linear_kick_ps = {(e_l[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_linear_error_pct = {err_l:.3f}")
     print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_error_pct = {err:.3f}")

@@ -81,7 +81,7 @@ with its parameters from transistor block runs of the same bench at the same cor
 | lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 5.06 ps | 4.41 ps | 6.07 ps | T | met |
 | lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.12 ps | 0.02 ps | 0.04 ps | T | met |
 | static_phase_error (reported) | | -4.97 ps | -4.40 ps | -6.05 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 40.6 % (model kick 2.07 ps against 1.64 ps) | 16.1 % (model kick 1.36 ps against 1.29 ps) | 33.3 % (model kick 2.12 ps against 2.10 ps; 24.8 % in a run with a 2 ps time step) | M against T | not met (pending) |
+| model_agreement (loop.model_error_pct) | <= 20 % | 27.8 % (model kick 1.88 ps against 1.84 ps) | 13.3 % (1.24 ps against 1.21 ps) | 23.1 % (1.94 ps against 1.98 ps) | M against T | not met (pending; bench loop at commit e89fc18, ss at 2dee94a, not in CI; the CI run of fcc9acb gave 40.6 / 16.1 / 33.3 % with the earlier input and model) |
 | logic_bench (logic.failures) | 0 | 0 (of 177 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow rows (flow.*) | | not built | | | | pending |

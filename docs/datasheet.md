@@ -541,6 +541,19 @@ loop --corner C --out build/signoff/RUN`, same deck and times as above, transist
 | ss_0.665V_100C | ss4 (d73559b) | 1 (1) | -5.94 ps | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.36 / 1.29 ps | 16.1 % | 25.9 min |
 | ff_0.735V_0C | ff3 (75fe1eb) | 4 (5) | -18.16 ps | 6.07 ps | 0.04 ps | -6.05 ps | 1.262 mW | 0.284 V | 2.12 / 2.10 ps | 33.3 % | 34.3 min (4 ps stopped at 1.4 ns; rerun at 3 ps) |
 
+With the input as one PWL source a side (the same edges and breakpoints before and after the step)
+and the model's charge from the PFD run's charge curve (design note "Bench loop: the model's step
+response against the transistors", attempt 4; same command, `--out build/loop_C_pwl`, commit
+e89fc18, ss at 2dee94a; T and M):
+
+| Corner | Band | Lock error | Wander | Static error | Power | VCTRL in lock | Model kick / T kick | model_error_pct (linear charge) | Shift after the step |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 5.13 ps | 0.20 ps | -4.98 ps | 0.927 mW | 0.273 V | 1.88 / 1.84 ps | 27.8 % (30.9 %) | +0.02 ps |
+| ss_0.665V_100C | 1 | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.24 / 1.21 ps | 13.3 % (11.6 %) | +0.01 ps |
+| ff_0.735V_0C | 4 (4 ps stopped; rerun at 3 ps) | 6.07 ps | 0.05 ps | -6.05 ps | 1.262 mW | 0.284 V | 1.94 / 1.98 ps | 23.1 % (23.1 %) | -0.01 ps |
+
+The figure misses at tt and ff on the decay after the kick, not on the kick.
+
 At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
 model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
 start, lock error 0.89 ps, wander 1.28 ps), which locked at 0.41 V near the window's top and crept
@@ -904,8 +917,10 @@ with its reason; CI prints it. From the runs on this page:
   cells at twice their fins, gave 0.434 (tt), 0.470 (ss) and 0.335 ps (ff) in bench model, but bench
   loop at tt (band 4) missed the wander row (2.65 ps), so the cells of this datasheet are the
   earlier ones.
-- Model agreement: no comparison of the model with the transistor loop's phase step has been made
-  (the run at tt gives fewer than five model time constants after the step).
+- Model agreement: 27.8 % at tt, 13.3 % at ss, 23.1 % at ff (bench loop, commits e89fc18 and
+  2dee94a, not in CI) against 20 %: the model's kick agrees within 2 %, its single time constant
+  does not follow the transistors' decay (section "Bench loop with its band rule and the model
+  from the transistors' lock").
 - The closed-loop runs predate the quadrature DACs; the deterministic-jitter runs predate the
   second pump and the quadrature DACs; bench model at ff predates the PFDs' clear port.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).

@@ -38,7 +38,75 @@ transistors, T):
    16.1 %, within the limit. At ff again (run ff3, commit 75fe1eb, the same circuit with the
    largest step 3 ps): model kick 2.12 ps against 2.10 ps, 33.3 %.
 
-**Cause, as far as the runs show.** At tt three things the model does not hold:
+4. *The input as one PWL source a side, and the PFD and pump's charge curve (commits e89fc18 and
+   2dee94a).* (a) The static error's shift after the step was the stimulus's: with the step made
+   by two pulse trains in series with the clock, the solver met two more breakpoints in every
+   flat stretch from the step on. Bench loop now writes the input as one PWL source a side with
+   the same edges (benches/loop.py, input_pwl), so that every edge has one breakpoint at each end
+   before the step and after it. The shift went from -0.22 to +0.02 ps at tt and from +0.71 to
+   -0.01 ps at ff (largest step 3 ps both times); the lock figures before the step stayed within
+   0.07 ps (tt: lock error 5.13 against 5.06 ps, static error -4.98 against -4.97 ps). The same
+   shift had lowered the transistors' kick as the figures measure it: at tt 1.84 ps now against
+   1.64 ps (VCTRL moved by 7.1 mV), at ff 1.98 ps against 2.10 ps. (b) The brief cause to test
+   first, a PFD and pump whose charge is not linear in the phase error, is small: scratch runs at
+   tt (commit be4d58d; kniq_pfd driving kniq_cp at code 3, VCTRL held at 0.27 V, FB's offset
+   changing cycle by cycle) gave 31.4 uA of charge per ps between -9 and -1 ps (zero charge at
+   -7.1 ps) and 29.6 uA per ps over the 40 ps from -5 to -45 ps; driven by the line's own taps
+   (kniq_line at a held VCTRL with the input's edges moved, the same PFD and pump) 30.9 and
+   31.7 uA per ps, -1.15 fC for the 40 ps pulse. Bench loop's PFD run now goes on with offsets
+   of -30, -40 and -50 ps, and the model can take that curve q(e) in place of the line Icp (Kpfd e
+   + off) (model/kniq/stepmodel.py, ChargeCurve; both PFDs' charges cancel at the transistors'
+   static errors). Figures (bench loop, transistors T against model M; runs `signoff sim
+   signoff/kniq.toml loop --corner C --out build/loop_C_pwl` at commit e89fc18, ss at 2dee94a,
+   which differs by tests and an unused function; the curve figure was printed there as
+   model_curve_error_pct, and since the commit of this entry bench loop prints it as
+   model_error_pct, the linear one as model_linear_error_pct):
+
+   | Corner | Band | T kick | M kick, linear / curve | model_error_pct, linear / curve | Shift after the step |
+   |---|---|---|---|---|---|
+   | tt_0.70V_25C | 2 | 1.84 ps | 2.07 / 1.88 ps | 30.9 / 27.8 % | +0.02 ps |
+   | ss_0.665V_100C | 1 | 1.21 ps | 1.36 / 1.24 ps | 11.6 / 13.3 % | +0.01 ps |
+   | ff_0.735V_0C | 4 | 1.98 ps | 2.12 / 1.94 ps | 23.1 / 23.1 % | -0.01 ps |
+
+   With the curve the kicks agree within 2 % at tt and ff; what is left is the decay after the
+   kick, and it misses in opposite directions: at tt the transistors' error falls by a factor of
+   about 0.81 a cycle (1.84 to 0.65 ps in four cycles) against the model's 0.89 (1.88 to
+   1.06 ps); at ff the transistors' falls like the model's for two cycles and then creeps (0.95 a
+   cycle of VCTRL from the third cycle on: 1.62 ps at cycle 3, 1.10 ps at cycle 8), the model's
+   goes on at 0.87. A single loop gain, however measured, cannot give both.
+5. *Where the charge of the decay comes from (scratch runs at tt, commit be4d58d, the stimulus
+   before 4a).* A copy of the tt loop run with ammeters on each pump, the capacitor and the bias
+   (the same circuit; UP, DN, the pump's dum, rep and vpg nodes written too) shows that the
+   capacitor's charge is the two pumps' within 1 % (the bias takes 1 fF's worth), that the 40 ps
+   pulse gives -1.11 fC on the rising pump (the held block run: -1.19 fC), and that in the
+   cycles after the kick each pump gives about 1.4 times the charge that the block runs' gain
+   (30.7 uA a ps, -2.26 fC/V against VCTRL) gives for the same errors and VCTRL, with UP minus DN
+   width moving 1.0 to 1.2 ps per ps of error as in the block run. About a third of the extra
+   comes between the pulses (0.03 to 0.04 fC a cycle more than before the step, while the pump's
+   dum node, which its buffer holds at VCTRL, is 1 to 2.7 mV off its lock offset and relaxes over
+   some ten cycles). The pump's net charge is a small difference of switching charges ten times
+   larger (+-0.3 fC in 25 ps bins against 0.05 fC of phase error). Block runs that do not show
+   the extra charge: the PFD and pump with VCTRL held, driven by kit inverters or by the line's
+   taps; VCTRL stepped by 7.6 mV with the offset held (-2.33 fC/V a comparison once settled,
+   reached over some five cycles: the replica's matching loop); both PFDs and pumps on kniq_lcap
+   and kniq_bias with VCTRL free, driven by the loop run's own errors (VCTRL came back 0.6 mV a
+   cycle against the loop's 1.1 to 1.5 mV). The run that does show it: the whole IP with the loop
+   opened (a copy of kniq_ana with both pumps on a VCTRL held at the loop's 0.273 V through
+   ammeters, the line on the same held VCTRL, the codes held from PRESET's release, the input's
+   edges moved one by one so that the PFDs see the loop run's deviations after its step): after
+   the 40 ps pulse (-1.13 fC, as in the loop) the rising pump gives, beyond the block runs' 31 uA
+   a ps of its error, 0.085 fC in the next cycle, 0.063, 0.045 and 0.041 fC in the three after it
+   and about 0.02 fC still six to nine cycles on (even and odd cycles taken apart: the two-cycle
+   pattern of the steady state is 0.022 fC on this pump), against 0.019 fC for one cycle in the
+   held block run. With VCTRL held it is not VCTRL's motion: the large pulse leaves a memory in
+   the IP that the block runs do not have. Seen moving with it in the loop run: VBNCP, the pumps'
+   and DACs' bias mirror, +0.08 mV over more than ten cycles; the pump's dum node and vpg; not
+   separated. A model that takes this memory from such an opened-IP run (the charge per cycle
+   after one pulse of the step's size, the errors held), in place of a single loop gain, is the
+   next step; not built.
+
+**Cause, as far as the runs show.** Before attempt 4, at tt three things the model did not hold
+(the first and the third were the stimulus's, attempt 4):
 - The transistors' kick moves VCTRL by 7.6 mV, the model's by 9.0 mV (Icp Kpfd = 32.3 uA; the
   block run's charge gain is 30.7 uA; C = 144 fF of kniq_lcap alone): 26 % too large a kick at tt,
   while at ss and ff the kicks agree within 5 %. Not found: the pumps' and the bias's own
@@ -59,4 +127,7 @@ transistors, T):
   dividers on the four loop nodes; not separated.
 
 **Not fixed.** The row stays open (signoff/pending, model_agreement) with the figures of the runs
-named there.
+named there. What is left is the decay: a model of the pump's charge against VCTRL with its own
+dynamics (the matching loop's response to a VCTRL step, measured in a block run, in place of the
+settled slope dq0/dV), and the loop's own environment (dividers, DACs, detector and logic on the
+pump's bias mirrors), are the next places to look.
