@@ -44,8 +44,9 @@ transistors, T):
    flat stretch from the step on. Bench loop now writes the input as one PWL source a side with
    the same edges (benches/loop.py, input_pwl), so that every edge has one breakpoint at each end
    before the step and after it. The shift went from -0.22 to +0.02 ps at tt and from +0.71 to
-   -0.01 ps at ff (largest step 3 ps both times); the lock figures before the step stayed within
-   0.07 ps (tt: lock error 5.13 against 5.06 ps, static error -4.98 against -4.97 ps). The same
+   -0.01 ps at ff (tt at the deck's largest step of 4 ps, ff at 3 ps, before and after); the lock
+   figures before the step moved by 0.08 ps or less (tt: lock error 5.13 against 5.06 ps, wander
+   0.20 against 0.12 ps, static error -4.98 against -4.97 ps). The same
    shift had lowered the transistors' kick as the figures measure it: at tt 1.84 ps now against
    1.64 ps (VCTRL moved by 7.1 mV), at ff 1.98 ps against 2.10 ps. (b) The brief cause to test
    first, a PFD and pump whose charge is not linear in the phase error, is small: scratch runs at
