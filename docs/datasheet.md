@@ -566,6 +566,19 @@ loop --corner C --out build/signoff/RUN`, same deck and times as above, transist
 | ss_0.665V_100C | ss4 (d73559b) | 1 (1) | -5.94 ps | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.36 / 1.29 ps | 16.1 % | 25.9 min |
 | ff_0.735V_0C | ff3 (75fe1eb) | 4 (5) | -18.16 ps | 6.07 ps | 0.04 ps | -6.05 ps | 1.262 mW | 0.284 V | 2.12 / 2.10 ps | 33.3 % | 34.3 min (4 ps stopped at 1.4 ns; rerun at 3 ps) |
 
+With the input as one PWL source a side (the same edges and breakpoints before and after the step)
+and the model's charge from the PFD run's charge curve (design note "Bench loop: the model's step
+response against the transistors", attempt 4; same command, `--out build/loop_C_pwl`, commit
+e89fc18, ss at 2dee94a; T and M):
+
+| Corner | Band | Lock error | Wander | Static error | Power | VCTRL in lock | Model kick / T kick | model_error_pct (linear charge) | Shift after the step |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 5.13 ps | 0.20 ps | -4.98 ps | 0.927 mW | 0.273 V | 1.88 / 1.84 ps | 27.8 % (30.9 %) | +0.02 ps |
+| ss_0.665V_100C | 1 | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.24 / 1.21 ps | 13.3 % (11.6 %) | +0.01 ps |
+| ff_0.735V_0C | 4 (4 ps stopped; rerun at 3 ps) | 6.07 ps | 0.05 ps | -6.05 ps | 1.262 mW | 0.284 V | 1.94 / 1.98 ps | 23.1 % (23.1 %) | -0.01 ps |
+
+The figure misses at tt and ff on the decay after the kick, not on the kick.
+
 On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
 0.65 fF a cell output, the bias filters), commit fc829be, the same command with `--out
 build/signoff/loop-CORNER` (wall time on a machine shared with other simulations):
@@ -967,8 +980,10 @@ with its reason; CI prints it. From the runs on this page:
   load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its
   tables above are of the earlier design) and the phase-noise plot; the tap stage's edge figures,
   the line's mismatch runs and bench dac were made with the earlier cells.
-- Model agreement: no comparison of the model with the transistor loop's phase step has been made
-  (the run at tt gives fewer than five model time constants after the step).
+- Model agreement: 27.8 % at tt, 13.3 % at ss, 23.1 % at ff (bench loop, commits e89fc18 and
+  2dee94a, not in CI) against 20 %: the model's kick agrees within 2 %, its single time constant
+  does not follow the transistors' decay (section "Bench loop with its band rule and the model
+  from the transistors' lock").
 - The first closed-loop table predates the quadrature DACs and the first deterministic-jitter
   table the second pump and the quadrature DACs; the present design's runs of both have them.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
