@@ -1,0 +1,572 @@
+#!/usr/bin/env python3
+"""Bench det_pp: the per-phase detector kniq_qdet_pp (four slices, a design under study) at 4 GHz.
+
+A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch?
+?--seeds N?`, in benches/sweeps.toml; no row of the specification reads it, CI does not run it).
+The circuit around the detector is benches/det_pp.sp, a plain deck of one point (pulse phases
+through kit inverters, 8 fF a phase, the four slices, their comparators, kniq_bias); this script
+takes that deck, replaces its phase and SEL sources by piecewise-linear ones that change at the
+start of each segment, and runs one continuous transient of many segments. Each segment has a
+SEL code and the four phases' errors: dr<k> moves both edges of phase k, dh<k> its falling edge
+(its high time). A segment settles SETTLE periods, then its window of WINDOW periods gives:
+
+  - from the phases' vdd/2 crossings (kniq.spacing): each phase's high time less T/2 (h_k) and
+    each rising spacing k -> k+1 less T/4 (s_k);
+  - for each slice, its settled output OUTP-OUTN, estimated from the window of its integrating
+    nodes and outputs (trimbench.settled_estimate: the detector's RC from the window's slope).
+
+A slice's modes and their quantities: SEL 0 and 1: h of its PA; SEL 2 and 3: s of PA -> PB. For
+each mode a least-squares line y = g (x - x0) gives the gain g (mV/ps) and the trip x0 (ps); the
+chopped trip is the mean of the two modes' trips (SEL 0/1, SEL 2/3).
+
+--part nominal (no mismatch): slice 0 (xdut) at PH0's high time -4, 0, +4 ps (SEL 0, 1) and
+PH90's shift -4, 0, +4 ps (SEL 2, 3; slice 1 sees the opposite spacing and is fitted too), the
+others at their ideal values; then the cross-terms: the duty modes with PH90's high time at -2
+and +2 ps, the spacing modes with PH0's or PH90's high time at -2 and +2 ps (two points each);
+then the settling after SEL 0 -> 2 (a spacing of -6 ps): the time after the step until the
+output (a one-period running mean) stays within 10 % of the step of its final value.
+
+--part mismatch (--seeds N, default 10): delvtrand = agauss(0, 0.020 / sqrt(nfin), 1) on every
+transistor of the deck (kniq.mismatch: the four slices, their kit cells, the comparators, the
+bias and the bench's own kit inverters), `.option seed=N` before the header's include; per seed
+one transient: SEL 0, 1 with every phase's high time at -3 and +3 ps, SEL 2, 3 with PH90 and
+PH270 shifted by -3 and +3 ps (every spacing moves by 3 ps, two of them the other way). Trips of
+every slice, the spacing modes' in the quantity XOR measures (the mean of the rising and falling
+spacings: the bench's own kit inverters then carry mismatch too, which makes the phases' duties
+differ by a few tenths of a ps); printed with their mean and sigma over seeds and slices, the
+rising spacing at which the loops would rest (every duty at its slice's chopped trip, every XOR
+at its chopped trip: xq - (h_k+1 - h_k) / 2), and the delvtrand of three devices a seed (the
+draws differ). The comparator's own offset is not in these trips: the
+chopped mean takes it out but for the two modes' gain difference, printed as cmp_residual_ps_per_mv.
+
+It exits non-zero when a simulation fails or a waveform cannot be measured.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
+from kniq.mismatch import with_mismatch  # noqa: E402
+from kniq.spacing import duty, spacing_errors  # noqa: E402
+from trimbench import settled_estimate  # noqa: E402
+
+BENCH = "det_pp"
+DECK = ROOT / "benches" / "det_pp.sp"
+CELL = ROOT / "cells" / "kniq_qdet_pp.sp"
+PERIOD = 250e-12
+T_PH0 = 100e-12          # the first rising edge of PH0 (the deck's tph0)
+T_EDGE = 15e-12          # the sources' edges (the deck's tedge)
+T_FIRST = 3.0e-9         # before the first segment: the bias and the phases start (with 1 ns the
+                         # first segment read 3 mV apart between slices at one error: tt, scratch run)
+SETTLE = 2               # periods after a segment's start before its window (--settle)
+WINDOW = 6               # periods in a segment's window
+CYCLES = 5               # cycles of the phases' figures in a window (edges after them are used)
+MAX_STEP = "4p"
+CINT = 30e-15            # kniq_qdet_pp's integrating capacitor and load resistor
+RLOAD = 56e3
+SLICES = ("xdut", "xs1", "xs2", "xs3")
+PARALLEL = int(os.environ.get("KNIQ_PARALLEL", "2"))
+ERROR_LINE = re.compile(r"^.*(?:\bError\b|error:|Timestep too small|aborted).*$", re.M | re.I)
+PROBES = ("xdut.nbot_p", "xs1.ntop_pp", "xcmp0.nin_p")
+PS = 1e-12
+
+
+class BenchError(RuntimeError):
+    """A run failed or could not be measured."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through scripts/deck.tcl")
+    return value
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement (tested in tests/test_det_pp.py)
+
+
+def fit_trip(x, y):
+    """(gain, trip) of the least-squares line y = gain * (x - trip) through the points. Two or
+    more points with distinct x; a zero gain cannot trip and is refused."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError(f"a fit needs two or more (x, y) points, got {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a fit point is not a finite number")
+    dx = x - x.mean()
+    if np.dot(dx, dx) == 0:
+        raise MeasureError("the fit's points share one x")
+    gain = float(np.dot(dx, y - y.mean()) / np.dot(dx, dx))
+    if gain == 0:
+        raise MeasureError("the output does not move with x: no trip point")
+    return gain, float(x.mean() - y.mean() / gain)
+
+
+def phase_figures(t, v, vdd, t_from, cycles=CYCLES, period=PERIOD):
+    """(h, s, g): each phase's high time less T/2, each rising spacing k -> k+1 less T/4 and each
+    falling spacing less T/4 (s), over `cycles` cycles from t_from (edges at vdd/2)."""
+    if len(v) != 4:
+        raise MeasureError(f"four phases are needed, got {len(v)}")
+    rise = [edges(t, v[k], vdd / 2, "rise", f"ph{90 * k}") for k in range(4)]
+    fall = [edges(t, v[k], vdd / 2, "fall", f"ph{90 * k}") for k in range(4)]
+    rise = [r[r >= t_from] for r in rise]
+    fall = [f[f >= t_from] for f in fall]
+    s = spacing_errors(rise, period, cycles)
+    g = spacing_errors(fall, period, cycles)
+    h = [duty(rise[k], fall[k], period, cycles) * period - period / 2 for k in range(4)]
+    return h, s, g
+
+
+def settle_time(t, y, t_step, period=PERIOD, share=0.1):
+    """Time (s) after t_step until the one-period running mean of y stays within `share` of the
+    step of its final value (the mean of the last period). The step is the final value less the
+    mean of the period before t_step; a step of zero is refused."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 10:
+        raise MeasureError("settle_time needs matching 1-D time and value arrays")
+    if not (t[0] + period <= t_step <= t[-1] - 2 * period):
+        raise MeasureError("the step must lie a period after the start and two before the end")
+    grid = np.arange(t[0], t[-1], period / 50)
+    yg = np.interp(grid, t, y)
+    n = 50
+    kernel = np.ones(n) / n
+    mean = np.convolve(yg, kernel, mode="valid")          # mean over [grid[i], grid[i] + period)
+    tm = grid[: mean.size] + period
+    final = float(mean[-1])
+    before = float(np.interp(t_step, tm, mean))
+    step = final - before
+    if step == 0:
+        raise MeasureError("the output does not step")
+    out = np.abs(mean - final) > share * abs(step)
+    late = np.flatnonzero(out & (tm > t_step))
+    if late.size == 0:
+        return 0.0
+    return float(tm[late[-1]] - t_step)
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+
+def deck_body():
+    """benches/det_pp.sp less its title, includes, phase and SEL sources, analysis, measures and
+    control: what stays is the circuit around the detector."""
+    keep = []
+    skip = False
+    drop = re.compile(r"^(vg0|vg90|vg180|vg270|vsel0|vsel1)\s|^\.(tran|meas|include|end\b)", re.I)
+    for line in DECK.read_text().split("\n")[1:]:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            skip = True
+        if skip:
+            if low.startswith(".endc"):
+                skip = False
+            continue
+        if drop.match(line.strip()):
+            continue
+        keep.append(line)
+    return "\n".join(keep)
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def phase_points(k, segs, t_stop, vdd):
+    """PWL points of phase k's source: its rising edge n at T_PH0 + n T + k T / 4 + dr, falling
+    T / 2 + dh later, dr and dh those of the segment in which the rising edge falls."""
+    pts = [(0.0, 0.0)]
+    n = 0
+    while True:
+        t_nom = T_PH0 + n * PERIOD + k * PERIOD / 4
+        if t_nom > t_stop:
+            break
+        seg = segment_at(segs, t_nom)
+        r = t_nom + seg["dr"][k]
+        f = r + PERIOD / 2 + seg["dh"][k]
+        if r - T_EDGE / 2 > pts[-1][0]:
+            pts += [(r - T_EDGE / 2, 0.0), (r + T_EDGE / 2, vdd), (f - T_EDGE / 2, vdd), (f + T_EDGE / 2, 0.0)]
+        n += 1
+    return pts
+
+
+def segment_at(segs, t):
+    """The segment in force at time t (the first before T_FIRST)."""
+    k = int((t - T_FIRST) // (seg_periods() * PERIOD))
+    return segs[min(max(k, 0), len(segs) - 1)]
+
+
+def seg_periods():
+    return SETTLE + WINDOW
+
+
+def seg_start(i):
+    return T_FIRST + i * seg_periods() * PERIOD
+
+
+def seg_window(i):
+    return seg_start(i) + SETTLE * PERIOD, seg_start(i) + seg_periods() * PERIOD
+
+
+def sel_points(segs, bit, vdd, t_stop):
+    """The SEL bit's source, through two inverting kit cells: the source carries the bit."""
+    level = [vdd * ((s["sel"] >> bit) & 1) for s in segs]
+    pts = [(0.0, level[0])]
+    for i in range(1, len(segs)):
+        t = seg_start(i)
+        pts += [(t, level[i - 1]), (t + 20e-12, level[i])]
+    pts.append((t_stop, level[-1]))
+    return pts
+
+
+def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0):
+    t_stop = seg_start(len(segs)) + extra_tail
+    lines = [f"* KNIQ det_pp bench: {path.stem} (written by benches/det_pp.py from benches/det_pp.sp)"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {header}", f".include {netlist}", f".include {cell}", deck_body()]
+    for k, name in enumerate(("0", "90", "180", "270")):
+        lines.append(f"Vg{name} g{name} 0 pwl({pwl(phase_points(k, segs, t_stop + PERIOD, vdd))})")
+    for bit in (0, 1):
+        lines.append(f"Vsel{bit} gs{bit} 0 pwl({pwl(sel_points(segs, bit, vdd, t_stop + PERIOD))})")
+    nodes = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
+    for k, s in enumerate(SLICES):
+        nodes += [f"v({s}.int_p)", f"v({s}.int_n)", f"v(dp{k})", f"v(dn{k})"]
+    lines += [f".tran 1p {t_stop:.6e} 0 {MAX_STEP}", ".control", "set noaskquit", "run",
+              f"wrdata {path.stem}.dat {' '.join(nodes)}"]
+    if seed is not None:
+        lines += [f"print @n.{p}[delvtrand]" for p in PROBES]
+    lines += ["quit", ".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return t_stop
+
+
+def run(path):
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    bad = ERROR_LINE.search(log)
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed on {path.name} ({bad[0].strip() if bad else 'exit ' + str(done.returncode)})")
+    return log
+
+
+def measure(path, segs, vdd, cint, rload):
+    """Per segment: (h, s, [settled output of each slice], xq), xq the mean of the rising and
+    falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what XOR(PA, PB) measures)."""
+    t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES))
+    out = []
+    for i, _ in enumerate(segs):
+        w0, w1 = seg_window(i)
+        h, s, g = phase_figures(t, v[:4], vdd, w0)
+        ys = []
+        for k in range(len(SLICES)):
+            vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
+            ys.append(settled_estimate(t, vp, vn, op, on, w0, w1, cint, rload))
+        out.append((h, s, ys, [(s[k] + g[k]) / 2 for k in range(4)]))
+    return t, v, out
+
+
+def probes(log):
+    found = {}
+    for m in re.finditer(r"@n\.(\S+?)\[delvtrand\]\s*=\s*(\S+)", log):
+        found[m[1]] = float(m[2])
+    return found
+
+
+# ---------------------------------------------------------------------------------------------
+# Plans
+
+
+def seg(sel, dr=(0, 0, 0, 0), dh=(0, 0, 0, 0), tag=""):
+    return {"sel": sel, "dr": [d * PS for d in dr], "dh": [d * PS for d in dh], "tag": tag}
+
+
+def nominal_plan(base_only=False):
+    segs = []
+    for sel in (0, 1):
+        for v in (-4, 0, 4):
+            segs.append(seg(sel, dh=(v, 0, 0, 0), tag="base"))
+    for sel in (2, 3):
+        for u in (-4, 0, 4):
+            segs.append(seg(sel, dr=(0, u, 0, 0), tag="base"))
+    if base_only:
+        return segs
+    for sel in (0, 1):
+        for n in (-2, 2):
+            for v in (-4, 4):
+                segs.append(seg(sel, dh=(v, n, 0, 0), tag=f"h1{n:+d}"))
+    for sel in (2, 3):
+        for who in (0, 1):
+            for n in (-2, 2):
+                for u in (-4, 4):
+                    dh = [0, 0, 0, 0]
+                    dh[who] = n
+                    segs.append(seg(sel, dr=(0, u, 0, 0), dh=dh, tag=f"h{who}{n:+d}"))
+    return segs
+
+
+def mismatch_plan():
+    """Two points a mode; the chopped partner runs them in the other order. A segment's settled
+    estimate leans with the step from the segment before (the estimate's RC correction is not
+    exact: with SETTLE = 2 the trips of points taken in rising order of x lay about 0.6 ps below
+    those of points taken in falling order, with 16 periods about 0.24 ps; bench det_pp, tt, no
+    mismatch), so each mode's pair is taken in opposite orders and the lean cancels in the chopped
+    mean."""
+    segs = []
+    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+        for v in order:
+            segs.append(seg(sel, dh=(v, v, v, v), tag="mm"))
+    for sel, order in ((2, (-3, 3)), (3, (3, -3))):
+        for u in order:
+            segs.append(seg(sel, dr=(0, u, 0, u), tag="mm"))
+    return segs
+
+
+def chunks(segs, size):
+    return [segs[i:i + size] for i in range(0, len(segs), size)]
+
+
+def quantity(mode, k, h, s):
+    """The quantity that slice k's mode measures: PA's high time error (SEL 0, 1) or the
+    rising spacing PA -> PB (SEL 2, 3)."""
+    return h[k] if mode in (0, 1) else s[k]
+
+
+def trips_by(points, k, tag, xor=False):
+    """{mode: (gain V/s, trip s)} of slice k over the points of one tag; with xor the spacing
+    modes' trips are in the mean of the rising and falling spacings (what XOR measures)."""
+    out = {}
+    for mode in range(4):
+        sel = [(h, s if not xor else xq, ys) for (sg, (h, s, ys, xq)) in points if sg["sel"] == mode and sg["tag"] == tag]
+        xs = [quantity(mode, k, h, s) for h, s, ys in sel]
+        ys = [ys[k] for h, s, ys in sel]
+        if len(xs) >= 2:
+            out[mode] = fit_trip(xs, ys)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+
+
+class Setup:
+    def __init__(self):
+        self.header = environment("SIGNOFF_HEADER")
+        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.c_scale = float(os.environ.get("SIGNOFF_C_SCALE", "1"))
+        self.r_scale = float(os.environ.get("SIGNOFF_R_SCALE", "1"))
+        self.c_wire = float(os.environ.get("SIGNOFF_C_WIRE", "0.15e-15"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist_text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+        self.cell_text = CELL.read_text()
+        wk = 1.0
+        m = re.search(r"\.include\s+\"?([^\"\s]*wire_\w+\.inc)", pathlib.Path(self.header).read_text())
+        if m and pathlib.Path(m[1]).exists():
+            found = re.search(r"wire_k\s*=\s*([0-9.eE+-]+)", pathlib.Path(m[1]).read_text())
+            wk = float(found[1]) if found else 1.0
+        self.cint = CINT * self.c_scale + self.c_wire * wk
+        self.rload = RLOAD * self.r_scale
+
+    def netlists(self, mismatch):
+        name = "mm" if mismatch else "nom"
+        net = self.folder / f"cells_{name}.spice"
+        cell = self.folder / f"kniq_qdet_pp_{name}.sp"
+        if mismatch:
+            text, n1 = with_mismatch(self.netlist_text)
+            ctext, n2 = with_mismatch(self.cell_text)
+            print(f"mm_device_lines_netlist = {n1}")
+            print(f"mm_device_lines_qdet_pp = {n2}")
+        else:
+            text, ctext = self.netlist_text, self.cell_text
+        net.write_text(text)
+        cell.write_text(ctext)
+        return net, cell
+
+
+def run_chunk(setup, name, segs, net, cell, seed=None):
+    path = setup.folder / f"{name}.sp"
+    write_deck(path, segs, setup.header, net, cell, setup.vdd, seed)
+    log = run(path)
+    _, _, out = measure(path, segs, setup.vdd, setup.cint, setup.rload)
+    return list(zip(segs, out)), log
+
+
+def settle_run(setup, net, cell):
+    """SEL 0 -> 2 with PH0 -> PH90 at -6 ps: xdut's output settling."""
+    segs = [seg(0, dr=(0, -6, 0, 0), tag="settle"), seg(0, dr=(0, -6, 0, 0), tag="settle")]
+    path = setup.folder / "settle.sp"
+    # SEL 2 from the second segment on, held 12 ns
+    segs[1] = seg(2, dr=(0, -6, 0, 0), tag="settle")
+    t_step = seg_start(1)
+    write_deck(path, segs, setup.header, net, cell, setup.vdd, extra_tail=12e-9 - seg_periods() * PERIOD)
+    run(path)
+    t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES))
+    y = v[6] - v[7]
+    return settle_time(t, y, t_step), t, v
+
+
+def nominal(setup, base_only=False):
+    net, cell = setup.netlists(False)
+    segs = nominal_plan(base_only)
+    parts = chunks(segs, 12 if not base_only else 6)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futs = [pool.submit(run_chunk, setup, f"nom_{i}", c, net, cell) for i, c in enumerate(parts)]
+        fsettle = None if base_only else pool.submit(settle_run, setup, net, cell)
+        points = []
+        for f in futs:
+            points += f.result()[0]
+        if fsettle is not None:
+            settle, t, v = fsettle.result()
+    for sg, (h, s, ys, xq) in points:
+        print(f"point sel={sg['sel']} tag={sg['tag']} h_ps=" + ",".join(f"{x / PS:+.3f}" for x in h)
+              + " s_ps=" + ",".join(f"{x / PS:+.3f}" for x in s)
+              + " y_mv=" + ",".join(f"{y * 1e3:+.3f}" for y in ys))
+    names = {0: "duty_sel0", 1: "duty_sel1", 2: "spacing_sel2", 3: "spacing_sel3"}
+    print(f"settle_periods = {SETTLE}")
+    for k in (0, 1):
+        base = trips_by(points, k, "base")
+        if k == 1:
+            base = {m: v for m, v in base.items() if m in (2, 3)}   # PH90's duty is not swept
+        for mode, (g, x0) in base.items():
+            print(f"s{k}_{names[mode]}_gain_mv_per_ps = {g * 1e3 * PS:.4f}")
+            print(f"s{k}_{names[mode]}_trip_ps = {x0 / PS:.4f}")
+            res = [ys[k] - g * (quantity(mode, k, h, s) - x0) for sg, (h, s, ys, xq) in points
+                   if sg["sel"] == mode and sg["tag"] == "base"]
+            print(f"s{k}_{names[mode]}_fit_residual_mv = {max(abs(r) for r in res) * 1e3:.4f}")
+        if 2 in base and 3 in base:
+            print(f"s{k}_spacing_chop_trip_ps = {(base[2][1] + base[3][1]) / 2 / PS:.4f}")
+        if 0 in base and 1 in base:
+            print(f"s{k}_duty_chop_trip_ps = {(base[0][1] + base[1][1]) / 2 / PS:.4f}")
+    # the other slices at zero error: their trip from xdut's gain in the same mode
+    base0 = trips_by(points, 0, "base")
+    for k in (1, 2, 3):
+        for mode in (0, 1) + ((2, 3) if k > 1 else ()):
+            zero = [(h, s, ys) for sg, (h, s, ys, xq) in points if sg["sel"] == mode and sg["tag"] == "base"
+                    and not any(sg["dr"]) and not any(sg["dh"])]
+            if zero and mode in base0:
+                h, s, ys = zero[0]
+                x = quantity(mode, k, h, s)
+                print(f"s{k}_{names[mode]}_trip_at_zero_ps = {(x - ys[k] / base0[mode][0]) / PS:.4f}")
+    for tag in ("h1-2", "h1+2", "h0-2", "h0+2"):
+        cross = trips_by(points, 0, tag)
+        for mode, (g, x0) in cross.items():
+            print(f"s0_{names[mode]}_trip_{tag.replace('-', 'm').replace('+', 'p')}_ps = {x0 / PS:.4f}")
+        if 0 in cross and 1 in cross:
+            print(f"s0_duty_chop_trip_{tag.replace('-', 'm').replace('+', 'p')}_ps = {(cross[0][1] + cross[1][1]) / 2 / PS:.4f}")
+        if 2 in cross and 3 in cross:
+            print(f"s0_spacing_chop_trip_{tag.replace('-', 'm').replace('+', 'p')}_ps = {(cross[2][1] + cross[3][1]) / 2 / PS:.4f}")
+    if base_only:
+        return
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    sel = (t > t[-1] - 4 * PERIOD)
+    vcm = float(np.mean((v[6][sel] + v[7][sel]) / 2))
+    print(f"vcm_out_v = {vcm:.4f}")
+
+
+def mismatch(setup, seeds):
+    net, cell = setup.netlists(True)
+    segs = mismatch_plan()
+
+    def one(seed):
+        return seed, run_chunk(setup, f"mm_s{seed:02d}", segs, net, cell, seed)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = list(pool.map(one, seeds))
+    duty_chop, spacing_chop, raw = [], [], {m: [] for m in range(4)}
+    gains = {m: [] for m in range(4)}
+    draws = []
+    rising_rest = []
+    for seed, (points, log) in results:
+        pr = probes(log)
+        draws.append(tuple(pr.get(p) for p in PROBES))
+        print(f"mm_seed{seed}_delvtrand_mv: " + " ".join(f"{p}={pr[p] * 1e3:+.3f}" if p in pr else f"{p}=missing"
+                                                      for p in PROBES))
+        seed_duty = []
+        for k in range(len(SLICES)):
+            tr = trips_by(points, k, "mm", xor=True)
+            for m in range(4):
+                raw[m].append(tr[m][1])
+                gains[m].append(tr[m][0])
+            dc = (tr[0][1] + tr[1][1]) / 2
+            sc = (tr[2][1] + tr[3][1]) / 2
+            duty_chop.append(dc)
+            spacing_chop.append(sc)
+            seed_duty.append(dc)
+            print(f"mm_seed{seed}_slice{k}: trips SEL0 {tr[0][1] / PS:+.3f} SEL1 {tr[1][1] / PS:+.3f} "
+                  f"SEL2 {tr[2][1] / PS:+.3f} SEL3 {tr[3][1] / PS:+.3f} ps; chopped duty {dc / PS:+.3f} "
+                  f"spacing {sc / PS:+.3f} ps; gains " + " ".join(f"{tr[m][0] * 1e3 * PS:+.2f}" for m in range(4))
+                  + " mV/ps")
+        # the rising spacing k -> k+1 at which the loops would rest, every duty at its chopped
+        # trip and the XOR at its chopped trip: xq - (h_k+1 - h_k) / 2
+        for k in range(len(SLICES)):
+            rest = spacing_chop[-4 + k] - (seed_duty[(k + 1) % 4] - seed_duty[k]) / 2
+            rising_rest.append(rest)
+            print(f"mm_seed{seed}_slice{k}_rising_spacing_at_rest_ps = {rest / PS:+.4f}")
+    if any(None in d for d in draws):
+        raise BenchError("a seed's delvtrand probe is missing")
+    print(f"mm_seeds = {len(seeds)}")
+    print(f"mm_distinct_draws = {len(set(draws))}")
+    print(f"mm_samples = {len(duty_chop)}")
+    for m, name in enumerate(("duty_sel0", "duty_sel1", "spacing_sel2", "spacing_sel3")):
+        a = np.array(raw[m])
+        print(f"mm_{name}_trip_mean_ps = {a.mean() / PS:.4f}")
+        print(f"mm_{name}_trip_sigma_ps = {a.std(ddof=1) / PS:.4f}")
+        print(f"mm_{name}_gain_mean_mv_per_ps = {np.mean(gains[m]) * 1e3 * PS:.4f}")
+    for name, a in (("duty_chop", np.array(duty_chop)), ("spacing_chop", np.array(spacing_chop)),
+                    ("rising_at_rest", np.array(rising_rest))):
+        print(f"mm_{name}_mean_ps = {a.mean() / PS:.4f}")
+        print(f"mm_{name}_sigma_ps = {a.std(ddof=1) / PS:.4f}")
+        print(f"mm_{name}_worst_abs_ps = {np.max(np.abs(a)) / PS:.4f}")
+    # a comparator offset vos moves a mode's trip by vos / g: the chopped mean keeps
+    # vos (1/g_a + 1/g_b) / 2 (g_b about -g_a)
+    for name, (a, b) in (("duty", (0, 1)), ("spacing", (2, 3))):
+        res = [abs(1 / ga + 1 / gb) / 2 for ga, gb in zip(gains[a], gains[b])]
+        print(f"mm_{name}_cmp_residual_ps_per_mv = {np.max(res) * 1e-3 / PS:.4f}")
+
+
+def main():
+    global SETTLE
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--part", choices=("nominal", "mismatch"), default="nominal")
+    parser.add_argument("--seeds", type=int, default=10)
+    parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
+    parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
+    args = parser.parse_args()
+    SETTLE = args.settle
+    if SETTLE < 1:
+        print(f"{BENCH} bench: --settle must be 1 or more", file=sys.stderr)
+        sys.exit(2)
+    if args.seeds < 2:
+        print(f"{BENCH} bench: --seeds must be 2 or more", file=sys.stderr)
+        sys.exit(2)
+    try:
+        setup = Setup()
+        if args.part == "nominal":
+            nominal(setup, args.base_only)
+        else:
+            mismatch(setup, list(range(1, args.seeds + 1)))
+    except (BenchError, MeasureError) as error:
+        print(f"{BENCH} bench: {error}", file=sys.stderr)
+        sys.exit(1)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,145 @@
+* kniq_qdet_pp: one slice of a per-phase duty and quadrature detector (a design under study; no
+* bench of the sign-off configuration and no parent of the project uses it).
+*
+* What it does: four slices, slice k on PA = PHk and PB = PHk+1 (PH0 -> PH90 -> PH180 -> PH270 ->
+* PH0), measure each phase's own high time and each rising-edge spacing k -> k+1. Every phase is
+* compared against its own local complement (a kit inverter from the phase inside the slice), not
+* against its pair partner (kniq_qdet) nor against a DC vdd/2 (the earlier attempt, design note
+* "Duty: a loop a phase against vdd/2"). OUTP-OUTN, integrated over many 4 GHz cycles:
+*   SEL=0: > 0 when PA's high time exceeds half the period (bottom pair PA/PA_b, top pair held);
+*   SEL=1: the same quantity with the opposite sign (bottom pair PA_b/PA: the inputs swapped);
+*   SEL=2: > 0 when XOR(PA, PB) is high for more than half the period (bottom PA/PA_b, top
+*          PB_b/PB), i.e. when s - T/4 + (h_B - h_A)/2 > 0, s the rising spacing PA -> PB, h the
+*          high times: with equal duties, when the spacing exceeds a quarter period;
+*   SEL=3: the same quantity with the opposite sign, bottom and top swapped (bottom PB/PB_b, top
+*          PA/PA_b: XNOR). As in kniq_qdet's SEL 2/3, the offset of the top pair's switching
+*          against the bottom pair's keeps its sign in trip points of SEL 2 and 3, and an offset
+*          of the loads or the comparator changes sign with the output: the mean of the two trip
+*          points cancels both. The same holds for SEL 0/1 (the bottom pair's and the loads'
+*          offsets).
+*   Four slices on one SEL[1:0] serve the four phases at once (four comparators, four DET bits):
+*   the logic's round stays four slots (SEL 0, 1, 2, 3), as with kniq_qdet, rather than the 16
+*   slots that one detector with all 16 modes (4 select bits) would need (design note
+*   "Quadrature and duty: a measure a phase").
+*
+* Topology (one slice):
+*   complements: kit INVx1 from PA (pa_b) and from PB (pb_b). In the four slices each phase
+*            drives two such inverters (its own slice's and the previous slice's).
+*   select:  SEL0/SEL1 buffered by kit inverters; kit NAND2 + inverter decode SEL=1, 2 and 3.
+*            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), PA (SEL 1),
+*            pb_b (SEL 3); top_p: pb_b (SEL 2), PA (SEL 3), VDD (SEL1=0); top_n: PB (SEL 2),
+*            pa_b (SEL 3), VSS (SEL1=0). PA and pa_b see three transmission gates each, PB and
+*            pb_b two and an off dummy gate each: the two complements carry equal loads, and
+*            with the four slices in one mode every phase carries the same load (its own slice's
+*            gates and the previous slice's).
+*   core:    as kniq_qdet: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
+*            on the bottom devices' drains (a Gilbert stack); drains cross-wired to int_p, int_n.
+*   load:    a resistor from VDD to each integrating node and a capacitor to VSS (self-set
+*            common mode, no feedback loop).
+*   output:  an RC ripple filter from int_p/int_n to OUTP/OUTN (the comparator's inputs).
+*
+* Devices and why:
+*   core, loads and filter: kniq_qdet's (tail nmos_lvt l=40n nfin=8, pairs nmos_slvt nfin=2,
+*     56k / 30f, 40k / 40f): the same gains, settling and common mode, the top pair out of its
+*     dead zone (design note "Detector: offset from the top pair's dead zone").
+*   complement inverters: INVx1 (3 + 3 fins rvt): with both gates of the bottom pair swinging
+*     rail to rail, the pair's common source sits alike in both halves of the period, which a
+*     DC reference did not give (16 to 18 ps of high time short). The inverter's rise and fall
+*     delays shift the two crossings of PA and pa_b; their difference (half of it, weighted by the
+*     edges) is the duty modes' systematic trip point, which the chop does not cancel (the
+*     figures below); a spacing sees both slices' inverters alike.
+*   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
+*
+* Figures: design note "Quadrature and duty: a measure a phase" (bench det_pp, benches/det_pp.py
+*   and benches/det_pp.sp, transistors, schematic with estimated wire loads).
+.subckt kniq_qdet_pp PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS
+* ---- local complements (kit cells) ----
+xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R
+xinv_b VSS VDD PB pb_b INVx1_ASAP7_75t_R
+* ---- select decode (kit cells) ----
+xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R
+xsel0_t VSS VDD s0b s0 INVx1_ASAP7_75t_R
+xsel1_b VSS VDD SEL1 s1b INVx1_ASAP7_75t_R
+xsel1_t VSS VDD s1b s1 INVx1_ASAP7_75t_R
+xq1_b VSS VDD s1b s0 q1b NAND2xp5_ASAP7_75t_R
+xq1_t VSS VDD q1b q1 INVx1_ASAP7_75t_R
+xq2_b VSS VDD s1 s0b q2b NAND2xp5_ASAP7_75t_R
+xq2_t VSS VDD q2b q2 INVx1_ASAP7_75t_R
+xq3_b VSS VDD s1 s0 q3b NAND2xp5_ASAP7_75t_R
+xq3_t VSS VDD q3b q3 INVx1_ASAP7_75t_R
+* ---- bottom pair gates: bot_p = PA (SEL0=0), pa_b (SEL=1), PB (SEL=3) ----
+Nbpa_n bot_p s0b PA VSS nmos_lvt l=20n nfin=2
+Nbpa_p bot_p s0 PA VDD pmos_lvt l=20n nfin=2
+Nbpac_n bot_p q1 pa_b VSS nmos_lvt l=20n nfin=2
+Nbpac_p bot_p q1b pa_b VDD pmos_lvt l=20n nfin=2
+Nbpb_n bot_p q3 PB VSS nmos_lvt l=20n nfin=2
+Nbpb_p bot_p q3b PB VDD pmos_lvt l=20n nfin=2
+* ---- bottom pair gates: bot_n = pa_b (SEL0=0), PA (SEL=1), pb_b (SEL=3) ----
+Nbna_n bot_n s0b pa_b VSS nmos_lvt l=20n nfin=2
+Nbna_p bot_n s0 pa_b VDD pmos_lvt l=20n nfin=2
+Nbnac_n bot_n q1 PA VSS nmos_lvt l=20n nfin=2
+Nbnac_p bot_n q1b PA VDD pmos_lvt l=20n nfin=2
+Nbnb_n bot_n q3 pb_b VSS nmos_lvt l=20n nfin=2
+Nbnb_p bot_n q3b pb_b VDD pmos_lvt l=20n nfin=2
+* ---- top pair gates: top_p = pb_b (SEL=2), PA (SEL=3); top_n = PB (SEL=2), pa_b (SEL=3) ----
+Ntp2_n top_p q2 pb_b VSS nmos_lvt l=20n nfin=2
+Ntp2_p top_p q2b pb_b VDD pmos_lvt l=20n nfin=2
+Ntp3_n top_p q3 PA VSS nmos_lvt l=20n nfin=2
+Ntp3_p top_p q3b PA VDD pmos_lvt l=20n nfin=2
+Ntn2_n top_n q2 PB VSS nmos_lvt l=20n nfin=2
+Ntn2_p top_n q2b PB VDD pmos_lvt l=20n nfin=2
+Ntn3_n top_n q3 pa_b VSS nmos_lvt l=20n nfin=2
+Ntn3_p top_n q3b pa_b VDD pmos_lvt l=20n nfin=2
+* duty modes (SEL1 = 0): top_p held high, top_n held low; off dummies balance the two nodes' loads
+Ntp_hi top_p s1 VDD VDD pmos_lvt l=20n nfin=2
+Ntp_dum top_p VSS VSS VSS nmos_lvt l=20n nfin=2
+Ntn_lo top_n s1b VSS VSS nmos_lvt l=20n nfin=2
+Ntn_dum top_n VDD VDD VDD pmos_lvt l=20n nfin=2
+* off dummy gates: PB and pb_b carry three gates' junctions as PA and pa_b do
+Ndb_n PB VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndb_p PB VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndbb_n pb_b VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndbb_p pb_b VDD VDD VDD pmos_lvt l=20n nfin=2
+* ---- stacked source-coupled pairs on one tail ----
+Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=2
+Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=2
+Ntop_pp int_n top_p src_p VSS nmos_slvt l=20n nfin=2
+Ntop_pn int_p top_n src_p VSS nmos_slvt l=20n nfin=2
+Ntop_np int_p top_p src_n VSS nmos_slvt l=20n nfin=2
+Ntop_nn int_n top_n src_n VSS nmos_slvt l=20n nfin=2
+Ntail tail VBNCP VSS VSS nmos_lvt l=40n nfin=8
+* ---- loads: resistors to VDD set the common mode; capacitors average the phases ----
+Rload_p VDD int_p {56k*r_scale}
+Rload_n VDD int_n {56k*r_scale}
+Cint_p int_p VSS {30f*c_scale}
+Cint_n int_n VSS {30f*c_scale}
+* ---- ripple filter to the outputs ----
+Rflt_p int_p OUTP {40k*r_scale}
+Rflt_n int_n OUTN {40k*r_scale}
+Cflt_p OUTP VSS {40f*c_scale}
+Cflt_n OUTN VSS {40f*c_scale}
+* ---- wire loads on every local net ----
+Cw_pa_b pa_b VSS {c_wire*wire_k}
+Cw_pb_b pb_b VSS {c_wire*wire_k}
+Cw_s0b s0b VSS {c_wire*wire_k}
+Cw_s0 s0 VSS {c_wire*wire_k}
+Cw_s1b s1b VSS {c_wire*wire_k}
+Cw_s1 s1 VSS {c_wire*wire_k}
+Cw_q1b q1b VSS {c_wire*wire_k}
+Cw_q1 q1 VSS {c_wire*wire_k}
+Cw_q2b q2b VSS {c_wire*wire_k}
+Cw_q2 q2 VSS {c_wire*wire_k}
+Cw_q3b q3b VSS {c_wire*wire_k}
+Cw_q3 q3 VSS {c_wire*wire_k}
+Cw_bot_p bot_p VSS {c_wire*wire_k}
+Cw_bot_n bot_n VSS {c_wire*wire_k}
+Cw_top_p top_p VSS {c_wire*wire_k}
+Cw_top_n top_n VSS {c_wire*wire_k}
+Cw_src_p src_p VSS {c_wire*wire_k}
+Cw_src_n src_n VSS {c_wire*wire_k}
+Cw_tail tail VSS {c_wire*wire_k}
+Cw_int_p int_p VSS {c_wire*wire_k}
+Cw_int_n int_n VSS {c_wire*wire_k}
+Cw_outp OUTP VSS {c_wire*wire_k}
+Cw_outn OUTN VSS {c_wire*wire_k}
+.ends kniq_qdet_pp

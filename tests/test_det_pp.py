@@ -1,0 +1,119 @@
+"""Tests of bench det_pp's measurement and stimulus code (benches/det_pp.py): the trip fit, the
+phases' figures, the settling time and the segments' phase sources. Known answers, both signs,
+garbled input."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import det_pp as dp  # noqa: E402
+from kniq.measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+T = dp.PERIOD
+VDD = 0.7
+
+
+def test_fit_trip_known_answers_both_signs():
+    x = np.array([-4, 0, 4]) * PS
+    g, x0 = dp.fit_trip(x, 5e9 * (x - 1 * PS))
+    assert g == pytest.approx(5e9)
+    assert x0 == pytest.approx(1 * PS)
+    g, x0 = dp.fit_trip(x[::-1], -8e9 * (x[::-1] + 2.5 * PS))
+    assert g == pytest.approx(-8e9)
+    assert x0 == pytest.approx(-2.5 * PS)
+
+
+def test_fit_trip_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        dp.fit_trip([1 * PS], [1e-3])
+    with pytest.raises(MeasureError):
+        dp.fit_trip([1 * PS, 1 * PS], [1e-3, 2e-3])
+    with pytest.raises(MeasureError):
+        dp.fit_trip([1 * PS, 2 * PS], [1e-3, np.nan])
+    with pytest.raises(MeasureError):
+        dp.fit_trip([1 * PS, 2 * PS], [1e-3, 1e-3])
+    with pytest.raises(MeasureError):
+        dp.fit_trip([1 * PS, 2 * PS, 3 * PS], [1e-3, 2e-3])
+
+
+def waves(segs, t_stop, step=0.25 * PS):
+    t = np.arange(0, t_stop, step)
+    out = []
+    for k in range(4):
+        pts = dp.phase_points(k, segs, t_stop, VDD)
+        out.append(np.interp(t, [p[0] for p in pts], [p[1] for p in pts]))
+    return t, out
+
+
+def test_phase_sources_and_figures_known_answers():
+    segs = [dp.seg(0), dp.seg(2, dr=(0, 2, 0, 0), dh=(3, 0, 0, 0)), dp.seg(3, dr=(0, 0, -1.5, 0), dh=(0, 0, 0, -2))]
+    t, v = waves(segs, dp.seg_start(3))
+    h, s, g = dp.phase_figures(t, v, VDD, dp.seg_window(0)[0])
+    assert np.array(h) / PS == pytest.approx([0, 0, 0, 0], abs=0.01)
+    assert np.array(s) / PS == pytest.approx([0, 0, 0, 0], abs=0.01)
+    h, s, g = dp.phase_figures(t, v, VDD, dp.seg_window(1)[0])
+    assert np.array(h) / PS == pytest.approx([3, 0, 0, 0], abs=0.01)
+    assert np.array(s) / PS == pytest.approx([2, -2, 0, 0], abs=0.01)
+    # falling spacing PH0 -> PH90: the rising one plus h(PH90) - h(PH0)
+    assert g[0] / PS == pytest.approx(2 - 3, abs=0.01)
+    h, s, g = dp.phase_figures(t, v, VDD, dp.seg_window(2)[0])
+    assert np.array(h) / PS == pytest.approx([0, 0, 0, -2], abs=0.01)
+    assert np.array(s) / PS == pytest.approx([0, -1.5, 1.5, 0], abs=0.01)
+
+
+def test_phase_figures_refuse_missing_phase():
+    segs = [dp.seg(0)]
+    t, v = waves(segs, dp.seg_start(1))
+    with pytest.raises(MeasureError):
+        dp.phase_figures(t, v[:3], VDD, dp.seg_window(0)[0])
+    with pytest.raises(MeasureError):
+        dp.phase_figures(t, [v[0], v[1], v[2], np.zeros_like(t)], VDD, dp.seg_window(0)[0])
+
+
+def test_sel_source_steps_at_segment_starts():
+    segs = [dp.seg(1), dp.seg(2), dp.seg(3)]
+    for bit, want in ((0, [1, 0, 1]), (1, [0, 1, 1])):
+        pts = dp.sel_points(segs, bit, VDD, dp.seg_start(3))
+        tt = [p[0] for p in pts]
+        vv = [p[1] for p in pts]
+        for i, w in enumerate(want):
+            mid = (dp.seg_start(i) + dp.seg_start(i + 1)) / 2
+            assert np.interp(mid, tt, vv) == pytest.approx(w * VDD)
+
+
+def test_settle_time_known_answer_and_factor_two():
+    t = np.arange(0, 20e-9, 1 * PS)
+    t_step = 4e-9
+    ripple = 2e-3 * np.sin(2 * np.pi * t / (T / 2))
+    for tau in (1e-9, 2e-9):
+        y = np.where(t < t_step, 0.0, -0.05 * (1 - np.exp(-(t - t_step) / tau))) + ripple
+        # 10 % of the step: tau ln 10, and the one-period running mean lags by half a period
+        assert dp.settle_time(t, y, t_step) == pytest.approx(tau * np.log(10) + T / 2, abs=0.05e-9)
+
+
+def test_settle_time_refuses_flat_or_misplaced():
+    t = np.arange(0, 10e-9, 1 * PS)
+    with pytest.raises(MeasureError):
+        dp.settle_time(t, np.zeros_like(t), 4e-9)
+    with pytest.raises(MeasureError):
+        dp.settle_time(t, np.ones_like(t), 9.9e-9)
+
+
+def test_quantity_picks_duty_or_spacing():
+    h = [1, 2, 3, 4]
+    s = [10, 20, 30, 40]
+    assert [dp.quantity(m, 2, h, s) for m in range(4)] == [3, 3, 30, 30]
+
+
+def test_deck_body_keeps_circuit_and_drops_sources():
+    body = dp.deck_body()
+    assert "xdut ph0 ph90 sel0 sel1 dp0 dn0 vbncp vddet 0 kniq_qdet_pp" in body
+    low = body.lower()
+    for gone in ("vg0 g0", "vsel0", ".tran", ".meas", ".control", ".include"):
+        assert gone not in low
+    assert "vgck gck" in low and "vgen gen" in low
