@@ -73,7 +73,8 @@ T_FIRST = 3.0e-9         # before the first segment: the bias and the phases sta
 SETTLE = 2               # periods after a segment's start before its window (--settle)
 WINDOW = 6               # periods in a segment's window
 CYCLES = 5               # cycles of the phases' figures in a window (edges after them are used)
-MAX_STEP = "4p"
+MAX_STEP = "4p"          # --max-step: at ff_0.735V_0C a bench driver's edge stopped the 4 ps run
+                         # (time step too small at 2.19 ns; the line bench met the same with 4 ps)
 CINT = 30e-15            # kniq_qdet_pp's integrating capacitor and load resistor
 RLOAD = 56e3
 SLICES = ("xdut", "xs1", "xs2", "xs3")
@@ -541,14 +542,19 @@ def mismatch(setup, seeds):
 
 
 def main():
-    global SETTLE
+    global SETTLE, MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--part", choices=("nominal", "mismatch"), default="nominal")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
+    parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
     args = parser.parse_args()
     SETTLE = args.settle
+    MAX_STEP = args.max_step
+    if not re.fullmatch(r"[0-9.]+p", MAX_STEP):
+        print(f"{BENCH} bench: --max-step must be a number of ps such as 3p", file=sys.stderr)
+        sys.exit(2)
     if SETTLE < 1:
         print(f"{BENCH} bench: --settle must be 1 or more", file=sys.stderr)
         sys.exit(2)
