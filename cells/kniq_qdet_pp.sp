@@ -40,7 +40,7 @@
 *
 * Devices and why:
 *   core, loads and filter: kniq_qdet's (tail nmos_lvt l=40n nfin=8, pairs nmos_slvt nfin=2,
-*     56k / 30f, 40k / 40f): the same gains, settling and common mode, the top pair out of its
+*     56k / 30f, 40k / 40f): about its settling (7.97 against 7.9 ns) and common mode, the top pair out of its
 *     dead zone (design note "Detector: offset from the top pair's dead zone").
 *   complement inverters: INVx1 (3 + 3 fins rvt): with both gates of the bottom pair swinging
 *     rail to rail, the pair's common source sits alike in both halves of the period, which a
@@ -50,8 +50,28 @@
 *     figures below); a spacing sees both slices' inverters alike.
 *   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
 *
-* Figures: design note "Quadrature and duty: a measure a phase" (bench det_pp, benches/det_pp.py
-*   and benches/det_pp.sp, transistors, schematic with estimated wire loads).
+* Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on
+*   phases from pulse sources through kit inverters, 8 fF a phase, four kniq_cmp, kniq_bias;
+*   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, the
+*   others at their ideal values; design note "Quadrature and duty: a measure a phase"):
+*   tt_0.70V_25C, no mismatch, 16 periods of settling a segment (commit 4d43576):
+*     SEL 0 / 1: gain +5.22 / -5.36 mV/ps, trips +1.77 / +1.85 ps of high time, chopped +1.81 ps
+*       (the other slices +1.94 to +2.00): a systematic of the complement that the chop keeps;
+*     SEL 2 / 3: gain +8.95 / -8.88 mV/ps, trips +3.41 / -3.95 ps (slice 1, swept the other
+*       way: +3.81 / -3.40), chopped -0.27 / +0.21 ps, -0.03 and +0.02 ps on the unswept slices;
+*   tt, 2 periods of settling (the bench's first version): settle 7.97 ns (SEL 0 -> 2, 10 %),
+*     output common mode 0.302 V; a neighbour's high time +-2 ps moves the duty trips by 0.1 ps
+*     or less and the spacing trips by about -+1 ps (the XOR reads s + (h_B - h_A)/2);
+*   ss_0.665V_100C (commit 4d43576) / ff_0.735V_0C (commit 1b2a1a8, --max-step 3p), 16 periods:
+*     duty gains +4.99 / -5.35 and +5.32 / -5.28 mV/ps, chopped trips +3.09 and +0.17 ps (the
+*     other slices +3.17 to +3.25 and +0.29 to +0.31): the complement's systematic moves with
+*     the corner; spacing gains +8.84 / -8.80 and +8.84 / -8.90 mV/ps, chopped trips within
+*     0.05 ps on the unswept slices (-0.31 / +0.32 and -0.15 / +0.11 on the two swept ones);
+*   mismatch, tt, 10 fixed seeds x 4 slices, every device of the deck (commit 4d43576, 12
+*     periods of settling): chopped duty trip +2.03 ps mean, 1.18 ps sigma; chopped spacing trip
+*     (XOR) +0.25 ps, 0.42 ps sigma; the rising spacing at rest 0.89 ps sigma (2.93 ps with
+*     abs(mean) + 3 sigma), against the quadrature row's 2 ps: the duty modes' spread, common to
+*     SEL 0 and 1, is the floor.
 .subckt kniq_qdet_pp PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS
 * ---- local complements (kit cells) ----
 xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R

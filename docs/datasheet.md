@@ -394,6 +394,11 @@ transistors.
 DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the comparator draws 2.0,
 1.8 and 2.3 uA at 500 MHz at tt, ss and ff).
 
+A per-phase variant under study, not in the IP (cells/kniq_qdet_pp.sp, four slices, each phase
+against its own complement: its duty and its spacing to the next phase, each mode chopped; bench
+det_pp in benches/sweeps.toml): design note "Quadrature and duty: a measure a phase", which gives
+its figures and what it would ask of the DACs, the logic and the cold start.
+
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the
