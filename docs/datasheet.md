@@ -728,9 +728,12 @@ The loop: each input cycle has two comparisons, half a period apart (the rising-
 and FB, the falling-edge PFD on REF_N and FB_N); each moves VCTRL by Icp (Kpfd e + offset) / C,
 and the line's delay by Kdl times that. The gain of one comparison is a = Kpfd Icp |Kdl| / C; per
 input cycle the error falls by about 1 - 2a. A correction reaches the line x = (reset pulse +
-bias path delay) / D comparisons late: the edge that the next comparison uses enters the line at
-the instant of the present one, and only the cells it has not yet passed when the change reaches
-them see the new delay. The bandwidth is the -3 dB frequency of H = 1 / (1 + G), from a
+the bias path's dead time) / D comparisons late and then follows the bias path's time constant,
+y = tau / D comparisons (the filter capacitors on VBN and VBP): the edge that the next comparison
+uses enters the line at the instant of the present one, and its delay moves by the mean, over its
+flight, of the share 1 - exp(-(t - t_cells) / tau) of the change that has reached the cells
+(`dll.flight_share`; with tau = 0, only the cells it has not yet passed when the change reaches
+them see the new delay). The bandwidth is the -3 dB frequency of H = 1 / (1 + G), from a
 disturbance of the line delay to the line delay, G(z) = a sum_j w_j z^-(j+1) / (1 - z^-1). The
 plant follows every edge through the line and both tri-state PFDs, so that it also gives EARLY
 (FB sampled on REF's rising edge), the PFDs' pairing after PRESET and the lock from any start.
@@ -742,7 +745,8 @@ its bias from a held VCTRL (each loop tap loaded by a kit inverter, each phase t
 (its mirror, model/kniq/logic.py) tries, and as pairs at the lock voltage +-10 mV of the band it
 picks; kniq_lcap (charge over a 10 mV step); one kniq_pfd with its pump as the load, FB offset by
 -10 to +10 ps cycle by cycle (Kpfd and offset); kniq_bias with the line as its load (VBN and VBP
-after a 10 mV VCTRL step); then the model's bandwidths at 2 and 4 GHz, the cold start (the logic's
+after a 10 mV VCTRL step, their normalised mean read as a first-order lag: dead time and time
+constant from its half and nine-tenths points, `params.step_lag`); then the model's bandwidths at 2 and 4 GHz, the cold start (the logic's
 mirror around the plant) and the random-jitter estimate (model/kniq/noise.py, in the 4 GHz band and
 lock point it found, with its own a).
 

@@ -106,6 +106,31 @@ transistors, T):
    after one pulse of the step's size, the errors held), in place of a single loop gain, is the
    next step; not built.
 
+6. *The bias path as a lag, on the random-jitter design (commit of this entry).* With the bias's
+   filter capacitors (design note "Random jitter, attempt 3", section Landed) the bias path is no
+   longer a short delay: bench model's bias run (VBN and VBP after a 10 mV VCTRL ramp, the line as
+   the load, now 3 ns long) read as a first-order lag gives a dead time of 42.9 ps and a time
+   constant of 182.5 ps at tt (90.5 and 251.7 ps at ss), where the model had taken a pure delay of
+   169 ps (264 ps at ss), the time to half. The model now holds both (BlockParams bias_delay_s and
+   bias_tau_s; dll.flight_share: an edge in flight sees the mean over its flight of the share
+   1 - exp(-(t - t_cells) / tau) that has reached the cells; SampledDLL's weights alike). Evaluated
+   on the bench loop runs of a scratch merge of the random-jitter design with attempt 4 (block runs
+   and transistor loop of the same run; T and M): tt 95.3 % with the delay, 94.9 % with the lag
+   and the charge curve (model kick 0.80 ps against the transistors' 0.45 ps); ss 40.8 % and 39.0 %.
+   The lag is what the bias does, but it is not what misses:
+   **the loop rests elsewhere after the step.** At tt the transistors' error before the step is
+   -7.30 ps at VCTRL 0.27501 V (20 cycles, both PFDs alike); after it the loop settles within six
+   cycles at -5.04 ps and VCTRL 0.26637 V and stays there for the remaining 58 cycles (both PFDs
+   alike, no drift). The step moved the zero-charge point of the closed loop by +2.26 ps, along the
+   line's own curve (Kdl = -242 ps/V: 8.6 mV is 2.1 ps): the loop does not come back, so the
+   transistors' deviation stays near +2.3 ps while the model returns to the old static error. The
+   block run (one PFD and pump, VCTRL held at 0.275 V) puts the zero at -6.85 ps and moves it by
+   -0.64 ps for -8.6 mV (its slope against VCTRL, -2.27 fC/V): it shows no such memory. On the
+   earlier design the same kind of memory was smaller (attempt 5: a decay faster than the model's).
+   Which node holds it on this design was not found in this session (scratch loop runs with the
+   VBNCP filter removed, and with the VBP and VBN filters removed, are recorded below where they
+   ran).
+
 **Cause, as far as the runs show.** Before attempt 4, at tt three things the model did not hold
 (the first and the third were the stimulus's, attempt 4):
 - The transistors' kick moves VCTRL by 7.6 mV, the model's by 9.0 mV (Icp Kpfd = 32.3 uA; the
