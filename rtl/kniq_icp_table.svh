@@ -6,7 +6,7 @@
 // Format (kept by any generator): four localparams IcpTableRate0 .. IcpTableRate3 (rate field 0 to
 // 3: 2.0-2.5, 2.5-3.0, 3.0-3.5, 3.5-4.0 GHz), each a concatenation of sixteen 4-bit decimal
 // literals, band 15 first and band 0 last, one localparam a line, nothing else but comments.
-localparam logic [63:0] IcpTableRate0 = {4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd3, 4'd3, 4'd1, 4'd1, 4'd1, 4'd1};
+localparam logic [63:0] IcpTableRate0 = {4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd3, 4'd3, 4'd2, 4'd2, 4'd2, 4'd2};
 localparam logic [63:0] IcpTableRate1 = {4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd1, 4'd1, 4'd1};
 localparam logic [63:0] IcpTableRate2 = {4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2};
 localparam logic [63:0] IcpTableRate3 = {4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2, 4'd2};

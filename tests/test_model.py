@@ -8,6 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from kniq.cases import case_params
 from kniq.dll import BlockParams, ModelError, SampledDLL, bandwidth_first_order, model_error_pct
 from kniq.plant import AnalogPlant, step_prediction
 
@@ -16,9 +17,9 @@ ZERO = (0, 0, 0, 0)
 
 
 def params(**change):
-    data = json.loads((CASES / "params_tt_0.70V_25C.json").read_text())
-    data.update(change)
-    return BlockParams.from_dict(data)
+    """The committed tt parameters with a prompt bias path (bias_tau_s 0: the known answers below
+    are a first-order loop's) unless a test sets it."""
+    return case_params(**{"bias_tau_s": 0.0, **change})
 
 
 # ---- the sampled loop: known answers

@@ -2,25 +2,23 @@
 lock state it rests at (both PFDs' static errors, in both orders), the kick of a first-order loop,
 the offset that holds the lock, and garbled input."""
 
-import json
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
+from kniq.cases import case_params
 from kniq.dll import BlockParams, ModelError, SampledDLL
 from kniq.plant import AnalogPlant
 from kniq.stepmodel import holding_offset_s, lock_params, loop_gain_with_slope, step_from_lock
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ZERO = (0, 0, 0, 0)
 
 
 def params(**change):
-    data = json.loads((CASES / "params_tt_0.70V_25C.json").read_text())
-    data.update(change)
-    return BlockParams.from_dict(data)
+    """The committed tt parameters with a prompt bias path (bias_tau_s 0: the known answers below
+    are a first-order loop's) unless a test sets it."""
+    return case_params(**{"bias_tau_s": 0.0, **change})
 
 
 def falling_errors(p, duty, band, v, n_ckl=6):
