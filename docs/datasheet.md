@@ -750,23 +750,24 @@ constant from its half and nine-tenths points, `params.step_lag`); then the mode
 mirror around the plant) and the random-jitter estimate (model/kniq/noise.py, in the 4 GHz band and
 lock point it found, with its own a).
 
-The model's figures at each corner on the present design (bench model at commit fc829be: `signoff
-sim signoff/kniq.toml model --corner tt_0.70V_25C`, `tclsh scripts/deck.tcl model CORNER` at ss and
-ff, the ss run again after the pump-current table below was regenerated, so that its 2 GHz band 5
-runs at that table's code 3; transistor block runs, the figures from the model):
+The model's figures at each corner on the present design (bench model at commit 123fd2b, the bias
+path read as a dead time and a lag: `tclsh scripts/deck.tcl model CORNER`; transistor block
+runs, the figures from the model; the parameter files written from these runs and from those at
+commit fc829be differ in the bias path alone; the runs at fc829be took the bias path as a delay to half its change, 175 / 273 / 100 ps, and gave bandwidths
+of 43.1 / 54.6, 46.4 / 36.3 and 41.4 / 48.4 MHz at 2 / 4 GHz):
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| Bandwidth at 2 GHz (row 20 to 100 MHz) | 43.1 MHz (band 8, ICP code 2) | 46.4 MHz (band 5, code 3; 35.9 MHz at code 2 in the run before the table) | 41.4 MHz (band 15, still early at VMID; code 2) |
-| Bandwidth at 4 GHz (row 20 to 100 MHz) | 54.6 MHz (band 2, code 2) | 36.3 MHz (band 1, code 2) | 48.4 MHz (band 5, code 2) |
+| Bandwidth at 2 GHz (row 20 to 100 MHz) | 42.4 MHz (band 8, ICP code 2) | 44.9 MHz (band 5, code 3) | 41.0 MHz (band 15, still early at VMID; code 2) |
+| Bandwidth at 4 GHz (row 20 to 100 MHz) | 53.5 MHz (band 2, code 2) | 35.4 MHz (band 1, code 2) | 48.0 MHz (band 5, code 2) |
 | Cold start at 2 GHz, reset release to done (row 3 us) | 2.02 us | 1.98 us | 1.85 us |
-| rj_rms_ps, an estimate (row 0.5 ps) | 0.434 ps (worst phase PH270) | 0.470 ps | 0.335 ps |
+| rj_rms_ps, an estimate (row 0.5 ps) | 0.435 ps (worst phase PH270) | 0.470 ps | 0.335 ps |
 | Kpfd; offset (UP wider) | 1.014; 0.22 ps | 1.015; 0.48 ps | 1.017; 0.22 ps |
 | VMID; window; I_step | 0.325 V; 0.123 to 0.517 V; 8.03 uA | 0.307 V; 0.144 to 0.468 V; 6.23 uA | 0.341 V; 0.121 to 0.553 V; 10.91 uA |
-| bias path delay (the bias's filter capacitors) | 175 ps | 273 ps | 100 ps |
-| 4 GHz: lock VCTRL, Kdl, C; a a comparison; time constant | 0.2425 V, -242 ps/V, 123 fF; 0.047; 2.36 ns | 0.2678 V, -180 ps/V, 110 fF; 0.031; 3.63 ns | 0.2967 V, -257 ps/V, 210 fF; 0.040; 2.88 ns |
-| 2 GHz: lock VCTRL, Kdl, C; a; time constant | 0.3049 V, -486 ps/V, 160 fF; 0.074; 3.01 ns | 0.2935 V, -388 ps/V, 119 fF; 0.083; 2.54 ns | 0.3312 V, -485 ps/V, 233 fF; 0.070; 3.31 ns |
-| CPU of the bench (ngspice) | 889 s | 787 s (691 s again) | 778 s |
+| bias path: dead time; time constant (the bias's filter capacitors) | 42 ps; 194 ps | 69 ps; 322 ps | 24 ps; 109 ps |
+| 4 GHz: lock VCTRL, Kdl, C; a a comparison; time constant | 0.2425 V, -242 ps/V, 123 fF; 0.047; 2.28 ns | 0.2678 V, -180 ps/V, 110 fF; 0.031; 3.47 ns | 0.2967 V, -257 ps/V, 210 fF; 0.040; 2.84 ns |
+| 2 GHz: lock VCTRL, Kdl, C; a; time constant | 0.3049 V, -486 ps/V, 160 fF; 0.074; 2.93 ns | 0.2935 V, -388 ps/V, 119 fF; 0.083; 2.36 ns | 0.3312 V, -485 ps/V, 233 fF; 0.070; 3.28 ns |
+| CPU of the bench (ngspice) | 711 s | 671 s | 674 s |
 
 Band delays at VMID (bench model, tt): band 0 74.1, band 2 106.0, band 3 126.0, band 4 147.9,
 band 15 386.2 ps (the earlier design 75.7, 107.6, 125.7, 146.8, 381.0 ps).
