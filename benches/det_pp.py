@@ -57,9 +57,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
+from kniq.measure import MeasureError, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
-from kniq.spacing import duty, spacing_errors  # noqa: E402
+from kniq.spacing import phase_edges  # noqa: E402
 from trimbench import settled_estimate  # noqa: E402
 
 BENCH = "det_pp"
@@ -120,16 +120,8 @@ def fit_trip(x, y):
 def phase_figures(t, v, vdd, t_from, cycles=CYCLES, period=PERIOD):
     """(h, s, g): each phase's high time less T/2, each rising spacing k -> k+1 less T/4 and each
     falling spacing less T/4 (s), over `cycles` cycles from t_from (edges at vdd/2)."""
-    if len(v) != 4:
-        raise MeasureError(f"four phases are needed, got {len(v)}")
-    rise = [edges(t, v[k], vdd / 2, "rise", f"ph{90 * k}") for k in range(4)]
-    fall = [edges(t, v[k], vdd / 2, "fall", f"ph{90 * k}") for k in range(4)]
-    rise = [r[r >= t_from] for r in rise]
-    fall = [f[f >= t_from] for f in fall]
-    s = spacing_errors(rise, period, cycles)
-    g = spacing_errors(fall, period, cycles)
-    h = [duty(rise[k], fall[k], period, cycles) * period - period / 2 for k in range(4)]
-    return h, s, g
+    s, g, high = phase_edges(t, v, vdd, t_from, period, cycles)
+    return [x - period / 2 for x in high], s, g
 
 
 def settle_time(t, y, t_step, period=PERIOD, share=0.1):

@@ -70,7 +70,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
-from kniq.spacing import duty, line_delay, spacing_errors  # noqa: E402
+from kniq.spacing import duty, line_delay, phase_edges, spacing_errors  # noqa: E402
 
 FIN_HZ = 4e9
 PERIOD = 1 / FIN_HZ
@@ -979,13 +979,7 @@ def settled_estimate(t, vp, vn, op, on, t_from, t_to, cint, rload=DET_RLOAD):
 
 def x_of_phases(t, v, vdd, t_from, cycles):
     """(x0, x1, xq) (s) of four phase waveforms over cycles from t_from."""
-    rise = [edges(t, v[k], vdd / 2, "rise", f"ph{k}") for k in range(4)]
-    fall = [edges(t, v[k], vdd / 2, "fall", f"ph{k}") for k in range(4)]
-    rise = [r[r >= t_from] for r in rise]
-    fall = [f[f >= t_from] for f in fall]
-    s = spacing_errors(rise, PERIOD, cycles)
-    g = spacing_errors(fall, PERIOD, cycles)
-    high = [duty(rise[k], fall[k], PERIOD, cycles) * PERIOD for k in range(4)]
+    s, g, high = phase_edges(t, v, vdd, t_from, PERIOD, cycles)
     return ((high[0] - high[2]) / 2, (high[1] - high[3]) / 2, (s[0] + s[2] + g[0] + g[2]) / 4)
 
 

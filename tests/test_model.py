@@ -91,16 +91,23 @@ def locked_plant(p, band=3, icp=3, cycles=200, f=4e9):
     return plant
 
 
+def step_deviation(p, ckl_cycles, step_s=10e-12):
+    """The rising PFD's phase error after an input phase step of step_s on a plant locked in band 3
+    (ICP code 3, 4 GHz), less its mean over the 20 comparisons before the step (s), one value a
+    comparison from the step's cycle on, over ckl_cycles logic cycles."""
+    plant = locked_plant(p)
+    n0 = len([x for x in plant.trace if x[1] == 0])
+    plant.step_input_phase(step_s)
+    for _ in range(ckl_cycles):
+        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
+    e = np.array([x[2] for x in plant.trace if x[1] == 0])
+    return e[n0:] - e[n0 - 20:n0].mean()
+
+
 @pytest.mark.parametrize("count", [1, 2])
 def test_plant_decay_matches_the_sampled_loop(count):
     p = params(pfd_count=count)
-    plant = locked_plant(p)
-    n0 = len([x for x in plant.trace if x[1] == 0])
-    plant.step_input_phase(10e-12)
-    for _ in range(10):
-        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
-    e = np.array([x[2] for x in plant.trace if x[1] == 0])
-    dev = e[n0:] - e[n0 - 20:n0].mean()
+    dev = step_deviation(p, 10)
     # the cycle of the step sees the step itself: FB early by 10 ps
     assert dev[0] == pytest.approx(-10e-12, abs=0.2e-12)
     ratio = dev[4:10] / dev[3:9]
@@ -374,13 +381,7 @@ def test_a_late_correction_slows_and_rings_the_loop():
 
 def test_plant_with_a_slow_bias_path_matches_the_sampled_loop():
     p = params(bias_delay_s=100e-12)
-    plant = locked_plant(p)
-    n0 = len([x for x in plant.trace if x[1] == 0])
-    plant.step_input_phase(10e-12)
-    for _ in range(10):
-        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
-    e = np.array([x[2] for x in plant.trace if x[1] == 0])
-    dev = e[n0:] - e[n0 - 20:n0].mean()
+    dev = step_deviation(p, 10)
     dll = SampledDLL.from_params(p, 3, 3, 4e9)
     assert dll.x > 1
     pole = max(abs(dll.poles())) ** 2
@@ -500,23 +501,12 @@ def test_plant_with_a_lagging_bias_path_matches_the_sampled_loop():
     # dead time 20 ps and a 150 ps time constant: the plant's decay after a step follows the
     # sampled loop's slowest pole with the same x and y
     p = params(bias_delay_s=20e-12, bias_tau_s=150e-12)
-    plant = locked_plant(p)
-    n0 = len([x for x in plant.trace if x[1] == 0])
-    plant.step_input_phase(10e-12)
-    for _ in range(12):
-        plant.ckl_cycle(3, 3, 0, 1, 0, ZERO)
-    e = np.array([x[2] for x in plant.trace if x[1] == 0])
-    dev = e[n0:] - e[n0 - 20:n0].mean()
+    dev = step_deviation(p, 12)
     dll = SampledDLL.from_params(p, 3, 3, 4e9)
     assert dll.y > 0.5
     pole = max(abs(dll.poles())) ** 2
     assert np.allclose(dev[8:14] / dev[7:13], pole, atol=0.01)
     # without the lag the first comparison after the step sees more of the correction (tt file,
     # band 3: a kick of 0.52 ps against 0.29 ps with the lag, a 10 ps step)
-    step = locked_plant(params(bias_delay_s=20e-12))
-    step.step_input_phase(10e-12)
-    for _ in range(2):
-        step.ckl_cycle(3, 3, 0, 1, 0, ZERO)
-    e0 = np.array([x[2] for x in step.trace if x[1] == 0])
-    kick_step = e0[n0 + 1] - e0[n0 - 20:n0].mean()
+    kick_step = step_deviation(params(bias_delay_s=20e-12), 2)[1]
     assert dev[1] < 0.7 * kick_step

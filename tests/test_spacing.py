@@ -6,7 +6,7 @@ import pytest
 
 from kniq.measure import MeasureError
 from kniq.mismatch import MismatchError, sigma_v, with_mismatch
-from kniq.spacing import (duty, line_delay, mean_plus_3sigma, sign_change, spacing_errors,
+from kniq.spacing import (duty, line_delay, mean_plus_3sigma, phase_edges, sign_change, spacing_errors,
                           window_edges, worst_over_phases)
 
 T = 250e-12
@@ -148,3 +148,27 @@ def test_mismatch_refuses():
         with_mismatch("N1 d g s b nmos_lvt l=20n nfin=2 delvtrand=0.01")
     with pytest.raises(MismatchError):
         with_mismatch("N1 d g s b nmos_lvt l=20n\n+ nfin=2")
+
+
+def square(t, rise, high, period=T, edge=1e-12):
+    """A clock at 0 / VDD rising from rise + k period and falling from that plus `high`, each edge a
+    ramp of `edge` (so both cross VDD / 2 edge / 2 later: the high time is `high`)."""
+    ph = np.mod(t - rise, period)
+    return VDD * np.clip(np.minimum(ph, high - ph + edge) / edge, 0, 1)
+
+
+def test_phase_edges_known_answer():
+    t = np.arange(0, 12 * T, 0.1e-12)
+    # PH90 rises 2 ps late and is 3 ps longer; the others are ideal at 50 %
+    rises = [20e-12, 20e-12 + T / 4 + 2e-12, 20e-12 + T / 2, 20e-12 + 3 * T / 4]
+    highs = [T / 2, T / 2 + 3e-12, T / 2, T / 2]
+    v = [square(t, r, h) for r, h in zip(rises, highs)]
+    s, g, high = phase_edges(t, v, VDD, T, T, 8)
+    assert s == pytest.approx([2e-12, -2e-12, 0, 0], abs=0.05e-12)
+    # falling edges: PH90 falls 5 ps late
+    assert g == pytest.approx([5e-12, -5e-12, 0, 0], abs=0.05e-12)
+    assert high == pytest.approx(highs, abs=0.05e-12)
+    with pytest.raises(MeasureError):
+        phase_edges(t, v[:3], VDD, T, T, 8)
+    with pytest.raises(MeasureError):
+        phase_edges(t, v, VDD, T, T, 40)          # more cycles than the run holds

@@ -104,6 +104,20 @@ def duty(rise, fall, period, cycles):
     return float(np.mean(highs)) / period
 
 
+def phase_edges(t, v, vdd, t_from, period, cycles):
+    """(s, g, high) of four phase waveforms v (PH0, PH90, PH180, PH270) from t_from: the rising and
+    the falling spacing errors k -> k+1 (spacing_errors, s) and each phase's high time (s), each a
+    mean over `cycles` cycles, edges at vdd/2."""
+    if len(v) != 4:
+        raise MeasureError(f"four phases are needed, got {len(v)}")
+    rise = [edges(t, v[k], vdd / 2, "rise", f"ph{90 * k}") for k in range(4)]
+    fall = [edges(t, v[k], vdd / 2, "fall", f"ph{90 * k}") for k in range(4)]
+    rise = [r[r >= t_from] for r in rise]
+    fall = [f[f >= t_from] for f in fall]
+    high = [duty(rise[k], fall[k], period, cycles) * period for k in range(4)]
+    return spacing_errors(rise, period, cycles), spacing_errors(fall, period, cycles), high
+
+
 def line_delay(t0_rise, t0_fall, t4_rise, t4_fall, period, cycles):
     """Mean delay T0 -> T4 (s): the mean of the rising and the falling delays over `cycles`
     cycles, each from a T0 edge to the first T4 edge of the same direction after it."""
