@@ -127,9 +127,17 @@ transistors, T):
    block run (one PFD and pump, VCTRL held at 0.275 V) puts the zero at -6.85 ps and moves it by
    -0.64 ps for -8.6 mV (its slope against VCTRL, -2.27 fC/V): it shows no such memory. On the
    earlier design the same kind of memory was smaller (attempt 5: a decay faster than the model's).
-   Which node holds it on this design was not found in this session (scratch loop runs with the
-   VBNCP filter removed, and with the VBP and VBN filters removed, are recorded below where they
-   ran).
+   Which node holds it on this design was not found. Not the bias's filter capacitors: two scratch
+   runs of bench loop at tt (copies of commit 123fd2b's tree, one with the 0.5 pF on VBNCP removed,
+   one with the 0.3 pF on VBP and the 0.2 pF on VBN removed; transistors) rest the same way, from
+   -7.31 to -5.04 ps (mean of the two PFDs over the 20 cycles before the step and the last 20,
+   VCTRL 0.27506 -> 0.26635 V) and from -7.07 to -4.83 ps
+   (0.27453 -> 0.26549 V), steady for 58 cycles after the step in both; without the VBNCP capacitor
+   the two-cycle pattern of the steady state grows to +-0.3 ps. Not separated: the state of the four
+   TSPC dividers on the loop nodes (ref's and the three dummies), whose load on their clock inputs
+   changes with their count: if the short cycle of the step moved one divider's count against the
+   others', the PFDs' inputs would carry another load pattern from then on; the loop's waveform
+   file holds no divider output, so this is a guess to test, not a finding.
 
 **Cause, as far as the runs show.** Before attempt 4, at tt three things the model did not hold
 (the first and the third were the stimulus's, attempt 4):
