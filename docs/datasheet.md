@@ -595,10 +595,16 @@ build/signoff/loop-CORNER` (wall time on a machine shared with other simulations
 | ff_0.735V_0C | 4 (5) | -21.71 ps | 6.38 ps | 0.025 ps | -6.37 ps | 1.411 mW | 0.268 V | 1.99 / 0.99 ps | 47.4 % | 35.4 min (4 ps stopped; rerun at 3 ps) |
 
 Every lock row holds at every corner (lock error at most 10 ps, wander at most 2 ps, power 1.04 mW
-at tt against 4 mW). The static error is 2.3 ps larger at tt than on the earlier design (-4.97 ps),
-and the model's step comparison is further off at every corner (model_agreement is not met on
-either design; at ss the model's kick is 0.00 ps against the transistors' 0.09 ps, with a bias
-path delay of 273 ps in the model; the cause was not examined).
+at tt against 4 mW). The static error is 2.3 ps larger at tt than on the earlier design (-4.97 ps).
+The model's columns of this table are those of the runs at fc829be (the bias path a delay, a linear
+charge). In the CI run of commit 49a4df2 (the same circuits; the lock figures the same to the
+digits above) the model takes the bias path as a dead time and a lag (41 / 66 / 25 ps and
+187 / 308 / 112 ps at tt / ss / ff) and the PFD run's charge curve: model kick against the
+transistors' 0.80 / 0.45 ps (tt), 0.18 / 0.13 ps (ss), 1.36 / 0.85 ps (ff); model_error_pct 94.9,
+38.8 and 27.2 %. At tt the transistor loop rests 2.26 ps from its earlier static error after the
+step (-7.30 to -5.04 ps, VCTRL 8.6 mV lower, for the rest of the run), which the model, returning
+to its static error, cannot follow (design note "Bench loop: the model's step response against the
+transistors", attempt 6; signoff/pending, loop-rest-memory).
 
 At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
 model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
@@ -990,10 +996,11 @@ with its reason; CI prints it. From the runs on this page:
   load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its
   tables above are of the earlier design) and the phase-noise plot; the tap stage's edge figures,
   the line's mismatch runs and bench dac were made with the earlier cells.
-- Model agreement: 27.8 % at tt, 13.3 % at ss, 23.1 % at ff (bench loop, commits e89fc18 and
-  2dee94a, not in CI) against 20 %: the model's kick agrees within 2 %, its single time constant
-  does not follow the transistors' decay (section "Bench loop with its band rule and the model
-  from the transistors' lock").
+- Model agreement: 94.9 % at tt, 38.8 % at ss, 27.2 % at ff against 20 % (bench loop in the CI run
+  of commit 49a4df2, the present design); on the earlier cells 27.8 / 13.3 / 23.1 % (commits e89fc18
+  and 2dee94a, not in CI). On the present design the transistor loop at tt rests 2.26 ps off its
+  static error after the step, and at ff returns faster than the model (section "Bench loop with
+  its band rule and the model from the transistors' lock").
 - The first closed-loop table predates the quadrature DACs and the first deterministic-jitter
   table the second pump and the quadrature DACs; the present design's runs of both have them.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
