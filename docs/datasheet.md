@@ -920,8 +920,10 @@ buffer-input DACs' tt figures at every corner (not run at ss and ff). Run of thi
 `signoff sim signoff/kniq.toml logic` at commit d5b57bb, 177 checks, 0 failures,
 reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle; 29 s of CPU.
 Cold start, model time from reset release to done (RATE set at the first cycle), that run and, on
-the parameter files and pump-current table of the random-jitter design (the same command on branch
-h-rj after commit fc829be: 177 checks, 0 failures, reset_unknown_outputs 0), the second figure:
+the parameter files and pump-current table of the random-jitter design (bench logic in the CI run
+of commit 49a4df2, whose files also carry the bias path's lag: 177 checks, 0 failures,
+reset_unknown_outputs 0; a scratch run on the files of commit fc829be gave the same cold starts),
+the second figure:
 
 | | 2 GHz | 3 GHz | 4 GHz |
 |---|---|---|---|
