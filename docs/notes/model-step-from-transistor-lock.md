@@ -133,11 +133,14 @@ transistors, T):
    -7.31 to -5.04 ps (mean of the two PFDs over the 20 cycles before the step and the last 20,
    VCTRL 0.27506 -> 0.26635 V) and from -7.07 to -4.83 ps
    (0.27453 -> 0.26549 V), steady for 58 cycles after the step in both; without the VBNCP capacitor
-   the two-cycle pattern of the steady state grows to +-0.3 ps. Not separated: the state of the four
-   TSPC dividers on the loop nodes (ref's and the three dummies), whose load on their clock inputs
-   changes with their count: if the short cycle of the step moved one divider's count against the
-   others', the PFDs' inputs would carry another load pattern from then on; the loop's waveform
-   file holds no divider output, so this is a guess to test, not a finding.
+   the two-cycle pattern of the steady state grows to +-0.3 ps. Nor the four TSPC dividers on the
+   loop nodes (ref's and the three dummies, whose load on their clock inputs changes with their
+   count): a third scratch run at tt (commit 18a4543's tree, bench loop with the dividers' outputs
+   written as well) rested the same way (-7.30 -> -5.04 ps, VCTRL 0.27500 -> 0.26637 V), and every
+   divider kept its count against REF's rising edges across the step (CKL and the dummy on fb in
+   REF's cycle 3 of 8, the dummies on ref_n and fb_n in cycle 2, before and after); the dummies on
+   fb and fb_n rise 2.1 ps later after the step, as fb itself does. Where the memory sits (the
+   pumps' matching loops, their dum and vpg nodes, the PFDs' kit flip-flops) is still open.
 
 **Cause, as far as the runs show.** Before attempt 4, at tt three things the model did not hold
 (the first and the third were the stimulus's, attempt 4):
