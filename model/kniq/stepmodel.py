@@ -46,7 +46,7 @@ import math
 
 import numpy as np
 
-from kniq.dll import BlockParams, ModelError
+from kniq.dll import BlockParams, ModelError, _interp, _table
 from kniq.plant import _CHARGE, INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
 
 
@@ -74,28 +74,12 @@ class ChargeCurve:
             pts = sorted((float(e), float(q)) for e, q in points)
         except (TypeError, ValueError):
             raise ModelError("a charge curve needs (offset_s, charge_c) pairs") from None
-        if len(pts) < 3:
-            raise ModelError(f"a charge curve needs three or more points, got {len(pts)}")
-        e = np.array([x[0] for x in pts])
-        q = np.array([x[1] for x in pts])
-        if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
-            raise ModelError("a charge curve point is not finite")
-        if np.any(np.diff(e) <= 0):
-            raise ModelError("a charge curve has two points at one offset")
-        if np.any(np.diff(q) <= 0):
+        self.e, self.q = _table("charge curve", pts, min_len=3)
+        if np.any(np.diff(self.q) <= 0):
             raise ModelError("a charge curve must rise with the offset (a late FB charges VCTRL up)")
-        self.e, self.q = e, q
 
     def __call__(self, e_s):
-        e = float(e_s)
-        if e < self.e[0]:
-            k = 0
-        elif e > self.e[-1]:
-            k = self.e.size - 2
-        else:
-            return float(np.interp(e, self.e, self.q))
-        slope = (self.q[k + 1] - self.q[k]) / (self.e[k + 1] - self.e[k])
-        return float(self.q[k] + slope * (e - self.e[k]))
+        return _interp(e_s, self.e, self.q)
 
     def gain(self, e_s, de_s):
         """The chord (C/s, i.e. A) from e_s to e_s + de_s."""
