@@ -57,7 +57,10 @@ folder (HOME an empty folder): make test passed (249 tests), and `signoff run si
 ended SIGNOFF OPEN, every failing item on the pending list (spec: 15 of 25 items passed, 2699 s;
 faults: 3 of 3 caught, 2089 s; 4815 s, 80 minutes, from the start of .ci/run to its end, on 8
 cores). The figures are read from each bench's log in build/signoff/kniq/spec; the commits after 49a4df2 change documents and the pending list's text (the
-reason of model_agreement, two of the project's own keys), no code or circuit. Benches quad and duty are not in that run (benches/sweeps.toml): their rows give
+reason of model_agreement, two of the project's own keys), and one of them (18185d5) the step
+model's ChargeCurve, which now takes dll's table check and interpolation: make test passed after
+it (249 tests), and the step comparison evaluated again on the CI run's own loop files at the
+three corners gave the printed model_error_pct to the digit; the whole CI was not run again. Benches quad and duty are not in that run (benches/sweeps.toml): their rows give
 the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
 estimated wire loads), "M" from the phase-domain model with its parameters from transistor block
 runs of the same bench at the same corner, "E" an estimate (model with transistor sensitivities and
