@@ -15,22 +15,39 @@ beside the RTL every cycle), and prints:
 It exits non-zero when the simulator cannot build or run the RTL, when a cocotb test stops on an
 error, or when the results are missing or unreadable: a check that cannot run is never a pass.
 Works in $SIGNOFF_DIR (else build/logic). No process corner bears on it (no_corners).
+
+The RTL is built once; each cocotb test then runs in its own Icarus process (a simulation of its
+own from time zero: every test starts by resetting the design), in its own folder tests/TEST/
+(results.xml, logic_results.json, sim.log), at most $KNIQ_JOBS of them at once (default 3,
+model/kniq/pool.py), the longest first. The checks are gathered in the order of TESTS, as one
+process running the tests one after the other gives them.
 """
 
 from __future__ import annotations
 
+import copy
 import json
 import os
+import re
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from kniq.pool import JOBS_VARIABLE, Pool, PoolError  # noqa: E402
+
 RTL = ["kniq_pkg.sv", "kniq_integ.sv", "kniq_bandsearch.sv", "kniq_lockdet.sv", "kniq_seq.sv",
        "kniq_regs.sv", "kniq_ctrl.sv"]
 TEST_MODULE = "kniq_ctrl_tests"
 TESTS = ("reset_test", "cold_start_test", "noisy_cold_start_test", "out_of_range_test",
          "loss_of_lock_test", "hold_test", "bypass_test", "register_test")
+# The order in which the tests are started: the longest first (seconds of one run of commit
+# e916c68, all eight in one process: cold start 22.8, out of range 16.5, loss of lock 7.2,
+# bypass 4.8, noisy cold start 4.5, registers 3.3, hold 2.6, reset 1.9)
+START_ORDER = ("cold_start_test", "out_of_range_test", "loss_of_lock_test", "bypass_test",
+               "noisy_cold_start_test", "register_test", "hold_test", "reset_test")
 
 
 def fail(msg: str) -> None:
@@ -62,6 +79,22 @@ def summarize(data: dict) -> tuple[list[str], dict]:
     return lines, {"failures": failures}
 
 
+def merge(documents: list[dict]) -> dict:
+    """One results document from those of the tests' processes, in the order given: their checks
+    one after the other, their figures together (a figure that two of them report is an error)."""
+    checks, figures = [], {}
+    for doc in documents:
+        part = doc["checks"]
+        if not isinstance(part, list):
+            raise ValueError("a results document whose checks are not a list")
+        checks += part
+        for k, v in dict(doc["figures"]).items():
+            if k in figures:
+                raise ValueError(f"figure {k} reported by two tests")
+            figures[k] = v
+    return {"checks": checks, "figures": figures}
+
+
 def test_outcomes(xml_path: Path) -> dict[str, str]:
     """Each cocotb test's outcome (pass, fail, error) from the runner's results file."""
     tree = ET.parse(xml_path)
@@ -77,11 +110,48 @@ def test_outcomes(xml_path: Path) -> dict[str, str]:
     return out
 
 
+def run_test(pool: Pool, built, build_dir: Path, work: Path, test: str, env_path: str) -> tuple[str, dict | None]:
+    """One cocotb test in its own Icarus process, in work/tests/TEST; returns its outcome (pass,
+    fail: stopped on an error) and its results document (None where a failed test wrote none).
+    Raises RuntimeError when it cannot run, or reports nothing, or reports another test. built:
+    the runner that built the RTL; each test runs on a copy of it (test() sets its own state)."""
+    folder = work / "tests" / test
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "logic_results.json"
+    xml = folder / "results.xml"
+    for f in (results, xml):
+        if f.exists():
+            f.unlink()
+    runner = copy.copy(built)
+    with pool.slot():
+        try:
+            runner.test(hdl_toplevel="kniq_ctrl", test_module=TEST_MODULE, test_dir=folder, build_dir=build_dir,
+                        results_xml=str(xml), test_filter=rf"\.{re.escape(test)}$",
+                        extra_env={"KNIQ_LOGIC_RESULTS": str(results), "PYTHONPATH": env_path},
+                        log_file=folder / "sim.log")
+        except (Exception, SystemExit) as exc:     # the runner exits where the simulator fails
+            raise RuntimeError(f"Icarus run of {test} failed: {exc!r} (see {folder / 'sim.log'})") from None
+    if not xml.is_file():
+        raise RuntimeError(f"the simulator wrote no results for {test} ({xml})")
+    outcomes = test_outcomes(xml)
+    if list(outcomes) != [test]:
+        raise RuntimeError(f"the run of {test} reported the tests {sorted(outcomes)} (see {folder / 'sim.log'})")
+    if not results.is_file():
+        if outcomes[test] == "pass":
+            raise RuntimeError(f"no results file {results}")
+        return outcomes[test], None
+    return outcomes[test], json.loads(results.read_text())
+
+
 def main() -> int:
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
         fail("cocotb is not installed (requirements.txt)")
+    try:
+        pool = Pool()
+    except PoolError as exc:
+        fail(str(exc))
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
     build_dir = work / "sim_build"
@@ -94,40 +164,43 @@ def main() -> int:
     env_path = os.pathsep.join([str(ROOT / "model"), str(ROOT / "tests" / "logic"),
                                 os.environ.get("PYTHONPATH", "")])
     os.environ["PYTHONPATH"] = env_path
+    # cocotb's runner hands the simulator this process's sys.path: the test module's folder on it
+    # (each test runs in a folder of its own, not in tests/logic)
+    for folder in (ROOT / "tests" / "logic", ROOT / "model"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
     runner = get_runner("icarus")
     try:
         runner.build(sources=[ROOT / "rtl" / f for f in RTL], includes=[ROOT / "rtl"],
                      hdl_toplevel="kniq_ctrl", build_args=["-g2012"], build_dir=build_dir,
                      always=True, timescale=("1ns", "1ps"), log_file=work / "build.log")
-    except Exception as exc:  # the simulator could not build the RTL
-        fail(f"Icarus build failed: {exc} (see {work / 'build.log'})")
-    xml = work / "results.xml"
-    if xml.exists():
-        xml.unlink()
+    except (Exception, SystemExit) as exc:  # the simulator could not build the RTL
+        fail(f"Icarus build failed: {exc!r} (see {work / 'build.log'})")
+    if sorted(START_ORDER) != sorted(TESTS):
+        fail("START_ORDER does not hold each test of TESTS once")
+    print(f"logic: up to {pool.jobs} Icarus runs at once (${JOBS_VARIABLE})", file=sys.stderr)
+    with pool:
+        futures = {t: pool.submit(run_test, pool, runner, build_dir, work, t, env_path) for t in START_ORDER}
+        outcomes, documents, errors = {}, {}, []
+        for t in TESTS:
+            try:
+                outcomes[t], documents[t] = futures[t].result()
+            except (RuntimeError, PoolError, ValueError) as exc:
+                errors.append(f"{t}: {exc}")
+    if errors:
+        fail("; ".join(errors))
     try:
-        runner.test(hdl_toplevel="kniq_ctrl", test_module=TEST_MODULE,
-                    test_dir=ROOT / "tests" / "logic", build_dir=build_dir, results_xml=str(xml),
-                    extra_env={"KNIQ_LOGIC_RESULTS": str(results), "PYTHONPATH": env_path},
-                    log_file=work / "sim.log")
-    except Exception as exc:
-        fail(f"Icarus run failed: {exc} (see {work / 'sim.log'})")
-    if not xml.is_file():
-        fail(f"the simulator wrote no results ({xml})")
-    outcomes = test_outcomes(xml)
-    missing = [t for t in TESTS if t not in outcomes]
-    if missing:
-        fail(f"tests that did not run: {', '.join(missing)} (see {work / 'sim.log'})")
-    if not results.is_file():
-        fail(f"no results file {results}")
-    try:
-        lines, _ = summarize(json.loads(results.read_text()))
+        # a test that stopped on an error before its first check adds none (and fails the bench below)
+        merged = merge([documents[t] for t in TESTS if documents[t] is not None])
+        results.write_text(json.dumps(merged, indent=1))
+        lines, _ = summarize(merged)
     except (ValueError, KeyError, TypeError, json.JSONDecodeError) as exc:
         fail(f"unreadable results: {exc}")
     for line in lines:
         print(line)
-    crashed = [t for t, o in outcomes.items() if o != "pass"]
+    crashed = [t for t in TESTS if outcomes[t] != "pass"]
     if crashed:
-        fail(f"cocotb tests stopped on an error: {', '.join(crashed)} (see {work / 'sim.log'})")
+        fail(f"cocotb tests stopped on an error: {', '.join(crashed)} (see {work / 'tests'}/TEST/sim.log)")
     return 0
 
 

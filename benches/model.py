@@ -67,9 +67,8 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
+import threading
 
 import numpy as np
 
@@ -80,6 +79,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from kniq.dll import BlockParams, ModelError, N_BANDS, SampledDLL  # noqa: E402
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
 from kniq import params as blocks  # noqa: E402
+from kniq.pool import JOBS_VARIABLE, Pool, PoolError  # noqa: E402
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
@@ -150,9 +150,11 @@ def environment(name):
 
 
 class Runner:
-    """Writes decks into the run folder and runs ngspice on them, one at a time."""
+    """Writes decks into the run folder and runs ngspice on them in a bounded pool
+    (model/kniq/pool.py: at most $KNIQ_JOBS at once, default 3); every deck has its own file
+    names, so that runs side by side never share a file."""
 
-    def __init__(self):
+    def __init__(self, pool):
         self.skip_pump = False
         self.header = environment("SIGNOFF_HEADER")
         self.netlist = environment("SIGNOFF_NETLIST")
@@ -160,23 +162,17 @@ class Runner:
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.cpu_s = 0.0
-        self.runs = 0
+        self.pool = pool
 
-    def run(self, name, title, body):
-        """Run one deck; returns the path of its wrdata file name_wave.txt."""
+    def run(self, name, title, body, priority=0):
+        """Run one deck (once a slot of the pool is free, the lower priority first); returns the
+        path of its wrdata file name_wave.txt."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {title} at {self.corner} (written by benches/model.py)\n"
                         f".include {self.header}\n.include {self.netlist}\n"
                         f".include {ROOT / 'cells' / 'kniq_line.sp'}\n{body}\n.end\n")
-        start = time.process_time()
-        t0 = os.times()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        t1 = os.times()
-        self.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-        self.runs += 1
-        print(f"model bench: {name}: {(t1.children_user - t0.children_user):.1f} s of CPU", file=sys.stderr)
-        del start
+        done = self.pool.run(["ngspice", "-b", deck.name], cwd=self.folder, priority=priority)
+        print(f"model bench: {name}: {done.cpu_s:.1f} s of CPU, {done.wall_s:.1f} s", file=sys.stderr)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         bad = ERROR_LINE.search(log)
@@ -187,6 +183,14 @@ class Runner:
         if not wave.exists():
             raise BenchError(f"{name}.sp wrote no {wave.name}")
         return wave
+
+    @property
+    def cpu_s(self):
+        return self.pool.cpu_s
+
+    @property
+    def runs(self):
+        return self.pool.runs
 
 
 def bits(prefix, value, count=4):
@@ -317,7 +321,7 @@ def line_deck(points, f_hz, t_stop, wave):
         ".control", "run", f"wrdata {wave} {' '.join(vecs)}", ".endc"])
 
 
-def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1):
+def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1, priority=0):
     """Delays (s) of the (band, VCTRL) points, the link clock at f_hz. The line starts at rest with
     its input low; input cycle number use_edge (0 = the first) is measured, so the run lasts until
     its edges are out of a line of delay up to d_max_s. At 4 GHz (tt, band 3, before the tap
@@ -326,7 +330,7 @@ def line_delays(run, points, tag, f_hz, d_max_s, use_edge=1):
     t_stop = 50e-12 + (use_edge + 0.5) / f_hz + d_max_s + 60e-12
     wave = f"line_{tag}_wave.txt"
     t, cols = read_wrdata(run.run(f"line_{tag}", f"bench model: line delays ({tag})",
-                                  line_deck(points, f_hz, t_stop, wave)), 2 * len(points))
+                                  line_deck(points, f_hz, t_stop, wave), priority), 2 * len(points))
     return [blocks.line_delay(t, cols[2 * i], cols[2 * i + 1], run.vdd, use_edge=use_edge) for i in range(len(points))]
 
 
@@ -507,12 +511,23 @@ class LineData:
         self.clock_of = {}         # (band, rate) -> the clock its VMID delay was measured with
         self.curves = {}           # f_hz -> (band, [(v, delay)])
         self.ends = {}             # f_hz -> [(v, delay)] of its lock band near the window's ends
+        self._cache_lock = threading.Lock()
+        self._measure_lock = threading.Lock()
 
     def vmid_delay(self, band, f_hz):
         """D(band, VMID), measured with the rate's clock where the line's delay is below 0.8 of its
         period (judged from the bands measured before), else with a 2 GHz or a 1 GHz clock; a
         clock on which the edges are not found gives way to the next slower one. Each band and
-        rate is measured once."""
+        rate is measured once. A delay measured before comes back at once; new measurements are
+        made one at a time, in the order they are asked for (each one's clock and length follow
+        from those before it), while other runs may go on beside them."""
+        with self._cache_lock:
+            if (band, f_hz) in self.clock_of:
+                return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
+        with self._measure_lock:
+            return self._vmid_delay(band, f_hz)
+
+    def _vmid_delay(self, band, f_hz):
         if (band, f_hz) in self.clock_of:
             return self.at_vmid[(band, self.clock_of[(band, f_hz)])]
         half = 0.5 / f_hz
@@ -520,7 +535,8 @@ class LineData:
             # measured with another clock, and far (10 %) from half this rate's period: the
             # clock's 2 ps cannot change the band search's decision
             if b == band and abs(d - half) > 0.1 * half:
-                self.clock_of[(band, f_hz)] = clock
+                with self._cache_lock:
+                    self.clock_of[(band, f_hz)] = clock
                 return d
         guess = self._guess(band)
         # the slowest clock needed: each edge must come out within a period (pairing by time)
@@ -532,8 +548,9 @@ class LineData:
             if (band, clock) in self.at_vmid:
                 break
             try:
-                self.at_vmid[(band, clock)] = line_delays(self.run, [(band, self.vmid)],
-                                                          f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+                d = line_delays(self.run, [(band, self.vmid)], f"vmid_b{band}_{clock / 1e9:g}g", clock, d_max)[0]
+                with self._cache_lock:
+                    self.at_vmid[(band, clock)] = d
                 break
             except MeasureError:
                 # the clock did not pass, or the run ended before the edges were out: the next
@@ -541,7 +558,8 @@ class LineData:
                 if clock == clocks[-1]:
                     raise
                 d_max *= 2
-        self.clock_of[(band, f_hz)] = clock
+        with self._cache_lock:
+            self.clock_of[(band, f_hz)] = clock
         return self.at_vmid[(band, clock)]
 
     def _guess(self, band):
@@ -582,7 +600,7 @@ def band_search(line, f_hz):
     raise BenchError("the band search did not end")
 
 
-def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3, bounds=None):
+def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3, bounds=None, priority=0):
     """Lock voltage and local gain of `band` at f_hz: pairs of lines at VCTRL +- 10 mV about an
     estimate, moved until the pair's centre lies within 5 mV of the lock voltage between them.
     The first estimate takes the delay at VMID and a starved cell's gain D alpha / (V - Vt)
@@ -599,7 +617,7 @@ def lock_point(line, band, f_hz, alpha=0.57, vt=-0.04, tolerance=5e-3, bounds=No
                              f"{bounds[1]:.3f} V")
         pair = [(band, v_est - DV_GAIN), (band, v_est + DV_GAIN)]
         d_lo, d_hi = line_delays(line.run, pair, f"lock_{f_hz / 1e9:g}g_b{band}_{attempt}", f_hz, 2 * half + 100e-12,
-                                 use_edge=2)
+                                 use_edge=2, priority=priority)
         points += [(v_est - DV_GAIN, d_lo), (v_est + DV_GAIN, d_hi)]
         kdl = blocks.local_gain(v_est - DV_GAIN, d_lo, v_est + DV_GAIN, d_hi)
         if kdl >= 0:
@@ -694,68 +712,103 @@ def main():
     args = sys.argv[1:]
     if args not in ([], ["--loop"]):
         fail("usage: benches/model.py [--loop]")
-    run = Runner()
     try:
-        from kniq.rtlparams import load
-        rtl = load()
-        pump = measure_pump(run)
-        print(f"vmid_v = {pump['vmid']:.5f}")
-        print(f"vwin_lo_v = {pump['vwin'][0]:.5f}")
-        print(f"vwin_hi_v = {pump['vwin'][1]:.5f}")
-        print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
-        line = LineData(run, pump["vmid"])
-        if args == ["--loop"]:
-            # Bench loop: the band by its rule from the band search on these block runs, then the
-            # whole transistor loop in that band, then the rest of the block runs at its lock point
-            band, locks = loop_band(line, pump)
-            transistors = transistor_loop(run, band)
-            loop_bench(run, rtl, pump, line, transistors, locks.get(band))
-        else:
-            model_bench(run, rtl, pump, line)
-    except (BenchError, MeasureError, ModelError) as error:
+        pool = Pool()
+    except PoolError as error:
         fail(str(error))
-    finally:
-        print(f"ngspice_runs = {run.runs}", file=sys.stderr)
-        print(f"ngspice_cpu_s = {run.cpu_s:.1f}", file=sys.stderr)
+    with pool:
+        run = Runner(pool)
+        print(f"model bench: up to {pool.jobs} ngspice runs at once (${JOBS_VARIABLE})", file=sys.stderr)
+        try:
+            from kniq.rtlparams import load
+            rtl = load()
+            pump = measure_pump(run)
+            print(f"vmid_v = {pump['vmid']:.5f}")
+            print(f"vwin_lo_v = {pump['vwin'][0]:.5f}")
+            print(f"vwin_hi_v = {pump['vwin'][1]:.5f}")
+            print(f"i_step_ua = {pump['i_step'] * 1e6:.4f}")
+            line = LineData(run, pump["vmid"])
+            if args == ["--loop"]:
+                # Bench loop: the band by its rule from the band search on these block runs, then the
+                # whole transistor loop in that band, then the rest of the block runs at its lock point
+                band, locks = loop_band(line, pump)
+                transistors = transistor_loop(run, band)
+                loop_bench(run, rtl, pump, line, transistors, locks.get(band))
+            else:
+                model_bench(run, rtl, pump, line)
+        except (BenchError, MeasureError, ModelError, PoolError) as error:
+            # the runs still going are ended before the bench exits non-zero
+            pool.stop()
+            fail(str(error))
+        finally:
+            print(f"ngspice_runs = {run.runs}", file=sys.stderr)
+            print(f"ngspice_cpu_s = {run.cpu_s:.1f}", file=sys.stderr)
+            print(f"ngspice_most_at_once = {pool.peak}", file=sys.stderr)
 
 
 def model_bench(run, rtl, pump, line):
     """Bench model: the band search's bands at 2 and 4 GHz, their lock points, the bandwidths,
-    the cold start at 2 GHz and the random-jitter estimate."""
-    picked = {}
-    alpha = 0.57
-    for f_hz, rate in ((4e9, 3), (2e9, 0)):
-        band, bfail, trials = band_search(line, f_hz)
-        tag = f"{f_hz / 1e9:g}ghz"
-        print(f"band_{tag} = {band}")
-        print(f"band_search_fail_{tag} = {bfail}")
-        print(f"band_trials_{tag} = {len(trials)}")
-        v_lock, kdl, pts = lock_point(line, band, f_hz, alpha=alpha)
-        alpha = -kdl * (v_lock + 0.04) / (0.5 / f_hz)      # the starved cell's exponent, for the next
-        line.curves[f_hz] = (band, pts)
-        picked[f_hz] = (band, rate, v_lock, kdl)
-        print(f"vlock_{tag}_v = {v_lock:.5f}")
-        print(f"kdl_{tag}_ps_per_v = {kdl * 1e12:.2f}")
+    the cold start at 2 GHz and the random-jitter estimate.
+
+    The runs that do not depend on each other go side by side in the pool, each deck exactly as
+    the bench wrote it when it ran one deck at a time (the same points, clocks and lengths, so
+    the same figures), and the figures are printed in the same order: the 4 GHz band search
+    first (each step's band follows from the one before); then its lock point beside the 2 GHz
+    band search (which reads only the VMID delays of the 4 GHz search); at the 4 GHz lock point
+    the noise estimate's runs (the longest chain: the kick transient, then its .noise decks),
+    the PFD and the bias path; the 2 GHz lock point (its first estimate takes the 4 GHz lock
+    point's exponent) beside the window's-end points; then the loop capacitor."""
+    pool = run.pool
+    band4, bfail4, trials4 = band_search(line, 4e9)
+    print(f"band_4ghz = {band4}")
+    print(f"band_search_fail_4ghz = {bfail4}")
+    print(f"band_trials_4ghz = {len(trials4)}")
+    sys.stdout.flush()
+    lock4 = pool.submit(lock_point, line, band4, 4e9, alpha=0.57, priority=PRIORITY_CRITICAL)
+    search2 = pool.submit(band_search, line, 2e9)
+    v4, kdl4, pts4 = lock4.result()
+    line.curves[4e9] = (band4, pts4)
+    print(f"vlock_4ghz_v = {v4:.5f}")
+    print(f"kdl_4ghz_ps_per_v = {kdl4 * 1e12:.2f}")
+    sys.stdout.flush()
+    rate4 = 3
+    code4 = rtl.icp_table[rate4][band4]
+    noise_runs = pool.submit(random_jitter_runs, run, band4, v4)
+    pfd = pool.submit(measure_pfd, run, 4e9, v4, code4)
+    bias = pool.submit(measure_bias_path, run, band4, v4)
+    alpha = -kdl4 * (v4 + 0.04) / (0.5 / 4e9)      # the starved cell's exponent, for the next
+    band2, bfail2, trials2 = search2.result()
+    print(f"band_2ghz = {band2}")
+    print(f"band_search_fail_2ghz = {bfail2}")
+    print(f"band_trials_2ghz = {len(trials2)}")
+    sys.stdout.flush()
+    lock2 = pool.submit(lock_point, line, band2, 2e9, alpha=alpha)
     # each lock band 0.1 V below VMID (inside the window), 2 GHz clock, for the model's table
     # over the range the loop works in (the band search leaves VCTRL above the lock voltage)
     lo_end = max(pump["vwin"][0] + 0.01, pump["vmid"] - 0.1)
-    ends = line_delays(run, [(picked[f][0], lo_end) for f in RATES_HZ], "ends", 2e9, 1.6 * 0.5 / RATES_HZ[0] + 60e-12)
-    for k, f in enumerate(RATES_HZ):
-        line.ends[f] = [(lo_end, ends[k])]
+    bands = {2e9: band2, 4e9: band4}
+    ends = pool.submit(line_delays, run, [(bands[f], lo_end) for f in RATES_HZ], "ends", 2e9,
+                       1.6 * 0.5 / RATES_HZ[0] + 60e-12)
+    v2, kdl2, pts2 = lock2.result()
+    line.curves[2e9] = (band2, pts2)
+    print(f"vlock_2ghz_v = {v2:.5f}")
+    print(f"kdl_2ghz_ps_per_v = {kdl2 * 1e12:.2f}")
+    sys.stdout.flush()
+    picked = {4e9: (band4, rate4, v4, kdl4), 2e9: (band2, 0, v2, kdl2)}
     centres = [picked[f][2] for f in RATES_HZ] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
+    for k, d in enumerate(ends.result()):
+        line.ends[RATES_HZ[k]] = [(lo_end, d)]
     c_lock = dict(zip(RATES_HZ, caps[:2]))
     for f in RATES_HZ:
         print(f"c_{f / 1e9:g}ghz_ff = {c_lock[f] * 1e15:.2f}")
-    band4, rate4, v4, _ = picked[4e9]
-    kpfd, pfd_off = measure_pfd(run, 4e9, v4, rtl.icp_table[rate4][band4])
+    kpfd, pfd_off = pfd.result()
     print(f"kpfd = {kpfd:.4f}")
     print(f"pfd_offset_ps = {pfd_off * 1e12:.3f}")
-    bias = measure_bias_path(run, band4, v4)
+    bias = bias.result()
     print(f"bias_delay_ps = {bias[0] * 1e12:.3f}")
     print(f"bias_tau_ps = {bias[1] * 1e12:.3f}")
-    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias,
-                          rtl.icp_table[rate4][band4])
+    params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, "", bias, code4)
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py at {run.corner}", **params.to_dict()}, f, indent=1)
     loops = {}
@@ -771,27 +824,43 @@ def model_bench(run, rtl, pump, line):
         print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
         print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
     print(f"cold_start_us = {cold_start_us(params):.4f}")
-    random_jitter(run, picked[4e9], per_cycle_gain(loops[4e9], 4e9))
+    sys.stdout.flush()
+    random_jitter(run, noise_runs, per_cycle_gain(loops[4e9], 4e9))
 
 
-def random_jitter(run, picked4, a_cycle):
-    """rj_rms_ps from model/kniq/noise.py at the 4 GHz lock point; no figure while it is absent."""
+# The pool's priorities (a lower number gets a free slot first): the runs on the bench's longest
+# chain (the 4 GHz lock point, then the noise estimate's kick transient and .noise decks) ahead
+# of the rest
+PRIORITY_CRITICAL = -1
+
+
+def random_jitter_runs(run, band, v_lock):
+    """The random-jitter estimate's ngspice runs (model/kniq/noise.py's rj_runs) at the 4 GHz
+    lock point, into $SIGNOFF_DIR/noise. Returns the noise module, or None while it is absent."""
     try:
         from kniq import noise
     except ImportError:
-        print("model bench: note: model/kniq/noise.py is not there yet: no rj_rms_ps", file=sys.stderr)
-        return
-    band, _, v_lock, _ = picked4
-    before = time.process_time()
-    t0 = os.times()
+        return None
     try:
-        result = noise.rj_estimate(run.header, run.netlist, run.folder / "noise", band, v_lock, a_cycle,
-                                   4e9, run.vdd)
+        noise.rj_runs(run.header, run.netlist, run.folder / "noise", band, v_lock, 4e9, run.vdd, pool=run.pool,
+                      priority=PRIORITY_CRITICAL)
     except noise.NoiseError as error:
         raise BenchError(f"random-jitter estimate: {error}") from None
-    t1 = os.times()
-    run.cpu_s += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-    del before
+    return noise
+
+
+def random_jitter(run, runs, a_cycle):
+    """rj_rms_ps from model/kniq/noise.py at the 4 GHz lock point (its runs: the future of
+    random_jitter_runs); no figure while the module is absent."""
+    noise = runs.result()
+    if noise is None:
+        print("model bench: note: model/kniq/noise.py is not there yet: no rj_rms_ps", file=sys.stderr)
+        return
+    try:
+        noise.loop_transfer(0.0, 1.0, a_cycle)       # checks a
+        result = noise.analyse(run.folder / "noise", 4e9, run.vdd, a_cycle)
+    except noise.NoiseError as error:
+        raise BenchError(f"random-jitter estimate: {error}") from None
     rj = float(result["rj_rms_ps"])
     if not math.isfinite(rj) or rj <= 0:
         raise BenchError(f"the random-jitter estimate came back {rj!r}")
@@ -883,6 +952,13 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     v0 = float(np.mean(result.vctrl_v[k_run - PRE_CYCLES:k_run]))
     print(f"model_vlock_blocks_v = {v_lock:.5f}")
     print(f"model_v0_v = {v0:.5f}")
+    sys.stdout.flush()
+    # the block runs at the transistors' lock point, side by side (none reads another's result)
+    pool = run.pool
+    pfd = pool.submit(measure_pfd, run, f_hz, v0, code, charge=True)
+    bias = pool.submit(measure_bias_path, run, band, v0)
+    # a second band for the model's tables (a neighbour), at VMID
+    neighbour = pool.submit(line.vmid_delay, band - 1 if band > 0 else band + 1, f_hz)
     if abs(v0 - v_lock) > DV_GAIN / 2:
         # the whole IP locks elsewhere than the bare line: the gain where it locked
         d_lo, d_hi = line_delays(run, [(band, v0 - DV_GAIN), (band, v0 + DV_GAIN)], f"v0_b{band}", f_hz,
@@ -893,10 +969,9 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     centres = [v0] + list(CAP_GRID_V)
     caps = measure_caps(run, centres)
     c0 = caps[0]
-    kpfd, pfd_off, kq, q0, q_slope, curve = measure_pfd(run, f_hz, v0, code, charge=True)
-    # a second band for the model's tables (a neighbour), at VMID
-    line.vmid_delay(band - 1 if band > 0 else band + 1, f_hz)
-    bias = measure_bias_path(run, band, v0)
+    kpfd, pfd_off, kq, q0, q_slope, curve = pfd.result()
+    neighbour.result()
+    bias = bias.result()
     print(f"model_bias_delay_ps = {bias[0] * 1e12:.3f}")
     print(f"model_bias_tau_ps = {bias[1] * 1e12:.3f}")
     params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias, code)

@@ -264,3 +264,35 @@ def test_summary_rejects_garbled_results(data):
     bench = load_bench()
     with pytest.raises((ValueError, KeyError)):
         bench.summarize(data)
+
+
+def test_the_tests_results_are_merged_in_the_order_given():
+    bench = load_bench()
+    a = {"checks": [dict(case="reset", check="x", ok=True, detail="")], "figures": {"reset_unknown_outputs": 0}}
+    b = {"checks": [dict(case="cold", check="y", ok=False, detail="d"), dict(case="cold", check="z", ok=True,
+                                                                             detail="")],
+         "figures": {"cold_start_tt_2ghz_us": 2.07}}
+    merged = bench.merge([a, b])
+    assert [c["check"] for c in merged["checks"]] == ["x", "y", "z"]
+    assert merged["figures"] == {"reset_unknown_outputs": 0, "cold_start_tt_2ghz_us": 2.07}
+    # the other order gives the other order: nothing is sorted behind the caller's back
+    assert [c["check"] for c in bench.merge([b, a])["checks"]] == ["y", "z", "x"]
+    lines, fig = bench.summarize(merged)
+    assert fig["failures"] == 1 and "checks = 3" in lines
+
+
+@pytest.mark.parametrize("docs", [
+    [{"checks": [], "figures": {"a": 1}}, {"checks": [], "figures": {"a": 2}}],     # one figure twice
+    [{"checks": {"case": "a"}, "figures": {}}],                                      # checks not a list
+    [{"figures": {}}],                                                               # no checks
+])
+def test_garbled_or_clashing_results_do_not_merge(docs):
+    bench = load_bench()
+    with pytest.raises((ValueError, KeyError)):
+        bench.merge(docs)
+
+
+def test_every_test_is_started_once():
+    bench = load_bench()
+    assert sorted(bench.START_ORDER) == sorted(bench.TESTS)
+    assert len(set(bench.TESTS)) == len(bench.TESTS)

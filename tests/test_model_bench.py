@@ -162,3 +162,79 @@ def test_loop_band_rule_flags_a_short_start_and_refuses_no_lock():
         bench.choose_loop_band({1: (-30e-12, 0.17), 3: (30e-12, None)}, win)
     with pytest.raises(bench.BenchError):
         bench.choose_loop_band({1: (-30e-12, 0.3)}, (0.4, 0.4))
+
+
+# ---- the runs through the pool, with a stand-in for ngspice on PATH --------------------------
+
+import os  # noqa: E402
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+
+from kniq.pool import Pool  # noqa: E402
+
+
+def stand_in_ngspice(folder, script):
+    """An executable `ngspice` in folder/bin running the given shell script; returns the PATH."""
+    bindir = folder / "bin"
+    bindir.mkdir(exist_ok=True)
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\n" + script)
+    exe.chmod(0o755)
+    return f"{bindir}{os.pathsep}{os.environ['PATH']}"
+
+
+def bench_env(tmp_path, path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt_0.70V_25C",
+            "SIGNOFF_PROCESS": "tt", "PATH": path}
+
+
+def test_runs_side_by_side_each_get_their_own_files(tmp_path, monkeypatch):
+    # the stand-in writes NAME_wave.txt holding the deck's name, after a pause that makes the
+    # first deck end last
+    path = stand_in_ngspice(tmp_path, 'n="${2%.sp}"; case "$n" in a) sleep 0.5;; esac; '
+                                      'echo "$n" > "${n}_wave.txt"; echo done\n')
+    for k, v in bench_env(tmp_path, path).items():
+        monkeypatch.setenv(k, v)
+    with Pool(3) as pool:
+        run = bench.Runner(pool)
+        waves = pool.map(lambda n: run.run(n, "test", f"* deck {n}"), ["a", "b", "c"])
+    assert [w.read_text().strip() for w in waves] == ["a", "b", "c"]
+    assert run.runs == 3 and pool.peak >= 2
+    for n in "abc":
+        assert f"* deck {n}" in (tmp_path / "run" / f"{n}.sp").read_text()
+
+
+def test_a_failed_ngspice_run_fails_the_run_and_the_bench(tmp_path, monkeypatch):
+    path = stand_in_ngspice(tmp_path, 'echo "Error: stand-in failure"; exit 1\n')
+    env = bench_env(tmp_path, path)
+    for k, v in env.items():
+        monkeypatch.setenv(k, v)
+    with Pool(2) as pool:
+        run = bench.Runner(pool)
+        with pytest.raises(bench.BenchError, match="ngspice failed on x.sp"):
+            run.run("x", "test", "* deck")
+    # the whole bench: its first run fails, and it exits non-zero naming the run
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], env={**os.environ, **env},
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "ngspice failed on pump.sp" in done.stderr
+
+
+def test_a_run_that_writes_no_waveform_fails(tmp_path, monkeypatch):
+    path = stand_in_ngspice(tmp_path, 'echo "all fine"; exit 0\n')
+    for k, v in bench_env(tmp_path, path).items():
+        monkeypatch.setenv(k, v)
+    with Pool(1) as pool:
+        with pytest.raises(bench.BenchError, match="wrote no"):
+            bench.Runner(pool).run("y", "test", "* deck")
+
+
+@pytest.mark.parametrize("jobs", ["0", "many"])
+def test_a_garbled_pool_size_fails_the_bench(tmp_path, jobs):
+    env = {**os.environ, **bench_env(tmp_path, os.environ["PATH"]), "KNIQ_JOBS": jobs}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], env=env, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode != 0 and "KNIQ_JOBS" in done.stderr

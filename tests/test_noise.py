@@ -317,3 +317,39 @@ def test_resample_spectrum_is_exact_for_a_power_law_and_refuses_a_short_or_bad_o
         nz.resample_spectrum(fm, np.r_[d[:-1], 0.0], f)
     with pytest.raises(NoiseError):
         nz.resample_spectrum(fm[::-1], d, f)
+
+
+def _fake_deck(tmp_path, monkeypatch, only=None):
+    """noise_deck on a stand-in circuit (two held nets, one of them a noise port), ten points."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text: (["* the circuit"], ["t0p", "vbn"]))
+    points = [{"t0p": 0.1 + 0.01 * p, "vbn": 0.3, "ckp": 0.0, "ckn": 0.7} for p in range(nz.N_BIAS)]
+    return nz.noise_deck("header.spice", str(netlist), 2, 0.25, points, nz.noise_files(), only=only)
+
+
+def _analyses(deck):
+    return [line for line in deck.splitlines() if line.startswith(("noise ", "wrdata ", "alter ", "* bias point"))]
+
+
+def test_the_noise_decks_split_the_points_without_changing_a_run(tmp_path, monkeypatch):
+    # the groups hold each bias point once, and together run what the one deck runs, in its order
+    assert sorted(p for g in nz.NOISE_DECK_POINTS for p in g) == list(range(nz.N_BIAS))
+    whole = _analyses(_fake_deck(tmp_path, monkeypatch))
+    parts = []
+    for group in nz.NOISE_DECK_POINTS:
+        deck = _fake_deck(tmp_path, monkeypatch, only=group)
+        parts += _analyses(deck)
+        ran = sorted(int(line.split()[-1]) for line in deck.splitlines() if line.startswith("* bias point"))
+        assert ran == sorted(group)
+    assert parts == whole
+    # the stationary ports' longer sweeps at points 0 and N_BIAS // 2 only, the other ports at all
+    n_stat = len(nz.STATIONARY_PORTS)
+    assert sum(nz.NOISE_FREQS_STATIONARY in line for line in whole) == 2 * n_stat
+    assert sum(nz.NOISE_FREQS in line for line in whole) == nz.N_BIAS * (len(nz.NOISE_PORTS) - n_stat)
+
+
+@pytest.mark.parametrize("only", [(), (nz.N_BIAS,), (-1, 2)])
+def test_a_deck_of_points_that_do_not_exist_fails(tmp_path, monkeypatch, only):
+    with pytest.raises(NoiseError):
+        _fake_deck(tmp_path, monkeypatch, only=only)

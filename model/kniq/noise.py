@@ -737,9 +737,10 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, band, vctrl_v, points, files):
+def noise_deck(header, netlist, band, vctrl_v, points, files, only=None):
     """The .noise runs: points is a list of {net: voltage} (the held nets and ckp, ckn); for each
-    point and each NOISE_PORTS port one .noise of the Norton current into that held node."""
+    point and each NOISE_PORTS port one .noise of the Norton current into that held node. only:
+    the indices of the points this deck runs (default all: one deck for the whole cycle)."""
     lines = ["* KNIQ noise: .noise at the cycle's bias points (written by model/kniq/noise.py)",
              f".include {header}", f".include {netlist}",
              "* every node is held: the operating point needs no gmin stepping (which took 4/5 of the time)",
@@ -759,7 +760,11 @@ def noise_deck(header, netlist, band, vctrl_v, points, files):
         if node in NOISE_PORTS:
             lines.append(f"Hs_{node} s_{node} 0 Vh_{node} 1")
     lines += [".control", "set noaskquit", "set numdgt=12"]
-    for p, values in enumerate(points):
+    chosen = range(len(points)) if only is None else list(only)
+    if not chosen or any(not 0 <= p < len(points) for p in chosen):
+        raise NoiseError(f"bias points {list(chosen)} are not among the {len(points)} points")
+    for p in chosen:
+        values = points[p]
         missing = [n for n in held + ["ckp", "ckn"] if n not in values]
         if missing:
             raise NoiseError(f"bias point {p} has no value for {', '.join(missing[:5])}")
@@ -788,20 +793,26 @@ def read_spectrum(path):
     return f, d
 
 
-def run_ngspice(deck_text, folder, name):
-    """Write the deck, run ngspice in the folder, check its log; returns the CPU seconds."""
+def run_ngspice(deck_text, folder, name, pool=None, priority=0):
+    """Write the deck, run ngspice in the folder, check its log; returns the CPU seconds. With a
+    pool (model/kniq/pool.py), the run takes one of its slots (at that priority)."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    r0 = os.times()
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    r1 = os.times()
-    log = proc.stdout + proc.stderr
+    if pool is None:
+        r0 = os.times()
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        r1 = os.times()
+        code, log = proc.returncode, proc.stdout + proc.stderr
+        cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
+    else:
+        done = pool.run(["ngspice", "-b", deck.name], cwd=folder, priority=priority)
+        code, log, cpu = done.returncode, done.stdout + done.stderr, done.cpu_s
     (folder / f"{name}.log").write_text(log)
     bad = ERROR_LINE.search(log)
-    if proc.returncode != 0 or bad:
-        raise NoiseError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(proc.returncode)}")
-    return (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
+    if code != 0 or bad:
+        raise NoiseError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(code)}")
+    return cpu
 
 
 # ---------------------------------------------------------------------------------------------
@@ -951,16 +962,34 @@ def combine(resps, noise, share, f_hz, period_s, a):
     return out
 
 
-def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_hz, vdd_v):
+def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_hz, vdd_v, pool=None):
     """Estimate of the random jitter that the line and buffers add, at one corner.
 
     header, netlist: $SIGNOFF_HEADER and $SIGNOFF_NETLIST (paths); folder: the run folder (made
     if missing); band: the band code that locks f_in_hz; vctrl_lock_v: its VCTRL of lock (V);
     loop_gain_a: the model's loop gain a per input cycle; f_in_hz: the input frequency (Hz);
-    vdd_v: the supply (V). Runs the kick transient and the .noise deck (one ngspice at a time),
-    then `analyse`. Returns analyse's dict; rj_rms_ps is the worst phase's rms (ps), an estimate,
+    vdd_v: the supply (V). Runs the kick transient and the .noise decks (rj_runs), then
+    `analyse`. Returns analyse's dict; rj_rms_ps is the worst phase's rms (ps), an estimate,
     not a simulated jitter.
     """
+    loop_transfer(0.0, 1.0, loop_gain_a)      # checks a (the period does not enter the check)
+    cpu = rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool)
+    result = analyse(folder, f_in_hz, vdd_v, loop_gain_a)
+    result["cpu_s"] = cpu
+    return result
+
+
+# The .noise runs' bias points, one deck for each group (the decks are independent: each point's
+# nets are all held, and every .noise solves its own operating point). The split is fixed, not
+# taken from the pool's size, so that the decks are the same whatever the pool; in the pool they
+# run side by side. Point 0 and point N_BIAS // 2 carry the stationary ports' longer sweeps.
+NOISE_DECK_POINTS = ((0, 1, 2, 3), (4, 5, 6), (7, 8, 9))
+
+
+def rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool=None, priority=0):
+    """The estimate's ngspice runs into folder: the kick transient, then the .noise decks at its
+    bias points (NOISE_DECK_POINTS; side by side in the pool where one is given, else one after
+    the other). Returns the CPU seconds of the runs."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for p in (header, netlist):
@@ -968,15 +997,18 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
             raise NoiseError(f"{p} is missing")
     if not (f_in_hz > 0 and vdd_v > 0):
         raise NoiseError("f_in_hz and vdd_v must be positive")
+    if sorted(p for group in NOISE_DECK_POINTS for p in group) != list(range(N_BIAS)):
+        raise NoiseError(f"NOISE_DECK_POINTS {NOISE_DECK_POINTS} do not hold each of the {N_BIAS} points once")
     period = 1.0 / f_in_hz
-    loop_transfer(0.0, period, loop_gain_a)      # checks a
     pl = plan(period)
-    cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl), folder, "kick")
+    cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl), folder, "kick", pool, priority)
     points = bias_points(folder, pl)
-    cpu += run_ngspice(noise_deck(header, netlist, band, vctrl_lock_v, points, noise_files()), folder, "noise")
-    result = analyse(folder, f_in_hz, vdd_v, loop_gain_a)
-    result["cpu_s"] = cpu
-    return result
+    files = noise_files()
+    decks = [(f"noise_{k}", noise_deck(header, netlist, band, vctrl_lock_v, points, files, only=group))
+             for k, group in enumerate(NOISE_DECK_POINTS)]
+    if pool is None:
+        return cpu + sum(run_ngspice(text, folder, name) for name, text in decks)
+    return cpu + sum(pool.map(lambda d: run_ngspice(d[1], folder, d[0], pool, priority), decks))
 
 
 def port_points(port):
