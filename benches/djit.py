@@ -5,7 +5,7 @@ Run by the sign-off command as a command bench (one run a corner), or by `make s
 which gives it the same variables. It writes its decks into $SIGNOFF_DIR from $SIGNOFF_HEADER
 (models, temperature, corner parameters), $SIGNOFF_NETLIST (the leaf blocks and kit cells), the
 parents kniq_line and a copy of kniq_ana with the pump idle (see benches/djit.sp), and the body of
-benches/djit.sp, and runs ngspice one run at a time.
+benches/djit.sp, and runs ngspice (up to $KNIQ_JOBS runs at once: see below).
 
 1. The lock voltage (a search, clean supply, PRESET held so the pump's buffer holds VCTRL near the
    preset level vpre): in the band of the corner (table BAND), the vpre for which the line's delay
@@ -88,7 +88,7 @@ BAND = {"tt": 2, "ss": 1, "ff": 5}
 # runs of commit e916c68 (one run at a time, `signoff sim signoff/kniq.toml djit --corner ...`),
 # so that the bracket's centre is normally the lock itself and the ripple run beside the search is
 # the one the bench keeps.
-GUESS_V = {"tt": 0.226575, "ss": 0.2482, "ff": 0.2986}
+GUESS_V = {"tt": 0.226575, "ss": 0.25528, "ff": 0.290607}
 # The pump's control-voltage window at each corner (benches/pump.sp, the datasheet): a lock voltage
 # outside it is not where the loop could hold 4 GHz.
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
@@ -472,11 +472,14 @@ class Bench:
                         t_rel=T_REL, t_stop=t_to + PERIOD)
 
 
-def ripple_run_is_kept(band, first_band, vpre, guess, rshunt_from):
+def ripple_run_is_kept(band, first_band, vpre, guess, rshunt_from, ripple_rshunt):
     """Whether the ripple run started at the first guess is the one the bench makes after its
-    search: the search took the guess itself (the same preset level) in the first band, and no
-    search run needed more than the first rshunt."""
-    return band == first_band and vpre == guess and rshunt_from == 0
+    search: the search took the guess itself (the same preset level) in the first band, and the
+    started run (which began with the first rshunt and took the next one wherever its operating
+    point failed) ended on an rshunt at or past the one the search leaves (rshunt_from): the run
+    after the search begins there, and an rshunt whose operating point failed for the started
+    run fails for it too (the same deck), so it ends on the same one."""
+    return band == first_band and vpre == guess and rshunt_from <= ripple_rshunt
 
 
 def measure(bench):
@@ -503,7 +506,7 @@ def measure(bench):
         print("djit bench: the ripple run at the first guess was ended (the lock lies elsewhere)", file=sys.stderr)
 
     def on_centre(point, accepted):
-        if not accepted or point.rshunt != 0:
+        if not accepted:
             drop_speculative()
 
     try:
@@ -526,11 +529,23 @@ def measure(bench):
             raise DjitError(f"the lock voltage {vctrl_lock:.4f} V of band {band} lies outside the window {lo} to {hi} V")
         if vctrl_lock > vmid:
             raise DjitError(f"band 0 locks at {vctrl_lock:.4f} V, above VMID {vmid:.4f} V: no band is early at VMID")
-        if speculative is not None and not ripple_run_is_kept(band, first_band, vlock, GUESS_V[bench.process],
-                                                              bench.rshunt_from):
-            drop_speculative()
-        if speculative is not None:
-            t, w, k = speculative.result()
+        kept = None
+        if speculative is not None and (band, vlock) == (first_band, GUESS_V[bench.process]):
+            try:
+                kept = speculative.result()
+            except DjitError:
+                if bench.rshunt_from == 0:
+                    raise            # the run after the search would be this very deck: it fails alike
+            speculative = None
+            if kept is not None and not ripple_run_is_kept(band, first_band, vlock, GUESS_V[bench.process],
+                                                           bench.rshunt_from, kept[2]):
+                kept = None
+            if kept is None:
+                print("djit bench: the ripple run at the first guess is not the one after the search (its rshunt); "
+                      "the ripple run is made again", file=sys.stderr)
+        drop_speculative()
+        if kept is not None:
+            t, w, k = kept
             print("djit bench: the ripple run is the one started at the first guess beside the search", file=sys.stderr)
         else:
             t, w, k = bench.ripple("ripple", band, vlock, bench.rshunt_from)

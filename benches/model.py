@@ -5,8 +5,10 @@ the model; with --loop, the whole transistor loop and the model's prediction of 
 Run by the sign-off command as a command bench (one run a corner), or by `make sim BENCH=model`
 (`BENCH=loop` for --loop; scripts/deck.tcl gives it the same variables). It writes each block deck
 into $SIGNOFF_DIR from $SIGNOFF_HEADER (models, temperature, corner parameters) and
-$SIGNOFF_NETLIST (the leaf blocks and the kit cells), runs ngspice on it (one at a time), and
-measures what the deck writes with model/kniq/params.py. No result of another bench is read:
+$SIGNOFF_NETLIST (the leaf blocks and the kit cells), runs ngspice on it (up to $KNIQ_JOBS runs at
+once, default 3, through model/kniq/pool.py: runs that do not read each other's results side by
+side, each deck with its own file names; the figures printed in a fixed order), and measures what
+the deck writes with model/kniq/params.py. No result of another bench is read:
 every figure comes from these runs.
 
 Block runs (transistors):

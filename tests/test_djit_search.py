@@ -163,14 +163,17 @@ def test_a_delay_that_rises_in_the_bracket_fails():
             b.search(2, 0.2360)
 
 
-@pytest.mark.parametrize("band,vpre,rshunt,keep", [
-    (2, 0.226575, 0, True),
-    (1, 0.226575, 0, False),        # the search moved a band down
-    (2, 0.226576, 0, False),        # another preset level
-    (2, 0.226575, 1, False),        # a search run needed the second rshunt
+@pytest.mark.parametrize("band,vpre,rshunt,ripple_rshunt,keep", [
+    (2, 0.226575, 0, 0, True),
+    (1, 0.226575, 0, 0, False),     # the search moved a band down
+    (2, 0.226576, 0, 0, False),     # another preset level
+    (2, 0.226575, 1, 0, False),     # a search run needed the second rshunt, the ripple run did not
+    (2, 0.226575, 1, 1, True),      # both needed it (ff): the same deck
+    (2, 0.226575, 0, 1, True),      # the ripple run alone needed it: so would the run after the search
 ])
-def test_the_ripple_run_at_the_guess_is_kept_only_where_it_is_the_bench_run(band, vpre, rshunt, keep):
-    assert djit.ripple_run_is_kept(band, 2, vpre, 0.226575, rshunt) is keep
+def test_the_ripple_run_at_the_guess_is_kept_only_where_it_is_the_bench_run(band, vpre, rshunt, ripple_rshunt,
+                                                                            keep):
+    assert djit.ripple_run_is_kept(band, 2, vpre, 0.226575, rshunt, ripple_rshunt) is keep
 
 
 def test_the_guesses_lie_in_their_corner_windows_as_the_decks_write_them():
