@@ -238,3 +238,52 @@ def test_a_garbled_pool_size_fails_the_bench(tmp_path, jobs):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], env=env, capture_output=True,
                           text=True, timeout=120)
     assert done.returncode != 0 and "KNIQ_JOBS" in done.stderr
+
+
+def test_bench_loop_block_runs_side_by_side_keep_the_printed_order(tmp_path, monkeypatch, capsys):
+    # bench loop's runs at the transistors' lock point, with stand-ins that end in the reverse
+    # of the order they start in: the figures still come in the bench's order, from the right run
+    import time as _time
+    from types import SimpleNamespace
+
+    from kniq.dll import BlockParams
+
+    calls = []
+
+    def slow(seconds, value, name):
+        def f(*args, **kwargs):
+            calls.append(name)
+            _time.sleep(seconds)
+            return value
+        return f
+    curve = [(e, 31e-6 * e) for e in (-10e-12, -5e-12, 0.0, 5e-12, 10e-12, -30e-12, -40e-12, -50e-12)]
+    monkeypatch.setattr(bench, "measure_pfd", slow(0.6, (1.02, 0.2e-12, 31e-6, 0.0, 0.0, curve), "pfd"))
+    monkeypatch.setattr(bench, "measure_bias_path", slow(0.3, (42e-12, 190e-12), "bias"))
+    monkeypatch.setattr(bench, "measure_caps", lambda run, centres: [120e-15] * len(centres))
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    monkeypatch.setattr(bench, "model_params", lambda *a, **k: params)
+
+    def too_short(*a, **k):
+        raise bench.StepTooShort("stand-in")
+    monkeypatch.setattr(bench, "compare_step", too_short)
+    monkeypatch.setattr(bench, "loop_of", lambda *a, **k: (SampledDLL(0.05, 8e9, 0.0, 0.0), 23e-6))
+
+    class Line:
+        def __init__(self):
+            self.curves = {}
+
+        def vmid_delay(self, band, f_hz):
+            calls.append(f"vmid{band}")
+            _time.sleep(0.1)
+            return 130e-12
+    result = SimpleNamespace(step_index=40, vctrl_v=np.full(80, 0.2425), step_s=40e-12)
+    with Pool(3) as pool:
+        run = SimpleNamespace(pool=pool, folder=tmp_path, corner="tt_0.70V_25C")
+        bench.loop_bench(run, None, {}, Line(), (2, 2, result), (0.2425, -240e-12, [(0.2325, 127e-12),
+                                                                                     (0.2525, 122e-12)]))
+    out = capsys.readouterr().out
+    names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    assert names[:4] == ["model_vlock_blocks_v", "model_v0_v", "model_bias_delay_ps", "model_bias_tau_ps"]
+    assert "model_bias_delay_ps = 42.000" in out and "model_kpfd = 1.0200" in out
+    assert sorted(calls) == ["bias", "pfd", "vmid1"]
+    assert pool.peak == 0                # the stand-ins start no process
