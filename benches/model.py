@@ -844,10 +844,11 @@ def random_jitter_runs(run, band, v_lock):
     except ImportError:
         return None
     try:
-        noise.rj_runs(run.header, run.netlist, run.folder / "noise", band, v_lock, 4e9, run.vdd, pool=run.pool,
-                      priority=PRIORITY_CRITICAL)
+        cpu = noise.rj_runs(run.header, run.netlist, run.folder / "noise", band, v_lock, 4e9, run.vdd,
+                            pool=run.pool, priority=PRIORITY_CRITICAL)
     except noise.NoiseError as error:
         raise BenchError(f"random-jitter estimate: {error}") from None
+    print(f"model bench: the noise estimate's runs (kick transient, .noise decks): {cpu:.1f} s of CPU", file=sys.stderr)
     return noise
 
 

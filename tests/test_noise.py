@@ -353,3 +353,38 @@ def test_the_noise_decks_split_the_points_without_changing_a_run(tmp_path, monke
 def test_a_deck_of_points_that_do_not_exist_fails(tmp_path, monkeypatch, only):
     with pytest.raises(NoiseError):
         _fake_deck(tmp_path, monkeypatch, only=only)
+
+
+def test_the_estimates_runs_go_through_the_pool_and_a_failed_deck_fails(tmp_path, monkeypatch):
+    # a stand-in for ngspice: the kick run prints every held net's value at every bias point (as
+    # its .meas lines do), each .noise deck prints its name; noise_1.sp fails where FAIL_DECK says
+    import os
+    from kniq.pool import Pool
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    meas = "\n".join(f"h{p}_{n} = {0.1 + 0.01 * p:.4f}" for p in range(nz.N_BIAS) for n in ("t0p", "vbn", "ckp", "ckn"))
+    (bindir / "ngspice").write_text("#!/bin/sh\n"
+                                    f"case \"$2\" in kick.sp) printf '%s\\n' '{meas}';;\n"
+                                    "  \"$FAIL_DECK\") echo 'Error: stand-in failure'; exit 1;;\n"
+                                    "  *) echo \"ran $2\";; esac\n")
+    (bindir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text: (["* the circuit"], ["t0p", "vbn"]))
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    args = (str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("FAIL_DECK", "none")
+    with Pool(3) as pool:
+        nz.rj_runs(*args, tmp_path / "run", 2, 0.25, 4e9, 0.7, pool=pool)
+        assert pool.runs == 1 + len(nz.NOISE_DECK_POINTS)
+    for k in range(len(nz.NOISE_DECK_POINTS)):
+        assert f"ran noise_{k}.sp" in (tmp_path / "run" / f"noise_{k}.log").read_text()
+    monkeypatch.setenv("FAIL_DECK", "noise_1.sp")
+    with Pool(3) as pool:
+        with pytest.raises(NoiseError, match="noise_1.sp"):
+            nz.rj_runs(*args, tmp_path / "run2", 2, 0.25, 4e9, 0.7, pool=pool)
+    # without a pool, one run after the other: the same decks
+    monkeypatch.setenv("FAIL_DECK", "none")
+    nz.rj_runs(*args, tmp_path / "run3", 2, 0.25, 4e9, 0.7)
+    for k in range(len(nz.NOISE_DECK_POINTS)):
+        assert (tmp_path / "run3" / f"noise_{k}.sp").read_text() == (tmp_path / "run" / f"noise_{k}.sp").read_text()
