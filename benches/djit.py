@@ -11,11 +11,12 @@ benches/djit.sp, and runs ngspice (up to $KNIQ_JOBS runs at once: see below).
    preset level vpre): in the band of the corner (table BAND), the vpre for which the line's delay
    T0 to T4 (the cell outputs t0p to t4p inside kniq_line at vdd/2, rising and falling edges
    averaged over the last LOCK_CYCLES input cycles or so) is half the 4 GHz period within
-   SEARCH_TOL_S, at most SEARCH_RUNS runs: first a bracket of three runs side by side (the first
-   guess and BRACKET_V either side of it); the guess itself where it lies within the tolerance,
-   else the bracket's point nearest to half a period where one does, else refinement runs one at
-   a time (next_vpre: linear between the two points that straddle half a period, else a secant
-   through the two nearest). The band search picks the largest band still early at VMID, in which
+   SEARCH_TOL_S, at most SEARCH_RUNS runs: first a bracket of three runs (the first guess and
+   BRACKET_V either side of it; the guess's run first, the sides beside it where the pool has a
+   free slot for them, else once the guess is found not to be the lock); the guess itself where
+   it lies within the tolerance, else the bracket's point nearest to half a period where one
+   does, else refinement runs one at a time (next_vpre: linear between the two points that
+   straddle half a period, else a secant through the two nearest). The band search picks the largest band still early at VMID, in which
    the lock voltage lies below VMID: when the table's band locks above VMID, the search moves one
    band down and starts again. A lock voltage outside the corner's control-voltage window (table
    WINDOW_V) voids the run.
@@ -242,6 +243,13 @@ class SearchPoint:
     name: str
 
 
+def started(ticket, future):
+    """Wait until the run of this ticket has its process (or its task has ended)."""
+    while not ticket.started.wait(0.05):
+        if future.done():
+            return
+
+
 def within(point, tol=SEARCH_TOL_S):
     return abs(point.d - PERIOD / 2) <= tol
 
@@ -413,19 +421,26 @@ class Bench:
               f"T0 to T4 = {point.d * 1e12:.3f} ps", file=sys.stderr)
         return point
 
-    def search(self, band, v, on_centre=None):
+    def search(self, band, v, on_centre=None, reserved=0):
         """The SearchPoint of lock (T0 -> T4 = PERIOD / 2 within SEARCH_TOL_S) in `band`, from
-        the first guess v (V): the bracket (v, v - BRACKET_V, v + BRACKET_V) side by side, the
-        guess itself first; then refinement runs one at a time (next_vpre), SEARCH_RUNS runs in
-        all. on_centre(point, accepted), where given, is called as soon as the guess's run is in
-        (accepted: it is the lock)."""
+        the first guess v (V): the bracket (v, v - BRACKET_V, v + BRACKET_V), the guess's run
+        first; its sides beside it as far as the pool has free slots (reserved: slots that other
+        runs hold), the others once the guess is found not to be the lock; then refinement runs
+        one at a time (next_vpre), SEARCH_RUNS runs in all. on_centre(point, accepted), where
+        given, is called as soon as the guess's run is in (accepted: it is the lock)."""
         window = WINDOW_V[self.process]
         rs = self.rshunt_from
         bracket = [v, v - BRACKET_V, v + BRACKET_V]
         tickets = [Ticket() for _ in bracket]
         names = [self.name("search") for _ in bracket]
-        futures = [self.pool.submit(self.search_run, name, band, x, rs, tk, -1 if k == 0 else 0)
-                   for k, (name, x, tk) in enumerate(zip(names, bracket, tickets))]
+        futures = [self.pool.submit(self.search_run, names[0], band, v, rs, tickets[0], -1)]
+        # the guess's run takes a slot before any side asks for one (priorities order only the
+        # runs that wait); a side starts beside it only where a slot is free for it, so that a side
+        # never takes the slot the guess's run leaves before the guess is judged
+        started(tickets[0], futures[0])
+        ahead = max(0, min(2, self.pool.jobs - 1 - reserved))
+        for k in range(1, 1 + ahead):
+            futures.append(self.pool.submit(self.search_run, names[k], band, bracket[k], rs, tickets[k]))
         try:
             centre = self._read(futures[0].result(), band)
         except BaseException:
@@ -436,6 +451,8 @@ class Bench:
         if within(centre):
             self._drop(futures[1:], tickets[1:])
             return centre
+        for k in range(1 + ahead, 3):
+            futures.append(self.pool.submit(self.search_run, names[k], band, bracket[k], rs, tickets[k]))
         points = [centre] + [self._read(f.result(), band) for f in futures[1:]]
         check_monotonic(points)
         inside = [p for p in points if within(p)]
@@ -492,6 +509,7 @@ def measure(bench):
     speculative = None
     if bench.pool.jobs >= 2:
         speculative = bench.pool.submit(bench.ripple, "ripple_guess", band, guess, 0, spec_ticket, -2)
+        started(spec_ticket, speculative)
 
     def drop_speculative():
         nonlocal speculative
@@ -511,7 +529,8 @@ def measure(bench):
 
     try:
         while True:
-            point = bench.search(band, guess, on_centre if band == first_band else None)
+            point = bench.search(band, guess, on_centre if band == first_band else None,
+                                 reserved=1 if speculative is not None else 0)
             t_s, w_s, from_s = point.waves
             vctrl_lock = float(np.mean(w_s["vctrl"][t_s >= from_s]))
             vmid = float(np.mean(w_s["vmid"][t_s >= from_s]))
@@ -592,6 +611,7 @@ def main():
         pool = Pool()
     except PoolError as error:
         fail(str(error))
+    pool.stop_on_signals()
     with pool:
         bench = Bench(pool)
         print(f"djit bench: up to {pool.jobs} ngspice runs at once (${JOBS_VARIABLE})", file=sys.stderr)

@@ -179,6 +179,7 @@ def main() -> int:
     if sorted(START_ORDER) != sorted(TESTS):
         fail("START_ORDER does not hold each test of TESTS once")
     print(f"logic: up to {pool.jobs} Icarus runs at once (${JOBS_VARIABLE})", file=sys.stderr)
+    pool.stop_on_signals()
     with pool:
         futures = {t: pool.submit(run_test, pool, runner, build_dir, work, t, env_path) for t in START_ORDER}
         outcomes, documents, errors = {}, {}, []

@@ -718,6 +718,7 @@ def main():
         pool = Pool()
     except PoolError as error:
         fail(str(error))
+    pool.stop_on_signals()
     with pool:
         run = Runner(pool)
         print(f"model bench: up to {pool.jobs} ngspice runs at once (${JOBS_VARIABLE})", file=sys.stderr)

@@ -206,3 +206,23 @@ def test_a_failed_ngspice_run_fails_the_bench(tmp_path):
     assert done.returncode != 0
     assert "ngspice failed in run search0" in done.stderr
     assert "dj_pp_ps" not in done.stdout
+
+
+def test_the_guess_takes_the_first_slot_and_the_sides_are_never_run_where_it_is_the_lock(tmp_path):
+    # one slot, real processes: the guess's run starts first, so that where it is the lock the
+    # bracket's sides are refused before they start
+    import sys
+
+    class ProcessBench(FakeBench):
+        def search_run(self, name, band, v, rshunt_from, ticket=None, priority=0):
+            self.pool.run([sys.executable, "-c", "import time; time.sleep(0.2)"], tmp_path, priority=priority,
+                          ticket=ticket)
+            with self._lock:
+                self.asked.append(round(v, 6))
+            return djit.SearchPoint(v, self.delay_of(v), 0, None, name)
+    for _ in range(3):
+        with Pool(1) as pool:
+            b = ProcessBench(pool, lambda v: line(v, v_lock=0.2266))
+            p = b.search(2, 0.226575)
+            assert pool.runs == 1
+        assert p.v == 0.226575 and b.asked == [0.226575]

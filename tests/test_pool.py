@@ -160,3 +160,38 @@ def test_a_held_slot_counts_against_the_pool(tmp_path):
         with pytest.raises(PoolError):
             with pool.slot():
                 pass
+
+
+def test_a_signal_to_the_bench_ends_the_runs_of_its_pool(tmp_path):
+    # a bench-like process: a pool of two long runs, each writing its process id; SIGTERM to the
+    # bench ends them both and the bench exits with 128 + 15
+    import os
+    import signal
+    import subprocess
+    script = tmp_path / "bench.py"
+    script.write_text(
+        "import sys, time\n"
+        f"sys.path.insert(0, {str(__import__('kniq').__path__[0] + '/..')!r})\n"
+        "from kniq.pool import Pool\n"
+        "pool = Pool(2)\n"
+        "pool.stop_on_signals()\n"
+        "with pool:\n"
+        f"    cmd = [{PY!r}, '-c', 'import os, time, sys; open(sys.argv[1], \"w\").write(str(os.getpid())); time.sleep(60)']\n"
+        f"    fs = [pool.submit(pool.run, cmd + [{str(tmp_path)!r} + f'/pid{{k}}'], {str(tmp_path)!r}) for k in range(2)]\n"
+        "    [f.result() for f in fs]\n")
+    bench = subprocess.Popen([PY, str(script)])
+    pids = []
+    t0 = time.monotonic()
+    while len(pids) < 2 and time.monotonic() - t0 < 30:
+        pids = [int(p.read_text()) for p in tmp_path.glob("pid*") if p.read_text()]
+        time.sleep(0.05)
+    assert len(pids) == 2
+    bench.send_signal(signal.SIGTERM)
+    assert bench.wait(timeout=30) == 128 + signal.SIGTERM
+    for pid in pids:
+        try:
+            os.kill(pid, 0)
+            alive = True
+        except ProcessLookupError:
+            alive = False
+        assert not alive

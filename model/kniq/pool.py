@@ -43,11 +43,13 @@ class Cancelled(PoolError):
 
 
 class Ticket:
-    """A handle on one run, to cancel it (Pool.cancel) where its result is no longer needed."""
+    """A handle on one run: to cancel it (Pool.cancel) where its result is no longer needed, and
+    to wait until its process has started (started: set once it has, or once it was refused)."""
 
     def __init__(self):
         self.cancelled = False
         self.pid = None
+        self.started = threading.Event()
 
 
 def jobs_from_env(environ=None) -> int:
@@ -143,6 +145,7 @@ class Pool:
                     self._running[proc.pid] = proc
                     if ticket is not None:
                         ticket.pid = proc.pid
+                        ticket.started.set()
                     self.peak = max(self.peak, len(self._running))
                 # wait for the end without reaping: while the process is a zombie its id cannot
                 # be reused, so stop() and cancel() never signal another process
@@ -165,6 +168,8 @@ class Pool:
                 return ProcessResult(proc.returncode, out.read().decode(errors="replace"),
                                      err.read().decode(errors="replace"), cpu, wall)
         finally:
+            if ticket is not None:
+                ticket.started.set()          # started, or refused: nobody waits for it any longer
             self._slots.release()
 
     def slot(self, priority=0):
@@ -230,6 +235,16 @@ class Pool:
                     os.kill(pid, signal.SIGTERM)
                 except ProcessLookupError:
                     pass
+
+    def stop_on_signals(self, signals=(signal.SIGTERM, signal.SIGINT, signal.SIGHUP)):
+        """From now on, such a signal to this process (a time-out that ends the bench) stops the
+        pool, which ends the processes it started, and exits with 128 + the signal's number.
+        Call from the main thread."""
+        def handler(signum, frame):
+            self.stop()
+            raise SystemExit(128 + signum)
+        for sig in signals:
+            signal.signal(sig, handler)
 
     @property
     def stopped(self):
