@@ -503,8 +503,8 @@ def measure(bench):
     """The bench's figures (name -> printed text, in the order printed)."""
     first_band, guess = BAND[bench.process], GUESS_V[bench.process]
     band = first_band
-    # the ripple run at the first guess, beside the search (kept only where the search takes the
-    # guess itself in the first band with the first rshunt: then it is the run the bench makes)
+    # the ripple run at the first guess, beside the search (kept only where it is the run the
+    # bench makes after its search: ripple_run_is_kept)
     spec_ticket = Ticket()
     speculative = None
     if bench.pool.jobs >= 2:
