@@ -4,7 +4,7 @@
 in the three planted faults, which rerun bench model (loop-capacitor fault), bench djit
 (VBP-filter fault) and bench logic (band-search fault) after the spec phase. Each bench ran its
 simulator runs one at a time. On this machine, with other sessions' simulations running beside
-these (load average 10 to 12 on 8 cores through every run below), the sequential benches of
+these (load average 4 to 12 on 8 cores through the runs below), the sequential benches of
 commit e916c68 did not even finish inside their configured time: bench model at ss and at ff
 stopped at its 20 minutes during the noise estimate, and bench djit at tt stopped at its 30 minutes
 during the ripple run.
@@ -74,8 +74,10 @@ now run side by side too. Bench loop itself was not run here (its transistor loo
 helper's).
 
 Bench djit (benches/djit.py):
-- the lock search starts with a bracket of three runs side by side: the first guess and 12 mV
-  either side (BRACKET_V, some 3 ps of delay); the guess is taken where it lies within the
+- the lock search starts with a bracket of three runs: the first guess and 12 mV either side
+  (BRACKET_V, some 3 ps of delay), the guess's run first and the sides beside it as far as the
+  pool has free slots for them (the others once the guess is found not to be the lock, so that a
+  side never takes the slot the guess's run leaves); the guess is taken where it lies within the
   tolerance (1 ps, SEARCH_TOL_S, as before), else the bracket's point nearest to half a period
   where one does, else refinement runs one at a time (linear between the two points that straddle
   half a period, else a secant), at most six runs in all as before; the delay must fall with VCTRL
@@ -93,7 +95,8 @@ Bench djit (benches/djit.py):
 - each run in its own subfolder (its deck, log and waveform beside it as before).
 Not cut: the ripple run itself. Its settling (5 ns after PRESET's release) and its four ripple
 periods are what the figure needs (design note "Bench djit: the start of the run", and the row's
-definition), so bench djit's wall time is one ripple transient, some 21 CPU minutes a corner.
+definition), so bench djit's wall time is one ripple transient, 16 to 22 CPU minutes a corner
+(this note's runs and the datasheet's).
 
 Bench logic (benches/logic.py): the RTL built once, then each cocotb test in its own Icarus
 process (each test resets the design first and owns its plant), in its own folder, the longest
@@ -105,3 +108,160 @@ and release figures (open find "model-plant-tt-figures"): the bench measures non
 measuring them costs runs; left as it was.
 
 ## Before and after
+
+Every run below was made on this machine with other sessions' simulations beside it (load average
+4 to 12 on 8 cores, printed with each), so wall times carry some minutes of noise; CPU times do
+not. "Before" is commit e916c68 (the benches one run at a time), "after" the commit named with
+each run. All figures are from the transistor block runs of the bench and the model on them
+(bench model: "M" rows, rj_rms_ps an estimate "E"), from transistors (bench djit), or from the RTL
+around the model (bench logic).
+
+### Bench model
+
+| corner | before: wall, CPU | after: wall, CPU (KNIQ_JOBS, most runs at once) |
+|---|---|---|
+| tt_0.70V_25C | 18 min 15 s, 938 s (load 10 to 12) | 11 min 1 s, 929 s (3, 3; commit f5ccbfb; load 11) |
+| ss_0.665V_100C | stopped by signoff at its 20 minutes, in the noise estimate (load 11) | 11 min 9 s, 790 s (2, 2; f5ccbfb; load 10) |
+| ff_0.735V_0C | stopped by signoff at its 20 minutes, in the noise estimate (load 11) | 9 min 48 s, 677 s (2, 2; f5ccbfb; load 8) |
+
+`signoff sim signoff/kniq.toml model --corner C` for each; CPU is the bench's and its children's
+user and system time. After, at tt: the pump 10 s, the 4 GHz band search to 54 s, its lock point
+to 2 min 7 s, then the kick transient (8 min 15 s of wall beside the other runs) and the three
+.noise decks (34 s); the rest of the runs (the 2 GHz search and lock point, the ends, the PFD, the
+bias path, the capacitor) ended by 5 min 43 s, beside the kick transient. The kick transient is
+now three quarters of the bench's wall time. At ss and ff the sequential bench did not finish
+here, so its noise estimate has no "before" of this machine; CI's run of 49a4df2 (the same benches
+and cells as e916c68 for these benches) gave rj_rms_ps 0.470 and 0.335 ps there.
+
+Each printed figure, before and after ("same": identical to the last printed digit; params.json,
+the block parameters the model takes, compared as files: identical at each corner):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| vmid_v | 0.32472 | same | 0.30721 | same | 0.34131 | same |
+| vwin_lo_v | 0.12298 | same | 0.14416 | same | 0.12092 | same |
+| vwin_hi_v | 0.51725 | same | 0.46780 | same | 0.55326 | same |
+| i_step_ua | 8.0250 | same | 6.2323 | same | 10.9112 | same |
+| band_4ghz | 2 | same | 1 | same | 5 | same |
+| band_search_fail_4ghz | 0 | same | 0 | same | 0 | same |
+| band_trials_4ghz | 3 | same | 4 | same | 6 | same |
+| vlock_4ghz_v | 0.24252 | same | 0.26781 | same | 0.29667 | same |
+| kdl_4ghz_ps_per_v | -241.63 | same | -180.43 | same | -257.04 | same |
+| band_2ghz | 8 | same | 5 | same | 15 | same |
+| band_search_fail_2ghz | 0 | same | 0 | same | 1 | same |
+| band_trials_2ghz | 7 | same | 6 | same | 4 | same |
+| vlock_2ghz_v | 0.30491 | same | 0.29353 | same | 0.33115 | same |
+| kdl_2ghz_ps_per_v | -485.62 | same | -387.72 | same | -484.85 | same |
+| c_2ghz_ff | 160.28 | same | 119.47 | same | 232.92 | same |
+| c_4ghz_ff | 122.85 | same | 110.26 | same | 210.30 | same |
+| kpfd | 1.0141 | same | 1.0154 | same | 1.0170 | same |
+| pfd_offset_ps | 0.221 | same | 0.478 | same | 0.217 | same |
+| bias_delay_ps | 42.236 | same | 68.741 | same | 24.167 | same |
+| bias_tau_ps | 193.914 | same | 321.766 | same | 109.251 | same |
+| icp_code_2ghz | 2 | same | 3 | same | 2 | same |
+| icp_2ghz_ua | 24.138 | same | 25.119 | same | 32.882 | same |
+| a_2ghz | 0.07417 | same | 0.08277 | same | 0.06961 | same |
+| tau_2ghz_ns | 2.9319 | same | 2.3619 | same | 3.2758 | same |
+| bw_2ghz_mhz | 42.384 | same | 44.920 | same | 41.015 | same |
+| icp_code_4ghz | 2 | same | 2 | same | 2 | same |
+| icp_4ghz_ua | 23.632 | same | 18.707 | same | 32.556 | same |
+| a_4ghz | 0.04713 | same | 0.03108 | same | 0.04047 | same |
+| tau_4ghz_ns | 2.2764 | same | 3.4733 | same | 2.8403 | same |
+| bw_4ghz_mhz | 53.473 | same | 35.393 | same | 47.965 | same |
+| cold_start_us | 2.0240 | same | 1.9840 | same | 1.8480 | same |
+| rj_rms_ps | 0.4345 | same | (stopped) | 0.4703 | (stopped) | 0.3352 |
+
+### Bench djit
+
+| corner | before: wall, CPU | after: wall, CPU (KNIQ_JOBS; how it ran) |
+|---|---|---|
+| tt_0.70V_25C | stopped by signoff at its 30 minutes, in the ripple run (2 search runs, 106 and 115 s of wall, then the ripple run for 26 minutes; load 10 to 12) | 21 min 33 s, 1307 s (3; f5ccbfb; the ripple run 1291 s of wall, 1097 s of CPU, started at once; the guess's run accepted after 150 s; load 10) |
+| ss_0.665V_100C | not run to its end here (its search, 2 runs, to read the lock it takes) | 18 min 17 s, 987 s (1: the guess's run, then the ripple run, one at a time; f5ccbfb; load 8) |
+| ff_0.735V_0C | not run to its end here (its search, 2 runs, to read the lock it takes) | 19 min 21 s, 1253 s (2; f5ccbfb; the ripple run started at once and repeated at 1e11 ohm, kept; load 8) |
+
+The after runs at tt, ss and ff ran benches/djit.py as signoff runs a command bench (the same
+variables, the header and netlist that `signoff sim` had written for the before runs of the same
+cells), not through `signoff sim`, so that its 30-minute limit could not stop them on this loaded
+machine. CPU is the bench's and its children's user and system time (the runs that were ended
+included). In the runs of f5ccbfb a bracket side could take a free slot ahead of the guess's run
+(at ff it delayed the guess by one run); since 7cb2af3 the guess's run takes a slot first and a
+side starts beside it only where a slot is free for it.
+
+What the before runs would have printed: the decks are the same. The before runs wrote their last
+search deck and their ripple deck before they were stopped; below their title and the include
+lines (other copies of the same files), the after runs' decks are identical to them: the guess's
+search deck with the last search deck of before (tt search1, ss search1, ff search1) and the kept
+ripple deck with before's ripple deck (rshunt 1e11 at ff in both), at each corner. ngspice runs one
+thread and no seed enters these decks, so the same deck gives the same waveform. The figures match
+CI's run of 49a4df2 (dj_pp_ps 1.89 / 2.04 / 1.45 ps) and the datasheet's table (each phase,
+t0p, t4p, VCTRL at lock and its pp, to their printed digits):
+
+| figure | tt after | ss after | ff after |
+|---|---|---|---|
+| band | 2 | 1 | 5 |
+| vpre_v (the guess, taken as lock) | 0.22657 | 0.25528 | 0.29061 |
+| vlock_v | 0.24345 | 0.26807 | 0.29744 |
+| delay_lock_ps (the last search run of before: the same) | 124.373 | 125.718 | 124.709 |
+| search_runs | 1 | 1 | 1 |
+| delay_ripple_ps | 125.406 | 126.834 | 124.902 |
+| dj_ph0_ps | 1.2586 | 1.5082 | 0.9402 |
+| dj_ph90_ps | 1.8302 | 1.9554 | 1.4298 |
+| dj_ph180_ps | 1.2730 | 1.5748 | 0.9594 |
+| dj_ph270_ps | 1.8902 | 2.0446 | 1.4453 |
+| dj_t0_ps | 0.8202 | 0.7298 | 0.6897 |
+| dj_t4_ps | 2.1797 | 1.9128 | 1.7205 |
+| vctrl_pp_mv | 0.1642 | 0.1865 | 0.1184 |
+| vctrl_drift_mv | -0.0095 | -0.0270 | -0.0188 |
+| worst_phase | 270 | 270 | 270 |
+| rshunt_ohm | 1e+12 | 1e+12 | 1e+11 |
+| dj_pp_ps | 1.8902 | 2.0446 | 1.4453 |
+
+search_runs moves: it counts the search runs whose results the search read, 2 before at each
+corner (the old guess, then the lock), 1 now (the guess is the old search's lock). The search's
+tolerance (1 ps of T0 to T4) is the same.
+
+### Bench logic
+
+`signoff sim signoff/kniq.toml logic` (no corners):
+
+| run | wall | CPU | load |
+|---|---|---|---|
+| before (e916c68), first run | 67.6 s | 61.6 s | 10 |
+| before (e916c68), second run | 56.5 s | 56.4 s | 7 |
+| after (5c4e1f1), KNIQ_JOBS=2 | 34.1 s | 64.7 s | 7 |
+| after (5c4e1f1), KNIQ_JOBS=3 | see below | | |
+
+One Icarus process a test costs some 8 s of CPU more in all (each process starts Python and cocotb
+and imports the model): `python3 benches/logic.py` of f5ccbfb with KNIQ_JOBS=1 took 58.0 s and
+60.8 s of CPU, against 50.3 s and 49.5 s for e916c68 at the same load. The longest test, the cold
+start at three corners and three rates (22.8 s in one process), bounds the bench from below.
+
+Every printed line is the same before and after: checks = 177, failures = 0,
+reset_unknown_outputs = 0, cold start (us) tt 2.072 / 1.323 / 0.948, ss 1.984 / 1.232 / 0.948,
+ff 1.848 / 1.349 / 0.968 at 2 / 3 / 4 GHz; the results document (every check with its case and
+detail, in order) is identical as a file's content, compared as JSON.
+
+## The planted faults, after the change
+
+Each patch applied with `patch -p1` to a copy of commit 7cb2af3, its bench run once there:
+
+| fault | bench, corner, how | figure | row's limit | caught |
+|---|---|---|---|---|
+| loop capacitor at a tenth of its length (tests/faults/lcap_short_length.patch) | model, tt, `signoff sim`, KNIQ_JOBS=3: 7 min 36 s, 768 s CPU (load 6) | bw_4ghz_mhz = 206.534 (bw_2ghz_mhz 180.031; c_4ghz_ff 22.97) | bandwidth_4ghz 20 to 100 MHz | yes: missed |
+| VBP filter to VSS (tests/faults/vbp_filter_to_vss.patch) | djit, tt, `signoff sim`, KNIQ_JOBS=1 (the guess's run, then the ripple run): 20 min 1 s, 1100 s CPU (load 8) | dj_pp_ps = 9.0439 (PH270; the guess's run 124.436 ps, within the tolerance) | deterministic_jitter <= 4 ps | yes: missed |
+| band search's compare inverted (tests/faults/bandsearch_compare_inverted.patch) | logic, `signoff sim`, KNIQ_JOBS=2: 41.4 s | failures = 32 of 99 checks | logic_bench 0 | yes: missed |
+
+The logic fault's results are the same before and after: `python3 benches/logic.py` of e916c68
+on the same patch gave the same results document (32 failures of 99 checks, each check alike).
+The fault's comment in signoff/kniq.toml (33 of 92 checks, from 52d04c2) is older than both.
+
+## What it means for CI's fault phase
+
+Measured here under load, each bench at one corner: model 18 to more than 20 minutes before, 10 to
+11 after; djit more than 26 before (search then ripple run), one ripple run after (18 to 21
+minutes); logic about one minute before, half a minute after. Where signoff runs a fault's corners
+side by side, the fault phase is about the sum of the three benches' slowest corners: some 30
+minutes after against more than 45 before on this machine. It is bounded below by bench djit's
+ripple run (16 to 18 CPU minutes a corner here, 18 to 22 in the datasheet's runs): no change to
+the bench takes that below its settling and its four ripple periods. Not run here: the whole
+`signoff run` or `.ci/run`, and bench loop.
