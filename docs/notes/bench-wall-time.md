@@ -176,10 +176,11 @@ the block parameters the model takes, compared as files: identical at each corne
 | corner | before: wall, CPU | after: wall, CPU (KNIQ_JOBS; how it ran) |
 |---|---|---|
 | tt_0.70V_25C | stopped by signoff at its 30 minutes, in the ripple run (2 search runs, 106 and 115 s of wall, then the ripple run for 26 minutes; load 10 to 12) | 21 min 33 s, 1307 s (3; f5ccbfb; the ripple run 1291 s of wall, 1097 s of CPU, started at once; the guess's run accepted after 150 s; load 10) |
+| tt_0.70V_25C, again | | 15 min 34 s, 1112 s (3; 5c4e1f1, through `signoff sim`; the ripple run 932 s of wall, 930 s of CPU, kept; the same figures to the digit; load 5) |
 | ss_0.665V_100C | not run to its end here (its search, 2 runs, to read the lock it takes) | 18 min 17 s, 987 s (1: the guess's run, then the ripple run, one at a time; f5ccbfb; load 8) |
 | ff_0.735V_0C | not run to its end here (its search, 2 runs, to read the lock it takes) | 19 min 21 s, 1253 s (2; f5ccbfb; the ripple run started at once and repeated at 1e11 ohm, kept; load 8) |
 
-The after runs at tt, ss and ff ran benches/djit.py as signoff runs a command bench (the same
+The after runs of f5ccbfb at tt, ss and ff ran benches/djit.py as signoff runs a command bench (the same
 variables, the header and netlist that `signoff sim` had written for the before runs of the same
 cells), not through `signoff sim`, so that its 30-minute limit could not stop them on this loaded
 machine. CPU is the bench's and its children's user and system time (the runs that were ended
@@ -229,7 +230,7 @@ tolerance (1 ps of T0 to T4) is the same.
 | before (e916c68), first run | 67.6 s | 61.6 s | 10 |
 | before (e916c68), second run | 56.5 s | 56.4 s | 7 |
 | after (5c4e1f1), KNIQ_JOBS=2 | 34.1 s | 64.7 s | 7 |
-| after (5c4e1f1), KNIQ_JOBS=3 | see below | | |
+| after (5c4e1f1), KNIQ_JOBS=3 | 27.4 s | 72.0 s | 5 |
 
 One Icarus process a test costs some 8 s of CPU more in all (each process starts Python and cocotb
 and imports the model): `python3 benches/logic.py` of f5ccbfb with KNIQ_JOBS=1 took 58.0 s and
@@ -258,8 +259,9 @@ The fault's comment in signoff/kniq.toml (33 of 92 checks, from 52d04c2) is olde
 ## What it means for CI's fault phase
 
 Measured here under load, each bench at one corner: model 18 to more than 20 minutes before, 10 to
-11 after; djit more than 26 before (search then ripple run), one ripple run after (18 to 21
-minutes); logic about one minute before, half a minute after. Where signoff runs a fault's corners
+11 after (7.5 at a lighter load); djit more than 26 before (search then ripple run), one ripple
+run after (15.5 to 21 minutes, with the load); logic about one minute before, half a minute
+after. Where signoff runs a fault's corners
 side by side, the fault phase is about the sum of the three benches' slowest corners: some 30
 minutes after against more than 45 before on this machine. It is bounded below by bench djit's
 ripple run (16 to 18 CPU minutes a corner here, 18 to 22 in the datasheet's runs): no change to
