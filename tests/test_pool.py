@@ -8,7 +8,8 @@ import time
 
 import pytest
 
-from kniq.pool import DEFAULT_JOBS, MAX_JOBS, Cancelled, Pool, PoolError, Ticket, jobs_from_env
+from kniq.pool import (DEFAULT_JOBS, MAX_JOBS, Cancelled, Pool, PoolError, Ticket, jobs_from_env,
+                        machine_has_room, runnable_tasks)
 
 PY = sys.executable
 
@@ -195,3 +196,51 @@ def test_a_signal_to_the_bench_ends_the_runs_of_its_pool(tmp_path):
         except ProcessLookupError:
             alive = False
         assert not alive
+
+
+# ---- the machine's room: a run beyond the first starts only while a core stands idle
+
+STAT = "cpu  1 2 3 4\nctxt 99\nbtime 1\nprocesses 7\nprocs_running {r}\nprocs_blocked 0\n"
+
+
+@pytest.mark.parametrize("running,cores,room", [(1, 8, True), (8, 8, True), (9, 8, False), (12, 8, False),
+                                                (2, 1, False), (1, 1, True)])
+def test_the_room_is_the_runnable_tasks_less_the_one_asking_against_the_cores(tmp_path, running, cores, room):
+    stat = tmp_path / "stat"
+    stat.write_text(STAT.format(r=running))
+    assert machine_has_room(stat, cores) is room
+
+
+def test_the_runnable_count_is_read_from_its_line():
+    assert runnable_tasks(STAT.format(r=5)) == 5
+    assert runnable_tasks(STAT.format(r=13)) == 13
+
+
+@pytest.mark.parametrize("text", ["cpu 1 2 3\nprocs_blocked 0\n", STAT.format(r="x"), STAT.format(r="-1"),
+                                  STAT.format(r=3) + "procs_running 4\n", ""])
+def test_a_stat_without_one_runnable_count_fails(text):
+    with pytest.raises(PoolError):
+        runnable_tasks(text)
+
+
+def test_a_missing_stat_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        machine_has_room(tmp_path / "none", 8)
+
+
+@pytest.mark.parametrize("room,most", [(lambda: False, 1), (lambda: True, 3)])
+def test_runs_beyond_the_first_wait_for_room(tmp_path, room, most):
+    # with no room the pool of 3 runs one at a time (the first always starts); with room, 3 at once
+    with Pool(3, room=room) as pool:
+        pool.map(lambda k: pool.run(sleeper(0.2), tmp_path), range(4))
+    assert pool.peak == most
+    assert pool.runs == 4
+
+
+def test_a_held_run_starts_once_room_comes(tmp_path):
+    # room comes 0.5 s in: the second run waits until then, then runs beside the first
+    t0 = time.monotonic()
+    with Pool(2, room=lambda: time.monotonic() - t0 > 0.5) as pool:
+        pool.map(lambda k: pool.run(sleeper(2.0 if k == 0 else 0.1), tmp_path), range(2))
+    assert pool.peak == 2
+    assert time.monotonic() - t0 < 2.8

@@ -13,6 +13,15 @@ it exits non-zero. A stopped pool refuses every later run.
 
 Slots are handed out in the order they were asked for, a lower `priority` first, so that a bench
 can put the run on its critical path ahead of the others.
+
+A bench's pool (Pool() with no size given) also watches the machine: its first run always starts,
+but a second or later one starts only while the machine has a core with nothing runnable on it
+(machine_has_room: the kernel's count of runnable tasks, /proc/stat's procs_running, less the one
+reading it, below the cores this process may use). In sign-off's spec phase eight benches already
+keep eight cores busy, and extra runs there would only take time from the longest chain (one
+closed-loop transient a corner); where cores stand idle (the faults' reruns, a bench run alone)
+the extra runs fill them. The runs and what the bench prints are the same either way: only when
+each run starts changes.
 """
 
 from __future__ import annotations
@@ -21,6 +30,7 @@ import dataclasses
 import heapq
 import itertools
 import os
+import re
 import signal
 import subprocess
 import tempfile
@@ -32,6 +42,7 @@ JOBS_VARIABLE = "KNIQ_JOBS"
 DEFAULT_JOBS = 3
 MAX_JOBS = 32
 THREADS = 16          # threads that wait on runs (the runs themselves are bounded by the slots)
+ROOM_POLL_S = 1.0     # how often a run held back for want of an idle core looks again
 
 
 class PoolError(RuntimeError):
@@ -68,6 +79,24 @@ def jobs_from_env(environ=None) -> int:
     return jobs
 
 
+def runnable_tasks(stat_text) -> int:
+    """The kernel's count of runnable tasks from the text of /proc/stat (its procs_running line).
+    Raises PoolError where the line is missing or not a whole number."""
+    found = re.findall(r"(?m)^procs_running\s+(\S+)\s*$", stat_text)
+    if len(found) != 1 or not found[0].isdigit():
+        raise PoolError("/proc/stat has no single procs_running line with a count")
+    return int(found[0])
+
+
+def machine_has_room(stat_path="/proc/stat", cores=None) -> bool:
+    """Whether a core stands idle now: runnable tasks, less the one asking, below the cores this
+    process may use."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    with open(stat_path) as stat:
+        running = runnable_tasks(stat.read())
+    return running - 1 < cores
+
+
 @dataclasses.dataclass(frozen=True)
 class ProcessResult:
     """One finished process: its exit code (negative: ended by that signal), its output, the CPU
@@ -81,20 +110,29 @@ class ProcessResult:
 
 
 class _Slots:
-    """A counting gate whose waiters are served by (priority, arrival)."""
+    """A counting gate whose waiters are served by (priority, arrival). With `room` (a callable),
+    a slot beyond the first one in use is handed out only while room() is true; a waiter held back
+    by it looks again every ROOM_POLL_S."""
 
-    def __init__(self, count):
+    def __init__(self, count, room=None):
+        self._count = count
         self._free = count
+        self._room = room
         self._cond = threading.Condition()
         self._queue = []
         self._order = itertools.count()
+
+    def _may_start(self):
+        if self._free == self._count or self._room is None:
+            return True
+        return bool(self._room())
 
     def acquire(self, priority=0):
         with self._cond:
             ticket = (priority, next(self._order))
             heapq.heappush(self._queue, ticket)
-            while not (self._free > 0 and self._queue[0] == ticket):
-                self._cond.wait()
+            while not (self._free > 0 and self._queue[0] == ticket and self._may_start()):
+                self._cond.wait(ROOM_POLL_S if self._free > 0 and self._queue[0] == ticket else None)
             heapq.heappop(self._queue)
             self._free -= 1
             self._cond.notify_all()
@@ -106,16 +144,19 @@ class _Slots:
 
 
 class Pool:
-    """At most `jobs` processes at once (default: jobs_from_env()). Use as a context manager: on
-    leaving it through an exception the pool is stopped; it always waits for its threads."""
+    """At most `jobs` processes at once (default: jobs_from_env(), and then a run beyond the first
+    starts only while machine_has_room(); `room` gives another such test, or None for none). Use as
+    a context manager: on leaving it through an exception the pool is stopped; it always waits for
+    its threads."""
 
-    def __init__(self, jobs=None):
+    def __init__(self, jobs=None, room=None):
         if jobs is None:
             jobs = jobs_from_env()
+            room = machine_has_room if room is None else room
         if not isinstance(jobs, int) or isinstance(jobs, bool) or not 1 <= jobs <= MAX_JOBS:
             raise PoolError(f"a pool of {jobs!r} jobs: it must be a whole number from 1 to {MAX_JOBS}")
         self.jobs = jobs
-        self._slots = _Slots(jobs)
+        self._slots = _Slots(jobs, room)
         self._lock = threading.Lock()
         self._running = {}            # pid -> Popen, processes started and not yet reaped
         self._stopped = False
