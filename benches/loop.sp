@@ -166,6 +166,8 @@ xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 * ---- control
 .control
 run
+* the run's statistics in the log (time points, rejected steps, load and solve time), for its CPU cost
+rusage all
 set numdgt=15
 wrdata loop_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.vctrl) i(vdd_ip)
 + v(xdut.vmid) v(sel1) v(sel0)
