@@ -30,6 +30,8 @@ and, to read the run by:
     step_peak_ps           the largest deviation of the phase error from the static error after
                            the step cycle; step_cycle_error_ps the error of the step cycle itself
     step_settle_ns         from the step to when the error last left the 1 ps band
+    cycles_after_step      REF cycles measured after the step cycle: the step comparison needs
+                           ceil(5 tau) of them (benches/model.py --loop prints model_tau_cycles)
     cycles, vctrl_end_v    REF cycles measured after the release; VCTRL at the end
     sel_changes, dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
                            the integrators' select changes and DAC A and B code changes, read at
@@ -120,6 +122,11 @@ class LoopResult:
     dac_a_code: int
     dac_b_code: int
     repeated_instants: int
+
+    @property
+    def cycles_after_step(self):
+        """The cycles measured after the step cycle (the step response's length)."""
+        return int(self.errors_s.size - self.step_index - 1)
 
     def step_response(self, before=LOCK_WINDOW_CYCLES):
         """(cycle numbers relative to the step cycle, errors in s) from `before` cycles before
@@ -300,8 +307,10 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
         wave.unlink()
     # the solver may give up at a step it cannot take as the clock and the logic start (seen at ff
     # with tmax = 4 ps, 1.2 to 1.4 ns in; with t_clk at 1.5 ns, 0.41 ns after it; a wire load on
-    # CKP/CKN or an earlier logic reset did not help): the run goes again with the largest step
-    # at 3 ps (ff's start passes there), then at 2 ps
+    # CKP/CKN or an earlier logic reset did not help; at 1.55 ns in the run of commit aa51448, and
+    # there also with KLU, itl4 = 40, rshunt = 1e12, 5 or 20 fF on CKP/CKN, or the logic replaced
+    # by fixed codes; at 3.5 ps it stopped at 2.48 ns: design note "Bench loop: where the CPU time
+    # goes"): the run goes again with the largest step at 3 ps (ff's start passes there), then at 2 ps
     ladder = [param(deck_text, "tmax")] + [x for x in TMAX_RETRY_S if x < param(deck_text, "tmax")]
     for attempt, tmax in enumerate(ladder):
         if attempt:
@@ -316,6 +325,8 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
         (folder / "loop_run.log").write_text(log)
         if "Timestep too small" not in log:
             break
+        # the stopped attempt's log stays beside the run's, for where and why it stopped
+        (folder / f"loop_run_tmax{tmax * 1e12:g}ps.log").write_text(log)
     if done.returncode != 0 or ERROR_LINE.search(log):
         first = ERROR_LINE.search(log)
         raise LoopError(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; "
@@ -421,6 +432,7 @@ def print_figures(r):
     print(f"step_peak_ps = {r.step_peak_s * ps:.4f}")
     if r.step_settle_s is not None:
         print(f"step_settle_ns = {r.step_settle_s * 1e9:.4f}")
+    print(f"cycles_after_step = {r.cycles_after_step}")
     print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
     print(f"sel_changes = {r.sel_changes}")
     print(f"dac_a_moves = {r.dac_a_moves}")

@@ -40,9 +40,15 @@
 .param band=4 icp=3
 .param vctrl0=0.3
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
-.param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=41n
-* tmax: 62 steps a cycle at 4 GHz; benches/loop.py runs again at 3 ps, then 2 ps, where the solver stops
-* on a time step too small (seen at ff)
+* t_stop: 62 input cycles after t_step, of which the bench measures 60 (the last one has no partner
+* edge); the step comparison needs ceil(5 tau) of them (model/kniq/stepmodel.py; tau in input
+* cycles, the model's), 29 at tt and 41 at ss in bench loop's run of commit aa51448 (tau 5.69 and
+* 8.04 cycles). Until that run t_stop was 41 ns (72 cycles measured): the 3 ns cut about 7 % of
+* the run (design note "Bench loop: where the CPU time goes").
+.param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=38n
+* tmax: 62 steps a cycle at 4 GHz, which sets the run's cost: about 74 time points a cycle (the input's
+* breakpoints add the rest) and 4 to 5 Newton iterations a point. benches/loop.py runs again at
+* 3 ps, then 2 ps, where the solver stops on a time step too small (at ff, while the bias starts up)
 .param tstep=1p tmax=4p
 .param cload=8f
 
@@ -159,7 +165,10 @@ xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
 xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 
 * ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current
-.option method=trap
+* KLU in place of ngspice's default Sparse 1.3: the same solution (edges within 1e-5 ps over the
+* first 5 ns at tt), the factor and solve time less than half (they were a quarter of the run).
+* KLU breaks only .noise, which this deck does not run.
+.option method=trap klu
 .ic v(xdut.vctrl)={vctrl0}
 .tran {tstep} {t_stop} 0 {tmax} uic
 

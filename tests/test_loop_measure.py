@@ -74,6 +74,8 @@ def test_measure_known_run(tmp_path):
     r = measure(path)
     ks = k_step()
     assert r.step_index == ks
+    # REF edges up to a period before the end: 20 after the step cycle (10.54 to 15.54 ns)
+    assert r.cycles_after_step == 20
     assert r.start_error_s == pytest.approx(22.5e-12, abs=0.05e-12)
     assert r.lock_error_s == pytest.approx(4e-12, abs=0.05e-12)
     assert r.lock_wander_s == pytest.approx(1.5e-12, abs=0.05e-12)
