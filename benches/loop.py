@@ -309,8 +309,8 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     # with tmax = 4 ps, 1.2 to 1.4 ns in; with t_clk at 1.5 ns, 0.41 ns after it; a wire load on
     # CKP/CKN or an earlier logic reset did not help; at 1.55 ns in the run of commit aa51448, and
     # there also with KLU, itl4 = 40, rshunt = 1e12, 5 or 20 fF on CKP/CKN, or the logic replaced
-    # by fixed codes; at 3.5 ps it stopped at 2.48 ns: design note "Bench loop: where the CPU time
-    # goes"): the run goes again with the largest step at 3 ps (ff's start passes there), then at 2 ps
+    # by fixed codes; at 3.5 ps it stopped at 2.48 ns: design note 'Bench loop: "time step too
+    # small" at ff with the 4 ps largest step'): the run goes again with the largest step at 3 ps (ff's start passes there), then at 2 ps
     ladder = [param(deck_text, "tmax")] + [x for x in TMAX_RETRY_S if x < param(deck_text, "tmax")]
     for attempt, tmax in enumerate(ladder):
         if attempt:

@@ -165,7 +165,7 @@ xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
 xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 
 * ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current
-* KLU in place of ngspice's default Sparse 1.3: the same solution (edges within 1e-5 ps over the
+* KLU in place of ngspice's default Sparse 1.3: the same solution (edges within 2e-4 ps over the
 * first 5 ns at tt), the factor and solve time less than half (they were a quarter of the run).
 * KLU breaks only .noise, which this deck does not run.
 .option method=trap klu
