@@ -109,8 +109,9 @@ leave the run without the logic's action at those corners), by the bias start (P
 7.5 ns, VCTRL still short of VMID at ss) and by the step comparison. 12 core-minutes at tt would
 need 30 % fewer iterations again. Not done: the hold and the step 1 ns earlier (about 3 %,
 but the window would take more of the drift after the DAC move at tt); the ff stop.
-The grid-sensitivity seen here (a change of where the steps fall moves edges by tenths of a ps)
-is also what moved the static error by tenths of a ps in attempt 4 of the design note "Bench loop:
-the model's step response against the transistors", and it is likely what makes the one-cycle
-disturbance of 0.22 ps at tt and ss at 17.09 ns, the cycle after the hold input's PWL
-breakpoints at 17.0 and 17.02 ns; not separated.
+The behavioural-input trial shows how much the line's edges depend on where the solver's points
+fall against the input's corners: tenths of a ps at the 4 ps step. Two more signs of the same
+kind: the static error that two extra breakpoints a cycle moved by tenths of a ps (design note
+"Bench loop: the model's step response against the transistors", attempt 4), and a one-cycle
+disturbance of +0.22 ps at tt and ss in the cycle at 17.09 ns, just after the hold input's PWL
+breakpoints at 17.0 and 17.02 ns (no code changes there); neither separated from other causes.
