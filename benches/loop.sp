@@ -42,9 +42,9 @@
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
 * t_stop: 62 input cycles after t_step, of which the bench measures 60 (the last one has no partner
 * edge); the step comparison needs ceil(5 tau) of them (model/kniq/stepmodel.py; tau in input
-* cycles, the model's), 29 at tt and 41 at ss in bench loop's run of commit aa51448 (tau 5.69 and
-* 8.04 cycles). Until that run t_stop was 41 ns (72 cycles measured): the 3 ns cut about 7 % of
-* the run (design note "Bench loop: where the CPU time goes").
+* cycles, the model's), 29 at tt and 41 at ss in bench loop's runs of commit aa51448 (tau 5.69 and
+* 8.04 cycles) and 30 at ff at commit fa991cc (5.97). Until aa51448 t_stop was 41 ns (72 cycles
+* measured): the 3 ns cut about 7 % of the run (design note "Bench loop: where the CPU time goes").
 .param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=38n
 * tmax: 62 steps a cycle at 4 GHz, which sets the run's cost: about 74 time points a cycle (the input's
 * breakpoints add the rest) and 4 to 5 Newton iterations a point. benches/loop.py runs again at
