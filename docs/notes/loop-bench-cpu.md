@@ -1,9 +1,9 @@
 # Bench loop: where the CPU time goes
 
 **What failed.** Bench loop (`python3 benches/model.py --loop`) is the longest chain of CI: in the
-clean-clone CI run of commit 49a4df2 its transistor loop took about 22 core-minutes at tt, 26 at
-ss and 34 at ff (ff stops on a time step too small at 4 ps and runs again at 3 ps), against an aim
-of about 12 at every corner. On this machine, shared with other simulations, the bench at ff also
+CI run of commit fcc9acb the bench took 26 core-minutes at tt, 26 at ss and 34 at ff, the
+transistor loop about 22 of them at tt (ff stops on a time step too small at 4 ps and runs again
+at 3 ps), against an aim of about 12 for the transistor loop at every corner. On this machine, shared with other simulations, the bench at ff also
 ran past its `minutes = 50` of wall time once and was stopped (run `base` below, commit aa51448;
 its 3 ps run had about 29 CPU minutes behind it then).
 
@@ -63,9 +63,13 @@ control section: `signoff sim signoff/kniq.toml loop --corner tt_0.70V_25C,ss_0.
 | before: points / iterations | 12129 / 56274 | 12132 / 51191 | 461 + 15730 / 1529 + 71633 (4 ps stopped at 1.55 ns, then 3 ps) |
 | after: points / iterations | 11241 / 52148 | 11245 / 47389 | 461 + 14575 / 1529 + 66172 |
 | after: analysis time of r1 | 1128 s | 1084 s | 33 + 1417 s |
-| core-minutes, CI's figures scaled by iterations and the KLU factor 0.843 | 22 -> 17.2 | 26 -> 20.3 | 34 -> 26.5 |
+| CPU after / before at equal machine load (iterations x the KLU factor 0.843) | 0.781 | 0.780 | 0.780 |
+| core-minutes of the transistor loop, the fcc9acb figures scaled by that | 22 -> 17.2 | 26 -> 20.3 (bench) | 34 -> 26.5 (bench) |
 
-The aim of about 12 core-minutes is not met at any corner: see "What is left".
+At ss and ff the fcc9acb figures are the whole bench's (its block runs took 4.7 to 7.0 CPU minutes
+of this session's runs), so the loop's own minutes there are lower than the last row says. The
+whole bench's user CPU in the r1 runs, on a machine shared with other simulations: 21.1 min (tt),
+21.3 (ss), 27.1 (ff). The aim of about 12 core-minutes is not met at any corner: see "What is left".
 
 **Figures before and after** (bench loop's printed figures; transistors except model_error_pct and
 model_tau_cycles, which are the model against the transistors; tt and ss: runs base and r1, both
@@ -104,8 +108,8 @@ tt and ff the same.
 **What is left.** With the largest step held at 4 ps (the deck's 62 steps a cycle, never coarser)
 the run costs about 74 points a cycle and 4.2 to 4.6 Newton iterations a point; neither the
 solver's tolerances nor the co-simulation move the iterations. Its length is held by the logic
-(its first decision comes at 14.4 to 15.2 ns at tt and ff, and a decision after the hold would
-leave the run without the logic's action at those corners), by the bias start (PRESET's release at
+(its first decision comes at 14.4 to 15.2 ns at tt and ff, and a hold before it would leave the
+run without the logic's action at those corners), by the bias start (PRESET's release at
 7.5 ns, VCTRL still short of VMID at ss) and by the step comparison. 12 core-minutes at tt would
 need 30 % fewer iterations again. Not done: the hold and the step 1 ns earlier (about 3 %,
 but the window would take more of the drift after the DAC move at tt); the ff stop.
