@@ -23,8 +23,8 @@ control section: `signoff sim signoff/kniq.toml loop --corner tt_0.70V_25C,ss_0.
   (power-up and preset 73, settling 74, lock window 74, after the step 74). The PWL input's four
   breakpoints a cycle (each end of each 15 ps edge) add about 11.6 points a cycle (15 %): after a
   breakpoint ngspice restarts at a tenth of the step and first order. In the settled loop (8 to
-  22.5 ns of tt's r1 run, 10 ps bins of the input cycle) the bins of the input's two edges hold
-  10.4 and 13.9 points against 2.5 a bin elsewhere; the PFDs' reset pulses, the line's taps and
+  22.5 ns of tt's r1 run, 10 ps bins of the input cycle) the 20 ps from the rising edge's start hold
+  10.4 points and the 30 ps about the falling edge 13.9, against 2.5 a 10 ps bin elsewhere; the PFDs' reset pulses, the line's taps and
   the dividers add none (the solver steps through them at 4 ps), and the cycle of eight that
   carries CKL's edge, the comparator's decision and the bridges' events holds one point more
   than the other seven.
