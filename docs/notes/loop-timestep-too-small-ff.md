@@ -26,8 +26,16 @@ REF falling, VBN at 0.377 V and still rising). The stop moved with abstol, the l
 on CKP/CKN and the logic's removal, and stayed at 1.55213 ns with the other options; it lies in
 the start-up window of 1.2 to 2.5 ns in every case seen.
 
+**A lead.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
+check node n.xdut.xcpn.ngn3_tp#t` nine times, `xdut.dnn` four times and `xdut.xpfdn.rst` once in
+a copy run with ngspice's debug output on, `set ngdebug`; six such warnings in the plain KLU runs,
+none printed with Sparse 1.3). These are the falling-edge PFD's DN output and reset and an
+internal node of the second pump's ICP3 transmission gate (its PMOS, off, between VBNCP and gn3),
+all quiet at that instant (PRESET high, the PFDs cleared). `rshunt=1e12` did not lift it, so it
+looks more like a device evaluation gone non-finite than a missing conductance; not confirmed.
+
 **Fix.** None yet: the retry ladder of benches/loop.py stays (4 ps, then 3 ps, then 2 ps), and
 the stopped attempt's log is now kept beside the run's (`loop_run_tmax4ps.log`) for the next look.
-Next steps: the stopped state through ngspice's own device-by-device convergence check (which
-device's limiting never settles), and whether the OSDI device state is restored after a rejected
-step.
+Next steps: that pump's ICP3 gate and the falling PFD's DN at the stop (their devices' currents
+and charges at the failed iterations), and whether the OSDI device state is restored after a
+rejected step.
