@@ -31,11 +31,13 @@ check node n.xdut.xcpn.ngn3_tp#t` nine times, `xdut.dnn` four times and `xdut.xp
 a copy run with ngspice's debug output on, `set ngdebug`; six such warnings in the plain KLU runs,
 none printed with Sparse 1.3). These are the falling-edge PFD's DN output and reset and an
 internal node of the second pump's ICP3 transmission gate (its PMOS, off, between VBNCP and gn3),
-all quiet at that instant (PRESET high, the PFDs cleared). `rshunt=1e12` did not lift it, so it
-looks more like a device evaluation gone non-finite than a missing conductance; not confirmed.
+all quiet at the last accepted point (DN at 0.06 mV, the reset at VDD, the gate's nodes at VBNCP
+and 0.09 mV: PRESET high, the PFDs cleared). `rshunt=1e12` did not lift it. So the singular rows
+may be where a non-finite value from some device shows up in the elimination rather than where it
+starts; not confirmed.
 
 **Fix.** None yet: the retry ladder of benches/loop.py stays (4 ps, then 3 ps, then 2 ps), and
 the stopped attempt's log is now kept beside the run's (`loop_run_tmax4ps.log`) for the next look.
-Next steps: that pump's ICP3 gate and the falling PFD's DN at the stop (their devices' currents
-and charges at the failed iterations), and whether the OSDI device state is restored after a
-rejected step.
+Next steps: which device's evaluation at the first failed iteration is not finite (the
+failed iterate's node voltages, from a copy that writes them), and whether the OSDI device state
+is restored after a rejected step.
