@@ -625,4 +625,6 @@ def main():
 
 
 if __name__ == "__main__":
+    from kniq.benchcpu import report_at_exit  # noqa: E402
+    report_at_exit()
     main()

@@ -1065,4 +1065,6 @@ def cold_start_us(params):
 
 
 if __name__ == "__main__":
+    from kniq.benchcpu import report_at_exit  # noqa: E402
+    report_at_exit()
     main()
