@@ -98,7 +98,10 @@ variables without the sign-off's wall-time limit):
 | model_tau_cycles | 5.687 | 5.687 | 8.035 | 8.035 | not run | 5.968 |
 | cycles_after_step | 72 (not printed then) | 60 | 72 | 60 | 72 | 60 |
 
-No figure moved. vctrl_end_v, VCTRL at the run's end, is read 3 ns earlier: ss 0.30148 -> 0.30146 V,
+No figure moved. ff after was also run as `signoff sim signoff/kniq.toml loop --corner ff_0.735V_0C`
+(run r1s, commit 40d6cc9, whose deck differs from fa991cc's in comments alone): the same figures to
+the digit, the same 461 + 14575 points and 1529 + 66172 iterations, 24.8 min of wall time for the
+whole bench (the `minutes = 50` limit held this time), 24.7 min of user CPU. vctrl_end_v, VCTRL at the run's end, is read 3 ns earlier: ss 0.30148 -> 0.30146 V,
 tt and ff the same.
 
 **Tried and not taken.**
