@@ -33,7 +33,9 @@ control section: `signoff sim signoff/kniq.toml loop --corner tt_0.70V_25C,ss_0.
   iterations and 118.4 s, against 5703 and 118.6 s with them, run side by side (scratch copies of
   the written deck; transistors).
 - Newton iterations are not set by the tolerances: on the same 5 ns, `abstol=1e-10` saved 3 % of
-  the iterations and `reltol=2e-3` 2 %; neither was taken.
+  the iterations and `reltol=2e-3` 2 %; neither was taken. Nor are the points set by the
+  truncation error: ngspice lowers trtol from 7 to 1 when XSPICE devices are present ("Reducing
+  trtol to 1 for xspice 'A' devices" in the log), and `xtrtol=7` gave 1457 points against 1460.
 - Each iteration evaluates 1288 BSIM-CMG devices (1196 in kniq_ana, 92 in the bench's 45 kit
   cells) over 10613 equations.
 - What the figures need of the run's length (same runs): the lock window is the 20 cycles before
