@@ -13,7 +13,8 @@ copies of the ff deck (scratch runs of the written loop_run.sp to 1.6 to 3 ns, t
 stopped where named):
 - KLU in place of Sparse 1.3; `itl4=40`; `rshunt=1e12`; `gmin=1e-10` or `1e-11`: each at the same
   instant, 1.55213 ns.
-- `abstol=1e-10`: at 1.785 ns. A largest step of 3.5 ps: at 2.48 ns.
+- `abstol=1e-10`: at 1.785 ns. A largest step of 3.8 ps: at 1.868 ns; 3.6 ps: at 3.302 ns;
+  3.5 ps: at 2.48 ns (KLU, runs to 3 or 6 ns); 3 ps passes the whole run.
 - 5 fF or 20 fF on CKP and CKN (the input node is stiff behind 50 ohm, and trapezoidal integration
   rings on it: 0.03 to 0.3 mV alternating step by step in the 4 ps run): at 1.728 ns, both.
 - The logic and its bridges replaced by fixed codes (all zero, the codes the logic gives until
