@@ -25,7 +25,7 @@ The waveforms at the stops show nothing out of the ordinary (at 1.552 ns the lin
 switching, CKL and DET steady, no bridge output changing; at the 1.728 ns stop of the 20 fF copy
 REF falling, VBN at 0.377 V and still rising). The stop moved with abstol, the largest step, a load
 on CKP/CKN and the logic's removal, and stayed at 1.55213 ns with the other options; it lies in
-the start-up window of 1.2 to 2.5 ns in every case seen.
+the start-up window of 1.2 to 3.3 ns in every case seen.
 
 **A lead.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
 check node n.xdut.xcpn.ngn3_tp#t` nine times, `xdut.dnn` four times and `xdut.xpfdn.rst` once in
