@@ -27,7 +27,7 @@ REF falling, VBN at 0.377 V and still rising). The stop moved with abstol, the l
 on CKP/CKN and the logic's removal, and stayed at 1.55213 ns with the other options; it lies in
 the start-up window of 1.2 to 3.3 ns in every case seen.
 
-**A lead.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
+**A clue.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
 check node n.xdut.xcpn.ngn3_tp#t` nine times, `xdut.dnn` four times and `xdut.xpfdn.rst` once in
 a copy run with ngspice's debug output on, `set ngdebug`; six such warnings in the plain KLU runs,
 none printed with Sparse 1.3). These are the falling-edge PFD's DN output and reset and an
