@@ -33,7 +33,9 @@ control section: `signoff sim signoff/kniq.toml loop --corner tt_0.70V_25C,ss_0.
   iterations and 118.4 s, against 5703 and 118.6 s with them, run side by side (scratch copies of
   the written deck; transistors).
 - Newton iterations are not set by the tolerances: on the same 5 ns, `abstol=1e-10` saved 3 % of
-  the iterations and `reltol=2e-3` 2 %; neither was taken.
+  the iterations and `reltol=2e-3` 2 %; neither was taken. Nor are the points set by the
+  truncation error: ngspice lowers trtol from 7 to 1 when XSPICE devices are present ("Reducing
+  trtol to 1 for xspice 'A' devices" in the log), and `xtrtol=7` gave 1457 points against 1460.
 - Each iteration evaluates 1288 BSIM-CMG devices (1196 in kniq_ana, 92 in the bench's 45 kit
   cells) over 10613 equations.
 - What the figures need of the run's length (same runs): the lock window is the 20 cycles before
@@ -98,7 +100,10 @@ variables without the sign-off's wall-time limit):
 | model_tau_cycles | 5.687 | 5.687 | 8.035 | 8.035 | not run | 5.968 |
 | cycles_after_step | 72 (not printed then) | 60 | 72 | 60 | 72 | 60 |
 
-No figure moved. vctrl_end_v, VCTRL at the run's end, is read 3 ns earlier: ss 0.30148 -> 0.30146 V,
+No figure moved. ff after was also run as `signoff sim signoff/kniq.toml loop --corner ff_0.735V_0C`
+(run r1s, commit 40d6cc9, whose deck differs from fa991cc's in comments alone): the same figures to
+the digit, the same 461 + 14575 points and 1529 + 66172 iterations, 24.8 min of wall time for the
+whole bench (the `minutes = 50` limit held this time), 24.7 min of user CPU. vctrl_end_v, VCTRL at the run's end, is read 3 ns earlier: ss 0.30148 -> 0.30146 V,
 tt and ff the same.
 
 **Tried and not taken.**

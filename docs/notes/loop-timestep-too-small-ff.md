@@ -13,7 +13,8 @@ copies of the ff deck (scratch runs of the written loop_run.sp to 1.6 to 3 ns, t
 stopped where named):
 - KLU in place of Sparse 1.3; `itl4=40`; `rshunt=1e12`; `gmin=1e-10` or `1e-11`: each at the same
   instant, 1.55213 ns.
-- `abstol=1e-10`: at 1.785 ns. A largest step of 3.5 ps: at 2.48 ns.
+- `abstol=1e-10`: at 1.785 ns. A largest step of 3.8 ps: at 1.868 ns; 3.6 ps: at 3.302 ns;
+  3.5 ps: at 2.48 ns (KLU, runs to 3 or 6 ns); 3 ps passes the whole run.
 - 5 fF or 20 fF on CKP and CKN (the input node is stiff behind 50 ohm, and trapezoidal integration
   rings on it: 0.03 to 0.3 mV alternating step by step in the 4 ps run): at 1.728 ns, both.
 - The logic and its bridges replaced by fixed codes (all zero, the codes the logic gives until
@@ -24,9 +25,9 @@ The waveforms at the stops show nothing out of the ordinary (at 1.552 ns the lin
 switching, CKL and DET steady, no bridge output changing; at the 1.728 ns stop of the 20 fF copy
 REF falling, VBN at 0.377 V and still rising). The stop moved with abstol, the largest step, a load
 on CKP/CKN and the logic's removal, and stayed at 1.55213 ns with the other options; it lies in
-the start-up window of 1.2 to 2.5 ns in every case seen.
+the start-up window of 1.2 to 3.3 ns in every case seen.
 
-**A lead.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
+**A clue.** With KLU, the rejected retries report a singular matrix (`Warning: singular matrix:
 check node n.xdut.xcpn.ngn3_tp#t` nine times, `xdut.dnn` four times and `xdut.xpfdn.rst` once in
 a copy run with ngspice's debug output on, `set ngdebug`; six such warnings in the plain KLU runs,
 none printed with Sparse 1.3). These are the falling-edge PFD's DN output and reset and an
