@@ -12,8 +12,9 @@ if [ ${#missing[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp signoff yosys openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; this machine cannot run KNIQ's benches" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT does not hold asap7" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] && [ -d "$FLOW_HOME/platforms/asap7" ] || { echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts with the asap7 platform" >&2; exit 1; }
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice's ivlng.so (d_cosim with Icarus) is missing" >&2; exit 1; }
