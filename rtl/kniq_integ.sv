@@ -233,196 +233,267 @@ module kniq_integ #(
   logic [DacBits-1:0] dac_d_d, dac_d_q;
   logic [DacBits-1:0] dac_q_d, dac_q_q;
 
-  // Decision signals of the slot that ends this cycle.
-  logic [OnesW-1:0]       ones_total;
-  logic signed [ValW-1:0] excess;
-  logic                   maj;
-  logic signed [1:0]      duty_dir;
-  logic signed [1:0]      q2_dir;
-  logic signed [1:0]      q3_dir;
-  logic signed [ValW-1:0] q_app;     // the quadrature code of the next cycle
+  // Next state and codes, built once for DET = 0 and once for DET = 1, from the registers alone;
+  // DET selects between the two at the registers' inputs. The same, cycle for cycle, as one chain
+  // through DET, but DET (the comparator's output, which changes after its decision at CKL's
+  // edge) then meets only the final multiplexer and not the window's whole decision (count,
+  // excess, step, limits, mean, sign-magnitude), which alone takes most of a 500 MHz cycle at the
+  // kit's slow corner (design note "Layout: the comparator's bit through the whole integrator
+  // decision").
+  for (genvar b = 0; b < 2; b++) begin : g_det
+    localparam logic Det = 1'(b);
 
-  always_comb begin
-    ones_total = ones_q + OnesW'(det_i);
-    excess     = $signed(ValW'({ones_total, 1'b0})) - $signed(ValW'(MeasCycles));
-    maj        = (excess > 0);
+    // This branch's next state.
+    integ_state_e       state_n;
+    integ_sel_e         sel_n;
+    logic [CycW-1:0]    cyc_n;
+    logic [OnesW-1:0]   ones_n;
+    logic               maj2_n;
+    loop_t              duty_a_n;
+    loop_t              duty_b_n;
+    loop_t              q2_n;
+    loop_t              q3_n;
+    logic [HitW-1:0]    differ_n;
+    logic               settled_n;
+    logic               sat_n;
+    logic [DacBits-1:0] dac_a_n;
+    logic [DacBits-1:0] dac_b_n;
+    logic [DacBits-1:0] dac_c_n;
+    logic [DacBits-1:0] dac_d_n;
+    logic [DacBits-1:0] dac_q_n;
 
-    duty_dir = 2'sd0;
-    if (excess > $signed(ValW'(2 * DutyDeadBand))) begin
-      duty_dir = DutyInvert ? 2'sd1 : -2'sd1;
-    end else if (excess < -$signed(ValW'(2 * DutyDeadBand))) begin
-      duty_dir = DutyInvert ? -2'sd1 : 2'sd1;
-    end
+    // Decision signals of the slot that ends this cycle.
+    logic [OnesW-1:0]       ones_total;
+    logic signed [ValW-1:0] excess;
+    logic                   maj;
+    logic signed [1:0]      duty_dir;
+    logic signed [1:0]      q2_dir;
+    logic signed [1:0]      q3_dir;
+    logic signed [ValW-1:0] q_app;     // the quadrature code of the next cycle
 
-    q2_dir = 2'sd0;
-    if (excess > $signed(ValW'(2 * QuadDeadBand))) begin
-      q2_dir = QuadInvert ? -2'sd1 : 2'sd1;
-    end else if (excess < -$signed(ValW'(2 * QuadDeadBand))) begin
-      q2_dir = QuadInvert ? 2'sd1 : -2'sd1;
-    end
-    q3_dir = -q2_dir;
-  end
+    always_comb begin
+      ones_total = ones_q + OnesW'(Det);
+      excess     = $signed(ValW'({ones_total, 1'b0})) - $signed(ValW'(MeasCycles));
+      maj        = (excess > 0);
 
-  // Schedule and integrators: next state.
-  always_comb begin
-    // Defaults: hold every register.
-    state_d   = state_q;
-    sel_d     = sel_q;
-    cyc_d     = cyc_q;
-    ones_d    = ones_q;
-    maj2_d    = maj2_q;
-    duty_a_d  = duty_a_q;
-    duty_b_d  = duty_b_q;
-    q2_d      = q2_q;
-    q3_d      = q3_q;
-    differ_d  = differ_q;
-    settled_d = settled_q;
-    sat_d     = sat_q;
-
-    unique case (state_q)
-      StIdle: begin
-        if (en_i) begin
-          state_d = StWait;
-          sel_d   = SelDutyA;
-          cyc_d   = '0;
-        end
+      duty_dir = 2'sd0;
+      if (excess > $signed(ValW'(2 * DutyDeadBand))) begin
+        duty_dir = DutyInvert ? 2'sd1 : -2'sd1;
+      end else if (excess < -$signed(ValW'(2 * DutyDeadBand))) begin
+        duty_dir = DutyInvert ? -2'sd1 : 2'sd1;
       end
 
-      StWait: begin
-        if (cyc_q == CycW'(WaitCycles - 1)) begin
-          state_d = StCount;
-          cyc_d   = '0;
-          ones_d  = '0;
-        end else begin
-          cyc_d = cyc_q + CycW'(1);
-        end
+      q2_dir = 2'sd0;
+      if (excess > $signed(ValW'(2 * QuadDeadBand))) begin
+        q2_dir = QuadInvert ? -2'sd1 : 2'sd1;
+      end else if (excess < -$signed(ValW'(2 * QuadDeadBand))) begin
+        q2_dir = QuadInvert ? 2'sd1 : -2'sd1;
       end
+      q3_dir = -q2_dir;
+    end
 
-      StCount: begin
-        if (cyc_q == CycW'(MeasCycles - 1)) begin
-          // Last sample of the window: decide, then move to the next slot.
-          state_d = StWait;
-          cyc_d   = '0;
-          ones_d  = '0;
-          unique case (sel_q)
-            SelDutyA: begin
-              sel_d    = SelDutyB;
-              duty_a_d = loop_step(duty_a_q, duty_dir, CodeHi);
-            end
-            SelDutyB: begin
-              sel_d    = SelQuad;
-              duty_b_d = loop_step(duty_b_q, duty_dir, CodeHi);
-            end
-            SelQuad: begin
-              sel_d  = SelQuadSwap;
-              maj2_d = maj;
-              if (!settled_q) begin
-                q2_d = loop_step(q2_q, q2_dir, CodeHi);
+    // Schedule and integrators: next state.
+    always_comb begin
+      // Defaults: hold every register.
+      state_n   = state_q;
+      sel_n     = sel_q;
+      cyc_n     = cyc_q;
+      ones_n    = ones_q;
+      maj2_n    = maj2_q;
+      duty_a_n  = duty_a_q;
+      duty_b_n  = duty_b_q;
+      q2_n      = q2_q;
+      q3_n      = q3_q;
+      differ_n  = differ_q;
+      settled_n = settled_q;
+      sat_n     = sat_q;
+
+      unique case (state_q)
+        StIdle: begin
+          if (en_i) begin
+            state_n = StWait;
+            sel_n   = SelDutyA;
+            cyc_n   = '0;
+          end
+        end
+
+        StWait: begin
+          if (cyc_q == CycW'(WaitCycles - 1)) begin
+            state_n = StCount;
+            cyc_n   = '0;
+            ones_n  = '0;
+          end else begin
+            cyc_n = cyc_q + CycW'(1);
+          end
+        end
+
+        StCount: begin
+          if (cyc_q == CycW'(MeasCycles - 1)) begin
+            // Last sample of the window: decide, then move to the next slot.
+            state_n = StWait;
+            cyc_n   = '0;
+            ones_n  = '0;
+            unique case (sel_q)
+              SelDutyA: begin
+                sel_n    = SelDutyB;
+                duty_a_n = loop_step(duty_a_q, duty_dir, CodeHi);
               end
-            end
-            SelQuadSwap: begin
-              sel_d = SelDutyA;
-              if (!settled_q) begin
-                q3_d = loop_step(q3_q, q3_dir, CodeHi);
-              end else if (maj2_q != maj) begin
-                if (differ_q != HitW'(SatDecisions)) begin
-                  differ_d = differ_q + HitW'(1);
+              SelDutyB: begin
+                sel_n    = SelQuad;
+                duty_b_n = loop_step(duty_b_q, duty_dir, CodeHi);
+              end
+              SelQuad: begin
+                sel_n  = SelQuadSwap;
+                maj2_n = maj;
+                if (!settled_q) begin
+                  q2_n = loop_step(q2_q, q2_dir, CodeHi);
                 end
-              end else begin
-                differ_d = '0;
               end
-            end
-            default: begin
-              sel_d = SelDutyA;
-            end
-          endcase
-        end else begin
-          cyc_d  = cyc_q + CycW'(1);
-          ones_d = ones_total;
+              SelQuadSwap: begin
+                sel_n = SelDutyA;
+                if (!settled_q) begin
+                  q3_n = loop_step(q3_q, q3_dir, CodeHi);
+                end else if (maj2_q != maj) begin
+                  if (differ_q != HitW'(SatDecisions)) begin
+                    differ_n = differ_q + HitW'(1);
+                  end
+                end else begin
+                  differ_n = '0;
+                end
+              end
+              default: begin
+                sel_n = SelDutyA;
+              end
+            endcase
+          end else begin
+            cyc_n  = cyc_q + CycW'(1);
+            ones_n = ones_total;
+          end
         end
+
+        default: begin
+          state_n = StIdle;
+        end
+      endcase
+
+      if ((duty_a_n.calm == CalmW'(SettleDecisions)) &&
+          (duty_b_n.calm == CalmW'(SettleDecisions)) &&
+          (q2_n.calm == CalmW'(SettleDecisions)) &&
+          (q3_n.calm == CalmW'(SettleDecisions))) begin
+        settled_n = 1'b1;
+      end
+      sat_n = (duty_a_n.hits == HitW'(SatDecisions)) || (duty_b_n.hits == HitW'(SatDecisions)) ||
+              (q2_n.hits == HitW'(SatDecisions)) || (q3_n.hits == HitW'(SatDecisions));
+
+      // Enable low: stop and restart the loops (codes kept).
+      if (!en_i) begin
+        state_n   = StIdle;
+        sel_n     = SelDutyA;
+        cyc_n     = '0;
+        ones_n    = '0;
+        duty_a_n  = loop_restart(duty_a_q);
+        duty_b_n  = loop_restart(duty_b_q);
+        q2_n      = loop_restart(q2_q);
+        q3_n      = loop_restart(q3_q);
+        differ_n  = '0;
+        settled_n = 1'b0;
+        sat_n     = 1'b0;
       end
 
-      default: begin
-        state_d = StIdle;
+      // Clear: everything to its reset value.
+      if (clr_i) begin
+        state_n   = StIdle;
+        sel_n     = SelDutyA;
+        cyc_n     = '0;
+        ones_n    = '0;
+        maj2_n    = 1'b0;
+        duty_a_n  = LoopInit;
+        duty_b_n  = LoopInit;
+        q2_n      = LoopInit;
+        q3_n      = LoopInit;
+        differ_n  = '0;
+        settled_n = 1'b0;
+        sat_n     = 1'b0;
       end
-    endcase
 
-    if ((duty_a_d.calm == CalmW'(SettleDecisions)) &&
-        (duty_b_d.calm == CalmW'(SettleDecisions)) &&
-        (q2_d.calm == CalmW'(SettleDecisions)) &&
-        (q3_d.calm == CalmW'(SettleDecisions))) begin
-      settled_d = 1'b1;
-    end
-    sat_d = (duty_a_d.hits == HitW'(SatDecisions)) || (duty_b_d.hits == HitW'(SatDecisions)) ||
-            (q2_d.hits == HitW'(SatDecisions)) || (q3_d.hits == HitW'(SatDecisions));
-
-    // Enable low: stop and restart the loops (codes kept).
-    if (!en_i) begin
-      state_d   = StIdle;
-      sel_d     = SelDutyA;
-      cyc_d     = '0;
-      ones_d    = '0;
-      duty_a_d  = loop_restart(duty_a_q);
-      duty_b_d  = loop_restart(duty_b_q);
-      q2_d      = loop_restart(q2_q);
-      q3_d      = loop_restart(q3_q);
-      differ_d  = '0;
-      settled_d = 1'b0;
-      sat_d     = 1'b0;
+      // Hold: nothing changes.
+      if (hold_i) begin
+        state_n   = state_q;
+        sel_n     = sel_q;
+        cyc_n     = cyc_q;
+        ones_n    = ones_q;
+        maj2_n    = maj2_q;
+        duty_a_n  = duty_a_q;
+        duty_b_n  = duty_b_q;
+        q2_n      = q2_q;
+        q3_n      = q3_q;
+        differ_n  = differ_q;
+        settled_n = settled_q;
+        sat_n     = sat_q;
+      end
     end
 
-    // Clear: everything to its reset value.
-    if (clr_i) begin
-      state_d   = StIdle;
-      sel_d     = SelDutyA;
-      cyc_d     = '0;
-      ones_d    = '0;
-      maj2_d    = 1'b0;
-      duty_a_d  = LoopInit;
-      duty_b_d  = LoopInit;
-      q2_d      = LoopInit;
-      q3_d      = LoopInit;
-      differ_d  = '0;
-      settled_d = 1'b0;
-      sat_d     = 1'b0;
+    // Codes from the next state, so that they change on the same edge as SEL.
+    always_comb begin
+      q_app = mean2(q2_n.val, q3_n.val);
+      if (!settled_n && (state_n != StIdle) && (sel_n == SelQuad)) begin
+        q_app = q2_n.val;
+      end else if (!settled_n && (state_n != StIdle) && (sel_n == SelQuadSwap)) begin
+        q_app = q3_n.val;
+      end
+      dac_a_n = to_sign_mag(duty_a_n.val);
+      dac_c_n = to_sign_mag(-duty_a_n.val);
+      dac_b_n = to_sign_mag(duty_b_n.val);
+      dac_d_n = to_sign_mag(-duty_b_n.val);
+      dac_q_n = to_sign_mag(q_app);
+      if (hold_i) begin
+        dac_a_n = dac_a_q;
+        dac_b_n = dac_b_q;
+        dac_c_n = dac_c_q;
+        dac_d_n = dac_d_q;
+        dac_q_n = dac_q_q;
+      end
     end
+  end : g_det
 
-    // Hold: nothing changes.
-    if (hold_i) begin
-      state_d   = state_q;
-      sel_d     = sel_q;
-      cyc_d     = cyc_q;
-      ones_d    = ones_q;
-      maj2_d    = maj2_q;
-      duty_a_d  = duty_a_q;
-      duty_b_d  = duty_b_q;
-      q2_d      = q2_q;
-      q3_d      = q3_q;
-      differ_d  = differ_q;
-      settled_d = settled_q;
-      sat_d     = sat_q;
-    end
-  end
-
-  // Codes from the next state, so that they change on the same edge as SEL.
+  // DET selects the branch.
   always_comb begin
-    q_app = mean2(q2_d.val, q3_d.val);
-    if (!settled_d && (state_d != StIdle) && (sel_d == SelQuad)) begin
-      q_app = q2_d.val;
-    end else if (!settled_d && (state_d != StIdle) && (sel_d == SelQuadSwap)) begin
-      q_app = q3_d.val;
-    end
-    dac_a_d = to_sign_mag(duty_a_d.val);
-    dac_c_d = to_sign_mag(-duty_a_d.val);
-    dac_b_d = to_sign_mag(duty_b_d.val);
-    dac_d_d = to_sign_mag(-duty_b_d.val);
-    dac_q_d = to_sign_mag(q_app);
-    if (hold_i) begin
-      dac_a_d = dac_a_q;
-      dac_b_d = dac_b_q;
-      dac_c_d = dac_c_q;
-      dac_d_d = dac_d_q;
-      dac_q_d = dac_q_q;
+    if (det_i) begin
+      state_d   = g_det[1].state_n;
+      sel_d     = g_det[1].sel_n;
+      cyc_d     = g_det[1].cyc_n;
+      ones_d    = g_det[1].ones_n;
+      maj2_d    = g_det[1].maj2_n;
+      duty_a_d  = g_det[1].duty_a_n;
+      duty_b_d  = g_det[1].duty_b_n;
+      q2_d      = g_det[1].q2_n;
+      q3_d      = g_det[1].q3_n;
+      differ_d  = g_det[1].differ_n;
+      settled_d = g_det[1].settled_n;
+      sat_d     = g_det[1].sat_n;
+      dac_a_d   = g_det[1].dac_a_n;
+      dac_b_d   = g_det[1].dac_b_n;
+      dac_c_d   = g_det[1].dac_c_n;
+      dac_d_d   = g_det[1].dac_d_n;
+      dac_q_d   = g_det[1].dac_q_n;
+    end else begin
+      state_d   = g_det[0].state_n;
+      sel_d     = g_det[0].sel_n;
+      cyc_d     = g_det[0].cyc_n;
+      ones_d    = g_det[0].ones_n;
+      maj2_d    = g_det[0].maj2_n;
+      duty_a_d  = g_det[0].duty_a_n;
+      duty_b_d  = g_det[0].duty_b_n;
+      q2_d      = g_det[0].q2_n;
+      q3_d      = g_det[0].q3_n;
+      differ_d  = g_det[0].differ_n;
+      settled_d = g_det[0].settled_n;
+      sat_d     = g_det[0].sat_n;
+      dac_a_d   = g_det[0].dac_a_n;
+      dac_b_d   = g_det[0].dac_b_n;
+      dac_c_d   = g_det[0].dac_c_n;
+      dac_d_d   = g_det[0].dac_d_n;
+      dac_q_d   = g_det[0].dac_q_n;
     end
   end
 
