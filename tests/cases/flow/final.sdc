@@ -1,0 +1,17 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design kniq_ctrl
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name ckl -period 2000.0000 [get_ports {clk_i}]
+set_propagated_clock [get_clocks {ckl}]
+set_clock_uncertainty -setup 20.0000 ckl
+set_input_delay 800.0000 -clock [get_clocks {ckl}] -max -add_delay [get_ports {det_i}]
+set_load -pin_load 4.0000 [get_ports {band_o[0]}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+###############################################################################
+# Design Rules
+###############################################################################
