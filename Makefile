@@ -8,13 +8,15 @@
 #   make line-skew                   the line bench with its 4 GHz spacing run, every corner (recorded)
 #   make quad, make duty             the quadrature and duty benches (benches/sweeps.toml, not in CI), every corner
 #   make plots                       the plots of docs/plots from fresh runs at tt
+#   make flow                        kniq_ctrl through the stock OpenROAD flow (build/flow), timed at
+#                                    the kit's slow and fast Liberty; prints bench flow's figures
 PYTHON ?= python3
 BENCH  ?= line
 CORNER ?= tt_0.70V_25C
 WIRE   ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup rtl test sim signoff wire2x benches plots line-skew quad duty
+.PHONY: setup rtl test sim signoff wire2x benches plots line-skew quad duty flow
 
 setup:
 	bash scripts/setup.sh
@@ -56,3 +58,10 @@ plots: rtl
 	$(PYTHON) scripts/plots.py build/sim/loop/tt_0.70V_25C build/sim/line/tt_0.70V_25C docs/plots
 	tclsh scripts/deck.tcl noise tt_0.70V_25C
 	$(PYTHON) scripts/phase_noise_plot.py build/sim/noise/tt_0.70V_25C docs/plots/phase_noise_tt.png
+
+# The logic's layout: scripts/flow.tcl (NUM_CORES from the environment, default 2), then the
+# figures that bench flow prints, read from the same run. A failing flow or an unreadable report
+# fails the target.
+flow:
+	tclsh scripts/flow.tcl build/flow
+	$(PYTHON) benches/flow.py --read build/flow
