@@ -10,13 +10,15 @@
 #   make plots                       the plots of docs/plots from fresh runs at tt
 #   make flow                        kniq_ctrl through the stock OpenROAD flow (build/flow), timed at
 #                                    the kit's slow and fast Liberty; prints bench flow's figures
+#   make layout-plot                 docs/plots/logic_layout.png from build/flow's final GDS
 PYTHON ?= python3
 BENCH  ?= line
 CORNER ?= tt_0.70V_25C
 WIRE   ?= 1
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup rtl test sim signoff wire2x benches plots line-skew quad duty flow
+.PHONY: setup rtl test sim signoff wire2x benches plots line-skew quad duty flow layout-plot
 
 setup:
 	bash scripts/setup.sh
@@ -65,3 +67,6 @@ plots: rtl
 flow:
 	tclsh scripts/flow.tcl build/flow
 	$(PYTHON) benches/flow.py --read build/flow
+
+layout-plot:
+	$(PYTHON_EXE) scripts/layout_plot.py build/flow/results/asap7/kniq_ctrl/base/6_final.gds docs/plots/logic_layout.png

@@ -158,6 +158,8 @@ While designing:
     make duty                                     # duty after trim, 40 to 60 % input, every corner
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
+    make flow                                     # the logic through the stock OpenROAD flow, timed slow and fast
+    make layout-plot                              # docs/plots/logic_layout.png from make flow's GDS
 
 ## Layout of the project
 
