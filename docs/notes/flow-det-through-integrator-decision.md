@@ -25,4 +25,7 @@ equivalence points, and the RTL tests (scripts/rtl.tcl test: 31 and 10 checks, 0
 verilator --lint-only -Wall pass as before. DET now meets one multiplexer; the chain from the
 registers is unchanged. The cost is the duplicated decision logic: synthesis gave 4644 cells
 (586.6 um^2) in place of 4195 (538.7 um^2). The input budget of det_i was not cut to make the path
-fit: it stays 40 % of the period, and the clock stays at 2000 ps.
+fit: it stays 40 % of the period, and the clock stays at 2000 ps. With the change, bench flow (`signoff sim signoff/kniq.toml
+flow`, commit 8bbdd3f) closed setup with 25.74 ps to spare at the slow corner, on another path (the
+register port's combinational read), and bench logic (`signoff sim signoff/kniq.toml logic`, same
+commit) gave 177 checks, 0 failures and the same cold-start times as before.

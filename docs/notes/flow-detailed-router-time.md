@@ -1,0 +1,35 @@
+# Layout: the detailed router's time
+
+**What failed.** The flow is meant to take a few minutes in CI. The first run of scripts/flow.tcl (a
+scratch run on the RTL of commit e916c68, CORE_UTILIZATION 40, PLACE_DENSITY 0.60, no cell padding,
+NUM_CORES 2) spent 121 s in the router's pin access before global routing, 2 min 19 s in it again
+in detailed routing, and 7 min 52 s (13 min 11 s of CPU) in the detailed router's first pass, which
+left 1101 violations (M2 end-of-line keep-out 390, rechecks 401, shorts 112, spacing 112 ...); it
+was stopped there, so routing alone was heading for half an hour.
+
+**Cause.** kniq_ctrl is larger than a small control block: 4644 cells from synthesis (539
+flip-flops, 256 of them the writable pump-current table; kniq_regs and kniq_integ each about 40 %
+of a generic synthesis), and the flow adds a tie cell for each flip-flop's unused set or reset pin
+(541), hold buffers and the clock tree: 5571 cells at the finish. ASAP7's detailed router takes
+about 0.15 s of CPU for each net in a pass on this machine; its own smoke test, the stock asap7
+gcd (430 cells), took 2 min 33 s to route and 5 min 19 s for the whole flow with NUM_CORES 2.
+The first pass costs the same at 40 or 55 % utilisation (13 min 11 s and 13 min 24 s of CPU on one
+core): it scales with the nets, not with the area.
+
+**What was tried** (scratch runs of the present RTL, one core each, side by side):
+- 55 % utilisation, density 0.65, no padding: pin access 269 s; first pass 1261 violations,
+  13 min 24 s of CPU. Stopped in the second pass.
+- 45 % utilisation, density 0.55, one site of padding on each side of every cell in global and
+  detailed placement: pin access 56 s; passes of 13 min 11 s, 11 min 24 s, 5 min 8 s and 32 s of
+  CPU, 1226, 132, 30 and 0 violations. The whole flow took 44 min 21 s on one core (40 min 40 s of
+  user CPU), and timing closed at both corners.
+
+**Fix, partly.** scripts/flow.tcl keeps the second set (45 %, 0.55, padding of one site): it routes
+clean in four passes, and its pin access took a fifth of the time of the 55 % run without padding.
+It does not bring the flow down to a few minutes: the router's passes over the nets of 5571 cells
+remain, and bench flow takes
+the time recorded in the datasheet's section "The logic's layout". What would: fewer cells. The
+writable pump-current table (256 flip-flops with asynchronous reset, its write decoder and a
+64-to-1 read multiplexer for ICP) is the largest single part; a table fixed in the RTL (a constant
+look-up) would remove most of it, and flip-flops without reset would at least drop their 256 tie
+cells. Either is a change of the register map, not made here.
