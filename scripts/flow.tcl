@@ -66,6 +66,10 @@ foreach {name value} $settings {
   append config [format "export %-34s ?= %s\n" $name $value]
 }
 
+# Every run starts afresh: no stage of an earlier run in OUT is reused.
+foreach sub {results logs reports objects timing} {
+  file delete -force [file join $out $sub]
+}
 file mkdir $out
 set cfg [file join $out config.mk]
 set fh [open $cfg w]

@@ -7,7 +7,8 @@
 #   CORNER.rpt        "name = value" lines that benches/flow.py reads (times in ps, the
 #                     Liberty's unit): the clocks with their source and period, the register
 #                     count and how many of them the clock reaches, worst setup and hold slack,
-#                     their total negative slack and violating endpoints, clock skew
+#                     their total negative slack and violating endpoints, clock skew, and the
+#                     connected drivers that the parasitics miss
 #   CORNER_paths.rpt  the worst setup and hold paths, with the clock tree expanded, and
 #                     the clock's skew and latency
 # Environment: KNIQ_TIMING_CORNER (slow or fast), KNIQ_TIMING_LIBS, KNIQ_TIMING_RESULTS,
@@ -44,6 +45,34 @@ foreach clk [all_clocks] {
   }
   lappend lines "clock = [get_name $clk] [join $sources ,] [format %.3f [get_property $clk period]]"
 }
+# Drivers that the parasitics miss, other than those whose net reaches nothing (a half adder's
+# unused output, the clock tree's dummy loads): a count above 0 means the SPEF was not the
+# layout's.
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+set unannotated 0
+foreach line [split $annotation \n] {
+  set name [string trim $line]
+  if {$name eq "" || [string match "Found *" $name]} continue
+  set pin [get_pins -quiet $name]
+  if {$pin eq ""} {
+    # A port (or a name that is not a pin): its net is the layout's and should be annotated.
+    incr unannotated
+    continue
+  }
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net eq "" || $net eq "NULL"} continue
+  set ends [llength [get_pins -quiet -of_objects $net]]
+  if {[get_ports -quiet [get_full_name $net]] ne ""} {
+    incr ends
+  }
+  if {$ends > 1} {
+    incr unannotated
+  }
+}
+lappend lines "unannotated_drivers = $unannotated"
+
 set registers [all_registers -edge_triggered]
 set clocked [all_registers -edge_triggered -clock [all_clocks]]
 lappend lines "registers = [llength $registers]"

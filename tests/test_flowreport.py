@@ -85,6 +85,13 @@ def test_unclocked_registers_fail():
         flowreport.parse_timing(text, "slow")
 
 
+def test_timing_without_the_layouts_parasitics_fails():
+    # scripts/flow_timing.tcl without read_spef counted 5343 such drivers on the routed block
+    text = case("slow.rpt").replace("unannotated_drivers = 0", "unannotated_drivers = 5343")
+    with pytest.raises(FlowReportError, match="5343 connected drivers have no parasitics"):
+        flowreport.parse_timing(text, "slow")
+
+
 def test_clock_on_another_port_has_no_period():
     text = case("slow.rpt").replace("clock = ckl clk_i", "clock = ckl det_i")
     t = flowreport.parse_timing(text, "slow")

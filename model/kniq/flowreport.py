@@ -31,10 +31,12 @@ SLACK_LIMIT_PS = 1.0e6
 
 CORNERS = ("slow", "fast")
 
-_SINGLE = ("corner", "registers", "registers_clocked", "setup_slack_ps", "setup_tns_ps",
+_SINGLE = ("corner", "unannotated_drivers", "registers", "registers_clocked", "setup_slack_ps",
+           "setup_tns_ps",
            "setup_violators", "setup_skew_ps", "hold_slack_ps", "hold_tns_ps", "hold_violators",
            "hold_skew_ps")
-_INTEGER = ("registers", "registers_clocked", "setup_violators", "hold_violators")
+_INTEGER = ("unannotated_drivers", "registers", "registers_clocked", "setup_violators",
+            "hold_violators")
 _REPEATED = ("clock", "liberty")
 
 
@@ -56,10 +58,11 @@ def parse_timing(text: str, corner: str) -> dict:
     """One corner's timing report of scripts/flow_timing.tcl.
 
     Returns corner, clocks (list of (name, [sources], period_ps)), liberty (file names),
-    registers, registers_clocked, and for setup and hold: <side>_slack_ps, _tns_ps, _violators,
+    unannotated_drivers (0), registers, registers_clocked, and for setup and hold: <side>_slack_ps, _tns_ps, _violators,
     _skew_ps. Raises FlowReportError when a line is not "name = value" (or a comment), a figure
-    is missing or repeated, the report is of another corner, no clock is defined, a register is
-    not reached by a clock, or a slack is unbounded (no constrained path).
+    is missing or repeated, the report is of another corner, no clock is defined, a connected
+    driver has no parasitics, a register is not reached by a clock, or a slack is unbounded (no
+    constrained path).
     """
     if corner not in CORNERS:
         raise FlowReportError(f"unknown corner {corner!r}")
@@ -112,6 +115,9 @@ def parse_timing(text: str, corner: str) -> dict:
     if not clocks:
         raise FlowReportError(f"{corner}: no clock is defined")
     out["clocks"] = clocks
+    if out["unannotated_drivers"]:
+        raise FlowReportError(f"{corner}: {out['unannotated_drivers']} connected drivers have no "
+                              "parasitics: the timing did not read the layout's extraction")
     if out["registers"] == 0:
         raise FlowReportError(f"{corner}: no registers in the design")
     if out["registers_clocked"] != out["registers"]:
