@@ -11,8 +11,8 @@
 # edge at clk_i, and this block's own tree latency is part of every port path.
 #   det_i     kniq_cmp's SR latch, which changes after the StrongARM latch decides at CKL's rising
 #             edge. A decision on a small input takes long, so the budget is 40 % of the period
-#             (800 ps); the earliest change is 20 ps after the edge (a kit flip-flop's or latch's
-#             shortest clock-to-output).
+#             (800 ps); the earliest change is taken as 20 ps after the edge, below a kit
+#             flip-flop's clock-to-output (41 ps for DFFASRHQNx1 at the fast corner, bench flow).
 #   early_i   kniq_pfd's EARLY flip-flop, clocked by the input clock (8 edges a CKL period): its
 #             edge is not phase-aligned with CKL, and two synchroniser stages in kniq_ctrl take
 #             it. The same 800 / 20 ps bounds its path into the first stage, so that the path
