@@ -33,3 +33,8 @@ writable pump-current table (256 flip-flops with asynchronous reset, its write d
 64-to-1 read multiplexer for ICP) is the largest single part; a table fixed in the RTL (a constant
 look-up) would remove most of it, and flip-flops without reset would at least drop their 256 tie
 cells. Either is a change of the register map, not made here.
+
+The clean route is not guaranteed by the settings alone: on the planted fault's copy (the derate
+left out, so placement and repair differ; commit 8bbdd3f patched, NUM_CORES 1) the router's passes
+left 1114, 144, 60, 1, 1 and 0 violations, one stubborn violation taking two more passes, and the
+run took 37 min 44 s. A change of the RTL can move that either way; bench flow prints the count.
