@@ -110,4 +110,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    from kniq.benchcpu import report_at_exit  # noqa: E402
+    report_at_exit()
     sys.exit(main())
