@@ -22,7 +22,10 @@
 * which hold PRESET to the end: t_rel > t_stop).
 * The input is clean: pulses with 15 ps edges through 50 ohm on each side, from the bench's own
 * clean supply. Each phase drives 8 fF.
-* Time step: at most tmax = 1.25 ps (200 a 4 GHz cycle), trap integration.
+* Time step: at most tmax = 1.25 ps (200 a 4 GHz cycle), trap integration. The solver is KLU in
+* place of Sparse 1.3: the same figures (dj_pp_ps 1.8903 / 2.0445 / 1.4454 ps at tt / ss / ff
+* against 1.8902 / 2.0446 / 1.4453 with Sparse, commit bd139a9) for about a sixth less CPU (design
+* note "Benches model, djit and logic: their wall time, and what was cut").
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front; the script
 * replaces kniq_ana by its copy with the pump idle)
@@ -94,7 +97,7 @@ cph270 ph270 0 {cload}
 * (the pump's MOS capacitors leave nodes that its Newton iteration finds singular); 0.25 pA at
 * 0.25 V, which moves VCTRL by 0.05 uV over the run. Where it still fails (ff), the script
 * repeats the run with 1e11 ohm (its table RSHUNT_OHM).
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e12 klu
 .tran {tstep} {t_stop} 0 {tmax}
 
 * ---- control

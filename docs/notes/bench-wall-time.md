@@ -267,3 +267,15 @@ minutes after against more than 45 before on this machine. It is bounded below b
 ripple run (16 to 18 CPU minutes a corner here, 18 to 22 in the datasheet's runs): no change to
 the bench takes that below its settling and its four ripple periods. Not run here: the whole
 `signoff run` or `.ci/run`, and bench loop.
+
+## Bench djit with KLU (after the pool)
+
+The ripple transient is 85 % of bench djit and the longest rerun of the faults' phase (bench djit
+at three corners, two at a time). With `.option klu` in benches/djit.sp (as bench loop and the
+noise estimate's kick transient have it; KLU breaks only `.noise` here), scratch runs at commit
+bd139a9 (`signoff sim signoff/kniq.toml djit --corner C`, KNIQ_JOBS=1, transistors) printed
+dj_pp_ps 1.8903 (tt), 2.0445 (ss) and 1.4454 ps (ff), against 1.8902, 2.0446 and 1.4453 ps with
+Sparse 1.3 (the runs above); the lock voltages and rshunt the same (ff again needs 1e11 ohm).
+The bench's ngspice CPU: 1259.7 s at tt (two search runs and the ripple run, on a machine with
+other simulations running), 1007.6 s at ss, 1079.7 s at ff (searches and ripple, machine nearly
+idle), against 1280 s for the ripple run alone at tt in the datasheet's run of fc829be.
