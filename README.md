@@ -52,30 +52,24 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 49a4df2 beside a copy of the shared
-folder (HOME an empty folder): make test passed (249 tests), and `signoff run signoff/kniq.toml`
-ended SIGNOFF OPEN, every failing item on the pending list (spec: 15 of 25 items passed, 2699 s;
-faults: 3 of 3 caught, 2089 s; 4815 s, 80 minutes, from the start of .ci/run to its end, on 8
-cores). The figures are read from each bench's log in build/signoff/kniq/spec; the commits after 49a4df2 change documents and the pending list's text (the
-reason of model_agreement, two of the project's own keys), and one of them (18185d5) the step
-model's ChargeCurve, which now takes dll's table check and interpolation: make test passed after
-it (249 tests), and the step comparison evaluated again on the CI run's own loop files at the
-three corners gave the printed model_error_pct to the digit; the whole CI was not run again. Benches quad and duty are not in that run (benches/sweeps.toml): their rows give
-the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
-estimated wire loads), "M" from the phase-domain model with its parameters from transistor block
-runs of the same bench at the same corner, "E" an estimate (model with transistor sensitivities and
-`.noise`).
+Figures of the run `bash .ci/run` on a clean clone of commit e7170f5 beside a copy of the shared
+folder (HOME an empty folder, CI=true): make test passed (375 tests), and `signoff run
+signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the pending list (spec: 22 of 25 items
+passed, 2479 s; faults: 4 of 4 caught, 2353 s; 4876 s, 81 minutes, from the start of .ci/run to its end, on 8 cores). The
+figures are read from each bench's log in build/signoff/kniq/spec. Benches quad and duty are not in
+that run (benches/sweeps.toml): their rows give the recorded runs named in them. "T" is from
+transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the
+phase-domain model with its parameters from transistor block runs of the same bench at the same
+corner, "E" an estimate (model with transistor sensitivities and `.noise`), "STA" from the flow's
+static timing of the routed logic with the kit's Liberty.
 
-The design of this run has the random-jitter cells (the delay cells, band capacitors and receiver
-at twice their fins, a fixed 0.65 fF on each cell output, filter capacitors on the bias; design note
-"Random jitter, attempt 3: a fixed capacitor for the load that did not grow", section Landed), and
-its model takes the bias path as a dead time and a lag and the PFD and pump's charge curve (design
-note "Bench loop: the model's step response against the transistors", attempts 4 and 6). The CI
-run of fcc9acb, on the earlier design, gave: range 0.92 / 1.04, 0.61 / 0.68, 1.46 / 1.64 to 7.09 /
-6.58, 5.59 / 5.24, 8.98 / 8.30 GHz, overlap 70.5 / 62.3, 52.8 / 39.5, 80.7 / 73.9 %, bandwidths
-44.8 / 55.5, 39.3 / 39.4, 42.9 / 47.8 MHz, djit 2.14, 2.85, 1.50 ps, random jitter 0.70, 0.71,
-0.52 ps, cold start 2.02, 1.98, 1.85 us, power 0.93 mW, lock error 5.06, 4.41, 6.07 ps, wander
-0.12, 0.02, 0.04 ps, static error -4.97, -4.40, -6.05 ps, model_error_pct 40.6, 16.1, 33.3 %.
+The circuits of this run are those of the CI run of 49a4df2; what changed are the benches' costs
+(no circuit, and no figure beyond 1e-4 ps: design notes "Bench loop: where the CPU time
+goes" and "Benches model, djit and logic: their wall time, and what was cut"), the integrators'
+RTL (the next state built for both values of DET, the same cycle for cycle: design note "Layout:
+the comparator's bit through the whole integrator decision"), and the logic's layout, new. Every
+figure of the rows below came out as in that run to the printed digit, but dj_pp_ps, which moved
+by 1e-4 ps with the KLU solver (1.8904 / 2.0445 / 1.4454 ps against 1.8902 / 2.0446 / 1.4453 ps).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +91,11 @@ run of fcc9acb, on the earlier design, gave: range 0.92 / 1.04, 0.61 / 0.68, 1.4
 | model_agreement (loop.model_error_pct) | <= 20 % | 94.9 % (model kick 0.80 ps against 0.45 ps; the loop rests 2.26 ps off after the step) | 38.8 % (0.18 against 0.13 ps) | 27.2 % (1.36 against 0.85 ps) | M against T | not met (pending) |
 | logic_bench (logic.failures) | 0 | 0 (of 177 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
-| flow rows (flow.*) | | not built | | | | pending |
+| flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
+| flow_period (flow.period_ns) | <= 2.0 ns | 2.0 ns | | | STA | met |
+| flow_derate (flow.derate_pct) | >= 5 % | 5 % (read from the final SDC) | | | STA | met |
+| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 25.74 / 71.18 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
+| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 316.38 / 30.42 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
 - Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
@@ -112,11 +110,86 @@ Reported beside the rows (same run unless named):
   band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of the
   pump's window or more inside it), from the block runs of the same run. At ff the loop's run
   stopped at a 4 ps largest time step and went again at 3 ps, as before.
+- The logic's layout (bench flow, STA, the same run): 5571 cells, 635.11 um^2 of cells in a core
+  of 1295.35 um^2 (49.0 %), OpenSTA's worst setup skew 44.47 ps (slow) and 34.41 ps (fast); the flow's own `make
+  lvs` fails as installed and was left out, its `make drc` was not run (datasheet, section "The
+  logic's layout"; the routed block in `docs/plots/logic_layout.png`).
 - The figures of every block, the correction's range and LSB, and the register map are in
   `docs/datasheet.md`; the lock transient at tt in `docs/plots/lock_transient_tt.png`, the tuning
   curves in `docs/plots/tuning_curves_tt.png`, the noise estimate by source in
   `docs/plots/phase_noise_tt.png`.
 - With every wire load doubled: recorded for the first loop only (`docs/wire2x.md`), not re-run.
+
+### CI's time
+
+What CI runs: make test (about half a minute), then `signoff run signoff/kniq.toml`, whose spec
+phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
+logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
+reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
+with 8 // 4 = 2 cores each. The table of this run (generated by `python3 scripts/ci_times.py
+build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own files, CPU minutes from
+the `bench_cpu_s` line that every command bench prints as it ends, the bench and every process it
+waited for):
+
+| phase | bench | corner | wall min | CPU min |
+|---|---|---|---|---|
+| spec | djit | ff_0.735V_0C | 26.8 | 25.0 |
+| spec | djit | ss_0.665V_100C | 24.3 | 22.4 |
+| spec | djit | tt_0.70V_25C | 25.9 | 24.2 |
+| spec | flow | tt_0.70V_25C | 24.1 | 37.4 |
+| spec | line | ff_0.735V_0C_temp_0 | 6.0 | 5.6 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.7 | 3.5 |
+| spec | line | ss_0.665V_100C_temp_0 | 5.2 | 5.0 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.9 | 4.7 |
+| spec | line | tt_0.70V_25C_temp_0 | 4.1 | 3.9 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.9 | 3.7 |
+| spec | logic | tt_0.70V_25C | 1.7 | 1.1 |
+| spec | loop | ff_0.735V_0C | 26.8 | 25.3 |
+| spec | loop | ss_0.665V_100C | 23.7 | 21.8 |
+| spec | loop | tt_0.70V_25C | 24.6 | 22.0 |
+| spec | model | ff_0.735V_0C | 15.3 | 13.1 |
+| spec | model | ss_0.665V_100C | 14.0 | 13.1 |
+| spec | model | tt_0.70V_25C | 15.6 | 14.8 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 1.3 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.3 | 1.0 |
+| fault flow_derate_left_out | (whole rerun) |  | 25.8 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 25.8 | 39.9 |
+| fault lcap_short_length | (whole rerun) |  | 18.4 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 8.4 | 11.1 |
+| fault lcap_short_length | model | ss_0.665V_100C | 10.3 | 12.1 |
+| fault lcap_short_length | model | tt_0.70V_25C | 10.0 | 13.3 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 39.2 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 18.3 | 21.4 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 20.9 | 20.6 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 21.8 | 22.3 |
+
+Before this change, the run of e916c68 made here (`signoff run signoff/kniq.toml -j 4` on a clean
+clone, on a machine that this session's other simulations shared, load average 6 to 12; the
+benches printed no CPU time then, and a run stopped at its limit shows the time of its last
+output): spec 5790 s, with bench model at tt and bench djit at all three corners stopped at their
+wall-time limits of 20 and 30 minutes (the benches ran their ngspice decks one at a time); line 4.0
+to 11.2 min a run, model 10.7 and 11.6 min at ff and ss, loop 47.2 / 38.0 / 41.2 min (tt / ss /
+ff), logic 1.4 min; faults 3352 s with one core each (the loop-capacitor fault's three model runs
+24.5 / 12.5 / 22.8 min one after another, the VBP-filter fault's three djit runs 36.9 / 18.4 / 37.4
+min, the logic fault 1.6 min); 9143 s in all. The CI run of 49a4df2 before it, on 8 cores alone:
+spec 2699 s, faults 2089 s, 4815 s in all (80 minutes).
+
+What changed: bench loop's transient with KLU and 3 ns shorter (22 % less CPU at every corner, no
+figure moved); the block runs of benches model and loop, djit's search and its ripple run, and
+bench logic's cocotb tests side by side in a small pool (model/kniq/pool.py: up to three runs a
+bench, a run beyond the first only while a core stands idle, so that in the spec phase they take
+nothing from the closed loop); bench djit with KLU; the wall-time limits sized for a loaded
+machine. What was added: bench flow (24 min of wall, 37 of CPU, in the spec phase) and its fault
+(the same again in the faults' phase).
+
+Where the time goes now, and why it is 81 minutes and not the 45 minutes aimed at: the spec phase
+ends with bench loop at ff (26.8 min), which starts only about 14 minutes in, after the line,
+model and djit runs that the rows ahead of it name; the faults' phase ends with the VBP-filter
+fault's djit reruns, three corners on two cores (two rounds of one ripple transient, 18 to 22 min
+each), while the flow's fault reruns the whole flow (25.8 min). The ripple transient is what
+the row defines (four ripple periods after settling, 200 steps a cycle) and the flow's time is its
+detailed router on 5571 cells (design note "Layout: the detailed router's time"). signoff/pending
+keeps this as bench-cpu-over-budget with the next steps.
 
 ## Sign-off
 
@@ -168,8 +241,8 @@ While designing:
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
 | `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `noise/`); `sweeps.toml`, for benches not in CI (quad, duty, det_pp) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
-| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), and the benches' measurement code |
-| `scripts/` | Tcl scripts that write corner decks and build the RTL; generators of the parameter files, the pump-current table and the plots |
+| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports), and the benches' run pool (`pool.py`) |
+| `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | tests of the measurement code, the model and the logic (`make test`); `tests/logic/` the cocotb bench; `tests/cases/` parameter files the project writes; `tests/faults/` the planted faults |
 | `docs/` | datasheet, design notes (`docs/notes/`: each failure met, its cause and fix), plots |
