@@ -236,6 +236,10 @@ While designing:
 
 ## Layout of the project
 
+A bench starts up to `KNIQ_JOBS` ngspice (or Icarus) runs at once, default 3, each single-threaded;
+a run beyond a bench's first starts only while a core stands idle (model/kniq/pool.py). What a
+bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default 2).
+
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
