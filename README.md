@@ -234,11 +234,11 @@ While designing:
     make flow                                     # the logic through the stock OpenROAD flow, timed slow and fast
     make layout-plot                              # docs/plots/logic_layout.png from make flow's GDS
 
-## Layout of the project
-
 A bench starts up to `KNIQ_JOBS` ngspice (or Icarus) runs at once, default 3, each single-threaded;
 a run beyond a bench's first starts only while a core stands idle (model/kniq/pool.py). What a
 bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default 2).
+
+## Layout of the project
 
 | Folder | What it holds |
 |---|---|
