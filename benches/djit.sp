@@ -16,8 +16,8 @@
 * Sequence: the operating point is solved with the supplies at vdd, the input static and PRESET
 * high, so the bias starts settled and the pump's buffer holds VCTRL near vpre (15 mV above it at
 * vpre = 0.24 V at tt and at ss, in this bench's runs); the link clock starts at t_clk; PRESET
-* falls at t_rel and the pump is idle from then on; the script measures from one ripple period
-* after t_rel, over four ripple periods. The ripple, vrip
+* falls at t_rel and the pump is idle from then on; the script measures from 3 ns after t_rel,
+* over four ripple periods. The ripple, vrip
 * pp at frip, is on the IP's VDD from t = 0 (vrip = 0 for the script's lock-voltage search runs,
 * which hold PRESET to the end: t_rel > t_stop).
 * The input is clean: pulses with 15 ps edges through 50 ohm on each side, from the bench's own

@@ -624,7 +624,7 @@ after PRESET preset it; DACs at code 0 on the buffer inputs, 8 fF on each phase,
 input. VDD of the IP carries 10 mV pp at 200 MHz. The script first finds, with a clean supply,
 the preset level at which the line's delay t0p to t4p is half a period (within 1 ps) in the band
 the band search would pick (the largest band early at VMID), then runs the ripple: PRESET falls at
-0.3 ns, and from one ripple period later, over four ripple periods (80 rising edges a phase), the
+0.3 ns, and from 3 ns later, over four ripple periods (80 rising edges a phase), the
 peak-to-peak time-interval error of each phase against an ideal 4 GHz clock of least-squares phase.
 Time step at most 1.25 ps, trap integration.
 

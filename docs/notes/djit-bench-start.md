@@ -44,3 +44,16 @@ through keepers, and the buffer), not in the line or the bias, and not on VCTRL 
 
 **Fix.** The window starts one ripple period (5 ns) after PRESET's release; the same ss run then
 gives 2.78 ps (PH270). What is left of the tail over the window's first edges is about 0.1 ps (the second ripple period against the fourth in the first run).
+
+## The settling wait cut to 3 ns
+
+**What was measured.** The four-period window was moved earlier on the ripple runs' own waveforms
+of the CI run of e7170f5 (each run 25.55 ns long, the window first at 5.3 to 25.3 ns): the worst
+phase's peak-to-peak TIE over a 20 ns window starting 0.5 / 1 / 2 / 3 / 5 ns after PRESET's fall
+was 2.475 / 2.157 / 1.886 / 1.886 / 1.890 ps at tt_0.70V_25C, 5.271 / 3.234 / 2.166 / 2.033 / 2.045
+ps at ss_0.665V_100C and 1.535 / 1.535 / 1.443 / 1.443 / 1.445 ps at ff_0.735V_0C (PH270 each
+time; the tail of PH180 and PH270 above). From 3 ns on the figure is within 0.012 ps of the 5 ns
+one at every corner; from 2 ns it is not at ss (0.12 ps of tail).
+
+**Change.** SETTLE_S is 3 ns: the ripple run is 23.55 ns in place of 25.55, some 8 % less of
+bench djit's CPU, which is almost all the ripple run.
