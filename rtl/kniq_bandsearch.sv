@@ -207,27 +207,27 @@ module kniq_bandsearch #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q <= BsIdle;
-      phase_q <= PhBracket;
-      cyc_q   <= '0;
-      ones_q  <= '0;
-      k_q     <= '0;
-      j_q     <= '0;
-      x_q     <= '0;
       band_q  <= BandBits'(ResetBand);
       done_q  <= 1'b0;
       fail_q  <= 1'b0;
     end else begin
       state_q <= state_d;
-      phase_q <= phase_d;
-      cyc_q   <= cyc_d;
-      ones_q  <= ones_d;
-      k_q     <= k_d;
-      j_q     <= j_d;
-      x_q     <= x_d;
       band_q  <= band_d;
       done_q  <= done_d;
       fail_q  <= fail_d;
     end
+  end
+
+  // No reset: the trial's registers are read only outside BsIdle, the state after reset, and
+  // the one way out of BsIdle, start_i, sets every one of them first. A flip-flop without a
+  // reset is smaller and needs no tie cell in the layout.
+  always_ff @(posedge clk_i) begin
+    phase_q <= phase_d;
+    cyc_q   <= cyc_d;
+    ones_q  <= ones_d;
+    k_q     <= k_d;
+    j_q     <= j_d;
+    x_q     <= x_d;
   end
 
   assign band_o = band_q;

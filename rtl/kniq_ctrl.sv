@@ -3,15 +3,20 @@
 // What it holds
 //   kniq_seq (start-up sequencer), kniq_bandsearch (binary band search on counts of EARLY),
 //   kniq_lockdet (lock and loss of lock), kniq_integ (duty and quadrature integrators, which
-//   time-share the detector through SEL), kniq_regs (register port: modes, rate, pump-current
-//   table, bypass codes, status). Every constant is kniq_pkg's; the parameters below default to
-//   them and exist so that a short-schedule image for the closed-loop deck can be built without a
-//   copy of the RTL.
+//   time-share the detector through SEL), kniq_regs (register port: modes, rate, the fixed
+//   pump-current table's look-up, bypass codes, status). Every constant is kniq_pkg's; the
+//   parameters below default to them and exist so that a short-schedule image for the
+//   closed-loop deck can be built without a copy of the RTL.
 //
 // Clock and reset
 //   clk_i is CKL (the input divided by 8, 250 to 500 MHz). rst_ni: asynchronous assertion; the
-//   parent releases it synchronously to clk_i. Every register resets; every output is a register
-//   (or, for the status, a function of registers), so no output is unknown after reset.
+//   parent releases it synchronously to clk_i. Every output is a register that resets (or, for
+//   the status and the read port, a function of such registers and of the fixed pump table), so
+//   no output is unknown after reset. The registers that are always written before they are read
+//   after a reset have no reset (a flip-flop without one is smaller and needs no tie cell): the
+//   EARLY synchronizer, kniq_seq's wait and retry counts, kniq_bandsearch's trial registers and
+//   kniq_lockdet's counts (each module says why at its registers). kniq_integ keeps every reset:
+//   its cosim images run it without the sequencer's clear.
 //
 // Inputs
 //   early_i from the PFD's EARLY flip-flop (REF domain): EarlySyncStages flip-flops on clk_i.
@@ -72,12 +77,11 @@ module kniq_ctrl import kniq_pkg::*; #(
   logic [EarlySyncStages-1:0] early_sync_q;
   logic                       early_s;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      early_sync_q <= '0;
-    end else begin
-      early_sync_q <= {early_sync_q[EarlySyncStages-2:0], early_i};
-    end
+  // No reset: early_s is counted only by the band search (after its start pulse) and the lock
+  // detector (while enabled), both at least BiasWaitCyclesP + 2 edges after a reset, by which
+  // time the EarlySyncStages (2) flip-flops have been filled from early_i.
+  always_ff @(posedge clk_i) begin
+    early_sync_q <= {early_sync_q[EarlySyncStages-2:0], early_i};
   end
   assign early_s = early_sync_q[EarlySyncStages-1];
 

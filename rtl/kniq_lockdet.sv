@@ -148,28 +148,27 @@ module kniq_lockdet #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      cyc_q       <= '0;
-      ones_q      <= '0;
-      prev_q      <= '0;
-      have_prev_q <= 1'b0;
-      quiet_q     <= '0;
-      win_q       <= '0;
-      off_q       <= '0;
-      lock_q      <= 1'b0;
-      lost_q      <= 1'b0;
-      timeout_q   <= 1'b0;
+      lock_q <= 1'b0;
     end else begin
-      cyc_q       <= cyc_d;
-      ones_q      <= ones_d;
-      prev_q      <= prev_d;
-      have_prev_q <= have_prev_d;
-      quiet_q     <= quiet_d;
-      win_q       <= win_d;
-      off_q       <= off_d;
-      lock_q      <= lock_d;
-      lost_q      <= lost_d;
-      timeout_q   <= timeout_d;
+      lock_q <= lock_d;
     end
+  end
+
+  // No reset: in kniq_ctrl, en_i is low while the sequencer is in Idle, its state after reset, so
+  // the first clock edge clears these (hold_i is low at that edge too: the mode resets to
+  // normal), and the sequencer reads lost_o and timeout_o only in Lock, Corr and Done, which lie
+  // at least two edges after a reset. lock_o, an output of kniq_ctrl, keeps its reset. A
+  // flip-flop without a reset is smaller and needs no tie cell in the layout.
+  always_ff @(posedge clk_i) begin
+    cyc_q       <= cyc_d;
+    ones_q      <= ones_d;
+    prev_q      <= prev_d;
+    have_prev_q <= have_prev_d;
+    quiet_q     <= quiet_d;
+    win_q       <= win_d;
+    off_q       <= off_d;
+    lost_q      <= lost_d;
+    timeout_q   <= timeout_d;
   end
 
   assign lock_o    = lock_q;

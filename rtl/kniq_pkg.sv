@@ -1,7 +1,7 @@
 // kniq_pkg: every constant of KNIQ's logic, in one place.
 //
 // The schedule's windows, waits, steps, dead bands and lock counts, the register map and the
-// reset values of the pump-current table live here and only here. The modules take them as
+// entries of the pump-current table live here and only here. The modules take them as
 // parameter defaults (kniq_ctrl passes them down), so that an image for a short closed-loop run can
 // override them at build time without a copy of the RTL. model/kniq/rtlparams.py parses this file
 // (and the table include) for model/kniq/logic.py, the cycle-accurate Python mirror of kniq_ctrl.
@@ -115,7 +115,7 @@ package kniq_pkg;
   localparam int unsigned AddrDacC    = 15;  // ro  DAC C code at the outputs
   localparam int unsigned AddrDacD    = 16;  // ro  DAC D code at the outputs
   localparam int unsigned AddrTblIdx  = 17;  // rw  [5:0] table index {rate, band}
-  localparam int unsigned AddrTblData = 18;  // rw  [3:0] table entry at the index
+  localparam int unsigned AddrTblData = 18;  // ro  [3:0] table entry at the index (fixed)
   localparam int unsigned AddrState   = 19;  // ro  [2:0] sequencer state
   localparam int unsigned AddrDacQ    = 20;  // ro  quadrature DAC code at the outputs
   localparam int unsigned AddrBypDacQ = 21;  // rw  [5:0] quadrature DAC code in bypass
@@ -128,12 +128,14 @@ package kniq_pkg;
 
   // ---- Pump-current table ----------------------------------------------------------------------
   // Rate field: 0 = 2.0 to 2.5 GHz, 1 = 2.5 to 3.0 GHz, 2 = 3.0 to 3.5 GHz, 3 = 3.5 to 4.0 GHz.
-  // Entry {rate, band} is the ICP code; the reset values come from kniq_icp_table.svh (generated:
-  // its first lines name its generator), which defines IcpTableRate0..IcpTableRate3, each 16 ICP
-  // codes of 4 bits, band 15 first (most significant) and band 0 last.
+  // Entry {rate, band} is the ICP code. The table is fixed in the RTL (kniq_regs looks it up; no
+  // register holds it): its codes come from kniq_icp_table.svh (generated: its first lines name
+  // its generator), which defines IcpTableRate0..IcpTableRate3, each 16 ICP codes of 4 bits,
+  // band 15 first (most significant) and band 0 last. Entry {rate, band} = i lies at bits
+  // [4i +: 4] of IcpTable.
 `include "kniq_icp_table.svh"
-  localparam logic [4*16*4-1:0] IcpTableInit = {IcpTableRate3, IcpTableRate2, IcpTableRate1,
-                                                IcpTableRate0};
+  localparam logic [4*16*4-1:0] IcpTable = {IcpTableRate3, IcpTableRate2, IcpTableRate1,
+                                            IcpTableRate0};
 
   // ---- Sequencer states (read back at AddrState) -----------------------------------------------
   typedef enum logic [2:0] {

@@ -26,8 +26,8 @@
 //   12   ICP       ro      pump code at the outputs
 //   13-16 DAC_A..D ro      DAC codes at the outputs
 //   17   TBL_IDX   rw      [5:0]   0      pump-table index {rate[1:0], band[3:0]}
-//   18   TBL_DATA  rw      [3:0]   table  the pump-table entry at TBL_IDX (reset values from
-//                                         kniq_icp_table.svh)
+//   18   TBL_DATA  ro      [3:0]          the pump-table entry at TBL_IDX (kniq_pkg's IcpTable,
+//                                         from kniq_icp_table.svh; fixed, a write is refused)
 //   19   STATE     ro      [2:0]          sequencer state (kniq_pkg's seq_state_e)
 //   20   DAC_Q     ro      quadrature DAC code at the outputs
 //   21   BYP_DAC_Q rw      [5:0]   0      quadrature DAC code in bypass
@@ -36,7 +36,9 @@
 // read-only or unmapped, or when its value does not fit the field: any bit set above the field,
 // or MODE = 3. Nothing is ever clipped to fit.
 //
-// Pump-table look-up: icp_o = table[{rate, band_i}], combinational.
+// Pump-table look-up: icp_o = table[{rate, band_i}], combinational. The table is fixed in the
+// RTL: a constant look-up of kniq_pkg's IcpTable (the model's design-time codes, generated into
+// kniq_icp_table.svh), no register. Bypass (BYP_ICP) still sets any pump code.
 module kniq_regs import kniq_pkg::*; #(
   parameter int unsigned DacBitsP = kniq_pkg::DacBits
 ) (
@@ -81,7 +83,6 @@ module kniq_regs import kniq_pkg::*; #(
 );
 
   localparam int unsigned TblIdxBits = RateBits + BandBits;
-  localparam int unsigned TblSize    = 1 << TblIdxBits;
 
   // Registers.
   logic [1:0]            mode_d, mode_q;
@@ -99,8 +100,11 @@ module kniq_regs import kniq_pkg::*; #(
   logic [DacBitsP-1:0]    byp_dac_q_d, byp_dac_q_q;
   logic [1:0]            byp_sel_d, byp_sel_q;
   logic [TblIdxBits-1:0] tbl_idx_d, tbl_idx_q;
-  logic [IcpBits-1:0]    tbl_q [TblSize];
-  logic                  tbl_we;
+
+  // The table entry at an index {rate, band}: kniq_pkg's IcpTable, entry i at bits [4i +: 4].
+  function automatic logic [IcpBits-1:0] icp_entry(logic [TblIdxBits-1:0] idx);
+    return IcpTable[IcpBits*idx +: IcpBits];
+  endfunction
 
   // True when wdata has no bit set at or above bit n.
   function automatic logic fits(logic [RegDataBits-1:0] v, int unsigned n);
@@ -124,7 +128,6 @@ module kniq_regs import kniq_pkg::*; #(
     byp_dac_q_d = byp_dac_q_q;
     byp_sel_d   = byp_sel_q;
     tbl_idx_d   = tbl_idx_q;
-    tbl_we      = 1'b0;
 
     if (reg_we_i) begin
       unique case (int'(reg_addr_i))
@@ -219,15 +222,8 @@ module kniq_regs import kniq_pkg::*; #(
             err_d = 1'b1;
           end
         end
-        AddrTblData: begin
-          if (fits(reg_wdata_i, IcpBits)) begin
-            tbl_we = 1'b1;
-          end else begin
-            err_d = 1'b1;
-          end
-        end
         default: begin
-          // Read-only or unmapped.
+          // Read-only (TBL_DATA too: the table is fixed) or unmapped.
           err_d = 1'b1;
         end
       endcase
@@ -270,18 +266,7 @@ module kniq_regs import kniq_pkg::*; #(
     end
   end
 
-  // The pump-current table, reset to kniq_pkg's IcpTableInit.
-  for (genvar i = 0; i < TblSize; i++) begin : g_tbl
-    always_ff @(posedge clk_i or negedge rst_ni) begin
-      if (!rst_ni) begin
-        tbl_q[i] <= IcpTableInit[IcpBits*i +: IcpBits];
-      end else if (tbl_we && (tbl_idx_q == TblIdxBits'(i))) begin
-        tbl_q[i] <= reg_wdata_i[IcpBits-1:0];
-      end
-    end
-  end
-
-  assign icp_o = tbl_q[{rate_q, band_i}];
+  assign icp_o = icp_entry({rate_q, band_i});
 
   // Read mux.
   always_comb begin
@@ -304,7 +289,7 @@ module kniq_regs import kniq_pkg::*; #(
       AddrDacC:    reg_rdata_o = RegDataBits'(dac_c_out_i);
       AddrDacD:    reg_rdata_o = RegDataBits'(dac_d_out_i);
       AddrTblIdx:  reg_rdata_o = RegDataBits'(tbl_idx_q);
-      AddrTblData: reg_rdata_o = RegDataBits'(tbl_q[tbl_idx_q]);
+      AddrTblData: reg_rdata_o = RegDataBits'(icp_entry(tbl_idx_q));
       AddrState:   reg_rdata_o = RegDataBits'(state_i);
       AddrDacQ:    reg_rdata_o = RegDataBits'(dac_q_out_i);
       AddrBypDacQ: reg_rdata_o = RegDataBits'(byp_dac_q_q);

@@ -203,19 +203,23 @@ module kniq_seq import kniq_pkg::*; #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q <= SeqIdle;
-      cyc_q   <= '0;
       start_q <= 1'b0;
       clr_q   <= 1'b0;
       lol_q   <= 1'b0;
-      try_q   <= '0;
     end else begin
       state_q <= state_d;
-      cyc_q   <= cyc_d;
       start_q <= start_d;
       clr_q   <= clr_d;
       lol_q   <= lol_d;
-      try_q   <= try_d;
     end
+  end
+
+  // No reset: cyc_q is read only in Bias and try_q only in Corr, and every way into Bias (from
+  // Idle, the state after reset, or by restart_i) sets both to 0 first; Corr lies beyond Bias.
+  // A flip-flop without a reset is smaller and needs no tie cell in the layout.
+  always_ff @(posedge clk_i) begin
+    cyc_q <= cyc_d;
+    try_q <= try_d;
   end
 
   assign en_o           = (state_q != SeqIdle);

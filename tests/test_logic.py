@@ -10,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from kniq import rtlparams
-from kniq.logic import (SEQ_CORR, SEQ_LOCK, SEQ_PARK, KniqCtrl, from_sign_mag, plant_cycle,
-                        sign_mag)
-from kniq.rtlparams import RtlParamError, parse_package, parse_table
+from kniq.logic import (SEQ_CORR, SEQ_LOCK, SEQ_PARK, KniqCtrl, Regs, from_sign_mag,
+                        plant_cycle, sign_mag)
+from kniq.rtlparams import RtlParamError, RtlParams, parse_package, parse_table
 
 ROOT = Path(__file__).resolve().parents[1]
 P = rtlparams.load()
@@ -37,7 +37,7 @@ def test_package_values_expressions_and_literals():
   localparam bit          C = 1'b1;
   localparam int unsigned D = 5'h1f;
   localparam int unsigned E = kniq_pkg::A / 3;
-  localparam logic [255:0] IcpTableInit = {X, Y};
+  localparam logic [255:0] IcpTable = {X, Y};
 endpackage"""
     v = parse_package(text)
     assert v == {"A": 4, "B": 7, "C": 1, "D": 31, "E": 1}
@@ -218,6 +218,45 @@ def test_refused_write_sets_err_and_changes_nothing():
     assert not c.read(P.AddrStatus) >> 4 & 1
     c.step(0, 0, write=(P.AddrBypDacA, 0x3F))
     assert c.read(P.AddrBypDacA) == 0x3F and not c.read(P.AddrStatus) >> 4 & 1
+
+
+def test_table_data_write_is_refused_and_flagged():
+    """TBL_DATA is read-only (the table is fixed): a write in range sets err and changes nothing."""
+    c = KniqCtrl(P)
+    c.step(0, 0, write=(P.AddrTblIdx, (2 << 4) | 3))
+    entry = P.icp_table[2][3]
+    new = (entry + 5) % 16                      # a different code that fits the field
+    moving = {P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrDacA, P.AddrDacB,
+              P.AddrDacC, P.AddrDacD}
+    regs = [a for a in range(32) if a not in moving]
+    before = [c.read(a) for a in regs]
+    assert not c.read(P.AddrStatus) >> 4 & 1
+    c.step(0, 0, write=(P.AddrTblData, new))
+    assert c.read(P.AddrStatus) >> 4 & 1
+    assert [c.read(a) for a in regs] == before
+    assert c.read(P.AddrTblData) == entry
+
+
+def test_table_data_reads_every_entry_of_the_rtl_table():
+    c = KniqCtrl(P)
+    got = {}
+    for idx in range(64):
+        c.step(0, 0, write=(P.AddrTblIdx, idx))
+        assert c.read(P.AddrTblIdx) == idx
+        got[idx] = c.read(P.AddrTblData)
+    assert got == {(r << 4) | b: P.icp_table[r][b] for r in range(4) for b in range(16)}
+    assert not c.read(P.AddrStatus) >> 4 & 1
+
+
+def test_table_entry_order_rate_then_band():
+    """Entry {rate, band}: unequal rows and columns, so that a swapped index is caught."""
+    rows = tuple(tuple((3 * r + b) % 16 for b in range(16)) for r in range(4))
+    p = RtlParams(values=dict(P.values), icp_table=rows)
+    regs = Regs(p)
+    assert regs.entry((1 << 4) | 2) == rows[1][2] == 5
+    assert regs.entry((2 << 4) | 1) == rows[2][1] == 7
+    regs.rate = 3
+    assert regs.icp(9) == rows[3][9] == 2
 
 
 def test_cold_start_on_the_model_plant_within_the_limit():

@@ -428,7 +428,10 @@ class Seq:
 # ---- kniq_regs ------------------------------------------------------------------------------
 
 class Regs:
-    """Mirror of kniq_regs (register port, modes, pump-current table)."""
+    """Mirror of kniq_regs (register port, modes, the fixed pump-current table's look-up).
+
+    The table is kniq_pkg's IcpTable (``p.icp_table``), fixed in the RTL: TBL_DATA reads the entry
+    at TBL_IDX and a write to it is refused (err), as at every read-only address."""
 
     def __init__(self, p: RtlParams, dac_bits=None):
         self.p = p
@@ -443,10 +446,13 @@ class Regs:
         self.byp_dac = [0, 0, 0, 0, 0]   # A, B, C, D, Q
         self.byp_sel = 0
         self.tbl_idx = 0
-        self.table = [p.icp_table[r][b] for r in range(4) for b in range(16)]
+
+    def entry(self, idx: int) -> int:
+        """The table entry at index {rate, band}."""
+        return self.p.icp_table[idx >> self.p.BandBits][idx & ((1 << self.p.BandBits) - 1)]
 
     def icp(self, band: int) -> int:
-        return self.table[(self.rate << self.p.BandBits) | band]
+        return self.entry((self.rate << self.p.BandBits) | band)
 
     @staticmethod
     def _fits(v: int, n: int) -> bool:
@@ -456,8 +462,7 @@ class Regs:
         p = self.p
         n = dict(mode=self.mode, run=self.run, rate=self.rate, lol=self.lol | lol_set,
                  err=self.err, restart=0, byp_band=self.byp_band, byp_icp=self.byp_icp,
-                 byp_dac=list(self.byp_dac), byp_sel=self.byp_sel, tbl_idx=self.tbl_idx,
-                 table=list(self.table))
+                 byp_dac=list(self.byp_dac), byp_sel=self.byp_sel, tbl_idx=self.tbl_idx)
         if write is not None:
             addr, data = write
             data &= (1 << p.RegDataBits) - 1
@@ -502,11 +507,8 @@ class Regs:
                 ok = self._fits(data, p.RateBits + p.BandBits)
                 if ok:
                     n["tbl_idx"] = data
-            elif addr == p.AddrTblData:
-                ok = self._fits(data, p.IcpBits)
-                if ok:
-                    n["table"][self.tbl_idx] = data
             else:
+                # read-only (TBL_DATA too: the table is fixed) or unmapped
                 ok = False
             if not ok:
                 n["err"] = 1
@@ -578,7 +580,7 @@ class KniqCtrl:
             p.AddrDacC: o["dac"][2],
             p.AddrDacD: o["dac"][3],
             p.AddrTblIdx: r.tbl_idx,
-            p.AddrTblData: r.table[r.tbl_idx],
+            p.AddrTblData: r.entry(r.tbl_idx),
             p.AddrState: self.seq.state,
             p.AddrDacQ: o["dac"][4],
             p.AddrBypDacQ: r.byp_dac[4],

@@ -31,7 +31,7 @@ _TABLE = re.compile(
     r"\s*(?://.*)?$")
 _SIZED = re.compile(r"\b(\d+)'([dbhDBH])([0-9a-fA-F_]+)\b")
 # localparam lines of kniq_pkg.sv that are derived from the others and not read here.
-_DERIVED = ("IcpTableInit",)
+_DERIVED = ("IcpTable",)
 
 
 class RtlParamError(ValueError):
@@ -84,7 +84,7 @@ def _evaluate(expr: str, names: dict[str, int], where: str) -> int:
 @dataclass(frozen=True)
 class RtlParams:
     """The constants of kniq_pkg.sv by name (attribute or item access) and the pump-current
-    table's reset values, ``icp_table[rate][band]``."""
+    table's entries, ``icp_table[rate][band]``."""
 
     values: dict[str, int]
     icp_table: tuple[tuple[int, ...], ...] = field(default=())

@@ -600,7 +600,9 @@ async def register_test(dut):
                (P.AddrBypSel, 0x04, "SEL 4"), (P.AddrDacQ, 0x00, "DAC_Q is read-only"),
                (P.AddrBand, 0x01, "BAND is read-only"), (P.AddrDacA, 0x00, "DAC_A read-only"),
                (P.AddrState, 0x00, "STATE is read-only"), (P.AddrTblIdx, 0x40, "index 64"),
-               (P.AddrTblData, 0x10, "table entry 16"), (25, 0x00, "unmapped 25"),
+               (P.AddrTblData, 0x10, "table entry 16"),
+               (P.AddrTblData, (P.icp_table[0][0] + 5) % 16, "TBL_DATA is read-only (fixed)"),
+               (P.AddrTblData, 0x00, "TBL_DATA write of 0"), (25, 0x00, "unmapped 25"),
                (31, 0xFF, "unmapped 31")]
     for addr, data, what in refused:
         await bench.run(plant, 1, write_at={0: (P.AddrClear, 0x01)})
@@ -620,18 +622,33 @@ async def register_test(dut):
         await bench.run(plant, 1, write_at={0: (addr, data)})
         back = await bench.read(plant, addr)
         check(case, f"accepted: addr {addr} data {data:#04x} reads back", back == data, back)
-    await bench.run(plant, 1, write_at={0: (P.AddrTblData, 11)})
-    back = await bench.read(plant, P.AddrTblData)
-    check(case, "table entry {rate 2, band 3} written and read back", back == 11, back)
     err = (await bench.read(plant, P.AddrStatus) >> 4) & 1
     check(case, "no err after accepted writes", err == 0, err)
+    # TBL_DATA reads the fixed table's entry at every TBL_IDX (the table parsed from the include).
+    wrong = []
+    for idx in range(64):
+        await bench.run(plant, 1, write_at={0: (P.AddrTblIdx, idx)})
+        got = await bench.read(plant, P.AddrTblData)
+        want = P.icp_table[idx >> 4][idx & 15]
+        if got != want:
+            wrong.append(f"{{rate {idx >> 4}, band {idx & 15}}}: {got} (table {want})")
+    check(case, "TBL_DATA reads the table at every TBL_IDX", not wrong, "; ".join(wrong) or "64")
+    err = (await bench.read(plant, P.AddrStatus) >> 4) & 1
+    check(case, "no err after the table reads", err == 0, err)
     # The table drives icp_o: the entry of the band in use at the rate set.
     n, o = await bench.run(plant, 1500, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
     band = o["band_o"]
-    await bench.run(plant, 1, write_at={0: (P.AddrTblIdx, (2 << 4) | band)})
-    await bench.run(plant, 1, write_at={0: (P.AddrTblData, 13)})
-    await bench.run(plant, 2)
-    o = bench.outputs()
-    check(case, "icp_o follows the table entry {rate, band} in use", o["icp_o"] == 13,
-          f"band {band}, icp {o['icp_o']}")
+    check(case, "icp_o is the table entry {rate 2, band} in use",
+          o["done_o"] == 1 and o["icp_o"] == P.icp_table[2][band],
+          f"band {band}, icp {o['icp_o']}, done {o['done_o']}")
+    # Bypass still sets any pump code.
+    await bench.run(plant, 1, write_at={0: (P.AddrCtrl, 0b110)})
+    wrong = []
+    for code in range(16):
+        await bench.run(plant, 1, write_at={0: (P.AddrBypIcp, code)})
+        await bench.run(plant, 1)
+        got = bench.outputs()["icp_o"]
+        if got != code:
+            wrong.append(f"{code}: {got}")
+    check(case, "bypass sets every pump code 0 to 15", not wrong, "; ".join(wrong) or "16")
     bench.mirror_check(case)

@@ -185,6 +185,26 @@ module tb_kniq_ctrl;
     read(AddrStatus, st);
     check(st[4], "write to unmapped address 26 refused");
 
+    // ---- The fixed pump table: TBL_DATA reads the entry at every TBL_IDX; a write is refused.
+    write(AddrClear, 1);
+    moved = 1'b0;
+    for (int i = 0; i < 64; i++) begin
+      write(AddrTblIdx, i);
+      read(AddrTblData, v);
+      if (v != int'(IcpTable[4*i +: 4])) begin
+        moved = 1'b1;
+        $display("TBL_DATA at %0d: %0d, table %0d", i, v, IcpTable[4*i +: 4]);
+      end
+    end
+    read(AddrStatus, st);
+    check(!moved && !st[4], "TBL_DATA reads the table at every TBL_IDX, no err");
+    write(AddrTblIdx, 6'h23);
+    read(AddrTblData, v);
+    write(AddrTblData, (v + 5) % 16);
+    read(AddrStatus, st);
+    read(AddrTblData, v2);
+    check(st[4] && v2 == v, "write to read-only TBL_DATA refused: err set, entry unchanged");
+
     // ---- Bypass.
     write(AddrClear, 1);
     write(AddrBypBand, 12);
