@@ -10,7 +10,8 @@
 #   make plots                       the plots of docs/plots from fresh runs at tt
 #   make flow                        kniq_ctrl through the stock OpenROAD flow (build/flow), timed at
 #                                    the kit's slow and fast Liberty; prints bench flow's figures
-#   make layout-plot                 docs/plots/logic_layout.png from build/flow's final GDS
+#   make layout-plot [FLOW_OUT=DIR]  docs/plots/logic_layout.png from the final GDS of a flow run in
+#                                    DIR (default build/flow; bench flow's run: its folder flow/)
 PYTHON ?= python3
 BENCH  ?= line
 CORNER ?= tt_0.70V_25C
@@ -68,5 +69,6 @@ flow:
 	tclsh scripts/flow.tcl build/flow
 	$(PYTHON) benches/flow.py --read build/flow
 
+FLOW_OUT ?= build/flow
 layout-plot:
-	$(PYTHON_EXE) scripts/layout_plot.py build/flow/results/asap7/kniq_ctrl/base/6_final.gds docs/plots/logic_layout.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(FLOW_OUT)/results/asap7/kniq_ctrl/base/6_final.gds docs/plots/logic_layout.png

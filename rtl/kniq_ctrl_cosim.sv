@@ -3,7 +3,7 @@
 // Simulation only; not synthesised.
 //
 // Register port tied off: no write is ever made, so the registers keep their reset values (mode
-// normal, run, RATE 3 = 3.5 to 4.0 GHz, the pump table's reset values from kniq_icp_table.svh).
+// normal, run, RATE 3 = 3.5 to 4.0 GHz; the pump table is fixed, from kniq_icp_table.svh).
 //
 // Build (scripts/rtl.tcl does it, images in build/rtl/):
 //   kniq_ctrl_cosim.vvp          the full schedule of kniq_pkg (band search, lock, corrections)

@@ -34,6 +34,17 @@ writable pump-current table (256 flip-flops with asynchronous reset, its write d
 look-up) would remove most of it, and flip-flops without reset would at least drop their 256 tie
 cells. Either is a change of the register map, not made here.
 
+**The fixed table** (commit ee84a30: the table a constant look-up in the RTL, TBL_DATA read-only,
+and no reset on the 54 flip-flops that are written before they are read; bench flow, `signoff sim
+signoff/kniq.toml flow`, NUM_CORES 2, the same settings): 2694 cells from synthesis (4644 before)
+and 3275 at the finish (5571; 283 flip-flops, 231 tie cells). The die shrank from 38.1 to 29.4 um
+at the same 45 % (utilisation 49.21 %). Pin access took 23 s, the detailed router's passes left
+622, 80, 36 and 0 violations, and detailed routing took 8 min 9 s of wall and 15 min 4 s of CPU
+(15 min 36 s of wall before); the whole bench 15 min 24 s of wall and 1419.5 s of CPU
+(bench_cpu_s), against 24 to 26 minutes and 37 to 40 CPU-minutes (other jobs ran on the machine's
+8 cores beside it). Every flow row met (setup slack 28.81 ps slow, 322.39 ps fast; hold 71.96 and
+31.16 ps). Still not the few minutes CI would want: the router's passes over 3275 cells remain.
+
 The clean route is not guaranteed by the settings alone: on the planted fault's copy (the derate
 left out, so placement and repair differ; commit 8bbdd3f patched, NUM_CORES 1) the router's passes
 left 1114, 144, 60, 1, 1 and 0 violations, one stubborn violation taking two more passes, and the
