@@ -33,8 +33,12 @@ each corner, transistors):
   11241 time points at tt (4.6 a point), and on a 6 ns cut of its deck abstol 1 nA or vntol 10 uV
   gave the same count (6916, 6868, 6824 for 1756 points): what holds the loop's time points is
   not the current test. Not found here.
-- bench model at tt: every figure the same to the printed digit but kdl_4ghz_ps_per_v (-241.63 ->
-  -241.62), tau_2ghz_ns (2.9319 -> 2.9318), bw_2ghz_mhz (42.384 -> 42.385) and rj_rms_ps
-  (0.4345 -> 0.4346); bench_cpu_s 887.4 -> 800.1. ss and ff: in CI's run of the change.
-- bench line at tt (both temperatures): f_low_ghz, f_high_ghz and overlap_min_pct the same to the
-  printed digit; bench_cpu_s 232.1 / 222.6 -> 168.9 / 166.8 s. ss and ff: in CI's run.
+- bench model: every figure the same to the printed digit but, at tt, kdl_4ghz_ps_per_v (-241.63
+  -> -241.62), tau_2ghz_ns (2.9319 -> 2.9318), bw_2ghz_mhz (42.384 -> 42.385) and rj_rms_ps
+  (0.4345 -> 0.4346); at ss kdl_2ghz_ps_per_v (-387.72 -> -387.71); at ff vlock_2ghz_v (0.33115 ->
+  0.33114), kpfd (1.0170 -> 1.0169), pfd_offset_ps (0.217 -> 0.216), bw_2ghz_mhz (41.015 ->
+  41.014), bw_4ghz_mhz (47.965 -> 47.964) and rj_rms_ps (0.3352 -> 0.3353). bench_cpu_s 887.4 /
+  785.8 / 788.8 -> 800.1 / 603.7 / 589.5 s (tt / ss / ff; ss and ff run with KNIQ_JOBS=1).
+- bench line at all six points: f_low_ghz, f_high_ghz and overlap_min_pct the same to the printed
+  digit; bench_cpu_s 232.1 / 222.6 -> 168.9 / 166.8 s (tt at 0 / 100 C), 299.8 / 280.0 -> 214.9 /
+  189.4 (ss), 336.9 / 208.2 -> 254.9 / 148.4 (ff).
