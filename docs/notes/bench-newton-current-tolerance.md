@@ -42,3 +42,14 @@ each corner, transistors):
 - bench line at all six points: f_low_ghz, f_high_ghz and overlap_min_pct the same to the printed
   digit; bench_cpu_s 232.1 / 222.6 -> 168.9 / 166.8 s (tt at 0 / 100 C), 299.8 / 280.0 -> 214.9 /
   189.4 (ss), 336.9 / 208.2 -> 254.9 / 148.4 (ff).
+
+## Where the whole-IP decks' time goes: the actuators
+
+The same 3 ns cut of bench djit's ripple deck at tt (abstol 10 pA, commit c32f610's deck), once
+as it is and once with its four duty DACs (kniq_dac) and four quadrature DACs (kniq_qdac) left out
+(a scratch copy, for the cost alone: the buffer inputs then lose their load, so its figures mean
+nothing): 5772 circuit equations against 2292, 8302 against 8294 transient iterations for the same
+2558 time points, 80.8 s against 41.2 s of transient analysis, run side by side. The DACs are 340
+of the deck's 802 transistors but three fifths of its equations (each kit inverter comes with its
+extracted parasitic nets, and each BSIM-CMG instance with its internal nodes) and half of its time.
+The closed loop, the trim benches and the model's kick transient carry the same DACs.
