@@ -33,6 +33,13 @@ and, to read the run by:
     cycles_after_step      REF cycles measured after the step cycle: the step comparison needs
                            ceil(5 tau) of them (benches/model.py --loop prints model_tau_cycles)
     cycles, vctrl_end_v    REF cycles measured after the release; VCTRL at the end
+    spacing_ph0_ps, spacing_ph90_ps, spacing_ph180_ps, spacing_ph270_ps
+                           at the buffers' outputs (PH0..PH270, each loaded as the deck loads it),
+                           the rising-edge spacing errors PH0 -> PH90, PH90 -> PH180,
+                           PH180 -> PH270 and PH270 -> PH0 (each the mean gap less a quarter period,
+                           kniq.spacing.spacing_errors) over the lock window's cycles but its last
+                           (LOCK_WINDOW_CYCLES - 1, from the window's first REF edge: the wrap to
+                           PH0's next edge stays before the step); spacing_worst_ps the largest |.|
     sel_changes, dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
                            the integrators' select changes and DAC A and B code changes, read at
                            REF's rising edges, and the codes at the end
@@ -55,6 +62,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+from kniq.spacing import phase_edges  # noqa: E402
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
                           LOCK_WINDOW_CYCLES, first_paired, repeated_instants, settle_time,
                           sign_magnitude_codes, window_stats)
@@ -72,7 +80,9 @@ TMAX_RETRY_S = (3e-12, 2e-12)    # the largest time steps of the runs after a "T
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
 COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",
-           "a_s", "a_d4", "a_d3", "a_d2", "a_d1", "a_d0", "b_s", "b_d4", "b_d3", "b_d2", "b_d1", "b_d0")
+           "a_s", "a_d4", "a_d3", "a_d2", "a_d1", "a_d0", "b_s", "b_d4", "b_d3", "b_d2", "b_d1", "b_d0",
+           "ph0", "ph90", "ph180", "ph270")
+PHASE_COLUMNS = ("ph0", "ph90", "ph180", "ph270")   # the buffers' outputs, PH0 first
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
 STANDINS = ROOT / "benches" / "standins" / "standins.sp"
@@ -122,6 +132,7 @@ class LoopResult:
     dac_a_code: int
     dac_b_code: int
     repeated_instants: int
+    spacing_errors_s: tuple = ()    # PH0 -> PH90, PH90 -> PH180, PH180 -> PH270, PH270 -> PH0 in lock
 
     @property
     def cycles_after_step(self):
@@ -385,6 +396,7 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
     except MeasureError:
         step_settle = None
     repeated, _ = repeated_instants(wave)
+    spacing = lock_spacings(t, [v[p] for p in PHASE_COLUMNS], vdd, t_from, period)
     return LoopResult(
         corner=corner, band=band, icp=icp, period_s=period, duty=duty, step_s=step_s,
         t_release_s=t_rel, t_step_s=t_step, cycle_times_s=times, errors_s=err,
@@ -398,7 +410,17 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
         sel_changes=int(np.count_nonzero(np.diff(sel))),
         dac_a_moves=int(np.count_nonzero(np.diff(code_a))),
         dac_b_moves=int(np.count_nonzero(np.diff(code_b))),
-        dac_a_code=int(code_a[-1]), dac_b_code=int(code_b[-1]), repeated_instants=repeated)
+        dac_a_code=int(code_a[-1]), dac_b_code=int(code_b[-1]), repeated_instants=repeated,
+        spacing_errors_s=tuple(spacing))
+
+
+def lock_spacings(t, phases, vdd, t_from, period):
+    """The four rising-edge spacing errors (s; PH0 -> PH90, ..., PH270 -> PH0) at the buffers'
+    outputs over LOCK_WINDOW_CYCLES - 1 cycles from t_from (the lock window's first REF edge), so
+    that the last gap (PH270 to PH0's next edge) ends before the step reaches PH0. Raises
+    MeasureError when a phase has too few edges or a gap is missing."""
+    rising, _, _ = phase_edges(t, phases, vdd, t_from, period, LOCK_WINDOW_CYCLES - 1)
+    return rising
 
 
 def write_trace(result, path):
@@ -440,6 +462,10 @@ def print_figures(r):
     print(f"dac_a_code = {r.dac_a_code}")
     print(f"dac_b_code = {r.dac_b_code}")
     print(f"repeated_instants = {r.repeated_instants}")
+    for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
+        print(f"spacing_{name}_ps = {e * ps:.4f}")
+    if r.spacing_errors_s:
+        print(f"spacing_worst_ps = {max(abs(e) for e in r.spacing_errors_s) * ps:.4f}")
 
 
 def fail(message):

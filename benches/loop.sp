@@ -164,7 +164,8 @@ xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R
 xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
 xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
 
-* ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current
+* ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current, and the four phases
+* at the buffers' outputs (their spacings in lock)
 * KLU in place of ngspice's default Sparse 1.3: the same solution (edges within 2e-4 ps over the
 * first 5 ns at tt), the factor and solve time less than half (they were a quarter of the run).
 * KLU breaks only .noise, which this deck does not run.
@@ -181,5 +182,6 @@ set numdgt=15
 wrdata loop_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.vctrl) i(vdd_ip)
 + v(xdut.vmid) v(sel1) v(sel0)
 + v(a_s) v(a_d4) v(a_d3) v(a_d2) v(a_d1) v(a_d0) v(b_s) v(b_d4) v(b_d3) v(b_d2) v(b_d1) v(b_d0)
++ v(ph0) v(ph90) v(ph180) v(ph270)
 .endc
 .end

@@ -27,10 +27,17 @@
 *   outputs:   up_fire_n -> inverter (up_i) -> inverter -> UPB, and up_fire_n -> always-on
 *              transmission gate (up_t) -> inverter -> UP: two stages each, so UP and UPB cross
 *              together. DN and DNB the same from dn_fire_n.
-*   reset:     rst = AND(up_i, dn_i) OR CLR: a kit NAND2xp5 (rst_b = NAND(up_i, dn_i)) and a kit
-*              NAND2x1 (rst = NAND(rst_b, clr_b)), clr_b = CLR through a kit INVx1. The NAND2x1
-*              stands where an INVx1 was: one 3-fin PMOS raises rst, as the inverter's did, so the
-*              overlap pulse is kept; its delay with the edge cell's sets the pulse.
+*   reset:     rst = AND(up_i, dn_i) OR CLR: rst_b = NAND(up_i, dn_i) from two kit NAND2xp5 in
+*              parallel with their inputs swapped (up_i on the A pin of one and the B pin of the
+*              other), and a kit NAND2x1 (rst = NAND(rst_b, clr_b)), clr_b = CLR through a kit
+*              INVx1. The NAND2x1 stands where an INVx1 was: one 3-fin PMOS raises rst, as the
+*              inverter's did, so the overlap pulse is kept; its delay with the edge cell's sets the
+*              pulse. The swapped pair: a kit NAND's A and B pins gate different places of its
+*              NMOS stack and load up_i and dn_i unequally, and up_i and dn_i make UPB and DNB, on
+*              whose timing the pump's switching charge depends: with one NAND2xp5 (A on up_i) the
+*              PFD and pump put +0.216 fC a comparison on VCTRL at zero offset and the loop locked
+*              with FB 7.30 ps early at tt (design note "Closed loop: the static phase error is the
+*              reset NAND's unequal load on the PFD's two sides").
 *   EARLY:     kit DFFHQNx1 (CLK = ref_ck, D = fb_ck) and a kit INVx1; dummy kit inverters on
 *              ref_ck (INVx1) and fb_ck (INVxp67) make the gate load on the two paths equal
 *              (7 fins each: two flip-flop clock or D inputs plus the dummy).
@@ -109,8 +116,10 @@ Ndn_tp dn_fire_n VSS dn_t VDD pmos_lvt l=20n nfin=1
 Ndn_op DN dn_t VDD VDD pmos_lvt l=20n nfin=8
 Ndn_on DN dn_t VSS VSS nmos_lvt l=20n nfin=8
 * reset: both fired, through a kit NAND and a second kit NAND that CLR (inverted) also holds
-* high: rst = AND(up_i, dn_i) OR CLR
+* high: rst = AND(up_i, dn_i) OR CLR. The first NAND is two kit NAND2xp5 in parallel with their
+* inputs swapped, so that up_i and dn_i each drive one A pin and one B pin (equal loads)
 xrst_nand VSS VDD up_i dn_i rst_b NAND2xp5_ASAP7_75t_R
+xrst_nand_s VSS VDD dn_i up_i rst_b NAND2xp5_ASAP7_75t_R
 xrst_clr VSS VDD rst_b clr_b rst NAND2x1_ASAP7_75t_R
 xclr_inv VSS VDD CLR clr_b INVx1_ASAP7_75t_R
 * EARLY: FB sampled on REF rising; dummy inverters even out the loads on ref_ck and fb_ck

@@ -29,9 +29,11 @@ def clock(rises, width, t):
     return np.interp(t, knots_t, knots_v)
 
 
-def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3):
+def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3, ph_offsets=(0.0, 0.0, 0.0, 0.0), flat=None):
     """REF rises at T_CLK + n T (+ step from T_STEP on); FB at REF's edge + err_fn(n) (n counted
-    from the first REF edge after T_REL); REF_N half a period after REF, FB_N at REF_N + errn_fn(n)."""
+    from the first REF edge after T_REL); REF_N half a period after REF, FB_N at REF_N + errn_fn(n).
+    PH0..PH270 rise 20 ps after REF + k T / 4 + ph_offsets[k], high half a period (the step reaches
+    them with REF's edge); the phase named by flat stays low."""
     t = np.arange(0.0, T_STOP + 0.5e-12, 1e-12)
     n_all = np.arange(0, int(T_STOP / T) + 2)
     ref = T_CLK + n_all * T
@@ -44,6 +46,8 @@ def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3):
     cols = {"ref": clock(ref, T / 2, t), "fb": clock(fb, T / 2, t), "ref_n": clock(refn, T / 2, t),
             "fb_n": clock(fbn, T / 2, t), "vctrl": np.full_like(t, 0.4), "i_vdd": np.full_like(t, -power_a),
             "vmid": np.full_like(t, 0.325)}
+    for k, name in enumerate(loop.PHASE_COLUMNS):
+        cols[name] = np.zeros_like(t) if name == flat else clock(ref + 20e-12 + k * T / 4 + ph_offsets[k], T / 2, t)
     data = []
     for name in loop.COLUMNS:
         data += [t, cols.get(name, np.zeros_like(t))]
@@ -160,3 +164,23 @@ def test_input_pwl_puts_every_edge_where_the_pulse_sources_do():
         loop.input_pwl(loop.set_params(deck, {"step": -40e-12}))
     with pytest.raises(loop.LoopError):
         loop.input_pwl(out)
+
+
+def test_lock_spacings_known_answer_and_window_before_the_step(tmp_path):
+    # PH90 2 ps late, PH270 1 ps early: PH0 -> PH90 +2, PH90 -> PH180 -2, PH180 -> PH270 -1,
+    # PH270 -> PH0 +1 ps; the 40 ps step (with REF) must not enter the window's last gap
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12, ph_offsets=(0.0, 2e-12, 0.0, -1e-12))
+    r = measure(path)
+    assert r.spacing_errors_s == pytest.approx((2e-12, -2e-12, -1e-12, 1e-12), abs=0.02e-12)
+    # the other way round: PH0 3 ps late gives -3 ps on PH0 -> PH90 and +3 ps on PH270 -> PH0
+    write_wave(path, known_errors, lambda k: -2e-12, ph_offsets=(3e-12, 0.0, 0.0, 0.0))
+    r = measure(path)
+    assert r.spacing_errors_s == pytest.approx((-3e-12, 0.0, 0.0, 3e-12), abs=0.02e-12)
+
+
+def test_lock_spacings_refuse_a_missing_phase(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12, flat="ph180")
+    with pytest.raises(MeasureError):
+        measure(path)
