@@ -414,6 +414,15 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
         spacing_errors_s=tuple(spacing))
 
 
+def worst_spacing(errors):
+    """The largest |spacing error| (s) of the four phases; raises MeasureError unless four finite
+    values are given."""
+    e = np.asarray(errors, dtype=float)
+    if e.shape != (4,) or not np.all(np.isfinite(e)):
+        raise MeasureError(f"four finite spacing errors are needed, got {errors!r}")
+    return float(np.max(np.abs(e)))
+
+
 def lock_spacings(t, phases, vdd, t_from, period):
     """The four rising-edge spacing errors (s; PH0 -> PH90, ..., PH270 -> PH0) at the buffers'
     outputs over LOCK_WINDOW_CYCLES - 1 cycles from t_from (the lock window's first REF edge), so
@@ -464,8 +473,7 @@ def print_figures(r):
     print(f"repeated_instants = {r.repeated_instants}")
     for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
         print(f"spacing_{name}_ps = {e * ps:.4f}")
-    if r.spacing_errors_s:
-        print(f"spacing_worst_ps = {max(abs(e) for e in r.spacing_errors_s) * ps:.4f}")
+    print(f"spacing_worst_ps = {worst_spacing(r.spacing_errors_s) * ps:.4f}")
 
 
 def fail(message):

@@ -73,6 +73,14 @@
 *   the offset did not move. EARLY correct, bad_meas = 0. With CLR high and FB 20 ps early, UP and DN
 *   stayed at or below 0.11 mV (clr_ok = 1). The offset's cause is the pump's unequal load on UP
 *   and DN (design note "PFD: UP wider than DN at zero offset").
+*   With the reset NAND of equal loads (this netlist; benches/pfd.sp through `signoff sim ... pfd`,
+*   commit 9f3be68's tree, every corner; gain, offset, bow, reset pulse, dead zone as above):
+*   tt_0.70V_25C    1.017 ps/ps       1.005 ps/ps        1.37 ps           0.35 ps  44.4 ps     none
+*   ss_0.665V_100C  1.018 ps/ps       1.001 ps/ps        2.08 ps           0.60 ps  60.6 ps     none
+*   ff_0.735V_0C    1.023 ps/ps       1.007 ps/ps        0.94 ps           0.32 ps  34.8 ps     none
+*   EARLY correct and bad_meas = 0 at every corner; clr_ok = 1 (UP and DN at most 0.11 / 0.11 /
+*   0.13 mV). The widths' offset at vdd/2 grew, while the charge at zero offset that the pump puts
+*   on VCTRL fell, and with it the closed loop's static error (-7.30 to -1.92 ps at tt).
 .subckt kniq_pfd REF FB UP UPB DN DNB EARLY VDD VSS CLR
 * input buffers, equal on both inputs
 xref_b1 VSS VDD REF ref_b INVx1_ASAP7_75t_R

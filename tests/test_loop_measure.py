@@ -184,3 +184,12 @@ def test_lock_spacings_refuse_a_missing_phase(tmp_path):
     write_wave(path, known_errors, lambda k: -2e-12, flat="ph180")
     with pytest.raises(MeasureError):
         measure(path)
+
+
+def test_worst_spacing_takes_the_largest_magnitude_in_either_order():
+    assert loop.worst_spacing([0.2e-12, -1.5e-12, 1.0e-12, 0.3e-12]) == pytest.approx(1.5e-12)
+    assert loop.worst_spacing([1.5e-12, -0.2e-12, -1.0e-12, -0.3e-12]) == pytest.approx(1.5e-12)
+    assert loop.worst_spacing([0.1e-12, 0.3e-12, -0.2e-12, 2.0e-12]) == pytest.approx(2.0e-12)
+    for bad in ([], [1e-12, 2e-12, 3e-12], [1e-12, float("nan"), 0.0, 0.0]):
+        with pytest.raises(MeasureError):
+            loop.worst_spacing(bad)

@@ -241,9 +241,10 @@ step, with the line as the load) is 175 ps at tt, 273 ps at ss and 100 ps at ff 
 
 ### PFD (kniq_pfd; bench pfd, 4 GHz, with the pump as its load)
 
-Runs: `signoff sim signoff/kniq.toml pfd --corner ...`, transistors. The PFD as it is (with CLR: a
-kit NAND2x1 in the reset in place of an INVx1) was run at tt only; the ss and ff rows are the
-earlier design before CLR, not re-run.
+Runs: `signoff sim signoff/kniq.toml pfd --corner ...`, transistors. The first table: the PFD with
+CLR (a kit NAND2x1 in the reset in place of an INVx1) and one NAND2xp5 in the reset, run at tt
+only; its ss and ff rows are the earlier design before CLR. The present PFD (the reset NAND of
+equal loads) was run at every corner: the second table.
 
 | Corner | Design | Gain near zero | Offset (UP wider) | Reset pulse | Dead zone | EARLY |
 |---|---|---|---|---|---|---|
@@ -253,6 +254,21 @@ earlier design before CLR, not re-run.
 
 Earlier design at tt (before CLR): gain 1.036, offset 0.90 ps, reset pulse 40.0 ps. With CLR high
 UP and DN stay at 0.11 mV or less (clr_ok, tt).
+
+With the reset NAND of equal loads (two kit NAND2xp5 with swapped inputs; commit 9f3be68's tree,
+`signoff sim signoff/kniq.toml pfd --corner C -j 1`, transistors), against the single NAND2xp5 at
+tt (commit c32f610, the same command):
+
+| Corner | Gain near zero | Offset (UP wider) | Bow | Reset pulse | Dead zone | EARLY | CLR |
+|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 1.017 (1.015) | 1.37 ps (0.92 ps) | 0.35 ps (0.30 ps) | 44.4 ps (47.6 ps) | none down to 0.5 ps | correct | UP, DN 0.11 mV |
+| ss_0.665V_100C | 1.018 | 2.08 ps | 0.60 ps | 60.6 ps | none down to 0.5 ps | correct | UP, DN 0.11 mV |
+| ff_0.735V_0C | 1.023 | 0.94 ps | 0.32 ps | 34.8 ps | none down to 0.5 ps | correct | UP, DN 0.13 mV |
+
+The width offset at vdd/2 grew while the charge that the pump puts on VCTRL at zero offset fell
+from +0.216 to +0.024 fC at tt (block decks at VCTRL 0.2747 V; design note "Closed loop: the
+static phase error is the reset NAND's unequal load on the PFD's two sides"): the loop's static
+error follows the charge (-7.30 to -1.92 ps at tt in bench loop), not the widths.
 
 CLR high clears the PFD (UP and DN low); the bench holds it high at the operating point, where
 the PFD with CLR low has more than one DC solution. EARLY is FB sampled on REF's rising edge. The
@@ -606,6 +622,34 @@ step (-7.30 to -5.04 ps, VCTRL 8.6 mV lower, for the rest of the run), which the
 to its static error, cannot follow (design note "Bench loop: the model's step response against the
 transistors", attempt 6; signoff/pending, loop-rest-memory).
 
+With the PFD's reset NAND of equal loads (two kit NAND2xp5 with swapped inputs; design note
+"Closed loop: the static phase error is the reset NAND's unequal load on the PFD's two sides"):
+bench loop on the tree of commit 9f3be68, `signoff sim signoff/kniq.toml loop --corner C -j 1
+--out build/signoff/lock-loop-C` with KNIQ_JOBS=1, the three corners side by side; transistors (T)
+and the model (M). Spacings: the rising-edge spacing errors at the buffers' outputs PH0 -> PH90,
+PH90 -> PH180, PH180 -> PH270, PH270 -> PH0, each the mean over the 19 cycles from the lock
+window's first REF edge (spacing_ph0_ps ... spacing_ph270_ps, bench loop since 9f3be68), with the
+correction integrators' DAC codes as they stood at the hold (DAC A at code 1 at every corner).
+Rest after the step: the mean error over the last 20 cycles of the run against the 20 before the
+step (loop_trace.txt).
+
+| Corner | Band | Start | Lock error | Wander | Static error (before: CI run of e7170f5) | Falling PFD | Power | VCTRL in lock | Spacings | Rest after the step | Model kick / T kick | model_error_pct (before: CI run of 49a4df2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | -17.27 ps | 1.93 ps | 0.023 ps | -1.92 ps (-7.30) | -1.92 ps | 1.032 mW | 0.2526 V | -0.02 / +0.70 / -0.70 / +0.02 ps | -0.002 ps, +0.01 mV | 0.92 / 0.49 ps | 27.2 % (94.9) |
+| ss_0.665V_100C | 1 | -3.80 ps | 0.64 ps | 0.186 ps | +0.57 ps (-4.06) | +0.57 ps | 0.819 mW | 0.2758 V | +1.89 / -0.07 / +0.08 / -1.89 ps | +0.074 ps, -0.30 mV | 0.32 / 0.16 ps | 20.1 % (38.8) |
+| ff_0.735V_0C | 4 (4 ps stopped; rerun at 3 ps) | -21.71 ps | 2.08 ps | 0.521 ps | -1.70 ps (-6.37) | -1.68 ps | 1.403 mW | 0.2516 V | -0.13 / +0.57 / -0.56 / +0.13 ps | +0.121 ps, -0.34 mV | 1.54 / 0.99 ps | 25.5 % (27.2) |
+
+Every lock row holds at every corner (lock error at most 10 ps, wander at most 2 ps, power 1.40 mW
+at ff against 4 mW). The static error is under 1 ps at ss only: at tt and ff it is -1.92 and
+-1.70 ps against the quadrature row's 1 ps. The loop now comes back to its static error after the
+40 ps step at every corner (at tt it had rested 2.26 ps off it, design note "Closed loop: two
+resting states after the input step, against the PFD and pump alone"). The wander at ff grew from
+0.025 to 0.52 ps, within its row. Bench loop's own PFD run at the transistors' lock puts the
+block's zero of charge at -2.06 ps (tt) and -2.45 ps (ff) (model_charge_zero_ps): the lock
+VCTRL fell by 22 mV at tt with the static error, and the pump's charge at zero offset rises as
+VCTRL falls (-1.81 fC/V at tt), which takes back about 1.3 ps of the block decks' -0.73 ps at the
+old lock voltage.
+
 At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
 model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
 start, lock error 0.89 ps, wander 1.28 ps), which locked at 0.41 V near the window's top and crept
@@ -774,6 +818,23 @@ of 43.1 / 54.6, 46.4 / 36.3 and 41.4 / 48.4 MHz at 2 / 4 GHz):
 | 4 GHz: lock VCTRL, Kdl, C; a a comparison; time constant | 0.2425 V, -242 ps/V, 123 fF; 0.047; 2.28 ns | 0.2678 V, -180 ps/V, 110 fF; 0.031; 3.47 ns | 0.2967 V, -257 ps/V, 210 fF; 0.040; 2.84 ns |
 | 2 GHz: lock VCTRL, Kdl, C; a; time constant | 0.3049 V, -486 ps/V, 160 fF; 0.074; 2.93 ns | 0.2935 V, -388 ps/V, 119 fF; 0.083; 2.36 ns | 0.3312 V, -485 ps/V, 233 fF; 0.070; 3.28 ns |
 | CPU of the bench (ngspice) | 711 s | 671 s | 674 s |
+
+With the PFD's reset NAND of equal loads (bench model on commit 9f3be68's tree, `signoff sim
+signoff/kniq.toml model --corner C -j 1` with KNIQ_JOBS=1; transistor block runs, the figures from
+the model), against the table above:
+
+| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| Bandwidth at 2 GHz | 42.5 MHz (42.4) | 45.0 MHz (44.9) | 41.3 MHz (41.0) |
+| Bandwidth at 4 GHz | 53.6 MHz (53.5) | 35.4 MHz (35.4) | 48.2 MHz (48.0) |
+| Cold start at 2 GHz | 2.02 us (2.02) | 1.98 us (1.98) | 1.85 us (1.85) |
+| rj_rms_ps, an estimate | 0.435 ps (0.435) | 0.470 ps (0.470) | 0.335 ps (0.335) |
+| Kpfd; offset (UP wider) | 1.018; 0.26 ps (1.014; 0.22) | 1.017; 0.66 ps (1.015; 0.48) | 1.023; 0.30 ps (1.017; 0.22) |
+| CPU of the bench | 815 s | 670 s | 720 s |
+
+Every model row holds. The PFD's gain and width offset at vdd/2 (bench model's own PFD run) moved by
+0.04 to 0.18 ps, the bandwidths by 0.3 MHz or less; the random-jitter estimate and the cold start
+are the same to the digits shown.
 
 Band delays at VMID (bench model, tt): band 0 74.1, band 2 106.0, band 3 126.0, band 4 147.9,
 band 15 386.2 ps (the earlier design 75.7, 107.6, 125.7, 146.8, 381.0 ps).
@@ -1066,11 +1127,16 @@ with its reason; CI prints it. From the runs on this page:
   load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its
   tables above are of the earlier design) and the phase-noise plot; the tap stage's edge figures,
   the line's mismatch runs and bench dac were made with the earlier cells.
-- Model agreement: 94.9 % at tt, 38.8 % at ss, 27.2 % at ff against 20 % (bench loop in the CI run
-  of commit 49a4df2, the present design); on the earlier cells 27.8 / 13.3 / 23.1 % (commits e89fc18
-  and 2dee94a, not in CI). On the present design the transistor loop at tt rests 2.26 ps off its
-  static error after the step, and at ff returns faster than the model (section "Bench loop with
-  its band rule and the model from the transistors' lock").
+- Model agreement: 27.2 % at tt, 20.1 % at ss, 25.5 % at ff against 20 % (bench loop on the tree
+  of commit 9f3be68, the PFD's reset NAND of equal loads; not yet in a CI run); before it 94.9 /
+  38.8 / 27.2 % (the CI run of commit 49a4df2), on the earlier cells 27.8 / 13.3 / 23.1 % (commits
+  e89fc18 and 2dee94a, not in CI). The transistor loop now returns to its static error after the
+  step at every corner; the model's kick is 1.6 to 2.0 times the transistors' (section "Bench loop
+  with its band rule and the model from the transistors' lock").
+- Static phase error: -1.92 / +0.57 / -1.70 ps at tt / ss / ff (the same runs; -7.30 / -4.06 /
+  -6.37 ps before), under 1 ps at ss only. With every reset NAND tried the block decks put ss
+  about 3.3 ps above ff (design note "Closed loop: the static phase error is the reset NAND's
+  unequal load on the PFD's two sides").
 - The first closed-loop table predates the quadrature DACs and the first deterministic-jitter
   table the second pump and the quadrature DACs; the present design's runs of both have them.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
