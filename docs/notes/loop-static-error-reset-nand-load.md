@@ -86,8 +86,11 @@ moved duty DAC A to code 1 before the hold, at every corner), not the loop's.
 **Left.** In the loop the corners lie 2.5 ps apart (tt -1.92, ss +0.57 ps), and in the block
 decks ss lies about 3.3 ps above ff with every reset NAND: the spread is not the NAND's. The pump's
 steering gates move it: with the 16-fin steering NMOS the block decks move tt by +1.13, ss by +0.52
-and ff by +1.20 ps, which carried over to the loop would give about -0.8 / +1.1 / -0.5 ps (not run; the
-24 fins were chosen for the highest code's window at ss, kniq_cp's header, and bench pump was not
-run with 16). So the spread lies in how the two sides' switching transients change with the supply,
+and ff by +1.20 ps. The same block decks at the landed loop's own lock voltages (0.2526, 0.2758 and
+0.2516 V; tree of commit 1010f5a, scratch copies): the landed PFD and pump -1.97 / +0.29 / -2.38 ps
+at tt / ss / ff (bench loop: -1.92 / +0.57 / -1.70 ps), with the 16-fin steering NMOS -0.58 /
++1.18 / -1.09 ps: the spread narrows by 0.6 ps and ss goes past 1 ps; not landed, no loop run of
+it (the 24 fins were chosen for the highest code's window at ss, kniq_cp's header, and bench pump
+was not run with 16). So the spread lies in how the two sides' switching transients change with the supply,
 VCTRL and temperature. Under 1 ps at every corner needs it removed, for example by a correction
 of the net charge measured on a replica PFD and pump at zero phase error (not tried).
