@@ -227,12 +227,20 @@ def sel_points(segs, bit, vdd, t_stop):
     return pts
 
 
-def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0):
+def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0, extra=None,
+               assignment=None, probe_names=PROBES):
+    """The deck of one transient of segments; `extra` a further file of subcircuits, `assignment`
+    the slices' mismatch groups (--part groups), `probe_names` the devices whose delvtrand the log
+    prints (with a seed)."""
     t_stop = seg_start(len(segs)) + extra_tail
     lines = [f"* KNIQ det_pp bench: {path.stem} (written by benches/det_pp.py from benches/det_pp.sp)"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [f".include {header}", f".include {netlist}", f".include {cell}", deck_body()]
+    lines += [f".include {header}", f".include {netlist}", f".include {cell}"]
+    if extra is not None:
+        lines.append(f".include {extra}")
+    body = deck_body()
+    lines.append(body if assignment is None else assign_cells(body, assignment))
     for k, name in enumerate(("0", "90", "180", "270")):
         lines.append(f"Vg{name} g{name} 0 pwl({pwl(phase_points(k, segs, t_stop + PERIOD, vdd))})")
     for bit in (0, 1):
@@ -243,7 +251,7 @@ def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0
     lines += [f".tran 1p {t_stop:.6e} 0 {MAX_STEP}", ".control", "set noaskquit", "run",
               f"wrdata {path.stem}.dat {' '.join(nodes)}"]
     if seed is not None:
-        lines += [f"print @n.{p}[delvtrand]" for p in PROBES]
+        lines += [f"print @n.{p}[delvtrand]" for p in probe_names]
     lines += ["quit", ".endc", ".end", ""]
     path.write_text("\n".join(lines))
     return t_stop
@@ -280,6 +288,114 @@ def probes(log):
     for m in re.finditer(r"@n\.(\S+?)\[delvtrand\]\s*=\s*(\S+)", log):
         found[m[1]] = float(m[2])
     return found
+
+
+# ---------------------------------------------------------------------------------------------
+# Mismatch on one device group of a slice (--part groups; tested in tests/test_det_pp.py)
+
+GROUPS = ("complement", "select", "pair", "comparator")
+# the slice's own device lines (name at the line's start) and kit-cell instances, by group
+_GROUP_DEVICES = (("complement", re.compile(r"^Ninv", re.I)),
+                  ("select", re.compile(r"^N(?:bp|bn|tp|tn|db)", re.I)),
+                  ("pair", re.compile(r"^N(?:bot|top|tail)", re.I)))
+_GROUP_INSTANCES = (("complement", re.compile(r"^xinv", re.I)),
+                    ("select", re.compile(r"^x(?:sel|q)\d", re.I)))
+_KIT_INSTANCE = re.compile(r"^(x\S+)((?:\s+\S+)+?)\s+(\w+_ASAP7_75t_R)\s*$", re.I)
+PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.xinv_a.nm0",
+                  "comparator": "xcmp{k}.nin_p"}
+
+
+def subckt_block(text, name):
+    """The lines of subcircuit `name` in a netlist text, from its .subckt line to its .ends."""
+    lines = text.split("\n")
+    start = [i for i, ln in enumerate(lines) if re.match(rf"^\.subckt\s+{re.escape(name)}\s", ln, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"subcircuit {name}: {len(start)} definitions in the netlist, one wanted")
+    for i in range(start[0] + 1, len(lines)):
+        if re.match(r"^\.ends\b", lines[i], re.I):
+            return lines[start[0]:i + 1]
+        if re.match(r"^\.subckt\b", lines[i], re.I):
+            break
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def mismatched_copy(text, name, new):
+    """Subcircuit `name` of a netlist text renamed `new`, delvtrand on each of its devices."""
+    block = subckt_block(text, name)
+    block[0] = re.sub(rf"^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{new}", block[0], flags=re.I)
+    block[-1] = f".ends {new}"
+    out, n = with_mismatch("\n".join(block))
+    return out, n
+
+
+def device_group(line):
+    """The group of one device or kit-instance line of kniq_qdet_pp (None for any other line);
+    a device line or kit instance that falls in no group is refused."""
+    word = line.split()[0] if line.split() else ""
+    if re.match(r"^N", word, re.I):
+        found = [g for g, rx in _GROUP_DEVICES if rx.match(word)]
+    elif _KIT_INSTANCE.match(line.strip()):
+        found = [g for g, rx in _GROUP_INSTANCES if rx.match(word)]
+    else:
+        return None
+    if len(found) != 1:
+        raise BenchError(f"device {word} of kniq_qdet_pp is in {len(found)} mismatch groups, one wanted")
+    return found[0]
+
+
+def group_cell(cell_text, group):
+    """(kniq_qdet_pp renamed kniq_qdet_pp_<group> with delvtrand on that group's devices alone and
+    that group's kit instances on mismatched copies <kit>_mm, the kit cells so copied, the number
+    of device lines given mismatch)."""
+    block = subckt_block(cell_text, "kniq_qdet_pp")
+    new = f"kniq_qdet_pp_{group}"
+    out = [re.sub(r"^(\.subckt\s+)kniq_qdet_pp\b", rf"\g<1>{new}", block[0], flags=re.I)]
+    kits, count = set(), 0
+    for line in block[1:-1]:
+        g = device_group(line)
+        if g != group:
+            out.append(line)
+            continue
+        if re.match(r"^N", line, re.I):
+            text, n = with_mismatch(line)
+            out.append(text)
+            count += n
+        else:
+            m = _KIT_INSTANCE.match(line.strip())
+            kits.add(m[3])
+            out.append(f"{m[1]}{m[2]} {m[3]}_mm")
+    out.append(f".ends {new}")
+    return "\n".join(out), sorted(kits), count
+
+
+def group_assignment(seed):
+    """{slice index: group} of one seed's run: each slice carries one group's mismatch, rotated
+    with the seed so that every group meets every slice."""
+    r = (seed - 1) % len(GROUPS)
+    return {k: GROUPS[(k + r) % len(GROUPS)] for k in range(len(SLICES))}
+
+
+def assign_cells(body, assignment):
+    """The deck body with slice k on kniq_qdet_pp_<group> (a comparator group's slice keeps the
+    plain cell and its comparator takes kniq_cmp_mm); every slice and comparator line must be found."""
+    lines = body.split("\n")
+    done = set()
+    for i, line in enumerate(lines):
+        m = re.match(r"^(xdut|xs1|xs2|xs3)(\s.*\s)kniq_qdet_pp\s*$", line, re.I)
+        if m:
+            k = SLICES.index(m[1].lower())
+            g = assignment[k]
+            lines[i] = f"{m[1]}{m[2]}" + ("kniq_qdet_pp" if g == "comparator" else f"kniq_qdet_pp_{g}")
+            done.add(("slice", k))
+        m = re.match(r"^xcmp(\d)(\s.*\s)kniq_cmp\s*$", line, re.I)
+        if m:
+            k = int(m[1])
+            lines[i] = f"xcmp{k}{m[2]}" + ("kniq_cmp_mm" if assignment[k] == "comparator" else "kniq_cmp")
+            done.add(("cmp", k))
+    want = {(w, k) for w in ("slice", "cmp") for k in range(len(SLICES))}
+    if done != want:
+        raise BenchError(f"the deck's slice or comparator lines were not all found: {sorted(want - done)}")
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -392,9 +508,9 @@ class Setup:
         return net, cell
 
 
-def run_chunk(setup, name, segs, net, cell, seed=None):
+def run_chunk(setup, name, segs, net, cell, seed=None, **deck):
     path = setup.folder / f"{name}.sp"
-    write_deck(path, segs, setup.header, net, cell, setup.vdd, seed)
+    write_deck(path, segs, setup.header, net, cell, setup.vdd, seed, **deck)
     log = run(path)
     _, _, out = measure(path, segs, setup.vdd, setup.cint, setup.rload)
     return list(zip(segs, out)), log
@@ -533,10 +649,81 @@ def mismatch(setup, seeds):
         print(f"mm_{name}_cmp_residual_ps_per_mv = {np.max(res) * 1e-3 / PS:.4f}")
 
 
+def group_netlists(setup):
+    """(plain netlist, plain cell, file of the group cells, the comparator's and the kit cells'
+    mismatched copies) for --part groups."""
+    net, cell = setup.netlists(False)
+    parts, kits = [], set()
+    for g in GROUPS[:-1]:
+        text, used, n = group_cell(setup.cell_text, g)
+        kits.update(used)
+        parts.append(text)
+        print(f"groups_{g}_device_lines = {n}" + (f" (and kit cells {', '.join(used)} on mismatched copies)" if used else ""))
+    for name in sorted(kits):
+        text, n = mismatched_copy(setup.netlist_text, name, f"{name}_mm")
+        parts.append(text)
+        print(f"groups_kit_{name}_mm_device_lines = {n}")
+    text, n = mismatched_copy(setup.netlist_text, "kniq_cmp", "kniq_cmp_mm")
+    parts.append(text)
+    print(f"groups_comparator_device_lines = {n}")
+    extra = setup.folder / "kniq_qdet_pp_groups.sp"
+    extra.write_text("* mismatch-group copies (written by benches/det_pp.py)\n" + "\n".join(parts) + "\n")
+    return net, cell, extra
+
+
+def groups(setup, seeds):
+    """Mismatch on one device group of each slice (the others and the bench without it), the group
+    rotated over the slices with the seed; per group the trips' spread over seeds and slices."""
+    net, cell, extra = group_netlists(setup)
+    segs = mismatch_plan()
+
+    def one(seed):
+        assign = group_assignment(seed)
+        names = [PROBE_OF_GROUP[g].format(s=SLICES[k], k=k) for k, g in sorted(assign.items())]
+        return seed, assign, names, run_chunk(setup, f"gr_s{seed:02d}", segs, net, cell, seed, extra=extra,
+                                              assignment=assign, probe_names=names)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = list(pool.map(one, seeds))
+    table = {g: {"duty": [], "spacing": [], "duty_half_diff": [], "spacing_half_diff": [],
+                 "raw": {m: [] for m in range(4)}, "draws": []} for g in GROUPS}
+    for seed, assign, names, (points, log) in results:
+        pr = probes(log)
+        for k in range(len(SLICES)):
+            g = assign[k]
+            if names[k] not in pr:
+                raise BenchError(f"seed {seed}: the delvtrand probe {names[k]} is missing")
+            tr = trips_by(points, k, "mm", xor=True)
+            row = table[g]
+            for m in range(4):
+                row["raw"][m].append(tr[m][1])
+            row["duty"].append((tr[0][1] + tr[1][1]) / 2)
+            row["spacing"].append((tr[2][1] + tr[3][1]) / 2)
+            row["duty_half_diff"].append((tr[0][1] - tr[1][1]) / 2)
+            row["spacing_half_diff"].append((tr[2][1] - tr[3][1]) / 2)
+            row["draws"].append(pr[names[k]])
+            print(f"gr_seed{seed}_slice{k}_{g}: probe {names[k]} {pr[names[k]] * 1e3:+.3f} mV; trips SEL0 "
+                  f"{tr[0][1] / PS:+.3f} SEL1 {tr[1][1] / PS:+.3f} SEL2 {tr[2][1] / PS:+.3f} SEL3 "
+                  f"{tr[3][1] / PS:+.3f} ps; chopped duty {row['duty'][-1] / PS:+.3f} spacing "
+                  f"{row['spacing'][-1] / PS:+.3f} ps")
+    print(f"gr_seeds = {len(seeds)}")
+    for g in GROUPS:
+        row = table[g]
+        n = len(row["duty"])
+        print(f"gr_{g}_samples = {n}")
+        print(f"gr_{g}_distinct_draws = {len(set(row['draws']))}")
+        for m, name in enumerate(("duty_sel0", "duty_sel1", "spacing_sel2", "spacing_sel3")):
+            print(f"gr_{g}_{name}_trip_sigma_ps = {np.std(row['raw'][m], ddof=1) / PS:.4f}")
+        for name in ("duty", "spacing", "duty_half_diff", "spacing_half_diff"):
+            a = np.array(row[name])
+            print(f"gr_{g}_{name}_mean_ps = {a.mean() / PS:.4f}")
+            print(f"gr_{g}_{name}_sigma_ps = {a.std(ddof=1) / PS:.4f}")
+
+
 def main():
     global SETTLE, MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--part", choices=("nominal", "mismatch"), default="nominal")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "groups"), default="nominal")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
@@ -557,6 +744,8 @@ def main():
         setup = Setup()
         if args.part == "nominal":
             nominal(setup, args.base_only)
+        elif args.part == "groups":
+            groups(setup, list(range(1, args.seeds + 1)))
         else:
             mismatch(setup, list(range(1, args.seeds + 1)))
     except (BenchError, MeasureError) as error:
