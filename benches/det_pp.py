@@ -296,7 +296,7 @@ def probes(log):
 GROUPS = ("complement", "select", "pair", "comparator")
 # the slice's own device lines (name at the line's start) and kit-cell instances, by group
 _GROUP_DEVICES = (("complement", re.compile(r"^Ninv", re.I)),
-                  ("select", re.compile(r"^N(?:bp|bn|tp|tn|db)", re.I)),
+                  ("select", re.compile(r"^N(?:bp|bn|tp|tn|db|dp)", re.I)),
                   ("pair", re.compile(r"^N(?:bot|top|tail)", re.I)))
 _GROUP_INSTANCES = (("complement", re.compile(r"^xinv", re.I)),
                     ("select", re.compile(r"^x(?:sel|q)\d", re.I)))

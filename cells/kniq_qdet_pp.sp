@@ -76,6 +76,8 @@
 * ---- local complements (kit cells) ----
 xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R
 xinv_b VSS VDD PB pb_b INVx1_ASAP7_75t_R
+* the second complement: SEL 1 compares pa_b against pa_bb
+xinv_c VSS VDD pa_b pa_bb INVx1_ASAP7_75t_R
 * ---- select decode (kit cells) ----
 xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R
 xsel0_t VSS VDD s0b s0 INVx1_ASAP7_75t_R
@@ -97,8 +99,8 @@ Nbpb_p bot_p q3b PB VDD pmos_lvt l=20n nfin=2
 * ---- bottom pair gates: bot_n = pa_b (SEL0=0), PA (SEL=1), pb_b (SEL=3) ----
 Nbna_n bot_n s0b pa_b VSS nmos_lvt l=20n nfin=2
 Nbna_p bot_n s0 pa_b VDD pmos_lvt l=20n nfin=2
-Nbnac_n bot_n q1 PA VSS nmos_lvt l=20n nfin=2
-Nbnac_p bot_n q1b PA VDD pmos_lvt l=20n nfin=2
+Nbnac_n bot_n q1 pa_bb VSS nmos_lvt l=20n nfin=2
+Nbnac_p bot_n q1b pa_bb VDD pmos_lvt l=20n nfin=2
 Nbnb_n bot_n q3 pb_b VSS nmos_lvt l=20n nfin=2
 Nbnb_p bot_n q3b pb_b VDD pmos_lvt l=20n nfin=2
 * ---- top pair gates: top_p = pb_b (SEL=2), PA (SEL=3); top_n = PB (SEL=2), pa_b (SEL=3) ----
@@ -115,7 +117,10 @@ Ntp_hi top_p s1 VDD VDD pmos_lvt l=20n nfin=2
 Ntp_dum top_p VSS VSS VSS nmos_lvt l=20n nfin=2
 Ntn_lo top_n s1b VSS VSS nmos_lvt l=20n nfin=2
 Ntn_dum top_n VDD VDD VDD pmos_lvt l=20n nfin=2
-* off dummy gates: PB and pb_b carry three gates' junctions as PA and pa_b do
+* off dummy gates: PB and pb_b carry three gates' junctions as PA and pa_b do; PA's third in place
+* of SEL 1's gate, which now takes pa_bb
+Ndpa_n PA VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndpa_p PA VDD VDD VDD pmos_lvt l=20n nfin=2
 Ndb_n PB VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndb_p PB VDD VDD VDD pmos_lvt l=20n nfin=2
 Ndbb_n pb_b VSS VSS VSS nmos_lvt l=20n nfin=2
@@ -141,6 +146,7 @@ Cflt_n OUTN VSS {40f*c_scale}
 * ---- wire loads on every local net ----
 Cw_pa_b pa_b VSS {c_wire*wire_k}
 Cw_pb_b pb_b VSS {c_wire*wire_k}
+Cw_pa_bb pa_bb VSS {c_wire*wire_k}
 Cw_s0b s0b VSS {c_wire*wire_k}
 Cw_s0 s0 VSS {c_wire*wire_k}
 Cw_s1b s1b VSS {c_wire*wire_k}

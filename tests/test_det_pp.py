@@ -117,3 +117,105 @@ def test_deck_body_keeps_circuit_and_drops_sources():
     for gone in ("vg0 g0", "vsel0", ".tran", ".meas", ".control", ".include"):
         assert gone not in low
     assert "vgck gck" in low and "vgen gen" in low
+
+
+# ---- mismatch on one device group (--part groups) ----
+
+CELL_TEXT = dp.CELL.read_text()
+KIT = """* two kit cells
+.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3 $x=0.1 $y=0.2
+NM1 Y A VDD VDD pmos_rvt L=2e-08 nfin=3 $x=0.1 $y=0.3
+.ends
+.subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y
+NM0 Y A n1 VSS nmos_rvt L=2e-08 nfin=1
+.ends
+"""
+
+
+def cell_devices(text):
+    block = dp.subckt_block(text, "kniq_qdet_pp")
+    return [ln for ln in block[1:-1] if ln[:1] in "Nn"]
+
+
+def test_device_groups_partition_the_cell():
+    devices = cell_devices(CELL_TEXT)
+    counts = {}
+    for ln in devices:
+        g = dp.device_group(ln)
+        counts[g] = counts.get(g, 0) + 1
+    assert None not in counts
+    total = 0
+    for g in dp.GROUPS[:-1]:
+        text, kits, n = dp.group_cell(CELL_TEXT, g)
+        assert n == counts.get(g, 0)
+        total += n
+        assert text.splitlines()[0].startswith(f".subckt kniq_qdet_pp_{g} ")
+        assert text.splitlines()[-1] == f".ends kniq_qdet_pp_{g}"
+        # the group's devices carry delvtrand, no other device does
+        for ln in text.splitlines()[1:-1]:
+            if ln[:1] in "Nn":
+                assert ("delvtrand" in ln) == (dp.device_group(ln.split(" delvtrand")[0]) == g), ln
+    assert total == len(devices)
+    assert counts["pair"] == 7                      # two bottom, four top, the tail
+
+
+def test_group_cell_moves_kit_instances_to_copies():
+    text, kits, _ = dp.group_cell(CELL_TEXT, "complement")
+    assert kits == ["INVx1_ASAP7_75t_R"]
+    assert "xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R_mm" in text
+    assert "xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R\n" in text + "\n"
+    text, kits, _ = dp.group_cell(CELL_TEXT, "select")
+    assert kits == ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+    assert "xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R\n" in text + "\n"
+    assert "xq3_b VSS VDD s1 s0 q3b NAND2xp5_ASAP7_75t_R_mm" in text
+    text, kits, _ = dp.group_cell(CELL_TEXT, "pair")
+    assert kits == []
+
+
+def test_device_group_refuses_unknown_device():
+    with pytest.raises(dp.BenchError):
+        dp.device_group("Nextra a b c d nmos_lvt l=20n nfin=2")
+    with pytest.raises(dp.BenchError):
+        dp.device_group("xbuf VSS VDD a b BUFx2_ASAP7_75t_R")
+    assert dp.device_group("Rload_p VDD int_p {56k*r_scale}") is None
+    assert dp.device_group("* Nbot_p in a comment") is None
+
+
+def test_mismatched_copy_renames_and_refuses_missing():
+    text, n = dp.mismatched_copy(KIT, "INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R_mm")
+    assert n == 2
+    assert text.startswith(".subckt INVx1_ASAP7_75t_R_mm VSS VDD A Y")
+    assert text.endswith(".ends INVx1_ASAP7_75t_R_mm")
+    # the parameter before the kit's $ comment, the 3-fin sigma
+    assert "nfin=3 delvtrand={agauss(0, 0.011547, 1)} $x=0.1" in text
+    with pytest.raises(dp.BenchError):
+        dp.mismatched_copy(KIT, "INVx2_ASAP7_75t_R", "x")
+    with pytest.raises(dp.BenchError):
+        dp.mismatched_copy(KIT + KIT, "INVx1_ASAP7_75t_R", "x")
+    with pytest.raises(dp.BenchError):
+        dp.mismatched_copy(".subckt INVx1_ASAP7_75t_R A\nNM0 a b c d nmos_rvt nfin=1\n", "INVx1_ASAP7_75t_R", "x")
+
+
+def test_group_assignment_rotates_every_group_over_every_slice():
+    seen = set()
+    for seed in range(1, 5):
+        a = dp.group_assignment(seed)
+        assert sorted(a.values()) == sorted(dp.GROUPS)
+        seen.update(a.items())
+    assert len(seen) == 16
+    assert dp.group_assignment(1) == dp.group_assignment(5)
+    assert dp.group_assignment(1) != dp.group_assignment(2)
+
+
+def test_assign_cells_rewrites_slices_and_comparator():
+    body = dp.deck_body()
+    a = {0: "pair", 1: "comparator", 2: "select", 3: "complement"}
+    out = dp.assign_cells(body, a)
+    assert "xdut ph0 ph90 sel0 sel1 dp0 dn0 vbncp vddet 0 kniq_qdet_pp_pair" in out
+    assert "xs1 ph90 ph180 sel0 sel1 dp1 dn1 vbncp vddet 0 kniq_qdet_pp\n" in out
+    assert "xcmp1 dp1 dn1 ck q1 vdcmp 0 kniq_cmp_mm" in out
+    assert "xcmp0 dp0 dn0 ck q0 vdcmp 0 kniq_cmp\n" in out
+    assert "xs3 ph270 ph0 sel0 sel1 dp3 dn3 vbncp vddet 0 kniq_qdet_pp_complement" in out
+    with pytest.raises(dp.BenchError):
+        dp.assign_cells(body.replace("xcmp2 ", "xcmpx "), a)
