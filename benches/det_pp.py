@@ -59,7 +59,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
-from kniq.spacing import phase_edges  # noqa: E402
+from kniq.spacing import phase_edges, worst_over_phases  # noqa: E402
 from trimbench import settled_estimate  # noqa: E402
 
 BENCH = "det_pp"
@@ -115,6 +115,15 @@ def fit_trip(x, y):
     if gain == 0:
         raise MeasureError("the output does not move with x: no trip point")
     return gain, float(x.mean() - y.mean() / gain)
+
+
+def three_loop_spacings(rest):
+    """The four rising spacing errors when three loops null spacings 0, 1, 2 at their rest values
+    and the fourth takes the rest of the period (the four sum to zero)."""
+    rest = np.asarray(rest, dtype=float)
+    if rest.shape != (4,) or not np.all(np.isfinite(rest)):
+        raise MeasureError(f"four finite rest spacings are needed, got {rest!r}")
+    return [float(rest[0]), float(rest[1]), float(rest[2]), float(-(rest[0] + rest[1] + rest[2]))]
 
 
 def phase_figures(t, v, vdd, t_from, cycles=CYCLES, period=PERIOD):
@@ -629,6 +638,15 @@ def mismatch(setup, seeds):
             print(f"mm_seed{seed}_slice{k}_rising_spacing_at_rest_ps = {rest / PS:+.4f}")
     if any(None in d for d in draws):
         raise BenchError("a seed's delvtrand probe is missing")
+    # per seed: each phase's duty trip (slice k's chopped duty), and the four rising spacings
+    # with three spacing loops (slices 0 to 2) and the fourth spacing their remainder
+    duty_table = [duty_chop[4 * i: 4 * i + 4] for i in range(len(seeds))]
+    rest_table = [three_loop_spacings(rising_rest[4 * i: 4 * i + 4]) for i in range(len(seeds))]
+    for name, table in (("duty_phase", duty_table), ("rising_three_loops", rest_table)):
+        worst, k, figures = worst_over_phases(table)
+        print(f"mm_{name}_mean_3sigma_ps = " + ",".join(f"{f / PS:.4f}" for f in figures))
+        print(f"mm_{name}_worst_mean_3sigma_ps = {worst / PS:.4f}")
+        print(f"mm_{name}_worst_index = {k}")
     print(f"mm_seeds = {len(seeds)}")
     print(f"mm_distinct_draws = {len(set(draws))}")
     print(f"mm_samples = {len(duty_chop)}")

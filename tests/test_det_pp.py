@@ -219,3 +219,14 @@ def test_assign_cells_rewrites_slices_and_comparator():
     assert "xs3 ph270 ph0 sel0 sel1 dp3 dn3 vbncp vddet 0 kniq_qdet_pp_complement" in out
     with pytest.raises(dp.BenchError):
         dp.assign_cells(body.replace("xcmp2 ", "xcmpx "), a)
+
+
+def test_three_loop_spacings_known_answer_and_refusals():
+    got = dp.three_loop_spacings([0.5 * PS, -0.2 * PS, 0.1 * PS, 9 * PS])
+    assert np.array(got) / PS == pytest.approx([0.5, -0.2, 0.1, -0.4])
+    got = dp.three_loop_spacings([-1 * PS, -1 * PS, -1 * PS, 0])
+    assert got[3] / PS == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        dp.three_loop_spacings([1 * PS, 2 * PS, 3 * PS])
+    with pytest.raises(MeasureError):
+        dp.three_loop_spacings([1 * PS, np.nan, 3 * PS, 0])
