@@ -7,7 +7,12 @@
 * against its pair partner (kniq_qdet) nor against a DC vdd/2 (the earlier attempt, design note
 * "Duty: a loop a phase against vdd/2"). OUTP-OUTN, integrated over many 4 GHz cycles:
 *   SEL=0: > 0 when PA's high time exceeds half the period (bottom pair PA/PA_b, top pair held);
-*   SEL=1: the same quantity with the opposite sign (bottom pair PA_b/PA: the inputs swapped);
+*   SEL=1: the same quantity with the opposite sign (bottom pair pa_b/pa_bb, pa_bb a second
+*          complement from pa_b: the pair's p side sees an overlap of its two gates at the start
+*          of its high interval and a gap at its end, as in SEL 0, so that what the pair does
+*          with them cancels as an offset; until commit 2271329 SEL 1 swapped PA and pa_b, which
+*          reversed that order and left the pair's and tail's spread in the trip: design note
+*          "Per-phase detector: the duty chop left the pair's and tail's spread");
 *   SEL=2: > 0 when XOR(PA, PB) is high for more than half the period (bottom PA/PA_b, top
 *          PB_b/PB), i.e. when s - T/4 + (h_B - h_A)/2 > 0, s the rising spacing PA -> PB, h the
 *          high times: with equal duties, when the spacing exceeds a quarter period;
@@ -23,13 +28,14 @@
 *   "Quadrature and duty: a measure a phase").
 *
 * Topology (one slice):
-*   complements: kit INVx1 from PA (pa_b) and from PB (pb_b). In the four slices each phase
-*            drives two such inverters (its own slice's and the previous slice's).
+*   complements: kit INVx1 from PA (pa_b), from pa_b (pa_bb, SEL 1 only) and from PB (pb_b). In
+*            the four slices each phase drives two such inverters (its own slice's and the
+*            previous slice's).
 *   select:  SEL0/SEL1 buffered by kit inverters; kit NAND2 + inverter decode SEL=1, 2 and 3.
-*            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), PA (SEL 1),
+*            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), pa_bb (SEL 1),
 *            pb_b (SEL 3); top_p: pb_b (SEL 2), PA (SEL 3), VDD (SEL1=0); top_n: PB (SEL 2),
-*            pa_b (SEL 3), VSS (SEL1=0). PA and pa_b see three transmission gates each, PB and
-*            pb_b two and an off dummy gate each: the two complements carry equal loads, and
+*            pa_b (SEL 3), VSS (SEL1=0). PA sees two transmission gates and an off dummy,
+*            pa_b three and pa_bb's inverter, PB and pb_b two and an off dummy gate each: the two complements carry equal loads, and
 *            with the four slices in one mode every phase carries the same load (its own slice's
 *            gates and the previous slice's).
 *   core:    as kniq_qdet: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
@@ -78,6 +84,9 @@ xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R
 xinv_b VSS VDD PB pb_b INVx1_ASAP7_75t_R
 * the second complement: SEL 1 compares pa_b against pa_bb
 xinv_c VSS VDD pa_b pa_bb INVx1_ASAP7_75t_R
+* its twin on pb_b: the two complements carry equal loads (an unequal pair made the spacing modes'
+* chop leave +1.1 to +1.7 ps: bench det_pp, tt, commit 2271329)
+xinv_d VSS VDD pb_b pb_bb INVx1_ASAP7_75t_R
 * ---- select decode (kit cells) ----
 xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R
 xsel0_t VSS VDD s0b s0 INVx1_ASAP7_75t_R
@@ -125,6 +134,9 @@ Ndb_n PB VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndb_p PB VDD VDD VDD pmos_lvt l=20n nfin=2
 Ndbb_n pb_b VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndbb_p pb_b VDD VDD VDD pmos_lvt l=20n nfin=2
+* pb_bb carries what pa_bb does (one gate's junctions)
+Ndbbb_n pb_bb VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndbbb_p pb_bb VDD VDD VDD pmos_lvt l=20n nfin=2
 * ---- stacked source-coupled pairs on one tail ----
 Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=2
 Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=2
@@ -147,6 +159,7 @@ Cflt_n OUTN VSS {40f*c_scale}
 Cw_pa_b pa_b VSS {c_wire*wire_k}
 Cw_pb_b pb_b VSS {c_wire*wire_k}
 Cw_pa_bb pa_bb VSS {c_wire*wire_k}
+Cw_pb_bb pb_bb VSS {c_wire*wire_k}
 Cw_s0b s0b VSS {c_wire*wire_k}
 Cw_s0 s0 VSS {c_wire*wire_k}
 Cw_s1b s1b VSS {c_wire*wire_k}
