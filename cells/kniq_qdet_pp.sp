@@ -50,34 +50,35 @@
 *     dead zone (design note "Detector: offset from the top pair's dead zone").
 *   complement inverters: INVx1 (3 + 3 fins rvt): with both gates of the bottom pair swinging
 *     rail to rail, the pair's common source sits alike in both halves of the period, which a
-*     DC reference did not give (16 to 18 ps of high time short). The inverter's rise and fall
-*     delays shift the two crossings of PA and pa_b; their difference (half of it, weighted by the
-*     edges) is the duty modes' systematic trip point, which the chop does not cancel (the
-*     figures below); a spacing sees both slices' inverters alike.
+*     DC reference did not give (16 to 18 ps of high time short). The inverters' rise and fall
+*     delays shift the crossings of PA, pa_b and pa_bb; their difference is what is left of the
+*     duty modes' systematic trip after the chop (with equal edges the chopped trip keeps -3/4 of
+*     xinv_a's rise-minus-fall delay and +1/4 of xinv_c's; figures below); a spacing sees both slices' inverters alike. xinv_d (pb_b ->
+*     pb_bb) is xinv_c's twin, so that pa_b and pb_b carry equal loads.
 *   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
 *
 * Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on
 *   phases from pulse sources through kit inverters, 8 fF a phase, four kniq_cmp, kniq_bias;
-*   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, the
-*   others at their ideal values; design note "Quadrature and duty: a measure a phase"):
-*   tt_0.70V_25C, no mismatch, 16 periods of settling a segment (commit 4d43576):
-*     SEL 0 / 1: gain +5.22 / -5.36 mV/ps, trips +1.77 / +1.85 ps of high time, chopped +1.81 ps
-*       (the other slices +1.94 to +2.00): a systematic of the complement that the chop keeps;
-*     SEL 2 / 3: gain +8.95 / -8.88 mV/ps, trips +3.41 / -3.95 ps (slice 1, swept the other
-*       way: +3.81 / -3.40), chopped -0.27 / +0.21 ps, -0.03 and +0.02 ps on the unswept slices;
-*   tt, 2 periods of settling (the bench's first version): settle 7.97 ns (SEL 0 -> 2, 10 %),
-*     output common mode 0.302 V; a neighbour's high time +-2 ps moves the duty trips by 0.1 ps
-*     or less and the spacing trips by about -+1 ps (the XOR reads s + (h_B - h_A)/2);
-*   ss_0.665V_100C (commit 4d43576) / ff_0.735V_0C (commit 1b2a1a8, --max-step 3p), 16 periods:
-*     duty gains +4.99 / -5.35 and +5.32 / -5.28 mV/ps, chopped trips +3.09 and +0.17 ps (the
-*     other slices +3.17 to +3.25 and +0.29 to +0.31): the complement's systematic moves with
-*     the corner; spacing gains +8.84 / -8.80 and +8.84 / -8.90 mV/ps, chopped trips within
-*     0.05 ps on the unswept slices (-0.31 / +0.32 and -0.15 / +0.11 on the two swept ones);
-*   mismatch, tt, 10 fixed seeds x 4 slices, every device of the deck (commit 4d43576, 12
-*     periods of settling): chopped duty trip +2.03 ps mean, 1.18 ps sigma; chopped spacing trip
-*     (XOR) +0.25 ps, 0.42 ps sigma; the rising spacing at rest 0.89 ps sigma (2.93 ps with
-*     abs(mean) + 3 sigma), against the quadrature row's 2 ps: the duty modes' spread, common to
-*     SEL 0 and 1, is the floor.
+*   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, measured
+*   from the phases' edges at the slices' inputs; design note "Quadrature and duty: a measure a
+*   phase"):
+*   this cell (commit 46244ec), no mismatch, base points, 12 periods of settling a segment:
+*     SEL 0 / 1 gains +5.26 / -5.37 (tt), +4.98 / -5.24 (ss), +5.37 / -5.58 mV/ps (ff); chopped
+*       duty trips +0.06 / +0.85 / -0.28 ps on slice 0 (slices 1 to 3: +0.28 to +0.35, +1.03 to
+*       +1.12, -0.09 to -0.05 ps): what is left of the complements' rise against fall;
+*     SEL 2 / 3 gains +9.14 / -9.01 (tt), +8.82 / -8.92 (ss), +8.96 / -8.80 mV/ps (ff); chopped
+*       spacing trips within 0.07 ps on the unswept slices (the two swept ones +-0.2 to 0.4 ps,
+*       the settled estimate's lean, their mean within 0.04 ps);
+*   this cell, mismatch, tt, 9 fixed seeds x 4 slices (commit 46244ec; design note for how the run
+*     was put together): chopped duty trip +0.32 ps mean, 0.79 ps sigma; chopped spacing trip
+*     +0.25 ps, 0.44 ps; the worst rising spacing at rest with three loops 3.23 ps at abs(mean) +
+*     3 sigma (the fourth; the bench's plan adds +0.23 ps of XOR bias, three times there);
+*   the first cell (SEL 1 on pa_b / PA, until commit 2271329; commit 4d43576, 16 periods): chopped
+*     duty trips +1.8 / +3.1 / +0.2 ps (tt / ss / ff), under mismatch (tt, 10 seeds x 4 slices)
+*     1.18 ps of sigma, 1.50 ps of it the pair and tail's (bench det_pp --part groups, commit
+*     c28375f); chopped spacing trip 0.42 ps of sigma; settle 7.97 ns (SEL 0 -> 2, 10 %), output
+*     common mode 0.302 V; a neighbour's high time +-2 ps moves the spacing trips by about -+1 ps
+*     (the XOR reads s + (h_B - h_A)/2).
 .subckt kniq_qdet_pp PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS
 * ---- local complements (kit cells) ----
 xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R

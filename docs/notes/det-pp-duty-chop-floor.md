@@ -46,7 +46,8 @@ delay later (a gap), at PA's fall pa_b rises first and pa_bb falls later (an ove
 side's high interval starts with an overlap and ends with a gap, as in SEL 0. An error tied to
 the pair's handling of its inputs is then the same in both states and cancels like an offset,
 while the output still changes sign with the duty error. What stays: the complement inverters'
-own rise against fall (the trip mean takes 3/4 of the first inverter's and 1/4 of the second's).
+own rise against fall (with equal edges the chopped trip keeps -3/4 of the first inverter's
+rise-minus-fall delay and +1/4 of the second's).
 PA keeps three gates' load (an off dummy in place of SEL 1's old gate).
 
 Scratch runs of the fix (same scratch driver, tt, no mismatch; the variant run lacked pa_bb's

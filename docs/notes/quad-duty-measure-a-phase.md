@@ -3,7 +3,9 @@
 **State.** A per-phase detector, `cells/kniq_qdet_pp.sp` (one slice; four slices make the
 detector), and its bench det_pp (`benches/det_pp.sp`, a plain deck of one point, and
 `benches/det_pp.py`, which runs it in segments; in benches/sweeps.toml, `tclsh scripts/deck.tcl
-det_pp CORNER 1 --part nominal|mismatch`). Nothing in CI and no parent uses the cell: it cannot
+det_pp CORNER 1 --part nominal|mismatch|groups`). The cell as it stands (commit 46244ec) takes the
+duty modes' chop on a second complement (section "The floor's owner and the second complement");
+its figures are in section "Figures with the second complement". Nothing in CI and no parent uses the cell: it cannot
 drop in under the present ports and modes (four DET bits instead of one, and codes a phase; below),
 and kniq_ana, the logic, the model and benches quad, duty and trimbench are unchanged. The
 quadrature and duty rows stay unmet (signoff/pending, trim-per-phase).
@@ -65,15 +67,18 @@ tripped 16 to 18 ps of high time short: design note "Duty: a loop a phase agains
 | SEL | bottom pair | top pair | OUTP - OUTN > 0 when |
 |---|---|---|---|
 | 0 | PA / PA_b | held (VDD / VSS) | h(PA) > T/2 |
-| 1 | PA_b / PA (swapped) | held | h(PA) < T/2 |
+| 1 | PA_b / PA_bb (PA_bb = INVx1(PA_b); until commit 2271329: PA_b / PA) | held | h(PA) < T/2 |
 | 2 | PA / PA_b | PB_b / PB | XOR(PA, PB) high > T/2 |
 | 3 | PB / PB_b (swapped) | PA / PA_b | XOR(PA, PB) high < T/2 |
 
 XOR(PA, PB) is high for 2 s + h_B - h_A, s the rising spacing PA -> PB: SEL 2 and 3 measure
 s - T/4 + (h_B - h_A)/2, the mean of the rising and the falling spacings, which is the rising
 spacing when the two phases' duties are equal (not necessarily 50 %). Each mode has a chopped
-partner: in SEL 1 the bottom pair's inputs are swapped (the output changes sign; the pair's, the
-loads' and the comparator's offsets do not), in SEL 3 bottom and top are swapped and the output
+partner: in SEL 1 the bottom pair compares PA_b with a second complement PA_bb (the output
+changes sign; the pair's, the loads' and the comparator's offsets do not, and the pair's p side
+sees an overlap at the start of its high interval and a gap at its end in both states: section
+"The floor's owner and the second complement" below; the first cell swapped PA and PA_b, which
+reversed that order), in SEL 3 bottom and top are swapped and the output
 inverted (the top pair's switching lag against the bottom pair's, which gave kniq_qdet's +4.1 /
 -3.8 ps, changes its sign in x; the loads' and the comparator's offsets do not). The mean of the
 two trip points cancels both kinds, as the present SEL 2/3 two-point search does.
@@ -83,14 +88,50 @@ kniq_cmp and DET bit. One detector holding all sixteen modes (each phase's duty 
 each chopped) would need four select bits and a sixteen-slot round (below, the cold start).
 
 Loads: every phase drives two kit inverters (its own slice's complement and the previous slice's)
-and transmission gates in two slices. In a slice, PA and PA_b see three gates each and PB and PB_b
-two and an off dummy gate each, so the two complements carry equal loads; with the four slices in
+and transmission gates in two slices. In a slice, PA and PA_b see three gates each (PA one of them
+an off dummy since SEL 1 takes PA_bb; PA_b also drives the second complement's input, PA_bb one
+gate) and PB and PB_b two and an off dummy gate each; with the four slices in
 one mode every phase carries the same load. The complement inverter's rise and fall delays shift
 the two crossings of PA and PA_b by different amounts: half their difference (weighted by the
 edges) is a systematic trip of the duty modes that the chop does not cancel (figures below); in
 the spacing modes both slices' crossings shift alike.
 
-## Figures
+## The floor's owner and the second complement
+
+Which devices carry the duty modes' spread was found before the cell was changed (design note
+"Per-phase detector: the duty chop left the pair's and tail's spread", which gives the runs):
+bench det_pp's `--part groups` (commit c28375f, the first cell, tt_0.70V_25C, 10 fixed seeds,
+settle 12; transistors) puts mismatch on one device group of each slice, the group rotated over
+the slices with the seed, and nothing else in the deck; 10 samples a group. Sigma of the chopped
+trips:
+
+| Group | Duty, chopped | Spacing (XOR), chopped |
+|---|---|---|
+| complement inverters | 0.41 ps | 0.36 ps |
+| select gates and decode | 0.11 ps | 0.29 ps |
+| pair and tail | 1.50 ps | 0.24 ps |
+| comparator (no slice device: the bench's own floor) | 0.10 ps | 0.26 ps |
+
+So the floor's owner is the pair and tail, not the select gates: a spread common to SEL 0 and
+SEL 1 that follows the stack's common mode (the tail current, the pair's mean threshold: it
+tracks the spacing modes' top-pair lag over the seeds), which the chop did not cancel because the
+first cell's SEL 1 reversed which end of the p side's high interval was an overlap of the two
+gates and which a gap. The cell now takes SEL 1 on PA_b against PA_bb = INVx1(PA_b) (commit
+2271329): both states see the same order, and what the pair does with it cancels as an offset.
+Sizing was the other choice: the pair's share would have fallen only with the square root of its
+fins, and the tail, the largest single device after the change, sets the current.
+
+## The phases as they arrive
+
+The bench's phases pass through its own kit inverters, which carry mismatch in `--part mismatch`.
+Every trip here is taken against the phases as they arrive at the detector: the fit's x is each
+segment's high time or spacing measured from the vdd/2 crossings of the phase nodes that the
+slices' inputs sit on (benches/det_pp.py, phase_figures on v(ph0) to v(ph270)), never the
+stimulus's dr and dh. The XOR trips are in the mean of the measured rising and falling spacings,
+and the rising spacing at rest subtracts half the difference of the two phases' measured duty
+trips. In `--part groups` the drivers carry no mismatch at all.
+
+## Figures of the first cell (SEL 1 on PA_b / PA; commit 4d43576)
 
 Bench det_pp (transistors: the four slices, four kniq_cmp, kniq_bias, the bench's kit inverters;
 schematic with estimated wire loads; 4 GHz phases from pulse sources with 15 ps edges through two
@@ -228,6 +269,62 @@ What this says:
   a spacing sigma of 0.75 ps: the lean of the settled estimate, opposite for slices swept the other
   way, had added about +-0.65 ps to the spacing trips.
 
+## Figures with the second complement (commit 46244ec)
+
+Bench det_pp as above (transistors, schematic with estimated wire loads), the cell of commit
+46244ec (SEL 1 on pa_b / pa_bb, a twin complement on pb_b: design notes "Per-phase detector: the
+duty chop left the pair's and tail's spread" and "Per-phase detector: a second complement on one
+side broke the spacing chop"). No mismatch, base points, 12 periods of settling (`tclsh
+scripts/deck.tcl det_pp CORNER 1 --part nominal --base-only --settle 12`, ff with `--max-step 3p`;
+739, 739 and 845 s of CPU at tt, ss, ff):
+
+| Corner | Duty gain SEL 0 / 1 | Duty trip, chopped: slice 0; slices 1 to 3 (one point each) | Spacing gain SEL 2 / 3 | Spacing trip, chopped: slice 0; slice 1 (swept the other way); slices 2, 3 |
+|---|---|---|---|---|
+| tt_0.70V_25C | +5.26 / -5.37 mV/ps | +0.06 ps; +0.28, +0.34, +0.35 ps | +9.14 / -9.01 mV/ps | -0.40; +0.33; -0.07, -0.01 ps |
+| ss_0.665V_100C | +4.98 / -5.24 mV/ps | +0.85 ps; +1.03, +1.09, +1.12 ps | +8.82 / -8.92 mV/ps | -0.39; +0.39; -0.02, +0.05 ps |
+| ff_0.735V_0C | +5.37 / -5.58 mV/ps | -0.28 ps; -0.09, -0.06, -0.05 ps | +8.96 / -8.80 mV/ps | -0.27; +0.21; -0.05, -0.04 ps |
+
+(The first cell, same bench with 16 periods: duty +1.8 to +2.0 / +3.1 to +3.25 / +0.17 to +0.31
+ps.) The duty modes' systematic fell from 1.8 to 0.1 to 0.35 ps at tt and from 3.1 to 0.85 to
+1.1 ps at ss; what is left moves with the corner as the complement inverters' rise against fall
+would (with equal edges the chopped trip keeps -3/4 of the first inverter's rise-minus-fall
+delay and +1/4 of the second's), and ss alone uses
+0.85 to 1.1 ps of the duty row's 2.5 ps. The spacing modes still cancel their own offsets: the
+two swept slices' +-0.3 to 0.4 ps is the settled estimate's lean with 12 periods (their mean,
+-0.04 / +0.00 / -0.03 ps), the unswept slices sit within 0.07 ps.
+
+Mismatch, tt_0.70V_25C, commit 46244ec (`--part mismatch --seeds 10 --settle 12`, three ngspice at
+once; delvtrand on all 343 device lines of the netlist copy and 39 of the cell): the run lost its
+folder after its ninth seed (design note "Bench det_pp: a second deck.tcl call at the same corner
+deleted a running bench's folder"). Seeds 1 to 6 had been read from their waveforms by
+det_pp.py's own measure and trips_by (to 0.01 ps); seeds 7 to 9 were run again by det_pp.py's
+mismatch() in a folder of their own (same commit and deck; draws of xdut's Nbot_p -23.2, +29.3,
+-3.6 mV); seed 10 was not. 9 seeds x 4 slices, 36 samples:
+
+| Trip | Mean | Sigma | abs(mean) + 3 sigma |
+|---|---|---|---|
+| duty, chopped (all slices) | +0.32 ps | 0.79 ps | 2.69 ps (first cell: 5.57) |
+| duty, each phase over the 9 seeds | +0.09 to +0.84 ps | 0.59 to 0.94 ps | 1.89 to 3.41 ps |
+| spacing (XOR), chopped | +0.25 ps | 0.44 ps | 1.56 ps |
+| rising spacing at rest, spacings 0 to 2 (three loops) | +0.12 to +0.42 ps | 0.57 to 0.67 ps | 2.06 to 2.41 ps |
+| the fourth spacing, their remainder | -0.95 ps | 0.76 ps | 3.23 ps |
+
+Comparator residual after the chop (seeds 7 to 9): 0.013 ps a mV (duty), 0.007 ps a mV (spacing).
+The XOR's mean of +0.25 ps is mostly the bench's: without any slice mismatch the same plan gives
++0.23 ps (`--part groups --seeds 2`, commit 46244ec, the comparator group) and +0.28 ps (10
+seeds, the first cell), where the nominal plan's two sweep orders average -0.04 to 0.00 ps: the
+mismatch plan's opposite orders do not cancel the settled estimate's lean for the spacing modes.
+Three loops put three times that bias on the fourth spacing; less the +0.23 ps the four spacings
+read 2.18, 1.91, 2.05 and 2.54 ps.
+
+Where the rest sits (`--part groups --seeds 2`, commit 46244ec, two samples a group, a first look
+only): the pair and tail's duty spread fell to about 0.27 ps; the complement inverters' group read
++1.2 ps against the bench's +0.28 in both samples. The duty floor now sits mostly in the
+complements (three inverters on the duty path since the second complement): sizing them (more
+fins, lvt, equal rise and fall at their load) is the next step, not built or run. So the detector
+alone still misses both rows at tt (duty 2.7 ps pooled against 2.5, the worst spacing 3.2 ps
+against 2), though the duty floor halved.
+
 ## What would follow for the actuators, the logic and the cold start (not built)
 
 - **Duty: a code a phase.** kniq_dac stays, one a phase, each phase with its own code (the logic
@@ -258,9 +355,64 @@ What this says:
   read the duties (h_B - h_A) and may need more rounds while the duty loops still search: run in
   parallel, the bang-bang takes the rest (48 cycles a round); held back until the duty loops'
   successive approximation has ended (five rounds), the cold start would be 467 + 240 = 707
-  cycles, 2.83 us, too close to 3 us. One detector with sixteen modes would need sixteen slots
-  a round (192 cycles): seven rounds are 1344 cycles, 5.4 us, before the band search and the
-  lock: the row would be lost. These are counts, not runs of the model.
+  cycles, 2.83 us, too close to 3 us. One multiplexed detector: the next section. These are
+  counts, not runs of the model.
+
+## One multiplexed detector or four slices
+
+The specification's architecture has one detector shared by the two loops. One detector
+multiplexed over the four phases (each phase, and each phase with the next, switched onto one
+slice's PA and PB inputs) makes the slice's own errors common to all four phases; only the
+multiplexer's paths and the phases' loads differ between them. Four slices give each phase its own
+slice, so every error of a slice is a difference between phases.
+
+**The floor each leaves** (a calculation on the runs of this note: the groups run of commit
+c28375f and the mismatch runs of commits 4d43576 and 46244ec; no multiplexed cell was built or
+run). Let sigma_d be a phase's chopped duty trip, sigma_x the chopped XOR trip of a spacing, p the
+multiplexer's own per-path share. With three spacing loops (spacings 0 to 2 nulled, the fourth
+their remainder):
+
+| Figure | Four slices | One multiplexed detector |
+|---|---|---|
+| each phase's duty | sigma_d (each slice's own) | sigma_d (common to the four, still counted in each phase's duty) with p beside it |
+| spacings 0 to 2 at rest | sqrt(sigma_x^2 + sigma_d^2 / 2) (the XOR reads (h_B - h_A)/2 of two slices' duty trips) | sqrt(sigma_x^2 + p^2) (a common duty trip cancels in h_B - h_A) |
+| the fourth spacing | sqrt(3 sigma_x^2 + sigma_d^2 / 2) | 3 sigma_x (the common XOR residual, three times) with p beside it |
+
+A common duty offset still counts in the duty row (each phase's high time is judged), so the
+multiplexer does not lower the duty floor at all; it lowers the first three spacings' floor but
+raises the fourth's (its chop residual counts three times there). With the first cell's figures
+(sigma_d 1.18 ps, sigma_x 0.42 ps: 40 samples, commit 4d43576) the worst spacing is 1.11 ps with four
+slices against 1.26 ps multiplexed; with the second complement (sigma_d 0.79 ps, sigma_x 0.44 ps:
+commit 46244ec, 36 samples) 0.94 ps against 1.31 ps. The multiplexer's paths (p) were not run;
+the select gates' group (two 2-fin transmission gates in each path, like a multiplexer's) sat at
+the bench's own floor (0.11 ps duty, 0.29 ps spacing).
+
+**The cold start each gives** (counts from kniq_seq's budget: reset to Bias 1, Bias 8, the band
+search 89, the lock 32, the output register 1, 131 cycles; the correction rounds x slots x (wait +
+count); CKL is the input divided by eight, 250 MHz at 2 GHz, 4 ns a cycle; the row's 3 us is 750
+cycles). The
+detector settles in about 8 ns, two cycles at 2 GHz: a wait of 2 cycles (today 4, set for 4 GHz's
+500 MHz), the count of 8 decisions unchanged (CorrMeasCycles, the loops' dead band is on it).
+Each loop takes seven decisions (five of the successive approximation, two calm) as today.
+
+| Detector | Loops (integrators) | Slots a round | Correction, wait 4 / 2 | Cold start, wait 4 / 2 |
+|---|---|---|---|---|
+| today's kniq_qdet (for reference) | 4 | 4 | 336 / 280 cycles | 467 / 411 cycles, 1.87 / 1.64 us |
+| four slices (each slot four decisions) | 14 (4 duty and 3 spacing loops, each a two-point search) | 4 | 336 / 280 | 467 / 411 cycles, 1.87 / 1.64 us |
+| one multiplexed detector, every loop chopped | 14 | 14 | 1176 / 980 | 1307 / 1111 cycles, 5.23 / 4.44 us |
+| one multiplexed detector, its common offsets chopped once (the duty on one phase, the spacing on one spacing) | 9 (4 + 1 duty, 3 + 1 spacing) | 9 | 756 / 630 | 887 / 761 cycles, 3.55 / 3.04 us |
+
+Bench logic's cold start took one round more than seven at tt (518 cycles, kniq_seq's header): an
+eighth round adds 90 cycles to the leanest multiplexed schedule (3.40 us). Only a shorter count (4
+decisions a slot: 9 x 6 x 7 = 378, 509 cycles, 2.04 us) would bring one detector under 3 us, and
+the count carries the loops' dead band against the comparator's noise: not studied.
+
+**Which is better.** Four slices: the same duty floor, a fourth spacing no worse (better on these
+figures), and a cold start of 1.6 to 1.9 us against 3.0 to 5.2 us for one detector at 2 GHz, where
+the leanest multiplexed schedule misses the 3 us row by the count. The multiplexed detector is not
+built: the runs do not favour it. What four slices cost against the specification's wording is one
+slice and one comparator a phase (four DET bits): a departure to ask for at review, not a reading
+of the text.
 
 ## Not run
 
@@ -271,10 +423,14 @@ What this says:
 - The comparator's own trip under mismatch: the comparators carry mismatch in the transient as
   the slices' loads, but the trips are of the detector's settled output; a comparator offset
   cancels in the chopped mean but for the two modes' gain difference (the bound printed above).
-- The cross-terms and the settling time with 16 periods of settling, and at ss and ff; mismatch
-  at ss and ff; more than 10 seeds; which of the slice's devices carries the duty modes' spread
-  (the scratch run above shows only that it is the slices' own).
-- A complement with equal rise and fall delays at its load (the duty modes' systematic trip).
+- The cross-terms and the settling time with 16 periods of settling, and at ss and ff, on either
+  cell; mismatch at ss and ff; more than 10 seeds (9 on the present cell, seed 10 lost); the
+  groups run on the present cell beyond two seeds.
+- Complements sized for equal rise and fall delays at their load (what is left of the duty
+  modes' systematic trip and, on the present cell, most of their spread).
+- A bench plan whose sweep orders cancel the settled estimate's lean in the spacing modes under
+  mismatch (the +0.23 to +0.28 ps XOR bias).
+- A multiplexed detector: not built (section "One multiplexed detector or four slices").
 - Doubled wire loads; the four slices' supply current (the segmented decks print none; each
   slice's tail is kniq_qdet's).
 - The model's cold start with per-phase loops: the figures above are cycle counts.
