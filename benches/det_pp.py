@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench det_pp: the per-phase detector kniq_qdet_pp (four slices, a design under study) at 4 GHz.
 
-A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch?
+A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch|groups?
 ?--seeds N?`, in benches/sweeps.toml; no row of the specification reads it, CI does not run it).
 The circuit around the detector is benches/det_pp.sp, a plain deck of one point (pulse phases
 through kit inverters, 8 fF a phase, the four slices, their comparators, kniq_bias); this script
@@ -38,6 +38,17 @@ rising spacing at which the loops would rest (every duty at its slice's chopped 
 at its chopped trip: xq - (h_k+1 - h_k) / 2), and the delvtrand of three devices a seed (the
 draws differ). The comparator's own offset is not in these trips: the
 chopped mean takes it out but for the two modes' gain difference, printed as cmp_residual_ps_per_mv.
+
+--part groups (--seeds N): mismatch on one device group of each slice only (the complement
+inverters; the select gates, dummies and decode; the pair and tail; the comparator), the rest of
+the deck without it, the group rotated over the slices with the seed; the mismatch plan's
+segments; per group the chopped trips' mean and sigma over its samples (one a seed), and the half
+differences SEL 0 - SEL 1 and SEL 2 - SEL 3 (what the chop removes). The group cells and the kit
+cells' mismatched copies are written into the run's folder.
+
+Two calls of scripts/deck.tcl at one bench and corner must not overlap: deck.tcl deletes the run
+folder when it starts (design note "Bench det_pp: a second deck.tcl call at the same corner
+deleted a running bench's folder").
 
 It exits non-zero when a simulation fails or a waveform cannot be measured.
 """
