@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+"""Bench act: the trim actuators under study, kniq_ddac (duty DAC, 8 bits) and kniq_sdac (shift
+DAC, 7 bits), on a buffer input driven by a tap stage as in the IP, characterised on their own.
+Neither cell is in the IP yet (kniq_ana and the buffers are unchanged).
+
+Run by `tclsh scripts/deck.tcl act CORNER 1 [--part nominal|mismatch|all] [--seeds N]` (benches/
+sweeps.toml; no row reads it). It writes plain ngspice decks into $SIGNOFF_DIR from $SIGNOFF_HEADER
+and a copy of $SIGNOFF_NETLIST to which it appends cells/kniq_ddac.sp and cells/kniq_sdac.sp (the
+two cells are not in the sign-off configuration's library).
+
+The circuit (transistors; kit cells and kit devices only): the link clock (4 GHz, 50 %, 15 ps
+edges, 50 ohm) into kniq_rx, three kniq_dcell in a row with their kniq_bandcap (the line's own
+cells: the middle one's outputs carry the taps, the last one is its load), kniq_bias (VCTRL held at
+the corner's preset level of trimbench, the preset band), a kniq_tap on each output of the middle
+cell with a kit INVx1 on its loop-side output, each phase-side output (bip, bin) a buffer input with
+kniq_buf into 9 fF (8 fF and the detector's input), and on each buffer input one kniq_ddac and one
+kniq_sdac (G on the buffer's output), as they would sit in the IP. The cells on bip are the ones
+under test; those on bin stay at their middle codes (the complement phase's load). Code inputs
+come from sources through kit inverters.
+
+Part nominal (no mismatch): two transients, one stepping the duty DAC's code through DUTY_CODES
+(the shift DAC at 64), one the shift DAC's through SHIFT_CODES (the duty DAC at 128). Each code
+holds SEG_CYCLES periods; the last MEAS_CYCLES are measured. Codes are in rising order with steps
+halving towards each major carry, so that every code next to a carry follows a one-code step.
+Moves are against the middle code's segment (positive = later):
+
+    ddac_rise_<c>_ps, ddac_fall_<c>_ps, ddac_high_<c>_ps      at each code c
+    ddac_range_pos_ps, ddac_range_neg_ps     high-time move at 255 and at 0
+    ddac_lsb_high_ps                         (move(255) - move(0)) / 255, of high time
+    ddac_step_max_high_ps, ddac_dnl_max, ddac_dnl_min, ddac_monotonic   over the one-code steps
+                                             (the monotonic flag: over every sampled code)
+    sdac_rise_<c>_ps, sdac_fall_<c>_ps, sdac_high_<c>_ps, and the same figures of the shift (the
+    mean of the two edges' moves, positive = earlier: the code raises it), sdac_high_span_ps (the
+    high time's largest minus smallest over the codes), and for each edge alone its monotonic flag
+
+Part mismatch (SEEDS fixed seeds, delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every transistor of
+the netlist copy, the cells' and the kit cells' too, `.option seed=N` before the header's
+include): one kniq_ddac and one kniq_sdac, OUT held at vdd/2 by a source each, all codes stepped
+through kit inverters in one transient (the duty DAC's 256 codes, DC_CODE_S each; the shift DAC's
+128 codes, each held with G low and then with G high), the current into OUT averaged over the last
+DC_AVG_S of each hold. This deck integrates by Gear: with trap the currents of the holding sources
+rang from one time point to the next (-8.7 and -13.7 uA alternately at one code, tt, seed 3), and
+a window's mean followed the count of its points:
+
+    mm_ddac_seed<n>_lsb_ua, _dnl_max, _dnl_min, _worst_step_lsb, _monotonic
+    mm_sdac_lo_seed<n>_... (G low: bus_lo, the rising edge's current), mm_sdac_hi_seed<n>_...
+    mm_*_monotonic_seeds, mm_*_worst_step_lsb      over the seeds
+    mm_seed<n>_probe_mv                      one device's drawn offset (the draws differ)
+
+It exits non-zero when a simulation fails or a waveform cannot be measured.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+import trimbench as tb
+from kniq.actuator import MeasureError, moves, segment_offsets, staircase_means, transfer
+from kniq.measure import read_wrdata
+from kniq.mismatch import with_mismatch
+
+BENCH = "act"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ("kniq_ddac", "kniq_sdac")
+DUTY_BITS = 8
+SHIFT_BITS = 7
+DUTY_MID = 128
+SHIFT_MID = 64
+# rising order; steps halve towards the MSB carry (127/128) and the next carries (63/64, 191/192)
+DUTY_CODES = (0, 32, 48, 56, 60, 62, 63, 64, 65, 66, 96, 112, 120, 124, 126, 127, 128, 129, 130, 132,
+              160, 176, 184, 188, 190, 191, 192, 193, 224, 255)
+SHIFT_CODES = (0, 16, 24, 28, 30, 31, 32, 33, 48, 56, 60, 62, 63, 64, 65, 66, 80, 88, 92, 94, 95, 96,
+               97, 112, 127)
+SEG_CYCLES = 14           # periods a code is held (the ladder's output settles with about 0.6 ns
+                          # at tt, 0.9 ns at ss: r_scale x c_scale)
+MEAS_CYCLES = 2           # the last periods of each hold, measured
+MAX_STEP = "2p"
+SEEDS = 5
+DC_CODE_S = 6e-9          # a code's hold in the DC staircase
+DC_AVG_S = 1e-9           # the current's average at the end of each hold
+DC_PROBE = "xdd.np"       # the device whose drawn offset each mismatch deck prints
+
+
+class Setup:
+    """What the sign-off command gives a command bench, and this run's netlist copies."""
+
+    def __init__(self):
+        self.header = tb.environment("SIGNOFF_HEADER")
+        self.folder = pathlib.Path(tb.environment("SIGNOFF_DIR"))
+        self.vdd = float(tb.environment("SIGNOFF_VDD"))
+        self.process = tb.environment("SIGNOFF_PROCESS")
+        self.name = os.environ.get("SIGNOFF_CORNER", self.process)
+        if self.process not in tb.BAND:
+            raise tb.BenchError(f"no preset band for process {self.process}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = pathlib.Path(tb.environment("SIGNOFF_NETLIST")).read_text()
+        for cell in CELLS:
+            path = ROOT / "cells" / f"{cell}.sp"
+            if not path.exists():
+                raise tb.BenchError(f"the cell file {path} is missing")
+            text += "\n" + path.read_text()
+        for cell in CELLS + ("kniq_rx", "kniq_dcell", "kniq_bandcap", "kniq_bias", "kniq_tap", "kniq_buf",
+                             "INVx1_ASAP7_75t_R"):
+            if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+                raise tb.BenchError(f"the netlist has no subcircuit {cell}")
+        self.nominal = self.folder / "act_cells_nominal.spice"
+        self.nominal.write_text(text)
+        self.mismatch_text = text
+        self.mismatched = None
+
+    def mismatch_netlist(self):
+        if self.mismatched is None:
+            text, count = with_mismatch(self.mismatch_text)
+            self.mismatched = self.folder / "act_cells_mismatch.spice"
+            self.mismatched.write_text(text)
+            self.devices = count
+        return self.mismatched
+
+
+def device_count(cell):
+    text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    return sum(1 for line in text.split("\n") if re.match(r"^N\S*\s", line))
+
+
+def bits_of(code, bits):
+    if not 0 <= code < 2 ** bits:
+        raise tb.BenchError(f"code {code} is outside 0 .. {2 ** bits - 1}")
+    return [(code >> k) & 1 for k in range(bits)]
+
+
+def code_drivers(prefix, codes, times, bits, vdd):
+    """Kit-inverter drivers of a code bus prefix0..prefixN-1 stepping through codes at times."""
+    lines = []
+    words = [bits_of(c, bits) for c in codes]
+    for k in range(bits):
+        comp = [vdd * (1 - w[k]) for w in words]
+        value = f"{comp[0]:.6g}" if len(set(comp)) == 1 else f"pwl({tb.step_pwl(comp, times)})"
+        lines += tb.driver(f"{prefix}{k}", value, f"{prefix}{k}")
+    return lines
+
+
+def chain_deck(s, path, duty_codes, shift_codes, times, t_stop):
+    """The tap-stage chain with the cells on bip stepping through the codes at times."""
+    band = tb.BAND[s.process]
+    lines = [f"* bench act: trim actuators on a buffer input ({s.name}; written by benches/act.py)",
+             f".include {s.header}", f".include {s.nominal}",
+             "vdd vdd 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
+    lines += tb.clock_sources(0.5)
+    lines += ["xrx ckp ckn rxp rxn vdd 0 kniq_rx",
+              "xc0 rxp rxn t0p t0n vbn vbp vdd 0 kniq_dcell", "xb0 t0p t0n b0 b1 b2 b3 vdd 0 kniq_bandcap",
+              "xc1 t0p t0n t1p t1n vbn vbp vdd 0 kniq_dcell", "xb1 t1p t1n b0 b1 b2 b3 vdd 0 kniq_bandcap",
+              "xc2 t1p t1n t2p t2n vbn vbp vdd 0 kniq_dcell", "xb2 t2p t2n b0 b1 b2 b3 vdd 0 kniq_bandcap",
+              "xtp t1p lp bip vdd 0 kniq_tap", "xtn t1n ln bin vdd 0 kniq_tap",
+              "xlp 0 vdd lp lpo INVx1_ASAP7_75t_R", "xln 0 vdd ln lno INVx1_ASAP7_75t_R",
+              "cw_lpo lpo 0 {c_wire*wire_k}", "cw_lno lno 0 {c_wire*wire_k}",
+              "xbp bip php vdd 0 kniq_buf", "xbn bin phn vdd 0 kniq_buf",
+              "cph php 0 9f", "cnh phn 0 9f",
+              "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
+              f"vvctrl vctrl 0 {tb.VCTRL_START[s.process]}",
+              "cw_t2p t2p 0 {c_wire*wire_k}", "cw_t2n t2n 0 {c_wire*wire_k}"]
+    lines += tb.driver("s_en", "0", "en")
+    for k in range(4):
+        lines += tb.driver(f"s_b{k}", f"{s.vdd * (1 - ((band >> k) & 1)):.6g}", f"b{k}")
+    dd = " ".join(f"dd{k}" for k in range(DUTY_BITS))
+    sd = " ".join(f"sd{k}" for k in range(SHIFT_BITS))
+    dm = " ".join(f"dm{k}" for k in range(DUTY_BITS))
+    sm = " ".join(f"sm{k}" for k in range(SHIFT_BITS))
+    lines += [f"xddp {dd} bip vdd 0 kniq_ddac", f"xsdp {sd} bip php vdd 0 kniq_sdac",
+              f"xddn {dm} bin vdd 0 kniq_ddac", f"xsdn {sm} bin phn vdd 0 kniq_sdac"]
+    lines += code_drivers("dd", duty_codes, times, DUTY_BITS, s.vdd)
+    lines += code_drivers("sd", shift_codes, times, SHIFT_BITS, s.vdd)
+    lines += code_drivers("dm", [DUTY_MID], [0.0], DUTY_BITS, s.vdd)
+    lines += code_drivers("sm", [SHIFT_MID], [0.0], SHIFT_BITS, s.vdd)
+    wave = path.with_suffix(".txt").name
+    lines += [".option method=trap", f".tran 1p {t_stop:.6e} 0 {MAX_STEP}", ".control", "run",
+              f"wrdata {wave} v(php) v(bip) v(xddp.v) v(xsdp.va)", ".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave
+
+
+def sweep(s, which):
+    """One transient: the duty ('ddac') or the shift ('sdac') DAC through its codes. Returns
+    {code: (rise, fall, high) offsets}."""
+    codes = DUTY_CODES if which == "ddac" else SHIFT_CODES
+    n = len(codes)
+    seg = SEG_CYCLES * tb.PERIOD
+    t0 = tb.T_SETTLE0
+    times = [0.0] + [t0 + k * seg for k in range(1, n)]
+    t_stop = t0 + n * seg + 0.5 * tb.PERIOD
+    duty = list(codes) if which == "ddac" else [DUTY_MID]
+    shift = list(codes) if which == "sdac" else [SHIFT_MID]
+    path = s.folder / f"act_{which}.sp"
+    wave = chain_deck(s, path, duty, shift, times, t_stop)
+    tb.run(path)
+    t, (php, bip, vd, vs) = read_wrdata(path.parent / wave, 4)
+    out = {}
+    for k, c in enumerate(codes):
+        end = t0 + (k + 1) * seg
+        start = end - (MEAS_CYCLES + 1) * tb.PERIOD
+        out[c] = segment_offsets(t, php, s.vdd / 2, start, end, tb.PERIOD, MEAS_CYCLES)
+    return out
+
+
+
+def report_sweep(which, offsets, mid, period):
+    ref = offsets[mid]
+    codes = sorted(offsets)
+    mv = {c: moves(ref, offsets[c], period) for c in codes}
+    for c in codes:
+        r, f, h = mv[c]
+        print(f"{which}_rise_{c}_ps = {r * 1e12:.3f}")
+        print(f"{which}_fall_{c}_ps = {f * 1e12:.3f}")
+        print(f"{which}_high_{c}_ps = {h * 1e12:.3f}")
+    if which == "ddac":
+        x = transfer(codes, [mv[c][2] for c in codes])
+        print(f"ddac_range_pos_ps = {x['hi'] * 1e12:.3f}")
+        print(f"ddac_range_neg_ps = {x['lo'] * 1e12:.3f}")
+        print(f"ddac_lsb_high_ps = {x['lsb'] * 1e12:.4f}")
+        print(f"ddac_step_max_high_ps = {max(st for _, st in x['steps']) * 1e12:.4f}")
+        print(f"ddac_step_min_high_ps = {min(st for _, st in x['steps']) * 1e12:.4f}")
+        print(f"ddac_dnl_max = {x['dnl_max']:.3f}")
+        print(f"ddac_dnl_min = {x['dnl_min']:.3f}")
+        print(f"ddac_monotonic = {int(x['monotonic'])}")
+        for edge, j, sign in (("rise", 0, -1), ("fall", 1, 1)):
+            e = transfer(codes, [sign * mv[c][j] for c in codes])
+            print(f"ddac_{edge}_monotonic = {int(e['monotonic'])}")
+            print(f"ddac_{edge}_worst_step_lsb = {e['worst_step_lsb']:.3f}")
+        print(f"ddac_high_at_mid_ps = {ref[2] * 1e12:.3f}")
+    else:
+        # the shift: the mean of the two edges' moves, positive = earlier (the code raises it)
+        sh = [-(mv[c][0] + mv[c][1]) / 2 for c in codes]
+        x = transfer(codes, sh)
+        print(f"sdac_range_early_ps = {x['hi'] * 1e12:.3f}")
+        print(f"sdac_range_late_ps = {x['lo'] * 1e12:.3f}")
+        print(f"sdac_lsb_ps = {x['lsb'] * 1e12:.4f}")
+        print(f"sdac_step_max_ps = {max(st for _, st in x['steps']) * 1e12:.4f}")
+        print(f"sdac_step_min_ps = {min(st for _, st in x['steps']) * 1e12:.4f}")
+        print(f"sdac_dnl_max = {x['dnl_max']:.3f}")
+        print(f"sdac_dnl_min = {x['dnl_min']:.3f}")
+        print(f"sdac_monotonic = {int(x['monotonic'])}")
+        for edge, j in (("rise", 0), ("fall", 1)):
+            e = transfer(codes, [-mv[c][j] for c in codes])
+            print(f"sdac_{edge}_range_early_ps = {e['hi'] * 1e12:.3f}")
+            print(f"sdac_{edge}_range_late_ps = {e['lo'] * 1e12:.3f}")
+            print(f"sdac_{edge}_monotonic = {int(e['monotonic'])}")
+            print(f"sdac_{edge}_worst_step_lsb = {e['worst_step_lsb']:.3f}")
+        highs = [mv[c][2] for c in codes]
+        print(f"sdac_high_span_ps = {(max(highs) - min(highs)) * 1e12:.3f}")
+        print(f"sdac_high_at_ends_ps = {highs[0] * 1e12:.3f} {highs[-1] * 1e12:.3f}")
+
+
+def dc_deck(s, seed, path):
+    """One kniq_ddac and one kniq_sdac with mismatch, OUT of each held at vdd/2, every code."""
+    nd, ns = 2 ** DUTY_BITS, 2 ** SHIFT_BITS
+    lines = [f"* bench act: DC staircase with mismatch, seed {seed} ({s.name}; written by benches/act.py)",
+             f".option seed={seed}", f".include {s.header}", f".include {s.mismatch_netlist()}",
+             "vdd vdd 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}",
+             "vod od 0 {vdd/2}", "vos os 0 {vdd/2}",
+             " ".join(["xdd"] + [f"dd{k}" for k in range(DUTY_BITS)] + ["od vdd 0 kniq_ddac"]),
+             " ".join(["xsd"] + [f"sd{k}" for k in range(SHIFT_BITS)] + ["os g vdd 0 kniq_sdac"])]
+    dtimes = [k * DC_CODE_S for k in range(nd)]
+    lines += code_drivers("dd", list(range(nd)), dtimes, DUTY_BITS, s.vdd)
+    # the shift DAC: each code twice, G low then G high
+    stimes = [k * DC_CODE_S for k in range(2 * ns)]
+    lines += code_drivers("sd", [k // 2 for k in range(2 * ns)], stimes, SHIFT_BITS, s.vdd)
+    glev = [s.vdd * (1 - (k % 2)) for k in range(2 * ns)]   # complement: G = k % 2
+    lines += tb.driver("s_g", f"pwl({tb.step_pwl(glev, stimes)})", "g")
+    t_stop = max(nd, 2 * ns) * DC_CODE_S
+    wave = path.with_suffix(".txt").name
+    lines += [".option method=gear rshunt=1e10", f".tran 10p {t_stop:.6e} 0 50p", ".control", "run",
+              f"wrdata {wave} i(vod) i(vos)", f"print @n.{DC_PROBE}[delvtrand]", ".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return wave
+
+
+def dc_seed(s, seed):
+    path = s.folder / f"act_dc_s{seed:02d}.sp"
+    wave = dc_deck(s, seed, path)
+    log = tb.run(path)
+    probe = re.search(r"delvtrand\]\s*=\s*([-+0-9.eE]+)", log)
+    if not probe:
+        raise tb.BenchError(f"{path.name}: the probe's delvtrand was not printed")
+    t, (i_d, i_s) = read_wrdata(path.parent / wave, 2)
+    nd, ns = 2 ** DUTY_BITS, 2 ** SHIFT_BITS
+    # ngspice: a source's current flows into its + node; the DAC sourcing into OUT pushes current
+    # into the source's + node: positive for a DAC that sources
+    duty = staircase_means(t, i_d, nd, DC_CODE_S, DC_AVG_S)
+    both = staircase_means(t, i_s, 2 * ns, DC_CODE_S, DC_AVG_S)
+    # G low: bus_lo sources more as the code rises; G high: bus_hi sinks more (the current into
+    # the source falls): both taken with the sign that the code raises
+    lo, hi = both[0::2], -both[1::2]
+    out = {"seed": seed, "probe_mv": float(probe[1]) * 1e3}
+    for name, y in (("ddac", duty), ("sdac_lo", lo), ("sdac_hi", hi)):
+        x = transfer(list(range(len(y))), y)
+        out[name] = x
+    return out
+
+
+def nominal(s):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {w: pool.submit(sweep, s, w) for w in ("ddac", "sdac")}
+        res = {w: j.result() for w, j in jobs.items()}
+    print(f"band_used = {tb.BAND[s.process]}")
+    print(f"vctrl_used_v = {tb.VCTRL_START[s.process]}")
+    report_sweep("ddac", res["ddac"], DUTY_MID, tb.PERIOD)
+    report_sweep("sdac", res["sdac"], SHIFT_MID, tb.PERIOD)
+
+
+def mismatch(s, seeds):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        rows = list(pool.map(lambda n: dc_seed(s, n), range(1, seeds + 1)))
+    print(f"mm_seeds = {seeds}")
+    print(f"mm_devices = {s.devices}")
+    for r in rows:
+        print(f"mm_seed{r['seed']}_probe_mv = {r['probe_mv']:.3f}")
+        for name in ("ddac", "sdac_lo", "sdac_hi"):
+            x = r[name]
+            print(f"mm_{name}_seed{r['seed']}_lsb_ua = {x['lsb'] * 1e6:.5f}")
+            print(f"mm_{name}_seed{r['seed']}_range_ua = {x['lo'] * 1e6:.3f} {x['hi'] * 1e6:.3f}")
+            print(f"mm_{name}_seed{r['seed']}_dnl_max = {x['dnl_max']:.3f}")
+            print(f"mm_{name}_seed{r['seed']}_dnl_min = {x['dnl_min']:.3f}")
+            print(f"mm_{name}_seed{r['seed']}_worst_step_lsb = {x['worst_step_lsb']:.3f}")
+            print(f"mm_{name}_seed{r['seed']}_monotonic = {int(x['monotonic'])}")
+    for name in ("ddac", "sdac_lo", "sdac_hi"):
+        print(f"mm_{name}_monotonic_seeds = {sum(r[name]['monotonic'] for r in rows)}")
+        print(f"mm_{name}_worst_step_lsb = {min(r[name]['worst_step_lsb'] for r in rows):.3f}")
+        print(f"mm_{name}_dnl_max = {max(r[name]['dnl_max'] for r in rows):.3f}")
+    if len({round(r['probe_mv'], 6) for r in rows}) != len(rows):
+        raise tb.BenchError("two seeds drew the same offset for the probe device")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="benches/act.py")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "all"), default="all")
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    args = parser.parse_args()
+    if args.seeds < 5:
+        tb.fail(BENCH, "at least 5 seeds")
+    try:
+        s = Setup()
+        print(f"corner = {s.name}")
+        print(f"ddac_devices = {device_count('kniq_ddac')}")
+        print(f"sdac_devices = {device_count('kniq_sdac')}")
+        if args.part in ("nominal", "all"):
+            nominal(s)
+        if args.part in ("mismatch", "all"):
+            mismatch(s, args.seeds)
+    except (tb.BenchError, MeasureError) as error:
+        tb.fail(BENCH, str(error))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

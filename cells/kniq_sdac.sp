@@ -1,0 +1,162 @@
+* kniq_sdac: 7-bit shift DAC at a phase buffer's input: moves both edges of its phase alike (a trim
+* actuator under study; not in the IP).
+*
+* What it does: a gated source and a gated sink on the buffer input OUT, gated by the phase output
+* G that the buffer drives. For a phase earlier (codes above 64) it sources while G is low (the
+* rising edge comes earlier) and sinks while G is high (the falling edge comes earlier); for a
+* phase later (codes below 64), the reverse. Both edges move alike, so a shift leaves the high time
+* (and the duty loop) alone. D6..D0 is offset binary, D6 the MSB; the middle code 64 is about no
+* shift. Three cells (PH90, PH180, PH270) trim the spacings against PH0, whose cell sits at a
+* fixed code so that every buffer input carries the same load.
+*
+* Topology (34 transistors):
+*   code drivers: two inverters a bit (slvt, 1 fin each): dKb = not DK, dKd = DK.
+*   two R-2R ladders (ideal resistors, as kniq_ddac's): ladder A from dKd, va = VDD * code / 128;
+*     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output.
+*   bus_hi, joined to OUT by an nmos_slvt switch with gate G (on while G is high): an nmos_sram sink
+*     (gate va) and a pmos_sram source (gate va), each degenerated: its net sink rises with the code.
+*   bus_lo, joined to OUT by a pmos_slvt switch with gate G (on while G is low): a pmos_sram source
+*     (gate vc) and an nmos_sram sink (gate vc): its net source rises with the code.
+*
+* Why it is built so:
+*   - Both edges: kniq_qdac moves rising edges only, so each code also changes the high time by the
+*     rising edge's move, and the duty and spacing loops chase each other (design note "Quadrature
+*     and duty: a measure a phase", section on the actuators).
+*   - Monotonic by construction, as kniq_ddac: each bus's net current is a difference of two single
+*     devices' currents, one rising and one falling with the ladder voltage, whatever their
+*     thresholds. No weighted devices have to match; the ladders do (ideal resistors, drivers'
+*     resistance taken up in the series resistors).
+*   - Balanced load: OUT sees one bus through one switch during each edge (bus_lo about the rising
+*     edge, bus_hi about the falling edge), whatever the code; no net joins OUT by the code.
+*   - VBNCP and VBPCP are not used.
+*   - The "later" devices (the sink on bus_lo and the source on bus_hi, which act against the edge
+*     like a keeper) are stronger than the "earlier" ones: a first cut with all four at 2 fins and
+*     10 kohm moved the edges +10.2 / +9.1 ps later at code 0 and -18.8 / -22.4 ps earlier at 127
+*     (scratch run, tt).
+*
+* Devices and values:
+*   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
+*     507.5k, r_scale), Cv 2 fF (c_scale) on each output.
+*   earlier devices (bus_lo source, bus_hi sink): sram, l=20n, 2 fins, 10 kohm.
+*   later devices (bus_lo sink, bus_hi source): sram, l=20n, 3 fins, 6.5 kohm.
+*   switches: slvt, l=20n, 2 fins each; their gates are the only load on G (4 fins a phase).
+*   wire load {c_wire*wire_k} on every local net and on OUT.
+*   kniq_ddac's Cbi on the same buffer input sets its edges (kniq_ddac's header).
+*
+* Figures: the datasheet, section "Trim actuators (not yet in the IP)" (bench act).
+*
+.subckt kniq_sdac D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS
+* code drivers: two inverters a bit, dKb = not DK (ladder C) and dKd = DK (ladder A)
+Ninv0n d0b D0 VSS VSS nmos_slvt l=20n nfin=1
+Ninv0p d0b D0 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf0n d0d d0b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf0p d0d d0b VDD VDD pmos_slvt l=20n nfin=1
+Ninv1n d1b D1 VSS VSS nmos_slvt l=20n nfin=1
+Ninv1p d1b D1 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf1n d1d d1b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf1p d1d d1b VDD VDD pmos_slvt l=20n nfin=1
+Ninv2n d2b D2 VSS VSS nmos_slvt l=20n nfin=1
+Ninv2p d2b D2 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf2n d2d d2b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf2p d2d d2b VDD VDD pmos_slvt l=20n nfin=1
+Ninv3n d3b D3 VSS VSS nmos_slvt l=20n nfin=1
+Ninv3p d3b D3 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf3n d3d d3b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf3p d3d d3b VDD VDD pmos_slvt l=20n nfin=1
+Ninv4n d4b D4 VSS VSS nmos_slvt l=20n nfin=1
+Ninv4p d4b D4 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf4n d4d d4b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf4p d4d d4b VDD VDD pmos_slvt l=20n nfin=1
+Ninv5n d5b D5 VSS VSS nmos_slvt l=20n nfin=1
+Ninv5p d5b D5 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf5n d5d d5b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf5p d5d d5b VDD VDD pmos_slvt l=20n nfin=1
+Ninv6n d6b D6 VSS VSS nmos_slvt l=20n nfin=1
+Ninv6p d6b D6 VDD VDD pmos_slvt l=20n nfin=1
+Nbuf6n d6d d6b VSS VSS nmos_slvt l=20n nfin=1
+Nbuf6p d6d d6b VDD VDD pmos_slvt l=20n nfin=1
+* R-2R ladder A (va = VDD * code / 128): legs 500k, series 253.75k, termination 507.5k
+Rterma a0 VSS {507.5k*r_scale}
+Rlega0 d0d a0 {500k*r_scale}
+Rsera0 a0 a1 {253.75k*r_scale}
+Rlega1 d1d a1 {500k*r_scale}
+Rsera1 a1 a2 {253.75k*r_scale}
+Rlega2 d2d a2 {500k*r_scale}
+Rsera2 a2 a3 {253.75k*r_scale}
+Rlega3 d3d a3 {500k*r_scale}
+Rsera3 a3 a4 {253.75k*r_scale}
+Rlega4 d4d a4 {500k*r_scale}
+Rsera4 a4 a5 {253.75k*r_scale}
+Rlega5 d5d a5 {500k*r_scale}
+Rsera5 a5 va {253.75k*r_scale}
+Rlega6 d6d va {500k*r_scale}
+Cva va VSS {2f*c_scale}
+* R-2R ladder C (vc = VDD * (127 - code) / 128): legs 500k, series 253.75k, termination 507.5k
+Rtermc c0 VSS {507.5k*r_scale}
+Rlegc0 d0b c0 {500k*r_scale}
+Rserc0 c0 c1 {253.75k*r_scale}
+Rlegc1 d1b c1 {500k*r_scale}
+Rserc1 c1 c2 {253.75k*r_scale}
+Rlegc2 d2b c2 {500k*r_scale}
+Rserc2 c2 c3 {253.75k*r_scale}
+Rlegc3 d3b c3 {500k*r_scale}
+Rserc3 c3 c4 {253.75k*r_scale}
+Rlegc4 d4b c4 {500k*r_scale}
+Rserc4 c4 c5 {253.75k*r_scale}
+Rlegc5 d5b c5 {500k*r_scale}
+Rserc5 c5 vc {253.75k*r_scale}
+Rlegc6 d6b vc {500k*r_scale}
+Cvc vc VSS {2f*c_scale}
+* gate complement: gb = not G (slvt, 1 fin each)
+Nig_n gb G VSS VSS nmos_slvt l=20n nfin=1
+Nig_p gb G VDD VDD pmos_slvt l=20n nfin=1
+* bus_hi, on OUT while G is high (the falling edge): net sink rises with the code
+Nn_hi bus_hi va snh VSS nmos_sram l=20n nfin=2
+Rsnh snh VSS {10k*r_scale}
+Np_hi bus_hi va sph VDD pmos_sram l=20n nfin=3
+Rsph VDD sph {6.5k*r_scale}
+Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
+* bus_lo, on OUT while G is low (the rising edge): net source rises with the code
+Np_lo bus_lo vc spl VDD pmos_sram l=20n nfin=2
+Rspl VDD spl {10k*r_scale}
+Nn_lo bus_lo vc snl VSS nmos_sram l=20n nfin=3
+Rsnl snl VSS {6.5k*r_scale}
+Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
+* wire load on every local net and on the output
+Cw_d0b d0b VSS {c_wire*wire_k}
+Cw_d1b d1b VSS {c_wire*wire_k}
+Cw_d2b d2b VSS {c_wire*wire_k}
+Cw_d3b d3b VSS {c_wire*wire_k}
+Cw_d4b d4b VSS {c_wire*wire_k}
+Cw_d5b d5b VSS {c_wire*wire_k}
+Cw_d6b d6b VSS {c_wire*wire_k}
+Cw_d0d d0d VSS {c_wire*wire_k}
+Cw_d1d d1d VSS {c_wire*wire_k}
+Cw_d2d d2d VSS {c_wire*wire_k}
+Cw_d3d d3d VSS {c_wire*wire_k}
+Cw_d4d d4d VSS {c_wire*wire_k}
+Cw_d5d d5d VSS {c_wire*wire_k}
+Cw_d6d d6d VSS {c_wire*wire_k}
+Cw_a0 a0 VSS {c_wire*wire_k}
+Cw_a1 a1 VSS {c_wire*wire_k}
+Cw_a2 a2 VSS {c_wire*wire_k}
+Cw_a3 a3 VSS {c_wire*wire_k}
+Cw_a4 a4 VSS {c_wire*wire_k}
+Cw_a5 a5 VSS {c_wire*wire_k}
+Cw_c0 c0 VSS {c_wire*wire_k}
+Cw_c1 c1 VSS {c_wire*wire_k}
+Cw_c2 c2 VSS {c_wire*wire_k}
+Cw_c3 c3 VSS {c_wire*wire_k}
+Cw_c4 c4 VSS {c_wire*wire_k}
+Cw_c5 c5 VSS {c_wire*wire_k}
+Cw_va va VSS {c_wire*wire_k}
+Cw_vc vc VSS {c_wire*wire_k}
+Cw_snh snh VSS {c_wire*wire_k}
+Cw_sph sph VSS {c_wire*wire_k}
+Cw_spl spl VSS {c_wire*wire_k}
+Cw_snl snl VSS {c_wire*wire_k}
+Cw_bus_hi bus_hi VSS {c_wire*wire_k}
+Cw_bus_lo bus_lo VSS {c_wire*wire_k}
+Cw_gb gb VSS {c_wire*wire_k}
+Cw_out OUT VSS {c_wire*wire_k}
+.ends kniq_sdac
