@@ -73,12 +73,12 @@ SHIFT_BITS = 7
 DUTY_MID = 128
 SHIFT_MID = 64
 # rising order; steps halve towards the MSB carry (127/128) and the next carries (63/64, 191/192)
-DUTY_CODES = (0, 32, 48, 56, 60, 62, 63, 64, 65, 66, 96, 112, 120, 124, 126, 127, 128, 129, 130, 132,
-              160, 176, 184, 188, 190, 191, 192, 193, 224, 255)
-SHIFT_CODES = (0, 16, 24, 28, 30, 31, 32, 33, 48, 56, 60, 62, 63, 64, 65, 66, 80, 88, 92, 94, 95, 96,
-               97, 112, 127)
-SEG_CYCLES = 14           # periods a code is held (the ladder's output settles with about 0.6 ns
-                          # at tt, 0.9 ns at ss: r_scale x c_scale)
+DUTY_CODES = (0, 32, 60, 62, 63, 64, 65, 96, 120, 124, 126, 127, 128, 129, 130, 160, 188, 190, 191, 192, 193,
+                   224, 255)
+SHIFT_CODES = (0, 16, 30, 31, 32, 33, 48, 60, 62, 63, 64, 65, 66, 80, 94, 95, 96, 97, 112, 127)
+SEG_CYCLES = 10           # periods a code is held (the ladder's output settles with about 0.6 ns
+                          # at tt, 0.9 ns at ss: r_scale x c_scale; a one-code step leaves about
+                          # a tenth of an LSB after 8 periods at ss)
 MEAS_CYCLES = 2           # the last periods of each hold, measured
 MAX_STEP = "2p"
 SEEDS = 5
@@ -302,19 +302,14 @@ def dc_seed(s, seed):
     return out
 
 
-def nominal(s):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {w: pool.submit(sweep, s, w) for w in ("ddac", "sdac")}
-        res = {w: j.result() for w, j in jobs.items()}
+def nominal(s, res):
     print(f"band_used = {tb.BAND[s.process]}")
     print(f"vctrl_used_v = {tb.VCTRL_START[s.process]}")
     report_sweep("ddac", res["ddac"], DUTY_MID, tb.PERIOD)
     report_sweep("sdac", res["sdac"], SHIFT_MID, tb.PERIOD)
 
 
-def mismatch(s, seeds):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        rows = list(pool.map(lambda n: dc_seed(s, n), range(1, seeds + 1)))
+def mismatch(s, seeds, rows):
     print(f"mm_seeds = {seeds}")
     print(f"mm_devices = {s.devices}")
     for r in rows:
@@ -347,10 +342,18 @@ def main():
         print(f"corner = {s.name}")
         print(f"ddac_devices = {device_count('kniq_ddac')}")
         print(f"sdac_devices = {device_count('kniq_sdac')}")
-        if args.part in ("nominal", "all"):
-            nominal(s)
         if args.part in ("mismatch", "all"):
-            mismatch(s, args.seeds)
+            s.mismatch_netlist()
+        # one pool of two ngspice processes for every deck of the run, the longest first
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            sweeps = {w: pool.submit(sweep, s, w) for w in ("sdac", "ddac")} if args.part != "mismatch" else {}
+            seeds = [pool.submit(dc_seed, s, n) for n in range(1, args.seeds + 1)] if args.part != "nominal" else []
+            res = {w: j.result() for w, j in sweeps.items()}
+            rows = [j.result() for j in seeds]
+        if sweeps:
+            nominal(s, res)
+        if seeds:
+            mismatch(s, args.seeds, rows)
     except (tb.BenchError, MeasureError) as error:
         tb.fail(BENCH, str(error))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

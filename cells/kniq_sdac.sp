@@ -111,16 +111,28 @@ Cvc vc VSS {2f*c_scale}
 Nig_n gb G VSS VSS nmos_slvt l=20n nfin=1
 Nig_p gb G VDD VDD pmos_slvt l=20n nfin=1
 * bus_hi, on OUT while G is high (the falling edge): net sink rises with the code
-Nn_hi bus_hi va snh VSS nmos_sram l=20n nfin=2
-Rsnh snh VSS {10k*r_scale}
-Np_hi bus_hi va sph VDD pmos_sram l=20n nfin=3
-Rsph VDD sph {6.5k*r_scale}
+Rgnh1 va gnh {500k*r_scale}
+Rgnh2 gnh VSS {2Meg*r_scale}
+Rgph1 va gph {500k*r_scale}
+Rgph2 gph VDD {2Meg*r_scale}
+Cgnh gnh VSS {1f*c_scale}
+Cgph gph VDD {1f*c_scale}
+Nn_hi bus_hi gnh snh VSS nmos_sram l=20n nfin=2
+Rsnh snh VSS {8k*r_scale}
+Np_hi bus_hi gph sph VDD pmos_sram l=20n nfin=2
+Rsph VDD sph {8k*r_scale}
 Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
 * bus_lo, on OUT while G is low (the rising edge): net source rises with the code
-Np_lo bus_lo vc spl VDD pmos_sram l=20n nfin=2
-Rspl VDD spl {10k*r_scale}
-Nn_lo bus_lo vc snl VSS nmos_sram l=20n nfin=3
-Rsnl snl VSS {6.5k*r_scale}
+Rgnl1 vc gnl {500k*r_scale}
+Rgnl2 gnl VSS {2Meg*r_scale}
+Rgpl1 vc gpl {500k*r_scale}
+Rgpl2 gpl VDD {2Meg*r_scale}
+Cgnl gnl VSS {1f*c_scale}
+Cgpl gpl VDD {1f*c_scale}
+Np_lo bus_lo gpl spl VDD pmos_sram l=20n nfin=2
+Rspl VDD spl {8k*r_scale}
+Nn_lo bus_lo gnl snl VSS nmos_sram l=20n nfin=2
+Rsnl snl VSS {8k*r_scale}
 Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
@@ -158,5 +170,9 @@ Cw_snl snl VSS {c_wire*wire_k}
 Cw_bus_hi bus_hi VSS {c_wire*wire_k}
 Cw_bus_lo bus_lo VSS {c_wire*wire_k}
 Cw_gb gb VSS {c_wire*wire_k}
+Cw_gnh gnh VSS {c_wire*wire_k}
+Cw_gph gph VSS {c_wire*wire_k}
+Cw_gnl gnl VSS {c_wire*wire_k}
+Cw_gpl gpl VSS {c_wire*wire_k}
 Cw_out OUT VSS {c_wire*wire_k}
 .ends kniq_sdac
