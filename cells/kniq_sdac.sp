@@ -5,18 +5,22 @@
 * G that the buffer drives. For a phase earlier (codes above 64) it sources while G is low (the
 * rising edge comes earlier) and sinks while G is high (the falling edge comes earlier); for a
 * phase later (codes below 64), the reverse. Both edges move alike, so a shift leaves the high time
-* (and the duty loop) alone. D6..D0 is offset binary, D6 the MSB; the middle code 64 is about no
-* shift. Three cells (PH90, PH180, PH270) trim the spacings against PH0, whose cell sits at a
-* fixed code so that every buffer input carries the same load.
+* (and the duty loop) nearly alone. D6..D0 is offset binary, D6 the MSB; the middle code 64 is
+* about no shift. Three cells (PH90, PH180, PH270) would trim the spacings against PH0, whose cell
+* would sit at a fixed code so that every buffer input carries the same load.
 *
-* Topology (34 transistors):
+* Topology (36 transistors):
 *   code drivers: two inverters a bit (slvt, 1 fin each): dKb = not DK, dKd = DK.
 *   two R-2R ladders (ideal resistors, as kniq_ddac's): ladder A from dKd, va = VDD * code / 128;
-*     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output.
-*   bus_hi, joined to OUT by an nmos_slvt switch with gate G (on while G is high): an nmos_sram sink
-*     (gate va) and a pmos_sram source (gate va), each degenerated: its net sink rises with the code.
-*   bus_lo, joined to OUT by a pmos_slvt switch with gate G (on while G is low): a pmos_sram source
-*     (gate vc) and an nmos_sram sink (gate vc): its net source rises with the code.
+*     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output, and on
+*     each a pair of gate dividers as kniq_ddac's (nmos gate about 0.8 v, pmos gate about
+*     VDD - 0.8 (VDD - v)).
+*   gb = not G (a slvt inverter, 1 fin each).
+*   bus_hi, joined to OUT by a pmos_slvt switch with gate gb (on while G is high): an nmos_sram sink
+*     and a pmos_sram source on ladder A's dividers, each degenerated: its net sink rises with the
+*     code.
+*   bus_lo, joined to OUT by an nmos_slvt switch with gate gb (on while G is low): a pmos_sram
+*     source and an nmos_sram sink on ladder C's dividers: its net source rises with the code.
 *
 * Why it is built so:
 *   - Both edges: kniq_qdac moves rising edges only, so each code also changes the high time by the
@@ -29,17 +33,19 @@
 *   - Balanced load: OUT sees one bus through one switch during each edge (bus_lo about the rising
 *     edge, bus_hi about the falling edge), whatever the code; no net joins OUT by the code.
 *   - VBNCP and VBPCP are not used.
-*   - The "later" devices (the sink on bus_lo and the source on bus_hi, which act against the edge
-*     like a keeper) are stronger than the "earlier" ones: a first cut with all four at 2 fins and
-*     10 kohm moved the edges +10.2 / +9.1 ps later at code 0 and -18.8 / -22.4 ps earlier at 127
-*     (scratch run, tt).
+*   - The switches are gated by gb, each of the type that passes its bus's "later" current (the sink
+*     while low, the source while high, which act like a keeper) at every level of OUT: gated by G
+*     (pmos for bus_lo, nmos for bus_hi) they limited those currents, the rising edge alone was not
+*     monotonic and the high time changed by 11.1 ps across the codes (design note "Shift DAC:
+*     switches gated by G passed the later currents only over part of the swing").
 *
 * Devices and values:
 *   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
-*     507.5k, r_scale), Cv 2 fF (c_scale) on each output.
-*   earlier devices (bus_lo source, bus_hi sink): sram, l=20n, 2 fins, 10 kohm.
-*   later devices (bus_lo sink, bus_hi source): sram, l=20n, 3 fins, 6.5 kohm.
-*   switches: slvt, l=20n, 2 fins each; their gates are the only load on G (4 fins a phase).
+*     507.5k, r_scale), 2 fF (c_scale) on each output; dividers 500k and 2 Meg, 1 fF on each gate.
+*   bus devices: sram, l=20n, 2 fins, 8 kohm each. A first cut with stronger "later" devices
+*     (3 fins, 6.5 kohm) held the input low at ss_0.665V_100C at the lowest codes: the sink while G
+*     is low outran the tap stage's pull-up, the buffer never switched and the phase stopped.
+*   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *   kniq_ddac's Cbi on the same buffer input sets its edges (kniq_ddac's header).
 *
