@@ -77,7 +77,7 @@ DUTY_CODES = (0, 32, 60, 62, 63, 64, 65, 96, 120, 124, 126, 127, 128, 129, 130, 
                    224, 255)
 SHIFT_CODES = (0, 16, 30, 31, 32, 33, 48, 60, 62, 63, 64, 65, 66, 80, 94, 95, 96, 97, 112, 127)
 SEG_CYCLES = 16           # periods a code is held: the ladder's output and the gate dividers settle
-                          # with about 1 ns at ss (r_scale x c_scale); with 10 periods (commit
+                          # with about 1 ns at ss (an estimate from R and C); with 10 periods (commit
                           # 0905a50) the codes after a jump of 14 to 32 codes read up to 1.5 ps
                           # behind at ss
 MEAS_CYCLES = 2           # the last periods of each hold, measured

@@ -405,6 +405,53 @@ and not symmetric (sourcing moves the rising edge about three times as far as th
 a duty code also moves a phase's centre. Earlier design of kniq_qdac (twice the fins, 2 to 34): in
 the same run q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps.
 
+### Trim actuators (not yet in the IP)
+
+Two cells under study for a trim a phase (design note "Trim actuators: a duty DAC and a shift DAC
+a phase"); kniq_ana, the buffers and the logic do not use them, and the IP's DACs are still
+kniq_dac and kniq_qdac (section "Correction DACs"):
+
+- kniq_ddac, a duty DAC, one a phase: 8 bits offset binary (D7..D0; 128 about no current), an R-2R
+  ladder (ideal resistors, local slvt drivers) into a degenerated pmos_sram source and nmos_sram
+  sink behind gate dividers, drains on the buffer input at every code, a fixed 2.5 fF on the input.
+  18 transistors.
+- kniq_sdac, a shift DAC, one a phase: 7 bits offset binary (64 about no shift; higher codes
+  earlier), two ladders, a bus joined to the input while the phase output is high (its net sink
+  moves the falling edge) and one while it is low (its net source moves the rising edge). 36
+  transistors.
+- Neither uses VBNCP or VBPCP. Four of each would be 216 transistors (three shift DACs: 180),
+  against the present DACs' 340.
+
+Bench act (benches/act.py, benches/sweeps.toml; transistors, schematic with estimated wire loads):
+the cells on a buffer input driven by a tap stage on a line cell (kniq_rx, three kniq_dcell with
+their band switches, kniq_bias at the corner's preset VCTRL, kniq_tap, kniq_buf into 9 fF), one
+transient a DAC through codes in rising order, dense near each major carry; and under mismatch
+(5 fixed seeds, 20 mV / sqrt(nfin) on every transistor) the DC current into the input held at
+vdd/2 over every code. Moves against the middle code; high = the high time's change; shift = the
+mean of the two edges' moves, positive earlier.
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Asked |
+|---|---|---|---|---|
+| Duty DAC: high time at 255 / 0 | +23.99 / -14.67 ps | +46.29 / -33.64 ps | +15.80 / -9.71 ps | about +45 / -25 ps at the weakest corner |
+| Duty DAC: LSB; largest one-code step (of high time) | 0.152; 0.266 ps | 0.313; (1.450, settling) ps | 0.100; 0.157 ps | 0.5 ps or less |
+| Duty DAC: monotonic over the sampled codes | yes | (no: settling) | yes; yes; yes | yes |
+| Shift DAC: shift at 127 / 0 | +10.26 / -8.13 ps | +10.78 / -10.42 ps | +7.77 / -5.76 ps | +-15 ps or more |
+| Shift DAC: LSB; largest one-code step | 0.145; 0.289 ps | 0.167; (0.910, settling) ps | 0.107; 0.157 ps | 0.25 to 0.5 ps |
+| Shift DAC: high time's span over the codes | 3.71 ps | 17.38 ps | 1.74 ps (-0.62 / +0.82) | small against the shift |
+| Mismatch (DC, 5 seeds): monotonic seeds, duty / bus_lo / bus_hi | 5 / 5 / 5 | 5 / 5 / 5 | 5 / 5 / 5 | all |
+| Mismatch (DC): worst step, duty / bus_lo / bus_hi | 0.141 / 0.172 / 0.135 LSB | 0.328 / 0.372 / 0.326 LSB | 0.129 / 0.160 / 0.122 LSB | above 0 |
+
+Runs: tt at commit 14dbb21 (1933 s of CPU), ss at commit 0905a50 (the same cells; 1497 s), ff at
+commit 14dbb21 (1607 s); `tclsh scripts/deck.tcl act CORNER 1 --part all`. The ss run held each code
+10 periods, which left the codes after a long jump up to 1.5 ps behind: its one-code steps and
+the transient's monotonic flags there are settling (the bench now holds 16 periods); its DC
+mismatch figures are not affected (6 ns holds). The figures are from the transistors.
+
+Not met: the ranges at tt and ff (both cells; ff the weakest corner), and the shift DAC's range and
+its both-edges balance at ss. Not run: the cells in the IP and every bench of the IP on them, the edge moves under mismatch,
+2 GHz, supply ripple (the ladders follow VDD), doubled wire loads, power, the ladders' resistor
+matching (the flow draws none).
+
 ### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
 
 Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
@@ -1115,6 +1162,9 @@ with its reason; CI prints it. From the runs on this page:
   see a pair's common duty, and at 40 and 60 % input the duty codes reach +-31.
 - Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
   design target; neither DAC was run at ss or ff on the buffer inputs.
+- Trim actuators under study (kniq_ddac, kniq_sdac; not in the IP; section "Trim actuators (not yet
+  in the IP)"): monotonic under mismatch at the three corners, but their ranges are short (duty
+  +15.8 / -9.7 ps of high time at ff, +24.0 / -14.7 ps at tt; shift +7.8 / -5.8 ps at ff).
 - Random jitter: met on the present design by bench model's estimate (0.434, 0.470 and 0.335 ps at
   tt, ss and ff, commit fc829be; design note "Random jitter, attempt 3: a fixed capacitor for the
   load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its

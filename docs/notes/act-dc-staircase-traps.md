@@ -15,6 +15,6 @@ ladder of 500 kohm legs with the pair's nodes near cut-off. (2) Trapezoidal inte
 point to point in the current of an ideal voltage source that holds a node with capacitance on it.
 
 **Fix.** The bench steps the codes in one transient (each code from the state of the one before)
-and integrates that deck by Gear; holds are 6 ns (the ladder's output settles with about 0.6 ns,
+and integrates that deck by Gear; holds are 6 ns (the ladder's time constant is about 0.6 ns by its R and C,
 and the current still moved by about 3 nA in the last nanosecond of a 4 ns hold). The phase
 transients keep trap (the project's rule for edges); they measure voltages, not source currents.

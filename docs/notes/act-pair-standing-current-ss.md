@@ -18,7 +18,8 @@ the buffer never switched.
 ladder voltage, the pmos gate at about VDD less 0.8 of the ladder's distance from VDD, so that
 near the middle code neither device conducts much; the shift DAC's four bus devices at 2 fins and
 8 kohm; the duty DAC's sink at 16 kohm (it had far more negative range than the trim needs). A
-scratch run of these (3.5 fF still on the input) at ss kept every phase alive at both ends:
+scratch run with the dividers and the shift DAC's new devices (the duty DAC's sink still at
+10 kohm, 3.5 fF still on the input) at ss kept every phase alive at both ends:
 duty +65.8 / -51.6 ps of high time, the input at 0.024 to 0.50 V at the middle codes. Its shift
 DAC then moved the rising edge +22.1 ps and the falling edge -8.7 ps at code 0: the input no longer
 reached its rails within a half period, so the falling edge started from a lower level; the fixed
