@@ -52,10 +52,10 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit e7170f5 beside a copy of the shared
-folder (HOME an empty folder, CI=true): make test passed (375 tests), and `signoff run
+Figures of the run `bash .ci/run` on a clean clone of commit acef4ec beside a copy of the shared
+folder (HOME an empty folder, CI=true): make test passed (396 tests), and `signoff run
 signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the pending list (spec: 22 of 25 items
-passed, 2479 s; faults: 4 of 4 caught, 2353 s; 4876 s, 81 minutes, from the start of .ci/run to its end, on 8 cores). The
+passed, 2192 s; faults: 4 of 4 caught, 1431 s; 3669 s, 61 minutes, from the start of .ci/run to its end, on 8 cores). The
 figures are read from each bench's log in build/signoff/kniq/spec. Benches quad and duty are not in
 that run (benches/sweeps.toml): their rows give the recorded runs named in them. "T" is from
 transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the
@@ -63,13 +63,18 @@ phase-domain model with its parameters from transistor block runs of the same be
 corner, "E" an estimate (model with transistor sensitivities and `.noise`), "STA" from the flow's
 static timing of the routed logic with the kit's Liberty.
 
-The circuits of this run are those of the CI run of 49a4df2; what changed are the benches' costs
-(no circuit, and no figure beyond 1e-4 ps: design notes "Bench loop: where the CPU time
-goes" and "Benches model, djit and logic: their wall time, and what was cut"), the integrators'
-RTL (the next state built for both values of DET, the same cycle for cycle: design note "Layout:
-the comparator's bit through the whole integrator decision"), and the logic's layout, new. Every
-figure of the rows below came out as in that run to the printed digit, but dj_pp_ps, which moved
-by 1e-4 ps with the KLU solver (1.8904 / 2.0445 / 1.4454 ps against 1.8902 / 2.0446 / 1.4453 ps).
+What changed since the CI run of e7170f5 (81 minutes): the PFD's reset NAND is two kit NAND2xp5
+with their inputs swapped, so that the two flip-flops' outputs carry equal loads (design note
+"Closed loop: the static phase error is the reset NAND's unequal load on the PFD's two sides"): the loop's static error fell
+from -7.30 / -4.06 / -6.37 ps to -1.92 / +0.57 / -1.70 ps (tt / ss / ff), the loop returns to it
+after the 40 ps step at every corner, and model_agreement from 94.9 / 38.8 / 27.2 % to 27.2 / 20.1
+/ 25.5 %; the pump-current table is fixed in the RTL (TBL_DATA read-only), and the logic went from
+5571 cells to 3275; every simulation runs with abstol 10 pA (design note "Benches: Newton's current
+tolerance and the run time": no figure of the line, model, djit or loop benches moved by more than
+0.002 ps or the last printed digit); bench djit's window starts 3 ns after PRESET's fall in place
+of 5 (dj_pp_ps within 0.012 ps of the 5 ns window on the earlier run's own waveforms). The
+per-phase detector under study, its trim budget and the trim actuators under study are not in the
+IP and not in this run.
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -79,23 +84,23 @@ by 1e-4 ps with the KLU solver (1.8904 / 2.0445 / 1.4454 ps against 1.8902 / 2.0
 | quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 14.96 ps over 16 of 20 fixed seeds (4 seeds failed; `tclsh scripts/deck.tcl quad tt_0.70V_25C` at commit 0e74438, not in CI) | not run | not run | T | not met (pending) |
 | quadrature_pretrim (reported) | | 16.24 ps over the same 16 seeds | not run | not run | T | reported |
 | duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 43.7 to 54.7 % (one run of bench duty at commit d47d5ec, no mismatch; not in CI) | not run | not run | T | not met (pending) |
-| bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.4 MHz | 44.9 MHz | 41.0 MHz | M | met |
-| bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.5 MHz | 35.4 MHz | 48.0 MHz | M | met |
-| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.89 ps | 2.04 ps | 1.45 ps | T | met |
+| bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
+| bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
+| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.89 ps | 2.03 ps | 1.44 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
 | cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
-| power (loop.power_mw) | <= 4 mW | 1.04 mW (ss 0.82, ff 1.41 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 7.30 ps | 4.08 ps | 6.38 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.017 ps | 0.025 ps | 0.025 ps | T | met |
-| static_phase_error (reported) | | -7.30 ps | -4.06 ps | -6.37 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 94.9 % (model kick 0.80 ps against 0.45 ps; the loop rests 2.26 ps off after the step) | 38.8 % (0.18 against 0.13 ps) | 27.2 % (1.36 against 0.85 ps) | M against T | not met (pending) |
-| logic_bench (logic.failures) | 0 | 0 (of 177 checks) | | | RTL around M | met |
+| power (loop.power_mw) | <= 4 mW | 1.03 mW (ss 0.82, ff 1.40 mW, reported) | | | T | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.93 ps | 0.64 ps | 2.08 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.023 ps | 0.186 ps | 0.521 ps | T | met |
+| static_phase_error (reported) | | -1.92 ps | +0.57 ps | -1.70 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 27.2 % (model kick 0.92 ps against 0.49 ps) | 20.1 % (0.32 against 0.16 ps) | 25.5 % (1.54 against 0.99 ps) | M against T | not met (pending) |
+| logic_bench (logic.failures) | 0 | 0 (of 181 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
 | flow_period (flow.period_ns) | <= 2.0 ns | 2.0 ns | | | STA | met |
 | flow_derate (flow.derate_pct) | >= 5 % | 5 % (read from the final SDC) | | | STA | met |
-| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 25.74 / 71.18 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
-| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 316.38 / 30.42 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
+| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 28.81 / 71.96 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
+| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 322.39 / 31.16 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
 - Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
@@ -104,14 +109,18 @@ Reported beside the rows (same run unless named):
   0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of the first loop (the earlier design: 0.46, 0.25,
   0.39 ps). The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
   which the duty loops do not see (signoff/pending, duty-common-mode).
+- Rising-edge spacings at the buffers' outputs at the loop's own lock (bench loop, T, the CI run;
+  PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over the 19
+  cycles before the step, with the integrators' codes of that run): -0.02 / +0.70 / -0.70 / +0.02
+  ps at tt, +1.89 / -0.07 / +0.08 / -1.89 ps at ss, -0.13 / +0.57 / -0.56 / +0.13 ps at ff.
 - Loop starts (bench loop, T, the CI run): -17.3 ps at tt (band 2, the band search's), -3.8 ps at
   ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the figure asks
   20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py (the
   band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of the
   pump's window or more inside it), from the block runs of the same run. At ff the loop's run
   stopped at a 4 ps largest time step and went again at 3 ps, as before.
-- The logic's layout (bench flow, STA, the same run): 5571 cells, 635.11 um^2 of cells in a core
-  of 1295.35 um^2 (49.0 %), OpenSTA's worst setup skew 44.47 ps (slow) and 34.41 ps (fast); the flow's own `make
+- The logic's layout (bench flow, STA, the same run): 3275 cells, 366.66 um^2 of cells in a core
+  of 745.12 um^2 (49.2 %), OpenSTA's worst setup skew 42.77 ps (slow) and 33.43 ps (fast); the flow's own `make
   lvs` fails as installed and was left out, its `make drc` was not run (datasheet, section "The
   logic's layout"; the routed block in `docs/plots/logic_layout.png`).
 - The figures of every block, the correction's range and LSB, and the register map are in
@@ -126,70 +135,69 @@ What CI runs: make test (about half a minute), then `signoff run signoff/kniq.to
 phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
 logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
 reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of this run (generated by `python3 scripts/ci_times.py
-build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own files, CPU minutes from
-the `bench_cpu_s` line that every command bench prints as it ends, the bench and every process it
-waited for):
+with 8 // 4 = 2 cores each. The table of the CI run of acef4ec (generated by `python3
+scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
+files, CPU minutes from the `bench_cpu_s` line that every command bench prints as it ends, the
+bench and every process it waited for):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 26.8 | 25.0 |
-| spec | djit | ss_0.665V_100C | 24.3 | 22.4 |
-| spec | djit | tt_0.70V_25C | 25.9 | 24.2 |
-| spec | flow | tt_0.70V_25C | 24.1 | 37.4 |
-| spec | line | ff_0.735V_0C_temp_0 | 6.0 | 5.6 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.7 | 3.5 |
-| spec | line | ss_0.665V_100C_temp_0 | 5.2 | 5.0 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.9 | 4.7 |
-| spec | line | tt_0.70V_25C_temp_0 | 4.1 | 3.9 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.9 | 3.7 |
-| spec | logic | tt_0.70V_25C | 1.7 | 1.1 |
-| spec | loop | ff_0.735V_0C | 26.8 | 25.3 |
-| spec | loop | ss_0.665V_100C | 23.7 | 21.8 |
-| spec | loop | tt_0.70V_25C | 24.6 | 22.0 |
-| spec | model | ff_0.735V_0C | 15.3 | 13.1 |
-| spec | model | ss_0.665V_100C | 14.0 | 13.1 |
-| spec | model | tt_0.70V_25C | 15.6 | 14.8 |
+| spec | djit | ff_0.735V_0C | 15.2 | 16.0 |
+| spec | djit | ss_0.665V_100C | 13.6 | 14.0 |
+| spec | djit | tt_0.70V_25C | 14.6 | 15.9 |
+| spec | flow | tt_0.70V_25C | 14.8 | 22.6 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.7 | 5.6 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.3 | 3.3 |
+| spec | line | ss_0.665V_100C_temp_0 | 4.7 | 4.6 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.2 | 4.1 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.6 | 3.6 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.4 | 3.4 |
+| spec | logic | tt_0.70V_25C | 1.1 | 1.0 |
+| spec | loop | ff_0.735V_0C | 23.7 | 24.4 |
+| spec | loop | ss_0.665V_100C | 20.5 | 21.3 |
+| spec | loop | tt_0.70V_25C | 20.5 | 21.5 |
+| spec | model | ff_0.735V_0C | 12.8 | 12.7 |
+| spec | model | ss_0.665V_100C | 12.9 | 12.7 |
+| spec | model | tt_0.70V_25C | 13.8 | 14.1 |
 | fault bandsearch_compare_inverted | (whole rerun) |  | 1.3 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.3 | 1.0 |
-| fault flow_derate_left_out | (whole rerun) |  | 25.8 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 25.8 | 39.9 |
-| fault lcap_short_length | (whole rerun) |  | 18.4 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 8.4 | 11.1 |
-| fault lcap_short_length | model | ss_0.665V_100C | 10.3 | 12.1 |
-| fault lcap_short_length | model | tt_0.70V_25C | 10.0 | 13.3 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 39.2 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 18.3 | 21.4 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 20.9 | 20.6 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 21.8 | 22.3 |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.3 | 1.1 |
+| fault flow_derate_left_out | (whole rerun) |  | 15.9 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.9 | 24.8 |
+| fault lcap_short_length | (whole rerun) |  | 16.8 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 8.5 | 11.3 |
+| fault lcap_short_length | model | ss_0.665V_100C | 8.2 | 12.1 |
+| fault lcap_short_length | model | tt_0.70V_25C | 8.5 | 13.5 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 23.8 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 11.6 | 14.5 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 12.1 | 13.4 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.0 | 14.4 |
 
-Before this change, the run of e916c68 made here (`signoff run signoff/kniq.toml -j 4` on a clean
-clone, on a machine that this session's other simulations shared, load average 6 to 12; the
-benches printed no CPU time then, and a run stopped at its limit shows the time of its last
-output): spec 5790 s, with bench model at tt and bench djit at all three corners stopped at their
-wall-time limits of 20 and 30 minutes (the benches ran their ngspice decks one at a time); line 4.0
-to 11.2 min a run, model 10.7 and 11.6 min at ff and ss, loop 47.2 / 38.0 / 41.2 min (tt / ss /
-ff), logic 1.4 min; faults 3352 s with one core each (the loop-capacitor fault's three model runs
-24.5 / 12.5 / 22.8 min one after another, the VBP-filter fault's three djit runs 36.9 / 18.4 / 37.4
-min, the logic fault 1.6 min); 9143 s in all. The CI run of 49a4df2 before it, on 8 cores alone:
-spec 2699 s, faults 2089 s, 4815 s in all (80 minutes).
+Against the CI run of e7170f5 (81 minutes: spec 2479 s, faults 2353 s): 61 minutes (spec 2192 s,
+faults 1431 s), and about 306 core-minutes of CPU in place of 388. What changed: abstol 10 pA for
+every simulation (design note "Benches: Newton's current tolerance and the run time": bench djit's
+ripple run took 5.1 Newton iterations a time point with 1 pA and 3.3 with 10 pA; djit 22 to 25 ->
+14 to 16 CPU-minutes a corner, line about a quarter less, model a tenth to a quarter less; the
+closed loop's iterations did not fall, 4.6 a point either way); bench djit's window 3 ns after
+PRESET's fall in place of 5; the logic 3275 cells in place of 5571 (the pump-current table fixed in
+the RTL: bench flow 24.1 -> 14.8 minutes of wall, 37.4 -> 22.6 of CPU).
 
-What changed: bench loop's transient with KLU and 3 ns shorter (22 % less CPU at every corner, no
-figure moved); the block runs of benches model and loop, djit's search and its ripple run, and
-bench logic's cocotb tests side by side in a small pool (model/kniq/pool.py: up to three runs a
-bench, a run beyond the first only while a core stands idle, so that in the spec phase they take
-nothing from the closed loop); bench djit with KLU; the wall-time limits sized for a loaded
-machine. What was added: bench flow (24 min of wall, 37 of CPU, in the spec phase) and its fault
-(the same again in the faults' phase).
-
-Where the time goes now, and why it is 81 minutes and not the 45 minutes aimed at: the spec phase
-ends with bench loop at ff (26.8 min), which starts only about 14 minutes in, after the line,
-model and djit runs that the rows ahead of it name; the faults' phase ends with the VBP-filter
-fault's djit reruns, three corners on two cores (two rounds of one ripple transient, 18 to 22 min
-each), while the flow's fault reruns the whole flow (25.8 min). The ripple transient is what
-the row defines (four ripple periods after settling, 200 steps a cycle) and the flow's time is its
-detailed router on 5571 cells (design note "Layout: the detailed router's time"). signoff/pending
-keeps this as bench-cpu-over-budget with the next steps.
+Where the time goes now, and why it is 61 minutes and not the 45 aimed at:
+- The spec phase (36.5 min) ends with bench loop at ff (23.7 min, the retry at a 3 ps largest step
+  included), which starts 13 minutes in: it is the fifteenth run in the locked rows' order, and
+  the first slot that frees after the line runs' six have gone to model at ff, djit at three
+  corners and loop at tt and ss is bench model's at tt or ss (12.9 to 13.8 min). For its last 12
+  minutes loop at ff and the flow run alone on the eight cores.
+- The faults' phase (23.9 min) ends with the VBP-filter fault's djit reruns: three corners on the
+  fault's two cores, two rounds of one ripple transient (11.6 to 13.0 min each), which the row
+  defines (four ripple periods after settling, 200 steps a 4 GHz cycle: 23.55 ns of the IP).
+- Even packed without a gap the 306 core-minutes take 38 minutes of 8 cores. What costs most in
+  every whole-IP deck is the correction DACs: bench djit's deck at tt, cut to 3 ns, took 80.8 s with
+  its four duty DACs and four quadrature DACs and 41.2 s without them (5772 circuit equations
+  against 2292; the same design note): half of the deck's time for 340 of its 802 transistors, the
+  kit inverters' extracted nets and the devices' internal nodes. The trim actuators under study
+  (kniq_ddac, kniq_sdac: 216 transistors for four of each and no kit cells; datasheet, section
+  "Trim actuators (not yet in the IP)") are smaller; their cost in a whole-IP deck was not run.
+signoff/pending keeps this as bench-cpu-over-budget.
 
 ## Sign-off
 
@@ -243,9 +251,9 @@ bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `noise/`); `sweeps.toml`, for benches not in CI (quad, duty, det_pp) |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `det_pp.py` for the per-phase detector and `act.py` for the trim actuators under study); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
-| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports), and the benches' run pool (`pool.py`) |
+| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
 | `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | tests of the measurement code, the model and the logic (`make test`); `tests/logic/` the cocotb bench; `tests/cases/` parameter files the project writes; `tests/faults/` the planted faults |
