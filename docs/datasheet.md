@@ -789,6 +789,10 @@ Figures in ps pp; t0p and t4p are the line's cell outputs (inside kniq_line, bef
 stages). Runs: `make sim BENCH=djit CORNER=...` at commit f8d09b4 (the tap-stage line and the
 resized bias; one pump: the second pump and the quadrature DACs were merged after these runs, and
 since commit 0206b8e the bench also ties the Q code low; not re-run since).
+
+The present design in the CI run of commit acef4ec (bench djit, transistors, the window 3 ns after
+PRESET's fall, abstol 10 pA): dj_pp_ps 1.8869 / 2.0329 / 1.4426 ps at tt / ss / ff, PH270 the worst
+at each; the VBP-filter fault's copy gave 9.1603 / 7.0434 / 7.9642 ps (caught).
 On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
 0.65 fF a cell output, the bias filters), commit fc829be, `tclsh scripts/deck.tcl djit CORNER`
 (the bench as above, with the second pump and the quadrature DACs; CPU of ngspice):
