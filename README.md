@@ -185,8 +185,8 @@ Where the time goes now, and why it is 61 minutes and not the 45 aimed at:
 - The spec phase (36.5 min) ends with bench loop at ff (23.7 min, the retry at a 3 ps largest step
   included), which starts 13 minutes in: it is the fifteenth run in the locked rows' order, and
   the first slot that frees after the line runs' six have gone to model at ff, djit at three
-  corners and loop at tt and ss is bench model's at tt or ss (12.9 to 13.8 min). For its last 12
-  minutes loop at ff and the flow run alone on the eight cores.
+  corners and loop at tt and ss is bench model's at tt or ss (12.9 to 13.8 min). For its last 10
+  minutes (after loop at ss ended) only loop at ff and the flow ran, and for the last 7 loop at ff alone.
 - The faults' phase (23.9 min) ends with the VBP-filter fault's djit reruns: three corners on the
   fault's two cores, two rounds of one ripple transient (11.6 to 13.0 min each), which the row
   defines (four ripple periods after settling, 200 steps a 4 GHz cycle: 23.55 ns of the IP).
