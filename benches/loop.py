@@ -40,6 +40,10 @@ and, to read the run by:
                            kniq.spacing.spacing_errors) over the lock window's cycles but its last
                            (LOCK_WINDOW_CYCLES - 1, from the window's first REF edge: the wrap to
                            PH0's next edge stays before the step); spacing_worst_ps the largest |.|
+    duty_ph0_pct .. duty_ph270_pct
+                           each phase's mean high time over its period at the buffers' outputs over
+                           the same cycles (kniq.spacing.phase_edges), at the loop's own lock and the
+                           codes the integrators reached
     sel_changes, dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
                            the integrators' select changes and DAC A and B code changes, read at
                            REF's rising edges, and the codes at the end
@@ -133,6 +137,7 @@ class LoopResult:
     dac_b_code: int
     repeated_instants: int
     spacing_errors_s: tuple = ()    # PH0 -> PH90, PH90 -> PH180, PH180 -> PH270, PH270 -> PH0 in lock
+    high_times_s: tuple = ()        # PH0, PH90, PH180, PH270: mean high time (s) over the same cycles
 
     @property
     def cycles_after_step(self):
@@ -396,7 +401,7 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
     except MeasureError:
         step_settle = None
     repeated, _ = repeated_instants(wave)
-    spacing = lock_spacings(t, [v[p] for p in PHASE_COLUMNS], vdd, t_from, period)
+    spacing, high = lock_spacings(t, [v[p] for p in PHASE_COLUMNS], vdd, t_from, period)
     return LoopResult(
         corner=corner, band=band, icp=icp, period_s=period, duty=duty, step_s=step_s,
         t_release_s=t_rel, t_step_s=t_step, cycle_times_s=times, errors_s=err,
@@ -411,7 +416,7 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
         dac_a_moves=int(np.count_nonzero(np.diff(code_a))),
         dac_b_moves=int(np.count_nonzero(np.diff(code_b))),
         dac_a_code=int(code_a[-1]), dac_b_code=int(code_b[-1]), repeated_instants=repeated,
-        spacing_errors_s=tuple(spacing))
+        spacing_errors_s=tuple(spacing), high_times_s=tuple(high))
 
 
 def worst_spacing(errors):
@@ -424,12 +429,13 @@ def worst_spacing(errors):
 
 
 def lock_spacings(t, phases, vdd, t_from, period):
-    """The four rising-edge spacing errors (s; PH0 -> PH90, ..., PH270 -> PH0) at the buffers'
-    outputs over LOCK_WINDOW_CYCLES - 1 cycles from t_from (the lock window's first REF edge), so
-    that the last gap (PH270 to PH0's next edge) ends before the step reaches PH0. Raises
-    MeasureError when a phase has too few edges or a gap is missing."""
-    rising, _, _ = phase_edges(t, phases, vdd, t_from, period, LOCK_WINDOW_CYCLES - 1)
-    return rising
+    """(rising, high): the four rising-edge spacing errors (s; PH0 -> PH90, ..., PH270 -> PH0) and
+    the four mean high times (s; PH0 .. PH270) at the buffers' outputs over LOCK_WINDOW_CYCLES - 1
+    cycles from t_from (the lock window's first REF edge), so that the last gap (PH270 to PH0's
+    next edge) ends before the step reaches PH0. Raises MeasureError when a phase has too few edges
+    or a gap is missing."""
+    rising, _, high = phase_edges(t, phases, vdd, t_from, period, LOCK_WINDOW_CYCLES - 1)
+    return rising, high
 
 
 def write_trace(result, path):
@@ -474,6 +480,8 @@ def print_figures(r):
     for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
         print(f"spacing_{name}_ps = {e * ps:.4f}")
     print(f"spacing_worst_ps = {worst_spacing(r.spacing_errors_s) * ps:.4f}")
+    for name, h in zip(PHASE_COLUMNS, r.high_times_s):
+        print(f"duty_{name}_pct = {h / r.period_s * 100:.3f}")
 
 
 def fail(message):

@@ -29,11 +29,12 @@ def clock(rises, width, t):
     return np.interp(t, knots_t, knots_v)
 
 
-def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3, ph_offsets=(0.0, 0.0, 0.0, 0.0), flat=None):
+def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3, ph_offsets=(0.0, 0.0, 0.0, 0.0), flat=None,
+               ph_highs=None):
     """REF rises at T_CLK + n T (+ step from T_STEP on); FB at REF's edge + err_fn(n) (n counted
     from the first REF edge after T_REL); REF_N half a period after REF, FB_N at REF_N + errn_fn(n).
-    PH0..PH270 rise 20 ps after REF + k T / 4 + ph_offsets[k], high half a period (the step reaches
-    them with REF's edge); the phase named by flat stays low."""
+    PH0..PH270 rise 20 ps after REF + k T / 4 + ph_offsets[k], high half a period or ph_highs[k]
+    (the step reaches them with REF's edge); the phase named by flat stays low."""
     t = np.arange(0.0, T_STOP + 0.5e-12, 1e-12)
     n_all = np.arange(0, int(T_STOP / T) + 2)
     ref = T_CLK + n_all * T
@@ -47,7 +48,8 @@ def write_wave(path, err_fn, errn_fn, step=STEP, power_a=1e-3, ph_offsets=(0.0, 
             "fb_n": clock(fbn, T / 2, t), "vctrl": np.full_like(t, 0.4), "i_vdd": np.full_like(t, -power_a),
             "vmid": np.full_like(t, 0.325)}
     for k, name in enumerate(loop.PHASE_COLUMNS):
-        cols[name] = np.zeros_like(t) if name == flat else clock(ref + 20e-12 + k * T / 4 + ph_offsets[k], T / 2, t)
+        high = T / 2 if ph_highs is None else ph_highs[k]
+        cols[name] = np.zeros_like(t) if name == flat else clock(ref + 20e-12 + k * T / 4 + ph_offsets[k], high, t)
     data = []
     for name in loop.COLUMNS:
         data += [t, cols.get(name, np.zeros_like(t))]
@@ -177,6 +179,20 @@ def test_lock_spacings_known_answer_and_window_before_the_step(tmp_path):
     write_wave(path, known_errors, lambda k: -2e-12, ph_offsets=(3e-12, 0.0, 0.0, 0.0))
     r = measure(path)
     assert r.spacing_errors_s == pytest.approx((-3e-12, 0.0, 0.0, 3e-12), abs=0.02e-12)
+
+
+def test_lock_duties_known_answer_each_phase_its_own(tmp_path):
+    # PH90 high 5 ps longer than half a period, PH270 3 ps shorter: 52 % and 48.8 % at 4 GHz; the
+    # rising spacings stay (only the falling edges move)
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12, ph_highs=(T / 2, T / 2 + 5e-12, T / 2, T / 2 - 3e-12))
+    r = measure(path)
+    assert [h / T for h in r.high_times_s] == pytest.approx([0.5, 0.52, 0.5, 0.488], abs=2e-4)
+    assert r.spacing_errors_s == pytest.approx((0.0, 0.0, 0.0, 0.0), abs=0.02e-12)
+    # the other way round: PH0 shorter, PH180 longer
+    write_wave(path, known_errors, lambda k: -2e-12, ph_highs=(T / 2 - 5e-12, T / 2, T / 2 + 3e-12, T / 2))
+    r = measure(path)
+    assert [h / T for h in r.high_times_s] == pytest.approx([0.48, 0.5, 0.512, 0.5], abs=2e-4)
 
 
 def test_lock_spacings_refuse_a_missing_phase(tmp_path):

@@ -113,6 +113,13 @@ Reported beside the rows (same run unless named):
   PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over the 19
   cycles before the step, with the integrators' codes of that run): -0.02 / +0.70 / -0.70 / +0.02
   ps at tt, +1.89 / -0.07 / +0.08 / -1.89 ps at ss, -0.13 / +0.57 / -0.56 / +0.13 ps at ff.
+- Duties at the buffers' outputs at the loop's own lock (T; the CI run's loop waveforms at 50 %
+  input, measured after the run by bench loop's measure of the next commit, which prints them as
+  duty_ph0_pct .. duty_ph270_pct and gave the CI run's spacings above to the printed digit; PH0 /
+  PH90 / PH180 / PH270, the integrators' codes of that run): 46.9 / 46.6 / 46.2 / 46.6 % at tt,
+  45.3 / 44.5 / 43.9 / 44.5 % at ss, 47.9 / 47.7 / 47.4 / 47.7 % at ff, against the duty row's 49
+  to 51 %: every high pulse short by the tap stage's and buffer's common duty, which today's pair
+  modes do not see (signoff/pending, duty-common-mode; the trim a phase is not in the IP).
 - Loop starts (bench loop, T, the CI run): -17.3 ps at tt (band 2, the band search's), -3.8 ps at
   ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the figure asks
   20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py (the
