@@ -83,6 +83,39 @@ package kniq_pkg;
   localparam bit          CorrDutyInvert      = 1'b0;
   localparam bit          CorrQuadInvert      = 1'b0;
 
+  // ---- Per-phase trim (the algorithm of model/kniq/logic.py's TrimPP; no RTL module runs it yet) -
+  // Four detector slices on one SEL[1:0], one comparator bit each (DET[3:0]); slice k compares
+  // PHk with its own complement (SEL 0, and SEL 1 its chop) and reads the rising spacing
+  // PHk -> PHk+1 through an XOR (SEL 2, and SEL 3 its chop). A duty code a phase (TrimDutyBits,
+  // offset binary, a larger code a longer high time) and a shift code a phase (TrimShiftBits, a
+  // larger code both edges earlier). Each loop is a chopped two-point search: a
+  // successive-approximation search in each chop state (duty: SEL 0 and SEL 1; spacing: SEL 2
+  // and SEL 3) from the middle code, first step TrimDutyStepInit or TrimShiftStepInit, halving
+  // at every decision down to one LSB; the code applied in a loop's own slot is that state's
+  // search, in every other slot and once settled the mean of the two (an offset that keeps its
+  // sign in both chop states cancels in it). The spacing loops' values are the code steps from
+  // one phase to the next: the four shift codes are their running sums, centred together on the
+  // middle code. Slots of TrimWaitCycles (the detector settles after SEL and codes change) and
+  // TrimMeasCycles of counting each DET bit; a count within TrimDeadBand of half the window
+  // moves nothing. SEL 0 and 1 alone until every duty search's step is TrimShiftStartStep or
+  // less, then SEL 0, 1, 2, 3. Settled when every search has made TrimSettleDecisions calm
+  // decisions in a row (a dead-band decision, or a reversal at one LSB), the codes then frozen
+  // at the means; saturated when a search has been cut short by its range TrimSatDecisions
+  // decisions in a row, or the spacing means' sums need more than the shift DAC's range as many
+  // rounds in a row.
+  localparam int unsigned TrimDutyBits        = 8;
+  localparam int unsigned TrimShiftBits       = 7;
+  localparam int unsigned TrimWaitCycles      = 4;
+  localparam int unsigned TrimMeasCycles      = 4;
+  localparam int unsigned TrimDutyStepInit    = 64;  // 2 ** (TrimDutyBits - 2)
+  localparam int unsigned TrimShiftStepInit   = 32;  // 2 ** (TrimShiftBits - 2)
+  localparam int unsigned TrimDeadBand        = 0;
+  localparam int unsigned TrimSettleDecisions = 2;
+  localparam int unsigned TrimSatDecisions    = 2;
+  localparam int unsigned TrimShiftStartStep  = 4;
+  localparam bit          TrimDutyInvert      = 1'b0;
+  localparam bit          TrimShiftInvert     = 1'b0;
+
   // ---- Retries (kniq_seq) ----------------------------------------------------------------------
   // A calibration whose correction saturates (a false lock: a line not at half a period, which no
   // code trims, runs the quadrature search to the end of its range) searches again this many

@@ -225,6 +225,259 @@ class Integ:
         return n
 
 
+# ---- the per-phase trim (no RTL module yet: this class is where its algorithm is written) ----
+
+N_PHASES = 4
+
+
+@dataclass(frozen=True)
+class TrimOutputs:
+    """What the per-phase trim drives during one cycle.
+
+    duty: the four duty codes (PH0, PH90, PH180, PH270), offset binary, TrimDutyBits wide;
+    shift: the four shift codes, TrimShiftBits wide (their common part carries no meaning: the
+    four are centred together on the middle code)."""
+
+    sel: int
+    duty: tuple[int, int, int, int]
+    shift: tuple[int, int, int, int]
+    settled: int
+    sat: int
+
+
+class TrimPP:
+    """The per-phase trim: a duty loop a phase and three spacing loops, each a chopped two-point
+    search, on four detector slices that share SEL[1:0] and give one comparator bit each.
+
+    This is the algorithm that benches quad and duty are to run and that the RTL is to run; the
+    constants are kniq_pkg's Trim* (rtl/kniq_pkg.sv, section "Per-phase trim", states the
+    algorithm in words). Slice k reads phase k (PA) and phase k+1 (PB):
+
+    - SEL 0: DET[k] = 1 when PHk's high time is longer than half the period (+ the slice's
+      offset); SEL 1: the same quantity with the opposite sign (+ the same offset).
+    - SEL 2: DET[k] = 1 when the rising spacing PHk -> PHk+1 (plus half the difference of the two
+      phases' high times, as an XOR reads it) is longer than a quarter period; SEL 3 its chop.
+
+    Loops: duty loop k (k = 0..3) on slice k's SEL 0 (search ``da[k]``) and SEL 1 (``db[k]``);
+    spacing loop j (j = 1..3: phase j against phase j-1) on slice j-1's SEL 2 (``sc[j-1]``) and
+    SEL 3 (``se[j-1]``). A duty search's value is its offset from the middle code; a spacing
+    search's value w_j is the code step from phase j-1 to phase j, and the four shift codes are
+    the running sums of the w's, centred together on the middle code (_sums). In its own slot a
+    search's value is applied; in the others and once settled the mean of the loop's two searches
+    (floor of half the sum), so that an offset that keeps its sign in both chop states cancels.
+    Direction (TrimDutyInvert = TrimShiftInvert = 0): DET = 1 in SEL 0 lowers da (a shorter high
+    time), in SEL 1 raises db; DET = 1 in SEL 2 raises sc (phase j earlier: the spacing into it
+    shorter), in SEL 3 lowers se.
+
+    Schedule: slots of TrimWaitCycles and TrimMeasCycles; SEL 0 and 1 alone until every duty
+    search's step is TrimShiftStartStep or less (until then the duty means still move the XOR's
+    reading by half their moves, which would mislead the spacing searches' first steps), then
+    SEL 0, 1, 2, 3. Once settled the codes are frozen at the means. No drift is judged at frozen
+    codes: there a slice tells only whether the error exceeds its own offset, which can be under
+    an LSB; the trim runs again from the sequencer (loss of lock, a restart).
+    """
+
+    IDLE, WAIT, COUNT = range(3)
+
+    def __init__(self, p: RtlParams | None = None, *, wait=None, meas=None):
+        self.p = p = load() if p is None else p
+        self.duty_bits, self.shift_bits = p.TrimDutyBits, p.TrimShiftBits
+        self.duty_mid, self.shift_mid = 1 << (self.duty_bits - 1), 1 << (self.shift_bits - 1)
+        self.wait = p.TrimWaitCycles if wait is None else wait
+        self.meas = p.TrimMeasCycles if meas is None else meas
+        if self.wait < 1 or self.meas < 1:
+            raise ValueError("the trim's wait and count windows must be one cycle or more")
+        self.dead = p.TrimDeadBand
+        self.settle = p.TrimSettleDecisions
+        self.satn = p.TrimSatDecisions
+        self.shift_start = p.TrimShiftStartStep
+        self.duty_inv, self.shift_inv = p.TrimDutyInvert, p.TrimShiftInvert
+        self.duty_init = Loop(0, p.TrimDutyStepInit, 0, 0, 0)
+        self.shift_init = Loop(0, p.TrimShiftStepInit, 0, 0, 0)
+        self.reset()
+
+    def reset(self):
+        self.state, self.sel, self.cyc = self.IDLE, 0, 0
+        self.ones = (0,) * N_PHASES
+        self.da = self.db = (self.duty_init,) * N_PHASES
+        self.sc = self.se = (self.shift_init,) * (N_PHASES - 1)
+        self.clips = self.spacing_on = self.settled = self.sat = 0
+        self.duty, self.shift = self._apply(self.da, self.db, self.sc, self.se, 0, 0, self.IDLE)
+
+    def _registers(self) -> dict:
+        return dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, da=self.da,
+                    db=self.db, sc=self.sc, se=self.se, clips=self.clips,
+                    spacing_on=self.spacing_on, settled=self.settled, sat=self.sat)
+
+    # ---- a decision and the codes ---------------------------------------------------------
+
+    def _step(self, l: Loop, d: int, lo: int, hi: int) -> Loop:
+        """One decision d (+1 up, -1 down, 0 dead band) of a search between the offsets lo, hi:
+        successive approximation (the step halves at every decision, down to one LSB), calm at a
+        dead-band decision or a reversal at one LSB, a hit when the range cut the move short."""
+        reversal = d != 0 and l.dir != 0 and d != l.dir
+        step = l.step >> 1 if l.step > 1 else l.step
+        val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
+        if d == 0:
+            calm, hits = min(l.calm + 1, self.settle), 0
+        else:
+            target = l.val + d * l.step
+            if target > hi:
+                val, hits = hi, min(l.hits + 1, self.satn)
+            elif target < lo:
+                val, hits = lo, min(l.hits + 1, self.satn)
+            else:
+                val, hits = target, 0
+            ndir = d
+            calm = min(l.calm + 1, self.settle) if (reversal and l.step == 1) else 0
+        return Loop(val, step, ndir, calm, hits)
+
+    def _dir(self, ones: int) -> int:
+        """+1 when the window's count is above half by more than the dead band, -1 below, else 0."""
+        excess = 2 * ones - self.meas
+        if excess > 2 * self.dead:
+            return 1
+        if excess < -2 * self.dead:
+            return -1
+        return 0
+
+    @staticmethod
+    def _mean(a: Loop, b: Loop) -> int:
+        return (a.val + b.val) >> 1
+
+    def _apply(self, da, db, sc, se, sel, settled, state):
+        """The codes driven in a slot of SEL sel."""
+        own = not settled and state != self.IDLE
+        duty = tuple(self.duty_mid + (da[k].val if own and sel == 0 else
+                                      db[k].val if own and sel == 1 else self._mean(da[k], db[k]))
+                     for k in range(N_PHASES))
+        w = [sc[j].val if own and sel == 2 else se[j].val if own and sel == 3
+             else self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)]
+        return duty, self._shift_codes(w)
+
+    def _sums(self, w) -> list[int]:
+        """Spacing loop j's value w_j moves phase j against phase j-1, so phase j carries the sum
+        of w_1 .. w_j (each spacing then follows its own loop alone); the four sums are centred
+        on the middle code together (a shift common to all four phases moves no spacing and no
+        high time), which halves the range that the loops' sums spend."""
+        p = [0]
+        for x in w:
+            p.append(p[-1] + x)
+        c = (max(p) + min(p)) >> 1
+        return [self.shift_mid + x - c for x in p]
+
+    def _shift_codes(self, w) -> tuple[int, int, int, int]:
+        top = (1 << self.shift_bits) - 1
+        return tuple(min(max(x, 0), top) for x in self._sums(w))
+
+    def _clipped(self, sc, se) -> int:
+        """1 when the loops' means need a spread of shift codes wider than the DAC's range."""
+        top = (1 << self.shift_bits) - 1
+        means = [self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)]
+        return int(any(not 0 <= x <= top for x in self._sums(means)))
+
+    @staticmethod
+    def _restart(l: Loop, init: Loop) -> Loop:
+        return replace(l, step=init.step, dir=0, calm=0, hits=0)
+
+    # ---- one rising edge --------------------------------------------------------------------
+
+    def next(self, clr: int, en: int, hold: int, det) -> dict:
+        """Next register values at the rising edge, from DET[3:0] (a sequence of four bits)."""
+        det = tuple(det)
+        if len(det) != N_PHASES or any(b not in (0, 1) for b in det):
+            raise ValueError(f"DET must be four bits, one a slice: {det!r}")
+        n = self._registers()
+        if hold:
+            n.update(duty=self.duty, shift=self.shift)
+            return n
+        ones_total = tuple(o + b for o, b in zip(self.ones, det))
+        if self.state == self.IDLE:
+            if en:
+                n.update(state=self.WAIT, sel=0, cyc=0)
+        elif self.state == self.WAIT:
+            if self.cyc == self.wait - 1:
+                n.update(state=self.COUNT, cyc=0, ones=(0,) * N_PHASES)
+            else:
+                n["cyc"] = self.cyc + 1
+        elif self.cyc != self.meas - 1:
+            n.update(cyc=self.cyc + 1, ones=ones_total)
+        else:
+            # the end of a slot: one decision a slice, for the searches of this SEL
+            raw = tuple(self._dir(o) for o in ones_total)
+            dsign = 1 if self.duty_inv else -1      # DET = 1 in SEL 0: high time too long
+            ssign = -1 if self.shift_inv else 1     # DET = 1 in SEL 2: phase j too late
+            dl, dh = -self.duty_mid, self.duty_mid - 1
+            sl, sh = -self.shift_mid, self.shift_mid - 1
+            key, sign, lo, hi = {0: ("da", dsign, dl, dh), 1: ("db", -dsign, dl, dh),
+                                 2: ("sc", ssign, sl, sh), 3: ("se", -ssign, sl, sh)}[self.sel]
+            if not self.settled:
+                n[key] = tuple(self._step(l, sign * r, lo, hi)
+                               for l, r in zip(getattr(self, key), raw))
+            if self.sel == 1 and all(l.step <= self.shift_start for l in n["da"] + n["db"]):
+                n["spacing_on"] = 1
+            if self.sel == 3:
+                # once a round, after the successive approximation (every spacing search at one
+                # LSB): the means' summed codes outside the shift DAC's range
+                past = all(l.step == 1 for l in n["sc"] + n["se"])
+                n["clips"] = (min(self.clips + 1, self.satn)
+                              if past and self._clipped(n["sc"], n["se"]) else 0)
+            nxt = (self.sel + 1) % 4
+            n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES,
+                     sel=0 if nxt == 2 and not n["spacing_on"] else nxt)
+        searches = n["da"] + n["db"] + n["sc"] + n["se"]
+        if not self.settled and all(l.calm == self.settle for l in searches):
+            n["settled"] = 1
+        n["sat"] = int(any(l.hits == self.satn for l in searches) or n["clips"] == self.satn)
+        if not en:
+            n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
+                     da=tuple(self._restart(l, self.duty_init) for l in self.da),
+                     db=tuple(self._restart(l, self.duty_init) for l in self.db),
+                     sc=tuple(self._restart(l, self.shift_init) for l in self.sc),
+                     se=tuple(self._restart(l, self.shift_init) for l in self.se),
+                     clips=0, spacing_on=0, settled=0, sat=0)
+        if clr:
+            n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
+                     da=(self.duty_init,) * N_PHASES, db=(self.duty_init,) * N_PHASES,
+                     sc=(self.shift_init,) * (N_PHASES - 1), se=(self.shift_init,) * (N_PHASES - 1),
+                     clips=0, spacing_on=0, settled=0, sat=0)
+        n["duty"], n["shift"] = self._apply(n["da"], n["db"], n["sc"], n["se"], n["sel"],
+                                            n["settled"], n["state"])
+        return n
+
+    def step(self, det, clr: int = 0, en: int = 1, hold: int = 0) -> None:
+        """Commit one rising edge."""
+        for k, v in self.next(clr, en, hold, det).items():
+            setattr(self, k, v)
+
+    def outputs(self) -> TrimOutputs:
+        return TrimOutputs(sel=self.sel, duty=self.duty, shift=self.shift, settled=self.settled,
+                           sat=self.sat)
+
+    @property
+    def slot_cycles(self) -> int:
+        """CKL cycles of one slot (a SEL held, its wait and its count)."""
+        return self.wait + self.meas
+
+
+def run_trim(plant, trim: TrimPP | None = None, max_slots: int = 256) -> dict:
+    """Run the per-phase trim from its state (reset: the start) against ``plant`` until it
+    settles or saturates, for at most max_slots slots.
+
+    plant: an object with ``det(sel, duty, shift) -> four bits`` for one CKL cycle (the codes as
+    TrimOutputs gives them). Returns cycles (to settled; None if it saturated or ran out), the
+    last outputs, sat, and the slots run."""
+    trim = TrimPP() if trim is None else trim
+    for cycle in range(max_slots * trim.slot_cycles):
+        o = trim.outputs()
+        if o.settled or o.sat:
+            return dict(cycles=cycle if o.settled else None, outputs=o, sat=o.sat,
+                        slots=cycle / trim.slot_cycles)
+        trim.step(plant.det(o.sel, o.duty, o.shift))
+    o = trim.outputs()
+    return dict(cycles=None, outputs=o, sat=o.sat, slots=max_slots)
+
+
 # ---- kniq_bandsearch ------------------------------------------------------------------------
 
 class BandSearch:

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""How long the per-phase trim takes to settle: the algorithm (model/kniq/logic.py, TrimPP, with
+kniq_pkg's constants) run against plants of fixed-seed random phases (model/kniq/trimplant.py),
+the model's figure, no transistors.
+
+    python3 scripts/trim_time.py [--seeds N] [--duty-lsb PS] [--shift-lsb PS]
+                                 [--duty-mean PS] [--duty-sigma PS] [--spacing-sigma PS]
+                                 [--duty-offset PS] [--spacing-offset PS]
+
+Each seed draws the four high times at the middle codes (half the period plus duty-mean, each
+with duty-sigma), the rising edges (quadrature, PH90 to PH270 each with spacing-sigma against
+PH0), and each slice's duty and spacing offsets (duty-offset, spacing-offset sigma), at 4 GHz,
+with linear DACs of the given LSBs. It prints the slots and CKL cycles to settled (median, 90th
+percentile, largest), the time that takes at 2 GHz and at 4 GHz (CKL = the input / 8), and how
+many seeds saturated. Exits 1 when a seed neither settles nor saturates within the run's limit.
+"""
+
+import argparse
+import pathlib
+import random
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+from kniq.logic import TrimPP, run_trim  # noqa: E402
+from kniq.trimplant import TrimPlant, linear_table  # noqa: E402
+
+PS = 1e-12
+T = 250 * PS
+
+
+def draw(rng, a):
+    """One seed's plant."""
+    h0 = [T / 2 + (a.duty_mean + rng.gauss(0, a.duty_sigma)) * PS for _ in range(4)]
+    r0 = [0.0] + [k * T / 4 + rng.gauss(0, a.spacing_sigma) * PS for k in (1, 2, 3)]
+    o = [rng.gauss(0, a.duty_offset) * PS for _ in range(4)]
+    p = [rng.gauss(0, a.spacing_offset) * PS for _ in range(4)]
+    return TrimPlant(T, h0, r0, [linear_table(a.duty_lsb * PS, 8)] * 4,
+                     [linear_table(a.shift_lsb * PS, 7)] * 4, [linear_table(0.0, 7)] * 4,
+                     [(T / 2 - o[k], T / 2 + o[k], T / 4 - p[k], T / 4 + p[k]) for k in range(4)])
+
+
+def settle_cycles(seeds, a):
+    """(cycles to settled of each seed that settled, seeds that saturated); raises RuntimeError on
+    a seed that did neither."""
+    rng = random.Random(1)
+    cycles, sat = [], 0
+    for seed in range(seeds):
+        r = run_trim(draw(rng, a), TrimPP())
+        if r["sat"]:
+            sat += 1
+        elif r["cycles"] is None:
+            raise RuntimeError(f"seed {seed}: neither settled nor saturated in {r['slots']} slots")
+        else:
+            cycles.append(r["cycles"])
+    return cycles, sat
+
+
+def summary(cycles):
+    """(median, 90th percentile, largest) of a list of counts."""
+    if not cycles:
+        raise RuntimeError("no seed settled")
+    c = sorted(cycles)
+    return c[len(c) // 2], c[min(len(c) - 1, int(0.9 * len(c)))], c[-1]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--seeds", type=int, default=200)
+    ap.add_argument("--duty-lsb", type=float, default=0.3)
+    ap.add_argument("--shift-lsb", type=float, default=0.25)
+    ap.add_argument("--duty-mean", type=float, default=-10.0)
+    ap.add_argument("--duty-sigma", type=float, default=3.0)
+    ap.add_argument("--spacing-sigma", type=float, default=3.0)
+    ap.add_argument("--duty-offset", type=float, default=0.8)
+    ap.add_argument("--spacing-offset", type=float, default=0.45)
+    a = ap.parse_args(argv)
+    try:
+        cycles, sat = settle_cycles(a.seeds, a)
+        med, p90, top = summary(cycles)
+    except RuntimeError as error:
+        print(f"trim_time: {error}", file=sys.stderr)
+        return 1
+    slot = TrimPP().slot_cycles
+    print(f"seeds = {a.seeds}, settled {len(cycles)}, saturated {sat}")
+    print(f"slots_to_settle = {med / slot:.1f} median, {p90 / slot:.1f} p90, {top / slot:.1f} largest")
+    print(f"ckl_cycles = {med} median, {p90} p90, {top} largest")
+    for f_ghz in (2, 4):
+        us = [c * 8 / f_ghz * 1e-3 for c in (med, p90, top)]
+        print(f"trim_us_{f_ghz}ghz = {us[0]:.2f} median, {us[1]:.2f} p90, {us[2]:.2f} largest")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

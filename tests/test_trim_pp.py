@@ -1,0 +1,182 @@
+"""Tests of the per-phase trim's algorithm (model/kniq/logic.py, TrimPP) on the block-figure plant
+(model/kniq/trimplant.py): known answers, the chop, the range, polarity, hold, drift, bad input."""
+
+import dataclasses
+
+import pytest
+
+from kniq.logic import TrimPP, run_trim
+from kniq.rtlparams import load
+from kniq.trimplant import TrimPlant, TrimPlantError, linear_table
+
+PS = 1e-12
+T = 250 * PS
+LD = 0.3 * PS     # duty DAC: high time a code
+LS = 0.25 * PS    # shift DAC: shift a code
+
+
+def plant(h0=(125, 125, 125, 125), r0=(0, 62.5, 125, 187.5), o=(0, 0, 0, 0), p=(0, 0, 0, 0),
+          ld=LD, ls=LS, vh=0.0):
+    """Phases at the middle codes (ps), duty trips T/2 -+ o, spacing trips T/4 -+ p (ps)."""
+    return TrimPlant(T, [x * PS for x in h0], [x * PS for x in r0],
+                     [linear_table(ld, 8)] * 4, [linear_table(ls, 7)] * 4, [linear_table(vh * PS, 7)] * 4,
+                     [(T / 2 - o[k] * PS, T / 2 + o[k] * PS, T / 4 - p[k] * PS, T / 4 + p[k] * PS)
+                      for k in range(4)])
+
+
+class Flipped:
+    """The plant with every DET bit inverted (a comparator of the other polarity)."""
+
+    def __init__(self, inner, sels):
+        self.inner, self.sels = inner, sels
+
+    def det(self, sel, duty, shift):
+        bits = self.inner.det(sel, duty, shift)
+        return tuple(1 - b for b in bits) if sel in self.sels else bits
+
+
+def params(**changes):
+    p = load()
+    return dataclasses.replace(p, values={**p.values, **changes})
+
+
+def settled(pl, trim=None):
+    r = run_trim(pl, trim)
+    assert r["cycles"] is not None and not r["sat"], r
+    return r["outputs"]
+
+
+def test_known_answer_duty_and_spacing():
+    h0 = (120.0, 118.5, 131.0, 125.0)
+    pl = plant(h0=h0, r0=(0, 66.0, 125.0, 190.0))
+    o = settled(pl)
+    for k in range(4):
+        # the code where h = T/2, within one LSB of dither and the mean's floor
+        assert abs(o.duty[k] - (128 + (125.0 - h0[k]) * PS / LD)) <= 1.0
+    h, _ = pl.phases(o.duty, o.shift)
+    assert max(abs(x - T / 2) for x in h) <= 0.35 * PS
+    s = pl.spacings(o.duty, o.shift)
+    assert max(abs(x - T / 4) for x in s) <= 0.6 * PS
+    # PH90 arrived 3.5 ps late: the shift codes step up into PH90 by 14 and back down out of it
+    assert o.shift[1] - o.shift[0] == pytest.approx(14, abs=1)
+    assert o.shift[2] - o.shift[1] == pytest.approx(-14, abs=1)
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_the_chop_cancels_each_slices_offset(sign):
+    """Offsets of both signs in both orders: the settled codes are those without offsets, while
+    each chop state's own search sits off by the offset (a chop of the wrong sign would not)."""
+    o = tuple(sign * x for x in (1.2, -0.9, 0.6, -1.5))
+    p = tuple(sign * x for x in (0.5, -0.4, 0.8, -0.3))
+    h0 = (121.0, 119.0, 124.0, 127.0)
+    r0 = (0, 61.0, 126.0, 186.0)
+    ref = settled(plant(h0=h0, r0=r0))
+    trim = TrimPP()
+    got = settled(plant(h0=h0, r0=r0, o=o, p=p), trim)
+    for a, b in zip(ref.duty, got.duty):
+        assert abs(a - b) <= 1
+    for k in range(4):
+        # SEL 0 trips at h = T/2 - o: its search lies o / LD codes below the mean, SEL 1's above
+        assert trim.da[k].val - trim.db[k].val == pytest.approx(-2 * o[k] * PS / LD, abs=2.0)
+    pl = plant(h0=h0, r0=r0, o=o, p=p)
+    s = pl.spacings(got.duty, got.shift)
+    assert max(abs(x - T / 4) for x in s[:3]) <= 0.6 * PS
+    assert abs(s[3] - T / 4) <= 1.2 * PS
+
+
+def test_a_large_correction_lands_on_its_code():
+    """+20 ps of high time is 66.7 codes at 0.3 ps: a factor of two in a step would miss it."""
+    o = settled(plant(h0=(105.0, 125.0, 125.0, 145.0)))
+    assert o.duty[0] == pytest.approx(128 + 66.7, abs=1)
+    assert o.duty[3] == pytest.approx(128 - 66.7, abs=1)
+    assert o.duty[1] == pytest.approx(128, abs=1)
+
+
+def test_out_of_range_saturates():
+    # 45 ps short: 150 codes at 0.3 ps, beyond the 127 above the middle code
+    r = run_trim(plant(h0=(80.0, 125.0, 125.0, 125.0)))
+    assert r["sat"] == 1 and r["cycles"] is None
+    # a spacing 20 ps off needs 80 shift codes of step, the DAC spans 127 over all four phases
+    # only if the sum of the steps fits: +20 and -20 in a row do not
+    r = run_trim(plant(r0=(0, 82.5, 105.0, 187.5)))
+    assert r["sat"] == 1
+
+
+@pytest.mark.parametrize("sels,flag", (((0, 1), "TrimDutyInvert"), ((2, 3), "TrimShiftInvert")))
+def test_polarity(sels, flag):
+    """A comparator of the other polarity runs the loop to its rail; the invert flag mends it."""
+    pl = Flipped(plant(h0=(121.0, 123.0, 127.0, 129.0), r0=(0, 64.0, 124.0, 188.0)), sels)
+    assert run_trim(pl)["sat"] == 1
+    o = settled(pl, TrimPP(params(**{flag: 1})))
+    h, _ = pl.inner.phases(o.duty, o.shift)
+    assert max(abs(x - T / 2) for x in h) <= 0.35 * PS
+
+
+def test_schedule_duty_slots_first_then_all_four():
+    trim = TrimPP()
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0))
+    sels, lengths, run = [], [], 0
+    for _ in range(30 * trim.slot_cycles):
+        o = trim.outputs()
+        trim.step(pl.det(o.sel, o.duty, o.shift))
+        if trim.outputs().sel != o.sel:
+            sels.append(o.sel)
+            lengths.append(run + 1)
+            run = 0
+        else:
+            run += 1
+    # the duty searches start at 64 and halve a decision: step 4 after the fourth decision,
+    # so four rounds of SEL 0 and 1, then SEL 2 and 3 join
+    assert sels[:8] == [0, 1] * 4
+    assert sels[8:16] == [2, 3, 0, 1] * 2
+    # a slot is the wait and the count (the first one also holds the cycle out of IDLE)
+    assert set(lengths[1:16]) == {trim.wait + trim.meas}
+
+
+def test_hold_clear_and_enable():
+    trim = TrimPP()
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0))
+    for _ in range(100):
+        o = trim.outputs()
+        trim.step(pl.det(o.sel, o.duty, o.shift))
+    before = {k: v for k, v in vars(trim).items() if k != "p"}
+    for _ in range(40):
+        o = trim.outputs()
+        trim.step(pl.det(o.sel, o.duty, o.shift), hold=1)
+    assert {k: v for k, v in vars(trim).items() if k != "p"} == before
+    trim.step((0, 0, 0, 0), en=0)
+    assert trim.state == trim.IDLE
+    assert trim.da == tuple(dataclasses.replace(l, step=64, dir=0, calm=0, hits=0) for l in before["da"])
+    assert any(l.val != 0 for l in trim.da)
+    trim.step((0, 0, 0, 0), clr=1)
+    assert trim.outputs().duty == (128,) * 4 and trim.outputs().shift == (64,) * 4
+    assert all(l.val == 0 for l in trim.da + trim.db + trim.sc + trim.se)
+
+
+def test_frozen_after_settling():
+    trim = TrimPP()
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), o=(0.8, -0.6, 0.4, 0.5))
+    frozen = settled(pl, trim)
+    moved = plant(h0=(121.0, 123.0, 132.0, 129.0))       # PH180 5 ps longer: no code moves
+    for _ in range(40 * trim.slot_cycles):
+        o = trim.outputs()
+        assert (o.duty, o.shift, o.settled) == (frozen.duty, frozen.shift, 1)
+        trim.step(moved.det(o.sel, o.duty, o.shift))
+
+
+def test_bad_inputs_fail():
+    trim = TrimPP()
+    with pytest.raises(ValueError):
+        trim.step((0, 1, 0))
+    with pytest.raises(ValueError):
+        trim.step((0, 2, 0, 0))
+    with pytest.raises(TrimPlantError):
+        TrimPlant(T, [T / 2] * 4, [0, 1, 2, 3], [linear_table(LD, 7)] * 4, [linear_table(LS, 7)] * 4,
+                  [linear_table(0, 7)] * 4, [(0, 0, 0, 0)] * 4)
+    with pytest.raises(TrimPlantError):
+        plant().det(0, (128, 128, 128, 256), (64,) * 4)
+    with pytest.raises(TrimPlantError):
+        plant().det(4, (128,) * 4, (64,) * 4)
+    with pytest.raises(TrimPlantError):
+        TrimPlant(T, [T / 2] * 3, [0, 1, 2], [linear_table(LD, 8)] * 3, [linear_table(LS, 7)] * 3,
+                  [linear_table(0, 7)] * 3, [(0, 0, 0, 0)] * 3)

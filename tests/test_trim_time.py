@@ -1,0 +1,42 @@
+"""Tests of scripts/trim_time.py (the trim's settling time on fixed-seed plants)."""
+
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "trim_time.py"
+spec = importlib.util.spec_from_file_location("trim_time", SCRIPT)
+trim_time = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim_time)
+
+
+def test_summary_known_answer_in_both_orders():
+    values = [40, 10, 30, 20, 50, 60, 70, 80, 90, 100]
+    assert trim_time.summary(values) == (60, 100, 100)
+    assert trim_time.summary(list(reversed(values))) == (60, 100, 100)
+    assert trim_time.summary([7]) == (7, 7, 7)
+    with pytest.raises(RuntimeError):
+        trim_time.summary([])
+
+
+def test_a_perfect_plant_settles_on_the_schedule(capsys):
+    """No error, no offset: every seed alike, the duty searches' nine decisions (seven halvings to
+    one LSB, two reversals there) in SEL 0/1 rounds and the spacing searches after them."""
+    args = ["--seeds", "3", "--duty-mean", "0", "--duty-sigma", "0", "--spacing-sigma", "0",
+            "--duty-offset", "0", "--spacing-offset", "0"]
+    assert trim_time.main(args) == 0
+    out = capsys.readouterr().out
+    assert "settled 3, saturated 0" in out
+    line = next(l for l in out.splitlines() if l.startswith("ckl_cycles"))
+    med, p90, top = (int(x.split()[0]) for x in line.split("=")[1].split(","))
+    assert med == p90 == top
+    slot = 8
+    # at least 9 duty decisions (2 slots a round) and no more than 13 rounds of 4 slots
+    assert 18 * slot <= med <= 13 * 4 * slot + 1
+
+
+def test_every_seed_saturating_fails(capsys):
+    # a duty DAC of 0.01 ps a code spans 1.3 ps: the 10 ps short high time is out of reach
+    assert trim_time.main(["--seeds", "3", "--duty-lsb", "0.01"]) == 1
+    assert "no seed settled" in capsys.readouterr().err
