@@ -625,6 +625,72 @@ Duty, one phase's high time less T/2 (ps; the row allows 2.5):
 
 Where the budget stands: with the second complement the detector's duty floor halved (2.69 against 5.57 ps pooled, tt) and the pair and tail no longer carry it, but the detector alone still spends more than either row allows at tt, before the DACs and the comparator; the duty's remaining spread sits mostly in the complement inverters (a two-seed groups run), the next thing to size. The fourth spacing also carries three times the bench's own +0.23 ps XOR bias (its mismatch plan's sweep orders), to be taken out of the bench. Not run: mismatch at ss and ff, 20 seeds, the loops a phase and the both-edge DAC, the multiplexer's paths.
 
+## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL or the IP)
+
+The algorithm that the per-phase trim is to run (four slices of kniq_qdet_pp, a duty DAC and a
+shift DAC a phase) is written once, in model/kniq/logic.py (class TrimPP, with run_trim), with its
+constants in rtl/kniq_pkg.sv (Trim*, read through model/kniq/rtlparams.py); no RTL module runs it
+yet, and benches quad and duty still run the present kniq_qdet design's integrators. Its plant from
+block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs' moves
+over every code, each slice's four trip points).
+
+- **Inputs and outputs.** SEL[1:0] to all four slices; DET[3:0], one comparator bit a slice and a
+  CKL cycle. Slice k reads PHk and PHk+1. Out: a duty code a phase (8 bits, offset binary, 128 the
+  middle, a larger code a longer high time) and a shift code a phase (7 bits, 64 the middle, a
+  larger code both edges earlier).
+- **Modes.** SEL 0: DET[k] = 1 when PHk's high time exceeds half the period; SEL 1: the same
+  quantity with the opposite sign (the chop); SEL 2: DET[k] = 1 when the XOR of PHk and PHk+1 is
+  high for more than half the period, that is when the rising spacing PHk -> PHk+1 plus half the
+  difference of the two high times exceeds a quarter period; SEL 3: its chop.
+- **Loops.** Seven: a duty loop a phase (slice k's SEL 0 and SEL 1) and three spacing loops
+  (spacing PHj-1 -> PHj on slice j-1's SEL 2 and SEL 3, j = 1, 2, 3; the fourth spacing is their
+  remainder). Each loop is a chopped two-point search: one search in each chop state, each finding
+  the code where its state trips; in its own slot a search's code is applied, in every other slot
+  and after settling the mean of the loop's two searches (the floor of half their sum), in which a
+  slice's offset that keeps its sign in both states cancels.
+- **Searches.** Successive approximation from the middle code: a first step of 64 codes (duty) or
+  32 (spacing), halving at every decision down to one LSB, then one LSB a decision. A decision
+  counts each DET bit over 4 cycles: 3 or 4 ones move one way, 0 or 1 the other, 2 moves nothing
+  (dead band 0 of the count's half).
+- **The spacing codes.** A spacing loop's value is the code step from phase j-1 to phase j, so
+  that the four shift codes are running sums of the three values (each spacing then follows its
+  own loop only; with a code a phase, each loop's target moved with its neighbour's search and a
+  search that had halved could not follow). The four sums are centred together on the middle
+  code: a shift common to the four phases moves no spacing and no high time, and the centring
+  halves the range that the sums spend.
+- **Schedule.** Slots of 4 cycles of wait (the detector settles after SEL and the codes change;
+  about 8 ns, four cycles at 4 GHz) and 4 of count. SEL 0 and 1 alone until every duty search has
+  come down to 4 LSBs (four decisions), then SEL 0, 1, 2, 3: while the duty searches still take
+  large steps, the XOR reads half of each step as a spacing error and misleads the spacing
+  searches (on the 200 fixed-seed plants of the table below, with the spacing slots from the
+  start, the median took 55.1 slots instead of 45.1, the 90th percentile 83.1 instead of 53.1 and
+  the slowest 124.1 instead of 66.1; the same script with TrimShiftStartStep set to 64).
+- **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
+  decision, or a reversal at one LSB); the codes are then frozen at the means. Saturated (the
+  calibration's failure) when a search has been cut short by its code range two decisions in a
+  row, or the spacing means' sums need a spread wider than the shift DAC's 127 codes two rounds in
+  a row. No drift is judged at frozen codes: there a slice tells only whether the error exceeds its
+  own offset, which may be less than an LSB (a check of that kind flagged trimmed plants whose
+  spacing offsets were zero); the trim runs again when the sequencer restarts it.
+
+Settling time (model: scripts/trim_time.py at commit ca1988d, 200 fixed-seed plants at 4 GHz with
+high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
+ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and 0.25 ps
+(shift) a code; the trim's own cycles, CKL = the input over 8):
+
+| DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | At 2 GHz (us) | At 4 GHz (us) |
+|---|---|---|---|---|
+| 0.30 / 0.25 ps | 200 of 200 | 45.1 / 53.1 / 66.1 | 1.44 / 1.70 / 2.12 | 0.72 / 0.85 / 1.06 |
+| 0.15 / 0.15 ps (the cells under study at tt) | 190 of 200 (10 saturated: their range) | 42.1 / 49.1 / 73.1 | 1.35 / 1.57 / 2.34 | 0.67 / 0.79 / 1.17 |
+
+What it means for the cold start (a calculation, not a run of the logic's mirror): kniq_seq's
+budget (section "Start-up sequence and cold-start time") puts 131 cycles before the corrections
+and 336 in them (seven rounds of 48); with the per-phase trim in their place, 131 + 361 = 492
+cycles (1.97 us at 2 GHz) at the median plant above and 131 + 529 = 660 cycles (2.64 us) at the
+slowest, against the specification's 3 us; bench model's cold start at tt (2.02 us) runs about
+0.15 us over the present budget. The logic's mirror with the per-phase trim in kniq_ctrl, and the
+cold start from it, are not built.
+
 ## Closed loop (kniq_ana; bench loop)
 
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
