@@ -321,12 +321,14 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     wave = folder / WAVE
     if wave.exists():
         wave.unlink()
-    # the solver may give up at a step it cannot take as the clock and the logic start (seen at ff
-    # with tmax = 4 ps, 1.2 to 1.4 ns in; with t_clk at 1.5 ns, 0.41 ns after it; a wire load on
-    # CKP/CKN or an earlier logic reset did not help; at 1.55 ns in the run of commit aa51448, and
-    # there also with KLU, itl4 = 40, rshunt = 1e12, 5 or 20 fF on CKP/CKN, or the logic replaced
-    # by fixed codes; at 3.5 ps it stopped at 2.48 ns: design note 'Bench loop: "time step too
-    # small" at ff with the 4 ps largest step'): the run goes again with the largest step at 3 ps (ff's start passes there), then at 2 ps
+    # the solver may give up on a time step while the bias starts up (at ff with tmax = 4 ps, at
+    # 1.55 ns): one time point's Newton iteration diverges at a tap stage of the line (the kit's
+    # BSIM-CMG has no voltage limiting), runs on to an overflowed iterate (ngspice gives a transient
+    # point at least 100 iterations), and every shorter retry starts from that iterate (an OSDI
+    # device takes its voltages from the last iterate), so no step recovers. No option and no
+    # local change of the taps kept the 4 ps run going (design note 'Bench loop: "time step too
+    # small" at ff with the 4 ps largest step'): the run goes again with the largest step at 3 ps
+    # (ff passes there), then at 2 ps
     ladder = [param(deck_text, "tmax")] + [x for x in TMAX_RETRY_S if x < param(deck_text, "tmax")]
     for attempt, tmax in enumerate(ladder):
         if attempt:
