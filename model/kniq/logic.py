@@ -92,6 +92,29 @@ class Loop:
     hits: int
 
 
+def search_step(l: Loop, d: int, lo: int, hi: int, settle: int, satn: int) -> Loop:
+    """One decision d (+1 up, -1 down, 0 dead band) of a search between the values lo and hi:
+    successive approximation (the step halves at every decision, down to one LSB), calm at a
+    dead-band decision or a reversal at one LSB (up to settle), a hit when the range cut the move
+    short (up to satn in a row). kniq_integ's loops and the per-phase trim's searches both step so."""
+    reversal = d != 0 and l.dir != 0 and d != l.dir
+    step = l.step >> 1 if l.step > 1 else l.step
+    val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
+    if d == 0:
+        calm, hits = min(l.calm + 1, settle), 0
+    else:
+        target = l.val + d * l.step
+        if target > hi:
+            val, hits = hi, min(l.hits + 1, satn)
+        elif target < lo:
+            val, hits = lo, min(l.hits + 1, satn)
+        else:
+            val, hits = target, 0
+        ndir = d
+        calm = min(l.calm + 1, settle) if (reversal and l.step == 1) else 0
+    return Loop(val, step, ndir, calm, hits)
+
+
 class Integ:
     """Mirror of kniq_integ (the duty integrators and the two-point quadrature search)."""
 
@@ -124,23 +147,7 @@ class Integ:
         return int(self.differ == self.satn)
 
     def _loop_step(self, l: Loop, d: int, lim: int) -> Loop:
-        reversal = d != 0 and l.dir != 0 and d != l.dir
-        step = l.step >> 1 if l.step > 1 else l.step
-        val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
-        if d == 0:
-            calm = min(l.calm + 1, self.settle)
-            hits = 0
-        else:
-            target = l.val + d * l.step
-            if target > lim:
-                val, hits = lim, min(l.hits + 1, self.satn)
-            elif target < -lim:
-                val, hits = -lim, min(l.hits + 1, self.satn)
-            else:
-                val, hits = target, 0
-            ndir = d
-            calm = min(l.calm + 1, self.settle) if (reversal and l.step == 1) else 0
-        return Loop(val, step, ndir, calm, hits)
+        return search_step(l, d, -lim, lim, self.settle, self.satn)
 
     def _restart(self, l: Loop) -> Loop:
         return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
@@ -312,25 +319,7 @@ class TrimPP:
     # ---- a decision and the codes ---------------------------------------------------------
 
     def _step(self, l: Loop, d: int, lo: int, hi: int) -> Loop:
-        """One decision d (+1 up, -1 down, 0 dead band) of a search between the offsets lo, hi:
-        successive approximation (the step halves at every decision, down to one LSB), calm at a
-        dead-band decision or a reversal at one LSB, a hit when the range cut the move short."""
-        reversal = d != 0 and l.dir != 0 and d != l.dir
-        step = l.step >> 1 if l.step > 1 else l.step
-        val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
-        if d == 0:
-            calm, hits = min(l.calm + 1, self.settle), 0
-        else:
-            target = l.val + d * l.step
-            if target > hi:
-                val, hits = hi, min(l.hits + 1, self.satn)
-            elif target < lo:
-                val, hits = lo, min(l.hits + 1, self.satn)
-            else:
-                val, hits = target, 0
-            ndir = d
-            calm = min(l.calm + 1, self.settle) if (reversal and l.step == 1) else 0
-        return Loop(val, step, ndir, calm, hits)
+        return search_step(l, d, lo, hi, self.settle, self.satn)
 
     def _dir(self, ones: int) -> int:
         """+1 when the window's count is above half by more than the dead band, -1 below, else 0."""
