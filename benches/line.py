@@ -26,7 +26,8 @@ in ngspice, and does every search and sweep here, in Python:
 4. With --skew (make line-skew; not in the sign-off's runs, for its CPU time): at the 4 GHz lock
    point, a 4 GHz input with 50 % duty (a pulse with 15 ps edges through 50 ohm
    on each side), every tap output with its real load: kniq_pfd on (ref, fb) and on (ref_n, fb_n),
-   kniq_div8 on ref and a dummy kniq_div8 on each of fb, ref_n and fb_n, on each bi node a
+   a kit INVx1 on each of ref, fb, ref_n and fb_n (on ref the one that clocks kniq_div8, on the
+   other three a dummy loaded by another INVx1, as in kniq_ana), on each bi node a
    kniq_dac at code 0 (codes from kit TIELO cells) and a kniq_buf with 8 fF. The deck starts from
    zero with the supplies ramping (its dividers and PFDs leave no operating point), the bias nodes
    and the DACs' bias filters set to the bias's operating point, and is measured over 6 input
@@ -263,10 +264,14 @@ def skew_deck(band, vctrl, period, bias_v):
     loads = [
         "xpfd ref fb up upb dn dnb early vdd 0 lo_clr kniq_pfd",
         "xpfd_n ref_n fb_n up_n upb_n dn_n dnb_n early_n vdd 0 lo_clr kniq_pfd",
-        "xdiv ref ckl vdd 0 kniq_div8",
-        "xdum_div_fb fb dckl_fb vdd 0 kniq_div8",
-        "xdum_div_rn ref_n dckl_rn vdd 0 kniq_div8",
-        "xdum_div_fn fb_n dckl_fn vdd 0 kniq_div8",
+        "xdivin 0 vdd ref ref_d INVx1_ASAP7_75t_R",
+        "xdiv ref_d ckl vdd 0 kniq_div8",
+        "xdumin_fb 0 vdd fb fb_d INVx1_ASAP7_75t_R",
+        "xdumld_fb 0 vdd fb_d fb_dd INVx1_ASAP7_75t_R",
+        "xdumin_rn 0 vdd ref_n ref_n_d INVx1_ASAP7_75t_R",
+        "xdumld_rn 0 vdd ref_n_d ref_n_dd INVx1_ASAP7_75t_R",
+        "xdumin_fn 0 vdd fb_n fb_n_d INVx1_ASAP7_75t_R",
+        "xdumld_fn 0 vdd fb_n_d fb_n_dd INVx1_ASAP7_75t_R",
     ]
     for n in ("up", "upb", "dn", "dnb", "early", "up_n", "upb_n", "dn_n", "dnb_n", "early_n"):
         loads.append(f"Cw_{n} {n} 0 {{c_wire*wire_k}}")

@@ -11,15 +11,15 @@
 *   CLR of both PFDs = PRESET or not EN (kit cells): cleared, UP and DN low, during the preset
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pump, the DACs and the detector; VMID, the preset level of VCTRL
-*   ref -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
+*   ref -> a kit inverter -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
 *   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac (duty) and a
 *   kniq_qdac (quadrature, gated by its phase output) on each buffer input; each bi node is seen
 *   by its buffer and its two DACs alone, so no code moves ref, fb, ref_n, fb_n, CKL or a cell's
 *   input
 *   PH0..PH270 -> kniq_qdet (SEL) -> kniq_cmp (CKL) -> DET
 * Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
-* divider's clock input (kniq_div8 on ref, a dummy kniq_div8 with its output on its wire load on
-* the other three), so that the PFDs compare edges made alike.
+* kit INVx1 (on ref the divider's clock inverter, on the other three a dummy INVx1 loaded by
+* another), so that the PFDs compare edges made alike.
 * Every code input (B, ICP, PRESET, EN, SEL, the DAC codes, the q code) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
@@ -41,13 +41,22 @@ xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
 * the PFDs' clear: pfd_clr = NAND(EN, not PRESET), high while PRESET is high or EN low
 xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
 xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
-* The logic clock
-xdiv ref CKL VDD VSS kniq_div8
-* Equal loads on the loop-side taps: a dummy divider on fb, ref_n and fb_n (each of the four drives
-* one PFD input and one divider clock input)
-xdum_div_fb fb dckl_fb VDD VSS kniq_div8
-xdum_div_rn ref_n dckl_rn VDD VSS kniq_div8
-xdum_div_fn fb_n dckl_fn VDD VSS kniq_div8
+* The logic clock: the divider clocked through a kit inverter from ref. A TSPC stage's clock
+* input is not a fixed load: its devices' channels change with the stage's state, which toggles
+* every cycle, so a divider straight on a tap gave that tap's edge a period-2 step, and the PFD
+* compared REF and FB through the states of two dividers whose relative phase the start-up
+* decides (0.63 ps pp of period-2 phase error at tt against 0.02 ps in a run that started
+* otherwise; design note "Closed loop: a period-2 phase error from the divider's clock load").
+xdivin VSS VDD ref ref_d INVx1_ASAP7_75t_R
+xdiv ref_d CKL VDD VSS kniq_div8
+* Equal loads on the loop-side taps: fb, ref_n and fb_n each drive the same kit inverter as ref,
+* itself loaded by a kit inverter (each of the four drives one PFD input and one INVx1)
+xdumin_fb VSS VDD fb fb_d INVx1_ASAP7_75t_R
+xdumld_fb VSS VDD fb_d fb_dd INVx1_ASAP7_75t_R
+xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
+xdumld_rn VSS VDD ref_n_d ref_n_dd INVx1_ASAP7_75t_R
+xdumin_fn VSS VDD fb_n fb_n_d INVx1_ASAP7_75t_R
+xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
 * The output buffers and the correction DACs at their inputs
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xbuf90 bi90 PH90 VDD VSS kniq_buf
@@ -72,6 +81,10 @@ cw_ref ref VSS {c_wire*wire_k}
 cw_ref_n ref_n VSS {c_wire*wire_k}
 cw_fb fb VSS {c_wire*wire_k}
 cw_fb_n fb_n VSS {c_wire*wire_k}
+cw_ref_d ref_d VSS {c_wire*wire_k}
+cw_fb_d fb_d VSS {c_wire*wire_k}
+cw_ref_n_d ref_n_d VSS {c_wire*wire_k}
+cw_fb_n_d fb_n_d VSS {c_wire*wire_k}
 cw_q_sb q_sb VSS {c_wire*wire_k}
 cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
