@@ -48,3 +48,7 @@ ps, the CI run's figure to the digit (its deck leaves the divider out, and keeps
 Bench loop's CPU on this tree: 1210 s (tt), 1265 s (ss), 1540 s (ff, with the 4 ps start that
 stops and the 3 ps run), against 1280 s for the same bench at tt on the tree before, run earlier
 on the same machine under a similar load.
+
+At tt on this tree the loop did not come back to its error after the step: it rested at -1.06 ps
+in place of -2.45 ps, which is most of the model's 58.3 % there (design note "Closed loop: a second
+resting state after the step, which moves with the static error").

@@ -1,0 +1,51 @@
+# Closed loop: a second resting state after the step, which moves with the static error
+
+**What failed.** With the divider clocked through a kit inverter (design note "Closed loop: a
+period-2 phase error from the divider's clock load", commit c4d910e), bench loop at tt_0.70V_25C
+rested at -2.450 ps (VCTRL 0.25495 V) over the 20 cycles before the 40 ps input step and at
+-1.055 ps (VCTRL 0.24942 V) over the last 20 of the 60 after it, both PFDs alike and flat from 15
+cycles after the step on; model_error_pct 58.3 % (the model returns to -2.45 ps). At ss and ff the
+loop came back (+0.218 -> +0.221 ps, -1.838 -> -1.837 ps). It is the kind of second state that the
+design note "Closed loop: two resting states after the input step, against the PFD and pump
+alone" found on the single-NAND reset (-7.30 and -5.04 ps), where the rising PFD's EARLY changed
+between the two states and the PFD and pump alone, at either state, had one zero of charge.
+
+**Attempt: EARLY's flip-flop behind inverters of its own (not landed).** In kniq_pfd, EARLY's kit
+flip-flop takes its clock and D from ref_ck and fb_ck, the nodes that fire the edge cells, and a
+flip-flop's clock and D loads follow its state. Changed: the flip-flop fed from kit INVx1 of its
+own on ref_b and fb_b, the dummy inverters moved onto those nodes
+(docs/attempts/pfd-early-behind-inverters.patch). Bench loop on that tree (`signoff sim
+signoff/kniq.toml loop --corner C --out DIR`, the three corners side by side, KNIQ_JOBS=1,
+transistors):
+
+| Corner | Error before -> after the step | model_error_pct | Static error | Lock wander |
+|---|---|---|---|---|
+| tt_0.70V_25C | -2.124 -> -2.127 ps (was -2.450 -> -1.055) | 22.9 % (58.3) | -2.12 ps | 0.021 ps |
+| ss_0.665V_100C | -0.044 -> +0.205 ps (+0.218 -> +0.221) | 18.0 % (17.3) | -0.04 ps | 0.272 ps |
+| ff_0.735V_0C | -2.763 -> -1.726 ps (-1.838 -> -1.837) | 46.6 % (32.9) | -2.76 ps | 0.062 ps |
+
+tt came back, ff now did not, by 1.04 ps (ss's window before the step was still settling after a
+late move of the correction integrators, from -0.27 to +0.07 ps, towards the +0.205 ps where it
+rested after). The second state moved to the other corner with the static error rather than going
+away, so the flip-flop's input loads are not its cause, and the change was not kept.
+
+**What the runs say about it** (every bench loop run of the three trees at hand: the CI run of
+commit acef4ec, the divider fix, and this attempt):
+
+| Tree | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| dividers on the taps (CI run of acef4ec) | -1.92 / back | +0.57 / back | -1.70 / back |
+| divider behind its inverter (landed) | -2.45 / -1.06 | +0.22 / back | -1.84 / back |
+| and EARLY behind inverters (attempt) | -2.12 / back | -0.04 / +0.21 (settling) | -2.76 / -1.73 |
+
+The loop stayed away only where it had rested at -2.45 ps or below before the step, and then came
+to rest at -1.06 or -1.73 ps, having approached from above (after the step the error overshoots to
+about -0.1 ps and falls back). Resting wherever it enters from one side is what a flat stretch of
+the net charge against the error would give: at tt on the landed tree, from about -2.45 to
+-1.06 ps. The PFD block deck (bench pfd: "dead zone none", REF and FB from kit INVx2 pairs) does
+not show one; whether the tap-driven edges of the loop make one was not run.
+
+**Next.** The PFD and pump driven by the line's own taps (kniq_line at held VCTRL, the input's
+edges moved in steps of 0.25 ps from -3 to 0 ps, each held until the charge settles, both ways), at
+the landed tree's tt lock voltage; then the pump's matching loop and dum buffer at the two states.
+signoff/pending keeps the find as loop-rest-memory.
