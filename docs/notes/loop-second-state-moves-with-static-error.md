@@ -39,13 +39,19 @@ commit acef4ec, the divider fix, and this attempt):
 | and EARLY behind inverters (attempt) | -2.12 / back | -0.04 / +0.21 (settling) | -2.76 / -1.73 |
 
 The loop stayed away only where it had rested at -2.45 ps or below before the step, and then came
-to rest at -1.06 or -1.73 ps, having approached from above (after the step the error overshoots to
-about -0.1 ps and falls back). Resting wherever it enters from one side is what a flat stretch of
-the net charge against the error would give: at tt on the landed tree, from about -2.45 to
--1.06 ps. The PFD block deck (bench pfd: "dead zone none", REF and FB from kit INVx2 pairs) does
-not show one; whether the tap-driven edges of the loop make one was not run.
+to rest at -1.06 or -1.73 ps. The 40 ps step overshoots (to about -0.1 ps at tt) and the error
+falls back onto -1.06 ps from above, which a flat stretch of the net charge against the error,
+entered from either side, would also give; a 20 ps step on the landed tree at tt rules that out
+(benches/loop.py's run_loop with step_s = 20 ps, band 2, ICP 3, on this tree; transistors): the
+error came up from -22.5 ps through -2.22, -1.40, -1.15 ps without an overshoot and rested at
+-1.05 ps, the same state as after the 40 ps step, having passed -2.45 ps on the way. So the loop
+has two states, the step moves it from the one it started in to the other, and something that a
+disturbance of the phase flips holds the new one; it is not found (not the divider's clock load
+and not EARLY's flip-flop input loads, both changed above; the correction integrators are held
+from 17 ns on).
 
-**Next.** The PFD and pump driven by the line's own taps (kniq_line at held VCTRL, the input's
-edges moved in steps of 0.25 ps from -3 to 0 ps, each held until the charge settles, both ways), at
-the landed tree's tt lock voltage; then the pump's matching loop and dum buffer at the two states.
+**Next.** Write out the loop's slow nodes at the two states (the pump's rep, vpg and dum, VBNCP,
+VBPCP, both EARLY flip-flops' outputs, DET and the comparator's internal nodes, CKL's phase
+against REF) from the 20 ps run, and find which of them differs by more than the charge it moves;
+then the PFD and pump driven by the line's own taps at the two states.
 signoff/pending keeps the find as loop-rest-memory.
