@@ -36,7 +36,8 @@ SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured
  EARLY of the rising-edge PFD --> logic                            v
                           kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
                                      VMID --> pumps (preset level of VCTRL)
- ref --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
+ ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
+       (fb, ref_n, fb_n each drive the same INVx1, loaded by another: equal loop-side loads)
 
  bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
  bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)

@@ -25,8 +25,9 @@ reference.
  EARLY of the rising-edge PFD --> logic                            v
                           kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
                                      VMID --> pumps (preset level of VCTRL)
- ref --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
- fb, ref_n, fb_n --> a dummy kniq_div8 each (the four loop nodes carry equal loads)
+ ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
+ fb, ref_n, fb_n --> the same kit INVx1 each, loaded by another (the four loop nodes carry equal
+                     loads; a TSPC clock input follows the divider's state and is kept off the taps)
 
  bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
  bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)
@@ -52,7 +53,7 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_cp | UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS | Current-steering charge pump, current set by ICP[3:0]; PRESET ties VCTRL to VMID. Two in kniq_ana, one a PFD, at the same code. |
 | kniq_lcap | VCTRL VDD VSS | MOS loop capacitor. |
 | kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pumps, DACs and detector, and VMID. EN low powers it down. |
-| kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of ref (the loop side of t0p's tap); CKO is the logic clock CKL. |
+| kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of ref (the loop side of t0p's tap) through a kit INVx1 in kniq_ana; CKO is the logic clock CKL. |
 | kniq_buf | IN OUT VDD VSS | CMOS inverter buffer, non-inverting, one a phase (its input the phase side of a tap stage), driving 8 fF. |
 | kniq_dac | S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS | Duty DAC, current-steering, at a buffer input bi*: sign S, magnitude D4..D0; sources (S = 1) or sinks (S = 0) into OUT. |
 | kniq_qdac | EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS | Quadrature DAC at a buffer input bi*: sources D4..D0 LSBs into OUT only while G (that buffer's phase output) is low, so only OUT's rising edge moves (earlier). EN is Q_S on bi90 and bi270, its complement (a kit inverter) on bi0 and bi180. |
