@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench act: the trim actuators under study, kniq_ddac (duty DAC, 8 bits) and kniq_sdac (shift
+"""Bench act: the trim actuators under study, kniq_ddac (duty DAC, 9 bits) and kniq_sdac (shift
 DAC, 7 bits), on a buffer input driven by a tap stage as in the IP, characterised on their own.
 Neither cell is in the IP yet (kniq_ana and the buffers are unchanged).
 
@@ -19,14 +19,14 @@ under test; those on bin stay at their middle codes (the complement phase's load
 come from sources through kit inverters.
 
 Part nominal (no mismatch): two transients, one stepping the duty DAC's code through DUTY_CODES
-(the shift DAC at 64), one the shift DAC's through SHIFT_CODES (the duty DAC at 128). Each code
+(the shift DAC at 64), one the shift DAC's through SHIFT_CODES (the duty DAC at 256). Each code
 holds SEG_CYCLES periods; the last MEAS_CYCLES are measured. Codes are in rising order with steps
 halving towards each major carry, so that every code next to a carry follows a one-code step.
 Moves are against the middle code's segment (positive = later):
 
     ddac_rise_<c>_ps, ddac_fall_<c>_ps, ddac_high_<c>_ps      at each code c
-    ddac_range_pos_ps, ddac_range_neg_ps     high-time move at 255 and at 0
-    ddac_lsb_high_ps                         (move(255) - move(0)) / 255, of high time
+    ddac_range_pos_ps, ddac_range_neg_ps     high-time move at 511 and at 0
+    ddac_lsb_high_ps                         (move(511) - move(0)) / 511, of high time
     ddac_step_max_high_ps, ddac_dnl_max, ddac_dnl_min, ddac_monotonic   over the one-code steps
                                              (the monotonic flag: over every sampled code)
     sdac_rise_<c>_ps, sdac_fall_<c>_ps, sdac_high_<c>_ps, and the same figures of the shift (the
@@ -36,7 +36,7 @@ Moves are against the middle code's segment (positive = later):
 Part mismatch (SEEDS fixed seeds, delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every transistor of
 the netlist copy, the cells' and the kit cells' too, `.option seed=N` before the header's
 include): one kniq_ddac and one kniq_sdac, OUT held at vdd/2 by a source each, all codes stepped
-through kit inverters in one transient (the duty DAC's 256 codes, DC_CODE_S each; the shift DAC's
+through kit inverters in one transient (the duty DAC's 512 codes, DC_CODE_S each; the shift DAC's
 128 codes, each held with G low and then with G high), the current into OUT averaged over the last
 DC_AVG_S of each hold. This deck integrates by Gear: with trap the currents of the holding sources
 rang from one time point to the next (-8.7 and -13.7 uA alternately at one code, tt, seed 3), and
@@ -68,14 +68,16 @@ from kniq.mismatch import with_mismatch
 BENCH = "act"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ("kniq_ddac", "kniq_sdac")
-DUTY_BITS = 8
+DUTY_BITS = 9
 SHIFT_BITS = 7
-DUTY_MID = 128
+DUTY_MID = 256
 SHIFT_MID = 64
-# rising order; steps halve towards the MSB carry (127/128) and the next carries (63/64, 191/192)
-DUTY_CODES = (0, 32, 60, 62, 63, 64, 65, 96, 120, 124, 126, 127, 128, 129, 130, 160, 188, 190, 191, 192, 193,
-                   224, 255)
-SHIFT_CODES = (0, 16, 30, 31, 32, 33, 48, 60, 62, 63, 64, 65, 66, 80, 94, 95, 96, 97, 112, 127)
+# rising order; steps halve towards the MSB carry (255/256) and the next carries (127/128,
+# 383/384), and a one-code step at each end, where the undegenerated pair's current is steepest
+DUTY_CODES = (0, 1, 64, 124, 126, 127, 128, 129, 192, 248, 252, 254, 255, 256, 257, 320, 380, 382, 383, 384,
+              385, 448, 496, 508, 510, 511)
+# and a one-code step at each end
+SHIFT_CODES = (0, 1, 16, 30, 31, 32, 33, 48, 60, 62, 63, 64, 65, 66, 80, 94, 95, 96, 97, 112, 126, 127)
 SEG_CYCLES = 16           # periods a code is held: the ladder's output and the gate dividers settle
                           # with about 1 ns at ss (an estimate from R and C); with 10 periods (commit
                           # 0905a50) the codes after a jump of 14 to 32 codes read up to 1.5 ps

@@ -1,71 +1,76 @@
-* kniq_ddac: 8-bit duty DAC at a phase buffer's input (a trim actuator under study; not in the IP).
+* kniq_ddac: 9-bit duty DAC at a phase buffer's input (a trim actuator under study; not in the IP).
 *
-* What it does: adds a current to the buffer input OUT that rises with the code D7..D0 (offset
-* binary, D7 the MSB): at high codes it sources (the rising edge earlier, the falling edge later:
-* the phase's high time grows), at low codes it sinks (the reverse). Near the middle code 128 it
+* What it does: adds a current to the buffer input OUT that rises with the code D8..D0 (offset
+* binary, D8 the MSB): at high codes it sources (the rising edge earlier, the falling edge later:
+* the phase's high time grows), at low codes it sinks (the reverse). Near the middle code 256 it
 * carries little net current. One cell a phase, each with its own code.
 *
-* Topology (18 transistors):
+* Topology (20 transistors):
 *   code drivers: one inverter a bit (nmos_slvt / pmos_slvt, 1 fin each) gives dKb = not DK.
 *   R-2R ladder (ideal resistors): each driver output through a 2R leg into the ladder; the output
-*     v = VDD * (255 - code) / 256 falls with the code, a filter capacitor Cv on it.
-*   gate dividers (ideal resistors): gn = about 0.8 v (to VSS), gp = about VDD - 0.8 (VDD - v)
+*     v = VDD * (511 - code) / 512 falls with the code, a filter capacitor Cv on it.
+*   gate dividers (ideal resistors): gn = about 0.8 v (to VSS), gp = about VDD - 0.875 (VDD - v)
 *     (to VDD), each with a filter capacitor.
-*   the pair: one pmos_sram (gate gp, source from VDD through Rsp) and one nmos_sram (gate gn,
-*     source to VSS through Rsn), drains on OUT: the pmos sources more and the nmos sinks less as
-*     v falls.
+*   the pair: one pmos_sram (gate gp, source on VDD) and one nmos_sram (gate gn, source on VSS),
+*     l=40n, no degeneration, drains on OUT: the pmos sources more and the nmos sinks less as v falls.
 *   Cbi: a fixed capacitor on OUT (below).
 *
 * Why it is built so (design note "Trim actuators: a duty DAC and a shift DAC a phase"):
+*   - The range at every corner: a fixed current moves the buffer input's edges by about C / I^2
+*     of the tap stage's drive I, so the same current moved the high time 6.6 times further at
+*     ss_0.665V_100C than at ff_0.735V_0C (ideal current sources on bench act's chain, Cbi 2.5 fF;
+*     4.6 times with Cbi 1.0 fF). The pair's current must therefore rise steeply from ss to ff.
+*     The devices are undegenerated sram of l=40n at a gate near 0.8 VDD, where a device's current
+*     at a fixed fraction of VDD rises most from ss to ff (3.0 times for the nmos, 2.8 for the pmos,
+*     DC; with the first cut's 6.5 / 16 kohm degeneration about 2.0, which gave ff a third of ss's
+*     range). A bias from VBNCP/VBPCP follows kniq_bias's reference current, (VDD - Vgs) / R, which
+*     rises only about 2 times from ss to ff, and every diode-referenced gate tried gave 1.2 to
+*     3.0 times (design note "Trim DACs: a bias that tracks the tap stage"): not used, so nothing
+*     of the cell reaches the shared bias lines.
+*   - Cbi 1.5 fF: less fixed load than the first cut's 2.5 fF lowers the ss-to-ff spread of the
+*     edges' sensitivity (the slow corner's input no longer settles within a half period with
+*     more), at the cost of more current at ff; at 1.5 fF the ff ends reach the range with the
+*     input's static levels 0.25 V (code 511) and 0.48 V (code 0) from the far rail.
+*   - 9 bits: the undegenerated devices' current is convex in the code (about square-law above
+*     threshold), so the one-code steps near the ends are about twice the mean; with 8 bits they
+*     were 1 to 2 ps of high time there (scratch runs, ff and ss), with 9 bits half of that.
 *   - Monotonic by construction under threshold mismatch: the code sets one voltage through a
 *     resistor ladder, and a single transistor's current is monotonic in its gate voltage whatever
 *     its threshold, so no pair of weighted devices has to match. kniq_dac's weighted legs (one
-*     device a bit) stepped back by up to 11.7 LSB at its bit-4 carry under 20 mV / sqrt(nfin); a
-*     monotonic 8-bit binary current DAC of small devices would need hundreds of fins an LSB.
-*     What has to match here is the ladder: ideal resistors (the flow draws no resistor mismatch,
-*     so the ladder's own matching is not simulated) and the drivers' on-resistance, which the
-*     series resistors take up (below) and whose mismatch the mismatch runs include.
+*     device a bit) stepped back by up to 11.7 LSB at its bit-4 carry under 20 mV / sqrt(nfin).
+*     What has to match is the ladder: ideal resistors (the flow draws no resistor mismatch, so
+*     the ladder's own matching is not simulated; a 9-bit R-2R needs its MSB leg to match to about
+*     1/512) and the drivers' on-resistance, which the series resistors take up (below) and whose
+*     mismatch the mismatch runs include.
 *   - No switched net on OUT: the pair's drains sit on OUT at every code, so the load of OUT does
 *     not follow the code (kniq_dac needed a dummy for each bit's leg for this; design note "DAC:
 *     nets that a switch joins to the tap moved the edges by several LSBs").
-*   - VBNCP and VBPCP are not used: nothing of the cell reaches the shared bias lines (kniq_dac
-*     needed its RC filters to keep them kick-free). The pair's current follows VDD and the
-*     devices' thresholds, as the tap stage's own drive does.
 *   - The gate dividers keep both devices near cut-off about the middle code: with both gates on v
-*     the pair's standing current pulled the input's static levels in at ss_0.665V_100C (0.13 to
-*     0.57 V at the middle codes; design note "Trim DACs: a pair on one gate pulls the input's
-*     levels in at the slow corner").
-*   - Few devices: 18, against kniq_dac's 44 for 5 bits.
+*     the pair's standing current pulled the input's static levels in at ss_0.665V_100C (design
+*     note "Trim DACs: a pair on one gate pulls the input's levels in at the slow corner").
+*   - Devices: 20, two more than the 8-bit first cut (the ninth bit's driver).
 *
 * Devices and values:
 *   drivers: slvt, 1 fin: about 7.5 kohm on (tt), against legs of 500 kohm. A driver's resistance
-*     in series with each leg makes each stage divide by slightly less than two, which at the MSB
-*     carry 127 -> 128 cost about 0.9 LSB with plain R and 2R (design note "Trim DACs: the R-2R
-*     ladder lost almost an LSB at its MSB carry to the drivers' resistance"); the series resistors
-*     are R plus half a driver's resistance (253.75k) and the termination 2R plus one (507.5k).
-*   ladder: R = 250 kohm (2R = 500 kohm): of the order of 1 uA from VDD (an estimate from the values,
-*     not printed by a run); with Cv = 2 fF (c_scale) the
-*     output settles with a time constant of about 0.6 ns at tt (R times C, an estimate). Cv and the
-*     dividers' 1 fF filter the pair's
-*     gate-drain coupling of OUT's swing (with 1 fF on v alone, v carried 40 to 57 mV peak-to-peak
-*     at 4 GHz; with 4 fF, 10 to 17 mV; scratch runs, tt).
-*   dividers: 500 kohm and 2 Mohm (r_scale), 1 fF (c_scale) on each gate.
-*   the pair: sram (the highest threshold), l=20n, 2 fins, degenerated by 6.5 kohm (pmos) and
-*     16 kohm (nmos): the degeneration makes the current nearly linear in the gate voltage (a first
-*     cut with 3-fin lvt devices and 20 kohm ran its source into triode at the ends: LSB 0.04 uA
-*     there against 0.16 uA in the middle), and the pmos is the stronger because the trim needs more
-*     positive range (a 40 % input and the chain's own shortening of the high time) than negative.
-*   Cbi: 2.5 fF (c_scale) on OUT. The present DACs load a buffer input with their switches and
-*     dummies: with kniq_dac and kniq_qdac at code 0 the input's edges were 53.5 / 48.8 ps (10 to
-*     90 %, tt); with the new cells alone they were 12 ps, and a current then moves an edge about
-*     four times less (design note "Trim DACs: without the present DACs' load the buffer input's
-*     edges were four times faster"). 3.5 fF gave the range at tt but at ss the input no longer
-*     reached its rails within a half period, and the shift DAC's edges then interacted.
+*     in series with each leg makes each stage divide by slightly less than two (design note "Trim
+*     DACs: the R-2R ladder lost almost an LSB at its MSB carry to the drivers' resistance"); the
+*     series resistors are R plus half a driver's resistance (253.75k) and the termination 2R plus
+*     one (507.5k).
+*   ladder: R = 250 kohm (2R = 500 kohm), Cv = 2 fF (c_scale): a time constant of about 0.6 ns at tt
+*     (R times C, an estimate). Cv and the dividers' 1 fF filter the pair's gate-drain coupling of
+*     OUT's swing.
+*   dividers: nmos 500 kohm and 2 Mohm, pmos 312.5 kohm and 2.1875 Mohm (r_scale), 1 fF (c_scale)
+*     on each gate.
+*   the pair: pmos_sram 3 fins, nmos_sram 4 fins, l=40n (the longer channel rose slightly more from
+*     ss to ff than l=20n). Their DC current with OUT at vdd/2 (scratch runs, no mismatch): code 511
+*     +9.6 / +14.4 / +23.9 uA at ss / tt / ff with the 0.8 pmos divider (+31 uA at ff with this
+*     0.875), code 0 -10.5 / -17.6 / -31.9 uA.
+*   Cbi: 1.5 fF (c_scale) on OUT.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
 * Figures: the datasheet, section "Trim actuators (not yet in the IP)" (bench act).
 *
-.subckt kniq_ddac D0 D1 D2 D3 D4 D5 D6 D7 OUT VDD VSS
+.subckt kniq_ddac D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT VDD VSS
 * code drivers: one inverter a bit (dKb = not DK) drives the bit's 2R leg
 Ninv0n d0b D0 VSS VSS nmos_slvt l=20n nfin=1
 Ninv0p d0b D0 VDD VDD pmos_slvt l=20n nfin=1
@@ -83,8 +88,10 @@ Ninv6n d6b D6 VSS VSS nmos_slvt l=20n nfin=1
 Ninv6p d6b D6 VDD VDD pmos_slvt l=20n nfin=1
 Ninv7n d7b D7 VSS VSS nmos_slvt l=20n nfin=1
 Ninv7p d7b D7 VDD VDD pmos_slvt l=20n nfin=1
+Ninv8n d8b D8 VSS VSS nmos_slvt l=20n nfin=1
+Ninv8p d8b D8 VDD VDD pmos_slvt l=20n nfin=1
 * R-2R ladder: legs 2R = 500k from the drivers, series R = 250k plus half a driver's on-resistance
-* (3.75k), termination 2R plus a driver's (507.5k); output v = VDD * (255 - code) / 256
+* (3.75k), termination 2R plus a driver's (507.5k); output v = VDD * (511 - code) / 512
 Rterm lad0 VSS {507.5k*r_scale}
 Rleg0 d0b lad0 {500k*r_scale}
 Rser0 lad0 lad1 {253.75k*r_scale}
@@ -99,25 +106,25 @@ Rser4 lad4 lad5 {253.75k*r_scale}
 Rleg5 d5b lad5 {500k*r_scale}
 Rser5 lad5 lad6 {253.75k*r_scale}
 Rleg6 d6b lad6 {500k*r_scale}
-Rser6 lad6 v {253.75k*r_scale}
-Rleg7 d7b v {500k*r_scale}
+Rser6 lad6 lad7 {253.75k*r_scale}
+Rleg7 d7b lad7 {500k*r_scale}
+Rser7 lad7 v {253.75k*r_scale}
+Rleg8 d8b v {500k*r_scale}
 * filter of the ladder's output against the kicks of OUT through the pair's gate-drain capacitance
 Cv v VSS {2f*c_scale}
-* the pair: a degenerated pmos source and nmos sink on one gate, drains on OUT
-* gate dividers: the nmos gate at about 0.8 v, the pmos gate at about VDD - 0.8 (VDD - v), so that
+* gate dividers: the nmos gate at about 0.8 v, the pmos gate at about VDD - 0.875 (VDD - v), so that
 * near the middle code neither device conducts much (the static levels of OUT stay near the rails)
 Rgn1 v gn {500k*r_scale}
 Rgn2 gn VSS {2Meg*r_scale}
-Rgp1 v gp {500k*r_scale}
-Rgp2 gp VDD {2Meg*r_scale}
+Rgp1 v gp {312.5k*r_scale}
+Rgp2 gp VDD {2.1875Meg*r_scale}
 Cgn gn VSS {1f*c_scale}
 Cgp gp VDD {1f*c_scale}
-Np OUT gp sp VDD pmos_sram l=20n nfin=2
-Rsp VDD sp {6.5k*r_scale}
-Nn OUT gn sn VSS nmos_sram l=20n nfin=2
-Rsn sn VSS {16k*r_scale}
-* the buffer input's fixed load (restores the edges that the present DACs' capacitance gave)
-Cbi OUT VSS {2.5f*c_scale}
+* the pair: an undegenerated pmos_sram source and nmos_sram sink (l=40n), drains on OUT
+Np OUT gp VDD VDD pmos_sram l=40n nfin=3
+Nn OUT gn VSS VSS nmos_sram l=40n nfin=4
+* the buffer input's fixed load (sets its edges: see the header)
+Cbi OUT VSS {1.5f*c_scale}
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
 Cw_d1b d1b VSS {c_wire*wire_k}
@@ -127,6 +134,7 @@ Cw_d4b d4b VSS {c_wire*wire_k}
 Cw_d5b d5b VSS {c_wire*wire_k}
 Cw_d6b d6b VSS {c_wire*wire_k}
 Cw_d7b d7b VSS {c_wire*wire_k}
+Cw_d8b d8b VSS {c_wire*wire_k}
 Cw_lad0 lad0 VSS {c_wire*wire_k}
 Cw_lad1 lad1 VSS {c_wire*wire_k}
 Cw_lad2 lad2 VSS {c_wire*wire_k}
@@ -134,10 +142,9 @@ Cw_lad3 lad3 VSS {c_wire*wire_k}
 Cw_lad4 lad4 VSS {c_wire*wire_k}
 Cw_lad5 lad5 VSS {c_wire*wire_k}
 Cw_lad6 lad6 VSS {c_wire*wire_k}
+Cw_lad7 lad7 VSS {c_wire*wire_k}
 Cw_v v VSS {c_wire*wire_k}
 Cw_gn gn VSS {c_wire*wire_k}
 Cw_gp gp VSS {c_wire*wire_k}
-Cw_sp sp VSS {c_wire*wire_k}
-Cw_sn sn VSS {c_wire*wire_k}
 Cw_out OUT VSS {c_wire*wire_k}
 .ends kniq_ddac

@@ -17,7 +17,7 @@
 *     VDD - 0.8 (VDD - v)).
 *   gb = not G (a slvt inverter, 1 fin each).
 *   bus_hi, joined to OUT by a pmos_slvt switch with gate gb (on while G is high): an nmos_sram sink
-*     and a pmos_sram source on ladder A's dividers, each degenerated: its net sink rises with the
+*     and a pmos_sram source on ladder A's dividers (l=40n, undegenerated): its net sink rises with the
 *     code.
 *   bus_lo, joined to OUT by an nmos_slvt switch with gate gb (on while G is low): a pmos_sram
 *     source and an nmos_sram sink on ladder C's dividers: its net source rises with the code.
@@ -32,7 +32,7 @@
 *     resistance taken up in the series resistors).
 *   - Balanced load: OUT sees one bus through one switch during each edge (bus_lo about the rising
 *     edge, bus_hi about the falling edge), whatever the code; no net joins OUT by the code.
-*   - VBNCP and VBPCP are not used.
+*   - VBNCP and VBPCP are not used (kniq_ddac's header says why the bias is not taken from them).
 *   - The switches are gated by gb, each of the type that passes its bus's "later" current (the sink
 *     while low, the source while high, which act like a keeper) at every level of OUT: gated by G
 *     (pmos for bus_lo, nmos for bus_hi) they limited those currents, the rising edge alone was not
@@ -42,12 +42,16 @@
 * Devices and values:
 *   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
 *     507.5k, r_scale), 2 fF (c_scale) on each output; dividers 500k and 2 Meg, 1 fF on each gate.
-*   bus devices: sram, l=20n, 2 fins, 8 kohm each. A first cut with stronger "later" devices
-*     (3 fins, 6.5 kohm) held the input low at ss_0.665V_100C at the lowest codes: the sink while G
-*     is low outran the tap stage's pull-up, the buffer never switched and the phase stopped.
+*   bus devices: sram, l=40n, 5 fins each, no degeneration: as kniq_ddac's pair, undegenerated
+*     sram devices at a gate near 0.8 VDD rise about 3 times from ss to ff (DC), where the first
+*     cut's 2 fins with 8 kohm rose about 2 times and gave ff +7.8 / -5.8 ps against ss's
+*     +10.8 / -10.4 ps. A still earlier cut with stronger "later" devices (3 fins l=20n, 6.5 kohm)
+*     held the input low at ss_0.665V_100C at the lowest codes with kniq_ddac's 3.5 fF on the
+*     input; with kniq_ddac's 1.5 fF the input's edges are faster and 5 fins kept it switching
+*     (scratch runs at ss and ff: the input's levels within 0.07 V of the rails at codes 0 and 127).
 *   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
-*   kniq_ddac's Cbi on the same buffer input sets its edges (kniq_ddac's header).
+*   kniq_ddac's Cbi (1.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
 * Figures: the datasheet, section "Trim actuators (not yet in the IP)" (bench act).
 *
@@ -123,10 +127,8 @@ Rgph1 va gph {500k*r_scale}
 Rgph2 gph VDD {2Meg*r_scale}
 Cgnh gnh VSS {1f*c_scale}
 Cgph gph VDD {1f*c_scale}
-Nn_hi bus_hi gnh snh VSS nmos_sram l=20n nfin=2
-Rsnh snh VSS {8k*r_scale}
-Np_hi bus_hi gph sph VDD pmos_sram l=20n nfin=2
-Rsph VDD sph {8k*r_scale}
+Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=5
+Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=5
 Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
 * bus_lo, on OUT while G is low (the rising edge): net source rises with the code
 Rgnl1 vc gnl {500k*r_scale}
@@ -135,10 +137,8 @@ Rgpl1 vc gpl {500k*r_scale}
 Rgpl2 gpl VDD {2Meg*r_scale}
 Cgnl gnl VSS {1f*c_scale}
 Cgpl gpl VDD {1f*c_scale}
-Np_lo bus_lo gpl spl VDD pmos_sram l=20n nfin=2
-Rspl VDD spl {8k*r_scale}
-Nn_lo bus_lo gnl snl VSS nmos_sram l=20n nfin=2
-Rsnl snl VSS {8k*r_scale}
+Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=5
+Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=5
 Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
@@ -169,10 +169,6 @@ Cw_c4 c4 VSS {c_wire*wire_k}
 Cw_c5 c5 VSS {c_wire*wire_k}
 Cw_va va VSS {c_wire*wire_k}
 Cw_vc vc VSS {c_wire*wire_k}
-Cw_snh snh VSS {c_wire*wire_k}
-Cw_sph sph VSS {c_wire*wire_k}
-Cw_spl spl VSS {c_wire*wire_k}
-Cw_snl snl VSS {c_wire*wire_k}
 Cw_bus_hi bus_hi VSS {c_wire*wire_k}
 Cw_bus_lo bus_lo VSS {c_wire*wire_k}
 Cw_gb gb VSS {c_wire*wire_k}
