@@ -78,10 +78,11 @@ DUTY_CODES = (0, 1, 64, 124, 126, 127, 128, 129, 192, 248, 252, 254, 255, 256, 2
               385, 448, 496, 508, 510, 511)
 # and a one-code step at each end
 SHIFT_CODES = (0, 1, 16, 30, 31, 32, 33, 48, 60, 62, 63, 64, 65, 66, 80, 94, 95, 96, 97, 112, 126, 127)
-SEG_CYCLES = 16           # periods a code is held: the ladder's output and the gate dividers settle
-                          # with about 1 ns at ss (an estimate from R and C); with 10 periods (commit
-                          # 0905a50) the codes after a jump of 14 to 32 codes read up to 1.5 ps
-                          # behind at ss
+SEG_CYCLES = 20           # periods a code is held: the ladder's output and the gate dividers settle
+                          # with 1 to 2 ns at ss (an estimate from R and C and the l=40n devices'
+                          # gates); with 10 periods (commit 0905a50) the codes after a jump of 14 to
+                          # 32 codes read up to 1.5 ps behind at ss, and with 20 periods a scratch
+                          # deck's code read several ps behind after a jump of 256 codes at ss
 MEAS_CYCLES = 2           # the last periods of each hold, measured
 MAX_STEP = "2p"
 SEEDS = 5

@@ -61,10 +61,11 @@
 *     OUT's swing.
 *   dividers: nmos 500 kohm and 2 Mohm, pmos 312.5 kohm and 2.1875 Mohm (r_scale), 1 fF (c_scale)
 *     on each gate.
-*   the pair: pmos_sram 3 fins, nmos_sram 4 fins, l=40n (the longer channel rose slightly more from
-*     ss to ff than l=20n). Their DC current with OUT at vdd/2 (scratch runs, no mismatch): code 511
+*   the pair: pmos_sram 3 fins, nmos_sram 3 fins, l=40n (the longer channel rose slightly more from
+*     ss to ff than l=20n; a 4-fin nmos gave -60.6 ps at code 0 at ff with a 1.7 ps step from code
+*     0 to 1, bench act at commit 6ff76ca). Their DC current with OUT at vdd/2 (scratch runs, no mismatch): code 511
 *     +9.6 / +14.4 / +23.9 uA at ss / tt / ff with the 0.8 pmos divider (+31 uA at ff with this
-*     0.875), code 0 -10.5 / -17.6 / -31.9 uA.
+*     0.875), code 0 -10.5 / -17.6 / -31.9 uA with 4 nmos fins (three quarters of it with 3).
 *   Cbi: 1.5 fF (c_scale) on OUT.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
@@ -122,7 +123,7 @@ Cgn gn VSS {1f*c_scale}
 Cgp gp VDD {1f*c_scale}
 * the pair: an undegenerated pmos_sram source and nmos_sram sink (l=40n), drains on OUT
 Np OUT gp VDD VDD pmos_sram l=40n nfin=3
-Nn OUT gn VSS VSS nmos_sram l=40n nfin=4
+Nn OUT gn VSS VSS nmos_sram l=40n nfin=3
 * the buffer input's fixed load (sets its edges: see the header)
 Cbi OUT VSS {1.5f*c_scale}
 * wire load on every local net and on the output

@@ -42,13 +42,16 @@
 * Devices and values:
 *   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
 *     507.5k, r_scale), 2 fF (c_scale) on each output; dividers 500k and 2 Meg, 1 fF on each gate.
-*   bus devices: sram, l=40n, 5 fins each, no degeneration: as kniq_ddac's pair, undegenerated
+*   bus devices: sram, l=40n, no degeneration; the "earlier" devices (bus_lo's pmos, bus_hi's
+*     nmos) 5 fins, the "later" ones (bus_lo's nmos, bus_hi's pmos) 4 fins: with 5 fins on all four
+*     the later side reached -50.7 ps at code 0 at ff with a 5.5 ps step from code 1 and the high
+*     time 37.5 ps shorter there (bench act at commit 6ff76ca); as kniq_ddac's pair, undegenerated
 *     sram devices at a gate near 0.8 VDD rise about 3 times from ss to ff (DC), where the first
 *     cut's 2 fins with 8 kohm rose about 2 times and gave ff +7.8 / -5.8 ps against ss's
 *     +10.8 / -10.4 ps. A still earlier cut with stronger "later" devices (3 fins l=20n, 6.5 kohm)
 *     held the input low at ss_0.665V_100C at the lowest codes with kniq_ddac's 3.5 fF on the
 *     input; with kniq_ddac's 1.5 fF the input's edges are faster and 5 fins kept it switching
-*     (scratch runs at ss and ff: the input's levels within 0.07 V of the rails at codes 0 and 127).
+*     (scratch runs at ss and ff: the input's levels within 0.11 V of the rails at codes 0 and 127).
 *   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *   kniq_ddac's Cbi (1.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
@@ -128,7 +131,7 @@ Rgph2 gph VDD {2Meg*r_scale}
 Cgnh gnh VSS {1f*c_scale}
 Cgph gph VDD {1f*c_scale}
 Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=5
-Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=5
+Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=4
 Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
 * bus_lo, on OUT while G is low (the rising edge): net source rises with the code
 Rgnl1 vc gnl {500k*r_scale}
@@ -138,7 +141,7 @@ Rgpl2 gpl VDD {2Meg*r_scale}
 Cgnl gnl VSS {1f*c_scale}
 Cgpl gpl VDD {1f*c_scale}
 Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=5
-Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=5
+Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=4
 Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
