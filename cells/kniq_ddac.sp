@@ -69,7 +69,12 @@
 *   Cbi: 1.5 fF (c_scale) on OUT.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
-* Figures: the datasheet, section "Trim actuators (not yet in the IP)" (bench act).
+* Figures (bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim
+*   actuators (not yet in the IP)"): high time at code 511 / 0 +53.9 / -35.5 ps (tt), +74.5 / -53.3
+*   ps (ss), +53.9 / -33.1 ps (ff); LSB 0.175 / 0.250 / 0.170 ps; one-code steps 0.020 to 0.904 ps
+*   over the corners (the largest at ff, code 510 to 511); monotonic over the sampled codes at every
+*   corner; DC current monotonic at 5 of 5 seeds at each corner (worst step 0.08 to 0.22 LSB), at
+*   codes 0 / 511 -8.7 / +13.2, -14.5 / +20.7, -26.1 / +34.2 uA at ss / tt / ff (seed 1).
 *
 .subckt kniq_ddac D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT VDD VSS
 * code drivers: one inverter a bit (dKb = not DK) drives the bit's 2R leg

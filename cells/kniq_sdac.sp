@@ -50,13 +50,19 @@
 *     cut's 2 fins with 8 kohm rose about 2 times and gave ff +7.8 / -5.8 ps against ss's
 *     +10.8 / -10.4 ps. A still earlier cut with stronger "later" devices (3 fins l=20n, 6.5 kohm)
 *     held the input low at ss_0.665V_100C at the lowest codes with kniq_ddac's 3.5 fF on the
-*     input; with kniq_ddac's 1.5 fF the input's edges are faster and 5 fins kept it switching
+*     input; with kniq_ddac's 1.5 fF the input's edges are faster and 5 / 4 fins kept it switching
 *     (scratch runs at ss and ff: the input's levels within 0.11 V of the rails at codes 0 and 127).
 *   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *   kniq_ddac's Cbi (1.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
-* Figures: the datasheet, section "Trim actuators (not yet in the IP)" (bench act).
+* Figures (bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim
+*   actuators (not yet in the IP)"): shift at code 127 / 0 +22.6 / -23.1 ps (tt), +28.1 / -24.3 ps
+*   (ss), +18.1 / -25.6 ps (ff); LSB 0.360 / 0.412 / 0.344 ps; the shift monotonic at every corner;
+*   the high time's span over the codes 11.9 / 26.5 / 13.1 ps, nearly all at the later end (code 0:
+*   -7.4 / -19.5 / -10.7 ps), where at ss the falling edge alone steps back from code 1 to 0 (design
+*   note "Shift DAC: the later end moves the rising edge more than the falling edge"); DC currents
+*   of both buses monotonic at 5 of 5 seeds at each corner (worst step 0.05 to 0.20 LSB).
 *
 .subckt kniq_sdac D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS
 * code drivers: two inverters a bit, dKb = not DK (ladder C) and dKd = DK (ladder A)

@@ -202,7 +202,7 @@ Where the time goes now, and why it is 61 minutes and not the 45 aimed at:
   its four duty DACs and four quadrature DACs and 41.2 s without them (5772 circuit equations
   against 2292; the same design note): half of the deck's time for 340 of its 802 transistors, the
   kit inverters' extracted nets and the devices' internal nodes. The trim actuators under study
-  (kniq_ddac, kniq_sdac: 216 transistors for four of each and no kit cells; datasheet, section
+  (kniq_ddac, kniq_sdac: 224 transistors for four of each and no kit cells; datasheet, section
   "Trim actuators (not yet in the IP)") are smaller; their cost in a whole-IP deck was not run.
 signoff/pending keeps this as bench-cpu-over-budget.
 
