@@ -103,11 +103,11 @@ package kniq_pkg;
   // at the means; saturated when a search has been cut short by its range TrimSatDecisions
   // decisions in a row, or the spacing means' sums need more than the shift DAC's range as many
   // rounds in a row.
-  localparam int unsigned TrimDutyBits        = 8;
+  localparam int unsigned TrimDutyBits        = 9;
   localparam int unsigned TrimShiftBits       = 7;
   localparam int unsigned TrimWaitCycles      = 4;
   localparam int unsigned TrimMeasCycles      = 4;
-  localparam int unsigned TrimDutyStepInit    = 64;  // 2 ** (TrimDutyBits - 2)
+  localparam int unsigned TrimDutyStepInit    = 128; // 2 ** (TrimDutyBits - 2)
   localparam int unsigned TrimShiftStepInit   = 32;  // 2 ** (TrimShiftBits - 2)
   localparam int unsigned TrimDeadBand        = 0;
   localparam int unsigned TrimSettleDecisions = 2;

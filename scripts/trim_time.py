@@ -23,6 +23,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 from kniq.logic import TrimPP, run_trim  # noqa: E402
+from kniq.rtlparams import load  # noqa: E402
 from kniq.trimplant import TrimPlant, linear_table  # noqa: E402
 
 PS = 1e-12
@@ -35,9 +36,12 @@ def draw(rng, a):
     r0 = [0.0] + [k * T / 4 + rng.gauss(0, a.spacing_sigma) * PS for k in (1, 2, 3)]
     o = [rng.gauss(0, a.duty_offset) * PS for _ in range(4)]
     p = [rng.gauss(0, a.spacing_offset) * PS for _ in range(4)]
-    return TrimPlant(T, h0, r0, [linear_table(a.duty_lsb * PS, 8)] * 4,
-                     [linear_table(a.shift_lsb * PS, 7)] * 4, [linear_table(0.0, 7)] * 4,
-                     [(T / 2 - o[k], T / 2 + o[k], T / 4 - p[k], T / 4 + p[k]) for k in range(4)])
+    p_rtl = load()
+    db, sb = p_rtl.TrimDutyBits, p_rtl.TrimShiftBits
+    return TrimPlant(T, h0, r0, [linear_table(a.duty_lsb * PS, db)] * 4,
+                     [linear_table(a.shift_lsb * PS, sb)] * 4, [linear_table(0.0, sb)] * 4,
+                     [(T / 2 - o[k], T / 2 + o[k], T / 4 - p[k], T / 4 + p[k]) for k in range(4)],
+                     duty_bits=db, shift_bits=sb)
 
 
 def settle_cycles(seeds, a):

@@ -11,6 +11,9 @@ from kniq.trimplant import TrimPlant, TrimPlantError, linear_table
 
 PS = 1e-12
 T = 250 * PS
+P = load()
+DB, SB = P.TrimDutyBits, P.TrimShiftBits
+DMID, SMID = 1 << (DB - 1), 1 << (SB - 1)
 LD = 0.3 * PS     # duty DAC: high time a code
 LS = 0.25 * PS    # shift DAC: shift a code
 
@@ -19,9 +22,9 @@ def plant(h0=(125, 125, 125, 125), r0=(0, 62.5, 125, 187.5), o=(0, 0, 0, 0), p=(
           ld=LD, ls=LS, vh=0.0):
     """Phases at the middle codes (ps), duty trips T/2 -+ o, spacing trips T/4 -+ p (ps)."""
     return TrimPlant(T, [x * PS for x in h0], [x * PS for x in r0],
-                     [linear_table(ld, 8)] * 4, [linear_table(ls, 7)] * 4, [linear_table(vh * PS, 7)] * 4,
+                     [linear_table(ld, DB)] * 4, [linear_table(ls, SB)] * 4, [linear_table(vh * PS, SB)] * 4,
                      [(T / 2 - o[k] * PS, T / 2 + o[k] * PS, T / 4 - p[k] * PS, T / 4 + p[k] * PS)
-                      for k in range(4)])
+                      for k in range(4)], duty_bits=DB, shift_bits=SB)
 
 
 class Flipped:
@@ -52,7 +55,7 @@ def test_known_answer_duty_and_spacing():
     o = settled(pl)
     for k in range(4):
         # the code where h = T/2, within one LSB of dither and the mean's floor
-        assert abs(o.duty[k] - (128 + (125.0 - h0[k]) * PS / LD)) <= 1.0
+        assert abs(o.duty[k] - (DMID + (125.0 - h0[k]) * PS / LD)) <= 1.0
     h, _ = pl.phases(o.duty, o.shift)
     assert max(abs(x - T / 2) for x in h) <= 0.35 * PS
     s = pl.spacings(o.duty, o.shift)
@@ -87,14 +90,15 @@ def test_the_chop_cancels_each_slices_offset(sign):
 def test_a_large_correction_lands_on_its_code():
     """+20 ps of high time is 66.7 codes at 0.3 ps: a factor of two in a step would miss it."""
     o = settled(plant(h0=(105.0, 125.0, 125.0, 145.0)))
-    assert o.duty[0] == pytest.approx(128 + 66.7, abs=1)
-    assert o.duty[3] == pytest.approx(128 - 66.7, abs=1)
-    assert o.duty[1] == pytest.approx(128, abs=1)
+    assert o.duty[0] == pytest.approx(DMID + 66.7, abs=1)
+    assert o.duty[3] == pytest.approx(DMID - 66.7, abs=1)
+    assert o.duty[1] == pytest.approx(DMID, abs=1)
 
 
 def test_out_of_range_saturates():
-    # 45 ps short: 150 codes at 0.3 ps, beyond the 127 above the middle code
-    r = run_trim(plant(h0=(80.0, 125.0, 125.0, 125.0)))
+    # short by more than the codes above the middle code span at 0.3 ps
+    short = (DMID + 20) * LD / PS
+    r = run_trim(plant(h0=(125.0 - short, 125.0, 125.0, 125.0)))
     assert r["sat"] == 1 and r["cycles"] is None
     # a spacing 20 ps off needs 80 shift codes of step, the DAC spans 127 over all four phases
     # only if the sum of the steps fits: +20 and -20 in a row do not
@@ -125,10 +129,12 @@ def test_schedule_duty_slots_first_then_all_four():
             run = 0
         else:
             run += 1
-    # the duty searches start at 64 and halve a decision: step 4 after the fourth decision,
-    # so four rounds of SEL 0 and 1, then SEL 2 and 3 join
-    assert sels[:8] == [0, 1] * 4
-    assert sels[8:16] == [2, 3, 0, 1] * 2
+    # the duty searches halve their first step at every decision: down to TrimShiftStartStep
+    # after n decisions, so n rounds of SEL 0 and 1, then SEL 2 and 3 join
+    n = (P.TrimDutyStepInit // P.TrimShiftStartStep).bit_length() - 1
+    assert n >= 2
+    assert sels[:2 * n] == [0, 1] * n
+    assert sels[2 * n:2 * n + 8] == [2, 3, 0, 1] * 2
     # a slot is the wait and the count (the first one also holds the cycle out of IDLE)
     assert set(lengths[1:16]) == {trim.wait + trim.meas}
 
@@ -146,10 +152,11 @@ def test_hold_clear_and_enable():
     assert {k: v for k, v in vars(trim).items() if k != "p"} == before
     trim.step((0, 0, 0, 0), en=0)
     assert trim.state == trim.IDLE
-    assert trim.da == tuple(dataclasses.replace(l, step=64, dir=0, calm=0, hits=0) for l in before["da"])
+    assert trim.da == tuple(dataclasses.replace(l, step=P.TrimDutyStepInit, dir=0, calm=0, hits=0)
+                           for l in before["da"])
     assert any(l.val != 0 for l in trim.da)
     trim.step((0, 0, 0, 0), clr=1)
-    assert trim.outputs().duty == (128,) * 4 and trim.outputs().shift == (64,) * 4
+    assert trim.outputs().duty == (DMID,) * 4 and trim.outputs().shift == (SMID,) * 4
     assert all(l.val == 0 for l in trim.da + trim.db + trim.sc + trim.se)
 
 
@@ -171,12 +178,12 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError):
         trim.step((0, 2, 0, 0))
     with pytest.raises(TrimPlantError):
-        TrimPlant(T, [T / 2] * 4, [0, 1, 2, 3], [linear_table(LD, 7)] * 4, [linear_table(LS, 7)] * 4,
-                  [linear_table(0, 7)] * 4, [(0, 0, 0, 0)] * 4)
+        TrimPlant(T, [T / 2] * 4, [0, 1, 2, 3], [linear_table(LD, DB - 1)] * 4, [linear_table(LS, SB)] * 4,
+                  [linear_table(0, SB)] * 4, [(0, 0, 0, 0)] * 4, duty_bits=DB, shift_bits=SB)
     with pytest.raises(TrimPlantError):
-        plant().det(0, (128, 128, 128, 256), (64,) * 4)
+        plant().det(0, (DMID, DMID, DMID, 2 * DMID), (SMID,) * 4)
     with pytest.raises(TrimPlantError):
-        plant().det(4, (128,) * 4, (64,) * 4)
+        plant().det(4, (DMID,) * 4, (SMID,) * 4)
     with pytest.raises(TrimPlantError):
-        TrimPlant(T, [T / 2] * 3, [0, 1, 2], [linear_table(LD, 8)] * 3, [linear_table(LS, 7)] * 3,
-                  [linear_table(0, 7)] * 3, [(0, 0, 0, 0)] * 3)
+        TrimPlant(T, [T / 2] * 3, [0, 1, 2], [linear_table(LD, DB)] * 3, [linear_table(LS, SB)] * 3,
+                  [linear_table(0, SB)] * 3, [(0, 0, 0, 0)] * 3, duty_bits=DB, shift_bits=SB)

@@ -21,8 +21,8 @@ def test_summary_known_answer_in_both_orders():
 
 
 def test_a_perfect_plant_settles_on_the_schedule(capsys):
-    """No error, no offset: every seed alike, the duty searches' nine decisions (seven halvings to
-    one LSB, two reversals there) in SEL 0/1 rounds and the spacing searches after them."""
+    """No error, no offset: every seed alike; the duty searches' halvings down to one LSB and two
+    reversals there (2 slots a round while SEL 0/1 run alone), the spacing searches after them."""
     args = ["--seeds", "3", "--duty-mean", "0", "--duty-sigma", "0", "--spacing-sigma", "0",
             "--duty-offset", "0", "--spacing-offset", "0"]
     assert trim_time.main(args) == 0
@@ -32,8 +32,9 @@ def test_a_perfect_plant_settles_on_the_schedule(capsys):
     med, p90, top = (int(x.split()[0]) for x in line.split("=")[1].split(","))
     assert med == p90 == top
     slot = 8
-    # at least 9 duty decisions (2 slots a round) and no more than 13 rounds of 4 slots
-    assert 18 * slot <= med <= 13 * 4 * slot + 1
+    p = trim_time.load()
+    decisions = p.TrimDutyStepInit.bit_length() + p.TrimSettleDecisions   # halvings to 1, then calm
+    assert 2 * decisions * slot <= med <= 4 * (decisions + 4) * slot + 1
 
 
 def test_every_seed_saturating_fails(capsys):

@@ -58,7 +58,7 @@ class TrimPlant:
     shift_move_s: Sequence[Sequence[float]]    # vs_k over every shift code, a phase
     shift_high_s: Sequence[Sequence[float]]    # vh_k over every shift code, a phase
     trips_s: Sequence[Sequence[float]]         # (t0, t1, t2, t3) a slice
-    duty_bits: int = 8
+    duty_bits: int = 9
     shift_bits: int = 7
 
     def __post_init__(self):

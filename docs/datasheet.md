@@ -652,9 +652,9 @@ block figures is model/kniq/trimplant.py (each phase's high time and rising edge
 over every code, each slice's four trip points).
 
 - **Inputs and outputs.** SEL[1:0] to all four slices; DET[3:0], one comparator bit a slice and a
-  CKL cycle. Slice k reads PHk and PHk+1. Out: a duty code a phase (8 bits, offset binary, 128 the
-  middle, a larger code a longer high time) and a shift code a phase (7 bits, 64 the middle, a
-  larger code both edges earlier).
+  CKL cycle. Slice k reads PHk and PHk+1. Out: a duty code a phase (9 bits, offset binary, 256 the
+  middle, a larger code a longer high time: kniq_ddac's width) and a shift code a phase (7 bits,
+  64 the middle, a larger code both edges earlier).
 - **Modes.** SEL 0: DET[k] = 1 when PHk's high time exceeds half the period; SEL 1: the same
   quantity with the opposite sign (the chop); SEL 2: DET[k] = 1 when the XOR of PHk and PHk+1 is
   high for more than half the period, that is when the rising spacing PHk -> PHk+1 plus half the
@@ -665,7 +665,7 @@ over every code, each slice's four trip points).
   the code where its state trips; in its own slot a search's code is applied, in every other slot
   and after settling the mean of the loop's two searches (the floor of half their sum), in which a
   slice's offset that keeps its sign in both states cancels.
-- **Searches.** Successive approximation from the middle code: a first step of 64 codes (duty) or
+- **Searches.** Successive approximation from the middle code: a first step of 128 codes (duty) or
   32 (spacing), halving at every decision down to one LSB, then one LSB a decision. A decision
   counts each DET bit over 4 cycles: 3 or 4 ones move one way, 0 or 1 the other, 2 moves nothing
   (dead band 0 of the count's half).
@@ -677,11 +677,12 @@ over every code, each slice's four trip points).
   halves the range that the sums spend.
 - **Schedule.** Slots of 4 cycles of wait (the detector settles after SEL and the codes change;
   about 8 ns, four cycles at 4 GHz) and 4 of count. SEL 0 and 1 alone until every duty search has
-  come down to 4 LSBs (four decisions), then SEL 0, 1, 2, 3: while the duty searches still take
+  come down to 4 LSBs (five decisions), then SEL 0, 1, 2, 3: while the duty searches still take
   large steps, the XOR reads half of each step as a spacing error and misleads the spacing
   searches (on the 200 fixed-seed plants of the table below, with the spacing slots from the
-  start, the median took 55.1 slots instead of 45.1, the 90th percentile 83.1 instead of 53.1 and
-  the slowest 124.1 instead of 66.1; the same script with TrimShiftStartStep set to 64).
+  start, the median took 63.1 slots instead of 47.1, the 90th percentile 91.1 instead of 55.1 and
+  the slowest 124.1 instead of 68.1; the same script with TrimShiftStartStep set to the first
+  step).
 - **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
   decision, or a reversal at one LSB); the codes are then frozen at the means. Saturated (the
   calibration's failure) when a search has been cut short by its code range two decisions in a
@@ -690,21 +691,21 @@ over every code, each slice's four trip points).
   own offset, which may be less than an LSB (a check of that kind flagged trimmed plants whose
   spacing offsets were zero); the trim runs again when the sequencer restarts it.
 
-Settling time (model: scripts/trim_time.py at commit ca1988d, 200 fixed-seed plants at 4 GHz with
+Settling time (model: scripts/trim_time.py with the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
 high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
 ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and 0.25 ps
 (shift) a code; the trim's own cycles, CKL = the input over 8):
 
 | DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | At 2 GHz (us) | At 4 GHz (us) |
 |---|---|---|---|---|
-| 0.30 / 0.25 ps | 200 of 200 | 45.1 / 53.1 / 66.1 | 1.44 / 1.70 / 2.12 | 0.72 / 0.85 / 1.06 |
-| 0.15 / 0.15 ps (the cells under study at tt) | 190 of 200 (10 saturated: their range) | 42.1 / 49.1 / 73.1 | 1.35 / 1.57 / 2.34 | 0.67 / 0.79 / 1.17 |
+| 0.30 / 0.25 ps | 200 of 200 | 47.1 / 55.1 / 68.1 | 1.51 / 1.76 / 2.18 | 0.75 / 0.88 / 1.09 |
+| 0.175 / 0.36 ps (the cells under study at tt, bench act at commit 8f33fe1) | 200 of 200 | 44.1 / 48.1 / 55.1 | 1.41 / 1.54 / 1.76 | 0.71 / 0.77 / 0.88 |
 
 What it means for the cold start (a calculation, not a run of the logic's mirror): kniq_seq's
 budget (section "Start-up sequence and cold-start time") puts 131 cycles before the corrections
-and 336 in them (seven rounds of 48); with the per-phase trim in their place, 131 + 361 = 492
-cycles (1.97 us at 2 GHz) at the median plant above and 131 + 529 = 660 cycles (2.64 us) at the
-slowest, against the specification's 3 us; bench model's cold start at tt (2.02 us) runs about
+and 336 in them (seven rounds of 48); with the per-phase trim in their place, 131 + 377 = 508
+cycles (2.03 us at 2 GHz) at the median plant of the first row above and 131 + 545 = 676 cycles
+(2.70 us) at its slowest, against the specification's 3 us; bench model's cold start at tt (2.02 us) runs about
 0.15 us over the present budget. The logic's mirror with the per-phase trim in kniq_ctrl, and the
 cold start from it, are not built.
 
