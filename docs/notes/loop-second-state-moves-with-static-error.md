@@ -50,8 +50,14 @@ disturbance of the phase flips holds the new one; it is not found (not the divid
 and not EARLY's flip-flop input loads, both changed above; the correction integrators are held
 from 17 ns on).
 
-**Next.** Write out the loop's slow nodes at the two states (the pump's rep, vpg and dum, VBNCP,
-VBPCP, both EARLY flip-flops' outputs, DET and the comparator's internal nodes, CKL's phase
-against REF) from the 20 ps run, and find which of them differs by more than the charge it moves;
-then the PFD and pump driven by the line's own taps at the two states.
-signoff/pending keeps the find as loop-rest-memory.
+**The loop's slow nodes at the two states** (the same 20 ps run again with them written out; means
+over 17.5 to 22.5 ns, before the step, and 33 to 38 ns, after it): VCTRL -5.61 mV, the pumps' rep
+-4.61 mV and dum -5.16 / -5.20 mV (both follow VCTRL, as their loops make them), vpg +0.22 mV (the
+matching loop's answer to the lower VCTRL, about 0.1 ps of error's worth), VBN -0.91 mV and VBP
++1.31 mV (the bias following VCTRL), VBNCP, VBPCP and VMID within 0.002 mV, and both EARLY outputs
+and DET low in both states. So neither flip-flop nor the comparator changed state, and the shared
+bias lines did not move: what holds the second state is not among these nodes.
+
+**Next.** The fast nodes at the two states (the PFDs' edge cells and reset, the pumps' src and snk,
+the tap stages' loop-side outputs), cycle by cycle against REF, from the same run; then the PFD and
+pump driven by the line's own taps at the two states.
