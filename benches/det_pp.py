@@ -13,7 +13,14 @@ SEL code and the four phases' errors: dr<k> moves both edges of phase k, dh<k> i
   - from the phases' vdd/2 crossings (kniq.spacing): each phase's high time less T/2 (h_k) and
     each rising spacing k -> k+1 less T/4 (s_k);
   - for each slice, its settled output OUTP-OUTN, estimated from the window of its integrating
-    nodes and outputs (trimbench.settled_estimate: the detector's RC from the window's slope).
+    nodes and outputs (settled_terms, fit_node_resistance: the node's differential obeys
+    C dv/dt = I0 - v / R - (v - vout) / Rflt, so the settled v is mean(v) + R (C dv/dt + mean(v -
+    vout) / Rflt); R is the node's effective resistance, the load resistor in parallel with the
+    steering devices' output resistance, fitted per transient so that the estimates of a window
+    WINDOW periods earlier in each segment agree with the window's own: about 37 kohm at tt against
+    the 56 kohm load. Taking the load resistor alone, as trimbench.settled_estimate does for
+    kniq_qdet, left each estimate leaning with the step from the segment before, some 4 mV at 12
+    periods of settling after a 60 mV step (bench det_pp, tt, commit 46244ec's cell).
 
 A slice's modes and their quantities: SEL 0 and 1: h of its PA; SEL 2 and 3: s of PA -> PB. For
 each mode a least-squares line y = g (x - x0) gives the gain g (mV/ps) and the trip x0 (ps); the
@@ -30,7 +37,8 @@ output (a one-period running mean) stays within 10 % of the step of its final va
 transistor of the deck (kniq.mismatch: the four slices, their kit cells, the comparators, the
 bias and the bench's own kit inverters), `.option seed=N` before the header's include; per seed
 one transient: SEL 0, 1 with every phase's high time at -3 and +3 ps, SEL 2, 3 with PH90 and
-PH270 shifted by -3 and +3 ps (every spacing moves by 3 ps, two of them the other way). Trips of
+PH270 shifted by -3 and +3 ps (every spacing moves by 3 ps, two of them the other way), in an order
+with two lead-in segments that cancels the settled estimate's lean (mismatch_plan). Trips of
 every slice, the spacing modes' in the quantity XOR measures (the mean of the rising and falling
 spacings: the bench's own kit inverters then carry mismatch too, which makes the phases' duties
 differ by a few tenths of a ps); printed with their mean and sigma over seeds and slices, the
@@ -71,7 +79,6 @@ sys.path.insert(0, str(ROOT / "model"))
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
 from kniq.spacing import phase_edges, worst_over_phases  # noqa: E402
-from trimbench import settled_estimate  # noqa: E402
 
 BENCH = "det_pp"
 DECK = ROOT / "benches" / "det_pp.sp"
@@ -86,8 +93,9 @@ WINDOW = 6               # periods in a segment's window
 CYCLES = 5               # cycles of the phases' figures in a window (edges after them are used)
 MAX_STEP = "4p"          # --max-step: at ff_0.735V_0C a bench driver's edge stopped the 4 ps run
                          # (time step too small at 2.19 ns; the line bench met the same with 4 ps)
-CINT = 30e-15            # kniq_qdet_pp's integrating capacitor and load resistor
+CINT = 30e-15            # kniq_qdet_pp's integrating capacitor, load and ripple-filter resistors
 RLOAD = 56e3
+RFLT = 40e3
 SLICES = ("xdut", "xs1", "xs2", "xs3")
 PARALLEL = int(os.environ.get("KNIQ_PARALLEL", "2"))
 ERROR_LINE = re.compile(r"^.*(?:\bError\b|error:|Timestep too small|aborted).*$", re.M | re.I)
@@ -142,6 +150,53 @@ def phase_figures(t, v, vdd, t_from, cycles=CYCLES, period=PERIOD):
     falling spacing less T/4 (s), over `cycles` cycles from t_from (edges at vdd/2)."""
     s, g, high = phase_edges(t, v, vdd, t_from, period, cycles)
     return [x - period / 2 for x in high], s, g
+
+
+def settled_terms(t, vp, vn, op, on, t_from, t_to, cint, rflt):
+    """(m, d) of one window of a slice's integrating nodes (vp, vn) and outputs (op, on): the
+    differential node's settled value is m + R d for a node resistance R, with m the window's mean
+    of vp - vn and d = cint (its change over the window) / span + mean(vp - vn - (op - on)) / rflt,
+    the current (A) that the capacitor and the filter draw."""
+    t = np.asarray(t, dtype=float)
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 10:
+        raise MeasureError("too few samples in a detector window")
+    grid = np.concatenate(([t_from], t[sel], [t_to]))
+    vd = np.interp(grid, t, np.asarray(vp) - np.asarray(vn))
+    vo = np.interp(grid, t, np.asarray(op) - np.asarray(on))
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(vo))):
+        raise MeasureError("a detector waveform is not finite")
+    span = t_to - t_from
+    m = np.trapezoid(vd, grid) / span
+    return float(m), float(cint * (vd[-1] - vd[0]) / span + np.trapezoid(vd - vo, grid) / span / rflt)
+
+
+def fit_node_resistance(early, late, r_nominal):
+    """The node resistance R (ohm) for which m + R d of each early window equals that of its late
+    window (least squares over the pairs, [(m, d), ...] each). A fit with no settling to read
+    (the d's alike) or outside 0.2 to 2 times the load resistor r_nominal is refused."""
+    early = np.asarray(early, dtype=float)
+    late = np.asarray(late, dtype=float)
+    if early.ndim != 2 or early.shape != late.shape or early.shape[1] != 2 or early.shape[0] < 2:
+        raise MeasureError("a node-resistance fit needs two or more pairs of (m, d) windows")
+    dd = early[:, 1] - late[:, 1]
+    dm = late[:, 0] - early[:, 0]
+    if not (np.all(np.isfinite(dd)) and np.all(np.isfinite(dm))):
+        raise MeasureError("a node-resistance fit's window is not finite")
+    # the settling currents must differ by more than 1 nA rms (1 nA x 50 kohm = 50 uV)
+    if np.sqrt(np.mean(dd ** 2)) < 1e-9:
+        raise MeasureError("the windows show no settling: the node resistance cannot be fitted")
+    r = float(np.dot(dd, dm) / np.dot(dd, dd))
+    if not 0.2 * r_nominal <= r <= 2 * r_nominal:
+        raise MeasureError(f"fitted node resistance {r:.4g} ohm is outside 0.2 to 2 times {r_nominal:.4g} ohm")
+    return r
+
+
+def early_window(i):
+    """The window WINDOW periods before segment i's own (from one period after its start at the
+    earliest): its estimate with the right node resistance equals the window's."""
+    start = seg_start(i) + max(SETTLE - WINDOW, 1) * PERIOD
+    return start, start + WINDOW * PERIOD
 
 
 def settle_time(t, y, t_step, period=PERIOD, share=0.1):
@@ -287,20 +342,33 @@ def run(path):
     return log
 
 
-def measure(path, segs, vdd, cint, rload):
-    """Per segment: (h, s, [settled output of each slice], xq), xq the mean of the rising and
-    falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what XOR(PA, PB) measures)."""
+def settled_outputs(t, v, nseg, cint, rload, rflt):
+    """([[settled output of each slice] a segment], node resistance) from the waveforms' columns
+    (four phases, then vp, vn, op, on of each slice): one node resistance for the transient,
+    fitted on every segment and slice (fit_node_resistance)."""
+    early, late = [], []
+    for i in range(nseg):
+        for k in range(len(SLICES)):
+            vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
+            early.append(settled_terms(t, vp, vn, op, on, *early_window(i), cint, rflt))
+            late.append(settled_terms(t, vp, vn, op, on, *seg_window(i), cint, rflt))
+    r = fit_node_resistance(early, late, rload)
+    n = len(SLICES)
+    return [[m + r * d for m, d in late[i * n:(i + 1) * n]] for i in range(nseg)], r
+
+
+def measure(path, segs, vdd, cint, rload, rflt=RFLT):
+    """(t, v, per segment (h, s, [settled output of each slice], xq), node resistance), xq the
+    mean of the rising and falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what
+    XOR(PA, PB) measures)."""
     t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES))
+    outs, r = settled_outputs(t, v, len(segs), cint, rload, rflt)
     out = []
     for i, _ in enumerate(segs):
         w0, w1 = seg_window(i)
         h, s, g = phase_figures(t, v[:4], vdd, w0)
-        ys = []
-        for k in range(len(SLICES)):
-            vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
-            ys.append(settled_estimate(t, vp, vn, op, on, w0, w1, cint, rload))
-        out.append((h, s, ys, [(s[k] + g[k]) / 2 for k in range(4)]))
-    return t, v, out
+        out.append((h, s, outs[i], [(s[k] + g[k]) / 2 for k in range(4)]))
+    return t, v, out, r
 
 
 def probes(log):
@@ -450,20 +518,37 @@ def nominal_plan(base_only=False):
     return segs
 
 
-def mismatch_plan():
-    """Two points a mode; the chopped partner runs them in the other order. A segment's settled
-    estimate leans with the step from the segment before (the estimate's RC correction is not
-    exact: with SETTLE = 2 the trips of points taken in rising order of x lay about 0.6 ps below
-    those of points taken in falling order, with 16 periods about 0.24 ps; bench det_pp, tt, no
-    mismatch), so each mode's pair is taken in opposite orders and the lean cancels in the chopped
-    mean."""
-    segs = []
-    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+def mismatch_plan(sign=1):
+    """Two fitted points a mode (tag "mm") and lead-in segments (tag "lead", not fitted), in an
+    order that cancels the settled estimate's lean. The estimate of a segment leans with the step
+    from the segment before: to first order it reads y + c (y_before - y), y the settled output,
+    with c about -0.1 at 12 periods of settling (bench det_pp, tt, no mismatch: the nominal plan's
+    two sweep orders tripped -0.40 and +0.33 ps). Summed over a mode's fitted points the lean
+    telescopes to c (y_first_predecessor - y_last) / (1 - c): it vanishes when the segment before
+    a mode's first point reads what its last point reads, on every slice. Here each mode's two
+    points run so that the segment before them reads their last point's output, either a lead-in
+    of the same mode at the last point's x or the chop partner's last point (same output, opposite
+    gain):
+        SEL 0: lead -3, then +3, -3    (output of every slice: -, +, -)
+        SEL 1: -3, +3                  (+, -; SEL 0's last read -)
+        SEL 2: lead +3, then -3, +3    (PH90 and PH270 shifted by u: slices 0, 2 see +u, slices
+        SEL 3: +3, -3                   1, 3 -u; SEL 3's first point follows SEL 2's last)
+    What is left is second order in c (the lead-ins' own lean). The plan of commit 46244ec took
+    SEL 0 (-3, +3), SEL 1 (+3, -3), SEL 2 (-3, +3), SEL 3 (+3, -3) with no lead-in: SEL 2's first
+    point followed SEL 1's last, whose output differs from SEL 2's last point on every slice (and
+    with opposite signs on slices 0, 2 and 1, 3), which left the spacing modes' chopped trip
+    +0.23 ps (no slice mismatch) and spread the slices by about 0.26 ps. sign=-1 mirrors every x
+    (the other order; tests)."""
+    if sign not in (1, -1):
+        raise ValueError("sign must be +1 or -1")
+    segs = [seg(0, dh=(-3 * sign,) * 4, tag="lead")]
+    for sel, order in ((0, (3, -3)), (1, (-3, 3))):
         for v in order:
-            segs.append(seg(sel, dh=(v, v, v, v), tag="mm"))
+            segs.append(seg(sel, dh=(v * sign,) * 4, tag="mm"))
+    segs.append(seg(2, dr=(0, 3 * sign, 0, 3 * sign), tag="lead"))
     for sel, order in ((2, (-3, 3)), (3, (3, -3))):
         for u in order:
-            segs.append(seg(sel, dr=(0, u, 0, u), tag="mm"))
+            segs.append(seg(sel, dr=(0, u * sign, 0, u * sign), tag="mm"))
     return segs
 
 
@@ -511,6 +596,7 @@ class Setup:
             wk = float(found[1]) if found else 1.0
         self.cint = CINT * self.c_scale + self.c_wire * wk
         self.rload = RLOAD * self.r_scale
+        self.rflt = RFLT * self.r_scale
 
     def netlists(self, mismatch):
         name = "mm" if mismatch else "nom"
@@ -532,7 +618,8 @@ def run_chunk(setup, name, segs, net, cell, seed=None, **deck):
     path = setup.folder / f"{name}.sp"
     write_deck(path, segs, setup.header, net, cell, setup.vdd, seed, **deck)
     log = run(path)
-    _, _, out = measure(path, segs, setup.vdd, setup.cint, setup.rload)
+    _, _, out, r = measure(path, segs, setup.vdd, setup.cint, setup.rload, setup.rflt)
+    print(f"{name}_node_resistance_kohm = {r / 1e3:.2f}", flush=True)
     return list(zip(segs, out)), log
 
 

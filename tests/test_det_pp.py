@@ -230,3 +230,159 @@ def test_three_loop_spacings_known_answer_and_refusals():
         dp.three_loop_spacings([1 * PS, 2 * PS, 3 * PS])
     with pytest.raises(MeasureError):
         dp.three_loop_spacings([1 * PS, np.nan, 3 * PS, 0])
+
+
+# ---- the mismatch plan's order against the settled estimate's lean ----
+
+GAINS = {0: 5.3e9, 1: -5.4e9, 2: 9.1e9, 3: -9.0e9}       # V/s, the modes' gains (signs as measured)
+
+
+def ideal_quantities(sg):
+    """(h, s, xq) of a segment's stimulus: h the high-time errors, s the rising spacings k -> k+1,
+    xq the XOR's quantity s + (h_k+1 - h_k) / 2."""
+    h = list(sg["dh"])
+    s = [sg["dr"][(k + 1) % 4] - sg["dr"][k] for k in range(4)]
+    return h, s, [s[k] + (h[(k + 1) % 4] - h[k]) / 2 for k in range(4)]
+
+
+def leaning_points(segs, trips, c):
+    """Points as measure() gives them, from a plant whose estimate of each segment leans with the
+    step from the segment before: est = y + c (est_before - y), y = g (x - trip) per slice (the
+    first segment follows the warm-up at its own value)."""
+    points, before = [], None
+    for sg in segs:
+        h, s, xq = ideal_quantities(sg)
+        y = [GAINS[sg["sel"]] * (dp.quantity(sg["sel"], k, h, xq) - trips[sg["sel"]][k]) for k in range(4)]
+        est = y if before is None else [y[k] + c * (before[k] - y[k]) for k in range(4)]
+        points.append((sg, (h, s, est, xq)))
+        before = est
+    return points
+
+
+def chopped(points, k):
+    tr = dp.trips_by(points, k, "mm", xor=True)
+    return (tr[0][1] + tr[1][1]) / 2, (tr[2][1] + tr[3][1]) / 2
+
+
+# trips at the sweeps' centre: duty 0, the spacing modes the top pair's lag with opposite signs in
+# SEL 2 and 3 (a lean that scales the two-point gain moves neither chopped mean)
+CENTRED = {0: [0.0] * 4, 1: [0.0] * 4, 2: [3.6 * PS, 3.2 * PS, 4.0 * PS, 3.5 * PS],
+           3: [-3.6 * PS, -3.2 * PS, -4.0 * PS, -3.5 * PS]}
+# unequal trips on every slice and mode
+UNEQUAL = {0: [0.3, -0.5, 1.1, 0.0], 1: [0.5, -0.1, 0.7, 0.4],
+           2: [3.6, 3.1, 4.0, 3.3], 3: [-3.4, -3.9, -3.0, -3.7]}
+UNEQUAL = {m: [x * PS for x in v] for m, v in UNEQUAL.items()}
+
+
+def old_plan(sign=1):
+    """The mismatch plan of commit 46244ec (no lead-in; SEL 2's first point after SEL 1's last)."""
+    out = []
+    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+        out += [dp.seg(sel, dh=(v * sign,) * 4, tag="mm") for v in order]
+    for sel, order in ((2, (-3, 3)), (3, (3, -3))):
+        out += [dp.seg(sel, dr=(0, u * sign, 0, u * sign), tag="mm") for u in order]
+    return out
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("c", (-0.12, 0.1))
+def test_mismatch_plan_cancels_a_leaning_estimate(sign, c):
+    segs = dp.mismatch_plan(sign)
+    tags = [s["tag"] for s in segs]
+    assert tags.count("mm") == 8 and tags.count("lead") == 2
+    points = leaning_points(segs, CENTRED, c)
+    old = leaning_points(old_plan(sign), CENTRED, c)
+    worst_old = 0.0
+    for k in range(4):
+        duty, xor = chopped(points, k)
+        assert duty / PS == pytest.approx(0.0, abs=0.03)
+        assert xor / PS == pytest.approx(0.0, abs=0.03)
+        worst_old = max(worst_old, abs(chopped(old, k)[1]) / PS)
+    # the old order, same plant: the spacing modes' chopped trip leans by tenths of a ps
+    assert worst_old > 0.25
+
+
+def test_mismatch_plan_exact_without_a_lean_both_orders():
+    for sign in (1, -1):
+        points = leaning_points(dp.mismatch_plan(sign), UNEQUAL, 0.0)
+        for k in range(4):
+            tr = dp.trips_by(points, k, "mm", xor=True)
+            for m in range(4):
+                assert tr[m][0] == pytest.approx(GAINS[m])
+                assert tr[m][1] / PS == pytest.approx(UNEQUAL[m][k] / PS, abs=1e-9)
+
+
+def test_mismatch_plan_precedes_each_pair_by_its_last_output():
+    segs = dp.mismatch_plan()
+    ys = [p[1][2] for p in leaning_points(segs, CENTRED, 0.0)]
+    for mode in range(4):
+        idx = [i for i, s in enumerate(segs) if s["sel"] == mode and s["tag"] == "mm"]
+        assert len(idx) == 2 and idx[1] == idx[0] + 1 and idx[0] > 0
+        before, last = ys[idx[0] - 1], ys[idx[1]]
+        for k in range(4):                       # every slice: same sign, within the gains' 2 %
+            assert before[k] * last[k] > 0
+            assert before[k] == pytest.approx(last[k], rel=0.03)
+    with pytest.raises(ValueError):
+        dp.mismatch_plan(0)
+
+
+# ---- the settled estimate with a fitted node resistance ----
+
+def two_node_waves(currents, r_node, seg_len, cint=30e-15, rflt=40e3, cflt=40e-15, dt=0.5 * PS):
+    """Differential integrating node and output of the detector's load and filter driven by a
+    steering current constant over each segment (plus a 4 GHz ripple): C dv/dt = I - v / r_node
+    - (v - vo) / rflt, cflt dvo/dt = (v - vo) / rflt, from v = vo = I_0 r_node. Columns as the
+    bench writes them (four phases, then vp, vn, op, on of each slice)."""
+    n = int(round(len(currents) * seg_len / dt))
+    t = np.arange(n) * dt + dp.T_FIRST
+    i_t = np.repeat(currents, int(round(seg_len / dt)))[:n] * (1 + 0.3 * np.sin(2 * np.pi * t / T))
+    v = np.empty(n)
+    vo = np.empty(n)
+    v[0] = vo[0] = currents[0] * r_node
+    for j in range(n - 1):
+        iflt = (v[j] - vo[j]) / rflt
+        v[j + 1] = v[j] + dt * (i_t[j] - v[j] / r_node - iflt) / cint
+        vo[j + 1] = vo[j] + dt * iflt / cflt
+    cm = 0.3
+    cols = [np.zeros(n)] * 4
+    for k in range(4):
+        cols += [cm + v / 2, cm - v / 2, cm + vo / 2, cm - vo / 2]
+    return t, cols
+
+
+def test_node_resistance_fit_recovers_settled_outputs():
+    currents = np.array([-0.6, 0.8, -0.2, 1.4, -1.2]) * 1e-6
+    r_node = 37e3
+    old_settle = dp.SETTLE
+    try:
+        dp.SETTLE = 12
+        seg_len = dp.seg_periods() * T
+        t, cols = two_node_waves(currents, r_node, seg_len)
+        outs, r = dp.settled_outputs(t, cols, len(currents), 30e-15, 56e3, 40e3)
+        assert r == pytest.approx(r_node, rel=0.03)
+        for i, want in enumerate(currents * r_node):
+            assert outs[i][0] == pytest.approx(want, abs=0.3e-3)
+            assert outs[i][3] == pytest.approx(want, abs=0.3e-3)
+        # the load resistor alone in the estimate leans with the step: mV off after a 60 mV step
+        i = 3
+        m, d = dp.settled_terms(t, *cols[4:8], *dp.seg_window(i), 30e-15, 40e3)
+        assert abs(m + 56e3 * d - currents[i] * r_node) > 1.5e-3
+    finally:
+        dp.SETTLE = old_settle
+
+
+def test_node_resistance_fit_refuses_garbled_input():
+    with pytest.raises(MeasureError):                       # no settling to read
+        dp.fit_node_resistance([(0.01, 1e-7), (0.02, 2e-7)], [(0.01, 1e-7), (0.02, 2e-7)], 56e3)
+    with pytest.raises(MeasureError):                       # a resistance far off the load's
+        dp.fit_node_resistance([(0.0, 1e-6), (0.0, -1e-6)], [(0.5, 0.0), (-0.5, 0.0)], 56e3)
+    with pytest.raises(MeasureError):
+        dp.fit_node_resistance([(0.0, 1e-6)], [(0.0, 0.0)], 56e3)
+    with pytest.raises(MeasureError):
+        dp.fit_node_resistance([(0.0, 1e-6), (np.nan, 0.0)], [(0.0, 0.0), (0.0, 0.0)], 56e3)
+    # a known answer, both signs of the step
+    r = dp.fit_node_resistance([(0.010, 1e-7), (-0.010, -1e-7)], [(0.0137, 0.0), (-0.0137, 0.0)], 56e3)
+    assert r == pytest.approx(37e3)
+    t = np.arange(0, 1e-9, 1 * PS)
+    with pytest.raises(MeasureError):                       # a window with too few samples
+        dp.settled_terms(t, t, t, t, t, 2e-9, 3e-9, 30e-15, 40e3)
