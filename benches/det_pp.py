@@ -552,6 +552,69 @@ def mismatch_plan(sign=1):
     return segs
 
 
+def mismatch_plan_46244ec():
+    """The mismatch plan of commit 46244ec (no lead-in; SEL 2's first point after SEL 1's last),
+    to read the waveforms of runs made with it again (--reread --old-plan)."""
+    segs = []
+    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+        segs += [seg(sel, dh=(v,) * 4, tag="mm") for v in order]
+    for sel, order in ((2, (-3, 3)), (3, (3, -3))):
+        segs += [seg(sel, dr=(0, u, 0, u), tag="mm") for u in order]
+    return segs
+
+
+class Reread:
+    """A finished run's folder, read again with this file's measurement (--reread DIR): its
+    header.spice gives vdd and the corner's scales; its decks' waveforms and logs are read as the
+    run left them (nothing is simulated)."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        header = self.folder / "header.spice"
+        if not header.exists():
+            raise BenchError(f"{header} not found: not a run folder of this bench")
+        text = header.read_text()
+        par = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)\s*$", text, re.M))
+        wk = 1.0
+        m = re.search(r"\.include\s+\"?([^\"\s]*wire_\w+\.inc)", text)
+        if m and pathlib.Path(m[1]).exists():
+            found = re.search(r"wire_k\s*=\s*([0-9.eE+-]+)", pathlib.Path(m[1]).read_text())
+            wk = float(found[1]) if found else 1.0
+        try:
+            self.vdd = float(par["vdd"])
+            c_scale, r_scale, c_wire = float(par["c_scale"]), float(par["r_scale"]), float(par["c_wire"])
+        except KeyError as missing:
+            raise BenchError(f"{header} lacks .param {missing}") from None
+        self.cint = CINT * c_scale + c_wire * wk
+        self.rload = RLOAD * r_scale
+        self.rflt = RFLT * r_scale
+
+    def chunk(self, name, segs):
+        path = self.folder / f"{name}.sp"
+        log = path.with_suffix(".log")
+        if not log.exists():
+            raise BenchError(f"{log} not found")
+        _, _, out, r = measure(path, segs, self.vdd, self.cint, self.rload, self.rflt)
+        print(f"{name}_node_resistance_kohm = {r / 1e3:.2f}")
+        return list(zip(segs, out)), log.read_text()
+
+
+def reread(folder, part, seeds, segs):
+    """The mismatch or groups part's figures from a finished run's waveforms."""
+    rr = Reread(folder)
+    if part == "mismatch":
+        mismatch_report([(s, rr.chunk(f"mm_s{s:02d}", segs)) for s in seeds], seeds)
+    elif part == "groups":
+        results = []
+        for s in seeds:
+            assign = group_assignment(s)
+            names = [PROBE_OF_GROUP[g].format(s=SLICES[k], k=k) for k, g in sorted(assign.items())]
+            results.append((s, assign, names, rr.chunk(f"gr_s{s:02d}", segs)))
+        groups_report(results, seeds)
+    else:
+        raise BenchError("--reread reads a mismatch or groups run")
+
+
 def chunks(segs, size):
     return [segs[i:i + size] for i in range(0, len(segs), size)]
 
@@ -704,6 +767,11 @@ def mismatch(setup, seeds):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(one, seeds))
+    mismatch_report(results, seeds)
+
+
+def mismatch_report(results, seeds):
+    """The mismatch part's figures from [(seed, (points, log)), ...]."""
     duty_chop, spacing_chop, raw = [], [], {m: [] for m in range(4)}
     gains = {m: [] for m in range(4)}
     draws = []
@@ -801,6 +869,11 @@ def groups(setup, seeds):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(one, seeds))
+    groups_report(results, seeds)
+
+
+def groups_report(results, seeds):
+    """The groups part's figures from [(seed, assignment, probe names, (points, log)), ...]."""
     table = {g: {"duty": [], "spacing": [], "duty_half_diff": [], "spacing_half_diff": [],
                  "raw": {m: [] for m in range(4)}, "draws": []} for g in GROUPS}
     for seed, assign, names, (points, log) in results:
@@ -844,6 +917,8 @@ def main():
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
     parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
+    parser.add_argument("--reread", metavar="DIR", help="read a finished mismatch or groups run's folder again")
+    parser.add_argument("--old-plan", action="store_true", help="with --reread: the run used commit 46244ec's plan")
     args = parser.parse_args()
     SETTLE = args.settle
     MAX_STEP = args.max_step
@@ -857,6 +932,10 @@ def main():
         print(f"{BENCH} bench: --seeds must be 2 or more", file=sys.stderr)
         sys.exit(2)
     try:
+        if args.reread:
+            segs = mismatch_plan_46244ec() if args.old_plan else mismatch_plan()
+            reread(args.reread, args.part, list(range(1, args.seeds + 1)), segs)
+            return
         setup = Setup()
         if args.part == "nominal":
             nominal(setup, args.base_only)

@@ -386,3 +386,19 @@ def test_node_resistance_fit_refuses_garbled_input():
     t = np.arange(0, 1e-9, 1 * PS)
     with pytest.raises(MeasureError):                       # a window with too few samples
         dp.settled_terms(t, t, t, t, t, 2e-9, 3e-9, 30e-15, 40e3)
+
+
+def test_old_plan_kept_for_rereading_and_reread_refuses_a_foreign_folder(tmp_path):
+    assert dp.mismatch_plan_46244ec() == old_plan(1)
+    with pytest.raises(dp.BenchError):
+        dp.Reread(tmp_path)
+    (tmp_path / "header.spice").write_text(".param vdd=0.70\n.param r_scale=1.0\n")
+    with pytest.raises(dp.BenchError):
+        dp.Reread(tmp_path)
+    (tmp_path / "header.spice").write_text(".param vdd=0.70\n.param r_scale=1.2\n.param c_scale=0.8\n"
+                                           ".param c_wire=0.15e-15\n")
+    rr = dp.Reread(tmp_path)
+    assert rr.vdd == pytest.approx(0.70) and rr.rload == pytest.approx(56e3 * 1.2)
+    assert rr.cint == pytest.approx(30e-15 * 0.8 + 0.15e-15)
+    with pytest.raises(dp.BenchError):
+        rr.chunk("mm_s01", dp.mismatch_plan())
