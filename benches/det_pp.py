@@ -389,7 +389,7 @@ _GROUP_DEVICES = (("complement", re.compile(r"^Ninv", re.I)),
 _GROUP_INSTANCES = (("complement", re.compile(r"^xinv", re.I)),
                     ("select", re.compile(r"^x(?:sel|q)\d", re.I)))
 _KIT_INSTANCE = re.compile(r"^(x\S+)((?:\s+\S+)+?)\s+(\w+_ASAP7_75t_R)\s*$", re.I)
-PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.xinv_a.nm0",
+PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.ninv_a_n",
                   "comparator": "xcmp{k}.nin_p"}
 
 

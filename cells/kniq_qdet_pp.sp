@@ -80,14 +80,18 @@
 *     common mode 0.302 V; a neighbour's high time +-2 ps moves the spacing trips by about -+1 ps
 *     (the XOR reads s + (h_B - h_A)/2).
 .subckt kniq_qdet_pp PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS
-* ---- local complements (kit cells) ----
-xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R
-xinv_b VSS VDD PB pb_b INVx1_ASAP7_75t_R
+* ---- local complements (hand-written lvt inverters; sizes in the header) ----
+Ninv_a_n pa_b PA VSS VSS nmos_lvt l=20n nfin=12
+Ninv_a_p pa_b PA VDD VDD pmos_lvt l=20n nfin=14
+Ninv_b_n pb_b PB VSS VSS nmos_lvt l=20n nfin=12
+Ninv_b_p pb_b PB VDD VDD pmos_lvt l=20n nfin=14
 * the second complement: SEL 1 compares pa_b against pa_bb
-xinv_c VSS VDD pa_b pa_bb INVx1_ASAP7_75t_R
+Ninv_c_n pa_bb pa_b VSS VSS nmos_lvt l=20n nfin=6
+Ninv_c_p pa_bb pa_b VDD VDD pmos_lvt l=20n nfin=6
 * its twin on pb_b: the two complements carry equal loads (an unequal pair made the spacing modes'
 * chop leave +1.1 to +1.7 ps: bench det_pp, tt, commit 2271329)
-xinv_d VSS VDD pb_b pb_bb INVx1_ASAP7_75t_R
+Ninv_d_n pb_bb pb_b VSS VSS nmos_lvt l=20n nfin=6
+Ninv_d_p pb_bb pb_b VDD VDD pmos_lvt l=20n nfin=6
 * ---- select decode (kit cells) ----
 xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R
 xsel0_t VSS VDD s0b s0 INVx1_ASAP7_75t_R
@@ -139,13 +143,13 @@ Ndbb_p pb_b VDD VDD VDD pmos_lvt l=20n nfin=2
 Ndbbb_n pb_bb VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndbbb_p pb_bb VDD VDD VDD pmos_lvt l=20n nfin=2
 * ---- stacked source-coupled pairs on one tail ----
-Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=2
-Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=2
+Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=4
+Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=4
 Ntop_pp int_n top_p src_p VSS nmos_slvt l=20n nfin=2
 Ntop_pn int_p top_n src_p VSS nmos_slvt l=20n nfin=2
 Ntop_np int_p top_p src_n VSS nmos_slvt l=20n nfin=2
 Ntop_nn int_n top_n src_n VSS nmos_slvt l=20n nfin=2
-Ntail tail VBNCP VSS VSS nmos_lvt l=40n nfin=8
+Ntail tail VBNCP VSS VSS nmos_lvt l=80n nfin=14
 * ---- loads: resistors to VDD set the common mode; capacitors average the phases ----
 Rload_p VDD int_p {56k*r_scale}
 Rload_n VDD int_n {56k*r_scale}

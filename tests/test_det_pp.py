@@ -3,6 +3,7 @@ phases' figures, the settling time and the segments' phase sources. Known answer
 garbled input."""
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -161,13 +162,13 @@ def test_device_groups_partition_the_cell():
 
 
 def test_group_cell_moves_kit_instances_to_copies():
-    text, kits, _ = dp.group_cell(CELL_TEXT, "complement")
-    assert kits == ["INVx1_ASAP7_75t_R"]
-    assert "xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R_mm" in text
+    text, kits, n = dp.group_cell(CELL_TEXT, "complement")
+    assert kits == [] and n == 8                     # four hand-written inverters
+    assert re.search(r"^Ninv_a_n pa_b PA VSS VSS nmos_lvt l=20n nfin=12 delvtrand=", text, re.M)
     assert "xsel0_b VSS VDD SEL0 s0b INVx1_ASAP7_75t_R\n" in text + "\n"
     text, kits, _ = dp.group_cell(CELL_TEXT, "select")
     assert kits == ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
-    assert "xinv_a VSS VDD PA pa_b INVx1_ASAP7_75t_R\n" in text + "\n"
+    assert re.search(r"^Ninv_a_n pa_b PA VSS VSS nmos_lvt l=20n nfin=12$", text, re.M)
     assert "xq3_b VSS VDD s1 s0 q3b NAND2xp5_ASAP7_75t_R_mm" in text
     text, kits, _ = dp.group_cell(CELL_TEXT, "pair")
     assert kits == []
