@@ -16,9 +16,9 @@ SEL code and the four phases' errors: dr<k> moves both edges of phase k, dh<k> i
     nodes and outputs (settled_terms, fit_node_resistance: the node's differential obeys
     C dv/dt = I0 - v / R - (v - vout) / Rflt, so the settled v is mean(v) + R (C dv/dt + mean(v -
     vout) / Rflt); R is the node's effective resistance, the load resistor in parallel with the
-    steering devices' output resistance, fitted per transient so that the estimates of a window
-    WINDOW periods earlier in each segment agree with the window's own: about 37 kohm at tt against
-    the 56 kohm load. Taking the load resistor alone, as trimbench.settled_estimate does for
+    steering devices' output resistance, fitted per mode and transient so that the estimates of a
+    window WINDOW periods earlier in each segment agree with the window's own: 35 to 42 kohm at tt
+    against the 56 kohm load. Taking the load resistor alone, as trimbench.settled_estimate does for
     kniq_qdet, left each estimate leaning with the step from the segment before, some 4 mV at 12
     periods of settling after a 60 mV step (bench det_pp, tt, commit 46244ec's cell).
 
@@ -342,27 +342,32 @@ def run(path):
     return log
 
 
-def settled_outputs(t, v, nseg, cint, rload, rflt):
-    """([[settled output of each slice] a segment], node resistance) from the waveforms' columns
-    (four phases, then vp, vn, op, on of each slice): one node resistance for the transient,
-    fitted on every segment and slice (fit_node_resistance)."""
+def settled_outputs(t, v, sels, cint, rload, rflt):
+    """([[settled output of each slice] a segment], {SEL: node resistance}) from the waveforms'
+    columns (four phases, then vp, vn, op, on of each slice), sels the segments' SEL codes: one
+    node resistance a mode, fitted on that mode's segments (lead-ins too) and every slice
+    (fit_node_resistance). The duty modes hold the top pair, the spacing modes switch it: their
+    resistances differ (41.7 against 34.9 kohm at tt, bench det_pp, commit fe7fd92)."""
+    n = len(SLICES)
     early, late = [], []
-    for i in range(nseg):
-        for k in range(len(SLICES)):
+    for i in range(len(sels)):
+        for k in range(n):
             vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
             early.append(settled_terms(t, vp, vn, op, on, *early_window(i), cint, rflt))
             late.append(settled_terms(t, vp, vn, op, on, *seg_window(i), cint, rflt))
-    r = fit_node_resistance(early, late, rload)
-    n = len(SLICES)
-    return [[m + r * d for m, d in late[i * n:(i + 1) * n]] for i in range(nseg)], r
+    rs = {}
+    for sel in sorted(set(sels)):
+        rows = [i * n + k for i, s in enumerate(sels) if s == sel for k in range(n)]
+        rs[sel] = fit_node_resistance([early[j] for j in rows], [late[j] for j in rows], rload)
+    return [[m + rs[sels[i]] * d for m, d in late[i * n:(i + 1) * n]] for i in range(len(sels))], rs
 
 
 def measure(path, segs, vdd, cint, rload, rflt=RFLT):
-    """(t, v, per segment (h, s, [settled output of each slice], xq), node resistance), xq the
+    """(t, v, per segment (h, s, [settled output of each slice], xq), {SEL: node resistance}), xq the
     mean of the rising and falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what
     XOR(PA, PB) measures)."""
     t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES))
-    outs, r = settled_outputs(t, v, len(segs), cint, rload, rflt)
+    outs, r = settled_outputs(t, v, [s["sel"] for s in segs], cint, rload, rflt)
     out = []
     for i, _ in enumerate(segs):
         w0, w1 = seg_window(i)
@@ -595,7 +600,8 @@ class Reread:
         if not log.exists():
             raise BenchError(f"{log} not found")
         _, _, out, r = measure(path, segs, self.vdd, self.cint, self.rload, self.rflt)
-        print(f"{name}_node_resistance_kohm = {r / 1e3:.2f}")
+        for sel, value in r.items():
+            print(f"{name}_sel{sel}_node_resistance_kohm = {value / 1e3:.2f}")
         return list(zip(segs, out)), log.read_text()
 
 
@@ -682,7 +688,8 @@ def run_chunk(setup, name, segs, net, cell, seed=None, **deck):
     write_deck(path, segs, setup.header, net, cell, setup.vdd, seed, **deck)
     log = run(path)
     _, _, out, r = measure(path, segs, setup.vdd, setup.cint, setup.rload, setup.rflt)
-    print(f"{name}_node_resistance_kohm = {r / 1e3:.2f}", flush=True)
+    for sel, value in r.items():
+        print(f"{name}_sel{sel}_node_resistance_kohm = {value / 1e3:.2f}", flush=True)
     return list(zip(segs, out)), log
 
 

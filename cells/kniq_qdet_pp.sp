@@ -82,9 +82,9 @@
 .subckt kniq_qdet_pp PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS
 * ---- local complements (hand-written lvt inverters; sizes in the header) ----
 Ninv_a_n pa_b PA VSS VSS nmos_lvt l=20n nfin=12
-Ninv_a_p pa_b PA VDD VDD pmos_lvt l=20n nfin=14
+Ninv_a_p pa_b PA VDD VDD pmos_lvt l=20n nfin=12
 Ninv_b_n pb_b PB VSS VSS nmos_lvt l=20n nfin=12
-Ninv_b_p pb_b PB VDD VDD pmos_lvt l=20n nfin=14
+Ninv_b_p pb_b PB VDD VDD pmos_lvt l=20n nfin=12
 * the second complement: SEL 1 compares pa_b against pa_bb
 Ninv_c_n pa_bb pa_b VSS VSS nmos_lvt l=20n nfin=6
 Ninv_c_p pa_bb pa_b VDD VDD pmos_lvt l=20n nfin=6

@@ -330,19 +330,22 @@ def test_mismatch_plan_precedes_each_pair_by_its_last_output():
 # ---- the settled estimate with a fitted node resistance ----
 
 def two_node_waves(currents, r_node, seg_len, cint=30e-15, rflt=40e3, cflt=40e-15, dt=0.5 * PS):
+    """r_node: one resistance, or one a segment."""
     """Differential integrating node and output of the detector's load and filter driven by a
     steering current constant over each segment (plus a 4 GHz ripple): C dv/dt = I - v / r_node
     - (v - vo) / rflt, cflt dvo/dt = (v - vo) / rflt, from v = vo = I_0 r_node. Columns as the
     bench writes them (four phases, then vp, vn, op, on of each slice)."""
     n = int(round(len(currents) * seg_len / dt))
     t = np.arange(n) * dt + dp.T_FIRST
-    i_t = np.repeat(currents, int(round(seg_len / dt)))[:n] * (1 + 0.3 * np.sin(2 * np.pi * t / T))
+    per = int(round(seg_len / dt))
+    i_t = np.repeat(currents, per)[:n] * (1 + 0.3 * np.sin(2 * np.pi * t / T))
+    r_t = np.repeat(np.broadcast_to(r_node, len(currents)), per)[:n]
     v = np.empty(n)
     vo = np.empty(n)
-    v[0] = vo[0] = currents[0] * r_node
+    v[0] = vo[0] = currents[0] * r_t[0]
     for j in range(n - 1):
         iflt = (v[j] - vo[j]) / rflt
-        v[j + 1] = v[j] + dt * (i_t[j] - v[j] / r_node - iflt) / cint
+        v[j + 1] = v[j] + dt * (i_t[j] - v[j] / r_t[j] - iflt) / cint
         vo[j + 1] = vo[j] + dt * iflt / cflt
     cm = 0.3
     cols = [np.zeros(n)] * 4
@@ -359,11 +362,22 @@ def test_node_resistance_fit_recovers_settled_outputs():
         dp.SETTLE = 12
         seg_len = dp.seg_periods() * T
         t, cols = two_node_waves(currents, r_node, seg_len)
-        outs, r = dp.settled_outputs(t, cols, len(currents), 30e-15, 56e3, 40e3)
-        assert r == pytest.approx(r_node, rel=0.03)
+        outs, r = dp.settled_outputs(t, cols, [0] * len(currents), 30e-15, 56e3, 40e3)
+        assert r[0] == pytest.approx(r_node, rel=0.03)
         for i, want in enumerate(currents * r_node):
             assert outs[i][0] == pytest.approx(want, abs=0.3e-3)
             assert outs[i][3] == pytest.approx(want, abs=0.3e-3)
+        # two modes with their own resistances (one fit a mode), in either order
+        sels = [0, 0, 2, 2, 0, 2]
+        cur = np.array([-0.6, 0.8, -1.2, 1.4, -0.2, 0.5]) * 1e-6
+        for flip in (False, True):
+            s = [2 - x for x in sels] if flip else sels
+            rn = np.array([42e3 if x == 0 else 34e3 for x in s])
+            t, cols = two_node_waves(cur, rn, seg_len)
+            outs, r = dp.settled_outputs(t, cols, s, 30e-15, 56e3, 40e3)
+            assert r[0] == pytest.approx(42e3, rel=0.03) and r[2] == pytest.approx(34e3, rel=0.03)
+            for i, want in enumerate(cur * rn):
+                assert outs[i][1] == pytest.approx(want, abs=0.3e-3)
         # the load resistor alone in the estimate leans with the step: mV off after a 60 mV step
         i = 3
         m, d = dp.settled_terms(t, *cols[4:8], *dp.seg_window(i), 30e-15, 40e3)
