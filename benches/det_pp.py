@@ -396,6 +396,8 @@ _GROUP_INSTANCES = (("complement", re.compile(r"^xinv", re.I)),
 _KIT_INSTANCE = re.compile(r"^(x\S+)((?:\s+\S+)+?)\s+(\w+_ASAP7_75t_R)\s*$", re.I)
 PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.ninv_a_n",
                   "comparator": "xcmp{k}.nin_p"}
+# the probes of runs of commit 46244ec's cell (kit INVx1 complements)
+PROBE_OF_GROUP_46244EC = {**PROBE_OF_GROUP, "complement": "{s}.xinv_a.nm0"}
 
 
 def subckt_block(text, name):
@@ -605,8 +607,10 @@ class Reread:
         return list(zip(segs, out)), log.read_text()
 
 
-def reread(folder, part, seeds, segs):
-    """The mismatch or groups part's figures from a finished run's waveforms."""
+def reread(folder, part, seeds, segs, probe_of_group=None):
+    """The mismatch or groups part's figures from a finished run's waveforms (probe_of_group: the
+    probes' names in that run, PROBE_OF_GROUP by default)."""
+    probe_of_group = probe_of_group or PROBE_OF_GROUP
     rr = Reread(folder)
     if part == "mismatch":
         mismatch_report([(s, rr.chunk(f"mm_s{s:02d}", segs)) for s in seeds], seeds)
@@ -614,7 +618,7 @@ def reread(folder, part, seeds, segs):
         results = []
         for s in seeds:
             assign = group_assignment(s)
-            names = [PROBE_OF_GROUP[g].format(s=SLICES[k], k=k) for k, g in sorted(assign.items())]
+            names = [probe_of_group[g].format(s=SLICES[k], k=k) for k, g in sorted(assign.items())]
             results.append((s, assign, names, rr.chunk(f"gr_s{s:02d}", segs)))
         groups_report(results, seeds)
     else:
@@ -941,7 +945,8 @@ def main():
     try:
         if args.reread:
             segs = mismatch_plan_46244ec() if args.old_plan else mismatch_plan()
-            reread(args.reread, args.part, list(range(1, args.seeds + 1)), segs)
+            reread(args.reread, args.part, list(range(1, args.seeds + 1)), segs,
+                   PROBE_OF_GROUP_46244EC if args.old_plan else None)
             return
         setup = Setup()
         if args.part == "nominal":

@@ -405,6 +405,8 @@ def test_node_resistance_fit_refuses_garbled_input():
 
 def test_old_plan_kept_for_rereading_and_reread_refuses_a_foreign_folder(tmp_path):
     assert dp.mismatch_plan_46244ec() == old_plan(1)
+    assert dp.PROBE_OF_GROUP_46244EC["complement"] == "{s}.xinv_a.nm0"
+    assert dp.PROBE_OF_GROUP["complement"].format(s="xdut") == "xdut.ninv_a_n"
     with pytest.raises(dp.BenchError):
         dp.Reread(tmp_path)
     (tmp_path / "header.spice").write_text(".param vdd=0.70\n.param r_scale=1.0\n")
