@@ -28,9 +28,9 @@
 *   "Quadrature and duty: a measure a phase").
 *
 * Topology (one slice):
-*   complements: kit INVx1 from PA (pa_b), from pa_b (pa_bb, SEL 1 only) and from PB (pb_b). In
-*            the four slices each phase drives two such inverters (its own slice's and the
-*            previous slice's).
+*   complements: inverters from PA (pa_b), from pa_b (pa_bb, SEL 1 only), from PB (pb_b) and from
+*            pb_b (pb_bb, a twin). In the four slices each phase drives two first complements
+*            (its own slice's and the previous slice's).
 *   select:  SEL0/SEL1 buffered by kit inverters; kit NAND2 + inverter decode SEL=1, 2 and 3.
 *            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), pa_bb (SEL 1),
 *            pb_b (SEL 3); top_p: pb_b (SEL 2), PA (SEL 3), VDD (SEL1=0); top_n: PB (SEL 2),
@@ -45,16 +45,29 @@
 *   output:  an RC ripple filter from int_p/int_n to OUTP/OUTN (the comparator's inputs).
 *
 * Devices and why:
-*   core, loads and filter: kniq_qdet's (tail nmos_lvt l=40n nfin=8, pairs nmos_slvt nfin=2,
-*     56k / 30f, 40k / 40f): about its settling (7.97 against 7.9 ns) and common mode, the top pair out of its
-*     dead zone (design note "Detector: offset from the top pair's dead zone").
-*   complement inverters: INVx1 (3 + 3 fins rvt): with both gates of the bottom pair swinging
-*     rail to rail, the pair's common source sits alike in both halves of the period, which a
-*     DC reference did not give (16 to 18 ps of high time short). The inverters' rise and fall
-*     delays shift the crossings of PA, pa_b and pa_bb; their difference is what is left of the
-*     duty modes' systematic trip after the chop (with equal edges the chopped trip keeps -3/4 of
-*     xinv_a's rise-minus-fall delay and +1/4 of xinv_c's; figures below); a spacing sees both slices' inverters alike. xinv_d (pb_b ->
-*     pb_bb) is xinv_c's twin, so that pa_b and pb_b carry equal loads.
+*   loads, filter and top pairs: kniq_qdet's (56k / 30f, 40k / 40f, top pairs nmos_slvt nfin=2):
+*     about its settling (7.97 against 7.9 ns on the first cell) and common mode, the top pair out
+*     of its dead zone (design note "Detector: offset from the top pair's dead zone").
+*   bottom pair nmos_slvt nfin=4 and tail nmos_lvt l=80n nfin=14 (kniq_qdet: 2 fins, and 8 at
+*     40 nm): the pair and tail carried 0.33 ps of the duty modes' chopped sigma (bench det_pp
+*     --part groups, commit 46244ec's cell, tt, 10 seeds), the tail the largest single share
+*     (scratch runs: -0.55 ps for +14 mV); 14 fins at 80 nm draw 14.3 uA at a 0.12 V drain from
+*     kniq_bias's VBNCP, as 8 fins at 40 nm do, with 5.3 mV of sigma against 7.1.
+*   complement inverters: hand-written lvt, 12n/12p from the phases (xinv_a, xinv_b), 6n/6p the
+*     second (xinv_c, xinv_d); the cell of commit 46244ec had kit INVx1 (3n/3p rvt). With both
+*     gates of the bottom pair swinging rail to rail, the pair's common source sits alike in both
+*     halves of the period, which a DC reference did not give (16 to 18 ps of high time short).
+*     The chopped duty trip keeps -3/4 of xinv_a's rise-minus-fall delay and +1/4 of xinv_c's, so
+*     their threshold offsets, over the phase's edge, set the duty floor: INVx1's was 0.66 ps
+*     sigma of the 0.79 ps (groups run above). The sensitivity is the offset over the phase's
+*     slope and does not fall with size (each added fin slows the phase's edge): scratch runs
+*     estimate 0.66 / 0.43 / 0.37 / 0.34 ps for 3/3 rvt, 8/8, 12/12, 20/20 lvt (design note
+*     "Per-phase detector: the complement inverters carried the duty floor, and the phase's edge
+*     limits their sizing"); 12/12 costs each phase 48 gate fins (two first complements) in place
+*     of 12, about 3.6 fF more at the kit's 0.1 fF a fin. 12n/14p tripped the duty modes +0.70 ps
+*     at tt (commit fe7fd92); 12n/12p is the PMOS share that the scratch runs' slope put near zero.
+*     A spacing sees both slices' complements alike. xinv_d (pb_b -> pb_bb) is xinv_c's twin, so
+*     that pa_b and pb_b carry equal loads.
 *   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
 *
 * Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on
@@ -62,17 +75,25 @@
 *   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, measured
 *   from the phases' edges at the slices' inputs; design note "Quadrature and duty: a measure a
 *   phase"):
-*   this cell (commit 46244ec), no mismatch, base points, 12 periods of settling a segment:
-*     SEL 0 / 1 gains +5.26 / -5.37 (tt), +4.98 / -5.24 (ss), +5.37 / -5.58 mV/ps (ff); chopped
-*       duty trips +0.06 / +0.85 / -0.28 ps on slice 0 (slices 1 to 3: +0.28 to +0.35, +1.03 to
-*       +1.12, -0.09 to -0.05 ps): what is left of the complements' rise against fall;
-*     SEL 2 / 3 gains +9.14 / -9.01 (tt), +8.82 / -8.92 (ss), +8.96 / -8.80 mV/ps (ff); chopped
-*       spacing trips within 0.07 ps on the unswept slices (the two swept ones +-0.2 to 0.4 ps,
-*       the settled estimate's lean, their mean within 0.04 ps);
-*   this cell, mismatch, tt, 9 fixed seeds x 4 slices (commit 46244ec; design note for how the run
-*     was put together): chopped duty trip +0.32 ps mean, 0.79 ps sigma; chopped spacing trip
-*     +0.25 ps, 0.44 ps; the worst rising spacing at rest with three loops 3.23 ps at abs(mean) +
-*     3 sigma (the fourth; the bench's plan adds +0.23 ps of XOR bias, three times there);
+*   this cell (commit 3bc8e54), no mismatch, base points, 12 periods of settling a segment, the
+*   settled output with the node resistance fitted a mode (41 to 42 / 35 kohm at tt in the duty /
+*   spacing modes, 48 to 50 / 41 at ss, 31 to 32 / 27 at ff):
+*     SEL 0 / 1 gains +5.19 / -5.14 (tt), +4.68 / -4.78 (ss), +5.39 / -5.30 mV/ps (ff); chopped duty
+*       trips -0.06 / +0.18 / -0.36 ps on slice 0 (slices 1 to 3: -0.06 to -0.05, +0.24 to
+*       +0.26, -0.37 ps): what is left of the complements' rise against fall;
+*     SEL 2 / 3 gains +8.58 / -8.49 (tt), +7.85 / -7.85 (ss), +9.09 / -9.07 mV/ps (ff); trips +-7.3
+*       (tt), +-7.8 (ss), +-6.3 ps (ff) (the top pair's lag, twice the first cells': the 4-fin
+*       bottom pair and 80 nm tail); chopped within -0.04 to +0.01 ps (tt), +0.01 to +0.08 ps (ss),
+*       -0.02 to -0.00 ps (ff) on the four slices (ff with --max-step 2p);
+*   this cell, mismatch, tt, 10 fixed seeds x 4 slices (commit 3bc8e54): chopped duty trip +0.04 ps
+*     mean, 0.58 ps sigma (1.78 ps at abs(mean) + 3 sigma; each phase 1.51 to 2.09 ps); chopped
+*     spacing trip -0.01 ps, 0.16 ps; the rising spacings at rest with three loops 0.91 to 1.58 ps
+*     and the fourth, their remainder, 1.89 ps at abs(mean) + 3 sigma;
+*   the cell of commit 46244ec (kit INVx1 complements, 2-fin bottom pair, 8-fin 40 nm tail; bench
+*     det_pp with the 56 kohm estimate): duty trips +0.06 to +0.35 / +0.85 to +1.12 / -0.28 to
+*     -0.05 ps (tt / ss / ff); under mismatch (tt, 9 seeds x 4 slices) chopped duty +0.32 ps mean,
+*     0.79 ps sigma, 0.66 ps of it the complements' (--part groups, 10 seeds), spacing +0.25 ps,
+*     0.44 ps (+0.23 ps of it the bench's own bias), the fourth spacing at rest 3.23 ps;
 *   the first cell (SEL 1 on pa_b / PA, until commit 2271329; commit 4d43576, 16 periods): chopped
 *     duty trips +1.8 / +3.1 / +0.2 ps (tt / ss / ff), under mismatch (tt, 10 seeds x 4 slices)
 *     1.18 ps of sigma, 1.50 ps of it the pair and tail's (bench det_pp --part groups, commit

@@ -486,20 +486,21 @@ A per-phase variant under study, not in the IP (cells/kniq_qdet_pp.sp, four slic
 against its own complement: its duty and its spacing to the next phase, each mode chopped, the
 duty chop on a second complement; bench det_pp in benches/sweeps.toml): design note "Quadrature
 and duty: a measure a phase", which gives its figures and what it would ask of the DACs, the
-logic and the cold start. Bench det_pp on the cell of commit 46244ec (transistors, four slices,
-no mismatch, base points, 12 periods of settling):
+logic and the cold start. Bench det_pp on the cell of commit 3bc8e54 (sized complements, pair and
+tail; transistors, four slices, no mismatch, base points, 12 periods of settling, the settled output
+with the node resistance fitted a mode):
 
-| Corner | Duty gain SEL 0 / 1 | Duty trip, chopped (slice 0; slices 1 to 3) | Spacing gain SEL 2 / 3 | Spacing trip, chopped (swept slices' mean; unswept slices) |
+| Corner | Duty gain SEL 0 / 1 | Duty trip, chopped (slice 0; slices 1 to 3) | Spacing gain SEL 2 / 3 | Spacing trip, chopped (swept slices 0, 1; unswept slices 2, 3) |
 |---|---|---|---|---|
-| tt_0.70V_25C | +5.26 / -5.37 mV/ps | +0.06; +0.28 to +0.35 ps | +9.14 / -9.01 mV/ps | -0.04; -0.07, -0.01 ps |
-| ss_0.665V_100C | +4.98 / -5.24 mV/ps | +0.85; +1.03 to +1.12 ps | +8.82 / -8.92 mV/ps | +0.00; -0.02, +0.05 ps |
-| ff_0.735V_0C | +5.37 / -5.58 mV/ps | -0.28; -0.09 to -0.05 ps | +8.96 / -8.80 mV/ps | -0.03; -0.05, -0.04 ps |
+| tt_0.70V_25C | +5.19 / -5.14 mV/ps | -0.06; -0.06 to -0.05 ps | +8.58 / -8.49 mV/ps | -0.02, +0.01; -0.04, -0.04 ps |
+| ss_0.665V_100C | +4.68 / -4.78 mV/ps | +0.18; +0.24 to +0.25 ps | +7.85 / -7.85 mV/ps | +0.01, +0.08; +0.05, +0.04 ps |
+| ff_0.735V_0C | +5.39 / -5.30 mV/ps | -0.36; -0.37 ps | +9.09 / -9.07 mV/ps | -0.01, -0.00; -0.02, -0.02 ps |
 
-Under mismatch (tt, commit 46244ec, 9 fixed seeds x 4 slices; design note "Quadrature and duty: a
-measure a phase", which says how the run was put together): chopped duty trip +0.32 ps mean,
-0.79 ps sigma (the first cell: +2.03, 1.18 ps); chopped spacing trip +0.25 ps, 0.44 ps; the worst
-rising spacing at rest with three spacing loops 3.23 ps at abs(mean) + 3 sigma (the fourth, their
-remainder). Section "Trim error budget" below.
+Under mismatch (tt, commit 3bc8e54, 10 fixed seeds x 4 slices; design note "Quadrature and duty: a
+measure a phase"): chopped duty trip +0.04 ps mean, 0.58 ps sigma (the cell of commit 46244ec:
++0.32, 0.79 ps); chopped spacing trip -0.01 ps, 0.16 ps (+0.25, 0.44 ps); the rising spacings at
+rest with three spacing loops 0.91 to 1.58 ps at abs(mean) + 3 sigma and the fourth, their
+remainder, 1.89 ps (2.06 to 2.41 and 3.23 ps). Section "Trim error budget" below.
 
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
@@ -584,46 +585,48 @@ the band from 3 to 4 between the two seeds.
 What the trimmed quadrature error (each rising spacing, abs(mean) + 3 sigma <= 2 ps over 20 or
 more seeds at every corner, 4 GHz) and the trimmed duty (every phase 49 to 51 %, that is within
 2.5 ps of half the 250 ps period, at 40 to 60 % input at every corner) can spend, item by item,
-for the design under study: four slices of the per-phase detector kniq_qdet_pp (commit 46244ec),
+for the design under study: four slices of the per-phase detector kniq_qdet_pp (commit 3bc8e54),
 a duty loop a phase, three spacing loops (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270
 nulled, PH270 -> PH0 their remainder) on a both-edge shift DAC a phase. Neither the loops a phase
 nor the shift DAC is built, so no trimmed figure of this design exists (benches quad and duty run
 the present kniq_qdet design; section "Trim benches"). Detector figures are from bench det_pp
 (transistors, schematic with estimated wire loads; design note "Quadrature and duty: a measure a
-phase"), its mismatch run at tt only and over 10 seeds (40 slices), not the rows' 20.
+phase"), its mismatch run at tt only and over 10 seeds (40 slices), not the rows' 20; the aim for
+the detector alone is 1.2 ps of duty and 1.0 ps a spacing at abs(mean) + 3 sigma, so that the
+DACs' dither and the comparator fit in the rows.
 
 Quadrature, one rising spacing (ps):
 
 | Item | Mean or bound | Sigma | From | State |
 |---|---|---|---|---|
-| Detector: a slice's chopped XOR trip (its own offsets, the top pair's lag after the chop) | +0.25 (tt, mismatch); -0.07 to +0.05 on the unswept slices without mismatch at tt, ss, ff | 0.44 | bench det_pp, commit 46244ec, `--part mismatch --seeds 10 --settle 12` at tt; `--part nominal --base-only --settle 12` at tt, ss, ff | measured at tt; mismatch at ss, ff not run |
-| Duty into spacing: the XOR reads s + (h_B - h_A)/2, so a spacing rests at half the difference of two slices' duty trips | the slices' nominal duty trips differ by up to 0.3 ps (tt), 0.27 (ss), 0.23 (ff): up to 0.15 | sigma_d / sqrt(2) | same runs | in the next row |
-| Spacings 0 to 2 at rest (the two rows above, per seed) | +0.12 to +0.42 | 0.57 to 0.67 | same mismatch run: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips | measured at tt |
-| The fourth spacing, the remainder of three loops | -0.95 (three times the bench's +0.23 ps XOR bias without mismatch, below) | 0.76 | same run, per seed | measured at tt |
+| Detector: a slice's chopped XOR trip (its own offsets, the top pair's lag after the chop) | -0.01 (tt, mismatch); -0.04 to +0.01 at tt, +0.01 to +0.08 at ss, -0.02 to -0.00 at ff without mismatch (four slices) | 0.16 | bench det_pp, commit 3bc8e54, `--part mismatch --seeds 10 --settle 12 --max-step 3p` at tt; `--part nominal --base-only --settle 12 --max-step 3p` at tt, ss, ff | measured at tt; mismatch at ss, ff not run |
+| Duty into spacing: the XOR reads s + (h_B - h_A)/2, so a spacing rests at half the difference of two slices' duty trips | the slices' nominal duty trips differ by up to 0.01 ps (tt), 0.08 (ss), 0.01 (ff): up to 0.04 | sigma_d / sqrt(2) | same runs | in the next row |
+| Spacings 0 to 2 at rest (the two rows above, per seed) | -0.03 to +0.26 | 0.30 to 0.52 | same mismatch run: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips | measured at tt: 0.91 to 1.58 ps at abs(mean) + 3 sigma |
+| The fourth spacing, the remainder of three loops | -0.24 | 0.55 | same run, per seed (the bench's own XOR bias of commit 46244ec's plan, +0.23 ps, is gone: design note "Bench det_pp: the settled estimate leaned with the step before, and the mismatch plan kept it") | measured at tt: 1.89 ps |
 | Paths that differ between phases | in the rows above: with four slices every device of a slice differs between phases; each phase carries two slices' gates and two complements' inputs, equal by construction | | | |
-| Comparator offset (chopped, it leaves vos (1/g_a + 1/g_b) / 2) | 0.007 ps a mV: 0.04 ps at kniq_cmp's 6 mV sigma, 0.15 ps at the 20 mV that bench quad's trips reached | | bench det_pp's mismatch run (gains); kniq_cmp's header (6 mV, an estimate from one-device shifts); bench quad at commit 0e74438 (trips -11.2 to +20.3 mV) | bound |
+| Comparator offset (chopped, it leaves vos (1/g_a + 1/g_b) / 2) | 0.0025 ps a mV: 0.02 ps at kniq_cmp's 6 mV sigma, 0.05 ps at the 20 mV that bench quad's trips reached | | bench det_pp's mismatch run (gains), commit 3bc8e54; kniq_cmp's header (6 mV, an estimate from one-device shifts); bench quad at commit 0e74438 (trips -11.2 to +20.3 mV) | bound |
 | Shift DAC: LSB and the final dither of one LSB | up to 0.47 ps (kniq_qdac's rising-edge step, 14.5 ps at 31, tt); a both-edge shift of the same current would move a phase by about that | | bench dac, commit 3db3d72, tt | bound; the both-edge DAC is not built, ss and ff not run |
 | The logic's dead band (1 of 8 decisions) | inside the dither (the specification's RTL bench shows the settling within one LSB) | | | not measured for loops a phase |
 | The line's static error (line delay - T/2: +0.35, -4.40, +1.58 ps at tt, ss, ff, bench loop) | trimmed by the spacing loops as any spacing error: leaves nothing, takes shift-DAC range | | section "Closed loop" | calculation |
 | Supply ripple | the row's bench has a clean supply; under 10 mV pp at 200 MHz the phases' TIE is 1.26 to 1.89 ps pp at tt (bench djit, commit fc829be); the spacings' own ripple (a difference of neighbours) was not measured | | section "Deterministic jitter" | not measured |
-| **Sum at tt** | spacings 0 to 2: 2.06 to 2.41 ps at abs(mean) + 3 sigma from the detector, plus 0.47 (dither) and 0.15 (comparator) as bounds: up to 3.0 ps; the fourth 3.23 + 0.62 = 3.9 ps (2.54 + 0.62 = 3.2 ps less the bench's XOR bias); against 2 ps | | | |
+| **Sum at tt** | spacings 0 to 2: 0.91 to 1.58 ps at abs(mean) + 3 sigma from the detector, plus 0.47 (dither) and 0.05 (comparator) as bounds: up to 2.1 ps; the fourth 1.89 + 0.52 = 2.4 ps; against 2 ps (the detector's aim 1.0 ps a spacing: missed but for spacing 1) | | | |
 
 Duty, one phase's high time less T/2 (ps; the row allows 2.5):
 
 | Item | Mean or bound | Sigma | From | State |
 |---|---|---|---|---|
-| Detector: the chopped duty trip's systematic (what is left of the complements' rise against fall) | +0.06 to +0.35 (tt), +0.85 to +1.12 (ss), -0.28 to -0.05 (ff) over the four slices | | bench det_pp, commit 46244ec, `--part nominal --base-only --settle 12` | measured |
-| Detector: its spread under mismatch | +0.32 (tt mean) | 0.79 | same commit, `--part mismatch --seeds 10 --settle 12`, tt | measured at tt; ss, ff not run |
-| Detector at rest, each phase over the seeds | +0.09 to +0.84 ps mean, 0.59 to 0.94 ps sigma: 1.89 to 3.41 ps at abs(mean) + 3 sigma (2.69 ps pooled over the 36 samples) | | same run | measured at tt |
-| Comparator offset (chopped) | 0.013 ps a mV: 0.08 ps at 6 mV, 0.26 ps at 20 mV | | as for quadrature | bound |
+| Detector: the chopped duty trip's systematic (what is left of the complements' rise against fall) | -0.06 to -0.05 (tt), +0.18 to +0.25 (ss), -0.37 to -0.36 (ff) over the four slices | | bench det_pp, commit 3bc8e54, `--part nominal --base-only --settle 12 --max-step 3p` | measured |
+| Detector: its spread under mismatch | +0.04 (tt mean) | 0.58 | same commit, `--part mismatch --seeds 10 --settle 12 --max-step 3p`, tt | measured at tt; ss, ff not run |
+| Detector at rest, each phase over the seeds | -0.14 to +0.40 ps mean, 0.49 to 0.68 ps sigma: 1.51 to 2.09 ps at abs(mean) + 3 sigma (1.78 ps pooled over the 40 samples) | | same run | measured at tt |
+| Comparator offset (chopped) | 0.0038 ps a mV: 0.02 ps at 6 mV, 0.08 ps at 20 mV | | as for quadrature | bound |
 | Duty DAC: LSB and the final dither of one LSB | up to 0.66 ps of high time a code (bench quad's first look under mismatch, seed 1, tt; 0.35 to 0.51 ps of edge move at zero, bench dac) | | sections "Correction DACs" | bound; ss and ff not run |
 | Duty DAC range at 40 and 60 % input | a 40 or 60 % input needs 12.5 ps a edge, with the line's own shortening and mismatch about 18 ps; the DAC has +11.8 / -12.7 ps at tt: the row fails there whatever the detector | | section "Correction DACs"; signoff/pending dac-range-short | measured at tt: short |
 | The shift DAC's own change of high time | with kniq_qdac (rising edges only) up to 14.5 ps at code 31, which the duty loop must take back (and spends range on); with a both-edge shift none | | bench dac | the both-edge DAC not built |
 | The line's static error and ripple | the duty loop trims each phase's high time at its rest; the line's delay error does not enter it to first order; ripple not in the row's bench | | | not measured |
-| **Sum at tt** | 1.89 to 3.41 ps from the detector, plus 0.66 (dither) and 0.26 (comparator): up to 4.3 ps against 2.5 ps (and 40 / 60 % input out of the DAC's range) | | | |
-| **Sum at ss** (the ss systematic with tt's spread; ss mismatch not run) | 1.12 + 3 x 0.79 = 3.5 ps from the detector, plus 0.92: about 4.4 ps against 2.5 ps | | | |
+| **Sum at tt** | 1.51 to 2.09 ps from the detector, plus 0.66 (dither) and 0.08 (comparator): up to 2.8 ps against 2.5 ps (and 40 / 60 % input out of the DAC's range); the detector's aim, 1.2 ps, missed | | | |
+| **Sum at ss** (the ss systematic with tt's spread; ss mismatch not run) | 0.25 + 3 x 0.58 = 2.0 ps from the detector, plus 0.74: about 2.7 ps against 2.5 ps | | | |
 
-Where the budget stands: with the second complement the detector's duty floor halved (2.69 against 5.57 ps pooled, tt) and the pair and tail no longer carry it, but the detector alone still spends more than either row allows at tt, before the DACs and the comparator; the duty's remaining spread sits mostly in the complement inverters (a two-seed groups run), the next thing to size. The fourth spacing also carries three times the bench's own +0.23 ps XOR bias (its mismatch plan's sweep orders), to be taken out of the bench. Not run: mismatch at ss and ff, 20 seeds, the loops a phase and the both-edge DAC, the multiplexer's paths.
+Where the budget stands: with the sized complements, pair and tail (commit 3bc8e54) the detector's duty floor fell from 2.69 to 1.78 ps pooled (1.51 to 2.09 ps a phase) and its XOR spread from 0.44 to 0.16 ps, and the bench's own +0.23 ps XOR bias is gone; the rising spacings at rest read 0.91 to 1.58 ps and the fourth 1.89 ps. Neither aim for the detector alone (1.2 ps duty, 1.0 ps a spacing) is met, and with the DACs' dither and the comparator neither row is: the duty spread still sets both, and it sits in the complements' threshold over the phase's edge, which sizing lowers only slowly (design note "Per-phase detector: the complement inverters carried the duty floor, and the phase's edge limits their sizing"). Not run: mismatch at ss and ff, 20 seeds, the loops a phase and the both-edge DAC, the multiplexer's paths, a chop of the complements' own error.
 
 ## Closed loop (kniq_ana; bench loop)
 

@@ -3,9 +3,10 @@
 **State.** A per-phase detector, `cells/kniq_qdet_pp.sp` (one slice; four slices make the
 detector), and its bench det_pp (`benches/det_pp.sp`, a plain deck of one point, and
 `benches/det_pp.py`, which runs it in segments; in benches/sweeps.toml, `tclsh scripts/deck.tcl
-det_pp CORNER 1 --part nominal|mismatch|groups`). The cell as it stands (commit 46244ec) takes the
-duty modes' chop on a second complement (section "The floor's owner and the second complement");
-its figures are in section "Figures with the second complement". Nothing in CI and no parent uses the cell: it cannot
+det_pp CORNER 1 --part nominal|mismatch|groups`). The cell as it stands (commit 3bc8e54) takes the
+duty modes' chop on a second complement (section "The floor's owner and the second complement")
+and has sized complements, pair and tail; its figures are in section "Figures with the sized
+complements", those of commit 46244ec in section "Figures with the second complement". Nothing in CI and no parent uses the cell: it cannot
 drop in under the present ports and modes (four DET bits instead of one, and codes a phase; below),
 and kniq_ana, the logic, the model and benches quad, duty and trimbench are unchanged. The
 quadrature and duty rows stay unmet (signoff/pending, trim-per-phase).
@@ -325,6 +326,77 @@ fins, lvt, equal rise and fall at their load) is the next step, not built or run
 alone still misses both rows at tt (duty 2.7 ps pooled against 2.5, the worst spacing 3.2 ps
 against 2), though the duty floor halved.
 
+## Figures with the sized complements (commit 3bc8e54)
+
+The groups run on the cell of commit 46244ec (design note "Per-phase detector: the complement
+inverters carried the duty floor, and the phase's edge limits their sizing", which gives its
+table) put 0.66 ps of the duty modes' 0.79 ps in the complement inverters and 0.33 ps in the pair
+and tail. The cell now has hand-written lvt complements (12n/12p from the phases, 6n/6p the
+second), a 4-fin bottom pair and a 14-fin, 80 nm tail (cell header). Each phase drives 48 gate
+fins of first complements in place of 12: about 3.6 fF more a phase at the kit's 0.1 fF a fin.
+The bench measures with the node resistance fitted a mode and the mismatch plan with lead-ins
+(design note "Bench det_pp: the settled estimate leaned with the step before, and the mismatch
+plan kept it"); its gains read about 8 % lower than the runs above, which took the 56 kohm load.
+
+Runs (transistors, schematic with estimated wire loads; two ngspice at once; the phases' figures
+from the vdd/2 crossings at the slices' inputs):
+
+| Run | Commit | Command | CPU |
+|---|---|---|---|
+| groups, cell of 46244ec, tt | 13aaffa | `tclsh scripts/deck.tcl det_pp tt_0.70V_25C 1 --part groups --seeds 10 --settle 12`; read again at 318f2ba with `python3 benches/det_pp.py --reread DIR --old-plan --part groups --seeds 10 --settle 12` | 5378 s |
+| nominal, 12n/14p complements, tt | fe7fd92 | `... det_pp tt_0.70V_25C 1 --part nominal --base-only --settle 12 --max-step 3p` (with the default 4 ps step ngspice stopped at 7.51 ns, time step too small at a bench driver's node xd0a.n_m0_d) | 806 s |
+| mismatch, tt | 3bc8e54 | `... det_pp tt_0.70V_25C 1 --part mismatch --seeds 10 --settle 12 --max-step 3p` | 6870 s |
+| nominal, tt | 3bc8e54 | `... det_pp tt_0.70V_25C 1 --part nominal --base-only --settle 12 --max-step 3p` | 887 s |
+| nominal, ss | 3bc8e54 | the same at ss_0.665V_100C | 784 s |
+| nominal, ff | 3bc8e54 | the same at ff_0.735V_0C with `--max-step 2p` (with 3 ps ngspice stopped at 1.19 ns, time step too small at the same bench driver's node) | 1146 s |
+
+No mismatch, base points, 12 periods of settling (slices 1 to 3 read at zero error with slice 0's
+gain; slices 0 and 1 see the spacing sweep in opposite orders):
+
+| Corner | Duty gain SEL 0 / 1 | Duty trips SEL 0 / 1, chopped: slice 0; slices 1 to 3 | Spacing gain SEL 2 / 3 | Spacing trips SEL 2 / 3 (slice 0), chopped: slices 0, 1; slices 2, 3 | Node resistance, duty / spacing modes |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | +5.19 / -5.14 mV/ps | +0.58 / -0.70; -0.06; -0.06, -0.05, -0.05 ps | +8.58 / -8.49 mV/ps | +7.26 / -7.30; -0.02, +0.01; -0.04, -0.04 ps | 41.0, 42.4 / 35.1, 35.2 kohm |
+| ss_0.665V_100C | +4.68 / -4.78 mV/ps | +0.92 / -0.57; +0.18; +0.24, +0.24, +0.25 ps | +7.85 / -7.85 mV/ps | +7.82 / -7.81; +0.01, +0.08; +0.05, +0.04 ps | 48.2, 49.5 / 41.4, 41.4 kohm |
+| ff_0.735V_0C | +5.39 / -5.30 mV/ps | -0.90 / +0.18; -0.36; -0.37, -0.37, -0.37 ps | +9.09 / -9.07 mV/ps | +6.30 / -6.31; -0.01, -0.00; -0.02, -0.02 ps | 30.7, 32.4 / 26.9, 27.0 kohm |
+
+The top pair's lag in SEL 2 / 3 doubled against the first cells' (+-7.3 against +-3.6 ps at
+tt); the chop cancels it as before. It came with the 4-fin bottom pair and the 80 nm tail (the
+pair's gates, driven through the transmission gates, carry twice the capacitance); which of the
+two moved it was not separated.
+
+Mismatch, tt_0.70V_25C (delvtrand on all 343 device lines of the netlist copy and 47 of the cell;
+`.option seed=N`, N = 1 to 10, before the header's include; xdut's Nbot_p drew +5.1, +2.3, +7.0,
+-3.3, +10.1, -2.2, -16.4, +20.7, -2.6, -3.6 mV: ten distinct draws; node resistances 31.0 to
+45.6 kohm over the seeds and modes). 10 seeds x 4 slices, 40 samples:
+
+| Trip | Mean | Sigma | abs(mean) + 3 sigma | Cell of 46244ec (9 seeds, the 56 kohm estimate and old plan) |
+|---|---|---|---|---|
+| duty, chopped (all slices) | +0.04 ps | 0.58 ps | 1.78 ps | 2.69 ps |
+| duty, each phase over the 10 seeds | -0.14 to +0.40 ps | 0.49 to 0.68 ps | 1.51 to 2.09 ps | 1.89 to 3.41 ps |
+| spacing (XOR), chopped | -0.01 ps | 0.16 ps | 0.49 ps | 1.56 ps |
+| rising spacing at rest, spacings 0 to 2 (three loops) | -0.03 to +0.26 ps | 0.30 to 0.52 ps | 0.91 to 1.58 ps | 2.06 to 2.41 ps |
+| the fourth spacing, their remainder | -0.24 ps | 0.55 ps | 1.89 ps | 3.23 ps |
+
+SEL 0 / 1 trips +0.70 / -0.62 ps mean, 1.58 / 0.76 ps sigma; SEL 2 / 3 +7.19 / -7.20 ps, 1.05 /
+1.03 ps. Comparator residual after the chop at most 0.0038 ps a mV (duty) and 0.0025 ps a mV
+(spacing): 0.02 ps at kniq_cmp's 6 mV, 0.08 ps at 20 mV.
+
+What this says:
+- The XOR's own spread fell from 0.44 to 0.16 ps and its mean from +0.25 to -0.01 ps: the
+  bench's bias is gone (the estimate's lean), and the complements' share fell with their size.
+- The duty spread fell from 0.79 to 0.58 ps, less than the complements' estimate promised (0.37
+  ps from them, about 0.25 from the pair and tail: 0.45 ps); 40 samples put the sigma within
+  about 15 %. The duty floor (1.78 ps pooled, 2.09 ps for the worst phase) is under the duty row's
+  2.5 ps at tt but above the 1.2 ps that leaves the DAC's dither and the comparator room; through
+  the XOR it still sets the rising spacings at rest (0.91 to 1.89 ps against the aim of 1.0 ps;
+  the fourth, three XOR residuals and two phases' duty trips, 1.89 ps, is under the quadrature
+  row's 2 ps by the detector alone).
+- Without mismatch the duty modes' systematic is -0.37 to +0.25 ps over the corners (the cell of
+  commit 46244ec: -0.28 to +1.12 ps); the spacing modes' chop leaves -0.04 to +0.08 ps.
+- Sizing cannot go much further (the phase's edge limits it: design note "Per-phase detector: the
+  complement inverters carried the duty floor, and the phase's edge limits their sizing"); what
+  could is a chop of the complements' own error (same note, not built).
+
 ## What would follow for the actuators, the logic and the cold start (not built)
 
 - **Duty: a code a phase.** kniq_dac stays, one a phase, each phase with its own code (the logic
@@ -423,14 +495,15 @@ of the text.
 - The comparator's own trip under mismatch: the comparators carry mismatch in the transient as
   the slices' loads, but the trips are of the detector's settled output; a comparator offset
   cancels in the chopped mean but for the two modes' gain difference (the bound printed above).
-- The cross-terms and the settling time with 16 periods of settling, and at ss and ff, on either
-  cell; mismatch at ss and ff; more than 10 seeds (9 on the present cell, seed 10 lost); the
-  groups run on the present cell beyond two seeds.
-- Complements sized for equal rise and fall delays at their load (what is left of the duty
-  modes' systematic trip and, on the present cell, most of their spread).
-- A bench plan whose sweep orders cancel the settled estimate's lean in the spacing modes under
-  mismatch (the +0.23 to +0.28 ps XOR bias).
+- The cross-terms, the settling time and the output common mode of the sized cell (base points
+  only at tt, ss, ff); mismatch at ss and ff on any cell; more than 10 seeds (the rows ask for 20);
+  a groups run on the sized cell (which group now carries the 0.58 ps of duty sigma is estimated,
+  not measured); the mismatch plan's lead-ins against the old order under the fitted node
+  resistance on transistors (the order's effect is shown on the plant of the tests and, for the
+  old order, on the groups run's waveforms).
+- A chop of the complements' own error (design note "Per-phase detector: the complement inverters
+  carried the duty floor, and the phase's edge limits their sizing"): not built.
 - A multiplexed detector: not built (section "One multiplexed detector or four slices").
 - Doubled wire loads; the four slices' supply current (the segmented decks print none; each
-  slice's tail is kniq_qdet's).
+  slice's tail draws about kniq_qdet's 14 uA).
 - The model's cold start with per-phase loops: the figures above are cycle counts.
