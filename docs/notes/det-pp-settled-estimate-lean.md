@@ -13,7 +13,8 @@ of the chopped XOR trip). Three spacing loops put three times the bias on the fo
   vout) / Rflt) with R the 56 kohm load resistor (trimbench's estimate for kniq_qdet). The node's
   real resistance is the load in parallel with the steering devices' output resistance. Fitted so
   that a window six periods earlier in each segment gives the same estimate (below), it is 32.1 to
-  36.7 kohm at tt over the ten seeds of that run. With 56 kohm the estimate overshot toward the
+  36.7 kohm at tt over the ten seeds of that run (one value a transient), 30.4 to 43.8 kohm fitted
+  a mode (the duty modes, which hold the top pair, higher than the spacing modes). With 56 kohm the estimate overshot toward the
   segment before: estimates of the same segment from windows 4, 6, ... 12 periods after its start
   drifted by 3.5 mV rms (seed 1 of that run, all segments and slices; 0.7 mV with 36.7 kohm), and
   after a 60 mV step the estimate at 12 periods still stood 4 mV (0.45 ps of spacing) short of
@@ -28,17 +29,18 @@ of the chopped XOR trip). Three spacing loops put three times the bias on the fo
   bias and the slice-parity spread. The same linear model with c = -0.11 gives +0.26 ps and
   0.32 ps for the old plan.
 
-**Fix (commits f3b0cbe and 15d5e16).**
+**Fix (commits f3b0cbe, 15d5e16, 3bc8e54 and 318f2ba).**
 
-- The estimate takes the node resistance fitted per transient (benches/det_pp.py,
-  fit_node_resistance, least squares over every segment and slice: the window WINDOW periods
-  earlier must give the same settled value as the window itself; refused when the windows show no
-  settling or the fit falls outside 0.2 to 2 times the load). Each run prints it
-  (`<deck>_node_resistance_kohm`). The same waveforms of the groups run read again with it
-  (`--reread DIR --old-plan`): the comparator group's chopped XOR trip -0.003 ps mean, 0.032 ps
-  sigma (was +0.21, 0.21 ps); the gains 8.1 to 8.5 and 4.5 to 5.0 mV/ps (were 9.1 to 9.9 and
-  5.2 to 5.4: the lean inflated them, and shrank every trip's distance from the sweep's centre by
-  the same ratio).
+- The estimate takes the node resistance fitted a mode and transient (benches/det_pp.py,
+  fit_node_resistance, least squares over the mode's segments and every slice: the window WINDOW
+  periods earlier must give the same settled value as the window itself; refused when the windows
+  show no settling or the fit falls outside 0.2 to 2 times the load). Each run prints it
+  (`<deck>_sel<N>_node_resistance_kohm`). The same waveforms of the groups run read again with it
+  (`--reread DIR --old-plan`, commit 318f2ba): the comparator group's chopped XOR trip -0.04 ps
+  mean, 0.03 ps sigma (was +0.21, 0.21 ps). Read with one resistance a transient (commit f3b0cbe,
+  seeds 1 and 2) the gains came out 8.1 to 8.5 and 4.5 to 5.0 mV/ps (were 9.1 to 9.9 and 5.2 to
+  5.4): the lean inflated them, and so shrank every trip's distance from the sweep's centre by
+  the same ratio.
 - The mismatch plan has two lead-in segments (not fitted), so that every mode's first point
   follows a segment that reads the mode's last point: SEL 0 lead -3, then +3, -3; SEL 1 -3, +3
   (after SEL 0's last); SEL 2 lead +3, then -3, +3; SEL 3 +3, -3 (after SEL 2's last). What is
