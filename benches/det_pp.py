@@ -13,7 +13,14 @@ SEL code and the four phases' errors: dr<k> moves both edges of phase k, dh<k> i
   - from the phases' vdd/2 crossings (kniq.spacing): each phase's high time less T/2 (h_k) and
     each rising spacing k -> k+1 less T/4 (s_k);
   - for each slice, its settled output OUTP-OUTN, estimated from the window of its integrating
-    nodes and outputs (trimbench.settled_estimate: the detector's RC from the window's slope).
+    nodes and outputs (settled_terms, fit_node_resistance: the node's differential obeys
+    C dv/dt = I0 - v / R - (v - vout) / Rflt, so the settled v is mean(v) + R (C dv/dt + mean(v -
+    vout) / Rflt); R is the node's effective resistance, the load resistor in parallel with the
+    steering devices' output resistance, fitted per mode and transient so that the estimates of a
+    window WINDOW periods earlier in each segment agree with the window's own: 35 to 42 kohm at tt
+    against the 56 kohm load. Taking the load resistor alone, as trimbench.settled_estimate does for
+    kniq_qdet, left each estimate leaning with the step from the segment before, some 4 mV at 12
+    periods of settling after a 60 mV step (bench det_pp, tt, commit 46244ec's cell).
 
 A slice's modes and their quantities: SEL 0 and 1: h of its PA; SEL 2 and 3: s of PA -> PB. For
 each mode a least-squares line y = g (x - x0) gives the gain g (mV/ps) and the trip x0 (ps); the
@@ -30,7 +37,8 @@ output (a one-period running mean) stays within 10 % of the step of its final va
 transistor of the deck (kniq.mismatch: the four slices, their kit cells, the comparators, the
 bias and the bench's own kit inverters), `.option seed=N` before the header's include; per seed
 one transient: SEL 0, 1 with every phase's high time at -3 and +3 ps, SEL 2, 3 with PH90 and
-PH270 shifted by -3 and +3 ps (every spacing moves by 3 ps, two of them the other way). Trips of
+PH270 shifted by -3 and +3 ps (every spacing moves by 3 ps, two of them the other way), in an order
+with two lead-in segments that cancels the settled estimate's lean (mismatch_plan). Trips of
 every slice, the spacing modes' in the quantity XOR measures (the mean of the rising and falling
 spacings: the bench's own kit inverters then carry mismatch too, which makes the phases' duties
 differ by a few tenths of a ps); printed with their mean and sigma over seeds and slices, the
@@ -71,7 +79,6 @@ sys.path.insert(0, str(ROOT / "model"))
 from kniq.measure import MeasureError, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
 from kniq.spacing import phase_edges, worst_over_phases  # noqa: E402
-from trimbench import settled_estimate  # noqa: E402
 
 BENCH = "det_pp"
 DECK = ROOT / "benches" / "det_pp.sp"
@@ -86,8 +93,9 @@ WINDOW = 6               # periods in a segment's window
 CYCLES = 5               # cycles of the phases' figures in a window (edges after them are used)
 MAX_STEP = "4p"          # --max-step: at ff_0.735V_0C a bench driver's edge stopped the 4 ps run
                          # (time step too small at 2.19 ns; the line bench met the same with 4 ps)
-CINT = 30e-15            # kniq_qdet_pp's integrating capacitor and load resistor
+CINT = 30e-15            # kniq_qdet_pp's integrating capacitor, load and ripple-filter resistors
 RLOAD = 56e3
+RFLT = 40e3
 SLICES = ("xdut", "xs1", "xs2", "xs3")
 PARALLEL = int(os.environ.get("KNIQ_PARALLEL", "2"))
 ERROR_LINE = re.compile(r"^.*(?:\bError\b|error:|Timestep too small|aborted).*$", re.M | re.I)
@@ -142,6 +150,53 @@ def phase_figures(t, v, vdd, t_from, cycles=CYCLES, period=PERIOD):
     falling spacing less T/4 (s), over `cycles` cycles from t_from (edges at vdd/2)."""
     s, g, high = phase_edges(t, v, vdd, t_from, period, cycles)
     return [x - period / 2 for x in high], s, g
+
+
+def settled_terms(t, vp, vn, op, on, t_from, t_to, cint, rflt):
+    """(m, d) of one window of a slice's integrating nodes (vp, vn) and outputs (op, on): the
+    differential node's settled value is m + R d for a node resistance R, with m the window's mean
+    of vp - vn and d = cint (its change over the window) / span + mean(vp - vn - (op - on)) / rflt,
+    the current (A) that the capacitor and the filter draw."""
+    t = np.asarray(t, dtype=float)
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 10:
+        raise MeasureError("too few samples in a detector window")
+    grid = np.concatenate(([t_from], t[sel], [t_to]))
+    vd = np.interp(grid, t, np.asarray(vp) - np.asarray(vn))
+    vo = np.interp(grid, t, np.asarray(op) - np.asarray(on))
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(vo))):
+        raise MeasureError("a detector waveform is not finite")
+    span = t_to - t_from
+    m = np.trapezoid(vd, grid) / span
+    return float(m), float(cint * (vd[-1] - vd[0]) / span + np.trapezoid(vd - vo, grid) / span / rflt)
+
+
+def fit_node_resistance(early, late, r_nominal):
+    """The node resistance R (ohm) for which m + R d of each early window equals that of its late
+    window (least squares over the pairs, [(m, d), ...] each). A fit with no settling to read
+    (the d's alike) or outside 0.2 to 2 times the load resistor r_nominal is refused."""
+    early = np.asarray(early, dtype=float)
+    late = np.asarray(late, dtype=float)
+    if early.ndim != 2 or early.shape != late.shape or early.shape[1] != 2 or early.shape[0] < 2:
+        raise MeasureError("a node-resistance fit needs two or more pairs of (m, d) windows")
+    dd = early[:, 1] - late[:, 1]
+    dm = late[:, 0] - early[:, 0]
+    if not (np.all(np.isfinite(dd)) and np.all(np.isfinite(dm))):
+        raise MeasureError("a node-resistance fit's window is not finite")
+    # the settling currents must differ by more than 1 nA rms (1 nA x 50 kohm = 50 uV)
+    if np.sqrt(np.mean(dd ** 2)) < 1e-9:
+        raise MeasureError("the windows show no settling: the node resistance cannot be fitted")
+    r = float(np.dot(dd, dm) / np.dot(dd, dd))
+    if not 0.2 * r_nominal <= r <= 2 * r_nominal:
+        raise MeasureError(f"fitted node resistance {r:.4g} ohm is outside 0.2 to 2 times {r_nominal:.4g} ohm")
+    return r
+
+
+def early_window(i):
+    """The window WINDOW periods before segment i's own (from one period after its start at the
+    earliest): its estimate with the right node resistance equals the window's."""
+    start = seg_start(i) + max(SETTLE - WINDOW, 1) * PERIOD
+    return start, start + WINDOW * PERIOD
 
 
 def settle_time(t, y, t_step, period=PERIOD, share=0.1):
@@ -287,20 +342,38 @@ def run(path):
     return log
 
 
-def measure(path, segs, vdd, cint, rload):
-    """Per segment: (h, s, [settled output of each slice], xq), xq the mean of the rising and
-    falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what XOR(PA, PB) measures)."""
+def settled_outputs(t, v, sels, cint, rload, rflt):
+    """([[settled output of each slice] a segment], {SEL: node resistance}) from the waveforms'
+    columns (four phases, then vp, vn, op, on of each slice), sels the segments' SEL codes: one
+    node resistance a mode, fitted on that mode's segments (lead-ins too) and every slice
+    (fit_node_resistance). The duty modes hold the top pair, the spacing modes switch it: their
+    resistances differ (41.7 against 34.9 kohm at tt, bench det_pp, commit fe7fd92)."""
+    n = len(SLICES)
+    early, late = [], []
+    for i in range(len(sels)):
+        for k in range(n):
+            vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
+            early.append(settled_terms(t, vp, vn, op, on, *early_window(i), cint, rflt))
+            late.append(settled_terms(t, vp, vn, op, on, *seg_window(i), cint, rflt))
+    rs = {}
+    for sel in sorted(set(sels)):
+        rows = [i * n + k for i, s in enumerate(sels) if s == sel for k in range(n)]
+        rs[sel] = fit_node_resistance([early[j] for j in rows], [late[j] for j in rows], rload)
+    return [[m + rs[sels[i]] * d for m, d in late[i * n:(i + 1) * n]] for i in range(len(sels))], rs
+
+
+def measure(path, segs, vdd, cint, rload, rflt=RFLT):
+    """(t, v, per segment (h, s, [settled output of each slice], xq), {SEL: node resistance}), xq the
+    mean of the rising and falling spacings k -> k+1 less T/4 (= s + (h_k+1 - h_k) / 2: what
+    XOR(PA, PB) measures)."""
     t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES))
+    outs, r = settled_outputs(t, v, [s["sel"] for s in segs], cint, rload, rflt)
     out = []
     for i, _ in enumerate(segs):
         w0, w1 = seg_window(i)
         h, s, g = phase_figures(t, v[:4], vdd, w0)
-        ys = []
-        for k in range(len(SLICES)):
-            vp, vn, op, on = v[4 + 4 * k: 8 + 4 * k]
-            ys.append(settled_estimate(t, vp, vn, op, on, w0, w1, cint, rload))
-        out.append((h, s, ys, [(s[k] + g[k]) / 2 for k in range(4)]))
-    return t, v, out
+        out.append((h, s, outs[i], [(s[k] + g[k]) / 2 for k in range(4)]))
+    return t, v, out, r
 
 
 def probes(log):
@@ -321,8 +394,10 @@ _GROUP_DEVICES = (("complement", re.compile(r"^Ninv", re.I)),
 _GROUP_INSTANCES = (("complement", re.compile(r"^xinv", re.I)),
                     ("select", re.compile(r"^x(?:sel|q)\d", re.I)))
 _KIT_INSTANCE = re.compile(r"^(x\S+)((?:\s+\S+)+?)\s+(\w+_ASAP7_75t_R)\s*$", re.I)
-PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.xinv_a.nm0",
+PROBE_OF_GROUP = {"pair": "{s}.nbot_p", "select": "{s}.nbpa_n", "complement": "{s}.ninv_a_n",
                   "comparator": "xcmp{k}.nin_p"}
+# the probes of runs of commit 46244ec's cell (kit INVx1 complements)
+PROBE_OF_GROUP_46244EC = {**PROBE_OF_GROUP, "complement": "{s}.xinv_a.nm0"}
 
 
 def subckt_block(text, name):
@@ -450,21 +525,104 @@ def nominal_plan(base_only=False):
     return segs
 
 
-def mismatch_plan():
-    """Two points a mode; the chopped partner runs them in the other order. A segment's settled
-    estimate leans with the step from the segment before (the estimate's RC correction is not
-    exact: with SETTLE = 2 the trips of points taken in rising order of x lay about 0.6 ps below
-    those of points taken in falling order, with 16 periods about 0.24 ps; bench det_pp, tt, no
-    mismatch), so each mode's pair is taken in opposite orders and the lean cancels in the chopped
-    mean."""
-    segs = []
-    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+def mismatch_plan(sign=1):
+    """Two fitted points a mode (tag "mm") and lead-in segments (tag "lead", not fitted), in an
+    order that cancels the settled estimate's lean. The estimate of a segment leans with the step
+    from the segment before: to first order it reads y + c (y_before - y), y the settled output,
+    with c about -0.1 at 12 periods of settling (bench det_pp, tt, no mismatch: the nominal plan's
+    two sweep orders tripped -0.40 and +0.33 ps). Summed over a mode's fitted points the lean
+    telescopes to c (y_first_predecessor - y_last) / (1 - c): it vanishes when the segment before
+    a mode's first point reads what its last point reads, on every slice. Here each mode's two
+    points run so that the segment before them reads their last point's output, either a lead-in
+    of the same mode at the last point's x or the chop partner's last point (same output, opposite
+    gain):
+        SEL 0: lead -3, then +3, -3    (output of every slice: -, +, -)
+        SEL 1: -3, +3                  (+, -; SEL 0's last read -)
+        SEL 2: lead +3, then -3, +3    (PH90 and PH270 shifted by u: slices 0, 2 see +u, slices
+        SEL 3: +3, -3                   1, 3 -u; SEL 3's first point follows SEL 2's last)
+    What is left is second order in c (the lead-ins' own lean). The plan of commit 46244ec took
+    SEL 0 (-3, +3), SEL 1 (+3, -3), SEL 2 (-3, +3), SEL 3 (+3, -3) with no lead-in: SEL 2's first
+    point followed SEL 1's last, whose output differs from SEL 2's last point on every slice (and
+    with opposite signs on slices 0, 2 and 1, 3), which left the spacing modes' chopped trip
+    +0.23 ps (no slice mismatch) and spread the slices by about 0.26 ps. sign=-1 mirrors every x
+    (the other order; tests)."""
+    if sign not in (1, -1):
+        raise ValueError("sign must be +1 or -1")
+    segs = [seg(0, dh=(-3 * sign,) * 4, tag="lead")]
+    for sel, order in ((0, (3, -3)), (1, (-3, 3))):
         for v in order:
-            segs.append(seg(sel, dh=(v, v, v, v), tag="mm"))
+            segs.append(seg(sel, dh=(v * sign,) * 4, tag="mm"))
+    segs.append(seg(2, dr=(0, 3 * sign, 0, 3 * sign), tag="lead"))
     for sel, order in ((2, (-3, 3)), (3, (3, -3))):
         for u in order:
-            segs.append(seg(sel, dr=(0, u, 0, u), tag="mm"))
+            segs.append(seg(sel, dr=(0, u * sign, 0, u * sign), tag="mm"))
     return segs
+
+
+def mismatch_plan_46244ec():
+    """The mismatch plan of commit 46244ec (no lead-in; SEL 2's first point after SEL 1's last),
+    to read the waveforms of runs made with it again (--reread --old-plan)."""
+    segs = []
+    for sel, order in ((0, (-3, 3)), (1, (3, -3))):
+        segs += [seg(sel, dh=(v,) * 4, tag="mm") for v in order]
+    for sel, order in ((2, (-3, 3)), (3, (3, -3))):
+        segs += [seg(sel, dr=(0, u, 0, u), tag="mm") for u in order]
+    return segs
+
+
+class Reread:
+    """A finished run's folder, read again with this file's measurement (--reread DIR): its
+    header.spice gives vdd and the corner's scales; its decks' waveforms and logs are read as the
+    run left them (nothing is simulated)."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        header = self.folder / "header.spice"
+        if not header.exists():
+            raise BenchError(f"{header} not found: not a run folder of this bench")
+        text = header.read_text()
+        par = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)\s*$", text, re.M))
+        wk = 1.0
+        m = re.search(r"\.include\s+\"?([^\"\s]*wire_\w+\.inc)", text)
+        if m and pathlib.Path(m[1]).exists():
+            found = re.search(r"wire_k\s*=\s*([0-9.eE+-]+)", pathlib.Path(m[1]).read_text())
+            wk = float(found[1]) if found else 1.0
+        try:
+            self.vdd = float(par["vdd"])
+            c_scale, r_scale, c_wire = float(par["c_scale"]), float(par["r_scale"]), float(par["c_wire"])
+        except KeyError as missing:
+            raise BenchError(f"{header} lacks .param {missing}") from None
+        self.cint = CINT * c_scale + c_wire * wk
+        self.rload = RLOAD * r_scale
+        self.rflt = RFLT * r_scale
+
+    def chunk(self, name, segs):
+        path = self.folder / f"{name}.sp"
+        log = path.with_suffix(".log")
+        if not log.exists():
+            raise BenchError(f"{log} not found")
+        _, _, out, r = measure(path, segs, self.vdd, self.cint, self.rload, self.rflt)
+        for sel, value in r.items():
+            print(f"{name}_sel{sel}_node_resistance_kohm = {value / 1e3:.2f}")
+        return list(zip(segs, out)), log.read_text()
+
+
+def reread(folder, part, seeds, segs, probe_of_group=None):
+    """The mismatch or groups part's figures from a finished run's waveforms (probe_of_group: the
+    probes' names in that run, PROBE_OF_GROUP by default)."""
+    probe_of_group = probe_of_group or PROBE_OF_GROUP
+    rr = Reread(folder)
+    if part == "mismatch":
+        mismatch_report([(s, rr.chunk(f"mm_s{s:02d}", segs)) for s in seeds], seeds)
+    elif part == "groups":
+        results = []
+        for s in seeds:
+            assign = group_assignment(s)
+            names = [probe_of_group[g].format(s=SLICES[k], k=k) for k, g in sorted(assign.items())]
+            results.append((s, assign, names, rr.chunk(f"gr_s{s:02d}", segs)))
+        groups_report(results, seeds)
+    else:
+        raise BenchError("--reread reads a mismatch or groups run")
 
 
 def chunks(segs, size):
@@ -511,6 +669,7 @@ class Setup:
             wk = float(found[1]) if found else 1.0
         self.cint = CINT * self.c_scale + self.c_wire * wk
         self.rload = RLOAD * self.r_scale
+        self.rflt = RFLT * self.r_scale
 
     def netlists(self, mismatch):
         name = "mm" if mismatch else "nom"
@@ -532,7 +691,9 @@ def run_chunk(setup, name, segs, net, cell, seed=None, **deck):
     path = setup.folder / f"{name}.sp"
     write_deck(path, segs, setup.header, net, cell, setup.vdd, seed, **deck)
     log = run(path)
-    _, _, out = measure(path, segs, setup.vdd, setup.cint, setup.rload)
+    _, _, out, r = measure(path, segs, setup.vdd, setup.cint, setup.rload, setup.rflt)
+    for sel, value in r.items():
+        print(f"{name}_sel{sel}_node_resistance_kohm = {value / 1e3:.2f}", flush=True)
     return list(zip(segs, out)), log
 
 
@@ -617,6 +778,11 @@ def mismatch(setup, seeds):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(one, seeds))
+    mismatch_report(results, seeds)
+
+
+def mismatch_report(results, seeds):
+    """The mismatch part's figures from [(seed, (points, log)), ...]."""
     duty_chop, spacing_chop, raw = [], [], {m: [] for m in range(4)}
     gains = {m: [] for m in range(4)}
     draws = []
@@ -714,6 +880,11 @@ def groups(setup, seeds):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(one, seeds))
+    groups_report(results, seeds)
+
+
+def groups_report(results, seeds):
+    """The groups part's figures from [(seed, assignment, probe names, (points, log)), ...]."""
     table = {g: {"duty": [], "spacing": [], "duty_half_diff": [], "spacing_half_diff": [],
                  "raw": {m: [] for m in range(4)}, "draws": []} for g in GROUPS}
     for seed, assign, names, (points, log) in results:
@@ -757,6 +928,8 @@ def main():
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
     parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
+    parser.add_argument("--reread", metavar="DIR", help="read a finished mismatch or groups run's folder again")
+    parser.add_argument("--old-plan", action="store_true", help="with --reread: the run used commit 46244ec's plan")
     args = parser.parse_args()
     SETTLE = args.settle
     MAX_STEP = args.max_step
@@ -770,6 +943,11 @@ def main():
         print(f"{BENCH} bench: --seeds must be 2 or more", file=sys.stderr)
         sys.exit(2)
     try:
+        if args.reread:
+            segs = mismatch_plan_46244ec() if args.old_plan else mismatch_plan()
+            reread(args.reread, args.part, list(range(1, args.seeds + 1)), segs,
+                   PROBE_OF_GROUP_46244EC if args.old_plan else None)
+            return
         setup = Setup()
         if args.part == "nominal":
             nominal(setup, args.base_only)
