@@ -53,29 +53,36 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit acef4ec beside a copy of the shared
-folder (HOME an empty folder, CI=true): make test passed (396 tests), and `signoff run
-signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the pending list (spec: 22 of 25 items
-passed, 2192 s; faults: 4 of 4 caught, 1431 s; 3669 s, 61 minutes, from the start of .ci/run to its end, on 8 cores). The
-figures are read from each bench's log in build/signoff/kniq/spec. Benches quad and duty are not in
-that run (benches/sweeps.toml): their rows give the recorded runs named in them. "T" is from
-transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire loads), "M" from the
-phase-domain model with its parameters from transistor block runs of the same bench at the same
-corner, "E" an estimate (model with transistor sensitivities and `.noise`), "STA" from the flow's
-static timing of the routed logic with the kit's Liberty.
+Figures of the run `bash .ci/run` on a clean clone of commit f280fa4 beside a copy of the shared
+folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (420 tests),
+and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the pending list
+(spec: 22 of 25 items passed, 2343 s; faults: 4 of 4 caught, 1765 s; 4166 s, 69 minutes, from the
+start of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
+build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml): their
+rows give the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG,
+schematics with estimated wire loads), "M" from the phase-domain model with its parameters from
+transistor block runs of the same bench at the same corner, "E" an estimate (model with transistor
+sensitivities and `.noise`), "STA" from the flow's static timing of the routed logic with the
+kit's Liberty.
 
-What changed since the CI run of e7170f5 (81 minutes): the PFD's reset NAND is two kit NAND2xp5
-with their inputs swapped, so that the two flip-flops' outputs carry equal loads (design note
-"Closed loop: the static phase error is the reset NAND's unequal load on the PFD's two sides"): the loop's static error fell
-from -7.30 / -4.06 / -6.37 ps to -1.92 / +0.57 / -1.70 ps (tt / ss / ff), the loop returns to it
-after the 40 ps step at every corner, and model_agreement from 94.9 / 38.8 / 27.2 % to 27.2 / 20.1
-/ 25.5 %; the pump-current table is fixed in the RTL (TBL_DATA read-only), and the logic went from
-5571 cells to 3275; every simulation runs with abstol 10 pA (design note "Benches: Newton's current
-tolerance and the run time": no figure of the line, model, djit or loop benches moved by more than
-0.002 ps or the last printed digit); bench djit's window starts 3 ns after PRESET's fall in place
-of 5 (dj_pp_ps within 0.012 ps of the 5 ns window on the earlier run's own waveforms). The
-per-phase detector under study, its trim budget and the trim actuators under study are not in the
-IP and not in this run.
+What changed since the CI run of acef4ec (61 minutes): the divider is clocked through a kit INVx1
+from ref, and the three dummy dividers on fb, ref_n and fb_n are the same INVx1 loaded by another
+(design note "Closed loop: a period-2 phase error from the divider's clock load": a TSPC stage's
+clock load follows its toggling state, and the PFD compared REF and FB through two dividers whose
+relative phase the start-up drew): the lock wander fell from 0.023 / 0.186 / 0.521 ps to 0.013 /
+0.016 / 0.011 ps (tt / ss / ff), the static error moved to -2.45 / +0.22 / -1.84 ps, and at tt the
+loop now rests at a second state after the 40 ps step (-1.06 ps after -2.45 ps; design note
+"Closed loop: a second resting state after the step, which moves with the static error"), which
+takes model_agreement there to 58.3 % (17.3 % at ss, met there; 32.9 % at ff). The per-phase trim's
+algorithm is written in the logic's Python mirror (model/kniq/logic.py, TrimPP: a duty loop a
+phase and three spacing loops, each a chopped two-point search; datasheet, section "Per-phase
+trim: the algorithm"), with its constants in kniq_pkg and no RTL module yet. Under study and not
+in the IP: the per-phase detector sized (kniq_qdet_pp: duty 1.78 ps at abs(mean) + 3 sigma, the
+spacings at rest 0.91 to 1.58 ps and the fourth 1.89 ps, tt, 10 seeds; section "Trim error
+budget"), the actuators' range at every corner (kniq_ddac 9 bits: +53.9 / -35.5 ps of high time at
+tt, +74.5 / -53.3 at ss, +53.9 / -33.1 at ff; kniq_sdac +22.6 / -23.1, +28.1 / -24.3, +18.1 /
+-25.6 ps; section "Trim actuators (not yet in the IP)"), and a first closed-loop run of the IP
+with them (design note "Per-phase trim in the whole IP: a first closed-loop run").
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -91,10 +98,10 @@ IP and not in this run.
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
 | cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
 | power (loop.power_mw) | <= 4 mW | 1.03 mW (ss 0.82, ff 1.40 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.93 ps | 0.64 ps | 2.08 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.023 ps | 0.186 ps | 0.521 ps | T | met |
-| static_phase_error (reported) | | -1.92 ps | +0.57 ps | -1.70 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 27.2 % (model kick 0.92 ps against 0.49 ps) | 20.1 % (0.32 against 0.16 ps) | 25.5 % (1.54 against 0.99 ps) | M against T | not met (pending) |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 2.45 ps | 0.22 ps | 1.84 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.013 ps | 0.016 ps | 0.011 ps | T | met |
+| static_phase_error (reported) | | -2.45 ps | +0.22 ps | -1.84 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 58.3 % (model kick 0.90 ps; the transistors rest 1.40 ps off after the step) | 17.3 % (0.32 ps) | 32.9 % (1.54 ps) | M against T | not met (pending) |
 | logic_bench (logic.failures) | 0 | 0 (of 181 checks) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
@@ -112,15 +119,15 @@ Reported beside the rows (same run unless named):
   which the duty loops do not see (signoff/pending, duty-common-mode).
 - Rising-edge spacings at the buffers' outputs at the loop's own lock (bench loop, T, the CI run;
   PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over the 19
-  cycles before the step, with the integrators' codes of that run): -0.02 / +0.70 / -0.70 / +0.02
-  ps at tt, +1.89 / -0.07 / +0.08 / -1.89 ps at ss, -0.13 / +0.57 / -0.56 / +0.13 ps at ff.
-- Duties at the buffers' outputs at the loop's own lock (T; the CI run's loop waveforms at 50 %
-  input, measured after the run by bench loop's measure of the next commit, which prints them as
-  duty_ph0_pct .. duty_ph270_pct and gave the CI run's spacings above to the printed digit; PH0 /
-  PH90 / PH180 / PH270, the integrators' codes of that run): 46.9 / 46.6 / 46.2 / 46.6 % at tt,
-  45.3 / 44.5 / 43.9 / 44.5 % at ss, 47.9 / 47.7 / 47.4 / 47.7 % at ff, against the duty row's 49
-  to 51 %: every high pulse short by the tap stage's and buffer's common duty, which today's pair
-  modes do not see (signoff/pending, duty-common-mode; the trim a phase is not in the IP).
+  cycles before the step, with the integrators' codes of that run): -0.33 / +1.00 / -1.00 / +0.32
+  ps at tt, +1.73 / +0.09 / -0.09 / -1.73 ps at ss, -0.22 / +0.65 / -0.65 / +0.22 ps at ff (half
+  the line's static error lands on PH90 -> PH180 and PH180 -> PH270, PH180 being PH0's complement).
+- Duties at the buffers' outputs at the loop's own lock (bench loop's duty_ph0_pct ..
+  duty_ph270_pct, T, the CI run, 50 % input, the integrators' codes of that run; PH0 / PH90 /
+  PH180 / PH270): 46.9 / 46.6 / 46.2 / 46.6 % at tt, 45.3 / 44.5 / 43.9 / 44.5 % at ss, 47.9 /
+  47.7 / 47.4 / 47.7 % at ff, against the duty row's 49 to 51 %: every high pulse short by the tap
+  stage's and buffer's common duty, which today's pair modes do not see (signoff/pending,
+  duty-common-mode; the trim a phase is not in the IP).
 - Loop starts (bench loop, T, the CI run): -17.3 ps at tt (band 2, the band search's), -3.8 ps at
   ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the figure asks
   20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py (the
@@ -143,68 +150,72 @@ What CI runs: make test (about half a minute), then `signoff run signoff/kniq.to
 phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
 logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
 reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of the CI run of acef4ec (generated by `python3
+with 8 // 4 = 2 cores each. The table of the CI run of f280fa4 (generated by `python3
 scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
 files, CPU minutes from the `bench_cpu_s` line that every command bench prints as it ends, the
 bench and every process it waited for):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 15.2 | 16.0 |
-| spec | djit | ss_0.665V_100C | 13.6 | 14.0 |
-| spec | djit | tt_0.70V_25C | 14.6 | 15.9 |
-| spec | flow | tt_0.70V_25C | 14.8 | 22.6 |
-| spec | line | ff_0.735V_0C_temp_0 | 5.7 | 5.6 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.3 | 3.3 |
-| spec | line | ss_0.665V_100C_temp_0 | 4.7 | 4.6 |
+| spec | djit | ff_0.735V_0C | 16.7 | 17.8 |
+| spec | djit | ss_0.665V_100C | 13.9 | 14.7 |
+| spec | djit | tt_0.70V_25C | 14.7 | 15.4 |
+| spec | flow | tt_0.70V_25C | 17.3 | 25.7 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.6 | 5.5 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.2 | 3.1 |
+| spec | line | ss_0.665V_100C_temp_0 | 5.1 | 5.0 |
 | spec | line | ss_0.665V_100C_temp_100 | 4.2 | 4.1 |
-| spec | line | tt_0.70V_25C_temp_0 | 3.6 | 3.6 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.4 | 3.4 |
-| spec | logic | tt_0.70V_25C | 1.1 | 1.0 |
-| spec | loop | ff_0.735V_0C | 23.7 | 24.4 |
-| spec | loop | ss_0.665V_100C | 20.5 | 21.3 |
-| spec | loop | tt_0.70V_25C | 20.5 | 21.5 |
-| spec | model | ff_0.735V_0C | 12.8 | 12.7 |
-| spec | model | ss_0.665V_100C | 12.9 | 12.7 |
-| spec | model | tt_0.70V_25C | 13.8 | 14.1 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 1.3 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.3 | 1.1 |
-| fault flow_derate_left_out | (whole rerun) |  | 15.9 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.9 | 24.8 |
-| fault lcap_short_length | (whole rerun) |  | 16.8 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 8.5 | 11.3 |
-| fault lcap_short_length | model | ss_0.665V_100C | 8.2 | 12.1 |
-| fault lcap_short_length | model | tt_0.70V_25C | 8.5 | 13.5 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 23.8 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 11.6 | 14.5 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 12.1 | 13.4 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.0 | 14.4 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.8 | 3.7 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.3 | 3.3 |
+| spec | logic | tt_0.70V_25C | 1.2 | 1.0 |
+| spec | loop | ff_0.735V_0C | 27.2 | 27.2 |
+| spec | loop | ss_0.665V_100C | 20.7 | 20.4 |
+| spec | loop | tt_0.70V_25C | 20.5 | 20.8 |
+| spec | model | ff_0.735V_0C | 12.2 | 11.9 |
+| spec | model | ss_0.665V_100C | 11.9 | 11.8 |
+| spec | model | tt_0.70V_25C | 13.3 | 13.2 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 1.1 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.1 | 1.2 |
+| fault flow_derate_left_out | (whole rerun) |  | 17.0 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 17.0 | 25.9 |
+| fault lcap_short_length | (whole rerun) |  | 17.3 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 10.0 | 13.5 |
+| fault lcap_short_length | model | ss_0.665V_100C | 7.3 | 10.7 |
+| fault lcap_short_length | model | tt_0.70V_25C | 7.2 | 12.0 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 29.4 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 16.1 | 19.3 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 13.2 | 14.9 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.8 | 15.1 |
 
-Against the CI run of e7170f5 (81 minutes: spec 2479 s, faults 2353 s): 61 minutes (spec 2192 s,
-faults 1431 s), and about 306 core-minutes of CPU in place of 388. What changed: abstol 10 pA for
-every simulation (design note "Benches: Newton's current tolerance and the run time": bench djit's
-ripple run took 5.1 Newton iterations a time point with 1 pA and 3.3 with 10 pA; djit 22 to 25 ->
-14 to 16 CPU-minutes a corner, line about a quarter less, model a tenth to a quarter less; the
-closed loop's iterations did not fall, 4.6 a point either way); bench djit's window 3 ns after
-PRESET's fall in place of 5; the logic 3275 cells in place of 5571 (the pump-current table fixed in
-the RTL: bench flow 24.1 -> 14.8 minutes of wall, 37.4 -> 22.6 of CPU).
+69 minutes (spec 2343 s, faults 1765 s), against 61 in the CI run of acef4ec (spec 2192 s, faults
+1431 s) and 81 in that of e7170f5, on the same kind of machine, otherwise idle. What moved: bench
+loop at ff 27.2 min of wall against 23.7 (it ends the spec phase: it started 11.9 minutes in,
+when a model run freed its slot, and ended at 39.0; its 4 ps run still stops and it runs again at
+3 ps), bench djit at ff 16.7 against 15.2 and its VBP-filter fault rerun at ff 16.1 against 11.6 (the faults'
+phase ends with that fault's second round, 29.4 minutes in all against 23.8), bench flow 17.3
+against 14.8 (3275 cells in both: the RTL package's new constants are read by no module). The divider's inverters stay in bench djit's
+copy of kniq_ana, which leaves the divider out, so that ref_d there drives only its wire: a small
+fast node of the kind that design note 'Bench loop: "time step too small" at ff with the 4 ps
+largest step' found Newton points running away at; whether it is the cause of djit's longer run
+at ff was not run.
 
-Where the time goes now, and why it is 61 minutes and not the 45 aimed at:
-- The spec phase (36.5 min) ends with bench loop at ff (23.7 min, the retry at a 3 ps largest step
-  included), which starts 13 minutes in: it is the fifteenth run in the locked rows' order, and
-  the first slot that frees after the line runs' six have gone to model at ff, djit at three
-  corners and loop at tt and ss is bench model's at tt or ss (12.9 to 13.8 min). For its last 10
-  minutes (after loop at ss ended) only loop at ff and the flow ran, and for the last 7 loop at ff alone.
-- The faults' phase (23.9 min) ends with the VBP-filter fault's djit reruns: three corners on the
-  fault's two cores, two rounds of one ripple transient (11.6 to 13.0 min each), which the row
-  defines (four ripple periods after settling, 200 steps a 4 GHz cycle: 23.55 ns of the IP).
-- Even packed without a gap the 306 core-minutes take 38 minutes of 8 cores. What costs most in
-  every whole-IP deck is the correction DACs: bench djit's deck at tt, cut to 3 ns, took 80.8 s with
-  its four duty DACs and four quadrature DACs and 41.2 s without them (5772 circuit equations
-  against 2292; the same design note): half of the deck's time for 340 of its 802 transistors, the
-  kit inverters' extracted nets and the devices' internal nodes. The trim actuators under study
-  (kniq_ddac, kniq_sdac: 224 transistors for four of each and no kit cells; datasheet, section
-  "Trim actuators (not yet in the IP)") are smaller; their cost in a whole-IP deck was not run.
+Attempt 3 at the 45 minutes, and what it found:
+- The ff loop's stop at the 4 ps largest step has its cause (the same design note): one Newton
+  point runs away at a small fast node (an unused loop-side tap output with only its wire), the
+  kit's BSIM-CMG has no voltage limiting, ngspice 45 raises a transient iteration limit below 100
+  to 100, and every shorter retry starts from the overflowed iterate; gate loads on the unused
+  outputs moved the stop to 3.954 ns, and method gear, xmu and chgtol did not remove it. No fix
+  inside the project: the 3 ps rerun stays.
+- The divider behind its inverter took three dividers out of every loop deck (bench loop at tt
+  1210 s of CPU against 1280 s before, one run each on a machine under similar load; in this CI
+  run 20.8 CPU minutes against 21.5).
+- The per-phase trim's actuators, measured in bench djit's deck (3 ns cut at tt): 94.4 s of
+  transient against 112.8 s with today's DACs (68.5 s with none) and an operating point of 6 s
+  against 46 s; but in the loop deck the per-phase detector's four slices and comparators are
+  about a third of the time (design note "Per-phase trim in the whole IP: a first closed-loop
+  run"), so that the trim a phase will not shorten CI's longest bench.
+- Even packed without a gap the spec and faults phases' CPU minutes take about 40 minutes of 8
+  cores; the critical path is bench loop at ff after the first model run frees its slot.
 signoff/pending keeps this as bench-cpu-over-budget.
 
 ## Sign-off

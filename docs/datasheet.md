@@ -844,6 +844,24 @@ VCTRL fell by 22 mV at tt with the static error, and the pump's charge at zero o
 VCTRL falls (-1.81 fC/V at tt), which takes back about 1.3 ps of the block decks' -0.73 ps at the
 old lock voltage.
 
+With the divider clocked through a kit INVx1 and the dummy dividers replaced by INVx1 pairs
+(design note "Closed loop: a period-2 phase error from the divider's clock load"): the CI run of
+commit f280fa4 (bench loop as the sign-off runs it; transistors T, model M; the same columns as
+above):
+
+| Corner | Band | Start | Lock error | Wander | Static error | Power | Spacings | Duties PH0 / PH90 / PH180 / PH270 | Rest after the step | Model kick | model_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | -17.28 ps | 2.45 ps | 0.013 ps | -2.45 ps | 1.031 mW | -0.33 / +1.00 / -1.00 / +0.32 ps | 46.9 / 46.6 / 46.2 / 46.6 % | at -1.06 ps (+1.40 ps off) | 0.90 ps | 58.3 % |
+| ss_0.665V_100C | 1 | -3.80 ps | 0.22 ps | 0.016 ps | +0.22 ps | 0.818 mW | +1.73 / +0.09 / -0.09 / -1.73 ps | 45.3 / 44.5 / 43.9 / 44.5 % | back (+0.003 ps) | 0.32 ps | 17.3 % |
+| ff_0.735V_0C | 4 (4 ps stopped; rerun at 3 ps) | -21.69 ps | 1.84 ps | 0.011 ps | -1.84 ps | 1.400 mW | -0.22 / +0.65 / -0.65 / +0.22 ps | 47.9 / 47.7 / 47.4 / 47.7 % | back (+0.001 ps) | 1.54 ps | 32.9 % |
+
+The wander at ss and ff fell from 0.186 and 0.521 ps to 0.016 and 0.011 ps: the divider's toggling
+clock load, which the dummies had matched only when their states came up in step with the real
+divider's. The static error moved by -0.53 / -0.35 / -0.14 ps. At tt the loop came to rest at a
+second state after the step (design note "Closed loop: a second resting state after the step,
+which moves with the static error"; signoff/pending, loop-rest-memory), which is most of the
+model's 58.3 % there.
+
 At ff a run at commit f4339d9 (rerun at 2 ps) gave lock error 6.37 ps, wander 0.06 ps and
 model_error_pct 24.8 % in 41.1 min. With the rule's first margin (15 %) ss ran band 2 (+15.7 ps
 start, lock error 0.89 ps, wander 1.28 ps), which locked at 0.41 V near the window's top and crept
