@@ -4,8 +4,9 @@
 block-figure plant of model/kniq/trimplant.py; model only) gave each phase's shift code its own
 spacing loop's value, and ran SEL 0, 1, 2, 3 from the first round. On 200 fixed-seed plants (high
 times 8 ps short, 3 ps sigma; spacings 4 ps sigma; slice offsets 1 / 0.5 ps sigma; 8-bit duty,
-7-bit shift, slots of 4 + 8 cycles) the median took 14 rounds of four slots and two plants did not
-settle within 64 rounds; a plant with no error at all took 55 rounds. A check for drift after
+7-bit shift, slots of 4 + 8 cycles) the median took 14 rounds of four slots and the 90th percentile 20
+(two more plants saturated: their spacings needed more than the shift DAC's range); a plant with
+no error at all took 55 rounds. A check for drift after
 settling (both chop states of a loop asking the same way for two rounds) flagged plants whose
 slices had no spacing offset, at a residual within one LSB.
 
