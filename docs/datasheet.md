@@ -694,7 +694,7 @@ over every code, each slice's four trip points).
   own offset, which may be less than an LSB (a check of that kind flagged trimmed plants whose
   spacing offsets were zero); the trim runs again when the sequencer restarts it.
 
-Settling time (model: scripts/trim_time.py with the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
+Settling time (model: scripts/trim_time.py at commit 31dab4e, the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
 high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
 ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and 0.25 ps
 (shift) a code; the trim's own cycles, CKL = the input over 8):

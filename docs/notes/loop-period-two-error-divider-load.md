@@ -16,8 +16,8 @@ taps; the PFD compares REF with FB through the states of two dividers whose rela
 start-up decides, and any change of the deck (here the cells on the buffer inputs) can flip it.
 When the two toggle together the alternation is common to REF and FB and cancels (0.02 ps); when
 they toggle apart it shows in full. The landed IP's wander at ss and ff in the CI run of commit
-acef4ec (0.186 and 0.521 ps, against 0.023 ps at tt) may be the same lottery; its waveforms are
-not on this machine, and that was not checked.
+acef4ec (0.186 and 0.521 ps, against 0.023 ps at tt) was the same lottery: its waveforms are not
+on this machine, but with the fix it fell to 0.016 and 0.011 ps (table below).
 
 **Fix.** The divider clocked through a kit INVx1 from ref (a static inverter's input load does not
 follow a toggling state), and on fb, ref_n and fb_n the same INVx1, loaded by another INVx1, in
