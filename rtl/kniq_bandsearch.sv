@@ -1,39 +1,68 @@
-// kniq_bandsearch: binary search of the line's 4-bit band code on counts of EARLY.
+// kniq_bandsearch: the line's 4-bit band code, searched on counts of both PFDs' EARLY so that
+// the band found is the one whose delay at VMID is nearest half a period, whatever the input's
+// duty.
 //
 // What it does
 //   While the sequencer holds PRESET high (VCTRL at VMID), each trial sets a band code, waits
-//   SettleCycles (the line's delay in the new band, the EARLY flip-flop and the parent's
-//   synchronizer), then counts EARLY over WindowCycles. EARLY = 1 means FB rose before REF: the
-//   line is too fast at VMID. A trial is early when EARLY was 1 in more than half of its window,
-//   late otherwise. A larger code is a slower line.
+//   SettleCycles (the line's delay in the new band, the EARLY flip-flops and the parent's
+//   synchronizers), then counts one EARLY over WindowCycles. A trial is early when that EARLY
+//   was 1 in more than half of its window, late otherwise. A larger code is a slower line.
 //
-// Why not a plain MSB-first search
-//   EARLY compares FB with REF modulo a period: a line longer than one period (D between T and
-//   1.5 T) reads early again. A plain successive approximation starts in the middle band, which at
-//   a fast input can be that long (the model's slow-corner parameters give 369 ps at band 8 and
-//   VMID, against 250 ps at 4 GHz), and would then climb to the slowest band. So the search first
-//   brackets the crossing from the fast end, where every band it tries is shorter than a period.
+// Why two searches
+//   Each PFD's EARLY samples its FB on its REF's rising edge. The rising PFD's (early_i: FB =
+//   T4N, made by the input's falling edge, against REF = T0P's rising edge) balances where the
+//   line's delay D is (1 - d) T for an input of duty d and period T; the falling PFD's
+//   (early_n_i: FB_N = T4P against REF_N = T0N) where D = d T. Neither balances at T/2 unless
+//   d = 1/2, and the loop, with its two pumps, locks the line at T/2: a search on one of them
+//   alone picks a band shifted by the duty (at tt, 2 GHz: band 10 at a 40 % input, 6 at 60 %,
+//   against 8 at 50 %), which at the ends of the duty range leaves the loop to lock at the edge
+//   of its window or not at all. Their mean is T/2: with a band's delay at VMID nearly affine in
+//   its code, the mean of the bands where each balances lies within a band of the band whose
+//   delay is T/2. At 50 % the two EARLYs read alike and both searches give the same band r, the
+//   result of one search alone (the largest band still early at T/2).
 //
-// Algorithm (a doubling search that brackets the crossing, then a binary search inside it)
+// Algorithm of one search (a doubling search that brackets the crossing, then a binary search
+// inside it), on the EARLY of its pass
+//   EARLY compares FB with REF modulo a period: a line longer than one period reads early again.
+//   A plain successive approximation starts in the middle band, which at a fast input can be
+//   that long (the model's slow-corner parameters give 369 ps at band 8 and VMID, against 250 ps
+//   at 4 GHz), and would then climb to the slowest band. So the search first brackets the
+//   crossing from the fast end, where every band it tries is shorter than a period.
 //   Bracket: trials at bands 1, 3, 7, 15 (2^(k+1) - 1, k = 0 .. BandBits-1) until one is late.
-//     Band 15 still early: done, fail (no band is slow enough). Band 1 late: the result is band
+//     Band 15 still early: the search ends beyond the slow end. Band 1 late: the result is band
 //     0, which the confirming trial checks.
 //   Refine: the first late band 2^(k+1) - 1 and the early one before it, 2^k - 1, bracket the
 //     result r = 2^k - 1 + x, x in 0 .. 2^k - 1: successive approximation of x, MSB first, a
 //     trial at 2^k - 1 + (x | 2^j); early keeps the bit. Every band tried here is shorter than
 //     the late band 2^(k+1) - 1, so below a period as long as a band's delay less than doubles
 //     from band 2^k - 1 to 2^(k+1) - 1 (the band step below the delay of band 0).
-//   Confirm: one trial at r. fail_o: r = 0 and late (no band is fast enough) or the slowest band
-//     early. The result is the largest band still early at VMID: the pump then slows the line
-//     from there into lock.
-//   Trials: at most BandBits + (BandBits - 1) + 1 = 8, of SettleCycles + WindowCycles each
-//   (88 cycles with kniq_pkg's numbers); 3 trials (33 cycles) when band 0 is the answer.
+//   Confirm: one trial at r; r = 0 and late ends beyond the fast end. The result is the largest
+//     band still early at VMID.
+//   A search's result as a count s = r + 1 (ResW bits): 1 .. 16 for band r, 0 for an end beyond
+//   the fast end (no band fast enough: band -1), 17 beyond the slow end (no band slow enough:
+//   band 16).
+//
+// The two passes and their mean
+//   Pass 0 searches on early_i (s0), pass 1 on early_n_i (s1), each from band 1. The result is
+//   ceil((s0 + s1) / 2) - 1, the two bands' mean rounded up, within 0 .. 15; fail_o when the mean
+//   (s0 + s1) / 2 - 1 itself lies outside 0 .. 15 (both passes beyond the same end, or one
+//   beyond and the other at that end band). Rounded up: each pass's band is the floor of its
+//   crossing, so the floors' mean lies up to one band below the crossings' mean, and rounding it
+//   up lands on the band nearest half a period more often than rounding down (the model's
+//   parameters, 2 to 4 GHz in 50 MHz steps, 40 to 60 % inputs, three corners: 414 of 615 against
+//   170, and rounding down left 6 of them with no lock inside the window, rounding up none).
+//   A search that ends beyond one end of the range in one pass alone is no failure: the mean of a
+//   band beyond an end and one well inside still points inside the range, at a band the pump can
+//   pull from VMID to half a period.
+//   Trials: at most 2 x (BandBits + (BandBits - 1) + 1) = 16, of SettleCycles + WindowCycles
+//   each (176 cycles with kniq_pkg's numbers); 6 trials (66 cycles) when band 0 is the answer
+//   of both.
 //
 // Controls
-//   start_i (a pulse): begin a search (band_o goes to band 1 on the next edge); a start during a
-//   search begins again. hold_i: nothing changes. done_o: a one-cycle pulse at the end, with
-//   fail_o valid while band_o holds the result. band_o keeps the result until the next start;
-//   from reset it is ResetBand.
+//   start_i (a pulse): begin a search (pass 0; band_o goes to band 1 on the next edge); a start
+//   during a search begins again. hold_i: nothing changes. done_o: a one-cycle pulse at the end
+//   of pass 1, with fail_o valid while band_o holds the result. band_o keeps the result until
+//   the next start (it shows the trial bands meanwhile); from reset it is ResetBand.
 module kniq_bandsearch #(
   parameter int unsigned BandBits     = kniq_pkg::BandBits,
   parameter int unsigned ResetBand    = kniq_pkg::ParkBand,
@@ -44,7 +73,8 @@ module kniq_bandsearch #(
   input  logic                rst_ni,
   input  logic                start_i,
   input  logic                hold_i,
-  input  logic                early_i,
+  input  logic                early_i,     // the rising PFD's EARLY (pass 0)
+  input  logic                early_n_i,   // the falling PFD's EARLY (pass 1)
   output logic [BandBits-1:0] band_o,
   output logic                done_o,
   output logic                fail_o
@@ -54,7 +84,13 @@ module kniq_bandsearch #(
   localparam int unsigned CycW   = $clog2(CycMax + 1);
   localparam int unsigned OnesW  = $clog2(WindowCycles + 1);
   localparam int unsigned KW     = $clog2(BandBits + 1);
-  localparam logic [BandBits-1:0] AllOnes = '1;
+  localparam int unsigned ResW   = BandBits + 1;   // a pass's result s = r + 1, 0 .. 2^BandBits + 1
+  localparam int unsigned SumW   = BandBits + 2;   // s0 + s1
+  localparam logic [BandBits-1:0] AllOnes  = '1;
+  localparam logic [ResW-1:0]     BeyondLo = '0;                        // no band fast enough
+  localparam logic [ResW-1:0]     BeyondHi = ResW'((1 << BandBits) + 1); // no band slow enough
+  localparam logic [SumW-1:0]     SumLo    = SumW'(2);                   // mean at band 0
+  localparam logic [SumW-1:0]     SumHi    = SumW'(2 * (1 << BandBits)); // mean at band 15
 
   typedef enum logic [1:0] {
     BsIdle,
@@ -70,6 +106,8 @@ module kniq_bandsearch #(
 
   bs_state_e           state_d, state_q;
   bs_phase_e           phase_d, phase_q;
+  logic                pass_d, pass_q;   // 0: on early_i, 1: on early_n_i
+  logic [ResW-1:0]     s0_d, s0_q;       // pass 0's result, r + 1
   logic [CycW-1:0]     cyc_d, cyc_q;
   logic [OnesW-1:0]    ones_d, ones_q;
   logic [KW-1:0]       k_d, k_q;         // bracket index: the trial at 2^(k+1) - 1
@@ -79,30 +117,56 @@ module kniq_bandsearch #(
   logic                done_d, done_q;
   logic                fail_d, fail_q;
 
+  logic                early_pass;       // the EARLY that this pass counts
   logic [OnesW-1:0]    ones_total;
   logic                early_major;
   logic [BandBits-1:0] base;             // 2^k - 1, the early band below the bracket's top
   logic [BandBits-1:0] x_next;
+  logic                pass_end;         // this edge ends a pass
+  logic [ResW-1:0]     pass_res;         // its result, r + 1
+  logic [SumW-1:0]     sum;              // s0 + s1
+  logic [SumW-1:0]     half;             // ceil((s0 + s1) / 2) = the mean band + 1
+  logic [BandBits-1:0] mean_band;
+  logic                mean_fail;
 
   always_comb begin
-    ones_total  = ones_q + OnesW'(early_i);
+    early_pass  = pass_q ? early_n_i : early_i;
+    ones_total  = ones_q + OnesW'(early_pass);
     early_major = ({1'b0, ones_total, 1'b0} > (OnesW + 2)'(WindowCycles));
     base        = (BandBits'(1) << k_q) - BandBits'(1);
     x_next      = early_major ? (x_q | (BandBits'(1) << j_q)) : x_q;
   end
 
   always_comb begin
+    // The mean of the two passes, from s0 and this pass's result (read at the end of pass 1).
+    sum       = SumW'(s0_q) + SumW'(pass_res);
+    half      = (sum + SumW'(1)) >> 1;
+    mean_fail = (sum < SumLo) || (sum > SumHi);
+    if (half == '0) begin
+      mean_band = '0;
+    end else if (half > SumW'(1 << BandBits)) begin
+      mean_band = AllOnes;
+    end else begin
+      mean_band = BandBits'(half - SumW'(1));
+    end
+  end
+
+  always_comb begin
     // Defaults: hold every register; the done pulse lasts one cycle.
-    state_d = state_q;
-    phase_d = phase_q;
-    cyc_d   = cyc_q;
-    ones_d  = ones_q;
-    k_d     = k_q;
-    j_d     = j_q;
-    x_d     = x_q;
-    band_d  = band_q;
-    done_d  = 1'b0;
-    fail_d  = fail_q;
+    state_d  = state_q;
+    phase_d  = phase_q;
+    pass_d   = pass_q;
+    s0_d     = s0_q;
+    cyc_d    = cyc_q;
+    ones_d   = ones_q;
+    k_d      = k_q;
+    j_d      = j_q;
+    x_d      = x_q;
+    band_d   = band_q;
+    done_d   = 1'b0;
+    fail_d   = fail_q;
+    pass_end = 1'b0;
+    pass_res = BeyondLo;
 
     unique case (state_q)
       BsIdle: begin
@@ -128,9 +192,8 @@ module kniq_bandsearch #(
           unique case (phase_q)
             PhBracket: begin
               if (early_major && (band_q == AllOnes)) begin
-                state_d = BsIdle;
-                done_d  = 1'b1;
-                fail_d  = 1'b1;
+                pass_end = 1'b1;
+                pass_res = BeyondHi;
               end else if (early_major) begin
                 k_d    = k_q + KW'(1);
                 band_d = (band_q << 1) | BandBits'(1);
@@ -156,10 +219,14 @@ module kniq_bandsearch #(
               end
             end
             PhConfirm: begin
-              state_d = BsIdle;
-              done_d  = 1'b1;
-              fail_d  = ((band_q == '0) && !early_major) ||
-                        ((band_q == AllOnes) && early_major);
+              pass_end = 1'b1;
+              if ((band_q == '0) && !early_major) begin
+                pass_res = BeyondLo;
+              end else if ((band_q == AllOnes) && early_major) begin
+                pass_res = BeyondHi;
+              end else begin
+                pass_res = ResW'(band_q) + ResW'(1);
+              end
             end
             default: begin
               state_d = BsIdle;
@@ -176,10 +243,31 @@ module kniq_bandsearch #(
       end
     endcase
 
+    if (pass_end) begin
+      if (!pass_q) begin
+        // Pass 0 done: keep its result, search again on the falling PFD's EARLY.
+        pass_d  = 1'b1;
+        s0_d    = pass_res;
+        state_d = BsSettle;
+        phase_d = PhBracket;
+        k_d     = '0;
+        j_d     = '0;
+        x_d     = '0;
+        band_d  = BandBits'(1);
+      end else begin
+        state_d = BsIdle;
+        band_d  = mean_band;
+        done_d  = 1'b1;
+        fail_d  = mean_fail;
+      end
+    end
+
     // A start begins a search, also during one.
     if (start_i) begin
       state_d = BsSettle;
       phase_d = PhBracket;
+      pass_d  = 1'b0;
+      s0_d    = BeyondLo;
       cyc_d   = '0;
       ones_d  = '0;
       k_d     = '0;
@@ -193,6 +281,8 @@ module kniq_bandsearch #(
     if (hold_i) begin
       state_d = state_q;
       phase_d = phase_q;
+      pass_d  = pass_q;
+      s0_d    = s0_q;
       cyc_d   = cyc_q;
       ones_d  = ones_q;
       k_d     = k_q;
@@ -223,6 +313,8 @@ module kniq_bandsearch #(
   // reset is smaller and needs no tie cell in the layout.
   always_ff @(posedge clk_i) begin
     phase_q <= phase_d;
+    pass_q  <= pass_d;
+    s0_q    <= s0_d;
     cyc_q   <= cyc_d;
     ones_q  <= ones_d;
     k_q     <= k_d;

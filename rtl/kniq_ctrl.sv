@@ -1,7 +1,8 @@
 // kniq_ctrl: KNIQ's logic, the top.
 //
 // What it holds
-//   kniq_seq (start-up sequencer), kniq_bandsearch (binary band search on counts of EARLY),
+//   kniq_seq (start-up sequencer), kniq_bandsearch (band search on counts of both PFDs' EARLY,
+//   aiming at half a period whatever the input's duty),
 //   kniq_lockdet (lock and loss of lock), kniq_integ (duty and quadrature integrators, which
 //   time-share the detector through SEL), kniq_regs (register port: modes, rate, the fixed
 //   pump-current table's look-up, bypass codes, status). Every constant is kniq_pkg's; the
@@ -14,12 +15,14 @@
 //   the status and the read port, a function of such registers and of the fixed pump table), so
 //   no output is unknown after reset. The registers that are always written before they are read
 //   after a reset have no reset (a flip-flop without one is smaller and needs no tie cell): the
-//   EARLY synchronizer, kniq_seq's wait and retry counts, kniq_bandsearch's trial registers and
+//   EARLY synchronizers, kniq_seq's wait and retry counts, kniq_bandsearch's trial registers and
 //   kniq_lockdet's counts (each module says why at its registers). kniq_integ keeps every reset:
 //   its cosim images run it without the sequencer's clear.
 //
 // Inputs
-//   early_i from the PFD's EARLY flip-flop (REF domain): EarlySyncStages flip-flops on clk_i.
+//   early_i from the rising PFD's EARLY flip-flop (REF domain), early_n_i from the falling PFD's
+//   (REF_N domain): EarlySyncStages flip-flops each on clk_i. The band search counts both; the
+//   lock detector counts early_i.
 //   det_i from the comparator clocked by CKL: used as it is.
 //
 // Outputs (all registered in an output stage, frozen in hold mode)
@@ -50,6 +53,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   input  logic                   rst_ni,
   // Analog interface
   input  logic                   early_i,
+  input  logic                   early_n_i,
   input  logic                   det_i,
   output logic [BandBits-1:0]    band_o,
   output logic [IcpBits-1:0]     icp_o,
@@ -73,17 +77,20 @@ module kniq_ctrl import kniq_pkg::*; #(
   output logic [RegDataBits-1:0] reg_rdata_o
 );
 
-  // ---- EARLY synchronizer ----
-  logic [EarlySyncStages-1:0] early_sync_q;
-  logic                       early_s;
+  // ---- EARLY synchronizers (the rising PFD's and the falling PFD's) ----
+  logic [EarlySyncStages-1:0] early_sync_q, early_n_sync_q;
+  logic                       early_s, early_n_s;
 
   // No reset: early_s is counted only by the band search (after its start pulse) and the lock
-  // detector (while enabled), both at least BiasWaitCyclesP + 2 edges after a reset, by which
-  // time the EarlySyncStages (2) flip-flops have been filled from early_i.
+  // detector (while enabled), early_n_s only by the band search, all at least BiasWaitCyclesP + 2
+  // edges after a reset, by which time the EarlySyncStages (2) flip-flops have been filled from
+  // early_i and early_n_i.
   always_ff @(posedge clk_i) begin
-    early_sync_q <= {early_sync_q[EarlySyncStages-2:0], early_i};
+    early_sync_q   <= {early_sync_q[EarlySyncStages-2:0], early_i};
+    early_n_sync_q <= {early_n_sync_q[EarlySyncStages-2:0], early_n_i};
   end
-  assign early_s = early_sync_q[EarlySyncStages-1];
+  assign early_s   = early_sync_q[EarlySyncStages-1];
+  assign early_n_s = early_n_sync_q[EarlySyncStages-1];
 
   // ---- Registers ----
   logic [1:0]          mode;
@@ -202,7 +209,8 @@ module kniq_ctrl import kniq_pkg::*; #(
     .rst_ni,
     .start_i (search_start),
     .hold_i  (hold),
-    .early_i (early_s),
+    .early_i  (early_s),
+    .early_n_i(early_n_s),
     .band_o  (search_band),
     .done_o  (search_done),
     .fail_o  (search_fail)

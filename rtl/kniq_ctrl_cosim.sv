@@ -23,11 +23,14 @@
 //
 // Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in
 // declaration order, most significant bit first: the first net of the A-device's input vector is
-// in_i[3]; its output vector runs out_hi_o[13] .. out_hi_o[0], then out_lo_o[31] .. out_lo_o[0].
+// in_i[4]; its output vector runs out_hi_o[13] .. out_hi_o[0], then out_lo_o[31] .. out_lo_o[0].
 // No port is wider than 32 bits: with one 46-bit output port, ngspice's d_cosim (ivlng) stalled
 // at the first change of the outputs (tried here: 33 bits stall, 32 run; design note "d_cosim:
 // a port wider than 32 bits stalls the simulation").
-//   in_i  = {det, early, rst_n, clk}          A-device inputs:  [det early rst_n ckl]
+//   in_i  = {early_n, det, early, rst_n, clk} A-device inputs:  [early_n det early rst_n ckl]
+//   (early: the rising PFD's EARLY, early_n: the falling PFD's. The short images skip the band
+//   search, early_n's one reader, until a loss of lock starts one: a deck that sees no loss of
+//   lock may tie early_n low)
 //   {out_hi_o, out_lo_o} = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0],
 //            dac_q, dac_d, dac_c, dac_b, dac_a}, each dac {S, D4..D0} with DacBits = 6 (46 bits)
 //           A-device outputs, in this order:
@@ -55,7 +58,7 @@ module kniq_ctrl_cosim #(
   parameter bit          SkipSearch       = 1'b0,
   parameter int unsigned StartBand        = kniq_pkg::ParkBand
 ) (
-  input  wire [3:0]  in_i,
+  input  wire [4:0]  in_i,
   output wire [13:0] out_hi_o,  // the first 14 nets of the output vector
   output wire [31:0] out_lo_o   // the last 32
 );
@@ -66,6 +69,7 @@ module kniq_ctrl_cosim #(
   wire rst_n = in_i[1];
   wire early = in_i[2];
   wire det   = in_i[3];
+  wire early_n = in_i[4];
 
   wire [3:0]         band;
   wire [3:0]         icp;
@@ -89,6 +93,7 @@ module kniq_ctrl_cosim #(
     .clk_i       (clk),
     .rst_ni      (rst_n),
     .early_i     (early),
+    .early_n_i   (early_n),
     .det_i       (det),
     .band_o      (band),
     .icp_o       (icp),

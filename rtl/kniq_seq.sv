@@ -28,8 +28,9 @@
 //   a 2 GHz input, CKL = 250 MHz, 4 ns a cycle, 750 cycles). With kniq_pkg's numbers:
 //     reset release to Bias                        1 cycle
 //     Bias (EN, PRESET; VCTRL to VMID, 3.3 ns)     8
-//     Search: start pulse, then at most 8 trials   1 + 8 x (3 settle + 8 count) = 89
-//           (bracket 1, 3, 7, 15; binary search inside; confirm; 2 GHz at tt takes all 8)
+//     Search: start pulse, then at most 16 trials  1 + 16 x (3 settle + 8 count) = 177
+//           (two searches, one on each PFD's EARLY, each: bracket 1, 3, 7, 15; binary search
+//           inside; confirm; 2 GHz at tt takes all 8 in each)
 //     Lock: first window + 3 quiet windows         4 x 8 = 32 (the loop's time constant is
 //           about 4 ns, one cycle: it settles inside the first window; each slow window adds 8)
 //     Corr: successive approximation, 5 decisions a loop (steps 16, 8, 4, 2, 1), one a round
@@ -37,12 +38,13 @@
 //           calm decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further
 //           decision adds 48)
 //     output register                              1
-//   Total 467 cycles = 1.87 us at 2 GHz (0.93 us at 4 GHz): 1.13 us of margin, room for two
-//   more rounds of the corrections and a few slow lock windows. A retry after a false lock
+//   Total 555 cycles = 2.22 us at 2 GHz (1.11 us at 4 GHz): 0.78 us of margin, room for one
+//   more round of the corrections and a few slow lock windows. A retry after a false lock
 //   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
-//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 436 to
-//   496 cycles at 4 GHz and 1.66 to 2.07 us at 2 GHz (518 cycles at tt: one round more than the
-//   seven above) over the three corners' parameters (model plant with its q-DAC; no retry). The
+//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 2.02 to
+//   2.42 us at 2 GHz and 1.04 to 1.10 us at 4 GHz at a 50 % input (606 cycles at 2 GHz at tt:
+//   one round more than the seven above) over the three corners' parameters (model plant with
+//   its q-DAC; no retry; the two searches' commit). The
 //   detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the wait); VCTRL's
 //   preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays high through
 //   the search.

@@ -101,15 +101,23 @@ def test_sign_magnitude():
         sign_mag(32, 6)
 
 
-def run_search(early_of_band, cycles=400):
-    """The mirror from reset with EARLY = early_of_band(band) until the search ends."""
+def run_search(early_of_band, early_n_of_band=None, cycles=400):
+    """The mirror from reset with EARLY = early_of_band(band) and EARLY_N = early_n_of_band(band)
+    (None: the same as EARLY) until the search ends."""
+    early_n_of_band = early_of_band if early_n_of_band is None else early_n_of_band
     c = KniqCtrl(P)
     for _ in range(cycles):
         o = c.outputs()
         if c.state >= SEQ_LOCK:
             return o.band, c.read(P.AddrStatus)
-        c.step(early_of_band(o.band), 0)
+        c.step(early_of_band(o.band), 0, early_n=early_n_of_band(o.band))
     raise AssertionError("the search did not end")
+
+
+def step_on(c, plant, o):
+    """One edge of the mirror with the plant's EARLY, DET and EARLY_N for the outputs o."""
+    early, det, early_n = plant_cycle(plant, o)
+    c.step(early, det, early_n=early_n)
 
 
 @pytest.mark.parametrize("k", range(17))
@@ -122,6 +130,110 @@ def test_band_search_finds_the_largest_early_band(k):
         assert (band, edge) == (15, 1)
     else:
         assert (band, edge) == (k - 1, 0)
+
+
+def pass_result(k):
+    """A pass's result s (its band + 1) for EARLY = 1 exactly below band k: 17 for k = 16."""
+    return 17 if k == 16 else k
+
+
+@pytest.mark.parametrize("k,kn", [(3, 10), (10, 3), (12, 7), (7, 12), (0, 1), (1, 0), (0, 2),
+                                  (16, 15), (15, 16), (16, 14), (0, 16), (16, 0), (5, 6), (6, 5)])
+def test_band_search_takes_the_mean_of_both_pfds(k, kn):
+    """EARLY below band k, EARLY_N below band kn (unequal, both ways round): the band is the two
+    passes' mean rounded up, a pass beyond an end counting as band -1 or 16, and the edge flag
+    is set only where that mean lies outside 0 .. 15."""
+    band, status = run_search(lambda b: b < k, lambda b: b < kn)
+    total = pass_result(k) + pass_result(kn)
+    assert band == min(max((total + 1) // 2 - 1, 0), 15)
+    assert (status >> 5 & 1) == int(total < 2 or total > 32)
+
+
+def test_band_search_mean_cases_by_hand():
+    """A few means written out (bands k - 1 and kn - 1, 16 for k = 16): (3, 10) -> the bands 2
+    and 9, mean 5.5, band 6; (0, 2) -> the bands -1 and 1, band 0 without edge; (0, 1) -> the
+    bands -1 and 0, mean -0.5, band 0 with edge; (16, 14) -> the bands 16 and 13, band 15 without
+    edge; (16, 16) -> band 15 with edge; (12, 7) -> the bands 11 and 6, band 9."""
+    for k, kn, want in ((3, 10, (6, 0)), (0, 2, (0, 0)), (0, 1, (0, 1)), (16, 14, (15, 0)),
+                        (16, 15, (15, 0)), (16, 16, (15, 1)), (12, 7, (9, 0))):
+        band, status = run_search(lambda b: b < k, lambda b: b < kn)
+        assert (band, status >> 5 & 1) == want, (k, kn)
+
+
+def test_band_search_counts_each_pfd_in_its_own_pass():
+    """EARLY_N alone early everywhere, EARLY nowhere: the passes differ, so a search that read
+    one EARLY twice would end at band 0 or 15 with the edge flag."""
+    band, status = run_search(lambda b: 0, lambda b: 1)
+    assert (band, status >> 5 & 1) == (8, 0)          # ceil((0 + 17) / 2) - 1
+    band, status = run_search(lambda b: 1, lambda b: 0)
+    assert (band, status >> 5 & 1) == (8, 0)
+
+
+@pytest.mark.parametrize("duty", [0.40, 0.45, 0.55, 0.60])
+def test_band_search_on_the_plant_aims_at_half_a_period(duty):
+    """The model's plant at tt, 2 GHz: whatever the input's duty, the band found is within one of
+    the band whose delay at VMID is nearest half a period, and the rising PFD's search alone would
+    have been shifted by the duty (bands 10 and 6 at 40 and 60 %)."""
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    plant = AnalogPlant(params, 2e9, duty_in=duty)
+    c = KniqCtrl(P)
+    for _ in range(400):
+        o = c.outputs()
+        if c.state >= SEQ_LOCK:
+            break
+        step_on(c, plant, o)
+    band = c.outputs().band
+    delays = [params.delay_s(b, params.vmid_v) for b in range(16)]
+    best = min(range(16), key=lambda b: abs(delays[b] - 0.25e-9))
+    assert abs(band - best) <= 1, (band, best)
+    assert not c.read(P.AddrStatus) >> 5 & 1
+
+
+@pytest.mark.parametrize("duty", [0.40, 0.50, 0.60])
+def test_plant_early_and_early_n_balance_at_their_edges(duty):
+    """Under PRESET (VCTRL at VMID) at tt, 2 GHz, band by band: EARLY reads as a line whose
+    balance is (1 - duty) T and EARLY_N as one whose balance is duty x T (early_of_delay,
+    early_n_of_delay), and at 40 % and 60 % the two differ in some band."""
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant, early_n_of_delay, early_of_delay
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    T = 0.5e-9
+    got, want = [], []
+    for band in range(16):
+        plant = AnalogPlant(params, 2e9, duty_in=duty)
+        for _ in range(3):
+            early, _ = plant.ckl_cycle(band, 3, 1, 1, 0, (0, 0, 0, 0))
+        got.append((early, plant.early_n))
+        d = params.delay_s(band, params.vmid_v)
+        want.append((early_of_delay(d, T, duty), early_n_of_delay(d, T, duty)))
+    assert got == want
+    assert any(a != b for a, b in got) == (duty != 0.5)
+    # the rising PFD's balance (1 - d) T, the falling one's d T: at 40 % EARLY lasts to the slower
+    # band; a swapped edge would swap the two
+    last_early = max(b for b in range(16) if got[b][0])
+    last_early_n = max(b for b in range(16) if got[b][1])
+    assert (last_early > last_early_n) == (duty < 0.5) or duty == 0.5
+
+
+def test_plant_early_n_reads_zero_with_en_low():
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    plant = AnalogPlant(params, 2e9, duty_in=0.4)
+    plant.ckl_cycle(0, 3, 1, 1, 0, (0, 0, 0, 0))
+    assert plant.early_n == 1
+    assert plant.ckl_cycle(0, 3, 1, 0, 0, (0, 0, 0, 0)) == (0, 0) and plant.early_n == 0
+
+
+def test_plant_cycle_needs_the_falling_pfds_early():
+    """A plant that gives no EARLY_N cannot run the mirror (no silent 50 % input)."""
+    class Bare:
+        def ckl_cycle(self, *args):
+            return 0, 0
+    with pytest.raises(AttributeError):
+        plant_cycle(Bare(), KniqCtrl(P).outputs())
 
 
 def test_band_search_ignores_a_band_longer_than_a_period():
@@ -141,9 +253,11 @@ class DutyPlant:
 
     def __init__(self, a_bal, b_bal, q2_bal=-10, q3_bal=6):
         self.a_bal, self.b_bal, self.q2_bal, self.q3_bal, self.n = a_bal, b_bal, q2_bal, q3_bal, 0
+        self.early_n = 0
 
     def ckl_cycle(self, band, icp, preset, en, sel, codes):
         self.n += 1
+        self.early_n = self.n & 1
         a, b, q = codes[0], codes[1], codes[4]
         det = {0: a > self.a_bal, 1: b > self.b_bal, 2: q < self.q2_bal, 3: q > self.q3_bal}[sel]
         return self.n & 1, int(det)
@@ -157,7 +271,7 @@ def test_duty_loops_settle_within_one_lsb(a_bal, b_bal):
         o = c.outputs()
         if o.done:
             break
-        c.step(*plant_cycle(plant, o))
+        step_on(c, plant, o)
     o = c.outputs()
     assert o.done and not o.cal_fail
     a, b, cc, d = o.codes
@@ -174,7 +288,7 @@ def test_duty_beyond_the_range_fails_the_calibration():
         o = c.outputs()
         if o.cal_fail:
             break
-        c.step(*plant_cycle(plant, o))
+        step_on(c, plant, o)
     assert c.outputs().cal_fail and c.state == SEQ_PARK
     c.step(0, 0)                      # the output register parks the codes one cycle later
     o = c.outputs()
@@ -201,7 +315,7 @@ def test_quadrature_beyond_the_range_retries_then_parks():
         o = c.outputs()
         if o.cal_fail:
             break
-        c.step(*plant_cycle(plant, o))
+        step_on(c, plant, o)
     assert c.outputs().cal_fail and corr_entries == 1 + P.CalRetries
 
 

@@ -12,8 +12,9 @@ Use::
     ctrl = KniqCtrl()                  # registers as after reset
     out = ctrl.outputs()               # what the RTL drives during this cycle
     early, det = plant.ckl_cycle(out.band, out.icp, out.preset, out.en, out.sel, out.codes)
-    ctrl.step(early, det)              # the rising edge at the end of the cycle
-    ctrl.step(early, det, write=(addr, data))   # with a register write at that edge
+    early_n = plant.early_n            # the falling PFD's EARLY of the same cycle
+    ctrl.step(early, det, early_n=early_n)     # the rising edge at the end of the cycle
+    ctrl.step(early, det, write=(addr, data), early_n=early_n)   # with a register write
 
 Codes are sign-magnitude as in the RTL ({S, magnitude}, S = 1 sourcing); ``Outputs.codes`` gives
 them as signed integers.
@@ -470,8 +471,13 @@ def run_trim(plant, trim: TrimPP | None = None, max_slots: int = 256) -> dict:
 # ---- kniq_bandsearch ------------------------------------------------------------------------
 
 class BandSearch:
-    """Mirror of kniq_bandsearch: a doubling search from the fast end brackets the crossing, a
-    binary search inside the bracket finds the largest band still early, one trial confirms."""
+    """Mirror of kniq_bandsearch: two searches, pass 0 on the rising PFD's EARLY and pass 1 on the
+    falling PFD's (each a doubling search from the fast end that brackets the crossing, a binary
+    search inside the bracket for the largest band still early, one confirming trial), and the
+    mean of their two bands rounded up, which aims at the band whose delay at VMID is half a
+    period whatever the input's duty. A pass's result is s = r + 1: 0 beyond the fast end (no
+    band fast enough), 17 beyond the slow end (no band slow enough). The result is
+    ceil((s0 + s1) / 2) - 1 within 0 .. 15; fail when (s0 + s1) / 2 - 1 lies outside 0 .. 15."""
 
     IDLE, SETTLE, COUNT = range(3)
     BRACKET, REFINE, CONFIRM = range(3)
@@ -481,21 +487,34 @@ class BandSearch:
         self.settle = p.BandSettleCycles if settle is None else settle
         self.window = p.BandWindowCycles if window is None else window
         self.reset_band = p.ParkBand if reset_band is None else reset_band
+        self.beyond_lo, self.beyond_hi = 0, (1 << self.bits) + 1
         self.reset()
 
     def reset(self):
         self.state, self.phase, self.cyc, self.ones = self.IDLE, self.BRACKET, 0, 0
         self.k = self.j = self.x = 0
+        self.pass_, self.s0 = 0, 0
         self.band, self.done, self.fail = self.reset_band, 0, 0
 
-    def next(self, start: int, hold: int, early: int) -> dict:
+    def mean(self, s0: int, s1: int) -> tuple[int, int]:
+        """(band, fail) of two passes' results s0, s1."""
+        total = s0 + s1
+        band = min(max(((total + 1) >> 1) - 1, 0), (1 << self.bits) - 1)
+        return band, int(total < 2 or total > 2 * (1 << self.bits))
+
+    def next(self, start: int, hold: int, early: int, early_n: int | None = None) -> dict:
+        """Next register values. early: the rising PFD's EARLY (synchronized), early_n: the
+        falling PFD's; None takes early's value (a 50 % input, where the two read alike)."""
+        early_n = early if early_n is None else early_n
         all_ones = (1 << self.bits) - 1
-        ones_total = self.ones + early
+        ones_total = self.ones + (early_n if self.pass_ else early)
         early_major = 2 * ones_total > self.window
         base = ((1 << self.k) - 1) & all_ones
         x_next = (self.x | (1 << self.j)) & all_ones if early_major else self.x
-        n = dict(state=self.state, phase=self.phase, cyc=self.cyc, ones=self.ones, k=self.k,
-                 j=self.j, x=self.x, band=self.band, done=0, fail=self.fail)
+        n = dict(state=self.state, phase=self.phase, pass_=self.pass_, s0=self.s0, cyc=self.cyc,
+                 ones=self.ones, k=self.k, j=self.j, x=self.x, band=self.band, done=0,
+                 fail=self.fail)
+        res = None                       # a pass's result s at its end
         if self.state == self.SETTLE:
             if self.cyc == self.settle - 1:
                 n.update(state=self.COUNT, cyc=0, ones=0)
@@ -506,7 +525,7 @@ class BandSearch:
                 n.update(state=self.SETTLE, cyc=0, ones=0)
                 if self.phase == self.BRACKET:
                     if early_major and self.band == all_ones:
-                        n.update(state=self.IDLE, done=1, fail=1)
+                        res = self.beyond_hi
                     elif early_major:
                         n.update(k=self.k + 1, band=((self.band << 1) | 1) & all_ones)
                     elif self.k == 0:
@@ -522,17 +541,28 @@ class BandSearch:
                         n.update(j=self.j - 1,
                                  band=(base + (x_next | (1 << (self.j - 1)))) & all_ones)
                 else:
-                    n.update(state=self.IDLE, done=1,
-                             fail=int((self.band == 0 and not early_major)
-                                      or (self.band == all_ones and early_major)))
+                    if self.band == 0 and not early_major:
+                        res = self.beyond_lo
+                    elif self.band == all_ones and early_major:
+                        res = self.beyond_hi
+                    else:
+                        res = self.band + 1
             else:
                 n.update(cyc=self.cyc + 1, ones=ones_total)
+        if res is not None:
+            if not self.pass_:
+                n.update(pass_=1, s0=res, state=self.SETTLE, phase=self.BRACKET, k=0, j=0, x=0,
+                         band=1)
+            else:
+                band, fail = self.mean(self.s0, res)
+                n.update(state=self.IDLE, band=band, done=1, fail=fail)
         if start:
-            n.update(state=self.SETTLE, phase=self.BRACKET, cyc=0, ones=0, k=0, j=0, x=0,
-                     band=1, done=0, fail=0)
+            n.update(state=self.SETTLE, phase=self.BRACKET, pass_=0, s0=0, cyc=0, ones=0, k=0,
+                     j=0, x=0, band=1, done=0, fail=0)
         if hold:
-            n.update(state=self.state, phase=self.phase, cyc=self.cyc, ones=self.ones, k=self.k,
-                     j=self.j, x=self.x, band=self.band, done=0, fail=self.fail)
+            n.update(state=self.state, phase=self.phase, pass_=self.pass_, s0=self.s0,
+                     cyc=self.cyc, ones=self.ones, k=self.k, j=self.j, x=self.x, band=self.band,
+                     done=0, fail=self.fail)
         return n
 
     @property
@@ -785,6 +815,7 @@ class KniqCtrl:
         for block in (self.regs, self.seq, self.bs, self.ld, self.ig):
             block.reset()
         self.sync = [0] * p.EarlySyncStages
+        self.sync_n = [0] * p.EarlySyncStages
         self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=0, sel=0,
                         dac=(0, 0, 0, 0, 0))
         self.cycle = 0
@@ -829,11 +860,14 @@ class KniqCtrl:
         }
         return table.get(addr, 0)
 
-    def step(self, early: int, det: int, write: tuple[int, int] | None = None) -> None:
-        """One rising edge of CKL with early_i, det_i (and a register write) as given."""
+    def step(self, early: int, det: int, write: tuple[int, int] | None = None, *,
+             early_n: int | None = None) -> None:
+        """One rising edge of CKL with early_i, det_i, early_n_i (and a register write) as given.
+        early_n None: early_n_i = early_i (a 50 % input, where the two PFDs' EARLY agree)."""
         p, r = self.p, self.regs
         early, det = int(bool(early)), int(bool(det))
-        early_s = self.sync[-1]
+        early_n = early if early_n is None else int(bool(early_n))
+        early_s, early_n_s = self.sync[-1], self.sync_n[-1]
         hold = int(r.mode == p.ModeHold)
         bypass = int(r.mode == p.ModeBypass)
         seq, bs, ld, ig = self.seq, self.bs, self.ld, self.ig
@@ -842,7 +876,7 @@ class KniqCtrl:
                          search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
                          timeout=ld.timeout, settled=ig.settled, sat=ig.sat,
                          quad_bad=ig.quad_bad)
-        n_bs = bs.next(start=seq.start, hold=hold, early=early_s)
+        n_bs = bs.next(start=seq.start, hold=hold, early=early_s, early_n=early_n_s)
         n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
         n_ig = ig.next(clr=seq.clr, en=seq.integ_en, hold=hold, det=det)
         n_regs = r.next(write, lol_set=seq.lol)
@@ -862,6 +896,7 @@ class KniqCtrl:
 
         # Commit every register at once.
         self.sync = [early] + self.sync[:-1]
+        self.sync_n = [early_n] + self.sync_n[:-1]
         for block, n in ((seq, n_seq), (bs, n_bs), (ld, n_ld), (ig, n_ig), (r, n_regs)):
             for k, v in n.items():
                 setattr(block, k, v)
@@ -869,15 +904,19 @@ class KniqCtrl:
         self.cycle += 1
 
 
-def plant_cycle(plant, o: Outputs) -> tuple[int, int]:
-    """One logic cycle of the plant with the outputs o: codes (A, B, C, D, Q) as signed ints."""
-    return plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes + (o.q,))
+def plant_cycle(plant, o: Outputs) -> tuple[int, int, int]:
+    """One logic cycle of the plant with the outputs o: codes (A, B, C, D, Q) as signed ints.
+    Returns (early, det, early_n): the rising PFD's EARLY, the comparator's bit and the falling
+    PFD's EARLY (the plant's attribute early_n after the cycle)."""
+    early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes + (o.q,))
+    return early, det, plant.early_n
 
 
 def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
                rate: int | None = None) -> dict:
     """Run the logic's mirror from reset release around ``plant`` (an object with
-    ``ckl_cycle(band, icp, preset, en, sel, codes) -> (early, det)``) until done or cal_fail.
+    ``ckl_cycle(band, icp, preset, en, sel, codes) -> (early, det)`` and the attribute
+    ``early_n``, the falling PFD's EARLY of the last cycle) until done or cal_fail.
 
     rate: written to the RATE register at the first edge (None: the reset value).
     Returns cycles to done (None if not reached), the final outputs, and the final state."""
@@ -891,7 +930,7 @@ def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
             break
         if o.cal_fail:
             break
-        early, det = plant_cycle(plant, o)
+        early, det, early_n = plant_cycle(plant, o)
         write = (p.AddrRate, rate) if (cycle == 0 and rate is not None) else None
-        ctrl.step(early, det, write)
+        ctrl.step(early, det, write, early_n=early_n)
     return dict(cycles=done_at, outputs=ctrl.outputs(), state=SEQ_NAMES[ctrl.state])

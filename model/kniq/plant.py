@@ -16,9 +16,13 @@ of D times the share of it that the cells hold during the flight (dll.flight_sha
 reaches the cells bias_delay_s after it lands and then follows the bias path's time constant
 bias_tau_s (0: at once); the cells an edge has passed keep their old delay.
 
-EARLY is a flip-flop that samples FB (T4N) on REF's rising edge: 1 when FB rose in the half period
-before REF (the line too fast). DET is the comparator's bit: the detector's output for the
-selected SEL, through the detector's two time constants, against the comparator's offset.
+EARLY is a flip-flop that samples FB (T4N) on REF's rising edge: 1 when FB rose in the high time
+of T4N before REF (the line too fast); it balances where the line's delay is (1 - duty) x period.
+EARLY_N, the falling PFD's, samples FB_N (T4P) on REF_N's rising edge (T0P's falling edge) and
+balances where the delay is duty x period; the mean of the two balances is half a period, where
+the two pumps lock the line (the band search counts both). DET is the comparator's bit: the
+detector's output for the selected SEL, through the detector's two time constants, against the
+comparator's offset.
 
 The detector's inputs are the four phases at the buffers' outputs, from the line's taps (PH0 from
 T0P, PH90 from T2P = T0P + D/2, PH180 from T0N, PH270 from T2N), the input's duty, the buffers'
@@ -29,18 +33,19 @@ code q (the quadrature DAC on pair B) moves PH90's and PH270's centre q * dac_q_
 PH90, PH180 and PH270 (each phase's high time against half a period).
 
 Under PRESET both PFDs are cleared and VCTRL is held at VMID (the pump's preset, whose few ns of
-settling the model leaves out); EARLY still samples. The PFDs leave the cleared state
+settling the model leaves out); EARLY and EARLY_N still sample. The PFDs leave the cleared state
 release_delay_s after the CKL edge that drops PRESET (or raises EN); the first edge each then sees
 sets how it pairs REF with FB from there on: an FB that comes after the release and before the next
 REF opens DN and stays paired with the REF after it, which is a phase error of almost a period (the
 tri-state PFD's lock range in a DLL). With EN low the bias is off: no edge crosses
-the line, the PFDs are cleared, VCTRL holds, EARLY and DET read 0.
+the line, the PFDs are cleared, VCTRL holds, EARLY, EARLY_N and DET read 0.
 
 VCTRL stays within 0 to VDD; with pump_window_bound (AnalogPlant) the pump cannot drive it further
 out of its control-voltage window, and the line's reach is its delay at the window's ends.
 
 Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
-the CKL edge that ends the call. Units: s, V, A, F, Hz.
+the CKL edge that ends the call, and leaves EARLY_N, sampled alike, in the attribute early_n.
+Units: s, V, A, F, Hz.
 """
 
 import heapq
@@ -60,9 +65,18 @@ _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
 
 def early_of_delay(delay_s, period_s, duty=0.5):
     """EARLY in steady state for a line delay: FB (T4N) sampled on REF's rising edge. T4N rises
-    at d T + D and stays high for (1 - d) T; REF rises at 0 (mod T). 1: the line too fast."""
+    at d T + D and stays high for (1 - d) T; REF rises at 0 (mod T). 1: the line too fast (its
+    balance: D = (1 - d) T)."""
     x = (-(duty * period_s + delay_s)) % period_s
     return 1 if x < (1 - duty) * period_s else 0
+
+
+def early_n_of_delay(delay_s, period_s, duty=0.5):
+    """EARLY_N (the falling PFD's) in steady state for a line delay: FB_N (T4P) sampled on
+    REF_N's rising edge. T4P rises at D and stays high for d T; REF_N rises at d T (mod T). 1: the
+    line too fast (its balance: D = d T)."""
+    x = (duty * period_s - delay_s) % period_s
+    return 1 if x < duty * period_s else 0
 
 
 class _PFD:
@@ -138,7 +152,9 @@ class AnalogPlant:
         self._seq = 0
         self._pfd = (_PFD(), _PFD())   # rising, falling
         self._t4n_high = False
+        self._t4p_high = False
         self._early = 0
+        self.early_n = 0               # the falling PFD's EARLY, as sampled at the last call's end
         self._det_state = [0.0, 0.0]
         self._band = None
         self._icp_a = 0.0
@@ -267,8 +283,8 @@ class AnalogPlant:
             self._changes.clear()
             for pfd in self._pfd:
                 pfd.clear()
-            self._t4n_high = False
-            self._early = 0
+            self._t4n_high = self._t4p_high = False
+            self._early = self.early_n = 0
             self._det_state = [0.0, 0.0]
             return 0, 0
         if preset:
@@ -320,15 +336,17 @@ class AnalogPlant:
             self._flight.append([arrival, t, d_now, edge])
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
+            else:                         # REF_N rises: the falling PFD's EARLY samples FB_N (T4P)
+                self.early_n = 1 if self._t4p_high else 0
             if self._armed(t):           # under PRESET both PFDs are held cleared
                 self._pulse(kind - _REF_RISE, self._pfd[kind - _REF_RISE].ref(t), t)
         elif kind == _ARRIVE:
-            if data == "t4n_rise":       # FB of the rising PFD
-                self._t4n_high = True
+            if data == "t4n_rise":       # FB of the rising PFD; T4P falls
+                self._t4n_high, self._t4p_high = True, False
                 if self._armed(t):
                     self._pulse(0, self._pfd[0].fb(t), t)
             else:                         # T4P rises: FB_N of the falling PFD; T4N falls
-                self._t4n_high = False
+                self._t4n_high, self._t4p_high = False, True
                 if p.pfd_count == 2 and self._armed(t):
                     self._pulse(1, self._pfd[1].fb(t), t)
         elif kind == _CHARGE:

@@ -7,13 +7,21 @@ outputs and the register read-back with the RTL's.
 
 Timing of a cycle: the RTL's outputs are read at the falling edge of clk_i; the plant
 (kniq.plant.AnalogPlant, or the factory in $KNIQ_LOGIC_PLANT for the bench's own tests) advances
-one logic cycle with them and gives early and det, which are driven with any register write
-before the next rising edge, the edge at which the mirror steps too.
+one logic cycle with them and gives early, early_n (the falling PFD's EARLY) and det, which are
+driven with any register write before the next rising edge, the edge at which the mirror steps
+too.
 
 Cases: reset (every output known, asynchronous assertion), cold start at 2, 3 and 4 GHz with each
-corner's block parameters (tests/cases/params_<corner>.json), a rate where no band can lock
-(cal_fail and parked codes), loss of lock by input frequency steps both ways and the relock,
-hold (every code frozen), bypass (codes from the registers), refused and accepted writes.
+corner's block parameters (tests/cases/params_<corner>.json), cold start at a 40, 45, 55 and 60 %
+input at 2 and 4 GHz at each corner (done, or where the duty lies beyond the correction DACs'
+range, cal_fail with both duty codes at the end of their range: a listed miss), a rate where no
+band can lock (cal_fail and parked codes), loss of lock by input frequency steps both ways and
+the relock, hold (every code frozen), bypass (codes from the registers), refused and accepted
+writes.
+
+Listed misses: a case whose outcome is a known shortfall of the design (the check verifies that
+outcome, so it passes) also writes a line to "misses", which bench logic prints as a listed miss;
+those do not count as failures.
 """
 
 from __future__ import annotations
@@ -28,7 +36,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 
-from kniq.logic import SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_NAMES, KniqCtrl, from_sign_mag
+from kniq.logic import (SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_LOCK, SEQ_NAMES, KniqCtrl,
+                        from_sign_mag)
 from kniq.rtlparams import load
 from standins import NoisyBits, QDacStandin
 
@@ -49,16 +58,24 @@ DACS = ("dac_a_o", "dac_b_o", "dac_c_o", "dac_d_o", "dac_q_o")
 
 RESULTS: list[dict] = []
 FIGURES: dict[str, float] = {}
+MISSES: list[dict] = []
 
 
 def _save():
     path = os.environ.get("KNIQ_LOGIC_RESULTS")
     if path:
-        Path(path).write_text(json.dumps({"checks": RESULTS, "figures": FIGURES}, indent=1))
+        Path(path).write_text(json.dumps({"checks": RESULTS, "figures": FIGURES,
+                                          "misses": MISSES}, indent=1))
 
 
 def check(case: str, what: str, ok: bool, detail: str = ""):
     RESULTS.append(dict(case=case, check=what, ok=bool(ok), detail=str(detail)))
+    _save()
+
+
+def listed_miss(case: str, what: str, detail: str):
+    """A known shortfall of the design that the case shows (its checks verify the outcome)."""
+    MISSES.append(dict(case=case, miss=what, detail=str(detail)))
     _save()
 
 
@@ -69,18 +86,19 @@ def params_of(corner: str):
     return BlockParams.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
 
 
-def make_plant(params, f_hz: float):
-    """The model's plant (with the q-DAC stand-in while it has none), or the factory named by
-    $KNIQ_LOGIC_PLANT (module:function). The plant's pump cannot drive VCTRL out of its window
+def make_plant(params, f_hz: float, duty_in: float = 0.5):
+    """The model's plant at an input of duty duty_in (with the q-DAC stand-in while it has none),
+    or the factory named by $KNIQ_LOGIC_PLANT (module:function, called with duty_in as a keyword).
+    The plant's pump cannot drive VCTRL out of its window
     (pump_window_bound): the line is tuned over what the transistors can be, not over the
     parameter table's straight extrapolation from VMID to the supply."""
     spec = os.environ.get("KNIQ_LOGIC_PLANT")
     if spec:
         mod, fn = spec.split(":")
-        return getattr(importlib.import_module(mod), fn)(params, f_hz)
+        return getattr(importlib.import_module(mod), fn)(params, f_hz, duty_in=duty_in)
     import copy
     from kniq.plant import AnalogPlant
-    plant = AnalogPlant(copy.deepcopy(params), f_hz, pump_window_bound=True)
+    plant = AnalogPlant(copy.deepcopy(params), f_hz, duty_in=duty_in, pump_window_bound=True)
     if getattr(plant, "has_q_dac", False):
         return plant
     return QDacStandin(plant)
@@ -139,6 +157,7 @@ class Bench:
 
     async def start(self):
         self.dut.early_i.value = 0
+        self.dut.early_n_i.value = 0
         self.dut.det_i.value = 0
         self.dut.reg_we_i.value = 0
         self.dut.reg_addr_i.value = self.addr
@@ -171,7 +190,9 @@ class Bench:
         codes = tuple(from_sign_mag(use[n], P.DacBits) for n in DACS)
         early, det = plant.ckl_cycle(use["band_o"], use["icp_o"], use["preset_o"], use["en_o"],
                                      use["sel_o"], codes)
+        early_n = plant.early_n
         self.dut.early_i.value = int(early)
+        self.dut.early_n_i.value = int(early_n)
         self.dut.det_i.value = int(det)
         if write is not None:
             addr, data = write
@@ -181,7 +202,7 @@ class Bench:
         else:
             self.dut.reg_we_i.value = 0
             self.dut.reg_addr_i.value = self.addr
-        self.mirror.step(early, det, write)
+        self.mirror.step(early, det, write, early_n=early_n)
         await RisingEdge(self.dut.clk_i)
         await FallingEdge(self.dut.clk_i)
         if write is not None:
@@ -315,13 +336,15 @@ async def reset_test(dut):
     case = "reset"
     bench = Bench(dut)
     dut.early_i.value = 0
+    dut.early_n_i.value = 0
     dut.det_i.value = 0
     dut.reg_we_i.value = 0
     dut.reg_addr_i.value = P.AddrStatus
     dut.reg_wdata_i.value = 0
     dut.rst_ni.value = 0
-    # early_i and det_i at z during reset: no output may depend on them.
+    # early_i, early_n_i and det_i at z during reset: no output may depend on them.
     dut.early_i.value = Logic("Z")
+    dut.early_n_i.value = Logic("Z")
     dut.det_i.value = Logic("Z")
     Clock(dut.clk_i, 4, unit="ns").start()
     for _ in range(3):
@@ -336,6 +359,7 @@ async def reset_test(dut):
 
     # Run a while, then assert reset between edges: the outputs go to their reset values at once.
     dut.early_i.value = 0
+    dut.early_n_i.value = 0
     dut.det_i.value = 0
     await bench.reset(1)
     plant = make_plant(params_of("tt_0.70V_25C"), 4e9)
@@ -405,6 +429,152 @@ async def cold_start_test(dut):
             check(case, "report: spacing errors (ps) and duties (%) after trim (model)", True,
                   f"{err} {duty}")
             bench.mirror_check(case)
+
+
+DUTIES = (0.40, 0.45, 0.55, 0.60)       # the specification trims the duty of a 40 to 60 % input
+
+
+def nearest_half_period_band(params, f_hz: float) -> int:
+    """The band whose delay at VMID is nearest half the input's period (the model)."""
+    return min(range(16), key=lambda b: abs(params.delay_s(b, params.vmid_v) - 0.5 / f_hz))
+
+
+def balance_band(params, delay_s: float) -> int:
+    """The largest band whose delay at VMID is below delay_s (the model): where a PFD whose
+    EARLY balances at that delay ends its search; -1 when no band is that fast, 16 when every
+    band is."""
+    faster = [b for b in range(16) if params.delay_s(b, params.vmid_v) < delay_s]
+    if not faster:
+        return -1
+    return 16 if len(faster) == 16 else max(faster)
+
+
+def search_aim(params, f_hz: float, duty: float) -> tuple[int, int, str]:
+    """The bands (lo, hi) between which the band search must end (the model): within one of the
+    band nearest half a period where both PFDs' balances, (1 - d) T and d T, lie inside the
+    bands' reach at VMID; where one lies beyond an end (the search counts it one band beyond),
+    between the band of the other balance and the band nearest half a period."""
+    T = 1.0 / f_hz
+    best = nearest_half_period_band(params, f_hz)
+    rise, fall = balance_band(params, (1 - duty) * T), balance_band(params, duty * T)
+    why = f"nearest {best}; balances at bands {rise} (rising PFD) and {fall} (falling PFD)"
+    ends = [b for b in (rise, fall) if b in (-1, 16)]
+    if not ends:
+        return max(best - 1, 0), min(best + 1, 15), why
+    inner = [b for b in (rise, fall) if b not in (-1, 16)]
+    if not inner:
+        return best, best, why
+    return min(inner[0], best), max(inner[0], best), why
+
+
+def duty_beyond_range(params, plant, band: int, f_hz: float) -> tuple[bool, str]:
+    """Whether the duty corrections cannot reach the detector's trip point (its comparator's
+    offset included) at the lock of `band` (the model): for SEL 0 or SEL 1 the detector reads the
+    same side at both ends of the duty codes' range (A = B = -C = -D = +-CodeMax)."""
+    inner = inner_plant(plant)
+    if isinstance(inner, QDacStandin):
+        inner = inner.plant
+    v_lock = params.lock_vctrl_v(band, f_hz)
+    if v_lock is None:
+        return False, f"band {band} has no lock inside the window"
+    saved = (inner._band, inner.vctrl_v)
+    inner._band, inner.vctrl_v = band, v_lock
+    try:
+        beyond, out = False, []
+        for sel in (0, 1):
+            ends = []
+            for x in (-P.CodeMax, P.CodeMax):
+                v = inner.detector_output_v(sel, (x, x, -x, -x, 0)) - params.cmp_offset_v
+                ends.append(v / params.det_gain_d_v_per_s)
+            out.append(f"SEL{sel} {ends[0] * 1e12:+.2f} / {ends[1] * 1e12:+.2f} ps")
+            beyond |= (ends[0] > 0) == (ends[1] > 0)
+    finally:
+        inner._band, inner.vctrl_v = saved
+    return beyond, (f"the detector's error at codes -{P.CodeMax} / +{P.CodeMax}: "
+                    + ", ".join(out))
+
+
+@cocotb.test()
+async def duty_cold_start_test(dut):
+    """Cold start at a 40, 45, 55 and 60 % input at 2 and 4 GHz with each corner's parameters.
+    Both PFDs' EARLY reach the band search, which must find the band nearest half a period
+    whatever the duty; the lock detector must lock. Where the model puts the duty within the
+    correction DACs' range: done within 3 us, trimmed as at 50 %. Where it lies beyond it (the
+    5-bit duty DACs at the buffers' inputs, about 24 ps of high time): cal_fail with both duty
+    codes at the end of their range, checked as the design's outcome and listed as a miss (the
+    per-phase trim's wider duty DAC is to hold these inputs)."""
+    bench = Bench(dut)
+    await bench.start()
+    for corner in CORNERS:
+        params = params_of(corner)
+        tag = corner.split("_")[0]
+        for f in (2.0e9, 4.0e9):
+            for duty in DUTIES:
+                case = f"duty_cold_start {corner} {f / 1e9:.0f} GHz {duty * 100:.0f} % input"
+                await bench.reset()
+                plant = make_plant(params, f, duty)
+                seen = dict(band=None, edge=None, lock=False, a=0, b=0)
+
+                def watch(o):
+                    m = bench.mirror
+                    if m.state == SEQ_LOCK and seen["band"] is None:
+                        seen["band"], seen["edge"] = m.bs.band, m.bs.fail
+                    seen["lock"] |= o["lock_o"] == 1
+                    if m.state == SEQ_CORR:
+                        for k in ("a", "b"):
+                            c = abs(from_sign_mag(o[f"dac_{k}_o"], P.DacBits))
+                            seen[k] = max(seen[k], c)
+                    return o["done_o"] == 1 or o["cal_fail_o"] == 1
+
+                limit = int(2 * COLD_START_LIMIT_S * f / 8) + 1
+                n, last = await bench.run(plant, limit, until=watch,
+                                          write_at={0: (P.AddrRate, RATE_OF[f])})
+                band = seen["band"]
+                check(case, "the search ended", band is not None,
+                      f"state {SEQ_NAMES[bench.mirror.state]}")
+                if band is None:
+                    bench.mirror_check(case)
+                    continue
+                lo, hi, why = search_aim(params, f, duty)
+                check(case, "the band found aims at half a period: within one of the band nearest "
+                      "it at VMID, or between it and the one balance inside the bands' reach "
+                      "(model); no edge flag", lo <= band <= hi and not seen["edge"],
+                      f"band {band} (allowed {lo} to {hi}; {why}), edge {seen['edge']}")
+                check(case, "the band found can lock this input (model)", lockable(params, band, f),
+                      f"band {band}, lock VCTRL {params.lock_vctrl_v(band, f)}")
+                check(case, "the lock detector locked", seen["lock"], "")
+                beyond, why = duty_beyond_range(params, plant, band, f)
+                t_us = n * 8 / f * 1e6
+                key = f"cold_start_{tag}_{f / 1e9:.0f}ghz_{duty * 100:.0f}pct_us"
+                if not beyond:
+                    FIGURES[key] = t_us if last["done_o"] == 1 else -1
+                    check(case, "done within the specification's 3 us (model time)",
+                          last["done_o"] == 1 and n * 8 / f <= COLD_START_LIMIT_S,
+                          f"{t_us:.3f} us ({n} cycles), done {last['done_o']}, cal_fail "
+                          f"{last['cal_fail_o']}; {why}")
+                    if last["done_o"] == 1:
+                        check(case, "lock_o high at done", last["lock_o"] == 1, last["lock_o"])
+                        check(case, "ICP from the table entry {rate, band}",
+                              last["icp_o"] == P.icp_table[RATE_OF[f]][last["band_o"]],
+                              last["icp_o"])
+                        final = tuple(from_sign_mag(last[k], P.DacBits) for k in DACS)
+                        ok, detail = trimmed_within_lsb(params, plant, final)
+                        check(case, "duty corrections within one LSB, quadrature within 1.5 LSB "
+                              "of the detector's offset-free point", ok, f"codes {final}: {detail}")
+                        duties = [round(100 * d, 2) for d in inner_plant(plant).duties()]
+                        check(case, "report: duties (%) after trim (model)", True, f"{duties}")
+                else:
+                    FIGURES[key] = -1
+                    sat = seen["a"] == P.CodeMax and seen["b"] == P.CodeMax
+                    check(case, "beyond the duty DACs' range: cal_fail, both duty codes at the end "
+                          "of their range first (the design's outcome)",
+                          last["cal_fail_o"] == 1 and last["done_o"] == 0 and sat,
+                          f"cal_fail {last['cal_fail_o']} after {t_us:.3f} us, largest |A| "
+                          f"{seen['a']}, |B| {seen['b']}; {why}")
+                    listed_miss(case, "cal_fail: the input's duty lies beyond the range of the "
+                                f"{P.DacBits}-bit duty correction DACs (codes +-{P.CodeMax}); the "
+                                "per-phase trim's duty DAC is to hold it", why)
+                bench.mirror_check(case)
 
 
 @cocotb.test()

@@ -28,12 +28,16 @@ class QDacStandin:
 
 
 class NoisyBits:
-    """Flips EARLY and DET, each with probability p a cycle, from a seeded generator (tests only):
-    a comparator and an EARLY flip-flop with noise, which the model's plant does not have."""
+    """Flips EARLY, DET and EARLY_N, each with probability p a cycle, from seeded generators
+    (tests only): a comparator and EARLY flip-flops with noise, which the model's plant does not
+    have. EARLY and DET draw from one generator (seed), EARLY_N from its own (seed + 1000), so
+    that the first two see the same flips as before the plant had an EARLY_N."""
 
     def __init__(self, plant, p, seed):
         import random
         self.plant, self.p, self.rng = plant, p, random.Random(seed)
+        self.rng_n = random.Random(seed + 1000)
+        self.early_n = 0
 
     def __getattr__(self, name):
         return getattr(self.plant, name)
@@ -44,4 +48,5 @@ class NoisyBits:
             early ^= 1
         if self.rng.random() < self.p:
             det ^= 1
+        self.early_n = self.plant.early_n ^ int(self.rng_n.random() < self.p)
         return early, det

@@ -1,11 +1,14 @@
 // tb_kniq_ctrl: short self-checking bench of kniq_ctrl in plain Icarus Verilog (iverilog -g2012),
 // run by make test (tests/test_rtl.py). The closed-loop bench around the model is bench logic
 // (benches/logic.py, cocotb); this one needs no Python and checks what has a known answer:
-//   reset: every output known and at its reset value, with early_i and det_i at z; the reset
-//     asserts without a clock edge;
-//   band search: with EARLY = 1 exactly while the band code is below K, the search must end at
-//     band K - 1 (the largest band still early) for K = 1 .. 15, at band 15 with STATUS.edge for
-//     K = 16 (all early) and at band 0 with STATUS.edge for K = 0 (none early);
+//   reset: every output known and at its reset value, with early_i, early_n_i and det_i at z;
+//     the reset asserts without a clock edge;
+//   band search: with EARLY = 1 exactly while the band code is below K and EARLY_N = 1 while it
+//     is below KN, each pass finds s = K (KN) for K = 0 .. 15 (its largest band still early,
+//     plus one; 0: none early) and 17 for K = 16 (all early), and the search must end at band
+//     ceil((s + sn) / 2) - 1 within 0 .. 15, with STATUS.edge exactly when (s + sn) / 2 - 1
+//     lies outside 0 .. 15: for K = KN = 0 .. 16 (band K - 1, band 0 with edge for 0, band 15
+//     with edge for 16, as one search alone) and for pairs K != KN both ways round;
 //   registers: refused writes set STATUS.err and change nothing; bypass drives the register
 //     codes; hold freezes every output.
 // Prints "checks = N", "failures = N", "reset_unknown_outputs = N", then "N passed, N failed";
@@ -17,7 +20,7 @@ module tb_kniq_ctrl;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       early;
+  logic       early, early_n;
   logic       det;
   logic [4:0] addr = 5'(AddrStatus);
   logic [7:0] wdata = '0;
@@ -32,7 +35,8 @@ module tb_kniq_ctrl;
   always #2 clk = ~clk;
 
   kniq_ctrl dut (
-    .clk_i(clk), .rst_ni(rst_n), .early_i(early), .det_i(det),
+    .clk_i(clk), .rst_ni(rst_n), .early_i(early), .early_n_i(early_n),
+    .det_i(det),
     .band_o(band), .icp_o(icp), .preset_o(preset), .en_o(en), .sel_o(sel),
     .dac_a_o(dac_a), .dac_b_o(dac_b), .dac_c_o(dac_c), .dac_d_o(dac_d), .dac_q_o(dac_q),
     .lock_o(lock), .lol_o(lol), .cal_fail_o(cal_fail), .done_o(done),
@@ -43,10 +47,29 @@ module tb_kniq_ctrl;
   int failures = 0;
   int reset_unknown = 0;
   int k_threshold = 0;
+  int kn_threshold = 0;
   logic drive_early = 1'b0;
 
-  // The stand-in for the line: early while the band code is below K.
+  // The stand-in for the line: early while the band code is below K, early_n below KN.
   always_comb early = drive_early ? (int'(band) < k_threshold) : 1'bz;
+  always_comb early_n = drive_early ? (int'(band) < kn_threshold) : 1'bz;
+
+  // A pass's result s for a threshold K, and the band and edge that the search must give.
+  function automatic int pass_s(input int k);
+    return (k >= 16) ? 17 : k;
+  endfunction
+
+  function automatic int want_band(input int k, input int kn);
+    int h;
+    h = (pass_s(k) + pass_s(kn) + 1) / 2 - 1;
+    return (h < 0) ? 0 : ((h > 15) ? 15 : h);
+  endfunction
+
+  function automatic bit want_edge(input int k, input int kn);
+    int sum;
+    sum = pass_s(k) + pass_s(kn);
+    return (sum < 2) || (sum > 32);
+  endfunction
   assign det = drive_early ? 1'b0 : 1'bz;
 
   task automatic check(input bit ok, input string what);
@@ -113,6 +136,11 @@ module tb_kniq_ctrl;
     addr = 5'(AddrStatus);
   endtask
 
+  // Unequal threshold pairs (K, KN) for the search: the duty's shift both ways, ends beyond the
+  // range on one side and on both.
+  int pair_k[]  = '{3, 12, 0, 0, 16, 16, 0, 1, 5, 9};
+  int pair_kn[] = '{10, 7, 1, 2, 15, 14, 16, 2, 6, 13};
+
   initial begin
     int v, v2, st;
     logic [63:0] frozen;
@@ -121,7 +149,7 @@ module tb_kniq_ctrl;
     // ---- Reset, inputs at z.
     repeat (3) @(negedge clk);
     count_unknown();
-    check(reset_unknown == 0, "reset: no output x or z (early_i, det_i at z)");
+    check(reset_unknown == 0, "reset: no output x or z (early_i, early_n_i, det_i at z)");
     check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && !en && sel == 0 &&
           dac_a == 0 && dac_b == 0 && dac_c == 0 && dac_d == 0 && dac_q == 0 && !lock && !lol &&
           !cal_fail && !done, "reset: every output at its reset value");
@@ -130,6 +158,7 @@ module tb_kniq_ctrl;
     drive_early = 1'b1;
     for (int k = 0; k <= 16; k++) begin
       k_threshold = k;
+      kn_threshold = k;
       restart();
       wait_search_end(400);
       read(AddrBand, v);
@@ -142,6 +171,23 @@ module tb_kniq_ctrl;
         check(v == k - 1 && !st[5],
               $sformatf("search, early below %0d: band %0d, no edge (band %0d, status %0h)",
                         k, k - 1, v, st));
+      end
+    end
+    // Pairs K != KN, each both ways round: the mean rounded up; a pass beyond an end counts as
+    // band -1 or 16 (edge only where the mean lies outside 0 .. 15).
+    foreach (pair_k[i]) begin
+      for (int swap = 0; swap < 2; swap++) begin
+        k_threshold = swap ? pair_kn[i] : pair_k[i];
+        kn_threshold = swap ? pair_k[i] : pair_kn[i];
+        restart();
+        wait_search_end(400);
+        read(AddrBand, v);
+        read(AddrStatus, st);
+        check(v == want_band(k_threshold, kn_threshold) &&
+              st[5] == want_edge(k_threshold, kn_threshold),
+              $sformatf("search, early below %0d, early_n below %0d: band %0d, edge %0d (band %0d, edge %0d)",
+                        k_threshold, kn_threshold, want_band(k_threshold, kn_threshold),
+                        want_edge(k_threshold, kn_threshold), v, st[5]));
       end
     end
 

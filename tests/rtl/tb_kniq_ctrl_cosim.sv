@@ -3,13 +3,13 @@
 // vector order and the timeline that rtl/kniq_ctrl_cosim.sv's header gives, in CKL rising edges
 // after rst_n's release: EN at edge 2, PRESET low at edge 6, lock at edge 9, SEL 1 and the first
 // code step at edge 18; the band of the image all along; the reset values while rst_n is low.
-// EARLY is held low and DET follows SEL0, as in benches/cosim_ctrl.sp.
+// EARLY and EARLY_N are held low and DET follows SEL0, as in benches/cosim_ctrl.sp.
 // Prints "checks = N", "failures = N"; exits through $fatal on any failure.
 `timescale 1ps / 1ps
 
 module tb_kniq_ctrl_cosim;
 
-  logic [3:0]  in_i = 4'b0000;   // {det, early, rst_n, clk}
+  logic [4:0]  in_i = 5'b00000;  // {early_n, det, early, rst_n, clk}
   wire  [13:0] out_hi;
   wire  [31:0] out_lo;
   wire  [45:0] out = {out_hi, out_lo};
