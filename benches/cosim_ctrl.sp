@@ -3,21 +3,21 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): the closed-loop deck's short-schedule im
 * Icarus Verilog, runs inside ngspice (simulation="ivlng") with the vector order that the
 * closed-loop deck uses, and its short schedule reaches PRESET, release, lock and the first
 * correction within the times the wrapper's header gives. CKL (a 500 MHz pulse with 20 ps edges
-* through two kit inverters), RST_N, EARLY and DET enter through an adc_bridge; the 46 output bits
-* leave through an inverting dac_bridge with 15 ps edges; the ten bits measured here go through
-* one kit inverter each (INVx1_ASAP7_75t_R), whose output is the true bit, the others end in
-* their next stage's input capacitance. Every delay is set: d_cosim 10 ps, adc_bridge 1 ps,
+* through two kit inverters), RST_N, EARLY, EARLY_N and DET enter through an adc_bridge; the 46
+* output bits leave through an inverting dac_bridge with 15 ps edges; the ten bits measured here
+* go through one kit inverter each (INVx1_ASAP7_75t_R), whose output is the true bit, the others
+* end in their next stage's input capacitance. Every delay is set: d_cosim 10 ps, adc_bridge 1 ps,
 * dac_bridge 15 ps edges (the XSPICE defaults are 1 ns).
 * Image: build/rtl/kniq_ctrl_cosim_loop_b3.vvp (scripts/rtl.tcl): no band search, start at band 3,
 * bias wait 4 cycles, lock windows of 2 cycles (one quiet window), corrections with 2 cycles of
 * wait and 4 of count, first step 1 code.
 * Stimulus: EARLY held low (a loop that sits just late: every window counts the same, so lock
-* comes after the first two windows); DET is SEL0 through two kit inverters (a stand-in for the
+* comes after the first two windows), EARLY_N held low (the image has no band search to read it); DET is SEL0 through two kit inverters (a stand-in for the
 * comparator), so the first duty decision (SEL 0, DET = 0) steps code A up by one.
 * Expected (RTL timeline, CKL rising at 1 + 2 n ns, RST_N released at 4 ns): EN high at 7 ns,
 * PRESET low at 15 ns, lock at 21 ns, SEL = 1 and code A = +1 at 39 ns; band 3.
 * Vectors (most significant bit first; see rtl/kniq_ctrl_cosim.sv):
-*   inputs  [det early rst_n ckl]
+*   inputs  [early_n det early rst_n ckl]
 *   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0
 *            d_s d_d4..d_d0 c_s c_d4..c_d0 b_s b_d4..b_d0 a_s a_d4..a_d0]
 * Figures: t_en_ns, t_preset_release_ns, t_lock_ns, t_sel1_ns (times at vdd/2 of the kit
@@ -26,10 +26,11 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): the closed-loop deck's short-schedule im
 * fall at its kit inverter).
 
 * ---- Includes: none; the kit cells come with the corner, the logic is the compiled image.
-.subckt kniq_ctrl_dc ckl rst_n early det done lock en preset sel1 sel0 bb1 bb0 a_s a_d0 vdd vss
-aadc [det early rst_n ckl] [det_l early_l rst_n_l ckl_l] adc_logic
+.subckt kniq_ctrl_dc ckl rst_n early early_n det done lock en preset sel1 sel0 bb1 bb0 a_s a_d0
++ vdd vss
+aadc [early_n det early rst_n ckl] [early_n_l det_l early_l rst_n_l ckl_l] adc_logic
 .model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acosim [det_l early_l rst_n_l ckl_l]
+acosim [early_n_l det_l early_l rst_n_l ckl_l]
 + [done_l cal_fail_l lol_l lock_l en_l preset_l sel1_l sel0_l icp3_l icp2_l icp1_l icp0_l
 + bb3_l bb2_l bb1_l bb0_l q_s_l q_d4_l q_d3_l q_d2_l q_d1_l q_d0_l
 + d_s_l d_d4_l d_d3_l d_d2_l d_d1_l d_d0_l c_s_l c_d4_l c_d3_l c_d2_l
@@ -127,6 +128,9 @@ Vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+tedge} {vdd})
 * EARLY held low from a kit inverter with its input at VDD.
 xea 0 vdd vdd early INVx1_ASAP7_75t_R
 cearly early 0 {c_wire*wire_k}
+* EARLY_N held low alike.
+xean 0 vdd vdd early_n INVx1_ASAP7_75t_R
+cearly_n early_n 0 {c_wire*wire_k}
 * DET: SEL0 through two kit inverters (the comparator's stand-in).
 xdt1 0 vdd sel0 det_b INVx1_ASAP7_75t_R
 xdt2 0 vdd det_b det INVx1_ASAP7_75t_R
@@ -134,7 +138,7 @@ cdet_b det_b 0 {c_wire*wire_k}
 cdet det 0 {c_wire*wire_k}
 
 * ---- DUT
-xdut ckl rst_n early det done lock en preset sel1 sel0 bb1 bb0 a_s a_d0 vdd 0 kniq_ctrl_dc
+xdut ckl rst_n early early_n det done lock en preset sel1 sel0 bb1 bb0 a_s a_d0 vdd 0 kniq_ctrl_dc
 
 * ---- Loads: each measured bit's next stage, one kit inverter input (sel0 drives the DET inverters).
 cl_done done 0 {c_next}

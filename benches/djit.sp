@@ -82,7 +82,8 @@ xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
 xdzero 0 vdd_tb zero_b zero INVx4_ASAP7_75t_R
 
 * ---- device under test
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en zero zero
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en
++ zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero vdd_ip 0 vpre kniq_ana_djit
 

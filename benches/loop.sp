@@ -150,8 +150,10 @@ xdd2 0 vdd_tb dd2_b d_d2 INVx1_ASAP7_75t_R
 xdd1 0 vdd_tb dd1_b d_d1 INVx1_ASAP7_75t_R
 xdd0 0 vdd_tb dd0_b d_d0 INVx1_ASAP7_75t_R
 
-* ---- device under test
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
+* ---- device under test (early_n, the falling PFD's EARLY, carries the IP's own dummy load,
+* equal to EARLY's kit-cell input below; the integrators' logic here does not read it)
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en
++ sel0 sel1
 + a_s a_d0 a_d1 a_d2 a_d3 a_d4 b_s b_d0 b_d1 b_d2 b_d3 b_d4 c_s c_d0 c_d1 c_d2 c_d3 c_d4
 + d_s d_d0 d_d1 d_d2 d_d3 d_d4 q_s q_d0 q_d1 q_d2 q_d3 q_d4 vdd_ip 0 kniq_ana
 

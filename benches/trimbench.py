@@ -362,8 +362,8 @@ def ip_deck_dut(corner, lines, nets):
     low, and the phases' loads (8 fF each, EARLY and DET into kit inverters) to lines; raises
     BenchError where a port of kniq_ana has no net in nets."""
     nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
-                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "DET": "det", "VDD": "vdd_ip",
-                 "VSS": "0"})
+                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "EARLY_N": "early_n",
+                 "DET": "det", "VDD": "vdd_ip", "VSS": "0"})
     missing = [p for p in corner.ports if p not in nets]
     if missing:
         raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")

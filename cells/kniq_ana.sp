@@ -23,8 +23,8 @@
 * Every code input (B, ICP, PRESET, EN, SEL, the DAC codes, the q code) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
-.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3
-+ PRESET EN SEL0 SEL1 A_S A_D0 A_D1 A_D2 A_D3 A_D4 B_S B_D0 B_D1 B_D2 B_D3 B_D4
+.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET B0 B1 B2 B3 ICP0 ICP1 ICP2
++ ICP3 PRESET EN SEL0 SEL1 A_S A_D0 A_D1 A_D2 A_D3 A_D4 B_S B_D0 B_D1 B_D2 B_D3 B_D4
 + C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 VDD VSS
 * The reference loop
 xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line

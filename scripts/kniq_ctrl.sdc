@@ -13,10 +13,11 @@
 #             edge. A decision on a small input takes long, so the budget is 40 % of the period
 #             (800 ps); the earliest change is taken as 20 ps after the edge, below a kit
 #             flip-flop's clock-to-output (41 ps for DFFASRHQNx1 at the fast corner, bench flow).
-#   early_i   kniq_pfd's EARLY flip-flop, clocked by the input clock (8 edges a CKL period): its
-#             edge is not phase-aligned with CKL, and two synchroniser stages in kniq_ctrl take
-#             it. The same 800 / 20 ps bounds its path into the first stage, so that the path
-#             keeps a bound.
+#   early_i, early_n_i  the two kniq_pfd's EARLY flip-flops (the rising PFD's, clocked by the
+#             input clock, the falling PFD's by its complement; 8 edges a CKL period): their edges
+#             are not phase-aligned with CKL, and two synchroniser stages each in kniq_ctrl take
+#             them. The same 800 / 20 ps bounds their paths into the first stage, so that the
+#             paths keep a bound.
 #   rst_ni    asserted asynchronously, released by the parent's reset synchroniser on CKL: the
 #             same budget, for the recovery and removal checks.
 #   reg_*     the parent's register-port flip-flops on CKL: the same budget.
