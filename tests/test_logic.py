@@ -406,6 +406,29 @@ def test_summary_counts_misses_and_lists_them():
     assert sum(line.startswith("miss: ") for line in lines) == 2
 
 
+def test_listed_misses_are_printed_and_not_counted():
+    """A listed miss (a known shortfall whose case checks the outcome the design gives) prints
+    its line and its count, and adds nothing to failures; a failed check still counts."""
+    bench = load_bench()
+    data = {"checks": [dict(case="a", check="x", ok=True, detail=""),
+                       dict(case="b", check="y", ok=False, detail="d")],
+            "figures": {"reset_unknown_outputs": 0},
+            "misses": [dict(case="a", miss="cal_fail: beyond the range", detail="SEL0 -1 ps"),
+                       dict(case="c", miss="m2", detail="")]}
+    lines, fig = bench.summarize(data)
+    assert fig["failures"] == 1 and "failures = 1" in lines and "listed_misses = 2" in lines
+    assert "listed miss: a: cal_fail: beyond the range (SEL0 -1 ps)" in lines
+    assert sum(line.startswith("miss: ") for line in lines) == 1
+    merged = bench.merge([{"checks": data["checks"][:1], "figures": {}, "misses": data["misses"][:1]},
+                          {"checks": data["checks"][1:], "figures": {"reset_unknown_outputs": 0},
+                           "misses": data["misses"][1:]}])
+    assert [m["case"] for m in merged["misses"]] == ["a", "c"]
+    with pytest.raises(ValueError):
+        bench.summarize(dict(data, misses={"case": "a"}))
+    with pytest.raises(ValueError):
+        bench.merge([{"checks": [], "figures": {}, "misses": "m"}])
+
+
 @pytest.mark.parametrize("data", [
     {"checks": [], "figures": {"reset_unknown_outputs": 0}},
     {"checks": [dict(case="a", check="x", ok="yes", detail="")],
@@ -449,3 +472,38 @@ def test_every_test_is_started_once():
     bench = load_bench()
     assert sorted(bench.START_ORDER) == sorted(bench.TESTS)
     assert len(set(bench.TESTS)) == len(bench.TESTS)
+
+
+def test_band_rule_rounded_up_lands_nearer_half_a_period():
+    """The mean of the two passes' bands rounded up (kniq_bandsearch) against rounded down, on the
+    three corners' parameter files, 2 to 4 GHz in 50 MHz steps, 40 to 60 % inputs, from each pass's
+    band as the search finds it (the largest band whose delay at VMID is below the PFD's balance,
+    -1 or 16 beyond an end): rounded up hits the band nearest half a period more often, and never
+    leaves a band that cannot lock inside the window."""
+    from kniq.dll import BlockParams
+
+    def balance_band(params, x):
+        faster = [b for b in range(16) if params.delay_s(b, params.vmid_v) < x]
+        return -1 if not faster else (16 if len(faster) == 16 else max(faster))
+
+    hits = {"up": 0, "down": 0}
+    no_lock = {"up": 0, "down": 0}
+    n = 0
+    for corner in ("tt_0.70V_25C", "ss_0.665V_100C", "ff_0.735V_0C"):
+        params = BlockParams.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
+        for k in range(41):
+            f = 2e9 + 50e6 * k
+            T = 1 / f
+            best = min(range(16), key=lambda b: abs(params.delay_s(b, params.vmid_v) - T / 2))
+            for duty in (0.40, 0.45, 0.50, 0.55, 0.60):
+                s = balance_band(params, (1 - duty) * T) + 1 + balance_band(params, duty * T) + 1
+                n += 1
+                for rule, band in (("up", (s + 1) // 2 - 1), ("down", s // 2 - 1)):
+                    band = min(max(band, 0), 15)
+                    hits[rule] += band == best
+                    no_lock[rule] += params.lock_vctrl_v(band, f) is None
+    assert n == 615
+    assert hits["up"] > hits["down"], hits
+    assert no_lock["up"] == 0 and no_lock["up"] <= no_lock["down"], no_lock
+    print(f"rounded up: {hits['up']} of {n} at the nearest band, {no_lock['up']} without lock; "
+          f"rounded down: {hits['down']}, {no_lock['down']}")
