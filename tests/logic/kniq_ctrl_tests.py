@@ -500,9 +500,10 @@ async def duty_cold_start_test(dut):
     Both PFDs' EARLY reach the band search, which must find the band nearest half a period
     whatever the duty; the lock detector must lock. Where the model puts the duty within the
     correction DACs' range: done within 3 us, trimmed as at 50 %. Where it lies beyond it (the
-    5-bit duty DACs at the buffers' inputs, about 24 ps of high time): cal_fail with both duty
-    codes at the end of their range, checked as the design's outcome and listed as a miss (the
-    per-phase trim's wider duty DAC is to hold these inputs)."""
+    duty DACs at the buffers' inputs, a sign and five bits, about 24 ps of high time): cal_fail
+    with both duty codes at the end of their range, checked as the design's outcome and listed as
+    a miss (the per-phase trim's wider duty DAC is to hold these inputs). The cal_fail cases run
+    up to twice the 3 us (the retry after the first saturation takes them past it)."""
     bench = Bench(dut)
     await bench.start()
     for corner in CORNERS:
@@ -572,8 +573,8 @@ async def duty_cold_start_test(dut):
                           f"cal_fail {last['cal_fail_o']} after {t_us:.3f} us, largest |A| "
                           f"{seen['a']}, |B| {seen['b']}; {why}")
                     listed_miss(case, "cal_fail: the input's duty lies beyond the range of the "
-                                f"{P.DacBits}-bit duty correction DACs (codes +-{P.CodeMax}); the "
-                                "per-phase trim's duty DAC is to hold it", why)
+                                "duty correction DACs at the buffers' inputs (codes "
+                                f"+-{P.CodeMax}); the per-phase trim's duty DAC is to hold it", why)
                 bench.mirror_check(case)
 
 

@@ -22,7 +22,7 @@ reference.
  ref,   fb   --> kniq_pfd (rising edges)  -- UP/DN --> kniq_cp --+
  ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
                  CLR of both PFDs = PRESET or not EN (kit cells)  |
- EARLY of the rising-edge PFD --> logic                            v
+ EARLY (rising-edge PFD), EARLY_N (falling-edge PFD) --> logic     v
                           kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
                                      VMID --> pumps (preset level of VCTRL)
  ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
@@ -49,7 +49,7 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_dcell | INP INN OUTP OUTN VBN VBP VDD VSS | Differential current-starved delay cell, cross-coupled inverter latch between OUTP and OUTN; OUTP follows INP (non-inverting). 31 to 63 ps a cell in lock (45 degrees). |
 | kniq_bandcap | OUTP OUTN B0 B1 B2 B3 VDD VSS | 4-bit capacitor-load band switch on one cell's outputs; B3 is the MSB; a larger code is slower. |
 | kniq_tap | IN OUTL OUTB VDD VSS | Tap stage, one on every delay-cell output: two separate two-inverter paths from IN, to the loop side OUTL (a PFD input; the divider's clock) and to the phase side OUTB (a phase buffer's input, where the DACs sit). Non-inverting. |
-| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS CLR | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is FB sampled on REF's rising edge (1: FB before REF); CLR high clears it (UP and DN low). Two in kniq_ana: rising edges (REF = ref, FB = fb; its EARLY goes to the logic) and falling edges (REF = ref_n, FB = fb_n; its EARLY drives a dummy load). |
+| kniq_pfd | REF FB UP UPB DN DNB EARLY VDD VSS CLR | Tri-state PFD with a reset delay, complementary outputs for the pump's switches; EARLY is FB sampled on REF's rising edge (1: FB before REF); CLR high clears it (UP and DN low). Two in kniq_ana: rising edges (REF = ref, FB = fb; its EARLY is kniq_ana's EARLY) and falling edges (REF = ref_n, FB = fb_n; its EARLY is kniq_ana's EARLY_N, which also drives a dummy load inside kniq_ana). The logic's band search reads both, its lock detector EARLY. |
 | kniq_cp | UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 PRESET VCTRL VMID VBNCP VBPCP VDD VSS | Current-steering charge pump, current set by ICP[3:0]; PRESET ties VCTRL to VMID. Two in kniq_ana, one a PFD, at the same code. |
 | kniq_lcap | VCTRL VDD VSS | MOS loop capacitor. |
 | kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pumps, DACs and detector, and VMID. EN low powers it down. |
@@ -60,7 +60,7 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_qdet | P0 P90 P180 P270 SEL0 SEL1 OUTP OUTN VBNCP VDD VSS | The shared detector: stacked source-coupled pairs with a self-biased common mode, after a select that feeds it one phase pair (duty) or two quadrature pairs (quadrature). |
 | kniq_cmp | INP INN CK Q VDD VSS | Clocked comparator: one bit a logic cycle from the detector's output. |
 | kniq_line (parent) | INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS | Receiver, a shaping cell (cell s), cells 0 to 4 (cell outputs t0 to t4) and a dummy cell on t4, each with its band switch, and a kniq_tap on every cell output (12). REF, REF_N, FB, FB_N: loop sides of the taps of t0p, t0n, t4n, t4p; BI0, BI90, BI180, BI270: phase sides of the taps of t0p, t2p, t0n, t2n. Cell outputs are internal (xline.t0p .. xline.t4n). |
-| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 Q_S Q_D0..Q_D4 VDD VSS | The whole analog IP. A..D: the duty DACs of PH0, PH90, PH180, PH270; Q: the quadrature code of the four kniq_qdac. |
+| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 Q_S Q_D0..Q_D4 VDD VSS | The whole analog IP. EARLY, EARLY_N: the rising-edge and falling-edge PFDs' EARLY (net early_n inside; its dummy load, equal to EARLY's kit-cell load at the logic, stays). A..D: the duty DACs of PH0, PH90, PH180, PH270; Q: the quadrature code of the four kniq_qdac. |
 
 Nodes inside kniq_ana: `ref` (loop side of t0p's tap: the rising-edge PFD's REF and the divider's
 clock), `fb` (t4n's: its FB), `ref_n` (t0n's) and `fb_n` (t4p's): the falling-edge PFD's inputs;
@@ -93,8 +93,8 @@ These are the conventions every block and bench keeps.
   cancel).
 - PFD clear: both PFDs' CLR is high while PRESET is high or EN low (kit cells in kniq_ana): UP and
   DN low, both pumps' currents steered into their dummy nodes, so VCTRL is held at VMID by the
-  preset from power-up. The rising-edge PFD's EARLY keeps working while CLR is high (the band search
-  counts it with PRESET high).
+  preset from power-up. Both PFDs' EARLY flip-flops keep working while CLR is high (the band search
+  counts them with PRESET high).
 - Bias (kniq_bias), fixed mirrors from the resistor reference:
   - VBNCP: the gate of NMOS current sinks. A unit sink, `nmos_lvt l=40n nfin=2` with its gate at VBNCP,
     its source at VSS and its drain at 0.1 V or more, sinks I_U = 4 uA at tt.
@@ -1097,7 +1097,8 @@ asynchronously and is released synchronously to CKL. Ports:
 |---|---|---|---|
 | clk_i | in | 1 | CKL |
 | rst_ni | in | 1 | reset, active low |
-| early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast); two flip-flops resynchronise it |
+| early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast for its balance, (1 - duty) x T); two flip-flops resynchronise it |
+| early_n_i | in | 1 | EARLY_N from the falling-edge PFD (1: FB_N before REF_N, the line too fast for its balance, duty x T); two flip-flops resynchronise it; read by the band search only |
 | det_i | in | 1 | DET from the comparator (clocked by CKL) |
 | band_o | out | 4 | band code B[3:0] |
 | icp_o | out | 4 | pump current code ICP[3:0] |
@@ -1116,9 +1117,9 @@ the logic (`model/kniq/logic.py`) and the model's cold start.
 Reset: every output is a register with asynchronous reset (or, for the status and the read port,
 a function of such registers and of the fixed pump table), so no output is unknown after reset.
 The registers that are always written before they are read after a reset have no reset, which
-makes them smaller flip-flops without a tie cell in the layout: the EARLY synchronizer, kniq_seq's
-bias-wait and retry counts, kniq_bandsearch's trial registers (phase, counts, bracket and bits;
-set by every start) and kniq_lockdet's counts and pulses (cleared by the first edge while the
+makes them smaller flip-flops without a tie cell in the layout: the two EARLY synchronizers,
+kniq_seq's bias-wait and retry counts, kniq_bandsearch's trial registers (pass, the first pass's
+result, phase, counts, bracket and bits; set by every start) and kniq_lockdet's counts and pulses (cleared by the first edge while the
 sequencer is idle); lock_o, the band and every state register keep theirs, and kniq_integ keeps
 all of its resets (its co-simulation images run it without the sequencer's clear). Outputs are
 the same cycle for cycle as with every register reset: bench logic compares the RTL with the
@@ -1133,22 +1134,111 @@ The lockstep bench is not committed (it needs the earlier RTL beside the present
 ### Start-up sequence and cold-start time
 
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
-search with PRESET held (kniq_bandsearch: trials at bands 1, 3, 7, 15 bracket the crossing from the
-fast end, a binary search inside the bracket finds the largest band still early at VMID, one trial
-confirms; 3 + 8 cycles a trial, at most 8 trials), PRESET released, lock after the first window and
-3 quiet windows of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots of 4 + 8
-cycles a round, SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then one-LSB
-bang-bang; settled after 2 calm decisions of every loop), done. The cold-start budget, a count in
-kniq_seq's header: 467 cycles, 1.87 us at 2 GHz, when every loop settles in seven rounds (48 cycles
-a round more otherwise), against the specification's 3 us.
+search with PRESET held (kniq_bandsearch, below: two searches, one on each PFD's EARLY, 3 + 8 cycles
+a trial, at most 8 trials each), PRESET released, lock after the first window and 3 quiet windows
+of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots of 4 + 8 cycles a round,
+SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then one-LSB bang-bang; settled
+after 2 calm decisions of every loop), done. The cold-start budget, a count in kniq_seq's header:
+555 cycles, 2.22 us at 2 GHz, when every loop settles in seven rounds (48 cycles a round more
+otherwise), against the specification's 3 us (467 cycles, 1.87 us, with the one search before).
+
+**Band search (kniq_bandsearch).** Each PFD's EARLY samples its FB on its REF's rising edge. The
+rising-edge PFD's (FB = t4n, made by the input's falling edge, against REF = t0p's rising edge)
+balances where the line's delay D is (1 - d) T for an input of duty d and period T, the
+falling-edge PFD's (FB_N = t4p against REF_N = t0n) where D = d T; the loop, with both pumps, locks
+the line at T/2, the mean of the two. A search on the rising PFD's EARLY alone, as before, picks a
+band shifted by the duty (design note "Band search: the balance lay at the input's duty, not at
+half a period"). The search therefore runs twice at VMID with PRESET held: pass 0 on EARLY, pass 1
+on EARLY_N. Each pass brackets the crossing from the fast end (trials at bands 1, 3, 7, 15, so that
+no trial band is longer than a period, where EARLY would read early again), finds the largest
+band still early by a binary search inside the bracket and confirms it with one trial; a pass that
+ends at band 15 still early counts as band 16, one at band 0 still late as band -1. The result is
+the two bands' mean rounded up, within 0 to 15; STATUS.edge only where the mean itself lies outside
+0 to 15. With a band's delay at VMID nearly affine in its code (the line's bands, section "Line"),
+the mean lands within a band of the band whose delay at VMID is T/2; at 50 % both passes read
+alike and give the one search's band, so nothing moves there. Rounded up, because each pass's band
+is the floor of its crossing, so that the floors' mean lies up to a band below the crossings':
+over the three parameter files, 2 to 4 GHz in 50 MHz steps and 40 to 60 % inputs (615 cases,
+tests/test_logic.py's test of the rounding at commit 5efb84b, model), rounded up gives the band
+nearest T/2 in 414 cases and leaves none without a lock inside the pump's window; rounded down 170
+and 6. Trials: at most 16 (176 cycles, 0.70 us at 2 GHz).
+
+Why both PFDs' decisions and not the direction that VCTRL takes from VMID: the decisions are
+there already (the falling-edge PFD's EARLY flip-flop drove only a dummy load; it is now kniq_ana's
+EARLY_N), they are read at VMID with PRESET held, as the one search was, and each trial stays
+3 + 8 cycles. Reading VCTRL's direction would need a comparator on VCTRL against VMID in the analog
+IP, a new block with its own offset, which the window's 10 mV scale of a band's step would have to
+beat, and each trial would have to release PRESET and let both pumps act for a while before the
+comparator decides, then preset VCTRL again: a longer trial, and the search would no longer see the
+line at VMID. The cost of the two passes is one more search, 88 cycles at most (0.35 us at 2 GHz),
+inside the budget.
 
 Cold start at 2 GHz, reset release to done (model: the logic's mirror around the plant; the
-specification's row reads bench model's figure): 2.02 us at tt (commit 2233236), 1.98 us at ss
-(commit 8e8254a), 1.61 us at ff (commit af5808e); limit 3 us. The logic bench (the RTL around the
-plant, below) gives the cold start at 2, 3 and 4 GHz on the parameter files
-tests/cases/params_<corner>.json rather than on block runs of its own (2.072 us at tt, 2 GHz). The
-bias wait covers VCTRL's preset: from 0.05 V to within 5 mV of VMID in 3.31 / 2.81 / 3.30 ns at
-tt / ss / ff (bench pump).
+specification's row reads bench model's figure, which these block runs gave before the band search
+on both PFDs): 2.02 us at tt (commit 2233236), 1.98 us at ss (commit 8e8254a), 1.61 us at ff
+(commit af5808e); limit 3 us. The same function of bench model (cold_start_us: the mirror around
+the plant at 2 GHz, 50 % input) on the committed parameter files tests/cases/params_<corner>.json
+(model; not the block runs of bench model): 2.072 / 1.984 / 1.848 us at tt / ss / ff before the two
+searches (commit 5267b2a), 2.424 / 2.248 / 2.024 us with them (commit 25c1cd9). The logic bench
+(the RTL around the plant, below) gives the cold start at 2, 3 and 4 GHz on the same parameter
+files. The bias wait covers VCTRL's preset: from 0.05 V to within 5 mV of VMID in 3.31 / 2.81 /
+3.30 ns at tt / ss / ff (bench pump).
+
+**Start-up by input duty** (model: `python3 scripts/duty_startup_table.py`, the mirror around the
+model's plant on the committed parameter files, the pump bound to its window as in bench logic,
+to done or cal_fail; before: the tree of commit 5267b2a, one search on the rising PFD's EARLY;
+after: commit 5efb84b, both). Band found (e: STATUS.edge), VCTRL when lock was declared, the end
+(cal_fail with both duty codes at +-31 in every cal_fail case, before and after) and the time to it:
+
+| Corner, input | Duty | Before: band, VCTRL, end, time | After: band, VCTRL, end, time |
+|---|---|---|---|
+| tt, 2 GHz | 40 % | 10, 0.388 V, cal_fail, 3.436 us | 8, 0.310 V, cal_fail, 3.964 us |
+| | 45 % | 9, 0.350 V, cal_fail, 3.436 us | 8, 0.308 V, cal_fail, 4.140 us |
+| | 50 % | 8, 0.305 V, done, 2.072 us | 8, 0.305 V, done, 2.424 us |
+| | 55 % | 7, 0.244 V, done, 1.912 us | 8, 0.304 V, done, 2.376 us |
+| | 60 % | 6, 0.190 V, cal_fail, 3.324 us | 8, 0.303 V, cal_fail, 3.964 us |
+| tt, 4 GHz | 40 % | 4, 0.398 V, cal_fail, 1.630 us | 3, 0.332 V, cal_fail, 1.806 us |
+| | 45 % | 3, 0.330 V, done, 0.992 us | 3, 0.330 V, done, 1.080 us |
+| | 50 % | 2, 0.244 V, done, 0.948 us | 2, 0.244 V, done, 1.036 us |
+| | 55 % | 2, 0.244 V, done, 0.964 us | 3, 0.329 V, done, 1.080 us |
+| | 60 % | 1, 0.517 V (the window's top), cal_fail, 1.638 us | 3, 0.328 V, done, 0.984 us |
+| ss, 2 GHz | 40 % | 6, 0.369 V, cal_fail, 3.260 us | 5, 0.303 V, cal_fail, 3.788 us |
+| | 45 % | 5, 0.299 V, cal_fail, 3.260 us | 5, 0.299 V, cal_fail, 3.788 us |
+| | 50 % | 5, 0.296 V, done, 1.984 us | 5, 0.296 V, done, 2.248 us |
+| | 55 % | 4, 0.199 V, done, 1.824 us | 5, 0.294 V, done, 2.248 us |
+| | 60 % | 3, 0.144 V (the window's bottom), cal_fail, 3.324 us | 5, 0.293 V, cal_fail, 3.788 us |
+| ss, 4 GHz | 40 % | 2, 0.400 V, cal_fail, 1.542 us | 1, 0.277 V, cal_fail, 1.630 us |
+| | 45 % | 1, 0.275 V, done, 0.852 us | 1, 0.275 V, done, 0.896 us |
+| | 50 % | 1, 0.273 V, done, 0.948 us | 1, 0.273 V, done, 1.036 us |
+| | 55 % | 0, 0.182 V, done, 0.896 us | 1, 0.273 V, done, 0.992 us |
+| | 60 % | 0 e, 0.183 V, done, 1.144 us | 1, 0.273 V, done, 1.232 us |
+| ff, 2 GHz | 40 % | 15 e, 0.337 V, cal_fail, 3.084 us | 14, 0.310 V, cal_fail, 3.788 us |
+| | 45 % | 15 e, 0.334 V, cal_fail, 3.084 us | 15, 0.334 V, cal_fail, 3.788 us |
+| | 50 % | 15 e, 0.332 V, done, 1.848 us | 15 e, 0.332 V, done, 2.024 us |
+| | 55 % | 13, 0.275 V, done, 2.104 us | 15, 0.330 V, done, 2.248 us |
+| | 60 % | 11, 0.210 V, cal_fail, 3.500 us | 14, 0.303 V, cal_fail, 3.788 us |
+| ff, 4 GHz | 40 % | 7, 0.389 V, cal_fail, 1.718 us | 5, 0.301 V, cal_fail, 1.982 us |
+| | 45 % | 6, 0.348 V, done, 0.968 us | 5, 0.299 V, done, 1.100 us |
+| | 50 % | 5, 0.298 V, done, 0.968 us | 5, 0.298 V, done, 1.100 us |
+| | 55 % | 4, 0.243 V, done, 0.984 us | 5, 0.297 V, done, 1.100 us |
+| | 60 % | 3, 0.553 V (the window's top), cal_fail, 1.726 us | 5, 0.297 V, done, 1.144 us |
+
+VMID is 0.325 / 0.307 / 0.341 V at tt / ss / ff; the pump's window 0.123 to 0.517, 0.144 to 0.468
+and 0.121 to 0.553 V. After, VCTRL at lock lies within 81 mV of VMID in every case (the largest at
+50 %, tt, 4 GHz, unchanged: band 2 at 0.244 V); before, up to 212 mV above (ff, 4 GHz, 60 %: the
+window's top) and 163 mV below (ss, 2 GHz, 60 %: the window's bottom). Done: 18 of 30 cases after,
+16 before; 4 GHz at 60 % now ends done at every corner (before: cal_fail at tt and ff, a loop
+railed at the window's top; done at ss in band 0 with the edge flag). The 12 that end in cal_fail
+after (2 GHz at 40, 45 and 60 %, 4 GHz at 40 %, every corner) are all a duty beyond the range of
+the duty correction DACs at the buffers' inputs (codes +-31, a sign and five bits): bench logic
+checks that each locks in the band nearest half a period and then saturates both duty codes
+(section "Figures of the logic bench"). 2 GHz at 45 % and 4 GHz at 40 % stop 0.9 to 1.7 ps of the
+detector's reading short of the trip point, 2 GHz at 40 and 60 % 24 to 27 ps. The cold start takes
+0.04 to 0.35 us longer with the second search (largest at tt, 2 GHz: 2.424 us against 2.072 us at
+50 %); every case that ends done does so within 2.43 us, against the specification's 3 us. The
+lock detector (kniq_lockdet, counts of the rising PFD's EARLY) declared lock in every case: in lock
+at 40 or 60 % the rising PFD sits (1/2 - d) T from its own balance, EARLY holds one value, and the
+windows' counts are quiet.
 
 Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
 (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
@@ -1198,17 +1288,20 @@ starts again from the bias wait when bypass is left.
 `scripts/rtl.tcl` builds `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full schedule, register port
 tied off: registers at their reset values) and `kniq_ctrl_cosim_loop_b0.vvp` .. `_b15.vvp` (the
 closed-loop deck's short schedule, no band search, starting at band N; rtl/kniq_ctrl_cosim.sv gives
-its timeline). A-device vectors, first net the most significant: inputs `[det early rst_n ckl]`,
+its timeline). A-device vectors, first net the most significant: inputs `[early_n det early rst_n
+ckl]` (early_n, the falling-edge PFD's EARLY, is read only by the band search, which the short
+images run only after a loss of lock),
 outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0 d_s..d_d0
 c_s..c_d0 b_s..b_d0 a_s..a_d0]` (46 nets, through two Verilog ports of 14 and 32 bits: d_cosim
 stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values.
 
-Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY held low,
+Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY and EARLY_N held low,
 DET = SEL0 through two kit inverters, the measured bits through kit inverters), run `signoff sim
 signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at 7.04 ns, PRESET
 falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 and code A = +1 at 39.04 ns,
 band 3 at the end: the RTL's timeline; CKL (at its kit inverter) to PRESET at its kit inverter 16.7
-ps; 44 s of CPU. Bench `cosim_integ` (the integrators' image alone, benches/cosim_integ.sp), same
+ps; 44 s of CPU. With EARLY_N in the input vector (the same bench and corner, at commit 9d64525): the
+same times (7.04, 15.04, 21.04, 39.04 ns), band 3, code A +1, 16.67 ps. Bench `cosim_integ` (the integrators' image alone, benches/cosim_integ.sp), same
 corner, at commit cf0c323: code_a = +7, code_b = -7, code_c = -7, code_d = +7, SEL 0, slot_cycles 6,
 as its header predicts for the integrators that halve their step after every decision; CKL to the
 first code bit 17.3 ps; 3 min 34 s of CPU.
@@ -1257,6 +1350,42 @@ and DET each flipped in 5 % of the cycles (a seeded stand-in for noise, which th
 done in 2.024 us at 2 GHz and 0.924 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
+
+With the band search on both PFDs' EARLY (commit 25c1cd9, `signoff sim signoff/kniq.toml logic
+--corner tt_0.70V_25C`, KNIQ_JOBS=1, 1 min 47 s of wall time): 397 checks, 0 failures, 12 listed
+misses, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle, EARLY_N
+driven from the plant beside EARLY. The cold starts at 50 % (the first figures before the two
+searches, on the same parameter files, the second figure of the table above):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.072 -> 2.424 us | 1.323 -> 1.499 us | 0.948 -> 1.036 us |
+| ss_0.665V_100C | 1.984 -> 2.248 us | 1.232 -> 1.349 us | 0.948 -> 1.036 us |
+| ff_0.735V_0C | 1.848 -> 2.024 us | 1.349 -> 1.584 us | 0.968 -> 1.100 us |
+
+Cold start at a 40, 45, 55 and 60 % input (test duty_cold_start_test, 24 cases: 2 and 4 GHz, the
+three parameter files). Every case: the band found within one of the band nearest half a period at
+VMID (or, where one PFD's balance lies beyond the bands' reach, between the band of the other and
+that band), no edge flag, the band able to lock, lock declared. Then, where the model puts the
+duty within the duty DACs' range (the detector's reading changes sign between codes -31 and +31):
+done within 3 us, ICP from the table, duty and quadrature trimmed as at 50 %; where it does not:
+cal_fail, with both duty codes at +-31 before it, printed as a listed miss (`listed miss: CASE:
+...`, `listed_misses = N`), which the bench counts apart from failures. Time to done, us (model):
+
+| | 40 % | 45 % | 55 % | 60 % |
+|---|---|---|---|---|
+| tt, 2 GHz | cal_fail (miss) | cal_fail (miss) | 2.376 | cal_fail (miss) |
+| tt, 4 GHz | cal_fail (miss) | 1.080 | 1.080 | 0.984 |
+| ss, 2 GHz | cal_fail (miss) | cal_fail (miss) | 2.248 | cal_fail (miss) |
+| ss, 4 GHz | cal_fail (miss) | 0.896 | 0.992 | 1.232 |
+| ff, 2 GHz | cal_fail (miss) | cal_fail (miss) | 2.248 | cal_fail (miss) |
+| ff, 4 GHz | cal_fail (miss) | 1.100 | 1.100 | 1.144 |
+
+Bands found: 8 / 5 / 14 or 15 at 2 GHz (tt / ss / ff) and 3 / 1 / 5 at 4 GHz, whatever the duty. The
+done cases end with duty errors within one LSB of the detector's trip point (-0.52 to +0.80 ps of
+high time against an LSB of 0.82 ps) and the quadrature code within 1.5 LSB. At 60 % and 4 GHz (and
+55 % at 2 GHz) the duty codes end at or next to -31: in range by less than 0.8 ps of the
+detector's reading.
 
 ## The logic's layout (kniq_ctrl through the stock OpenROAD flow; bench flow)
 
@@ -1349,7 +1478,7 @@ derate; bench flow then prints derate_pct = 0 and row flow_derate fails.
 |---|---|---|---|
 | Failed calibration | cal_fail_o, STATUS.cal_fail | a correction cut short by the code range twice in a row, again after one more search (a false lock, a line not at half a period, runs the quadrature search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every DAC code and the Q code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
 | Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
-| End band | STATUS.edge | the band search ended at band 15 still early or band 0 still late at VMID | the band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
+| End band | STATUS.edge | the mean of the band search's two passes (one on each PFD's EARLY; a pass that ends at band 15 still early counts as band 16, one at band 0 still late as band -1) lies outside 0 to 15 | the end band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
 | Refused write | STATUS.err (sticky, CLEAR bit 0) | a register write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
 What the lock detector cannot see: a loss of lock that leaves EARLY at the value it had in lock (an
