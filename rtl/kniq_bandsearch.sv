@@ -1,6 +1,6 @@
 // kniq_bandsearch: the line's 4-bit band code, searched on counts of both PFDs' EARLY so that
-// the band found is the one whose delay at VMID is nearest half a period, whatever the input's
-// duty.
+// the band found lies within a band of the one whose delay at VMID is half a period, whatever
+// the input's duty.
 //
 // What it does
 //   While the sequencer holds PRESET high (VCTRL at VMID), each trial sets a band code, waits
@@ -14,8 +14,8 @@
 //   line's delay D is (1 - d) T for an input of duty d and period T; the falling PFD's
 //   (early_n_i: FB_N = T4P against REF_N = T0N) where D = d T. Neither balances at T/2 unless
 //   d = 1/2, and the loop, with its two pumps, locks the line at T/2: a search on one of them
-//   alone picks a band shifted by the duty (at tt, 2 GHz: band 10 at a 40 % input, 6 at 60 %,
-//   against 8 at 50 %), which at the ends of the duty range leaves the loop to lock at the edge
+//   alone picks a band shifted by the duty (the model's tt parameters at 2 GHz: band 10 at a 40 %
+//   input, 6 at 60 %, against 8 at 50 %), which at the ends of the duty range leaves the loop to lock at the edge
 //   of its window or not at all. Their mean is T/2: with a band's delay at VMID nearly affine in
 //   its code, the mean of the bands where each balances lies within a band of the band whose
 //   delay is T/2. At 50 % the two EARLYs read alike and both searches give the same band r, the
@@ -55,8 +55,8 @@
 //   band beyond an end and one well inside still points inside the range, at a band the pump can
 //   pull from VMID to half a period.
 //   Trials: at most 2 x (BandBits + (BandBits - 1) + 1) = 16, of SettleCycles + WindowCycles
-//   each (176 cycles with kniq_pkg's numbers); 6 trials (66 cycles) when band 0 is the answer
-//   of both.
+//   each (176 cycles with kniq_pkg's numbers); 4 trials (44 cycles) when band 0 is the answer
+//   of both, 8 (88 cycles) when both end beyond the slow end.
 //
 // Controls
 //   start_i (a pulse): begin a search (pass 0; band_o goes to band 1 on the next edge); a start
