@@ -39,7 +39,9 @@ def test_band_search_picks_the_slowest_band_still_early(f_hz, want):
     assert band == want and fail == 0
     # the next band is late, this one early
     assert line.vmid_delay(want, f_hz) < 0.5 / f_hz < line.vmid_delay(want + 1, f_hz)
-    assert len(trials) <= 9
+    # two passes (kniq_bandsearch: one on each PFD's EARLY, the same at a 50 % input), at most 8
+    # trials each
+    assert len(trials) <= 16
 
 
 def test_band_search_flags_an_end_band():

@@ -1131,6 +1131,15 @@ registers without reset before each reset's release, and 600,000 over three more
 left unknown (x) from time zero and stale after each reset; the run reached every sequencer state.
 The lockstep bench is not committed (it needs the earlier RTL beside the present one).
 
+The layout of the RTL with the band search on both PFDs (`make flow NUM_CORES=1` on the tree of
+commit 9d64525, 1679 s of wall time; the flow's static timing, not transistors): route_violations
+0, setup slack 15.47 ps at the slow corner (reg_addr_i[4] to reg_rdata_o[1], the register port's
+combinational read, as before) and 316.34 ps at the fast, hold slack 71.19 and 30.53 ps, no
+negative slack and no violating endpoint at either; 3452 cells, 291 registers (8 more: the second
+EARLY synchronizer, the pass bit and the first pass's 5-bit result), 387.03 um^2 of cells in a core
+of 780.90 um^2. Section "The logic's layout" gives the run before it (commit ee84a30: setup slack
+28.81 ps slow, 3275 cells).
+
 ### Start-up sequence and cold-start time
 
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
@@ -1174,9 +1183,11 @@ line at VMID. The cost of the two passes is one more search, 88 cycles at most (
 inside the budget.
 
 Cold start at 2 GHz, reset release to done (model: the logic's mirror around the plant; the
-specification's row reads bench model's figure, which these block runs gave before the band search
-on both PFDs): 2.02 us at tt (commit 2233236), 1.98 us at ss (commit 8e8254a), 1.61 us at ff
-(commit af5808e); limit 3 us. The same function of bench model (cold_start_us: the mirror around
+specification's row reads bench model's figure): with the band search on both PFDs, 2.376 us at
+tt (`signoff sim signoff/kniq.toml model --corner tt_0.70V_25C` at commit 7a11ffe, the blocks as
+transistors, 886 s of CPU; the bands it picks, 2 at 4 GHz and 8 at 2 GHz, unchanged; its
+band_trials figures count both passes, 6 and 14); ss and ff not re-run. Before it: 2.02 us at tt
+(commit 2233236), 1.98 us at ss (commit 8e8254a), 1.61 us at ff (commit af5808e); limit 3 us. The same function of bench model (cold_start_us: the mirror around
 the plant at 2 GHz, 50 % input) on the committed parameter files tests/cases/params_<corner>.json
 (model; not the block runs of bench model): 2.072 / 1.984 / 1.848 us at tt / ss / ff before the two
 searches (commit 5267b2a), 2.424 / 2.248 / 2.024 us with them (commit 25c1cd9). The logic bench
@@ -1351,9 +1362,9 @@ done in 2.024 us at 2 GHz and 0.924 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
 
-With the band search on both PFDs' EARLY (commit 25c1cd9, `signoff sim signoff/kniq.toml logic
---corner tt_0.70V_25C`, KNIQ_JOBS=1, 1 min 47 s of wall time): 397 checks, 0 failures, 12 listed
-misses, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle, EARLY_N
+With the band search on both PFDs' EARLY (commit 7a11ffe, `signoff sim signoff/kniq.toml logic
+--corner tt_0.70V_25C`, KNIQ_JOBS=1, 2 min 5 s of wall time, bench_cpu_s 119.8; the same figures at
+commit 25c1cd9 in 1 min 47 s): 397 checks, 0 failures, 12 listed misses, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle, EARLY_N
 driven from the plant beside EARLY. The cold starts at 50 % (the first figures before the two
 searches, on the same parameter files, the second figure of the table above):
 
