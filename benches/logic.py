@@ -47,14 +47,15 @@ RTL = ["kniq_pkg.sv", "kniq_integ.sv", "kniq_bandsearch.sv", "kniq_lockdet.sv", 
        "kniq_regs.sv", "kniq_ctrl.sv"]
 TEST_MODULE = "kniq_ctrl_tests"
 TESTS = ("reset_test", "cold_start_test", "duty_cold_start_test", "noisy_cold_start_test",
-         "out_of_range_test", "loss_of_lock_test", "hold_test", "bypass_test", "register_test")
+         "out_of_range_test", "loss_of_lock_test", "hold_test", "search_hold_restart_test",
+         "bypass_test", "register_test")
 # The order in which the tests are started: the longest first (seconds of one run of commit
 # e916c68, all eight in one process: cold start 22.8, out of range 16.5, loss of lock 7.2,
 # bypass 4.8, noisy cold start 4.5, registers 3.3, hold 2.6, reset 1.9; the duty cold starts,
 # 24 cases, the longest of all)
 START_ORDER = ("duty_cold_start_test", "cold_start_test", "out_of_range_test",
                "loss_of_lock_test", "bypass_test", "noisy_cold_start_test", "register_test",
-               "hold_test", "reset_test")
+               "hold_test", "search_hold_restart_test", "reset_test")
 
 
 def fail(msg: str) -> None:

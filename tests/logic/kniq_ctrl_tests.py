@@ -16,8 +16,8 @@ corner's block parameters (tests/cases/params_<corner>.json), cold start at a 40
 input at 2 and 4 GHz at each corner (done, or where the duty lies beyond the correction DACs'
 range, cal_fail with both duty codes at the end of their range: a listed miss), a rate where no
 band can lock (cal_fail and parked codes), loss of lock by input frequency steps both ways and
-the relock, hold (every code frozen), bypass (codes from the registers), refused and accepted
-writes.
+the relock, hold (every code frozen), hold and a restart in the band search's second pass, bypass
+(codes from the registers), refused and accepted writes.
 
 Listed misses: a case whose outcome is a known shortfall of the design (the check verifies that
 outcome, so it passes) also writes a line to "misses", which bench logic prints as a listed miss;
@@ -36,8 +36,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 
-from kniq.logic import (SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_LOCK, SEQ_NAMES, KniqCtrl,
-                        from_sign_mag)
+from kniq.logic import (SEQ_BIAS, SEQ_CORR, SEQ_IDLE, SEQ_LOCK, SEQ_NAMES, SEQ_SEARCH,
+                        KniqCtrl, from_sign_mag)
 from kniq.rtlparams import load
 from standins import NoisyBits, QDacStandin
 
@@ -706,6 +706,55 @@ async def hold_test(dut):
     await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b100)})
     n, o = await bench.run(plant, 1000, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
     check(case, "after hold, normal mode goes on to done", o["done_o"] == 1, f"{n} cycles")
+    bench.mirror_check(case)
+
+
+@cocotb.test()
+async def search_hold_restart_test(dut):
+    """Hold and a restart in the band search's second pass (the falling PFD's EARLY), at a 40 %
+    input where the two passes read differently (tt, 2 GHz): under hold every output and the
+    sequencer's state stay frozen; after it, and after a restart (CLEAR bit 2) in that pass, the
+    search runs both passes again and ends at the band of an undisturbed search."""
+    bench = Bench(dut)
+    await bench.start()
+    params = params_of("tt_0.70V_25C")
+    case = "search hold and restart, tt 2 GHz 40 % input"
+    await bench.reset()
+    plant = make_plant(params, 2.0e9, 0.40)
+    in_pass1 = lambda o: bench.mirror.bs.pass_ == 1 and bench.mirror.bs.state == bench.mirror.bs.COUNT
+    n, _ = await bench.run(plant, 400, until=in_pass1, write_at={0: (P.AddrRate, 0)})
+    check(case, "the search reached its second pass", in_pass1(None), f"{n} cycles")
+    await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b101)})
+    frozen = bench.outputs()
+    state0 = await bench.read(plant, P.AddrState)
+    moved = set()
+    for _ in range(40):
+        o = await bench.cycle_once(plant)
+        moved |= {k for k in CODE_OUTPUTS if o[k] != frozen[k]}
+    state1 = await bench.read(plant, P.AddrState)
+    check(case, "hold in the second pass: every code and the state frozen for 40 cycles",
+          not moved and state0 == state1, f"moved {sorted(moved) or 'none'}, state {state0} -> {state1}")
+    await bench.run(plant, 2, write_at={0: (P.AddrCtrl, 0b100)})
+    left = lambda o: bench.mirror.state >= SEQ_LOCK
+    n, _ = await bench.run(plant, 400, until=left)
+    band_held = bench.mirror.bs.band
+    check(case, "after hold the search ends at the band nearest half a period (model)",
+          band_held == nearest_half_period_band(params, 2.0e9), f"band {band_held}")
+    # a restart in the second pass: both passes again
+    await bench.run(plant, 2, write_at={0: (P.AddrClear, 0x04)})
+    n, _ = await bench.run(plant, 400, until=in_pass1)
+    await bench.run(plant, 1, write_at={0: (P.AddrClear, 0x04)})
+    await bench.run(plant, 10, until=lambda o: bench.mirror.state == SEQ_BIAS)
+    await bench.run(plant, 40, until=lambda o: bench.mirror.state == SEQ_SEARCH)
+    await bench.run(plant, 2)
+    bs = bench.mirror.bs
+    check(case, "a restart in the second pass starts the search from its first pass at band 1",
+          bench.mirror.state == SEQ_SEARCH and bs.pass_ == 0 and bs.band == 1
+          and bs.state == bs.SETTLE and bench.outputs()["band_o"] == 1,
+          f"state {SEQ_NAMES[bench.mirror.state]}, pass {bs.pass_}, band {bs.band}")
+    n, _ = await bench.run(plant, 400, until=left)
+    check(case, "after the restart the same band", bench.mirror.bs.band == band_held,
+          f"band {bench.mirror.bs.band} (before {band_held}), {n} cycles")
     bench.mirror_check(case)
 
 

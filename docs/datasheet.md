@@ -1362,9 +1362,11 @@ done in 2.024 us at 2 GHz and 0.924 us at 4 GHz, trimmed as without noise. (A
 scratch run of the mirror alone with 10 % flips over the three parameter files and three seeds took
 up to 734 cycles, 2.94 us, at 2 GHz: noise of that order eats the margin.)
 
-With the band search on both PFDs' EARLY (commit 7a11ffe, `signoff sim signoff/kniq.toml logic
---corner tt_0.70V_25C`, KNIQ_JOBS=1, 2 min 5 s of wall time, bench_cpu_s 119.8; the same figures at
-commit 25c1cd9 in 1 min 47 s): 397 checks, 0 failures, 12 listed misses, reset_unknown_outputs 0; the RTL and the mirror agreed on every output every cycle, EARLY_N
+With the band search on both PFDs' EARLY (`signoff sim signoff/kniq.toml logic --corner
+tt_0.70V_25C`, KNIQ_JOBS=1, on the tree committed with this paragraph: 2 min 10 s of wall time,
+bench_cpu_s 123.3): 404 checks, 0 failures, 12 listed misses, reset_unknown_outputs 0 (at commit
+7a11ffe, before the test of hold and restart in the search's second pass: 397 checks, the same
+figures otherwise, 2 min 5 s); the RTL and the mirror agreed on every output every cycle, EARLY_N
 driven from the plant beside EARLY. The cold starts at 50 % (the first figures before the two
 searches, on the same parameter files, the second figure of the table above):
 
@@ -1391,6 +1393,12 @@ cal_fail, with both duty codes at +-31 before it, printed as a listed miss (`lis
 | ss, 4 GHz | cal_fail (miss) | 0.896 | 0.992 | 1.232 |
 | ff, 2 GHz | cal_fail (miss) | cal_fail (miss) | 2.248 | cal_fail (miss) |
 | ff, 4 GHz | cal_fail (miss) | 1.100 | 1.100 | 1.144 |
+
+Hold and restart in the search's second pass (test search_hold_restart_test; tt, 2 GHz, 40 %):
+under hold every code and the sequencer's state stay frozen for 40 cycles; after it, and after a
+restart (CLEAR bit 2) in that pass, which starts the search again from its first pass at band 1,
+the search ends at band 8, the band nearest half a period; the RTL and the mirror agree every
+cycle.
 
 Bands found: 8 / 5 / 14 or 15 at 2 GHz (tt / ss / ff) and 3 / 1 / 5 at 4 GHz, whatever the duty. The
 done cases end with duty errors within one LSB of the detector's trip point (-0.52 to +0.80 ps of
