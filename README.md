@@ -7,7 +7,9 @@ differential current-starved delay cells with cross-coupled latches (after a sha
 degrees on both edges of the input: one tri-state PFD compares the rising edges, a second the
 falling ones, each with its current-steering pump into one MOS loop capacitor, so that the line is
 half a period whatever the input's duty. A 4-bit capacitor band code sets the line's range; the
-logic finds it by a binary search on counts of the rising-edge PFD's EARLY decision. Every cell
+logic finds it by two binary searches at VMID, one on counts of each PFD's EARLY decision, and
+takes the mean of their bands (the rising PFD's decision balances at a line of (1 - duty) x T, the
+falling one's at duty x T, their mean at half a period whatever the input's duty). Every cell
 output carries the same tap stage; behind the taps, the loop nodes (ref, fb, ref_n, fb_n) and the
 phase buffers' inputs (bi0 to bi270) are separate, so no correction code moves the loop. One
 detector, stacked source-coupled pairs with a self-biased common mode, serves the duty loops and
@@ -33,7 +35,7 @@ SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured
  ref,   fb   --> kniq_pfd (rising edges)  -- UP/DN --> kniq_cp --+
  ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
                  CLR of both PFDs = PRESET or not EN (kit cells)  |
- EARLY of the rising-edge PFD --> logic                            v
+ EARLY (rising-edge PFD), EARLY_N (falling-edge PFD) --> logic     v
                           kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
                                      VMID --> pumps (preset level of VCTRL)
  ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
