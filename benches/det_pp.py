@@ -76,9 +76,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from kniq.measure import MeasureError, read_wrdata  # noqa: E402
+from kniq.measure import MeasureError, edges, read_wrdata  # noqa: E402
 from kniq.mismatch import with_mismatch  # noqa: E402
-from kniq.spacing import phase_edges, worst_over_phases  # noqa: E402
+from kniq.spacing import phase_delays, phase_edges, worst_over_phases  # noqa: E402
 
 BENCH = "det_pp"
 DECK = ROOT / "benches" / "det_pp.sp"
@@ -303,10 +303,11 @@ def sel_points(segs, bit, vdd, t_stop):
 
 
 def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0, extra=None,
-               assignment=None, probe_names=PROBES):
+               assignment=None, probe_names=PROBES, body_edit=None, extra_nodes=()):
     """The deck of one transient of segments; `extra` a further file of subcircuits, `assignment`
     the slices' mismatch groups (--part groups), `probe_names` the devices whose delvtrand the log
-    prints (with a seed)."""
+    prints (with a seed), `body_edit` a function applied to the deck body (--part loads: the
+    buffered phases), `extra_nodes` further vectors written after the usual ones."""
     t_stop = seg_start(len(segs)) + extra_tail
     lines = [f"* KNIQ det_pp bench: {path.stem} (written by benches/det_pp.py from benches/det_pp.sp)"]
     if seed is not None:
@@ -315,6 +316,8 @@ def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0
     if extra is not None:
         lines.append(f".include {extra}")
     body = deck_body()
+    if body_edit is not None:
+        body = body_edit(body)
     lines.append(body if assignment is None else assign_cells(body, assignment))
     for k, name in enumerate(("0", "90", "180", "270")):
         lines.append(f"Vg{name} g{name} 0 pwl({pwl(phase_points(k, segs, t_stop + PERIOD, vdd))})")
@@ -323,6 +326,7 @@ def write_deck(path, segs, header, netlist, cell, vdd, seed=None, extra_tail=0.0
     nodes = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
     for k, s in enumerate(SLICES):
         nodes += [f"v({s}.int_p)", f"v({s}.int_n)", f"v(dp{k})", f"v(dn{k})"]
+    nodes += list(extra_nodes)
     lines += [f".tran 1p {t_stop:.6e} 0 {MAX_STEP}", ".control", "set noaskquit", "run",
               f"wrdata {path.stem}.dat {' '.join(nodes)}"]
     if seed is not None:
@@ -649,6 +653,297 @@ def trips_by(points, k, tag, xor=False):
 
 
 # ---------------------------------------------------------------------------------------------
+# Phase loads by SEL state (--part loads; tested in tests/test_det_pp.py)
+
+LOADS_SELS = (0, 1, 2, 3, 0, 1, 2, 3)   # every SEL state read twice, in the logic's round order
+C_BI = 1.5e-15           # stand-in for the trim DACs on each buffer input (kniq_ddac's Cbi, its header)
+PHASE_NAMES = ("0", "90", "180", "270")
+_DRIVER = re.compile(r"^xd(0|90|180|270)b\s+0\s+vdd\s+m(0|90|180|270)\s+ph(0|90|180|270)\s+INVx3_ASAP7_75t_R\s*$", re.I)
+LOAD_QUANTITIES = ("h", "s", "xq", "dr", "df")
+
+
+def buffered_body(body):
+    """The deck body with each phase made as the IP makes it: the bench's second driver of phase k
+    (a kit INVx3 into PHk) becomes a kit INVx1 into a kniq_tap, whose phase side OUTB (bi<k>, with
+    C_BI for the trim DACs and a wire) drives a kniq_buf into PHk (8 fF and the four slices' gates,
+    as before); the tap's loop side OUTL drives a kit INVx1 (a PFD input). Polarity is kept (the
+    tap and the buffer do not invert). All four driver lines must be found."""
+    out, found = [], set()
+    for line in body.split("\n"):
+        m = _DRIVER.match(line.strip())
+        if not m:
+            out.append(line)
+            continue
+        if not m[1] == m[2] == m[3]:
+            raise BenchError(f"a phase driver joins two phases: {line.strip()}")
+        k = m[1]
+        found.add(k)
+        out += [f"xd{k}b 0 vdd m{k} tin{k} INVx1_ASAP7_75t_R",
+                f"xtap{k} tin{k} tl{k} bi{k} vdd 0 kniq_tap",
+                f"xtl{k} 0 vdd tl{k} tlo{k} INVx1_ASAP7_75t_R",
+                f"Cbi{k} bi{k} 0 {{{C_BI:.3g}*c_scale}}",
+                f"xbuf{k} bi{k} ph{k} vdd 0 kniq_buf",
+                f"Cw_tin{k} tin{k} 0 {{c_wire*wire_k}}",
+                f"Cw_tl{k} tl{k} 0 {{c_wire*wire_k}}",
+                f"Cw_bi{k} bi{k} 0 {{c_wire*wire_k}}"]
+    if found != set(PHASE_NAMES):
+        raise BenchError(f"the deck's phase drivers were not all found: {sorted(set(PHASE_NAMES) - found)} missing")
+    return "\n".join(out)
+
+
+def loads_plan():
+    return [seg(sel, tag="loads") for sel in LOADS_SELS]
+
+
+def load_reads(t, v, segs, vdd, cycles=CYCLES):
+    """[{sel, h, s, xq, dr, df}, ...] a segment from the four phases' waveforms v: each phase's
+    high time less T/2 (h), rising spacing k -> k+1 less T/4 (s), the XOR's quantity (xq, the mean
+    of the rising and falling spacings), and its rising and falling delays from the ideal source
+    edges (dr, df; kniq.spacing.phase_delays), over `cycles` cycles of the segment's window."""
+    out = []
+    for i, sg in enumerate(segs):
+        if any(sg["dr"]) or any(sg["dh"]):
+            raise MeasureError("a loads segment moved a phase: the loads plan keeps every phase ideal")
+        w0, _ = seg_window(i)
+        h, s, g = phase_figures(t, v, vdd, w0, cycles)
+        dr, df = phase_delays(t, v, vdd, w0, PERIOD, cycles, T_PH0)
+        out.append({"sel": sg["sel"], "h": h, "s": s, "xq": [(s[k] + g[k]) / 2 for k in range(4)],
+                    "dr": dr, "df": df})
+    return out
+
+
+def loads_summary(reads):
+    """The phase-load figures (s) from the reads of load_reads, each SEL 0 to 3 read at least once:
+      per[m][q]      the mean over SEL m's reads of quantity q (four phases);
+      repeat         the largest difference between two reads of one SEL (the measurement's floor);
+      chop           the chop's residue: h, dr, df of SEL 0 less SEL 1 (the duty chop), h, xq, dr,
+                     df of SEL 2 less SEL 3 (the spacing chop), per phase;
+      spread         the largest less the least over the four SEL states of h, s, dr, df, per phase
+                     (the phases' modulation while the logic cycles SEL);
+      rest_duty[r], rest_spacing[r]   the errors at rest in SEL r after the loops have settled on
+                     their chopped means: h(r) - H for the high time (H = (h(0) + h(1)) / 2) and
+                     s(r) - X + (H_k+1 - H_k) / 2 for the rising spacing k -> k+1 (X = (xq(2) +
+                     xq(3)) / 2, the duty trims' share of the XOR's quantity put back), per phase;
+      best_rest      the SEL whose worst rest error over phases and both quantities is least (the
+                     lowest such SEL on a tie)."""
+    by = {m: [r for r in reads if r["sel"] == m] for m in range(4)}
+    missing = [m for m in range(4) if not by[m]]
+    if missing:
+        raise MeasureError(f"the loads reads lack SEL {missing}")
+    for r in reads:
+        if r["sel"] not in by:
+            raise MeasureError(f"a read of SEL {r['sel']} (0 to 3 wanted)")
+        for q in LOAD_QUANTITIES:
+            a = np.asarray(r[q], dtype=float)
+            if a.shape != (4,) or not np.all(np.isfinite(a)):
+                raise MeasureError(f"SEL {r['sel']}: quantity {q} is not four finite numbers")
+    per = {m: {q: np.mean([r[q] for r in by[m]], axis=0) for q in LOAD_QUANTITIES} for m in range(4)}
+    repeat = 0.0
+    for m in range(4):
+        for q in LOAD_QUANTITIES:
+            a = np.array([r[q] for r in by[m]])
+            repeat = max(repeat, float(np.max(a.max(axis=0) - a.min(axis=0))))
+    chop = {"duty": {q: per[0][q] - per[1][q] for q in ("h", "dr", "df")},
+            "spacing": {q: per[2][q] - per[3][q] for q in ("h", "xq", "dr", "df")}}
+    spread = {q: np.max([per[m][q] for m in range(4)], axis=0) - np.min([per[m][q] for m in range(4)], axis=0)
+              for q in ("h", "s", "dr", "df")}
+    big_h = (per[0]["h"] + per[1]["h"]) / 2
+    big_x = (per[2]["xq"] + per[3]["xq"]) / 2
+    rest_duty, rest_spacing = {}, {}
+    for m in range(4):
+        rest_duty[m] = per[m]["h"] - big_h
+        rest_spacing[m] = per[m]["s"] - big_x + (np.roll(big_h, -1) - big_h) / 2
+    worst = [max(np.max(np.abs(rest_duty[m])), np.max(np.abs(rest_spacing[m]))) for m in range(4)]
+    return {"per": per, "repeat": repeat, "chop": chop, "spread": spread, "rest_duty": rest_duty,
+            "rest_spacing": rest_spacing, "rest_worst": worst, "best_rest": int(np.argmin(worst))}
+
+
+def signed_worst(a):
+    """The element of largest magnitude, with its sign."""
+    a = np.asarray(a, dtype=float)
+    return float(a[int(np.argmax(np.abs(a)))])
+
+
+def loads_report(summary):
+    """Print the figures of loads_summary, one `name = number` a phase (ps)."""
+    names = {"h": "high", "s": "spacing", "xq": "xor", "dr": "rise_delay", "df": "fall_delay"}
+
+    def each(prefix, a):
+        for k, x in enumerate(a):
+            print(f"{prefix}_ph{90 * k}_ps = {x / PS:.4f}")
+
+    for m in range(4):
+        for q in ("h", "s", "dr", "df"):
+            each(f"loads_sel{m}_{names[q]}", summary["per"][m][q])
+    print(f"loads_repeat_ps = {summary['repeat'] / PS:.4f}")
+    for mode, table in summary["chop"].items():
+        for q, a in table.items():
+            each(f"loads_{mode}_chop_{names[q]}", a)
+            print(f"loads_{mode}_chop_{names[q]}_worst_ps = {signed_worst(a) / PS:.4f}")
+    for q, a in summary["spread"].items():
+        each(f"loads_spread_{names[q]}", a)
+        print(f"loads_spread_{names[q]}_worst_ps = {np.max(a) / PS:.4f}")
+    for m in range(4):
+        print(f"loads_rest_sel{m}_duty_error_worst_ps = {signed_worst(summary['rest_duty'][m]) / PS:.4f}")
+        print(f"loads_rest_sel{m}_spacing_error_worst_ps = {signed_worst(summary['rest_spacing'][m]) / PS:.4f}")
+        print(f"loads_rest_sel{m}_worst_ps = {summary['rest_worst'][m] / PS:.4f}")
+    print(f"loads_best_rest_sel = {summary['best_rest']}")
+
+
+def loads(setup):
+    """--part loads: the phases at the buffers' outputs in each SEL state, no mismatch."""
+    net, cell = setup.netlists(False)
+    segs = loads_plan()
+    path = setup.folder / "loads.sp"
+    write_deck(path, segs, setup.header, net, cell, setup.vdd, body_edit=buffered_body,
+               extra_nodes=[f"v(bi{k})" for k in PHASE_NAMES])
+    run(path)
+    t, v = read_wrdata(path.with_suffix(".dat"), 4 + 4 * len(SLICES) + 4)
+    reads = load_reads(t, v[:4], segs, setup.vdd)
+    bi = load_reads(t, v[-4:], segs, setup.vdd)
+    for r, b in zip(reads, bi):
+        print(f"read sel={r['sel']} h_ps=" + ",".join(f"{x / PS:+.3f}" for x in r["h"])
+              + " s_ps=" + ",".join(f"{x / PS:+.3f}" for x in r["s"])
+              + " dr_ps=" + ",".join(f"{x / PS:.3f}" for x in r["dr"])
+              + " df_ps=" + ",".join(f"{x / PS:.3f}" for x in r["df"])
+              + " input_h_ps=" + ",".join(f"{x / PS:+.3f}" for x in b["h"])
+              + " input_dr_ps=" + ",".join(f"{x / PS:.3f}" for x in b["dr"]))
+    loads_report(loads_summary(reads))
+    # the buffers' inputs: what of the load change reaches back through the buffers
+    sb = loads_summary(bi)
+    print(f"loads_input_spread_high_worst_ps = {np.max(sb['spread']['h']) / PS:.4f}")
+    print(f"loads_input_spread_rise_delay_worst_ps = {np.max(sb['spread']['dr']) / PS:.4f}")
+    # the detector's output common mode over the last 2 ns (the comparators' input, --part cmp)
+    sel = t > t[-1] - 2e-9
+    vcm = [float(np.mean((v[6 + 4 * k][sel] + v[7 + 4 * k][sel]) / 2)) for k in range(len(SLICES))]
+    print(f"loads_vcm_out_v = {np.mean(vcm):.4f}")
+
+
+# ---------------------------------------------------------------------------------------------
+# The comparator's trip point as the detector drives it (--part cmp; tested in tests/test_det_pp.py)
+
+CMP_DECK = ROOT / "benches" / "det_pp_cmp.sp"
+CMP_COUNT = 4            # comparators a deck (xdut, xc1 to xc3)
+CMP_PROBES = ("xdut.nin_p", "xc1.nin_p", "xc3.nlat_pp")
+# the detector's gains (V/s) by corner and SEL, and its output common mode (V): bench det_pp
+# --part nominal on the cell of commit 3bc8e54 (the cell's header), common mode from --part loads
+DET_GAIN = {"tt": (5.19e9, -5.14e9, 8.58e9, -8.49e9), "ss": (4.68e9, -4.78e9, 7.85e9, -7.85e9),
+            "ff": (5.39e9, -5.30e9, 9.09e9, -9.07e9)}
+
+
+def cmp_params(text):
+    """{name: value} of the comparator deck's first .param line's plain numbers (fck, tck0, vspan,
+    nramp with SPICE suffixes read), the numbers the measurement needs; a missing one is refused."""
+    scale = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = {}
+    for name, value in re.findall(r"\b(fck|tck0|vspan|nramp|vcm)=([0-9.]+(?:meg|[gkmunpf])?)(?=\s|$)", text, re.I):
+        m = re.fullmatch(r"([0-9.]+)(meg|[gkmunpf])?", value, re.I)
+        found.setdefault(name.lower(), float(m[1]) * scale.get((m[2] or "").lower(), 1.0))
+    missing = {"fck", "tck0", "vspan", "nramp"} - set(found)
+    if missing:
+        raise BenchError(f"the comparator deck lacks .param {sorted(missing)}")
+    return found
+
+
+def cmp_trips(t, ck, vd, q, vdd, fck, t_up0, t_up1, t_dn1):
+    """(up, down): the differential input (V) at which one comparator's decision turns from 0 to 1
+    on the rising ramp (clock edges from t_up0 to t_up1) and from 1 to 0 on the falling one (t_up1
+    to t_dn1). The decision of a cycle is Q half a clock period after the clock's rising edge (vdd/2)
+    and belongs to the input differential at that edge; a trip is the mean of the inputs of the
+    two cycles about the one change. No change, or more than one, on a ramp is refused."""
+    rise = edges(t, ck, vdd / 2, "rise", "ck")
+    rise = rise[rise + 0.5 / fck < t[-1]]
+    d = np.interp(rise + 0.5 / fck, t, q) > vdd / 2
+    x = np.interp(rise, t, vd)
+    out = []
+    for lo, hi, before in ((t_up0, t_up1, False), (t_up1, t_dn1, True)):
+        sel = (rise >= lo) & (rise < hi)
+        dd, xx = d[sel], x[sel]
+        if dd.size < 4:
+            raise MeasureError("too few clock cycles on a comparator ramp")
+        turns = np.flatnonzero(dd[1:] != dd[:-1])
+        if turns.size != 1:
+            raise MeasureError(f"the comparator's decision changes {turns.size} times on a ramp (once wanted)")
+        i = int(turns[0])
+        if dd[i] != before:
+            raise MeasureError("the comparator's decision turns the wrong way on a ramp")
+        out.append(float((xx[i] + xx[i + 1]) / 2))
+    return out[0], out[1]
+
+
+def cmp_deck(setup, path, net, seed, vcm):
+    """The comparator deck for one run: seed line (mismatch) before the header, netlist, the
+    deck's body with the corner's common mode; returns the deck's parameters."""
+    text = CMP_DECK.read_text()
+    body = text.split("\n")[1:]
+    if not any(re.match(r"^\.param\s+fck=", ln) for ln in body):
+        raise BenchError(f"{CMP_DECK.name} has no .param fck line")
+    body = [re.sub(r"\bvcm=[0-9.]+\b", f"vcm={vcm:.4f}", ln) if ln.startswith(".param fck=") else ln for ln in body]
+    lines = [f"* KNIQ det_pp comparator bench: {path.stem} (written by benches/det_pp.py from {CMP_DECK.name})"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {setup.header}", f".include {net}"] + body
+    if seed is not None:
+        at = lines.index("quit")
+        lines[at:at] = [f"print @n.{p}[delvtrand]" for p in CMP_PROBES]
+    out = "\n".join(lines).replace("wrdata det_pp_cmp.dat", f"wrdata {path.stem}.dat")
+    path.write_text(out)
+    return cmp_params(text)
+
+
+def cmp_run(setup, name, net, seed, vcm):
+    path = setup.folder / f"{name}.sp"
+    par = cmp_deck(setup, path, net, seed, vcm)
+    log = run(path)
+    t, v = read_wrdata(path.with_suffix(".dat"), 1 + 2 * CMP_COUNT)
+    tr0 = par["tck0"] + 4 / par["fck"]
+    tramp = par["nramp"] / par["fck"]
+    trips = [cmp_trips(t, v[0], v[1 + k], v[1 + CMP_COUNT + k], setup.vdd, par["fck"], tr0, tr0 + tramp,
+                       tr0 + 2 * tramp) for k in range(CMP_COUNT)]
+    return trips, log
+
+
+def cmp_part(setup, seeds, vcm, corner):
+    """--part cmp: each comparator's trip (the mean of the up and down ramps' trips), no mismatch
+    and then with mismatch on every device of the deck over the seeds (four comparators a seed);
+    the offsets in ps through the detector's gains (DET_GAIN) at the corner, each mode alone and
+    what the chop leaves, vos (1/g_a + 1/g_b) / 2."""
+    net, _ = setup.netlists(False)
+    trips, _ = cmp_run(setup, "cmp_nom", net, None, vcm)
+    print(f"cmp_vcm_v = {vcm:.4f}")
+    for k, (up, dn) in enumerate(trips):
+        print(f"cmp_nom{k}_trip_up_mv = {up * 1e3:+.3f}")
+        print(f"cmp_nom{k}_trip_down_mv = {dn * 1e3:+.3f}")
+    print(f"cmp_nom_trip_mv = {np.mean([(u + d) / 2 for u, d in trips]) * 1e3:+.3f}")
+    print(f"cmp_nom_hysteresis_mv = {np.mean([u - d for u, d in trips]) * 1e3:+.3f}")
+    net, _ = setup.netlists(True)
+    vos, draws = [], []
+    for seed in seeds:
+        trips, log = cmp_run(setup, f"cmp_s{seed:02d}", net, seed, vcm)
+        pr = probes(log)
+        if any(p not in pr for p in CMP_PROBES):
+            raise BenchError(f"seed {seed}: a delvtrand probe is missing")
+        draws.append(tuple(pr[p] for p in CMP_PROBES))
+        for k, (up, dn) in enumerate(trips):
+            vos.append((up + dn) / 2)
+            print(f"cmp_s{seed}_c{k}: trip up {up * 1e3:+.3f} down {dn * 1e3:+.3f} mV")
+    a = np.array(vos)
+    print(f"cmp_seeds = {len(seeds)}")
+    print(f"cmp_samples = {a.size}")
+    print(f"cmp_distinct_draws = {len(set(draws))}")
+    print(f"cmp_mm_trip_mean_mv = {a.mean() * 1e3:+.3f}")
+    print(f"cmp_mm_trip_sigma_mv = {a.std(ddof=1) * 1e3:.3f}")
+    print(f"cmp_mm_trip_worst_abs_mv = {np.max(np.abs(a)) * 1e3:.3f}")
+    gains = DET_GAIN.get(corner)
+    if gains is None:
+        raise BenchError(f"no detector gains for corner {corner}")
+    sigma = a.std(ddof=1)
+    for name, (ga, gb) in (("duty", gains[:2]), ("spacing", gains[2:])):
+        print(f"cmp_mm_{name}_mode_sigma_ps = {sigma / abs(ga) / PS:.4f}")
+        print(f"cmp_mm_{name}_chopped_sigma_ps = {sigma * abs(1 / ga + 1 / gb) / 2 / PS:.4f}")
+
+
+# ---------------------------------------------------------------------------------------------
 
 
 class Setup:
@@ -923,10 +1218,11 @@ def groups_report(results, seeds):
 def main():
     global SETTLE, MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--part", choices=("nominal", "mismatch", "groups"), default="nominal")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "groups", "loads", "cmp"), default="nominal")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
+    parser.add_argument("--vcm", type=float, default=0.30, help="cmp: the detector's output common mode (V)")
     parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
     parser.add_argument("--reread", metavar="DIR", help="read a finished mismatch or groups run's folder again")
     parser.add_argument("--old-plan", action="store_true", help="with --reread: the run used commit 46244ec's plan")
@@ -953,6 +1249,11 @@ def main():
             nominal(setup, args.base_only)
         elif args.part == "groups":
             groups(setup, list(range(1, args.seeds + 1)))
+        elif args.part == "loads":
+            loads(setup)
+        elif args.part == "cmp":
+            corner = pathlib.Path(setup.header).parent.name.split("_")[0].lower()
+            cmp_part(setup, list(range(1, args.seeds + 1)), args.vcm, corner)
         else:
             mismatch(setup, list(range(1, args.seeds + 1)))
     except (BenchError, MeasureError) as error:

@@ -419,3 +419,156 @@ def test_old_plan_kept_for_rereading_and_reread_refuses_a_foreign_folder(tmp_pat
     assert rr.cint == pytest.approx(30e-15 * 0.8 + 0.15e-15)
     with pytest.raises(dp.BenchError):
         rr.chunk("mm_s01", dp.mismatch_plan())
+
+
+# ---- --part loads: the phases at the buffers' outputs by SEL state
+
+
+def test_buffered_body_puts_tap_and_buffer_on_every_phase():
+    body = dp.buffered_body(dp.deck_body())
+    for k in dp.PHASE_NAMES:
+        assert re.search(rf"^xtap{k} tin{k} tl{k} bi{k} vdd 0 kniq_tap$", body, re.M)
+        assert re.search(rf"^xbuf{k} bi{k} ph{k} vdd 0 kniq_buf$", body, re.M)
+        assert re.search(rf"^xd{k}b 0 vdd m{k} tin{k} INVx1_ASAP7_75t_R$", body, re.M)
+        assert not re.search(rf"^xd{k}b .*INVx3", body, re.M)
+        assert re.search(rf"^Cph{k} ph{k} 0", body, re.M)       # the 8 fF stay on the phase
+    with pytest.raises(dp.BenchError):
+        dp.buffered_body("\n".join(ln for ln in dp.deck_body().split("\n") if not ln.startswith("xd180b")))
+
+
+def test_load_reads_known_delays_and_refuse_a_moved_phase():
+    segs = [dp.seg(m, tag="loads") for m in (0, 1, 2, 3)]
+    t, v = waves(segs, dp.seg_start(4) + T)
+    reads = dp.load_reads(t + 20 * PS, v, segs, VDD)       # every edge 20 ps after its source
+    assert [r["sel"] for r in reads] == [0, 1, 2, 3]
+    for r in reads:
+        for q in ("h", "s", "xq"):
+            assert np.array(r[q]) / PS == pytest.approx([0] * 4, abs=0.01)
+        assert np.array(r["dr"]) / PS == pytest.approx([20] * 4, abs=0.01)
+        assert np.array(r["df"]) / PS == pytest.approx([20] * 4, abs=0.01)
+    moved = [dp.seg(0, dh=(1, 0, 0, 0), tag="loads")]
+    t, v = waves(moved, dp.seg_start(1) + T)
+    with pytest.raises(MeasureError):
+        dp.load_reads(t + 20 * PS, v, moved, VDD)
+
+
+def load_read(sel, h, dr=(0, 0, 0, 0), s=(0, 0, 0, 0)):
+    """A read of one SEL with high times h (ps, four phases or one for all), consistent xq."""
+    h = np.broadcast_to(np.asarray(h, dtype=float), (4,)) * PS
+    s = np.asarray(s, dtype=float) * PS
+    xq = s + (np.roll(h, -1) - h) / 2
+    dr = np.broadcast_to(np.asarray(dr, dtype=float), (4,)) * PS
+    return {"sel": sel, "h": list(h), "s": list(s), "xq": list(xq), "dr": list(dr), "df": list(dr)}
+
+
+def test_loads_summary_known_answer():
+    reads = [load_read(0, 0.3, dr=1.0), load_read(1, -0.1, dr=0.0), load_read(2, 0.5, dr=2.0),
+             load_read(3, 0.5, dr=2.1), load_read(0, [0.35, 0.3, 0.3, 0.3], dr=1.0)]
+    sm = dp.loads_summary(reads)
+    assert sm["repeat"] / PS == pytest.approx(0.05)
+    # SEL 0 less SEL 1 (SEL 0 read twice: PH0's mean 0.325)
+    assert sm["chop"]["duty"]["h"] / PS == pytest.approx([0.425, 0.4, 0.4, 0.4])
+    assert sm["chop"]["duty"]["dr"] / PS == pytest.approx([1.0] * 4)
+    assert sm["chop"]["spacing"]["h"] / PS == pytest.approx([0] * 4, abs=1e-9)
+    assert sm["chop"]["spacing"]["dr"] / PS == pytest.approx([-0.1] * 4)
+    assert sm["spread"]["h"] / PS == pytest.approx([0.6] * 4)
+    assert sm["spread"]["dr"] / PS == pytest.approx([2.1] * 4)
+    # at rest: h(r) - (h(0) + h(1)) / 2, phases 1 to 3 (H = 0.1)
+    assert sm["rest_duty"][0][1:] / PS == pytest.approx([0.2] * 3)
+    assert sm["rest_duty"][1][1:] / PS == pytest.approx([-0.2] * 3)
+    assert sm["rest_duty"][2][1:] / PS == pytest.approx([0.4] * 3)
+    assert sm["best_rest"] in (0, 1)
+    assert dp.signed_worst([0.1, -0.3, 0.2]) == pytest.approx(-0.3)
+    assert dp.signed_worst([0.3, -0.1]) == pytest.approx(0.3)
+
+
+def test_loads_summary_best_rest_both_orders_and_spacing_consistency():
+    base = [load_read(0, 0.3), load_read(1, -0.1)]
+    a = dp.loads_summary(base + [load_read(2, 0.1), load_read(3, 0.5)])
+    b = dp.loads_summary(base + [load_read(2, 0.5), load_read(3, 0.1)])
+    assert a["best_rest"] == 2
+    assert b["best_rest"] == 3
+    # a phase whose high time is long in every state: the spacing loop's reading of it through
+    # the XOR is the duty trim's share, and the rest spacing error is nil
+    h = [0.2, 0, 0, 0]
+    c = dp.loads_summary([load_read(m, h) for m in range(4)])
+    for m in range(4):
+        assert c["rest_spacing"][m] / PS == pytest.approx([0] * 4, abs=1e-9)
+        assert c["rest_duty"][m] / PS == pytest.approx([0] * 4, abs=1e-9)
+    # a rising spacing that differs between the spacing modes: the loop trims their mean
+    d = dp.loads_summary([load_read(0, 0), load_read(1, 0), load_read(2, 0, s=(0.2, 0, 0, 0)),
+                          load_read(3, 0, s=(-0.1, 0, 0, 0))])
+    assert d["rest_spacing"][2][0] / PS == pytest.approx(0.15)
+    assert d["rest_spacing"][3][0] / PS == pytest.approx(-0.15)
+    assert d["rest_spacing"][0][0] / PS == pytest.approx(-0.05)
+
+
+def test_loads_summary_refuses_missing_or_garbled():
+    full = [load_read(m, 0) for m in range(4)]
+    with pytest.raises(MeasureError):
+        dp.loads_summary(full[:3])
+    bad = [dict(r) for r in full]
+    bad[2]["h"] = [0, 0, np.nan, 0]
+    with pytest.raises(MeasureError):
+        dp.loads_summary(bad)
+    bad = [dict(r) for r in full]
+    bad[1]["dr"] = [0, 0, 0]
+    with pytest.raises(MeasureError):
+        dp.loads_summary(bad)
+    with pytest.raises(MeasureError):
+        dp.loads_summary(full + [load_read(4, 0)])
+
+
+# ---- --part cmp: the comparator's trip from its decisions on a ramp
+
+
+def comparator_waves(trip, fck=500e6, n=20, span=10e-3, dt=5 * PS, lag=0.0):
+    """A clock, a differential ramp up over n cycles and down over n, and the Q of an ideal
+    comparator of the given trip (V) that decides at each clock edge (its Q settles 50 ps later)."""
+    per = 1 / fck
+    t = np.arange(0, (2 * n + 2) * per, dt)
+    ck = VDD * ((t % per) < per / 2)
+    vd = np.interp(t, [0, n * per, 2 * n * per], [-span, span, -span])
+    q = np.zeros_like(t)
+    for k in range(2 * n + 2):
+        edge = k * per
+        dec = float(np.interp(edge, t, vd) > trip + lag * (1 if k > n else 0))
+        q[(t >= edge + 50 * PS) & (t < edge + per + 50 * PS)] = VDD * dec
+    return t, ck, vd, q, per
+
+
+@pytest.mark.parametrize("trip", [2.3e-3, -4.1e-3])
+def test_cmp_trips_known_answer_both_signs(trip):
+    t, ck, vd, q, per = comparator_waves(trip)
+    up, dn = dp.cmp_trips(t, ck, vd, q, VDD, 1 / per, 0.5 * per, 20 * per, 40 * per)
+    step = 20e-3 / 20                      # the ramp's step a cycle: the trip is known to half of it
+    assert up == pytest.approx(trip, abs=step / 2 + 1e-9)
+    assert dn == pytest.approx(trip, abs=step / 2 + 1e-9)
+
+
+def test_cmp_trips_reads_hysteresis_and_refuses():
+    t, ck, vd, q, per = comparator_waves(0.0, lag=-3e-3)
+    up, dn = dp.cmp_trips(t, ck, vd, q, VDD, 1 / per, 0.5 * per, 20 * per, 40 * per)
+    assert up == pytest.approx(0.0, abs=0.6e-3)
+    assert dn == pytest.approx(-3e-3, abs=0.6e-3)
+    # a trip outside the ramp: no change on it
+    t, ck, vd, q, per = comparator_waves(20e-3)
+    with pytest.raises(MeasureError):
+        dp.cmp_trips(t, ck, vd, q, VDD, 1 / per, 0.5 * per, 20 * per, 40 * per)
+    # Q inverted: the decision turns the wrong way
+    t, ck, vd, q, per = comparator_waves(1e-3)
+    with pytest.raises(MeasureError):
+        dp.cmp_trips(t, ck, vd, VDD - q, VDD, 1 / per, 0.5 * per, 20 * per, 40 * per)
+    # a Q that toggles every cycle: more than one change
+    with pytest.raises(MeasureError):
+        dp.cmp_trips(t, ck, vd, VDD * ((t // per) % 2), VDD, 1 / per, 0.5 * per, 20 * per, 40 * per)
+
+
+def test_cmp_params_read_from_the_deck_and_refused_when_missing():
+    par = dp.cmp_params(dp.CMP_DECK.read_text())
+    assert par["fck"] == pytest.approx(500e6)
+    assert par["tck0"] == pytest.approx(1e-9)
+    assert par["vspan"] == pytest.approx(30e-3)
+    assert par["nramp"] == pytest.approx(60)
+    with pytest.raises(dp.BenchError):
+        dp.cmp_params(".param fck=500meg tck0=1n vspan=30m")

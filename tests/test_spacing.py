@@ -6,7 +6,7 @@ import pytest
 
 from kniq.measure import MeasureError
 from kniq.mismatch import MismatchError, sigma_v, with_mismatch
-from kniq.spacing import (duty, line_delay, mean_plus_3sigma, phase_edges, sign_change, spacing_errors,
+from kniq.spacing import (duty, line_delay, mean_plus_3sigma, phase_delays, phase_edges, sign_change, spacing_errors,
                           window_edges, worst_over_phases)
 
 T = 250e-12
@@ -172,3 +172,42 @@ def test_phase_edges_known_answer():
         phase_edges(t, v[:3], VDD, T, T, 8)
     with pytest.raises(MeasureError):
         phase_edges(t, v, VDD, T, T, 40)          # more cycles than the run holds
+
+
+def delayed_phases(rise_delay, fall_delay, t0=100e-12, cycles=12, step=0.25e-12, edge=10e-12):
+    """Four phases whose rising edges lag t0 + n T + k T/4 by rise_delay[k] and whose falling
+    edges lag the same plus T/2 by fall_delay[k] (linear edges of `edge` around each crossing)."""
+    t = np.arange(0, t0 + (cycles + 1) * T, step)
+    v = []
+    for k in range(4):
+        pts = [(0.0, 0.0)]
+        for n in range(cycles):
+            r = t0 + n * T + k * T / 4 + rise_delay[k]
+            f = t0 + n * T + k * T / 4 + T / 2 + fall_delay[k]
+            pts += [(r - edge / 2, 0.0), (r + edge / 2, VDD), (f - edge / 2, VDD), (f + edge / 2, 0.0)]
+        v.append(np.interp(t, [p[0] for p in pts], [p[1] for p in pts]))
+    return t, v
+
+
+def test_phase_delays_known_answer_each_phase_and_edge():
+    rise = [30e-12, 31e-12, 32.5e-12, 29e-12]
+    fall = [40e-12, 38e-12, 41e-12, 39.5e-12]
+    t, v = delayed_phases(rise, fall)
+    dr, df = phase_delays(t, v, VDD, 3 * T, T, 5, 100e-12)
+    assert np.array(dr) == pytest.approx(rise, abs=1e-15)
+    assert np.array(df) == pytest.approx(fall, abs=1e-15)
+    # the same window from a start between edges: the first reference at or after it
+    dr2, _ = phase_delays(t, v, VDD, 3 * T + 0.4 * T, T, 5, 100e-12)
+    assert np.array(dr2) == pytest.approx(rise, abs=1e-15)
+
+
+def test_phase_delays_refuse_missing_or_garbled():
+    t, v = delayed_phases([30e-12] * 4, [30e-12] * 4)
+    with pytest.raises(MeasureError):
+        phase_delays(t, v[:3], VDD, 3 * T, T, 5, 100e-12)
+    with pytest.raises(MeasureError):        # a flat phase: no edge after its references
+        phase_delays(t, [v[0], v[1], np.zeros_like(t), v[3]], VDD, 3 * T, T, 5, 100e-12)
+    with pytest.raises(MeasureError):        # more cycles than the waveform holds
+        phase_delays(t, v, VDD, 3 * T, T, 20, 100e-12)
+    with pytest.raises(MeasureError):
+        phase_delays(t, v, VDD, 3 * T, T, 0, 100e-12)

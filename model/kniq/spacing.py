@@ -180,3 +180,27 @@ def sign_change(codes, decisions):
     if c[k + 1] - c[k] != 1:
         raise MeasureError(f"the sign change lies between codes {int(c[k])} and {int(c[k + 1])}, not adjacent")
     return int(c[k]), int(c[k + 1])
+
+
+def phase_delays(t, v, vdd, t_from, period, cycles, t_rise0):
+    """(rise, fall): each of four phases' mean delay (s) from its ideal source edges to its own
+    vdd/2 crossings over `cycles` cycles from t_from. Phase k's ideal rising edges are at
+    t_rise0 + n period + k period / 4, its falling edges half a period later; each delay is from
+    such an edge (the first `cycles` of them at or after t_from) to the phase's first crossing of
+    the same direction after it, and must lie within a period (next_after)."""
+    period = _period(period)
+    if len(v) != 4:
+        raise MeasureError(f"four phases are needed, got {len(v)}")
+    if cycles < 1:
+        raise MeasureError("at least one cycle is needed")
+    rise_d, fall_d = [], []
+    for k in range(4):
+        name = f"ph{90 * k}"
+        first = t_rise0 + k * period / 4
+        n0 = int(np.ceil((t_from - first) / period - 1e-9))
+        ref = first + period * np.arange(n0, n0 + cycles)
+        for direction, shift, out in (("rise", 0.0, rise_d), ("fall", period / 2, fall_d)):
+            e = edges(t, v[k], vdd / 2, direction, name)
+            gaps = next_after(ref + shift, e, period, f"{name} {direction} delay")
+            out.append(float(np.mean(gaps)))
+    return rise_d, fall_d
