@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench det_pp: the per-phase detector kniq_qdet_pp (four slices, a design under study) at 4 GHz.
 
-A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch|groups?
+A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch|groups|loads|cmp?
 ?--seeds N?`, in benches/sweeps.toml; no row of the specification reads it, CI does not run it).
 The circuit around the detector is benches/det_pp.sp, a plain deck of one point (pulse phases
 through kit inverters, 8 fF a phase, the four slices, their comparators, kniq_bias); this script
@@ -53,6 +53,28 @@ the deck without it, the group rotated over the slices with the seed; the mismat
 segments; per group the chopped trips' mean and sigma over its samples (one a seed), and the half
 differences SEL 0 - SEL 1 and SEL 2 - SEL 3 (what the chop removes). The group cells and the kit
 cells' mismatched copies are written into the run's folder.
+
+--part loads (no mismatch): the phases as the IP makes them, each from a kit inverter through a
+kniq_tap (its phase side, with C_BI standing in for the trim DACs on the buffer input) and a
+kniq_buf into its 8 fF and the four slices (buffered_body); one transient with every phase ideal
+and SEL 0, 1, 2, 3 held a segment each, the round read twice (LOADS_SELS). For each SEL state,
+each phase's high time less T/2, rising spacing k -> k+1 less T/4, XOR quantity and rising and
+falling delays from its ideal source edges (kniq.spacing.phase_delays), at the buffers' outputs;
+then (loads_summary) the chop's residue (SEL 0 less SEL 1, SEL 2 less SEL 3: what the chopped
+mean takes as the phase's state though no state is that mean), the spread over the four states
+(what cycling SEL modulates), the high-time and spacing errors at rest in each SEL after the
+loops have settled on their chopped means, and the SEL whose worst rest error is least. The
+same of the buffers' inputs shows what reaches back through the buffers; the slices' output
+common mode at the end is printed for --part cmp.
+
+--part cmp (--seeds N, --vcm V): kniq_cmp's trip point as the detector drives it
+(benches/det_pp_cmp.sp: four comparators, each through its own copy of the detector's output
+network, a differential ramp from -30 to +30 mV about the common mode (1 mV a cycle), up and then
+down, over 60 cycles of 500 MHz each; the trip is the mean of the two ramps' changes of decision, cmp_trips). One run
+without mismatch, then one a seed with delvtrand on every device (four comparators, four draws a
+seed); the trips' mean and sigma in mV, and in ps through the detector's gains at the corner
+(DET_GAIN, bench det_pp --part nominal): a mode alone (vos / g) and after the chop (vos (1/g_a +
+1/g_b) / 2). The comparator's noise is not in it: ngspice's devices are silent in transient.
 
 Two calls of scripts/deck.tcl at one bench and corner must not overlap: deck.tcl deletes the run
 folder when it starts (design note "Bench det_pp: a second deck.tcl call at the same corner

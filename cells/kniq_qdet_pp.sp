@@ -38,6 +38,13 @@
 *            pa_b three and pa_bb's inverter, PB and pb_b two and an off dummy gate each: the two complements carry equal loads, and
 *            with the four slices in one mode every phase carries the same load (its own slice's
 *            gates and the previous slice's).
+*   phase-load dummies: in SEL 0 / 1 / 2 / 3 the real gates put 1 / 0 / 2 / 2 pair-input nodes on
+*            each phase (SEL 0: bot_p; SEL 1: none; SEL 2: bot_p and the previous slice's top_n;
+*            SEL 3: top_p and the previous slice's bot_p). Two dummies on PA, switched opposite,
+*            make it one bottom-pair node and one top-pair node in every SEL: dmt, a replica of a
+*            top node, joined to PA while SEL1 = 0 (SEL 0 and 1, when the top pair is held), and
+*            dmb, a replica of a bottom node, joined to PA in SEL 1. Each is held at VSS while it
+*            is off (no floating node).
 *   core:    as kniq_qdet: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
 *            on the bottom devices' drains (a Gilbert stack); drains cross-wired to int_p, int_n.
 *   load:    a resistor from VDD to each integrating node and a capacitor to VSS (self-set
@@ -69,6 +76,20 @@
 *     A spacing sees both slices' complements alike. xinv_d (pb_b -> pb_bb) is xinv_c's twin, so
 *     that pa_b and pb_b carry equal loads.
 *   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
+*   phase-load dummies (Ndpt*, Ndpb*): each a copy of the real node's devices, so that it loads PA
+*     as the real node does: the joining TG (lvt 2n + 2p), the node's other TGs and hold devices
+*     as off devices (lvt 2 fins each: 4 on dmt, 4 on dmb, one of them the hold-off nmos), and the
+*     pair's input gates with source and drain at VSS (dmt: two nmos_slvt nfin=2 as Ntop_pp and
+*     Ntop_np; dmb: one nmos_slvt nfin=4 as Nbot_p); the real gates' sources sit near 0.1 to
+*     0.2 V, so these dummies load a little more (SEL 1, both dummies, reads +0.05 ps of delay
+*     against SEL 2 and 3). Without them (the cell of commit 3cfa57c; bench det_pp --part loads,
+*     phases through kniq_tap and kniq_buf, tt / ss / ff): the phases' delays moved 0.62 / 0.80 /
+*     0.52 ps (rising) and 0.74 / 0.90 / 0.67 ps (falling) between SEL states, their high times
+*     0.12 / 0.10 / 0.15 ps; the duty chop's two states differed by +0.05 / +0.04 / +0.06 ps of
+*     high time; at rest in SEL 2 or 3 a phase's high time stood +0.07 to +0.12 ps off the duty
+*     loop's chopped mean. With them (tt): 0.05 / 0.06 ps of delay, 0.011 ps of high time, the
+*     chop's states -0.010 ps apart, at most 0.0065 ps off at rest in any SEL (design note
+*     "Per-phase detector: the phases' loads changed with SEL").
 *
 * Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on
 *   phases from pulse sources through kit inverters, 8 fF a phase, four kniq_cmp, kniq_bias;
@@ -163,6 +184,27 @@ Ndbb_p pb_b VDD VDD VDD pmos_lvt l=20n nfin=2
 * pb_bb carries what pa_bb does (one gate's junctions)
 Ndbbb_n pb_bb VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndbbb_p pb_bb VDD VDD VDD pmos_lvt l=20n nfin=2
+* ---- phase-load dummies, switched opposite to the real gates: PA drives one bottom-pair node and
+* one top-pair node in every SEL (with the previous slice's gates on the same phase as its PB) ----
+* a top-node replica on PA while SEL1 = 0 (SEL 0 and 1, when the top pair is held): the TG, the
+* junctions of the top node's other TG and its hold devices (off), the two top devices' gates
+Ndpt_n dmt s1b PA VSS nmos_lvt l=20n nfin=2
+Ndpt_p dmt s1 PA VDD pmos_lvt l=20n nfin=2
+Ndptx_n dmt VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndptx_p dmt VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpth_p dmt VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpth_n dmt s1 VSS VSS nmos_lvt l=20n nfin=2
+Ndptg_a VSS dmt VSS VSS nmos_slvt l=20n nfin=2
+Ndptg_b VSS dmt VSS VSS nmos_slvt l=20n nfin=2
+* a bottom-node replica on PA in SEL 1 (when the bottom pair takes pa_b and pa_bb): the TG, the
+* junctions of the bottom node's two other TGs (off), the bottom device's gate
+Ndpb_n dmb q1 PA VSS nmos_lvt l=20n nfin=2
+Ndpb_p dmb q1b PA VDD pmos_lvt l=20n nfin=2
+Ndpbx_n dmb q1b VSS VSS nmos_lvt l=20n nfin=2
+Ndpbx_p dmb VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpby_n dmb VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndpby_p dmb VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpbg VSS dmb VSS VSS nmos_slvt l=20n nfin=4
 * ---- stacked source-coupled pairs on one tail ----
 Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=4
 Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=4
@@ -207,4 +249,6 @@ Cw_int_p int_p VSS {c_wire*wire_k}
 Cw_int_n int_n VSS {c_wire*wire_k}
 Cw_outp OUTP VSS {c_wire*wire_k}
 Cw_outn OUTN VSS {c_wire*wire_k}
+Cw_dmt dmt VSS {c_wire*wire_k}
+Cw_dmb dmb VSS {c_wire*wire_k}
 .ends kniq_qdet_pp
