@@ -917,12 +917,59 @@ def cmp_run(setup, name, net, seed, vcm):
     path = setup.folder / f"{name}.sp"
     par = cmp_deck(setup, path, net, seed, vcm)
     log = run(path)
-    t, v = read_wrdata(path.with_suffix(".dat"), 1 + 2 * CMP_COUNT)
+    t, v = read_wrdata(path.with_suffix(".dat"), 1 + 2 * CMP_COUNT + 2)
     tr0 = par["tck0"] + 4 / par["fck"]
     tramp = par["nramp"] / par["fck"]
     trips = [cmp_trips(t, v[0], v[1 + k], v[1 + CMP_COUNT + k], setup.vdd, par["fck"], tr0, tr0 + tramp,
                        tr0 + 2 * tramp) for k in range(CMP_COUNT)]
-    return trips, log
+    t_int = integration_time(t, v[0], v[-2], v[-1], setup.vdd, CMP_LATCH_START_V, tr0, tr0 + 2 * tramp)
+    return trips, log, t_int
+
+
+CMP_LATCH_START_V = 0.25  # V: a latch node at which the latch's NMOS pair (lvt) starts to conduct:
+                          # the end of the input pair's integration, the start of regeneration
+
+
+def integration_time(t, ck, lat_a, lat_b, vdd, level, t_from, t_to):
+    """The comparator's mean integration time (s): from each rising clock edge (vdd/2) in t_from to
+    t_to to the first time after it that either latch node reaches `level` (within half a clock
+    period). An edge with no such crossing is refused."""
+    rise = edges(t, ck, vdd / 2, "rise", "ck")
+    rise = rise[(rise >= t_from) & (rise < t_to)]
+    if rise.size == 0:
+        raise MeasureError("no clock edge in the comparator's window")
+    first = np.sort(np.concatenate([edges(t, lat_a, level, "rise", "lat_n"), edges(t, lat_b, level, "rise", "lat_p")]))
+    pos = np.searchsorted(first, rise, side="right")
+    if np.any(pos >= first.size):
+        raise MeasureError("a clock edge has no latch node crossing after it")
+    gaps = first[pos] - rise
+    half = (np.median(np.diff(rise)) / 2) if rise.size > 1 else np.inf
+    if np.any(gaps > half):
+        raise MeasureError(f"a latch node took {gaps.max() * 1e12:.1f} ps to reach {level} V, over half a period")
+    return float(np.mean(gaps))
+
+
+def cmp_noise(setup, vcm):
+    """(input-referred density at 10 MHz in V/sqrt(Hz), the latch's op-point imbalance in V) of
+    kniq_cmp in evaluation (benches/det_pp_cmp_noise.sp, `.noise`)."""
+    deck = ROOT / "benches" / "det_pp_cmp_noise.sp"
+    text = deck.read_text().split("\n")
+    body = [re.sub(r"\bvcm=[0-9.]+\b", f"vcm={vcm:.4f}", ln) if ln.startswith(".param vcm=") else ln for ln in text[1:]]
+    path = setup.folder / "cmp_noise.sp"
+    net = setup.folder / "cells_nom.spice"
+    path.write_text("\n".join([f"* KNIQ det_pp comparator noise: written by benches/det_pp.py from {deck.name}",
+                               f".include {setup.header}", f".include {net}"] + body).replace(
+        "wrdata det_pp_cmp_noise.dat", "wrdata cmp_noise.dat"))
+    log = run(path)
+    ops = dict(re.findall(r"^v\(xdut\.(lat_n|lat_p)\)\s*=\s*(\S+)", log, re.M))
+    if set(ops) != {"lat_n", "lat_p"}:
+        raise BenchError("the noise deck's operating point was not printed")
+    t, v = read_wrdata(path.with_suffix(".dat"), 2)
+    f = t
+    if not (f[0] <= 10e6 <= f[-1]):
+        raise BenchError("the noise spectrum does not reach 10 MHz")
+    density = float(np.exp(np.interp(np.log(10e6), np.log(f), np.log(v[0]))))
+    return density, abs(float(ops["lat_n"]) - float(ops["lat_p"]))
 
 
 def cmp_part(setup, seeds, vcm, corner):
@@ -931,8 +978,15 @@ def cmp_part(setup, seeds, vcm, corner):
     the offsets in ps through the detector's gains (DET_GAIN) at the corner, each mode alone and
     what the chop leaves, vos (1/g_a + 1/g_b) / 2."""
     net, _ = setup.netlists(False)
-    trips, _ = cmp_run(setup, "cmp_nom", net, None, vcm)
+    density, imbalance = cmp_noise(setup, vcm)
+    trips, _, t_int = cmp_run(setup, "cmp_nom", net, None, vcm)
     print(f"cmp_vcm_v = {vcm:.4f}")
+    # noise: an estimate (ngspice's devices are silent in transient): the input-referred white
+    # density in evaluation over a noise bandwidth of 1 / (2 t_int), an integrator's over t_int
+    print(f"cmp_noise_op_latch_imbalance_mv = {imbalance * 1e3:.3f}")
+    print(f"cmp_noise_density_nv_per_rthz = {density * 1e9:.2f}")
+    print(f"cmp_integration_time_ps = {t_int / PS:.2f}")
+    print(f"cmp_noise_estimate_rms_mv = {density * np.sqrt(1 / (2 * t_int)) * 1e3:.4f}")
     for k, (up, dn) in enumerate(trips):
         print(f"cmp_nom{k}_trip_up_mv = {up * 1e3:+.3f}")
         print(f"cmp_nom{k}_trip_down_mv = {dn * 1e3:+.3f}")
@@ -941,7 +995,7 @@ def cmp_part(setup, seeds, vcm, corner):
     net, _ = setup.netlists(True)
     vos, draws = [], []
     for seed in seeds:
-        trips, log = cmp_run(setup, f"cmp_s{seed:02d}", net, seed, vcm)
+        trips, log, _ = cmp_run(setup, f"cmp_s{seed:02d}", net, seed, vcm)
         pr = probes(log)
         if any(p not in pr for p in CMP_PROBES):
             raise BenchError(f"seed {seed}: a delvtrand probe is missing")

@@ -9,7 +9,8 @@ KNIQ det_pp comparator bench: kniq_cmp's trip point as the per-phase detector dr
 * draw four offsets a seed. The trip of a comparator is read from its decisions (Q late in each
 * cycle) against the differential at its own inputs at the clock's rising edge (vdd/2 of ck):
 * the mean of the up ramp's and the down ramp's trips.
-* Figures (printed by benches/det_pp.py from det_pp_cmp.dat): cmp_trip_mv per comparator.
+* Figures (printed by benches/det_pp.py from det_pp_cmp.dat): each comparator's trip; xdut's latch
+* nodes give its integration time (the noise estimate's bandwidth, det_pp_cmp_noise.sp).
 
 .param fck=500meg tck0=1n vcm=0.30 vspan=30m nramp=60
 .param tramp={nramp/fck} tr0={tck0+4/fck} tstop={tr0+2*tramp+4/fck}
@@ -101,7 +102,7 @@ Cw_ck ck 0 {c_wire*wire_k}
 .control
 set noaskquit
 run
-wrdata det_pp_cmp.dat v(ck) v(dp0,dn0) v(dp1,dn1) v(dp2,dn2) v(dp3,dn3) v(q0) v(q1) v(q2) v(q3)
+wrdata det_pp_cmp.dat v(ck) v(dp0,dn0) v(dp1,dn1) v(dp2,dn2) v(dp3,dn3) v(q0) v(q1) v(q2) v(q3) v(xdut.lat_n) v(xdut.lat_p)
 quit
 .endc
 .end

@@ -572,3 +572,19 @@ def test_cmp_params_read_from_the_deck_and_refused_when_missing():
     assert par["nramp"] == pytest.approx(60)
     with pytest.raises(dp.BenchError):
         dp.cmp_params(".param fck=500meg tck0=1n vspan=30m")
+
+
+def test_integration_time_known_answer_either_node_and_refusal():
+    per = 2e-9
+    t = np.arange(0, 6 * per, 1 * PS)
+    ck = VDD * ((t % per) < per / 2)
+    # latch nodes ramp from each clock edge at 1 V/ns: lat_n in even cycles, lat_p (faster) in odd
+    phase = t % per
+    cyc = (t // per).astype(int)
+    lat_n = np.where(cyc % 2 == 0, np.minimum(phase * 1e9, VDD), 0.0) * (phase < per / 2)
+    lat_p = np.where(cyc % 2 == 1, np.minimum(phase * 2e9, VDD), 0.0) * (phase < per / 2)
+    got = dp.integration_time(t, ck, lat_n, lat_p, VDD, 0.25, 0.5 * per, 4.5 * per)
+    # edges at 1, 2, 3, 4 per: odd cycles 125 ps, even 250 ps
+    assert got / PS == pytest.approx((250 + 125 + 250 + 125) / 4, abs=1.5)
+    with pytest.raises(MeasureError):
+        dp.integration_time(t, ck, np.zeros_like(t), np.zeros_like(t), VDD, 0.25, 0.5 * per, 4.5 * per)
