@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench det_pp: the per-phase detector kniq_qdet_pp (four slices, a design under study) at 4 GHz.
 
-A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch|groups|loads|cmp?
+A command bench (`tclsh scripts/deck.tcl det_pp CORNER ?WIRE? ?--part nominal|mismatch|groups|loads|cmp|cmpnoise?
 ?--seeds N?`, in benches/sweeps.toml; no row of the specification reads it, CI does not run it).
 The circuit around the detector is benches/det_pp.sp, a plain deck of one point (pulse phases
 through kit inverters, 8 fF a phase, the four slices, their comparators, kniq_bias); this script
@@ -69,12 +69,19 @@ common mode at the end is printed for --part cmp.
 
 --part cmp (--seeds N, --vcm V): kniq_cmp's trip point as the detector drives it
 (benches/det_pp_cmp.sp: four comparators, each through its own copy of the detector's output
-network, a differential ramp from -30 to +30 mV about the common mode (1 mV a cycle), up and then
-down, over 60 cycles of 500 MHz each; the trip is the mean of the two ramps' changes of decision, cmp_trips). One run
+network, a differential ramp from -30 to +30 mV about the common mode (2 mV a cycle), up and then
+down, over 30 cycles of 500 MHz each; the trip is the mean of the two ramps' changes of decision, cmp_trips). One run
 without mismatch, then one a seed with delvtrand on every device (four comparators, four draws a
 seed); the trips' mean and sigma in mV, and in ps through the detector's gains at the corner
 (DET_GAIN, bench det_pp --part nominal): a mode alone (vos / g) and after the chop (vos (1/g_a +
-1/g_b) / 2). The comparator's noise is not in it: ngspice's devices are silent in transient.
+1/g_b) / 2), and xdut's integration time (clock edge to a latch node at 0.25 V, the mean over the
+nominal run's cycles). The comparator's noise is not in these trips: ngspice's devices are silent
+in transient.
+
+--part cmpnoise (--vcm V, --t-int-ps T): an estimate of the comparator's noise, not a simulated
+one: `.noise` on kniq_cmp as its integration starts (benches/det_pp_cmp_noise.sp: CK high, the
+input pair's drains held at VSS), its input-referred white density (at 1 GHz) over a noise
+bandwidth 1 / (2 t_int), t_int from --part cmp; the density at 1 MHz (flicker) is printed beside.
 
 Two calls of scripts/deck.tcl at one bench and corner must not overlap: deck.tcl deletes the run
 folder when it starts (design note "Bench det_pp: a second deck.tcl call at the same corner
@@ -949,27 +956,61 @@ def integration_time(t, ck, lat_a, lat_b, vdd, level, t_from, t_to):
     return float(np.mean(gaps))
 
 
+def eval_cell(netlist_text):
+    """kniq_cmp renamed kniq_cmp_eval, with its input pair's drains drn_p and drn_n as two more
+    ports (for the noise deck, which holds them at VSS)."""
+    block = subckt_block(netlist_text, "kniq_cmp")
+    if not any(re.search(r"\bdrn_p\b", ln) for ln in block) or not any(re.search(r"\bdrn_n\b", ln) for ln in block):
+        raise BenchError("kniq_cmp has no drn_p / drn_n nodes")
+    block[0] = re.sub(r"^\.subckt\s+kniq_cmp\b(.*)$", r".subckt kniq_cmp_eval\1 drn_p drn_n", block[0].rstrip(), flags=re.I)
+    block[-1] = ".ends kniq_cmp_eval"
+    return "\n".join(block)
+
+
+def noise_figures(f, inoise, onoise, r_tr, f_white=1e9, f_flicker=1e6):
+    """(white input density at f_white, density at f_flicker (V/sqrt(Hz)), the input pair's gm (S)
+    from the gain onoise / inoise over the transresistance r_tr (ohm)), read from the spectra by
+    log-log interpolation; frequencies outside the spectrum, or a non-positive density, are refused."""
+    f, inoise, onoise = (np.asarray(a, dtype=float) for a in (f, inoise, onoise))
+    if f.size < 2 or not (f[0] <= f_flicker and f_white <= f[-1]):
+        raise MeasureError("the noise spectrum does not span the frequencies read")
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise MeasureError("a noise density is not positive")
+    at = lambda a, x: float(np.exp(np.interp(np.log(x), np.log(f), np.log(a))))
+    return at(inoise, f_white), at(inoise, f_flicker), at(onoise, f_white) / at(inoise, f_white) / r_tr
+
+
 def cmp_noise(setup, vcm):
-    """(input-referred density at 10 MHz in V/sqrt(Hz), the latch's op-point imbalance in V) of
-    kniq_cmp in evaluation (benches/det_pp_cmp_noise.sp, `.noise`)."""
+    """(white density, 1 MHz density, gm) of kniq_cmp as its integration starts
+    (benches/det_pp_cmp_noise.sp, `.noise`)."""
     deck = ROOT / "benches" / "det_pp_cmp_noise.sp"
     text = deck.read_text().split("\n")
     body = [re.sub(r"\bvcm=[0-9.]+\b", f"vcm={vcm:.4f}", ln) if ln.startswith(".param vcm=") else ln for ln in text[1:]]
+    r_tr = 1e3
+    if not any(re.match(r"^\.param vcm=\S+ r_tr=1k\s*$", ln) for ln in text):
+        raise BenchError(f"{deck.name}: its .param line is not the one this reader knows (vcm, r_tr=1k)")
+    cell = setup.folder / "kniq_cmp_eval.sp"
+    cell.write_text(eval_cell(setup.netlist_text) + "\n")
     path = setup.folder / "cmp_noise.sp"
-    net = setup.folder / "cells_nom.spice"
     path.write_text("\n".join([f"* KNIQ det_pp comparator noise: written by benches/det_pp.py from {deck.name}",
-                               f".include {setup.header}", f".include {net}"] + body).replace(
-        "wrdata det_pp_cmp_noise.dat", "wrdata cmp_noise.dat"))
-    log = run(path)
-    ops = dict(re.findall(r"^v\(xdut\.(lat_n|lat_p)\)\s*=\s*(\S+)", log, re.M))
-    if set(ops) != {"lat_n", "lat_p"}:
-        raise BenchError("the noise deck's operating point was not printed")
-    t, v = read_wrdata(path.with_suffix(".dat"), 2)
-    f = t
-    if not (f[0] <= 10e6 <= f[-1]):
-        raise BenchError("the noise spectrum does not reach 10 MHz")
-    density = float(np.exp(np.interp(np.log(10e6), np.log(f), np.log(v[0]))))
-    return density, abs(float(ops["lat_n"]) - float(ops["lat_p"]))
+                               f".include {setup.header}", f".include {setup.folder / 'cells_nom.spice'}",
+                               f".include {cell}"] + body))
+    run(path)
+    f, v = read_wrdata(path.with_suffix(".dat"), 2)
+    return noise_figures(f, v[0], v[1], r_tr)
+
+
+def cmp_noise_part(setup, vcm, t_int):
+    """--part cmpnoise: the noise estimate sigma = S_white sqrt(1 / (2 t_int)) (V rms), t_int the
+    integration time of bench det_pp --part cmp at the corner (--t-int)."""
+    setup.netlists(False)
+    white, flicker, gm = cmp_noise(setup, vcm)
+    print(f"cmp_noise_vcm_v = {vcm:.4f}")
+    print(f"cmp_noise_white_nv_per_rthz = {white * 1e9:.3f}")
+    print(f"cmp_noise_1mhz_nv_per_rthz = {flicker * 1e9:.3f}")
+    print(f"cmp_noise_input_gm_us = {gm * 1e6:.2f}")
+    print(f"cmp_noise_t_int_ps = {t_int / PS:.2f}")
+    print(f"cmp_noise_estimate_rms_mv = {white * np.sqrt(1 / (2 * t_int)) * 1e3:.4f}")
 
 
 def cmp_part(setup, seeds, vcm, corner):
@@ -978,15 +1019,9 @@ def cmp_part(setup, seeds, vcm, corner):
     the offsets in ps through the detector's gains (DET_GAIN) at the corner, each mode alone and
     what the chop leaves, vos (1/g_a + 1/g_b) / 2."""
     net, _ = setup.netlists(False)
-    density, imbalance = cmp_noise(setup, vcm)
     trips, _, t_int = cmp_run(setup, "cmp_nom", net, None, vcm)
     print(f"cmp_vcm_v = {vcm:.4f}")
-    # noise: an estimate (ngspice's devices are silent in transient): the input-referred white
-    # density in evaluation over a noise bandwidth of 1 / (2 t_int), an integrator's over t_int
-    print(f"cmp_noise_op_latch_imbalance_mv = {imbalance * 1e3:.3f}")
-    print(f"cmp_noise_density_nv_per_rthz = {density * 1e9:.2f}")
     print(f"cmp_integration_time_ps = {t_int / PS:.2f}")
-    print(f"cmp_noise_estimate_rms_mv = {density * np.sqrt(1 / (2 * t_int)) * 1e3:.4f}")
     for k, (up, dn) in enumerate(trips):
         print(f"cmp_nom{k}_trip_up_mv = {up * 1e3:+.3f}")
         print(f"cmp_nom{k}_trip_down_mv = {dn * 1e3:+.3f}")
@@ -1294,10 +1329,11 @@ def groups_report(results, seeds):
 def main():
     global SETTLE, MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--part", choices=("nominal", "mismatch", "groups", "loads", "cmp"), default="nominal")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "groups", "loads", "cmp", "cmpnoise"), default="nominal")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
+    parser.add_argument("--t-int-ps", type=float, help="cmpnoise: the comparator's integration time (ps)")
     parser.add_argument("--vcm", type=float, default=0.30, help="cmp: the detector's output common mode (V)")
     parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
     parser.add_argument("--reread", metavar="DIR", help="read a finished mismatch or groups run's folder again")
@@ -1327,6 +1363,10 @@ def main():
             groups(setup, list(range(1, args.seeds + 1)))
         elif args.part == "loads":
             loads(setup)
+        elif args.part == "cmpnoise":
+            if not args.t_int_ps or args.t_int_ps <= 0:
+                raise BenchError("--part cmpnoise needs --t-int-ps, the integration time of --part cmp")
+            cmp_noise_part(setup, args.vcm, args.t_int_ps * PS)
         elif args.part == "cmp":
             corner = pathlib.Path(setup.header).parent.name.split("_")[0].lower()
             cmp_part(setup, list(range(1, args.seeds + 1)), args.vcm, corner)

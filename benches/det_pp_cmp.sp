@@ -2,7 +2,8 @@ KNIQ det_pp comparator bench: kniq_cmp's trip point as the per-phase detector dr
 * Four comparators (xdut, xc1 to xc3), each fed through its own copy of the detector's output
 * network (kniq_qdet_pp: the integrating node's resistance, 41 kohm fitted at tt in the duty modes
 * by bench det_pp, and its 30 fF; the 40 kohm / 40 fF ripple filter), all from one differential
-* ramp about the common mode vcm: from -vspan to +vspan over nramp clock cycles, then back down.
+* ramp about the common mode vcm: from -vspan to +vspan over nramp clock cycles (2 mV a cycle),
+* then back down.
 * Clocked at 500 MHz (a pulse with 20 ps edges through two kit inverters, as in bench det_pp);
 * each Q drives a kit inverter as the logic's input would be. With mismatch (benches/det_pp.py
 * --part cmp writes delvtrand on every device and a seed before the header), the four comparators
@@ -12,7 +13,7 @@ KNIQ det_pp comparator bench: kniq_cmp's trip point as the per-phase detector dr
 * Figures (printed by benches/det_pp.py from det_pp_cmp.dat): each comparator's trip; xdut's latch
 * nodes give its integration time (the noise estimate's bandwidth, det_pp_cmp_noise.sp).
 
-.param fck=500meg tck0=1n vcm=0.30 vspan=30m nramp=60
+.param fck=500meg tck0=1n vcm=0.30 vspan=30m nramp=30
 .param tramp={nramp/fck} tr0={tck0+4/fck} tstop={tr0+2*tramp+4/fck}
 .param r_node=41k c_node=30f r_flt=40k c_flt=40f
 
@@ -95,7 +96,9 @@ Cw_q3 q3 0 {c_wire*wire_k}
 Cw_ck ck 0 {c_wire*wire_k}
 
 .option method=trap
-.tran 1p {tstop} 0 5p
+.save v(ck) v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(q0) v(q1) v(q2) v(q3)
++ v(xdut.lat_n) v(xdut.lat_p) i(vdcmp)
+.tran 1p {tstop} 0 20p
 
 .meas tran i_cmp avg i(vdcmp) from={tr0} to={tr0+2*tramp}
 

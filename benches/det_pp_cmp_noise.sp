@@ -1,49 +1,42 @@
-KNIQ det_pp comparator noise deck: kniq_cmp's input-referred noise density in evaluation
-* The comparator with CK held high (evaluate: head switch on, reset devices off), both inputs at the
-* detector's output common mode vcm through one copy each of the detector's output network (as in
-* det_pp_cmp.sp), and `.noise` from the differential input to the latch's outputs lat_n - lat_p
-* at the operating point where the latch balances (equal inputs, no mismatch). ngspice's devices
-* are silent in transient, so this density, times a noise bandwidth of 1 / (2 t_int) for an
-* integration time t_int before regeneration (benches/det_pp.py --part cmp takes it from the
-* transient of det_pp_cmp.sp), is an estimate of the comparator's input-referred noise, not a
-* simulated one. The network's resistors' own noise is in it (the detector's output impedance).
-* Printed: the operating point's latch nodes (their balance) and the totals from 1 MHz to 100 GHz;
-* the spectra go to det_pp_cmp_noise.dat.
+KNIQ det_pp comparator noise deck: kniq_cmp's input-referred noise density as its integration starts
+* The comparator in evaluation (CK held high: head switch on, reset devices off) at the instant its
+* integration starts: the input pair's drains drn_p and drn_n held at VSS, as the reset leaves them,
+* by zero-volt sources (benches/det_pp.py --part cmpnoise writes kniq_cmp_eval, a copy of kniq_cmp
+* with drn_p and drn_n as ports, into the run's folder). Both inputs at the detector's output common
+* mode vcm, the AC input on INP. `.noise` from the input to the difference of the two drains'
+* currents (through 1 kohm transresistances) gives the input-referred density of the input pair and
+* head switch as they integrate. ngspice's devices are silent in transient, so this density over a
+* noise bandwidth of 1 / (2 t_int) (an integrator over the comparator's integration time, bench
+* det_pp --part cmp) is an estimate of the comparator's noise, not a simulated one; the latch's own
+* noise during regeneration, divided by the integrated gain, is left out.
+* Output: cmp_noise.dat (frequency, input-referred and output density).
 
-.param vcm=0.27 r_node=41k c_node=30f r_flt=40k c_flt=40f
+.param vcm=0.27 r_tr=1k
 
-* ---- supplies and inputs: CK held high; the AC source on INP's side (INN's network from vcm) ----
+* ---- supplies and inputs: CK held high; INN at vcm, the AC source on INP ----
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
-Vin sp cm dc 0 ac 1
+Vin dp cm dc 0 ac 1
+Vinn dn cm 0
 Vck ck 0 {vdd}
-* ---- the detector's output network, one copy each input ----
-Rnp sp ip {r_node*r_scale}
-Cnp ip 0 {c_node*c_scale}
-Rfp ip dp {r_flt*r_scale}
-Cfp dp 0 {c_flt*c_scale}
-Rnn cm in {r_node*r_scale}
-Cnn in 0 {c_node*c_scale}
-Rfn in dn {r_flt*r_scale}
-Cfn dn 0 {c_flt*c_scale}
 
-* ---- the comparator ----
-xdut dp dn ck q vdd 0 kniq_cmp
+* ---- the comparator, its input pair's drains held at VSS ----
+xdut dp dn ck q vdd 0 hp hn kniq_cmp_eval
+Vhp hp 0 0
+Vhn hn 0 0
+Hp op 0 Vhp {r_tr}
+Hn on 0 Vhn {r_tr}
 
-* ---- loads ----
+* ---- load ----
 xql 0 vdd q ql INVx1_ASAP7_75t_R
-Cw_ip ip 0 {c_wire*wire_k}
-Cw_in in 0 {c_wire*wire_k}
 
 .control
 set noaskquit
 op
-print v(xdut.lat_n) v(xdut.lat_p) v(xdut.drn_p) v(xdut.drn_n) v(xdut.head)
-noise v(xdut.lat_n, xdut.lat_p) vin dec 20 1meg 100g
+print i(vhp) i(vhn)
+noise v(op, on) vin dec 10 1meg 100g
 setplot noise1
-wrdata det_pp_cmp_noise.dat inoise_spectrum onoise_spectrum
-setplot noise2
-print onoise_total inoise_total
+wrdata cmp_noise.dat inoise_spectrum onoise_spectrum
 quit
 .endc
 .end

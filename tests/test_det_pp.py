@@ -569,7 +569,7 @@ def test_cmp_params_read_from_the_deck_and_refused_when_missing():
     assert par["fck"] == pytest.approx(500e6)
     assert par["tck0"] == pytest.approx(1e-9)
     assert par["vspan"] == pytest.approx(30e-3)
-    assert par["nramp"] == pytest.approx(60)
+    assert par["nramp"] == pytest.approx(30)
     with pytest.raises(dp.BenchError):
         dp.cmp_params(".param fck=500meg tck0=1n vspan=30m")
 
@@ -588,3 +588,31 @@ def test_integration_time_known_answer_either_node_and_refusal():
     assert got / PS == pytest.approx((250 + 125 + 250 + 125) / 4, abs=1.5)
     with pytest.raises(MeasureError):
         dp.integration_time(t, ck, np.zeros_like(t), np.zeros_like(t), VDD, 0.25, 0.5 * per, 4.5 * per)
+
+
+def test_noise_figures_known_answer_and_refusals():
+    f = np.logspace(6, 11, 51)
+    white = 2e-9
+    inoise = white * np.sqrt(1 + 1e8 / f)           # flicker corner at 100 MHz
+    gm = 250e-6
+    onoise = inoise * gm * 1e3
+    w, fl, g = dp.noise_figures(f, inoise, onoise, 1e3)
+    assert w == pytest.approx(white * np.sqrt(1.1), rel=1e-3)
+    assert fl == pytest.approx(white * np.sqrt(101), rel=1e-3)
+    assert g == pytest.approx(gm, rel=1e-6)
+    with pytest.raises(MeasureError):
+        dp.noise_figures(f[10:], inoise[10:], onoise[10:], 1e3)       # starts above 1 MHz
+    bad = inoise.copy()
+    bad[5] = 0
+    with pytest.raises(MeasureError):
+        dp.noise_figures(f, bad, onoise, 1e3)
+
+
+def test_eval_cell_exposes_the_drains_and_refuses_a_foreign_cell():
+    text = (dp.ROOT / "cells" / "kniq_cmp.sp").read_text()
+    cell = dp.eval_cell(text)
+    assert cell.split("\n")[0] == ".subckt kniq_cmp_eval INP INN CK Q VDD VSS drn_p drn_n"
+    assert cell.split("\n")[-1] == ".ends kniq_cmp_eval"
+    assert "Nin_p drn_p INP head VDD" in cell
+    with pytest.raises(dp.BenchError):
+        dp.eval_cell(".subckt kniq_cmp A B\nR1 A B 1k\n.ends kniq_cmp")
