@@ -908,6 +908,11 @@ def cmp_deck(setup, path, net, seed, vcm):
     if not any(re.match(r"^\.param\s+fck=", ln) for ln in body):
         raise BenchError(f"{CMP_DECK.name} has no .param fck line")
     body = [re.sub(r"\bvcm=[0-9.]+\b", f"vcm={vcm:.4f}", ln) if ln.startswith(".param fck=") else ln for ln in body]
+    if sum(ln.startswith(".param tmax=") for ln in body) != 1:
+        raise BenchError(f"{CMP_DECK.name} has no .param tmax line")
+    # the largest time step from --max-step (with 20 ps the clock driver's inner node stopped
+    # the run at its first edge: time step too small, tt)
+    body = [f".param tmax={MAX_STEP}" if ln.startswith(".param tmax=") else ln for ln in body]
     lines = [f"* KNIQ det_pp comparator bench: {path.stem} (written by benches/det_pp.py from {CMP_DECK.name})"]
     if seed is not None:
         lines.append(f".option seed={seed}")
@@ -1023,10 +1028,10 @@ def cmp_part(setup, seeds, vcm, corner):
     print(f"cmp_vcm_v = {vcm:.4f}")
     print(f"cmp_integration_time_ps = {t_int / PS:.2f}")
     for k, (up, dn) in enumerate(trips):
-        print(f"cmp_nom{k}_trip_up_mv = {up * 1e3:+.3f}")
-        print(f"cmp_nom{k}_trip_down_mv = {dn * 1e3:+.3f}")
-    print(f"cmp_nom_trip_mv = {np.mean([(u + d) / 2 for u, d in trips]) * 1e3:+.3f}")
-    print(f"cmp_nom_hysteresis_mv = {np.mean([u - d for u, d in trips]) * 1e3:+.3f}")
+        print(f"cmp_nom{k}_trip_up_mv = {up * 1e3:.3f}")
+        print(f"cmp_nom{k}_trip_down_mv = {dn * 1e3:.3f}")
+    print(f"cmp_nom_trip_mv = {np.mean([(u + d) / 2 for u, d in trips]) * 1e3:.3f}")
+    print(f"cmp_nom_hysteresis_mv = {np.mean([u - d for u, d in trips]) * 1e3:.3f}")
     net, _ = setup.netlists(True)
     vos, draws = [], []
     for seed in seeds:
@@ -1042,7 +1047,7 @@ def cmp_part(setup, seeds, vcm, corner):
     print(f"cmp_seeds = {len(seeds)}")
     print(f"cmp_samples = {a.size}")
     print(f"cmp_distinct_draws = {len(set(draws))}")
-    print(f"cmp_mm_trip_mean_mv = {a.mean() * 1e3:+.3f}")
+    print(f"cmp_mm_trip_mean_mv = {a.mean() * 1e3:.3f}")
     print(f"cmp_mm_trip_sigma_mv = {a.std(ddof=1) * 1e3:.3f}")
     print(f"cmp_mm_trip_worst_abs_mv = {np.max(np.abs(a)) * 1e3:.3f}")
     gains = DET_GAIN.get(corner)

@@ -16,6 +16,7 @@ KNIQ det_pp comparator bench: kniq_cmp's trip point as the per-phase detector dr
 .param fck=500meg tck0=1n vcm=0.30 vspan=30m nramp=30
 .param tramp={nramp/fck} tr0={tck0+4/fck} tstop={tr0+2*tramp+4/fck}
 .param r_node=41k c_node=30f r_flt=40k c_flt=40f
+.param tmax=5p
 
 * ---- supplies ----
 Vdd vdd 0 {vdd}
@@ -98,7 +99,7 @@ Cw_ck ck 0 {c_wire*wire_k}
 .option method=trap
 .save v(ck) v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(q0) v(q1) v(q2) v(q3)
 + v(xdut.lat_n) v(xdut.lat_p) i(vdcmp)
-.tran 1p {tstop} 0 20p
+.tran 1p {tstop} 0 {tmax}
 
 .meas tran i_cmp avg i(vdcmp) from={tr0} to={tr0+2*tramp}
 

@@ -34,7 +34,8 @@
 *   select:  SEL0/SEL1 buffered by kit inverters; kit NAND2 + inverter decode SEL=1, 2 and 3.
 *            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), pa_bb (SEL 1),
 *            pb_b (SEL 3); top_p: pb_b (SEL 2), PA (SEL 3), VDD (SEL1=0); top_n: PB (SEL 2),
-*            pa_b (SEL 3), VSS (SEL1=0). PA sees two transmission gates and an off dummy,
+*            pa_b (SEL 3), VSS (SEL1=0). PA sees two transmission gates (and the two
+*            phase-load dummies' below) and an off dummy,
 *            pa_b three and pa_bb's inverter, PB and pb_b two and an off dummy gate each: the two complements carry equal loads, and
 *            with the four slices in one mode every phase carries the same load (its own slice's
 *            gates and the previous slice's).
@@ -96,8 +97,16 @@
 *   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, measured
 *   from the phases' edges at the slices' inputs; design note "Quadrature and duty: a measure a
 *   phase"):
-*   this cell (commit 3bc8e54), no mismatch, base points, 12 periods of settling a segment, the
-*   settled output with the node resistance fitted a mode (41 to 42 / 35 kohm at tt in the duty /
+*   this cell with the phase-load dummies (commit 0270c22), no mismatch, tt, base points, 12 periods
+*     of settling a segment (commit 0270c22's bench): SEL 0 / 1 gains +5.09 / -5.00 mV/ps, trips
+*     +0.67 / -0.67 ps, chopped -0.00 ps on slice 0 (slices 1 to 3: -0.01 to -0.00 ps); SEL 2 / 3
+*     gains +8.58 / -8.47 mV/ps, trips +7.28 / -7.32 ps, chopped -0.02 / +0.01 ps (slices 0, 1) and
+*     -0.05 / -0.04 ps (slices 2, 3). Against the cell without them (below) the duty modes' chopped
+*     trips moved +0.05 to +0.06 ps (likely the complements no longer seeing PA's edge differ
+*     between the chop's two states), the spacing modes' 0.01 ps or less; ss, ff and mismatch were
+*     not run on this cell;
+*   the cell of commit 3bc8e54 (no phase-load dummies), no mismatch, base points, 12 periods of
+*   settling a segment, the settled output with the node resistance fitted a mode (41 to 42 / 35 kohm at tt in the duty /
 *   spacing modes, 48 to 50 / 41 at ss, 31 to 32 / 27 at ff):
 *     SEL 0 / 1 gains +5.19 / -5.14 (tt), +4.68 / -4.78 (ss), +5.39 / -5.30 mV/ps (ff); chopped duty
 *       trips -0.06 / +0.18 / -0.36 ps on slice 0 (slices 1 to 3: -0.06 to -0.05, +0.24 to
@@ -106,7 +115,7 @@
 *       (tt), +-7.8 (ss), +-6.3 ps (ff) (the top pair's lag, twice the first cells': the 4-fin
 *       bottom pair and 80 nm tail); chopped within -0.04 to +0.01 ps (tt), +0.01 to +0.08 ps (ss),
 *       -0.02 to -0.00 ps (ff) on the four slices (ff with --max-step 2p);
-*   this cell, mismatch, tt, 10 fixed seeds x 4 slices (commit 3bc8e54): chopped duty trip +0.04 ps
+*   the cell of commit 3bc8e54, mismatch, tt, 10 fixed seeds x 4 slices: chopped duty trip +0.04 ps
 *     mean, 0.58 ps sigma (1.78 ps at abs(mean) + 3 sigma; each phase 1.51 to 2.09 ps); chopped
 *     spacing trip -0.01 ps, 0.16 ps; the rising spacings at rest with three loops 0.91 to 1.58 ps
 *     and the fourth, their remainder, 1.89 ps at abs(mean) + 3 sigma;

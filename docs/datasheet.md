@@ -519,6 +519,31 @@ measure a phase"): chopped duty trip +0.04 ps mean, 0.58 ps sigma (the cell of c
 rest with three spacing loops 0.91 to 1.58 ps at abs(mean) + 3 sigma and the fourth, their
 remainder, 1.89 ps (2.06 to 2.41 and 3.23 ps). Section "Trim error budget" below.
 
+The phases' loads by SEL state (bench det_pp `--part loads --max-step 3p`, `2p` at ff;
+transistors, schematic with estimated wire loads, no mismatch; each phase from a kit inverter
+through kniq_tap and kniq_buf into its 8 fF and the four slices, 1.5 fF on each buffer input for
+the trim DACs; SEL held 2 ns a state, the round read twice; edges at vdd/2 at the buffers'
+outputs; design note "Per-phase detector: the phases' loads changed with SEL"). Without the
+phase-load dummies (the cell of commit 3cfa57c) each phase drove 1 / 0 / 2 / 2 pair-input nodes
+in SEL 0 / 1 / 2 / 3; with them (commit 0270c22) one bottom-pair and one top-pair node in every
+state. Worst of the four phases (they agree within 0.003 ps):
+
+| Corner | Cell | Spread over SEL: high time; rising / falling delay | Duty chop, SEL 0 - SEL 1: high time; rising / falling delay | At rest, high time less the duty chop's mean: SEL 0 / 1 / 2 / 3 | Rising spacings, spread over SEL |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | 3cfa57c | 0.117; 0.62 / 0.74 ps | +0.052; +0.32 / +0.37 ps | +0.026 / -0.026 / +0.090 / +0.091 ps | 0.0001 ps |
+| tt_0.70V_25C | 0270c22 | 0.011; 0.049 / 0.060 ps | -0.010; -0.018 / -0.028 ps | -0.005 / +0.005 / -0.007 / -0.005 ps | 0.0001 ps |
+| ss_0.665V_100C | 3cfa57c | 0.099; 0.80 / 0.90 ps | +0.040; +0.41 / +0.45 ps | +0.020 / -0.020 / +0.073 / +0.079 ps | 0.0000 ps |
+| ss_0.665V_100C | 0270c22 | 0.014; 0.066 / 0.065 ps | -0.006; -0.026 / -0.032 ps | -0.003 / +0.003 / +0.005 / +0.011 ps | 0.0001 ps |
+| ff_0.735V_0C | 3cfa57c | 0.149; 0.52 / 0.67 ps | +0.061; +0.27 / +0.33 ps | +0.031 / -0.031 / +0.118 / +0.118 ps | 0.0000 ps |
+| ff_0.735V_0C | 0270c22 | 0.013; 0.045 / 0.058 ps | -0.009; -0.018 / -0.027 ps | -0.005 / +0.005 / -0.009 / -0.008 ps | 0.0001 ps |
+
+The rest state SEL 1 is the one to keep after settling (the least error at rest with SEL 0, and no
+phase on a pair gate). Bench det_pp `--part nominal --base-only --settle 12 --max-step 3p` at tt on
+the cell with the dummies: chopped duty trips -0.00 ps (slice 0), -0.01 to -0.00 ps (slices 1 to
+3), moved +0.05 to +0.06 ps from the cell of commit 3bc8e54; chopped spacing trips -0.02, +0.01,
+-0.05, -0.04 ps, within 0.01 ps of it; gains +5.09 / -5.00 and +8.58 / -8.47 mV/ps (ss, ff and
+mismatch not run on this cell).
+
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the

@@ -48,8 +48,34 @@ the dummies load a little more than the real nodes. After (same bench):
 | Corner | High time less T/2, SEL 0 / 1 / 2 / 3 (PH0) | Spread over SEL: high time, rising / falling delay | Duty chop: high time | At rest in SEL 0 / 1 / 2 / 3 (worst phase) |
 |---|---|---|---|---|
 | tt_0.70V_25C | +0.502 / +0.511 / +0.500 / +0.502 ps | 0.011; 0.049 / 0.060 ps | -0.010 ps | -0.005 / +0.005 / -0.007 / -0.005 ps |
+| ss_0.665V_100C | -3.456 / -3.450 / -3.448 / -3.442 ps | 0.014; 0.066 / 0.065 ps | -0.006 ps | -0.003 / +0.003 / +0.005 / +0.011 ps |
+| ff_0.735V_0C | +1.447 / +1.456 / +1.444 / +1.444 ps | 0.013; 0.045 / 0.058 ps | -0.009 ps | -0.005 / +0.005 / -0.009 / -0.008 ps |
+
+The spacings stay within 0.0001 ps of each other over the states, as before. What is left is the
+replicas' excess (SEL 1, both dummies, reads 0.02 to 0.05 ps more delay than SEL 2 and 3): a tenth
+of what the states differed by, and a hundredth of the budget's smallest items. The dummies cost
+each phase two more off TG junctions in every state (its delay rose 0.07 ps at tt against SEL 2
+and 3 before) and no current.
+
+Bench det_pp `--part nominal --base-only --settle 12 --max-step 3p` at tt on the cell with the
+dummies (commit 0270c22, 975 s of CPU) against the cell without them (commit 3bc8e54, the cell's
+header): duty gains +5.09 / -5.00 against +5.19 / -5.14 mV/ps; chopped duty trips -0.00 ps
+(slice 0) and -0.01 to -0.00 ps (slices 1 to 3) against -0.06 and -0.06 to -0.05 ps; spacing gains
++8.58 / -8.47 against +8.58 / -8.49 mV/ps; chopped spacing trips -0.02, +0.01 (slices 0, 1) and
+-0.05, -0.04 ps (2, 3) against -0.02, +0.01 and -0.04, -0.04 ps. The spacing trips did not move
+beyond 0.01 ps; the duty trips moved +0.05 to +0.06 ps, toward zero. Not run on this cell: det_pp
+at ss and ff, and its mismatch and groups parts.
+
+**Where to rest.** Before the fix the best rest was SEL 0 or SEL 1 (a phase half the chop's
+residue off, 0.02 to 0.03 ps, against 0.07 to 0.12 ps in SEL 2 and 3). With the dummies every state
+is within 0.011 ps; SEL 0 and SEL 1 stay the least (0.003 to 0.005 ps at every corner). Of the two,
+SEL 1 joins no phase to any of the pair's gates (the pair takes pa_b and pa_bb; the phase drives
+only replicas, which carry no signal), so the detector's switching reaches the phases that the
+serializer takes only through the complement inverters' inputs: SEL 1 is the state to rest in.
+That kickback was not measured apart (the loads part reads the phases' mean edges, not their
+coupling to the pair).
 
 **Runs.** `KNIQ_PARALLEL=1 tclsh scripts/deck.tcl det_pp CORNER 1 --part loads --max-step 3p`
 (`--max-step 2p` at ff_0.735V_0C, design note "Bench det_pp: time step too small at a bench
 driver's node"): before on the cell of commit 3cfa57c (265 to 380 s of CPU a corner), after on the
-cell of commit 0270c22.
+cell of commit 0270c22 (325 to 452 s), one ngspice at a time.
