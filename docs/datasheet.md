@@ -544,6 +544,42 @@ the cell with the dummies: chopped duty trips -0.00 ps (slice 0), -0.01 to -0.00
 -0.05, -0.04 ps, within 0.01 ps of it; gains +5.09 / -5.00 and +8.58 / -8.47 mV/ps (ss, ff and
 mismatch not run on this cell).
 
+The comparator as the detector drives it (bench det_pp `--part cmp --max-step 2p`, commit
+d5d96fd's bench on the committed kniq_cmp; transistors: four kniq_cmp, each through its own copy
+of the detector's output network (41 kohm and 30 fF, the 40 kohm / 40 fF filter) from one
+differential ramp of -30 to +30 mV, 2 mV a cycle at 500 MHz, up and down, about the detector's
+output common mode from bench det_pp --part loads; the trip is the mean of the two ramps'
+changes of decision, read to 1 mV; mismatch on every device of the deck, kit cells included,
+four draws a seed). In ps through the detector's gains of bench det_pp (the cell of commit
+3bc8e54): a mode alone is vos / g; the chopped mean keeps vos (1/g_a + 1/g_b) / 2.
+
+| Corner | Common mode | Trip without mismatch | Mismatch: seeds x comparators | Mean | Sigma | Worst | Sigma in ps: duty mode alone / spacing mode alone | Sigma in ps after the chop (nominal gains): duty / spacing | Integration time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 0.272 V | -0.000 mV (up +0.45, down -0.45: the 2 mV step) | 10 x 4 | +0.08 mV | 6.52 mV | 18.0 mV | 1.26 / 0.76 ps | 0.006 / 0.004 ps | 18.6 ps |
+| ss_0.665V_100C | 0.270 V | -0.006 mV | 2 x 4 | +3.06 mV | 8.32 mV (the same 8 draws at tt: 7.47 mV) | 20.6 mV | 1.78 / 1.06 ps | 0.019 / 0.000 ps | 25.7 ps |
+| ff_0.735V_0C | 0.267 V | 0.000 mV | 2 x 4 | +2.51 mV | 7.74 mV (the same 8 draws at tt: 7.47 mV) | 18.1 mV | 1.44 / 0.85 ps | 0.012 / 0.001 ps | 14.1 ps |
+
+At ss and ff two seeds (8 comparators) were run, not 10, for time; against the same 8 draws at
+tt the sigma reads 11 % larger at ss and 4 % at ff. The chopped figures take the nominal gains,
+whose asymmetry is small; under mismatch the slices' gains differ more (bench det_pp's mismatch
+run, the cell of commit 3bc8e54: up to 0.0038 ps a mV in the duty modes, 0.0025 in the spacing
+modes), 0.025 / 0.016 ps at tt's 6.5 mV sigma and 0.08 / 0.05 ps at the worst 20.6 mV.
+kniq_cmp's header estimate was 6.0 mV of sigma (one-device shifts summed); the mismatch run gives
+6.5 mV at tt. Its noise, an estimate and not a simulation (ngspice's devices are silent in
+transient; bench det_pp `--part cmpnoise`: `.noise` with CK high and the input pair's drains held
+at VSS, as the integration starts, the input-referred white density over a noise bandwidth of
+1 / (2 t_int)):
+
+| Corner | White density (1 GHz) | At 1 MHz | Input pair gm | Noise, rms (estimate) | In ps a decision: duty / spacing mode |
+|---|---|---|---|---|---|
+| tt_0.70V_25C | 3.76 nV/sqrt(Hz) | 4.65 nV/sqrt(Hz) | 1.34 mS | 0.62 mV | 0.12 / 0.07 ps |
+| ss_0.665V_100C | 5.31 nV/sqrt(Hz) | 6.33 nV/sqrt(Hz) | 0.81 mS | 0.74 mV | 0.16 / 0.09 ps |
+| ff_0.735V_0C | 3.05 nV/sqrt(Hz) | 3.77 nV/sqrt(Hz) | 2.00 mS | 0.58 mV | 0.11 / 0.06 ps |
+
+The latch's noise during regeneration and the detector's own output noise (its filter's kT/C,
+0.32 mV rms on each 40 fF, 0.45 mV differential, a calculation) are not in these figures; noise
+moves single decisions, which the logic's integrators average, and no chop removes it.
+
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the
