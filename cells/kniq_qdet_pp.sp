@@ -82,14 +82,15 @@
 *     as off devices (lvt 2 fins each: 4 on dmt, 4 on dmb, one of them the hold-off nmos), and the
 *     pair's input gates with source and drain at VSS (dmt: two nmos_slvt nfin=2 as Ntop_pp and
 *     Ntop_np; dmb: one nmos_slvt nfin=4 as Nbot_p); the real gates' sources sit near 0.1 to
-*     0.2 V, so these dummies load a little more (SEL 1, both dummies, reads +0.05 ps of delay
-*     against SEL 2 and 3). Without them (the cell of commit 3cfa57c; bench det_pp --part loads,
+*     0.2 V, so these dummies load a little more (SEL 1, both dummies, reads +0.05 to +0.07 ps of
+*     delay against SEL 2 and 3 at tt, ss, ff). Without them (the cell of commit 3cfa57c; bench det_pp --part loads,
 *     phases through kniq_tap and kniq_buf, tt / ss / ff): the phases' delays moved 0.62 / 0.80 /
 *     0.52 ps (rising) and 0.74 / 0.90 / 0.67 ps (falling) between SEL states, their high times
 *     0.12 / 0.10 / 0.15 ps; the duty chop's two states differed by +0.05 / +0.04 / +0.06 ps of
 *     high time; at rest in SEL 2 or 3 a phase's high time stood +0.07 to +0.12 ps off the duty
-*     loop's chopped mean. With them (tt): 0.05 / 0.06 ps of delay, 0.011 ps of high time, the
-*     chop's states -0.010 ps apart, at most 0.0065 ps off at rest in any SEL (design note
+*     loop's chopped mean. With them (tt / ss / ff): 0.045 to 0.066 ps of delay, 0.011 to 0.014 ps
+*     of high time, the chop's states -0.006 to -0.010 ps apart, at most 0.011 ps off at rest in
+*     any SEL, 0.003 to 0.005 ps in SEL 0 and 1 (design note
 *     "Per-phase detector: the phases' loads changed with SEL").
 *
 * Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on

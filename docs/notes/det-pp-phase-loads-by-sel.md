@@ -52,7 +52,7 @@ the dummies load a little more than the real nodes. After (same bench):
 | ff_0.735V_0C | +1.447 / +1.456 / +1.444 / +1.444 ps | 0.013; 0.045 / 0.058 ps | -0.009 ps | -0.005 / +0.005 / -0.009 / -0.008 ps |
 
 The spacings stay within 0.0001 ps of each other over the states, as before. What is left is the
-replicas' excess (SEL 1, both dummies, reads 0.02 to 0.05 ps more delay than SEL 2 and 3): a tenth
+replicas' excess (SEL 1, both dummies, reads 0.045 to 0.066 ps more delay than SEL 2 and 3): a tenth
 of what the states differed by, and a hundredth of the budget's smallest items. The dummies cost
 each phase two more off TG junctions in every state (its delay rose 0.07 ps at tt against SEL 2
 and 3 before) and no current.
