@@ -34,10 +34,18 @@
 *   select:  SEL0/SEL1 buffered by kit inverters; kit NAND2 + inverter decode SEL=1, 2 and 3.
 *            bot_p: PA (SEL 0, 2), pa_b (SEL 1), PB (SEL 3); bot_n: pa_b (SEL 0, 2), pa_bb (SEL 1),
 *            pb_b (SEL 3); top_p: pb_b (SEL 2), PA (SEL 3), VDD (SEL1=0); top_n: PB (SEL 2),
-*            pa_b (SEL 3), VSS (SEL1=0). PA sees two transmission gates and an off dummy,
+*            pa_b (SEL 3), VSS (SEL1=0). PA sees two transmission gates (and the two
+*            phase-load dummies' below) and an off dummy,
 *            pa_b three and pa_bb's inverter, PB and pb_b two and an off dummy gate each: the two complements carry equal loads, and
 *            with the four slices in one mode every phase carries the same load (its own slice's
 *            gates and the previous slice's).
+*   phase-load dummies: in SEL 0 / 1 / 2 / 3 the real gates put 1 / 0 / 2 / 2 pair-input nodes on
+*            each phase (SEL 0: bot_p; SEL 1: none; SEL 2: bot_p and the previous slice's top_n;
+*            SEL 3: top_p and the previous slice's bot_p). Two dummies on PA, switched opposite,
+*            make it one bottom-pair node and one top-pair node in every SEL: dmt, a replica of a
+*            top node, joined to PA while SEL1 = 0 (SEL 0 and 1, when the top pair is held), and
+*            dmb, a replica of a bottom node, joined to PA in SEL 1. Each is held at VSS while it
+*            is off (no floating node).
 *   core:    as kniq_qdet: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
 *            on the bottom devices' drains (a Gilbert stack); drains cross-wired to int_p, int_n.
 *   load:    a resistor from VDD to each integrating node and a capacitor to VSS (self-set
@@ -69,14 +77,37 @@
 *     A spacing sees both slices' complements alike. xinv_d (pb_b -> pb_bb) is xinv_c's twin, so
 *     that pa_b and pb_b carry equal loads.
 *   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
+*   phase-load dummies (Ndpt*, Ndpb*): each a copy of the real node's devices, so that it loads PA
+*     as the real node does: the joining TG (lvt 2n + 2p), the node's other TGs and hold devices
+*     as off devices (lvt 2 fins each: 4 on dmt, 4 on dmb, one of them the hold-off nmos), and the
+*     pair's input gates with source and drain at VSS (dmt: two nmos_slvt nfin=2 as Ntop_pp and
+*     Ntop_np; dmb: one nmos_slvt nfin=4 as Nbot_p); the real gates' sources sit near 0.1 to
+*     0.2 V, so these dummies load a little more (SEL 1, both dummies, reads +0.05 to +0.07 ps of
+*     delay against SEL 2 and 3 at tt, ss, ff). Without them (the cell of commit 3cfa57c; bench det_pp --part loads,
+*     phases through kniq_tap and kniq_buf, tt / ss / ff): the phases' delays moved 0.62 / 0.80 /
+*     0.52 ps (rising) and 0.74 / 0.90 / 0.67 ps (falling) between SEL states, their high times
+*     0.12 / 0.10 / 0.15 ps; the duty chop's two states differed by +0.05 / +0.04 / +0.06 ps of
+*     high time; at rest in SEL 2 or 3 a phase's high time stood +0.07 to +0.12 ps off the duty
+*     loop's chopped mean. With them (tt / ss / ff): 0.045 to 0.066 ps of delay, 0.011 to 0.014 ps
+*     of high time, the chop's states -0.006 to -0.010 ps apart, at most 0.011 ps off at rest in
+*     any SEL, 0.003 to 0.005 ps in SEL 0 and 1 (design note
+*     "Per-phase detector: the phases' loads changed with SEL").
 *
 * Figures (bench det_pp: benches/det_pp.sp run in segments by benches/det_pp.py, four slices on
 *   phases from pulse sources through kit inverters, 8 fF a phase, four kniq_cmp, kniq_bias;
 *   transistors, schematic with estimated wire loads; trips in ps of each mode's quantity, measured
 *   from the phases' edges at the slices' inputs; design note "Quadrature and duty: a measure a
 *   phase"):
-*   this cell (commit 3bc8e54), no mismatch, base points, 12 periods of settling a segment, the
-*   settled output with the node resistance fitted a mode (41 to 42 / 35 kohm at tt in the duty /
+*   this cell with the phase-load dummies (commit 0270c22), no mismatch, tt, base points, 12 periods
+*     of settling a segment (commit 0270c22's bench): SEL 0 / 1 gains +5.09 / -5.00 mV/ps, trips
+*     +0.67 / -0.67 ps, chopped -0.00 ps on slice 0 (slices 1 to 3: -0.01 to -0.00 ps); SEL 2 / 3
+*     gains +8.58 / -8.47 mV/ps, trips +7.28 / -7.32 ps, chopped -0.02 / +0.01 ps (slices 0, 1) and
+*     -0.05 / -0.04 ps (slices 2, 3). Against the cell without them (below) the duty modes' chopped
+*     trips moved +0.05 to +0.06 ps (likely the complements no longer seeing PA's edge differ
+*     between the chop's two states), the spacing modes' 0.01 ps or less; ss, ff and mismatch were
+*     not run on this cell;
+*   the cell of commit 3bc8e54 (no phase-load dummies), no mismatch, base points, 12 periods of
+*   settling a segment, the settled output with the node resistance fitted a mode (41 to 42 / 35 kohm at tt in the duty /
 *   spacing modes, 48 to 50 / 41 at ss, 31 to 32 / 27 at ff):
 *     SEL 0 / 1 gains +5.19 / -5.14 (tt), +4.68 / -4.78 (ss), +5.39 / -5.30 mV/ps (ff); chopped duty
 *       trips -0.06 / +0.18 / -0.36 ps on slice 0 (slices 1 to 3: -0.06 to -0.05, +0.24 to
@@ -85,7 +116,7 @@
 *       (tt), +-7.8 (ss), +-6.3 ps (ff) (the top pair's lag, twice the first cells': the 4-fin
 *       bottom pair and 80 nm tail); chopped within -0.04 to +0.01 ps (tt), +0.01 to +0.08 ps (ss),
 *       -0.02 to -0.00 ps (ff) on the four slices (ff with --max-step 2p);
-*   this cell, mismatch, tt, 10 fixed seeds x 4 slices (commit 3bc8e54): chopped duty trip +0.04 ps
+*   the cell of commit 3bc8e54, mismatch, tt, 10 fixed seeds x 4 slices: chopped duty trip +0.04 ps
 *     mean, 0.58 ps sigma (1.78 ps at abs(mean) + 3 sigma; each phase 1.51 to 2.09 ps); chopped
 *     spacing trip -0.01 ps, 0.16 ps; the rising spacings at rest with three loops 0.91 to 1.58 ps
 *     and the fourth, their remainder, 1.89 ps at abs(mean) + 3 sigma;
@@ -163,6 +194,27 @@ Ndbb_p pb_b VDD VDD VDD pmos_lvt l=20n nfin=2
 * pb_bb carries what pa_bb does (one gate's junctions)
 Ndbbb_n pb_bb VSS VSS VSS nmos_lvt l=20n nfin=2
 Ndbbb_p pb_bb VDD VDD VDD pmos_lvt l=20n nfin=2
+* ---- phase-load dummies, switched opposite to the real gates: PA drives one bottom-pair node and
+* one top-pair node in every SEL (with the previous slice's gates on the same phase as its PB) ----
+* a top-node replica on PA while SEL1 = 0 (SEL 0 and 1, when the top pair is held): the TG, the
+* junctions of the top node's other TG and its hold devices (off), the two top devices' gates
+Ndpt_n dmt s1b PA VSS nmos_lvt l=20n nfin=2
+Ndpt_p dmt s1 PA VDD pmos_lvt l=20n nfin=2
+Ndptx_n dmt VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndptx_p dmt VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpth_p dmt VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpth_n dmt s1 VSS VSS nmos_lvt l=20n nfin=2
+Ndptg_a VSS dmt VSS VSS nmos_slvt l=20n nfin=2
+Ndptg_b VSS dmt VSS VSS nmos_slvt l=20n nfin=2
+* a bottom-node replica on PA in SEL 1 (when the bottom pair takes pa_b and pa_bb): the TG, the
+* junctions of the bottom node's two other TGs (off), the bottom device's gate
+Ndpb_n dmb q1 PA VSS nmos_lvt l=20n nfin=2
+Ndpb_p dmb q1b PA VDD pmos_lvt l=20n nfin=2
+Ndpbx_n dmb q1b VSS VSS nmos_lvt l=20n nfin=2
+Ndpbx_p dmb VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpby_n dmb VSS VSS VSS nmos_lvt l=20n nfin=2
+Ndpby_p dmb VDD VDD VDD pmos_lvt l=20n nfin=2
+Ndpbg VSS dmb VSS VSS nmos_slvt l=20n nfin=4
 * ---- stacked source-coupled pairs on one tail ----
 Nbot_p src_p bot_p tail VSS nmos_slvt l=20n nfin=4
 Nbot_n src_n bot_n tail VSS nmos_slvt l=20n nfin=4
@@ -207,4 +259,6 @@ Cw_int_p int_p VSS {c_wire*wire_k}
 Cw_int_n int_n VSS {c_wire*wire_k}
 Cw_outp OUTP VSS {c_wire*wire_k}
 Cw_outn OUTN VSS {c_wire*wire_k}
+Cw_dmt dmt VSS {c_wire*wire_k}
+Cw_dmb dmb VSS {c_wire*wire_k}
 .ends kniq_qdet_pp
