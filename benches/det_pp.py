@@ -54,6 +54,10 @@ segments; per group the chopped trips' mean and sigma over its samples (one a se
 differences SEL 0 - SEL 1 and SEL 2 - SEL 3 (what the chop removes). The group cells and the kit
 cells' mismatched copies are written into the run's folder.
 
+--seed-list N,N,... (mismatch, groups, --reread) runs or reads those seeds in place of 1 to
+--seeds, for instance a finished run's seeds but one that failed. The mismatch part also prints
+each phase's duty and each rising spacing at rest with its mean and sigma over the seeds.
+
 Two calls of scripts/deck.tcl at one bench and corner must not overlap: deck.tcl deletes the run
 folder when it starts (design note "Bench det_pp: a second deck.tcl call at the same corner
 deleted a running bench's folder").
@@ -822,6 +826,9 @@ def mismatch_report(results, seeds):
     for name, table in (("duty_phase", duty_table), ("rising_three_loops", rest_table)):
         worst, k, figures = worst_over_phases(table)
         print(f"mm_{name}_mean_3sigma_ps = " + ",".join(f"{f / PS:.4f}" for f in figures))
+        arr = np.asarray(table, dtype=float)
+        print(f"mm_{name}_mean_ps = " + ",".join(f"{m / PS:.4f}" for m in arr.mean(axis=0)))
+        print(f"mm_{name}_sigma_ps = " + ",".join(f"{sd / PS:.4f}" for sd in arr.std(axis=0, ddof=1)))
         print(f"mm_{name}_worst_mean_3sigma_ps = {worst / PS:.4f}")
         print(f"mm_{name}_worst_index = {k}")
     print(f"mm_seeds = {len(seeds)}")
@@ -920,11 +927,25 @@ def groups_report(results, seeds):
             print(f"gr_{g}_{name}_sigma_ps = {a.std(ddof=1) / PS:.4f}")
 
 
+def seed_list(text):
+    """The seeds of --seed-list ("1,2,4"): two or more distinct positive integers, in the order
+    given. Raises ValueError on anything else."""
+    parts = [p.strip() for p in text.split(",")]
+    if any(not re.fullmatch(r"[0-9]+", p) for p in parts):
+        raise ValueError(f"{text!r} is not a comma-separated list of seeds")
+    seeds = [int(p) for p in parts]
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds) or min(seeds) < 1:
+        raise ValueError(f"{text!r}: two or more distinct seeds of 1 or more are needed")
+    return seeds
+
+
 def main():
     global SETTLE, MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--part", choices=("nominal", "mismatch", "groups"), default="nominal")
     parser.add_argument("--seeds", type=int, default=10)
+    parser.add_argument("--seed-list", metavar="N,N,...",
+                        help="mismatch, groups and --reread: these seeds in place of 1 to --seeds")
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods of settling a segment")
     parser.add_argument("--base-only", action="store_true", help="nominal: the base points only")
     parser.add_argument("--max-step", default=MAX_STEP, help="the transient's largest time step")
@@ -943,18 +964,23 @@ def main():
         print(f"{BENCH} bench: --seeds must be 2 or more", file=sys.stderr)
         sys.exit(2)
     try:
+        seeds = seed_list(args.seed_list) if args.seed_list else list(range(1, args.seeds + 1))
+    except ValueError as error:
+        print(f"{BENCH} bench: --seed-list: {error}", file=sys.stderr)
+        sys.exit(2)
+    try:
         if args.reread:
             segs = mismatch_plan_46244ec() if args.old_plan else mismatch_plan()
-            reread(args.reread, args.part, list(range(1, args.seeds + 1)), segs,
+            reread(args.reread, args.part, seeds, segs,
                    PROBE_OF_GROUP_46244EC if args.old_plan else None)
             return
         setup = Setup()
         if args.part == "nominal":
             nominal(setup, args.base_only)
         elif args.part == "groups":
-            groups(setup, list(range(1, args.seeds + 1)))
+            groups(setup, seeds)
         else:
-            mismatch(setup, list(range(1, args.seeds + 1)))
+            mismatch(setup, seeds)
     except (BenchError, MeasureError) as error:
         print(f"{BENCH} bench: {error}", file=sys.stderr)
         sys.exit(1)
