@@ -600,50 +600,106 @@ the band from 3 to 4 between the two seeds.
 ## Trim error budget
 
 What the trimmed quadrature error (each rising spacing, abs(mean) + 3 sigma <= 2 ps over 20 or
-more seeds at every corner, 4 GHz) and the trimmed duty (every phase 49 to 51 %, that is within
-2.5 ps of half the 250 ps period, at 40 to 60 % input at every corner) can spend, item by item,
-for the design under study: four slices of the per-phase detector kniq_qdet_pp (commit 3bc8e54),
-a duty loop a phase, three spacing loops (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270
-nulled, PH270 -> PH0 their remainder) on a both-edge shift DAC a phase. Neither the loops a phase
-nor the shift DAC is built, so no trimmed figure of this design exists (benches quad and duty run
-the present kniq_qdet design; section "Trim benches"). Detector figures are from bench det_pp
-(transistors, schematic with estimated wire loads; design note "Quadrature and duty: a measure a
-phase"), its mismatch run at tt only and over 10 seeds (40 slices), not the rows' 20; the aim for
-the detector alone is 1.2 ps of duty and 1.0 ps a spacing at abs(mean) + 3 sigma, so that the
-DACs' dither and the comparator fit in the rows.
+more seeds at every corner, 4 GHz) and the trimmed duty (every phase 49 to 51 % at 40 to 60 %
+input, that is within 2.5 ps of half the 250 ps period) can spend, item by item and corner by
+corner, for the design under study as its cells are built: four slices of the per-phase detector
+kniq_qdet_pp (the sizing of commit 3bc8e54), a duty loop a phase and three spacing loops
+(spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270 nulled, PH270 -> PH0 their remainder; the
+algorithm of section "Per-phase trim: the algorithm", TrimPP) on kniq_ddac (9 bits) and kniq_sdac
+(7 bits, both edges) a phase, the cells of commit 8f33fe1. None of them is in the IP, so no
+trimmed figure of this design exists: the budget is built from each block's own runs and the
+model (design note "Trim error budget by corner: the detector at ss and ff, the three loops'
+quantisation and the duty sigma's owner", which gives every run). The IP's present DACs
+(kniq_dac, kniq_qdac) and detector (kniq_qdet) are not in it. Items marked "to be filled" wait
+for a run named there; their entry is today's best figure and its source.
 
-Quadrature, one rising spacing (ps):
+**How the items combine.** Each item is a mean (or a bound) and a sigma over mismatch seeds or
+plants. Items that are independent draws (the detector's mismatch, the loops' quantisation, the
+comparator's offset) add their sigmas in root-sum-square and their means linearly; the figure is
+abs(sum of the means) + 3 sqrt(sum of the sigmas squared). The model checks that rule on the
+detector and the quantisation together: scripts/trim_residual.py with the slices' chopped trips
+drawn at tt's sigmas (0.58 ps duty, 0.16 ps XOR) gives spacings 0 to 2 at 0.44 to 0.47 ps sigma
+and the fourth at 0.55 ps, against 0.47 and 0.60 ps by the rule. Bounds that are not draws (an
+estimate not yet measured, a second resting state, a ripple) add linearly to the figure. Through
+the three loops' sums the fourth spacing carries minus the sum of the other three: three XOR
+residuals and half the difference of two phases' duty trips (det_pp computes that a seed), and
+the three loops' quantisation (the model computes it a plant); a bound that lands on spacings 1
+and 2 with opposite signs cancels in the fourth.
 
-| Item | Mean or bound | Sigma | From | State |
-|---|---|---|---|---|
-| Detector: a slice's chopped XOR trip (its own offsets, the top pair's lag after the chop) | -0.01 (tt, mismatch); -0.04 to +0.01 at tt, +0.01 to +0.08 at ss, -0.02 to -0.00 at ff without mismatch (four slices) | 0.16 | bench det_pp, commit 3bc8e54, `--part mismatch --seeds 10 --settle 12 --max-step 3p` at tt; `--part nominal --base-only --settle 12 --max-step 3p` at tt, ss, ff | measured at tt; mismatch at ss, ff not run |
-| Duty into spacing: the XOR reads s + (h_B - h_A)/2, so a spacing rests at half the difference of two slices' duty trips | the slices' nominal duty trips differ by up to 0.01 ps (tt), 0.08 (ss), 0.01 (ff): up to 0.04 | sigma_d / sqrt(2) | same runs | in the next row |
-| Spacings 0 to 2 at rest (the two rows above, per seed) | -0.03 to +0.26 | 0.30 to 0.52 | same mismatch run: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips | measured at tt: 0.91 to 1.58 ps at abs(mean) + 3 sigma |
-| The fourth spacing, the remainder of three loops | -0.24 | 0.55 | same run, per seed (the bench's own XOR bias of commit 46244ec's plan, +0.23 ps, is gone: design note "Bench det_pp: the settled estimate leaned with the step before, and the mismatch plan kept it") | measured at tt: 1.89 ps |
-| Paths that differ between phases | in the rows above: with four slices every device of a slice differs between phases; each phase carries two slices' gates and two complements' inputs, equal by construction | | | |
-| Comparator offset (chopped, it leaves vos (1/g_a + 1/g_b) / 2) | 0.0025 ps a mV: 0.02 ps at kniq_cmp's 6 mV sigma, 0.05 ps at the 20 mV that bench quad's trips reached | | bench det_pp's mismatch run (gains), commit 3bc8e54; kniq_cmp's header (6 mV, an estimate from one-device shifts); bench quad at commit 0e74438 (trips -11.2 to +20.3 mV) | bound |
-| Shift DAC: LSB and the final dither of one LSB | up to 0.47 ps (kniq_qdac's rising-edge step, 14.5 ps at 31, tt); a both-edge shift of the same current would move a phase by about that | | bench dac, commit 3db3d72, tt | bound; the both-edge DAC is not built, ss and ff not run |
-| The logic's dead band (1 of 8 decisions) | inside the dither (the specification's RTL bench shows the settling within one LSB) | | | not measured for loops a phase |
-| The line's static error (line delay - T/2: +0.35, -4.40, +1.58 ps at tt, ss, ff, bench loop) | trimmed by the spacing loops as any spacing error: leaves nothing, takes shift-DAC range | | section "Closed loop" | calculation |
-| Supply ripple | the row's bench has a clean supply; under 10 mV pp at 200 MHz the phases' TIE is 1.26 to 1.89 ps pp at tt (bench djit, commit fc829be); the spacings' own ripple (a difference of neighbours) was not measured | | section "Deterministic jitter" | not measured |
-| **Sum at tt** | spacings 0 to 2: 0.91 to 1.58 ps at abs(mean) + 3 sigma from the detector, plus 0.47 (dither) and 0.05 (comparator) as bounds: up to 2.1 ps; the fourth 1.89 + 0.52 = 2.4 ps; against 2 ps (the detector's aim 1.0 ps a spacing: missed but for spacing 1) | | | |
+Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) + 3 sigma):
 
-Duty, one phase's high time less T/2 (ps; the row allows 2.5):
+| Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
+|---|---|---|---|---|---|---|
+| Detector at rest, spacings 0 to 2: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips (the XOR reads s + (h_B - h_A)/2), with every device of the deck mismatched (the paths that differ between phases: the four slices, their comparators, the bench's drivers) | -0.03 to +0.26 / 0.30 to 0.52: 0.91 to 1.58 a spacing (10 seeds) | pooled +0.15 / 0.61: 1.99 (a spacing over its 5 seeds: 1.44 to 2.33) | pooled +0.18 / 0.48: 1.62 (a spacing over its 3 seeds: 0.80 to 1.59) | bench det_pp `--part mismatch --settle 12`, the cell of commit 3bc8e54: tt 10 seeds (`--max-step 3p`), ss seeds 1 to 5 (`3p`), ff seeds 1 to 3 (`1.5p`) | draw: RSS | measured (ss, ff: fewer seeds than the rows' 20; design note) |
+| of which the chopped XOR trip | -0.01 / 0.16 | +0.07 / 0.24 | +0.04 / 0.13 | same runs, 40 / 20 / 12 samples | | measured |
+| of which the duty trips' half difference (sigma_d / sqrt 2) | 0.41 | 0.47 | 0.38 | same runs (sigma_d 0.58 / 0.67 / 0.54) | | measured |
+| Detector at rest, the fourth spacing (minus the sum of the three: three XOR residuals and half the difference of PH270's and PH0's duty trips) | -0.24 / 0.55: 1.89 | -0.44 / 0.76: 2.72 | -0.55 / 0.38: 1.70 (from the pooled sigmas, sqrt(3 sigma_x^2 + sigma_d^2 / 2) = 0.44: 1.87) | same runs, a seed each | draw: RSS | measured |
+| The three loops' quantisation, spacings 0 to 2 (each loop frozen at the floor of its two searches' mean, and half the two phases' duty quantisation through the XOR) | +0.05 / 0.16 to 0.17 | +0.03 to +0.06 / 0.22 | +0.03 to +0.04 / 0.17 | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` with bench act's LSBs (D / S: 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), linear DACs, ideal slices | draw: RSS | model |
+| The three loops' quantisation, the fourth spacing (their sum) | -0.15 / 0.34: 1.19 | -0.16 / 0.45: 1.50 | -0.12 / 0.34: 1.14 | same | draw: RSS | model |
+| The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac: one-code steps 0.052 to 1.421 ps (DNL -0.85 to +2.95); kniq_ddac 0.026 to 0.621 ps; the smallest about the middle codes, the largest at the ends | 0.148 to 1.454; 0.042 to 0.667 ps | 0.030 to 1.820; 0.020 to 0.904 ps | bench act, cells of commit 8f33fe1 | a step larger than the mean LSB at the frozen code widens that loop's residual to the step | to be filled: kniq_sdac made near-linear (bench act) |
+| Comparator offset: the chop leaves vos (1/g_a + 1/g_b) / 2 | at most 0.0025 ps a mV (spacing modes): 0.015 ps sigma at 6 mV | 0.0032: 0.019 ps | 0.0021: 0.013 ps | det_pp's mismatch runs (gains); kniq_cmp's header (6 mV sigma, an estimate from one-device shifts) | draw: RSS (negligible) | to be filled: the comparator's mismatch run |
+| Comparator noise | not measured: a noise vn rms at the comparator's input is vn / g of the quantity a decision (g = 8.5 / 7.6 / 8.5 mV/ps in the spacing modes), which the searches' last decisions carry into the frozen codes | | | | draw | to be filled: the comparator's noise |
+| Phase loads by SEL | not measured: with the four slices in one mode every phase carries the same load; between SEL 0/1 and SEL 2/3 each phase's load differs, and the codes are frozen at what the slots measured | | | | bound, linear | to be filled: the phases' loads in each SEL state |
+| The line's static error | -2.45 ps (spacings at lock -0.33 / +1.00 / -1.00 / +0.32) | +0.22 ps (+1.73 / +0.09 / -0.09 / -1.73) | -1.84 ps (-0.22 / +0.65 / -0.65 / +0.22) | bench loop, the CI run of commit f280fa4 (section "Closed loop") | trimmed by the spacing loops as any spacing error: nothing left beyond the rows above; it spends up to 1.7 ps of kniq_sdac's +22.6 / -23.1 ps (tt) | calculation |
+| The loop's second resting state (codes frozen, the line moves after the trim) | the loop rested 1.40 ps off its static error after the 40 ps step (-1.06 against -2.45 ps): about half, 0.70 ps, on spacings 1 and 2 with opposite signs, none on the fourth | 0 (came back, +0.003 ps) | 0 (came back, +0.001 ps) | bench loop, the CI run of commit f280fa4 | bound, linear (spacings 1, 2) | to be filled: the closed loop's second state (zero once mended) |
+| Supply ripple on the ladders (10 mV pp at 200 MHz) | a DAC's edge move ripples by about 8 to 10 % pp of the move: a spacing by about 9 % of its own correction (0.1 ps pp at 1 ps, 0.36 ps pp at 4 ps, 1.1 ps pp at 12 ps) | about 8 % | about 9 % | calculation: a scratch DC run of kniq_ddac and kniq_sdac at VDD +-5 mV (design note), with bench act's ps per uA at the end codes | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
+| **Spacings 0 to 2, the sum** | at most 1.11 to 1.74 (the detector's 0.91 to 1.58 with the quantisation in RSS); with the second state on spacings 1 and 2: up to 2.44 | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
+| **The fourth spacing, the sum** | -0.39 / 0.65: **2.34** | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
 
-| Item | Mean or bound | Sigma | From | State |
-|---|---|---|---|---|
-| Detector: the chopped duty trip's systematic (what is left of the complements' rise against fall) | -0.06 to -0.05 (tt), +0.18 to +0.25 (ss), -0.37 to -0.36 (ff) over the four slices | | bench det_pp, commit 3bc8e54, `--part nominal --base-only --settle 12 --max-step 3p` | measured |
-| Detector: its spread under mismatch | +0.04 (tt mean) | 0.58 | same commit, `--part mismatch --seeds 10 --settle 12 --max-step 3p`, tt | measured at tt; ss, ff not run |
-| Detector at rest, each phase over the seeds | -0.14 to +0.40 ps mean, 0.49 to 0.68 ps sigma: 1.51 to 2.09 ps at abs(mean) + 3 sigma (1.78 ps pooled over the 40 samples) | | same run | measured at tt |
-| Comparator offset (chopped) | 0.0038 ps a mV: 0.02 ps at 6 mV, 0.08 ps at 20 mV | | as for quadrature | bound |
-| Duty DAC: LSB and the final dither of one LSB | up to 0.66 ps of high time a code (bench quad's first look under mismatch, seed 1, tt; 0.35 to 0.51 ps of edge move at zero, bench dac) | | sections "Correction DACs" | bound; ss and ff not run |
-| Duty DAC range at 40 and 60 % input | a 40 or 60 % input needs 12.5 ps a edge, with the line's own shortening and mismatch about 18 ps; the DAC has +11.8 / -12.7 ps at tt: the row fails there whatever the detector | | section "Correction DACs"; signoff/pending dac-range-short | measured at tt: short |
-| The shift DAC's own change of high time | with kniq_qdac (rising edges only) up to 14.5 ps at code 31, which the duty loop must take back (and spends range on); with a both-edge shift none | | bench dac | the both-edge DAC not built |
-| The line's static error and ripple | the duty loop trims each phase's high time at its rest; the line's delay error does not enter it to first order; ripple not in the row's bench | | | not measured |
-| **Sum at tt** | 1.51 to 2.09 ps from the detector, plus 0.66 (dither) and 0.08 (comparator): up to 2.8 ps against 2.5 ps (and 40 / 60 % input out of the DAC's range); the detector's aim, 1.2 ps, missed | | | |
-| **Sum at ss** (the ss systematic with tt's spread; ss mismatch not run) | 0.25 + 3 x 0.58 = 2.0 ps from the detector, plus 0.74: about 2.7 ps against 2.5 ps | | | |
+Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 
-Where the budget stands: with the sized complements, pair and tail (commit 3bc8e54) the detector's duty floor fell from 2.69 to 1.78 ps pooled (1.51 to 2.09 ps a phase) and its XOR spread from 0.44 to 0.16 ps, and the bench's own +0.23 ps XOR bias is gone; the rising spacings at rest read 0.91 to 1.58 ps and the fourth 1.89 ps. Neither aim for the detector alone (1.2 ps duty, 1.0 ps a spacing) is met, and with the DACs' dither and the comparator neither row is: the duty spread still sets both, and it sits in the complements' threshold over the phase's edge, which sizing lowers only slowly (design note "Per-phase detector: the complement inverters carried the duty floor, and the phase's edge limits their sizing"). Not run: mismatch at ss and ff, 20 seeds, the loops a phase and the both-edge DAC, the multiplexer's paths, a chop of the complements' own error.
+| Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
+|---|---|---|---|---|---|---|
+| Detector at rest: a slice's chopped duty trip (pooled over the slices and seeds) | +0.04 / 0.58: 1.78 (40 samples) | +0.29 / 0.67: 2.30 (20 samples) | -0.37 / 0.54: 1.98 (12 samples) | bench det_pp `--part mismatch`, the runs of the quadrature table | draw: RSS | measured |
+| the same, each phase over its seeds | 1.51 to 2.09 (10 seeds) | 1.09 to 3.23 (5 seeds; PH0 +0.90 / 0.78) | 1.17 to 2.05 (3 seeds) | same | | measured; 3 and 5 seeds give no sigma a phase worth the name |
+| of which the systematic (no mismatch: the complements' rise against fall) | -0.06 to -0.05 | +0.18 to +0.25 | -0.37 to -0.36 | bench det_pp `--part nominal --base-only --settle 12`, commit 3bc8e54 (ff with `--max-step 2p`) | in the mean above | measured |
+| The duty loop's quantisation, 50 % input (the frozen code the floor of its two searches' mean) | 0.00 / 0.07 | +0.01 / 0.10 | 0.00 / 0.07 | model, scripts/trim_residual.py as in the quadrature table | draw: RSS | model |
+| the same at 40 and 60 % input (the frozen codes where kniq_ddac's steps are about twice its mean LSB: `--duty-lsb` 0.35 / 0.50 / 0.34) | 0.14 | 0.19 | 0.14 | same | draw: RSS | model; to be read again on the cell's steps at those codes |
+| Comparator offset (chopped: vos (1/g_a + 1/g_b) / 2) | at most 0.0038 ps a mV: 0.02 ps sigma at 6 mV | 0.0064: 0.04 ps | 0.0047: 0.03 ps | det_pp's mismatch runs (gains); kniq_cmp's header (6 mV) | draw: RSS | to be filled: the comparator's mismatch run |
+| Comparator noise | not measured: vn / g a decision (g = 5.2 / 4.5 / 5.0 mV/ps in the duty modes) | | | | draw | to be filled: the comparator's noise |
+| Phase loads by SEL | not measured (each phase's high time in SEL 2/3 against SEL 0/1, where the duty loops measured it) | | | | bound, linear | to be filled: the phases' loads in each SEL state |
+| kniq_ddac's range at 40 and 60 % input | +53.87 / -35.50 ps of high time, against about +45 / -25 ps asked | +74.53 / -53.26 | +53.85 / -33.05 | bench act, commit 8f33fe1 | none left (in range) | measured on one buffer input |
+| kniq_sdac's own change of high time | -0.3 to +6.8 ps between codes 16 and 127 (every corner), -7.4 / -19.5 / -10.7 ps at code 0 (tt / ss / ff): the duty loops take it back at the shift codes' means and spend range on it | | | bench act, commit 8f33fe1 | none left (the loops measure at the frozen shift codes) | to be filled: kniq_sdac made near-linear |
+| The line's static error and second state | a move of the line's delay moves both edges of a phase alike: none to first order | | | | | not measured |
+| Supply ripple on kniq_ddac's ladder (10 mV pp at 200 MHz) | about 9 % pp of the DAC's move: 0.13 ps pp at the middle code, 0.6 ps pp at +4 ps (code 320), 1.4 ps pp at +14 ps (code 384), 2.3 ps pp at +32 ps (code 448, about a 40 % input's code), 1.7 ps pp at -15 ps (code 64, about a 60 % input's) | about 8 %: 2.0 ps pp at +24 ps (code 384) | about 9 %: 1.3 ps pp at +14 ps (code 384) | calculation (design note) | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
+| **The sum, pooled** | 50 %: +0.04 / 0.59: 1.79; 40 / 60 %: 1.83 | 50 %: +0.30 / 0.68: **2.33**; 40 / 60 %: 2.39 | 50 %: -0.37 / 0.55: 2.00; 40 / 60 %: 2.04 | | | |
+| **The worst phase** | at most 2.11 (50 %), 2.15 (40 / 60 %) | **3.26** (PH0 over 5 seeds) | 2.07 (PH180 over 3 seeds) | | | |
+
+**What the budget as built meets, corner by corner** (the items measured or modelled above; the
+ones to be filled are not in the sums, and each takes from what is left):
+
+| Row | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| Quadrature, spacings 0 to 2 (2 ps) | met: at most 1.74 ps, 0.26 ps left; with the second resting state 2.44 ps, missed until it is mended | missed: 2.16 ps (the detector alone 1.99) | met: 1.75 ps, 0.25 ps left |
+| Quadrature, the fourth spacing (2 ps) | missed: 2.34 ps (the detector 1.89, the quantisation 1.19) | missed: 3.25 ps (2.72, 1.50) | missed: 2.21 to 2.33 ps (1.70 to 1.87, 1.14) |
+| Duty, 40 to 60 % input (2.5 ps) | met: 1.83 ps pooled, the worst phase 2.15 ps, 0.35 ps left | missed or at the edge: 2.39 ps pooled, PH0 3.26 ps over its 5 seeds | met: 2.04 ps pooled, 2.07 ps the worst phase over 3 seeds |
+
+Which items must shrink:
+- **The detector's duty spread** (0.58 / 0.67 / 0.54 ps sigma): it sets the duty row and, through
+  the XOR (sigma_d / sqrt 2 on every spacing), most of each spacing's: at ss the duty row and
+  spacings 0 to 2 fail on it alone. Bench det_pp's groups run on this cell names its owner (design
+  note); the chop of the complements proposed there would take the complements' share at tt
+  from 0.83 to 0.50 of one complement's sigma with no change to the logic.
+- **The fourth spacing's quantisation**: the three loops' residuals add (0.34 to 0.45 ps sigma),
+  and each loop's frozen code is the floor of its two searches' mean, which leaves -0.12 to -0.16
+  ps on the fourth. Halving the shift DAC's LSB (0.18 ps at tt, an eighth bit for the same range)
+  halves the sigma (scripts/trim_residual.py `--shift-lsb 0.18`: the fourth -0.05 / 0.18 ps, 0.60
+  ps; with 7 bits 3 of 200 plants then saturated); rounding the mean in place of its floor would
+  take the mean out. With both and the detector as measured, the fourth spacing at tt would be
+  about 0.24 + 3 sqrt(0.55^2 + 0.18^2) = 1.98 ps: the detector's spread must still fall.
+- **The second resting state** at tt (0.70 ps on spacings 1 and 2), or it stays in the sum.
+- **At ss the XOR's own spread** (0.24 against 0.16 ps at tt) and the larger duty mean (+0.29 ps).
+- **The ladders' supply sensitivity**, outside the rows: under the specification's 10 mV pp
+  ripple a phase's high time at a 40 % input's duty code ripples by about 2 ps pp, a rising edge by
+  about 1 ps pp (about half of it), which would land in bench djit's row (4 ps pp; 1.89 ps at tt
+  with the present DACs at code 0) once the cells are in the IP.
+
+The detector's ss and ff figures are from 5 and 3 seeds (20 and 12 slice samples): their sigmas
+are good to about 15 and 20 %, and their means carry about sigma / sqrt(n) of the draws (the same
+seeds draw the same offsets at every corner, so ss and ff repeat tt's first draws). Not run: 20
+seeds at any corner, mismatch in the DACs' transient (their DC currents only), the cells in the IP
+and every trimmed bench on them, the comparator's offset and noise and the phases' loads by SEL
+(to be filled above), doubled wire loads, 2 GHz.
 
 ## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL or the IP)
 

@@ -1,0 +1,143 @@
+# Trim error budget by corner: the detector at ss and ff, the three loops' quantisation and the duty sigma's owner
+
+**What was out of date.** The datasheet's "Trim error budget" took the DACs' LSB and dither from
+kniq_qdac and kniq_dac, called the both-edge shift DAC not built and took a both-edge shift to
+leave the high time alone, read the line's static error from an old table (+0.35 / -4.40 / +1.58
+ps), put the detector's mismatch at tt alone (10 seeds), and left out the three spacing loops'
+quantisation, which piles onto the fourth spacing. It is now written from the cells as built
+(kniq_qdet_pp at the sizing of commit 3bc8e54, kniq_ddac and kniq_sdac of commit 8f33fe1) at the
+three corners, with the runs below. What it says: at tt and ff the duty row and spacings 0 to 2 fit
+with 0.25 to 0.35 ps left for the items still to be filled, at ss neither does, and the fourth
+spacing misses at every corner (2.2 to 3.3 ps against 2 ps).
+
+## Runs
+
+Transistors, schematic with estimated wire loads; bench det_pp on the sized cell (the cell of
+commit 3bc8e54, unchanged to commit 5267b2a, at which the runs started); one ngspice a run
+(KNIQ_PARALLEL=1, two runs side by side), on a machine shared with other simulations (load 8 to 10
+on 8 cores); the figures read again from the runs' waveforms with `python3 benches/det_pp.py
+--reread DIR --part P --seeds N` (or `--seed-list`) at commit 038566f, which prints each phase's
+and each spacing's mean and sigma too (measurement unchanged).
+
+| Run | Command | Seeds | Time | State |
+|---|---|---|---|---|
+| mismatch, ff, 2 ps step | `tclsh scripts/deck.tcl det_pp ff_0.735V_0C 1 --part mismatch --seeds 5 --settle 12 --max-step 2p` | 0 | 247 s of CPU | failed: time step too small at 9.35 ns on the comparators' supply branch (design note "Bench det_pp: under mismatch at ff the 2 ps step stopped at the comparators' supply") |
+| mismatch, ss | `... det_pp ss_0.665V_100C 1 --part mismatch --seeds 10 --settle 12 --max-step 3p`, stopped after seed 5 for the time | 1 to 5 | 4000 s wall (about 800 s a seed; CPU 0.85 to 0.95 of it by ps) | ran through |
+| mismatch, ff | `... det_pp ff_0.735V_0C 1 --part mismatch --seeds 10 --settle 12 --max-step 1.5p`, stopped after seed 3 for the time | 1 to 3 | 3886 s wall (about 1295 s a seed) | ran through |
+| groups, tt | `... det_pp tt_0.70V_25C 1 --part groups --seed-list 1,3,5,7,9 --settle 12 --max-step 3p` and, beside it, the same with `DECK_TEMP=25` (the same corner and temperature in a folder of its own, so that the two calls do not delete each other's) and `--seed-list 2,4,6,8,10`; read together with `--reread DIR --part groups --seed-list 1,...,10` | 1 to 10 | running | not yet read |
+| quantisation (model) | `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` (D / S 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps: bench act's LSBs at tt, ss, ff; and the duty LSB doubled for the codes of a 40 or 60 % input) | 200 plants | about 10 s each | model |
+| supply ripple on the ladders | a scratch DC deck (not committed): the corner's header, cells/kniq_ddac.sp and cells/kniq_sdac.sp, one copy of a cell at each of 27 duty and 23 shift codes (the shift DAC with G low and with G high), the code bits tied to VDD or ground, OUT held at vdd/2 (a source on an E-source that follows VDD; and fixed at the nominal vdd/2, which gave the same within 3 %), `.dc` of VDD over vdd - 5 mV to vdd + 5 mV | | about 70 s of CPU a corner | calculation |
+
+## The detector at ss and ff (bench det_pp --part mismatch)
+
+delvtrand = agauss(0, 0.020 / sqrt(nfin), 1) on all 343 device lines of the netlist copy and 47 of
+the cell; the same seeds draw the same offsets at every corner (xdut's Nbot_p +5.08, +2.28, +7.01,
+-3.27, +10.14 mV over seeds 1 to 5, as at tt): ss and ff repeat tt's first draws. Node resistances
+36.9 to 53.9 kohm (ss) and 25.1 to 31.7 kohm (ff) over seeds and modes.
+
+| Figure | tt (10 seeds, 40 samples; commit 3bc8e54's run) | ss (5 seeds, 20 samples) | ff (3 seeds, 12 samples) |
+|---|---|---|---|
+| duty, chopped, pooled: mean / sigma, abs(mean) + 3 sigma | +0.04 / 0.58, 1.78 ps | +0.29 / 0.67, 2.30 ps | -0.37 / 0.54, 1.98 ps |
+| duty, each phase over its seeds | 1.51 to 2.09 ps | 1.09 to 3.23 ps (PH0 +0.90 / 0.78) | 1.17 to 2.05 ps |
+| XOR, chopped | -0.01 / 0.16 ps | +0.07 / 0.24 ps | +0.04 / 0.13 ps |
+| spacings 0 to 2 at rest (three loops) | 0.91 to 1.58 ps a spacing | pooled +0.15 / 0.61, 1.99 ps (a spacing: 1.44 to 2.33) | pooled +0.18 / 0.48, 1.62 ps (0.80 to 1.59) |
+| the fourth spacing | -0.24 / 0.55, 1.89 ps | -0.44 / 0.76, 2.72 ps | -0.55 / 0.38, 1.70 ps |
+| SEL 0 / SEL 1 trips, mean (sigma) | +0.70 (1.58) / -0.62 (0.76) ps | +1.05 (1.62) / -0.46 (0.98) ps | -1.19 (1.42) / +0.46 (0.43) ps |
+| SEL 2 / SEL 3 trips, mean (sigma) | +7.19 (1.05) / -7.20 (1.03) ps | +7.97 (1.46) / -7.82 (1.31) ps | +6.22 (1.00) / -6.15 (0.85) ps |
+| gains SEL 0 / 1 / 2 / 3 | | +4.49 / -4.57 / +7.66 / -7.60 mV/ps | +4.94 / -5.07 / +8.49 / -8.59 mV/ps |
+| comparator residual after the chop, duty / spacing | 0.0038 / 0.0025 ps a mV | 0.0064 / 0.0032 | 0.0047 / 0.0021 |
+
+What this says:
+- ss is the hard corner: the duty spread is 15 % above tt's and its mean +0.29 ps (the nominal
+  systematic there is +0.18 to +0.25 ps), and the XOR's own spread is half as large again as tt's
+  (0.24 against 0.16 ps). With 20 samples the sigmas are good to about 15 %; the per-phase and
+  per-spacing figures over 5 and 3 seeds are not (a sigma from three values), and the budget uses
+  the pooled ones there.
+- ff sits with tt (duty 0.54 ps, XOR 0.13 ps), its mean at the nominal -0.37 ps.
+- The fourth spacing's mean is negative at every corner (-0.24 / -0.44 / -0.55 ps) and spacing 0's
+  positive: with the same draws at every corner that is those seeds' draw (about sigma / sqrt(n),
+  0.17 to 0.34 ps) as much as a systematic; no run without mismatch puts one there (the nominal
+  spacing trips are within -0.04 to +0.08 ps and the duty trips equal over the slices).
+- The comparator's residual after the chop stays under 0.0064 ps a mV: at the header's 6 mV sigma
+  it is 0.02 to 0.04 ps, nothing in a root-sum-square.
+
+## The three loops' quantisation (model)
+
+scripts/trim_residual.py (new): TrimPP against the plants of scripts/trim_time.py (200 fixed-seed
+plants: high times 10 ps short, 3 ps sigma; spacings 3 ps sigma; chop-cancelled slice offsets 0.8
+/ 0.45 ps sigma) with linear DACs and ideal slices, to its frozen codes, then each phase's high time
+and each spacing there. Every plant settled at every corner's LSBs.
+
+| | tt (0.175 / 0.360 ps) | ss (0.250 / 0.412 ps) | ff (0.170 / 0.344 ps) |
+|---|---|---|---|
+| duty, each phase: mean / sigma | 0.00 / 0.07 ps | +0.01 / 0.10 ps | 0.00 / 0.07 ps |
+| duty with the LSB doubled (a 40 or 60 % input's codes) | 0.14 ps sigma | 0.19 ps | 0.14 ps |
+| spacings 0 to 2 | +0.05 / 0.16 to 0.17 ps | +0.03 to +0.06 / 0.22 ps | +0.03 to +0.04 / 0.17 ps |
+| the fourth spacing | -0.15 / 0.34 ps, 1.19 ps | -0.16 / 0.45 ps, 1.50 ps | -0.12 / 0.34 ps, 1.14 ps |
+
+- A spacing loop leaves more than its own LSB (0.16 ps sigma at a 0.36 ps LSB, the largest
+  0.47 ps): the XOR reads half the difference of the two phases' duty residuals too.
+- The fourth spacing carries minus the sum of the three loops' residuals: twice their sigma, and
+  three times the mean that each loop's floor of its two searches' mean leaves (+0.05 ps each).
+- Halving the shift LSB (tt, 0.18 ps) gives spacings 0 to 2 at 0.09 to 0.10 ps sigma and the fourth
+  -0.05 / 0.18 ps (0.60 ps), but 3 of 200 plants then saturated on the 7-bit range: an eighth bit.
+- The combination rule (RSS of the detector's and the quantisation's sigmas) holds in the model:
+  with the slices' chopped trips drawn at tt's sigmas (`--duty-trip-sigma 0.58
+  --spacing-trip-sigma 0.16`) the spacings come out at 0.44 to 0.47 ps sigma (rule: 0.47), the
+  fourth at 0.55 ps (rule: 0.60), the duties at 0.54 to 0.63 ps (rule: 0.58).
+- The model's DACs are linear at the mean LSB; kniq_ddac's and kniq_sdac's steps are smaller about
+  the middle codes and up to 3.5 to 5.3 times the mean at the ends (bench act): the frozen codes of
+  a large correction sit where the steps are larger. That is why the duty row is also given at
+  twice the LSB; the shift DAC's, to be read again on its near-linear version.
+
+## Supply ripple on the ladders (calculation)
+
+The ladders, the gate dividers and the code drivers of both cells hang from VDD, so their gate
+drives are fractions of VDD, and the devices sit near threshold. The scratch DC run gives each
+DAC's current at each code for VDD +- 5 mV (the specification's 10 mV pp); times bench act's edge
+move per uA (its moves at the end codes over the DC current there, the same corner), the change of
+the edge moves:
+
+| Corner | kniq_ddac: ripple of high time at code 256 / 320 / 384 / 448 / 64 (move there) | kniq_sdac: rising-edge ripple at codes 48 / 80 / 96 / 112 against code 64 |
+|---|---|---|
+| tt | 0.13 / 0.58 / 1.36 / 2.34 / 1.75 ps pp (0, +4.2, +14.4, +31.5, -14.6 ps) | 0.12 / 0.21 / 0.63 / 1.18 ps pp |
+| ss | 0.37 / 1.05 / 2.02 / 3.18 / 2.49 ps pp (0, +8.6, +24.1, +46.6, -25.0 ps) | 0.28 / 0.32 / 0.80 / 1.33 ps pp |
+| ff | 0.10 / 0.53 / 1.30 / 2.25 / 1.58 ps pp (0, +3.9, +14.0, +31.4, -14.4 ps) | 0.12 / 0.16 / 0.52 / 0.97 ps pp |
+
+An edge move ripples by about 8 to 10 % pp of itself: the DAC current's relative sensitivity is
+some 6 to 7 times VDD's (1.43 % pp). What the row reads of it: the duty row's and the quadrature
+row's benches have a clean supply, so the budget reports it and does not add it; under the
+specification's ripple a phase at a 40 % input's duty code (about +32 ps) would ripple by about
+2.3 ps pp of high time and its rising edge by about half of that, and a spacing by about 9 % of its
+own correction (neighbours at like codes cancel). Bench djit's row (4 ps pp; 1.89 ps at tt with
+the present DACs at code 0) would carry the rising edges' share once the cells are in the IP. A
+calculation, quasi-static: the ladder's 0.6 ns and the dividers' filters let about 0.8 of the
+ripple through at 200 MHz (an estimate), the tap stage's own drive rises with VDD too (which
+takes back some of the move's ripple, as the move goes as C / I^2 of that drive), and no transient
+with ripple was run.
+
+## Who owns the duty sigma (bench det_pp --part groups on the sized cell)
+
+Running (the command above); this section takes its figures when it ends. Until then the
+estimate of design note "Quadrature and duty: a measure a phase" stands: the complements about
+0.37 ps and the pair and tail about 0.25 ps of the 0.58 ps.
+
+## Items to be filled, and today's figures
+
+- The comparator's offset from a mismatch run (the header's estimate, 6 mV sigma, and bench quad's
+  trips of -11.2 to +20.3 mV stand in): with the chop's residual of at most 0.0064 ps a mV it is
+  under 0.15 ps even at 20 mV, and a root-sum-square draw of 0.02 to 0.04 ps at 6 mV.
+- The comparator's noise: not measured; a noise of vn rms is vn / g of the quantity a decision (g
+  4.5 to 5.2 mV/ps in the duty modes, 7.6 to 8.5 in the spacing modes), which the searches' last
+  decisions carry into the frozen codes.
+- The phases' loads in each SEL state: not measured; the codes are frozen at what each slot
+  measured, and each phase's load differs between SEL 0/1 and SEL 2/3.
+- The closed loop's second resting state: 1.40 ps at tt (the CI run of commit f280fa4), about 0.70
+  ps on spacings 1 and 2 with opposite signs; zero once mended.
+- kniq_sdac made near-linear: its steps about the trimmed codes and its own change of high time.
+
+## Not run
+
+20 seeds at any corner (the rows ask 20; ss ran 5 and ff 3 for the time); the detector's own
+noise; mismatch in the DACs' transient; the cells in the IP and every trimmed bench on them;
+doubled wire loads; 2 GHz; a transient with supply ripple on the ladders.
