@@ -636,7 +636,7 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | Detector at rest, the fourth spacing (minus the sum of the three: three XOR residuals and half the difference of PH270's and PH0's duty trips) | -0.24 / 0.55: 1.89 | -0.44 / 0.76: 2.72 | -0.55 / 0.38: 1.70 (from the pooled sigmas, sqrt(3 sigma_x^2 + sigma_d^2 / 2) = 0.44: 1.87) | same runs, a seed each | draw: RSS | measured |
 | The three loops' quantisation, spacings 0 to 2 (each loop frozen at the floor of its two searches' mean, and half the two phases' duty quantisation through the XOR) | +0.05 / 0.16 to 0.17 | +0.03 to +0.06 / 0.22 | +0.03 to +0.04 / 0.17 | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` with bench act's LSBs (D / S: 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), linear DACs, ideal slices | draw: RSS | model |
 | The three loops' quantisation, the fourth spacing (their sum) | -0.15 / 0.34: 1.19 | -0.16 / 0.45: 1.50 | -0.12 / 0.34: 1.14 | same | draw: RSS | model |
-| The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac: one-code steps 0.052 to 1.421 ps (DNL -0.85 to +2.95); kniq_ddac 0.026 to 0.621 ps; the smallest about the middle codes, the largest at the ends | 0.148 to 1.454; 0.042 to 0.667 ps | 0.030 to 1.820; 0.020 to 0.904 ps | bench act, cells of commit 8f33fe1 | a step larger than the mean LSB at the frozen code widens that loop's residual to the step | to be filled: kniq_sdac made near-linear (bench act) |
+| The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac: one-code steps 0.052 to 1.421 ps (DNL -0.85 to +2.95); kniq_ddac 0.026 to 0.621 ps (its smallest about the middle code, its largest at the ends; where kniq_sdac's lie, bench act does not say) | 0.148 to 1.454; 0.042 to 0.667 ps | 0.030 to 1.820; 0.020 to 0.904 ps | bench act, cells of commit 8f33fe1 | a step larger than the mean LSB at the frozen code widens that loop's residual to the step | to be filled: kniq_sdac made near-linear (bench act) |
 | Comparator offset: the chop leaves vos (1/g_a + 1/g_b) / 2 | at most 0.0025 ps a mV (spacing modes): 0.015 ps sigma at 6 mV | 0.0032: 0.019 ps | 0.0021: 0.013 ps | det_pp's mismatch runs (gains); kniq_cmp's header (6 mV sigma, an estimate from one-device shifts) | draw: RSS (negligible) | to be filled: the comparator's mismatch run |
 | Comparator noise | not measured: a noise vn rms at the comparator's input is vn / g of the quantity a decision (g = 8.5 / 7.6 / 8.5 mV/ps in the spacing modes), which the searches' last decisions carry into the frozen codes | | | | draw | to be filled: the comparator's noise |
 | Phase loads by SEL | not measured: with the four slices in one mode every phase carries the same load; between SEL 0/1 and SEL 2/3 each phase's load differs, and the codes are frozen at what the slots measured | | | | bound, linear | to be filled: the phases' loads in each SEL state |
