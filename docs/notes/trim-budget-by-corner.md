@@ -86,7 +86,7 @@ and each spacing there. Every plant settled at every corner's LSBs.
   --spacing-trip-sigma 0.16`) the spacings come out at 0.44 to 0.47 ps sigma (rule: 0.47), the
   fourth at 0.55 ps (rule: 0.60), the duties at 0.54 to 0.63 ps (rule: 0.58).
 - The model's DACs are linear at the mean LSB; kniq_ddac's steps are smaller about the middle
-  code and up to 3.5 to 5.3 times the mean at the ends, kniq_sdac's up to 3.9 to 5.3 times the
+  code and up to 2.7 to 5.3 times the mean at the ends, kniq_sdac's up to 3.5 to 5.3 times the
   mean (bench act, which does not say where): the frozen codes of a large correction sit where the
   duty DAC's steps are larger. That is why the duty row is also given at
   twice the LSB; the shift DAC's, to be read again on its near-linear version.
