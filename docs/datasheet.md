@@ -641,7 +641,7 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | Comparator noise | not measured: a noise vn rms at the comparator's input is vn / g of the quantity a decision (g = 8.5 / 7.6 / 8.5 mV/ps in the spacing modes), which the searches' last decisions carry into the frozen codes | | | | draw | to be filled: the comparator's noise |
 | Phase loads by SEL | not measured: with the four slices in one mode every phase carries the same load; between SEL 0/1 and SEL 2/3 each phase's load differs, and the codes are frozen at what the slots measured | | | | bound, linear | to be filled: the phases' loads in each SEL state |
 | The line's static error | -2.45 ps (spacings at lock -0.33 / +1.00 / -1.00 / +0.32) | +0.22 ps (+1.73 / +0.09 / -0.09 / -1.73) | -1.84 ps (-0.22 / +0.65 / -0.65 / +0.22) | bench loop, the CI run of commit f280fa4 (section "Closed loop") | trimmed by the spacing loops as any spacing error: nothing left beyond the rows above; it spends up to 1.7 ps of kniq_sdac's +22.6 / -23.1 ps (tt) | calculation |
-| The loop's second resting state (codes frozen, the line moves after the trim) | the loop rested 1.40 ps off its static error after the 40 ps step (-1.06 against -2.45 ps): about half, 0.70 ps, on spacings 1 and 2 with opposite signs, none on the fourth | 0 (came back, +0.003 ps) | 0 (came back, +0.001 ps) | bench loop, the CI run of commit f280fa4 | bound, linear (spacings 1, 2) | to be filled: the closed loop's second state (zero once mended) |
+| The loop's second resting state (codes frozen, the line moves after the trim) | the loop rested 1.40 ps off its static error after the 40 ps step (-1.06 against -2.45 ps): at most half, 0.70 ps, on spacings 1 and 2 with opposite signs (at lock they carried 0.41 of the static error, +-1.00 of -2.45 ps), none on the fourth | 0 (came back, +0.003 ps) | 0 (came back, +0.001 ps) | bench loop, the CI run of commit f280fa4 | bound, linear (spacings 1, 2) | to be filled: the closed loop's second state (zero once mended) |
 | Supply ripple on the ladders (10 mV pp at 200 MHz) | a DAC's edge move ripples by about 8 to 10 % pp of the move: a spacing by about 9 % of its own correction (0.1 ps pp at 1 ps, 0.36 ps pp at 4 ps, 1.1 ps pp at 12 ps) | about 8 % | about 9 % | calculation: a scratch DC run of kniq_ddac and kniq_sdac at VDD +-5 mV (design note), with bench act's ps per uA at the end codes | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
 | **Spacings 0 to 2, the sum** | at most 1.11 to 1.74 (the detector's 0.91 to 1.58 with the quantisation in RSS); with the second state on spacings 1 and 2: up to 2.44 | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
 | **The fourth spacing, the sum** | -0.39 / 0.65: **2.34** | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
