@@ -677,9 +677,12 @@ ones to be filled are not in the sums, and each takes from what is left):
 Which items must shrink:
 - **The detector's duty spread** (0.58 / 0.67 / 0.54 ps sigma): it sets the duty row and, through
   the XOR (sigma_d / sqrt 2 on every spacing), most of each spacing's: at ss the duty row and
-  spacings 0 to 2 fail on it alone. Bench det_pp's groups run on this cell names its owner (design
-  note); the chop of the complements proposed there would take the complements' share at tt
-  from 0.83 to 0.50 of one complement's sigma with no change to the logic.
+  spacings 0 to 2 fail on it alone. Bench det_pp's groups run on this cell (tt, 10 seeds) puts 0.43 ps
+  of it in the pair and tail (following the top pair's lag) and 0.31 ps in the complements (their
+  first complement's NMOS): the pair and tail now own the larger share. The chop of the
+  complements proposed in the design note (the pair on one complement's input and output in both
+  duty states, no change to the logic) would take the duty sigma to about 0.53 ps by the
+  complements alone; the pair and tail's share needs its own remedy.
 - **The fourth spacing's quantisation**: the three loops' residuals add (0.34 to 0.45 ps sigma),
   and each loop's frozen code is the floor of its two searches' mean, which leaves -0.12 to -0.16
   ps on the fourth. Halving the shift DAC's LSB (0.18 ps at tt, an eighth bit for the same range)

@@ -24,7 +24,7 @@ and each spacing's mean and sigma too (measurement unchanged).
 | mismatch, ff, 2 ps step | `tclsh scripts/deck.tcl det_pp ff_0.735V_0C 1 --part mismatch --seeds 5 --settle 12 --max-step 2p` | 0 | 247 s of CPU | failed: time step too small at 9.35 ns on the comparators' supply branch (design note "Bench det_pp: under mismatch at ff the 2 ps step stopped at the comparators' supply") |
 | mismatch, ss | `... det_pp ss_0.665V_100C 1 --part mismatch --seeds 10 --settle 12 --max-step 3p`, stopped after seed 5 for the time | 1 to 5 | 4000 s wall (about 800 s a seed; CPU 0.85 to 0.95 of it by ps) | ran through |
 | mismatch, ff | `... det_pp ff_0.735V_0C 1 --part mismatch --seeds 10 --settle 12 --max-step 1.5p`, stopped after seed 3 for the time | 1 to 3 | 3886 s wall (about 1295 s a seed) | ran through |
-| groups, tt | `... det_pp tt_0.70V_25C 1 --part groups --seed-list 1,3,5,7,9 --settle 12 --max-step 3p` and, beside it, the same with `DECK_TEMP=25` (the same corner and temperature in a folder of its own, so that the two calls do not delete each other's) and `--seed-list 2,4,6,8,10`; read together with `--reread DIR --part groups --seed-list 1,...,10` | 1 to 10 | running | not yet read |
+| groups, tt | `... det_pp tt_0.70V_25C 1 --part groups --seed-list 1,3,5,7,9 --settle 12 --max-step 3p` and, beside it, the same with `DECK_TEMP=25` (the same corner and temperature in a folder of its own, so that the two calls do not delete each other's) and `--seed-list 2,4,6,8,10`; read together with `--reread DIR --part groups --seed-list 1,...,10` | 1 to 10 (10 samples a group) | 3350 + 3355 s of CPU (57.4 min wall each, side by side) | ran through |
 | quantisation (model) | `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` (D / S 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps: bench act's LSBs at tt, ss, ff; and the duty LSB doubled for the codes of a 40 or 60 % input) | 200 plants | about 10 s each | model |
 | supply ripple on the ladders | a scratch DC deck (not committed): the corner's header, cells/kniq_ddac.sp and cells/kniq_sdac.sp, one copy of a cell at each of 27 duty and 23 shift codes (the shift DAC with G low and with G high), the code bits tied to VDD or ground, OUT held at vdd/2 (a source on an E-source that follows VDD; and fixed at the nominal vdd/2, which gave the same within 3 %), `.dc` of VDD over vdd - 5 mV to vdd + 5 mV | | about 70 s of CPU a corner | calculation |
 
@@ -119,10 +119,109 @@ with ripple was run.
 
 ## Who owns the duty sigma (bench det_pp --part groups on the sized cell)
 
-Running (the command above); this section takes its figures when it ends. Until then the
-estimate of design note "Quadrature and duty: a measure a phase" stands: the complements about
-0.37 ps and the pair and tail about 0.25 ps of the 0.58 ps.
+Each slice carries mismatch on one device group only, rotated over the slices with the seed; the
+bench's drivers, kniq_bias and the other groups carry none. Sigma of the chopped trips over 10
+samples a group (tt_0.70V_25C, the sized cell; transistors), against the groups run of commit
+46244ec's cell (design note "Per-phase detector: the complement inverters carried the duty floor,
+and the phase's edge limits their sizing"):
 
+| Group (devices) | Duty, chopped: sigma (mean) | Duty, half difference SEL 0 - SEL 1 | XOR, chopped | Cell of 46244ec: duty / XOR |
+|---|---|---|---|---|
+| complement inverters (xinv_a to xinv_d: 8 devices, 12n/12p and 6n/6p lvt) | **0.31 ps** (+0.16) | 0.11 ps | 0.14 ps | 0.66 / 0.32 ps |
+| select gates, dummies and decode (32 devices, 9 kit cells) | 0.01 ps (+0.08) | 0.03 ps | 0.06 ps | 0.02 / 0.06 ps |
+| pair and tail (Nbot_p/n 4 fins, four Ntop, Ntail 14 fins at 80 nm) | **0.43 ps** (-0.06) | 1.25 ps | 0.09 ps | 0.33 / 0.13 ps |
+| comparator (11 devices; no slice device: the bench's own floor) | 0.01 ps (+0.08) | 0.02 ps | 0.03 ps | 0.02 / 0.03 ps |
+
+The four in root-sum-square give 0.53 ps of duty against the 0.58 ps with every device
+mismatched (kniq_bias and the bench's drivers, and ten samples a group, the rest). So:
+
+- **The complements no longer own the duty sigma: the pair and tail own the larger share** (0.43
+  ps, about 55 % of the variance; the complements 0.31 ps, about 28 %). Sizing took the
+  complements from 0.66 to 0.31 ps (the scratch estimate was 0.37 ps); the pair and tail's share
+  rose from 0.33 to 0.43 ps (ten samples each: sigmas good to about 25 %), though the bottom pair
+  doubled its fins and the tail went to 14 fins at 80 nm.
+- The complement group's chopped duty trip follows its xinv_a NMOS (the group's probe) at -0.057
+  ps a mV, correlation -0.98: one device, 5.8 mV sigma at 12 fins, carries nearly all of it; the
+  first complement's threshold over PA's edge, as the header says.
+- The pair and tail's chopped duty trip follows the spacing modes' top-pair lag ((SEL 2 - SEL 3) /
+  2, 1.19 ps sigma over these samples) at +0.31 ps a ps, correlation +0.86, and not the bottom
+  pair's NMOS (the probe, -0.28): as in the first cell, a common-mode property of the stack that
+  both duty states see, and that the chop takes out only in part (the half difference it removes,
+  1.25 ps, is three times what it leaves).
+- The spacing modes' XOR spread (0.16 ps with everything) is the complements' (0.14) and the
+  pair's (0.09).
+
+## Proposal: a duty chop through one complement (not built, not run)
+
+**Where the complement's error sits.** For an inverter whose output rises a delay d_r after its
+input falls and falls a delay d_f after its input rises, the output's high time is T - L - D,
+L the input's high time and D = d_r - d_f. In a duty state the bottom pair compares a signal in
+phase with PA (high time h + e_i) with one in antiphase (T - h + e_a) and trips where the two are
+equal: h = T/2 - (e_i - e_a)/2. With X the first complement (xinv_a, PA -> pa_b) and C the second
+(xinv_c, pa_b -> pa_bb):
+
+- SEL 0, PA against X(PA): e_i = 0, e_a = -D_X: trip T/2 - D_X/2;
+- SEL 1, X(PA) against C(X(PA)): e_a = -D_X, e_i = D_X - D_C: trip T/2 - D_X + D_C/2;
+- chopped mean: T/2 - 3/4 D_X + 1/4 D_C (the cell header's figure), 0.83 of one first
+  complement's sigma of D with C at half X's fins.
+
+Both states put X's error on the same side, so the chop cannot take it out.
+
+**The change.** The bottom pair compares X's input with X's output in both duty states, and what
+feeds X changes with SEL: SEL 0 feeds X from PA, SEL 1 from Y(PA), Y a second complement of PA
+(its own inverter on PA). Then
+
+- SEL 0, xin = PA against X(xin): trip T/2 - D_X/2 (as now);
+- SEL 1, xin = Y(PA) (antiphase, -D_Y) against X(xin) (in phase, D_Y - D_X): output of the
+  opposite sign (the chop), trip T/2 - D_Y + D_X/2;
+- chopped mean: T/2 - D_Y/2. X's error cancels; Y's stays at weight 1/2.
+
+The pair sees the same order of overlap and gap in both states (the p side, X's input, rises
+before the n side, X's output, falls: an overlap at the start of the p side's high interval and a
+gap at its end, as commit 2271329 made SEL 1), so the pair's and tail's error still cancels as an
+offset. The logic does not change: SEL 0 and SEL 1 keep their meaning and their signs.
+
+With Y as X (12n/12p lvt), the complements' term falls from 0.83 to 0.50 of one complement's
+sigma (0.6 times); with Y at twice X's fins, to 0.35 (Y then loads PA more, and the phase's edge
+slows: the term is the threshold over the edge's slope, which does not fall with size, design note
+"Per-phase detector: the complement inverters carried the duty floor, and the phase's edge limits
+their sizing"). The four-state rotation of that note (X and Y exchanged in a second pair of
+states) keeps (D_X + D_Y)/4, 0.35 of one complement's sigma at equal sizes, but needs a third
+select bit, two more slots a round and Y's input switched as well.
+
+**Devices and loads.**
+- Y: 12n/12p lvt on PA (two devices, 24 gate fins on each phase in its own slice).
+- X's input multiplexer: two transmission gates (PA in SEL 0, 2, 3; Y(PA) in SEL 1), four devices
+  of 2 fins, as the select gates of today (that group's share of the duty sigma: 0.02 ps,
+  bench det_pp --part groups on commit 46244ec's cell).
+- The same always-on transmission gate in front of xinv_b on PB's side, so that the spacing
+  modes see PA and PB through like paths (a path on one side only broke the spacing chop once:
+  design note "Per-phase detector: a second complement on one side broke the spacing chop").
+- Removed: the second complements xinv_c, xinv_d (4 devices) and SEL 1's two bottom gates (4
+  devices); the bottom pair's gates become bot_p = X's input (SEL 0, 1, 2) or PB (SEL 3), bot_n =
+  pa_b (SEL 0, 1, 2) or pb_b (SEL 3).
+- About device-neutral in the slice; each phase carries 24 gate fins more (about 2.4 fF at the
+  kit's 0.1 fF a fin) and the load on PA changes with SEL (X's gates behind an on or off gate):
+  the phases' loads by SEL state, which the loads' study measures, must hold it.
+
+**Cost against the budget.** Nothing in the logic, the round or the cold start; the phases'
+edges slow by about the added 2.4 fF (against 8 fF and 4.8 fF of first complements); the
+transmission gate's own rise-against-fall adds at weight 1/2 in each state (its group sat at the
+bench's floor). With the groups run's split, the change
+alone takes the complements' 0.31 ps to about 0.19 ps and the duty sigma from 0.58 to about 0.53
+ps (the pair and tail's 0.43 ps unchanged): 0.15 ps off the duty row at 3 sigma, 0.1 ps off each
+spacing. It may also take some of the pair and tail's share, which is where most of the sigma now
+sits: in today's cell SEL 0's overlap and gap last xinv_a's fall and rise delays on PA's edge and
+SEL 1's last xinv_c's on pa_b's, so a stack error that scales with the overlap and the gap is
+weighted differently in the two states and the chop keeps the difference; with the pair always on
+X's input and output, both states' overlap and gap are X's delays (equal if Y(PA)'s edge is like
+PA's). That is a reading of the correlation above, not a run.
+
+**What else the pair and tail's share asks.** The chop cancels what the stack does the same way in
+both duty states; what follows the top-pair lag is not that. Candidates, none run: the equal
+overlap and gap of the change above; a still larger or longer tail (its share was the largest
+single device of the first cell's pair group); the top pair's held state in the duty modes (top_p
+high, top_n low) taken from a level that tracks the stack rather than the rails.
 ## Items to be filled, and today's figures
 
 - The comparator's offset from a mismatch run (the header's estimate, 6 mV sigma, and bench quad's
