@@ -6,7 +6,7 @@ leave the high time alone, read the line's static error from an old table (+0.35
 ps), put the detector's mismatch at tt alone (10 seeds), and left out the three spacing loops'
 quantisation, which piles onto the fourth spacing. It is now written from the cells as built
 (kniq_qdet_pp at the sizing of commit 3bc8e54, kniq_ddac and kniq_sdac of commit 8f33fe1) at the
-three corners, with the runs below. What it says: at tt and ff the duty row and spacings 0 to 2 fit
+three corners, with the runs below. What it says: at tt and ff the duty row and spacings 0 to 2 fit (at tt only while the loop's second resting state is left out)
 with 0.25 to 0.35 ps left for the items still to be filled, at ss neither does, and the fourth
 spacing misses at every corner (2.2 to 3.3 ps against 2 ps).
 
@@ -21,7 +21,7 @@ and each spacing's mean and sigma too (measurement unchanged).
 
 | Run | Command | Seeds | Time | State |
 |---|---|---|---|---|
-| mismatch, ff, 2 ps step | `tclsh scripts/deck.tcl det_pp ff_0.735V_0C 1 --part mismatch --seeds 5 --settle 12 --max-step 2p` | 0 | 247 s of CPU | failed: time step too small at 9.35 ns on the comparators' supply branch (design note "Bench det_pp: under mismatch at ff the 2 ps step stopped at the comparators' supply") |
+| mismatch, ff, 2 ps step | `tclsh scripts/deck.tcl det_pp ff_0.735V_0C 1 --part mismatch --seeds 5 --settle 12 --max-step 2p` | 0 | 247 s of CPU (the job; seed 1 about 210 s) | failed: time step too small at 9.35 ns on the comparators' supply branch (design note "Bench det_pp: under mismatch at ff the 2 ps step stopped at the comparators' supply") |
 | mismatch, ss | `... det_pp ss_0.665V_100C 1 --part mismatch --seeds 10 --settle 12 --max-step 3p`, stopped after seed 5 for the time | 1 to 5 | 4000 s wall (about 800 s a seed; CPU 0.85 to 0.95 of it by ps) | ran through |
 | mismatch, ff | `... det_pp ff_0.735V_0C 1 --part mismatch --seeds 10 --settle 12 --max-step 1.5p`, stopped after seed 3 for the time | 1 to 3 | 3886 s wall (about 1295 s a seed) | ran through |
 | groups, tt | `... det_pp tt_0.70V_25C 1 --part groups --seed-list 1,3,5,7,9 --settle 12 --max-step 3p` and, beside it, the same with `DECK_TEMP=25` (the same corner and temperature in a folder of its own, so that the two calls do not delete each other's) and `--seed-list 2,4,6,8,10`; read together with `--reread DIR --part groups --seed-list 1,...,10` | 1 to 10 (10 samples a group) | 3350 + 3355 s of CPU (57.4 min wall each, side by side) | ran through |
