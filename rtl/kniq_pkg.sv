@@ -100,9 +100,12 @@ package kniq_pkg;
   // moves nothing. SEL 0 and 1 alone until every duty search's step is TrimShiftStartStep or
   // less, then SEL 0, 1, 2, 3. Settled when every search has made TrimSettleDecisions calm
   // decisions in a row (a dead-band decision, or a reversal at one LSB), the codes then frozen
-  // at the means; saturated when a search has been cut short by its range TrimSatDecisions
-  // decisions in a row, or the spacing means' sums need more than the shift DAC's range as many
-  // rounds in a row.
+  // at the means and SEL held at TrimRestSel (no slot-rate switching of the slices' inputs once
+  // settled); saturated (cal_fail) when a search has been cut short by its range TrimSatDecisions
+  // decisions in a row, or a spacing chop state's own running sums (after its successive
+  // approximation) need a code outside the shift DAC's range as many of its decisions in a row,
+  // or the spacing means' sums do as many rounds in a row; no settling while such a clip stands.
+  // TrimRestSel 0: no measured reason yet to rest in another state.
   localparam int unsigned TrimDutyBits        = 9;
   localparam int unsigned TrimShiftBits       = 7;
   localparam int unsigned TrimWaitCycles      = 4;
@@ -115,6 +118,7 @@ package kniq_pkg;
   localparam int unsigned TrimShiftStartStep  = 4;
   localparam bit          TrimDutyInvert      = 1'b0;
   localparam bit          TrimShiftInvert     = 1'b0;
+  localparam int unsigned TrimRestSel         = 0;
 
   // ---- Retries (kniq_seq) ----------------------------------------------------------------------
   // A calibration whose correction saturates (a false lock: a line not at half a period, which no

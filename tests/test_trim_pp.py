@@ -187,3 +187,53 @@ def test_bad_inputs_fail():
     with pytest.raises(TrimPlantError):
         TrimPlant(T, [T / 2] * 3, [0, 1, 2], [linear_table(LD, DB)] * 3, [linear_table(LS, SB)] * 3,
                   [linear_table(0, SB)] * 3, [(0, 0, 0, 0)] * 3, duty_bits=DB, shift_bits=SB)
+
+
+@pytest.mark.parametrize("sign,psign", ((1, 1), (1, -1), (-1, 1), (-1, -1)))
+def test_a_clip_in_its_own_slot_saturates(sign, psign):
+    """Spacings 4 ps each the same way (16 codes a step at 0.25 ps: the means' sums spread 48
+    codes, inside the DAC's 127) and a chop offset of 8 ps on slices 0 to 2 (32 codes): one chop
+    state's own searches need steps of 16 + 32 = 48 codes, sums spread 144, outside the range in
+    their own slot (SEL 2 where the offset and the spacings lean the same way, SEL 3 where they
+    lean apart). That clip saturates at the clip, with no search at its own range (before this
+    rule these four plants saturated 8 slots later, once the searches misled by the clipped codes
+    had run into their own range); the same plant with the offset at 2 ps (own sums spread 72)
+    settles."""
+    r0 = (0, 62.5 + sign * 4.0, 125.0 + sign * 8.0, 187.5 + sign * 12.0)
+    trim = TrimPP()
+    r = run_trim(plant(r0=r0, p=(psign * 8.0, psign * 8.0, psign * 8.0, 0.0)), trim)
+    assert r["sat"] == 1 and r["cycles"] is None
+    assert trim.clip_own == ((P.TrimSatDecisions, 0) if sign == psign else (0, P.TrimSatDecisions))
+    assert trim.clips == 0          # the means fit: only the own slot's clip counts here
+    assert all(l.hits == 0 for l in trim.sc + trim.se)
+    o = settled(plant(r0=r0, p=(psign * 2.0, psign * 2.0, psign * 2.0, 0.0)))
+    steps = [o.shift[k + 1] - o.shift[k] for k in range(3)]
+    assert steps == pytest.approx([sign * 16] * 3, abs=1)
+
+
+@pytest.mark.parametrize("rest", (0, 3))
+@pytest.mark.parametrize("sign", (1, -1))
+def test_rest_sel_held_after_settling(rest, sign):
+    """Once settled the trim stays in SEL TrimRestSel with the means driven, for every later
+    cycle (TrimRestSel 0 and 3; offsets of both signs)."""
+    trim = TrimPP(params(TrimRestSel=rest))
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), r0=(0, 64.0, 124.0, 188.0),
+               o=tuple(sign * x for x in (0.8, -0.6, 0.4, 0.5)), p=tuple(sign * x for x in (0.5, 0.3, -0.4, 0.2)))
+    frozen = settled(pl, trim)
+    assert frozen.sel == rest and trim.state == trim.REST
+    means = trim._apply(trim.da, trim.db, trim.sc, trim.se, 0, 1, trim.REST)
+    assert (frozen.duty, frozen.shift) == means
+    moved = plant(h0=(121.0, 123.0, 132.0, 129.0))
+    for _ in range(40 * trim.slot_cycles):
+        o = trim.outputs()
+        assert (o.sel, o.duty, o.shift, o.settled, o.sat) == (rest, frozen.duty, frozen.shift, 1, 0)
+        trim.step(moved.det(o.sel, o.duty, o.shift))
+    # a clear leaves the rest and runs the schedule again from SEL 0
+    trim.step((0, 0, 0, 0), clr=1)
+    assert trim.state == trim.IDLE and trim.outputs().sel == 0 and trim.outputs().settled == 0
+
+
+@pytest.mark.parametrize("bad", (4, -1))
+def test_a_rest_sel_that_is_no_state_fails(bad):
+    with pytest.raises(ValueError):
+        TrimPP(params(TrimRestSel=bad))

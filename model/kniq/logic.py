@@ -279,12 +279,21 @@ class TrimPP:
     Schedule: slots of TrimWaitCycles and TrimMeasCycles; SEL 0 and 1 alone until every duty
     search's step is TrimShiftStartStep or less (until then the duty means still move the XOR's
     reading by half their moves, which would mislead the spacing searches' first steps), then
-    SEL 0, 1, 2, 3. Once settled the codes are frozen at the means. No drift is judged at frozen
-    codes: there a slice tells only whether the error exceeds its own offset, which can be under
-    an LSB; the trim runs again from the sequencer (loss of lock, a restart).
+    SEL 0, 1, 2, 3. Once settled the codes are frozen at the means and the trim rests in SEL
+    TrimRestSel (state REST): the slices' inputs stop switching at the slot rate. No drift is judged
+    at frozen codes: there a slice tells only whether the error exceeds its own offset, which can
+    be under an LSB; the trim runs again from the sequencer (loss of lock, a restart).
+
+    Saturation (sat, the calibration's failure), each counted in decisions in a row up to
+    TrimSatDecisions: a search cut short by its own code range (search_step's hits); a spacing
+    state's searches (SEL 2, or SEL 3) whose running sums need a shift code outside the DAC's
+    range in their own slot (``clip_own``, judged at each of that state's decisions once all three
+    of its searches are down to one LSB); the loops' means needing one (``clips``, once a round
+    after the successive approximation). While a clip stands the trim does not settle: a clipped
+    slot drives codes that are not the search's, and its decisions say nothing of the search.
     """
 
-    IDLE, WAIT, COUNT = range(3)
+    IDLE, WAIT, COUNT, REST = range(4)
 
     def __init__(self, p: RtlParams | None = None, *, wait=None, meas=None):
         self.p = p = load() if p is None else p
@@ -298,6 +307,9 @@ class TrimPP:
         self.settle = p.TrimSettleDecisions
         self.satn = p.TrimSatDecisions
         self.shift_start = p.TrimShiftStartStep
+        self.rest_sel = p.TrimRestSel
+        if self.rest_sel not in (0, 1, 2, 3):
+            raise ValueError(f"TrimRestSel must be a SEL state, 0 to 3: {self.rest_sel!r}")
         self.duty_inv, self.shift_inv = p.TrimDutyInvert, p.TrimShiftInvert
         self.duty_init = Loop(0, p.TrimDutyStepInit, 0, 0, 0)
         self.shift_init = Loop(0, p.TrimShiftStepInit, 0, 0, 0)
@@ -309,11 +321,12 @@ class TrimPP:
         self.da = self.db = (self.duty_init,) * N_PHASES
         self.sc = self.se = (self.shift_init,) * (N_PHASES - 1)
         self.clips = self.spacing_on = self.settled = self.sat = 0
+        self.clip_own = (0, 0)
         self.duty, self.shift = self._apply(self.da, self.db, self.sc, self.se, 0, 0, self.IDLE)
 
     def _registers(self) -> dict:
         return dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, da=self.da,
-                    db=self.db, sc=self.sc, se=self.se, clips=self.clips,
+                    db=self.db, sc=self.sc, se=self.se, clips=self.clips, clip_own=self.clip_own,
                     spacing_on=self.spacing_on, settled=self.settled, sat=self.sat)
 
     # ---- a decision and the codes ---------------------------------------------------------
@@ -359,11 +372,15 @@ class TrimPP:
         top = (1 << self.shift_bits) - 1
         return tuple(min(max(x, 0), top) for x in self._sums(w))
 
+    def _outside(self, w) -> int:
+        """1 when the running sums of the spacing values w need a shift code outside the DAC's
+        range (a spread of the four sums wider than its codes)."""
+        top = (1 << self.shift_bits) - 1
+        return int(any(not 0 <= x <= top for x in self._sums(w)))
+
     def _clipped(self, sc, se) -> int:
         """1 when the loops' means need a spread of shift codes wider than the DAC's range."""
-        top = (1 << self.shift_bits) - 1
-        means = [self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)]
-        return int(any(not 0 <= x <= top for x in self._sums(means)))
+        return self._outside([self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)])
 
     @staticmethod
     def _restart(l: Loop, init: Loop) -> Loop:
@@ -389,6 +406,8 @@ class TrimPP:
                 n.update(state=self.COUNT, cyc=0, ones=(0,) * N_PHASES)
             else:
                 n["cyc"] = self.cyc + 1
+        elif self.state == self.REST:
+            pass                                    # settled: SEL and codes held until en or clr
         elif self.cyc != self.meas - 1:
             n.update(cyc=self.cyc + 1, ones=ones_total)
         else:
@@ -403,6 +422,15 @@ class TrimPP:
             if not self.settled:
                 n[key] = tuple(self._step(l, sign * r, lo, hi)
                                for l, r in zip(getattr(self, key), raw))
+            if self.sel in (2, 3) and not self.settled:
+                # this state's searches drive their own running sums in its slot: a sum outside
+                # the range there is a clip of the search, once its successive approximation
+                # is done (during it a step may overshoot and come back)
+                own = list(n["clip_own"])
+                done = all(l.step == 1 for l in n[key])
+                own[self.sel - 2] = (min(own[self.sel - 2] + 1, self.satn)
+                                     if done and self._outside([l.val for l in n[key]]) else 0)
+                n["clip_own"] = tuple(own)
             if self.sel == 1 and all(l.step <= self.shift_start for l in n["da"] + n["db"]):
                 n["spacing_on"] = 1
             if self.sel == 3:
@@ -415,21 +443,28 @@ class TrimPP:
             n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES,
                      sel=0 if nxt == 2 and not n["spacing_on"] else nxt)
         searches = n["da"] + n["db"] + n["sc"] + n["se"]
-        if not self.settled and all(l.calm == self.settle for l in searches):
+        n["sat"] = int(any(l.hits == self.satn for l in searches) or n["clips"] == self.satn
+                       or any(c == self.satn for c in n["clip_own"]))
+        # settled: every search calm, no clip standing (own slot or means) and not saturated
+        if (not self.settled and not n["sat"] and all(l.calm == self.settle for l in searches)
+                and n["clips"] == 0 and n["clip_own"] == (0, 0)
+                and not self._clipped(n["sc"], n["se"])):
             n["settled"] = 1
-        n["sat"] = int(any(l.hits == self.satn for l in searches) or n["clips"] == self.satn)
+        if n["settled"]:
+            # rest: one SEL, the means driven, no slot counting
+            n.update(state=self.REST, sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
         if not en:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
                      da=tuple(self._restart(l, self.duty_init) for l in self.da),
                      db=tuple(self._restart(l, self.duty_init) for l in self.db),
                      sc=tuple(self._restart(l, self.shift_init) for l in self.sc),
                      se=tuple(self._restart(l, self.shift_init) for l in self.se),
-                     clips=0, spacing_on=0, settled=0, sat=0)
+                     clips=0, clip_own=(0, 0), spacing_on=0, settled=0, sat=0)
         if clr:
             n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
                      da=(self.duty_init,) * N_PHASES, db=(self.duty_init,) * N_PHASES,
                      sc=(self.shift_init,) * (N_PHASES - 1), se=(self.shift_init,) * (N_PHASES - 1),
-                     clips=0, spacing_on=0, settled=0, sat=0)
+                     clips=0, clip_own=(0, 0), spacing_on=0, settled=0, sat=0)
         n["duty"], n["shift"] = self._apply(n["da"], n["db"], n["sc"], n["se"], n["sel"],
                                             n["settled"], n["state"])
         return n
