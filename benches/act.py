@@ -61,7 +61,8 @@ import sys
 import numpy as np
 
 import trimbench as tb
-from kniq.actuator import MeasureError, moves, segment_offsets, staircase_means, transfer
+from kniq.actuator import (MeasureError, merge_overlap, moves, segment_offsets, shift_table_text,
+                           staircase_means, step_ratio, transfer)
 from kniq.measure import read_wrdata
 from kniq.mismatch import with_mismatch
 
@@ -89,6 +90,7 @@ SEEDS = 5
 DC_CODE_S = 6e-9          # a code's hold in the DC staircase
 DC_AVG_S = 1e-9           # the current's average at the end of each hold
 DC_PROBE = "xdd.np"       # the device whose drawn offset each mismatch deck prints
+CHUNK_TOL = 0.5e-12       # the every-code sweep's two transients agree within this at their overlap
 
 
 class Setup:
@@ -188,18 +190,26 @@ def chain_deck(s, path, duty_codes, shift_codes, times, t_stop):
     return wave
 
 
-def sweep(s, which):
-    """One transient: the duty ('ddac') or the shift ('sdac') DAC through its codes. Returns
-    {code: (rise, fall, high) offsets}."""
-    codes = DUTY_CODES if which == "ddac" else SHIFT_CODES
+def sweep(s, which, codes=None, tag="", seg_cycles=SEG_CYCLES):
+    """One transient: the duty ('ddac') or the shift ('sdac') DAC through its codes (rising
+    order; DUTY_CODES or SHIFT_CODES unless given), seg_cycles periods a code. Returns
+    {code: (rise, fall, high) offsets}, each against its segment's start (a whole number of
+    periods from the clock's start, so that two transients' offsets compare)."""
+    if codes is None:
+        codes = DUTY_CODES if which == "ddac" else SHIFT_CODES
+    codes = list(codes)
+    if codes != sorted(set(codes)):
+        raise tb.BenchError(f"codes of a sweep must rise, each once: {codes[:8]} ...")
+    if seg_cycles < MEAS_CYCLES + 2:
+        raise tb.BenchError(f"a code must hold {MEAS_CYCLES + 2} periods or more, not {seg_cycles}")
     n = len(codes)
-    seg = SEG_CYCLES * tb.PERIOD
+    seg = seg_cycles * tb.PERIOD
     t0 = tb.T_SETTLE0
     times = [0.0] + [t0 + k * seg for k in range(1, n)]
     t_stop = t0 + n * seg + 0.5 * tb.PERIOD
     duty = list(codes) if which == "ddac" else [DUTY_MID]
     shift = list(codes) if which == "sdac" else [SHIFT_MID]
-    path = s.folder / f"act_{which}.sp"
+    path = s.folder / f"act_{which}{tag}.sp"
     wave = chain_deck(s, path, duty, shift, times, t_stop)
     tb.run(path)
     t, (php, bip, vd, vs) = read_wrdata(path.parent / wave, 4)
@@ -245,6 +255,11 @@ def report_sweep(which, offsets, mid, period):
         print(f"sdac_lsb_ps = {x['lsb'] * 1e12:.4f}")
         print(f"sdac_step_max_ps = {max(st for _, st in x['steps']) * 1e12:.4f}")
         print(f"sdac_step_min_ps = {min(st for _, st in x['steps']) * 1e12:.4f}")
+        ratio = step_ratio(x["steps"])
+        if ratio is None:
+            print("sdac_step_ratio: not defined, a one-code step is not of the transfer's sign")
+        else:
+            print(f"sdac_step_ratio = {ratio:.3f}")
         print(f"sdac_dnl_max = {x['dnl_max']:.3f}")
         print(f"sdac_dnl_min = {x['dnl_min']:.3f}")
         print(f"sdac_monotonic = {int(x['monotonic'])}")
@@ -309,8 +324,12 @@ def dc_seed(s, seed):
 def nominal(s, res):
     print(f"band_used = {tb.BAND[s.process]}")
     print(f"vctrl_used_v = {tb.VCTRL_START[s.process]}")
-    report_sweep("ddac", res["ddac"], DUTY_MID, tb.PERIOD)
-    report_sweep("sdac", res["sdac"], SHIFT_MID, tb.PERIOD)
+    if "ddac" in res:
+        report_sweep("ddac", res["ddac"], DUTY_MID, tb.PERIOD)
+    if "sdac" in res:
+        (s.folder / "act_sdac_table.csv").write_text(shift_table_text(res["sdac"], SHIFT_MID, tb.PERIOD))
+        print(f"sdac_codes_measured = {len(res['sdac'])}")
+        report_sweep("sdac", res["sdac"], SHIFT_MID, tb.PERIOD)
 
 
 def mismatch(s, seeds, rows):
@@ -336,7 +355,13 @@ def mismatch(s, seeds, rows):
 
 def main():
     parser = argparse.ArgumentParser(prog="benches/act.py")
-    parser.add_argument("--part", choices=("nominal", "mismatch", "all"), default="all")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "all", "shift"), default="all",
+                        help="shift: the shift DAC's transient alone (no duty DAC, no mismatch)")
+    parser.add_argument("--codes", choices=("sampled", "all"), default="sampled",
+                        help="the shift DAC's codes: SHIFT_CODES, or every code in two transients "
+                             "(0 to 64 and 63 to 127) run at once")
+    parser.add_argument("--seg-cycles", type=int, default=SEG_CYCLES,
+                        help="periods a code holds in the transients")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     args = parser.parse_args()
     if args.seeds < 5:
@@ -350,11 +375,27 @@ def main():
             s.mismatch_netlist()
         # one pool of two ngspice processes for every deck of the run, the longest first
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            sweeps = {w: pool.submit(sweep, s, w) for w in ("sdac", "ddac")} if args.part != "mismatch" else {}
-            seeds = [pool.submit(dc_seed, s, n) for n in range(1, args.seeds + 1)] if args.part != "nominal" else []
+            sweeps = {}
+            if args.part != "mismatch":
+                if args.codes == "all":
+                    sweeps["sdac_lo"] = pool.submit(sweep, s, "sdac", range(0, SHIFT_MID + 1), "_lo",
+                                                    args.seg_cycles)
+                    sweeps["sdac_hi"] = pool.submit(sweep, s, "sdac", range(SHIFT_MID - 1, 2 ** SHIFT_BITS),
+                                                    "_hi", args.seg_cycles)
+                else:
+                    sweeps["sdac"] = pool.submit(sweep, s, "sdac", None, "", args.seg_cycles)
+                if args.part != "shift":
+                    sweeps["ddac"] = pool.submit(sweep, s, "ddac", None, "", args.seg_cycles)
+            seeds = ([pool.submit(dc_seed, s, n) for n in range(1, args.seeds + 1)]
+                     if args.part in ("mismatch", "all") else [])
             res = {w: j.result() for w, j in sweeps.items()}
             rows = [j.result() for j in seeds]
+        if "sdac_lo" in res:
+            res["sdac"], diff = merge_overlap(res.pop("sdac_lo"), res.pop("sdac_hi"),
+                                              (SHIFT_MID - 1, SHIFT_MID), CHUNK_TOL)
+            print(f"sdac_chunk_diff_ps = {diff * 1e12:.4f}")
         if sweeps:
+            print(f"seg_cycles = {args.seg_cycles}")
             nominal(s, res)
         if seeds:
             mismatch(s, args.seeds, rows)

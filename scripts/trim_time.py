@@ -1,18 +1,26 @@
 #!/usr/bin/env python3
-"""How long the per-phase trim takes to settle: the algorithm (model/kniq/logic.py, TrimPP, with
-kniq_pkg's constants) run against plants of fixed-seed random phases (model/kniq/trimplant.py),
-the model's figure, no transistors.
+"""How long the per-phase trim takes to settle, and how many plants it does not settle: the
+algorithm (model/kniq/logic.py, TrimPP, with kniq_pkg's constants) run against plants of
+fixed-seed random phases (model/kniq/trimplant.py), the model's figure, no transistors.
 
-    python3 scripts/trim_time.py [--seeds N] [--duty-lsb PS] [--shift-lsb PS]
+    python3 scripts/trim_time.py [--seeds N] [--duty-lsb PS] [--shift-lsb PS | --shift-table CSV]
                                  [--duty-mean PS] [--duty-sigma PS] [--spacing-sigma PS]
-                                 [--duty-offset PS] [--spacing-offset PS]
+                                 [--duty-offset PS] [--spacing-offset PS] [--spacing-chop PS]
+                                 [--max-slots N]
 
 Each seed draws the four high times at the middle codes (half the period plus duty-mean, each
 with duty-sigma), the rising edges (quadrature, PH90 to PH270 each with spacing-sigma against
-PH0), and each slice's duty and spacing offsets (duty-offset, spacing-offset sigma), at 4 GHz,
-with linear DACs of the given LSBs. It prints the slots and CKL cycles to settled (median, 90th
-percentile, largest), the time that takes at 2 GHz and at 4 GHz (CKL = the input / 8), and how
-many seeds saturated. Exits 1 when a seed neither settles nor saturates within the run's limit.
+PH0), and each slice's duty and spacing offsets (duty-offset, spacing-offset sigma; spacing-chop
+added to every slice's spacing offset: the offset that each chop state of the XOR carries and the
+mean cancels, which each spacing search spends in its own slot), at 4 GHz. The duty DAC is
+linear (duty-lsb); the shift DAC linear (shift-lsb, no change of high time) or bench act's
+measured table of a corner, code by code (shift-table: its rising edge's move and its change of
+high time, the same table for the four phases). It prints the slots and CKL cycles to settled
+(median, 90th percentile, largest), the time that takes at 2 GHz and at 4 GHz (CKL = the input /
+8), how many seeds settled, how many saturated (sat, the calibration's failure: cal_fail), and how
+many did neither within the run's limit (max-slots slots a seed), each of the last two listed
+by seed (a neither is a miss). Exits 1 when no
+seed settles.
 """
 
 import argparse
@@ -24,40 +32,47 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 from kniq.logic import TrimPP, run_trim  # noqa: E402
 from kniq.rtlparams import load  # noqa: E402
-from kniq.trimplant import TrimPlant, linear_table  # noqa: E402
+from kniq.trimplant import TrimPlant, TrimPlantError, linear_table, read_shift_table  # noqa: E402
 
 PS = 1e-12
 T = 250 * PS
 
 
-def draw(rng, a):
+def shift_tables(a, bits):
+    """(vs, vh) of the shift DAC: the measured table, or a straight line of shift-lsb."""
+    if a.shift_table:
+        return read_shift_table(a.shift_table, bits)
+    return linear_table(a.shift_lsb * PS, bits), linear_table(0.0, bits)
+
+
+def draw(rng, a, vs, vh):
     """One seed's plant."""
     h0 = [T / 2 + (a.duty_mean + rng.gauss(0, a.duty_sigma)) * PS for _ in range(4)]
     r0 = [0.0] + [k * T / 4 + rng.gauss(0, a.spacing_sigma) * PS for k in (1, 2, 3)]
     o = [rng.gauss(0, a.duty_offset) * PS for _ in range(4)]
-    p = [rng.gauss(0, a.spacing_offset) * PS for _ in range(4)]
+    p = [(a.spacing_chop + rng.gauss(0, a.spacing_offset)) * PS for _ in range(4)]
     p_rtl = load()
     db, sb = p_rtl.TrimDutyBits, p_rtl.TrimShiftBits
-    return TrimPlant(T, h0, r0, [linear_table(a.duty_lsb * PS, db)] * 4,
-                     [linear_table(a.shift_lsb * PS, sb)] * 4, [linear_table(0.0, sb)] * 4,
+    return TrimPlant(T, h0, r0, [linear_table(a.duty_lsb * PS, db)] * 4, [vs] * 4, [vh] * 4,
                      [(T / 2 - o[k], T / 2 + o[k], T / 4 - p[k], T / 4 + p[k]) for k in range(4)],
                      duty_bits=db, shift_bits=sb)
 
 
 def settle_cycles(seeds, a):
-    """(cycles to settled of each seed that settled, seeds that saturated); raises RuntimeError on
-    a seed that did neither."""
+    """(cycles to settled of each seed that settled, seeds that saturated, seeds that did
+    neither within run_trim's limit), the seeds numbered from 0 in the draw's order."""
     rng = random.Random(1)
-    cycles, sat = [], 0
+    vs, vh = shift_tables(a, load().TrimShiftBits)
+    cycles, sat, neither = [], [], []
     for seed in range(seeds):
-        r = run_trim(draw(rng, a), TrimPP())
+        r = run_trim(draw(rng, a, vs, vh), TrimPP(), max_slots=a.max_slots)
         if r["sat"]:
-            sat += 1
+            sat.append(seed)
         elif r["cycles"] is None:
-            raise RuntimeError(f"seed {seed}: neither settled nor saturated in {r['slots']} slots")
+            neither.append(seed)
         else:
             cycles.append(r["cycles"])
-    return cycles, sat
+    return cycles, sat, neither
 
 
 def summary(cycles):
@@ -78,15 +93,27 @@ def main(argv=None):
     ap.add_argument("--spacing-sigma", type=float, default=3.0)
     ap.add_argument("--duty-offset", type=float, default=0.8)
     ap.add_argument("--spacing-offset", type=float, default=0.45)
+    ap.add_argument("--spacing-chop", type=float, default=0.0)
+    ap.add_argument("--shift-table", default=None)
+    ap.add_argument("--max-slots", type=int, default=256)
     a = ap.parse_args(argv)
     try:
-        cycles, sat = settle_cycles(a.seeds, a)
+        cycles, sat, neither = settle_cycles(a.seeds, a)
+    except TrimPlantError as error:
+        print(f"trim_time: {error}", file=sys.stderr)
+        return 1
+    print(f"seeds = {a.seeds}, settled {len(cycles)}, saturated {len(sat)}, neither {len(neither)}")
+    print(f"settled = {len(cycles)}")
+    print(f"saturated = {len(sat)}")
+    print(f"neither = {len(neither)}")
+    print("saturated_seeds: " + (" ".join(map(str, sat)) or "none"))
+    print("neither_seeds (misses): " + (" ".join(map(str, neither)) or "none"))
+    try:
         med, p90, top = summary(cycles)
     except RuntimeError as error:
         print(f"trim_time: {error}", file=sys.stderr)
         return 1
     slot = TrimPP().slot_cycles
-    print(f"seeds = {a.seeds}, settled {len(cycles)}, saturated {sat}")
     print(f"slots_to_settle = {med / slot:.1f} median, {p90 / slot:.1f} p90, {top / slot:.1f} largest")
     print(f"ckl_cycles = {med} median, {p90} p90, {top} largest")
     for f_ghz in (2, 4):

@@ -124,3 +124,53 @@ def test_staircase_means_known_levels():
         staircase_means(t, y, 4, 1e-9, 2e-9)        # window longer than the hold
     with pytest.raises(MeasureError):
         staircase_means(t[::-1], y, 4, 1e-9, 0.5e-9)
+
+
+def test_step_ratio_known_answer_and_bad_steps():
+    from kniq.actuator import step_ratio
+    assert step_ratio([(0, 0.2e-12), (1, 0.4e-12), (2, 0.3e-12)]) == pytest.approx(2.0)
+    assert step_ratio([(0, 0.4e-12), (1, 0.2e-12)]) == pytest.approx(2.0)
+    assert step_ratio([(0, 0.4e-12), (1, -0.1e-12)]) is None        # a step back: no ratio
+    assert step_ratio([(0, 0.4e-12), (1, 0.0)]) is None
+    with pytest.raises(MeasureError):
+        step_ratio([])
+    with pytest.raises(MeasureError):
+        step_ratio([(0, float("nan"))])
+
+
+def test_merge_overlap_takes_each_side_and_checks_the_overlap():
+    from kniq.actuator import merge_overlap
+    low = {0: (1e-12, 2e-12, 1e-12), 1: (3e-12, 4e-12, 1e-12), 2: (5e-12, 6e-12, 1e-12)}
+    high = {1: (3.1e-12, 4e-12, 0.9e-12), 2: (5e-12, 6.05e-12, 1.05e-12), 3: (7e-12, 8e-12, 1e-12)}
+    out, diff = merge_overlap(low, high, (1, 2), 0.2e-12)
+    assert sorted(out) == [0, 1, 2, 3]
+    assert out[2] == low[2] and out[3] == high[3]
+    assert diff == pytest.approx(0.1e-12)
+    with pytest.raises(MeasureError):
+        merge_overlap(low, high, (1, 2), 0.05e-12)      # the runs disagree
+    with pytest.raises(MeasureError):
+        merge_overlap(low, {3: high[3]}, (1, 2), 1e-12)  # no overlap measured
+    with pytest.raises(MeasureError):
+        merge_overlap(low, high, (), 1e-12)
+
+
+def test_shift_table_round_trip(tmp_path):
+    """A shift DAC whose rising edge moves 0.3 ps a code earlier and falling edge 0.2 ps: the table
+    carries shift 0.25 ps a code and a high time growing 0.1 ps a code, and the trim's plant reads
+    back the rising edge's move (0.3 ps a code, earlier positive) and the high time."""
+    from kniq.actuator import shift_table_text
+    from kniq.trimplant import read_shift_table
+    T = 250e-12
+    offsets = {c: (100e-12 - 0.3e-12 * (c - 64), 225e-12 - 0.2e-12 * (c - 64), 125e-12 + 0.1e-12 * (c - 64))
+               for c in range(128)}
+    text = shift_table_text(offsets, 64, T)
+    lines = text.splitlines()
+    assert lines[0] == "code,rise_ps,fall_ps,high_ps,shift_ps" and len(lines) == 129
+    assert lines[1 + 127] == "127,-18.9000,-12.6000,6.3000,15.7500"
+    path = tmp_path / "t.csv"
+    path.write_text(text)
+    vs, vh = read_shift_table(path, 7)
+    assert vs[127] == pytest.approx(18.9e-12) and vs[0] == pytest.approx(-19.2e-12)
+    assert vh[127] == pytest.approx(6.3e-12) and vh[64] == 0.0
+    with pytest.raises(MeasureError):
+        shift_table_text({0: offsets[0]}, 64, T)

@@ -237,3 +237,56 @@ def test_rest_sel_held_after_settling(rest, sign):
 def test_a_rest_sel_that_is_no_state_fails(bad):
     with pytest.raises(ValueError):
         TrimPP(params(TrimRestSel=bad))
+
+
+def _table_text(rows):
+    return "code,rise_ps,fall_ps,high_ps,shift_ps\n" + "".join(
+        f"{c},{r},{f},{f - r},{-(r + f) / 2}\n" for c, r, f in rows)
+
+
+def test_a_measured_table_drives_the_plant(tmp_path):
+    """A table whose rising edge moves 0.25 ps a code earlier, falling edge alike: the plant moves
+    PH90's rising edge by the table (a convex end too: code 127 is 3 ps further)."""
+    from kniq.trimplant import read_shift_table
+    rows = [(c, -0.25 * (c - SMID) - (3.0 if c == 127 else 0.0), -0.25 * (c - SMID)) for c in range(128)]
+    path = tmp_path / "sdac.csv"
+    path.write_text(_table_text(rows))
+    vs, vh = read_shift_table(path, SB)
+    pl = TrimPlant(T, [T / 2] * 4, [0, T / 4, T / 2, 3 * T / 4], [linear_table(LD, DB)] * 4, [vs] * 4, [vh] * 4,
+                   [(T / 2, T / 2, T / 4, T / 4)] * 4, duty_bits=DB, shift_bits=SB)
+    h, r = pl.phases((DMID,) * 4, (SMID, 127, SMID, 0))
+    assert r[1] == pytest.approx(T / 4 - (0.25 * 63 + 3.0) * PS)
+    assert r[3] == pytest.approx(3 * T / 4 + 0.25 * 64 * PS)
+    assert h[1] == pytest.approx(T / 2 + 3.0 * PS)        # the falling edge did not follow
+    o = settled(pl)
+    assert o.shift == (SMID,) * 4
+
+
+@pytest.mark.parametrize("garble", ("header", "missing", "twice", "text", "nan", "mid", "inconsistent",
+                                    "range", "nofile"))
+def test_a_garbled_table_fails(tmp_path, garble):
+    from kniq.trimplant import read_shift_table
+    rows = [(c, -0.25 * (c - SMID), -0.25 * (c - SMID)) for c in range(128)]
+    text = _table_text(rows)
+    lines = text.splitlines()
+    if garble == "header":
+        lines[0] = "code,rise,fall,high,shift"
+    elif garble == "missing":
+        del lines[50]
+    elif garble == "twice":
+        lines[50] = lines[51]
+    elif garble == "text":
+        lines[50] = "49,0.1,x,0.2,0.3"
+    elif garble == "nan":
+        lines[50] = "49,nan,nan,nan,nan"
+    elif garble == "mid":
+        lines[1 + SMID] = f"{SMID},0.5,0.5,0.0,-0.5"
+    elif garble == "inconsistent":
+        lines[50] = "49,3.75,3.75,1.0,-3.75"
+    elif garble == "range":
+        lines[50] = "128,0,0,0,0"
+    path = tmp_path / "sdac.csv"
+    if garble != "nofile":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB)

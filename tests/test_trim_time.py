@@ -41,3 +41,27 @@ def test_every_seed_saturating_fails(capsys):
     # a duty DAC of 0.01 ps a code spans 1.3 ps: the 10 ps short high time is out of reach
     assert trim_time.main(["--seeds", "3", "--duty-lsb", "0.01"]) == 1
     assert "no seed settled" in capsys.readouterr().err
+
+
+def test_a_seed_that_does_neither_is_listed(capsys):
+    """Ten slots are too few to settle: every seed is listed as a miss, none dropped."""
+    assert trim_time.main(["--seeds", "4", "--max-slots", "10"]) == 1
+    out = capsys.readouterr().out
+    assert "settled 0, saturated 0, neither 4" in out
+    assert "neither_seeds (misses): 0 1 2 3" in out
+
+
+def test_the_chop_offset_spent_in_the_own_slots_saturates(capsys):
+    """A shift DAC of 0.1 ps a code spans +-6.4 ps: a chop offset of 7.3 ps a slice does not fit
+    in the spacing searches' own slots, and every seed saturates (the clip is counted); with no
+    chop offset the same plants mostly fit."""
+    assert trim_time.main(["--seeds", "4", "--shift-lsb", "0.1", "--spacing-chop", "7.3"]) == 1
+    assert "settled 0, saturated 4, neither 0" in capsys.readouterr().out
+    trim_time.main(["--seeds", "4", "--shift-lsb", "0.1"])
+    out = capsys.readouterr().out
+    assert "neither 0" in out and "settled 0," not in out
+
+
+def test_a_missing_table_fails(capsys, tmp_path):
+    assert trim_time.main(["--seeds", "2", "--shift-table", str(tmp_path / "none.csv")]) == 1
+    assert "no such table" in capsys.readouterr().err

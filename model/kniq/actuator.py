@@ -11,7 +11,11 @@ Definitions:
   side (positive = later); the high-time move is the change of the high time;
 - the LSB is the move between the lowest and the highest code over their code distance; a step is
   the move from one code to the next code (codes one apart only), its DNL the step over the LSB
-  less one; the transfer is monotonic when every step has the LSB's sign and is not zero.
+  less one; the transfer is monotonic when every step has the LSB's sign and is not zero; the
+  step ratio is the largest step over the smallest (both of the LSB's sign);
+- the shift DAC's measured table: a line a code of its moves against the middle code (rise, fall,
+  high, and the shift, the mean of the two edges' moves with earlier positive), in ps; every code
+  may come from two transients that overlap at some codes (merge_overlap).
 
 Units: seconds (or amperes) in and out. Every function raises MeasureError on input it cannot
 measure, never returns a number for it.
@@ -140,3 +144,48 @@ def staircase_means(t, y, n_codes, t_code, t_avg, t_first=0.0):
             raise MeasureError(f"hold {k}: fewer than three samples in its window")
         out.append(float(np.mean(y[sel])))
     return np.array(out)
+
+
+def step_ratio(steps):
+    """The largest one-code step over the smallest, steps as transfer's [(code, step)], both of
+    the transfer's direction taken positive by the caller; None when a step is zero or negative
+    (not monotonic: no ratio bounds it). Raises on no steps."""
+    st = [float(v) for _, v in steps]
+    if not st:
+        raise MeasureError("no one-code step was sampled")
+    _finite(st, "steps")
+    lo = min(st)
+    return None if lo <= 0 else max(st) / lo
+
+
+def merge_overlap(low, high, common, tol):
+    """Offsets {code: (rise, fall, high)} of two transients that overlap at the codes common:
+    low's up to max(common), high's above it. Returns (merged, the largest difference of rise,
+    fall or high between the two at the common codes, s). Raises when a common code is missing
+    from either, or the two differ there by more than tol (s): the runs would not compare."""
+    if not common:
+        raise MeasureError("no common code to compare the two transients")
+    for c in common:
+        if c not in low or c not in high:
+            raise MeasureError(f"code {c} is not in both transients")
+    diff = max(abs(a - b) for c in common for a, b in zip(low[c], high[c]))
+    if not diff <= tol:
+        raise MeasureError(f"the two transients differ by {diff * 1e12:.3f} ps at codes {tuple(common)}")
+    top = max(common)
+    out = {c: v for c, v in low.items() if c <= top}
+    out.update({c: v for c, v in high.items() if c > top})
+    return out, float(diff)
+
+
+def shift_table_text(offsets, mid, period):
+    """The shift DAC's measured table as CSV text: header code,rise_ps,fall_ps,high_ps,shift_ps,
+    then one line a code in rising order, moves against code mid (ps): rise and fall later
+    positive, the high time's change, the shift (earlier positive, the mean of the two edges)."""
+    if mid not in offsets:
+        raise MeasureError(f"the middle code {mid} was not measured")
+    ref = offsets[mid]
+    lines = ["code,rise_ps,fall_ps,high_ps,shift_ps"]
+    for c in sorted(offsets):
+        r, f, h = moves(ref, offsets[c], period)
+        lines.append(f"{c},{r * 1e12:.4f},{f * 1e12:.4f},{h * 1e12:.4f},{-(r + f) / 2 * 1e12:.4f}")
+    return "\n".join(lines) + "\n"

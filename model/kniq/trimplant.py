@@ -15,13 +15,16 @@ Slice k reads PHk (PA) and PHk+1 (PB), as kniq_qdet_pp:
   phases has high over half the period, T/4 at quadrature).
 
 The phases at codes (duty u, shift v): h_k = h0_k + dh_k(u_k) + vh_k(v_k) and
-r_k = r0_k - vs_k(v_k), with dh the duty DAC's high-time move, vs the shift DAC's shift (both edges
-earlier, positive) and vh the shift DAC's own change of high time, each a table over every code
-(move against the middle code).
+r_k = r0_k - vs_k(v_k), with dh the duty DAC's high-time move, vs the shift DAC's move of the
+rising edge (earlier, positive; for a DAC that moves both edges alike, its shift) and vh the shift
+DAC's own change of high time, each a table over every code (move against the middle code): a
+straight line (linear_table) or the table that bench act measured at a corner, code by code
+(read_shift_table).
 """
 
 from __future__ import annotations
 
+import pathlib
 from dataclasses import dataclass
 from typing import Sequence
 
@@ -39,6 +42,54 @@ def _table(values, bits: int, name: str) -> tuple[float, ...]:
     if any(v != v or v in (float("inf"), float("-inf")) for v in values):
         raise TrimPlantError(f"{name}: an entry is not finite")
     return values
+
+
+TABLE_COLUMNS = ("code", "rise_ps", "fall_ps", "high_ps", "shift_ps")
+
+
+def read_shift_table(path, bits: int = 7) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The shift DAC's (vs, vh) tables (s) from bench act's measured table (act_sdac_table.csv:
+    a header line ``code,rise_ps,fall_ps,high_ps,shift_ps``, then one line a code, every code once,
+    each a move against the middle code in ps: rising and falling edge later positive, high time,
+    shift earlier positive). vs is the rising edge's move, earlier positive (-rise), vh the high
+    time's (high). Raises TrimPlantError on a missing file, another header, a line that is not five
+    numbers, a code missing, repeated or outside the range, a value that is not finite, a middle
+    code that is not zero, or a high time that is not fall - rise."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TrimPlantError(f"{path}: no such table")
+    lines = [l.strip() for l in path.read_text().splitlines() if l.strip()]
+    if not lines or tuple(x.strip() for x in lines[0].split(",")) != TABLE_COLUMNS:
+        raise TrimPlantError(f"{path}: the header must be {','.join(TABLE_COLUMNS)}")
+    rows = {}
+    for n, line in enumerate(lines[1:], start=2):
+        parts = line.split(",")
+        if len(parts) != len(TABLE_COLUMNS):
+            raise TrimPlantError(f"{path}:{n}: {len(parts)} fields, {len(TABLE_COLUMNS)} expected")
+        try:
+            code = int(parts[0])
+            vals = [float(x) for x in parts[1:]]
+        except ValueError as exc:
+            raise TrimPlantError(f"{path}:{n}: not a number: {line!r}") from exc
+        if not 0 <= code < 1 << bits:
+            raise TrimPlantError(f"{path}:{n}: code {code} outside 0 to {(1 << bits) - 1}")
+        if code in rows:
+            raise TrimPlantError(f"{path}:{n}: code {code} twice")
+        if any(v != v or v in (float("inf"), float("-inf")) for v in vals):
+            raise TrimPlantError(f"{path}:{n}: a value is not finite")
+        rise, fall, high, shift = vals
+        if abs(high - (fall - rise)) > 2e-3 or abs(shift + (rise + fall) / 2) > 2e-3:
+            raise TrimPlantError(f"{path}:{n}: high or shift does not follow from rise and fall")
+        rows[code] = vals
+    missing = [c for c in range(1 << bits) if c not in rows]
+    if missing:
+        raise TrimPlantError(f"{path}: {len(missing)} codes missing (first {missing[0]})")
+    mid = 1 << (bits - 1)
+    if any(abs(v) > 1e-3 for v in rows[mid]):
+        raise TrimPlantError(f"{path}: the middle code {mid} does not move 0 against itself")
+    vs = tuple(-rows[c][0] * 1e-12 for c in range(1 << bits))
+    vh = tuple(rows[c][2] * 1e-12 for c in range(1 << bits))
+    return vs, vh
 
 
 def linear_table(lsb_s: float, bits: int) -> tuple[float, ...]:
