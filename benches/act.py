@@ -3,8 +3,14 @@
 DAC, 7 bits), on a buffer input driven by a tap stage as in the IP, characterised on their own.
 Neither cell is in the IP yet (kniq_ana and the buffers are unchanged).
 
-Run by `tclsh scripts/deck.tcl act CORNER 1 [--part nominal|mismatch|all] [--seeds N]` (benches/
-sweeps.toml; no row reads it). It writes plain ngspice decks into $SIGNOFF_DIR from $SIGNOFF_HEADER
+Run by `tclsh scripts/deck.tcl act CORNER 1 [--part nominal|mismatch|all] [--seeds N]
+[--dacs both|shift] [--codes sampled|all] [--seg-cycles N] [--sdac-cell FILE]` (benches/
+sweeps.toml; no row reads it). --dacs shift runs the shift DAC alone (its transient, and its DC
+staircase with the duty DAC held at its middle code); --codes all steps the shift DAC through
+every code, in two transients run at once (codes 0 to 64 and 63 to 127, each code after a one-code
+step but at the first; the two must agree within CHUNK_TOL at codes 63 and 64, whose figures come
+from the first); --seg-cycles sets the periods a code holds; --sdac-cell takes the shift DAC's
+subcircuit from FILE (an earlier version, for a before-and-after run). It writes plain ngspice decks into $SIGNOFF_DIR from $SIGNOFF_HEADER
 and a copy of $SIGNOFF_NETLIST to which it appends cells/kniq_ddac.sp and cells/kniq_sdac.sp (the
 two cells are not in the sign-off configuration's library).
 
@@ -32,6 +38,11 @@ Moves are against the middle code's segment (positive = later):
     sdac_rise_<c>_ps, sdac_fall_<c>_ps, sdac_high_<c>_ps, and the same figures of the shift (the
     mean of the two edges' moves, positive = earlier: the code raises it), sdac_high_span_ps (the
     high time's largest minus smallest over the codes), and for each edge alone its monotonic flag
+    sdac_step_ratio                          the largest one-code step of the shift over the smallest
+    sdac_codes_measured, sdac_chunk_diff_ps  codes in the table; the two transients' difference
+    act_sdac_table.csv (in the run folder)   the shift DAC's table, a line a measured code: code,
+                                             rise_ps, fall_ps, high_ps, shift_ps (moves against
+                                             code 64; the trim's plant reads it: kniq.trimplant)
 
 Part mismatch (SEEDS fixed seeds, delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every transistor of
 the netlist copy, the cells' and the kit cells' too, `.option seed=N` before the header's
@@ -44,6 +55,7 @@ a window's mean followed the count of its points:
 
     mm_ddac_seed<n>_lsb_ua, _dnl_max, _dnl_min, _worst_step_lsb, _monotonic
     mm_sdac_lo_seed<n>_... (G low: bus_lo, the rising edge's current), mm_sdac_hi_seed<n>_...
+    mm_*_step_ratio                          largest over smallest one-code step (monotonic seeds)
     mm_*_monotonic_seeds, mm_*_worst_step_lsb      over the seeds
     mm_seed<n>_probe_mv                      one device's drawn offset (the draws differ)
 
@@ -96,7 +108,7 @@ CHUNK_TOL = 0.5e-12       # the every-code sweep's two transients agree within t
 class Setup:
     """What the sign-off command gives a command bench, and this run's netlist copies."""
 
-    def __init__(self):
+    def __init__(self, sdac_cell=None):
         self.header = tb.environment("SIGNOFF_HEADER")
         self.folder = pathlib.Path(tb.environment("SIGNOFF_DIR"))
         self.vdd = float(tb.environment("SIGNOFF_VDD"))
@@ -108,6 +120,8 @@ class Setup:
         text = pathlib.Path(tb.environment("SIGNOFF_NETLIST")).read_text()
         for cell in CELLS:
             path = ROOT / "cells" / f"{cell}.sp"
+            if cell == "kniq_sdac" and sdac_cell:
+                path = pathlib.Path(sdac_cell).resolve()
             if not path.exists():
                 raise tb.BenchError(f"the cell file {path} is missing")
             text += "\n" + path.read_text()
@@ -274,17 +288,18 @@ def report_sweep(which, offsets, mid, period):
         print(f"sdac_high_at_ends_ps = {highs[0] * 1e12:.3f} {highs[-1] * 1e12:.3f}")
 
 
-def dc_deck(s, seed, path):
-    """One kniq_ddac and one kniq_sdac with mismatch, OUT of each held at vdd/2, every code."""
-    nd, ns = 2 ** DUTY_BITS, 2 ** SHIFT_BITS
+def dc_deck(s, seed, path, duty=True):
+    """One kniq_ddac (unless duty is false) and one kniq_sdac with mismatch, OUT of each held at
+    vdd/2, every code."""
+    nd, ns = (2 ** DUTY_BITS if duty else 0), 2 ** SHIFT_BITS
     lines = [f"* bench act: DC staircase with mismatch, seed {seed} ({s.name}; written by benches/act.py)",
              f".option seed={seed}", f".include {s.header}", f".include {s.mismatch_netlist()}",
              "vdd vdd 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}",
              "vod od 0 {vdd/2}", "vos os 0 {vdd/2}",
              " ".join(["xdd"] + [f"dd{k}" for k in range(DUTY_BITS)] + ["od vdd 0 kniq_ddac"]),
              " ".join(["xsd"] + [f"sd{k}" for k in range(SHIFT_BITS)] + ["os g vdd 0 kniq_sdac"])]
-    dtimes = [k * DC_CODE_S for k in range(nd)]
-    lines += code_drivers("dd", list(range(nd)), dtimes, DUTY_BITS, s.vdd)
+    dtimes = [k * DC_CODE_S for k in range(max(nd, 1))]
+    lines += code_drivers("dd", list(range(nd)) if duty else [DUTY_MID], dtimes, DUTY_BITS, s.vdd)
     # the shift DAC: each code twice, G low then G high
     stimes = [k * DC_CODE_S for k in range(2 * ns)]
     lines += code_drivers("sd", [k // 2 for k in range(2 * ns)], stimes, SHIFT_BITS, s.vdd)
@@ -298,9 +313,9 @@ def dc_deck(s, seed, path):
     return wave
 
 
-def dc_seed(s, seed):
+def dc_seed(s, seed, duty=True):
     path = s.folder / f"act_dc_s{seed:02d}.sp"
-    wave = dc_deck(s, seed, path)
+    wave = dc_deck(s, seed, path, duty)
     log = tb.run(path)
     probe = re.search(r"delvtrand\]\s*=\s*([-+0-9.eE]+)", log)
     if not probe:
@@ -309,14 +324,17 @@ def dc_seed(s, seed):
     nd, ns = 2 ** DUTY_BITS, 2 ** SHIFT_BITS
     # ngspice: a source's current flows into its + node; the DAC sourcing into OUT pushes current
     # into the source's + node: positive for a DAC that sources
-    duty = staircase_means(t, i_d, nd, DC_CODE_S, DC_AVG_S)
     both = staircase_means(t, i_s, 2 * ns, DC_CODE_S, DC_AVG_S)
     # G low: bus_lo sources more as the code rises; G high: bus_hi sinks more (the current into
     # the source falls): both taken with the sign that the code raises
     lo, hi = both[0::2], -both[1::2]
     out = {"seed": seed, "probe_mv": float(probe[1]) * 1e3}
-    for name, y in (("ddac", duty), ("sdac_lo", lo), ("sdac_hi", hi)):
+    curves = [("sdac_lo", lo), ("sdac_hi", hi)]
+    if duty:
+        curves.insert(0, ("ddac", staircase_means(t, i_d, nd, DC_CODE_S, DC_AVG_S)))
+    for name, y in curves:
         x = transfer(list(range(len(y))), y)
+        x["ratio"] = step_ratio([(c, v * np.sign(x["lsb"])) for c, v in x["steps"]])
         out[name] = x
     return out
 
@@ -335,9 +353,10 @@ def nominal(s, res):
 def mismatch(s, seeds, rows):
     print(f"mm_seeds = {seeds}")
     print(f"mm_devices = {s.devices}")
+    names = [n for n in ("ddac", "sdac_lo", "sdac_hi") if n in rows[0]]
     for r in rows:
         print(f"mm_seed{r['seed']}_probe_mv = {r['probe_mv']:.3f}")
-        for name in ("ddac", "sdac_lo", "sdac_hi"):
+        for name in names:
             x = r[name]
             print(f"mm_{name}_seed{r['seed']}_lsb_ua = {x['lsb'] * 1e6:.5f}")
             print(f"mm_{name}_seed{r['seed']}_range_ua = {x['lo'] * 1e6:.3f} {x['hi'] * 1e6:.3f}")
@@ -345,8 +364,13 @@ def mismatch(s, seeds, rows):
             print(f"mm_{name}_seed{r['seed']}_dnl_min = {x['dnl_min']:.3f}")
             print(f"mm_{name}_seed{r['seed']}_worst_step_lsb = {x['worst_step_lsb']:.3f}")
             print(f"mm_{name}_seed{r['seed']}_monotonic = {int(x['monotonic'])}")
-    for name in ("ddac", "sdac_lo", "sdac_hi"):
+            if x["ratio"] is not None:
+                print(f"mm_{name}_seed{r['seed']}_step_ratio = {x['ratio']:.3f}")
+    for name in names:
         print(f"mm_{name}_monotonic_seeds = {sum(r[name]['monotonic'] for r in rows)}")
+        ratios = [r[name]["ratio"] for r in rows]
+        if all(q is not None for q in ratios):
+            print(f"mm_{name}_step_ratio = {max(ratios):.3f}")
         print(f"mm_{name}_worst_step_lsb = {min(r[name]['worst_step_lsb'] for r in rows):.3f}")
         print(f"mm_{name}_dnl_max = {max(r[name]['dnl_max'] for r in rows):.3f}")
     if len({round(r['probe_mv'], 6) for r in rows}) != len(rows):
@@ -355,19 +379,24 @@ def mismatch(s, seeds, rows):
 
 def main():
     parser = argparse.ArgumentParser(prog="benches/act.py")
-    parser.add_argument("--part", choices=("nominal", "mismatch", "all", "shift"), default="all",
-                        help="shift: the shift DAC's transient alone (no duty DAC, no mismatch)")
+    parser.add_argument("--part", choices=("nominal", "mismatch", "all"), default="all")
+    parser.add_argument("--dacs", choices=("both", "shift"), default="both",
+                        help="shift: the shift DAC alone (its transient, its DC staircase)")
     parser.add_argument("--codes", choices=("sampled", "all"), default="sampled",
                         help="the shift DAC's codes: SHIFT_CODES, or every code in two transients "
                              "(0 to 64 and 63 to 127) run at once")
     parser.add_argument("--seg-cycles", type=int, default=SEG_CYCLES,
                         help="periods a code holds in the transients")
     parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--sdac-cell", default=None,
+                        help="a file holding the shift DAC's subcircuit in place of cells/kniq_sdac.sp "
+                             "(an earlier version, for a before-and-after run)")
     args = parser.parse_args()
     if args.seeds < 5:
         tb.fail(BENCH, "at least 5 seeds")
     try:
-        s = Setup()
+        s = Setup(args.sdac_cell)
+        print(f"sdac_cell_from_file = {int(bool(args.sdac_cell))}")
         print(f"corner = {s.name}")
         print(f"ddac_devices = {device_count('kniq_ddac')}")
         print(f"sdac_devices = {device_count('kniq_sdac')}")
@@ -384,9 +413,9 @@ def main():
                                                     "_hi", args.seg_cycles)
                 else:
                     sweeps["sdac"] = pool.submit(sweep, s, "sdac", None, "", args.seg_cycles)
-                if args.part != "shift":
+                if args.dacs == "both":
                     sweeps["ddac"] = pool.submit(sweep, s, "ddac", None, "", args.seg_cycles)
-            seeds = ([pool.submit(dc_seed, s, n) for n in range(1, args.seeds + 1)]
+            seeds = ([pool.submit(dc_seed, s, n, args.dacs == "both") for n in range(1, args.seeds + 1)]
                      if args.part in ("mismatch", "all") else [])
             res = {w: j.result() for w, j in sweeps.items()}
             rows = [j.result() for j in seeds]

@@ -129,25 +129,33 @@ Cvc vc VSS {2f*c_scale}
 * gate complement: gb = not G (slvt, 1 fin each)
 Nig_n gb G VSS VSS nmos_slvt l=20n nfin=1
 Nig_p gb G VDD VDD pmos_slvt l=20n nfin=1
-* bus_hi, on OUT while G is high (the falling edge): net sink rises with the code
-Rgnh1 va gnh {500k*r_scale}
-Rgnh2 gnh VSS {2Meg*r_scale}
-Rgph1 va gph {500k*r_scale}
-Rgph2 gph VDD {2Meg*r_scale}
+* bus_hi, on OUT while G is high (the falling edge): net sink rises with the code. Gate dividers
+* of three resistors on ladder A: nmos gate 0.525 VDD at code 0 to 0.825 VDD at 127, pmos gate
+* 0.05 VDD to 0.375 VDD (its |vgs| 0.95 VDD to 0.625 VDD), with the ladder's loading
+Rgnh1 va gnh {1.5Meg*r_scale}
+Rgnh2 gnh VSS {4.0Meg*r_scale}
+Rgnh3 gnh VDD {1.1Meg*r_scale}
+Rgph1 va gph {1.5Meg*r_scale}
+Rgph2 gph VSS {1.02Meg*r_scale}
+Rgph3 gph VDD {28Meg*r_scale}
 Cgnh gnh VSS {1f*c_scale}
 Cgph gph VDD {1f*c_scale}
 Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=5
-Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=4
+Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=2
 Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
-* bus_lo, on OUT while G is low (the rising edge): net source rises with the code
-Rgnl1 vc gnl {500k*r_scale}
-Rgnl2 gnl VSS {2Meg*r_scale}
-Rgpl1 vc gpl {500k*r_scale}
-Rgpl2 gpl VDD {2Meg*r_scale}
+* bus_lo, on OUT while G is low (the rising edge): net source rises with the code (ladder C falls
+* with it). pmos gate 0.55 VDD at code 0 to 0.175 VDD at 127 (|vgs| 0.45 VDD to 0.825 VDD), nmos
+* gate 0.875 VDD to 0.80 VDD
+Rgpl1 vc gpl {1.5Meg*r_scale}
+Rgpl2 gpl VSS {1.7Meg*r_scale}
+Rgpl3 gpl VDD {6.0Meg*r_scale}
+Rgnl1 vc gnl {1.5Meg*r_scale}
+Rgnl2 gnl VSS {1.2Meg*r_scale}
+Rgnl3 gnl VDD {180k*r_scale}
 Cgnl gnl VSS {1f*c_scale}
 Cgpl gpl VDD {1f*c_scale}
-Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=5
-Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=4
+Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=4
+Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=2
 Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}

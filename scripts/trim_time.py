@@ -58,6 +58,31 @@ def draw(rng, a, vs, vh):
                      duty_bits=db, shift_bits=sb)
 
 
+def plant_of(seed, a):
+    """The plant of one seed (numbered from 0), drawn as settle_cycles draws it."""
+    rng = random.Random(1)
+    vs, vh = shift_tables(a, load().TrimShiftBits)
+    for _ in range(seed):
+        draw(rng, a, vs, vh)
+    return draw(rng, a, vs, vh)
+
+
+def parse(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--seeds", type=int, default=200)
+    ap.add_argument("--duty-lsb", type=float, default=0.3)
+    ap.add_argument("--shift-lsb", type=float, default=0.25)
+    ap.add_argument("--duty-mean", type=float, default=-10.0)
+    ap.add_argument("--duty-sigma", type=float, default=3.0)
+    ap.add_argument("--spacing-sigma", type=float, default=3.0)
+    ap.add_argument("--duty-offset", type=float, default=0.8)
+    ap.add_argument("--spacing-offset", type=float, default=0.45)
+    ap.add_argument("--spacing-chop", type=float, default=0.0)
+    ap.add_argument("--shift-table", default=None)
+    ap.add_argument("--max-slots", type=int, default=256)
+    return ap.parse_args(argv)
+
+
 def settle_cycles(seeds, a):
     """(cycles to settled of each seed that settled, seeds that saturated, seeds that did
     neither within run_trim's limit), the seeds numbered from 0 in the draw's order."""
@@ -84,19 +109,7 @@ def summary(cycles):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--seeds", type=int, default=200)
-    ap.add_argument("--duty-lsb", type=float, default=0.3)
-    ap.add_argument("--shift-lsb", type=float, default=0.25)
-    ap.add_argument("--duty-mean", type=float, default=-10.0)
-    ap.add_argument("--duty-sigma", type=float, default=3.0)
-    ap.add_argument("--spacing-sigma", type=float, default=3.0)
-    ap.add_argument("--duty-offset", type=float, default=0.8)
-    ap.add_argument("--spacing-offset", type=float, default=0.45)
-    ap.add_argument("--spacing-chop", type=float, default=0.0)
-    ap.add_argument("--shift-table", default=None)
-    ap.add_argument("--max-slots", type=int, default=256)
-    a = ap.parse_args(argv)
+    a = parse(argv)
     try:
         cycles, sat, neither = settle_cycles(a.seeds, a)
     except TrimPlantError as error:
