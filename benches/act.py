@@ -102,6 +102,7 @@ SEEDS = 5
 DC_CODE_S = 6e-9          # a code's hold in the DC staircase
 DC_AVG_S = 1e-9           # the current's average at the end of each hold
 DC_PROBE = "xdd.np"       # the device whose drawn offset each mismatch deck prints
+JOBS = max(1, min(2, int(os.environ.get("KNIQ_JOBS", "2"))))   # ngspice processes at once (1 or 2)
 CHUNK_TOL = 0.5e-12       # the every-code sweep's two transients agree within this at their overlap
 
 
@@ -402,8 +403,8 @@ def main():
         print(f"sdac_devices = {device_count('kniq_sdac')}")
         if args.part in ("mismatch", "all"):
             s.mismatch_netlist()
-        # one pool of two ngspice processes for every deck of the run, the longest first
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # one pool of JOBS ngspice processes for every deck of the run, the longest first
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             sweeps = {}
             if args.part != "mismatch":
                 if args.codes == "all":

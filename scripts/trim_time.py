@@ -6,7 +6,7 @@ fixed-seed random phases (model/kniq/trimplant.py), the model's figure, no trans
     python3 scripts/trim_time.py [--seeds N] [--duty-lsb PS] [--shift-lsb PS | --shift-table CSV]
                                  [--duty-mean PS] [--duty-sigma PS] [--spacing-sigma PS]
                                  [--duty-offset PS] [--spacing-offset PS] [--spacing-chop PS]
-                                 [--max-slots N]
+                                 [--max-slots N] [--interpolate]
 
 Each seed draws the four high times at the middle codes (half the period plus duty-mean, each
 with duty-sigma), the rising edges (quadrature, PH90 to PH270 each with spacing-sigma against
@@ -15,7 +15,8 @@ added to every slice's spacing offset: the offset that each chop state of the XO
 mean cancels, which each spacing search spends in its own slot), at 4 GHz. The duty DAC is
 linear (duty-lsb); the shift DAC linear (shift-lsb, no change of high time) or bench act's
 measured table of a corner, code by code (shift-table: its rising edge's move and its change of
-high time, the same table for the four phases). It prints the slots and CKL cycles to settled
+high time, the same table for the four phases; with interpolate a table of sampled codes, filled
+in linearly between them). It prints the slots and CKL cycles to settled
 (median, 90th percentile, largest), the time that takes at 2 GHz and at 4 GHz (CKL = the input /
 8), how many seeds settled, how many saturated (sat, the calibration's failure: cal_fail), and how
 many did neither within the run's limit (max-slots slots a seed), each of the last two listed
@@ -41,7 +42,7 @@ T = 250 * PS
 def shift_tables(a, bits):
     """(vs, vh) of the shift DAC: the measured table, or a straight line of shift-lsb."""
     if a.shift_table:
-        return read_shift_table(a.shift_table, bits)
+        return read_shift_table(a.shift_table, bits, interpolate=a.interpolate)
     return linear_table(a.shift_lsb * PS, bits), linear_table(0.0, bits)
 
 
@@ -80,6 +81,8 @@ def parse(argv=None):
     ap.add_argument("--spacing-chop", type=float, default=0.0)
     ap.add_argument("--shift-table", default=None)
     ap.add_argument("--max-slots", type=int, default=256)
+    ap.add_argument("--interpolate", action="store_true",
+                    help="the table holds sampled codes: fill in the others linearly")
     return ap.parse_args(argv)
 
 

@@ -290,3 +290,19 @@ def test_a_garbled_table_fails(tmp_path, garble):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TrimPlantError):
         read_shift_table(path, SB)
+
+
+def test_a_sampled_table_is_filled_in_linearly(tmp_path):
+    from kniq.trimplant import read_shift_table
+    rows = [(0, 32.0, 32.0), (32, 10.0, 12.0), (SMID, 0.0, 0.0), (127, -21.0, -21.0)]
+    path = tmp_path / "s.csv"
+    path.write_text(_table_text(rows))
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB)                       # codes missing, no interpolation asked
+    vs, vh = read_shift_table(path, SB, interpolate=True)
+    assert vs[16] == pytest.approx(-21.0e-12)             # halfway from 32 to 10 ps later
+    assert vh[16] == pytest.approx(1.0e-12)               # halfway from 0 to 2 ps
+    assert vs[96] == pytest.approx(21.0 * 32 / 63 * 1e-12)
+    path.write_text(_table_text(rows[1:]))                # code 0 not measured
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB, interpolate=True)

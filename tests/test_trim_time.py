@@ -65,3 +65,47 @@ def test_the_chop_offset_spent_in_the_own_slots_saturates(capsys):
 def test_a_missing_table_fails(capsys, tmp_path):
     assert trim_time.main(["--seeds", "2", "--shift-table", str(tmp_path / "none.csv")]) == 1
     assert "no such table" in capsys.readouterr().err
+
+
+# The trim on bench act's measured tables of kniq_sdac (22 codes each at 20 periods a code, the
+# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit ebbb4e3's cell),
+# the chop's offset of +-7.3 ps on every slice's XOR (bench det_pp's top-pair lag at tt), the duty
+# DAC linear at the corner's measured LSB, 200 fixed-seed plants: the counts recorded in the
+# datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
+# saturate are listed misses (cause: the shift DAC's own change of high time; design note "Per-phase
+# trim: the shift DAC's change of high time keeps some plants from settling").
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+TABLE_RUNS = {
+    ("tt_0.70V_25C", 0.175, 7.3): (200, 0, ()),
+    ("tt_0.70V_25C", 0.175, -7.3): (198, 0, (77, 164)),
+    ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (20, 100, 102, 104, 131, 143, 159, 195)),
+    ("ff_0.735V_0C", 0.170, -7.3): (196, 0, (60, 80, 165, 196)),
+}
+
+
+def _table_args(corner, duty_lsb, chop):
+    return ["--shift-table", str(CASES / f"act_sdac_sampled_{corner}.csv"), "--interpolate",
+            "--spacing-chop", str(chop), "--duty-lsb", str(duty_lsb)]
+
+
+@pytest.mark.parametrize("key", sorted(TABLE_RUNS))
+def test_measured_tables_counts(key, capsys):
+    settled, sat, neither = TABLE_RUNS[key]
+    assert trim_time.main(_table_args(*key)) == 0
+    out = capsys.readouterr().out
+    assert f"settled {settled}, saturated {sat}, neither {len(neither)}" in out
+    listed = " ".join(map(str, neither)) or "none"
+    assert f"neither_seeds (misses): {listed}" in out
+
+
+MISSES = [(k, seed) for k, v in sorted(TABLE_RUNS.items()) for seed in v[2]]
+
+
+@pytest.mark.parametrize("key,seed", MISSES)
+@pytest.mark.xfail(strict=True, reason="listed miss: the plant neither settles nor saturates on the "
+                                       "measured table (the shift DAC's change of high time)")
+def test_measured_table_miss_settles(key, seed):
+    from kniq.logic import TrimPP, run_trim
+    a = trim_time.parse(_table_args(*key))
+    r = run_trim(trim_time.plant_of(seed, a), TrimPP())
+    assert r["sat"] or r["cycles"] is not None

@@ -47,14 +47,16 @@ def _table(values, bits: int, name: str) -> tuple[float, ...]:
 TABLE_COLUMNS = ("code", "rise_ps", "fall_ps", "high_ps", "shift_ps")
 
 
-def read_shift_table(path, bits: int = 7) -> tuple[tuple[float, ...], tuple[float, ...]]:
+def read_shift_table(path, bits: int = 7, interpolate: bool = False) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """The shift DAC's (vs, vh) tables (s) from bench act's measured table (act_sdac_table.csv:
     a header line ``code,rise_ps,fall_ps,high_ps,shift_ps``, then one line a code, every code once,
     each a move against the middle code in ps: rising and falling edge later positive, high time,
     shift earlier positive). vs is the rising edge's move, earlier positive (-rise), vh the high
     time's (high). Raises TrimPlantError on a missing file, another header, a line that is not five
     numbers, a code missing, repeated or outside the range, a value that is not finite, a middle
-    code that is not zero, or a high time that is not fall - rise."""
+    code that is not zero, or a high time that is not fall - rise. With interpolate, a table of
+    sampled codes (bench act's --codes sampled) is filled in linearly between its measured codes
+    (the end codes and the middle code must be measured); without it every code must be there."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TrimPlantError(f"{path}: no such table")
@@ -81,15 +83,30 @@ def read_shift_table(path, bits: int = 7) -> tuple[tuple[float, ...], tuple[floa
         if abs(high - (fall - rise)) > 2e-3 or abs(shift + (rise + fall) / 2) > 2e-3:
             raise TrimPlantError(f"{path}:{n}: high or shift does not follow from rise and fall")
         rows[code] = vals
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
     missing = [c for c in range(1 << bits) if c not in rows]
-    if missing:
+    if missing and not interpolate:
         raise TrimPlantError(f"{path}: {len(missing)} codes missing (first {missing[0]})")
-    mid = 1 << (bits - 1)
+    for c in (0, mid, top):
+        if c not in rows:
+            raise TrimPlantError(f"{path}: code {c} is not measured")
     if any(abs(v) > 1e-3 for v in rows[mid]):
         raise TrimPlantError(f"{path}: the middle code {mid} does not move 0 against itself")
-    vs = tuple(-rows[c][0] * 1e-12 for c in range(1 << bits))
-    vh = tuple(rows[c][2] * 1e-12 for c in range(1 << bits))
+    known = sorted(rows)
+    codes = range(1 << bits)
+    rise = [rows[c][0] if c in rows else float(_interp(c, known, [rows[k][0] for k in known])) for c in codes]
+    high = [rows[c][2] if c in rows else float(_interp(c, known, [rows[k][2] for k in known])) for c in codes]
+    vs = tuple(-r * 1e-12 for r in rise)
+    vh = tuple(h * 1e-12 for h in high)
     return vs, vh
+
+
+def _interp(x, xs, ys):
+    """Linear interpolation of ys over the rising xs at x (inside their span)."""
+    for i in range(len(xs) - 1):
+        if xs[i] <= x <= xs[i + 1]:
+            return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+    raise TrimPlantError(f"code {x} lies outside the measured codes")
 
 
 def linear_table(lsb_s: float, bits: int) -> tuple[float, ...]:
