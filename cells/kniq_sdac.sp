@@ -12,13 +12,13 @@
 * Topology (36 transistors):
 *   code drivers: two inverters a bit (slvt, 1 fin each): dKb = not DK, dKd = DK.
 *   two R-2R ladders (ideal resistors, as kniq_ddac's): ladder A from dKd, va = VDD * code / 128;
-*     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output, and on
-*     each a pair of gate dividers as kniq_ddac's (nmos gate about 0.8 v, pmos gate about
-*     VDD - 0.8 (VDD - v)).
+*     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output.
+*   on each ladder output two gate dividers of three resistors each (from the ladder, to VSS, to
+*     VDD): each bus device's gate an affine function of the code, its own span and offset.
 *   gb = not G (a slvt inverter, 1 fin each).
 *   bus_hi, joined to OUT by a pmos_slvt switch with gate gb (on while G is high): an nmos_sram sink
-*     and a pmos_sram source on ladder A's dividers (l=40n, undegenerated): its net sink rises with the
-*     code.
+*     and a pmos_sram source (l=40n, undegenerated) on ladder A's dividers: its net sink rises with
+*     the code.
 *   bus_lo, joined to OUT by an nmos_slvt switch with gate gb (on while G is low): a pmos_sram
 *     source and an nmos_sram sink on ladder C's dividers: its net source rises with the code.
 *
@@ -27,42 +27,62 @@
 *     rising edge's move, and the duty and spacing loops chase each other (design note "Quadrature
 *     and duty: a measure a phase", section on the actuators).
 *   - Monotonic by construction, as kniq_ddac: each bus's net current is a difference of two single
-*     devices' currents, one rising and one falling with the ladder voltage, whatever their
-*     thresholds. No weighted devices have to match; the ladders do (ideal resistors, drivers'
-*     resistance taken up in the series resistors).
+*     devices' currents, one rising and one falling with the ladder voltage (every divider's gate
+*     rises with it), whatever their thresholds. No weighted devices have to match; the ladders do.
+*   - Near-linear in time, not in current: the trim's algorithm assumes a straight line (its
+*     running sums decouple the spacing loops only so). An edge's move is not linear in the bus
+*     current: a sink that fights the tap stage's pull-up delays the rising edge ever more steeply
+*     (hyperbola-like), a source that helps it gains ever less. With both devices conducting at
+*     every code and a current linear in the code (a first cut, gates VDD - (VDD - v) / 2.8 and
+*     v / 2.8, 2 fins each) the shift's steps still ran 0.18 to 0.82 ps at tt and 0.09 to 0.96 ps
+*     at ff, and the rising edge moved 50 ps later at code 0 but the falling edge 21 ps (design
+*     note "Shift DAC: a linear current is not a linear shift"). So each bus's "earlier" device
+*     starts near cut-off at the later end and grows about as a square toward the earlier end
+*     (steeper current where the edge gains less), while its "later" device is a nearly fixed
+*     standing current in bus_lo (its gate spans only 0.075 VDD) and a falling one in bus_hi.
+*     The gate spans were picked on that first cut's measured edge moves against its DC bus
+*     currents (tt and ff), for each edge's move to be near-linear and the two edges alike.
+*   - Why the old gates failed: on simple dividers (0.8 v, VDD - 0.8 (VDD - v)) both devices sat
+*     near cut-off about the middle code and the steps ran 0.03 to 1.82 ps (design note "Shift DAC:
+*     both bus devices near cut-off about the middle code").
 *   - Balanced load: OUT sees one bus through one switch during each edge (bus_lo about the rising
 *     edge, bus_hi about the falling edge), whatever the code; no net joins OUT by the code.
 *   - VBNCP and VBPCP are not used (kniq_ddac's header says why the bias is not taken from them).
-*   - The switches are gated by gb, each of the type that passes its bus's "later" current (the sink
-*     while low, the source while high, which act like a keeper) at every level of OUT: gated by G
-*     (pmos for bus_lo, nmos for bus_hi) they limited those currents, the rising edge alone was not
-*     monotonic and the high time changed by 11.1 ps across the codes (design note "Shift DAC:
-*     switches gated by G passed the later currents only over part of the swing").
+*   - The switches are gated by gb, each of the type that passes its bus's "later" current at every
+*     level of OUT (design note "Shift DAC: switches gated by G passed the later currents only over
+*     part of the swing").
 *
 * Devices and values:
 *   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
-*     507.5k, r_scale), 2 fF (c_scale) on each output; dividers 500k and 2 Meg, 1 fF on each gate.
-*   bus devices: sram, l=40n, no degeneration; the "earlier" devices (bus_lo's pmos, bus_hi's
-*     nmos) 5 fins, the "later" ones (bus_lo's nmos, bus_hi's pmos) 4 fins: with 5 fins on all four
-*     the later side reached -50.7 ps at code 0 at ff with a 5.5 ps step from code 1 and the high
-*     time 37.5 ps shorter there (bench act at commit 6ff76ca); as kniq_ddac's pair, undegenerated
-*     sram devices at a gate near 0.8 VDD rise about 3 times from ss to ff (DC), where the first
-*     cut's 2 fins with 8 kohm rose about 2 times and gave ff +7.8 / -5.8 ps against ss's
-*     +10.8 / -10.4 ps. A still earlier cut with stronger "later" devices (3 fins l=20n, 6.5 kohm)
-*     held the input low at ss_0.665V_100C at the lowest codes with kniq_ddac's 3.5 fF on the
-*     input; with kniq_ddac's 1.5 fF the input's edges are faster and 5 / 4 fins kept it switching
-*     (scratch runs at ss and ff: the input's levels within 0.11 V of the rails at codes 0 and 127).
+*     507.5k, r_scale), 2 fF (c_scale) on each output; 1 fF on each gate.
+*   gate dividers (from the ladder 1.5 Meg each; values solved with the ladder's 254 kohm output
+*     and both dividers' loading, and checked by an operating point at tt: within 0.002 VDD):
+*     bus_lo on vc: pmos gate 0.55 VDD at code 0 to 0.175 VDD at 127 (1.7 Meg to VSS, 6.0 Meg to
+*     VDD), nmos gate 0.875 to 0.80 VDD (1.2 Meg to VSS, 180k to VDD); bus_hi on va: nmos gate
+*     0.525 to 0.825 VDD (4.0 Meg to VSS, 1.1 Meg to VDD), pmos gate 0.05 to 0.375 VDD (1.02 Meg
+*     to VSS, 28 Meg to VDD). Each gate node sees 0.15 to 0.7 Meg: with 1 fF, 0.7 ns or less (x1.44
+*     at ss's r_scale and c_scale), so that a code settles within the hold of bench act.
+*   bus devices: sram, l=40n, undegenerated (about 3 times more current from ss to ff at a fixed
+*     fraction of VDD, which the tap stage's sensitivity asks for: design note "Trim DACs: a bias
+*     that tracks the tap stage"); bus_lo: pmos 4 fins, nmos 2 fins; bus_hi: nmos 5 fins (the
+*     falling edge moves less a microampere than the rising edge: about 0.8 times about the middle
+*     code in the first cut), pmos 2 fins.
 *   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *   kniq_ddac's Cbi (1.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
-* Figures (bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim
-*   actuators (not yet in the IP)"): shift at code 127 / 0 +22.6 / -23.1 ps (tt), +28.1 / -24.3 ps
-*   (ss), +18.1 / -25.6 ps (ff); LSB 0.360 / 0.412 / 0.344 ps; the shift monotonic at every corner;
-*   the high time's span over the codes 11.9 / 26.5 / 13.1 ps, nearly all at the later end (code 0:
-*   -7.4 / -19.5 / -10.7 ps), where at ss the falling edge alone steps back from code 1 to 0 (design
-*   note "Shift DAC: the later end moves the rising edge more than the falling edge"); DC currents
-*   of both buses monotonic at 5 of 5 seeds at each corner (worst step 0.05 to 0.20 LSB).
+* Figures (bench act, transistors, this cell at commit ebbb4e3, `--part nominal --dacs shift`: 22
+*   sampled codes, 20 periods a code; the datasheet, section "Trim actuators (not yet in the IP)"):
+*   shift at code 127 / 0 +22.53 / -27.40 ps (tt), +28.32 / -22.59 ps (ss), +16.40 / -26.95 ps
+*   (ff); LSB 0.393 / 0.401 / 0.341 ps; one-code steps 0.251 to 0.607 ps (tt, ratio 2.42),
+*   0.003 to 0.984 ps (ss), 0.143 to 0.505 ps (ff, 3.53). At tt and ff the smallest steps are at
+*   the earlier end, where bus_hi's 2-fin pmos switch limits its sink (design note "Shift DAC: the
+*   falling edge stops moving at the earlier end"); at ss the smallest is at the later end, where
+*   the falling edge steps back from code 16 to 0 (design note "Shift DAC: the later end moves the
+*   rising edge more than the falling edge"). The shift monotonic at every corner, each edge at tt
+*   and ff (ss's falling edge not). The high time's change over the codes -3.35 to +5.52 ps (tt),
+*   -24.78 to +2.44 ps (ss), -0.92 to +7.67 ps (ff). DC currents of both buses monotonic at 5 of 5
+*   mismatch seeds at tt (mismatch at ss and ff not run).
 *
 .subckt kniq_sdac D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS
 * code drivers: two inverters a bit, dKb = not DK (ladder C) and dKd = DK (ladder A)

@@ -72,14 +72,16 @@ def test_a_missing_table_fails(capsys, tmp_path):
 # the chop's offset of +-7.3 ps on every slice's XOR (bench det_pp's top-pair lag at tt), the duty
 # DAC linear at the corner's measured LSB, 200 fixed-seed plants: the counts recorded in the
 # datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
-# saturate are listed misses (cause: the shift DAC's own change of high time; design note "Per-phase
-# trim: the shift DAC's change of high time keeps some plants from settling").
+# saturate are listed misses (design note "Per-phase trim: plants that do not settle on the measured
+# shift DAC": the table's bend, with its change of high time, couples the running sums' loops).
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE_RUNS = {
     ("tt_0.70V_25C", 0.175, 7.3): (200, 0, ()),
     ("tt_0.70V_25C", 0.175, -7.3): (198, 0, (77, 164)),
     ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (20, 100, 102, 104, 131, 143, 159, 195)),
     ("ff_0.735V_0C", 0.170, -7.3): (196, 0, (60, 80, 165, 196)),
+    ("ss_0.665V_100C", 0.250, 7.3): (195, 0, (101, 122, 133, 164, 173)),
+    ("ss_0.665V_100C", 0.250, -7.3): (189, 0, (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177)),
 }
 
 
@@ -103,7 +105,7 @@ MISSES = [(k, seed) for k, v in sorted(TABLE_RUNS.items()) for seed in v[2]]
 
 @pytest.mark.parametrize("key,seed", MISSES)
 @pytest.mark.xfail(strict=True, reason="listed miss: the plant neither settles nor saturates on the "
-                                       "measured table (the shift DAC's change of high time)")
+                                       "measured table (its bend and change of high time)")
 def test_measured_table_miss_settles(key, seed):
     from kniq.logic import TrimPP, run_trim
     a = trim_time.parse(_table_args(*key))

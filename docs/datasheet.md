@@ -435,7 +435,10 @@ kniq_dac and kniq_qdac (section "Correction DACs"):
 - kniq_sdac, a shift DAC, one a phase: 7 bits offset binary (64 about no shift; higher codes
   earlier), two ladders, a bus joined to the input while the phase output is high (its net sink
   moves the falling edge) and one while it is low (its net source moves the rising edge);
-  undegenerated sram bus devices of l=40n (5 fins earlier, 4 later). 36 transistors.
+  undegenerated sram bus devices of l=40n on three-resistor gate dividers that keep both devices
+  of a bus conducting and shape each edge's move (since commit ebbb4e3: bus_lo pmos 4 fins, nmos
+  2; bus_hi nmos 5, pmos 2; before it the gates sat near cut-off about the middle code, 5 fins
+  earlier and 4 later). 36 transistors.
 - Neither uses VBNCP or VBPCP. Four of each would be 224 transistors (three shift DACs: 188),
   against the present DACs' 340.
 
@@ -457,6 +460,7 @@ high time's change; shift = the mean of the two edges' moves, positive earlier.
 | Duty DAC: rising / falling edge at 511 (later positive) | -24.00 / +29.88 ps | -36.77 / +37.76 ps | -18.59 / +35.26 ps |
 | Duty DAC: rising / falling edge at 0 | +18.58 / -16.92 ps | +28.18 / -25.07 ps | +18.85 / -14.20 ps |
 | Duty DAC: the chain's high time at code 256 | 126.33 ps | 127.11 ps | 127.04 ps |
+| Shift DAC (the cell of commit 8f33fe1; after: the next table) | | | |
 | Shift DAC: shift at 127 / 0 | +22.59 / -23.12 ps | +28.09 / -24.25 ps | +18.11 / -25.56 ps |
 | Shift DAC: rising edge at 127 / 0 (earlier positive) | +23.56 / -26.80 ps | +29.80 / -34.01 ps | +18.77 / -30.91 ps |
 | Shift DAC: falling edge at 127 / 0 | +21.62 / -19.44 ps | +26.38 / -14.50 ps | +17.46 / -20.20 ps |
@@ -470,6 +474,47 @@ high time's change; shift = the mean of the two edges' moves, positive earlier.
 | Mismatch, DC: shift DAC bus_hi (G high) | 5 of 5, 0.064 LSB, 1.59 | 5 of 5, 0.190 LSB, 1.41 | 5 of 5, 0.053 LSB, 1.48 |
 | Mismatch, DC: LSB of seed 1, duty / bus_lo / bus_hi | 0.069 / 0.305 / 0.281 uA | 0.043 / 0.194 / 0.187 uA | 0.118 / 0.502 / 0.439 uA |
 | CPU of the run (two ngspice at once) | 2651 s | 2880 s | 2984 s |
+
+The shift DAC before and after (bench act, transistors, the same chain; after: commit ebbb4e3's
+cell, `tclsh scripts/deck.tcl act CORNER 1 --part nominal --dacs shift` (the same 22 sampled codes,
+20 periods a code; the table of the measured codes in the run folder, act_sdac_table.csv, kept in
+tests/cases/act_sdac_sampled_CORNER.csv) and `--part mismatch --dacs shift --seeds 5`):
+
+| Figure (before at 8f33fe1 -> after at ebbb4e3) | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| shift at 127 / 0 | +22.59 / -23.12 -> +22.53 / -27.40 ps | +28.09 / -24.25 -> +28.32 / -22.59 ps | +18.11 / -25.56 -> +16.40 / -26.95 ps |
+| LSB | 0.360 -> 0.393 ps | 0.412 -> 0.401 ps | 0.344 -> 0.341 ps |
+| one-code steps, smallest to largest (ratio) | 0.052 to 1.421 (27) -> 0.251 to 0.607 ps (2.42) | 0.148 to 1.454 (9.8) -> 0.003 to 0.984 ps (302): the step from 0 to 1 is 0.003 ps | 0.030 to 1.820 (61) -> 0.143 to 0.505 ps (3.53) |
+| DNL | -0.85 to +2.95 -> -0.36 to +0.54 | -0.64 to +2.53 -> -0.99 to +1.45 | -0.91 to +4.29 -> -0.58 to +0.48 |
+| rising / falling edge at 0 (later) | +26.80 / +19.44 -> +29.07 / +25.72 ps | +34.01 / +14.50 -> +34.97 / +10.20 ps (the falling edge at 16: +14.03 ps) | +30.91 / +20.20 -> +27.41 / +26.49 ps |
+| rising / falling edge at 127 (earlier) | 23.56 / 21.62 -> 25.28 / 19.77 ps | 29.80 / 26.38 -> 29.54 / 27.10 ps | 18.77 / 17.46 -> 20.23 / 12.57 ps |
+| high time at 0 / 127; its span over the codes | -7.36 / +1.93; 11.87 -> -3.35 / +5.52; 8.87 ps | -19.51 / +3.42; 26.48 -> -24.78 / +2.44; 27.22 ps | -10.71 / +1.31; 13.08 -> -0.92 / +7.67; 8.82 ps |
+| monotonic (shift; rising; falling) | yes; yes; yes -> yes; yes; yes | yes; yes; no -> yes; yes; no (the falling edge steps back from 16 to 0) | yes; yes; yes -> yes; yes; yes |
+| mismatch, DC (5 seeds): monotonic seeds, bus_lo / bus_hi | 5 / 5 -> 5 / 5 | 5 / 5 -> not run | 5 / 5 -> not run |
+| mismatch, DC: worst step, bus_lo / bus_hi | 0.065 / 0.064 -> 0.321 / 0.057 LSB | 0.198 / 0.190 LSB -> not run | 0.051 / 0.053 LSB -> not run |
+| CPU, after: nominal (one ngspice); mismatch (one ngspice) | 991 s; 465 s | 910 s; not run | 1057 s; not run |
+
+What the after-cell meets and what not: the shift monotonic at every corner, and the DC currents
+under mismatch at tt (5 of 5 seeds on both buses); ranges of +-15 ps or more at every corner (ff's
+earlier end +16.4 ps the smallest); LSBs 0.34 to 0.40 ps. Not met: adjacent steps within a factor
+of 2 (2.42 at tt, 3.53 at ff, 302 at ss): at tt and ff the falling edge stops moving above about
+code 100, because bus_hi's pmos switch limits its sink (design note "Shift DAC: the falling edge
+stops moving at the earlier end"), and there the high time grows (+5.5 / +7.7 ps at code 127); at
+ss the later end is the old cell's fault again, larger: the rising edge 35.0 ps later at code 0,
+the falling edge 10.2 ps, stepping back from +14.0 ps at code 16 (design note "Shift DAC: the
+later end moves the rising edge more than the falling edge"), the high time 24.8 ps shorter there
+and the shift's step from 0 to 1 only 0.003 ps. The bound on the shift DAC's own change of high
+time is its span over the codes: 8.9 ps (tt), 27.2 ps (ss), 8.8 ps (ff); over codes 16 to 127
+ss's span is 15.0 ps (-12.60 to +2.44; which codes the loops used on the 200 plants was not
+counted). The duty loops trim against it (each phase's duty loop
+takes it back; it spends that much of the duty DAC's range and enters the XOR's reading as half the
+difference of two phases' high times: section "Trim error budget", row "The shift DAC's own change
+of high time"). Every code was not measured: an every-code sweep at 6 periods a code read behind
+its codes and stopped on its own check (design note "Bench act: six periods a code read the shift
+DAC behind its codes"); at 20 periods it would cost some 5900 s of CPU a corner and was not run.
+The mismatch part at ss and ff was not run for the after-cell. Earlier steps of the fix: design
+notes "Shift DAC: both bus devices near cut-off about the middle code" and "Shift DAC: a linear
+current is not a linear shift".
 
 Runs: bench act on the cells of commit 8f33fe1, `tclsh scripts/deck.tcl act CORNER 1 --part all`
 (two ngspice at once): tt 2651 s of CPU, ss 2880 s, ff 2984 s; the figures are from the
@@ -687,12 +732,22 @@ over every code, each slice's four trip points).
   the slowest 124.1 instead of 68.1; the same script with TrimShiftStartStep set to the first
   step).
 - **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
-  decision, or a reversal at one LSB); the codes are then frozen at the means. Saturated (the
-  calibration's failure) when a search has been cut short by its code range two decisions in a
-  row, or the spacing means' sums need a spread wider than the shift DAC's 127 codes two rounds in
-  a row. No drift is judged at frozen codes: there a slice tells only whether the error exceeds its
-  own offset, which may be less than an LSB (a check of that kind flagged trimmed plants whose
-  spacing offsets were zero); the trim runs again when the sequencer restarts it.
+  decision, or a reversal at one LSB) and no clip stands; the codes are then frozen at the means
+  and the trim rests in SEL TrimRestSel (kniq_pkg; 0), with no slot counting, until EN falls or
+  CLR (before commit 0ca4bb1 SEL went on stepping every slot after settling: design note
+  "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated (sat, the
+  calibration's failure, cal_fail) when, two decisions in a row, a search has been cut short by
+  its code range, or a spacing chop state's own running sums (once its three searches are down to
+  one LSB) need a shift code outside the DAC's 0 to 127, or the spacing means' sums do so two
+  rounds in a row. The own slot's clip is new at commit 0ca4bb1 (design note "Per-phase trim: a
+  clip in a search's own slot did not count as a saturation"): on 200 plants with a straight
+  0.22 ps shift DAC (+-14 ps) and the chop's +-7.3 ps it turns 7 plants that settled under the
+  rule before into saturations (142 settled and 58 saturated, against 149 and 51; scratch run of
+  the rule of commit 5267b2a on the same plants), whose settled spacings had been within 0.33 ps:
+  the rule is stricter than those plants needed. No drift is judged at frozen codes: there a slice
+  tells only whether the error exceeds its own offset, which may be less than an LSB (a check of
+  that kind flagged trimmed plants whose spacing offsets were zero); the trim runs again when the
+  sequencer restarts it.
 
 Settling time (model: scripts/trim_time.py at commit 31dab4e, the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
 high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
@@ -703,6 +758,42 @@ ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time
 |---|---|---|---|---|
 | 0.30 / 0.25 ps | 200 of 200 | 47.1 / 55.1 / 68.1 | 1.51 / 1.76 / 2.18 | 0.75 / 0.88 / 1.09 |
 | 0.175 / 0.36 ps (the cells under study at tt, bench act at commit 8f33fe1) | 200 of 200 | 44.1 / 48.1 / 55.1 | 1.41 / 1.54 / 1.76 | 0.71 / 0.77 / 0.88 |
+
+These rows are of the algorithm before commit 0ca4bb1 (the clip of the own slot and the rest);
+scripts/trim_time.py's first row at commit 374d6ac gives the same 47.1 / 55.1 / 68.1 slots.
+
+On the shift DAC's measured tables (model: scripts/trim_time.py at commit 374d6ac, `--shift-table
+tests/cases/act_sdac_sampled_CORNER.csv --interpolate --spacing-chop +-7.3 --duty-lsb LSB`): bench
+act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20 periods a code,
+the codes between filled in linearly, the same table for the four phases, each phase's rising
+edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every slice (the
+review's figure: bench det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty:
+a measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the
+in-state offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the
+corner (0.175 ps tt, 0.250 ss, 0.170 ff; 0.3 ps for the straight lines); the same 200 plants as
+above:
+
+| Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) |
+|---|---|---|---|---|
+| straight line, 0.36 ps (+-23 ps) | +7.3 ps | 200 | 0 | 0 |
+| straight line, 0.28 ps (+-18 ps) | +7.3 ps | 195 | 5 | 0 |
+| straight line, 0.22 ps (+-14 ps) | +7.3 ps | 142 | 58 | 0 |
+| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 200 | 0 | 0 |
+| kniq_sdac at tt_0.70V_25C | -7.3 ps | 198 | 0 | 2 (seeds 77, 164) |
+| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (20, 100, 102, 104, 131, 143, 159, 195) |
+| kniq_sdac at ff_0.735V_0C | -7.3 ps | 196 | 0 | 4 (60, 80, 165, 196) |
+| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (101, 122, 133, 164, 173) |
+| kniq_sdac at ss_0.665V_100C | -7.3 ps | 189 | 0 | 11 (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177) |
+
+Slots to settled on the kniq_sdac tables (median / p90 / largest): tt 48.1 / 59.1 / 74.1 and
+48.1 / 61.1 / 76.1 (chop +7.3 / -7.3 ps), ss 48.1 / 69.1 / 80.1 both, ff 52.1 / 78.1 / 88.1 and
+53.1 / 79.1 / 98.1; at 2 GHz the largest, 98.1 slots, is 3.14 us of the trim alone (CKL = 250 MHz),
+against the straight line's 68.1 slots (2.18 us).
+The rule before commit 0ca4bb1 gives the same counts on the six kniq_sdac rows (no plant clips
+there); the plants that do neither stay in the script's output and in tests/test_trim_time.py as
+listed misses (design note "Per-phase trim: plants that do not settle on the measured shift DAC":
+the table's bend couples the running sums' loops; a straight line of ff's LSB settled all 200).
+The earlier kniq_sdac (commit 8f33fe1) has no table of every code, and the trim was not run on it.
 
 What it means for the cold start (a calculation, not a run of the logic's mirror): kniq_seq's
 budget (section "Start-up sequence and cold-start time") puts 131 cycles before the corrections

@@ -21,3 +21,13 @@ rising edge moved 69.5 ps at code 0 (commit 6ff76ca).
 nearer 0.8 of VDD (less current at ff and tt), a longer later pmos (l=80n rose 2.9 times from
 ss to ff against l=40n's 2.7), or fewer later codes (the later range at ss is 24.3 ps against
 15 ps asked).
+
+**Again in the cell of commit ebbb4e3 (ss).** With the gate dividers shaped for a near-linear shift
+(design note "Shift DAC: a linear current is not a linear shift"), tt and ff keep the two edges
+together at the later end (high time -3.35 and -0.92 ps at code 0), but at ss_0.665V_100C the
+rising edge moves 34.97 ps later at code 0 and the falling edge 10.20 ps, down from 14.03 ps at code
+16 (bench act `--part nominal --dacs shift`, 22 sampled codes, 20 periods, transistors): the high
+time 24.78 ps shorter at code 0 and the shift's step from 0 to 1 only 0.003 ps. bus_lo's later
+device is a standing sink of about 0.84 VDD on 2 fins, which at ss holds the input low longest.
+Not fixed in this change; candidates, not run: bus_lo's later sink of one fin, or a gate span on
+it that falls at the later end.
