@@ -512,7 +512,10 @@ difference of two phases' high times: section "Trim error budget", row "The shif
 of high time"). Every code was not measured: an every-code sweep at 6 periods a code read behind
 its codes and stopped on its own check (design note "Bench act: six periods a code read the shift
 DAC behind its codes"); at 20 periods it would cost some 5900 s of CPU a corner and was not run.
-The mismatch part at ss and ff was not run for the after-cell. Earlier steps of the fix: design
+The mismatch part at ss and ff was not run for the after-cell, nor its power: both devices of a
+bus now conduct at the middle codes: a standing current (scratch operating points of the cell
+at tt, OUT held at vdd/2: 25.4 / 26.7 uA from VDD at code 64 with G low / high, 3.6 to 36.7 uA at
+codes 0 and 127, part of it into or out of OUT's source; the power in the chain not run). Earlier steps of the fix: design
 notes "Shift DAC: both bus devices near cut-off about the middle code" and "Shift DAC: a linear
 current is not a linear shift".
 
@@ -522,8 +525,9 @@ transistors. The first cut (8 bits, degenerated pair, 2.5 fF; tt and ff at commi
 0905a50) reached +24.0 / -14.7 ps of high time at tt and +15.8 / -9.7 ps at ff, its shift DAC
 +10.3 / -8.1 and +7.8 / -5.8 ps (design note "Trim DACs: a bias that tracks the tap stage").
 
-Met: both ranges at every corner, the duty DAC's LSB and largest step, the shift DAC's LSB, the
-DC current's monotonicity under mismatch. Not met: the shift DAC's two edges at its "later" end
+Met by the cells of commit 8f33fe1: both ranges at every corner, the duty DAC's LSB and largest
+step, the shift DAC's LSB, the DC current's monotonicity under mismatch. Not met: the shift DAC's
+two edges at its "later" end
 (at code 0 the high time 7.4 to 19.5 ps shorter; at ss the falling edge alone steps back from
 code 1 to 0). The devices are 20 + 36 against the first cut's 18 + 36. Not run: the cells in the
 IP and every bench of the IP on them, the edge moves under mismatch, 2 GHz, supply ripple (the
