@@ -499,7 +499,9 @@ under mismatch at tt (5 of 5 seeds on both buses); ranges of +-15 ps or more at 
 earlier end +16.4 ps the smallest); LSBs 0.34 to 0.40 ps. Not met: adjacent steps within a factor
 of 2 (2.42 at tt, 3.53 at ff, 302 at ss): at tt and ff the falling edge stops moving above about
 code 100, because bus_hi's pmos switch limits its sink (design note "Shift DAC: the falling edge
-stops moving at the earlier end"), and there the high time grows (+5.5 / +7.7 ps at code 127); at
+stops moving at the earlier end"; with that switch at 6 fins, an attempt not landed, tt's steps
+were 0.445 to 0.669 ps, ratio 1.50, but the high time's span 20.6 ps, and ff stepped back at code
+127), and there the high time grows (+5.5 / +7.7 ps at code 127); at
 ss the later end is the old cell's fault again, larger: the rising edge 35.0 ps later at code 0,
 the falling edge 10.2 ps, stepping back from +14.0 ps at code 16 (design note "Shift DAC: the
 later end moves the rising edge more than the falling edge"), the high time 24.8 ps shorter there

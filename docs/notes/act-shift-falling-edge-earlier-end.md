@@ -19,6 +19,16 @@ LSB at the top codes (step ratios 20 to 33 in current). bus_lo's nmos switch lim
 (14.8 against 16.7 uA at code 127 with 6 fins). The gate spans had been chosen on DC currents of
 the devices alone (no switch), so the top codes' current was never there.
 
-**Fix.** Not landed in this change: bus_hi's switch at 6 fins (a wider pmos, more load on OUT at
+**Fix.** Not landed in this change. Tried: bus_hi's switch at 6 fins (a wider pmos, more load on OUT at
 every code alike), with the gate spans chosen again on currents taken through the switch. A
-sampled run of the 6-fin switch alone with the same spans: FIGURE_SW6.
+sampled run of the 6-fin switch alone with the same spans (docs/attempts/sdac-hi-switch-6-fins.patch;
+bench act `--part nominal --dacs shift --sdac-cell` on that cell, 22 codes, 20 periods,
+transistors, commit 825bd52's tree): at tt the shift +31.36 / -33.26 ps, steps 0.445 to 0.669 ps
+(ratio 1.50, within the factor of 2), DNL -0.13 to +0.32, monotonic, but the falling edge now moves
+more than the rising edge (+-37 against +26 / -29 ps), the high time's span 20.62 ps (+9.03 at code
+0, -11.59 at 127); at ff +24.30 / -36.67 ps and not monotonic: from code 126 to 127 the falling
+edge steps 1.77 ps later (the shift -0.745 ps), the high time's span 28.79 ps (+18.06 at code 0).
+The trim on the tt table (scripts/trim_time.py, chop +-7.3 ps, 200 plants, model): 197 and 196
+settled, 0 saturated, 3 and 4 neither, against 200 and 198 on the landed cell. So the switch was
+the limit, but the spans and bus_hi's fins were chosen for the limited current: with 6 fins they
+want choosing again (bus_hi weaker, its top code's sink smaller at ff), which was not done.
