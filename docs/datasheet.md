@@ -772,8 +772,8 @@ On the shift DAC's measured tables (model: scripts/trim_time.py at commit 374d6a
 tests/cases/act_sdac_sampled_CORNER.csv --interpolate --spacing-chop +-7.3 --duty-lsb LSB`): bench
 act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20 periods a code,
 the codes between filled in linearly, the same table for the four phases, each phase's rising
-edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every slice (the
-review's figure: bench det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty:
+edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every slice (bench
+det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty:
 a measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the
 in-state offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the
 corner (0.175 ps tt, 0.250 ss, 0.170 ff; 0.3 ps for the straight lines); the same 200 plants as

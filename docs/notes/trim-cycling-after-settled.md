@@ -3,7 +3,7 @@
 **What failed.** TrimPP (model/kniq/logic.py) froze its codes at the means once settled but kept
 its slot schedule running, so SEL[1:0] went on stepping 0, 1, 2, 3 every slot (8 CKL cycles): the
 slices' multiplexers switched the phases' loads at the slot rate for as long as the trim stayed
-settled (design review of the phase loads by chop state; no bench measured the modulation).
+settled (no bench measured the modulation).
 
 **Cause.** The settled flag stopped the searches only; the slot counter and the SEL sequence had
 no state for the end.
