@@ -82,7 +82,7 @@
 *   rising edge more than the falling edge"). The shift monotonic at every corner, each edge at tt
 *   and ff (ss's falling edge not). The high time's change over the codes -3.35 to +5.52 ps (tt),
 *   -24.78 to +2.44 ps (ss), -0.92 to +7.67 ps (ff). DC currents of both buses monotonic at 5 of 5
-*   mismatch seeds at tt (mismatch at ss and ff not run).
+*   mismatch seeds at tt, ss and ff (`--part mismatch --dacs shift --seeds 5`).
 *
 .subckt kniq_sdac D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS
 * code drivers: two inverters a bit, dKb = not DK (ladder C) and dKd = DK (ladder A)

@@ -490,12 +490,12 @@ tests/cases/act_sdac_sampled_CORNER.csv) and `--part mismatch --dacs shift --see
 | rising / falling edge at 127 (earlier) | 23.56 / 21.62 -> 25.28 / 19.77 ps | 29.80 / 26.38 -> 29.54 / 27.10 ps | 18.77 / 17.46 -> 20.23 / 12.57 ps |
 | high time at 0 / 127; its span over the codes | -7.36 / +1.93; 11.87 -> -3.35 / +5.52; 8.87 ps | -19.51 / +3.42; 26.48 -> -24.78 / +2.44; 27.22 ps | -10.71 / +1.31; 13.08 -> -0.92 / +7.67; 8.82 ps |
 | monotonic (shift; rising; falling) | yes; yes; yes -> yes; yes; yes | yes; yes; no -> yes; yes; no (the falling edge steps back from 16 to 0) | yes; yes; yes -> yes; yes; yes |
-| mismatch, DC (5 seeds): monotonic seeds, bus_lo / bus_hi | 5 / 5 -> 5 / 5 | 5 / 5 -> not run | 5 / 5 -> not run |
-| mismatch, DC: worst step, bus_lo / bus_hi | 0.065 / 0.064 -> 0.321 / 0.057 LSB | 0.198 / 0.190 LSB -> not run | 0.051 / 0.053 LSB -> not run |
-| CPU, after: nominal (one ngspice); mismatch (one ngspice) | 991 s; 465 s | 910 s; not run | 1057 s; not run |
+| mismatch, DC (5 seeds): monotonic seeds, bus_lo / bus_hi | 5 / 5 -> 5 / 5 | 5 / 5 -> 5 / 5 | 5 / 5 -> 5 / 5 |
+| mismatch, DC: worst step, bus_lo / bus_hi (the current is shaped, not linear: bus_hi's flat top is its switch) | 0.065 / 0.064 -> 0.321 / 0.057 LSB | 0.198 / 0.190 -> 0.419 / 0.123 LSB | 0.051 / 0.053 -> 0.279 / 0.045 LSB |
+| CPU, after: nominal (one ngspice); mismatch (one ngspice) | 991 s; 465 s | 910 s; 420 s | 1057 s; 434 s |
 
 What the after-cell meets and what not: the shift monotonic at every corner, and the DC currents
-under mismatch at tt (5 of 5 seeds on both buses); ranges of +-15 ps or more at every corner (ff's
+under mismatch at every corner (5 of 5 seeds on both buses); ranges of +-15 ps or more at every corner (ff's
 earlier end +16.4 ps the smallest); LSBs 0.34 to 0.40 ps. Not met: adjacent steps within a factor
 of 2 (2.42 at tt, 3.53 at ff, 302 at ss): at tt and ff the falling edge stops moving above about
 code 100, because bus_hi's pmos switch limits its sink (design note "Shift DAC: the falling edge
@@ -514,7 +514,8 @@ difference of two phases' high times: section "Trim error budget", row "The shif
 of high time"). Every code was not measured: an every-code sweep at 6 periods a code read behind
 its codes and stopped on its own check (design note "Bench act: six periods a code read the shift
 DAC behind its codes"); at 20 periods it would cost some 5900 s of CPU a corner and was not run.
-The mismatch part at ss and ff was not run for the after-cell, nor its power: both devices of a
+Not run for the after-cell: the edge moves under mismatch (the mismatch part is the DC staircase),
+its power: both devices of a
 bus now conduct at the middle codes: a standing current (scratch operating points of the cell
 at tt, OUT held at vdd/2: 25.4 / 26.7 uA from VDD at code 64 with G low / high, 3.6 to 36.7 uA at
 codes 0 and 127, part of it into or out of OUT's source; the power in the chain not run). Earlier steps of the fix: design
