@@ -187,3 +187,122 @@ def test_bad_inputs_fail():
     with pytest.raises(TrimPlantError):
         TrimPlant(T, [T / 2] * 3, [0, 1, 2], [linear_table(LD, DB)] * 3, [linear_table(LS, SB)] * 3,
                   [linear_table(0, SB)] * 3, [(0, 0, 0, 0)] * 3, duty_bits=DB, shift_bits=SB)
+
+
+@pytest.mark.parametrize("sign,psign", ((1, 1), (1, -1), (-1, 1), (-1, -1)))
+def test_a_clip_in_its_own_slot_saturates(sign, psign):
+    """Spacings 4 ps each the same way (16 codes a step at 0.25 ps: the means' sums spread 48
+    codes, inside the DAC's 127) and a chop offset of 8 ps on slices 0 to 2 (32 codes): one chop
+    state's own searches need steps of 16 + 32 = 48 codes, sums spread 144, outside the range in
+    their own slot (SEL 2 where the offset and the spacings lean the same way, SEL 3 where they
+    lean apart). That clip saturates at the clip, with no search at its own range (before this
+    rule these four plants saturated 8 slots later, once the searches misled by the clipped codes
+    had run into their own range); the same plant with the offset at 2 ps (own sums spread 72)
+    settles."""
+    r0 = (0, 62.5 + sign * 4.0, 125.0 + sign * 8.0, 187.5 + sign * 12.0)
+    trim = TrimPP()
+    r = run_trim(plant(r0=r0, p=(psign * 8.0, psign * 8.0, psign * 8.0, 0.0)), trim)
+    assert r["sat"] == 1 and r["cycles"] is None
+    assert trim.clip_own == ((P.TrimSatDecisions, 0) if sign == psign else (0, P.TrimSatDecisions))
+    assert trim.clips == 0          # the means fit: only the own slot's clip counts here
+    assert all(l.hits == 0 for l in trim.sc + trim.se)
+    o = settled(plant(r0=r0, p=(psign * 2.0, psign * 2.0, psign * 2.0, 0.0)))
+    steps = [o.shift[k + 1] - o.shift[k] for k in range(3)]
+    assert steps == pytest.approx([sign * 16] * 3, abs=1)
+
+
+@pytest.mark.parametrize("rest", (0, 3))
+@pytest.mark.parametrize("sign", (1, -1))
+def test_rest_sel_held_after_settling(rest, sign):
+    """Once settled the trim stays in SEL TrimRestSel with the means driven, for every later
+    cycle (TrimRestSel 0 and 3; offsets of both signs)."""
+    trim = TrimPP(params(TrimRestSel=rest))
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), r0=(0, 64.0, 124.0, 188.0),
+               o=tuple(sign * x for x in (0.8, -0.6, 0.4, 0.5)), p=tuple(sign * x for x in (0.5, 0.3, -0.4, 0.2)))
+    frozen = settled(pl, trim)
+    assert frozen.sel == rest and trim.state == trim.REST
+    means = trim._apply(trim.da, trim.db, trim.sc, trim.se, 0, 1, trim.REST)
+    assert (frozen.duty, frozen.shift) == means
+    moved = plant(h0=(121.0, 123.0, 132.0, 129.0))
+    for _ in range(40 * trim.slot_cycles):
+        o = trim.outputs()
+        assert (o.sel, o.duty, o.shift, o.settled, o.sat) == (rest, frozen.duty, frozen.shift, 1, 0)
+        trim.step(moved.det(o.sel, o.duty, o.shift))
+    # a clear leaves the rest and runs the schedule again from SEL 0
+    trim.step((0, 0, 0, 0), clr=1)
+    assert trim.state == trim.IDLE and trim.outputs().sel == 0 and trim.outputs().settled == 0
+
+
+@pytest.mark.parametrize("bad", (4, -1))
+def test_a_rest_sel_that_is_no_state_fails(bad):
+    with pytest.raises(ValueError):
+        TrimPP(params(TrimRestSel=bad))
+
+
+def _table_text(rows):
+    return "code,rise_ps,fall_ps,high_ps,shift_ps\n" + "".join(
+        f"{c},{r},{f},{f - r},{-(r + f) / 2}\n" for c, r, f in rows)
+
+
+def test_a_measured_table_drives_the_plant(tmp_path):
+    """A table whose rising edge moves 0.25 ps a code earlier, falling edge alike: the plant moves
+    PH90's rising edge by the table (a convex end too: code 127 is 3 ps further)."""
+    from kniq.trimplant import read_shift_table
+    rows = [(c, -0.25 * (c - SMID) - (3.0 if c == 127 else 0.0), -0.25 * (c - SMID)) for c in range(128)]
+    path = tmp_path / "sdac.csv"
+    path.write_text(_table_text(rows))
+    vs, vh = read_shift_table(path, SB)
+    pl = TrimPlant(T, [T / 2] * 4, [0, T / 4, T / 2, 3 * T / 4], [linear_table(LD, DB)] * 4, [vs] * 4, [vh] * 4,
+                   [(T / 2, T / 2, T / 4, T / 4)] * 4, duty_bits=DB, shift_bits=SB)
+    h, r = pl.phases((DMID,) * 4, (SMID, 127, SMID, 0))
+    assert r[1] == pytest.approx(T / 4 - (0.25 * 63 + 3.0) * PS)
+    assert r[3] == pytest.approx(3 * T / 4 + 0.25 * 64 * PS)
+    assert h[1] == pytest.approx(T / 2 + 3.0 * PS)        # the falling edge did not follow
+    o = settled(pl)
+    assert o.shift == (SMID,) * 4
+
+
+@pytest.mark.parametrize("garble", ("header", "missing", "twice", "text", "nan", "mid", "inconsistent",
+                                    "range", "nofile"))
+def test_a_garbled_table_fails(tmp_path, garble):
+    from kniq.trimplant import read_shift_table
+    rows = [(c, -0.25 * (c - SMID), -0.25 * (c - SMID)) for c in range(128)]
+    text = _table_text(rows)
+    lines = text.splitlines()
+    if garble == "header":
+        lines[0] = "code,rise,fall,high,shift"
+    elif garble == "missing":
+        del lines[50]
+    elif garble == "twice":
+        lines[50] = lines[51]
+    elif garble == "text":
+        lines[50] = "49,0.1,x,0.2,0.3"
+    elif garble == "nan":
+        lines[50] = "49,nan,nan,nan,nan"
+    elif garble == "mid":
+        lines[1 + SMID] = f"{SMID},0.5,0.5,0.0,-0.5"
+    elif garble == "inconsistent":
+        lines[50] = "49,3.75,3.75,1.0,-3.75"
+    elif garble == "range":
+        lines[50] = "128,0,0,0,0"
+    path = tmp_path / "sdac.csv"
+    if garble != "nofile":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB)
+
+
+def test_a_sampled_table_is_filled_in_linearly(tmp_path):
+    from kniq.trimplant import read_shift_table
+    rows = [(0, 32.0, 32.0), (32, 10.0, 12.0), (SMID, 0.0, 0.0), (127, -21.0, -21.0)]
+    path = tmp_path / "s.csv"
+    path.write_text(_table_text(rows))
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB)                       # codes missing, no interpolation asked
+    vs, vh = read_shift_table(path, SB, interpolate=True)
+    assert vs[16] == pytest.approx(-21.0e-12)             # halfway from 32 to 10 ps later
+    assert vh[16] == pytest.approx(1.0e-12)               # halfway from 0 to 2 ps
+    assert vs[96] == pytest.approx(21.0 * 32 / 63 * 1e-12)
+    path.write_text(_table_text(rows[1:]))                # code 0 not measured
+    with pytest.raises(TrimPlantError):
+        read_shift_table(path, SB, interpolate=True)

@@ -41,3 +41,73 @@ def test_every_seed_saturating_fails(capsys):
     # a duty DAC of 0.01 ps a code spans 1.3 ps: the 10 ps short high time is out of reach
     assert trim_time.main(["--seeds", "3", "--duty-lsb", "0.01"]) == 1
     assert "no seed settled" in capsys.readouterr().err
+
+
+def test_a_seed_that_does_neither_is_listed(capsys):
+    """Ten slots are too few to settle: every seed is listed as a miss, none dropped."""
+    assert trim_time.main(["--seeds", "4", "--max-slots", "10"]) == 1
+    out = capsys.readouterr().out
+    assert "settled 0, saturated 0, neither 4" in out
+    assert "neither_seeds (misses): 0 1 2 3" in out
+
+
+def test_the_chop_offset_spent_in_the_own_slots_saturates(capsys):
+    """A shift DAC of 0.1 ps a code spans +-6.4 ps: a chop offset of 7.3 ps a slice does not fit
+    in the spacing searches' own slots, and every seed saturates (the clip is counted); with no
+    chop offset the same plants mostly fit."""
+    assert trim_time.main(["--seeds", "4", "--shift-lsb", "0.1", "--spacing-chop", "7.3"]) == 1
+    assert "settled 0, saturated 4, neither 0" in capsys.readouterr().out
+    trim_time.main(["--seeds", "4", "--shift-lsb", "0.1"])
+    out = capsys.readouterr().out
+    assert "neither 0" in out and "settled 0," not in out
+
+
+def test_a_missing_table_fails(capsys, tmp_path):
+    assert trim_time.main(["--seeds", "2", "--shift-table", str(tmp_path / "none.csv")]) == 1
+    assert "no such table" in capsys.readouterr().err
+
+
+# The trim on bench act's measured tables of kniq_sdac (22 codes each at 20 periods a code, the
+# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit ebbb4e3's cell),
+# the chop's offset of +-7.3 ps on every slice's XOR (bench det_pp's top-pair lag at tt), the duty
+# DAC linear at the corner's measured LSB, 200 fixed-seed plants: the counts recorded in the
+# datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
+# saturate are listed misses (design note "Per-phase trim: plants that do not settle on the measured
+# shift DAC": the table's bend, with its change of high time, couples the running sums' loops).
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+TABLE_RUNS = {
+    ("tt_0.70V_25C", 0.175, 7.3): (200, 0, ()),
+    ("tt_0.70V_25C", 0.175, -7.3): (198, 0, (77, 164)),
+    ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (20, 100, 102, 104, 131, 143, 159, 195)),
+    ("ff_0.735V_0C", 0.170, -7.3): (196, 0, (60, 80, 165, 196)),
+    ("ss_0.665V_100C", 0.250, 7.3): (195, 0, (101, 122, 133, 164, 173)),
+    ("ss_0.665V_100C", 0.250, -7.3): (189, 0, (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177)),
+}
+
+
+def _table_args(corner, duty_lsb, chop):
+    return ["--shift-table", str(CASES / f"act_sdac_sampled_{corner}.csv"), "--interpolate",
+            "--spacing-chop", str(chop), "--duty-lsb", str(duty_lsb)]
+
+
+@pytest.mark.parametrize("key", sorted(TABLE_RUNS))
+def test_measured_tables_counts(key, capsys):
+    settled, sat, neither = TABLE_RUNS[key]
+    assert trim_time.main(_table_args(*key)) == 0
+    out = capsys.readouterr().out
+    assert f"settled {settled}, saturated {sat}, neither {len(neither)}" in out
+    listed = " ".join(map(str, neither)) or "none"
+    assert f"neither_seeds (misses): {listed}" in out
+
+
+MISSES = [(k, seed) for k, v in sorted(TABLE_RUNS.items()) for seed in v[2]]
+
+
+@pytest.mark.parametrize("key,seed", MISSES)
+@pytest.mark.xfail(strict=True, reason="listed miss: the plant neither settles nor saturates on the "
+                                       "measured table (its bend and change of high time)")
+def test_measured_table_miss_settles(key, seed):
+    from kniq.logic import TrimPP, run_trim
+    a = trim_time.parse(_table_args(*key))
+    r = run_trim(trim_time.plant_of(seed, a), TrimPP())
+    assert r["sat"] or r["cycles"] is not None
