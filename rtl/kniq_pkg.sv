@@ -107,7 +107,11 @@ package kniq_pkg;
   // decisions in a row, or a spacing chop state's own running sums (after its successive
   // approximation) need a code outside the shift DAC's range as many of its decisions in a row,
   // or the spacing means' sums do as many rounds in a row; no settling while such a clip stands.
-  // TrimRestSel 0: no measured reason yet to rest in another state.
+  // TrimRestSel 1: with the phase-load dummies of kniq_qdet_pp, SEL 0 and 1 leave the least
+  // high-time error at rest (0.003 to 0.005 ps against up to 0.011 ps in SEL 2 or 3; bench det_pp
+  // --part loads at tt, ss, ff, transistors, commit 0270c22's cell), and SEL 1 is the one of
+  // the two that puts no phase on a pair gate (design note "Per-phase detector: the phases'
+  // loads changed with SEL").
   localparam int unsigned TrimDutyBits        = 9;
   localparam int unsigned TrimShiftBits       = 7;
   localparam int unsigned TrimWaitCycles      = 4;
@@ -120,7 +124,7 @@ package kniq_pkg;
   localparam int unsigned TrimShiftStartStep  = 4;
   localparam bit          TrimDutyInvert      = 1'b0;
   localparam bit          TrimShiftInvert     = 1'b0;
-  localparam int unsigned TrimRestSel         = 0;
+  localparam int unsigned TrimRestSel         = 1;
 
   // ---- Retries (kniq_seq) ----------------------------------------------------------------------
   // A calibration whose correction saturates (a false lock: a line not at half a period, which no

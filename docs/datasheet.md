@@ -860,7 +860,7 @@ over every code, each slice's four trip points).
   step).
 - **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
   decision, or a reversal at one LSB) and no clip stands; the codes are then frozen at the means
-  and the trim rests in SEL TrimRestSel (kniq_pkg; 0), with no slot counting, until EN falls or
+  and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase on a pair gate; section "Detector and comparator"), with no slot counting, until EN falls or
   CLR (before commit 0ca4bb1 SEL went on stepping every slot after settling: design note
   "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated (sat, the
   calibration's failure, cal_fail) when, two decisions in a row, a search has been cut short by
