@@ -716,10 +716,11 @@ What the trimmed quadrature error (each rising spacing, abs(mean) + 3 sigma <= 2
 more seeds at every corner, 4 GHz) and the trimmed duty (every phase 49 to 51 % at 40 to 60 %
 input, that is within 2.5 ps of half the 250 ps period) can spend, item by item and corner by
 corner, for the design under study as its cells are built: four slices of the per-phase detector
-kniq_qdet_pp (the sizing of commit 3bc8e54), a duty loop a phase and three spacing loops
+kniq_qdet_pp (the sizing of commit 3bc8e54; its phase-load dummies of commit 0270c22 move no
+trip beyond 0.06 ps at tt), a duty loop a phase and three spacing loops
 (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270 nulled, PH270 -> PH0 their remainder; the
 algorithm of section "Per-phase trim: the algorithm", TrimPP) on kniq_ddac (9 bits) and kniq_sdac
-(7 bits, both edges) a phase, the cells of commit 8f33fe1. None of them is in the IP, so no
+(7 bits, both edges) a phase, the cells of commit 8f33fe1 (kniq_sdac: commit ebbb4e3). None of them is in the IP, so no
 trimmed figure of this design exists: the budget is built from each block's own runs and the
 model (design note "Trim error budget by corner: the detector at ss and ff, the three loops'
 quantisation and the duty sigma's owner", which gives every run). The IP's present DACs
@@ -749,10 +750,10 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | Detector at rest, the fourth spacing (minus the sum of the three: three XOR residuals and half the difference of PH270's and PH0's duty trips) | -0.24 / 0.55: 1.89 | -0.44 / 0.76: 2.72 | -0.55 / 0.38: 1.70 (from the pooled sigmas, sqrt(3 sigma_x^2 + sigma_d^2 / 2) = 0.44: 1.87) | same runs, a seed each | draw: RSS | measured |
 | The three loops' quantisation, spacings 0 to 2 (each loop frozen at the floor of its two searches' mean, and half the two phases' duty quantisation through the XOR) | +0.05 / 0.16 to 0.17 | +0.03 to +0.06 / 0.22 | +0.03 to +0.04 / 0.17 | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` with bench act's LSBs (D / S: 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), linear DACs, ideal slices | draw: RSS | model |
 | The three loops' quantisation, the fourth spacing (their sum) | -0.15 / 0.34: 1.19 | -0.16 / 0.45: 1.50 | -0.12 / 0.34: 1.14 | same | draw: RSS | model |
-| The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac: one-code steps 0.052 to 1.421 ps (DNL -0.85 to +2.95); kniq_ddac 0.026 to 0.621 ps (its smallest about the middle code, its largest at the ends; where kniq_sdac's lie, bench act does not say) | 0.148 to 1.454; 0.042 to 0.667 ps | 0.030 to 1.820; 0.020 to 0.904 ps | bench act, cells of commit 8f33fe1 | a step larger than the mean LSB at the frozen code widens that loop's residual to the step | to be filled: kniq_sdac made near-linear (bench act) |
-| Comparator offset: the chop leaves vos (1/g_a + 1/g_b) / 2 | at most 0.0025 ps a mV (spacing modes): 0.015 ps sigma at 6 mV | 0.0032: 0.019 ps | 0.0021: 0.013 ps | det_pp's mismatch runs (gains); kniq_cmp's header (6 mV sigma, an estimate from one-device shifts) | draw: RSS (negligible) | to be filled: the comparator's mismatch run |
-| Comparator noise | not measured: a noise vn rms at the comparator's input is vn / g of the quantity a decision (g = 8.5 / 7.6 / 8.5 mV/ps in the spacing modes), which the searches' last decisions carry into the frozen codes | | | | draw | to be filled: the comparator's noise |
-| Phase loads by SEL | not measured: with the four slices in one mode every phase carries the same load; between SEL 0/1 and SEL 2/3 each phase's load differs, and the codes are frozen at what the slots measured | | | | bound, linear | to be filled: the phases' loads in each SEL state |
+| The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac (commit ebbb4e3, made near-linear): one-code steps 0.251 to 0.607 ps (ratio 2.42, DNL -0.36 to +0.54); kniq_ddac 0.026 to 0.621 ps (its smallest about the middle code, its largest at the ends) | kniq_sdac 0.003 to 0.984 ps (ratio 302: its falling edge steps back at the later end; DNL -0.99 to +1.45); kniq_ddac 0.042 to 0.667 ps | kniq_sdac 0.143 to 0.505 ps (ratio 3.53, DNL -0.58 to +0.48); kniq_ddac 0.020 to 0.904 ps | bench act: kniq_sdac `--part nominal --dacs shift`, 22 sampled codes, 20 periods a code, commit ebbb4e3's cell; kniq_ddac commit 8f33fe1 (transistors) | a step larger than the mean LSB at the frozen code widens that loop's residual to the step; TrimPP on the sampled kniq_sdac tables settles 200 / 198, 195 / 189, 192 / 196 of 200 plants (chop +7.3 / -7.3 ps; section "Per-phase trim: the algorithm") | measured on sampled codes (every code not measured) |
+| Comparator offset: the chop leaves vos (1/g_a + 1/g_b) / 2 | kniq_cmp as the detector drives it: +0.08 mV mean, 6.52 mV sigma (10 seeds x 4 comparators; worst 18.0 mV); at most 0.0025 ps a mV (spacing modes): 0.016 ps sigma, 0.05 ps at the worst draw | +3.06 / 8.32 mV (2 seeds x 4): 0.0032 ps a mV, 0.03 ps | +2.51 / 7.74 mV (2 seeds x 4): 0.0021 ps a mV, 0.02 ps | bench det_pp `--part cmp` (transistors, mismatch on every device, commit 0270c22's tree); gains from det_pp's mismatch runs | draw: RSS (negligible) | measured (ss, ff on 2 seeds) |
+| Comparator noise | an estimate, not a simulation: 0.62 / 0.74 / 0.58 mV rms at the input (tt / ss / ff), that is 0.07 / 0.09 / 0.06 ps a decision in the spacing modes (g = 8.5 / 7.6 / 8.5 mV/ps); the searches' last decisions carry it into the frozen codes | 0.09 ps | 0.06 ps | bench det_pp `--part cmpnoise`: `.noise` on kniq_cmp as its integration starts, over 1 / (2 t_int), t_int 18.6 / 25.7 / 14.1 ps from `--part cmp`; leaves out the latch's own noise and the detector filter's kT/C (0.45 mV, a calculation) | draw: RSS; not in the sums (in RSS it adds under 0.02 ps to a sum's 3 sigma) | estimate |
+| Phase loads by SEL (kniq_qdet_pp with its phase-load dummies, commit 0270c22) | rising spacings move under 0.001 ps between SEL states (before the dummies too); the trim rests in SEL 1 (TrimRestSel) | under 0.001 ps | under 0.001 ps | bench det_pp `--part loads` (tap stage, buffer, 8 fF and the four slices; no mismatch; transistors) | bound, linear (negligible) | measured |
 | The line's static error | -2.45 ps (spacings at lock -0.33 / +1.00 / -1.00 / +0.32) | +0.22 ps (+1.73 / +0.09 / -0.09 / -1.73) | -1.84 ps (-0.22 / +0.65 / -0.65 / +0.22) | bench loop, the CI run of commit f280fa4 (section "Closed loop") | trimmed by the spacing loops as any spacing error: nothing left beyond the rows above; it spends up to 1.7 ps of kniq_sdac's +22.6 / -23.1 ps (tt) | calculation |
 | The loop's second resting state (codes frozen, the line moves after the trim) | the loop rested 1.40 ps off its static error after the 40 ps step (-1.06 against -2.45 ps): at most half, 0.70 ps, on spacings 1 and 2 with opposite signs (at lock they carried 0.41 of the static error, +-1.00 of -2.45 ps), none on the fourth | 0 (came back, +0.003 ps) | 0 (came back, +0.001 ps) | bench loop, the CI run of commit f280fa4 | bound, linear (spacings 1, 2) | to be filled: the closed loop's second state (zero once mended) |
 | Supply ripple on the ladders (10 mV pp at 200 MHz) | a DAC's edge move ripples by about 8 to 10 % pp of the move: a spacing by about 9 % of its own correction (0.1 ps pp at 1 ps, 0.36 ps pp at 4 ps, 1.1 ps pp at 12 ps) | about 8 % | about 9 % | calculation: a scratch DC run of kniq_ddac and kniq_sdac at VDD +-5 mV (design note), with bench act's ps per uA at the end codes | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
@@ -768,11 +769,11 @@ Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 | of which the systematic (no mismatch: the complements' rise against fall) | -0.06 to -0.05 | +0.18 to +0.25 | -0.37 to -0.36 | bench det_pp `--part nominal --base-only --settle 12`, commit 3bc8e54 (ff with `--max-step 2p`) | in the mean above | measured |
 | The duty loop's quantisation, 50 % input (the frozen code the floor of its two searches' mean) | 0.00 / 0.07 | +0.01 / 0.10 | 0.00 / 0.07 | model, scripts/trim_residual.py as in the quadrature table | draw: RSS | model |
 | the same at 40 and 60 % input (the frozen codes where kniq_ddac's steps are about twice its mean LSB: `--duty-lsb` 0.35 / 0.50 / 0.34) | 0.14 | 0.19 | 0.14 | same | draw: RSS | model; to be read again on the cell's steps at those codes |
-| Comparator offset (chopped: vos (1/g_a + 1/g_b) / 2) | at most 0.0038 ps a mV: 0.02 ps sigma at 6 mV | 0.0064: 0.04 ps | 0.0047: 0.03 ps | det_pp's mismatch runs (gains); kniq_cmp's header (6 mV) | draw: RSS | to be filled: the comparator's mismatch run |
-| Comparator noise | not measured: vn / g a decision (g = 5.2 / 4.5 / 5.0 mV/ps in the duty modes) | | | | draw | to be filled: the comparator's noise |
-| Phase loads by SEL | not measured (each phase's high time in SEL 2/3 against SEL 0/1, where the duty loops measured it) | | | | bound, linear | to be filled: the phases' loads in each SEL state |
+| Comparator offset (chopped: vos (1/g_a + 1/g_b) / 2) | 6.52 mV sigma (10 seeds x 4): at most 0.0038 ps a mV, 0.025 ps sigma, 0.08 ps at the worst draw | 8.32 mV (2 seeds x 4): 0.0064 ps a mV, 0.05 ps | 7.74 mV (2 seeds x 4): 0.0047 ps a mV, 0.04 ps | bench det_pp `--part cmp`, as in the quadrature table | draw: RSS (negligible) | measured (ss, ff on 2 seeds) |
+| Comparator noise | an estimate: 0.62 mV rms, 0.12 ps a decision in the duty modes (g = 5.2 mV/ps) | 0.74 mV: 0.16 ps | 0.58 mV: 0.11 ps | bench det_pp `--part cmpnoise`, as in the quadrature table | draw: RSS; not in the sums (in RSS it adds at most 0.07 ps to a sum's 3 sigma) | estimate |
+| Phase loads by SEL (with the dummies, commit 0270c22) | high-time error at rest in SEL 1 at most 0.0065 ps (0.011 ps in any SEL; 0.03 ps in SEL 0/1 and 0.12 ps in SEL 2/3 before the dummies); the chop's residue -0.010 ps (+0.052 before) | at most 0.011 ps (chop residue -0.006) | at most 0.009 ps (chop residue -0.009) | bench det_pp `--part loads`, no mismatch, transistors | bound, linear (negligible) | measured |
 | kniq_ddac's range at 40 and 60 % input | +53.87 / -35.50 ps of high time, against about +45 / -25 ps asked | +74.53 / -53.26 | +53.85 / -33.05 | bench act, commit 8f33fe1 | none left (in range) | measured on one buffer input |
-| kniq_sdac's own change of high time | -0.3 to +6.8 ps between codes 16 and 127 (every corner), -7.4 / -19.5 / -10.7 ps at code 0 (tt / ss / ff): the duty loops take it back at the shift codes' means and spend range on it | | | bench act, commit 8f33fe1 | none left (the loops measure at the frozen shift codes) | to be filled: kniq_sdac made near-linear |
+| kniq_sdac's own change of high time (commit ebbb4e3) | its span over every code 8.9 ps | 27.2 ps over every code, 15.0 ps over codes 16 to 127 (the falling edge steps back at the later end) | 8.8 ps | bench act `--part nominal --dacs shift`, 22 sampled codes (transistors) | none left (the duty loops measure at the frozen shift codes, and take it back out of kniq_ddac's range) | measured on sampled codes |
 | The line's static error and second state | a move of the line's delay moves both edges of a phase alike: none to first order | | | | | not measured |
 | Supply ripple on kniq_ddac's ladder (10 mV pp at 200 MHz) | about 9 % pp of the DAC's move: 0.13 ps pp at the middle code, 0.6 ps pp at +4 ps (code 320), 1.4 ps pp at +14 ps (code 384), 2.3 ps pp at +32 ps (code 448, about a 40 % input's code), 1.7 ps pp at -15 ps (code 64, about a 60 % input's) | about 8 %: 2.0 ps pp at +24 ps (code 384) | about 9 %: 1.3 ps pp at +14 ps (code 384) | calculation (design note) | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
 | **The sum, pooled** | 50 %: +0.04 / 0.59: 1.79; 40 / 60 %: 1.83 | 50 %: +0.30 / 0.68: **2.33**; 40 / 60 %: 2.39 | 50 %: -0.37 / 0.55: 2.00; 40 / 60 %: 2.04 | | | |
