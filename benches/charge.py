@@ -15,6 +15,7 @@ $SIGNOFF_DIR, $SIGNOFF_CORNER, $SIGNOFF_VDD). One ngspice run a level, up to $KN
     --centre V --span V     the levels: --points levels evenly from centre - span to centre + span
     --points N              (default 11)
     --variant NAME          one suspect changed in the bench's copy of kniq_ana (VARIANTS below)
+    --tmax S                the largest time step (default the deck's, 4 ps, as bench loop's)
 
 Printed figures (`name = number`), for each level k (0 the lowest VCTRL):
     vctrl_k_v              the held level
@@ -189,9 +190,12 @@ def measure_point(wave, vdd, vctrl, period, t_rel, t_stop):
 
 # ---- the deck
 
-def bench_parent(ana_text, variant):
+def bench_parent(ana_text, variant, pfd_text=None):
     """kniq_ana as kniq_ana_charge: its net vctrl brought out as a last port VCTRL, and the
-    variant's one change (VARIANTS). Raises ChargeError when kniq_ana does not have what is changed."""
+    variant's one change (VARIANTS): lines of the copy, or of a copy kniq_pfd_v of kniq_pfd
+    (pfd_text, cells/kniq_pfd.sp) that both PFD instances of the copy then use. Raises ChargeError
+    when kniq_ana or kniq_pfd does not have what is changed."""
+    what, ana_changes, pfd_changes = VARIANTS[variant]
     joined = re.sub(r"\n\+", " ", ana_text)
     head = re.search(r"(?im)^\.subckt\s+kniq_ana\s+(.*)$", joined)
     if not head:
@@ -202,12 +206,30 @@ def bench_parent(ana_text, variant):
     if not re.search(r"(?im)^\.ends\s+kniq_ana\s*$", text):
         raise ChargeError("cells/kniq_ana.sp has no '.ends kniq_ana'")
     text = re.sub(r"(?im)^\.ends\s+kniq_ana\s*$", ".ends kniq_ana_charge", text)
-    for pattern, replacement, what in VARIANTS[variant][1]:
+    text = _changed(text, ana_changes, variant, "kniq_ana")
+    pfd_copy = ""
+    if pfd_changes:
+        if pfd_text is None:
+            raise ChargeError(f"variant {variant} changes kniq_pfd: its text is needed")
+        pfd = re.sub(r"\n\+", " ", pfd_text)
+        pfd, n_head = re.subn(r"(?im)^\.subckt\s+kniq_pfd\s", ".subckt kniq_pfd_v ", pfd)
+        pfd, n_end = re.subn(r"(?im)^\.ends\s+kniq_pfd\s*$", ".ends kniq_pfd_v", pfd)
+        if n_head != 1 or n_end != 1:
+            raise ChargeError("cells/kniq_pfd.sp has no one .subckt kniq_pfd ... .ends kniq_pfd")
+        pfd_copy = _changed(pfd, pfd_changes, variant, "kniq_pfd") + "\n"
+        text, count = re.subn(r"(?im)^(xpfdn?\s.*\s)kniq_pfd\s*$", r"\g<1>kniq_pfd_v", text)
+        if count != 2:
+            raise ChargeError(f"kniq_ana has {count} PFD instances (xpfd, xpfdn), not two")
+    return (f"* kniq_ana with its VCTRL as a port (written by benches/charge.py), variant {variant}: "
+            f"{what}\n{pfd_copy}{text}\n")
+
+
+def _changed(text, changes, variant, cell):
+    for pattern, replacement, what in changes:
         text, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
         if count != 1:
-            raise ChargeError(f"variant {variant}: {what} matched {count} lines of kniq_ana, not one")
-    return (f"* kniq_ana with its VCTRL as a port (written by benches/charge.py), variant {variant}: "
-            f"{VARIANTS[variant][0]}\n{text}\n")
+            raise ChargeError(f"variant {variant}: {what} matched {count} lines of {cell}, not one")
+    return text
 
 
 # Each variant changes one suspect in the bench's copy (never in a cell): (what, [(pattern,
@@ -217,16 +239,26 @@ _IDLE = (r"^(\.ends kniq_ana_charge)$",
          "xidle_hi VSS VDD VSS idle_hi INVx1_ASAP7_75t_R\nxidle_lo VSS VDD idle_hi idle_lo INVx1_ASAP7_75t_R\n"
          "cw_idle_hi idle_hi VSS {c_wire*wire_k}\ncw_idle_lo idle_lo VSS {c_wire*wire_k}\n\\1", "its .ends")
 VARIANTS = {
-    "none": ("nothing changed", []),
+    "none": ("nothing changed", [], []),
     # the falling PFD's pump idle (its PFD still runs, loaded as before by a dummy pump): the
     # curve of the rising PFD and its pump alone, with the other PFD's pulses still on the rails
     "rising_pump_only": ("the falling PFD's pump idle (UP and DN low from kit inverters), its "
                          "PFD still acting", [
         (r"^xcpn upn upbn dnn dnbn ", "xcpn idle_lo idle_hi idle_lo idle_hi ", "the falling PFD's pump"),
-        _IDLE]),
+        _IDLE], []),
     "falling_pump_only": ("the rising PFD's pump idle, its PFD still acting", [
         (r"^xcp up upb dn dnb ", "xcp idle_lo idle_hi idle_lo idle_hi ", "the rising PFD's pump"),
-        _IDLE]),
+        _IDLE], []),
+    # both PFDs' EARLY flip-flops replaced by a kit INVx1 on each of their inputs (ref_ck, fb_ck):
+    # loads that do not change with the flip-flop's state or with the time between REF and FB;
+    # EARLY's inverter then takes VSS (EARLY high, as the loop's EARLY is low in lock)
+    "no_early_ff": ("both PFDs' EARLY flip-flops replaced by a kit INVx1 on ref_ck and on fb_ck", [], [
+        (r"^xearly_ff VSS VDD ref_ck fb_ck early_qn DFFHQNx1_ASAP7_75t_R$",
+         "xearly_ck VSS VDD ref_ck early_ck_ld INVx1_ASAP7_75t_R\nxearly_d VSS VDD fb_ck early_d_ld INVx1_ASAP7_75t_R",
+         "the EARLY flip-flop"),
+        (r"^xearly_inv VSS VDD early_qn EARLY ", "xearly_inv VSS VDD VSS EARLY ", "EARLY's inverter"),
+        (r"^Cw_early_qn early_qn VSS .*$", "Cw_early_ck_ld early_ck_ld VSS {c_wire*wire_k}\n"
+         "Cw_early_d_ld early_d_ld VSS {c_wire*wire_k}", "early_qn's wire")]),
 }
 
 
@@ -353,13 +385,14 @@ def environment(name):
 
 
 def main(argv):
-    """benches/charge.py [--band B] [--icp I] [--centre V] [--span V] [--points N] [--variant NAME]"""
+    """benches/charge.py [--band B] [--icp I] [--centre V] [--span V] [--points N] [--variant NAME]
+    [--tmax S]"""
     corner = environment("SIGNOFF_CORNER")
     key = corner.split("_")[0]
     if key not in CORNER_DEFAULTS:
         fail(f"no defaults for corner {corner}")
     band, icp, centre = CORNER_DEFAULTS[key]
-    span, count, variant = 4e-3, 11, "none"
+    span, count, variant, tmax = 4e-3, 11, "none", None
     args = list(argv)
     try:
         while args:
@@ -379,6 +412,8 @@ def main(argv):
                 count = int(value)
             elif flag == "--variant":
                 variant = value
+            elif flag == "--tmax":
+                tmax = float(value)
             else:
                 fail(main.__doc__)
     except ValueError as error:
@@ -389,8 +424,11 @@ def main(argv):
     vdd = float(environment("SIGNOFF_VDD"))
     try:
         parent = folder / "kniq_ana_charge.sp"
-        parent.write_text(bench_parent((ROOT / "cells" / "kniq_ana.sp").read_text(), variant))
+        parent.write_text(bench_parent((ROOT / "cells" / "kniq_ana.sp").read_text(), variant,
+                                       (ROOT / "cells" / "kniq_pfd.sp").read_text()))
         deck_text = set_params(DECK.read_text(), {"band": band, "icp": icp})
+        if tmax is not None:
+            deck_text = set_params(deck_text, {"tmax": tmax})
         period = 1.0 / param(deck_text, "fin")
         t_rel = param(deck_text, "t_rel")
         # the window's end: the settling, MEAN_CYCLES + 1 cycles (the first edge may come up to a
@@ -407,6 +445,7 @@ def main(argv):
     print(f"band = {band}")
     print(f"icp = {icp}")
     print(f"points = {len(points)}")
+    print(f"tmax_ps = {param(deck_text, 'tmax') * 1e12:g}")
     write_table(points, folder / "charge_curve.txt",
                 f"{corner}, band {band}, icp {icp}, variant {variant}; one line a held VCTRL")
     try:

@@ -29,6 +29,21 @@
 *   switches: nmos_lvt l=20n, nfin 2, 2, 4, 8 (a few ps of RC on each bit when on, and a small
 *     off capacitance that band 0 carries too).
 *
+* The switch node of an off bit (swNp, swNn with its bit low) has no DC path: it hangs between its
+* capacitor to the cell output and the off switch's drain junction, channel leakage and wire to
+* VSS, so its level is set by the cell output's mean through the capacitor less what the leakage
+* takes, and it has no defined operating point. That is accepted, not held, for these reasons.
+* The bit's load on the output is the capacitor in series with the switch node's own capacitance
+* (a fraction of a femtofarad against 1.24 to 9.92 fF), which hardly depends on where the node
+* sits, as long as the node stays above VSS by more than the swing the capacitor couples onto it
+* less a threshold (below that the off NMOS would conduct backwards with its source and drain
+* exchanged, and the bit would load the output); a node that rests near the output's mean is far
+* from that. In a whole-IP run (tt_0.70V_25C, 4 GHz, band 2, to 60 ns, transistors) the off bits'
+* switch nodes sat at 295 to 335 mV and drifted by 4 mV over 40 ns while the loop's phase error
+* stayed flat within 0.002 ps: the drift does not reach the delay. Holding the node (a keeper or a
+* large resistor to VSS) would add a device and a leakage path on every bit of every cell for no
+* measured gain; it was not done, and bench line was not rerun for it.
+*
 .subckt kniq_bandcap OUTP OUTN B0 B1 B2 B3 VDD VSS
 * bit 0
 Cb0p OUTP sw0p {1.24f*c_scale}

@@ -228,3 +228,14 @@ def test_levels():
     assert charge.levels(0.25, 0.003, 3) == pytest.approx([0.247, 0.25, 0.253])
     with pytest.raises(charge.ChargeError):
         charge.levels(0.25, 0.0, 3)
+
+
+def test_variant_no_early_ff_changes_both_pfds_through_a_copy():
+    text = charge.bench_parent(ANA, "no_early_ff", (ROOT / "cells" / "kniq_pfd.sp").read_text())
+    assert ".subckt kniq_pfd_v " in text
+    assert not [line for line in text.split("\n") if "DFFHQNx1" in line and not line.startswith("*")]
+    assert "xearly_ck VSS VDD ref_ck early_ck_ld INVx1_ASAP7_75t_R" in text
+    pfds = [line for line in text.split("\n") if line.startswith("xpfd")]
+    assert len(pfds) == 2 and all(line.endswith(" kniq_pfd_v") for line in pfds)
+    with pytest.raises(charge.ChargeError):
+        charge.bench_parent(ANA, "no_early_ff")
