@@ -16,6 +16,8 @@ $SIGNOFF_DIR, $SIGNOFF_CORNER, $SIGNOFF_VDD). One ngspice run a level, up to $KN
     --points N              (default 11)
     --variant NAME          one suspect changed in the bench's copy of kniq_ana (VARIANTS below)
     --tmax S                the largest time step (default the deck's, 4 ps, as bench loop's)
+    --reltol R              the solver's relative tolerance (default ngspice's, 1e-3, as bench loop's)
+    --levels V,V,...        the held levels themselves, in place of --centre, --span and --points
 
 Printed figures (`name = number`), for each level k (0 the lowest VCTRL):
     vctrl_k_v              the held level
@@ -386,13 +388,13 @@ def environment(name):
 
 def main(argv):
     """benches/charge.py [--band B] [--icp I] [--centre V] [--span V] [--points N] [--variant NAME]
-    [--tmax S]"""
+    [--tmax S] [--reltol R] [--levels V,V,...]"""
     corner = environment("SIGNOFF_CORNER")
     key = corner.split("_")[0]
     if key not in CORNER_DEFAULTS:
         fail(f"no defaults for corner {corner}")
     band, icp, centre = CORNER_DEFAULTS[key]
-    span, count, variant, tmax = 4e-3, 11, "none", None
+    span, count, variant, tmax, reltol, given = 4e-3, 11, "none", None, None, None
     args = list(argv)
     try:
         while args:
@@ -414,6 +416,10 @@ def main(argv):
                 variant = value
             elif flag == "--tmax":
                 tmax = float(value)
+            elif flag == "--reltol":
+                reltol = float(value)
+            elif flag == "--levels":
+                given = [float(x) for x in value.split(",")]
             else:
                 fail(main.__doc__)
     except ValueError as error:
@@ -429,6 +435,10 @@ def main(argv):
         deck_text = set_params(DECK.read_text(), {"band": band, "icp": icp})
         if tmax is not None:
             deck_text = set_params(deck_text, {"tmax": tmax})
+        if reltol is not None:
+            deck_text, count = re.subn(r"(?m)^(\.option method=trap klu)$", rf"\g<1> reltol={reltol:g}", deck_text)
+            if count != 1:
+                raise ChargeError("benches/charge.sp has no one '.option method=trap klu' line")
         period = 1.0 / param(deck_text, "fin")
         t_rel = param(deck_text, "t_rel")
         # the window's end: the settling, MEAN_CYCLES + 1 cycles (the first edge may come up to a
@@ -439,13 +449,14 @@ def main(argv):
         with Pool(jobs=jobs_from_env()) as pool:
             points = pool.map(lambda a: run_point(pool, folder / f"p{a[0]:02d}", header, netlist, parent,
                                                   deck_text, vdd, a[1]),
-                              list(enumerate(levels(centre, span, count))))
+                              list(enumerate(given if given else levels(centre, span, count))))
     except (ChargeError, MeasureError) as error:
         fail(str(error))
     print(f"band = {band}")
     print(f"icp = {icp}")
     print(f"points = {len(points)}")
     print(f"tmax_ps = {param(deck_text, 'tmax') * 1e12:g}")
+    print(f"reltol = {reltol if reltol is not None else 1e-3:g}")
     write_table(points, folder / "charge_curve.txt",
                 f"{corner}, band {band}, icp {icp}, variant {variant}; one line a held VCTRL")
     try:

@@ -871,6 +871,32 @@ machine shared with other simulations.
 With every wire load doubled: earlier design only (the first loop, one PFD, fixed preset bands;
 `docs/wire2x.md`); not re-run on this circuit.
 
+### The loop's own charge curve (bench charge, transistors)
+
+Bench charge (`tclsh scripts/deck.tcl charge CORNER 1`, benches/charge.py on benches/charge.sp;
+design note "Closed loop: the loop's own charge curve at a held VCTRL"): the whole IP as bench
+loop instantiates it, 4 GHz, 50 % input, bench loop's band and ICP code 3, the correction codes 0,
+VCTRL held by the bench's source at a row of levels; at each, the phase error at both PFDs and
+the pumps' mean current into the source over 8 input cycles, 8.5 ns after PRESET's release. Same
+solver settings as bench loop (trap, largest step 4 ps, at ff 3 ps after the 4 ps run stopped,
+reltol 1e-3). Runs on the tree of commit 6866155 (tt) and f839f09 (ff), today's cells;
+docs/plots/charge_curve.png (scripts/charge_plot.py).
+
+| Corner | Band | Levels | Zero of the current (stable) | Dip | Hump between | Bench loop's rest (CI run of f280fa4) |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 0.2482 to 0.2562 V, 11 | -2.453 ps (0.25518 V) | +6.3 nA at -1.10 ps | +106 nA at -1.98 ps | -2.450 ps before the step, -1.055 ps after it |
+| ff_0.735V_0C | 4 | 0.2432 to 0.2528 V, 7 | -1.858 ps (0.25260 V) | +262 nA at -0.34 ps | +499 nA at -1.09 ps | -1.838 ps |
+
+ss_0.665V_100C was not run. The curve is S-shaped at both corners: one zero, where bench loop
+rests, and a dip that at tt comes within 6 nA of zero, where bench loop rested after the 40 ps step
+(VCTRL moves there by about 0.003 ps of error a cycle), with a stretch between them where the
+current grows as the error moves away from the dip. Each PFD and pump carries half of it (the
+falling PFD's pump idle); without the EARLY flip-flops it stays (their share changes with the
+error near lock, by +200 to -46 nA at tt). The PFD and pump alone (a scratch block deck, tt)
+give a jagged curve at bench loop's kind of time step and a straight line (130 nA a ps, zero at
+-2.00 ps) at a fine one (largest step 0.5 ps, reltol 1e-4): the solver's error in a PFD's net
+charge, 20 to 30 nA at the coarse step, is the size of the stretch. The whole IP at the fine step (tt) was started and had not finished when this section was written.
+
 ## Deterministic jitter (bench djit, transistors)
 
 Bench djit (benches/djit.py with benches/djit.sp; measurement in model/kniq/tie.py): the analog IP
