@@ -895,7 +895,16 @@ falling PFD's pump idle); without the EARLY flip-flops it stays (their share cha
 error near lock, by +200 to -46 nA at tt). The PFD and pump alone (a scratch block deck, tt)
 give a jagged curve at bench loop's kind of time step and a straight line (130 nA a ps, zero at
 -2.00 ps) at a fine one (largest step 0.5 ps, reltol 1e-4): the solver's error in a PFD's net
-charge, 20 to 30 nA at the coarse step, is the size of the stretch. The whole IP at the fine step (tt) was started and had not finished when this section was written.
+charge, 20 to 30 nA at the coarse step, is the size of the stretch.
+
+The whole IP at a finer step (tt, largest step 1 ps; scratch runs of the same bench; transistors):
++233.2 / -17.2 / -258.5 nA at 0.2498 / 0.2530 / 0.2562 V (errors -1.199 / -1.985 / -2.777 ps),
+against +6.3 / +106.2 / -173.7 nA at the 4 ps step: the current falls at every step, one zero at
+about -1.94 ps. At 0.2498 V: 4 ps +6.3 nA, 2 ps +154.9 nA, 1 ps +233.3 nA (reltol 1e-4 at 4 ps:
++6.25 nA, no change; reltol 1e-4 with 1 ps: +233.2 nA). So the dip, the hump and the loop's two
+resting states at tt come from bench loop's 4 ps largest step, not from the circuit, and the
+figures of this section's bench loop tables (static error, model_error_pct) carry that step's
+error. Bench loop itself at a 1 ps step: not run to the end at the time of writing (design note).
 
 ## Deterministic jitter (bench djit, transistors)
 

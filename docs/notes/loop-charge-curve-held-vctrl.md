@@ -93,11 +93,46 @@ through -2.00 ps. So at tmax 2 ps and reltol 1e-3 the solver's error in one PFD 
 charge is some 20 to 30 nA, 0.15 to 0.2 ps of error's worth, and it changes with the offset: the
 size of the stretch's excursion in the whole IP (about 100 nA for two PFDs).
 **Attempt 4: the whole IP at the fine step** (bench charge, tt, `--tmax 1e-12 --reltol 1e-4`,
-levels 0.2498, 0.2530 and 0.2562 V): not finished when this note was written.
+scratch runs of benches/charge.py outside deck.tcl with deck.tcl's tt header and netlist; transistors;
+a level took 14 minutes of wall time against 8 to 9 at bench loop's step, three runs side by side):
 
-**Not found / next.** No element of the circuit was found to hold the stretch; the block runs
-point at the solver: at bench loop's time step the net charge of one PFD and pump is wrong by as
-much as the stretch's excursion, and the error changes with the offset. Next: the whole-IP curve
-at the fine step (attempt 4); if the stretch goes there, bench loop's tolerances (reltol, the
-largest step) are what to change, not a cell, and the loop's two states and most of
-model_agreement's miss are the solver's.
+| VCTRL (V) | 0.2498 | 0.2514 | 0.2530 | 0.2562 |
+|---|---|---|---|---|
+| error at bench loop's step / fine (ps) | -1.102 / -1.199 | -1.525 / -1.595 | -1.978 / -1.985 | -2.674 / -2.777 |
+| current at bench loop's step / fine (nA) | +6.3 / +233.2 | +55.3 / +109.5 | +106.2 / -17.2 | -173.7 / -258.5 |
+
+(0.2514 V at a 1 ps largest step and reltol 1e-3, run build/h/charge_tt_fine3: the setting that
+matters, below.)
+
+At the fine step the current falls at every step as VCTRL rises, across the dip and the hump
+(by 124 and 127 nA over the two 1.6 mV steps from 0.2498 to 0.2530 V, 0.31 uA a ps of error for
+the two PFDs, against the 0.26 uA a ps of two pumps' 32 uA over a 250 ps cycle; by 241 nA over
+the next 3.2 mV): no stretch at these levels, one zero at -1.93 ps (0.25278 V, by linear
+interpolation). The line's error at a held level moved too (-0.10 ps at 0.2498 and 0.2562 V).
+Four levels 1.6 to 3.2 mV apart do not rule out a stretch narrower than 0.4 ps between them.
+
+Which setting matters (the same deck at 0.2498 V, one level a run): reltol 1e-4 with the 4 ps
+largest step gave +6.25 nA and -1.1022 ps, the coarse run's figures to the digit (reltol alone
+changes nothing); the largest step at 2 ps gave +154.9 nA and -1.208 ps, at 1 ps +233.3 nA
+and -1.199 ps (with reltol 1e-4 as well +233.2 nA, -1.199 ps). A 0.5 ps run of the same level was started and had not ended when this was written. The error has settled to
+0.01 ps by the 2 ps step; the current, a small difference of two large pulses, has not.
+
+**Cause.** Not an element of the circuit: the transient solver's error at bench loop's settings
+(trap, largest step 4 ps, reltol 1e-3). The net charge of a PFD and pump a cycle is the small
+difference of two pulses of some 1.4 fC each (32 uA for some 45 ps); an error of 1 % in it is
+15 aC, 0.24 ps of error's worth at 64 aC a ps (two pumps), and where the solver puts its time
+points near the UP and DN edges moves with the time between REF and FB. At the coarse step that
+error changes with the offset by as much as the loop's charge changes with it over 1 to 2 ps
+(the block deck: 20 to 30 nA a PFD), so the curve bends into a dip and a hump, the loop gets a
+second near-zero, and which one it rests at depends on where it comes from: the two resting
+states and the slides that speed up follow from it. The move after the hold's edge in the
+review's 2 GHz run was not examined here; a small disturbance near a dip of such a curve would
+move the loop over its runaway stretch.
+
+**Mend / next.** What holds the second state is bench loop's largest time step, not a cell: no
+cell was changed, and bench line, djit and model, which simulate nothing that changed, were not
+rerun. The mend is bench loop at a largest step of 1 ps or less, at every corner. It is not landed
+here: its figures at every corner (lock, static error, model_error_pct, power) and the runs with
+steps of +20, -20 and +40 ps need new runs, each at some 1.7 times the CPU of today's (a level of
+bench charge took 14 against 8 to 9 minutes of wall time), and CI's longest bench would grow with
+it. LOOP_TT
