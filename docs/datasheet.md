@@ -898,10 +898,11 @@ give a jagged curve at bench loop's kind of time step and a straight line (130 n
 charge, 20 to 30 nA at the coarse step, is the size of the stretch.
 
 The whole IP at a finer step (tt, largest step 1 ps; scratch runs of the same bench; transistors):
-+233.2 / -17.2 / -258.5 nA at 0.2498 / 0.2530 / 0.2562 V (errors -1.199 / -1.985 / -2.777 ps),
-against +6.3 / +106.2 / -173.7 nA at the 4 ps step: the current falls at every step, one zero at
-about -1.94 ps. At 0.2498 V: 4 ps +6.3 nA, 2 ps +154.9 nA, 1 ps +233.3 nA (reltol 1e-4 at 4 ps:
-+6.25 nA, no change; reltol 1e-4 with 1 ps: +233.2 nA). So the dip, the hump and the loop's two
++233.2 / +109.5 / -17.2 / -138.0 / -258.5 nA at 0.2498 / 0.2514 / 0.2530 / 0.2546 / 0.2562 V
+(errors -1.199 / -1.595 / -1.985 / -2.372 / -2.777 ps), against +6.3 / +55.3 / +106.2 / +62.1 /
+-173.7 nA at the 4 ps step: a straight line, one zero at -1.93 ps (0.25278 V). At 0.2498 V: 4 ps
++6.3 nA, 2 ps +154.9 nA, 1 ps +233.3 nA, 0.5 ps +237.0 nA (reltol 1e-4 at 4 ps: +6.25 nA, no
+change). So the dip, the hump and the loop's two
 resting states at tt come from bench loop's 4 ps largest step, not from the circuit, and the
 figures of this section's bench loop tables (static error, model_error_pct) carry that step's
 error. Bench loop itself at a 1 ps step: not run to the end at the time of writing (design note).

@@ -96,25 +96,25 @@ size of the stretch's excursion in the whole IP (about 100 nA for two PFDs).
 scratch runs of benches/charge.py outside deck.tcl with deck.tcl's tt header and netlist; transistors;
 a level took 14 minutes of wall time against 8 to 9 at bench loop's step, three runs side by side):
 
-| VCTRL (V) | 0.2498 | 0.2514 | 0.2530 | 0.2562 |
-|---|---|---|---|---|
-| error at bench loop's step / fine (ps) | -1.102 / -1.199 | -1.525 / -1.595 | -1.978 / -1.985 | -2.674 / -2.777 |
-| current at bench loop's step / fine (nA) | +6.3 / +233.2 | +55.3 / +109.5 | +106.2 / -17.2 | -173.7 / -258.5 |
+| VCTRL (V) | 0.2498 | 0.2514 | 0.2530 | 0.2546 | 0.2562 |
+|---|---|---|---|---|---|
+| error at bench loop's step / fine (ps) | -1.102 / -1.199 | -1.525 / -1.595 | -1.978 / -1.985 | -2.328 / -2.372 | -2.674 / -2.777 |
+| current at bench loop's step / fine (nA) | +6.3 / +233.2 | +55.3 / +109.5 | +106.2 / -17.2 | +62.1 / -138.0 | -173.7 / -258.5 |
 
-(0.2514 V at a 1 ps largest step and reltol 1e-3, run build/h/charge_tt_fine3: the setting that
-matters, below.)
+(0.2514 and 0.2546 V at a 1 ps largest step and reltol 1e-3, run build/h/charge_tt_fine3: the
+setting that matters, below.)
 
 At the fine step the current falls at every step as VCTRL rises, across the dip and the hump
-(by 124 and 127 nA over the two 1.6 mV steps from 0.2498 to 0.2530 V, 0.31 uA a ps of error for
-the two PFDs, against the 0.26 uA a ps of two pumps' 32 uA over a 250 ps cycle; by 241 nA over
-the next 3.2 mV): no stretch at these levels, one zero at -1.93 ps (0.25278 V, by linear
+(by 124, 127, 121 and 121 nA over the four 1.6 mV steps from 0.2498 to 0.2562 V, some 0.3 uA a
+ps of error for the two PFDs, against the 0.26 uA a ps of two pumps' 32 uA over a 250 ps cycle):
+a straight line, no stretch at these levels, one zero at -1.93 ps (0.25278 V, by linear
 interpolation). The line's error at a held level moved too (-0.10 ps at 0.2498 and 0.2562 V).
-Four levels 1.6 to 3.2 mV apart do not rule out a stretch narrower than 0.4 ps between them.
+Five levels 1.6 mV apart do not rule out a stretch narrower than 0.4 ps between them.
 
 Which setting matters (the same deck at 0.2498 V, one level a run): reltol 1e-4 with the 4 ps
 largest step gave +6.25 nA and -1.1022 ps, the coarse run's figures to the digit (reltol alone
 changes nothing); the largest step at 2 ps gave +154.9 nA and -1.208 ps, at 1 ps +233.3 nA
-and -1.199 ps (with reltol 1e-4 as well +233.2 nA, -1.199 ps). A 0.5 ps run of the same level was started and had not ended when this was written. The error has settled to
+and -1.199 ps (with reltol 1e-4 as well +233.2 nA, -1.199 ps). At 0.5 ps +237.0 nA and -1.206 ps: within 4 nA and 0.007 ps of the 1 ps run, so 1 ps is converged to about 0.015 ps of error's worth. The error has settled to
 0.01 ps by the 2 ps step; the current, a small difference of two large pulses, has not.
 
 **Cause.** Not an element of the circuit: the transient solver's error at bench loop's settings
@@ -135,4 +135,8 @@ rerun. The mend is bench loop at a largest step of 1 ps or less, at every corner
 here: its figures at every corner (lock, static error, model_error_pct, power) and the runs with
 steps of +20, -20 and +40 ps need new runs, each at some 1.7 times the CPU of today's (a level of
 bench charge took 14 against 8 to 9 minutes of wall time), and CI's longest bench would grow with
-it. LOOP_TT
+it. A run of bench loop's deck at tt with the 1 ps step (benches/loop.py's run_loop on a scratch
+copy of benches/loop.sp, band 2, ICP 3, the 40 ps step, reltol 1e-4 too, which does not matter)
+was started; it had not ended when this note was written. Next: that run at every corner, with
+steps of +20, -20 and +40 ps and 40 flat cycles after the last movement; bench charge at
+ss_0.665V_100C (not run) and at ff at the 1 ps step (not run).
