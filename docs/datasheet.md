@@ -905,7 +905,10 @@ The whole IP at a finer step (tt, largest step 1 ps; scratch runs of the same be
 change). So the dip, the hump and the loop's two
 resting states at tt come from bench loop's 4 ps largest step, not from the circuit, and the
 figures of this section's bench loop tables (static error, model_error_pct) carry that step's
-error. Bench loop itself at a 1 ps step: not run to the end at the time of writing (design note).
+error. Bench loop's deck at tt with a 1 ps largest step (scratch run of run_loop, band 2, the 40 ps
+step; transistors; no model comparison): static error -1.852 ps before the step and -1.850 ps over
+the last 20 cycles (back), lock error 1.86 ps, wander 0.015 ps, power 1.027 mW, worst spacing
+0.84 ps. ss and ff, and the +20 / -20 ps steps, were not run at the 1 ps step.
 
 ## Deterministic jitter (bench djit, transistors)
 

@@ -137,6 +137,10 @@ steps of +20, -20 and +40 ps need new runs, each at some 1.7 times the CPU of to
 bench charge took 14 against 8 to 9 minutes of wall time), and CI's longest bench would grow with
 it. A run of bench loop's deck at tt with the 1 ps step (benches/loop.py's run_loop on a scratch
 copy of benches/loop.sp, band 2, ICP 3, the 40 ps step, reltol 1e-4 too, which does not matter)
-was started; it had not ended when this note was written. Next: that run at every corner, with
+(scratch run build/h/lf/run_tt, transistors, 47 minutes of wall time): static error -1.852 ps
+over the 20 cycles before the step, -1.850 ps over the run's last 20 (back, +0.003 ps; at 4 ps it
+rested at -1.055 after -2.450 ps), lock error 1.86 ps, wander 0.015 ps, power 1.027 mW, worst
+spacing 0.84 ps, step peak 1.93 ps, DAC A at code 1; no model comparison was made. Next: that run
+at every corner, with
 steps of +20, -20 and +40 ps and 40 flat cycles after the last movement; bench charge at
 ss_0.665V_100C (not run) and at ff at the 1 ps step (not run).
