@@ -28,9 +28,10 @@
 + C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 VDD VSS
 * The reference loop
 xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
-* rising-edge PFD (ref, fb); its EARLY is the band search's
+* rising-edge PFD (ref, fb); its EARLY is the band search's first pass and the lock detector's
 xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
-* falling-edge PFD (ref_n, fb_n); its EARLY drives only a dummy load equal to EARLY's
+* falling-edge PFD (ref_n, fb_n); its EARLY is the port EARLY_N (the band search's second pass), and
+* still carries the dummy load, equal to EARLY's, that it drove before it was a port
 xpfdn ref_n fb_n upn upbn dnn dnbn early_n VDD VSS pfd_clr kniq_pfd
 xearly_n_load VSS VDD early_n early_n_dummy INVx1_ASAP7_75t_R
 * one pump a PFD, both at ICP, into the one loop capacitor
