@@ -55,11 +55,11 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit f280fa4 beside a copy of the shared
-folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (420 tests),
-and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the pending list
-(spec: 22 of 25 items passed, 2343 s; faults: 4 of 4 caught, 1765 s; 4166 s, 69 minutes, from the
-start of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
+Figures of the run `bash .ci/run` on a clean clone of commit 207ace0 beside a copy of the shared
+folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (543 tests
+passed, 30 listed misses as strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF
+OPEN, every failing item on the pending list (spec: 22 of 25 items passed, 1496 s; faults: 4 of 4
+caught, 1510 s; 3124 s, 52 minutes, from the start of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
 build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml): their
 rows give the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG,
 schematics with estimated wire loads), "M" from the phase-domain model with its parameters from
@@ -67,24 +67,39 @@ transistor block runs of the same bench at the same corner, "E" an estimate (mod
 sensitivities and `.noise`), "STA" from the flow's static timing of the routed logic with the
 kit's Liberty.
 
-What changed since the CI run of acef4ec (61 minutes): the divider is clocked through a kit INVx1
-from ref, and the three dummy dividers on fb, ref_n and fb_n are the same INVx1 loaded by another
-(design note "Closed loop: a period-2 phase error from the divider's clock load": a TSPC stage's
-clock load follows its toggling state, and the PFD compared REF and FB through two dividers whose
-relative phase the start-up drew): the lock wander fell from 0.023 / 0.186 / 0.521 ps to 0.013 /
-0.016 / 0.011 ps (tt / ss / ff), the static error moved to -2.45 / +0.22 / -1.84 ps, and at tt the
-loop now rests at a second state after the 40 ps step (-1.06 ps after -2.45 ps; design note
-"Closed loop: a second resting state after the step, which moves with the static error"), which
-takes model_agreement there to 58.3 % (17.3 % at ss, met there; 32.9 % at ff). The per-phase trim's
-algorithm is written in the logic's Python mirror (model/kniq/logic.py, TrimPP: a duty loop a
-phase and three spacing loops, each a chopped two-point search; datasheet, section "Per-phase
-trim: the algorithm"), with its constants in kniq_pkg and no RTL module yet. Under study and not
-in the IP: the per-phase detector sized (kniq_qdet_pp: duty 1.78 ps at abs(mean) + 3 sigma, the
-spacings at rest 0.91 to 1.58 ps and the fourth 1.89 ps, tt, 10 seeds; section "Trim error
-budget"), the actuators' range at every corner (kniq_ddac 9 bits: +53.9 / -35.5 ps of high time at
-tt, +74.5 / -53.3 at ss, +53.9 / -33.1 at ff; kniq_sdac +22.6 / -23.1, +28.1 / -24.3, +18.1 /
--25.6 ps; section "Trim actuators (not yet in the IP)"), and a first closed-loop run of the IP
-with them (design note "Per-phase trim in the whole IP: a first closed-loop run").
+What changed since the CI run of f280fa4 (69 minutes):
+- The locked rows now stand longest bench first (loop, quad, duty, djit, flow, model, line,
+  logic), and the sign-off command starts each bench's runs in that order: bench loop at every
+  corner starts at once, and the spec phase took 1496 s against 2343 s (section "CI's time").
+- The band search runs twice at VMID, once on each PFD's EARLY (kniq_ana's new port EARLY_N,
+  kniq_ctrl's early_n_i), and takes the mean of the two bands rounded up: the rising PFD's decision
+  balances at a line of (1 - duty) x T, the falling one's at duty x T, and their mean at T/2
+  whatever the input's duty (design note "Band search: the balance lay at the input's duty, not at
+  half a period"). At 50 % the bands are the same as before; at 40 to 60 % input the model's lock
+  voltages now lie within 81 mV of VMID (before: 212 mV above to 163 mV below). Bench logic now
+  starts at 40, 45, 55 and 60 % input at 2 and 4 GHz at every corner: 404 checks, 0 failures, and
+  12 listed misses, the cold starts whose duty the present correction DACs cannot trim (cal_fail;
+  signoff/pending, startup-duty-range). The cold start at 2 GHz costs the second search: 2.38 /
+  2.25 / 2.02 us (tt / ss / ff; 2.02 / 1.98 / 1.85 before), and the flow's slow setup slack fell
+  to 15.47 ps (28.81 ps) with 3452 cells (3275).
+- The loop's second resting state after the step is bench loop's 4 ps largest time step, not the
+  circuit: bench charge (benches/charge.py, not in CI) holds VCTRL at a row of levels in the whole
+  IP and takes the pumps' mean current at each; at the 4 ps step the curve has a dip that nearly
+  reaches zero where bench loop rests the second time, at a 1 ps step it is a straight line with
+  one zero, and bench loop's deck at tt with a 1 ps step comes back after the 40 ps step (-1.852
+  -> -1.850 ps; a scratch run, not in CI). The finer step is not in bench loop yet: it costs about
+  1.7 times the CPU of CI's longest bench (signoff/pending, loop-rest-memory; design note "Closed
+  loop: the loop's own charge curve at a held VCTRL").
+- Under study and not in the IP: the per-phase detector's phase loads made equal in every SEL
+  state (kniq_qdet_pp's phase-load dummies: the high-time spread over SEL 0.117 -> 0.011 ps at tt,
+  spacings under 0.001 ps; design note "Per-phase detector: the phases' loads changed with SEL"),
+  the comparator's offset from a mismatch run (6.5 mV sigma at tt, 10 seeds x 4), a near-linear
+  shift DAC (kniq_sdac: one-code step ratio 27 / 9.8 / 61 -> 2.42 / 302 / 3.53 at tt / ss / ff,
+  against the factor of 2 aimed at: signoff/pending, sdac-linearity), the trim's algorithm with a
+  clip counted as saturation and a rest in SEL 1 once settled, and the trim error budget at three
+  corners from the cells as built (datasheet, section "Trim error budget": spacings 0 to 2 at most
+  1.74 / 2.16 / 1.75 ps and the fourth 2.34 / 3.25 / 2.21 ps, duty 1.83 / 2.39 / 2.04 ps of high
+  time pooled, against 2 and 2.5 ps).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -98,19 +113,19 @@ with them (design note "Per-phase trim in the whole IP: a first closed-loop run"
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
 | deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.89 ps | 2.03 ps | 1.44 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
-| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.02 us | 1.98 us | 1.85 us | M | met |
+| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.38 us | 2.25 us | 2.02 us | M | met |
 | power (loop.power_mw) | <= 4 mW | 1.03 mW (ss 0.82, ff 1.40 mW, reported) | | | T | met |
 | lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 2.45 ps | 0.22 ps | 1.84 ps | T | met |
 | lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.013 ps | 0.016 ps | 0.011 ps | T | met |
 | static_phase_error (reported) | | -2.45 ps | +0.22 ps | -1.84 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 58.3 % (model kick 0.90 ps; the transistors rest 1.40 ps off after the step) | 17.3 % (0.32 ps) | 32.9 % (1.54 ps) | M against T | not met (pending) |
-| logic_bench (logic.failures) | 0 | 0 (of 181 checks) | | | RTL around M | met |
+| model_agreement (loop.model_error_pct) | <= 20 % | 58.3 % (model kick 0.90 ps; the transistors rest 1.40 ps off after the step, a state that bench loop's 4 ps largest time step makes: loop-rest-memory) | 17.3 % (0.32 ps) | 32.9 % (1.54 ps) | M against T | not met (pending) |
+| logic_bench (logic.failures) | 0 | 0 (of 404 checks; 12 listed misses: startup-duty-range) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
 | flow_period (flow.period_ns) | <= 2.0 ns | 2.0 ns | | | STA | met |
 | flow_derate (flow.derate_pct) | >= 5 % | 5 % (read from the final SDC) | | | STA | met |
-| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 28.81 / 71.96 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
-| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 322.39 / 31.16 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
+| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 15.47 / 71.19 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
+| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 316.34 / 30.53 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
 - Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
@@ -136,8 +151,8 @@ Reported beside the rows (same run unless named):
   band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of the
   pump's window or more inside it), from the block runs of the same run. At ff the loop's run
   stopped at a 4 ps largest time step and went again at 3 ps, as before.
-- The logic's layout (bench flow, STA, the same run): 3275 cells, 366.66 um^2 of cells in a core
-  of 745.12 um^2 (49.2 %), OpenSTA's worst setup skew 42.77 ps (slow) and 33.43 ps (fast); the flow's own `make
+- The logic's layout (bench flow, STA, the same run): 3452 cells, 387.03 um^2 of cells (49.6 %
+  of the core), OpenSTA's worst setup skew 45.83 ps (slow) and 33.78 ps (fast); the flow's own `make
   lvs` fails as installed and was left out, its `make drc` was not run (datasheet, section "The
   logic's layout"; the routed block in `docs/plots/logic_layout.png`).
 - The figures of every block, the correction's range and LSB, and the register map are in
@@ -152,54 +167,56 @@ What CI runs: make test (about half a minute), then `signoff run signoff/kniq.to
 phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
 logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
 reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of the CI run of f280fa4 (generated by `python3
+with 8 // 4 = 2 cores each. The table of the CI run of 207ace0 (generated by `python3
 scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
 files, CPU minutes from the `bench_cpu_s` line that every command bench prints as it ends, the
 bench and every process it waited for):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 16.7 | 17.8 |
-| spec | djit | ss_0.665V_100C | 13.9 | 14.7 |
-| spec | djit | tt_0.70V_25C | 14.7 | 15.4 |
-| spec | flow | tt_0.70V_25C | 17.3 | 25.7 |
-| spec | line | ff_0.735V_0C_temp_0 | 5.6 | 5.5 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.2 | 3.1 |
-| spec | line | ss_0.665V_100C_temp_0 | 5.1 | 5.0 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.2 | 4.1 |
-| spec | line | tt_0.70V_25C_temp_0 | 3.8 | 3.7 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.3 | 3.3 |
-| spec | logic | tt_0.70V_25C | 1.2 | 1.0 |
-| spec | loop | ff_0.735V_0C | 27.2 | 27.2 |
-| spec | loop | ss_0.665V_100C | 20.7 | 20.4 |
-| spec | loop | tt_0.70V_25C | 20.5 | 20.8 |
-| spec | model | ff_0.735V_0C | 12.2 | 11.9 |
-| spec | model | ss_0.665V_100C | 11.9 | 11.8 |
-| spec | model | tt_0.70V_25C | 13.3 | 13.2 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 1.1 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.1 | 1.2 |
-| fault flow_derate_left_out | (whole rerun) |  | 17.0 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 17.0 | 25.9 |
-| fault lcap_short_length | (whole rerun) |  | 17.3 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 10.0 | 13.5 |
-| fault lcap_short_length | model | ss_0.665V_100C | 7.3 | 10.7 |
-| fault lcap_short_length | model | tt_0.70V_25C | 7.2 | 12.0 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 29.4 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 16.1 | 19.3 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 13.2 | 14.9 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.8 | 15.1 |
+| spec | djit | ff_0.735V_0C | 17.3 | 16.0 |
+| spec | djit | ss_0.665V_100C | 14.8 | 13.6 |
+| spec | djit | tt_0.70V_25C | 14.1 | 13.9 |
+| spec | flow | tt_0.70V_25C | 17.1 | 24.2 |
+| spec | line | ff_0.735V_0C_temp_0 | 4.6 | 4.6 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.1 | 3.0 |
+| spec | line | ss_0.665V_100C_temp_0 | 4.4 | 4.3 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.1 | 4.1 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.5 | 3.4 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.3 | 3.2 |
+| spec | logic | tt_0.70V_25C | 1.5 | 1.8 |
+| spec | loop | ff_0.735V_0C | 24.4 | 24.0 |
+| spec | loop | ss_0.665V_100C | 20.4 | 19.1 |
+| spec | loop | tt_0.70V_25C | 20.5 | 19.1 |
+| spec | model | ff_0.735V_0C | 9.3 | 11.7 |
+| spec | model | ss_0.665V_100C | 11.0 | 11.8 |
+| spec | model | tt_0.70V_25C | 13.0 | 12.0 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 1.6 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.6 | 1.8 |
+| fault flow_derate_left_out | (whole rerun) |  | 15.1 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.1 | 23.7 |
+| fault lcap_short_length | (whole rerun) |  | 16.2 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 8.5 | 11.5 |
+| fault lcap_short_length | model | ss_0.665V_100C | 7.7 | 11.1 |
+| fault lcap_short_length | model | tt_0.70V_25C | 7.8 | 12.8 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 25.1 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 11.7 | 14.5 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 13.4 | 14.4 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.4 | 14.2 |
 
-69 minutes (spec 2343 s, faults 1765 s), against 61 in the CI run of acef4ec (spec 2192 s, faults
-1431 s) and 81 in that of e7170f5, on the same kind of machine, otherwise idle. What moved: bench
-loop at ff 27.2 min of wall against 23.7 (it ends the spec phase: it started 11.9 minutes in,
-when a model run freed its slot, and ended at 39.0; its 4 ps run still stops and it runs again at
-3 ps), bench djit at ff 16.7 against 15.2 and its VBP-filter fault rerun at ff 16.1 against 11.6 (the faults'
-phase ends with that fault's second round, 29.4 minutes in all against 23.8), bench flow 17.3
-against 14.8 (3275 cells in both: the RTL package's new constants are read by no module). The divider's inverters stay in bench djit's
-copy of kniq_ana, which leaves the divider out, so that ref_d there drives only its wire: a small
-fast node of the kind that design note 'Bench loop: "time step too small" at ff with the 4 ps
-largest step' found Newton points running away at; whether it is the cause of djit's longer run
-at ff was not run.
+52 minutes (spec 1496 s, faults 1510 s), against 69 in the CI run of f280fa4 (spec 2343 s, faults
+1765 s), 61 in that of acef4ec and 81 in that of e7170f5, on the same kind of machine, otherwise
+idle. What moved: the locked limits now list the rows longest bench first, and the sign-off
+command starts each bench's runs in the order in which its rows first appear, so that bench loop
+ran at every corner from the spec phase's start; bench loop at ff (24.4 min of wall, its 4 ps run
+stopping and going again at 3 ps as before) now ends the spec phase at 24.9 minutes, where in the
+run of f280fa4 it started 11.9 minutes in and ended at 39.0. The faults' phase still ends with the
+VBP-filter fault's djit reruns at three corners on two cores (two rounds, 25.1 minutes in all). The
+second band-search pass moved bench logic from 1.2 to 1.5 minutes and left bench flow at 17.1
+(3452 cells against 3275). The order is the locked file's, not a change of the project's, and the
+45 minutes asked are still not met: the spec phase is now bench loop at ff, the faults' phase the
+djit fault's two rounds. A 1 ps largest step in bench loop, which the loop's resting state needs
+(signoff/pending, loop-rest-memory), would cost it about 1.7 times its CPU time.
 
 Attempt 3 at the 45 minutes, and what it found:
 - The ff loop's stop at the 4 ps largest step has its cause (the same design note): one Newton
@@ -258,6 +275,7 @@ While designing:
     make line-skew                                # the output spacings at nominal, every corner
     make quad                                     # quadrature with mismatch, 20 seeds, every corner
     make duty                                     # duty after trim, 40 to 60 % input, every corner
+    make sim BENCH=charge CORNER=tt_0.70V_25C    # the loop's own charge curve at a held VCTRL (not in CI)
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
     make flow                                     # the logic through the stock OpenROAD flow, timed slow and fast
@@ -272,7 +290,7 @@ bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `det_pp.py` for the per-phase detector and `act.py` for the trim actuators under study); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act) |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `det_pp.py` for the per-phase detector and `act.py` for the trim actuators under study, `charge.py` for the loop's charge curve at a held VCTRL); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
 | `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
 | `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |

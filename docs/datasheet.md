@@ -1790,37 +1790,37 @@ without the patch).
 ## What is not met or not run
 
 `signoff/pending` lists every row of the specification not yet met and every part not yet built,
-with its reason; CI prints it. From the runs on this page:
+with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 207ace0
+(README, section "Results"). From the runs on this page:
 
-- Quadrature error after trim (bench quad, not in CI): 14.96 ps at tt over 16 of 20 fixed seeds
-  (4 seeds failed to settle or to trip; commit 0e74438), pre-trim 16.24 ps; ss and ff not run.
-- Duty after trim (bench duty): every trimmed duty misses 49 to 51 % at tt; the duty loops do not
-  see a pair's common duty, and at 40 and 60 % input the duty codes reach +-31.
-- Correction range: the duty DAC on the buffer inputs moves +11.82 / -12.75 ps at tt, short of the
-  design target; neither DAC was run at ss or ff on the buffer inputs.
-- Trim actuators under study (kniq_ddac, kniq_sdac; not in the IP; section "Trim actuators (not yet
-  in the IP)"): ranges met at every corner (duty +53.9 / -33.1 ps of high time at ff, the weakest;
-  shift +18.1 / -25.6 ps at ff) and monotonic under mismatch at the three corners (commit
-  8f33fe1), but the shift DAC's edges differ at its later end (the high time 7.4 to 19.5 ps shorter
-  at code 0) and the duty DAC has 20 transistors (9 bits) against the aim of 18.
-- Random jitter: met on the present design by bench model's estimate (0.434, 0.470 and 0.335 ps at
-  tt, ss and ff, commit fc829be; design note "Random jitter, attempt 3: a fixed capacitor for the
-  load that did not grow", section Landed). Not re-run on it: bench noise (the design aid, its
-  tables above are of the earlier design) and the phase-noise plot; the tap stage's edge figures,
-  the line's mismatch runs and bench dac were made with the earlier cells.
-- Model agreement: 27.2 % at tt, 20.1 % at ss, 25.5 % at ff against 20 % (bench loop on the tree
-  of commit 9f3be68, the PFD's reset NAND of equal loads; not yet in a CI run); before it 94.9 /
-  38.8 / 27.2 % (the CI run of commit 49a4df2), on the earlier cells 27.8 / 13.3 / 23.1 % (commits
-  e89fc18 and 2dee94a, not in CI). The transistor loop now returns to its static error after the
-  step at every corner; the model's kick is 1.6 to 2.0 times the transistors' (section "Bench loop
-  with its band rule and the model from the transistors' lock").
-- Static phase error: -1.92 / +0.57 / -1.70 ps at tt / ss / ff (the same runs; -7.30 / -4.06 /
-  -6.37 ps before), under 1 ps at ss only. With every reset NAND tried the block decks put ss
-  about 3.3 ps above ff (design note "Closed loop: the static phase error is the reset NAND's
-  unequal load on the PFD's two sides").
-- The first closed-loop table predates the quadrature DACs and the first deterministic-jitter
-  table the second pump and the quadrature DACs; the present design's runs of both have them.
+- Quadrature error after trim (bench quad, not in CI): 14.96 ps at tt over 16 of 20 fixed seeds on
+  the present detector kniq_qdet (commit 0e74438), pre-trim 16.24 ps; ss and ff not run. The
+  per-phase trim that is to replace it is not in the IP: its budget as built (section "Trim error
+  budget": detector mismatch runs of 10 / 5 / 3 seeds at tt / ss / ff, the quantisation from the
+  model) gives spacings 0 to 2 at most 1.74 / 2.16 / 1.75 ps and the fourth 2.34 / 3.25 / 2.21 ps
+  against 2 ps.
+- Duty after trim (bench duty, not in CI): every trimmed duty of the present design misses 49 to
+  51 % at tt (commit d47d5ec). The per-phase trim's budget as built: 1.83 / 2.39 / 2.04 ps of high
+  time pooled, the worst phase 2.15 / 3.26 / 2.07 ps, against 2.5 ps.
+- Start-up at 40 to 60 % input: the band search aims at half a period whatever the duty (both
+  PFDs' EARLY); bench logic's 24 cold starts at 40, 45, 55 and 60 % at 2 and 4 GHz end done in 12
+  cases and in cal_fail in 12 (listed misses: the present duty DACs at the buffer inputs cannot
+  trim that far; the per-phase trim's kniq_ddac covers 4 GHz at 40 and 60 % and 2 GHz at 40 % only
+  just, not 2 GHz at 60 %).
+- The shift DAC under study (kniq_sdac, commit ebbb4e3): one-code steps within a factor of 2.42 /
+  302 / 3.53 at tt / ss / ff, against the factor of 2 aimed at; every code not measured (22 sampled
+  codes). TrimPP on those tables leaves 0 to 11 of 200 model plants neither settled nor saturated
+  (listed misses).
+- The loop's second resting state after the step (tt) and most of model agreement's miss there:
+  bench loop's 4 ps largest time step (section "The loop's own charge curve"); bench loop at a
+  1 ps step was run at tt only, outside CI, and without the model comparison. Model agreement in
+  CI: 58.3 / 17.3 / 32.9 % at tt / ss / ff against 20 %.
+- Static phase error: -2.45 / +0.22 / -1.84 ps at tt / ss / ff in CI (-1.85 ps at tt at a 1 ps
+  step), under 1 ps at ss only.
+- The loop's start from VMID is 20 ps or more at ff only (-17.3 / -3.8 / -21.7 ps).
+- Random jitter: an estimate (bench model); bench noise (the design aid) and the phase-noise plot
+  were not re-run on the present cells.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
-- The logic's OpenROAD flow: every flow row met (bench flow at commit 8bbdd3f, section "The logic's
-  layout"), but one run takes 24 min 27 s of wall time with two cores, not the few minutes aimed
-  at; the flow's `make lvs` (fails as installed) and `make drc` were not run.
+- The logic's OpenROAD flow: every flow row met in CI; the flow's `make lvs` fails as installed
+  and is left out, its `make drc` was not run.
+- CI takes 52 minutes on 8 cores, against the specification's aim of 30.
