@@ -10,22 +10,33 @@
 *   (the first PFD alone would lock it at (1 - duty) x period)
 *   CLR of both PFDs = PRESET or not EN (kit cells): cleared, UP and DN low, during the preset
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
-*   pump, the DACs and the detector; VMID, the preset level of VCTRL
+*   pumps and the detector slices' tails (the trim DACs take no bias line); VMID, the preset level of VCTRL
 *   ref -> a kit inverter -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
-*   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with a kniq_dac (duty) and a
-*   kniq_qdac (quadrature, gated by its phase output) on each buffer input; each bi node is seen
-*   by its buffer and its two DACs alone, so no code moves ref, fb, ref_n, fb_n, CKL or a cell's
-*   input
-*   PH0..PH270 -> kniq_qdet (SEL) -> kniq_cmp (CKL) -> DET
+*   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with the per-phase trim's two
+*   actuators on each buffer input: a kniq_ddac (duty: 9-bit code DUk, high time longer at a
+*   larger code) and a kniq_sdac (shift: 7-bit code SHk, both edges earlier at a larger code, gated
+*   by its own phase output PHk); each bi node is seen by its buffer and its two DACs alone, so no
+*   code moves ref, fb, ref_n, fb_n, CKL or a cell's input
+*   four detector slices kniq_qdet_pp, slice k on PHk (PA) and PHk+1 (PB), PH270's next being PH0,
+*   on one SEL[1:0]: SEL 0 / 1 PHk's high time against half a period (chopped), SEL 2 / 3 the
+*   rising spacing PHk -> PHk+1 against a quarter period (chopped) -> a kniq_cmp a slice (CKL) ->
+*   DET0..DET3 (design note "Quadrature and duty: a measure a phase": four slices, not one
+*   detector multiplexed over the phases)
+* Equal loads on the phases: every PHk drives its own slice's PA side, the previous slice's PB side
+* and its own shift DAC's gate inverter, and nothing else inside the IP.
 * Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
 * kit INVx1 (on ref the divider's clock inverter, on the other three a dummy INVx1 loaded by
 * another), so that the PFDs compare edges made alike.
-* Every code input (B, ICP, PRESET, EN, SEL, the DAC codes, the q code) arrives from kit cells outside.
+* Every code input (B, ICP, PRESET, EN, SEL, the duty and shift codes) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
-.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET B0 B1 B2 B3 ICP0 ICP1 ICP2
-+ ICP3 PRESET EN SEL0 SEL1 A_S A_D0 A_D1 A_D2 A_D3 A_D4 B_S B_D0 B_D1 B_D2 B_D3 B_D4
-+ C_S C_D0 C_D1 C_D2 C_D3 C_D4 D_S D_D0 D_D1 D_D2 D_D3 D_D4 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 VDD VSS
+.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET0 DET1 DET2 DET3
++ B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1
++ DU0_0 DU0_1 DU0_2 DU0_3 DU0_4 DU0_5 DU0_6 DU0_7 DU0_8 DU1_0 DU1_1 DU1_2 DU1_3 DU1_4 DU1_5 DU1_6 DU1_7 DU1_8
++ DU2_0 DU2_1 DU2_2 DU2_3 DU2_4 DU2_5 DU2_6 DU2_7 DU2_8 DU3_0 DU3_1 DU3_2 DU3_3 DU3_4 DU3_5 DU3_6 DU3_7 DU3_8
++ SH0_0 SH0_1 SH0_2 SH0_3 SH0_4 SH0_5 SH0_6 SH1_0 SH1_1 SH1_2 SH1_3 SH1_4 SH1_5 SH1_6
++ SH2_0 SH2_1 SH2_2 SH2_3 SH2_4 SH2_5 SH2_6 SH3_0 SH3_1 SH3_2 SH3_3 SH3_4 SH3_5 SH3_6
++ VDD VSS
 * The reference loop
 xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
 * rising-edge PFD (ref, fb); its EARLY is the band search's first pass and the lock detector's
@@ -58,25 +69,29 @@ xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
 xdumld_rn VSS VDD ref_n_d ref_n_dd INVx1_ASAP7_75t_R
 xdumin_fn VSS VDD fb_n fb_n_d INVx1_ASAP7_75t_R
 xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
-* The output buffers and the correction DACs at their inputs
+* The output buffers and the per-phase trim's actuators at their inputs
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xbuf90 bi90 PH90 VDD VSS kniq_buf
 xbuf180 bi180 PH180 VDD VSS kniq_buf
 xbuf270 bi270 PH270 VDD VSS kniq_buf
-xdaca A_S A_D0 A_D1 A_D2 A_D3 A_D4 bi0 vbncp vbpcp VDD VSS kniq_dac
-xdacb B_S B_D0 B_D1 B_D2 B_D3 B_D4 bi90 vbncp vbpcp VDD VSS kniq_dac
-xdacc C_S C_D0 C_D1 C_D2 C_D3 C_D4 bi180 vbncp vbpcp VDD VSS kniq_dac
-xdacd D_S D_D0 D_D1 D_D2 D_D3 D_D4 bi270 vbncp vbpcp VDD VSS kniq_dac
-* The quadrature DACs (kniq_qdac): one signed code q, rising edges only; Q_S = 1 enables pair B's
-* cells (bi90, bi270: pair B's centre earlier), Q_S = 0 pair A's (bi0, bi180) through a kit inverter
-xqsb VSS VDD Q_S q_sb INVx1_ASAP7_75t_R
-xqdac0 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi0 PH0 vbpcp VDD VSS kniq_qdac
-xqdac90 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi90 PH90 vbpcp VDD VSS kniq_qdac
-xqdac180 q_sb Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi180 PH180 vbpcp VDD VSS kniq_qdac
-xqdac270 Q_S Q_D0 Q_D1 Q_D2 Q_D3 Q_D4 bi270 PH270 vbpcp VDD VSS kniq_qdac
-* The shared detector and its comparator
-xqdet PH0 PH90 PH180 PH270 SEL0 SEL1 detp detn vbncp VDD VSS kniq_qdet
-xcmp detp detn CKL DET VDD VSS kniq_cmp
+* duty DAC k (code DUk, offset binary, middle 256) and shift DAC k (code SHk, middle 64, gated by PHk)
+xddac0 DU0_0 DU0_1 DU0_2 DU0_3 DU0_4 DU0_5 DU0_6 DU0_7 DU0_8 bi0 VDD VSS kniq_ddac
+xsdac0 SH0_0 SH0_1 SH0_2 SH0_3 SH0_4 SH0_5 SH0_6 bi0 PH0 VDD VSS kniq_sdac
+xddac1 DU1_0 DU1_1 DU1_2 DU1_3 DU1_4 DU1_5 DU1_6 DU1_7 DU1_8 bi90 VDD VSS kniq_ddac
+xsdac1 SH1_0 SH1_1 SH1_2 SH1_3 SH1_4 SH1_5 SH1_6 bi90 PH90 VDD VSS kniq_sdac
+xddac2 DU2_0 DU2_1 DU2_2 DU2_3 DU2_4 DU2_5 DU2_6 DU2_7 DU2_8 bi180 VDD VSS kniq_ddac
+xsdac2 SH2_0 SH2_1 SH2_2 SH2_3 SH2_4 SH2_5 SH2_6 bi180 PH180 VDD VSS kniq_sdac
+xddac3 DU3_0 DU3_1 DU3_2 DU3_3 DU3_4 DU3_5 DU3_6 DU3_7 DU3_8 bi270 VDD VSS kniq_ddac
+xsdac3 SH3_0 SH3_1 SH3_2 SH3_3 SH3_4 SH3_5 SH3_6 bi270 PH270 VDD VSS kniq_sdac
+* The four detector slices (slice k: PA = PHk, PB = PHk+1) and a comparator a slice on CKL
+xdet0 PH0 PH90 SEL0 SEL1 detp0 detn0 vbncp VDD VSS kniq_qdet_pp
+xcmp0 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
+xdet1 PH90 PH180 SEL0 SEL1 detp1 detn1 vbncp VDD VSS kniq_qdet_pp
+xcmp1 detp1 detn1 CKL DET1 VDD VSS kniq_cmp
+xdet2 PH180 PH270 SEL0 SEL1 detp2 detn2 vbncp VDD VSS kniq_qdet_pp
+xcmp2 detp2 detn2 CKL DET2 VDD VSS kniq_cmp
+xdet3 PH270 PH0 SEL0 SEL1 detp3 detn3 vbncp VDD VSS kniq_qdet_pp
+xcmp3 detp3 detn3 CKL DET3 VDD VSS kniq_cmp
 * Wire between the blocks
 cw_ref ref VSS {c_wire*wire_k}
 cw_ref_n ref_n VSS {c_wire*wire_k}
@@ -86,7 +101,6 @@ cw_ref_d ref_d VSS {c_wire*wire_k}
 cw_fb_d fb_d VSS {c_wire*wire_k}
 cw_ref_n_d ref_n_d VSS {c_wire*wire_k}
 cw_fb_n_d fb_n_d VSS {c_wire*wire_k}
-cw_q_sb q_sb VSS {c_wire*wire_k}
 cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
 cw_bi180 bi180 VSS {c_wire*wire_k}
@@ -109,6 +123,12 @@ cw_vbn vbn VSS {c_wire*wire_k}
 cw_vbp vbp VSS {c_wire*wire_k}
 cw_vbncp vbncp VSS {c_wire*wire_k}
 cw_vbpcp vbpcp VSS {c_wire*wire_k}
-cw_detp detp VSS {c_wire*wire_k}
-cw_detn detn VSS {c_wire*wire_k}
+cw_detp0 detp0 VSS {c_wire*wire_k}
+cw_detn0 detn0 VSS {c_wire*wire_k}
+cw_detp1 detp1 VSS {c_wire*wire_k}
+cw_detn1 detn1 VSS {c_wire*wire_k}
+cw_detp2 detp2 VSS {c_wire*wire_k}
+cw_detn2 detn2 VSS {c_wire*wire_k}
+cw_detp3 detp3 VSS {c_wire*wire_k}
+cw_detn3 detn3 VSS {c_wire*wire_k}
 .ends kniq_ana
