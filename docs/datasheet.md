@@ -23,19 +23,20 @@ reference.
  ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
                  CLR of both PFDs = PRESET or not EN (kit cells)  |
  EARLY (rising-edge PFD), EARLY_N (falling-edge PFD) --> logic     v
-                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
+                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, detector slices;
                                      VMID --> pumps (preset level of VCTRL)
  ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
  fb, ref_n, fb_n --> the same kit INVx1 each, loaded by another (the four loop nodes carry equal
                      loads; a TSPC clock input follows the divider's state and is kept off the taps)
 
  bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
- bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)
- bi180 --> kniq_buf --> PH180      kniq_qdac (quadrature; one code Q, gated by its phase output)
+ bi90  --> kniq_buf --> PH90       kniq_ddac (duty; a 9-bit code DUk a phase)
+ bi180 --> kniq_buf --> PH180      kniq_sdac (shift; a 7-bit code SHk a phase, gated by PHk)
  bi270 --> kniq_buf --> PH270    8 fF on each phase
 
- PH0..PH270 --> kniq_qdet (SEL[1:0]) --> kniq_cmp (clocked by CKL) --> DET --> logic
- logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D and Q (via kit cells)
+ PHk, PHk+1 --> kniq_qdet_pp slice k (SEL[1:0], one SEL for the four) --> kniq_cmp (CKL) --> DETk
+                (k = 0..3; PH270's next is PH0; every phase drives two slices and its shift DAC's gate)
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes DU0..DU3, SH0..SH3 (via kit cells)
 ```
 
 ## Blocks and ports
@@ -55,17 +56,17 @@ One leaf block a file, `cells/NAME.sp`, one `.subckt NAME` with these ports in t
 | kniq_bias | VCTRL EN VBN VBP VBNCP VBPCP VMID VDD VSS | Current-mirror bias from a resistor reference: the cells' starving biases from VCTRL, fixed mirrors for pumps, DACs and detector, and VMID. EN low powers it down. |
 | kniq_div8 | CK CKO VDD VSS | TSPC divide-by-8 of ref (the loop side of t0p's tap) through a kit INVx1 in kniq_ana; CKO is the logic clock CKL. |
 | kniq_buf | IN OUT VDD VSS | CMOS inverter buffer, non-inverting, one a phase (its input the phase side of a tap stage), driving 8 fF. |
-| kniq_dac | S D0 D1 D2 D3 D4 OUT VBNCP VBPCP VDD VSS | Duty DAC, current-steering, at a buffer input bi*: sign S, magnitude D4..D0; sources (S = 1) or sinks (S = 0) into OUT. |
-| kniq_qdac | EN D0 D1 D2 D3 D4 OUT G VBPCP VDD VSS | Quadrature DAC at a buffer input bi*: sources D4..D0 LSBs into OUT only while G (that buffer's phase output) is low, so only OUT's rising edge moves (earlier). EN is Q_S on bi90 and bi270, its complement (a kit inverter) on bi0 and bi180. |
-| kniq_qdet | P0 P90 P180 P270 SEL0 SEL1 OUTP OUTN VBNCP VDD VSS | The shared detector: stacked source-coupled pairs with a self-biased common mode, after a select that feeds it one phase pair (duty) or two quadrature pairs (quadrature). |
-| kniq_cmp | INP INN CK Q VDD VSS | Clocked comparator: one bit a logic cycle from the detector's output. |
+| kniq_ddac | D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT VDD VSS | Duty DAC at a buffer input bi*, one a phase: an R-2R ladder voltage from the 9-bit code (offset binary, D8 the MSB, middle 256) into one PMOS source and one NMOS sink on OUT; a larger code sources more (the phase's high time longer). No bias line. |
+| kniq_sdac | D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS | Shift DAC at a buffer input bi*, one a phase: a gated source and a gated sink, switched by G (that buffer's phase output), so that both edges move alike; 7-bit offset-binary code, middle 64; a larger code moves the phase earlier. No bias line. |
+| kniq_qdet_pp | PA PB SEL0 SEL1 OUTP OUTN VBNCP VDD VSS | One slice of the per-phase detector: stacked source-coupled pairs with a self-biased common mode, PA and PB each against its own local complement. SEL 0 / 1: PA's high time against half a period (and its chop); SEL 2 / 3: the rising spacing PA -> PB against a quarter period (and its chop). Four in kniq_ana, slice k on PHk and PHk+1. |
+| kniq_cmp | INP INN CK Q VDD VSS | Clocked comparator: one bit a logic cycle from a detector slice's output; four in kniq_ana, one a slice. |
 | kniq_line (parent) | INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS | Receiver, a shaping cell (cell s), cells 0 to 4 (cell outputs t0 to t4) and a dummy cell on t4, each with its band switch, and a kniq_tap on every cell output (12). REF, REF_N, FB, FB_N: loop sides of the taps of t0p, t0n, t4n, t4p; BI0, BI90, BI180, BI270: phase sides of the taps of t0p, t2p, t0n, t2n. Cell outputs are internal (xline.t0p .. xline.t4n). |
-| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 A_S A_D0..A_D4 B_S B_D0..B_D4 C_S C_D0..C_D4 D_S D_D0..D_D4 Q_S Q_D0..Q_D4 VDD VSS | The whole analog IP. EARLY, EARLY_N: the rising-edge and falling-edge PFDs' EARLY (net early_n inside; its dummy load, equal to EARLY's kit-cell load at the logic, stays). A..D: the duty DACs of PH0, PH90, PH180, PH270; Q: the quadrature code of the four kniq_qdac. |
+| kniq_ana (parent) | CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET0 DET1 DET2 DET3 B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1 DU0_0..DU0_8 DU1_0..DU1_8 DU2_0..DU2_8 DU3_0..DU3_8 SH0_0..SH0_6 SH1_0..SH1_6 SH2_0..SH2_6 SH3_0..SH3_6 VDD VSS | The whole analog IP. EARLY, EARLY_N: the rising-edge and falling-edge PFDs' EARLY (net early_n inside; its dummy load, equal to EARLY's kit-cell load at the logic, stays). DETk: slice k's comparator. DUk (bit 8 the MSB): the duty code of phase k (PH0, PH90, PH180, PH270); SHk (bit 6 the MSB): its shift code. |
 
 Nodes inside kniq_ana: `ref` (loop side of t0p's tap: the rising-edge PFD's REF and the divider's
 clock), `fb` (t4n's: its FB), `ref_n` (t0n's) and `fb_n` (t4p's): the falling-edge PFD's inputs;
 `bi0`, `bi90`, `bi180`, `bi270` (phase sides of the taps of t0p, t2p, t0n, t2n): the buffers'
-inputs, each seen only by its buffer, its kniq_dac and its kniq_qdac, so that no code moves ref, fb,
+inputs, each seen only by its buffer, its kniq_ddac and its kniq_sdac, so that no code moves ref, fb,
 ref_n, fb_n, CKL or a cell's input. Phases: PH0 from t0p, PH90 from t2p, PH180 from t0n, PH270 from
 t2n. fb, ref_n and fb_n each carry a dummy divider, so that the four loop nodes carry the same load
 (a PFD input and a divider clock input each). Benches probe `xdut.ref`, `xdut.fb`, `xdut.ref_n`,
@@ -106,14 +107,15 @@ These are the conventions every block and bench keeps.
   - EN low: every bias current off, VBN and VBNCP at VSS, VBP and VBPCP at VDD.
 - Control-voltage window: the pump's up and down currents match within 10 % over it; the target is
   at least 0.20 to 0.45 V at every corner. The line's bands must cover 2 to 4 GHz inside it.
-- Duty DAC codes (A, B, C, D): 6 bits, sign-magnitude, `{S, D4..D0}`; S = 1 sources into OUT, S = 0
-  sinks; code 0 (either sign) gives no current.
-- Quadrature code (Q): 6 bits, sign-magnitude, `{Q_S, Q_D4..Q_D0}`, one code for the four kniq_qdac;
-  Q_S = 1 moves pair B's centre (PH90, PH270) earlier against pair A (PH0, PH180), Q_S = 0 moves
-  pair A's earlier; a zero magnitude gives no current either way.
-- Detector select SEL[1:0]: 0 = duty of the pair PH0/PH180, 1 = duty of the pair PH90/PH270,
-  2 = quadrature (PH0/PH180 against PH90/PH270), 3 = quadrature with the inputs swapped, so that the
-  logic can cancel the detector's own offset. DET = 1 means OUTP > OUTN when CKL rose.
+- Duty codes DUk (k = 0..3 for PH0, PH90, PH180, PH270): 9 bits, offset binary, `DUk_8..DUk_0`;
+  256 is the middle (the trim's zero), a larger code a longer high time of phase k.
+- Shift codes SHk: 7 bits, offset binary, `SHk_6..SHk_0`; 64 is the middle (the trim's zero), a
+  larger code moves both edges of phase k earlier.
+- Detector select SEL[1:0], one for the four slices: 0 = phase k's high time against half a period,
+  1 = the same with the opposite sign (its chop), 2 = the rising spacing PHk -> PHk+1 (through an
+  XOR) against a quarter period, 3 = its chop. DETk = 1 means slice k's OUTP > OUTN when CKL rose.
+  The logic takes the mean of each pair of chopped searches, so that an offset that keeps its sign
+  in both states cancels (section "Per-phase trim: the algorithm").
 
 ## Figures by block
 
@@ -356,7 +358,10 @@ The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); th
 trims it. In the IP its input is the phase side of a tap stage (bi0 to bi270: edges of about 46 ps
 rising and 43 ps falling, 10 to 90 %, at tt), closer to the slow-edge rows.
 
-### Correction DACs (kniq_dac, kniq_qdac; bench dac)
+### Correction DACs (kniq_dac, kniq_qdac; bench dac): earlier design, not in the IP
+
+Since commit 362a710 kniq_ana carries the per-phase trim's kniq_ddac and kniq_sdac in place of
+these (section "Trim actuators"); this section is kept for the earlier runs that name it.
 
 The correction has two kinds of actuator on each buffer input bi0, bi90, bi180, bi270 (nodes that
 only their buffer sees, behind the line's tap stages):
@@ -422,11 +427,12 @@ and not symmetric (sourcing moves the rising edge about three times as far as th
 a duty code also moves a phase's centre. Earlier design of kniq_qdac (twice the fins, 2 to 34): in
 the same run q = +16 moved PH90's and PH270's rising edges by -16.1 and -11.2 ps.
 
-### Trim actuators (not yet in the IP)
+### Trim actuators (kniq_ddac, kniq_sdac; bench act)
 
-Two cells under study for a trim a phase (design note "Trim actuators: a duty DAC and a shift DAC
-a phase"); kniq_ana, the buffers and the logic do not use them, and the IP's DACs are still
-kniq_dac and kniq_qdac (section "Correction DACs"):
+The per-phase trim's two actuators (design note "Trim actuators: a duty DAC and a shift DAC a
+phase"), a kniq_ddac and a kniq_sdac on each buffer input of kniq_ana since commit 362a710 (before
+it, cells under study; the figures below are bench act's runs on a buffer input, not in the whole
+IP; the logic does not drive their codes yet):
 
 - kniq_ddac, a duty DAC, one a phase: 9 bits offset binary (D8..D0; 256 about no current), an R-2R
   ladder (ideal resistors, local slvt drivers) into an undegenerated pmos_sram source and
@@ -537,7 +543,11 @@ IP and every bench of the IP on them, the edge moves under mismatch, 2 GHz, supp
 ladders follow VDD), doubled wire loads, power, the ladders' resistor matching (the flow draws
 none).
 
-### Detector and comparator (kniq_qdet, kniq_cmp; bench det)
+### Detector and comparator (kniq_qdet, kniq_cmp; bench det): earlier design, not in the IP
+
+Since commit 362a710 kniq_ana carries four kniq_qdet_pp slices, each with its own kniq_cmp, in
+place of kniq_qdet (design note "Quadrature and duty: a measure a phase"); this section is kept
+for the earlier runs that name it.
 
 Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
 transistors.
@@ -818,7 +828,7 @@ seeds at any corner, mismatch in the DACs' transient (their DC currents only), t
 and every trimmed bench on them, the comparator's offset and noise and the phases' loads by SEL
 (to be filled above), doubled wire loads, 2 GHz.
 
-## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL or the IP)
+## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL)
 
 The algorithm that the per-phase trim is to run (four slices of kniq_qdet_pp, a duty DAC and a
 shift DAC a phase) is written once, in model/kniq/logic.py (class TrimPP, with run_trim), with its
