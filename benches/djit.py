@@ -145,7 +145,7 @@ def subckt_ports(text, name):
 
 # Instances of kniq_ana that the copy leaves out: the phases do not pass through them (the figure
 # names the line, the buffers, the bias, and VCTRL held by the idle pump on the loop capacitor).
-DROPPED = ("kniq_pfd", "kniq_div8", "kniq_qdet", "kniq_cmp")
+DROPPED = ("kniq_pfd", "kniq_div8", "kniq_qdet_pp", "kniq_cmp")
 
 
 def bench_parent(ana_text, cp_ports):

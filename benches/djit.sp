@@ -7,8 +7,9 @@
 *
 * What is simulated: the script's copy of the analog IP, kniq_ana_djit, made from kniq_ana with
 * the blocks that the figure names (the line, the bias, the pump and loop capacitor, the buffers
-* with the correction DACs at code 0 on their inputs, and every other instance of kniq_ana except
-* the PFD, the divider, the detector and the comparator, which the phases do not pass through),
+* with the trim's duty and shift DACs at their middle codes on their inputs, and every other
+* instance of kniq_ana except the PFDs, the divider, the four detector slices and their
+* comparators, which the phases do not pass through),
 * with the pump idle: its UP/UPB/DN/DNB inputs come from kit inverters tied idle (UP and DN low)
 * inside the copy, in place of the PFD's outputs, and its VMID input (the preset level) comes from
 * the copy's last pin VPRE in place of the bias's VMID. So VCTRL is held by the loop capacitor
@@ -56,7 +57,7 @@ rckn ckn_s ckn {rsrc}
 vvpre vpre_s 0 {vpre}
 rvpre vpre_s vpre 10k
 * Codes, each through a kit inverter (the source gives the complement): band, pump current, enable
-* high, PRESET high until t_rel, SEL 0, every DAC code 0.
+* high, PRESET high until t_rel; the trim codes at their middles (below).
 vb0 b0_b 0 {vdd*(1-(floor(band/1)-2*floor(band/2)))}
 vb1 b1_b 0 {vdd*(1-(floor(band/2)-2*floor(band/4)))}
 vb2 b2_b 0 {vdd*(1-(floor(band/4)-2*floor(band/8)))}
@@ -78,16 +79,44 @@ xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
 xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
 xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
 xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
-* one kit inverter holds every code bit at 0 (SEL, the DACs' S, D4..D0 and the q code Q_S, Q_D0..Q_D4)
-xdzero 0 vdd_tb zero_b zero INVx4_ASAP7_75t_R
+* The trim codes, held at their middles: each DAC has its own two kit inverters, one giving 1 and
+* one giving 0 to its bits (duty DAC k: DUk_8 = 1, DUk_7..0 = 0, code 256; shift DAC k: SHk_6 = 1,
+* SHk_5..0 = 0, code 64), so that no code net joins two phases; SEL (read by the detector slices,
+* which the copy leaves out) at 0 from one more.
+vone_b one_b 0 0
+xdu0_hi 0 vdd_tb one_b du0_hi INVx1_ASAP7_75t_R
+xdu0_lo 0 vdd_tb zero_b du0_lo INVx1_ASAP7_75t_R
+xsh0_hi 0 vdd_tb one_b sh0_hi INVx1_ASAP7_75t_R
+xsh0_lo 0 vdd_tb zero_b sh0_lo INVx1_ASAP7_75t_R
+xdu1_hi 0 vdd_tb one_b du1_hi INVx1_ASAP7_75t_R
+xdu1_lo 0 vdd_tb zero_b du1_lo INVx1_ASAP7_75t_R
+xsh1_hi 0 vdd_tb one_b sh1_hi INVx1_ASAP7_75t_R
+xsh1_lo 0 vdd_tb zero_b sh1_lo INVx1_ASAP7_75t_R
+xdu2_hi 0 vdd_tb one_b du2_hi INVx1_ASAP7_75t_R
+xdu2_lo 0 vdd_tb zero_b du2_lo INVx1_ASAP7_75t_R
+xsh2_hi 0 vdd_tb one_b sh2_hi INVx1_ASAP7_75t_R
+xsh2_lo 0 vdd_tb zero_b sh2_lo INVx1_ASAP7_75t_R
+xdu3_hi 0 vdd_tb one_b du3_hi INVx1_ASAP7_75t_R
+xdu3_lo 0 vdd_tb zero_b du3_lo INVx1_ASAP7_75t_R
+xsh3_hi 0 vdd_tb one_b sh3_hi INVx1_ASAP7_75t_R
+xsh3_lo 0 vdd_tb zero_b sh3_lo INVx1_ASAP7_75t_R
+xdzero 0 vdd_tb zero_b zero INVx1_ASAP7_75t_R
 
 * ---- device under test
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en
-+ zero zero
-+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero zero zero zero zero zero zero zero vdd_ip 0 vpre kniq_ana_djit
+* Duty codes DU0..DU3, each D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB)
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
++ b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en zero zero
++ du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_hi
++ du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_hi
++ du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_hi
++ du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_hi
++ sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_hi
++ sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_hi
++ sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_hi
++ sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
++ vdd_ip 0 vpre kniq_ana_djit
 
-* ---- loads: 8 fF on each phase (CKL, EARLY and DET have no driver in the copy and no load here)
+* ---- loads: 8 fF on each phase (CKL, EARLY and DET0..DET3 have no driver in the copy and no load here)
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}

@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole analog IP as transistors, closed, at 4 GHz, with the correction
-integrators of the logic acting through ngspice's d_cosim; after lock, a 40 ps phase step of the
-input with the correction codes held.
+"""Bench loop: the whole analog IP as transistors, closed, at 4 GHz; after lock, a 40 ps phase step
+of the input.
+
+The trim codes are held for the whole run, from kit inverters: every duty code DUk at its middle
+256, every shift code SHk at its middle 64, SEL at 1 (TrimRestSel of rtl/kniq_pkg.sv). No logic acts
+in the deck: the correction integrators (kniq_integ_cosim_loop) drove the codes of the earlier
+DACs, which the IP no longer has, and the logic's per-phase trim loops are not built yet. The four
+detector slices and their comparators run on CKL; their decisions are loaded and read by nothing.
 
 Run alone by the sign-off command as a command bench (one run a corner) or by `make sim
 BENCH=loop`, which gives it the same variables; benches/model.py --loop calls run_loop() and
@@ -38,15 +43,16 @@ and, to read the run by:
                            the rising-edge spacing errors PH0 -> PH90, PH90 -> PH180,
                            PH180 -> PH270 and PH270 -> PH0 (each the mean gap less a quarter period,
                            kniq.spacing.spacing_errors) over the lock window's cycles but its last
-                           (LOCK_WINDOW_CYCLES - 1, from the window's first REF edge: the wrap to
-                           PH0's next edge stays before the step); spacing_worst_ps the largest |.|
+                           (LOCK_WINDOW_CYCLES - 1 = 19, from the window's first REF edge: the wrap
+                           to PH0's next edge stays before the step); spacing_worst_ps the largest |.|
+    tap_skew_ps            the same largest |spacing error| under the name of the specification's
+                           reported figure (line.tap_skew_ps: at the loop's lock point, codes at
+                           their zero, which for these DACs is the middle code, 50 % input, no
+                           mismatch), from the closed loop's own lock
     duty_ph0_pct .. duty_ph270_pct
                            each phase's mean high time over its period at the buffers' outputs over
                            the same cycles (kniq.spacing.phase_edges), at the loop's own lock and the
-                           codes the integrators reached
-    sel_changes, dac_a_moves, dac_b_moves, dac_a_code, dac_b_code
-                           the integrators' select changes and DAC A and B code changes, read at
-                           REF's rising edges, and the codes at the end
+                           middle codes
     repeated_instants      rows of the waveform file that repeat the instant before them
 
 It exits non-zero when ngspice reports an error, stops short of the end, or a waveform cannot be
@@ -69,12 +75,10 @@ sys.path.insert(0, str(ROOT / "model"))
 from kniq.spacing import phase_edges  # noqa: E402
 from kniq.measure import (MeasureError, average_power, edges, phase_errors, read_wrdata,  # noqa: E402
                           LOCK_WINDOW_CYCLES, first_paired, repeated_instants, settle_time,
-                          sign_magnitude_codes, window_stats)
+                          window_stats)
 
 DECK = ROOT / "benches" / "loop.sp"
 PARENTS = ("kniq_line.sp", "kniq_ana.sp")
-IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_loop.vvp"
-IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lowercase)
 # The band of a run is bench model's (benches/model.py --loop, loop_band): the band search's band
 # at 4 GHz or a neighbour, by a rule on the block runs of the same run; run alone, this script
 # takes it from --band.
@@ -83,9 +87,7 @@ SETTLE_BAND_S = 1e-12
 TMAX_RETRY_S = (3e-12, 2e-12)    # the largest time steps of the runs after a "Timestep too small"
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
-COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",
-           "a_s", "a_d4", "a_d3", "a_d2", "a_d1", "a_d0", "b_s", "b_d4", "b_d3", "b_d2", "b_d1", "b_d0",
-           "ph0", "ph90", "ph180", "ph270")
+COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "ph0", "ph90", "ph180", "ph270")
 PHASE_COLUMNS = ("ph0", "ph90", "ph180", "ph270")   # the buffers' outputs, PH0 first
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters", re.M)
@@ -130,11 +132,6 @@ class LoopResult:
     step_peak_s: float
     step_settle_s: float | None     # from the step; None when it never settled
     vctrl_end_v: float
-    sel_changes: int
-    dac_a_moves: int
-    dac_b_moves: int
-    dac_a_code: int
-    dac_b_code: int
     repeated_instants: int
     spacing_errors_s: tuple = ()    # PH0 -> PH90, PH90 -> PH180, PH180 -> PH270, PH270 -> PH0 in lock
     high_times_s: tuple = ()        # PH0, PH90, PH180, PH270: mean high time (s) over the same cycles
@@ -155,7 +152,8 @@ class LoopResult:
 
 
 def rtl_link(folder, image, name):
-    """Link `name` in `folder` to the compiled RTL `image` and return name.
+    """Link `name` in `folder` to the compiled RTL `image` and return name (for a deck that
+    co-simulates RTL through d_cosim; the loop deck holds its codes and co-simulates none today).
 
     ngspice lowercases the deck, the file names in d_cosim's sim_args too: an image reached by a
     path with a capital letter is not found, and the run goes on without the logic. The deck names
@@ -283,7 +281,7 @@ def header_vdd(header):
 
 
 def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5, step_s=40e-12,
-             times=None, image=IMAGE, standins=()):
+             times=None, standins=()):
     """Write, run and measure the closed loop at one corner; returns a LoopResult.
 
     header, netlist: the corner's header and the leaf blocks with their kit cells (the sign-off's
@@ -291,8 +289,7 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     the deck's title); band, icp: the codes of the run (bench model's loop_band gives the band;
     icp is both pumps' code); vdd: the corner's supply (V; read from the header when None); duty: the
     input's duty; step_s: the input's phase step (s, later for > 0); times: a dict of the deck's
-    time parameters to change (t_rel, t_hold, t_step, t_stop, ...: s); image: the compiled RTL;
-    standins: blocks to replace by their behavioural stand-ins (designing only).
+    time parameters to change (t_rel, t_step, t_stop, ...: s); standins: blocks to replace by their behavioural stand-ins (designing only).
     Raises LoopError when ngspice fails or a waveform cannot be measured.
     """
     folder = pathlib.Path(folder)
@@ -304,16 +301,10 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     values.update(times or {})
     deck_text = input_pwl(set_params(deck_text, values))
     period = 1.0 / param(deck_text, "fin")
-    t_clk, t_rel, t_hold, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rel", "t_hold", "t_step", "t_stop"))
+    t_clk, t_rel, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rel", "t_step", "t_stop"))
     whole = (t_step - t_clk) / period
     if abs(whole - round(whole)) > 1e-6 or not t_rel < t_step - (LOCK_WINDOW_CYCLES + 1) * period:
         raise LoopError("t_step must be a rising edge of the input (t_clk plus whole periods) with the lock window after t_rel")
-    if not t_hold <= t_step - LOCK_WINDOW_CYCLES * period:
-        raise LoopError("the codes must be held (t_hold) before the lock window")
-    try:
-        rtl_link(folder, image, IMAGE_LINK)
-    except (ValueError, FileNotFoundError) as error:
-        raise LoopError(str(error)) from None
     parent = standin_parent(list(standins), folder) if standins else None
     run = folder / "loop_run.sp"
     run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}\n"
@@ -390,9 +381,6 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
     t_to = times[k - 1] + period
     power = average_power(t, -v["i_vdd"], vdd, t_from, t_to)
     at = lambda when, name: np.interp(when, t, v[name])  # noqa: E731
-    code_a = sign_magnitude_codes([at(times, b) for b in COLUMNS[9:15]], vdd)
-    code_b = sign_magnitude_codes([at(times, b) for b in COLUMNS[15:21]], vdd)
-    sel = 2 * (at(times, "sel1") > vdd / 2) + (at(times, "sel0") > vdd / 2)
     try:
         settled = settle_time(times[:k], err[:k] - mean, SETTLE_BAND_S) - t_rel
     except MeasureError:
@@ -413,11 +401,7 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
         settle_s=settled, lock_error_s=lock_error, lock_wander_s=wander, static_error_s=mean,
         falling_static_error_s=mean_n, line_delay_error_s=(mean + mean_n) / 2, power_w=power,
         step_cycle_error_s=float(err[k]), step_peak_s=float(np.max(np.abs(after))),
-        step_settle_s=step_settle, vctrl_end_v=float(v["vctrl"][-1]),
-        sel_changes=int(np.count_nonzero(np.diff(sel))),
-        dac_a_moves=int(np.count_nonzero(np.diff(code_a))),
-        dac_b_moves=int(np.count_nonzero(np.diff(code_b))),
-        dac_a_code=int(code_a[-1]), dac_b_code=int(code_b[-1]), repeated_instants=repeated,
+        step_settle_s=step_settle, vctrl_end_v=float(v["vctrl"][-1]), repeated_instants=repeated,
         spacing_errors_s=tuple(spacing), high_times_s=tuple(high))
 
 
@@ -473,15 +457,11 @@ def print_figures(r):
         print(f"step_settle_ns = {r.step_settle_s * 1e9:.4f}")
     print(f"cycles_after_step = {r.cycles_after_step}")
     print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
-    print(f"sel_changes = {r.sel_changes}")
-    print(f"dac_a_moves = {r.dac_a_moves}")
-    print(f"dac_b_moves = {r.dac_b_moves}")
-    print(f"dac_a_code = {r.dac_a_code}")
-    print(f"dac_b_code = {r.dac_b_code}")
     print(f"repeated_instants = {r.repeated_instants}")
     for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
         print(f"spacing_{name}_ps = {e * ps:.4f}")
     print(f"spacing_worst_ps = {worst_spacing(r.spacing_errors_s) * ps:.4f}")
+    print(f"tap_skew_ps = {worst_spacing(r.spacing_errors_s) * ps:.4f}")
     for name, h in zip(PHASE_COLUMNS, r.high_times_s):
         print(f"duty_{name}_pct = {h / r.period_s * 100:.3f}")
 

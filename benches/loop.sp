@@ -1,10 +1,10 @@
 * KNIQ bench loop: the whole analog IP closed at 4 GHz, started as the sequencer starts it, then a
-* 40 ps phase step of the input with the correction codes held
+* 40 ps phase step of the input with every trim code held at its middle
 *
 * Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop; benches/model.py
 * --loop calls its functions), which puts the corner's header and the leaf blocks in front of this
-* body, sets the run's band, pump code and times in the .param lines, links the compiled RTL into
-* the run folder under a lowercase name, and measures what wrdata writes.
+* body, sets the run's band, pump code and times in the .param lines, and measures what wrdata
+* writes.
 * The input is the link clock CKP/CKN, pulses with 15 ps edges through 50 ohm, duty `duty`. Its
 * phase steps by `step` at t_step (a rising edge of CKP): each side is the sum of three pulse
 * sources in series, the clock itself and two trains that from t_step on hold every rising and
@@ -23,11 +23,14 @@
 * inside the pump's window), so that at release the line is as far off half a period as a band
 * with a good lock allows (design note "Closed loop: a 20 ps start from VMID").
 * Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
-* the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty. Over the 20 cycles before the step the lock figures are
-* taken; from t_hold on, the logic's hold input freezes every correction code.
-* The correction integrators (rtl/kniq_integ.sv, built by scripts/rtl.tcl) act until t_hold,
-* through d_cosim, clocked by CKL from the TSPC divider, choosing SEL and driving the four DACs,
-* with the detector and comparator in the loop. Each phase drives 8 fF.
+* the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty.
+* Over the 20 cycles before the step the lock figures are taken.
+* The trim codes are held for the whole run: every duty code DUk at its middle 256, every shift
+* code SHk at its middle 64, SEL at 1 (the logic's rest state, TrimRestSel), each from kit
+* inverters. The logic's per-phase trim loops are not built yet, so no logic acts in this deck
+* (the correction integrators that drove the earlier DACs' codes are gone from it with those
+* DACs); the four detector slices and their comparators run on CKL, their decisions DET0..DET3
+* loaded as kit-cell inputs and read by nothing. Each phase drives 8 fF.
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front)
 .include ../cells/kniq_line.sp
@@ -45,7 +48,7 @@
 * cycles, the model's), 29 at tt and 41 at ss in bench loop's runs of commit aa51448 (tau 5.69 and
 * 8.04 cycles) and 30 at ff at commit fa991cc (5.97). Until aa51448 t_stop was 41 ns (72 cycles
 * measured): the 3 ns cut about 7 % of the run (design note "Bench loop: where the CPU time goes").
-.param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=38n
+.param t_ramp=100p t_clk=1n t_rel=7.5n t_step=22.5n step=40p t_stop=38n
 * tmax: 62 steps a cycle at 4 GHz, which sets the run's cost: about 74 time points a cycle (the input's
 * breakpoints add the rest) and 4 to 5 Newton iterations a point. benches/loop.py runs again at
 * 3 ps, then 2 ps, where the solver stops on a time step too small (at ff, while the bias starts up)
@@ -89,82 +92,56 @@ xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
 xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
 xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
 xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
-* The quadrature DACs' code Q (kniq_integ has none): held at 0, each bit from a kit inverter
-vq q_b 0 {vdd}
-xdqs 0 vdd_tb q_b q_s INVx1_ASAP7_75t_R
-xdq0 0 vdd_tb q_b q_d0 INVx1_ASAP7_75t_R
-xdq1 0 vdd_tb q_b q_d1 INVx1_ASAP7_75t_R
-xdq2 0 vdd_tb q_b q_d2 INVx1_ASAP7_75t_R
-xdq3 0 vdd_tb q_b q_d3 INVx1_ASAP7_75t_R
-xdq4 0 vdd_tb q_b q_d4 INVx1_ASAP7_75t_R
-* The logic's enable and reset (its reset is released after a few CKL cycles).
-ven en_s 0 {vdd}
-vrst rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})
-
-* The correction integrators in the logic, co-simulated through d_cosim (rtl/kniq_integ_cosim.sv
-* gives the vector order: the first net of a vector is its most significant bit):
-*   in  = {hold, det, en, rst_n, clk}
-*   out = {settled, sel[1:0], dac_d, dac_c, dac_b, dac_a}, each code {S, D4..D0}.
-* The image is reached through rtl_loop.vvp, a link that benches/loop.py makes in the run folder
-* (ngspice lowercases sim_args: a path with a capital letter would not be found). It is the short
-* schedule (2 cycles of wait, 4 of count a slot, a first step of one
-* code), so that the integrators make their first decision within this run. The inverting
-* dac_bridge drives one kit inverter a bit, whose output is the true bit: the codes reach the IP
-* through kit cells with real edges.
-vhold hold_s 0 pwl(0 0 {t_hold} 0 {t_hold+20p} {vdd})
-abr_in [hold_s det en_s rst_s ckl] [hold_l det_l en_l rst_l ckl_l] bridge_in
-aint [hold_l det_l en_l rst_l ckl_l] [settled_l sel1_l sel0_l
-+ dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2_l dc1_l dc0_l
-+ dbs_l db4_l db3_l db2_l db1_l db0_l das_l da4_l da3_l da2_l da1_l da0_l] integ
-abr_out [sel1_l sel0_l dds_l dd4_l dd3_l dd2_l dd1_l dd0_l dcs_l dc4_l dc3_l dc2_l dc1_l dc0_l
-+ dbs_l db4_l db3_l db2_l db1_l db0_l das_l da4_l da3_l da2_l da1_l da0_l]
-+ [sel1_b sel0_b dds_b dd4_b dd3_b dd2_b dd1_b dd0_b dcs_b dc4_b dc3_b dc2_b dc1_b dc0_b
-+ dbs_b db4_b db3_b db2_b db1_b db0_b das_b da4_b da3_b da2_b da1_b da0_b] bridge_out
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model bridge_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
-.model integ d_cosim simulation="ivlng" sim_args=["rtl_loop.vvp"] delay=10p
-xds1 0 vdd_tb sel1_b sel1 INVx1_ASAP7_75t_R
-xds0 0 vdd_tb sel0_b sel0 INVx1_ASAP7_75t_R
-xdas 0 vdd_tb das_b a_s INVx1_ASAP7_75t_R
-xda4 0 vdd_tb da4_b a_d4 INVx1_ASAP7_75t_R
-xda3 0 vdd_tb da3_b a_d3 INVx1_ASAP7_75t_R
-xda2 0 vdd_tb da2_b a_d2 INVx1_ASAP7_75t_R
-xda1 0 vdd_tb da1_b a_d1 INVx1_ASAP7_75t_R
-xda0 0 vdd_tb da0_b a_d0 INVx1_ASAP7_75t_R
-xdbs 0 vdd_tb dbs_b b_s INVx1_ASAP7_75t_R
-xdb4c 0 vdd_tb db4_b b_d4 INVx1_ASAP7_75t_R
-xdb3c 0 vdd_tb db3_b b_d3 INVx1_ASAP7_75t_R
-xdb2c 0 vdd_tb db2_b b_d2 INVx1_ASAP7_75t_R
-xdb1c 0 vdd_tb db1_b b_d1 INVx1_ASAP7_75t_R
-xdb0c 0 vdd_tb db0_b b_d0 INVx1_ASAP7_75t_R
-xdcs 0 vdd_tb dcs_b c_s INVx1_ASAP7_75t_R
-xdc4 0 vdd_tb dc4_b c_d4 INVx1_ASAP7_75t_R
-xdc3 0 vdd_tb dc3_b c_d3 INVx1_ASAP7_75t_R
-xdc2 0 vdd_tb dc2_b c_d2 INVx1_ASAP7_75t_R
-xdc1 0 vdd_tb dc1_b c_d1 INVx1_ASAP7_75t_R
-xdc0 0 vdd_tb dc0_b c_d0 INVx1_ASAP7_75t_R
-xdds 0 vdd_tb dds_b d_s INVx1_ASAP7_75t_R
-xdd4 0 vdd_tb dd4_b d_d4 INVx1_ASAP7_75t_R
-xdd3 0 vdd_tb dd3_b d_d3 INVx1_ASAP7_75t_R
-xdd2 0 vdd_tb dd2_b d_d2 INVx1_ASAP7_75t_R
-xdd1 0 vdd_tb dd1_b d_d1 INVx1_ASAP7_75t_R
-xdd0 0 vdd_tb dd0_b d_d0 INVx1_ASAP7_75t_R
+* The trim codes, held: each DAC has its own two kit inverters, one giving 1 and one giving 0 to its
+* bits (duty DAC k: DUk_8 = 1, DUk_7..0 = 0, code 256; shift DAC k: SHk_6 = 1, SHk_5..0 = 0, code
+* 64), so that no code net joins two phases; SEL = 1 (SEL0 = 1, SEL1 = 0) from two more.
+vcode_hi_b code_hi_b 0 0
+vcode_lo_b code_lo_b 0 {vdd}
+xdu0_hi 0 vdd_tb code_hi_b du0_hi INVx1_ASAP7_75t_R
+xdu0_lo 0 vdd_tb code_lo_b du0_lo INVx1_ASAP7_75t_R
+xsh0_hi 0 vdd_tb code_hi_b sh0_hi INVx1_ASAP7_75t_R
+xsh0_lo 0 vdd_tb code_lo_b sh0_lo INVx1_ASAP7_75t_R
+xdu1_hi 0 vdd_tb code_hi_b du1_hi INVx1_ASAP7_75t_R
+xdu1_lo 0 vdd_tb code_lo_b du1_lo INVx1_ASAP7_75t_R
+xsh1_hi 0 vdd_tb code_hi_b sh1_hi INVx1_ASAP7_75t_R
+xsh1_lo 0 vdd_tb code_lo_b sh1_lo INVx1_ASAP7_75t_R
+xdu2_hi 0 vdd_tb code_hi_b du2_hi INVx1_ASAP7_75t_R
+xdu2_lo 0 vdd_tb code_lo_b du2_lo INVx1_ASAP7_75t_R
+xsh2_hi 0 vdd_tb code_hi_b sh2_hi INVx1_ASAP7_75t_R
+xsh2_lo 0 vdd_tb code_lo_b sh2_lo INVx1_ASAP7_75t_R
+xdu3_hi 0 vdd_tb code_hi_b du3_hi INVx1_ASAP7_75t_R
+xdu3_lo 0 vdd_tb code_lo_b du3_lo INVx1_ASAP7_75t_R
+xsh3_hi 0 vdd_tb code_hi_b sh3_hi INVx1_ASAP7_75t_R
+xsh3_lo 0 vdd_tb code_lo_b sh3_lo INVx1_ASAP7_75t_R
+xdsel0 0 vdd_tb code_hi_b sel0 INVx1_ASAP7_75t_R
+xdsel1 0 vdd_tb code_lo_b sel1 INVx1_ASAP7_75t_R
 
 * ---- device under test (early_n, the falling PFD's EARLY, carries the IP's own dummy load,
-* equal to EARLY's kit-cell input below; the integrators' logic here does not read it)
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en
-+ sel0 sel1
-+ a_s a_d0 a_d1 a_d2 a_d3 a_d4 b_s b_d0 b_d1 b_d2 b_d3 b_d4 c_s c_d0 c_d1 c_d2 c_d3 c_d4
-+ d_s d_d0 d_d1 d_d2 d_d3 d_d4 q_s q_d0 q_d1 q_d2 q_d3 q_d4 vdd_ip 0 kniq_ana
+* equal to EARLY's kit-cell input below; nothing in this deck reads it). Duty codes DU0..DU3, each
+* D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB).
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
++ b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
++ du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_hi
++ du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_hi
++ du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_hi
++ du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_hi
++ sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_hi
++ sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_hi
++ sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_hi
++ sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
++ vdd_ip 0 kniq_ana
 
-* ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET inputs as kit-cell inputs
+* ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET0..DET3 inputs as kit-cell inputs
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}
 cph270 ph270 0 {cload}
 xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R
 xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
-xldet 0 vdd_tb det det_load INVx1_ASAP7_75t_R
+xldet0 0 vdd_tb det0 det0_load INVx1_ASAP7_75t_R
+xldet1 0 vdd_tb det1 det1_load INVx1_ASAP7_75t_R
+xldet2 0 vdd_tb det2 det2_load INVx1_ASAP7_75t_R
+xldet3 0 vdd_tb det3 det3_load INVx1_ASAP7_75t_R
 
 * ---- measures: the runner reads REF, FB, VCTRL and the IP's supply current, and the four phases
 * at the buffers' outputs (their spacings in lock)
@@ -182,8 +159,6 @@ run
 rusage all
 set numdgt=15
 wrdata loop_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.vctrl) i(vdd_ip)
-+ v(xdut.vmid) v(sel1) v(sel0)
-+ v(a_s) v(a_d4) v(a_d3) v(a_d2) v(a_d1) v(a_d0) v(b_s) v(b_d4) v(b_d3) v(b_d2) v(b_d1) v(b_d0)
-+ v(ph0) v(ph90) v(ph180) v(ph270)
++ v(xdut.vmid) v(ph0) v(ph90) v(ph180) v(ph270)
 .endc
 .end
