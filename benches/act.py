@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Bench act: the trim actuators under study, kniq_ddac (duty DAC, 9 bits) and kniq_sdac (shift
-DAC, 7 bits), on a buffer input driven by a tap stage as in the IP, characterised on their own.
-Neither cell is in the IP yet (kniq_ana and the buffers are unchanged).
+"""Bench act: the trim actuators, kniq_ddac (duty DAC, 9 bits) and kniq_sdac (shift DAC, 7 bits),
+on a buffer input driven by a tap stage as in the IP, characterised on their own. Both cells are in
+the IP since commit 362a710 (one of each on every buffer input of kniq_ana).
 
 Run by `tclsh scripts/deck.tcl act CORNER 1 [--part nominal|mismatch|all] [--seeds N]
 [--dacs both|shift] [--codes sampled|all] [--seg-cycles N] [--sdac-cell FILE]` (benches/
@@ -11,8 +11,9 @@ every code, in two transients run at once (codes 0 to 64 and 63 to 127, each cod
 step but at the first; the two must agree within CHUNK_TOL at codes 63 and 64, whose figures come
 from the first); --seg-cycles sets the periods a code holds; --sdac-cell takes the shift DAC's
 subcircuit from FILE (an earlier version, for a before-and-after run). It writes plain ngspice decks into $SIGNOFF_DIR from $SIGNOFF_HEADER
-and a copy of $SIGNOFF_NETLIST to which it appends cells/kniq_ddac.sp and cells/kniq_sdac.sp (the
-two cells are not in the sign-off configuration's library).
+and a copy of $SIGNOFF_NETLIST, which holds both cells (they are in the sign-off configuration's
+library); a cell that the netlist lacks is appended from cells/, and --sdac-cell's subcircuit
+takes the place of the netlist's kniq_sdac (netlist_with_cells).
 
 The circuit (transistors; kit cells and kit devices only): the link clock (4 GHz, 50 %, 15 ps
 edges, 50 ohm) into kniq_rx, three kniq_dcell in a row with their kniq_bandcap (the line's own
@@ -118,14 +119,7 @@ class Setup:
         if self.process not in tb.BAND:
             raise tb.BenchError(f"no preset band for process {self.process}")
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = pathlib.Path(tb.environment("SIGNOFF_NETLIST")).read_text()
-        for cell in CELLS:
-            path = ROOT / "cells" / f"{cell}.sp"
-            if cell == "kniq_sdac" and sdac_cell:
-                path = pathlib.Path(sdac_cell).resolve()
-            if not path.exists():
-                raise tb.BenchError(f"the cell file {path} is missing")
-            text += "\n" + path.read_text()
+        text = netlist_with_cells(pathlib.Path(tb.environment("SIGNOFF_NETLIST")).read_text(), sdac_cell)
         for cell in CELLS + ("kniq_rx", "kniq_dcell", "kniq_bandcap", "kniq_bias", "kniq_tap", "kniq_buf",
                              "INVx1_ASAP7_75t_R"):
             if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
@@ -142,6 +136,29 @@ class Setup:
             self.mismatched.write_text(text)
             self.devices = count
         return self.mismatched
+
+
+def netlist_with_cells(text, sdac_cell=None):
+    """The netlist text with each of CELLS defined once: a cell the netlist already holds stays,
+    one it lacks is appended from cells/; with sdac_cell (a file), the netlist's kniq_sdac
+    subcircuit is taken out and the file's appended in its place. Raises BenchError for a missing
+    file or a subcircuit without its .ends."""
+    for cell in CELLS:
+        path = ROOT / "cells" / f"{cell}.sp"
+        replace = cell == "kniq_sdac" and sdac_cell
+        if replace:
+            path = pathlib.Path(sdac_cell).resolve()
+            pattern = re.compile(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?")
+            if re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+                text, count = pattern.subn("", text)
+                if count != 1:
+                    raise tb.BenchError(f"the netlist's {cell} has no .ends")
+        elif re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+            continue
+        if not path.exists():
+            raise tb.BenchError(f"the cell file {path} is missing")
+        text += "\n" + path.read_text()
+    return text
 
 
 def device_count(cell):

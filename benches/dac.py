@@ -1,9 +1,17 @@
 #!/usr/bin/env python3
-"""Bench dac: the correction DACs on their real nodes (transistors), range and LSB, and the duty
-DAC's monotonicity under mismatch.
+"""Bench dac: the earlier correction DACs (kniq_dac, kniq_qdac) on their real nodes (transistors),
+range and LSB, and the duty DAC's monotonicity under mismatch.
 
-Run by `signoff sim signoff/kniq.toml dac --corner ...` or `make sim BENCH=dac` (a command bench;
-no row of the specification uses it, so `signoff run` skips it; `make benches` runs it).
+It characterises cells that are not in the IP: since commit 362a710 kniq_ana carries the
+per-phase trim's kniq_ddac and kniq_sdac in their place (their bench is benches/act.py). The cells
+are kept because the logic's present pair-mode plant (model/kniq/plant.py) and bench cosim_integ
+still model them until the per-phase logic is built, and the datasheet's figures of them name
+this bench's runs. The bench is in no configuration any more (it stood in signoff/kniq.toml, and
+no row read it), and it does not run on today's tree: part 1 reads the analog IP through
+benches/trimbench.py's copy of kniq_ana, whose DACs it steps by their pair-mode codes, and the IP
+no longer has those DACs. Part 2 (one kniq_dac and kniq_bias on their own) needs no analog top, but
+is reached only after part 1. To run it again, part 1 needs an analog top of its own with the
+earlier DACs on the buffer inputs.
 
 Part 1, no mismatch: the analog IP less its reference loop (benches/trimbench.py's copy of
 kniq_ana) at 4 GHz, 50 % input, VCTRL held at the both-edge lock of the corner's band (the lock

@@ -27,10 +27,14 @@ in ngspice, and does every search and sweep here, in Python:
    point, a 4 GHz input with 50 % duty (a pulse with 15 ps edges through 50 ohm
    on each side), every tap output with its real load: kniq_pfd on (ref, fb) and on (ref_n, fb_n),
    a kit INVx1 on each of ref, fb, ref_n and fb_n (on ref the one that clocks kniq_div8, on the
-   other three a dummy loaded by another INVx1, as in kniq_ana), on each bi node a
-   kniq_dac at code 0 (codes from kit TIELO cells) and a kniq_buf with 8 fF. The deck starts from
-   zero with the supplies ramping (its dividers and PFDs leave no operating point), the bias nodes
-   and the DACs' bias filters set to the bias's operating point, and is measured over 6 input
+   other three a dummy loaded by another INVx1, as in kniq_ana), on each bi node the trim's two
+   DACs as in kniq_ana (a kniq_ddac at its middle code 256 and a kniq_sdac at its middle code 64,
+   gated by its phase output; codes from kit TIEHI and TIELO cells, a pair a DAC) and a kniq_buf
+   with 8 fF (the four detector slices that the phases drive in kniq_ana are left out, as one
+   detector was before them). The deck starts from zero with the supplies ramping (its dividers
+   and PFDs leave no operating point), the bias nodes set to the bias's operating point and the
+   DACs' filtered ladder and gate nodes to the DACs' own operating point at those codes
+   (dac_op_deck), and is measured over 6 input
    cycles after 1.2 ns: the four spacing errors at the buffers' outputs (rising edges,
    then falling), the duties, the line's own delay there; when that is more than 0.5 ps off half a
    period (it starts at the light-load runs' lock voltage), VCTRL moves by the local gain and the
@@ -246,11 +250,56 @@ def bias_op_deck(vctrl):
     ])
 
 
-def skew_deck(band, vctrl, period, bias_v):
+# The trim DACs' nodes that carry a filter capacitor (cells/kniq_ddac.sp: the ladder output v and
+# the two gate dividers; cells/kniq_sdac.sp: the ladders' outputs va, vc and the four gate
+# dividers): their time constants, some 0.5 ns, are too long to leave to the 1.2 ns before the
+# skew run's window, so the run starts them at their operating point (dac_op_deck)
+DDAC_NODES = ("v", "gn", "gp")
+SDAC_NODES = ("va", "vc", "gnh", "gph", "gpl", "gnl")
+DDAC_MID = 256          # kniq_ddac's middle code (offset binary, D8 the MSB)
+SDAC_MID = 64           # kniq_sdac's middle code (offset binary, D6 the MSB)
+
+
+def code_nets(code, bits, hi, lo):
+    """The nets of a `bits`-bit code's D0 .. D(bits-1): hi where the bit is 1, else lo."""
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"code {code} does not fit in {bits} bits")
+    return [hi if (code >> k) & 1 else lo for k in range(bits)]
+
+
+def dac_op_deck():
+    """One kniq_ddac at DDAC_MID and one kniq_sdac at SDAC_MID, their output held at vdd/2 and the
+    shift DAC's gate low, codes from kit tie cells: the operating point of their filtered nodes."""
+    dd = " ".join(code_nets(DDAC_MID, 9, "hi", "lo"))
+    sd = " ".join(code_nets(SDAC_MID, 7, "hi", "lo"))
+    probes = [f"v(xdd.{n})" for n in DDAC_NODES] + [f"v(xsd.{n})" for n in SDAC_NODES]
+    return "\n".join([
+        "Vdd vdd 0 {vdd}", "Vout out 0 {vdd/2}", "Vg g 0 0",
+        "xhi 0 vdd hi TIEHIx1_ASAP7_75t_R", "xlo 0 vdd lo TIELOx1_ASAP7_75t_R",
+        f"xdd {dd} out vdd 0 kniq_ddac", f"xsd {sd} out g vdd 0 kniq_sdac",
+        ".op", ".control", "run", "print " + " ".join(probes), "quit", ".endc",
+    ])
+
+
+def dac_op(runner):
+    """{node: V} of the DACs' filtered nodes at their middle codes (dac_op_deck), keyed as
+    'ddac.v', 'sdac.va', ..."""
+    log = runner.run_log("dac_op", dac_op_deck())
+    values = {}
+    for cell, inst, nodes in (("ddac", "xdd", DDAC_NODES), ("sdac", "xsd", SDAC_NODES)):
+        for node in nodes:
+            m = re.search(rf"^v\({inst}\.{node}\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+            if not m:
+                fail(f"dac_op: no v({inst}.{node}) in its output")
+            values[f"{cell}.{node}"] = float(m[1])
+    return values
+
+
+def skew_deck(band, vctrl, period, bias_v, dac_v):
     """The 4 GHz run with every tap output's real load, the supplies, EN and VCTRL on from t = 0; the
-    bias nodes and the DACs' bias filters start at the bias's operating point (bias_v: vbn, vbp,
-    vbncp, vbpcp), so the filters (100 kohm, 10 fF each) do not hold the shared lines low for the
-    first nanoseconds. The supply nodes start at VDD too (DC sources, and in .ic): under uic a
+    bias nodes start at the bias's operating point (bias_v: vbn, vbp, vbncp, vbpcp) and the DACs'
+    filtered nodes at theirs (dac_v, from dac_op), so that no filter is still settling in the
+    measured cycles. The supply nodes start at VDD too (DC sources, and in .ic): under uic a
     capacitor starts at the difference of its nodes' initial values, and the bias's filter
     capacitor on VBP sits on VDD; with VDD's node starting at 0 (or ramped from 0) VBP was lifted
     above VDD at once, and the fixed part of the bias pulled it back in about a nanosecond with
@@ -258,7 +307,9 @@ def skew_deck(band, vctrl, period, bias_v):
     measured cycles)."""
     tie = []
     for ph in ("a", "b", "c", "d"):
-        tie.append(f"xtie_{ph} 0 vdd lo_{ph} TIELOx1_ASAP7_75t_R")
+        for kind in ("dd", "sd"):
+            tie.append(f"xtie_{kind}_hi_{ph} 0 vdd {kind}_hi_{ph} TIEHIx1_ASAP7_75t_R")
+            tie.append(f"xtie_{kind}_lo_{ph} 0 vdd {kind}_lo_{ph} TIELOx1_ASAP7_75t_R")
     # the PFDs' clear port (CLR, high clears) held low by a kit tie cell, as in lock
     tie.append("xtie_clr 0 vdd lo_clr TIELOx1_ASAP7_75t_R")
     loads = [
@@ -276,14 +327,17 @@ def skew_deck(band, vctrl, period, bias_v):
     for n in ("up", "upb", "dn", "dnb", "early", "up_n", "upb_n", "dn_n", "dnb_n", "early_n"):
         loads.append(f"Cw_{n} {n} 0 {{c_wire*wire_k}}")
     for ph, (bi, out) in zip("abcd", (("bi0", "ph0"), ("bi90", "ph90"), ("bi180", "ph180"), ("bi270", "ph270"))):
-        lo = f"lo_{ph}"
-        loads.append(f"xdac_{ph} {lo} {lo} {lo} {lo} {lo} {lo} {bi} vbncp vbpcp vdd 0 kniq_dac")
+        dd = " ".join(code_nets(DDAC_MID, 9, f"dd_hi_{ph}", f"dd_lo_{ph}"))
+        sd = " ".join(code_nets(SDAC_MID, 7, f"sd_hi_{ph}", f"sd_lo_{ph}"))
+        loads.append(f"xddac_{ph} {dd} {bi} vdd 0 kniq_ddac")
+        loads.append(f"xsdac_{ph} {sd} {bi} {out} vdd 0 kniq_sdac")
         loads.append(f"xbuf_{ph} {bi} {out} vdd 0 kniq_buf")
         loads.append(f"Cl_{ph} {out} 0 {C_LOAD}")
     vbn, vbp, vbncp, vbpcp = bias_v
     ics = ["v(vdd)={vdd}", "v(vddl)={vdd}", "v(vddb)={vdd}", f"v(vbn)={vbn:.5f}", f"v(vbp)={vbp:.5f}", f"v(vbncp)={vbncp:.5f}", f"v(vbpcp)={vbpcp:.5f}"]
     for ph in "abcd":
-        ics += [f"v(xdac_{ph}.gn)={vbncp:.5f}", f"v(xdac_{ph}.gp)={vbpcp:.5f}"]
+        ics += [f"v(xddac_{ph}.{n})={dac_v['ddac.' + n]:.5f}" for n in DDAC_NODES]
+        ics += [f"v(xsdac_{ph}.{n})={dac_v['sdac.' + n]:.5f}" for n in SDAC_NODES]
     t_start = 200e-12
     t_stop = SKEW_FROM + SKEW_CYCLES * period + 20e-12
     t_high = period / 2 - T_EDGE
@@ -450,10 +504,11 @@ def main():
         return
     band, vc, kdl = lock["4g"]
     period = 1 / F_4G
+    dac_v = dac_op(runner)
     for attempt in range(2):
         bias_v = bias_op(runner, vc)
         name = f"skew{attempt}"
-        t, w = runner.run(name, skew_deck(band, vc, period, bias_v).replace("skew.dat", f"{name}.dat"), 8)
+        t, w = runner.run(name, skew_deck(band, vc, period, bias_v, dac_v).replace("skew.dat", f"{name}.dat"), 8)
         ph, t0, t4, i_line, i_bias = w[:4], w[4], w[5], w[6], w[7]
         try:
             d_lock = 0.5 * (mean_delay(t, t0, t4, level, SKEW_FROM, "rise") + mean_delay(t, t0, t4, level, SKEW_FROM, "fall"))

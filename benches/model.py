@@ -53,8 +53,8 @@ the band rule (loop_band, choose_loop_band): of the searched band and its two ne
 whose delay at VMID (where PRESET leaves VCTRL) lies farthest from half a period, with its 4 GHz
 lock voltage 25 % of the pump's window or more inside it (20 ps or more is the aim: printed as
 loop_band_start_ok). Then benches/loop.py's run_loop in that band at its ICP code (the whole IP as
-transistors with the logic in d_cosim, PRESET released, lock, a 40 ps input phase step with the
-codes held), its lock figures; then the block runs at the VCTRL where the transistors locked (the
+transistors with every trim code held at its middle, PRESET released, lock, a 40 ps input phase
+step), its lock figures; then the block runs at the VCTRL where the transistors locked (the
 line's gain there, the capacitor, the PFD, the bias path), and model_error_pct: the plant with
 this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), each
 comparison's charge from the PFD run's charge curve (offsets -10 to +10 ps and -30 to -50 ps, the

@@ -1,4 +1,9 @@
 * kniq_dac: 6-bit sign-magnitude current DAC at a phase buffer's input (a tap of the line).
+* Not in the IP since commit 362a710: kniq_ana's per-phase trim put a kniq_ddac and a kniq_sdac on
+* each buffer input and four kniq_qdet_pp slices, each with its own kniq_cmp, in place of kniq_dac,
+* kniq_qdac and kniq_qdet. The cell is kept because the logic's present pair-mode plant
+* (model/kniq/plant.py) and bench cosim_integ still model the pair-mode trim that drove it, until
+* the per-phase logic is built; no bench of the sign-off configuration uses it.
 *
 * What it does: adds a small current to the tap OUT while the line drives it. S = 1 sources
 * current into OUT (the tap's rising edges come earlier and its falling edges later: the phase's

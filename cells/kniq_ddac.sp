@@ -1,4 +1,6 @@
-* kniq_ddac: 9-bit duty DAC at a phase buffer's input (a trim actuator under study; not in the IP).
+* kniq_ddac: 9-bit duty DAC at a phase buffer's input: the per-phase trim's duty actuator.
+* In the IP since commit 362a710: kniq_ana has one on each buffer input (xddac0..xddac3 on bi0,
+* bi90, bi180, bi270), phase k's code on the ports DUk_0..DUk_8.
 *
 * What it does: adds a current to the buffer input OUT that rises with the code D8..D0 (offset
 * binary, D8 the MSB): at high codes it sources (the rising edge earlier, the falling edge later:

@@ -1,4 +1,9 @@
 * kniq_qdac: 5-bit rising-edge current DAC at a phase buffer's input: the quadrature actuator.
+* Not in the IP since commit 362a710: kniq_ana's per-phase trim put a kniq_ddac and a kniq_sdac on
+* each buffer input and four kniq_qdet_pp slices, each with its own kniq_cmp, in place of kniq_dac,
+* kniq_qdac and kniq_qdet. The cell is kept because the logic's present pair-mode plant
+* (model/kniq/plant.py) and bench cosim_integ still model the pair-mode trim that drove it, until
+* the per-phase logic is built; no bench of the sign-off configuration uses it.
 *
 * What it does: while its phase output G is still low, it sources a current of D4..D0 LSBs into
 * OUT (the buffer's input bi), so that OUT's rising edge comes earlier; once the buffer's output

@@ -1,5 +1,6 @@
-* kniq_qdet_pp: one slice of a per-phase duty and quadrature detector (a design under study; no
-* bench of the sign-off configuration and no parent of the project uses it).
+* kniq_qdet_pp: one slice of the per-phase duty and quadrature detector. In the IP since commit
+* 362a710: kniq_ana has four (xdet0..xdet3, slice k on PA = PHk and PB = PHk+1), on one SEL0/SEL1,
+* each into its own kniq_cmp (xcmp0..xcmp3, clocked by CKL) that gives DETk.
 *
 * What it does: four slices, slice k on PA = PHk and PB = PHk+1 (PH0 -> PH90 -> PH180 -> PH270 ->
 * PH0), measure each phase's own high time and each rising-edge spacing k -> k+1. Every phase is

@@ -1,13 +1,15 @@
-* kniq_sdac: 7-bit shift DAC at a phase buffer's input: moves both edges of its phase alike (a trim
-* actuator under study; not in the IP).
+* kniq_sdac: 7-bit shift DAC at a phase buffer's input: moves both edges of its phase alike (the
+* per-phase trim's spacing actuator). In the IP since commit 362a710: kniq_ana has one on each
+* buffer input (xsdac0..xsdac3 on bi0, bi90, bi180, bi270, G on that buffer's output PHk), phase
+* k's code on the ports SHk_0..SHk_6.
 *
 * What it does: a gated source and a gated sink on the buffer input OUT, gated by the phase output
 * G that the buffer drives. For a phase earlier (codes above 64) it sources while G is low (the
 * rising edge comes earlier) and sinks while G is high (the falling edge comes earlier); for a
 * phase later (codes below 64), the reverse. Both edges move alike, so a shift leaves the high time
 * (and the duty loop) nearly alone. D6..D0 is offset binary, D6 the MSB; the middle code 64 is
-* about no shift. Three cells (PH90, PH180, PH270) would trim the spacings against PH0, whose cell
-* would sit at a fixed code so that every buffer input carries the same load.
+* about no shift. Each of the four phases carries one with its own code, so that every buffer input
+* carries the same load; three of them suffice to trim the spacings (a phase's own can be held).
 *
 * Topology (36 transistors):
 *   code drivers: two inverters a bit (slvt, 1 fin each): dKb = not DK, dKd = DK.

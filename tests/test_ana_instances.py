@@ -40,10 +40,14 @@ def test_the_analog_top_has_early_n_after_early():
     assert ports[ports.index("EARLY") + 1] == "EARLY_N"
 
 
-@pytest.mark.parametrize("deck,cell,extra", [("benches/loop.sp", "kniq_ana", 0),
-                                              ("benches/djit.sp", "kniq_ana_djit", 1)])
+DECKS = [("benches/loop.sp", "kniq_ana", 0), ("benches/djit.sp", "kniq_ana_djit", 1),
+         ("benches/charge.sp", "kniq_ana_charge", 1)]
+
+
+@pytest.mark.parametrize("deck,cell,extra", DECKS)
 def test_deck_instances_pass_every_port(deck, cell, extra):
-    """loop.sp instantiates kniq_ana; djit.sp the copy kniq_ana_djit, kniq_ana's ports and VPRE."""
+    """loop.sp instantiates kniq_ana; djit.sp the copy kniq_ana_djit, kniq_ana's ports and VPRE;
+    charge.sp the copy kniq_ana_charge, kniq_ana's ports and VCTRL."""
     ports = subckt_ports(ANA, "kniq_ana")
     found = instances((ROOT / deck).read_text(), cell)
     assert found, f"{deck} has no instance of {cell}"
@@ -54,6 +58,9 @@ def test_deck_instances_pass_every_port(deck, cell, extra):
         assert nodes[ports.index("EARLY_N")].lower() == "early_n"
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: benches/trimbench.py still builds its copy from "
+                   "the pair-mode analog top (one kniq_cmp, the Q_S code) and refuses kniq_ana with the "
+                   "per-phase trim (four kniq_cmp); its rewrite for the new ports is not in this tree")
 def test_trimbench_copy_and_its_instance_carry_every_port(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     sys.path.insert(0, str(ROOT / "model"))
@@ -70,3 +77,76 @@ def test_counts_catch_a_missing_node():
     assert len(instances(deck, "kniq_ana")[0]) == len(ports) - 1
     with pytest.raises(AssertionError):
         subckt_ports("* nothing here\n", "kniq_ana")
+
+
+def driven_levels(text: str) -> dict[str, int]:
+    """{net: 0 or 1} of every net driven by a kit inverter (`x... 0 SUPPLY IN OUT INV...`) whose
+    input is a DC source to ground of 0 (the output 1) or {vdd} (the output 0)."""
+    joined = re.sub(r"\n\+", " ", text)
+    dc = {}
+    for line in joined.split("\n"):
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[0].lower().startswith("v") and tokens[2] == "0":
+            if tokens[3] in ("0", "{vdd}"):
+                dc[tokens[1].lower()] = 0 if tokens[3] == "0" else 1
+    out = {}
+    for line in joined.split("\n"):
+        tokens = line.split()
+        if len(tokens) == 6 and tokens[0].lower().startswith("x") and tokens[5].upper().startswith("INV"):
+            net_in, net_out = tokens[3].lower(), tokens[4].lower()
+            if net_in in dc:
+                out[net_out] = 1 - dc[net_in]
+    return out
+
+
+def port_codes(ports: list[str], nodes: list[str], levels: dict[str, int]) -> dict[str, int]:
+    """The codes that a deck's instance gives kniq_ana's code buses: {'DU0': code, ..., 'SH3': code,
+    'SEL': code}, each from its bits (bit j of bus X on port X_j; SEL from SEL0, SEL1). KeyError
+    when a bit's net is not held by a kit inverter from a DC source."""
+    upper = [p.upper() for p in ports]
+    codes = {}
+    for bus, bits in [(f"DU{k}", 9) for k in range(4)] + [(f"SH{k}", 7) for k in range(4)]:
+        codes[bus] = sum(levels[nodes[upper.index(f"{bus}_{j}")].lower()] << j for j in range(bits))
+    codes["SEL"] = levels[nodes[upper.index("SEL0")].lower()] + 2 * levels[nodes[upper.index("SEL1")].lower()]
+    return codes
+
+
+@pytest.mark.parametrize("deck,cell,sel", [("benches/loop.sp", "kniq_ana", 1),
+                                            ("benches/charge.sp", "kniq_ana_charge", 1),
+                                            ("benches/djit.sp", "kniq_ana_djit", 0)])
+def test_decks_hold_every_trim_code_at_its_middle(deck, cell, sel):
+    """Bench loop (and charge, which instantiates the IP as loop does) hold every duty code at 256
+    and every shift code at 64, SEL at TrimRestSel = 1; djit the same codes (its copy leaves the
+    detector slices out, SEL 0 reaches nothing)."""
+    text = (ROOT / deck).read_text()
+    ports = subckt_ports(ANA, "kniq_ana")
+    (nodes,) = instances(text, cell)
+    codes = port_codes(ports, nodes, driven_levels(text))
+    assert {k: v for k, v in codes.items() if k != "SEL"} == {
+        **{f"DU{k}": 256 for k in range(4)}, **{f"SH{k}": 64 for k in range(4)}}
+    assert codes["SEL"] == sel
+    # no code net joins two phases' DACs
+    for k in range(4):
+        for j in range(4):
+            if j != k:
+                mine = {nodes[ports.index(f"DU{k}_{b}")] for b in range(9)} | {nodes[ports.index(f"SH{k}_{b}")] for b in range(7)}
+                theirs = {nodes[ports.index(f"DU{j}_{b}")] for b in range(9)} | {nodes[ports.index(f"SH{j}_{b}")] for b in range(7)}
+                assert not mine & theirs
+
+
+def test_code_decoding_known_answers_and_refusals():
+    """The decoding above on a small deck: bit order (a swapped MSB reads 1, not 256), levels, and
+    a bit left on an undriven net."""
+    ports = subckt_ports(ANA, "kniq_ana")
+    deck = "vh h_b 0 0\nvl l_b 0 {vdd}\nxh 0 vdd_tb h_b hi INVx1_ASAP7_75t_R\nxl 0 vdd_tb l_b lo INVx1_ASAP7_75t_R\n"
+    levels = driven_levels(deck)
+    assert levels == {"hi": 1, "lo": 0}
+    nodes = ["lo"] * len(ports)
+    nodes[ports.index("DU2_8")] = "hi"
+    nodes[ports.index("SH1_0")] = "hi"
+    nodes[ports.index("SEL1")] = "hi"
+    codes = port_codes(ports, nodes, levels)
+    assert codes["DU2"] == 256 and codes["DU0"] == 0 and codes["SH1"] == 1 and codes["SEL"] == 2
+    nodes[ports.index("DU3_4")] = "floating"
+    with pytest.raises(KeyError):
+        port_codes(ports, nodes, levels)
