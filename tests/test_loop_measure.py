@@ -209,3 +209,33 @@ def test_worst_spacing_takes_the_largest_magnitude_in_either_order():
     for bad in ([], [1e-12, 2e-12, 3e-12], [1e-12, float("nan"), 0.0, 0.0]):
         with pytest.raises(MeasureError):
             loop.worst_spacing(bad)
+
+
+def printed(capsys, r):
+    loop.print_figures(r)
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        out[name] = float(value)
+    return out
+
+
+def test_printed_tap_skew_is_the_worst_spacing_in_either_order(tmp_path, capsys):
+    # PH90 2 ps late, PH270 0.5 ps early: spacings +2, -2, -0.5, +0.5 ps; worst 2 ps
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12, ph_offsets=(0.0, 2e-12, 0.0, -0.5e-12))
+    out = printed(capsys, measure(path))
+    assert out["spacing_ph0_ps"] == pytest.approx(2.0, abs=0.02)
+    assert out["spacing_ph90_ps"] == pytest.approx(-2.0, abs=0.02)
+    assert out["spacing_ph180_ps"] == pytest.approx(-0.5, abs=0.02)
+    assert out["spacing_ph270_ps"] == pytest.approx(0.5, abs=0.02)
+    assert out["tap_skew_ps"] == pytest.approx(2.0, abs=0.02)
+    assert out["tap_skew_ps"] == out["spacing_worst_ps"]
+    assert out["duty_ph0_pct"] == pytest.approx(50.0, abs=0.02)
+    # the worst on the other side: PH180 3 ps early (PH90 -> PH180 -3, PH180 -> PH270 +3)
+    write_wave(path, known_errors, lambda k: -2e-12, ph_offsets=(0.0, 0.0, -3e-12, 0.0))
+    out = printed(capsys, measure(path))
+    assert out["tap_skew_ps"] == pytest.approx(3.0, abs=0.02)
+    assert out["spacing_ph90_ps"] == pytest.approx(-3.0, abs=0.02)
+    # the codes are held: no integrator figures are printed any more
+    assert not [name for name in out if name.startswith(("dac_", "sel_"))]
