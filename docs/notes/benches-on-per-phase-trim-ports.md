@@ -30,10 +30,19 @@ an estimate), which under uic would start at 0 V and still move in the window th
 in. Fix: a small operating-point deck of one kniq_ddac at 256 and one kniq_sdac at 64 (dac_op_deck)
 gives those nodes' voltages (at tt, a scratch run: the duty DAC's ladder output 0.348 V, the shift
 DAC's 0.340 V and 0.363 V), and the skew deck starts every DAC's nodes there. A 0.3 ns cut of the
-skew deck ran (scratch, tt); the whole bench line --skew was not run after the change.
+skew deck ran (scratch, tt), then bench line --skew at each corner (`tclsh scripts/deck.tcl line
+CORNER 1 --skew`, tree 34e01da, transistors): tap_skew_ps 0.168 / 0.108 / 0.057 ps at tt /
+ss / ff (rising edges; falling 0.357 / 0.303 / 0.211 ps), duties 45.4 to 45.5 / 44.8 to 44.9 /
+45.9 to 46.0 %, against 0.08 / 0.07 / 0.02 ps and 47.8 / 46.4 / 48.5 % on the earlier cells
+(commit fc829be's, kniq_dac at code 0 on each buffer input; README's scratch runs). CPU 195 /
+290 / 311 s. At tt the four rising errors (+0.058, -0.168, +0.051, -0.130 ps) do not sum to zero
+(-0.19 ps): each is taken over the edges of its own phase from the window's start, six cycles,
+so a phase still moving across the window shows there; not looked into.
 
 **Not mended: bench dac.** Its first part reads the analog IP through benches/trimbench.py's copy
 of kniq_ana and steps the earlier DACs by their pair-mode codes, which the IP no longer has; its
 second part is reached only after the first. It is out of signoff/kniq.toml (no row read it) and
 in no configuration; its docstring says so. Bench det (the earlier shared detector, a plain deck
-that includes its cells) moved to benches/sweeps.toml.
+that includes its cells) moved to benches/sweeps.toml and runs there (`tclsh scripts/deck.tcl det
+tt_0.70V_25C 1`, tree 34e01da: gain_q_mv_per_ps 8.59, offset_qchop_ps 0.19, cmp_ok_all 1; 15.2
+minutes of CPU).

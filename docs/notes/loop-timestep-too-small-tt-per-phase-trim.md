@@ -31,7 +31,16 @@ moves. Not tried: the run past 2.6 ns for each variant, other corners, and the N
 2.327 ns.
 
 **Fix.** None in the cells. The bench's ladder (4 ps, then 3 ps, then 2 ps) keeps bench loop
-running at every corner; the price is the 3 ps run at tt, and at tt and ff the seconds the
-stopped 4 ps attempt spent before it stopped. bench_cpu_s of the runs: see the datasheet's source,
-the report of the run (not recorded here). The time step of bench loop's .tran is being looked at
-on its own; a largest step that passes at every corner would take the retry out.
+running at every corner; the price is the 3 ps run at tt, and at tt and ff the CPU the stopped 4
+ps attempt spent before it stopped. bench_cpu_s of bench loop (transistors, one ngspice at a time,
+KNIQ_JOBS=1, on a machine shared with other simulations): 1348 s at tt (tree 99ee8c1; the first
+run of c2cac3b gave the same figures), 1217 s at ss (4 ps throughout), 1450 s at ff, against the
+CI run of 207ace0 with the earlier trim cells and the co-simulated integrators: 19.1, 19.1 and
+24.0 CPU minutes (1146, 1146 and 1440 s), where tt ran at 4 ps. A largest step that passes at
+every corner on the first attempt would take the retry out; none was tried here.
+
+**What the 3 ps step changes besides the cost.** Bench loop at tt now runs at 3 ps, where the
+earlier runs at tt used 4 ps: the lock figures at tt are not those of the same time step as
+before (static phase error -1.909 ps against the CI run's -2.45 ps, the second resting state that
+the 4 ps step makes: design note "Closed loop: the loop's own charge curve at a held VCTRL"), so
+the change of the IP and the change of the step are not separated at tt.
