@@ -80,7 +80,7 @@ IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lower
 # takes it from --band.
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
-TMAX_RETRY_S = (3e-12, 2e-12)    # the largest time steps of the runs after a "Timestep too small"
+TMAX_RETRY_S = (3e-12, 2e-12, 1.5e-12, 1e-12)    # the largest time steps of the runs after a "Timestep too small"
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
 COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",

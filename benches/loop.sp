@@ -49,7 +49,7 @@
 * tmax: 62 steps a cycle at 4 GHz, which sets the run's cost: about 74 time points a cycle (the input's
 * breakpoints add the rest) and 4 to 5 Newton iterations a point. benches/loop.py runs again at
 * 3 ps, then 2 ps, where the solver stops on a time step too small (at ff, while the bias starts up)
-.param tstep=1p tmax=4p
+.param tstep=1p tmax=2p
 .param cload=8f
 
 * ---- sources
