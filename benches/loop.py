@@ -32,6 +32,10 @@ and, to read the run by:
     step_settle_ns         from the step to when the error last left the 1 ps band
     cycles_after_step      REF cycles measured after the step cycle: the step comparison needs
                            ceil(5 tau) of them (benches/model.py --loop prints model_tau_cycles)
+    end_error_ps, end_wander_ps
+                           the mean and max - min of the phase error over the run's last 20 cycles,
+                           where the loop rests after the step; rest_shift_ps that mean less the
+                           static error: a loop with one resting state comes back to it (0)
     cycles, vctrl_end_v    REF cycles measured after the release; VCTRL at the end
     spacing_ph0_ps, spacing_ph90_ps, spacing_ph180_ps, spacing_ph270_ps
                            at the buffers' outputs (PH0..PH270, each loaded as the deck loads it),
@@ -143,6 +147,16 @@ class LoopResult:
     def cycles_after_step(self):
         """The cycles measured after the step cycle (the step response's length)."""
         return int(self.errors_s.size - self.step_index - 1)
+
+    def rest_after_step(self, count=LOCK_WINDOW_CYCLES):
+        """(mean, max - min) of the rising-edge error (s) over the run's last `count` cycles: where
+        the loop rests after the step, to hold against static_error_s (the mean over the `count`
+        cycles before it). Raises MeasureError unless `count` cycles follow the step cycle."""
+        if self.cycles_after_step < count:
+            raise MeasureError(f"{self.cycles_after_step} cycles follow the step, fewer than the {count} "
+                               f"of the rest window")
+        _, wander, mean = window_stats(self.errors_s, count)
+        return mean, wander
 
     def step_response(self, before=LOCK_WINDOW_CYCLES):
         """(cycle numbers relative to the step cycle, errors in s) from `before` cycles before
@@ -472,6 +486,10 @@ def print_figures(r):
     if r.step_settle_s is not None:
         print(f"step_settle_ns = {r.step_settle_s * 1e9:.4f}")
     print(f"cycles_after_step = {r.cycles_after_step}")
+    end, end_wander = r.rest_after_step()
+    print(f"end_error_ps = {end * ps:.4f}")
+    print(f"end_wander_ps = {end_wander * ps:.4f}")
+    print(f"rest_shift_ps = {(end - r.static_error_s) * ps:.4f}")
     print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
     print(f"sel_changes = {r.sel_changes}")
     print(f"dac_a_moves = {r.dac_a_moves}")

@@ -209,3 +209,49 @@ def test_worst_spacing_takes_the_largest_magnitude_in_either_order():
     for bad in ([], [1e-12, 2e-12, 3e-12], [1e-12, float("nan"), 0.0, 0.0]):
         with pytest.raises(MeasureError):
             loop.worst_spacing(bad)
+
+
+def test_rest_after_step_known_answer_and_sign(tmp_path):
+    # rests at +3.25 ps before the step and comes to -1.5 ps after it (a second state, below the
+    # first): the rest window is the run's last 20 cycles, all after the step
+    ks = k_step()
+
+    def errors(k):
+        if k < ks:
+            return 3e-12 + (1e-12 if k % 2 else -0.5e-12)
+        if k == ks:
+            return -STEP + 3e-12
+        return -1.5e-12 + (0.4e-12 if k % 2 else 0.0)
+    path = tmp_path / "wave.txt"
+    write_wave(path, errors, lambda k: 0.0)
+    r = measure(path)
+    end, wander = r.rest_after_step()
+    assert end == pytest.approx(-1.3e-12, abs=0.05e-12)
+    assert wander == pytest.approx(0.4e-12, abs=0.05e-12)
+    assert end - r.static_error_s == pytest.approx(-4.55e-12, abs=0.05e-12)
+    # the other way round: from below to above gives the opposite sign
+    write_wave(path, lambda k: -errors(k) if k != ks else -STEP - 3e-12, lambda k: 0.0)
+    r = measure(path)
+    end, _ = r.rest_after_step()
+    assert end - r.static_error_s == pytest.approx(4.55e-12, abs=0.05e-12)
+
+
+def test_rest_after_step_back_to_one_state_and_printed(tmp_path, capsys):
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: -2e-12)
+    r = measure(path)
+    end, _ = r.rest_after_step()
+    # the tail of 3 ps - 0.1 STEP 0.9^n, 20 cycles after the step: within 0.1 ps of 3 ps
+    assert end == pytest.approx(3e-12 - 4e-12 * np.mean(0.9 ** np.arange(0, 20)), abs=0.05e-12)
+    loop.print_figures(r)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rest_shift_ps"]) == pytest.approx((end - r.static_error_s) * 1e12, abs=1e-4)
+    assert float(printed["end_error_ps"]) == pytest.approx(end * 1e12, abs=1e-4)
+
+
+def test_rest_after_step_refuses_a_window_longer_than_the_response(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, known_errors, lambda k: 0.0)
+    r = measure(path)
+    with pytest.raises(MeasureError, match="fewer"):
+        r.rest_after_step(r.cycles_after_step + 1)
