@@ -84,7 +84,17 @@ IMAGE_LINK = "rtl_loop.vvp"      # the name benches/loop.sp gives d_cosim (lower
 # takes it from --band.
 ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
-TMAX_RETRY_S = (3e-12, 2e-12, 1.5e-12, 1e-12)    # the largest time steps of the runs after a "Timestep too small"
+# The run's largest time step by corner (s). At 4 ps the solver's error in the PFDs' and pumps' net
+# charge a cycle changed with the phase error as fast as the charge itself, and the loop had two
+# resting states (design note "Closed loop: the loop's own charge curve at a held VCTRL"). Bench
+# loop at tt: -1.870 ps before the step and back to -1.867 ps at 2 ps, -1.852 / -1.850 ps at 1 ps;
+# at ff, with its faster edges, 2 ps still gave a slide over a near-zero of charge and rested
+# 0.31 ps from the 1 ps run (-2.475 against -2.166 ps), 1.5 ps within 0.05 ps of it (-2.113 ps),
+# both of these back after the step as one exponential, 1.5 ps at 0.73 times the 1 ps run's
+# Newton iterations (design note "Bench loop: the largest time step by corner, and one resting
+# state after the step").
+TMAX_S = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+TMAX_RETRY_S = (1.5e-12, 1e-12, 0.75e-12)    # the largest time steps of the runs after a "Timestep too small"
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
 COLUMNS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "i_vdd", "vmid", "sel1", "sel0",
@@ -296,16 +306,26 @@ def header_vdd(header):
     return float(found[0])
 
 
+def corner_tmax(corner):
+    """The largest time step (s) of the run at `corner` (a name such as tt_0.70V_25C): TMAX_S by
+    its process part. Raises LoopError for a corner it does not know."""
+    key = str(corner).split("_")[0].lower()
+    if key not in TMAX_S:
+        raise LoopError(f"no largest time step for corner {corner!r} (known: {', '.join(TMAX_S)})")
+    return TMAX_S[key]
+
+
 def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5, step_s=40e-12,
              times=None, image=IMAGE, standins=()):
     """Write, run and measure the closed loop at one corner; returns a LoopResult.
 
     header, netlist: the corner's header and the leaf blocks with their kit cells (the sign-off's
     $SIGNOFF_HEADER and $SIGNOFF_NETLIST); folder: the run folder (made); corner: its name (for
-    the deck's title); band, icp: the codes of the run (bench model's loop_band gives the band;
-    icp is both pumps' code); vdd: the corner's supply (V; read from the header when None); duty: the
-    input's duty; step_s: the input's phase step (s, later for > 0); times: a dict of the deck's
-    time parameters to change (t_rel, t_hold, t_step, t_stop, ...: s); image: the compiled RTL;
+    the deck's title and the run's largest time step, corner_tmax); band, icp: the codes of the run
+    (bench model's loop_band gives the band; icp is both pumps' code); vdd: the corner's supply (V;
+    read from the header when None); duty: the input's duty; step_s: the input's phase step (s,
+    later for > 0); times: a dict of the deck's time parameters to change (t_rel, t_hold, t_step,
+    t_stop, tmax, ...: s); image: the compiled RTL;
     standins: blocks to replace by their behavioural stand-ins (designing only).
     Raises LoopError when ngspice fails or a waveform cannot be measured.
     """
@@ -314,7 +334,7 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     if vdd is None:
         vdd = header_vdd(header)
     deck_text = DECK.read_text()
-    values = {"band": band, "icp": icp, "duty": duty, "step": step_s}
+    values = {"band": band, "icp": icp, "duty": duty, "step": step_s, "tmax": corner_tmax(corner)}
     values.update(times or {})
     deck_text = input_pwl(set_params(deck_text, values))
     period = 1.0 / param(deck_text, "fin")
@@ -341,8 +361,8 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     # point at least 100 iterations), and every shorter retry starts from that iterate (an OSDI
     # device takes its voltages from the last iterate), so no step recovers. No option and no
     # local change of the taps kept the 4 ps run going (design note 'Bench loop: "time step too
-    # small" at ff with the 4 ps largest step'): the run goes again with the largest step at 3 ps
-    # (ff passes there), then at 2 ps
+    # small" at ff with the 4 ps largest step'): the run goes again at each shorter step of
+    # TMAX_RETRY_S (ff passed at 3 ps and at 2 ps)
     ladder = [param(deck_text, "tmax")] + [x for x in TMAX_RETRY_S if x < param(deck_text, "tmax")]
     for attempt, tmax in enumerate(ladder):
         if attempt:

@@ -46,9 +46,13 @@
 * 8.04 cycles) and 30 at ff at commit fa991cc (5.97). Until aa51448 t_stop was 41 ns (72 cycles
 * measured): the 3 ns cut about 7 % of the run (design note "Bench loop: where the CPU time goes").
 .param t_ramp=100p t_rst=1n t_clk=1n t_rel=7.5n t_hold=17n t_step=22.5n step=40p t_stop=38n
-* tmax: 62 steps a cycle at 4 GHz, which sets the run's cost: about 74 time points a cycle (the input's
-* breakpoints add the rest) and 4 to 5 Newton iterations a point. benches/loop.py runs again at
-* 3 ps, then 2 ps, where the solver stops on a time step too small (at ff, while the bias starts up)
+* tmax: the largest time step, which sets the run's cost. benches/loop.py sets it by corner
+* (TMAX_S: 2 ps at tt and ss, 125 steps a cycle at 4 GHz; 1.5 ps at ff): at 4 ps the solver's error in
+* the PFDs' and pumps' net charge gave the loop a second resting state (design notes "Closed loop:
+* the loop's own charge curve at a held VCTRL" and "Bench loop: the largest time step by corner, and
+* one resting state after the step"). 2 ps costs about 1.8 times the time points and 1.5 times the
+* Newton iterations of 4 ps at tt. After a time step too small (at ff with 4 ps, while the bias
+* starts up) benches/loop.py runs again at each shorter step of TMAX_RETRY_S.
 .param tstep=1p tmax=2p
 .param cload=8f
 

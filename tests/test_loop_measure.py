@@ -255,3 +255,14 @@ def test_rest_after_step_refuses_a_window_longer_than_the_response(tmp_path):
     r = measure(path)
     with pytest.raises(MeasureError, match="fewer"):
         r.rest_after_step(r.cycles_after_step + 1)
+
+
+def test_corner_tmax_by_process_and_unknown_corner_fails():
+    assert loop.corner_tmax("tt_0.70V_25C") == pytest.approx(2e-12)
+    assert loop.corner_tmax("ss_0.665V_100C") == pytest.approx(2e-12)
+    assert loop.corner_tmax("ff_0.735V_0C") == pytest.approx(1.5e-12)
+    # every retry is shorter than the one before it
+    assert all(a > b for a, b in zip(loop.TMAX_RETRY_S, loop.TMAX_RETRY_S[1:]))
+    for bad in ("nokit_0.70V_25C", "", "t_0.70V"):
+        with pytest.raises(loop.LoopError, match="largest time step"):
+            loop.corner_tmax(bad)
