@@ -6,7 +6,7 @@
 #   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
 #   make benches                     every block bench at every corner (decks by Tcl; not part of CI)
 #   make line-skew                   the line bench with its 4 GHz spacing run, every corner (recorded)
-#   make quad, make duty             the quadrature and duty benches (benches/sweeps.toml, not in CI), every corner
+#   make quad, make duty             the quadrature and duty benches (signoff/kniq.toml), every corner
 #   make plots                       the plots of docs/plots from fresh runs at tt
 #   make flow                        kniq_ctrl through the stock OpenROAD flow (build/flow), timed at
 #                                    the kit's slow and fast Liberty; prints bench flow's figures

@@ -1,77 +1,81 @@
 #!/usr/bin/env python3
-"""Bench duty: each phase's duty after the correction settles, at 4 GHz with 40, 45, 50, 55 and
-60 % input duty, as the figure definitions give it (transistors; ngspice; no mismatch).
+"""Bench duty: each phase's duty after the per-phase trim settles, at 4 GHz with 40, 45, 50, 55
+and 60 % input duty, as the figure definitions give it (transistors; ngspice; no mismatch).
 
-Run by the sign-off command as a command bench (one run a corner), or by `make sim BENCH=duty`.
-For each input duty (benches/trimbench.py gives the procedure): the line at its both-edge lock
-(VCTRL held so that the mean of the rising and falling delays T0P -> T4P is half a period within
-0.5 ps: what the two PFDs of the both-edge loop settle to; the loop's own lock is emulated so,
-as the figure definitions allow for the quadrature bench); each phase's high time over its period
-at 8 fF (with the detector as its load), the mean over 8 cycles, at the two ends of the dither
-where the logic's correction settles (decisions of the detector and comparator as transistors,
-the integrators of the logic's mirror), for each phase the end farther from 50 %. Printed:
+Run by the sign-off command as a command bench (one run a corner), or by `tclsh scripts/deck.tcl
+duty CORNER` (`make duty`: every corner). A job an input duty (benches/ppbench.py gives the
+procedure): the whole IP at the loop's own lock for that input (VCTRL held where both PFDs' and
+pumps' net charge a cycle is zero); each phase's high time over its period at 8 fF (the IP's
+detector slices as its load), the mean over 8 cycles, at both ends of the final dither where the
+per-phase trim (TrimPP) settles, for each phase the end farther from 50 %. Printed:
 
-    duty_pct                  20 values, one a phase and input duty (PH0, PH90, PH180, PH270
-                              at 40 %, then at 45 %, ...), each judged against 49 to 51 %
-    duty_in<D>_ph<k>_pct      the same values, named
-    pre_duty_in<D>_ph<k>_pct  before the correction (codes 0)
-    trim_spacing_in<D>_ph<k>_ps, pre_spacing_in<D>_ph<k>_ps   the spacing errors too
-    in<D>_vctrl_v, in<D>_band, in<D>_code_<dac>_lo/hi, in<D>_settled, in<D>_saturated
-    cpu_s                     the CPU time of the bench's simulations
+    duty_pct                     20 values, one a phase and input (PH0, PH90, PH180, PH270 at 40 %,
+                                 then at 45 %, ...), each judged against 49 to 51 %
+    duty_in<D>_ph<k>_pct         the same values, named
+    pre_duty_in<D>_ph<k>_pct     before the trim (middle codes)
+    in<D>_...                    per input: VCTRL, band, static error, codes, spacings, trips
+    cpu_s, job_sim_ns_mean
 
 It exits non-zero when a simulation fails or a waveform cannot be measured.
+Usage: benches/duty.py [--duties 40,45,...] (default 40, 45, 50, 55, 60).
 """
 
-import resource
 import sys
 
-import trimbench as tb
+import numpy as np
 
-DUTIES = (0.40, 0.45, 0.50, 0.55, 0.60)
+import ppbench as pb
+from kniq.benchcpu import cpu_seconds
+
+DUTIES = (40, 45, 50, 55, 60)
 BENCH = "duty"
 
 
+def fail(message):
+    print(f"{BENCH} bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def duty_list(argv):
+    if not argv:
+        return list(DUTIES)
+    if argv[0] == "--duties" and len(argv) == 2:
+        try:
+            d = [int(x) for x in argv[1].split(",")]
+        except ValueError:
+            raise ValueError(f"--duties {argv[1]!r}: not a list of integers") from None
+        if d and all(30 <= x <= 70 for x in d) and len(set(d)) == len(d):
+            return d
+    raise ValueError("usage: benches/duty.py [--duties 40,45,...] (30 to 70 %, each once)")
+
+
 def main():
-    if sys.argv[1:]:
-        tb.fail(BENCH, "usage: benches/duty.py")
     try:
-        corner = tb.Corner(mismatch=False)
-        rtl = tb.rtl_constants()
-    except tb.BenchError as error:
-        tb.fail(BENCH, str(error))
-    jobs = [(corner, None, d, f"d{round(d * 100)}", rtl) for d in DUTIES]
-    results, failures = tb.run_all(jobs, BENCH)
-    if not results:
-        tb.fail(BENCH, "no job ran through")
+        duties = duty_list(sys.argv[1:])
+        corner = pb.Corner(mismatch=False)
+    except (ValueError, pb.BenchError) as error:
+        fail(str(error))
+    jobs = [(None, d / 100, f"d{d}") for d in duties]
+    results, failures = pb.run_all(corner, jobs)
     values = []
     for r in results:
-        tag = f"in{round(r['duty_in'] * 100)}"
-        s, d = tb.trimmed(r)
-        print(f"{tag}_vctrl_v = {r['vctrl']:.5f}")
-        print(f"{tag}_band = {r['band']}")
-        print(f"{tag}_line_delay_ps = {r['delay'] * 1e12:.3f}")
+        tag = f"in{round(r.duty_in * 100)}"
+        for line in pb.print_job(r, tag):
+            print(line)
+        hi = pb.worse_end(r.ends[0].high, r.ends[1].high, pb.PERIOD / 2)
         for k in range(4):
-            print(f"pre_duty_{tag}_ph{k}_pct = {r['pre'].duty[k] * 100:.3f}")
-            print(f"{tag}_ph{k}_pct = {d[k] * 100:.3f}".replace(f"{tag}_ph", f"duty_{tag}_ph"))
-            print(f"pre_spacing_{tag}_ph{k}_ps = {r['pre'].s[k] * 1e12:.3f}")
-            print(f"trim_spacing_{tag}_ph{k}_ps = {s[k] * 1e12:.3f}")
-            values.append(d[k] * 100)
-        for end, codes in zip(("lo", "hi"), r["codes"]):
-            for dac, c in zip("abcdq", codes):
-                print(f"{tag}_code_{dac}_{end} = {c}")
-        print(f"{tag}_settled = {int(r['settled'])}")
-        print(f"{tag}_saturated = {int(r['saturated'])}")
-        print(f"{tag}_windows = {r['windows']}")
-        print(f"{tag}_sim_ns = {r['sim_ns']:.3f}")
-        print(f"{tag}_verify_rounds = {r['verify_rounds']}")
-        print(f"{tag}_converged = {int(r['converged'])}")
-        print(f"{tag}_power_up = {int(r['power_up'])}")
+            print(f"pre_duty_{tag}_ph{90 * k}_pct = {r.pre.high[k] / pb.PERIOD * 100:.3f}")
+            print(f"duty_{tag}_ph{90 * k}_pct = {hi[k] / pb.PERIOD * 100:.3f}")
+            values.append(hi[k] / pb.PERIOD * 100)
     for v in values:
         print(f"duty_pct = {v:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if values:
+        print(f"duty_worst_dev_pct = {max(abs(v - 50) for v in values):.3f}")
+        print(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
+    print(f"jobs_failed = {len(failures)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:
-        tb.fail(BENCH, f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(failures))
+        fail(f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(f"{t}: {e}" for t, e in failures))
 
 
 if __name__ == "__main__":

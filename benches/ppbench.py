@@ -1,0 +1,900 @@
+"""The machinery of benches quad and duty on the per-phase trim: one continuous ngspice session of
+the whole analog IP a job (a mismatch seed, or an input duty), the loop's own lock at a held
+VCTRL, the pre-trim phases, and the phases where the logic's per-phase trim (model/kniq/logic.py,
+TrimPP) settles, found on a plant built from what the same session measured.
+
+Both benches are command benches: they write their decks from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST into $SIGNOFF_DIR and drive ngspice through its pipe. Nothing is cached.
+
+The circuit. cells/kniq_ana.sp as it is (every block as transistors: line, both PFDs and pumps,
+loop capacitor, bias, divider, buffers, the duty and shift DACs, the four detector slices and
+their comparators), instance xdut, 4 GHz input through 50 ohm with 15 ps edges, 8 fF on each
+phase (the slices load the phases as in the IP), every code and control input from a DC source
+through a kit INVx1. Two bench instruments, no cell changed:
+- VCTRL held by the bench's source on the IP's net vctrl (as bench charge holds it); its mean
+  current over whole cycles is both PFDs' and pumps' net charge a cycle, zero at the loop's lock;
+- each slice's integrating nodes (xdetk.int_p, xdetk.int_n) joined by a 0 V source: the nodes sit
+  at their own common mode, held together, and the source carries the slice's mean differential
+  output current, (I_p - I_n) / 2, positive where OUTP - OUTN would rise (DET = 1). A few cycles
+  show it; there is no wait for the integrator's 8 ns settling, and no settled estimate (design
+  note "Bench det_pp: the settled estimate leaned with the step before"). The slice's trip in a
+  mode is the quantity at which that current is zero.
+
+Mismatch (bench quad): delvtrand = agauss(0, 20 mV / sqrt(nfin), 1) on every transistor of the
+netlist copy (kniq.mismatch), kit cells' too, `.option seed=N` before the header's include; the
+session prints two devices' offsets (a comparator's input device, the bias reference) per seed.
+
+The procedure of a job (one session, times from the start of the transient):
+  1. lock: VCTRL starts at the corner's lock of the fine-step charge curve; windows of LOCK_CYCLES
+     cycles give the held source's mean current; secant steps (the first on the corner's nominal
+     slope) move VCTRL until the current is within LOCK_TOL_A (about 0.07 ps of phase error's
+     worth at the two pumps' 0.3 uA a ps). Codes at their middles (duty 256, shift 64).
+  2. pre-trim: at that VCTRL, one window of MEAS_CYCLES (8) cycles: the four rising spacing errors
+     and the duties at the buffers' outputs, the held current (the lock check), and each slice's
+     current in each SEL state (the window split in four parts, SEL 0, 1, 2, 3, one settling cycle
+     and SUB_MEAS_CYCLES measured in each; the phase-load dummies keep the phases' loads alike in
+     every SEL state, within 0.011 ps of high time: design note "Per-phase detector: the phases'
+     loads changed with SEL").
+  3. the plant (BenchPlant): each phase's high time and rising edge at the measured codes, the DACs'
+     moves from the corner's tables (DUTY_TABLE: bench act's measured ends; the shift DAC's table
+     of bench act in tests/cases) scaled a phase by what this session measured between its two
+     last points, and each slice's four trips from its currents (trip = x - I / G, G from two
+     points where the quantity moved, else the nominal gain). TrimPP runs on it to settled; the
+     two ends of its final dither are the frozen codes and the codes one round of decisions later.
+  4. each end is measured as in 2 (a window after a settling time that grows with the largest
+     predicted edge move, DAC_TAU_S for the DACs' ladders); the slices' signs there are checked
+     against the plant's decisions; the plant is rebuilt from the new point and TrimPP run again;
+     this repeats until both ends of the plant's final dither have been measured (at most
+     MAX_POINTS points after the pre-trim one; a job that does not get there fails).
+  5. the trimmed figures: for each phase the measured end with the larger error (spacing, or
+     distance of the duty from 50 %).
+
+Time step: trap, largest step 1 ps (TMAX). Bench charge showed that at bench loop's 4 ps the net
+charge a cycle carries a solver error that changes with the phase error (a false dip of the charge
+curve, a second near-zero), that 2 ps still leaves some 80 nA, and that 1 ps gives a straight line
+within 4 nA and 0.007 ps of 0.5 ps (design note "Closed loop: the loop's own charge curve at a
+held VCTRL"): 1 ps is the coarsest step at which the lock condition itself is converged, and 0.5
+ps would double the CPU for 0.015 ps of error's worth.
+
+What is not in the decisions: the comparators' own offsets. The comparators are in the deck as
+transistors, but with the integrating nodes held their inputs sit at zero difference. Each search
+of a chopped pair trips at the comparator's offset over the detector's gain with opposite signs,
+and the frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet,
+"Trim error budget": 0.02 to 0.04 ps at 6.5 mV sigma).
+
+Cost: about 13 to 16 ns of transient a job (the lock 3 to 5 ns, three 8-cycle windows and their
+settling); cpu_s and each job's simulated ns are printed.
+"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from kniq.logic import TrimPP  # noqa: E402
+from kniq.measure import MeasureError, edges, phase_errors, read_wrdata  # noqa: E402
+from kniq.mismatch import with_mismatch  # noqa: E402
+from kniq.rtlparams import load as rtl_load  # noqa: E402
+from kniq.spacing import next_after, spacing_errors  # noqa: E402
+from kniq.trimplant import read_shift_table  # noqa: E402
+
+FIN_HZ = 4e9
+PERIOD = 1 / FIN_HZ
+TEDGE = 15e-12
+RSRC = 50.0
+CLOAD = 8e-15
+TMAX = "1p"
+T_CLK = 0.2e-9            # the link clock's first edge
+T_START = 1.0e-9          # the first lock window (the line started by 0.7 ns at 50 % input: bench
+                          # quad's former start check, tt)
+T_STOP_MAX = 40e-9        # the deck's .tran stop: a bound no job reaches
+LOCK_CYCLES = 4           # cycles of a lock window
+MEAS_CYCLES = 8           # cycles of a figure window (figures.md: 8 or more); one CKL period
+SUB_CYCLES = 2            # cycles a SEL state within a figure window
+SUB_SKIP_S = PERIOD       # the first cycle of each SEL part is not used for the slice current
+VCTRL_SETTLE_S = 0.75e-9  # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
+                          # (kniq_bias's header), about 0.24 ns, three time constants and more
+DAC_TAU_S = 0.6e-9        # the DACs' ladders (datasheet, "Trim error budget", ripple section)
+SETTLE_RESIDUAL_S = 0.05e-12   # settle a code change until this much of its largest edge move is left
+SETTLE_MIN_S = 0.75e-9
+SETTLE_MAX_S = 4.0e-9
+LOCK_TOL_A = 20e-9        # |net current| at the lock: 0.07 ps of error's worth at 0.3 uA a ps
+MAX_LOCK_WINDOWS = 5
+MAX_POINTS = 3            # measured code points after the pre-trim one
+MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
+
+# bench loop's band and pump code at each corner (bench charge's CORNER_DEFAULTS), and the VCTRL
+# to start at: tt the zero of the charge curve at the 1 ps step (0.25278 V, design note "Closed
+# loop: the loop's own charge curve at a held VCTRL"); ss and ff bench loop's lock VCTRL there
+CORNER = {"tt": (2, 3, 0.2528), "ss": (1, 3, 0.2758), "ff": (4, 3, 0.2526)}
+SLOPE_A_PER_V = -77e-6    # d(net current)/dVCTRL for the first lock step only (bench charge, tt,
+                          # 1 ps step: 124 nA per 1.6 mV); later steps are secants
+# the duty DAC's moves at codes 0 and 511 against 256 (bench act, datasheet "Trim actuators", cells of
+# commit 8f33fe1): (high time at 0, at 511; rising edge at 0, at 511, later positive), ps
+DUTY_TABLE = {"tt": (-35.50, 53.87, 18.58, -24.00), "ss": (-53.26, 74.53, 28.18, -36.77),
+              "ff": (-33.05, 53.85, 18.85, -18.59)}
+# the slices' nominal current gains (A per s of the mode's quantity): bench det_pp's voltage gains
+# (+-5.2 mV/ps duty, +-8.6 mV/ps spacing, tt) over twice the fitted node resistance (34 kohm);
+# used only where two points of one job did not move the quantity by GAIN_MIN_DX_S
+GAIN_A_PER_S = (76e-9 / 1e-12, -76e-9 / 1e-12, 126e-9 / 1e-12, -126e-9 / 1e-12)
+GAIN_MIN_DX_S = 1.0e-12
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
+                        r"[Uu]nknown subckt|[Cc]ould not find", re.M)
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+WAVES = (["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xdut.ref)", "v(xdut.fb)",
+          "v(xdut.ref_n)", "v(xdut.fb_n)", "i(vvctrl)"] + [f"i(vhd{k})" for k in range(4)])
+PROBES = ("xcmp0.nin_p", "xbias.nref")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff or scripts/deck.tcl")
+    return value
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement of one window (each function here has its tests in tests/test_ppbench.py)
+
+
+def mean_over(t, y, t_from, t_to):
+    """Mean of y from t_from to t_to (s) by the trapezoid rule, the ends interpolated. Raises
+    MeasureError when the window is not inside the samples or a sample is not finite."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.shape != t.shape or t.size < 2:
+        raise MeasureError("mean_over: time and value must be 1-D of one length, 2 or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("mean_over: a sample is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("mean_over: time does not increase")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"mean_over: the window {t_from:.4g} to {t_to:.4g} s is not inside the samples")
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate(([t_from], t[inside], [t_to]))
+    yy = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t_to - t_from))
+
+
+def edge_places(rises, t_clk, period, cycles):
+    """Each phase's rising edge against the input clock (s): the mean of (edge - n period - t_clk)
+    over its first `cycles` edges, in [0, period) (n whole cycles, the same n for edges that wrap
+    within the window). Raises MeasureError for too few edges or edges that wander by more than a
+    quarter period."""
+    out = []
+    for k, r in enumerate(rises):
+        r = np.sort(np.asarray(r, dtype=float))
+        if r.size < cycles:
+            raise MeasureError(f"{PHASES[k]}: {r.size} rising edges, {cycles} wanted")
+        r = r[:cycles] - t_clk
+        n = np.round((r - r[0]) / period)
+        d = r - r[0] - n * period
+        if np.any(np.abs(d) > period / 4):
+            raise MeasureError(f"{PHASES[k]}: its rising edges wander by more than a quarter period")
+        out.append(float((r[0] + np.mean(d)) % period))
+    return out
+
+
+def rising_places(place0, spacing_err, period, centre=None):
+    """The four rising edges as the plant takes them (s): PH0's place (wrapped into half a period
+    either side of centre, PH0's place at an earlier point of the job, so that a job's points do
+    not wrap apart) and each later phase a spacing after the one before: r_k = r_0 + the sum of
+    (s_j + T/4), j < k."""
+    if len(spacing_err) != 4 or not all(math.isfinite(x) for x in list(spacing_err) + [place0]):
+        raise MeasureError("rising_places: PH0's place and four finite spacings are needed")
+    r0 = place0 if centre is None else centre + ((place0 - centre + period / 2) % period) - period / 2
+    out = [r0]
+    for k in range(3):
+        out.append(out[-1] + spacing_err[k] + period / 4)
+    return out
+
+
+def high_times(rises, falls, period, cycles):
+    """Each phase's mean high time (s) over its first `cycles` rising edges (each to the first
+    falling edge after it)."""
+    out = []
+    for k in range(4):
+        r = np.sort(np.asarray(rises[k], dtype=float))
+        if r.size < cycles:
+            raise MeasureError(f"{PHASES[k]}: {r.size} rising edges, {cycles} wanted")
+        out.append(float(np.mean(next_after(r[:cycles], np.sort(np.asarray(falls[k], dtype=float)),
+                                            period, f"{PHASES[k]} high time"))))
+    return out
+
+
+def slice_quantities(high, spacing_err, period):
+    """The quantity each slice's modes compare (s): x_duty[k] = h_k (SEL 0 / 1, against half a
+    period) and x_xor[k] = s_k + T/4 + (h_{k+1} - h_k) / 2 (SEL 2 / 3, against a quarter period),
+    s_k the rising spacing error PHk -> PHk+1 (kniq_qdet_pp; trimplant's docstring)."""
+    h = [float(x) for x in high]
+    s = [float(x) for x in spacing_err]
+    if len(h) != 4 or len(s) != 4:
+        raise MeasureError("four high times and four spacings are needed")
+    if not all(math.isfinite(x) for x in h + s):
+        raise MeasureError("a high time or spacing is not finite")
+    return h, [s[k] + period / 4 + (h[(k + 1) % 4] - h[k]) / 2 for k in range(4)]
+
+
+def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S):
+    """(trip, gain, secant) of one slice's mode: the quantity x (s) at which its current (A) is
+    zero, on a straight line I = G (x - trip). With a second point (x2, current2) whose quantity
+    differs by min_dx or more, G is their secant where it has the sign of the nominal `gain`
+    (A/s) and lies within a factor of 4 of it (secant True); else the nominal gain (secant False).
+    Raises MeasureError on a value that is not finite or a zero nominal gain."""
+    vals = [x, current, gain] + ([x2, current2] if x2 is not None else [])
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+        raise MeasureError("trip_of: a value is not finite")
+    if gain == 0:
+        raise MeasureError("trip_of: zero gain")
+    if x2 is not None and abs(x2 - x) >= min_dx:
+        g = (current2 - current) / (x2 - x)
+        if g != 0 and (g > 0) == (gain > 0) and 0.25 <= g / gain <= 4:
+            return x - current / g, g, True
+    return x - current / gain, gain, False
+
+
+def next_vctrl(levels, currents, slope=SLOPE_A_PER_V):
+    """The next held VCTRL (V) of the lock search: the zero of the current (A) on the secant of the
+    last two levels, or on `slope` (A/V) from the only one. Raises MeasureError on unequal lists,
+    no level, two equal last levels, or a secant that rises with VCTRL (the charge a cycle falls
+    as VCTRL rises at a lock)."""
+    if len(levels) != len(currents) or not levels:
+        raise MeasureError("next_vctrl: levels and currents must be of one length, one or more")
+    if not all(math.isfinite(v) for v in list(levels) + list(currents)):
+        raise MeasureError("next_vctrl: a value is not finite")
+    if len(levels) >= 2:
+        dv = levels[-1] - levels[-2]
+        if dv == 0:
+            raise MeasureError("next_vctrl: the last two levels are equal")
+        slope = (currents[-1] - currents[-2]) / dv
+        if slope >= 0:
+            raise MeasureError(f"next_vctrl: the current rises with VCTRL ({slope:.4g} A/V): no lock there")
+    return levels[-1] - currents[-1] / slope
+
+
+def pfd_error(ref_rise, fb_rise, period):
+    """Mean of FB rising - REF rising (s) over the given REF edges (kniq.measure.phase_errors)."""
+    _, err = phase_errors(ref_rise, fb_rise, period)
+    return float(np.mean(err))
+
+
+# ---------------------------------------------------------------------------------------------
+# The plant the trim is run on, from one job's measurements
+
+
+def duty_tables(process, bits=9):
+    """(dh, dr): the duty DAC's high-time move and rising-edge move (later positive) against the
+    middle code, every code, s: straight lines from the middle to each end through bench act's
+    end figures (DUTY_TABLE)."""
+    h0, h1, r0, r1 = DUTY_TABLE[process]
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+    dh, dr = [], []
+    for c in range(1 << bits):
+        f = (c - mid) / (top - mid) if c >= mid else (mid - c) / mid
+        dh.append((h1 if c >= mid else h0) * f * 1e-12)
+        dr.append((r1 if c >= mid else r0) * f * 1e-12)
+    return tuple(dh), tuple(dr)
+
+
+def shift_tables(corner_name, bits=7):
+    """(vs, vh): the shift DAC's rising-edge move (earlier positive) and its change of high time
+    against the middle code, every code, s, from bench act's sampled table of the corner
+    (tests/cases/act_sdac_sampled_CORNER.csv, filled in linearly)."""
+    path = ROOT / "tests" / "cases" / f"act_sdac_sampled_{corner_name}.csv"
+    return read_shift_table(path, bits, interpolate=True)
+
+
+@dataclass
+class Point:
+    """What one figure window measured, at codes (duty, shift). Times in s, currents in A."""
+    duty: tuple
+    shift: tuple
+    high: list            # high times
+    rise: list            # rising edges against the input clock
+    spacing: list         # rising spacing errors PHk -> PHk+1
+    currents: list        # currents[k][sel]: slice k's held current in SEL sel
+    lock_current: float
+    pfd_error: float
+    t_from: float
+    drift: float = 0.0    # largest change of a spacing or high time from the window's first half to its second
+
+
+@dataclass
+class BenchPlant:
+    """The phases about a measured point and the slices' trips: what TrimPP sees.
+
+    h_k(u, v) = h_ref + a_k (dh(u) - dh(u_ref)) + b_k (vh(v) - vh(v_ref))
+    r_k(u, v) = r_ref + a_k (dr(u) - dr(u_ref)) - b_k (vs(v) - vs(v_ref))
+    with dh, dr the duty DAC's tables, vs, vh the shift DAC's, a_k and b_k this phase's scales
+    (measured), r the rising edge against the input clock (later positive). DET[k] = 1 when
+    (SEL 0) h_k > t0, (SEL 1) h_k < t1, (SEL 2) x_k > t2, (SEL 3) x_k < t3, x_k as slice_quantities."""
+    period: float
+    ref: Point
+    dh: tuple
+    dr: tuple
+    vs: tuple
+    vh: tuple
+    a: list
+    b: list
+    trips: list            # trips[k] = (t0, t1, t2, t3)
+
+    def phases(self, duty, shift):
+        u0, v0 = self.ref.duty, self.ref.shift
+        h = [self.ref.high[k] + self.a[k] * (self.dh[duty[k]] - self.dh[u0[k]])
+             + self.b[k] * (self.vh[shift[k]] - self.vh[v0[k]]) for k in range(4)]
+        r = [self.ref.rise[k] + self.a[k] * (self.dr[duty[k]] - self.dr[u0[k]])
+             - self.b[k] * (self.vs[shift[k]] - self.vs[v0[k]]) for k in range(4)]
+        return h, r
+
+    def quantities(self, duty, shift):
+        h, r = self.phases(duty, shift)
+        s = [((r[(k + 1) % 4] - r[k] + (self.period if k == 3 else 0.0)) - self.period / 4)
+             for k in range(4)]
+        return slice_quantities(h, s, self.period)
+
+    def det(self, sel, duty, shift):
+        xd, xx = self.quantities(duty, shift)
+        t = self.trips
+        if sel == 0:
+            return tuple(int(xd[k] > t[k][0]) for k in range(4))
+        if sel == 1:
+            return tuple(int(xd[k] < t[k][1]) for k in range(4))
+        if sel == 2:
+            return tuple(int(xx[k] > t[k][2]) for k in range(4))
+        if sel == 3:
+            return tuple(int(xx[k] < t[k][3]) for k in range(4))
+        raise MeasureError(f"SEL {sel!r}")
+
+    def edge_move(self, duty, shift):
+        """The largest change of an edge (s) from the reference point to these codes."""
+        h0, r0 = self.phases(self.ref.duty, self.ref.shift)
+        h1, r1 = self.phases(duty, shift)
+        return max(max(abs(r1[k] - r0[k]), abs(r1[k] + h1[k] - r0[k] - h0[k])) for k in range(4))
+
+
+def point_quantities(p, period):
+    return slice_quantities(p.high, p.spacing, period)
+
+
+def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
+    """Each slice's four trips from point p's currents (and point q's, for the secant gain where the
+    quantity moved between them): [(t0, t1, t2, t3)] and the gains used."""
+    xd, xx = point_quantities(p, period)
+    qd, qx = point_quantities(q, period) if q is not None else (None, None)
+    trips, used = [], []
+    for k in range(4):
+        tk, gk = [], []
+        for sel in range(4):
+            x = xd[k] if sel < 2 else xx[k]
+            x2 = None if q is None else (qd[k] if sel < 2 else qx[k])
+            i2 = None if q is None else q.currents[k][sel]
+            t, g, _ = trip_of(x, p.currents[k][sel], gains[sel], x2, i2)
+            tk.append(t)
+            gk.append(g)
+        trips.append(tuple(tk))
+        used.append(tuple(gk))
+    return trips, used
+
+
+def dac_scales(p, q, tables, old_a, old_b, lo=0.25, hi=4.0):
+    """Each phase's scales (a_k, b_k) of the duty and the shift DAC's tables from the move between
+    points q (earlier) and p: dh = a ddh + b dvh, dr = a ddr - b dvs, solved a phase. Where a DAC did
+    not move (its code unchanged), or the solution is ill-conditioned or outside [lo, hi], that
+    phase keeps its old scales."""
+    dh_t, dr_t, vs_t, vh_t = tables
+    a, b = list(old_a), list(old_b)
+    for k in range(4):
+        m = np.array([[dh_t[p.duty[k]] - dh_t[q.duty[k]], vh_t[p.shift[k]] - vh_t[q.shift[k]]],
+                      [dr_t[p.duty[k]] - dr_t[q.duty[k]], -(vs_t[p.shift[k]] - vs_t[q.shift[k]])]])
+        y = np.array([p.high[k] - q.high[k], p.rise[k] - q.rise[k]])
+        du, dv = p.duty[k] != q.duty[k], p.shift[k] != q.shift[k]
+        if du and dv and abs(np.linalg.det(m)) > 1e-26:
+            sa, sb = np.linalg.solve(m, y)
+            if lo <= sa <= hi:
+                a[k] = float(sa)
+            if lo <= sb <= hi:
+                b[k] = float(sb)
+        elif du and abs(m[0, 0]) > 0.5e-12:
+            sa = (y[0] - b[k] * m[0, 1]) / m[0, 0]
+            if lo <= sa <= hi:
+                a[k] = float(sa)
+        elif dv and abs(m[1, 1]) > 0.5e-12:
+            sb = (y[1] - a[k] * m[1, 0]) / m[1, 1]
+            if lo <= sb <= hi:
+                b[k] = float(sb)
+    return a, b
+
+
+def dither_ends(plant, max_slots=MAX_SLOTS):
+    """(end A, end B, slots): end A the codes where TrimPP freezes on the plant, end B the codes of
+    the means one more round of the searches' decisions later (the other end of the final dither;
+    the same as A where every search holds). Each end is (duty codes, shift codes). Raises
+    MeasureError where the trim saturates or does not settle within max_slots."""
+    trim = TrimPP()
+    slots = None
+    for cycle in range(max_slots * trim.slot_cycles):
+        o = trim.outputs()
+        if o.sat:
+            raise MeasureError(f"the trim saturates on the plant (cal_fail) after {cycle} cycles")
+        if o.settled:
+            slots = cycle / trim.slot_cycles
+            break
+        trim.step(plant.det(o.sel, o.duty, o.shift))
+    if slots is None:
+        raise MeasureError(f"the trim does not settle on the plant within {max_slots} slots")
+    a = (tuple(trim.duty), tuple(trim.shift))
+    # one more round: every search decides once more in its own slot, from the frozen state
+    trim.settled, trim.state, trim.sel, trim.cyc = 0, TrimPP.WAIT, 0, 0
+    trim.ones = (0,) * 4
+    for key in ("da", "db", "sc", "se"):
+        setattr(trim, key, tuple(dataclasses.replace(l, calm=0) for l in getattr(trim, key)))
+    for _ in range(4 * trim.slot_cycles):
+        o = trim.outputs()
+        trim.step(plant.det(o.sel, o.duty, o.shift))
+        if trim.sat:
+            break
+    da = tuple(trim.duty_mid + trim._mean(x, y) for x, y in zip(trim.da, trim.db))
+    w = [trim._mean(trim.sc[j], trim.se[j]) for j in range(3)]
+    b = (da, tuple(trim._shift_codes(w)))
+    return a, b, slots
+
+
+def check_decisions(plant, p):
+    """The slices' measured decisions at point p (the sign of each held current) against the
+    plant's decisions at p's codes: a list of (slice, sel) where they differ."""
+    out = []
+    for sel in range(4):
+        want = plant.det(sel, p.duty, p.shift)
+        for k in range(4):
+            if int(p.currents[k][sel] > 0) != want[k]:
+                out.append((k, sel))
+    return out
+
+
+def worse_end(values_a, values_b, target):
+    """A phase's figure at the end whose value lies farther from target (ties: the first)."""
+    return [a if abs(a - target) >= abs(b - target) else b for a, b in zip(values_a, values_b)]
+
+
+# ---------------------------------------------------------------------------------------------
+# The deck and the session
+
+
+class Corner:
+    """What the sign-off command gives a command bench, and the netlist copy of this run."""
+
+    def __init__(self, mismatch):
+        self.header = environment("SIGNOFF_HEADER")
+        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.process = environment("SIGNOFF_PROCESS")
+        self.name = os.environ.get("SIGNOFF_CORNER", self.process)
+        if self.process not in CORNER:
+            raise BenchError(f"no band, pump code and start VCTRL for process {self.process}")
+        self.band, self.icp, self.v_start = CORNER[self.process]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+        for cell in ("kniq_ddac", "kniq_sdac", "kniq_qdet_pp", "kniq_cmp", "kniq_cp", "kniq_pfd"):
+            if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
+                raise BenchError(f"the netlist has no {cell}: the bench's cell list must hold it")
+        self.devices = None
+        if mismatch:
+            text, self.devices = with_mismatch(text)
+        self.netlist = self.folder / ("cells_mismatch.spice" if mismatch else "cells_nominal.spice")
+        self.netlist.write_text(text)
+        self.ports = ana_ports()
+        dh, dr = duty_tables(self.process, rtl_load().TrimDutyBits)
+        vs, vh = shift_tables(self.name, rtl_load().TrimShiftBits)
+        self.tables = (dh, dr, vs, vh)
+
+
+def ana_ports():
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "kniq_ana.sp").read_text())
+    m = re.search(r"(?im)^\.subckt\s+kniq_ana\s+(.*)$", text)
+    if not m:
+        raise BenchError("cells/kniq_ana.sp has no .subckt kniq_ana line")
+    return m[1].split()
+
+
+def code_bits(duty, shift, duty_bits=9, shift_bits=7):
+    """{port: bit} of the four duty and four shift codes (offset binary, bit 0 the LSB)."""
+    out = {}
+    for k in range(4):
+        if not 0 <= duty[k] < 1 << duty_bits or not 0 <= shift[k] < 1 << shift_bits:
+            raise BenchError(f"code outside the DACs' range: duty {duty}, shift {shift}")
+        for b in range(duty_bits):
+            out[f"DU{k}_{b}"] = (duty[k] >> b) & 1
+        for b in range(shift_bits):
+            out[f"SH{k}_{b}"] = (shift[k] >> b) & 1
+    return out
+
+
+def control_bits(band, icp, sel):
+    out = {f"B{k}": (band >> k) & 1 for k in range(4)}
+    out.update({f"ICP{k}": (icp >> k) & 1 for k in range(4)})
+    out.update({"PRESET": 0, "EN": 1, "SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+    return out
+
+
+MID_DUTY = (256,) * 4
+MID_SHIFT = (64,) * 4
+
+
+def session_deck(corner, seed, duty_in, path, vctrl):
+    """The deck of one job (no control section: the session drives ngspice through its pipe)."""
+    ports = corner.ports
+    levels = control_bits(corner.band, corner.icp, 0)
+    levels.update(code_bits(MID_DUTY, MID_SHIFT))
+    nets = {p: p.lower() for p in levels}
+    nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
+                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "EARLY_N": "early_n",
+                 "DET0": "det0", "DET1": "det1", "DET2": "det2", "DET3": "det3", "VDD": "vdd_ip",
+                 "VSS": "0"})
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")
+    high = duty_in * PERIOD
+    lines = [f"* per-phase trim bench at {corner.name} (written by benches/ppbench.py)"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {corner.header}", f".include {corner.netlist}",
+              f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {ROOT / 'cells' / 'kniq_ana.sp'}",
+              "xdut " + " ".join(nets[p] for p in ports) + " kniq_ana",
+              f".param cload={CLOAD}",
+              "vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}",
+              f"vckp ckp_s 0 pulse(0 {{vdd}} {T_CLK:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              f"vckn ckn_s 0 pulse({{vdd}} 0 {T_CLK:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              f"rckp ckp_s ckp {RSRC}", f"rckn ckn_s ckn {RSRC}",
+              # bench instruments: VCTRL held; each slice's integrating nodes held together
+              f"vvctrl xdut.vctrl 0 {vctrl:.6f}"]
+    lines += [f"vhd{k} xdut.xdet{k}.int_p xdut.xdet{k}.int_n 0" for k in range(4)]
+    for port, bit in levels.items():
+        # a kit inverter drives each input: its source gives the complement
+        lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
+                  f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
+    lines += [f"c{p} {p} 0 {{cload}}" for p in PHASES]
+    lines += ["xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R",
+              "xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
+              "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R"]
+    lines += [f"xldet{k} 0 vdd_tb det{k} det{k}_load INVx1_ASAP7_75t_R" for k in range(4)]
+    # rshunt 10 Gohm (70 pA a node at most, against the nA currents measured) and gmin stepping: the
+    # operating point of the whole IP converged so at tt (without them: a singular matrix at the
+    # slices' dummy gates)
+    lines += [".option method=trap klu rshunt=1e10",
+              f".tran 1p {T_STOP_MAX:.6e} 0 {TMAX}", ".end", ""]
+    path.write_text("\n".join(lines))
+
+
+class Session:
+    """One continuous transient of the whole IP at held VCTRL through ngspice's pipe: run to a
+    time, read the waves, alter sources, resume. One operating point a job."""
+
+    def __init__(self, corner, seed, duty_in, path, vctrl):
+        self.corner, self.path = corner, path
+        session_deck(corner, seed, duty_in, path, vctrl)
+        self.wave = path.with_suffix(".txt").name
+        self.proc = subprocess.Popen(["ngspice", "-p", path.name], cwd=path.parent, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.log, self.sync, self.started, self.now = [], 0, False, 0.0
+        self.vctrl = vctrl
+        self.levels = control_bits(corner.band, corner.icp, 0)
+        self.levels.update(code_bits(MID_DUTY, MID_SHIFT))
+        self.duty, self.shift, self.sel = MID_DUTY, MID_SHIFT, 0
+
+    def _send(self, commands):
+        self.sync += 1
+        tag = f"kniq_sync_{self.sync}"
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {tag}"]) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise BenchError(f"{self.path.name}: ngspice ended; log in {self.dump()}") from None
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.append("".join(out))
+                raise BenchError(f"{self.path.name}: ngspice ended (exit {self.proc.wait()}); log in {self.dump()}")
+            if line.strip() == tag:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.append(text)
+        bad = ERROR_LINE.search(text) or OP_FAILED.search(text)
+        if bad:
+            self.kill()
+            raise BenchError(f"ngspice failed on {self.path.name}: {bad[0]}; log in {self.dump()}")
+        return text
+
+    def dump(self):
+        p = self.path.with_suffix(".log")
+        p.write_text("".join(self.log))
+        return p
+
+    def set(self, vctrl=None, duty=None, shift=None, sel=None):
+        """Alter the held VCTRL, the codes and SEL (the change takes effect where the run resumes)."""
+        alters = []
+        if vctrl is not None and vctrl != self.vctrl:
+            alters.append(f"alter @vvctrl[dc] = {vctrl:.6f}")
+            self.vctrl = vctrl
+        new = dict(self.levels)
+        if duty is not None or shift is not None:
+            self.duty = tuple(duty) if duty is not None else self.duty
+            self.shift = tuple(shift) if shift is not None else self.shift
+            new.update(code_bits(self.duty, self.shift))
+        if sel is not None:
+            self.sel = sel
+            new.update({"SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+        for port, bit in new.items():
+            if bit != self.levels[port]:
+                alters.append(f"alter @vc_{port.lower()}[dc] = {self.corner.vdd * (1 - bit):.6g}")
+        self.levels = new
+        self.pending = getattr(self, "pending", []) + alters
+
+    def run_to(self, t):
+        if t > 0.98 * T_STOP_MAX:
+            raise BenchError(f"{self.path.name}: the job would run past {T_STOP_MAX:.3g} s")
+        cmds = list(getattr(self, "pending", [])) + ["delete all", f"stop when time > {t:.6e}",
+                                                     "resume" if self.started else "run"]
+        self.pending = []
+        self._send(cmds)
+        self.started, self.now = True, t
+
+    def read(self):
+        self._send([f"wrdata {self.wave} " + " ".join(WAVES)])
+        t, v = read_wrdata(self.path.parent / self.wave, len(WAVES))
+        if t[-1] + 1e-15 < self.now:
+            raise BenchError(f"{self.path.name}: the run stopped at {t[-1]:.4g} s, short of {self.now:.4g} s")
+        return t, v
+
+    def close(self):
+        text = self._send([f"print @n.xdut.{p}[delvtrand]" for p in PROBES])
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass
+        rest, _ = self.proc.communicate()
+        self.log.append(rest or "")
+        self.dump()
+        draws = {}
+        for m in re.finditer(r"@n\.xdut\.(\S+?)\[delvtrand\]\s*=\s*(\S+)", text):
+            draws[m[1]] = float(m[2])
+        return draws
+
+    def kill(self):
+        if self.proc.poll() is None:
+            self.proc.kill()
+        rest, _ = self.proc.communicate()
+        self.log.append(rest or "")
+        self.dump()
+
+
+def cycle_start(t_min):
+    """The first input-clock rising edge at or after t_min (s)."""
+    n = math.ceil((t_min - T_CLK) / PERIOD - 1e-9)
+    return T_CLK + n * PERIOD
+
+
+def lock_window(s, cycles):
+    """Run `cycles` cycles from the next clock edge; return (mean held current, PFD error)."""
+    t0 = cycle_start(s.now)
+    s.run_to(t0 + cycles * PERIOD + 0.3 * PERIOD)
+    t, v = s.read()
+    vdd = s.corner.vdd
+    cur = mean_over(t, v[8], t0, t0 + cycles * PERIOD)
+    ref = edges(t, v[4], vdd / 2, "rise", "ref")
+    ref = ref[(ref >= t0) & (ref < t0 + cycles * PERIOD)]
+    err = pfd_error(ref, edges(t, v[5], vdd / 2, "rise", "fb"), PERIOD)
+    return cur, err
+
+
+def figure_window(s, centre=None):
+    """One MEAS_CYCLES window from the next clock edge: the phases over the whole window, the
+    slices' currents in SEL 0, 1, 2, 3 (SUB_CYCLES each, the first cycle of each left out)."""
+    t0 = cycle_start(s.now)
+    for sel in range(4):
+        s.set(sel=sel)
+        s.run_to(t0 + (sel + 1) * SUB_CYCLES * PERIOD)
+    s.run_to(t0 + MEAS_CYCLES * PERIOD + PERIOD)       # the last cycle's edges and spacings
+    t, v = s.read()
+    vdd = s.corner.vdd
+    t1 = t0 + MEAS_CYCLES * PERIOD
+    # each phase's first rising edge at or after the window's start, minus a guard for phases that
+    # rise early in the cycle
+    rises = [edges(t, v[k], vdd / 2, "rise", PHASES[k]) for k in range(4)]
+    falls = [edges(t, v[k], vdd / 2, "fall", PHASES[k]) for k in range(4)]
+    rises = [r[r >= t0] for r in rises]
+    sp = spacing_errors(rises, PERIOD, MEAS_CYCLES)
+    hi = high_times(rises, falls, PERIOD, MEAS_CYCLES)
+    place = rising_places(edge_places(rises, T_CLK, PERIOD, MEAS_CYCLES)[0], sp, PERIOD, centre)
+    half = MEAS_CYCLES // 2
+    sp1 = spacing_errors(rises, PERIOD, half)
+    sp2 = spacing_errors([r[r >= t0 + half * PERIOD] for r in rises], PERIOD, half)
+    h1 = high_times(rises, falls, PERIOD, half)
+    h2 = high_times([r[r >= t0 + half * PERIOD] for r in rises], falls, PERIOD, half)
+    drift = max(max(abs(a - b) for a, b in zip(sp1, sp2)), max(abs(a - b) for a, b in zip(h1, h2)))
+    currents = [[0.0] * 4 for _ in range(4)]
+    for sel in range(4):
+        a = t0 + sel * SUB_CYCLES * PERIOD + SUB_SKIP_S
+        b = t0 + (sel + 1) * SUB_CYCLES * PERIOD
+        for k in range(4):
+            currents[k][sel] = mean_over(t, v[9 + k], a, b)
+    cur = mean_over(t, v[8], t0, t1)
+    ref = edges(t, v[4], vdd / 2, "rise", "ref")
+    ref = ref[(ref >= t0) & (ref < t1)]
+    err = pfd_error(ref, edges(t, v[5], vdd / 2, "rise", "fb"), PERIOD)
+    return Point(duty=s.duty, shift=s.shift, high=hi, rise=place, spacing=sp, currents=currents,
+                 lock_current=cur, pfd_error=err, t_from=t0, drift=drift)
+
+
+@dataclass
+class JobResult:
+    tag: str
+    seed: object
+    duty_in: float
+    band: int
+    vctrl: float = math.nan
+    lock_current: float = math.nan
+    pfd_error: float = math.nan
+    lock_windows: int = 0
+    pre: Point = None
+    ends: list = field(default_factory=list)       # the two measured ends (Points)
+    points: int = 0
+    slots: float = math.nan
+    trips: list = None
+    disagreements: list = field(default_factory=list)
+    draws: dict = field(default_factory=dict)
+    sim_ns: float = math.nan
+    converged: int = 1
+    gains: list = None
+
+
+def settle_for(plant, duty, shift):
+    move = plant.edge_move(duty, shift)
+    if move <= SETTLE_RESIDUAL_S:
+        return SETTLE_MIN_S
+    return min(SETTLE_MAX_S, max(SETTLE_MIN_S, DAC_TAU_S * math.log(move / SETTLE_RESIDUAL_S)))
+
+
+def run_job(corner, seed, duty_in, tag):
+    """One job: lock, pre-trim, the trim's ends. Returns a JobResult; raises BenchError."""
+    path = corner.folder / f"job_{tag}.sp"
+    res = JobResult(tag=tag, seed=seed, duty_in=duty_in, band=corner.band)
+    s = Session(corner, seed, duty_in, path, corner.v_start)
+    try:
+        s.run_to(T_START - 0.3 * PERIOD)
+        levels, currents = [], []
+        for n in range(MAX_LOCK_WINDOWS):
+            cur, err = lock_window(s, LOCK_CYCLES)
+            levels.append(s.vctrl)
+            currents.append(cur)
+            res.lock_windows = n + 1
+            if abs(cur) <= LOCK_TOL_A:
+                break
+            s.set(vctrl=next_vctrl(levels, currents))
+            s.run_to(s.now + VCTRL_SETTLE_S)
+        else:
+            raise BenchError(f"{tag}: no lock within {MAX_LOCK_WINDOWS} windows "
+                             f"(levels {levels}, currents {[c * 1e9 for c in currents]} nA)")
+        pre = figure_window(s)
+        if abs(pre.lock_current) > 2 * LOCK_TOL_A:
+            raise BenchError(f"{tag}: the pre-trim window's net current {pre.lock_current * 1e9:.1f} nA "
+                             f"leaves the lock (limit {2 * LOCK_TOL_A * 1e9:.0f} nA)")
+        res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
+        dh, dr, vs, vh = corner.tables
+        a, b = [1.0] * 4, [1.0] * 4
+        trips, _ = measured_trips(pre)
+        plant = BenchPlant(PERIOD, pre, dh, dr, vs, vh, a, b, trips)
+        measured = {}
+        last = pre
+        for n in range(MAX_POINTS + 1):
+            end_a, end_b, slots = dither_ends(plant)
+            todo = [c for c in (end_a, end_b) if c not in measured]
+            if not todo:
+                res.ends = [measured[end_a], measured[end_b]]
+                res.slots, res.trips = slots, plant.trips
+                break
+            if n == MAX_POINTS:
+                # not converged: the last two points stand as the ends, and the job says so
+                pts = list(measured.values())
+                res.ends = pts[-2:] if len(pts) >= 2 else [pts[-1], pts[-1]]
+                res.slots, res.trips, res.converged = slots, plant.trips, 0
+                break
+            duty, shift = todo[0]
+            settle = settle_for(plant, duty, shift)
+            s.set(duty=duty, shift=shift)
+            s.run_to(s.now + settle)
+            p = figure_window(s, centre=pre.rise[0])
+            measured[(duty, shift)] = p
+            res.points += 1
+            res.disagreements.append(len(check_decisions(plant, p)))
+            a, b = dac_scales(p, last, corner.tables, plant.a, plant.b)
+            trips, res.gains = measured_trips(p, last)
+            plant = BenchPlant(PERIOD, p, dh, dr, vs, vh, a, b, trips)
+            last = p
+        res.draws = s.close()
+        res.sim_ns = s.now * 1e9
+    except (MeasureError, ValueError) as error:
+        s.kill()
+        raise BenchError(f"{tag}: {error}") from error
+    except BaseException:
+        s.kill()
+        raise
+    return res
+
+
+def parallel():
+    value = os.environ.get("KNIQ_PARALLEL", os.environ.get("KNIQ_JOBS", "4"))
+    if not value.isdigit() or int(value) < 1:
+        raise BenchError(f"KNIQ_PARALLEL={value!r} is not a count")
+    return int(value)
+
+
+def run_all(corner, jobs):
+    """Run the jobs (seed, duty_in, tag) side by side; returns (results in job order, failures)."""
+    results, failures = [None] * len(jobs), []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel()) as ex:
+        futs = {ex.submit(run_job, corner, *job): i for i, job in enumerate(jobs)}
+        for f in concurrent.futures.as_completed(futs):
+            i = futs[f]
+            try:
+                results[i] = f.result()
+            except BenchError as error:
+                failures.append((jobs[i][2], str(error)))
+                print(f"job {jobs[i][2]} failed: {error}", file=sys.stderr, flush=True)
+    return [r for r in results if r is not None], failures
+
+
+def print_job(r, prefix):
+    """The per-job lines: lock, codes, spacings, duties, trips."""
+    out = [f"{prefix}_vctrl_v = {r.vctrl:.6f}", f"{prefix}_band = {r.band}",
+           f"{prefix}_lock_current_na = {r.lock_current * 1e9:.2f}",
+           f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
+           f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
+           f"{prefix}_trim_slots = {r.slots:.1f}",
+           f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}",
+           f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
+    out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
+    for k in range(4):
+        out.append(f"{prefix}_pre_spacing{k}_ps = {r.pre.spacing[k] * 1e12:.3f}")
+    for k in range(4):
+        out.append(f"{prefix}_pre_duty_ph{90 * k}_pct = {r.pre.high[k] / PERIOD * 100:.3f}")
+    for e, p in zip("ab", r.ends):
+        out.append(f"{prefix}_end_{e}_codes: duty {' '.join(map(str, p.duty))} shift {' '.join(map(str, p.shift))}")
+        for k in range(4):
+            out.append(f"{prefix}_end_{e}_spacing{k}_ps = {p.spacing[k] * 1e12:.3f}")
+        for k in range(4):
+            out.append(f"{prefix}_end_{e}_duty_ph{90 * k}_pct = {p.high[k] / PERIOD * 100:.3f}")
+        out.append(f"{prefix}_end_{e}_drift_ps = {p.drift * 1e12:.3f}")
+    for k in range(4):
+        t = r.trips[k]
+        out.append(f"{prefix}_trips_slice{k}_ps: duty {(t[0] - PERIOD / 2) * 1e12:+.3f} / "
+                   f"{(t[1] - PERIOD / 2) * 1e12:+.3f}, spacing {(t[2] - PERIOD / 4) * 1e12:+.3f} / "
+                   f"{(t[3] - PERIOD / 4) * 1e12:+.3f}")
+    if r.gains:
+        for k in range(4):
+            out.append(f"{prefix}_gains_slice{k}_na_per_ps: " +
+                       " / ".join(f"{g * 1e-12 * 1e9:+.1f}" for g in r.gains[k]))
+    for name, value in sorted(r.draws.items()):
+        out.append(f"{prefix}_draw_{name.replace('.', '_')}_mv = {value * 1e3:.4f}")
+    return out

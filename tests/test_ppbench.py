@@ -1,0 +1,308 @@
+"""Tests of the measurement and plant code of benches quad and duty on the per-phase trim
+(benches/ppbench.py, benches/quad.py, benches/duty.py): window means, edge places, high times,
+the slices' quantities and trips, the lock's secant, the plant, the DACs' scales, the dither's
+ends, the decisions' check, the worse end, the code drivers and the benches' arguments. Known
+answers, unequal values in both orders, garbled input."""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import duty as duty_bench  # noqa: E402
+import ppbench as pb  # noqa: E402
+import quad as quad_bench  # noqa: E402
+from kniq.measure import MeasureError  # noqa: E402
+
+T = pb.PERIOD
+PS = 1e-12
+
+
+# ---- window means and edges
+
+def test_mean_over_a_pulse_train_and_its_window():
+    t = np.arange(0.0, 3e-9, 0.1e-12)
+    i = np.where((t % T) < 25e-12, 10e-6, 0.0)
+    assert pb.mean_over(t, i, 1e-9, 1e-9 + 4 * T) == pytest.approx(1e-6, rel=3e-3)
+    # half a pulse of 20 ps left out changes it: not a mean of the whole record
+    assert pb.mean_over(t, i, 1e-9 + 10e-12, 1e-9 + 4 * T) < 0.99e-6
+
+
+def test_mean_over_refuses_a_window_outside_or_garbled_samples():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        pb.mean_over(t, np.ones(11), 0.5e-9, 2e-9)
+    bad = np.ones(11)
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        pb.mean_over(t, bad, 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        pb.mean_over(t[::-1], np.ones(11), 0.1e-9, 0.5e-9)
+
+
+def test_edge_places_against_the_clock_and_their_sign():
+    t_clk = 0.2e-9
+    rises = [t_clk + 1e-9 + np.arange(8) * T + d for d in (10 * PS, 72.5 * PS, 135 * PS, -60 * PS)]
+    got = pb.edge_places(rises, t_clk, T, 8)
+    assert got == pytest.approx([10 * PS, 72.5 * PS, 135 * PS, 190 * PS], abs=1e-16)
+    # a later edge is a larger place (not the other way round)
+    later = pb.edge_places([r + 1 * PS for r in rises], t_clk, T, 8)
+    assert all(b - a == pytest.approx(1 * PS, abs=1e-16) for a, b in zip(got, later))
+
+
+def test_rising_places_from_spacings_and_wrap():
+    r = pb.rising_places(10 * PS, [1 * PS, -2 * PS, 0.5 * PS, 0.5 * PS], T)
+    assert r == pytest.approx([10 * PS, 73.5 * PS, 134 * PS, 197 * PS])
+    # PH0 just past the wrap: brought back beside the centre, not a period away
+    assert pb.rising_places(249 * PS, [0.0] * 4, T, centre=1 * PS)[0] == pytest.approx(-1 * PS)
+    assert pb.rising_places(1 * PS, [0.0] * 4, T, centre=249 * PS)[0] == pytest.approx(251 * PS)
+    with pytest.raises(MeasureError):
+        pb.rising_places(math.nan, [0.0] * 4, T)
+    with pytest.raises(MeasureError):
+        pb.rising_places(0.0, [0.0] * 3, T)
+
+
+def test_edge_places_refuse_too_few_or_wandering_edges():
+    r = 1e-9 + np.arange(8) * T
+    with pytest.raises(MeasureError):
+        pb.edge_places([r[:5]] * 4, 0.0, T, 8)
+    w = r.copy()
+    w[4] += 0.4 * T
+    with pytest.raises(MeasureError):
+        pb.edge_places([w] * 4, 0.0, T, 8)
+
+
+def test_high_times_known_and_unequal():
+    r = 1e-9 + np.arange(9) * T
+    highs = (125 * PS, 120 * PS, 130 * PS, 100 * PS)
+    got = pb.high_times([r] * 4, [r + h for h in highs], T, 8)
+    assert got == pytest.approx(list(highs), abs=1e-16)
+    with pytest.raises(MeasureError):
+        pb.high_times([r[:3]] * 4, [r + 1e-11] * 4, T, 8)
+
+
+# ---- the slices' quantities and trips
+
+def test_slice_quantities_follow_the_xor_reading():
+    h = [125 * PS, 127 * PS, 123 * PS, 125 * PS]
+    s = [1 * PS, -2 * PS, 0.5 * PS, 0.5 * PS]
+    xd, xx = pb.slice_quantities(h, s, T)
+    assert xd == h
+    # x_k = s_k + T/4 + (h_{k+1} - h_k)/2: slice 0 sees +1 ps and +1 ps of half the duty difference
+    assert xx[0] == pytest.approx(62.5 * PS + 1 * PS + 1 * PS)
+    assert xx[1] == pytest.approx(62.5 * PS - 2 * PS - 2 * PS)
+    assert xx[3] == pytest.approx(62.5 * PS + 0.5 * PS + 0.0)
+    with pytest.raises(MeasureError):
+        pb.slice_quantities(h[:3], s, T)
+    with pytest.raises(MeasureError):
+        pb.slice_quantities(h, [math.nan] * 4, T)
+
+
+def test_trip_of_nominal_and_secant_gain():
+    g = 76e-9 / PS
+    # 2 ps above the trip at the nominal gain: 152 nA
+    assert pb.trip_of(127 * PS, 152e-9, g)[0] == pytest.approx(125 * PS)
+    # a chopped state (negative gain): a positive current means x below the trip
+    assert pb.trip_of(123 * PS, 152e-9, -g)[0] == pytest.approx(125 * PS)
+    # the secant of two points gives the true gain (twice the nominal) and the right trip
+    trip, gain, secant = pb.trip_of(127 * PS, 304e-9, g, 124 * PS, -152e-9)
+    assert gain == pytest.approx(2 * g) and secant
+    assert trip == pytest.approx(125 * PS)
+    # points too close: the nominal gain stays
+    assert pb.trip_of(127 * PS, 152e-9, g, 127.1 * PS, 160e-9)[1:] == (g, False)
+
+
+def test_trip_of_refuses_a_wrong_sign_or_garbled_input():
+    g = 76e-9 / PS
+    # the secant falls (a swapped sign) or is 10 times the nominal: the nominal gain is used
+    assert pb.trip_of(127 * PS, 152e-9, g, 124 * PS, 400e-9)[1:] == (g, False)
+    assert pb.trip_of(127 * PS, 1520e-9, g, 124 * PS, -760e-9)[1:] == (g, False)
+    with pytest.raises(MeasureError):
+        pb.trip_of(math.nan, 1e-9, g)
+    with pytest.raises(MeasureError):
+        pb.trip_of(1e-10, 1e-9, 0.0)
+
+
+def point(duty=(256,) * 4, shift=(64,) * 4, high=(125 * PS,) * 4, rise=(0, 62.5 * PS, 125 * PS, 187.5 * PS),
+          spacing=None, currents=None):
+    rise = list(rise)
+    if spacing is None:
+        spacing = [((rise[(k + 1) % 4] - rise[k] + (T if k == 3 else 0)) - T / 4) for k in range(4)]
+    return pb.Point(duty=tuple(duty), shift=tuple(shift), high=list(high), rise=rise, spacing=list(spacing),
+                    currents=currents or [[0.0] * 4 for _ in range(4)], lock_current=0.0,
+                    pfd_error=0.0, t_from=0.0)
+
+
+def test_measured_trips_one_point_and_two():
+    g = pb.GAIN_A_PER_S
+    cur = [[g[0] * 1 * PS, g[1] * 2 * PS, g[2] * 0.5 * PS, g[3] * -0.5 * PS] for _ in range(4)]
+    p = point(currents=cur)
+    trips, _ = pb.measured_trips(p)
+    for k in range(4):
+        assert trips[k][0] == pytest.approx(T / 2 - 1 * PS)
+        assert trips[k][1] == pytest.approx(T / 2 - 2 * PS)
+        assert trips[k][2] == pytest.approx(T / 4 - 0.5 * PS)
+        assert trips[k][3] == pytest.approx(T / 4 + 0.5 * PS)
+
+
+# ---- the lock's secant
+
+def test_next_vctrl_first_step_and_secant():
+    # +77 nA at 0.25 V on the nominal slope: 1 mV higher
+    assert pb.next_vctrl([0.25], [77e-9]) == pytest.approx(0.251)
+    # a secant of slope -100 nA/mV through (0.251, -50 nA): 0.5 mV lower
+    assert pb.next_vctrl([0.25, 0.251], [50e-9, -50e-9]) == pytest.approx(0.2505)
+    # both orders of the levels give the same zero
+    assert pb.next_vctrl([0.251, 0.25], [-50e-9, 50e-9]) == pytest.approx(0.2505)
+
+
+def test_next_vctrl_refuses_a_rising_curve_and_garbled_input():
+    with pytest.raises(MeasureError):
+        pb.next_vctrl([0.25, 0.251], [-50e-9, 50e-9])
+    with pytest.raises(MeasureError):
+        pb.next_vctrl([0.25, 0.25], [50e-9, 40e-9])
+    with pytest.raises(MeasureError):
+        pb.next_vctrl([], [])
+    with pytest.raises(MeasureError):
+        pb.next_vctrl([0.25], [math.nan])
+
+
+def test_pfd_error_sign():
+    ref = 1e-9 + np.arange(8) * T
+    assert pb.pfd_error(ref, ref - 2 * PS, T) == pytest.approx(-2 * PS)
+    assert pb.pfd_error(ref, ref + 1.5 * PS, T) == pytest.approx(1.5 * PS)
+
+
+# ---- the plant
+
+def test_duty_tables_pass_through_bench_acts_ends():
+    dh, dr = pb.duty_tables("tt")
+    assert dh[256] == 0 and dr[256] == 0
+    assert dh[511] == pytest.approx(53.87 * PS)
+    assert dh[0] == pytest.approx(-35.50 * PS)
+    assert dr[0] == pytest.approx(18.58 * PS)
+    assert dh[384] == pytest.approx(53.87 * PS * 128 / 255)
+    assert all(b > a for a, b in zip(dh, dh[1:]))
+    with pytest.raises(KeyError):
+        pb.duty_tables("nokit")
+
+
+def linear_plant(trips, a=(1.0,) * 4, b=(1.0,) * 4, ref=None):
+    """A plant with straight DAC tables: duty 0.2 ps of high time a code (rising edge 0.1 ps
+    earlier a code), shift 0.4 ps earlier a code with no change of high time."""
+    dh = tuple((c - 256) * 0.2 * PS for c in range(512))
+    dr = tuple(-(c - 256) * 0.1 * PS for c in range(512))
+    vs = tuple((c - 64) * 0.4 * PS for c in range(128))
+    vh = (0.0,) * 128
+    return pb.BenchPlant(T, ref or point(), dh, dr, vs, vh, list(a), list(b), trips)
+
+
+def test_plant_phases_and_dets():
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    plant = linear_plant(trips)
+    h, r = plant.phases((266, 256, 256, 256), (64, 74, 64, 64))
+    assert h[0] == pytest.approx(127 * PS)         # +10 duty codes: +2 ps of high time
+    assert r[0] == pytest.approx(-1 * PS)          # and the rising edge 1 ps earlier
+    assert r[1] == pytest.approx(62.5 * PS - 4 * PS)   # +10 shift codes: 4 ps earlier
+    assert plant.det(0, (266, 256, 256, 256), (64,) * 4) == (1, 0, 0, 0)
+    assert plant.det(1, (246, 256, 256, 256), (64,) * 4) == (1, 0, 0, 0)
+    # PH90 4 ps earlier: spacing 0 shorter (x_0 below T/4), spacing 1 longer
+    assert plant.det(2, (256,) * 4, (64, 74, 64, 64))[:2] == (0, 1)
+    assert plant.det(3, (256,) * 4, (64, 74, 64, 64))[:2] == (1, 0)
+    with pytest.raises(MeasureError):
+        plant.det(4, (256,) * 4, (64,) * 4)
+
+
+def test_dac_scales_recover_a_phase_scale():
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    plant = linear_plant(trips, a=(1.5, 1.0, 1.0, 1.0), b=(0.5, 1.0, 1.0, 1.0))
+    q = point()
+    duty, shift = (300, 256, 256, 256), (80, 64, 64, 64)
+    h, r = plant.phases(duty, shift)
+    p = point(duty=duty, shift=shift, high=h, rise=r)
+    a, b = pb.dac_scales(p, q, (plant.dh, plant.dr, plant.vs, plant.vh), [1.0] * 4, [1.0] * 4)
+    assert a[0] == pytest.approx(1.5) and b[0] == pytest.approx(0.5)
+    assert a[1:] == [1.0] * 3 and b[1:] == [1.0] * 3       # codes unchanged: old scales kept
+
+
+def test_dither_ends_settle_about_the_trips():
+    # phases: PH0 high 3 ps long, PH90 rising 2 ps late; slice offsets zero
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    ref = point(high=(128 * PS, 125 * PS, 125 * PS, 125 * PS), rise=(0, 64.5 * PS, 125 * PS, 187.5 * PS))
+    plant = linear_plant(trips, ref=ref)
+    a, b, slots = pb.dither_ends(plant)
+    for end in (a, b):
+        h, r = plant.phases(*end)
+        assert abs(h[0] - T / 2) <= 0.3 * PS                 # within about one LSB of 0.2 ps
+        assert abs(r[1] - r[0] - T / 4) <= 1.0 * PS
+    assert a[0][0] < 256                                     # a shorter high time: a lower code
+    assert slots > 0
+
+
+def test_dither_ends_fail_on_a_plant_out_of_range():
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    ref = point(high=(200 * PS, 125 * PS, 125 * PS, 125 * PS))
+    with pytest.raises(MeasureError):
+        pb.dither_ends(linear_plant(trips, ref=ref), max_slots=256)
+
+
+def test_check_decisions_finds_a_swapped_sign():
+    trips = [(T / 2 - 0.3 * PS, T / 2 + 0.3 * PS, T / 4 - 0.2 * PS, T / 4 + 0.2 * PS)] * 4
+    ref = point(high=(126 * PS, 124 * PS, 125.5 * PS, 124.2 * PS), rise=(0, 63.4 * PS, 124.1 * PS, 187.9 * PS))
+    plant = linear_plant(trips, ref=ref)
+    duty, shift = (260, 250, 256, 258), (64, 66, 63, 64)
+    xd, xx = plant.quantities(duty, shift)
+    g = pb.GAIN_A_PER_S
+    cur = [[g[sel] * ((xd if sel < 2 else xx)[k] - trips[k][sel]) for sel in range(4)] for k in range(4)]
+    h, r = plant.phases(duty, shift)
+    p = point(duty=duty, shift=shift, high=h, rise=r, currents=cur)
+    assert pb.check_decisions(plant, p) == []
+    cur[2][0] = -cur[2][0]            # slice 2's SEL 0 decision of the other sign
+    assert pb.check_decisions(plant, p) == [(2, 0)]
+
+
+def test_worse_end_both_orders():
+    assert pb.worse_end([1.0, -3.0], [-2.0, 2.0], 0.0) == [-2.0, -3.0]
+    assert pb.worse_end([-2.0, 2.0], [1.0, -3.0], 0.0) == [-2.0, -3.0]
+    assert pb.worse_end([0.49, 0.52], [0.51, 0.505], 0.5) == [0.49, 0.52]
+
+
+def test_code_bits_offset_binary_and_range():
+    bits = pb.code_bits((256, 0, 511, 1), (64, 127, 0, 65))
+    assert [bits[f"DU0_{b}"] for b in range(9)] == [0] * 8 + [1]
+    assert [bits[f"DU2_{b}"] for b in range(9)] == [1] * 9
+    assert bits["DU3_0"] == 1 and bits["DU3_8"] == 0
+    assert [bits[f"SH0_{b}"] for b in range(7)] == [0] * 6 + [1]
+    assert bits["SH3_0"] == 1 and bits["SH3_6"] == 1
+    with pytest.raises(pb.BenchError):
+        pb.code_bits((512, 0, 0, 0), (0,) * 4)
+    with pytest.raises(pb.BenchError):
+        pb.code_bits((0,) * 4, (-1, 0, 0, 0))
+
+
+def test_control_bits_band_and_sel():
+    c = pb.control_bits(2, 3, 2)
+    assert [c[f"B{k}"] for k in range(4)] == [0, 1, 0, 0]
+    assert [c[f"ICP{k}"] for k in range(4)] == [1, 1, 0, 0]
+    assert (c["SEL0"], c["SEL1"], c["PRESET"], c["EN"]) == (0, 1, 0, 1)
+
+
+def test_bench_arguments():
+    assert quad_bench.seed_list([], {}) == list(range(1, 21))
+    assert quad_bench.seed_list(["--seeds", "3"], {}) == [1, 2, 3]
+    assert quad_bench.seed_list(["--seed-list", "4,2"], {}) == [4, 2]
+    assert quad_bench.seed_list([], {"KNIQ_QUAD_SEEDS": "2"}) == [1, 2]
+    for bad in (["--seeds", "1"], ["--seed-list", "2,2"], ["--seed-list", "a"], ["--x"]):
+        with pytest.raises(ValueError):
+            quad_bench.seed_list(bad, {})
+    assert duty_bench.duty_list([]) == [40, 45, 50, 55, 60]
+    assert duty_bench.duty_list(["--duties", "50,40"]) == [50, 40]
+    for bad in (["--duties", "90"], ["--duties", "x"], ["--duty"]):
+        with pytest.raises(ValueError):
+            duty_bench.duty_list(bad)
