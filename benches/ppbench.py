@@ -103,14 +103,18 @@ LOCK_CYCLES = 4           # cycles of a lock window
 MEAS_CYCLES = 8           # cycles of a figure window (figures.md: 8 or more); one CKL period
 SUB_CYCLES = 2            # cycles a SEL state within a figure window
 SUB_SKIP_S = PERIOD       # the first cycle of each SEL part is not used for the slice current
-VCTRL_SETTLE_S = 0.75e-9  # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
+VCTRL_SETTLE_S = 1.0e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
                           # (kniq_bias's header), about 0.24 ns, three time constants and more
 DAC_TAU_S = 0.6e-9        # the DACs' ladders (datasheet, "Trim error budget", ripple section)
 SETTLE_RESIDUAL_S = 0.05e-12   # settle a code change until this much of its largest edge move is left
 SETTLE_MIN_S = 0.75e-9
 SETTLE_MAX_S = 4.0e-9
-LOCK_TOL_A = 20e-9        # |net current| at the lock: 0.07 ps of error's worth at 0.3 uA a ps
-MAX_LOCK_WINDOWS = 5
+LOCK_TOL_A = 60e-9        # |net current| at the lock: 0.2 ps of error's worth at 0.3 uA a ps (two
+                          # pumps); the pumps' matching loops settle with 1.5 to 2 ns after a step
+                          # (bench charge), and a window after a step still read 20 to 60 nA of
+                          # drift (bench quad, tt, seeds 1 and 2 of the first runs)
+LOCK_CHECK_A = 120e-9     # the pre-trim window's 8 cycles must stay within this
+MAX_LOCK_WINDOWS = 6
 MAX_POINTS = 3            # measured code points after the pre-trim one
 MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
 
@@ -142,6 +146,10 @@ PROBES = ("xcmp0.nin_p", "xbias.nref")
 
 class BenchError(RuntimeError):
     """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
+
+
+class PowerUp(Exception):
+    """The operating point failed and the session was reopened as a power-up start."""
 
 
 def environment(name):
@@ -538,8 +546,16 @@ MID_DUTY = (256,) * 4
 MID_SHIFT = (64,) * 4
 
 
-def session_deck(corner, seed, duty_in, path, vctrl):
-    """The deck of one job (no control section: the session drives ngspice through its pipe)."""
+POWER_UP_SHIFT = 5e-9      # a power-up start: supplies ramped from 0 over 100 ps, every time of the
+                           # job this much later (the line starts near 2.8 ns and settles near 5.5 ns
+                           # from 0 V: the former bench quad, tt, seed 1)
+
+
+def session_deck(corner, seed, duty_in, path, vctrl, power_up=False):
+    """The deck of one job (no control section: the session drives ngspice through its pipe).
+    power_up: supplies ramped from 0 and `uic`, the clock and every later time POWER_UP_SHIFT
+    later (for a draw whose operating point does not converge)."""
+    shift = POWER_UP_SHIFT if power_up else 0.0
     ports = corner.ports
     levels = control_bits(corner.band, corner.icp, 0)
     levels.update(code_bits(MID_DUTY, MID_SHIFT))
@@ -559,9 +575,10 @@ def session_deck(corner, seed, duty_in, path, vctrl):
               f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {ROOT / 'cells' / 'kniq_ana.sp'}",
               "xdut " + " ".join(nets[p] for p in ports) + " kniq_ana",
               f".param cload={CLOAD}",
-              "vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}",
-              f"vckp ckp_s 0 pulse(0 {{vdd}} {T_CLK:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
-              f"vckn ckn_s 0 pulse({{vdd}} 0 {T_CLK:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              ] + (["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
+                   if power_up else ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]) + [
+              f"vckp ckp_s 0 pulse(0 {{vdd}} {T_CLK + shift:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              f"vckn ckn_s 0 pulse({{vdd}} 0 {T_CLK + shift:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
               f"rckp ckp_s ckp {RSRC}", f"rckn ckn_s ckn {RSRC}",
               # bench instruments: VCTRL held; each slice's integrating nodes held together
               f"vvctrl xdut.vctrl 0 {vctrl:.6f}"]
@@ -579,7 +596,7 @@ def session_deck(corner, seed, duty_in, path, vctrl):
     # operating point of the whole IP converged so at tt (without them: a singular matrix at the
     # slices' dummy gates)
     lines += [".option method=trap klu rshunt=1e10",
-              f".tran 1p {T_STOP_MAX:.6e} 0 {TMAX}", ".end", ""]
+              f".tran 1p {T_STOP_MAX:.6e} 0 {TMAX}" + (" uic" if power_up else ""), ".end", ""]
     path.write_text("\n".join(lines))
 
 
@@ -588,17 +605,24 @@ class Session:
     time, read the waves, alter sources, resume. One operating point a job."""
 
     def __init__(self, corner, seed, duty_in, path, vctrl):
-        self.corner, self.path = corner, path
-        session_deck(corner, seed, duty_in, path, vctrl)
-        self.wave = path.with_suffix(".txt").name
-        self.proc = subprocess.Popen(["ngspice", "-p", path.name], cwd=path.parent, text=True,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, bufsize=1)
-        self.log, self.sync, self.started, self.now = [], 0, False, 0.0
+        self.corner, self.path, self.seed, self.duty_in = corner, path, seed, duty_in
+        self.log, self.sync = [], 0
         self.vctrl = vctrl
         self.levels = control_bits(corner.band, corner.icp, 0)
         self.levels.update(code_bits(MID_DUTY, MID_SHIFT))
         self.duty, self.shift, self.sel = MID_DUTY, MID_SHIFT, 0
+        self.pending = []
+        self._open(power_up=False)
+
+    def _open(self, power_up):
+        self.power_up = power_up
+        self.offset = POWER_UP_SHIFT if power_up else 0.0
+        session_deck(self.corner, self.seed, self.duty_in, self.path, self.vctrl, power_up)
+        self.wave = self.path.with_suffix(".txt").name
+        self.proc = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.path.parent, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        self.started, self.now = False, 0.0
 
     def _send(self, commands):
         self.sync += 1
@@ -619,6 +643,12 @@ class Session:
             out.append(line)
         text = "".join(out)
         self.log.append(text)
+        if not self.started and not self.power_up and OP_FAILED.search(text):
+            # some draws leave the operating point without a path: a power-up start instead
+            self.kill()
+            self.log.append("* the operating point failed: a power-up start\n")
+            self._open(power_up=True)
+            raise PowerUp()
         bad = ERROR_LINE.search(text) or OP_FAILED.search(text)
         if bad:
             self.kill()
@@ -651,20 +681,29 @@ class Session:
         self.pending = getattr(self, "pending", []) + alters
 
     def run_to(self, t):
-        if t > 0.98 * T_STOP_MAX:
+        """Alter what is pending and simulate on to t (s, the job's time; a power-up start runs
+        POWER_UP_SHIFT later)."""
+        stop = t + self.offset
+        if stop > 0.98 * T_STOP_MAX:
             raise BenchError(f"{self.path.name}: the job would run past {T_STOP_MAX:.3g} s")
-        cmds = list(getattr(self, "pending", [])) + ["delete all", f"stop when time > {t:.6e}",
-                                                     "resume" if self.started else "run"]
+        cmds = list(self.pending) + ["delete all", f"stop when time > {stop:.6e}",
+                                     "resume" if self.started else "run"]
+        try:
+            self._send(cmds)
+        except PowerUp:
+            # the new session starts at the job's own levels (the first run_to alters nothing)
+            return self.run_to(t)
         self.pending = []
-        self._send(cmds)
         self.started, self.now = True, t
 
     def read(self):
+        """The waves so far, in the job's time (a power-up start's shift taken off)."""
         self._send([f"wrdata {self.wave} " + " ".join(WAVES)])
         t, v = read_wrdata(self.path.parent / self.wave, len(WAVES))
-        if t[-1] + 1e-15 < self.now:
-            raise BenchError(f"{self.path.name}: the run stopped at {t[-1]:.4g} s, short of {self.now:.4g} s")
-        return t, v
+        if t[-1] + 1e-15 < self.now + self.offset:
+            raise BenchError(f"{self.path.name}: the run stopped at {t[-1]:.4g} s, short of "
+                             f"{self.now + self.offset:.4g} s")
+        return t - self.offset, v
 
     def close(self):
         text = self._send([f"print @n.xdut.{p}[delvtrand]" for p in PROBES])
@@ -766,6 +805,7 @@ class JobResult:
     draws: dict = field(default_factory=dict)
     sim_ns: float = math.nan
     converged: int = 1
+    power_up: int = 0
     gains: list = None
 
 
@@ -797,9 +837,9 @@ def run_job(corner, seed, duty_in, tag):
             raise BenchError(f"{tag}: no lock within {MAX_LOCK_WINDOWS} windows "
                              f"(levels {levels}, currents {[c * 1e9 for c in currents]} nA)")
         pre = figure_window(s)
-        if abs(pre.lock_current) > 2 * LOCK_TOL_A:
+        if abs(pre.lock_current) > LOCK_CHECK_A:
             raise BenchError(f"{tag}: the pre-trim window's net current {pre.lock_current * 1e9:.1f} nA "
-                             f"leaves the lock (limit {2 * LOCK_TOL_A * 1e9:.0f} nA)")
+                             f"leaves the lock (limit {LOCK_CHECK_A * 1e9:.0f} nA)")
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
         dh, dr, vs, vh = corner.tables
         a, b = [1.0] * 4, [1.0] * 4
@@ -833,7 +873,8 @@ def run_job(corner, seed, duty_in, tag):
             plant = BenchPlant(PERIOD, p, dh, dr, vs, vh, a, b, trips)
             last = p
         res.draws = s.close()
-        res.sim_ns = s.now * 1e9
+        res.sim_ns = (s.now + s.offset) * 1e9
+        res.power_up = int(s.power_up)
     except (MeasureError, ValueError) as error:
         s.kill()
         raise BenchError(f"{tag}: {error}") from error
@@ -872,7 +913,7 @@ def print_job(r, prefix):
            f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
            f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
            f"{prefix}_trim_slots = {r.slots:.1f}",
-           f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}",
+           f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}", f"{prefix}_power_up = {r.power_up}",
            f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
     out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
     for k in range(4):
@@ -886,6 +927,8 @@ def print_job(r, prefix):
         for k in range(4):
             out.append(f"{prefix}_end_{e}_duty_ph{90 * k}_pct = {p.high[k] / PERIOD * 100:.3f}")
         out.append(f"{prefix}_end_{e}_drift_ps = {p.drift * 1e12:.3f}")
+        out.append(f"{prefix}_end_{e}_lock_current_na = {p.lock_current * 1e9:.2f}")
+        out.append(f"{prefix}_end_{e}_static_error_ps = {p.pfd_error * 1e12:.3f}")
     for k in range(4):
         t = r.trips[k]
         out.append(f"{prefix}_trips_slice{k}_ps: duty {(t[0] - PERIOD / 2) * 1e12:+.3f} / "
