@@ -13,9 +13,11 @@ phase (the slices load the phases as in the IP), every code and control input fr
 through a kit INVx1. Two bench instruments, no cell changed:
 - VCTRL held by the bench's source on the IP's net vctrl (as bench charge holds it); its mean
   current over whole cycles is both PFDs' and pumps' net charge a cycle, zero at the loop's lock;
-- each slice's integrating nodes (xdetk.int_p, xdetk.int_n) joined by a 0 V source: the nodes sit
-  at their own common mode, held together, and the source carries the slice's mean differential
-  output current, (I_p - I_n) / 2, positive where OUTP - OUTN would rise (DET = 1). A few cycles
+- each slice's integrating nodes (xdetk.int_p, xdetk.int_n) joined by a 0 V source, and its
+  filtered outputs (detpk, detnk) by another: the nodes sit at their own common mode, held
+  together, and the first source carries the slice's mean differential output current,
+  (I_p - I_n) / 2, positive where OUTP - OUTN would rise (DET = 1); the second keeps the
+  comparator's kicks out of it. A few cycles
   show it; there is no wait for the integrator's 8 ns settling, and no settled estimate (design
   note "Bench det_pp: the settled estimate leaned with the step before"). The slice's trip in a
   mode is the quantity at which that current is zero.
@@ -29,10 +31,10 @@ The procedure of a job (one session, times from the start of the transient):
      cycles give the held source's mean current; secant steps (the first on the corner's nominal
      slope) move VCTRL until the current is within LOCK_TOL_A (about 0.07 ps of phase error's
      worth at the two pumps' 0.3 uA a ps). Codes at their middles (duty 256, shift 64).
-  2. pre-trim: at that VCTRL, one window of MEAS_CYCLES (8) cycles: the four rising spacing errors
+  2. pre-trim: at that VCTRL, one window of MEAS_CYCLES (12) cycles: the four rising spacing errors
      and the duties at the buffers' outputs, the held current (the lock check), and each slice's
-     current in each SEL state (the window split in four parts, SEL 0, 1, 2, 3, one settling cycle
-     and SUB_MEAS_CYCLES measured in each; the phase-load dummies keep the phases' loads alike in
+     current in each SEL state (the window split in four parts of three cycles, SEL 0, 1, 2, 3, the
+     third cycle of each measured; the phase-load dummies keep the phases' loads alike in
      every SEL state, within 0.011 ps of high time: design note "Per-phase detector: the phases'
      loads changed with SEL").
   3. the plant (BenchPlant): each phase's high time and rising edge at the measured codes, the DACs'
@@ -62,7 +64,7 @@ of a chopped pair trips at the comparator's offset over the detector's gain with
 and the frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet,
 "Trim error budget": 0.02 to 0.04 ps at 6.5 mV sigma).
 
-Cost: about 13 to 16 ns of transient a job (the lock 3 to 5 ns, three 8-cycle windows and their
+Cost: some 18 to 22 ns of transient a job (the lock 3 to 6 ns, three 12-cycle windows and their
 settling); cpu_s and each job's simulated ns are printed.
 """
 
@@ -100,10 +102,13 @@ T_START = 1.0e-9          # the first lock window (the line started by 0.7 ns at
                           # quad's former start check, tt)
 T_STOP_MAX = 40e-9        # the deck's .tran stop: a bound no job reaches
 LOCK_CYCLES = 4           # cycles of a lock window
-MEAS_CYCLES = 8           # cycles of a figure window (figures.md: 8 or more); one CKL period
-SUB_CYCLES = 2            # cycles a SEL state within a figure window
-SUB_SKIP_S = PERIOD       # the first cycle of each SEL part is not used for the slice current
-VCTRL_SETTLE_S = 1.0e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
+MEAS_CYCLES = 12          # cycles of a figure window (figures.md: 8 or more)
+SUB_CYCLES = 3            # cycles a SEL state within a figure window
+SUB_SKIP_S = 2 * PERIOD   # the first two cycles of each SEL part are not used for the slice current:
+                          # after SEL 1 -> 2 the second cycle still differed from the first by up to
+                          # 1.5 uA (bench quad, tt, seed 2 of the first runs; after SEL 2 -> 3 the
+                          # second and third cycles agreed within 15 nA)
+VCTRL_SETTLE_S = 0.5e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
                           # (kniq_bias's header), about 0.24 ns, three time constants and more
 DAC_TAU_S = 0.6e-9        # the DACs' ladders (datasheet, "Trim error budget", ripple section)
 SETTLE_RESIDUAL_S = 0.05e-12   # settle a code change until this much of its largest edge move is left
@@ -113,7 +118,7 @@ LOCK_TOL_A = 60e-9        # |net current| at the lock: 0.2 ps of error's worth a
                           # pumps); the pumps' matching loops settle with 1.5 to 2 ns after a step
                           # (bench charge), and a window after a step still read 20 to 60 nA of
                           # drift (bench quad, tt, seeds 1 and 2 of the first runs)
-LOCK_CHECK_A = 120e-9     # the pre-trim window's 8 cycles must stay within this
+LOCK_CHECK_A = 120e-9     # the pre-trim window must stay within this
 MAX_LOCK_WINDOWS = 6
 MAX_POINTS = 3            # measured code points after the pre-trim one
 MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
@@ -583,6 +588,9 @@ def session_deck(corner, seed, duty_in, path, vctrl, power_up=False):
               # bench instruments: VCTRL held; each slice's integrating nodes held together
               f"vvctrl xdut.vctrl 0 {vctrl:.6f}"]
     lines += [f"vhd{k} xdut.xdet{k}.int_p xdut.xdet{k}.int_n 0" for k in range(4)]
+    # and the filtered outputs held together too, so that the comparators' kicks on DETP/DETN do
+    # not reach the integrating nodes' source through the filter resistors
+    lines += [f"vho{k} xdut.detp{k} xdut.detn{k} 0" for k in range(4)]
     for port, bit in levels.items():
         # a kit inverter drives each input: its source gives the complement
         lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
