@@ -893,6 +893,11 @@ def run_job(corner, seed, duty_in, tag):
 
 
 def parallel():
+    """Sessions side by side: KNIQ_PARALLEL, else KNIQ_JOBS, else 4. Each session is one
+    single-threaded ngspice. CI's default is 4: a corner's 20 seeds then take five rounds and
+    its five input duties two, on half of CI's eight cores, while the spec phase's other benches
+    (each its own process or pool) keep the other half; more would only stretch those benches'
+    wall time in the first rounds, which bench loop's chain already sets."""
     value = os.environ.get("KNIQ_PARALLEL", os.environ.get("KNIQ_JOBS", "4"))
     if not value.isdigit() or int(value) < 1:
         raise BenchError(f"KNIQ_PARALLEL={value!r} is not a count")
