@@ -110,17 +110,20 @@ SUB_SKIP_S = 2 * PERIOD   # the first two cycles of each SEL part are not used f
                           # second and third cycles agreed within 15 nA)
 VCTRL_SETTLE_S = 0.5e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
                           # (kniq_bias's header), about 0.24 ns, three time constants and more
-DAC_TAU_S = 0.6e-9        # the DACs' ladders (datasheet, "Trim error budget", ripple section)
+DAC_TAU_S = 1.1e-9        # the phases after a code change: PH270 -> PH0 moved by -10.2 ps and had 54,
+                          # 22, 8 and 2.3 % of it left at 1, 2, 3 and 4 ns (bench quad, tt, seed 2, the
+                          # run of commit 44a5e09); the ladders' own 0.6 ns (datasheet, "Trim error
+                          # budget") is not all of it
 SETTLE_RESIDUAL_S = 0.05e-12   # settle a code change until this much of its largest edge move is left
 SETTLE_MIN_S = 0.75e-9
-SETTLE_MAX_S = 4.0e-9
+SETTLE_MAX_S = 6.0e-9
 LOCK_TOL_A = 60e-9        # |net current| at the lock: 0.2 ps of error's worth at 0.3 uA a ps (two
                           # pumps); the pumps' matching loops settle with 1.5 to 2 ns after a step
                           # (bench charge), and a window after a step still read 20 to 60 nA of
                           # drift (bench quad, tt, seeds 1 and 2 of the first runs)
 LOCK_CHECK_A = 120e-9     # the pre-trim window must stay within this
 MAX_LOCK_WINDOWS = 6
-MAX_POINTS = 3            # measured code points after the pre-trim one
+MAX_POINTS = 4            # measured code points after the pre-trim one
 MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
 
 # bench loop's band and pump code at each corner (bench charge's CORNER_DEFAULTS), and the VCTRL
@@ -407,11 +410,13 @@ def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
     return trips, used
 
 
-def dac_scales(p, q, tables, old_a, old_b, lo=0.25, hi=4.0):
+def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0):
     """Each phase's scales (a_k, b_k) of the duty and the shift DAC's tables from the move between
     points q (earlier) and p: dh = a ddh + b dvh, dr = a ddr - b dvs, solved a phase. Where a DAC did
     not move (its code unchanged), or the solution is ill-conditioned or outside [lo, hi], that
-    phase keeps its old scales."""
+    phase keeps its old scales. (The duty DAC's table is two straight lines through bench act's
+    ends; about the middle code its steps are several times smaller, and the first move of the
+    run of commit 44a5e09 came out at about a quarter of the table's: lo is well below that.)"""
     dh_t, dr_t, vs_t, vh_t = tables
     a, b = list(old_a), list(old_b)
     for k in range(4):
