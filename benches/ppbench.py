@@ -100,7 +100,7 @@ TMAX = "1p"
 T_CLK = 0.2e-9            # the link clock's first edge
 T_START = 1.0e-9          # the first lock window (the line started by 0.7 ns at 50 % input: bench
                           # quad's former start check, tt)
-T_STOP_MAX = 40e-9        # the deck's .tran stop: a bound no job reaches
+T_STOP_MAX = 60e-9        # the deck's .tran stop (bench quad's seed 2 at tt ran past 40 ns: commit 2dd11d3)
 LOCK_CYCLES = 4           # cycles of a lock window
 MEAS_CYCLES = 12          # cycles of a figure window (figures.md: 8 or more)
 SUB_CYCLES = 3            # cycles a SEL state within a figure window
@@ -154,6 +154,14 @@ PROBES = ("xcmp0.nin_p", "xbias.nref")
 
 class BenchError(RuntimeError):
     """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
+
+
+class JobFailed(BenchError):
+    """A job that failed, with what it had measured until then (result)."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
 
 
 class PowerUp(Exception):
@@ -410,11 +418,12 @@ def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
     return trips, used
 
 
-def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0):
+def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0, lo_shift=0.25, hi_shift=4.0):
     """Each phase's scales (a_k, b_k) of the duty and the shift DAC's tables from the move between
     points q (earlier) and p: dh = a ddh + b dvh, dr = a ddr - b dvs, solved a phase. Where a DAC did
     not move (its code unchanged), or the solution is ill-conditioned or outside [lo, hi], that
-    phase keeps its old scales. (The duty DAC's table is two straight lines through bench act's
+    phase keeps its old scales. The shift DAC's table is bench act's measured one, and its scale
+    is held to lo_shift to hi_shift. (The duty DAC's table is two straight lines through bench act's
     ends; about the middle code its steps are several times smaller, and the first move of the
     run of commit 44a5e09 came out at about a quarter of the table's: lo is well below that.)"""
     dh_t, dr_t, vs_t, vh_t = tables
@@ -428,7 +437,7 @@ def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0):
             sa, sb = np.linalg.solve(m, y)
             if lo <= sa <= hi:
                 a[k] = float(sa)
-            if lo <= sb <= hi:
+            if lo_shift <= sb <= hi_shift:
                 b[k] = float(sb)
         elif du and abs(m[0, 0]) > 0.5e-12:
             sa = (y[0] - b[k] * m[0, 1]) / m[0, 0]
@@ -436,7 +445,7 @@ def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0):
                 a[k] = float(sa)
         elif dv and abs(m[1, 1]) > 0.5e-12:
             sb = (y[1] - a[k] * m[1, 0]) / m[1, 1]
-            if lo <= sb <= hi:
+            if lo_shift <= sb <= hi_shift:
                 b[k] = float(sb)
     return a, b
 
@@ -819,6 +828,7 @@ class JobResult:
     sim_ns: float = math.nan
     converged: int = 1
     power_up: int = 0
+    points_seen: list = field(default_factory=list)   # every code point measured, in order
     gains: list = None
 
 
@@ -854,6 +864,7 @@ def run_job(corner, seed, duty_in, tag):
             raise BenchError(f"{tag}: the pre-trim window's net current {pre.lock_current * 1e9:.1f} nA "
                              f"leaves the lock (limit {LOCK_CHECK_A * 1e9:.0f} nA)")
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
+        res.sim_ns = (s.now + s.offset) * 1e9
         dh, dr, vs, vh = corner.tables
         a, b = [1.0] * 4, [1.0] * 4
         trips, _ = measured_trips(pre)
@@ -880,6 +891,7 @@ def run_job(corner, seed, duty_in, tag):
             p = figure_window(s, centre=pre.rise[0])
             measured[(duty, shift)] = p
             res.points += 1
+            res.points_seen.append(p)
             res.disagreements.append(len(check_decisions(plant, p)))
             a, b = dac_scales(p, last, corner.tables, plant.a, plant.b)
             trips, res.gains = measured_trips(p, last)
@@ -890,7 +902,10 @@ def run_job(corner, seed, duty_in, tag):
         res.power_up = int(s.power_up)
     except (MeasureError, ValueError) as error:
         s.kill()
-        raise BenchError(f"{tag}: {error}") from error
+        raise JobFailed(f"{tag}: {error}", res) from error
+    except BenchError as error:
+        s.kill()
+        raise JobFailed(str(error), res) from error
     except BaseException:
         s.kill()
         raise
@@ -921,7 +936,26 @@ def run_all(corner, jobs):
             except BenchError as error:
                 failures.append((jobs[i][2], str(error)))
                 print(f"job {jobs[i][2]} failed: {error}", file=sys.stderr, flush=True)
+                partial = getattr(error, "result", None)
+                if partial is not None and partial.pre is not None:
+                    # what the failed job measured, printed as text lines (no figure is judged)
+                    for line in print_partial(partial):
+                        print(line, flush=True)
     return [r for r in results if r is not None], failures
+
+
+def print_partial(r):
+    """The lines of a failed job that got past its pre-trim window (text, not `name = number`)."""
+    out = [f"failed job {r.tag}: VCTRL {r.vctrl:.6f} V, net current {r.lock_current * 1e9:.1f} nA, "
+           f"static error {r.pfd_error * 1e12:+.3f} ps, pre-trim spacings "
+           + " / ".join(f"{x * 1e12:+.3f}" for x in r.pre.spacing) + " ps, duties "
+           + " / ".join(f"{h / PERIOD * 100:.3f}" for h in r.pre.high) + " %"]
+    for n, p in enumerate(r.points_seen):
+        out.append(f"failed job {r.tag}: point {n + 1} duty {' '.join(map(str, p.duty))} shift "
+                   f"{' '.join(map(str, p.shift))}: spacings "
+                   + " / ".join(f"{x * 1e12:+.3f}" for x in p.spacing) + " ps, duties "
+                   + " / ".join(f"{h / PERIOD * 100:.3f}" for h in p.high) + " %")
+    return out
 
 
 def print_job(r, prefix):

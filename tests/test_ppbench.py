@@ -306,3 +306,26 @@ def test_bench_arguments():
     for bad in (["--duties", "90"], ["--duties", "x"], ["--duty"]):
         with pytest.raises(ValueError):
             duty_bench.duty_list(bad)
+
+
+def test_dac_scales_hold_the_shift_scale_to_its_range():
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    plant = linear_plant(trips, a=(0.1, 1.0, 1.0, 1.0), b=(0.1, 1.0, 1.0, 1.0))
+    q = point()
+    duty, shift = (300, 256, 256, 256), (80, 64, 64, 64)
+    h, r = plant.phases(duty, shift)
+    p = point(duty=duty, shift=shift, high=h, rise=r)
+    a, b = pb.dac_scales(p, q, (plant.dh, plant.dr, plant.vs, plant.vh), [1.0] * 4, [1.0] * 4)
+    assert a[0] == pytest.approx(0.1)       # a weak duty DAC is taken
+    assert b[0] == 1.0                      # a shift scale under lo_shift is not
+
+
+def test_print_partial_names_the_failed_job():
+    r = pb.JobResult(tag="s07", seed=7, duty_in=0.5, band=2, vctrl=0.2531, lock_current=12e-9,
+                     pfd_error=-1.5 * PS, pre=point(high=(120 * PS, 121 * PS, 122 * PS, 123 * PS)))
+    r.points_seen.append(point(duty=(260, 250, 256, 256)))
+    lines = pb.print_partial(r)
+    assert lines[0].startswith("failed job s07: VCTRL 0.253100 V")
+    assert "48.000 / 48.400 / 48.800 / 49.200 %" in lines[0]
+    assert "point 1 duty 260 250 256 256" in lines[1]
+    assert all("=" not in l for l in lines)  # text, never a judged figure

@@ -634,6 +634,11 @@ moves single decisions, which the logic's integrators average, and no chop remov
 
 ### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
 
+Earlier design: this section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and
+kniq_qdac, which are no longer in the IP, and of the benches written for them (benches/trimbench.py,
+which benches act and dac still use). Benches quad and duty on the IP as it stands: section
+"Benches quad and duty on the per-phase trim".
+
 Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the
 analog top less its reference loop (line, taps, buffers, DACs, detector, comparator, bias as
 transistors) at held VCTRL, one continuous transient a seed or input duty, driven through

@@ -19,3 +19,13 @@ of the same deck to 0.3 ns (`ngspice -p` on a copy with `.tran 1p 0.3n 0 1p`) we
 "Starting dynamic gmin stepping ... Dynamic gmin stepping completed" and ran on; every session
 since starts so. rshunt at 10 Gohm adds at most 70 pA a node, against the tens of nA that the
 bench reads from the held sources.
+
+**Still.** Some draws' operating points fail even so: in the run of commit 995a50c, seed 3 at tt
+("True gmin stepping failed ... source stepping failed ... Timestep too small; initial timepoint:
+trouble with node xdut.xline.xrx.xn"), and in the runs of commit 44a5e09 onward, which hold the
+slices' filtered outputs together as well, seeds 3 and 4 at tt and bench duty's 40 and 60 % inputs
+(no mismatch). Those sessions start again as a power-up (supplies ramped from 0 over 100 ps,
+`uic`, every time of the job 5 ns later: benches/ppbench.py's POWER_UP_SHIFT), which costs some
+5 ns of transient, about 7.5 core-minutes at the 1 ps step; each job prints `*_power_up`. That
+the outputs' 0 V source makes the operating point harder is likely (seed 4 converged without it)
+but was not tested on its own.
