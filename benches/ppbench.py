@@ -339,6 +339,8 @@ class Point:
     pfd_error: float
     t_from: float
     drift: float = 0.0    # largest change of a spacing or high time from the window's first half to its second
+    pfd_error_n: float = math.nan   # FB_N rising - REF_N rising at the falling PFD (s); the line's
+                                    # static error is the mean of the two PFDs' (at a 50 % input both)
 
 
 @dataclass
@@ -804,8 +806,11 @@ def figure_window(s, centre=None):
     ref = edges(t, v[4], vdd / 2, "rise", "ref")
     ref = ref[(ref >= t0) & (ref < t1)]
     err = pfd_error(ref, edges(t, v[5], vdd / 2, "rise", "fb"), PERIOD)
+    ref_n = edges(t, v[6], vdd / 2, "rise", "ref_n")
+    ref_n = ref_n[(ref_n >= t0) & (ref_n < t1)]
+    err_n = pfd_error(ref_n, edges(t, v[7], vdd / 2, "rise", "fb_n"), PERIOD)
     return Point(duty=s.duty, shift=s.shift, high=hi, rise=place, spacing=sp, currents=currents,
-                 lock_current=cur, pfd_error=err, t_from=t0, drift=drift)
+                 lock_current=cur, pfd_error=err, t_from=t0, drift=drift, pfd_error_n=err_n)
 
 
 @dataclass
@@ -963,6 +968,8 @@ def print_job(r, prefix):
     out = [f"{prefix}_vctrl_v = {r.vctrl:.6f}", f"{prefix}_band = {r.band}",
            f"{prefix}_lock_current_na = {r.lock_current * 1e9:.2f}",
            f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
+           f"{prefix}_static_error_falling_ps = {r.pre.pfd_error_n * 1e12:.3f}",
+           f"{prefix}_static_error_mean_ps = {(r.pfd_error + r.pre.pfd_error_n) / 2 * 1e12:.3f}",
            f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
            f"{prefix}_trim_slots = {r.slots:.1f}",
            f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}", f"{prefix}_power_up = {r.power_up}",

@@ -14,7 +14,7 @@ Exits 1 when the log holds no job or a job lacks a figure.
 import re
 import sys
 
-FIELDS = ("vctrl_v", "static_error_ps", "lock_current_na")
+
 
 
 def jobs(text, prefix):
