@@ -304,18 +304,45 @@ def pfd_error(ref_rise, fb_rise, period):
 # The plant the trim is run on, from one job's measurements
 
 
-def duty_tables(process, bits=9):
+def duty_tables(process, bits=9, power=1.0):
     """(dh, dr): the duty DAC's high-time move and rising-edge move (later positive) against the
-    middle code, every code, s: straight lines from the middle to each end through bench act's
-    end figures (DUTY_TABLE)."""
+    middle code, every code, s: from the middle to each end as f ** power, f the code's share of
+    the way to that end, through bench act's end figures (DUTY_TABLE). power 1 is two straight
+    lines; the cell's steps about the middle are several times smaller than at the ends (datasheet,
+    "Trim actuators"), which a power above 1 follows."""
     h0, h1, r0, r1 = DUTY_TABLE[process]
     mid, top = 1 << (bits - 1), (1 << bits) - 1
     dh, dr = [], []
     for c in range(1 << bits):
-        f = (c - mid) / (top - mid) if c >= mid else (mid - c) / mid
+        f = ((c - mid) / (top - mid) if c >= mid else (mid - c) / mid) ** power
         dh.append((h1 if c >= mid else h0) * f * 1e-12)
         dr.append((r1 if c >= mid else r0) * f * 1e-12)
     return tuple(dh), tuple(dr)
+
+
+def duty_power(process, u_from, u_to, moved, bits=9, lo=1.0, hi=4.0):
+    """The power of duty_tables (lo to hi) whose high-time move from code u_from to u_to is
+    `moved` (s), by bisection (the move's size falls as the power rises for codes inside the
+    range); None where the codes are equal, on opposite sides of the middle, or no power in
+    [lo, hi] gives the move's sign and size."""
+    mid = 1 << (bits - 1)
+    if u_from == u_to or (u_from - mid) * (u_to - mid) < 0:
+        return None
+
+    def move(pw):
+        dh, _ = duty_tables(process, bits, pw)
+        return dh[u_to] - dh[u_from]
+    a, b = move(lo), move(hi)
+    if moved == 0 or (moved > 0) != (a > 0) or not min(abs(a), abs(b)) <= abs(moved) <= max(abs(a), abs(b)):
+        return None
+    x0, x1 = lo, hi
+    for _ in range(40):
+        xm = 0.5 * (x0 + x1)
+        if abs(move(xm)) > abs(moved):
+            x0 = xm
+        else:
+            x1 = xm
+    return 0.5 * (x0 + x1)
 
 
 def shift_tables(corner_name, bits=7):
@@ -354,7 +381,7 @@ class BenchPlant:
     (SEL 0) h_k > t0, (SEL 1) h_k < t1, (SEL 2) x_k > t2, (SEL 3) x_k < t3, x_k as slice_quantities."""
     period: float
     ref: Point
-    dh: tuple
+    dh: tuple              # the duty DAC's tables: one for all phases, or one a phase
     dr: tuple
     vs: tuple
     vh: tuple
@@ -362,12 +389,21 @@ class BenchPlant:
     b: list
     trips: list            # trips[k] = (t0, t1, t2, t3)
 
+    def table(self, k):
+        """Phase k's duty tables (dh, dr): its own where the plant holds one a phase."""
+        if isinstance(self.dh[0], (tuple, list)):
+            return self.dh[k], self.dr[k]
+        return self.dh, self.dr
+
     def phases(self, duty, shift):
         u0, v0 = self.ref.duty, self.ref.shift
-        h = [self.ref.high[k] + self.a[k] * (self.dh[duty[k]] - self.dh[u0[k]])
-             + self.b[k] * (self.vh[shift[k]] - self.vh[v0[k]]) for k in range(4)]
-        r = [self.ref.rise[k] + self.a[k] * (self.dr[duty[k]] - self.dr[u0[k]])
-             - self.b[k] * (self.vs[shift[k]] - self.vs[v0[k]]) for k in range(4)]
+        h, r = [], []
+        for k in range(4):
+            dh, dr = self.table(k)
+            h.append(self.ref.high[k] + self.a[k] * (dh[duty[k]] - dh[u0[k]])
+                     + self.b[k] * (self.vh[shift[k]] - self.vh[v0[k]]))
+            r.append(self.ref.rise[k] + self.a[k] * (dr[duty[k]] - dr[u0[k]])
+                     - self.b[k] * (self.vs[shift[k]] - self.vs[v0[k]]))
         return h, r
 
     def quantities(self, duty, shift):
@@ -450,6 +486,25 @@ def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0, lo_shift=0.25, hi_s
             if lo_shift <= sb <= hi_shift:
                 b[k] = float(sb)
     return a, b
+
+
+def refit(corner, p, q, plant, powers):
+    """The plant's DAC model after point p (q the point before): each phase's shift scale from
+    dac_scales on its own tables, and its duty table's power (duty_power) from the high time's
+    move less the shift DAC's predicted part, the table's ends kept at bench act's (scale 1);
+    where no power fits, dac_scales' duty scale on the old power. Returns (a, b, powers)."""
+    a, b, powers = list(plant.a), list(plant.b), list(powers)
+    for k in range(4):
+        dh_k, dr_k = plant.table(k)
+        ak, bk = dac_scales(p, q, (dh_k, dr_k, plant.vs, plant.vh), plant.a, plant.b)
+        b[k] = bk[k]
+        moved = (p.high[k] - q.high[k]) - b[k] * (plant.vh[p.shift[k]] - plant.vh[q.shift[k]])
+        pw = duty_power(corner.process, q.duty[k], p.duty[k], moved)
+        if pw is not None:
+            powers[k], a[k] = pw, 1.0
+        else:
+            a[k] = ak[k]
+    return a, b, powers
 
 
 def dither_ends(plant, max_slots=MAX_SLOTS):
@@ -834,6 +889,7 @@ class JobResult:
     converged: int = 1
     power_up: int = 0
     points_seen: list = field(default_factory=list)   # every code point measured, in order
+    powers: list = None    # the duty tables' powers a phase at the end
     gains: list = None
 
 
@@ -871,7 +927,7 @@ def run_job(corner, seed, duty_in, tag):
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
         res.sim_ns = (s.now + s.offset) * 1e9
         dh, dr, vs, vh = corner.tables
-        a, b = [1.0] * 4, [1.0] * 4
+        a, b, powers = [1.0] * 4, [1.0] * 4, [1.0] * 4
         trips, _ = measured_trips(pre)
         plant = BenchPlant(PERIOD, pre, dh, dr, vs, vh, a, b, trips)
         measured = {}
@@ -898,9 +954,11 @@ def run_job(corner, seed, duty_in, tag):
             res.points += 1
             res.points_seen.append(p)
             res.disagreements.append(len(check_decisions(plant, p)))
-            a, b = dac_scales(p, last, corner.tables, plant.a, plant.b)
+            a, b, powers = refit(corner, p, last, plant, powers)
             trips, res.gains = measured_trips(p, last)
-            plant = BenchPlant(PERIOD, p, dh, dr, vs, vh, a, b, trips)
+            tabs = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
+            plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, a, b, trips)
+            res.powers = list(powers)
             last = p
         res.draws = s.close()
         res.sim_ns = (s.now + s.offset) * 1e9
@@ -993,6 +1051,8 @@ def print_job(r, prefix):
         out.append(f"{prefix}_trips_slice{k}_ps: duty {(t[0] - PERIOD / 2) * 1e12:+.3f} / "
                    f"{(t[1] - PERIOD / 2) * 1e12:+.3f}, spacing {(t[2] - PERIOD / 4) * 1e12:+.3f} / "
                    f"{(t[3] - PERIOD / 4) * 1e12:+.3f}")
+    if r.powers:
+        out.append(f"{prefix}_duty_table_powers: " + " ".join(f"{x:.3f}" for x in r.powers))
     if r.gains:
         for k in range(4):
             out.append(f"{prefix}_gains_slice{k}_na_per_ps: " +

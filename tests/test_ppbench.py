@@ -329,3 +329,17 @@ def test_print_partial_names_the_failed_job():
     assert "48.000 / 48.400 / 48.800 / 49.200 %" in lines[0]
     assert "point 1 duty 260 250 256 256" in lines[1]
     assert all("=" not in l for l in lines)  # text, never a judged figure
+
+
+def test_duty_tables_power_and_its_fit():
+    dh1, _ = pb.duty_tables("tt", power=1.0)
+    dh2, _ = pb.duty_tables("tt", power=2.0)
+    assert dh2[511] == pytest.approx(dh1[511]) and dh2[0] == pytest.approx(dh1[0])   # ends kept
+    assert dh2[384] == pytest.approx(53.87 * PS * (128 / 255) ** 2)
+    assert pb.duty_power("tt", 256, 384, dh2[384]) == pytest.approx(2.0, abs=1e-6)
+    # from a code below the middle to one further down, both orders of the move's sign
+    assert pb.duty_power("tt", 200, 100, dh2[100] - dh2[200]) == pytest.approx(2.0, abs=1e-6)
+    assert pb.duty_power("tt", 100, 200, dh2[200] - dh2[100]) == pytest.approx(2.0, abs=1e-6)
+    assert pb.duty_power("tt", 256, 384, -1 * PS) is None          # the wrong sign
+    assert pb.duty_power("tt", 200, 300, 1 * PS) is None           # across the middle
+    assert pb.duty_power("tt", 256, 384, 60 * PS) is None          # more than any power gives
