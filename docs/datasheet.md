@@ -936,6 +936,106 @@ cycles (2.03 us at 2 GHz) at the median plant of the first row above and 131 + 5
 0.15 us over the present budget. The logic's mirror with the per-phase trim in kniq_ctrl, and the
 cold start from it, are not built.
 
+## Benches quad and duty on the per-phase trim
+
+Benches quad and duty (benches/quad.py, benches/duty.py; procedure in benches/ppbench.py; both
+[[bench]] entries of signoff/kniq.toml, `make quad` and `make duty` at every corner) measure the
+quadrature and duty rows on the IP as it stands: kniq_ana whole (line, both PFDs and pumps, loop
+capacitor, bias, divider, buffers, the four kniq_ddac and kniq_sdac, the four kniq_qdet_pp slices
+and their kniq_cmp), transistors, schematic with estimated wire loads, 4 GHz through 50 ohm with
+15 ps edges, 8 fF on each phase, every code and control input from a kit INVx1. Bench quad: 20
+fixed seeds, delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every transistor, kit cells' too (the
+seed line before the header's); bench duty: 40, 45, 50, 55 and 60 % input, no mismatch.
+
+A job (a seed or an input) is one continuous ngspice session through its pipe (one operating
+point; a power-up start where it fails), trap, largest step 1 ps:
+
+1. The loop's own lock: VCTRL held by the bench's source on the IP's net vctrl, moved by secant
+   steps until the source's mean current over 4 cycles (both PFDs' and pumps' net charge, with the
+   seed's draws) is within 60 nA; the pre-trim window's own must be within 120 nA. The 1 ps step:
+   at bench loop's 4 ps the net charge a cycle carries a solver error that bends the charge curve
+   (a false dip), at 2 ps some 80 nA remain, at 1 ps it agrees with 0.5 ps within 4 nA (section
+   "The loop's own charge curve").
+2. Pre-trim, at the middle codes (duty 256, shift 64): a 12-cycle window, the four rising spacing
+   errors (PHk -> PHk+1 less 62.5 ps, mean over 12 cycles) and the duties at the buffers' outputs;
+   during it SEL steps 0, 1, 2, 3 (three cycles each) and each slice's mean differential current
+   is read in the third cycle of each state from a 0 V source joining its integrating nodes (its
+   filtered outputs joined too): the slice at its own common mode with the two nodes held, with
+   no wait for its 8 ns settling.
+3. A plant (benches/ppbench.py, BenchPlant): each phase's high time and rising edge as measured,
+   the DACs' moves from the corner's tables (the duty DAC's: from the middle to bench act's end
+   figures as a power of the way there, the power fitted a phase to the session's own moves since
+   commit 7088dbf, two straight lines scaled a phase before it; the shift DAC's sampled table of
+   bench act, scaled a phase), and each slice's four trips (trip = quantity - current / gain, the gain the secant of two
+   points where the quantity moved 1 ps or more, else det_pp's nominal gain). TrimPP (the logic's
+   mirror) runs on it to settled; the two ends of the final dither are its frozen codes and the
+   means one more round of decisions later.
+4. Each end is set, the session waits 1.1 ns times ln(the plant's largest edge move / 0.05 ps)
+   (0.75 to 6 ns), and measures as in 2; the slices' signs there are checked against the plant's
+   decisions, the plant is rebuilt from the last two points and TrimPP run again, until both ends
+   of the plant's dither have been measured (at most four points; a job that does not converge
+   says so, `*_converged = 0`).
+5. Trimmed: for each phase the measured end with the larger error.
+
+Not in the decisions: the comparators' offsets (their inputs are held at zero difference); a
+chopped pair's mean cancels them to 0.0064 ps a mV or less (section "Trim error budget").
+
+### Runs (tt_0.70V_25C only; transistors; schematic with estimated wire loads)
+
+Every run below is `tclsh scripts/deck.tcl quad|duty tt_0.70V_25C 1 --seed-list ...|--duties ...`
+on the branch's tree named, with the sign-off library list holding kniq_ddac, kniq_sdac and
+kniq_qdet_pp (a scratch copy of signoff/kniq.toml for the run's start: the committed [library] list
+is not this bench's to change), four ngspice at once on a machine whose other four cores were
+busy. No run reached a trimmed figure; none is a figure of the rows.
+
+| Run | Tree | Jobs | CPU, wall | What it gave |
+|---|---|---|---|---|
+| 1 | ef96c85 | quad seeds 1 to 4 | stopped by hand at some 8 ns | the operating point failed with gmin stepping left out (design note "Bench quad on the per-phase trim: the operating point failed with gmin stepping left out"); then seed 1's lock search still going after 8 ns (design note "... the lock's windows read the pumps still settling"); the cost: about 89 s of CPU a nanosecond of the whole IP at the 1 ps step (design note "... the 1 ps step costs six times the CPU aimed at") |
+| 2 | 44a5e09 | quad seeds 1 to 4 | stopped by hand after the first code point | the first code point's high times moved a quarter of the plant's move, and the phases settle with about 1.1 ns after a code change (design note "... the first trim points read the DACs too strong and too fast") |
+| 3 | 2dd11d3 | quad seeds 1, 2 | 4320 s of CPU, 46.1 min wall (two at once) | both failed: seed 1's plant saturated TrimPP after its first code point ("the trim saturates on the plant"); seed 2 ran past the deck's 40 ns stop after three code points |
+| 3 | 2dd11d3 | duty 40, 60 % | 3036 s, 25.8 min (two at once) | both failed: the plant saturated TrimPP after the first code point |
+
+Figures of run 3, read again from each session's wave file with benches/ppbench.py's own
+functions (a scratch script on the same 12-cycle windows, after the jobs had failed; the failing
+bench printed none, which it now does: `failed job ...` lines), transistors:
+
+| Job | static error, rising PFD (ps) | net current (nA) | spacing errors PH0->PH90 / PH90->PH180 / PH180->PH270 / PH270->PH0 (ps) | duties PH0 / PH90 / PH180 / PH270 (%) |
+|---|---|---|---|---|
+| quad seed 1, pre-trim | +6.436 | -74.2 | -1.481 / -2.740 / +6.477 / -2.257 | 48.760 / 46.959 / 46.977 / 46.346 |
+| quad seed 1, point 1 (duty 268 284 285 293, shift 69 63 58 70) | +6.456 | -74.4 | +0.607 / -1.184 / +0.767 / -0.188 | 48.647 / 47.403 / 47.985 / 47.405 |
+| quad seed 2, pre-trim | -9.357 | +12.2 | -3.352 / +8.208 / -10.547 / +5.691 | 49.988 / 47.527 / 46.370 / 47.030 |
+| quad seed 2, point 1 | -9.290 | +14.5 | +2.987 / +0.796 / +0.750 / -4.541 | 49.890 / 47.996 / 47.378 / 47.895 |
+| quad seed 2, point 2 | -9.277 | +16.2 | -3.329 / +0.610 / -0.645 / +3.348 | 49.943 / 52.085 / 51.335 / 52.077 |
+| quad seed 2, point 3 | -9.272 | +16.6 | +1.693 / -0.921 / -0.551 / -0.338 | 49.950 / 49.686 / 49.704 / 49.471 |
+| duty 40 %, pre-trim | -29.143 (the rising PFD alone: at 40 % input it balances at 0.6 T) | -5.4 | -0.425 / -25.910 / -1.980 / +28.311 | 35.169 / 34.510 / 56.773 / 57.421 |
+| duty 40 %, point 1 | -29.145 | -6.0 | -0.054 / -13.958 / -0.176 / +14.100 | 41.856 / 42.086 / 55.706 / 56.146 |
+| duty 60 %, pre-trim | +25.114 | -3.6 | -1.799 / +27.962 / -0.265 / -25.900 | 56.717 / 57.336 / 35.248 / 34.623 |
+| duty 60 %, point 1 | +25.112 | -4.3 | -0.433 / +14.161 / +0.146 / -13.913 | 55.585 / 56.065 / 42.033 / 42.349 |
+
+(Seed 1's codes of point 1 are those TrimPP gives on the first plant rebuilt from the same waves;
+the held VCTRL of each job was not printed by the failed jobs and is not given.)
+
+What the runs show:
+- The lock at the seed's own net charge differs far from seed to seed: the rising PFD's static
+  error +6.4 ps (seed 1) and -9.4 ps (seed 2), where the nominal IP's is about -1.9 ps; seed 4
+  started 4.5 uA (some 58 mV of VCTRL on the nominal slope) from its lock. The pre-trim spacings
+  of two seeds reach 10.5 ps.
+- Seed 2's points approach the trim: after three points its spacings are within 1.7 ps and its
+  duties within 0.6 % of 50 %, with the plant still moving; a fourth point did not fit the 40 ns
+  stop.
+- The slices' held currents are not a function of the measured quantity alone: seed 1's slice 1
+  read -478 / +430 nA in SEL 0 / 1 at a high time of 117.4 ps (pre-trim) and -732 / -422 nA at
+  118.5 ps (point 1), a part common to both chop states that moved by some 550 nA between the
+  points while the high time moved by 1.1 ps; the chopped trip taken from them moved by 3 ps. That
+  the DACs' codes change what a slice reads at a given vdd/2 high time (the edges' shapes at the
+  slices' complements), or that the held nodes are not the integrating node's behaviour, was not
+  told apart. Until it is, a plant built from held currents can move its trips from point to point
+  by more than the rows' 2 ps.
+
+Not run: bench quad's 20 seeds, bench duty's 45, 50 and 55 %, ss_0.665V_100C, ff_0.735V_0C; the
+refit of the duty DAC's table (commit 7088dbf) in a session (checked only offline on run 3's
+waves, where TrimPP then settles on the rebuilt plant).
+
 ## Closed loop (kniq_ana; bench loop)
 
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
@@ -1798,8 +1898,11 @@ without the patch).
 with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 207ace0
 (README, section "Results"). From the runs on this page:
 
-- Quadrature error after trim (bench quad, not in CI): 14.96 ps at tt over 16 of 20 fixed seeds on
-  the present detector kniq_qdet (commit 0e74438), pre-trim 16.24 ps; ss and ff not run. The
+- Quadrature error after trim: benches quad and duty on the per-phase trim (section "Benches quad
+  and duty on the per-phase trim") have reached no trimmed figure: their runs at tt (two seeds, two
+  input duties) failed at the trim's plant, and they cost some 30 to 45 core-minutes a job at the
+  1 ps step, which CI's 120 minutes cannot hold for 25 jobs at three corners. The earlier design's
+  figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit 0e74438), pre-trim 16.24 ps. The
   per-phase trim that is to replace it is not in the IP: its budget as built (section "Trim error
   budget": detector mismatch runs of 10 / 5 / 3 seeds at tt / ss / ff, the quantisation from the
   model) gives spacings 0 to 2 at most 1.74 / 2.16 / 1.75 ps and the fourth 2.34 / 3.25 / 2.21 ps
