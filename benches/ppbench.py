@@ -104,10 +104,12 @@ T_STOP_MAX = 60e-9        # the deck's .tran stop (bench quad's seed 2 at tt ran
 LOCK_CYCLES = 4           # cycles of a lock window
 MEAS_CYCLES = 12          # cycles of a figure window (figures.md: 8 or more)
 SUB_CYCLES = 3            # cycles a SEL state within a figure window
-SUB_SKIP_S = 2 * PERIOD   # the first two cycles of each SEL part are not used for the slice current:
-                          # after SEL 1 -> 2 the second cycle still differed from the first by up to
-                          # 1.5 uA (bench quad, tt, seed 2 of the first runs; after SEL 2 -> 3 the
-                          # second and third cycles agreed within 15 nA)
+SUB_SKIP_S = 2 * PERIOD   # the first two cycles of each SEL part are not used for the slice current.
+                          # The first cycle after a SEL change is far off (up to 3.7 uA); the second
+                          # and third agreed within 2 % (bench quad, tt, seed 2, commit 44a5e09:
+                          # SEL 1 294 / 289 nA, SEL 2 -1599 / -1600 nA). Skipping two is a margin:
+                          # the reading of commit ef96c85's run that took the second cycle for
+                          # unsettled had the cycles misaligned
 VCTRL_SETTLE_S = 0.5e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
                           # (kniq_bias's header), about 0.24 ns, three time constants and more
 DAC_TAU_S = 1.1e-9        # the phases after a code change: PH270 -> PH0 moved by -10.2 ps and had 54,
