@@ -994,6 +994,7 @@ busy. No run reached a trimmed figure; none is a figure of the rows.
 | 2 | 44a5e09 | quad seeds 1 to 4 | stopped by hand after the first code point | the first code point's high times moved a quarter of the plant's move, and the phases settle with about 1.1 ns after a code change (design note "... the first trim points read the DACs too strong and too fast") |
 | 3 | 2dd11d3 | quad seeds 1, 2 | 4320 s of CPU, 46.1 min wall (two at once) | both failed: seed 1's plant saturated TrimPP after its first code point ("the trim saturates on the plant"); seed 2 ran past the deck's 40 ns stop after three code points |
 | 3 | 2dd11d3 | duty 40, 60 % | 3036 s, 25.8 min (two at once) | both failed: the plant saturated TrimPP after the first code point |
+| 4 | 7088dbf | quad seeds 1, 2; duty 40, 60 % | 2410 s, 20.3 min; 2400 s, 20.2 min | ended by hand before the second code point (the time to report); the pre-trim figures again, with the lock's VCTRL |
 
 Figures of run 3, read again from each session's wave file with benches/ppbench.py's own
 functions (a scratch script on the same 12-cycle windows, after the jobs had failed; the failing
@@ -1012,8 +1013,11 @@ bench printed none, which it now does: `failed job ...` lines), transistors:
 | duty 60 %, pre-trim | +25.114 | -3.6 | -1.799 / +27.962 / -0.265 / -25.900 | 56.717 / 57.336 / 35.248 / 34.623 |
 | duty 60 %, point 1 | +25.112 | -4.3 | -0.433 / +14.161 / +0.146 / -13.913 | 55.585 / 56.065 / 42.033 / 42.349 |
 
-(Seed 1's codes of point 1 are those TrimPP gives on the first plant rebuilt from the same waves;
-the held VCTRL of each job was not printed by the failed jobs and is not given.)
+(Seed 1's codes of point 1 are those TrimPP gives on the first plant rebuilt from the same waves.)
+Run 4 (commit 7088dbf, the same four jobs, ended by hand at 20 minutes, 2410 + 2400 s of CPU,
+before any second point) printed the same pre-trim figures through the bench's `failed job`
+lines, to the digit (duty 60 %: within 0.002 ps and 0.002 %), with the held VCTRL of each lock:
+0.237199 V (seed 1), 0.257941 V (seed 2), 0.250091 V (40 %), 0.250063 V (60 %).
 
 What the runs show:
 - The lock at the seed's own net charge differs far from seed to seed: the rising PFD's static
