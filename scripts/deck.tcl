@@ -130,7 +130,7 @@ if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 
 set limits [slurp [file join $root signoff kniq.limits.toml]]
 set config [slurp [file join $root signoff kniq.toml]]
-# benches/sweeps.toml: benches too long for CI (det_pp, act, charge), looked up after kniq.toml's
+# benches/sweeps.toml: benches too long for CI (quad, duty, det_pp, act, charge), looked up after kniq.toml's
 set sweeps [slurp [file join $root benches sweeps.toml]]
 set c [corner $limits $corner_name]
 set b [bench "$config\n$sweeps" $bench_name]
