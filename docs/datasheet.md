@@ -949,7 +949,9 @@ cold start from it, are not built.
 ## Benches quad and duty on the per-phase trim
 
 Benches quad and duty (benches/quad.py, benches/duty.py; procedure in benches/ppbench.py; both
-[[bench]] entries of signoff/kniq.toml, `make quad` and `make duty` at every corner) measure the
+[[bench]] entries of benches/sweeps.toml, not of the sign-off configuration, since a job costs some
+30 core-minutes and the 75 jobs of three corners do not fit CI; `make quad` and `make duty` at every
+corner) measure the
 quadrature and duty rows on the IP as it stands: kniq_ana whole (line, both PFDs and pumps, loop
 capacitor, bias, divider, buffers, the four kniq_ddac and kniq_sdac, the four kniq_qdet_pp slices
 and their kniq_cmp), transistors, schematic with estimated wire loads, 4 GHz through 50 ohm with
