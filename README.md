@@ -11,11 +11,14 @@ logic finds it by two binary searches at VMID, one on counts of each PFD's EARLY
 takes the mean of their bands (the rising PFD's decision balances at a line of (1 - duty) x T, the
 falling one's at duty x T, their mean at half a period whatever the input's duty). Every cell
 output carries the same tap stage; behind the taps, the loop nodes (ref, fb, ref_n, fb_n) and the
-phase buffers' inputs (bi0 to bi270) are separate, so no correction code moves the loop. One
-detector, stacked source-coupled pairs with a self-biased common mode, serves the duty loops and
-the quadrature loop; the logic integrates its decisions into current-steering DACs at the buffer
-inputs: a duty DAC on each phase and a quadrature DAC that moves only the rising edge (so a pair's
-centre) of each phase.
+phase buffers' inputs (bi0 to bi270) are separate, so no correction code moves the loop. The
+detector, stacked source-coupled pairs with a self-biased common mode, is built as four slices on
+one select, slice k reading phase k against its own complement (its duty) and the rising spacing
+from phase k to phase k+1, each chopped; each slice has its own comparator, and the duty loops and
+the spacing loops share them. Each phase's buffer input carries a duty DAC (its high time) and a
+shift DAC that moves both its edges alike. The trim's algorithm is written in the logic's Python
+mirror (a chopped two-point search a loop); the RTL that runs it on these DACs is not built yet
+(signoff/pending, trim-per-phase).
 
 The circuits are hand-written SPICE on the kit's devices and cells (`cells/`), the logic is
 SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured by Python scripts
@@ -36,18 +39,19 @@ SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured
  ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
                  CLR of both PFDs = PRESET or not EN (kit cells)  |
  EARLY (rising-edge PFD), EARLY_N (falling-edge PFD) --> logic     v
-                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, DACs, detector;
+                          kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, detector slices;
                                      VMID --> pumps (preset level of VCTRL)
  ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
        (fb, ref_n, fb_n each drive the same INVx1, loaded by another: equal loop-side loads)
 
  bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
- bi90  --> kniq_buf --> PH90       kniq_dac  (duty; codes A, B, C, D)
- bi180 --> kniq_buf --> PH180      kniq_qdac (quadrature; one code Q, gated by its phase output)
+ bi90  --> kniq_buf --> PH90       kniq_ddac (duty; a 9-bit code DUk a phase)
+ bi180 --> kniq_buf --> PH180      kniq_sdac (shift; a 7-bit code SHk a phase, gated by PHk)
  bi270 --> kniq_buf --> PH270    8 fF on each phase
 
- PH0..PH270 --> kniq_qdet (SEL[1:0]) --> kniq_cmp (clocked by CKL) --> DET --> logic
- logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], codes A..D and Q (via kit cells)
+ PHk, PHk+1 --> kniq_qdet_pp slice k (SEL[1:0], one SEL for the four) --> kniq_cmp (CKL) --> DETk
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0] (via kit cells); the trim codes
+                       DU0..DU3, SH0..SH3 are not yet driven by the logic
 ```
 
 The ports of every block, the contract between them, the register map and the start-up sequence

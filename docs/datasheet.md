@@ -838,7 +838,9 @@ and every trimmed bench on them, the comparator's offset and noise and the phase
 The algorithm that the per-phase trim is to run (four slices of kniq_qdet_pp, a duty DAC and a
 shift DAC a phase) is written once, in model/kniq/logic.py (class TrimPP, with run_trim), with its
 constants in rtl/kniq_pkg.sv (Trim*, read through model/kniq/rtlparams.py); no RTL module runs it
-yet, and benches quad and duty still run the present kniq_qdet design's integrators. Its plant from
+yet; benches quad and duty run it on a plant built from their sessions' measured trips and DAC
+moves (section "Benches quad and duty on the per-phase trim"), and bench loop holds every trim
+code at its middle. Its plant from
 block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs' moves
 over every code, each slice's four trip points).
 
