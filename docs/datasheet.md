@@ -1045,6 +1045,15 @@ What the runs show:
   slices' complements), or that the held nodes are not the integrating node's behaviour, was not
   told apart. Until it is, a plant built from held currents can move its trips from point to point
   by more than the rows' 2 ps.
+- Told apart since on the slice without mismatch, neither (design note "Benches quad and duty on
+  the per-phase trim: a held slice trips where the free slice does, and the DACs' codes do not move
+  it"; a scratch deck on det_pp's buffered phases with a kniq_ddac and a kniq_sdac on PH90's buffer
+  input, tree d4bf7e4, tt_0.70V_25C, transistors, no mismatch, 1 ps step): the chopped trip of
+  slice 1 at PH90's high time is 124.64 / 124.59 / 124.61 ps free (det_pp's settled estimate) and
+  124.72 / 124.75 / 124.77 ps held (ppbench's joined nodes) at codes (duty, shift) (256, 64),
+  (256, 127), (352, 64), the same high times from other edges; the common part at 117.4 ps moves
+  by 4.4 nA between the codes (gain 61 nA/ps). Holding moves each state's trip (SEL 0 +0.5 ps,
+  SEL 1 -0.2 to -0.35 ps) but not their mean. What moved seed 1's common part is still open.
 
 Not run: bench quad's 20 seeds, bench duty's 45, 50 and 55 %, ss_0.665V_100C, ff_0.735V_0C; the
 refit of the duty DAC's table (commit 7088dbf) in a session (checked only offline on run 3's

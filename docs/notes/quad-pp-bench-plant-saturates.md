@@ -20,6 +20,10 @@ functions: the pre-trim window and the first point rebuilt, TrimPP run on the pl
   it settles on leave seed 1's predicted high times 117.5 to 122 ps: the trips themselves say so.
   Whether the DACs' codes change what a slice reads at a given vdd/2 high time (the edges' shapes
   at its complements), or the held integrating nodes change the slice's behaviour, was not found.
+  Later, on the slice without mismatch (design note "Benches quad and duty on the per-phase
+  trim: a held slice trips where the free slice does, and the DACs' codes do not move it"):
+  neither; the chopped trips of the held and the free slice agree within 0.16 ps, and three codes
+  on PH90's buffer input move the common part by 4.4 nA at most.
 
 **Fix / next.** Not fixed. Next: a session that holds the codes and sweeps one phase's duty code
 alone, reading that slice's held current and the high time together (does the reading follow x
