@@ -726,15 +726,17 @@ What the trimmed quadrature error (each rising spacing, abs(mean) + 3 sigma <= 2
 more seeds at every corner, 4 GHz) and the trimmed duty (every phase 49 to 51 % at 40 to 60 %
 input, that is within 2.5 ps of half the 250 ps period) can spend, item by item and corner by
 corner, for the design under study as its cells are built: four slices of the per-phase detector
-kniq_qdet_pp (the sizing of commit 3bc8e54; its phase-load dummies of commit 0270c22 move no
-trip beyond 0.06 ps at tt), a duty loop a phase and three spacing loops
+kniq_qdet_pp (the sizing of commit 3bc8e54 with the phase-load dummies of commit 0270c22: table
+"The detector with its phase-load dummies" below gives what moved), a duty loop a phase and three spacing loops
 (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270 nulled, PH270 -> PH0 their remainder; the
 algorithm of section "Per-phase trim: the algorithm", TrimPP) on kniq_ddac (9 bits) and kniq_sdac
-(7 bits, both edges) a phase, the cells of commit 8f33fe1 (kniq_sdac: commit ebbb4e3). None of them is in the IP, so no
-trimmed figure of this design exists: the budget is built from each block's own runs and the
+(7 bits, both edges) a phase, the cells of commit 8f33fe1 (kniq_sdac: commit ebbb4e3). The cells
+are in kniq_ana since commit 362a710, but the logic that trims them (TrimPP) runs in the logic's
+Python mirror only, so no trimmed figure of this design exists: the budget is built from each block's own runs and the
 model (design note "Trim error budget by corner: the detector at ss and ff, the three loops'
-quantisation and the duty sigma's owner", which gives every run). The IP's present DACs
-(kniq_dac, kniq_qdac) and detector (kniq_qdet) are not in it. Items marked "to be filled" wait
+quantisation and the duty sigma's owner", which gives every run, and design note "Bench det_pp
+on the cell with its phase-load dummies" for the runs on that cell). The earlier DACs (kniq_dac,
+kniq_qdac) and detector (kniq_qdet) are not in it. Items marked "to be filled" wait
 for a run named there; their entry is today's best figure and its source.
 
 **How the items combine.** Each item is a mean (or a bound) and a sigma over mismatch seeds or
@@ -750,14 +752,32 @@ residuals and half the difference of two phases' duty trips (det_pp computes tha
 the three loops' quantisation (the model computes it a plant); a bound that lands on spacings 1
 and 2 with opposite signs cancels in the fourth.
 
+**The detector with its phase-load dummies** (the cell of commit 0270c22, its device lines unchanged
+to commit 07665a3; bench det_pp, transistors, schematic with estimated wire loads, 12 periods of
+settling; design note "Bench det_pp on the cell with its phase-load dummies"). The tables below
+give the detector's items at tt from these runs; at ss and ff their mismatch items are still the
+cell's before the dummies (commit 3bc8e54), not rerun.
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| Chopped duty trip, no mismatch (slice 0; slices 1 to 3) | -0.00; -0.01 to -0.00 ps (before: -0.06; -0.06 to -0.05) | +0.06; +0.06 to +0.07 ps (before: +0.18; +0.24 to +0.25) | -0.44; -0.46 ps (before: -0.36; -0.37) |
+| Chopped XOR trip, no mismatch (slices 0, 1; 2, 3) | -0.02, +0.01; -0.05, -0.04 ps (before: -0.02, +0.01; -0.04, -0.04) | +0.01, +0.07; +0.05, +0.05 ps (before: +0.01, +0.08; +0.05, +0.04) | -0.01, -0.00; -0.02, -0.02 ps (before: the same) |
+| Run, no mismatch | `--part nominal --base-only --settle 12 --max-step 3p`, commit 0270c22, 975 s of CPU | the same, commit 07665a3, 802.5 s of CPU, 13 min 27 s wall | the same with `--max-step 2p`, commit 07665a3, 1133.1 s of CPU, 19 min 2 s wall |
+| Duty, chopped, under mismatch, pooled: mean / sigma, abs(mean) + 3 sigma | -0.19 / 0.63, 2.06 ps (7 seeds, 28 samples; before, 10 seeds: +0.04 / 0.58, 1.78) | not rerun (before, 5 seeds: +0.29 / 0.67, 2.30) | not rerun (before, 3 seeds: -0.37 / 0.54, 1.98) |
+| Duty, each phase over its seeds | 1.40 to 2.89 ps (PH90 -0.42 / 0.83; before: 1.51 to 2.09) | not rerun | not rerun |
+| XOR, chopped, under mismatch: mean / sigma | -0.07 / 0.21 ps (before: -0.01 / 0.16) | not rerun (+0.07 / 0.24) | not rerun (+0.04 / 0.13) |
+| Spacings 0 to 2 at rest (three loops) | 1.81 to 2.11 ps a spacing, pooled -0.02 / 0.60: 1.81 (before: 0.91 to 1.58) | not rerun | not rerun |
+| The fourth spacing | +0.05 / 0.50, 1.55 ps (before: -0.24 / 0.55, 1.89) | not rerun | not rerun |
+| Run, mismatch | `--part mismatch --seeds 10 --settle 12 --max-step 3p`, stopped after seed 5 for the time (3574 s of CPU, 60 min wall); seeds 6 and 7 with `DECK_TEMP=25` (the same corner in a folder of its own) and `--seed-list 6,7` (1397 s of CPU, 23 min 21 s wall); read together with `python3 benches/det_pp.py --reread DIR --part mismatch --seed-list 1,...,7 --settle 12`; commit 07665a3 | not run | not run |
+
 Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) + 3 sigma):
 
 | Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
 |---|---|---|---|---|---|---|
-| Detector at rest, spacings 0 to 2: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips (the XOR reads s + (h_B - h_A)/2), with every device of the deck mismatched (the paths that differ between phases: the four slices, their comparators, the bench's drivers) | -0.03 to +0.26 / 0.30 to 0.52: 0.91 to 1.58 a spacing (10 seeds) | pooled +0.15 / 0.61: 1.99 (a spacing over its 5 seeds: 1.44 to 2.33) | pooled +0.18 / 0.48: 1.62 (a spacing over its 3 seeds: 0.80 to 1.59) | bench det_pp `--part mismatch --settle 12`, the cell of commit 3bc8e54: tt 10 seeds (`--max-step 3p`), ss seeds 1 to 5 (`3p`), ff seeds 1 to 3 (`1.5p`) | draw: RSS | measured (ss, ff: fewer seeds than the rows' 20; design note) |
-| of which the chopped XOR trip | -0.01 / 0.16 | +0.07 / 0.24 | +0.04 / 0.13 | same runs, 40 / 20 / 12 samples | | measured |
-| of which the duty trips' half difference (sigma_d / sqrt 2) | 0.41 | 0.47 | 0.38 | same runs (sigma_d 0.58 / 0.67 / 0.54) | | measured |
-| Detector at rest, the fourth spacing (minus the sum of the three: three XOR residuals and half the difference of PH270's and PH0's duty trips) | -0.24 / 0.55: 1.89 | -0.44 / 0.76: 2.72 | -0.55 / 0.38: 1.70 (from the pooled sigmas, sqrt(3 sigma_x^2 + sigma_d^2 / 2) = 0.44: 1.87) | same runs, a seed each | draw: RSS | measured |
+| Detector at rest, spacings 0 to 2: each slice's chopped XOR trip less half the difference of its two phases' chopped duty trips (the XOR reads s + (h_B - h_A)/2), with every device of the deck mismatched (the paths that differ between phases: the four slices, their comparators, the bench's drivers) | -0.25 to +0.29 / 0.51 to 0.62: 1.81 to 2.11 a spacing, pooled -0.02 / 0.60: 1.81 (7 seeds on the cell with the dummies; before them, 10 seeds: -0.03 to +0.26 / 0.30 to 0.52: 0.91 to 1.58) | pooled +0.15 / 0.61: 1.99 (a spacing over its 5 seeds: 1.44 to 2.33) | pooled +0.18 / 0.48: 1.62 (a spacing over its 3 seeds: 0.80 to 1.59) | bench det_pp `--part mismatch --settle 12`: tt seeds 1 to 7 on the cell with the dummies (`--max-step 3p`, commit 07665a3; before: 10 seeds on the cell of commit 3bc8e54), ss seeds 1 to 5 (`3p`) and ff seeds 1 to 3 (`1.5p`) on the cell of commit 3bc8e54 (not rerun) | draw: RSS | measured (ss, ff: fewer seeds than the rows' 20; design note) |
+| of which the chopped XOR trip | -0.07 / 0.21 (before: -0.01 / 0.16) | +0.07 / 0.24 | +0.04 / 0.13 | same runs, 28 / 20 / 12 samples (before the dummies at tt: 40) | | measured |
+| of which the duty trips' half difference (sigma_d / sqrt 2) | 0.44 (before: 0.41) | 0.47 | 0.38 | same runs (sigma_d 0.63 / 0.67 / 0.54; before the dummies at tt 0.58) | | measured |
+| Detector at rest, the fourth spacing (minus the sum of the three: three XOR residuals and half the difference of PH270's and PH0's duty trips) | +0.05 / 0.50: 1.55 (before: -0.24 / 0.55: 1.89) | -0.44 / 0.76: 2.72 | -0.55 / 0.38: 1.70 (from the pooled sigmas, sqrt(3 sigma_x^2 + sigma_d^2 / 2) = 0.44: 1.87) | same runs, a seed each | draw: RSS | measured |
 | The three loops' quantisation, spacings 0 to 2 (each loop frozen at the floor of its two searches' mean, and half the two phases' duty quantisation through the XOR) | +0.05 / 0.16 to 0.17 | +0.03 to +0.06 / 0.22 | +0.03 to +0.04 / 0.17 | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` with bench act's LSBs (D / S: 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), linear DACs, ideal slices | draw: RSS | model |
 | The three loops' quantisation, the fourth spacing (their sum) | -0.15 / 0.34: 1.19 | -0.16 / 0.45: 1.50 | -0.12 / 0.34: 1.14 | same | draw: RSS | model |
 | The DACs' steps about the trimmed codes (the model takes the mean LSB) | kniq_sdac (commit ebbb4e3, made near-linear): one-code steps 0.251 to 0.607 ps (ratio 2.42, DNL -0.36 to +0.54); kniq_ddac 0.026 to 0.621 ps (its smallest about the middle code, its largest at the ends) | kniq_sdac 0.003 to 0.984 ps (ratio 302: its falling edge steps back at the later end; DNL -0.99 to +1.45); kniq_ddac 0.042 to 0.667 ps | kniq_sdac 0.143 to 0.505 ps (ratio 3.53, DNL -0.58 to +0.48); kniq_ddac 0.020 to 0.904 ps | bench act: kniq_sdac `--part nominal --dacs shift`, 22 sampled codes, 20 periods a code, commit ebbb4e3's cell; kniq_ddac commit 8f33fe1 (transistors) | a step larger than the mean LSB at the frozen code widens that loop's residual to the step; TrimPP on the sampled kniq_sdac tables settles 200 / 198, 195 / 189, 192 / 196 of 200 plants (chop +7.3 / -7.3 ps; section "Per-phase trim: the algorithm") | measured on sampled codes (every code not measured) |
@@ -767,16 +787,16 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | The line's static error | -2.45 ps (spacings at lock -0.33 / +1.00 / -1.00 / +0.32) | +0.22 ps (+1.73 / +0.09 / -0.09 / -1.73) | -1.84 ps (-0.22 / +0.65 / -0.65 / +0.22) | bench loop, the CI run of commit f280fa4 (section "Closed loop") | trimmed by the spacing loops as any spacing error: nothing left beyond the rows above; it spends up to 1.7 ps of kniq_sdac's +22.6 / -23.1 ps (tt) | calculation |
 | The loop's second resting state (codes frozen, the line moves after the trim) | the loop rested 1.40 ps off its static error after the 40 ps step (-1.06 against -2.45 ps): at most half, 0.70 ps, on spacings 1 and 2 with opposite signs (at lock they carried 0.41 of the static error, +-1.00 of -2.45 ps), none on the fourth | 0 (came back, +0.003 ps) | 0 (came back, +0.001 ps) | bench loop, the CI run of commit f280fa4 | bound, linear (spacings 1, 2) | to be filled: the closed loop's second state (zero once mended) |
 | Supply ripple on the ladders (10 mV pp at 200 MHz) | a DAC's edge move ripples by about 8 to 10 % pp of the move: a spacing by about 9 % of its own correction (0.1 ps pp at 1 ps, 0.36 ps pp at 4 ps, 1.1 ps pp at 12 ps) | about 8 % | about 9 % | calculation: a scratch DC run of kniq_ddac and kniq_sdac at VDD +-5 mV (design note), with bench act's ps per uA at the end codes | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
-| **Spacings 0 to 2, the sum** | at most 1.11 to 1.74 (the detector's 0.91 to 1.58 with the quantisation in RSS); with the second state on spacings 1 and 2: up to 2.44 | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
-| **The fourth spacing, the sum** | -0.39 / 0.65: **2.34** | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
+| **Spacings 0 to 2, the sum** | 1.94 / 1.94 / 2.12 (spacings 0 / 1 / 2: the detector's 1.81 to 2.11 with the quantisation in RSS; pooled +0.03 / 0.62: 1.89); with the second state on spacings 1 and 2: up to 2.82 (before the dummies: 1.11 to 1.74, up to 2.44) | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
+| **The fourth spacing, the sum** | -0.10 / 0.60: **1.90** (before the dummies: -0.39 / 0.65: 2.34) | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
 
 Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 
 | Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
 |---|---|---|---|---|---|---|
-| Detector at rest: a slice's chopped duty trip (pooled over the slices and seeds) | +0.04 / 0.58: 1.78 (40 samples) | +0.29 / 0.67: 2.30 (20 samples) | -0.37 / 0.54: 1.98 (12 samples) | bench det_pp `--part mismatch`, the runs of the quadrature table | draw: RSS | measured |
-| the same, each phase over its seeds | 1.51 to 2.09 (10 seeds) | 1.09 to 3.23 (5 seeds; PH0 +0.90 / 0.78) | 1.17 to 2.05 (3 seeds) | same | | measured; 3 and 5 seeds give no sigma a phase worth the name |
-| of which the systematic (no mismatch: the complements' rise against fall) | -0.06 to -0.05 | +0.18 to +0.25 | -0.37 to -0.36 | bench det_pp `--part nominal --base-only --settle 12`, commit 3bc8e54 (ff with `--max-step 2p`) | in the mean above | measured |
+| Detector at rest: a slice's chopped duty trip (pooled over the slices and seeds) | -0.19 / 0.63: 2.06 (28 samples; before the dummies: +0.04 / 0.58: 1.78, 40 samples) | +0.29 / 0.67: 2.30 (20 samples) | -0.37 / 0.54: 1.98 (12 samples) | bench det_pp `--part mismatch`, the runs of the quadrature table | draw: RSS | measured |
+| the same, each phase over its seeds | 1.40 to 2.89 (PH90 -0.42 / 0.83) (7 seeds; before: 1.51 to 2.09, 10 seeds) | 1.09 to 3.23 (5 seeds; PH0 +0.90 / 0.78) | 1.17 to 2.05 (3 seeds) | same | | measured; 3 and 5 seeds give no sigma a phase worth the name |
+| of which the systematic (no mismatch: the complements' rise against fall), on the cell with the phase-load dummies | -0.01 to -0.00 (before the dummies -0.06 to -0.05) | +0.06 to +0.07 (before: +0.18 to +0.25) | -0.46 to -0.44 (before: -0.37 to -0.36) | bench det_pp `--part nominal --base-only --settle 12 --max-step 3p` (ff `--max-step 2p`) on the cell of commit 0270c22: tt at commit 0270c22, ss and ff at commit 07665a3; before: the same on the cell of commit 3bc8e54 | in the mean above at tt; at ss and ff the mean above is the cell's before the dummies, with the systematic of then (not rerun) | measured |
 | The duty loop's quantisation, 50 % input (the frozen code the floor of its two searches' mean) | 0.00 / 0.07 | +0.01 / 0.10 | 0.00 / 0.07 | model, scripts/trim_residual.py as in the quadrature table | draw: RSS | model |
 | the same at 40 and 60 % input (the frozen codes where kniq_ddac's steps are about twice its mean LSB: `--duty-lsb` 0.35 / 0.50 / 0.34) | 0.14 | 0.19 | 0.14 | same | draw: RSS | model; to be read again on the cell's steps at those codes |
 | Comparator offset (chopped: vos (1/g_a + 1/g_b) / 2) | 6.52 mV sigma (10 seeds x 4): at most 0.0038 ps a mV, 0.025 ps sigma, 0.08 ps at the worst draw | 8.32 mV (2 seeds x 4): 0.0064 ps a mV, 0.05 ps | 7.74 mV (2 seeds x 4): 0.0047 ps a mV, 0.04 ps | bench det_pp `--part cmp`, as in the quadrature table | draw: RSS (negligible) | measured (ss, ff on 2 seeds) |
@@ -786,17 +806,17 @@ Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 | kniq_sdac's own change of high time (commit ebbb4e3) | its span over every code 8.9 ps | 27.2 ps over every code, 15.0 ps over codes 16 to 127 (the falling edge steps back at the later end) | 8.8 ps | bench act `--part nominal --dacs shift`, 22 sampled codes (transistors) | none left (the duty loops measure at the frozen shift codes, and take it back out of kniq_ddac's range) | measured on sampled codes |
 | The line's static error and second state | a move of the line's delay moves both edges of a phase alike: none to first order | | | | | not measured |
 | Supply ripple on kniq_ddac's ladder (10 mV pp at 200 MHz) | about 9 % pp of the DAC's move: 0.13 ps pp at the middle code, 0.6 ps pp at +4 ps (code 320), 1.4 ps pp at +14 ps (code 384), 2.3 ps pp at +32 ps (code 448, about a 40 % input's code), 1.7 ps pp at -15 ps (code 64, about a 60 % input's) | about 8 %: 2.0 ps pp at +24 ps (code 384) | about 9 %: 1.3 ps pp at +14 ps (code 384) | calculation (design note) | not in the row (its bench has a clean supply): reported | calculation, quasi-static |
-| **The sum, pooled** | 50 %: +0.04 / 0.59: 1.79; 40 / 60 %: 1.83 | 50 %: +0.30 / 0.68: **2.33**; 40 / 60 %: 2.39 | 50 %: -0.37 / 0.55: 2.00; 40 / 60 %: 2.04 | | | |
-| **The worst phase** | at most 2.11 (50 %), 2.15 (40 / 60 %) | **3.26** (PH0 over 5 seeds) | 2.07 (PH180 over 3 seeds) | | | |
+| **The sum, pooled** | 50 %: -0.19 / 0.63: 2.08; 40 / 60 %: 2.11 (before the dummies: 1.79; 1.83) | 50 %: +0.30 / 0.68: **2.33**; 40 / 60 %: 2.39 | 50 %: -0.37 / 0.55: 2.00; 40 / 60 %: 2.04 | | | |
+| **The worst phase** | at most 2.90 (50 %), **2.93** (40 / 60 %), PH90 over 7 seeds (before the dummies: 2.11, 2.15) | **3.26** (PH0 over 5 seeds) | 2.07 (PH180 over 3 seeds) | | | |
 
 **What the budget as built meets, corner by corner** (the items measured or modelled above; the
 ones to be filled are not in the sums, and each takes from what is left):
 
 | Row | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| Quadrature, spacings 0 to 2 (2 ps) | met: at most 1.74 ps, 0.26 ps left; with the second resting state 2.44 ps, missed until it is mended | missed: 2.16 ps (the detector alone 1.99) | met: 1.75 ps, 0.25 ps left |
-| Quadrature, the fourth spacing (2 ps) | missed: 2.34 ps (the detector 1.89, the quantisation 1.19) | missed: 3.25 ps (2.72, 1.50) | missed: 2.21 to 2.33 ps (1.70 to 1.87, 1.14) |
-| Duty, 40 to 60 % input (2.5 ps) | met: 1.83 ps pooled, the worst phase 2.15 ps, 0.35 ps left | missed or at the edge: 2.39 ps pooled, PH0 3.26 ps over its 5 seeds | met: 2.04 ps pooled, 2.07 ps the worst phase over 3 seeds |
+| Quadrature, spacings 0 to 2 (2 ps) | missed on spacing 2: 1.94 / 1.94 / 2.12 ps (the detector alone 2.11), pooled 1.89 ps; with the second resting state 2.82 ps (before the dummies, 10 seeds: met at 1.74 ps) | missed: 2.16 ps (the detector alone 1.99) | met: 1.75 ps, 0.25 ps left |
+| Quadrature, the fourth spacing (2 ps) | met: 1.90 ps (the detector 1.55, the quantisation 1.19), 0.10 ps left (before the dummies: missed at 2.34 ps) | missed: 3.25 ps (2.72, 1.50) | missed: 2.21 to 2.33 ps (1.70 to 1.87, 1.14) |
+| Duty, 40 to 60 % input (2.5 ps) | met pooled: 2.11 ps, 0.39 ps left; the worst phase missed: PH90 2.93 ps over its 7 seeds (before the dummies: 1.83 and 2.15 ps) | missed or at the edge: 2.39 ps pooled, PH0 3.26 ps over its 5 seeds | met: 2.04 ps pooled, 2.07 ps the worst phase over 3 seeds |
 
 Which items must shrink:
 - **The detector's duty spread** (0.58 / 0.67 / 0.54 ps sigma): it sets the duty row and, through
@@ -821,12 +841,20 @@ Which items must shrink:
   about 1 ps pp (about half of it), which would land in bench djit's row (4 ps pp; 1.89 ps at tt
   with the present DACs at code 0) once the cells are in the IP.
 
-The detector's ss and ff figures are from 5 and 3 seeds (20 and 12 slice samples): their sigmas
-are good to about 15 and 20 %, and their means carry about sigma / sqrt(n) of the draws (the same
-seeds draw the same offsets at every corner, so ss and ff repeat tt's first draws). Not run: 20
-seeds at any corner, mismatch in the DACs' transient (their DC currents only), the cells in the IP
-and every trimmed bench on them, the comparator's offset and noise and the phases' loads by SEL
-(to be filled above), doubled wire loads, 2 GHz.
+The detector's ss and ff figures are from 5 and 3 seeds (20 and 12 slice samples) on the cell
+before the dummies: their sigmas are good to about 15 and 20 %, and their means carry about sigma /
+sqrt(n) of the draws (the same seeds draw the same offsets at every corner, so ss and ff repeat
+tt's first draws of that cell). tt's are from 7 seeds (28 samples) on the cell with the dummies,
+whose seeds draw other offsets than the same seeds on the cell before (the dummies' devices take
+draws too: xdut's Nbot_p +8.86, -9.80 mV at seeds 1 and 2, against +5.08 and +2.28 mV), so the
+before and after at tt are two draws of 28 and 40 samples, not one draw on two cells. At ss and ff
+the mismatch means above still carry the systematic of the cell before the dummies, which moved
+-0.12 to -0.18 ps (ss) and -0.08 to -0.09 ps (ff) since: if the means moved with it, ss's duty
+would sit about 0.15 ps lower and ff's about 0.09 ps further from zero (a reading, not a run).
+Not run: on the cell with the dummies, det_pp's mismatch at ss and ff, its groups part, and 10
+seeds at tt (7 ran, for the time); 20 seeds at any corner; mismatch in the DACs' transient (their
+DC currents only); every trimmed bench on the cells in the IP (the logic that trims them is in
+the Python mirror only); the comparator's noise (an estimate above); doubled wire loads; 2 GHz.
 
 ## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL)
 
