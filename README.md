@@ -59,70 +59,67 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 207ace0 beside a copy of the shared
-folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (543 tests
-passed, 30 listed misses as strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF
-OPEN, every failing item on the pending list (spec: 22 of 25 items passed, 1496 s; faults: 4 of 4
-caught, 1510 s; 3124 s, 52 minutes, from the start of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
-build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml): their
-rows give the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG,
+Figures of the run `bash .ci/run` on a clean clone of commit 2e0a2b6 beside a copy of the shared
+folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (588 tests
+passed, 31 listed misses as strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF
+OPEN, every failing item on the pending list (spec: 22 of 25 items passed, 2480 s; faults: 4 of 4
+caught, 1116 s; 3734 s, 62 minutes, from the start of .ci/run to its end, on 8 cores). The figures are read from each
+bench's log in build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml):
+their rows give the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG,
 schematics with estimated wire loads), "M" from the phase-domain model with its parameters from
 transistor block runs of the same bench at the same corner, "E" an estimate (model with transistor
 sensitivities and `.noise`), "STA" from the flow's static timing of the routed logic with the
 kit's Liberty.
 
-What changed since the CI run of f280fa4 (69 minutes):
-- The locked rows now stand longest bench first (loop, quad, duty, djit, flow, model, line,
-  logic), and the sign-off command starts each bench's runs in that order: bench loop at every
-  corner starts at once, and the spec phase took 1496 s against 2343 s (section "CI's time").
-- The band search runs twice at VMID, once on each PFD's EARLY (kniq_ana's new port EARLY_N,
-  kniq_ctrl's early_n_i), and takes the mean of the two bands rounded up: the rising PFD's decision
-  balances at a line of (1 - duty) x T, the falling one's at duty x T, and their mean at T/2
-  whatever the input's duty (design note "Band search: the balance lay at the input's duty, not at
-  half a period"). At 50 % the bands are the same as before; at 40 to 60 % input the model's lock
-  voltages now lie within 81 mV of VMID (before: 212 mV above to 163 mV below). Bench logic now
-  starts at 40, 45, 55 and 60 % input at 2 and 4 GHz at every corner: 404 checks, 0 failures, and
-  12 listed misses, the cold starts whose duty the present correction DACs cannot trim (cal_fail;
-  signoff/pending, startup-duty-range). The cold start at 2 GHz costs the second search: 2.38 /
-  2.25 / 2.02 us (tt / ss / ff; 2.02 / 1.98 / 1.85 before), and the flow's slow setup slack fell
-  to 15.47 ps (28.81 ps) with 3452 cells (3275).
-- The loop's second resting state after the step is bench loop's 4 ps largest time step, not the
-  circuit: bench charge (benches/charge.py, not in CI) holds VCTRL at a row of levels in the whole
-  IP and takes the pumps' mean current at each; at the 4 ps step the curve has a dip that nearly
-  reaches zero where bench loop rests the second time, at a 1 ps step it is a straight line with
-  one zero, and bench loop's deck at tt with a 1 ps step comes back after the 40 ps step (-1.852
-  -> -1.850 ps; a scratch run, not in CI). The finer step is not in bench loop yet: it costs about
-  1.7 times the CPU of CI's longest bench (signoff/pending, loop-rest-memory; design note "Closed
-  loop: the loop's own charge curve at a held VCTRL").
-- Under study and not in the IP: the per-phase detector's phase loads made equal in every SEL
-  state (kniq_qdet_pp's phase-load dummies: the high-time spread over SEL 0.117 -> 0.011 ps at tt,
-  spacings under 0.001 ps; design note "Per-phase detector: the phases' loads changed with SEL"),
-  the comparator's offset from a mismatch run (6.5 mV sigma at tt, 10 seeds x 4), a near-linear
-  shift DAC (kniq_sdac: one-code step ratio 27 / 9.8 / 61 -> 2.42 / 302 / 3.53 at tt / ss / ff,
-  against the factor of 2 aimed at: signoff/pending, sdac-linearity), the trim's algorithm with a
-  clip counted as saturation and a rest in SEL 1 once settled, and the trim error budget at three
-  corners from the cells as built (datasheet, section "Trim error budget": spacings 0 to 2 at most
-  1.74 / 2.16 / 1.75 ps and the fourth 2.34 / 3.25 / 2.21 ps, duty 1.83 / 2.39 / 2.04 ps of high
-  time pooled, against 2 and 2.5 ps).
+What changed since the CI run of 207ace0 (52 minutes):
+- The per-phase trim is in the analog IP (kniq_ana, commit 362a710): four detector slices
+  (kniq_qdet_pp, slice k on PHk and PHk+1, one SEL, a comparator each: DET0..DET3), and on each
+  buffer input a 9-bit duty DAC (kniq_ddac) and a 7-bit shift DAC that moves both edges alike
+  (kniq_sdac), in place of the pair-mode detector, the buffer-input duty DACs and the quadrature
+  DACs. No logic drives the new codes yet: bench loop holds every duty code at 256, every shift code
+  at 64 and SEL at 1 (the correction integrators' image no longer acts in its deck; the per-phase
+  loops in RTL are not built: signoff/pending, trim-per-phase, loop-cosim-ctrl). Power in lock rose
+  from 1.03 to 1.23 mW at tt; bench djit 1.87 / 1.85 / 1.52 ps (1.89 / 2.03 / 1.44 before).
+- Bench loop runs at a largest time step by corner, 2 ps at tt and ss and 1.5 ps at ff (4 ps
+  before, ff rerun at 3 ps): the loop now rests in one state after the 40 ps step (the mean error
+  over the last 20 cycles within 0.002 / 0.011 / 0.001 ps of the static error, against 1.40 ps off at
+  tt before) and model_agreement at tt went from 58.3 to 26.0 % (design note "Bench loop: the
+  largest time step by corner, and one resting state after the step"). The price: bench loop at ff
+  took 41.3 minutes of wall in place of 24.4, and ends the spec phase (section "CI's time").
+- Bench loop prints the spacing errors at the buffers' outputs at its own lock (tap_skew_ps): 0.97 /
+  0.06 / 1.02 ps, half the loop's static error, against the 0.5 ps aimed at (signoff/pending,
+  loop-tap-skew).
+- Benches quad and duty are rebuilt on the per-phase IP (benches/ppbench.py): the whole kniq_ana at
+  the loop's own lock for each seed (VCTRL held where both PFDs' and pumps' net charge is zero, the
+  1 ps step), the slices' currents with their integrating nodes held, the logic's algorithm (the
+  mirror's TrimPP) on a plant from the session's trips and DAC moves, and the two ends of its
+  dither measured. They reached no trimmed figure: at tt two seeds and two input duties ran, and
+  the plant saturated or moved from point to point (datasheet, section "Benches quad and duty on
+  the per-phase trim"). A job costs 27 to 45 core-minutes, so they stand in benches/sweeps.toml and
+  not in CI (quad-duty-ci).
+- Bench det_pp on the slice as built (with its phase-load dummies): the chopped duty trips without
+  mismatch -0.01 / +0.07 / -0.45 ps at tt / ss / ff, and at tt under mismatch (7 seeds) the trim error
+  budget's spacing 2 at 2.12 ps and PH90's duty at 2.93 ps of high time, past the rows' 2 and 2.5 ps
+  (datasheet, section "Trim error budget").
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
 | range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T | met |
 | range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T | met |
 | band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T | met |
-| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | 14.96 ps over 16 of 20 fixed seeds (4 seeds failed; `tclsh scripts/deck.tcl quad tt_0.70V_25C` at commit 0e74438, not in CI) | not run | not run | T | not met (pending) |
-| quadrature_pretrim (reported) | | 16.24 ps over the same 16 seeds | not run | not run | T | reported |
-| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 43.7 to 54.7 % (one run of bench duty at commit d47d5ec, no mismatch; not in CI) | not run | not run | T | not met (pending) |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | no trimmed figure: bench quad on the per-phase IP (not in CI) ran seeds 1 and 2 at tt; the trim's plant saturated (seed 1) or the deck ended after three points (seed 2: spacings within 1.7 ps, the plant still moving) | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | not over 20 seeds: seeds 1 and 2 at the loop's own lock, spacing errors up to 6.48 and 10.55 ps | not run | not run | T | reported |
+| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | no trimmed figure: bench duty on the per-phase IP (not in CI) at 40 and 60 % input moved the duties from 34.5 to 57.4 % to 41.9 to 56.1 % in its first point, then the plant saturated | not run | not run | T | not met (pending) |
 | bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
-| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.89 ps | 2.03 ps | 1.44 ps | T | met |
+| deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
 | cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.38 us | 2.25 us | 2.02 us | M | met |
-| power (loop.power_mw) | <= 4 mW | 1.03 mW (ss 0.82, ff 1.40 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 2.45 ps | 0.22 ps | 1.84 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.013 ps | 0.016 ps | 0.011 ps | T | met |
-| static_phase_error (reported) | | -2.45 ps | +0.22 ps | -1.84 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 58.3 % (model kick 0.90 ps; the transistors rest 1.40 ps off after the step, a state that bench loop's 4 ps largest time step makes: loop-rest-memory) | 17.3 % (0.32 ps) | 32.9 % (1.54 ps) | M against T | not met (pending) |
+| power (loop.power_mw) | <= 4 mW | 1.23 mW (ss 0.98, ff 1.69 mW, reported) | | | T | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.88 ps | 0.29 ps | 2.13 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.011 ps | 0.030 ps | 0.020 ps | T | met |
+| static_phase_error (reported) | | -1.87 ps | +0.28 ps | -2.11 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 26.0 % (model kick 0.92 ps; one resting state after the step; the miss is in the first cycles after it) | 13.7 % (0.32 ps) | 32.2 % (1.53 ps) | M against T | not met (pending) |
 | logic_bench (logic.failures) | 0 | 0 (of 404 checks; 12 listed misses: startup-duty-range) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
@@ -132,29 +129,25 @@ What changed since the CI run of f280fa4 (69 minutes):
 | flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 316.34 / 30.53 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
-- Output spacings at nominal, line.tap_skew_ps (4 GHz lock point, codes 0, 50 % input, no mismatch,
-  at the buffers' outputs; `make line-skew`, T, scratch runs on the cells of commit fc829be, those of
-  the CI run, with the skew deck's start mended as commit 95b1162 has it; not the CI run): 0.08 ps (tt, 25 C), 0.07 ps (ss, 100 C), 0.02 ps (ff,
-  0 C), against +8.5 / -12.8 / +11.0 / -6.7 ps of the first loop (the earlier design: 0.46, 0.25,
-  0.39 ps). The duties there are 47.8 (tt), 46.4 (ss) and 48.5 % (ff): a pair's common duty,
-  which the duty loops do not see (signoff/pending, duty-common-mode).
-- Rising-edge spacings at the buffers' outputs at the loop's own lock (bench loop, T, the CI run;
-  PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over the 19
-  cycles before the step, with the integrators' codes of that run): -0.33 / +1.00 / -1.00 / +0.32
-  ps at tt, +1.73 / +0.09 / -0.09 / -1.73 ps at ss, -0.22 / +0.65 / -0.65 / +0.22 ps at ff (half
-  the line's static error lands on PH90 -> PH180 and PH180 -> PH270, PH180 being PH0's complement).
+- Output spacings at the loop's own lock, line.tap_skew_ps as the figure definitions now give it
+  (bench loop's tap_skew_ps, T, the CI run: 4 GHz, every trim code at its middle, 50 % input, no
+  mismatch; PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over
+  the 19 cycles before the step): -0.97 / +0.97 / -0.97 / +0.97 ps at tt, +0.06 / -0.06 / +0.06 /
+  -0.06 ps at ss, -1.02 / +1.02 / -1.02 / +1.02 ps at ff: half the line's static error, PH180 being
+  PH0's complement (signoff/pending, loop-tap-skew). At half a period (`make line-skew`, the trim
+  DACs at their middles on every buffer input; scratch runs on commit 34e01da's tree, not the CI
+  run): 0.168 / 0.108 / 0.057 ps.
 - Duties at the buffers' outputs at the loop's own lock (bench loop's duty_ph0_pct ..
-  duty_ph270_pct, T, the CI run, 50 % input, the integrators' codes of that run; PH0 / PH90 /
-  PH180 / PH270): 46.9 / 46.6 / 46.2 / 46.6 % at tt, 45.3 / 44.5 / 43.9 / 44.5 % at ss, 47.9 /
-  47.7 / 47.4 / 47.7 % at ff, against the duty row's 49 to 51 %: every high pulse short by the tap
-  stage's and buffer's common duty, which today's pair modes do not see (signoff/pending,
-  duty-common-mode; the trim a phase is not in the IP).
-- Loop starts (bench loop, T, the CI run): -17.3 ps at tt (band 2, the band search's), -3.8 ps at
+  duty_ph270_pct, T, the CI run, 50 % input, every trim code at its middle; PH0 / PH90 / PH180 /
+  PH270): 46.1 / 46.2 / 46.1 / 46.2 % at tt, 45.7 / 45.7 / 45.7 / 45.7 % at ss, 46.4 / 46.4 / 46.4 /
+  46.4 % at ff: every high pulse short by the tap stage's and buffer's shortening, which the duty
+  loops a phase are to trim once the logic drives them (signoff/pending, trim-per-phase).
+- Loop starts (bench loop, T, the CI run): -17.6 ps at tt (band 2, the band search's), -4.9 ps at
   ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the figure asks
   20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py (the
   band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of the
-  pump's window or more inside it), from the block runs of the same run. At ff the loop's run
-  stopped at a 4 ps largest time step and went again at 3 ps, as before.
+  pump's window or more inside it), from the block runs of the same run. No loop run stopped on a time
+  step too small at its step by corner (2 / 2 / 1.5 ps).
 - The logic's layout (bench flow, STA, the same run): 3452 cells, 387.03 um^2 of cells (49.6 %
   of the core), OpenSTA's worst setup skew 45.83 ps (slow) and 33.78 ps (fast); the flow's own `make
   lvs` fails as installed and was left out, its `make drc` was not run (datasheet, section "The
@@ -167,79 +160,63 @@ Reported beside the rows (same run unless named):
 
 ### CI's time
 
-What CI runs: make test (about half a minute), then `signoff run signoff/kniq.toml`, whose spec
+What CI runs: make test (about two minutes), then `signoff run signoff/kniq.toml`, whose spec
 phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
 logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
 reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of the CI run of 207ace0 (generated by `python3
+with 8 // 4 = 2 cores each. The table of the CI run of 2e0a2b6 (generated by `python3
 scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
 files, CPU minutes from the `bench_cpu_s` line that every command bench prints as it ends, the
 bench and every process it waited for):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 17.3 | 16.0 |
-| spec | djit | ss_0.665V_100C | 14.8 | 13.6 |
-| spec | djit | tt_0.70V_25C | 14.1 | 13.9 |
-| spec | flow | tt_0.70V_25C | 17.1 | 24.2 |
-| spec | line | ff_0.735V_0C_temp_0 | 4.6 | 4.6 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.1 | 3.0 |
-| spec | line | ss_0.665V_100C_temp_0 | 4.4 | 4.3 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.1 | 4.1 |
-| spec | line | tt_0.70V_25C_temp_0 | 3.5 | 3.4 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.3 | 3.2 |
-| spec | logic | tt_0.70V_25C | 1.5 | 1.8 |
-| spec | loop | ff_0.735V_0C | 24.4 | 24.0 |
-| spec | loop | ss_0.665V_100C | 20.4 | 19.1 |
-| spec | loop | tt_0.70V_25C | 20.5 | 19.1 |
-| spec | model | ff_0.735V_0C | 9.3 | 11.7 |
-| spec | model | ss_0.665V_100C | 11.0 | 11.8 |
-| spec | model | tt_0.70V_25C | 13.0 | 12.0 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 1.6 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.6 | 1.8 |
-| fault flow_derate_left_out | (whole rerun) |  | 15.1 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.1 | 23.7 |
-| fault lcap_short_length | (whole rerun) |  | 16.2 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 8.5 | 11.5 |
-| fault lcap_short_length | model | ss_0.665V_100C | 7.7 | 11.1 |
-| fault lcap_short_length | model | tt_0.70V_25C | 7.8 | 12.8 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 25.1 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 11.7 | 14.5 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 13.4 | 14.4 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 13.4 | 14.2 |
+| spec | djit | ff_0.735V_0C | 13.4 | 12.3 |
+| spec | djit | ss_0.665V_100C | 11.8 | 11.2 |
+| spec | djit | tt_0.70V_25C | 12.8 | 11.8 |
+| spec | flow | tt_0.70V_25C | 18.7 | 26.1 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.5 | 5.4 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.5 | 3.3 |
+| spec | line | ss_0.665V_100C_temp_0 | 4.2 | 4.2 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.0 | 3.9 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.8 | 3.4 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.4 | 3.2 |
+| spec | logic | tt_0.70V_25C | 1.8 | 2.1 |
+| spec | loop | ff_0.735V_0C | 41.3 | 40.9 |
+| spec | loop | ss_0.665V_100C | 32.1 | 31.5 |
+| spec | loop | tt_0.70V_25C | 31.8 | 31.3 |
+| spec | model | ff_0.735V_0C | 12.1 | 11.7 |
+| spec | model | ss_0.665V_100C | 12.8 | 12.2 |
+| spec | model | tt_0.70V_25C | 15.1 | 13.8 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 1.2 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.2 | 2.0 |
+| fault flow_derate_left_out | (whole rerun) |  | 13.8 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 13.7 | 21.5 |
+| fault lcap_short_length | (whole rerun) |  | 13.4 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 7.0 | 9.5 |
+| fault lcap_short_length | model | ss_0.665V_100C | 6.4 | 9.6 |
+| fault lcap_short_length | model | tt_0.70V_25C | 6.6 | 10.5 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 18.5 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 9.5 | 10.4 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 9.0 | 9.6 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 9.4 | 10.0 |
 
-52 minutes (spec 1496 s, faults 1510 s), against 69 in the CI run of f280fa4 (spec 2343 s, faults
-1765 s), 61 in that of acef4ec and 81 in that of e7170f5, on the same kind of machine, otherwise
-idle. What moved: the locked limits now list the rows longest bench first, and the sign-off
-command starts each bench's runs in the order in which its rows first appear, so that bench loop
-ran at every corner from the spec phase's start; bench loop at ff (24.4 min of wall, its 4 ps run
-stopping and going again at 3 ps as before) now ends the spec phase at 24.9 minutes, where in the
-run of f280fa4 it started 11.9 minutes in and ended at 39.0. The faults' phase still ends with the
-VBP-filter fault's djit reruns at three corners on two cores (two rounds, 25.1 minutes in all). The
-second band-search pass moved bench logic from 1.2 to 1.5 minutes and left bench flow at 17.1
-(3452 cells against 3275). The order is the locked file's, not a change of the project's, and the
-45 minutes asked are still not met: the spec phase is now bench loop at ff, the faults' phase the
-djit fault's two rounds. A 1 ps largest step in bench loop, which the loop's resting state needs
-(signoff/pending, loop-rest-memory), would cost it about 1.7 times its CPU time.
-
-Attempt 3 at the 45 minutes, and what it found:
-- The ff loop's stop at the 4 ps largest step has its cause (the same design note): one Newton
-  point runs away at a small fast node (an unused loop-side tap output with only its wire), the
-  kit's BSIM-CMG has no voltage limiting, ngspice 45 raises a transient iteration limit below 100
-  to 100, and every shorter retry starts from the overflowed iterate; gate loads on the unused
-  outputs moved the stop to 3.954 ns, and method gear, xmu and chgtol did not remove it. No fix
-  inside the project: the 3 ps rerun stays.
-- The divider behind its inverter took three dividers out of every loop deck (bench loop at tt
-  1210 s of CPU against 1280 s before, one run each on a machine under similar load; in this CI
-  run 20.8 CPU minutes against 21.5).
-- The per-phase trim's actuators, measured in bench djit's deck (3 ns cut at tt): 94.4 s of
-  transient against 112.8 s with today's DACs (68.5 s with none) and an operating point of 6 s
-  against 46 s; but in the loop deck the per-phase detector's four slices and comparators are
-  about a third of the time (design note "Per-phase trim in the whole IP: a first closed-loop
-  run"), so that the trim a phase will not shorten CI's longest bench.
-- Even packed without a gap the spec and faults phases' CPU minutes take about 40 minutes of 8
-  cores; the critical path is bench loop at ff after the first model run frees its slot.
-signoff/pending keeps this as bench-cpu-over-budget.
+62 minutes (spec 2480 s, faults 1116 s), against 52 in the CI run of 207ace0 (spec 1496 s, faults
+1510 s), 69 in that of f280fa4 and 81 in that of e7170f5, on the same kind of machine, otherwise
+idle. What moved:
+- Bench loop's largest step by corner (2 / 2 / 1.5 ps, for one resting state after the step):
+  31.3 / 31.5 / 40.9 CPU minutes against 19.1 / 19.1 / 24.0. Bench loop at ff (41.3 minutes of
+  wall) is the spec phase; every bench but the three loops had ended by minute 24 of it.
+- The per-phase trim's actuators are cheaper than the earlier DACs in bench djit's deck (11.8 /
+  11.2 / 12.3 CPU minutes against 13.9 / 13.6 / 16.0), which shortened the faults' phase: the
+  VBP-filter fault's djit reruns took 18.5 minutes in place of 25.1. The four detector slices do
+  not enter bench djit's copy; in bench loop's deck they and the DACs cost about what the earlier
+  detector and DACs did (design note "Per-phase trim in the whole IP: a first closed-loop run").
+- Benches quad and duty are not in CI: a job on the per-phase IP costs 27 to 45 core-minutes at
+  the 1 ps step, some 35 to 40 core-hours at three corners (signoff/pending, quad-duty-ci).
+The 60 minutes asked of this build are missed by two: a shorter bench loop at ff (a 1.5 ps step
+is what its one resting state needs; 2 ps slid over a near-zero of charge) or the faults' phase
+started beside it would bring CI under. signoff/pending keeps this as bench-cpu-over-budget.
 
 ## Sign-off
 
@@ -251,12 +228,12 @@ that list. The last line of `signoff run` is the verdict: only SIGNOFF PASS is s
 SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`, on
-benches/trimbench.py: one continuous transient a mismatch seed or input duty, driven through
-ngspice's pipe) are not in the sign-off configuration: bench quad costs about 5.8 core-minutes a
-seed at tt (6915 s of CPU for 20 seeds, commit 0e74438), some 115 a corner, more than CI's 120
-minutes have room for at three corners. `benches/sweeps.toml` holds both, `make quad` and `make
-duty` run them at every corner, and both rows stand in `signoff/pending` with the figures of their
-recorded runs (quad-duty-ci).
+benches/ppbench.py: one continuous ngspice session a mismatch seed or input duty, the whole IP at
+the loop's own lock, driven through ngspice's pipe) are not in the sign-off configuration: a job
+costs 27 to 45 core-minutes at the 1 ps step, some 35 to 40 core-hours for 20 seeds and five input
+duties at three corners, far more than CI's 120 minutes hold. `benches/sweeps.toml` holds both,
+`make quad` and `make duty` run them at every corner, and both rows stand in `signoff/pending` with
+the figures of their recorded runs (quad-duty-ci).
 
 ## Set-up and use
 
@@ -294,7 +271,7 @@ bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `det_pp.py` for the per-phase detector and `act.py` for the trim actuators under study, `charge.py` for the loop's charge curve at a held VCTRL); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge) |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `ppbench.py` under quad and duty, `det_pp.py` for the per-phase detector and `act.py` for the trim actuators, `charge.py` for the loop's charge curve at a held VCTRL); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
 | `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
 | `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |

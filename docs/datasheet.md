@@ -1093,6 +1093,31 @@ waves, where TrimPP then settles on the rebuilt plant).
 
 ## Closed loop (kniq_ana; bench loop)
 
+### Bench loop as it stands (the per-phase trim at its middle codes, the largest step by corner)
+
+Since commit 362a710 kniq_ana carries the per-phase trim; no logic drives its codes yet, so bench
+loop holds every duty code at 256, every shift code at 64 and SEL at 1 from kit cells for the
+whole run (before it the correction integrators' image acted in the deck until 17 ns). Since
+commit ab62b61 the run's largest time step is set by corner, 2 ps at tt and ss and 1.5 ps at ff
+(4 ps before, ff rerun at 3 ps): at 4 ps the solver's error in the PFDs' and pumps' net charge gave
+the loop a second resting state after the step (design note "Bench loop: the largest time step by
+corner, and one resting state after the step"). The clean-clone CI run of commit 2e0a2b6
+(`signoff run`, transistors; the model's columns M against T); rest after the step: the mean error
+over the run's last 20 cycles less the static error; spacings at the buffers' outputs PH0 -> PH90
+/ PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps over the 19 cycles before the step:
+
+| Corner | Band | Start | Lock error | Wander | Static error | Rest after the step | Spacings | Duties | Power | Model kick | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | -17.56 ps | 1.876 ps | 0.011 ps | -1.871 ps | +0.002 ps | -0.97 / +0.97 / -0.97 / +0.97 ps | 46.1 / 46.2 / 46.1 / 46.2 % | 1.229 mW | 0.92 ps | 26.0 % | 31.3 min |
+| ss_0.665V_100C | 1 | -4.92 ps | 0.289 ps | 0.030 ps | +0.279 ps | +0.011 ps | +0.06 / -0.06 / +0.06 / -0.06 ps | 45.7 % each | 0.975 mW | 0.32 ps | 13.7 % | 31.5 min |
+| ff_0.735V_0C | 4 | -21.74 ps | 2.125 ps | 0.020 ps | -2.115 ps | +0.001 ps | -1.02 / +1.02 / -1.02 / +1.02 ps | 46.4 % each | 1.693 mW | 1.53 ps | 32.2 % | 40.9 min |
+
+The spacings alternate, half the loop's static error (PH180 is PH0's complement): tap_skew_ps 0.97
+/ 0.06 / 1.02 ps against the 0.5 ps aimed at (signoff/pending, loop-tap-skew). The model agrees from
+the eighth cycle after the step within 0.1 ps; the miss of model_agreement at tt and ff is in the
+first cycles, the model's kick (signoff/pending, model_agreement). The tables below are of earlier
+designs and benches, kept for the runs that name them.
+
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
 as the sign-off's) on the circuit of commit 3913336 (the tap stages and both PFDs; later commits
 with the same circuit), transistors, every leaf block, the correction integrators in d_cosim. 4 GHz,
@@ -1294,7 +1319,7 @@ the last 20 cycles (back), lock error 1.86 ps, wander 0.015 ps, power 1.027 mW, 
 Bench djit (benches/djit.py with benches/djit.sp; measurement in model/kniq/tie.py): the analog IP
 as transistors less the PFDs, dividers, detector and comparator (the phases do not pass through
 them), the pumps idle (UP and DN low from kit inverters) and VCTRL held by the loop capacitor
-after PRESET preset it; DACs at code 0 on the buffer inputs, 8 fF on each phase, a clean 4 GHz
+after PRESET preset it; the trim DACs at their middle codes on the buffer inputs, 8 fF on each phase, a clean 4 GHz
 input. VDD of the IP carries 10 mV pp at 200 MHz. The script first finds, with a clean supply,
 the preset level at which the line's delay t0p to t4p is half a period (within 1 ps) in the band
 the band search would pick (the largest band early at VMID), then runs the ripple: PRESET falls at
@@ -1313,7 +1338,11 @@ stages). Runs: `make sim BENCH=djit CORNER=...` at commit f8d09b4 (the tap-stage
 resized bias; one pump: the second pump and the quadrature DACs were merged after these runs, and
 since commit 0206b8e the bench also ties the Q code low; not re-run since).
 
-The present design in the CI run of commit acef4ec (bench djit, transistors, the window 3 ns after
+With the per-phase trim (since commit 362a710: a kniq_ddac at 256 and a kniq_sdac at 64 on each
+buffer input; the detector slices and their comparators left out of the bench's copy, as the phases
+do not pass through them), the clean-clone CI run of commit 2e0a2b6: dj_pp_ps 1.870 / 1.849 /
+1.516 ps at tt / ss / ff, 706 / 675 / 735 s of CPU.
+Before it, in the CI run of commit acef4ec (bench djit, transistors, the window 3 ns after
 PRESET's fall, abstol 10 pA): dj_pp_ps 1.8869 / 2.0329 / 1.4426 ps at tt / ss / ff, PH270 the worst
 at each; the VBP-filter fault's copy gave 9.1603 / 7.0434 / 7.9642 ps (caught).
 On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
@@ -1950,40 +1979,42 @@ without the patch).
 ## What is not met or not run
 
 `signoff/pending` lists every row of the specification not yet met and every part not yet built,
-with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 207ace0
+with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 2e0a2b6
 (README, section "Results"). From the runs on this page:
 
 - Quadrature error after trim: benches quad and duty on the per-phase trim (section "Benches quad
   and duty on the per-phase trim") have reached no trimmed figure: their runs at tt (two seeds, two
   input duties) failed at the trim's plant, and they cost some 30 to 45 core-minutes a job at the
-  1 ps step, which CI's 120 minutes cannot hold for 25 jobs at three corners. The earlier design's
-  figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit 0e74438), pre-trim 16.24 ps. The
-  per-phase trim that is to replace it is not in the IP: its budget as built (section "Trim error
-  budget": detector mismatch runs of 10 / 5 / 3 seeds at tt / ss / ff, the quantisation from the
-  model) gives spacings 0 to 2 at most 1.74 / 2.16 / 1.75 ps and the fourth 2.34 / 3.25 / 2.21 ps
-  against 2 ps.
-- Duty after trim (bench duty, not in CI): every trimmed duty of the present design misses 49 to
-  51 % at tt (commit d47d5ec). The per-phase trim's budget as built: 1.83 / 2.39 / 2.04 ps of high
-  time pooled, the worst phase 2.15 / 3.26 / 2.07 ps, against 2.5 ps.
+  1 ps step, which CI's 120 minutes cannot hold for 25 jobs at three corners; ss and ff not run.
+  The earlier design's figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit
+  0e74438), pre-trim 16.24 ps. The per-phase trim's budget (section "Trim error budget": detector
+  mismatch runs of 7 / 5 / 3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies;
+  the quantisation from the model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the
+  fourth 1.90 / 3.25 / 2.21 ps against 2 ps.
+- Duty after trim (bench duty, not in CI): no trimmed figure on the per-phase trim (above). Its
+  budget: the worst phase 2.93 / 3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
+- No logic drives the per-phase trim's codes yet (the RTL of its algorithm is not built): bench
+  loop holds them at their middles, and the logic's plant still models the earlier pair-mode DACs
+  and detector.
 - Start-up at 40 to 60 % input: the band search aims at half a period whatever the duty (both
   PFDs' EARLY); bench logic's 24 cold starts at 40, 45, 55 and 60 % at 2 and 4 GHz end done in 12
-  cases and in cal_fail in 12 (listed misses: the present duty DACs at the buffer inputs cannot
-  trim that far; the per-phase trim's kniq_ddac covers 4 GHz at 40 and 60 % and 2 GHz at 40 % only
-  just, not 2 GHz at 60 %).
-- The shift DAC under study (kniq_sdac, commit ebbb4e3): one-code steps within a factor of 2.42 /
-  302 / 3.53 at tt / ss / ff, against the factor of 2 aimed at; every code not measured (22 sampled
-  codes). TrimPP on those tables leaves 0 to 11 of 200 model plants neither settled nor saturated
-  (listed misses).
-- The loop's second resting state after the step (tt) and most of model agreement's miss there:
-  bench loop's 4 ps largest time step (section "The loop's own charge curve"); bench loop at a
-  1 ps step was run at tt only, outside CI, and without the model comparison. Model agreement in
-  CI: 58.3 / 17.3 / 32.9 % at tt / ss / ff against 20 %.
-- Static phase error: -2.45 / +0.22 / -1.84 ps at tt / ss / ff in CI (-1.85 ps at tt at a 1 ps
-  step), under 1 ps at ss only.
-- The loop's start from VMID is 20 ps or more at ff only (-17.3 / -3.8 / -21.7 ps).
+  cases and in cal_fail in 12 (listed misses: the logic's plant still has the earlier duty DACs;
+  the per-phase trim's kniq_ddac covers 4 GHz at 40 and 60 % and 2 GHz at 40 % only just, not 2 GHz
+  at 60 %).
+- The shift DAC (kniq_sdac, commit ebbb4e3): one-code steps within a factor of 2.42 / 302 / 3.53 at
+  tt / ss / ff, against the factor of 2 aimed at; every code not measured (22 sampled codes).
+  TrimPP on those tables leaves 0 to 11 of 200 model plants neither settled nor saturated (listed
+  misses).
+- Model agreement in CI: 26.0 / 13.7 / 32.2 % at tt / ss / ff against 20 %: the loop now rests in
+  one state after the step (bench loop's largest step by corner); the miss is in the first cycles
+  after the step.
+- Static phase error: -1.87 / +0.28 / -2.11 ps at tt / ss / ff in CI, under 1 ps at ss only, and
+  the spacings at the loop's own lock 0.97 / 0.06 / 1.02 ps against the 0.5 ps aimed at.
+- The loop's start from VMID is 20 ps or more at ff only (-17.6 / -4.9 / -21.7 ps).
 - Random jitter: an estimate (bench model); bench noise (the design aid) and the phase-noise plot
   were not re-run on the present cells.
 - Doubled wire loads: recorded for the earlier design only (`docs/wire2x.md`).
 - The logic's OpenROAD flow: every flow row met in CI; the flow's `make lvs` fails as installed
   and is left out, its `make drc` was not run.
-- CI takes 52 minutes on 8 cores, against the specification's aim of 30.
+- CI takes 62 minutes on 8 cores, against the specification's aim of 30 and the 60 asked of
+  this build.
