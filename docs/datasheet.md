@@ -1025,10 +1025,10 @@ chopped pair's mean cancels them to 0.0064 ps a mV or less (section "Trim error 
 ### Runs (tt_0.70V_25C only; transistors; schematic with estimated wire loads)
 
 Every run below is `tclsh scripts/deck.tcl quad|duty tt_0.70V_25C 1 --seed-list ...|--duties ...`
-on the branch's tree named, with the sign-off library list holding kniq_ddac, kniq_sdac and
-kniq_qdet_pp (a scratch copy of signoff/kniq.toml for the run's start: the committed [library] list
-is not this bench's to change), four ngspice at once on a machine whose other four cores were
-busy. No run reached a trimmed figure; none is a figure of the rows.
+on the tree named, with kniq_ddac, kniq_sdac and kniq_qdet_pp put into signoff/kniq.toml's
+[library] list for the few seconds in which deck.tcl read it at each run's start (that tree's list
+did not hold them yet; since commit dc8b7a1 it does), four ngspice at once on a machine whose other
+four cores were busy. No run reached a trimmed figure; none is a figure of the rows.
 
 | Run | Tree | Jobs | CPU, wall | What it gave |
 |---|---|---|---|---|
