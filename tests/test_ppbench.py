@@ -219,14 +219,20 @@ def test_plant_phases_and_dets():
         plant.det(4, (256,) * 4, (64,) * 4)
 
 
-def test_dac_scales_recover_a_phase_scale():
+def scales_after_a_move(a0, b0):
+    """dac_scales from the middle codes to PH0's duty 300 and shift 80 on a linear plant whose PH0
+    duty and shift DACs are a0 and b0 times the tables' (the other phases' codes unchanged)."""
     trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
-    plant = linear_plant(trips, a=(1.5, 1.0, 1.0, 1.0), b=(0.5, 1.0, 1.0, 1.0))
+    plant = linear_plant(trips, a=(a0, 1.0, 1.0, 1.0), b=(b0, 1.0, 1.0, 1.0))
     q = point()
     duty, shift = (300, 256, 256, 256), (80, 64, 64, 64)
     h, r = plant.phases(duty, shift)
     p = point(duty=duty, shift=shift, high=h, rise=r)
-    a, b = pb.dac_scales(p, q, (plant.dh, plant.dr, plant.vs, plant.vh), [1.0] * 4, [1.0] * 4)
+    return pb.dac_scales(p, q, (plant.dh, plant.dr, plant.vs, plant.vh), [1.0] * 4, [1.0] * 4)
+
+
+def test_dac_scales_recover_a_phase_scale():
+    a, b = scales_after_a_move(1.5, 0.5)
     assert a[0] == pytest.approx(1.5) and b[0] == pytest.approx(0.5)
     assert a[1:] == [1.0] * 3 and b[1:] == [1.0] * 3       # codes unchanged: old scales kept
 
@@ -309,13 +315,7 @@ def test_bench_arguments():
 
 
 def test_dac_scales_hold_the_shift_scale_to_its_range():
-    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
-    plant = linear_plant(trips, a=(0.1, 1.0, 1.0, 1.0), b=(0.1, 1.0, 1.0, 1.0))
-    q = point()
-    duty, shift = (300, 256, 256, 256), (80, 64, 64, 64)
-    h, r = plant.phases(duty, shift)
-    p = point(duty=duty, shift=shift, high=h, rise=r)
-    a, b = pb.dac_scales(p, q, (plant.dh, plant.dr, plant.vs, plant.vh), [1.0] * 4, [1.0] * 4)
+    a, b = scales_after_a_move(0.1, 0.1)
     assert a[0] == pytest.approx(0.1)       # a weak duty DAC is taken
     assert b[0] == 1.0                      # a shift scale under lo_shift is not
 
