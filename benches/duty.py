@@ -3,18 +3,24 @@
 and 60 % input duty, as the figure definitions give it (transistors; ngspice; no mismatch).
 
 Run by the sign-off command as a command bench (one run a corner), or by `tclsh scripts/deck.tcl
-duty CORNER` (`make duty`: every corner). A job an input duty (benches/ppbench.py gives the
-procedure): the whole IP at the loop's own lock for that input (VCTRL held where both PFDs' and
-pumps' net charge a cycle is zero); each phase's high time over its period at 8 fF (the IP's
-detector slices as its load), the mean over 8 cycles, at both ends of the final dither where the
-per-phase trim (TrimPP) settles, for each phase the end farther from 50 %. Printed:
+duty CORNER` (`make duty`: every corner). One lock deck a corner (both PFDs, pumps and the bias as
+transistors: the error at which their net charge is zero), then a job an input duty
+(benches/ppbench.py gives the procedure): the line, buffers, DACs and detector slices as
+transistors at the loop's own lock for that input (VCTRL held where the line shows the lock deck's
+error); each phase's high time over its period at 8 fF (the IP's detector slices as its load), the
+mean over 8 cycles, at the codes where the per-phase trim (TrimPP) settles (end A, measured) and
+one round of decisions later (end B, predicted from end A by the DACs' tables), for each phase the
+end farther from 50 %. Printed:
 
     duty_pct                     20 values, one a phase and input (PH0, PH90, PH180, PH270 at 40 %,
                                  then at 45 %, ...), each judged against 49 to 51 %
     duty_in<D>_ph<k>_pct         the same values, named
     pre_duty_in<D>_ph<k>_pct     before the trim (middle codes)
-    in<D>_...                    per input: VCTRL, band, static error, codes, spacings, trips
-    cpu_s, job_sim_ns_mean
+    in<D>_...                    per input: VCTRL, band, static error, codes, spacings, trips,
+                                 points, converged (1 where the last point lies within one code of
+                                 both ends of the final dither)
+    lock_zero_ps, lock_slope_na_per_ps   the lock deck's error at zero charge and its slope
+    converged_jobs, cpu_s, job_sim_ns_mean
 
 It exits non-zero when a simulation fails or a waveform cannot be measured.
 Usage: benches/duty.py [--duties 40,45,...] (default 40, 45, 50, 55, 60).
@@ -56,7 +62,15 @@ def main():
     except (ValueError, pb.BenchError) as error:
         fail(str(error))
     jobs = [(None, d / 100, f"d{d}") for d in duties]
-    results, failures = pb.run_all(corner, jobs)
+    try:
+        # one lock deck for every input: no mismatch, and the PFDs compare rising edges alone, so
+        # the error at zero charge does not depend on the input's duty (ppbench's lock deck)
+        lock = pb.run_lock(corner, None, "lock")
+    except pb.BenchError as error:
+        fail(str(error))
+    print(f"lock_zero_ps = {lock[0] * 1e12:.3f}")
+    print(f"lock_slope_na_per_ps = {lock[1] * 1e-12 * 1e9:.1f}")
+    results, failures = pb.run_all(corner, jobs, lock=lock, workers=3)
     values = []
     for r in results:
         tag = f"in{round(r.duty_in * 100)}"
@@ -72,6 +86,7 @@ def main():
     if values:
         print(f"duty_worst_dev_pct = {max(abs(v - 50) for v in values):.3f}")
         print(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
+    print(f"converged_jobs = {sum(r.converged for r in results)}")
     print(f"jobs_failed = {len(failures)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:

@@ -1,71 +1,76 @@
-"""The machinery of benches quad and duty on the per-phase trim: one continuous ngspice session of
-the whole analog IP a job (a mismatch seed, or an input duty), the loop's own lock at a held
-VCTRL, the pre-trim phases, and the phases where the logic's per-phase trim (model/kniq/logic.py,
-TrimPP) settles, found on a plant built from what the same session measured.
+"""The machinery of benches quad and duty on the per-phase trim: a job (a mismatch seed, or an
+input duty) is a lock deck and a phase deck a code point. The lock deck finds the error at which
+both PFDs' and pumps' net charge is zero; the first phase deck holds VCTRL where the line shows
+that error (the loop's own lock) and measures the pre-trim phases and the slices' readings; each
+later phase deck measures the phases and readings at the codes where the logic's per-phase trim
+(model/kniq/logic.py, TrimPP) settles on a plant built from the points before.
 
 Both benches are command benches: they write their decks from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST into $SIGNOFF_DIR and drive ngspice through its pipe. Nothing is cached.
+$SIGNOFF_NETLIST into $SIGNOFF_DIR and drive ngspice (its pipe for the phase decks, a batch run
+for the lock deck). Nothing is cached: every point is simulated in the job that uses it.
 
-The circuit. cells/kniq_ana.sp as it is (every block as transistors: line, both PFDs and pumps,
-loop capacitor, bias, divider, buffers, the duty and shift DACs, the four detector slices and
-their comparators), instance xdut, 4 GHz input through 50 ohm with 15 ps edges, 8 fF on each
-phase (the slices load the phases as in the IP), every code and control input from a DC source
-through a kit INVx1. Two bench instruments, no cell changed:
-- VCTRL held by the bench's source on the IP's net vctrl (as bench charge holds it); its mean
-  current over whole cycles is both PFDs' and pumps' net charge a cycle, zero at the loop's lock;
-- each slice's integrating nodes (xdetk.int_p, xdetk.int_n) joined by a 0 V source, and its
-  filtered outputs (detpk, detnk) by another: the nodes sit at their own common mode, held
-  together, and the first source carries the slice's mean differential output current,
-  (I_p - I_n) / 2, positive where OUTP - OUTN would rise (DET = 1); the second keeps the
-  comparator's kicks out of it. A few cycles
-  show it; there is no wait for the integrator's 8 ns settling, and no settled estimate (design
-  note "Bench det_pp: the settled estimate leaned with the step before"). The slice's trip in a
-  mode is the quantity at which that current is zero.
+The decks' tops are derived from cells/kniq_ana.sp's own text, no cell changed (phase_top,
+lock_top):
+- the phase deck: kniq_ana less the two pumps, the loop capacitor, the divider and the four
+  comparators (the line, its bias, both PFDs as the loop-side taps' loads, the dummies, the
+  buffers, the duty and shift DACs and the four detector slices as transistors), 4 GHz input
+  through 50 ohm with 15 ps edges, 8 fF on each phase, every code and control input from a DC
+  source through a kit INVx1. Two bench instruments: VCTRL held by the bench's source on the IP's
+  net vctrl, and each slice's integrating nodes (xdetk.int_p, xdetk.int_n) joined by a 0 V source
+  and its filtered outputs (detpk, detnk) by another: the first source carries the slice's mean
+  differential output current, (I_p - I_n) / 2, positive where OUTP - OUTN would rise (DET = 1).
+  A few cycles show it; there is no wait for the integrator's 8 ns settling (design note "Bench
+  det_pp: the settled estimate leaned with the step before"). The slice's trip in a mode is the
+  quantity at which that current is zero; a held slice trips where the free slice does, chopped,
+  within 0.07 to 0.16 ps (design note "Benches quad and duty on the per-phase trim: a held slice
+  trips where the free slice does").
+- the lock deck: kniq_ana's loop side (both PFDs, both pumps, the bias, the PFDs' clear, the
+  loop-side taps' loads and their wire), VCTRL held at the corner's start level, ref / fb /
+  ref_n / fb_n from four kniq_tap of the bench's own (see lock_deck).
 
-Mismatch (bench quad): delvtrand = agauss(0, 20 mV / sqrt(nfin), 1) on every transistor of the
-netlist copy (kniq.mismatch), kit cells' too, `.option seed=N` before the header's include; the
-session prints two devices' offsets (a comparator's input device, the bias reference) per seed.
+Mismatch (bench quad): each device below xdut gets delvtrand drawn from a normal distribution of
+sigma 20 mV / sqrt(nfin) from the seed and the device's own path (kniq.mismatch.Unique), kit
+cells' devices too, so that the lock deck's PFDs, pumps and bias carry the offsets that the same
+devices carry in the phase decks. Each session prints two devices' offsets back from ngspice
+(PROBES), and the job checks them against the draws.
 
-The procedure of a job (one session, times from the start of the transient):
-  1. lock: VCTRL starts at the corner's lock of the fine-step charge curve; windows of LOCK_CYCLES
-     cycles give the held source's mean current; secant steps (the first on the corner's nominal
-     slope) move VCTRL until the current is within LOCK_TOL_A (about 0.07 ps of phase error's
-     worth at the two pumps' 0.3 uA a ps). Codes at their middles (duty 256, shift 64).
-  2. pre-trim: at that VCTRL, one window of MEAS_CYCLES (12) cycles: the four rising spacing errors
-     and the duties at the buffers' outputs, the held current (the lock check), and each slice's
-     current in each SEL state (the window split in four parts of three cycles, SEL 0, 1, 2, 3, the
-     third cycle of each measured; the phase-load dummies keep the phases' loads alike in
-     every SEL state, within 0.011 ps of high time: design note "Per-phase detector: the phases'
-     loads changed with SEL").
-  3. the plant (BenchPlant): each phase's high time and rising edge at the measured codes, the DACs'
-     moves from the corner's tables (DUTY_TABLE: bench act's measured ends; the shift DAC's table
-     of bench act in tests/cases) scaled a phase by what this session measured between its two
-     last points, and each slice's four trips from its currents (trip = x - I / G, G from two
-     points where the quantity moved, else the nominal gain). TrimPP runs on it to settled; the
-     two ends of its final dither are the frozen codes and the codes one round of decisions later.
-  4. each end is measured as in 2 (a window after a settling time that grows with the largest
-     predicted edge move, DAC_TAU_S for the DACs' ladders); the slices' signs there are checked
-     against the plant's decisions; the plant is rebuilt from the new point and TrimPP run again;
-     this repeats until both ends of the plant's final dither have been measured (at most
-     MAX_POINTS points after the pre-trim one; a job that does not get there fails).
-  5. the trimmed figures: for each phase the measured end with the larger error (spacing, or
-     distance of the duty from 50 %).
+The procedure of a job:
+  1. the lock deck (1 ps step): two windows of the pumps' mean current against the PFDs' measured
+     input errors give the charge line; its zero is the error e0 at which the loop rests. (Bench
+     duty runs it once a corner: no mismatch, and the PFDs compare rising edges alone.)
+  2. the first phase deck, codes at their middles (duty 256, shift 64): WARM_CYCLES from the
+     operating point, the line's error (the mean of both PFDs' inputs) over LINE_CYCLES, then VCTRL
+     steps (the first on LINE_GAIN_S_PER_V, later secants) until the error is within LOCK_TOL_S of
+     e0; the last window (MEAS_CYCLES, SEL 0, 1, 2, 3 two cycles each, the second of each read)
+     is the pre-trim point: the four rising spacing errors and the duties at the buffers'
+     outputs, and each slice's current in each SEL state.
+  3. the plant (BenchPlant): each phase's high time and rising edge at the latest measured codes,
+     the DACs' moves from the corner's tables (DUTY_TABLE: bench act's measured ends, as a power
+     of the way to each end; the shift DAC's table of bench act in tests/cases) refitted a phase
+     from the last two points, and each slice's four trips from its currents. TrimPP runs on it
+     until it settles; its end A (the frozen codes) is the next point.
+  4. a phase deck at those codes and the lock's VCTRL (a new operating point: the DACs' ladders
+     take their DC state there, with no settling wait), WARM_CYCLES, one window as in 2; the plant
+     is rebuilt from it and TrimPP run again; this repeats until the measured point lies within
+     one code (every DAC) of both ends of the final dither on the plant rebuilt from it (at most
+     MAX_POINTS; a job that does not get there prints converged = 0).
+  5. the trimmed figures: the last measured point (end A) and the dither's other end (end B), which
+     the plant predicts from end A by the DACs' tables and is not simulated; for each phase the end
+     with the larger error (spacing, or distance of the duty from 50 %).
 
-Time step: trap, largest step 1 ps (TMAX). Bench charge showed that at bench loop's 4 ps the net
-charge a cycle carries a solver error that changes with the phase error (a false dip of the charge
-curve, a second near-zero), that 2 ps still leaves some 80 nA, and that 1 ps gives a straight line
-within 4 nA and 0.007 ps of 0.5 ps (design note "Closed loop: the loop's own charge curve at a
-held VCTRL"): 1 ps is the coarsest step at which the lock condition itself is converged, and 0.5
-ps would double the CPU for 0.015 ps of error's worth.
+Time steps: the lock deck at 1 ps (LOCK_TMAX: bench charge found 2 ps some 80 nA off the charge
+line, 1 ps within 4 nA: design note "Closed loop: the loop's own charge curve at a held VCTRL");
+the phase decks at 2 ps (TMAX).
 
-What is not in the decisions: the comparators' own offsets. The comparators are in the deck as
-transistors, but with the integrating nodes held their inputs sit at zero difference. Each search
-of a chopped pair trips at the comparator's offset over the detector's gain with opposite signs,
-and the frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet,
-"Trim error budget": 0.02 to 0.04 ps at 6.5 mV sigma).
+What is not in the decisions: the comparators' own offsets (the comparators are not in the phase
+deck: with the slices' nodes held their inputs would sit at zero difference). Each search of a
+chopped pair trips at the comparator's offset over the detector's gain with opposite signs, and the
+frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet, "Trim error
+budget": 0.02 to 0.04 ps at 6.5 mV sigma). Nor the RTL's dead band: TrimPP's own.
 
-Cost: some 18 to 22 ns of transient a job (the lock 3 to 6 ns, three 12-cycle windows and their
-settling); cpu_s and each job's simulated ns are printed.
+Cost: the lock deck some 85 s of CPU, a phase deck some 200 s (its operating point some 40 s and
+some 4 ns of transient at about 38 s a nanosecond); cpu_s and each job's simulated ns are
+printed.
 """
 
 import concurrent.futures
@@ -86,7 +91,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from kniq.logic import TrimPP  # noqa: E402
 from kniq.measure import MeasureError, edges, phase_errors, read_wrdata  # noqa: E402
-from kniq.mismatch import with_mismatch  # noqa: E402
+from kniq.mismatch import Unique, parse_subckts  # noqa: E402
 from kniq.rtlparams import load as rtl_load  # noqa: E402
 from kniq.spacing import next_after, spacing_errors  # noqa: E402
 from kniq.trimplant import read_shift_table  # noqa: E402
@@ -96,44 +101,27 @@ PERIOD = 1 / FIN_HZ
 TEDGE = 15e-12
 RSRC = 50.0
 CLOAD = 8e-15
-TMAX = "1p"
+TMAX = "2p"               # the phase decks' largest step: at tt the same window at 1 and 2 ps gave spacings
+                          # within 0.03 ps, high times within 0.01 ps and the slices' currents within 5 nA
+                          # (0.08 ps), at 0.6 of the CPU (design note "Benches quad and duty: a deck a
+                          # point"); 4 ps collapsed the time step at the receiver (the same note)
 T_CLK = 0.2e-9            # the link clock's first edge
-T_START = 1.0e-9          # the first lock window (the line started by 0.7 ns at 50 % input: bench
-                          # quad's former start check, tt)
-T_STOP_MAX = 60e-9        # the deck's .tran stop (bench quad's seed 2 at tt ran past 40 ns: commit 2dd11d3)
-LOCK_CYCLES = 4           # cycles of a lock window
-MEAS_CYCLES = 12          # cycles of a figure window (figures.md: 8 or more)
-SUB_CYCLES = 3            # cycles a SEL state within a figure window
-SUB_SKIP_S = 2 * PERIOD   # the first two cycles of each SEL part are not used for the slice current.
-                          # The first cycle after a SEL change is far off (up to 3.7 uA); the second
-                          # and third agreed within 2 % (bench quad, tt, seed 2, commit 44a5e09:
-                          # SEL 1 294 / 289 nA, SEL 2 -1599 / -1600 nA). Skipping two is a margin:
-                          # the reading of commit ef96c85's run that took the second cycle for
-                          # unsettled had the cycles misaligned
-VCTRL_SETTLE_S = 0.5e-9   # after a VCTRL step: VCTRL -> VBP and VBN poles at 0.93 and 0.66 GHz
-                          # (kniq_bias's header), about 0.24 ns, three time constants and more
-DAC_TAU_S = 1.1e-9        # the phases after a code change: PH270 -> PH0 moved by -10.2 ps and had 54,
-                          # 22, 8 and 2.3 % of it left at 1, 2, 3 and 4 ns (bench quad, tt, seed 2, the
-                          # run of commit 44a5e09); the ladders' own 0.6 ns (datasheet, "Trim error
-                          # budget") is not all of it
-SETTLE_RESIDUAL_S = 0.05e-12   # settle a code change until this much of its largest edge move is left
-SETTLE_MIN_S = 0.75e-9
-SETTLE_MAX_S = 6.0e-9
-LOCK_TOL_A = 60e-9        # |net current| at the lock: 0.2 ps of error's worth at 0.3 uA a ps (two
-                          # pumps); the pumps' matching loops settle with 1.5 to 2 ns after a step
-                          # (bench charge), and a window after a step still read 20 to 60 nA of
-                          # drift (bench quad, tt, seeds 1 and 2 of the first runs)
-LOCK_CHECK_A = 120e-9     # the pre-trim window must stay within this
-MAX_LOCK_WINDOWS = 6
-MAX_POINTS = 4            # measured code points after the pre-trim one
+T_STOP_MAX = 20e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up)
+MEAS_CYCLES = 8           # cycles of a figure window (figures.md: 8 or more)
+SUB_CYCLES = 2            # cycles a SEL state within a figure window
+SUB_SKIP_S = 1 * PERIOD   # the first cycle of each SEL part is not used for the slice current: the first
+                          # cycle after a SEL change is far off (up to 3.7 uA); the second and third
+                          # agreed within 2 % (bench quad, tt, seed 2, commit 44a5e09: SEL 1 294 / 289 nA,
+                          # SEL 2 -1599 / -1600 nA)
+MAX_POINTS = 4            # code points after the pre-trim one (a session each): from a 40 % input the
+                          # second point still left the duties 1 % from 50 (bench duty, tt, design note
+                          # "Benches quad and duty: a deck a point")
 MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
 
 # bench loop's band and pump code at each corner (bench charge's CORNER_DEFAULTS), and the VCTRL
 # to start at: tt the zero of the charge curve at the 1 ps step (0.25278 V, design note "Closed
 # loop: the loop's own charge curve at a held VCTRL"); ss and ff bench loop's lock VCTRL there
 CORNER = {"tt": (2, 3, 0.2528), "ss": (1, 3, 0.2758), "ff": (4, 3, 0.2526)}
-SLOPE_A_PER_V = -77e-6    # d(net current)/dVCTRL for the first lock step only (bench charge, tt,
-                          # 1 ps step: 124 nA per 1.6 mV); later steps are secants
 # the duty DAC's moves at codes 0 and 511 against 256 (bench act, datasheet "Trim actuators", cells of
 # commit 8f33fe1): (high time at 0, at 511; rising edge at 0, at 511, later positive), ps
 DUTY_TABLE = {"tt": (-35.50, 53.87, 18.58, -24.00), "ss": (-53.26, 74.53, 28.18, -36.77),
@@ -151,7 +139,7 @@ OP_FAILED = re.compile(r"operating point could not be simulated|Transient op fai
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 WAVES = (["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xdut.ref)", "v(xdut.fb)",
           "v(xdut.ref_n)", "v(xdut.fb_n)", "i(vvctrl)"] + [f"i(vhd{k})" for k in range(4)])
-PROBES = ("xcmp0.nin_p", "xbias.nref")
+PROBES = ("xdet0.ninv_a_n", "xbias.nref_sw")   # two devices whose offsets each session prints back
 
 
 class BenchError(RuntimeError):
@@ -275,25 +263,6 @@ def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S):
         if g != 0 and (g > 0) == (gain > 0) and 0.25 <= g / gain <= 4:
             return x - current / g, g, True
     return x - current / gain, gain, False
-
-
-def next_vctrl(levels, currents, slope=SLOPE_A_PER_V):
-    """The next held VCTRL (V) of the lock search: the zero of the current (A) on the secant of the
-    last two levels, or on `slope` (A/V) from the only one. Raises MeasureError on unequal lists,
-    no level, two equal last levels, or a secant that rises with VCTRL (the charge a cycle falls
-    as VCTRL rises at a lock)."""
-    if len(levels) != len(currents) or not levels:
-        raise MeasureError("next_vctrl: levels and currents must be of one length, one or more")
-    if not all(math.isfinite(v) for v in list(levels) + list(currents)):
-        raise MeasureError("next_vctrl: a value is not finite")
-    if len(levels) >= 2:
-        dv = levels[-1] - levels[-2]
-        if dv == 0:
-            raise MeasureError("next_vctrl: the last two levels are equal")
-        slope = (currents[-1] - currents[-2]) / dv
-        if slope >= 0:
-            raise MeasureError(f"next_vctrl: the current rises with VCTRL ({slope:.4g} A/V): no lock there")
-    return levels[-1] - currents[-1] / slope
 
 
 def pfd_error(ref_rise, fb_rise, period):
@@ -565,7 +534,11 @@ def worse_end(values_a, values_b, target):
 
 
 class Corner:
-    """What the sign-off command gives a command bench, and the netlist copy of this run."""
+    """What the sign-off command gives a command bench, and the netlists of this run: the signoff
+    netlist as it is (the leaf blocks and kit cells), kniq_line, and the two decks' tops derived
+    from cells/kniq_ana.sp (phase_top, lock_top). With mismatch, each job's seed gives every
+    device below the deck's xdut its own fixed offset (kniq.mismatch.Unique), the same device the
+    same offset in both decks."""
 
     def __init__(self, mismatch):
         self.header = environment("SIGNOFF_HEADER")
@@ -577,19 +550,112 @@ class Corner:
             raise BenchError(f"no band, pump code and start VCTRL for process {self.process}")
         self.band, self.icp, self.v_start = CORNER[self.process]
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
-        for cell in ("kniq_ddac", "kniq_sdac", "kniq_qdet_pp", "kniq_cmp", "kniq_cp", "kniq_pfd"):
+        self.netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
+        text = self.netlist.read_text()
+        for cell in ("kniq_ddac", "kniq_sdac", "kniq_qdet_pp", "kniq_cp", "kniq_pfd", "kniq_tap", "kniq_buf",
+                     "INVx1_ASAP7_75t_R"):
             if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
                 raise BenchError(f"the netlist has no {cell}: the bench's cell list must hold it")
+        self.mismatch = mismatch
+        self.tops = self.folder / "tops.spice"
+        line = (ROOT / "cells" / "kniq_line.sp").read_text()
+        tops = phase_top() + "\n" + lock_top()
+        self.tops.write_text("* the decks' tops, derived from cells/kniq_ana.sp by benches/ppbench.py\n" + tops)
+        self.cells = parse_subckts(text, line, tops)
         self.devices = None
         if mismatch:
-            text, self.devices = with_mismatch(text)
-        self.netlist = self.folder / ("cells_mismatch.spice" if mismatch else "cells_nominal.spice")
-        self.netlist.write_text(text)
+            probe = Unique(self.cells, 1)
+            probe.cell("xdut", PHASE_TOP)
+            self.devices = len(probe.draws)
         self.ports = ana_ports()
         dh, dr = duty_tables(self.process, rtl_load().TrimDutyBits)
         vs, vh = shift_tables(self.name, rtl_load().TrimShiftBits)
         self.tables = (dh, dr, vs, vh)
+
+    def files(self):
+        """The netlist files every deck includes after the header."""
+        return [self.netlist, ROOT / "cells" / "kniq_line.sp", self.tops]
+
+    def top(self, seed, which, tag):
+        """(subcircuit name, extra netlist file or None) of a deck's top for a seed (None: no
+        mismatch), and the draws {device path: V}."""
+        if seed is None:
+            return which, None, {}
+        u = Unique(self.cells, seed)
+        name = u.cell("xdut", which)
+        path = self.folder / f"{tag}_{which}_seed{seed}.spice"
+        path.write_text(f"* {which} with seed {seed}'s threshold offsets (benches/ppbench.py, kniq.mismatch.Unique)\n"
+                        + u.text())
+        return name, path, u.draws
+
+
+# ---------------------------------------------------------------------------------------------
+# The two decks' tops, derived from kniq_ana's own text, so that they follow the IP
+#
+# phase_top (kniq_ana_phase): kniq_ana less its two pumps, the loop capacitor, the divider and the
+#   four comparators. VCTRL is held by the bench, so the pumps and the capacitor only load a held
+#   node; the comparators decide nothing while the slices' integrating nodes and outputs are held
+#   (the decisions are the held currents' signs); the divider clocks only the comparators and the
+#   logic. Every block on the phases' path stays: the line, its bias, the PFDs as the loop-side
+#   taps' loads, the dummies, the buffers, the duty and shift DACs, the four detector slices.
+# lock_top (kniq_ana_lock): the loop side alone: both PFDs, both pumps, the bias, the PFDs' clear,
+#   the loop-side taps' loads (the divider's clock inverter and the three dummies) and their wire;
+#   the bench drives ref, fb, ref_n and fb_n through taps of its own and holds VCTRL.
+PHASE_TOP = "kniq_ana_phase"
+LOCK_TOP = "kniq_ana_lock"
+PHASE_DROP = ("xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3")
+PHASE_PORTS_DROP = ("CKL", "DET0", "DET1", "DET2", "DET3", "ICP0", "ICP1", "ICP2", "ICP3")
+LOCK_KEEP = ("xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdivin",
+             "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn")
+LOCK_PORTS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "ICP0", "ICP1", "ICP2", "ICP3", "PRESET", "EN", "EARLY",
+              "EARLY_N", "VDD", "VSS")
+
+
+def ana_body(text=None):
+    """(ports, body lines) of kniq_ana (continuations joined)."""
+    text = (ROOT / "cells" / "kniq_ana.sp").read_text() if text is None else text
+    cells = parse_subckts(text)
+    if "kniq_ana" not in cells:
+        raise BenchError("cells/kniq_ana.sp has no .subckt kniq_ana")
+    head, body = cells["kniq_ana"]
+    return head.split()[2:], [l for l in body if l.strip() and not l.lstrip().startswith("*")]
+
+
+def _instance(line):
+    w = line.split()
+    return w[0].lower() if w and w[0][0] in "xX" else None
+
+
+def phase_top(text=None):
+    """The text of kniq_ana_phase (see above). Raises BenchError where kniq_ana lacks a block
+    that it drops."""
+    ports, body = ana_body(text)
+    found = {_instance(l) for l in body}
+    missing = [x for x in PHASE_DROP if x not in found]
+    if missing:
+        raise BenchError(f"kniq_ana has no {', '.join(missing)}: the phase deck's top cannot be derived")
+    keep = [l for l in body if _instance(l) not in PHASE_DROP]
+    used = {w.lower() for l in keep for w in l.split()[1:]}
+    ports = [p for p in ports if p not in PHASE_PORTS_DROP]
+    dangling = [p for p in ports if p.lower() not in used]
+    if dangling:
+        raise BenchError(f"kniq_ana_phase would have unconnected ports: {', '.join(dangling)}")
+    return "\n".join([f".subckt {PHASE_TOP} " + " ".join(ports)] + keep + [f".ends {PHASE_TOP}"]) + "\n"
+
+
+def lock_top(text=None):
+    """The text of kniq_ana_lock (see above): the kept instances and the wire capacitors of their
+    nets."""
+    _, body = ana_body(text)
+    inst = [l for l in body if _instance(l) in LOCK_KEEP]
+    if {_instance(l) for l in inst} != set(LOCK_KEEP):
+        raise BenchError("kniq_ana lacks a loop-side block: the lock deck's top cannot be derived")
+    nets = {w.lower() for l in inst for w in l.split()[1:-1]}
+    wires = [l for l in body if l.split()[0].lower().startswith("cw_") and l.split()[1].lower() in nets]
+    missing = [p for p in LOCK_PORTS if p.lower() not in nets]
+    if missing:
+        raise BenchError(f"kniq_ana_lock would have unconnected ports: {', '.join(missing)}")
+    return "\n".join([f".subckt {LOCK_TOP} " + " ".join(LOCK_PORTS)] + inst + wires + [f".ends {LOCK_TOP}"]) + "\n"
 
 
 def ana_ports():
@@ -629,76 +695,77 @@ POWER_UP_SHIFT = 5e-9      # a power-up start: supplies ramped from 0 over 100 p
                            # from 0 V: the former bench quad, tt, seed 1)
 
 
-def session_deck(corner, seed, duty_in, path, vctrl, power_up=False):
-    """The deck of one job (no control section: the session drives ngspice through its pipe).
+def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=False):
+    """The phase deck of one point (no control section: the session drives ngspice through its
+    pipe): kniq_ana_phase as xdut (top: its name, the seed's copy where there is mismatch; extra:
+    the file that holds that copy), VCTRL held, the slices' nodes held, codes (duty, shift).
     power_up: supplies ramped from 0 and `uic`, the clock and every later time POWER_UP_SHIFT
     later (for a draw whose operating point does not converge)."""
-    shift = POWER_UP_SHIFT if power_up else 0.0
-    ports = corner.ports
-    levels = control_bits(corner.band, corner.icp, 0)
-    levels.update(code_bits(MID_DUTY, MID_SHIFT))
+    shift_t = POWER_UP_SHIFT if power_up else 0.0
+    ports = [p for p in corner.ports if p not in PHASE_PORTS_DROP]
+    levels = phase_levels(corner, 0, duty, shift)
     nets = {p: p.lower() for p in levels}
     nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
-                 "PH270": "ph270", "CKL": "ckl", "EARLY": "early", "EARLY_N": "early_n",
-                 "DET0": "det0", "DET1": "det1", "DET2": "det2", "DET3": "det3", "VDD": "vdd_ip",
-                 "VSS": "0"})
+                 "PH270": "ph270", "EARLY": "early", "EARLY_N": "early_n", "VDD": "vdd_ip", "VSS": "0"})
     missing = [p for p in ports if p not in nets]
     if missing:
-        raise BenchError(f"kniq_ana has ports the bench does not drive: {', '.join(missing)}")
+        raise BenchError(f"kniq_ana_phase has ports the bench does not drive: {', '.join(missing)}")
     high = duty_in * PERIOD
-    lines = [f"* per-phase trim bench at {corner.name} (written by benches/ppbench.py)"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".include {corner.header}", f".include {corner.netlist}",
-              f".include {ROOT / 'cells' / 'kniq_line.sp'}", f".include {ROOT / 'cells' / 'kniq_ana.sp'}",
-              "xdut " + " ".join(nets[p] for p in ports) + " kniq_ana",
+    lines = [f"* per-phase trim bench, phase deck at {corner.name} (written by benches/ppbench.py)",
+             f".include {corner.header}"] + [f".include {f}" for f in corner.files()]
+    if extra is not None:
+        lines.append(f".include {extra}")
+    lines += ["xdut " + " ".join(nets[p] for p in ports) + f" {top}",
               f".param cload={CLOAD}",
               ] + (["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
                    if power_up else ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]) + [
-              f"vckp ckp_s 0 pulse(0 {{vdd}} {T_CLK + shift:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
-              f"vckn ckn_s 0 pulse({{vdd}} 0 {T_CLK + shift:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              f"vckp ckp_s 0 pulse(0 {{vdd}} {T_CLK + shift_t:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+              f"vckn ckn_s 0 pulse({{vdd}} 0 {T_CLK + shift_t:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
               f"rckp ckp_s ckp {RSRC}", f"rckn ckn_s ckn {RSRC}",
               # bench instruments: VCTRL held; each slice's integrating nodes held together
               f"vvctrl xdut.vctrl 0 {vctrl:.6f}"]
     lines += [f"vhd{k} xdut.xdet{k}.int_p xdut.xdet{k}.int_n 0" for k in range(4)]
-    # and the filtered outputs held together too, so that the comparators' kicks on DETP/DETN do
-    # not reach the integrating nodes' source through the filter resistors
+    # and the filtered outputs held together too (as in the IP, where the comparators hang there)
     lines += [f"vho{k} xdut.detp{k} xdut.detn{k} 0" for k in range(4)]
     for port, bit in levels.items():
         # a kit inverter drives each input: its source gives the complement
         lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
                   f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
     lines += [f"c{p} {p} 0 {{cload}}" for p in PHASES]
-    lines += ["xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R",
-              "xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
+    lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R"]
-    lines += [f"xldet{k} 0 vdd_tb det{k} det{k}_load INVx1_ASAP7_75t_R" for k in range(4)]
-    # rshunt 10 Gohm (70 pA a node at most, against the nA currents measured) and gmin stepping: the
-    # operating point of the whole IP converged so at tt (without them: a singular matrix at the
-    # slices' dummy gates)
+    # rshunt 10 Gohm (70 pA a node at most, against the nA currents measured) and gmin stepping
     lines += [".option method=trap klu rshunt=1e10",
               f".tran 1p {T_STOP_MAX:.6e} 0 {TMAX}" + (" uic" if power_up else ""), ".end", ""]
     path.write_text("\n".join(lines))
 
 
-class Session:
-    """One continuous transient of the whole IP at held VCTRL through ngspice's pipe: run to a
-    time, read the waves, alter sources, resume. One operating point a job."""
+def phase_levels(corner, sel, duty, shift):
+    """{port: bit} of the phase deck's code and control inputs."""
+    out = {f"B{k}": (corner.band >> k) & 1 for k in range(4)}
+    out.update({"PRESET": 0, "EN": 1, "SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+    out.update(code_bits(duty, shift))
+    return out
 
-    def __init__(self, corner, seed, duty_in, path, vctrl):
-        self.corner, self.path, self.seed, self.duty_in = corner, path, seed, duty_in
+
+class Session:
+    """One transient of a deck at held VCTRL through ngspice's pipe: run to a time, read the
+    waves, alter sources, resume. writer(path, power_up) writes the deck; levels {port: bit} are
+    the code and control inputs as the deck starts."""
+
+    def __init__(self, corner, path, vctrl, levels, duty, shift, writer):
+        self.corner, self.path, self.writer = corner, path, writer
         self.log, self.sync = [], 0
         self.vctrl = vctrl
-        self.levels = control_bits(corner.band, corner.icp, 0)
-        self.levels.update(code_bits(MID_DUTY, MID_SHIFT))
-        self.duty, self.shift, self.sel = MID_DUTY, MID_SHIFT, 0
+        self.levels = dict(levels)
+        self.duty, self.shift, self.sel = tuple(duty), tuple(shift), 0
         self.pending = []
         self._open(power_up=False)
 
     def _open(self, power_up):
         self.power_up = power_up
         self.offset = POWER_UP_SHIFT if power_up else 0.0
-        session_deck(self.corner, self.seed, self.duty_in, self.path, self.vctrl, power_up)
+        self.writer(self.path, power_up)
         self.wave = self.path.with_suffix(".txt").name
         self.proc = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.path.parent, text=True,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -815,17 +882,149 @@ def cycle_start(t_min):
     return T_CLK + n * PERIOD
 
 
-def lock_window(s, cycles):
-    """Run `cycles` cycles from the next clock edge; return (mean held current, PFD error)."""
+def line_window(s, cycles):
+    """Run `cycles` cycles from the next clock edge; return the line's error at both PFDs' inputs
+    (FB - REF rising, FB_N - REF_N rising, s) over them."""
     t0 = cycle_start(s.now)
     s.run_to(t0 + cycles * PERIOD + 0.3 * PERIOD)
     t, v = s.read()
     vdd = s.corner.vdd
-    cur = mean_over(t, v[8], t0, t0 + cycles * PERIOD)
-    ref = edges(t, v[4], vdd / 2, "rise", "ref")
-    ref = ref[(ref >= t0) & (ref < t0 + cycles * PERIOD)]
-    err = pfd_error(ref, edges(t, v[5], vdd / 2, "rise", "fb"), PERIOD)
-    return cur, err
+    errs = []
+    for a, b, na, nb in ((4, 5, "ref", "fb"), (6, 7, "ref_n", "fb_n")):
+        ref = edges(t, v[a], vdd / 2, "rise", na)
+        ref = ref[(ref >= t0) & (ref < t0 + cycles * PERIOD)]
+        errs.append(pfd_error(ref, edges(t, v[b], vdd / 2, "rise", nb), PERIOD))
+    return errs[0], errs[1]
+
+
+# ---------------------------------------------------------------------------------------------
+# The lock deck: where both PFDs' and pumps' net charge is zero, at a held VCTRL
+#
+# kniq_ana_lock (the PFDs, pumps and bias, with the seed's offsets) with VCTRL held at the
+# corner's start level. The bench drives ref, fb, ref_n and fb_n through four kniq_tap of its own
+# (no offsets: they stand for the line's taps, whose offsets are in the phase deck's measured
+# edges), each from a pulse through a kit INVx1, each tap's phase-side output into a kniq_buf and
+# 8 fF as the line's unused taps carry. fb and fb_n follow ref and ref_n by half a period plus
+# LOCK_DELTAS[0] for the first LOCK_SWITCH cycles, then by LOCK_DELTAS[1]. The pumps' mean current
+# into the held source over LOCK_WINDOW cycles before each switch, against the mean of the two
+# PFDs' measured input errors there, gives two points of the charge line; its zero is the error at
+# which the loop rests: the line's lock is the VCTRL at which the phase deck's own line shows it.
+LOCK_TMAX = "1p"          # the charge's own step (design note "Closed loop: the loop's own charge curve
+                          # at a held VCTRL": 1 ps within 4 nA; 2 ps some 80 nA off)
+LOCK_DELTAS = (0.0, 2.0e-12)
+LOCK_SWITCH = 8           # cycles at the first offset (the pumps' matching loops settle within 1.5 to
+                          # 2 ns: bench charge)
+LOCK_WINDOW = 2           # cycles read before each switch
+LOCK_CYCLES_TOTAL = 12
+LOCK_EDGE = 30e-12        # the drivers' pulse edges
+K_NOM_A_PER_S = 0.3e-6 / 1e-12   # the two pumps' charge a cycle against error, as a mean current
+                                 # (bench charge, tt: 0.3 uA a ps); a measured slope must lie within a
+                                 # factor of 4 of it
+
+
+def lock_deck(corner, top, extra, path, vctrl, power_up=False):
+    """The lock deck (see above), with a .control section that writes the waves and quits."""
+    shift_t = POWER_UP_SHIFT if power_up else 0.0
+    t0 = T_CLK + shift_t
+    lines = [f"* per-phase trim bench, lock deck at {corner.name} (written by benches/ppbench.py)",
+             f".include {corner.header}"] + [f".include {f}" for f in corner.files()]
+    if extra is not None:
+        lines.append(f".include {extra}")
+    levels = {f"ICP{k}": (corner.icp >> k) & 1 for k in range(4)}
+    levels.update({"PRESET": 0, "EN": 1})
+    lines += ["xdut ref fb ref_n fb_n vctrl icp0 icp1 icp2 icp3 preset en early early_n vdd_ip 0 " + top,
+              f".param cload={CLOAD}"]
+    lines += (["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
+              if power_up else ["vdd_ip vdd_ip 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"])
+    t_switch = t0 + LOCK_SWITCH * PERIOD
+    for net, delayed, invert in (("ref", False, False), ("fb", True, False), ("ref_n", False, True),
+                                 ("fb_n", True, True)):
+        pts = driver_pwl(t0, PERIOD, LOCK_CYCLES_TOTAL + 2, LOCK_EDGE, corner.vdd,
+                         LOCK_DELTAS if delayed else (0.0, 0.0), t_switch, invert)
+        lines += [f"vs_{net} s_{net} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")",
+                  f"xi_{net} 0 vdd_tb s_{net} in_{net} INVx1_ASAP7_75t_R",
+                  f"xtap_{net} in_{net} {net} bo_{net} vdd_tb 0 kniq_tap",
+                  f"xbuf_{net} bo_{net} ph_{net} vdd_tb 0 kniq_buf", f"cl_{net} ph_{net} 0 {{cload}}"]
+    lines.append(f"vvctrl vctrl 0 {vctrl:.6f}")
+    for port, bit in levels.items():
+        lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
+                  f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
+    lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
+              "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R"]
+    t_stop = t0 + (LOCK_CYCLES_TOTAL + 0.3) * PERIOD
+    wave = path.with_suffix(".txt").name
+    lines += [".option method=trap klu rshunt=1e10",
+              f".tran 1p {t_stop:.6e} 0 {LOCK_TMAX}" + (" uic" if power_up else ""),
+              ".control", "run", f"wrdata {wave} v(ref) v(fb) v(ref_n) v(fb_n) i(vvctrl)",
+              f"print @n.xdut.{PROBES[1]}[delvtrand]", "quit", ".endc", ".end", ""]
+    path.write_text("\n".join(lines))
+    return t0
+
+
+def driver_pwl(t0, period, cycles, edge, vdd, deltas, t_switch, invert):
+    """PWL points of a driver pulse (s, V): a square wave of half a period high whose rising edges
+    (before the kit inverter that follows it) start at t0 + n period + the offset, deltas[0] before
+    t_switch and deltas[1] from it on; invert swaps the levels. Starts at its first level at 0."""
+    lo, hi = (vdd, 0.0) if invert else (0.0, vdd)
+    pts = [(0.0, lo)]
+    for n in range(cycles):
+        base = t0 + n * period
+        d = deltas[0] if base < t_switch else deltas[1]
+        for t, a, b in ((base + d, lo, hi), (base + d + period / 2, hi, lo)):
+            if t <= pts[-1][0]:
+                raise MeasureError("driver_pwl: edges out of order")
+            pts += [(t, a), (t + edge, b)]
+    return pts
+
+
+def charge_zero(points, k_nom=K_NOM_A_PER_S):
+    """(error at zero charge s, slope A/s) from two (error s, mean current A) points of the charge
+    line. Raises MeasureError on non-finite values, equal errors, or a slope whose sign differs
+    from k_nom's or whose size lies outside a factor of 4 of it."""
+    if len(points) != 2 or not all(math.isfinite(x) for p in points for x in p):
+        raise MeasureError("charge_zero: two finite (error, current) points are needed")
+    (e1, q1), (e2, q2) = points
+    if e1 == e2:
+        raise MeasureError("charge_zero: the two errors are equal")
+    k = (q2 - q1) / (e2 - e1)
+    if k == 0 or (k > 0) != (k_nom > 0) or not 0.25 <= k / k_nom <= 4:
+        raise MeasureError(f"charge_zero: slope {k:.4g} A/s against the nominal {k_nom:.4g}")
+    return e1 - q1 / k, k
+
+
+def run_lock(corner, seed, tag):
+    """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
+    offset V or None, power_up). Raises BenchError."""
+    top, extra, _ = corner.top(seed, LOCK_TOP, tag)
+    path = corner.folder / f"{tag}_lock.sp"
+    for power_up in (False, True):
+        t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up)
+        out = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
+                             capture_output=True)
+        log = out.stdout + out.stderr
+        path.with_suffix(".log").write_text(log)
+        if not power_up and OP_FAILED.search(log):
+            continue
+        bad = ERROR_LINE.search(log) or OP_FAILED.search(log)
+        if out.returncode != 0 or bad:
+            raise BenchError(f"{tag}: the lock deck failed ({bad[0] if bad else 'exit ' + str(out.returncode)}); "
+                             f"log {path.with_suffix('.log')}")
+        break
+    t, v = read_wrdata(path.with_suffix(".txt"), 5)
+    vdd = corner.vdd
+    pts = []
+    for j, end in enumerate((LOCK_SWITCH, LOCK_CYCLES_TOTAL)):
+        a, b = t0 + (end - LOCK_WINDOW) * PERIOD, t0 + end * PERIOD
+        errs = []
+        for ia, ib, na, nb in ((0, 1, "ref", "fb"), (2, 3, "ref_n", "fb_n")):
+            ref = edges(t, v[ia], vdd / 2, "rise", na)
+            ref = ref[(ref >= a - 0.25 * PERIOD) & (ref < b - 0.25 * PERIOD)]
+            errs.append(pfd_error(ref, edges(t, v[ib], vdd / 2, "rise", nb), PERIOD))
+        # i(vvctrl): the current that the pumps put into the held node (> 0: net up, FB late)
+        pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b)))
+    e0, k = charge_zero(pts)
+    m = re.search(r"delvtrand\]\s*=\s*(\S+)", log)
+    return e0, k, (float(m[1]) if m else None), pts, power_up
 
 
 def figure_window(s, centre=None):
@@ -878,16 +1077,19 @@ class JobResult:
     band: int
     vctrl: float = math.nan
     lock_current: float = math.nan
-    pfd_error: float = math.nan
+    pfd_error: float = math.nan          # the line's error at the rising PFD at the lock (s)
+    lock_zero: float = math.nan          # the lock deck's error at zero charge (s)
+    lock_slope: float = math.nan         # its charge slope (A/s)
+    lock_points: list = None             # its two (error s, current A) points
     lock_windows: int = 0
     pre: Point = None
-    ends: list = field(default_factory=list)       # the two measured ends (Points)
+    ends: list = field(default_factory=list)       # end A (measured) and end B (predicted) Points
     points: int = 0
     slots: float = math.nan
     trips: list = None
     disagreements: list = field(default_factory=list)
     draws: dict = field(default_factory=dict)
-    sim_ns: float = math.nan
+    sim_ns: float = 0.0
     converged: int = 1
     power_up: int = 0
     points_seen: list = field(default_factory=list)   # every code point measured, in order
@@ -895,64 +1097,108 @@ class JobResult:
     gains: list = None
 
 
-def settle_for(plant, duty, shift):
-    move = plant.edge_move(duty, shift)
-    if move <= SETTLE_RESIDUAL_S:
-        return SETTLE_MIN_S
-    return min(SETTLE_MAX_S, max(SETTLE_MIN_S, DAC_TAU_S * math.log(move / SETTLE_RESIDUAL_S)))
+# The phase decks' schedule (times from a session's start)
+WARM_CYCLES = 8           # from the operating point to the first window: from the operating point the
+                          # line's error and the spacings settle to within some 0.3 ps in 2 ns, and
+                          # drift some 0.3 ps more over the next 2 ns (bench duty at 50 %, tt, no
+                          # mismatch: design note "Benches quad and duty: a deck a point")
+LINE_CYCLES = 2           # the line's error at the start level
+VCTRL_SETTLE_CYCLES = 3   # after a VCTRL step: the line's error within 0.05 ps of its new level after three
+                          # cycles (the same run)
+LINE_GAIN_S_PER_V = -258e-12   # d(error)/dVCTRL for the first lock step only (bench charge, tt, 1 ps
+                               # step: 77.5 uA/V over 0.3 uA/ps); later steps are secants
+LOCK_TOL_S = 0.2e-12      # the line's error at the lock within this of the lock deck's zero
+MAX_LOCK_STEPS = 3
 
 
-def run_job(corner, seed, duty_in, tag):
-    """One job: lock, pre-trim, the trim's ends. Returns a JobResult; raises BenchError."""
-    path = corner.folder / f"job_{tag}.sp"
+def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
+    """A phase deck's session at held VCTRL and codes (duty, shift), SEL 0 at the start."""
+    def writer(p, power_up):
+        phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up)
+    return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift), duty, shift, writer)
+
+
+def within_lsb(a, b):
+    """Whether codes a and b ((duty codes, shift codes) each) differ by one code or less in every DAC."""
+    return all(abs(x - y) <= 1 for x, y in zip(a[0] + a[1], b[0] + b[1]))
+
+
+def predicted_point(plant, duty, shift, period=PERIOD):
+    """The Point that the plant (anchored at its measured reference point) predicts at codes
+    (duty, shift): high times and spacings from the DACs' tables; currents left at the reference's."""
+    h, r = plant.phases(duty, shift)
+    sp = [(r[(k + 1) % 4] - r[k] + (period if k == 3 else 0.0)) - period / 4 for k in range(4)]
+    ref = plant.ref
+    return Point(duty=tuple(duty), shift=tuple(shift), high=list(h), rise=list(r), spacing=sp,
+                 currents=ref.currents, lock_current=ref.lock_current, pfd_error=ref.pfd_error,
+                 t_from=math.nan, drift=math.nan, pfd_error_n=ref.pfd_error_n)
+
+
+def run_job(corner, seed, duty_in, tag, lock=None):
+    """One job: the lock deck (unless `lock`, run_lock's result, is given), the pre-trim session
+    (the line's lock at a held VCTRL, the pre-trim window), then a session a code point until the
+    trim's end A on the plant is a measured point (at most MAX_POINTS); end B, one round of
+    decisions later, predicted from end A by the plant. Returns a JobResult; raises BenchError."""
     res = JobResult(tag=tag, seed=seed, duty_in=duty_in, band=corner.band)
-    s = Session(corner, seed, duty_in, path, corner.v_start)
     try:
-        s.run_to(T_START - 0.3 * PERIOD)
-        levels, currents = [], []
-        for n in range(MAX_LOCK_WINDOWS):
-            cur, err = lock_window(s, LOCK_CYCLES)
-            levels.append(s.vctrl)
-            currents.append(cur)
+        if lock is None:
+            lock = run_lock(corner, seed, tag)
+        e0, k_lock, _, lock_pts, lock_pu = lock
+        res.lock_zero, res.lock_slope, res.lock_points = e0, k_lock, lock_pts
+        res.power_up = int(lock_pu)
+        top, extra, draws = corner.top(seed, PHASE_TOP, tag)
+        s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p0.sp", corner.v_start,
+                          MID_DUTY, MID_SHIFT)
+    except (MeasureError, ValueError) as error:
+        raise JobFailed(f"{tag}: {error}", res) from error
+    except BenchError as error:
+        raise JobFailed(str(error), res) from error
+    try:
+        s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
+        er, ef = line_window(s, LINE_CYCLES)
+        levels, errs = [s.vctrl], [(er + ef) / 2]
+        v = s.vctrl + (e0 - errs[-1]) / LINE_GAIN_S_PER_V
+        for n in range(MAX_LOCK_STEPS):
+            s.set(vctrl=v)
+            s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
+            pre = figure_window(s)
+            levels.append(v)
+            errs.append((pre.pfd_error + pre.pfd_error_n) / 2)
             res.lock_windows = n + 1
-            if abs(cur) <= LOCK_TOL_A:
+            if abs(errs[-1] - e0) <= LOCK_TOL_S:
                 break
-            s.set(vctrl=next_vctrl(levels, currents))
-            s.run_to(s.now + VCTRL_SETTLE_S)
+            g = (errs[-1] - errs[-2]) / (levels[-1] - levels[-2])
+            if not (g < 0 and 0.25 <= g / LINE_GAIN_S_PER_V <= 4):
+                g = LINE_GAIN_S_PER_V
+            v = levels[-1] + (e0 - errs[-1]) / g
         else:
-            raise BenchError(f"{tag}: no lock within {MAX_LOCK_WINDOWS} windows "
-                             f"(levels {levels}, currents {[c * 1e9 for c in currents]} nA)")
-        pre = figure_window(s)
-        if abs(pre.lock_current) > LOCK_CHECK_A:
-            raise BenchError(f"{tag}: the pre-trim window's net current {pre.lock_current * 1e9:.1f} nA "
-                             f"leaves the lock (limit {LOCK_CHECK_A * 1e9:.0f} nA)")
+            raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within "
+                             f"{LOCK_TOL_S * 1e12:.2f} ps of the lock deck's {e0 * 1e12:+.3f} ps after "
+                             f"{MAX_LOCK_STEPS} steps (levels {levels})")
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
-        res.sim_ns = (s.now + s.offset) * 1e9
+        printed = s.close()
+        res.sim_ns += (s.now + s.offset) * 1e9
+        res.power_up += int(s.power_up)
+        for key, value in printed.items():
+            want = draws.get(f"xdut.{key}", 0.0)
+            if abs(value - want) > 1e-9:
+                raise BenchError(f"{tag}: ngspice holds {value:.6g} V on xdut.{key}, the draw was {want:.6g} V")
+        res.draws = printed
         dh, dr, vs, vh = corner.tables
         a, b, powers = [1.0] * 4, [1.0] * 4, [1.0] * 4
         trips, _ = measured_trips(pre)
         plant = BenchPlant(PERIOD, pre, dh, dr, vs, vh, a, b, trips)
-        measured = {}
         last = pre
-        for n in range(MAX_POINTS + 1):
-            end_a, end_b, slots = dither_ends(plant)
-            todo = [c for c in (end_a, end_b) if c not in measured]
-            if not todo:
-                res.ends = [measured[end_a], measured[end_b]]
-                res.slots, res.trips = slots, plant.trips
-                break
-            if n == MAX_POINTS:
-                # not converged: the last two points stand as the ends, and the job says so
-                pts = list(measured.values())
-                res.ends = pts[-2:] if len(pts) >= 2 else [pts[-1], pts[-1]]
-                res.slots, res.trips, res.converged = slots, plant.trips, 0
-                break
-            duty, shift = todo[0]
-            settle = settle_for(plant, duty, shift)
-            s.set(duty=duty, shift=shift)
-            s.run_to(s.now + settle)
+        end_a, end_b, slots = dither_ends(plant)
+        for n in range(MAX_POINTS):
+            duty, shift = end_a
+            s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p{n + 1}.sp", res.vctrl,
+                              duty, shift)
+            s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
             p = figure_window(s, centre=pre.rise[0])
-            measured[(duty, shift)] = p
+            s.close()
+            res.sim_ns += (s.now + s.offset) * 1e9
+            res.power_up += int(s.power_up)
             res.points += 1
             res.points_seen.append(p)
             res.disagreements.append(len(check_decisions(plant, p)))
@@ -962,9 +1208,16 @@ def run_job(corner, seed, duty_in, tag):
             plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, a, b, trips)
             res.powers = list(powers)
             last = p
-        res.draws = s.close()
-        res.sim_ns = (s.now + s.offset) * 1e9
-        res.power_up = int(s.power_up)
+            end_a, end_b, slots = dither_ends(plant)
+            if within_lsb(end_a, (p.duty, p.shift)) and within_lsb(end_b, (p.duty, p.shift)):
+                # the measured point lies within one code of both ends of the final dither on the
+                # plant rebuilt from it: it stands as end A; end B is the dither's other end
+                break
+        else:
+            res.converged = 0
+        other = next((c for c in (end_b, end_a) if c != (last.duty, last.shift)), (last.duty, last.shift))
+        res.ends = [last, predicted_point(plant, *other)]
+        res.slots, res.trips = slots, plant.trips
     except (MeasureError, ValueError) as error:
         s.kill()
         raise JobFailed(f"{tag}: {error}", res) from error
@@ -977,23 +1230,24 @@ def run_job(corner, seed, duty_in, tag):
     return res
 
 
-def parallel():
-    """Sessions side by side: KNIQ_PARALLEL, else KNIQ_JOBS, else 4. Each session is one
-    single-threaded ngspice. CI's default is 4: a corner's 20 seeds then take five rounds and
-    its five input duties two, on half of CI's eight cores, while the spec phase's other benches
-    (each its own process or pool) keep the other half; more would only stretch those benches'
-    wall time in the first rounds, which bench loop's chain already sets."""
-    value = os.environ.get("KNIQ_PARALLEL", os.environ.get("KNIQ_JOBS", "4"))
+def parallel(default=4):
+    """Sessions side by side: KNIQ_PARALLEL, else KNIQ_JOBS, else `default`. Each session is one
+    single-threaded ngspice. Bench duty's default in CI is 3 (its five inputs in two rounds at each
+    of three corners: nine ngspice while the spec phase's other benches, bench loop's chain first,
+    keep the rest of the eight cores)."""
+    value = os.environ.get("KNIQ_PARALLEL", os.environ.get("KNIQ_JOBS", str(default)))
     if not value.isdigit() or int(value) < 1:
         raise BenchError(f"KNIQ_PARALLEL={value!r} is not a count")
     return int(value)
 
 
-def run_all(corner, jobs):
-    """Run the jobs (seed, duty_in, tag) side by side; returns (results in job order, failures)."""
+def run_all(corner, jobs, lock=None, workers=4):
+    """Run the jobs (seed, duty_in, tag) side by side, parallel(workers) at once (lock: one lock
+    deck's result for every job, where the jobs share their draws); returns (results in job order,
+    failures)."""
     results, failures = [None] * len(jobs), []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel()) as ex:
-        futs = {ex.submit(run_job, corner, *job): i for i, job in enumerate(jobs)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel(workers)) as ex:
+        futs = {ex.submit(run_job, corner, *job, lock=lock): i for i, job in enumerate(jobs)}
         for f in concurrent.futures.as_completed(futs):
             i = futs[f]
             try:
@@ -1026,7 +1280,8 @@ def print_partial(r):
 def print_job(r, prefix):
     """The per-job lines: lock, codes, spacings, duties, trips."""
     out = [f"{prefix}_vctrl_v = {r.vctrl:.6f}", f"{prefix}_band = {r.band}",
-           f"{prefix}_lock_current_na = {r.lock_current * 1e9:.2f}",
+           f"{prefix}_lock_zero_ps = {r.lock_zero * 1e12:.3f}",
+           f"{prefix}_lock_slope_na_per_ps = {r.lock_slope * 1e-12 * 1e9:.1f}",
            f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
            f"{prefix}_static_error_falling_ps = {r.pre.pfd_error_n * 1e12:.3f}",
            f"{prefix}_static_error_mean_ps = {(r.pfd_error + r.pre.pfd_error_n) / 2 * 1e12:.3f}",
@@ -1045,9 +1300,11 @@ def print_job(r, prefix):
             out.append(f"{prefix}_end_{e}_spacing{k}_ps = {p.spacing[k] * 1e12:.3f}")
         for k in range(4):
             out.append(f"{prefix}_end_{e}_duty_ph{90 * k}_pct = {p.high[k] / PERIOD * 100:.3f}")
-        out.append(f"{prefix}_end_{e}_drift_ps = {p.drift * 1e12:.3f}")
-        out.append(f"{prefix}_end_{e}_lock_current_na = {p.lock_current * 1e9:.2f}")
-        out.append(f"{prefix}_end_{e}_static_error_ps = {p.pfd_error * 1e12:.3f}")
+        if e == "a":
+            out.append(f"{prefix}_end_a_drift_ps = {p.drift * 1e12:.3f}")
+            out.append(f"{prefix}_end_a_static_error_ps = {p.pfd_error * 1e12:.3f}")
+        else:
+            out.append(f"{prefix}_end_b_predicted = 1")
     for k in range(4):
         t = r.trips[k]
         out.append(f"{prefix}_trips_slice{k}_ps: duty {(t[0] - PERIOD / 2) * 1e12:+.3f} / "

@@ -3,15 +3,18 @@
 and after the per-phase trim, as the figure definitions give it (transistors; ngspice).
 
 Run by the sign-off command as a command bench (one run a corner), or by `tclsh scripts/deck.tcl
-quad CORNER` (`make quad`: every corner). SEEDS fixed seeds (`.option seed`), every transistor's
-delvtrand drawn from agauss(0, 20 mV / sqrt(nfin)), kit cells' transistors too. A job a seed at a
-50 % input (benches/ppbench.py gives the procedure): the whole IP at the loop's own lock for that
-seed (VCTRL held where both PFDs' and pumps' net charge a cycle is zero, PFDs and pumps as
-transistors with the seed's draws, in the same deck); the rising spacings PH0 -> PH90 -> PH180 ->
-PH270 -> PH0 at the buffers' outputs (8 fF each, the IP's detector slices as their load), each the
-mean over 8 cycles, minus 62.5 ps; pre-trim at the middle codes (duty 256, shift 64); trimmed at
-both ends of the final dither where the per-phase trim (TrimPP) settles, for each phase the end
-with the larger error. For each phase abs(mean) + 3 sigma over the seeds; the worst of four:
+quad CORNER` (`make quad`: every corner). SEEDS fixed seeds, every transistor's delvtrand drawn from
+a normal distribution of sigma 20 mV / sqrt(nfin) from the seed and the device's path
+(kniq.mismatch.Unique), kit cells' transistors too. A job a seed at a 50 % input
+(benches/ppbench.py gives the procedure): the lock deck (both PFDs, pumps and the bias as
+transistors with the seed's draws) gives the error at which their net charge is zero; the phase
+decks (line, buffers, DACs and detector slices with the same seed's draws) hold VCTRL where the
+line shows that error, the loop's own lock for that seed; the rising spacings PH0 -> PH90 -> PH180
+-> PH270 -> PH0 at the buffers' outputs (8 fF each, the IP's detector slices as their load), each
+the mean over 8 cycles, minus 62.5 ps; pre-trim at the middle codes (duty 256, shift 64); trimmed
+at the codes where the per-phase trim (TrimPP) settles (end A, measured) and one round of
+decisions later (end B, predicted from end A by the DACs' tables), for each phase the end with the
+larger error. For each phase abs(mean) + 3 sigma over the seeds; the worst of four:
 
     qerr_pretrim_ps, qerr_trim_ps          the figures (worst phase)
     qerr_pretrim_ph<k>_ps, qerr_trim_ph<k>_ps, *_mean_ps, *_sigma_ps   each phase
@@ -97,9 +100,10 @@ def main():
         st = np.array([r.pfd_error for r in results]) * 1e12
         print(f"static_error_mean_ps = {st.mean():.3f}")
         print(f"static_error_sigma_ps = {st.std(ddof=1):.3f}")
-        draws = [r.draws.get("xcmp0.nin_p") for r in results]
+        draws = [r.draws.get(pb.PROBES[0]) for r in results]
         print(f"distinct_draws = {len(set(draws))}")
         print(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
+        print(f"converged_jobs = {sum(r.converged for r in results)}")
     print(f"jobs_failed = {len(failures)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:

@@ -1,7 +1,8 @@
 """Tests of the measurement and plant code of benches quad and duty on the per-phase trim
 (benches/ppbench.py, benches/quad.py, benches/duty.py): window means, edge places, high times,
-the slices' quantities and trips, the lock's secant, the plant, the DACs' scales, the dither's
-ends, the decisions' check, the worse end, the code drivers and the benches' arguments. Known
+the slices' quantities and trips, the plant, the DACs' scales, the dither's ends, the decisions'
+check, the worse end, the code drivers, the benches' arguments, the decks' derived tops, the lock
+deck's drivers and its charge line. Known
 answers, unequal values in both orders, garbled input."""
 
 import math
@@ -152,26 +153,6 @@ def test_measured_trips_one_point_and_two():
 
 
 # ---- the lock's secant
-
-def test_next_vctrl_first_step_and_secant():
-    # +77 nA at 0.25 V on the nominal slope: 1 mV higher
-    assert pb.next_vctrl([0.25], [77e-9]) == pytest.approx(0.251)
-    # a secant of slope -100 nA/mV through (0.251, -50 nA): 0.5 mV lower
-    assert pb.next_vctrl([0.25, 0.251], [50e-9, -50e-9]) == pytest.approx(0.2505)
-    # both orders of the levels give the same zero
-    assert pb.next_vctrl([0.251, 0.25], [-50e-9, 50e-9]) == pytest.approx(0.2505)
-
-
-def test_next_vctrl_refuses_a_rising_curve_and_garbled_input():
-    with pytest.raises(MeasureError):
-        pb.next_vctrl([0.25, 0.251], [-50e-9, 50e-9])
-    with pytest.raises(MeasureError):
-        pb.next_vctrl([0.25, 0.25], [50e-9, 40e-9])
-    with pytest.raises(MeasureError):
-        pb.next_vctrl([], [])
-    with pytest.raises(MeasureError):
-        pb.next_vctrl([0.25], [math.nan])
-
 
 def test_pfd_error_sign():
     ref = 1e-9 + np.arange(8) * T
@@ -343,3 +324,130 @@ def test_duty_tables_power_and_its_fit():
     assert pb.duty_power("tt", 256, 384, -1 * PS) is None          # the wrong sign
     assert pb.duty_power("tt", 200, 300, 1 * PS) is None           # across the middle
     assert pb.duty_power("tt", 256, 384, 60 * PS) is None          # more than any power gives
+
+
+# ---- the decks' tops, derived from kniq_ana's text
+
+ANA = """.subckt kniq_ana CKP CKN PH0 CKL DET0 ICP0 ICP1 ICP2 ICP3 PRESET EN VDD VSS
++ EARLY EARLY_N
+* a comment line
+xline CKP CKN ref ref_n fb fb_n bi0 VDD VSS kniq_line
+xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
+xpfdn ref_n fb_n upn upbn dnn dnbn early_n VDD VSS pfd_clr kniq_pfd
+xearly_n_load VSS VDD early_n early_n_dummy INVx1_ASAP7_75t_R
+xcp up upb dn dnb ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
+xcpn upn upbn dnn dnbn ICP0 ICP1 ICP2 ICP3 PRESET vctrl vmid vbncp vbpcp VDD VSS kniq_cp
+xlcap vctrl VDD VSS kniq_lcap
+xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
+xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
+xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
+xdivin VSS VDD ref ref_d INVx1_ASAP7_75t_R
+xdiv ref_d CKL VDD VSS kniq_div8
+xdumin_fb VSS VDD fb fb_d INVx1_ASAP7_75t_R
+xdumld_fb VSS VDD fb_d fb_dd INVx1_ASAP7_75t_R
+xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
+xdumld_rn VSS VDD ref_n_d ref_n_dd INVx1_ASAP7_75t_R
+xdumin_fn VSS VDD fb_n fb_n_d INVx1_ASAP7_75t_R
+xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
+xbuf0 bi0 PH0 VDD VSS kniq_buf
+xdet0 PH0 PH0 EN EN detp0 detn0 vbncp VDD VSS kniq_qdet_pp
+xcmp0 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
+xcmp1 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
+xcmp2 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
+xcmp3 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
+cw_ref ref VSS {c_wire*wire_k}
+cw_bi0 bi0 VSS {c_wire*wire_k}
+cw_vctrl vctrl VSS {c_wire*wire_k}
+.ends kniq_ana
+"""
+
+
+def test_phase_top_drops_the_pumps_capacitor_divider_and_comparators_and_their_ports():
+    text = pb.phase_top(ANA)
+    head = text.splitlines()[0].split()
+    assert head[:2] == [".subckt", pb.PHASE_TOP]
+    assert head[2:] == ["CKP", "CKN", "PH0", "PRESET", "EN", "VDD", "VSS", "EARLY", "EARLY_N"]
+    names = {l.split()[0] for l in text.splitlines()[1:-1]}
+    assert not names & set(pb.PHASE_DROP)
+    assert {"xline", "xpfd", "xpfdn", "xbias", "xbuf0", "xdet0", "xdivin", "cw_ref", "cw_bi0"} <= names
+    assert "* a comment line" not in text
+
+
+def test_lock_top_keeps_the_loop_side_and_its_wires_alone():
+    text = pb.lock_top(ANA)
+    lines = text.splitlines()
+    assert lines[0].split()[2:] == list(pb.LOCK_PORTS)
+    names = {l.split()[0] for l in lines[1:-1]}
+    assert names == set(pb.LOCK_KEEP) | {"cw_ref", "cw_vctrl"}
+
+
+def test_a_top_that_lacks_a_block_is_refused():
+    with pytest.raises(pb.BenchError):
+        pb.phase_top(ANA.replace("xdiv ref_d CKL VDD VSS kniq_div8\n", ""))
+    with pytest.raises(pb.BenchError):
+        pb.lock_top(ANA.replace("xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R\n", ""))
+    with pytest.raises(pb.BenchError):
+        pb.ana_body(".subckt other A\n.ends\n")
+
+
+# ---- the lock deck's drivers and its charge line
+
+def test_driver_pwl_edges_offsets_and_inversion():
+    pts = pb.driver_pwl(0.2e-9, T, 4, 30 * PS, 0.7, (0.0, 2 * PS), 0.2e-9 + 2 * T, False)
+    assert pts[0] == (0.0, 0.0)
+    rises = [t for (t, v), (_, w) in zip(pts[1::2], pts[2::2]) if v == 0.0 and w == 0.7]
+    assert rises == pytest.approx([0.2e-9, 0.2e-9 + T, 0.2e-9 + 2 * T + 2 * PS, 0.2e-9 + 3 * T + 2 * PS])
+    falls = [t for (t, v), (_, w) in zip(pts[1::2], pts[2::2]) if v == 0.7 and w == 0.0]
+    assert falls[0] == pytest.approx(0.2e-9 + T / 2)
+    inv = pb.driver_pwl(0.2e-9, T, 2, 30 * PS, 0.7, (0.0, 0.0), 1.0, True)
+    assert inv[0] == (0.0, 0.7) and inv[1] == (pytest.approx(0.2e-9), 0.7) and inv[2][1] == 0.0
+    with pytest.raises(MeasureError):
+        pb.driver_pwl(0.2e-9, T, 2, 30 * PS, 0.7, (0.0, -0.3e-9), 0.2e-9 + T, False)
+
+
+def test_charge_zero_on_a_known_line_in_both_orders():
+    k = 0.25e-6 / PS
+    pts = [(0.0, k * (0.0 + 1.9 * PS)), (2 * PS, k * (2 * PS + 1.9 * PS))]
+    for order in (pts, pts[::-1]):
+        e0, slope = pb.charge_zero(order)
+        assert e0 == pytest.approx(-1.9 * PS, abs=1e-16)
+        assert slope == pytest.approx(k)
+
+
+def test_charge_zero_refuses_a_wrong_slope_and_garbled_points():
+    k = 0.25e-6 / PS
+    with pytest.raises(MeasureError):
+        pb.charge_zero([(0.0, 0.0), (2 * PS, -k * 2 * PS)])      # falls with the error: wrong sign
+    with pytest.raises(MeasureError):
+        pb.charge_zero([(0.0, 0.0), (2 * PS, 10 * k * 2 * PS)])  # ten times the nominal
+    with pytest.raises(MeasureError):
+        pb.charge_zero([(1 * PS, 0.1e-6), (1 * PS, 0.2e-6)])
+    with pytest.raises(MeasureError):
+        pb.charge_zero([(0.0, float("nan")), (2 * PS, 0.5e-6)])
+    with pytest.raises(MeasureError):
+        pb.charge_zero([(0.0, 0.1e-6)])
+
+
+# ---- the dither's other end, predicted from the measured end
+
+def test_predicted_point_moves_the_phases_by_the_tables():
+    plant = linear_plant([(T / 2, T / 2, T / 4, T / 4)] * 4)
+    ref = plant.ref
+    duty = (266, 256, 256, 256)      # PH0: 2 ps more high time, rising edge 1 ps earlier
+    shift = (64, 64, 69, 64)         # PH180: rising edge 2 ps earlier
+    p = pb.predicted_point(plant, duty, shift)
+    assert p.duty == duty and p.shift == shift
+    assert p.high[0] - ref.high[0] == pytest.approx(2 * PS)
+    assert p.high[1:] == pytest.approx(ref.high[1:])
+    # spacings: PH270 -> PH0 shorter by 1 ps, PH0 -> PH90 longer by 1 ps; PH90 -> PH180 shorter by
+    # 2 ps, PH180 -> PH270 longer by 2 ps
+    want = [ref.spacing[0] + 1 * PS, ref.spacing[1] - 2 * PS, ref.spacing[2] + 2 * PS, ref.spacing[3] - 1 * PS]
+    assert p.spacing == pytest.approx(want, abs=1e-18)
+
+
+def test_within_lsb_in_both_orders():
+    a = ((256, 256, 256, 256), (64, 64, 64, 64))
+    b = ((257, 255, 256, 256), (64, 65, 63, 64))
+    c = ((258, 256, 256, 256), (64, 64, 64, 64))
+    assert pb.within_lsb(a, b) and pb.within_lsb(b, a)
+    assert not pb.within_lsb(a, c) and not pb.within_lsb(c, a)
