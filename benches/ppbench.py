@@ -478,6 +478,40 @@ def refit(corner, p, q, plant, powers):
     return a, b, powers
 
 
+def measured_tables(points, k, base_dh, base_dr, vs, vh, b_k):
+    """Phase k's duty tables (dh, dr) through the job's own measured points: the duty DAC's part of
+    each point's high time and rising edge (the shift DAC's predicted part, scale b_k, taken off),
+    interpolated linearly between the codes measured, and outside them the base tables' shape
+    (bench act's, as refitted) from the nearest measured code. Where the measured high times are
+    not monotonic in the code (or fewer than two codes were measured) the base tables stand.
+    Returns (dh, dr) as tuples over every code."""
+    by_code = {}
+    for p in points:
+        u, v = p.duty[k], p.shift[k]
+        by_code.setdefault(u, []).append((p.high[k] - b_k * vh[v], p.rise[k] + b_k * vs[v]))
+    codes = sorted(by_code)
+    if len(codes) < 2:
+        return tuple(base_dh), tuple(base_dr)
+    hs = [float(np.mean([x[0] for x in by_code[u]])) for u in codes]
+    rs = [float(np.mean([x[1] for x in by_code[u]])) for u in codes]
+    steps = np.diff(hs)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        return tuple(base_dh), tuple(base_dr)
+    n = len(base_dh)
+    dh, dr = [], []
+    for c in range(n):
+        if c <= codes[0]:
+            dh.append(hs[0] + base_dh[c] - base_dh[codes[0]])
+            dr.append(rs[0] + base_dr[c] - base_dr[codes[0]])
+        elif c >= codes[-1]:
+            dh.append(hs[-1] + base_dh[c] - base_dh[codes[-1]])
+            dr.append(rs[-1] + base_dr[c] - base_dr[codes[-1]])
+        else:
+            dh.append(float(np.interp(c, codes, hs)))
+            dr.append(float(np.interp(c, codes, rs)))
+    return tuple(dh), tuple(dr)
+
+
 def dither_ends(plant, max_slots=MAX_SLOTS):
     """(end A, end B, slots): end A the codes where TrimPP freezes on the plant, end B the codes of
     the means one more round of the searches' decisions later (the other end of the final dither;
@@ -1095,6 +1129,7 @@ class JobResult:
     points_seen: list = field(default_factory=list)   # every code point measured, in order
     powers: list = None    # the duty tables' powers a phase at the end
     gains: list = None
+    plant_note: str = ""   # why the search ended unsettled on its plant, if it did
 
 
 # The phase decks' schedule (times from a session's start)
@@ -1116,6 +1151,17 @@ def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
     def writer(p, power_up):
         phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up)
     return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift), duty, shift, writer)
+
+
+CONVERGE_S = 0.15e-12     # a point stands as end A where the trim's freeze on the plant rebuilt from it
+                          # moves no high time or spacing by more than this (quad seed 4 at tt, commit
+                          # d3dab65: four points, the last within three codes and some 0.3 ps of the
+                          # freeze; design note "Benches quad and duty: a deck a point")
+
+
+def phases_within(a, b, tol=CONVERGE_S):
+    """Whether Points a and b have every high time and every spacing within tol (s) of each other."""
+    return all(abs(x - y) <= tol for x, y in zip(list(a.high) + list(a.spacing), list(b.high) + list(b.spacing)))
 
 
 def within_lsb(a, b):
@@ -1204,14 +1250,29 @@ def run_job(corner, seed, duty_in, tag, lock=None):
             res.disagreements.append(len(check_decisions(plant, p)))
             a, b, powers = refit(corner, p, last, plant, powers)
             trips, res.gains = measured_trips(p, last)
-            tabs = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
-            plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, a, b, trips)
+            base = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
+            # each phase's duty tables through every point measured so far (the refitted tables'
+            # shape outside them), at scale 1 (design note "Benches quad and duty: a deck a point")
+            tabs = [measured_tables([pre] + res.points_seen, k, base[k][0], base[k][1], vs, vh, b[k])
+                    for k in range(4)]
+            tabs = [(th, tr) if (th, tr) != (tuple(base[k][0]), tuple(base[k][1])) else
+                    (tuple(a[k] * x for x in base[k][0]), tuple(a[k] * x for x in base[k][1]))
+                    for k, (th, tr) in enumerate(tabs)]
+            plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, [1.0] * 4, b, trips)
             res.powers = list(powers)
             last = p
-            end_a, end_b, slots = dither_ends(plant)
-            if within_lsb(end_a, (p.duty, p.shift)) and within_lsb(end_b, (p.duty, p.shift)):
-                # the measured point lies within one code of both ends of the final dither on the
-                # plant rebuilt from it: it stands as end A; end B is the dither's other end
+            try:
+                end_a, end_b, slots = dither_ends(plant)
+            except MeasureError as error:
+                # the trim does not settle (or saturates) on the plant from the last point: the
+                # search ends there, not converged, and the last point stands as both ends
+                res.converged, res.plant_note = 0, str(error)
+                end_a = end_b = (p.duty, p.shift)
+                break
+            if within_lsb(end_a, (p.duty, p.shift)) or phases_within(predicted_point(plant, *end_a), p):
+                # the measured point lies within one code of where the trim freezes on the plant
+                # rebuilt from it, or that freeze would move no high time or spacing by more than
+                # CONVERGE_S: it stands as end A; end B is the dither's other end
                 break
         else:
             res.converged = 0
@@ -1287,7 +1348,8 @@ def print_job(r, prefix):
            f"{prefix}_static_error_mean_ps = {(r.pfd_error + r.pre.pfd_error_n) / 2 * 1e12:.3f}",
            f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
            f"{prefix}_trim_slots = {r.slots:.1f}",
-           f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}", f"{prefix}_power_up = {r.power_up}",
+           f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}",
+           f"{prefix}_plant_unsettled = {int(bool(r.plant_note))}", f"{prefix}_power_up = {r.power_up}",
            f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
     out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
     for k in range(4):

@@ -451,3 +451,43 @@ def test_within_lsb_in_both_orders():
     c = ((258, 256, 256, 256), (64, 64, 64, 64))
     assert pb.within_lsb(a, b) and pb.within_lsb(b, a)
     assert not pb.within_lsb(a, c) and not pb.within_lsb(c, a)
+
+
+def test_phases_within_a_tolerance_in_both_orders():
+    a = point(high=(125 * PS,) * 4)
+    b = point(high=(125.1 * PS, 125 * PS, 125 * PS, 125 * PS))
+    c = point(high=(125 * PS, 125 * PS, 125.3 * PS, 125 * PS))
+    d = point(rise=(0, 62.7 * PS, 125 * PS, 187.5 * PS))
+    assert pb.phases_within(a, b) and pb.phases_within(b, a)
+    assert not pb.phases_within(a, c) and not pb.phases_within(c, a)
+    assert not pb.phases_within(a, d) and not pb.phases_within(d, a)     # a spacing 0.2 ps off
+
+
+def test_measured_tables_pass_through_the_points_and_keep_the_shape_outside():
+    base_dh = tuple((c - 256) * 0.2 * PS for c in range(512))
+    base_dr = tuple(-(c - 256) * 0.1 * PS for c in range(512))
+    vs = tuple((c - 64) * 0.4 * PS for c in range(128))
+    vh = tuple((c - 64) * 0.05 * PS for c in range(128))
+    p1 = point(duty=(256, 256, 256, 256), shift=(64,) * 4, high=(110 * PS,) * 4)
+    # phase 1 at code 300 and shift 68: its high time 120 ps, 0.2 ps of it the shift DAC's
+    p2 = point(duty=(256, 300, 256, 256), shift=(64, 68, 64, 64), high=(110 * PS, 120.2 * PS, 110 * PS, 110 * PS),
+               rise=(0, 61.0 * PS, 125 * PS, 187.5 * PS))
+    dh, dr = pb.measured_tables([p1, p2], 1, base_dh, base_dr, vs, vh, 1.0)
+    assert dh[256] == pytest.approx(110 * PS) and dh[300] == pytest.approx(120 * PS)
+    assert dh[278] == pytest.approx(115 * PS)
+    assert dh[400] - dh[300] == pytest.approx(base_dh[400] - base_dh[300])
+    assert dh[100] - dh[256] == pytest.approx(base_dh[100] - base_dh[256])
+    # the rising edge: 61.0 ps at code 300 with 1.6 ps of shift (earlier) taken back off
+    assert dr[300] == pytest.approx(61.0 * PS + 1.6 * PS)
+    # phase 0 saw one code only: the base tables
+    assert pb.measured_tables([p1, p2], 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
+
+
+def test_measured_tables_fall_back_where_the_points_are_not_monotonic():
+    base_dh = tuple((c - 256) * 0.2 * PS for c in range(512))
+    base_dr = tuple(0.0 for c in range(512))
+    vs = vh = (0.0,) * 128
+    pts = [point(duty=(u, 256, 256, 256), high=(h * PS, 125 * PS, 125 * PS, 125 * PS))
+           for u, h in ((256, 110), (280, 118), (300, 116))]
+    assert pb.measured_tables(pts, 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
+    assert pb.measured_tables(pts[::-1], 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
