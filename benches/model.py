@@ -34,7 +34,7 @@ Block runs (transistors):
   bias     kniq_bias with the line as its load: VBN and VBP after a 10 mV VCTRL step, the time to
            half their change (the bias path's delay)
 
-Model (model/kniq/dll.py, plant.py; figures.md's definitions):
+Model (model/kniq/dll.py, plant.py; the figure definitions):
   bw_2ghz_mhz, bw_4ghz_mhz   closed-loop -3 dB from a line-delay disturbance to the line delay,
                              in the band the band search picks, with the pump-current table's code
                              (rtl/kniq_icp_table.svh), both edges locking
@@ -1028,7 +1028,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     print(f"model_error_pct = {err:.3f}")
 
 
-PRE_CYCLES = 20           # the static error's cycles before the step (figures.md)
+PRE_CYCLES = 20           # the static error's cycles before the step (the figure definitions)
 
 
 def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0,

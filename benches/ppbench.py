@@ -103,11 +103,12 @@ RSRC = 50.0
 CLOAD = 8e-15
 TMAX = "2p"               # the phase decks' largest step: at tt the same window at 1 and 2 ps gave spacings
                           # within 0.03 ps, high times within 0.01 ps and the slices' currents within 5 nA
-                          # (0.08 ps), at 0.6 of the CPU (design note "Benches quad and duty: a deck a
-                          # point"); 4 ps collapsed the time step at the receiver (the same note)
+                          # (0.08 ps), at 0.6 of the CPU (design note "Benches quad and duty: a lock deck
+                          # and a phase deck a code point"); 4 ps collapsed the time step at the receiver
+                          # (the same note)
 T_CLK = 0.2e-9            # the link clock's first edge
 T_STOP_MAX = 20e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up)
-MEAS_CYCLES = 8           # cycles of a figure window (figures.md: 8 or more)
+MEAS_CYCLES = 8           # cycles of a figure window (the figure definitions: 8 or more)
 SUB_CYCLES = 2            # cycles a SEL state within a figure window
 SUB_SKIP_S = 1 * PERIOD   # the first cycle of each SEL part is not used for the slice current: the first
                           # cycle after a SEL change is far off (up to 3.7 uA); the second and third
@@ -115,7 +116,7 @@ SUB_SKIP_S = 1 * PERIOD   # the first cycle of each SEL part is not used for the
                           # SEL 2 -1599 / -1600 nA)
 MAX_POINTS = 4            # code points after the pre-trim one (a session each): from a 40 % input the
                           # second point still left the duties 1 % from 50 (bench duty, tt, design note
-                          # "Benches quad and duty: a deck a point")
+                          # "Benches quad and duty: a lock deck and a phase deck a code point")
 MAX_SLOTS = 512           # TrimPP slots on a plant before it is called unsettled
 
 # bench loop's band and pump code at each corner (bench charge's CORNER_DEFAULTS), and the VCTRL
@@ -140,6 +141,7 @@ PHASES = ("ph0", "ph90", "ph180", "ph270")
 WAVES = (["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xdut.ref)", "v(xdut.fb)",
           "v(xdut.ref_n)", "v(xdut.fb_n)", "i(vvctrl)"] + [f"i(vhd{k})" for k in range(4)])
 PROBES = ("xdet0.ninv_a_n", "xbias.nref_sw")   # two devices whose offsets each session prints back
+DRAW_TOL_V = 1e-6         # ngspice prints them to six digits: a printed offset within 1 uV of its draw
 
 
 class BenchError(RuntimeError):
@@ -1136,14 +1138,33 @@ class JobResult:
 WARM_CYCLES = 8           # from the operating point to the first window: from the operating point the
                           # line's error and the spacings settle to within some 0.3 ps in 2 ns, and
                           # drift some 0.3 ps more over the next 2 ns (bench duty at 50 %, tt, no
-                          # mismatch: design note "Benches quad and duty: a deck a point")
+                          # mismatch: design note "Benches quad and duty: a lock deck and a phase deck a code point")
 LINE_CYCLES = 2           # the line's error at the start level
 VCTRL_SETTLE_CYCLES = 3   # after a VCTRL step: the line's error within 0.05 ps of its new level after three
                           # cycles (the same run)
 LINE_GAIN_S_PER_V = -258e-12   # d(error)/dVCTRL for the first lock step only (bench charge, tt, 1 ps
                                # step: 77.5 uA/V over 0.3 uA/ps); later steps are secants
 LOCK_TOL_S = 0.2e-12      # the line's error at the lock within this of the lock deck's zero
-MAX_LOCK_STEPS = 3
+MAX_LOCK_STEPS = 6        # VCTRL steps (a seed's line at tt started 19 ps from its lock: quad seed 8)
+MAX_VSTEP_V = 0.03        # the largest VCTRL step
+
+
+def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V, max_step=MAX_VSTEP_V):
+    """The next held VCTRL (V) of the lock search: where the line's error (s) would be e0 on the
+    secant of the last two levels, or on `gain` (s/V) from the only one or where the secant does
+    not fall with VCTRL within a factor of 4 of `gain`; the step held to max_step. Raises
+    MeasureError on unequal or empty lists or a value that is not finite."""
+    if len(levels) != len(errs) or not levels:
+        raise MeasureError("next_level: levels and errors must be of one length, one or more")
+    if not all(math.isfinite(x) for x in list(levels) + list(errs) + [e0]):
+        raise MeasureError("next_level: a value is not finite")
+    g = gain
+    if len(levels) >= 2 and levels[-1] != levels[-2]:
+        sec = (errs[-1] - errs[-2]) / (levels[-1] - levels[-2])
+        if sec < 0 and 0.25 <= sec / gain <= 4:
+            g = sec
+    step = (e0 - errs[-1]) / g
+    return levels[-1] + max(-max_step, min(max_step, step))
 
 
 def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
@@ -1156,12 +1177,25 @@ def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
 CONVERGE_S = 0.15e-12     # a point stands as end A where the trim's freeze on the plant rebuilt from it
                           # moves no high time or spacing by more than this (quad seed 4 at tt, commit
                           # d3dab65: four points, the last within three codes and some 0.3 ps of the
-                          # freeze; design note "Benches quad and duty: a deck a point")
+                          # freeze; design note "Benches quad and duty: a lock deck and a phase deck a code point")
 
 
 def phases_within(a, b, tol=CONVERGE_S):
     """Whether Points a and b have every high time and every spacing within tol (s) of each other."""
     return all(abs(x - y) <= tol for x, y in zip(list(a.high) + list(a.spacing), list(b.high) + list(b.spacing)))
+
+
+def check_draws(printed, draws, tag):
+    """Raise BenchError unless every offset that ngspice printed back ({path below xdut: V}) is
+    within DRAW_TOL_V of the job's draw for that device (0 where the job drew none), and every
+    probe was printed."""
+    missing = [p for p in PROBES if p not in printed]
+    if missing:
+        raise BenchError(f"{tag}: ngspice printed no offset for {', '.join(missing)}")
+    for key, value in printed.items():
+        want = draws.get(f"xdut.{key}", 0.0)
+        if not math.isfinite(value) or abs(value - want) > DRAW_TOL_V:
+            raise BenchError(f"{tag}: ngspice holds {value:.6g} V on xdut.{key}, the draw was {want:.6g} V")
 
 
 def within_lsb(a, b):
@@ -1203,32 +1237,32 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
         er, ef = line_window(s, LINE_CYCLES)
         levels, errs = [s.vctrl], [(er + ef) / 2]
-        v = s.vctrl + (e0 - errs[-1]) / LINE_GAIN_S_PER_V
-        for n in range(MAX_LOCK_STEPS):
-            s.set(vctrl=v)
-            s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
-            pre = figure_window(s)
-            levels.append(v)
-            errs.append((pre.pfd_error + pre.pfd_error_n) / 2)
-            res.lock_windows = n + 1
+        pre = None
+        for n in range(MAX_LOCK_STEPS + 1):
             if abs(errs[-1] - e0) <= LOCK_TOL_S:
+                # the line shows the lock deck's error: the pre-trim window, whose own error must too
+                pre = figure_window(s)
+                errs[-1] = (pre.pfd_error + pre.pfd_error_n) / 2
+                if abs(errs[-1] - e0) <= LOCK_TOL_S:
+                    break
+                pre = None
+            if n == MAX_LOCK_STEPS:
                 break
-            g = (errs[-1] - errs[-2]) / (levels[-1] - levels[-2])
-            if not (g < 0 and 0.25 <= g / LINE_GAIN_S_PER_V <= 4):
-                g = LINE_GAIN_S_PER_V
-            v = levels[-1] + (e0 - errs[-1]) / g
-        else:
+            s.set(vctrl=next_level(levels, errs, e0))
+            s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
+            er, ef = line_window(s, LINE_CYCLES)
+            levels.append(s.vctrl)
+            errs.append((er + ef) / 2)
+            res.lock_windows = n + 1
+        if pre is None:
             raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within "
                              f"{LOCK_TOL_S * 1e12:.2f} ps of the lock deck's {e0 * 1e12:+.3f} ps after "
-                             f"{MAX_LOCK_STEPS} steps (levels {levels})")
+                             f"{MAX_LOCK_STEPS} steps (levels {[round(x, 5) for x in levels]})")
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
         printed = s.close()
         res.sim_ns += (s.now + s.offset) * 1e9
         res.power_up += int(s.power_up)
-        for key, value in printed.items():
-            want = draws.get(f"xdut.{key}", 0.0)
-            if abs(value - want) > 1e-9:
-                raise BenchError(f"{tag}: ngspice holds {value:.6g} V on xdut.{key}, the draw was {want:.6g} V")
+        check_draws(printed, draws, tag)
         res.draws = printed
         dh, dr, vs, vh = corner.tables
         a, b, powers = [1.0] * 4, [1.0] * 4, [1.0] * 4
@@ -1252,23 +1286,29 @@ def run_job(corner, seed, duty_in, tag, lock=None):
             trips, res.gains = measured_trips(p, last)
             base = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
             # each phase's duty tables through every point measured so far (the refitted tables'
-            # shape outside them), at scale 1 (design note "Benches quad and duty: a deck a point")
+            # shape outside them), at scale 1 (design note "Benches quad and duty: a lock deck and a phase deck a code point")
             tabs = [measured_tables([pre] + res.points_seen, k, base[k][0], base[k][1], vs, vh, b[k])
                     for k in range(4)]
-            tabs = [(th, tr) if (th, tr) != (tuple(base[k][0]), tuple(base[k][1])) else
-                    (tuple(a[k] * x for x in base[k][0]), tuple(a[k] * x for x in base[k][1]))
-                    for k, (th, tr) in enumerate(tabs)]
-            plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, [1.0] * 4, b, trips)
+            scaled = [(tuple(a[k] * x for x in base[k][0]), tuple(a[k] * x for x in base[k][1])) for k in range(4)]
+            tabs = [t if t != (tuple(base[k][0]), tuple(base[k][1])) else scaled[k] for k, t in enumerate(tabs)]
             res.powers = list(powers)
             last = p
             try:
+                plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, [1.0] * 4, b,
+                                   trips)
                 end_a, end_b, slots = dither_ends(plant)
-            except MeasureError as error:
-                # the trim does not settle (or saturates) on the plant from the last point: the
-                # search ends there, not converged, and the last point stands as both ends
-                res.converged, res.plant_note = 0, str(error)
-                end_a = end_b = (p.duty, p.shift)
-                break
+            except MeasureError:
+                # the trim does not settle (or saturates) on the measured tables: the refitted
+                # tables in their place
+                try:
+                    plant = BenchPlant(PERIOD, p, [x[0] for x in scaled], [x[1] for x in scaled], vs, vh,
+                                       [1.0] * 4, b, trips)
+                    end_a, end_b, slots = dither_ends(plant)
+                except MeasureError as error:
+                    # on neither: the search ends at the last point, not converged
+                    res.converged, res.plant_note = 0, str(error)
+                    end_a = end_b = (p.duty, p.shift)
+                    break
             if within_lsb(end_a, (p.duty, p.shift)) or phases_within(predicted_point(plant, *end_a), p):
                 # the measured point lies within one code of where the trim freezes on the plant
                 # rebuilt from it, or that freeze would move no high time or spacing by more than

@@ -491,3 +491,35 @@ def test_measured_tables_fall_back_where_the_points_are_not_monotonic():
            for u, h in ((256, 110), (280, 118), (300, 116))]
     assert pb.measured_tables(pts, 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
     assert pb.measured_tables(pts[::-1], 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
+
+
+def test_check_draws_takes_six_printed_digits_and_refuses_another_draw():
+    draws = {"xdut.xdet0.ninv_a_n": 0.01770654, "xdut.xbias.nref_sw": -0.00424496}
+    pb.check_draws({"xdet0.ninv_a_n": 0.0177065, "xbias.nref_sw": -0.00424496}, draws, "t")
+    pb.check_draws({"xdet0.ninv_a_n": 0.0, "xbias.nref_sw": 0.0}, {}, "t")      # no mismatch
+    with pytest.raises(pb.BenchError):
+        pb.check_draws({"xdet0.ninv_a_n": 0.0187065, "xbias.nref_sw": -0.00424496}, draws, "t")
+    with pytest.raises(pb.BenchError):
+        pb.check_draws({"xdet0.ninv_a_n": 0.0177065}, draws, "t")                  # a probe missing
+    with pytest.raises(pb.BenchError):
+        pb.check_draws({"xdet0.ninv_a_n": 0.0, "xbias.nref_sw": 0.0}, draws, "t")  # drawn, not applied
+
+
+def test_next_level_nominal_secant_and_clamp():
+    g = pb.LINE_GAIN_S_PER_V
+    # one level: the nominal gain; the error 1 ps above the target wants VCTRL higher
+    v = pb.next_level([0.25], [1 * PS], 0.0)
+    assert v == pytest.approx(0.25 - 1 * PS / g) and v > 0.25
+    # two levels on a line of twice the nominal gain: the secant lands on the target
+    levels = [0.25, 0.251]
+    errs = [1 * PS, 1 * PS + 2 * g * 0.001]
+    v = pb.next_level(levels, errs, 0.0)
+    assert 1 * PS + 2 * g * (v - 0.25) == pytest.approx(0.0, abs=1e-18)
+    assert pb.next_level(levels[::-1], errs[::-1], 0.0) == pytest.approx(v)
+    # a secant that rises with VCTRL is not taken; a far target is held to the largest step
+    assert pb.next_level([0.25, 0.251], [1 * PS, 2 * PS], 0.0) == pytest.approx(0.251 - 2 * PS / g)
+    assert pb.next_level([0.25], [-40 * PS], 0.0) == pytest.approx(0.25 - pb.MAX_VSTEP_V)
+    with pytest.raises(MeasureError):
+        pb.next_level([0.25, 0.26], [1 * PS], 0.0)
+    with pytest.raises(MeasureError):
+        pb.next_level([0.25], [float("nan")], 0.0)
