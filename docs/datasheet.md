@@ -125,7 +125,8 @@ signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `si
 benches that a row of the specification uses (line, loop, model, djit, logic; not quad and duty, whose CPU time does not fit CI); the
 other benches (pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run
 with `make benches`, every bench at every corner; the line's 4 GHz spacing run with `make
-line-skew`; the trim benches quad and duty with `make quad` and `make duty` (benches/sweeps.toml).
+line-skew`; the trim bench quad with `make quad` (benches/sweeps.toml); bench duty is in the
+sign-off configuration (CI runs it at every corner) and `make duty` runs it too.
 
 ### Line (kniq_line: receiver, shaping cell, cells 0 to 4, dummy cell, band switches, tap stages; bench line)
 
@@ -978,51 +979,92 @@ cold start from it, are not built.
 
 ## Benches quad and duty on the per-phase trim
 
-Benches quad and duty (benches/quad.py, benches/duty.py; procedure in benches/ppbench.py; both
-[[bench]] entries of benches/sweeps.toml, not of the sign-off configuration, since a job costs some
-30 core-minutes and the 75 jobs of three corners do not fit CI; `make quad` and `make duty` at every
-corner) measure the
-quadrature and duty rows on the IP as it stands: kniq_ana whole (line, both PFDs and pumps, loop
-capacitor, bias, divider, buffers, the four kniq_ddac and kniq_sdac, the four kniq_qdet_pp slices
-and their kniq_cmp), transistors, schematic with estimated wire loads, 4 GHz through 50 ohm with
-15 ps edges, 8 fF on each phase, every code and control input from a kit INVx1. Bench quad: 20
-fixed seeds, delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every transistor, kit cells' too (the
-seed line before the header's); bench duty: 40, 45, 50, 55 and 60 % input, no mismatch.
+Bench duty (benches/duty.py, a [[bench]] of signoff/kniq.toml: CI runs it at every corner) and
+bench quad (benches/quad.py, a [[bench]] of benches/sweeps.toml: `make quad` at every corner; its
+60 jobs of three corners do not fit CI, signoff/pending quad-ci) measure the duty and quadrature
+rows on the IP as it stands; the procedure is benches/ppbench.py's. Transistors, schematic with
+estimated wire loads, 4 GHz through 50 ohm with 15 ps edges, 8 fF on each phase, every code and
+control input from a kit INVx1. Bench duty: 40, 45, 50, 55 and 60 % input, no mismatch. Bench
+quad: 20 fixed seeds at 50 %, each device's delvtrand drawn from a normal distribution of sigma
+20 mV / sqrt(nfin) from the seed and the device's own path (kniq.mismatch.Unique), kit cells'
+devices too, the same device the same offset in every deck of the job.
 
-A job (a seed or an input) is one continuous ngspice session through its pipe (one operating
-point; a power-up start where it fails), trap, largest step 1 ps:
+A job (an input or a seed) is a lock deck and a phase deck a code point, both tops derived from
+kniq_ana's own text (no cell changed):
 
-1. The loop's own lock: VCTRL held by the bench's source on the IP's net vctrl, moved by secant
-   steps until the source's mean current over 4 cycles (both PFDs' and pumps' net charge, with the
-   seed's draws) is within 60 nA; the pre-trim window's own must be within 120 nA. The 1 ps step:
-   at bench loop's 4 ps the net charge a cycle carries a solver error that bends the charge curve
-   (a false dip), at 2 ps some 80 nA remain, at 1 ps it agrees with 0.5 ps within 4 nA (section
-   "The loop's own charge curve").
-2. Pre-trim, at the middle codes (duty 256, shift 64): a 12-cycle window, the four rising spacing
-   errors (PHk -> PHk+1 less 62.5 ps, mean over 12 cycles) and the duties at the buffers' outputs;
-   during it SEL steps 0, 1, 2, 3 (three cycles each) and each slice's mean differential current
-   is read in the third cycle of each state from a 0 V source joining its integrating nodes (its
-   filtered outputs joined too): the slice at its own common mode with the two nodes held, with
-   no wait for its 8 ns settling.
-3. A plant (benches/ppbench.py, BenchPlant): each phase's high time and rising edge as measured,
-   the DACs' moves from the corner's tables (the duty DAC's: from the middle to bench act's end
-   figures as a power of the way there, the power fitted a phase to the session's own moves since
-   commit 7088dbf, two straight lines scaled a phase before it; the shift DAC's sampled table of
-   bench act, scaled a phase), and each slice's four trips (trip = quantity - current / gain, the gain the secant of two
-   points where the quantity moved 1 ps or more, else det_pp's nominal gain). TrimPP (the logic's
-   mirror) runs on it to settled; the two ends of the final dither are its frozen codes and the
-   means one more round of decisions later.
-4. Each end is set, the session waits 1.1 ns times ln(the plant's largest edge move / 0.05 ps)
-   (0.75 to 6 ns), and measures as in 2; the slices' signs there are checked against the plant's
-   decisions, the plant is rebuilt from the last two points and TrimPP run again, until both ends
-   of the plant's dither have been measured (at most four points; a job that does not converge
-   says so, `*_converged = 0`).
-5. Trimmed: for each phase the measured end with the larger error.
+1. **The lock deck** (1 ps largest step): the loop side alone (both PFDs and pumps, the bias, the
+   PFDs' clear, the loop-side taps' loads and their wire) at VCTRL held at the corner's start
+   level; ref, fb, ref_n and fb_n through four kniq_tap of the bench's own, each from a pulse
+   through a kit INVx1; fb and fb_n half a period after ref and ref_n, then 2 ps later. Two
+   two-cycle windows of the pumps' mean current against the PFDs' measured input errors give the
+   charge line; its zero is the error at which the loop rests. Bench duty runs it once a corner.
+2. **The pre-trim point**: a phase deck (kniq_ana less its pumps, loop capacitor, divider and
+   comparators; 2 ps largest step; VCTRL held; each slice's integrating nodes and its outputs held
+   together by 0 V sources, the first carrying the slice's mean differential current) at the
+   middle codes (duty 256, shift 64). After 8 cycles from its operating point, the line's error
+   (the mean at both PFDs' inputs) over 2 cycles; VCTRL steps until that error is within 0.2 ps of
+   the lock deck's zero: the loop's own lock. Its last 8-cycle window (SEL 0, 1, 2, 3, two cycles
+   each, the second read) gives the four rising spacing errors and the duties at the buffers'
+   outputs and each slice's current in each SEL state.
+3. **The plant** (BenchPlant): each phase's high time and rising edge at the latest point, the
+   duty DAC's moves through the job's own measured points (bench act's table, refitted, outside
+   them), the shift DAC's from bench act's sampled table, and each slice's four trips from its
+   currents. TrimPP (the logic's mirror) runs on it until it settles; its frozen codes are the next
+   point.
+4. **Each later point**: a phase deck at those codes and the lock's VCTRL, from its own operating
+   point (the DACs' ladders take their DC state at the new codes; no settling wait), 8 cycles, one
+   window as in 2; the plant is rebuilt and TrimPP run again, until the freeze on the plant
+   rebuilt from the last point lies within one code of it or moves no high time or spacing by more
+   than 0.15 ps (at most four points after the pre-trim one; `*_converged` says whether it got
+   there, `*_plant_unsettled` where TrimPP did not settle on a plant).
+5. **Trimmed**: end A, the last point (measured), and end B, the dither's other end one round of
+   decisions later, which the plant predicts from end A by the DACs' tables (not simulated); for
+   each phase the end farther from its target.
 
-Not in the decisions: the comparators' offsets (their inputs are held at zero difference); a
-chopped pair's mean cancels them to 0.0064 ps a mV or less (section "Trim error budget").
+Not in the decisions: the comparators' offsets (their inputs would sit at zero difference with the
+slices' nodes held; a chopped pair's mean cancels them to 0.0064 ps a mV or less, section "Trim
+error budget"), and the RTL's dead band (TrimPP's own). Design notes "Benches quad and duty: a
+lock deck and a phase deck a code point" (this procedure, its checks and costs) and "Benches quad
+and duty on the per-phase trim: the 1 ps step costs six times the CPU aimed at" (the one continuous
+session before it).
 
-### Runs (tt_0.70V_25C only; transistors; schematic with estimated wire loads)
+### Runs of this procedure (transistors; schematic with estimated wire loads)
+
+Scratch runs of benches/ppbench.py's run_lock and run_job (a script under build/ that gives them
+the header and netlist of `tclsh scripts/deck.tcl duty CORNER`; not committed), and two runs of
+bench duty itself through deck.tcl, on the trees named; up to eight ngspice at once. The procedure
+changed between them (noted in the table); the figures are those of the jobs' last measured
+points.
+
+| Run | Tree | Jobs | CPU a job | Pre-trim | Last point |
+|---|---|---|---|---|---|
+| A | d3dab65 less its last edits (2 warm-up cycles, two points) | duty 50 %, tt | 732 s | spacings -0.98 / +0.95 / -1.10 / +1.12 ps, duties 46.0 to 46.2 % | not settled: the window drifted 1.46 ps (two warm-up cycles: WARM_CYCLES is 8 since) |
+| B | d3dab65 less its last edits (8 warm-up cycles, two points) | duty 40 %, tt | 596 s | duties 35.1 / 34.4 / 56.8 / 57.5 % | 49.21 / 50.26 / 49.85 / 48.96 % |
+| B | the same | quad seed 2, tt | 750 s | spacings -7.06 / +4.04 / +10.86 / -7.84 ps, duties 40.4 to 50.6 % | spacings -0.60 / +0.85 / -1.39 / +1.13 ps, duties 48.4 to 50.4 % |
+| C | d3dab65 (four points) | quad seeds 3, 4, tt | 1729, 1281 s | seed 4: spacings -6.91 / -3.21 / +2.88 / +7.24 ps, duties 42.7 to 50.9 % | seed 3: spacings +0.57 / +0.28 / -0.40 / -0.42 ps, duties 49.95 to 50.67 %; seed 4: +0.38 / +0.14 / +0.57 / -1.07 ps, 49.71 to 49.97 % |
+| C | d3dab65, bench duty (deck.tcl) | duty 40 to 60 %, ss | 5285 s the bench | | every value 49.19 to 50.44 % (worst 0.82 % from 50) |
+| C | d3dab65, bench duty (deck.tcl) | duty 40 to 60 %, ff | 5407 s the bench | | 40 %: PH90 48.39 %; 60 %: PH270 48.86 %; 55 %: ended, TrimPP did not settle on its plant; 45 and 50 %: 49.75 to 50.37 % |
+| D | 957319f (each phase's duty tables through its measured points) | duty 40 %, tt; 60 %, ss; 40 %, ff | 1089, 1103, 1238 s | | tt 50.01 to 50.49 %; ss 49.03 to 50.15 %; ff 48.69 to 50.26 % |
+| D | the same | duty 60 %, ff | 815 s | | ended after two points (48.59 / 49.16 / 48.17 / 50.88 %): TrimPP did not settle on the plant of the measured tables (the refitted tables stand in there since cbd26a4) |
+| D | the same | quad seeds 7, 8, tt | | | seed 7 stopped by the offsets' check, which took ngspice's six printed digits for a second draw (1 uV tolerance since cbd26a4); seed 8's lock search ran out of its three steps: its line started 19 ps from the lock deck's error (six steps of 30 mV at most, on 2-cycle windows, since cbd26a4) |
+| D | the same | quad seeds 5, 6, tt | 1157, 1382 s | seed 6: spacings up to 4.68 ps, duties 44.7 to 50.4 % | seed 5: spacings +0.52 / +0.01 / -0.43 / -0.09 ps, duties 49.58 to 50.04 %; seed 6: -0.65 / -0.78 / -0.09 / +1.51 ps, 49.78 to 50.19 % |
+
+The lock deck without mismatch rests at -1.885 ps at tt (bench loop's closed loop: -1.871 ps, CI
+run of 2e0a2b6), +0.355 ps at ss (+0.279) and -2.298 ps at ff (-2.115). Where a search ends short
+of 50 % at ff, it does so at the duty DAC's top end (codes 466 to 488 of 511 for PH0 and PH90 at a
+40 % input): nine codes there moved PH0's high time by 8.3 % (20.8 ps), some 2.3 ps a code, where
+the row leaves 2.5 ps (signoff/pending, dac-range-short).
+
+### The first procedure: one continuous session a job
+
+Until commit d3dab65 a job was one continuous ngspice session of the whole kniq_ana at a 1 ps
+largest step: the lock by secant steps on the held source's current, a 12-cycle pre-trim window,
+and each code point set in the same session after a wait of 1.1 ns times ln(the plant's largest
+edge move / 0.05 ps). It cost some 27 to 45 core-minutes a job and reached no trimmed figure (runs
+below; design notes "Benches quad and duty on the per-phase trim: the 1 ps step costs six times the
+CPU aimed at" and "... the plant saturated the trim after the first point").
+
+#### Its runs (tt_0.70V_25C only; transistors; schematic with estimated wire loads)
 
 Every run below is `tclsh scripts/deck.tcl quad|duty tt_0.70V_25C 1 --seed-list ...|--duties ...`
 on the tree named, with kniq_ddac, kniq_sdac and kniq_qdet_pp put into signoff/kniq.toml's

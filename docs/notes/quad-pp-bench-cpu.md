@@ -25,3 +25,7 @@ windows; a second session at 2 ps for the trim (a second operating point, about 
 a truncation-error setting (trtol) in place of the uniform 1 ps step were not tried: either needs
 runs against the 1 ps session before it could stand. CI cannot carry 20 seeds and five input duties
 at three corners at this cost (some 75 jobs, 35 to 40 core-hours): signoff/pending, quad-duty-ci.
+
+**Since.** Commit d3dab65 splits a job into a lock deck at 1 ps and a phase deck a code point at 2 ps
+(design note "Benches quad and duty: a lock deck and a phase deck a code point"): bench duty runs in
+CI, bench quad stays out of it (signoff/pending, quad-ci).
