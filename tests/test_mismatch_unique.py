@@ -95,4 +95,13 @@ def test_garbled_netlists_are_refused():
     with pytest.raises(MismatchError):
         parse_subckts(".subckt a X\n.ends\n.subckt a Y\n.ends\n")
     with pytest.raises(MismatchError):
+        parse_subckts(".subckt a X\nN1 X X 0 0 nmos_lvt l=20n nfin=2\n.ends\n",
+                      ".subckt a X\nN1 X X 0 0 nmos_lvt l=20n nfin=3\n.ends\n")
+
+
+def test_a_kit_cell_repeated_in_the_same_words_is_read_once():
+    # the sign-off command's netlist holds a kit cell once for each cell that uses it
+    cells = parse_subckts(NETLIST + NETLIST.split("* test netlist\n")[1].split(".subckt pair")[0])
+    assert cells == parse_subckts(NETLIST)
+    with pytest.raises(MismatchError):
         draw_v(-1, "x.n1", 2)

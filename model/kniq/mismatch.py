@@ -90,8 +90,9 @@ def _joined(text):
 
 
 def parse_subckts(*texts):
-    """{name (lower case): (header line, body lines)} of every .subckt in the texts. Raises
-    MismatchError on a subcircuit defined twice or left open."""
+    """{name (lower case): (header line, body lines)} of every .subckt in the texts. A subcircuit
+    defined again in the same words is read once. Raises MismatchError on one defined twice in
+    other words, or left open."""
     cells = {}
     for text in texts:
         name, head, body = None, None, None
@@ -107,9 +108,11 @@ def parse_subckts(*texts):
             elif key == ".ends":
                 if name is None:
                     raise MismatchError(".ends outside a subcircuit")
-                if name in cells:
-                    raise MismatchError(f"subcircuit {name} is defined twice")
-                cells[name] = (head, body)
+                if name in cells and cells[name] != (head, body):
+                    raise MismatchError(f"subcircuit {name} is defined twice, not alike")
+                # the sign-off command's netlist repeats a kit cell once for each cell that uses
+                # it, each copy the same: one stands
+                cells.setdefault(name, (head, body))
                 name = None
             elif name is not None:
                 body.append(line)

@@ -228,12 +228,13 @@ that list. The last line of `signoff run` is the verdict: only SIGNOFF PASS is s
 SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py`, on
-benches/ppbench.py: one continuous ngspice session a mismatch seed or input duty, the whole IP at
-the loop's own lock, driven through ngspice's pipe) are not in the sign-off configuration: a job
-costs 27 to 45 core-minutes at the 1 ps step, some 35 to 40 core-hours for 20 seeds and five input
-duties at three corners, far more than CI's 120 minutes hold. `benches/sweeps.toml` holds both,
-`make quad` and `make duty` run them at every corner, and both rows stand in `signoff/pending` with
-the figures of their recorded runs (quad-duty-ci).
+benches/ppbench.py: a lock deck, both PFDs and pumps with the bias at 1 ps, for the error at which
+their net charge is zero, then a phase deck a code point, the line, buffers, DACs and detector
+slices at 2 ps at the loop's own lock, until the logic's per-phase trim settles) cost 12 to 20
+core-minutes a job. Bench duty's 15 jobs of three corners are in the sign-off configuration; bench
+quad's 60 (20 seeds a corner) are not, since they would need some 19 core-hours: `benches/sweeps.toml`
+holds it, `make quad` runs it at every corner, and its row stands in `signoff/pending` with the
+figures of its recorded runs (quad-ci).
 
 ## Set-up and use
 
