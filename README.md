@@ -59,57 +59,51 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 2e0a2b6 beside a copy of the shared
-folder (HOME an empty folder, CI=true, the machine otherwise idle): make test passed (588 tests
-passed, 31 listed misses as strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF
-OPEN, every failing item on the pending list (spec: 22 of 25 items passed, 2480 s; faults: 4 of 4
-caught, 1116 s; 3734 s, 62 minutes, from the start of .ci/run to its end, on 8 cores). The figures are read from each
-bench's log in build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml):
-their rows give the recorded runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG,
-schematics with estimated wire loads), "M" from the phase-domain model with its parameters from
-transistor block runs of the same bench at the same corner, "E" an estimate (model with transistor
-sensitivities and `.noise`), "STA" from the flow's static timing of the routed logic with the
-kit's Liberty.
+Figures of the run `bash .ci/run` on a clean clone of commit 6d1f302 beside a copy of the shared
+folder (HOME an empty folder, CI=true): make test passed (605 tests passed, 31 listed misses as
+strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the
+pending list (spec: 22 of 25 items passed, 3507 s; faults: 4 of 4 caught, 1360 s; 4976 s, 83
+minutes, from the start of .ci/run to its end, on 8 cores). For its first 25 minutes a run of bench
+quad at tt (eight ngspice at nice 19) shared the machine, taking what CI left idle; it was stopped
+then, unfinished, and gave no figure. The figures are read from each bench's log in
+build/signoff/kniq/spec. Bench quad is not in that run (benches/sweeps.toml): its rows give the
+scratch runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
+estimated wire loads), "M" from the phase-domain model with its parameters from transistor block
+runs of the same bench at the same corner, "E" an estimate (model with transistor sensitivities
+and `.noise`), "STA" from the flow's static timing of the routed logic with the kit's Liberty.
 
-What changed since the CI run of 207ace0 (52 minutes):
-- The per-phase trim is in the analog IP (kniq_ana, commit 362a710): four detector slices
-  (kniq_qdet_pp, slice k on PHk and PHk+1, one SEL, a comparator each: DET0..DET3), and on each
-  buffer input a 9-bit duty DAC (kniq_ddac) and a 7-bit shift DAC that moves both edges alike
-  (kniq_sdac), in place of the pair-mode detector, the buffer-input duty DACs and the quadrature
-  DACs. No logic drives the new codes yet: bench loop holds every duty code at 256, every shift code
-  at 64 and SEL at 1 (the correction integrators' image no longer acts in its deck; the per-phase
-  loops in RTL are not built: signoff/pending, trim-per-phase, loop-cosim-ctrl). Power in lock rose
-  from 1.03 to 1.23 mW at tt; bench djit 1.87 / 1.85 / 1.52 ps (1.89 / 2.03 / 1.44 before).
-- Bench loop runs at a largest time step by corner, 2 ps at tt and ss and 1.5 ps at ff (4 ps
-  before, ff rerun at 3 ps): the loop now rests in one state after the 40 ps step (the mean error
-  over the last 20 cycles within 0.002 / 0.011 / 0.001 ps of the static error, against 1.40 ps off at
-  tt before) and model_agreement at tt went from 58.3 to 26.0 % (design note "Bench loop: the
-  largest time step by corner, and one resting state after the step"). The price: bench loop at ff
-  took 41.3 minutes of wall in place of 24.4, and ends the spec phase (section "CI's time").
-- Bench loop prints the spacing errors at the buffers' outputs at its own lock (tap_skew_ps): 0.97 /
-  0.06 / 1.02 ps, half the loop's static error, against the 0.5 ps aimed at (signoff/pending,
-  loop-tap-skew).
-- Benches quad and duty are rebuilt on the per-phase IP (benches/ppbench.py): the whole kniq_ana at
-  the loop's own lock for each seed (VCTRL held where both PFDs' and pumps' net charge is zero, the
-  1 ps step), the slices' currents with their integrating nodes held, the logic's algorithm (the
-  mirror's TrimPP) on a plant from the session's trips and DAC moves, and the two ends of its
-  dither measured. They reached no trimmed figure: at tt two seeds and two input duties ran, and
-  the plant saturated or moved from point to point (datasheet, section "Benches quad and duty on
-  the per-phase trim"). A job costs 27 to 45 core-minutes, so they stand in benches/sweeps.toml and
-  not in CI (quad-duty-ci).
-- Bench det_pp on the slice as built (with its phase-load dummies): the chopped duty trips without
-  mismatch -0.01 / +0.07 / -0.45 ps at tt / ss / ff, and at tt under mismatch (7 seeds) the trim error
-  budget's spacing 2 at 2.12 ps and PH90's duty at 2.93 ps of high time, past the rows' 2 and 2.5 ps
-  (datasheet, section "Trim error budget").
+What changed since the CI run of 2e0a2b6 (62 minutes):
+- Benches quad and duty run a job as a lock deck and a phase deck a code point (benches/ppbench.py,
+  commit d3dab65 on), in place of one continuous ngspice session of the whole IP at the 1 ps step:
+  the lock deck (both PFDs and pumps with the bias, 1 ps) gives the error at which their net charge
+  is zero; the phase decks (the line, buffers, DACs and detector slices, 2 ps, VCTRL held where the
+  line shows that error) measure the pre-trim point and each code point from its own operating
+  point, until the logic's per-phase trim (the mirror's TrimPP) settles on a plant whose duty tables
+  pass through the job's own measured points. Both decks' tops are derived from kniq_ana's own
+  text; no cell changed. With mismatch a device's offset comes from the seed and its path
+  (kniq.mismatch.Unique), the same in both decks (design note "Benches quad and duty: a lock deck
+  and a phase deck a code point").
+- The lock deck without mismatch rests at -1.885 / +0.355 / -2.298 ps at tt / ss / ff, where bench
+  loop's closed loop rests at -1.871 / +0.279 / -2.115 ps.
+- Bench duty is in the sign-off configuration and runs at every corner (five input duties, 15 jobs
+  of 12 to 20 core-minutes); bench quad stays in benches/sweeps.toml (60 jobs, some 19 core-hours:
+  signoff/pending, quad-ci). In the CI run bench duty met 49 to 51 % in 16 of 20 values at each
+  corner; two searches (tt 40 %, ss 45 %) ended at their first point, where TrimPP settled on neither
+  plant of that point, and four values at ff lay 0.15 to 0.37 % outside the band after four points (table).
+  Bench loop's wall-time limit is 100 minutes (75), for the loaded spec phase.
+- Bench quad reaches trimmed points at tt (scratch runs of its procedure on seeds 2 to 6, not a
+  run of the bench: datasheet, section "Benches quad and duty on the per-phase trim"): after four
+  points the spacing errors of seeds 3 to 6 lie within 0.57, 1.07, 0.52 and 1.51 ps.
+- Every other figure of the run is that of the CI run of 2e0a2b6, to the digit.
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
 | range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T | met |
 | range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T | met |
 | band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T | met |
-| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | no trimmed figure: bench quad on the per-phase IP (not in CI) ran seeds 1 and 2 at tt; the trim's plant saturated (seed 1) or the deck ended after three points (seed 2: spacings within 1.7 ps, the plant still moving) | not run | not run | T | not met (pending) |
-| quadrature_pretrim (reported) | | not over 20 seeds: seeds 1 and 2 at the loop's own lock, spacing errors up to 6.48 and 10.55 ps | not run | not run | T | reported |
-| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | no trimmed figure: bench duty on the per-phase IP (not in CI) at 40 and 60 % input moved the duties from 34.5 to 57.4 % to 41.9 to 56.1 % in its first point, then the plant saturated | not run | not run | T | not met (pending) |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | not run over 20 seeds (bench quad, not in CI: quad-ci); scratch runs of its procedure at tt, seeds 2 to 6: after four points (seed 2: two) the spacing errors within 1.39, 0.57, 1.07, 0.52 and 1.51 ps; the budget puts the figure past 2 ps | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | not over 20 seeds: the same scratch seeds at their own locks, spacing errors up to 10.86 ps (seed 2) | not run | not run | T | reported |
+| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 16 of 20 values; 40 % input 41.8 to 56.3 % (its search ended at its first point: TrimPP settled on neither plant); the others 49.67 to 50.91 % | 16 of 20; 45 % input 42.1 to 51.9 % (ended at its first point, as tt's 40 %); the others 49.36 to 50.21 % | 16 of 20; 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 / PH270 51.15 / 51.29 % (four points, not converged); the others 49.64 to 50.95 % | T | not met (pending) |
 | bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
 | deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
@@ -161,62 +155,61 @@ Reported beside the rows (same run unless named):
 ### CI's time
 
 What CI runs: make test (about two minutes), then `signoff run signoff/kniq.toml`, whose spec
-phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
-logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
+phase runs every bench that a row reads (line at 6 points, model, djit, loop and duty at 3 corners
+each, logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
 reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of the CI run of 2e0a2b6 (generated by `python3
+with 8 // 4 = 2 cores each. The table of the CI run of 6d1f302 (generated by `python3
 scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
-files, CPU minutes from the `bench_cpu_s` line that every command bench prints as it ends, the
-bench and every process it waited for):
+files, CPU minutes from the `bench_cpu_s` line that every command bench but duty prints as it ends;
+bench duty prints `cpu_s`: 4497 / 4640 / 5367 s at tt / ss / ff, 75 / 77 / 89 CPU minutes):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 13.4 | 12.3 |
-| spec | djit | ss_0.665V_100C | 11.8 | 11.2 |
-| spec | djit | tt_0.70V_25C | 12.8 | 11.8 |
-| spec | flow | tt_0.70V_25C | 18.7 | 26.1 |
-| spec | line | ff_0.735V_0C_temp_0 | 5.5 | 5.4 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.5 | 3.3 |
-| spec | line | ss_0.665V_100C_temp_0 | 4.2 | 4.2 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.0 | 3.9 |
-| spec | line | tt_0.70V_25C_temp_0 | 3.8 | 3.4 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.4 | 3.2 |
-| spec | logic | tt_0.70V_25C | 1.8 | 2.1 |
-| spec | loop | ff_0.735V_0C | 41.3 | 40.9 |
-| spec | loop | ss_0.665V_100C | 32.1 | 31.5 |
-| spec | loop | tt_0.70V_25C | 31.8 | 31.3 |
-| spec | model | ff_0.735V_0C | 12.1 | 11.7 |
-| spec | model | ss_0.665V_100C | 12.8 | 12.2 |
-| spec | model | tt_0.70V_25C | 15.1 | 13.8 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 1.2 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.2 | 2.0 |
-| fault flow_derate_left_out | (whole rerun) |  | 13.8 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 13.7 | 21.5 |
-| fault lcap_short_length | (whole rerun) |  | 13.4 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 7.0 | 9.5 |
-| fault lcap_short_length | model | ss_0.665V_100C | 6.4 | 9.6 |
-| fault lcap_short_length | model | tt_0.70V_25C | 6.6 | 10.5 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 18.5 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 9.5 | 10.4 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 9.0 | 9.6 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 9.4 | 10.0 |
+| spec | djit | ff_0.735V_0C | 21.0 | 11.9 |
+| spec | djit | ss_0.665V_100C | 19.3 | 11.8 |
+| spec | djit | tt_0.70V_25C | 19.8 | 12.2 |
+| spec | duty | ff_0.735V_0C | 56.0 | not printed |
+| spec | duty | ss_0.665V_100C | 54.4 | not printed |
+| spec | duty | tt_0.70V_25C | 49.6 | not printed |
+| spec | flow | tt_0.70V_25C | 25.7 | 23.4 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.2 | 5.0 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.2 | 3.2 |
+| spec | line | ss_0.665V_100C_temp_0 | 4.6 | 4.4 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.0 | 3.8 |
+| spec | line | tt_0.70V_25C_temp_0 | 2.9 | 2.6 |
+| spec | line | tt_0.70V_25C_temp_100 | 2.9 | 2.6 |
+| spec | logic | tt_0.70V_25C | 1.3 | 1.8 |
+| spec | loop | ff_0.735V_0C | 57.7 | 39.4 |
+| spec | loop | ss_0.665V_100C | 49.6 | 31.0 |
+| spec | loop | tt_0.70V_25C | 49.8 | 30.7 |
+| spec | model | ff_0.735V_0C | 8.8 | 10.7 |
+| spec | model | ss_0.665V_100C | 10.4 | 9.5 |
+| spec | model | tt_0.70V_25C | 11.8 | 9.6 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 1.4 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.4 | 1.7 |
+| fault flow_derate_left_out | (whole rerun) |  | 15.3 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.3 | 23.9 |
+| fault lcap_short_length | (whole rerun) |  | 16.3 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 9.7 | 12.9 |
+| fault lcap_short_length | model | ss_0.665V_100C | 6.7 | 10.5 |
+| fault lcap_short_length | model | tt_0.70V_25C | 7.3 | 11.9 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 22.6 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 12.3 | 13.7 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 10.3 | 10.7 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 10.7 | 11.5 |
 
-62 minutes (spec 2480 s, faults 1116 s), against 52 in the CI run of 207ace0 (spec 1496 s, faults
-1510 s), 69 in that of f280fa4 and 81 in that of e7170f5, on the same kind of machine, otherwise
-idle. What moved:
-- Bench loop's largest step by corner (2 / 2 / 1.5 ps, for one resting state after the step):
-  31.3 / 31.5 / 40.9 CPU minutes against 19.1 / 19.1 / 24.0. Bench loop at ff (41.3 minutes of
-  wall) is the spec phase; every bench but the three loops had ended by minute 24 of it.
-- The per-phase trim's actuators are cheaper than the earlier DACs in bench djit's deck (11.8 /
-  11.2 / 12.3 CPU minutes against 13.9 / 13.6 / 16.0), which shortened the faults' phase: the
-  VBP-filter fault's djit reruns took 18.5 minutes in place of 25.1. The four detector slices do
-  not enter bench djit's copy; in bench loop's deck they and the DACs cost about what the earlier
-  detector and DACs did (design note "Per-phase trim in the whole IP: a first closed-loop run").
-- Benches quad and duty are not in CI: a job on the per-phase IP costs 27 to 45 core-minutes at
-  the 1 ps step, some 35 to 40 core-hours at three corners (signoff/pending, quad-duty-ci).
-The 60 minutes asked of this build are missed by two: a shorter bench loop at ff (a 1.5 ps step
-is what its one resting state needs; 2 ps slid over a near-zero of charge) or the faults' phase
-started beside it would bring CI under. signoff/pending keeps this as bench-cpu-over-budget.
+83 minutes (spec 3507 s, faults 1360 s), against 62 in the CI run of 2e0a2b6 (spec 2480 s, faults
+1116 s), 52 in that of 207ace0 and 81 in that of e7170f5, on the same kind of machine. For the first
+25 minutes a niced run of bench quad shared it (above). What moved:
+- Bench duty's three corners (241 CPU minutes, three ngspice each) share the spec phase with the
+  three loops from its start: bench loop at ff took 57.7 minutes of wall for its 39.4 CPU minutes
+  (41.3 for 40.9 before), and every bench after them in the locked rows' order (djit, flow, model,
+  line, logic) started later and ran beside them (djit 19 to 21 minutes of wall for 12 CPU minutes).
+- The faults' phase took 22.6 minutes (18.6), its reruns the same benches as before.
+- Bench quad is not in CI: 60 jobs of 12 to 20 core-minutes (signoff/pending, quad-ci).
+The 60 minutes asked of this build are missed by 23: bench duty alone adds some 240 core-minutes
+to the 310 of the rest, some 30 minutes of 8 cores. signoff/pending keeps this as
+bench-cpu-over-budget.
 
 ## Sign-off
 

@@ -1048,6 +1048,7 @@ points.
 | D | the same | duty 60 %, ff | 815 s | | ended after two points (48.59 / 49.16 / 48.17 / 50.88 %): TrimPP did not settle on the plant of the measured tables (the refitted tables stand in there since cbd26a4) |
 | D | the same | quad seeds 7, 8, tt | | | seed 7 stopped by the offsets' check, which took ngspice's six printed digits for a second draw (1 uV tolerance since cbd26a4); seed 8's lock search ran out of its three steps: its line started 19 ps from the lock deck's error (six steps of 30 mV at most, on 2-cycle windows, since cbd26a4) |
 | D | the same | quad seeds 5, 6, tt | 1157, 1382 s | seed 6: spacings up to 4.68 ps, duties 44.7 to 50.4 % | seed 5: spacings +0.52 / +0.01 / -0.43 / -0.09 ps, duties 49.58 to 50.04 %; seed 6: -0.65 / -0.78 / -0.09 / +1.51 ps, 49.78 to 50.19 % |
+| E | 6d1f302, the clean-clone CI run (bench duty in signoff/kniq.toml) | duty 40 to 60 %, every corner | 4497 / 4640 / 5367 s the bench at tt / ss / ff | | 16 of 20 values within 49 to 51 % at each corner. tt: 40 % ended at its first point (41.84 / 42.08 / 55.77 / 56.30 %; TrimPP settled on neither plant of that point, and the search stops there), the others 49.67 to 50.91 %. ss: 45 % ended so (42.58 / 42.06 / 51.44 / 51.90 %), the others 49.36 to 50.21 %. ff: after four points 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 51.15 % and PH270 51.29 %, the others 49.64 to 50.95 %. Converged 0 / 3 / 1 of five jobs; the lock deck at -1.886 / +0.355 / -2.300 ps |
 
 The lock deck without mismatch rests at -1.885 ps at tt (bench loop's closed loop: -1.871 ps, CI
 run of 2e0a2b6), +0.355 ps at ss (+0.279) and -2.298 ps at ff (-2.115). Where a search ends short
@@ -2021,20 +2022,22 @@ without the patch).
 ## What is not met or not run
 
 `signoff/pending` lists every row of the specification not yet met and every part not yet built,
-with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 2e0a2b6
+with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 6d1f302
 (README, section "Results"). From the runs on this page:
 
-- Quadrature error after trim: benches quad and duty on the per-phase trim (section "Benches quad
-  and duty on the per-phase trim") have reached no trimmed figure: their runs at tt (two seeds, two
-  input duties) failed at the trim's plant, and they cost some 30 to 45 core-minutes a job at the
-  1 ps step, which CI's 120 minutes cannot hold for 25 jobs at three corners; ss and ff not run.
-  The earlier design's figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit
-  0e74438), pre-trim 16.24 ps. The per-phase trim's budget (section "Trim error budget": detector
-  mismatch runs of 7 / 5 / 3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies;
-  the quantisation from the model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the
-  fourth 1.90 / 3.25 / 2.21 ps against 2 ps.
-- Duty after trim (bench duty, not in CI): no trimmed figure on the per-phase trim (above). Its
-  budget: the worst phase 2.93 / 3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
+- Quadrature error after trim: bench quad (section "Benches quad and duty on the per-phase trim")
+  reaches trimmed points at tt (scratch runs of its procedure on seeds 2 to 6: after four points the
+  spacing errors within 0.57 to 1.51 ps a seed), but its 20 seeds were not run at any corner (a
+  seed some 12 to 20 core-minutes; not in CI: signoff/pending, quad-ci). The earlier design's
+  figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit 0e74438), pre-trim 16.24
+  ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
+  3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies; the quantisation from the
+  model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the fourth 1.90 / 3.25 / 2.21 ps
+  against 2 ps.
+- Duty after trim (bench duty, in CI at every corner): the CI run's figures are in the README's
+  results table; before it, the scratch runs met 49 to 51 % at ss and missed at ff at 40 and 60 %
+  input, where the duty DAC's top codes step some 2.3 ps a code. Its budget: the worst phase 2.93 /
+  3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
 - No logic drives the per-phase trim's codes yet (the RTL of its algorithm is not built): bench
   loop holds them at their middles, and the logic's plant still models the earlier pair-mode DACs
   and detector.
