@@ -91,9 +91,11 @@ What changed since the CI run of 2e0a2b6 (62 minutes):
   corner; two searches (tt 40 %, ss 45 %) ended at their first point, where TrimPP settled on neither
   plant of that point, and four values at ff lay 0.15 to 0.37 % outside the band after four points (table).
   Bench loop's wall-time limit is 100 minutes (75), for the loaded spec phase.
-- Bench quad reaches trimmed points at tt (scratch runs of its procedure on seeds 2 to 6, not a
-  run of the bench: datasheet, section "Benches quad and duty on the per-phase trim"): after four
-  points the spacing errors of seeds 3 to 6 lie within 0.57, 1.07, 0.52 and 1.51 ps.
+- Bench quad reaches trimmed points at tt: run on seeds 1 to 8 after CI (`tclsh scripts/deck.tcl
+  quad tt_0.70V_25C 1 --seed-list 1,...,8`, the CI run's code), six seeds end within 1.07 ps on
+  every spacing; seed 1's search ended at its first point, as two of bench duty's did, and seed 8's
+  line does not reach its lock in band 2 (datasheet, section "Benches quad and duty on the per-phase
+  trim", run F). Not a figure of the row: 7 seeds, not 20.
 - Every other figure of the run is that of the CI run of 2e0a2b6, to the digit.
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
@@ -101,8 +103,8 @@ What changed since the CI run of 2e0a2b6 (62 minutes):
 | range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T | met |
 | range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T | met |
 | band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T | met |
-| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | not run over 20 seeds (bench quad, not in CI: quad-ci); scratch runs of its procedure at tt, seeds 2 to 6: after four points (seed 2: two) the spacing errors within 1.39, 0.57, 1.07, 0.52 and 1.51 ps; the budget puts the figure past 2 ps | not run | not run | T | not met (pending) |
-| quadrature_pretrim (reported) | | not over 20 seeds: the same scratch seeds at their own locks, spacing errors up to 10.86 ps (seed 2) | not run | not run | T | reported |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | not over 20 seeds (bench quad, not in CI: quad-ci); bench quad on seeds 1 to 8 after CI (tree 2a94556, the CI run's code): 9.47 ps over seven seeds (PH0 1.88, PH90 1.51, PH180 9.47, PH270 9.27 ps): seed 1's search ended at its first point, the other six within 1.07 ps at end A; seed 8 failed, its line short of the lock in band 2 | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | not over 20 seeds: 24.83 ps over the same seven seeds at their own locks | not run | not run | T | reported |
 | duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 16 of 20 values; 40 % input 41.8 to 56.3 % (its search ended at its first point: TrimPP settled on neither plant); the others 49.67 to 50.91 % | 16 of 20; 45 % input 42.1 to 51.9 % (ended at its first point, as tt's 40 %); the others 49.36 to 50.21 % | 16 of 20; 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 / PH270 51.15 / 51.29 % (four points, not converged); the others 49.64 to 50.95 % | T | not met (pending) |
 | bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |

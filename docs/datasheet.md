@@ -1049,6 +1049,7 @@ points.
 | D | the same | quad seeds 7, 8, tt | | | seed 7 stopped by the offsets' check, which took ngspice's six printed digits for a second draw (1 uV tolerance since cbd26a4); seed 8's lock search ran out of its three steps: its line started 19 ps from the lock deck's error (six steps of 30 mV at most, on 2-cycle windows, since cbd26a4) |
 | D | the same | quad seeds 5, 6, tt | 1157, 1382 s | seed 6: spacings up to 4.68 ps, duties 44.7 to 50.4 % | seed 5: spacings +0.52 / +0.01 / -0.43 / -0.09 ps, duties 49.58 to 50.04 %; seed 6: -0.65 / -0.78 / -0.09 / +1.51 ps, 49.78 to 50.19 % |
 | E | 6d1f302, the clean-clone CI run (bench duty in signoff/kniq.toml) | duty 40 to 60 %, every corner | 4497 / 4640 / 5367 s the bench at tt / ss / ff | | 16 of 20 values within 49 to 51 % at each corner. tt: 40 % ended at its first point (41.84 / 42.08 / 55.77 / 56.30 %; TrimPP settled on neither plant of that point, and the search stops there), the others 49.67 to 50.91 %. ss: 45 % ended so (42.58 / 42.06 / 51.44 / 51.90 %), the others 49.36 to 50.21 %. ff: after four points 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 51.15 % and PH270 51.29 %, the others 49.64 to 50.95 %. Converged 0 / 3 / 1 of five jobs; the lock deck at -1.886 / +0.355 / -2.300 ps |
+| F | 2a94556 (the CI run's code), bench quad through deck.tcl, after CI | quad seeds 1 to 8, tt | 8020 s the bench (eight at once) | qerr_pretrim_ps 24.83 ps over seeds 1 to 7 | qerr_trim_ps 9.47 ps over seeds 1 to 7 (PH0 / PH90 / PH180 / PH270: 1.88 / 1.51 / 9.47 / 9.27 ps; means +0.44 / -0.09 / -0.94 / +0.65 ps). Seed 1's search ended at its first point (TrimPP settled on neither plant: -7.34 / +6.80 ps at PH180 / PH270); seeds 2 to 7 at end A within 1.07 ps on every spacing (end B, predicted, within 1.43 ps); converged 2 of 7. Seed 8 failed: its line stayed 1.7 ps short of the lock deck's +4.03 ps with VCTRL stepped down to 0.096 V in band 2, which the bench holds (the loop's band search would pick another). The lock's static error over the seven: mean -1.27 ps, sigma 5.44 ps |
 
 The lock deck without mismatch rests at -1.885 ps at tt (bench loop's closed loop: -1.871 ps, CI
 run of 2e0a2b6), +0.355 ps at ss (+0.279) and -2.298 ps at ff (-2.115). Where a search ends short
@@ -2025,10 +2026,10 @@ without the patch).
 with its reason; CI prints it. Figures of the CI run are from the clean-clone run of commit 6d1f302
 (README, section "Results"). From the runs on this page:
 
-- Quadrature error after trim: bench quad (section "Benches quad and duty on the per-phase trim")
-  reaches trimmed points at tt (scratch runs of its procedure on seeds 2 to 6: after four points the
-  spacing errors within 0.57 to 1.51 ps a seed), but its 20 seeds were not run at any corner (a
-  seed some 12 to 20 core-minutes; not in CI: signoff/pending, quad-ci). The earlier design's
+- Quadrature error after trim: bench quad (section "Benches quad and duty on the per-phase trim",
+  run F) gave 9.47 ps at tt over seeds 1 to 7: six seeds within 1.07 ps on every spacing, seed 1's
+  search ended at its first point; seed 8's line did not reach its lock in band 2. Its 20 seeds were
+  not run at any corner (a seed some 12 to 20 core-minutes; not in CI: signoff/pending, quad-ci). The earlier design's
   figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit 0e74438), pre-trim 16.24
   ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
   3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies; the quantisation from the
