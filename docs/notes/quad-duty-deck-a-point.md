@@ -64,3 +64,10 @@ before its last edits: MAX_POINTS 2, the convergence test on exact codes):
 19 core-minutes. Bench duty (15 jobs at three corners) fits CI at some 250 core-minutes; bench
 quad (60 jobs) would need some 1100, more than CI's 8 cores hold beside its other benches in
 120 minutes: it stays in benches/sweeps.toml (signoff/pending, quad-ci).
+
+**In CI and after** (transistors): the clean-clone CI run of 6d1f302 ran bench duty at every corner
+(75 / 77 / 89 CPU minutes at tt / ss / ff; 16 of 20 values within 49 to 51 % at each corner), and
+bench quad ran on seeds 1 to 8 at tt after it (9.47 ps over seven seeds; datasheet, section
+"Benches quad and duty on the per-phase trim", runs E and F). Still open: a search stops where
+TrimPP settles on neither plant of its point (tt 40 %, ss 45 %, quad seed 1, each at its first
+point), and a seed whose line cannot reach its lock in the corner's band fails (quad seed 8).
