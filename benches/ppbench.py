@@ -603,7 +603,7 @@ class Corner:
             probe = Unique(self.cells, 1)
             probe.cell("xdut", PHASE_TOP)
             self.devices = len(probe.draws)
-        self.ports = ana_ports()
+        self.ports = ana_body()[0]
         dh, dr = duty_tables(self.process, rtl_load().TrimDutyBits)
         vs, vh = shift_tables(self.name, rtl_load().TrimShiftBits)
         self.tables = (dh, dr, vs, vh)
@@ -694,14 +694,6 @@ def lock_top(text=None):
     return "\n".join([f".subckt {LOCK_TOP} " + " ".join(LOCK_PORTS)] + inst + wires + [f".ends {LOCK_TOP}"]) + "\n"
 
 
-def ana_ports():
-    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "kniq_ana.sp").read_text())
-    m = re.search(r"(?im)^\.subckt\s+kniq_ana\s+(.*)$", text)
-    if not m:
-        raise BenchError("cells/kniq_ana.sp has no .subckt kniq_ana line")
-    return m[1].split()
-
-
 def code_bits(duty, shift, duty_bits=9, shift_bits=7):
     """{port: bit} of the four duty and four shift codes (offset binary, bit 0 the LSB)."""
     out = {}
@@ -763,10 +755,7 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
     lines += [f"vhd{k} xdut.xdet{k}.int_p xdut.xdet{k}.int_n 0" for k in range(4)]
     # and the filtered outputs held together too (as in the IP, where the comparators hang there)
     lines += [f"vho{k} xdut.detp{k} xdut.detn{k} 0" for k in range(4)]
-    for port, bit in levels.items():
-        # a kit inverter drives each input: its source gives the complement
-        lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
-                  f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
+    lines += driver_lines(levels, corner.vdd)
     lines += [f"c{p} {p} 0 {{cload}}" for p in PHASES]
     lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R"]
@@ -777,11 +766,20 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
 
 
 def phase_levels(corner, sel, duty, shift):
-    """{port: bit} of the phase deck's code and control inputs."""
-    out = {f"B{k}": (corner.band >> k) & 1 for k in range(4)}
-    out.update({"PRESET": 0, "EN": 1, "SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+    """{port: bit} of the phase deck's code and control inputs: control_bits less the pumps' code
+    (the phase deck has no pumps), and the trim codes."""
+    out = {k: v for k, v in control_bits(corner.band, corner.icp, sel).items() if not k.startswith("ICP")}
     out.update(code_bits(duty, shift))
     return out
+
+
+def driver_lines(levels, vdd):
+    """A kit inverter driving each code or control input from a DC source at its complement."""
+    lines = []
+    for port, bit in levels.items():
+        lines += [f"vc_{port.lower()} {port.lower()}_b 0 {vdd * (1 - bit):.6g}",
+                  f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
+    return lines
 
 
 class Session:
@@ -966,8 +964,8 @@ def lock_deck(corner, top, extra, path, vctrl, power_up=False):
              f".include {corner.header}"] + [f".include {f}" for f in corner.files()]
     if extra is not None:
         lines.append(f".include {extra}")
-    levels = {f"ICP{k}": (corner.icp >> k) & 1 for k in range(4)}
-    levels.update({"PRESET": 0, "EN": 1})
+    levels = {k: v for k, v in control_bits(corner.band, corner.icp, 0).items()
+              if k.startswith("ICP") or k in ("PRESET", "EN")}
     lines += ["xdut ref fb ref_n fb_n vctrl icp0 icp1 icp2 icp3 preset en early early_n vdd_ip 0 " + top,
               f".param cload={CLOAD}"]
     lines += (["vdd_ip vdd_ip 0 pwl(0 0 100p {vdd})", "vdd_tb vdd_tb 0 pwl(0 0 100p {vdd})"]
@@ -982,9 +980,7 @@ def lock_deck(corner, top, extra, path, vctrl, power_up=False):
                   f"xtap_{net} in_{net} {net} bo_{net} vdd_tb 0 kniq_tap",
                   f"xbuf_{net} bo_{net} ph_{net} vdd_tb 0 kniq_buf", f"cl_{net} ph_{net} 0 {{cload}}"]
     lines.append(f"vvctrl vctrl 0 {vctrl:.6f}")
-    for port, bit in levels.items():
-        lines += [f"vc_{port.lower()} {port.lower()}_b 0 {corner.vdd * (1 - bit):.6g}",
-                  f"xd_{port.lower()} 0 vdd_tb {port.lower()}_b {port.lower()} INVx1_ASAP7_75t_R"]
+    lines += driver_lines(levels, corner.vdd)
     lines += ["xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R"]
     t_stop = t0 + (LOCK_CYCLES_TOTAL + 0.3) * PERIOD

@@ -523,3 +523,15 @@ def test_next_level_nominal_secant_and_clamp():
         pb.next_level([0.25, 0.26], [1 * PS], 0.0)
     with pytest.raises(MeasureError):
         pb.next_level([0.25], [float("nan")], 0.0)
+
+
+def test_phase_levels_leave_the_pumps_code_out_and_carry_the_trim_codes():
+    class C:
+        band, icp = 2, 3
+    lv = pb.phase_levels(C(), 3, (256, 257, 0, 511), (64, 0, 127, 1))
+    assert not any(k.startswith("ICP") for k in lv)
+    assert lv["B1"] == 1 and lv["B0"] == 0 and lv["SEL0"] == 1 and lv["SEL1"] == 1
+    assert lv["PRESET"] == 0 and lv["EN"] == 1
+    assert lv["DU1_0"] == 1 and lv["DU0_0"] == 0 and lv["DU3_8"] == 1 and lv["SH2_6"] == 1 and lv["SH3_0"] == 1
+    lines = pb.driver_lines({"EN": 1, "SEL0": 0}, 0.7)
+    assert "vc_en en_b 0 0" in lines and "vc_sel0 sel0_b 0 0.7" in lines
