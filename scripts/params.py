@@ -26,7 +26,18 @@ transistor runs of the block benches on the present circuits, at each corner whe
 (kniq_qdet's header, times r_scale x c_scale); the output buffer's duty in to out (bench buf, every
 corner, kit-edge input at 4 GHz); the four spacing errors at the buffers' outputs (bench line's
 --skew runs, every corner, 4 GHz lock point, rising edges); the duty DAC on the buffer inputs and
-the quadrature DAC (bench dac, tt only: ss and ff take tt's figures, and say so).
+the quadrature DAC (bench dac, tt only: ss and ff take tt's figures, and say so; the earlier
+pair-mode design's, which only AnalogPlant's fields carry); and the per-phase plant's figures
+(PHASE, the file's "phase" section, model/kniq/phaseplant.py), each from the corner's own run:
+kniq_ddac's edge moves at codes 0 and 511 (bench act), kniq_sdac's sampled table (bench act, the
+committed tests/cases/act_sdac_sampled_CORNER.csv), the four slices' gains, trips and node
+resistances (bench det_pp, no mismatch) and the ripple filter's time constant (kniq_qdet_pp's
+header, times r_scale x c_scale). No tt figure stands in for ss or ff in the phase section; at tt
+the slices' node resistances are of the cell before its phase-load dummies (not fitted on the
+cell with them at tt), and say so.
+
+Regenerate the committed files (bench model's figures kept):
+    python3 scripts/params.py blocks tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C
 """
 
 import json
@@ -111,6 +122,95 @@ BLOCKS = {
                      "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (-0.024, 0.024, -0.024, 0.024),
                      "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ff on the buffer inputs)"},
 }
+
+
+# The per-phase plant's figures, typed in from the datasheet (sections Trim actuators, Trim error
+# budget) and design note "Bench det_pp on the cell with its phase-load dummies" (transistors):
+# ddac_ps: kniq_ddac (commit 8f33fe1; bench act `--part all`, 4 GHz, a buffer input) each edge's
+#   move against code 256 (rise, fall; later positive) at codes 0 and 511;
+# det: bench det_pp `--part nominal --base-only --settle 12` on kniq_qdet_pp with its phase-load
+#   dummies (tt: commit 0270c22; ss, ff: commit 07665a3): gains of SEL 0 / 1 / 2 / 3 (mV/ps),
+#   slice 0's trips SEL 0 / 1 and SEL 2 / 3 (ps), each slice's chopped trip (the mean of the two)
+#   in the duty and the spacing modes (ps; tt's slices 1 to 3 in the duty modes are given as
+#   "-0.01 to -0.00": taken at -0.01), the node resistance in the duty and spacing modes (kohm,
+#   the mean of the two fitted nodes; tt from the cell before the dummies, commit 3bc8e54).
+PHASE = {
+    "tt_0.70V_25C": {"ddac_ps": {0: (18.58, -16.92), 511: (-24.00, 29.88)},
+                     "gain": (5.09, -5.00, 8.58, -8.47), "duty_trips": (0.67, -0.67),
+                     "spacing_trips": (7.28, -7.32), "duty_chop": (-0.00, -0.01, -0.01, -0.01),
+                     "spacing_chop": (-0.02, 0.01, -0.05, -0.04), "r_node_kohm": (41.7, 35.15),
+                     "r_node_run": "bench det_pp at tt on the cell before the phase-load dummies "
+                                   "(commit 3bc8e54; not fitted on the cell with them at tt)",
+                     "det_run": "commit 0270c22"},
+    "ss_0.665V_100C": {"ddac_ps": {0: (28.18, -25.07), 511: (-36.77, 37.76)},
+                       "gain": (4.71, -4.79, 7.84, -7.85), "duty_trips": (0.90, -0.78),
+                       "spacing_trips": (7.84, -7.82), "duty_chop": (0.06, 0.06, 0.07, 0.07),
+                       "spacing_chop": (0.01, 0.07, 0.05, 0.05), "r_node_kohm": (49.0, 41.4),
+                       "r_node_run": "bench det_pp at ss on the cell with the phase-load dummies "
+                                     "(commit 07665a3)",
+                       "det_run": "commit 07665a3"},
+    "ff_0.735V_0C": {"ddac_ps": {0: (18.85, -14.20), 511: (-18.59, 35.26)},
+                     "gain": (5.37, -5.25, 9.10, -9.08), "duty_trips": (-0.92, 0.04),
+                     "spacing_trips": (6.29, -6.31), "duty_chop": (-0.44, -0.46, -0.46, -0.46),
+                     "spacing_chop": (-0.01, -0.00, -0.02, -0.02), "r_node_kohm": (31.25, 26.95),
+                     "r_node_run": "bench det_pp at ff on the cell with the phase-load dummies "
+                                   "(commit 07665a3, --max-step 2p)",
+                     "det_run": "commit 07665a3 (--max-step 2p)"},
+}
+
+
+def shift_points(corner):
+    """kniq_sdac's measured points [[code, rise_s, fall_s], ...] from bench act's committed
+    sampled table of the corner (checked by kniq.trimplant.read_shift_table)."""
+    from kniq.trimplant import TrimPlantError, read_shift_table
+    path = CASES / f"act_sdac_sampled_{corner}.csv"
+    try:
+        read_shift_table(path, 7, interpolate=True)
+    except TrimPlantError as error:
+        raise ModelError(str(error)) from None
+    rows = [l.split(",") for l in path.read_text().splitlines()[1:] if l.strip()]
+    return [[int(r[0]), float(r[1]) * PS, float(r[2]) * PS] for r in rows]
+
+
+def phase_figures(corner):
+    """The "phase" section (kniq.phaseplant.PhaseParams as a dict) of `corner`."""
+    from kniq.phaseplant import PhaseParams
+    if corner not in PHASE:
+        raise ModelError(f"no per-phase figures for corner {corner!r} (PHASE in scripts/params.py)")
+    f = PHASE[corner]
+    rs = BLOCKS[corner]["rc_scale"]
+    (r0, f0), (r1, f1) = f["ddac_ps"][0], f["ddac_ps"][511]
+    hd_d = (f["duty_trips"][0] - f["duty_trips"][1]) / 2
+    hd_s = (f["spacing_trips"][0] - f["spacing_trips"][1]) / 2
+    trips = [[(c + hd_d) * PS, (c - hd_d) * PS, (q + hd_s) * PS, (q - hd_s) * PS]
+             for c, q in zip(f["duty_chop"], f["spacing_chop"])]
+    phase = PhaseParams(
+        corner=corner,
+        duty_dac_s=[[0, r0 * PS, f0 * PS], [256, 0.0, 0.0], [511, r1 * PS, f1 * PS]],
+        shift_dac_s=shift_points(corner),
+        slice_gain_v_per_s=[g * 1e-3 / PS for g in f["gain"]],
+        slice_trip_s=trips,
+        # the node resistance times kniq_qdet_pp's 30 fF (c_scale); the filter 40 kohm x 40 fF
+        slice_tau_node_s=[r * 1e3 * 30 * FF * rs for r in f["r_node_kohm"]],
+        slice_tau_filter_s=40e3 * 40 * FF * rs * rs,
+        cmp_offset_v=[0.0] * 4,
+        sources={
+            "duty_dac_s": f"bench act at {corner}, kniq_ddac of commit 8f33fe1 on a buffer input "
+                          "(transistors, 4 GHz; datasheet, section Trim actuators): each edge's move at "
+                          "codes 0 and 511 against 256, linear between",
+            "shift_dac_s": f"bench act at {corner}, kniq_sdac of commit ebbb4e3, `--part nominal "
+                           "--dacs shift`, 22 sampled codes at 20 periods a code (transistors, 4 GHz; "
+                           f"tests/cases/act_sdac_sampled_{corner}.csv), linear between",
+            "slices": f"bench det_pp at {corner}, `--part nominal --base-only --settle 12`, "
+                      f"kniq_qdet_pp with its phase-load dummies ({f['det_run']}; transistors, no "
+                      "mismatch): the gains of SEL 0 to 3 and slice 0's half-difference of its trips, "
+                      "about each slice's own chopped trip",
+            "slice_tau_node_s": f"the node resistance fitted by {f['r_node_run']} (duty modes, spacing "
+                                "modes) times 30 fF x c_scale",
+            "slice_tau_filter_s": "kniq_qdet_pp's ripple filter, 40 kohm x 40 fF, times r_scale x c_scale",
+            "cmp_offset_v": "0: the chop cancels it (datasheet, section Trim error budget); not drawn",
+        })
+    return phase.to_dict()
 
 
 def block_figures(corner):
@@ -208,6 +308,8 @@ def from_datasheet(corner, fig):
 def write(params, generated_by):
     data = {"generated_by": generated_by}
     data.update(params.to_dict())
+    if params.corner in PHASE:
+        data["phase"] = phase_figures(params.corner)
     path = CASES / f"params_{params.corner}.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {path.relative_to(ROOT)}")
@@ -228,9 +330,13 @@ def main(argv):
             except (OSError, json.JSONDecodeError, ModelError) as error:
                 print(f"params.py: {name}: {error}", file=sys.stderr)
                 return 1
-            write(params, f"scripts/params.py run: the block runs of bench model at {params.corner} "
-                          f"({data.get('generated_by', 'run not named')}), block figures of the "
-                          "datasheet (generated file; do not edit)")
+            try:
+                write(params, f"scripts/params.py run: the block runs of bench model at {params.corner} "
+                              f"({data.get('generated_by', 'run not named')}), block figures and "
+                              "per-phase figures of the datasheet (generated file; do not edit)")
+            except ModelError as error:
+                print(f"params.py: {name}: {error}", file=sys.stderr)
+                return 1
         return 0
     if len(argv) >= 2 and argv[0] == "blocks":
         for corner in argv[1:]:
@@ -247,7 +353,13 @@ def main(argv):
             base = data.get("generated_by", "").replace(" (generated file; do not edit)", "")
             if "block figures of the datasheet" not in base:
                 base += ", block figures of the datasheet (scripts/params.py blocks)"
-            write(params, f"{base} (generated file; do not edit)")
+            if "per-phase figures" not in base:
+                base += ", per-phase figures of the datasheet (scripts/params.py blocks)"
+            try:
+                write(params, f"{base} (generated file; do not edit)")
+            except ModelError as error:
+                print(f"params.py: {corner}: {error}", file=sys.stderr)
+                return 1
         return 0
     print(__doc__, file=sys.stderr)
     return 2

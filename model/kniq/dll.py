@@ -270,7 +270,8 @@ class BlockParams:
         if not isinstance(data, dict):
             raise ModelError("block parameters: a JSON object is needed")
         names = {f.name for f in dataclasses.fields(cls)}
-        unknown = set(data) - names - {"generated_by"}
+        # "phase": the per-phase plant's figures (model/kniq/phaseplant.py reads them)
+        unknown = set(data) - names - {"generated_by", "phase"}
         if unknown:
             raise ModelError(f"block parameters: unknown keys {sorted(unknown)}")
         try:
