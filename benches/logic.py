@@ -2,9 +2,9 @@
 """Bench `logic`: the self-checking bench of kniq_ctrl, closed around the phase-domain model.
 
 Builds rtl/kniq_ctrl.sv and its blocks with Icarus Verilog through cocotb's runner, runs the
-cocotb tests of tests/logic/kniq_ctrl_tests.py (the model's plant, kniq.plant.AnalogPlant, with
-the block parameters of tests/cases/params_<corner>.json; the Python mirror model/kniq/logic.py
-beside the RTL every cycle), and prints:
+cocotb tests of tests/logic/kniq_ctrl_tests.py (the model's plant a phase, kniq.phaseplant.PhasePlant,
+with the block and per-phase figures of tests/cases/params_<corner>.json; the Python mirror
+model/kniq/logic.py beside the RTL every cycle, its ports and the trim's registers), and prints:
 
     miss: CASE: CHECK (DETAIL)        for every failed check (a failing case stays in, listed)
     listed miss: CASE: WHAT (DETAIL)  for every known shortfall of the design that a case shows:
@@ -46,16 +46,15 @@ from kniq.pool import JOBS_VARIABLE, Pool, PoolError  # noqa: E402
 RTL = ["kniq_pkg.sv", "kniq_integ.sv", "kniq_bandsearch.sv", "kniq_lockdet.sv", "kniq_seq.sv",
        "kniq_regs.sv", "kniq_ctrl.sv"]
 TEST_MODULE = "kniq_ctrl_tests"
-TESTS = ("reset_test", "cold_start_test", "duty_cold_start_test", "noisy_cold_start_test",
+TESTS = ("reset_test", "cold_start_test", "duty_cold_start_test", "saturation_test",
          "out_of_range_test", "loss_of_lock_test", "hold_test", "search_hold_restart_test",
-         "bypass_test", "register_test")
-# The order in which the tests are started: the longest first (seconds of one run of commit
-# e916c68, all eight in one process: cold start 22.8, out of range 16.5, loss of lock 7.2,
-# bypass 4.8, noisy cold start 4.5, registers 3.3, hold 2.6, reset 1.9; the duty cold starts,
-# 24 cases, the longest of all)
-START_ORDER = ("duty_cold_start_test", "cold_start_test", "out_of_range_test",
-               "loss_of_lock_test", "bypass_test", "noisy_cold_start_test", "register_test",
-               "hold_test", "search_hold_restart_test", "reset_test")
+         "bypass_hold_codes_test", "register_test", "noisy_cold_start_test")
+# The order in which the tests are started: the longest first (the duty cold starts, 30 cases,
+# the longest of all; then the cold starts, bypass and hold over every code, the saturations with
+# their retry)
+START_ORDER = ("duty_cold_start_test", "cold_start_test", "bypass_hold_codes_test",
+               "saturation_test", "out_of_range_test", "loss_of_lock_test", "register_test",
+               "noisy_cold_start_test", "hold_test", "search_hold_restart_test", "reset_test")
 
 
 def fail(msg: str) -> None:

@@ -39,7 +39,16 @@ Model (model/kniq/dll.py, plant.py; the figure definitions):
                              in the band the band search picks, with the pump-current table's code
                              (rtl/kniq_icp_table.svh), both edges locking
   cold_start_us              model time from reset release to done at 2 GHz, the logic's
-                             algorithm (model/kniq/logic.py) around the plant with these parameters
+                             mirror (model/kniq/logic.py, KniqCtrl with the per-phase trim) around
+                             the model's plant a phase (model/kniq/phaseplant.py) with this run's
+                             line, pump, capacitor, PFD and bias figures and the committed figures
+                             of this corner otherwise (tests/cases/params_<corner>.json: its DACs,
+                             slices, buffers' duty and taps' skew); the nominal plant
+  cold_start_p90_us, cold_start_max_us   the same over COLD_START_SEEDS fixed-seed random plants
+                             (phases and slice offsets drawn as scripts/trim_time.py draws them,
+                             model/kniq/coldstart.py): the nearest-rank 90th percentile and the
+                             slowest; -1 where that plant (any plant, for the slowest) did not reach
+                             done; cold_start_done_seeds counts those that did
   rj_rms_ps                  the random-jitter estimate of model/kniq/noise.py at the 4 GHz lock
                              point (an estimate: .noise sources weighted by charge-kick
                              sensitivities, shaped by the loop); not printed while the module is absent
@@ -826,7 +835,10 @@ def model_bench(run, rtl, pump, line):
         print(f"a_{tag} = {dll.a:.5f}")
         print(f"tau_{tag}_ns = {dll.time_constant_s() * 1e9:.4f}")
         print(f"bw_{tag}_mhz = {dll.bandwidth_hz() / 1e6:.3f}")
-    print(f"cold_start_us = {cold_start_us(params):.4f}")
+    cs_params, cs_phase = cold_start_params(params)
+    print(f"cold_start_us = {cold_start_us(cs_params, cs_phase):.4f}")
+    sys.stdout.flush()
+    cold_start_spread(cs_params, cs_phase, jobs=pool.jobs)
     sys.stdout.flush()
     random_jitter(run, noise_runs, per_cycle_gain(loops[4e9], 4e9))
 
@@ -1054,14 +1066,53 @@ def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 
-def cold_start_us(params):
-    """Model time (us) from reset release to done at 2 GHz: the logic's mirror around the plant."""
-    from kniq.logic import cold_start
-    from kniq.plant import AnalogPlant
-    result = cold_start(AnalogPlant(params, 2e9), rate=0, max_cycles=20000)
-    if result["cycles"] is None:
-        raise BenchError(f"the cold start at 2 GHz ended in state {result['state']} without done")
-    return result["cycles"] * 8 / 2e9 * 1e6
+COLD_START_SEEDS = 200
+
+
+def cold_start_params(params):
+    """(BlockParams, PhaseParams) of the cold start: this run's measured figures (line, pump,
+    capacitor, PFD, bias path), the committed parameter file's buffers' duty offset and taps' skew
+    (benches buf and line --skew, which bench model does not run), and its per-phase figures (the
+    DACs and slices: benches act and det_pp). Raises BenchError where the corner has no committed
+    file or the file is unreadable."""
+    from kniq.phaseplant import load_corner
+    path = ROOT / "tests" / "cases" / f"params_{params.corner}.json"
+    try:
+        committed, phase = load_corner(path)
+    except ModelError as error:
+        raise BenchError(f"the cold start's committed figures: {error}") from None
+    data = params.to_dict()
+    data["buf_duty_offset"] = committed.buf_duty_offset
+    data["tap_skew_s"] = list(committed.tap_skew_s)
+    sources = dict(data.get("sources") or {})
+    sources.pop("not measured here", None)
+    sources["cold start"] = (f"buf_duty_offset, tap_skew_s and the per-phase figures from the committed "
+                             f"tests/cases/params_{params.corner}.json ({committed.sources.get('blocks', '')})")
+    data["sources"] = sources
+    return BlockParams.from_dict(data), phase
+
+
+def cold_start_us(params, phase):
+    """Model time (us) from reset release to done at 2 GHz on the nominal plant a phase."""
+    from kniq.coldstart import cold_start_time_s
+    t, state = cold_start_time_s(params, phase, 2e9)
+    if t is None:
+        raise BenchError(f"the cold start at 2 GHz ended in state {state} without done")
+    return t * 1e6
+
+
+def cold_start_spread(params, phase, jobs=1, seeds=COLD_START_SEEDS):
+    """Prints the cold start's 90th percentile and slowest over the fixed-seed random plants."""
+    from kniq.coldstart import spread_cold_starts, spread_summary
+    s = spread_summary(spread_cold_starts(params, phase, seeds=seeds, f_hz=2e9, jobs=jobs))
+    us = lambda t: -1.0 if t is None else t * 1e6
+    print(f"cold_start_seeds = {seeds}")
+    print(f"cold_start_done_seeds = {s['done']}")
+    print(f"cold_start_p90_us = {us(s['p90_s']):.4f}")
+    print(f"cold_start_max_us = {us(s['max_s']):.4f}")
+    print(f"cold_start_slowest_done_us = {us(s['slowest_done_s']):.4f}")
+    print("cold start: seeds not done: " + (" ".join(map(str, s["not_done"])) or "none"), file=sys.stderr)
+    return s
 
 
 if __name__ == "__main__":
