@@ -18,7 +18,7 @@ takes the place of the netlist's kniq_sdac (netlist_with_cells).
 The circuit (transistors; kit cells and kit devices only): the link clock (4 GHz, 50 %, 15 ps
 edges, 50 ohm) into kniq_rx, three kniq_dcell in a row with their kniq_bandcap (the line's own
 cells: the middle one's outputs carry the taps, the last one is its load), kniq_bias (VCTRL held at
-the corner's preset level of trimbench, the preset band), a kniq_tap on each output of the middle
+the process corner's fixed level VCTRL_START in its preset band BAND), a kniq_tap on each output of the middle
 cell with a kit INVx1 on its loop-side output, each phase-side output (bip, bin) a buffer input with
 kniq_buf into 9 fF (8 fF and the detector's input), and on each buffer input one kniq_ddac and one
 kniq_sdac (G on the buffer's output), as they would sit in the IP. The cells on bip are the ones
@@ -69,18 +69,124 @@ import os
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 
 import numpy as np
 
-import trimbench as tb
-from kniq.actuator import (MeasureError, merge_overlap, moves, segment_offsets, shift_table_text,
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from kniq.actuator import (MeasureError, merge_overlap, moves, segment_offsets, shift_table_text,  # noqa: E402
                            staircase_means, step_ratio, transfer)
-from kniq.measure import read_wrdata
-from kniq.mismatch import with_mismatch
+from kniq.measure import read_wrdata  # noqa: E402
+from kniq.mismatch import with_mismatch  # noqa: E402
 
 BENCH = "act"
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# ---------------------------------------------------------------------------------------------
+# The link clock, the operating point and the deck runner
+
+FIN_HZ = 4e9
+PERIOD = 1 / FIN_HZ
+TEDGE = 15e-12            # the link clock's edges
+RSRC = 50.0               # the link clock's source resistance
+T_START = 0.2e-9          # the link clock starts (the supplies ramp over the first 0.1 ns)
+T_SETTLE0 = 1.5e-9        # from the start to the first code's segment
+# The preset band at 4 GHz of each process corner (the bands benches/loop.py presets) and the fixed
+# VCTRL that the chain is held at (the start level of the earlier pair-mode trim benches' lock
+# search, at which every run of this bench in the datasheet was made: no lock is sought here).
+BAND = {"tt": 3, "ss": 1, "ff": 5}
+VCTRL_START = {"tt": 0.26, "ss": 0.28, "ff": 0.28}
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters",
+                        re.M | re.I)
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
+TIMESTEP = re.compile(r"Timestep too small", re.I)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a waveform could not be measured: the bench exits non-zero."""
+
+
+def fail(bench, message):
+    print(f"{bench} bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff or make sim")
+    return value
+
+
+def pwl(points):
+    """A PWL value list from (time, value) pairs, times strictly increasing."""
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def step_pwl(levels, times, rise=10e-12):
+    """Piecewise-constant levels[i] from times[i] on (times[0] = 0), with `rise` transitions."""
+    points = [(0.0, levels[0])]
+    for t, v in zip(times[1:], levels[1:]):
+        points += [(t, points[-1][1]), (t + rise, v)]
+    return pwl(points)
+
+
+def clock_sources(duty_in, t_start=T_START):
+    """The link clock: CKP high for duty_in of the period, CKN its complement, 15 ps edges,
+    50 ohm each."""
+    high = duty_in * PERIOD
+    return [f"vckp ckp_s 0 pulse(0 {{vdd}} {t_start:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+            f"vckn ckn_s 0 pulse({{vdd}} 0 {t_start:.6e} {TEDGE:.3e} {TEDGE:.3e} {high - TEDGE:.6e} {PERIOD:.6e})",
+            f"rckp ckp_s ckp {RSRC}", f"rckn ckn_s ckn {RSRC}"]
+
+
+def driver(name, source_value, net):
+    """A code or level input: a source giving the complement through a kit inverter."""
+    return [f"v{name} {name}_b 0 {source_value}", f"xd{name} 0 vdd_tb {name}_b {net} INVx1_ASAP7_75t_R"]
+
+
+def run(path):
+    """Run one deck in its folder; returns the log. Raises BenchError on any failure.
+
+    Where the time step collapses mid-run, the deck runs once more with half its largest step;
+    where the operating point of a deck does not converge, once more with `.option rshunt=1e12`
+    (1 Tohm from every node to ground, at most 0.7 pA a node: a convergence aid). The log says so."""
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if TIMESTEP.search(log) and not OP_FAILED.search(log):
+        # a time step that collapses mid-run (seen at a kit inverter's inner node): the same
+        # deck once more with half the largest step
+        text = path.read_text()
+        match = re.search(r"(?m)^(\.tran \S+ \S+ 0 )(\d+)p$", text)
+        if not match:
+            raise BenchError(f"{path.name}: its .tran line has no largest step to halve")
+        path.write_text(text.replace(match[0], f"{match[1]}{int(match[2]) / 2:g}p", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the time step collapsed; rerun with half the largest step\n" + done.stdout + done.stderr
+    if OP_FAILED.search(log):
+        text = path.read_text()
+        if "rshunt" in text:
+            path.with_suffix(".log").write_text(log)
+            raise BenchError(f"{path.name}: the operating point fails even with rshunt; log in "
+                             f"{path.with_suffix('.log')}")
+        if ".option method=trap\n" not in text:
+            raise BenchError(f"{path.name}: no '.option method=trap' line to add rshunt to")
+        path.write_text(text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        log = "* first run: the operating point failed; rerun with rshunt=1e12\n" + done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    bad = ERROR_LINE.search(log)
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): "
+                         f"{bad[0] if bad else 'see log'}; log in {path.with_suffix('.log')}")
+    return log
+
+
+# ---------------------------------------------------------------------------------------------
+# The bench
 CELLS = ("kniq_ddac", "kniq_sdac")
 DUTY_BITS = 9
 SHIFT_BITS = 7
@@ -111,19 +217,19 @@ class Setup:
     """What the sign-off command gives a command bench, and this run's netlist copies."""
 
     def __init__(self, sdac_cell=None):
-        self.header = tb.environment("SIGNOFF_HEADER")
-        self.folder = pathlib.Path(tb.environment("SIGNOFF_DIR"))
-        self.vdd = float(tb.environment("SIGNOFF_VDD"))
-        self.process = tb.environment("SIGNOFF_PROCESS")
+        self.header = environment("SIGNOFF_HEADER")
+        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.process = environment("SIGNOFF_PROCESS")
         self.name = os.environ.get("SIGNOFF_CORNER", self.process)
-        if self.process not in tb.BAND:
-            raise tb.BenchError(f"no preset band for process {self.process}")
+        if self.process not in BAND:
+            raise BenchError(f"no preset band for process {self.process}")
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = netlist_with_cells(pathlib.Path(tb.environment("SIGNOFF_NETLIST")).read_text(), sdac_cell)
+        text = netlist_with_cells(pathlib.Path(environment("SIGNOFF_NETLIST")).read_text(), sdac_cell)
         for cell in CELLS + ("kniq_rx", "kniq_dcell", "kniq_bandcap", "kniq_bias", "kniq_tap", "kniq_buf",
                              "INVx1_ASAP7_75t_R"):
             if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
-                raise tb.BenchError(f"the netlist has no subcircuit {cell}")
+                raise BenchError(f"the netlist has no subcircuit {cell}")
         self.nominal = self.folder / "act_cells_nominal.spice"
         self.nominal.write_text(text)
         self.mismatch_text = text
@@ -152,11 +258,11 @@ def netlist_with_cells(text, sdac_cell=None):
             if re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
                 text, count = pattern.subn("", text)
                 if count != 1:
-                    raise tb.BenchError(f"the netlist's {cell} has no .ends")
+                    raise BenchError(f"the netlist's {cell} has no .ends")
         elif re.search(rf"(?im)^\.subckt\s+{cell}\b", text):
             continue
         if not path.exists():
-            raise tb.BenchError(f"the cell file {path} is missing")
+            raise BenchError(f"the cell file {path} is missing")
         text += "\n" + path.read_text()
     return text
 
@@ -168,7 +274,7 @@ def device_count(cell):
 
 def bits_of(code, bits):
     if not 0 <= code < 2 ** bits:
-        raise tb.BenchError(f"code {code} is outside 0 .. {2 ** bits - 1}")
+        raise BenchError(f"code {code} is outside 0 .. {2 ** bits - 1}")
     return [(code >> k) & 1 for k in range(bits)]
 
 
@@ -178,18 +284,18 @@ def code_drivers(prefix, codes, times, bits, vdd):
     words = [bits_of(c, bits) for c in codes]
     for k in range(bits):
         comp = [vdd * (1 - w[k]) for w in words]
-        value = f"{comp[0]:.6g}" if len(set(comp)) == 1 else f"pwl({tb.step_pwl(comp, times)})"
-        lines += tb.driver(f"{prefix}{k}", value, f"{prefix}{k}")
+        value = f"{comp[0]:.6g}" if len(set(comp)) == 1 else f"pwl({step_pwl(comp, times)})"
+        lines += driver(f"{prefix}{k}", value, f"{prefix}{k}")
     return lines
 
 
 def chain_deck(s, path, duty_codes, shift_codes, times, t_stop):
     """The tap-stage chain with the cells on bip stepping through the codes at times."""
-    band = tb.BAND[s.process]
+    band = BAND[s.process]
     lines = [f"* bench act: trim actuators on a buffer input ({s.name}; written by benches/act.py)",
              f".include {s.header}", f".include {s.nominal}",
              "vdd vdd 0 {vdd}", "vdd_tb vdd_tb 0 {vdd}"]
-    lines += tb.clock_sources(0.5)
+    lines += clock_sources(0.5)
     lines += ["xrx ckp ckn rxp rxn vdd 0 kniq_rx",
               "xc0 rxp rxn t0p t0n vbn vbp vdd 0 kniq_dcell", "xb0 t0p t0n b0 b1 b2 b3 vdd 0 kniq_bandcap",
               "xc1 t0p t0n t1p t1n vbn vbp vdd 0 kniq_dcell", "xb1 t1p t1n b0 b1 b2 b3 vdd 0 kniq_bandcap",
@@ -200,11 +306,11 @@ def chain_deck(s, path, duty_codes, shift_codes, times, t_stop):
               "xbp bip php vdd 0 kniq_buf", "xbn bin phn vdd 0 kniq_buf",
               "cph php 0 9f", "cnh phn 0 9f",
               "xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
-              f"vvctrl vctrl 0 {tb.VCTRL_START[s.process]}",
+              f"vvctrl vctrl 0 {VCTRL_START[s.process]}",
               "cw_t2p t2p 0 {c_wire*wire_k}", "cw_t2n t2n 0 {c_wire*wire_k}"]
-    lines += tb.driver("s_en", "0", "en")
+    lines += driver("s_en", "0", "en")
     for k in range(4):
-        lines += tb.driver(f"s_b{k}", f"{s.vdd * (1 - ((band >> k) & 1)):.6g}", f"b{k}")
+        lines += driver(f"s_b{k}", f"{s.vdd * (1 - ((band >> k) & 1)):.6g}", f"b{k}")
     dd = " ".join(f"dd{k}" for k in range(DUTY_BITS))
     sd = " ".join(f"sd{k}" for k in range(SHIFT_BITS))
     dm = " ".join(f"dm{k}" for k in range(DUTY_BITS))
@@ -231,25 +337,25 @@ def sweep(s, which, codes=None, tag="", seg_cycles=SEG_CYCLES):
         codes = DUTY_CODES if which == "ddac" else SHIFT_CODES
     codes = list(codes)
     if codes != sorted(set(codes)):
-        raise tb.BenchError(f"codes of a sweep must rise, each once: {codes[:8]} ...")
+        raise BenchError(f"codes of a sweep must rise, each once: {codes[:8]} ...")
     if seg_cycles < MEAS_CYCLES + 2:
-        raise tb.BenchError(f"a code must hold {MEAS_CYCLES + 2} periods or more, not {seg_cycles}")
+        raise BenchError(f"a code must hold {MEAS_CYCLES + 2} periods or more, not {seg_cycles}")
     n = len(codes)
-    seg = seg_cycles * tb.PERIOD
-    t0 = tb.T_SETTLE0
+    seg = seg_cycles * PERIOD
+    t0 = T_SETTLE0
     times = [0.0] + [t0 + k * seg for k in range(1, n)]
-    t_stop = t0 + n * seg + 0.5 * tb.PERIOD
+    t_stop = t0 + n * seg + 0.5 * PERIOD
     duty = list(codes) if which == "ddac" else [DUTY_MID]
     shift = list(codes) if which == "sdac" else [SHIFT_MID]
     path = s.folder / f"act_{which}{tag}.sp"
     wave = chain_deck(s, path, duty, shift, times, t_stop)
-    tb.run(path)
+    run(path)
     t, (php, bip, vd, vs) = read_wrdata(path.parent / wave, 4)
     out = {}
     for k, c in enumerate(codes):
         end = t0 + (k + 1) * seg
-        start = end - (MEAS_CYCLES + 1) * tb.PERIOD
-        out[c] = segment_offsets(t, php, s.vdd / 2, start, end, tb.PERIOD, MEAS_CYCLES)
+        start = end - (MEAS_CYCLES + 1) * PERIOD
+        out[c] = segment_offsets(t, php, s.vdd / 2, start, end, PERIOD, MEAS_CYCLES)
     return out
 
 
@@ -322,7 +428,7 @@ def dc_deck(s, seed, path, duty=True):
     stimes = [k * DC_CODE_S for k in range(2 * ns)]
     lines += code_drivers("sd", [k // 2 for k in range(2 * ns)], stimes, SHIFT_BITS, s.vdd)
     glev = [s.vdd * (1 - (k % 2)) for k in range(2 * ns)]   # complement: G = k % 2
-    lines += tb.driver("s_g", f"pwl({tb.step_pwl(glev, stimes)})", "g")
+    lines += driver("s_g", f"pwl({step_pwl(glev, stimes)})", "g")
     t_stop = max(nd, 2 * ns) * DC_CODE_S
     wave = path.with_suffix(".txt").name
     lines += [".option method=gear rshunt=1e10", f".tran 10p {t_stop:.6e} 0 50p", ".control", "run",
@@ -334,10 +440,10 @@ def dc_deck(s, seed, path, duty=True):
 def dc_seed(s, seed, duty=True):
     path = s.folder / f"act_dc_s{seed:02d}.sp"
     wave = dc_deck(s, seed, path, duty)
-    log = tb.run(path)
+    log = run(path)
     probe = re.search(r"delvtrand\]\s*=\s*([-+0-9.eE]+)", log)
     if not probe:
-        raise tb.BenchError(f"{path.name}: the probe's delvtrand was not printed")
+        raise BenchError(f"{path.name}: the probe's delvtrand was not printed")
     t, (i_d, i_s) = read_wrdata(path.parent / wave, 2)
     nd, ns = 2 ** DUTY_BITS, 2 ** SHIFT_BITS
     # ngspice: a source's current flows into its + node; the DAC sourcing into OUT pushes current
@@ -358,14 +464,14 @@ def dc_seed(s, seed, duty=True):
 
 
 def nominal(s, res):
-    print(f"band_used = {tb.BAND[s.process]}")
-    print(f"vctrl_used_v = {tb.VCTRL_START[s.process]}")
+    print(f"band_used = {BAND[s.process]}")
+    print(f"vctrl_used_v = {VCTRL_START[s.process]}")
     if "ddac" in res:
-        report_sweep("ddac", res["ddac"], DUTY_MID, tb.PERIOD)
+        report_sweep("ddac", res["ddac"], DUTY_MID, PERIOD)
     if "sdac" in res:
-        (s.folder / "act_sdac_table.csv").write_text(shift_table_text(res["sdac"], SHIFT_MID, tb.PERIOD))
+        (s.folder / "act_sdac_table.csv").write_text(shift_table_text(res["sdac"], SHIFT_MID, PERIOD))
         print(f"sdac_codes_measured = {len(res['sdac'])}")
-        report_sweep("sdac", res["sdac"], SHIFT_MID, tb.PERIOD)
+        report_sweep("sdac", res["sdac"], SHIFT_MID, PERIOD)
 
 
 def mismatch(s, seeds, rows):
@@ -392,7 +498,7 @@ def mismatch(s, seeds, rows):
         print(f"mm_{name}_worst_step_lsb = {min(r[name]['worst_step_lsb'] for r in rows):.3f}")
         print(f"mm_{name}_dnl_max = {max(r[name]['dnl_max'] for r in rows):.3f}")
     if len({round(r['probe_mv'], 6) for r in rows}) != len(rows):
-        raise tb.BenchError("two seeds drew the same offset for the probe device")
+        raise BenchError("two seeds drew the same offset for the probe device")
 
 
 def main():
@@ -411,7 +517,7 @@ def main():
                              "(an earlier version, for a before-and-after run)")
     args = parser.parse_args()
     if args.seeds < 5:
-        tb.fail(BENCH, "at least 5 seeds")
+        fail(BENCH, "at least 5 seeds")
     try:
         s = Setup(args.sdac_cell)
         print(f"sdac_cell_from_file = {int(bool(args.sdac_cell))}")
@@ -446,8 +552,8 @@ def main():
             nominal(s, res)
         if seeds:
             mismatch(s, args.seeds, rows)
-    except (tb.BenchError, MeasureError) as error:
-        tb.fail(BENCH, str(error))
+    except (BenchError, MeasureError) as error:
+        fail(BENCH, str(error))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

@@ -1,11 +1,13 @@
 * KNIQ bench buf: the output buffer kniq_buf at 4 GHz into 8 fF (transistors)
 *
 * A 4 GHz pulse with 20 ps edges drives a kit inverter INVxp33 (the real source impedance and a
-* cell-like edge), whose output is the buffer's input `in`, loaded as a tap is beside the buffer:
-* c_tap (the correction DAC's switch drains and the tap's wire) and {c_wire*wire_k}. A zero-volt
-* source Vcin in series gives the buffer's input current. The buffer's output carries the phase
-* load of the specification (8 fF) and the detector's input (about 1 fF: two transmission gates
-* a phase, kniq_qdet). The buffer has its own supply (Vddb) for its power.
+* cell-like edge), whose output is the buffer's input `in`. The loads are ideal capacitors: on the
+* input c_tap (0.6 fF, the tap's wire and what sits beside the buffer) and {c_wire*wire_k}; on the
+* output c_load, the phase load of the specification (8 fF), and c_det (1 fF, standing for the
+* detector's input on the phase). The trim's DACs on the buffer input and the detector slices on
+* its output are not instantiated here: bench act has the DACs on a buffer input, benches quad and
+* duty the whole phase path. A zero-volt source Vcin in series gives the buffer's input current.
+* The buffer has its own supply (Vddb) for its power.
 * A second copy, xdut_slow, runs beside it from the same pulse through a second INVxp33 loaded by
 * c_tap_slow, so that its input has edges like a delay cell's tap in the line (40 ps or more,
 * 20 to 80 %); its figures carry `_slow`.

@@ -33,7 +33,7 @@ def test_netlist_with_cells_puts_the_given_shift_cell_in_place_of_the_netlists(t
     out = act.netlist_with_cells(both, other)
     assert out.count(".subckt kniq_sdac") == 1 and "3k" in out and "2k" not in out
     assert "1k" in out and "* after" in out
-    with pytest.raises(act.tb.BenchError):
+    with pytest.raises(act.BenchError):
         act.netlist_with_cells(both, tmp_path / "no_such_file.sp")
-    with pytest.raises(act.tb.BenchError):
+    with pytest.raises(act.BenchError):
         act.netlist_with_cells(".subckt kniq_ddac D0\n.ends\n.subckt kniq_sdac D0\n* no end\n", other)

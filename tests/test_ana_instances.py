@@ -58,16 +58,45 @@ def test_deck_instances_pass_every_port(deck, cell, extra):
         assert nodes[ports.index("EARLY_N")].lower() == "early_n"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: benches/trimbench.py still builds its copy from "
-                   "the pair-mode analog top (one kniq_cmp, the Q_S code) and refuses kniq_ana with the "
-                   "per-phase trim (four kniq_cmp); its rewrite for the new ports is not in this tree")
-def test_trimbench_copy_and_its_instance_carry_every_port(tmp_path):
+# Every copy of the analog top that a bench builds, by name; each one's ports are checked: the
+# decks' copies above, ppbench's two tops below and in tests/test_ppbench.py; loop.py's stand-in
+# copy keeps kniq_ana's own name and ports (only its file is named so).
+BENCH_COPIES = {"kniq_ana_djit", "kniq_ana_charge", "kniq_ana_phase", "kniq_ana_lock", "kniq_ana_standin"}
+
+
+def copies_named(paths) -> set[str]:
+    """The kniq_ana_* names in the given files' text."""
+    return {m.lower() for path in paths for m in re.findall(r"\bkniq_ana_\w+", path.read_text())}
+
+
+def test_no_bench_builds_a_copy_of_the_analog_top_that_is_not_checked(tmp_path):
+    """The benches' copies of kniq_ana are those whose ports this file or tests/test_ppbench.py
+    check; a copy under another name (as the pair-mode trim benches' copy was, whose ports no
+    longer matched kniq_ana's) fails here."""
+    paths = sorted(p for ext in ("py", "sp", "toml") for p in (ROOT / "benches").rglob(f"*.{ext}"))
+    assert len(paths) > 10
+    assert copies_named(paths) == BENCH_COPIES
+    # a bench with a copy of another name is seen; kniq_ana itself is no copy
+    other = tmp_path / "other.py"
+    other.write_text('TOP = "kniq_ana_old"  # xdut ... kniq_ana\n')
+    assert copies_named(paths + [other]) == BENCH_COPIES | {"kniq_ana_old"}
+
+
+def test_the_per_phase_benches_tops_carry_the_analog_tops_ports():
+    """Benches quad and duty derive their tops from cells/kniq_ana.sp itself (benches/ppbench.py):
+    its ports as this file reads them, the phase top's in their order less the dropped ones, and
+    every port of the lock top a port or a net of kniq_ana."""
     sys.path.insert(0, str(ROOT / "benches"))
     sys.path.insert(0, str(ROOT / "model"))
-    import trimbench as tb
-    path, ports, _ = tb.analog_top(tmp_path)
-    assert [p.upper() for p in ports] == [p.upper() for p in subckt_ports(ANA, "kniq_ana")]
-    assert subckt_ports(path.read_text(), "kniq_ana_q") == ports
+    import ppbench as pb
+    ports = subckt_ports(ANA, "kniq_ana")
+    assert [p.upper() for p in pb.ana_body()[0]] == [p.upper() for p in ports]
+    phase = subckt_ports(pb.phase_top(), pb.PHASE_TOP)
+    assert phase == [p for p in ports if p not in pb.PHASE_PORTS_DROP]
+    assert len(phase) < len(ports)
+    joined = re.sub(r"\n\+", " ", ANA).lower()
+    for port in subckt_ports(pb.lock_top(), pb.LOCK_TOP):
+        assert re.search(rf"\b{re.escape(port.lower())}\b", joined), port
 
 
 def test_counts_catch_a_missing_node():
