@@ -18,8 +18,8 @@ SEL code and the four phases' errors: dr<k> moves both edges of phase k, dh<k> i
     vout) / Rflt); R is the node's effective resistance, the load resistor in parallel with the
     steering devices' output resistance, fitted per mode and transient so that the estimates of a
     window WINDOW periods earlier in each segment agree with the window's own: 35 to 42 kohm at tt
-    against the 56 kohm load. Taking the load resistor alone, as trimbench.settled_estimate does for
-    kniq_qdet, left each estimate leaning with the step from the segment before, some 4 mV at 12
+    against the 56 kohm load. Taking the load resistor alone, as the earlier pair-mode trim benches
+    did for their shared detector (out of the tree since commit 0a14e7e), left each estimate leaning with the step from the segment before, some 4 mV at 12
     periods of settling after a 60 mV step (bench det_pp, tt, commit 46244ec's cell).
 
 A slice's modes and their quantities: SEL 0 and 1: h of its PA; SEL 2 and 3: s of PA -> PB. For

@@ -25,7 +25,8 @@
 *   Under mismatch (bench quad, tt_0.70V_25C, 20 mV/sqrt(nfin) on every device, inputs through
 *     copies of the detector's 40k/40f filter, clocked at 500 MHz): trip -11.3 mV (seed 1, at a
 *     0.155 V common mode) and -1.6 mV (seed 2); about 2 sigma and 0.3 sigma of the 6 mV estimate.
-*   In benches/det.sp (tt_0.70V_25C and ss_0.665V_100C) DET followed the sign of OUTP-OUTN at
+*   In bench det (the earlier shared detector's bench, out of the tree since commit 0a14e7e;
+*     tt_0.70V_25C and ss_0.665V_100C) DET followed the sign of OUTP-OUTN at
 *     -3 and +3 ps (cmp_ok = 1); 2.0 uA (tt), 1.8 uA (ss) from VDD at 500 MHz.
 .subckt kniq_cmp INP INN CK Q VDD VSS
 * clock inverter: ckb low while CK is high (evaluate)

@@ -38,15 +38,16 @@
 *     were 1 to 2 ps of high time there (scratch runs, ff and ss), with 9 bits half of that.
 *   - Monotonic by construction under threshold mismatch: the code sets one voltage through a
 *     resistor ladder, and a single transistor's current is monotonic in its gate voltage whatever
-*     its threshold, so no pair of weighted devices has to match. kniq_dac's weighted legs (one
-*     device a bit) stepped back by up to 11.7 LSB at its bit-4 carry under 20 mV / sqrt(nfin).
+*     its threshold, so no pair of weighted devices has to match. The earlier pair-mode duty DAC's
+*     weighted legs (one device a bit; out of the tree since commit 0a14e7e) stepped back by up
+*     to 11.7 LSB at its bit-4 carry under 20 mV / sqrt(nfin).
 *     What has to match is the ladder: ideal resistors (the flow draws no resistor mismatch, so
 *     the ladder's own matching is not simulated; a 9-bit R-2R needs its MSB leg to match to about
 *     1/512) and the drivers' on-resistance, which the series resistors take up (below) and whose
 *     mismatch the mismatch runs include.
 *   - No switched net on OUT: the pair's drains sit on OUT at every code, so the load of OUT does
-*     not follow the code (kniq_dac needed a dummy for each bit's leg for this; design note "DAC:
-*     nets that a switch joins to the tap moved the edges by several LSBs").
+*     not follow the code (the earlier duty DAC needed a dummy for each bit's leg for this; design
+*     note "DAC: nets that a switch joins to the tap moved the edges by several LSBs").
 *   - The gate dividers keep both devices near cut-off about the middle code: with both gates on v
 *     the pair's standing current pulled the input's static levels in at ss_0.665V_100C (design
 *     note "Trim DACs: a pair on one gate pulls the input's levels in at the slow corner").

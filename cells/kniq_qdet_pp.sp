@@ -5,7 +5,8 @@
 * What it does: four slices, slice k on PA = PHk and PB = PHk+1 (PH0 -> PH90 -> PH180 -> PH270 ->
 * PH0), measure each phase's own high time and each rising-edge spacing k -> k+1. Every phase is
 * compared against its own local complement (a kit inverter from the phase inside the slice), not
-* against its pair partner (kniq_qdet) nor against a DC vdd/2 (the earlier attempt, design note
+* against its pair partner (the earlier shared detector, out of the tree since commit 0a14e7e; its
+* figures stand in the datasheet) nor against a DC vdd/2 (the earlier attempt, design note
 * "Duty: a loop a phase against vdd/2"). OUTP-OUTN, integrated over many 4 GHz cycles:
 *   SEL=0: > 0 when PA's high time exceeds half the period (bottom pair PA/PA_b, top pair held);
 *   SEL=1: the same quantity with the opposite sign (bottom pair pa_b/pa_bb, pa_bb a second
@@ -18,13 +19,13 @@
 *          PB_b/PB), i.e. when s - T/4 + (h_B - h_A)/2 > 0, s the rising spacing PA -> PB, h the
 *          high times: with equal duties, when the spacing exceeds a quarter period;
 *   SEL=3: the same quantity with the opposite sign, bottom and top swapped (bottom PB/PB_b, top
-*          PA/PA_b: XNOR). As in kniq_qdet's SEL 2/3, the offset of the top pair's switching
+*          PA/PA_b: XNOR). As in the earlier detector's SEL 2/3, the offset of the top pair's switching
 *          against the bottom pair's keeps its sign in trip points of SEL 2 and 3, and an offset
 *          of the loads or the comparator changes sign with the output: the mean of the two trip
 *          points cancels both. The same holds for SEL 0/1 (the bottom pair's and the loads'
 *          offsets).
 *   Four slices on one SEL[1:0] serve the four phases at once (four comparators, four DET bits):
-*   the logic's round stays four slots (SEL 0, 1, 2, 3), as with kniq_qdet, rather than the 16
+*   the logic's round stays four slots (SEL 0, 1, 2, 3), as with the earlier detector, rather than the 16
 *   slots that one detector with all 16 modes (4 select bits) would need (design note
 *   "Quadrature and duty: a measure a phase").
 *
@@ -47,17 +48,17 @@
 *            top node, joined to PA while SEL1 = 0 (SEL 0 and 1, when the top pair is held), and
 *            dmb, a replica of a bottom node, joined to PA in SEL 1. Each is held at VSS while it
 *            is off (no floating node).
-*   core:    as kniq_qdet: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
+*   core:    as the earlier detector: tail sink on VBNCP; bottom pair bot_p/bot_n; two top pairs top_p/top_n
 *            on the bottom devices' drains (a Gilbert stack); drains cross-wired to int_p, int_n.
 *   load:    a resistor from VDD to each integrating node and a capacitor to VSS (self-set
 *            common mode, no feedback loop).
 *   output:  an RC ripple filter from int_p/int_n to OUTP/OUTN (the comparator's inputs).
 *
 * Devices and why:
-*   loads, filter and top pairs: kniq_qdet's (56k / 30f, 40k / 40f, top pairs nmos_slvt nfin=2):
-*     about its settling (7.97 against 7.9 ns on the first cell) and common mode, the top pair out
-*     of its dead zone (design note "Detector: offset from the top pair's dead zone").
-*   bottom pair nmos_slvt nfin=4 and tail nmos_lvt l=80n nfin=14 (kniq_qdet: 2 fins, and 8 at
+*   loads, filter and top pairs: the earlier detector's (56k / 30f, 40k / 40f, top pairs nmos_slvt
+*     nfin=2): about its settling (7.97 against 7.9 ns on the first cell) and common mode, the top
+*     pair out of its dead zone (design note "Detector: offset from the top pair's dead zone").
+*   bottom pair nmos_slvt nfin=4 and tail nmos_lvt l=80n nfin=14 (the earlier detector: 2 fins, and 8 at
 *     40 nm): the pair and tail carried 0.33 ps of the duty modes' chopped sigma (bench det_pp
 *     --part groups, commit 46244ec's cell, tt, 10 seeds), the tail the largest single share
 *     (scratch runs: -0.55 ps for +14 mV); 14 fins at 80 nm draw 14.3 uA at a 0.12 V drain from
@@ -77,7 +78,7 @@
 *     at tt (commit fe7fd92); 12n/12p is the PMOS share that the scratch runs' slope put near zero.
 *     A spacing sees both slices' complements alike. xinv_d (pb_b -> pb_bb) is xinv_c's twin, so
 *     that pa_b and pb_b carry equal loads.
-*   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as kniq_qdet.
+*   transmission gates: nmos_lvt + pmos_lvt l=20n nfin=2, as in the earlier detector.
 *   phase-load dummies (Ndpt*, Ndpb*): each a copy of the real node's devices, so that it loads PA
 *     as the real node does: the joining TG (lvt 2n + 2p), the node's other TGs and hold devices
 *     as off devices (lvt 2 fins each: 4 on dmt, 4 on dmb, one of them the hold-off nmos), and the

@@ -25,7 +25,8 @@
 *     source and an nmos_sram sink on ladder C's dividers: its net source rises with the code.
 *
 * Why it is built so:
-*   - Both edges: kniq_qdac moves rising edges only, so each code also changes the high time by the
+*   - Both edges: the earlier pair-mode quadrature DAC (out of the tree since commit 0a14e7e)
+*     moved rising edges only, so each code also changes the high time by the
 *     rising edge's move, and the duty and spacing loops chase each other (design note "Quadrature
 *     and duty: a measure a phase", section on the actuators).
 *   - Monotonic by construction, as kniq_ddac: each bus's net current is a difference of two single

@@ -20,12 +20,14 @@
 *   NL2/PL2: lvt nfin=3, so that OUTL's edges stay near 10 ps into a kit INVx1 (the PFD's input) and
 *     the divider's clock input (4 gates of 2 fins).
 *   NB2/PB2: lvt nfin=1, the weakest stage that keeps OUTB's edges like those of a delay cell's
-*     output (about 45 ps, 10 to 90 %, at tt into kniq_buf and kniq_dac): the correction DAC on
-*     OUTB moves an edge by a share of its own current against this stage's.
+*     output (about 45 ps, 10 to 90 %, at tt into kniq_buf and the earlier pair-mode duty DAC, out
+*     of the tree since commit 0a14e7e): a trim DAC on OUTB moves an edge by a share of its own
+*     current against this stage's.
 *   {c_wire*wire_k} on midl, midb, OUTL and OUTB.
 *
 * Figures (transistors, tt, 4 GHz, band 3, VCTRL 0.40 V, with the loads of benches/line.py's
-* --skew run: PFDs, divider and dummy dividers on the loop side, kniq_dac at code 0 and kniq_buf
+* --skew run of that time: PFDs, divider and dummy dividers on the loop side, the earlier duty DAC
+* at code 0 and kniq_buf
 * with 8 fF on the phase side; a scratch run of this block): OUTL edges 11.1 ps rising / 9.1 ps
 * falling, OUTB edges 46.4 / 43.4 ps (10 to 90 %); the cell outputs' own edges 48 to 51 ps. A
 * kniq_buf on every unused OUTB and a kit INVx1 on every unused OUTL moved the line's delay by

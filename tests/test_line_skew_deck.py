@@ -45,7 +45,9 @@ def test_skew_deck_puts_both_dacs_on_every_buffer_input():
         assert f"xtie_sd_lo_{ph} 0 vdd sd_lo_{ph} TIELOx1_ASAP7_75t_R" in deck
         # each filtered node starts at the DACs' operating point
         assert f"v(xddac_{ph}.gp)=0.30000" in deck and f"v(xsdac_{ph}.gnl)=0.06000" in deck
-    assert "kniq_dac" not in deck.replace("kniq_ddac", "")
+    # no other DAC cell than the two of the per-phase trim is instantiated
+    cells = {l.split()[-1] for l in deck.split("\n") if l.lower().startswith("x") and len(l.split()) > 1}
+    assert {c for c in cells if "dac" in c.lower()} == {"kniq_ddac", "kniq_sdac"}
 
 
 def test_skew_deck_refuses_missing_dac_values():

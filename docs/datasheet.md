@@ -185,7 +185,8 @@ Before the tap stages (closed loop, tt, 4 GHz) the rising spacings were off by +
 and -6.7 ps (design note "Line: the output phases were not in quadrature, from unequal tap loads").
 The duties below 50 % with a 50 % input come from the receiver, the line, the tap stages and the
 buffers together (not separated here); the duty correction must trim them with the input's (the
-duty loops see only a pair's difference: section "Trim benches").
+pair-mode duty loops, out of the IP since commit 362a710, saw only a pair's difference: section
+"Trim benches of the pair-mode trim"; the per-phase trim has a duty loop a phase).
 
 Power at 4 GHz (the --skew runs, mean over the 6 cycles; the line's supply carries the receiver,
 the cells and the tap stages, not the loads): the line 293.7 uW and the bias 352.1 uW at tt (25 C),
@@ -211,13 +212,14 @@ pulse's delay is not the running line's"), not because of the bias.
 One on every cell output of the line (12). Its input is two 1-fin slvt inverters (about the load of
 a phase buffer's input, 0.25 fF at tt); the loop side (lvt 3/3) gives ref and fb edges of 11.1 ps
 rising and 9.1 ps falling into a PFD input and a divider; the phase side (lvt 1/1) gives bi edges
-of 46.4 ps rising and 43.4 ps falling into a kniq_buf and a kniq_dac at code 0 (10 to 90 %, tt,
+of 46.4 ps rising and 43.4 ps falling into a kniq_buf and the pair-mode duty DAC kniq_dac at code 0
+(out of the IP since commit 362a710; 10 to 90 %, tt,
 band 3, VCTRL 0.40 V, a scratch 4 GHz run with the loads of the --skew run, the earlier design's
 cells at half their fins), set by the stage and
-not by band or VCTRL: the node the correction DAC moves.
+not by band or VCTRL: the node the trim DACs move.
 
 A code moves only its own phase (a scratch run of the --skew deck at tt, 25 C, band 2, 0.251 V,
-the committed kniq_dac as DAC A on bi0 at +31 and at -31 against code 0, shifts of the mean edge
+kniq_dac, then in the IP, as DAC A on bi0 at +31 and at -31 against code 0, shifts of the mean edge
 time over 6 cycles): ref, fb, ref_n, fb_n, t0p (cell 0's output) and t1p moved by at most 0.002 ps
 at +31 and 0.083 ps at -31; PH90 by at most 0.002 / 0.093 ps. bi0 itself moved by -0.07 ps
 (rising) and -5.47 ps (falling) at +31, +7.18 and -10.05 ps at -31; PH0 by +0.28 / -1.90 ps at +31
@@ -359,13 +361,14 @@ The buffer adds +0.6 to +1.1 % to the input duty (its rising path is faster); th
 trims it. In the IP its input is the phase side of a tap stage (bi0 to bi270: edges of about 46 ps
 rising and 43 ps falling, 10 to 90 %, at tt), closer to the slow-edge rows.
 
-### Correction DACs (kniq_dac, kniq_qdac; bench dac): earlier design, not in the IP
+### Correction DACs (kniq_dac, kniq_qdac; bench dac): out of the IP since commit 362a710
 
-Since commit 362a710 kniq_ana carries the per-phase trim's kniq_ddac and kniq_sdac in place of
-these (section "Trim actuators"); this section is kept for the earlier runs that name it.
+History. Since commit 362a710 kniq_ana carries the per-phase trim's kniq_ddac and kniq_sdac in
+place of these (section "Trim actuators"); the two cells and bench dac were removed from the tree
+at commit 0a14e7e. This section keeps their recorded figures for the earlier runs that name them.
 
-The correction has two kinds of actuator on each buffer input bi0, bi90, bi180, bi270 (nodes that
-only their buffer sees, behind the line's tap stages):
+The pair-mode correction had two kinds of actuator on each buffer input bi0, bi90, bi180, bi270
+(nodes that only their buffer sees, behind the line's tap stages):
 
 - kniq_dac, the duty DAC, one a phase: 6-bit sign-magnitude {S, D4..D0}; S = 1 sources into bi
   (rising edge earlier, falling edge later: the high time grows), S = 0 sinks. The logic drives
@@ -379,8 +382,8 @@ only their buffer sees, behind the line's tap stages):
   note "Quadrature: the duty DAC cannot trim the quadrature error"). It enables at its bit
   switches, so that every buffer input carries the same load whatever the sign.
 
-Bench dac (benches/dac.py, a command bench; benches/dac.sp, with 833 lines of deck control code, is
-retired): the four duty DACs and the quadrature DAC on the analog top less its reference loop at the
+Bench dac (benches/dac.py, a command bench, removed at commit 0a14e7e; benches/dac.sp, with 833 lines
+of deck control code, retired before it): the four duty DACs and the quadrature DAC on the analog top less its reference loop at the
 corner's 4 GHz both-edge lock, through codes +-1, +-15, +-16, +-31 in one transient, and the duty
 DAC's DC current over all 63 codes under mismatch (3 fixed seeds). Run at tt only
 (`tclsh scripts/deck.tcl dac tt_0.70V_25C`, transistors, no mismatch in the transient, band 3 at
@@ -447,7 +450,7 @@ IP; the logic does not drive their codes yet):
   2; bus_hi nmos 5, pmos 2; before it the gates sat near cut-off about the middle code, 5 fins
   earlier and 4 later). 36 transistors.
 - Neither uses VBNCP or VBPCP. Four of each would be 224 transistors (three shift DACs: 188),
-  against the present DACs' 340.
+  against the 340 of the pair-mode DACs that they replaced.
 
 Bench act (benches/act.py, benches/sweeps.toml; transistors, schematic with estimated wire loads):
 the cells on a buffer input driven by a tap stage on a line cell (kniq_rx, three kniq_dcell with
@@ -544,14 +547,16 @@ IP and every bench of the IP on them, the edge moves under mismatch, 2 GHz, supp
 ladders follow VDD), doubled wire loads, power, the ladders' resistor matching (the flow draws
 none).
 
-### Detector and comparator (kniq_qdet, kniq_cmp; bench det): earlier design, not in the IP
+### Detector and comparator (kniq_qdet, kniq_cmp; bench det): kniq_qdet out of the IP since commit 362a710
 
-Since commit 362a710 kniq_ana carries four kniq_qdet_pp slices, each with its own kniq_cmp, in
-place of kniq_qdet (design note "Quadrature and duty: a measure a phase"); this section is kept
-for the earlier runs that name it.
+History. Since commit 362a710 kniq_ana carries four kniq_qdet_pp slices, each with its own kniq_cmp,
+in place of kniq_qdet (design note "Quadrature and duty: a measure a phase"); kniq_qdet and bench
+det were removed from the tree at commit 0a14e7e. This section keeps their recorded figures for the
+earlier runs and the logic's pair-mode plant that name them; the per-phase detector and the
+comparator as it drives the slices are in the next section.
 
-Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the committed blocks,
-transistors.
+Runs: `signoff sim signoff/kniq.toml det --corner ...` at each corner on the blocks committed then
+(before commit 362a710), transistors.
 
 | Corner | Quadrature gain | Quadrature offset SEL=2 / SEL=3 / mean | Duty gain | Duty offset | Settle | Detector current |
 |---|---|---|---|---|---|---|
@@ -562,11 +567,14 @@ transistors.
 DET followed the sign of OUTP - OUTN at -3 and +3 ps at every corner (the comparator draws 2.0,
 1.8 and 2.3 uA at 500 MHz at tt, ss and ff).
 
-A per-phase variant under study, not in the IP (cells/kniq_qdet_pp.sp, four slices, each phase
-against its own complement: its duty and its spacing to the next phase, each mode chopped, the
-duty chop on a second complement; bench det_pp in benches/sweeps.toml): design note "Quadrature
-and duty: a measure a phase", which gives its figures and what it would ask of the DACs, the
-logic and the cold start. Bench det_pp on the cell of commit 3bc8e54 (sized complements, pair and
+### Per-phase detector and comparator (kniq_qdet_pp, kniq_cmp; bench det_pp)
+
+The per-phase detector, four slices in kniq_ana since commit 362a710 and a variant under study
+before it, when the first runs below were made (cells/kniq_qdet_pp.sp: each phase against its own
+complement, its duty and its spacing to the next phase, each mode chopped, the duty chop on a
+second complement; bench det_pp in benches/sweeps.toml): design note "Quadrature and duty: a
+measure a phase", which gives its figures and what it asked of the DACs, the logic and the cold
+start. Bench det_pp on the cell of commit 3bc8e54 (sized complements, pair and
 tail; transistors, four slices, no mismatch, base points, 12 periods of settling, the settled output
 with the node resistance fitted a mode):
 
@@ -643,14 +651,15 @@ The latch's noise during regeneration and the detector's own output noise (its f
 0.32 mV rms on each 40 fF, 0.45 mV differential, a calculation) are not in these figures; noise
 moves single decisions, which the logic's integrators average, and no chop removes it.
 
-### Trim benches (benches quad and duty: line, buffers, DACs, detector, comparator, the logic's integrators)
+### Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): out of the IP since commit 362a710
 
-Earlier design: this section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and
-kniq_qdac, which are no longer in the IP, and of the benches written for them (benches/trimbench.py,
-which benches act and dac still use). Benches quad and duty on the IP as it stands: section
+History. This section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and kniq_qdac,
+out of the IP since commit 362a710, and of the procedure written for them (benches/trimbench.py),
+removed from the tree with those cells and bench dac at commit 0a14e7e (bench act, which used a few of
+its helpers, holds its own copy of them). Benches quad and duty on the IP as it stands: section
 "Benches quad and duty on the per-phase trim".
 
-Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py): the
+Benches quad and duty (benches/quad.py, benches/duty.py, procedure in benches/trimbench.py) ran the
 analog top less its reference loop (line, taps, buffers, DACs, detector, comparator, bias as
 transistors) at held VCTRL, one continuous transient a seed or input duty, driven through
 ngspice's pipe (one operating point; the transient stops at the end of each window, and VCTRL, the
@@ -663,9 +672,9 @@ points for each mode the logic uses, its settled output estimated from its integ
 comparator on a slow ramp through copies of the detector's output filter), with the same mismatch
 draws as the seed's session; the logic's integrators (kniq.logic.Integ, the mirror of
 rtl/kniq_integ.sv) run on decisions from a model of the phases' edges (every window put into it)
-against those trip points until settled. Neither bench is in the sign-off configuration:
-benches/sweeps.toml holds them, and `make quad` and `make duty` run them at every corner (bench
-quad costs about 5.8 core-minutes a seed at tt, some 115 a corner: three corners do not fit CI).
+against those trip points until settled. Neither bench was then in the sign-off configuration:
+benches/sweeps.toml held them, and `make quad` and `make duty` ran them at every corner (bench
+quad cost about 5.8 core-minutes a seed at tt, some 115 a corner: three corners did not fit CI).
 
 The first runs below (at tt only, before the continuous transient) cost 13 core-minutes a mismatch
 seed (quad) and about an hour a corner (duty). The duty run's cells (commit d47d5ec) have the
@@ -741,8 +750,8 @@ are in kniq_ana since commit 362a710, but the logic that trims them (TrimPP) run
 Python mirror only, so no trimmed figure of this design exists: the budget is built from each block's own runs and the
 model (design note "Trim error budget by corner: the detector at ss and ff, the three loops'
 quantisation and the duty sigma's owner", which gives every run, and design note "Bench det_pp
-on the cell with its phase-load dummies" for the runs on that cell). The earlier DACs (kniq_dac,
-kniq_qdac) and detector (kniq_qdet) are not in it. Items marked "to be filled" wait
+on the cell with its phase-load dummies" for the runs on that cell). The pair-mode DACs (kniq_dac,
+kniq_qdac) and detector (kniq_qdet), out of the IP since commit 362a710, are not in it. Items marked "to be filled" wait
 for a run named there; their entry is today's best figure and its source.
 
 **How the items combine.** Each item is a mean (or a bound) and a sigma over mismatch seeds or
@@ -907,7 +916,7 @@ over every code, each slice's four trip points).
   step).
 - **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
   decision, or a reversal at one LSB) and no clip stands; the codes are then frozen at the means
-  and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase on a pair gate; section "Detector and comparator"), with no slot counting, until EN falls or
+  and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase on a pair gate; section "Per-phase detector and comparator"), with no slot counting, until EN falls or
   CLR (before commit 0ca4bb1 SEL went on stepping every slot after settling: design note
   "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated (sat, the
   calibration's failure, cal_fail) when, two decisions in a row, a search has been cut short by
@@ -1389,7 +1398,7 @@ do not pass through them), the clean-clone CI run of commit 2e0a2b6: dj_pp_ps 1.
 Before it, in the CI run of commit acef4ec (bench djit, transistors, the window 3 ns after
 PRESET's fall, abstol 10 pA): dj_pp_ps 1.8869 / 2.0329 / 1.4426 ps at tt / ss / ff, PH270 the worst
 at each; the VBP-filter fault's copy gave 9.1603 / 7.0434 / 7.9642 ps (caught).
-On the present design (the cells, band capacitors and receiver at twice their fins, a fixed
+On the design of that time (the cells, band capacitors and receiver at twice their fins, a fixed
 0.65 fF a cell output, the bias filters), commit fc829be, `tclsh scripts/deck.tcl djit CORNER`
 (the bench as above, with the second pump and the quadrature DACs; CPU of ngspice):
 
@@ -2029,9 +2038,9 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
 - Quadrature error after trim: bench quad (section "Benches quad and duty on the per-phase trim",
   run F) gave 9.47 ps at tt over seeds 1 to 7: six seeds within 1.07 ps on every spacing, seed 1's
   search ended at its first point; seed 8's line did not reach its lock in band 2. Its 20 seeds were
-  not run at any corner (a seed some 12 to 20 core-minutes; not in CI: signoff/pending, quad-ci). The earlier design's
-  figure: 14.96 ps at tt over 16 of 20 fixed seeds on kniq_qdet (commit 0e74438), pre-trim 16.24
-  ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
+  not run at any corner (a seed some 12 to 20 core-minutes; not in CI: signoff/pending, quad-ci). The pair-mode
+  design's figure (out of the IP since commit 362a710): 14.96 ps at tt over 16 of 20 fixed seeds
+  on kniq_qdet (commit 0e74438), pre-trim 16.24 ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
   3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies; the quantisation from the
   model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the fourth 1.90 / 3.25 / 2.21 ps
   against 2 ps.

@@ -18,3 +18,5 @@ A DAC current moves an edge in proportion to the edge's duration.
 present ones (those with which the line's jitter and noise figures were made); with it the first
 runs gave +62 / -57 ps of high time at the ends with the input's levels at most 0.14 V from the
 rails (bench act, tt, a scratch state before commit 5923200).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -14,3 +14,5 @@ it off one buffer delay after the input has crossed: it acts only over the start
 kniq_dac did), and the fixed load capacitor keeps the needed current well away from the static
 levels' limit (design note "Trim DACs: without the present DACs' load the buffer input's edges
 were four times faster"). Gated currents are what the shift DAC uses, where both edges move alike.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -53,3 +53,5 @@ nothing): 5772 circuit equations against 2292, 8302 against 8294 transient itera
 of the deck's 802 transistors but three fifths of its equations (each kit inverter comes with its
 extracted parasitic nets, and each BSIM-CMG instance with its internal nodes) and half of its time.
 The closed loop, the trim benches and the model's kick transient carry the same DACs.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -46,3 +46,5 @@ in no configuration; its docstring says so. Bench det (the earlier shared detect
 that includes its cells) moved to benches/sweeps.toml and runs there (`tclsh scripts/deck.tcl det
 tt_0.70V_25C 1`, tree 34e01da: gain_q_mv_per_ps 8.59, offset_qchop_ps 0.19, cmp_ok_all 1; 15.2
 minutes of CPU).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp`, `cells/kniq_qdet.sp`, `benches/dac.py`, `benches/trimbench.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -14,3 +14,5 @@ pump and the cells' bias then had no current, and the line did not start within 
 **Fix.** 10 fF filter capacitors (1 ns; 4 GHz kicks still attenuated about 25 times). The loop
 then started: the bias settled within the first 2 ns, and the loop locked at tt, ss and ff
 (benches/loop.sp, with the pump's replica capacitor at 40 fins).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -28,3 +28,5 @@ at power-up (design note "DAC: bias filters stall the bias at power-up"); with 1
 (on T0P, whose own DAC is at 0) moves by up to 0.4 ps at tt, so the four DACs are not quite
 independent. A larger resistor with the same 10 fF (say 300 kohm) would attenuate the kicks
 three times more without adding start-up charge; it was not run in the closed loop.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -16,3 +16,5 @@ switched nets.
 devices (longer, higher overdrive) so that sigma(I)/I falls well below one LSB over the MSB; the
 logic's bang-bang loop tolerates a non-monotonic step only if it dithers across it, which here
 could trap it a few LSB off.
+
+Removed from the tree at commit 0a14e7e: `benches/dac.py` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -13,3 +13,5 @@ it ended.
 
 **Fixes.** `fck=500meg`; the lists hold every value offset by +1000 and the offset is taken off
 after `compose`; the window before the step is the last 1.5 ns before it.
+
+Removed from the tree at commit 0a14e7e: `benches/det.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -55,3 +55,5 @@ of the chopped XOR trip). Three spacing loops put three times the bias on the fo
 
 trimbench's settled estimate (benches quad and duty, kniq_qdet) still takes the load resistor as
 the node's resistance; its lean there was not measured.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdet.sp`, `benches/trimbench.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -20,3 +20,5 @@ still conduct at the crossing, and the tail went to 16 uA (`nfin=8`). The scratc
 sign in SEL=2 and SEL=3 while the signal changes sign, the logic removes it by taking the mean of
 the two trip points; benches/det.sp prints that residual as `offset_qchop_ps`. Faster gate edges
 (transmission gates of 4 fins in place of 2) did not help (-30 mV), so they stayed at 2 fins.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdet.sp`, `benches/det.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

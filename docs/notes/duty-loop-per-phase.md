@@ -89,3 +89,5 @@ those runs' detector decks: SEL 4 / 5 / 6 / 7 at -14.2 / -12.6 / -14.1 / -15.7 p
 so that the source node swings alike in both halves; then bench det at three corners, the
 schedule shortened (slot length, SA start) so that the 2 GHz cold start keeps its margin with
 measured figures, and benches det and dac brought back to a CI budget.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdet.sp`, `benches/dac.py`, `benches/det.sp`, `benches/trimbench.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

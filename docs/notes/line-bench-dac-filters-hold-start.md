@@ -17,3 +17,5 @@ vbncp and vbpcp; the 4 GHz deck sets them, and each DAC's filter nodes gn and gp
 conditions (`.ic`) for its start from zero. The line then switches from the input's first edge
 (t0p's first rising edge at 0.53 ns for an input from 0.20 ns, band 2, tt) and the run is measured
 from 1.2 ns, over 6 cycles.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

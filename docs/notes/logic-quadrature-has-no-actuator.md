@@ -21,3 +21,5 @@ quarter period apart. The centre spacing gets its own actuator, a quadrature DAC
 where SEL 3 trips, each found in its own slot, and their mean applied after (the detector's offset
 cancels in it), frozen once settled; SEL 2 and SEL 3 then go on as a check for a lost lock or a
 drift. Until the model's plant has the q-DAC, bench logic models it by a stand-in.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdet.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

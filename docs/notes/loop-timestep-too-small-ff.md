@@ -118,3 +118,5 @@ iterations); the 3 ps run took 1344.9 s (14574 points, 65079 iterations); the wh
 of wall time (the block runs one at a time) and 28.5 min of user CPU. Its figures, equal to CI's
 of acef4ec to the printed digit: static error -1.6979 ps, lock error 2.0807 ps, wander 0.5211 ps,
 power 1.40257 mW, spacings -0.1312 / +0.5735 / -0.5620 / +0.1316 ps, model_error_pct 25.505 %.
+
+Removed from the tree at commit 0a14e7e: `benches/trimbench.py` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

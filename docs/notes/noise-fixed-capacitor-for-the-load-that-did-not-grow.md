@@ -109,3 +109,5 @@ Not run on this design: bench noise (the design aid) and the phase-noise plot, t
 plot, bench line_mismatch, benches det, dac, quad and duty (bench det includes kniq_bias, whose DC
 point the filters do not move; the parameter files keep the detector's and the DACs' figures of the
 earlier runs), doubled wire loads, and the whole sign-off.
+
+Removed from the tree at commit 0a14e7e: `benches/det.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -13,3 +13,5 @@ while pair B's buses stayed cut off. Flipping S moved that load from one pair to
 **Fix.** The enable acts at each bit switch (Dk AND EN from a kit NAND2 and inverter): the bus
 joins OUT through the gating switch in every cell for every code, so every buffer input carries
 the same load; only the legs that carry current change with the code.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdac.sp`, `benches/dac.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

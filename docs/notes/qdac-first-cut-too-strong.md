@@ -9,3 +9,5 @@ than the old cell taps, so each uA moves the edge further; the duty DAC's move a
 the same node (about 0.66 ps a code of each edge at +8, against 0.33 ps on the old taps).
 
 **Fix.** Halved: 1, 2, 4, 8 and 17 fins (the duty DAC's source legs).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdac.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

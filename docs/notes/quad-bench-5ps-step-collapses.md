@@ -15,3 +15,5 @@ The seed's draws for that cell's four devices are ordinary (-13, +10, +13, -5 mV
 
 **Fix.** None: the decks keep a largest step of 4 ps (62 points a cycle), and a session whose
 time step collapses anyway runs again from its start with 2 ps.
+
+Removed from the tree at commit 0a14e7e: `benches/trimbench.py` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

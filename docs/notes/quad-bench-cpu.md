@@ -37,3 +37,5 @@ rounds of 8-cycle ends, before gminsteps=0). The bench runs of the three corners
 record of benches quad and duty (docs/datasheet.md). The 45 core-minutes a corner aimed at for
 20 seeds is not reached: what is left is the figure's own windows (24 cycles of 8, 6 ns) and
 their settles, at about 13 s of CPU a nanosecond of the whole IP.
+
+Removed from the tree at commit 0a14e7e: `benches/trimbench.py` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

@@ -13,3 +13,5 @@ move with r_scale, the product Rload C does.
 (tests/test_trimbench.py) settles a first-order approach with the ss load and shows that the
 nominal load misses it. The recorded runs at ss and ff of commits 0e74438 and d0c1872 predate the
 fix: their detector trip points carry the error in the dV/dt term (20 % of that term).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_qdet.sp`, `benches/trimbench.py`, `tests/test_trimbench.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

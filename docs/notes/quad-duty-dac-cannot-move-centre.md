@@ -17,3 +17,5 @@ into a buffer input only while that buffer's output is still low (the rising edg
 loops (antisymmetric within a pair) then re-trim the high time, and the phase shifts as a whole
 by half the rising edge's move. One code q for the four cells: Q_S = 1 acts on pair B (centre
 earlier), Q_S = 0 on pair A.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -507,3 +507,5 @@ of the text.
 - Doubled wire loads; the four slices' supply current (the segmented decks print none; each
   slice's tail draws about kniq_qdet's 14 uA).
 - The model's cold start with per-phase loops: the figures above are cycle counts.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp`, `cells/kniq_qdet.sp`, `benches/dac.py`, `benches/trimbench.py` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

@@ -261,3 +261,5 @@ What this says:
   their values, and the pairs' standing current was not printed; the second cut's duty DAC
   carries -8.7 / +13.2, -14.5 / +20.7 and -26.1 / +34.2 uA at codes 0 / 511 at ss / tt / ff, DC,
   seed 1, the input at vdd/2).
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).

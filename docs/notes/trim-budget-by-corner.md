@@ -241,3 +241,5 @@ high, top_n low) taken from a level that tracks the stack rather than the rails.
 20 seeds at any corner (the rows ask 20; ss ran 5 and ff 3 for the time); the detector's own
 noise; mismatch in the DACs' transient; the cells in the IP and every trimmed bench on them;
 doubled wire loads; 2 GHz; a transient with supply ripple on the ladders.
+
+Removed from the tree at commit 0a14e7e: `cells/kniq_dac.sp`, `cells/kniq_qdac.sp` (the earlier pair-mode trim's files; its cells out of the IP since commit 362a710).
