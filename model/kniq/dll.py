@@ -113,6 +113,8 @@ class BlockParams:
                        and SEL 3 (det bench)
     det_tau_s          the detector's two output time constants (integrator, ripple filter)
     cmp_offset_v       comparator input offset (det bench; 0 where unmeasured)
+                       (the dac_* and det_* figures are the pair-mode trim's: benches dac and det
+                       are out of the tree since commit 0a14e7e, their runs in the datasheet)
     buf_duty_offset    duty the output buffers add (fraction of the period) (buf bench)
     tap_skew_s         the four spacing errors PH0->PH90, ..., PH270->PH0 at codes 0 (s)
     pump_mismatch      (Iup - Idn) / Icp against VCTRL, a table [[VCTRL_v, ratio], ...] (pump bench);
