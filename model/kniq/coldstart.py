@@ -24,6 +24,7 @@ from kniq.phaseplant import PhaseParams, PhasePlant, draw_spread
 
 CKL_DIVIDE = 8
 SEED = 1
+SPREAD_MAX_CYCLES = 3000      # a random plant's limit: 12 us at 2 GHz, four times the row's 3 us
 
 
 def cold_start_time_s(params, phase, f_hz=2e9, spread=None, rate=0, max_cycles=20000):
@@ -43,16 +44,18 @@ def spreads(seeds):
 
 
 def _one(job):
-    params_dict, phase_dict, f_hz, seed, spread = job
+    params_dict, phase_dict, f_hz, seed, spread, max_cycles = job
     t, state = cold_start_time_s(BlockParams.from_dict(params_dict), PhaseParams.from_dict(phase_dict),
-                                 f_hz, spread)
+                                 f_hz, spread, max_cycles=max_cycles)
     return seed, t, state
 
 
-def spread_cold_starts(params, phase, seeds=200, f_hz=2e9, jobs=1):
+def spread_cold_starts(params, phase, seeds=200, f_hz=2e9, jobs=1, max_cycles=SPREAD_MAX_CYCLES):
     """[(seed, time s or None, state)] of the cold start on each of the first `seeds` random
-    plants, in seed order; jobs > 1 runs them in that many processes (the same results)."""
-    jobs_list = [(params.to_dict(), phase.to_dict(), f_hz, k, s) for k, s in enumerate(spreads(seeds))]
+    plants, in seed order, each at most max_cycles CKL cycles; jobs > 1 runs them in that many
+    processes (the same results)."""
+    jobs_list = [(params.to_dict(), phase.to_dict(), f_hz, k, s, max_cycles)
+                 for k, s in enumerate(spreads(seeds))]
     if jobs <= 1:
         return [_one(j) for j in jobs_list]
     ctx = multiprocessing.get_context("spawn")

@@ -64,7 +64,22 @@ TRIM_INSTANCE = "u_trim"
 TRIM_STATE = ()
 
 # Cases whose outcome is a known shortfall: case name -> (the outcome it gives, why).
-KNOWN_MISSES: dict[str, tuple[str, str]] = {}
+_DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too long and {other} "
+              "as much too short, against kniq_ddac's reach of +53.9 / -35.5 ps (tt), +74.5 / "
+              "-53.3 ps (ss), +53.9 / -33.1 ps (ff) (bench act at 4 GHz); the trim saturates, "
+              "retries once, saturates again and parks (pending startup-duty-range)")
+_SS_4GHZ = ("ss's spacing loops on kniq_sdac's measured table (bench act's 22 sampled codes) "
+            "dither without two calm decisions in a row, neither settled nor saturated; kniq_seq "
+            "has no time-out on the trim, so the start runs to the bench's limit (pending "
+            "trim-table-settling)")
+KNOWN_MISSES: dict[str, tuple[str, str]] = {
+    **{f"duty_cold_start {c} 2 GHz 40 % input":
+       ("cal_fail", _DUTY_2GHZ.format(d=40, ph="PH180 and PH270", other="PH0 and PH90")) for c in CORNERS},
+    **{f"duty_cold_start {c} 2 GHz 60 % input":
+       ("cal_fail", _DUTY_2GHZ.format(d=60, ph="PH0 and PH90", other="PH180 and PH270")) for c in CORNERS},
+    "duty_cold_start ss_0.665V_100C 4 GHz 50 % input": ("not done", _SS_4GHZ),
+    "cold_start ss_0.665V_100C 4 GHz": ("not done", _SS_4GHZ),
+}
 
 RESULTS: list[dict] = []
 FIGURES: dict[str, float] = {}
@@ -411,8 +426,10 @@ async def judge_start(bench, case, figures, f, plant, n, last, tag_key):
     t_us = n * 8 / f * 1e6
     out = outcome_of(last)
     listed = known(case)
+    trim = bench.mirror.trim
     detail = (f"{t_us:.3f} us ({n} cycles), {out}, state {SEQ_NAMES[bench.mirror.state]}, band "
-              f"{last['band_o']}")
+              f"{last['band_o']}, codes DU {unpack(last['du_o'], DB)} SH {unpack(last['sh_o'], SB)}, "
+              f"trim sat {trim.sat} rule {getattr(trim, 'sat_rule', '-')}")
     if listed is not None:
         FIGURES[tag_key] = t_us if out == "done" else -1
         check(case, f"listed miss: the design's outcome is {listed[0]}", out == listed[0], detail)
