@@ -28,8 +28,8 @@ finish are the ones of design note "Per-phase trim: plants that do not settle on
 DAC", now with the duty DAC's and the shift DAC's measured moves together; kniq_seq has no time-out
 on the trim, so such a plant never reaches cal_fail either.
 
-**Fix.** Not made here: the trim's schedule is being shortened in the trim's own change (fewer
-cycles a slot at 2 GHz, where the slices settle within 2 of the 4 wait cycles: 1.7 and 1.6 ns of
-time constants at tt against 4 ns a cycle). Bench model prints the figures each run
-(cold_start_p90_us, cold_start_max_us: -1 while any plant does not finish; cold_start_slowest_done_us)
-so that the effect of that change is measured on the same 200 plants.
+**Fix.** Not made here: the trim's schedule and its settled rule are kniq_pkg's Trim* constants
+and the trim's algorithm (kniq_trim, TrimPP), outside this change; a time-out on the trim would turn
+the plants that never finish into cal_fail, not into done. Bench model prints the figures each run
+(cold_start_p90_us, cold_start_max_us: -1 while any plant does not finish;
+cold_start_slowest_done_us), so that a change of the trim is measured on the same 200 plants.
