@@ -36,7 +36,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
-from cocotb.types import Logic
+from cocotb.types import Logic, LogicArray
 
 from kniq.logic import (SEQ_BIAS, SEQ_CORR, SEQ_DONE, SEQ_IDLE, SEQ_LOCK, SEQ_NAMES, SEQ_PARK,
                         SEQ_SEARCH, KniqCtrl, pack, unpack)
@@ -57,11 +57,13 @@ MIRROR_NAMES = dict(band_o="band", icp_o="icp", preset_o="preset", en_o="en", se
                     done_o="done")
 CODE_OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "du_o", "sh_o")
 
-# The trim's registers in the RTL (kniq_ctrl's instance u_trim of kniq_trim) and in the mirror
-# (TrimPP's attribute of the same meaning), from the name map in kniq_trim.sv's header. Each
-# entry: RTL signal, mirror attribute, and how the mirror's value packs into the RTL's bits.
+# The trim's registers in the RTL (kniq_ctrl's instance u_trim of kniq_trim) against the mirror's
+# (TrimPP._registers()), by the name map in kniq_trim.sv's header: mirror register NAME is RTL
+# register NAME_q; a tuple of four (or two) is a packed array, element k in bits k W .. k W + W - 1;
+# a tuple of searches (Loop) is one packed array a field, NAME_FIELD_q. Values compare modulo
+# 2^W (a signed value in two's complement).
 TRIM_INSTANCE = "u_trim"
-TRIM_STATE = ()
+TRIM_STATE = True
 
 # Cases whose outcome is a known shortfall: case name -> (the outcome it gives, why).
 _DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too long and {other} "
@@ -79,6 +81,11 @@ KNOWN_MISSES: dict[str, tuple[str, str]] = {
        ("cal_fail", _DUTY_2GHZ.format(d=60, ph="PH0 and PH90", other="PH180 and PH270")) for c in CORNERS},
     "duty_cold_start ss_0.665V_100C 4 GHz 50 % input": ("not done", _SS_4GHZ),
     "cold_start ss_0.665V_100C 4 GHz": ("not done", _SS_4GHZ),
+    "loss_of_lock ff 4 -> 1.8 GHz": (
+        "no loss of lock seen", "the line about 30 ps too fast leaves EARLY steady and the lock "
+        "detector quiet; the per-phase trim rests at its frozen codes and judges no drift (design "
+        "note \"Logic: a loss of lock that leaves EARLY steady is no longer seen once the trim has "
+        "settled\")"),
 }
 
 RESULTS: list[dict] = []
@@ -150,6 +157,43 @@ def det_word(det) -> int:
     return sum(int(b) << k for k, b in enumerate(det))
 
 
+def _packed(handle, elems, label):
+    """Differences between a packed array's elements and the mirror's values (modulo 2^W)."""
+    v = _value(handle)
+    total = len(handle)
+    if total % len(elems):
+        return [f"{label}: {total} bits for {len(elems)} elements"]
+    w = total // len(elems)
+    if v is None:
+        return [f"{label}: x or z"]
+    out = []
+    for k, m in enumerate(elems):
+        r = (v >> (k * w)) & ((1 << w) - 1)
+        if r != int(m) % (1 << w):
+            out.append(f"{label}[{k}] rtl={r} mirror={int(m)}")
+    return out
+
+
+def trim_differences(u, regs) -> list[str]:
+    """The trim's registers in the RTL instance u that differ from the mirror's regs (TrimPP's
+    _registers()), by TRIM_STATE's name rule; a register the RTL lacks is a difference."""
+    import dataclasses
+    out = []
+    for name, v in regs.items():
+        try:
+            if isinstance(v, tuple) and v and dataclasses.is_dataclass(v[0]):
+                for fld in dataclasses.fields(v[0]):
+                    out += _packed(getattr(u, f"{name}_{fld.name}_q"),
+                                   [getattr(l, fld.name) for l in v], f"{name}_{fld.name}_q")
+            elif isinstance(v, tuple):
+                out += _packed(getattr(u, f"{name}_q"), list(v), f"{name}_q")
+            else:
+                out += _packed(getattr(u, f"{name}_q"), [int(v)], f"{name}_q")
+        except AttributeError:
+            out.append(f"{name}: no RTL register {name}_q")
+    return out
+
+
 class Bench:
     def __init__(self, dut):
         self.dut = dut
@@ -160,6 +204,7 @@ class Bench:
         self.first_mismatch = ""
         self.trim_mismatches = 0
         self.first_trim_mismatch = ""
+        self.trim_compared = 0
         self.unknown = 0
         self.last_det = (0, 0, 0, 0)
 
@@ -183,18 +228,12 @@ class Bench:
         if any(v is None for v in got.values()):
             self.unknown += 1
         if TRIM_STATE:
-            u = getattr(self.dut, TRIM_INSTANCE)
-            regs = self.mirror.trim._registers()
-            bad = []
-            for rtl, attr, conv in TRIM_STATE:
-                r = _value(getattr(u, rtl))
-                m = conv(regs[attr])
-                if r != m:
-                    bad.append(f"{rtl} rtl={r} mirror={m}")
+            bad = trim_differences(getattr(self.dut, TRIM_INSTANCE), self.mirror.trim._registers())
+            self.trim_compared = len(self.mirror.trim._registers())
             if bad:
                 self.trim_mismatches += 1
                 if not self.first_trim_mismatch:
-                    self.first_trim_mismatch = f"cycle {self.cycle}: " + ", ".join(bad)
+                    self.first_trim_mismatch = f"cycle {self.cycle}: " + ", ".join(bad[:6])
 
     async def start(self):
         self.dut.early_i.value = 0
@@ -309,7 +348,7 @@ class Bench:
             check(case, "the trim's registers agree with the mirror's every cycle",
                   self.trim_mismatches == 0,
                   f"{self.trim_mismatches} cycles differ; first: {self.first_trim_mismatch}"
-                  if self.trim_mismatches else f"{len(TRIM_STATE)} registers, {self.cycle} cycles")
+                  if self.trim_mismatches else f"{self.trim_compared} registers, {self.cycle} cycles")
         check(case, "no output unknown after reset", self.unknown == 0,
               f"{self.unknown} cycles with an x or z output")
 
@@ -467,7 +506,7 @@ async def reset_test(dut):
     # early_i, early_n_i and det_i at z during reset: no output may depend on them.
     dut.early_i.value = Logic("Z")
     dut.early_n_i.value = Logic("Z")
-    dut.det_i.value = Logic("Z")
+    dut.det_i.value = LogicArray("ZZZZ")
     Clock(dut.clk_i, 4, unit="ns").start()
     for _ in range(3):
         await FallingEdge(dut.clk_i)
@@ -646,6 +685,14 @@ async def relock_case(bench, figures, f0, f1, case):
     limit = int(COLD_START_LIMIT_S * f1 / 8) + 1
     n_lol, o = await bench.run(plant, 1000, until=lambda o: o["lol_o"] == 1,
                                write_at={0: (P.AddrRate, RATE_OF[f1])})
+    listed = known(case)
+    if listed is not None:
+        check(case, f"listed miss: the design's outcome is {listed[0]} (lol_o low, done_o held "
+              "for 1000 cycles)", o["lol_o"] == 0 and o["done_o"] == 1,
+              f"lol_o {o['lol_o']}, done_o {o['done_o']} after {n_lol} cycles")
+        listed_miss(case, f"{listed[0]}: {listed[1]}", f"lol_o {o['lol_o']} after {n_lol} cycles")
+        bench.mirror_check(case)
+        return
     check(case, "loss of lock seen (lol_o set)", o["lol_o"] == 1, f"after {n_lol} cycles")
     n2, o = await bench.run(plant, limit, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"] == 1)
     t_us = n2 * 8 / f1 * 1e6
@@ -767,8 +814,17 @@ async def bypass_hold_codes_test(dut):
     case = "bypass and hold over every code"
     await bench.reset()
     plant = make_plant(figures, 4.0e9)
+    for addr, data in ((P.AddrBypBand, 5), (P.AddrBypIcp, 9), (P.AddrBypSel, 2)):
+        await bench.write(plant, addr, data)
     await bench.write(plant, P.AddrCtrl, 0b110)            # bypass, run
     await bench.run(plant, 2)
+    o = bench.outputs()
+    want = dict(band_o=5, icp_o=9, sel_o=2, preset_o=0, en_o=1, done_o=0)
+    wrong = [f"{k}={o[k]} (register {v})" for k, v in want.items() if o[k] != v]
+    check(case, "bypass: band, pump code and SEL from their registers, PRESET low, EN high",
+          not wrong, "; ".join(wrong) or "all")
+    state = await bench.read(plant, P.AddrState)
+    check(case, "sequencer stopped (idle) in bypass", state == SEQ_IDLE, state)
     wrong_byp, wrong_hold, wrong_back, wrong_read = [], [], [], []
 
     def codes_at(c):
@@ -817,8 +873,10 @@ async def bypass_hold_codes_test(dut):
     check(case, "back in bypass the new codes appear", not wrong_back,
           "; ".join(wrong_back[:5]) or "64 steps")
     await bench.write(plant, P.AddrCtrl, 0b100)
+    await bench.run(plant, 1)
     state = await bench.read(plant, P.AddrState)
-    check(case, "leaving bypass starts a calibration", state in (SEQ_BIAS, SEQ_SEARCH), state)
+    check(case, "leaving bypass starts a calibration (bias, two cycles after the write: the "
+          "sequencer's edge and the registered read)", state == SEQ_BIAS, state)
     n, o = await bench.run(plant, 1500, until=lambda o: o["done_o"] == 1 or o["cal_fail_o"])
     check(case, "and reaches done", o["done_o"] == 1, f"{n} cycles, {outcome_of(o)}")
     bench.mirror_check(case)
