@@ -460,24 +460,30 @@ async def cold_start(bench: Bench, figures, f_hz: float, rate: int | None, plant
 
 
 async def judge_start(bench, case, figures, f, plant, n, last, tag_key):
-    """The checks of a cold start that reached its end: done within 3 us, or the listed outcome."""
+    """The checks of a cold start that reached its end: done within 3 us and trimmed, or the
+    listed outcome ("cal_fail", "not done", or "done, not trimmed": done, a loop beyond its
+    step)."""
     params = figures[0]
     t_us = n * 8 / f * 1e6
     out = outcome_of(last)
-    listed = known(case)
     trim = bench.mirror.trim
+    duty, shift = unpack(last["du_o"], DB), unpack(last["sh_o"], SB)
     detail = (f"{t_us:.3f} us ({n} cycles), {out}, state {SEQ_NAMES[bench.mirror.state]}, band "
-              f"{last['band_o']}, codes DU {unpack(last['du_o'], DB)} SH {unpack(last['sh_o'], SB)}, "
+              f"{last['band_o']}, codes DU {duty} SH {shift}, "
               f"trim sat {trim.sat} rule {getattr(trim, 'sat_rule', '-')}")
+    ok_trim, trim_detail = trimmed(plant, duty, shift) if out == "done" else (False, "")
+    if out == "done" and not ok_trim:
+        out = "done, not trimmed"
+    FIGURES[tag_key] = t_us if out.startswith("done") else -1
+    listed = known(case)
     if listed is not None:
-        FIGURES[tag_key] = t_us if out == "done" else -1
-        check(case, f"listed miss: the design's outcome is {listed[0]}", out == listed[0], detail)
-        listed_miss(case, f"{listed[0]}: {listed[1]}", detail)
+        check(case, f"listed miss: the design's outcome is {listed[0]}", out == listed[0],
+              f"{detail}; {trim_detail}" if trim_detail else detail)
+        listed_miss(case, f"{listed[0]}: {listed[1]}", f"{detail}; {trim_detail}" if trim_detail else detail)
         return False
-    FIGURES[tag_key] = t_us if out == "done" else -1
     check(case, "done within the specification's 3 us (model time)",
-          out == "done" and n * 8 / f <= COLD_START_LIMIT_S, detail)
-    if out != "done":
+          out.startswith("done") and n * 8 / f <= COLD_START_LIMIT_S, detail)
+    if not out.startswith("done"):
         return False
     check(case, "lock_o high at done", last["lock_o"] == 1, last["lock_o"])
     band = last["band_o"]
@@ -485,9 +491,8 @@ async def judge_start(bench, case, figures, f, plant, n, last, tag_key):
           f"band {band}, lock VCTRL {params.lock_vctrl_v(band, f)}")
     check(case, "ICP from the table entry {rate, band}",
           last["icp_o"] == P.icp_table[RATE_OF[f]][band], last["icp_o"])
-    duty, shift = unpack(last["du_o"], DB), unpack(last["sh_o"], SB)
-    ok, detail = trimmed(plant, duty, shift)
-    check(case, "each loop at its slices' chopped trip within its codes' step (model)", ok, detail)
+    check(case, "each loop at its slices' chopped trip within its codes' step (model)", ok_trim,
+          trim_detail)
     check(case, "report: after trim (model)", True, report(plant, duty, shift))
     return True
 

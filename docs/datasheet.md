@@ -1486,8 +1486,9 @@ note "Random-jitter estimate: traps ..."). The phase-noise plot by source at tt 
 ## Phase-domain model (model/kniq; bench model)
 
 The model is Python (NumPy, SciPy): `model/kniq/dll.py` holds the block parameters (`BlockParams`,
-units in the names) and the sampled loop, `model/kniq/plant.py` the analog plant that the logic's
-bench and the cold start close the logic around. Its figures come from the model, with its
+units in the names) and the sampled loop, `model/kniq/plant.py` the analog plant of the loop
+(bench loop's step comparison), `model/kniq/phaseplant.py` the plant a phase built on it, which
+the logic's bench and the cold start close the logic around (section "The model's plant a phase"). Its figures come from the model, with its
 parameters from transistor runs of the blocks that bench model makes at the same corner.
 
 The loop: each input cycle has two comparisons, half a period apart (the rising-edge PFD on REF
@@ -1560,11 +1561,50 @@ af5808e at ff): bandwidths 44.8 / 55.5 MHz (tt, 2 / 4 GHz), 39.3 / 39.4 MHz (ss)
 (ff); cold start 2.02, 1.98 and 1.61 us; rj_rms_ps 0.70 (tt) and 0.71 ps (ss); bias path delay
 12.1, 14.1 and 10.4 ps.
 
-The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
-the plant with the bench's parameters at 2 GHz. The DAC, detector and buffer figures in that plant
-are BlockParams' defaults, the datasheet's tt figures of the earlier DAC, because bench model does
-not measure them. The committed parameter files (tests/cases) carry each corner's figures instead
-(`scripts/params.py blocks`).
+### The model's plant a phase (model/kniq/phaseplant.py)
+
+PhasePlant is AnalogPlant's loop (line, both PFDs, pump, loop capacitor, band, EARLY and EARLY_N,
+unchanged: bench loop's step comparison still runs on AnalogPlant) with the per-phase trim's
+analog side: the four phases from the line's taps at the present VCTRL (PH0 and PH90 carry the
+input's duty, PH180 and PH270 its complement, PH180 rising at the input's falling edge), the taps'
+skew and the buffers' own duty offset; each phase's kniq_ddac and kniq_sdac moving its rising and
+falling edges by their measured moves at its codes (linear between measured codes); four slices,
+slice k on PHk and PHk+1, whose settled output is a gain times the mode's quantity less the
+slice's trip (SEL 0 / 1: the high time less half a period; SEL 2 / 3: the rising spacing plus half
+the two high times' difference, less a quarter period), through two first-order stages (the
+integrating node and the ripple filter, exact over each CKL cycle, the state carried over SEL and
+code changes), into a comparator a slice (DET[k] at the CKL edge). With EN low the slices' outputs
+are zero and DET reads 0. `ckl_cycle(band, icp, preset, en, sel, duty, shift) -> (early, det4)`,
+`early_n` as an attribute.
+
+Its figures are the "phase" section of tests/cases/params_<corner>.json (`python3 scripts/params.py
+blocks tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C`, which keeps bench model's figures and writes the
+rest), each from the corner's own transistor runs (no tt figure stands in at ss or ff):
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Run |
+|---|---|---|---|---|
+| kniq_ddac: rising / falling edge at 511, at 0 (later positive) | -24.00 / +29.88, +18.58 / -16.92 ps | -36.77 / +37.76, +28.18 / -25.07 ps | -18.59 / +35.26, +18.85 / -14.20 ps | bench act, commit 8f33fe1, 4 GHz (section "Trim actuators"); linear between 0, 256 and 511 |
+| kniq_sdac: rising / falling edge at 0, at 127 | +29.07 / +25.72, -25.28 / -19.77 ps | +34.97 / +10.20, -29.54 / -27.10 ps | +27.41 / +26.49, -20.23 / -12.57 ps | bench act's 22 sampled codes, commit ebbb4e3 (tests/cases/act_sdac_sampled_CORNER.csv) |
+| Slice gains, SEL 0 / 1 / 2 / 3 | +5.09 / -5.00 / +8.58 / -8.47 mV/ps | +4.71 / -4.79 / +7.84 / -7.85 mV/ps | +5.37 / -5.25 / +9.10 / -9.08 mV/ps | bench det_pp `--part nominal --base-only --settle 12`, kniq_qdet_pp with its phase-load dummies (tt commit 0270c22, ss and ff 07665a3) |
+| Slice 0's trips, SEL 0 / 1, SEL 2 / 3 | +0.67 / -0.67, +7.28 / -7.32 ps | +0.90 / -0.78, +7.84 / -7.82 ps | -0.92 / +0.04, +6.29 / -6.31 ps | same; slices 1 to 3 at slice 0's half-difference about their own chopped trips |
+| Time constants: node (duty / spacing modes), filter | 1.251 / 1.054 ns, 1.600 ns | 1.764 / 1.490 ns, 2.304 ns | 0.750 / 0.647 ns, 1.024 ns | the node resistance fitted by bench det_pp (tt: on the cell before the dummies, commit 3bc8e54) times 30 fF x c_scale; 40 kohm x 40 fF x r_scale x c_scale |
+| Buffers' duty offset; taps' skew | +0.68 %; +0.077 / -0.076 / +0.080 / -0.080 ps | +0.70 %; -0.058 / +0.057 / -0.042 / +0.043 ps | +0.61 %; -0.024 / +0.024 / -0.024 / +0.024 ps | bench buf; bench line --skew (the block figures of the same files) |
+
+Not in it: the comparators' offsets (0; the chop cancels them to 0.0064 ps a mV or less, section
+"Trim error budget"), the slices' output swing limit (the output is linear), mismatch, and any
+2 GHz figure of the DACs (bench act ran at 4 GHz: at 2 GHz the plant moves the edges as at 4 GHz).
+
+The cold start (cold_start_us) runs the logic's mirror (model/kniq/logic.py: KniqCtrl with the
+per-phase trim, cycle by cycle as the RTL) around the plant a phase at 2 GHz, with this run's line,
+pump, capacitor, PFD and bias-path figures and the committed file's DAC, slice, buffer and tap-skew
+figures (benches/model.py, cold_start_params). Bench model also prints the cold start over 200
+fixed-seed random plants (model/kniq/coldstart.py: each phase's high time and PH90 to PH270's
+rising edges with 3 ps sigma, slice offsets 0.8 ps in the duty modes and 0.45 ps in the spacing
+modes, as scripts/trim_time.py draws them): cold_start_p90_us (nearest rank), cold_start_max_us
+(-1 while a plant does not reach done within 3000 CKL cycles), cold_start_slowest_done_us and
+cold_start_done_seeds.
+
+COLD_START_FIGURES
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
