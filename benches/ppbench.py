@@ -74,7 +74,6 @@ printed.
 """
 
 import concurrent.futures
-import dataclasses
 import math
 import os
 import pathlib
@@ -533,18 +532,13 @@ def dither_ends(plant, max_slots=MAX_SLOTS):
         raise MeasureError(f"the trim does not settle on the plant within {max_slots} slots")
     a = (tuple(trim.duty), tuple(trim.shift))
     # one more round: every search decides once more in its own slot, from the frozen state
-    trim.settled, trim.state, trim.sel, trim.cyc = 0, TrimPP.WAIT, 0, 0
-    trim.ones = (0,) * 4
-    for key in ("da", "db", "sc", "se"):
-        setattr(trim, key, tuple(dataclasses.replace(l, calm=0) for l in getattr(trim, key)))
-    for _ in range(4 * trim.slot_cycles):
+    trim.resume()
+    for _ in range(trim.round_cycles):
         o = trim.outputs()
         trim.step(plant.det(o.sel, o.duty, o.shift))
         if trim.sat:
             break
-    da = tuple(trim.duty_mid + trim._mean(x, y) for x, y in zip(trim.da, trim.db))
-    w = [trim._mean(trim.sc[j], trim.se[j]) for j in range(3)]
-    b = (da, tuple(trim._shift_codes(w)))
+    b = trim.mean_codes()
     return a, b, slots
 
 

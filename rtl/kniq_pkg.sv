@@ -85,41 +85,56 @@ package kniq_pkg;
   localparam bit          CorrDutyInvert      = 1'b0;
   localparam bit          CorrQuadInvert      = 1'b0;
 
-  // ---- Per-phase trim (the algorithm of model/kniq/logic.py's TrimPP; no RTL module runs it yet) -
+  // ---- Per-phase trim (kniq_trim; model/kniq/logic.py's TrimPP is its cycle-accurate mirror) ----
   // Four detector slices on one SEL[1:0], one comparator bit each (DET[3:0]); slice k compares
   // PHk with its own complement (SEL 0, and SEL 1 its chop) and reads the rising spacing
-  // PHk -> PHk+1 through an XOR (SEL 2, and SEL 3 its chop). A duty code a phase (TrimDutyBits,
-  // offset binary, a larger code a longer high time) and a shift code a phase (TrimShiftBits, a
-  // larger code both edges earlier). Each loop is a chopped two-point search: a
-  // successive-approximation search in each chop state (duty: SEL 0 and SEL 1; spacing: SEL 2
-  // and SEL 3) from the middle code, first step TrimDutyStepInit or TrimShiftStepInit, halving
-  // at every decision down to one LSB; the code applied in a loop's own slot is that state's
-  // search, in every other slot and once settled the mean of the two (an offset that keeps its
-  // sign in both chop states cancels in it). The spacing loops' values are the code steps from
-  // one phase to the next: the four shift codes are their running sums, centred together on the
-  // middle code. Slots of TrimWaitCycles (the detector settles after SEL and codes change) and
-  // TrimMeasCycles of counting each DET bit; a count within TrimDeadBand of half the window
-  // moves nothing. SEL 0 and 1 alone until every duty search's step is TrimShiftStartStep or
-  // less, then SEL 0, 1, 2, 3. Settled when every search has made TrimSettleDecisions calm
+  // PHk -> PHk+1 through an XOR (SEL 2, and SEL 3 its chop; slice 3 reads PH270 -> PH0). A duty
+  // code a phase (TrimDutyBits, offset binary, a larger code a longer high time) and a shift code
+  // a phase (TrimShiftBits, a larger code both edges earlier). Each loop is a chopped two-point
+  // search: a successive-approximation search in each chop state (duty: SEL 0 and SEL 1;
+  // spacing: SEL 2 and SEL 3) from its start (the middle code unless kniq_trim's start
+  // parameters say otherwise), first step TrimDutyStepInit or TrimShiftStepInit, halving at
+  // every decision down to one LSB; the code applied in a loop's own slot is that state's search,
+  // in every other slot and once settled the mean of the two, their sum halved and rounded half
+  // to even (an offset that keeps its sign in both chop states cancels in it). Four spacing
+  // loops, one a slice; a loop's value is the code step from one phase to the next. The four
+  // steps of the shift codes sum to zero round the ring: in a spacing slot one spacing takes the
+  // remainder (configuration A: spacing 3, loops 0 to 2 decide; B: spacing 1, loop 3 decides),
+  // and elsewhere the means' closure error E is spread over the four spacings (phase k at
+  // sum(m_0 .. m_k-1) - k E / 4, rounded half to even); the four codes centred together on the
+  // middle code. Slots of a wait (TrimWaitRate<r> cycles at RATE r: the slices settle in about
+  // 8 ns, so at the highest input of each RATE band the wait, counted from the codes' change, is
+  // 8 ns or more) and TrimMeasCycles of counting each DET bit; a count within TrimDeadBand of
+  // half the window moves nothing (with 2 cycles and a dead band of 0: two ones or two zeros
+  // decide, one of each is a dead-band decision). A SEL 0 slot after the spacing slots waits one
+  // cycle more (the spread means' shift codes take the SEL 3 decision one cycle late). SEL 0 and
+  // 1 alone until every duty search's step is TrimShiftStartStep or less, then rounds of SEL 0,
+  // 1, 2 and 3 in A, 2 and 3 in B. Settled when every search has made TrimSettleDecisions calm
   // decisions in a row (a dead-band decision, or a reversal at one LSB), the codes then frozen
   // at the means and SEL held at TrimRestSel (no slot-rate switching of the slices' inputs once
-  // settled); saturated (cal_fail) when a search has been cut short by its range TrimSatDecisions
-  // decisions in a row, or a spacing chop state's own running sums (after its successive
-  // approximation) need a code outside the shift DAC's range as many of its decisions in a row,
-  // or the spacing means' sums do as many rounds in a row; no settling while such a clip stands.
+  // settled); saturated (cal_fail; sticky, the schedule stopped) when a search has been cut
+  // short by its range TrimSatDecisions decisions in a row, or a spacing chop state's decisions
+  // in one configuration (after its successive approximation) were taken on codes clipped to the
+  // shift DAC's range as many decisions in a row, or the spacing means' codes are clipped as many
+  // rounds in a row; no settling while such a clip stands.
   // TrimRestSel 1: with the phase-load dummies of kniq_qdet_pp, SEL 0 and 1 leave the least
   // high-time error at rest (0.003 to 0.005 ps against up to 0.011 ps in SEL 2 or 3; bench det_pp
   // --part loads at tt, ss, ff, transistors, commit 0270c22's cell), and SEL 1 is the one of
   // the two that puts no phase on a pair gate (design note "Per-phase detector: the phases'
   // loads changed with SEL").
+  // The waits by RATE, the 2-cycle count and the one calm decision shorten the trim for the cold
+  // start (design note "Per-phase trim: a fourth spacing loop and rounded means").
   localparam int unsigned TrimDutyBits        = 9;
   localparam int unsigned TrimShiftBits       = 7;
-  localparam int unsigned TrimWaitCycles      = 4;
-  localparam int unsigned TrimMeasCycles      = 4;
+  localparam int unsigned TrimWaitRate0       = 3;   // RATE 0, 2.0 to 2.5 GHz: 9.6 ns at 2.5 GHz
+  localparam int unsigned TrimWaitRate1       = 3;   // RATE 1, 2.5 to 3.0 GHz: 8.0 ns at 3.0 GHz
+  localparam int unsigned TrimWaitRate2       = 4;   // RATE 2, 3.0 to 3.5 GHz: 9.1 ns at 3.5 GHz
+  localparam int unsigned TrimWaitRate3       = 4;   // RATE 3, 3.5 to 4.0 GHz: 8.0 ns at 4.0 GHz
+  localparam int unsigned TrimMeasCycles      = 2;
   localparam int unsigned TrimDutyStepInit    = 128; // 2 ** (TrimDutyBits - 2)
   localparam int unsigned TrimShiftStepInit   = 32;  // 2 ** (TrimShiftBits - 2)
   localparam int unsigned TrimDeadBand        = 0;
-  localparam int unsigned TrimSettleDecisions = 2;
+  localparam int unsigned TrimSettleDecisions = 1;
   localparam int unsigned TrimSatDecisions    = 2;
   localparam int unsigned TrimShiftStartStep  = 4;
   localparam bit          TrimDutyInvert      = 1'b0;

@@ -6,7 +6,8 @@ fixed-seed random phases (model/kniq/trimplant.py), the model's figure, no trans
     python3 scripts/trim_time.py [--seeds N] [--duty-lsb PS] [--shift-lsb PS | --shift-table CSV]
                                  [--duty-mean PS] [--duty-sigma PS] [--spacing-sigma PS]
                                  [--duty-offset PS] [--spacing-offset PS] [--spacing-chop PS]
-                                 [--max-slots N] [--interpolate]
+                                 [--max-slots N] [--interpolate] [--rate R]
+    python3 scripts/trim_time.py --corners [--seeds N] [--rate R]
 
 Each seed draws the four high times at the middle codes (half the period plus duty-mean, each
 with duty-sigma), the rising edges (quadrature, PH90 to PH270 each with spacing-sigma against
@@ -16,12 +17,19 @@ mean cancels, which each spacing search spends in its own slot), at 4 GHz. The d
 linear (duty-lsb); the shift DAC linear (shift-lsb, no change of high time) or bench act's
 measured table of a corner, code by code (shift-table: its rising edge's move and its change of
 high time, the same table for the four phases; with interpolate a table of sampled codes, filled
-in linearly between them). It prints the slots and CKL cycles to settled
-(median, 90th percentile, largest), the time that takes at 2 GHz and at 4 GHz (CKL = the input /
-8), how many seeds settled, how many saturated (sat, the calibration's failure: cal_fail), and how
-many did neither within the run's limit (max-slots slots a seed), each of the last two listed
-by seed (a neither is a miss). Exits 1 when no
-seed settles.
+in linearly between them). The trim runs at RATE rate (default 0, 2.0 to 2.5 GHz: the cold
+start's 2 GHz), whose wait sets its cycles. It prints the slots and CKL cycles to settled
+(median, 90th percentile, largest), the time that takes at the lowest input of that RATE (2.0,
+2.5, 3.0, 3.5 GHz; CKL = the input / 8, the slowest CKL of the band), how many seeds settled, how
+many saturated (sat, the calibration's failure: cal_fail), and how many did neither within the
+run's limit (max-slots slots a seed), each of the last two listed by seed (a neither is a miss).
+Exits 1 when no seed settles.
+
+With --corners it runs the six cases of bench act's measured shift DAC tables
+(tests/cases/act_sdac_sampled_CORNER.csv, filled in linearly), the chop's +7.3 and -7.3 ps and the
+corner's duty LSB (0.175 tt, 0.250 ss, 0.170 ff ps), and prints one line a case and a line a corner
+with the worse of its two chops: seeds settled, saturated, neither, and the median, p90 and
+slowest trim time in slots, CKL cycles and us.
 """
 
 import argparse
@@ -37,6 +45,10 @@ from kniq.trimplant import TrimPlant, TrimPlantError, linear_table, read_shift_t
 
 PS = 1e-12
 T = 250 * PS
+CASES = pathlib.Path(__file__).resolve().parents[1] / "tests" / "cases"
+RATE_LOW_GHZ = (2.0, 2.5, 3.0, 3.5)       # the lowest input of each RATE field
+CORNERS = (("tt_0.70V_25C", 0.175), ("ss_0.665V_100C", 0.250), ("ff_0.735V_0C", 0.170))
+CHOPS = (7.3, -7.3)
 
 
 def shift_tables(a, bits):
@@ -83,6 +95,9 @@ def parse(argv=None):
     ap.add_argument("--max-slots", type=int, default=256)
     ap.add_argument("--interpolate", action="store_true",
                     help="the table holds sampled codes: fill in the others linearly")
+    ap.add_argument("--rate", type=int, default=0, choices=(0, 1, 2, 3))
+    ap.add_argument("--corners", action="store_true",
+                    help="the six cases of the measured tables, by corner")
     return ap.parse_args(argv)
 
 
@@ -93,7 +108,7 @@ def settle_cycles(seeds, a):
     vs, vh = shift_tables(a, load().TrimShiftBits)
     cycles, sat, neither = [], [], []
     for seed in range(seeds):
-        r = run_trim(draw(rng, a, vs, vh), TrimPP(), max_slots=a.max_slots)
+        r = run_trim(draw(rng, a, vs, vh), TrimPP(rate=a.rate), max_slots=a.max_slots)
         if r["sat"]:
             sat.append(seed)
         elif r["cycles"] is None:
@@ -111,8 +126,51 @@ def summary(cycles):
     return c[len(c) // 2], c[min(len(c) - 1, int(0.9 * len(c)))], c[-1]
 
 
+def us_of(cycles, rate):
+    """The time of a count of CKL cycles at the lowest input of RATE rate, in us."""
+    return cycles * 8 / RATE_LOW_GHZ[rate] * 1e-3
+
+
+def corners(a):
+    """One line a case of the measured tables and one a corner (the worse chop); 1 when a case
+    has no settled seed or a table is missing."""
+    slot = TrimPP(rate=a.rate).slot_cycles
+    f = RATE_LOW_GHZ[a.rate]
+    print(f"trim at RATE {a.rate}, times at {f:g} GHz (CKL {f / 8 * 1e3:g} MHz), {a.seeds} plants a case")
+    print("case | settled | saturated | neither | slots median / p90 / slowest | cycles | us")
+    rc = 0
+    for corner, lsb in CORNERS:
+        worst = None
+        for chop in CHOPS:
+            b = parse(["--shift-table", str(CASES / f"act_sdac_sampled_{corner}.csv"), "--interpolate",
+                       "--spacing-chop", str(chop), "--duty-lsb", str(lsb), "--seeds", str(a.seeds),
+                       "--rate", str(a.rate), "--max-slots", str(a.max_slots)])
+            try:
+                cycles, sat, neither = settle_cycles(b.seeds, b)
+                med, p90, top = summary(cycles)
+            except (TrimPlantError, RuntimeError) as error:
+                print(f"trim_time: {corner} chop {chop:+g}: {error}", file=sys.stderr)
+                rc = 1
+                continue
+            row = (med, p90, top)
+            worst = row if worst is None else tuple(max(x, y) for x, y in zip(worst, row))
+            print(f"{corner} chop {chop:+g} ps | {len(cycles)} | {len(sat)} | {len(neither)} | "
+                  + " / ".join(f"{c / slot:.1f}" for c in row) + " | "
+                  + " / ".join(str(c) for c in row) + " | "
+                  + " / ".join(f"{us_of(c, a.rate):.2f}" for c in row))
+            print(f"neither_seeds {corner} chop {chop:+g}: " + (" ".join(map(str, neither)) or "none"))
+        if worst is not None:
+            print(f"trim_us_{corner} = " + ", ".join(f"{us_of(c, a.rate):.2f} {w}" for c, w in
+                                                   zip(worst, ("median", "p90", "slowest"))))
+            print(f"trim_cycles_{corner} = " + ", ".join(f"{c} {w}" for c, w in
+                                                       zip(worst, ("median", "p90", "slowest"))))
+    return rc
+
+
 def main(argv=None):
     a = parse(argv)
+    if a.corners:
+        return corners(a)
     try:
         cycles, sat, neither = settle_cycles(a.seeds, a)
     except TrimPlantError as error:
@@ -129,12 +187,12 @@ def main(argv=None):
     except RuntimeError as error:
         print(f"trim_time: {error}", file=sys.stderr)
         return 1
-    slot = TrimPP().slot_cycles
+    slot = TrimPP(rate=a.rate).slot_cycles
+    f = RATE_LOW_GHZ[a.rate]
     print(f"slots_to_settle = {med / slot:.1f} median, {p90 / slot:.1f} p90, {top / slot:.1f} largest")
     print(f"ckl_cycles = {med} median, {p90} p90, {top} largest")
-    for f_ghz in (2, 4):
-        us = [c * 8 / f_ghz * 1e-3 for c in (med, p90, top)]
-        print(f"trim_us_{f_ghz}ghz = {us[0]:.2f} median, {us[1]:.2f} p90, {us[2]:.2f} largest")
+    us = [us_of(c, a.rate) for c in (med, p90, top)]
+    print(f"trim_us = {us[0]:.2f} median, {us[1]:.2f} p90, {us[2]:.2f} largest (at {f:g} GHz)")
     return 0
 
 

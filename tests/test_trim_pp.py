@@ -5,7 +5,7 @@ import dataclasses
 
 import pytest
 
-from kniq.logic import TrimPP, run_trim
+from kniq.logic import SAT_OWN, SAT_RANGE, TrimPP, round_half, round_quarter, run_trim
 from kniq.rtlparams import load
 from kniq.trimplant import TrimPlant, TrimPlantError, linear_table
 
@@ -130,13 +130,20 @@ def test_schedule_duty_slots_first_then_all_four():
         else:
             run += 1
     # the duty searches halve their first step at every decision: down to TrimShiftStartStep
-    # after n decisions, so n rounds of SEL 0 and 1, then SEL 2 and 3 join
+    # after n decisions, so n rounds of SEL 0 and 1, then SEL 2 and 3 join, each in the ring's
+    # two configurations (A: loops 0 to 2 decide, B: loop 3)
     n = (P.TrimDutyStepInit // P.TrimShiftStartStep).bit_length() - 1
     assert n >= 2
     assert sels[:2 * n] == [0, 1] * n
-    assert sels[2 * n:2 * n + 8] == [2, 3, 0, 1] * 2
-    # a slot is the wait and the count (the first one also holds the cycle out of IDLE)
-    assert set(lengths[1:16]) == {trim.wait + trim.meas}
+    assert sels[2 * n:2 * n + 12] == [2, 3, 2, 3, 0, 1] * 2
+    # a slot is the wait and the count (the first one also holds the cycle out of IDLE); a SEL 0
+    # slot once the spacing slots run waits one cycle more (the spread means' codes take the SEL 3
+    # decision one cycle late)
+    slot = trim.wait + trim.meas
+    assert set(lengths[1:2 * n]) == {slot}
+    after = list(zip(sels[2 * n:], lengths[2 * n:]))[:24]
+    assert {l for s_, l in after if s_ != 0} == {slot}
+    assert {l for s_, l in after if s_ == 0} == {slot + 1}
 
 
 def test_hold_clear_and_enable():
@@ -203,9 +210,11 @@ def test_a_clip_in_its_own_slot_saturates(sign, psign):
     trim = TrimPP()
     r = run_trim(plant(r0=r0, p=(psign * 8.0, psign * 8.0, psign * 8.0, 0.0)), trim)
     assert r["sat"] == 1 and r["cycles"] is None
-    assert trim.clip_own == ((P.TrimSatDecisions, 0) if sign == psign else (0, P.TrimSatDecisions))
+    # configuration A's counter of the clipped chop state (B's codes fit: its break is elsewhere)
+    assert trim.clip_own == ((P.TrimSatDecisions, 0, 0, 0) if sign == psign else (0, P.TrimSatDecisions, 0, 0))
+    assert trim.sat_rule == SAT_OWN
     assert trim.clips == 0          # the means fit: only the own slot's clip counts here
-    assert all(l.hits == 0 for l in trim.sc + trim.se)
+    assert all(l.hits < P.TrimSatDecisions for l in trim.sc + trim.se)
     o = settled(plant(r0=r0, p=(psign * 2.0, psign * 2.0, psign * 2.0, 0.0)))
     steps = [o.shift[k + 1] - o.shift[k] for k in range(3)]
     assert steps == pytest.approx([sign * 16] * 3, abs=1)
@@ -221,8 +230,7 @@ def test_rest_sel_held_after_settling(rest, sign):
                o=tuple(sign * x for x in (0.8, -0.6, 0.4, 0.5)), p=tuple(sign * x for x in (0.5, 0.3, -0.4, 0.2)))
     frozen = settled(pl, trim)
     assert frozen.sel == rest and trim.state == trim.REST
-    means = trim._apply(trim.da, trim.db, trim.sc, trim.se, 0, 1, trim.REST)
-    assert (frozen.duty, frozen.shift) == means
+    assert (frozen.duty, frozen.shift) == trim.mean_codes()
     moved = plant(h0=(121.0, 123.0, 132.0, 129.0))
     for _ in range(40 * trim.slot_cycles):
         o = trim.outputs()
@@ -259,7 +267,9 @@ def test_a_measured_table_drives_the_plant(tmp_path):
     assert r[3] == pytest.approx(3 * T / 4 + 0.25 * 64 * PS)
     assert h[1] == pytest.approx(T / 2 + 3.0 * PS)        # the falling edge did not follow
     o = settled(pl)
-    assert o.shift == (SMID,) * 4
+    # every trip at the middle codes: each loop dithers about a step of zero and its mean rounds
+    # (half to even) to 0 or +-1, the spread of the ring's closure to a code either way
+    assert all(abs(c - SMID) <= 1 for c in o.shift)
 
 
 @pytest.mark.parametrize("garble", ("header", "missing", "twice", "text", "nan", "mid", "inconsistent",

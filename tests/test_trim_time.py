@@ -21,8 +21,10 @@ def test_summary_known_answer_in_both_orders():
 
 
 def test_a_perfect_plant_settles_on_the_schedule(capsys):
-    """No error, no offset: every seed alike; the duty searches' halvings down to one LSB and two
-    reversals there (2 slots a round while SEL 0/1 run alone), the spacing searches after them."""
+    """No error, no offset: every seed alike; the duty searches' halvings down to
+    TrimShiftStartStep (two slots a round while SEL 0/1 run alone), then the spacing searches'
+    halvings to one LSB and their calm decision in rounds of six slots (SEL 0, 1, and 2, 3 in each
+    of the ring's two configurations) with the SEL 0 slot's extra cycle: within a round of that."""
     args = ["--seeds", "3", "--duty-mean", "0", "--duty-sigma", "0", "--spacing-sigma", "0",
             "--duty-offset", "0", "--spacing-offset", "0"]
     assert trim_time.main(args) == 0
@@ -31,10 +33,13 @@ def test_a_perfect_plant_settles_on_the_schedule(capsys):
     line = next(l for l in out.splitlines() if l.startswith("ckl_cycles"))
     med, p90, top = (int(x.split()[0]) for x in line.split("=")[1].split(","))
     assert med == p90 == top
-    slot = 8
     p = trim_time.load()
-    decisions = p.TrimDutyStepInit.bit_length() + p.TrimSettleDecisions   # halvings to 1, then calm
-    assert 2 * decisions * slot <= med <= 4 * (decisions + 4) * slot + 1
+    slot = p.TrimWaitRate0 + p.TrimMeasCycles                  # the default RATE 0
+    duty_alone = (p.TrimDutyStepInit // p.TrimShiftStartStep).bit_length() - 1
+    spacing = p.TrimShiftStepInit.bit_length() + p.TrimSettleDecisions
+    expected = 2 * duty_alone * slot + spacing * (6 * slot + 1)
+    assert abs(med - expected) <= 6 * slot + 1, (med, expected)
+    assert "(at 2 GHz)" in out
 
 
 def test_every_seed_saturating_fails(capsys):
@@ -74,14 +79,17 @@ def test_a_missing_table_fails(capsys, tmp_path):
 # datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
 # saturate are listed misses (design note "Per-phase trim: plants that do not settle on the measured
 # shift DAC": the table's bend, with its change of high time, couples the running sums' loops).
+# The counts moved with the fourth spacing loop and the rounded means (design note "Per-phase
+# trim: a fourth spacing loop and rounded means"): the same plants, other misses (tt 0 / 2 became
+# 2 / 6, ss 5 / 11 became 5 / 4, ff 8 / 4 became 8 / 5), none saturated before or after.
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE_RUNS = {
-    ("tt_0.70V_25C", 0.175, 7.3): (200, 0, ()),
-    ("tt_0.70V_25C", 0.175, -7.3): (198, 0, (77, 164)),
-    ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (20, 100, 102, 104, 131, 143, 159, 195)),
-    ("ff_0.735V_0C", 0.170, -7.3): (196, 0, (60, 80, 165, 196)),
-    ("ss_0.665V_100C", 0.250, 7.3): (195, 0, (101, 122, 133, 164, 173)),
-    ("ss_0.665V_100C", 0.250, -7.3): (189, 0, (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177)),
+    ("tt_0.70V_25C", 0.175, 7.3): (198, 0, (33, 177)),
+    ("tt_0.70V_25C", 0.175, -7.3): (194, 0, (44, 53, 77, 79, 160, 195)),
+    ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (37, 96, 100, 102, 125, 131, 143, 195)),
+    ("ff_0.735V_0C", 0.170, -7.3): (195, 0, (31, 36, 166, 187, 196)),
+    ("ss_0.665V_100C", 0.250, 7.3): (195, 0, (6, 82, 122, 173, 185)),
+    ("ss_0.665V_100C", 0.250, -7.3): (196, 0, (3, 49, 137, 138)),
 }
 
 

@@ -233,9 +233,30 @@ class Integ:
         return n
 
 
-# ---- the per-phase trim (no RTL module yet: this class is where its algorithm is written) ----
+# ---- the per-phase trim (rtl/kniq_trim.sv) -----------------------------------------------------
 
 N_PHASES = 4
+# sat_rule: which saturation rule fired first (kniq_trim's sat_rule_o)
+SAT_NONE, SAT_RANGE, SAT_OWN, SAT_MEANS = range(4)
+# the spacing that takes the ring's remainder in configuration A (loops 0 to 2 decide) and B
+# (loop 3 decides)
+BREAK_A, BREAK_B = 3, 1
+
+
+def round_half(s: int) -> int:
+    """s / 2 rounded to the nearest integer, a tie (s odd) to the even one: symmetric
+    (round_half(-s) == -round_half(s)) and, over values of both parities, unbiased. In the RTL:
+    the floor s >>> 1, plus one where s and the floor are both odd."""
+    m = s >> 1
+    return m + (s & m & 1)
+
+
+def round_quarter(q: int) -> int:
+    """q / 4 rounded to the nearest integer, a tie (q = 4m + 2) to the even one (symmetric as
+    round_half). In the RTL: the floor q >>> 2, plus one where q[1] and (q[0] or the floor's
+    lowest bit)."""
+    m = q >> 2
+    return m + ((q >> 1) & 1 & (q | m) & 1)
 
 
 @dataclass(frozen=True)
@@ -244,66 +265,94 @@ class TrimOutputs:
 
     duty: the four duty codes (PH0, PH90, PH180, PH270), offset binary, TrimDutyBits wide;
     shift: the four shift codes, TrimShiftBits wide (their common part carries no meaning: the
-    four are centred together on the middle code)."""
+    four are centred together on the middle code); sat_rule: the saturation rule that fired
+    (SAT_NONE, SAT_RANGE, SAT_OWN, SAT_MEANS)."""
 
     sel: int
     duty: tuple[int, int, int, int]
     shift: tuple[int, int, int, int]
     settled: int
     sat: int
+    sat_rule: int = SAT_NONE
+
+
+def _codes4(value, bits: int, name: str) -> tuple[int, ...]:
+    value = tuple(int(v) for v in value)
+    if len(value) != N_PHASES or any(not 0 <= v < 1 << bits for v in value):
+        raise ValueError(f"{name}: four codes of {bits} bits expected: {value!r}")
+    return value
 
 
 class TrimPP:
-    """The per-phase trim: a duty loop a phase and three spacing loops, each a chopped two-point
-    search, on four detector slices that share SEL[1:0] and give one comparator bit each.
-
-    This is the algorithm that benches quad and duty are to run and that the RTL is to run; the
-    constants are kniq_pkg's Trim* (rtl/kniq_pkg.sv, section "Per-phase trim", states the
-    algorithm in words). Slice k reads phase k (PA) and phase k+1 (PB):
+    """The per-phase trim: a duty loop a phase and four spacing loops, each a chopped two-point
+    search, on four detector slices that share SEL[1:0] and give one comparator bit each. This is
+    the cycle-accurate mirror of rtl/kniq_trim.sv; the constants are kniq_pkg's Trim* (its section
+    "Per-phase trim" states the algorithm in words). Slice k reads phase k (PA) and phase k+1 (PB,
+    PH0 for slice 3):
 
     - SEL 0: DET[k] = 1 when PHk's high time is longer than half the period (+ the slice's
       offset); SEL 1: the same quantity with the opposite sign (+ the same offset).
     - SEL 2: DET[k] = 1 when the rising spacing PHk -> PHk+1 (plus half the difference of the two
       phases' high times, as an XOR reads it) is longer than a quarter period; SEL 3 its chop.
 
-    Loops: duty loop k (k = 0..3) on slice k's SEL 0 (search ``da[k]``) and SEL 1 (``db[k]``);
-    spacing loop j (j = 1..3: phase j against phase j-1) on slice j-1's SEL 2 (``sc[j-1]``) and
-    SEL 3 (``se[j-1]``). A duty search's value is its offset from the middle code; a spacing
-    search's value w_j is the code step from phase j-1 to phase j, and the four shift codes are
-    the running sums of the w's, centred together on the middle code (_sums). In its own slot a
-    search's value is applied; in the others and once settled the mean of the loop's two searches
-    (floor of half the sum), so that an offset that keeps its sign in both chop states cancels.
+    Loops: duty loop k on slice k's SEL 0 (search ``da[k]``) and SEL 1 (``db[k]``); spacing loop k
+    (k = 0..3, spacing PHk -> PHk+1, the fourth PH270 -> PH0) on slice k's SEL 2 (``sc[k]``) and
+    SEL 3 (``se[k]``). A duty search's value is its offset from the middle code; a spacing
+    search's value w_k is the code step from phase k to phase k+1.
+
+    The ring. The four steps that the shift codes carry sum to zero round the ring, while the four
+    searches' trips need not (each slice's trip has its own residual, and in one chop state the
+    chop's offset of every slice adds up). So in a spacing slot one loop, the ring's break
+    ``brk`` (3, 0, 1, 2, 3, ... a round), takes the remainder and makes no decision; the other
+    three drive their own steps exactly (running sums from the phase after the break, centred
+    together on the middle code), so that every search sees its own step and finds its own trip.
+    In every other slot and once settled the codes are the loops' means (each loop's two searches'
+    mean, rounded half to even: ``round_half``) with the ring's closure error (the means' sum E)
+    spread over the four spacings: phase k carries sum(m_0 .. m_k-1) - k E / 4, rounded half to
+    even (``round_quarter``), which leaves each spacing the least-squares share -E/4 in place of
+    the whole -E on one spacing.
+
     Direction (TrimDutyInvert = TrimShiftInvert = 0): DET = 1 in SEL 0 lowers da (a shorter high
-    time), in SEL 1 raises db; DET = 1 in SEL 2 raises sc (phase j earlier: the spacing into it
+    time), in SEL 1 raises db; DET = 1 in SEL 2 raises sc (phase k+1 earlier: the spacing into it
     shorter), in SEL 3 lowers se.
 
-    Schedule: slots of TrimWaitCycles and TrimMeasCycles; SEL 0 and 1 alone until every duty
-    search's step is TrimShiftStartStep or less (until then the duty means still move the XOR's
-    reading by half their moves, which would mislead the spacing searches' first steps), then
-    SEL 0, 1, 2, 3. Once settled the codes are frozen at the means and the trim rests in SEL
-    TrimRestSel (state REST): the slices' inputs stop switching at the slot rate. No drift is judged
-    at frozen codes: there a slice tells only whether the error exceeds its own offset, which can
-    be under an LSB; the trim runs again from the sequencer (loss of lock, a restart).
+    Schedule: slots of a wait (TrimWaitRate<r> cycles at RATE r: the slices settle in ns, so at a
+    lower rate fewer CKL cycles) and TrimMeasCycles of counting; SEL 0 and 1 alone until every duty
+    search's step is TrimShiftStartStep or less, then SEL 0, 1, 2, 3. The codes are registers that
+    follow the state one cycle later (so the wait is counted from the codes' change), and the
+    clip, saturation and settled flags are judged from the registers one cycle after a decision
+    (``judge``), within the wait. Once settled the codes are frozen at the means and the trim rests
+    in SEL TrimRestSel (state REST). No drift is judged at frozen codes; the trim runs again from
+    the sequencer (clr, or en low and high).
 
-    Saturation (sat, the calibration's failure), each counted in decisions in a row up to
-    TrimSatDecisions: a search cut short by its own code range (search_step's hits); a spacing
-    state's searches (SEL 2, or SEL 3) whose running sums need a shift code outside the DAC's
-    range in their own slot (``clip_own``, judged at each of that state's decisions once all three
-    of its searches are down to one LSB); the loops' means needing one (``clips``, once a round
-    after the successive approximation). While a clip stands the trim does not settle: a clipped
-    slot drives codes that are not the search's, and its decisions say nothing of the search.
+    Saturation (sat, the calibration's failure; sticky until clr or en low; the schedule then
+    stops in REST, the codes at the means), each counted in decisions in a row up to
+    TrimSatDecisions; sat_rule gives the first that fired (the lowest number where two fire in the
+    same cycle): 1, a search cut short by its own code range (search_step's hits); 2, a spacing
+    state's decisions taken on codes that had to be clipped to the shift DAC's range
+    (``clip_own``, counted once all four of that state's searches are down to one LSB); 3, the
+    loops' means needing a shift code outside the range (``clips``, once a round after the
+    successive approximation). While a clip stands the trim does not settle.
     """
 
     IDLE, WAIT, COUNT, REST = range(4)
 
-    def __init__(self, p: RtlParams | None = None, *, wait=None, meas=None):
+    def __init__(self, p: RtlParams | None = None, *, wait=None, meas=None, duty_step_init=None,
+                 shift_step_init=None, duty_start=None, space_start=None, rate=None):
         self.p = p = load() if p is None else p
         self.duty_bits, self.shift_bits = p.TrimDutyBits, p.TrimShiftBits
         self.duty_mid, self.shift_mid = 1 << (self.duty_bits - 1), 1 << (self.shift_bits - 1)
-        self.wait = p.TrimWaitCycles if wait is None else wait
+        if wait is None:
+            wait = tuple(p[f"TrimWaitRate{r}"] for r in range(4))
+        elif isinstance(wait, int):
+            wait = (wait,) * 4
+        self.waits = tuple(int(w) for w in wait)
         self.meas = p.TrimMeasCycles if meas is None else meas
-        if self.wait < 1 or self.meas < 1:
-            raise ValueError("the trim's wait and count windows must be one cycle or more")
+        if len(self.waits) != 4 or min(self.waits) < 1 or self.meas < 1:
+            raise ValueError("the trim's wait (one a rate) and count windows must be one cycle or more")
+        self.rate = p.RateReset if rate is None else rate
+        if self.rate not in (0, 1, 2, 3):
+            raise ValueError(f"RATE must be 0 to 3: {self.rate!r}")
         self.dead = p.TrimDeadBand
         self.settle = p.TrimSettleDecisions
         self.satn = p.TrimSatDecisions
@@ -312,23 +361,55 @@ class TrimPP:
         if self.rest_sel not in (0, 1, 2, 3):
             raise ValueError(f"TrimRestSel must be a SEL state, 0 to 3: {self.rest_sel!r}")
         self.duty_inv, self.shift_inv = p.TrimDutyInvert, p.TrimShiftInvert
-        self.duty_init = Loop(0, p.TrimDutyStepInit, 0, 0, 0)
-        self.shift_init = Loop(0, p.TrimShiftStepInit, 0, 0, 0)
+        dstep = p.TrimDutyStepInit if duty_step_init is None else duty_step_init
+        sstep = p.TrimShiftStepInit if shift_step_init is None else shift_step_init
+        if dstep < 1 or sstep < 1:
+            raise ValueError("the searches' first steps must be one code or more")
+        dstart = _codes4((self.duty_mid,) * 4 if duty_start is None else duty_start,
+                         self.duty_bits, "duty_start")
+        sstart = _codes4((self.shift_mid,) * 4 if space_start is None else space_start,
+                         self.shift_bits, "space_start")
+        self.duty_init = tuple(Loop(c - self.duty_mid, dstep, 0, 0, 0) for c in dstart)
+        self.shift_init = tuple(Loop(c - self.shift_mid, sstep, 0, 0, 0) for c in sstart)
         self.reset()
 
     def reset(self):
-        self.state, self.sel, self.cyc = self.IDLE, 0, 0
+        self.state, self.sel, self.cyc, self.cfg = self.IDLE, 0, 0, 0
         self.ones = (0,) * N_PHASES
-        self.da = self.db = (self.duty_init,) * N_PHASES
-        self.sc = self.se = (self.shift_init,) * (N_PHASES - 1)
-        self.clips = self.spacing_on = self.settled = self.sat = 0
-        self.clip_own = (0, 0)
-        self.duty, self.shift = self._apply(self.da, self.db, self.sc, self.se, 0, 0, self.IDLE)
+        self.da = self.db = self.duty_init
+        self.sc = self.se = self.shift_init
+        self.clips = self.spacing_on = self.settled = self.sat = self.sat_rule = self.judge = 0
+        self.clip_own = (0, 0, 0, 0)
+        self.shift, self.clamped = (self.shift_mid,) * N_PHASES, 0
+        self.shift, self.clamped = self._shift(self._registers())
 
     def _registers(self) -> dict:
-        return dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, da=self.da,
-                    db=self.db, sc=self.sc, se=self.se, clips=self.clips, clip_own=self.clip_own,
-                    spacing_on=self.spacing_on, settled=self.settled, sat=self.sat)
+        return dict(state=self.state, sel=self.sel, cyc=self.cyc, cfg=self.cfg, ones=self.ones,
+                    da=self.da, db=self.db, sc=self.sc, se=self.se, clips=self.clips,
+                    clip_own=self.clip_own, spacing_on=self.spacing_on, judge=self.judge,
+                    settled=self.settled, sat=self.sat, sat_rule=self.sat_rule,
+                    shift=self.shift, clamped=self.clamped)
+
+    @property
+    def duty(self) -> tuple[int, ...]:
+        """The duty codes driven now (combinational from the registers)."""
+        return self._duty(self._registers())
+
+    @property
+    def wait(self) -> int:
+        """The slot's wait at the trim's RATE, in CKL cycles."""
+        return self.waits[self.rate]
+
+    @property
+    def slot_cycles(self) -> int:
+        """CKL cycles of one slot (a SEL held, its wait and its count) at the trim's RATE."""
+        return self.wait + self.meas
+
+    @property
+    def round_cycles(self) -> int:
+        """CKL cycles of one round once the spacing slots run: SEL 0, 1, 2 and 3 in A, 2 and 3 in
+        B, each a slot, and the SEL 0 slot's extra wait cycle."""
+        return 6 * self.slot_cycles + 1
 
     # ---- a decision and the codes ---------------------------------------------------------
 
@@ -346,128 +427,150 @@ class TrimPP:
 
     @staticmethod
     def _mean(a: Loop, b: Loop) -> int:
-        return (a.val + b.val) >> 1
+        return round_half(a.val + b.val)
 
-    def _apply(self, da, db, sc, se, sel, settled, state):
-        """The codes driven in a slot of SEL sel."""
-        own = not settled and state != self.IDLE
-        duty = tuple(self.duty_mid + (da[k].val if own and sel == 0 else
-                                      db[k].val if own and sel == 1 else self._mean(da[k], db[k]))
-                     for k in range(N_PHASES))
-        w = [sc[j].val if own and sel == 2 else se[j].val if own and sel == 3
-             else self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)]
-        return duty, self._shift_codes(w)
-
-    def _sums(self, w) -> list[int]:
-        """Spacing loop j's value w_j moves phase j against phase j-1, so phase j carries the sum
-        of w_1 .. w_j (each spacing then follows its own loop alone); the four sums are centred
-        on the middle code together (a shift common to all four phases moves no spacing and no
-        high time), which halves the range that the loops' sums spend."""
-        p = [0]
-        for x in w:
-            p.append(p[-1] + x)
-        c = (max(p) + min(p)) >> 1
-        return [self.shift_mid + x - c for x in p]
-
-    def _shift_codes(self, w) -> tuple[int, int, int, int]:
+    def _centre(self, pos) -> tuple[tuple[int, ...], int]:
+        """(shift codes, clamped): the phases' relative codes centred together on the middle code
+        (a shift common to the four phases moves no spacing and no high time), each clipped to
+        the DAC's range; clamped 1 where one had to be."""
         top = (1 << self.shift_bits) - 1
-        return tuple(min(max(x, 0), top) for x in self._sums(w))
+        c = (max(pos) + min(pos)) >> 1
+        raw = [self.shift_mid + x - c for x in pos]
+        return tuple(min(max(x, 0), top) for x in raw), int(any(not 0 <= x <= top for x in raw))
 
-    def _outside(self, w) -> int:
-        """1 when the running sums of the spacing values w need a shift code outside the DAC's
-        range (a spread of the four sums wider than its codes)."""
-        top = (1 << self.shift_bits) - 1
-        return int(any(not 0 <= x <= top for x in self._sums(w)))
+    def _spread(self, m) -> list[int]:
+        """The phases' relative codes from four spacing means m: phase k carries
+        sum(m_0 .. m_k-1) - k E / 4 (E = sum(m), the ring's closure error), rounded."""
+        e, pos, run = sum(m), [0], 0
+        for k in range(1, N_PHASES):
+            run += m[k - 1]
+            pos.append(round_quarter(4 * run - k * e))
+        return pos
 
-    def _clipped(self, sc, se) -> int:
-        """1 when the loops' means need a spread of shift codes wider than the DAC's range."""
-        return self._outside([self._mean(sc[j], se[j]) for j in range(N_PHASES - 1)])
+    def _broken(self, v, brk: int) -> list[int]:
+        """The phases' relative codes in a spacing slot: the steps v of the three loops other
+        than brk, summed from the phase after the break (spacing brk takes the remainder)."""
+        pos = [0] * N_PHASES
+        run = 0
+        for i in range(1, N_PHASES):
+            run += v[(brk + i) % N_PHASES]
+            pos[(brk + i + 1) % N_PHASES] = run
+        return pos
+
+    def _duty(self, r) -> tuple[int, ...]:
+        """The duty codes that registers r drive (combinational from the registers): in a duty
+        search's own slot its value, else the means."""
+        if r["state"] in (self.WAIT, self.COUNT) and not r["settled"] and not r["sat"] and r["sel"] in (0, 1):
+            return tuple(self.duty_mid + l.val for l in r["da" if r["sel"] == 0 else "db"])
+        return tuple(self.duty_mid + self._mean(a, b) for a, b in zip(r["da"], r["db"]))
+
+    def _shift(self, r) -> tuple[tuple[int, ...], int]:
+        """(shift codes, clamped) that registers r call for: in a spacing search's own slot the
+        broken ring's sums of its state's values, else the spread means."""
+        if r["state"] in (self.WAIT, self.COUNT) and not r["settled"] and not r["sat"] and r["sel"] in (2, 3):
+            return self._centre(self._broken([l.val for l in r["sc" if r["sel"] == 2 else "se"]],
+                                             BREAK_B if r["cfg"] else BREAK_A))
+        return self._centre(self._spread([self._mean(a, b) for a, b in zip(r["sc"], r["se"])]))
 
     @staticmethod
-    def _restart(l: Loop, init: Loop) -> Loop:
-        return replace(l, step=init.step, dir=0, calm=0, hits=0)
+    def _restart(loops, init) -> tuple[Loop, ...]:
+        return tuple(replace(l, step=i.step, dir=0, calm=0, hits=0) for l, i in zip(loops, init))
 
     # ---- one rising edge --------------------------------------------------------------------
+
+    def slot_wait(self, sel: int, spacing_on: int) -> int:
+        """WAIT cycles of a slot of SEL sel: the rate's wait, and one more in a SEL 0 slot after
+        a SEL 3 decision (the spread means' shift codes take that decision one cycle late)."""
+        return self.wait + (1 if sel == 0 and spacing_on else 0)
 
     def next(self, clr: int, en: int, hold: int, det) -> dict:
         """Next register values at the rising edge, from DET[3:0] (a sequence of four bits)."""
         det = tuple(det)
         if len(det) != N_PHASES or any(b not in (0, 1) for b in det):
             raise ValueError(f"DET must be four bits, one a slice: {det!r}")
-        n = self._registers()
+        r = self._registers()
+        n = dict(r)
         if hold:
-            n.update(duty=self.duty, shift=self.shift)
             return n
-        ones_total = tuple(o + b for o, b in zip(self.ones, det))
+        n["judge"] = 0
+        decided = 0
         if self.state == self.IDLE:
             if en:
                 n.update(state=self.WAIT, sel=0, cyc=0)
         elif self.state == self.WAIT:
-            if self.cyc == self.wait - 1:
+            if self.cyc >= self.slot_wait(self.sel, self.spacing_on) - 1:
                 n.update(state=self.COUNT, cyc=0, ones=(0,) * N_PHASES)
             else:
                 n["cyc"] = self.cyc + 1
         elif self.state == self.REST:
-            pass                                    # settled: SEL and codes held until en or clr
+            pass                                    # settled or saturated: held until en or clr
         elif self.cyc != self.meas - 1:
-            n.update(cyc=self.cyc + 1, ones=ones_total)
+            n.update(cyc=self.cyc + 1, ones=tuple(o + b for o, b in zip(self.ones, det)))
         else:
-            # the end of a slot: one decision a slice, for the searches of this SEL
-            raw = tuple(self._dir(o) for o in ones_total)
+            # the end of a slot: one decision a slice, for the searches of this SEL (the RTL
+            # selects each search's next value, made ready for both, by its slice's DET bit)
+            decided = 1
+            raw = tuple(self._dir(o + b) for o, b in zip(self.ones, det))
             dsign = 1 if self.duty_inv else -1      # DET = 1 in SEL 0: high time too long
-            ssign = -1 if self.shift_inv else 1     # DET = 1 in SEL 2: phase j too late
+            ssign = -1 if self.shift_inv else 1     # DET = 1 in SEL 2: phase k+1 too late
             dl, dh = -self.duty_mid, self.duty_mid - 1
             sl, sh = -self.shift_mid, self.shift_mid - 1
             key, sign, lo, hi = {0: ("da", dsign, dl, dh), 1: ("db", -dsign, dl, dh),
                                  2: ("sc", ssign, sl, sh), 3: ("se", -ssign, sl, sh)}[self.sel]
-            if not self.settled:
-                n[key] = tuple(self._step(l, sign * r, lo, hi)
-                               for l, r in zip(getattr(self, key), raw))
-            if self.sel in (2, 3) and not self.settled:
-                # this state's searches drive their own running sums in its slot: a sum outside
-                # the range there is a clip of the search, once its successive approximation
-                # is done (during it a step may overshoot and come back)
-                own = list(n["clip_own"])
-                done = all(l.step == 1 for l in n[key])
-                own[self.sel - 2] = (min(own[self.sel - 2] + 1, self.satn)
-                                     if done and self._outside([l.val for l in n[key]]) else 0)
+            spacing = self.sel in (2, 3)
+            # configuration A: loops 0 to 2 decide; B: loop 3 alone
+            n[key] = tuple(self._step(l, sign * d, lo, hi) if not spacing or (k == 3) == bool(self.cfg) else l
+                           for k, (l, d) in enumerate(zip(getattr(self, key), raw)))
+            if spacing:
+                # decisions taken on codes clipped to the DAC's range, once this state's
+                # successive approximation is done (during it a step may overshoot and come back)
+                own = list(self.clip_own)
+                i = 2 * self.cfg + self.sel - 2         # a counter a chop state and configuration
+                done = all(l.step == 1 for l in getattr(self, key))
+                own[i] = min(own[i] + 1, self.satn) if done and self.clamped else 0
                 n["clip_own"] = tuple(own)
             if self.sel == 1 and all(l.step <= self.shift_start for l in n["da"] + n["db"]):
                 n["spacing_on"] = 1
+            # the round: SEL 0, 1, 2 and 3 in A, 2 and 3 in B (SEL 0 and 1 alone until spacing_on)
             if self.sel == 3:
-                # once a round, after the successive approximation (every spacing search at one
-                # LSB): the means' summed codes outside the shift DAC's range
-                past = all(l.step == 1 for l in n["sc"] + n["se"])
-                n["clips"] = (min(self.clips + 1, self.satn)
-                              if past and self._clipped(n["sc"], n["se"]) else 0)
-            nxt = (self.sel + 1) % 4
-            n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES,
-                     sel=0 if nxt == 2 and not n["spacing_on"] else nxt)
-        searches = n["da"] + n["db"] + n["sc"] + n["se"]
-        n["sat"] = int(any(l.hits == self.satn for l in searches) or n["clips"] == self.satn
-                       or any(c == self.satn for c in n["clip_own"]))
-        # settled: every search calm, no clip standing (own slot or means) and not saturated
-        if (not self.settled and not n["sat"] and all(l.calm == self.settle for l in searches)
-                and n["clips"] == 0 and n["clip_own"] == (0, 0)
-                and not self._clipped(n["sc"], n["se"])):
-            n["settled"] = 1
-        if n["settled"]:
-            # rest: one SEL, the means driven, no slot counting
-            n.update(state=self.REST, sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
+                nxt, cfg = (0, 0) if self.cfg else (2, 1)
+            else:
+                nxt, cfg = (self.sel + 1, self.cfg) if self.sel < 2 else (3, self.cfg)
+                if nxt == 2 and not n["spacing_on"]:
+                    nxt = 0
+            n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES, sel=nxt, cfg=cfg,
+                     judge=2 if self.sel == 3 and self.cfg else 1)
+        if self.judge and not self.settled and not self.sat:
+            # one cycle after a decision, from the registers: clips, saturation, settled
+            searches = self.da + self.db + self.sc + self.se
+            _, means_clamped = self._shift(dict(r, state=self.REST))
+            if self.judge == 2:
+                past = all(l.step == 1 for l in self.sc + self.se)
+                n["clips"] = min(self.clips + 1, self.satn) if past and means_clamped else 0
+            rules = (any(l.hits == self.satn for l in searches),
+                     any(c == self.satn for c in self.clip_own), n["clips"] == self.satn)
+            if any(rules):
+                n.update(sat=1, sat_rule=1 + rules.index(True), state=self.REST,
+                         sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
+            elif (all(l.calm == self.settle for l in searches) and n["clips"] == 0
+                  and self.clip_own == (0, 0, 0, 0) and not means_clamped):
+                n.update(settled=1, state=self.REST, sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
         if not en:
-            n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
-                     da=tuple(self._restart(l, self.duty_init) for l in self.da),
-                     db=tuple(self._restart(l, self.duty_init) for l in self.db),
-                     sc=tuple(self._restart(l, self.shift_init) for l in self.sc),
-                     se=tuple(self._restart(l, self.shift_init) for l in self.se),
-                     clips=0, clip_own=(0, 0), spacing_on=0, settled=0, sat=0)
+            n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
+                     da=self._restart(self.da, self.duty_init), db=self._restart(self.db, self.duty_init),
+                     sc=self._restart(self.sc, self.shift_init), se=self._restart(self.se, self.shift_init),
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, settled=0, sat=0, sat_rule=0)
         if clr:
-            n.update(state=self.IDLE, sel=0, cyc=0, ones=(0,) * N_PHASES,
-                     da=(self.duty_init,) * N_PHASES, db=(self.duty_init,) * N_PHASES,
-                     sc=(self.shift_init,) * (N_PHASES - 1), se=(self.shift_init,) * (N_PHASES - 1),
-                     clips=0, clip_own=(0, 0), spacing_on=0, settled=0, sat=0)
-        n["duty"], n["shift"] = self._apply(n["da"], n["db"], n["sc"], n["se"], n["sel"],
-                                            n["settled"], n["state"])
+            n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
+                     da=self.duty_init, db=self.duty_init, sc=self.shift_init, se=self.shift_init,
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, settled=0, sat=0, sat_rule=0)
+        # the shift codes' register: the next state's codes, from the searches as they stand
+        # before this edge's decision where one is taken (the next slot's own state did not
+        # decide; the spread means take a SEL 3 decision one cycle later)
+        c = dict(n)
+        if decided and not clr:
+            c.update(sc=self.sc, se=self.se)
+        n["shift"], n["clamped"] = self._shift(c)
         return n
 
     def step(self, det, clr: int = 0, en: int = 1, hold: int = 0) -> None:
@@ -477,12 +580,33 @@ class TrimPP:
 
     def outputs(self) -> TrimOutputs:
         return TrimOutputs(sel=self.sel, duty=self.duty, shift=self.shift, settled=self.settled,
-                           sat=self.sat)
+                           sat=self.sat, sat_rule=self.sat_rule)
 
-    @property
-    def slot_cycles(self) -> int:
-        """CKL cycles of one slot (a SEL held, its wait and its count)."""
-        return self.wait + self.meas
+    # ---- for benches that read the searches -------------------------------------------------
+
+    def mean_codes(self) -> tuple[tuple[int, ...], tuple[int, ...]]:
+        """(duty codes, shift codes) of the loops' present means (what REST drives)."""
+        r = dict(self._registers(), state=self.REST)
+        return self._duty(r), self._shift(r)[0]
+
+    def resume(self) -> None:
+        """Leave the rest and run the schedule again from SEL 0 with every search where it stands
+        (values and steps kept, calm counts cleared): the next decisions of each search from the
+        frozen state (a bench reads the other end of the final dither so). Not a state of the RTL."""
+        if self.sat:
+            raise ValueError("a saturated trim does not resume")
+        self.settled, self.state, self.sel, self.cyc, self.cfg, self.judge = 0, self.WAIT, 0, 0, 0, 0
+        self.ones = (0,) * N_PHASES
+        for key in ("da", "db", "sc", "se"):
+            setattr(self, key, tuple(replace(l, calm=0) for l in getattr(self, key)))
+
+    def start_codes(self) -> tuple[tuple[int, ...], tuple[int, ...]]:
+        """(duty_start, space_start) that start a trim's searches at this one's means: the duty
+        codes, and each spacing loop's mean step as an offset-binary code (the middle code a step
+        of zero); kniq_trim's DutyStartP and SpaceStartP in this order, PH0 / spacing 0 first."""
+        duty = tuple(self.duty_mid + self._mean(a, b) for a, b in zip(self.da, self.db))
+        space = tuple(self.shift_mid + self._mean(a, b) for a, b in zip(self.sc, self.se))
+        return duty, space
 
 
 def run_trim(plant, trim: TrimPP | None = None, max_slots: int = 256) -> dict:
@@ -501,7 +625,6 @@ def run_trim(plant, trim: TrimPP | None = None, max_slots: int = 256) -> dict:
         trim.step(plant.det(o.sel, o.duty, o.shift))
     o = trim.outputs()
     return dict(cycles=None, outputs=o, sat=o.sat, slots=max_slots)
-
 
 # ---- kniq_bandsearch ------------------------------------------------------------------------
 
