@@ -316,3 +316,113 @@ def test_a_sampled_table_is_filled_in_linearly(tmp_path):
     path.write_text(_table_text(rows[1:]))                # code 0 not measured
     with pytest.raises(TrimPlantError):
         read_shift_table(path, SB, interpolate=True)
+
+
+def test_rounding_half_to_even_known_answers_and_symmetry():
+    """round_half and round_quarter: the nearest integer, ties to the even one, the same in both
+    signs (a floor would give -2 for -1.5 and -1 for -0.5 and lean every mean a quarter LSB low)."""
+    halves = {3: 2, 1: 0, -1: 0, -3: -2, 5: 2, -5: -2, 4: 2, -4: -2, 7: 4, -7: -4, 0: 0}
+    for s, want in halves.items():
+        assert round_half(s) == want, s
+        assert round_half(-s) == -round_half(s)
+    quarters = {2: 0, 6: 2, 10: 2, -2: 0, -6: -2, 1: 0, 3: 1, 5: 1, 7: 2, -3: -1, -5: -1, -7: -2, 8: 2}
+    for q, want in quarters.items():
+        assert round_quarter(q) == want, q
+        assert round_quarter(-q) == -round_quarter(q)
+    # over all values the ties cancel: no lean
+    assert sum(round_half(s) - s / 2 for s in range(-64, 64)) == pytest.approx(0.0, abs=0.51)
+
+
+@pytest.mark.parametrize("slice_, x", ((0, 1.0), (3, 1.0), (1, -1.0), (2, -1.0)))
+def test_the_ring_closure_is_spread_over_the_four_spacings(slice_, x):
+    """One slice's chopped XOR trip x ps long (both chop states moved alike): its spacing rests
+    about 3x/4 long and the other three x/4 short, whichever slice (slice 3, PH270 -> PH0, too).
+    With three loops, slice 0's error landed whole on spacing 0 and, as the remainder, on spacing
+    3 with the other sign; slice 3 was read by no loop."""
+    p_trip = [0.0] * 4
+    p_trip[slice_] = x
+    pl = TrimPlant(T, [125 * PS] * 4, [0, 62.5 * PS, 125 * PS, 187.5 * PS], [linear_table(LD, DB)] * 4,
+                   [linear_table(LS, SB)] * 4, [linear_table(0.0, SB)] * 4,
+                   [(T / 2, T / 2, T / 4 + p_trip[k] * PS - 0.4 * PS, T / 4 + p_trip[k] * PS + 0.4 * PS)
+                    for k in range(4)], duty_bits=DB, shift_bits=SB)
+    o = settled(pl)
+    s = pl.spacings(o.duty, o.shift)
+    for k in range(4):
+        want = (0.75 if k == slice_ else -0.25) * x * PS
+        assert abs(s[k] - T / 4 - want) <= 0.3 * PS, (k, (s[k] - T / 4) / PS)
+
+
+def test_the_fourth_loop_decides_in_configuration_b_only():
+    """In a SEL 2 or 3 slot of configuration A loops 0 to 2 decide and loop 3 holds; in B loop 3
+    alone decides."""
+    trim = TrimPP()
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), r0=(0, 64.0, 124.0, 190.0))
+    seen = {0: 0, 1: 0}
+    for _ in range(60 * trim.slot_cycles):
+        before = (trim.sc, trim.se, trim.cfg, trim.sel, trim.state, trim.cyc)
+        o = trim.outputs()
+        trim.step(pl.det(o.sel, o.duty, o.shift))
+        sc, se, cfg, sel, state, cyc = before
+        if state == trim.COUNT and cyc == trim.meas - 1 and sel in (2, 3):
+            old, new = (sc, trim.sc) if sel == 2 else (se, trim.se)
+            moved = [k for k in range(4) if old[k] != new[k]]
+            assert all((k == 3) == bool(cfg) for k in moved), (cfg, moved)
+            seen[cfg] += 1
+    assert seen[0] > 4 and seen[1] > 4
+
+
+def test_sat_rule_names_the_range():
+    """A high time out of the duty DAC's reach: sat with rule 1 (range), and the schedule stops in
+    the rest with sat standing until a clear."""
+    short = (DMID + 20) * LD / PS
+    trim = TrimPP()
+    r = run_trim(plant(h0=(125.0 - short, 125.0, 125.0, 125.0)), trim)
+    assert r["sat"] == 1 and r["outputs"].sat_rule == SAT_RANGE
+    assert trim.state == trim.REST and trim.outputs().sel == P.TrimRestSel
+    frozen = trim.outputs()
+    for _ in range(50):
+        trim.step((1, 0, 1, 0))
+    assert trim.outputs() == frozen
+    trim.step((0, 0, 0, 0), clr=1)
+    assert trim.outputs().sat == 0 and trim.outputs().sat_rule == 0
+
+
+def test_start_codes_and_a_start_from_them():
+    """A trim started at another's means (start_codes, kniq_trim's DutyStartP and SpaceStartP) with
+    first steps of one LSB settles near the same codes."""
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), r0=(0, 64.0, 124.0, 188.0), o=(0.8, -0.6, 0.4, 0.5))
+    first = TrimPP()
+    a = settled(pl, first)
+    duty_start, space_start = first.start_codes()
+    again = TrimPP(duty_start=duty_start, space_start=space_start, duty_step_init=1, shift_step_init=1)
+    assert again.outputs().duty == a.duty
+    b = settled(pl, again)
+    assert max(abs(x - y) for x, y in zip(a.duty, b.duty)) <= 1
+    assert max(abs(x - y) for x, y in zip(a.shift, b.shift)) <= 1
+    with pytest.raises(ValueError):
+        TrimPP(duty_start=(DMID,) * 3)
+    with pytest.raises(ValueError):
+        TrimPP(space_start=(1 << SB,) * 4)
+
+
+def test_resume_runs_one_more_round_from_the_frozen_state():
+    pl = plant(h0=(121.0, 123.0, 127.0, 129.0), o=(0.8, -0.6, 0.4, 0.5))
+    trim = TrimPP()
+    a = settled(pl, trim)
+    trim.resume()
+    assert trim.state == trim.WAIT and trim.sel == 0 and not trim.settled
+    for _ in range(trim.round_cycles):
+        o = trim.outputs()
+        trim.step(pl.det(o.sel, o.duty, o.shift))
+    duty, shift = trim.mean_codes()
+    assert max(abs(x - y) for x, y in zip(a.duty, duty)) <= 1
+    assert max(abs(x - y) for x, y in zip(a.shift, shift)) <= 1
+
+
+@pytest.mark.parametrize("rate", (0, 1, 2, 3))
+def test_the_wait_follows_rate(rate):
+    trim = TrimPP(rate=rate)
+    assert trim.wait == P[f"TrimWaitRate{rate}"]
+    assert trim.slot_cycles == trim.wait + P.TrimMeasCycles
+    with pytest.raises(ValueError):
+        TrimPP(rate=4)
