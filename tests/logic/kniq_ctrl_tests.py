@@ -81,6 +81,19 @@ KNOWN_MISSES: dict[str, tuple[str, str]] = {
        ("cal_fail", _DUTY_2GHZ.format(d=60, ph="PH0 and PH90", other="PH180 and PH270")) for c in CORNERS},
     "duty_cold_start ss_0.665V_100C 4 GHz 50 % input": ("not done", _SS_4GHZ),
     "cold_start ss_0.665V_100C 4 GHz": ("not done", _SS_4GHZ),
+    **{f"duty_cold_start ss_0.665V_100C 4 GHz {d} % input": (
+        "done, not trimmed", "PH90's duty loop settles 0.5 to 1 ps (two to four codes) from its "
+        "slices' chopped trip: a slot's count reads a slice still settling from the slot before "
+        "(design note \"Logic bench on the plant a phase: a slot's count reads a slice still "
+        "settling\")") for d in (40, 45, 55, 60)},
+    "duty_cold_start ff_0.735V_0C 2 GHz 45 % input": (
+        "done, not trimmed", "spacing loops 0 and 2 settle about 1.1 ps from their trips less the "
+        "ring's share, beyond 1.5 of their codes' step; the cause not isolated (at ff the slices "
+        "settle well within the wait)"),
+    **{f"noisy_cold_start tt {g} GHz (5 % flips, seed {seed})": (
+        "not done", "with 5 % of EARLY, EARLY_N and each DET bit flipped the trim does not settle "
+        "within 3 us (its count window of 2 cycles: one flip decides or calms a search); the cause "
+        "not isolated further") for g, seed in ((2, 1), (4, 2))},
     "loss_of_lock ff 4 -> 1.8 GHz": (
         "no loss of lock seen", "the line about 30 ps too fast leaves EARLY steady and the lock "
         "detector quiet; the per-phase trim rests at its frozen codes and judges no drift (design "
@@ -383,12 +396,15 @@ def _clamp(c, bits):
 
 
 def trimmed(plant, duty, shift) -> tuple[bool, str]:
-    """Each loop at its slices' chopped trip within 1.5 of its own codes' local step: duty loop k
-    (slice k's SEL 0 quantity, PHk's high time less T/2) against the mean of its SEL 0 and SEL 1
-    trips, within 1.5 times the largest one-code move of that high time about its duty code;
-    spacing loop j = 1..3 (slice j-1's SEL 2 quantity) against the mean of its SEL 2 and SEL 3
-    trips, within 1.5 times the largest one-code move of that quantity by phase j's shift code,
-    plus half the two phases' duty steps (the XOR reads half their high times' difference)."""
+    """Each loop where the trim aims it, within 1.5 of its own codes' local step: duty loop k
+    (slice k's SEL 0 quantity, PHk's high time less T/2) at the mean of its SEL 0 and SEL 1 trips,
+    within 1.5 times the largest one-code move of that high time about its duty code; the four
+    spacing loops (slice k's SEL 2 quantity, the XOR's reading of PHk -> PHk+1) each at the mean
+    of its SEL 2 and SEL 3 trips less a quarter of the ring's closure error (the four readings sum
+    to zero whatever the codes, so the trim spreads the trips' sum over the four: each reading's
+    distance from its trip less the four distances' mean), within 1.5 times the largest one-code
+    move of that reading by PHk+1's shift code plus half the two phases' duty steps (the XOR reads
+    half their high times' difference)."""
     pl = inner_plant(plant)
     duty, shift = tuple(duty), tuple(shift)
     ok, out = True, []
@@ -403,23 +419,23 @@ def trimmed(plant, duty, shift) -> tuple[bool, str]:
             steps.append(abs(pl.slice_inputs_s(0, dd, shift)[k] - xd[k]))
         lsb_d.append(max(steps))
         e = xd[k] - m
-        good = abs(e) <= 1.5 * lsb_d[k] + 1e-16
-        ok &= good
+        ok &= abs(e) <= 1.5 * lsb_d[k] + 1e-16
         out.append(f"duty{k} {e * 1e12:+.3f} ps (step {lsb_d[k] * 1e12:.3f})")
     xs = pl.slice_inputs_s(2, duty, shift)
-    for j in (1, 2, 3):
-        s = j - 1
-        m = (pl.trips_s[s][2] + pl.trips_s[s][3]) / 2
+    dist = [xs[k] - (pl.trips_s[k][2] + pl.trips_s[k][3]) / 2 for k in range(4)]
+    ring = sum(dist) / 4
+    for k in range(4):
+        j = (k + 1) % 4
         steps = []
         for d in (-1, 1):
             c = _clamp(shift[j] + d, SB)
             ss = shift[:j] + (c,) + shift[j + 1:]
-            steps.append(abs(pl.slice_inputs_s(2, duty, ss)[s] - xs[s]))
-        tol = 1.5 * max(steps) + 0.5 * (lsb_d[j - 1] + lsb_d[j])
-        e = xs[s] - m
-        good = abs(e) <= tol + 1e-16
-        ok &= good
-        out.append(f"spacing{j} {e * 1e12:+.3f} ps (allowed {tol * 1e12:.3f})")
+            steps.append(abs(pl.slice_inputs_s(2, duty, ss)[k] - xs[k]))
+        tol = 1.5 * max(steps) + 0.5 * (lsb_d[k] + lsb_d[j])
+        e = dist[k] - ring
+        ok &= abs(e) <= tol + 1e-16
+        out.append(f"spacing{k} {e * 1e12:+.3f} ps (allowed {tol * 1e12:.3f})")
+    out.append(f"ring's closure a spacing {ring * 1e12:+.3f} ps")
     return ok, ", ".join(out)
 
 

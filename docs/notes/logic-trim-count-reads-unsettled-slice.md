@@ -6,8 +6,9 @@ plant a phase settles at ss with a duty loop up to 1 ps (three to four duty code
 chopped trip, where a search at its trip leaves a loop within one code of it. Scratch runs of bench
 logic (the trim's and the logic's RTL before they landed, the plant a phase; model): at ss, 4 GHz,
 40 to 60 % input, PH90's duty loop ended +0.48 to +0.97 ps from the chopped trip against a
-one-code step of 0.21 to 0.29 ps; at ss, 2 GHz, 45 % and at ff, 2 GHz, 45 % a spacing loop ended
-1.05 ps off against 0.8 to 1.0 ps allowed.
+one-code step of 0.21 to 0.29 ps. (At ff, 2 GHz, 45 % two spacing loops end about 1.1 ps from
+their trips against 0.8 to 1.0 ps allowed; there the slices settle well within the wait, 0.75 and
+1.02 ns against 12 ns, and that case's cause was not isolated.)
 
 A trace of one case (ss, 4 GHz, 40 %, slice 1, the mirror and the plant alone): the SEL 0 slot
 starts with the slice's output at -184 mV, left by the SEL 3 slot before it, in which slice 1's
