@@ -1604,7 +1604,23 @@ modes, as scripts/trim_time.py draws them): cold_start_p90_us (nearest rank), co
 (-1 while a plant does not reach done within 3000 CKL cycles), cold_start_slowest_done_us and
 cold_start_done_seeds.
 
-COLD_START_FIGURES
+Cold start at 2 GHz on the plant a phase (model; `model/kniq/coldstart.py` on each corner's
+committed parameter file, the mirror of the logic on the per-phase ports with the trim of commit
+5ffb9e4, run before the logic's ports landed; not yet a run of bench model, whose own line, pump,
+capacitor, PFD and bias figures take the place of the file's):
+
+| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| nominal plant (row 3 us) | 2.040 us | 1.824 us | 1.856 us |
+| 90th percentile of 200 plants | 2.496 us | 2.404 us | 2.600 us |
+| slowest of those that reach done | 3.056 us | 3.148 us | 2.992 us |
+| plants that do not reach done within 3000 cycles | 0 | 2 (seeds 75, 130) | 5 (5, 58, 96, 107, 152) |
+| CPU of the 200 (one process) | 216 s | 237 s | 170 s |
+
+The slowest plants pass 3 us at tt and ss, and plants at ss and ff never settle (design note
+"Bench model's cold start on the plant a phase: the slowest plants pass 3 us"). On the trim before
+commit 5ffb9e4 (three spacing loops, slots of 4 + 4 cycles) the same plants gave 2.360 / 2.120 /
+2.008 us nominal and 3.288 / 3.400 / 3.384 us at the slowest.
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
