@@ -289,3 +289,22 @@ def test_bench_loop_block_runs_side_by_side_keep_the_printed_order(tmp_path, mon
     assert "model_bias_delay_ps = 42.000" in out and "model_kpfd = 1.0200" in out
     assert sorted(calls) == ["bias", "pfd", "vmid1"]
     assert pool.peak == 0                # the stand-ins start no process
+
+
+def test_cold_start_takes_the_committed_per_phase_figures():
+    """The cold start's plant: this run's loop figures, the committed file's buffers' duty, taps'
+    skew and per-phase figures (not BlockParams' defaults); a corner without a file fails."""
+    import dataclasses
+    from kniq.dll import BlockParams
+    committed = BlockParams.load(ROOT / "tests" / "cases" / "params_ss_0.665V_100C.json")
+    run = dataclasses.replace(committed, buf_duty_offset=0.0, tap_skew_s=(0.0, 0.0, 0.0, 0.0),
+                              kpfd=1.5)
+    params, phase = bench.cold_start_params(run)
+    assert params.kpfd == 1.5                                    # the run's own figure kept
+    assert params.buf_duty_offset == pytest.approx(committed.buf_duty_offset) != 0.0
+    assert params.tap_skew_s == pytest.approx(committed.tap_skew_s)
+    assert phase.corner == "ss_0.665V_100C"
+    assert phase.slice_gain_v_per_s[0] == pytest.approx(4.71e9)  # bench det_pp at ss
+    other = dataclasses.replace(committed, corner="xx_0.70V_25C")
+    with pytest.raises(bench.BenchError):
+        bench.cold_start_params(other)
