@@ -2,12 +2,14 @@
 
 **What failed.** The cold start at ss_0.665V_100C, 4 GHz, 50 % input, around the model's plant a
 phase (nominal: no drawn offsets) does not reach done: the band search and the lock finish, the
-trim's fourteen searches come down to one LSB within some 220 cycles, and then the three spacing
-loops dither for the rest of the run without ever being calm together, neither settled nor
-saturated. The shift codes alternate about (89, 72, 59, 40) in SEL 2 and (41, 58, 73, 87) in SEL 3,
-each searching the chop state's own trip (+7.84 and -7.82 ps). A longer wait (8 cycles in place of
-4) does not mend it, nor slices ten times faster: the slices' settling is not the cause (scratch
-runs of TrimPP on the plant).
+trim's searches come down to one LSB, and then the spacing loops dither for the rest of the run
+without ever being calm together, neither settled nor saturated. First seen on the trim before
+commit 5ffb9e4 (three spacing loops; mirror and plant alone): the shift codes alternated about
+(89, 72, 59, 40) in SEL 2 and (41, 58, 73, 87) in SEL 3, each searching its chop state's own trip
+(+7.84 and -7.82 ps), and neither a longer wait (8 cycles in place of 4) nor slices ten times
+faster mended it, so the slices' settling is not the cause. On the trim of commit 5ffb9e4 (four
+spacing loops on the ring) the case is still not done after 3 us (cold start) and 6 us (the duty
+case at 50 %), in scratch runs of bench logic before the logic's ports landed.
 
 **Cause.** The one of design note "Per-phase trim: plants that do not settle on the measured shift
 DAC": the running sums decouple the spacing loops only for a linear DAC. ss's kniq_sdac table
