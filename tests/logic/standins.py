@@ -7,8 +7,8 @@ import random
 
 class PerPhaseStandin:
     """Straight-line DACs and ideal slices on the loop's plant, for the mirror's known-answer tests
-    (tests only; the model's plant a phase is kniq.phaseplant.PhasePlant): the loop's plant (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the
-    four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
+    (tests only; the model's plant a phase is kniq.phaseplant.PhasePlant): the loop's plant
+    (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
     buffers' duty offset); the duty and shift codes move them on straight lines, and four ideal
     slices with fixed offsets give DET[3:0] as model/kniq/trimplant.py's TrimPlant reads them:
 
