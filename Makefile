@@ -41,7 +41,7 @@ wire2x: setup rtl
 	signoff run signoff/kniq.toml -D wire=2 --out build/signoff/kniq-wire2
 
 # signoff run skips the benches that no row uses: this target runs them, one deck a corner.
-BLOCK_BENCHES = pfd pump div buf det cosim_integ cosim_ctrl line_mismatch noise
+BLOCK_BENCHES = pfd pump div buf det cosim_ctrl line_mismatch noise
 CORNERS = tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C
 benches: rtl
 	@status=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \

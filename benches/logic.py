@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bench `logic`: the self-checking bench of kniq_ctrl, closed around the phase-domain model.
 
-Builds rtl/kniq_ctrl.sv and its blocks with Icarus Verilog through cocotb's runner, runs the
+Builds rtl/kniq_ctrl.sv and its blocks (the source list rtl/kniq_ctrl.f) with Icarus Verilog
+through cocotb's runner, runs the
 cocotb tests of tests/logic/kniq_ctrl_tests.py (the model's plant, kniq.plant.AnalogPlant, with
 the block parameters of tests/cases/params_<corner>.json; the Python mirror model/kniq/logic.py
 beside the RTL every cycle), and prints:
@@ -43,8 +44,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from kniq.pool import JOBS_VARIABLE, Pool, PoolError  # noqa: E402
 
-RTL = ["kniq_pkg.sv", "kniq_integ.sv", "kniq_bandsearch.sv", "kniq_lockdet.sv", "kniq_seq.sv",
-       "kniq_regs.sv", "kniq_ctrl.sv"]
+SOURCE_LIST = ROOT / "rtl" / "kniq_ctrl.f"
 TEST_MODULE = "kniq_ctrl_tests"
 TESTS = ("reset_test", "cold_start_test", "duty_cold_start_test", "noisy_cold_start_test",
          "out_of_range_test", "loss_of_lock_test", "hold_test", "search_hold_restart_test",
@@ -61,6 +61,25 @@ START_ORDER = ("duty_cold_start_test", "cold_start_test", "out_of_range_test",
 def fail(msg: str) -> None:
     print(f"logic: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def rtl_sources(path: Path = SOURCE_LIST) -> list[str]:
+    """kniq_ctrl's RTL files in compile order, from the one source list rtl/kniq_ctrl.f (one file
+    a line, relative to rtl/; // comments and blank lines skipped). Raises ValueError on a missing
+    or garbled list."""
+    if not path.is_file():
+        raise ValueError(f"missing source list {path}")
+    files = []
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("//"):
+            continue
+        if len(line.split()) != 1 or not line.endswith((".sv", ".v")):
+            raise ValueError(f"{path.name}:{n}: not one source file: {line!r}")
+        files.append(line)
+    if not files or files[0] != "kniq_pkg.sv":
+        raise ValueError(f"{path.name}: the list must start with kniq_pkg.sv")
+    return files
 
 
 def summarize(data: dict) -> tuple[list[str], dict]:
@@ -177,7 +196,11 @@ def main() -> int:
     results = work / "logic_results.json"
     if results.exists():
         results.unlink()
-    for f in RTL:
+    try:
+        rtl = rtl_sources()
+    except ValueError as exc:
+        fail(str(exc))
+    for f in rtl:
         if not (ROOT / "rtl" / f).is_file():
             fail(f"missing rtl/{f}")
     env_path = os.pathsep.join([str(ROOT / "model"), str(ROOT / "tests" / "logic"),
@@ -190,7 +213,7 @@ def main() -> int:
             sys.path.insert(0, str(folder))
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / f for f in RTL], includes=[ROOT / "rtl"],
+        runner.build(sources=[ROOT / "rtl" / f for f in rtl], includes=[ROOT / "rtl"],
                      hdl_toplevel="kniq_ctrl", build_args=["-g2012"], build_dir=build_dir,
                      always=True, timescale=("1ns", "1ps"), log_file=work / "build.log")
     except (Exception, SystemExit) as exc:  # the simulator could not build the RTL

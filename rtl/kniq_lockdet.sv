@@ -14,9 +14,10 @@
 //   LolWindows off windows in a row: lost_o pulses, lock_o falls, and acquiring starts again.
 //   What this cannot see: a loss of lock that leaves EARLY at the value it had in lock (an input
 //   step towards the side of the loop's static phase error), nor a loop railed at the end of its
-//   window (EARLY steady there too). The quadrature detector sees both (the line's error from
-//   half a period moves the centre spacing): kniq_integ's check once calibrated, its search
-//   running to the end of its range while calibrating; kniq_seq acts on them.
+//   window (EARLY steady there too). While the trim calibrates, the detector slices see the
+//   second (the line's error from half a period moves every spacing): a spacing search runs to
+//   the end of its range and the trim saturates, on which kniq_seq acts. Once the trim has
+//   settled it judges no drift at its frozen codes, so neither is seen after done.
 //
 // Controls
 //   en_i low: every count cleared, lock_o low. hold_i: nothing changes, no pulse.

@@ -18,11 +18,9 @@ package kniq_pkg;
   localparam int unsigned BandBits = 4;   // band code B[3:0]; a larger code is a slower line
   localparam int unsigned IcpBits  = 4;   // pump current code ICP[3:0], Icp = (1 + code) * I_step
   localparam int unsigned RateBits = 2;   // rate field of the pump-current table (see below)
-  localparam int unsigned DacBits  = 6;   // DAC code, sign-magnitude {S, magnitude}
-  localparam int unsigned CodeMax  = 31;  // largest DAC magnitude, 2 ** (DacBits - 1) - 1
 
   // ---- Register port ---------------------------------------------------------------------------
-  localparam int unsigned RegAddrBits = 5;
+  localparam int unsigned RegAddrBits = 6;   // the map below reaches address 43
   localparam int unsigned RegDataBits = 8;
 
   // ---- Sequencer (kniq_seq) --------------------------------------------------------------------
@@ -63,27 +61,6 @@ package kniq_pkg;
   localparam int unsigned LockTimeoutWindows = 32;
   localparam int unsigned LolDeadBand        = 3;
   localparam int unsigned LolWindows         = 2;
-
-  // ---- Correction integrators (kniq_integ) -----------------------------------------------------
-  // Four slots a round (SEL 0, 1, 2, 3), each CorrWaitCycles of wait after the SEL change (the
-  // detector settles in about 8 ns: 4 cycles at 500 MHz) and CorrMeasCycles of counting DET.
-  // Four integrators (duty of pairs A and B; the codes where the quadrature detector's SEL 2 and
-  // SEL 3 trip, whose mean is the quadrature code) each decide once a round: first by
-  // CorrStepInit, halving after every decision down to 1 (successive approximation), then by one
-  // LSB; a count within CorrDutyDeadBand (duty) or CorrQuadDeadBand (quadrature) of half the
-  // window moves nothing. Settled after CorrSettleDecisions calm decisions in a row of every loop
-  // (the quadrature code then frozen at the mean); CorrSatDecisions decisions in a row that the
-  // code range cut short are a saturated correction; as many rounds in a row with SEL 2 and SEL 3
-  // differing at the frozen code are a drift (kniq_seq recalibrates).
-  localparam int unsigned CorrWaitCycles      = 4;
-  localparam int unsigned CorrMeasCycles      = 8;
-  localparam int unsigned CorrStepInit        = 16;  // 2 ** (DacBits - 2)
-  localparam int unsigned CorrDutyDeadBand    = 1;
-  localparam int unsigned CorrQuadDeadBand    = 1;
-  localparam int unsigned CorrSettleDecisions = 2;
-  localparam int unsigned CorrSatDecisions    = 2;
-  localparam bit          CorrDutyInvert      = 1'b0;
-  localparam bit          CorrQuadInvert      = 1'b0;
 
   // ---- Per-phase trim (the algorithm of model/kniq/logic.py's TrimPP; no RTL module runs it yet) -
   // Four detector slices on one SEL[1:0], one comparator bit each (DET[3:0]); slice k compares
@@ -127,41 +104,45 @@ package kniq_pkg;
   localparam int unsigned TrimRestSel         = 1;
 
   // ---- Retries (kniq_seq) ----------------------------------------------------------------------
-  // A calibration whose correction saturates (a false lock: a line not at half a period, which no
-  // code trims, runs the quadrature search to the end of its range) searches again this many
-  // times before it fails.
+  // A calibration whose trim saturates (a false lock: a line not at half a period, which no shift
+  // code trims, runs a spacing search to the end of its range) searches again this many times
+  // before it fails.
   localparam int unsigned CalRetries = 1;
 
   // ---- Parked codes (after a failed calibration) -----------------------------------------------
-  // Band and pump current at these codes, PRESET high (VCTRL at VMID), every DAC code 0, SEL 0,
-  // EN kept high (the bias stays on).
+  // Band and pump current at these codes, PRESET high (VCTRL at VMID), every duty code and every
+  // shift code at its middle (kniq_ctrl: the trim's own reset codes), SEL at TrimRestSel (the
+  // slices' inputs at rest, as once the trim has settled), EN kept high (the bias stays on).
   localparam int unsigned ParkBand = 8;
   localparam int unsigned ParkIcp  = 0;
 
   // ---- Register map (kniq_regs' header and the datasheet give the fields) ----------------------
-  localparam int unsigned AddrCtrl    = 0;   // rw  [1:0] mode, [2] run
-  localparam int unsigned AddrRate    = 1;   // rw  [1:0] rate
-  localparam int unsigned AddrStatus  = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail [4] err
-                                             //     [5] edge
-  localparam int unsigned AddrClear   = 3;   // wo  [0] clears err, [1] clears lol, [2] restarts
-  localparam int unsigned AddrBypBand = 4;   // rw  [3:0] band code in bypass
-  localparam int unsigned AddrBypIcp  = 5;   // rw  [3:0] pump code in bypass
-  localparam int unsigned AddrBypDacA = 6;   // rw  [5:0] DAC A code in bypass
-  localparam int unsigned AddrBypDacB = 7;   // rw  [5:0] DAC B code in bypass
-  localparam int unsigned AddrBypDacC = 8;   // rw  [5:0] DAC C code in bypass
-  localparam int unsigned AddrBypDacD = 9;   // rw  [5:0] DAC D code in bypass
-  localparam int unsigned AddrBypSel  = 10;  // rw  [1:0] SEL in bypass
-  localparam int unsigned AddrBand    = 11;  // ro  band code at the outputs
-  localparam int unsigned AddrIcp     = 12;  // ro  pump code at the outputs
-  localparam int unsigned AddrDacA    = 13;  // ro  DAC A code at the outputs
-  localparam int unsigned AddrDacB    = 14;  // ro  DAC B code at the outputs
-  localparam int unsigned AddrDacC    = 15;  // ro  DAC C code at the outputs
-  localparam int unsigned AddrDacD    = 16;  // ro  DAC D code at the outputs
-  localparam int unsigned AddrTblIdx  = 17;  // rw  [5:0] table index {rate, band}
-  localparam int unsigned AddrTblData = 18;  // ro  [3:0] table entry at the index (fixed)
-  localparam int unsigned AddrState   = 19;  // ro  [2:0] sequencer state
-  localparam int unsigned AddrDacQ    = 20;  // ro  quadrature DAC code at the outputs
-  localparam int unsigned AddrBypDacQ = 21;  // rw  [5:0] quadrature DAC code in bypass
+  // A duty code (TrimDutyBits = 9) takes two addresses: its low byte (bits 7:0) at the even one,
+  // its bit 8 at the odd one. A bypass duty code commits at the write of its high byte: write the
+  // low byte first (it waits in its own staging register), then the high byte.
+  localparam int unsigned AddrCtrl       = 0;   // rw  [1:0] mode, [2] run
+  localparam int unsigned AddrRate       = 1;   // rw  [1:0] rate
+  localparam int unsigned AddrStatus     = 2;   // ro  [0] lock [1] lol [2] done [3] cal_fail
+                                                //     [4] err [5] edge
+  localparam int unsigned AddrClear      = 3;   // wo  [0] clears err, [1] clears lol, [2] restarts,
+                                                //     [3] clears TRIM_STATUS's saturation record
+  localparam int unsigned AddrBypBand    = 4;   // rw  [3:0] band code in bypass
+  localparam int unsigned AddrBypIcp     = 5;   // rw  [3:0] pump code in bypass
+  localparam int unsigned AddrBypSel     = 6;   // rw  [1:0] SEL in bypass
+  localparam int unsigned AddrBand       = 7;   // ro  band code at the outputs
+  localparam int unsigned AddrIcp        = 8;   // ro  pump code at the outputs
+  localparam int unsigned AddrTblIdx     = 9;   // rw  [5:0] table index {rate, band}
+  localparam int unsigned AddrTblData    = 10;  // ro  [3:0] table entry at the index (fixed)
+  localparam int unsigned AddrState      = 11;  // ro  [2:0] sequencer state
+  localparam int unsigned AddrTrimStatus = 12;  // ro  [0] settled [1] sat (sticky) [3:2] sat_rule
+  localparam int unsigned AddrDet        = 13;  // ro  [3:0] DET[3:0] as the logic sees it
+  localparam int unsigned AddrSel        = 14;  // ro  [1:0] SEL at the outputs
+  localparam int unsigned AddrBypDu      = 16;  // rw  16 + 2k: DUk's low byte in bypass,
+                                                //     17 + 2k: [0] DUk's bit 8 (commits), k = 0..3
+  localparam int unsigned AddrBypSh      = 24;  // rw  24 + k: [6:0] SHk in bypass
+  localparam int unsigned AddrDu         = 32;  // ro  32 + 2k: DUk's low byte at the outputs,
+                                                //     33 + 2k: [0] its bit 8
+  localparam int unsigned AddrSh         = 40;  // ro  40 + k: SHk at the outputs
 
   localparam int unsigned ModeNormal = 0;
   localparam int unsigned ModeHold   = 1;

@@ -3,24 +3,25 @@
 // States and outputs (EN, PRESET; the parent's output stage adds one register)
 //   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
 //   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCyclesP.
-//   Search  PRESET high; the band search runs (kniq_bandsearch), the integrators are cleared.
+//   Search  PRESET high; the band search runs (kniq_bandsearch), the trim is cleared (trim_clr_o).
 //           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
 //           shown in STATUS.edge): at VMID the end band misses half a period, but the pump may
 //           still reach it inside its window (the model's fast-corner parameters: 2 GHz is early
-//           at VMID in band 15 and locks inside the window, at 0.328 V in bench model). Where it cannot, the loop rails, the
-//           quadrature search runs to its end and Corr parks (cal_fail) after its retry.
+//           at VMID in band 15 and locks inside the window, at 0.328 V in bench model). Where it
+//           cannot, the loop rails, a spacing search of the trim runs to the end of its range and
+//           Corr parks (cal_fail) after its retry.
 //   Lock    PRESET low: the loop pulls in; kniq_lockdet counts EARLY. Lock: Corr. Timeout: Park.
-//   Corr    the correction integrators run (first calibration after a search). Settled: Done.
-//           A loss of lock: lol pulse, Search again. A saturated correction (a duty beyond the
-//           DACs' range, or a line not at half a period, a false lock such as a loop railed at
-//           the end of its window, which runs the quadrature search to its end): Search again,
+//   Corr    the per-phase trim runs (kniq_trim, trim_en_o high). Settled: Done. A loss of lock:
+//           lol pulse, Search again. A saturated trim (sat_i: a duty beyond the duty DACs' range,
+//           or a line not at half a period, a false lock such as a loop railed at the end of its
+//           window, which runs a spacing search to the end of its range): Search again,
 //           CalRetries times, then Park.
-//   Done    done_o high; the duty integrators go on tracking, the quadrature code is frozen and
-//           SEL 2/3 go on as a check. A loss of lock, or the check failing (the spacing out of
-//           the detector's offset window: the line no longer at half a period, or a drift): lol
-//           pulse, Search again. A saturated correction: Park.
+//   Done    done_o high; the trim rests at its frozen codes (SEL at TrimRestSel; it judges no
+//           drift at frozen codes). A loss of lock: lol pulse, Search again. A saturated trim:
+//           Park.
 //   Park    cal_fail_o high; the parent parks every code (kniq_pkg's ParkBand and ParkIcp, every
-//           DAC code 0, SEL 0, PRESET high, EN high). Left by restart_i or run_i low.
+//           duty and shift code at its middle, SEL at TrimRestSel, PRESET high, EN high). Left by
+//           restart_i or run_i low.
 //   restart_i (a pulse) from any state but Idle: Bias. run_i low from any state: Idle.
 //   hold_i: nothing changes and no pulse is given.
 //
@@ -33,19 +34,13 @@
 //           inside; confirm; 2 GHz at tt takes all 8 in each)
 //     Lock: first window + 3 quiet windows         4 x 8 = 32 (the loop's time constant is
 //           about 4 ns, one cycle: it settles inside the first window; each slow window adds 8)
-//     Corr: successive approximation, 5 decisions a loop (steps 16, 8, 4, 2, 1), one a round
-//           for each of the four loops (duty A, duty B, the two quadrature trip points), then 2
-//           calm decisions: 7 rounds x 4 slots x (4 wait + 8 count) = 336 (each further
-//           decision adds 48)
+//     Corr: the per-phase trim, slots of TrimWaitCycles + TrimMeasCycles cycles until every
+//           search has made its calm decisions (kniq_pkg's section "Per-phase trim"; the
+//           trim's slot count on the model's plants is in the datasheet's cold-start section)
 //     output register                              1
-//   Total 555 cycles = 2.22 us at 2 GHz (1.11 us at 4 GHz): 0.78 us of margin, room for one
-//   more round of the corrections and a few slow lock windows. A retry after a false lock
-//   (CalRetries) costs a search, a lock and the rounds until a correction saturates: a
-//   calibration that needs it may not finish within 3 us at 2 GHz. Bench logic measured 2.02 to
-//   2.42 us at 2 GHz and 1.04 to 1.10 us at 4 GHz at a 50 % input (606 cycles at 2 GHz at tt:
-//   one round more than the seven above) over the three corners' parameters (model plant with
-//   its q-DAC; no retry; the two searches' commit). The
-//   detector settles in about 8 ns after a SEL change (4 cycles at 500 MHz, the wait); VCTRL's
+//   Before the trim: 219 cycles (0.88 us at 2 GHz), which leaves 531 cycles for the trim within
+//   3 us. A retry after a false lock (CalRetries) costs a search, a lock and the slots until the
+//   trim saturates: a calibration that needs it may not finish within 3 us at 2 GHz. VCTRL's
 //   preset (about 3.3 ns, pump bench) lies inside the Bias wait and PRESET stays high through
 //   the search.
 module kniq_seq import kniq_pkg::*; #(
@@ -65,13 +60,12 @@ module kniq_seq import kniq_pkg::*; #(
   input  logic       timeout_i,
   input  logic       settled_i,
   input  logic       sat_i,
-  input  logic       quad_bad_i,
   output logic       en_o,
   output logic       preset_o,
   output logic       search_start_o,
   output logic       lockdet_en_o,
-  output logic       integ_en_o,
-  output logic       integ_clr_o,
+  output logic       trim_en_o,
+  output logic       trim_clr_o,
   output logic       park_o,
   output logic       done_o,
   output logic       cal_fail_o,
@@ -85,7 +79,7 @@ module kniq_seq import kniq_pkg::*; #(
   seq_state_e      state_d, state_q;
   logic [CycW-1:0] cyc_d, cyc_q;
   logic            start_d, start_q;   // pulse to the band search
-  logic            clr_d, clr_q;       // pulse to the integrators
+  logic            clr_d, clr_q;       // pulse to the trim (its clear)
   logic            lol_d, lol_q;       // pulse: a loss of lock
   logic [TryW-1:0] try_d, try_q;       // retries made in this calibration
 
@@ -142,9 +136,9 @@ module kniq_seq import kniq_pkg::*; #(
           start_d = 1'b1;
           clr_d   = 1'b1;
           lol_d   = 1'b1;
-        end else if ((sat_i || quad_bad_i) && (try_q == TryW'(CalRetriesP))) begin
+        end else if (sat_i && (try_q == TryW'(CalRetriesP))) begin
           state_d = SeqPark;
-        end else if (sat_i || quad_bad_i) begin
+        end else if (sat_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;
@@ -158,7 +152,7 @@ module kniq_seq import kniq_pkg::*; #(
       SeqDone: begin
         if (sat_i) begin
           state_d = SeqPark;
-        end else if (lost_i || quad_bad_i) begin
+        end else if (lost_i) begin
           state_d = SeqSearch;
           start_d = 1'b1;
           clr_d   = 1'b1;
@@ -229,8 +223,8 @@ module kniq_seq import kniq_pkg::*; #(
                           (state_q == SeqSearch) || (state_q == SeqPark);
   assign search_start_o = start_q;
   assign lockdet_en_o   = (state_q == SeqLock) || (state_q == SeqCorr) || (state_q == SeqDone);
-  assign integ_en_o     = (state_q == SeqCorr) || (state_q == SeqDone);
-  assign integ_clr_o    = clr_q;
+  assign trim_en_o      = (state_q == SeqCorr) || (state_q == SeqDone);
+  assign trim_clr_o     = clr_q;
   assign park_o         = (state_q == SeqPark);
   assign done_o         = (state_q == SeqDone);
   assign cal_fail_o     = (state_q == SeqPark);

@@ -9,8 +9,8 @@
 # CKL as it reaches clk_i (the comparator and the parent's registers take CKL from the divider
 # directly, not through this block's clock tree). The port delays therefore count from the clock's
 # edge at clk_i, and this block's own tree latency is part of every port path.
-#   det_i     kniq_cmp's SR latch, which changes after the StrongARM latch decides at CKL's rising
-#             edge. A decision on a small input takes long, so the budget is 40 % of the period
+#   det_i     DET[3:0], each from its slice's kniq_cmp SR latch, which changes after the StrongARM
+#             latch decides at CKL's rising edge. A decision on a small input takes long, so the budget is 40 % of the period
 #             (800 ps); the earliest change is taken as 20 ps after the edge, below a kit
 #             flip-flop's clock-to-output (41 ps for DFFASRHQNx1 at the fast corner, bench flow).
 #   early_i, early_n_i  the two kniq_pfd's EARLY flip-flops (the rising PFD's, clocked by the
@@ -20,12 +20,17 @@
 #             paths keep a bound.
 #   rst_ni    asserted asynchronously, released by the parent's reset synchroniser on CKL: the
 #             same budget, for the recovery and removal checks.
-#   reg_*     the parent's register-port flip-flops on CKL: the same budget.
-# Outputs: the band, pump, DAC, SEL, PRESET and EN codes drive kit cells at the analog blocks'
-# code inputs, and the status and read data go to the parent's flip-flops on CKL. Each output
-# must settle within 30 % of the period (600 ps) of the edge, so that a new code is in place early
-# in the cycle and the parent's flip-flop has setup and wire time; minimum output delay 0 (the
-# parent's hold). reg_rdata_o is combinational from reg_addr_i: its path gets what is left, 30 %.
+#   reg_*     the parent's register-port flip-flops on CKL: the same budget. reg_addr_i,
+#             reg_wdata_i and reg_we_i reach flip-flops only (the write decode into the registers,
+#             and the read mux into kniq_regs' read-data register): no path runs from them to an
+#             output.
+# Outputs: the band, pump, duty (DU0..DU3), shift (SH0..SH3), SEL, PRESET and EN codes drive kit
+# cells at the analog blocks' code inputs, and the status and read data go to the parent's
+# flip-flops on CKL. Each output must settle within 30 % of the period (600 ps) of the edge, so
+# that a new code is in place early in the cycle and the parent's flip-flop has setup and wire
+# time; minimum output delay 0 (the parent's hold). Every output is a flip-flop's (the output
+# stage, kniq_regs' registered read data: a read has one cycle of latency) or a function of a few
+# (the status bits), so no input-to-output path takes part of that budget.
 # Drive and load: a kit BUFx2 drives every input (clk_i too); every output carries 4 fF (a kit
 # cell's input and some microns of wire).
 # Derate: 5 % early and late on cell and net delays, the specification's on-chip variation.

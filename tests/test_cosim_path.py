@@ -16,9 +16,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from kniq.measure import read_wrdata, sign_magnitude_codes  # noqa: E402
+from kniq.measure import read_wrdata  # noqa: E402
 
-IMAGE = ROOT / "build" / "rtl" / "kniq_integ_cosim_short.vvp"
+IMAGE = ROOT / "build" / "rtl" / "kniq_ctrl_cosim_short.vvp"
+
+
+def levels(values, vdd=0.7):
+    """Logic levels of sampled bits: 1 above vdd/2, 0 below; a level within 10 % of vdd of vdd/2
+    (neither) fails."""
+    v = np.asarray(values, dtype=float)
+    assert np.all(np.abs(v - vdd / 2) > 0.1 * vdd), "a bit neither high nor low"
+    return (v > vdd / 2).astype(int)
 
 
 def test_cosim_image_found_from_a_folder_with_capitals(tmp_path):
@@ -36,11 +44,18 @@ def test_cosim_image_found_from_a_folder_with_capitals(tmp_path):
     assert run.returncode == 0, log
     assert "Unable to open" not in log, log
     t, bits = read_wrdata(folder / "cosim_path.txt", 6)
-    assert t[-1] == pytest.approx(40e-9)
-    code = sign_magnitude_codes([b[-1:] for b in bits], 0.7)
-    # DET high in the duty slot: the first decision sinks by the first step (5 codes)
-    assert int(code[0]) == -5
-    assert np.all(sign_magnitude_codes([b[:10] for b in bits], 0.7) == 0)
+    assert t[-1] == pytest.approx(20e-9)
+    # sampled between CKL's rising edges (1, 3, 5 ... ns; the outputs change 10 ps after one)
+    at = np.array([2e-9, 4e-9, 6e-9, 8e-9, 12e-9, 14e-9, 16e-9, 19.5e-9])
+    idx = np.searchsorted(t, at)
+    b3, b2, b1, b0, en, preset = (levels(np.asarray(b)[idx]) for b in bits)
+    band = 8 * b3 + 4 * b2 + 2 * b1 + b0
+    # RST_N low until 4 ns: the wrapper's reset vector (band 8, EN low, PRESET high); the logic
+    # acted: band 3 from the first edge after the release (5 ns), EN high from the second (7 ns),
+    # PRESET released at the sixth (15 ns) in the short schedule
+    assert list(band) == [8, 8, 3, 3, 3, 3, 3, 3], band
+    assert list(en) == [0, 0, 0, 1, 1, 1, 1, 1], en
+    assert list(preset) == [1, 1, 1, 1, 1, 1, 0, 0], preset
 
 
 def test_rtl_link_refuses_an_uppercase_name_and_a_missing_image(tmp_path):

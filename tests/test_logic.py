@@ -10,14 +10,14 @@ from pathlib import Path
 import pytest
 
 from kniq import rtlparams
-from kniq.logic import (SEQ_CORR, SEQ_LOCK, SEQ_PARK, KniqCtrl, Regs, from_sign_mag,
-                        plant_cycle, sign_mag)
+from kniq.logic import (SEQ_CORR, SEQ_DONE, SEQ_LOCK, SEQ_PARK, KniqCtrl, Regs, pack,
+                        plant_cycle, unpack)
 from kniq.rtlparams import RtlParamError, RtlParams, parse_package, parse_table
 
 ROOT = Path(__file__).resolve().parents[1]
 P = rtlparams.load()
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
-from standins import QDacStandin  # noqa: E402
+from standins import PerPhaseStandin  # noqa: E402
 
 ROW = "localparam logic [63:0] IcpTableRate{r} = {{{items}}};"
 
@@ -85,7 +85,9 @@ def test_table_rejects_bad_input():
 
 
 def test_load_reads_the_rtl_and_fails_on_a_missing_file(tmp_path):
-    assert P.BandBits == 4 and P.DacBits == 6 and P.CodeMax == 2 ** (P.DacBits - 1) - 1
+    assert P.BandBits == 4 and P.TrimDutyBits == 9 and P.TrimShiftBits == 7
+    assert not any(k.startswith(("Corr", "Dac", "AddrBypDac", "AddrDac")) or k == "CodeMax"
+                   for k in P.values), "a constant of the removed pair-mode DACs"
     assert len(P.icp_table) == 4 and all(len(r) == 16 for r in P.icp_table)
     with pytest.raises(FileNotFoundError):
         rtlparams.load(tmp_path / "none.sv")
@@ -93,12 +95,22 @@ def test_load_reads_the_rtl_and_fails_on_a_missing_file(tmp_path):
 
 # ---- the mirror --------------------------------------------------------------------------------
 
-def test_sign_magnitude():
-    assert sign_mag(5, 6) == 0b100101 and sign_mag(-5, 6) == 0b000101 and sign_mag(0, 6) == 0
-    assert from_sign_mag(0b100101, 6) == 5 and from_sign_mag(0b000101, 6) == -5
-    assert all(from_sign_mag(sign_mag(v, 6), 6) == v for v in range(-31, 32))
+Z4 = (0, 0, 0, 0)
+MID_DU, MID_SH = (256,) * 4, (64,) * 4
+
+
+def test_pack_and_unpack_codes():
+    """Four codes into kniq_ctrl's du_o / sh_o word, phase 0 in the low bits, and back; unequal
+    codes so that a swapped order is caught; a code that does not fit, or three codes, fail."""
+    assert pack((1, 2, 3, 4), 9) == 1 | 2 << 9 | 3 << 18 | 4 << 27
+    assert unpack(pack((511, 0, 256, 7), 9), 9) == (511, 0, 256, 7)
+    assert pack(MID_SH, 7) == sum(64 << (7 * k) for k in range(4))
+    assert unpack(1 << 27, 9) == (0, 0, 0, 1)
+    for bad in ((512, 0, 0, 0), (-1, 0, 0, 0), (1, 2, 3)):
+        with pytest.raises(ValueError):
+            pack(bad, 9)
     with pytest.raises(ValueError):
-        sign_mag(32, 6)
+        unpack(1 << 36, 9)
 
 
 def run_search(early_of_band, early_n_of_band=None, cycles=400):
@@ -110,14 +122,23 @@ def run_search(early_of_band, early_n_of_band=None, cycles=400):
         o = c.outputs()
         if c.state >= SEQ_LOCK:
             return o.band, c.read(P.AddrStatus)
-        c.step(early_of_band(o.band), 0, early_n=early_n_of_band(o.band))
+        c.step(early_of_band(o.band), Z4, early_n=early_n_of_band(o.band))
     raise AssertionError("the search did not end")
 
 
 def step_on(c, plant, o):
-    """One edge of the mirror with the plant's EARLY, DET and EARLY_N for the outputs o."""
+    """One edge of the mirror with the plant's EARLY, DET[3:0] and EARLY_N for the outputs o."""
     early, det, early_n = plant_cycle(plant, o)
     c.step(early, det, early_n=early_n)
+
+
+def model_plant(corner, f_hz, duty=0.5, **kw):
+    """The model's plant of a corner with the per-phase stand-in's DACs and slices."""
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant
+    params = BlockParams.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
+    plant = AnalogPlant(params, f_hz, duty_in=duty, pump_window_bound=True)
+    return params, PerPhaseStandin(plant, **kw)
 
 
 @pytest.mark.parametrize("k", range(17))
@@ -177,7 +198,7 @@ def test_band_search_on_the_plant_aims_at_half_a_period(duty):
     from kniq.dll import BlockParams
     from kniq.plant import AnalogPlant
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
-    plant = AnalogPlant(params, 2e9, duty_in=duty)
+    plant = PerPhaseStandin(AnalogPlant(params, 2e9, duty_in=duty))
     c = KniqCtrl(P)
     for _ in range(400):
         o = c.outputs()
@@ -227,13 +248,30 @@ def test_plant_early_n_reads_zero_with_en_low():
     assert plant.ckl_cycle(0, 3, 1, 0, 0, (0, 0, 0, 0)) == (0, 0) and plant.early_n == 0
 
 
-def test_plant_cycle_needs_the_falling_pfds_early():
-    """A plant that gives no EARLY_N cannot run the mirror (no silent 50 % input)."""
+def test_plant_cycle_needs_the_falling_pfds_early_and_four_det_bits():
+    """A plant that gives no EARLY_N cannot run the mirror (no silent 50 % input), nor one that
+    gives one DET bit (the earlier shared detector's) in place of four; the plant is called with
+    the duty and shift codes as the outputs hold them."""
     class Bare:
         def ckl_cycle(self, *args):
-            return 0, 0
+            self.args = args
+            return 0, (0, 0, 0, 0)
     with pytest.raises(AttributeError):
         plant_cycle(Bare(), KniqCtrl(P).outputs())
+
+    class One(Bare):
+        early_n = 0
+
+        def ckl_cycle(self, *args):
+            return 0, 1
+    with pytest.raises((ValueError, TypeError)):
+        plant_cycle(One(), KniqCtrl(P).outputs())
+    ok = Bare()
+    ok.early_n = 1
+    assert plant_cycle(ok, KniqCtrl(P).outputs()) == (0, (0, 0, 0, 0), 1)
+    assert ok.args == (P.ParkBand, P.ParkIcp, 1, 0, 0, MID_DU, MID_SH)
+    with pytest.raises(ValueError):
+        KniqCtrl(P).step(0, (0, 1, 0))
 
 
 def test_band_search_ignores_a_band_longer_than_a_period():
@@ -245,70 +283,121 @@ def test_band_search_ignores_a_band_longer_than_a_period():
     assert band == 1 and not status >> 5 & 1
 
 
-class DutyPlant:
-    """A plant with known balances: the detector reads PH0 (PH90) high too long while code A
-    (B) is above a_bal (b_bal); SEL 2 reads 1 (pair B late) while the q code is below q2_bal,
-    SEL 3 reads 1 (pair B early) while it is above q3_bal; EARLY toggles every cycle (a locked
-    loop with noise)."""
+# A plant of known answers: DET from model/kniq/trimplant.py's TrimPlant (straight-line DACs:
+# 0.3 ps of high time a duty code, 0.25 ps of edge a shift code), EARLY toggling every cycle (a
+# locked loop with noise: the lock detector's windows all count alike).
+T_PS = 250.0
+LD, LS = 0.3, 0.25
 
-    def __init__(self, a_bal, b_bal, q2_bal=-10, q3_bal=6):
-        self.a_bal, self.b_bal, self.q2_bal, self.q3_bal, self.n = a_bal, b_bal, q2_bal, q3_bal, 0
-        self.early_n = 0
 
-    def ckl_cycle(self, band, icp, preset, en, sel, codes):
+class TrimKnownPlant:
+    """High time errors e_k (ps) and spacing errors (ps of PHk's rising edge against k T / 4), the
+    slices' chop offsets o_k (duty) and q_k (spacing): the duty code that balances phase k is
+    256 - e_k / LD whatever o_k (the mean of the two chop searches), and the spacing errors are
+    trimmed by shift codes whose steps are the errors' differences over LS."""
+
+    def __init__(self, e_ps, r_ps, o_ps=(0.5, -0.4, 0.3, -0.2), q_ps=(0.3, -0.3, 0.2, -0.1)):
+        from kniq.trimplant import TrimPlant, linear_table
+        ps = 1e-12
+        T = T_PS * ps
+        self.trim = TrimPlant(
+            T, [(T_PS / 2 + e) * ps for e in e_ps], [(k * T_PS / 4 + r) * ps for k, r in enumerate(r_ps)],
+            [linear_table(LD * ps, 9)] * 4, [linear_table(LS * ps, 7)] * 4,
+            [linear_table(0.0, 7)] * 4,
+            [(T / 2 - o * ps, T / 2 + o * ps, T / 4 - q * ps, T / 4 + q * ps) for o, q in zip(o_ps, q_ps)])
+        self.n, self.early_n = 0, 0
+
+    def ckl_cycle(self, band, icp, preset, en, sel, duty, shift):
         self.n += 1
         self.early_n = self.n & 1
-        a, b, q = codes[0], codes[1], codes[4]
-        det = {0: a > self.a_bal, 1: b > self.b_bal, 2: q < self.q2_bal, 3: q > self.q3_bal}[sel]
-        return self.n & 1, int(det)
+        return self.n & 1, (self.trim.det(sel, duty, shift) if en else (0, 0, 0, 0))
 
 
-@pytest.mark.parametrize("a_bal,b_bal", [(7, -12), (-20, 3), (0, 0), (30, -30)])
-def test_duty_loops_settle_within_one_lsb(a_bal, b_bal):
-    c = KniqCtrl(P)
-    plant = DutyPlant(a_bal, b_bal)
-    for _ in range(1500):
+def run_to(c, plant, until, cycles=4000):
+    for _ in range(cycles):
         o = c.outputs()
-        if o.done:
-            break
+        if until(o):
+            return o
         step_on(c, plant, o)
-    o = c.outputs()
-    assert o.done and not o.cal_fail
-    a, b, cc, d = o.codes
-    assert a_bal <= a <= a_bal + 1 and b_bal <= b <= b_bal + 1
-    assert cc == -a and d == -b
-    # q2 finds -10 or -11 (SEL 2 trips below -10), q3 6 or 7: the mean, rounded down, -3 to -2
-    assert -3 <= o.q <= -2
+    return c.outputs()
 
 
-def test_duty_beyond_the_range_fails_the_calibration():
+@pytest.mark.parametrize("e_ps,r_ps", [
+    ((6.0, -4.5, 0.0, 12.3), (0.0, 1.5, -2.0, 0.7)),
+    ((-20.0, 3.3, 7.7, -1.2), (0.0, -3.0, 2.5, 1.0)),
+    ((0.0, 0.0, 0.0, 0.0), (0.0, 0.0, 0.0, 0.0)),
+])
+def test_trim_settles_at_the_known_codes(e_ps, r_ps):
+    """Around known errors the calibration ends done, each duty code within one LSB of its
+    balance (the chop offsets cancel in the mean), every spacing within 1.5 LSB of a quarter
+    period; TRIM_STATUS reads settled, no saturation, SEL at rest (TrimRestSel)."""
     c = KniqCtrl(P)
-    plant = DutyPlant(40, 0)
-    for _ in range(1500):
+    plant = TrimKnownPlant(e_ps, r_ps)
+    o = run_to(c, plant, lambda o: o.done or o.cal_fail)
+    assert o.done and not o.cal_fail and c.state == SEQ_DONE
+    for k in range(4):
+        assert abs(o.duty[k] - (256 - e_ps[k] / LD)) <= 1.0, (k, o.duty)
+    s = plant.trim.spacings(o.duty, o.shift)
+    assert all(abs(x / 1e-12 - T_PS / 4) <= 1.5 * LS for x in s), s
+    c.step(0, Z4, addr=P.AddrTrimStatus)
+    assert c.rdata == 1
+    assert c.outputs().sel == P.TrimRestSel
+
+
+def test_trim_settles_at_the_codes_the_trim_alone_gives():
+    """The calibration's codes are those of TrimPP run alone on the same plant (run_trim): the
+    logic adds nothing between the trim and the outputs."""
+    from kniq.logic import TrimPP, run_trim
+    e, r = (5.0, -9.0, 2.0, 0.0), (0.0, 2.0, -1.0, 3.0)
+    alone = run_trim(TrimKnownPlant(e, r).trim, TrimPP(P))
+    c = KniqCtrl(P)
+    o = run_to(c, TrimKnownPlant(e, r), lambda o: o.done or o.cal_fail)
+    assert o.done and (o.duty, o.shift) == (alone["outputs"].duty, alone["outputs"].shift)
+
+
+def test_duty_beyond_the_range_fails_the_calibration_and_parks_at_the_middles():
+    """A high time 90 ps long (beyond the duty DAC's 256 x 0.3 ps): a search is cut short by its
+    range, the first calibration searches again once (CalRetries), then parks: band ParkBand,
+    every duty code 256 and shift code 64, SEL TrimRestSel, PRESET high; TRIM_STATUS keeps the
+    saturation and its rule (1, a search cut short) after the park, until CLEAR bit 3."""
+    c = KniqCtrl(P)
+    plant = TrimKnownPlant((90.0, 0.0, 0.0, 0.0), (0.0, 0.0, 0.0, 0.0))
+    corr_entries, last = 0, None
+    for _ in range(6000):
+        if c.state == SEQ_CORR and last != SEQ_CORR:
+            corr_entries += 1
+        last = c.state
         o = c.outputs()
         if o.cal_fail:
             break
         step_on(c, plant, o)
-    assert c.outputs().cal_fail and c.state == SEQ_PARK
-    c.step(0, 0)                      # the output register parks the codes one cycle later
+    assert c.outputs().cal_fail and c.state == SEQ_PARK and corr_entries == 1 + P.CalRetries
+    c.step(0, Z4)                      # the output register parks the codes one cycle later
     o = c.outputs()
     assert o.cal_fail and not o.done
-    assert o.codes == (0, 0, 0, 0) and o.band == P.ParkBand and o.preset == 1
+    assert (o.duty, o.shift, o.sel) == (MID_DU, MID_SH, P.TrimRestSel)
+    assert o.band == P.ParkBand and o.icp == P.ParkIcp and o.preset == 1 and o.en == 1
+    c.step(0, Z4, addr=P.AddrTrimStatus)
+    c.step(0, Z4, addr=P.AddrTrimStatus)
+    assert c.rdata == (1 << 2 | 1 << 1)            # sat, rule 1; not settled
+    c.step(0, Z4, write=(P.AddrClear, 8))
+    c.step(0, Z4, addr=P.AddrTrimStatus)
+    c.step(0, Z4, addr=P.AddrTrimStatus)
+    assert c.rdata == 0
 
 
-def test_quadrature_beyond_the_range_retries_then_parks():
-    """SEL 2 reads 1 and SEL 3 reads 0 whatever the q code (a line not at half a period, which no
-    code trims): the quadrature search runs to the end of its range; the first calibration
-    searches again once (CalRetries), then parks."""
-    class Plant(DutyPlant):
-        def ckl_cycle(self, band, icp, preset, en, sel, codes):
-            early, det = super().ckl_cycle(band, icp, preset, en, sel, codes)
-            return early, int(sel == 2) if sel >= 2 else det
+def test_spacing_beyond_the_range_retries_then_parks():
+    """SEL 2 reads 1 and SEL 3 reads 0 on every slice whatever the codes (a line not at half a
+    period, which no shift code trims): a spacing search runs to the end of its range; the first
+    calibration searches again once (CalRetries), then parks."""
+    class Plant(TrimKnownPlant):
+        def ckl_cycle(self, band, icp, preset, en, sel, duty, shift):
+            early, det = super().ckl_cycle(band, icp, preset, en, sel, duty, shift)
+            return early, ((int(sel == 2),) * 4 if sel >= 2 else det)
     c = KniqCtrl(P)
-    plant = Plant(0, 0)
-    corr_entries = 0
-    last = None
-    for _ in range(3000):
+    plant = Plant((1.0, -1.0, 2.0, 0.0), (0.0, 0.0, 0.0, 0.0))
+    corr_entries, last = 0, None
+    for _ in range(8000):
         if c.state == SEQ_CORR and last != SEQ_CORR:
             corr_entries += 1
         last = c.state
@@ -319,33 +408,89 @@ def test_quadrature_beyond_the_range_retries_then_parks():
     assert c.outputs().cal_fail and corr_entries == 1 + P.CalRetries
 
 
+# Addresses whose read follows the sequence or the inputs, not a write.
+MOVING = {P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrSel, P.AddrDet,
+          P.AddrTrimStatus} | set(range(P.AddrDu, P.AddrDu + 8)) | set(range(P.AddrSh, P.AddrSh + 4))
+ADDRS = range(1 << P.RegAddrBits)
+
+
+def test_register_map_fits_its_port_and_blocks_do_not_overlap():
+    named = [v for k, v in P.values.items() if k.startswith("Addr") and k not in
+             ("AddrBypDu", "AddrBypSh", "AddrDu", "AddrSh")]
+    blocks = [range(P.AddrBypDu, P.AddrBypDu + 8), range(P.AddrBypSh, P.AddrBypSh + 4),
+              range(P.AddrDu, P.AddrDu + 8), range(P.AddrSh, P.AddrSh + 4)]
+    used = named + [a for b in blocks for a in b]
+    assert len(used) == len(set(used)) and max(used) < 1 << P.RegAddrBits
+
+
 def test_refused_write_sets_err_and_changes_nothing():
     c = KniqCtrl(P)
-    moving = {P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrDacA, P.AddrDacB,
-              P.AddrDacC, P.AddrDacD}   # follow the sequence, not the write
-    regs = [a for a in range(32) if a not in moving]
+    regs = [a for a in ADDRS if a not in MOVING]
     before = [c.read(a) for a in regs]
-    c.step(0, 0, write=(P.AddrBypDacA, 0x40))
-    assert c.read(P.AddrStatus) >> 4 & 1
-    assert [c.read(a) for a in regs] == before
-    c.step(0, 0, write=(P.AddrClear, 1))
-    assert not c.read(P.AddrStatus) >> 4 & 1
-    c.step(0, 0, write=(P.AddrBypDacA, 0x3F))
-    assert c.read(P.AddrBypDacA) == 0x3F and not c.read(P.AddrStatus) >> 4 & 1
+    for write in ((P.AddrBypSh + 1, 0x80), (P.AddrBypDu + 3, 0x02), (P.AddrDu, 0),
+                  (P.AddrSh + 2, 1), (P.AddrTrimStatus, 0), (P.AddrDet, 0), (P.AddrClear, 0x10),
+                  (15, 0), (28, 0), (44, 0), (63, 0)):
+        c.step(0, Z4, write=(P.AddrClear, 1))
+        assert not c.read(P.AddrStatus) >> 4 & 1
+        c.step(0, Z4, write=write)
+        assert c.read(P.AddrStatus) >> 4 & 1, write
+        assert [c.read(a) for a in regs] == before, write
+    c.step(0, Z4, write=(P.AddrClear, 1))
+    c.step(0, Z4, write=(P.AddrBypSh + 1, 0x7F))
+    assert c.read(P.AddrBypSh + 1) == 0x7F and not c.read(P.AddrStatus) >> 4 & 1
+
+
+def test_bypass_codes_reset_at_the_middles_and_duty_commits_at_the_high_byte():
+    """BYP_DUk reads 256 and BYP_SHk 64 after reset; a low byte alone moves neither the bypass
+    code nor the output; the high byte's write commits {HI, staged LO} at once, each code on its
+    own (unequal codes on the four phases, written in an order that is not the phases')."""
+    c = KniqCtrl(P)
+    assert [c.read(P.AddrBypDu + i) for i in range(8)] == [0, 1] * 4
+    assert [c.read(P.AddrBypSh + k) for k in range(4)] == [64] * 4
+    c.step(0, Z4, write=(P.AddrCtrl, 6))         # bypass
+    want = {2: 0x1A5, 0: 3, 3: 511, 1: 256 + 77}
+    for k, code in want.items():
+        c.step(0, Z4, write=(P.AddrBypDu + 2 * k, code & 0xFF))
+        c.step(0, Z4)
+        assert c.outputs().duty[k] == 256, "a low byte alone moved the output"
+        assert c.read(P.AddrBypDu + 2 * k) == 0
+        c.step(0, Z4, write=(P.AddrBypDu + 2 * k + 1, code >> 8))
+        c.step(0, Z4)
+        assert c.outputs().duty[k] == code
+    assert c.outputs().duty == (3, 256 + 77, 0x1A5, 511)
+    for k, code in enumerate((127, 0, 1, 100)):
+        c.step(0, Z4, write=(P.AddrBypSh + k, code))
+    c.step(0, Z4)
+    assert c.outputs().shift == (127, 0, 1, 100)
+    assert [c.read(P.AddrDu + i) for i in range(8)] == [3, 0, 77, 1, 0xA5, 1, 255, 1]
+    assert [c.read(P.AddrSh + k) for k in range(4)] == [127, 0, 1, 100]
+
+
+def test_read_data_is_registered_one_cycle_after_its_address():
+    """reg_rdata_o (rdata) holds, after an edge, the read mux at that edge's address and DET:
+    DET 0b1010 on the edge reads 10 after it, the next edge with DET 0b0101 reads 5; a write's
+    own address is the one read at its edge (the value before the write)."""
+    c = KniqCtrl(P)
+    c.step(0, (0, 1, 0, 1), addr=P.AddrDet)
+    assert c.rdata == 0b1010
+    c.step(0, (1, 0, 1, 0), addr=P.AddrDet)
+    assert c.rdata == 0b0101
+    c.step(0, Z4, write=(P.AddrRate, 1))
+    assert c.rdata == P.RateReset and c.read(P.AddrRate) == 1
+    c.step(0, Z4, addr=P.AddrRate)
+    assert c.rdata == 1
 
 
 def test_table_data_write_is_refused_and_flagged():
     """TBL_DATA is read-only (the table is fixed): a write in range sets err and changes nothing."""
     c = KniqCtrl(P)
-    c.step(0, 0, write=(P.AddrTblIdx, (2 << 4) | 3))
+    c.step(0, Z4, write=(P.AddrTblIdx, (2 << 4) | 3))
     entry = P.icp_table[2][3]
     new = (entry + 5) % 16                      # a different code that fits the field
-    moving = {P.AddrStatus, P.AddrState, P.AddrBand, P.AddrIcp, P.AddrDacA, P.AddrDacB,
-              P.AddrDacC, P.AddrDacD}
-    regs = [a for a in range(32) if a not in moving]
+    regs = [a for a in ADDRS if a not in MOVING]
     before = [c.read(a) for a in regs]
     assert not c.read(P.AddrStatus) >> 4 & 1
-    c.step(0, 0, write=(P.AddrTblData, new))
+    c.step(0, Z4, write=(P.AddrTblData, new))
     assert c.read(P.AddrStatus) >> 4 & 1
     assert [c.read(a) for a in regs] == before
     assert c.read(P.AddrTblData) == entry
@@ -355,7 +500,7 @@ def test_table_data_reads_every_entry_of_the_rtl_table():
     c = KniqCtrl(P)
     got = {}
     for idx in range(64):
-        c.step(0, 0, write=(P.AddrTblIdx, idx))
+        c.step(0, Z4, write=(P.AddrTblIdx, idx))
         assert c.read(P.AddrTblIdx) == idx
         got[idx] = c.read(P.AddrTblData)
     assert got == {(r << 4) | b: P.icp_table[r][b] for r in range(4) for b in range(16)}
@@ -373,15 +518,20 @@ def test_table_entry_order_rate_then_band():
     assert regs.icp(9) == rows[3][9] == 2
 
 
-def test_cold_start_on_the_model_plant_within_the_limit():
-    from kniq.dll import BlockParams
+@pytest.mark.parametrize("f_hz,rate", [(4e9, 3), (2e9, 0)])
+def test_cold_start_on_the_model_plant_within_the_limit(f_hz, rate):
+    """The mirror's cold start around the model's plant at tt (its loop and phases, the
+    per-phase stand-in's DACs and slices): done within 3 us, a band that locks, every spacing
+    within 1.5 shift LSB of a quarter period and every duty within one duty LSB of 50 % (the
+    stand-in's chop offsets cancel)."""
     from kniq.logic import cold_start
-    from kniq.plant import AnalogPlant
-    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
-    plant = AnalogPlant(params, 4e9)
-    r = cold_start(plant if getattr(plant, "has_q_dac", False) else QDacStandin(plant), rate=3)
-    assert r["state"] == "done" and r["cycles"] * 8 / 4e9 < 3e-6
-    assert params.lock_vctrl_v(r["outputs"].band, 4e9) is not None
+    params, plant = model_plant("tt_0.70V_25C", f_hz)
+    r = cold_start(plant, rate=rate)
+    o = r["outputs"]
+    assert r["state"] == "done" and r["cycles"] * 8 / f_hz < 3e-6
+    assert params.lock_vctrl_v(o.band, f_hz) is not None
+    assert all(abs(e) <= 1.5 * plant.shift_lsb_s for e in plant.spacing_errors_s(o.duty, o.shift))
+    assert all(abs(d - 0.5) * (1 / f_hz) <= plant.duty_lsb_s for d in plant.duties(o.duty, o.shift))
 
 
 # ---- benches/logic.py's summary ----------------------------------------------------------------

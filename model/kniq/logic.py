@@ -11,13 +11,16 @@ Use::
 
     ctrl = KniqCtrl()                  # registers as after reset
     out = ctrl.outputs()               # what the RTL drives during this cycle
-    early, det = plant.ckl_cycle(out.band, out.icp, out.preset, out.en, out.sel, out.codes)
+    early, det4 = plant.ckl_cycle(out.band, out.icp, out.preset, out.en, out.sel, out.duty,
+                                  out.shift)
     early_n = plant.early_n            # the falling PFD's EARLY of the same cycle
-    ctrl.step(early, det, early_n=early_n)     # the rising edge at the end of the cycle
-    ctrl.step(early, det, write=(addr, data), early_n=early_n)   # with a register write
+    ctrl.step(early, det4, early_n=early_n)     # the rising edge at the end of the cycle
+    ctrl.step(early, det4, write=(addr, data), early_n=early_n)   # with a register write
+    ctrl.rdata                         # reg_rdata_o: the register at the last edge's address
 
-Codes are sign-magnitude as in the RTL ({S, magnitude}, S = 1 sourcing); ``Outputs.codes`` gives
-them as signed integers.
+Codes: duty (DU0..DU3) offset binary, TrimDutyBits wide (middle 256); shift (SH0..SH3)
+TrimShiftBits wide (middle 64); ``Outputs.du`` and ``Outputs.sh`` pack them as kniq_ctrl's du_o
+and sh_o ({DU3, DU2, DU1, DU0}).
 """
 
 from __future__ import annotations
@@ -31,18 +34,19 @@ SEQ_IDLE, SEQ_BIAS, SEQ_SEARCH, SEQ_LOCK, SEQ_CORR, SEQ_DONE, SEQ_PARK = range(7
 SEQ_NAMES = ("idle", "bias", "search", "lock", "corr", "done", "park")
 
 
-def sign_mag(value: int, dac_bits: int) -> int:
-    """Signed value to sign-magnitude {S, magnitude}; zero is S = 0."""
-    mag = abs(value)
-    if mag >= 1 << (dac_bits - 1):
-        raise ValueError(f"{value} does not fit a {dac_bits}-bit sign-magnitude code")
-    return ((1 << (dac_bits - 1)) if value > 0 else 0) | mag
+def pack(codes, bits: int) -> int:
+    """Four codes (phase 0 first) as one word, phase 0 in the low bits (kniq_ctrl's du_o, sh_o)."""
+    codes = tuple(codes)
+    if len(codes) != 4 or any(not 0 <= c < 1 << bits for c in codes):
+        raise ValueError(f"four codes of {bits} bits expected: {codes!r}")
+    return sum(c << (bits * k) for k, c in enumerate(codes))
 
 
-def from_sign_mag(code: int, dac_bits: int) -> int:
-    """Sign-magnitude {S, magnitude} to a signed value."""
-    mag = code & ((1 << (dac_bits - 1)) - 1)
-    return mag if code >> (dac_bits - 1) & 1 else -mag
+def unpack(word: int, bits: int) -> tuple[int, int, int, int]:
+    """The four codes of a packed word (phase 0 in the low bits)."""
+    if not 0 <= word < 1 << (4 * bits):
+        raise ValueError(f"{word} is not a word of four {bits}-bit codes")
+    return tuple(word >> (bits * k) & ((1 << bits) - 1) for k in range(4))
 
 
 @dataclass(frozen=True)
@@ -54,35 +58,34 @@ class Outputs:
     preset: int
     en: int
     sel: int
-    dac_a: int
-    dac_b: int
-    dac_c: int
-    dac_d: int
-    dac_q: int
+    duty: tuple[int, int, int, int]
+    shift: tuple[int, int, int, int]
     lock: int
     lol: int
     cal_fail: int
     done: int
-    dac_bits: int = 6
+    duty_bits: int = 9
+    shift_bits: int = 7
 
     @property
-    def codes(self) -> tuple[int, int, int, int]:
-        """DAC codes A to D (PH0, PH90, PH180, PH270) as signed integers."""
-        return tuple(from_sign_mag(c, self.dac_bits)
-                     for c in (self.dac_a, self.dac_b, self.dac_c, self.dac_d))
+    def du(self) -> int:
+        """du_o: {DU3, DU2, DU1, DU0}."""
+        return pack(self.duty, self.duty_bits)
 
     @property
-    def q(self) -> int:
-        """The quadrature DAC code as a signed integer."""
-        return from_sign_mag(self.dac_q, self.dac_bits)
+    def sh(self) -> int:
+        """sh_o: {SH3, SH2, SH1, SH0}."""
+        return pack(self.shift, self.shift_bits)
 
     def as_dict(self) -> dict[str, int]:
-        return {k: getattr(self, k) for k in
-                ("band", "icp", "preset", "en", "sel", "dac_a", "dac_b", "dac_c", "dac_d",
-                 "dac_q", "lock", "lol", "cal_fail", "done")}
+        """Every port as one integer (du and sh packed as the RTL's)."""
+        d = {k: getattr(self, k) for k in
+             ("band", "icp", "preset", "en", "sel", "lock", "lol", "cal_fail", "done")}
+        d.update(du=self.du, sh=self.sh)
+        return d
 
 
-# ---- kniq_integ -----------------------------------------------------------------------------
+# ---- the searches' step (the per-phase trim's) ----------------------------------------------
 
 @dataclass(frozen=True)
 class Loop:
@@ -97,7 +100,7 @@ def search_step(l: Loop, d: int, lo: int, hi: int, settle: int, satn: int) -> Lo
     """One decision d (+1 up, -1 down, 0 dead band) of a search between the values lo and hi:
     successive approximation (the step halves at every decision, down to one LSB), calm at a
     dead-band decision or a reversal at one LSB (up to settle), a hit when the range cut the move
-    short (up to satn in a row). kniq_integ's loops and the per-phase trim's searches both step so."""
+    short (up to satn in a row). The per-phase trim's searches step so."""
     reversal = d != 0 and l.dir != 0 and d != l.dir
     step = l.step >> 1 if l.step > 1 else l.step
     val, calm, hits, ndir = l.val, l.calm, l.hits, l.dir
@@ -114,123 +117,6 @@ def search_step(l: Loop, d: int, lo: int, hi: int, settle: int, satn: int) -> Lo
         ndir = d
         calm = min(l.calm + 1, settle) if (reversal and l.step == 1) else 0
     return Loop(val, step, ndir, calm, hits)
-
-
-class Integ:
-    """Mirror of kniq_integ (the duty integrators and the two-point quadrature search)."""
-
-    IDLE, WAIT, COUNT = range(3)
-
-    def __init__(self, p: RtlParams, dac_bits=None, code_max=None, wait=None, meas=None,
-                 step_init=None):
-        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
-        self.code_max = p.CodeMax if code_max is None else code_max
-        self.wait = p.CorrWaitCycles if wait is None else wait
-        self.meas = p.CorrMeasCycles if meas is None else meas
-        self.step_init = p.CorrStepInit if step_init is None else step_init
-        self.duty_db = p.CorrDutyDeadBand
-        self.quad_db = p.CorrQuadDeadBand
-        self.settle = p.CorrSettleDecisions
-        self.satn = p.CorrSatDecisions
-        self.duty_inv = p.CorrDutyInvert
-        self.quad_inv = p.CorrQuadInvert
-        self.init = Loop(0, self.step_init, 0, 0, 0)
-        self.reset()
-
-    def reset(self):
-        self.state, self.sel, self.cyc, self.ones, self.maj2 = self.IDLE, 0, 0, 0, 0
-        self.a = self.b = self.q2 = self.q3 = self.init
-        self.differ = self.settled = self.sat = 0
-        self.dac = (0, 0, 0, 0, 0)
-
-    @property
-    def quad_bad(self) -> int:
-        return int(self.differ == self.satn)
-
-    def _loop_step(self, l: Loop, d: int, lim: int) -> Loop:
-        return search_step(l, d, -lim, lim, self.settle, self.satn)
-
-    def _restart(self, l: Loop) -> Loop:
-        return replace(l, step=self.step_init, dir=0, calm=0, hits=0)
-
-    @staticmethod
-    def _dir(excess: int, dead: int) -> int:
-        if excess > 2 * dead:
-            return 1
-        if excess < -2 * dead:
-            return -1
-        return 0
-
-    def next(self, clr: int, en: int, hold: int, det: int) -> dict:
-        """Next register values (a dict of attribute values) at the rising edge."""
-        ones_total = self.ones + det
-        excess = 2 * ones_total - self.meas
-        maj = int(excess > 0)
-        up = self._dir(excess, self.duty_db)
-        duty_dir = up if self.duty_inv else -up
-        q2_dir = self._dir(excess, self.quad_db)
-        if self.quad_inv:
-            q2_dir = -q2_dir
-        q3_dir = -q2_dir
-        cm = self.code_max
-        n = dict(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones, maj2=self.maj2,
-                 a=self.a, b=self.b, q2=self.q2, q3=self.q3, differ=self.differ,
-                 settled=self.settled, sat=self.sat)
-        if self.state == self.IDLE:
-            if en:
-                n.update(state=self.WAIT, sel=0, cyc=0)
-        elif self.state == self.WAIT:
-            if self.cyc == self.wait - 1:
-                n.update(state=self.COUNT, cyc=0, ones=0)
-            else:
-                n["cyc"] = self.cyc + 1
-        else:
-            if self.cyc == self.meas - 1:
-                n.update(state=self.WAIT, cyc=0, ones=0)
-                if self.sel == 0:
-                    n.update(sel=1, a=self._loop_step(self.a, duty_dir, cm))
-                elif self.sel == 1:
-                    n.update(sel=2, b=self._loop_step(self.b, duty_dir, cm))
-                elif self.sel == 2:
-                    n.update(sel=3, maj2=maj)
-                    if not self.settled:
-                        n["q2"] = self._loop_step(self.q2, q2_dir, cm)
-                else:
-                    n["sel"] = 0
-                    if not self.settled:
-                        n["q3"] = self._loop_step(self.q3, q3_dir, cm)
-                    elif self.maj2 != maj:
-                        n["differ"] = min(self.differ + 1, self.satn)
-                    else:
-                        n["differ"] = 0
-            else:
-                n.update(cyc=self.cyc + 1, ones=ones_total)
-        if all(x.calm == self.settle for x in (n["a"], n["b"], n["q2"], n["q3"])):
-            n["settled"] = 1
-        n["sat"] = int(any(x.hits == self.satn for x in (n["a"], n["b"], n["q2"], n["q3"])))
-        if not en:
-            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, a=self._restart(self.a),
-                     b=self._restart(self.b), q2=self._restart(self.q2),
-                     q3=self._restart(self.q3), differ=0, settled=0, sat=0)
-        if clr:
-            n.update(state=self.IDLE, sel=0, cyc=0, ones=0, maj2=0, a=self.init, b=self.init,
-                     q2=self.init, q3=self.init, differ=0, settled=0, sat=0)
-        if hold:
-            n.update(state=self.state, sel=self.sel, cyc=self.cyc, ones=self.ones,
-                     maj2=self.maj2, a=self.a, b=self.b, q2=self.q2, q3=self.q3,
-                     differ=self.differ, settled=self.settled, sat=self.sat)
-            n["dac"] = self.dac
-        else:
-            q_app = (n["q2"].val + n["q3"].val) >> 1
-            if not n["settled"] and n["state"] != self.IDLE:
-                if n["sel"] == 2:
-                    q_app = n["q2"].val
-                elif n["sel"] == 3:
-                    q_app = n["q3"].val
-            sm, a, b = self.dac_bits, n["a"].val, n["b"].val
-            n["dac"] = (sign_mag(a, sm), sign_mag(b, sm), sign_mag(-a, sm), sign_mag(-b, sm),
-                        sign_mag(q_app, sm))
-        return n
 
 
 # ---- the per-phase trim (no RTL module yet: this class is where its algorithm is written) ----
@@ -678,7 +564,7 @@ class Seq:
         self.tries = 0
 
     def next(self, run, restart, hold, search_done, search_fail, lock, lost, timeout, settled,
-             sat, quad_bad) -> dict:
+             sat) -> dict:
         s = self.state
         n = dict(state=s, cyc=self.cyc, start=0, clr=0, lol=0, tries=self.tries)
         if s == SEQ_IDLE:
@@ -704,16 +590,16 @@ class Seq:
         elif s == SEQ_CORR:
             if lost:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
-            elif (sat or quad_bad) and self.tries == self.retries:
+            elif sat and self.tries == self.retries:
                 n["state"] = SEQ_PARK
-            elif sat or quad_bad:
+            elif sat:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, tries=self.tries + 1)
             elif settled:
                 n.update(state=SEQ_DONE, tries=0)
         elif s == SEQ_DONE:
             if sat:
                 n["state"] = SEQ_PARK
-            elif lost or quad_bad:
+            elif lost:
                 n.update(state=SEQ_SEARCH, start=1, clr=1, lol=1)
         if restart and s != SEQ_IDLE:
             n.update(state=SEQ_BIAS, cyc=0, start=0, clr=1, lol=0, tries=0)
@@ -726,7 +612,7 @@ class Seq:
     en = property(lambda self: int(self.state != SEQ_IDLE))
     preset = property(lambda self: int(self.state in (SEQ_IDLE, SEQ_BIAS, SEQ_SEARCH, SEQ_PARK)))
     lockdet_en = property(lambda self: int(self.state in (SEQ_LOCK, SEQ_CORR, SEQ_DONE)))
-    integ_en = property(lambda self: int(self.state in (SEQ_CORR, SEQ_DONE)))
+    trim_en = property(lambda self: int(self.state in (SEQ_CORR, SEQ_DONE)))
     park = property(lambda self: int(self.state == SEQ_PARK))
     done = property(lambda self: int(self.state == SEQ_DONE))
     cal_fail = property(lambda self: int(self.state == SEQ_PARK))
@@ -735,23 +621,27 @@ class Seq:
 # ---- kniq_regs ------------------------------------------------------------------------------
 
 class Regs:
-    """Mirror of kniq_regs (register port, modes, the fixed pump-current table's look-up).
+    """Mirror of kniq_regs (register port, modes, the fixed pump-current table's look-up, the
+    bypass codes with the duty codes' two-byte commit, TRIM_STATUS's saturation record).
 
     The table is kniq_pkg's IcpTable (``p.icp_table``), fixed in the RTL: TBL_DATA reads the entry
     at TBL_IDX and a write to it is refused (err), as at every read-only address."""
 
-    def __init__(self, p: RtlParams, dac_bits=None):
+    def __init__(self, p: RtlParams):
         self.p = p
-        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
+        self.duty_bits, self.shift_bits = p.TrimDutyBits, p.TrimShiftBits
         self.reset()
 
     def reset(self):
         p = self.p
         self.mode, self.run, self.rate = p.ModeNormal, 1, p.RateReset
         self.lol = self.err = self.restart = 0
-        self.byp_band, self.byp_icp = p.ParkBand, p.ParkIcp
-        self.byp_dac = [0, 0, 0, 0, 0]   # A, B, C, D, Q
-        self.byp_sel = 0
+        self.tsat = self.trule = 0
+        self.byp_band, self.byp_icp, self.byp_sel = p.ParkBand, p.ParkIcp, 0
+        mid_du, mid_sh = 1 << (self.duty_bits - 1), 1 << (self.shift_bits - 1)
+        self.byp_du = (mid_du,) * 4
+        self.du_lo = (mid_du & 0xFF,) * 4
+        self.byp_sh = (mid_sh,) * 4
         self.tbl_idx = 0
 
     def entry(self, idx: int) -> int:
@@ -765,16 +655,48 @@ class Regs:
     def _fits(v: int, n: int) -> bool:
         return (v >> n) == 0
 
-    def next(self, write, lol_set: int) -> dict:
+    def block(self, addr: int) -> tuple[str, int, int] | None:
+        """(name, k, high byte) of an address inside a code block (BYP_DU, BYP_SH, DU, SH)."""
+        p = self.p
+        if p.AddrBypDu <= addr < p.AddrBypDu + 8:
+            return "byp_du", (addr - p.AddrBypDu) >> 1, (addr - p.AddrBypDu) & 1
+        if p.AddrBypSh <= addr < p.AddrBypSh + 4:
+            return "byp_sh", addr - p.AddrBypSh, 0
+        if p.AddrDu <= addr < p.AddrDu + 8:
+            return "du", (addr - p.AddrDu) >> 1, (addr - p.AddrDu) & 1
+        if p.AddrSh <= addr < p.AddrSh + 4:
+            return "sh", addr - p.AddrSh, 0
+        return None
+
+    def next(self, write, lol_set: int, sat: int = 0, sat_rule: int = 0) -> dict:
         p = self.p
         n = dict(mode=self.mode, run=self.run, rate=self.rate, lol=self.lol | lol_set,
-                 err=self.err, restart=0, byp_band=self.byp_band, byp_icp=self.byp_icp,
-                 byp_dac=list(self.byp_dac), byp_sel=self.byp_sel, tbl_idx=self.tbl_idx)
+                 err=self.err, restart=0, tsat=self.tsat | sat,
+                 trule=sat_rule if sat else self.trule, byp_band=self.byp_band,
+                 byp_icp=self.byp_icp, byp_sel=self.byp_sel, byp_du=self.byp_du,
+                 du_lo=self.du_lo, byp_sh=self.byp_sh, tbl_idx=self.tbl_idx)
         if write is not None:
             addr, data = write
             data &= (1 << p.RegDataBits) - 1
             ok = True
-            if addr == p.AddrCtrl:
+            blk = self.block(addr)
+            if blk is not None and blk[0] == "byp_du":
+                _, k, hi = blk
+                if not hi:
+                    n["du_lo"] = self.du_lo[:k] + (data,) + self.du_lo[k + 1:]
+                else:
+                    ok = self._fits(data, self.duty_bits - 8)
+                    if ok:
+                        code = data << 8 | self.du_lo[k]
+                        n["byp_du"] = self.byp_du[:k] + (code,) + self.byp_du[k + 1:]
+            elif blk is not None and blk[0] == "byp_sh":
+                k = blk[1]
+                ok = self._fits(data, self.shift_bits)
+                if ok:
+                    n["byp_sh"] = self.byp_sh[:k] + (data,) + self.byp_sh[k + 1:]
+            elif blk is not None:
+                ok = False                       # DU and SH at the outputs: read-only
+            elif addr == p.AddrCtrl:
                 ok = self._fits(data, 3) and (data & 3) != 3
                 if ok:
                     n.update(mode=data & 3, run=data >> 2 & 1)
@@ -783,13 +705,15 @@ class Regs:
                 if ok:
                     n["rate"] = data
             elif addr == p.AddrClear:
-                ok = self._fits(data, 3)
+                ok = self._fits(data, 4)
                 if ok:
                     if data & 1:
                         n["err"] = 0
                     if data & 2:
                         n["lol"] = lol_set
                     n["restart"] = data >> 2 & 1
+                    if data & 8:
+                        n.update(tsat=sat, trule=sat_rule if sat else 0)
             elif addr == p.AddrBypBand:
                 ok = self._fits(data, p.BandBits)
                 if ok:
@@ -798,14 +722,6 @@ class Regs:
                 ok = self._fits(data, p.IcpBits)
                 if ok:
                     n["byp_icp"] = data
-            elif addr in (p.AddrBypDacA, p.AddrBypDacB, p.AddrBypDacC, p.AddrBypDacD):
-                ok = self._fits(data, self.dac_bits)
-                if ok:
-                    n["byp_dac"][addr - p.AddrBypDacA] = data
-            elif addr == p.AddrBypDacQ:
-                ok = self._fits(data, self.dac_bits)
-                if ok:
-                    n["byp_dac"][4] = data
             elif addr == p.AddrBypSel:
                 ok = self._fits(data, 2)
                 if ok:
@@ -825,50 +741,67 @@ class Regs:
 # ---- kniq_ctrl ------------------------------------------------------------------------------
 
 class KniqCtrl:
-    """Mirror of kniq_ctrl: the blocks above, the EARLY synchronizer and the output stage.
+    """Mirror of kniq_ctrl: the blocks above (the per-phase trim is TrimPP), the EARLY
+    synchronizer, the output stage and the registered read port.
 
-    The keyword arguments are kniq_ctrl's parameters (None: kniq_pkg's value)."""
+    The keyword arguments are kniq_ctrl's parameters (None: kniq_pkg's value, or the trim's own
+    default); the trim's are passed to TrimPP."""
 
-    def __init__(self, p: RtlParams | None = None, *, dac_bits=None, code_max=None,
-                 bias_wait=None, band_settle=None, band_window=None, lock_window=None,
-                 lock_quiet=None, corr_wait=None, corr_meas=None, corr_step_init=None,
-                 skip_search=False, start_band=None):
+    def __init__(self, p: RtlParams | None = None, *, bias_wait=None, band_settle=None,
+                 band_window=None, lock_window=None, lock_quiet=None, trim_wait=None,
+                 trim_meas=None, duty_step_init=None, shift_step_init=None, duty_start=None,
+                 space_start=None, skip_search=False, start_band=None):
         self.p = p = load() if p is None else p
-        self.dac_bits = p.DacBits if dac_bits is None else dac_bits
         start_band = p.ParkBand if start_band is None else start_band
-        self.regs = Regs(p, self.dac_bits)
+        self.duty_bits, self.shift_bits = p.TrimDutyBits, p.TrimShiftBits
+        self.duty_mid, self.shift_mid = 1 << (self.duty_bits - 1), 1 << (self.shift_bits - 1)
+        self.regs = Regs(p)
         self.seq = Seq(p, bias_wait, skip_search)
         self.bs = BandSearch(p, band_settle, band_window, start_band)
         self.ld = LockDet(p, lock_window, lock_quiet)
-        self.ig = Integ(p, self.dac_bits, code_max, corr_wait, corr_meas, corr_step_init)
+        trim_args = dict(wait=trim_wait, meas=trim_meas, duty_step_init=duty_step_init,
+                         shift_step_init=shift_step_init, duty_start=duty_start,
+                         space_start=space_start)
+        self.trim = TrimPP(p, **{k: v for k, v in trim_args.items() if v is not None})
         self.cycle = 0
         self.reset()
 
     def reset(self):
         """Every register to its reset value (rst_ni low)."""
         p = self.p
-        for block in (self.regs, self.seq, self.bs, self.ld, self.ig):
+        for block in (self.regs, self.seq, self.bs, self.ld, self.trim):
             block.reset()
         self.sync = [0] * p.EarlySyncStages
         self.sync_n = [0] * p.EarlySyncStages
         self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=0, sel=0,
-                        dac=(0, 0, 0, 0, 0))
+                        duty=(self.duty_mid,) * 4, shift=(self.shift_mid,) * 4)
+        self.rdata = 0
         self.cycle = 0
 
     def outputs(self) -> Outputs:
         o = self.out
         return Outputs(band=o["band"], icp=o["icp"], preset=o["preset"], en=o["en"],
-                       sel=o["sel"], dac_a=o["dac"][0], dac_b=o["dac"][1], dac_c=o["dac"][2],
-                       dac_d=o["dac"][3], dac_q=o["dac"][4], lock=self.ld.lock, lol=self.regs.lol,
-                       cal_fail=self.seq.cal_fail, done=self.seq.done, dac_bits=self.dac_bits)
+                       sel=o["sel"], duty=tuple(o["duty"]), shift=tuple(o["shift"]),
+                       lock=self.ld.lock, lol=self.regs.lol, cal_fail=self.seq.cal_fail,
+                       done=self.seq.done, duty_bits=self.duty_bits, shift_bits=self.shift_bits)
 
     @property
     def state(self) -> int:
         return self.seq.state
 
-    def read(self, addr: int) -> int:
-        """reg_rdata_o for reg_addr_i = addr (combinational, present registers)."""
+    def read(self, addr: int, det=(0, 0, 0, 0)) -> int:
+        """The read mux at reg_addr_i = addr with DET[3:0] = det: what reg_rdata_o holds after
+        the next rising edge (present registers; kniq_regs registers its read data)."""
         p, r, o = self.p, self.regs, self.out
+        blk = r.block(addr)
+        if blk is not None:
+            name, k, hi = blk
+            code = {"byp_du": r.byp_du, "byp_sh": r.byp_sh, "du": o["duty"],
+                    "sh": o["shift"]}[name][k]
+            if name in ("byp_du", "du"):
+                return code >> 8 if hi else code & 0xFF
+            return code
+        t = self.trim.outputs()
         table = {
             p.AddrCtrl: r.run << 2 | r.mode,
             p.AddrRate: r.rate,
@@ -876,81 +809,85 @@ class KniqCtrl:
                            | self.seq.done << 2 | r.lol << 1 | self.ld.lock),
             p.AddrBypBand: r.byp_band,
             p.AddrBypIcp: r.byp_icp,
-            p.AddrBypDacA: r.byp_dac[0],
-            p.AddrBypDacB: r.byp_dac[1],
-            p.AddrBypDacC: r.byp_dac[2],
-            p.AddrBypDacD: r.byp_dac[3],
             p.AddrBypSel: r.byp_sel,
             p.AddrBand: o["band"],
             p.AddrIcp: o["icp"],
-            p.AddrDacA: o["dac"][0],
-            p.AddrDacB: o["dac"][1],
-            p.AddrDacC: o["dac"][2],
-            p.AddrDacD: o["dac"][3],
             p.AddrTblIdx: r.tbl_idx,
             p.AddrTblData: r.entry(r.tbl_idx),
             p.AddrState: self.seq.state,
-            p.AddrDacQ: o["dac"][4],
-            p.AddrBypDacQ: r.byp_dac[4],
+            p.AddrTrimStatus: r.trule << 2 | r.tsat << 1 | t.settled,
+            p.AddrDet: sum(int(b) << k for k, b in enumerate(det)),
+            p.AddrSel: o["sel"],
         }
         return table.get(addr, 0)
 
-    def step(self, early: int, det: int, write: tuple[int, int] | None = None, *,
-             early_n: int | None = None) -> None:
-        """One rising edge of CKL with early_i, det_i, early_n_i (and a register write) as given.
-        early_n None: early_n_i = early_i (a 50 % input, where the two PFDs' EARLY agree)."""
+    def step(self, early: int, det, write: tuple[int, int] | None = None, *,
+             early_n: int | None = None, addr: int | None = None) -> None:
+        """One rising edge of CKL with early_i, det_i (DET[0..3], four bits), early_n_i and a
+        register write (addr, data) as given. early_n None: early_n_i = early_i (a 50 % input,
+        where the two PFDs' EARLY agree). addr: reg_addr_i while no write is made (None: 0, the
+        d_cosim wrapper's tie-off); with a write its address is on the port."""
         p, r = self.p, self.regs
-        early, det = int(bool(early)), int(bool(det))
+        early = int(bool(early))
+        det = tuple(int(bool(b)) for b in det)
+        if len(det) != 4:
+            raise ValueError(f"DET must be four bits, one a slice: {det!r}")
         early_n = early if early_n is None else int(bool(early_n))
+        port_addr = write[0] if write is not None else (0 if addr is None else addr)
         early_s, early_n_s = self.sync[-1], self.sync_n[-1]
         hold = int(r.mode == p.ModeHold)
         bypass = int(r.mode == p.ModeBypass)
-        seq, bs, ld, ig = self.seq, self.bs, self.ld, self.ig
+        seq, bs, ld, trim = self.seq, self.bs, self.ld, self.trim
+        t = trim.outputs()
 
         n_seq = seq.next(run=int(r.run and not bypass), restart=r.restart, hold=hold,
                          search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
-                         timeout=ld.timeout, settled=ig.settled, sat=ig.sat,
-                         quad_bad=ig.quad_bad)
+                         timeout=ld.timeout, settled=t.settled, sat=t.sat)
         n_bs = bs.next(start=seq.start, hold=hold, early=early_s, early_n=early_n_s)
         n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
-        n_ig = ig.next(clr=seq.clr, en=seq.integ_en, hold=hold, det=det)
-        n_regs = r.next(write, lol_set=seq.lol)
+        n_regs = r.next(write, lol_set=seq.lol, sat=t.sat, sat_rule=t.sat_rule)
+        rdata = self.read(port_addr, det)
 
         # Output stage.
         if hold:
             n_out = dict(self.out)
         elif bypass:
             n_out = dict(band=r.byp_band, icp=r.byp_icp, preset=0, en=1, sel=r.byp_sel,
-                         dac=tuple(r.byp_dac))
+                         duty=tuple(r.byp_du), shift=tuple(r.byp_sh))
         elif seq.park:
-            n_out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=0,
-                         dac=(0, 0, 0, 0, 0))
+            n_out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=p.TrimRestSel,
+                         duty=(self.duty_mid,) * 4, shift=(self.shift_mid,) * 4)
         else:
             n_out = dict(band=bs.band, icp=r.icp(bs.band), preset=seq.preset, en=seq.en,
-                         sel=ig.sel, dac=ig.dac)
+                         sel=t.sel, duty=tuple(t.duty), shift=tuple(t.shift))
 
-        # Commit every register at once.
+        # Commit every register at once (the trim's through its own step).
+        trim.step(det, clr=seq.clr, en=seq.trim_en, hold=hold)
         self.sync = [early] + self.sync[:-1]
         self.sync_n = [early_n] + self.sync_n[:-1]
-        for block, n in ((seq, n_seq), (bs, n_bs), (ld, n_ld), (ig, n_ig), (r, n_regs)):
+        for block, n in ((seq, n_seq), (bs, n_bs), (ld, n_ld), (r, n_regs)):
             for k, v in n.items():
                 setattr(block, k, v)
         self.out = n_out
+        self.rdata = rdata
         self.cycle += 1
 
 
-def plant_cycle(plant, o: Outputs) -> tuple[int, int, int]:
-    """One logic cycle of the plant with the outputs o: codes (A, B, C, D, Q) as signed ints.
-    Returns (early, det, early_n): the rising PFD's EARLY, the comparator's bit and the falling
-    PFD's EARLY (the plant's attribute early_n after the cycle)."""
-    early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.codes + (o.q,))
+def plant_cycle(plant, o: Outputs) -> tuple[int, tuple[int, int, int, int], int]:
+    """One logic cycle of the plant with the outputs o. Returns (early, det4, early_n): the
+    rising PFD's EARLY, DET[0..3] and the falling PFD's EARLY (the plant's attribute early_n
+    after the cycle)."""
+    early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.duty, o.shift)
+    det = tuple(det)
+    if len(det) != 4:
+        raise ValueError(f"the plant gave {det!r}, not four DET bits")
     return early, det, plant.early_n
 
 
 def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
                rate: int | None = None) -> dict:
     """Run the logic's mirror from reset release around ``plant`` (an object with
-    ``ckl_cycle(band, icp, preset, en, sel, codes) -> (early, det)`` and the attribute
+    ``ckl_cycle(band, icp, preset, en, sel, duty, shift) -> (early, det4)`` and the attribute
     ``early_n``, the falling PFD's EARLY of the last cycle) until done or cal_fail.
 
     rate: written to the RATE register at the first edge (None: the reset value).

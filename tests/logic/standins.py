@@ -1,37 +1,77 @@
 """Stand-ins for parts of the plant that the model's plant does not have yet (tests only)."""
 
 
-class QDacStandin:
-    """Stand-in for the quadrature DAC until the model's plant has one (tests only): the plant
-    takes the four phase codes; a q code moves pair B's centre (PH90 and PH270) by q * move
-    against pair A's, S = 1 (q > 0) earlier, put into the plant as a change of its tap skew.
-    move: the phase DAC's edge move per code (dac_move_pos_s), a guess for the q-DAC's."""
+class PerPhaseStandin:
+    """Stand-in for the per-phase trim's part of the plant until the model's plant has one (tests
+    only): the model's plant (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the
+    four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
+    buffers' duty offset); the duty and shift codes move them on straight lines, and four ideal
+    slices with fixed offsets give DET[3:0] as model/kniq/trimplant.py's TrimPlant reads them:
 
-    def __init__(self, plant):
+    - h_k = the model's high time of PHk + (DUk - 256) x duty_lsb_s, r_k = its rising edge
+      - (SHk - 64) x shift_lsb_s (a larger shift code both edges earlier);
+    - SEL 0: DET[k] = h_k > T/2 - o_k; SEL 1: h_k < T/2 + o_k (o_k an offset that keeps its sign
+      under the chop);
+    - SEL 2: DET[k] = x_k > T/4 - q_k; SEL 3: x_k < T/4 + q_k, x_k = s_k + (h_k+1 - h_k) / 2 and
+      s_k the rising spacing PHk -> PHk+1.
+
+    No slice settling is modelled (a decision is the present cycle's). With EN low DET is 0.
+    duty_lsb_s and shift_lsb_s: the DACs' moves a code, a guess near bench act's (0.3 ps of high
+    time, 0.25 ps of edge); offsets (s): four duty and four spacing offsets."""
+
+    def __init__(self, plant, duty_lsb_s=0.3e-12, shift_lsb_s=0.25e-12,
+                 duty_offsets_s=(0.4e-12, -0.3e-12, 0.2e-12, -0.5e-12),
+                 spacing_offsets_s=(0.3e-12, -0.2e-12, 0.1e-12, -0.35e-12)):
         self.plant = plant
-        self.base = tuple(plant.p.tap_skew_s)
-        self.move_s = plant.p.dac_move_pos_s
-        self.q = 0
+        self.duty_lsb_s, self.shift_lsb_s = duty_lsb_s, shift_lsb_s
+        self.o, self.q = tuple(duty_offsets_s), tuple(spacing_offsets_s)
 
     def __getattr__(self, name):
         return getattr(self.plant, name)
 
-    def _apply(self, q):
-        x = q * self.move_s
-        s0, s1, s2, s3 = self.base
-        self.plant.p.tap_skew_s = (s0 - x, s1 + x, s2 - x, s3 + x)
-        self.q = q
+    def phases(self, duty, shift):
+        """(high times, rising edges) of the four phases at these codes (s)."""
+        edges = self.plant.phase_edges_s((0, 0, 0, 0))
+        h = [f - r + (duty[k] - 256) * self.duty_lsb_s for k, (r, f) in enumerate(edges)]
+        r = [r - (shift[k] - 64) * self.shift_lsb_s for k, (r, _) in enumerate(edges)]
+        return h, r
 
-    def ckl_cycle(self, band, icp, preset, en, sel, codes):
-        self._apply(codes[4])
-        return self.plant.ckl_cycle(band, icp, preset, en, sel, tuple(codes[:4]))
+    def det(self, sel, duty, shift):
+        T = self.plant.period_s
+        h, r = self.phases(duty, shift)
+        if sel == 0:
+            return tuple(int(h[k] > T / 2 - self.o[k]) for k in range(4))
+        if sel == 1:
+            return tuple(int(h[k] < T / 2 + self.o[k]) for k in range(4))
+        s = [(r[(k + 1) % 4] - r[k]) % T for k in range(4)]
+        x = [s[k] + (h[(k + 1) % 4] - h[k]) / 2 for k in range(4)]
+        if sel == 2:
+            return tuple(int(x[k] > T / 4 - self.q[k]) for k in range(4))
+        return tuple(int(x[k] < T / 4 + self.q[k]) for k in range(4))
+
+    def ckl_cycle(self, band, icp, preset, en, sel, duty, shift):
+        early, _ = self.plant.ckl_cycle(band, icp, preset, en, sel, (0, 0, 0, 0))
+        if not en:
+            return early, (0, 0, 0, 0)
+        return early, self.det(sel, duty, shift)
+
+    def spacing_errors_s(self, duty, shift):
+        """The four spacing errors at these codes, each minus a quarter period (s)."""
+        T = self.plant.period_s
+        _, r = self.phases(duty, shift)
+        return [(r[(k + 1) % 4] - r[k]) % T - T / 4 for k in range(4)]
+
+    def duties(self, duty, shift):
+        """High time over period of each phase at these codes."""
+        h, _ = self.phases(duty, shift)
+        return [x / self.plant.period_s for x in h]
 
 
 class NoisyBits:
-    """Flips EARLY, DET and EARLY_N, each with probability p a cycle, from seeded generators
-    (tests only): a comparator and EARLY flip-flops with noise, which the model's plant does not
-    have. EARLY and DET draw from one generator (seed), EARLY_N from its own (seed + 1000), so
-    that the first two see the same flips as before the plant had an EARLY_N."""
+    """Flips EARLY, each DET bit and EARLY_N, each with probability p a cycle, from seeded
+    generators (tests only): comparators and EARLY flip-flops with noise, which the model's plant
+    does not have. EARLY and DET draw from one generator (seed), EARLY_N from its own
+    (seed + 1000)."""
 
     def __init__(self, plant, p, seed):
         import random
@@ -46,7 +86,6 @@ class NoisyBits:
         early, det = self.plant.ckl_cycle(*args)
         if self.rng.random() < self.p:
             early ^= 1
-        if self.rng.random() < self.p:
-            det ^= 1
+        det = tuple(b ^ int(self.rng.random() < self.p) for b in det)
         self.early_n = self.plant.early_n ^ int(self.rng_n.random() < self.p)
         return early, det

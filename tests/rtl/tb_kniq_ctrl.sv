@@ -9,8 +9,14 @@
 //     ceil((s + sn) / 2) - 1 within 0 .. 15, with STATUS.edge exactly when (s + sn) / 2 - 1
 //     lies outside 0 .. 15: for K = KN = 0 .. 16 (band K - 1, band 0 with edge for 0, band 15
 //     with edge for 16, as one search alone) and for pairs K != KN both ways round;
-//   registers: refused writes set STATUS.err and change nothing; bypass drives the register
-//     codes; hold freezes every output.
+//   registers: the read data one cycle after its address (registered); refused writes set
+//     STATUS.err and change nothing (RATE 4, MODE 3, a duty high byte above bit 0, a shift code
+//     of 128, read-only and unmapped addresses); the reset values of the bypass codes (duty 256,
+//     shift 64); DET reads det_i; bypass drives the register codes, a duty code committing only
+//     at its high byte's write; hold freezes every output;
+//   park: a loop whose EARLY counts never settle (whole windows early, then whole windows late)
+//     times out in Lock: cal_fail, band ParkBand, ICP ParkIcp, PRESET and EN high, every duty
+//     code 256 and shift code 64, SEL TrimRestSel.
 // Prints "checks = N", "failures = N", "reset_unknown_outputs = N", then "N passed, N failed";
 // exits through $fatal on any failure.
 `timescale 1ns / 1ps
@@ -21,15 +27,16 @@ module tb_kniq_ctrl;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       early, early_n;
-  logic       det;
-  logic [4:0] addr = 5'(AddrStatus);
+  logic [3:0] det;
+  logic [5:0] addr = 6'(AddrStatus);
   logic [7:0] wdata = '0;
   logic       we = 1'b0;
 
   logic [3:0] band, icp;
   logic       preset, en, lock, lol, cal_fail, done;
   logic [1:0] sel;
-  logic [5:0] dac_a, dac_b, dac_c, dac_d, dac_q;
+  logic [35:0] du;
+  logic [27:0] sh;
   logic [7:0] rdata;
 
   always #2 clk = ~clk;
@@ -38,7 +45,7 @@ module tb_kniq_ctrl;
     .clk_i(clk), .rst_ni(rst_n), .early_i(early), .early_n_i(early_n),
     .det_i(det),
     .band_o(band), .icp_o(icp), .preset_o(preset), .en_o(en), .sel_o(sel),
-    .dac_a_o(dac_a), .dac_b_o(dac_b), .dac_c_o(dac_c), .dac_d_o(dac_d), .dac_q_o(dac_q),
+    .du_o(du), .sh_o(sh),
     .lock_o(lock), .lol_o(lol), .cal_fail_o(cal_fail), .done_o(done),
     .reg_addr_i(addr), .reg_wdata_i(wdata), .reg_we_i(we), .reg_rdata_o(rdata)
   );
@@ -49,9 +56,18 @@ module tb_kniq_ctrl;
   int k_threshold = 0;
   int kn_threshold = 0;
   logic drive_early = 1'b0;
+  logic toggle_early = 1'b0;      // whole windows of EARLY high, then low (no lock)
+  logic [3:0] det_drive = 4'b0000;
+  // Cycles since PRESET fell, plus 3. The lock detector's windows of 8 start with the Lock state,
+  // one cycle before PRESET's output register falls, and EARLY's synchronizer adds two: EARLY
+  // from bit 3 of this count then fills whole windows and empty ones in turn (the mirror on the
+  // same stimulus parks for offsets 1 to 5; 3 is the middle), never within the lock's dead band.
+  int unsigned ncyc = 0;
+  always @(posedge clk) ncyc <= preset ? 3 : ncyc + 1;
 
   // The stand-in for the line: early while the band code is below K, early_n below KN.
-  always_comb early = drive_early ? (int'(band) < k_threshold) : 1'bz;
+  always_comb early = !drive_early ? 1'bz :
+                      toggle_early ? ncyc[3] : (int'(band) < k_threshold);
   always_comb early_n = drive_early ? (int'(band) < kn_threshold) : 1'bz;
 
   // A pass's result s for a threshold K, and the band and edge that the search must give.
@@ -70,7 +86,7 @@ module tb_kniq_ctrl;
     sum = pass_s(k) + pass_s(kn);
     return (sum < 2) || (sum > 32);
   endfunction
-  assign det = drive_early ? 1'b0 : 1'bz;
+  assign det = drive_early ? det_drive : 4'bzzzz;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -80,15 +96,18 @@ module tb_kniq_ctrl;
     end
   endtask
 
-  function automatic logic [63:0] outs();
-    return {band, icp, preset, en, sel, dac_a, dac_b, dac_c, dac_d, dac_q, lock, lol, cal_fail,
-            done, rdata, 4'd0};
+  localparam int OutBits = 4 + 4 + 1 + 1 + 2 + 36 + 28 + 4 + 8;
+  function automatic logic [OutBits-1:0] outs();
+    return {band, icp, preset, en, sel, du, sh, lock, lol, cal_fail, done, rdata};
   endfunction
 
+  localparam logic [35:0] DuMid = {4{9'd256}};
+  localparam logic [27:0] ShMid = {4{7'd64}};
+
   task automatic count_unknown();
-    logic [63:0] o;
+    logic [OutBits-1:0] o;
     o = outs();
-    for (int i = 4; i < 64; i++) begin
+    for (int i = 0; i < OutBits; i++) begin
       if ($isunknown(o[i])) begin
         reset_unknown++;
       end
@@ -98,20 +117,24 @@ module tb_kniq_ctrl;
   // One register write at the next rising edge, then the port back to STATUS.
   task automatic write(input int a, input int d);
     @(negedge clk);
-    addr = 5'(a);
+    addr = 6'(a);
     wdata = 8'(d);
     we = 1'b1;
     @(negedge clk);
     we = 1'b0;
-    addr = 5'(AddrStatus);
+    addr = 6'(AddrStatus);
   endtask
 
+  // A read: the address from a falling edge, the data after the next rising edge (the read data
+  // is registered: one cycle of latency).
   task automatic read(input int a, output int d);
     @(negedge clk);
-    addr = 5'(a);
+    addr = 6'(a);
+    @(posedge clk);
     #0.1;
     d = rdata;
-    addr = 5'(AddrStatus);
+    @(negedge clk);
+    addr = 6'(AddrStatus);
   endtask
 
   task automatic restart();
@@ -126,24 +149,32 @@ module tb_kniq_ctrl;
     int s;
     for (int i = 0; i < n; i++) begin
       @(negedge clk);
-      addr = 5'(AddrState);
+      addr = 6'(AddrState);
+      @(posedge clk);
       #0.1;
       s = rdata;
       if (s >= int'(SeqLock)) begin
         break;
       end
     end
-    addr = 5'(AddrStatus);
+    @(negedge clk);
+    addr = 6'(AddrStatus);
   endtask
 
   // Unequal threshold pairs (K, KN) for the search: the duty's shift both ways, ends beyond the
   // range on one side and on both.
   int pair_k[]  = '{3, 12, 0, 0, 16, 16, 0, 1, 5, 9};
+  // Unmapped addresses (between and after the map's blocks).
+  int unmapped[] = '{15, 28, 31, 44, 63};
+  // Bypass codes, unequal on every phase (duty: both values of bit 8, low bytes not alike).
+  int byp_du[] = '{257, 3, 511, 200};
+  int byp_sh[] = '{127, 0, 65, 21};
   int pair_kn[] = '{10, 7, 1, 2, 15, 14, 16, 2, 6, 13};
 
   initial begin
     int v, v2, st;
-    logic [63:0] frozen;
+    logic [OutBits-1:0] frozen;
+    logic [35:0] du_before;
     bit moved;
 
     // ---- Reset, inputs at z.
@@ -151,8 +182,8 @@ module tb_kniq_ctrl;
     count_unknown();
     check(reset_unknown == 0, "reset: no output x or z (early_i, early_n_i, det_i at z)");
     check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && !en && sel == 0 &&
-          dac_a == 0 && dac_b == 0 && dac_c == 0 && dac_d == 0 && dac_q == 0 && !lock && !lol &&
-          !cal_fail && !done, "reset: every output at its reset value");
+          du == DuMid && sh == ShMid && !lock && !lol && !cal_fail && !done && rdata == 0,
+          "reset: every output at its reset value (duty codes 256, shift codes 64, SEL 0)");
 
     // ---- Band search against the stand-in, every threshold.
     drive_early = 1'b1;
@@ -197,7 +228,8 @@ module tb_kniq_ctrl;
     #0.5;
     rst_n = 1'b0;
     #0.2;
-    check(preset && !en && band == 4'(ParkBand), "async reset: reset values at once");
+    check(preset && !en && band == 4'(ParkBand) && du == DuMid && sh == ShMid && sel == 0,
+          "async reset: reset values at once");
     reset_unknown = 0;
     count_unknown();
     check(reset_unknown == 0, "async reset: no output x or z");
@@ -218,18 +250,71 @@ module tb_kniq_ctrl;
     read(AddrCtrl, v);
     check(st[4] && v == 4, "MODE 3 refused: err set, CTRL unchanged (run, normal)");
     write(AddrClear, 1);
-    write(AddrBypDacA, 8'h40);
+    for (int k = 0; k < 4; k++) begin
+      read(AddrBypDu + 2 * k, v);
+      read(AddrBypDu + 2 * k + 1, v2);
+      check(v == 0 && v2 == 1, $sformatf("BYP_DU%0d reads 256 after reset (%0d, %0d)", k, v2, v));
+      read(AddrBypSh + k, v);
+      check(v == 64, $sformatf("BYP_SH%0d reads 64 after reset (%0d)", k, v));
+    end
+    write(AddrBypDu + 2 * 1 + 1, 2);
     read(AddrStatus, st);
-    read(AddrBypDacA, v);
-    check(st[4] && v == 0, "DAC code 64 refused, not clipped to 63 or 0x00 kept");
+    read(AddrBypDu + 2 * 1 + 1, v);
+    check(st[4] && v == 1, "duty high byte 2 (a code above 511) refused: err set, DU1 kept");
+    write(AddrClear, 1);
+    write(AddrBypSh + 2, 128);
+    read(AddrStatus, st);
+    read(AddrBypSh + 2, v);
+    check(st[4] && v == 64, "shift code 128 refused, not clipped to 127: err set, SH2 kept");
     write(AddrClear, 1);
     write(AddrBand, 1);
     read(AddrStatus, st);
     check(st[4], "write to read-only BAND refused");
     write(AddrClear, 1);
-    write(26, 0);
+    write(AddrDu + 5, 0);
     read(AddrStatus, st);
-    check(st[4], "write to unmapped address 26 refused");
+    check(st[4], "write to read-only DU2_HI refused");
+    write(AddrClear, 1);
+    write(AddrSh + 3, 1);
+    read(AddrStatus, st);
+    check(st[4], "write to read-only SH3 refused");
+    write(AddrClear, 1);
+    write(AddrTrimStatus, 0);
+    read(AddrStatus, st);
+    check(st[4], "write to read-only TRIM_STATUS refused");
+    write(AddrClear, 1);
+    write(AddrClear, 16);
+    read(AddrStatus, st);
+    check(st[4], "CLEAR bit 4 refused");
+    foreach (unmapped[i]) begin
+      write(AddrClear, 1);
+      write(unmapped[i], 0);
+      read(AddrStatus, st);
+      check(st[4], $sformatf("write to unmapped address %0d refused", unmapped[i]));
+      read(unmapped[i], v);
+      check(v == 0, $sformatf("unmapped address %0d reads 0 (%0d)", unmapped[i], v));
+    end
+
+    // ---- The read data's latency: one cycle after the address, and DET as the logic sees it.
+    write(AddrClear, 1);
+    det_drive = 4'b1010;
+    @(negedge clk);
+    addr = 6'(AddrDet);
+    #0.1;
+    v = rdata;
+    @(posedge clk);
+    #0.1;
+    v2 = rdata;
+    check(v != 4'b1010 && v2 == 4'b1010,
+          $sformatf("read data one cycle after the address: DET %b then %b", v[3:0], v2[3:0]));
+    @(negedge clk);
+    addr = 6'(AddrStatus);
+    det_drive = 4'b0110;
+    read(AddrDet, v);
+    check(v == 4'b0110, $sformatf("DET reads det_i (%b)", v[3:0]));
+    det_drive = 4'b0000;
+    read(AddrTrimStatus, v);
+    check(v == 0, $sformatf("TRIM_STATUS 0 before any trim (%0h)", v));
 
     // ---- The fixed pump table: TBL_DATA reads the entry at every TBL_IDX; a write is refused.
     write(AddrClear, 1);
@@ -251,23 +336,48 @@ module tb_kniq_ctrl;
     read(AddrTblData, v2);
     check(st[4] && v2 == v, "write to read-only TBL_DATA refused: err set, entry unchanged");
 
-    // ---- Bypass.
+    // ---- Bypass: unequal codes on every phase, the duty codes' bytes written low then high.
     write(AddrClear, 1);
     write(AddrBypBand, 12);
     write(AddrBypIcp, 3);
-    write(AddrBypDacA, 8'h21);
-    write(AddrBypDacB, 8'h02);
-    write(AddrBypDacC, 8'h3F);
-    write(AddrBypDacD, 8'h1F);
-    write(AddrBypDacQ, 8'h2C);
-    write(AddrBypSel, 1);
+    foreach (byp_du[k]) begin
+      write(AddrBypDu + 2 * k, byp_du[k] & 255);
+      write(AddrBypDu + 2 * k + 1, byp_du[k] >> 8);
+      write(AddrBypSh + k, byp_sh[k]);
+    end
+    write(AddrBypSel, 2);
     write(AddrCtrl, 6);
     repeat (2) @(negedge clk);
-    check(band == 12 && icp == 3 && dac_a == 6'h21 && dac_b == 6'h02 && dac_c == 6'h3F &&
-          dac_d == 6'h1F && dac_q == 6'h2C && sel == 1 && !preset && en,
-          "bypass: outputs from the registers");
+    check(band == 12 && icp == 3 && du == {9'(byp_du[3]), 9'(byp_du[2]), 9'(byp_du[1]), 9'(byp_du[0])} &&
+          sh == {7'(byp_sh[3]), 7'(byp_sh[2]), 7'(byp_sh[1]), 7'(byp_sh[0])} && sel == 2 &&
+          !preset && en, $sformatf("bypass: outputs from the registers (du %h, sh %h)", du, sh));
     read(AddrStatus, st);
     check(!st[4], "bypass writes accepted");
+    moved = 1'b0;
+    foreach (byp_du[k]) begin
+      read(AddrBypDu + 2 * k, v);
+      read(AddrBypDu + 2 * k + 1, v2);
+      if ((v2 << 8 | v) != byp_du[k]) moved = 1'b1;
+      read(AddrDu + 2 * k, v);
+      read(AddrDu + 2 * k + 1, v2);
+      if ((v2 << 8 | v) != byp_du[k]) moved = 1'b1;
+      read(AddrBypSh + k, v);
+      read(AddrSh + k, v2);
+      if (v != byp_sh[k] || v2 != byp_sh[k]) moved = 1'b1;
+    end
+    read(AddrSel, v);
+    check(!moved && v == 2, "bypass codes and the outputs' codes read back (DU, SH, SEL)");
+    // A duty code commits at its high byte: the low byte alone moves nothing.
+    du_before = du;
+    write(AddrBypDu + 2 * 3, 8'h5A);
+    repeat (2) @(negedge clk);
+    read(AddrBypDu + 2 * 3, v);
+    check(du == du_before && v == (byp_du[3] & 255),
+          "BYP_DU3_LO written alone: DU3 unchanged, BYP_DU3_LO reads the committed code");
+    write(AddrBypDu + 2 * 3 + 1, 0);
+    repeat (2) @(negedge clk);
+    check(du[35:27] == 9'h05A && du[26:0] == du_before[26:0],
+          $sformatf("BYP_DU3_HI commits {0, 0x5A} = 90 at once (DU3 %0d)", du[35:27]));
 
     // ---- Hold: back to normal, then hold; nothing moves for 100 cycles.
     write(AddrCtrl, 4);
@@ -286,6 +396,23 @@ module tb_kniq_ctrl;
     end
     read(AddrState, v2);
     check(!moved && v == v2, "hold: every output and the state frozen for 100 cycles");
+
+    // ---- Park: a loop that never locks (EARLY's counts jump by a window every window) times
+    // out in Lock and parks the codes at their middles.
+    write(AddrCtrl, 4);
+    toggle_early = 1'b1;
+    restart();
+    for (int i = 0; i < 2000 && !cal_fail; i++) begin
+      @(negedge clk);
+    end
+    @(negedge clk);
+    check(cal_fail && !done && band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && en &&
+          du == DuMid && sh == ShMid && sel == 2'(TrimRestSel),
+          $sformatf("park: cal_fail, band %0d, ICP %0d, duty 256, shift 64, SEL %0d (SEL %0d)",
+                    ParkBand, ParkIcp, TrimRestSel, sel));
+    read(AddrState, v);
+    check(v == int'(SeqPark), $sformatf("park: STATE Park (%0d)", v));
+    toggle_early = 1'b0;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

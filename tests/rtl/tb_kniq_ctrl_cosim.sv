@@ -1,55 +1,94 @@
-// tb_kniq_ctrl_cosim: checks the closed-loop deck's short-schedule image (kniq_ctrl_cosim with
-// the parameters of kniq_ctrl_cosim_loop_bN, built here for band 5) in plain Icarus Verilog: the
-// vector order and the timeline that rtl/kniq_ctrl_cosim.sv's header gives, in CKL rising edges
-// after rst_n's release: EN at edge 2, PRESET low at edge 6, lock at edge 9, SEL 1 and the first
-// code step at edge 18; the band of the image all along; the reset values while rst_n is low.
-// EARLY and EARLY_N are held low and DET follows SEL0, as in benches/cosim_ctrl.sp.
-// Prints "checks = N", "failures = N"; exits through $fatal on any failure.
+// tb_kniq_ctrl_cosim: checks a short-schedule image of the d_cosim wrapper (kniq_ctrl_cosim) in
+// plain Icarus Verilog: the vector order of rtl/kniq_ctrl_cosim.sv's header, the reset vector
+// while rst_n is low, and the short schedule's timeline in CKL rising edges after rst_n's release
+// (edge 1 the first): EN at edge 2, PRESET low at edge 2 + BiasWaitCycles, lock at edge
+// 1 + BiasWaitCycles + LockWindowCycles x (1 + LockQuietWindows), the band StartBand all along;
+// then the trim's first slots: SEL 1 at edge ExpSel1Edge and the first move of the duty codes
+// (all four alike, DET[3:0] = {4{SEL0}}) at edge ExpCodeEdge, by ExpCodeStep (the trim's first
+// steps and the mean of its two chop searches; the expectations of scripts/rtl.tcl's short
+// schedule are the defaults, from the mirror, model/kniq/logic.py, on the same inputs). Until
+// then every duty code reads DutyStart's and every shift code 64.
+// scripts/rtl.tcl builds it on its short schedule (StartBand 5); `rtl.tcl image NAME DIR -top
+// tb_kniq_ctrl_cosim Param=Value ...` builds it on other parameters (tests/test_rtl.py does).
+// EARLY and EARLY_N are held low and DET[k] follows SEL0, as in benches/cosim_ctrl.sp.
+// Prints "band = N" (at the end), "start_band = N" (its parameter), "checks = N",
+// "failures = N"; exits through $fatal on any failure.
 `timescale 1ps / 1ps
 
-module tb_kniq_ctrl_cosim;
+module tb_kniq_ctrl_cosim #(
+  parameter int unsigned BiasWaitCycles   = 4,
+  parameter int unsigned LockWindowCycles = 2,
+  parameter int unsigned LockQuietWindows = 1,
+  parameter int unsigned TrimWaitCycles   = 2,
+  parameter int unsigned TrimMeasCycles   = 2,
+  parameter int unsigned DutyStepInit     = 1,
+  parameter int unsigned ShiftStepInit    = 1,
+  parameter logic [35:0] DutyStart        = {4{9'd256}},
+  parameter logic [27:0] SpaceStart       = {4{7'd64}},
+  parameter bit          SkipSearch       = 1'b1,
+  parameter int unsigned StartBand        = 5,
+  // The trim's part of the timeline (edges after rst_n's release) on the default schedule.
+  parameter int          ExpSel1Edge      = 14,
+  parameter int          ExpCodeEdge      = 18,
+  parameter int          ExpCodeStep      = 1
+) ();
 
-  logic [4:0]  in_i = 5'b00000;  // {early_n, det, early, rst_n, clk}
-  wire  [13:0] out_hi;
-  wire  [31:0] out_lo;
-  wire  [45:0] out = {out_hi, out_lo};
+  logic [7:0]  in_i = 8'b0;  // {early_n, det[3:0], early, rst_n, clk}
+  wire  [15:0] out_st;
+  wire  [17:0] out_du_hi, out_du_lo;
+  wire  [27:0] out_sh;
 
   kniq_ctrl_cosim #(
-    .BiasWaitCycles  (4),
-    .LockWindowCycles(2),
-    .LockQuietWindows(1),
-    .CorrWaitCycles  (2),
-    .CorrMeasCycles  (4),
-    .CorrStepInit    (1),
-    .SkipSearch      (1'b1),
-    .StartBand       (5)
+    .BiasWaitCycles  (BiasWaitCycles),
+    .LockWindowCycles(LockWindowCycles),
+    .LockQuietWindows(LockQuietWindows),
+    .TrimWaitCycles  (TrimWaitCycles),
+    .TrimMeasCycles  (TrimMeasCycles),
+    .DutyStepInit    (DutyStepInit),
+    .ShiftStepInit   (ShiftStepInit),
+    .DutyStart       (DutyStart),
+    .SpaceStart      (SpaceStart),
+    .SkipSearch      (SkipSearch),
+    .StartBand       (StartBand)
   ) dut (
-    .in_i    (in_i),
-    .out_hi_o(out_hi),
-    .out_lo_o(out_lo)
+    .in_i       (in_i),
+    .out_st_o   (out_st),
+    .out_du_hi_o(out_du_hi),
+    .out_du_lo_o(out_du_lo),
+    .out_sh_o   (out_sh)
   );
 
-  // Fields of the output vector, first net the most significant.
-  wire       done     = out[45];
-  wire       cal_fail = out[44];
-  wire       lol      = out[43];
-  wire       lock     = out[42];
-  wire       en       = out[41];
-  wire       preset   = out[40];
-  wire [1:0] sel      = out[39:38];
-  wire [3:0] icp      = out[37:34];
-  wire [3:0] band     = out[33:30];
-  wire [5:0] dac_q    = out[29:24];
-  wire [5:0] dac_d    = out[23:18];
-  wire [5:0] dac_c    = out[17:12];
-  wire [5:0] dac_b    = out[11:6];
-  wire [5:0] dac_a    = out[5:0];
+  // The A-device's output vector, first net the most significant (80 nets).
+  wire [79:0] out = {out_st, out_du_hi, out_du_lo, out_sh};
+  wire       done     = out[79];
+  wire       cal_fail = out[78];
+  wire       lol      = out[77];
+  wire       lock     = out[76];
+  wire       en       = out[75];
+  wire       preset   = out[74];
+  wire [1:0] sel      = out[73:72];
+  wire [3:0] icp      = out[71:68];
+  wire [3:0] band     = out[67:64];
+  wire [8:0] du3      = out[63:55];
+  wire [8:0] du2      = out[54:46];
+  wire [8:0] du1      = out[45:37];
+  wire [8:0] du0      = out[36:28];
+  wire [6:0] sh3      = out[27:21];
+  wire [6:0] sh2      = out[20:14];
+  wire [6:0] sh1      = out[13:7];
+  wire [6:0] sh0      = out[6:0];
+  wire [35:0] du      = {du3, du2, du1, du0};
+
+  localparam int ExpEnEdge     = 2;
+  localparam int ExpPresetEdge = 2 + BiasWaitCycles;
+  localparam int ExpLockEdge   = 1 + BiasWaitCycles + LockWindowCycles * (1 + LockQuietWindows);
 
   int checks = 0;
   int failures = 0;
   int edge_en = -1, edge_preset = -1, edge_lock = -1, edge_sel = -1, edge_code = -1;
   int n = 0;
-  bit band_ok = 1'b1;
+  bit band_ok = 1'b1, start_ok = 1'b1, shift_ok = 1'b1;
+  logic [8:0] first_moved = '0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -60,7 +99,7 @@ module tb_kniq_ctrl_cosim;
   endtask
 
   always #1000 in_i[0] = ~in_i[0];     // CKL 500 MHz, rising at 1, 3, 5 ... ns
-  always @* in_i[3] = sel[0];          // DET = SEL0
+  always @* in_i[6:3] = {4{sel[0]}};   // DET[k] = SEL0
 
   always @(posedge in_i[0]) begin
     if (in_i[1]) begin
@@ -74,27 +113,43 @@ module tb_kniq_ctrl_cosim;
       if (!preset && edge_preset < 0) edge_preset = n;
       if (lock && edge_lock < 0) edge_lock = n;
       if (sel == 2'd1 && edge_sel < 0) edge_sel = n;
-      if (dac_a != 6'd0 && edge_code < 0) edge_code = n;
-      if (n >= 1 && band != 4'd5) band_ok = 1'b0;
+      if (du != DutyStart && edge_code < 0) begin
+        edge_code = n;
+        first_moved = du0;
+        if (!(du1 == du0 && du2 == du0 && du3 == du0)) start_ok = 1'b0;
+      end
+      if (edge_code < 0 && {sh3, sh2, sh1, sh0} != {4{7'd64}}) shift_ok = 1'b0;
+      if (n >= 1 && band != 4'(StartBand)) band_ok = 1'b0;
     end
   end
 
   initial begin
     #3500;
     check(!$isunknown(out), "reset: no output x or z");
-    check(out == {6'b000001, 2'b00, 4'd0, 4'd8, 30'd0},
-          "reset: the wrapper's reset values (PRESET high, band 8, ICP 0, the rest 0)");
+    check(out_st == {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp), 4'(kniq_pkg::ParkBand)},
+          $sformatf("reset: status vector PRESET 1, EN 0, SEL 0, ICP %0d, band %0d (%b)",
+                    kniq_pkg::ParkIcp, kniq_pkg::ParkBand, out_st));
+    check(du == {4{9'd256}} && {sh3, sh2, sh1, sh0} == {4{7'd64}},
+          "reset: duty codes 256, shift codes 64");
     #500 in_i[1] = 1'b1;               // rst_n released at 4 ns, between edges
-    #60000;
-    check(edge_en == 2, $sformatf("EN rises at edge 2 (edge %0d)", edge_en));
-    check(edge_preset == 6, $sformatf("PRESET falls at edge 6 (edge %0d)", edge_preset));
-    check(edge_lock == 9, $sformatf("lock at edge 9 (edge %0d)", edge_lock));
-    check(edge_sel == 18, $sformatf("SEL 1 at edge 18 (edge %0d)", edge_sel));
-    check(edge_code == 18, $sformatf("first code step at edge 18 (edge %0d)", edge_code));
-    check(dac_a == 6'b100001 && dac_c == 6'b000001,
-          $sformatf("code A = +1, C = -1 (a %b, c %b)", dac_a, dac_c));
-    check(band_ok, "band 5 from the first edge on");
+    #(2000 * (ExpCodeEdge + 4));
+    check(edge_en == ExpEnEdge, $sformatf("EN rises at edge %0d (edge %0d)", ExpEnEdge, edge_en));
+    check(edge_preset == ExpPresetEdge,
+          $sformatf("PRESET falls at edge %0d (edge %0d)", ExpPresetEdge, edge_preset));
+    check(edge_lock == ExpLockEdge, $sformatf("lock at edge %0d (edge %0d)", ExpLockEdge, edge_lock));
+    check(edge_sel == ExpSel1Edge, $sformatf("SEL 1 at edge %0d (edge %0d)", ExpSel1Edge, edge_sel));
+    check(edge_code == ExpCodeEdge,
+          $sformatf("first duty code move at edge %0d (edge %0d)", ExpCodeEdge, edge_code));
+    check(start_ok && int'(first_moved) == int'(DutyStart[8:0]) + ExpCodeStep,
+          $sformatf("the four duty codes move alike from the start codes by %0d (DU0 %0d, start %0d)",
+                    ExpCodeStep, first_moved, DutyStart[8:0]));
+    check(shift_ok, "shift codes 64 until the first duty move");
+    check(band_ok, $sformatf("band %0d from the first edge on", StartBand));
+    check(icp == 4'(kniq_pkg::IcpTable[4 * (48 + StartBand) +: 4]),
+          "ICP from the table at RATE 3 and the band");
     check(!cal_fail && !lol && !done, "no cal_fail, lol or done in the run");
+    $display("band = %0d", band);
+    $display("start_band = %0d", StartBand);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (failures != 0) begin
