@@ -861,7 +861,9 @@ class KniqCtrl:
             n_out = dict(band=bs.band, icp=r.icp(bs.band), preset=seq.preset, en=seq.en,
                          sel=t.sel, duty=tuple(t.duty), shift=tuple(t.shift))
 
-        # Commit every register at once (the trim's through its own step).
+        # Commit every register at once (the trim's through its own step, at the RATE register's
+        # present value: kniq_trim's rate_i).
+        trim.rate = r.rate
         trim.step(det, clr=seq.clr, en=seq.trim_en, hold=hold)
         self.sync = [early] + self.sync[:-1]
         self.sync_n = [early_n] + self.sync_n[:-1]

@@ -123,7 +123,7 @@ Every figure in this part comes from transistors (ngspice, ASAP7 BSIM-CMG models
 estimated wire loads), from the named bench at the named corner, run with `signoff sim
 signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs the
 benches that a row of the specification uses (line, loop, model, djit, logic; not quad and duty, whose CPU time does not fit CI); the
-other benches (pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run
+other benches (pfd, pump, div, buf, cosim_ctrl, line_mismatch, noise) run
 with `make benches`, every bench at every corner; the line's 4 GHz spacing run with `make
 line-skew`; the trim bench quad with `make quad` (benches/sweeps.toml); bench duty is in the
 sign-off configuration (CI runs it at every corner) and `make duty` runs it too.
@@ -1591,7 +1591,13 @@ the committed parameter files at commit ee84a30; model, not transistors).
 ## Logic (kniq_ctrl; rtl/)
 
 `kniq_ctrl` runs on CKL (the input divided by 8: 250 to 500 MHz). Reset `rst_ni` asserts
-asynchronously and is released synchronously to CKL. Ports:
+asynchronously and is released synchronously to CKL. Its blocks: kniq_seq (the start-up
+sequencer), kniq_bandsearch (the band search on both PFDs' EARLY), kniq_lockdet (lock and loss of
+lock), kniq_trim (the per-phase trim: a duty loop a phase and the spacing loops on the four
+detector slices; section "Per-phase trim: the algorithm") and kniq_regs (the register port). The
+RTL's files in compile order are listed once, in `rtl/kniq_ctrl.f`, which the Icarus images
+(`scripts/rtl.tcl`), bench logic (`benches/logic.py`) and the layout flow (`scripts/flow.tcl`) all
+read. Ports:
 
 | Port | Dir | Width | What |
 |---|---|---|---|
@@ -1599,39 +1605,49 @@ asynchronously and is released synchronously to CKL. Ports:
 | rst_ni | in | 1 | reset, active low |
 | early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast for its balance, (1 - duty) x T); two flip-flops resynchronise it |
 | early_n_i | in | 1 | EARLY_N from the falling-edge PFD (1: FB_N before REF_N, the line too fast for its balance, duty x T); two flip-flops resynchronise it; read by the band search only |
-| det_i | in | 1 | DET from the comparator (clocked by CKL) |
+| det_i | in | 4 | DET[3:0], slice k's comparator bit (clocked by CKL), used as it is by the trim |
 | band_o | out | 4 | band code B[3:0] |
 | icp_o | out | 4 | pump current code ICP[3:0] |
 | preset_o | out | 1 | PRESET (VCTRL to VMID, PFDs cleared) |
 | en_o | out | 1 | EN (bias on) |
-| sel_o | out | 2 | detector select SEL[1:0] |
-| dac_a_o .. dac_d_o | out | 6 each | DAC codes {S, D4..D0} of PH0, PH90, PH180, PH270 |
-| dac_q_o | out | 6 | quadrature DAC code {S, D4..D0} (pair B's centre against pair A's; S = 1 earlier) |
+| sel_o | out | 2 | SEL[1:0] of the four detector slices |
+| du_o | out | 36 | {DU3, DU2, DU1, DU0}: the duty codes of PH0 (bits 8:0) .. PH270 (bits 35:27), 9 bits each, offset binary, 256 the middle, a larger code a longer high time |
+| sh_o | out | 28 | {SH3, SH2, SH1, SH0}: the shift codes of PH0 (bits 6:0) .. PH270, 7 bits each, 64 the middle, a larger code both edges earlier |
 | lock_o, lol_o, cal_fail_o, done_o | out | 1 each | lock; loss of lock (sticky); failed calibration (codes parked); calibration done |
-| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 5, 8, 1, 8 | register port (below) |
+| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 6, 8, 1, 8 | register port (below); the read data registered, one cycle after its address |
 
 Every constant (waits, windows, steps, dead bands, lock counts, the register map, the pump table's
-entries) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
-the logic (`model/kniq/logic.py`) and the model's cold start.
+entries, the trim's constants) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the
+Python mirror of the logic (`model/kniq/logic.py`: KniqCtrl with Seq, BandSearch, LockDet, TrimPP
+and Regs) and the model's cold start.
 
-Reset: every output is a register with asynchronous reset (or, for the status and the read port,
-a function of such registers and of the fixed pump table), so no output is unknown after reset.
-The registers that are always written before they are read after a reset have no reset, which
-makes them smaller flip-flops without a tie cell in the layout: the two EARLY synchronizers,
-kniq_seq's bias-wait and retry counts, kniq_bandsearch's trial registers (pass, the first pass's
-result, phase, counts, bracket and bits; set by every start) and kniq_lockdet's counts and pulses (cleared by the first edge while the
-sequencer is idle); lock_o, the band and every state register keep theirs, and kniq_integ keeps
-all of its resets (its co-simulation images run it without the sequencer's clear). Outputs are
-the same cycle for cycle as with every register reset: bench logic compares the RTL with the
-mirror every cycle, and a scratch lockstep run of the RTL of commit 6aaafa7 (every register reset,
-the table writable) against that of commit ee84a30 (random register traffic without in-range
-TBL_DATA writes, random asynchronous resets; Icarus, 4-state compare of every output every cycle)
-found no output that differed: 1,000,000 cycles over five seeds with random values put into the
-registers without reset before each reset's release, and 600,000 over three more seeds with them
-left unknown (x) from time zero and stale after each reset; the run reached every sequencer state.
-The lockstep bench is not committed (it needs the earlier RTL beside the present one).
+Outputs in each mode (kniq_ctrl's output stage, a register on every code):
 
-The layout of the RTL with the band search on both PFDs (`make flow NUM_CORES=1` on the tree of
+| Mode or state | Band, ICP | Duty codes, shift codes | SEL | PRESET, EN |
+|---|---|---|---|---|
+| reset | ParkBand (8), ParkIcp (0) | 256 each, 64 each | 0 | 1, 0 |
+| normal | the search's band, the table entry {RATE, band} | the trim's | the trim's | the sequencer's |
+| park (cal_fail) | ParkBand, ParkIcp | 256 each, 64 each | TrimRestSel (1) | 1, 1 |
+| bypass | BYP_BAND, BYP_ICP | BYP_DU0..3, BYP_SH0..3 | BYP_SEL | 0, 1 |
+| hold | frozen | frozen | frozen | frozen |
+
+The parked codes are the middles: the trim's own reset and clear codes, the DACs' untrimmed point.
+In park the slices rest at TrimRestSel, as once the trim has settled (a state held until a restart:
+SEL 1 leaves the least high-time error on the phases, section "Per-phase detector and
+comparator"); at reset SEL is 0, the trim's own reset SEL, which the d_cosim wrapper's reset vector
+also holds, and which lasts only until the sequence starts.
+
+Reset: every output is a register with asynchronous reset (or, for the status, a function of such
+registers), so no output is unknown after reset. The registers that are always written before they
+are read after a reset have no reset, which makes them smaller flip-flops without a tie cell in the
+layout: the two EARLY synchronizers, kniq_seq's bias-wait and retry counts, kniq_bandsearch's trial
+registers (pass, the first pass's result, phase, counts, bracket and bits; set by every start) and
+kniq_lockdet's counts and pulses (cleared by the first edge while the sequencer is idle); lock_o,
+the band and every state register keep theirs. (A scratch lockstep run of the earlier pair-mode
+logic, commit ee84a30 against commit 6aaafa7 with every register reset, found no output that
+differed over 1,600,000 cycles; it is not committed and was not repeated on the per-phase logic.)
+
+The layout of the earlier pair-mode logic (kniq_integ in place of kniq_trim) with the band search on both PFDs (`make flow NUM_CORES=1` on the tree of
 commit 9d64525, 1679 s of wall time; the flow's static timing, not transistors): route_violations
 0, setup slack 15.47 ps at the slow corner (reg_addr_i[4] to reg_rdata_o[1], the register port's
 combinational read, as before) and 316.34 ps at the fast, hold slack 71.19 and 30.53 ps, no
@@ -1645,11 +1661,18 @@ of 780.90 um^2. Section "The logic's layout" gives the run before it (commit ee8
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
 search with PRESET held (kniq_bandsearch, below: two searches, one on each PFD's EARLY, 3 + 8 cycles
 a trial, at most 8 trials each), PRESET released, lock after the first window and 3 quiet windows
-of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots of 4 + 8 cycles a round,
-SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then one-LSB bang-bang; settled
-after 2 calm decisions of every loop), done. The cold-start budget, a count in kniq_seq's header:
-555 cycles, 2.22 us at 2 GHz, when every loop settles in seven rounds (48 cycles a round more
-otherwise), against the specification's 3 us (467 cycles, 1.87 us, with the one search before).
+of 8 cycles (kniq_lockdet), then the per-phase trim (kniq_trim, state Corr: slots of a wait and a
+count, SEL 0 and 1 until the duty searches are down to a few LSBs, then 0, 1, 2, 3; section
+"Per-phase trim: the algorithm"), done once it has settled (its codes frozen at the means, SEL at
+TrimRestSel). A saturated trim searches the band again once (CalRetries), then parks (cal_fail);
+a loss of lock in Corr or Done searches again. kniq_seq's header counts the budget: 219 cycles
+before the trim (0.88 us at 2 GHz), which leaves 531 cycles for the trim within the
+specification's 3 us at 2 GHz. The trim judges no drift once settled (it has no check at frozen
+codes): a line that leaves half a period without a loss of lock that kniq_lockdet sees is not
+recalibrated until a restart (section "Faults"). The earlier pair-mode logic's budget (kniq_integ's
+four slots of 4 + 8 cycles a round) was 555 cycles, 2.22 us at 2 GHz; the cold-start figures of
+this section and of section "Figures of the logic bench" are of that logic unless they say
+otherwise.
 
 **Band search (kniq_bandsearch).** Each PFD's EARLY samples its FB on its REF's rising edge. The
 rising-edge PFD's (FB = t4n, made by the input's falling edge, against REF = t0p's rising edge)
@@ -1751,44 +1774,62 @@ lock detector (kniq_lockdet, counts of the rising PFD's EARLY) declared lock in 
 at 40 or 60 % the rising PFD sits (1/2 - d) T from its own balance, EARLY holds one value, and the
 windows' counts are quiet.
 
-Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
-(dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
-detector (SEL 2/3) measures the pair centres, which only the quadrature DAC (dac_q) moves. Its own
-offset keeps its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
-tt), and a one-bit comparator says nothing between the two, so the quadrature integrator is a
+The earlier pair-mode corrections (kniq_integ, out of the logic since the per-phase trim entered
+it; kept here as the record of the figures above): the duty of pair A (PH0/PH180) and of pair B
+(PH90/PH270), each an antisymmetric code (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widened its
+phase about its centre. The quadrature
+detector (SEL 2/3) measured the pair centres, which only the quadrature DAC (dac_q) moved. Its own
+offset kept its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
+tt), and a one-bit comparator says nothing between the two, so the quadrature integrator was a
 two-point search: one code where SEL 2 trips, one where SEL 3 trips (each applied in its own slot
-while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then go on as a
-check: they read alike inside the offset window; differing twice in a row is a line no longer at
-half a period (a lost lock) or a drift, and the logic recalibrates. The fault conditions and what
-the logic does on each: section "Faults".
+while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then went on
+as a check (quad_bad: differing twice in a row recalibrated); the per-phase trim has no such check
+(section "Per-phase trim: the algorithm", its end). The fault conditions and what the logic does
+on each: section "Faults".
 
 ### Register map
 
-Writes take effect at the CKL edge while reg_we_i is high; reads are combinational
-(reg_rdata_o is the register at reg_addr_i). A write is **refused** when its address is read-only
-or unmapped, or when its value does not fit the field (any bit set above the field, or MODE = 3):
-no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR bit 0).
+Writes take effect at the CKL edge while reg_we_i is high. Reads are registered: at each CKL edge
+reg_rdata_o takes the register at reg_addr_i as it stood before that edge (a write's own address
+reads the value before the write), so the data for an address presented in cycle n is on
+reg_rdata_o in cycle n + 1; a read has no side effect. A write is **refused** when its address is
+read-only or unmapped, or when its value does not fit the field (any bit set above the field, or
+MODE = 3): no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR
+bit 0). The map (kniq_pkg's Addr*; 6 address bits):
 
 | Addr | Name | Access | Bits | Reset | Field | A refused write |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | rw | [1:0] | 0 | MODE: 0 normal, 1 hold (every code and the sequence frozen), 2 bypass (codes from BYP_*), 3 refused | MODE 3 or any of [7:3] set |
 | | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (EN low) | |
-| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table: 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
+| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table (and of the trim's wait): 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
 | 2 | STATUS | ro | [0] lock, [1] lol (sticky), [2] done, [3] cal_fail, [4] err (sticky), [5] edge | 0 | | every write |
-| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration | 0 | | any of [7:3] set |
+| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration, [3] clear TRIM_STATUS's saturation record | 0 | | any of [7:4] set |
 | 4 | BYP_BAND | rw | [3:0] | 8 | band code in bypass | a value above 15 |
 | 5 | BYP_ICP | rw | [3:0] | 0 | pump code in bypass | a value above 15 |
-| 6-9 | BYP_DAC_A..D | rw | [5:0] | 0 | DAC codes {S, D4..D0} in bypass | a value above 63 |
-| 10 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
-| 11 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
-| 12 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
-| 13-16 | DAC_A..D | ro | [5:0] | 0 | DAC codes at the outputs | every write |
-| 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
-| 18 | TBL_DATA | ro | [3:0] | fixed | the pump-table entry at TBL_IDX: the table is fixed in the RTL (`rtl/kniq_icp_table.svh`, generated by scripts/icp_table.py from the model; section "Pump-current table") | every write |
-| 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
-| 20 | DAC_Q | ro | [5:0] | 0 | quadrature DAC code at the outputs | every write |
-| 21 | BYP_DAC_Q | rw | [5:0] | 0 | quadrature DAC code in bypass | a value above 63 |
-| 22-31 | | | | | reads 0 | every write |
+| 6 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
+| 7 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
+| 8 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
+| 9 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
+| 10 | TBL_DATA | ro | [3:0] | fixed | the pump-table entry at TBL_IDX: the table is fixed in the RTL (`rtl/kniq_icp_table.svh`, generated by scripts/icp_table.py from the model; section "Pump-current table") | every write |
+| 11 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr (the trim), 5 done, 6 park | every write |
+| 12 | TRIM_STATUS | ro | [0] settled (the trim's, live); [1] sat (sticky: a saturation of the trim since the record was last cleared); [3:2] sat_rule (the rule of the last saturation: 1 a search cut short by its range, 2 a chop state's own codes clipped, 3 the means' codes clipped; 0 none) | 0 | | every write |
+| 13 | DET | ro | [3:0] | | DET[3:0] as the logic sees it (det_i at the edge) | every write |
+| 14 | SEL | ro | [1:0] | 0 | SEL at the outputs | every write |
+| 16 + 2k | BYP_DUk_LO | rw | [7:0] | 0 | k = 0..3 (PH0..PH270): bits 7:0 of DUk in bypass; a write waits in DUk's own staging register and moves nothing | never |
+| 17 + 2k | BYP_DUk_HI | rw | [0] | 1 | bit 8 of DUk in bypass; a write commits the 9-bit code {HI[0], the staged low byte} at once | any of [7:1] set (a code above 511) |
+| 24 + k | BYP_SHk | rw | [6:0] | 64 | SHk in bypass | a value above 127 |
+| 32 + 2k | DUk_LO | ro | [7:0] | 0 | bits 7:0 of DUk at the outputs | every write |
+| 33 + 2k | DUk_HI | ro | [0] | 1 | bit 8 of DUk at the outputs | every write |
+| 40 + k | SHk | ro | [6:0] | 64 | SHk at the outputs | every write |
+| 15, 28-31, 44-63 | | | | | reads 0 | every write |
+
+A bypass duty code is written low byte first, then high byte: the low byte waits in its own
+staging register (one a phase), and the 9-bit code reaches the output stage only at the high
+byte's write, so the duty DAC never passes through a code that mixes the old code's bytes and the
+new one's (from 255 to 256 a byte-at-a-time commit would pass through 511 or 0). Reads of
+BYP_DUk_LO and _HI give the committed code. The reset bypass codes are the middles (DU 256: HI 1,
+LO 0; SH 64). The two bytes of DUk at the outputs are read at two addresses, two cycles apart:
+while the trim moves the code, read them in hold (MODE 1) or once settled for a consistent pair.
 
 In normal mode icp_o is the table entry {RATE, band in use}; the table is fixed, and BYP_ICP sets
 any pump code in bypass. In bypass, PRESET is low and EN high, the sequencer stops (idle) and
@@ -1796,16 +1837,27 @@ starts again from the bias wait when bypass is left.
 
 ### Co-simulation images (d_cosim, Icarus)
 
-`scripts/rtl.tcl` builds `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full schedule, register port
-tied off: registers at their reset values) and `kniq_ctrl_cosim_loop_b0.vvp` .. `_b15.vvp` (the
-closed-loop deck's short schedule, no band search, starting at band N; rtl/kniq_ctrl_cosim.sv gives
-its timeline). A-device vectors, first net the most significant: inputs `[early_n det early rst_n
-ckl]` (early_n, the falling-edge PFD's EARLY, is read only by the band search, which the short
-images run only after a loss of lock),
-outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0 d_s..d_d0
-c_s..c_d0 b_s..b_d0 a_s..a_d0]` (46 nets, through two Verilog ports of 14 and 32 bits: d_cosim
-stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values.
+`scripts/rtl.tcl` builds, from the source list, `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full
+schedule, register port tied off: registers at their reset values) and
+`kniq_ctrl_cosim_short.vvp` (a short schedule: no band search, start at band 3, bias wait 4
+cycles, lock windows of 2 cycles with one quiet window, trim slots of 2 + 2 cycles, first steps of
+one code). `tclsh scripts/rtl.tcl image NAME OUTDIR Param=Value ...` builds the wrapper with any of
+its parameters overridden (iverilog -P: BiasWaitCycles, LockWindowCycles, LockQuietWindows,
+TrimWaitCycles, TrimMeasCycles, DutyStepInit, ShiftStepInit, DutyStart, SpaceStart, SkipSearch,
+StartBand) into OUTDIR/NAME.vvp; the closed-loop deck builds its corner's image so in its run
+folder, with the trim's start codes where the trim settles on the corner's nominal plant. NAME and
+OUTDIR must be lowercase (ngspice lowercases d_cosim's file names: an image under a capital letter
+is not found and the run goes on without the logic), and an unknown parameter or a value that is
+not a number is refused. A-device vectors, first net the most significant: inputs `[early_n det3
+det2 det1 det0 early rst_n ckl]` (early_n is read only by the band search, which a short image
+runs only after a loss of lock), outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0
+b3..b0 du3_8..du3_0 du2_8..du2_0 du1_8..du1_0 du0_8..du0_0 sh3_6..sh3_0 sh2_6..sh2_0 sh1_6..sh1_0
+sh0_6..sh0_0]` (80 nets, through four Verilog ports of 16, 18, 18 and 28 bits: d_cosim stalls on a
+port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values (band 8, ICP
+0, PRESET 1, EN 0, SEL 0, duty codes 256, shift codes 64).
 
+Runs of the earlier pair-mode images (46 output nets, `kniq_ctrl_cosim_loop_bN` and the
+integrators' `kniq_integ_cosim*`, out of the tree with kniq_integ), kept as their record:
 Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY and EARLY_N held low,
 DET = SEL0 through two kit inverters, the measured bits through kit inverters), run `signoff sim
 signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at 7.04 ns, PRESET
@@ -1818,6 +1870,10 @@ as its header predicts for the integrators that halve their step after every dec
 first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
+
+The runs of this section are of the earlier pair-mode logic (kniq_integ and one detector bit),
+before the per-phase trim entered the logic; bench logic on the present logic is not recorded
+here yet.
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
@@ -1995,16 +2051,18 @@ derate; bench flow then prints derate_pct = 0 and row flow_derate fails.
 
 | Condition | Flag | When | What the logic does |
 |---|---|---|---|
-| Failed calibration | cal_fail_o, STATUS.cal_fail | a correction cut short by the code range twice in a row, again after one more search (a false lock, a line not at half a period, runs the quadrature search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every DAC code and the Q code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
-| Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
-| End band | STATUS.edge | the mean of the band search's two passes (one on each PFD's EARLY; a pass that ends at band 15 still early counts as band 16, one at band 0 still late as band -1) lies outside 0 to 15 | the end band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
+| Failed calibration | cal_fail_o, STATUS.cal_fail; TRIM_STATUS.sat and sat_rule keep the trim's saturation | the trim saturated (a search cut short by its code range, or the shift codes clipped: kniq_trim's three rules, TrimSatDecisions in a row), again after one more search (a false lock, a line not at half a period, runs a spacing search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every duty code 256 and shift code 64, SEL TrimRestSel (1), PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
+| Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row | lock_o falls; the sequencer searches again |
+| End band | STATUS.edge | the mean of the band search's two passes (one on each PFD's EARLY; a pass that ends at band 15 still early counts as band 16, one at band 0 still late as band -1) lies outside 0 to 15 | the end band is tried all the same; a rate that no band can reach then fails through the trim (cal_fail) |
 | Refused write | STATUS.err (sticky, CLEAR bit 0) | a register write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
 What the lock detector cannot see: a loss of lock that leaves EARLY at the value it had in lock (an
 input step towards the side of the loop's static phase error), nor a loop railed at the end of its
-window (EARLY steady there too). The quadrature detector sees both (the line's error from half a
-period moves the centre spacing): the SEL 2/3 check once calibrated, the quadrature search running
-to the end of its range while calibrating. Bench logic (model plant) ran the out-of-range cases:
+window (EARLY steady there too). While the trim calibrates the slices see the second (the line's
+error from half a period moves every spacing): a spacing search runs to the end of its range and
+the trim saturates. Once it has settled the trim judges no drift at its frozen codes (the earlier
+pair-mode logic's SEL 2/3 check, which recalibrated on it, went with kniq_integ): neither is then
+seen until a restart. Bench logic (model plant, the earlier pair-mode logic) ran the out-of-range cases:
 0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with every code parked (run of commit d5b57bb). In the example of bench
 model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which locks there at 0.328 V.
 
