@@ -158,7 +158,7 @@ csh0_0 sh0_0_b vss {c_next}
 * c_next: the input of a kit INVx1_ASAP7_75t_R (the kit's Liberty, typical corner: 0.62 fF).
 .param fckl=500meg tckl={1/fckl} tedge=20p c_next=0.62f
 .param t_rst=4n
-.param tstep=1p tstop=46n
+.param tstep=1p tstop=50n
 .option method=trap
 
 * ---- Sources
