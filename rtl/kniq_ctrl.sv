@@ -49,7 +49,11 @@ module kniq_ctrl import kniq_pkg::*; #(
   parameter int unsigned BandWindowCyclesP = kniq_pkg::BandWindowCycles,
   parameter int unsigned LockWindowCyclesP = kniq_pkg::LockWindowCycles,
   parameter int unsigned LockQuietWindowsP = kniq_pkg::LockQuietWindows,
-  parameter int unsigned TrimWaitCyclesP   = kniq_pkg::TrimWaitCycles,
+  // The trim's wait a slot, one 4-bit count a RATE (RATE 0 in bits 3:0; kniq_trim's WaitCyclesP).
+  parameter logic [15:0] TrimWaitCyclesP   = 16'(kniq_pkg::TrimWaitRate3 * 4096 +
+                                                kniq_pkg::TrimWaitRate2 * 256 +
+                                                kniq_pkg::TrimWaitRate1 * 16 +
+                                                kniq_pkg::TrimWaitRate0),
   parameter int unsigned TrimMeasCyclesP   = kniq_pkg::TrimMeasCycles,
   parameter int unsigned DutyStepInitP     = kniq_pkg::TrimDutyStepInit,
   parameter int unsigned ShiftStepInitP    = kniq_pkg::TrimShiftStepInit,

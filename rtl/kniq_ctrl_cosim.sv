@@ -54,7 +54,11 @@ module kniq_ctrl_cosim #(
   parameter int unsigned BiasWaitCycles   = kniq_pkg::BiasWaitCycles,
   parameter int unsigned LockWindowCycles = kniq_pkg::LockWindowCycles,
   parameter int unsigned LockQuietWindows = kniq_pkg::LockQuietWindows,
-  parameter int unsigned TrimWaitCycles   = kniq_pkg::TrimWaitCycles,
+  // the trim's wait a slot, one 4-bit count a RATE, RATE 0 in bits 3:0 (the wrapper's RATE is 3)
+  parameter logic [15:0] TrimWaitCycles   = 16'(kniq_pkg::TrimWaitRate3 * 4096 +
+                                               kniq_pkg::TrimWaitRate2 * 256 +
+                                               kniq_pkg::TrimWaitRate1 * 16 +
+                                               kniq_pkg::TrimWaitRate0),
   parameter int unsigned TrimMeasCycles   = kniq_pkg::TrimMeasCycles,
   parameter int unsigned DutyStepInit     = kniq_pkg::TrimDutyStepInit,
   parameter int unsigned ShiftStepInit    = kniq_pkg::TrimShiftStepInit,

@@ -73,7 +73,7 @@ proc image_sources {ctrl_list topfiles} {
 
 # The short schedule (the closed-loop deck's kind of image): no band search, short waits and
 # windows, the trim's first steps one code.
-set short [list BiasWaitCycles=4 LockWindowCycles=2 LockQuietWindows=1 TrimWaitCycles=2 \
+set short [list BiasWaitCycles=4 LockWindowCycles=2 LockQuietWindows=1 TrimWaitCycles=16'h2222 \
   TrimMeasCycles=2 DutyStepInit=1 ShiftStepInit=1 SkipSearch=1]
 
 set tops [dict create \

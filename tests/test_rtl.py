@@ -80,7 +80,7 @@ def test_image_builder_builds_a_short_image_with_overrides(tmp_path):
     and the bias wait move its timeline as its parameters say."""
     out = tmp_path / "run_tt"
     assert out.as_posix() == out.as_posix().lower()
-    short = ["BiasWaitCycles=4", "LockWindowCycles=2", "LockQuietWindows=1", "TrimWaitCycles=2",
+    short = ["BiasWaitCycles=4", "LockWindowCycles=2", "LockQuietWindows=1", "TrimWaitCycles=16'h2222",
              "TrimMeasCycles=2", "DutyStepInit=1", "ShiftStepInit=1", "SkipSearch=1"]
     r = image("ctrl_tt", out, *short, "StartBand=11")
     assert r.returncode == 0, r.stdout + r.stderr

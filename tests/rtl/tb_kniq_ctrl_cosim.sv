@@ -19,7 +19,7 @@ module tb_kniq_ctrl_cosim #(
   parameter int unsigned BiasWaitCycles   = 4,
   parameter int unsigned LockWindowCycles = 2,
   parameter int unsigned LockQuietWindows = 1,
-  parameter int unsigned TrimWaitCycles   = 2,
+  parameter logic [15:0] TrimWaitCycles   = 16'h2222,
   parameter int unsigned TrimMeasCycles   = 2,
   parameter int unsigned DutyStepInit     = 1,
   parameter int unsigned ShiftStepInit    = 1,
@@ -28,8 +28,8 @@ module tb_kniq_ctrl_cosim #(
   parameter bit          SkipSearch       = 1'b1,
   parameter int unsigned StartBand        = 5,
   // The trim's part of the timeline (edges after rst_n's release) on the default schedule.
-  parameter int          ExpSel1Edge      = 14,
-  parameter int          ExpCodeEdge      = 18,
+  parameter int          ExpSel1Edge      = 16,
+  parameter int          ExpCodeEdge      = 20,
   parameter int          ExpCodeStep      = 1
 ) ();
 
