@@ -1856,6 +1856,15 @@ sh0_6..sh0_0]` (80 nets, through four Verilog ports of 16, 18, 18 and 28 bits: d
 port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values (band 8, ICP
 0, PRESET 1, EN 0, SEL 0, duty codes 256, shift codes 64).
 
+Bench `cosim_ctrl` on the per-phase logic (benches/cosim_ctrl.sp; `kniq_ctrl_cosim_short.vvp` at
+CKL = 500 MHz, EARLY and EARLY_N held low, DET[3:0] all four SEL0 through two kit inverters, the
+measured bits through kit inverters), `signoff sim signoff/kniq.toml cosim_ctrl --corner
+tt_0.70V_25C` at commit fcb2183 (transistors for the kit cells, the logic in d_cosim): EN rises at
+7.04 ns, PRESET falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 at 35.04 ns,
+DU0 from 256 to 257 at 43.04 ns (edges 2, 6, 9, 16 and 20 after the release: the timeline that
+tests/rtl/tb_kniq_ctrl_cosim.sv checks on the same schedule and the mirror gives), band 3 and DU0
+257 at the end, CKL to PRESET at their kit inverters 16.67 ps; 49 s of CPU.
+
 Runs of the earlier pair-mode images (46 output nets, `kniq_ctrl_cosim_loop_bN` and the
 integrators' `kniq_integ_cosim*`, out of the tree with kniq_integ), kept as their record:
 Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY and EARLY_N held low,
@@ -1871,9 +1880,37 @@ first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
-The runs of this section are of the earlier pair-mode logic (kniq_integ and one detector bit),
-before the per-phase trim entered the logic; bench logic on the present logic is not recorded
-here yet.
+**On the per-phase logic** (kniq_trim; `signoff sim signoff/kniq.toml logic --corner
+tt_0.70V_25C`, KNIQ_JOBS=2, at commit fcb2183: 2 min 37 s of wall time, 154 s of CPU; model
+plant, not transistors). The plant is the model's AnalogPlant (its loop, EARLY and EARLY_N, its
+phases at codes 0) with tests/logic/standins.py's PerPhaseStandin for the per-phase part:
+straight-line DACs of 0.3 ps of high time a duty code and 0.25 ps of edge a shift code (guesses
+near bench act's), four ideal slices with fixed offsets of up to 0.5 ps, no slice settling. 361
+checks, 2 failures, 20 listed misses, reset_unknown_outputs 0; the RTL and the mirror agreed on
+every output every cycle in all 43 compared runs. Cold start at a 50 % input, model time from reset
+release to done (us):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.104 | 1.443 | 0.944 |
+| ss_0.665V_100C | 1.864 | 1.077 | 0.956 |
+| ff_0.735V_0C | 1.668 | 1.493 | 1.082 |
+
+The two failures: the noisy cold start (5 % of EARLY and DET bits flipped, seeded) at 2 and 4 GHz
+is not done within 3 us (design note "Logic bench: DET flips at 5 % take the per-phase trim past
+3 us"). The listed misses: 18 inputs of 40, 45, 55 or 60 % duty (2 GHz at all four, 4 GHz at 40
+and 60 %, every corner) end in cal_fail, their PH180 and PH270 rising (d - 1/2) T from their
+quarter-period places, 12.5 to 50 ps, beyond what a spacing search's successive approximation
+reaches on the stand-in (63 shift codes, 15.75 ps); 4 GHz at 45 and 55 % ends done (0.89 to
+1.35 us). The out-of-range rate at ff (59.6 GHz) ends done, not in cal_fail: the loop railed, the
+lock detector locked on a steady EARLY, and the stand-in reads spacings modulo a 16.8 ps period,
+which its shift DAC spans (the model's own per-phase plant is to decide it); the one at tt (0.61
+GHz) ends in cal_fail with every code parked at the middles. The loss of lock 4 -> 1.8 GHz at ff
+is not seen (design note "Logic: a loss of lock that leaves EARLY steady is no longer seen once
+the trim has settled"); 2 -> 4 GHz is seen and relocks.
+
+The runs below are of the earlier pair-mode logic (kniq_integ and one detector bit), before the
+per-phase trim entered the logic.
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
