@@ -284,7 +284,8 @@ module kniq_trim import kniq_pkg::*; #(
   logic [3:0][DW-1:0] da_step_q, da_step_d, db_step_q, db_step_d;
   logic [3:0][SW-1:0] sc_val_q, sc_val_d, se_val_q, se_val_d;
   logic [3:0][SW-1:0] sc_step_q, sc_step_d, se_step_q, se_step_d;
-  logic [3:0][1:0]    da_dir_q, da_dir_d, db_dir_q, db_dir_d, sc_dir_q, sc_dir_d, se_dir_q, se_dir_d;
+  logic [3:0][1:0]    da_dir_q, da_dir_d, db_dir_q, db_dir_d;
+  logic [3:0][1:0]    sc_dir_q, sc_dir_d, se_dir_q, se_dir_d;
   logic [3:0][CW-1:0] da_calm_q, da_calm_d, db_calm_q, db_calm_d, sc_calm_q, sc_calm_d,
                       se_calm_q, se_calm_d;
   logic [3:0][CW-1:0] da_hits_q, da_hits_d, db_hits_q, db_hits_d, sc_hits_q, sc_hits_d,
@@ -388,15 +389,15 @@ module kniq_trim import kniq_pkg::*; #(
   logic duty_steps_small, sc_done, se_done, spacing_done;
   logic [3:0] wait_len;
   always_comb begin
+    wide_t db_next_step;
     duty_steps_small = 1'b1;
     sc_done = 1'b1;
     se_done = 1'b1;
     for (int k = 0; k < 4; k++) begin
       // da does not decide in SEL 1; db's next step halves whatever its bit
       if (f_step(da[k]) > wide_t'(TrimShiftStartStep)) duty_steps_small = 1'b0;
-      if (((f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k])) > wide_t'(TrimShiftStartStep)) begin
-        duty_steps_small = 1'b0;
-      end
+      db_next_step = (f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k]);
+      if (db_next_step > wide_t'(TrimShiftStartStep)) duty_steps_small = 1'b0;
       if (f_step(sc[k]) != 1) sc_done = 1'b0;
       if (f_step(se[k]) != 1) se_done = 1'b0;
     end
@@ -409,8 +410,10 @@ module kniq_trim import kniq_pkg::*; #(
   // the means' shift codes from the registers (for the judge)
   logic [4*SW:0] means_now;
   always_comb begin
-    means_now = spread_codes(round_half(f_val(sc[0]) + f_val(se[0])), round_half(f_val(sc[1]) + f_val(se[1])),
-                             round_half(f_val(sc[2]) + f_val(se[2])), round_half(f_val(sc[3]) + f_val(se[3])));
+    means_now = spread_codes(round_half(f_val(sc[0]) + f_val(se[0])),
+                             round_half(f_val(sc[1]) + f_val(se[1])),
+                             round_half(f_val(sc[2]) + f_val(se[2])),
+                             round_half(f_val(sc[3]) + f_val(se[3])));
   end
 
   // the duty codes: combinational from the registers
@@ -521,8 +524,10 @@ module kniq_trim import kniq_pkg::*; #(
             f_hits(sc[k]) == CW'(TrimSatDecisions) || f_hits(se[k]) == CW'(TrimSatDecisions)) begin
           rule_range = 1'b1;
         end
-        if (f_calm(da[k]) != CW'(TrimSettleDecisions) || f_calm(db[k]) != CW'(TrimSettleDecisions) ||
-            f_calm(sc[k]) != CW'(TrimSettleDecisions) || f_calm(se[k]) != CW'(TrimSettleDecisions)) begin
+        if (f_calm(da[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(db[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(sc[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(se[k]) != CW'(TrimSettleDecisions)) begin
           calm_all = 1'b0;
         end
       end
@@ -581,6 +586,7 @@ module kniq_trim import kniq_pkg::*; #(
     wide_t cv [4];
     wide_t ce [4];
     logic own_shift;
+    logic [1:0] brk;
     logic [4*SW:0] codes;
     own_shift = (state_d == StWait || state_d == StCount) && !settled_d && !sat_d && sel_d[1];
     for (int k = 0; k < 4; k++) begin
@@ -592,8 +598,9 @@ module kniq_trim import kniq_pkg::*; #(
         ce[k] = wide_t'($signed(se_val_d[k]));
       end
     end
-    if (own_shift && !sel_d[0]) codes = broken_codes(cv[0], cv[1], cv[2], cv[3], cfg_d ? BreakB : BreakA);
-    else if (own_shift)         codes = broken_codes(ce[0], ce[1], ce[2], ce[3], cfg_d ? BreakB : BreakA);
+    brk = cfg_d ? BreakB : BreakA;
+    if (own_shift && !sel_d[0]) codes = broken_codes(cv[0], cv[1], cv[2], cv[3], brk);
+    else if (own_shift)         codes = broken_codes(ce[0], ce[1], ce[2], ce[3], brk);
     else codes = spread_codes(round_half(cv[0] + ce[0]), round_half(cv[1] + ce[1]),
                               round_half(cv[2] + ce[2]), round_half(cv[3] + ce[3]));
     for (int k = 0; k < 4; k++) shift_d[k] = codes[k*SW +: SW];
@@ -603,7 +610,8 @@ module kniq_trim import kniq_pkg::*; #(
   // the reset value of the shift codes: the spread means of the starts (a constant)
   logic [4*SW:0] shift_rst;
   always_comb begin
-    shift_rst = spread_codes(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]), f_val(sc_init[3]));
+    shift_rst = spread_codes(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]),
+                             f_val(sc_init[3]));
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -13,9 +13,8 @@ the chop cancels, 0.8 ps duty and 0.45 ps spacing sigma), with linear DACs of th
 of high time a duty code, ps of both edges a shift code). The slices' chopped trips (what the
 chop leaves: both chop states' trips moved alike) are drawn with the given sigmas, zero by
 default: with them at zero the figures are the loops' quantisation alone (the frozen code of each
-loop is the floor of the mean of its two searches, each within a code of its trip), and the
-fourth spacing, the remainder of the three spacing loops, carries the sum of their three
-residuals.
+loop is the mean of its two searches rounded half to even, each within a code of its trip, and
+the four spacing loops' closure error is spread over the four spacings, each rounded to a code).
 
 It prints, per phase (duty: high time less T/2) and per rising spacing (PH0 -> PH90 ... PH270 ->
 PH0, less T/4), the mean, sigma, largest absolute value and abs(mean) + 3 sigma over the seeds

@@ -37,13 +37,16 @@ def plant(h_err_ps, r_err_ps, duty_lsb=0.3, shift_lsb=0.25, duty_trip_ps=(0, 0, 
                                    [lin(0.0, sb)] * 4, trips, duty_bits=db, shift_bits=sb)
 
 
-def test_ideal_slices_leave_the_quantisation_and_the_fourth_spacing_their_sum():
-    h, s = trim_residual.residuals(plant([-10, -7, -12, -9], [0, 2.1, -1.3, 3.4]))
+@pytest.mark.parametrize("r_err", ([0, 2.1, -1.3, 3.4], [0, -2.0, 1.5, -3.0]))
+def test_ideal_slices_leave_the_quantisation_on_every_spacing(r_err):
+    """With the fourth spacing loop each of the four spacings, the fourth (PH270 -> PH0) too, lies
+    within a shift code plus half the two phases' duty codes and the closure's rounding of its
+    quarter period; with three loops the fourth carried the other three's residuals."""
+    h, s = trim_residual.residuals(plant([-10, -7, -12, -9], r_err))
     # each duty loop within a code (0.3 ps) of its trip
     assert all(abs(x) <= 0.3 * PS + 1e-18 for x in h)
-    # spacings 0 to 2 within a shift code plus half the difference of two duty residuals
-    assert all(abs(x) <= (0.25 + 0.3) * PS for x in s[:3])
-    # the four spacings sum to the period: the fourth is minus the sum of the three
+    assert all(abs(x) <= (0.25 + 0.3) * PS for x in s)
+    # the four spacings sum to the period
     assert s[3] == pytest.approx(-(s[0] + s[1] + s[2]), abs=1e-18)
 
 

@@ -744,7 +744,9 @@ corner, for the design under study as its cells are built: four slices of the pe
 kniq_qdet_pp (the sizing of commit 3bc8e54 with the phase-load dummies of commit 0270c22: table
 "The detector with its phase-load dummies" below gives what moved), a duty loop a phase and three spacing loops
 (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270 nulled, PH270 -> PH0 their remainder; the
-algorithm of section "Per-phase trim: the algorithm", TrimPP) on kniq_ddac (9 bits) and kniq_sdac
+algorithm before commit 5ffb9e4; table "After the fourth spacing loop"
+below the quadrature table gives the items that the algorithm of section "Per-phase trim: the algorithm" moves, with four
+spacing loops and the ring's closure spread over them) on kniq_ddac (9 bits) and kniq_sdac
 (7 bits, both edges) a phase, the cells of commit 8f33fe1 (kniq_sdac: commit ebbb4e3). The cells
 are in kniq_ana since commit 362a710, but the logic that trims them (TrimPP) runs in the logic's
 Python mirror only, so no trimmed figure of this design exists: the budget is built from each block's own runs and the
@@ -805,6 +807,28 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | **Spacings 0 to 2, the sum** | 1.94 / 1.94 / 2.12 (spacings 0 / 1 / 2: the detector's 1.81 to 2.11 with the quantisation in RSS; pooled +0.03 / 0.62: 1.89); with the second state on spacings 1 and 2: up to 2.82 (before the dummies: 1.11 to 1.74, up to 2.44) | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
 | **The fourth spacing, the sum** | -0.10 / 0.60: **1.90** (before the dummies: -0.39 / 0.65: 2.34) | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
 
+**After the fourth spacing loop** (the algorithm of commit 5ffb9e4: four spacing loops, the
+means rounded half to even, the ring's closure error spread over the four spacings; design note
+"Per-phase trim: a fourth spacing loop and rounded means"). The detector's items above were
+measured a seed at a time for three loops; with the spread each spacing carries its slice's XOR
+residual less the four slices' mean and half its two phases' duty-trip difference (those
+telescope round the ring and are not spread), sigma sqrt(3/4 sigma_x^2 + sigma_d^2 / 2), the
+same on all four spacings. Quadrature, ps (mean / sigma: abs(mean) + 3 sigma):
+
+| Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | State |
+|---|---|---|---|---|---|
+| The loops' quantisation, spacings 0 to 2 | -0.01 to +0.01 / 0.17 to 0.21: 0.51 to 0.64 (three loops: 0.54 to 0.58) | -0.01 to +0.01 / 0.19 to 0.24: 0.57 to 0.72 (0.70 to 0.73) | -0.02 to +0.02 / 0.15 to 0.20: 0.48 to 0.61 (0.55 to 0.56) | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` as above, commit 5ffb9e4 | model |
+| The loops' quantisation, the fourth spacing | 0.00 / 0.19: 0.57 (three loops: -0.15 / 0.34: 1.19) | +0.01 / 0.20: 0.60 (-0.16 / 0.45: 1.50) | +0.01 / 0.18: 0.56 (-0.12 / 0.34: 1.14) | same | model |
+| The detector at rest, a spacing, by the rule (sigma_x / sigma_d: 0.21 / 0.63, 0.24 / 0.67, 0.13 / 0.54 ps; the slices' means taken equal) | 0.00 / 0.48 | 0.00 / 0.52 | 0.00 / 0.40 | calculation from the measured sigmas above | calculation; to be read again from det_pp's trips a seed |
+| **The fourth spacing, the sum** (the detector and the quantisation in RSS) | 0.00 / 0.52: **1.55** (three loops: 1.90) | 0.00 / 0.55: **1.66** (3.25) | 0.00 / 0.44: **1.31** (2.21) | | calculation and model |
+| The same, the model with the slices' chopped trips drawn (`--duty-trip-sigma`, `--spacing-trip-sigma` at the sigmas above) | +0.04 / 0.53: 1.64 (three loops: 1.75); spacings 0 to 2: 1.47 to 1.61 (1.48 to 1.57) | +0.01 / 0.54: 1.62 (2.26); 1.61 to 1.82 (1.59 to 1.77) | +0.04 / 0.44: 1.35 (1.65); 1.31 to 1.45 (1.23 to 1.33) | model, commit 5ffb9e4 against commit 31244ed's tree | model |
+
+With the fourth loop the fourth spacing would meet the 2 ps row at every corner by this
+calculation (it missed at ss and ff with three loops); spacings 0 to 2 keep their items above
+(their detector item measured 1.81 to 2.11 ps at tt against the rule's 1.55: the measured spread
+is larger than the rule's), so the quadrature row is still missed on them at tt and ss. Not run:
+any trimmed transistor bench with the four loops, det_pp's per-seed trips through the spread.
+
 Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 
 | Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
@@ -842,13 +866,11 @@ Which items must shrink:
   complements proposed in the design note (the pair on one complement's input and output in both
   duty states, no change to the logic) would take the duty sigma to about 0.53 ps by the
   complements alone; the pair and tail's share needs its own remedy.
-- **The fourth spacing's quantisation**: the three loops' residuals add (0.34 to 0.45 ps sigma),
-  and each loop's frozen code is the floor of its two searches' mean, which leaves -0.12 to -0.16
-  ps on the fourth. Halving the shift DAC's LSB (0.18 ps at tt, an eighth bit for the same range)
-  halves the sigma (scripts/trim_residual.py `--shift-lsb 0.18`: the fourth -0.05 / 0.18 ps, 0.60
-  ps; with 7 bits 3 of 200 plants then saturated); rounding the mean in place of its floor would
-  take the mean out. With both and the detector as measured, the fourth spacing at tt would be
-  about 0.24 + 3 sqrt(0.55^2 + 0.18^2) = 1.98 ps: the detector's spread must still fall.
+- **The fourth spacing's quantisation**: with three loops their residuals added (0.34 to 0.45 ps
+  sigma) and the floor of each mean left -0.12 to -0.16 ps on the fourth; the fourth loop and the
+  rounded means (commit 5ffb9e4) take it to 0.18 to 0.20 ps sigma and no mean (table "After the
+  fourth spacing loop"). Halving the shift DAC's LSB (an eighth bit) would halve the
+  quantisation of every spacing; the detector's spread must still fall.
 - **The second resting state** at tt (0.70 ps on spacings 1 and 2), or it stays in the sum.
 - **At ss the XOR's own spread** (0.24 against 0.16 ps at tt) and the larger duty mean (+0.29 ps).
 - **The ladders' supply sensitivity**, outside the rows: under the specification's 10 mV pp
@@ -871,120 +893,140 @@ seeds at tt (7 ran, for the time); 20 seeds at any corner; mismatch in the DACs'
 DC currents only); every trimmed bench on the cells in the IP (the logic that trims them is in
 the Python mirror only); the comparator's noise (an estimate above); doubled wire loads; 2 GHz.
 
-## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL)
+## Per-phase trim: the algorithm (kniq_trim, and its mirror TrimPP)
 
-The algorithm that the per-phase trim is to run (four slices of kniq_qdet_pp, a duty DAC and a
-shift DAC a phase) is written once, in model/kniq/logic.py (class TrimPP, with run_trim), with its
-constants in rtl/kniq_pkg.sv (Trim*, read through model/kniq/rtlparams.py); no RTL module runs it
-yet; benches quad and duty run it on a plant built from their sessions' measured trips and DAC
-moves (section "Benches quad and duty on the per-phase trim"), and bench loop holds every trim
-code at its middle. Its plant from
-block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs' moves
-over every code, each slice's four trip points).
+The per-phase trim (four slices of kniq_qdet_pp, a duty DAC and a shift DAC a phase) runs in
+rtl/kniq_trim.sv, and cycle for cycle in its Python mirror, model/kniq/logic.py (class TrimPP,
+with run_trim); its constants are in rtl/kniq_pkg.sv (Trim*, read through
+model/kniq/rtlparams.py). kniq_ctrl does not instance kniq_trim yet; benches quad and duty run
+TrimPP on a plant built from their sessions' measured trips and DAC moves (section "Benches quad
+and duty on the per-phase trim"), and bench loop holds every trim code at its middle. Its plant
+from block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs'
+moves over every code, each slice's four trip points).
 
 - **Inputs and outputs.** SEL[1:0] to all four slices; DET[3:0], one comparator bit a slice and a
-  CKL cycle. Slice k reads PHk and PHk+1. Out: a duty code a phase (9 bits, offset binary, 256 the
-  middle, a larger code a longer high time: kniq_ddac's width) and a shift code a phase (7 bits,
-  64 the middle, a larger code both edges earlier).
+  CKL cycle. Slice k reads PHk and PHk+1 (slice 3: PH270 and PH0). Out: a duty code a phase (9
+  bits, offset binary, 256 the middle, a larger code a longer high time: kniq_ddac's width) and a
+  shift code a phase (7 bits, 64 the middle, a larger code both edges earlier); settled, sat and
+  the saturation rule; in: clr, en, hold and RATE.
 - **Modes.** SEL 0: DET[k] = 1 when PHk's high time exceeds half the period; SEL 1: the same
   quantity with the opposite sign (the chop); SEL 2: DET[k] = 1 when the XOR of PHk and PHk+1 is
   high for more than half the period, that is when the rising spacing PHk -> PHk+1 plus half the
   difference of the two high times exceeds a quarter period; SEL 3: its chop.
-- **Loops.** Seven: a duty loop a phase (slice k's SEL 0 and SEL 1) and three spacing loops
-  (spacing PHj-1 -> PHj on slice j-1's SEL 2 and SEL 3, j = 1, 2, 3; the fourth spacing is their
-  remainder). Each loop is a chopped two-point search: one search in each chop state, each finding
-  the code where its state trips; in its own slot a search's code is applied, in every other slot
-  and after settling the mean of the loop's two searches (the floor of half their sum), in which a
-  slice's offset that keeps its sign in both states cancels.
-- **Searches.** Successive approximation from the middle code: a first step of 128 codes (duty) or
-  32 (spacing), halving at every decision down to one LSB, then one LSB a decision. A decision
-  counts each DET bit over 4 cycles: 3 or 4 ones move one way, 0 or 1 the other, 2 moves nothing
-  (dead band 0 of the count's half).
-- **The spacing codes.** A spacing loop's value is the code step from phase j-1 to phase j, so
-  that the four shift codes are running sums of the three values (each spacing then follows its
-  own loop only; with a code a phase, each loop's target moved with its neighbour's search and a
-  search that had halved could not follow). The four sums are centred together on the middle
-  code: a shift common to the four phases moves no spacing and no high time, and the centring
-  halves the range that the sums spend.
-- **Schedule.** Slots of 4 cycles of wait (the detector settles after SEL and the codes change;
-  about 8 ns, four cycles at 4 GHz) and 4 of count. SEL 0 and 1 alone until every duty search has
-  come down to 4 LSBs (five decisions), then SEL 0, 1, 2, 3: while the duty searches still take
-  large steps, the XOR reads half of each step as a spacing error and misleads the spacing
-  searches (on the 200 fixed-seed plants of the table below, with the spacing slots from the
-  start, the median took 63.1 slots instead of 47.1, the 90th percentile 91.1 instead of 55.1 and
-  the slowest 124.1 instead of 68.1; the same script with TrimShiftStartStep set to the first
-  step).
-- **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
-  decision, or a reversal at one LSB) and no clip stands; the codes are then frozen at the means
-  and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase on a pair gate; section "Per-phase detector and comparator"), with no slot counting, until EN falls or
-  CLR (before commit 0ca4bb1 SEL went on stepping every slot after settling: design note
-  "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated (sat, the
-  calibration's failure, cal_fail) when, two decisions in a row, a search has been cut short by
-  its code range, or a spacing chop state's own running sums (once its three searches are down to
-  one LSB) need a shift code outside the DAC's 0 to 127, or the spacing means' sums do so two
-  rounds in a row. The own slot's clip is new at commit 0ca4bb1 (design note "Per-phase trim: a
-  clip in a search's own slot did not count as a saturation"): on 200 plants with a straight
-  0.22 ps shift DAC (+-14 ps) and the chop's +-7.3 ps it turns 7 plants that settled under the
-  rule before into saturations (142 settled and 58 saturated, against 149 and 51; scratch run of
-  the rule of commit 5267b2a on the same plants), whose settled spacings had been within 0.33 ps:
-  the rule is stricter than those plants needed. No drift is judged at frozen codes: there a slice
-  tells only whether the error exceeds its own offset, which may be less than an LSB (a check of
-  that kind flagged trimmed plants whose spacing offsets were zero); the trim runs again when the
-  sequencer restarts it.
+- **Loops.** Eight: a duty loop a phase (slice k's SEL 0 and SEL 1) and a spacing loop a spacing
+  (slice k's SEL 2 and SEL 3, spacing PHk -> PHk+1; loop 3 the spacing PH270 -> PH0). Each loop is
+  a chopped two-point search: one search in each chop state, each finding the code where its
+  state trips; in its own slot a search's code is applied, in every other slot and after settling
+  the mean of the loop's two searches, in which a slice's offset that keeps its sign in both states
+  cancels. The mean is the two searches' sum halved and rounded to the nearest code, a tie (an odd
+  sum) to the even code: symmetric in sign and, over values of both parities, with no lean (the
+  floor of half the sum, before commit 5ffb9e4, leaned every mean a quarter LSB low: -0.12 to
+  -0.16 ps on the fourth spacing).
+- **Searches.** Successive approximation from the start (the middle code unless kniq_trim's
+  DutyStartP and SpaceStartP say otherwise): a first step of 128 codes (duty) or 32 (spacing),
+  halving at every decision down to one LSB, then one LSB a decision. A decision counts each DET
+  bit over 2 cycles: two ones move one way, two zeros the other, one of each moves nothing (dead
+  band 0 of the count's half; 4 cycles before commit 5ffb9e4).
+- **The spacing codes and the ring.** A spacing loop's value is the code step from phase k to
+  phase k+1, the shift codes the running sums of the steps, centred together on the middle code
+  (a shift common to the four phases moves no spacing and no high time). The four steps sum to
+  zero round the ring; the four trips need not, and in one chop state every slice's chop offset
+  adds up (about 29 ps at 7.3 ps a slice). So in a spacing slot one spacing takes the remainder:
+  configuration A puts it on spacing 3 and loops 0 to 2 decide, B puts it on spacing 1 and loop 3
+  alone decides. Elsewhere the codes are the means with the ring's closure error E (the means'
+  sum) spread over the four spacings: phase k at sum(m_0 .. m_k-1) - k E / 4, rounded half to
+  even, so that each spacing keeps -E/4 in place of one spacing taking -E (before commit 5ffb9e4
+  three loops ran and the fourth spacing carried their summed residuals). Design note
+  "Per-phase trim: a fourth spacing loop and rounded means".
+- **Schedule.** Slots of a wait and a 2-cycle count. The wait is chosen by RATE: the slices settle
+  in about 8 ns, so 3 cycles at RATE 0 and 1 and 4 at RATE 2 and 3 (at least 8 ns at the highest
+  input of each band: 9.6, 8.0, 9.1, 8.0 ns; 12 ns at 2 GHz), counted from the codes' change; a
+  SEL 0 slot after the spacing slots waits one cycle more. SEL 0 and 1 alone until every duty
+  search has come down to 4 LSBs (five decisions), then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3
+  in B (six slots): while the duty searches still take large steps, the XOR reads half of each
+  step as a spacing error and would mislead the spacing searches.
+- **End.** Settled when all sixteen searches' last decision was calm (a dead-band decision, or a
+  reversal at one LSB; one calm decision, two before commit 5ffb9e4) and no clip stands; the codes
+  are then frozen at the means and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the
+  phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase
+  on a pair gate; section "Detector and comparator"), with no slot counting, until EN falls or
+  CLR (design note "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated
+  (sat, the calibration's failure, cal_fail; it stands until CLR or EN low and the schedule stops
+  in the rest) when, two decisions in a row: a search has been cut short by its code range (rule
+  1); a spacing chop state's decisions in one configuration were taken on codes that had to be
+  clipped to the shift DAC's 0 to 127, once its four searches are down to one LSB (rule 2; design
+  note "Per-phase trim: a clip in a search's own slot did not count as a saturation"); or the
+  spacing means' codes need a code outside the range two rounds in a row (rule 3, which with the
+  two configurations follows rule 2). The rule that fired is an output. No drift is judged at
+  frozen codes: there a slice tells only whether the error exceeds its own offset, which may be
+  less than an LSB; the trim runs again when the sequencer restarts it.
 
-Settling time (model: scripts/trim_time.py at commit 31dab4e, the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
-high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
-ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and 0.25 ps
-(shift) a code; the trim's own cycles, CKL = the input over 8):
+**The RTL** (rtl/kniq_trim.sv; lowRISC style). Each search's next value is made ready for both
+values of its slice's bit and chosen by that bit (a 2:1 multiplexer after DET, which arrives up to
+40 % into the cycle); the shift codes are a register loaded with the next state's codes from the
+searches as they stand before that edge's decision; the duty codes are combinational from the
+registers (an add and a multiplexer); the clip, saturation and settled flags are judged from the
+registers one cycle after a decision, inside the wait. No multiplier: shifts and adds. Yosys
+(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, CELLS_HERE.
+Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
+unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
+cocotb 2.1 on Icarus, run by tests/test_trim_rtl.py) compares every port and every state register
+with TrimPP every cycle: 8 of 8 cases pass, 21,164 cycles, none differs (plants of straight-line
+DACs at RATE 0 and 3 to settled, in the rest, cleared, with holds and en low; bench act's measured
+table at tt with the chop's offset; three random DET streams of fixed seeds with holds, clears and
+en low, one at the rails, which saturates by range; an own-slot clip, rule 2; an asynchronous
+reset in a run). Rule 3 is reached by no case. A copy of the RTL with the mean's tie sent to the
+odd code failed 5 of the 8 cases (a run by hand, not committed). Not run: kniq_trim through the
+OpenROAD flow and its slack at the 2.0 ns clock (kniq_ctrl does not instance it yet).
 
-| DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | At 2 GHz (us) | At 4 GHz (us) |
+Settling time (model: `python3 scripts/trim_time.py` at commit 5ffb9e4, 200 fixed-seed plants at 4
+GHz with high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice
+offsets 0.8 ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and
+0.25 ps (shift) a code; the trim at RATE 0, 5-cycle slots, the time at 2 GHz, CKL = the input
+over 8):
+
+| DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | CKL cycles | At 2 GHz (us) |
 |---|---|---|---|---|
-| 0.30 / 0.25 ps | 200 of 200 | 47.1 / 55.1 / 68.1 | 1.51 / 1.76 / 2.18 | 0.75 / 0.88 / 1.09 |
-| 0.175 / 0.36 ps (the cells under study at tt, bench act at commit 8f33fe1) | 200 of 200 | 44.1 / 48.1 / 55.1 | 1.41 / 1.54 / 1.76 | 0.71 / 0.77 / 0.88 |
+| 0.30 / 0.25 ps | 200 of 200 | 62.0 / 74.4 / 93.0 | 310 / 372 / 465 | 1.24 / 1.49 / 1.86 |
+| 0.175 / 0.36 ps (the cells at tt, bench act at commit 8f33fe1) | 200 of 200 | 57.8 / 67.2 / 73.4 | 289 / 336 / 367 | 1.16 / 1.34 / 1.47 |
 
-These rows are of the algorithm before commit 0ca4bb1 (the clip of the own slot and the rest);
-scripts/trim_time.py's first row at commit 374d6ac gives the same 47.1 / 55.1 / 68.1 slots.
+Before commit 5ffb9e4 (three spacing loops, 8-cycle slots): 47.1 / 55.1 / 68.1 and 44.1 / 48.1 /
+55.1 slots, 1.51 / 1.76 / 2.18 and 1.41 / 1.54 / 1.76 us. At RATE 3 (6-cycle slots) the first row
+takes 370 / 444 / 555 cycles, 1.11 us at 4 GHz for the largest.
 
-On the shift DAC's measured tables (model: scripts/trim_time.py at commit 374d6ac, `--shift-table
-tests/cases/act_sdac_sampled_CORNER.csv --interpolate --spacing-chop +-7.3 --duty-lsb LSB`): bench
-act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20 periods a code,
-the codes between filled in linearly, the same table for the four phases, each phase's rising
-edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every slice (bench
-det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty:
-a measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the
-in-state offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the
-corner (0.175 ps tt, 0.250 ss, 0.170 ff; 0.3 ps for the straight lines); the same 200 plants as
-above:
+On the shift DAC's measured tables (model: `python3 scripts/trim_time.py --corners` at commit
+5ffb9e4): bench act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20
+periods a code, the codes between filled in linearly, the same table for the four phases, each
+phase's rising edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every
+slice (bench det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty: a
+measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the in-state
+offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the corner
+(0.175 ps tt, 0.250 ss, 0.170 ff); the same 200 plants as above; RATE 0, times at 2 GHz:
 
-| Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) |
-|---|---|---|---|---|
-| straight line, 0.36 ps (+-23 ps) | +7.3 ps | 200 | 0 | 0 |
-| straight line, 0.28 ps (+-18 ps) | +7.3 ps | 195 | 5 | 0 |
-| straight line, 0.22 ps (+-14 ps) | +7.3 ps | 142 | 58 | 0 |
-| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 200 | 0 | 0 |
-| kniq_sdac at tt_0.70V_25C | -7.3 ps | 198 | 0 | 2 (seeds 77, 164) |
-| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (20, 100, 102, 104, 131, 143, 159, 195) |
-| kniq_sdac at ff_0.735V_0C | -7.3 ps | 196 | 0 | 4 (60, 80, 165, 196) |
-| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (101, 122, 133, 164, 173) |
-| kniq_sdac at ss_0.665V_100C | -7.3 ps | 189 | 0 | 11 (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177) |
+| Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) | Trim (median / p90 / slowest): CKL cycles; us at 2 GHz |
+|---|---|---|---|---|---|
+| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 198 | 0 | 2 (seeds 33, 177) | 310 / 372 / 512; 1.24 / 1.49 / 2.05 |
+| kniq_sdac at tt_0.70V_25C | -7.3 ps | 194 | 0 | 6 (44, 53, 77, 79, 160, 195) | 310 / 372 / 537; 1.24 / 1.49 / 2.15 |
+| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (6, 82, 122, 173, 185) | 315 / 481 / 594; 1.26 / 1.92 / 2.38 |
+| kniq_sdac at ss_0.665V_100C | -7.3 ps | 196 | 0 | 4 (3, 49, 137, 138) | 315 / 465 / 605; 1.26 / 1.86 / 2.42 |
+| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (37, 96, 100, 102, 125, 131, 143, 195) | 341 / 548 / 610; 1.36 / 2.19 / 2.44 |
+| kniq_sdac at ff_0.735V_0C | -7.3 ps | 195 | 0 | 5 (31, 36, 166, 187, 196) | 341 / 553 / 687; 1.36 / 2.21 / 2.75 |
 
-Slots to settled on the kniq_sdac tables (median / p90 / largest): tt 48.1 / 59.1 / 74.1 and
-48.1 / 61.1 / 76.1 (chop +7.3 / -7.3 ps), ss 48.1 / 69.1 / 80.1 both, ff 52.1 / 78.1 / 88.1 and
-53.1 / 79.1 / 98.1; at 2 GHz the largest, 98.1 slots, is 3.14 us of the trim alone (CKL = 250 MHz),
-against the straight line's 68.1 slots (2.18 us).
-The rule before commit 0ca4bb1 gives the same counts on the six kniq_sdac rows (no plant clips
-there); the plants that do neither stay in the script's output and in tests/test_trim_time.py as
-listed misses (design note "Per-phase trim: plants that do not settle on the measured shift DAC":
-the table's bend couples the running sums' loops; a straight line of ff's LSB settled all 200).
-The earlier kniq_sdac (commit 8f33fe1) has no table of every code, and the trim was not run on it.
+Before commit 5ffb9e4 the same plants settled 200 / 198 (tt), 195 / 189 (ss), 192 / 196 (ff),
+the slowest in 76.1, 80.1 and 98.1 slots of 8 cycles (2.44, 2.56, 3.14 us). The plants that do
+neither stay in the script's output and in tests/test_trim_time.py as listed misses (design note
+"Per-phase trim: plants that do not settle on the measured shift DAC": the table's bend couples
+the loops). The slowest plants walk one LSB a round after their successive approximation ended
+short of a trip in the table's compressed end; what was tried against it is in design note
+"Per-phase trim: a rotating ring break and faster walks did not settle".
 
-What it means for the cold start (a calculation, not a run of the logic's mirror): kniq_seq's
-budget (section "Start-up sequence and cold-start time") puts 131 cycles before the corrections
-and 336 in them (seven rounds of 48); with the per-phase trim in their place, 131 + 377 = 508
-cycles (2.03 us at 2 GHz) at the median plant of the first row above and 131 + 545 = 676 cycles
-(2.70 us) at its slowest, against the specification's 3 us; bench model's cold start at tt (2.02 us) runs about
-0.15 us over the present budget. The logic's mirror with the per-phase trim in kniq_ctrl, and the
-cold start from it, are not built.
+What it means for the cold start (a calculation, not a run of the logic's mirror in kniq_ctrl):
+before the trim the sequence takes about 218 CKL cycles (the two-pass band search, the bias wait
+and the lock; 0.87 us at 2 GHz). With the trim's cycles above, the median plant of the measured
+tables ends at 218 + 310 to 341 cycles, 2.1 to 2.2 us at 2 GHz, within the specification's 3 us;
+the p90 at 2.4 / 2.8 / 3.1 us (tt / ss / ff) and the slowest at 3.0 / 3.3 / 3.6 us do not meet
+it. The logic's mirror with the per-phase trim in kniq_ctrl, and the cold start from it, are not
+built.
 
 ## Benches quad and duty on the per-phase trim
 
@@ -2042,15 +2084,21 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   design's figure (out of the IP since commit 362a710): 14.96 ps at tt over 16 of 20 fixed seeds
   on kniq_qdet (commit 0e74438), pre-trim 16.24 ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
   3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies; the quantisation from the
-  model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the fourth 1.90 / 3.25 / 2.21 ps
-  against 2 ps.
+  model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and, with three spacing loops, the
+  fourth 1.90 / 3.25 / 2.21 ps against 2 ps; with the fourth spacing loop (commit 5ffb9e4) the
+  fourth is 1.55 / 1.66 / 1.31 ps by the budget's rule (a calculation, not a trimmed run).
 - Duty after trim (bench duty, in CI at every corner): the CI run's figures are in the README's
   results table; before it, the scratch runs met 49 to 51 % at ss and missed at ff at 40 and 60 %
   input, where the duty DAC's top codes step some 2.3 ps a code. Its budget: the worst phase 2.93 /
   3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
-- No logic drives the per-phase trim's codes yet (the RTL of its algorithm is not built): bench
-  loop holds them at their middles, and the logic's plant still models the earlier pair-mode DACs
-  and detector.
+- No logic drives the per-phase trim's codes yet: kniq_trim (the RTL of its algorithm, commit
+  5ffb9e4) is not instanced in kniq_ctrl, bench loop holds the codes at their middles, and the
+  logic's plant still models the earlier pair-mode DACs and detector. kniq_trim has not been
+  through the OpenROAD flow (its slack at the 2.0 ns clock not known).
+- Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
+  pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
+  act's measured shift DAC tables 2.1 to 2.2 us at 2 GHz, the slowest 3.0 / 3.3 / 3.6 us at tt / ss
+  / ff against 3 us (section "Per-phase trim: the algorithm").
 - Start-up at 40 to 60 % input: the band search aims at half a period whatever the duty (both
   PFDs' EARLY); bench logic's 24 cold starts at 40, 45, 55 and 60 % at 2 and 4 GHz end done in 12
   cases and in cal_fail in 12 (listed misses: the logic's plant still has the earlier duty DACs;
