@@ -967,7 +967,7 @@ values of its slice's bit and chosen by that bit (a 2:1 multiplexer after DET, w
 searches as they stand before that edge's decision; the duty codes are combinational from the
 registers (an add and a multiplexer); the clip, saturation and settled flags are judged from the
 registers one cycle after a decision, inside the wait. No multiplier: shifts and adds. Yosys
-(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, CELLS_HERE.
+(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 7029 generic cells (Yosys's own gates, before any mapping to the kit), of which 356 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
 unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
 cocotb 2.1 on Icarus, run by tests/test_trim_rtl.py) compares every port and every state register

@@ -25,6 +25,12 @@ variants; plants of scripts/trim_time.py, 40 to 200 fixed seeds) and not landed:
    trips through the XOR's half high-time difference and the DAC's bend). A smaller first spacing
    step (16) cut the median by a round but doubled the slowest (ff: 1173 against 610 cycles):
    plants beyond its reach walk.
+4. *The own-slot codes anchored on the means* (in a spacing slot the phase after the break, or the
+   one after it, placed at its code in the means' configuration, the others by the exact steps
+   from it, in place of centring the four codes): the chains then reach further from the middle
+   code and clip. Anchored on the phase after the break, 1 or 2 of 200 plants settled on each
+   measured table, the rest saturated (rule 2); on the next phase, 137 to 196 settled, up to 54
+   saturated at ff, and the slowest grew (tt 863 against 537 cycles).
 
 **Cause.** The loops are coupled (the XOR reads half the two phases' duty difference; the shift
 DAC moves high times; its step depends on the code), so every search must see one trip: a loop
