@@ -63,9 +63,9 @@
 //   cut short by its range TrimSatDecisions decisions in a row; 2 a spacing chop state's decisions
 //   in one configuration taken on clipped codes as many of them in a row once that state's four
 //   searches are at one LSB (clip_own_q[2 cfg + state]); 3 the means' codes clipped as many
-//   rounds in a row after the successive approximation (implied by rule 2 with two
-//   configurations: a sampled search found no means clip without one configuration clipped in
-//   both, so rule 2 fires first; kept as the mirror's rule).
+//   rounds in a row after the successive approximation (with two configurations a means clip
+//   comes with an own-slot clip, and no model run has reached rule 3 first; kept as the
+//   mirror's rule).
 //
 // Parameters beyond the interface contract: none; WaitCyclesP is four 4-bit waits, RATE 0 in
 // the lowest bits. SpaceStartP holds each spacing loop's start step as an offset-binary code

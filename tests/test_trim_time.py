@@ -119,3 +119,32 @@ def test_measured_table_miss_settles(key, seed):
     a = trim_time.parse(_table_args(*key))
     r = run_trim(trim_time.plant_of(seed, a), TrimPP())
     assert r["sat"] or r["cycles"] is not None
+
+
+def test_corners_prints_every_corner_and_the_worse_chop(capsys):
+    """--corners: one line a case of the measured tables and, a corner, the worse of its two chops
+    (the larger figure of each column, taken from the two cases' lines)."""
+    assert trim_time.main(["--corners", "--seeds", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "trim at RATE 0, times at 2 GHz" in out
+    for corner, _ in trim_time.CORNERS:
+        rows = [l for l in out.splitlines() if l.startswith(f"{corner} chop")]
+        assert len(rows) == 2
+        cycles = [[int(x) for x in r.split("|")[5].split("/")] for r in rows]
+        worst = [max(a, b) for a, b in zip(*cycles)]
+        line = next(l for l in out.splitlines() if l.startswith(f"trim_cycles_{corner} = "))
+        assert line == f"trim_cycles_{corner} = {worst[0]} median, {worst[1]} p90, {worst[2]} slowest"
+        us = next(l for l in out.splitlines() if l.startswith(f"trim_us_{corner} = "))
+        assert f"{worst[2] * 4e-3:.2f} slowest" in us          # 4 ns a CKL cycle at 2 GHz
+
+
+def test_corners_fail_on_a_missing_table(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_time, "CASES", tmp_path)
+    assert trim_time.main(["--corners", "--seeds", "2"]) == 1
+    assert "no such table" in capsys.readouterr().err
+
+
+def test_time_at_the_rate_s_lowest_input():
+    assert trim_time.us_of(250, 0) == pytest.approx(1.0)        # 4 ns a cycle at 2.0 GHz
+    assert trim_time.us_of(250, 3) == pytest.approx(250 * 8 / 3.5e3)
+    assert trim_time.us_of(500, 0) == pytest.approx(2 * trim_time.us_of(250, 0))

@@ -956,8 +956,9 @@ moves over every code, each slice's four trip points).
   1); a spacing chop state's decisions in one configuration were taken on codes that had to be
   clipped to the shift DAC's 0 to 127, once its four searches are down to one LSB (rule 2; design
   note "Per-phase trim: a clip in a search's own slot did not count as a saturation"); or the
-  spacing means' codes need a code outside the range two rounds in a row (rule 3, which with the
-  two configurations follows rule 2). The rule that fired is an output. No drift is judged at
+  spacing means' codes need a code outside the range two rounds in a row (rule 3; with the two
+  configurations a means' clip comes with an own-slot clip, and no model run has reached rule 3
+  first). The rule that fired is an output. No drift is judged at
   frozen codes: there a slice tells only whether the error exceeds its own offset, which may be
   less than an LSB; the trim runs again when the sequencer restarts it.
 

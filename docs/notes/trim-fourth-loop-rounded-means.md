@@ -29,9 +29,11 @@ decisions in one configuration taken on clipped codes: clip_own has four counter
 state]. With one counter a state, A's clipped decisions and B's unclipped ones alternated, the
 count never reached two, and the misled searches ran into their range (rule 1) instead: the four
 plants of tests/test_trim_pp.py's own-clip test. The means' clip (rule 3) is kept as the mirror's
-rule, but with two configurations it follows rule 2: a sampled search (200000 random pairs of
-own-state values, -64 to 63 and -40 to 40) found no means' clip without one chop state clipping
-in both configurations, so rule 2 fires first; no bench case reaches rule 3.
+rule, but with two configurations a means' clip comes with an own-slot clip: a sampled search
+(200000 random pairs of own-state values, -64 to 63 and -40 to 40) found none without one chop
+state clipping in both configurations. On 3000 random plants (spacings within +-14 ps, chop
+offsets within +-8 ps, straight-line DACs; a scratch run) the trim settled on 1000 and saturated
+by rule 1 on 1953 and by rule 2 on 47, never by rule 3; no bench case reaches it.
 
 **Where the trim leaves the phases** (model: `python3 scripts/trim_residual.py --seeds 200
 --duty-lsb D --shift-lsb S` with bench act's LSBs, D / S 0.175 / 0.360 tt, 0.250 / 0.412 ss,
