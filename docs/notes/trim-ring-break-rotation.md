@@ -31,6 +31,9 @@ variants; plants of scripts/trim_time.py, 40 to 200 fixed seeds) and not landed:
    code and clip. Anchored on the phase after the break, 1 or 2 of 200 plants settled on each
    measured table, the rest saturated (rule 2); on the next phase, 137 to 196 settled, up to 54
    saturated at ff, and the slowest grew (tt 863 against 537 cycles).
+5. *The centring rounded to 8 or 16 codes* (so that the others' small moves do not shift every
+   phase's code): the slowest plants moved by -20 to +120 cycles (ff 661 and 682 against 687, tt
+   656 against 537) and more plants neither settled (up to 14 of 200 against up to 8).
 
 **Cause.** The loops are coupled (the XOR reads half the two phases' duty difference; the shift
 DAC moves high times; its step depends on the code), so every search must see one trip: a loop
