@@ -49,7 +49,10 @@
 //   edge's decision (the next slot's own searches do not decide at it; the spread means take a
 //   SEL 3 decision one cycle later, hence the SEL 0 slot's extra wait cycle). The duty codes are
 //   combinational from the registers (a 9-bit add and a mux). The clip, saturation and settled
-//   flags are judged one cycle after a decision (judge_q) from the registers, inside the wait.
+//   flags are judged two cycles after a decision (judge_q, then judge2_q) from the registers, the
+//   means' clip a register of its own (means_clamped_q, from the searches after the decision),
+//   inside the wait; the shift codes are computed from the searches' registers alone (no path
+//   from det_i into them).
 //
 // Control
 //   rst_ni low (asynchronous) or clr_i: every search at its start (DutyStartP, SpaceStartP), SEL
@@ -78,7 +81,8 @@
 //   da_*_q[k], db_*_q[k], sc_*_q[k], se_*_q[k]: the searches' fields val, step, dir (2 bits,
 //                  +1 = 01, -1 = 11), calm, hits; TrimPP's f_val(da[k]) ... f_hits(se[k])
 //   clips_q        clips            clip_own_q[i]  clip_own[i]   spacing_on_q  spacing_on
-//   judge_q        judge            settled_q      settled       sat_q         sat
+//   judge_q        judge            judge2_q       judge2        means_clamped_q mclamped
+//   settled_q      settled          sat_q          sat
 //   sat_rule_q     sat_rule         shift_q[k]     shift[k]      clamped_q     clamped
 module kniq_trim import kniq_pkg::*; #(
   parameter logic [15:0] WaitCyclesP = 16'(TrimWaitRate3 * 4096 + TrimWaitRate2 * 256 +
@@ -293,7 +297,8 @@ module kniq_trim import kniq_pkg::*; #(
   logic [CW-1:0] clips_q, clips_d;
   logic [3:0][CW-1:0] clip_own_q, clip_own_d;   // [2 cfg + chop state]
   logic spacing_on_q, spacing_on_d;
-  logic [1:0] judge_q, judge_d;
+  logic [1:0] judge_q, judge_d, judge2_q;
+  logic means_clamped_q;
   logic settled_q, settled_d, sat_q, sat_d;
   logic [1:0] sat_rule_q, sat_rule_d;
   logic [3:0][SW-1:0] shift_q, shift_d;
@@ -407,7 +412,7 @@ module kniq_trim import kniq_pkg::*; #(
 
   // ---- the codes -----------------------------------------------------------------------------
 
-  // the means' shift codes from the registers (for the judge)
+  // the means' shift codes from the registers (their clip flag registered for the judge)
   logic [4*SW:0] means_now;
   always_comb begin
     means_now = spread_codes(round_half(f_val(sc[0]) + f_val(se[0])),
@@ -512,10 +517,11 @@ module kniq_trim import kniq_pkg::*; #(
       default: ;                             // StRest: held until en_i or clr_i
     endcase
 
-    // one cycle after a decision, from the registers: clips, saturation, settled
-    if (judge_q != 2'd0 && !settled_q && !sat_q) begin
-      if (judge_q == 2'd2) begin
-        clips_d = (spacing_done && means_now[4*SW]) ? sat_inc(clips_q, TrimSatDecisions) : '0;
+    // two cycles after a decision, from the registers (the means' clip registered from the
+    // searches after it): clips, saturation, settled
+    if (judge2_q != 2'd0 && !settled_q && !sat_q) begin
+      if (judge2_q == 2'd2) begin
+        clips_d = (spacing_done && means_clamped_q) ? sat_inc(clips_q, TrimSatDecisions) : '0;
       end
       rule_range = 1'b0;
       calm_all   = 1'b1;
@@ -543,7 +549,7 @@ module kniq_trim import kniq_pkg::*; #(
         sel_d      = 2'(TrimRestSel);
         cyc_d      = '0;
         ones_d     = '0;
-      end else if (calm_all && clips_d == '0 && clip_own_q == '0 && !means_now[4*SW]) begin
+      end else if (calm_all && clips_d == '0 && clip_own_q == '0 && !means_clamped_q) begin
         settled_d  = 1'b1;
         state_d    = StRest;
         sel_d      = 2'(TrimRestSel);
@@ -590,13 +596,9 @@ module kniq_trim import kniq_pkg::*; #(
     logic [4*SW:0] codes;
     own_shift = (state_d == StWait || state_d == StCount) && !settled_d && !sat_d && sel_d[1];
     for (int k = 0; k < 4; k++) begin
-      if (last && !clr_i) begin
-        cv[k] = f_val(sc[k]);
-        ce[k] = f_val(se[k]);
-      end else begin
-        cv[k] = wide_t'($signed(sc_val_d[k]));
-        ce[k] = wide_t'($signed(se_val_d[k]));
-      end
+      // the searches as they stand before this edge (no path from det_i), the starts on clr_i
+      cv[k] = clr_i ? f_val(sc_init[k]) : f_val(sc[k]);
+      ce[k] = clr_i ? f_val(sc_init[k]) : f_val(se[k]);
     end
     brk = cfg_d ? BreakB : BreakA;
     if (own_shift && !sel_d[0]) codes = broken_codes(cv[0], cv[1], cv[2], cv[3], brk);
@@ -625,6 +627,8 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_q   <= '0;
       spacing_on_q <= 1'b0;
       judge_q      <= 2'd0;
+      judge2_q     <= 2'd0;
+      means_clamped_q <= shift_rst[4*SW];
       settled_q    <= 1'b0;
       sat_q        <= 1'b0;
       sat_rule_q   <= 2'd0;
@@ -653,6 +657,8 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_q   <= clip_own_d;
       spacing_on_q <= spacing_on_d;
       judge_q      <= judge_d;
+      judge2_q     <= (!en_i || clr_i) ? 2'd0 : judge_q;
+      means_clamped_q <= means_now[4*SW];
       settled_q    <= settled_d;
       sat_q        <= sat_d;
       sat_rule_q   <= sat_rule_d;

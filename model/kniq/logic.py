@@ -320,8 +320,8 @@ class TrimPP:
     lower rate fewer CKL cycles) and TrimMeasCycles of counting; SEL 0 and 1 alone until every duty
     search's step is TrimShiftStartStep or less, then SEL 0, 1, 2, 3. The codes are registers that
     follow the state one cycle later (so the wait is counted from the codes' change), and the
-    clip, saturation and settled flags are judged from the registers one cycle after a decision
-    (``judge``), within the wait. Once settled the codes are frozen at the means and the trim rests
+    clip, saturation and settled flags are judged from the registers two cycles after a decision
+    (``judge``, ``judge2``; the means' clip ``mclamped`` a register of its own), within the wait. Once settled the codes are frozen at the means and the trim rests
     in SEL TrimRestSel (state REST). No drift is judged at frozen codes; the trim runs again from
     the sequencer (clr, or en low and high).
 
@@ -379,14 +379,17 @@ class TrimPP:
         self.da = self.db = self.duty_init
         self.sc = self.se = self.shift_init
         self.clips = self.spacing_on = self.settled = self.sat = self.sat_rule = self.judge = 0
+        self.judge2 = 0
         self.clip_own = (0, 0, 0, 0)
-        self.shift, self.clamped = (self.shift_mid,) * N_PHASES, 0
+        self.shift, self.clamped, self.mclamped = (self.shift_mid,) * N_PHASES, 0, 0
         self.shift, self.clamped = self._shift(self._registers())
+        self.mclamped = self._shift(dict(self._registers(), state=self.REST))[1]
 
     def _registers(self) -> dict:
         return dict(state=self.state, sel=self.sel, cyc=self.cyc, cfg=self.cfg, ones=self.ones,
                     da=self.da, db=self.db, sc=self.sc, se=self.se, clips=self.clips,
                     clip_own=self.clip_own, spacing_on=self.spacing_on, judge=self.judge,
+                    judge2=self.judge2, mclamped=self.mclamped,
                     settled=self.settled, sat=self.sat, sat_rule=self.sat_rule,
                     shift=self.shift, clamped=self.clamped)
 
@@ -493,7 +496,9 @@ class TrimPP:
         if hold:
             return n
         n["judge"] = 0
-        decided = 0
+        n["judge2"] = self.judge
+        # the means' clip, a register: from the searches as they stand, every cycle
+        n["mclamped"] = self._shift(dict(r, state=self.REST))[1]
         if self.state == self.IDLE:
             if en:
                 n.update(state=self.WAIT, sel=0, cyc=0)
@@ -509,7 +514,6 @@ class TrimPP:
         else:
             # the end of a slot: one decision a slice, for the searches of this SEL (the RTL
             # selects each search's next value, made ready for both, by its slice's DET bit)
-            decided = 1
             raw = tuple(self._dir(o + b) for o, b in zip(self.ones, det))
             dsign = 1 if self.duty_inv else -1      # DET = 1 in SEL 0: high time too long
             ssign = -1 if self.shift_inv else 1     # DET = 1 in SEL 2: phase k+1 too late
@@ -540,11 +544,12 @@ class TrimPP:
                     nxt = 0
             n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES, sel=nxt, cfg=cfg,
                      judge=2 if self.sel == 3 and self.cfg else 1)
-        if self.judge and not self.settled and not self.sat:
-            # one cycle after a decision, from the registers: clips, saturation, settled
+        if self.judge2 and not self.settled and not self.sat:
+            # two cycles after a decision, from the registers (the means' clip registered from
+            # the searches after it): clips, saturation, settled
             searches = self.da + self.db + self.sc + self.se
-            _, means_clamped = self._shift(dict(r, state=self.REST))
-            if self.judge == 2:
+            means_clamped = self.mclamped
+            if self.judge2 == 2:
                 past = all(l.step == 1 for l in self.sc + self.se)
                 n["clips"] = min(self.clips + 1, self.satn) if past and means_clamped else 0
             rules = (any(l.hits == self.satn for l in searches),
@@ -559,16 +564,18 @@ class TrimPP:
             n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
                      da=self._restart(self.da, self.duty_init), db=self._restart(self.db, self.duty_init),
                      sc=self._restart(self.sc, self.shift_init), se=self._restart(self.se, self.shift_init),
-                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, settled=0, sat=0, sat_rule=0)
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, settled=0, sat=0,
+                     sat_rule=0)
         if clr:
             n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
                      da=self.duty_init, db=self.duty_init, sc=self.shift_init, se=self.shift_init,
-                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, settled=0, sat=0, sat_rule=0)
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, settled=0, sat=0,
+                     sat_rule=0)
         # the shift codes' register: the next state's codes, from the searches as they stand
-        # before this edge's decision where one is taken (the next slot's own state did not
-        # decide; the spread means take a SEL 3 decision one cycle later)
+        # before this edge (the starts on a clear): at a decision the next slot's own state did
+        # not decide, and the spread means take a SEL 3 decision one cycle later
         c = dict(n)
-        if decided and not clr:
+        if not clr:
             c.update(sc=self.sc, se=self.se)
         n["shift"], n["clamped"] = self._shift(c)
         return n
@@ -595,7 +602,7 @@ class TrimPP:
         frozen state (a bench reads the other end of the final dither so). Not a state of the RTL."""
         if self.sat:
             raise ValueError("a saturated trim does not resume")
-        self.settled, self.state, self.sel, self.cyc, self.cfg, self.judge = 0, self.WAIT, 0, 0, 0, 0
+        self.settled, self.state, self.sel, self.cyc, self.cfg, self.judge, self.judge2 = 0, self.WAIT, 0, 0, 0, 0, 0
         self.ones = (0,) * N_PHASES
         for key in ("da", "db", "sc", "se"):
             setattr(self, key, tuple(replace(l, calm=0) for l in getattr(self, key)))

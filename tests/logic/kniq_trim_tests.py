@@ -67,7 +67,7 @@ def rtl_state(dut) -> dict:
     s = {"state": _u(dut.state_q), "sel": _u(dut.sel_q), "cyc": _u(dut.cyc_q), "cfg": _u(dut.cfg_q),
          "clips": _u(dut.clips_q), "spacing_on": _u(dut.spacing_on_q), "judge": _u(dut.judge_q),
          "settled": _u(dut.settled_q), "sat": _u(dut.sat_q), "sat_rule": _u(dut.sat_rule_q),
-         "clamped": _u(dut.clamped_q)}
+         "clamped": _u(dut.clamped_q), "judge2": _u(dut.judge2_q), "mclamped": _u(dut.means_clamped_q)}
     ones = _u(dut.ones_q)
     s["ones"] = tuple(_field(ones, k, OW) for k in range(N_PHASES))
     own = _u(dut.clip_own_q)
@@ -91,8 +91,9 @@ def rtl_state(dut) -> dict:
 
 def mirror_state(trim: TrimPP) -> dict:
     r = trim._registers()
-    s = {k: r[k] for k in ("state", "sel", "cyc", "cfg", "clips", "spacing_on", "judge", "settled",
-                           "sat", "sat_rule", "clamped", "ones", "clip_own", "shift")}
+    s = {k: r[k] for k in ("state", "sel", "cyc", "cfg", "clips", "spacing_on", "judge", "judge2",
+                           "settled", "sat", "sat_rule", "clamped", "mclamped", "ones", "clip_own",
+                           "shift")}
     for key in ("da", "db", "sc", "se"):
         s[key] = tuple((l.val, l.step, l.dir, l.calm, l.hits) for l in r[key])
     o = trim.outputs()
