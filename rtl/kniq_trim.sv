@@ -219,29 +219,34 @@ module kniq_trim import kniq_pkg::*; #(
   endfunction
 
   // the four shift codes from the phases' relative codes: centred, clipped; [4*SW] is the clip
+  // the four shift codes from the phases' relative codes (each within +-511): centred together
+  // on the middle code ((max + min) / 2, rounded down), clipped to the DAC's range; [4*SW] is
+  // the clip. Written for depth: the maximum and minimum as a tree of two levels, the middle code
+  // added by flipping bit SW-2 of y = p - c (a value of -64 to 63 is in range when its bits from
+  // SW-2 up are all equal), the clip from those bits.
+  localparam int unsigned CXW = 11;
+  typedef logic signed [CXW-1:0] cw_t;
   function automatic logic [4*SW:0] centre(wide_t p0, wide_t p1, wide_t p2, wide_t p3);
-    wide_t mx, mn, c, x;
-    wide_t p [4];
+    cw_t q [4];
+    cw_t mx01, mn01, mx23, mn23, mx, mn, c, y;
     logic [4*SW:0] out;
-    p[0] = p0; p[1] = p1; p[2] = p2; p[3] = p3;
-    mx = (p0 > p1) ? p0 : p1;
-    mx = (p2 > mx) ? p2 : mx;
-    mx = (p3 > mx) ? p3 : mx;
-    mn = (p0 < p1) ? p0 : p1;
-    mn = (p2 < mn) ? p2 : mn;
-    mn = (p3 < mn) ? p3 : mn;
+    q[0] = cw_t'(p0); q[1] = cw_t'(p1); q[2] = cw_t'(p2); q[3] = cw_t'(p3);
+    {mx01, mn01} = (q[0] > q[1]) ? {q[0], q[1]} : {q[1], q[0]};
+    {mx23, mn23} = (q[2] > q[3]) ? {q[2], q[3]} : {q[3], q[2]};
+    mx = (mx01 > mx23) ? mx01 : mx23;
+    mn = (mn01 < mn23) ? mn01 : mn23;
     c = (mx + mn) >>> 1;
     out = '0;
     for (int k = 0; k < 4; k++) begin
-      x = wide_t'(ShiftMid) + p[k] - c;
-      if (x < 0) begin
+      y = q[k] - c;
+      if (y[CXW-1] && !(&y[CXW-2:SW-1])) begin          // below -64: code 0
         out[k*SW +: SW] = '0;
         out[4*SW] = 1'b1;
-      end else if (x > wide_t'(ShiftTop)) begin
+      end else if (!y[CXW-1] && (|y[CXW-2:SW-1])) begin  // above 63: the top code
         out[k*SW +: SW] = SW'(ShiftTop);
         out[4*SW] = 1'b1;
       end else begin
-        out[k*SW +: SW] = x[SW-1:0];
+        out[k*SW +: SW] = {~y[SW-1], y[SW-2:0]};         // y + 64
       end
     end
     return out;
@@ -249,7 +254,7 @@ module kniq_trim import kniq_pkg::*; #(
 
   // own slot: the steps v of the three loops other than the break brk, summed from the phase
   // after it
-  function automatic logic [4*SW:0] broken_codes(wide_t v0, wide_t v1, wide_t v2, wide_t v3,
+  function automatic logic [4*XW-1:0] broken_pos(wide_t v0, wide_t v1, wide_t v2, wide_t v3,
                                                  logic [1:0] brk);
     wide_t v [4];
     wide_t p [4];
@@ -262,18 +267,23 @@ module kniq_trim import kniq_pkg::*; #(
     p[brk + 2'd3] = run;
     run = run + v[brk + 2'd3];
     p[brk] = run;
-    return centre(p[0], p[1], p[2], p[3]);
+    return {p[3], p[2], p[1], p[0]};
   endfunction
 
   // elsewhere: the means m with the closure error spread over the four spacings
-  function automatic logic [4*SW:0] spread_codes(wide_t m0, wide_t m1, wide_t m2, wide_t m3);
+  function automatic logic [4*XW-1:0] spread_pos(wide_t m0, wide_t m1, wide_t m2, wide_t m3);
     wide_t e, r1, r2, r3;
     e  = m0 + m1 + m2 + m3;
     r1 = m0;
     r2 = m0 + m1;
     r3 = m0 + m1 + m2;
-    return centre('0, round_quarter((r1 <<< 2) - e), round_quarter((r2 <<< 2) - (e <<< 1)),
-                  round_quarter((r3 <<< 2) - (e <<< 1) - e));
+    return {round_quarter((r3 <<< 2) - (e <<< 1) - e), round_quarter((r2 <<< 2) - (e <<< 1)),
+            round_quarter((r1 <<< 2) - e), wide_t'(0)};
+  endfunction
+
+  function automatic logic [4*SW:0] centre_pos(logic [4*XW-1:0] p);
+    return centre(wide_t'(p[0 +: XW]), wide_t'(p[XW +: XW]), wide_t'(p[2*XW +: XW]),
+                  wide_t'(p[3*XW +: XW]));
   endfunction
 
   // ---- registers ---------------------------------------------------------------------------
@@ -297,8 +307,10 @@ module kniq_trim import kniq_pkg::*; #(
   logic [CW-1:0] clips_q, clips_d;
   logic [3:0][CW-1:0] clip_own_q, clip_own_d;   // [2 cfg + chop state]
   logic spacing_on_q, spacing_on_d;
-  logic [1:0] judge_q, judge_d, judge2_q;
+  logic [1:0] judge_q, judge_d, judge2_q, judge3_q;
+  logic [1:0] frz_q, frz_d;
   logic means_clamped_q;
+  logic [4*XW-1:0] pos_q, pos_d, mpos_q, mpos_d;    // the shift codes' first stage
   logic settled_q, settled_d, sat_q, sat_d;
   logic [1:0] sat_rule_q, sat_rule_d;
   logic [3:0][SW-1:0] shift_q, shift_d;
@@ -412,13 +424,62 @@ module kniq_trim import kniq_pkg::*; #(
 
   // ---- the codes -----------------------------------------------------------------------------
 
-  // the means' shift codes from the registers (their clip flag registered for the judge)
-  logic [4*SW:0] means_now;
+  // the shift codes in two stages: first the phases' relative codes that the registers ask for
+  // (pos_q; in the last two count cycles of a slot the next slot's), then their centring and clip
+  // (shift_q, clamped_q); the means' relative codes (mpos_q) and their clip (means_clamped_q,
+  // for the judge) alike
+  logic [4*XW-1:0] means_pos;
+  logic [4*SW:0] shift_c, mclip_c;
   always_comb begin
-    means_now = spread_codes(round_half(f_val(sc[0]) + f_val(se[0])),
-                             round_half(f_val(sc[1]) + f_val(se[1])),
-                             round_half(f_val(sc[2]) + f_val(se[2])),
-                             round_half(f_val(sc[3]) + f_val(se[3])));
+    logic req_next, own, on_next;
+    logic [1:0] nsel;
+    logic ncfg;
+    wide_t db_next;
+    means_pos = spread_pos(round_half(f_val(sc[0]) + f_val(se[0])),
+                           round_half(f_val(sc[1]) + f_val(se[1])),
+                           round_half(f_val(sc[2]) + f_val(se[2])),
+                           round_half(f_val(sc[3]) + f_val(se[3])));
+    // the next slot, from the decision's parts that do not depend on det_i
+    on_next = spacing_on_q;
+    if (sel_q == 2'd1) begin
+      on_next = 1'b1;
+      for (int k = 0; k < 4; k++) begin
+        db_next = (f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k]);
+        if (f_step(da[k]) > wide_t'(TrimShiftStartStep) || db_next > wide_t'(TrimShiftStartStep)) begin
+          on_next = spacing_on_q;
+        end
+      end
+    end
+    ncfg = cfg_q;
+    unique case (sel_q)
+      2'd0:    nsel = 2'd1;
+      2'd1:    nsel = on_next ? 2'd2 : 2'd0;
+      2'd2:    nsel = 2'd3;
+      default: begin
+        nsel = cfg_q ? 2'd0 : 2'd2;
+        ncfg = ~cfg_q;
+      end
+    endcase
+    req_next = (state_q == StCount) && (cyc_q >= 5'(MeasCyclesP - 2));
+    if (req_next) begin
+      own = nsel[1];
+    end else begin
+      nsel = sel_q;
+      ncfg = cfg_q;
+      own  = (state_q == StWait || state_q == StCount) && !settled_q && !sat_q && sel_q[1];
+    end
+    if (own && !nsel[0]) begin
+      pos_d = broken_pos(f_val(sc[0]), f_val(sc[1]), f_val(sc[2]), f_val(sc[3]), ncfg ? BreakB : BreakA);
+    end else if (own) begin
+      pos_d = broken_pos(f_val(se[0]), f_val(se[1]), f_val(se[2]), f_val(se[3]), ncfg ? BreakB : BreakA);
+    end else begin
+      pos_d = means_pos;
+    end
+    mpos_d  = means_pos;
+    shift_c = centre_pos(pos_q);
+    mclip_c = centre_pos(mpos_q);
+    for (int k = 0; k < 4; k++) shift_d[k] = shift_c[k*SW +: SW];
+    clamped_d = shift_c[4*SW];
   end
 
   // the duty codes: combinational from the registers
@@ -448,6 +509,12 @@ module kniq_trim import kniq_pkg::*; #(
     spacing_on_d = spacing_on_q;
     judge_d      = 2'd0;
     settled_d    = settled_q;
+    frz_d        = frz_q;
+    if (frz_q != 2'd0) begin
+      // settled once the shift codes' two stages hold the means
+      frz_d     = frz_q - 2'd1;
+      settled_d = (frz_q == 2'd1);
+    end
     sat_d        = sat_q;
     sat_rule_d   = sat_rule_q;
     for (int k = 0; k < 4; k++) begin
@@ -480,7 +547,7 @@ module kniq_trim import kniq_pkg::*; #(
         end
       end
       StWait: begin
-        if (cyc_q >= 5'(wait_len) + 5'(sel_q == 2'd0 && spacing_on_q) - 5'd1) begin
+        if (cyc_q >= 5'(wait_len) + (sel_q == 2'd0 && spacing_on_q ? 5'd2 : 5'd0) - 5'd1) begin
           state_d = StCount;
           cyc_d   = '0;
           ones_d  = '0;
@@ -519,8 +586,8 @@ module kniq_trim import kniq_pkg::*; #(
 
     // two cycles after a decision, from the registers (the means' clip registered from the
     // searches after it): clips, saturation, settled
-    if (judge2_q != 2'd0 && !settled_q && !sat_q) begin
-      if (judge2_q == 2'd2) begin
+    if (judge3_q != 2'd0 && state_q != StRest && !settled_q && !sat_q) begin
+      if (judge3_q == 2'd2) begin
         clips_d = (spacing_done && means_clamped_q) ? sat_inc(clips_q, TrimSatDecisions) : '0;
       end
       rule_range = 1'b0;
@@ -550,7 +617,7 @@ module kniq_trim import kniq_pkg::*; #(
         cyc_d      = '0;
         ones_d     = '0;
       end else if (calm_all && clips_d == '0 && clip_own_q == '0 && !means_clamped_q) begin
-        settled_d  = 1'b1;
+        frz_d      = 2'd2;                 // settled once the codes' two stages hold the means
         state_d    = StRest;
         sel_d      = 2'(TrimRestSel);
         cyc_d      = '0;
@@ -568,6 +635,7 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_d   = '0;
       spacing_on_d = 1'b0;
       judge_d      = 2'd0;
+      frz_d        = 2'd0;
       settled_d    = 1'b0;
       sat_d        = 1'b0;
       sat_rule_d   = 2'd0;
@@ -586,34 +654,13 @@ module kniq_trim import kniq_pkg::*; #(
     end
   end
 
-  // the shift codes' register: the next state's codes, from the searches as they stand before
-  // this edge's decision where one is taken
-  always_comb begin
-    wide_t cv [4];
-    wide_t ce [4];
-    logic own_shift;
-    logic [1:0] brk;
-    logic [4*SW:0] codes;
-    own_shift = (state_d == StWait || state_d == StCount) && !settled_d && !sat_d && sel_d[1];
-    for (int k = 0; k < 4; k++) begin
-      // the searches as they stand before this edge (no path from det_i), the starts on clr_i
-      cv[k] = clr_i ? f_val(sc_init[k]) : f_val(sc[k]);
-      ce[k] = clr_i ? f_val(sc_init[k]) : f_val(se[k]);
-    end
-    brk = cfg_d ? BreakB : BreakA;
-    if (own_shift && !sel_d[0]) codes = broken_codes(cv[0], cv[1], cv[2], cv[3], brk);
-    else if (own_shift)         codes = broken_codes(ce[0], ce[1], ce[2], ce[3], brk);
-    else codes = spread_codes(round_half(cv[0] + ce[0]), round_half(cv[1] + ce[1]),
-                              round_half(cv[2] + ce[2]), round_half(cv[3] + ce[3]));
-    for (int k = 0; k < 4; k++) shift_d[k] = codes[k*SW +: SW];
-    clamped_d = codes[4*SW];
-  end
-
-  // the reset value of the shift codes: the spread means of the starts (a constant)
+  // the reset values of the shift codes' stages: the spread means of the starts (constants)
+  logic [4*XW-1:0] pos_rst;
   logic [4*SW:0] shift_rst;
   always_comb begin
-    shift_rst = spread_codes(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]),
-                             f_val(sc_init[3]));
+    pos_rst   = spread_pos(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]),
+                           f_val(sc_init[3]));
+    shift_rst = centre_pos(pos_rst);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -628,6 +675,10 @@ module kniq_trim import kniq_pkg::*; #(
       spacing_on_q <= 1'b0;
       judge_q      <= 2'd0;
       judge2_q     <= 2'd0;
+      judge3_q     <= 2'd0;
+      frz_q        <= 2'd0;
+      pos_q        <= pos_rst;
+      mpos_q       <= pos_rst;
       means_clamped_q <= shift_rst[4*SW];
       settled_q    <= 1'b0;
       sat_q        <= 1'b0;
@@ -658,7 +709,11 @@ module kniq_trim import kniq_pkg::*; #(
       spacing_on_q <= spacing_on_d;
       judge_q      <= judge_d;
       judge2_q     <= (!en_i || clr_i) ? 2'd0 : judge_q;
-      means_clamped_q <= means_now[4*SW];
+      judge3_q     <= (!en_i || clr_i) ? 2'd0 : judge2_q;
+      frz_q        <= frz_d;
+      pos_q        <= pos_d;
+      mpos_q       <= mpos_d;
+      means_clamped_q <= mclip_c[4*SW];
       settled_q    <= settled_d;
       sat_q        <= sat_d;
       sat_rule_q   <= sat_rule_d;

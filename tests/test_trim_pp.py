@@ -137,13 +137,13 @@ def test_schedule_duty_slots_first_then_all_four():
     assert sels[:2 * n] == [0, 1] * n
     assert sels[2 * n:2 * n + 12] == [2, 3, 2, 3, 0, 1] * 2
     # a slot is the wait and the count (the first one also holds the cycle out of IDLE); a SEL 0
-    # slot once the spacing slots run waits one cycle more (the spread means' codes take the SEL 3
-    # decision one cycle late)
+    # slot once the spacing slots run waits two cycles more (the spread means' codes take the SEL
+    # 3 decision two cycles late, through the shift codes' two stages)
     slot = trim.wait + trim.meas
     assert set(lengths[1:2 * n]) == {slot}
     after = list(zip(sels[2 * n:], lengths[2 * n:]))[:24]
     assert {l for s_, l in after if s_ != 0} == {slot}
-    assert {l for s_, l in after if s_ == 0} == {slot + 1}
+    assert {l for s_, l in after if s_ == 0} == {slot + 2}
 
 
 def test_hold_clear_and_enable():
@@ -163,8 +163,13 @@ def test_hold_clear_and_enable():
                            for l in before["da"])
     assert any(l.val != 0 for l in trim.da)
     trim.step((0, 0, 0, 0), clr=1)
-    assert trim.outputs().duty == (DMID,) * 4 and trim.outputs().shift == (SMID,) * 4
+    assert trim.outputs().duty == (DMID,) * 4
     assert all(l.val == 0 for l in trim.da + trim.db + trim.sc + trim.se)
+    # the shift codes follow through their two stages, two cycles later
+    trim.step((0, 0, 0, 0), en=0)
+    assert trim.outputs().shift != (SMID,) * 4
+    trim.step((0, 0, 0, 0), en=0)
+    assert trim.outputs().shift == (SMID,) * 4
 
 
 def test_frozen_after_settling():

@@ -24,7 +24,8 @@ def test_a_perfect_plant_settles_on_the_schedule(capsys):
     """No error, no offset: every seed alike; the duty searches' halvings down to
     TrimShiftStartStep (two slots a round while SEL 0/1 run alone), then the spacing searches'
     halvings to one LSB and their calm decision in rounds of six slots (SEL 0, 1, and 2, 3 in each
-    of the ring's two configurations) with the SEL 0 slot's extra cycle: within a round of that."""
+    of the ring's two configurations) with the SEL 0 slot's two extra cycles: within a round of
+    that."""
     args = ["--seeds", "3", "--duty-mean", "0", "--duty-sigma", "0", "--spacing-sigma", "0",
             "--duty-offset", "0", "--spacing-offset", "0"]
     assert trim_time.main(args) == 0
@@ -37,8 +38,9 @@ def test_a_perfect_plant_settles_on_the_schedule(capsys):
     slot = p.TrimWaitRate0 + p.TrimMeasCycles                  # the default RATE 0
     duty_alone = (p.TrimDutyStepInit // p.TrimShiftStartStep).bit_length() - 1
     spacing = p.TrimShiftStepInit.bit_length() + p.TrimSettleDecisions
-    expected = 2 * duty_alone * slot + spacing * (6 * slot + 1)
-    assert abs(med - expected) <= 6 * slot + 1, (med, expected)
+    round_ = 6 * slot + 2              # six slots and the SEL 0 slot's two extra wait cycles
+    expected = 2 * duty_alone * slot + spacing * round_
+    assert abs(med - expected) <= round_, (med, expected)
     assert "(at 2 GHz)" in out
 
 

@@ -302,15 +302,16 @@ class TrimPP:
 
     The ring. The four steps that the shift codes carry sum to zero round the ring, while the four
     searches' trips need not (each slice's trip has its own residual, and in one chop state the
-    chop's offset of every slice adds up). So in a spacing slot one loop, the ring's break
-    ``brk`` (3, 0, 1, 2, 3, ... a round), takes the remainder and makes no decision; the other
-    three drive their own steps exactly (running sums from the phase after the break, centred
-    together on the middle code), so that every search sees its own step and finds its own trip.
-    In every other slot and once settled the codes are the loops' means (each loop's two searches'
-    mean, rounded half to even: ``round_half``) with the ring's closure error (the means' sum E)
-    spread over the four spacings: phase k carries sum(m_0 .. m_k-1) - k E / 4, rounded half to
-    even (``round_quarter``), which leaves each spacing the least-squares share -E/4 in place of
-    the whole -E on one spacing.
+    chop's offset of every slice adds up). So a spacing slot drives one of two configurations
+    (``cfg``): A, spacing 3 takes the remainder and loops 0 to 2 decide; B, spacing 1 takes it and
+    loop 3 alone decides (BREAK_A, BREAK_B). The exact loops' steps are running sums from the phase
+    after the break, centred together on the middle code, so that every search sees its own step
+    and finds its own trip, each in one configuration only. In every other slot and once settled
+    the codes are the loops' means (each loop's two searches' mean, rounded half to even:
+    ``round_half``) with the ring's closure error (the means' sum E) spread over the four
+    spacings: phase k carries sum(m_0 .. m_k-1) - k E / 4, rounded half to even
+    (``round_quarter``), which leaves each spacing the least-squares share -E/4 in place of the
+    whole -E on one spacing.
 
     Direction (TrimDutyInvert = TrimShiftInvert = 0): DET = 1 in SEL 0 lowers da (a shorter high
     time), in SEL 1 raises db; DET = 1 in SEL 2 raises sc (phase k+1 earlier: the spacing into it
@@ -318,19 +319,23 @@ class TrimPP:
 
     Schedule: slots of a wait (TrimWaitRate<r> cycles at RATE r: the slices settle in ns, so at a
     lower rate fewer CKL cycles) and TrimMeasCycles of counting; SEL 0 and 1 alone until every duty
-    search's step is TrimShiftStartStep or less, then SEL 0, 1, 2, 3. The codes are registers that
-    follow the state one cycle later (so the wait is counted from the codes' change), and the
-    clip, saturation and settled flags are judged from the registers two cycles after a decision
-    (``judge``, ``judge2``; the means' clip ``mclamped`` a register of its own), within the wait. Once settled the codes are frozen at the means and the trim rests
-    in SEL TrimRestSel (state REST). No drift is judged at frozen codes; the trim runs again from
-    the sequencer (clr, or en low and high).
+    search's step is TrimShiftStartStep or less, then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3 in
+    B. The duty codes follow the registers at once; the shift codes are a register loaded with the
+    next state's codes from the searches as they stand before the edge, so that the spread means
+    take a SEL 3 decision one cycle late and a SEL 0 slot after the spacing slots waits one cycle
+    more. The clip, saturation and settled flags are judged from the registers two cycles after a
+    decision (``judge``, ``judge2``; the means' clip ``mclamped`` a register of its own), within
+    the wait. Once settled the codes are frozen at the means and the trim rests in SEL TrimRestSel
+    (state REST). No drift is judged at frozen codes; the trim runs again from the sequencer (clr,
+    or en low and high).
 
     Saturation (sat, the calibration's failure; sticky until clr or en low; the schedule then
     stops in REST, the codes at the means), each counted in decisions in a row up to
     TrimSatDecisions; sat_rule gives the first that fired (the lowest number where two fire in the
     same cycle): 1, a search cut short by its own code range (search_step's hits); 2, a spacing
-    state's decisions taken on codes that had to be clipped to the shift DAC's range
-    (``clip_own``, counted once all four of that state's searches are down to one LSB); 3, the
+    state's decisions in one configuration taken on codes that had to be clipped to the shift
+    DAC's range (``clip_own[2 cfg + state]``, counted once all four of that state's searches are
+    down to one LSB); 3, the
     loops' means needing a shift code outside the range (``clips``, once a round after the
     successive approximation). While a clip stands the trim does not settle.
     """
@@ -348,8 +353,9 @@ class TrimPP:
             wait = (wait,) * 4
         self.waits = tuple(int(w) for w in wait)
         self.meas = p.TrimMeasCycles if meas is None else meas
-        if len(self.waits) != 4 or min(self.waits) < 1 or self.meas < 1:
-            raise ValueError("the trim's wait (one a rate) and count windows must be one cycle or more")
+        if len(self.waits) != 4 or min(self.waits) < 1 or self.meas < 2:
+            raise ValueError("the trim's wait (one a rate) must be one cycle or more and its count "
+                             "two or more (the shift codes' two stages start in the count's last two)")
         self.rate = p.RateReset if rate is None else rate
         if self.rate not in (0, 1, 2, 3):
             raise ValueError(f"RATE must be 0 to 3: {self.rate!r}")
@@ -381,15 +387,17 @@ class TrimPP:
         self.clips = self.spacing_on = self.settled = self.sat = self.sat_rule = self.judge = 0
         self.judge2 = 0
         self.clip_own = (0, 0, 0, 0)
-        self.shift, self.clamped, self.mclamped = (self.shift_mid,) * N_PHASES, 0, 0
-        self.shift, self.clamped = self._shift(self._registers())
-        self.mclamped = self._shift(dict(self._registers(), state=self.REST))[1]
+        self.pos = self.mpos = tuple(self._means_pos(dict(da=self.da, db=self.db, sc=self.sc, se=self.se)))
+        self.shift, self.clamped = self._centre(self.pos)
+        self.mclamped = self._centre(self.mpos)[1]
+        self.judge3 = self.frz = 0
 
     def _registers(self) -> dict:
         return dict(state=self.state, sel=self.sel, cyc=self.cyc, cfg=self.cfg, ones=self.ones,
                     da=self.da, db=self.db, sc=self.sc, se=self.se, clips=self.clips,
                     clip_own=self.clip_own, spacing_on=self.spacing_on, judge=self.judge,
-                    judge2=self.judge2, mclamped=self.mclamped,
+                    judge2=self.judge2, judge3=self.judge3, frz=self.frz, mclamped=self.mclamped, pos=self.pos,
+                    mpos=self.mpos,
                     settled=self.settled, sat=self.sat, sat_rule=self.sat_rule,
                     shift=self.shift, clamped=self.clamped)
 
@@ -412,7 +420,7 @@ class TrimPP:
     def round_cycles(self) -> int:
         """CKL cycles of one round once the spacing slots run: SEL 0, 1, 2 and 3 in A, 2 and 3 in
         B, each a slot, and the SEL 0 slot's extra wait cycle."""
-        return 6 * self.slot_cycles + 1
+        return 6 * self.slot_cycles + 2
 
     # ---- a decision and the codes ---------------------------------------------------------
 
@@ -467,13 +475,39 @@ class TrimPP:
             return tuple(self.duty_mid + l.val for l in r["da" if r["sel"] == 0 else "db"])
         return tuple(self.duty_mid + self._mean(a, b) for a, b in zip(r["da"], r["db"]))
 
-    def _shift(self, r) -> tuple[tuple[int, ...], int]:
-        """(shift codes, clamped) that registers r call for: in a spacing search's own slot the
-        broken ring's sums of its state's values, else the spread means."""
-        if r["state"] in (self.WAIT, self.COUNT) and not r["settled"] and not r["sat"] and r["sel"] in (2, 3):
-            return self._centre(self._broken([l.val for l in r["sc" if r["sel"] == 2 else "se"]],
-                                             BREAK_B if r["cfg"] else BREAK_A))
-        return self._centre(self._spread([self._mean(a, b) for a, b in zip(r["sc"], r["se"])]))
+    def _means_pos(self, r) -> list[int]:
+        """The phases' relative codes of the loops' means in registers r (the spread)."""
+        return self._spread([self._mean(a, b) for a, b in zip(r["sc"], r["se"])])
+
+    def _next_slot(self, r) -> tuple[int, int]:
+        """(SEL, configuration) of the slot after the one that registers r are in (from its
+        decision's parts that do not depend on DET: the steps, so spacing_on)."""
+        sel, cfg = r["sel"], r["cfg"]
+        if sel == 3:
+            return (0, 0) if cfg else (2, 1)
+        if sel == 2:
+            return 3, cfg
+        if sel == 1:
+            steps = [l.step for l in r["da"]] + [l.step >> 1 if l.step > 1 else l.step for l in r["db"]]
+            on = r["spacing_on"] or all(x <= self.shift_start for x in steps)
+            return (2, cfg) if on else (0, cfg)
+        return 1, cfg
+
+    def _pos(self, r) -> list[int]:
+        """The phases' relative codes that registers r ask of the shift codes' first stage: in
+        the last two count cycles of a slot the next slot's, else the present slot's; in a
+        spacing search's own slot the broken ring's sums of its state's values, else the spread
+        means (the second stage centres and clips them one cycle later)."""
+        if r["state"] == self.COUNT and r["cyc"] >= self.meas - 2:
+            sel, cfg = self._next_slot(r)
+            own = sel in (2, 3)
+        else:
+            sel, cfg = r["sel"], r["cfg"]
+            own = (r["state"] in (self.WAIT, self.COUNT) and not r["settled"] and not r["sat"]
+                   and sel in (2, 3))
+        if own:
+            return self._broken([l.val for l in r["sc" if sel == 2 else "se"]], BREAK_B if cfg else BREAK_A)
+        return self._means_pos(r)
 
     @staticmethod
     def _restart(loops, init) -> tuple[Loop, ...]:
@@ -482,9 +516,10 @@ class TrimPP:
     # ---- one rising edge --------------------------------------------------------------------
 
     def slot_wait(self, sel: int, spacing_on: int) -> int:
-        """WAIT cycles of a slot of SEL sel: the rate's wait, and one more in a SEL 0 slot after
-        a SEL 3 decision (the spread means' shift codes take that decision one cycle late)."""
-        return self.wait + (1 if sel == 0 and spacing_on else 0)
+        """WAIT cycles of a slot of SEL sel: the rate's wait, and two more in a SEL 0 slot after
+        a SEL 3 decision (the spread means' shift codes take that decision two cycles late, through
+        the codes' two stages)."""
+        return self.wait + (2 if sel == 0 and spacing_on else 0)
 
     def next(self, clr: int, en: int, hold: int, det) -> dict:
         """Next register values at the rising edge, from DET[3:0] (a sequence of four bits)."""
@@ -496,9 +531,13 @@ class TrimPP:
         if hold:
             return n
         n["judge"] = 0
-        n["judge2"] = self.judge
-        # the means' clip, a register: from the searches as they stand, every cycle
-        n["mclamped"] = self._shift(dict(r, state=self.REST))[1]
+        n["judge2"], n["judge3"] = self.judge, self.judge2
+        # the shift codes in two stages: the relative codes the registers ask for, then their
+        # centring and clip; the means' relative codes and their clip (for the judge) alike
+        n["pos"] = tuple(self._pos(r))
+        n["shift"], n["clamped"] = self._centre(self.pos)
+        n["mpos"] = tuple(self._means_pos(r))
+        n["mclamped"] = self._centre(self.mpos)[1]
         if self.state == self.IDLE:
             if en:
                 n.update(state=self.WAIT, sel=0, cyc=0)
@@ -544,12 +583,16 @@ class TrimPP:
                     nxt = 0
             n.update(state=self.WAIT, cyc=0, ones=(0,) * N_PHASES, sel=nxt, cfg=cfg,
                      judge=2 if self.sel == 3 and self.cfg else 1)
-        if self.judge2 and not self.settled and not self.sat:
-            # two cycles after a decision, from the registers (the means' clip registered from
-            # the searches after it): clips, saturation, settled
+        if self.frz:
+            # settled once the shift codes' two stages hold the means
+            n["frz"] = self.frz - 1
+            n["settled"] = int(self.frz == 1)
+        if self.judge3 and self.state != self.REST and not self.settled and not self.sat:
+            # three cycles after a decision, from the registers (the means' clip of the searches
+            # after it, through its two stages): clips, saturation, settled
             searches = self.da + self.db + self.sc + self.se
             means_clamped = self.mclamped
-            if self.judge2 == 2:
+            if self.judge3 == 2:
                 past = all(l.step == 1 for l in self.sc + self.se)
                 n["clips"] = min(self.clips + 1, self.satn) if past and means_clamped else 0
             rules = (any(l.hits == self.satn for l in searches),
@@ -559,25 +602,18 @@ class TrimPP:
                          sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
             elif (all(l.calm == self.settle for l in searches) and n["clips"] == 0
                   and self.clip_own == (0, 0, 0, 0) and not means_clamped):
-                n.update(settled=1, state=self.REST, sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
+                n.update(frz=2, state=self.REST, sel=self.rest_sel, cyc=0, ones=(0,) * N_PHASES)
         if not en:
             n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
                      da=self._restart(self.da, self.duty_init), db=self._restart(self.db, self.duty_init),
                      sc=self._restart(self.sc, self.shift_init), se=self._restart(self.se, self.shift_init),
-                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, settled=0, sat=0,
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, judge3=0, frz=0, settled=0, sat=0,
                      sat_rule=0)
         if clr:
             n.update(state=self.IDLE, sel=0, cyc=0, cfg=0, ones=(0,) * N_PHASES,
                      da=self.duty_init, db=self.duty_init, sc=self.shift_init, se=self.shift_init,
-                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, settled=0, sat=0,
+                     clips=0, clip_own=(0, 0, 0, 0), spacing_on=0, judge=0, judge2=0, judge3=0, frz=0, settled=0, sat=0,
                      sat_rule=0)
-        # the shift codes' register: the next state's codes, from the searches as they stand
-        # before this edge (the starts on a clear): at a decision the next slot's own state did
-        # not decide, and the spread means take a SEL 3 decision one cycle later
-        c = dict(n)
-        if not clr:
-            c.update(sc=self.sc, se=self.se)
-        n["shift"], n["clamped"] = self._shift(c)
         return n
 
     def step(self, det, clr: int = 0, en: int = 1, hold: int = 0) -> None:
@@ -594,7 +630,7 @@ class TrimPP:
     def mean_codes(self) -> tuple[tuple[int, ...], tuple[int, ...]]:
         """(duty codes, shift codes) of the loops' present means (what REST drives)."""
         r = dict(self._registers(), state=self.REST)
-        return self._duty(r), self._shift(r)[0]
+        return self._duty(r), self._centre(self._means_pos(r))[0]
 
     def resume(self) -> None:
         """Leave the rest and run the schedule again from SEL 0 with every search where it stands
@@ -602,7 +638,8 @@ class TrimPP:
         frozen state (a bench reads the other end of the final dither so). Not a state of the RTL."""
         if self.sat:
             raise ValueError("a saturated trim does not resume")
-        self.settled, self.state, self.sel, self.cyc, self.cfg, self.judge, self.judge2 = 0, self.WAIT, 0, 0, 0, 0, 0
+        self.settled, self.state, self.sel, self.cyc, self.cfg = 0, self.WAIT, 0, 0, 0
+        self.judge = self.judge2 = self.judge3 = 0
         self.ones = (0,) * N_PHASES
         for key in ("da", "db", "sc", "se"):
             setattr(self, key, tuple(replace(l, calm=0) for l in getattr(self, key)))

@@ -37,6 +37,7 @@ P = load()
 DW, SW = P.TrimDutyBits, P.TrimShiftBits
 CW = max(P.TrimSettleDecisions, P.TrimSatDecisions).bit_length()
 OW = P.TrimMeasCycles.bit_length()
+XW = 12                 # kniq_trim's internal width (its localparam XW)
 PS = 1e-12
 T = 250 * PS
 MAX_REPORTS = 8
@@ -67,7 +68,11 @@ def rtl_state(dut) -> dict:
     s = {"state": _u(dut.state_q), "sel": _u(dut.sel_q), "cyc": _u(dut.cyc_q), "cfg": _u(dut.cfg_q),
          "clips": _u(dut.clips_q), "spacing_on": _u(dut.spacing_on_q), "judge": _u(dut.judge_q),
          "settled": _u(dut.settled_q), "sat": _u(dut.sat_q), "sat_rule": _u(dut.sat_rule_q),
-         "clamped": _u(dut.clamped_q), "judge2": _u(dut.judge2_q), "mclamped": _u(dut.means_clamped_q)}
+         "clamped": _u(dut.clamped_q), "judge2": _u(dut.judge2_q), "judge3": _u(dut.judge3_q),
+         "frz": _u(dut.frz_q), "mclamped": _u(dut.means_clamped_q)}
+    for key, sig in (("pos", dut.pos_q), ("mpos", dut.mpos_q)):
+        vec = _u(sig)
+        s[key] = tuple(_signed(_field(vec, k, XW), XW) for k in range(N_PHASES))
     ones = _u(dut.ones_q)
     s["ones"] = tuple(_field(ones, k, OW) for k in range(N_PHASES))
     own = _u(dut.clip_own_q)
@@ -92,8 +97,8 @@ def rtl_state(dut) -> dict:
 def mirror_state(trim: TrimPP) -> dict:
     r = trim._registers()
     s = {k: r[k] for k in ("state", "sel", "cyc", "cfg", "clips", "spacing_on", "judge", "judge2",
-                           "settled", "sat", "sat_rule", "clamped", "mclamped", "ones", "clip_own",
-                           "shift")}
+                           "judge3", "frz", "settled", "sat", "sat_rule", "clamped", "mclamped",
+                           "ones", "clip_own", "shift", "pos", "mpos")}
     for key in ("da", "db", "sc", "se"):
         s[key] = tuple((l.val, l.step, l.dir, l.calm, l.hits) for l in r[key])
     o = trim.outputs()
