@@ -941,7 +941,8 @@ moves over every code, each slice's four trip points).
 - **Schedule.** Slots of a wait and a 2-cycle count. The wait is chosen by RATE: the slices settle
   in about 8 ns, so 3 cycles at RATE 0 and 1 and 4 at RATE 2 and 3 (at least 8 ns at the highest
   input of each band: 9.6, 8.0, 9.1, 8.0 ns; 12 ns at 2 GHz), counted from the codes' change; a
-  SEL 0 slot after the spacing slots waits one cycle more. SEL 0 and 1 alone until every duty
+  SEL 0 slot after the spacing slots waits two cycles more (the shift codes' two stages take the
+  SEL 3 decision into the spread means two cycles late). SEL 0 and 1 alone until every duty
   search has come down to 4 LSBs (five decisions), then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3
   in B (six slots): while the duty searches still take large steps, the XOR reads half of each
   step as a spacing error and would mislead the spacing searches.
@@ -964,15 +965,18 @@ moves over every code, each slice's four trip points).
 
 **The RTL** (rtl/kniq_trim.sv; lowRISC style). Each search's next value is made ready for both
 values of its slice's bit and chosen by that bit (a 2:1 multiplexer after DET, which arrives up to
-40 % into the cycle); the shift codes are a register loaded with the next state's codes from the
-searches as they stand before that edge's decision; the duty codes are combinational from the
-registers (an add and a multiplexer); the clip, saturation and settled flags are judged from the
-registers one cycle after a decision, inside the wait. No multiplier: shifts and adds. Yosys
+40 % into the cycle); the shift codes come from the searches' registers in two register stages
+(the phases' relative codes, asked for the next slot in a slot's last two count cycles; then
+their centring and clip), so no path runs from DET into the ring's arithmetic; the duty codes are
+combinational from the registers (an add and a multiplexer); the clip, saturation and settled
+flags are judged from the registers three cycles after a decision (the means' clip through the
+same two stages), inside the wait, and settled rises two cycles after the rest begins, when the
+shift codes hold the means. Timing: TIMING_HERE No multiplier: shifts and adds. Yosys
 (`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 7029 generic cells (Yosys's own gates, before any mapping to the kit), of which 356 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
 unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
 cocotb 2.1 on Icarus, run by tests/test_trim_rtl.py) compares every port and every state register
-with TrimPP every cycle: 8 of 8 cases pass, 21,164 cycles, none differs (plants of straight-line
+with TrimPP every cycle: 8 of 8 cases pass, 21,252 cycles, none differs (plants of straight-line
 DACs at RATE 0 and 3 to settled, in the rest, cleared, with holds and en low; bench act's measured
 table at tt with the chop's offset; three random DET streams of fixed seeds with holds, clears and
 en low, one at the rails, which saturates by range; an own-slot clip, rule 2; an asynchronous
@@ -988,12 +992,12 @@ over 8):
 
 | DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | CKL cycles | At 2 GHz (us) |
 |---|---|---|---|---|
-| 0.30 / 0.25 ps | 200 of 200 | 62.0 / 74.4 / 93.0 | 310 / 372 / 465 | 1.24 / 1.49 / 1.86 |
-| 0.175 / 0.36 ps (the cells at tt, bench act at commit 8f33fe1) | 200 of 200 | 57.8 / 67.2 / 73.4 | 289 / 336 / 367 | 1.16 / 1.34 / 1.47 |
+| 0.30 / 0.25 ps | 200 of 200 | 64.4 / 77.2 / 96.4 | 322 / 386 / 482 | 1.29 / 1.54 / 1.93 |
+| 0.175 / 0.36 ps (the cells at tt, bench act at commit 8f33fe1) | 200 of 200 | 60.0 / 69.8 / 76.2 | 300 / 349 / 381 | 1.20 / 1.40 / 1.52 |
 
 Before commit 5ffb9e4 (three spacing loops, 8-cycle slots): 47.1 / 55.1 / 68.1 and 44.1 / 48.1 /
 55.1 slots, 1.51 / 1.76 / 2.18 and 1.41 / 1.54 / 1.76 us. At RATE 3 (6-cycle slots) the first row
-takes 370 / 444 / 555 cycles, 1.11 us at 4 GHz for the largest.
+takes 382 / 458 / 572 cycles, 1.14 us at 4 GHz for the largest.
 
 On the shift DAC's measured tables (model: `python3 scripts/trim_time.py --corners` at commit
 5ffb9e4): bench act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20
@@ -1006,12 +1010,12 @@ offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB o
 
 | Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) | Trim (median / p90 / slowest): CKL cycles; us at 2 GHz |
 |---|---|---|---|---|---|
-| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 198 | 0 | 2 (seeds 33, 177) | 310 / 372 / 512; 1.24 / 1.49 / 2.05 |
-| kniq_sdac at tt_0.70V_25C | -7.3 ps | 194 | 0 | 6 (44, 53, 77, 79, 160, 195) | 310 / 372 / 537; 1.24 / 1.49 / 2.15 |
-| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (6, 82, 122, 173, 185) | 315 / 481 / 594; 1.26 / 1.92 / 2.38 |
-| kniq_sdac at ss_0.665V_100C | -7.3 ps | 196 | 0 | 4 (3, 49, 137, 138) | 315 / 465 / 605; 1.26 / 1.86 / 2.42 |
-| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (37, 96, 100, 102, 125, 131, 143, 195) | 341 / 548 / 610; 1.36 / 2.19 / 2.44 |
-| kniq_sdac at ff_0.735V_0C | -7.3 ps | 195 | 0 | 5 (31, 36, 166, 187, 196) | 341 / 553 / 687; 1.36 / 2.21 / 2.75 |
+| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 198 | 0 | 2 (seeds 33, 177) | 322 / 386 / 531; 1.29 / 1.54 / 2.12 |
+| kniq_sdac at tt_0.70V_25C | -7.3 ps | 194 | 0 | 6 (44, 53, 77, 79, 160, 195) | 322 / 386 / 556; 1.29 / 1.54 / 2.22 |
+| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (6, 82, 122, 173, 185) | 327 / 499 / 615; 1.31 / 2.00 / 2.46 |
+| kniq_sdac at ss_0.665V_100C | -7.3 ps | 196 | 0 | 4 (3, 49, 137, 138) | 327 / 482 / 627; 1.31 / 1.93 / 2.51 |
+| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (37, 96, 100, 102, 125, 131, 143, 195) | 354 / 568 / 632; 1.42 / 2.27 / 2.53 |
+| kniq_sdac at ff_0.735V_0C | -7.3 ps | 195 | 0 | 5 (31, 36, 166, 187, 196) | 354 / 573 / 711; 1.42 / 2.29 / 2.84 |
 
 Before commit 5ffb9e4 the same plants settled 200 / 198 (tt), 195 / 189 (ss), 192 / 196 (ff),
 the slowest in 76.1, 80.1 and 98.1 slots of 8 cycles (2.44, 2.56, 3.14 us). The plants that do
@@ -1024,9 +1028,9 @@ short of a trip in the table's compressed end; what was tried against it is in d
 What it means for the cold start (a calculation, not a run of the logic's mirror in kniq_ctrl):
 before the trim the sequence takes about 218 CKL cycles (the two-pass band search, the bias wait
 and the lock; 0.87 us at 2 GHz). With the trim's cycles above, the median plant of the measured
-tables ends at 218 + 310 to 341 cycles, 2.1 to 2.2 us at 2 GHz, within the specification's 3 us;
-the p90 at 2.4 / 2.8 / 3.1 us (tt / ss / ff) and the slowest at 3.0 / 3.3 / 3.6 us do not meet
-it. The logic's mirror with the per-phase trim in kniq_ctrl, and the cold start from it, are not
+tables ends at 218 + 322 to 354 cycles, 2.2 to 2.3 us at 2 GHz, within the specification's 3 us;
+the p90 at 2.4 / 2.9 / 3.2 us (tt / ss / ff) meets it at tt and ss, the slowest at 3.1 / 3.4 /
+3.7 us at no corner. The logic's mirror with the per-phase trim in kniq_ctrl, and the cold start from it, are not
 built.
 
 ## Benches quad and duty on the per-phase trim
@@ -2098,7 +2102,7 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   through the OpenROAD flow (its slack at the 2.0 ns clock not known).
 - Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
   pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
-  act's measured shift DAC tables 2.1 to 2.2 us at 2 GHz, the slowest 3.0 / 3.3 / 3.6 us at tt / ss
+  act's measured shift DAC tables 2.2 to 2.3 us at 2 GHz, the slowest 3.1 / 3.4 / 3.7 us at tt / ss
   / ff against 3 us (section "Per-phase trim: the algorithm").
 - Start-up at 40 to 60 % input: the band search aims at half a period whatever the duty (both
   PFDs' EARLY); bench logic's 24 cold starts at 40, 45, 55 and 60 % at 2 and 4 GHz end done in 12

@@ -75,11 +75,12 @@ corner, slowest plant in CKL cycles (and us at 2 GHz):
 | Before (three loops, wait 4, count 4, two calm decisions; 8-cycle slots) | 609 (2.44) | 641 (2.56) | 785 (3.14) |
 | Four loops in A and B, wait 3 at RATE 0, count 4, two calm | 788 (3.15) | 882 (3.53) | 996 (3.98) |
 | the same, count 2 | 568 (2.27) | 636 (2.54) | 718 (2.87) |
-| the same, one calm decision (as landed) | 537 (2.15) | 605 (2.42) | 687 (2.75) |
+| the same, one calm decision | 537 (2.15) | 605 (2.42) | 687 (2.75) |
+| the same, the shift codes in two register stages (as landed: two more wait cycles a round) | 556 (2.22) | 627 (2.51) | 711 (2.84) |
 
-As landed, median / p90 / slowest: tt 310 / 372 / 537 cycles (1.24 / 1.49 / 2.15 us), ss 315 /
-481 / 605 (1.26 / 1.92 / 2.42 us), ff 341 / 553 / 687 (1.36 / 2.21 / 2.75 us); in slots of 5
-cycles 62.0 / 74.4 / 107.4, 63.0 / 96.2 / 121.0, 68.2 / 110.6 / 137.4. Before, median / p90 /
+As landed, median / p90 / slowest: tt 322 / 386 / 556 cycles (1.29 / 1.54 / 2.22 us), ss 327 /
+499 / 627 (1.31 / 2.00 / 2.51 us), ff 354 / 573 / 711 (1.42 / 2.29 / 2.84 us); in slots of 5
+cycles 64.4 / 77.2 / 111.2, 65.4 / 99.8 / 125.4, 70.8 / 114.6 / 142.2. Before, median / p90 /
 slowest in 8-cycle slots: tt 48.1 / 61.1 / 76.1, ss 48.1 / 69.1 / 80.1, ff 53.1 / 79.1 / 98.1.
 At RATE 3 (4 GHz) a slot is 6 cycles.
 
@@ -87,8 +88,8 @@ At RATE 3 (4 GHz) a slot is 6 cycles.
   (counted from the codes' change, the comparator's decision at the wait's last edge) is the
   cycles that cover 8 ns at the highest input of each RATE band: 3 at RATE 0 and 1 (9.6 and 8.0 ns
   at 2.5 and 3.0 GHz), 4 at RATE 2 and 3 (9.1 and 8.0 ns). At 2 GHz 3 cycles are 12 ns. The SEL 0
-  slot after the spacing slots waits one cycle more: the spread means' shift codes take the SEL 3
-  decision one cycle late (they are a register loaded from the searches before the decision).
+  slot after the spacing slots waits two cycles more: the spread means' shift codes take the SEL
+  3 decision two cycles late (the codes' two register stages, from the searches' registers).
 - The count, 4 -> 2 cycles: two ones or two zeros decide, one of each is a dead-band (calm)
   decision. The comparator's noise (an estimate, 0.07 ps a decision in the spacing modes, 0.12
   ps in the duty modes) is under an LSB, so the longer vote only mattered within about 0.2 ps of
@@ -96,11 +97,11 @@ At RATE 3 (4 GHz) a slot is 6 cycles.
 - One calm decision (TrimSettleDecisions 2 -> 1): a search is calm after one reversal at one LSB
   or one dead-band decision; the residuals above are with it.
 
-The median cold start is about 218 + 341 = 559 cycles (2.2 us at 2 GHz, a calculation with the
-pre-trim budget's 218 cycles), within 3 us. The slowest plants are not: 218 + 687 = 905 cycles,
-3.6 us at ff, 3.3 us at ss, 3.0 us at tt (755 cycles, 3.02 us): the specification's 3 us is
-missed by the slowest plant at every corner, and the aim of 2.7 us with it. The p90 in all is
-2.4 / 2.8 / 3.1 us (tt / ss / ff): within 3 us at tt and ss, within 2.7 us at tt only. The tail is
+The median cold start is about 218 + 354 = 572 cycles (2.3 us at 2 GHz, a calculation with the
+pre-trim budget's 218 cycles), within 3 us. The slowest plants are not: 218 + 711 = 929 cycles,
+3.7 us at ff, 3.4 us at ss, 3.1 us at tt: the specification's 3 us is missed by the slowest plant
+at every corner, and the aim of 2.7 us with it. The p90 in all is 2.4 / 2.9 / 3.2 us (tt / ss /
+ff): within 3 us at tt and ss, within 2.7 us at tt only. The tail is
 plants whose searches end their successive approximation short of a trip that lies in the shift
 DAC's compressed end (at ff bench act's table spans +16.4 / -27.0 ps): they walk one LSB a round.
 The fourth loop's two extra slots a round cost about 20 % at the median against three loops on
@@ -110,13 +111,21 @@ the same constants. What was tried to shorten the tail and did not settle is in 
 **The RTL.** rtl/kniq_trim.sv: ports of the interface contract; WaitCyclesP is four 4-bit waits
 (one a RATE), the other parameters as the contract. The searches' next values are made ready for
 both values of their slice's bit and chosen by it; the shift codes are a register, the duty codes
-combinational from the registers (an add and a mux); the flags are judged one cycle after a
-decision. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
+combinational from the registers (an add and a mux); the shift codes come from the searches'
+registers in two register stages (the phases' relative codes, then their centring and clip), so
+no path runs from DET into the ring's arithmetic; the flags are judged three cycles after a
+decision, and settled rises two cycles into the rest, when the shift codes hold the means.
+Scratch syntheses and floorplans (the flow's slow Liberty, wire-load estimate, 2.0 ns clock,
+kniq_ctrl's constraints): the first version, one stage fed from the next state, -2.18 ns at the
+clip flag's register, the worst path from clr_i (800 ps of input delay) through the spread and the
+centring; with no path from DET and the flags judged from registers, still one stage fed through
+clr_i's choice of the starts, -2.25 ns (again from clr_i); in two stages from the registers alone
+-0.64 ns at the second stage (the centring); see the datasheet for the landed centring. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
 tests/test_trim_rtl.py: every port and every state register compared every cycle against TrimPP
 on eight cases (straight-line plants at RATE 0 and 3 with a clear, holds and en low; bench act's
 measured table at tt with the chop's offset; three random DET streams of fixed seeds with holds,
 clears and en low, one at the rails; an own-slot clip, rule 2; an asynchronous reset in a run):
-8 of 8 pass, 21,164 cycles compared, none differs (80 s). By hand, once, on a copy of the tree with round_half's
+8 of 8 pass, 21,252 cycles compared, none differs (40 to 80 s). By hand, once, on a copy of the tree with round_half's
 tie sent to the odd value: 5 of 8 cases failed with cycles differing (9 of 1121, 103 of 467, 2 of
 282, 3544 of 6004, 3328 of 6004 cycles). Yosys (`read_slang`, `synth -top kniq_trim`): no latch,
 7029 generic cells (Yosys's own gates) of which 356 flip-flops, with the landed 12-bit internal
