@@ -228,17 +228,20 @@ module kniq_trim import kniq_pkg::*; #(
   typedef logic signed [CXW-1:0] cw_t;
   function automatic logic [4*SW:0] centre(wide_t p0, wide_t p1, wide_t p2, wide_t p3);
     cw_t q [4];
-    cw_t mx01, mn01, mx23, mn23, mx, mn, c, y;
+    cw_t mx01, mn01, mx23, mn23, mx, mn, s2, y;
+    logic signed [CXW:0] y2;
     logic [4*SW:0] out;
     q[0] = cw_t'(p0); q[1] = cw_t'(p1); q[2] = cw_t'(p2); q[3] = cw_t'(p3);
     {mx01, mn01} = (q[0] > q[1]) ? {q[0], q[1]} : {q[1], q[0]};
     {mx23, mn23} = (q[2] > q[3]) ? {q[2], q[3]} : {q[3], q[2]};
     mx = (mx01 > mx23) ? mx01 : mx23;
     mn = (mn01 < mn23) ? mn01 : mn23;
-    c = (mx + mn) >>> 1;
+    s2 = mx + mn;
     out = '0;
     for (int k = 0; k < 4; k++) begin
-      y = q[k] - c;
+      // y = q - floor((mx + mn) / 2), as one sum: (2 q - (mx + mn) + 1) / 2 rounded down
+      y2 = {q[k], 1'b1} - {s2[CXW-1], s2};
+      y  = y2[CXW:1];
       if (y[CXW-1] && !(&y[CXW-2:SW-1])) begin          // below -64: code 0
         out[k*SW +: SW] = '0;
         out[4*SW] = 1'b1;
