@@ -106,8 +106,9 @@ package kniq_pkg;
   // 8 ns, so at the highest input of each RATE band the wait, counted from the codes' change, is
   // 8 ns or more) and TrimMeasCycles of counting each DET bit; a count within TrimDeadBand of
   // half the window moves nothing (with 2 cycles and a dead band of 0: two ones or two zeros
-  // decide, one of each is a dead-band decision). A SEL 0 slot after the spacing slots waits one
-  // cycle more (the spread means' shift codes take the SEL 3 decision one cycle late). SEL 0 and
+  // decide, one of each is a dead-band decision). A SEL 0 slot after the spacing slots waits two
+  // cycles more (the shift codes' two register stages take the SEL 3 decision into the spread
+  // means two cycles late). SEL 0 and
   // 1 alone until every duty search's step is TrimShiftStartStep or less, then rounds of SEL 0,
   // 1, 2 and 3 in A, 2 and 3 in B. Settled when every search has made TrimSettleDecisions calm
   // decisions in a row (a dead-band decision, or a reversal at one LSB), the codes then frozen

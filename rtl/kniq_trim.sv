@@ -37,22 +37,24 @@
 //
 // Schedule (CKL cycles)
 //   Slots: a wait of WaitCyclesP[4 rate_i +: 4] cycles (the slices settle in ns: fewer CKL cycles
-//   at a lower RATE), one more in a SEL 0 slot once the spacing slots run, then MeasCyclesP
-//   cycles counting each det_i bit. SEL 0, 1 alone until every duty search's step is
+//   at a lower RATE), two more in a SEL 0 slot once the spacing slots run, then MeasCyclesP
+//   cycles (2 or more) counting each det_i bit. SEL 0, 1 alone until every duty search's step is
 //   TrimShiftStartStep or less, then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3 in B. A count
 //   within TrimDeadBand of half the window decides nothing (calm).
 //
 // Timing (a 2.0 ns clock at 4 GHz; det_i arrives up to 40 % into the cycle)
 //   At the last count cycle each search's next value is made ready for both values of its own
-//   slice's bit and selected by det_i[k] (a 2:1 mux after det_i). The shift codes are a register
-//   (shift_q) loaded with the next state's codes from the searches as they stand before that
-//   edge's decision (the next slot's own searches do not decide at it; the spread means take a
-//   SEL 3 decision one cycle later, hence the SEL 0 slot's extra wait cycle). The duty codes are
+//   slice's bit and selected by det_i[k] (a 2:1 mux after det_i). The shift codes come from the
+//   searches' registers alone (no path from det_i or clr_i into the ring's arithmetic) in two
+//   register stages: pos_q, the phases' relative codes that the registers ask for (in a slot's
+//   last two count cycles the next slot's, whose searches do not decide at its edge), then
+//   shift_q and clamped_q, their centring and clip; so shift_q changes at the slot's edge, and
+//   the spread means take a SEL 3 decision two cycles late (the SEL 0 slot's two extra wait
+//   cycles). mpos_q and means_clamped_q do the same for the means' clip. The duty codes are
 //   combinational from the registers (a 9-bit add and a mux). The clip, saturation and settled
-//   flags are judged two cycles after a decision (judge_q, then judge2_q) from the registers, the
-//   means' clip a register of its own (means_clamped_q, from the searches after the decision),
-//   inside the wait; the shift codes are computed from the searches' registers alone (no path
-//   from det_i into them).
+//   flags are judged three cycles after a decision (judge_q, judge2_q, judge3_q) from the
+//   registers, inside the wait; settled_o rises two cycles into the rest (frz_q), when shift_q
+//   holds the means. A clear reaches shift_o two cycles after clr_i.
 //
 // Control
 //   rst_ni low (asynchronous) or clr_i: every search at its start (DutyStartP, SpaceStartP), SEL

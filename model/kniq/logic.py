@@ -320,13 +320,15 @@ class TrimPP:
     Schedule: slots of a wait (TrimWaitRate<r> cycles at RATE r: the slices settle in ns, so at a
     lower rate fewer CKL cycles) and TrimMeasCycles of counting; SEL 0 and 1 alone until every duty
     search's step is TrimShiftStartStep or less, then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3 in
-    B. The duty codes follow the registers at once; the shift codes are a register loaded with the
-    next state's codes from the searches as they stand before the edge, so that the spread means
-    take a SEL 3 decision one cycle late and a SEL 0 slot after the spacing slots waits one cycle
-    more. The clip, saturation and settled flags are judged from the registers two cycles after a
-    decision (``judge``, ``judge2``; the means' clip ``mclamped`` a register of its own), within
-    the wait. Once settled the codes are frozen at the means and the trim rests in SEL TrimRestSel
-    (state REST). No drift is judged at frozen codes; the trim runs again from the sequencer (clr,
+    B. The duty codes follow the registers at once; the shift codes come from the searches'
+    registers in two register stages (``pos``, the phases' relative codes asked for, in a slot's
+    last two count cycles for the next slot; then ``shift`` and ``clamped``, centred and clipped),
+    so that the spread means take a SEL 3 decision two cycles late and a SEL 0 slot after the
+    spacing slots waits two cycles more (``mpos`` and ``mclamped`` the same for the means' clip).
+    The clip, saturation and settled flags are judged from the registers three cycles after a
+    decision (``judge``, ``judge2``, ``judge3``), within the wait; settled rises two cycles into the
+    rest (``frz``), when the shift codes hold the means. Once settled the codes are frozen at the
+    means and the trim rests in SEL TrimRestSel (state REST). No drift is judged at frozen codes; the trim runs again from the sequencer (clr,
     or en low and high).
 
     Saturation (sat, the calibration's failure; sticky until clr or en low; the schedule then
@@ -419,7 +421,7 @@ class TrimPP:
     @property
     def round_cycles(self) -> int:
         """CKL cycles of one round once the spacing slots run: SEL 0, 1, 2 and 3 in A, 2 and 3 in
-        B, each a slot, and the SEL 0 slot's extra wait cycle."""
+        B, each a slot, and the SEL 0 slot's two extra wait cycles."""
         return 6 * self.slot_cycles + 2
 
     # ---- a decision and the codes ---------------------------------------------------------
