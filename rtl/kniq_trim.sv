@@ -276,14 +276,16 @@ module kniq_trim import kniq_pkg::*; #(
   endfunction
 
   // elsewhere: the means m with the closure error spread over the four spacings
+  // (phase k at sum(m_0 .. m_k-1) - k E / 4, in quarter codes 4 sum(m_0 .. m_k-1) - k E, written
+  // out in balanced sums: 3 m0 - m1 - m2 - m3, 2 (m0 + m1 - m2 - m3), m0 + m1 + m2 - 3 m3)
   function automatic logic [4*XW-1:0] spread_pos(wide_t m0, wide_t m1, wide_t m2, wide_t m3);
-    wide_t e, r1, r2, r3;
-    e  = m0 + m1 + m2 + m3;
-    r1 = m0;
-    r2 = m0 + m1;
-    r3 = m0 + m1 + m2;
-    return {round_quarter((r3 <<< 2) - (e <<< 1) - e), round_quarter((r2 <<< 2) - (e <<< 1)),
-            round_quarter((r1 <<< 2) - e), wide_t'(0)};
+    wide_t s01, s23, q1, q2, q3;
+    s01 = m0 + m1;
+    s23 = m2 + m3;
+    q1  = (m0 + (m0 <<< 1)) - (m1 + s23);
+    q2  = (s01 - s23) <<< 1;
+    q3  = (s01 + m2) - (m3 + (m3 <<< 1));
+    return {round_quarter(q3), round_quarter(q2), round_quarter(q1), wide_t'(0)};
   endfunction
 
   function automatic logic [4*SW:0] centre_pos(logic [4*XW-1:0] p);
