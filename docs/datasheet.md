@@ -972,7 +972,7 @@ combinational from the registers (an add and a multiplexer); the clip, saturatio
 flags are judged from the registers three cycles after a decision (the means' clip through the
 same two stages), inside the wait, and settled rises two cycles after the rest begins, when the
 shift codes hold the means. Timing: TIMING_HERE No multiplier: shifts and adds. Yosys
-(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5446 generic cells (Yosys's own gates, before any mapping to the kit), of which 416 flip-flops.
+(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5466 generic cells (Yosys's own gates, before any mapping to the kit), of which 420 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
 unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
 cocotb 2.1 on Icarus, run by tests/test_trim_rtl.py) compares every port and every state register

@@ -128,6 +128,6 @@ clears and en low, one at the rails; an own-slot clip, rule 2; an asynchronous r
 8 of 8 pass, 21,252 cycles compared, none differs (40 to 80 s). By hand, once, on a copy of the tree with round_half's
 tie sent to the odd value: 5 of 8 cases failed with cycles differing (9 of 1121, 103 of 467, 2 of
 282, 3544 of 6004, 3328 of 6004 cycles). Yosys (`read_slang`, `synth -top kniq_trim`): no latch,
-5446 generic cells (Yosys's own gates) of which 416 flip-flops as landed (the first, one-stage
+5466 generic cells (Yosys's own gates) of which 420 flip-flops as landed (the first, one-stage
 version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits). Not run: the OpenROAD flow on kniq_trim (kniq_ctrl's flow does not instance it
 yet), its timing at the 2.0 ns clock.
