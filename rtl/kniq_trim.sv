@@ -37,19 +37,24 @@
 //
 // Schedule (CKL cycles)
 //   Slots: a wait of WaitCyclesP[4 rate_i +: 4] cycles (the slices settle in ns: fewer CKL cycles
-//   at a lower RATE), one more in a SEL 0 slot once the spacing slots run, then MeasCyclesP
-//   cycles counting each det_i bit. SEL 0, 1 alone until every duty search's step is
+//   at a lower RATE), two more in a SEL 0 slot once the spacing slots run, then MeasCyclesP
+//   cycles (2 or more) counting each det_i bit. SEL 0, 1 alone until every duty search's step is
 //   TrimShiftStartStep or less, then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3 in B. A count
 //   within TrimDeadBand of half the window decides nothing (calm).
 //
 // Timing (a 2.0 ns clock at 4 GHz; det_i arrives up to 40 % into the cycle)
 //   At the last count cycle each search's next value is made ready for both values of its own
-//   slice's bit and selected by det_i[k] (a 2:1 mux after det_i). The shift codes are a register
-//   (shift_q) loaded with the next state's codes from the searches as they stand before that
-//   edge's decision (the next slot's own searches do not decide at it; the spread means take a
-//   SEL 3 decision one cycle later, hence the SEL 0 slot's extra wait cycle). The duty codes are
+//   slice's bit and selected by det_i[k] (a 2:1 mux after det_i). The shift codes come from the
+//   searches' registers alone (no path from det_i or clr_i into the ring's arithmetic) in two
+//   register stages: pos_q, the phases' relative codes that the registers ask for (in a slot's
+//   last two count cycles the next slot's, whose searches do not decide at its edge), then
+//   shift_q and clamped_q, their centring and clip; so shift_q changes at the slot's edge, and
+//   the spread means take a SEL 3 decision two cycles late (the SEL 0 slot's two extra wait
+//   cycles). mpos_q and means_clamped_q do the same for the means' clip. The duty codes are
 //   combinational from the registers (a 9-bit add and a mux). The clip, saturation and settled
-//   flags are judged one cycle after a decision (judge_q) from the registers, inside the wait.
+//   flags are judged three cycles after a decision (judge_q, judge2_q, judge3_q) from the
+//   registers, inside the wait; settled_o rises two cycles into the rest (frz_q), when shift_q
+//   holds the means. A clear reaches shift_o two cycles after clr_i.
 //
 // Control
 //   rst_ni low (asynchronous) or clr_i: every search at its start (DutyStartP, SpaceStartP), SEL
@@ -63,9 +68,9 @@
 //   cut short by its range TrimSatDecisions decisions in a row; 2 a spacing chop state's decisions
 //   in one configuration taken on clipped codes as many of them in a row once that state's four
 //   searches are at one LSB (clip_own_q[2 cfg + state]); 3 the means' codes clipped as many
-//   rounds in a row after the successive approximation (implied by rule 2 with two
-//   configurations: a sampled search found no means clip without one configuration clipped in
-//   both, so rule 2 fires first; kept as the mirror's rule).
+//   rounds in a row after the successive approximation (with two configurations a means clip
+//   comes with an own-slot clip, and no model run has reached rule 3 first; kept as the
+//   mirror's rule).
 //
 // Parameters beyond the interface contract: none; WaitCyclesP is four 4-bit waits, RATE 0 in
 // the lowest bits. SpaceStartP holds each spacing loop's start step as an offset-binary code
@@ -78,7 +83,8 @@
 //   da_*_q[k], db_*_q[k], sc_*_q[k], se_*_q[k]: the searches' fields val, step, dir (2 bits,
 //                  +1 = 01, -1 = 11), calm, hits; TrimPP's f_val(da[k]) ... f_hits(se[k])
 //   clips_q        clips            clip_own_q[i]  clip_own[i]   spacing_on_q  spacing_on
-//   judge_q        judge            settled_q      settled       sat_q         sat
+//   judge_q        judge            judge2_q       judge2        means_clamped_q mclamped
+//   settled_q      settled          sat_q          sat
 //   sat_rule_q     sat_rule         shift_q[k]     shift[k]      clamped_q     clamped
 module kniq_trim import kniq_pkg::*; #(
   parameter logic [15:0] WaitCyclesP = 16'(TrimWaitRate3 * 4096 + TrimWaitRate2 * 256 +
@@ -215,29 +221,37 @@ module kniq_trim import kniq_pkg::*; #(
   endfunction
 
   // the four shift codes from the phases' relative codes: centred, clipped; [4*SW] is the clip
+  // the four shift codes from the phases' relative codes (each within +-511): centred together
+  // on the middle code ((max + min) / 2, rounded down), clipped to the DAC's range; [4*SW] is
+  // the clip. Written for depth: the maximum and minimum as a tree of two levels, the middle code
+  // added by flipping bit SW-2 of y = p - c (a value of -64 to 63 is in range when its bits from
+  // SW-2 up are all equal), the clip from those bits.
+  localparam int unsigned CXW = 11;
+  typedef logic signed [CXW-1:0] cw_t;
   function automatic logic [4*SW:0] centre(wide_t p0, wide_t p1, wide_t p2, wide_t p3);
-    wide_t mx, mn, c, x;
-    wide_t p [4];
+    cw_t q [4];
+    cw_t mx01, mn01, mx23, mn23, mx, mn, s2, y;
+    logic signed [CXW:0] y2;
     logic [4*SW:0] out;
-    p[0] = p0; p[1] = p1; p[2] = p2; p[3] = p3;
-    mx = (p0 > p1) ? p0 : p1;
-    mx = (p2 > mx) ? p2 : mx;
-    mx = (p3 > mx) ? p3 : mx;
-    mn = (p0 < p1) ? p0 : p1;
-    mn = (p2 < mn) ? p2 : mn;
-    mn = (p3 < mn) ? p3 : mn;
-    c = (mx + mn) >>> 1;
+    q[0] = cw_t'(p0); q[1] = cw_t'(p1); q[2] = cw_t'(p2); q[3] = cw_t'(p3);
+    {mx01, mn01} = (q[0] > q[1]) ? {q[0], q[1]} : {q[1], q[0]};
+    {mx23, mn23} = (q[2] > q[3]) ? {q[2], q[3]} : {q[3], q[2]};
+    mx = (mx01 > mx23) ? mx01 : mx23;
+    mn = (mn01 < mn23) ? mn01 : mn23;
+    s2 = mx + mn;
     out = '0;
     for (int k = 0; k < 4; k++) begin
-      x = wide_t'(ShiftMid) + p[k] - c;
-      if (x < 0) begin
+      // y = q - floor((mx + mn) / 2), as one sum: (2 q - (mx + mn) + 1) / 2 rounded down
+      y2 = {q[k], 1'b1} - {s2[CXW-1], s2};
+      y  = y2[CXW:1];
+      if (y[CXW-1] && !(&y[CXW-2:SW-1])) begin          // below -64: code 0
         out[k*SW +: SW] = '0;
         out[4*SW] = 1'b1;
-      end else if (x > wide_t'(ShiftTop)) begin
+      end else if (!y[CXW-1] && (|y[CXW-2:SW-1])) begin  // above 63: the top code
         out[k*SW +: SW] = SW'(ShiftTop);
         out[4*SW] = 1'b1;
       end else begin
-        out[k*SW +: SW] = x[SW-1:0];
+        out[k*SW +: SW] = {~y[SW-1], y[SW-2:0]};         // y + 64
       end
     end
     return out;
@@ -245,7 +259,7 @@ module kniq_trim import kniq_pkg::*; #(
 
   // own slot: the steps v of the three loops other than the break brk, summed from the phase
   // after it
-  function automatic logic [4*SW:0] broken_codes(wide_t v0, wide_t v1, wide_t v2, wide_t v3,
+  function automatic logic [4*XW-1:0] broken_pos(wide_t v0, wide_t v1, wide_t v2, wide_t v3,
                                                  logic [1:0] brk);
     wide_t v [4];
     wide_t p [4];
@@ -258,18 +272,25 @@ module kniq_trim import kniq_pkg::*; #(
     p[brk + 2'd3] = run;
     run = run + v[brk + 2'd3];
     p[brk] = run;
-    return centre(p[0], p[1], p[2], p[3]);
+    return {p[3], p[2], p[1], p[0]};
   endfunction
 
   // elsewhere: the means m with the closure error spread over the four spacings
-  function automatic logic [4*SW:0] spread_codes(wide_t m0, wide_t m1, wide_t m2, wide_t m3);
-    wide_t e, r1, r2, r3;
-    e  = m0 + m1 + m2 + m3;
-    r1 = m0;
-    r2 = m0 + m1;
-    r3 = m0 + m1 + m2;
-    return centre('0, round_quarter((r1 <<< 2) - e), round_quarter((r2 <<< 2) - (e <<< 1)),
-                  round_quarter((r3 <<< 2) - (e <<< 1) - e));
+  // (phase k at sum(m_0 .. m_k-1) - k E / 4, in quarter codes 4 sum(m_0 .. m_k-1) - k E, written
+  // out in balanced sums: 3 m0 - m1 - m2 - m3, 2 (m0 + m1 - m2 - m3), m0 + m1 + m2 - 3 m3)
+  function automatic logic [4*XW-1:0] spread_pos(wide_t m0, wide_t m1, wide_t m2, wide_t m3);
+    wide_t s01, s23, q1, q2, q3;
+    s01 = m0 + m1;
+    s23 = m2 + m3;
+    q1  = (m0 + (m0 <<< 1)) - (m1 + s23);
+    q2  = (s01 - s23) <<< 1;
+    q3  = (s01 + m2) - (m3 + (m3 <<< 1));
+    return {round_quarter(q3), round_quarter(q2), round_quarter(q1), wide_t'(0)};
+  endfunction
+
+  function automatic logic [4*SW:0] centre_pos(logic [4*XW-1:0] p);
+    return centre(wide_t'(p[0 +: XW]), wide_t'(p[XW +: XW]), wide_t'(p[2*XW +: XW]),
+                  wide_t'(p[3*XW +: XW]));
   endfunction
 
   // ---- registers ---------------------------------------------------------------------------
@@ -284,7 +305,8 @@ module kniq_trim import kniq_pkg::*; #(
   logic [3:0][DW-1:0] da_step_q, da_step_d, db_step_q, db_step_d;
   logic [3:0][SW-1:0] sc_val_q, sc_val_d, se_val_q, se_val_d;
   logic [3:0][SW-1:0] sc_step_q, sc_step_d, se_step_q, se_step_d;
-  logic [3:0][1:0]    da_dir_q, da_dir_d, db_dir_q, db_dir_d, sc_dir_q, sc_dir_d, se_dir_q, se_dir_d;
+  logic [3:0][1:0]    da_dir_q, da_dir_d, db_dir_q, db_dir_d;
+  logic [3:0][1:0]    sc_dir_q, sc_dir_d, se_dir_q, se_dir_d;
   logic [3:0][CW-1:0] da_calm_q, da_calm_d, db_calm_q, db_calm_d, sc_calm_q, sc_calm_d,
                       se_calm_q, se_calm_d;
   logic [3:0][CW-1:0] da_hits_q, da_hits_d, db_hits_q, db_hits_d, sc_hits_q, sc_hits_d,
@@ -292,7 +314,10 @@ module kniq_trim import kniq_pkg::*; #(
   logic [CW-1:0] clips_q, clips_d;
   logic [3:0][CW-1:0] clip_own_q, clip_own_d;   // [2 cfg + chop state]
   logic spacing_on_q, spacing_on_d;
-  logic [1:0] judge_q, judge_d;
+  logic [1:0] judge_q, judge_d, judge2_q, judge3_q;
+  logic [1:0] frz_q, frz_d;
+  logic means_clamped_q;
+  logic [4*XW-1:0] pos_q, pos_d, mpos_q, mpos_d;    // the shift codes' first stage
   logic settled_q, settled_d, sat_q, sat_d;
   logic [1:0] sat_rule_q, sat_rule_d;
   logic [3:0][SW-1:0] shift_q, shift_d;
@@ -388,15 +413,15 @@ module kniq_trim import kniq_pkg::*; #(
   logic duty_steps_small, sc_done, se_done, spacing_done;
   logic [3:0] wait_len;
   always_comb begin
+    wide_t db_next_step;
     duty_steps_small = 1'b1;
     sc_done = 1'b1;
     se_done = 1'b1;
     for (int k = 0; k < 4; k++) begin
       // da does not decide in SEL 1; db's next step halves whatever its bit
       if (f_step(da[k]) > wide_t'(TrimShiftStartStep)) duty_steps_small = 1'b0;
-      if (((f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k])) > wide_t'(TrimShiftStartStep)) begin
-        duty_steps_small = 1'b0;
-      end
+      db_next_step = (f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k]);
+      if (db_next_step > wide_t'(TrimShiftStartStep)) duty_steps_small = 1'b0;
       if (f_step(sc[k]) != 1) sc_done = 1'b0;
       if (f_step(se[k]) != 1) se_done = 1'b0;
     end
@@ -406,11 +431,62 @@ module kniq_trim import kniq_pkg::*; #(
 
   // ---- the codes -----------------------------------------------------------------------------
 
-  // the means' shift codes from the registers (for the judge)
-  logic [4*SW:0] means_now;
+  // the shift codes in two stages: first the phases' relative codes that the registers ask for
+  // (pos_q; in the last two count cycles of a slot the next slot's), then their centring and clip
+  // (shift_q, clamped_q); the means' relative codes (mpos_q) and their clip (means_clamped_q,
+  // for the judge) alike
+  logic [4*XW-1:0] means_pos;
+  logic [4*SW:0] shift_c, mclip_c;
   always_comb begin
-    means_now = spread_codes(round_half(f_val(sc[0]) + f_val(se[0])), round_half(f_val(sc[1]) + f_val(se[1])),
-                             round_half(f_val(sc[2]) + f_val(se[2])), round_half(f_val(sc[3]) + f_val(se[3])));
+    logic req_next, own, on_next;
+    logic [1:0] nsel;
+    logic ncfg;
+    wide_t db_next;
+    means_pos = spread_pos(round_half(f_val(sc[0]) + f_val(se[0])),
+                           round_half(f_val(sc[1]) + f_val(se[1])),
+                           round_half(f_val(sc[2]) + f_val(se[2])),
+                           round_half(f_val(sc[3]) + f_val(se[3])));
+    // the next slot, from the decision's parts that do not depend on det_i
+    on_next = spacing_on_q;
+    if (sel_q == 2'd1) begin
+      on_next = 1'b1;
+      for (int k = 0; k < 4; k++) begin
+        db_next = (f_step(db[k]) > 1) ? (f_step(db[k]) >>> 1) : f_step(db[k]);
+        if (f_step(da[k]) > wide_t'(TrimShiftStartStep) || db_next > wide_t'(TrimShiftStartStep)) begin
+          on_next = spacing_on_q;
+        end
+      end
+    end
+    ncfg = cfg_q;
+    unique case (sel_q)
+      2'd0:    nsel = 2'd1;
+      2'd1:    nsel = on_next ? 2'd2 : 2'd0;
+      2'd2:    nsel = 2'd3;
+      default: begin
+        nsel = cfg_q ? 2'd0 : 2'd2;
+        ncfg = ~cfg_q;
+      end
+    endcase
+    req_next = (state_q == StCount) && (cyc_q >= 5'(MeasCyclesP - 2));
+    if (req_next) begin
+      own = nsel[1];
+    end else begin
+      nsel = sel_q;
+      ncfg = cfg_q;
+      own  = (state_q == StWait || state_q == StCount) && !settled_q && !sat_q && sel_q[1];
+    end
+    if (own && !nsel[0]) begin
+      pos_d = broken_pos(f_val(sc[0]), f_val(sc[1]), f_val(sc[2]), f_val(sc[3]), ncfg ? BreakB : BreakA);
+    end else if (own) begin
+      pos_d = broken_pos(f_val(se[0]), f_val(se[1]), f_val(se[2]), f_val(se[3]), ncfg ? BreakB : BreakA);
+    end else begin
+      pos_d = means_pos;
+    end
+    mpos_d  = means_pos;
+    shift_c = centre_pos(pos_q);
+    mclip_c = centre_pos(mpos_q);
+    for (int k = 0; k < 4; k++) shift_d[k] = shift_c[k*SW +: SW];
+    clamped_d = shift_c[4*SW];
   end
 
   // the duty codes: combinational from the registers
@@ -440,6 +516,12 @@ module kniq_trim import kniq_pkg::*; #(
     spacing_on_d = spacing_on_q;
     judge_d      = 2'd0;
     settled_d    = settled_q;
+    frz_d        = frz_q;
+    if (frz_q != 2'd0) begin
+      // settled once the shift codes' two stages hold the means
+      frz_d     = frz_q - 2'd1;
+      settled_d = (frz_q == 2'd1);
+    end
     sat_d        = sat_q;
     sat_rule_d   = sat_rule_q;
     for (int k = 0; k < 4; k++) begin
@@ -472,7 +554,7 @@ module kniq_trim import kniq_pkg::*; #(
         end
       end
       StWait: begin
-        if (cyc_q >= 5'(wait_len) + 5'(sel_q == 2'd0 && spacing_on_q) - 5'd1) begin
+        if (cyc_q >= 5'(wait_len) + (sel_q == 2'd0 && spacing_on_q ? 5'd2 : 5'd0) - 5'd1) begin
           state_d = StCount;
           cyc_d   = '0;
           ones_d  = '0;
@@ -509,10 +591,11 @@ module kniq_trim import kniq_pkg::*; #(
       default: ;                             // StRest: held until en_i or clr_i
     endcase
 
-    // one cycle after a decision, from the registers: clips, saturation, settled
-    if (judge_q != 2'd0 && !settled_q && !sat_q) begin
-      if (judge_q == 2'd2) begin
-        clips_d = (spacing_done && means_now[4*SW]) ? sat_inc(clips_q, TrimSatDecisions) : '0;
+    // two cycles after a decision, from the registers (the means' clip registered from the
+    // searches after it): clips, saturation, settled
+    if (judge3_q != 2'd0 && state_q != StRest && !settled_q && !sat_q) begin
+      if (judge3_q == 2'd2) begin
+        clips_d = (spacing_done && means_clamped_q) ? sat_inc(clips_q, TrimSatDecisions) : '0;
       end
       rule_range = 1'b0;
       calm_all   = 1'b1;
@@ -521,8 +604,10 @@ module kniq_trim import kniq_pkg::*; #(
             f_hits(sc[k]) == CW'(TrimSatDecisions) || f_hits(se[k]) == CW'(TrimSatDecisions)) begin
           rule_range = 1'b1;
         end
-        if (f_calm(da[k]) != CW'(TrimSettleDecisions) || f_calm(db[k]) != CW'(TrimSettleDecisions) ||
-            f_calm(sc[k]) != CW'(TrimSettleDecisions) || f_calm(se[k]) != CW'(TrimSettleDecisions)) begin
+        if (f_calm(da[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(db[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(sc[k]) != CW'(TrimSettleDecisions) ||
+            f_calm(se[k]) != CW'(TrimSettleDecisions)) begin
           calm_all = 1'b0;
         end
       end
@@ -538,8 +623,8 @@ module kniq_trim import kniq_pkg::*; #(
         sel_d      = 2'(TrimRestSel);
         cyc_d      = '0;
         ones_d     = '0;
-      end else if (calm_all && clips_d == '0 && clip_own_q == '0 && !means_now[4*SW]) begin
-        settled_d  = 1'b1;
+      end else if (calm_all && clips_d == '0 && clip_own_q == '0 && !means_clamped_q) begin
+        frz_d      = 2'd2;                 // settled once the codes' two stages hold the means
         state_d    = StRest;
         sel_d      = 2'(TrimRestSel);
         cyc_d      = '0;
@@ -557,6 +642,7 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_d   = '0;
       spacing_on_d = 1'b0;
       judge_d      = 2'd0;
+      frz_d        = 2'd0;
       settled_d    = 1'b0;
       sat_d        = 1'b0;
       sat_rule_d   = 2'd0;
@@ -575,35 +661,13 @@ module kniq_trim import kniq_pkg::*; #(
     end
   end
 
-  // the shift codes' register: the next state's codes, from the searches as they stand before
-  // this edge's decision where one is taken
-  always_comb begin
-    wide_t cv [4];
-    wide_t ce [4];
-    logic own_shift;
-    logic [4*SW:0] codes;
-    own_shift = (state_d == StWait || state_d == StCount) && !settled_d && !sat_d && sel_d[1];
-    for (int k = 0; k < 4; k++) begin
-      if (last && !clr_i) begin
-        cv[k] = f_val(sc[k]);
-        ce[k] = f_val(se[k]);
-      end else begin
-        cv[k] = wide_t'($signed(sc_val_d[k]));
-        ce[k] = wide_t'($signed(se_val_d[k]));
-      end
-    end
-    if (own_shift && !sel_d[0]) codes = broken_codes(cv[0], cv[1], cv[2], cv[3], cfg_d ? BreakB : BreakA);
-    else if (own_shift)         codes = broken_codes(ce[0], ce[1], ce[2], ce[3], cfg_d ? BreakB : BreakA);
-    else codes = spread_codes(round_half(cv[0] + ce[0]), round_half(cv[1] + ce[1]),
-                              round_half(cv[2] + ce[2]), round_half(cv[3] + ce[3]));
-    for (int k = 0; k < 4; k++) shift_d[k] = codes[k*SW +: SW];
-    clamped_d = codes[4*SW];
-  end
-
-  // the reset value of the shift codes: the spread means of the starts (a constant)
+  // the reset values of the shift codes' stages: the spread means of the starts (constants)
+  logic [4*XW-1:0] pos_rst;
   logic [4*SW:0] shift_rst;
   always_comb begin
-    shift_rst = spread_codes(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]), f_val(sc_init[3]));
+    pos_rst   = spread_pos(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]),
+                           f_val(sc_init[3]));
+    shift_rst = centre_pos(pos_rst);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -617,6 +681,12 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_q   <= '0;
       spacing_on_q <= 1'b0;
       judge_q      <= 2'd0;
+      judge2_q     <= 2'd0;
+      judge3_q     <= 2'd0;
+      frz_q        <= 2'd0;
+      pos_q        <= pos_rst;
+      mpos_q       <= pos_rst;
+      means_clamped_q <= shift_rst[4*SW];
       settled_q    <= 1'b0;
       sat_q        <= 1'b0;
       sat_rule_q   <= 2'd0;
@@ -645,6 +715,12 @@ module kniq_trim import kniq_pkg::*; #(
       clip_own_q   <= clip_own_d;
       spacing_on_q <= spacing_on_d;
       judge_q      <= judge_d;
+      judge2_q     <= (!en_i || clr_i) ? 2'd0 : judge_q;
+      judge3_q     <= (!en_i || clr_i) ? 2'd0 : judge2_q;
+      frz_q        <= frz_d;
+      pos_q        <= pos_d;
+      mpos_q       <= mpos_d;
+      means_clamped_q <= mclip_c[4*SW];
       settled_q    <= settled_d;
       sat_q        <= sat_d;
       sat_rule_q   <= sat_rule_d;
