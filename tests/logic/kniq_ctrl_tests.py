@@ -681,8 +681,8 @@ async def out_of_range_test(dut):
         await bench.run(plant, 50)
         o = bench.outputs()
         parked = dict(band_o=P.ParkBand, icp_o=P.ParkIcp, du_o=pack((DU_MID,) * 4, DB),
-                      sh_o=pack((SH_MID,) * 4, SB), preset_o=1, en_o=1, done_o=0, cal_fail_o=1,
-                      lock_o=0)
+                      sh_o=pack((SH_MID,) * 4, SB), sel_o=P.TrimRestSel, preset_o=1, en_o=1,
+                      done_o=0, cal_fail_o=1, lock_o=0)
         wrong = [f"{k}={o[k]} (parked {v})" for k, v in parked.items() if o[k] != v]
         check(case, "every code parked, 50 cycles later", not wrong, "; ".join(wrong) or "all")
         bench.mirror_check(case)

@@ -123,7 +123,7 @@ Every figure in this part comes from transistors (ngspice, ASAP7 BSIM-CMG models
 estimated wire loads), from the named bench at the named corner, run with `signoff sim
 signoff/kniq.toml BENCH --corner CORNER` or `make sim BENCH=... CORNER=...`. `signoff run` runs the
 benches that a row of the specification uses (line, loop, model, djit, logic; not quad and duty, whose CPU time does not fit CI); the
-other benches (pfd, pump, div, buf, dac, det, cosim_integ, cosim_ctrl, line_mismatch, noise) run
+other benches (pfd, pump, div, buf, cosim_ctrl, line_mismatch, noise) run
 with `make benches`, every bench at every corner; the line's 4 GHz spacing run with `make
 line-skew`; the trim bench quad with `make quad` (benches/sweeps.toml); bench duty is in the
 sign-off configuration (CI runs it at every corner) and `make duty` runs it too.
@@ -744,7 +744,9 @@ corner, for the design under study as its cells are built: four slices of the pe
 kniq_qdet_pp (the sizing of commit 3bc8e54 with the phase-load dummies of commit 0270c22: table
 "The detector with its phase-load dummies" below gives what moved), a duty loop a phase and three spacing loops
 (spacings PH0 -> PH90, PH90 -> PH180, PH180 -> PH270 nulled, PH270 -> PH0 their remainder; the
-algorithm of section "Per-phase trim: the algorithm", TrimPP) on kniq_ddac (9 bits) and kniq_sdac
+algorithm before commit 5ffb9e4; table "After the fourth spacing loop"
+below the quadrature table gives the items that the algorithm of section "Per-phase trim: the algorithm" moves, with four
+spacing loops and the ring's closure spread over them) on kniq_ddac (9 bits) and kniq_sdac
 (7 bits, both edges) a phase, the cells of commit 8f33fe1 (kniq_sdac: commit ebbb4e3). The cells
 are in kniq_ana since commit 362a710, but the logic that trims them (TrimPP) runs in the logic's
 Python mirror only, so no trimmed figure of this design exists: the budget is built from each block's own runs and the
@@ -805,6 +807,28 @@ Quadrature, the rising spacings at rest after trim (ps; mean, sigma, abs(mean) +
 | **Spacings 0 to 2, the sum** | 1.94 / 1.94 / 2.12 (spacings 0 / 1 / 2: the detector's 1.81 to 2.11 with the quantisation in RSS; pooled +0.03 / 0.62: 1.89); with the second state on spacings 1 and 2: up to 2.82 (before the dummies: 1.11 to 1.74, up to 2.44) | +0.20 / 0.65: **2.16** | +0.22 / 0.51: 1.75 | | | |
 | **The fourth spacing, the sum** | -0.10 / 0.60: **1.90** (before the dummies: -0.39 / 0.65: 2.34) | -0.60 / 0.88: **3.25** | -0.67 / 0.51: **2.21** (2.33 with the pooled sigmas) | | | |
 
+**After the fourth spacing loop** (the algorithm of commit 5ffb9e4: four spacing loops, the
+means rounded half to even, the ring's closure error spread over the four spacings; design note
+"Per-phase trim: a fourth spacing loop and rounded means"). The detector's items above were
+measured a seed at a time for three loops; with the spread each spacing carries its slice's XOR
+residual less the four slices' mean and half its two phases' duty-trip difference (those
+telescope round the ring and are not spread), sigma sqrt(3/4 sigma_x^2 + sigma_d^2 / 2), the
+same on all four spacings. Quadrature, ps (mean / sigma: abs(mean) + 3 sigma):
+
+| Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | State |
+|---|---|---|---|---|---|
+| The loops' quantisation, spacings 0 to 2 | -0.01 to +0.01 / 0.17 to 0.21: 0.51 to 0.64 (three loops: 0.54 to 0.58) | -0.01 to +0.01 / 0.19 to 0.24: 0.57 to 0.72 (0.70 to 0.73) | -0.02 to +0.02 / 0.15 to 0.20: 0.48 to 0.61 (0.55 to 0.56) | model: `python3 scripts/trim_residual.py --seeds 200 --duty-lsb D --shift-lsb S` as above, commit 5ffb9e4 | model |
+| The loops' quantisation, the fourth spacing | 0.00 / 0.19: 0.57 (three loops: -0.15 / 0.34: 1.19) | +0.01 / 0.20: 0.60 (-0.16 / 0.45: 1.50) | +0.01 / 0.18: 0.56 (-0.12 / 0.34: 1.14) | same | model |
+| The detector at rest, a spacing, by the rule (sigma_x / sigma_d: 0.21 / 0.63, 0.24 / 0.67, 0.13 / 0.54 ps; the slices' means taken equal) | 0.00 / 0.48 | 0.00 / 0.52 | 0.00 / 0.40 | calculation from the measured sigmas above | calculation; to be read again from det_pp's trips a seed |
+| **The fourth spacing, the sum** (the detector and the quantisation in RSS) | 0.00 / 0.52: **1.55** (three loops: 1.90) | 0.00 / 0.55: **1.66** (3.25) | 0.00 / 0.44: **1.31** (2.21) | | calculation and model |
+| The same, the model with the slices' chopped trips drawn (`--duty-trip-sigma`, `--spacing-trip-sigma` at the sigmas above) | +0.04 / 0.53: 1.64 (three loops: 1.75); spacings 0 to 2: 1.47 to 1.61 (1.48 to 1.57) | +0.01 / 0.54: 1.62 (2.26); 1.61 to 1.82 (1.59 to 1.77) | +0.04 / 0.44: 1.35 (1.65); 1.31 to 1.45 (1.23 to 1.33) | model, commit 5ffb9e4 against commit 31244ed's tree | model |
+
+With the fourth loop the fourth spacing would meet the 2 ps row at every corner by this
+calculation (it missed at ss and ff with three loops); spacings 0 to 2 keep their items above
+(their detector item measured 1.81 to 2.11 ps at tt against the rule's 1.55: the measured spread
+is larger than the rule's), so the quadrature row is still missed on them at tt and ss. Not run:
+any trimmed transistor bench with the four loops, det_pp's per-seed trips through the spread.
+
 Duty, each phase's high time less T/2 after trim (ps; the row allows 2.5):
 
 | Item | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Combines | State |
@@ -842,13 +866,11 @@ Which items must shrink:
   complements proposed in the design note (the pair on one complement's input and output in both
   duty states, no change to the logic) would take the duty sigma to about 0.53 ps by the
   complements alone; the pair and tail's share needs its own remedy.
-- **The fourth spacing's quantisation**: the three loops' residuals add (0.34 to 0.45 ps sigma),
-  and each loop's frozen code is the floor of its two searches' mean, which leaves -0.12 to -0.16
-  ps on the fourth. Halving the shift DAC's LSB (0.18 ps at tt, an eighth bit for the same range)
-  halves the sigma (scripts/trim_residual.py `--shift-lsb 0.18`: the fourth -0.05 / 0.18 ps, 0.60
-  ps; with 7 bits 3 of 200 plants then saturated); rounding the mean in place of its floor would
-  take the mean out. With both and the detector as measured, the fourth spacing at tt would be
-  about 0.24 + 3 sqrt(0.55^2 + 0.18^2) = 1.98 ps: the detector's spread must still fall.
+- **The fourth spacing's quantisation**: with three loops their residuals added (0.34 to 0.45 ps
+  sigma) and the floor of each mean left -0.12 to -0.16 ps on the fourth; the fourth loop and the
+  rounded means (commit 5ffb9e4) take it to 0.18 to 0.20 ps sigma and no mean (table "After the
+  fourth spacing loop"). Halving the shift DAC's LSB (an eighth bit) would halve the
+  quantisation of every spacing; the detector's spread must still fall.
 - **The second resting state** at tt (0.70 ps on spacings 1 and 2), or it stays in the sum.
 - **At ss the XOR's own spread** (0.24 against 0.16 ps at tt) and the larger duty mean (+0.29 ps).
 - **The ladders' supply sensitivity**, outside the rows: under the specification's 10 mV pp
@@ -871,120 +893,145 @@ seeds at tt (7 ran, for the time); 20 seeds at any corner; mismatch in the DACs'
 DC currents only); every trimmed bench on the cells in the IP (the logic that trims them is in
 the Python mirror only); the comparator's noise (an estimate above); doubled wire loads; 2 GHz.
 
-## Per-phase trim: the algorithm (written in the logic's Python mirror; not yet in the RTL)
+## Per-phase trim: the algorithm (kniq_trim, and its mirror TrimPP)
 
-The algorithm that the per-phase trim is to run (four slices of kniq_qdet_pp, a duty DAC and a
-shift DAC a phase) is written once, in model/kniq/logic.py (class TrimPP, with run_trim), with its
-constants in rtl/kniq_pkg.sv (Trim*, read through model/kniq/rtlparams.py); no RTL module runs it
-yet; benches quad and duty run it on a plant built from their sessions' measured trips and DAC
-moves (section "Benches quad and duty on the per-phase trim"), and bench loop holds every trim
-code at its middle. Its plant from
-block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs' moves
-over every code, each slice's four trip points).
+The per-phase trim (four slices of kniq_qdet_pp, a duty DAC and a shift DAC a phase) runs in
+rtl/kniq_trim.sv, and cycle for cycle in its Python mirror, model/kniq/logic.py (class TrimPP,
+with run_trim); its constants are in rtl/kniq_pkg.sv (Trim*, read through
+model/kniq/rtlparams.py). kniq_ctrl does not instance kniq_trim yet; benches quad and duty run
+TrimPP on a plant built from their sessions' measured trips and DAC moves (section "Benches quad
+and duty on the per-phase trim"), and bench loop holds every trim code at its middle. Its plant
+from block figures is model/kniq/trimplant.py (each phase's high time and rising edge, the DACs'
+moves over every code, each slice's four trip points).
 
 - **Inputs and outputs.** SEL[1:0] to all four slices; DET[3:0], one comparator bit a slice and a
-  CKL cycle. Slice k reads PHk and PHk+1. Out: a duty code a phase (9 bits, offset binary, 256 the
-  middle, a larger code a longer high time: kniq_ddac's width) and a shift code a phase (7 bits,
-  64 the middle, a larger code both edges earlier).
+  CKL cycle. Slice k reads PHk and PHk+1 (slice 3: PH270 and PH0). Out: a duty code a phase (9
+  bits, offset binary, 256 the middle, a larger code a longer high time: kniq_ddac's width) and a
+  shift code a phase (7 bits, 64 the middle, a larger code both edges earlier); settled, sat and
+  the saturation rule; in: clr, en, hold and RATE.
 - **Modes.** SEL 0: DET[k] = 1 when PHk's high time exceeds half the period; SEL 1: the same
   quantity with the opposite sign (the chop); SEL 2: DET[k] = 1 when the XOR of PHk and PHk+1 is
   high for more than half the period, that is when the rising spacing PHk -> PHk+1 plus half the
   difference of the two high times exceeds a quarter period; SEL 3: its chop.
-- **Loops.** Seven: a duty loop a phase (slice k's SEL 0 and SEL 1) and three spacing loops
-  (spacing PHj-1 -> PHj on slice j-1's SEL 2 and SEL 3, j = 1, 2, 3; the fourth spacing is their
-  remainder). Each loop is a chopped two-point search: one search in each chop state, each finding
-  the code where its state trips; in its own slot a search's code is applied, in every other slot
-  and after settling the mean of the loop's two searches (the floor of half their sum), in which a
-  slice's offset that keeps its sign in both states cancels.
-- **Searches.** Successive approximation from the middle code: a first step of 128 codes (duty) or
-  32 (spacing), halving at every decision down to one LSB, then one LSB a decision. A decision
-  counts each DET bit over 4 cycles: 3 or 4 ones move one way, 0 or 1 the other, 2 moves nothing
-  (dead band 0 of the count's half).
-- **The spacing codes.** A spacing loop's value is the code step from phase j-1 to phase j, so
-  that the four shift codes are running sums of the three values (each spacing then follows its
-  own loop only; with a code a phase, each loop's target moved with its neighbour's search and a
-  search that had halved could not follow). The four sums are centred together on the middle
-  code: a shift common to the four phases moves no spacing and no high time, and the centring
-  halves the range that the sums spend.
-- **Schedule.** Slots of 4 cycles of wait (the detector settles after SEL and the codes change;
-  about 8 ns, four cycles at 4 GHz) and 4 of count. SEL 0 and 1 alone until every duty search has
-  come down to 4 LSBs (five decisions), then SEL 0, 1, 2, 3: while the duty searches still take
-  large steps, the XOR reads half of each step as a spacing error and misleads the spacing
-  searches (on the 200 fixed-seed plants of the table below, with the spacing slots from the
-  start, the median took 63.1 slots instead of 47.1, the 90th percentile 91.1 instead of 55.1 and
-  the slowest 124.1 instead of 68.1; the same script with TrimShiftStartStep set to the first
-  step).
-- **End.** Settled when all fourteen searches have made two calm decisions in a row (a dead-band
-  decision, or a reversal at one LSB) and no clip stands; the codes are then frozen at the means
-  and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase on a pair gate; section "Per-phase detector and comparator"), with no slot counting, until EN falls or
-  CLR (before commit 0ca4bb1 SEL went on stepping every slot after settling: design note
-  "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated (sat, the
-  calibration's failure, cal_fail) when, two decisions in a row, a search has been cut short by
-  its code range, or a spacing chop state's own running sums (once its three searches are down to
-  one LSB) need a shift code outside the DAC's 0 to 127, or the spacing means' sums do so two
-  rounds in a row. The own slot's clip is new at commit 0ca4bb1 (design note "Per-phase trim: a
-  clip in a search's own slot did not count as a saturation"): on 200 plants with a straight
-  0.22 ps shift DAC (+-14 ps) and the chop's +-7.3 ps it turns 7 plants that settled under the
-  rule before into saturations (142 settled and 58 saturated, against 149 and 51; scratch run of
-  the rule of commit 5267b2a on the same plants), whose settled spacings had been within 0.33 ps:
-  the rule is stricter than those plants needed. No drift is judged at frozen codes: there a slice
-  tells only whether the error exceeds its own offset, which may be less than an LSB (a check of
-  that kind flagged trimmed plants whose spacing offsets were zero); the trim runs again when the
-  sequencer restarts it.
+- **Loops.** Eight: a duty loop a phase (slice k's SEL 0 and SEL 1) and a spacing loop a spacing
+  (slice k's SEL 2 and SEL 3, spacing PHk -> PHk+1; loop 3 the spacing PH270 -> PH0). Each loop is
+  a chopped two-point search: one search in each chop state, each finding the code where its
+  state trips; in its own slot a search's code is applied, in every other slot and after settling
+  the mean of the loop's two searches, in which a slice's offset that keeps its sign in both states
+  cancels. The mean is the two searches' sum halved and rounded to the nearest code, a tie (an odd
+  sum) to the even code: symmetric in sign and, over values of both parities, with no lean (the
+  floor of half the sum, before commit 5ffb9e4, leaned every mean a quarter LSB low: -0.12 to
+  -0.16 ps on the fourth spacing).
+- **Searches.** Successive approximation from the start (the middle code unless kniq_trim's
+  DutyStartP and SpaceStartP say otherwise): a first step of 128 codes (duty) or 32 (spacing),
+  halving at every decision down to one LSB, then one LSB a decision. A decision counts each DET
+  bit over 2 cycles: two ones move one way, two zeros the other, one of each moves nothing (dead
+  band 0 of the count's half; 4 cycles before commit 5ffb9e4).
+- **The spacing codes and the ring.** A spacing loop's value is the code step from phase k to
+  phase k+1, the shift codes the running sums of the steps, centred together on the middle code
+  (a shift common to the four phases moves no spacing and no high time). The four steps sum to
+  zero round the ring; the four trips need not, and in one chop state every slice's chop offset
+  adds up (about 29 ps at 7.3 ps a slice). So in a spacing slot one spacing takes the remainder:
+  configuration A puts it on spacing 3 and loops 0 to 2 decide, B puts it on spacing 1 and loop 3
+  alone decides. Elsewhere the codes are the means with the ring's closure error E (the means'
+  sum) spread over the four spacings: phase k at sum(m_0 .. m_k-1) - k E / 4, rounded half to
+  even, so that each spacing keeps -E/4 in place of one spacing taking -E (before commit 5ffb9e4
+  three loops ran and the fourth spacing carried their summed residuals). Design note
+  "Per-phase trim: a fourth spacing loop and rounded means".
+- **Schedule.** Slots of a wait and a 2-cycle count. The wait is chosen by RATE: the slices settle
+  in about 8 ns, so 3 cycles at RATE 0 and 1 and 4 at RATE 2 and 3 (at least 8 ns at the highest
+  input of each band: 9.6, 8.0, 9.1, 8.0 ns; 12 ns at 2 GHz), counted from the codes' change; a
+  SEL 0 slot after the spacing slots waits two cycles more (the shift codes' two stages take the
+  SEL 3 decision into the spread means two cycles late). SEL 0 and 1 alone until every duty
+  search has come down to 4 LSBs (five decisions), then rounds of SEL 0, 1, 2 and 3 in A, 2 and 3
+  in B (six slots): while the duty searches still take large steps, the XOR reads half of each
+  step as a spacing error and would mislead the spacing searches.
+- **End.** Settled when all sixteen searches' last decision was calm (a dead-band decision, or a
+  reversal at one LSB; one calm decision, two before commit 5ffb9e4) and no clip stands; the codes
+  are then frozen at the means and the trim rests in SEL TrimRestSel (kniq_pkg; 1: with the
+  phase-load dummies SEL 0 and 1 leave the least high-time error at rest, and SEL 1 puts no phase
+  on a pair gate; section "Detector and comparator"), with no slot counting, until EN falls or
+  CLR (design note "Per-phase trim: SEL went on cycling after the trim had settled"). Saturated
+  (sat, the calibration's failure, cal_fail; it stands until CLR or EN low and the schedule stops
+  in the rest) when, two decisions in a row: a search has been cut short by its code range (rule
+  1); a spacing chop state's decisions in one configuration were taken on codes that had to be
+  clipped to the shift DAC's 0 to 127, once its four searches are down to one LSB (rule 2; design
+  note "Per-phase trim: a clip in a search's own slot did not count as a saturation"); or the
+  spacing means' codes need a code outside the range two rounds in a row (rule 3; with the two
+  configurations a means' clip comes with an own-slot clip, and no model run has reached rule 3
+  first). The rule that fired is an output. No drift is judged at
+  frozen codes: there a slice tells only whether the error exceeds its own offset, which may be
+  less than an LSB; the trim runs again when the sequencer restarts it.
 
-Settling time (model: scripts/trim_time.py at commit 31dab4e, the 9-bit duty code, 200 fixed-seed plants at 4 GHz with
-high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice offsets 0.8
-ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and 0.25 ps
-(shift) a code; the trim's own cycles, CKL = the input over 8):
+**The RTL** (rtl/kniq_trim.sv; lowRISC style). Each search's next value is made ready for both
+values of its slice's bit and chosen by that bit (a 2:1 multiplexer after DET, which arrives up to
+40 % into the cycle); the shift codes come from the searches' registers in two register stages
+(the phases' relative codes, asked for the next slot in a slot's last two count cycles; then
+their centring and clip), so no path runs from DET into the ring's arithmetic; the duty codes are
+combinational from the registers (an add and a multiplexer); the clip, saturation and settled
+flags are judged from the registers three cycles after a decision (the means' clip through the
+same two stages), inside the wait, and settled rises two cycles after the rest begins, when the
+shift codes hold the means. Timing: TIMING_HERE No multiplier: shifts and adds. Yosys
+(`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5466 generic cells (Yosys's own gates, before any mapping to the kit), of which 420 flip-flops.
+Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
+unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
+cocotb 2.1 on Icarus, run by tests/test_trim_rtl.py) compares every port and every state register
+with TrimPP every cycle: 8 of 8 cases pass, 21,252 cycles, none differs (plants of straight-line
+DACs at RATE 0 and 3 to settled, in the rest, cleared, with holds and en low; bench act's measured
+table at tt with the chop's offset; three random DET streams of fixed seeds with holds, clears and
+en low, one at the rails, which saturates by range; an own-slot clip, rule 2; an asynchronous
+reset in a run). Rule 3 is reached by no case. A copy of the RTL with the mean's tie sent to the
+odd code failed 5 of the 8 cases (a run by hand, not committed). Not run: kniq_trim through the
+OpenROAD flow and its slack at the 2.0 ns clock (kniq_ctrl does not instance it yet).
 
-| DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | At 2 GHz (us) | At 4 GHz (us) |
+Settling time (model: `python3 scripts/trim_time.py` at commit 5ffb9e4, 200 fixed-seed plants at 4
+GHz with high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice
+offsets 0.8 ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and
+0.25 ps (shift) a code; the trim at RATE 0, 5-cycle slots, the time at 2 GHz, CKL = the input
+over 8):
+
+| DAC LSBs (duty / shift) | Seeds settled | Slots to settled (median / p90 / largest) | CKL cycles | At 2 GHz (us) |
 |---|---|---|---|---|
-| 0.30 / 0.25 ps | 200 of 200 | 47.1 / 55.1 / 68.1 | 1.51 / 1.76 / 2.18 | 0.75 / 0.88 / 1.09 |
-| 0.175 / 0.36 ps (the cells under study at tt, bench act at commit 8f33fe1) | 200 of 200 | 44.1 / 48.1 / 55.1 | 1.41 / 1.54 / 1.76 | 0.71 / 0.77 / 0.88 |
+| 0.30 / 0.25 ps | 200 of 200 | 64.4 / 77.2 / 96.4 | 322 / 386 / 482 | 1.29 / 1.54 / 1.93 |
+| 0.175 / 0.36 ps (the cells at tt, bench act at commit 8f33fe1) | 200 of 200 | 60.0 / 69.8 / 76.2 | 300 / 349 / 381 | 1.20 / 1.40 / 1.52 |
 
-These rows are of the algorithm before commit 0ca4bb1 (the clip of the own slot and the rest);
-scripts/trim_time.py's first row at commit 374d6ac gives the same 47.1 / 55.1 / 68.1 slots.
+Before commit 5ffb9e4 (three spacing loops, 8-cycle slots): 47.1 / 55.1 / 68.1 and 44.1 / 48.1 /
+55.1 slots, 1.51 / 1.76 / 2.18 and 1.41 / 1.54 / 1.76 us. At RATE 3 (6-cycle slots) the first row
+takes 382 / 458 / 572 cycles, 1.14 us at 4 GHz for the largest.
 
-On the shift DAC's measured tables (model: scripts/trim_time.py at commit 374d6ac, `--shift-table
-tests/cases/act_sdac_sampled_CORNER.csv --interpolate --spacing-chop +-7.3 --duty-lsb LSB`): bench
-act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20 periods a code,
-the codes between filled in linearly, the same table for the four phases, each phase's rising
-edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every slice (bench
-det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty:
-a measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the
-in-state offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the
-corner (0.175 ps tt, 0.250 ss, 0.170 ff; 0.3 ps for the straight lines); the same 200 plants as
-above:
+On the shift DAC's measured tables (model: `python3 scripts/trim_time.py --corners` at commit
+5ffb9e4): bench act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20
+periods a code, the codes between filled in linearly, the same table for the four phases, each
+phase's rising edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every
+slice (bench det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty: a
+measure a phase"; the Trim error budget's chopped residual, 0.16 ps sigma, is not the in-state
+offset), slice residuals 0.45 ps sigma, the duty DAC linear at bench act's LSB of the corner
+(0.175 ps tt, 0.250 ss, 0.170 ff); the same 200 plants as above; RATE 0, times at 2 GHz:
 
-| Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) |
-|---|---|---|---|---|
-| straight line, 0.36 ps (+-23 ps) | +7.3 ps | 200 | 0 | 0 |
-| straight line, 0.28 ps (+-18 ps) | +7.3 ps | 195 | 5 | 0 |
-| straight line, 0.22 ps (+-14 ps) | +7.3 ps | 142 | 58 | 0 |
-| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 200 | 0 | 0 |
-| kniq_sdac at tt_0.70V_25C | -7.3 ps | 198 | 0 | 2 (seeds 77, 164) |
-| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (20, 100, 102, 104, 131, 143, 159, 195) |
-| kniq_sdac at ff_0.735V_0C | -7.3 ps | 196 | 0 | 4 (60, 80, 165, 196) |
-| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (101, 122, 133, 164, 173) |
-| kniq_sdac at ss_0.665V_100C | -7.3 ps | 189 | 0 | 11 (3, 40, 49, 52, 108, 137, 138, 159, 164, 170, 177) |
+| Shift DAC table | Chop offset | Settled | Saturated (cal_fail) | Neither (listed misses) | Trim (median / p90 / slowest): CKL cycles; us at 2 GHz |
+|---|---|---|---|---|---|
+| kniq_sdac at tt_0.70V_25C (+22.5 / -27.4 ps) | +7.3 ps | 198 | 0 | 2 (seeds 33, 177) | 322 / 386 / 531; 1.29 / 1.54 / 2.12 |
+| kniq_sdac at tt_0.70V_25C | -7.3 ps | 194 | 0 | 6 (44, 53, 77, 79, 160, 195) | 322 / 386 / 556; 1.29 / 1.54 / 2.22 |
+| kniq_sdac at ss_0.665V_100C (+28.3 / -22.6 ps) | +7.3 ps | 195 | 0 | 5 (6, 82, 122, 173, 185) | 327 / 499 / 615; 1.31 / 2.00 / 2.46 |
+| kniq_sdac at ss_0.665V_100C | -7.3 ps | 196 | 0 | 4 (3, 49, 137, 138) | 327 / 482 / 627; 1.31 / 1.93 / 2.51 |
+| kniq_sdac at ff_0.735V_0C (+16.4 / -27.0 ps) | +7.3 ps | 192 | 0 | 8 (37, 96, 100, 102, 125, 131, 143, 195) | 354 / 568 / 632; 1.42 / 2.27 / 2.53 |
+| kniq_sdac at ff_0.735V_0C | -7.3 ps | 195 | 0 | 5 (31, 36, 166, 187, 196) | 354 / 573 / 711; 1.42 / 2.29 / 2.84 |
 
-Slots to settled on the kniq_sdac tables (median / p90 / largest): tt 48.1 / 59.1 / 74.1 and
-48.1 / 61.1 / 76.1 (chop +7.3 / -7.3 ps), ss 48.1 / 69.1 / 80.1 both, ff 52.1 / 78.1 / 88.1 and
-53.1 / 79.1 / 98.1; at 2 GHz the largest, 98.1 slots, is 3.14 us of the trim alone (CKL = 250 MHz),
-against the straight line's 68.1 slots (2.18 us).
-The rule before commit 0ca4bb1 gives the same counts on the six kniq_sdac rows (no plant clips
-there); the plants that do neither stay in the script's output and in tests/test_trim_time.py as
-listed misses (design note "Per-phase trim: plants that do not settle on the measured shift DAC":
-the table's bend couples the running sums' loops; a straight line of ff's LSB settled all 200).
-The earlier kniq_sdac (commit 8f33fe1) has no table of every code, and the trim was not run on it.
+Before commit 5ffb9e4 the same plants settled 200 / 198 (tt), 195 / 189 (ss), 192 / 196 (ff),
+the slowest in 76.1, 80.1 and 98.1 slots of 8 cycles (2.44, 2.56, 3.14 us). The plants that do
+neither stay in the script's output and in tests/test_trim_time.py as listed misses (design note
+"Per-phase trim: plants that do not settle on the measured shift DAC": the table's bend couples
+the loops). The slowest plants walk one LSB a round after their successive approximation ended
+short of a trip in the table's compressed end; what was tried against it is in design note
+"Per-phase trim: a rotating ring break and faster walks did not settle".
 
-What it means for the cold start (a calculation, not a run of the logic's mirror): kniq_seq's
-budget (section "Start-up sequence and cold-start time") puts 131 cycles before the corrections
-and 336 in them (seven rounds of 48); with the per-phase trim in their place, 131 + 377 = 508
-cycles (2.03 us at 2 GHz) at the median plant of the first row above and 131 + 545 = 676 cycles
-(2.70 us) at its slowest, against the specification's 3 us; bench model's cold start at tt (2.02 us) runs about
-0.15 us over the present budget. The logic's mirror with the per-phase trim in kniq_ctrl, and the
-cold start from it, are not built.
+What it means for the cold start (a calculation, not a run of the logic's mirror in kniq_ctrl):
+before the trim the sequence takes about 218 CKL cycles (the two-pass band search, the bias wait
+and the lock; 0.87 us at 2 GHz). With the trim's cycles above, the median plant of the measured
+tables ends at 218 + 322 to 354 cycles, 2.2 to 2.3 us at 2 GHz, within the specification's 3 us;
+the p90 at 2.4 / 2.9 / 3.2 us (tt / ss / ff) meets it at tt and ss, the slowest at 3.1 / 3.4 /
+3.7 us at no corner. The logic's mirror with the per-phase trim in kniq_ctrl, and the cold start from it, are not
+built.
 
 ## Benches quad and duty on the per-phase trim
 
@@ -1647,7 +1694,13 @@ the committed parameter files at commit ee84a30; model, not transistors).
 ## Logic (kniq_ctrl; rtl/)
 
 `kniq_ctrl` runs on CKL (the input divided by 8: 250 to 500 MHz). Reset `rst_ni` asserts
-asynchronously and is released synchronously to CKL. Ports:
+asynchronously and is released synchronously to CKL. Its blocks: kniq_seq (the start-up
+sequencer), kniq_bandsearch (the band search on both PFDs' EARLY), kniq_lockdet (lock and loss of
+lock), kniq_trim (the per-phase trim: a duty loop a phase and the spacing loops on the four
+detector slices; section "Per-phase trim: the algorithm") and kniq_regs (the register port). The
+RTL's files in compile order are listed once, in `rtl/kniq_ctrl.f`, which the Icarus images
+(`scripts/rtl.tcl`), bench logic (`benches/logic.py`) and the layout flow (`scripts/flow.tcl`) all
+read. Ports:
 
 | Port | Dir | Width | What |
 |---|---|---|---|
@@ -1655,39 +1708,49 @@ asynchronously and is released synchronously to CKL. Ports:
 | rst_ni | in | 1 | reset, active low |
 | early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast for its balance, (1 - duty) x T); two flip-flops resynchronise it |
 | early_n_i | in | 1 | EARLY_N from the falling-edge PFD (1: FB_N before REF_N, the line too fast for its balance, duty x T); two flip-flops resynchronise it; read by the band search only |
-| det_i | in | 1 | DET from the comparator (clocked by CKL) |
+| det_i | in | 4 | DET[3:0], slice k's comparator bit (clocked by CKL), used as it is by the trim |
 | band_o | out | 4 | band code B[3:0] |
 | icp_o | out | 4 | pump current code ICP[3:0] |
 | preset_o | out | 1 | PRESET (VCTRL to VMID, PFDs cleared) |
 | en_o | out | 1 | EN (bias on) |
-| sel_o | out | 2 | detector select SEL[1:0] |
-| dac_a_o .. dac_d_o | out | 6 each | DAC codes {S, D4..D0} of PH0, PH90, PH180, PH270 |
-| dac_q_o | out | 6 | quadrature DAC code {S, D4..D0} (pair B's centre against pair A's; S = 1 earlier) |
+| sel_o | out | 2 | SEL[1:0] of the four detector slices |
+| du_o | out | 36 | {DU3, DU2, DU1, DU0}: the duty codes of PH0 (bits 8:0) .. PH270 (bits 35:27), 9 bits each, offset binary, 256 the middle, a larger code a longer high time |
+| sh_o | out | 28 | {SH3, SH2, SH1, SH0}: the shift codes of PH0 (bits 6:0) .. PH270, 7 bits each, 64 the middle, a larger code both edges earlier |
 | lock_o, lol_o, cal_fail_o, done_o | out | 1 each | lock; loss of lock (sticky); failed calibration (codes parked); calibration done |
-| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 5, 8, 1, 8 | register port (below) |
+| reg_addr_i, reg_wdata_i, reg_we_i, reg_rdata_o | in, in, in, out | 6, 8, 1, 8 | register port (below); the read data registered, one cycle after its address |
 
 Every constant (waits, windows, steps, dead bands, lock counts, the register map, the pump table's
-entries) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the Python mirror of
-the logic (`model/kniq/logic.py`) and the model's cold start.
+entries, the trim's constants) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the
+Python mirror of the logic (`model/kniq/logic.py`: KniqCtrl with Seq, BandSearch, LockDet, TrimPP
+and Regs) and the model's cold start.
 
-Reset: every output is a register with asynchronous reset (or, for the status and the read port,
-a function of such registers and of the fixed pump table), so no output is unknown after reset.
-The registers that are always written before they are read after a reset have no reset, which
-makes them smaller flip-flops without a tie cell in the layout: the two EARLY synchronizers,
-kniq_seq's bias-wait and retry counts, kniq_bandsearch's trial registers (pass, the first pass's
-result, phase, counts, bracket and bits; set by every start) and kniq_lockdet's counts and pulses (cleared by the first edge while the
-sequencer is idle); lock_o, the band and every state register keep theirs, and kniq_integ keeps
-all of its resets (its co-simulation images run it without the sequencer's clear). Outputs are
-the same cycle for cycle as with every register reset: bench logic compares the RTL with the
-mirror every cycle, and a scratch lockstep run of the RTL of commit 6aaafa7 (every register reset,
-the table writable) against that of commit ee84a30 (random register traffic without in-range
-TBL_DATA writes, random asynchronous resets; Icarus, 4-state compare of every output every cycle)
-found no output that differed: 1,000,000 cycles over five seeds with random values put into the
-registers without reset before each reset's release, and 600,000 over three more seeds with them
-left unknown (x) from time zero and stale after each reset; the run reached every sequencer state.
-The lockstep bench is not committed (it needs the earlier RTL beside the present one).
+Outputs in each mode (kniq_ctrl's output stage, a register on every code):
 
-The layout of the RTL with the band search on both PFDs (`make flow NUM_CORES=1` on the tree of
+| Mode or state | Band, ICP | Duty codes, shift codes | SEL | PRESET, EN |
+|---|---|---|---|---|
+| reset | ParkBand (8), ParkIcp (0) | 256 each, 64 each | 0 | 1, 0 |
+| normal | the search's band, the table entry {RATE, band} | the trim's | the trim's | the sequencer's |
+| park (cal_fail) | ParkBand, ParkIcp | 256 each, 64 each | TrimRestSel (1) | 1, 1 |
+| bypass | BYP_BAND, BYP_ICP | BYP_DU0..3, BYP_SH0..3 | BYP_SEL | 0, 1 |
+| hold | frozen | frozen | frozen | frozen |
+
+The parked codes are the middles: the trim's own reset and clear codes, the DACs' untrimmed point.
+In park the slices rest at TrimRestSel, as once the trim has settled (a state held until a restart:
+SEL 1 leaves the least high-time error on the phases, section "Per-phase detector and
+comparator"); at reset SEL is 0, the trim's own reset SEL, which the d_cosim wrapper's reset vector
+also holds, and which lasts only until the sequence starts.
+
+Reset: every output is a register with asynchronous reset (or, for the status, a function of such
+registers), so no output is unknown after reset. The registers that are always written before they
+are read after a reset have no reset, which makes them smaller flip-flops without a tie cell in the
+layout: the two EARLY synchronizers, kniq_seq's bias-wait and retry counts, kniq_bandsearch's trial
+registers (pass, the first pass's result, phase, counts, bracket and bits; set by every start) and
+kniq_lockdet's counts and pulses (cleared by the first edge while the sequencer is idle); lock_o,
+the band and every state register keep theirs. (A scratch lockstep run of the earlier pair-mode
+logic, commit ee84a30 against commit 6aaafa7 with every register reset, found no output that
+differed over 1,600,000 cycles; it is not committed and was not repeated on the per-phase logic.)
+
+The layout of the earlier pair-mode logic (kniq_integ in place of kniq_trim) with the band search on both PFDs (`make flow NUM_CORES=1` on the tree of
 commit 9d64525, 1679 s of wall time; the flow's static timing, not transistors): route_violations
 0, setup slack 15.47 ps at the slow corner (reg_addr_i[4] to reg_rdata_o[1], the register port's
 combinational read, as before) and 316.34 ps at the fast, hold slack 71.19 and 30.53 ps, no
@@ -1701,11 +1764,18 @@ of 780.90 um^2. Section "The logic's layout" gives the run before it (commit ee8
 Sequence (kniq_seq): reset, then EN and PRESET high for 8 cycles (bias wait; VCTRL to VMID), band
 search with PRESET held (kniq_bandsearch, below: two searches, one on each PFD's EARLY, 3 + 8 cycles
 a trial, at most 8 trials each), PRESET released, lock after the first window and 3 quiet windows
-of 8 cycles (kniq_lockdet), then the corrections (kniq_integ: four slots of 4 + 8 cycles a round,
-SEL 0, 1, 2, 3; successive approximation from a step of 16 codes, then one-LSB bang-bang; settled
-after 2 calm decisions of every loop), done. The cold-start budget, a count in kniq_seq's header:
-555 cycles, 2.22 us at 2 GHz, when every loop settles in seven rounds (48 cycles a round more
-otherwise), against the specification's 3 us (467 cycles, 1.87 us, with the one search before).
+of 8 cycles (kniq_lockdet), then the per-phase trim (kniq_trim, state Corr: slots of a wait and a
+count, SEL 0 and 1 until the duty searches are down to a few LSBs, then 0, 1, 2, 3; section
+"Per-phase trim: the algorithm"), done once it has settled (its codes frozen at the means, SEL at
+TrimRestSel). A saturated trim searches the band again once (CalRetries), then parks (cal_fail);
+a loss of lock in Corr or Done searches again. kniq_seq's header counts the budget: 219 cycles
+before the trim (0.88 us at 2 GHz), which leaves 531 cycles for the trim within the
+specification's 3 us at 2 GHz. The trim judges no drift once settled (it has no check at frozen
+codes): a line that leaves half a period without a loss of lock that kniq_lockdet sees is not
+recalibrated until a restart (section "Faults"). The earlier pair-mode logic's budget (kniq_integ's
+four slots of 4 + 8 cycles a round) was 555 cycles, 2.22 us at 2 GHz; the cold-start figures of
+this section and of section "Figures of the logic bench" are of that logic unless they say
+otherwise.
 
 **Band search (kniq_bandsearch).** Each PFD's EARLY samples its FB on its REF's rising edge. The
 rising-edge PFD's (FB = t4n, made by the input's falling edge, against REF = t0p's rising edge)
@@ -1807,44 +1877,62 @@ lock detector (kniq_lockdet, counts of the rising PFD's EARLY) declared lock in 
 at 40 or 60 % the rising PFD sits (1/2 - d) T from its own balance, EARLY holds one value, and the
 windows' counts are quiet.
 
-Corrections: the duty of pair A (PH0/PH180) and of pair B (PH90/PH270), each an antisymmetric code
-(dac_c = -dac_a, dac_d = -dac_b): a phase DAC widens its phase about its centre. The quadrature
-detector (SEL 2/3) measures the pair centres, which only the quadrature DAC (dac_q) moves. Its own
-offset keeps its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
-tt), and a one-bit comparator says nothing between the two, so the quadrature integrator is a
+The earlier pair-mode corrections (kniq_integ, out of the logic since the per-phase trim entered
+it; kept here as the record of the figures above): the duty of pair A (PH0/PH180) and of pair B
+(PH90/PH270), each an antisymmetric code (dac_c = -dac_a, dac_d = -dac_b): a phase DAC widened its
+phase about its centre. The quadrature
+detector (SEL 2/3) measured the pair centres, which only the quadrature DAC (dac_q) moved. Its own
+offset kept its sign in SEL 2 and SEL 3 (trip points about +4.1 and -3.8 ps of centre spacing at
+tt), and a one-bit comparator says nothing between the two, so the quadrature integrator was a
 two-point search: one code where SEL 2 trips, one where SEL 3 trips (each applied in its own slot
-while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then go on as a
-check: they read alike inside the offset window; differing twice in a row is a line no longer at
-half a period (a lost lock) or a drift, and the logic recalibrates. The fault conditions and what
-the logic does on each: section "Faults".
+while searching), and their mean applied after, frozen once settled. SEL 2 and SEL 3 then went on
+as a check (quad_bad: differing twice in a row recalibrated); the per-phase trim has no such check
+(section "Per-phase trim: the algorithm", its end). The fault conditions and what the logic does
+on each: section "Faults".
 
 ### Register map
 
-Writes take effect at the CKL edge while reg_we_i is high; reads are combinational
-(reg_rdata_o is the register at reg_addr_i). A write is **refused** when its address is read-only
-or unmapped, or when its value does not fit the field (any bit set above the field, or MODE = 3):
-no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR bit 0).
+Writes take effect at the CKL edge while reg_we_i is high. Reads are registered: at each CKL edge
+reg_rdata_o takes the register at reg_addr_i as it stood before that edge (a write's own address
+reads the value before the write), so the data for an address presented in cycle n is on
+reg_rdata_o in cycle n + 1; a read has no side effect. A write is **refused** when its address is
+read-only or unmapped, or when its value does not fit the field (any bit set above the field, or
+MODE = 3): no register changes, nothing is clipped, and STATUS.err is set (sticky, cleared by CLEAR
+bit 0). The map (kniq_pkg's Addr*; 6 address bits):
 
 | Addr | Name | Access | Bits | Reset | Field | A refused write |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | rw | [1:0] | 0 | MODE: 0 normal, 1 hold (every code and the sequence frozen), 2 bypass (codes from BYP_*), 3 refused | MODE 3 or any of [7:3] set |
 | | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (EN low) | |
-| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table: 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
+| 1 | RATE | rw | [1:0] | 3 | rate field of the pump table (and of the trim's wait): 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
 | 2 | STATUS | ro | [0] lock, [1] lol (sticky), [2] done, [3] cal_fail, [4] err (sticky), [5] edge | 0 | | every write |
-| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration | 0 | | any of [7:3] set |
+| 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration, [3] clear TRIM_STATUS's saturation record | 0 | | any of [7:4] set |
 | 4 | BYP_BAND | rw | [3:0] | 8 | band code in bypass | a value above 15 |
 | 5 | BYP_ICP | rw | [3:0] | 0 | pump code in bypass | a value above 15 |
-| 6-9 | BYP_DAC_A..D | rw | [5:0] | 0 | DAC codes {S, D4..D0} in bypass | a value above 63 |
-| 10 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
-| 11 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
-| 12 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
-| 13-16 | DAC_A..D | ro | [5:0] | 0 | DAC codes at the outputs | every write |
-| 17 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
-| 18 | TBL_DATA | ro | [3:0] | fixed | the pump-table entry at TBL_IDX: the table is fixed in the RTL (`rtl/kniq_icp_table.svh`, generated by scripts/icp_table.py from the model; section "Pump-current table") | every write |
-| 19 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr, 5 done, 6 park | every write |
-| 20 | DAC_Q | ro | [5:0] | 0 | quadrature DAC code at the outputs | every write |
-| 21 | BYP_DAC_Q | rw | [5:0] | 0 | quadrature DAC code in bypass | a value above 63 |
-| 22-31 | | | | | reads 0 | every write |
+| 6 | BYP_SEL | rw | [1:0] | 0 | SEL in bypass | a value above 3 |
+| 7 | BAND | ro | [3:0] | 8 | band code at the outputs | every write |
+| 8 | ICP | ro | [3:0] | 0 | pump code at the outputs | every write |
+| 9 | TBL_IDX | rw | [5:0] | 0 | pump-table index {rate[1:0], band[3:0]} | a value above 63 |
+| 10 | TBL_DATA | ro | [3:0] | fixed | the pump-table entry at TBL_IDX: the table is fixed in the RTL (`rtl/kniq_icp_table.svh`, generated by scripts/icp_table.py from the model; section "Pump-current table") | every write |
+| 11 | STATE | ro | [2:0] | 0 | sequencer state: 0 idle, 1 bias, 2 search, 3 lock, 4 corr (the trim), 5 done, 6 park | every write |
+| 12 | TRIM_STATUS | ro | [0] settled (the trim's, live); [1] sat (sticky: a saturation of the trim since the record was last cleared); [3:2] sat_rule (the rule of the last saturation: 1 a search cut short by its range, 2 a chop state's own codes clipped, 3 the means' codes clipped; 0 none) | 0 | | every write |
+| 13 | DET | ro | [3:0] | | DET[3:0] as the logic sees it (det_i at the edge) | every write |
+| 14 | SEL | ro | [1:0] | 0 | SEL at the outputs | every write |
+| 16 + 2k | BYP_DUk_LO | rw | [7:0] | 0 | k = 0..3 (PH0..PH270): bits 7:0 of DUk in bypass; a write waits in DUk's own staging register and moves nothing | never |
+| 17 + 2k | BYP_DUk_HI | rw | [0] | 1 | bit 8 of DUk in bypass; a write commits the 9-bit code {HI[0], the staged low byte} at once | any of [7:1] set (a code above 511) |
+| 24 + k | BYP_SHk | rw | [6:0] | 64 | SHk in bypass | a value above 127 |
+| 32 + 2k | DUk_LO | ro | [7:0] | 0 | bits 7:0 of DUk at the outputs | every write |
+| 33 + 2k | DUk_HI | ro | [0] | 1 | bit 8 of DUk at the outputs | every write |
+| 40 + k | SHk | ro | [6:0] | 64 | SHk at the outputs | every write |
+| 15, 28-31, 44-63 | | | | | reads 0 | every write |
+
+A bypass duty code is written low byte first, then high byte: the low byte waits in its own
+staging register (one a phase), and the 9-bit code reaches the output stage only at the high
+byte's write, so the duty DAC never passes through a code that mixes the old code's bytes and the
+new one's (from 255 to 256 a byte-at-a-time commit would pass through 511 or 0). Reads of
+BYP_DUk_LO and _HI give the committed code. The reset bypass codes are the middles (DU 256: HI 1,
+LO 0; SH 64). The two bytes of DUk at the outputs are read at two addresses, two cycles apart:
+while the trim moves the code, read them in hold (MODE 1) or once settled for a consistent pair.
 
 In normal mode icp_o is the table entry {RATE, band in use}; the table is fixed, and BYP_ICP sets
 any pump code in bypass. In bypass, PRESET is low and EN high, the sequencer stops (idle) and
@@ -1852,16 +1940,36 @@ starts again from the bias wait when bypass is left.
 
 ### Co-simulation images (d_cosim, Icarus)
 
-`scripts/rtl.tcl` builds `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full schedule, register port
-tied off: registers at their reset values) and `kniq_ctrl_cosim_loop_b0.vvp` .. `_b15.vvp` (the
-closed-loop deck's short schedule, no band search, starting at band N; rtl/kniq_ctrl_cosim.sv gives
-its timeline). A-device vectors, first net the most significant: inputs `[early_n det early rst_n
-ckl]` (early_n, the falling-edge PFD's EARLY, is read only by the band search, which the short
-images run only after a loss of lock),
-outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 q_s q_d4..q_d0 d_s..d_d0
-c_s..c_d0 b_s..b_d0 a_s..a_d0]` (46 nets, through two Verilog ports of 14 and 32 bits: d_cosim
-stalls on a port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values.
+`scripts/rtl.tcl` builds, from the source list, `build/rtl/kniq_ctrl_cosim.vvp` (kniq_ctrl, full
+schedule, register port tied off: registers at their reset values) and
+`kniq_ctrl_cosim_short.vvp` (a short schedule: no band search, start at band 3, bias wait 4
+cycles, lock windows of 2 cycles with one quiet window, trim slots of 2 + 2 cycles, first steps of
+one code). `tclsh scripts/rtl.tcl image NAME OUTDIR Param=Value ...` builds the wrapper with any of
+its parameters overridden (iverilog -P: BiasWaitCycles, LockWindowCycles, LockQuietWindows,
+TrimWaitCycles, TrimMeasCycles, DutyStepInit, ShiftStepInit, DutyStart, SpaceStart, SkipSearch,
+StartBand) into OUTDIR/NAME.vvp; the closed-loop deck builds its corner's image so in its run
+folder, with the trim's start codes where the trim settles on the corner's nominal plant. NAME and
+OUTDIR must be lowercase (ngspice lowercases d_cosim's file names: an image under a capital letter
+is not found and the run goes on without the logic), and an unknown parameter or a value that is
+not a number is refused. A-device vectors, first net the most significant: inputs `[early_n det3
+det2 det1 det0 early rst_n ckl]` (early_n is read only by the band search, which a short image
+runs only after a loss of lock), outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..icp0
+b3..b0 du3_8..du3_0 du2_8..du2_0 du1_8..du1_0 du0_8..du0_0 sh3_6..sh3_0 sh2_6..sh2_0 sh1_6..sh1_0
+sh0_6..sh0_0]` (80 nets, through four Verilog ports of 16, 18, 18 and 28 bits: d_cosim stalls on a
+port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values (band 8, ICP
+0, PRESET 1, EN 0, SEL 0, duty codes 256, shift codes 64).
 
+Bench `cosim_ctrl` on the per-phase logic (benches/cosim_ctrl.sp; `kniq_ctrl_cosim_short.vvp` at
+CKL = 500 MHz, EARLY and EARLY_N held low, DET[3:0] all four SEL0 through two kit inverters, the
+measured bits through kit inverters), `signoff sim signoff/kniq.toml cosim_ctrl --corner
+tt_0.70V_25C` at commit fcb2183 (transistors for the kit cells, the logic in d_cosim): EN rises at
+7.04 ns, PRESET falls at 15.04 ns (reset released at 4 ns), lock at 21.04 ns, SEL 1 at 35.04 ns,
+DU0 from 256 to 257 at 43.04 ns (edges 2, 6, 9, 16 and 20 after the release: the timeline that
+tests/rtl/tb_kniq_ctrl_cosim.sv checks on the same schedule and the mirror gives), band 3 and DU0
+257 at the end, CKL to PRESET at their kit inverters 16.67 ps; 49 s of CPU.
+
+Runs of the earlier pair-mode images (46 output nets, `kniq_ctrl_cosim_loop_bN` and the
+integrators' `kniq_integ_cosim*`, out of the tree with kniq_integ), kept as their record:
 Bench `cosim_ctrl` (benches/cosim_ctrl.sp; the band-3 short image at CKL = 500 MHz, EARLY and EARLY_N held low,
 DET = SEL0 through two kit inverters, the measured bits through kit inverters), run `signoff sim
 signoff/kniq.toml cosim_ctrl --corner tt_0.70V_25C` at commit dc5c9ae: EN rises at 7.04 ns, PRESET
@@ -1874,6 +1982,38 @@ as its header predicts for the integrators that halve their step after every dec
 first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
+
+**On the per-phase logic** (kniq_trim; `signoff sim signoff/kniq.toml logic --corner
+tt_0.70V_25C`, KNIQ_JOBS=2, at commit fcb2183: 2 min 37 s of wall time, 154 s of CPU; model
+plant, not transistors). The plant is the model's AnalogPlant (its loop, EARLY and EARLY_N, its
+phases at codes 0) with tests/logic/standins.py's PerPhaseStandin for the per-phase part:
+straight-line DACs of 0.3 ps of high time a duty code and 0.25 ps of edge a shift code (guesses
+near bench act's), four ideal slices with fixed offsets of up to 0.5 ps, no slice settling. 361
+checks, 2 failures, 20 listed misses, reset_unknown_outputs 0; the RTL and the mirror agreed on
+every output every cycle in all 43 compared runs. Cold start at a 50 % input, model time from reset
+release to done (us):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.104 | 1.443 | 0.944 |
+| ss_0.665V_100C | 1.864 | 1.077 | 0.956 |
+| ff_0.735V_0C | 1.668 | 1.493 | 1.082 |
+
+The two failures: the noisy cold start (5 % of EARLY and DET bits flipped, seeded) at 2 and 4 GHz
+is not done within 3 us (design note "Logic bench: DET flips at 5 % take the per-phase trim past
+3 us"). The listed misses: 18 inputs of 40, 45, 55 or 60 % duty (2 GHz at all four, 4 GHz at 40
+and 60 %, every corner) end in cal_fail, their PH180 and PH270 rising (d - 1/2) T from their
+quarter-period places, 12.5 to 50 ps, beyond what a spacing search's successive approximation
+reaches on the stand-in (63 shift codes, 15.75 ps); 4 GHz at 45 and 55 % ends done (0.89 to
+1.35 us). The out-of-range rate at ff (59.6 GHz) ends done, not in cal_fail: the loop railed, the
+lock detector locked on a steady EARLY, and the stand-in reads spacings modulo a 16.8 ps period,
+which its shift DAC spans (the model's own per-phase plant is to decide it); the one at tt (0.61
+GHz) ends in cal_fail with every code parked at the middles. The loss of lock 4 -> 1.8 GHz at ff
+is not seen (design note "Logic: a loss of lock that leaves EARLY steady is no longer seen once
+the trim has settled"); 2 -> 4 GHz is seen and relocks.
+
+The runs below are of the earlier pair-mode logic (kniq_integ and one detector bit), before the
+per-phase trim entered the logic.
 
 Bench `logic` (`python3 benches/logic.py`, cocotb 2.1 on Icarus Verilog 13) closes kniq_ctrl's RTL
 around the model's plant (`model/kniq/plant.py` with its quadrature DAC, block parameters
@@ -2051,16 +2191,18 @@ derate; bench flow then prints derate_pct = 0 and row flow_derate fails.
 
 | Condition | Flag | When | What the logic does |
 |---|---|---|---|
-| Failed calibration | cal_fail_o, STATUS.cal_fail | a correction cut short by the code range twice in a row, again after one more search (a false lock, a line not at half a period, runs the quadrature search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every DAC code and the Q code 0, SEL 0, PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
-| Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row; or, once calibrated, SEL 2 and SEL 3 differ twice in a row (the spacing has left the detector's offset window) | lock_o falls; the sequencer searches again |
-| End band | STATUS.edge | the mean of the band search's two passes (one on each PFD's EARLY; a pass that ends at band 15 still early counts as band 16, one at band 0 still late as band -1) lies outside 0 to 15 | the end band is tried all the same; a rate that no band can reach then fails through the corrections (cal_fail) |
+| Failed calibration | cal_fail_o, STATUS.cal_fail; TRIM_STATUS.sat and sat_rule keep the trim's saturation | the trim saturated (a search cut short by its code range, or the shift codes clipped: kniq_trim's three rules, TrimSatDecisions in a row), again after one more search (a false lock, a line not at half a period, runs a spacing search to the end of its range); or no lock within 32 windows | parks every code: band 8, ICP 0, every duty code 256 and shift code 64, SEL TrimRestSel (1), PRESET high, EN high, until CLEAR's restart bit, RUN low or a reset |
+| Loss of lock | lol_o and STATUS.lol (sticky, cleared by CLEAR bit 1) | in lock, the count of EARLY in a window differs from the lock window's by more than 3, two windows in a row | lock_o falls; the sequencer searches again |
+| End band | STATUS.edge | the mean of the band search's two passes (one on each PFD's EARLY; a pass that ends at band 15 still early counts as band 16, one at band 0 still late as band -1) lies outside 0 to 15 | the end band is tried all the same; a rate that no band can reach then fails through the trim (cal_fail) |
 | Refused write | STATUS.err (sticky, CLEAR bit 0) | a register write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
 What the lock detector cannot see: a loss of lock that leaves EARLY at the value it had in lock (an
 input step towards the side of the loop's static phase error), nor a loop railed at the end of its
-window (EARLY steady there too). The quadrature detector sees both (the line's error from half a
-period moves the centre spacing): the SEL 2/3 check once calibrated, the quadrature search running
-to the end of its range while calibrating. Bench logic (model plant) ran the out-of-range cases:
+window (EARLY steady there too). While the trim calibrates the slices see the second (the line's
+error from half a period moves every spacing): a spacing search runs to the end of its range and
+the trim saturates. Once it has settled the trim judges no drift at its frozen codes (the earlier
+pair-mode logic's SEL 2/3 check, which recalibrated on it, went with kniq_integ): neither is then
+seen until a restart. Bench logic (model plant, the earlier pair-mode logic) ran the out-of-range cases:
 0.61 GHz at tt and 51.6 GHz at ff end in cal_fail with every code parked (run of commit d5b57bb). In the example of bench
 model at ff (commit af5808e) 2 GHz is still early at VMID in band 15, which locks there at 0.328 V.
 
@@ -2098,15 +2240,21 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   design's figure (out of the IP since commit 362a710): 14.96 ps at tt over 16 of 20 fixed seeds
   on kniq_qdet (commit 0e74438), pre-trim 16.24 ps. The per-phase trim's budget (section "Trim error budget": detector mismatch runs of 7 / 5 /
   3 seeds at tt / ss / ff, tt's on the slice with its phase-load dummies; the quantisation from the
-  model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and the fourth 1.90 / 3.25 / 2.21 ps
-  against 2 ps.
+  model) gives spacings 0 to 2 at most 2.12 / 2.16 / 1.75 ps and, with three spacing loops, the
+  fourth 1.90 / 3.25 / 2.21 ps against 2 ps; with the fourth spacing loop (commit 5ffb9e4) the
+  fourth is 1.55 / 1.66 / 1.31 ps by the budget's rule (a calculation, not a trimmed run).
 - Duty after trim (bench duty, in CI at every corner): the CI run's figures are in the README's
   results table; before it, the scratch runs met 49 to 51 % at ss and missed at ff at 40 and 60 %
   input, where the duty DAC's top codes step some 2.3 ps a code. Its budget: the worst phase 2.93 /
   3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
-- No logic drives the per-phase trim's codes yet (the RTL of its algorithm is not built): bench
-  loop holds them at their middles, and the logic's plant still models the earlier pair-mode DACs
-  and detector.
+- No logic drives the per-phase trim's codes yet: kniq_trim (the RTL of its algorithm, commit
+  5ffb9e4) is not instanced in kniq_ctrl, bench loop holds the codes at their middles, and the
+  logic's plant still models the earlier pair-mode DACs and detector. kniq_trim has not been
+  through the OpenROAD flow (its slack at the 2.0 ns clock not known).
+- Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
+  pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
+  act's measured shift DAC tables 2.2 to 2.3 us at 2 GHz, the slowest 3.1 / 3.4 / 3.7 us at tt / ss
+  / ff against 3 us (section "Per-phase trim: the algorithm").
 - Start-up at 40 to 60 % input: the band search aims at half a period whatever the duty (both
   PFDs' EARLY); bench logic's 24 cold starts at 40, 45, 55 and 60 % at 2 and 4 GHz end done in 12
   cases and in cal_fail in 12 (listed misses: the logic's plant still has the earlier duty DACs;
