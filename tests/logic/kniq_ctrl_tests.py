@@ -64,6 +64,8 @@ CODE_OUTPUTS = ("band_o", "icp_o", "preset_o", "en_o", "sel_o", "du_o", "sh_o")
 # 2^W (a signed value in two's complement).
 TRIM_INSTANCE = "u_trim"
 TRIM_STATE = True
+# where the header's map names a register otherwise (mirror name: RTL name less _q)
+TRIM_ALIASES = {"mclamped": "means_clamped"}
 
 # Cases whose outcome is a known shortfall: case name -> (the outcome it gives, why).
 _DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too long and {other} "
@@ -82,10 +84,10 @@ KNOWN_MISSES: dict[str, tuple[str, str]] = {
     "duty_cold_start ss_0.665V_100C 4 GHz 50 % input": ("not done", _SS_4GHZ),
     "cold_start ss_0.665V_100C 4 GHz": ("not done", _SS_4GHZ),
     **{f"duty_cold_start ss_0.665V_100C 4 GHz {d} % input": (
-        "done, not trimmed", "PH90's duty loop settles 0.5 to 1 ps (two to four codes) from its "
+        "done, not trimmed", "PH90's duty loop settles about 0.5 ps (two codes) from its "
         "slices' chopped trip: a slot's count reads a slice still settling from the slot before "
         "(design note \"Logic bench on the plant a phase: a slot's count reads a slice still "
-        "settling\")") for d in (40, 45, 55, 60)},
+        "settling\")") for d in (60,)},
     "duty_cold_start ff_0.735V_0C 2 GHz 45 % input": (
         "done, not trimmed", "spacing loops 0 and 2 settle about 1.1 ps from their trips less the "
         "ring's share, beyond 1.5 of their codes' step; the cause not isolated (at ff the slices "
@@ -192,7 +194,8 @@ def trim_differences(u, regs) -> list[str]:
     _registers()), by TRIM_STATE's name rule; a register the RTL lacks is a difference."""
     import dataclasses
     out = []
-    for name, v in regs.items():
+    for mname, v in regs.items():
+        name = TRIM_ALIASES.get(mname, mname)
         try:
             if isinstance(v, tuple) and v and dataclasses.is_dataclass(v[0]):
                 for fld in dataclasses.fields(v[0]):

@@ -1983,7 +1983,23 @@ first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
-**On the per-phase logic** (kniq_trim; `signoff sim signoff/kniq.toml logic --corner
+**On the per-phase trim and the plant a phase.** Bench logic closes kniq_ctrl (with kniq_trim:
+det_i[3:0], du_o, sh_o) around the model's plant a phase (model/kniq/phaseplant.py, section "The
+model's plant a phase", each corner's committed figures) and compares every port, the registered
+read data and the trim's registers (kniq_trim's, by the name map of its header) with the mirror
+every cycle. Cases: reset; cold start at 2, 3 and 4 GHz at each corner; 40, 45, 50, 55 and 60 %
+input at 2 and 4 GHz at each corner (each loop then checked where the trim aims it: a duty loop
+at its slices' chopped trip, the four spacing loops at theirs less a quarter of the ring's closure,
+within 1.5 of their codes' own step); a duty (PH0 60 ps long) and a skew (PH90 40 ps late) that
+saturate a loop (cal_fail after one retry, then park at the middle codes, TRIM_STATUS's sat);
+out-of-range rates; loss of lock both ways and the relock; hold in the trim and in the band
+search's second pass with a restart; bypass and hold over every code (DU 0..511 and SH 0..127 on
+every phase, through the registers, and their read-back); refused writes (DU above 511, SH above
+127, every read-only address); DET, EARLY and EARLY_N flipped at random (5 %, fixed seeds).
+
+LOGIC_FIGURES
+
+**On the per-phase logic with a stand-in plant** (before the plant a phase; kniq_trim; `signoff sim signoff/kniq.toml logic --corner
 tt_0.70V_25C`, KNIQ_JOBS=2, at commit fcb2183: 2 min 37 s of wall time, 154 s of CPU; model
 plant, not transistors). The plant is the model's AnalogPlant (its loop, EARLY and EARLY_N, its
 phases at codes 0) with tests/logic/standins.py's PerPhaseStandin for the per-phase part:

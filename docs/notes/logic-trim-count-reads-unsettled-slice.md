@@ -1,14 +1,17 @@
 # Logic bench on the plant a phase: a slot's count reads a slice still settling
 
 **What failed.** With the per-phase trim of commit 5ffb9e4 (waits of 3, 3, 4, 4 cycles by RATE, a
-count window of 2 cycles, settled after one calm decision) the logic's mirror around the model's
+count window of 2 cycles, settled after one calm decision; first seen before it landed) the logic's mirror around the model's
 plant a phase settles at ss with a duty loop up to 1 ps (three to four duty codes) from its slices'
 chopped trip, where a search at its trip leaves a loop within one code of it. Scratch runs of bench
 logic (the trim's and the logic's RTL before they landed, the plant a phase; model): at ss, 4 GHz,
 40 to 60 % input, PH90's duty loop ended +0.48 to +0.97 ps from the chopped trip against a
 one-code step of 0.21 to 0.29 ps. (At ff, 2 GHz, 45 % two spacing loops end about 1.1 ps from
 their trips against 0.8 to 1.0 ps allowed; there the slices settle well within the wait, 0.75 and
-1.02 ns against 12 ns, and that case's cause was not isolated.)
+1.02 ns against 12 ns, and that case's cause was not isolated.) On the trim as it landed (its
+shift codes in register stages; `signoff sim signoff/kniq.toml logic --corner tt_0.70V_25C`) the
+40, 45 and 55 % cases at ss and 4 GHz settle within the check, 60 % does not: PH90's duty loop
++0.46 ps against a step of 0.21 ps; ff at 2 GHz and 45 % as before.
 
 A trace of one case (ss, 4 GHz, 40 %, slice 1, the mirror and the plant alone): the SEL 0 slot
 starts with the slice's output at -184 mV, left by the SEL 3 slot before it, in which slice 1's
