@@ -1997,7 +1997,41 @@ search's second pass with a restart; bypass and hold over every code (DU 0..511 
 every phase, through the registers, and their read-back); refused writes (DU above 511, SH above
 127, every read-only address); DET, EARLY and EARLY_N flipped at random (5 %, fixed seeds).
 
-LOGIC_FIGURES
+Run (`signoff sim signoff/kniq.toml logic --corner tt_0.70V_25C`, KNIQ_JOBS=1, on the tree of the
+commit that adds this paragraph less it; model plant, not transistors): 462 checks, 0 failures, 13
+listed misses, reset_unknown_outputs 0, 3 min 37 s of wall time on one core (another bench beside
+it); the RTL and the mirror agreed on every port, the read data and all 24 of the trim's registers
+every cycle of every case. Cold start at a 50 % input, model time from reset release to done (us):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.084 | 1.421 | 0.978 |
+| ss_0.665V_100C | 1.868 | 1.304 | not done (listed) |
+| ff_0.735V_0C | 1.908 | 1.677 | 1.158 |
+
+By input duty (us; cal_fail and not done are listed misses):
+
+| | 40 % | 45 % | 50 % | 55 % | 60 % |
+|---|---|---|---|---|---|
+| tt, 2 GHz | cal_fail | 2.112 | 2.084 | 2.132 | cal_fail |
+| tt, 4 GHz | 1.038 | 1.050 | 0.978 | 1.050 | 1.038 |
+| ss, 2 GHz | cal_fail | 1.976 | 1.868 | 2.036 | cal_fail |
+| ss, 4 GHz | 0.962 | 0.986 | not done | 0.934 | 0.934 (a loop beyond its step) |
+| ff, 2 GHz | cal_fail | 1.976 (a loop beyond its step) | 1.908 | 1.976 | cal_fail |
+| ff, 4 GHz | 1.162 | 1.082 | 1.158 | 1.094 | 1.138 |
+
+The listed misses: the six 40 and 60 % inputs at 2 GHz end in cal_fail after one retry (the duty
+lies beyond kniq_ddac's reach there: design note "Logic bench on the plant a phase: a 40 or 60 %
+input at 2 GHz ends in cal_fail"); ss at 4 GHz and 50 % (the cold start and the duty case) does not
+settle (design note "Logic bench on the plant a phase: ss at 4 GHz does not settle"); ss at 4 GHz,
+60 %, and ff at 2 GHz, 45 %, end done with a loop beyond 1.5 of its step (PH90's duty +0.46 ps
+against 0.21 ps; two spacing loops about 1.1 ps: design note "Logic bench on the plant a phase: a
+slot's count reads a slice still settling"); the two noisy starts (5 % flips) are not done within
+3 us; the loss of lock 4 -> 1.8 GHz at ff is not seen (design note "Logic: a loss of lock that
+leaves EARLY steady is no longer seen once the trim has settled"). The done cases at tt end with
+spacing errors within 0.43 ps and duties within 0.07 % of 50 % (model). The saturation cases, the
+out-of-range rates (0.61 GHz at tt, 59.6 GHz at ff), the relock 2 -> 4 GHz at ff, hold, the
+search's hold and restart, bypass and hold over every code and the register checks pass.
 
 **On the per-phase logic with a stand-in plant** (before the plant a phase; kniq_trim; `signoff sim signoff/kniq.toml logic --corner
 tt_0.70V_25C`, KNIQ_JOBS=2, at commit fcb2183: 2 min 37 s of wall time, 154 s of CPU; model
