@@ -2030,7 +2030,7 @@ slot's count reads a slice still settling"); the two noisy starts (5 % flips) ar
 3 us; the loss of lock 4 -> 1.8 GHz at ff is not seen (design note "Logic: a loss of lock that
 leaves EARLY steady is no longer seen once the trim has settled"). The done cases at tt end with
 spacing errors within 0.43 ps and duties within 0.07 % of 50 % (model). The saturation cases, the
-out-of-range rates (0.61 GHz at tt, 59.6 GHz at ff), the relock 2 -> 4 GHz at ff, hold, the
+out-of-range rates (0.60 GHz at tt, 59.64 GHz at ff), the relock 2 -> 4 GHz at ff, hold, the
 search's hold and restart, bypass and hold over every code and the register checks pass.
 
 **On the per-phase logic with a stand-in plant** (before the plant a phase; kniq_trim; `signoff sim signoff/kniq.toml logic --corner
