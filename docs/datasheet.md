@@ -1651,23 +1651,27 @@ modes, as scripts/trim_time.py draws them): cold_start_p90_us (nearest rank), co
 (-1 while a plant does not reach done within 3000 CKL cycles), cold_start_slowest_done_us and
 cold_start_done_seeds.
 
-Cold start at 2 GHz on the plant a phase (model; `model/kniq/coldstart.py` on each corner's
-committed parameter file, the mirror of the logic on the per-phase ports with the trim of commit
-5ffb9e4, run before the logic's ports landed; not yet a run of bench model, whose own line, pump,
-capacitor, PFD and bias figures take the place of the file's):
+Cold start at 2 GHz on the plant a phase (model, the logic and trim as landed): at tt bench model
+itself (`signoff sim signoff/kniq.toml model --corner tt_0.70V_25C`, KNIQ_JOBS=1, this run's line,
+pump, capacitor, PFD and bias figures: bandwidths 42.514 / 53.634 MHz and rj_rms_ps 0.4346 as
+before, 886.6 s of CPU of which 661.2 s ngspice); at ss and ff `model/kniq/coldstart.py` on the
+committed parameter files (the figures of bench model's recorded runs; bench model itself not run
+there on this tree):
 
-| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+| | tt_0.70V_25C (bench model) | ss_0.665V_100C (file) | ff_0.735V_0C (file) |
 |---|---|---|---|
-| nominal plant (row 3 us) | 2.040 us | 1.824 us | 1.856 us |
-| 90th percentile of 200 plants | 2.496 us | 2.404 us | 2.600 us |
-| slowest of those that reach done | 3.056 us | 3.148 us | 2.992 us |
-| plants that do not reach done within 3000 cycles | 0 | 2 (seeds 75, 130) | 5 (5, 58, 96, 107, 152) |
-| CPU of the 200 (one process) | 216 s | 237 s | 170 s |
+| nominal plant, cold_start_us (row 3 us) | 2.084 us | 1.868 us | 1.908 us |
+| 90th percentile of 200 plants | 2.624 us | 2.468 us | 2.676 us |
+| slowest of those that reach done | 2.920 us | 3.236 us | 3.080 us |
+| plants that do not reach done within 3000 cycles (cold_start_max_us -1) | 1 (seed 165) | 2 (seeds 75, 130) | 5 (5, 58, 96, 107, 152) |
+| CPU of the 200 (one process) | about 220 s | 339 s | 257 s |
 
-The slowest plants pass 3 us at tt and ss, and plants at ss and ff never settle (design note
-"Bench model's cold start on the plant a phase: the slowest plants pass 3 us"). On the trim before
-commit 5ffb9e4 (three spacing loops, slots of 4 + 4 cycles) the same plants gave 2.360 / 2.120 /
-2.008 us nominal and 3.288 / 3.400 / 3.384 us at the slowest.
+The nominal plant and the 90th percentile meet 3 us at every corner; the slowest plants that
+finish pass it at ss (by 0.236 us) and ff (by 0.080 us), and at every corner some plants never
+finish (design note "Bench model's cold start on the plant a phase: the slowest plants pass
+3 us"). On the trim before commit 5ffb9e4 (three spacing loops, slots of 4 + 4 cycles) the same
+plants of the committed files gave 2.360 / 2.120 / 2.008 us nominal and 3.288 / 3.400 / 3.384 us
+at the slowest.
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 

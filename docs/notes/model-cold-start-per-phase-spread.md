@@ -15,11 +15,15 @@ per-phase ports before they landed):
 | | plants not done (of 200) | 1 (seed 61) | 2 (75, 155) | 4 (5, 96, 107, 152) |
 | four spacing loops on the ring (commit 5ffb9e4: waits 3 / 3 / 4 / 4 by RATE, a count of 2, one calm decision) | nominal; p90; slowest done | 2.040; 2.496; 3.056 us | 1.824; 2.404; 3.148 us | 1.856; 2.600; 2.992 us |
 | | plants not done (of 200) | 0 | 2 (75, 130) | 5 (5, 58, 96, 107, 152) |
+| the trim as landed (its shift codes in register stages) | nominal; p90; slowest done | 2.084; 2.624; 2.920 us (bench model's own run) | 1.868; 2.468; 3.236 us | 1.908; 2.676; 3.080 us |
+| | plants not done (of 200) | 1 (165) | 2 (75, 130) | 5 (5, 58, 96, 107, 152) |
 
 The nominal plant meets the specification's 3 us at every corner (the row reads it), and so does
-the 90th percentile. On the trim of commit 5ffb9e4 the slowest plant that finishes passes 3 us by
-0.056 us at tt and 0.148 us at ss (ff's slowest finishing one is 2.992 us), and at ss and ff some
+the 90th percentile. On the trim as landed the slowest plant that finishes passes 3 us by 0.236 us
+at ss and 0.080 us at ff (tt's, in bench model's own run, is 2.920 us), and at every corner some
 plants never finish: their trim neither settles nor saturates, and the start runs to its limit.
+(The last rows: tt from bench model, `signoff sim signoff/kniq.toml model --corner tt_0.70V_25C`;
+ss and ff from model/kniq/coldstart.py on the committed files.)
 
 **Cause.** About 131 cycles (0.52 us) go to the bias wait, the band search's two passes and the
 lock; the rest is the trim, in slots of a wait and a count, of which the spacing loops take half
