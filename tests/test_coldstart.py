@@ -55,3 +55,16 @@ def test_spreads_fixed_by_seed():
     sd = math.sqrt(sum(s.duty_s[1] ** 2 for s in many) / 200)
     assert 0.64e-12 < sd < 0.96e-12
     assert all(s.rise_s[0] == 0.0 for s in many)
+
+
+def test_nominal_cold_start_on_the_plant_a_phase_is_done_within_the_row():
+    """The mirror's cold start around the nominal plant a phase at tt, 2 GHz: done, under 3 us,
+    and slower than the bias wait, band search and lock alone (some 0.5 us)."""
+    import pathlib
+    from kniq.coldstart import cold_start_time_s
+    from kniq.phaseplant import load_corner
+    root = pathlib.Path(__file__).resolve().parents[1]
+    params, phase = load_corner(root / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    t, state = cold_start_time_s(params, phase, 2e9)
+    assert state == "done"
+    assert 1.0e-6 < t < 3e-6
