@@ -2001,10 +2001,10 @@ search's second pass with a restart; bypass and hold over every code (DU 0..511 
 every phase, through the registers, and their read-back); refused writes (DU above 511, SH above
 127, every read-only address); DET, EARLY and EARLY_N flipped at random (5 %, fixed seeds).
 
-Run (`signoff sim signoff/kniq.toml logic --corner tt_0.70V_25C`, KNIQ_JOBS=1, on the tree of the
-commit that adds this paragraph less it; model plant, not transistors): 462 checks, 0 failures, 13
-listed misses, reset_unknown_outputs 0, 3 min 37 s of wall time on one core (another bench beside
-it); the RTL and the mirror agreed on every port, the read data and all 24 of the trim's registers
+Run (`signoff sim signoff/kniq.toml logic --corner tt_0.70V_25C`, KNIQ_JOBS=1, at commit c56b92f;
+model plant, not transistors): 462 checks, 0 failures, 13 listed misses, reset_unknown_outputs 0,
+5 min 41 s of wall time and about 300 s of CPU on one core (3 min 37 s in an earlier run of the same
+cases with less beside it); the RTL and the mirror agreed on every port, the read data and all 24 of the trim's registers
 every cycle of every case. Cold start at a 50 % input, model time from reset release to done (us):
 
 | | 2 GHz | 3 GHz | 4 GHz |
