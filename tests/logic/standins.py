@@ -1,10 +1,14 @@
-"""Stand-ins for parts of the plant that the model's plant does not have yet (tests only)."""
+"""Stand-ins for the tests (tests only): noise for the plant's logic bits, and a plant with straight-line
+DACs and ideal slices for the mirror's known-answer tests (tests/test_logic.py; bench logic runs on the
+model's plant a phase, kniq.phaseplant.PhasePlant)."""
+
+import random
 
 
 class PerPhaseStandin:
-    """Stand-in for the per-phase trim's part of the plant until the model's plant has one (tests
-    only): the model's plant (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the
-    four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
+    """Straight-line DACs and ideal slices on the loop's plant, for the mirror's known-answer tests
+    (tests only; the model's plant a phase is kniq.phaseplant.PhasePlant): the loop's plant
+    (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
     buffers' duty offset); the duty and shift codes move them on straight lines, and four ideal
     slices with fixed offsets give DET[3:0] as model/kniq/trimplant.py's TrimPlant reads them:
 
@@ -68,16 +72,16 @@ class PerPhaseStandin:
 
 
 class NoisyBits:
-    """Flips EARLY, each DET bit and EARLY_N, each with probability p a cycle, from seeded
+    """Flips EARLY, EARLY_N and each of DET[3:0], each with probability p a cycle, from seeded
     generators (tests only): comparators and EARLY flip-flops with noise, which the model's plant
-    does not have. EARLY and DET draw from one generator (seed), EARLY_N from its own
+    does not have. EARLY and the four DET bits draw from one generator (seed), EARLY_N from its own
     (seed + 1000)."""
 
     def __init__(self, plant, p, seed):
-        import random
         self.plant, self.p, self.rng = plant, p, random.Random(seed)
         self.rng_n = random.Random(seed + 1000)
         self.early_n = 0
+        self.flips = 0
 
     def __getattr__(self, name):
         return getattr(self.plant, name)
@@ -86,6 +90,12 @@ class NoisyBits:
         early, det = self.plant.ckl_cycle(*args)
         if self.rng.random() < self.p:
             early ^= 1
-        det = tuple(b ^ int(self.rng.random() < self.p) for b in det)
+            self.flips += 1
+        out = []
+        for b in det:
+            if self.rng.random() < self.p:
+                b ^= 1
+                self.flips += 1
+            out.append(b)
         self.early_n = self.plant.early_n ^ int(self.rng_n.random() < self.p)
-        return early, det
+        return early, tuple(out)

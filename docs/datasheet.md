@@ -1533,8 +1533,9 @@ note "Random-jitter estimate: traps ..."). The phase-noise plot by source at tt 
 ## Phase-domain model (model/kniq; bench model)
 
 The model is Python (NumPy, SciPy): `model/kniq/dll.py` holds the block parameters (`BlockParams`,
-units in the names) and the sampled loop, `model/kniq/plant.py` the analog plant that the logic's
-bench and the cold start close the logic around. Its figures come from the model, with its
+units in the names) and the sampled loop, `model/kniq/plant.py` the analog plant of the loop
+(bench loop's step comparison), `model/kniq/phaseplant.py` the plant a phase built on it, which
+the logic's bench and the cold start close the logic around (section "The model's plant a phase"). Its figures come from the model, with its
 parameters from transistor runs of the blocks that bench model makes at the same corner.
 
 The loop: each input cycle has two comparisons, half a period apart (the rising-edge PFD on REF
@@ -1607,11 +1608,70 @@ af5808e at ff): bandwidths 44.8 / 55.5 MHz (tt, 2 / 4 GHz), 39.3 / 39.4 MHz (ss)
 (ff); cold start 2.02, 1.98 and 1.61 us; rj_rms_ps 0.70 (tt) and 0.71 ps (ss); bias path delay
 12.1, 14.1 and 10.4 ps.
 
-The cold start runs the logic's mirror (model/kniq/logic.py, cycle by cycle as the RTL) around
-the plant with the bench's parameters at 2 GHz. The DAC, detector and buffer figures in that plant
-are BlockParams' defaults, the datasheet's tt figures of the earlier DAC, because bench model does
-not measure them. The committed parameter files (tests/cases) carry each corner's figures instead
-(`scripts/params.py blocks`).
+### The model's plant a phase (model/kniq/phaseplant.py)
+
+PhasePlant is AnalogPlant's loop (line, both PFDs, pump, loop capacitor, band, EARLY and EARLY_N,
+unchanged: bench loop's step comparison still runs on AnalogPlant) with the per-phase trim's
+analog side: the four phases from the line's taps at the present VCTRL (PH0 and PH90 carry the
+input's duty, PH180 and PH270 its complement, PH180 rising at the input's falling edge), the taps'
+skew and the buffers' own duty offset; each phase's kniq_ddac and kniq_sdac moving its rising and
+falling edges by their measured moves at its codes (linear between measured codes); four slices,
+slice k on PHk and PHk+1, whose settled output is a gain times the mode's quantity less the
+slice's trip (SEL 0 / 1: the high time less half a period; SEL 2 / 3: the rising spacing plus half
+the two high times' difference, less a quarter period), through two first-order stages (the
+integrating node and the ripple filter, exact over each CKL cycle, the state carried over SEL and
+code changes), into a comparator a slice (DET[k] at the CKL edge). With EN low the slices' outputs
+are zero and DET reads 0. `ckl_cycle(band, icp, preset, en, sel, duty, shift) -> (early, det4)`,
+`early_n` as an attribute.
+
+Its figures are the "phase" section of tests/cases/params_<corner>.json (`python3 scripts/params.py
+blocks tt_0.70V_25C ss_0.665V_100C ff_0.735V_0C`, which keeps bench model's figures and writes the
+rest), each from the corner's own transistor runs (no tt figure stands in at ss or ff):
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Run |
+|---|---|---|---|---|
+| kniq_ddac: rising / falling edge at 511, at 0 (later positive) | -24.00 / +29.88, +18.58 / -16.92 ps | -36.77 / +37.76, +28.18 / -25.07 ps | -18.59 / +35.26, +18.85 / -14.20 ps | bench act, commit 8f33fe1, 4 GHz (section "Trim actuators"); linear between 0, 256 and 511 |
+| kniq_sdac: rising / falling edge at 0, at 127 | +29.07 / +25.72, -25.28 / -19.77 ps | +34.97 / +10.20, -29.54 / -27.10 ps | +27.41 / +26.49, -20.23 / -12.57 ps | bench act's 22 sampled codes, commit ebbb4e3 (tests/cases/act_sdac_sampled_CORNER.csv) |
+| Slice gains, SEL 0 / 1 / 2 / 3 | +5.09 / -5.00 / +8.58 / -8.47 mV/ps | +4.71 / -4.79 / +7.84 / -7.85 mV/ps | +5.37 / -5.25 / +9.10 / -9.08 mV/ps | bench det_pp `--part nominal --base-only --settle 12`, kniq_qdet_pp with its phase-load dummies (tt commit 0270c22, ss and ff 07665a3) |
+| Slice 0's trips, SEL 0 / 1, SEL 2 / 3 | +0.67 / -0.67, +7.28 / -7.32 ps | +0.90 / -0.78, +7.84 / -7.82 ps | -0.92 / +0.04, +6.29 / -6.31 ps | same; slices 1 to 3 at slice 0's half-difference about their own chopped trips |
+| Time constants: node (duty / spacing modes), filter | 1.251 / 1.054 ns, 1.600 ns | 1.764 / 1.490 ns, 2.304 ns | 0.750 / 0.647 ns, 1.024 ns | the node resistance fitted by bench det_pp (tt: on the cell before the dummies, commit 3bc8e54) times 30 fF x c_scale; 40 kohm x 40 fF x r_scale x c_scale |
+| Buffers' duty offset; taps' skew | +0.68 %; +0.077 / -0.076 / +0.080 / -0.080 ps | +0.70 %; -0.058 / +0.057 / -0.042 / +0.043 ps | +0.61 %; -0.024 / +0.024 / -0.024 / +0.024 ps | bench buf; bench line --skew (the block figures of the same files) |
+
+Not in it: the comparators' offsets (0; the chop cancels them to 0.0064 ps a mV or less, section
+"Trim error budget"), the slices' output swing limit (the output is linear), mismatch, and any
+2 GHz figure of the DACs (bench act ran at 4 GHz: at 2 GHz the plant moves the edges as at 4 GHz).
+
+The cold start (cold_start_us) runs the logic's mirror (model/kniq/logic.py: KniqCtrl with the
+per-phase trim, cycle by cycle as the RTL) around the plant a phase at 2 GHz, with this run's line,
+pump, capacitor, PFD and bias-path figures and the committed file's DAC, slice, buffer and tap-skew
+figures (benches/model.py, cold_start_params). Bench model also prints the cold start over 200
+fixed-seed random plants (model/kniq/coldstart.py: each phase's high time and PH90 to PH270's
+rising edges with 3 ps sigma, slice offsets 0.8 ps in the duty modes and 0.45 ps in the spacing
+modes, as scripts/trim_time.py draws them): cold_start_p90_us (nearest rank), cold_start_max_us
+(-1 while a plant does not reach done within 3000 CKL cycles), cold_start_slowest_done_us and
+cold_start_done_seeds.
+
+Cold start at 2 GHz on the plant a phase (model, the logic and trim as landed): at tt bench model
+itself (`signoff sim signoff/kniq.toml model --corner tt_0.70V_25C`, KNIQ_JOBS=1, this run's line,
+pump, capacitor, PFD and bias figures: bandwidths 42.514 / 53.634 MHz and rj_rms_ps 0.4346 as
+before, 886.6 s of CPU of which 661.2 s ngspice); at ss and ff `model/kniq/coldstart.py` on the
+committed parameter files (the figures of bench model's recorded runs; bench model itself not run
+there on this tree):
+
+| | tt_0.70V_25C (bench model) | ss_0.665V_100C (file) | ff_0.735V_0C (file) |
+|---|---|---|---|
+| nominal plant, cold_start_us (row 3 us) | 2.084 us | 1.868 us | 1.908 us |
+| 90th percentile of 200 plants | 2.624 us | 2.468 us | 2.676 us |
+| slowest of those that reach done | 2.920 us | 3.236 us | 3.080 us |
+| plants that do not reach done within 3000 cycles (cold_start_max_us -1) | 1 (seed 165) | 2 (seeds 75, 130) | 5 (5, 58, 96, 107, 152) |
+| CPU of the 200 (one process) | about 220 s | 339 s | 257 s |
+
+The nominal plant and the 90th percentile meet 3 us at every corner; the slowest plants that
+finish pass it at ss (by 0.236 us) and ff (by 0.080 us), and at every corner some plants never
+finish (design note "Bench model's cold start on the plant a phase: the slowest plants pass
+3 us"). On the trim before commit 5ffb9e4 (three spacing loops, slots of 4 + 4 cycles) the same
+plants of the committed files gave 2.360 / 2.120 / 2.008 us nominal and 3.288 / 3.400 / 3.384 us
+at the slowest.
 
 ### Pump-current table (rtl/kniq_icp_table.svh)
 
@@ -1927,7 +1987,57 @@ first code bit 17.3 ps; 3 min 34 s of CPU.
 
 ### Figures of the logic bench (bench logic; model plant, not transistors)
 
-**On the per-phase logic** (kniq_trim; `signoff sim signoff/kniq.toml logic --corner
+**On the per-phase trim and the plant a phase.** Bench logic closes kniq_ctrl (with kniq_trim:
+det_i[3:0], du_o, sh_o) around the model's plant a phase (model/kniq/phaseplant.py, section "The
+model's plant a phase", each corner's committed figures) and compares every port, the registered
+read data and the trim's registers (kniq_trim's, by the name map of its header) with the mirror
+every cycle. Cases: reset; cold start at 2, 3 and 4 GHz at each corner; 40, 45, 50, 55 and 60 %
+input at 2 and 4 GHz at each corner (each loop then checked where the trim aims it: a duty loop
+at its slices' chopped trip, the four spacing loops at theirs less a quarter of the ring's closure,
+within 1.5 of their codes' own step); a duty (PH0 60 ps long) and a skew (PH90 40 ps late) that
+saturate a loop (cal_fail after one retry, then park at the middle codes, TRIM_STATUS's sat);
+out-of-range rates; loss of lock both ways and the relock; hold in the trim and in the band
+search's second pass with a restart; bypass and hold over every code (DU 0..511 and SH 0..127 on
+every phase, through the registers, and their read-back); refused writes (DU above 511, SH above
+127, every read-only address); DET, EARLY and EARLY_N flipped at random (5 %, fixed seeds).
+
+Run (`signoff sim signoff/kniq.toml logic --corner tt_0.70V_25C`, KNIQ_JOBS=1, at commit c56b92f;
+model plant, not transistors): 462 checks, 0 failures, 13 listed misses, reset_unknown_outputs 0,
+5 min 41 s of wall time and about 300 s of CPU on one core (3 min 37 s in an earlier run of the same
+cases with less beside it); the RTL and the mirror agreed on every port, the read data and all 24 of the trim's registers
+every cycle of every case. Cold start at a 50 % input, model time from reset release to done (us):
+
+| | 2 GHz | 3 GHz | 4 GHz |
+|---|---|---|---|
+| tt_0.70V_25C | 2.084 | 1.421 | 0.978 |
+| ss_0.665V_100C | 1.868 | 1.304 | not done (listed) |
+| ff_0.735V_0C | 1.908 | 1.677 | 1.158 |
+
+By input duty (us; cal_fail and not done are listed misses):
+
+| | 40 % | 45 % | 50 % | 55 % | 60 % |
+|---|---|---|---|---|---|
+| tt, 2 GHz | cal_fail | 2.112 | 2.084 | 2.132 | cal_fail |
+| tt, 4 GHz | 1.038 | 1.050 | 0.978 | 1.050 | 1.038 |
+| ss, 2 GHz | cal_fail | 1.976 | 1.868 | 2.036 | cal_fail |
+| ss, 4 GHz | 0.962 | 0.986 | not done | 0.934 | 0.934 (a loop beyond its step) |
+| ff, 2 GHz | cal_fail | 1.976 (a loop beyond its step) | 1.908 | 1.976 | cal_fail |
+| ff, 4 GHz | 1.162 | 1.082 | 1.158 | 1.094 | 1.138 |
+
+The listed misses: the six 40 and 60 % inputs at 2 GHz end in cal_fail after one retry (the duty
+lies beyond kniq_ddac's reach there: design note "Logic bench on the plant a phase: a 40 or 60 %
+input at 2 GHz ends in cal_fail"); ss at 4 GHz and 50 % (the cold start and the duty case) does not
+settle (design note "Logic bench on the plant a phase: ss at 4 GHz does not settle"); ss at 4 GHz,
+60 %, and ff at 2 GHz, 45 %, end done with a loop beyond 1.5 of its step (PH90's duty +0.46 ps
+against 0.21 ps; two spacing loops about 1.1 ps: design note "Logic bench on the plant a phase: a
+slot's count reads a slice still settling"); the two noisy starts (5 % flips) are not done within
+3 us; the loss of lock 4 -> 1.8 GHz at ff is not seen (design note "Logic: a loss of lock that
+leaves EARLY steady is no longer seen once the trim has settled"). The done cases at tt end with
+spacing errors within 0.43 ps and duties within 0.07 % of 50 % (model). The saturation cases, the
+out-of-range rates (0.60 GHz at tt, 59.64 GHz at ff), the relock 2 -> 4 GHz at ff, hold, the
+search's hold and restart, bypass and hold over every code and the register checks pass.
+
+**On the per-phase logic with a stand-in plant** (before the plant a phase; kniq_trim; `signoff sim signoff/kniq.toml logic --corner
 tt_0.70V_25C`, KNIQ_JOBS=2, at commit fcb2183: 2 min 37 s of wall time, 154 s of CPU; model
 plant, not transistors). The plant is the model's AnalogPlant (its loop, EARLY and EARLY_N, its
 phases at codes 0) with tests/logic/standins.py's PerPhaseStandin for the per-phase part:
