@@ -971,7 +971,14 @@ their centring and clip), so no path runs from DET into the ring's arithmetic; t
 combinational from the registers (an add and a multiplexer); the clip, saturation and settled
 flags are judged from the registers three cycles after a decision (the means' clip through the
 same two stages), inside the wait, and settled rises two cycles after the rest begins, when the
-shift codes hold the means. Timing: TIMING_HERE No multiplier: shifts and adds. Yosys
+shift codes hold the means. Timing (scratch runs of the stock OpenROAD flow on kniq_trim alone
+with scripts/flow.tcl's design settings and kniq_ctrl's constraints for kniq_trim's ports, the
+slow Liberty, 2.0 ns clock, 5 % derate; not a routed figure): after placement -28.7 ps (the worst
+paths rst_ni's recovery at the asynchronous set and reset pins, then the shift codes' second
+stage), after the clock tree and the flow's setup repair +13.6 ps; the flow's hold repair then
+stopped on a tool error (ODB-1200, a buffer inserted before a load pin of a kit adder cell), so
+no routed slack exists. Design note "Per-phase trim: a fourth spacing loop and rounded means"
+gives each version's figure. No multiplier: shifts and adds. Yosys
 (`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5466 generic cells (Yosys's own gates, before any mapping to the kit), of which 420 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
 unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
@@ -981,10 +988,10 @@ DACs at RATE 0 and 3 to settled, in the rest, cleared, with holds and en low; be
 table at tt with the chop's offset; three random DET streams of fixed seeds with holds, clears and
 en low, one at the rails, which saturates by range; an own-slot clip, rule 2; an asynchronous
 reset in a run). Rule 3 is reached by no case. A copy of the RTL with the mean's tie sent to the
-odd code failed 5 of the 8 cases (a run by hand, not committed). Not run: kniq_trim through the
-OpenROAD flow and its slack at the 2.0 ns clock (kniq_ctrl does not instance it yet).
+odd code failed 5 of the 8 cases (a run by hand, not committed). Not run: kniq_trim routed, and
+at the fast corner.
 
-Settling time (model: `python3 scripts/trim_time.py` at commit 5ffb9e4, 200 fixed-seed plants at 4
+Settling time (model: `python3 scripts/trim_time.py` at commit 7b9ace6, 200 fixed-seed plants at 4
 GHz with high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice
 offsets 0.8 ps (duty) and 0.45 ps (spacing) sigma, linear DACs of 0.3 ps (duty, of high time) and
 0.25 ps (shift) a code; the trim at RATE 0, 5-cycle slots, the time at 2 GHz, CKL = the input
@@ -1000,7 +1007,7 @@ Before commit 5ffb9e4 (three spacing loops, 8-cycle slots): 47.1 / 55.1 / 68.1 a
 takes 382 / 458 / 572 cycles, 1.14 us at 4 GHz for the largest.
 
 On the shift DAC's measured tables (model: `python3 scripts/trim_time.py --corners` at commit
-5ffb9e4): bench act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20
+7b9ace6, the shift codes' two stages; later commits change no decision): bench act's tables of kniq_sdac at commit ebbb4e3 (transistors; 22 codes measured at 20
 periods a code, the codes between filled in linearly, the same table for the four phases, each
 phase's rising edge and high time moved as measured), the XOR chop's offset of +-7.3 ps on every
 slice (bench det_pp's top-pair lag in SEL 2 / 3 at tt, design note "Quadrature and duty: a
@@ -2098,8 +2105,9 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   3.26 / 2.07 ps of high time at tt / ss / ff against 2.5 ps.
 - No logic drives the per-phase trim's codes yet: kniq_trim (the RTL of its algorithm, commit
   5ffb9e4) is not instanced in kniq_ctrl, bench loop holds the codes at their middles, and the
-  logic's plant still models the earlier pair-mode DACs and detector. kniq_trim has not been
-  through the OpenROAD flow (its slack at the 2.0 ns clock not known).
+  logic's plant still models the earlier pair-mode DACs and detector. kniq_trim alone through the
+  stock OpenROAD flow (scratch runs): +13.6 ps of setup slack at the slow corner after the clock
+  tree, not routed (the flow's hold repair stopped on a tool error).
 - Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
   pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
   act's measured shift DAC tables 2.2 to 2.3 us at 2 GHz, the slowest 3.1 / 3.4 / 3.7 us at tt / ss

@@ -120,7 +120,13 @@ kniq_ctrl's constraints): the first version, one stage fed from the next state, 
 clip flag's register, the worst path from clr_i (800 ps of input delay) through the spread and the
 centring; with no path from DET and the flags judged from registers, still one stage fed through
 clr_i's choice of the starts, -2.25 ns (again from clr_i); in two stages from the registers alone
--0.64 ns at the second stage (the centring); see the datasheet for the landed centring. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
+-0.64 ns at the second stage (the centring); with the centring's maximum and minimum as a tree
+and the middle code added by a bit flip -0.22 ns at the first stage; with the means' spread in
+balanced sums (as landed) -0.17 ns at floorplan (rst_ni's recovery at the set and reset pins,
+the data paths less), -28.7 ps after placement, +13.6 ps after the clock tree and the setup
+repair. The flow's hold repair then stopped on a tool error (ODB-1200: a buffer inserted before
+a load pin of a kit adder cell, HAxp5's SN; the same with the hold margin at 0), so kniq_trim has
+no routed figure; a run with the adder cells kept out of synthesis is the next step. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
 tests/test_trim_rtl.py: every port and every state register compared every cycle against TrimPP
 on eight cases (straight-line plants at RATE 0 and 3 with a clear, holds and en low; bench act's
 measured table at tt with the chop's offset; three random DET streams of fixed seeds with holds,
@@ -129,5 +135,4 @@ clears and en low, one at the rails; an own-slot clip, rule 2; an asynchronous r
 tie sent to the odd value: 5 of 8 cases failed with cycles differing (9 of 1121, 103 of 467, 2 of
 282, 3544 of 6004, 3328 of 6004 cycles). Yosys (`read_slang`, `synth -top kniq_trim`): no latch,
 5466 generic cells (Yosys's own gates) of which 420 flip-flops as landed (the first, one-stage
-version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits). Not run: the OpenROAD flow on kniq_trim (kniq_ctrl's flow does not instance it
-yet), its timing at the 2.0 ns clock.
+version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits). Not run: kniq_trim routed (see above), and at the fast corner.
