@@ -976,9 +976,11 @@ with scripts/flow.tcl's design settings and kniq_ctrl's constraints for kniq_tri
 slow Liberty, 2.0 ns clock, 5 % derate; not a routed figure): after placement -28.7 ps (the worst
 paths rst_ni's recovery at the asynchronous set and reset pins, then the shift codes' second
 stage), after the clock tree and the flow's setup repair +13.6 ps; the flow's hold repair then
-stopped on a tool error (ODB-1200, a buffer inserted before a load pin of a kit adder cell), so
-no routed slack exists. Design note "Per-phase trim: a fourth spacing loop and rounded means"
-gives each version's figure. No multiplier: shifts and adds. Yosys
+stopped on a tool error (ODB-1200, a buffer inserted before a load pin of a kit adder cell). With
+the platform's adder map left out of synthesis (the adders built of the kit's plain gates): +233.9
+ps after the clock tree, +155.1 ps after global routing (the flow's estimate from the global
+routes), no hold violation for the flow's hold repair; the detailed route not run to its end. Design note "Per-phase trim: a
+fourth spacing loop and rounded means" gives each version's figure. No multiplier: shifts and adds. Yosys
 (`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5466 generic cells (Yosys's own gates, before any mapping to the kit), of which 420 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
 unique are the ones scripts/rtl.tcl counts). The self-checking bench (tests/logic/kniq_trim_tests.py,
@@ -2201,8 +2203,9 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
 - No logic drives the per-phase trim's codes yet: kniq_trim (the RTL of its algorithm, commit
   5ffb9e4) is not instanced in kniq_ctrl, bench loop holds the codes at their middles, and the
   logic's plant still models the earlier pair-mode DACs and detector. kniq_trim alone through the
-  stock OpenROAD flow (scratch runs): +13.6 ps of setup slack at the slow corner after the clock
-  tree, not routed (the flow's hold repair stopped on a tool error).
+  stock OpenROAD flow (scratch runs, the adder map left out of synthesis, where with it the flow's
+  hold repair stopped on a tool error): +155.1 ps of setup slack after global routing at the slow
+  corner, 2.0 ns.
 - Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
   pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
   act's measured shift DAC tables 2.2 to 2.3 us at 2 GHz, the slowest 3.1 / 3.4 / 3.7 us at tt / ss

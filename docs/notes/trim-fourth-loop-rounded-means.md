@@ -125,8 +125,10 @@ and the middle code added by a bit flip -0.22 ns at the first stage; with the me
 balanced sums (as landed) -0.17 ns at floorplan (rst_ni's recovery at the set and reset pins,
 the data paths less), -28.7 ps after placement, +13.6 ps after the clock tree and the setup
 repair. The flow's hold repair then stopped on a tool error (ODB-1200: a buffer inserted before
-a load pin of a kit adder cell, HAxp5's SN; the same with the hold margin at 0), so kniq_trim has
-no routed figure; a run with the adder cells kept out of synthesis is the next step. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
+a load pin of a kit adder cell, HAxp5's SN; the same with the hold margin at 0). With the
+platform's adder map left out of synthesis (ADDER_MAP_FILE empty: the adders built of the kit's
+plain gates) the flow went on: +253.8 ps after placement, +233.9 ps after the clock tree, +155.1
+ps after global routing, no hold violation; the detailed route was not run to its end. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
 tests/test_trim_rtl.py: every port and every state register compared every cycle against TrimPP
 on eight cases (straight-line plants at RATE 0 and 3 with a clear, holds and en low; bench act's
 measured table at tt with the chop's offset; three random DET streams of fixed seeds with holds,
