@@ -59,7 +59,7 @@ detector items, the means not drawn):
 The fourth spacing falls to the others' level. Spacings 0 to 2 gain little or lose up to 0.1 ps:
 the duty trips' half differences, which the XOR reads, telescope round the ring and are not
 spread, and the closure's rounding to whole codes adds about 0.15 ps of sigma a spacing
-(sqrt(2/12) LSB). The review's arithmetic (1.5 / 1.7 / 1.3 ps for the fourth spacing) agrees
+(sqrt(2/12) LSB). An arithmetic estimate made before the change (1.5 / 1.7 / 1.3 ps for the fourth spacing) agrees
 with the model's 1.64 / 1.62 / 1.35 ps to 0.15 ps. By the budget's rule (a spacing after the
 spread: sqrt(3/4 sigma_x^2 + sigma_d^2 / 2) from the detector, in RSS with the quantisation):
 0.48 / 0.52 / 0.40 ps from the detector and 1.55 / 1.66 / 1.31 ps with the quantisation, on every
