@@ -979,7 +979,10 @@ stage), after the clock tree and the flow's setup repair +13.6 ps; the flow's ho
 stopped on a tool error (ODB-1200, a buffer inserted before a load pin of a kit adder cell). With
 the platform's adder map left out of synthesis (the adders built of the kit's plain gates): +233.9
 ps after the clock tree, +155.1 ps after global routing (the flow's estimate from the global
-routes), no hold violation for the flow's hold repair; the detailed route not run to its end. Design note "Per-phase trim: a
+routes), no hold violation for the flow's hold repair; routed (no router violation) and timed by
+scripts/flow_timing.tcl with the extracted parasitics: setup +230.5 ps and hold +71.2 ps at the
+slow corner, setup +808.7 ps and hold +30.8 ps at the fast corner, 424 registers all clocked, no
+violator (kniq_trim alone; kniq_ctrl's own run with kniq_trim inside is its flow's). Design note "Per-phase trim: a
 fourth spacing loop and rounded means" gives each version's figure. No multiplier: shifts and adds. Yosys
 (`read_slang rtl/kniq_pkg.sv rtl/kniq_trim.sv; synth -top kniq_trim`): no latch, 5466 generic cells (Yosys's own gates, before any mapping to the kit), of which 420 flip-flops.
 Icarus 13 with -g2012 compiles it (its "sorry" notes on constant selects in always_comb and on
@@ -990,8 +993,7 @@ DACs at RATE 0 and 3 to settled, in the rest, cleared, with holds and en low; be
 table at tt with the chop's offset; three random DET streams of fixed seeds with holds, clears and
 en low, one at the rails, which saturates by range; an own-slot clip, rule 2; an asynchronous
 reset in a run). Rule 3 is reached by no case. A copy of the RTL with the mean's tie sent to the
-odd code failed 5 of the 8 cases (a run by hand, not committed). Not run: kniq_trim routed, and
-at the fast corner.
+odd code failed 5 of the 8 cases (a run by hand, not committed).
 
 Settling time (model: `python3 scripts/trim_time.py` at commit 7b9ace6, 200 fixed-seed plants at 4
 GHz with high times 10 ps short of half the period, 3 ps sigma each, spacings 3 ps sigma, slice
@@ -2204,8 +2206,8 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   5ffb9e4) is not instanced in kniq_ctrl, bench loop holds the codes at their middles, and the
   logic's plant still models the earlier pair-mode DACs and detector. kniq_trim alone through the
   stock OpenROAD flow (scratch runs, the adder map left out of synthesis, where with it the flow's
-  hold repair stopped on a tool error): +155.1 ps of setup slack after global routing at the slow
-  corner, 2.0 ns.
+  hold repair stopped on a tool error): routed, setup +230.5 / +808.7 ps and hold +71.2 / +30.8 ps
+  at the slow / fast corner, 2.0 ns.
 - Cold start with the per-phase trim (a calculation from scripts/trim_time.py --corners and the
   pre-trim sequence's 218 cycles, not a run of kniq_ctrl's mirror): the median plant of bench
   act's measured shift DAC tables 2.2 to 2.3 us at 2 GHz, the slowest 3.1 / 3.4 / 3.7 us at tt / ss

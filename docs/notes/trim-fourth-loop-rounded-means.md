@@ -128,7 +128,11 @@ repair. The flow's hold repair then stopped on a tool error (ODB-1200: a buffer 
 a load pin of a kit adder cell, HAxp5's SN; the same with the hold margin at 0). With the
 platform's adder map left out of synthesis (ADDER_MAP_FILE empty: the adders built of the kit's
 plain gates) the flow went on: +253.8 ps after placement, +233.9 ps after the clock tree, +155.1
-ps after global routing, no hold violation; the detailed route was not run to its end. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
+ps after global routing, no hold violation; routed with no router violation, and timed by
+scripts/flow_timing.tcl on the routed block with its extracted parasitics: setup +230.5 ps, hold
++71.2 ps at the slow corner; setup +808.7 ps, hold +30.8 ps at the fast corner; 424 registers,
+all clocked. kniq_ctrl's flow, with kniq_trim inside, may meet the same tool error where the
+adder map is in. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
 tests/test_trim_rtl.py: every port and every state register compared every cycle against TrimPP
 on eight cases (straight-line plants at RATE 0 and 3 with a clear, holds and en low; bench act's
 measured table at tt with the chop's offset; three random DET streams of fixed seeds with holds,
@@ -137,4 +141,4 @@ clears and en low, one at the rails; an own-slot clip, rule 2; an asynchronous r
 tie sent to the odd value: 5 of 8 cases failed with cycles differing (9 of 1121, 103 of 467, 2 of
 282, 3544 of 6004, 3328 of 6004 cycles). Yosys (`read_slang`, `synth -top kniq_trim`): no latch,
 5466 generic cells (Yosys's own gates) of which 420 flip-flops as landed (the first, one-stage
-version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits). Not run: kniq_trim routed (see above), and at the fast corner.
+version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits).
