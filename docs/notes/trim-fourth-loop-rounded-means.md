@@ -59,7 +59,7 @@ detector items, the means not drawn):
 The fourth spacing falls to the others' level. Spacings 0 to 2 gain little or lose up to 0.1 ps:
 the duty trips' half differences, which the XOR reads, telescope round the ring and are not
 spread, and the closure's rounding to whole codes adds about 0.15 ps of sigma a spacing
-(sqrt(2/12) LSB). The review's arithmetic (1.5 / 1.7 / 1.3 ps for the fourth spacing) agrees
+(sqrt(2/12) LSB). An arithmetic estimate made before the change (1.5 / 1.7 / 1.3 ps for the fourth spacing) agrees
 with the model's 1.64 / 1.62 / 1.35 ps to 0.15 ps. By the budget's rule (a spacing after the
 spread: sqrt(3/4 sigma_x^2 + sigma_d^2 / 2) from the detector, in RSS with the quantisation):
 0.48 / 0.52 / 0.40 ps from the detector and 1.55 / 1.66 / 1.31 ps with the quantisation, on every
@@ -120,7 +120,19 @@ kniq_ctrl's constraints): the first version, one stage fed from the next state, 
 clip flag's register, the worst path from clr_i (800 ps of input delay) through the spread and the
 centring; with no path from DET and the flags judged from registers, still one stage fed through
 clr_i's choice of the starts, -2.25 ns (again from clr_i); in two stages from the registers alone
--0.64 ns at the second stage (the centring); see the datasheet for the landed centring. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
+-0.64 ns at the second stage (the centring); with the centring's maximum and minimum as a tree
+and the middle code added by a bit flip -0.22 ns at the first stage; with the means' spread in
+balanced sums (as landed) -0.17 ns at floorplan (rst_ni's recovery at the set and reset pins,
+the data paths less), -28.7 ps after placement, +13.6 ps after the clock tree and the setup
+repair. The flow's hold repair then stopped on a tool error (ODB-1200: a buffer inserted before
+a load pin of a kit adder cell, HAxp5's SN; the same with the hold margin at 0). With the
+platform's adder map left out of synthesis (ADDER_MAP_FILE empty: the adders built of the kit's
+plain gates) the flow went on: +253.8 ps after placement, +233.9 ps after the clock tree, +155.1
+ps after global routing, no hold violation; routed with no router violation, and timed by
+scripts/flow_timing.tcl on the routed block with its extracted parasitics: setup +230.5 ps, hold
++71.2 ps at the slow corner; setup +808.7 ps, hold +30.8 ps at the fast corner; 424 registers,
+all clocked. kniq_ctrl's flow, with kniq_trim inside, may meet the same tool error where the
+adder map is in. Bench: tests/logic/kniq_trim_tests.py (cocotb 2.1 on Icarus 13, -g2012), run by
 tests/test_trim_rtl.py: every port and every state register compared every cycle against TrimPP
 on eight cases (straight-line plants at RATE 0 and 3 with a clear, holds and en low; bench act's
 measured table at tt with the chop's offset; three random DET streams of fixed seeds with holds,
@@ -129,5 +141,4 @@ clears and en low, one at the rails; an own-slot clip, rule 2; an asynchronous r
 tie sent to the odd value: 5 of 8 cases failed with cycles differing (9 of 1121, 103 of 467, 2 of
 282, 3544 of 6004, 3328 of 6004 cycles). Yosys (`read_slang`, `synth -top kniq_trim`): no latch,
 5466 generic cells (Yosys's own gates) of which 420 flip-flops as landed (the first, one-stage
-version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits). Not run: the OpenROAD flow on kniq_trim (kniq_ctrl's flow does not instance it
-yet), its timing at the 2.0 ns clock.
+version: 7029 and 356 with a 12-bit internal width, 7161 with 14 bits).
