@@ -661,14 +661,18 @@ module kniq_trim import kniq_pkg::*; #(
     end
   end
 
-  // the reset values of the shift codes' stages: the spread means of the starts (constants)
-  logic [4*XW-1:0] pos_rst;
-  logic [4*SW:0] shift_rst;
-  always_comb begin
-    pos_rst   = spread_pos(f_val(sc_init[0]), f_val(sc_init[1]), f_val(sc_init[2]),
-                           f_val(sc_init[3]));
-    shift_rst = centre_pos(pos_rst);
-  end
+  // the reset values of the shift codes' stages: the spread means of the starts. They are
+  // elaboration-time constants (constant function calls on the parameters), not nets of an
+  // always_comb: a register reset at time 0 (d_cosim holds rst_n low from the first instant)
+  // would otherwise take a net that always_comb has not yet evaluated, and hold X until the first
+  // slot's edge after the release (seen in a logic-only d_cosim deck: SH0..SH3 unknown from the
+  // first CKL edge after the release for some 4 ns).
+  localparam logic [4*XW-1:0] PosRst = spread_pos(
+      wide_t'(SpaceStartP[0*SW +: SW]) - wide_t'(ShiftMid),
+      wide_t'(SpaceStartP[1*SW +: SW]) - wide_t'(ShiftMid),
+      wide_t'(SpaceStartP[2*SW +: SW]) - wide_t'(ShiftMid),
+      wide_t'(SpaceStartP[3*SW +: SW]) - wide_t'(ShiftMid));
+  localparam logic [4*SW:0] ShiftRst = centre_pos(PosRst);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -684,13 +688,13 @@ module kniq_trim import kniq_pkg::*; #(
       judge2_q     <= 2'd0;
       judge3_q     <= 2'd0;
       frz_q        <= 2'd0;
-      pos_q        <= pos_rst;
-      mpos_q       <= pos_rst;
-      means_clamped_q <= shift_rst[4*SW];
+      pos_q        <= PosRst;
+      mpos_q       <= PosRst;
+      means_clamped_q <= ShiftRst[4*SW];
       settled_q    <= 1'b0;
       sat_q        <= 1'b0;
       sat_rule_q   <= 2'd0;
-      clamped_q    <= shift_rst[4*SW];
+      clamped_q    <= ShiftRst[4*SW];
       for (int k = 0; k < 4; k++) begin
         da_val_q[k]  <= DutyStartP[k*DW +: DW] - DW'(DutyMid);
         db_val_q[k]  <= DutyStartP[k*DW +: DW] - DW'(DutyMid);
@@ -703,7 +707,7 @@ module kniq_trim import kniq_pkg::*; #(
         {da_dir_q[k], db_dir_q[k], sc_dir_q[k], se_dir_q[k]}     <= '0;
         {da_calm_q[k], db_calm_q[k], sc_calm_q[k], se_calm_q[k]} <= '0;
         {da_hits_q[k], db_hits_q[k], sc_hits_q[k], se_hits_q[k]} <= '0;
-        shift_q[k] <= shift_rst[k*SW +: SW];
+        shift_q[k] <= ShiftRst[k*SW +: SW];
       end
     end else if (!hold_i) begin
       state_q      <= state_d;
