@@ -385,6 +385,59 @@ def measure_bias_path(run, band, vctrl):
     return blocks.step_lag(t, (vbn, vbp), t_mid, 190e-12, ("VBN", "VBP"))
 
 
+# ---- the line's flight share: each edge's delay after a VCTRL step, against a held twin
+# A VCTRL step of LINE_STEP_DV_V (down, as the 40 ps input step's pulse moves it) at LINE_STEP_T_S,
+# the link clock at 4 GHz running through both lines from the start (the lines' own start settles
+# to some 0.1 ps by 1.5 ns at tt); the run goes on until the change has settled (some ten of the
+# bias path's time constants).
+LINE_STEP_DV_V = -10e-3
+LINE_STEP_T_S = 2.0e-9
+LINE_STEP_RAMP_S = 5e-12
+LINE_STEP_STOP_S = 4.6e-9
+
+
+def line_step_deck(band, vctrl, f_hz, dv=LINE_STEP_DV_V, t_v=LINE_STEP_T_S, t_stop=LINE_STEP_STOP_S):
+    """Two lines, each on its own kniq_bias, on one link clock: line 0 at a held VCTRL, line 1's
+    VCTRL stepped by dv at t_v (a LINE_STEP_RAMP_S ramp). Each line's loop taps REF, REF_N, FB and
+    FB_N are written: an edge launched at REF (REF_N) arrives at FB_N (FB) one line delay later."""
+    ports = line_ports()
+    out = ["* ---- parameters",
+           f".param per={1.0 / f_hz:.6e} t_edge={T_EDGE:.3e} r_src={R_SRC} c_load={C_PHASE:.3e} t_lead=50p",
+           f".param v0={vctrl:.6f} dv={dv:.4e} t_v={t_v:.4e} t_ramp={LINE_STEP_RAMP_S:.3e}",
+           "* ---- sources: supply, the link clock (pulses through 50 ohm to each line), VCTRL held and",
+           "* ---- stepped, tie cells",
+           "vdd vdd 0 {vdd}",
+           "vsrcp srcp 0 pulse(0 {vdd} {t_lead} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           "vsrcn srcn 0 pulse({vdd} 0 {t_lead} {t_edge} {t_edge} {per/2-t_edge} {per})",
+           "vc0 vc0 0 {v0}", "vc1 vc1 0 pwl(0 {v0} {t_v} {v0} {t_v+t_ramp} {v0+dv})",
+           "xten 0 vdd en TIEHIx1_ASAP7_75t_R", "xthi 0 vdd k_hi TIEHIx1_ASAP7_75t_R",
+           "xtlo 0 vdd k_lo TIELOx1_ASAP7_75t_R"]
+    dut, loads, vecs = ["* ---- devices under test: the held line and the stepped line"], ["* ---- loads"], []
+    for i in (0, 1):
+        out += [f"rp{i} srcp ckp{i} {{r_src}}", f"rn{i} srcn ckn{i} {{r_src}}"]
+        inst, ld, _ = line_instance(i, band, ports)
+        dut += [f"xbias{i} vc{i} en vbn{i} vbp{i} vbncp{i} vbpcp{i} vmid{i} vdd 0 kniq_bias", inst]
+        loads += ld
+        vecs += [f"v(ref{i})", f"v(fb{i})", f"v(ref_n{i})", f"v(fb_n{i})"]
+    if "REF" not in ports:
+        raise BenchError("kniq_line has no loop taps (REF, FB): the flight-share run needs them")
+    return "\n".join(out + dut + loads + [
+        "* ---- measures: the loop taps of both lines, edges in benches/model.py",
+        ".option method=trap gminsteps=0", f".tran 1p {t_stop:.6e} 0 1p",
+        ".control", "run", f"wrdata line_step_wave.txt {' '.join(vecs)}", ".endc"])
+
+
+def measure_line_step(run, band, vctrl, f_hz=4e9):
+    """The line's flight share (model/kniq/stepmodel.py, FlightShare) from line_step_deck: for
+    each edge launched at REF or REF_N (rising), the stepped line's delay less the held line's,
+    over that difference once settled, against the launch time less the middle of the VCTRL ramp.
+    Returns (FlightShare, settled change of the delay in s)."""
+    from kniq.stepmodel import flight_share_table
+    t, cols = read_wrdata(run.run("line_step", "bench loop: the line's flight share after a VCTRL step",
+                                  line_step_deck(band, vctrl, f_hz)), 8)
+    return flight_share_table(t, cols, run.vdd, LINE_STEP_T_S + LINE_STEP_RAMP_S / 2, 1.0 / f_hz)
+
+
 # ---- PFD: UP minus DN width against the phase offset, the pump as its load
 def pfd_ports(netlist_text):
     match = re.search(r"(?im)^\.subckt\s+kniq_pfd\s+(.*)$", netlist_text)
@@ -961,6 +1014,7 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     pool = run.pool
     pfd = pool.submit(measure_pfd, run, f_hz, v0, code, charge=True)
     bias = pool.submit(measure_bias_path, run, band, v0)
+    flight = pool.submit(measure_line_step, run, band, v0, f_hz)
     # a second band for the model's tables (a neighbour), at VMID
     neighbour = pool.submit(line.vmid_delay, band - 1 if band > 0 else band + 1, f_hz)
     if abs(v0 - v_lock) > DV_GAIN / 2:
@@ -978,6 +1032,14 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
     bias = bias.result()
     print(f"model_bias_delay_ps = {bias[0] * 1e12:.3f}")
     print(f"model_bias_tau_ps = {bias[1] * 1e12:.3f}")
+    share, share_change = flight.result()
+    print(f"model_flight_change_ps = {share_change * 1e12:.4f}")
+    with open(run.folder / "flight_share.txt", "w") as f:
+        f.write("# written by benches/model.py --loop: the flight-share run (line_step_deck), VCTRL "
+                f"{v0:.5f} V stepped by {LINE_STEP_DV_V * 1e3:g} mV; x_s (FB's launch less the change) "
+                "and the share of the settled change of FB - REF that the comparison sees\n")
+        for x, v in zip(share.x, share.s):
+            f.write(f"{x:.6e} {v:.6f}\n")
     params = model_params(run, pump, line, list(zip(centres, caps)), kpfd, pfd_off, " --loop", bias, code)
     with open(run.folder / "params.json", "w") as f:
         json.dump({"generated_by": f"benches/model.py --loop at {run.corner}", **params.to_dict()}, f, indent=1)
@@ -1001,28 +1063,39 @@ def loop_bench(run, rtl, pump, line, transistors, lock=None):
                 f"VCTRL {v0:.5f} V held)\n")
         for e, q in curve:
             f.write(f"{e:.6e} {q:.6e}\n")
-    # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py)
-    dll = SampledDLL(dll.a - q_slope / c0, dll.f_sample_hz, dll.x, dll.y)
-    print(f"model_a = {dll.a:.5f}")
+    # the pump's slope against VCTRL adds to the loop gain of a comparison (model/kniq/stepmodel.py);
+    # the line's measured flight share sets how each correction reaches the comparisons after it
+    a = dll.a - q_slope / c0
+    print(f"model_a = {a:.5f}")
+    lag = SampledDLL(a, dll.f_sample_hz, dll.x, dll.y)
+    dll = SampledDLL(a, dll.f_sample_hz, shares=share.comparison_shares(f_hz, params.reset_pulse_s))
     tau_cycles = dll.time_constant_s() * f_hz
     print(f"model_tau_cycles = {tau_cycles:.3f}")
+    print(f"model_lag_tau_cycles = {lag.time_constant_s() * f_hz:.3f}")
     try:
-        # the figure: the model with the PFD and pump's charge curve; beside it, to read the run
-        # by, the model with the line Icp (Kpfd e + off) in its place
+        # the figure: the model with the PFD and pump's charge curve and the line's flight share;
+        # beside it, to read the run by, the model with the bias path's lag (dead time and time
+        # constant) in place of the flight share, and with the line Icp (Kpfd e + off) in place of
+        # the curve as well
         err, n, e_t, e_m, k, shift = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
-                                                  q_curve)
+                                                  q_curve, share)
+        err_g, _, _, e_g, _, _ = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope,
+                                              q_curve)
         err_l, _, _, e_l, _, hold = compare_step(params, band, code, f_hz, v0, result, tau_cycles, q_slope)
     except StepTooShort as error:
         print(f"model bench: no model_error_pct: {error}", file=sys.stderr)
         return
     with open(run.folder / "step_compare.txt", "w") as f:
-        f.write("# written by benches/model.py --loop: cycle (0 = the step) transistors_s model_s\n")
-        for row in zip(n, e_t, e_m):
-            f.write("{:d} {:.6e} {:.6e}\n".format(*row))
+        f.write("# written by benches/model.py --loop: cycle (0 = the step) transistors_s model_s "
+                "model_lag_s (the bias path's lag in place of the flight share)\n")
+        for row in zip(n, e_t, e_m, e_g):
+            f.write("{:d} {:.6e} {:.6e} {:.6e}\n".format(*row))
     print(f"model_charge_shift_ps = {shift * 1e12:.3f}")
     print(f"model_holding_offset_ps = {hold * 1e12:.3f}")
     print(f"model_linear_kick_ps = {(e_l[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_linear_error_pct = {err_l:.3f}")
+    print(f"model_lag_kick_ps = {(e_g[k + 1] - result.static_error_s) * 1e12:.4f}")
+    print(f"model_lag_error_pct = {err_g:.3f}")
     print(f"model_kick_ps = {(e_m[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"loop_kick_ps = {(e_t[k + 1] - result.static_error_s) * 1e12:.4f}")
     print(f"model_error_pct = {err:.3f}")
@@ -1032,7 +1105,7 @@ PRE_CYCLES = 20           # the static error's cycles before the step (the figur
 
 
 def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_c_per_v=0.0,
-                 charge_curve=None):
+                 charge_curve=None, flight_share=None):
     """loop.model_error_pct of a transistor run: the plant with these block parameters, started
     at rest at the transistors' lock (VCTRL v0, the rising and falling PFDs' static errors), the
     same step at the same cycle, codes held, with the pump's charge slope against VCTRL (C/V a
@@ -1050,7 +1123,8 @@ def compare_step(params, band, code, f_hz, v0, result, tau_cycles, charge_slope_
                            f"constants ({5 * tau_cycles:.1f})")
     e_m, hold = step_from_lock(params, band, code, f_hz, result.step_s, after, v0, result.static_error_s,
                                result.falling_static_error_s, pre_cycles=k,
-                               charge_slope_c_per_v=charge_slope_c_per_v, charge_curve=charge_curve)
+                               charge_slope_c_per_v=charge_slope_c_per_v, charge_curve=charge_curve,
+                               flight_share=flight_share)
     return model_error_pct(e_t, e_m, step_index=k, tau_cycles=tau_cycles), n, e_t, e_m, k, hold
 
 

@@ -133,6 +133,20 @@ def test_compare_step_catches_a_loop_gain_off_by_2():
     # a step of the other sign: the model kicks the other way
     swapped = FakeRun(truth, np.full(truth.size, v), 30, -40e-12, static, 0.9e-12)
     assert bench.compare_step(p, band, code, f, v, swapped, tau)[0] >= 150
+    # with the line's measured flight share (a lag 60 ps later than the bias path's) in both
+    from kniq.dll import flight_share
+    d = p.delay_s(band, v)
+    share = [(x, flight_share(x, d, p.bias_delay_s + 60e-12, p.bias_tau_s)) for x in np.linspace(-d, 3e-9, 600)]
+    truth_s, _ = step_from_lock(p, band, code, f, 40e-12, n_after, v, -1.5e-12, 0.9e-12, pre_cycles=30,
+                                flight_share=share)
+    run_s = FakeRun(truth_s, np.full(truth_s.size, v), 30, 40e-12, float(np.mean(truth_s[10:30])), 0.9e-12)
+    assert bench.compare_step(p, band, code, f, v, run_s, tau, flight_share=share)[0] < 5
+    assert bench.compare_step(p, band, code, f, v, run_s, tau)[0] > 5        # the lag misses it
+    # twice the gain misses by 50 % or more; half of it by a little less at the response's peak,
+    # where the halved loop's slower decay makes up some of its smaller kick (45 %, as above)
+    for scale, least in ((2.0, 50), (0.5, 45)):
+        off = BlockParams.from_dict({**p.to_dict(), "i_step_a": p.i_step_a * scale})
+        assert bench.compare_step(off, band, code, f, v, run_s, tau, flight_share=share)[0] >= least
     short = FakeRun(truth[:30 + int(tau)], np.full(30 + int(tau), v), 30, 40e-12, static, 0.9e-12)
     with pytest.raises(bench.StepTooShort):
         bench.compare_step(p, band, code, f, v, short, tau)
@@ -261,6 +275,9 @@ def test_bench_loop_block_runs_side_by_side_keep_the_printed_order(tmp_path, mon
     curve = [(e, 31e-6 * e) for e in (-10e-12, -5e-12, 0.0, 5e-12, 10e-12, -30e-12, -40e-12, -50e-12)]
     monkeypatch.setattr(bench, "measure_pfd", slow(0.6, (1.02, 0.2e-12, 31e-6, 0.0, 0.0, curve), "pfd"))
     monkeypatch.setattr(bench, "measure_bias_path", slow(0.3, (42e-12, 190e-12), "bias"))
+    from kniq.stepmodel import FlightShare
+    share = FlightShare([(-100e-12, 0.0), (0.0, 0.0), (200e-12, 0.7), (600e-12, 1.0)])
+    monkeypatch.setattr(bench, "measure_line_step", slow(0.45, (share, 2.4e-12), "flight"))
     monkeypatch.setattr(bench, "measure_caps", lambda run, centres: [120e-15] * len(centres))
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
     monkeypatch.setattr(bench, "model_params", lambda *a, **k: params)
@@ -287,5 +304,6 @@ def test_bench_loop_block_runs_side_by_side_keep_the_printed_order(tmp_path, mon
     names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
     assert names[:4] == ["model_vlock_blocks_v", "model_v0_v", "model_bias_delay_ps", "model_bias_tau_ps"]
     assert "model_bias_delay_ps = 42.000" in out and "model_kpfd = 1.0200" in out
-    assert sorted(calls) == ["bias", "pfd", "vmid1"]
+    assert "model_flight_change_ps = 2.4000" in out
+    assert sorted(calls) == ["bias", "flight", "pfd", "vmid1"]
     assert pool.peak == 0                # the stand-ins start no process

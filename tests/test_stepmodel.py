@@ -143,3 +143,130 @@ def test_a_linear_curve_gives_the_linear_models_step():
     bent = [(-60e-12, g * (-10e-12 + hold / p.kpfd) + g * 2 / 3 * -50e-12)] + line[1:]
     small, _ = step_from_lock(p, 3, 3, 4e9, 40e-12, 30, v, -2e-12, 1e-12, charge_curve=bent)
     assert small[21] + 2e-12 == pytest.approx((plain[21] + 2e-12) * (1 - 32 / 40 / 3), rel=0.05)
+
+
+# ---- the line's flight share (FlightShare, flight_share_table) in place of the bias path's lag
+
+def lag_share_points(p, band, v):
+    """The bias path's lag (dll.flight_share) as a FlightShare table: x from -D to 3 ns."""
+    from kniq.dll import flight_share
+    d = p.delay_s(band, v)
+    return [(x, flight_share(x, d, p.bias_delay_s, p.bias_tau_s)) for x in np.linspace(-d, 3e-9, 800)]
+
+
+def test_flight_share_known_answers():
+    from kniq.stepmodel import FlightShare
+    s = FlightShare([(-100e-12, 0.0), (0.0, 0.0), (100e-12, 0.5), (300e-12, 1.0)])
+    assert s(-1e-9) == 0.0                      # launched long before the change: none of it
+    assert s(50e-12) == pytest.approx(0.25)
+    assert s(200e-12) == pytest.approx(0.75)
+    assert s(5e-9) == pytest.approx(1.0)
+    # comparisons half a period apart at 4 GHz, the charge 25 ps after REF: x = j 125 ps - 25 ps
+    c = s.comparison_shares(4e9, 25e-12)
+    assert c[:4] == pytest.approx([0.0, 0.5, 0.8125, 1.0])
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.0), (1e-10, 0.5), (2e-10, 1.0)],                              # too few
+    [(0.0, 0.0), (1e-10, 0.3), (2e-10, 0.5), (3e-10, 0.6)],                 # never reaches 1
+    [(0.0, 0.5), (1e-10, 0.7), (2e-10, 0.9), (3e-10, 1.0)],                 # starts at a half
+    [(0.0, 0.0), (1e-10, math.nan), (2e-10, 0.9), (3e-10, 1.0)],
+    [(0.0, 0.0), (1e-10, 0.4), (1e-10, 0.9), (3e-10, 1.0)],                 # two shares at one x
+    [(0.0, 0.0), ("x", 0.4), (2e-10, 0.9), (3e-10, 1.0)],
+    [(0.0, 0.0), (1e-10, 3.0), (2e-10, 0.9), (3e-10, 1.0)],                 # garbled point
+])
+def test_garbled_flight_share_fails(points):
+    from kniq.stepmodel import FlightShare
+    with pytest.raises(ModelError):
+        FlightShare(points)
+
+
+def test_the_lag_as_a_flight_share_gives_the_lags_step():
+    p = case_params()                            # the measured bias path: dead time and lag
+    band = 2
+    v = p.lock_vctrl_v(band, 4e9)
+    plain, _ = step_from_lock(p, band, 3, 4e9, 40e-12, 30, v, -1.9e-12, -1.9e-12)
+    table, _ = step_from_lock(p, band, 3, 4e9, 40e-12, 30, v, -1.9e-12, -1.9e-12,
+                              flight_share=lag_share_points(p, band, v))
+    assert np.allclose(table, plain, atol=0.01e-12)
+    # a slower share: the first cycle after the step sees less of the kick, the peak comes later
+    d = p.delay_s(band, v)
+    from kniq.dll import flight_share
+    slow = [(x, flight_share(x, d, p.bias_delay_s + 60e-12, p.bias_tau_s)) for x in np.linspace(-d, 3e-9, 800)]
+    late, _ = step_from_lock(p, band, 3, 4e9, 40e-12, 30, v, -1.9e-12, -1.9e-12, flight_share=slow)
+    assert late[21] - plain[20 - 1] < 0.75 * (plain[21] - plain[19])
+    with pytest.raises(ModelError):
+        step_from_lock(p, band, 3, 4e9, 40e-12, 30, v, -1.9e-12, -1.9e-12, flight_share=slow[:2])
+
+
+def test_sampled_loop_from_shares():
+    a = 0.07
+    prompt = SampledDLL(a, 8e9)
+    same = SampledDLL(a, 8e9, shares=[1.0, 1.0])
+    assert same.time_constant_s() == pytest.approx(prompt.time_constant_s(), rel=1e-9)
+    late = SampledDLL(a, 8e9, x=1.0)
+    assert SampledDLL(a, 8e9, shares=[0.0, 1.0]).time_constant_s() == pytest.approx(late.time_constant_s(), rel=1e-9)
+    with pytest.raises(ModelError):
+        SampledDLL(a, 8e9, shares=[0.0, 0.5])             # never the whole correction
+    with pytest.raises(ModelError):
+        SampledDLL(a, 8e9, shares=[0.0, math.nan, 1.0])
+
+
+def twin_lines(share_of, change_s, e_held_s=-2e-12, t_change_s=2e-9, n=18, T=250e-12, drop=None):
+    """Waveforms of a flight-share run on twins: REF, FB, REF_N, FB_N of the held line, then of
+    the stepped line, as 0 / 0.7 V square pulses (edges 1 ps) on a 0.1 ps grid; FB of each
+    comparison e_held late of its REF, the stepped line's by change x share_of(x) more, x = t_REF -
+    T / 2 - t_change. drop: (column, k) of an FB edge left out."""
+    t = np.arange(0.0, n * T + 300e-12, 0.1e-12)
+    cols = []
+    for stepped in (0, 1):
+        for phase in (0.0, T / 2):
+            refs = 200e-12 + phase + T * np.arange(n)
+            fbs = refs + e_held_s + (np.array([change_s * share_of(r - T / 2 - t_change_s) for r in refs])
+                                     if stepped else 0.0)
+            for times, col in ((refs, len(cols)), (fbs, len(cols) + 1)):
+                v = np.zeros_like(t)
+                for k, te in enumerate(times):
+                    if drop == (col, k):
+                        continue
+                    v += 0.7 * np.clip((t - te) / 1e-12 + 0.5, 0, 1) * (t < te + T / 2)
+                cols.append(v)
+    order = [0, 1, 2, 3, 4, 5, 6, 7]
+    return t, [cols[i] for i in order]
+
+
+@pytest.mark.parametrize("change_s", [2.4e-12, -1.7e-12])
+def test_flight_share_table_reads_a_known_share(change_s):
+    from kniq.stepmodel import flight_share_table
+
+    def truth(x):
+        return float(np.clip((x - 20e-12) / 400e-12, 0.0, 1.0))
+    t, cols = twin_lines(truth, change_s)
+    share, change = flight_share_table(t, cols, 0.7, 2e-9, 250e-12)
+    assert change == pytest.approx(change_s, abs=0.01e-12)
+    for x, s in zip(share.x, share.s):
+        assert s == pytest.approx(truth(x), abs=0.01)
+    assert share.x[0] < -0.2e-9 and share.x[-1] > 1e-9
+    # the held line's stepped twin swapped in: the share keeps its shape, the change its sign
+    _, back = flight_share_table(t, cols[4:] + cols[:4], 0.7, 2e-9, 250e-12)
+    assert back == pytest.approx(-change_s, abs=0.01e-12)
+
+
+def test_flight_share_table_fails_on_a_missing_edge_or_a_garbled_run():
+    from kniq.measure import MeasureError
+    from kniq.stepmodel import flight_share_table
+
+    def truth(x):
+        return float(np.clip(x / 300e-12, 0.0, 1.0))
+    t, cols = twin_lines(truth, 2e-12, drop=(5, 9))        # one FB of the stepped line missing
+    with pytest.raises(MeasureError):
+        flight_share_table(t, cols, 0.7, 2e-9, 250e-12)
+    t, cols = twin_lines(truth, 2e-12)
+    with pytest.raises(MeasureError):
+        flight_share_table(t, cols[:7], 0.7, 2e-9, 250e-12)
+    with pytest.raises(MeasureError):                      # no change to read
+        flight_share_table(t, cols[:4] + cols[:4], 0.7, 2e-9, 250e-12)
+    bad = list(cols)
+    bad[6] = np.full_like(t, math.nan)
+    with pytest.raises(MeasureError):
+        flight_share_table(t, bad, 0.7, 2e-9, 250e-12)

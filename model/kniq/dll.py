@@ -322,12 +322,15 @@ class SampledDLL:
                 c_j = flight_share(j, 1, x, y), the mean over the edge's flight of the share
                 1 - exp(-(u - x) / y) that has reached the cells at u.
 
+    shares      in place of x and y, the shares c_0, c_1, ... themselves (a measured flight share,
+                model/kniq/stepmodel.py FlightShare.comparison_shares); the last is carried on.
+
     With x = 0: e[k+1] = (1 - a) e[k] + d[k+1] - d[k] (d: a disturbance of the line delay),
     G(z) = a z^-1 / (1 - z^-1), H = E / d = 1 / (1 + G) = (1 - z^-1) / (1 - (1 - a) z^-1).
     In general G(z) = a sum_j w_j z^-(j+1) / (1 - z^-1), w_j = c_j - c_(j-1).
     """
 
-    def __init__(self, a, f_sample_hz, x=0.0, y=0.0):
+    def __init__(self, a, f_sample_hz, x=0.0, y=0.0, shares=None):
         self.a = _finite("a", a, positive=True)
         self.f_sample_hz = _finite("f_sample_hz", f_sample_hz, positive=True)
         self.x = _finite("x", x)
@@ -336,6 +339,12 @@ class SampledDLL:
             raise ModelError(f"x must lie in 0 to 8 comparisons, got {x}")
         if not 0 <= self.y <= 8:
             raise ModelError(f"y must lie in 0 to 8 comparisons, got {y}")
+        if shares is not None:
+            c = [_finite("share", v) for v in shares]
+            if len(c) < 2 or abs(c[-1] - 1.0) > 0.1:
+                raise ModelError("shares: two or more, the last within 0.1 of 1 (the whole correction)")
+            self.weights = np.diff([0.0] + c)
+            return
         # terms until the lag has settled to exp(-30) of the change
         n = int(math.floor(self.x + 30 * self.y)) + 2
         c = [flight_share(j, 1.0, self.x, self.y) for j in range(n)]

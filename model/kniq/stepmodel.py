@@ -47,7 +47,7 @@ import math
 import numpy as np
 
 from kniq.dll import BlockParams, ModelError, _interp, _table
-from kniq.plant import _CHARGE, INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
+from kniq.plant import _CHARGE, _REF_FALL, _REF_RISE, INPUT_CYCLES_PER_CKL, N_PHASES, AnalogPlant
 
 
 class _SlopePlant(AnalogPlant):
@@ -56,6 +56,29 @@ class _SlopePlant(AnalogPlant):
     def __init__(self, params, f_in_hz, duty_in, vctrl_v, slope_c_per_v):
         super().__init__(params, f_in_hz, duty_in=duty_in, vctrl_v=vctrl_v)
         self.slope_c_per_v, self.v_ref = float(slope_c_per_v), float(vctrl_v)
+        self.share = None              # a FlightShare in place of the bias path's lag (see _event)
+        self._landed = []              # (t_s, change of D in s) of each charge, with a share
+
+    def _event(self, t, kind, data):
+        """With a FlightShare (self.share; the plant's params then carry a prompt bias path,
+        bias_delay_s = bias_tau_s = 0): an edge launched at t_L sees the share S(t_L - t_j) of
+        the change of D that the charge landed at t_j made, in place of dll.flight_share."""
+        if self.share is None:
+            return super()._event(t, kind, data)
+        if kind == _CHARGE:
+            before = [e[0] for e in self._flight]
+            d_old = self.delay_s()
+            super()._event(t, kind, data)
+            change = self.delay_s() - d_old
+            for e, arrival in zip(self._flight, before):
+                e[0] = arrival + change * self.share(e[1] - t)
+            self._landed = [c for c in self._landed if t - c[0] <= self.share.x[-1]] + [(t, change)]
+            return
+        super()._event(t, kind, data)
+        if kind in (_REF_RISE, _REF_FALL):
+            # the base launched the edge with the full delay of the present VCTRL
+            edge = self._flight[-1]
+            edge[0] += sum(change * (self.share(t - t_j) - 1.0) for t_j, change in self._landed)
 
     def _push(self, t, kind, data):
         if kind == _CHARGE:
@@ -152,7 +175,8 @@ def lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s):
 
 
 def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_rising_s,
-                   e_falling_s, pre_cycles=20, charge_slope_c_per_v=0.0, charge_curve=None):
+                   e_falling_s, pre_cycles=20, charge_slope_c_per_v=0.0, charge_curve=None,
+                   flight_share=None):
     """The model's rising-PFD phase errors (s) around an input phase step, from the lock state
     (vctrl_v, e_rising_s, e_falling_s) of the transistors: pre_cycles cycles at rest, the step's
     cycle (index pre_cycles: the PFD sees the step itself), then cycles_after cycles of the loop's
@@ -160,8 +184,12 @@ def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_
     charge_slope_c_per_v: dq0/dV of the PFD and pump (C/V a comparison; see the module).
     charge_curve: a ChargeCurve (or its points) in place of the plant's linear charge; the shift
     along e that holds the lock is then returned in place of the PFD offset.
+    flight_share: a FlightShare (or its points) in place of the bias path's dead time and lag.
     Returns (errors, the PFD offset that holds the lock, or the curve's shift de in s)."""
     p, duty = lock_params(params, band, f_in_hz, vctrl_v, e_rising_s, e_falling_s)
+    if flight_share is not None:
+        share = flight_share if isinstance(flight_share, FlightShare) else FlightShare(flight_share)
+        p = BlockParams.from_dict({**p.to_dict(), "bias_delay_s": 0.0, "bias_tau_s": 0.0})
     slope = float(charge_slope_c_per_v)
     if not math.isfinite(slope):
         raise ModelError(f"charge_slope_c_per_v: not finite: {charge_slope_c_per_v!r}")
@@ -173,6 +201,8 @@ def step_from_lock(params, band, icp, f_in_hz, step_s, cycles_after, vctrl_v, e_
         curve = charge_curve if isinstance(charge_curve, ChargeCurve) else ChargeCurve(charge_curve)
         hold = curve.holding_shift_s(e_rising_s, e_falling_s)
         plant = _CurvePlant(p, f_in_hz, duty, vctrl_v, slope, curve, hold)
+    if flight_share is not None:
+        plant.share = share
     plant.ckl_cycle(band, icp, 1, 1, 0, zero)          # PRESET: the PFDs cleared, then released
     plant.vctrl_v = float(vctrl_v)
     plant.trace.clear()
@@ -198,3 +228,98 @@ def loop_gain_with_slope(params, band, icp, f_in_hz, vctrl_v, charge_slope_c_per
     a = Kpfd Icp |Kdl| / C - (dq0/dV) / C (dimensionless)."""
     a = params.loop_gain(band, icp, f_in_hz, vctrl_v)
     return a - float(charge_slope_c_per_v) / params.cap_at_f(vctrl_v)
+
+
+class FlightShare:
+    """S(x): the share of a change of the line's delay that an edge sees, against its launch time
+    less the instant of the VCTRL change, x (s): 0 for an edge that left the line before the change
+    reached it, 1 for one launched once the bias has settled. points: (x_s, share) pairs, four or
+    more, distinct x, the first share within 0.1 of 0 and the last within 0.1 of 1 (a run that
+    did not hold the whole response fails); between them linear, 0 before the first point and the
+    last share after the last. Measured by bench loop's flight-share run (benches/model.py,
+    line_step_deck: the line and its bias, a VCTRL step, each edge against a held twin); it takes
+    the place of the bias path's dead time and lag (dll.flight_share) in the step comparison."""
+
+    def __init__(self, points):
+        try:
+            pts = sorted((float(x), float(s)) for x, s in points)
+        except (TypeError, ValueError):
+            raise ModelError("a flight share needs (x_s, share) pairs") from None
+        self.x, self.s = _table("flight share", pts, min_len=4)
+        if abs(self.s[0]) > 0.1 or abs(self.s[-1] - 1.0) > 0.1:
+            raise ModelError(f"a flight share must run from 0 to 1, got {self.s[0]:.3f} to {self.s[-1]:.3f}")
+        if np.any(self.s < -0.5) or np.any(self.s > 1.5):
+            raise ModelError("a flight share lies outside -0.5 to 1.5: not one line's response")
+
+    def __call__(self, x_s):
+        x = float(x_s)
+        if x < self.x[0]:
+            return 0.0
+        if x >= self.x[-1]:
+            return float(self.s[-1])
+        return float(np.interp(x, self.x, self.s))
+
+    def comparison_shares(self, f_in_hz, reset_s):
+        """c_j, the share of comparison k's correction that comparison k + 1 + j sees (SampledDLL's
+        shares; both edges lock, comparisons half a period apart): its FB edge is launched j half
+        periods after comparison k's REF, whose charge lands reset_s after that REF."""
+        half = 0.5 / float(f_in_hz)
+        n = int(math.ceil((self.x[-1] + reset_s) / half)) + 2
+        return [self(j * half - reset_s) for j in range(n)]
+
+
+FLIGHT_HELD_CYCLES = 3     # comparisons before the change that set the twins' difference (and 0)
+
+
+def flight_share_table(t, cols, vdd, t_change_s, period_s, settle_cycles=6):
+    """(FlightShare, settled change of the phase error, s) from a flight-share run's waveforms:
+    cols are REF, FB, REF_N, FB_N of the held line, then of the stepped line (V, on the time axis
+    t, s). Each comparison as a PFD makes it (a rising REF with the nearest rising FB, a rising
+    REF_N with the nearest rising FB_N) gives the phase error e = FB - REF on each line. REF
+    itself comes through starved cells (the line's first cells), so a VCTRL change moves REF as
+    well as FB, each by the share its own flight holds: the stepped line's e less the held line's,
+    over that difference once settled (the mean over the last settle_cycles comparisons of each
+    PFD), is the share that the comparison sees. It is put against the launch of the FB edge,
+    the REF edge of the other polarity half a period before, less the instant of the change:
+    x = t_REF - T / 2 - t_change_s (as the model launches an edge: model/kniq/plant.py).
+    Raises MeasureError when an edge is missing, the two lines do not run on one clock or the
+    change is too small to read."""
+    from kniq.measure import MeasureError, edges
+    if len(cols) != 8:
+        raise MeasureError(f"a flight-share run needs 8 waveforms, got {len(cols)}")
+    level = vdd / 2
+    rows, changes = [], []
+    for ref_col, fb_col, name in ((0, 1, "REF"), (2, 3, "REF_N")):
+        e_by_line, refs = [], None
+        for i in (0, 1):
+            ref = edges(t, cols[ref_col + 4 * i], level, "rise", name)
+            ref = ref[ref >= t_change_s - FLIGHT_HELD_CYCLES * period_s]     # the line running, held
+            fb = edges(t, cols[fb_col + 4 * i], level, "rise", "FB")
+            if ref.size < settle_cycles + 4 or fb.size < 2:
+                raise MeasureError(f"the flight-share run has {ref.size} {name} edges")
+            pos = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+            near = np.where(np.abs(fb[pos] - ref) < np.abs(fb[pos - 1] - ref), fb[pos], fb[pos - 1])
+            e = near - ref
+            if np.any(np.abs(e) > period_s / 2):
+                raise MeasureError(f"a {name} edge has no FB within half a period")
+            if refs is None:
+                refs = ref
+            elif ref.size != refs.size or np.max(np.abs(ref - refs)) > 0.25 * period_s:
+                raise MeasureError("the two lines' REF edges differ: the run is not one clock on twins")
+            e_by_line.append(e)
+        de = e_by_line[1] - e_by_line[0]
+        held_before = refs < t_change_s - period_s
+        if np.count_nonzero(held_before) < 2:
+            raise MeasureError("the flight-share run holds no comparison before the VCTRL change")
+        # the twins' small difference before the change is removed
+        de = de - np.mean(de[held_before])
+        changes.append(float(np.mean(de[-settle_cycles:])))
+        rows += [(float(r - period_s / 2 - t_change_s), float(d)) for r, d in zip(refs, de)]
+    change = float(np.mean(changes))
+    if abs(change) < 0.2e-12:
+        raise MeasureError(f"the phase error moved by {change * 1e12:.3f} ps: too little to read a share")
+    if abs(changes[0] - changes[1]) > 0.2 * abs(change):
+        raise MeasureError(f"the two PFDs' errors moved by {changes[0] * 1e12:.3f} and {changes[1] * 1e12:.3f} ps: "
+                           f"not one line's change")
+    rows.sort()
+    return FlightShare([(x, d / change) for x, d in rows]), change
