@@ -33,6 +33,11 @@ Block runs (transistors):
            slope (Kpfd) and intercept (offset); CLR high at the operating point, low from 20 ps
   bias     kniq_bias with the line as its load: VBN and VBP after a 10 mV VCTRL step, the time to
            half their change (the bias path's delay)
+  line_step (bench loop only) two lines, each on its own kniq_bias, on one 4 GHz link clock: one
+           VCTRL held at the transistors' lock, the other stepped 10 mV down; each comparison's
+           FB - REF (REF with FB, REF_N with FB_N) on the stepped line less the held one's, over
+           its settled value: the line's flight share, the share of a change of VCTRL that a
+           comparison sees against its FB edge's launch (model/kniq/stepmodel.py, FlightShare)
 
 Model (model/kniq/dll.py, plant.py; the figure definitions):
   bw_2ghz_mhz, bw_4ghz_mhz   closed-loop -3 dB from a line-delay disturbance to the line delay,
@@ -58,10 +63,13 @@ step), its lock figures; then the block runs at the VCTRL where the transistors 
 line's gain there, the capacitor, the PFD, the bias path), and model_error_pct: the plant with
 this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), each
 comparison's charge from the PFD run's charge curve (offsets -10 to +10 ps and -30 to -50 ps, the
-step's size), the same step at the same cycle; the largest |model - transistors| from the cycle
-after the step to five model time constants, over the transistors' largest deviation from the
-static error there. Printed beside it: model_linear_error_pct and model_linear_kick_ps, the same
-with the line Icp (Kpfd e + off) as each comparison's charge.
+step's size), each change of VCTRL reaching the comparisons by the line's flight share (the
+line_step run), the same step at the same cycle; the largest |model - transistors| from the cycle
+after the step to five model time constants (the model's, from the same shares), over the
+transistors' largest deviation from the static error there. Printed beside it: model_lag_error_pct
+and model_lag_kick_ps, the same with the bias path's dead time and lag in place of the flight
+share; model_linear_error_pct and model_linear_kick_ps, with the lag and the line Icp (Kpfd e +
+off) as each comparison's charge.
 """
 
 import json

@@ -39,6 +39,16 @@ along e so that both PFDs' charges cancel at the transistors' static errors:
     Q(e, VCTRL) = q(e + de) + (dq0/dV) (VCTRL - v0),   q(e_r + de) + q(e_f + de) = 0
 
 Each PFD's comparison takes it in its own half cycle, as the plant's events fall.
+
+With a flight share (step_from_lock's flight_share), how a change of VCTRL reaches the
+comparisons is the line's own measured response, not the bias path's dead time and lag
+(dll.flight_share): a change of the line's delay dD landed at t_j moves the FB edge launched at t_L
+by dD S(t_L - t_j), S the share measured by bench loop's flight-share run (benches/model.py,
+line_step_deck: the line and its bias with VCTRL stepped, each comparison's FB - REF against a held
+twin). REF itself comes through the line's first starved cells, so the change delays REF as well
+as FB, and S is the share of FB - REF: at tt_0.70V_25C 0.04 for the first comparison after the
+change and 0.37 for the next, where the bias path's lag gives 0.17 and 0.56 (design note "Bench
+loop: the model's step response against the transistors", attempt 7).
 Units: s, V, A, F, Hz.
 """
 

@@ -1495,6 +1495,17 @@ disturbance of the line delay to the line delay, G(z) = a sum_j w_j z^-(j+1) / (
 plant follows every edge through the line and both tri-state PFDs, so that it also gives EARLY
 (FB sampled on REF's rising edge), the PFDs' pairing after PRESET and the lock from any start.
 
+In bench loop's step comparison (loop.model_error_pct, model/kniq/stepmodel.py) the dead time
+and lag give way to the line's measured flight share: REF comes through the line's shaping cell
+and cell 0, starved by the same bias, so a change of VCTRL delays REF as well as FB, and a
+comparison sees the change of the line's delay only as far as FB's flight holds more of it than
+REF's. Bench loop measures that share at the transistors' lock VCTRL (two lines on their own
+biases, one VCTRL stepped by 10 mV, each comparison's FB - REF against the held twin; design
+note "Bench loop: the model's step response against the transistors", attempt 7): at tt 0.04 of
+the change for the first comparison after it and 0.37 for the next, where the lag gives 0.17 and
+0.56. Bench model's bandwidths still take the lag (the flight-share run is bench loop's only); the
+bandwidth with the measured share was not computed.
+
 Bench model (`python3 benches/model.py`, a command bench of every block) simulates, one ngspice at
 a time: kniq_cp on kniq_bias (codes 0, 8, 15, one .dc sweep: VMID, window, I_step); kniq_line with
 its bias from a held VCTRL (each loop tap loaded by a kit inverter, each phase tap by kniq_buf and
