@@ -1159,8 +1159,14 @@ over the run's last 20 cycles less the static error; spacings at the buffers' ou
 The spacings alternate, half the loop's static error (PH180 is PH0's complement): tap_skew_ps 0.97
 / 0.06 / 1.02 ps against the 0.5 ps aimed at (signoff/pending, loop-tap-skew). The model agrees from
 the eighth cycle after the step within 0.1 ps; the miss of model_agreement at tt and ff is in the
-first cycles, the model's kick (signoff/pending, model_agreement). The tables below are of earlier
-designs and benches, kept for the runs that name them.
+first cycles, the model's kick (signoff/pending, model_agreement). Since commit fcb305e the model
+takes the line's measured flight share (model section; design note "Bench loop: the model's step
+response against the transistors", attempt 7); bench loop on that tree (`signoff sim
+signoff/kniq.toml loop --corner C`, one corner a run, not CI; transistors, the model against them)
+gave model_error_pct 9.34 / 6.45 / 4.06 % at tt / ss / ff (with the bias path's lag in its place, the same runs:
+26.02 / 13.70 / 32.15 %), model kick 0.50 / 0.21 / 0.85 ps against the transistors' 0.41 / 0.15 / 0.84 ps; the lock figures of
+those runs are the CI run's above within 0.001 ps. The tables below are of earlier designs and
+benches, kept for the runs that name them.
 
 Runs: `make sim BENCH=loop CORNER=...` (benches/loop.py through scripts/deck.tcl, the same variables
 as the sign-off's) on the circuit of commit 3913336 (the tap stages and both PFDs; later commits
@@ -2062,9 +2068,9 @@ with its reason; CI prints it. Figures of the CI run are from the clean-clone ru
   tt / ss / ff, against the factor of 2 aimed at; every code not measured (22 sampled codes).
   TrimPP on those tables leaves 0 to 11 of 200 model plants neither settled nor saturated (listed
   misses).
-- Model agreement in CI: 26.0 / 13.7 / 32.2 % at tt / ss / ff against 20 %: the loop now rests in
-  one state after the step (bench loop's largest step by corner); the miss is in the first cycles
-  after the step.
+- Model agreement in CI: 26.0 / 13.7 / 32.2 % at tt / ss / ff against 20 %, the miss in the first
+  cycles after the step; with the line's measured flight share (commit fcb305e) bench loop gave
+  9.34 / 6.45 / 4.06 % (single-corner runs, not CI).
 - Static phase error: -1.87 / +0.28 / -2.11 ps at tt / ss / ff in CI, under 1 ps at ss only, and
   the spacings at the loop's own lock 0.97 / 0.06 / 1.02 ps against the 0.5 ps aimed at.
 - The loop's start from VMID is 20 ps or more at ff only (-17.6 / -4.9 / -21.7 ps).

@@ -142,6 +142,103 @@ transistors, T):
    fb and fb_n rise 2.1 ps later after the step, as fb itself does. Where the memory sits (the
    pumps' matching loops, their dum and vpg nodes, the PFDs' kit flip-flops) is still open.
 
+7. *The line's own flight share in place of the bias path's lag (commit fcb305e).* On the IP
+   with the per-phase trim at its middle codes and bench loop at its largest steps by corner, the
+   miss lay in the first cycles after the step (design note "Bench loop: the largest time step by
+   corner, and one resting state after the step"): 26.0 / 13.7 / 32.2 % at tt / ss / ff. Runs
+   (kept, transistors; the model against them offline): bench loop at tt and at ff on the tree of
+   commit 31244ed, `signoff sim signoff/kniq.toml loop --corner C --out ...`, KNIQ_JOBS=1, two
+   benches side by side: 26.015 % at tt, 32.154 % at ff, as in CI.
+   (a) *Not the charge.* The model already took each comparison's charge from the PFD run's curve
+   (attempt 4; that run's largest step is 1 ps, bench charge's converged step, where the whole IP's
+   charge against the error is one straight line). The model's VCTRL one cycle after the step
+   (the step pulse's charge on C) is the transistors' within 2.3 % at tt (-9.00 against -8.79 mV)
+   and 0.7 % at ff (-9.33 against -9.27 mV). What differed is how much of that change the next
+   comparisons see. At tt the transistors' rising PFD sees +0.41 ps in the cycle after the step
+   (-8.79 mV on VCTRL, about 2.1 ps once the line has settled); the falling PFD half a cycle
+   earlier already saw +0.64 ps. The model (the bias path's dead time of 41.8 ps and lag of
+   191.9 ps, read from VBN and VBP) gave +0.92 ps.
+   (b) *REF moves too.* REF is the tap of cell 0, and the input reaches it through the line's
+   shaping cell and cell 0, both starved by the same bias; so a change of VCTRL delays REF as well
+   as FB, each by what its own flight holds. A comparison's error FB - REF sees the change of the
+   line's delay only as far as FB's flight holds more of it than REF's. In the model REF is the
+   input's edge and only FB's flight sees the change (dll.flight_share), which is too quick.
+   (c) *The flight share, measured.* Bench loop now runs the line's flight share at the
+   transistors' lock VCTRL (benches/model.py, line_step_deck and measure_line_step): two lines, each on
+   its own kniq_bias, on one 4 GHz link clock (50 ohm, 15 ps edges), every tap loaded as bench
+   model's line runs load it; the stepped line's VCTRL falls by 10 mV at 2 ns in 5 ps, the other's is
+   held. For each comparison (REF with FB, REF_N with FB_N) the stepped line's FB - REF less the held
+   line's, over its settled value, is the share S that comparison sees, against FB's launch
+   (REF less half a period) less the instant of the change (stepmodel.flight_share_table; the
+   twins' difference before the change is taken off). The model's comparisons then take S in place
+   of the lag (stepmodel.FlightShare; the plant's bias path prompt, every change of the line's
+   delay seen as S(t_launch - t_change)), and the model's time constant comes from the same shares
+   (SampledDLL shares). Measured (scratch runs of the deck at the lock VCTRL of the runs above,
+   0.25242 V at tt and 0.2520 V at ff, with their header and netlist; transistors), S against the
+   lag's share at the same x:
+
+   | x (tt) | -110 | 15 | 140 | 265 | 390 | 515 | 640 ps |
+   |---|---|---|---|---|---|---|---|
+   | S measured | 0.000 | 0.035 | 0.372 | 0.646 | 0.814 | 0.898 | 0.955 |
+   | S of the lag | 0.000 | 0.170 | 0.559 | 0.770 | 0.880 | 0.938 | 0.967 |
+
+   | x (ff) | -113 | 12 | 137 | 262 | 387 | 512 | 637 ps |
+   |---|---|---|---|---|---|---|---|
+   | S measured | 0.000 | 0.070 | 0.567 | 0.847 | 0.951 | 0.983 | 0.995 |
+   | S of the lag | 0.000 | 0.321 | 0.770 | 0.923 | 0.974 | 0.991 | 0.997 |
+
+   The settled change is 2.47 ps at tt and 2.55 ps at ff for the 10 mV (Kdl -247 and -255 ps/V).
+   (d) *Figures offline* (the kept runs, their own block runs and the shares above; deviation from
+   the static error, T transistors, M the model with the flight share, L with the lag):
+
+   | Cycle after the step (tt) | 1 | 2 | 3 | 4 | 5 | 6 | 8 | 10 | 15 |
+   |---|---|---|---|---|---|---|---|---|---|
+   | T | 0.410 | 1.653 | 1.945 | 1.889 | 1.701 | 1.481 | 1.005 | 0.641 | 0.326 |
+   | M | 0.498 | 1.605 | 1.896 | 1.786 | 1.549 | 1.299 | 0.879 | 0.588 | 0.213 |
+   | L | 0.916 | 1.795 | 1.856 | 1.665 | 1.420 | 1.188 | 0.817 | 0.559 | 0.219 |
+
+   | Cycle after the step (ff) | 1 | 2 | 3 | 4 | 5 | 6 | 8 | 10 | 15 |
+   |---|---|---|---|---|---|---|---|---|---|
+   | T | 0.841 | 2.151 | 2.127 | 1.856 | 1.541 | 1.252 | 0.846 | 0.595 | 0.145 |
+   | M | 0.868 | 2.118 | 2.086 | 1.785 | 1.478 | 1.216 | 0.822 | 0.558 | 0.214 |
+   | L | 1.532 | 2.161 | 1.940 | 1.631 | 1.355 | 1.125 | 0.778 | 0.540 | 0.219 |
+
+   model_error_pct 9.34 % at tt (largest miss 0.18 ps at cycle 6 of 1.95 ps; model time constant
+   4.59 cycles from the shares, 5.15 from the lag) and 4.08 % at ff (0.09 ps at cycle 17 of
+   2.15 ps). At tt the whole post-loop part of the bench (benches/model.py's loop_bench, every
+   block run again on the kept loop run) gave 9.343 %. What is left at tt is VCTRL's return: from
+   the third cycle the transistors' VCTRL comes back more slowly than the model's (-4.62 against
+   -4.04 mV at cycle 6, -1.88 against -1.47 mV at cycle 11), some 0.1 to 0.15 ps of error.
+   (e) *The property of the figure.* A model whose loop gain is off by 2 (the pump's current, the
+   charge curve and its VCTRL slope all scaled) misses the tt run by 76.4 % (twice) and 49.1 %
+   (half; the lag: 91.2 and 48.8 %): half the gain gives half the kick but a slower decay, which
+   at the transistors' peak makes up a little of it. tests/test_model_bench.py holds the known
+   answers (twice: 50 % or more; half: 45 % or more, as before).
+   (f) *Bench loop with the flight share* (commit fcb305e, `signoff sim signoff/kniq.toml loop
+   --corner C --out build/signoff/loop_C2`, KNIQ_JOBS=1, two benches side by side; transistors,
+   model_error_pct the model against them):
+
+   | Corner | Band | Static error | Rest after the step | T kick | M kick, share / lag | model_error_pct, share / lag / linear | Model tau, share / lag | Flight change (10 mV) | Bench CPU |
+   |---|---|---|---|---|---|---|---|---|---|
+   | tt_0.70V_25C | 2 | -1.871 ps | +0.002 ps | 0.410 ps | 0.498 / 0.916 ps | **9.34** / 26.02 / 30.40 % | 4.59 / 5.15 cycles | 2.469 ps | 36.8 min |
+   | ss_0.665V_100C | 1 | +0.279 ps | +0.011 ps | 0.147 ps | 0.210 / 0.322 ps | **6.45** / 13.70 / 15.61 % | 6.47 / 7.14 cycles | 1.894 ps | 28.3 min |
+   | ff_0.735V_0C | 4 | -2.115 ps | +0.001 ps | 0.841 ps | 0.851 / 1.532 ps | **4.06** / 32.15 / 39.06 % | 5.11 / 5.50 cycles | 2.549 ps | 39.2 min |
+
+   (Static error and rest after the step: transistors; T kick, M kick: the deviation from the
+   static error in the cycle after the step; the lag and linear columns are the same run's model
+   with the bias path's lag, and with the lag and the line charge Icp (Kpfd e + off); bench CPU:
+   bench_cpu_s, the bench and every run it waited for, on a machine shared with other
+   simulations.) Every corner lies within the limit in these runs, and the lock figures are those of the clean-clone CI run of commit 2e0a2b6 (and at tt and ff of the runs on commit 31244ed above) within 0.001 ps. The flight-share run costs some 100 s of CPU a corner (one more ngspice
+   run in the bench's pool). The tree the runs were made on is commit fcb305e; the commits after
+   it to this note change comments and docs only.
+   The deck gives S once every 125 ps (at x near 12 to 21 ps plus multiples of 125 ps by corner),
+   and the model interpolates linearly between: a scratch run of the deck at tt with the step a
+   quarter period later (2.0625 ns; same header, netlist and VCTRL) put its points within 0.02 of
+   that line (0.184 at 77 ps against 0.203, 0.520 at 202 ps against 0.509), and the two runs' points
+   together moved the tt figure on the kept run from 9.34 to 9.15 %: not landed.
+   Not run: the whole `signoff run` with the flight share; bench model's bandwidths with the
+   measured share (they still take the lag).
+
 **Cause, as far as the runs show.** Before attempt 4, at tt three things the model did not hold
 (the first and the third were the stimulus's, attempt 4):
 - The transistors' kick moves VCTRL by 7.6 mV, the model's by 9.0 mV (Icp Kpfd = 32.3 uA; the
@@ -163,8 +260,13 @@ transistors, T):
   two input cycles (falling PFD 0.67 ps at tt, VCTRL 0.2 mV at REF's edges), which points at the
   dividers on the four loop nodes; not separated.
 
-**Not fixed.** The row stays open (signoff/pending, model_agreement) with the figures of the runs
-named there. What is left is the decay: a model of the pump's charge against VCTRL with its own
+**Fix (attempt 7).** The model's comparisons take the line's measured flight share (the share
+of a change of VCTRL that each comparison's FB - REF sees, REF coming through starved cells as
+well) in place of the bias path's dead time and lag: model_error_pct 9.34 / 6.45 / 4.06 % at tt / ss / ff in
+the bench loop runs of attempt 7 (f), against 20 %. CI has not run it.
+
+**Before attempt 7, not fixed.** The row stayed open (signoff/pending, model_agreement) with the
+figures of the runs named there. What is left is the decay: a model of the pump's charge against VCTRL with its own
 dynamics (the matching loop's response to a VCTRL step, measured in a block run, in place of the
 settled slope dq0/dV), and the loop's own environment (dividers, DACs, detector and logic on the
 pump's bias mirrors), are the next places to look.
