@@ -288,6 +288,27 @@ module kniq_trim import kniq_pkg::*; #(
     return {round_quarter(q3), round_quarter(q2), round_quarter(q1), wide_t'(0)};
   endfunction
 
+  // The clip of centre() alone, for depth: with y = q - floor((max + min) / 2) the largest y is
+  // ceil((max - min) / 2) and the smallest -floor((max - min) / 2), so some y lies outside
+  // -ShiftMid .. ShiftMid - 1 exactly when max - min >= 2 ShiftMid - 1 (127): the spread of the
+  // four relative codes, taken as the six pairwise differences side by side (one subtraction
+  // and a compare each) in place of the maximum and minimum tree, the sum and the four ranges.
+  // The same function as centre()'s bit [4*SW] (on the codes' own width CXW).
+  function automatic logic spread_clip(logic [4*XW-1:0] p);
+    cw_t q [4];
+    logic signed [CXW:0] d;
+    logic clip;
+    for (int k = 0; k < 4; k++) q[k] = cw_t'(wide_t'(p[k*XW +: XW]));
+    clip = 1'b0;
+    for (int i = 0; i < 4; i++) begin
+      for (int j = i + 1; j < 4; j++) begin
+        d = {q[i][CXW-1], q[i]} - {q[j][CXW-1], q[j]};
+        if (d >= (CXW+1)'(2 * ShiftMid - 1) || d <= -(CXW+1)'(2 * ShiftMid - 1)) clip = 1'b1;
+      end
+    end
+    return clip;
+  endfunction
+
   function automatic logic [4*SW:0] centre_pos(logic [4*XW-1:0] p);
     return centre(wide_t'(p[0 +: XW]), wide_t'(p[XW +: XW]), wide_t'(p[2*XW +: XW]),
                   wide_t'(p[3*XW +: XW]));
@@ -436,7 +457,8 @@ module kniq_trim import kniq_pkg::*; #(
   // (shift_q, clamped_q); the means' relative codes (mpos_q) and their clip (means_clamped_q,
   // for the judge) alike
   logic [4*XW-1:0] means_pos;
-  logic [4*SW:0] shift_c, mclip_c;
+  logic [4*SW:0] shift_c;
+  logic          mclip;
   always_comb begin
     logic req_next, own, on_next;
     logic [1:0] nsel;
@@ -484,9 +506,9 @@ module kniq_trim import kniq_pkg::*; #(
     end
     mpos_d  = means_pos;
     shift_c = centre_pos(pos_q);
-    mclip_c = centre_pos(mpos_q);
+    mclip   = spread_clip(mpos_q);
     for (int k = 0; k < 4; k++) shift_d[k] = shift_c[k*SW +: SW];
-    clamped_d = shift_c[4*SW];
+    clamped_d = spread_clip(pos_q);
   end
 
   // the duty codes: combinational from the registers
@@ -720,7 +742,7 @@ module kniq_trim import kniq_pkg::*; #(
       frz_q        <= frz_d;
       pos_q        <= pos_d;
       mpos_q       <= mpos_d;
-      means_clamped_q <= mclip_c[4*SW];
+      means_clamped_q <= mclip;
       settled_q    <= settled_d;
       sat_q        <= sat_d;
       sat_rule_q   <= sat_rule_d;
