@@ -2048,6 +2048,23 @@ detector's reading.
 
 ## The logic's layout (kniq_ctrl through the stock OpenROAD flow; bench flow)
 
+**The per-phase logic (kniq_trim in place of kniq_integ): no finished run yet.** Two runs of
+`signoff sim signoff/kniq.toml flow --corner tt_0.70V_25C` (NUM_CORES 2) were stopped in detailed
+routing, so no route_violations figure and no per-corner timing of the routed block exist for it;
+the figures below are the flow's own multi-corner timing (slow and fast Liberty together, estimated
+parasitics), not the bench's. At commit 6abce8f (the trim's shift codes in two register stages):
+worst setup slack +1.71 ps after the clock tree (u_trim's relative codes to
+u_trim.shift_o[17], the centring and clip), -23.75 ps after global routing (u_trim.mpos_q[41] to
+u_trim.means_clamped_q, the means' clip). At commit 30d20f8 (the two clip flags from the spread of
+the relative codes, the same function): 6858 cells after synthesis; -215.82 ps after the clock
+tree (to u_trim.shift_o[8]) and -305.05 ps after global routing (u_trim.pos_q[12] to
+u_trim.shift_o[16]): the centring's codes (the maximum and minimum of four, their sum, four
+differences and ranges) in one cycle of 2.0 ns do not close, and the placement moves their slack
+by some 300 ps from one netlist to the next. The earlier trim's RTL (before its register stages)
+timed -1.32 ns after the clock tree (a scratch run, scripts/flow.tcl). The flow's rows are not met
+on the per-phase logic. The figures below are of the earlier pair-mode logic.
+
+
 These figures come from the flow's own static timing of the routed block with the kit's standard-cell
 Liberty (NLDM tables), not from transistors: the SS tables (0.63 V, 100 C) as the slow corner and
 the FF tables (0.77 V, 0 C) as the fast one, the corners that the kit's Liberty has; signoff's
