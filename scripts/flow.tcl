@@ -60,7 +60,10 @@ foreach line [split $list_text \n] {
 # 45 % of the core for the cells and a placement density of 0.55, with one site of padding on
 # each side of every cell in global and detailed placement: the router's pin access on ASAP7's M1
 # and M2 took a fifth of the time that it took without padding at 55 % (design note "Layout: the
-# detailed router's time").
+# detailed router's time"). ADDER_MAP_FILE empty: the adders are built of the kit's plain gates,
+# not mapped to its FAx1 and HAxp5 cells, whose inverted outputs the hold repair's buffer insertion
+# does not follow (it stopped with ODB-1200 on kniq_trim alone) and which were slower there (design
+# note "Layout: the flow's hold repair stopped on a kit adder cell (ODB-1200)").
 set settings [list \
   PLATFORM                           asap7 \
   DESIGN_NAME                        kniq_ctrl \
@@ -73,6 +76,7 @@ set settings [list \
   SLOW_LIB_FILES                     {$(WC_NLDM_LIB_FILES)} \
   FAST_LIB_FILES                     {$(BC_NLDM_LIB_FILES)} \
   HOLD_SLACK_MARGIN                  30 \
+  ADDER_MAP_FILE                     {} \
   CORE_UTILIZATION                   45 \
   PLACE_DENSITY                      0.55 \
   CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 1 \
