@@ -18,14 +18,16 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): a short-schedule image of the closed-loo
 * comparators), so the duty searches step up in SEL 0 (DET = 0) and up in SEL 1 (DET = 1): every
 * duty code leaves 256 for 257 at the trim's first move.
 * Expected (RTL timeline, CKL rising at 1 + 2 n ns, RST_N released at 4 ns, so edge n after the
-* release at 3 + 2 n ns): EN high at 7 ns (edge 2), PRESET low at 15 ns (edge 6), lock at 21 ns
+* release at 3 + 2 n ns): EN high from the start (the wrapper's reset vector and every state:
+* the logic's clock needs the bias), PRESET low at 15 ns (edge 6), lock at 21 ns
 * (edge 9), SEL 1 and the first duty move at the edges that tests/rtl/tb_kniq_ctrl_cosim.sv
 * checks on the same schedule; band 3.
 * Vectors (most significant bit first; see rtl/kniq_ctrl_cosim.sv):
 *   inputs  [early_n det3 det2 det1 det0 early rst_n ckl]
 *   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 du3_8..du3_0 du2_8..du2_0
 *            du1_8..du1_0 du0_8..du0_0 sh3_6..sh3_0 sh2_6..sh2_0 sh1_6..sh1_0 sh0_6..sh0_0]
-* Figures: t_en_ns, t_preset_release_ns, t_lock_ns, t_sel1_ns (times at vdd/2 of the kit
+* Figures: en_min_v (EN's lowest level from 1 ns on, at its kit inverter: vdd when EN never
+* falls), t_preset_release_ns, t_lock_ns, t_sel1_ns (times at vdd/2 of the kit
 * inverters' outputs), t_du0_move_ns (DU0's bit 0 rising: 256 to 257), band (B1 B0 at the end with
 * B3 B2 from the bridge), du0_b8 and du0_b0 (DU0's bits 8 and 0 at the end), lock and done at the
 * end, clk_to_out_ps (CKL rising to PRESET's fall at its kit inverter).
@@ -209,19 +211,18 @@ let du0_b8 = v(du0_8)[last] gt half
 let du0_b0 = v(du0_0)[last] gt half
 let lock_end = v(lock)[last] gt half
 let done_end = v(done)[last] gt half
-meas tran t_en_s when v(en)=$&half rise=1
+meas tran en_min_v min v(en) from=1n
 meas tran t_preset_s when v(preset)=$&half fall=1
 meas tran t_lock_s when v(lock)=$&half rise=1
 meas tran t_sel1_s when v(sel0)=$&half rise=1
 meas tran t_du0_s when v(du0_0)=$&half rise=1
 meas tran t_ck_s when v(ckl)=$&half rise=8
-let t_en_ns = t_en_s * 1e9
 let t_preset_release_ns = t_preset_s * 1e9
 let t_lock_ns = t_lock_s * 1e9
 let t_sel1_ns = t_sel1_s * 1e9
 let t_du0_move_ns = t_du0_s * 1e9
 let clk_to_out_ps = (t_preset_s - t_ck_s) * 1e12
-echo t_en_ns = $&t_en_ns
+echo en_min_v = $&en_min_v
 echo t_preset_release_ns = $&t_preset_release_ns
 echo t_lock_ns = $&t_lock_ns
 echo t_sel1_ns = $&t_sel1_ns

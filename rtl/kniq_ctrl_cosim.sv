@@ -43,7 +43,7 @@
 //
 // Known outputs from the start: d_cosim sets every input to 0 when the simulation starts, so
 // rst_n is low; while rst_n is low, the outputs are forced to kniq_ctrl's reset values here (band
-// ParkBand, icp ParkIcp, PRESET 1, EN 0, SEL 0, every duty code 256, every shift code 64, the
+// ParkBand, icp ParkIcp, PRESET 1, EN 1, SEL 0, every duty code 256, every shift code 64, the
 // status bits 0), whatever the registers hold, and kniq_ctrl resets asynchronously. Release rst_n
 // after a few CKL cycles, between CKL edges.
 //
@@ -125,7 +125,7 @@ module kniq_ctrl_cosim #(
     .reg_rdata_o (rdata_unused)
   );
 
-  localparam logic [15:0] ResetSt = {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp),
+  localparam logic [15:0] ResetSt = {6'b000011, 2'b00, 4'(kniq_pkg::ParkIcp),
                                      4'(kniq_pkg::ParkBand)};
   localparam logic [35:0] ResetDu = {4{9'd256}};
   localparam logic [27:0] ResetSh = {4{7'd64}};

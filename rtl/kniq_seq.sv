@@ -1,7 +1,7 @@
 // kniq_seq: KNIQ's start-up sequencer.
 //
 // States and outputs (EN, PRESET; the parent's output stage adds one register)
-//   Idle    EN low (bias off), PRESET high. Leaves when run_i is high.
+//   Idle    PRESET high (EN high: see en_o below). Leaves when run_i is high.
 //   Bias    EN high, PRESET high (VCTRL driven to VMID, both PFDs cleared) for BiasWaitCyclesP.
 //   Search  PRESET high; the band search runs (kniq_bandsearch), the trim is cleared (trim_clr_o).
 //           Its end: Lock, also when it ended at an end band still early or late (search_fail_i,
@@ -218,7 +218,10 @@ module kniq_seq import kniq_pkg::*; #(
     try_q <= try_d;
   end
 
-  assign en_o           = (state_q != SeqIdle);
+  // EN high in every state: the logic's clock (CKL, REF divided by 8) runs only while the bias is
+  // on, so a sequencer that raised EN on a CKL edge after Idle would wait for ever on a clock that
+  // EN starts (design note "Logic: EN raised on the clock that EN starts").
+  assign en_o           = 1'b1;
   assign preset_o       = (state_q == SeqIdle) || (state_q == SeqBias) ||
                           (state_q == SeqSearch) || (state_q == SeqPark);
   assign search_start_o = start_q;

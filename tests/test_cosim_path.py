@@ -50,11 +50,11 @@ def test_cosim_image_found_from_a_folder_with_capitals(tmp_path):
     idx = np.searchsorted(t, at)
     b3, b2, b1, b0, en, preset = (levels(np.asarray(b)[idx]) for b in bits)
     band = 8 * b3 + 4 * b2 + 2 * b1 + b0
-    # RST_N low until 4 ns: the wrapper's reset vector (band 8, EN low, PRESET high); the logic
-    # acted: band 3 from the first edge after the release (5 ns), EN high from the second (7 ns),
-    # PRESET released at the sixth (15 ns) in the short schedule
+    # RST_N low until 4 ns: the wrapper's reset vector (band 8, EN high, PRESET high); the logic
+    # acted: band 3 from the first edge after the release (5 ns), PRESET released at the sixth
+    # (15 ns) in the short schedule; EN high throughout (the logic's clock needs the bias)
     assert list(band) == [8, 8, 3, 3, 3, 3, 3, 3], band
-    assert list(en) == [0, 0, 0, 1, 1, 1, 1, 1], en
+    assert list(en) == [1, 1, 1, 1, 1, 1, 1, 1], en
     assert list(preset) == [1, 1, 1, 1, 1, 1, 0, 0], preset
 
 

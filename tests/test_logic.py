@@ -269,7 +269,7 @@ def test_plant_cycle_needs_the_falling_pfds_early_and_four_det_bits():
     ok = Bare()
     ok.early_n = 1
     assert plant_cycle(ok, KniqCtrl(P).outputs()) == (0, (0, 0, 0, 0), 1)
-    assert ok.args == (P.ParkBand, P.ParkIcp, 1, 0, 0, MID_DU, MID_SH)
+    assert ok.args == (P.ParkBand, P.ParkIcp, 1, 1, 0, MID_DU, MID_SH)   # EN high from reset
     with pytest.raises(ValueError):
         KniqCtrl(P).step(0, (0, 1, 0))
 

@@ -778,7 +778,8 @@ class Seq:
             n.update(state=s, cyc=self.cyc, start=0, clr=0, lol=0, tries=self.tries)
         return n
 
-    en = property(lambda self: int(self.state != SEQ_IDLE))
+    # EN high in every state (kniq_seq's en_o): CKL runs only while the bias is on.
+    en = property(lambda self: 1)
     preset = property(lambda self: int(self.state in (SEQ_IDLE, SEQ_BIAS, SEQ_SEARCH, SEQ_PARK)))
     lockdet_en = property(lambda self: int(self.state in (SEQ_LOCK, SEQ_CORR, SEQ_DONE)))
     trim_en = property(lambda self: int(self.state in (SEQ_CORR, SEQ_DONE)))
@@ -942,7 +943,7 @@ class KniqCtrl:
             block.reset()
         self.sync = [0] * p.EarlySyncStages
         self.sync_n = [0] * p.EarlySyncStages
-        self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=0, sel=0,
+        self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=0,
                         duty=(self.duty_mid,) * 4, shift=(self.shift_mid,) * 4)
         self.rdata = 0
         self.cycle = 0

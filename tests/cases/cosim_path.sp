@@ -6,9 +6,9 @@
 * that folder to a short-schedule image of kniq_ctrl's d_cosim wrapper (build/rtl/
 * kniq_ctrl_cosim_short.vvp: no band search, start at band 3). No transistors: ideal sources
 * drive the logic's inputs through adc_bridge, and dac_bridge gives its outputs back. While
-* RST_N is low the wrapper forces the reset vector (band 8, EN low); from the first CKL edge after
-* the release the band is the image's start band 3 and EN rises at the second: the test reads the
-* band bits and EN at the start and at the end.
+* RST_N is low the wrapper forces the reset vector (band 8, EN high, PRESET high); from the first
+* CKL edge after the release the band is the image's start band 3, EN stays high and PRESET falls
+* at the sixth: the test reads the band bits, EN and PRESET at the start and at the end.
 
 * ---- parameters
 .param vdd=0.7 tck=2n

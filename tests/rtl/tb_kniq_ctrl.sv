@@ -181,9 +181,9 @@ module tb_kniq_ctrl;
     repeat (3) @(negedge clk);
     count_unknown();
     check(reset_unknown == 0, "reset: no output x or z (early_i, early_n_i, det_i at z)");
-    check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && !en && sel == 0 &&
+    check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && en && sel == 0 &&
           du == DuMid && sh == ShMid && !lock && !lol && !cal_fail && !done && rdata == 0,
-          "reset: every output at its reset value (duty codes 256, shift codes 64, SEL 0)");
+          "reset: every output at its reset value (duty codes 256, shift codes 64, SEL 0, EN 1)");
 
     // ---- Band search against the stand-in, every threshold.
     drive_early = 1'b1;
@@ -228,7 +228,7 @@ module tb_kniq_ctrl;
     #0.5;
     rst_n = 1'b0;
     #0.2;
-    check(preset && !en && band == 4'(ParkBand) && du == DuMid && sh == ShMid && sel == 0,
+    check(preset && en && band == 4'(ParkBand) && du == DuMid && sh == ShMid && sel == 0,
           "async reset: reset values at once");
     reset_unknown = 0;
     count_unknown();

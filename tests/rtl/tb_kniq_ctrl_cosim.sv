@@ -79,12 +79,13 @@ module tb_kniq_ctrl_cosim #(
   wire [6:0] sh0      = out[6:0];
   wire [35:0] du      = {du3, du2, du1, du0};
 
-  localparam int ExpEnEdge     = 2;
+  localparam int ExpEnEdge     = 0;   // EN high from reset on (kniq_seq: CKL needs the bias)
   localparam int ExpPresetEdge = 2 + BiasWaitCycles;
   localparam int ExpLockEdge   = 1 + BiasWaitCycles + LockWindowCycles * (1 + LockQuietWindows);
 
   int checks = 0;
   int failures = 0;
+  bit en_fell = 1'b0;
   int edge_en = -1, edge_preset = -1, edge_lock = -1, edge_sel = -1, edge_code = -1;
   int n = 0;
   bit band_ok = 1'b1, start_ok = 1'b1, shift_ok = 1'b1;
@@ -110,6 +111,7 @@ module tb_kniq_ctrl_cosim #(
   always @(negedge in_i[0]) begin
     if (in_i[1]) begin
       if (en && edge_en < 0) edge_en = n;
+      if (!en) en_fell = 1'b1;
       if (!preset && edge_preset < 0) edge_preset = n;
       if (lock && edge_lock < 0) edge_lock = n;
       if (sel == 2'd1 && edge_sel < 0) edge_sel = n;
@@ -126,14 +128,15 @@ module tb_kniq_ctrl_cosim #(
   initial begin
     #3500;
     check(!$isunknown(out), "reset: no output x or z");
-    check(out_st == {6'b000001, 2'b00, 4'(kniq_pkg::ParkIcp), 4'(kniq_pkg::ParkBand)},
-          $sformatf("reset: status vector PRESET 1, EN 0, SEL 0, ICP %0d, band %0d (%b)",
+    check(out_st == {6'b000011, 2'b00, 4'(kniq_pkg::ParkIcp), 4'(kniq_pkg::ParkBand)},
+          $sformatf("reset: status vector PRESET 1, EN 1, SEL 0, ICP %0d, band %0d (%b)",
                     kniq_pkg::ParkIcp, kniq_pkg::ParkBand, out_st));
     check(du == {4{9'd256}} && {sh3, sh2, sh1, sh0} == {4{7'd64}},
           "reset: duty codes 256, shift codes 64");
     #500 in_i[1] = 1'b1;               // rst_n released at 4 ns, between edges
     #(2000 * (ExpCodeEdge + 4));
-    check(edge_en == ExpEnEdge, $sformatf("EN rises at edge %0d (edge %0d)", ExpEnEdge, edge_en));
+    check(edge_en == ExpEnEdge, $sformatf("EN high from edge %0d (edge %0d)", ExpEnEdge, edge_en));
+    check(!en_fell, "EN never low after the release");
     check(edge_preset == ExpPresetEdge,
           $sformatf("PRESET falls at edge %0d (edge %0d)", ExpPresetEdge, edge_preset));
     check(edge_lock == ExpLockEdge, $sformatf("lock at edge %0d (edge %0d)", ExpLockEdge, edge_lock));
