@@ -1935,7 +1935,7 @@ bit 0). The map (kniq_pkg's Addr*; 6 address bits):
 | Addr | Name | Access | Bits | Reset | Field | A refused write |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | rw | [1:0] | 0 | MODE: 0 normal, 1 hold (every code and the sequence frozen), 2 bypass (codes from BYP_*), 3 refused | MODE 3 or any of [7:3] set |
-| | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (EN low) | |
+| | | | [2] | 1 | RUN: 1 runs the sequence from reset, 0 stops it (Idle: PRESET high; EN stays high) | |
 | 1 | RATE | rw | [1:0] | 3 | rate field of the pump table (and of the trim's wait): 0 = 2.0-2.5, 1 = 2.5-3.0, 2 = 3.0-3.5, 3 = 3.5-4.0 GHz | a value above 3 |
 | 2 | STATUS | ro | [0] lock, [1] lol (sticky), [2] done, [3] cal_fail, [4] err (sticky), [5] edge | 0 | | every write |
 | 3 | CLEAR | wo (reads 0) | [0] clear err, [1] clear lol, [2] restart the calibration, [3] clear TRIM_STATUS's saturation record | 0 | | any of [7:4] set |
@@ -1989,7 +1989,15 @@ runs only after a loss of lock), outputs `[done cal_fail lol lock en preset sel1
 b3..b0 du3_8..du3_0 du2_8..du2_0 du1_8..du1_0 du0_8..du0_0 sh3_6..sh3_0 sh2_6..sh2_0 sh1_6..sh1_0
 sh0_6..sh0_0]` (80 nets, through four Verilog ports of 16, 18, 18 and 28 bits: d_cosim stalls on a
 port wider than 32 bits). While rst_n is low the outputs are kniq_ctrl's reset values (band 8, ICP
-0, PRESET 1, EN 0, SEL 0, duty codes 256, shift codes 64).
+0, PRESET 1, EN 1, SEL 0, duty codes 256, shift codes 64). EN is high in every state and from
+reset on: CKL is REF divided by 8 and REF runs only while the bias is on, so the logic cannot
+raise EN on a CKL edge (design note "Logic: EN raised on the clock that EN starts"); the logic
+has no power-down of the IP.
+
+Bench `cosim_ctrl` with EN high from reset (commit 4405a08, `signoff sim signoff/kniq.toml
+cosim_ctrl --corner tt_0.70V_25C`): en_min_v = 0.7 V from 1 ns on; PRESET falls at 15.04 ns, lock
+at 21.04 ns, SEL 1 at 35.04 ns, DU0 from 256 to 257 at 43.04 ns, band 3, CKL to PRESET 16.67 ps,
+the rest of the run below.
 
 Bench `cosim_ctrl` on the per-phase logic (benches/cosim_ctrl.sp; `kniq_ctrl_cosim_short.vvp` at
 CKL = 500 MHz, EARLY and EARLY_N held low, DET[3:0] all four SEL0 through two kit inverters, the
