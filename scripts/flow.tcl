@@ -33,24 +33,10 @@ foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
 
 # The sources: the one list rtl/kniq_ctrl.f (compile order; scripts/rtl.tcl and benches/logic.py
 # read it too), one file a line, relative to rtl/, // comments and blank lines skipped.
-set list_path [file join $root rtl kniq_ctrl.f]
-if {![file exists $list_path]} {
-  puts stderr "flow: missing source list rtl/kniq_ctrl.f"
-  exit 1
-}
-set fh [open $list_path]
-set list_text [read $fh]
-close $fh
+source [file join $root scripts source_list.tcl]
 set sources {}
-foreach line [split $list_text \n] {
-  set line [string trim $line]
-  if {$line eq "" || [string match "//*" $line]} { continue }
-  set path [file join $root rtl $line]
-  if {[llength $line] != 1 || ![file exists $path]} {
-    puts stderr "flow: rtl/kniq_ctrl.f: not a source file: $line"
-    exit 1
-  }
-  lappend sources $path
+foreach f [kniq_source_list $root flow] {
+  lappend sources [file join $root $f]
 }
 
 # The design config, in the stock asap7 designs' form. CORNER = WC: synthesis maps to the slow

@@ -37,34 +37,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build rtl]
 
-# The source list: one file a line, relative to rtl/; // comments and blank lines skipped.
-proc source_list {root} {
-  set path [file join $root rtl kniq_ctrl.f]
-  if {![file exists $path]} {
-    puts stderr "rtl: missing source list rtl/kniq_ctrl.f"
-    exit 1
-  }
-  set fh [open $path]
-  set text [read $fh]
-  close $fh
-  set files {}
-  foreach line [split $text \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string match "//*" $line]} { continue }
-    if {[llength $line] != 1} {
-      puts stderr "rtl: rtl/kniq_ctrl.f: not one file name: $line"
-      exit 1
-    }
-    lappend files rtl/$line
-  }
-  if {[lindex $files 0] ne "rtl/kniq_pkg.sv"} {
-    puts stderr "rtl: rtl/kniq_ctrl.f must start with kniq_pkg.sv"
-    exit 1
-  }
-  return $files
-}
-
-set ctrl_list [source_list $root]
+source [file join $root scripts source_list.tcl]
+set ctrl_list [kniq_source_list $root rtl]
 # Sources of an image whose top is in TOPFILES (files with a `timescale): the package, the top's
 # files, the rest of the list.
 proc image_sources {ctrl_list topfiles} {
