@@ -64,7 +64,7 @@ plots: rtl
 	tclsh scripts/deck.tcl noise tt_0.70V_25C
 	$(PYTHON) scripts/phase_noise_plot.py build/sim/noise/tt_0.70V_25C docs/plots/phase_noise_tt.png
 
-# The logic's layout: scripts/flow.tcl (NUM_CORES from the environment, default 2), then the
+# The logic's layout: scripts/flow.tcl (NUM_CORES from the environment, default 4), then the
 # figures that bench flow prints, read from the same run. A failing flow or an unreadable report
 # fails the target.
 flow:

@@ -9,7 +9,8 @@
 # OUT/flow.log), then scripts/flow_timing.tcl in openroad once for each corner, on 6_final.odb
 # with the flow's extracted 6_final.spef and its final SDC: OUT/timing/CORNER.rpt (the figures
 # that benches/flow.py reads) and OUT/timing/CORNER_paths.rpt (the worst paths).
-# The constraints are scripts/kniq_ctrl.sdc. NUM_CORES comes from the environment (default 2).
+# The constraints are scripts/kniq_ctrl.sdc. NUM_CORES comes from the environment (default 4: the
+# detailed router of the per-phase logic's 8700 cells took some 29 of a 40-minute run at 2).
 #
 # Left out: the flow's `make lvs`, which fails as installed on this machine, so the layout is not
 # compared with the netlist here; `make drc` (KLayout's deck) is not run either. Exits non-zero
@@ -23,7 +24,7 @@ if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME
   exit 1
 }
 set flow_home $::env(FLOW_HOME)
-set ::env(NUM_CORES) [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
+set ::env(NUM_CORES) [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 4}]
 set ::env(TMPDIR) /tmp
 set ::env(WORK_HOME) $out
 # The flow runs as a make of its own: nothing of a calling make's options or variables reaches it.

@@ -16,9 +16,10 @@ detector, stacked source-coupled pairs with a self-biased common mode, is built 
 one select, slice k reading phase k against its own complement (its duty) and the rising spacing
 from phase k to phase k+1, each chopped; each slice has its own comparator, and the duty loops and
 the spacing loops share them. Each phase's buffer input carries a duty DAC (its high time) and a
-shift DAC that moves both its edges alike. The trim's algorithm is written in the logic's Python
-mirror (a chopped two-point search a loop); the RTL that runs it on these DACs is not built yet
-(signoff/pending, trim-per-phase).
+shift DAC that moves both its edges alike. The logic's per-phase trim (rtl/kniq_trim.sv, mirrored
+cycle by cycle by model/kniq/logic.py's TrimPP) runs a duty loop a phase and four spacing loops, each
+a chopped two-point search, and drives the four duty and four shift codes and SEL; kniq_ctrl holds it
+with the sequencer, the band search, the lock detector and the registers.
 
 The circuits are hand-written SPICE on the kit's devices and cells (`cells/`), the logic is
 SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured by Python scripts
@@ -50,8 +51,8 @@ SystemVerilog (`rtl/`), the benches are plain ngspice decks written and measured
  bi270 --> kniq_buf --> PH270    8 fF on each phase
 
  PHk, PHk+1 --> kniq_qdet_pp slice k (SEL[1:0], one SEL for the four) --> kniq_cmp (CKL) --> DETk
- logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0] (via kit cells); the trim codes
-                       DU0..DU3, SH0..SH3 are not yet driven by the logic
+ logic (kniq_ctrl) --> B[3:0], ICP[3:0], PRESET, EN, SEL[1:0], and the trim codes DU0..DU3 and
+                      SH0..SH3 from its per-phase trim (kniq_trim), each through kit cells
 ```
 
 The ports of every block, the contract between them, the register map and the start-up sequence
@@ -260,7 +261,7 @@ While designing:
 
 A bench starts up to `KNIQ_JOBS` ngspice (or Icarus) runs at once, default 3, each single-threaded;
 a run beyond a bench's first starts only while a core stands idle (model/kniq/pool.py). What a
-bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default 2).
+bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default 4).
 
 ## Layout of the project
 
