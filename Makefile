@@ -6,8 +6,8 @@
 #   make wire2x                      the whole sign-off with every wire load doubled (recorded run)
 #   make benches                     every block bench at every corner (decks by Tcl; not part of CI)
 #   make line-skew                   the line bench with its 4 GHz spacing run, every corner (recorded)
-#   make quad, make duty             the quadrature bench (benches/sweeps.toml) and the duty bench
-#                                    (in CI too), every corner
+#   make quad, make duty             the quadrature and the duty bench (benches/sweeps.toml, not in
+#                                    CI), every corner
 #   make plots                       the plots of docs/plots from fresh runs at tt
 #   make flow                        kniq_ctrl through the stock OpenROAD flow (build/flow), timed at
 #                                    the kit's slow and fast Liberty; prints bench flow's figures
@@ -52,7 +52,7 @@ benches: rtl
 line-skew: rtl
 	@status=0; for c in $(CORNERS); do tclsh scripts/deck.tcl line $$c $(WIRE) --skew || status=1; done; exit $$status
 
-# The quadrature row's bench (benches/sweeps.toml: too long for CI) and the duty row's (in CI too):
+# The quadrature row's bench and the duty row's (benches/sweeps.toml: too long for CI):
 # every corner.
 quad duty: rtl
 	@status=0; for c in $(CORNERS); do tclsh scripts/deck.tcl $@ $$c $(WIRE) || status=1; done; exit $$status

@@ -227,10 +227,11 @@ The benches of the quadrature and duty rows (`benches/quad.py`, `benches/duty.py
 benches/ppbench.py: a lock deck, both PFDs and pumps with the bias at 1 ps, for the error at which
 their net charge is zero, then a phase deck a code point, the line, buffers, DACs and detector
 slices at 2 ps at the loop's own lock, until the logic's per-phase trim settles) cost 12 to 20
-core-minutes a job. Bench duty's 15 jobs of three corners are in the sign-off configuration; bench
-quad's 60 (20 seeds a corner) are not, since they would need some 19 core-hours: `benches/sweeps.toml`
-holds it, `make quad` runs it at every corner, and its row stands in `signoff/pending` with the
-figures of its recorded runs (quad-ci).
+core-minutes a job. Neither is in the sign-off configuration: bench quad's 60 jobs (20 seeds a
+corner) would need some 19 core-hours, and bench duty's 15 jobs (some 240 core-minutes), which CI ran
+from commit d3dab65 on, would now take CI past its 120 minutes beside the per-phase logic's longer
+flow. `benches/sweeps.toml` holds both, `make quad` and `make duty` run them at every corner, and
+their rows stand in `signoff/pending` with the figures of their recorded runs (quad-ci, duty-ci).
 
 ## Set-up and use
 
@@ -252,7 +253,7 @@ While designing:
     make benches                                  # every block bench at every corner (not in CI)
     make line-skew                                # the output spacings at nominal, every corner
     make quad                                     # quadrature with mismatch, 20 seeds, every corner
-    make duty                                     # duty after trim, 40 to 60 % input, every corner
+    make duty                                     # duty after trim, 40 to 60 % input, every corner (not in CI)
     make sim BENCH=charge CORNER=tt_0.70V_25C    # the loop's own charge curve at a held VCTRL (not in CI)
     make wire2x                                   # the whole sign-off with doubled wire loads
     make plots                                    # docs/plots from fresh runs at tt
@@ -269,8 +270,8 @@ bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
 | `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `ppbench.py` under quad and duty, `det_pp.py` for the per-phase detector and `act.py` for the trim actuators, `charge.py` for the loop's charge curve at a held VCTRL); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge) |
-| `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks, `kniq_pkg.sv` with every constant, the generated pump-current table); the d_cosim wrappers |
-| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
+| `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks: `kniq_seq`, `kniq_bandsearch`, `kniq_lockdet`, `kniq_trim`, `kniq_regs`; `kniq_pkg.sv` with every constant, the generated pump-current table; `kniq_ctrl.f`, the one source list); the d_cosim wrapper |
+| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`, `stepmodel.py`; `phaseplant.py`, the plant a phase of the logic bench and the cold start, `coldstart.py`; `trimplant.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
 | `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | tests of the measurement code, the model and the logic (`make test`); `tests/logic/` the cocotb bench; `tests/cases/` parameter files the project writes; `tests/faults/` the planted faults |
