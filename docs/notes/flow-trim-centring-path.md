@@ -15,8 +15,13 @@ compare levels), their sum, four differences and four range checks, then the out
 mux, about 2.2 ns at the slow Liberty; the placement of a 6900-cell block moves it by a few
 hundred ps between netlists, so a path at the edge passes or fails by chance.
 
-**Fix.** Not done here. The clip flags no longer go through the centring (a spread check in
-parallel). What is left is the codes themselves: a third register stage (the maximum and minimum
-registered, then the differences), which costs one more wait cycle of the shift codes after a
-decision and must be mirrored in TrimPP, or the centring dropped from the per-cycle path (a
-centre fixed at the slot's start).
+**Fix.** The clip flags no longer go through the centring (a spread check in parallel). The
+landed fix is the flow's: with ADDER_MAP_FILE empty (commit 41f3f25; the adders of the kit's plain
+gates, design note "Layout: the flow's hold repair stopped on a kit adder cell (ODB-1200)") bench
+flow on the two-stage trim (`signoff sim signoff/kniq.toml flow`, NUM_CORES 2, 40 minutes of wall
+beside three loop decks) gave +247.2 ps after the resizer, +214.6 ps after the clock tree and
++144.1 ps after global routing, then routed with 0 violations: setup +207.75 / +783.52 ps and hold
++70.32 / +30.01 ps at the slow / fast corner, 8728 cells. A third register stage of the shift codes
+(the maximum and minimum registered, then the differences), mirrored in TrimPP, gave +394 / +346 ps
+after the clock tree / global routing, but its bench flow run was stopped in the detailed router
+and gave no routed figure: it stands as docs/attempts/trim-shift-third-stage.patch, not landed.
