@@ -60,159 +60,152 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 6d1f302 beside a copy of the shared
-folder (HOME an empty folder, CI=true): make test passed (605 tests passed, 31 listed misses as
-strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on the
-pending list (spec: 22 of 25 items passed, 3507 s; faults: 4 of 4 caught, 1360 s; 4976 s, 83
-minutes, from the start of .ci/run to its end, on 8 cores). For its first 25 minutes a run of bench
-quad at tt (eight ngspice at nice 19) shared the machine, taking what CI left idle; it was stopped
-then, unfinished, and gave no figure. The figures are read from each bench's log in
-build/signoff/kniq/spec. Bench quad is not in that run (benches/sweeps.toml): its rows give the
-scratch runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
+Figures of the run `bash .ci/run` on a clean clone of commit 6f6c379 beside a copy of the shared
+folder (HOME an empty folder, CI=true): make test passed (669 tests passed, 30 listed misses as
+strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on
+the pending list (spec: 23 of 25 items passed, 2878 s; faults: 4 of 4 caught, 1629 s; 4668 s, 78 minutes, from the start
+of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
+build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml): their rows
+give the runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
 estimated wire loads), "M" from the phase-domain model with its parameters from transistor block
 runs of the same bench at the same corner, "E" an estimate (model with transistor sensitivities
 and `.noise`), "STA" from the flow's static timing of the routed logic with the kit's Liberty.
 
-What changed since the CI run of 2e0a2b6 (62 minutes):
-- Benches quad and duty run a job as a lock deck and a phase deck a code point (benches/ppbench.py,
-  commit d3dab65 on), in place of one continuous ngspice session of the whole IP at the 1 ps step:
-  the lock deck (both PFDs and pumps with the bias, 1 ps) gives the error at which their net charge
-  is zero; the phase decks (the line, buffers, DACs and detector slices, 2 ps, VCTRL held where the
-  line shows that error) measure the pre-trim point and each code point from its own operating
-  point, until the logic's per-phase trim (the mirror's TrimPP) settles on a plant whose duty tables
-  pass through the job's own measured points. Both decks' tops are derived from kniq_ana's own
-  text; no cell changed. With mismatch a device's offset comes from the seed and its path
-  (kniq.mismatch.Unique), the same in both decks (design note "Benches quad and duty: a lock deck
-  and a phase deck a code point").
-- The lock deck without mismatch rests at -1.885 / +0.355 / -2.298 ps at tt / ss / ff, where bench
-  loop's closed loop rests at -1.871 / +0.279 / -2.115 ps.
-- Bench duty is in the sign-off configuration and runs at every corner (five input duties, 15 jobs
-  of 12 to 20 core-minutes); bench quad stays in benches/sweeps.toml (60 jobs, some 19 core-hours:
-  signoff/pending, quad-ci). In the CI run bench duty met 49 to 51 % in 16 of 20 values at each
-  corner; two searches (tt 40 %, ss 45 %) ended at their first point, where TrimPP settled on neither
-  plant of that point, and four values at ff lay 0.15 to 0.37 % outside the band after four points (table).
-  Bench loop's wall-time limit is 100 minutes (75), for the loaded spec phase.
-- Bench quad reaches trimmed points at tt: run on seeds 1 to 8 after CI (`tclsh scripts/deck.tcl
-  quad tt_0.70V_25C 1 --seed-list 1,...,8`, the CI run's code), six seeds end within 1.07 ps on
-  every spacing; seed 1's search ended at its first point, as two of bench duty's did, and seed 8's
-  line does not reach its lock in band 2 (datasheet, section "Benches quad and duty on the per-phase
-  trim", run F). Not a figure of the row: 7 seeds, not 20.
-- Every other figure of the run is that of the CI run of 2e0a2b6, to the digit.
+What changed since the CI run of 6d1f302 (83 minutes):
+- The logic runs the per-phase trim (rtl/kniq_trim.sv, mirrored cycle by cycle by TrimPP in
+  model/kniq/logic.py): a duty loop a phase and four spacing loops (slice 3's XOR read too, the
+  ring's closure error spread over the four spacings), each loop frozen at the rounded mean of its
+  two chop searches; the slot's wait by RATE (3, 3, 4, 4 CKL cycles), a count of two cycles, one
+  calm decision; the shift codes in two register stages. kniq_ctrl drives DU0..DU3, SH0..SH3 and
+  SEL from it (det_i[3:0], du_o, sh_o); park and reset put the codes at their middles; EN is high
+  from reset (CKL comes through the biased line). Registers: a 6-bit address, bypass and read-back
+  of every duty code (two bytes, committed at the high byte) and shift code, TRIM_STATUS, DET and
+  SEL read-back, read data one cycle after the address (datasheet, register map).
+- Out of the tree with the pair-mode trim: kniq_integ and its images, kniq_dac, kniq_qdac,
+  kniq_qdet, benches dac, det and cosim_integ, benches/trimbench.py (benches/ from 10.9k to 9.3k
+  lines). One RTL source list, rtl/kniq_ctrl.f, for scripts/rtl.tcl, benches/logic.py and
+  scripts/flow.tcl.
+- The model's plant a phase (model/kniq/phaseplant.py: the loop of AnalogPlant, the phases' high
+  times and edges, the DACs' measured moves, four slices with their trips, gains and settling) for
+  the logic bench and bench model's cold start, which also prints the p90 and the slowest of 200
+  fixed-seed plants (model/kniq/coldstart.py).
+- Model agreement met: the step comparison takes the line's measured flight share (REF moves with
+  VCTRL too, through the shaping cell and cell 0) in place of the bias path's lag, measured in the
+  same run by a new block deck (design note "Bench loop: the model's step response against the
+  transistors", attempt 7).
+- Bench flow: ADDER_MAP_FILE empty (the kit's adder cells stopped the hold repair, ODB-1200, and
+  were slower), 4 threads by default, a 100-minute limit; the logic is 8839 cells (3452 before).
+- Bench duty left CI for benches/sweeps.toml (duty-ci): its 240 core-minutes beside the longer
+  flow would take CI past 120 minutes. Its row and bench quad's give the runs of the earlier
+  three-loop trim; neither was rerun on the four-loop trim.
+- Not landed, kept as docs/attempts/*.patch: bench loop with kniq_ctrl in d_cosim (it ran at tt
+  and ss, its trim's wait parameter wrong, loop-cosim-ctrl) and a third register stage of the
+  shift codes (no routed flow run).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
 | range_low (line.f_low_ghz; 0 / 100 C) | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T | met |
 | range_high (line.f_high_ghz; 0 / 100 C) | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T | met |
 | band_overlap (line.overlap_min_pct; 0 / 100 C) | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T | met |
-| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | not over 20 seeds (bench quad, not in CI: quad-ci); bench quad on seeds 1 to 8 after CI (tree 2a94556, the CI run's code): 9.47 ps over seven seeds (PH0 1.88, PH90 1.51, PH180 9.47, PH270 9.27 ps): seed 1's search ended at its first point, the other six within 1.07 ps at end A; seed 8 failed, its line short of the lock in band 2 | not run | not run | T | not met (pending) |
-| quadrature_pretrim (reported) | | not over 20 seeds: 24.83 ps over the same seven seeds at their own locks | not run | not run | T | reported |
-| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | 16 of 20 values; 40 % input 41.8 to 56.3 % (its search ended at its first point: TrimPP settled on neither plant); the others 49.67 to 50.91 % | 16 of 20; 45 % input 42.1 to 51.9 % (ended at its first point, as tt's 40 %); the others 49.36 to 50.21 % | 16 of 20; 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 / PH270 51.15 / 51.29 % (four points, not converged); the others 49.64 to 50.95 % | T | not met (pending) |
+| quadrature_trimmed (quad.qerr_trim_ps) | <= 2 ps | not over 20 seeds (bench quad not in CI: quad-ci); bench quad on seeds 1 to 8 on the earlier three-loop trim (tree 2a94556): 9.47 ps over seven seeds | not run | not run | T | not met (pending) |
+| quadrature_pretrim (reported) | | not over 20 seeds: 24.83 ps over the same seven seeds | not run | not run | T | reported |
+| duty_trimmed (duty.duty_pct, 40 to 60 % input) | 49 to 51 % | not in this run (duty-ci); in the CI run of 6d1f302, on the earlier trim: 16 of 20 values | 16 of 20 | 16 of 20 | T | not met (pending) |
 | bandwidth_2ghz (model.bw_2ghz_mhz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
 | bandwidth_4ghz (model.bw_4ghz_mhz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
 | deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
-| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.38 us | 2.25 us | 2.02 us | M | met |
+| cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.084 us (p90 of 200 plants 2.624, slowest done 2.920, 199 done) | 1.908 us (2.448, 3.020, 198 done) | 1.908 us (2.676, 3.080, 197 done) | M | met (the spread: pending cold-start-spread) |
 | power (loop.power_mw) | <= 4 mW | 1.23 mW (ss 0.98, ff 1.69 mW, reported) | | | T | met |
 | lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.88 ps | 0.29 ps | 2.13 ps | T | met |
 | lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.011 ps | 0.030 ps | 0.020 ps | T | met |
 | static_phase_error (reported) | | -1.87 ps | +0.28 ps | -2.11 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 26.0 % (model kick 0.92 ps; one resting state after the step; the miss is in the first cycles after it) | 13.7 % (0.32 ps) | 32.2 % (1.53 ps) | M against T | not met (pending) |
-| logic_bench (logic.failures) | 0 | 0 (of 404 checks; 12 listed misses: startup-duty-range) | | | RTL around M | met |
+| model_agreement (loop.model_error_pct) | <= 20 % | 9.34 % (model kick 0.50 ps, transistors 0.41 ps) | 6.45 % (0.21 / 0.15 ps) | 4.06 % (0.85 / 0.84 ps) | M against T | met |
+| logic_bench (logic.failures) | 0 | 0 (of 462 checks; 13 listed misses) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
 | flow_period (flow.period_ns) | <= 2.0 ns | 2.0 ns | | | STA | met |
 | flow_derate (flow.derate_pct) | >= 5 % | 5 % (read from the final SDC) | | | STA | met |
-| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 15.47 / 71.19 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
-| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 316.34 / 30.53 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
+| flow_setup_slow / flow_hold_slow (flow.*_slack_slow_ns) | >= 0 | 163.40 / 70.72 ps (kit SS Liberty, 0.63 V, 100 C) | | | STA | met |
+| flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 829.80 / 30.15 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
-- Output spacings at the loop's own lock, line.tap_skew_ps as the figure definitions now give it
-  (bench loop's tap_skew_ps, T, the CI run: 4 GHz, every trim code at its middle, 50 % input, no
-  mismatch; PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps, the mean over
-  the 19 cycles before the step): -0.97 / +0.97 / -0.97 / +0.97 ps at tt, +0.06 / -0.06 / +0.06 /
-  -0.06 ps at ss, -1.02 / +1.02 / -1.02 / +1.02 ps at ff: half the line's static error, PH180 being
-  PH0's complement (signoff/pending, loop-tap-skew). At half a period (`make line-skew`, the trim
-  DACs at their middles on every buffer input; scratch runs on commit 34e01da's tree, not the CI
-  run): 0.168 / 0.108 / 0.057 ps.
-- Duties at the buffers' outputs at the loop's own lock (bench loop's duty_ph0_pct ..
-  duty_ph270_pct, T, the CI run, 50 % input, every trim code at its middle; PH0 / PH90 / PH180 /
-  PH270): 46.1 / 46.2 / 46.1 / 46.2 % at tt, 45.7 / 45.7 / 45.7 / 45.7 % at ss, 46.4 / 46.4 / 46.4 /
-  46.4 % at ff: every high pulse short by the tap stage's and buffer's shortening, which the duty
-  loops a phase are to trim once the logic drives them (signoff/pending, trim-per-phase).
-- Loop starts (bench loop, T, the CI run): -17.6 ps at tt (band 2, the band search's), -4.9 ps at
-  ss (band 1, the band search's), -21.7 ps at ff (band 4, the search's 5 less one): the figure asks
-  20 ps or more (signoff/pending, loop-start-20ps). The band is the rule's of benches/model.py (the
-  band search's band or a neighbour, the largest start from VMID with its 4 GHz lock 25 % of the
-  pump's window or more inside it), from the block runs of the same run. No loop run stopped on a time
-  step too small at its step by corner (2 / 2 / 1.5 ps).
-- The logic's layout (bench flow, STA, the same run): 3452 cells, 387.03 um^2 of cells (49.6 %
-  of the core), OpenSTA's worst setup skew 45.83 ps (slow) and 33.78 ps (fast); the flow's own `make
-  lvs` fails as installed and was left out, its `make drc` was not run (datasheet, section "The
-  logic's layout"; the routed block in `docs/plots/logic_layout.png`).
+- Output spacings at the loop's own lock (bench loop's tap_skew_ps, T: 4 GHz, every trim code at
+  its middle, 50 % input, no mismatch; PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0
+  less 62.5 ps): -0.97 / +0.97 / -0.97 / +0.97 ps at tt, +0.06 / -0.06 / +0.06 / -0.06 ps at ss,
+  -1.02 / +1.02 / -1.02 / +1.02 ps at ff: half the line's static error, PH180 being PH0's
+  complement (signoff/pending, loop-tap-skew).
+- Duties at the buffers' outputs at the loop's own lock (bench loop, T, codes at their middles, 50 %
+  input; PH0 / PH90 / PH180 / PH270): 46.1 / 46.2 / 46.1 / 46.2 % at tt, 45.7 % at ss, 46.4 % at ff:
+  bench loop holds the trim codes, so no duty loop acts in it (loop-cosim-ctrl).
+- Loop starts (bench loop, T): -17.6 ps at tt (band 2), -4.9 ps at ss (band 1), -21.7 ps at ff
+  (band 4): the figure asks 20 ps or more (signoff/pending, loop-start-20ps).
+- The logic bench's cold starts (RTL around the model's plant a phase, tt): 2.084 / 1.421 / 0.978
+  us at 2 / 3 / 4 GHz; at 4 GHz and 40 to 60 % input 0.978 to 1.050 us; the 13 listed misses are
+  in signoff/pending (startup-duty-range, trim-table-settling, trim-count-settling,
+  logic-noisy-start, loss-of-lock-unseen).
+- The logic's layout (bench flow, STA): 8839 cells, 1025.9 um^2 of cells (48.0 % of the core);
+  the flow's own `make lvs` fails as installed and was left out, its `make drc` was not run;
+  `docs/plots/logic_layout.png` is this run's routed block.
 - The figures of every block, the correction's range and LSB, and the register map are in
-  `docs/datasheet.md`; the lock transient at tt in `docs/plots/lock_transient_tt.png`, the tuning
-  curves in `docs/plots/tuning_curves_tt.png`, the noise estimate by source in
-  `docs/plots/phase_noise_tt.png`.
+  `docs/datasheet.md`. `docs/plots/lock_transient_tt.png` is this run's bench loop at tt
+  (scripts/plots.py's lock_transient on its loop_trace.txt); the tuning curves and the noise by
+  source (`docs/plots/tuning_curves_tt.png`, `docs/plots/phase_noise_tt.png`) come from runs of
+  an earlier commit, named in the datasheet, and were not made again.
 - With every wire load doubled: recorded for the first loop only (`docs/wire2x.md`), not re-run.
 
 ### CI's time
 
-What CI runs: make test (about two minutes), then `signoff run signoff/kniq.toml`, whose spec
-phase runs every bench that a row reads (line at 6 points, model, djit, loop and duty at 3 corners
-each, logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase
-reruns the row of each [[fault]] at every corner on a patched copy, the four faults side by side
-with 8 // 4 = 2 cores each. The table of the CI run of 6d1f302 (generated by `python3
-scripts/ci_times.py build/signoff/kniq`, which .ci/run prints: wall minutes from each run's own
-files, CPU minutes from the `bench_cpu_s` line that every command bench but duty prints as it ends;
-bench duty prints `cpu_s`: 4497 / 4640 / 5367 s at tt / ss / ff, 75 / 77 / 89 CPU minutes):
+What CI runs: make test (about three minutes), then `signoff run signoff/kniq.toml`, whose spec
+phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
+logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase reruns
+the row of each [[fault]] at every corner on a patched copy, the four faults side by side. The table
+of the CI run of 6f6c379 (generated by `python3 scripts/ci_times.py build/signoff/kniq`, which
+.ci/run prints: wall minutes from each run's own files, CPU minutes from the `bench_cpu_s` line that
+every command bench prints as it ends):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 21.0 | 11.9 |
-| spec | djit | ss_0.665V_100C | 19.3 | 11.8 |
-| spec | djit | tt_0.70V_25C | 19.8 | 12.2 |
-| spec | duty | ff_0.735V_0C | 56.0 | not printed |
-| spec | duty | ss_0.665V_100C | 54.4 | not printed |
-| spec | duty | tt_0.70V_25C | 49.6 | not printed |
-| spec | flow | tt_0.70V_25C | 25.7 | 23.4 |
-| spec | line | ff_0.735V_0C_temp_0 | 5.2 | 5.0 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.2 | 3.2 |
-| spec | line | ss_0.665V_100C_temp_0 | 4.6 | 4.4 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.0 | 3.8 |
-| spec | line | tt_0.70V_25C_temp_0 | 2.9 | 2.6 |
-| spec | line | tt_0.70V_25C_temp_100 | 2.9 | 2.6 |
-| spec | logic | tt_0.70V_25C | 1.3 | 1.8 |
-| spec | loop | ff_0.735V_0C | 57.7 | 39.4 |
-| spec | loop | ss_0.665V_100C | 49.6 | 31.0 |
-| spec | loop | tt_0.70V_25C | 49.8 | 30.7 |
-| spec | model | ff_0.735V_0C | 8.8 | 10.7 |
-| spec | model | ss_0.665V_100C | 10.4 | 9.5 |
-| spec | model | tt_0.70V_25C | 11.8 | 9.6 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 1.4 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 1.4 | 1.7 |
-| fault flow_derate_left_out | (whole rerun) |  | 15.3 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 15.3 | 23.9 |
-| fault lcap_short_length | (whole rerun) |  | 16.3 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 9.7 | 12.9 |
-| fault lcap_short_length | model | ss_0.665V_100C | 6.7 | 10.5 |
-| fault lcap_short_length | model | tt_0.70V_25C | 7.3 | 11.9 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 22.6 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 12.3 | 13.7 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 10.3 | 10.7 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 10.7 | 11.5 |
+| spec | djit | ff_0.735V_0C | 15.2 | 11.3 |
+| spec | djit | ss_0.665V_100C | 14.8 | 10.6 |
+| spec | djit | tt_0.70V_25C | 14.6 | 11.5 |
+| spec | flow | tt_0.70V_25C | 30.2 | 55.7 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.3 | 4.4 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.4 | 2.8 |
+| spec | line | ss_0.665V_100C_temp_0 | 5.0 | 3.9 |
+| spec | line | ss_0.665V_100C_temp_100 | 4.6 | 3.7 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.9 | 2.9 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.6 | 2.9 |
+| spec | logic | tt_0.70V_25C | 2.4 | 4.3 |
+| spec | loop | ff_0.735V_0C | 47.9 | 41.7 |
+| spec | loop | ss_0.665V_100C | 38.8 | 32.7 |
+| spec | loop | tt_0.70V_25C | 40.1 | 34.1 |
+| spec | model | ff_0.735V_0C | 15.7 | 14.1 |
+| spec | model | ss_0.665V_100C | 15.2 | 13.8 |
+| spec | model | tt_0.70V_25C | 18.4 | 15.1 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 2.0 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 2.0 | 3.8 |
+| fault flow_derate_left_out | (whole rerun) |  | 27.1 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 27.1 | 73.6 |
+| fault lcap_short_length | (whole rerun) |  | 16.9 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 8.2 | 14.5 |
+| fault lcap_short_length | model | ss_0.665V_100C | 8.6 | 16.1 |
+| fault lcap_short_length | model | tt_0.70V_25C | 8.8 | 16.8 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 22.0 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 10.9 | 11.8 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 11.1 | 11.2 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 11.4 | 11.6 |
 
-83 minutes (spec 3507 s, faults 1360 s), against 62 in the CI run of 2e0a2b6 (spec 2480 s, faults
-1116 s), 52 in that of 207ace0 and 81 in that of e7170f5, on the same kind of machine. For the first
-25 minutes a niced run of bench quad shared it (above). What moved:
-- Bench duty's three corners (241 CPU minutes, three ngspice each) share the spec phase with the
-  three loops from its start: bench loop at ff took 57.7 minutes of wall for its 39.4 CPU minutes
-  (41.3 for 40.9 before), and every bench after them in the locked rows' order (djit, flow, model,
-  line, logic) started later and ran beside them (djit 19 to 21 minutes of wall for 12 CPU minutes).
-- The faults' phase took 22.6 minutes (18.6), its reruns the same benches as before.
-- Bench quad is not in CI: 60 jobs of 12 to 20 core-minutes (signoff/pending, quad-ci).
-The 60 minutes asked of this build are missed by 23: bench duty alone adds some 240 core-minutes
-to the 310 of the rest, some 30 minutes of 8 cores. signoff/pending keeps this as
-bench-cpu-over-budget.
+78 minutes (spec 2878 s, faults 1629 s), against 83 in the CI run of 6d1f302 (spec 3507 s, faults
+1360 s), on the same kind of machine. What moved:
+- Bench duty left CI (some 240 CPU minutes; duty-ci), so the spec phase ends with bench loop at ff
+  (47.9 minutes of wall), no longer with bench duty.
+- Bench flow on the per-phase logic (8839 cells against 3452) takes 30.2 minutes of wall at 4 threads
+  in the spec phase (55.7 CPU minutes) and 27.1 in the faults' phase (73.6), where its rerun of the
+  planted derate fault now ends the phase.
+- Bench model's 200 cold-start plants and its flight-share deck add some 4 to 5 CPU minutes a
+  corner.
+The 60 minutes asked of this build are missed by 18, the specification's aim of 30 by 48: signoff/
+pending keeps this as bench-cpu-over-budget.
 
 ## Sign-off
 
