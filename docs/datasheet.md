@@ -1856,7 +1856,7 @@ searches (commit 5267b2a), 2.424 / 2.248 / 2.024 us with them (commit 25c1cd9). 
 files. The bias wait covers VCTRL's preset: from 0.05 V to within 5 mV of VMID in 3.31 / 2.81 /
 3.30 ns at tt / ss / ff (bench pump).
 
-**Start-up by input duty** (model: `python3 scripts/duty_startup_table.py`, the mirror around the
+**Start-up by input duty** (a record of the pair-mode logic; its script, scripts/duty_startup_table.py, left the tree after commit fb00a2f; model: `python3 scripts/duty_startup_table.py`, the mirror around the
 model's plant on the committed parameter files, the pump bound to its window as in bench logic,
 to done or cal_fail; before: the tree of commit 5267b2a, one search on the rising PFD's EARLY;
 after: commit 5efb84b, both). Band found (e: STATUS.edge), VCTRL when lock was declared, the end

@@ -50,3 +50,5 @@ trim's duty DAC under study (kniq_ddac, bench act: +53.9 / -35.5 ps of high time
 at 60 % about -50 ps, beyond its negative end at tt and ff. Bench loop's lock_error_ps still
 reads the rising PFD's error, which at a duty d other than 50 % is (1/2 - d) T by design; its
 figures at 50 % are unaffected.
+
+scripts/duty_startup_table.py, which made this table on the pair-mode plant and mirror, left the tree with the pair-mode logic (the commit after fb00a2f); its figures here are its record.
