@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole analog IP as transistors, closed, at 4 GHz; after lock, a 40 ps phase step
-of the input.
+"""Bench loop: the whole analog IP as transistors, closed, at 4 GHz, its logic (kniq_ctrl) in
+d_cosim; after lock, a 40 ps phase step of the input.
 
-The trim codes are held for the whole run, from kit inverters: every duty code DUk at its middle
-256, every shift code SHk at its middle 64, SEL at 1 (TrimRestSel of rtl/kniq_pkg.sv). No logic acts
-in the deck: the correction integrators (kniq_integ_cosim_loop) drove the codes of the earlier
-DACs, which the IP no longer has, and the logic's per-phase trim loops are not built yet. The four
-detector slices and their comparators run on CKL; their decisions are loaded and read by nothing.
+The logic is kniq_ctrl through its d_cosim wrapper (rtl/kniq_ctrl_cosim.sv), compiled by Icarus
+Verilog into the run folder with the short schedule (build_image: no band search, the run's band
+from reset, short lock windows, the sequencer's bias wait BIAS_WAIT_CYCLES). Its reset is released
+at t_rst; from then on the sequencer drives EN and PRESET, the band and the pump code (its table),
+the lock detector reads EARLY (and EARLY_N), and every code bit reaches kniq_ana through a kit
+inverter of its own. Which codes the logic drives follows from the wrapper's ports (WRAPPERS):
+the pairs wrapper (the pair-mode logic, whose DAC codes and SEL belong to the earlier correction
+DACs) leaves the per-phase codes held from kit inverters (DUk 256, SHk 64, SEL 1), its DET input
+reading DET0; the per-phase wrapper drives DU0..DU3, SH0..SH3 and SEL from the per-phase trim,
+started where TrimPP settles on the corner's nominal plant with first steps of one code
+(nominal_trim_start), reading DET0..DET3. The logic's state at the IP's inputs goes to
+loop_logic.txt (measure_logic).
 
 Run alone by the sign-off command as a command bench (one run a corner) or by `make sim
 BENCH=loop`, which gives it the same variables; benches/model.py --loop calls run_loop() and
@@ -21,7 +28,8 @@ measures. Printed figures (main), the lock figures over the last 20 input cycles
     static_phase_error_ps  its mean
     power_mw               average power from the IP's VDD over the same window
 and, to read the run by:
-    band, icp              the run's band and pump code (both pumps)
+    band, icp              the run's band and pump code (both pumps; the logic's, the same
+                           from the release to the end or the run fails)
     start_error_ps         the phase error of the first cycle after PRESET's release
     vctrl_release_v, vmid_v  VCTRL and VMID at PRESET's release
     unpaired_start_cycles  cycles after the release left out because no FB edge came within half
@@ -58,6 +66,16 @@ and, to read the run by:
                            the same cycles (kniq.spacing.phase_edges), at the loop's own lock and the
                            middle codes
     repeated_instants      rows of the waveform file that repeat the instant before them
+and the logic's (print_logic), read at the IP's inputs:
+    t_en_ns, t_release_ns  EN's rise and PRESET's fall (the loop's release), the sequencer's
+    sel_start .. sh3_start, sel_end .. sh3_end
+                           SEL, band, pump code, DU0..DU3 and SH0..SH3 just after the release and
+                           at the end of the run
+    en_at_step .. done_at_step, en_end .. done_end
+                           EN, PRESET, lock, loss of lock, cal_fail and done at the step and at the end
+    trim_moved, trim_code_changes
+                           whether SEL or a trim code changed from the release to the end, and
+                           how often
 
 It exits non-zero when ngspice reports an error, stops short of the end, or a waveform cannot be
 measured. The per-cycle trace (time, rising and falling errors, VCTRL) goes to loop_trace.txt in
@@ -86,7 +104,6 @@ PARENTS = ("kniq_line.sp", "kniq_ana.sp")
 # The band of a run is bench model's (benches/model.py --loop, loop_band): the band search's band
 # at 4 GHz or a neighbour, by a rule on the block runs of the same run; run alone, this script
 # takes it from --band.
-ICP = 3                  # both pumps: 2 x (1 + 3) = 8 steps of I_step, kniq_cp's loop design
 SETTLE_BAND_S = 1e-12
 # The run's largest time step by corner (s). At 4 ps the solver's error in the PFDs' and pumps' net
 # charge a cycle changed with the phase error as fast as the charge itself, and the loop had two
@@ -149,6 +166,8 @@ class LoopResult:
     repeated_instants: int
     spacing_errors_s: tuple = ()    # PH0 -> PH90, PH90 -> PH180, PH180 -> PH270, PH270 -> PH0 in lock
     high_times_s: tuple = ()        # PH0, PH90, PH180, PH270: mean high time (s) over the same cycles
+    logic: object = None            # LogicState of the run (what the logic drove), set by run_loop
+    image: dict = dataclasses.field(default_factory=dict)   # the image's wrapper kind and overrides
 
     @property
     def cycles_after_step(self):
@@ -194,6 +213,263 @@ def rtl_link(folder, image, name):
         link.unlink()
     link.symlink_to(image.resolve())
     return name
+
+
+# ---- the logic in the deck: kniq_ctrl through its d_cosim wrapper
+
+WRAPPER = ROOT / "rtl" / "kniq_ctrl_cosim.sv"
+RTL_SCRIPT = ROOT / "scripts" / "rtl.tcl"
+IMAGE_NAME = "kniq_ctrl_loop.vvp"      # in the run folder, reached by this lowercase relative name
+# Each wrapper the deck knows, by its ports' widths in declaration order (rtl/kniq_ctrl_cosim.sv):
+# the A-device's input vector, MSB first, and its output vector, MSB first (None: a bit that
+# drives nothing in the IP). "pairs": the wrapper of the pair-mode logic, whose DAC codes (five
+# sign-magnitude codes) and SEL belong to the earlier correction DACs, which the IP no longer has:
+# its SEL and the per-phase codes are held from kit cells. "per_phase": the wrapper of the
+# per-phase trim (DU0..DU3, SH0..SH3 and SEL from the logic).
+# On the per-phase wrapper the deck does not run yet: its shift codes leave the wrapper unknown
+# after reset (design note "Bench loop: building the logic's image in the sign-off command's run
+# folder").
+STATUS_BITS = ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset", "sel1", "sel0",
+               "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
+WRAPPERS = {
+    "pairs": dict(
+        ports=[("in_i", 5), ("out_hi_o", 14), ("out_lo_o", 32)],
+        inputs=["early_n", "det0", "early", "rst_n", "ckl"],
+        outputs=[b if b not in ("sel1", "sel0") else None for b in STATUS_BITS] + [None] * 30,
+        held=True),
+    "per_phase": dict(
+        # out_st_o carries the sixteen status bits that the interface lists (its [13:0] in the
+        # interface's text leaves two of them out): a wrapper of fourteen is refused, not guessed
+        ports=[("in_i", 8), ("out_st_o", 16), ("out_du_hi_o", 18), ("out_du_lo_o", 18), ("out_sh_o", 28)],
+        inputs=["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"],
+        outputs=(STATUS_BITS + [f"du{k}_{b}" for k in (3, 2, 1, 0) for b in range(8, -1, -1)]
+                 + [f"sh{k}_{b}" for k in (3, 2, 1, 0) for b in range(6, -1, -1)]),
+        held=False),
+}
+# The short schedule of the image (iverilog -P on the wrapper's parameters): no band search, the
+# run's band from the start, short lock windows. The per-phase trim starts where it settles on the
+# corner's nominal plant, first steps one code (trim_start).
+SHORT_SCHEDULE = {"LockWindowCycles": 2, "LockQuietWindows": 1, "SkipSearch": 1}
+SCHEDULE_BY_WRAPPER = {"pairs": {"CorrWaitCycles": 2, "CorrMeasCycles": 4, "CorrStepInit": 1},
+                       "per_phase": {"TrimWaitCycles": "16'h2222", "TrimMeasCycles": 2, "DutyStepInit": 1,
+                                     "ShiftStepInit": 1}}
+# the per-phase wrapper's parameters of the trim's start codes ({DU3, .., DU0}, {SH3, .., SH0})
+START_PARAMS = ("DutyStart", "SpaceStart")
+# CKL cycles from the logic's EN to PRESET's release in the run's image: one, as the IP's EN is
+# high from power-up and the line runs and has settled before CKL's third edge (scratch runs with
+# PRESET held: tt's error settled within 0.05 ps by 6.1 ns, CKL's third edge at 7.55 ns; ss within
+# 0.1 ps by 9.1 ns, edge 3 at 9.84 ns)
+BIAS_WAIT_CYCLES = 1
+
+
+def wrapper_ports(text):
+    """[(name, width)] of the ports of the module kniq_ctrl_cosim in its source, in order."""
+    match = re.search(r"module\s+kniq_ctrl_cosim\b.*?\)\s*\((.*?)\);", text, re.S)
+    if not match:
+        raise LoopError("no module kniq_ctrl_cosim with a port list")
+    ports = re.findall(r"\b(?:input|output)\s+(?:wire|logic)?\s*\[(\d+)\s*:\s*0\]\s*(\w+)", match[1])
+    if not ports:
+        raise LoopError("kniq_ctrl_cosim: no vector ports found")
+    return [(name, int(msb) + 1) for msb, name in ports]
+
+
+def wrapper_kind(text):
+    """The WRAPPERS key whose ports the wrapper source declares; LoopError for any other ports."""
+    ports = wrapper_ports(text)
+    for kind, spec in WRAPPERS.items():
+        if ports == spec["ports"]:
+            return kind
+    raise LoopError(f"kniq_ctrl_cosim's ports {ports} are none that the loop deck knows")
+
+
+def wrapper_params(text):
+    """The names of kniq_ctrl_cosim's parameters."""
+    match = re.search(r"module\s+kniq_ctrl_cosim\b\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    return set(re.findall(r"parameter\s+(?:int\s+unsigned|bit|logic(?:\s*\[[^\]]*\])?|int)?\s*(\w+)\s*=",
+                          match[1])) if match else set()
+
+
+def rtl_sources(tcl_text, file_list=None):
+    """The image's sources in compile order: kniq_pkg.sv, the wrapper (it holds the `timescale),
+    then the rest of the one RTL source list: rtl/kniq_ctrl.f's text where given (one file a line,
+    relative to rtl/, // comments; kniq_pkg.sv first), else scripts/rtl.tcl's list ctrl_srcs."""
+    if file_list is not None:
+        names = [l.strip() for l in file_list.splitlines() if l.strip() and not l.strip().startswith("//")]
+        if not names or names[0] != "kniq_pkg.sv" or any(len(n.split()) != 1 for n in names):
+            raise LoopError("rtl/kniq_ctrl.f must list one file a line, kniq_pkg.sv first")
+        rest = [f"rtl/{n}" for n in names[1:] if n != "kniq_ctrl_cosim.sv"]
+        return ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv"] + rest
+    match = re.search(r"(?m)^set ctrl_srcs \{([^}]*)\}", tcl_text)
+    if not match or not match[1].split():
+        raise LoopError("scripts/rtl.tcl has no list ctrl_srcs")
+    return ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv"] + match[1].split()
+
+
+# The corner's nominal plant of the per-phase trim (model/kniq/trimplant.py): the phases at the
+# middle codes as bench loop measured them at the buffers' outputs (duty_phK_pct, spacing_phK_ps:
+# the clean-clone CI run of 6d1f302, transistors, every trim code at its middle), the duty DAC as a
+# straight line of bench act's LSB (0.175 / 0.250 / 0.170 ps at tt / ss / ff, transistors) and the
+# shift DAC as bench act's sampled table of the corner (tests/cases/act_sdac_sampled_CORNER.csv,
+# filled in linearly), the slices without offsets. TrimPP run on it from reset gives the codes
+# where the trim settles: the image's start codes (nominal_trim_start).
+NOMINAL_PLANT = {
+    "tt": dict(duty_pct=(46.1, 46.2, 46.1, 46.2), spacing_ps=(-0.97, 0.97, -0.97, 0.97), duty_lsb_ps=0.175),
+    "ss": dict(duty_pct=(45.7, 45.7, 45.7, 45.7), spacing_ps=(0.06, -0.06, 0.06, -0.06), duty_lsb_ps=0.250),
+    "ff": dict(duty_pct=(46.4, 46.4, 46.4, 46.4), spacing_ps=(-1.02, 1.02, -1.02, 1.02), duty_lsb_ps=0.170),
+}
+TRIM_MAX_SLOTS = 512
+
+
+def nominal_trim_start(corner, period_s=250e-12):
+    """(duty codes, shift codes), DU0 / SH0 first, where TrimPP settles on the corner's nominal
+    plant (NOMINAL_PLANT). Raises LoopError for an unknown corner, a missing table, or a trim that
+    saturates or does not settle within TRIM_MAX_SLOTS slots."""
+    from kniq.logic import TrimPP, run_trim
+    from kniq.trimplant import TrimPlant, TrimPlantError, linear_table, read_shift_table
+    key = str(corner).split("_")[0].lower()
+    if key not in NOMINAL_PLANT:
+        raise LoopError(f"no nominal trim plant for corner {corner!r}")
+    fig = NOMINAL_PLANT[key]
+    ps = 1e-12
+    h0 = [d / 100 * period_s for d in fig["duty_pct"]]
+    r0 = [0.0]
+    for s in fig["spacing_ps"][:3]:
+        r0.append(r0[-1] + period_s / 4 + s * ps)
+    try:
+        vs, vh = read_shift_table(ROOT / "tests" / "cases" / f"act_sdac_sampled_{corner}.csv", 7, interpolate=True)
+        plant = TrimPlant(period_s, h0, r0, [linear_table(fig["duty_lsb_ps"] * ps, 9)] * 4, [vs] * 4, [vh] * 4,
+                          [(period_s / 2, period_s / 2, period_s / 4, period_s / 4)] * 4)
+    except TrimPlantError as error:
+        raise LoopError(f"the nominal trim plant at {corner}: {error}") from None
+    result = run_trim(plant, TrimPP(), max_slots=TRIM_MAX_SLOTS)
+    if result["sat"] or result["cycles"] is None:
+        raise LoopError(f"TrimPP does not settle on the nominal plant at {corner}")
+    return tuple(result["outputs"].duty), tuple(result["outputs"].shift)
+
+
+def image_params(kind, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
+    """The -P overrides of the run's image: the short schedule in `band`; for the per-phase
+    wrapper the trim's start codes trim_start = (duty codes, shift codes), DU0 / SH0 first."""
+    values = {"BiasWaitCycles": bias_wait, **SHORT_SCHEDULE, "StartBand": band, **SCHEDULE_BY_WRAPPER[kind]}
+    if kind == "per_phase":
+        if trim_start is None:
+            raise LoopError("the per-phase trim's start codes are needed (trim_start)")
+        duty, shift = trim_start
+        if len(duty) != 4 or len(shift) != 4 or not all(0 <= c < 512 for c in duty) or not all(0 <= c < 128 for c in shift):
+            raise LoopError(f"trim start codes {trim_start!r}: four duty codes 0..511 and four shift codes 0..127")
+        # sized literals (an unsized one is a 32-bit integer): {DU3, .., DU0}, {SH3, .., SH0}
+        values[START_PARAMS[0]] = f"36'h{sum(int(c) << (9 * k) for k, c in enumerate(duty)):09x}"
+        values[START_PARAMS[1]] = f"28'h{sum(int(c) << (7 * k) for k, c in enumerate(shift)):07x}"
+    return values
+
+
+def trim_start_for(corner):
+    """The image's trim start codes at `corner`: nominal_trim_start for the per-phase wrapper,
+    None for the pairs wrapper (whose image has no per-phase trim)."""
+    kind = wrapper_kind(WRAPPER.read_text())
+    return nominal_trim_start(corner) if kind == "per_phase" else None
+
+
+def build_image(folder, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
+    """Compile the run's image of kniq_ctrl_cosim into `folder` (iverilog -g2012, the sources of
+    rtl_sources, the overrides of image_params). Returns (wrapper kind, the image's file name,
+    the overrides). Raises LoopError when a source is missing, the wrapper lacks a parameter that
+    the image sets, or iverilog fails."""
+    text = WRAPPER.read_text()
+    kind = wrapper_kind(text)
+    values = image_params(kind, band, bias_wait, trim_start)
+    missing = set(values) - wrapper_params(text)
+    if missing:
+        raise LoopError(f"kniq_ctrl_cosim has no parameter {', '.join(sorted(missing))}")
+    folder = pathlib.Path(folder)
+    image = folder / IMAGE_NAME
+    if image.exists():
+        image.unlink()
+    # iverilog straight from the one source list (rtl/kniq_ctrl.f, else scripts/rtl.tcl's list):
+    # scripts/rtl.tcl's image builder refuses an OUTDIR with a capital letter, and the run folders
+    # of the sign-off command have one (tt_0.70V_25C); the deck reaches the image by its lowercase
+    # name relative to the run folder, which needs no lowercase path
+    script = RTL_SCRIPT.read_text()
+    file_list = ROOT / "rtl" / "kniq_ctrl.f"
+    sources = [ROOT / s for s in rtl_sources(script, file_list.read_text() if file_list.is_file() else None)]
+    for s in sources:
+        if not s.is_file():
+            raise LoopError(f"RTL source {s.relative_to(ROOT)} is missing")
+    cmd = (["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "kniq_ctrl_cosim"]
+           + [f"-Pkniq_ctrl_cosim.{k}={v}" for k, v in values.items()] + ["-o", str(image)]
+           + [str(s) for s in sources])
+    done = subprocess.run(cmd, capture_output=True, text=True, cwd=folder)
+    (folder / "kniq_ctrl_loop_build.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not image.is_file():
+        raise LoopError(f"the loop's image was not built (exit {done.returncode}): "
+                        f"{(done.stderr or done.stdout).strip()[:400]}")
+    return kind, IMAGE_NAME, values
+
+
+def _vector(names, suffix):
+    rows = [" ".join(f"{n}{suffix}" for n in names[i:i + 12]) for i in range(0, len(names), 12)]
+    return "[" + "\n+ ".join(rows) + "]"
+
+
+def logic_lines(kind, image):
+    """The deck's logic section for a wrapper of `kind` (WRAPPERS) and its compiled image (a
+    lowercase file name in the run folder): the reset source; CKL, RST_N, EARLY, EARLY_N and the DET
+    bits into d_cosim through an adc_bridge; each output bit that reaches the IP through an
+    inverting dac_bridge and one kit inverter of its own (INVx1, the code inputs of transistor
+    blocks from a kit cell), the status bits through one each to a probe net; the codes that the
+    wrapper does not drive held from kit inverters (the pairs wrapper: SEL at TrimRestSel = 1, every
+    duty code at 256, every shift code at 64, as before the logic drove them). Every XSPICE delay
+    is set (the defaults are 1 ns)."""
+    spec = WRAPPERS[kind]
+    if image != image.lower() or "/" in image:
+        raise LoopError(f"the image {image!r} must be a lowercase file name in the run folder")
+    ins, outs = spec["inputs"], spec["outputs"]
+    digital_outs = [n if n else f"nc{k}" for k, n in enumerate(outs)]
+    lines = [f"* The logic: kniq_ctrl through kniq_ctrl_cosim ({kind} wrapper), image {image} (benches/loop.py, logic_lines)",
+             "vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})",
+             f"aadc {_vector(ins, '')}\n+ {_vector(ins, '_l')} adc_logic",
+             ".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             f"acosim {_vector(ins, '_l')}\n+ {_vector(digital_outs, '_l')} ctrl",
+             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p']
+    used = [n for n in outs if n]
+    lines += [f"adac {_vector(used, '_l')}\n+ {_vector(used, '_b')} dac_inv",
+              ".model dac_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p"]
+    for n in used:
+        lines.append(f"xd_{n} 0 vdd_tb {n}_b {n} INVx1_ASAP7_75t_R")
+    for n in used:
+        if n.startswith("st_"):
+            lines.append(f"c{n} {n} 0 {{c_wire}}")
+    # EN of the IP high from power-up, from a kit inverter: the logic's clock CKL is the IP's REF
+    # divided by 8, and REF (cell 0's tap) runs only once EN has started the bias, so a sequencer
+    # that raises EN from CKL never gets a clock (design note "Bench loop: the logic's clock needs
+    # the EN that the logic gives"); the logic's EN is recorded at its own kit inverter (st_en)
+    lines += ["ven_b en_b 0 0", "xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R"]
+    if spec["held"]:
+        lines += ["* Held codes (the wrapper drives none of them): each DAC's own two kit inverters, one giving 1",
+                  "* and one giving 0 to its bits (duty DAC k: DUk_8 = 1, DUk_7..0 = 0; shift DAC k: SHk_6 = 1,",
+                  "* SHk_5..0 = 0), so that no code net joins two phases; SEL = 1 (SEL0 = 1, SEL1 = 0) from two more.",
+                  "vcode_hi_b code_hi_b 0 0", "vcode_lo_b code_lo_b 0 {vdd}"]
+        for k in range(4):
+            for dac, bits in (("du", 9), ("sh", 7)):
+                lines.append(f"x{dac}{k}_hi 0 vdd_tb code_hi_b {dac}{k}_{bits - 1} INVx1_ASAP7_75t_R")
+                lines.append(f"x{dac}{k}_lo 0 vdd_tb code_lo_b {dac}{k}_lo INVx1_ASAP7_75t_R")
+        lines += ["xdsel0 0 vdd_tb code_hi_b sel0 INVx1_ASAP7_75t_R", "xdsel1 0 vdd_tb code_lo_b sel1 INVx1_ASAP7_75t_R"]
+    return "\n".join(lines) + "\n"
+
+
+def held_bits(deck_text):
+    """The deck with every low bit of each held code on its DAC's one low net (DUk_0..7 on duk_lo,
+    SHk_0..5 on shk_lo): the pairs wrapper's deck, whose per-phase codes come from kit inverters."""
+    deck_text = re.sub(r"\bdu([0-3])_[0-7]\b", r"du\1_lo", deck_text)
+    return re.sub(r"\bsh([0-3])_[0-5]\b", r"sh\1_lo", deck_text)
+
+
+def with_logic(deck_text, kind, image):
+    """The deck with its logic section (logic_lines) in place of its `* LOGIC` line."""
+    if deck_text.count("\n* LOGIC\n") != 1:
+        raise LoopError("benches/loop.sp has no single '* LOGIC' line for the logic section")
+    deck_text = deck_text.replace("\n* LOGIC\n", "\n" + logic_lines(kind, image))
+    return held_bits(deck_text) if WRAPPERS[kind]["held"] else deck_text
 
 
 def standin_parent(blocks, folder):
@@ -313,8 +589,8 @@ def corner_tmax(corner):
     return TMAX_S[key]
 
 
-def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5, step_s=40e-12,
-             times=None, standins=()):
+def run_loop(header, netlist, folder, corner, band, vdd=None, duty=0.5, step_s=40e-12,
+             times=None, standins=(), bias_wait=BIAS_WAIT_CYCLES, trim_start=None, measure_run=True):
     """Write, run and measure the closed loop at one corner; returns a LoopResult.
 
     header, netlist: the corner's header and the leaf blocks with their kit cells (the sign-off's
@@ -331,21 +607,24 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
     if vdd is None:
         vdd = header_vdd(header)
     deck_text = DECK.read_text()
-    values = {"band": band, "icp": icp, "duty": duty, "step": step_s, "tmax": corner_tmax(corner)}
+    values = {"duty": duty, "step": step_s, "tmax": corner_tmax(corner)}
     values.update(times or {})
     deck_text = input_pwl(set_params(deck_text, values))
     period = 1.0 / param(deck_text, "fin")
-    t_clk, t_rel, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rel", "t_step", "t_stop"))
+    t_clk, t_rst, t_step, t_stop = (param(deck_text, n) for n in ("t_clk", "t_rst", "t_step", "t_stop"))
     whole = (t_step - t_clk) / period
-    if abs(whole - round(whole)) > 1e-6 or not t_rel < t_step - (LOCK_WINDOW_CYCLES + 1) * period:
-        raise LoopError("t_step must be a rising edge of the input (t_clk plus whole periods) with the lock window after t_rel")
+    if abs(whole - round(whole)) > 1e-6 or not t_rst < t_step:
+        raise LoopError("t_step must be a rising edge of the input (t_clk plus whole periods) after t_rst")
+    kind, image, image_values = build_image(folder, band, bias_wait, trim_start)
+    deck_text = with_logic(deck_text, kind, image)
     parent = standin_parent(list(standins), folder) if standins else None
     run = folder / "loop_run.sp"
-    run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}\n"
+    run.write_text(f"* KNIQ closed loop at {corner}, band {band}, duty {duty:g}\n"
                    f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
     wave = folder / WAVE
-    if wave.exists():
-        wave.unlink()
+    for old in (wave, folder / LOGIC_WAVE):
+        if old.exists():
+            old.unlink()
     # the solver may give up on a time step while the bias starts up (at ff with tmax = 4 ps, at
     # 1.55 ns): one time point's Newton iteration diverges at a tap stage of the line (the kit's
     # BSIM-CMG has no voltage limiting), runs on to an overflowed iterate (ngspice gives a transient
@@ -360,7 +639,7 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
             print(f"loop bench: note: time step too small at tmax = {ladder[attempt - 1] * 1e12:g} ps; "
                   f"running again at {tmax * 1e12:g} ps", file=sys.stderr)
             deck_text = set_params(deck_text, {"tmax": tmax})
-            run.write_text(f"* KNIQ closed loop at {corner}, band {band}, icp {icp}, duty {duty:g}, "
+            run.write_text(f"* KNIQ closed loop at {corner}, band {band}, duty {duty:g}, "
                            f"tmax {tmax * 1e12:g} ps\n"
                            f".include {header}\n.include {netlist}\n{body(deck_text, parent)}\n")
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
@@ -374,10 +653,22 @@ def run_loop(header, netlist, folder, corner, band, icp=ICP, vdd=None, duty=0.5,
         first = ERROR_LINE.search(log)
         raise LoopError(f"ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}; "
                         f"log in {folder}/loop_run.log")
+    if not measure_run:
+        return None
     try:
-        return measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t_stop)
+        logic = measure_logic(folder / LOGIC_WAVE, vdd, t_rst, t_step, t_stop)
+        # band and pump code are the logic's (its pump table at RATE 3): one pair for the whole run
+        for name, want in (("band", band), ("icp", logic.start["icp"])):
+            seen = {logic.start[name], logic.at_step[name], logic.end[name]}
+            if seen != {want}:
+                raise MeasureError(f"the logic's {name} was {sorted(seen)} over the run, not {want} throughout")
+        result = measure(wave, corner, vdd, band, logic.start["icp"], duty, step_s, period, logic.t_release_s,
+                         t_step, t_stop)
     except MeasureError as error:
         raise LoopError(str(error)) from None
+    result.logic = logic
+    result.image = dict(kind=kind, **image_values)
+    return result
 
 
 def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t_stop):
@@ -439,6 +730,107 @@ def measure(wave, corner, vdd, band, icp, duty, step_s, period, t_rel, t_step, t
         spacing_errors_s=tuple(spacing), high_times_s=tuple(high))
 
 
+LOGIC_WAVE = "loop_logic.txt"
+# the vectors of the deck's second wrdata, in order: status bits (V) and codes (weighted sums, V)
+LOGIC_COLUMNS = ("en", "preset", "lock", "lol", "cal_fail", "done", "sel", "band", "icp",
+                 "du0", "du1", "du2", "du3", "sh0", "sh1", "sh2", "sh3")
+CODE_COLUMNS = ("sel", "band", "icp", "du0", "du1", "du2", "du3", "sh0", "sh1", "sh2", "sh3")
+STATUS_COLUMNS = ("en", "preset", "lock", "lol", "cal_fail", "done")
+CODE_TOLERANCE = 0.05     # a code read off its bits' weighted sum lies this close to a whole number
+SETTLED_AFTER_S = 100e-12  # codes are read this long after a CKL edge's changes (bridge and inverter)
+
+
+@dataclasses.dataclass
+class LogicState:
+    """What the logic did in one run, read at the IP's inputs. Times in s; codes as integers."""
+    t_en_s: float                  # EN's rise (the sequencer's)
+    t_release_s: float             # PRESET's fall (the loop released)
+    start: dict                    # codes just after the release (CODE_COLUMNS)
+    at_step: dict                  # codes at the input's phase step
+    end: dict                      # codes at the end of the run
+    status_at_step: dict           # status bits (0 or 1) at the step
+    status_end: dict               # status bits at the end
+    code_changes: int              # changes of SEL, DU0..DU3, SH0..SH3 from the release to the end
+
+
+def _code_at(t, v, name, when, vdd):
+    x = float(np.interp(when, t, v)) / vdd
+    code = int(round(x))
+    if abs(x - code) > CODE_TOLERANCE or code < 0:
+        raise MeasureError(f"{name} at {when * 1e9:.3f} ns reads {x:.3f}, between codes: a bit between levels")
+    return code
+
+
+def _bit_at(t, v, name, when, vdd):
+    x = float(np.interp(when, t, v)) / vdd
+    if 0.1 < x < 0.9:
+        raise MeasureError(f"{name} at {when * 1e9:.3f} ns is {x * vdd:.3f} V, between levels")
+    return int(x >= 0.5)
+
+
+def measure_logic(path, vdd, t_rst, t_step, t_stop):
+    """The logic's state (LogicState) from the deck's second wrdata file. Raises MeasureError when
+    EN never rises or PRESET never falls after the reset's release (the logic did not act: an
+    image not loaded runs the deck without it), a code lies between levels, or the file is short."""
+    t, columns = read_wrdata(path, len(LOGIC_COLUMNS))
+    v = dict(zip(LOGIC_COLUMNS, columns))
+    if t[-1] < 0.999 * t_stop:
+        raise MeasureError(f"{path}: the logic's record stops at {t[-1]:.4g} s, short of {t_stop:.4g} s")
+    en_up = edges(t, v["en"], vdd / 2, "rise", "EN")
+    en_up = en_up[en_up > t_rst]
+    if en_up.size == 0:
+        raise MeasureError("EN never rose after the reset's release: the logic did not act")
+    pre_down = edges(t, v["preset"], vdd / 2, "fall", "PRESET")
+    pre_down = pre_down[pre_down > en_up[0]]
+    if pre_down.size == 0:
+        raise MeasureError("PRESET never fell after EN rose: the loop was never released")
+    t_rel = float(pre_down[0])
+    if not t_rel + SETTLED_AFTER_S < t_step:
+        raise MeasureError(f"PRESET fell at {t_rel * 1e9:.3f} ns, not before the step at {t_step * 1e9:.3f} ns")
+    t_end = float(t[-1])
+
+    def codes(when):
+        return {c: _code_at(t, v[c], c, when, vdd) for c in CODE_COLUMNS}
+
+    def status(when):
+        return {c: _bit_at(t, v[c], c, when, vdd) for c in STATUS_COLUMNS}
+    # the trim codes sampled every SETTLED_AFTER_S from the release: a change is a new tuple
+    grid = np.arange(t_rel + SETTLED_AFTER_S, t_end, SETTLED_AFTER_S)
+    trim = [c for c in CODE_COLUMNS if c not in ("band", "icp")]
+    x = np.array([np.interp(grid, t, v[c]) / vdd for c in trim])
+    whole = np.all(np.abs(x - np.rint(x)) <= CODE_TOLERANCE, axis=0)   # samples off an edge
+    sums = np.rint(x[:, whole]).T
+    # runs of equal codes; a run of one sample is an edge caught on its way (bits change one by
+    # one, and a weighted sum can pass a whole number between them): left out
+    runs = []
+    for row in map(tuple, sums):
+        if runs and runs[-1][0] == row:
+            runs[-1][1] += 1
+        else:
+            runs.append([row, 1])
+    held = [r[0] for r in runs if r[1] > 1]
+    changes = sum(1 for a, b in zip(held, held[1:]) if a != b)
+    return LogicState(t_en_s=float(en_up[0]), t_release_s=t_rel, start=codes(t_rel + SETTLED_AFTER_S),
+                      at_step=codes(t_step), end=codes(t_end), status_at_step=status(t_step),
+                      status_end=status(t_end), code_changes=changes)
+
+
+def print_logic(state):
+    """The logic's figures of a run (LogicState)."""
+    print(f"t_en_ns = {state.t_en_s * 1e9:.4f}")
+    print(f"t_release_ns = {state.t_release_s * 1e9:.4f}")
+    for when, codes in (("start", state.start), ("end", state.end)):
+        for name in CODE_COLUMNS:
+            print(f"{name}_{when} = {codes[name]}")
+    for name in STATUS_COLUMNS:
+        print(f"{name}_at_step = {state.status_at_step[name]}")
+    for name in STATUS_COLUMNS:
+        print(f"{name}_end = {state.status_end[name]}")
+    moved = int(any(state.start[c] != state.end[c] for c in CODE_COLUMNS if c not in ("band", "icp")))
+    print(f"trim_moved = {int(moved or state.code_changes > 0)}")
+    print(f"trim_code_changes = {state.code_changes}")
+
+
 def worst_spacing(errors):
     """The largest |spacing error| (s) of the four phases; raises MeasureError unless four finite
     values are given."""
@@ -496,6 +888,10 @@ def print_figures(r):
     print(f"rest_shift_ps = {(end - r.static_error_s) * ps:.4f}")
     print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
     print(f"repeated_instants = {r.repeated_instants}")
+    if r.logic is not None:
+        print(f"logic_wrapper_per_phase = {int(r.image.get('kind') == 'per_phase')}")
+        print(f"bias_wait_cycles = {r.image.get('BiasWaitCycles')}")
+        print_logic(r.logic)
     for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
         print(f"spacing_{name}_ps = {e * ps:.4f}")
     print(f"spacing_worst_ps = {worst_spacing(r.spacing_errors_s) * ps:.4f}")
@@ -541,7 +937,7 @@ def main(argv):
         result = run_loop(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                           environment("SIGNOFF_DIR"), corner,
                           band, vdd=float(environment("SIGNOFF_VDD")),
-                          duty=duty, standins=standins)
+                          duty=duty, standins=standins, trim_start=trim_start_for(corner))
     except LoopError as error:
         fail(str(error))
     write_trace(result, pathlib.Path(environment("SIGNOFF_DIR")) / "loop_trace.txt")

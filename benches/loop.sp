@@ -1,10 +1,11 @@
-* KNIQ bench loop: the whole analog IP closed at 4 GHz, started as the sequencer starts it, then a
-* 40 ps phase step of the input with every trim code held at its middle
+* KNIQ bench loop: the whole analog IP closed at 4 GHz with its logic in d_cosim, started as the
+* sequencer starts it, then a 40 ps phase step of the input
 *
 * Run by benches/loop.py (bench loop of signoff/kniq.toml, or make sim BENCH=loop; benches/model.py
 * --loop calls its functions), which puts the corner's header and the leaf blocks in front of this
-* body, sets the run's band, pump code and times in the .param lines, and measures what wrdata
-* writes.
+* body, writes the logic's section in place of the line "* LOGIC" (logic_lines), compiles the
+* logic's image into the run folder, sets the run's times in the .param lines, and measures what
+* wrdata writes.
 * The input is the link clock CKP/CKN, pulses with 15 ps edges through 50 ohm, duty `duty`. Its
 * phase steps by `step` at t_step (a rising edge of CKP): each side is the sum of three pulse
 * sources in series, the clock itself and two trains that from t_step on hold every rising and
@@ -13,24 +14,31 @@
 * edges (input_pwl): the pulse trains put two more breakpoints in every flat stretch from t_step on,
 * which moved the static error after the step by -0.22 ps at tt and +0.71 ps at ff (design note
 * "Bench loop: the model's step response against the transistors", attempt 4).
-* The start is the sequencer's: the supplies ramp up in t_ramp with EN high (the bias starts),
-* PRESET is high from power-up (the pumps tie VCTRL to VMID and the PFDs are cleared, UP and DN
-* low) and is released at t_rel. The loop capacitor starts at vctrl0 (an initial condition near
-* VMID); the bias's mirrors take some 4 ns to settle in the whole IP (VBPCP, the pumps' buffer
-* tails, is near VDD until then, and VCTRL sags to about 0.12 V at tt), and PRESET has brought
-* VCTRL back to VMID by t_rel. The band is bench model's (benches/model.py --loop, its band rule:
-* the band search's band or a neighbour, whichever starts farthest from lock with its lock well
-* inside the pump's window), so that at release the line is as far off half a period as a band
-* with a good lock allows (design note "Closed loop: a 20 ps start from VMID").
+* The logic is kniq_ctrl through its d_cosim wrapper (rtl/kniq_ctrl_cosim.sv), the short
+* schedule: no band search (the run's band from reset), lock windows of 2 CKL cycles, a bias wait
+* of benches/loop.py's BIAS_WAIT_CYCLES. Its clock is the IP's CKL, its reset is released at t_rst,
+* and the sequencer then gives PRESET (high from reset: the pumps tie VCTRL to VMID and the PFDs
+* are cleared, UP and DN low), the band and the pump code (its table at RATE 3); it reads EARLY,
+* EARLY_N and the detector slices' decisions (DET0 for the pair-mode wrapper, DET0..DET3 for the
+* per-phase one). The IP's EN is high from power-up (a kit inverter): CKL is REF divided by 8, and
+* REF runs only once EN has started the bias (design note "Bench loop: the logic's clock needs the
+* EN that the logic gives"); the logic's own EN is recorded. The supplies ramp up in t_ramp. The
+* loop capacitor starts at vctrl0 (an initial condition near VMID), and PRESET holds VCTRL near VMID
+* until the sequencer releases it (CKL edge 2 + BIAS_WAIT_CYCLES after the reset: 7.56 ns at tt and
+* 9.85 ns at ss in the runs of `signoff sim` on the pair-mode wrapper, the line running and settled
+* by then; 1.09 ns at ff, where kniq_div8 gives CKL edges of its own as the IP powers up, before
+* REF runs: design note "Bench loop: the logic's clock needs the EN that the logic gives"). The band is bench model's
+* (benches/model.py --loop, its band rule: the band search's band or a neighbour, whichever starts
+* farthest from lock with its lock well inside the pump's window), so that at release the line is
+* as far off half a period as a band with a good lock allows (design note "Closed loop: a 20 ps
+* start from VMID").
 * Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
 * the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty.
 * Over the 20 cycles before the step the lock figures are taken.
-* The trim codes are held for the whole run: every duty code DUk at its middle 256, every shift
-* code SHk at its middle 64, SEL at 1 (the logic's rest state, TrimRestSel), each from kit
-* inverters. The logic's per-phase trim loops are not built yet, so no logic acts in this deck
-* (the correction integrators that drove the earlier DACs' codes are gone from it with those
-* DACs); the four detector slices and their comparators run on CKL, their decisions DET0..DET3
-* loaded as kit-cell inputs and read by nothing. Each phase drives 8 fF.
+* The trim codes: the pair-mode wrapper drives none of the per-phase codes, which are then held
+* from kit inverters (every duty code DUk at its middle 256, every shift code SHk at its middle 64,
+* SEL at 1, TrimRestSel); the per-phase wrapper drives them all from the trim. Each phase drives
+* 8 fF.
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front)
 .include ../cells/kniq_line.sp
@@ -38,9 +46,6 @@
 
 * ---- parameters
 .param fin=4g duty=0.5 tedge=15p rsrc=50
-* band, icp: set by benches/loop.py for the run (band: bench model's band rule; icp: the pump
-* code, the same on both pumps: 2 x (1 + icp) x I_step in all, see kniq_cp's loop design).
-.param band=4 icp=3
 .param vctrl0=0.3
 * t_step is a rising edge of CKP: t_clk plus a whole number of periods (benches/loop.py checks).
 * t_stop: 62 input cycles after t_step, of which the bench measures 60 (the last one has no partner
@@ -48,7 +53,11 @@
 * cycles, the model's), 29 at tt and 41 at ss in bench loop's runs of commit aa51448 (tau 5.69 and
 * 8.04 cycles) and 30 at ff at commit fa991cc (5.97). Until aa51448 t_stop was 41 ns (72 cycles
 * measured): the 3 ns cut about 7 % of the run (design note "Bench loop: where the CPU time goes").
-.param t_ramp=100p t_clk=1n t_rel=7.5n t_step=22.5n step=40p t_stop=38n
+* With the logic's pump code (2 on both pumps, its table at RATE 3, against the 3 that the deck set
+* before) the loop's gain is 3/4 of that and tau about 4/3 longer (some 54 cycles for 5 tau at ss).
+* t_rst: the logic's reset released, between CKL edges (CKL starts once the line runs). t_step:
+* 24.5 ns, 58 input cycles after the release at ss (9.85 ns) and 67 at tt (7.56 ns).
+.param t_ramp=100p t_clk=1n t_rst=0.5n t_step=24.5n step=40p t_stop=40n
 * tmax: the largest time step, which sets the run's cost. benches/loop.py sets it by corner
 * (TMAX_S: 2 ps at tt and ss, 125 steps a cycle at 4 GHz; 1.5 ps at ff): at 4 ps the solver's error in
 * the PFDs' and pumps' net charge gave the loop a second resting state (design notes "Closed loop:
@@ -74,65 +83,24 @@ vckn_r ckn_r ckn_f pulse(0 {vdd} {t_step} {tedge} {tedge} {step-tedge} {1/fin})
 vckn_f ckn_f 0 pulse(0 {-vdd} {t_step+duty/fin} {tedge} {tedge} {step-tedge} {1/fin})
 rckp ckp_s ckp {rsrc}
 rckn ckn_s ckn {rsrc}
-* Codes, each through a kit inverter (the source gives the complement), so that it reaches the IP
-* from a kit cell: band, pump code, EN high from power-up, PRESET high from power-up until t_rel.
-vb0 b0_b 0 {vdd*(1-(floor(band/1)-2*floor(band/2)))}
-vb1 b1_b 0 {vdd*(1-(floor(band/2)-2*floor(band/4)))}
-vb2 b2_b 0 {vdd*(1-(floor(band/4)-2*floor(band/8)))}
-vb3 b3_b 0 {vdd*(1-(floor(band/8)-2*floor(band/16)))}
-vi0 i0_b 0 {vdd*(1-(floor(icp/1)-2*floor(icp/2)))}
-vi1 i1_b 0 {vdd*(1-(floor(icp/2)-2*floor(icp/4)))}
-vi2 i2_b 0 {vdd*(1-(floor(icp/4)-2*floor(icp/8)))}
-vi3 i3_b 0 {vdd*(1-(floor(icp/8)-2*floor(icp/16)))}
-ven_b en_b 0 0
-vpre pre_b 0 pwl(0 0 {t_rel} 0 {t_rel+20p} {vdd})
-xdb0 0 vdd_tb b0_b b0 INVx1_ASAP7_75t_R
-xdb1 0 vdd_tb b1_b b1 INVx1_ASAP7_75t_R
-xdb2 0 vdd_tb b2_b b2 INVx1_ASAP7_75t_R
-xdb3 0 vdd_tb b3_b b3 INVx1_ASAP7_75t_R
-xdi0 0 vdd_tb i0_b icp0 INVx1_ASAP7_75t_R
-xdi1 0 vdd_tb i1_b icp1 INVx1_ASAP7_75t_R
-xdi2 0 vdd_tb i2_b icp2 INVx1_ASAP7_75t_R
-xdi3 0 vdd_tb i3_b icp3 INVx1_ASAP7_75t_R
-xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R
-xdpre 0 vdd_tb pre_b preset INVx1_ASAP7_75t_R
-* The trim codes, held: each DAC has its own two kit inverters, one giving 1 and one giving 0 to its
-* bits (duty DAC k: DUk_8 = 1, DUk_7..0 = 0, code 256; shift DAC k: SHk_6 = 1, SHk_5..0 = 0, code
-* 64), so that no code net joins two phases; SEL = 1 (SEL0 = 1, SEL1 = 0) from two more.
-vcode_hi_b code_hi_b 0 0
-vcode_lo_b code_lo_b 0 {vdd}
-xdu0_hi 0 vdd_tb code_hi_b du0_hi INVx1_ASAP7_75t_R
-xdu0_lo 0 vdd_tb code_lo_b du0_lo INVx1_ASAP7_75t_R
-xsh0_hi 0 vdd_tb code_hi_b sh0_hi INVx1_ASAP7_75t_R
-xsh0_lo 0 vdd_tb code_lo_b sh0_lo INVx1_ASAP7_75t_R
-xdu1_hi 0 vdd_tb code_hi_b du1_hi INVx1_ASAP7_75t_R
-xdu1_lo 0 vdd_tb code_lo_b du1_lo INVx1_ASAP7_75t_R
-xsh1_hi 0 vdd_tb code_hi_b sh1_hi INVx1_ASAP7_75t_R
-xsh1_lo 0 vdd_tb code_lo_b sh1_lo INVx1_ASAP7_75t_R
-xdu2_hi 0 vdd_tb code_hi_b du2_hi INVx1_ASAP7_75t_R
-xdu2_lo 0 vdd_tb code_lo_b du2_lo INVx1_ASAP7_75t_R
-xsh2_hi 0 vdd_tb code_hi_b sh2_hi INVx1_ASAP7_75t_R
-xsh2_lo 0 vdd_tb code_lo_b sh2_lo INVx1_ASAP7_75t_R
-xdu3_hi 0 vdd_tb code_hi_b du3_hi INVx1_ASAP7_75t_R
-xdu3_lo 0 vdd_tb code_lo_b du3_lo INVx1_ASAP7_75t_R
-xsh3_hi 0 vdd_tb code_hi_b sh3_hi INVx1_ASAP7_75t_R
-xsh3_lo 0 vdd_tb code_lo_b sh3_lo INVx1_ASAP7_75t_R
-xdsel0 0 vdd_tb code_hi_b sel0 INVx1_ASAP7_75t_R
-xdsel1 0 vdd_tb code_lo_b sel1 INVx1_ASAP7_75t_R
-
+* The logic (kniq_ctrl through its d_cosim wrapper, rtl/kniq_ctrl_cosim.sv, compiled into the
+* run folder) and every code that reaches the IP: benches/loop.py writes them in place of the next
+* line (logic_lines), from the wrapper's ports. Its reset is released at t_rst.
+* LOGIC
 * ---- device under test (early_n, the falling PFD's EARLY, carries the IP's own dummy load,
-* equal to EARLY's kit-cell input below; nothing in this deck reads it). Duty codes DU0..DU3, each
+* equal to EARLY's kit-cell input below; the logic reads it through an adc_bridge, which loads
+* nothing). Duty codes DU0..DU3, each
 * D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB).
 xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
 + b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
-+ du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_hi
-+ du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_hi
-+ du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_lo du2_hi
-+ du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_lo du3_hi
-+ sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_lo sh0_hi
-+ sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_lo sh1_hi
-+ sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_lo sh2_hi
-+ sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
++ du0_0 du0_1 du0_2 du0_3 du0_4 du0_5 du0_6 du0_7 du0_8
++ du1_0 du1_1 du1_2 du1_3 du1_4 du1_5 du1_6 du1_7 du1_8
++ du2_0 du2_1 du2_2 du2_3 du2_4 du2_5 du2_6 du2_7 du2_8
++ du3_0 du3_1 du3_2 du3_3 du3_4 du3_5 du3_6 du3_7 du3_8
++ sh0_0 sh0_1 sh0_2 sh0_3 sh0_4 sh0_5 sh0_6
++ sh1_0 sh1_1 sh1_2 sh1_3 sh1_4 sh1_5 sh1_6
++ sh2_0 sh2_1 sh2_2 sh2_3 sh2_4 sh2_5 sh2_6
++ sh3_0 sh3_1 sh3_2 sh3_3 sh3_4 sh3_5 sh3_6
 + vdd_ip 0 kniq_ana
 
 * ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET0..DET3 inputs as kit-cell inputs
@@ -164,5 +132,20 @@ rusage all
 set numdgt=15
 wrdata loop_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.vctrl) i(vdd_ip)
 + v(xdut.vmid) v(ph0) v(ph90) v(ph180) v(ph270)
+* the logic's state at the IP's inputs (each code the weighted sum of its bits' voltages, in V:
+* benches/loop.py divides by vdd) and the status bits at their kit inverters
+let sel_v = v(sel0) + 2*v(sel1)
+let band_v = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)
+let icp_v = v(icp0) + 2*v(icp1) + 4*v(icp2) + 8*v(icp3)
+let du0_v = v(du0_0) + 2*v(du0_1) + 4*v(du0_2) + 8*v(du0_3) + 16*v(du0_4) + 32*v(du0_5) + 64*v(du0_6) + 128*v(du0_7) + 256*v(du0_8)
+let du1_v = v(du1_0) + 2*v(du1_1) + 4*v(du1_2) + 8*v(du1_3) + 16*v(du1_4) + 32*v(du1_5) + 64*v(du1_6) + 128*v(du1_7) + 256*v(du1_8)
+let du2_v = v(du2_0) + 2*v(du2_1) + 4*v(du2_2) + 8*v(du2_3) + 16*v(du2_4) + 32*v(du2_5) + 64*v(du2_6) + 128*v(du2_7) + 256*v(du2_8)
+let du3_v = v(du3_0) + 2*v(du3_1) + 4*v(du3_2) + 8*v(du3_3) + 16*v(du3_4) + 32*v(du3_5) + 64*v(du3_6) + 128*v(du3_7) + 256*v(du3_8)
+let sh0_v = v(sh0_0) + 2*v(sh0_1) + 4*v(sh0_2) + 8*v(sh0_3) + 16*v(sh0_4) + 32*v(sh0_5) + 64*v(sh0_6)
+let sh1_v = v(sh1_0) + 2*v(sh1_1) + 4*v(sh1_2) + 8*v(sh1_3) + 16*v(sh1_4) + 32*v(sh1_5) + 64*v(sh1_6)
+let sh2_v = v(sh2_0) + 2*v(sh2_1) + 4*v(sh2_2) + 8*v(sh2_3) + 16*v(sh2_4) + 32*v(sh2_5) + 64*v(sh2_6)
+let sh3_v = v(sh3_0) + 2*v(sh3_1) + 4*v(sh3_2) + 8*v(sh3_3) + 16*v(sh3_4) + 32*v(sh3_5) + 64*v(sh3_6)
+wrdata loop_logic.txt v(st_en) v(preset) v(st_lock) v(st_lol) v(st_cal_fail) v(st_done) sel_v band_v icp_v
++ du0_v du1_v du2_v du3_v sh0_v sh1_v sh2_v sh3_v
 .endc
 .end

@@ -66,9 +66,10 @@ With --loop (bench loop): the same pump run, the band search at 4 GHz on the mea
 the band rule (loop_band, choose_loop_band): of the searched band and its two neighbours, the one
 whose delay at VMID (where PRESET leaves VCTRL) lies farthest from half a period, with its 4 GHz
 lock voltage 25 % of the pump's window or more inside it (20 ps or more is the aim: printed as
-loop_band_start_ok). Then benches/loop.py's run_loop in that band at its ICP code (the whole IP as
-transistors with every trim code held at its middle, PRESET released, lock, a 40 ps input phase
-step), its lock figures; then the block runs at the VCTRL where the transistors locked (the
+loop_band_start_ok). Then benches/loop.py's run_loop in that band (the whole IP as transistors
+with its logic, kniq_ctrl, in d_cosim: the sequencer's EN and PRESET, the band, the pump code of
+the logic's table; PRESET released, lock, a 40 ps input phase step), its lock and logic figures,
+at the logic's pump code; then the block runs at the VCTRL where the transistors locked (the
 line's gain there, the capacitor, the PFD, the bias path), and model_error_pct: the plant with
 this run's block parameters, at rest at the transistors' lock (model/kniq/stepmodel.py), each
 comparison's charge from the PFD run's charge curve (offsets -10 to +10 ps and -30 to -50 ps, the
@@ -1000,19 +1001,19 @@ def loop_band(line, pump, f_hz=4e9):
 
 
 def transistor_loop(run, band):
-    """The whole transistor loop (benches/loop.py) at 4 GHz in `band`: prints the lock figures and
-    returns (band, ICP code, the run's LoopResult)."""
+    """The whole transistor loop (benches/loop.py) at 4 GHz in `band`, its logic in d_cosim (the
+    pump code is the logic's, from its table): prints the lock and logic figures and returns
+    (band, ICP code, the run's LoopResult)."""
     import loop as loopbench
-    code = loopbench.ICP
     try:
-        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, icp=code,
-                                    vdd=run.vdd)
+        result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, vdd=run.vdd,
+                                    trim_start=loopbench.trim_start_for(run.corner))
     except loopbench.LoopError as error:
         raise BenchError(f"the transistor loop: {error}") from None
     loopbench.print_figures(result)
     loopbench.write_trace(result, run.folder / "loop_trace.txt")
     sys.stdout.flush()
-    return band, code, result
+    return band, result.icp, result
 
 
 def loop_bench(run, rtl, pump, line, transistors, lock=None):

@@ -128,6 +128,14 @@ module kniq_trim import kniq_pkg::*; #(
   localparam logic [1:0] BreakA = 2'd3;
   localparam logic [1:0] BreakB = 2'd1;
 
+  // A wait of 0 cycles at any RATE would count the slices before they settle: refused at
+  // elaboration (a parameter value such as 2 in place of 16'h2222 leaves RATE 1 to 3 at 0).
+  for (genvar r = 0; r < 4; r++) begin : g_wait_check
+    if (WaitCyclesP[4*r +: 4] == 4'd0) begin : g_zero_wait
+      $error("kniq_trim: a 4-bit wait of WaitCyclesP is 0; every RATE needs 1 cycle or more");
+    end
+  end
+
   typedef logic signed [XW-1:0] wide_t;
 
   // one search, at the internal width

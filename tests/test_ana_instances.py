@@ -144,10 +144,16 @@ def port_codes(ports: list[str], nodes: list[str], levels: dict[str, int]) -> di
                                             ("benches/charge.sp", "kniq_ana_charge", 1),
                                             ("benches/djit.sp", "kniq_ana_djit", 0)])
 def test_decks_hold_every_trim_code_at_its_middle(deck, cell, sel):
-    """Bench loop (and charge, which instantiates the IP as loop does) hold every duty code at 256
-    and every shift code at 64, SEL at TrimRestSel = 1; djit the same codes (its copy leaves the
-    detector slices out, SEL 0 reaches nothing)."""
+    """Bench loop with the pairs wrapper's logic (the deck that benches/loop.py writes: that logic
+    drives no per-phase code) and charge, which instantiates the IP as loop does, hold every duty
+    code at 256 and every shift code at 64, SEL at TrimRestSel = 1; djit the same codes (its copy
+    leaves the detector slices out, SEL 0 reaches nothing)."""
     text = (ROOT / deck).read_text()
+    if deck == "benches/loop.sp":
+        sys.path.insert(0, str(ROOT / "benches"))
+        sys.path.insert(0, str(ROOT / "model"))
+        import loop
+        text = loop.with_logic(text, "pairs", "kniq_ctrl_loop.vvp")
     ports = subckt_ports(ANA, "kniq_ana")
     (nodes,) = instances(text, cell)
     codes = port_codes(ports, nodes, driven_levels(text))

@@ -118,8 +118,8 @@ def test_measure_refuses_a_run_without_the_step_and_a_short_run(tmp_path):
 
 def test_params_and_link(tmp_path):
     deck = loop.DECK.read_text()
-    changed = loop.set_params(deck, {"t_step": 20e-9, "band": 5})
-    assert loop.param(changed, "t_step") == pytest.approx(20e-9) and loop.param(changed, "band") == 5
+    changed = loop.set_params(deck, {"t_step": 20e-9, "t_rst": 0.7e-9})
+    assert loop.param(changed, "t_step") == pytest.approx(20e-9) and loop.param(changed, "t_rst") == pytest.approx(0.7e-9)
     assert loop.param(changed, "t_stop") == loop.param(deck, "t_stop")
     with pytest.raises(loop.LoopError):
         loop.param(deck, "no_such_param")
@@ -142,7 +142,8 @@ def pwl_points(deck_text, name):
 
 
 def test_input_pwl_puts_every_edge_where_the_pulse_sources_do():
-    deck = loop.set_params(loop.DECK.read_text(), {"t_stop": 24e-9})
+    base = loop.DECK.read_text()
+    deck = loop.set_params(base, {"t_stop": loop.param(base, "t_step") + 1.5e-9})
     out = loop.input_pwl(deck)
     assert "vckp_r" not in out and "vckn_f" not in out and out.count("\nrckp ") == 1
     t, v = pwl_points(out, "vckp")

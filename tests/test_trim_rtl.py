@@ -51,3 +51,20 @@ def test_kniq_trim_matches_its_mirror(tmp_path):
     assert sorted(got) == sorted(CASES), f"cases run: {sorted(got)}\n{log[-4000:]}"
     failed = [c for c, o in got.items() if o != "pass"]
     assert not failed, f"failed: {failed}\n{log[-6000:]}"
+
+
+@pytest.mark.parametrize("wait, refused", [("16'h2222", False), ("16'h3443", False),
+                                           ("16'h2220", True), ("16'h0222", True), ("16'h0002", True)])
+def test_kniq_trim_refuses_a_zero_wait(tmp_path, wait, refused):
+    """A 4-bit wait of 0 at any RATE is an elaboration error (a plain 2 for 16'h2222 leaves three
+    RATEs without a wait); four waits of 1 or more build."""
+    import subprocess
+    assert shutil.which("iverilog"), "Icarus Verilog (iverilog) is not installed"
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "kniq_trim",
+                           f"-Pkniq_trim.WaitCyclesP={wait}", "-o", str(tmp_path / "t.vvp")]
+                          + [str(s) for s in SOURCES], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    if refused:
+        assert done.returncode != 0 and "WaitCyclesP is 0" in text, text
+    else:
+        assert done.returncode == 0, text

@@ -1,0 +1,215 @@
+"""Tests of the loop bench's logic in the deck (benches/loop.py): the wrapper's ports and
+parameters read from its source, the image's sources and overrides, the deck's logic section
+(vector order, a kit inverter for every bit that reaches the IP, the held codes of the pairs
+wrapper), the trim's start codes on the nominal plant, and the logic's state read from a
+synthetic record (known codes and times; a bit between levels, a logic that never acted, a short
+record: each refused)."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop  # noqa: E402
+from kniq.measure import MeasureError  # noqa: E402
+
+PAIRS = """`timescale 1ps / 1ps
+module kniq_ctrl_cosim #(
+  parameter int unsigned BiasWaitCycles = 4,
+  parameter bit          SkipSearch     = 1'b0
+) (
+  input  wire [4:0]  in_i,
+  output wire [13:0] out_hi_o,
+  output wire [31:0] out_lo_o
+);
+endmodule
+"""
+PER_PHASE = """module kniq_ctrl_cosim #(
+  parameter logic [35:0] DutyStart = '0,
+  parameter int unsigned StartBand = 8
+) (
+  input  logic [7:0]  in_i,
+  output logic [15:0] out_st_o,
+  output logic [17:0] out_du_hi_o,
+  output logic [17:0] out_du_lo_o,
+  output logic [27:0] out_sh_o
+);
+endmodule
+"""
+
+
+def test_wrapper_kind_and_parameters_from_the_source():
+    assert loop.wrapper_kind(PAIRS) == "pairs"
+    assert loop.wrapper_kind(PER_PHASE) == "per_phase"
+    assert loop.wrapper_params(PAIRS) == {"BiasWaitCycles", "SkipSearch"}
+    assert loop.wrapper_params(PER_PHASE) == {"DutyStart", "StartBand"}
+    # the ports in another order, or one port a bit narrower, are none that the deck knows
+    swapped = PER_PHASE.replace("[17:0] out_du_hi_o", "[17:0] out_du_xx_o")
+    with pytest.raises(loop.LoopError):
+        loop.wrapper_kind(swapped.replace("[27:0] out_sh_o", "[26:0] out_sh_o"))
+    with pytest.raises(loop.LoopError):
+        loop.wrapper_kind(PAIRS.replace("[31:0] out_lo_o", "[30:0] out_lo_o"))
+    with pytest.raises(loop.LoopError):
+        loop.wrapper_kind("module other (input wire a);\nendmodule\n")
+    # the project's own wrapper is one of the two
+    assert loop.wrapper_kind(loop.WRAPPER.read_text()) in loop.WRAPPERS
+
+
+def test_each_wrapper_vector_has_its_ports_width():
+    for kind, spec in loop.WRAPPERS.items():
+        widths = [w for _, w in spec["ports"]]
+        assert len(spec["inputs"]) == widths[0]
+        assert len(spec["outputs"]) == sum(widths[1:])
+    pp = loop.WRAPPERS["per_phase"]
+    # the contract's order: in_i = {early_n, det[3:0], early, rst_n, clk}; outputs: status MSB
+    # first, then {DU3, DU2}, {DU1, DU0}, {SH3..SH0}, each MSB first
+    assert pp["inputs"] == ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
+    out = pp["outputs"]
+    assert out[:6] == ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset"]
+    assert out[6:16] == ["sel1", "sel0", "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
+    assert out[16] == "du3_8" and out[24] == "du3_0" and out[25] == "du2_8" and out[51] == "du0_0"
+    assert out[52] == "sh3_6" and out[-1] == "sh0_0" and out[-7] == "sh0_6"
+
+
+def test_sources_from_the_rtl_script():
+    assert loop.rtl_sources("set ctrl_srcs {rtl/a.sv rtl/b.sv}\n") == [
+        "rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv", "rtl/a.sv", "rtl/b.sv"]
+    with pytest.raises(loop.LoopError):
+        loop.rtl_sources("set other {rtl/a.sv}\n")
+    with pytest.raises(loop.LoopError):
+        loop.rtl_sources("set ctrl_srcs {}\n")
+    # the one source list rtl/kniq_ctrl.f: kniq_pkg.sv first, the wrapper second, // comments out
+    got = loop.rtl_sources("", "// list\nkniq_pkg.sv\nkniq_trim.sv\n\nkniq_ctrl_cosim.sv\nkniq_ctrl.sv\n")
+    assert got == ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv", "rtl/kniq_trim.sv", "rtl/kniq_ctrl.sv"]
+    with pytest.raises(loop.LoopError):
+        loop.rtl_sources("", "kniq_trim.sv\nkniq_pkg.sv\n")
+    with pytest.raises(loop.LoopError):
+        loop.rtl_sources("", "kniq_pkg.sv\ntwo names.sv\n")
+    file_list = ROOT / "rtl" / "kniq_ctrl.f"
+    for s in loop.rtl_sources(loop.RTL_SCRIPT.read_text(), file_list.read_text() if file_list.is_file() else None):
+        assert (ROOT / s).is_file(), s
+
+
+def test_image_params_known_answer():
+    v = loop.image_params("pairs", 5, bias_wait=3)
+    assert v["StartBand"] == 5 and v["BiasWaitCycles"] == 3 and v["SkipSearch"] == 1
+    assert "DutyStart" not in v
+    v = loop.image_params("per_phase", 2, trim_start=((256, 257, 1, 511), (64, 0, 127, 1)))
+    # {DU3, DU2, DU1, DU0}: DU0 in the low 9 bits; a swapped order reads otherwise
+    duty = int(v["DutyStart"].split("'h")[1], 16)
+    assert v["DutyStart"].startswith("36'h") and [(duty >> (9 * k)) & 511 for k in range(4)] == [256, 257, 1, 511]
+    shift = int(v["SpaceStart"].split("'h")[1], 16)
+    assert v["SpaceStart"].startswith("28'h") and [(shift >> (7 * k)) & 127 for k in range(4)] == [64, 0, 127, 1]
+    assert v["DutyStepInit"] == 1 and v["ShiftStepInit"] == 1
+    with pytest.raises(loop.LoopError):
+        loop.image_params("per_phase", 2)
+    with pytest.raises(loop.LoopError):
+        loop.image_params("per_phase", 2, trim_start=((512, 0, 0, 0), (0, 0, 0, 0)))
+
+
+def inverters(text):
+    """{output net: input net} of the kit inverters in a deck."""
+    return {m[2]: m[1] for m in re.finditer(r"(?m)^x\S+ 0 vdd_tb (\S+) (\S+) INVx1_ASAP7_75t_R$", text)}
+
+
+def test_logic_lines_per_phase_drive_every_bit_through_its_own_kit_inverter():
+    text = loop.logic_lines("per_phase", "kniq_ctrl_loop.vvp")
+    joined = text.replace("\n+ ", " ")
+    inv = inverters(text)
+    for name in loop.WRAPPERS["per_phase"]["outputs"]:
+        assert inv[name] == f"{name}_b"
+    assert len(set(inv.values())) == len(inv)
+    assert re.search(r"aadc \[early_n det3 det2 det1 det0 early rst_n ckl\]", joined)
+    assert 'sim_args=["kniq_ctrl_loop.vvp"]' in text
+    # every XSPICE delay set (no 1 ns default)
+    assert "rise_delay=1p fall_delay=1p" in text and "delay=10p" in text and "t_rise=15p t_fall=15p" in text
+    with pytest.raises(loop.LoopError):
+        loop.logic_lines("per_phase", "Kniq.vvp")
+
+
+def test_pairs_deck_holds_the_per_phase_codes_and_sel():
+    deck = loop.with_logic(loop.DECK.read_text(), "pairs", "kniq_ctrl_loop.vvp")
+    inv = inverters(deck)
+    for k in range(4):
+        assert inv[f"du{k}_8"] == "code_hi_b" and inv[f"du{k}_lo"] == "code_lo_b"
+        assert inv[f"sh{k}_6"] == "code_hi_b" and inv[f"sh{k}_lo"] == "code_lo_b"
+        assert f"du{k}_3" not in deck and f"sh{k}_5" not in deck
+    assert inv["sel0"] == "code_hi_b" and inv["sel1"] == "code_lo_b"
+    # band, pump code, EN and PRESET from the logic
+    for n in ("b0", "b3", "icp0", "icp3", "st_en", "preset"):
+        assert inv[n] == f"{n}_b"
+    assert "\n* LOGIC\n" not in deck
+    with pytest.raises(loop.LoopError):
+        loop.with_logic("* no marker\n", "pairs", "kniq_ctrl_loop.vvp")
+
+
+def test_nominal_trim_start_settles_and_refuses_an_unknown_corner():
+    duty, shift = loop.nominal_trim_start("tt_0.70V_25C")
+    # every high time 46 % of the period: the duty codes above the middle (a longer high time)
+    assert all(280 < c < 340 for c in duty) and all(56 <= c <= 72 for c in shift)
+    with pytest.raises(loop.LoopError):
+        loop.nominal_trim_start("xx_0.7V_25C")
+
+
+VDD = 0.7
+
+
+def write_logic(path, t_en=2e-9, t_rel=6e-9, t_stop=20e-9, du0=(256, 300), sel_mid=None):
+    """A record of the logic: EN rises at t_en, PRESET falls at t_rel; DU0 changes from du0[0] to
+    du0[1] at 10 ns; band 2, icp 2; lock from 8 ns; sel_mid: SEL between levels at the end."""
+    t = np.arange(0.0, t_stop + 0.5e-12, 10e-12)
+    step = lambda at, lo, hi: np.interp(t, [at - 10e-12, at + 10e-12], [lo, hi])  # noqa: E731
+    cols = {"en": step(t_en, 0, VDD), "preset": step(t_rel, VDD, 0), "lock": step(8e-9, 0, VDD),
+            "lol": 0 * t, "cal_fail": 0 * t, "done": 0 * t, "sel": np.full_like(t, VDD),
+            "band": np.full_like(t, 2 * VDD), "icp": np.full_like(t, 2 * VDD),
+            "du0": step(10e-9, du0[0] * VDD, du0[1] * VDD)}
+    for name in ("du1", "du2", "du3"):
+        cols[name] = np.full_like(t, 256 * VDD)
+    for name in ("sh0", "sh1", "sh2", "sh3"):
+        cols[name] = np.full_like(t, 64 * VDD)
+    if sel_mid is not None:
+        cols["sel"][-5:] = sel_mid * VDD
+    data = []
+    for name in loop.LOGIC_COLUMNS:
+        data += [t, cols[name]]
+    np.savetxt(path, np.column_stack(data), fmt="%.12e")
+
+
+def test_measure_logic_known_answer(tmp_path):
+    path = tmp_path / "logic.txt"
+    write_logic(path)
+    s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    assert s.t_en_s == pytest.approx(2e-9, abs=1e-12) and s.t_release_s == pytest.approx(6e-9, abs=1e-12)
+    assert s.start["du0"] == 256 and s.end["du0"] == 300 and s.at_step["du0"] == 300
+    assert s.start["sel"] == 1 and s.end["band"] == 2 and s.end["icp"] == 2 and s.end["sh3"] == 64
+    assert s.status_at_step["lock"] == 1 and s.status_end["cal_fail"] == 0
+    assert s.code_changes == 1
+    # the codes the other way round: a change all the same
+    write_logic(path, du0=(300, 256))
+    s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    assert s.start["du0"] == 300 and s.end["du0"] == 256 and s.code_changes == 1
+
+
+def test_measure_logic_refuses(tmp_path):
+    path = tmp_path / "logic.txt"
+    write_logic(path, sel_mid=1.5)
+    with pytest.raises(MeasureError, match="between"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    write_logic(path, t_en=30e-9)
+    with pytest.raises(MeasureError, match="EN never rose"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    write_logic(path, t_rel=25e-9)
+    with pytest.raises(MeasureError, match="PRESET"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    write_logic(path)
+    with pytest.raises(MeasureError, match="short"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 40e-9)
+    path.write_text("0 1 2\n")
+    with pytest.raises(MeasureError):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
