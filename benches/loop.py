@@ -770,20 +770,26 @@ def _bit_at(t, v, name, when, vdd):
 
 def measure_logic(path, vdd, t_rst, t_step, t_stop):
     """The logic's state (LogicState) from the deck's second wrdata file. Raises MeasureError when
-    EN never rises or PRESET never falls after the reset's release (the logic did not act: an
-    image not loaded runs the deck without it), a code lies between levels, or the file is short."""
+    EN never rises, falls after rising, or PRESET never falls after the reset's release with EN
+    high (the logic did not act: an image not loaded runs the deck without it), a code lies
+    between levels, or the file is short."""
     t, columns = read_wrdata(path, len(LOGIC_COLUMNS))
     v = dict(zip(LOGIC_COLUMNS, columns))
     if t[-1] < 0.999 * t_stop:
         raise MeasureError(f"{path}: the logic's record stops at {t[-1]:.4g} s, short of {t_stop:.4g} s")
+    # EN is high from reset (kniq_seq: CKL comes through the biased line): it rises with the
+    # supplies, before or after the reset's release, and never falls after that
     en_up = edges(t, v["en"], vdd / 2, "rise", "EN")
-    en_up = en_up[en_up > t_rst]
     if en_up.size == 0:
-        raise MeasureError("EN never rose after the reset's release: the logic did not act")
+        raise MeasureError("EN never rose: the logic did not act")
+    en_down = edges(t, v["en"], vdd / 2, "fall", "EN")
+    en_down = en_down[en_down > en_up[0]]
+    if en_down.size:
+        raise MeasureError(f"EN fell at {en_down[0] * 1e9:.3f} ns after rising: the IP was powered down")
     pre_down = edges(t, v["preset"], vdd / 2, "fall", "PRESET")
-    pre_down = pre_down[pre_down > en_up[0]]
+    pre_down = pre_down[pre_down > max(en_up[0], t_rst)]
     if pre_down.size == 0:
-        raise MeasureError("PRESET never fell after EN rose: the loop was never released")
+        raise MeasureError("PRESET never fell after the reset's release with EN high: the loop was never released")
     t_rel = float(pre_down[0])
     if not t_rel + SETTLED_AFTER_S < t_step:
         raise MeasureError(f"PRESET fell at {t_rel * 1e9:.3f} ns, not before the step at {t_step * 1e9:.3f} ns")

@@ -160,12 +160,14 @@ def test_nominal_trim_start_settles_and_refuses_an_unknown_corner():
 VDD = 0.7
 
 
-def write_logic(path, t_en=2e-9, t_rel=6e-9, t_stop=20e-9, du0=(256, 300), sel_mid=None):
-    """A record of the logic: EN rises at t_en, PRESET falls at t_rel; DU0 changes from du0[0] to
-    du0[1] at 10 ns; band 2, icp 2; lock from 8 ns; sel_mid: SEL between levels at the end."""
+def write_logic(path, t_en=2e-9, t_rel=6e-9, t_stop=20e-9, du0=(256, 300), sel_mid=None, t_en_off=None):
+    """A record of the logic: EN rises at t_en (and falls at t_en_off), PRESET falls at t_rel; DU0
+    changes from du0[0] to du0[1] at 10 ns; band 2, icp 2; lock from 8 ns; sel_mid: SEL between
+    levels at the end."""
     t = np.arange(0.0, t_stop + 0.5e-12, 10e-12)
     step = lambda at, lo, hi: np.interp(t, [at - 10e-12, at + 10e-12], [lo, hi])  # noqa: E731
-    cols = {"en": step(t_en, 0, VDD), "preset": step(t_rel, VDD, 0), "lock": step(8e-9, 0, VDD),
+    en = step(t_en, 0, VDD) if t_en_off is None else step(t_en, 0, VDD) - step(t_en_off, 0, VDD)
+    cols = {"en": en, "preset": step(t_rel, VDD, 0), "lock": step(8e-9, 0, VDD),
             "lol": 0 * t, "cal_fail": 0 * t, "done": 0 * t, "sel": np.full_like(t, VDD),
             "band": np.full_like(t, 2 * VDD), "icp": np.full_like(t, 2 * VDD),
             "du0": step(10e-9, du0[0] * VDD, du0[1] * VDD)}
@@ -190,6 +192,10 @@ def test_measure_logic_known_answer(tmp_path):
     assert s.start["sel"] == 1 and s.end["band"] == 2 and s.end["icp"] == 2 and s.end["sh3"] == 64
     assert s.status_at_step["lock"] == 1 and s.status_end["cal_fail"] == 0
     assert s.code_changes == 1
+    # EN high before the reset's release (the IP's EN is high from reset): accepted, its rise kept
+    write_logic(path, t_en=0.2e-9)
+    s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    assert s.t_en_s == pytest.approx(0.2e-9, abs=1e-12) and s.t_release_s == pytest.approx(6e-9, abs=1e-12)
     # the codes the other way round: a change all the same
     write_logic(path, du0=(300, 256))
     s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
@@ -203,6 +209,13 @@ def test_measure_logic_refuses(tmp_path):
         loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
     write_logic(path, t_en=30e-9)
     with pytest.raises(MeasureError, match="EN never rose"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    write_logic(path, t_en=1e-9, t_en_off=12e-9)
+    with pytest.raises(MeasureError, match="EN fell"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    # PRESET released before the reset's release: the logic did not release it
+    write_logic(path, t_en=0.1e-9, t_rel=0.3e-9)
+    with pytest.raises(MeasureError, match="PRESET"):
         loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
     write_logic(path, t_rel=25e-9)
     with pytest.raises(MeasureError, match="PRESET"):
