@@ -98,9 +98,12 @@ What changed since the CI run of 6d1f302 (83 minutes):
 - Bench duty left CI for benches/sweeps.toml (duty-ci): its 240 core-minutes beside the longer
   flow would take CI past 120 minutes. Its row and bench quad's give the runs of the earlier
   three-loop trim; neither was rerun on the four-loop trim.
-- Not landed, kept as docs/attempts/*.patch: bench loop with kniq_ctrl in d_cosim (it ran at tt
-  and ss, its trim's wait parameter wrong, loop-cosim-ctrl) and a third register stage of the
-  shift codes (no routed flow run).
+- Bench loop runs the logic that ships: kniq_ctrl in d_cosim drives EN, PRESET, the band, the
+  pump code, SEL and every trim code, DET0..DET3 go back into it, and the trim starts at the codes
+  where TrimPP settles on the corner's nominal plant (datasheet, "Bench loop through kniq_ctrl").
+  kniq_trim refuses a trim wait of 0 cycles at any RATE at elaboration. Not landed, kept as
+  docs/attempts/trim-shift-third-stage.patch: a third register stage of the shift codes (no
+  routed flow run).
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -136,7 +139,8 @@ Reported beside the rows (same run unless named):
   complement (signoff/pending, loop-tap-skew).
 - Duties at the buffers' outputs at the loop's own lock (bench loop, T, codes at their middles, 50 %
   input; PH0 / PH90 / PH180 / PH270): 46.1 / 46.2 / 46.1 / 46.2 % at tt, 45.7 % at ss, 46.4 % at ff:
-  bench loop holds the trim codes, so no duty loop acts in it (loop-cosim-ctrl).
+  the trim in the deck starts at the nominal plant's codes and moves a few codes in the run's 60
+  CKL cycles (datasheet, "Bench loop through kniq_ctrl").
 - Loop starts (bench loop, T): -17.6 ps at tt (band 2), -4.9 ps at ss (band 1), -21.7 ps at ff
   (band 4): the figure asks 20 ps or more (signoff/pending, loop-start-20ps).
 - The logic bench's cold starts (RTL around the model's plant a phase, tt): 2.084 / 1.421 / 0.978

@@ -1205,10 +1205,40 @@ waves, where TrimPP then settles on the rebuilt plant).
 
 ## Closed loop (kniq_ana; bench loop)
 
-### Bench loop as it stands (the per-phase trim at its middle codes, the largest step by corner)
+### Bench loop through kniq_ctrl (the logic that ships, in d_cosim)
 
-Since commit 362a710 kniq_ana carries the per-phase trim; no logic drives its codes yet, so bench
-loop holds every duty code at 256, every shift code at 64 and SEL at 1 from kit cells for the
+Since commit fb65a4e bench loop runs the logic that ships: kniq_ctrl through its d_cosim wrapper
+(rtl/kniq_ctrl_cosim.sv, compiled into the run folder from rtl/kniq_ctrl.f) drives EN, PRESET,
+the band, the pump code, SEL and every trim code DU0..DU3 and SH0..SH3, each bit through a kit
+inverter of its own; DET0..DET3 from the four kniq_cmp go back into it. A whole trim does not fit a
+transistor deck: the image's trim starts at the codes where TrimPP settles on the corner's nominal
+plant (benches/loop.py, nominal_trim_start: the phases at the middle codes as this bench measured
+them, bench act's duty LSB and shift table of the corner), with a short schedule (no band search,
+the run's band from the start, lock windows of 2 cycles, a trim wait of 2 cycles at every RATE,
+first steps of one code), and the sequencer, the lock detector and the trim act for the whole
+run. Runs: `signoff sim signoff/kniq.toml loop --corner C`, one corner a run, on commit fb65a4e
+(transistors; not CI). Their benches stopped at the logic record's EN check, which still asked EN
+to rise after the reset's release while EN is high from reset (fixed in commit e6cd941); the
+figures below are that fixed measurement applied to each run's own records. model_error_pct was
+not computed in these runs; the CI run gives it with the rest (README).
+
+| Corner | Band | Start codes DU0..DU3 / SH0..SH3 | Codes at the end | Trim code changes | Start | Lock error | Wander | Static error | Spacings | Duties | Power |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | 313 309 313 309 / 63 65 63 65 | 313 310 314 309 / 63 65 64 66 | 2 | -17.65 ps | 2.211 ps | 0.036 ps | -2.186 ps | -1.83 / +1.84 / -1.83 / +1.83 ps | 47.7 / 47.5 / 47.7 / 47.5 % | 1.219 mW |
+| ss_0.665V_100C | 1 | 299 299 299 299 / 64 64 64 64 | 299 299 300 299 / 64 64 65 65 | 2 | -4.81 ps | 0.387 ps | 0.130 ps | +0.338 ps | +0.09 / -0.08 / +0.11 / -0.11 ps | 47.9 % each | 0.965 mW |
+| ff_0.735V_0C | 4 | 310 308 310 308 / 63 65 63 65 | 310 309 311 308 / 64 65 64 65 | 4 | -43.53 ps | 2.832 ps | 0.028 ps | -2.821 ps | -2.11 / +1.78 / -1.89 / +2.21 ps | 47.5 / 47.4 / 47.5 / 47.3 % | 1.691 mW |
+
+The trim moves in the deck (code changes 2 to 4 over the run), but the run is some 60 CKL cycles
+long and the codes stay near their start: the duties at the buffers' outputs sit at 47.3 to 47.9 %
+where the nominal plant put 50 %, so the plant's duty table (a straight line of bench act's LSB)
+and the line's duty in the deck disagree by some 2.5 % at these codes; that difference is not
+resolved here. The spacings alternate as before with half the loop's static error (PH180 is PH0's
+complement; loop-tap-skew, loop-static-error-1ps).
+
+### Bench loop before the logic drove the trim (the per-phase trim at its middle codes, the largest step by corner)
+
+From commit 362a710 to fb65a4e kniq_ana carried the per-phase trim with no logic driving its codes, so bench
+loop held every duty code at 256, every shift code at 64 and SEL at 1 from kit cells for the
 whole run (before it the correction integrators' image acted in the deck until 17 ns). Since
 commit ab62b61 the run's largest time step is set by corner, 2 ps at tt and ss and 1.5 ps at ff
 (4 ps before, ff rerun at 3 ps): at 4 ps the solver's error in the PFDs' and pumps' net charge gave

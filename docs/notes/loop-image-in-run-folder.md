@@ -34,4 +34,4 @@ bridge or two). So the shift codes leave kniq_ctrl_cosim unknown after reset (th
 that carry them, by the look of it, are not reset; the reset test of the logic should see it),
 and the deck on the per-phase wrapper cannot run until they are known from reset on.
 
-The deck with the logic that these runs used was not landed: it stands as docs/attempts/loop-deck-logic-in-dcosim.patch (signoff/pending, loop-cosim-ctrl); bench loop in CI holds the trim codes from kit cells.
+The deck with the logic that these runs used landed in commit fb65a4e, with the trim's wait at 2 cycles at every RATE (design note "Bench loop: the short image's trim wait was one number for a per-RATE field").

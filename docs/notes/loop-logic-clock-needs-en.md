@@ -30,5 +30,5 @@ the first CKL edges followed REF (REF from 2.35 ns at tt, 3.16 ns at ss; the log
 and 7.84 ns). The sequencer's bias wait counts such edges as cycles; a reset released after CKL
 runs from REF (or a divider that starts from a known state) would not. Not changed in the deck.
 
-The deck with the logic that these runs used was not landed: it stands as docs/attempts/loop-deck-logic-in-dcosim.patch (signoff/pending, loop-cosim-ctrl); bench loop in CI holds the trim codes from kit cells.
+The deck with the logic that these runs used landed in commit fb65a4e, with the trim's wait at 2 cycles at every RATE (design note "Bench loop: the short image's trim wait was one number for a per-RATE field").
 Later the same day the logic itself took the second way: EN high in every state and from reset on (design note "Logic: EN raised on the clock that EN starts"); the deck's own EN from power-up is then what the logic gives too.

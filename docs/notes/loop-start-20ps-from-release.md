@@ -45,4 +45,4 @@ window set it).
 farther apart at VMID; both are changes of the IP, not tried here. The bench prints start_error_ps
 and the row stays open (signoff/pending, loop-start-20ps).
 
-The deck with the logic that these runs used was not landed: it stands as docs/attempts/loop-deck-logic-in-dcosim.patch (signoff/pending, loop-cosim-ctrl); bench loop in CI holds the trim codes from kit cells.
+The deck with the logic that these runs used landed in commit fb65a4e, with the trim's wait at 2 cycles at every RATE (design note "Bench loop: the short image's trim wait was one number for a per-RATE field").
