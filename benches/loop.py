@@ -753,12 +753,21 @@ class LogicState:
     code_changes: int              # changes of SEL, DU0..DU3, SH0..SH3 from the release to the end
 
 
+CODE_LOOK_BACK = 5        # a code between levels at an instant is read up to this many SETTLED_AFTER_S earlier
+
+
 def _code_at(t, v, name, when, vdd):
+    """The code of `name` at `when`; where its bits are on their way (a CKL edge's change caught at
+    that instant), the last whole reading up to CODE_LOOK_BACK x SETTLED_AFTER_S before it (the
+    logic changes codes only on CKL edges, 2 ns or more apart). MeasureError when none is whole."""
+    for back in range(CODE_LOOK_BACK + 1):
+        x = float(np.interp(when - back * SETTLED_AFTER_S, t, v)) / vdd
+        code = int(round(x))
+        if abs(x - code) <= CODE_TOLERANCE and code >= 0:
+            return code
     x = float(np.interp(when, t, v)) / vdd
-    code = int(round(x))
-    if abs(x - code) > CODE_TOLERANCE or code < 0:
-        raise MeasureError(f"{name} at {when * 1e9:.3f} ns reads {x:.3f}, between codes: a bit between levels")
-    return code
+    raise MeasureError(f"{name} at {when * 1e9:.3f} ns reads {x:.3f}, between codes: a bit between levels "
+                       f"(and over the {CODE_LOOK_BACK * SETTLED_AFTER_S * 1e12:.0f} ps before it)")
 
 
 def _bit_at(t, v, name, when, vdd):

@@ -176,7 +176,7 @@ def write_logic(path, t_en=2e-9, t_rel=6e-9, t_stop=20e-9, du0=(256, 300), sel_m
     for name in ("sh0", "sh1", "sh2", "sh3"):
         cols[name] = np.full_like(t, 64 * VDD)
     if sel_mid is not None:
-        cols["sel"][-5:] = sel_mid * VDD
+        cols["sel"][-100:] = sel_mid * VDD        # the last nanosecond: past the look-back
     data = []
     for name in loop.LOGIC_COLUMNS:
         data += [t, cols[name]]
@@ -192,6 +192,19 @@ def test_measure_logic_known_answer(tmp_path):
     assert s.start["sel"] == 1 and s.end["band"] == 2 and s.end["icp"] == 2 and s.end["sh3"] == 64
     assert s.status_at_step["lock"] == 1 and s.status_end["cal_fail"] == 0
     assert s.code_changes == 1
+    # a code caught on its way at the run's last instant: the reading just before it
+    write_logic(path, du0=(256, 300), t_stop=20e-9)
+    t = np.arange(0.0, 20e-9 + 0.5e-12, 10e-12)
+    data = np.loadtxt(path)
+    k = loop.LOGIC_COLUMNS.index("du0")
+    data[:, 2 * k + 1] = np.where(t >= 19.99e-9, 280.5 * VDD, data[:, 2 * k + 1])   # mid-change at the end
+    np.savetxt(path, data, fmt="%.12e")
+    s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
+    assert s.end["du0"] == 300
+    data[:, 2 * k + 1] = np.where(t >= 19.0e-9, 280.5 * VDD, data[:, 2 * k + 1])    # between for 1 ns
+    np.savetxt(path, data, fmt="%.12e")
+    with pytest.raises(MeasureError, match="between codes"):
+        loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
     # EN high before the reset's release (the IP's EN is high from reset): accepted, its rise kept
     write_logic(path, t_en=0.2e-9)
     s = loop.measure_logic(path, VDD, 0.5e-9, 15e-9, 20e-9)
