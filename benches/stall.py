@@ -111,7 +111,8 @@ TEDGE = 15e-12
 RSRC = 50.0
 T_RAMP = 0.1e-9
 T_CLK = 0.2e-9
-SETTLE_S = 4e-9            # from the clock's start to the window
+SETTLE_S = 5e-9            # from the clock's start to the window (at tt, set d0_s0, the line starts some
+                           # 2 ns after the clock and bi's peak then settles with about 1 ns)
 WINDOW_PERIODS = 12
 TSTEP = 1e-12
 TMAX_RETRY_S = (1e-12, 0.75e-12)
