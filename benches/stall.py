@@ -63,7 +63,11 @@ Printed figures (`name = number`), for each run R = f<GHz>_<set>:
     R_bi<k>_max_v, R_bi<k>_min_v    bi's highest and lowest level over the window
     R_bi<k>_peak_v, R_bi<k>_trough_v  the weakest period's: least of the periods' highest levels,
                                greatest of their lowest
-    R_bi<k>_margin_v           min(peak - VM, VM - trough): negative where a period did not cross VM
+    R_bi<k>_held_high_v, R_bi<k>_held_low_v   the weakest period's held levels: the highest level
+                               that bi holds for a quarter period without a break, and the lowest
+    R_bi<k>_margin_v           min(held_high - VM, VM - held_low): negative where a period did not
+                               take bi across VM and hold it there (a node that dips past VM after
+                               an edge and comes back to VM has a trough under VM and no margin)
     R_bi<k>_drift_v            the window's second half's swing less its first half's
     R_ph<k>_ok                 1: toggles every period (edges equal to the input's, no gap over 1.5
                                periods), full swing (min <= 0.1 VDD, max >= 0.9 VDD), and margin
@@ -401,6 +405,8 @@ def print_run(run, verdicts):
         print(f"{r}_bi{p}_min_v = {x.bi.low:.4f}")
         print(f"{r}_bi{p}_peak_v = {x.bi.weakest_peak:.4f}")
         print(f"{r}_bi{p}_trough_v = {x.bi.weakest_trough:.4f}")
+        print(f"{r}_bi{p}_held_high_v = {x.bi.held_high:.4f}")
+        print(f"{r}_bi{p}_held_low_v = {x.bi.held_low:.4f}")
         print(f"{r}_bi{p}_margin_v = {x.margin:.4f}")
         print(f"{r}_bi{p}_drift_v = {x.bi.drift:.4f}")
         print(f"{r}_ph{p}_ok = {int(phase_ok(x))}")

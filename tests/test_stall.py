@@ -21,6 +21,7 @@ from kniq import stall  # noqa: E402
 VDD = 0.7
 T = 250e-12
 DT = 0.5e-12
+HELD = 0.5 * (1 + np.cos(np.pi / 4))   # a sine's share of its swing held for a quarter period
 
 
 def square(t, period=T, high=0.5, delay=0.0, lo=0.0, hi=VDD, edge=10e-12):
@@ -121,10 +122,13 @@ def test_levels_and_margin_known_answer():
     assert lv.weakest_peak == pytest.approx(0.60, abs=1e-4)
     assert lv.weakest_trough == pytest.approx(0.10, abs=1e-4)
     assert lv.drift == pytest.approx(0.0, abs=1e-4)
-    # VM 0.35: 0.25 either side; VM 0.45: 0.15 below the peak; VM 0.20: 0.10 above the trough
-    assert stall.vm_margin(lv, 0.35) == pytest.approx(0.25, abs=1e-4)
-    assert stall.vm_margin(lv, 0.45) == pytest.approx(0.15, abs=1e-4)
-    assert stall.vm_margin(lv, 0.20) == pytest.approx(0.10, abs=1e-4)
+    # held a quarter period: the sine an eighth of a period either side of its peak and trough
+    assert lv.held_high == pytest.approx(0.10 + 0.50 * HELD, abs=2e-4)
+    assert lv.held_low == pytest.approx(0.60 - 0.50 * HELD, abs=2e-4)
+    # VM 0.35: 0.1768 either side; VM 0.45: 0.0768 under the held high level
+    assert stall.vm_margin(lv, 0.35) == pytest.approx(0.10 + 0.50 * HELD - 0.35, abs=2e-4)
+    assert stall.vm_margin(lv, 0.45) == pytest.approx(0.10 + 0.50 * HELD - 0.45, abs=2e-4)
+    assert stall.vm_margin(lv, 0.20) == pytest.approx(0.20 - (0.60 - 0.50 * HELD), abs=2e-4)
 
 
 def test_one_weak_period_sets_the_margin_negative():
@@ -135,16 +139,32 @@ def test_one_weak_period_sets_the_margin_negative():
     lv = stall.levels(t, bi, 2 * T, T, 12)
     assert lv.high == pytest.approx(0.60, abs=1e-4)          # the window's highest hides it
     assert lv.weakest_peak == pytest.approx(0.28, abs=1e-4)
-    assert stall.vm_margin(lv, 0.30) == pytest.approx(-0.02, abs=1e-4)
+    assert lv.held_high == pytest.approx(0.10 + 0.18 * HELD, abs=2e-4)
+    assert stall.vm_margin(lv, 0.30) == pytest.approx(0.10 + 0.18 * HELD - 0.30, abs=2e-4)
 
 
 def test_a_node_stuck_above_vm_has_a_negative_margin_of_the_right_size():
     # the review's stall: bi rises to 0.276 V only, never falls below 0.25 V; with VM 0.30 the
-    # node never crosses upward: margin = 0.276 - 0.30
+    # node never crosses upward: margin = held high level - 0.30
     t = grid()
     bi = sine(t, 0.25, 0.276)
     lv = stall.levels(t, bi, 2 * T, T, 12)
-    assert stall.vm_margin(lv, 0.30) == pytest.approx(-0.024, abs=1e-4)
+    assert stall.vm_margin(lv, 0.30) == pytest.approx(0.25 + 0.026 * HELD - 0.30, abs=2e-4)
+
+
+def test_a_dip_past_vm_that_comes_back_has_no_margin():
+    # a low half that dips to 0.10 V for 20 ps after the falling edge and then sits at 0.31 V,
+    # VM 0.30 V: the weakest trough is far under VM, the held low level is not
+    t = grid()
+    x = t % T
+    bi = np.where(x < T / 2, 0.60, np.where(x < T / 2 + 20e-12, 0.10, 0.31))
+    lv = stall.levels(t, bi, 2 * T, T, 12)
+    assert lv.weakest_trough == pytest.approx(0.10, abs=1e-3)
+    assert lv.held_low == pytest.approx(0.31, abs=1e-3)
+    assert stall.vm_margin(lv, 0.30) == pytest.approx(-0.01, abs=1e-3)
+    # the same low half held at 0.10 V: margin 0.20
+    bi = np.where(x < T / 2, 0.60, 0.10)
+    assert stall.vm_margin(stall.levels(t, bi, 2 * T, T, 12), 0.30) == pytest.approx(0.20, abs=1e-3)
 
 
 def test_levels_refuse_garbled_input():
@@ -184,7 +204,7 @@ def test_a_toggling_phase_is_ok():
     v = stall.judge_phase(t, ph, bi, clock, VDD, 0.30, 2 * T, T, 12)
     assert (v.rising, v.input_rising) == (12, 12)
     assert v.toggles and v.full_swing and v.crosses and stall.phase_ok(v)
-    assert v.margin == pytest.approx(0.25, abs=1e-3)
+    assert v.margin == pytest.approx(0.30 - (0.65 - 0.60 * HELD), abs=1e-3)
 
 
 def test_a_stuck_phase_fails_every_check():
@@ -192,7 +212,7 @@ def test_a_stuck_phase_fails_every_check():
     v = stall.judge_phase(t, ph, bi, clock, VDD, 0.30, 2 * T, T, 12)
     assert v.rising == 0 and not v.toggles
     assert not v.full_swing
-    assert v.margin == pytest.approx(-0.12, abs=1e-3) and not v.crosses
+    assert v.margin == pytest.approx(0.30 - (0.50 - 0.08 * HELD), abs=1e-3) and not v.crosses
     assert not stall.phase_ok(v)
 
 
@@ -204,9 +224,9 @@ def test_a_half_swing_phase_fails_the_swing_alone():
 
 def test_a_margin_under_a_tenth_of_vdd_fails_although_bi_crosses():
     t, ph, _, clock = phase_case()
-    bi = sine(t, 0.05, 0.36)        # 0.06 V above VM 0.30: crosses, but with less than 0.07 V
+    bi = sine(t, 0.05, 0.36)        # held 0.015 V above VM 0.30: crosses, with less than 0.07 V
     v = stall.judge_phase(t, ph, bi, clock, VDD, 0.30, 2 * T, T, 12)
-    assert v.margin == pytest.approx(0.06, abs=1e-3)
+    assert v.margin == pytest.approx(0.05 + 0.31 * HELD - 0.30, abs=1e-3)
     assert v.toggles and not v.crosses
 
 

@@ -8,8 +8,14 @@ transient of the whole IP (benches/stall.py) and judges, over a window of whole 
   largest gap between two rising edges of PHk (a phase that skips a period shows a gap of two);
 - the buffer input's levels: bi's highest and lowest level over the window, and per period, the
   weakest peak (the lowest of the periods' highest levels) and the weakest trough (the highest of
-  the periods' lowest levels); its margin to the buffer's switching threshold VM is the smaller
-  of (weakest peak - VM) and (VM - weakest trough), negative where a period did not cross VM;
+  the periods' lowest levels); and the levels that bi holds: in each period the highest level
+  that bi stays at or above for a quarter period without a break (HOLD_FRACTION), and the lowest
+  that it stays at or under as long, the weakest over the periods (held_high, held_low). Its
+  margin to the buffer's switching threshold VM is the smaller of (held_high - VM) and (VM -
+  held_low), negative where a period did not take bi across VM and hold it there: a node that
+  dips past VM after an edge and comes back to VM within the half period (the tap stage
+  overdriven by the DACs' currents, with time to settle at 2 GHz) has a weakest trough far under
+  VM but a held low level at VM;
 - the phase output's swing: its lowest level at most 0.1 VDD and its highest at least 0.9 VDD;
 - VM itself: where the first inverter of kniq_buf has its output equal to its input, from a DC
   sweep (switching_threshold).
@@ -32,6 +38,8 @@ SWING_LOW_FRACTION = 0.1     # a full swing: the lowest level at most this share
 SWING_HIGH_FRACTION = 0.9    # and the highest at least this share of VDD
 MARGIN_FRACTION = 0.1        # the margin that bi must clear on both sides of VM, a share of VDD
 GAP_LIMIT_PERIODS = 1.5      # two rising edges of a toggling phase lie one period apart
+HOLD_FRACTION = 0.25         # the held levels: held without a break for this share of a period
+HOLD_STEP_S = 0.25e-12       # the uniform grid on which the held levels are found
 
 
 def _samples(t, v, name):
@@ -94,12 +102,16 @@ def largest_gap(t, v, level, t_from, t_to, name="signal"):
 @dataclasses.dataclass(frozen=True)
 class Levels:
     """A node's levels over a window: highest and lowest overall, the weakest peak (least of the
-    periods' highest levels) and the weakest trough (greatest of the periods' lowest levels), and
-    the first and second half's highest minus lowest (a node still settling moves between them)."""
+    periods' highest levels) and the weakest trough (greatest of the periods' lowest levels), the
+    held levels (held_high: least over the periods of the highest level held for HOLD_FRACTION
+    of a period; held_low: greatest of the lowest held as long), and the first and second half's
+    highest minus lowest (a node still settling moves between them)."""
     high: float
     low: float
     weakest_peak: float
     weakest_trough: float
+    held_high: float
+    held_low: float
     drift: float
 
 
@@ -121,19 +133,38 @@ def levels(t, v, t_from, period, count, name="node"):
         seg = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
         peaks.append(float(np.max(seg)))
         troughs.append(float(np.min(seg)))
+    # held levels: on a uniform grid, the running min (max) over HOLD_FRACTION of a period, whose
+    # largest (least) value in a period is the highest (lowest) level held that long there
+    width = HOLD_FRACTION * period
+    if t_from - width < t[0] or t_to + width > t[-1]:
+        raise MeasureError(f"{name}: the samples must reach a quarter period beyond the window")
+    n = int(round(width / HOLD_STEP_S))
+    grid = t_from - width + HOLD_STEP_S * np.arange(int(round((t_to - t_from + 2 * width) / HOLD_STEP_S)) + 1)
+    u = np.interp(grid, t, v)
+    windows = np.lib.stride_tricks.sliding_window_view(u, n + 1)
+    run_min, run_max = windows.min(axis=1), windows.max(axis=1)
+    starts = grid[:run_min.size]          # run k covers starts[k] to starts[k] + width
+    held_hi, held_lo = [], []
+    for k in range(count):
+        a, b = t_from + k * period, t_from + (k + 1) * period
+        # runs centred in the period (half a grid step of slack at each end)
+        inside = (starts >= a - width / 2 - HOLD_STEP_S / 2) & (starts < b - width / 2 + HOLD_STEP_S / 2)
+        held_hi.append(float(np.max(run_min[inside])))
+        held_lo.append(float(np.min(run_max[inside])))
     half = count // 2
     first = max(peaks[:half]) - min(troughs[:half])
     second = max(peaks[half:]) - min(troughs[half:])
     return Levels(high=max(peaks), low=min(troughs), weakest_peak=min(peaks), weakest_trough=max(troughs),
-                  drift=second - first)
+                  held_high=min(held_hi), held_low=max(held_lo), drift=second - first)
 
 
 def vm_margin(lv: Levels, vm):
-    """bi's margin (V) to VM: the smaller of weakest peak - VM and VM - weakest trough. Negative
-    where some period did not take bi across VM on that side."""
+    """bi's margin (V) to VM: the smaller of held_high - VM and VM - held_low. Negative where some
+    period did not take bi across VM on that side and hold it there for HOLD_FRACTION of a
+    period."""
     if not math.isfinite(vm):
         raise MeasureError("vm_margin: VM is not finite")
-    return min(lv.weakest_peak - vm, vm - lv.weakest_trough)
+    return min(lv.held_high - vm, vm - lv.held_low)
 
 
 @dataclasses.dataclass(frozen=True)
