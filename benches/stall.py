@@ -436,7 +436,7 @@ def main(argv=None):
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
         folder.mkdir(parents=True, exist_ok=True)
-        parent = folder / "kniq_ana_stall.sp"
+        parent = folder / "kniq_ana_charge.sp"    # bench charge's copy: kniq_ana_charge, VCTRL a port
         parent.write_text(charge.bench_parent((ROOT / "cells" / "kniq_ana.sp").read_text(), "none"))
         runs = []
         for f in freqs:

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import stall as bench  # noqa: E402
 from kniq.measure import MeasureError  # noqa: E402
@@ -316,3 +317,17 @@ def test_deck_drives_every_bit_from_its_own_kit_inverter(tmp_path):
     assert [code(p, 7, "sh") for p in range(4)] == [0, 127, 64, 5]
     assert level("den") == 1 and level("dpre") == 0
     assert sum(level(f"db{k}") << k for k in range(4)) == 2
+
+
+def test_deck_instance_passes_every_port_of_the_copy(tmp_path):
+    """The deck instantiates bench charge's copy kniq_ana_charge: kniq_ana's ports and VCTRL."""
+    from test_ana_instances import ANA, instances, subckt_ports
+    ports = subckt_ports(ANA, "kniq_ana")
+    text = bench.stall_deck(tmp_path / "p.sp", "h.spice", "n.spice", 2, 0.25, 4e9, 0.5,
+                            (256,) * 4, (64,) * 4, 2e-12, 5e-9, "test")
+    found = instances(text, "kniq_ana_charge")
+    assert len(found) == 1
+    nodes = found[0]
+    assert len(nodes) == len(ports) + 1 and nodes[-1] == "vctrl_h"
+    for name in ("EARLY", "EARLY_N", "PRESET", "EN", "DU0_0", "DU3_8", "SH0_0", "SH3_6", "VDD", "VSS"):
+        assert nodes[ports.index(name)].lower() == {"VDD": "vdd_ip", "VSS": "0"}.get(name, name.lower())

@@ -2,41 +2,64 @@
 
 **What failed.** Bench stall (benches/stall.py: the whole analog IP with its R-2R duty and shift
 DACs as shipped, VCTRL held at the band's lock level, every code bit from a kit inverter; one
-transient a code set and frequency, 12 input periods after 5 ns of settling; transistors) at
-tt_0.70V_25C, 4 GHz, on the cells of commit f490cca: at duty 0 with shift 0 no phase rose once in
-the window, and at duty 511 with shift 0 no phase fell once. The buffer's first inverter switches
-at VM = 0.332 V (the bench's DC run of kniq_buf); at (0, 0) every buffer input's weakest peak was
-0.243 V, 0.090 V under VM, and at (511, 0) every weakest trough 0.442 V, 0.110 V over it. The other
-code sets toggled every phase with full swing. Command: `KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
-tt_0.70V_25C 1 --freqs 4` (about 5.5 CPU-minutes a transient, 2377 s for the seven).
+transient a code set and frequency, 12 input periods after 5 ns of settling; transistors), on the
+cells of commit fb65a4e: at duty 0 with shift 0 no phase rose once in the window, and at duty 511
+with shift 0 no phase fell once, at tt_0.70V_25C (4 and 2 GHz) and at ss_0.665V_100C (4 GHz). The
+buffer's first inverter switches at VM = 0.332 V (tt) and 0.318 V (ss) (the bench's DC run of
+kniq_buf); at (0, 0) the highest level that any buffer input held for a quarter period was 0.218
+V (tt, 4 GHz), at (511, 0) the lowest 0.466 V.
 
-| Set (duty, shift) | PH rising edges (input 12) | bi weakest peak / trough (V) | Margin to VM (V) | ok |
-|---|---|---|---|---|
-| (0, 0) | 0 / 0 / 0 / 0 | 0.243 / -0.001 | -0.090 | 0 |
-| (0, 127) | 12 each | 0.518 / 0.024 | +0.186 | 1 |
-| (511, 0) | 0 / 0 / 0 / 0 (PH held high) | 0.700 / 0.442 | -0.110 | 0 |
-| (511, 127) | 12 each | 0.644 / 0.184 | +0.149 | 1 |
-| (256, 64) | 12 each | 0.641 / 0.027 | +0.305 | 1 |
-| trim at 40 % input: DU 461 / 461 / 173 / 173, SH 92 / 90 / 37 / 36 | 12 each | PH0: 0.641 / 0.135 | +0.198 (PH0) | 1 |
-| trim at 60 % input: DU 173 / 173 / 461 / 461, SH 38 / 36 / 93 / 92 | 12 each | PH180: 0.642 / 0.135 | +0.197 (PH180) | 1 |
+Runs: `KNIQ_JOBS=1 tclsh scripts/deck.tcl stall CORNER 1 --freqs F [--sets ...]` with the bench
+of commit cca2e51 (tt at 4 GHz and at 2 GHz, every set; ss at 4 GHz, the corner pairs and the
+middle); 4.5 to 7 CPU-minutes a transient (2377 s for tt's seven at 4 GHz, 2758 s at 2 GHz, 1393 s
+for ss's five). Those runs printed a margin from the periods' extreme levels; the held levels and
+margins below are the same runs' waveforms read again by the measurement of commit ac43ddf
+(model/kniq/stall.py: the levels held a quarter period), no new simulation. Set = (duty, shift) on
+all four phases; the trim sets are where TrimPP ends on bench loop's nominal plant of the corner
+at that input (saturated at 2 GHz: DU 511 / 511 / 32 / 30, SH 96 / 95 / 34 / 33 at 40 %; at 4
+GHz DU 461 / 461 / 173 / 173, SH 92 / 90 / 37 / 36), the link clock at that duty. Held high / low
+and weakest peak / trough of the phase with the least margin; margin asked 0.1 VDD (0.070 V tt,
+0.0665 V ss).
 
-The margin asked is 0.1 VDD (0.070 V); the trim sets are where TrimPP ends on bench loop's nominal
-plant of the corner at that input (not saturated at 4 GHz). The held level gave a line delay
-1.8 ps short of half a period at a 50 % input (2.5 ps at 40 and 60 %).
+| Run | Set | PH rising edges (input 12) | bi held high / low (V) | bi peak / trough (V) | Margin to VM (V) | Phases ok |
+|---|---|---|---|---|---|---|
+| tt 4 GHz | (0, 0) | 0/0/0/0 | 0.218 / 0.001 | 0.243 / -0.001 | -0.115 (PH0) | 0 of 4 |
+| tt 4 GHz | (0, 127) | 12/12/12/12 | 0.368 / 0.092 | 0.518 / 0.025 | +0.036 (PH90) | 0 of 4 |
+| tt 4 GHz | (511, 0) | 0/0/0/0 | 0.698 / 0.466 | 0.700 / 0.442 | -0.134 (PH270) | 0 of 4 |
+| tt 4 GHz | (511, 127) | 12/12/12/12 | 0.511 / 0.303 | 0.644 / 0.184 | +0.030 (PH270) | 0 of 4 |
+| tt 4 GHz | (256, 64) | 12/12/12/12 | 0.545 / 0.057 | 0.641 / 0.027 | +0.213 (PH90) | 4 of 4 |
+| tt 4 GHz | trim, 40 % | 12/12/12/12 | 0.606 / 0.192 | 0.681 / 0.019 | +0.140 (PH270) | 4 of 4 |
+| tt 4 GHz | trim, 60 % | 12/12/12/12 | 0.606 / 0.192 | 0.681 / 0.018 | +0.140 (PH90) | 4 of 4 |
+| tt 2 GHz | (0, 0) | 0/0/0/0 | 0.241 / 0.001 | 0.253 / -0.000 | -0.091 (PH0) | 0 of 4 |
+| tt 2 GHz | (0, 127) | 12/12/12/12 | 0.353 / 0.091 | 0.517 / 0.028 | +0.021 (PH180) | 0 of 4 |
+| tt 2 GHz | (511, 0) | 0/0/0/0 | 0.698 / 0.445 | 0.700 / 0.436 | -0.112 (PH270) | 0 of 4 |
+| tt 2 GHz | (511, 127) | 20/20/21/21 | 0.509 / 0.345 | 0.513 / 0.184 | -0.013 (PH270) | 0 of 4 |
+| tt 2 GHz | (256, 64) | 12/12/12/12 | 0.643 / 0.028 | 0.648 / 0.027 | +0.305 (PH270) | 4 of 4 |
+| tt 2 GHz | trim, 40 % | 12/12/12/12 | 0.599 / 0.209 | 0.656 / 0.185 | +0.123 (PH0) | 4 of 4 |
+| tt 2 GHz | trim, 60 % | 12/12/12/12 | 0.599 / 0.209 | 0.656 / 0.185 | +0.123 (PH180) | 4 of 4 |
+| ss 4 GHz | (0, 0) | 0/0/0/0 | 0.206 / 0.004 | 0.251 / 0.002 | -0.112 (PH0) | 0 of 4 |
+| ss 4 GHz | (0, 127) | 12/12/12/12 | 0.386 / 0.084 | 0.492 / 0.033 | +0.068 (PH0) | 4 of 4 |
+| ss 4 GHz | (511, 0) | 0/0/0/0 | 0.661 / 0.431 | 0.664 / 0.383 | -0.113 (PH270) | 0 of 4 |
+| ss 4 GHz | (511, 127) | 12/12/12/12 | 0.511 / 0.241 | 0.611 / 0.162 | +0.077 (PH180) | 4 of 4 |
+| ss 4 GHz | (256, 64) | 12/12/12/12 | 0.469 / 0.108 | 0.579 / 0.040 | +0.150 (PH90) | 4 of 4 |
+
+The held VCTRL gave a line delay 1.8 ps short of half a period (tt, 4 GHz, 50 %), 2.5 ps at 40
+and 60 %, within 0.01 ps at 2 GHz (0.8 ps at 40 and 60 %), 0.8 ps long at ss.
 
 **Cause.** The review's DC finding, now in transient: at shift 0 the shift DAC's "later" current
 adds to the duty DAC's at the end codes, and the two together outdrive the tap stage's 1-fin
 output (30.2 uA at VDD/2, tt): at duty 0 both sink while bi rises, at duty 511 both source while
 it falls. In DC (tap fully on) bi reached 0.276 V; in transient, with the tap's finite edges, it
-reaches 0.243 V only.
+peaks at 0.243 V and holds 0.218 V.
 
 **Fix.** Not in this change: the trim DACs become current-steering cells whose summed later
 current at the worst code pair is at most 0.6 of the tap stage's drive at VDD/2, every corner;
 bench stall is the transient check of that margin, to be run again at every corner on those
-cells.
+cells. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 127 the DACs pull a
+buffer input back to VM after its edge").
 
 **The bench's start.** With no operating point (uic, as bench loop), the line starts about 2 ns
 after the clock (the bias), and the buffer input's peak at (0, 0) then settles with a time
 constant near 1 ns (the DACs' ladders and gate dividers): with 4 ns of settling the window's
-peaks still fell 16 to 22 mV from its first half to its second; with 5 ns, 6 to 9 mV. The bench
-prints that drift a buffer input (R_biK_drift_v).
+peaks still fell 16 to 22 mV from its first half to its second; with 5 ns, 6 to 9 mV at tt and 15
+to 18 mV at ss. The bench prints that drift a buffer input (R_biK_drift_v).
