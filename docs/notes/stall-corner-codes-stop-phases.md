@@ -4,22 +4,23 @@
 DACs as shipped, VCTRL held at the band's lock level, every code bit from a kit inverter; one
 transient a code set and frequency, 12 input periods after 5 ns of settling; transistors), on the
 cells of commit fb65a4e: at duty 0 with shift 0 no phase rose once in the window, and at duty 511
-with shift 0 no phase fell once, at tt_0.70V_25C (4 and 2 GHz) and at ss_0.665V_100C (4 GHz). The
-buffer's first inverter switches at VM = 0.332 V (tt) and 0.318 V (ss) (the bench's DC run of
-kniq_buf); at (0, 0) the highest level that any buffer input held for a quarter period was 0.218
+with shift 0 no phase fell once, at tt_0.70V_25C (4 and 2 GHz), ss_0.665V_100C and ff_0.735V_0C
+(4 GHz). The buffer's first inverter switches at VM = 0.332 V (tt), 0.318 V (ss) and 0.348 V (ff)
+(the bench's DC run of kniq_buf); at (0, 0) the highest level that any buffer input held for a quarter period was 0.218
 V (tt, 4 GHz), at (511, 0) the lowest 0.466 V.
 
 Runs: `KNIQ_JOBS=1 tclsh scripts/deck.tcl stall CORNER 1 --freqs F [--sets ...]` with the bench
 of commit cca2e51 (tt at 4 GHz and at 2 GHz, every set; ss at 4 GHz, the corner pairs and the
-middle); 4.5 to 7 CPU-minutes a transient (2377 s for tt's seven at 4 GHz, 2758 s at 2 GHz, 1393 s
-for ss's five). Those runs printed a margin from the periods' extreme levels; the held levels and
+middle; ff at 4 GHz, the corner pairs, its run ended before the middle set to free the core);
+4.5 to 7 CPU-minutes a transient (2377 s for tt's seven at 4 GHz, 2758 s at 2 GHz, 1393 s for
+ss's five). Not run: ss and ff at 2 GHz, the trim sets at ss and ff. Those runs printed a margin from the periods' extreme levels; the held levels and
 margins below are the same runs' waveforms read again by the measurement of commit ac43ddf
 (model/kniq/stall.py: the levels held a quarter period), no new simulation. Set = (duty, shift) on
 all four phases; the trim sets are where TrimPP ends on bench loop's nominal plant of the corner
 at that input (saturated at 2 GHz: DU 511 / 511 / 32 / 30, SH 96 / 95 / 34 / 33 at 40 %; at 4
 GHz DU 461 / 461 / 173 / 173, SH 92 / 90 / 37 / 36), the link clock at that duty. Held high / low
 and weakest peak / trough of the phase with the least margin; margin asked 0.1 VDD (0.070 V tt,
-0.0665 V ss).
+0.0665 V ss, 0.0735 V ff).
 
 | Run | Set | PH rising edges (input 12) | bi held high / low (V) | bi peak / trough (V) | Margin to VM (V) | Phases ok |
 |---|---|---|---|---|---|---|
@@ -42,6 +43,10 @@ and weakest peak / trough of the phase with the least margin; margin asked 0.1 V
 | ss 4 GHz | (511, 0) | 0/0/0/0 | 0.661 / 0.431 | 0.664 / 0.383 | -0.113 (PH270) | 0 of 4 |
 | ss 4 GHz | (511, 127) | 12/12/12/12 | 0.511 / 0.241 | 0.611 / 0.162 | +0.077 (PH180) | 4 of 4 |
 | ss 4 GHz | (256, 64) | 12/12/12/12 | 0.469 / 0.108 | 0.579 / 0.040 | +0.150 (PH90) | 4 of 4 |
+| ff 4 GHz | (0, 0) | 0/0/0/0 | 0.200 / 0.001 | 0.207 / -0.001 | -0.148 (PH90) | 0 of 4 |
+| ff 4 GHz | (0, 127) | 12/12/12/12 | 0.354 / 0.106 | 0.526 / 0.023 | +0.006 (PH90) | 0 of 4 |
+| ff 4 GHz | (511, 0) | 0/0/0/0 | 0.733 / 0.524 | 0.735 / 0.517 | -0.176 (PH270) | 0 of 4 |
+| ff 4 GHz | (511, 127) | 24/24/24/24 | 0.530 / 0.391 | 0.706 / 0.222 | -0.043 (PH270) | 0 of 4 |
 
 The held VCTRL gave a line delay 1.8 ps short of half a period (tt, 4 GHz, 50 %), 2.5 ps at 40
 and 60 %, within 0.01 ps at 2 GHz (0.8 ps at 40 and 60 %), 0.8 ps long at ss.
@@ -57,6 +62,24 @@ current at the worst code pair is at most 0.6 of the tap stage's drive at VDD/2,
 bench stall is the transient check of that margin, to be run again at every corner on those
 cells. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 127 the DACs pull a
 buffer input back to VM after its edge").
+
+**Again on the current-steering duty DAC (main's merge 3c003b6; the shift DAC still the R-2R
+cell).** Bench stall of commit ac43ddf on that tree (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
+tt_0.70V_25C 1 --freqs 4 --sets d0_s0,d511_s0,d0_s127,d511_s127,mid`, transistors; margins from
+the held levels as the bench prints them; the middle set's run had not ended when this was
+written):
+
+| Run | Set | PH rising edges (input 12) | bi held high / low (V) | bi peak / trough (V) | Margin to VM (V) | Phases ok |
+|---|---|---|---|---|---|---|
+| tt 4 GHz | (0, 0) | 0/0/0/0 | 0.270 / 0.001 | 0.324 / -0.001 | -0.062 (PH270) | 0 of 4 |
+| tt 4 GHz | (0, 127) | 12/12/12/12 | 0.400 / 0.108 | 0.550 / 0.036 | +0.068 (PH90) | 0 of 4 |
+| tt 4 GHz | (511, 0) | 12/12/12/12 | 0.686 / 0.348 | 0.700 / 0.272 | -0.016 (PH90) | 0 of 4 |
+| tt 4 GHz | (511, 127) | 12/12/12/12 | 0.466 / 0.194 | 0.624 / 0.104 | +0.134 (PH0) | 4 of 4 |
+
+At (0, 0) the phases still stop (held high 0.270 V against VM 0.332 V); at (511, 0) they toggle,
+but bi's low level holds 0.348 V, over VM, and dips under it for less than a quarter period. The
+shift DAC's later current at code 0 is still the R-2R cell's: the redesigned shift DAC is the
+other half of the margin.
 
 **The bench's start.** With no operating point (uic, as bench loop), the line starts about 2 ns
 after the clock (the bias), and the buffer input's peak at (0, 0) then settles with a time

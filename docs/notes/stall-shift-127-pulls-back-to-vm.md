@@ -7,8 +7,9 @@ rising edge and then sags to a held high level of 0.368 V (4 GHz) and 0.353 V (2
 mV over the buffer's VM of 0.332 V; at duty 511 with shift 127 it dips to 0.184 V after its
 falling edge and comes back to 0.303 V (4 GHz), and at 2 GHz, with half periods long enough to
 settle, to 0.345 V, above VM: PH0..PH270 then rose 20 or 21 times in 12 input periods (false
-edges in the low half). At ss_0.665V_100C, 4 GHz, the same sets kept 0.068 and 0.077 V, at the
-0.1 VDD asked. The extreme levels (peaks 0.518 / 0.644 V, troughs 0.025 / 0.184 V at tt, 4 GHz)
+edges in the low half). At ff_0.735V_0C, 4 GHz, (511, 127) gave 24 rising edges a phase in 12 periods (held low level
+0.391 V, VM 0.348 V) and (0, 127) a held high level 6 mV over VM; at ss_0.665V_100C, 4 GHz, the
+same sets kept 0.068 and 0.077 V, at the 0.1 VDD asked. The extreme levels (peaks 0.518 / 0.644 V, troughs 0.025 / 0.184 V at tt, 4 GHz)
 hide this: bench stall's margin is taken from the levels held for a quarter period since commit
 ac43ddf.
 
