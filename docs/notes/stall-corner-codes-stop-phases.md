@@ -66,8 +66,7 @@ buffer input back to VM after its edge").
 **Again on the current-steering duty DAC (main's merge 3c003b6; the shift DAC still the R-2R
 cell).** Bench stall of commit ac43ddf on that tree (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
 tt_0.70V_25C 1 --freqs 4 --sets d0_s0,d511_s0,d0_s127,d511_s127,mid`, transistors; margins from
-the held levels as the bench prints them; the middle set's run had not ended when this was
-written):
+the held levels as the bench prints them; 1658 s of CPU for the five, stall_ok_partial = 0):
 
 | Run | Set | PH rising edges (input 12) | bi held high / low (V) | bi peak / trough (V) | Margin to VM (V) | Phases ok |
 |---|---|---|---|---|---|---|
@@ -75,6 +74,7 @@ written):
 | tt 4 GHz | (0, 127) | 12/12/12/12 | 0.400 / 0.108 | 0.550 / 0.036 | +0.068 (PH90) | 0 of 4 |
 | tt 4 GHz | (511, 0) | 12/12/12/12 | 0.686 / 0.348 | 0.700 / 0.272 | -0.016 (PH90) | 0 of 4 |
 | tt 4 GHz | (511, 127) | 12/12/12/12 | 0.466 / 0.194 | 0.624 / 0.104 | +0.134 (PH0) | 4 of 4 |
+| tt 4 GHz | (256, 64) | 12/12/12/12 | 0.526 / 0.062 | 0.636 / 0.026 | +0.194 (PH0) | 4 of 4 |
 
 At (0, 0) the phases still stop (held high 0.270 V against VM 0.332 V); at (511, 0) they toggle,
 but bi's low level holds 0.348 V, over VM, and dips under it for less than a quarter period. The
