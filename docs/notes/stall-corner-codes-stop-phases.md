@@ -64,7 +64,7 @@ cells. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 12
 buffer input back to VM after its edge").
 
 **Again on the current-steering duty DAC (main's merge 3c003b6; the shift DAC still the R-2R
-cell).** Bench stall of commit ac43ddf on that tree (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
+cell).** Bench stall at commit 851c52a (that merge on this branch) (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
 tt_0.70V_25C 1 --freqs 4 --sets d0_s0,d511_s0,d0_s127,d511_s127,mid`, transistors; margins from
 the held levels as the bench prints them; 1658 s of CPU for the five, stall_ok_partial = 0):
 
