@@ -652,6 +652,84 @@ The latch's noise during regeneration and the detector's own output noise (its f
 0.32 mV rms on each 40 fF, 0.45 mV differential, a calculation) are not in these figures; noise
 moves single decisions, which the logic's integrators average, and no chop removes it.
 
+### Buffer inputs that stop: bench stall (the IP's trim DACs at their corner codes)
+
+Bench stall (benches/stall.py, benches/sweeps.toml, `tclsh scripts/deck.tcl stall CORNER 1
+[--freqs F] [--sets ...]`; transistors, schematic with estimated wire loads; measurement code in
+model/kniq/stall.py): the whole kniq_ana as shipped, VCTRL held at the corner's lock level in its
+band (4 GHz: bench loop's; 2 GHz: the band and level where the committed line table gives half a
+period), PRESET low, EN high, every code bit from its own kit inverter, 8 fF a phase; one
+transient a code set on all four phases (duty, shift) and frequency, 5 ns of settling, then 12
+periods. It counts each phase's rising edges against the input's and takes each buffer input's
+margin to kniq_buf's switching threshold VM (0.332 / 0.318 / 0.348 V at tt / ss / ff, a DC run in
+the same bench) from the levels it holds for a quarter period; the margin asked is 0.1 VDD. Runs on
+the IP's DACs (the cells of commit fb65a4e; design notes "Trim DACs: duty 0 or 511 with shift 0
+stops every phase (bench stall, in transient)" and "Trim DACs: at shift 127 the DACs pull a buffer
+input back to VM after its edge"; margins in V, the least of the four phases):
+
+| Corner, input | (0, 0) | (511, 0) | (0, 127) | (511, 127) | (256, 64) | the trim's codes at 40 / 60 % |
+|---|---|---|---|---|---|---|
+| tt, 4 GHz | no rising edge, -0.115 | no falling edge, -0.134 | +0.036 | +0.030 | +0.213 | +0.140 / +0.140 |
+| tt, 2 GHz | stopped, -0.091 | stopped, -0.112 | +0.021 | 20 to 21 rising edges in 12 periods, -0.013 | +0.305 | +0.123 / +0.123 (the trim saturated) |
+| ss, 4 GHz | stopped, -0.112 | stopped, -0.113 | +0.068 | +0.077 | +0.150 | not run |
+| ff, 4 GHz | stopped, -0.148 | stopped, -0.176 | +0.006 | 24 rising edges in 12 periods, -0.043 | not run | not run |
+
+So the IP's trim DACs stop every phase at duty 0 or 511 with shift 0 at every corner run, and at
+(511, 127) both DACs' earlier currents pull the input back over VM after its edge (false edges).
+Not run: ss and ff at 2 GHz, the trim's codes at ss and ff, ff's middle set (signoff/pending,
+stall-dac-margin, stall-earlier-currents, stall-corners). A transient costs 4.5 to 7 CPU-minutes.
+
+### Trim DACs as current-steering cells (designed, not in the IP)
+
+Both trim DACs were redesigned as the specification describes them, current-steering DACs at the
+buffer inputs, and kept out of the IP: they keep the stall margin but their range is too short
+for the trim. They stand as docs/attempts/trim-dacs-current-steering.patch (applies to commit
+0126722), with their design notes (ddac-*, sdac-cs-* and "Bench act: the shift DAC's DC
+staircase loses its time step at G edges").
+
+- kniq_ddac (40 transistors, no resistor): a feed on VBNCP into the cell's own pmos diode; eight
+  binary-weighted pmos_lvt units (2 to 256 fins, l=100n) and a half unit, each steered by its bit
+  to one of two diodes; sign-magnitude (D8 dumps the idle side), a mirrored source and a mirrored
+  sink on the input, no current through it at the middle code; Cbi 1.5 fF kept.
+- kniq_sdac (88 transistors, no resistor): four local mirrors (a 2-fin feed on VBNCP or VBPCP each
+  into the cell's own diode, separate ones for the earlier and the later currents), a sink and a
+  source array of binary lvt elements (2 fins an LSB) switched at their gates, each array's bus
+  reaching the input through a transmission gate selected by D6 xor G, the bus switched away on a
+  static dump.
+- Both take VBNCP and VBPCP as ports (kniq_ana wires them); the codes' meaning does not change.
+
+Bench act (transistors, no mismatch in the transients; `--part all --dacs duty` on the duty DAC of
+commit d427055, `--part nominal --dacs shift` on the shift DAC of commit 175868b with the ladder
+duty DAC on the input; the mismatch part at 5 seeds a corner):
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| duty DAC: high time at 511 / 0 | +20.9 / -25.7 ps | +39.5 / -43.9 ps | +14.7 / -18.8 ps |
+| duty DAC: LSB, one-code step ratio | 0.091 ps, 3.32 | 0.163 ps, 5.28 | 0.066 ps, 4.02 |
+| duty DAC: largest current over the tap stage's drive, nominal / worst seed | 0.250 / 0.306 | 0.323 / 0.375 | 0.239 / 0.296 |
+| duty DAC: monotonic seeds under mismatch, worst step | 0 of 5, -5.74 LSB | 1 of 5, -4.23 LSB | 0 of 5, -6.37 LSB |
+| duty DAC: static current from VDD at codes 0 / 256 / 511 | 15.5 / 15.7 / 30.4 uA | 12.4 / 12.7 / 24.7 uA | 21.4 / 21.8 / 42.2 uA |
+| shift DAC: shift at 127 / 0 | +14.27 / -10.11 ps | +17.15 / -8.73 ps | +10.46 / -8.84 ps |
+| shift DAC: one-code steps (ratio) | 0.137 to 0.330 ps (2.41) | 0.102 to 0.461 ps (4.54) | 0.026 to 0.221 ps (8.59) |
+| shift DAC: later sink / source at code 0 over the tap's drive | 0.130 / 0.197 | 0.157 / 0.233 | 0.123 / 0.184 |
+| shift DAC: monotonic seeds under mismatch (completed seeds) | 0 of 2 | 0 of 2 | 0 of 5 |
+
+What keeps them out of the IP (model runs on their tables, no transistors): with both cells'
+tables in the parameter files, bench model's cold start on the nominal plant a phase at 2 GHz
+(kniq.coldstart on the committed parameters) ends done in 2.684 us at tt but parks (cal_fail) at
+ss and ff, which breaks the cold-start row; scripts/trim_time.py over 200 plants settles 25 / 31
+at tt, 54 / 59 at ss and none at ff (the two chops), most of the rest saturating; with the duty DAC
+alone, the logic bench has 13 failures beyond its listed misses (40 and 60 % input at 4 GHz and 45
+and 55 % at 2 GHz saturate at tt and ff). The cause is the range within the stall margin: an
+edge's crossing time at the input is about t0 / (1 +- r), r the DAC's current over the tap stage's
+drive, and t0 = C VDD / (2 I_tap) spreads about 3.4 times from ff to ss, while a current from
+kniq_bias's reference rises 1.76 times from ss to ff against the tap stage's 2.26: with the later
+currents held to 0.6 of the drive at the worst corner, ff is left some +-15 ps of duty and +-10 ps
+of shift (design notes "Duty DAC as a current-steering cell: range short within the stall margin"
+and "Shift DAC: the stall budget leaves about 9 ps of later shift"). The IP keeps the ladder DACs
+of the section above, with the stall that bench stall shows (signoff/pending, dac-range-short,
+stall-dac-margin).
+
 ### Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): out of the IP since commit 362a710
 
 History. This section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and kniq_qdac,

@@ -57,14 +57,16 @@ output (30.2 uA at VDD/2, tt): at duty 0 both sink while bi rises, at duty 511 b
 it falls. In DC (tap fully on) bi reached 0.276 V; in transient, with the tap's finite edges, it
 peaks at 0.243 V and holds 0.218 V.
 
-**Fix.** Not in this change: the trim DACs become current-steering cells whose summed later
-current at the worst code pair is at most 0.6 of the tap stage's drive at VDD/2, every corner;
-bench stall is the transient check of that margin, to be run again at every corner on those
-cells. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 127 the DACs pull a
+**Fix.** Not made: current-steering trim DACs whose summed later current at the worst code pair
+is at most 0.6 of the tap stage's drive at VDD/2, every corner, were designed and keep that margin,
+but their range is too short for the trim (datasheet, section "Trim DACs as current-steering
+cells"), so the IP keeps the DACs of this note; bench stall is the transient check of the margin,
+to be run again at every corner on the cells that replace them. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 127 the DACs pull a
 buffer input back to VM after its edge").
 
-**Again on the current-steering duty DAC (main's merge 3c003b6; the shift DAC still the R-2R
-cell).** Bench stall at commit 851c52a (that merge on this branch) (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
+**Again on the current-steering duty DAC (the cell under study, not in the IP:
+docs/attempts/trim-dacs-current-steering.patch; the shift DAC still the R-2R cell).** Bench stall
+at commit 851c52a, a tree with that duty DAC (`KNIQ_JOBS=1 tclsh scripts/deck.tcl stall
 tt_0.70V_25C 1 --freqs 4 --sets d0_s0,d511_s0,d0_s127,d511_s127,mid`, transistors; margins from
 the held levels as the bench prints them; 1658 s of CPU for the five, stall_ok_partial = 0):
 
