@@ -98,6 +98,14 @@ What changed since the CI run of 6d1f302 (83 minutes):
 - Bench duty left CI for benches/sweeps.toml (duty-ci): its 240 core-minutes beside the longer
   flow would take CI past 120 minutes. Its row and bench quad's give the runs of the earlier
   three-loop trim; neither was rerun on the four-loop trim.
+- Bench stall (benches/sweeps.toml; not in CI): the whole IP at a held VCTRL with every buffer
+  input's DACs at their corner codes and the trim's codes at 40 and 60 % input. The IP's trim DACs
+  stop every phase at duty 0 or 511 with shift 0 (tt, ss, ff at 4 GHz; tt at 2 GHz), and at
+  (511, 127) give false edges (signoff/pending, stall-dac-margin, stall-earlier-currents).
+- Both trim DACs were redesigned as current-steering cells (no resistor, the stall margin kept)
+  and kept out of the IP: their range is too short for the trim, and on their tables the nominal
+  cold start parks at ss and ff (docs/attempts/trim-dacs-current-steering.patch; datasheet,
+  "Trim DACs as current-steering cells"; signoff/pending, dac-current-steering).
 - Bench loop runs the logic that ships: kniq_ctrl in d_cosim drives EN, PRESET, the band, the
   pump code, SEL and every trim code, DET0..DET3 go back into it, and the trim starts at the codes
   where TrimPP settles on the corner's nominal plant (datasheet, "Bench loop through kniq_ctrl").
@@ -266,9 +274,9 @@ bench prints does not depend on it. `NUM_CORES` sets the flow's threads (default
 | Folder | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; the parents `kniq_line.sp`, `kniq_ana.sp` |
-| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `ppbench.py` under quad and duty, `det_pp.py` for the per-phase detector and `act.py` for the trim actuators, `charge.py` for the loop's charge curve at a held VCTRL); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge) |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that write, run and measure them (`line.py`, `loop.py`, `model.py`, `djit.py`, `quad.py`, `duty.py`, `logic.py`, `flow.py`, `noise/`; `ppbench.py` under quad and duty, `det_pp.py` for the per-phase detector and `act.py` for the trim actuators, `charge.py` for the loop's charge curve at a held VCTRL, `stall.py` for the buffer inputs at the trim DACs' corner codes); `sweeps.toml`, for benches not in CI (quad, duty, det_pp, act, charge, stall) |
 | `rtl/` | the logic in SystemVerilog (`kniq_ctrl` and its blocks: `kniq_seq`, `kniq_bandsearch`, `kniq_lockdet`, `kniq_trim`, `kniq_regs`; `kniq_pkg.sv` with every constant, the generated pump-current table; `kniq_ctrl.f`, the one source list); the d_cosim wrapper |
-| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`, `stepmodel.py`; `phaseplant.py`, the plant a phase of the logic bench and the cold start, `coldstart.py`; `trimplant.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act), and the benches' run pool (`pool.py`) |
+| `model/kniq/` | the phase-domain model (`dll.py`, `plant.py`, `params.py`, `stepmodel.py`; `phaseplant.py`, the plant a phase of the logic bench and the cold start, `coldstart.py`; `trimplant.py`), the Python mirror of the logic (`logic.py`), the random-jitter estimate (`noise.py`), the benches' measurement code (`flowreport.py` for the flow's reports, `actuator.py` for bench act, `stall.py` for bench stall), and the benches' run pool (`pool.py`) |
 | `scripts/` | Tcl scripts that write corner decks, build the RTL and run the logic through the OpenROAD flow (`flow.tcl`, `flow_timing.tcl`, the constraints `kniq_ctrl.sdc`); generators of the parameter files, the pump-current table and the plots (the layout's from KLayout, `layout_plot.py`); `ci_times.py`, the table of where a sign-off run's time went |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | tests of the measurement code, the model and the logic (`make test`); `tests/logic/` the cocotb bench; `tests/cases/` parameter files the project writes; `tests/faults/` the planted faults |
