@@ -32,7 +32,7 @@ from typing import Sequence
 
 import numpy as np
 
-from kniq.measure import MeasureError, edges
+from kniq.measure import MeasureError, _checked, edges
 
 SWING_LOW_FRACTION = 0.1     # a full swing: the lowest level at most this share of VDD
 SWING_HIGH_FRACTION = 0.9    # and the highest at least this share of VDD
@@ -43,15 +43,9 @@ HOLD_STEP_S = 0.25e-12       # the uniform grid on which the held levels are fou
 
 
 def _samples(t, v, name):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise MeasureError(f"{name}: time and values must be 1-D arrays of one length, 2 or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError(f"{name}: a sample is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{name}: time does not increase")
-    return t, v
+    """(t, v) as checked float arrays (kniq.measure's check: 1-D, one length, two or more finite
+    samples, t strictly rising)."""
+    return _checked(t, v, name)
 
 
 def _window(t, t_from, t_to, name):
