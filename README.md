@@ -60,44 +60,24 @@ are in `docs/datasheet.md`.
 
 ## Results
 
-Figures of the run `bash .ci/run` on a clean clone of commit 6f6c379 beside a copy of the shared
-folder (HOME an empty folder, CI=true): make test passed (669 tests passed, 30 listed misses as
+Figures of the run `bash .ci/run` on a clean clone of commit 03270a8 beside a copy of the shared
+folder (HOME an empty folder, CI=true): make test passed (708 tests passed, 30 listed misses as
 strict xfails), and `signoff run signoff/kniq.toml` ended SIGNOFF OPEN, every failing item on
-the pending list (spec: 23 of 25 items passed, 2878 s; faults: 4 of 4 caught, 1629 s; 4668 s, 78 minutes, from the start
+the pending list (spec: 23 of 25 items passed, 2758 s; faults: 4 of 4 caught, 1714 s; 4617 s, 77 minutes, from the start
 of .ci/run to its end, on 8 cores). The figures are read from each bench's log in
-build/signoff/kniq/spec. Benches quad and duty are not in that run (benches/sweeps.toml): their rows
-give the runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
+build/signoff/kniq/spec. Benches quad, duty and stall are not in that run (benches/sweeps.toml):
+their rows give the runs named in them. "T" is from transistors (ngspice, ASAP7 BSIM-CMG, schematics with
 estimated wire loads), "M" from the phase-domain model with its parameters from transistor block
 runs of the same bench at the same corner, "E" an estimate (model with transistor sensitivities
 and `.noise`), "STA" from the flow's static timing of the routed logic with the kit's Liberty.
 
-What changed since the CI run of 6d1f302 (83 minutes):
-- The logic runs the per-phase trim (rtl/kniq_trim.sv, mirrored cycle by cycle by TrimPP in
-  model/kniq/logic.py): a duty loop a phase and four spacing loops (slice 3's XOR read too, the
-  ring's closure error spread over the four spacings), each loop frozen at the rounded mean of its
-  two chop searches; the slot's wait by RATE (3, 3, 4, 4 CKL cycles), a count of two cycles, one
-  calm decision; the shift codes in two register stages. kniq_ctrl drives DU0..DU3, SH0..SH3 and
-  SEL from it (det_i[3:0], du_o, sh_o); park and reset put the codes at their middles; EN is high
-  from reset (CKL comes through the biased line). Registers: a 6-bit address, bypass and read-back
-  of every duty code (two bytes, committed at the high byte) and shift code, TRIM_STATUS, DET and
-  SEL read-back, read data one cycle after the address (datasheet, register map).
-- Out of the tree with the pair-mode trim: kniq_integ and its images, kniq_dac, kniq_qdac,
-  kniq_qdet, benches dac, det and cosim_integ, benches/trimbench.py (benches/ from 10.9k to 9.3k
-  lines). One RTL source list, rtl/kniq_ctrl.f, for scripts/rtl.tcl, benches/logic.py and
-  scripts/flow.tcl.
-- The model's plant a phase (model/kniq/phaseplant.py: the loop of AnalogPlant, the phases' high
-  times and edges, the DACs' measured moves, four slices with their trips, gains and settling) for
-  the logic bench and bench model's cold start, which also prints the p90 and the slowest of 200
-  fixed-seed plants (model/kniq/coldstart.py).
-- Model agreement met: the step comparison takes the line's measured flight share (REF moves with
-  VCTRL too, through the shaping cell and cell 0) in place of the bias path's lag, measured in the
-  same run by a new block deck (design note "Bench loop: the model's step response against the
-  transistors", attempt 7).
-- Bench flow: ADDER_MAP_FILE empty (the kit's adder cells stopped the hold repair, ODB-1200, and
-  were slower), 4 threads by default, a 100-minute limit; the logic is 8839 cells (3452 before).
-- Bench duty left CI for benches/sweeps.toml (duty-ci): its 240 core-minutes beside the longer
-  flow would take CI past 120 minutes. Its row and bench quad's give the runs of the earlier
-  three-loop trim; neither was rerun on the four-loop trim.
+What changed since the CI run of 6f6c379 (78 minutes):
+- Bench loop runs the logic that ships: kniq_ctrl in d_cosim drives EN, PRESET, the band, the
+  pump code, SEL and every trim code, DET0..DET3 go back into it, and the trim starts at the codes
+  where TrimPP settles on the corner's nominal plant (datasheet, "Bench loop through kniq_ctrl").
+  kniq_trim refuses a trim wait of 0 cycles at any RATE at elaboration. Not landed, kept as
+  docs/attempts/trim-shift-third-stage.patch: a third register stage of the shift codes (no
+  routed flow run).
 - Bench stall (benches/sweeps.toml; not in CI): the whole IP at a held VCTRL with every buffer
   input's DACs at their corner codes and the trim's codes at 40 and 60 % input. The IP's trim DACs
   stop every phase at duty 0 or 511 with shift 0 (tt, ss, ff at 4 GHz; tt at 2 GHz), and at
@@ -106,12 +86,8 @@ What changed since the CI run of 6d1f302 (83 minutes):
   and kept out of the IP: their range is too short for the trim, and on their tables the nominal
   cold start parks at ss and ff (docs/attempts/trim-dacs-current-steering.patch; datasheet,
   "Trim DACs as current-steering cells"; signoff/pending, dac-current-steering).
-- Bench loop runs the logic that ships: kniq_ctrl in d_cosim drives EN, PRESET, the band, the
-  pump code, SEL and every trim code, DET0..DET3 go back into it, and the trim starts at the codes
-  where TrimPP settles on the corner's nominal plant (datasheet, "Bench loop through kniq_ctrl").
-  kniq_trim refuses a trim wait of 0 cycles at any RATE at elaboration. Not landed, kept as
-  docs/attempts/trim-shift-third-stage.patch: a third register stage of the shift codes (no
-  routed flow run).
+- The changes before that run (the per-phase trim in kniq_trim, the plant a phase, model
+  agreement met, the pair-mode trim out of the tree) are in the datasheet and the design notes.
 
 | Row of the specification (figure) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
@@ -126,11 +102,11 @@ What changed since the CI run of 6d1f302 (83 minutes):
 | deterministic_jitter (djit.dj_pp_ps) | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
 | random_jitter (model.rj_rms_ps) | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
 | cold_start (model.cold_start_us, 2 GHz) | <= 3 us | 2.084 us (p90 of 200 plants 2.624, slowest done 2.920, 199 done) | 1.908 us (2.448, 3.020, 198 done) | 1.908 us (2.676, 3.080, 197 done) | M | met (the spread: pending cold-start-spread) |
-| power (loop.power_mw) | <= 4 mW | 1.23 mW (ss 0.98, ff 1.69 mW, reported) | | | T | met |
-| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 1.88 ps | 0.29 ps | 2.13 ps | T | met |
-| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.011 ps | 0.030 ps | 0.020 ps | T | met |
-| static_phase_error (reported) | | -1.87 ps | +0.28 ps | -2.11 ps | T | reported |
-| model_agreement (loop.model_error_pct) | <= 20 % | 9.34 % (model kick 0.50 ps, transistors 0.41 ps) | 6.45 % (0.21 / 0.15 ps) | 4.06 % (0.85 / 0.84 ps) | M against T | met |
+| power (loop.power_mw) | <= 4 mW | 1.22 mW (ss 0.97, ff 1.69 mW, reported) | | | T | met |
+| lock_typical_error / lock_error (loop.lock_error_ps) | <= 10 ps | 2.21 ps | 0.39 ps | 2.83 ps | T | met |
+| lock_typical_wander / lock_wander (loop.lock_wander_ps) | <= 2 ps | 0.036 ps | 0.130 ps | 0.028 ps | T | met |
+| static_phase_error (reported) | | -2.19 ps | +0.34 ps | -2.82 ps | T | reported |
+| model_agreement (loop.model_error_pct) | <= 20 % | 5.80 % (model kick 0.38 ps, transistors 0.30 ps) | 10.38 % (0.16 / 0.14 ps) | 17.06 % (0.63 / 0.56 ps) | M against T | met |
 | logic_bench (logic.failures) | 0 | 0 (of 462 checks; 13 listed misses) | | | RTL around M | met |
 | logic_reset (logic.reset_unknown_outputs) | 0 | 0 | | | RTL (Icarus) | met |
 | flow_route (flow.route_violations) | 0 | 0 (bench flow, once) | | | STA run's router | met |
@@ -140,17 +116,18 @@ What changed since the CI run of 6d1f302 (83 minutes):
 | flow_setup_fast / flow_hold_fast (flow.*_slack_fast_ns) | >= 0 | 829.80 / 30.15 ps (kit FF Liberty, 0.77 V, 0 C) | | | STA | met |
 
 Reported beside the rows (same run unless named):
-- Output spacings at the loop's own lock (bench loop's tap_skew_ps, T: 4 GHz, every trim code at
-  its middle, 50 % input, no mismatch; PH0 -> PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0
-  less 62.5 ps): -0.97 / +0.97 / -0.97 / +0.97 ps at tt, +0.06 / -0.06 / +0.06 / -0.06 ps at ss,
-  -1.02 / +1.02 / -1.02 / +1.02 ps at ff: half the line's static error, PH180 being PH0's
-  complement (signoff/pending, loop-tap-skew).
-- Duties at the buffers' outputs at the loop's own lock (bench loop, T, codes at their middles, 50 %
-  input; PH0 / PH90 / PH180 / PH270): 46.1 / 46.2 / 46.1 / 46.2 % at tt, 45.7 % at ss, 46.4 % at ff:
-  the trim in the deck starts at the nominal plant's codes and moves a few codes in the run's 60
-  CKL cycles (datasheet, "Bench loop through kniq_ctrl").
-- Loop starts (bench loop, T): -17.6 ps at tt (band 2), -4.9 ps at ss (band 1), -21.7 ps at ff
-  (band 4): the figure asks 20 ps or more (signoff/pending, loop-start-20ps).
+- Output spacings at the loop's own lock (bench loop's tap_skew_ps, T: 4 GHz, 50 % input, no
+  mismatch, the trim codes where the logic left them, near the nominal plant's start codes; PH0 ->
+  PH90 / PH90 -> PH180 / PH180 -> PH270 / PH270 -> PH0 less 62.5 ps): -1.83 / +1.84 / -1.83 /
+  +1.83 ps at tt, +0.09 / -0.08 / +0.11 / -0.11 ps at ss, -2.11 / +1.78 / -1.89 / +2.21 ps at ff:
+  they alternate with the line's static error, PH180 being PH0's complement, and the run's 60 CKL
+  cycles do not reach the spacing loops' settled codes (signoff/pending, loop-tap-skew).
+- Duties at the buffers' outputs at the loop's own lock (bench loop, T, 50 % input; PH0 / PH90 /
+  PH180 / PH270): 47.7 / 47.5 / 47.7 / 47.5 % at tt, 47.9 % at ss, 47.5 / 47.4 / 47.5 / 47.3 % at
+  ff: the trim in the deck starts at the nominal plant's codes (which put 50 % on the plant) and
+  moves 2 to 4 codes in the run (datasheet, "Bench loop through kniq_ctrl").
+- Loop starts (bench loop, T): -17.65 ps at tt (band 2), -4.81 ps at ss (band 1), -43.53 ps at ff
+  (band 4): the figure asks 20 ps or more, met at ff only (signoff/pending, loop-start-20ps).
 - The logic bench's cold starts (RTL around the model's plant a phase, tt): 2.084 / 1.421 / 0.978
   us at 2 / 3 / 4 GHz; at 4 GHz and 40 to 60 % input 0.978 to 1.050 us; the 13 listed misses are
   in signoff/pending (startup-duty-range, trim-table-settling, trim-count-settling,
@@ -171,53 +148,48 @@ What CI runs: make test (about three minutes), then `signoff run signoff/kniq.to
 phase runs every bench that a row reads (line at 6 points, model, djit and loop at 3 corners each,
 logic and flow once; eight at a time, in the order of the locked rows) and whose faults' phase reruns
 the row of each [[fault]] at every corner on a patched copy, the four faults side by side. The table
-of the CI run of 6f6c379 (generated by `python3 scripts/ci_times.py build/signoff/kniq`, which
+of the CI run of 03270a8 (generated by `python3 scripts/ci_times.py build/signoff/kniq`, which
 .ci/run prints: wall minutes from each run's own files, CPU minutes from the `bench_cpu_s` line that
 every command bench prints as it ends):
 
 | phase | bench | corner | wall min | CPU min |
 |---|---|---|---|---|
-| spec | djit | ff_0.735V_0C | 15.2 | 11.3 |
-| spec | djit | ss_0.665V_100C | 14.8 | 10.6 |
-| spec | djit | tt_0.70V_25C | 14.6 | 11.5 |
-| spec | flow | tt_0.70V_25C | 30.2 | 55.7 |
-| spec | line | ff_0.735V_0C_temp_0 | 5.3 | 4.4 |
-| spec | line | ff_0.735V_0C_temp_100 | 3.4 | 2.8 |
-| spec | line | ss_0.665V_100C_temp_0 | 5.0 | 3.9 |
-| spec | line | ss_0.665V_100C_temp_100 | 4.6 | 3.7 |
-| spec | line | tt_0.70V_25C_temp_0 | 3.9 | 2.9 |
-| spec | line | tt_0.70V_25C_temp_100 | 3.6 | 2.9 |
-| spec | logic | tt_0.70V_25C | 2.4 | 4.3 |
-| spec | loop | ff_0.735V_0C | 47.9 | 41.7 |
-| spec | loop | ss_0.665V_100C | 38.8 | 32.7 |
-| spec | loop | tt_0.70V_25C | 40.1 | 34.1 |
-| spec | model | ff_0.735V_0C | 15.7 | 14.1 |
-| spec | model | ss_0.665V_100C | 15.2 | 13.8 |
-| spec | model | tt_0.70V_25C | 18.4 | 15.1 |
-| fault bandsearch_compare_inverted | (whole rerun) |  | 2.0 |  |
-| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 2.0 | 3.8 |
-| fault flow_derate_left_out | (whole rerun) |  | 27.1 |  |
-| fault flow_derate_left_out | flow | tt_0.70V_25C | 27.1 | 73.6 |
-| fault lcap_short_length | (whole rerun) |  | 16.9 |  |
-| fault lcap_short_length | model | ff_0.735V_0C | 8.2 | 14.5 |
-| fault lcap_short_length | model | ss_0.665V_100C | 8.6 | 16.1 |
-| fault lcap_short_length | model | tt_0.70V_25C | 8.8 | 16.8 |
-| fault vbp_filter_to_vss | (whole rerun) |  | 22.0 |  |
-| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 10.9 | 11.8 |
-| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 11.1 | 11.2 |
-| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 11.4 | 11.6 |
+| spec | djit | ff_0.735V_0C | 13.1 | 11.6 |
+| spec | djit | ss_0.665V_100C | 11.5 | 10.5 |
+| spec | djit | tt_0.70V_25C | 12.4 | 11.0 |
+| spec | flow | tt_0.70V_25C | 28.4 | 57.6 |
+| spec | line | ff_0.735V_0C_temp_0 | 5.0 | 3.8 |
+| spec | line | ff_0.735V_0C_temp_100 | 3.1 | 2.3 |
+| spec | line | ss_0.665V_100C_temp_0 | 4.9 | 3.8 |
+| spec | line | ss_0.665V_100C_temp_100 | 3.9 | 3.1 |
+| spec | line | tt_0.70V_25C_temp_0 | 3.8 | 2.9 |
+| spec | line | tt_0.70V_25C_temp_100 | 3.7 | 3.0 |
+| spec | logic | tt_0.70V_25C | 1.4 | 3.2 |
+| spec | loop | ff_0.735V_0C | 46.0 | 42.9 |
+| spec | loop | ss_0.665V_100C | 38.5 | 34.7 |
+| spec | loop | tt_0.70V_25C | 38.3 | 34.8 |
+| spec | model | ff_0.735V_0C | 14.2 | 12.3 |
+| spec | model | ss_0.665V_100C | 14.9 | 12.9 |
+| spec | model | tt_0.70V_25C | 15.5 | 15.0 |
+| fault bandsearch_compare_inverted | (whole rerun) |  | 2.8 |  |
+| fault bandsearch_compare_inverted | logic | tt_0.70V_25C | 2.8 | 3.9 |
+| fault flow_derate_left_out | (whole rerun) |  | 28.5 |  |
+| fault flow_derate_left_out | flow | tt_0.70V_25C | 28.5 | 77.4 |
+| fault lcap_short_length | (whole rerun) |  | 16.7 |  |
+| fault lcap_short_length | model | ff_0.735V_0C | 8.4 | 14.5 |
+| fault lcap_short_length | model | ss_0.665V_100C | 9.5 | 16.1 |
+| fault lcap_short_length | model | tt_0.70V_25C | 8.3 | 16.2 |
+| fault vbp_filter_to_vss | (whole rerun) |  | 22.2 |  |
+| fault vbp_filter_to_vss | djit | ff_0.735V_0C | 11.5 | 12.5 |
+| fault vbp_filter_to_vss | djit | ss_0.665V_100C | 10.7 | 11.3 |
+| fault vbp_filter_to_vss | djit | tt_0.70V_25C | 11.3 | 11.4 |
 
-78 minutes (spec 2878 s, faults 1629 s), against 83 in the CI run of 6d1f302 (spec 3507 s, faults
-1360 s), on the same kind of machine. What moved:
-- Bench duty left CI (some 240 CPU minutes; duty-ci), so the spec phase ends with bench loop at ff
-  (47.9 minutes of wall), no longer with bench duty.
-- Bench flow on the per-phase logic (8839 cells against 3452) takes 30.2 minutes of wall at 4 threads
-  in the spec phase (55.7 CPU minutes) and 27.1 in the faults' phase (73.6), where its rerun of the
-  planted derate fault now ends the phase.
-- Bench model's 200 cold-start plants and its flight-share deck add some 4 to 5 CPU minutes a
-  corner.
-The 60 minutes asked of this build are missed by 18, the specification's aim of 30 by 48: signoff/
-pending keeps this as bench-cpu-over-budget.
+77 minutes (spec 2758 s, faults 1714 s), against 78 in the CI run of 6f6c379 (spec 2878 s,
+faults 1629 s), on the same kind of machine. The spec phase still ends with bench loop at ff (46.0
+minutes of wall; the logic in d_cosim now drives every trim code, at about the same CPU as the
+held codes), the faults' phase with the derate fault's rerun of bench flow (28.5 minutes). The 60
+minutes asked of this build are missed by 17, the specification's aim of 30 by 47: signoff/pending
+keeps this as bench-cpu-over-budget.
 
 ## Sign-off
 

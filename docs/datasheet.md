@@ -1297,8 +1297,11 @@ first steps of one code), and the sequencer, the lock detector and the trim act 
 run. Runs: `signoff sim signoff/kniq.toml loop --corner C`, one corner a run, on commit fb65a4e
 (transistors; not CI). Their benches stopped at the logic record's EN check, which still asked EN
 to rise after the reset's release while EN is high from reset (fixed in commit e6cd941); the
-figures below are that fixed measurement applied to each run's own records. model_error_pct was
-not computed in these runs; the CI run gives it with the rest (README).
+figures below are that fixed measurement applied to each run's own records. The clean-clone CI
+run of commit 03270a8 (`signoff run`, transistors) gave the same figures to the digits shown, and
+model_error_pct 5.80 / 10.38 / 17.06 % at tt / ss / ff (model kick 0.38 / 0.16 / 0.63 ps against
+the transistors' 0.30 / 0.14 / 0.56 ps), met; with the codes held at their middles it had been
+9.34 / 6.45 / 4.06 %.
 
 | Corner | Band | Start codes DU0..DU3 / SH0..SH3 | Codes at the end | Trim code changes | Start | Lock error | Wander | Static error | Spacings | Duties | Power |
 |---|---|---|---|---|---|---|---|---|---|---|---|
