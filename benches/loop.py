@@ -226,9 +226,8 @@ IMAGE_NAME = "kniq_ctrl_loop.vvp"      # in the run folder, reached by this lowe
 # sign-magnitude codes) and SEL belong to the earlier correction DACs, which the IP no longer has:
 # its SEL and the per-phase codes are held from kit cells. "per_phase": the wrapper of the
 # per-phase trim (DU0..DU3, SH0..SH3 and SEL from the logic).
-# On the per-phase wrapper the deck does not run yet: its shift codes leave the wrapper unknown
-# after reset (design note "Bench loop: building the logic's image in the sign-off command's run
-# folder").
+# rtl/ has the per-phase wrapper only: the "pairs" entry serves a wrapper of the earlier pair-mode
+# form, which no source of the tree has any more; only tests/test_loop_logic.py still builds it.
 STATUS_BITS = ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset", "sel1", "sel0",
                "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
 WRAPPERS = {
