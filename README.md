@@ -138,8 +138,9 @@ Reported beside the rows (same run unless named):
 - The figures of every block, the correction's range and LSB, and the register map are in
   `docs/datasheet.md`. `docs/plots/lock_transient_tt.png` is this run's bench loop at tt
   (scripts/plots.py's lock_transient on its loop_trace.txt); the tuning curves and the noise by
-  source (`docs/plots/tuning_curves_tt.png`, `docs/plots/phase_noise_tt.png`) come from runs of
-  an earlier commit, named in the datasheet, and were not made again.
+  source (`docs/plots/tuning_curves_tt.png`, `docs/plots/phase_noise_tt.png`) come from benches
+  line and noise at tt on commit 8c20f8a (transistors; the noise an estimate), outside CI, named
+  in the datasheet; `docs/plots/charge_curve.png` is of commit bdfda1e, named in its caption.
 - With every wire load doubled: recorded for the first loop only (`docs/wire2x.md`), not re-run.
 
 ### CI's time
