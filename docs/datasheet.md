@@ -731,6 +731,19 @@ and "Shift DAC: the stall budget leaves about 9 ps of later shift"). The IP keep
 of the section above, with the stall that bench stall shows (signoff/pending, dac-range-short,
 stall-dac-margin).
 
+A fourth attempt at the range within the stall margin (scratch decks of bench act's chain at the
+lock points, transistors, no mismatch, an ideal-share mirror device in place of a DAC; design note
+"Trim DACs: a tap stage starved from the fixed bias keeps the ratio, but the stall budget is still
+short"): the tap stage's phase-side output starved from VBNCP / VBPCP and MOS gate capacitance in
+place of the fixed 1.5 fF. A DAC's share of the drive is then a ratio of fins at every corner, and
+at half the drive the high time moves -45.4 / +47.1 ps at tt, -51.9 / +53.1 ps at ss and -41.3 /
++43.7 ps at ff (a 1.26 times spread from ss to ff; today's tap with the fixed load spreads 3.6 times at bench act's held VCTRL). The slow corner
+settles up to 0.69 of the drive on one edge with the asked 0.07 V over vdd/2; the trim needs about
+0.73 to 0.78 at ff (the duty DAC's +-28 ps and the shift DAC's +13.7 / -10 ps together), so the
+cells were not redesigned on it. Model runs on the committed parameter files show what sets the
+shift's need: the slices' chopped spacing trips of +-6.3 ps, which each spacing loop walks to; with
+them halved, the nominal cold start ends done on 0.3 of today's shift span at every corner.
+
 ### Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): out of the IP since commit 362a710
 
 History. This section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and kniq_qdac,

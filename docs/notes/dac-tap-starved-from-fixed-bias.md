@@ -1,0 +1,76 @@
+# Trim DACs: a tap stage starved from the fixed bias keeps the ratio, but the stall budget is still short
+
+**What failed.** The current-steering trim DACs (docs/attempts/trim-dacs-current-steering.patch)
+keep the stall margin but reach too little at ff: the share r of the tap stage's drive that a DAC
+may take is set at ss, where a current from kniq_bias's reference is largest against the tap's
+unstarved 1-fin output stage, and the crossing time's scale t0 at the buffer input spreads about
+3.4 times from ff to ss (design note "Duty DAC as a current-steering cell: range short within the
+stall margin"). This attempt made the tap stage's phase-side output stage (NB2/PB2 of kniq_tap)
+a current-starved inverter whose head and foot mirror VBPCP and VBNCP, the same lines the DACs'
+feeds copy, so that r is a ratio of fins at every corner; and replaced the fixed 1.5 fF on the
+buffer input by MOS gate capacitance, which does not follow c_scale. The ratio now holds and the
+spread of t0 falls to about 1.25, but the sum of the two DACs' shares that the trim needs is still
+larger than what the slow corner allows. Not landed; kniq_tap, kniq_ddac and kniq_sdac are as
+they were.
+
+**Runs** (scratch decks of bench act's chain, not committed: kniq_rx, three kniq_dcell with their
+kniq_bandcap, the tap stage under test on the middle cell's outputs with a kit INVx1 on OUTL,
+kniq_buf into 9 fF, kniq_bias; the cells of commit 2a3e5ff, transistors, no mismatch, 4 GHz, 50 %
+input, 4 ns, the last 4 periods measured at vdd/2. In place of a DAC, one mirror device on the
+buffer input: nmos_lvt l=40n on the sink's line, pmos_lvt l=40n on the source's, k fins, no code
+logic. The starved stage: head pmos_lvt and foot nmos_lvt l=40n of 16 fins (8 I_U; I_U = 4 uA at tt
+is a 2-fin unit of the bias contract), switches lvt l=20n. r = k / 16. "High" is the change of PH's
+high time against k = 0, a sink shortening it and a source lengthening it.)
+
+| Variant | r | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | ss / ff |
+|---|---|---|---|---|---|
+| today's tap, 1.5 fF x c_scale, VCTRL held (bands 3 / 1 / 5) | sink 8 fins | -34.2 ps | -75.5 ps | -21.0 ps | 3.6 |
+| starved from VBNCP / VBPCP, 2-fin switches, 1.5 fF x c_scale, same points | 0.5 sink | -42.5 | -70.6 | -27.6 | 2.6 |
+| the same with MOS load (10 + 10 fins l=40n) | 0.5 sink | -40.8 | -52.0 | -36.0 | 1.44 |
+| starved from the line's VBN / VBP (8 fins), 1.5 fF x c_scale, at the lock points | 0.5 sink | -32.3 | -48.1 | -21.6 | 2.2 |
+| starved from VBNCP / VBPCP, 4-fin switches, MOS load 10 + 10, at the lock points | 0.5 sink / source | -35.5 / +37.0 | -40.8 / +41.8 | -32.2 / +34.4 | 1.25 |
+| the same, MOS load 14 + 14 | 0.5 sink / source | -45.4 / +47.1 | -51.9 / +53.1 | -41.3 / +43.7 | 1.26 |
+
+The lock points are where a cell's delay is an eighth of the period (31.1 to 31.3 ps at every
+corner): band 3 at VCTRL 0.23 V (tt), band 2 at 0.262 V (ss), band 6 at 0.262 V (ff).
+
+- The line's own bias does not make t0 follow the period: the band that the loop picks at each
+  corner moves the process's speed into the cells' capacitance, so the cells' current at lock,
+  and a tap stage's copy of it, still follows the process.
+- With 2-fin switches a stage starved to 8 I_U had no headroom at high r (ss, r = 0.625, MOS load
+  14 + 14: the input rose only to 0.377 V). 4-fin switches mended that.
+- The slow corner's limit is settling, not headroom: with 4-fin switches and the MOS load 10 + 10,
+  at ss the buffer input rises to 0.448 V at r = 0.69, 0.398 V at r = 0.75 (0.065 V over vdd/2, less
+  than the 0.07 V asked), and PH stops toggling at r = 0.81. Local diodes at half the current
+  density (a 16-fin feed into a 32-fin diode a side, 32-fin head and foot, 6-fin switches, MOS load
+  14 + 14) gave the same limit: 0.404 V at r = 0.69, a stop at r = 0.75.
+
+**What the trim needs** (model runs, no transistors: kniq.coldstart.cold_start_time_s on the
+committed tests/cases/params_CORNER.json, with the duty and shift tables and the slices' trips
+scaled):
+- The nominal cold start at 2 GHz ends done at every corner with the shift table at 0.5 of today's
+  and parks (a shift code saturates after the retry) at every corner at 0.45 and below; with the
+  duty table at 0.3 it still ends done. At ff half of today's shift table is +13.7 ps later (both
+  edges) and -10.1 / -6.3 ps earlier (rise / fall).
+- What sets that need is the slices' chopped spacing trips, +6.3 / -6.3 ps at SEL 2 / 3 (bench
+  det_pp's figures in the parameter files; the nominal plant's own spacing errors are 0.024 ps):
+  each spacing loop walks to both trips. With SEL 2 and 3's trips at half their values the shift
+  table at 0.4 and at 0.3 ends done at every corner, and at 0.3 of their values a shift table at
+  0.25 does.
+- The logic bench needs some +-28 ps of high time at 4 GHz at ff (the 40 and 60 % inputs; with the
+  earlier current-steering duty DAC's +14.7 / -18.8 ps it had 13 failures beyond its listed misses).
+
+**The budget.** With the MOS load 14 + 14 at ff, +-28 ps of high time takes r of about 0.38, the
+shift's +13.7 ps later about 0.35 and its 10 ps earlier about 0.35 to 0.4. The worst code pair puts
+the duty DAC's and the shift DAC's currents on one edge together, so the trim needs about 0.73 to
+0.78 of the drive where ss allows 0.69, with no margin on either need. A larger load raises the
+reach at ff and the settling time at ss alike.
+
+**State.** Attempt 4 of the range within the stall margin (attempts 1 to 3 in "Duty DAC as a
+current-steering cell: range short within the stall margin"). Pending dac-range-short and
+dac-current-steering. What the runs leave open: less need for shift, from a detector slice
+whose chopped spacing trips lie nearer zero (the model runs above: half the trips, 0.3 of today's
+shift span, which a shift share of about 0.2 gives at ff and leaves the duty DAC its 0.38 within
+ss's 0.69); or a shift actuator that does not add to the duty DAC's current on the same edge (for
+instance the shift as the starved stage's own current, which moves both edges and cannot stop the
+phase, with the duty DAC's units scaled with it).
