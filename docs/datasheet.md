@@ -742,7 +742,8 @@ settles up to 0.69 of the drive on one edge with the asked 0.07 V over vdd/2; th
 0.73 to 0.78 at ff (the duty DAC's +-28 ps and the shift DAC's +13.7 / -10 ps together), so the
 cells were not redesigned on it. Model runs on the committed parameter files show what sets the
 shift's need: the slices' chopped spacing trips of +-6.3 ps, which each spacing loop walks to; with
-them halved, the nominal cold start ends done on 0.3 of today's shift span at every corner.
+them halved, the nominal cold start ends done on 0.3 of today's shift span at every corner, but
+the logic bench on those tables still had 18 failures beyond its listed misses.
 
 ### Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): out of the IP since commit 362a710
 

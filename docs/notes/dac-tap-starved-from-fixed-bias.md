@@ -57,6 +57,10 @@ scaled):
   each spacing loop walks to both trips. With SEL 2 and 3's trips at half their values the shift
   table at 0.4 and at 0.3 ends done at every corner, and at 0.3 of their values a shift table at
   0.25 does.
+- The logic bench (its 427 checks, RTL around the model's plant, on scratch copies of the
+  parameter files with SEL 2 and 3's trips halved) had 18 failures beyond its 13 listed misses with
+  today's duty table and 0.3 of the shift table, and 26 with 0.7 of the duty table: halving the
+  trips is not shown to be enough for the whole bench.
 - The logic bench needs some +-28 ps of high time at 4 GHz at ff (the 40 and 60 % inputs; with the
   earlier current-steering duty DAC's +14.7 / -18.8 ps it had 13 failures beyond its listed misses).
 
