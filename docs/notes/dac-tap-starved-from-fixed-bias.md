@@ -78,3 +78,39 @@ shift span, which a shift share of about 0.2 gives at ff and leaves the duty DAC
 ss's 0.69); or a shift actuator that does not add to the duty DAC's current on the same edge (for
 instance the shift as the starved stage's own current, which moves both edges and cannot stop the
 phase, with the duty DAC's units scaled with it).
+
+## Attempt 5: the shift one stage earlier, gated by the quadrature phase
+
+Same scratch chain (five kniq_dcell here, so that a tap two cells after the one under test gives a
+quadrature phase; lock points as above; transistors, no mismatch; ideal-share mirror devices, no
+code logic). The phase side of the tap stage under test is two starved stages from VBNCP / VBPCP:
+the first (midb) with 16-fin head and foot and 4-fin switches, MOS load 14 + 14 fins; the second
+(bi) as above, MOS load 14 + 14. The duty current sits on bi as before; the shift current sits on
+midb, a sink and a source of 6 fins (r = 0.375 of that stage's drive) through 4-fin slvt switches.
+
+- **Gated by its own phase output** (as kniq_sdac is in the IP): alone the shift moves both edges
+  by +11.0 / -21.4 ps at ff (earlier / later), +11.7 / -20.7 at tt, +12.3 / -16.0 at ss, the high
+  time within 10 ps; but with the duty current at r = 0.5 the later shift stops the phase at ss
+  (bi no higher than 0.331 V). The later current is switched off only by the edge that it delays:
+  while PH stays low, midb is held from falling (0.089 V at its lowest) and the second stage never
+  pulls bi up.
+- **Gated by the tap's own input** (two kit inverters from the cell output): the shift moved the
+  edges by 5 ps or less: not pursued.
+- **Gated by the quadrature phase** (the buffered phase two cells later, at its middle codes): alone
+  +11.8 / -12.2 ps at ff, +12.8 / -17.3 at tt, +14.4 / -21.8 at ss (the high time within 2 ps). With
+  the duty current at r = 0.5 every sign pair toggles at every corner, the worst margin at ss:
+  bi reaches 0.444 V (0.11 V over vdd/2) and falls to 0.181 V. The duty current alone then moves
+  the high time -47.2 / +48.6 ps at ff, -52.3 / +52.8 at tt, -60.7 / +60.6 at ss. At r = 0.625 the
+  later shift still stops the phase at ss (both signs of the duty current).
+
+So a duty share of 0.5 on bi and a shift share of 0.375 one stage earlier, switched by a phase a
+quarter period away rather than by the phase it moves, stall at no sign pair at 4 GHz in these
+runs, and reach more than today's cells at the duty's lower end and the shift's cold-start need at
+tt and ss (at ff the later shift, -12.2 ps, is short of the 13.7 ps by 11 %). Not built: what a
+design on it needs, and was not done here, is a gate that the trim codes do not move (the buffered
+quadrature phase moves with its own codes by tens of picoseconds against a quarter period of
+62.5 ps at 4 GHz; the loop-side output of the tap two cells on does not), a first stage whose
+switches do not load the cell output more than today's 1-fin inverter (the chain's 4-fin lvt
+switches load it four times as much in fins, which moves the line's bands), the DAC cells
+themselves (units, steering, monotonicity under mismatch), kniq_line's ports for midb and the
+gates, and every bench and table that sees the phase side.
