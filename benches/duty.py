@@ -22,7 +22,10 @@ end farther from 50 %. Printed:
     lock_zero_ps, lock_slope_na_per_ps   the lock deck's error at zero charge and its slope
     converged_jobs, cpu_s, job_sim_ns_mean
 
-It exits non-zero when a simulation fails or a waveform cannot be measured.
+It exits non-zero when a simulation fails, a waveform cannot be measured or a job's search did not
+converge (ppbench.run_job), after printing every job's figures: a failed job's band as a figure,
+the rest of it as text (`failed job ...`), and the summary over the inputs that ran through as
+text (`partial, not a result ...`), never as duty_pct.
 Usage: benches/duty.py [--duties 40,45,...] (default 40, 45, 50, 55, 60).
 """
 
@@ -55,6 +58,30 @@ def duty_list(argv):
     raise ValueError("usage: benches/duty.py [--duties 40,45,...] (30 to 70 %, each once)")
 
 
+def result_lines(results, failures, jobs):
+    """The lines of the jobs that ran through and the bench's summary. Each such job's lines are
+    figures; the summary (duty_pct, duty_worst_dev_pct, job_sim_ns_mean, converged_jobs) is a
+    figure only where no job failed, else text (`partial, not a result ...`)."""
+    out, values, summary = [], [], []
+    for r in results:
+        tag = f"in{round(r.duty_in * 100)}"
+        out += pb.print_job(r, tag)
+        hi = pb.worse_end(r.ends[0].high, r.ends[1].high, pb.PERIOD / 2)
+        for k in range(4):
+            out.append(f"pre_duty_{tag}_ph{90 * k}_pct = {r.pre.high[k] / pb.PERIOD * 100:.3f}")
+            out.append(f"duty_{tag}_ph{90 * k}_pct = {hi[k] / pb.PERIOD * 100:.3f}")
+            values.append(hi[k] / pb.PERIOD * 100)
+    summary += [f"duty_pct = {v:.3f}" for v in values]
+    if values:
+        summary.append(f"duty_worst_dev_pct = {max(abs(v - 50) for v in values):.3f}")
+        summary.append(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
+    summary.append(f"converged_jobs = {sum(r.converged for r in results)}")
+    if failures:
+        summary = [f"partial, not a result ({len(failures)} of {jobs} jobs failed): " + l.replace(" = ", " ")
+                   for l in summary]
+    return out + summary
+
+
 def main():
     try:
         duties = duty_list(sys.argv[1:])
@@ -70,23 +97,10 @@ def main():
         fail(str(error))
     print(f"lock_zero_ps = {lock[0] * 1e12:.3f}")
     print(f"lock_slope_na_per_ps = {lock[1] * 1e-12 * 1e9:.1f}")
-    results, failures = pb.run_all(corner, jobs, lock=lock, workers=3)
-    values = []
-    for r in results:
-        tag = f"in{round(r.duty_in * 100)}"
-        for line in pb.print_job(r, tag):
-            print(line)
-        hi = pb.worse_end(r.ends[0].high, r.ends[1].high, pb.PERIOD / 2)
-        for k in range(4):
-            print(f"pre_duty_{tag}_ph{90 * k}_pct = {r.pre.high[k] / pb.PERIOD * 100:.3f}")
-            print(f"duty_{tag}_ph{90 * k}_pct = {hi[k] / pb.PERIOD * 100:.3f}")
-            values.append(hi[k] / pb.PERIOD * 100)
-    for v in values:
-        print(f"duty_pct = {v:.3f}")
-    if values:
-        print(f"duty_worst_dev_pct = {max(abs(v - 50) for v in values):.3f}")
-        print(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
-    print(f"converged_jobs = {sum(r.converged for r in results)}")
+    results, failures = pb.run_all(corner, jobs, lock=lock, workers=3,
+                                   prefix=lambda job: f"in{round(job[1] * 100)}")
+    for line in result_lines(results, failures, len(jobs)):
+        print(line)
     print(f"jobs_failed = {len(failures)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:

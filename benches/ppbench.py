@@ -53,7 +53,9 @@ The procedure of a job:
      take their DC state there, with no settling wait), WARM_CYCLES, one window as in 2; the plant
      is rebuilt from it and TrimPP run again; this repeats until the measured point lies within
      one code (every DAC) of both ends of the final dither on the plant rebuilt from it (at most
-     MAX_POINTS; a job that does not get there prints converged = 0).
+     MAX_POINTS). A job that does not get there, or whose trim settles on neither plant of a point,
+     fails: it gives no trimmed figure, prints why and what it measured (print_partial), and the
+     bench exits non-zero after printing every job.
   5. the trimmed figures: the last measured point (end A) and the dither's other end (end B), which
      the plant predicts from end A by the DACs' tables and is not simulated; for each phase the end
      with the larger error (spacing, or distance of the duty from 50 %).
@@ -1020,8 +1022,9 @@ def charge_zero(points, k_nom=K_NOM_A_PER_S):
 
 def run_lock(corner, seed, tag):
     """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
-    offset V or None, power_up). Raises BenchError."""
-    top, extra, _ = corner.top(seed, LOCK_TOP, tag)
+    offset V, the charge line's two points, power_up). Raises BenchError, also where the deck's
+    waves cannot be measured or its log lacks the printed offset or holds another than the draw."""
+    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
     path = corner.folder / f"{tag}_lock.sp"
     for power_up in (False, True):
         t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up)
@@ -1036,21 +1039,33 @@ def run_lock(corner, seed, tag):
             raise BenchError(f"{tag}: the lock deck failed ({bad[0] if bad else 'exit ' + str(out.returncode)}); "
                              f"log {path.with_suffix('.log')}")
         break
-    t, v = read_wrdata(path.with_suffix(".txt"), 5)
-    vdd = corner.vdd
-    pts = []
-    for j, end in enumerate((LOCK_SWITCH, LOCK_CYCLES_TOTAL)):
-        a, b = t0 + (end - LOCK_WINDOW) * PERIOD, t0 + end * PERIOD
-        errs = []
-        for ia, ib, na, nb in ((0, 1, "ref", "fb"), (2, 3, "ref_n", "fb_n")):
-            ref = edges(t, v[ia], vdd / 2, "rise", na)
-            ref = ref[(ref >= a - 0.25 * PERIOD) & (ref < b - 0.25 * PERIOD)]
-            errs.append(pfd_error(ref, edges(t, v[ib], vdd / 2, "rise", nb), PERIOD))
-        # i(vvctrl): the current that the pumps put into the held node (> 0: net up, FB late)
-        pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b)))
-    e0, k = charge_zero(pts)
-    m = re.search(r"delvtrand\]\s*=\s*(\S+)", log)
-    return e0, k, (float(m[1]) if m else None), pts, power_up
+    m = re.search(rf"@n\.xdut\.{re.escape(PROBES[1])}\[delvtrand\]\s*=\s*(\S+)", log, re.I)
+    try:
+        offset = float(m[1]) if m else math.nan
+    except ValueError:
+        offset = math.nan
+    want = draws.get(f"xdut.{PROBES[1]}", 0.0)
+    if not math.isfinite(offset) or abs(offset - want) > DRAW_TOL_V:
+        got = m[0] if m else "no line"
+        raise BenchError(f"{tag}: the lock deck's printed offset of xdut.{PROBES[1]} ({got}) is not the draw "
+                         f"{want:.6g} V; log {path.with_suffix('.log')}")
+    try:
+        t, v = read_wrdata(path.with_suffix(".txt"), 5)
+        vdd = corner.vdd
+        pts = []
+        for j, end in enumerate((LOCK_SWITCH, LOCK_CYCLES_TOTAL)):
+            a, b = t0 + (end - LOCK_WINDOW) * PERIOD, t0 + end * PERIOD
+            errs = []
+            for ia, ib, na, nb in ((0, 1, "ref", "fb"), (2, 3, "ref_n", "fb_n")):
+                ref = edges(t, v[ia], vdd / 2, "rise", na)
+                ref = ref[(ref >= a - 0.25 * PERIOD) & (ref < b - 0.25 * PERIOD)]
+                errs.append(pfd_error(ref, edges(t, v[ib], vdd / 2, "rise", nb), PERIOD))
+            # i(vvctrl): the current that the pumps put into the held node (> 0: net up, FB late)
+            pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b)))
+        e0, k = charge_zero(pts)
+    except MeasureError as error:
+        raise BenchError(f"{tag}: the lock deck's waves: {error}") from error
+    return e0, k, offset, pts, power_up
 
 
 def figure_window(s, centre=None):
@@ -1122,6 +1137,7 @@ class JobResult:
     powers: list = None    # the duty tables' powers a phase at the end
     gains: list = None
     plant_note: str = ""   # why the search ended unsettled on its plant, if it did
+    failure: str = ""      # why the job failed, if it did
 
 
 # The phase decks' schedule (times from a session's start)
@@ -1220,8 +1236,10 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p0.sp", corner.v_start,
                           MID_DUTY, MID_SHIFT)
     except (MeasureError, ValueError) as error:
+        res.failure = str(error)
         raise JobFailed(f"{tag}: {error}", res) from error
     except BenchError as error:
+        res.failure = str(error)
         raise JobFailed(str(error), res) from error
     try:
         s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
@@ -1306,14 +1324,31 @@ def run_job(corner, seed, duty_in, tag, lock=None):
                 break
         else:
             res.converged = 0
+            h = predicted_point(plant, *end_a)
+            moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing), list(last.high) + list(last.spacing)))
+            reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
+                      f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of the "
+                      f"last point (duty {' '.join(map(str, last.duty))} shift {' '.join(map(str, last.shift))}), "
+                      f"which moves a high time or spacing by {moved * 1e12:.3f} ps")
         other = next((c for c in (end_b, end_a) if c != (last.duty, last.shift)), (last.duty, last.shift))
         res.ends = [last, predicted_point(plant, *other)]
         res.slots, res.trips = slots, plant.trips
+        if not res.converged:
+            # an unconverged job gives no trimmed figure: it fails, with what it measured
+            if res.plant_note:
+                reason = (f"the trim settled on neither plant of point {res.points} (the measured tables, "
+                          f"then the refitted ones): {res.plant_note}")
+            res.failure = reason
+            raise JobFailed(f"{tag}: {reason}", res)
+    except JobFailed:
+        raise
     except (MeasureError, ValueError) as error:
         s.kill()
+        res.failure = str(error)
         raise JobFailed(f"{tag}: {error}", res) from error
     except BenchError as error:
         s.kill()
+        res.failure = str(error)
         raise JobFailed(str(error), res) from error
     except BaseException:
         s.kill()
@@ -1332,10 +1367,14 @@ def parallel(default=4):
     return int(value)
 
 
-def run_all(corner, jobs, lock=None, workers=4):
+def run_all(corner, jobs, lock=None, workers=4, prefix=None):
     """Run the jobs (seed, duty_in, tag) side by side, parallel(workers) at once (lock: one lock
     deck's result for every job, where the jobs share their draws); returns (results in job order,
-    failures)."""
+    failures). A job that fails prints at once why (stderr), the band it ran in as a figure line
+    (`<prefix>_band = N`, prefix(job) the bench's name for the job's figures, else its tag) and
+    what it measured until then as text lines (print_partial); its values are not among the
+    results."""
+    prefix = prefix or (lambda job: job[2])
     results, failures = [None] * len(jobs), []
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel(workers)) as ex:
         futs = {ex.submit(run_job, corner, *job, lock=lock): i for i, job in enumerate(jobs)}
@@ -1347,6 +1386,8 @@ def run_all(corner, jobs, lock=None, workers=4):
                 failures.append((jobs[i][2], str(error)))
                 print(f"job {jobs[i][2]} failed: {error}", file=sys.stderr, flush=True)
                 partial = getattr(error, "result", None)
+                if partial is not None:
+                    print(f"{prefix(jobs[i])}_band = {partial.band}", flush=True)
                 if partial is not None and partial.pre is not None:
                     # what the failed job measured, printed as text lines (no figure is judged)
                     for line in print_partial(partial):
@@ -1355,8 +1396,12 @@ def run_all(corner, jobs, lock=None, workers=4):
 
 
 def print_partial(r):
-    """The lines of a failed job that got past its pre-trim window (text, not `name = number`)."""
-    out = [f"failed job {r.tag}: VCTRL {r.vctrl:.6f} V, net current {r.lock_current * 1e9:.1f} nA, "
+    """The lines of a failed job that got past its pre-trim window (text, not `name = number`):
+    why it failed, the pre-trim window and every code point it measured."""
+    out = []
+    if r.failure:
+        out.append(f"failed job {r.tag}: why: " + r.failure.replace("=", " is "))
+    out += [f"failed job {r.tag}: VCTRL {r.vctrl:.6f} V, net current {r.lock_current * 1e9:.1f} nA, "
            f"static error {r.pfd_error * 1e12:+.3f} ps, pre-trim spacings "
            + " / ".join(f"{x * 1e12:+.3f}" for x in r.pre.spacing) + " ps, duties "
            + " / ".join(f"{h / PERIOD * 100:.3f}" for h in r.pre.high) + " %"]

@@ -18,12 +18,15 @@ larger error. For each phase abs(mean) + 3 sigma over the seeds; the worst of fo
 
     qerr_pretrim_ps, qerr_trim_ps          the figures (worst phase)
     qerr_pretrim_ph<k>_ps, qerr_trim_ph<k>_ps, *_mean_ps, *_sigma_ps   each phase
-    seeds, sigma_one_fin_mv                what was drawn
+    seeds, quad_seeds, sigma_one_fin_mv    what was drawn (4 seeds or more: fewer are refused)
     seed_<n>_...                           per seed: VCTRL, band, static error, the codes of both
                                            ends, spacings, duties, trips, draws, simulated ns
     cpu_s, job_sim_ns_mean                 the CPU time of the bench and its jobs' length
 
-It exits non-zero when a simulation fails or a waveform cannot be measured.
+It exits non-zero when a simulation fails, a waveform cannot be measured or a job's search did not
+converge (ppbench.run_job), after printing every job's figures: a failed job's band as a figure,
+the rest of it as text (`failed job ...`), and the summary over the seeds that ran through as text
+(`partial, not a result ...`), never as the figures above.
 Usage: benches/quad.py [--seeds N | --seed-list A,B,...] (default seeds 1 to 20; KNIQ_QUAD_SEEDS
 in the environment gives the same as --seeds).
 """
@@ -39,6 +42,9 @@ from kniq.mismatch import SIGMA_ONE_FIN_V
 from kniq.spacing import worst_over_phases
 
 SEEDS = 20
+MIN_SEEDS = 4             # the fewest seeds for a figure named qerr_pretrim_ps / qerr_trim_ps (abs(mean)
+                          # + 3 sigma, sigma the sample deviation over the seeds): with 2 or 3 seeds that
+                          # sigma rests on one or two degrees of freedom
 BENCH = "quad"
 
 
@@ -48,7 +54,8 @@ def fail(message):
 
 
 def seed_list(argv, environ):
-    """The seeds to run from the arguments (or KNIQ_QUAD_SEEDS): a list of two or more."""
+    """The seeds to run from the arguments (or KNIQ_QUAD_SEEDS): a list of MIN_SEEDS or more
+    distinct positive seeds, else ValueError (refused before any simulation)."""
     if argv[:1] == ["--seeds"] and len(argv) == 2 and argv[1].isdigit():
         seeds = list(range(1, int(argv[1]) + 1))
     elif argv[:1] == ["--seed-list"] and len(argv) == 2:
@@ -63,9 +70,43 @@ def seed_list(argv, environ):
         seeds = list(range(1, int(n) + 1))
     else:
         raise ValueError("usage: benches/quad.py [--seeds N | --seed-list A,B,...]")
-    if len(seeds) < 2 or len(set(seeds)) != len(seeds) or min(seeds) < 1:
-        raise ValueError(f"two or more distinct positive seeds are needed, got {seeds}")
+    if len(set(seeds)) != len(seeds) or not seeds or min(seeds) < 1:
+        raise ValueError(f"distinct positive seeds are needed, got {seeds}")
+    if len(seeds) < MIN_SEEDS:
+        raise ValueError(f"{len(seeds)} seeds: qerr_pretrim_ps and qerr_trim_ps (abs(mean) + 3 sigma over "
+                         f"the seeds) need {MIN_SEEDS} or more")
     return seeds
+
+
+def summary_lines(results):
+    """The bench's summary figures over the jobs that ran through (`name = number` lines)."""
+    out = []
+    pre = np.array([r.pre.spacing for r in results]) * 1e12
+    trim = np.array([pb.worse_end(r.ends[0].spacing, r.ends[1].spacing, 0.0) for r in results]) * 1e12
+    for name, table in (("pretrim", pre), ("trim", trim)):
+        worst, k, figs = worst_over_phases(table)
+        for j in range(4):
+            out.append(f"qerr_{name}_ph{90 * j}_ps = {figs[j]:.3f}")
+            out.append(f"qerr_{name}_ph{90 * j}_mean_ps = {np.mean(table[:, j]):.3f}")
+            out.append(f"qerr_{name}_ph{90 * j}_sigma_ps = {np.std(table[:, j], ddof=1):.3f}")
+        out.append(f"qerr_{name}_worst_phase = {90 * k}")
+        out.append(f"qerr_{name}_ps = {worst:.3f}")
+    v = np.array([r.vctrl for r in results])
+    out.append(f"vctrl_mean_v = {v.mean():.5f}")
+    out.append(f"vctrl_sigma_v = {v.std(ddof=1):.5f}")
+    st = np.array([r.pfd_error for r in results]) * 1e12
+    out.append(f"static_error_mean_ps = {st.mean():.3f}")
+    out.append(f"static_error_sigma_ps = {st.std(ddof=1):.3f}")
+    draws = [r.draws.get(pb.PROBES[0]) for r in results]
+    out.append(f"distinct_draws = {len(set(draws))}")
+    out.append(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
+    out.append(f"converged_jobs = {sum(r.converged for r in results)}")
+    return out
+
+
+def partial(lines, failed, jobs):
+    """Summary lines of a run in which jobs failed, as text (not `name = number`): not a result."""
+    return [f"partial, not a result ({failed} of {jobs} jobs failed): " + l.replace(" = ", " ") for l in lines]
 
 
 def main():
@@ -75,44 +116,27 @@ def main():
     except (ValueError, pb.BenchError) as error:
         fail(str(error))
     print(f"seeds = {len(seeds)}")
+    print(f"quad_seeds = {len(seeds)}")
     print(f"sigma_one_fin_mv = {SIGMA_ONE_FIN_V * 1e3:g}")
     print(f"mismatch_devices = {corner.devices}")
     jobs = [(seed, 0.5, f"s{seed:02d}") for seed in seeds]
-    results, failures = pb.run_all(corner, jobs)
+    results, failures = pb.run_all(corner, jobs, prefix=lambda job: f"seed_{job[0]}")
     for r in results:
         print(f"seed_{r.seed}_seed = {r.seed}")
         for line in pb.print_job(r, f"seed_{r.seed}"):
             print(line)
     if len(results) >= 2:
-        pre = np.array([r.pre.spacing for r in results]) * 1e12
-        trim = np.array([pb.worse_end(r.ends[0].spacing, r.ends[1].spacing, 0.0) for r in results]) * 1e12
-        for name, table in (("pretrim", pre), ("trim", trim)):
-            worst, k, figs = worst_over_phases(table)
-            for j in range(4):
-                print(f"qerr_{name}_ph{90 * j}_ps = {figs[j]:.3f}")
-                print(f"qerr_{name}_ph{90 * j}_mean_ps = {np.mean(table[:, j]):.3f}")
-                print(f"qerr_{name}_ph{90 * j}_sigma_ps = {np.std(table[:, j], ddof=1):.3f}")
-            print(f"qerr_{name}_worst_phase = {90 * k}")
-            print(f"qerr_{name}_ps = {worst:.3f}")
-        v = np.array([r.vctrl for r in results])
-        print(f"vctrl_mean_v = {v.mean():.5f}")
-        print(f"vctrl_sigma_v = {v.std(ddof=1):.5f}")
-        st = np.array([r.pfd_error for r in results]) * 1e12
-        print(f"static_error_mean_ps = {st.mean():.3f}")
-        print(f"static_error_sigma_ps = {st.std(ddof=1):.3f}")
-        draws = [r.draws.get(pb.PROBES[0]) for r in results]
-        print(f"distinct_draws = {len(set(draws))}")
-        print(f"job_sim_ns_mean = {np.mean([r.sim_ns for r in results]):.2f}")
-        print(f"converged_jobs = {sum(r.converged for r in results)}")
+        lines = summary_lines(results)
+        for line in (partial(lines, len(failures), len(jobs)) if failures else lines):
+            print(line)
     print(f"jobs_failed = {len(failures)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if failures:
         fail(f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(f"{t}: {e}" for t, e in failures))
-    if len(results) < 2:
-        fail("fewer than two seeds ran through")
-    if len(set(draws)) != len(results):
+    if len(results) < MIN_SEEDS:
+        fail(f"{len(results)} seeds ran through, {MIN_SEEDS} or more wanted")
+    if len({r.draws.get(pb.PROBES[0]) for r in results}) != len(results):
         fail("two seeds drew the same offsets: the seed line does not act")
-
 
 if __name__ == "__main__":
     main()

@@ -2,8 +2,9 @@
 (benches/ppbench.py, benches/quad.py, benches/duty.py): window means, edge places, high times,
 the slices' quantities and trips, the plant, the DACs' scales, the dither's ends, the decisions'
 check, the worse end, the code drivers, the benches' arguments, the decks' derived tops, the lock
-deck's drivers and its charge line. Known
-answers, unequal values in both orders, garbled input."""
+deck's drivers, its charge line and the reading of its output, the trips' secant, refit, run_job's
+stop, fallback, choice of end and failures (on fake sessions), and the benches' printing of failed
+jobs. Known answers, unequal values whose order matters, garbled input."""
 
 import math
 import pathlib
@@ -254,10 +255,15 @@ def test_check_decisions_finds_a_swapped_sign():
     assert pb.check_decisions(plant, p) == [(2, 0)]
 
 
-def test_worse_end_both_orders():
+def test_worse_end_keeps_the_sign_and_the_first_of_a_tie():
+    # the value farther from the target, with its sign (not its distance)
     assert pb.worse_end([1.0, -3.0], [-2.0, 2.0], 0.0) == [-2.0, -3.0]
-    assert pb.worse_end([-2.0, 2.0], [1.0, -3.0], 0.0) == [-2.0, -3.0]
     assert pb.worse_end([0.49, 0.52], [0.51, 0.505], 0.5) == [0.49, 0.52]
+    # the farther one below the target in one phase and above it in the other, each end first
+    assert pb.worse_end([0.47, 0.505], [0.52, 0.49], 0.5) == [0.47, 0.49]
+    # a tie: the first end, whichever it is (order matters here)
+    assert pb.worse_end([0.25], [0.75], 0.5) == [0.25]
+    assert pb.worse_end([0.75], [0.25], 0.5) == [0.75]
 
 
 def test_code_bits_offset_binary_and_range():
@@ -282,10 +288,11 @@ def test_control_bits_band_and_sel():
 
 def test_bench_arguments():
     assert quad_bench.seed_list([], {}) == list(range(1, 21))
-    assert quad_bench.seed_list(["--seeds", "3"], {}) == [1, 2, 3]
-    assert quad_bench.seed_list(["--seed-list", "4,2"], {}) == [4, 2]
-    assert quad_bench.seed_list([], {"KNIQ_QUAD_SEEDS": "2"}) == [1, 2]
-    for bad in (["--seeds", "1"], ["--seed-list", "2,2"], ["--seed-list", "a"], ["--x"]):
+    assert quad_bench.seed_list(["--seeds", "4"], {}) == [1, 2, 3, 4]
+    assert quad_bench.seed_list(["--seed-list", "4,2,9,7"], {}) == [4, 2, 9, 7]
+    assert quad_bench.seed_list([], {"KNIQ_QUAD_SEEDS": "5"}) == [1, 2, 3, 4, 5]
+    for bad in (["--seeds", "1"], ["--seeds", "3"], ["--seed-list", "4,2"], ["--seed-list", "2,2,3,4"],
+                ["--seed-list", "a"], ["--x"]):
         with pytest.raises(ValueError):
             quad_bench.seed_list(bad, {})
     assert duty_bench.duty_list([]) == [40, 45, 50, 55, 60]
@@ -376,9 +383,29 @@ def test_phase_top_drops_the_pumps_capacitor_divider_and_comparators_and_their_p
 def test_lock_top_keeps_the_loop_side_and_its_wires_alone():
     text = pb.lock_top(ANA)
     lines = text.splitlines()
-    assert lines[0].split()[2:] == list(pb.LOCK_PORTS)
-    names = {l.split()[0] for l in lines[1:-1]}
-    assert names == set(pb.LOCK_KEEP) | {"cw_ref", "cw_vctrl"}
+    assert lines[0].split()[:2] == [".subckt", pb.LOCK_TOP] and lines[-1] == f".ends {pb.LOCK_TOP}"
+    names = [l.split()[0] for l in lines[1:-1]]
+    # what lock_top itself decides, written out here (not read back from its own lists): the loop
+    # side's blocks and the wires of their nets stay; the line, the loop capacitor, the divider,
+    # the buffers, the detector slices, the comparators and the wire of a net only they use go
+    kept = {"xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdivin",
+            "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "cw_ref", "cw_vctrl"}
+    assert set(names) == kept and len(names) == len(kept)
+    for dropped in ("xline", "xlcap", "xdiv", "xbuf0", "xdet0", "xcmp0", "xcmp3", "cw_bi0"):
+        assert dropped not in names
+    # the kept lines are kniq_ana's own, their connections unchanged
+    ana = {l.split()[0]: l for l in ANA.splitlines() if l and l[0] in "xc"}
+    assert all(l == ana[l.split()[0]] for l in lines[1:-1])
+
+
+def test_lock_top_refuses_a_port_that_no_kept_block_uses():
+    # EARLY only reaches the kept blocks through xpfd: rewired to an inner net, it would dangle
+    with pytest.raises(pb.BenchError):
+        pb.lock_top(ANA.replace("dn dnb EARLY VDD", "dn dnb early_int VDD"))
+    # a wire on a net of a dropped block only is dropped with it, one on a kept net stays
+    text = pb.lock_top(ANA.replace("cw_bi0 bi0 VSS", "cw_bi0 bi0 VSS\ncw_upn upn VSS"))
+    names = {l.split()[0] for l in text.splitlines()[1:-1]}
+    assert "cw_upn" in names and "cw_bi0" not in names
 
 
 def test_a_top_that_lacks_a_block_is_refused():
@@ -445,22 +472,26 @@ def test_predicted_point_moves_the_phases_by_the_tables():
     assert p.spacing == pytest.approx(want, abs=1e-18)
 
 
-def test_within_lsb_in_both_orders():
+def test_within_lsb_each_sign_of_the_difference():
     a = ((256, 256, 256, 256), (64, 64, 64, 64))
-    b = ((257, 255, 256, 256), (64, 65, 63, 64))
-    c = ((258, 256, 256, 256), (64, 64, 64, 64))
-    assert pb.within_lsb(a, b) and pb.within_lsb(b, a)
-    assert not pb.within_lsb(a, c) and not pb.within_lsb(c, a)
+    assert pb.within_lsb(a, ((257, 255, 256, 256), (64, 65, 63, 64)))
+    # two codes apart in one DAC, the first code the lower, then the higher: neither within
+    assert not pb.within_lsb(a, ((258, 256, 256, 256), (64, 64, 64, 64)))
+    assert not pb.within_lsb(a, ((254, 256, 256, 256), (64, 64, 64, 64)))
+    # the same in a shift code alone (the last phase's)
+    assert not pb.within_lsb(a, ((256, 256, 256, 256), (64, 64, 64, 66)))
+    assert not pb.within_lsb(a, ((256, 256, 256, 256), (64, 64, 64, 62)))
 
 
-def test_phases_within_a_tolerance_in_both_orders():
+def test_phases_within_each_sign_of_the_difference():
     a = point(high=(125 * PS,) * 4)
-    b = point(high=(125.1 * PS, 125 * PS, 125 * PS, 125 * PS))
-    c = point(high=(125 * PS, 125 * PS, 125.3 * PS, 125 * PS))
-    d = point(rise=(0, 62.7 * PS, 125 * PS, 187.5 * PS))
-    assert pb.phases_within(a, b) and pb.phases_within(b, a)
-    assert not pb.phases_within(a, c) and not pb.phases_within(c, a)
-    assert not pb.phases_within(a, d) and not pb.phases_within(d, a)     # a spacing 0.2 ps off
+    assert pb.phases_within(a, point(high=(125.1 * PS, 124.9 * PS, 125 * PS, 125 * PS)))
+    # a high time 0.3 ps longer, then shorter, in the second point: neither within
+    assert not pb.phases_within(a, point(high=(125 * PS, 125 * PS, 125.3 * PS, 125 * PS)))
+    assert not pb.phases_within(a, point(high=(125 * PS, 125 * PS, 124.7 * PS, 125 * PS)))
+    # a spacing 0.2 ps longer, then shorter
+    assert not pb.phases_within(a, point(spacing=(0, 0, 0.2 * PS, 0)))
+    assert not pb.phases_within(a, point(spacing=(0, 0, -0.2 * PS, 0)))
 
 
 def test_measured_tables_pass_through_the_points_and_keep_the_shape_outside():
@@ -490,7 +521,29 @@ def test_measured_tables_fall_back_where_the_points_are_not_monotonic():
     pts = [point(duty=(u, 256, 256, 256), high=(h * PS, 125 * PS, 125 * PS, 125 * PS))
            for u, h in ((256, 110), (280, 118), (300, 116))]
     assert pb.measured_tables(pts, 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
-    assert pb.measured_tables(pts[::-1], 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
+
+
+def test_measured_tables_average_a_code_measured_twice_scale_the_shift_part_and_take_a_falling_table():
+    base_dh = tuple((c - 256) * 0.2 * PS for c in range(512))
+    base_dr = tuple(-(c - 256) * 0.1 * PS for c in range(512))
+    vs = tuple((c - 64) * 0.4 * PS for c in range(128))
+    vh = tuple((c - 64) * 0.05 * PS for c in range(128))
+    b_k = 2.0
+    # phase 0: code 300 measured twice, the second time at shift 68 (0.4 ps of high time and
+    # 3.2 ps of earlier rising edge the shift DAC's at scale 2); phase 1's high time falls with
+    # its code (a monotonic table, if falling)
+    p1 = point(high=(110 * PS, 110 * PS, 125 * PS, 125 * PS), rise=(64.0 * PS, 62.5 * PS, 125 * PS, 187.5 * PS))
+    p2 = point(duty=(300, 300, 256, 256), high=(120.0 * PS, 100 * PS, 125 * PS, 125 * PS),
+               rise=(63.0 * PS, 62.5 * PS, 125 * PS, 187.5 * PS))
+    p3 = point(duty=(300, 256, 256, 256), shift=(68, 64, 64, 64), high=(120.6 * PS, 110 * PS, 125 * PS, 125 * PS),
+               rise=(61.0 * PS, 62.5 * PS, 125 * PS, 187.5 * PS))
+    dh, dr = pb.measured_tables([p1, p2, p3], 0, base_dh, base_dr, vs, vh, b_k)
+    assert dh[256] == pytest.approx(110 * PS)
+    assert dh[300] == pytest.approx((120.0 + 120.2) / 2 * PS)       # the mean of the two, 0.4 ps off the second
+    assert dr[300] == pytest.approx((63.0 + 64.2) / 2 * PS)         # 3.2 ps put back on the second
+    assert dr[256] == pytest.approx(64.0 * PS)
+    dh1, _ = pb.measured_tables([p1, p2, p3], 1, base_dh, base_dr, vs, vh, b_k)
+    assert dh1[300] == pytest.approx(100 * PS) and dh1[278] == pytest.approx(105 * PS)
 
 
 def test_check_draws_takes_six_printed_digits_and_refuses_another_draw():
@@ -535,3 +588,349 @@ def test_phase_levels_leave_the_pumps_code_out_and_carry_the_trim_codes():
     assert lv["DU1_0"] == 1 and lv["DU0_0"] == 0 and lv["DU3_8"] == 1 and lv["SH2_6"] == 1 and lv["SH3_0"] == 1
     lines = pb.driver_lines({"EN": 1, "SEL0": 0}, 0.7)
     assert "vc_en en_b 0 0" in lines and "vc_sel0 sel0_b 0 0.7" in lines
+
+
+# ---- the trips' secant gain from two points
+
+def test_measured_trips_take_the_secant_of_two_points():
+    # every slice's current on a line of twice the nominal gain (each mode's own sign), trips
+    # 1 ps off their nominal places; the two points move every duty and XOR quantity by 1 ps or more
+    g_true = [2 * g for g in pb.GAIN_A_PER_S]
+    want = [(T / 2 + 0.5 * PS, T / 2 - 1 * PS, T / 4 + 1 * PS, T / 4 - 0.5 * PS) for _ in range(4)]
+
+    def with_currents(p):
+        xd, xx = pb.point_quantities(p, T)
+        p.currents = [[g_true[sel] * ((xd if sel < 2 else xx)[k] - want[k][sel]) for sel in range(4)]
+                      for k in range(4)]
+        return p
+    p = with_currents(point(high=(125 * PS,) * 4))
+    q = with_currents(point(high=(127 * PS, 123 * PS, 126.5 * PS, 124 * PS)))
+    trips, gains = pb.measured_trips(p, q)
+    for k in range(4):
+        assert trips[k] == pytest.approx(want[k], abs=1e-18)
+        assert gains[k] == pytest.approx(tuple(g_true))
+    # one point alone: the nominal gain, which puts the trip twice as far from the point
+    one, _ = pb.measured_trips(p)
+    assert one[0][0] == pytest.approx(126 * PS, abs=1e-18)
+
+
+# ---- refit: each phase's duty table's power and its shift scale after a move
+
+def test_refit_recovers_a_power_a_shift_scale_and_falls_back_across_the_middle():
+    corner = type("C", (), {"process": "tt"})()
+    base_dh, base_dr = pb.duty_tables("tt")                  # power 1: the plant's tables
+    true_dh, true_dr = pb.duty_tables("tt", power=2.0)
+    vs = tuple((c - 64) * 0.4 * PS for c in range(128))
+    vh = tuple((c - 64) * 0.05 * PS for c in range(128))
+    plant = pb.BenchPlant(T, point(), base_dh, base_dr, vs, vh, [1.0] * 4, [1.0] * 4,
+                          [(T / 2, T / 2, T / 4, T / 4)] * 4)
+    q = point(duty=(256, 200, 256, 256), high=(125 * PS,) * 4)
+    # phase 0: duty 256 -> 384 on the power-2 table, shift 64 -> 80 at scale 1.5; phase 1:
+    # duty 200 -> 300 (across the middle: no power fits) at scale 1.3, shift 64 -> 72 at scale 0.8
+    duty, shift = (384, 300, 256, 256), (80, 72, 64, 64)
+    h = [125 * PS + true_dh[384] - true_dh[256] + 1.5 * (vh[80] - vh[64]),
+         125 * PS + 1.3 * (base_dh[300] - base_dh[200]) + 0.8 * (vh[72] - vh[64]), 125 * PS, 125 * PS]
+    r = [q.rise[0] + true_dr[384] - true_dr[256] - 1.5 * (vs[80] - vs[64]),
+         q.rise[1] + 1.3 * (base_dr[300] - base_dr[200]) - 0.8 * (vs[72] - vs[64]), q.rise[2], q.rise[3]]
+    p = point(duty=duty, shift=shift, high=h, rise=r)
+    a, b, powers = pb.refit(corner, p, q, plant, [1.0, 1.0, 1.7, 1.0])
+    assert powers[0] == pytest.approx(2.0, abs=1e-6) and a[0] == 1.0
+    assert b[0] == pytest.approx(1.5)
+    assert powers[1] == 1.0 and a[1] == pytest.approx(1.3) and b[1] == pytest.approx(0.8)
+    assert (a[2], b[2], powers[2]) == (1.0, 1.0, 1.7)          # codes unchanged: kept
+
+
+# ---- run_lock: its deck's output read back (a fake ngspice writes the waves and the log)
+
+def lock_corner(tmp_path, draws=None):
+    class C:
+        name, process, band, icp, vdd, v_start = "tt_0.70V_25C", "tt", 2, 3, 0.7, 0.25
+        header = "header.spice"
+        folder = tmp_path
+
+        def files(self):
+            return []
+
+        def top(self, seed, which, tag):
+            return which, None, dict(draws or {})
+    return C()
+
+
+def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0=-1.9 * PS, k=0.25e-6 / PS):
+    """A stand-in for `ngspice -b` on the lock deck: waves whose FB edges follow REF by the deck's
+    offsets plus fb_offsets (rising, falling PFD), and a held-source current on the charge line
+    k (error - e0), the error the mean of both PFDs'."""
+    def run(cmd, cwd, text, capture_output):
+        t0 = pb.T_CLK
+        t = np.arange(0.0, t0 + (pb.LOCK_CYCLES_TOTAL + 0.3) * T, 1 * PS)
+
+        def square(first, delays):
+            pts = [(0.0, 0.0)]
+            for n in range(pb.LOCK_CYCLES_TOTAL + 2):
+                d = delays[0] if n < pb.LOCK_SWITCH else delays[1]
+                r = first + n * T + d
+                pts += [(r, 0.0), (r + 10 * PS, 0.7), (r + T / 2, 0.7), (r + T / 2 + 10 * PS, 0.0)]
+            x, y = zip(*pts)
+            return np.interp(t, x, y)
+        first = t0 + 20 * PS
+        d = pb.LOCK_DELTAS
+        ref = square(first, (0, 0))
+        fb = square(first, (d[0] + fb_offsets[0], d[1] + fb_offsets[0]))
+        ref_n = square(first + T / 2, (0, 0))
+        fb_n = square(first + T / 2, (d[0] + fb_offsets[1], d[1] + fb_offsets[1]))
+        errs = [np.mean([d[j] + fb_offsets[0], d[j] + fb_offsets[1]]) for j in range(2)]
+        cur = np.where(t < t0 + (pb.LOCK_SWITCH + 0.5) * T, k * (errs[0] - e0), k * (errs[1] - e0))
+        cols = []
+        for v in (ref, fb, ref_n, fb_n, cur):
+            cols += [t, v]
+        data = np.column_stack(cols)
+        wave = pathlib.Path(cwd) / (pathlib.Path(cmd[-1]).stem + ".txt")
+        np.savetxt(wave, data, fmt="%.12e")
+        if garble:
+            garble(wave)
+        return type("Done", (), {"returncode": 0, "stdout": log_text, "stderr": ""})()
+    return run
+
+
+def test_run_lock_reads_its_charge_line_and_printed_offset(tmp_path, monkeypatch):
+    log = "Circuit: lock deck\n@n.xdut.xbias.nref_sw[delvtrand] = 1.234560e-02\n"
+    monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake_lock_ngspice(log))}))
+    e0, k, offset, pts, power_up = pb.run_lock(lock_corner(tmp_path, {"xdut.xbias.nref_sw": 0.01234560}), 3, "s03")
+    assert e0 == pytest.approx(-1.9 * PS, abs=0.01 * PS)
+    assert k == pytest.approx(0.25e-6 / PS, rel=1e-3)
+    assert offset == pytest.approx(0.0123456) and power_up is False
+    # the two windows' errors: the mean of both PFDs' (0.5 and 0.8 ps), then 2 ps more
+    assert pts[0][0] == pytest.approx(0.65 * PS, abs=0.01 * PS)
+    assert pts[1][0] == pytest.approx(2.65 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("log, draws, garble", [
+    ("no offset printed\n", {}, None),                                                 # the line missing
+    ("@n.xdut.xbias.nref_sw[delvtrand] = garbled\n", {}, None),                        # not a number
+    ("@n.xdut.xbias.nref_sw[delvtrand] = 0.000000e+00\n", {"xdut.xbias.nref_sw": 0.01}, None),  # not applied
+    ("Error: unknown subckt kniq_pfd\n@n.xdut.xbias.nref_sw[delvtrand] = 0\n", {}, None),
+    ("@n.xdut.xbias.nref_sw[delvtrand] = 0\n", {},
+     lambda w: w.write_text(w.read_text().replace("e-", "x-", 1))),                   # a garbled wave row
+    ("@n.xdut.xbias.nref_sw[delvtrand] = 0\n", {},
+     lambda w: w.write_text("\n".join(w.read_text().splitlines()[:1500]) + "\n")),    # waves cut short
+])
+def test_run_lock_fails_on_a_missing_or_garbled_output(tmp_path, monkeypatch, log, draws, garble):
+    monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake_lock_ngspice(log, garble))}))
+    with pytest.raises(pb.BenchError):
+        pb.run_lock(lock_corner(tmp_path, draws), 1, "s01")
+
+
+# ---- run_job: its stop, its fallback and its choice of end (fake sessions, a scripted trim)
+
+V_LOCK = 0.26
+
+
+class FakeSession:
+    """A phase deck's session: the line's error falls with VCTRL on the nominal gain, zero at
+    V_LOCK; the phases are a linear plant's at the session's codes."""
+    opened = []
+
+    def __init__(self, corner, top, extra, duty_in, path, vctrl, duty, shift):
+        self.vctrl, self.duty, self.shift = vctrl, tuple(duty), tuple(shift)
+        self.now, self.offset, self.power_up = 0.0, 0.0, False
+        FakeSession.opened.append((self.duty, self.shift))
+
+    def error(self):
+        return pb.LINE_GAIN_S_PER_V * (self.vctrl - V_LOCK)
+
+    def set(self, vctrl=None, **_):
+        self.vctrl = vctrl if vctrl is not None else self.vctrl
+
+    def run_to(self, t):
+        self.now = t
+
+    def close(self):
+        return {p: 0.0 for p in pb.PROBES}
+
+    def kill(self):
+        pass
+
+
+def job_harness(monkeypatch, tmp_path, script):
+    """run_job on fakes: `script` a list of what each dither_ends call gives ((end A, end B) or an
+    exception to raise); returns (a function running the job, the plants the trim was run on)."""
+    truth = linear_plant([(T / 2, T / 2, T / 4, T / 4)] * 4,
+                         ref=point(high=(127 * PS, 125 * PS, 125 * PS, 125 * PS)))
+    dh, dr = pb.duty_tables("tt")
+
+    class C:
+        process, band, folder, v_start = "tt", 2, tmp_path, 0.25
+        tables = (dh, dr, truth.vs, truth.vh)
+
+        def top(self, seed, which, tag):
+            return which, None, {}
+
+    def window(s, centre=None):
+        p = pb.predicted_point(truth, s.duty, s.shift)
+        p.pfd_error = p.pfd_error_n = s.error()
+        p.t_from = p.drift = 0.0
+        p.currents = [[0.0] * 4 for _ in range(4)]
+        return p
+    plants, script = [], list(script)
+
+    def ends(plant, max_slots=pb.MAX_SLOTS):
+        plants.append(plant)
+        step = script.pop(0)
+        if isinstance(step, Exception):
+            raise step
+        return step[0], step[1], 12.0
+    FakeSession.opened = []
+    monkeypatch.setattr(pb, "point_session", FakeSession)
+    monkeypatch.setattr(pb, "line_window", lambda s, cycles: (s.error(), s.error()))
+    monkeypatch.setattr(pb, "figure_window", window)
+    monkeypatch.setattr(pb, "dither_ends", ends)
+    lock = (0.0, 0.25e-6 / PS, 0.0, [], False)
+    return (lambda: pb.run_job(C(), None, 0.5, "d50", lock=lock)), plants
+
+
+MID = (pb.MID_DUTY, pb.MID_SHIFT)
+X = ((250, 256, 256, 256), pb.MID_SHIFT)           # the first freeze: PH0's duty 6 codes down
+
+
+def test_run_job_stops_where_the_freeze_lies_within_a_code_and_predicts_end_b(monkeypatch, tmp_path):
+    xa = ((251, 256, 256, 256), pb.MID_SHIFT)      # within one code of the point measured at X
+    xb = ((250, 257, 256, 256), pb.MID_SHIFT)
+    run, plants = job_harness(monkeypatch, tmp_path, [(X, X), (xa, xb)])
+    r = run()
+    assert FakeSession.opened == [MID, X]          # the pre-trim point, one code point: stopped there
+    assert r.points == 1 and r.converged == 1 and r.vctrl == pytest.approx(V_LOCK)
+    assert r.ends[0] is r.points_seen[-1]          # end A: the measured point
+    assert (r.ends[1].duty, r.ends[1].shift) == xb  # end B: the dither's other end, not end A's freeze
+    assert math.isnan(r.ends[1].t_from)            # predicted, not measured
+
+
+def test_run_job_takes_the_freeze_as_end_b_where_the_other_end_is_the_point(monkeypatch, tmp_path):
+    xa = ((251, 256, 256, 256), pb.MID_SHIFT)
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (xa, X)])
+    r = run()
+    assert (r.ends[1].duty, r.ends[1].shift) == xa
+    # the plant's prediction at those codes (PH0's table through its points at codes 250 and 256,
+    # 0.2 ps a code): one code up, 0.2 ps longer than measured
+    assert r.ends[1].high[0] - r.ends[0].high[0] == pytest.approx(0.2 * PS, abs=1e-18)
+
+
+def test_run_job_falls_back_to_the_refitted_tables(monkeypatch, tmp_path):
+    run, plants = job_harness(monkeypatch, tmp_path,
+                              [(X, X), pb.MeasureError("the trim saturates on the plant"), (X, X)])
+    r = run()
+    assert r.converged == 1 and r.points == 1
+    measured, refitted = plants[1], plants[2]
+    # the first plant after the point: PH0's table through the measured high times (about 127 ps
+    # at the middle code); the fallback: the refitted tables, zero at the middle code
+    assert measured.table(0)[0][256] == pytest.approx(127 * PS, abs=0.5 * PS)
+    assert refitted.table(0)[0][256] == 0.0
+    assert refitted.ref is r.points_seen[-1]
+
+
+def test_run_job_fails_where_the_trim_settles_on_neither_plant(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), pb.MeasureError("the trim saturates (cal_fail)"),
+                                                 pb.MeasureError("the trim saturates (cal_fail) again")])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert "settled on neither plant" in str(err.value) and "cal_fail" in str(err.value)
+    partial = err.value.result
+    assert partial.converged == 0 and partial.points == 1 and "cal_fail" in partial.failure
+    assert any("why: " in line and "cal_fail" in line for line in pb.print_partial(partial))
+
+
+def test_run_job_fails_where_the_search_runs_out_of_points(monkeypatch, tmp_path):
+    far = [((256 - 6 * (n + 1), 256, 256, 256), pb.MID_SHIFT) for n in range(pb.MAX_POINTS + 1)]
+    run, _ = job_harness(monkeypatch, tmp_path, [(c, c) for c in far])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert f"did not converge in {pb.MAX_POINTS} points" in str(err.value)
+    partial = err.value.result
+    assert partial.converged == 0 and partial.points == pb.MAX_POINTS
+    assert len(FakeSession.opened) == pb.MAX_POINTS + 1
+
+
+def test_run_job_fails_where_the_lock_search_runs_out_of_steps(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(FakeSession, "error", lambda self: 5 * PS)      # the line never moves
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert "not within" in str(err.value) and err.value.result.pre is None
+
+
+# ---- the benches' printing of failed jobs
+
+def test_run_all_prints_a_failed_jobs_band_and_why_and_leaves_it_out(monkeypatch, capsys):
+    def job(corner, seed, duty_in, tag, lock=None):
+        r = pb.JobResult(tag=tag, seed=seed, duty_in=duty_in, band=3, vctrl=0.25, lock_current=0.0,
+                         pfd_error=0.0, pre=point())
+        if seed == 2:
+            r.failure = "the search did not converge in 4 points"
+            raise pb.JobFailed(f"{tag}: {r.failure}", r)
+        return r
+    monkeypatch.setattr(pb, "run_job", job)
+    monkeypatch.setenv("KNIQ_PARALLEL", "1")
+    results, failures = pb.run_all(None, [(1, 0.5, "s01"), (2, 0.5, "s02")], prefix=lambda j: f"seed_{j[0]}")
+    out = capsys.readouterr()
+    assert [r.seed for r in results] == [1] and [t for t, _ in failures] == ["s02"]
+    assert "seed_2_band = 3" in out.out.splitlines()
+    assert "failed job s02: why: the search did not converge in 4 points" in out.out
+    assert "did not converge" in out.err
+
+
+def fake_result(seed, spacing):
+    p = point(spacing=spacing)
+    r = pb.JobResult(tag=f"s{seed:02d}", seed=seed, duty_in=0.5, band=2, vctrl=0.25, lock_current=0.0,
+                     pfd_error=0.0, pre=p, ends=[p, p], slots=10.0, trips=[(T / 2, T / 2, T / 4, T / 4)] * 4)
+    r.draws = {pb.PROBES[0]: 0.001 * seed}
+    return r
+
+
+FIGURE = __import__("re").compile(r"^\s*\w+\s*=\s*\S+\s*$")
+
+
+def run_quad(monkeypatch, capsys, argv, failures):
+    class C:
+        devices = 332
+    results = [fake_result(s, [0.1 * s * PS, -0.1 * s * PS, 0.0, 0.0]) for s in (1, 3, 4, 5)]
+    called = []
+    monkeypatch.setattr(pb, "Corner", lambda mismatch: called.append(1) or C())
+    monkeypatch.setattr(pb, "run_all", lambda corner, jobs, prefix=None: (results, failures))
+    monkeypatch.setattr(sys, "argv", ["quad.py"] + argv)
+    try:
+        quad_bench.main()
+        code = None
+    except SystemExit as done:
+        code = done.code
+    return code, capsys.readouterr(), called
+
+
+def test_quad_refuses_fewer_than_four_seeds_before_any_simulation(monkeypatch, capsys):
+    code, out, called = run_quad(monkeypatch, capsys, ["--seeds", "3"], [])
+    assert code == 1 and not called and "qerr_trim_ps" in out.err and "4 or more" in out.err
+    assert out.out == ""
+
+
+def test_quad_names_no_figure_of_a_run_with_a_failed_job(monkeypatch, capsys):
+    code, out, _ = run_quad(monkeypatch, capsys, ["--seeds", "5"], [("s02", "s02: did not converge")])
+    figures = [l for l in out.out.splitlines() if FIGURE.match(l)]
+    assert code == 1 and "quad_seeds = 5" in figures and "jobs_failed = 1" in figures
+    assert not any(l.startswith(("qerr_", "converged_jobs")) for l in figures)
+    assert any(l.startswith("partial, not a result (1 of 5 jobs failed): qerr_trim_ps ") for l in out.out.splitlines())
+
+
+def test_quad_names_its_figures_where_every_job_ran_through(monkeypatch, capsys):
+    code, out, called = run_quad(monkeypatch, capsys, ["--seed-list", "1,3,4,5"], [])
+    figures = [l for l in out.out.splitlines() if FIGURE.match(l)]
+    assert code is None and called and "quad_seeds = 4" in figures and "seed_3_band = 2" in figures
+    assert "qerr_trim_ps = 0.837" in figures and "jobs_failed = 0" in figures
+
+
+def test_duty_summary_is_a_figure_only_where_no_job_failed():
+    results = [fake_result(1, [0.0] * 4)]
+    results[0].duty_in = 0.4
+    good = duty_bench.result_lines(results, [], 1)
+    assert "duty_pct = 50.000" in good and "in40_band = 2" in good
+    bad = duty_bench.result_lines(results, [("d45", "d45: why")], 2)
+    assert not any(l.startswith(("duty_pct", "duty_worst_dev_pct")) for l in bad)
+    assert "partial, not a result (1 of 2 jobs failed): duty_pct 50.000" in bad
+    assert "in40_band = 2" in bad                    # the job that ran through keeps its figures
