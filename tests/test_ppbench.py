@@ -26,12 +26,18 @@ T = pb.PERIOD
 PS = 1e-12
 
 
+def approx(expected, rel=1e-9, abs=1e-18):
+    """pytest.approx with a slack fit for times in s: its default absolute one of 1e-12 is a whole
+    ps on the times here, and would pass a value 1 ps off."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 # ---- window means and edges
 
 def test_mean_over_a_pulse_train_and_its_window():
     t = np.arange(0.0, 3e-9, 0.1e-12)
     i = np.where((t % T) < 25e-12, 10e-6, 0.0)
-    assert pb.mean_over(t, i, 1e-9, 1e-9 + 4 * T) == pytest.approx(1e-6, rel=3e-3)
+    assert pb.mean_over(t, i, 1e-9, 1e-9 + 4 * T) == approx(1e-6, rel=3e-3)
     # half a pulse of 20 ps left out changes it: not a mean of the whole record
     assert pb.mean_over(t, i, 1e-9 + 10e-12, 1e-9 + 4 * T) < 0.99e-6
 
@@ -52,18 +58,18 @@ def test_edge_places_against_the_clock_and_their_sign():
     t_clk = 0.2e-9
     rises = [t_clk + 1e-9 + np.arange(8) * T + d for d in (10 * PS, 72.5 * PS, 135 * PS, -60 * PS)]
     got = pb.edge_places(rises, t_clk, T, 8)
-    assert got == pytest.approx([10 * PS, 72.5 * PS, 135 * PS, 190 * PS], abs=1e-16)
+    assert got == approx([10 * PS, 72.5 * PS, 135 * PS, 190 * PS], abs=1e-16)
     # a later edge is a larger place (not the other way round)
     later = pb.edge_places([r + 1 * PS for r in rises], t_clk, T, 8)
-    assert all(b - a == pytest.approx(1 * PS, abs=1e-16) for a, b in zip(got, later))
+    assert all(b - a == approx(1 * PS, abs=1e-16) for a, b in zip(got, later))
 
 
 def test_rising_places_from_spacings_and_wrap():
     r = pb.rising_places(10 * PS, [1 * PS, -2 * PS, 0.5 * PS, 0.5 * PS], T)
-    assert r == pytest.approx([10 * PS, 73.5 * PS, 134 * PS, 197 * PS])
+    assert r == approx([10 * PS, 73.5 * PS, 134 * PS, 197 * PS])
     # PH0 just past the wrap: brought back beside the centre, not a period away
-    assert pb.rising_places(249 * PS, [0.0] * 4, T, centre=1 * PS)[0] == pytest.approx(-1 * PS)
-    assert pb.rising_places(1 * PS, [0.0] * 4, T, centre=249 * PS)[0] == pytest.approx(251 * PS)
+    assert pb.rising_places(249 * PS, [0.0] * 4, T, centre=1 * PS)[0] == approx(-1 * PS)
+    assert pb.rising_places(1 * PS, [0.0] * 4, T, centre=249 * PS)[0] == approx(251 * PS)
     with pytest.raises(MeasureError):
         pb.rising_places(math.nan, [0.0] * 4, T)
     with pytest.raises(MeasureError):
@@ -84,7 +90,7 @@ def test_high_times_known_and_unequal():
     r = 1e-9 + np.arange(9) * T
     highs = (125 * PS, 120 * PS, 130 * PS, 100 * PS)
     got = pb.high_times([r] * 4, [r + h for h in highs], T, 8)
-    assert got == pytest.approx(list(highs), abs=1e-16)
+    assert got == approx(list(highs), abs=1e-16)
     with pytest.raises(MeasureError):
         pb.high_times([r[:3]] * 4, [r + 1e-11] * 4, T, 8)
 
@@ -97,9 +103,9 @@ def test_slice_quantities_follow_the_xor_reading():
     xd, xx = pb.slice_quantities(h, s, T)
     assert xd == h
     # x_k = s_k + T/4 + (h_{k+1} - h_k)/2: slice 0 sees +1 ps and +1 ps of half the duty difference
-    assert xx[0] == pytest.approx(62.5 * PS + 1 * PS + 1 * PS)
-    assert xx[1] == pytest.approx(62.5 * PS - 2 * PS - 2 * PS)
-    assert xx[3] == pytest.approx(62.5 * PS + 0.5 * PS + 0.0)
+    assert xx[0] == approx(62.5 * PS + 1 * PS + 1 * PS)
+    assert xx[1] == approx(62.5 * PS - 2 * PS - 2 * PS)
+    assert xx[3] == approx(62.5 * PS + 0.5 * PS + 0.0)
     with pytest.raises(MeasureError):
         pb.slice_quantities(h[:3], s, T)
     with pytest.raises(MeasureError):
@@ -109,13 +115,13 @@ def test_slice_quantities_follow_the_xor_reading():
 def test_trip_of_nominal_and_secant_gain():
     g = 76e-9 / PS
     # 2 ps above the trip at the nominal gain: 152 nA
-    assert pb.trip_of(127 * PS, 152e-9, g)[0] == pytest.approx(125 * PS)
+    assert pb.trip_of(127 * PS, 152e-9, g)[0] == approx(125 * PS)
     # a chopped state (negative gain): a positive current means x below the trip
-    assert pb.trip_of(123 * PS, 152e-9, -g)[0] == pytest.approx(125 * PS)
+    assert pb.trip_of(123 * PS, 152e-9, -g)[0] == approx(125 * PS)
     # the secant of two points gives the true gain (twice the nominal) and the right trip
     trip, gain, secant = pb.trip_of(127 * PS, 304e-9, g, 124 * PS, -152e-9)
-    assert gain == pytest.approx(2 * g) and secant
-    assert trip == pytest.approx(125 * PS)
+    assert gain == approx(2 * g) and secant
+    assert trip == approx(125 * PS)
     # points too close: the nominal gain stays
     assert pb.trip_of(127 * PS, 152e-9, g, 127.1 * PS, 160e-9)[1:] == (g, False)
 
@@ -147,18 +153,18 @@ def test_measured_trips_one_point_and_two():
     p = point(currents=cur)
     trips, _ = pb.measured_trips(p)
     for k in range(4):
-        assert trips[k][0] == pytest.approx(T / 2 - 1 * PS)
-        assert trips[k][1] == pytest.approx(T / 2 - 2 * PS)
-        assert trips[k][2] == pytest.approx(T / 4 - 0.5 * PS)
-        assert trips[k][3] == pytest.approx(T / 4 + 0.5 * PS)
+        assert trips[k][0] == approx(T / 2 - 1 * PS)
+        assert trips[k][1] == approx(T / 2 - 2 * PS)
+        assert trips[k][2] == approx(T / 4 - 0.5 * PS)
+        assert trips[k][3] == approx(T / 4 + 0.5 * PS)
 
 
 # ---- the lock's secant
 
 def test_pfd_error_sign():
     ref = 1e-9 + np.arange(8) * T
-    assert pb.pfd_error(ref, ref - 2 * PS, T) == pytest.approx(-2 * PS)
-    assert pb.pfd_error(ref, ref + 1.5 * PS, T) == pytest.approx(1.5 * PS)
+    assert pb.pfd_error(ref, ref - 2 * PS, T) == approx(-2 * PS)
+    assert pb.pfd_error(ref, ref + 1.5 * PS, T) == approx(1.5 * PS)
 
 
 # ---- the plant
@@ -166,10 +172,10 @@ def test_pfd_error_sign():
 def test_duty_tables_pass_through_bench_acts_ends():
     dh, dr = pb.duty_tables("tt")
     assert dh[256] == 0 and dr[256] == 0
-    assert dh[511] == pytest.approx(53.87 * PS)
-    assert dh[0] == pytest.approx(-35.50 * PS)
-    assert dr[0] == pytest.approx(18.58 * PS)
-    assert dh[384] == pytest.approx(53.87 * PS * 128 / 255)
+    assert dh[511] == approx(53.87 * PS)
+    assert dh[0] == approx(-35.50 * PS)
+    assert dr[0] == approx(18.58 * PS)
+    assert dh[384] == approx(53.87 * PS * 128 / 255)
     assert all(b > a for a, b in zip(dh, dh[1:]))
     with pytest.raises(KeyError):
         pb.duty_tables("nokit")
@@ -189,9 +195,9 @@ def test_plant_phases_and_dets():
     trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
     plant = linear_plant(trips)
     h, r = plant.phases((266, 256, 256, 256), (64, 74, 64, 64))
-    assert h[0] == pytest.approx(127 * PS)         # +10 duty codes: +2 ps of high time
-    assert r[0] == pytest.approx(-1 * PS)          # and the rising edge 1 ps earlier
-    assert r[1] == pytest.approx(62.5 * PS - 4 * PS)   # +10 shift codes: 4 ps earlier
+    assert h[0] == approx(127 * PS)         # +10 duty codes: +2 ps of high time
+    assert r[0] == approx(-1 * PS)          # and the rising edge 1 ps earlier
+    assert r[1] == approx(62.5 * PS - 4 * PS)   # +10 shift codes: 4 ps earlier
     assert plant.det(0, (266, 256, 256, 256), (64,) * 4) == (1, 0, 0, 0)
     assert plant.det(1, (246, 256, 256, 256), (64,) * 4) == (1, 0, 0, 0)
     # PH90 4 ps earlier: spacing 0 shorter (x_0 below T/4), spacing 1 longer
@@ -215,7 +221,7 @@ def scales_after_a_move(a0, b0):
 
 def test_dac_scales_recover_a_phase_scale():
     a, b = scales_after_a_move(1.5, 0.5)
-    assert a[0] == pytest.approx(1.5) and b[0] == pytest.approx(0.5)
+    assert a[0] == approx(1.5) and b[0] == approx(0.5)
     assert a[1:] == [1.0] * 3 and b[1:] == [1.0] * 3       # codes unchanged: old scales kept
 
 
@@ -304,7 +310,7 @@ def test_bench_arguments():
 
 def test_dac_scales_hold_the_shift_scale_to_its_range():
     a, b = scales_after_a_move(0.1, 0.1)
-    assert a[0] == pytest.approx(0.1)       # a weak duty DAC is taken
+    assert a[0] == approx(0.1)       # a weak duty DAC is taken
     assert b[0] == 1.0                      # a shift scale under lo_shift is not
 
 
@@ -322,12 +328,12 @@ def test_print_partial_names_the_failed_job():
 def test_duty_tables_power_and_its_fit():
     dh1, _ = pb.duty_tables("tt", power=1.0)
     dh2, _ = pb.duty_tables("tt", power=2.0)
-    assert dh2[511] == pytest.approx(dh1[511]) and dh2[0] == pytest.approx(dh1[0])   # ends kept
-    assert dh2[384] == pytest.approx(53.87 * PS * (128 / 255) ** 2)
-    assert pb.duty_power("tt", 256, 384, dh2[384]) == pytest.approx(2.0, abs=1e-6)
+    assert dh2[511] == approx(dh1[511]) and dh2[0] == approx(dh1[0])   # ends kept
+    assert dh2[384] == approx(53.87 * PS * (128 / 255) ** 2)
+    assert pb.duty_power("tt", 256, 384, dh2[384]) == approx(2.0, abs=1e-6)
     # from a code below the middle to one further down, both orders of the move's sign
-    assert pb.duty_power("tt", 200, 100, dh2[100] - dh2[200]) == pytest.approx(2.0, abs=1e-6)
-    assert pb.duty_power("tt", 100, 200, dh2[200] - dh2[100]) == pytest.approx(2.0, abs=1e-6)
+    assert pb.duty_power("tt", 200, 100, dh2[100] - dh2[200]) == approx(2.0, abs=1e-6)
+    assert pb.duty_power("tt", 100, 200, dh2[200] - dh2[100]) == approx(2.0, abs=1e-6)
     assert pb.duty_power("tt", 256, 384, -1 * PS) is None          # the wrong sign
     assert pb.duty_power("tt", 200, 300, 1 * PS) is None           # across the middle
     assert pb.duty_power("tt", 256, 384, 60 * PS) is None          # more than any power gives
@@ -423,11 +429,11 @@ def test_driver_pwl_edges_offsets_and_inversion():
     pts = pb.driver_pwl(0.2e-9, T, 4, 30 * PS, 0.7, (0.0, 2 * PS), 0.2e-9 + 2 * T, False)
     assert pts[0] == (0.0, 0.0)
     rises = [t for (t, v), (_, w) in zip(pts[1::2], pts[2::2]) if v == 0.0 and w == 0.7]
-    assert rises == pytest.approx([0.2e-9, 0.2e-9 + T, 0.2e-9 + 2 * T + 2 * PS, 0.2e-9 + 3 * T + 2 * PS])
+    assert rises == approx([0.2e-9, 0.2e-9 + T, 0.2e-9 + 2 * T + 2 * PS, 0.2e-9 + 3 * T + 2 * PS])
     falls = [t for (t, v), (_, w) in zip(pts[1::2], pts[2::2]) if v == 0.7 and w == 0.0]
-    assert falls[0] == pytest.approx(0.2e-9 + T / 2)
+    assert falls[0] == approx(0.2e-9 + T / 2)
     inv = pb.driver_pwl(0.2e-9, T, 2, 30 * PS, 0.7, (0.0, 0.0), 1.0, True)
-    assert inv[0] == (0.0, 0.7) and inv[1] == (pytest.approx(0.2e-9), 0.7) and inv[2][1] == 0.0
+    assert inv[0] == (0.0, 0.7) and inv[1] == (approx(0.2e-9), 0.7) and inv[2][1] == 0.0
     with pytest.raises(MeasureError):
         pb.driver_pwl(0.2e-9, T, 2, 30 * PS, 0.7, (0.0, -0.3e-9), 0.2e-9 + T, False)
 
@@ -437,8 +443,8 @@ def test_charge_zero_on_a_known_line_in_both_orders():
     pts = [(0.0, k * (0.0 + 1.9 * PS)), (2 * PS, k * (2 * PS + 1.9 * PS))]
     for order in (pts, pts[::-1]):
         e0, slope = pb.charge_zero(order)
-        assert e0 == pytest.approx(-1.9 * PS, abs=1e-16)
-        assert slope == pytest.approx(k)
+        assert e0 == approx(-1.9 * PS, abs=1e-16)
+        assert slope == approx(k)
 
 
 def test_charge_zero_refuses_a_wrong_slope_and_garbled_points():
@@ -464,12 +470,12 @@ def test_predicted_point_moves_the_phases_by_the_tables():
     shift = (64, 64, 69, 64)         # PH180: rising edge 2 ps earlier
     p = pb.predicted_point(plant, duty, shift)
     assert p.duty == duty and p.shift == shift
-    assert p.high[0] - ref.high[0] == pytest.approx(2 * PS)
-    assert p.high[1:] == pytest.approx(ref.high[1:])
+    assert p.high[0] - ref.high[0] == approx(2 * PS)
+    assert p.high[1:] == approx(ref.high[1:])
     # spacings: PH270 -> PH0 shorter by 1 ps, PH0 -> PH90 longer by 1 ps; PH90 -> PH180 shorter by
     # 2 ps, PH180 -> PH270 longer by 2 ps
     want = [ref.spacing[0] + 1 * PS, ref.spacing[1] - 2 * PS, ref.spacing[2] + 2 * PS, ref.spacing[3] - 1 * PS]
-    assert p.spacing == pytest.approx(want, abs=1e-18)
+    assert p.spacing == approx(want, abs=1e-18)
 
 
 def test_within_lsb_each_sign_of_the_difference():
@@ -504,12 +510,12 @@ def test_measured_tables_pass_through_the_points_and_keep_the_shape_outside():
     p2 = point(duty=(256, 300, 256, 256), shift=(64, 68, 64, 64), high=(110 * PS, 120.2 * PS, 110 * PS, 110 * PS),
                rise=(0, 61.0 * PS, 125 * PS, 187.5 * PS))
     dh, dr = pb.measured_tables([p1, p2], 1, base_dh, base_dr, vs, vh, 1.0)
-    assert dh[256] == pytest.approx(110 * PS) and dh[300] == pytest.approx(120 * PS)
-    assert dh[278] == pytest.approx(115 * PS)
-    assert dh[400] - dh[300] == pytest.approx(base_dh[400] - base_dh[300])
-    assert dh[100] - dh[256] == pytest.approx(base_dh[100] - base_dh[256])
+    assert dh[256] == approx(110 * PS) and dh[300] == approx(120 * PS)
+    assert dh[278] == approx(115 * PS)
+    assert dh[400] - dh[300] == approx(base_dh[400] - base_dh[300])
+    assert dh[100] - dh[256] == approx(base_dh[100] - base_dh[256])
     # the rising edge: 61.0 ps at code 300 with 1.6 ps of shift (earlier) taken back off
-    assert dr[300] == pytest.approx(61.0 * PS + 1.6 * PS)
+    assert dr[300] == approx(61.0 * PS + 1.6 * PS)
     # phase 0 saw one code only: the base tables
     assert pb.measured_tables([p1, p2], 0, base_dh, base_dr, vs, vh, 1.0) == (base_dh, base_dr)
 
@@ -538,12 +544,12 @@ def test_measured_tables_average_a_code_measured_twice_scale_the_shift_part_and_
     p3 = point(duty=(300, 256, 256, 256), shift=(68, 64, 64, 64), high=(120.6 * PS, 110 * PS, 125 * PS, 125 * PS),
                rise=(61.0 * PS, 62.5 * PS, 125 * PS, 187.5 * PS))
     dh, dr = pb.measured_tables([p1, p2, p3], 0, base_dh, base_dr, vs, vh, b_k)
-    assert dh[256] == pytest.approx(110 * PS)
-    assert dh[300] == pytest.approx((120.0 + 120.2) / 2 * PS)       # the mean of the two, 0.4 ps off the second
-    assert dr[300] == pytest.approx((63.0 + 64.2) / 2 * PS)         # 3.2 ps put back on the second
-    assert dr[256] == pytest.approx(64.0 * PS)
+    assert dh[256] == approx(110 * PS)
+    assert dh[300] == approx((120.0 + 120.2) / 2 * PS)       # the mean of the two, 0.4 ps off the second
+    assert dr[300] == approx((63.0 + 64.2) / 2 * PS)         # 3.2 ps put back on the second
+    assert dr[256] == approx(64.0 * PS)
     dh1, _ = pb.measured_tables([p1, p2, p3], 1, base_dh, base_dr, vs, vh, b_k)
-    assert dh1[300] == pytest.approx(100 * PS) and dh1[278] == pytest.approx(105 * PS)
+    assert dh1[300] == approx(100 * PS) and dh1[278] == approx(105 * PS)
 
 
 def test_check_draws_takes_six_printed_digits_and_refuses_another_draw():
@@ -562,16 +568,16 @@ def test_next_level_nominal_secant_and_clamp():
     g = pb.LINE_GAIN_S_PER_V
     # one level: the nominal gain; the error 1 ps above the target wants VCTRL higher
     v = pb.next_level([0.25], [1 * PS], 0.0)
-    assert v == pytest.approx(0.25 - 1 * PS / g) and v > 0.25
+    assert v == approx(0.25 - 1 * PS / g) and v > 0.25
     # two levels on a line of twice the nominal gain: the secant lands on the target
     levels = [0.25, 0.251]
     errs = [1 * PS, 1 * PS + 2 * g * 0.001]
     v = pb.next_level(levels, errs, 0.0)
-    assert 1 * PS + 2 * g * (v - 0.25) == pytest.approx(0.0, abs=1e-18)
-    assert pb.next_level(levels[::-1], errs[::-1], 0.0) == pytest.approx(v)
+    assert 1 * PS + 2 * g * (v - 0.25) == approx(0.0, abs=1e-18)
+    assert pb.next_level(levels[::-1], errs[::-1], 0.0) == approx(v)
     # a secant that rises with VCTRL is not taken; a far target is held to the largest step
-    assert pb.next_level([0.25, 0.251], [1 * PS, 2 * PS], 0.0) == pytest.approx(0.251 - 2 * PS / g)
-    assert pb.next_level([0.25], [-40 * PS], 0.0) == pytest.approx(0.25 - pb.MAX_VSTEP_V)
+    assert pb.next_level([0.25, 0.251], [1 * PS, 2 * PS], 0.0) == approx(0.251 - 2 * PS / g)
+    assert pb.next_level([0.25], [-40 * PS], 0.0) == approx(0.25 - pb.MAX_VSTEP_V)
     with pytest.raises(MeasureError):
         pb.next_level([0.25, 0.26], [1 * PS], 0.0)
     with pytest.raises(MeasureError):
@@ -607,11 +613,11 @@ def test_measured_trips_take_the_secant_of_two_points():
     q = with_currents(point(high=(127 * PS, 123 * PS, 126.5 * PS, 124 * PS)))
     trips, gains = pb.measured_trips(p, q)
     for k in range(4):
-        assert trips[k] == pytest.approx(want[k], abs=1e-18)
-        assert gains[k] == pytest.approx(tuple(g_true))
+        assert trips[k] == approx(want[k], abs=1e-18)
+        assert gains[k] == approx(tuple(g_true))
     # one point alone: the nominal gain, which puts the trip twice as far from the point
     one, _ = pb.measured_trips(p)
-    assert one[0][0] == pytest.approx(126 * PS, abs=1e-18)
+    assert one[0][0] == approx(126 * PS, abs=1e-18)
 
 
 # ---- refit: each phase's duty table's power and its shift scale after a move
@@ -634,9 +640,9 @@ def test_refit_recovers_a_power_a_shift_scale_and_falls_back_across_the_middle()
          q.rise[1] + 1.3 * (base_dr[300] - base_dr[200]) - 0.8 * (vs[72] - vs[64]), q.rise[2], q.rise[3]]
     p = point(duty=duty, shift=shift, high=h, rise=r)
     a, b, powers = pb.refit(corner, p, q, plant, [1.0, 1.0, 1.7, 1.0])
-    assert powers[0] == pytest.approx(2.0, abs=1e-6) and a[0] == 1.0
-    assert b[0] == pytest.approx(1.5)
-    assert powers[1] == 1.0 and a[1] == pytest.approx(1.3) and b[1] == pytest.approx(0.8)
+    assert powers[0] == approx(2.0, abs=1e-6) and a[0] == 1.0
+    assert b[0] == approx(1.5)
+    assert powers[1] == 1.0 and a[1] == approx(1.3) and b[1] == approx(0.8)
     assert (a[2], b[2], powers[2]) == (1.0, 1.0, 1.7)          # codes unchanged: kept
 
 
@@ -696,12 +702,12 @@ def test_run_lock_reads_its_charge_line_and_printed_offset(tmp_path, monkeypatch
     log = "Circuit: lock deck\n@n.xdut.xbias.nref_sw[delvtrand] = 1.234560e-02\n"
     monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake_lock_ngspice(log))}))
     e0, k, offset, pts, power_up = pb.run_lock(lock_corner(tmp_path, {"xdut.xbias.nref_sw": 0.01234560}), 3, "s03")
-    assert e0 == pytest.approx(-1.9 * PS, abs=0.01 * PS)
-    assert k == pytest.approx(0.25e-6 / PS, rel=1e-3)
-    assert offset == pytest.approx(0.0123456) and power_up is False
+    assert e0 == approx(-1.9 * PS, abs=0.01 * PS)
+    assert k == approx(0.25e-6 / PS, rel=1e-3)
+    assert offset == approx(0.0123456) and power_up is False
     # the two windows' errors: the mean of both PFDs' (0.5 and 0.8 ps), then 2 ps more
-    assert pts[0][0] == pytest.approx(0.65 * PS, abs=0.01 * PS)
-    assert pts[1][0] == pytest.approx(2.65 * PS, abs=0.01 * PS)
+    assert pts[0][0] == approx(0.65 * PS, abs=0.01 * PS)
+    assert pts[1][0] == approx(2.65 * PS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("log, draws, garble", [
@@ -798,7 +804,7 @@ def test_run_job_stops_where_the_freeze_lies_within_a_code_and_predicts_end_b(mo
     run, plants = job_harness(monkeypatch, tmp_path, [(X, X), (xa, xb)])
     r = run()
     assert FakeSession.opened == [MID, X]          # the pre-trim point, one code point: stopped there
-    assert r.points == 1 and r.converged == 1 and r.vctrl == pytest.approx(V_LOCK)
+    assert r.points == 1 and r.converged == 1 and r.vctrl == approx(V_LOCK)
     assert r.ends[0] is r.points_seen[-1]          # end A: the measured point
     assert (r.ends[1].duty, r.ends[1].shift) == xb  # end B: the dither's other end, not end A's freeze
     assert math.isnan(r.ends[1].t_from)            # predicted, not measured
@@ -811,7 +817,7 @@ def test_run_job_takes_the_freeze_as_end_b_where_the_other_end_is_the_point(monk
     assert (r.ends[1].duty, r.ends[1].shift) == xa
     # the plant's prediction at those codes (PH0's table through its points at codes 250 and 256,
     # 0.2 ps a code): one code up, 0.2 ps longer than measured
-    assert r.ends[1].high[0] - r.ends[0].high[0] == pytest.approx(0.2 * PS, abs=1e-18)
+    assert r.ends[1].high[0] - r.ends[0].high[0] == approx(0.2 * PS, abs=1e-18)
 
 
 def test_run_job_falls_back_to_the_refitted_tables(monkeypatch, tmp_path):
@@ -822,7 +828,7 @@ def test_run_job_falls_back_to_the_refitted_tables(monkeypatch, tmp_path):
     measured, refitted = plants[1], plants[2]
     # the first plant after the point: PH0's table through the measured high times (about 127 ps
     # at the middle code); the fallback: the refitted tables, zero at the middle code
-    assert measured.table(0)[0][256] == pytest.approx(127 * PS, abs=0.5 * PS)
+    assert measured.table(0)[0][256] == approx(127 * PS, abs=0.5 * PS)
     assert refitted.table(0)[0][256] == 0.0
     assert refitted.ref is r.points_seen[-1]
 
