@@ -381,8 +381,11 @@ def test_phase_top_drops_the_pumps_capacitor_divider_and_comparators_and_their_p
     assert head[:2] == [".subckt", pb.PHASE_TOP]
     assert head[2:] == ["CKP", "CKN", "PH0", "PRESET", "EN", "VDD", "VSS", "EARLY", "EARLY_N"]
     names = {l.split()[0] for l in text.splitlines()[1:-1]}
-    assert not names & set(pb.PHASE_DROP)
-    assert {"xline", "xpfd", "xpfdn", "xbias", "xbuf0", "xdet0", "xdivin", "cw_ref", "cw_bi0"} <= names
+    # written out here, not read back from phase_top's own list
+    assert not names & {"xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3"}
+    assert names == {"xline", "xpfd", "xpfdn", "xearly_n_load", "xbias", "xclr_inv", "xclr_nand", "xdivin",
+                     "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "xbuf0",
+                     "xdet0", "cw_ref", "cw_bi0", "cw_vctrl"}
     assert "* a comment line" not in text
 
 
