@@ -8,7 +8,8 @@ LOG is the bench's output (command.log of scripts/deck.tcl, or a sign-off run's 
 benches/ppbench.py's print_job writes (prefix seed_<n> for quad, in<D> for duty). It prints a
 Markdown table, a row a job: the held VCTRL, the static phase error at the lock, the frozen codes
 (end a), the pre-trim and trimmed spacing errors (the end with the larger error) and duties.
-Exits 1 when the log holds no job or a job lacks a figure.
+A failed job (its band its only figure) is a row that says so. Exits 1 when the log holds no job
+or a job that ran through lacks a figure.
 """
 
 import re
@@ -37,6 +38,10 @@ def table(found):
             "spacings pre-trim (ps) | spacings trimmed (ps) | duties pre-trim (%) | duties trimmed (%) |")
     lines = [head, "|" + "---|" * 9]
     for job, f in found.items():
+        if set(f) == {"band"}:
+            # a failed job prints its band alone as a figure (the rest as `failed job` text lines)
+            lines.append(f"| {job} | failed: no trimmed figure (its `failed job` lines in the log) |" + " |" * 7)
+            continue
         codes = re.match(r"duty (.*) shift (.*)$", f["end_a_codes"])
         if not codes:
             raise KeyError(f"{job}: end_a_codes unreadable")

@@ -47,3 +47,12 @@ def test_a_missing_figure_or_no_job_fails(tmp_path):
     path.write_text("cpu_s = 1\n")
     assert quad_table.main([str(path)]) == 1
     assert quad_table.main([str(tmp_path / "absent.log")]) == 1
+
+
+def test_a_failed_job_is_a_row_that_says_so_and_a_band_alone_is_not_a_job_that_ran():
+    rows = quad_table.table(quad_table.jobs(log() + "\nseed_8_band = 2\n", "seed"))
+    assert len(rows) == 4 and rows[3].startswith("| seed_8 | failed: no trimmed figure")
+    assert rows[3].count("|") == rows[0].count("|")
+    # a job that ran through and lacks a figure still fails, its band beside it or not
+    with pytest.raises(KeyError):
+        quad_table.table(quad_table.jobs(log(drop="vctrl_v") + "\nseed_3_band = 2\n", "seed"))
