@@ -1325,7 +1325,8 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         else:
             res.converged = 0
             h = predicted_point(plant, *end_a)
-            moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing), list(last.high) + list(last.spacing)))
+            moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing),
+                                                   list(last.high) + list(last.spacing)))
             reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
                       f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of the "
                       f"last point (duty {' '.join(map(str, last.duty))} shift {' '.join(map(str, last.shift))}), "

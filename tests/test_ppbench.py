@@ -790,7 +790,8 @@ def job_harness(monkeypatch, tmp_path, script):
         return step[0], step[1], 12.0
     FakeSession.opened = []
     monkeypatch.setattr(pb, "point_session", FakeSession)
-    monkeypatch.setattr(pb, "line_window", lambda s, cycles: (s.error(), s.error()))
+    # the two PFDs 1 ps either side of the line's error: their mean is the error
+    monkeypatch.setattr(pb, "line_window", lambda s, cycles: (s.error() + 1 * PS, s.error() - 1 * PS))
     monkeypatch.setattr(pb, "figure_window", window)
     monkeypatch.setattr(pb, "dither_ends", ends)
     lock = (0.0, 0.25e-6 / PS, 0.0, [], False)
@@ -943,3 +944,13 @@ def test_duty_summary_is_a_figure_only_where_no_job_failed():
     assert not any(l.startswith(("duty_pct", "duty_worst_dev_pct")) for l in bad)
     assert "partial, not a result (1 of 2 jobs failed): duty_pct 50.000" in bad
     assert "in40_band = 2" in bad                    # the job that ran through keeps its figures
+
+
+def test_run_job_lock_search_takes_the_secant_where_the_line_is_twice_as_steep(monkeypatch, tmp_path):
+    # on twice the nominal gain every nominal step overshoots by the whole error (and the search
+    # would swing between +-2.58 ps); the secant of the first two levels lands on the lock
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", lambda self: 2 * pb.LINE_GAIN_S_PER_V * (self.vctrl - V_LOCK))
+    r = run()
+    assert r.lock_windows == 2 and r.vctrl == approx(V_LOCK, abs=1e-9)
+    assert abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
