@@ -954,3 +954,23 @@ def test_run_job_lock_search_takes_the_secant_where_the_line_is_twice_as_steep(m
     r = run()
     assert r.lock_windows == 2 and r.vctrl == approx(V_LOCK, abs=1e-9)
     assert abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
+
+
+# ---- each sign of a difference that these functions take abs() of
+
+def test_abs_checks_hold_for_each_sign_of_the_difference():
+    g = 76e-9 / PS
+    # trip_of: a second point 3 ps above (not only below) gives the secant; 0.1 ps below is too close
+    trip, gain, secant = pb.trip_of(124 * PS, -152e-9, g, 127 * PS, 304e-9)
+    assert secant and gain == approx(2 * g) and trip == approx(125 * PS)
+    assert pb.trip_of(127 * PS, 152e-9, g, 126.9 * PS, 140e-9)[1:] == (g, False)
+    # check_draws: a printed offset 1 mV below its draw is another draw, as one 1 mV above is
+    draws = {"xdut.xdet0.ninv_a_n": 0.01770654, "xdut.xbias.nref_sw": -0.00424496}
+    with pytest.raises(pb.BenchError):
+        pb.check_draws({"xdet0.ninv_a_n": 0.0167065, "xbias.nref_sw": -0.00424496}, draws, "t")
+    # edge_places: an edge that wanders early by 0.4 T, as one that wanders late
+    r = 1e-9 + np.arange(8) * T
+    w = r.copy()
+    w[4] -= 0.4 * T
+    with pytest.raises(MeasureError):
+        pb.edge_places([w] * 4, 0.0, T, 8)
