@@ -1176,8 +1176,13 @@ kniq_ana's own text (no cell changed):
    point (the DACs' ladders take their DC state at the new codes; no settling wait), 8 cycles, one
    window as in 2; the plant is rebuilt and TrimPP run again, until the freeze on the plant
    rebuilt from the last point lies within one code of it or moves no high time or spacing by more
-   than 0.15 ps (at most four points after the pre-trim one; `*_converged` says whether it got
-   there, `*_plant_unsettled` where TrimPP did not settle on a plant).
+   than 0.15 ps (at most four points after the pre-trim one). A job that does not get there, or
+   whose TrimPP settles on neither plant of a point, fails: the bench prints why, its band and what
+   it measured (`failed job` lines); its summary over the jobs that ran through is printed as text,
+   not as a figure, and the bench exits non-zero. Bench quad refuses fewer than 4 seeds and prints
+   its seed count (`quad_seeds`). These rules were added after the runs below (unit tests only,
+   design note "Benches quad and duty: an unconverged job was judged, and some of their tests could
+   not fail"): under them runs E and F below would fail their benches.
 5. **Trimmed**: end A, the last point (measured), and end B, the dither's other end one round of
    decisions later, which the plant predicts from end A by the DACs' tables (not simulated); for
    each phase the end farther from its target.
