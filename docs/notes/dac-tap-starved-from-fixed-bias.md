@@ -114,3 +114,25 @@ switches do not load the cell output more than today's 1-fin inverter (the chain
 switches load it four times as much in fins, which moves the line's bands), the DAC cells
 themselves (units, steering, monotonicity under mismatch), kniq_line's ports for midb and the
 gates, and every bench and table that sees the phase side.
+
+## Attempt 6: the first stage with today's input load
+
+The chain of attempt 5 with the first phase-side stage's switches at 1-fin slvt, today's load on
+the cell output, its head and foot at 8 fins (4 I_U) and a MOS load of 4 + 4 fins on midb; the
+shift current 3 fins (r = 0.375 of that stage's drive), gated by the quadrature phase; the duty
+current 8 fins (r = 0.5) on bi. Every sign pair toggles at every corner (worst at ss: bi up to
+0.443 V with the duty's sink and the later shift, down to 0.198 V with its source and the later
+shift):
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| shift alone, earlier / later (both edges, mean) | +11.0 / -21.6 ps | +13.1 / -27.5 ps | +10.2 / -15.4 ps |
+| high time with the shift, largest change | 2.5 ps | 2.0 ps | 2.5 ps |
+| duty alone, high time at the sink / source | -51.3 / +52.6 ps | -60.1 / +61.1 ps | -45.9 / +48.1 ps |
+
+At ff this meets half of today's shift span (+13.7 ps later, 10.1 ps earlier at the rise) and
+more than today's duty DAC at its lower end (-33.1 ps), 89 % of it at its upper end (+53.9 ps).
+The cells, kniq_line's ports (midb of the four phase taps, a quadrature gate a phase that the
+trim codes do not move: the loop side of t2n's tap for PH0, of t2p's for PH180, the phase side of
+t4n's and t4p's taps for PH90 and PH270) and the benches that see the phase side were not built
+in this attempt.
