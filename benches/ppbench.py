@@ -47,14 +47,21 @@ The procedure of a job:
   3. the plant (BenchPlant): each phase's high time and rising edge at the latest measured codes,
      the DACs' moves from the corner's tables (DUTY_TABLE: bench act's measured ends, as a power
      of the way to each end; the shift DAC's table of bench act in tests/cases) refitted a phase
-     from the last two points, and each slice's four trips from its currents. TrimPP runs on it
-     until it settles; its end A (the frozen codes) is the next point.
+     from the last two points, and each slice's four trips from its currents (the gain the secant
+     of the last two points where both currents lie in the mode's linear range, X_LIN_S, else the
+     nominal GAIN_A_PER_S; the job prints which). TrimPP runs on it until it settles; its end A
+     (the frozen codes) is the next point. Where it does not settle (it saturates, or runs out of
+     MAX_SLOTS), the codes where it stopped (its searches' means, TrimUnsettled) are the next
+     point.
   4. a phase deck at those codes and the lock's VCTRL (a new operating point: the DACs' ladders
      take their DC state there, with no settling wait), WARM_CYCLES, one window as in 2; the plant
      is rebuilt from it and TrimPP run again; this repeats until the measured point lies within
      one code (every DAC) of both ends of the final dither on the plant rebuilt from it (at most
-     MAX_POINTS). A job that does not get there, or whose trim settles on neither plant of a point,
-     fails: it gives no trimmed figure, prints why and what it measured (print_partial), and the
+     MAX_POINTS). Where the trim settles on neither plant of a point (the measured tables, then
+     the refitted ones), the next point is at the codes where it stopped on the measured tables,
+     and the search stops only where those codes repeat a point measured already. A job that does
+     not converge in MAX_POINTS, or stops on such a repeat, fails: it gives no trimmed figure,
+     prints why (the trim's own error text too) and what it measured (print_partial), and the
      bench exits non-zero after printing every job.
   5. the trimmed figures: the last measured point (end A) and the dither's other end (end B), which
      the plant predicts from end A by the DACs' tables and is not simulated; for each phase the end
@@ -133,6 +140,24 @@ DUTY_TABLE = {"tt": (-35.50, 53.87, 18.58, -24.00), "ss": (-53.26, 74.53, 28.18,
 # used only where two points of one job did not move the quantity by GAIN_MIN_DX_S
 GAIN_A_PER_S = (76e-9 / 1e-12, -76e-9 / 1e-12, 126e-9 / 1e-12, -126e-9 / 1e-12)
 GAIN_MIN_DX_S = 1.0e-12
+# A slice's linear range (trip_of, linear_current): the held currents whose quantity lies within
+# X_LIN_S of the mode's trip on the nominal gain, |I| <= |G| X_LIN_S (0.91 uA in the duty modes,
+# 1.51 uA in the spacing modes), inside the held reading's swing SWING_A. Only where both points'
+# currents lie in it is their secant taken for the gain; else the nominal gain stands and the job
+# prints so (<job>_gain_source_slice<k>). Sources:
+# - X_LIN_S: the span over which the held reading was measured straight: design note "Benches quad
+#   and duty on the per-phase trim: a held slice trips where the free slice does, and the DACs'
+#   codes do not move it" (tt, no mismatch, PH90's high time at five points 4 ps apart: the held
+#   SEL 0 reading's last three steps equal within 2 %, its trip 1.1 to 3.5 ps past the last point);
+#   bench det_pp's nominal lines reach 11.3 ps from the spacing modes' trips (+-4 ps about a
+#   quarter period, trips +-7.3 ps: datasheet, "Per-phase detector and comparator"). Beyond it the
+#   reading was not measured, and the first cycle after a SEL change read up to 3.7 uA (SUB_SKIP_S).
+# - SWING_A: the detector's swing as the bench holds it, half the tail current (kniq_qdet_pp's
+#   header: 14.3 uA at a 0.12 V drain), the most that (I_p - I_n) / 2 can carry when one side takes
+#   the whole tail; the time mean of a fully switched pair, (I_T / T) (x - trip), is 57 nA/ps in
+#   the duty modes (the held slice measured 61), so X_LIN_S lies well inside it.
+X_LIN_S = 12e-12
+SWING_A = 14.3e-6 / 2
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
@@ -250,22 +275,44 @@ def slice_quantities(high, spacing_err, period):
     return h, [s[k] + period / 4 + (h[(k + 1) % 4] - h[k]) / 2 for k in range(4)]
 
 
-def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S):
+def linear_current(gain, x_lin=X_LIN_S, swing=SWING_A):
+    """The largest held current (A) of a slice's mode inside its linear range: the nominal gain
+    (A/s) times X_LIN_S, at most the held reading's swing SWING_A (see GAIN_A_PER_S)."""
+    return min(abs(gain) * x_lin, swing)
+
+
+def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S, i_lin=None):
     """(trip, gain, secant) of one slice's mode: the quantity x (s) at which its current (A) is
     zero, on a straight line I = G (x - trip). With a second point (x2, current2) whose quantity
-    differs by min_dx or more, G is their secant where it has the sign of the nominal `gain`
-    (A/s) and lies within a factor of 4 of it (secant True); else the nominal gain (secant False).
-    Raises MeasureError on a value that is not finite or a zero nominal gain."""
+    differs by min_dx or more, and where both currents lie in the mode's linear range (abs at most
+    i_lin, A; default linear_current(gain)), G is their secant where it has the sign of the
+    nominal `gain` (A/s) and lies within a factor of 4 of it (secant True); else the nominal gain
+    (secant False). Raises MeasureError on a value that is not finite or a zero nominal gain."""
     vals = [x, current, gain] + ([x2, current2] if x2 is not None else [])
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
         raise MeasureError("trip_of: a value is not finite")
     if gain == 0:
         raise MeasureError("trip_of: zero gain")
-    if x2 is not None and abs(x2 - x) >= min_dx:
+    i_lin = linear_current(gain) if i_lin is None else i_lin
+    if x2 is not None and abs(x2 - x) >= min_dx and abs(current) <= i_lin and abs(current2) <= i_lin:
         g = (current2 - current) / (x2 - x)
         if g != 0 and (g > 0) == (gain > 0) and 0.25 <= g / gain <= 4:
             return x - current / g, g, True
     return x - current / gain, gain, False
+
+
+def gain_note(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S, i_lin=None):
+    """Where trip_of's gain for these arguments comes from: "secant", or why the nominal gain
+    stands: "one point", "moved too little", "outside the linear range" (a current beyond
+    i_lin), "secant refused" (its sign, or a factor of 4 from the nominal)."""
+    if x2 is None:
+        return "one point"
+    if abs(x2 - x) < min_dx:
+        return "moved too little"
+    i_lin = linear_current(gain) if i_lin is None else i_lin
+    if abs(current) > i_lin or abs(current2) > i_lin:
+        return "outside the linear range"
+    return "secant" if trip_of(x, current, gain, x2, current2, min_dx, i_lin)[2] else "secant refused"
 
 
 def pfd_error(ref_rise, fb_rise, period):
@@ -412,12 +459,13 @@ def point_quantities(p, period):
 
 def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
     """Each slice's four trips from point p's currents (and point q's, for the secant gain where the
-    quantity moved between them): [(t0, t1, t2, t3)] and the gains used."""
+    quantity moved between them and both currents lie in the mode's linear range): [(t0, t1, t2,
+    t3)], the gains used and where each came from (gain_note) in the same shape."""
     xd, xx = point_quantities(p, period)
     qd, qx = point_quantities(q, period) if q is not None else (None, None)
-    trips, used = [], []
+    trips, used, notes = [], [], []
     for k in range(4):
-        tk, gk = [], []
+        tk, gk, nk = [], [], []
         for sel in range(4):
             x = xd[k] if sel < 2 else xx[k]
             x2 = None if q is None else (qd[k] if sel < 2 else qx[k])
@@ -425,9 +473,11 @@ def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
             t, g, _ = trip_of(x, p.currents[k][sel], gains[sel], x2, i2)
             tk.append(t)
             gk.append(g)
+            nk.append(gain_note(x, p.currents[k][sel], gains[sel], x2, i2))
         trips.append(tuple(tk))
         used.append(tuple(gk))
-    return trips, used
+        notes.append(tuple(nk))
+    return trips, used, notes
 
 
 def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0, lo_shift=0.25, hi_shift=4.0):
@@ -515,23 +565,39 @@ def measured_tables(points, k, base_dh, base_dr, vs, vh, b_k):
     return tuple(dh), tuple(dr)
 
 
+class TrimUnsettled(MeasureError):
+    """TrimPP did not settle on a plant: it saturated or ran out of slots. codes: (duty codes,
+    shift codes) of its searches' means where it stopped (TrimPP.mean_codes, what its rest
+    drives), from which a job takes its next point."""
+
+    def __init__(self, message, codes):
+        super().__init__(message)
+        self.codes = codes
+
+
 def dither_ends(plant, max_slots=MAX_SLOTS):
     """(end A, end B, slots): end A the codes where TrimPP freezes on the plant, end B the codes of
     the means one more round of the searches' decisions later (the other end of the final dither;
     the same as A where every search holds). Each end is (duty codes, shift codes). Raises
-    MeasureError where the trim saturates or does not settle within max_slots."""
+    TrimUnsettled (a MeasureError, with the trim's codes where it stopped) where the trim
+    saturates or does not settle within max_slots."""
     trim = TrimPP()
     slots = None
     for cycle in range(max_slots * trim.slot_cycles):
         o = trim.outputs()
         if o.sat:
-            raise MeasureError(f"the trim saturates on the plant (cal_fail) after {cycle} cycles")
+            codes = tuple(tuple(int(x) for x in c) for c in trim.mean_codes())
+            raise TrimUnsettled(f"the trim saturates on the plant (cal_fail, rule {o.sat_rule}) after {cycle} "
+                                f"cycles, at duty {' '.join(map(str, codes[0]))} shift "
+                                f"{' '.join(map(str, codes[1]))}", codes)
         if o.settled:
             slots = cycle / trim.slot_cycles
             break
         trim.step(plant.det(o.sel, o.duty, o.shift))
     if slots is None:
-        raise MeasureError(f"the trim does not settle on the plant within {max_slots} slots")
+        codes = tuple(tuple(int(x) for x in c) for c in trim.mean_codes())
+        raise TrimUnsettled(f"the trim does not settle on the plant within {max_slots} slots; its means at duty "
+                            f"{' '.join(map(str, codes[0]))} shift {' '.join(map(str, codes[1]))}", codes)
     a = (tuple(trim.duty), tuple(trim.shift))
     # one more round: every search decides once more in its own slot, from the frozen state
     trim.resume()
@@ -1136,7 +1202,10 @@ class JobResult:
     points_seen: list = field(default_factory=list)   # every code point measured, in order
     powers: list = None    # the duty tables' powers a phase at the end
     gains: list = None
-    plant_note: str = ""   # why the search ended unsettled on its plant, if it did
+    plant_note: str = ""   # the last of plant_notes' texts ("" where the trim settled on every plant)
+    plant_notes: list = field(default_factory=list)   # (point, why) where TrimPP settled on no plant of
+                                                      # that point (0 the pre-trim one)
+    gain_notes: list = None   # gain_notes[k][sel]: where slice k's trip in SEL sel took its gain from
     failure: str = ""      # why the job failed, if it did
 
 
@@ -1274,11 +1343,23 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         res.draws = printed
         dh, dr, vs, vh = corner.tables
         a, b, powers = [1.0] * 4, [1.0] * 4, [1.0] * 4
-        trips, _ = measured_trips(pre)
+        trips, _, _ = measured_trips(pre)
         plant = BenchPlant(PERIOD, pre, dh, dr, vs, vh, a, b, trips)
         last = pre
-        end_a, end_b, slots = dither_ends(plant)
-        for n in range(MAX_POINTS):
+        reason = ""
+        try:
+            end_a, end_b, slots = dither_ends(plant)
+            settled = True
+        except TrimUnsettled as error:
+            # the trim settles on no plant of the pre-trim point: its own codes where it stopped
+            # are the next point
+            settled, slots = False, math.nan
+            end_a = end_b = error.codes
+            res.plant_notes.append((0, str(error)))
+            if end_a == (pre.duty, pre.shift):
+                reason = (f"the trim settled on no plant of the pre-trim point and its codes repeat the "
+                          f"pre-trim point's: {error}")
+        for n in range(MAX_POINTS if not reason else 0):
             duty, shift = end_a
             s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p{n + 1}.sp", res.vctrl,
                               duty, shift)
@@ -1291,7 +1372,7 @@ def run_job(corner, seed, duty_in, tag, lock=None):
             res.points_seen.append(p)
             res.disagreements.append(len(check_decisions(plant, p)))
             a, b, powers = refit(corner, p, last, plant, powers)
-            trips, res.gains = measured_trips(p, last)
+            trips, res.gains, res.gain_notes = measured_trips(p, last)
             base = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
             # each phase's duty tables through every point measured so far (the refitted tables'
             # shape outside them), at scale 1 (design note "Benches quad and duty: a lock deck and a phase deck a code point")
@@ -1305,40 +1386,65 @@ def run_job(corner, seed, duty_in, tag, lock=None):
                 plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, [1.0] * 4, b,
                                    trips)
                 end_a, end_b, slots = dither_ends(plant)
-            except MeasureError:
+                settled = True
+            except MeasureError as first:
                 # the trim does not settle (or saturates) on the measured tables: the refitted
                 # tables in their place
                 try:
                     plant = BenchPlant(PERIOD, p, [x[0] for x in scaled], [x[1] for x in scaled], vs, vh,
                                        [1.0] * 4, b, trips)
                     end_a, end_b, slots = dither_ends(plant)
-                except MeasureError as error:
-                    # on neither: the search ends at the last point, not converged
-                    res.converged, res.plant_note = 0, str(error)
-                    end_a = end_b = (p.duty, p.shift)
-                    break
+                    settled = True
+                except MeasureError as second:
+                    # on neither: the next point is where the trim stopped on the measured tables
+                    # (their codes, which TrimUnsettled carries), unless those codes repeat a point
+                    # measured already (it would measure the same again)
+                    note = f"{first}; on the refitted tables: {second}"
+                    res.plant_notes.append((res.points, note))
+                    codes = getattr(first, "codes", None)
+                    settled, slots = False, math.nan
+                    seen = [(q.duty, q.shift) for q in [pre] + res.points_seen]
+                    if codes is None:
+                        reason = (f"the trim settled on neither plant of point {res.points} (the measured "
+                                  f"tables, then the refitted ones) and gave no codes: {note}")
+                        break
+                    end_a = end_b = codes
+                    if codes in seen:
+                        m = seen.index(codes)
+                        reason = (f"the trim settled on neither plant of point {res.points} (the measured "
+                                  f"tables, then the refitted ones), and the codes where it stopped repeat "
+                                  f"{'the pre-trim point' if m == 0 else f'point {m}'}: {note}")
+                        break
+                    continue
             if within_lsb(end_a, (p.duty, p.shift)) or phases_within(predicted_point(plant, *end_a), p):
                 # the measured point lies within one code of where the trim freezes on the plant
                 # rebuilt from it, or that freeze would move no high time or spacing by more than
                 # CONVERGE_S: it stands as end A; end B is the dither's other end
                 break
         else:
+            if reason:
+                pass
+            elif settled:
+                h = predicted_point(plant, *end_a)
+                moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing),
+                                                       list(last.high) + list(last.spacing)))
+                reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
+                          f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of "
+                          f"the last point (duty {' '.join(map(str, last.duty))} shift "
+                          f"{' '.join(map(str, last.shift))}), which moves a high time or spacing by "
+                          f"{moved * 1e12:.3f} ps")
+            else:
+                reason = (f"the search did not converge in {MAX_POINTS} points: the trim settled on neither "
+                          f"plant of the last point (duty {' '.join(map(str, last.duty))} shift "
+                          f"{' '.join(map(str, last.shift))}): {res.plant_notes[-1][1]}")
+        if reason:
             res.converged = 0
-            h = predicted_point(plant, *end_a)
-            moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing),
-                                                   list(last.high) + list(last.spacing)))
-            reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
-                      f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of the "
-                      f"last point (duty {' '.join(map(str, last.duty))} shift {' '.join(map(str, last.shift))}), "
-                      f"which moves a high time or spacing by {moved * 1e12:.3f} ps")
+        res.plant_note = res.plant_notes[-1][1] if res.plant_notes else ""
         other = next((c for c in (end_b, end_a) if c != (last.duty, last.shift)), (last.duty, last.shift))
         res.ends = [last, predicted_point(plant, *other)]
         res.slots, res.trips = slots, plant.trips
         if not res.converged:
             # an unconverged job gives no trimmed figure: it fails, with what it measured
-            if res.plant_note:
-                reason = (f"the trim settled on neither plant of point {res.points} (the measured tables, "
-                          f"then the refitted ones): {res.plant_note}")
             res.failure = reason
             raise JobFailed(f"{tag}: {reason}", res)
     except JobFailed:
@@ -1411,6 +1517,9 @@ def print_partial(r):
                    f"{' '.join(map(str, p.shift))}: spacings "
                    + " / ".join(f"{x * 1e12:+.3f}" for x in p.spacing) + " ps, duties "
                    + " / ".join(f"{h / PERIOD * 100:.3f}" for h in p.high) + " %")
+    for n, why in r.plant_notes:
+        out.append(f"failed job {r.tag}: the trim settled on no plant after "
+                   f"{'the pre-trim point' if n == 0 else f'point {n}'}: " + why.replace("=", " is "))
     return out
 
 
@@ -1425,9 +1534,12 @@ def print_job(r, prefix):
            f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
            f"{prefix}_trim_slots = {r.slots:.1f}",
            f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}",
-           f"{prefix}_plant_unsettled = {int(bool(r.plant_note))}", f"{prefix}_power_up = {r.power_up}",
+           f"{prefix}_plant_unsettled = {len(r.plant_notes)}", f"{prefix}_power_up = {r.power_up}",
            f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
     out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
+    for n, why in r.plant_notes:
+        # a point after which TrimPP settled on no plant: the next point was its own codes
+        out.append(f"{prefix}_trim_unsettled_after_point_{n}: " + why.replace("=", " is "))
     for k in range(4):
         out.append(f"{prefix}_pre_spacing{k}_ps = {r.pre.spacing[k] * 1e12:.3f}")
     for k in range(4):
@@ -1454,6 +1566,14 @@ def print_job(r, prefix):
         for k in range(4):
             out.append(f"{prefix}_gains_slice{k}_na_per_ps: " +
                        " / ".join(f"{g * 1e-12 * 1e9:+.1f}" for g in r.gains[k]))
+    if r.gain_notes:
+        # where each trip's gain came from at the last point: the secant of the last two points, or
+        # the nominal gain and why (a current outside the slice's linear range among them)
+        flat = [n for row in r.gain_notes for n in row]
+        out.append(f"{prefix}_gains_secant = {flat.count('secant')}")
+        out.append(f"{prefix}_gains_nominal_outside_linear = {flat.count('outside the linear range')}")
+        for k in range(4):
+            out.append(f"{prefix}_gain_source_slice{k}: " + " / ".join(r.gain_notes[k]))
     for name, value in sorted(r.draws.items()):
         out.append(f"{prefix}_draw_{name.replace('.', '_')}_mv = {value * 1e3:.4f}")
     return out

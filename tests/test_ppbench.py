@@ -151,7 +151,7 @@ def test_measured_trips_one_point_and_two():
     g = pb.GAIN_A_PER_S
     cur = [[g[0] * 1 * PS, g[1] * 2 * PS, g[2] * 0.5 * PS, g[3] * -0.5 * PS] for _ in range(4)]
     p = point(currents=cur)
-    trips, _ = pb.measured_trips(p)
+    trips, _, _ = pb.measured_trips(p)
     for k in range(4):
         assert trips[k][0] == approx(T / 2 - 1 * PS)
         assert trips[k][1] == approx(T / 2 - 2 * PS)
@@ -614,12 +614,12 @@ def test_measured_trips_take_the_secant_of_two_points():
         return p
     p = with_currents(point(high=(125 * PS,) * 4))
     q = with_currents(point(high=(127 * PS, 123 * PS, 126.5 * PS, 124 * PS)))
-    trips, gains = pb.measured_trips(p, q)
+    trips, gains, notes = pb.measured_trips(p, q)
     for k in range(4):
         assert trips[k] == approx(want[k], abs=1e-18)
         assert gains[k] == approx(tuple(g_true))
     # one point alone: the nominal gain, which puts the trip twice as far from the point
-    one, _ = pb.measured_trips(p)
+    one, _, why = pb.measured_trips(p)
     assert one[0][0] == approx(126 * PS, abs=1e-18)
 
 
@@ -974,3 +974,129 @@ def test_abs_checks_hold_for_each_sign_of_the_difference():
     w[4] -= 0.4 * T
     with pytest.raises(MeasureError):
         pb.edge_places([w] * 4, 0.0, T, 8)
+
+
+# ---- where TrimPP settles on no plant: the next point is its own codes, until they repeat
+
+Y = ((244, 256, 256, 256), pb.MID_SHIFT)           # where the trim stopped after point 1
+W = ((300, 256, 256, 256), pb.MID_SHIFT)           # where it stopped on the refitted tables
+
+
+def unsettled(codes, why="the trim saturates on the plant (cal_fail, rule 1)"):
+    return pb.TrimUnsettled(why, codes)
+
+
+def test_dither_ends_report_the_trims_codes_where_it_saturates():
+    # PH0 75 ps long: its duty searches run into the code range; the codes are the trim's means
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    ref = point(high=(200 * PS, 125 * PS, 125 * PS, 125 * PS))
+    with pytest.raises(pb.TrimUnsettled) as err:
+        pb.dither_ends(linear_plant(trips, ref=ref), max_slots=256)
+    duty, shift = err.value.codes
+    assert len(duty) == 4 and len(shift) == 4
+    assert duty[0] < 64                            # driven far down, towards the end of its range
+    assert "duty " + " ".join(map(str, duty)) in str(err.value)
+
+
+def test_run_job_goes_on_from_the_trims_codes_where_it_settles_on_neither_plant(monkeypatch, tmp_path):
+    run, plants = job_harness(monkeypatch, tmp_path, [(X, X), unsettled(Y), unsettled(W), (Y, Y)])
+    r = run()
+    # the old search stopped at point 1; now point 2 is measured at the codes where the trim
+    # stopped on the measured tables (Y, not the refitted tables' W), and the job converges there
+    assert FakeSession.opened == [MID, X, Y]
+    assert r.converged == 1 and r.points == 2
+    assert r.plant_notes and r.plant_notes[0][0] == 1 and "cal_fail" in r.plant_notes[0][1]
+    lines = pb.print_job(r, "in50")
+    assert "in50_plant_unsettled = 1" in lines
+    assert any(l.startswith("in50_trim_unsettled_after_point_1: ") and "cal_fail" in l for l in lines)
+
+
+def test_run_job_goes_on_where_the_trim_settles_on_no_plant_of_the_pre_trim_point(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [unsettled(X, "the trim does not settle within 512 slots"),
+                                                 (X, X)])
+    r = run()
+    assert FakeSession.opened == [MID, X] and r.converged == 1
+    assert r.plant_notes[0][0] == 0
+
+
+def test_run_job_stops_where_the_trims_codes_repeat_a_point(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), unsettled(X), unsettled(W)])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert FakeSession.opened == [MID, X]          # no second session at the same codes
+    assert "repeat point 1" in str(err.value) and "cal_fail" in str(err.value)
+    partial = err.value.result
+    assert partial.converged == 0 and "cal_fail" in partial.failure
+    lines = pb.print_partial(partial)
+    assert any("why: " in l and "repeat point 1" in l for l in lines)
+    assert any("settled on no plant after point 1" in l for l in lines)
+    # the pre-trim point's own codes again: it fails there too, with no code point measured
+    run, _ = job_harness(monkeypatch, tmp_path, [unsettled(MID)])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert FakeSession.opened == [MID] and "repeat the pre-trim point" in str(err.value)
+
+
+def test_run_job_fails_where_unsettled_codes_run_out_of_points(monkeypatch, tmp_path):
+    codes = [((256 - 6 * (n + 1), 256, 256, 256), pb.MID_SHIFT) for n in range(pb.MAX_POINTS + 1)]
+    script = [(codes[0], codes[0])]
+    for c in codes[1:]:
+        script += [unsettled(c), unsettled(W)]
+    run, _ = job_harness(monkeypatch, tmp_path, script)
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert f"did not converge in {pb.MAX_POINTS} points" in str(err.value)
+    assert "settled on neither plant of the last point" in str(err.value)
+    assert len(FakeSession.opened) == pb.MAX_POINTS + 1
+
+
+# ---- the secant gain only inside the slice's linear range
+
+def test_linear_current_from_the_nominal_gain_and_the_swing():
+    # 12 ps on the nominal gains: 912 nA in the duty modes, 1512 nA in the spacing modes
+    assert pb.linear_current(pb.GAIN_A_PER_S[0]) == approx(912e-9)
+    assert pb.linear_current(pb.GAIN_A_PER_S[1]) == approx(912e-9)
+    assert pb.linear_current(pb.GAIN_A_PER_S[3]) == approx(1512e-9)
+    # never beyond the held reading's swing, half the 14.3 uA tail
+    assert pb.linear_current(1e-3 / PS) == approx(7.15e-6)
+
+
+def test_trip_of_keeps_the_nominal_gain_where_a_current_lies_outside_the_linear_range():
+    g = 76e-9 / PS
+    # a line 1.5 times the nominal gain through a trip at 125 ps: points 20 and 15 ps above it
+    # (2.28 and 1.71 uA, beyond 0.912 uA) would give a secant within the factor of 4; it is refused
+    far, near, inside = 145 * PS, 140 * PS, 130 * PS
+    cur = lambda x: 1.5 * g * (x - 125 * PS)
+    for a, b in ((far, near), (near, far)):
+        trip, gain, secant = pb.trip_of(a, cur(a), g, b, cur(b))
+        assert (gain, secant) == (g, False)
+        assert pb.gain_note(a, cur(a), g, b, cur(b)) == "outside the linear range"
+    # one of the two outside (1.71 uA and 0.57 uA), in both orders: refused too
+    for a, b in ((near, inside), (inside, near)):
+        assert pb.trip_of(a, cur(a), g, b, cur(b))[1:] == (g, False)
+    # both inside (0.57 uA and 0.23 uA): the secant, and the true trip
+    trip, gain, secant = pb.trip_of(inside, cur(inside), g, 127 * PS, cur(127 * PS))
+    assert secant and gain == approx(1.5 * g) and trip == approx(125 * PS)
+    assert pb.gain_note(inside, cur(inside), g, 127 * PS, cur(127 * PS)) == "secant"
+    # a negative current beyond the range (a chopped state below its trip) counts as outside too
+    assert pb.trip_of(105 * PS, -cur(145 * PS), -g, 110 * PS, -cur(140 * PS))[1:] == (-g, False)
+
+
+def test_a_job_prints_where_its_trips_kept_the_nominal_gain():
+    g = pb.GAIN_A_PER_S
+    # slice 0's SEL 0 currents 20 and 15 ps of its quantity from the trip: outside; the others 2 ps
+    p = point(high=(145 * PS,) + (127 * PS,) * 3)
+    q = point(high=(140 * PS,) + (125 * PS,) * 3)
+    for pt in (p, q):
+        xd, xx = pb.point_quantities(pt, T)
+        pt.currents = [[g[s] * ((xd if s < 2 else xx)[k] - (T / 2 if s < 2 else T / 4)) for s in range(4)]
+                       for k in range(4)]
+    _, gains, notes = pb.measured_trips(p, q)
+    assert notes[0][0] == "outside the linear range" and gains[0][0] == g[0]
+    assert notes[1][0] == "secant"
+    r = fake_result(1, [0.0] * 4)
+    r.gains, r.gain_notes = gains, notes
+    lines = pb.print_job(r, "seed_1")
+    n_out = sum(n == "outside the linear range" for row in notes for n in row)
+    assert n_out >= 2 and f"seed_1_gains_nominal_outside_linear = {n_out}" in lines
+    assert any(l.startswith("seed_1_gain_source_slice0: outside the linear range / ") for l in lines)
