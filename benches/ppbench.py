@@ -40,8 +40,14 @@ The procedure of a job:
      duty runs it once a corner: no mismatch, and the PFDs compare rising edges alone.)
   2. the first phase deck, codes at their middles (duty 256, shift 64): WARM_CYCLES from the
      operating point, the line's error (the mean of both PFDs' inputs) over LINE_CYCLES, then VCTRL
-     steps (the first on LINE_GAIN_S_PER_V, later secants) until the error is within LOCK_TOL_S of
-     e0; the last window (MEAS_CYCLES, SEL 0, 1, 2, 3 two cycles each, the second of each read)
+     steps (the first on LINE_GAIN_S_PER_V, later secants, each the whole distance left over the
+     line's gain) until the error is within LOCK_TOL_S of e0 (find_lock). VCTRL stays inside the
+     band's window (vctrl_window: the pump's window at the corner); where the line at a bound
+     still wants VCTRL beyond it, the band steps as the logic's band search would (a larger code
+     slower) and the search starts again in the new band; at most MAX_LOCK_STEPS windows (a
+     count), and the job fails plainly where they run out or no band's window reaches the lock.
+     Every later phase deck runs in the band found here (printed: <job>_band, _bands_tried). The
+     last window (MEAS_CYCLES, SEL 0, 1, 2, 3 two cycles each, the second of each read)
      is the pre-trim point: the four rising spacing errors and the duties at the buffers'
      outputs, and each slice's current in each SEL state.
   3. the plant (BenchPlant): each phase's high time and rising edge at the latest measured codes,
@@ -83,6 +89,7 @@ printed.
 """
 
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
@@ -115,7 +122,8 @@ TMAX = "2p"               # the phase decks' largest step: at tt the same window
                           # and a phase deck a code point"); 4 ps collapsed the time step at the receiver
                           # (the same note)
 T_CLK = 0.2e-9            # the link clock's first edge
-T_STOP_MAX = 20e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up)
+T_STOP_MAX = 30e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up; a
+                          # first session whose lock search takes all its MAX_LOCK_STEPS some 20 ns more)
 MEAS_CYCLES = 8           # cycles of a figure window (the figure definitions: 8 or more)
 SUB_CYCLES = 2            # cycles a SEL state within a figure window
 SUB_SKIP_S = 1 * PERIOD   # the first cycle of each SEL part is not used for the slice current: the first
@@ -364,6 +372,25 @@ def duty_power(process, u_from, u_to, moved, bits=9, lo=1.0, hi=4.0):
         else:
             x1 = xm
     return 0.5 * (x0 + x1)
+
+
+def vctrl_window(corner_name):
+    """(lo, hi) V: the VCTRL window a band is held to in the lock search, the pump's control-voltage
+    window of the corner (up and down currents within 10 %, the window in which bench line
+    measures each band's range: the specification's figure definitions, line.f_low_ghz), as
+    tests/cases/params_CORNER.json holds it from bench model's block runs at that corner (its
+    vwin_lo_v and vwin_hi_v; tt 0.1230 to 0.5172 V). Raises BenchError where the file or a figure
+    is missing or the window is empty."""
+    path = ROOT / "tests" / "cases" / f"params_{corner_name}.json"
+    try:
+        data = json.loads(path.read_text())
+        lo, hi = float(data["vwin_lo_v"]), float(data["vwin_hi_v"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no VCTRL window for corner {corner_name} in tests/cases/params_{corner_name}.json: "
+                         f"{error}") from error
+    if not (math.isfinite(lo) and math.isfinite(hi) and 0 < lo < hi):
+        raise BenchError(f"the VCTRL window of corner {corner_name} is not a window: {lo} to {hi} V")
+    return lo, hi
 
 
 def shift_tables(corner_name, bits=7):
@@ -647,6 +674,7 @@ class Corner:
         if self.process not in CORNER:
             raise BenchError(f"no band, pump code and start VCTRL for process {self.process}")
         self.band, self.icp, self.v_start = CORNER[self.process]
+        self.window = vctrl_window(self.name)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
         text = self.netlist.read_text()
@@ -785,7 +813,7 @@ POWER_UP_SHIFT = 5e-9      # a power-up start: supplies ramped from 0 over 100 p
                            # from 0 V: the former bench quad, tt, seed 1)
 
 
-def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=False):
+def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=False, band=None):
     """The phase deck of one point (no control section: the session drives ngspice through its
     pipe): kniq_ana_phase as xdut (top: its name, the seed's copy where there is mismatch; extra:
     the file that holds that copy), VCTRL held, the slices' nodes held, codes (duty, shift).
@@ -793,7 +821,7 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
     later (for a draw whose operating point does not converge)."""
     shift_t = POWER_UP_SHIFT if power_up else 0.0
     ports = [p for p in corner.ports if p not in PHASE_PORTS_DROP]
-    levels = phase_levels(corner, 0, duty, shift)
+    levels = phase_levels(corner, 0, duty, shift, band)
     nets = {p: p.lower() for p in levels}
     nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
                  "PH270": "ph270", "EARLY": "early", "EARLY_N": "early_n", "VDD": "vdd_ip", "VSS": "0"})
@@ -827,10 +855,11 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
     path.write_text("\n".join(lines))
 
 
-def phase_levels(corner, sel, duty, shift):
+def phase_levels(corner, sel, duty, shift, band=None):
     """{port: bit} of the phase deck's code and control inputs: control_bits less the pumps' code
-    (the phase deck has no pumps), and the trim codes."""
-    out = {k: v for k, v in control_bits(corner.band, corner.icp, sel).items() if not k.startswith("ICP")}
+    (the phase deck has no pumps), and the trim codes; the band the corner's unless given."""
+    band = corner.band if band is None else band
+    out = {k: v for k, v in control_bits(band, corner.icp, sel).items() if not k.startswith("ICP")}
     out.update(code_bits(duty, shift))
     return out
 
@@ -904,8 +933,9 @@ class Session:
         p.write_text("".join(self.log))
         return p
 
-    def set(self, vctrl=None, duty=None, shift=None, sel=None):
-        """Alter the held VCTRL, the codes and SEL (the change takes effect where the run resumes)."""
+    def set(self, vctrl=None, duty=None, shift=None, sel=None, band=None):
+        """Alter the held VCTRL, the codes, SEL and the band code (the change takes effect where the
+        run resumes)."""
         alters = []
         if vctrl is not None and vctrl != self.vctrl:
             alters.append(f"alter @vvctrl[dc] = {vctrl:.6f}")
@@ -918,6 +948,10 @@ class Session:
         if sel is not None:
             self.sel = sel
             new.update({"SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+        if band is not None:
+            if not 0 <= band < 16:
+                raise BenchError(f"band code {band} outside 0 to 15")
+            new.update({f"B{k}": (band >> k) & 1 for k in range(4)})
         for port, bit in new.items():
             if bit != self.levels[port]:
                 alters.append(f"alter @vc_{port.lower()}[dc] = {self.corner.vdd * (1 - bit):.6g}")
@@ -1181,7 +1215,7 @@ class JobResult:
     tag: str
     seed: object
     duty_in: float
-    band: int
+    band: int                            # the band the job ran in (its last, where the lock search stepped it)
     vctrl: float = math.nan
     lock_current: float = math.nan
     pfd_error: float = math.nan          # the line's error at the rising PFD at the lock (s)
@@ -1207,6 +1241,7 @@ class JobResult:
                                                       # that point (0 the pre-trim one)
     gain_notes: list = None   # gain_notes[k][sel]: where slice k's trip in SEL sel took its gain from
     failure: str = ""      # why the job failed, if it did
+    bands: list = field(default_factory=list)   # every band the lock search ran in, in order
 
 
 # The phase decks' schedule (times from a session's start)
@@ -1220,15 +1255,20 @@ VCTRL_SETTLE_CYCLES = 3   # after a VCTRL step: the line's error within 0.05 ps 
 LINE_GAIN_S_PER_V = -258e-12   # d(error)/dVCTRL for the first lock step only (bench charge, tt, 1 ps
                                # step: 77.5 uA/V over 0.3 uA/ps); later steps are secants
 LOCK_TOL_S = 0.2e-12      # the line's error at the lock within this of the lock deck's zero
-MAX_LOCK_STEPS = 6        # VCTRL steps (a seed's line at tt started 19 ps from its lock: quad seed 8)
-MAX_VSTEP_V = 0.03        # the largest VCTRL step
+MAX_LOCK_STEPS = 10       # line windows of the lock search after the first, band steps included: a count,
+                          # never a time (a seed's line at tt started 19 ps from its lock and its lock lay
+                          # below band 2's window: quad seed 8, run F of the datasheet's section "Benches
+                          # quad and duty on the per-phase trim"); each costs VCTRL_SETTLE_CYCLES and a
+                          # LINE_CYCLES window, some 1.5 ns of the session's T_STOP_MAX
+N_BANDS = 16              # band codes 0 to 15, a larger code slower (kniq_line's capacitor-load band code)
 
 
-def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V, max_step=MAX_VSTEP_V):
+def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V):
     """The next held VCTRL (V) of the lock search: where the line's error (s) would be e0 on the
     secant of the last two levels, or on `gain` (s/V) from the only one or where the secant does
-    not fall with VCTRL within a factor of 4 of `gain`; the step held to max_step. Raises
-    MeasureError on unequal or empty lists or a value that is not finite."""
+    not fall with VCTRL within a factor of 4 of `gain`: a step of the distance left over the line's
+    gain, of any size (find_lock holds it to the band's window). Raises MeasureError on unequal or
+    empty lists or a value that is not finite."""
     if len(levels) != len(errs) or not levels:
         raise MeasureError("next_level: levels and errors must be of one length, one or more")
     if not all(math.isfinite(x) for x in list(levels) + list(errs) + [e0]):
@@ -1238,15 +1278,78 @@ def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V, max_step=MAX_VSTEP_V):
         sec = (errs[-1] - errs[-2]) / (levels[-1] - levels[-2])
         if sec < 0 and 0.25 <= sec / gain <= 4:
             g = sec
-    step = (e0 - errs[-1]) / g
-    return levels[-1] + max(-max_step, min(max_step, step))
+    return levels[-1] + (e0 - errs[-1]) / g
 
 
-def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
-    """A phase deck's session at held VCTRL and codes (duty, shift), SEL 0 at the start."""
+def find_lock(s, e0, window, tag, res, max_steps=MAX_LOCK_STEPS):
+    """The lock search of a session s (its first line window taken WARM_CYCLES after its start):
+    VCTRL stepped by next_level until the line's error (the mean of both PFDs') lies within
+    LOCK_TOL_S of the lock deck's e0, then the pre-trim window (figure_window), whose own error must
+    too; returns that window's Point. VCTRL stays inside the band's window (window = (lo, hi), V):
+    a step beyond it goes to the bound; where the line at the bound still wants a VCTRL beyond
+    it, the band steps as the logic's band search would (kniq_bandsearch, model/kniq/logic.py's
+    BandSearch: a line still early, its error below e0 at the window's bottom, takes a larger and
+    slower band code; one still late at the top a smaller one) and the search starts again in the
+    new band from the bound (the secant only within one band). res.band follows the band the
+    session runs in, res.bands every band tried, res.lock_windows the windows after the first.
+    Raises BenchError (plainly, with the bands and levels) where max_steps windows do not reach
+    the lock, where the band would leave 0 to 15, or return to a band already tried (the lock
+    lies in no band's window)."""
+    lo, hi = window
+    if not lo < hi:
+        raise BenchError(f"{tag}: the band's VCTRL window {lo} to {hi} V is empty")
+    res.bands = [res.band]
+    s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
+    er, ef = line_window(s, LINE_CYCLES)
+    levels, errs = [s.vctrl], [(er + ef) / 2]
+    trail = [(res.band, round(s.vctrl, 5), round(errs[-1] * 1e12, 3))]
+    for n in range(max_steps + 1):
+        if abs(errs[-1] - e0) <= LOCK_TOL_S:
+            # the line shows the lock deck's error: the pre-trim window, whose own error must too
+            pre = figure_window(s)
+            errs[-1] = (pre.pfd_error + pre.pfd_error_n) / 2
+            if abs(errs[-1] - e0) <= LOCK_TOL_S:
+                return pre
+        if n == max_steps:
+            break
+        want = next_level(levels, errs, e0)
+        if lo <= want <= hi:
+            s.set(vctrl=want)
+        elif s.vctrl != (lo if want < lo else hi):
+            s.set(vctrl=lo if want < lo else hi)
+        else:
+            # at the bound and the line still short of its lock: the next band
+            band = res.band + 1 if want < lo else res.band - 1
+            side = "bottom" if want < lo else "top"
+            if not 0 <= band < N_BANDS or band in res.bands:
+                raise BenchError(
+                    f"{tag}: no band's window reaches the lock deck's {e0 * 1e12:+.3f} ps: band {res.band} "
+                    f"at its window's {side} ({s.vctrl:.4f} V) shows {errs[-1] * 1e12:+.3f} ps, and band "
+                    f"{band} is {'outside 0 to 15' if not 0 <= band < N_BANDS else 'tried already'} "
+                    f"(band, VCTRL, error ps: {trail})")
+            res.band = band
+            res.bands.append(band)
+            s.set(band=band)
+            levels, errs = [], []
+        s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
+        er, ef = line_window(s, LINE_CYCLES)
+        levels.append(s.vctrl)
+        errs.append((er + ef) / 2)
+        res.lock_windows = n + 1
+        trail.append((res.band, round(s.vctrl, 5), round(errs[-1] * 1e12, 3)))
+    raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within {LOCK_TOL_S * 1e12:.2f} ps "
+                     f"of the lock deck's {e0 * 1e12:+.3f} ps after {max_steps} steps, the count's limit "
+                     f"(band, VCTRL, error ps: {trail})")
+
+
+def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift, band=None):
+    """A phase deck's session at held VCTRL and codes (duty, shift), SEL 0 at the start, in `band`
+    (None: the corner's)."""
+    band = corner.band if band is None else band
+
     def writer(p, power_up):
-        phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up)
-    return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift), duty, shift, writer)
+        phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up, band=band)
+    return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift, band), duty, shift, writer)
 
 
 CONVERGE_S = 0.15e-12     # a point stands as end A where the trim's freeze on the plant rebuilt from it
@@ -1311,30 +1414,7 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         res.failure = str(error)
         raise JobFailed(str(error), res) from error
     try:
-        s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
-        er, ef = line_window(s, LINE_CYCLES)
-        levels, errs = [s.vctrl], [(er + ef) / 2]
-        pre = None
-        for n in range(MAX_LOCK_STEPS + 1):
-            if abs(errs[-1] - e0) <= LOCK_TOL_S:
-                # the line shows the lock deck's error: the pre-trim window, whose own error must too
-                pre = figure_window(s)
-                errs[-1] = (pre.pfd_error + pre.pfd_error_n) / 2
-                if abs(errs[-1] - e0) <= LOCK_TOL_S:
-                    break
-                pre = None
-            if n == MAX_LOCK_STEPS:
-                break
-            s.set(vctrl=next_level(levels, errs, e0))
-            s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
-            er, ef = line_window(s, LINE_CYCLES)
-            levels.append(s.vctrl)
-            errs.append((er + ef) / 2)
-            res.lock_windows = n + 1
-        if pre is None:
-            raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within "
-                             f"{LOCK_TOL_S * 1e12:.2f} ps of the lock deck's {e0 * 1e12:+.3f} ps after "
-                             f"{MAX_LOCK_STEPS} steps (levels {[round(x, 5) for x in levels]})")
+        pre = find_lock(s, e0, corner.window, tag, res)
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
         printed = s.close()
         res.sim_ns += (s.now + s.offset) * 1e9
@@ -1362,7 +1442,7 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         for n in range(MAX_POINTS if not reason else 0):
             duty, shift = end_a
             s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p{n + 1}.sp", res.vctrl,
-                              duty, shift)
+                              duty, shift, band=res.band)
             s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
             p = figure_window(s, centre=pre.rise[0])
             s.close()
@@ -1517,6 +1597,7 @@ def print_partial(r):
                    f"{' '.join(map(str, p.shift))}: spacings "
                    + " / ".join(f"{x * 1e12:+.3f}" for x in p.spacing) + " ps, duties "
                    + " / ".join(f"{h / PERIOD * 100:.3f}" for h in p.high) + " %")
+    out.append(f"failed job {r.tag}: bands tried {' '.join(map(str, r.bands or [r.band]))}")
     for n, why in r.plant_notes:
         out.append(f"failed job {r.tag}: the trim settled on no plant after "
                    f"{'the pre-trim point' if n == 0 else f'point {n}'}: " + why.replace("=", " is "))
@@ -1537,6 +1618,8 @@ def print_job(r, prefix):
            f"{prefix}_plant_unsettled = {len(r.plant_notes)}", f"{prefix}_power_up = {r.power_up}",
            f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
     out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
+    out.append(f"{prefix}_band_steps = {max(len(r.bands) - 1, 0)}")
+    out.append(f"{prefix}_bands_tried: {' '.join(map(str, r.bands or [r.band]))}")
     for n, why in r.plant_notes:
         # a point after which TrimPP settled on no plant: the next point was its own codes
         out.append(f"{prefix}_trim_unsettled_after_point_{n}: " + why.replace("=", " is "))

@@ -567,7 +567,7 @@ def test_check_draws_takes_six_printed_digits_and_refuses_another_draw():
         pb.check_draws({"xdet0.ninv_a_n": 0.0, "xbias.nref_sw": 0.0}, draws, "t")  # drawn, not applied
 
 
-def test_next_level_nominal_secant_and_clamp():
+def test_next_level_nominal_secant_and_the_whole_distance():
     g = pb.LINE_GAIN_S_PER_V
     # one level: the nominal gain; the error 1 ps above the target wants VCTRL higher
     v = pb.next_level([0.25], [1 * PS], 0.0)
@@ -578,9 +578,11 @@ def test_next_level_nominal_secant_and_clamp():
     v = pb.next_level(levels, errs, 0.0)
     assert 1 * PS + 2 * g * (v - 0.25) == approx(0.0, abs=1e-18)
     assert pb.next_level(levels[::-1], errs[::-1], 0.0) == approx(v)
-    # a secant that rises with VCTRL is not taken; a far target is held to the largest step
+    # a secant that rises with VCTRL is not taken; a far target takes the whole distance on the
+    # line's gain (40 ps over 258 ps/V: 155 mV), not a fixed largest step
     assert pb.next_level([0.25, 0.251], [1 * PS, 2 * PS], 0.0) == approx(0.251 - 2 * PS / g)
-    assert pb.next_level([0.25], [-40 * PS], 0.0) == approx(0.25 - pb.MAX_VSTEP_V)
+    assert pb.next_level([0.25], [-40 * PS], 0.0) == approx(0.25 - 40 * PS / 258e-12)
+    assert pb.next_level([0.25], [+40 * PS], 0.0) == approx(0.25 + 40 * PS / 258e-12)
     with pytest.raises(MeasureError):
         pb.next_level([0.25, 0.26], [1 * PS], 0.0)
     with pytest.raises(MeasureError):
@@ -734,21 +736,32 @@ def test_run_lock_fails_on_a_missing_or_garbled_output(tmp_path, monkeypatch, lo
 V_LOCK = 0.26
 
 
+WINDOW = (0.1230, 0.5172)     # the VCTRL window of the fake corner (tt's pump window)
+
+
 class FakeSession:
     """A phase deck's session: the line's error falls with VCTRL on the nominal gain, zero at
-    V_LOCK; the phases are a linear plant's at the session's codes."""
+    V_LOCK; the phases are a linear plant's at the session's codes. Every VCTRL and band it is
+    set to is kept (levels, bands)."""
     opened = []
+    levels = []
+    bands = []
 
-    def __init__(self, corner, top, extra, duty_in, path, vctrl, duty, shift):
+    def __init__(self, corner, top, extra, duty_in, path, vctrl, duty, shift, band=None):
         self.vctrl, self.duty, self.shift = vctrl, tuple(duty), tuple(shift)
+        self.band = corner.band if band is None else band
         self.now, self.offset, self.power_up = 0.0, 0.0, False
         FakeSession.opened.append((self.duty, self.shift))
+        FakeSession.bands.append(self.band)
 
     def error(self):
         return pb.LINE_GAIN_S_PER_V * (self.vctrl - V_LOCK)
 
-    def set(self, vctrl=None, **_):
+    def set(self, vctrl=None, band=None, **_):
         self.vctrl = vctrl if vctrl is not None else self.vctrl
+        self.band = band if band is not None else self.band
+        FakeSession.levels.append(self.vctrl)
+        FakeSession.bands.append(self.band)
 
     def run_to(self, t):
         self.now = t
@@ -770,6 +783,7 @@ def job_harness(monkeypatch, tmp_path, script):
     class C:
         process, band, folder, v_start = "tt", 2, tmp_path, 0.25
         tables = (dh, dr, truth.vs, truth.vh)
+        window = WINDOW
 
         def top(self, seed, which, tag):
             return which, None, {}
@@ -788,7 +802,7 @@ def job_harness(monkeypatch, tmp_path, script):
         if isinstance(step, Exception):
             raise step
         return step[0], step[1], 12.0
-    FakeSession.opened = []
+    FakeSession.opened, FakeSession.levels, FakeSession.bands = [], [], []
     monkeypatch.setattr(pb, "point_session", FakeSession)
     # the two PFDs 1 ps either side of the line's error: their mean is the error
     monkeypatch.setattr(pb, "line_window", lambda s, cycles: (s.error() + 1 * PS, s.error() - 1 * PS))
@@ -1100,3 +1114,103 @@ def test_a_job_prints_where_its_trips_kept_the_nominal_gain():
     n_out = sum(n == "outside the linear range" for row in notes for n in row)
     assert n_out >= 2 and f"seed_1_gains_nominal_outside_linear = {n_out}" in lines
     assert any(l.startswith("seed_1_gain_source_slice0: outside the linear range / ") for l in lines)
+
+
+# ---- the lock search held to the band's window, stepping the band at its bounds
+
+G_LINE = pb.LINE_GAIN_S_PER_V
+
+
+def banded_line(v_lock_band2, band_step_s):
+    """The line's error at (VCTRL, band): the nominal gain about v_lock_band2 in band 2, each band
+    code band_step_s slower (a larger code slower: FB later, the error larger)."""
+    return lambda self: G_LINE * (self.vctrl - v_lock_band2) + band_step_s * (self.band - 2)
+
+
+def test_run_job_lock_search_steps_to_a_slower_band_at_the_windows_bottom(monkeypatch, tmp_path):
+    # band 2 locks at 0.05 V, below the window (its bottom still 18.8 ps fast); band 3, 25 ps slower,
+    # locks at 0.1469 V inside it
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.05, 25 * PS))
+    r = run()
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)   # never out of the window
+    assert r.band == 3 and r.bands == [2, 3]
+    assert r.vctrl == approx(0.05 + 25 * PS / -G_LINE, abs=1e-6)
+    assert WINDOW[0] <= r.vctrl <= WINDOW[1] and abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
+    assert FakeSession.bands[-1] == 3                # the code point's session runs in band 3 too
+    lines = pb.print_job(r, "seed_8")
+    assert "seed_8_band = 3" in lines and "seed_8_bands_tried: 2 3" in lines and "seed_8_band_steps = 1" in lines
+
+
+def test_run_job_lock_search_steps_to_a_faster_band_at_the_windows_top(monkeypatch, tmp_path):
+    # band 2 locks at 0.60 V, above the window; band 1, 25 ps faster, inside it
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.60, 25 * PS))
+    r = run()
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)
+    assert r.band == 1 and r.bands == [2, 1]
+    assert WINDOW[0] <= r.vctrl <= WINDOW[1] and abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
+
+
+def test_run_job_fails_plainly_where_the_lock_lies_in_no_bands_window(monkeypatch, capsys, tmp_path):
+    # band 2 too fast at its bottom, band 3 (200 ps slower) too slow at its top: a gap between them
+    run, _ = job_harness(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.05, 200 * PS))
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert "no band's window reaches" in str(err.value) and "tried already" in str(err.value)
+    partial = err.value.result
+    assert partial.bands == [2, 3] and partial.band == 3 and partial.pre is None
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)
+    # run_all prints the band it failed in as its figure line
+    job = pb.run_job
+    monkeypatch.setattr(pb, "run_job", lambda corner, seed, duty_in, tag, lock=None: job(
+        type("C", (), {"process": "tt", "band": 2, "folder": tmp_path, "v_start": 0.25, "window": WINDOW,
+                       "top": lambda self, seed, which, tag: (which, None, {})})(),
+        seed, duty_in, tag, lock=(0.0, 0.25e-6 / PS, 0.0, [], False)))
+    monkeypatch.setenv("KNIQ_PARALLEL", "1")
+    pb.run_all(None, [(8, 0.5, "s08")], prefix=lambda j: f"seed_{j[0]}")
+    assert "seed_8_band = 3" in capsys.readouterr().out.splitlines()
+
+
+def test_run_job_lock_search_steps_the_whole_distance_on_the_lines_gain(monkeypatch, tmp_path):
+    # the line starts 40 ps from its lock (155 mV of VCTRL on the nominal gain): one step lands,
+    # where 30 mV steps would take six
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", lambda self: G_LINE * (self.vctrl - 0.405) + 0 * self.band)
+    r = run()
+    assert r.lock_windows == 1 and r.vctrl == approx(0.405, abs=1e-9) and r.bands == [2]
+
+
+def test_run_job_lock_search_fails_plainly_at_its_count(monkeypatch, tmp_path):
+    # a line that moves a tenth of the nominal gain (the secant refused: outside a factor of 4)
+    # inside the window: the count's limit is reached, not a time
+    run, _ = job_harness(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(FakeSession, "error", lambda self: 0.1 * G_LINE * (self.vctrl - 0.30) + 0 * self.band)
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert f"after {pb.MAX_LOCK_STEPS} steps, the count's limit" in str(err.value)
+    assert err.value.result.lock_windows == pb.MAX_LOCK_STEPS
+
+
+def test_vctrl_window_is_the_corners_pump_window_and_a_missing_one_fails():
+    lo, hi = pb.vctrl_window("tt_0.70V_25C")
+    assert lo == approx(0.12298161865613134) and hi == approx(0.5172456602225118)
+    for name in ("ss_0.665V_100C", "ff_0.735V_0C"):
+        lo, hi = pb.vctrl_window(name)
+        assert 0.1 < lo < 0.2 and 0.4 < hi < 0.6
+    with pytest.raises(pb.BenchError):
+        pb.vctrl_window("xx_0.70V_25C")
+
+
+def test_session_set_steps_the_band_code_on_its_drivers():
+    s = object.__new__(pb.Session)
+    s.corner = type("C", (), {"vdd": 0.7})()
+    s.vctrl, s.duty, s.shift, s.sel, s.pending = 0.25, pb.MID_DUTY, pb.MID_SHIFT, 0, []
+    s.levels = pb.phase_levels(type("C", (), {"band": 2, "icp": 3})(), 0, pb.MID_DUTY, pb.MID_SHIFT)
+    s.set(band=3)                                # 0010 -> 0011: B0 rises, its driver's input falls
+    assert s.pending == ["alter @vc_b0[dc] = 0"] and s.levels["B0"] == 1 and s.levels["B1"] == 1
+    s.set(band=4)                                # 0011 -> 0100
+    assert sorted(s.pending[1:]) == ["alter @vc_b0[dc] = 0.7", "alter @vc_b1[dc] = 0.7", "alter @vc_b2[dc] = 0"]
+    with pytest.raises(pb.BenchError):
+        s.set(band=16)
