@@ -36,8 +36,12 @@ devices carry in the phase decks. Each session prints two devices' offsets back 
 
 The procedure of a job:
   1. the lock deck (1 ps step): two windows of the pumps' mean current against the PFDs' measured
-     input errors give the charge line; its zero is the error e0 at which the loop rests. (Bench
-     duty runs it once a corner: no mismatch, and the PFDs compare rising edges alone.)
+     input errors give the charge line; its zero is the error e0 at which the loop rests. Where
+     that zero lies outside the two windows' errors by more than their spacing (a line drawn far
+     from its points), one more lock deck with the drivers at the delta of that zero adds a point,
+     and e0 is the zero of the line through the two points nearest it (lock_zero; at most
+     LOCK_EXTRA_POINTS decks more, then the job fails). (Bench duty runs it once a corner: no
+     mismatch, and the PFDs compare rising edges alone.)
   2. the first phase deck, codes at their middles (duty 256, shift 64): WARM_CYCLES from the
      operating point, the line's error (the mean of both PFDs' inputs) over LINE_CYCLES, then VCTRL
      steps (the first on LINE_GAIN_S_PER_V, later secants, each the whole distance left over the
@@ -1052,11 +1056,13 @@ K_NOM_A_PER_S = 0.3e-6 / 1e-12   # the two pumps' charge a cycle against error, 
                                  # factor of 4 of it
 
 
-def lock_deck(corner, top, extra, path, vctrl, power_up=False):
-    """The lock deck (see above), with a .control section that writes the waves and quits."""
+def lock_deck(corner, top, extra, path, vctrl, power_up=False, deltas=LOCK_DELTAS):
+    """The lock deck (see above), with a .control section that writes the waves and quits; fb and
+    fb_n follow by half a period plus deltas[0], then deltas[1] (s)."""
     shift_t = POWER_UP_SHIFT if power_up else 0.0
     t0 = T_CLK + shift_t
     lines = [f"* per-phase trim bench, lock deck at {corner.name} (written by benches/ppbench.py)",
+             f"* fb delays: {deltas[0]:.6e} {deltas[1]:.6e}",
              f".include {corner.header}"] + [f".include {f}" for f in corner.files()]
     if extra is not None:
         lines.append(f".include {extra}")
@@ -1070,7 +1076,7 @@ def lock_deck(corner, top, extra, path, vctrl, power_up=False):
     for net, delayed, invert in (("ref", False, False), ("fb", True, False), ("ref_n", False, True),
                                  ("fb_n", True, True)):
         pts = driver_pwl(t0, PERIOD, LOCK_CYCLES_TOTAL + 2, LOCK_EDGE, corner.vdd,
-                         LOCK_DELTAS if delayed else (0.0, 0.0), t_switch, invert)
+                         deltas if delayed else (0.0, 0.0), t_switch, invert)
         lines += [f"vs_{net} s_{net} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")",
                   f"xi_{net} 0 vdd_tb s_{net} in_{net} INVx1_ASAP7_75t_R",
                   f"xtap_{net} in_{net} {net} bo_{net} vdd_tb 0 kniq_tap",
@@ -1120,14 +1126,62 @@ def charge_zero(points, k_nom=K_NOM_A_PER_S):
     return e1 - q1 / k, k
 
 
-def run_lock(corner, seed, tag):
-    """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
-    offset V, the charge line's two points, power_up). Raises BenchError, also where the deck's
-    waves cannot be measured or its log lacks the printed offset or holds another than the draw."""
-    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
-    path = corner.folder / f"{tag}_lock.sp"
+LOCK_EXTRA_POINTS = 2     # lock decks added where the charge line's zero lies far outside its two points
+                          # (lock_zero; each some 85 s of CPU): a count
+
+
+def zero_is_near(points, e0):
+    """Whether e0 lies within the span of the two (error, current) points, or outside it by no more
+    than their spacing (lock_zero's test of a zero taken from a line drawn far away)."""
+    (e1, _), (e2, _) = points
+    lo, hi = min(e1, e2), max(e1, e2)
+    return lo - (hi - lo) <= e0 <= hi + (hi - lo)
+
+
+def nearest_two(points, e0):
+    """The two (error, current, ...) points whose errors lie nearest e0 (ties: the earlier)."""
+    order = sorted(range(len(points)), key=lambda i: (abs(points[i][0] - e0), i))
+    return [points[i] for i in sorted(order[:2])]
+
+
+def lock_zero(points, add_point, max_extra=LOCK_EXTRA_POINTS):
+    """(error at zero charge s, slope A/s, every point) of the charge line from (error s, current
+    A, delta s) points: the zero of the line through the two points nearest it; where it lies
+    outside their span by more than their spacing, add_point(delta) measures a point at the
+    drivers' delta that the line puts at the zero (interpolated in delta against error through
+    the same two) and the line is fitted again through the two nearest the zero, at most
+    max_extra times. Raises MeasureError where the zero still lies far outside after them, or a
+    delta would pass a quarter period."""
+    pts = list(points)
+    e0, k = charge_zero([q[:2] for q in pts[:2]])
+    for n in range(max_extra + 1):
+        for _ in range(len(pts)):
+            # the two nearest the zero, until the zero of their line keeps them the nearest
+            near = nearest_two(pts, e0)
+            e0, k = charge_zero([q[:2] for q in near])
+            if nearest_two(pts, e0) == near:
+                break
+        if zero_is_near([q[:2] for q in near], e0):
+            return e0, k, pts
+        if n == max_extra:
+            break
+        (ea, _, da), (eb, _, db) = near
+        delta = da + (e0 - ea) * (db - da) / (eb - ea)
+        if not math.isfinite(delta) or abs(delta) > PERIOD / 4:
+            raise MeasureError(f"lock_zero: the charge line's zero {e0 * 1e12:+.3f} ps would need the drivers "
+                               f"{delta * 1e12:+.3f} ps off, past a quarter period")
+        pts.append(add_point(delta))
+    errs = " ".join(f"{q[0] * 1e12:+.3f}" for q in pts)
+    raise MeasureError(f"lock_zero: the charge line's zero {e0 * 1e12:+.3f} ps still lies outside its two nearest "
+                       f"points by more than their spacing after {max_extra} added points (errors {errs} ps)")
+
+
+def lock_run(corner, top, extra, draws, path, deltas, tag):
+    """One lock deck at deltas (see lock_deck), its printed offset checked against the draw: (the
+    charge line's two windows as (error s, current A, delta s) points, power_up). Raises
+    BenchError."""
     for power_up in (False, True):
-        t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up)
+        t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up, deltas)
         out = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
                              capture_output=True)
         log = out.stdout + out.stderr
@@ -1161,11 +1215,33 @@ def run_lock(corner, seed, tag):
                 ref = ref[(ref >= a - 0.25 * PERIOD) & (ref < b - 0.25 * PERIOD)]
                 errs.append(pfd_error(ref, edges(t, v[ib], vdd / 2, "rise", nb), PERIOD))
             # i(vvctrl): the current that the pumps put into the held node (> 0: net up, FB late)
-            pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b)))
-        e0, k = charge_zero(pts)
+            pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b), deltas[j]))
     except MeasureError as error:
         raise BenchError(f"{tag}: the lock deck's waves: {error}") from error
-    return e0, k, offset, pts, power_up
+    return pts, power_up, offset
+
+
+def run_lock(corner, seed, tag):
+    """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
+    offset V, the charge line's points (error s, current A), power_up). The zero is lock_zero's:
+    where the line through the deck's two windows puts it far outside them, one more deck at the
+    drivers' delta of that zero (both windows there; the later one read) adds a point, at most
+    LOCK_EXTRA_POINTS. Raises BenchError, also where a deck's waves cannot be measured or its log
+    lacks the printed offset or holds another than the draw."""
+    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
+    pts, power_up, offset = lock_run(corner, top, extra, draws, corner.folder / f"{tag}_lock.sp", LOCK_DELTAS, tag)
+    added = []
+
+    def add_point(delta):
+        path = corner.folder / f"{tag}_lock{len(added) + 1}.sp"
+        more, pu, _ = lock_run(corner, top, extra, draws, path, (delta, delta), tag)
+        added.append(pu)
+        return more[1]
+    try:
+        e0, k, every = lock_zero(pts, add_point)
+    except MeasureError as error:
+        raise BenchError(f"{tag}: the lock deck's charge line: {error}") from error
+    return e0, k, offset, [q[:2] for q in every], power_up or any(added)
 
 
 def figure_window(s, centre=None):
@@ -1609,6 +1685,7 @@ def print_job(r, prefix):
     out = [f"{prefix}_vctrl_v = {r.vctrl:.6f}", f"{prefix}_band = {r.band}",
            f"{prefix}_lock_zero_ps = {r.lock_zero * 1e12:.3f}",
            f"{prefix}_lock_slope_na_per_ps = {r.lock_slope * 1e-12 * 1e9:.1f}",
+           f"{prefix}_lock_points = {len(r.lock_points or [])}",
            f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
            f"{prefix}_static_error_falling_ps = {r.pre.pfd_error_n * 1e12:.3f}",
            f"{prefix}_static_error_mean_ps = {(r.pfd_error + r.pre.pfd_error_n) / 2 * 1e12:.3f}",

@@ -8,6 +8,7 @@ jobs. Known answers, unequal values whose order matters, garbled input."""
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -671,6 +672,8 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
     """A stand-in for `ngspice -b` on the lock deck: waves whose FB edges follow REF by the deck's
     offsets plus fb_offsets (rising, falling PFD), and a held-source current on the charge line
     k (error - e0), the error the mean of both PFDs'."""
+    decks = []
+
     def run(cmd, cwd, text, capture_output):
         t0 = pb.T_CLK
         t = np.arange(0.0, t0 + (pb.LOCK_CYCLES_TOTAL + 0.3) * T, 1 * PS)
@@ -684,7 +687,9 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
             x, y = zip(*pts)
             return np.interp(t, x, y)
         first = t0 + 20 * PS
-        d = pb.LOCK_DELTAS
+        deck = (pathlib.Path(cwd) / cmd[-1]).read_text()
+        d = [float(x) for x in re.search(r"^\* fb delays: (\S+) (\S+)$", deck, re.M).groups()]
+        decks.append(tuple(d))
         ref = square(first, (0, 0))
         fb = square(first, (d[0] + fb_offsets[0], d[1] + fb_offsets[0]))
         ref_n = square(first + T / 2, (0, 0))
@@ -700,6 +705,7 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
         if garble:
             garble(wave)
         return type("Done", (), {"returncode": 0, "stdout": log_text, "stderr": ""})()
+    run.decks = decks
     return run
 
 
@@ -1214,3 +1220,73 @@ def test_session_set_steps_the_band_code_on_its_drivers():
     assert sorted(s.pending[1:]) == ["alter @vc_b0[dc] = 0.7", "alter @vc_b1[dc] = 0.7", "alter @vc_b2[dc] = 0"]
     with pytest.raises(pb.BenchError):
         s.set(band=16)
+
+
+# ---- the lock deck's zero from points around it
+
+def curved_charge(e_zero, k=0.25e-6 / PS, c=0.02e-6 / PS ** 2, offset=0.65 * PS):
+    """add_point for lock_zero on a charge curve q = k (e - e_zero) + c (e - e_zero)^2 (A), the
+    PFDs' error the drivers' delta plus offset; also the deck's first two windows (deltas 0, 2 ps)."""
+    q = lambda e: k * (e - e_zero) + c * (e - e_zero) ** 2
+    calls = []
+
+    def add(delta):
+        calls.append(delta)
+        e = delta + offset
+        return (e, q(e), delta)
+    first = [(d + offset, q(d + offset), d) for d in pb.LOCK_DELTAS]
+    return first, add, calls
+
+
+@pytest.mark.parametrize("e_zero", [6.0 * PS, -4.0 * PS])
+def test_lock_zero_adds_a_point_near_a_far_zero_on_each_side(e_zero):
+    # a curve bending by 0.01 uA/ps^2: the line through the two windows misses its zero by 1.1 ps
+    # (6 ps) and 0.85 ps (-4 ps); through the added point and the nearer window, by 0.16 and 0.13 ps
+    first, add, calls = curved_charge(e_zero, c=0.01e-6 / PS ** 2)
+    far, _ = pb.charge_zero([p[:2] for p in first])
+    assert abs(far - e_zero) > 0.8 * PS and not pb.zero_is_near([p[:2] for p in first], far)
+    e0, k, pts = pb.lock_zero(first, add)
+    assert calls and len(pts) == 2 + len(calls) <= 2 + pb.LOCK_EXTRA_POINTS
+    assert abs(e0 - e_zero) < 0.2 * PS
+    # the first added point lies at the far line's zero (its delta from the drivers' line)
+    assert calls[0] + 0.65 * PS == approx(far, abs=1e-18)
+
+
+def test_lock_zero_adds_no_point_where_the_zero_is_near_its_points():
+    first, add, calls = curved_charge(3.0 * PS)        # 0.35 ps past the second point (spacing 2 ps)
+    e0, _, pts = pb.lock_zero(first, add)
+    assert calls == [] and len(pts) == 2
+    assert pb.zero_is_near([(0.0, 0.0), (2 * PS, 1.0)], 4 * PS)
+    assert not pb.zero_is_near([(0.0, 0.0), (2 * PS, 1.0)], 4.01 * PS)
+    assert not pb.zero_is_near([(2 * PS, 1.0), (0.0, 0.0)], -2.01 * PS)
+
+
+def test_lock_zero_fails_plainly_where_added_points_do_not_reach_the_zero():
+    # the zero 20 ps away, and each added point read a tenth of a ps past the last one (as if the
+    # drivers moved by that alone): the zero stays far outside the two nearest
+    first, _, _ = curved_charge(20 * PS, c=0.0)
+    q = lambda e: 0.25e-6 / PS * (e - 20 * PS)
+    calls = []
+
+    def stuck(delta):
+        calls.append(delta)
+        e = first[1][0] + 0.1 * PS * len(calls)
+        return (e, q(e), e - 0.65 * PS)
+    with pytest.raises(MeasureError) as err:
+        pb.lock_zero(first, stuck)
+    assert "after 2 added points" in str(err.value) and len(calls) == pb.LOCK_EXTRA_POINTS
+
+
+def test_run_lock_runs_one_more_deck_where_its_zero_is_far(tmp_path, monkeypatch):
+    log = "@n.xdut.xbias.nref_sw[delvtrand] = 0\n"
+    for e0, decks in ((-1.9 * PS, 2), (1.5 * PS, 1)):
+        fake = fake_lock_ngspice(log, e0=e0)
+        monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake)}))
+        z, _, _, pts, _ = pb.run_lock(lock_corner(tmp_path), 1, "s01")
+        assert len(fake.decks) == decks and len(pts) == decks + 1
+        assert z == approx(e0, abs=0.01 * PS)
+    # the added deck's drivers at the far zero: -1.9 ps less the PFDs' 0.65 ps, both windows
+    fake = fake_lock_ngspice(log, e0=-1.9 * PS)
+    monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake)}))
+    pb.run_lock(lock_corner(tmp_path), 1, "s01")
+    assert fake.decks[0] == pb.LOCK_DELTAS and fake.decks[1] == approx((-2.55 * PS,) * 2, abs=0.01 * PS)
