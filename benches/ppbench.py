@@ -1634,7 +1634,8 @@ def run_all(corner, jobs, lock=None, workers=4, prefix=None):
     """Run the jobs (seed, duty_in, tag) side by side, parallel(workers) at once (lock: one lock
     deck's result for every job, where the jobs share their draws); returns (results in job order,
     failures). A job that fails prints at once why (stderr), the band it ran in as a figure line
-    (`<prefix>_band = N`, prefix(job) the bench's name for the job's figures, else its tag) and
+    (`<prefix>_band = N`, prefix(job) the bench's name for the job's figures, else its tag; the
+    last band its lock search stepped to, or the corner's where the job left no result) and
     what it measured until then as text lines (print_partial); its values are not among the
     results."""
     prefix = prefix or (lambda job: job[2])
@@ -1649,8 +1650,11 @@ def run_all(corner, jobs, lock=None, workers=4, prefix=None):
                 failures.append((jobs[i][2], str(error)))
                 print(f"job {jobs[i][2]} failed: {error}", file=sys.stderr, flush=True)
                 partial = getattr(error, "result", None)
-                if partial is not None:
-                    print(f"{prefix(jobs[i])}_band = {partial.band}", flush=True)
+                # the band it ran in (the last the lock search stepped to), or, where the job left
+                # no result, the corner's band it started in: every failed job prints one
+                band = partial.band if partial is not None else getattr(corner, "band", None)
+                if band is not None:
+                    print(f"{prefix(jobs[i])}_band = {band}", flush=True)
                 if partial is not None and partial.pre is not None:
                     # what the failed job measured, printed as text lines (no figure is judged)
                     for line in print_partial(partial):

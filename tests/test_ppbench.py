@@ -1290,3 +1290,12 @@ def test_run_lock_runs_one_more_deck_where_its_zero_is_far(tmp_path, monkeypatch
     monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake)}))
     pb.run_lock(lock_corner(tmp_path), 1, "s01")
     assert fake.decks[0] == pb.LOCK_DELTAS and fake.decks[1] == approx((-2.55 * PS,) * 2, abs=0.01 * PS)
+
+
+def test_run_all_prints_the_band_of_a_failed_job_that_left_no_result(monkeypatch, capsys):
+    def job(corner, seed, duty_in, tag, lock=None):
+        raise pb.BenchError(f"{tag}: the netlist has no kniq_cp")
+    monkeypatch.setattr(pb, "run_job", job)
+    monkeypatch.setenv("KNIQ_PARALLEL", "1")
+    _, failures = pb.run_all(type("C", (), {"band": 4})(), [(1, 0.5, "s01")], prefix=lambda j: f"seed_{j[0]}")
+    assert failures and "seed_1_band = 4" in capsys.readouterr().out.splitlines()
