@@ -6,13 +6,15 @@ ended before their own criteria could be met:
   plant of a point (it saturated, or ran out of slots): tt 40 %, ss 45 % and quad seed 1 in runs E
   and F of the datasheet's section "Benches quad and duty on the per-phase trim". The trips of
   those plants took the secant of two points as the slices' gain even where a point lay far from
-  its trip (a 40 % input's pre-trim currents some 2.8 uA), where the held reading was never
-  measured straight.
+  its trip (a 40 % input's pre-trim high times lie some 37 ps from the trip, about 2.8 uA on the
+  nominal gain: a calculation), where the held reading was never measured straight.
 - The lock search of quad seed 8 (run F) stepped VCTRL down to 0.096 V, below band 2's window
   (tt: 0.123 to 0.517 V), and its line still stood 1.7 ps short of the lock deck's +4.03 ps; the
   band the bench held is one the logic's band search would have left. Its steps were at most
-  30 mV, six of them, whatever the distance left. The lock deck's zero (+4.03 ps) lay some 2 ps
-  beyond the second of its two points (errors near 0 and 2 ps): a line drawn far from them.
+  30 mV, six of them, whatever the distance left. The lock deck's two windows hold the drivers 0
+  and 2 ps off half a period; seed 8's zero, +4.03 ps, lies beyond the second by about their
+  spacing if the PFDs' errors follow the drivers (the errors it measured are not in the record):
+  a zero taken from a line drawn beyond its points.
 
 **Cause.** Each search had a stop that was not its own criterion: the trim's failure on a plant
 ended the job (though the trim's own codes where it stopped are a point to measure); the lock
