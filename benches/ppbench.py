@@ -87,7 +87,8 @@ chopped pair trips at the comparator's offset over the detector's gain with oppo
 frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet, "Trim error
 budget": 0.02 to 0.04 ps at 6.5 mV sigma). Nor the RTL's dead band: TrimPP's own.
 
-Cost: the lock deck some 85 s of CPU, a phase deck some 200 s (its operating point some 40 s and
+Cost: the lock deck some 85 s of CPU (each deck that lock_zero adds as much again), a phase deck
+some 200 s (its operating point some 40 s and
 some 4 ns of transient at about 38 s a nanosecond); cpu_s and each job's simulated ns are
 printed.
 """
