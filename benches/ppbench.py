@@ -88,9 +88,8 @@ frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (data
 budget": 0.02 to 0.04 ps at 6.5 mV sigma). Nor the RTL's dead band: TrimPP's own.
 
 Cost: the lock deck some 85 s of CPU (each deck that lock_zero adds as much again), a phase deck
-some 200 s (its operating point some 40 s and
-some 4 ns of transient at about 38 s a nanosecond); cpu_s and each job's simulated ns are
-printed.
+some 200 s (its operating point some 40 s and some 4 ns of transient at about 38 s a nanosecond);
+cpu_s and each job's simulated ns are printed.
 """
 
 import concurrent.futures
