@@ -36,25 +36,42 @@ devices carry in the phase decks. Each session prints two devices' offsets back 
 
 The procedure of a job:
   1. the lock deck (1 ps step): two windows of the pumps' mean current against the PFDs' measured
-     input errors give the charge line; its zero is the error e0 at which the loop rests. (Bench
-     duty runs it once a corner: no mismatch, and the PFDs compare rising edges alone.)
+     input errors give the charge line; its zero is the error e0 at which the loop rests. Where
+     that zero lies outside the two windows' errors by more than their spacing (a line drawn far
+     from its points), one more lock deck with the drivers at the delta of that zero adds a point,
+     and e0 is the zero of the line through the two points nearest it (lock_zero; at most
+     LOCK_EXTRA_POINTS decks more, then the job fails). (Bench duty runs it once a corner: no
+     mismatch, and the PFDs compare rising edges alone.)
   2. the first phase deck, codes at their middles (duty 256, shift 64): WARM_CYCLES from the
      operating point, the line's error (the mean of both PFDs' inputs) over LINE_CYCLES, then VCTRL
-     steps (the first on LINE_GAIN_S_PER_V, later secants) until the error is within LOCK_TOL_S of
-     e0; the last window (MEAS_CYCLES, SEL 0, 1, 2, 3 two cycles each, the second of each read)
+     steps (the first on LINE_GAIN_S_PER_V, later secants, each the whole distance left over the
+     line's gain) until the error is within LOCK_TOL_S of e0 (find_lock). VCTRL stays inside the
+     band's window (vctrl_window: the pump's window at the corner); where the line at a bound
+     still wants VCTRL beyond it, the band steps as the logic's band search would (a larger code
+     slower) and the search starts again in the new band; at most MAX_LOCK_STEPS windows (a
+     count), and the job fails plainly where they run out or no band's window reaches the lock.
+     Every later phase deck runs in the band found here (printed: <job>_band, _bands_tried). The
+     last window (MEAS_CYCLES, SEL 0, 1, 2, 3 two cycles each, the second of each read)
      is the pre-trim point: the four rising spacing errors and the duties at the buffers'
      outputs, and each slice's current in each SEL state.
   3. the plant (BenchPlant): each phase's high time and rising edge at the latest measured codes,
      the DACs' moves from the corner's tables (DUTY_TABLE: bench act's measured ends, as a power
      of the way to each end; the shift DAC's table of bench act in tests/cases) refitted a phase
-     from the last two points, and each slice's four trips from its currents. TrimPP runs on it
-     until it settles; its end A (the frozen codes) is the next point.
+     from the last two points, and each slice's four trips from its currents (the gain the secant
+     of the last two points where both currents lie in the mode's linear range, X_LIN_S, else the
+     nominal GAIN_A_PER_S; the job prints which). TrimPP runs on it until it settles; its end A
+     (the frozen codes) is the next point. Where it does not settle (it saturates, or runs out of
+     MAX_SLOTS), the codes where it stopped (its searches' means, TrimUnsettled) are the next
+     point.
   4. a phase deck at those codes and the lock's VCTRL (a new operating point: the DACs' ladders
      take their DC state there, with no settling wait), WARM_CYCLES, one window as in 2; the plant
      is rebuilt from it and TrimPP run again; this repeats until the measured point lies within
      one code (every DAC) of both ends of the final dither on the plant rebuilt from it (at most
-     MAX_POINTS). A job that does not get there, or whose trim settles on neither plant of a point,
-     fails: it gives no trimmed figure, prints why and what it measured (print_partial), and the
+     MAX_POINTS). Where the trim settles on neither plant of a point (the measured tables, then
+     the refitted ones), the next point is at the codes where it stopped on the measured tables,
+     and the search stops only where those codes repeat a point measured already. A job that does
+     not converge in MAX_POINTS, or stops on such a repeat, fails: it gives no trimmed figure,
+     prints why (the trim's own error text too) and what it measured (print_partial), and the
      bench exits non-zero after printing every job.
   5. the trimmed figures: the last measured point (end A) and the dither's other end (end B), which
      the plant predicts from end A by the DACs' tables and is not simulated; for each phase the end
@@ -70,12 +87,13 @@ chopped pair trips at the comparator's offset over the detector's gain with oppo
 frozen code is the pair's mean, where it cancels to 0.0064 ps a mV or less (datasheet, "Trim error
 budget": 0.02 to 0.04 ps at 6.5 mV sigma). Nor the RTL's dead band: TrimPP's own.
 
-Cost: the lock deck some 85 s of CPU, a phase deck some 200 s (its operating point some 40 s and
-some 4 ns of transient at about 38 s a nanosecond); cpu_s and each job's simulated ns are
-printed.
+Cost: the lock deck some 85 s of CPU (each deck that lock_zero adds as much again), a phase deck
+some 200 s (its operating point some 40 s and some 4 ns of transient at about 38 s a nanosecond);
+cpu_s and each job's simulated ns are printed.
 """
 
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
@@ -108,7 +126,8 @@ TMAX = "2p"               # the phase decks' largest step: at tt the same window
                           # and a phase deck a code point"); 4 ps collapsed the time step at the receiver
                           # (the same note)
 T_CLK = 0.2e-9            # the link clock's first edge
-T_STOP_MAX = 20e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up)
+T_STOP_MAX = 30e-9        # the phase decks' .tran stop (a session runs some 3 ns, 8 ns after a power-up; a
+                          # first session whose lock search takes all its MAX_LOCK_STEPS some 20 ns more)
 MEAS_CYCLES = 8           # cycles of a figure window (the figure definitions: 8 or more)
 SUB_CYCLES = 2            # cycles a SEL state within a figure window
 SUB_SKIP_S = 1 * PERIOD   # the first cycle of each SEL part is not used for the slice current: the first
@@ -133,6 +152,24 @@ DUTY_TABLE = {"tt": (-35.50, 53.87, 18.58, -24.00), "ss": (-53.26, 74.53, 28.18,
 # used only where two points of one job did not move the quantity by GAIN_MIN_DX_S
 GAIN_A_PER_S = (76e-9 / 1e-12, -76e-9 / 1e-12, 126e-9 / 1e-12, -126e-9 / 1e-12)
 GAIN_MIN_DX_S = 1.0e-12
+# A slice's linear range (trip_of, linear_current): the held currents whose quantity lies within
+# X_LIN_S of the mode's trip on the nominal gain, |I| <= |G| X_LIN_S (0.91 uA in the duty modes,
+# 1.51 uA in the spacing modes), inside the held reading's swing SWING_A. Only where both points'
+# currents lie in it is their secant taken for the gain; else the nominal gain stands and the job
+# prints so (<job>_gain_source_slice<k>). Sources:
+# - X_LIN_S: the span over which the held reading was measured straight: design note "Benches quad
+#   and duty on the per-phase trim: a held slice trips where the free slice does, and the DACs'
+#   codes do not move it" (tt, no mismatch, PH90's high time at five points 4 ps apart: the held
+#   SEL 0 reading's last three steps equal within 2 %, its trip 1.1 to 3.5 ps past the last point);
+#   bench det_pp's nominal lines reach 11.3 ps from the spacing modes' trips (+-4 ps about a
+#   quarter period, trips +-7.3 ps: datasheet, "Per-phase detector and comparator"). Beyond it the
+#   reading was not measured, and the first cycle after a SEL change read up to 3.7 uA (SUB_SKIP_S).
+# - SWING_A: the detector's swing as the bench holds it, half the tail current (kniq_qdet_pp's
+#   header: 14.3 uA at a 0.12 V drain), the most that (I_p - I_n) / 2 can carry when one side takes
+#   the whole tail; the time mean of a fully switched pair, (I_T / T) (x - trip), is 57 nA/ps in
+#   the duty modes (the held slice measured 61), so X_LIN_S lies well inside it.
+X_LIN_S = 12e-12
+SWING_A = 14.3e-6 / 2
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
@@ -250,22 +287,44 @@ def slice_quantities(high, spacing_err, period):
     return h, [s[k] + period / 4 + (h[(k + 1) % 4] - h[k]) / 2 for k in range(4)]
 
 
-def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S):
+def linear_current(gain, x_lin=X_LIN_S, swing=SWING_A):
+    """The largest held current (A) of a slice's mode inside its linear range: the nominal gain
+    (A/s) times X_LIN_S, at most the held reading's swing SWING_A (see GAIN_A_PER_S)."""
+    return min(abs(gain) * x_lin, swing)
+
+
+def trip_of(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S, i_lin=None):
     """(trip, gain, secant) of one slice's mode: the quantity x (s) at which its current (A) is
     zero, on a straight line I = G (x - trip). With a second point (x2, current2) whose quantity
-    differs by min_dx or more, G is their secant where it has the sign of the nominal `gain`
-    (A/s) and lies within a factor of 4 of it (secant True); else the nominal gain (secant False).
-    Raises MeasureError on a value that is not finite or a zero nominal gain."""
+    differs by min_dx or more, and where both currents lie in the mode's linear range (abs at most
+    i_lin, A; default linear_current(gain)), G is their secant where it has the sign of the
+    nominal `gain` (A/s) and lies within a factor of 4 of it (secant True); else the nominal gain
+    (secant False). Raises MeasureError on a value that is not finite or a zero nominal gain."""
     vals = [x, current, gain] + ([x2, current2] if x2 is not None else [])
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
         raise MeasureError("trip_of: a value is not finite")
     if gain == 0:
         raise MeasureError("trip_of: zero gain")
-    if x2 is not None and abs(x2 - x) >= min_dx:
+    i_lin = linear_current(gain) if i_lin is None else i_lin
+    if x2 is not None and abs(x2 - x) >= min_dx and abs(current) <= i_lin and abs(current2) <= i_lin:
         g = (current2 - current) / (x2 - x)
         if g != 0 and (g > 0) == (gain > 0) and 0.25 <= g / gain <= 4:
             return x - current / g, g, True
     return x - current / gain, gain, False
+
+
+def gain_note(x, current, gain, x2=None, current2=None, min_dx=GAIN_MIN_DX_S, i_lin=None):
+    """Where trip_of's gain for these arguments comes from: "secant", or why the nominal gain
+    stands: "one point", "moved too little", "outside the linear range" (a current beyond
+    i_lin), "secant refused" (its sign, or a factor of 4 from the nominal)."""
+    if x2 is None:
+        return "one point"
+    if abs(x2 - x) < min_dx:
+        return "moved too little"
+    i_lin = linear_current(gain) if i_lin is None else i_lin
+    if abs(current) > i_lin or abs(current2) > i_lin:
+        return "outside the linear range"
+    return "secant" if trip_of(x, current, gain, x2, current2, min_dx, i_lin)[2] else "secant refused"
 
 
 def pfd_error(ref_rise, fb_rise, period):
@@ -317,6 +376,25 @@ def duty_power(process, u_from, u_to, moved, bits=9, lo=1.0, hi=4.0):
         else:
             x1 = xm
     return 0.5 * (x0 + x1)
+
+
+def vctrl_window(corner_name):
+    """(lo, hi) V: the VCTRL window a band is held to in the lock search, the pump's control-voltage
+    window of the corner (up and down currents within 10 %, the window in which bench line
+    measures each band's range: the specification's figure definitions, line.f_low_ghz), as
+    tests/cases/params_CORNER.json holds it from bench model's block runs at that corner (its
+    vwin_lo_v and vwin_hi_v; tt 0.1230 to 0.5172 V). Raises BenchError where the file or a figure
+    is missing or the window is empty."""
+    path = ROOT / "tests" / "cases" / f"params_{corner_name}.json"
+    try:
+        data = json.loads(path.read_text())
+        lo, hi = float(data["vwin_lo_v"]), float(data["vwin_hi_v"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no VCTRL window for corner {corner_name} in tests/cases/params_{corner_name}.json: "
+                         f"{error}") from error
+    if not (math.isfinite(lo) and math.isfinite(hi) and 0 < lo < hi):
+        raise BenchError(f"the VCTRL window of corner {corner_name} is not a window: {lo} to {hi} V")
+    return lo, hi
 
 
 def shift_tables(corner_name, bits=7):
@@ -412,12 +490,13 @@ def point_quantities(p, period):
 
 def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
     """Each slice's four trips from point p's currents (and point q's, for the secant gain where the
-    quantity moved between them): [(t0, t1, t2, t3)] and the gains used."""
+    quantity moved between them and both currents lie in the mode's linear range): [(t0, t1, t2,
+    t3)], the gains used and where each came from (gain_note) in the same shape."""
     xd, xx = point_quantities(p, period)
     qd, qx = point_quantities(q, period) if q is not None else (None, None)
-    trips, used = [], []
+    trips, used, notes = [], [], []
     for k in range(4):
-        tk, gk = [], []
+        tk, gk, nk = [], [], []
         for sel in range(4):
             x = xd[k] if sel < 2 else xx[k]
             x2 = None if q is None else (qd[k] if sel < 2 else qx[k])
@@ -425,9 +504,11 @@ def measured_trips(p, q=None, period=PERIOD, gains=GAIN_A_PER_S):
             t, g, _ = trip_of(x, p.currents[k][sel], gains[sel], x2, i2)
             tk.append(t)
             gk.append(g)
+            nk.append(gain_note(x, p.currents[k][sel], gains[sel], x2, i2))
         trips.append(tuple(tk))
         used.append(tuple(gk))
-    return trips, used
+        notes.append(tuple(nk))
+    return trips, used, notes
 
 
 def dac_scales(p, q, tables, old_a, old_b, lo=0.05, hi=10.0, lo_shift=0.25, hi_shift=4.0):
@@ -515,23 +596,39 @@ def measured_tables(points, k, base_dh, base_dr, vs, vh, b_k):
     return tuple(dh), tuple(dr)
 
 
+class TrimUnsettled(MeasureError):
+    """TrimPP did not settle on a plant: it saturated or ran out of slots. codes: (duty codes,
+    shift codes) of its searches' means where it stopped (TrimPP.mean_codes, what its rest
+    drives), from which a job takes its next point."""
+
+    def __init__(self, message, codes):
+        super().__init__(message)
+        self.codes = codes
+
+
 def dither_ends(plant, max_slots=MAX_SLOTS):
     """(end A, end B, slots): end A the codes where TrimPP freezes on the plant, end B the codes of
     the means one more round of the searches' decisions later (the other end of the final dither;
     the same as A where every search holds). Each end is (duty codes, shift codes). Raises
-    MeasureError where the trim saturates or does not settle within max_slots."""
+    TrimUnsettled (a MeasureError, with the trim's codes where it stopped) where the trim
+    saturates or does not settle within max_slots."""
     trim = TrimPP()
     slots = None
     for cycle in range(max_slots * trim.slot_cycles):
         o = trim.outputs()
         if o.sat:
-            raise MeasureError(f"the trim saturates on the plant (cal_fail) after {cycle} cycles")
+            codes = tuple(tuple(int(x) for x in c) for c in trim.mean_codes())
+            raise TrimUnsettled(f"the trim saturates on the plant (cal_fail, rule {o.sat_rule}) after {cycle} "
+                                f"cycles, at duty {' '.join(map(str, codes[0]))} shift "
+                                f"{' '.join(map(str, codes[1]))}", codes)
         if o.settled:
             slots = cycle / trim.slot_cycles
             break
         trim.step(plant.det(o.sel, o.duty, o.shift))
     if slots is None:
-        raise MeasureError(f"the trim does not settle on the plant within {max_slots} slots")
+        codes = tuple(tuple(int(x) for x in c) for c in trim.mean_codes())
+        raise TrimUnsettled(f"the trim does not settle on the plant within {max_slots} slots; its means at duty "
+                            f"{' '.join(map(str, codes[0]))} shift {' '.join(map(str, codes[1]))}", codes)
     a = (tuple(trim.duty), tuple(trim.shift))
     # one more round: every search decides once more in its own slot, from the frozen state
     trim.resume()
@@ -581,6 +678,7 @@ class Corner:
         if self.process not in CORNER:
             raise BenchError(f"no band, pump code and start VCTRL for process {self.process}")
         self.band, self.icp, self.v_start = CORNER[self.process]
+        self.window = vctrl_window(self.name)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
         text = self.netlist.read_text()
@@ -719,7 +817,7 @@ POWER_UP_SHIFT = 5e-9      # a power-up start: supplies ramped from 0 over 100 p
                            # from 0 V: the former bench quad, tt, seed 1)
 
 
-def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=False):
+def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=False, band=None):
     """The phase deck of one point (no control section: the session drives ngspice through its
     pipe): kniq_ana_phase as xdut (top: its name, the seed's copy where there is mismatch; extra:
     the file that holds that copy), VCTRL held, the slices' nodes held, codes (duty, shift).
@@ -727,7 +825,7 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
     later (for a draw whose operating point does not converge)."""
     shift_t = POWER_UP_SHIFT if power_up else 0.0
     ports = [p for p in corner.ports if p not in PHASE_PORTS_DROP]
-    levels = phase_levels(corner, 0, duty, shift)
+    levels = phase_levels(corner, 0, duty, shift, band)
     nets = {p: p.lower() for p in levels}
     nets.update({"CKP": "ckp", "CKN": "ckn", "PH0": "ph0", "PH90": "ph90", "PH180": "ph180",
                  "PH270": "ph270", "EARLY": "early", "EARLY_N": "early_n", "VDD": "vdd_ip", "VSS": "0"})
@@ -761,10 +859,11 @@ def phase_deck(corner, top, extra, duty_in, path, vctrl, duty, shift, power_up=F
     path.write_text("\n".join(lines))
 
 
-def phase_levels(corner, sel, duty, shift):
+def phase_levels(corner, sel, duty, shift, band=None):
     """{port: bit} of the phase deck's code and control inputs: control_bits less the pumps' code
-    (the phase deck has no pumps), and the trim codes."""
-    out = {k: v for k, v in control_bits(corner.band, corner.icp, sel).items() if not k.startswith("ICP")}
+    (the phase deck has no pumps), and the trim codes; the band the corner's unless given."""
+    band = corner.band if band is None else band
+    out = {k: v for k, v in control_bits(band, corner.icp, sel).items() if not k.startswith("ICP")}
     out.update(code_bits(duty, shift))
     return out
 
@@ -838,8 +937,9 @@ class Session:
         p.write_text("".join(self.log))
         return p
 
-    def set(self, vctrl=None, duty=None, shift=None, sel=None):
-        """Alter the held VCTRL, the codes and SEL (the change takes effect where the run resumes)."""
+    def set(self, vctrl=None, duty=None, shift=None, sel=None, band=None):
+        """Alter the held VCTRL, the codes, SEL and the band code (the change takes effect where the
+        run resumes)."""
         alters = []
         if vctrl is not None and vctrl != self.vctrl:
             alters.append(f"alter @vvctrl[dc] = {vctrl:.6f}")
@@ -852,6 +952,10 @@ class Session:
         if sel is not None:
             self.sel = sel
             new.update({"SEL0": sel & 1, "SEL1": (sel >> 1) & 1})
+        if band is not None:
+            if not 0 <= band < 16:
+                raise BenchError(f"band code {band} outside 0 to 15")
+            new.update({f"B{k}": (band >> k) & 1 for k in range(4)})
         for port, bit in new.items():
             if bit != self.levels[port]:
                 alters.append(f"alter @vc_{port.lower()}[dc] = {self.corner.vdd * (1 - bit):.6g}")
@@ -952,11 +1056,13 @@ K_NOM_A_PER_S = 0.3e-6 / 1e-12   # the two pumps' charge a cycle against error, 
                                  # factor of 4 of it
 
 
-def lock_deck(corner, top, extra, path, vctrl, power_up=False):
-    """The lock deck (see above), with a .control section that writes the waves and quits."""
+def lock_deck(corner, top, extra, path, vctrl, power_up=False, deltas=LOCK_DELTAS):
+    """The lock deck (see above), with a .control section that writes the waves and quits; fb and
+    fb_n follow by half a period plus deltas[0], then deltas[1] (s)."""
     shift_t = POWER_UP_SHIFT if power_up else 0.0
     t0 = T_CLK + shift_t
     lines = [f"* per-phase trim bench, lock deck at {corner.name} (written by benches/ppbench.py)",
+             f"* fb delays: {deltas[0]:.6e} {deltas[1]:.6e}",
              f".include {corner.header}"] + [f".include {f}" for f in corner.files()]
     if extra is not None:
         lines.append(f".include {extra}")
@@ -970,7 +1076,7 @@ def lock_deck(corner, top, extra, path, vctrl, power_up=False):
     for net, delayed, invert in (("ref", False, False), ("fb", True, False), ("ref_n", False, True),
                                  ("fb_n", True, True)):
         pts = driver_pwl(t0, PERIOD, LOCK_CYCLES_TOTAL + 2, LOCK_EDGE, corner.vdd,
-                         LOCK_DELTAS if delayed else (0.0, 0.0), t_switch, invert)
+                         deltas if delayed else (0.0, 0.0), t_switch, invert)
         lines += [f"vs_{net} s_{net} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")",
                   f"xi_{net} 0 vdd_tb s_{net} in_{net} INVx1_ASAP7_75t_R",
                   f"xtap_{net} in_{net} {net} bo_{net} vdd_tb 0 kniq_tap",
@@ -1020,14 +1126,62 @@ def charge_zero(points, k_nom=K_NOM_A_PER_S):
     return e1 - q1 / k, k
 
 
-def run_lock(corner, seed, tag):
-    """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
-    offset V, the charge line's two points, power_up). Raises BenchError, also where the deck's
-    waves cannot be measured or its log lacks the printed offset or holds another than the draw."""
-    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
-    path = corner.folder / f"{tag}_lock.sp"
+LOCK_EXTRA_POINTS = 2     # lock decks added where the charge line's zero lies far outside its two points
+                          # (lock_zero; each some 85 s of CPU): a count
+
+
+def zero_is_near(points, e0):
+    """Whether e0 lies within the span of the two (error, current) points, or outside it by no more
+    than their spacing (lock_zero's test of a zero taken from a line drawn far away)."""
+    (e1, _), (e2, _) = points
+    lo, hi = min(e1, e2), max(e1, e2)
+    return lo - (hi - lo) <= e0 <= hi + (hi - lo)
+
+
+def nearest_two(points, e0):
+    """The two (error, current, ...) points whose errors lie nearest e0 (ties: the earlier)."""
+    order = sorted(range(len(points)), key=lambda i: (abs(points[i][0] - e0), i))
+    return [points[i] for i in sorted(order[:2])]
+
+
+def lock_zero(points, add_point, max_extra=LOCK_EXTRA_POINTS):
+    """(error at zero charge s, slope A/s, every point) of the charge line from (error s, current
+    A, delta s) points: the zero of the line through the two points nearest it; where it lies
+    outside their span by more than their spacing, add_point(delta) measures a point at the
+    drivers' delta that the line puts at the zero (interpolated in delta against error through
+    the same two) and the line is fitted again through the two nearest the zero, at most
+    max_extra times. Raises MeasureError where the zero still lies far outside after them, or a
+    delta would pass a quarter period."""
+    pts = list(points)
+    e0, k = charge_zero([q[:2] for q in pts[:2]])
+    for n in range(max_extra + 1):
+        for _ in range(len(pts)):
+            # the two nearest the zero, until the zero of their line keeps them the nearest
+            near = nearest_two(pts, e0)
+            e0, k = charge_zero([q[:2] for q in near])
+            if nearest_two(pts, e0) == near:
+                break
+        if zero_is_near([q[:2] for q in near], e0):
+            return e0, k, pts
+        if n == max_extra:
+            break
+        (ea, _, da), (eb, _, db) = near
+        delta = da + (e0 - ea) * (db - da) / (eb - ea)
+        if not math.isfinite(delta) or abs(delta) > PERIOD / 4:
+            raise MeasureError(f"lock_zero: the charge line's zero {e0 * 1e12:+.3f} ps would need the drivers "
+                               f"{delta * 1e12:+.3f} ps off, past a quarter period")
+        pts.append(add_point(delta))
+    errs = " ".join(f"{q[0] * 1e12:+.3f}" for q in pts)
+    raise MeasureError(f"lock_zero: the charge line's zero {e0 * 1e12:+.3f} ps still lies outside its two nearest "
+                       f"points by more than their spacing after {max_extra} added points (errors {errs} ps)")
+
+
+def lock_run(corner, top, extra, draws, path, deltas, tag):
+    """One lock deck at deltas (see lock_deck), its printed offset checked against the draw: (the
+    charge line's two windows as (error s, current A, delta s) points, power_up). Raises
+    BenchError."""
     for power_up in (False, True):
-        t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up)
+        t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up, deltas)
         out = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
                              capture_output=True)
         log = out.stdout + out.stderr
@@ -1061,11 +1215,33 @@ def run_lock(corner, seed, tag):
                 ref = ref[(ref >= a - 0.25 * PERIOD) & (ref < b - 0.25 * PERIOD)]
                 errs.append(pfd_error(ref, edges(t, v[ib], vdd / 2, "rise", nb), PERIOD))
             # i(vvctrl): the current that the pumps put into the held node (> 0: net up, FB late)
-            pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b)))
-        e0, k = charge_zero(pts)
+            pts.append((float(np.mean(errs)), mean_over(t, v[4], a, b), deltas[j]))
     except MeasureError as error:
         raise BenchError(f"{tag}: the lock deck's waves: {error}") from error
-    return e0, k, offset, pts, power_up
+    return pts, power_up, offset
+
+
+def run_lock(corner, seed, tag):
+    """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
+    offset V, the charge line's points (error s, current A), power_up). The zero is lock_zero's:
+    where the line through the deck's two windows puts it far outside them, one more deck at the
+    drivers' delta of that zero (both windows there; the later one read) adds a point, at most
+    LOCK_EXTRA_POINTS. Raises BenchError, also where a deck's waves cannot be measured or its log
+    lacks the printed offset or holds another than the draw."""
+    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
+    pts, power_up, offset = lock_run(corner, top, extra, draws, corner.folder / f"{tag}_lock.sp", LOCK_DELTAS, tag)
+    added = []
+
+    def add_point(delta):
+        path = corner.folder / f"{tag}_lock{len(added) + 1}.sp"
+        more, pu, _ = lock_run(corner, top, extra, draws, path, (delta, delta), tag)
+        added.append(pu)
+        return more[1]
+    try:
+        e0, k, every = lock_zero(pts, add_point)
+    except MeasureError as error:
+        raise BenchError(f"{tag}: the lock deck's charge line: {error}") from error
+    return e0, k, offset, [q[:2] for q in every], power_up or any(added)
 
 
 def figure_window(s, centre=None):
@@ -1115,7 +1291,7 @@ class JobResult:
     tag: str
     seed: object
     duty_in: float
-    band: int
+    band: int                            # the band the job ran in (its last, where the lock search stepped it)
     vctrl: float = math.nan
     lock_current: float = math.nan
     pfd_error: float = math.nan          # the line's error at the rising PFD at the lock (s)
@@ -1136,8 +1312,12 @@ class JobResult:
     points_seen: list = field(default_factory=list)   # every code point measured, in order
     powers: list = None    # the duty tables' powers a phase at the end
     gains: list = None
-    plant_note: str = ""   # why the search ended unsettled on its plant, if it did
+    plant_note: str = ""   # the last of plant_notes' texts ("" where the trim settled on every plant)
+    plant_notes: list = field(default_factory=list)   # (point, why) where TrimPP settled on no plant of
+                                                      # that point (0 the pre-trim one)
+    gain_notes: list = None   # gain_notes[k][sel]: where slice k's trip in SEL sel took its gain from
     failure: str = ""      # why the job failed, if it did
+    bands: list = field(default_factory=list)   # every band the lock search ran in, in order
 
 
 # The phase decks' schedule (times from a session's start)
@@ -1151,15 +1331,20 @@ VCTRL_SETTLE_CYCLES = 3   # after a VCTRL step: the line's error within 0.05 ps 
 LINE_GAIN_S_PER_V = -258e-12   # d(error)/dVCTRL for the first lock step only (bench charge, tt, 1 ps
                                # step: 77.5 uA/V over 0.3 uA/ps); later steps are secants
 LOCK_TOL_S = 0.2e-12      # the line's error at the lock within this of the lock deck's zero
-MAX_LOCK_STEPS = 6        # VCTRL steps (a seed's line at tt started 19 ps from its lock: quad seed 8)
-MAX_VSTEP_V = 0.03        # the largest VCTRL step
+MAX_LOCK_STEPS = 10       # line windows of the lock search after the first, band steps included: a count,
+                          # never a time (a seed's line at tt started 19 ps from its lock and its lock lay
+                          # below band 2's window: quad seed 8, run F of the datasheet's section "Benches
+                          # quad and duty on the per-phase trim"); each costs VCTRL_SETTLE_CYCLES and a
+                          # LINE_CYCLES window, some 1.5 ns of the session's T_STOP_MAX
+N_BANDS = 16              # band codes 0 to 15, a larger code slower (kniq_line's capacitor-load band code)
 
 
-def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V, max_step=MAX_VSTEP_V):
+def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V):
     """The next held VCTRL (V) of the lock search: where the line's error (s) would be e0 on the
     secant of the last two levels, or on `gain` (s/V) from the only one or where the secant does
-    not fall with VCTRL within a factor of 4 of `gain`; the step held to max_step. Raises
-    MeasureError on unequal or empty lists or a value that is not finite."""
+    not fall with VCTRL within a factor of 4 of `gain`: a step of the distance left over the line's
+    gain, of any size (find_lock holds it to the band's window). Raises MeasureError on unequal or
+    empty lists or a value that is not finite."""
     if len(levels) != len(errs) or not levels:
         raise MeasureError("next_level: levels and errors must be of one length, one or more")
     if not all(math.isfinite(x) for x in list(levels) + list(errs) + [e0]):
@@ -1169,15 +1354,78 @@ def next_level(levels, errs, e0, gain=LINE_GAIN_S_PER_V, max_step=MAX_VSTEP_V):
         sec = (errs[-1] - errs[-2]) / (levels[-1] - levels[-2])
         if sec < 0 and 0.25 <= sec / gain <= 4:
             g = sec
-    step = (e0 - errs[-1]) / g
-    return levels[-1] + max(-max_step, min(max_step, step))
+    return levels[-1] + (e0 - errs[-1]) / g
 
 
-def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift):
-    """A phase deck's session at held VCTRL and codes (duty, shift), SEL 0 at the start."""
+def find_lock(s, e0, window, tag, res, max_steps=MAX_LOCK_STEPS):
+    """The lock search of a session s (its first line window taken WARM_CYCLES after its start):
+    VCTRL stepped by next_level until the line's error (the mean of both PFDs') lies within
+    LOCK_TOL_S of the lock deck's e0, then the pre-trim window (figure_window), whose own error must
+    too; returns that window's Point. VCTRL stays inside the band's window (window = (lo, hi), V):
+    a step beyond it goes to the bound; where the line at the bound still wants a VCTRL beyond
+    it, the band steps as the logic's band search would (kniq_bandsearch, model/kniq/logic.py's
+    BandSearch: a line still early, its error below e0 at the window's bottom, takes a larger and
+    slower band code; one still late at the top a smaller one) and the search starts again in the
+    new band from the bound (the secant only within one band). res.band follows the band the
+    session runs in, res.bands every band tried, res.lock_windows the windows after the first.
+    Raises BenchError (plainly, with the bands and levels) where max_steps windows do not reach
+    the lock, where the band would leave 0 to 15, or return to a band already tried (the lock
+    lies in no band's window)."""
+    lo, hi = window
+    if not lo < hi:
+        raise BenchError(f"{tag}: the band's VCTRL window {lo} to {hi} V is empty")
+    res.bands = [res.band]
+    s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
+    er, ef = line_window(s, LINE_CYCLES)
+    levels, errs = [s.vctrl], [(er + ef) / 2]
+    trail = [(res.band, round(s.vctrl, 5), round(errs[-1] * 1e12, 3))]
+    for n in range(max_steps + 1):
+        if abs(errs[-1] - e0) <= LOCK_TOL_S:
+            # the line shows the lock deck's error: the pre-trim window, whose own error must too
+            pre = figure_window(s)
+            errs[-1] = (pre.pfd_error + pre.pfd_error_n) / 2
+            if abs(errs[-1] - e0) <= LOCK_TOL_S:
+                return pre
+        if n == max_steps:
+            break
+        want = next_level(levels, errs, e0)
+        if lo <= want <= hi:
+            s.set(vctrl=want)
+        elif s.vctrl != (lo if want < lo else hi):
+            s.set(vctrl=lo if want < lo else hi)
+        else:
+            # at the bound and the line still short of its lock: the next band
+            band = res.band + 1 if want < lo else res.band - 1
+            side = "bottom" if want < lo else "top"
+            if not 0 <= band < N_BANDS or band in res.bands:
+                raise BenchError(
+                    f"{tag}: no band's window reaches the lock deck's {e0 * 1e12:+.3f} ps: band {res.band} "
+                    f"at its window's {side} ({s.vctrl:.4f} V) shows {errs[-1] * 1e12:+.3f} ps, and band "
+                    f"{band} is {'outside 0 to 15' if not 0 <= band < N_BANDS else 'tried already'} "
+                    f"(band, VCTRL, error ps: {trail})")
+            res.band = band
+            res.bands.append(band)
+            s.set(band=band)
+            levels, errs = [], []
+        s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
+        er, ef = line_window(s, LINE_CYCLES)
+        levels.append(s.vctrl)
+        errs.append((er + ef) / 2)
+        res.lock_windows = n + 1
+        trail.append((res.band, round(s.vctrl, 5), round(errs[-1] * 1e12, 3)))
+    raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within {LOCK_TOL_S * 1e12:.2f} ps "
+                     f"of the lock deck's {e0 * 1e12:+.3f} ps after {max_steps} steps, the count's limit "
+                     f"(band, VCTRL, error ps: {trail})")
+
+
+def point_session(corner, top, extra, duty_in, path, vctrl, duty, shift, band=None):
+    """A phase deck's session at held VCTRL and codes (duty, shift), SEL 0 at the start, in `band`
+    (None: the corner's)."""
+    band = corner.band if band is None else band
+
     def writer(p, power_up):
-        phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up)
-    return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift), duty, shift, writer)
+        phase_deck(corner, top, extra, duty_in, p, vctrl, duty, shift, power_up, band=band)
+    return Session(corner, path, vctrl, phase_levels(corner, 0, duty, shift, band), duty, shift, writer)
 
 
 CONVERGE_S = 0.15e-12     # a point stands as end A where the trim's freeze on the plant rebuilt from it
@@ -1242,30 +1490,7 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         res.failure = str(error)
         raise JobFailed(str(error), res) from error
     try:
-        s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
-        er, ef = line_window(s, LINE_CYCLES)
-        levels, errs = [s.vctrl], [(er + ef) / 2]
-        pre = None
-        for n in range(MAX_LOCK_STEPS + 1):
-            if abs(errs[-1] - e0) <= LOCK_TOL_S:
-                # the line shows the lock deck's error: the pre-trim window, whose own error must too
-                pre = figure_window(s)
-                errs[-1] = (pre.pfd_error + pre.pfd_error_n) / 2
-                if abs(errs[-1] - e0) <= LOCK_TOL_S:
-                    break
-                pre = None
-            if n == MAX_LOCK_STEPS:
-                break
-            s.set(vctrl=next_level(levels, errs, e0))
-            s.run_to(s.now + VCTRL_SETTLE_CYCLES * PERIOD)
-            er, ef = line_window(s, LINE_CYCLES)
-            levels.append(s.vctrl)
-            errs.append((er + ef) / 2)
-            res.lock_windows = n + 1
-        if pre is None:
-            raise BenchError(f"{tag}: the line's error {errs[-1] * 1e12:+.3f} ps is not within "
-                             f"{LOCK_TOL_S * 1e12:.2f} ps of the lock deck's {e0 * 1e12:+.3f} ps after "
-                             f"{MAX_LOCK_STEPS} steps (levels {[round(x, 5) for x in levels]})")
+        pre = find_lock(s, e0, corner.window, tag, res)
         res.vctrl, res.lock_current, res.pfd_error, res.pre = s.vctrl, pre.lock_current, pre.pfd_error, pre
         printed = s.close()
         res.sim_ns += (s.now + s.offset) * 1e9
@@ -1274,14 +1499,26 @@ def run_job(corner, seed, duty_in, tag, lock=None):
         res.draws = printed
         dh, dr, vs, vh = corner.tables
         a, b, powers = [1.0] * 4, [1.0] * 4, [1.0] * 4
-        trips, _ = measured_trips(pre)
+        trips, _, _ = measured_trips(pre)
         plant = BenchPlant(PERIOD, pre, dh, dr, vs, vh, a, b, trips)
         last = pre
-        end_a, end_b, slots = dither_ends(plant)
-        for n in range(MAX_POINTS):
+        reason = ""
+        try:
+            end_a, end_b, slots = dither_ends(plant)
+            settled = True
+        except TrimUnsettled as error:
+            # the trim settles on no plant of the pre-trim point: its own codes where it stopped
+            # are the next point
+            settled, slots = False, math.nan
+            end_a = end_b = error.codes
+            res.plant_notes.append((0, str(error)))
+            if end_a == (pre.duty, pre.shift):
+                reason = (f"the trim settled on no plant of the pre-trim point and its codes repeat the "
+                          f"pre-trim point's: {error}")
+        for n in range(MAX_POINTS if not reason else 0):
             duty, shift = end_a
             s = point_session(corner, top, extra, duty_in, corner.folder / f"{tag}_p{n + 1}.sp", res.vctrl,
-                              duty, shift)
+                              duty, shift, band=res.band)
             s.run_to(T_CLK + WARM_CYCLES * PERIOD - 0.3 * PERIOD)
             p = figure_window(s, centre=pre.rise[0])
             s.close()
@@ -1291,7 +1528,7 @@ def run_job(corner, seed, duty_in, tag, lock=None):
             res.points_seen.append(p)
             res.disagreements.append(len(check_decisions(plant, p)))
             a, b, powers = refit(corner, p, last, plant, powers)
-            trips, res.gains = measured_trips(p, last)
+            trips, res.gains, res.gain_notes = measured_trips(p, last)
             base = [duty_tables(corner.process, rtl_load().TrimDutyBits, pw) for pw in powers]
             # each phase's duty tables through every point measured so far (the refitted tables'
             # shape outside them), at scale 1 (design note "Benches quad and duty: a lock deck and a phase deck a code point")
@@ -1305,40 +1542,65 @@ def run_job(corner, seed, duty_in, tag, lock=None):
                 plant = BenchPlant(PERIOD, p, [x[0] for x in tabs], [x[1] for x in tabs], vs, vh, [1.0] * 4, b,
                                    trips)
                 end_a, end_b, slots = dither_ends(plant)
-            except MeasureError:
+                settled = True
+            except MeasureError as first:
                 # the trim does not settle (or saturates) on the measured tables: the refitted
                 # tables in their place
                 try:
                     plant = BenchPlant(PERIOD, p, [x[0] for x in scaled], [x[1] for x in scaled], vs, vh,
                                        [1.0] * 4, b, trips)
                     end_a, end_b, slots = dither_ends(plant)
-                except MeasureError as error:
-                    # on neither: the search ends at the last point, not converged
-                    res.converged, res.plant_note = 0, str(error)
-                    end_a = end_b = (p.duty, p.shift)
-                    break
+                    settled = True
+                except MeasureError as second:
+                    # on neither: the next point is where the trim stopped on the measured tables
+                    # (their codes, which TrimUnsettled carries), unless those codes repeat a point
+                    # measured already (it would measure the same again)
+                    note = f"{first}; on the refitted tables: {second}"
+                    res.plant_notes.append((res.points, note))
+                    codes = getattr(first, "codes", None)
+                    settled, slots = False, math.nan
+                    seen = [(q.duty, q.shift) for q in [pre] + res.points_seen]
+                    if codes is None:
+                        reason = (f"the trim settled on neither plant of point {res.points} (the measured "
+                                  f"tables, then the refitted ones) and gave no codes: {note}")
+                        break
+                    end_a = end_b = codes
+                    if codes in seen:
+                        m = seen.index(codes)
+                        reason = (f"the trim settled on neither plant of point {res.points} (the measured "
+                                  f"tables, then the refitted ones), and the codes where it stopped repeat "
+                                  f"{'the pre-trim point' if m == 0 else f'point {m}'}: {note}")
+                        break
+                    continue
             if within_lsb(end_a, (p.duty, p.shift)) or phases_within(predicted_point(plant, *end_a), p):
                 # the measured point lies within one code of where the trim freezes on the plant
                 # rebuilt from it, or that freeze would move no high time or spacing by more than
                 # CONVERGE_S: it stands as end A; end B is the dither's other end
                 break
         else:
+            if reason:
+                pass
+            elif settled:
+                h = predicted_point(plant, *end_a)
+                moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing),
+                                                       list(last.high) + list(last.spacing)))
+                reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
+                          f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of "
+                          f"the last point (duty {' '.join(map(str, last.duty))} shift "
+                          f"{' '.join(map(str, last.shift))}), which moves a high time or spacing by "
+                          f"{moved * 1e12:.3f} ps")
+            else:
+                reason = (f"the search did not converge in {MAX_POINTS} points: the trim settled on neither "
+                          f"plant of the last point (duty {' '.join(map(str, last.duty))} shift "
+                          f"{' '.join(map(str, last.shift))}): {res.plant_notes[-1][1]}")
+        if reason:
             res.converged = 0
-            h = predicted_point(plant, *end_a)
-            moved = max(abs(x - y) for x, y in zip(list(h.high) + list(h.spacing),
-                                                   list(last.high) + list(last.spacing)))
-            reason = (f"the search did not converge in {MAX_POINTS} points: the trim freezes at duty "
-                      f"{' '.join(map(str, end_a[0]))} shift {' '.join(map(str, end_a[1]))} on the plant of the "
-                      f"last point (duty {' '.join(map(str, last.duty))} shift {' '.join(map(str, last.shift))}), "
-                      f"which moves a high time or spacing by {moved * 1e12:.3f} ps")
+        res.plant_note = res.plant_notes[-1][1] if res.plant_notes else ""
         other = next((c for c in (end_b, end_a) if c != (last.duty, last.shift)), (last.duty, last.shift))
         res.ends = [last, predicted_point(plant, *other)]
         res.slots, res.trips = slots, plant.trips
         if not res.converged:
             # an unconverged job gives no trimmed figure: it fails, with what it measured
-            if res.plant_note:
-                reason = (f"the trim settled on neither plant of point {res.points} (the measured tables, "
-                          f"then the refitted ones): {res.plant_note}")
             res.failure = reason
             raise JobFailed(f"{tag}: {reason}", res)
     except JobFailed:
@@ -1372,7 +1634,8 @@ def run_all(corner, jobs, lock=None, workers=4, prefix=None):
     """Run the jobs (seed, duty_in, tag) side by side, parallel(workers) at once (lock: one lock
     deck's result for every job, where the jobs share their draws); returns (results in job order,
     failures). A job that fails prints at once why (stderr), the band it ran in as a figure line
-    (`<prefix>_band = N`, prefix(job) the bench's name for the job's figures, else its tag) and
+    (`<prefix>_band = N`, prefix(job) the bench's name for the job's figures, else its tag; the
+    last band its lock search stepped to, or the corner's where the job left no result) and
     what it measured until then as text lines (print_partial); its values are not among the
     results."""
     prefix = prefix or (lambda job: job[2])
@@ -1387,8 +1650,11 @@ def run_all(corner, jobs, lock=None, workers=4, prefix=None):
                 failures.append((jobs[i][2], str(error)))
                 print(f"job {jobs[i][2]} failed: {error}", file=sys.stderr, flush=True)
                 partial = getattr(error, "result", None)
-                if partial is not None:
-                    print(f"{prefix(jobs[i])}_band = {partial.band}", flush=True)
+                # the band it ran in (the last the lock search stepped to), or, where the job left
+                # no result, the corner's band it started in: every failed job prints one
+                band = partial.band if partial is not None else getattr(corner, "band", None)
+                if band is not None:
+                    print(f"{prefix(jobs[i])}_band = {band}", flush=True)
                 if partial is not None and partial.pre is not None:
                     # what the failed job measured, printed as text lines (no figure is judged)
                     for line in print_partial(partial):
@@ -1411,6 +1677,10 @@ def print_partial(r):
                    f"{' '.join(map(str, p.shift))}: spacings "
                    + " / ".join(f"{x * 1e12:+.3f}" for x in p.spacing) + " ps, duties "
                    + " / ".join(f"{h / PERIOD * 100:.3f}" for h in p.high) + " %")
+    out.append(f"failed job {r.tag}: bands tried {' '.join(map(str, r.bands or [r.band]))}")
+    for n, why in r.plant_notes:
+        out.append(f"failed job {r.tag}: the trim settled on no plant after "
+                   f"{'the pre-trim point' if n == 0 else f'point {n}'}: " + why.replace("=", " is "))
     return out
 
 
@@ -1419,15 +1689,21 @@ def print_job(r, prefix):
     out = [f"{prefix}_vctrl_v = {r.vctrl:.6f}", f"{prefix}_band = {r.band}",
            f"{prefix}_lock_zero_ps = {r.lock_zero * 1e12:.3f}",
            f"{prefix}_lock_slope_na_per_ps = {r.lock_slope * 1e-12 * 1e9:.1f}",
+           f"{prefix}_lock_points = {len(r.lock_points or [])}",
            f"{prefix}_static_error_ps = {r.pfd_error * 1e12:.3f}",
            f"{prefix}_static_error_falling_ps = {r.pre.pfd_error_n * 1e12:.3f}",
            f"{prefix}_static_error_mean_ps = {(r.pfd_error + r.pre.pfd_error_n) / 2 * 1e12:.3f}",
            f"{prefix}_lock_windows = {r.lock_windows}", f"{prefix}_points = {r.points}",
            f"{prefix}_trim_slots = {r.slots:.1f}",
            f"{prefix}_disagreements = {sum(r.disagreements)}", f"{prefix}_converged = {r.converged}",
-           f"{prefix}_plant_unsettled = {int(bool(r.plant_note))}", f"{prefix}_power_up = {r.power_up}",
+           f"{prefix}_plant_unsettled = {len(r.plant_notes)}", f"{prefix}_power_up = {r.power_up}",
            f"{prefix}_sim_ns = {r.sim_ns:.2f}"]
     out.append(f"{prefix}_disagreements_by_point: {' '.join(map(str, r.disagreements))}")
+    out.append(f"{prefix}_band_steps = {max(len(r.bands) - 1, 0)}")
+    out.append(f"{prefix}_bands_tried: {' '.join(map(str, r.bands or [r.band]))}")
+    for n, why in r.plant_notes:
+        # a point after which TrimPP settled on no plant: the next point was its own codes
+        out.append(f"{prefix}_trim_unsettled_after_point_{n}: " + why.replace("=", " is "))
     for k in range(4):
         out.append(f"{prefix}_pre_spacing{k}_ps = {r.pre.spacing[k] * 1e12:.3f}")
     for k in range(4):
@@ -1454,6 +1730,14 @@ def print_job(r, prefix):
         for k in range(4):
             out.append(f"{prefix}_gains_slice{k}_na_per_ps: " +
                        " / ".join(f"{g * 1e-12 * 1e9:+.1f}" for g in r.gains[k]))
+    if r.gain_notes:
+        # where each trip's gain came from at the last point: the secant of the last two points, or
+        # the nominal gain and why (a current outside the slice's linear range among them)
+        flat = [n for row in r.gain_notes for n in row]
+        out.append(f"{prefix}_gains_secant = {flat.count('secant')}")
+        out.append(f"{prefix}_gains_nominal_outside_linear = {flat.count('outside the linear range')}")
+        for k in range(4):
+            out.append(f"{prefix}_gain_source_slice{k}: " + " / ".join(r.gain_notes[k]))
     for name, value in sorted(r.draws.items()):
         out.append(f"{prefix}_draw_{name.replace('.', '_')}_mv = {value * 1e3:.4f}")
     return out

@@ -8,6 +8,7 @@ jobs. Known answers, unequal values whose order matters, garbled input."""
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -151,7 +152,7 @@ def test_measured_trips_one_point_and_two():
     g = pb.GAIN_A_PER_S
     cur = [[g[0] * 1 * PS, g[1] * 2 * PS, g[2] * 0.5 * PS, g[3] * -0.5 * PS] for _ in range(4)]
     p = point(currents=cur)
-    trips, _ = pb.measured_trips(p)
+    trips, _, _ = pb.measured_trips(p)
     for k in range(4):
         assert trips[k][0] == approx(T / 2 - 1 * PS)
         assert trips[k][1] == approx(T / 2 - 2 * PS)
@@ -567,7 +568,7 @@ def test_check_draws_takes_six_printed_digits_and_refuses_another_draw():
         pb.check_draws({"xdet0.ninv_a_n": 0.0, "xbias.nref_sw": 0.0}, draws, "t")  # drawn, not applied
 
 
-def test_next_level_nominal_secant_and_clamp():
+def test_next_level_nominal_secant_and_the_whole_distance():
     g = pb.LINE_GAIN_S_PER_V
     # one level: the nominal gain; the error 1 ps above the target wants VCTRL higher
     v = pb.next_level([0.25], [1 * PS], 0.0)
@@ -578,9 +579,11 @@ def test_next_level_nominal_secant_and_clamp():
     v = pb.next_level(levels, errs, 0.0)
     assert 1 * PS + 2 * g * (v - 0.25) == approx(0.0, abs=1e-18)
     assert pb.next_level(levels[::-1], errs[::-1], 0.0) == approx(v)
-    # a secant that rises with VCTRL is not taken; a far target is held to the largest step
+    # a secant that rises with VCTRL is not taken; a far target takes the whole distance on the
+    # line's gain (40 ps over 258 ps/V: 155 mV), not a fixed largest step
     assert pb.next_level([0.25, 0.251], [1 * PS, 2 * PS], 0.0) == approx(0.251 - 2 * PS / g)
-    assert pb.next_level([0.25], [-40 * PS], 0.0) == approx(0.25 - pb.MAX_VSTEP_V)
+    assert pb.next_level([0.25], [-40 * PS], 0.0) == approx(0.25 - 40 * PS / 258e-12)
+    assert pb.next_level([0.25], [+40 * PS], 0.0) == approx(0.25 + 40 * PS / 258e-12)
     with pytest.raises(MeasureError):
         pb.next_level([0.25, 0.26], [1 * PS], 0.0)
     with pytest.raises(MeasureError):
@@ -614,12 +617,12 @@ def test_measured_trips_take_the_secant_of_two_points():
         return p
     p = with_currents(point(high=(125 * PS,) * 4))
     q = with_currents(point(high=(127 * PS, 123 * PS, 126.5 * PS, 124 * PS)))
-    trips, gains = pb.measured_trips(p, q)
+    trips, gains, notes = pb.measured_trips(p, q)
     for k in range(4):
         assert trips[k] == approx(want[k], abs=1e-18)
         assert gains[k] == approx(tuple(g_true))
     # one point alone: the nominal gain, which puts the trip twice as far from the point
-    one, _ = pb.measured_trips(p)
+    one, _, why = pb.measured_trips(p)
     assert one[0][0] == approx(126 * PS, abs=1e-18)
 
 
@@ -669,6 +672,8 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
     """A stand-in for `ngspice -b` on the lock deck: waves whose FB edges follow REF by the deck's
     offsets plus fb_offsets (rising, falling PFD), and a held-source current on the charge line
     k (error - e0), the error the mean of both PFDs'."""
+    decks = []
+
     def run(cmd, cwd, text, capture_output):
         t0 = pb.T_CLK
         t = np.arange(0.0, t0 + (pb.LOCK_CYCLES_TOTAL + 0.3) * T, 1 * PS)
@@ -682,7 +687,9 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
             x, y = zip(*pts)
             return np.interp(t, x, y)
         first = t0 + 20 * PS
-        d = pb.LOCK_DELTAS
+        deck = (pathlib.Path(cwd) / cmd[-1]).read_text()
+        d = [float(x) for x in re.search(r"^\* fb delays: (\S+) (\S+)$", deck, re.M).groups()]
+        decks.append(tuple(d))
         ref = square(first, (0, 0))
         fb = square(first, (d[0] + fb_offsets[0], d[1] + fb_offsets[0]))
         ref_n = square(first + T / 2, (0, 0))
@@ -698,6 +705,7 @@ def fake_lock_ngspice(log_text, garble=None, fb_offsets=(0.5 * PS, 0.8 * PS), e0
         if garble:
             garble(wave)
         return type("Done", (), {"returncode": 0, "stdout": log_text, "stderr": ""})()
+    run.decks = decks
     return run
 
 
@@ -734,21 +742,32 @@ def test_run_lock_fails_on_a_missing_or_garbled_output(tmp_path, monkeypatch, lo
 V_LOCK = 0.26
 
 
+WINDOW = (0.1230, 0.5172)     # the VCTRL window of the fake corner (tt's pump window)
+
+
 class FakeSession:
     """A phase deck's session: the line's error falls with VCTRL on the nominal gain, zero at
-    V_LOCK; the phases are a linear plant's at the session's codes."""
+    V_LOCK; the phases are a linear plant's at the session's codes. Every VCTRL and band it is
+    set to is kept (levels, bands)."""
     opened = []
+    levels = []
+    bands = []
 
-    def __init__(self, corner, top, extra, duty_in, path, vctrl, duty, shift):
+    def __init__(self, corner, top, extra, duty_in, path, vctrl, duty, shift, band=None):
         self.vctrl, self.duty, self.shift = vctrl, tuple(duty), tuple(shift)
+        self.band = corner.band if band is None else band
         self.now, self.offset, self.power_up = 0.0, 0.0, False
         FakeSession.opened.append((self.duty, self.shift))
+        FakeSession.bands.append(self.band)
 
     def error(self):
         return pb.LINE_GAIN_S_PER_V * (self.vctrl - V_LOCK)
 
-    def set(self, vctrl=None, **_):
+    def set(self, vctrl=None, band=None, **_):
         self.vctrl = vctrl if vctrl is not None else self.vctrl
+        self.band = band if band is not None else self.band
+        FakeSession.levels.append(self.vctrl)
+        FakeSession.bands.append(self.band)
 
     def run_to(self, t):
         self.now = t
@@ -770,6 +789,7 @@ def job_harness(monkeypatch, tmp_path, script):
     class C:
         process, band, folder, v_start = "tt", 2, tmp_path, 0.25
         tables = (dh, dr, truth.vs, truth.vh)
+        window = WINDOW
 
         def top(self, seed, which, tag):
             return which, None, {}
@@ -788,7 +808,7 @@ def job_harness(monkeypatch, tmp_path, script):
         if isinstance(step, Exception):
             raise step
         return step[0], step[1], 12.0
-    FakeSession.opened = []
+    FakeSession.opened, FakeSession.levels, FakeSession.bands = [], [], []
     monkeypatch.setattr(pb, "point_session", FakeSession)
     # the two PFDs 1 ps either side of the line's error: their mean is the error
     monkeypatch.setattr(pb, "line_window", lambda s, cycles: (s.error() + 1 * PS, s.error() - 1 * PS))
@@ -974,3 +994,308 @@ def test_abs_checks_hold_for_each_sign_of_the_difference():
     w[4] -= 0.4 * T
     with pytest.raises(MeasureError):
         pb.edge_places([w] * 4, 0.0, T, 8)
+
+
+# ---- where TrimPP settles on no plant: the next point is its own codes, until they repeat
+
+Y = ((244, 256, 256, 256), pb.MID_SHIFT)           # where the trim stopped after point 1
+W = ((300, 256, 256, 256), pb.MID_SHIFT)           # where it stopped on the refitted tables
+
+
+def unsettled(codes, why="the trim saturates on the plant (cal_fail, rule 1)"):
+    return pb.TrimUnsettled(why, codes)
+
+
+def test_dither_ends_report_the_trims_codes_where_it_saturates():
+    # PH0 75 ps long: its duty searches run into the code range; the codes are the trim's means
+    trips = [(T / 2, T / 2, T / 4, T / 4)] * 4
+    ref = point(high=(200 * PS, 125 * PS, 125 * PS, 125 * PS))
+    with pytest.raises(pb.TrimUnsettled) as err:
+        pb.dither_ends(linear_plant(trips, ref=ref), max_slots=256)
+    duty, shift = err.value.codes
+    assert len(duty) == 4 and len(shift) == 4
+    assert duty[0] < 64                            # driven far down, towards the end of its range
+    assert "duty " + " ".join(map(str, duty)) in str(err.value)
+
+
+def test_run_job_goes_on_from_the_trims_codes_where_it_settles_on_neither_plant(monkeypatch, tmp_path):
+    run, plants = job_harness(monkeypatch, tmp_path, [(X, X), unsettled(Y), unsettled(W), (Y, Y)])
+    r = run()
+    # the old search stopped at point 1; now point 2 is measured at the codes where the trim
+    # stopped on the measured tables (Y, not the refitted tables' W), and the job converges there
+    assert FakeSession.opened == [MID, X, Y]
+    assert r.converged == 1 and r.points == 2
+    assert r.plant_notes and r.plant_notes[0][0] == 1 and "cal_fail" in r.plant_notes[0][1]
+    lines = pb.print_job(r, "in50")
+    assert "in50_plant_unsettled = 1" in lines
+    assert any(l.startswith("in50_trim_unsettled_after_point_1: ") and "cal_fail" in l for l in lines)
+
+
+def test_run_job_goes_on_where_the_trim_settles_on_no_plant_of_the_pre_trim_point(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [unsettled(X, "the trim does not settle within 512 slots"),
+                                                 (X, X)])
+    r = run()
+    assert FakeSession.opened == [MID, X] and r.converged == 1
+    assert r.plant_notes[0][0] == 0
+
+
+def test_run_job_stops_where_the_trims_codes_repeat_a_point(monkeypatch, tmp_path):
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), unsettled(X), unsettled(W)])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert FakeSession.opened == [MID, X]          # no second session at the same codes
+    assert "repeat point 1" in str(err.value) and "cal_fail" in str(err.value)
+    partial = err.value.result
+    assert partial.converged == 0 and "cal_fail" in partial.failure
+    lines = pb.print_partial(partial)
+    assert any("why: " in l and "repeat point 1" in l for l in lines)
+    assert any("settled on no plant after point 1" in l for l in lines)
+    # the pre-trim point's own codes again: it fails there too, with no code point measured
+    run, _ = job_harness(monkeypatch, tmp_path, [unsettled(MID)])
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert FakeSession.opened == [MID] and "repeat the pre-trim point" in str(err.value)
+
+
+def test_run_job_fails_where_unsettled_codes_run_out_of_points(monkeypatch, tmp_path):
+    codes = [((256 - 6 * (n + 1), 256, 256, 256), pb.MID_SHIFT) for n in range(pb.MAX_POINTS + 1)]
+    script = [(codes[0], codes[0])]
+    for c in codes[1:]:
+        script += [unsettled(c), unsettled(W)]
+    run, _ = job_harness(monkeypatch, tmp_path, script)
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert f"did not converge in {pb.MAX_POINTS} points" in str(err.value)
+    assert "settled on neither plant of the last point" in str(err.value)
+    assert len(FakeSession.opened) == pb.MAX_POINTS + 1
+
+
+# ---- the secant gain only inside the slice's linear range
+
+def test_linear_current_from_the_nominal_gain_and_the_swing():
+    # 12 ps on the nominal gains: 912 nA in the duty modes, 1512 nA in the spacing modes
+    assert pb.linear_current(pb.GAIN_A_PER_S[0]) == approx(912e-9)
+    assert pb.linear_current(pb.GAIN_A_PER_S[1]) == approx(912e-9)
+    assert pb.linear_current(pb.GAIN_A_PER_S[3]) == approx(1512e-9)
+    # never beyond the held reading's swing, half the 14.3 uA tail
+    assert pb.linear_current(1e-3 / PS) == approx(7.15e-6)
+
+
+def test_trip_of_keeps_the_nominal_gain_where_a_current_lies_outside_the_linear_range():
+    g = 76e-9 / PS
+    # a line 1.5 times the nominal gain through a trip at 125 ps: points 20 and 15 ps above it
+    # (2.28 and 1.71 uA, beyond 0.912 uA) would give a secant within the factor of 4; it is refused
+    far, near, inside = 145 * PS, 140 * PS, 130 * PS
+    cur = lambda x: 1.5 * g * (x - 125 * PS)
+    for a, b in ((far, near), (near, far)):
+        trip, gain, secant = pb.trip_of(a, cur(a), g, b, cur(b))
+        assert (gain, secant) == (g, False)
+        assert pb.gain_note(a, cur(a), g, b, cur(b)) == "outside the linear range"
+    # one of the two outside (1.71 uA and 0.57 uA), in both orders: refused too
+    for a, b in ((near, inside), (inside, near)):
+        assert pb.trip_of(a, cur(a), g, b, cur(b))[1:] == (g, False)
+    # both inside (0.57 uA and 0.23 uA): the secant, and the true trip
+    trip, gain, secant = pb.trip_of(inside, cur(inside), g, 127 * PS, cur(127 * PS))
+    assert secant and gain == approx(1.5 * g) and trip == approx(125 * PS)
+    assert pb.gain_note(inside, cur(inside), g, 127 * PS, cur(127 * PS)) == "secant"
+    # a negative current beyond the range (a chopped state below its trip) counts as outside too
+    assert pb.trip_of(105 * PS, -cur(145 * PS), -g, 110 * PS, -cur(140 * PS))[1:] == (-g, False)
+
+
+def test_a_job_prints_where_its_trips_kept_the_nominal_gain():
+    g = pb.GAIN_A_PER_S
+    # slice 0's SEL 0 currents 20 and 15 ps of its quantity from the trip: outside; the others 2 ps
+    p = point(high=(145 * PS,) + (127 * PS,) * 3)
+    q = point(high=(140 * PS,) + (125 * PS,) * 3)
+    for pt in (p, q):
+        xd, xx = pb.point_quantities(pt, T)
+        pt.currents = [[g[s] * ((xd if s < 2 else xx)[k] - (T / 2 if s < 2 else T / 4)) for s in range(4)]
+                       for k in range(4)]
+    _, gains, notes = pb.measured_trips(p, q)
+    assert notes[0][0] == "outside the linear range" and gains[0][0] == g[0]
+    assert notes[1][0] == "secant"
+    r = fake_result(1, [0.0] * 4)
+    r.gains, r.gain_notes = gains, notes
+    lines = pb.print_job(r, "seed_1")
+    n_out = sum(n == "outside the linear range" for row in notes for n in row)
+    assert n_out >= 2 and f"seed_1_gains_nominal_outside_linear = {n_out}" in lines
+    assert any(l.startswith("seed_1_gain_source_slice0: outside the linear range / ") for l in lines)
+
+
+# ---- the lock search held to the band's window, stepping the band at its bounds
+
+G_LINE = pb.LINE_GAIN_S_PER_V
+
+
+def banded_line(v_lock_band2, band_step_s):
+    """The line's error at (VCTRL, band): the nominal gain about v_lock_band2 in band 2, each band
+    code band_step_s slower (a larger code slower: FB later, the error larger)."""
+    return lambda self: G_LINE * (self.vctrl - v_lock_band2) + band_step_s * (self.band - 2)
+
+
+def test_run_job_lock_search_steps_to_a_slower_band_at_the_windows_bottom(monkeypatch, tmp_path):
+    # band 2 locks at 0.05 V, below the window (its bottom still 18.8 ps fast); band 3, 25 ps slower,
+    # locks at 0.1469 V inside it
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.05, 25 * PS))
+    r = run()
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)   # never out of the window
+    assert r.band == 3 and r.bands == [2, 3]
+    assert r.vctrl == approx(0.05 + 25 * PS / -G_LINE, abs=1e-6)
+    assert WINDOW[0] <= r.vctrl <= WINDOW[1] and abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
+    assert FakeSession.bands[-1] == 3                # the code point's session runs in band 3 too
+    lines = pb.print_job(r, "seed_8")
+    assert "seed_8_band = 3" in lines and "seed_8_bands_tried: 2 3" in lines and "seed_8_band_steps = 1" in lines
+
+
+def test_run_job_lock_search_steps_to_a_faster_band_at_the_windows_top(monkeypatch, tmp_path):
+    # band 2 locks at 0.60 V, above the window; band 1, 25 ps faster, inside it
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.60, 25 * PS))
+    r = run()
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)
+    assert r.band == 1 and r.bands == [2, 1]
+    assert WINDOW[0] <= r.vctrl <= WINDOW[1] and abs(r.pre.pfd_error) <= pb.LOCK_TOL_S
+
+
+def test_run_job_fails_plainly_where_the_lock_lies_in_no_bands_window(monkeypatch, capsys, tmp_path):
+    # band 2 too fast at its bottom, band 3 (200 ps slower) too slow at its top: a gap between them
+    run, _ = job_harness(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(FakeSession, "error", banded_line(0.05, 200 * PS))
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert "no band's window reaches" in str(err.value) and "tried already" in str(err.value)
+    partial = err.value.result
+    assert partial.bands == [2, 3] and partial.band == 3 and partial.pre is None
+    assert all(WINDOW[0] <= v <= WINDOW[1] for v in FakeSession.levels)
+    # run_all prints the band it failed in as its figure line
+    job = pb.run_job
+    monkeypatch.setattr(pb, "run_job", lambda corner, seed, duty_in, tag, lock=None: job(
+        type("C", (), {"process": "tt", "band": 2, "folder": tmp_path, "v_start": 0.25, "window": WINDOW,
+                       "top": lambda self, seed, which, tag: (which, None, {})})(),
+        seed, duty_in, tag, lock=(0.0, 0.25e-6 / PS, 0.0, [], False)))
+    monkeypatch.setenv("KNIQ_PARALLEL", "1")
+    pb.run_all(None, [(8, 0.5, "s08")], prefix=lambda j: f"seed_{j[0]}")
+    assert "seed_8_band = 3" in capsys.readouterr().out.splitlines()
+
+
+def test_run_job_lock_search_steps_the_whole_distance_on_the_lines_gain(monkeypatch, tmp_path):
+    # the line starts 40 ps from its lock (155 mV of VCTRL on the nominal gain): one step lands,
+    # where 30 mV steps would take six
+    run, _ = job_harness(monkeypatch, tmp_path, [(X, X), (X, X)])
+    monkeypatch.setattr(FakeSession, "error", lambda self: G_LINE * (self.vctrl - 0.405) + 0 * self.band)
+    r = run()
+    assert r.lock_windows == 1 and r.vctrl == approx(0.405, abs=1e-9) and r.bands == [2]
+
+
+def test_run_job_lock_search_fails_plainly_at_its_count(monkeypatch, tmp_path):
+    # a line that moves a tenth of the nominal gain (the secant refused: outside a factor of 4)
+    # inside the window: the count's limit is reached, not a time
+    run, _ = job_harness(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(FakeSession, "error", lambda self: 0.1 * G_LINE * (self.vctrl - 0.30) + 0 * self.band)
+    with pytest.raises(pb.JobFailed) as err:
+        run()
+    assert f"after {pb.MAX_LOCK_STEPS} steps, the count's limit" in str(err.value)
+    assert err.value.result.lock_windows == pb.MAX_LOCK_STEPS
+
+
+def test_vctrl_window_is_the_corners_pump_window_and_a_missing_one_fails():
+    lo, hi = pb.vctrl_window("tt_0.70V_25C")
+    assert lo == approx(0.12298161865613134) and hi == approx(0.5172456602225118)
+    for name in ("ss_0.665V_100C", "ff_0.735V_0C"):
+        lo, hi = pb.vctrl_window(name)
+        assert 0.1 < lo < 0.2 and 0.4 < hi < 0.6
+    with pytest.raises(pb.BenchError):
+        pb.vctrl_window("xx_0.70V_25C")
+
+
+def test_session_set_steps_the_band_code_on_its_drivers():
+    s = object.__new__(pb.Session)
+    s.corner = type("C", (), {"vdd": 0.7})()
+    s.vctrl, s.duty, s.shift, s.sel, s.pending = 0.25, pb.MID_DUTY, pb.MID_SHIFT, 0, []
+    s.levels = pb.phase_levels(type("C", (), {"band": 2, "icp": 3})(), 0, pb.MID_DUTY, pb.MID_SHIFT)
+    s.set(band=3)                                # 0010 -> 0011: B0 rises, its driver's input falls
+    assert s.pending == ["alter @vc_b0[dc] = 0"] and s.levels["B0"] == 1 and s.levels["B1"] == 1
+    s.set(band=4)                                # 0011 -> 0100
+    assert sorted(s.pending[1:]) == ["alter @vc_b0[dc] = 0.7", "alter @vc_b1[dc] = 0.7", "alter @vc_b2[dc] = 0"]
+    with pytest.raises(pb.BenchError):
+        s.set(band=16)
+
+
+# ---- the lock deck's zero from points around it
+
+def curved_charge(e_zero, k=0.25e-6 / PS, c=0.02e-6 / PS ** 2, offset=0.65 * PS):
+    """add_point for lock_zero on a charge curve q = k (e - e_zero) + c (e - e_zero)^2 (A), the
+    PFDs' error the drivers' delta plus offset; also the deck's first two windows (deltas 0, 2 ps)."""
+    q = lambda e: k * (e - e_zero) + c * (e - e_zero) ** 2
+    calls = []
+
+    def add(delta):
+        calls.append(delta)
+        e = delta + offset
+        return (e, q(e), delta)
+    first = [(d + offset, q(d + offset), d) for d in pb.LOCK_DELTAS]
+    return first, add, calls
+
+
+@pytest.mark.parametrize("e_zero", [6.0 * PS, -4.0 * PS])
+def test_lock_zero_adds_a_point_near_a_far_zero_on_each_side(e_zero):
+    # a curve bending by 0.01 uA/ps^2: the line through the two windows misses its zero by 1.1 ps
+    # (6 ps) and 0.85 ps (-4 ps); through the added point and the nearer window, by 0.16 and 0.13 ps
+    first, add, calls = curved_charge(e_zero, c=0.01e-6 / PS ** 2)
+    far, _ = pb.charge_zero([p[:2] for p in first])
+    assert abs(far - e_zero) > 0.8 * PS and not pb.zero_is_near([p[:2] for p in first], far)
+    e0, k, pts = pb.lock_zero(first, add)
+    assert calls and len(pts) == 2 + len(calls) <= 2 + pb.LOCK_EXTRA_POINTS
+    assert abs(e0 - e_zero) < 0.2 * PS
+    # the first added point lies at the far line's zero (its delta from the drivers' line)
+    assert calls[0] + 0.65 * PS == approx(far, abs=1e-18)
+
+
+def test_lock_zero_adds_no_point_where_the_zero_is_near_its_points():
+    first, add, calls = curved_charge(3.0 * PS)        # 0.35 ps past the second point (spacing 2 ps)
+    e0, _, pts = pb.lock_zero(first, add)
+    assert calls == [] and len(pts) == 2
+    assert pb.zero_is_near([(0.0, 0.0), (2 * PS, 1.0)], 4 * PS)
+    assert not pb.zero_is_near([(0.0, 0.0), (2 * PS, 1.0)], 4.01 * PS)
+    assert not pb.zero_is_near([(2 * PS, 1.0), (0.0, 0.0)], -2.01 * PS)
+
+
+def test_lock_zero_fails_plainly_where_added_points_do_not_reach_the_zero():
+    # the zero 20 ps away, and each added point read a tenth of a ps past the last one (as if the
+    # drivers moved by that alone): the zero stays far outside the two nearest
+    first, _, _ = curved_charge(20 * PS, c=0.0)
+    q = lambda e: 0.25e-6 / PS * (e - 20 * PS)
+    calls = []
+
+    def stuck(delta):
+        calls.append(delta)
+        e = first[1][0] + 0.1 * PS * len(calls)
+        return (e, q(e), e - 0.65 * PS)
+    with pytest.raises(MeasureError) as err:
+        pb.lock_zero(first, stuck)
+    assert "after 2 added points" in str(err.value) and len(calls) == pb.LOCK_EXTRA_POINTS
+
+
+def test_run_lock_runs_one_more_deck_where_its_zero_is_far(tmp_path, monkeypatch):
+    log = "@n.xdut.xbias.nref_sw[delvtrand] = 0\n"
+    for e0, decks in ((-1.9 * PS, 2), (1.5 * PS, 1)):
+        fake = fake_lock_ngspice(log, e0=e0)
+        monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake)}))
+        z, _, _, pts, _ = pb.run_lock(lock_corner(tmp_path), 1, "s01")
+        assert len(fake.decks) == decks and len(pts) == decks + 1
+        assert z == approx(e0, abs=0.01 * PS)
+    # the added deck's drivers at the far zero: -1.9 ps less the PFDs' 0.65 ps, both windows
+    fake = fake_lock_ngspice(log, e0=-1.9 * PS)
+    monkeypatch.setattr(pb, "subprocess", type("S", (), {"run": staticmethod(fake)}))
+    pb.run_lock(lock_corner(tmp_path), 1, "s01")
+    assert fake.decks[0] == pb.LOCK_DELTAS and fake.decks[1] == approx((-2.55 * PS,) * 2, abs=0.01 * PS)
+
+
+def test_run_all_prints_the_band_of_a_failed_job_that_left_no_result(monkeypatch, capsys):
+    def job(corner, seed, duty_in, tag, lock=None):
+        raise pb.BenchError(f"{tag}: the netlist has no kniq_cp")
+    monkeypatch.setattr(pb, "run_job", job)
+    monkeypatch.setenv("KNIQ_PARALLEL", "1")
+    _, failures = pb.run_all(type("C", (), {"band": 4})(), [(1, 0.5, "s01")], prefix=lambda j: f"seed_{j[0]}")
+    assert failures and "seed_1_band = 4" in capsys.readouterr().out.splitlines()
