@@ -1158,20 +1158,34 @@ kniq_ana's own text (no cell changed):
    level; ref, fb, ref_n and fb_n through four kniq_tap of the bench's own, each from a pulse
    through a kit INVx1; fb and fb_n half a period after ref and ref_n, then 2 ps later. Two
    two-cycle windows of the pumps' mean current against the PFDs' measured input errors give the
-   charge line; its zero is the error at which the loop rests. Bench duty runs it once a corner.
+   charge line; its zero is the error at which the loop rests. Where that zero lies outside its
+   two windows' errors by more than their spacing, one more lock deck with the drivers at that
+   zero's delta adds a point, and the zero is that of the line through the two points nearest it
+   (at most two more decks; then the job fails). Bench duty runs it once a corner.
 2. **The pre-trim point**: a phase deck (kniq_ana less its pumps, loop capacitor, divider and
    comparators; 2 ps largest step; VCTRL held; each slice's integrating nodes and its outputs held
    together by 0 V sources, the first carrying the slice's mean differential current) at the
    middle codes (duty 256, shift 64). After 8 cycles from its operating point, the line's error
    (the mean at both PFDs' inputs) over 2 cycles; VCTRL steps until that error is within 0.2 ps of
-   the lock deck's zero: the loop's own lock. Its last 8-cycle window (SEL 0, 1, 2, 3, two cycles
+   the lock deck's zero: the loop's own lock. Each step is the whole distance left over the line's
+   gain (the secant within a band), held to the corner's pump window (from the committed block
+   parameters, 0.123 to 0.517 V at tt); where the line at a bound still wants VCTRL beyond it, the
+   band steps as the logic's band search would (a larger code slower) and the search starts again
+   there; at most 10 windows, then the job fails naming every band, VCTRL and error. Later points
+   run in that band; each job prints `_band` and `_bands_tried`. Its last 8-cycle window (SEL 0, 1, 2, 3, two cycles
    each, the second read) gives the four rising spacing errors and the duties at the buffers'
    outputs and each slice's current in each SEL state.
 3. **The plant** (BenchPlant): each phase's high time and rising edge at the latest point, the
    duty DAC's moves through the job's own measured points (bench act's table, refitted, outside
    them), the shift DAC's from bench act's sampled table, and each slice's four trips from its
    currents. TrimPP (the logic's mirror) runs on it until it settles; its frozen codes are the next
-   point.
+   point. A trip takes the secant of two points as its gain only where both currents lie within
+   12 ps of the trip on the nominal gain (0.91 uA in the duty modes, 1.51 uA in the spacing modes);
+   else the nominal gain, and the job prints which. Where TrimPP settles on neither plant of a
+   point, the next point is at the codes where it stopped; the search fails where those codes
+   repeat a measured point, or after four points. These rules and those of steps 1, 2 and 4 are
+   unit-tested only: no run of either bench since (design note "Benches quad and duty: their
+   searches stopped short").
 4. **Each later point**: a phase deck at those codes and the lock's VCTRL, from its own operating
    point (the DACs' ladders take their DC state at the new codes; no settling wait), 8 cycles, one
    window as in 2; the plant is rebuilt and TrimPP run again, until the freeze on the plant
