@@ -136,3 +136,61 @@ The cells, kniq_line's ports (midb of the four phase taps, a quadrature gate a p
 trim codes do not move: the loop side of t2n's tap for PH0, of t2p's for PH180, the phase side of
 t4n's and t4p's taps for PH90 and PH270) and the benches that see the phase side were not built
 in this attempt.
+
+## Attempt 7: the cells on the chain
+
+Cells of docs/attempts/trim-dacs-tap-stages.patch (branch dac6 in this repository): kniq_tap's phase
+side in four stages (today's 1-fin slvt inverter on IN; a stage starved to 4 I_U into MIDB, MOS
+load 4 + 4; a plain inverter, so that the second starved stage sees a sharp edge however MIDB
+ramps; a stage starved to 8 I_U into OUTB), fed by a tap bias (a 16-fin feed a side on VBNCP /
+VBPCP into a local 16-fin diode, 0.1 pF on each); the current-steering kniq_ddac rescaled to
+4 I_U with MOS load 14 + 14 on OUTB; a new kniq_sdac on MIDB (a 1.5 I_U feed, binary units steered
+into two magnitude diodes, a sink and a source a sign onto MIDB), its G on the loop side of the tap
+two cells later (at tt that edge comes 60 to 65 ps from MIDB's edges on either side, a scratch probe
+of the chain). Scratch decks of the chain (five cells, taps on every output used, codes from ideal
+sources, 12 periods a code, the last 6 measured; transistors, no mismatch; not committed).
+
+- With three stages (no plain inverter between the two starved ones) duty 511 with shift 0
+  stopped the phase at ss: MIDB's ramp, slowed by the later shift, weakened the second starved
+  stage against the duty DAC's source. The plain inverter between them mended it.
+- The shift DAC's window logic first pulled its enables low in the sign that enables them (every
+  code moved the rising edge only); mended.
+- Sources and sinks switched onto MIDB left their internal nodes at a rail between windows, and a
+  code's sign changed which nodes shared charge with MIDB: the step from code 63 to 64 was 1.42 /
+  1.61 ps (tt / ff) against some 0.3 ps elsewhere. Dumps at the level MIDB has when an output next
+  joins it brought it to 0.79 / 0.16 / 1.11 ps (tt / ss / ff). Outputs switched at their gates
+  instead left the earlier side dead near the middle (its gates too slow at an LSB's current);
+  lvt switches instead of slvt made the step larger, so leakage is not its cause; both outputs of
+  both signs acting at every code (no sign logic) squeezed one device out at each rail and stopped
+  the phase. The step's cause is not found.
+
+With the dumps (the patch as committed), at 4 GHz every one of nine code pairs (the middle, the
+four corner pairs, each DAC at an end with the other at its middle) toggles PH at every corner; the
+buffer input comes nearest vdd/2 at ss: up to 0.484 V at duty 0 with shift 0 (0.151 V over vdd/2)
+and down to 0.116 V at duty 511 with shift 127. Not run at 2 GHz. Tables of the chain against the
+middle codes:
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| duty DAC, high time at 0 / 511 | -53.4 / +49.5 ps | -61.3 / +56.6 ps | -48.1 / +44.8 ps |
+| duty DAC, one-code steps (sampled) | -0.07 to +0.53 ps | +0.02 to +0.38 ps | -0.06 to +0.50 ps |
+| shift DAC, shift at 127 / 0 | +12.1 / -18.7 ps | +13.6 / -20.0 ps | +10.7 / -17.2 ps |
+| shift DAC, one-code steps (sampled) | +0.13 to +0.79 ps | +0.14 to +0.42 ps | +0.11 to +1.11 ps |
+
+The duty DAC steps back by up to 0.07 ps at code 257 (tt, ff): the sampled steps around its sign
+change (255 to 258) are 0.19 / 0.16 / -0.07 / 0.53 ps at tt. The shift DAC is monotonic at every
+sampled code and corner.
+
+The model on these tables (the committed parameter files with their duty and shift tables
+replaced, scratch copies): the nominal cold start at 2 GHz ends done in 2.064 / 1.956 / 1.820 us
+at tt / ss / ff (today 2.084 / 1.908 / 1.908 us). The logic bench has 33 failures beyond its 13
+listed misses: in most cold starts two spacing loops (PH0 to PH90 and PH180 to PH270) stop some
+2 ps either side of their trips (+2.0 and -2.1 ps at tt, 2 GHz, allowed 0.71 ps), and the 3 GHz
+cold start at ff is not done within 3 us. The trim stops across the shift DAC's step at the middle
+code, where its PH0 and PH180 codes sit above 64 and PH90 and PH270 below (67 / 62 at tt); not
+checked further.
+
+Not run on these cells: mismatch, the whole IP (kniq_line and kniq_ana do not carry the tap bias,
+MIDB or the gates yet), the random-jitter estimate (the tap stages are 0.268 of the 0.470 ps at ss
+today, and the slower starved phase side and its bias add to them: model/kniq/noise.py does not
+know the new nodes), power, and bench stall.
