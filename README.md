@@ -86,6 +86,11 @@ What changed since the CI run of 6f6c379 (78 minutes):
   and kept out of the IP: their range is too short for the trim, and on their tables the nominal
   cold start parks at ss and ff (docs/attempts/trim-dacs-current-steering.patch; datasheet,
   "Trim DACs as current-steering cells"; signoff/pending, dac-current-steering).
+- A second design puts the shift DAC on the midpoint of a four-stage tap stage starved from
+  kniq_bias's fixed mirrors, gated by a quadrature tap edge: on bench act's chain no code pair
+  stops a phase at any corner, but the logic bench fails on its tables (a step at the shift DAC's
+  middle code); cells only, not in the IP (docs/attempts/trim-dacs-tap-stages.patch; datasheet,
+  the same section; signoff/pending, dac-range-short).
 - The changes before that run (the per-phase trim in kniq_trim, the plant a phase, model
   agreement met, the pair-mode trim out of the tree) are in the datasheet and the design notes.
 

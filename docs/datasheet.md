@@ -745,6 +745,25 @@ shift's need: the slices' chopped spacing trips of +-6.3 ps, which each spacing 
 them halved, the nominal cold start ends done on 0.3 of today's shift span at every corner, but
 the logic bench on those tables still had 18 failures beyond its listed misses.
 
+Attempts 5 to 7 of the same note move the shift DAC one stage earlier, onto the midpoint of a
+four-stage starved tap stage, and gate it by the loop side of the tap two cells later (a
+quadrature edge that no trim code moves), so that its later current no longer adds to the duty
+DAC's on the buffer input. Cells of docs/attempts/trim-dacs-tap-stages.patch on bench act's chain
+(scratch decks at the 4 GHz lock points, transistors, no mismatch; not in the IP: kniq_line and
+kniq_ana do not carry the tap bias, the midpoints or the gates):
+
+| Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| nine code pairs (middle, corners, each DAC at an end): phase stops | none | none | none |
+| duty DAC, high time at 0 / 511 | -53.4 / +49.5 ps | -61.3 / +56.6 ps | -48.1 / +44.8 ps |
+| shift DAC, shift at 127 / 0 | +12.1 / -18.7 ps | +13.6 / -20.0 ps | +10.7 / -17.2 ps |
+| shift DAC, step from code 63 to 64 (others 0.11 to 0.42 ps) | 0.79 ps | 0.16 ps | 1.11 ps |
+
+On these tables the model's nominal cold start at 2 GHz ends done at every corner (2.064 / 1.956 /
+1.820 us), but the logic bench has 33 failures beyond its listed misses: two spacing loops stop
+about 2 ps off their trips across the shift DAC's middle step. Mismatch, the random-jitter
+estimate, power and the whole IP were not run on them.
+
 ### Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): out of the IP since commit 362a710
 
 History. This section is of the pair-mode detector kniq_qdet and the DACs kniq_dac and kniq_qdac,

@@ -139,7 +139,8 @@ in this attempt.
 
 ## Attempt 7: the cells on the chain
 
-Cells of docs/attempts/trim-dacs-tap-stages.patch (branch dac6 in this repository): kniq_tap's phase
+Cells of docs/attempts/trim-dacs-tap-stages.patch (applies to commit 191cde7; branch dac6 in this
+repository): kniq_tap's phase
 side in four stages (today's 1-fin slvt inverter on IN; a stage starved to 4 I_U into MIDB, MOS
 load 4 + 4; a plain inverter, so that the second starved stage sees a sharp edge however MIDB
 ramps; a stage starved to 8 I_U into OUTB), fed by a tap bias (a 16-fin feed a side on VBNCP /
