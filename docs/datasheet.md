@@ -748,7 +748,7 @@ the logic bench on those tables still had 18 failures beyond its listed misses.
 Attempts 5 to 7 of the same note move the shift DAC one stage earlier, onto the midpoint of a
 four-stage starved tap stage, and gate it by the loop side of the tap two cells later (a
 quadrature edge that no trim code moves), so that its later current no longer adds to the duty
-DAC's on the buffer input. Cells of docs/attempts/trim-dacs-tap-stages.patch on bench act's chain
+DAC's on the buffer input. Cells of docs/attempts/trim-dacs-tap-stages.patch on a chain like bench act's
 (scratch decks at the 4 GHz lock points, transistors, no mismatch; not in the IP: kniq_line and
 kniq_ana do not carry the tap bias, the midpoints or the gates):
 
