@@ -93,7 +93,6 @@ cpu_s and each job's simulated ns are printed.
 """
 
 import concurrent.futures
-import json
 import math
 import os
 import pathlib
@@ -385,13 +384,12 @@ def vctrl_window(corner_name):
     tests/cases/params_CORNER.json holds it from bench model's block runs at that corner (its
     vwin_lo_v and vwin_hi_v; tt 0.1230 to 0.5172 V). Raises BenchError where the file or a figure
     is missing or the window is empty."""
-    path = ROOT / "tests" / "cases" / f"params_{corner_name}.json"
+    from kniq.phaseplant import load_corner
     try:
-        data = json.loads(path.read_text())
-        lo, hi = float(data["vwin_lo_v"]), float(data["vwin_hi_v"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"no VCTRL window for corner {corner_name} in tests/cases/params_{corner_name}.json: "
-                         f"{error}") from error
+        params, _ = load_corner(ROOT / "tests" / "cases" / f"params_{corner_name}.json")
+    except ValueError as error:     # PhasePlantError and ModelError are ValueErrors
+        raise BenchError(f"no VCTRL window for corner {corner_name}: {error}") from error
+    lo, hi = float(params.vwin_lo_v), float(params.vwin_hi_v)
     if not (math.isfinite(lo) and math.isfinite(hi) and 0 < lo < hi):
         raise BenchError(f"the VCTRL window of corner {corner_name} is not a window: {lo} to {hi} V")
     return lo, hi
