@@ -33,6 +33,9 @@ high time against k = 0, a sink shortening it and a source lengthening it.)
 
 The lock points are where a cell's delay is an eighth of the period (31.1 to 31.3 ps at every
 corner): band 3 at VCTRL 0.23 V (tt), band 2 at 0.262 V (ss), band 6 at 0.262 V (ff).
+These are a VCTRL held where one cell's delay is an eighth of the period, not the loop's own lock:
+the chain has no PFD or pump, so its figures hold none of the loop's static error, and every figure
+of this note is at PH0's buffer output in that chain, not at the four phases of the whole IP.
 
 - The line's own bias does not make t0 follow the period: the band that the loop picks at each
   corner moves the process's speed into the cells' capacitance, so the cells' current at lock,
