@@ -19,4 +19,4 @@ monotonic under mismatch at its binary carries" lists which). Candidates, not ru
 about each G edge, a deck that steps the code with G held and moves G only once, or an operating
 point a code.
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -3,8 +3,8 @@
 **What failed.** kniq_sdac as of commit 8f33fe1 (bench act, transistors, 22 sampled codes, 20
 periods a code) met its range but its steps grew from the middle to the ends: one-code shift
 steps 0.052 to 1.421 ps at tt_0.70V_25C, 0.148 to 1.454 ps at ss_0.665V_100C, 0.030 to 1.820 ps at
-ff_0.735V_0C, DNL up to +2.95 / +2.53 / +4.29 (datasheet, section "Trim actuators (not yet in the
-IP)"). The per-phase trim's algorithm assumes a straight line: its running sums decouple the
+ff_0.735V_0C, DNL up to +2.95 / +2.53 / +4.29 (design note "Trim actuators: a duty DAC and a shift DAC a
+phase (characterised on their own, not in the IP)"). The per-phase trim's algorithm assumes a straight line: its running sums decouple the
 spacing loops only for a linear DAC (design note "Per-phase trim's algorithm: the spacing searches
 chased each other").
 
@@ -17,4 +17,4 @@ third of its side's codes: the current, and the shift, grew as a device's curren
 
 **Fix.** Gate dividers that keep the devices conducting at every code and shape each edge's move
 (design note "Shift DAC: a linear current is not a linear shift"); the figures after the fix are
-in the datasheet's section.
+in the datasheet's section "Trim actuators".

@@ -34,7 +34,8 @@ time, and it can start only at the 4 GHz lock point.
 
 Bench djit at tt: two search runs of 1.1 ns (about 100 s of CPU each, the whole IP's operating
 point and the pump buffer's settling), then the ripple run (25.55 ns of the whole IP less the
-PFD, divider, detector and comparator): 1280 s of CPU at tt in the datasheet's run of fc829be,
+PFD, divider, detector and comparator): 1280 s of CPU at tt in the run of fc829be (design note "Bench djit: the start of the run (bias
+settling, operating point, preset level)", its last part),
 more than 26 minutes of wall here before the time-out. The ripple run is 85 % of the bench.
 
 Bench logic, `signoff sim signoff/kniq.toml logic`: 67.6 s wall, 61.6 s CPU; the eight cocotb
@@ -194,8 +195,8 @@ lines (other copies of the same files), the after runs' decks are identical to t
 search deck with the last search deck of before (tt search1, ss search1, ff search1) and the kept
 ripple deck with before's ripple deck (rshunt 1e11 at ff in both), at each corner. ngspice runs one
 thread and no seed enters these decks, so the same deck gives the same waveform. The figures match
-CI's run of 49a4df2 (dj_pp_ps 1.89 / 2.04 / 1.45 ps) and the datasheet's table (each phase,
-t0p, t4p, VCTRL at lock and its pp, to their printed digits):
+CI's run of 49a4df2 (dj_pp_ps 1.89 / 2.04 / 1.45 ps) and the fc829be table of design note "Bench djit: the start of the run (bias settling, operating
+point, preset level)" (each phase, t0p, t4p, VCTRL at lock and its pp, to their printed digits):
 
 | figure | tt after | ss after | ff after |
 |---|---|---|---|
@@ -256,6 +257,20 @@ The logic fault's results are the same before and after: `python3 benches/logic.
 on the same patch gave the same results document (32 failures of 99 checks, each check alike).
 The fault's comment in signoff/kniq.toml (33 of 92 checks, from 52d04c2) is older than both.
 
+## Runs recorded in the datasheet before it was cut
+
+The planted faults' checks on earlier trees (each patch on a copy of the commit named, one bench
+run; transistors for models and djit, the model plant for logic): lcap_short_length, bench model
+at tt on commit 8e8254a: C at lock 23.5 fF, bw_4ghz_mhz 260.8, bw_2ghz_mhz 221.1 (without the
+patch, commit 2233236: 55.5 and 44.8 MHz); on the random-jitter design (commit 87b99a0): 23.0 fF,
+221.6 and 191.3 MHz. vbp_filter_to_vss, bench djit at tt: 9.63 ps on the design before the random
+jitter's (2.07 ps without), 9.04 ps on a copy of commit fc829be, the random-jitter design (1.89 ps without).
+bandsearch_compare_inverted, bench logic: 29 failures on commit b2e3efd (0 without), 32 on commit
+87b99a0, 32 failures of 103 checks on commit ee84a30 (0 of 181 without). flow_derate_left_out,
+bench flow on commit 8bbdd3f: derate_pct 0, the other flow rows met (setup_slack_slow_ns 0.02632,
+hold_slack_fast_ns 0.03114). In the clean-clone CI run of commit fcc9acb the first three were
+caught (faults: 3 of 3 items passed, 2224 s); flow_derate_left_out came later.
+
 ## What it means for CI's fault phase
 
 Measured here under load, each bench at one corner: model 18 to more than 20 minutes before, 10 to
@@ -278,4 +293,5 @@ dj_pp_ps 1.8903 (tt), 2.0445 (ss) and 1.4454 ps (ff), against 1.8902, 2.0446 and
 Sparse 1.3 (the runs above); the lock voltages and rshunt the same (ff again needs 1e11 ohm).
 The bench's ngspice CPU: 1259.7 s at tt (two search runs and the ripple run, on a machine with
 other simulations running), 1007.6 s at ss, 1079.7 s at ff (searches and ripple, machine nearly
-idle), against 1280 s for the ripple run alone at tt in the datasheet's run of fc829be.
+idle), against 1280 s for the ripple run alone at tt in the run of fc829be (design note "Bench djit: the
+start of the run (bias settling, operating point, preset level)").

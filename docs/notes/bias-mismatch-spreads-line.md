@@ -28,3 +28,17 @@ alone would take nine times the current again (about 5 mA, over the power row), 
 fall only with the square root of the size; a bias whose error does not pass through a diode at
 the cells' current density (a replica loop that sets VBN and VBP from a cell's own delay or current
 against a reference) would be the next step, and was not tried.
+
+## Runs recorded in the datasheet before it was cut
+
+Bench line_mismatch (`make sim BENCH=line_mismatch CORNER=tt_0.70V_25C`, transistors, on the
+earlier design's cells at half their fins; 20 fixed seeds, band 3, VCTRL 0.39 V, no DACs, one
+input pulse, delay t0 to t4), sigma of the delay, the first design's bias against the bias at 16
+times: kniq_bias's 17 devices alone 18.63 ps (14.2 %) against 5.14 ps (4.0 %); every other device
+(303) 1.38 ps (1.1 %) against 1.65 ps (1.3 %); all 320 15.21 ps (11.9 %) against 5.12 ps (4.0 %).
+Every seed drew a distinct delay in each set. The two nominal delays differ (122.7 and 126.3 ps)
+because the runs used input pulses of different widths (design note "Line bench: one pulse's delay
+is not the running line's"), not because of the bias. DC, tt, the block alone: one sigma of each
+device's offset in turn moved a cell head's current by 17.6 %, a foot's by 22.0 % and a unit sink's
+by 21.9 % with the first design (root sum of squares), 4.5, 5.6 and 5.8 % at 16 times. Not re-run on
+the cells at twice their fins.

@@ -11,4 +11,4 @@ low bits went to its second port; the list of fields was carried over and the wi
 
 **Fix.** out_st_o is [15:0]. The A-device's net order is the one the field list gives (80 output
 nets: 16 status, 36 duty, 28 shift), which the closed-loop deck's vector follows; the wrapper's
-header, its bench and the datasheet's section "Co-simulation images" state it.
+header, its bench and the datasheet's section "Digital integration" state it.

@@ -52,4 +52,4 @@ most), the largest at 0.48 of the tap stage's drive against 0.25 without mismatc
 4 fins at l=40n (the first cut) one instance of ten drew 2.1 times the nominal full scale; the
 feed is now 32 fins at l=400n (the same current, about 7 % of spread).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

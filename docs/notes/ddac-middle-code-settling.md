@@ -29,4 +29,4 @@ their off output device leaked about 60 nA (2.5 LSB) into OUT at ss_0.665V_100C 
 source side ran 17 % above the sink side (drain-induced barrier lowering at OUT's vdd/2 against
 the diode's own level).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -37,4 +37,4 @@ without eating the margin: a larger t0 at tt and ff only (a load on the input th
 corner, which no fixed capacitor does), or a share that tracks the tap stage's drive (a feed from
 a replica of the tap stage rather than from kniq_bias's reference); neither was tried.
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

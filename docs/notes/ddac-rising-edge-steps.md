@@ -24,4 +24,4 @@ grows, but the settling about the middle code slows with it: design note "Duty D
 nodes settle slowly about the middle code"), fewer fins on the output devices (their mismatch
 grows), or a cascode between each output device and OUT (a bias and headroom at vdd/2).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

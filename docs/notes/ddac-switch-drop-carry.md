@@ -18,4 +18,4 @@ carries then step 0.97 to 1.11 LSB at the three corners (63 to 64, 127 to 128, 1
 384; DC, same decks). Units of l=400n with one-fin switches were tried too: their carries still
 stepped -0.52 / -0.70 LSB at tt / ff.
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -1,6 +1,6 @@
 # Bench det_pp on the cell with its phase-load dummies: the nominal trips at ss and ff, mismatch at tt
 
-**What was out of date.** The trim error budget (datasheet, section "Trim error budget") took the
+**What was out of date.** The trim error budget (the verification notes, section "Trim error budget") took the
 detector's trips from the cell before its phase-load dummies (commit 3bc8e54): since the dummies
 (commit 0270c22) only bench det_pp's loads and cmp parts at three corners and its nominal part at
 tt had been run. The device lines of cells/kniq_qdet_pp.sp are unchanged from commit 0270c22 to

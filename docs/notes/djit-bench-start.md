@@ -57,3 +57,25 @@ one at every corner; from 2 ns it is not at ss (0.12 ps of tail).
 
 **Change.** SETTLE_S is 3 ns: the ripple run is 23.55 ns in place of 25.55, some 8 % less of
 bench djit's CPU, which is almost all the ripple run.
+
+## Runs recorded in the datasheet before it was cut
+
+Bench djit (`make sim BENCH=djit CORNER=...`, transistors; dj_pp_ps the worst phase's
+peak-to-peak time-interval error under 10 mV pp of VDD ripple at 200 MHz, limit 4 ps), ps pp:
+
+| Run | Corner | Band, VCTRL | PH0 / PH90 / PH180 / PH270 | t0p / t4p | VCTRL pp | CPU |
+|---|---|---|---|---|---|---|
+| commit f8d09b4 (the tap-stage line, the resized bias, one pump) | tt_0.70V_25C | 2, 0.252 V | 1.42 / 2.05 / 1.45 / 2.07 | 0.87 / 2.17 | 0.10 mV | 656 s |
+| | ss_0.665V_100C | 1, 0.263 V | 1.96 / 2.70 / 2.01 / 2.78 | 1.01 / 2.54 | 0.13 mV | 589 s |
+| | ff_0.735V_0C | 5, 0.304 V | 0.98 / 1.46 / 0.99 / 1.47 | 0.71 / 1.71 | 0.08 mV | 742 s |
+| commit fc829be (cells at twice their fins, 0.65 fF a cell output, bias filters, the second pump and the quadrature DACs; `tclsh scripts/deck.tcl djit CORNER`) | tt_0.70V_25C | 2, 0.2435 V | 1.26 / 1.83 / 1.27 / 1.89 | 0.82 / 2.18 | 0.16 mV | 1280 s |
+| | ss_0.665V_100C | 1, 0.2681 V | 1.51 / 1.96 / 1.57 / 2.04 | 0.73 / 1.91 | 0.19 mV | 1083 s |
+| | ff_0.735V_0C | 5, 0.2974 V | 0.94 / 1.43 / 0.96 / 1.45 | 0.69 / 1.72 | 0.12 mV | 1310 s |
+
+An ff run needed rshunt = 1e11 ohm for its operating point. VCTRL moved by about 0.1 mV pp,
+some 0.03 ps at the line's gain: the error is the line's own supply sensitivity, growing along it
+(t0p to t4p), plus each phase's tap stage and buffer; PH90 and PH270 come from the middle of the
+line and carry more. The CI run of commit acef4ec (the window 3 ns after PRESET's fall, abstol
+10 pA): 1.8869 / 2.0329 / 1.4426 ps at tt / ss / ff, PH270 the worst at each (design note "Benches:
+Newton's current tolerance and the run time"); the planted VBP-filter fault's
+copy gave 9.1603 / 7.0434 / 7.9642 ps there.

@@ -75,8 +75,9 @@ det-se-offset.)
 **Not yet measured.** Bench det at ss and ff. Bench duty (and quad) on this design: their emulation of the logic
 (benches/trimbench.py) still runs the pair modes and the antisymmetric codes; the model's plant
 has no SEL 4..7 yet, so bench model's cold start needs it before this merges (the tests use a
-stand-in). Bench det's single-ended modes and bench dac at the other corners: the corner table of
-the datasheet's "Correction DACs" and "Detector and comparator" sections says which runs exist.
+stand-in). Bench det's single-ended modes and bench dac at the other corners: design notes "Correction DACs of
+the pair-mode trim (kniq_dac, kniq_qdac): their figures before they left the IP" and "Detector:
+offset from the top pair's dead zone (first sizing)" say which runs exist.
 
 **Bench duty on this design (recorded by the trim benches' emulation of its six-slot logic, the tree
 of the attempt; transistors, no mismatch).** ss_0.665V_100C: all five inputs settled, every phase

@@ -18,3 +18,16 @@ end (x0 still -5 ps at +-31).
 a detector mode for the common duty of a pair (XOR of PH0 and PH180 has a high fraction of
 (high0 + high180) / T) with a second integrator a pair driving both DACs with the same sign, or a
 single-ended duty mode a phase; more range (more current a code, or more bits) for 40 and 60 %.
+
+## Runs recorded in the datasheet before it was cut
+
+Bench duty's first run as the datasheet recorded it (`tclsh scripts/deck.tcl duty tt_0.70V_25C` on
+the benches and cells of commit d47d5ec; transistors, no mismatch, band 3; 3472 s of CPU; the
+phases at the end of the dither farther from 50 %): after trim 43.7 / 43.9 / 49.1 / 54.7 % at 40 %
+input and 46.7 / 46.4 / 46.6 / 46.5 % at 45 %, 45.7 to 47.2 % at 50 and 55 %, 44.7 to 52.8 % at
+60 %; 40 and 60 % saturated (duty codes at +-31). The table of the five inputs is in design note
+"Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): their runs".
+Its 45 and 40 % figures differ from the ones at the top of this note (51.6 / 50.2 / 53.7 / 43.4 % and
+47.2 / 44.0 / 51.2 / 49.4 %), which were committed at 172c509 (the run not named), before the datasheet's record of the run
+(commit 72efdf9); that record, with its command, tree and CPU time, is the later one. Both leave
+most trimmed phases outside 49 to 51 %, which is what this note's cause explains.

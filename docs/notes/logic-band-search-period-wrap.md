@@ -3,8 +3,8 @@
 **What failed.** The first kniq_bandsearch was a successive approximation from the MSB (trial at
 band 8, then 4 or 12, ...). Run in the Python mirror around the model's plant with the slow-corner
 parameters (tests/cases/params_ss_0.665V_100C.json) at 4 GHz, it ended at band 15 "still early"
-and failed the calibration, though band 1 locks 4 GHz at that corner (the datasheet's DAC bench
-locks it there at 0.261 V).
+and failed the calibration, though band 1 locks 4 GHz at that corner (bench dac, since removed with the
+pair-mode DACs, locked it there at 0.261 V).
 
 **Cause.** EARLY is FB sampled on REF's rising edge: it compares the line's delay with half a
 period modulo one period. At VMID band 8 of those parameters is 369 ps, longer than the 250 ps

@@ -16,7 +16,7 @@ which may be under an LSB; section "Per-phase trim: the algorithm" of the datash
 quad_bad and its path in kniq_seq went with kniq_integ.
 
 **Fix.** None in the logic here. The case now checks the design's outcome (no loss of lock, done
-held) and prints it as a listed miss; the datasheet's section "Faults" says the condition is not
+held) and prints it as a listed miss; the datasheet's section "Status flags and fault conditions" says the condition is not
 seen until a restart. A check of the rested slices' bits (for example, counting how often a
 settled slice's bit flips in SEL TrimRestSel, or a periodic short re-trim) would see it, at a cost
 in SEL switching that the trim's rest was made to avoid; not tried.

@@ -29,7 +29,8 @@ band 15 at the top). The plant therefore reaches at least what the IP reaches, a
 cannot reach in the plant cannot reach in the IP either. The out-of-range case keeps its
 precondition over 0 to VDD (stricter) and its rates. No other check and no stimulus was changed.
 Bench logic on this change: 0 failures of 177. The run, its CPU time and the cold starts are in
-the datasheet's section "Figures of the logic bench".
+design note "Logic bench on the earlier logics: the pair-mode logic, and the per-phase logic on a
+stand-in plant" (the run of commit d5b57bb).
 
 The bound is off by default. Bench loop's step comparison starts the plant from the transistors'
 VCTRL, and at ff that sat at 0.560 V, past the 0.553 V top: the transistors' pump does go a few mV

@@ -57,7 +57,7 @@ run build/sim/charge/ff_0.735V_0C, tree of commit f839f09 (the same cells); tran
 
 One zero, at -1.858 ps (0.25260 V), where bench loop rests at ff (-1.838 ps), and a dip to some
 260 nA near -0.3 to -0.7 ps that does not reach zero, with the current growing again to 500 nA
-from -0.73 to -1.09 ps. That is the ff run's path in the review's reading: an error near +0.35 ps
+from -0.73 to -1.09 ps. That is the ff run's path as its waveforms read: an error near +0.35 ps
 sliding back slowly over the dip (260 nA on the loop capacitor's 168 fF at 0.25 V is about
 0.10 ps a cycle at ff's line gain of 0.25 ps a millivolt; the run slid at 0.05), then faster over
 the hump (500 nA, about 0.19 ps a cycle; the run reached 0.18) and stopping at the zero.
@@ -125,8 +125,8 @@ points near the UP and DN edges moves with the time between REF and FB. At the c
 error changes with the offset by as much as the loop's charge changes with it over 1 to 2 ps
 (the block deck: 20 to 30 nA a PFD), so the curve bends into a dip and a hump, the loop gets a
 second near-zero, and which one it rests at depends on where it comes from: the two resting
-states and the slides that speed up follow from it. The move after the hold's edge in the
-review's 2 GHz run was not examined here; a small disturbance near a dip of such a curve would
+states and the slides that speed up follow from it. The move after the hold's edge in a
+2 GHz run was not examined here; a small disturbance near a dip of such a curve would
 move the loop over its runaway stretch.
 
 **Mend / next.** What holds the second state is bench loop's largest time step, not a cell: no

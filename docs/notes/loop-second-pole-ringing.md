@@ -16,3 +16,13 @@ A run with the pump as its behavioural stand-in (ideal, equal currents) showed n
 first-order calculation) the loop at tt then settled from 52 ps without undershoot, and the
 phase error stayed within 0.25 ps over the last 20 cycles (scratch copy of the project with the
 DAC's bias filters at 10 fF, same deck).
+
+## Runs recorded in the datasheet before it was cut
+
+The loop design of that time (a calculation in kniq_cp's header from transistor figures of the
+line before the tap stages: line gain -200 ps/V at 0.357 V, C = 179 fF there, PFD gain 1.036 before
+CLR; 4 GHz, band 3, tt_0.70V_25C): one PFD and one pump, ICP code 6 (56.5 uA) a = 0.065 per input
+cycle, bandwidth a f / (2 pi) = 42 MHz, time constant 3.8 ns; code 8 (72.6 uA) a = 0.084, 53 MHz,
+the code that rang here. With both edges locking, two PFDs and two pumps at one code double a
+(design note "Model: with both edges locking, ICP code 6 puts the bandwidth at the specification's
+limit").

@@ -151,3 +151,24 @@ minutes (not run in CI).
   +154.9 nA and -1.208 ps, against +233.3 nA and -1.199 ps at 1 ps and +6.3 nA at 4 ps), and bench
   charge at ff below 4 ps.
 - The whole `signoff run` and the faults with the new step.
+
+## Runs recorded in the datasheet before it was cut
+
+The landed steps in CI: the clean-clone CI run of commit 2e0a2b6 (`signoff run`; transistors, the
+model's columns the model against them), when kniq_ana carried the per-phase trim with every duty
+code at 256, every shift code at 64 and SEL at 1 from kit cells (from commit 362a710 to fb65a4e no
+logic drove the codes). Rest after the step: the mean error over the run's last 20 cycles less the
+static error; spacings at the buffers' outputs less 62.5 ps over the 19 cycles before the step:
+
+| Corner | Band | Start | Lock error | Wander | Static error | Rest after the step | Spacings | Duties | Power | Model kick | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 2 | -17.56 ps | 1.876 ps | 0.011 ps | -1.871 ps | +0.002 ps | -0.97 / +0.97 / -0.97 / +0.97 ps | 46.1 / 46.2 / 46.1 / 46.2 % | 1.229 mW | 0.92 ps | 26.0 % | 31.3 min |
+| ss_0.665V_100C | 1 | -4.92 ps | 0.289 ps | 0.030 ps | +0.279 ps | +0.011 ps | +0.06 / -0.06 / +0.06 / -0.06 ps | 45.7 % each | 0.975 mW | 0.32 ps | 13.7 % | 31.5 min |
+| ff_0.735V_0C | 4 | -21.74 ps | 2.125 ps | 0.020 ps | -2.115 ps | +0.001 ps | -1.02 / +1.02 / -1.02 / +1.02 ps | 46.4 % each | 1.693 mW | 1.53 ps | 32.2 % | 40.9 min |
+
+One resting state at every corner, as in this note's runs (tt -1.871 against -1.870 ps, ff -2.115
+against -2.113 ps at 1.5 ps). The spacings alternate with half the static error (PH180 is PH0's
+complement): tap_skew_ps 0.97 / 0.06 / 1.02 ps against the 0.5 ps aimed at. The model agreed from
+the eighth cycle after the step within 0.1 ps; the miss of model_agreement at tt and ff lay in the
+first cycles, the model's kick, which the line's flight share then took to 9.34 / 6.45 / 4.06 %
+(design note "Bench loop: the model's step response against the transistors", attempt 7).

@@ -107,7 +107,7 @@ and fixed codes each moved the stop or left it, as before):
 **Fix.** None taken. The retry ladder of benches/loop.py stays (4 ps, then 3 ps, then 2 ps). What
 would remove the cause lies outside the project's files: a device model with voltage limiting
 (the kit's BSIM-CMG source with `$limit` on its gate and drain voltages, which ngspice's OSDI
-interface supports; a change of the kit's model, for review), or an ngspice whose retry after a
+interface supports; a change of the kit's model, outside this project), or an ngspice whose retry after a
 failed time point starts from the last accepted solution for OSDI devices. Not run: ss, and the
 other benches with the gate loads (the loads were not kept).
 

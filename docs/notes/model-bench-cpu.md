@@ -14,4 +14,5 @@ PFD's UP and DN pulses of one cycle do not depend on the cycle before (each ends
 only the bands it tries, one line a run, with runs as short as the delay allows; the PFD is one
 instance whose FB offset changes cycle by cycle (a PWL source: two cycles at zero, then -10, -5, 0,
 +5, +10 ps), 35 s. tt then took 203 s (16 runs) and ss 167 s. Kpfd and offset from the pattern,
-1.036 and 0.88 ps at tt, agree with the datasheet's PFD bench (1.036, 0.90 ps).
+1.036 and 0.88 ps at tt, agree with bench pfd before CLR (1.036, 0.90 ps; design note "PFD: UP wider than DN at zero
+offset (0.6 to 1.4 ps)").

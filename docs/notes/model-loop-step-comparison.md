@@ -30,3 +30,12 @@ loop.model_error_pct stays open until then.
 **Later.** The run band is now the band rule's (lock well inside the window) and the model starts at
 rest at the transistors' lock: design note "Bench loop: the model's step response against the
 transistors" holds the attempts since and their figures.
+
+## Runs recorded in the datasheet before it was cut
+
+The run of this note as the datasheet kept it (`python3 benches/model.py --loop` through `make sim
+BENCH=loop`, tt_0.70V_25C, band 4, ICP code 3; transistors): lock error 1.16 ps, wander 1.67 ps,
+static error 0.38 ps, power 1.048 mW, step_peak 3.10 ps (the drift after the step; the kick itself
+about +0.34 ps), within 0.02 ps of the loop bench's own run on the same circuit (design note
+"Closed loop: the lock creeps near the top of the pump's window (tt, band 4)"). Since commit
+0206b8e the bench prints the lock figures of such a run and no model_error_pct.

@@ -48,8 +48,7 @@ transistors, T):
    figures before the step moved by 0.08 ps or less (tt: lock error 5.13 against 5.06 ps, wander
    0.20 against 0.12 ps, static error -4.98 against -4.97 ps). The same
    shift had lowered the transistors' kick as the figures measure it: at tt 1.84 ps now against
-   1.64 ps (VCTRL moved by 7.1 mV), at ff 1.98 ps against 2.10 ps. (b) The brief cause to test
-   first, a PFD and pump whose charge is not linear in the phase error, is small: scratch runs at
+   1.64 ps (VCTRL moved by 7.1 mV), at ff 1.98 ps against 2.10 ps. (b) The first cause to test, a PFD and pump whose charge is not linear in the phase error, is small: scratch runs at
    tt (commit be4d58d; kniq_pfd driving kniq_cp at code 3, VCTRL held at 0.27 V, FB's offset
    changing cycle by cycle) gave 31.4 uA of charge per ps between -9 and -1 ps (zero charge at
    -7.1 ps) and 29.6 uA per ps over the 40 ps from -5 to -45 ps; driven by the line's own taps
@@ -270,3 +269,26 @@ figures of the runs named there. What is left is the decay: a model of the pump'
 dynamics (the matching loop's response to a VCTRL step, measured in a block run, in place of the
 settled slope dq0/dV), and the loop's own environment (dividers, DACs, detector and logic on the
 pump's bias mirrors), are the next places to look.
+
+## Runs recorded in the datasheet before it was cut
+
+The lock figures of attempts 3 and 4's bench loop runs (`signoff sim signoff/kniq.toml loop
+--corner C --out DIR`, the band by the band rule, transistors T; the model M):
+
+| Corner | Run (commit) | Band (searched) | Start | Lock error | Wander | Static error | Power | VCTRL in lock | M / T kick | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0.70V_25C | tt2 (f4339d9) | 2 (2) | -15.54 ps | 5.06 ps | 0.12 ps | -4.97 ps | 0.927 mW | 0.273 V | 2.07 / 1.64 ps | 40.6 % | 26.2 min |
+| ss_0.665V_100C | ss4 (d73559b) | 1 (1) | -5.94 ps | 4.41 ps | 0.02 ps | -4.40 ps | 0.737 mW | 0.297 V | 1.36 / 1.29 ps | 16.1 % | 25.9 min |
+| ff_0.735V_0C | ff3 (75fe1eb) | 4 (5) | -18.16 ps | 6.07 ps | 0.04 ps | -6.05 ps | 1.262 mW | 0.284 V | 2.12 / 2.10 ps | 33.3 % | 34.3 min (4 ps stopped at 1.4 ns; rerun at 3 ps) |
+
+With the input as one PWL source a side and the PFD run's charge curve (attempt 4, `--out
+build/loop_C_pwl`, commit e89fc18, ss at 2dee94a): lock error 5.13 / 4.41 / 6.07 ps, wander 0.20 /
+0.02 / 0.05 ps, static error -4.98 / -4.40 / -6.05 ps, power and VCTRL as above, M / T kick 1.88 /
+1.84, 1.24 / 1.21 and 1.94 / 1.98 ps, model_error_pct 27.8 / 13.3 / 23.1 % (linear charge 30.9 /
+11.6 / 23.1 %), shift after the step +0.02 / +0.01 / -0.01 ps at tt / ss / ff: the figure missed at
+tt and ff on the decay after the kick, not on the kick. At ff a run at commit f4339d9 (rerun at
+2 ps) gave lock error 6.37 ps, wander 0.06 ps and 24.8 % in 41.1 min. The runs on the cells that came
+after (commit fc829be, the reset NAND of equal loads at 9f3be68, the divider's clock at f280fa4) are
+in design notes "Random jitter, attempt 3: a fixed capacitor for the load that did not grow",
+"Closed loop: the static phase error is the reset NAND's unequal load on the PFD's two sides" and
+"Closed loop: a period-2 phase error from the divider's clock load".

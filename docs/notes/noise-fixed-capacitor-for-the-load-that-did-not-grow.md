@@ -45,8 +45,9 @@ release, 0.459 V at the step, 0.465 V at the end of the run), where the pump's u
 its down current and VCTRL keeps creeping up; the phase error follows the creep through the line's
 gain (30 mV over the last 30 cycles before the step, with the model's -119 ps/V at the lock about
 3.6 ps), and crossed zero about 16 cycles before the window's end, falling about 0.13 ps a cycle
-(the earlier design's wander over the same 20 cycles was 1.69 ps; the datasheet's closed-loop
-section records that its error crossed zero before the step and kept creeping too). The doubled
+(the earlier design's wander over the same 20 cycles was 1.69 ps; design note
+"Closed loop: the lock creeps near the top of the pump's window (tt, band 4)" records that its error
+crossed zero before the step and kept creeping too). The doubled
 line locks band 4 lower in VCTRL than the earlier one (the loop bench's model lock 0.441 V; bench
 noise's lock search on the earlier design found 0.456 V), where the line's gain is steeper, so the same kind of creep moves the phase faster. The
 creep is the loop bench's band rule's weak point (open list: loop-band-rule); the band search's
@@ -109,5 +110,36 @@ Not run on this design: bench noise (the design aid) and the phase-noise plot, t
 plot, bench line_mismatch, benches det, dac, quad and duty (bench det includes kniq_bias, whose DC
 point the filters do not move; the parameter files keep the detector's and the DACs' figures of the
 earlier runs), doubled wire loads, and the whole sign-off.
+
+## Runs recorded in the datasheet before it was cut
+
+Figures of the earlier design (cells at half these fins, no bias filters) that the datasheet kept
+beside the present ones:
+- Bench line (transistors, commit 569758a): the ranges and overlaps in the table above; at the
+  4 GHz lock of the --skew runs, tap skew 0.46 (tt), 0.25 (ss) and 0.39 ps (ff), duties 47.8, 46.4
+  and 48.5 %, the line's power 179.9, 139.4 and 249.5 uW at 4 GHz.
+- Bench model (transistor block runs, the figures from the model; commits 2233236 at tt, 8e8254a at
+  ss, af5808e at ff): bandwidths 44.8 / 55.5 MHz (tt, 2 / 4 GHz), 39.3 / 39.4 MHz (ss), 43.9 /
+  49.0 MHz (ff); cold start 2.02, 1.98 and 1.61 us; rj_rms_ps 0.70 (tt) and 0.71 ps (ss), ff not run;
+  bias path delay 12.1, 14.1 and 10.4 ps.
+- Bench noise in the loop bench's run bands (`make sim BENCH=noise CORNER=...`, commit 6f8231b with
+  the tap stages of commit f9e8734, the bias sized for matching; transistors for the sensitivities
+  and the noise, the combination a model, a = 0.065): worst phase 0.46 ps at tt (band 4, 0.456 V,
+  -93 ps/V; PH0 / PH90 / PH180 / PH270 0.32 / 0.42 / 0.34 / 0.46 ps), 0.69 ps at ss (band 1,
+  0.270 V, -186 ps/V; 0.49 / 0.65 / 0.53 / 0.69), 0.33 ps at ff (band 8, 0.543 V, -46 ps/V; 0.22 /
+  0.31 / 0.25 / 0.33); without the loop 0.45 / 0.68 / 0.33 ps; 284 / 339 / 313 s of CPU. Parts of
+  PH270: delay cells 0.30 / 0.42 / 0.23, VBP 0.23 / 0.37 / 0.16, shaping cell 0.17 / 0.24 / 0.13,
+  tap stages 0.16 / 0.27 / 0.09, VBN 0.10 / 0.15 / 0.07, phase buffers 0.07 / 0.11 / 0.05 ps (tt /
+  ss / ff). Flicker corners of the ports 0.3 to 1.6 MHz (cells and bias), up to 5 MHz (tap stages),
+  3.5 to 16 MHz (buffers): with and without the loop differ by 1 to 2 %.
+- On the first tap structure (commit 80a25f3, the bias of 2-fin mirrors, band 3) the same bench gave
+  0.96 (tt), 1.06 (ss) and 0.96 ps (ff), 0.78 to 0.83 ps of it from VBP alone; the bias sized for
+  matching (16 times the current and fins, design note "Bias: threshold mismatch of its 2-fin mirrors
+  spread the line's delay") took the bias part down about four times.
+- Bench djit on the earlier design, and at ff on this one (1.45 ps at commit fc829be, where this
+  note's table says "not run"): design note "Bench djit: the start of the run (bias settling,
+  operating point, preset level)", its last part.
+- Of the list "Not run on this design" above: the tuning curves and the phase noise by source were
+  made again at tt from benches line and noise on commit 8c20f8a (docs/plots, commit 2a3e5ff).
 
 Removed from the tree at commit 0a14e7e: `benches/det.sp` (the earlier pair-mode trim's file; its cells out of the IP since commit 362a710).

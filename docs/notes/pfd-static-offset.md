@@ -32,3 +32,18 @@ of its own. The figure that counts is the closed loop's static phase error, whic
 prints (loop.static_phase_error_ps) and which the model takes as the PFD's offset. A PFD change to
 null the widths at vdd/2 (for example sizing UP's output inverter apart from DN's) would tune the
 PFD to its bench's threshold, not to the loop. The pfd bench's offset stays a reported figure.
+
+## Runs recorded in the datasheet before it was cut
+
+Bench pfd (`signoff sim signoff/kniq.toml pfd --corner C`, 4 GHz, the pump as its load,
+transistors) on the PFDs before the present one (the reset NAND of equal loads):
+- Before CLR: gain near zero 1.036 / 1.037 / 1.044, offset (UP wider) 0.90 / 1.36 / 0.60 ps, reset
+  pulse 40.0 / 54.5 / 31.4 ps at tt / ss / ff; no dead zone down to 0.5 ps, EARLY correct.
+- With CLR (a kit NAND2x1 in the reset in place of an INVx1, one NAND2xp5 in the reset), tt only:
+  gain 1.016, offset 0.90 ps (the width difference at zero 1.12 ps), reset pulse 47.7 ps; with CLR
+  high UP and DN at 0.11 mV or less. The same PFD at tt at commit c32f610: gain 1.015, offset
+  0.92 ps, bow 0.30 ps, reset pulse 47.6 ps.
+
+The present PFD's figures are the datasheet's; with it the width offset at vdd/2
+grew while the pump's charge at zero offset fell, as this note's last paragraph expects (design note "Closed loop:
+the static phase error is the reset NAND's unequal load on the PFD's two sides").

@@ -33,8 +33,9 @@ collapses at the comparator's clock inverter").
 Measured (tt_0.70V_25C, one seed a run, python3 calling trimbench.trim_session in the bench's
 run folder layout; CPU of ngspice): seed 1, 337 s (18.9 ns of session, 18 windows, before the
 lock shortcut, the offsets-only search windows and gminsteps=0); seed 2, 349 s (20.5 ns, two
-rounds of 8-cycle ends, before gminsteps=0). The bench runs of the three corners are in the
-record of benches quad and duty (docs/datasheet.md). The 45 core-minutes a corner aimed at for
+rounds of 8-cycle ends, before gminsteps=0). The bench's recorded runs are in design
+note "Trim benches of the pair-mode trim (benches quad and duty on benches/trimbench.py): their
+runs". The 45 core-minutes a corner aimed at for
 20 seeds is not reached: what is left is the figure's own windows (24 cycles of 8, 6 ns) and
 their settles, at about 13 s of CPU a nanosecond of the whole IP.
 

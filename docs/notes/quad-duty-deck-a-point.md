@@ -67,7 +67,37 @@ quad (60 jobs) would need some 1100, more than CI's 8 cores hold beside its othe
 
 **In CI and after** (transistors): the clean-clone CI run of 6d1f302 ran bench duty at every corner
 (75 / 77 / 89 CPU minutes at tt / ss / ff; 16 of 20 values within 49 to 51 % at each corner), and
-bench quad ran on seeds 1 to 8 at tt after it (9.47 ps over seven seeds; datasheet, section
-"Benches quad and duty on the per-phase trim", runs E and F). Still open: a search stops where
+bench quad ran on seeds 1 to 8 at tt after it (9.47 ps over seven seeds; runs E and F below). Still open: a search stops where
 TrimPP settles on neither plant of its point (tt 40 %, ss 45 %, quad seed 1, each at its first
 point), and a seed whose line cannot reach its lock in the corner's band fails (quad seed 8).
+
+## Runs recorded in the datasheet before it was cut
+
+The runs of this procedure before its searches were bounded and an unconverged job was failed
+(design notes "Benches quad and duty: their searches stopped short" and "Benches quad and duty: an
+unconverged job was judged, and some of their tests could not fail"); under today's rules runs E
+and F would fail their benches. Transistors, schematic with estimated wire loads; scratch runs of
+benches/ppbench.py's run_lock and run_job (a script under build/ with the header and netlist of
+`tclsh scripts/deck.tcl duty CORNER`, not committed) unless bench duty or quad itself is named; up
+to eight ngspice at once; the figures are the jobs' last measured points. Runs A and B are the
+jobs above (tree d3dab65 before its last edits; run A: duty 50 % at tt with two warm-up cycles,
+732 s, pre-trim spacings -0.98 / +0.95 / -1.10 / +1.12 ps, not settled, its window drifting 1.46
+ps).
+
+| Run | Tree | Jobs | CPU | Last point |
+|---|---|---|---|---|
+| C | d3dab65 (four points) | quad seeds 3, 4, tt | 1729, 1281 s | seed 3: spacings +0.57 / +0.28 / -0.40 / -0.42 ps, duties 49.95 to 50.67 %; seed 4 (pre-trim -6.91 / -3.21 / +2.88 / +7.24 ps, 42.7 to 50.9 %): +0.38 / +0.14 / +0.57 / -1.07 ps, 49.71 to 49.97 % |
+| C | d3dab65, bench duty | 40 to 60 %, ss | 5285 s the bench | every value 49.19 to 50.44 % |
+| C | d3dab65, bench duty | 40 to 60 %, ff | 5407 s the bench | 40 %: PH90 48.39 %; 60 %: PH270 48.86 %; 55 %: TrimPP did not settle on its plant; 45 and 50 %: 49.75 to 50.37 % |
+| D | 957319f (each phase's duty table through its measured points) | duty 40 % tt, 60 % ss, 40 % ff | 1089, 1103, 1238 s | 50.01 to 50.49 %, 49.03 to 50.15 %, 48.69 to 50.26 % |
+| D | the same | duty 60 %, ff | 815 s | ended after two points (48.59 / 49.16 / 48.17 / 50.88 %): TrimPP did not settle on the measured tables' plant (the refitted tables stand in there since cbd26a4) |
+| D | the same | quad seeds 7, 8, tt | | seed 7 stopped by the offsets' check, which took ngspice's six printed digits for a second draw (1 uV tolerance since cbd26a4); seed 8's lock search ran out of its three steps, its line 19 ps from the lock deck's error (six steps of at most 30 mV on 2-cycle windows since cbd26a4) |
+| D | the same | quad seeds 5, 6, tt | 1157, 1382 s | seed 5: +0.52 / +0.01 / -0.43 / -0.09 ps, 49.58 to 50.04 %; seed 6 (pre-trim spacings up to 4.68 ps, 44.7 to 50.4 %): -0.65 / -0.78 / -0.09 / +1.51 ps, 49.78 to 50.19 % |
+| E | 6d1f302, the clean-clone CI run (bench duty in signoff/kniq.toml) | duty 40 to 60 %, every corner | 4497 / 4640 / 5367 s the bench at tt / ss / ff | 16 of 20 values within 49 to 51 % at each corner; tt 40 % ended at its first point (41.84 / 42.08 / 55.77 / 56.30 %), the others 49.67 to 50.91 %; ss 45 % ended so (42.58 / 42.06 / 51.44 / 51.90 %), the others 49.36 to 50.21 %; ff after four points 40 % PH90 48.64 %, 45 % PH0 51.37 %, 55 % PH180 51.15 % and PH270 51.29 %, the others 49.64 to 50.95 %; converged 0 / 3 / 1 of five jobs; the lock deck at -1.886 / +0.355 / -2.300 ps |
+| F | 2a94556 (the CI run's code), bench quad through deck.tcl | quad seeds 1 to 8, tt | 8020 s the bench (eight at once) | qerr_pretrim_ps 24.83 ps and qerr_trim_ps 9.47 ps over seeds 1 to 7 (PH0 / PH90 / PH180 / PH270: 1.88 / 1.51 / 9.47 / 9.27 ps; means +0.44 / -0.09 / -0.94 / +0.65 ps); seed 1 ended at its first point (-7.34 / +6.80 ps at PH180 / PH270); seeds 2 to 7 at end A within 1.07 ps on every spacing (end B, predicted, within 1.43 ps); converged 2 of 7; seed 8 failed, its line 1.7 ps short of the lock deck's +4.03 ps with VCTRL stepped down to 0.096 V in band 2; the lock's static error over the seven: mean -1.27 ps, sigma 5.44 ps |
+
+The lock deck without mismatch rests at -1.885 ps at tt (bench loop's closed loop -1.871 ps, CI
+run of 2e0a2b6), +0.355 ps at ss (+0.279) and -2.298 ps at ff (-2.115). Where a search ended short
+of 50 % at ff, it did so at the duty DAC's top end (codes 466 to 488 of 511 for PH0 and PH90 at a
+40 % input): nine codes there moved PH0's high time by 8.3 % (20.8 ps), some 2.3 ps a code, where
+the row leaves 2.5 ps.

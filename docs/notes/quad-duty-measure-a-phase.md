@@ -13,7 +13,8 @@ quadrature and duty rows stay unmet (signoff/pending, trim-per-phase).
 
 ## Why the present trim cannot meet the two rows
 
-Figures of the trim benches (datasheet, section "Trim benches"; transistors, bench quad at tt, 16
+Figures of the trim benches (design note "Trim benches of the pair-mode trim (benches quad and duty
+on benches/trimbench.py): their runs"; transistors, bench quad at tt, 16
 of 20 fixed seeds, commit 0e74438): before trim the four spacing errors have means of about 0 and
 sigmas of 3.8 to 5.3 ps; after trim the means alternate by about +-2.7 ps and the sigmas are 3.3
 to 4.1 ps, against a limit of |mean| + 3 sigma <= 2 ps. Bench duty (tt, no mismatch) leaves every
@@ -483,8 +484,8 @@ the count carries the loops' dead band against the comparator's noise: not studi
 figures), and a cold start of 1.6 to 1.9 us against 3.0 to 5.2 us for one detector at 2 GHz, where
 the leanest multiplexed schedule misses the 3 us row by the count. The multiplexed detector is not
 built: the runs do not favour it. What four slices cost against the specification's wording is one
-slice and one comparator a phase (four DET bits): a departure to ask for at review, not a reading
-of the text.
+slice and one comparator a phase (four DET bits): a departure from the text to be agreed, not a reading
+of it.
 
 ## Not run
 

@@ -4,7 +4,7 @@
 ended before their own criteria could be met:
 - The trim's search over code points ended at its first point wherever TrimPP settled on neither
   plant of a point (it saturated, or ran out of slots): tt 40 %, ss 45 % and quad seed 1 in runs E
-  and F of the datasheet's section "Benches quad and duty on the per-phase trim". The trips of
+  and F of design note "Benches quad and duty: a lock deck and a phase deck a code point". The trips of
   those plants took the secant of two points as the slices' gain even where a point lay far from
   its trip (a 40 % input's pre-trim high times lie some 37 ps from the trip, about 2.8 uA on the
   nominal gain: a calculation), where the held reading was never measured straight.

@@ -31,5 +31,5 @@ tests now compare with no such slack. run_job's stop, its fallback to the refitt
 choice of end B, its lock search's secant step, refit, the trips' secant gain and the reading of
 the lock deck's output have tests on fake sessions (no ngspice).
 
-Not run at a corner since: earlier runs (datasheet, section "Benches quad and duty on the
-per-phase trim", runs E and F) had unconverged jobs, which now fail their bench.
+Not run at a corner since: earlier runs (design note "Benches quad and duty: a lock deck and
+a phase deck a code point", runs E and F) had unconverged jobs, which now fail their bench.

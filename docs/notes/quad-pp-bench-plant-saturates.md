@@ -1,6 +1,7 @@
 # Benches quad and duty on the per-phase trim: the plant saturated the trim after the first point
 
-**What failed.** Run 3 of the datasheet's section "Benches quad and duty on the per-phase trim"
+**What failed.** Run 3 of design note "Benches quad and duty on the per-phase trim: the first
+procedure, one continuous session a job, and its runs"
 (commit 2dd11d3, tt_0.70V_25C, transistors): bench quad's seed 1 and bench duty's 40 and 60 %
 jobs failed after their first code point with "the trim saturates on the plant (cal_fail) after
 233 cycles"; seed 2 ran past the deck's 40 ns stop after three points.

@@ -18,4 +18,4 @@ VSS in the later sign, after the falling edge), the source bus into d6b. The jum
 to 0.65 ps (tt) and 1.24 ps (ss); the rest came from G's load (design note "Shift DAC: G drove the
 steering select in the later sign").
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -17,4 +17,4 @@ enough to cut its weak-inversion current several times over while the falling ed
 an edge settles with a time constant of about 3 periods at ss (0.75 ns), which bench act's 20
 periods a code cover (an estimate from the same scratch run).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -34,4 +34,4 @@ LSB's 2 fins, recovers 32 times slower.
 element's gate held by a capacitor to its source rail), and a fixed trim of the sign flip (an
 offset of the later sign's extra element).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -40,4 +40,4 @@ segments for the upper bits with about 30 fins an LSB (a segment carry's sigma 0
 LSB), or a segment whose current the lower bits divide (monotonic at the carries by construction);
 both add tens of devices or fins on the buses.
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -22,4 +22,4 @@ steps stay within about twice the later ones (the step ratio), which holds the e
 would move it: a larger t0 on the buffer input (kniq_ddac's Cbi) at the same currents, which
 slows every phase's edges, or a later current that falls off before bi reaches vdd/2 (not tried).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

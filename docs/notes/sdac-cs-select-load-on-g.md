@@ -13,4 +13,4 @@ through the mux, a load that the earlier sign did not put on it.
 (two more transistors). The step from 63 to 64 fell to 0.26 ps at tt (with the element length of
 that run, 200 nm), 0.46 ps at ss and 0.19 ps at ff (400 nm).
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

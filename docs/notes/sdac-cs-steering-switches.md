@@ -19,4 +19,4 @@ x and xb): the bus follows OUT over the whole swing in both signs, so the two si
 alike. The jump at code 63 fell to 3.06 ps (tt) and 8.18 ps (ss), the rest of it from the dumps
 (design note "Shift DAC: dumps on gb pre-charged the joining bus").
 
-The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (datasheet, section "Trim DACs as current-steering cells").
+The cell of this note is not in the IP: it stands as docs/attempts/trim-dacs-current-steering.patch (design note "Trim DACs as current-steering cells (designed, not in the IP)").

@@ -51,7 +51,7 @@ and weakest peak / trough of the phase with the least margin; margin asked 0.1 V
 The held VCTRL gave a line delay 1.8 ps short of half a period (tt, 4 GHz, 50 %), 2.5 ps at 40
 and 60 %, within 0.01 ps at 2 GHz (0.8 ps at 40 and 60 %), 0.8 ps long at ss.
 
-**Cause.** The review's DC finding, now in transient: at shift 0 the shift DAC's "later" current
+**Cause.** What a DC reading of the cells had shown, now in transient: at shift 0 the shift DAC's "later" current
 adds to the duty DAC's at the end codes, and the two together outdrive the tap stage's 1-fin
 output (30.2 uA at VDD/2, tt): at duty 0 both sink while bi rises, at duty 511 both source while
 it falls. In DC (tap fully on) bi reached 0.276 V; in transient, with the tap's finite edges, it
@@ -59,8 +59,8 @@ peaks at 0.243 V and holds 0.218 V.
 
 **Fix.** Not made: current-steering trim DACs whose summed later current at the worst code pair
 is at most 0.6 of the tap stage's drive at VDD/2, every corner, were designed and keep that margin,
-but their range is too short for the trim (datasheet, section "Trim DACs as current-steering
-cells"), so the IP keeps the DACs of this note; bench stall is the transient check of the margin,
+but their range is too short for the trim (design note "Trim DACs as current-steering
+cells (designed, not in the IP)"), so the IP keeps the DACs of this note; bench stall is the transient check of the margin,
 to be run again at every corner on the cells that replace them. The sets at shift 127 fail otherwise (design note "Trim DACs: at shift 127 the DACs pull a
 buffer input back to VM after its edge").
 

@@ -17,7 +17,7 @@ ac43ddf.
 has switched, its gate G steers the "earlier" current of the next edge onto bi, against the tap
 stage that now holds bi. With the duty DAC at an end code its static current points the same
 way in one half (duty 0 sinks while bi is high, 511 sources while it is low), and the two
-together pull bi back to within tens of mV of VM, and past it at 2 GHz. The review's stall
+together pull bi back to within tens of mV of VM, and past it at 2 GHz. The stall
 margin counts the currents that delay an edge (the "later" currents); these are the currents
 that advance the next one, acting after the edge.
 
