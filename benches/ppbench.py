@@ -704,16 +704,27 @@ class Corner:
         """The netlist files every deck includes after the header."""
         return [self.netlist, ROOT / "cells" / "kniq_line.sp", self.tops]
 
-    def top(self, seed, which, tag):
+    def top(self, seed, which, tag, zero=()):
         """(subcircuit name, extra netlist file or None) of a deck's top for a seed (None: no
-        mismatch), and the draws {device path: V}."""
+        mismatch), and the draws {device path: V}. zero: device paths (below xdut, as the draws
+        name them) whose offsets are 0 in this deck, every other device keeping the seed's draw
+        (bench lock_mm); a path that names no device of the deck, or a zero with no seed, raises
+        BenchError."""
+        zero = tuple(zero)
         if seed is None:
+            if zero:
+                raise BenchError(f"{tag}: offsets to zero in a deck with no mismatch")
             return which, None, {}
-        u = Unique(self.cells, seed)
+        u = Unique(self.cells, seed, zero)
         name = u.cell("xdut", which)
+        missing = sorted(u.zero - u.zeroed)
+        if missing:
+            raise BenchError(f"{tag}: {len(missing)} paths to zero name no device of {which}: "
+                             + ", ".join(missing[:5]))
         path = self.folder / f"{tag}_{which}_seed{seed}.spice"
-        path.write_text(f"* {which} with seed {seed}'s threshold offsets (benches/ppbench.py, kniq.mismatch.Unique)\n"
-                        + u.text())
+        what = f", {len(u.zeroed)} of them set to 0" if zero else ""
+        path.write_text(f"* {which} with seed {seed}'s threshold offsets{what} (benches/ppbench.py, "
+                        "kniq.mismatch.Unique)\n" + u.text())
         return name, path, u.draws
 
 
@@ -1174,14 +1185,18 @@ def lock_zero(points, add_point, max_extra=LOCK_EXTRA_POINTS):
                        f"points by more than their spacing after {max_extra} added points (errors {errs} ps)")
 
 
-def lock_run(corner, top, extra, draws, path, deltas, tag):
+def lock_run(corner, top, extra, draws, path, deltas, tag, runner=None):
     """One lock deck at deltas (see lock_deck), its printed offset checked against the draw: (the
-    charge line's two windows as (error s, current A, delta s) points, power_up). Raises
-    BenchError."""
+    charge line's two windows as (error s, current A, delta s) points, power_up). runner(args,
+    cwd=...) runs ngspice and returns what has returncode, stdout and stderr (kniq.pool's
+    Pool.run); None runs it here. Raises BenchError."""
     for power_up in (False, True):
         t0 = lock_deck(corner, top, extra, path, corner.v_start, power_up, deltas)
-        out = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
-                             capture_output=True)
+        if runner is None:
+            out = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
+                                 capture_output=True)
+        else:
+            out = runner(["ngspice", "-b", path.name], cwd=path.parent)
         log = out.stdout + out.stderr
         path.with_suffix(".log").write_text(log)
         if not power_up and OP_FAILED.search(log):
@@ -1219,20 +1234,23 @@ def lock_run(corner, top, extra, draws, path, deltas, tag):
     return pts, power_up, offset
 
 
-def run_lock(corner, seed, tag):
+def run_lock(corner, seed, tag, zero=(), runner=None):
     """The lock deck of one job: (error at zero charge s, slope A/s, the bias reference's printed
     offset V, the charge line's points (error s, current A), power_up). The zero is lock_zero's:
     where the line through the deck's two windows puts it far outside them, one more deck at the
     drivers' delta of that zero (both windows there; the later one read) adds a point, at most
-    LOCK_EXTRA_POINTS. Raises BenchError, also where a deck's waves cannot be measured or its log
-    lacks the printed offset or holds another than the draw."""
-    top, extra, draws = corner.top(seed, LOCK_TOP, tag)
-    pts, power_up, offset = lock_run(corner, top, extra, draws, corner.folder / f"{tag}_lock.sp", LOCK_DELTAS, tag)
+    LOCK_EXTRA_POINTS. zero: device paths whose offsets are 0 (Corner.top; bench lock_mm);
+    runner: how ngspice is run (lock_run). Raises BenchError, also where a deck's waves cannot be
+    measured or its log lacks the printed offset or holds another than the draw."""
+    zero = tuple(zero)
+    top, extra, draws = (corner.top(seed, LOCK_TOP, tag, zero) if zero else corner.top(seed, LOCK_TOP, tag))
+    pts, power_up, offset = lock_run(corner, top, extra, draws, corner.folder / f"{tag}_lock.sp", LOCK_DELTAS, tag,
+                                     runner)
     added = []
 
     def add_point(delta):
         path = corner.folder / f"{tag}_lock{len(added) + 1}.sp"
-        more, pu, _ = lock_run(corner, top, extra, draws, path, (delta, delta), tag)
+        more, pu, _ = lock_run(corner, top, extra, draws, path, (delta, delta), tag, runner)
         added.append(pu)
         return more[1]
     try:

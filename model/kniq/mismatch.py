@@ -142,11 +142,18 @@ class Unique:
     """Subcircuit copies with fixed offsets for the instances below named paths (see above).
 
     u = Unique(cells, seed); name = u.cell("xdut", "kniq_ana") gives the name of kniq_ana's copy
-    for the instance xdut; u.text() every copy's definition; u.draws {device path: offset V}."""
+    for the instance xdut; u.text() every copy's definition; u.draws {device path: offset V}.
 
-    def __init__(self, cells, seed):
+    zero: device paths (lower case, as in u.draws) whose offset is written as 0 in place of the
+    seed's draw; every other device keeps its draw, which depends on the seed and its own path
+    alone. u.draws holds the 0 written there, and u.zeroed the paths that were met; a caller checks
+    that every path it asked to zero was met (a path that names no device here zeroes nothing)."""
+
+    def __init__(self, cells, seed, zero=()):
         self.cells, self.seed = cells, seed
         self.draws, self._defs, self._names, self._has = {}, [], {}, {}
+        self.zero = frozenset(p.lower() for p in zero)
+        self.zeroed = set()
 
     def _has_devices(self, cell):
         if cell not in self._has:
@@ -193,6 +200,9 @@ class Unique:
                     raise MismatchError(f"{cell}: a device line has no nfin: {line.strip()}")
                 key = f"{path}.{words[0].lower()}"
                 value = draw_v(self.seed, key, float(nfin[1]))
+                if key in self.zero:
+                    value = 0.0
+                    self.zeroed.add(key)
                 self.draws[key] = value
                 out.append(f"{code.rstrip()} delvtrand={value:.6e}" + (f" ${comment}" if comment else ""))
             elif words[0][0] in "xX":
