@@ -2,18 +2,19 @@
 """Bench loop: the whole analog IP as transistors, closed, at 4 GHz, its logic (kniq_ctrl) in
 d_cosim; after lock, a 40 ps phase step of the input.
 
-The logic is kniq_ctrl through its d_cosim wrapper (rtl/kniq_ctrl_cosim.sv), compiled by Icarus
-Verilog into the run folder with the short schedule (build_image: no band search, the run's band
-from reset, short lock windows, the sequencer's bias wait BIAS_WAIT_CYCLES). Its reset is released
-at t_rst; from then on the sequencer drives EN and PRESET, the band and the pump code (its table),
-the lock detector reads EARLY (and EARLY_N), and every code bit reaches kniq_ana through a kit
-inverter of its own. Which codes the logic drives follows from the wrapper's ports (WRAPPERS):
-the pairs wrapper (the pair-mode logic, whose DAC codes and SEL belong to the earlier correction
-DACs) leaves the per-phase codes held from kit inverters (DUk 256, SHk 64, SEL 1), its DET input
-reading DET0; the per-phase wrapper drives DU0..DU3, SH0..SH3 and SEL from the per-phase trim,
+The logic is kniq_ctrl through its per-phase d_cosim wrapper (rtl/kniq_ctrl_cosim.sv), compiled
+by Icarus Verilog into the run folder from the source list rtl/kniq_ctrl.f with the short schedule
+(build_image: no band search, the run's band from reset, short lock windows, the sequencer's bias
+wait BIAS_WAIT_CYCLES). The deck knows this wrapper only: one whose ports are not its ports
+(WRAPPER_PORTS) is refused with LoopError. Its reset is released at t_rst; from then on the
+sequencer drives PRESET, the band and the pump code (its table), the lock detector reads EARLY
+(and EARLY_N), and the per-phase trim reads DET0..DET3 and drives DU0..DU3, SH0..SH3 and SEL,
 started where TrimPP settles on the corner's nominal plant with first steps of one code
-(nominal_trim_start), reading DET0..DET3. The logic's state at the IP's inputs goes to
-loop_logic.txt (measure_logic).
+(nominal_trim_start); every code bit reaches kniq_ana through a kit inverter of its own. EN
+reaches kniq_ana from a kit inverter held high from power-up, not from the logic's en_o: kniq_seq
+holds EN high from reset, since CKL comes through the biased line (the IP has no power-down), and
+the logic's EN is recorded at its own kit inverter (st_en). The logic's state at the IP's inputs
+goes to loop_logic.txt (measure_logic).
 
 Run alone by the sign-off command as a command bench (one run a corner) or by `make sim
 BENCH=loop`, which gives it the same variables; benches/model.py --loop calls run_loop() and
@@ -167,7 +168,7 @@ class LoopResult:
     spacing_errors_s: tuple = ()    # PH0 -> PH90, PH90 -> PH180, PH180 -> PH270, PH270 -> PH0 in lock
     high_times_s: tuple = ()        # PH0, PH90, PH180, PH270: mean high time (s) over the same cycles
     logic: object = None            # LogicState of the run (what the logic drove), set by run_loop
-    image: dict = dataclasses.field(default_factory=dict)   # the image's wrapper kind and overrides
+    image: dict = dataclasses.field(default_factory=dict)   # the image's overrides (image_params)
 
     @property
     def cycles_after_step(self):
@@ -196,7 +197,8 @@ class LoopResult:
 
 def rtl_link(folder, image, name):
     """Link `name` in `folder` to the compiled RTL `image` and return name (for a deck that
-    co-simulates RTL through d_cosim; the loop deck holds its codes and co-simulates none today).
+    co-simulates an image built elsewhere through d_cosim; the loop deck's image is built in its
+    run folder, build_image).
 
     ngspice lowercases the deck, the file names in d_cosim's sim_args too: an image reached by a
     path with a capital letter is not found, and the run goes on without the logic. The deck names
@@ -218,41 +220,25 @@ def rtl_link(folder, image, name):
 # ---- the logic in the deck: kniq_ctrl through its d_cosim wrapper
 
 WRAPPER = ROOT / "rtl" / "kniq_ctrl_cosim.sv"
-RTL_SCRIPT = ROOT / "scripts" / "rtl.tcl"
+SOURCE_LIST = ROOT / "rtl" / "kniq_ctrl.f"
 IMAGE_NAME = "kniq_ctrl_loop.vvp"      # in the run folder, reached by this lowercase relative name
-# Each wrapper the deck knows, by its ports' widths in declaration order (rtl/kniq_ctrl_cosim.sv):
-# the A-device's input vector, MSB first, and its output vector, MSB first (None: a bit that
-# drives nothing in the IP). "pairs": the wrapper of the pair-mode logic, whose DAC codes (five
-# sign-magnitude codes) and SEL belong to the earlier correction DACs, which the IP no longer has:
-# its SEL and the per-phase codes are held from kit cells. "per_phase": the wrapper of the
-# per-phase trim (DU0..DU3, SH0..SH3 and SEL from the logic).
-# rtl/ has the per-phase wrapper only: the "pairs" entry serves a wrapper of the earlier pair-mode
-# form, which no source of the tree has any more; only tests/test_loop_logic.py still builds it.
-STATUS_BITS = ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset", "sel1", "sel0",
-               "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
-WRAPPERS = {
-    "pairs": dict(
-        ports=[("in_i", 5), ("out_hi_o", 14), ("out_lo_o", 32)],
-        inputs=["early_n", "det0", "early", "rst_n", "ckl"],
-        outputs=[b if b not in ("sel1", "sel0") else None for b in STATUS_BITS] + [None] * 30,
-        held=True),
-    "per_phase": dict(
-        # out_st_o carries the sixteen status bits that the interface lists (its [13:0] in the
-        # interface's text leaves two of them out): a wrapper of fourteen is refused, not guessed
-        ports=[("in_i", 8), ("out_st_o", 16), ("out_du_hi_o", 18), ("out_du_lo_o", 18), ("out_sh_o", 28)],
-        inputs=["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"],
-        outputs=(STATUS_BITS + [f"du{k}_{b}" for k in (3, 2, 1, 0) for b in range(8, -1, -1)]
-                 + [f"sh{k}_{b}" for k in (3, 2, 1, 0) for b in range(6, -1, -1)]),
-        held=False),
-}
+# The per-phase wrapper, the one the deck knows: its ports' widths in declaration order
+# (rtl/kniq_ctrl_cosim.sv), the A-device's input vector, MSB first, and its output vector, MSB
+# first (DU0..DU3, SH0..SH3 and SEL from the per-phase trim). out_st_o carries the sixteen status
+# bits that the interface lists (its [13:0] in the interface's text leaves two of them out): a
+# wrapper of fourteen is refused, not guessed.
+WRAPPER_PORTS = [("in_i", 8), ("out_st_o", 16), ("out_du_hi_o", 18), ("out_du_lo_o", 18), ("out_sh_o", 28)]
+LOGIC_INPUTS = ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
+LOGIC_OUTPUTS = (["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset", "sel1", "sel0",
+                  "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
+                 + [f"du{k}_{b}" for k in (3, 2, 1, 0) for b in range(8, -1, -1)]
+                 + [f"sh{k}_{b}" for k in (3, 2, 1, 0) for b in range(6, -1, -1)])
 # The short schedule of the image (iverilog -P on the wrapper's parameters): no band search, the
-# run's band from the start, short lock windows. The per-phase trim starts where it settles on the
-# corner's nominal plant, first steps one code (trim_start).
+# run's band from the start, short lock windows; the per-phase trim's short waits and first steps
+# of one code (TRIM_SCHEDULE), started where it settles on the corner's nominal plant (trim_start).
 SHORT_SCHEDULE = {"LockWindowCycles": 2, "LockQuietWindows": 1, "SkipSearch": 1}
-SCHEDULE_BY_WRAPPER = {"pairs": {"CorrWaitCycles": 2, "CorrMeasCycles": 4, "CorrStepInit": 1},
-                       "per_phase": {"TrimWaitCycles": "16'h2222", "TrimMeasCycles": 2, "DutyStepInit": 1,
-                                     "ShiftStepInit": 1}}
-# the per-phase wrapper's parameters of the trim's start codes ({DU3, .., DU0}, {SH3, .., SH0})
+TRIM_SCHEDULE = {"TrimWaitCycles": "16'h2222", "TrimMeasCycles": 2, "DutyStepInit": 1, "ShiftStepInit": 1}
+# the wrapper's parameters of the trim's start codes ({DU3, .., DU0}, {SH3, .., SH0})
 START_PARAMS = ("DutyStart", "SpaceStart")
 # CKL cycles from the logic's EN to PRESET's release in the run's image: one, as the IP's EN is
 # high from power-up and the line runs and has settled before CKL's third edge (scratch runs with
@@ -272,13 +258,13 @@ def wrapper_ports(text):
     return [(name, int(msb) + 1) for msb, name in ports]
 
 
-def wrapper_kind(text):
-    """The WRAPPERS key whose ports the wrapper source declares; LoopError for any other ports."""
+def check_wrapper(text):
+    """Raise LoopError unless the wrapper source declares the per-phase wrapper's ports
+    (WRAPPER_PORTS), the only ones the loop deck knows."""
     ports = wrapper_ports(text)
-    for kind, spec in WRAPPERS.items():
-        if ports == spec["ports"]:
-            return kind
-    raise LoopError(f"kniq_ctrl_cosim's ports {ports} are none that the loop deck knows")
+    if ports != WRAPPER_PORTS:
+        raise LoopError(f"kniq_ctrl_cosim's ports {ports} are not the per-phase wrapper's "
+                        f"{WRAPPER_PORTS}, the only ones the loop deck knows")
 
 
 def wrapper_params(text):
@@ -288,20 +274,15 @@ def wrapper_params(text):
                           match[1])) if match else set()
 
 
-def rtl_sources(tcl_text, file_list=None):
+def rtl_sources(file_list):
     """The image's sources in compile order: kniq_pkg.sv, the wrapper (it holds the `timescale),
-    then the rest of the one RTL source list: rtl/kniq_ctrl.f's text where given (one file a line,
-    relative to rtl/, // comments; kniq_pkg.sv first), else scripts/rtl.tcl's list ctrl_srcs."""
-    if file_list is not None:
-        names = [l.strip() for l in file_list.splitlines() if l.strip() and not l.strip().startswith("//")]
-        if not names or names[0] != "kniq_pkg.sv" or any(len(n.split()) != 1 for n in names):
-            raise LoopError("rtl/kniq_ctrl.f must list one file a line, kniq_pkg.sv first")
-        rest = [f"rtl/{n}" for n in names[1:] if n != "kniq_ctrl_cosim.sv"]
-        return ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv"] + rest
-    match = re.search(r"(?m)^set ctrl_srcs \{([^}]*)\}", tcl_text)
-    if not match or not match[1].split():
-        raise LoopError("scripts/rtl.tcl has no list ctrl_srcs")
-    return ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv"] + match[1].split()
+    then the rest of the one RTL source list, from rtl/kniq_ctrl.f's text (one file a line,
+    relative to rtl/, // comments; kniq_pkg.sv first)."""
+    names = [l.strip() for l in file_list.splitlines() if l.strip() and not l.strip().startswith("//")]
+    if not names or names[0] != "kniq_pkg.sv" or any(len(n.split()) != 1 for n in names):
+        raise LoopError("rtl/kniq_ctrl.f must list one file a line, kniq_pkg.sv first")
+    rest = [f"rtl/{n}" for n in names[1:] if n != "kniq_ctrl_cosim.sv"]
+    return ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv"] + rest
 
 
 # The corner's nominal plant of the per-phase trim (model/kniq/trimplant.py): the phases at the
@@ -346,37 +327,30 @@ def nominal_trim_start(corner, period_s=250e-12):
     return tuple(result["outputs"].duty), tuple(result["outputs"].shift)
 
 
-def image_params(kind, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
-    """The -P overrides of the run's image: the short schedule in `band`; for the per-phase
-    wrapper the trim's start codes trim_start = (duty codes, shift codes), DU0 / SH0 first."""
-    values = {"BiasWaitCycles": bias_wait, **SHORT_SCHEDULE, "StartBand": band, **SCHEDULE_BY_WRAPPER[kind]}
-    if kind == "per_phase":
-        if trim_start is None:
-            raise LoopError("the per-phase trim's start codes are needed (trim_start)")
-        duty, shift = trim_start
-        if len(duty) != 4 or len(shift) != 4 or not all(0 <= c < 512 for c in duty) or not all(0 <= c < 128 for c in shift):
-            raise LoopError(f"trim start codes {trim_start!r}: four duty codes 0..511 and four shift codes 0..127")
-        # sized literals (an unsized one is a 32-bit integer): {DU3, .., DU0}, {SH3, .., SH0}
-        values[START_PARAMS[0]] = f"36'h{sum(int(c) << (9 * k) for k, c in enumerate(duty)):09x}"
-        values[START_PARAMS[1]] = f"28'h{sum(int(c) << (7 * k) for k, c in enumerate(shift)):07x}"
+def image_params(band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
+    """The -P overrides of the run's image: the short schedule in `band` and the trim's start
+    codes trim_start = (duty codes, shift codes), DU0 / SH0 first (LoopError when not given)."""
+    values = {"BiasWaitCycles": bias_wait, **SHORT_SCHEDULE, "StartBand": band, **TRIM_SCHEDULE}
+    if trim_start is None:
+        raise LoopError("the per-phase trim's start codes are needed (trim_start)")
+    duty, shift = trim_start
+    if len(duty) != 4 or len(shift) != 4 or not all(0 <= c < 512 for c in duty) or not all(0 <= c < 128 for c in shift):
+        raise LoopError(f"trim start codes {trim_start!r}: four duty codes 0..511 and four shift codes 0..127")
+    # sized literals (an unsized one is a 32-bit integer): {DU3, .., DU0}, {SH3, .., SH0}
+    values[START_PARAMS[0]] = f"36'h{sum(int(c) << (9 * k) for k, c in enumerate(duty)):09x}"
+    values[START_PARAMS[1]] = f"28'h{sum(int(c) << (7 * k) for k, c in enumerate(shift)):07x}"
     return values
-
-
-def trim_start_for(corner):
-    """The image's trim start codes at `corner`: nominal_trim_start for the per-phase wrapper,
-    None for the pairs wrapper (whose image has no per-phase trim)."""
-    kind = wrapper_kind(WRAPPER.read_text())
-    return nominal_trim_start(corner) if kind == "per_phase" else None
 
 
 def build_image(folder, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
     """Compile the run's image of kniq_ctrl_cosim into `folder` (iverilog -g2012, the sources of
-    rtl_sources, the overrides of image_params). Returns (wrapper kind, the image's file name,
-    the overrides). Raises LoopError when a source is missing, the wrapper lacks a parameter that
-    the image sets, or iverilog fails."""
+    rtl_sources, the overrides of image_params). Returns (the image's file name, the overrides).
+    Raises LoopError when the wrapper's ports are not the per-phase wrapper's (check_wrapper),
+    the wrapper lacks a parameter that the image sets, rtl/kniq_ctrl.f or a source is missing, or
+    iverilog fails."""
     text = WRAPPER.read_text()
-    kind = wrapper_kind(text)
-    values = image_params(kind, band, bias_wait, trim_start)
+    check_wrapper(text)
+    values = image_params(band, bias_wait, trim_start)
     missing = set(values) - wrapper_params(text)
     if missing:
         raise LoopError(f"kniq_ctrl_cosim has no parameter {', '.join(sorted(missing))}")
@@ -384,13 +358,13 @@ def build_image(folder, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
     image = folder / IMAGE_NAME
     if image.exists():
         image.unlink()
-    # iverilog straight from the one source list (rtl/kniq_ctrl.f, else scripts/rtl.tcl's list):
-    # scripts/rtl.tcl's image builder refuses an OUTDIR with a capital letter, and the run folders
-    # of the sign-off command have one (tt_0.70V_25C); the deck reaches the image by its lowercase
-    # name relative to the run folder, which needs no lowercase path
-    script = RTL_SCRIPT.read_text()
-    file_list = ROOT / "rtl" / "kniq_ctrl.f"
-    sources = [ROOT / s for s in rtl_sources(script, file_list.read_text() if file_list.is_file() else None)]
+    # iverilog straight from the one source list rtl/kniq_ctrl.f: scripts/rtl.tcl's image builder
+    # refuses an OUTDIR with a capital letter, and the run folders of the sign-off command have one
+    # (tt_0.70V_25C); the deck reaches the image by its lowercase name relative to the run folder,
+    # which needs no lowercase path
+    if not SOURCE_LIST.is_file():
+        raise LoopError(f"the RTL source list {SOURCE_LIST} is missing")
+    sources = [ROOT / s for s in rtl_sources(SOURCE_LIST.read_text())]
     for s in sources:
         if not s.is_file():
             raise LoopError(f"RTL source {s.relative_to(ROOT)} is missing")
@@ -402,7 +376,7 @@ def build_image(folder, band, bias_wait=BIAS_WAIT_CYCLES, trim_start=None):
     if done.returncode != 0 or not image.is_file():
         raise LoopError(f"the loop's image was not built (exit {done.returncode}): "
                         f"{(done.stderr or done.stdout).strip()[:400]}")
-    return kind, IMAGE_NAME, values
+    return IMAGE_NAME, values
 
 
 def _vector(names, suffix):
@@ -410,32 +384,27 @@ def _vector(names, suffix):
     return "[" + "\n+ ".join(rows) + "]"
 
 
-def logic_lines(kind, image):
-    """The deck's logic section for a wrapper of `kind` (WRAPPERS) and its compiled image (a
-    lowercase file name in the run folder): the reset source; CKL, RST_N, EARLY, EARLY_N and the DET
-    bits into d_cosim through an adc_bridge; each output bit that reaches the IP through an
-    inverting dac_bridge and one kit inverter of its own (INVx1, the code inputs of transistor
-    blocks from a kit cell), the status bits through one each to a probe net; the codes that the
-    wrapper does not drive held from kit inverters (the pairs wrapper: SEL at TrimRestSel = 1, every
-    duty code at 256, every shift code at 64, as before the logic drove them). Every XSPICE delay
-    is set (the defaults are 1 ns)."""
-    spec = WRAPPERS[kind]
+def logic_lines(image):
+    """The deck's logic section for the per-phase wrapper's compiled image (a lowercase file name
+    in the run folder): the reset source; CKL, RST_N, EARLY, EARLY_N and the DET bits into d_cosim
+    through an adc_bridge; each output bit through an inverting dac_bridge and one kit inverter of
+    its own (INVx1, the code inputs of transistor blocks from a kit cell), the status bits to probe
+    nets; EN from a kit inverter held high from power-up. Every XSPICE delay is set (the defaults
+    are 1 ns)."""
     if image != image.lower() or "/" in image:
         raise LoopError(f"the image {image!r} must be a lowercase file name in the run folder")
-    ins, outs = spec["inputs"], spec["outputs"]
-    digital_outs = [n if n else f"nc{k}" for k, n in enumerate(outs)]
-    lines = [f"* The logic: kniq_ctrl through kniq_ctrl_cosim ({kind} wrapper), image {image} (benches/loop.py, logic_lines)",
+    ins, outs = LOGIC_INPUTS, LOGIC_OUTPUTS
+    lines = [f"* The logic: kniq_ctrl through kniq_ctrl_cosim (per_phase wrapper), image {image} (benches/loop.py, logic_lines)",
              "vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+20p} {vdd})",
              f"aadc {_vector(ins, '')}\n+ {_vector(ins, '_l')} adc_logic",
              ".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             f"acosim {_vector(ins, '_l')}\n+ {_vector(digital_outs, '_l')} ctrl",
+             f"acosim {_vector(ins, '_l')}\n+ {_vector(outs, '_l')} ctrl",
              f'.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p']
-    used = [n for n in outs if n]
-    lines += [f"adac {_vector(used, '_l')}\n+ {_vector(used, '_b')} dac_inv",
+    lines += [f"adac {_vector(outs, '_l')}\n+ {_vector(outs, '_b')} dac_inv",
               ".model dac_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p"]
-    for n in used:
+    for n in outs:
         lines.append(f"xd_{n} 0 vdd_tb {n}_b {n} INVx1_ASAP7_75t_R")
-    for n in used:
+    for n in outs:
         if n.startswith("st_"):
             lines.append(f"c{n} {n} 0 {{c_wire}}")
     # EN of the IP high from power-up, from a kit inverter: the logic's clock CKL is the IP's REF
@@ -443,32 +412,14 @@ def logic_lines(kind, image):
     # that raises EN from CKL never gets a clock (design note "Bench loop: the logic's clock needs
     # the EN that the logic gives"); the logic's EN is recorded at its own kit inverter (st_en)
     lines += ["ven_b en_b 0 0", "xden 0 vdd_tb en_b en INVx1_ASAP7_75t_R"]
-    if spec["held"]:
-        lines += ["* Held codes (the wrapper drives none of them): each DAC's own two kit inverters, one giving 1",
-                  "* and one giving 0 to its bits (duty DAC k: DUk_8 = 1, DUk_7..0 = 0; shift DAC k: SHk_6 = 1,",
-                  "* SHk_5..0 = 0), so that no code net joins two phases; SEL = 1 (SEL0 = 1, SEL1 = 0) from two more.",
-                  "vcode_hi_b code_hi_b 0 0", "vcode_lo_b code_lo_b 0 {vdd}"]
-        for k in range(4):
-            for dac, bits in (("du", 9), ("sh", 7)):
-                lines.append(f"x{dac}{k}_hi 0 vdd_tb code_hi_b {dac}{k}_{bits - 1} INVx1_ASAP7_75t_R")
-                lines.append(f"x{dac}{k}_lo 0 vdd_tb code_lo_b {dac}{k}_lo INVx1_ASAP7_75t_R")
-        lines += ["xdsel0 0 vdd_tb code_hi_b sel0 INVx1_ASAP7_75t_R", "xdsel1 0 vdd_tb code_lo_b sel1 INVx1_ASAP7_75t_R"]
     return "\n".join(lines) + "\n"
 
 
-def held_bits(deck_text):
-    """The deck with every low bit of each held code on its DAC's one low net (DUk_0..7 on duk_lo,
-    SHk_0..5 on shk_lo): the pairs wrapper's deck, whose per-phase codes come from kit inverters."""
-    deck_text = re.sub(r"\bdu([0-3])_[0-7]\b", r"du\1_lo", deck_text)
-    return re.sub(r"\bsh([0-3])_[0-5]\b", r"sh\1_lo", deck_text)
-
-
-def with_logic(deck_text, kind, image):
+def with_logic(deck_text, image):
     """The deck with its logic section (logic_lines) in place of its `* LOGIC` line."""
     if deck_text.count("\n* LOGIC\n") != 1:
         raise LoopError("benches/loop.sp has no single '* LOGIC' line for the logic section")
-    deck_text = deck_text.replace("\n* LOGIC\n", "\n" + logic_lines(kind, image))
-    return held_bits(deck_text) if WRAPPERS[kind]["held"] else deck_text
+    return deck_text.replace("\n* LOGIC\n", "\n" + logic_lines(image))
 
 
 def standin_parent(blocks, folder):
@@ -614,8 +565,8 @@ def run_loop(header, netlist, folder, corner, band, vdd=None, duty=0.5, step_s=4
     whole = (t_step - t_clk) / period
     if abs(whole - round(whole)) > 1e-6 or not t_rst < t_step:
         raise LoopError("t_step must be a rising edge of the input (t_clk plus whole periods) after t_rst")
-    kind, image, image_values = build_image(folder, band, bias_wait, trim_start)
-    deck_text = with_logic(deck_text, kind, image)
+    image, image_values = build_image(folder, band, bias_wait, trim_start)
+    deck_text = with_logic(deck_text, image)
     parent = standin_parent(list(standins), folder) if standins else None
     run = folder / "loop_run.sp"
     run.write_text(f"* KNIQ closed loop at {corner}, band {band}, duty {duty:g}\n"
@@ -666,7 +617,7 @@ def run_loop(header, netlist, folder, corner, band, vdd=None, duty=0.5, step_s=4
     except MeasureError as error:
         raise LoopError(str(error)) from None
     result.logic = logic
-    result.image = dict(kind=kind, **image_values)
+    result.image = dict(image_values)
     return result
 
 
@@ -903,7 +854,7 @@ def print_figures(r):
     print(f"vctrl_end_v = {r.vctrl_end_v:.5f}")
     print(f"repeated_instants = {r.repeated_instants}")
     if r.logic is not None:
-        print(f"logic_wrapper_per_phase = {int(r.image.get('kind') == 'per_phase')}")
+        print("logic_wrapper_per_phase = 1")     # the one wrapper the deck knows (check_wrapper)
         print(f"bias_wait_cycles = {r.image.get('BiasWaitCycles')}")
         print_logic(r.logic)
     for name, e in zip(PHASE_COLUMNS, r.spacing_errors_s):
@@ -951,7 +902,7 @@ def main(argv):
         result = run_loop(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                           environment("SIGNOFF_DIR"), corner,
                           band, vdd=float(environment("SIGNOFF_VDD")),
-                          duty=duty, standins=standins, trim_start=trim_start_for(corner))
+                          duty=duty, standins=standins, trim_start=nominal_trim_start(corner))
     except LoopError as error:
         fail(str(error))
     write_trace(result, pathlib.Path(environment("SIGNOFF_DIR")) / "loop_trace.txt")

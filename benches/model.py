@@ -1007,7 +1007,7 @@ def transistor_loop(run, band):
     import loop as loopbench
     try:
         result = loopbench.run_loop(run.header, run.netlist, run.folder / "loop", run.corner, band, vdd=run.vdd,
-                                    trim_start=loopbench.trim_start_for(run.corner))
+                                    trim_start=loopbench.nominal_trim_start(run.corner))
     except loopbench.LoopError as error:
         raise BenchError(f"the transistor loop: {error}") from None
     loopbench.print_figures(result)

@@ -140,33 +140,59 @@ def port_codes(ports: list[str], nodes: list[str], levels: dict[str, int]) -> di
     return codes
 
 
-@pytest.mark.parametrize("deck,cell,sel", [("benches/loop.sp", "kniq_ana", 1),
-                                            ("benches/charge.sp", "kniq_ana_charge", 1),
+def phase_code_nets(ports: list[str], nodes: list[str], k: int) -> set[str]:
+    """The nets of an instance's duty and shift code bits of phase k."""
+    return {nodes[ports.index(f"DU{k}_{b}")] for b in range(9)} | {nodes[ports.index(f"SH{k}_{b}")] for b in range(7)}
+
+
+def assert_phases_apart(ports: list[str], nodes: list[str]) -> None:
+    """No code net joins two phases' DACs."""
+    for k in range(4):
+        for j in range(4):
+            if j != k:
+                assert not phase_code_nets(ports, nodes, k) & phase_code_nets(ports, nodes, j)
+
+
+@pytest.mark.parametrize("deck,cell,sel", [("benches/charge.sp", "kniq_ana_charge", 1),
                                             ("benches/djit.sp", "kniq_ana_djit", 0)])
 def test_decks_hold_every_trim_code_at_its_middle(deck, cell, sel):
-    """Bench loop with the pairs wrapper's logic (the deck that benches/loop.py writes: that logic
-    drives no per-phase code) and charge, which instantiates the IP as loop does, hold every duty
-    code at 256 and every shift code at 64, SEL at TrimRestSel = 1; djit the same codes (its copy
-    leaves the detector slices out, SEL 0 reaches nothing)."""
+    """Bench charge, which instantiates the IP as loop does, holds every duty code at 256 and
+    every shift code at 64, SEL at TrimRestSel = 1; djit the same codes (its copy leaves the
+    detector slices out, SEL 0 reaches nothing)."""
     text = (ROOT / deck).read_text()
-    if deck == "benches/loop.sp":
-        sys.path.insert(0, str(ROOT / "benches"))
-        sys.path.insert(0, str(ROOT / "model"))
-        import loop
-        text = loop.with_logic(text, "pairs", "kniq_ctrl_loop.vvp")
     ports = subckt_ports(ANA, "kniq_ana")
     (nodes,) = instances(text, cell)
     codes = port_codes(ports, nodes, driven_levels(text))
     assert {k: v for k, v in codes.items() if k != "SEL"} == {
         **{f"DU{k}": 256 for k in range(4)}, **{f"SH{k}": 64 for k in range(4)}}
     assert codes["SEL"] == sel
-    # no code net joins two phases' DACs
-    for k in range(4):
-        for j in range(4):
-            if j != k:
-                mine = {nodes[ports.index(f"DU{k}_{b}")] for b in range(9)} | {nodes[ports.index(f"SH{k}_{b}")] for b in range(7)}
-                theirs = {nodes[ports.index(f"DU{j}_{b}")] for b in range(9)} | {nodes[ports.index(f"SH{j}_{b}")] for b in range(7)}
-                assert not mine & theirs
+    assert_phases_apart(ports, nodes)
+
+
+def test_the_loop_deck_gives_every_code_from_the_logic_and_en_high():
+    """Bench loop's deck as benches/loop.py writes it: every code bit of kniq_ana (DU0..DU3,
+    SH0..SH3, SEL, the band, the pump code) and PRESET on a net of its own, driven by a kit
+    inverter from the logic's dac_bridge (its input the net's name and _b), no code net joining
+    two phases; EN held high from a kit inverter on a DC source, not from the logic."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "model"))
+    import loop
+    text = loop.with_logic((ROOT / "benches/loop.sp").read_text(), "kniq_ctrl_loop.vvp")
+    ports = subckt_ports(ANA, "kniq_ana")
+    upper = [p.upper() for p in ports]
+    (nodes,) = instances(text, "kniq_ana")
+    driven = {m[2]: m[1] for m in re.finditer(r"(?m)^x\S+ 0 vdd_tb (\S+) (\S+) INVx1_ASAP7_75t_R$", text)}
+    from_logic = [f"DU{k}_{b}" for k in range(4) for b in range(9)] + [f"SH{k}_{b}" for k in range(4) for b in range(7)]
+    from_logic += ["SEL0", "SEL1", "PRESET"] + [f"B{b}" for b in range(4)] + [f"ICP{b}" for b in range(4)]
+    nets = [nodes[upper.index(port)].lower() for port in from_logic]
+    assert len(set(nets)) == len(nets)
+    adac = re.search(r"(?m)^adac \[([^\]]*)\]\s*\[([^\]]*)\]", text.replace("\n+ ", " "))
+    bridged = set(adac[2].split())
+    for net in nets:
+        assert driven[net] == f"{net}_b" and f"{net}_b" in bridged
+    assert_phases_apart(ports, nodes)
+    en = nodes[upper.index("EN")].lower()
+    assert driven_levels(text)[en] == 1 and f"{en}_b" not in bridged
 
 
 def test_code_decoding_known_answers_and_refusals():

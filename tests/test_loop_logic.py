@@ -1,9 +1,10 @@
 """Tests of the loop bench's logic in the deck (benches/loop.py): the wrapper's ports and
-parameters read from its source, the image's sources and overrides, the deck's logic section
-(vector order, a kit inverter for every bit that reaches the IP, the held codes of the pairs
-wrapper), the trim's start codes on the nominal plant, and the logic's state read from a
-synthetic record (known codes and times; a bit between levels, a logic that never acted, a short
-record: each refused)."""
+parameters read from its source (the per-phase wrapper's accepted, any other refused, the earlier
+pair-mode wrapper's too), the image's sources and overrides, the deck's logic section (vector
+order, a kit inverter for every bit that reaches the IP, EN held high apart from the logic's EN),
+the trim's start codes on the nominal plant, and the logic's state read from a synthetic record
+(known codes and times; a bit between levels, a logic that never acted, a short record: each
+refused)."""
 
 import re
 import sys
@@ -19,6 +20,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
 from kniq.measure import MeasureError  # noqa: E402
 
+# the ports of the earlier pair-mode wrapper, which the loop deck no longer knows
 PAIRS = """`timescale 1ps / 1ps
 module kniq_ctrl_cosim #(
   parameter int unsigned BiasWaitCycles = 4,
@@ -44,63 +46,72 @@ endmodule
 """
 
 
-def test_wrapper_kind_and_parameters_from_the_source():
-    assert loop.wrapper_kind(PAIRS) == "pairs"
-    assert loop.wrapper_kind(PER_PHASE) == "per_phase"
+def test_wrapper_ports_and_parameters_from_the_source():
+    assert loop.wrapper_ports(PER_PHASE) == loop.WRAPPER_PORTS
+    loop.check_wrapper(PER_PHASE)
     assert loop.wrapper_params(PAIRS) == {"BiasWaitCycles", "SkipSearch"}
     assert loop.wrapper_params(PER_PHASE) == {"DutyStart", "StartBand"}
-    # the ports in another order, or one port a bit narrower, are none that the deck knows
-    swapped = PER_PHASE.replace("[17:0] out_du_hi_o", "[17:0] out_du_xx_o")
+    # one port renamed, or one port a bit narrower, are not the per-phase wrapper's ports
     with pytest.raises(loop.LoopError):
-        loop.wrapper_kind(swapped.replace("[27:0] out_sh_o", "[26:0] out_sh_o"))
+        loop.check_wrapper(PER_PHASE.replace("[17:0] out_du_hi_o", "[17:0] out_du_xx_o"))
     with pytest.raises(loop.LoopError):
-        loop.wrapper_kind(PAIRS.replace("[31:0] out_lo_o", "[30:0] out_lo_o"))
+        loop.check_wrapper(PER_PHASE.replace("[27:0] out_sh_o", "[26:0] out_sh_o"))
     with pytest.raises(loop.LoopError):
-        loop.wrapper_kind("module other (input wire a);\nendmodule\n")
-    # the project's own wrapper is one of the two
-    assert loop.wrapper_kind(loop.WRAPPER.read_text()) in loop.WRAPPERS
+        loop.check_wrapper("module other (input wire a);\nendmodule\n")
+    # the project's own wrapper is the per-phase one
+    loop.check_wrapper(loop.WRAPPER.read_text())
 
 
-def test_each_wrapper_vector_has_its_ports_width():
-    for kind, spec in loop.WRAPPERS.items():
-        widths = [w for _, w in spec["ports"]]
-        assert len(spec["inputs"]) == widths[0]
-        assert len(spec["outputs"]) == sum(widths[1:])
-    pp = loop.WRAPPERS["per_phase"]
+def test_a_wrapper_with_the_pair_mode_ports_is_refused(tmp_path, monkeypatch):
+    assert loop.wrapper_ports(PAIRS) == [("in_i", 5), ("out_hi_o", 14), ("out_lo_o", 32)]
+    with pytest.raises(loop.LoopError, match="not the per-phase wrapper's"):
+        loop.check_wrapper(PAIRS)
+    # the image's build stops on it before iverilog runs, whatever the start codes
+    wrapper = tmp_path / "kniq_ctrl_cosim.sv"
+    wrapper.write_text(PAIRS)
+    monkeypatch.setattr(loop, "WRAPPER", wrapper)
+    with pytest.raises(loop.LoopError, match="not the per-phase wrapper's"):
+        loop.build_image(tmp_path, 3, trim_start=((256,) * 4, (64,) * 4))
+    assert not (tmp_path / "kniq_ctrl_loop_build.log").exists()
+
+
+def test_the_wrapper_vectors_have_its_ports_width():
+    widths = [w for _, w in loop.WRAPPER_PORTS]
+    assert len(loop.LOGIC_INPUTS) == widths[0]
+    assert len(loop.LOGIC_OUTPUTS) == sum(widths[1:])
     # the contract's order: in_i = {early_n, det[3:0], early, rst_n, clk}; outputs: status MSB
     # first, then {DU3, DU2}, {DU1, DU0}, {SH3..SH0}, each MSB first
-    assert pp["inputs"] == ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
-    out = pp["outputs"]
+    assert loop.LOGIC_INPUTS == ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
+    out = loop.LOGIC_OUTPUTS
     assert out[:6] == ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset"]
     assert out[6:16] == ["sel1", "sel0", "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
     assert out[16] == "du3_8" and out[24] == "du3_0" and out[25] == "du2_8" and out[51] == "du0_0"
     assert out[52] == "sh3_6" and out[-1] == "sh0_0" and out[-7] == "sh0_6"
 
 
-def test_sources_from_the_rtl_script():
-    assert loop.rtl_sources("set ctrl_srcs {rtl/a.sv rtl/b.sv}\n") == [
-        "rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv", "rtl/a.sv", "rtl/b.sv"]
-    with pytest.raises(loop.LoopError):
-        loop.rtl_sources("set other {rtl/a.sv}\n")
-    with pytest.raises(loop.LoopError):
-        loop.rtl_sources("set ctrl_srcs {}\n")
+def test_sources_from_the_source_list(tmp_path, monkeypatch):
     # the one source list rtl/kniq_ctrl.f: kniq_pkg.sv first, the wrapper second, // comments out
-    got = loop.rtl_sources("", "// list\nkniq_pkg.sv\nkniq_trim.sv\n\nkniq_ctrl_cosim.sv\nkniq_ctrl.sv\n")
+    got = loop.rtl_sources("// list\nkniq_pkg.sv\nkniq_trim.sv\n\nkniq_ctrl_cosim.sv\nkniq_ctrl.sv\n")
     assert got == ["rtl/kniq_pkg.sv", "rtl/kniq_ctrl_cosim.sv", "rtl/kniq_trim.sv", "rtl/kniq_ctrl.sv"]
     with pytest.raises(loop.LoopError):
-        loop.rtl_sources("", "kniq_trim.sv\nkniq_pkg.sv\n")
+        loop.rtl_sources("kniq_trim.sv\nkniq_pkg.sv\n")
     with pytest.raises(loop.LoopError):
-        loop.rtl_sources("", "kniq_pkg.sv\ntwo names.sv\n")
-    file_list = ROOT / "rtl" / "kniq_ctrl.f"
-    for s in loop.rtl_sources(loop.RTL_SCRIPT.read_text(), file_list.read_text() if file_list.is_file() else None):
+        loop.rtl_sources("kniq_pkg.sv\ntwo names.sv\n")
+    with pytest.raises(loop.LoopError):
+        loop.rtl_sources("// nothing listed\n")
+    for s in loop.rtl_sources(loop.SOURCE_LIST.read_text()):
         assert (ROOT / s).is_file(), s
+    # without the list the image is not built (no other list is read)
+    monkeypatch.setattr(loop, "SOURCE_LIST", tmp_path / "missing.f")
+    with pytest.raises(loop.LoopError, match="source list"):
+        loop.build_image(tmp_path, 3, trim_start=((256,) * 4, (64,) * 4))
 
 
 def test_image_params_known_answer():
-    v = loop.image_params("pairs", 5, bias_wait=3)
+    v = loop.image_params(5, bias_wait=3, trim_start=((256,) * 4, (64,) * 4))
     assert v["StartBand"] == 5 and v["BiasWaitCycles"] == 3 and v["SkipSearch"] == 1
-    assert "DutyStart" not in v
-    v = loop.image_params("per_phase", 2, trim_start=((256, 257, 1, 511), (64, 0, 127, 1)))
+    assert v["DutyStart"] == "36'h" + "{:09x}".format(sum(256 << (9 * k) for k in range(4)))
+    v = loop.image_params(2, trim_start=((256, 257, 1, 511), (64, 0, 127, 1)))
     # {DU3, DU2, DU1, DU0}: DU0 in the low 9 bits; a swapped order reads otherwise
     duty = int(v["DutyStart"].split("'h")[1], 16)
     assert v["DutyStart"].startswith("36'h") and [(duty >> (9 * k)) & 511 for k in range(4)] == [256, 257, 1, 511]
@@ -108,9 +119,9 @@ def test_image_params_known_answer():
     assert v["SpaceStart"].startswith("28'h") and [(shift >> (7 * k)) & 127 for k in range(4)] == [64, 0, 127, 1]
     assert v["DutyStepInit"] == 1 and v["ShiftStepInit"] == 1
     with pytest.raises(loop.LoopError):
-        loop.image_params("per_phase", 2)
+        loop.image_params(2)
     with pytest.raises(loop.LoopError):
-        loop.image_params("per_phase", 2, trim_start=((512, 0, 0, 0), (0, 0, 0, 0)))
+        loop.image_params(2, trim_start=((512, 0, 0, 0), (0, 0, 0, 0)))
 
 
 def inverters(text):
@@ -118,11 +129,11 @@ def inverters(text):
     return {m[2]: m[1] for m in re.finditer(r"(?m)^x\S+ 0 vdd_tb (\S+) (\S+) INVx1_ASAP7_75t_R$", text)}
 
 
-def test_logic_lines_per_phase_drive_every_bit_through_its_own_kit_inverter():
-    text = loop.logic_lines("per_phase", "kniq_ctrl_loop.vvp")
+def test_logic_lines_drive_every_bit_through_its_own_kit_inverter():
+    text = loop.logic_lines("kniq_ctrl_loop.vvp")
     joined = text.replace("\n+ ", " ")
     inv = inverters(text)
-    for name in loop.WRAPPERS["per_phase"]["outputs"]:
+    for name in loop.LOGIC_OUTPUTS:
         assert inv[name] == f"{name}_b"
     assert len(set(inv.values())) == len(inv)
     assert re.search(r"aadc \[early_n det3 det2 det1 det0 early rst_n ckl\]", joined)
@@ -130,23 +141,24 @@ def test_logic_lines_per_phase_drive_every_bit_through_its_own_kit_inverter():
     # every XSPICE delay set (no 1 ns default)
     assert "rise_delay=1p fall_delay=1p" in text and "delay=10p" in text and "t_rise=15p t_fall=15p" in text
     with pytest.raises(loop.LoopError):
-        loop.logic_lines("per_phase", "Kniq.vvp")
+        loop.logic_lines("Kniq.vvp")
 
 
-def test_pairs_deck_holds_the_per_phase_codes_and_sel():
-    deck = loop.with_logic(loop.DECK.read_text(), "pairs", "kniq_ctrl_loop.vvp")
+def test_the_deck_holds_en_high_and_records_the_logics_en():
+    """EN reaches the IP from a kit inverter whose input is held at 0 (EN high from power-up), not
+    from the logic's en_o, which goes to its own kit inverter (st_en) and no further."""
+    deck = loop.with_logic(loop.DECK.read_text(), "kniq_ctrl_loop.vvp")
     inv = inverters(deck)
-    for k in range(4):
-        assert inv[f"du{k}_8"] == "code_hi_b" and inv[f"du{k}_lo"] == "code_lo_b"
-        assert inv[f"sh{k}_6"] == "code_hi_b" and inv[f"sh{k}_lo"] == "code_lo_b"
-        assert f"du{k}_3" not in deck and f"sh{k}_5" not in deck
-    assert inv["sel0"] == "code_hi_b" and inv["sel1"] == "code_lo_b"
-    # band, pump code, EN and PRESET from the logic
-    for n in ("b0", "b3", "icp0", "icp3", "st_en", "preset"):
-        assert inv[n] == f"{n}_b"
+    assert inv["en"] == "en_b" and re.search(r"(?m)^ven_b en_b 0 0$", deck)
+    assert inv["st_en"] == "st_en_b"
+    assert "en" not in loop.LOGIC_OUTPUTS and "st_en" in loop.LOGIC_OUTPUTS
+    # the IP's EN port is the net en; st_en reaches no instance but its probe capacitor
+    joined = deck.replace("\n+ ", " ")
+    (dut,) = re.findall(r"(?m)^xdut .*$", joined)
+    assert " en " in dut and "st_en" not in dut
     assert "\n* LOGIC\n" not in deck
     with pytest.raises(loop.LoopError):
-        loop.with_logic("* no marker\n", "pairs", "kniq_ctrl_loop.vvp")
+        loop.with_logic("* no marker\n", "kniq_ctrl_loop.vvp")
 
 
 def test_nominal_trim_start_settles_and_refuses_an_unknown_corner():
