@@ -19,13 +19,12 @@
 * of benches/loop.py's BIAS_WAIT_CYCLES. Its clock is the IP's CKL, its reset is released at t_rst,
 * and the sequencer then gives PRESET (high from reset: the pumps tie VCTRL to VMID and the PFDs
 * are cleared, UP and DN low), the band and the pump code (its table at RATE 3); it reads EARLY,
-* EARLY_N and the detector slices' decisions (DET0 for the pair-mode wrapper, DET0..DET3 for the
-* per-phase one). The IP's EN is high from power-up (a kit inverter): CKL is REF divided by 8, and
+* EARLY_N and the detector slices' decisions DET0..DET3. The IP's EN is high from power-up (a kit inverter): CKL is REF divided by 8, and
 * REF runs only once EN has started the bias (design note "Bench loop: the logic's clock needs the
 * EN that the logic gives"); the logic's own EN is recorded. The supplies ramp up in t_ramp. The
 * loop capacitor starts at vctrl0 (an initial condition near VMID), and PRESET holds VCTRL near VMID
 * until the sequencer releases it (CKL edge 2 + BIAS_WAIT_CYCLES after the reset: 7.56 ns at tt and
-* 9.85 ns at ss in the runs of `signoff sim` on the pair-mode wrapper, the line running and settled
+* 9.85 ns at ss in the runs of `signoff sim` on an earlier wrapper, the line running and settled
 * by then; 1.09 ns at ff, where kniq_div8 gives CKL edges of its own as the IP powers up, before
 * REF runs: design note "Bench loop: the logic's clock needs the EN that the logic gives"). The band is bench model's
 * (benches/model.py --loop, its band rule: the band search's band or a neighbour, whichever starts
@@ -35,10 +34,8 @@
 * Both PFDs (ref/fb: the rising edges of the taps of t0p/t4n; ref_n/fb_n: their falling edges, as
 * the taps of t0n/t4p) pump into VCTRL: the line locks at half a period whatever the input duty.
 * Over the 20 cycles before the step the lock figures are taken.
-* The trim codes: the pair-mode wrapper drives none of the per-phase codes, which are then held
-* from kit inverters (every duty code DUk at its middle 256, every shift code SHk at its middle 64,
-* SEL at 1, TrimRestSel); the per-phase wrapper drives them all from the trim. Each phase drives
-* 8 fF.
+* The trim codes DU0..DU3, SH0..SH3 and SEL come from the logic's per-phase trim. Each phase
+* drives 8 fF.
 
 * ---- includes (the leaf blocks come with the netlist that the runner puts in front)
 .include ../cells/kniq_line.sp
