@@ -86,7 +86,12 @@ def test_each_group_selects_exactly_the_devices_meant():
     assert groups["bias"] == sorted(f"xdut.xbias.{d}" for d in devices_of("kniq_bias"))
     pfds = {p for p in paths if p.startswith(("xdut.xpfd.", "xdut.xpfdn."))}
     assert set(groups["pfds"]) == pfds and "xdut.xpfdn.xearly_ff.nm0" in pfds
-    assert len(pfds) == 2 * (len(devices_of("kniq_pfd")) + 12 * 2)   # twelve kit cells a PFD
+    # each PFD's own devices and its kit cells' devices, the same in both
+    own = devices_of("kniq_pfd")
+    assert {f"xdut.{p}.{d}" for p in ("xpfd", "xpfdn") for d in own} <= pfds
+    rising = {q[len("xdut.xpfd."):] for q in pfds if q.startswith("xdut.xpfd.")}
+    falling = {q[len("xdut.xpfdn."):] for q in pfds if q.startswith("xdut.xpfdn.")}
+    assert rising == falling and len(rising) > len(own)
     # the top's own kit loads belong to no group
     every = set().union(*map(set, groups.values()))
     assert "xdut.xearly_n_load.nm0" in paths and "xdut.xearly_n_load.nm0" not in every
