@@ -10,6 +10,8 @@ written by benches/line.py (bench line, run with --points 7 by make plots): four
 band, VCTRL (V) again, and the line delay t0 to t4 (ps, one input pulse, rising and falling edges
 averaged), one row a VCTRL point and band; lines starting with # are comments.
 Writes lock_transient_tt.png and tuning_curves_tt.png, each titled with the run it came from.
+LINE_RUN_DIR given as - writes the lock transient alone (from a run with no seven-point line run,
+such as a sign-off run's bench loop folder).
 """
 
 import pathlib
@@ -92,7 +94,8 @@ def main():
     loop_run, line_run, out = (pathlib.Path(arg) for arg in sys.argv[1:])
     out.mkdir(parents=True, exist_ok=True)
     lock_transient(loop_run, out)
-    tuning_curves(line_run, out)
+    if str(line_run) != "-":
+        tuning_curves(line_run, out)
 
 
 if __name__ == "__main__":

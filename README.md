@@ -40,7 +40,7 @@ is not a sign-off.
 
 ## Results
 
-Run: the clean-clone `bash .ci/run` on commit b7dc21c (make test: 754 passed, 30 listed misses;
+Run: the clean-clone `bash .ci/run` on commit 2c44275 (make test: 790 passed, 30 listed misses;
 `signoff run`: SIGNOFF OPEN, spec 23 of 25 items, faults 4 of 4). Quadrature and duty: benches
 quad and duty, not in CI (`benches/sweeps.toml`), on the earlier three-loop trim (quad: tt, seeds 1
 to 8, tree 2a94556; duty: the CI run of 6d1f302). T transistors, M model, E estimate, STA static
@@ -54,16 +54,16 @@ timing. Worst over 0 and 100 C where bench line runs both.
 | quadrature_trimmed | <= 2 ps | 9.47 ps (7 seeds) | not run | not run | T | pending: quadrature_trimmed |
 | quadrature_pretrim | reported | 24.83 ps (7 seeds) | not run | not run | T | reported |
 | duty_trimmed | 49 to 51 % | 16 of 20 | 16 of 20 | 16 of 20 | T | pending: duty_trimmed |
-| bandwidth_2ghz | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | met |
-| bandwidth_4ghz | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | met |
+| bandwidth_2ghz | 20 to 100 MHz | 43.0 MHz | 45.6 MHz | 41.5 MHz | M | met |
+| bandwidth_4ghz | 20 to 100 MHz | 54.2 MHz | 35.9 MHz | 48.5 MHz | M | met |
 | deterministic_jitter | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
 | random_jitter | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
-| cold_start | <= 3 us | 2.084 us | 1.908 us | 1.908 us | M | met |
-| power | <= 4 mW | 1.22 mW | 0.97 mW | 1.69 mW | T | met |
-| lock_error | <= 10 ps | 2.21 ps | 0.39 ps | 2.83 ps | T | met |
-| lock_wander | <= 2 ps | 0.036 ps | 0.130 ps | 0.028 ps | T | met |
-| static_phase_error | reported | -2.19 ps | +0.34 ps | -2.82 ps | T | reported |
-| model_agreement | <= 20 % | 5.80 % | 10.38 % | 17.06 % | M | met |
+| cold_start | <= 3 us | 2.260 us | 1.868 us | 1.908 us | M | met |
+| power | <= 4 mW | 1.23 mW | 0.97 mW | 1.70 mW | T | met |
+| lock_error | <= 10 ps | 2.08 ps | 0.52 ps | 2.29 ps | T | met |
+| lock_wander | <= 2 ps | 0.010 ps | 0.139 ps | 0.066 ps | T | met |
+| static_phase_error | reported | -2.07 ps | +0.48 ps | -2.25 ps | T | reported |
+| model_agreement | <= 20 % | 9.42 % | 10.06 % | 11.64 % | M | met |
 | logic_bench | 0 | 0 | | | RTL | met |
 | logic_reset | 0 | 0 | | | RTL | met |
 | flow_route | 0 | 0 | | | STA | met |
@@ -77,11 +77,13 @@ the datasheet.
 
 ## CI's time
 
-The clean-clone CI run of b7dc21c took 4501 s (75 minutes) on 8 cores: make test about 3
-minutes, the spec phase 2729 s (its longest bench loop at ff, 45.5 minutes of wall), the faults'
-phase 1654 s (its longest the derate fault's rerun of bench flow, 27.5 minutes). `python3
-scripts/ci_times.py build/signoff/kniq`, which `.ci/run` prints, gives the wall and CPU minutes of
-every bench run. The specification aims at 30 minutes (signoff/pending, bench-cpu-over-budget).
+The clean-clone CI run of 2c44275 took 4166 s (69 minutes) on 8 cores, with other simulations
+at the lowest priority beside it: make test about 2 minutes, the spec phase 2100 s (its longest
+bench loop at ff, 35.0 minutes of wall), the faults' phase 877 s (the derate fault's rerun of bench
+flow, 14.6 minutes), bench lock_mm 18.5 minutes (tt). `python3 scripts/ci_times.py
+build/signoff/kniq` (and `build/signoff/kniq-lock_mm`), which `.ci/run` prints, gives every bench
+run's wall and CPU minutes. The specification aims at 30 minutes (signoff/pending,
+bench-cpu-over-budget).
 
 ## Documents
 

@@ -7,9 +7,8 @@ failed is in the design notes (`docs/notes/`), cited by title; open items are in
 `signoff/pending`, cited by key.
 
 Sources of figures: **T** transistors (ngspice, ASAP7 BSIM-CMG, schematics with estimated wire
-loads), **M** the phase-domain model with parameters from transistor block runs at the same corner,
-**E** an estimate (model with transistor sensitivities and `.noise`), **STA** the flow's static
-timing of the routed logic with the kit's Liberty.
+loads), **M** the model with parameters from transistor block runs, **E** an estimate (model with
+transistor sensitivities and `.noise`), **STA** the flow's static timing with the kit's Liberty.
 
 ## 1. Overview and features
 
@@ -26,7 +25,7 @@ degrees apart at the input frequency.
   detector (stacked source-coupled pairs, self-biased common mode) and a comparator a slice.
 - Logic in SystemVerilog (kniq_ctrl): sequencer, band search, lock and loss of lock, the trim,
   registers with normal, hold and bypass modes, status flags, refused-write errors.
-- Phase-domain model and a cycle-accurate mirror of the logic in Python. Power 1.22 mW at 4 GHz, tt.
+- A phase-domain model and a cycle-accurate mirror of the logic in Python. 1.23 mW at 4 GHz, tt.
 
 ## 2. Block diagram
 
@@ -127,8 +126,8 @@ spread (`r_scale`, `c_scale`), every local net 0.15 fF (`c_wire`).
 
 ## 5. Electrical characteristics
 
-Runs: **CI** is the clean-clone run of `bash .ci/run` on commit b7dc21c (`signoff run
-signoff/kniq.toml`, SIGNOFF OPEN; its row figures equal those of the CI run of 03270a8). Other runs
+Runs: **CI** is the clean-clone run of `bash .ci/run` on commit 2c44275 (`signoff run
+signoff/kniq.toml`, SIGNOFF OPEN: spec 23 of 25, faults 4 of 4; then bench lock_mm). Other runs
 are named in the row: **quad F**, bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed)
 and **duty E**, bench duty in the CI run of 6d1f302, both on the earlier three-loop trim. Limits
 are the specification's; "reported" rows have none.
@@ -141,17 +140,17 @@ are the specification's; "reported" rows have none.
 | Quadrature error after trim, 3 sigma (quadrature_trimmed) | <= 2 ps | 9.47 ps (7 seeds) | not run | not run | T | quad F | not met: quadrature_trimmed |
 | Quadrature error before trim (reported) | | 24.83 ps (7 seeds) | not run | not run | T | quad F | reported |
 | Duty after trim, 40 to 60 % input (duty_trimmed) | 49 to 51 % | 16 of 20 values | 16 of 20 | 16 of 20 | T | duty E | not met: duty_trimmed |
-| Loop bandwidth at 2 GHz (bandwidth_2ghz) | 20 to 100 MHz | 42.5 MHz | 45.0 MHz | 41.3 MHz | M | CI | met |
-| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 53.6 MHz | 35.4 MHz | 48.2 MHz | M | CI | met |
+| Loop bandwidth at 2 GHz (bandwidth_2ghz) | 20 to 100 MHz | 43.0 MHz | 45.6 MHz | 41.5 MHz | M | CI | met |
+| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 54.2 MHz | 35.9 MHz | 48.5 MHz | M | CI | met |
 | Deterministic jitter, 10 mV pp at 200 MHz on VDD (deterministic_jitter) | <= 4 ps pp | 1.87 ps | 1.85 ps | 1.52 ps | T | CI | met |
 | Added random jitter, 1 MHz to 2 GHz (random_jitter) | <= 0.5 ps rms | 0.435 ps | 0.470 ps | 0.335 ps | E | CI | met |
-| Cold start at 2 GHz, nominal plant (cold_start) | <= 3 us | 2.084 us | 1.908 us | 1.908 us | M | CI | met |
-| Cold start over 200 plants: p90 / slowest done / done | | 2.624 / 2.920 us / 199 | 2.448 / 3.020 us / 198 | 2.676 / 3.080 us / 197 | M | CI | cold-start-spread |
-| Power at 4 GHz (power) | <= 4 mW at tt | 1.22 mW | 0.97 mW | 1.69 mW | T | CI | met |
-| Lock error, last 20 cycles (lock_error) | <= 10 ps | 2.21 ps | 0.39 ps | 2.83 ps | T | CI | met |
-| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.036 ps | 0.130 ps | 0.028 ps | T | CI | met |
-| Static phase error at lock (reported) | | -2.19 ps | +0.34 ps | -2.82 ps | T | CI | loop-static-error-1ps |
-| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 5.80 % | 10.38 % | 17.06 % | M, T | CI | met |
+| Cold start at 2 GHz, nominal plant (cold_start) | <= 3 us | 2.260 us | 1.868 us | 1.908 us | M | CI | met |
+| Cold start over 200 plants: p90 / slowest done / done | | 2.516 / 3.008 us / 200 | 2.596 / 3.364 us / 195 | 2.656 / 3.080 us / 196 | M | CI | cold-start-spread |
+| Power at 4 GHz (power) | <= 4 mW at tt | 1.23 mW | 0.97 mW | 1.70 mW | T | CI | met |
+| Lock error, last 20 cycles (lock_error) | <= 10 ps | 2.08 ps | 0.52 ps | 2.29 ps | T | CI | met |
+| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.010 ps | 0.139 ps | 0.066 ps | T | CI | met |
+| Static phase error at lock (reported) | | -2.07 ps | +0.48 ps | -2.25 ps | T | CI | loop-static-error-1ps |
+| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 9.42 % | 10.06 % | 11.64 % | M, T | CI | met |
 | Logic bench failures (logic_bench) | 0 | 0 of 462 checks, 13 listed misses | | | RTL, M | CI | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL | CI | met |
 | Router violations (flow_route) | 0 | 0 | | | STA | CI | met |
@@ -159,11 +158,11 @@ are the specification's; "reported" rows have none.
 | Derate (flow_derate) | >= 5 % | 5 % | | | STA | CI | met |
 | Setup / hold slack, slow Liberty SS 0.63 V 100 C | >= 0 | 163.40 / 70.72 ps | | | STA | CI | met |
 | Setup / hold slack, fast Liberty FF 0.77 V 0 C | >= 0 | 829.80 / 30.15 ps | | | STA | CI | met |
-| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.83 / +1.84 / -1.83 / +1.83 ps | +0.09 / -0.08 / +0.11 / -0.11 ps | -2.11 / +1.78 / -1.89 / +2.21 ps | T | CI (bench loop) | loop-tap-skew |
-| Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 47.7 / 47.5 / 47.7 / 47.5 % | 47.9 % each | 47.5 / 47.4 / 47.5 / 47.3 % | T | CI (bench loop) | |
+| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.78 / +1.78 / -1.78 / +1.78 ps | +0.16 / -0.15 / +0.17 / -0.17 ps | -1.81 / +1.62 / -1.67 / +1.86 ps | T | CI (bench loop) | loop-tap-skew |
+| Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 47.7 / 47.5 / 47.7 / 47.5 % | 47.9 % each | 47.5 / 47.3 / 47.5 / 47.3 % | T | CI (bench loop) | |
 | Worst spacing error with the line set to half a period, no loop (reported) | | 0.08 ps | 0.07 ps | 0.02 ps | T | line --skew, fc829be | |
-| Loop start from VMID (reported; the figure asks >= 20 ps) | | -17.65 ps | -4.81 ps | -43.53 ps | T | CI (bench loop) | loop-start-20ps |
-| Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 2.084 / 1.421 / 0.978 us | 1.868 / 1.304 us / not done | 1.908 / 1.677 / 1.158 us | RTL, M | bench logic, c56b92f | trim-table-settling |
+| Loop start from VMID (reported; the figure asks >= 20 ps) | | -17.65 ps | -4.81 ps | -37.04 ps | T | CI (bench loop) | loop-start-20ps |
+| Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 2.084 / 1.421 / 0.978 us | 1.868 / 1.304 us / not done | 1.908 / 1.677 / 1.158 us | RTL, M | CI (bench logic) | trim-table-settling |
 
 Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
@@ -171,11 +170,11 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ![Tuning curves of the 16 bands at tt, 25 C, seven VCTRL points a band across the pump's window (bench line at commit 8c20f8a, `tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7`, transistors; scripts/plots.py)](plots/tuning_curves_tt.png)
 
-![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 03270a8, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
+![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 2c44275, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
 
 ![Phase noise by source at tt, the worst phase (bench noise at commit 8c20f8a, band 4 at VCTRL 0.442 V: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
 
-![The routed kniq_ctrl (bench flow's GDS in the CI run of b7dc21c: cell outlines, M1 grey, M2 blue, M3 green, M4 orange, M5 red, M6 purple; scripts/layout_plot.py, STA run's layout)](plots/logic_layout.png)
+![The routed kniq_ctrl (bench flow's GDS in the CI run of 2c44275: cell outlines, M1 grey, M2 blue, M3 green, M4 orange, M5 red, M6 purple; scripts/layout_plot.py, STA run's layout)](plots/logic_layout.png)
 
 No cell has changed since commit 8c20f8a, so the tuning curves and the noise plot are of the
 design in this tree. The noise plot's run is in its own band 4 (0.317 ps rms at PH270); the row's
@@ -183,11 +182,9 @@ figure (0.435 ps) is bench model's estimate in band 2, the band the band search 
 
 ## 7. Blocks
 
-One leaf block a file, `cells/NAME.sp`, one `.subckt`;
-parents `kniq_line` and `kniq_ana` are `.include`d by the benches. Each cell's header gives its
-topology, the reasons for its sizes and its measured figures. Conventions: `{c_wire*wire_k}` on
-every local net, `{R*r_scale}` and `{C*c_scale}` on every ideal R and C; a higher VCTRL makes the
-line faster; UP sources into VCTRL (REF leads FB), DN sinks.
+One leaf block a file, `cells/NAME.sp`; parents `kniq_line` and `kniq_ana`. Each header gives the
+topology, the reasons for the sizes and the measured figures. A higher VCTRL makes the line faster;
+UP sources into VCTRL, DN sinks.
 
 ### 7.1 Line (kniq_rx, kniq_dcell, kniq_bandcap, kniq_line; bench line)
 
@@ -216,8 +213,7 @@ its real load; error = spacing - 62.5 ps over 6 cycles):
 | ss_0.665V_100C (100 C) | 1, 0.278 V | 124.97 ps | -0.07, +0.05, -0.05, +0.03 ps | 46.42 / 46.43 / 46.42 / 46.42 % | 224.0 / 278.0 uW |
 | ff_0.735V_0C (0 C) | 4, 0.245 V | 124.94 ps | -0.02, +0.02, -0.02, +0.02 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 413.4 / 501.0 uW |
 
-The duties below 50 % come from the receiver, line, taps and buffers together; the duty loops
-trim them. The bias's own mismatch spreads the delay (signoff/pending, bias-mismatch-share).
+The duties below 50 % come from the receiver, line, taps and buffers; the duty loops trim them.
 
 ### 7.2 Tap stage (kniq_tap)
 
@@ -240,21 +236,23 @@ VCTRL 0.20 / 0.325 / 0.45 V. Bias path delay with the line as load (bench model,
 
 ### 7.4 PFD (kniq_pfd; bench pfd, 4 GHz, the pump as its load)
 
-Two dynamic edge cells (precharged up_pre, fired by the buffered REF or FB, cleared by rst) with
-weak keepers; UP/UPB and DN/DNB through two stages each (a 1-fin always-on transmission gate
-aligns UP with UPB), 8-fin output inverters for the pump's 24-fin steering gates. Reset: rst =
-AND(up_i, dn_i) OR CLR through two kit NAND2xp5 in parallel with swapped inputs (equal loads on
-up_i and dn_i) and a kit NAND2x1 with CLR. EARLY: a kit DFFHQNx1 samples FB on REF, with dummy
-inverters for equal loads. Run: `signoff sim signoff/kniq.toml pfd --corner C`, commit 9f3be68's
-tree, T.
+Two dynamic edge cells (precharged up_pre, fired by the buffered REF or FB through an 8 + 8-fin
+stack and an 8-fin pull-up, cleared by rst) with weak keepers; UP/UPB and DN/DNB through two
+stages each (a 2-fin always-on transmission gate aligns UP with UPB), 8-fin output inverters for
+the pump's 24-fin steering gates. Reset: rst = AND(up_i, dn_i) OR CLR through two kit NAND2xp5 in
+parallel with swapped inputs (equal loads on up_i and dn_i) and an lvt NAND of its own with CLR.
+EARLY: a kit DFFHQNx1 samples FB on REF, with dummy inverters for equal loads. Run: `signoff sim
+signoff/kniq.toml pfd --corner C` on commit 25125da's cell, T.
 
 | Corner | Gain near zero | Slope beyond 10 ps | Width offset (UP wider) | Bow | Reset pulse | Dead zone | EARLY, CLR |
 |---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 1.017 | 1.005 | 1.37 ps | 0.35 ps | 44.4 ps | none down to 0.5 ps | correct; UP, DN <= 0.11 mV |
-| ss_0.665V_100C | 1.018 | 1.001 | 2.08 ps | 0.60 ps | 60.6 ps | none down to 0.5 ps | correct; 0.11 mV |
-| ff_0.735V_0C | 1.023 | 1.007 | 0.94 ps | 0.32 ps | 34.8 ps | none down to 0.5 ps | correct; 0.13 mV |
+| tt_0.70V_25C | 1.030 | 1.005 | 0.84 ps | 0.39 ps | 26.7 ps | none down to 0.5 ps | correct; UP, DN <= 0.16 mV |
+| ss_0.665V_100C | 1.035 | 1.007 | 1.33 ps | 0.56 ps | 35.3 ps | none down to 0.5 ps | correct; 0.15 mV |
+| ff_0.735V_0C | 1.030 | 1.006 | 0.56 ps | 0.35 ps | 21.6 ps | none down to 0.5 ps | correct; 0.20 mV |
 
-The width offset at vdd/2 is not the loop's static error: the loop integrates charge (section 5).
+The reset pulse multiplies every up-to-down current mismatch of the pumps into phase; it is 40 %
+shorter than the earlier cell's (design note "PFD: a shorter reset pulse"). The width offset at
+vdd/2 is not the loop's static error: the loop integrates charge (section 5).
 
 ### 7.5 Charge pump (kniq_cp; bench pump)
 
@@ -295,14 +293,28 @@ picks (bench model, CI; M from T block runs):
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| 4 GHz: band, ICP code; lock VCTRL, Kdl, C; a; time constant | 2, 2; 0.2425 V, -242 ps/V, 123 fF; 0.047; 2.28 ns | 1, 2; 0.2678 V, -180 ps/V, 110 fF; 0.031; 3.47 ns | 5, 2; 0.2967 V, -257 ps/V, 210 fF; 0.040; 2.84 ns |
-| 2 GHz: band, ICP code; lock VCTRL, Kdl, C; a; time constant | 8, 2; 0.3049 V, -486 ps/V, 160 fF; 0.074; 2.93 ns | 5, 3; 0.2935 V, -388 ps/V, 119 fF; 0.083; 2.36 ns | 15, 2; 0.3312 V, -485 ps/V, 233 fF; 0.070; 3.28 ns |
-| Kpfd; width offset | 1.018; 0.26 ps | 1.017; 0.66 ps | 1.023; 0.30 ps |
+| 4 GHz: band, ICP code; Kdl, C; a; time constant | 2, 2; -242 ps/V, 123 fF; 0.048; 2.24 ns | 1, 2; -180 ps/V, 110 fF; 0.032; 3.40 ns | 5, 2; -257 ps/V, 210 fF; 0.041; 2.80 ns |
+| 2 GHz: band, ICP code; Kdl, C; a; time constant | 8, 2; -486 ps/V, 160 fF; 0.075; 2.88 ns | 5, 3; -388 ps/V, 119 fF; 0.084; 2.31 ns | 15, 2; -485 ps/V, 233 fF; 0.070; 3.23 ns |
+| Kpfd; width offset | 1.030; 0.16 ps | 1.033; 0.43 ps | 1.030; 0.17 ps |
 
 Bench loop (CI, T): the whole kniq_ana with kniq_ctrl in d_cosim on a short schedule, 4 GHz,
 50 % input, the pump code from the logic's table, the trim from the codes where it settles on the corner's nominal plant
 (it moved 2 to 4 codes in the run's 60 CKL cycles). The spacings alternate with the static
 error, since PH180 is PH0's complement.
+
+Under threshold mismatch (bench lock_mm in CI, T: the lock deck's zero, both PFDs, both pumps and
+the bias with each seed's offsets, 20 seeds at tt, 8 at ss and ff):
+
+| | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
+|---|---|---|---|
+| no mismatch; mean; sigma | -1.76; -2.84; 6.92 ps | +0.42; +1.49; 2.99 ps | -2.26; -1.90; 1.70 ps |
+| worst seed; seeds beyond 5 ps | 15: -24.93 ps; 4 | 3: +5.97 ps; 2 | 5: -4.37 ps; 0 |
+| worst seed without the pumps' / slices' / amplifier's / PFDs' offsets | -1.20 / -11.98 / -6.26 / -25.63 ps | +2.28 / -2.72 / +13.60 / +3.44 ps | -2.54 / -1.44 / -3.95 / -4.12 ps |
+
+The pumps' current mismatch, through the PFD's reset pulse, sets the spread; the earlier PFD's
+longer pulse gave 10.10 / 4.98 / 2.79 ps (commit 1fd576a). A pump with long units and a
+low-offset buffer gives 1.44 / 1.48 / 1.01 ps, but bench loop then misses model agreement at ss
+(30.4 %): not in the IP (design note "Pump: current sources sized for matching").
 
 ### 7.8 Divider (kniq_div8; bench div)
 
@@ -403,7 +415,7 @@ kniq_seq, on CKL (cycles at 2 GHz: 4 ns each):
 | Park | cal_fail_o; every code parked (band 8, ICP 0, duty 256, shift 64), PRESET and EN high | |
 
 Before the trim: 219 cycles, 0.88 us at 2 GHz, leaving 531 cycles within the specification's 3 us.
-Cold start, reset release to done, at 2 GHz and 50 % input: 2.084 us at tt, 1.908 us at ss and ff
+Cold start, reset release to done, at 2 GHz and 50 % input: 2.260 / 1.868 / 1.908 us at tt / ss / ff
 (M, bench model in CI); at 2 / 3 / 4 GHz in section 5 (bench logic). CTRL.RUN low stops the
 sequence in Idle; CLEAR bit 2 restarts it from Bias.
 
@@ -470,13 +482,10 @@ read them in hold or once done.
 
 ## 11. Digital integration
 
-- **Modes.** Normal (the sequence and the trim drive every code), hold (MODE 1: every code and the
-  sequence frozen), bypass (MODE 2: codes from the BYP_* registers, PRESET low, EN high, the
-  sequencer idle; leaving bypass restarts it from Bias).
-- **Reset.** rst_ni asserts asynchronously, releases synchronously to CKL. Every output is a
-  register with asynchronous reset; registers that are always written before they are read (the
-  EARLY synchronisers, counts and trial registers) have none. Bench logic's reset test: no unknown
-  output after reset in Icarus.
+- **Modes.** Normal; hold (MODE 1: codes and sequence frozen); bypass (MODE 2: codes from BYP_*,
+  PRESET low, EN high, the sequencer idle until bypass is left).
+- **Reset.** rst_ni asserts asynchronously, releases synchronously; every output is a register with
+  asynchronous reset (bench logic: no unknown output after reset in Icarus).
 - **Clocks.** One clock, clk_i = CKL (250 to 500 MHz). EARLY and EARLY_N pass two flip-flops;
   det_i is used as it arrives (up to 40 % into the cycle by the constraints).
 - **Constraints** (scripts/kniq_ctrl.sdc, ps and fF): CKL 2000 ps, uncertainty 20 ps setup, 5 ps
@@ -485,26 +494,24 @@ read them in hold or once done.
 - **Layout** (bench flow, CI, STA): the stock OpenROAD flow (scripts/flow.tcl), synthesis at the
   slow Liberty, repairs at slow and fast; 8839 cells, 707 registers, 48.0 % of a 2136.66 um^2 core.
   The flow's `make lvs` fails as installed and is not run; its `make drc` is not run.
-- **Co-simulation images** (d_cosim, Icarus; `scripts/rtl.tcl`): `build/rtl/kniq_ctrl_cosim.vvp`
-  (full schedule) and `kniq_ctrl_cosim_short.vvp` (no band search, short waits); `tclsh
-  scripts/rtl.tcl image NAME OUTDIR Param=Value ...` overrides any wrapper parameter. NAME and
-  OUTDIR must be lowercase (ngspice lowercases d_cosim's file names). Inputs `[early_n det3..det0
-  early rst_n ckl]`; outputs `[done cal_fail lol lock en preset sel1 sel0 icp3..0 b3..0 du3_8..du0_0
-  sh3_6..sh0_0]` (80 nets through four ports of at most 28 bits: d_cosim stalls on a port wider
-  than 32 bits).
+- **Co-simulation images** (d_cosim, Icarus; `scripts/rtl.tcl`): the full and a short schedule;
+  `tclsh scripts/rtl.tcl image NAME OUTDIR Param=Value ...` overrides a wrapper parameter; names
+  must be lowercase (ngspice lowercases d_cosim's file names). 80 output nets through four ports of
+  at most 28 bits (d_cosim stalls on a port wider than 32 bits); the vector order is in
+  rtl/kniq_ctrl_cosim.sv.
 
 ## 12. Application notes
 
 - Set RATE to the input's band before releasing reset (its reset value 3 is 3.5 to 4.0 GHz); RATE
   selects the pump-table entry and the trim's wait.
-- Wait for STATUS.done (about 2.1 us at 2 GHz, 1.0 us at 4 GHz, model); watch STATUS.lol and
+- Wait for STATUS.done (about 2.3 us at 2 GHz, 1.0 us at 4 GHz, model); watch STATUS.lol and
   STATUS.cal_fail. After a frequency change write CLEAR bit 2 (restart): once settled the trim
   judges no drift, and a step that leaves EARLY steady is not seen (section 14).
 - Read the duty codes' two bytes in hold or once done; write a bypass duty code low byte first,
   then the high byte (the commit).
 - Drive every code input of kniq_ana through kit cells; keep the four phase loads equal (8 fF).
-- The four phases come from one line: PH180 is PH0's complement and PH270 PH90's, so the loop's
-  static error lands half on each spacing; the trim's shift DACs carry it.
+- - PH180 is PH0's complement and PH270 PH90's: the loop's static error lands half on each spacing,
+  and the shift DACs carry it.
 
 ## 13. Status flags and fault conditions
 
@@ -531,15 +538,15 @@ attempts there.
 |---|---|
 | quadrature_trimmed, quad-ci | not measured over 20 seeds (bench quad not in CI); 9.47 ps at tt over 7 seeds |
 | duty_trimmed, duty-ci | 16 of 20 values within 49 to 51 % at each corner; bench duty not in CI |
-| quad-duty-converge, trim-end-b-predicted, trim-decisions-in-python, quad-lock-vctrl, quad-linear-range, quad-lock-offset-format | benches quad and duty: the plant decides, the dither's second end is predicted |
-| loop-static-error-1ps, loop-tap-skew | static error -2.19 / +0.34 / -2.82 ps; spacings at lock up to 2.2 ps |
-| loop-static-mismatch | under mismatch the static error spreads by 10 to 16 ps sigma |
+| quad-duty-converge, trim-end-b-predicted, trim-decisions-in-python, quad-lock-* , quad-linear-range | benches quad and duty: the plant decides; end B predicted |
+| loop-static-error-1ps, loop-tap-skew | static error -2.07 / +0.48 / -2.25 ps; spacings at lock up to 1.9 ps |
+| loop-static-mismatch | under mismatch the static error spreads by 1.7 to 6.9 ps sigma |
 | loop-start-20ps | from VMID the loop starts under 20 ps from lock at tt and ss |
-| cold-start-spread, trim-timeout, trim-table-settling, trim-count-settling, logic-noisy-start | some plants pass 3 us or never settle; no time-out on the trim |
+| cold-start-spread, trim-timeout, trim-*-settling, logic-noisy-start | some plants pass 3 us or never settle; no trim time-out |
 | startup-duty-range, dac-range-short | 40 and 60 % input at 2 GHz end in cal_fail |
 | stall-dac-margin, stall-earlier-currents, stall-corners | duty 0 or 511 with shift 0 stops a phase |
 | dac-current-steering, sdac-linearity | the DACs are ladders of ideal resistors; shift steps spread past 2x |
 | loss-of-lock-unseen, logic-power-down | a step that keeps EARLY steady is not seen once settled; no power-down |
-| bias-mismatch-share, bias-slow-start | the bias's mismatch spreads the line by 5.1 ps sigma; slow bias start |
+| bias-mismatch-share, bias-slow-start | the bias's mismatch spreads the line 5.1 ps sigma |
 | wire2x-lock | doubled wire loads recorded on the first loop only |
-| bench-cpu-over-budget | CI takes 75 minutes against the 30 aimed at |
+| bench-cpu-over-budget | CI takes 69 minutes against the 30 aimed at |

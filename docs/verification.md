@@ -329,6 +329,23 @@ short stop, an unmeasurable waveform or logic record. The run is some 60 CKL cyc
 moves a few codes and does not reach the spacing loops' settled codes (open item loop-tap-skew).
 CPU in CI: 33.5 / 33.4 / 42.0 minutes (wall 36.8 / 36.8 / 45.5), CI's longest chain.
 
+### The static error under mismatch (bench lock_mm, T; no row reads it)
+
+`python3 benches/lock_mm.py` (signoff/kniq.toml; `.ci/run` runs it at every corner after the
+sign-off, `signoff sim signoff/kniq.toml lock_mm --corner ...`). The lock deck of benches/ppbench.py
+(both PFDs, both pumps, the bias, the PFDs' clear and the loop-side loads as transistors; VCTRL held
+at the corner's start level; ref, fb, ref_n, fb_n through the bench's own taps, 4 GHz, 50 %; fb and
+fb_n at two offsets, 1 ps largest step) gives the error at which the two pumps' net charge is zero,
+found near itself (run_lock, at most two added decks). It runs with no mismatch and on seeds 1 to
+20 at tt, 1 to 8 at ss and ff, each device's delvtrand drawn from sigma 20 mV / sqrt(nfin) by the
+seed and the device's path (kniq.mismatch.Unique), kit cells' devices too; then, for the worst seed,
+once for each device group with that group's offsets at zero (the pumps whole; their current slices
+and replica; the PFDs; the bias; the pumps' matching amplifier; their dum buffer). It prints every
+seed's zero, the mean, the sample sigma, the worst seed, the count beyond 5 ps, the distinct zeros
+and printed offsets (the draws differ), and each group's zero. A group pattern that matches no
+device, a failed deck, an unreadable wave or a zero not found fails the bench. CPU (the run of
+commit 1fd576a, 3 ngspice at once): 39 / 16 / 26 minutes at tt / ss / ff.
+
 ## 9. Model agreement (model_agreement; bench loop, M against T)
 
 After the transistor run, block runs at v0, the VCTRL where the transistors locked (the mean over

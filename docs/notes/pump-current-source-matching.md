@@ -107,3 +107,15 @@ matching loop once rang as a second pole of the DLL, design note "Closed loop: a
 the lock ring"), bench djit and bench lock_mm were not run on it, with the shorter-pulse PFD or
 without, so it is kept out of cells/kniq_cp.sp: the cell is the patch
 docs/attempts/pump-long-units-low-offset-buffer.patch (against the pump of commit 3c478a9).
+
+**Bench loop on attempt 3 with the shorter-pulse PFD** (`signoff sim signoff/kniq.toml loop
+--corner C`, commit 10ec99a's tree with the patch applied, KNIQ_JOBS=1, transistors; beside the CI
+run of 2c44275 at the lowest priority): static error +0.38 / +1.88 / +0.01 ps at tt / ss / ff
+(the IP's pump: -2.07 / +0.48 / -2.25 ps), lock error 0.39 / 2.02 / 0.02 ps, wander 0.021 / 0.351
+/ 0.020 ps, tap skew 0.57 / 0.85 / 0.70 ps, power 1.52 / 1.19 / 2.12 mW, start -18.06 / -4.91 /
++39.66 ps; model agreement 18.84 / **30.39** / 13.22 % against 20 %. The model's step prediction
+misses at ss: the matching loop's settling (1.46 ns at ss, some 1 ns before) is a slower pole that
+the model does not carry, as in design note "Closed loop: a second pole makes the lock ring". The
+next step is a faster matching loop (a smaller replica capacitor or a larger amplifier current) or
+the model given that pole from bench pump's settling run; until one of them holds the model row,
+the pump stays out of the IP.
