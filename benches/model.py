@@ -56,7 +56,12 @@ Model (model/kniq/dll.py, plant.py; the figure definitions):
                              done; cold_start_done_seeds counts those that did
   rj_rms_ps                  the random-jitter estimate of model/kniq/noise.py at the 4 GHz lock
                              point (an estimate: .noise sources weighted by charge-kick
-                             sensitivities, shaped by the loop); not printed while the module is absent
+                             sensitivities, shaped by the loop; the line and the phase path as
+                             kniq_ana has them, the trim DACs at their middle codes); not printed
+                             while the module is absent
+  rj_src_<source>_ps         each source's part of the worst phase (rms, the same estimate)
+  rj_slow_sensitivity_<phase>_ps_per_ua   each phase's rising edge per microampere of a slow
+                             current into its buffer input (the estimate's ISF summed over the cycle)
 Each figure that cannot be made (a failed run, a waveform that cannot be measured) fails the
 bench: it exits non-zero. Also printed, to read the run by: the block figures and the loops'
 gains and time constants; $SIGNOFF_DIR/params.json holds the block parameters (scripts/params.py
@@ -945,6 +950,11 @@ def random_jitter(run, runs, a_cycle):
     print(f"model bench: rj_rms_ps is an estimate (.noise sources weighted by sensitivities from "
           f"charge kicks, shaped by the loop), worst phase {result.get('worst_phase', '?')}", file=sys.stderr)
     print(f"rj_rms_ps = {rj:.4f}")
+    # each source's part of the worst phase, and the buffer inputs' sensitivity to a slow current
+    for src, v in result["rms_ps_by_source"].items():
+        print(f"rj_src_{re.sub(r'[^0-9a-z]+', '_', src.lower()).strip('_')}_ps = {v:.4f}")
+    for ph, v in result["slow_sensitivity_ps_per_ua"].items():
+        print(f"rj_slow_sensitivity_{ph.lower()}_ps_per_ua = {v:.4f}")
 
 
 def loop_band(line, pump, f_hz=4e9):

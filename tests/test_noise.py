@@ -323,7 +323,7 @@ def _fake_deck(tmp_path, monkeypatch, only=None):
     """noise_deck on a stand-in circuit (two held nets, one of them a noise port), ten points."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* stand-in\n")
-    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text: (["* the circuit"], ["t0p", "vbn"]))
+    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text, *codes, dac_net=None: (["* the circuit"], ["t0p", "vbn"]))
     points = [{"t0p": 0.1 + 0.01 * p, "vbn": 0.3, "ckp": 0.0, "ckn": 0.7} for p in range(nz.N_BIAS)]
     return nz.noise_deck("header.spice", str(netlist), 2, 0.25, points, nz.noise_files(), only=only)
 
@@ -345,8 +345,10 @@ def test_the_noise_decks_split_the_points_without_changing_a_run(tmp_path, monke
     assert parts == whole
     # the stationary ports' longer sweeps at points 0 and N_BIAS // 2 only, the other ports at all
     n_stat = len(nz.STATIONARY_PORTS)
+    n_meas = len(nz.MEASURED_PORTS)
     assert sum(nz.NOISE_FREQS_STATIONARY in line for line in whole) == 2 * n_stat
-    assert sum(nz.NOISE_FREQS in line for line in whole) == nz.N_BIAS * (len(nz.NOISE_PORTS) - n_stat)
+    assert sum(nz.NOISE_FREQS_MEASURED in line for line in whole) == nz.N_BIAS * n_meas
+    assert sum(nz.NOISE_FREQS in line for line in whole) == nz.N_BIAS * (len(nz.NOISE_PORTS) - n_stat - n_meas)
 
 
 @pytest.mark.parametrize("only", [(), (nz.N_BIAS,), (-1, 2)])
@@ -369,7 +371,7 @@ def test_the_estimates_runs_go_through_the_pool_and_a_failed_deck_fails(tmp_path
                                     "  *) echo \"ran $2\";; esac\n")
     (bindir / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text: (["* the circuit"], ["t0p", "vbn"]))
+    monkeypatch.setattr(nz, "circuit", lambda netlist_text, line_text, *codes, dac_net=None: (["* the circuit"], ["t0p", "vbn"]))
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* stand-in\n")
     args = (str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
@@ -388,3 +390,158 @@ def test_the_estimates_runs_go_through_the_pool_and_a_failed_deck_fails(tmp_path
     nz.rj_runs(*args, tmp_path / "run3", 2, 0.25, 4e9, 0.7)
     for k in range(len(nz.NOISE_DECK_POINTS)):
         assert (tmp_path / "run3" / f"noise_{k}.sp").read_text() == (tmp_path / "run" / f"noise_{k}.sp").read_text()
+
+
+# ---- The trim DACs: a spectrum as measured through every alias, and the phase path's decks ----
+
+def test_alias_sum_of_a_flat_spectrum_is_the_white_formula():
+    f = nz.frequency_grid(4e9)
+    h = window_isf(2e4, 3, 5)
+    e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+    w = 1e-22
+    white = nz.time_error_psd(e, phases(), np.full(N, w), np.zeros(N), f, T)
+    flat = nz.alias_psd(e, phases(), lambda nu: np.full((N, nu.size), w), f, T)
+    assert flat == pytest.approx(white, rel=1e-9)
+
+
+def test_alias_sum_of_a_slow_spectrum_is_the_slow_sensitivity_times_the_current():
+    # a slow source moves the edge by the ISF's sum (its sensitivity to a slow current) times the
+    # current: |h0 count T / N|^2 S(f), a share count / N of the white formula's T h0^2 width S
+    f = np.array([1e6, 1e7])
+    h0, count, w0, pole = 2e4, 5, 1e-22, 5e6
+    h = window_isf(h0, 3, count)
+    e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+    slow = lambda nu: np.tile(w0 / (1 + (nu / pole) ** 2), (N, 1))
+    got = nz.alias_psd(e, phases(), slow, f, T)
+    expected = (h0 * count * T / N) ** 2 * w0 / (1 + (f / pole) ** 2)
+    assert got == pytest.approx(expected, rel=1e-3)
+    white = nz.time_error_psd(e, phases(), np.full(N, w0), np.zeros(N), f, T)
+    assert got[0] / white[0] == pytest.approx(count / N * (1 / (1 + (1e6 / pole) ** 2)), rel=1e-3)
+
+
+def test_alias_sum_agrees_with_a_seeded_monte_carlo_of_a_slow_source():
+    """A first-order low-passed white current (pole 300 MHz, far below 1 / T) through an ISF of a
+    quarter period: the edges' rms against the alias sum over 0 to 1 / (2 T)."""
+    rng = np.random.default_rng(11)
+    h0, count, w0, pole = 3e4, 5, 4e-22, 300e6
+    sub = 20
+    dt = T / N / sub
+    n_cycles = 6000
+    tau = 1 / (2 * math.pi * pole)
+    # AR(1) of the one-pole spectrum w0 / (1 + (f / pole)^2): variance w0 / (4 tau)
+    rho = math.exp(-dt / tau)
+    from scipy.signal import lfilter
+    x = rng.normal(0.0, 1.0, size=n_cycles * N * sub)
+    i = lfilter([math.sqrt(1 - rho ** 2) * math.sqrt(w0 / (4 * tau))], [1, -rho], x)
+    weights = np.repeat(window_isf(h0, 2, count)[:, 0], sub)
+    y = i.reshape(n_cycles, N * sub) @ weights * dt
+    f = np.geomspace(1e5, 1 / (2 * T), 400)
+    e = nz.closed_loop_isf(window_isf(h0, 2, count), np.zeros((N, 1)), 0.0, f, T, None)
+    spec = lambda nu: np.tile(w0 / (1 + (nu / pole) ** 2), (N, 1))
+    rms = nz.integrate_rms(f, nz.alias_psd(e, phases(), spec, f, T), f[0], f[-1])
+    assert np.std(y) == pytest.approx(rms, rel=0.08)
+    # the white formula would claim some twice as much here (N / count = 4 in power)
+    white = nz.integrate_rms(f, nz.time_error_psd(e, phases(), np.full(N, w0), np.zeros(N), f, T), f[0], f[-1])
+    assert white > 1.5 * np.std(y)
+
+
+def test_measured_spectrum_interpolates_frequency_and_phase_and_refuses_what_it_does_not_span():
+    fm = np.geomspace(1e6, 50e9, 48)
+    bp = np.array([0.0, T / 2])
+    psd = np.vstack([1e-16 / fm, 3e-16 / fm])              # 1/f, the second point three times the first
+    spec = nz.measured_spectrum(nz.Measured(bp, fm, psd), np.array([0.0, T / 4, T / 2, 3 * T / 4]), T)
+    nu = np.array([2e6, 7e9])
+    got = spec(nu)
+    assert got[0] == pytest.approx(1e-16 / nu, rel=1e-9)
+    assert got[1] == pytest.approx(2e-16 / nu, rel=1e-9)    # halfway: the mean of the two
+    assert got[2] == pytest.approx(3e-16 / nu, rel=1e-9)
+    assert got[3] == pytest.approx(2e-16 / nu, rel=1e-9)    # periodic: halfway back to point 0
+    with pytest.raises(NoiseError):
+        spec(np.array([60e9]))
+    with pytest.raises(NoiseError):
+        spec(np.array([0.5e6]))
+    with pytest.raises(NoiseError):
+        nz.measured_spectrum(nz.Measured(bp, fm, np.vstack([psd[0], np.r_[psd[1][:-1], 0.0]])), phases(), T)
+    with pytest.raises(NoiseError):
+        nz.measured_spectrum(nz.Measured(bp, fm[::-1], psd), phases(), T)
+
+
+def test_a_measured_port_goes_through_the_alias_sum():
+    f = nz.frequency_grid(4e9)
+    h = window_isf(3e4, 4, 6)
+    resp = nz.Response("bi0:dacs", phases(), {"ph0": h}, np.zeros((N, 1)), nz.DAC_PORT, phases())
+    fm = np.geomspace(1e6, 50e9, 48)
+    meas = nz.Measured(np.arange(nz.N_BIAS) * T / nz.N_BIAS, fm, np.full((nz.N_BIAS, fm.size), 2e-22))
+    got = nz.source_psd(resp, "ph0", 1.0, {nz.DAC_PORT: meas}, f, T, None)
+    e = nz.closed_loop_isf(h, np.zeros((N, 1)), 0.0, f, T, None)
+    assert got == pytest.approx(nz.time_error_psd(e, phases(), np.full(N, 2e-22), np.zeros(N), f, T), rel=1e-9)
+    short = nz.Measured(meas.phase_s, fm[fm < 10e9], meas.psd_a2_hz[:, fm < 10e9])
+    with pytest.raises(NoiseError):                    # the aliases reach 40 GHz at 20 kicks a period
+        nz.source_psd(resp, "ph0", 1.0, {nz.DAC_PORT: short}, f, T, None)
+
+
+def test_slow_sensitivity_is_the_isf_sum_with_its_sign():
+    h = window_isf(-2e4, 3, 5, lags=2)
+    h[4, 1] = -1e4
+    resp = nz.Response("bi0", phases(), {"ph0": h}, np.zeros((N, 2)), "bi0", phases())
+    assert nz.slow_sensitivity(resp, "ph0", T) == pytest.approx((-2e4 * 5 - 1e4) * T / N, rel=1e-12)
+    with pytest.raises(NoiseError):
+        nz.slow_sensitivity(resp, "ph90", T)
+
+
+def test_every_buffer_input_carries_the_dacs_as_a_source_and_a_missing_one_fails():
+    base = {n: nz.Response(n, phases(), {"ph0": window_isf(1e4, 0, 2)}, np.zeros((N, 1)), n, phases())
+            for n in nz.DAC_NODES}
+    dacs = nz.dac_responses(base)
+    assert sorted(dacs) == sorted(f"{n}:dacs" for n in nz.DAC_NODES)
+    assert all(r.port == nz.DAC_PORT for r in dacs.values())
+    assert dacs["bi90:dacs"].taps is base["bi90"].taps
+    assert nz.SOURCE_OF[nz.DAC_PORT] == "trim DACs"
+    del base["bi270"]
+    with pytest.raises(NoiseError):
+        nz.dac_responses(base)
+
+
+def _bits_of(lines, prefix, bits):
+    """The code that the kit-inverter drivers give: a source at 0 V is a bit at 1."""
+    value = 0
+    for line in lines:
+        toks = line.split()
+        if toks[0].startswith(f"V{prefix}"):
+            bit = int(toks[0][len(prefix) + 1:])
+            if toks[3] == "0":
+                value |= 1 << bit
+    assert sum(1 for ln in lines if ln.startswith(f"V{prefix}")) == bits
+    return value
+
+
+@pytest.mark.parametrize("duty, shift", [(256, 64), (300, 17), (0, 127)])
+def test_the_phase_path_drives_each_dac_at_its_code(duty, shift):
+    lines = nz.phase_path(duty, shift)
+    for k in range(4):
+        assert _bits_of(lines, f"cdu{k}_", nz.DUTY_BITS) == duty
+        assert _bits_of(lines, f"csh{k}_", nz.SHIFT_BITS) == shift
+    assert _bits_of(lines, "csel", 2) == nz.TRIM_REST_SEL
+    dd = [ln for ln in lines if ln.startswith("xddac")]
+    sd = [ln for ln in lines if ln.startswith("xsdac")]
+    assert [ln.split()[-4] for ln in dd] == ["bi0", "bi90", "bi180", "bi270"]
+    assert [ln.split()[-5:-3] for ln in sd] == [["bi0", "ph0"], ["bi90", "ph90"], ["bi180", "ph180"], ["bi270", "ph270"]]
+    split = nz.phase_path(duty, shift, dac_net=nz.DAC_PORT)
+    assert [ln.split()[-4] for ln in split if ln.startswith("xddac")][0] == nz.DAC_PORT
+    assert [ln.split()[-5] for ln in split if ln.startswith("xsdac")][0] == nz.DAC_PORT
+    with pytest.raises(NoiseError):
+        nz.phase_path(512, shift)
+    with pytest.raises(NoiseError):
+        nz.phase_path(duty, -1)
+
+
+def test_the_noise_deck_holds_the_dac_port_at_bi0_and_leaves_codes_free():
+    netlist = (nz.ROOT / "cells" / "kniq_ana.sp").read_text()     # stands in: the circuit reads subckts
+    library = "\n".join((nz.ROOT / "cells" / f"{c}.sp").read_text() for c in
+                        ("kniq_rx", "kniq_dcell", "kniq_bandcap", "kniq_tap", "kniq_buf"))
+    lines, held = nz.circuit(library + netlist, nz.LINE.read_text(), dac_net=nz.DAC_PORT)
+    assert nz.DAC_PORT in held and "bi0" in held and "rx_xn" in held
+    assert not any(n.startswith(("cdu", "csh", "csel", "detp", "detn")) for n in held)
+    _, plain = nz.circuit(library + netlist, nz.LINE.read_text())
+    assert nz.DAC_PORT not in plain
+    assert set(held) - set(plain) == {nz.DAC_PORT}

@@ -19,6 +19,9 @@ decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, and:
      rj_rms_ps_PHxx           each phase, closed loop
      rj_src_<source>_ps       each source's part of the worst phase (rms, closed loop)
      share_PHxx               each phase's share of a change of the line delay (VCTRL step)
+     slow_sensitivity_PHxx_ps_per_ua   each phase's rising edge per microampere of a slow current
+                              into its buffer input (its ISF summed over the cycle)
+     duty_code, shift_code    the trim DACs' codes in the decks
      kdl_ps_per_v             the line's gain from the VCTRL step
      isf_floor_ps, reference_drift_ps   the edges' numerical floor and the drift over the kicks
      vlock_v, band, loop_gain_a, cpu_s
@@ -104,16 +107,19 @@ def lock_point(header, netlist, folder, band, vdd, v0):
     fail(f"no lock point within {LOCK_TOL_S * 1e12} ps after {LOCK_STEPS} steps")
 
 
-USAGE = "usage: benches/noise/noise.py [--band N] [--vlock VCTRL_V] [--vguess VCTRL_V] [--a A]"
+USAGE = ("usage: benches/noise/noise.py [--band N] [--vlock VCTRL_V] [--vguess VCTRL_V] [--a A] "
+         "[--duty CODE] [--shift CODE]")
 
 
 def options(argv):
     """The bench's options: --band N (another band than the loop bench's, e.g. the one the band
     search of bench model picks), --vlock V (a lock point found by an earlier run), --vguess V
-    (the lock search's first VCTRL), --a A (the loop gain per cycle, e.g. bench model's)."""
+    (the lock search's first VCTRL), --a A (the loop gain per cycle, e.g. bench model's),
+    --duty CODE and --shift CODE (the trim DACs' codes, every phase alike; default the middle
+    codes of model/kniq/noise.py)."""
     if len(argv) % 2:
         fail(USAGE)
-    kinds = {"--band": int, "--vlock": float, "--vguess": float, "--a": float}
+    kinds = {"--band": int, "--vlock": float, "--vguess": float, "--a": float, "--duty": int, "--shift": int}
     out = {}
     for key, value in zip(argv[::2], argv[1::2]):
         if key not in kinds:
@@ -141,8 +147,9 @@ def main():
         vlock = opts["vlock"]                 # a lock point found by an earlier run of this bench
     else:
         vlock = lock_point(header, netlist, folder, band, vdd, opts.get("vguess", V_GUESS[process]))
+    codes = (opts.get("duty", nz.DUTY_CODE), opts.get("shift", nz.SHIFT_CODE))
     try:
-        r = nz.rj_estimate(header, netlist, folder, band, vlock, loop_gain_a, F_IN_HZ, vdd)
+        r = nz.rj_estimate(header, netlist, folder, band, vlock, loop_gain_a, F_IN_HZ, vdd, codes=codes)
     except nz.NoiseError as error:
         fail(str(error))
     worst = r["worst_phase"]
@@ -156,6 +163,10 @@ def main():
         print(f"rj_src_{src.replace(' ', '_').replace('-', '_')}_ps = {v:.5f}")
     for ph, v in r["share"].items():
         print(f"share_{ph} = {v:.4f}")
+    for ph, v in r["slow_sensitivity_ps_per_ua"].items():
+        print(f"slow_sensitivity_{ph}_ps_per_ua = {v:.4f}")
+    print(f"duty_code = {codes[0]}")
+    print(f"shift_code = {codes[1]}")
     for key in ("kdl_ps_per_v", "isf_floor_ps", "reference_drift_ps", "cpu_s"):
         print(f"{key} = {r[key]:.5g}")
     print(f"vlock_v = {vlock:.5f}")

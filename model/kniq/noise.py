@@ -1,46 +1,59 @@
-"""Random jitter of the line: an estimate from impulse sensitivities and device noise.
+"""Random jitter of the line and the phase path: an estimate from impulse sensitivities and device
+noise.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
 jitter that KNIQ adds is estimated, never simulated as jitter:
 
-1. One transient of the line (kniq_line: receiver, shaping cell, delay cells with their band loads,
-   the dummy cell, a tap stage on every cell output; the phase buffers with 8 fF; a kit INVx1 on
-   each PFD input; the bias from VCTRL held at the band's lock point) with small charge kicks
-   (triangular current pulses of Q_KICK_C through an ideal current source, a bench stimulus)
+1. One transient of the line and the phase path as kniq_ana has them (kniq_line: receiver,
+   shaping cell, delay cells with their band loads, the dummy cell, a tap stage on every cell
+   output; on each buffer input a kniq_ddac and a kniq_sdac at the trim's codes, each code bit
+   through a kit INVx1; the phase buffers with 8 fF and the four detector slices at rest; a kit
+   INVx1 on each PFD input; the bias from VCTRL held at the band's lock point) with small charge
+   kicks (triangular current pulses of Q_KICK_C through an ideal current source, a bench stimulus)
    into the nodes that matter, at phases spread evenly across the cycle (KICK_GROUPS). The shift
    of the PFD inputs' and the phases' following rising edges per kick charge is the impulse
    sensitivity function (ISF) h(phase, lag) of that node, in s/C. At the end the held VCTRL steps
    by VCTRL_STEP_V: the shift of each phase against the shift of the line delay D is the share of
    a loop correction that the phase sees.
-2. One deck of .noise runs at the cycle's bias points: at N_BIAS phases of a clean cycle of the
-   same transient every signal net of the line and the buffers is held by a voltage source at its
-   value there, and the noise current into each held node (its Norton current, A/sqrt(Hz)) is the
-   noise of the devices on it at that point of the cycle. Each spectrum is split into a white part
-   W (A^2/Hz) and a flicker part F/f.
+2. .noise runs at the cycle's bias points: at N_BIAS phases of a clean cycle of the same transient
+   every signal net of the line and the buffers is held by a voltage source at its value there,
+   and the noise current into each held node (its Norton current, A/sqrt(Hz)) is the noise of the
+   devices on it at that point of the cycle. Each spectrum is split into a white part W (A^2/Hz)
+   and a flicker part F/f, but for the bias ports (used frequency by frequency) and the trim
+   DACs' port: phase 0's two DACs sit on a net of their own held at bi0's value, so that their
+   current is measured apart, from 1 MHz to 50 GHz, and used as measured (MEASURED_PORTS). The
+   DACs and the detector slices stay subcircuits, so their inner nets (the DACs' ladders and gate
+   dividers) are not held and their noise reaches the buffer input as it does in kniq_ana.
 3. The combination (pure functions below, tested in tests/test_noise.py): with T the input period,
    for each noise source (node) the one-sided PSD of the phase's time error, s^2/Hz, is
        white:   S(f) = T * integral over the cycle of W(phase) |E(phase, f)|^2 d phase
        flicker: S(f) = |integral over the cycle of E(phase, f) sqrt(F(phase)) d phase|^2 / f
-   (the effective ISF; flicker through its mean), where E is the ISF with the loop applied:
+       measured: S(f) = sum over the aliases nu = f + k / T of
+                 |integral of E(phase, f) sqrt(S_i(phase, |nu|)) exp(j 2 pi nu phase) d phase|^2
+   (the effective ISF; flicker through its mean; a measured spectrum through every alias that the
+   kicks resolve, which is the white formula for a white spectrum and, for a slow one such as
+   the DACs' gate noise, the edge's sensitivity to a slow current times that current), where E is
+   the ISF with the loop applied:
        E = H_X - c_X L(z) H_D,  L(z) = a / (z - 1 + a),  z = exp(j 2 pi f T),
    H_X and H_D the ISF's transforms over lags (cycles) for the phase X and for the line delay D
    that the PFDs see, c_X the phase's share of a correction and a the model's loop gain per cycle.
    The DLL high-passes the line's own noise; the reference's jitter passes a DLL unchanged and is
-   not added jitter, so it is not included; nor is the pump's noise on VCTRL, nor the DACs on the
-   buffers' inputs. The rms is the integral of S from F_LO_HZ to min(F_HI_HZ, f_in / 2), worst of
-   the four phases.
+   not added jitter, so it is not included; nor is the pump's noise on VCTRL. The rms is the
+   integral of S from F_LO_HZ to min(F_HI_HZ, f_in / 2), worst of the four phases.
 
-What the transient kicks, and what symmetry gives (to keep the run near 25 ns of the line):
+What the transient kicks, and what symmetry gives (to keep the run near 40 ns of the line):
 - the line is differential and symmetric, so a kick on a P-side node at phase phi and on its
   N-side twin at phi + T/2 act alike on mirrored edges: the N twins come from the P kicks, and a
   node kicked on the N side gives its P twin;
 - delay cells 1 to 4 are alike with equal loads: t3p and t4p act on FB_N and FB as t1p and t2p on
   PH90 and PH270, two cells later; PH90's tap stage and buffer act on PH90 as PH0's on PH0, and
   FB_N's tap on FB_N as REF's on REF (DERIVED);
-- kicks before REF (the shaping cell's output, cell 0's output) are read on REF, REF_N, PH0 and
-  PH180; the edges after them move as these do and the line delay D does not change (UPSTREAM);
+- kicks before REF (the receiver's two stages, the shaping cell's output, cell 0's output) are
+  read on REF, REF_N, PH0 and PH180; the edges after them move as these do and the line delay D
+  does not change (UPSTREAM);
 - nodes that only one of PH0, PH180 or REF sees are kicked together with t1p and t2p;
-- the receiver is left out (0.011 ps of 0.95 ps at tt in a run with it).
+- the trim DACs act on their buffer input through its ISF: every phase's DACs at the same codes,
+  their noise read from phase 0's (DAC_NODES).
 
 Units: seconds, volts, amperes, coulombs and hertz inside; the results name their units.
 Every function raises NoiseError on input it cannot use, rather than return a number.
@@ -98,9 +111,9 @@ PFD_INPUTS = (("ref", "fb"), ("ref_n", "fb_n"))
 # (their effects are disjoint), each node credited with the edges it moves. window: a kick's
 # share of the time, in periods (the phase steps by its fractional part, whose numerator over
 # the group's kick count is prime to it, so the kicks cover the cycle evenly).
-#   tsp, t0p: upstream of REF, read on REF, REF_N, PH0 and PH180 (the edges after them are taken
-#     to move with these: see UPSTREAM); the receiver (rx_p) is left out: in a run with its kicks
-#     and .noise (tt_0.70V_25C, band 3) it gave 0.011 ps of the worst phase's 0.95 ps;
+#   rx_xn, rx_p, tsp, t0p: upstream of REF, read on REF, REF_N, PH0 and PH180 (the edges after
+#     them are taken to move with these: see UPSTREAM); rx_xn and rx_p are the receiver's two
+#     stages (kniq_rx flattened);
 #   t1p, t2p: the line between REF and FB; with them the nodes that only one of PH0, PH180, REF
 #     sees (PH0's tap stage and buffer, kicked on the P or the N side: their twins act alike);
 #   vbn, vbp: the bias, each kick read over BIAS_WINDOW periods: 2.2, as VBP recovers within a
@@ -114,6 +127,8 @@ BIAS_WINDOW = 6.2        # periods a bias kick (5 kicks: 11 steps, prime to 5); 
                          # filter capacitors on the bias (VBNCP, VBP, VBN)") 6.2 (31 steps)
 LINE_TAPS = ("fb", "fb_n", "ph90", "ph270")
 KICK_GROUPS = (
+    (0.55, {"rx_xn": UP}),
+    (0.55, {"rx_p": UP}),
     (0.55, {"tsp": UP}),
     (0.55, {"t0p": UP}),
     (0.65, {"t1p": LINE_TAPS, "tap0p_midb": ("ph0",), "xbuf180_mid": ("ph180",), "tap0p_midl": ("ref",)}),
@@ -142,12 +157,35 @@ DERIVED = (
 )
 # Noise ports: the P-side nodes whose Norton noise current .noise measures (a derived node reads
 # its source node's spectrum at the source kick's phase; N twins read their P twin's)
-NOISE_PORTS = ("tsp", "t0p", "t1p", "t2p", "tap0p_midb", "bi0", "xbuf0_mid", "ph0",
-               "tap0p_midl", "ref", "vbn", "vbp")
-SOURCE_OF = {"tsp": "shaping cell", "t0p": "delay cells", "t1p": "delay cells",
-             "t2p": "delay cells", "tap0p_midb": "tap stages", "bi0": "tap stages",
+# The trim DACs' port: in the .noise decks phase 0's two DACs sit on a net of their own, dac_bi0,
+# held at bi0's value, so that their Norton current is measured apart from the tap stage's and the
+# buffer's on bi0; it acts through bi0's ISF (DAC_NODES: the four buffer inputs, each with its two
+# DACs at the same codes, read by the line's symmetry from phase 0's).
+DAC_PORT = "dac_bi0"
+DAC_NODES = ("bi0", "bi90", "bi180", "bi270")
+NOISE_PORTS = ("rx_xn", "rx_p", "tsp", "t0p", "t1p", "t2p", "tap0p_midb", "bi0", "xbuf0_mid", "ph0",
+               "tap0p_midl", "ref", "vbn", "vbp", DAC_PORT)
+SOURCE_OF = {"rx_xn": "receiver", "rx_p": "receiver", "tsp": "shaping cell", "t0p": "delay cells",
+             "t1p": "delay cells", "t2p": "delay cells", "tap0p_midb": "tap stages", "bi0": "tap stages",
              "tap0p_midl": "tap stages (loop side)", "ref": "tap stages (loop side)",
-             "xbuf0_mid": "phase buffers", "ph0": "phase buffers", "vbn": "bias VBN", "vbp": "bias VBP"}
+             "xbuf0_mid": "phase buffers", "ph0": "phase buffers", "vbn": "bias VBN", "vbp": "bias VBP",
+             DAC_PORT: "trim DACs"}
+# Ports whose spectra are used as measured at every bias point, up to the aliases that the ISF's
+# sampling reaches (alias_psd): the trim DACs, whose current into bi is their gate networks'
+# thermal noise low-passed (a slow source that acts through the edge's sensitivity to a slow
+# current) on top of their devices' white and flicker noise, which no white-plus-1/f fit takes.
+MEASURED_PORTS = (DAC_PORT,)
+NOISE_FREQS_MEASURED = "dec 10 1meg 100g"  # ten a decade to 100 GHz, past N_KICK_LINE / (2 T) at 4 GHz
+# The trim's codes in the estimate's decks (every phase alike): the middle codes, where the trim
+# settles on a line with no duty or spacing error. The model's nominal plants at 4 GHz settle
+# within 16 duty LSB and 1 shift LSB of them at tt and ff (kniq.logic.cold_start on the committed
+# parameter files, RATE 3); at ss the nominal plant does not settle at 4 GHz (signoff/pending,
+# trim-table-settling).
+DUTY_CODE = 256          # kniq_ddac, 9 bits, offset binary (TrimDutyBits)
+SHIFT_CODE = 64          # kniq_sdac, 7 bits, offset binary (TrimShiftBits)
+DUTY_BITS = 9
+SHIFT_BITS = 7
+TRIM_REST_SEL = 1        # SEL at rest once the trim has settled (TrimRestSel, rtl/kniq_pkg.sv)
 # Named twins; other nodes mirror by their last p or n (t1p -> t1n, tap0p_midb -> tap0n_midb)
 TWINS = {"ref": "ref_n", "fb": "fb_n", "ph0": "ph180", "ph90": "ph270", "bi0": "bi180", "bi90": "bi270",
          "xbuf0_mid": "xbuf180_mid", "xbuf90_mid": "xbuf270_mid"}
@@ -156,6 +194,10 @@ TWINS.update({v: k for k, v in list(TWINS.items())})
 # the link clock (set through its sources)
 NOT_HELD = {"vdd", "0", "vctrl", "en", "enb", "b0", "b1", "b2", "b3", "b0n", "b1n", "b2n", "b3n",
             "vbncp", "vbpcp", "vmid", "srcp", "srcn", "ckp", "ckn"}
+# ... and the trim's code nets, SEL and their sources (c..., c..._s), the detector slices' outputs
+NOT_HELD_NET = re.compile(r"c(du\d_\d|sh\d_\d|sel\d)(_s)?|det[pn]\d")
+# In the .noise decks a net held at another held net's value
+HELD_LIKE = {DAC_PORT: "bi0"}
 
 
 class NoiseError(ValueError):
@@ -332,16 +374,92 @@ def periodic_interp(x, xp, fp, period):
     return np.interp(np.mod(x, period), xs, fs)
 
 
+@dataclasses.dataclass
+class Measured:
+    """A port's spectra as measured: at bias phases phase_s (s, across one period), one-sided
+    current PSD psd_a2_hz (n_points, n_freqs) in A^2/Hz at rising frequencies f_hz (Hz)."""
+    phase_s: np.ndarray
+    f_hz: np.ndarray
+    psd_a2_hz: np.ndarray
+
+
+def alias_psd(e, phase_s, spec, f_hz, period_s):
+    """One-sided PSD (s^2/Hz) of a phase's time error from a cyclostationary source whose
+    spectrum is taken as measured, whatever its shape.
+
+    e: (n, n_freqs) effective ISF (s/C) at n uniformly spaced kick phases phase_s (s);
+    spec(nu): the source's one-sided PSD (A^2/Hz) at each kick phase for the frequencies nu
+    (Hz, an array), returning (n, nu.size).
+    The edge samples the source once a period through the ISF, so every component at
+    nu = f + k / T folds onto f:
+        S(f) = sum over k of | sum over phases of E(phase, f) sqrt(S_i(phase, |nu|)) exp(j 2 pi nu phase) dphi |^2,
+    k over the n consecutive aliases -n/2 .. n/2 - 1 that n kicks a period resolve. For a white
+    source the sum is time_error_psd's white part T * sum W |E|^2 dphi (the aliases add in
+    power); for a slow one (all of its spectrum far below 1 / T and below the ISF's width) only
+    k = 0 is left, |sum E dphi|^2 S_i(f): the edge moves by its sensitivity to a slow current
+    times that current, as time_error_psd's flicker part does for F / f."""
+    e = np.asarray(e)
+    phase_s = np.asarray(phase_s, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    n = phase_s.size
+    if e.shape != (n, f.size):
+        raise NoiseError(f"shapes do not agree: ISF {e.shape}, phases {n}, freqs {f.size}")
+    zero = np.zeros(n)
+    time_error_psd(e, phase_s, zero, zero, f, period_s)         # checks the phases and the ISF
+    dphi = period_s / n
+    out = np.zeros(f.size)
+    for k in range(-(n // 2), n - n // 2):
+        nu = f + k / period_s
+        s = np.asarray(spec(np.abs(nu)), dtype=float)
+        if s.shape != (n, f.size) or np.any(s < 0) or not np.all(np.isfinite(s)):
+            raise NoiseError(f"a measured spectrum at the aliases of k = {k} is negative, not finite "
+                             f"or of shape {s.shape}")
+        rot = np.exp(2j * np.pi * np.outer(phase_s, nu))
+        out += np.abs(dphi * np.sum(e * np.sqrt(s) * rot, axis=0)) ** 2
+    return out
+
+
+def measured_spectrum(meas, kick_phase_s, period_s):
+    """spec(nu) for alias_psd from a Measured port: its PSD interpolated linearly in log f and
+    log PSD between its frequencies and linearly (periodically) in phase between its bias points,
+    at the kick phases kick_phase_s (s). A frequency outside the measurement fails."""
+    f = np.asarray(meas.f_hz, dtype=float)
+    psd = np.asarray(meas.psd_a2_hz, dtype=float)
+    bp = np.asarray(meas.phase_s, dtype=float)
+    if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0) or psd.shape != (bp.size, f.size):
+        raise NoiseError(f"a measured port's spectra of shape {psd.shape} for {bp.size} points and "
+                         f"{f.size} rising frequencies")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise NoiseError("a measured spectrum holds a zero, negative or non-finite value")
+    # the phase interpolation as a matrix (periodic_interp is linear in its values)
+    weights = np.column_stack([periodic_interp(kick_phase_s, bp, np.eye(bp.size)[j], period_s)
+                               for j in range(bp.size)])
+    log_f, log_s = np.log(f), np.log(psd)
+
+    def spec(nu):
+        nu = np.asarray(nu, dtype=float)
+        if np.any(nu < f[0] * (1 - 1e-9)) or np.any(nu > f[-1] * (1 + 1e-9)):
+            raise NoiseError(f"the spectrum {f[0]:.3g} to {f[-1]:.3g} Hz does not span {nu.min():.3g} "
+                             f"to {nu.max():.3g} Hz")
+        at = np.exp(np.array([np.interp(np.log(nu), log_f, row) for row in log_s]))
+        return weights @ at
+    return spec
+
+
 def source_psd(resp, phase, c_x, noise, f_hz, period_s, a):
     """One-sided time-error PSD (s^2/Hz) of one phase from one Response; noise: port ->
-    (bias phases s, W array, F array)."""
+    (bias phases s, W array, F array), with the spectra on f_hz as a fourth item for a
+    stationary port, or a Measured."""
     if resp.port not in noise:
         raise NoiseError(f"no .noise spectra for port {resp.port}")
-    bp, w, fl = noise[resp.port][:3]
     h_x = resp.taps.get(phase)
     if h_x is None:
         h_x = np.zeros_like(resp.delay)
     e = closed_loop_isf(h_x, resp.delay, c_x, f_hz, period_s, a)
+    if isinstance(noise[resp.port], Measured):
+        return alias_psd(e, resp.phase_s, measured_spectrum(noise[resp.port], resp.noise_phase_s, period_s),
+                         f_hz, period_s)
+    bp, w, fl = noise[resp.port][:3]
     if len(noise[resp.port]) == 4:          # a stationary port's spectrum on the grid f_hz
         spec = np.asarray(noise[resp.port][3], dtype=float)
         if spec.shape != (len(bp), np.size(f_hz)):
@@ -575,10 +693,52 @@ def _short_name(net):
     return m[1] if m else net
 
 
-def circuit(netlist_text, line_text):
-    """The line (flattened, its tap stages and their dummy buffers too), its bias and loads, as
-    top-level lines; and the nets that the .noise runs hold (every signal net of the line and
-    the buffers)."""
+def _code_sources(net, value, bits, vdd_param="{vdd}"):
+    """A code's bits through kit INVx1s (as the logic's outputs reach kniq_ana): bit i of `value`
+    on net{i}, each from a DC source on net{i}_s at the bit's complement."""
+    if not 0 <= value < 2 ** bits:
+        raise NoiseError(f"code {value} does not fit {bits} bits")
+    lines = []
+    for bit in range(bits):
+        on = (value >> bit) & 1
+        lines.append(f"V{net}{bit} {net}{bit}_s 0 {'0' if on else vdd_param}")
+        lines.append(f"xi{net}{bit} 0 vdd {net}{bit}_s {net}{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def phase_path(duty_code=DUTY_CODE, shift_code=SHIFT_CODE, dac_net=None):
+    """The phase path's blocks past the buffer inputs as kniq_ana has them: on each bi node a
+    kniq_ddac and a kniq_sdac (gated by its own phase), their codes through kit INVx1s; on the
+    phases the four detector slices kniq_qdet_pp (slice k on PHk and PHk+1) at SEL = TRIM_REST_SEL,
+    SEL through kit INVx1s (the slices' comparators, on the slices' outputs only, are left out).
+    dac_net: a net for phase 0's two DACs in place of bi0 (the .noise decks' DAC port)."""
+    phases = ("0", "90", "180", "270")
+    lines = [f"* the trim DACs on each buffer input, duty code {duty_code}, shift code {shift_code}, "
+             "codes through kit inverters"]
+    for k, ph in enumerate(phases):
+        out = dac_net if (k == 0 and dac_net) else f"bi{ph}"
+        lines += _code_sources(f"cdu{k}_", duty_code, DUTY_BITS)
+        lines += _code_sources(f"csh{k}_", shift_code, SHIFT_BITS)
+        du = " ".join(f"cdu{k}_{i}" for i in range(DUTY_BITS))
+        sh = " ".join(f"csh{k}_{i}" for i in range(SHIFT_BITS))
+        lines.append(f"xddac{ph} {du} {out} vdd 0 kniq_ddac")
+        lines.append(f"xsdac{ph} {sh} {out} ph{ph} vdd 0 kniq_sdac")
+    lines.append(f"* the detector slices on the phases, SEL = {TRIM_REST_SEL} through kit inverters")
+    lines += _code_sources("csel", TRIM_REST_SEL, 2)
+    for k, ph in enumerate(phases):
+        nxt = phases[(k + 1) % 4]
+        lines.append(f"xdet{ph} ph{ph} ph{nxt} csel0 csel1 detp{k} detn{k} vbncp vdd 0 kniq_qdet_pp")
+        lines.append(f"Cw_detp{k} detp{k} 0 {{c_wire*wire_k}}")
+        lines.append(f"Cw_detn{k} detn{k} 0 {{c_wire*wire_k}}")
+    return lines
+
+
+def circuit(netlist_text, line_text, duty_code=DUTY_CODE, shift_code=SHIFT_CODE, dac_net=None):
+    """The line (flattened: its receiver, its tap stages and their dummy buffers too), its bias,
+    the phase path as kniq_ana has it (phase_path) and the loads, as top-level lines; and the nets
+    that the .noise runs hold (every signal net of the line and the buffers; the DACs and slices
+    stay subcircuits, whose inner nets are not held, so that their gate networks' noise reaches
+    the held nodes)."""
     library = _subckts(netlist_text)
     library.update(_subckts(line_text))
     top = ["xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
@@ -586,7 +746,7 @@ def circuit(netlist_text, line_text):
     for phase, bi in (("0", "bi0"), ("90", "bi90"), ("180", "bi180"), ("270", "bi270")):
         top.append(f"xbuf{phase} {bi} ph{phase} vdd 0 kniq_buf")
     # flatten every instance of these, outermost first, until none is left
-    inline = ("kniq_line", "kniq_tap", "kniq_buf")
+    inline = ("kniq_line", "kniq_rx", "kniq_tap", "kniq_buf")
     done = False
     while not done:
         done = True
@@ -602,9 +762,10 @@ def circuit(netlist_text, line_text):
     top = [" ".join([ln.split()[0]] + [_short_name(t) if "=" not in t and not t.startswith("{") else t
                                         for t in ln.split()[1:]]) for ln in top]
     lines = ["* EN high through a kit inverter", "Ven enb 0 0", "xien 0 vdd enb en INVx1_ASAP7_75t_R",
-             "* DUT: kniq_line with its tap stages flattened (so that their nodes can be kicked and held),",
-             "* biased by kniq_bias from the held VCTRL"]
+             "* DUT: kniq_line with its receiver and tap stages flattened (so that their nodes can be",
+             "* kicked and held), biased by kniq_bias from the held VCTRL"]
     lines += top
+    lines += phase_path(duty_code, shift_code, dac_net)
     lines.append("* loads: each phase 8 fF; each PFD input a kit INVx1 (the PFD's and divider's stand-in)")
     for phase in ("0", "90", "180", "270"):
         lines.append(f"Cl{phase} ph{phase} 0 {{c_load}}")
@@ -629,8 +790,11 @@ def circuit(netlist_text, line_text):
         else:
             continue
         nets.update(n for n in nodes if "=" not in n)
-    held = sorted(n for n in nets if n not in NOT_HELD)
-    for node in set(NOISE_PORTS) | set(EDGE_NODES) | set(g for _, grp in KICK_GROUPS for g in grp):
+    held = sorted(n for n in nets if n not in NOT_HELD and not NOT_HELD_NET.fullmatch(n))
+    needed = set(NOISE_PORTS) | set(EDGE_NODES) | set(g for _, grp in KICK_GROUPS for g in grp)
+    if not dac_net:
+        needed.discard(DAC_PORT)
+    for node in needed:
         if node not in nets:
             raise NoiseError(f"the circuit has no node {node}: the line's structure changed")
     return lines, held
@@ -699,10 +863,12 @@ def plan(period_s, t_lead_s=20e-12, n_line=None, n_bias=None):
     return Plan(period_s, t_lead_s, t0, refs, kicks, windows, credit, t_step, t_stop)
 
 
-def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat"):
+def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges.dat",
+              codes=(DUTY_CODE, SHIFT_CODE)):
     """The charge-kick transient, as text (sections: title, includes, parameters, sources, DUT,
     loads, kicks (bench stimuli), measures, control). The held nets' values at the N_BIAS bias
-    points of the first clean cycle are measured (bias point p, net n: h{p}_{n})."""
+    points of the first clean cycle are measured (bias point p, net n: h{p}_{n}). codes: the
+    trim DACs' (duty, shift) codes, every phase alike."""
     period = 1.0 / f_in_hz
     lines = [f"* KNIQ noise: charge-kick transient of the line at {f_in_hz / 1e9:g} GHz, band {band} "
              f"(written by model/kniq/noise.py)",
@@ -717,7 +883,7 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
              "* held VCTRL, stepped by dv_step at t_step (the correction's share)",
              "Vctrl vctrl 0 pwl(0 {vctrl_0} {t_step} {vctrl_0} {t_step+10p} {vctrl_0+dv_step})"]
     lines += _band_sources(band)
-    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text(), *codes)
     lines += body
     lines.append(f"* charge kicks (bench stimuli): {Q_KICK_C:.3g} C triangles, one source a node")
     for node, times in pl.kicks.items():
@@ -737,10 +903,11 @@ def kick_deck(header, netlist, band, vctrl_v, f_in_hz, pl, data_file="kick_edges
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, band, vctrl_v, points, files, only=None):
+def noise_deck(header, netlist, band, vctrl_v, points, files, only=None, codes=(DUTY_CODE, SHIFT_CODE)):
     """The .noise runs: points is a list of {net: voltage} (the held nets and ckp, ckn); for each
-    point and each NOISE_PORTS port one .noise of the Norton current into that held node. only:
-    the indices of the points this deck runs (default all: one deck for the whole cycle)."""
+    point and each NOISE_PORTS port one .noise of the Norton current into that held node (phase
+    0's trim DACs on DAC_PORT, held at bi0's value: HELD_LIKE). only: the indices of the points
+    this deck runs (default all: one deck for the whole cycle); codes as kick_deck's."""
     lines = ["* KNIQ noise: .noise at the cycle's bias points (written by model/kniq/noise.py)",
              f".include {header}", f".include {netlist}",
              "* every node is held: the operating point needs no gmin stepping (which took 4/5 of the time)",
@@ -752,7 +919,7 @@ def noise_deck(header, netlist, band, vctrl_v, points, files, only=None):
              f"Rsrcp srcp ckp {R_SRC_OHM} noisy=0", f"Rsrcn srcn ckn {R_SRC_OHM} noisy=0",
              "Vctrl vctrl 0 {vctrl_0}"]
     lines += _band_sources(band)
-    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text())
+    body, held = circuit(pathlib.Path(netlist).read_text(), LINE.read_text(), *codes, dac_net=DAC_PORT)
     lines += body
     lines.append("* every signal net held at its transient value; H senses the noise current into a port (1 V/A)")
     for node in held:
@@ -764,7 +931,8 @@ def noise_deck(header, netlist, band, vctrl_v, points, files, only=None):
     if not chosen or any(not 0 <= p < len(points) for p in chosen):
         raise NoiseError(f"bias points {list(chosen)} are not among the {len(points)} points")
     for p in chosen:
-        values = points[p]
+        values = dict(points[p])
+        values.update({n: values[like] for n, like in HELD_LIKE.items() if like in values})
         missing = [n for n in held + ["ckp", "ckn"] if n not in values]
         if missing:
             raise NoiseError(f"bias point {p} has no value for {', '.join(missing[:5])}")
@@ -776,7 +944,8 @@ def noise_deck(header, netlist, band, vctrl_v, points, files, only=None):
         for port in NOISE_PORTS:
             if (p, port) not in files:
                 continue
-            sweep = NOISE_FREQS_STATIONARY if port in STATIONARY_PORTS else NOISE_FREQS
+            sweep = (NOISE_FREQS_STATIONARY if port in STATIONARY_PORTS else
+                     NOISE_FREQS_MEASURED if port in MEASURED_PORTS else NOISE_FREQS)
             lines.append(f"noise v(s_{port}) vsrcp {sweep}")
             lines.append(f"wrdata {files[(p, port)]} noise1.onoise_spectrum")
             lines.append("destroy all")
@@ -948,6 +1117,27 @@ def correction_share(t, waves, vdd, pl, refs):
 # The estimate
 # ---------------------------------------------------------------------------------------------
 
+def dac_responses(resps):
+    """The trim DACs as sources: on each buffer input (DAC_NODES) a Response like the node's own
+    (the same ISF, read at the same phases) whose noise is DAC_PORT's."""
+    out = {}
+    for node in DAC_NODES:
+        if node not in resps:
+            raise NoiseError(f"no kicks on {node}: no ISF for its trim DACs")
+        out[f"{node}:dacs"] = dataclasses.replace(resps[node], node=f"{node}:dacs", port=DAC_PORT)
+    return out
+
+
+def slow_sensitivity(resp, tap, period_s):
+    """The edge's shift per ampere of a slow (DC) current into the Response's node (s/A): its ISF
+    summed over the cycle's phases and the lags, sum h dphi (a source into the node, positive,
+    makes a rising edge earlier: a negative figure)."""
+    h = resp.taps.get(tap)
+    if h is None:
+        raise NoiseError(f"kicks on {resp.node} do not reach {tap}")
+    return float(np.sum(h) * period_s / resp.phase_s.size)
+
+
 def combine(resps, noise, share, f_hz, period_s, a):
     """Closed-loop time-error PSDs (s^2/Hz): phase -> source -> array, summed over the nodes of
     each source (independent sources add in power)."""
@@ -962,18 +1152,20 @@ def combine(resps, noise, share, f_hz, period_s, a):
     return out
 
 
-def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_hz, vdd_v, pool=None):
+def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_hz, vdd_v, pool=None,
+                codes=(DUTY_CODE, SHIFT_CODE)):
     """Estimate of the random jitter that the line and buffers add, at one corner.
 
     header, netlist: $SIGNOFF_HEADER and $SIGNOFF_NETLIST (paths); folder: the run folder (made
     if missing); band: the band code that locks f_in_hz; vctrl_lock_v: its VCTRL of lock (V);
     loop_gain_a: the model's loop gain a per input cycle; f_in_hz: the input frequency (Hz);
-    vdd_v: the supply (V). Runs the kick transient and the .noise decks (rj_runs), then
+    vdd_v: the supply (V); codes: the trim DACs' (duty, shift) codes, every phase alike. Runs
+    the kick transient and the .noise decks (rj_runs), then
     `analyse`. Returns analyse's dict; rj_rms_ps is the worst phase's rms (ps), an estimate,
     not a simulated jitter.
     """
     loop_transfer(0.0, 1.0, loop_gain_a)      # checks a (the period does not enter the check)
-    cpu = rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool)
+    cpu = rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool, codes=codes)
     result = analyse(folder, f_in_hz, vdd_v, loop_gain_a)
     result["cpu_s"] = cpu
     return result
@@ -986,10 +1178,11 @@ def rj_estimate(header, netlist, folder, band, vctrl_lock_v, loop_gain_a, f_in_h
 NOISE_DECK_POINTS = ((0, 1, 2, 3), (4, 5, 6), (7, 8, 9))
 
 
-def rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool=None, priority=0):
+def rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool=None, priority=0,
+            codes=(DUTY_CODE, SHIFT_CODE)):
     """The estimate's ngspice runs into folder: the kick transient, then the .noise decks at its
     bias points (NOISE_DECK_POINTS; side by side in the pool where one is given, else one after
-    the other). Returns the CPU seconds of the runs."""
+    the other), the trim DACs at codes (duty, shift). Returns the CPU seconds of the runs."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for p in (header, netlist):
@@ -1001,10 +1194,12 @@ def rj_runs(header, netlist, folder, band, vctrl_lock_v, f_in_hz, vdd_v, pool=No
         raise NoiseError(f"NOISE_DECK_POINTS {NOISE_DECK_POINTS} do not hold each of the {N_BIAS} points once")
     period = 1.0 / f_in_hz
     pl = plan(period)
-    cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl), folder, "kick", pool, priority)
+    cpu = run_ngspice(kick_deck(header, netlist, band, vctrl_lock_v, f_in_hz, pl, codes=codes), folder,
+                      "kick", pool, priority)
     points = bias_points(folder, pl)
     files = noise_files()
-    decks = [(f"noise_{k}", noise_deck(header, netlist, band, vctrl_lock_v, points, files, only=group))
+    decks = [(f"noise_{k}", noise_deck(header, netlist, band, vctrl_lock_v, points, files, only=group,
+                                       codes=codes))
              for k, group in enumerate(NOISE_DECK_POINTS)]
     if pool is None:
         return cpu + sum(run_ngspice(text, folder, name) for name, text in decks)
@@ -1063,6 +1258,7 @@ def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
     events = kick_events(t, waves, vdd_v, pl, refs)
     events = derived_events(events, ref_phase, period)
     resps = responses(events, ref_phase, pl.t0_s, period)
+    resps.update(dac_responses(resps))
     share, kdl = correction_share(t, waves, vdd_v, pl, refs)
     bias_phase = np.arange(N_BIAS) * period / N_BIAS
     files = noise_files()
@@ -1071,6 +1267,13 @@ def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
     for port in NOISE_PORTS:
         w, fl, spec = [], [], []
         points = port_points(port)
+        if port in MEASURED_PORTS:
+            read = [read_spectrum(folder / files[(p, port)]) for p in points]
+            fm = read[0][0]
+            if any(fr.shape != fm.shape or np.any(fr != fm) for fr, _ in read):
+                raise NoiseError(f"{port}: the bias points' spectra are on different frequencies")
+            noise[port] = Measured(bias_phase[list(points)], fm, np.array([d ** 2 for _, d in read]))
+            continue
         for p in points:
             fr, dens = read_spectrum(folder / files[(p, port)])
             if port in STATIONARY_PORTS:
@@ -1103,6 +1306,8 @@ def analyse(folder, f_in_hz, vdd_v, loop_gain_a):
         "share": share,
         "kdl_ps_per_v": kdl * 1e12,
         "isf_floor_ps": floor * 1e12,
+        "slow_sensitivity_ps_per_ua": {ph: slow_sensitivity(resps[bi], PHASES[ph], period) * 1e6
+                                       for ph, bi in zip(PHASES, DAC_NODES)},
         "reference_drift_ps": drift * 1e12,
         "isf_peak_s_per_c": max(float(np.max(np.abs(h))) for r in resps.values() for h in r.taps.values()),
         "responses": resps,
