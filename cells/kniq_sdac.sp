@@ -12,12 +12,12 @@
 * carries the same load; three of them suffice to trim the spacings (a phase's own can be held).
 *
 * Topology (36 transistors):
-*   code drivers: two inverters a bit (slvt, 1 fin each): dKb = not DK, dKd = DK.
+*   code drivers: two inverters a bit (slvt, 16 fins each): dKb = not DK, dKd = DK.
 *   two R-2R ladders (ideal resistors, as kniq_ddac's): ladder A from dKd, va = VDD * code / 128;
 *     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output.
 *   on each ladder output two gate dividers of three resistors each (from the ladder, to VSS, to
 *     VDD): each bus device's gate an affine function of the code, its own span and offset.
-*   gb = not G (a slvt inverter, 1 fin each).
+*   gb = not G (a slvt inverter, 4 fins each).
 *   bus_hi, joined to OUT by a pmos_slvt switch with gate gb (on while G is high): an nmos_sram sink
 *     and a pmos_sram source (l=40n, undegenerated) on ladder A's dividers: its net sink rises with
 *     the code.
@@ -54,27 +54,43 @@
 *   - The switches are gated by gb, each of the type that passes its bus's "later" current at every
 *     level of OUT (design note "Shift DAC: switches gated by G passed the later currents only over
 *     part of the swing").
+*   - Noise (the random-jitter row), as kniq_ddac's: the buses' currents into OUT move the edges,
+*     and nothing takes their noise out once the codes are frozen. With the first cut's ladders and
+*     dividers (0.15 to 0.7 Meg on each gate, 1 fF) the gate networks' thermal noise put 0.18 to
+*     0.21 uA rms into the buffer input from 1 MHz to 2 GHz at ss with G low (`.noise`, OUT held,
+*     code 64), the buses' devices their own 0.06 uA: the ladders and dividers are now a twentieth
+*     of those values with 40 fF on each gate (the gates' kT/C some 0.36 mV rms at 100 C, an
+*     estimate, against some 1.9 mV), and every bus device, switch and the gb inverter four times
+*     the first cut's, with all else on the buffer input (kniq_tap's header), so that the devices'
+*     white noise moves the edge half as far for the same waveform (design note "Random jitter:
+*     the trim DACs and the phase path's loads").
 *
 * Devices and values:
-*   drivers: slvt, 1 fin each; ladders as kniq_ddac's (legs 500k, series 253.75k, termination
-*     507.5k, r_scale), 2 fF (c_scale) on each output; 1 fF on each gate.
-*   gate dividers (from the ladder 1.5 Meg each; values solved with the ladder's 254 kohm output
-*     and both dividers' loading, and checked by an operating point at tt: within 0.002 VDD):
-*     bus_lo on vc: pmos gate 0.55 VDD at code 0 to 0.175 VDD at 127 (1.7 Meg to VSS, 6.0 Meg to
-*     VDD), nmos gate 0.875 to 0.80 VDD (1.2 Meg to VSS, 180k to VDD); bus_hi on va: nmos gate
-*     0.525 to 0.825 VDD (4.0 Meg to VSS, 1.1 Meg to VDD), pmos gate 0.05 to 0.375 VDD (1.02 Meg
-*     to VSS, 28 Meg to VDD). Each gate node sees 0.15 to 0.7 Meg: with 1 fF, 0.7 ns or less (x1.44
-*     at ss's r_scale and c_scale), so that a code settles within the hold of bench act.
+*   drivers: slvt, 16 fins each; ladders as kniq_ddac's (legs 25k, series 12.7344k, termination
+*     25.4688k, r_scale), 5 fF (c_scale) on each output; 40 fF on each gate.
+*   gate dividers (from the ladder 75k each; the first cut's values, solved with the ladder's
+*     output and both dividers' loading and checked by an operating point at tt within 0.002 VDD,
+*     all divided by 20 with the ladders, so every ratio stands): bus_lo on vc: pmos gate 0.55 VDD
+*     at code 0 to 0.175 VDD at 127 (85k to VSS, 300k to VDD), nmos gate 0.875 to 0.80 VDD (60k
+*     to VSS, 9k to VDD); bus_hi on va: nmos gate 0.525 to 0.825 VDD (200k to VSS, 55k to VDD),
+*     pmos gate 0.05 to 0.375 VDD (51k to VSS, 1.4 Meg to VDD). Each gate node sees 7.5 to 35 kohm:
+*     with 40 fF a code step (63 to 64, 31 to 32, 0 to 32) is within 0.2 to 0.6 % of itself
+*     after 8 ns (the trim's wait) at tt and 1.4 to 2.6 % at ss, against 0.0 to 0.1 % and 0.1 to
+*     0.9 % with the first cut's values (a scratch run, codes through kit inverters, OUT held at
+*     0.35 V).
 *   bus devices: sram, l=40n, undegenerated (about 3 times more current from ss to ff at a fixed
 *     fraction of VDD, which the tap stage's sensitivity asks for: design note "Trim DACs: a bias
-*     that tracks the tap stage"); bus_lo: pmos 4 fins, nmos 2 fins; bus_hi: nmos 5 fins (the
-*     falling edge moves less a microampere than the rising edge: about 0.8 times about the middle
-*     code in the first cut), pmos 2 fins.
-*   switches: slvt, l=20n, 2 fins each; the gb inverter (2 fins) is the only load on G.
+*     that tracks the tap stage"); four times the first cut's fins: bus_lo: pmos 16 fins, nmos 8;
+*     bus_hi: nmos 20 fins (the falling edge moves less a microampere than the rising edge: about
+*     0.8 times about the middle code in the first cut), pmos 8.
+*   switches: slvt, l=20n, 8 fins each; the gb inverter (4 fins each) is the only load on G.
+*   Supply current at code 64 (tt, OUT at 0.35 V): 153 uA with G low, 158 uA with G high, of
+*     which the buses' standing currents four times the first cut's (25.5 / 26.7 uA in all then).
 *   wire load {c_wire*wire_k} on every local net and on OUT.
-*   kniq_ddac's Cbi (1.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
+*   kniq_ddac's Cbi (7.8 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
-* Figures (bench act, transistors, this cell at commit ebbb4e3, `--part nominal --dacs shift`: 22
+* Figures of the first cut (a quarter of the devices on a 1-fin tap stage, the ladders and dividers
+*   twenty times these: bench act, transistors, the cell at commit ebbb4e3, `--part nominal --dacs shift`: 22
 *   sampled codes, 20 periods a code; the datasheet, section "Trim actuators (not yet in the IP)"):
 *   shift at code 127 / 0 +22.53 / -27.40 ps (tt), +28.32 / -22.59 ps (ss), +16.40 / -26.95 ps
 *   (ff); LSB 0.393 / 0.401 / 0.341 ps; one-code steps 0.251 to 0.607 ps (tt, ratio 2.42),
@@ -89,97 +105,97 @@
 *
 .subckt kniq_sdac D0 D1 D2 D3 D4 D5 D6 OUT G VDD VSS
 * code drivers: two inverters a bit, dKb = not DK (ladder C) and dKd = DK (ladder A)
-Ninv0n d0b D0 VSS VSS nmos_slvt l=20n nfin=1
-Ninv0p d0b D0 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf0n d0d d0b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf0p d0d d0b VDD VDD pmos_slvt l=20n nfin=1
-Ninv1n d1b D1 VSS VSS nmos_slvt l=20n nfin=1
-Ninv1p d1b D1 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf1n d1d d1b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf1p d1d d1b VDD VDD pmos_slvt l=20n nfin=1
-Ninv2n d2b D2 VSS VSS nmos_slvt l=20n nfin=1
-Ninv2p d2b D2 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf2n d2d d2b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf2p d2d d2b VDD VDD pmos_slvt l=20n nfin=1
-Ninv3n d3b D3 VSS VSS nmos_slvt l=20n nfin=1
-Ninv3p d3b D3 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf3n d3d d3b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf3p d3d d3b VDD VDD pmos_slvt l=20n nfin=1
-Ninv4n d4b D4 VSS VSS nmos_slvt l=20n nfin=1
-Ninv4p d4b D4 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf4n d4d d4b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf4p d4d d4b VDD VDD pmos_slvt l=20n nfin=1
-Ninv5n d5b D5 VSS VSS nmos_slvt l=20n nfin=1
-Ninv5p d5b D5 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf5n d5d d5b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf5p d5d d5b VDD VDD pmos_slvt l=20n nfin=1
-Ninv6n d6b D6 VSS VSS nmos_slvt l=20n nfin=1
-Ninv6p d6b D6 VDD VDD pmos_slvt l=20n nfin=1
-Nbuf6n d6d d6b VSS VSS nmos_slvt l=20n nfin=1
-Nbuf6p d6d d6b VDD VDD pmos_slvt l=20n nfin=1
+Ninv0n d0b D0 VSS VSS nmos_slvt l=20n nfin=16
+Ninv0p d0b D0 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf0n d0d d0b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf0p d0d d0b VDD VDD pmos_slvt l=20n nfin=16
+Ninv1n d1b D1 VSS VSS nmos_slvt l=20n nfin=16
+Ninv1p d1b D1 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf1n d1d d1b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf1p d1d d1b VDD VDD pmos_slvt l=20n nfin=16
+Ninv2n d2b D2 VSS VSS nmos_slvt l=20n nfin=16
+Ninv2p d2b D2 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf2n d2d d2b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf2p d2d d2b VDD VDD pmos_slvt l=20n nfin=16
+Ninv3n d3b D3 VSS VSS nmos_slvt l=20n nfin=16
+Ninv3p d3b D3 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf3n d3d d3b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf3p d3d d3b VDD VDD pmos_slvt l=20n nfin=16
+Ninv4n d4b D4 VSS VSS nmos_slvt l=20n nfin=16
+Ninv4p d4b D4 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf4n d4d d4b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf4p d4d d4b VDD VDD pmos_slvt l=20n nfin=16
+Ninv5n d5b D5 VSS VSS nmos_slvt l=20n nfin=16
+Ninv5p d5b D5 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf5n d5d d5b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf5p d5d d5b VDD VDD pmos_slvt l=20n nfin=16
+Ninv6n d6b D6 VSS VSS nmos_slvt l=20n nfin=16
+Ninv6p d6b D6 VDD VDD pmos_slvt l=20n nfin=16
+Nbuf6n d6d d6b VSS VSS nmos_slvt l=20n nfin=16
+Nbuf6p d6d d6b VDD VDD pmos_slvt l=20n nfin=16
 * R-2R ladder A (va = VDD * code / 128): legs 500k, series 253.75k, termination 507.5k
-Rterma a0 VSS {507.5k*r_scale}
-Rlega0 d0d a0 {500k*r_scale}
-Rsera0 a0 a1 {253.75k*r_scale}
-Rlega1 d1d a1 {500k*r_scale}
-Rsera1 a1 a2 {253.75k*r_scale}
-Rlega2 d2d a2 {500k*r_scale}
-Rsera2 a2 a3 {253.75k*r_scale}
-Rlega3 d3d a3 {500k*r_scale}
-Rsera3 a3 a4 {253.75k*r_scale}
-Rlega4 d4d a4 {500k*r_scale}
-Rsera4 a4 a5 {253.75k*r_scale}
-Rlega5 d5d a5 {500k*r_scale}
-Rsera5 a5 va {253.75k*r_scale}
-Rlega6 d6d va {500k*r_scale}
-Cva va VSS {2f*c_scale}
+Rterma a0 VSS {25.4688k*r_scale}
+Rlega0 d0d a0 {25k*r_scale}
+Rsera0 a0 a1 {12.7344k*r_scale}
+Rlega1 d1d a1 {25k*r_scale}
+Rsera1 a1 a2 {12.7344k*r_scale}
+Rlega2 d2d a2 {25k*r_scale}
+Rsera2 a2 a3 {12.7344k*r_scale}
+Rlega3 d3d a3 {25k*r_scale}
+Rsera3 a3 a4 {12.7344k*r_scale}
+Rlega4 d4d a4 {25k*r_scale}
+Rsera4 a4 a5 {12.7344k*r_scale}
+Rlega5 d5d a5 {25k*r_scale}
+Rsera5 a5 va {12.7344k*r_scale}
+Rlega6 d6d va {25k*r_scale}
+Cva va VSS {5f*c_scale}
 * R-2R ladder C (vc = VDD * (127 - code) / 128): legs 500k, series 253.75k, termination 507.5k
-Rtermc c0 VSS {507.5k*r_scale}
-Rlegc0 d0b c0 {500k*r_scale}
-Rserc0 c0 c1 {253.75k*r_scale}
-Rlegc1 d1b c1 {500k*r_scale}
-Rserc1 c1 c2 {253.75k*r_scale}
-Rlegc2 d2b c2 {500k*r_scale}
-Rserc2 c2 c3 {253.75k*r_scale}
-Rlegc3 d3b c3 {500k*r_scale}
-Rserc3 c3 c4 {253.75k*r_scale}
-Rlegc4 d4b c4 {500k*r_scale}
-Rserc4 c4 c5 {253.75k*r_scale}
-Rlegc5 d5b c5 {500k*r_scale}
-Rserc5 c5 vc {253.75k*r_scale}
-Rlegc6 d6b vc {500k*r_scale}
-Cvc vc VSS {2f*c_scale}
+Rtermc c0 VSS {25.4688k*r_scale}
+Rlegc0 d0b c0 {25k*r_scale}
+Rserc0 c0 c1 {12.7344k*r_scale}
+Rlegc1 d1b c1 {25k*r_scale}
+Rserc1 c1 c2 {12.7344k*r_scale}
+Rlegc2 d2b c2 {25k*r_scale}
+Rserc2 c2 c3 {12.7344k*r_scale}
+Rlegc3 d3b c3 {25k*r_scale}
+Rserc3 c3 c4 {12.7344k*r_scale}
+Rlegc4 d4b c4 {25k*r_scale}
+Rserc4 c4 c5 {12.7344k*r_scale}
+Rlegc5 d5b c5 {25k*r_scale}
+Rserc5 c5 vc {12.7344k*r_scale}
+Rlegc6 d6b vc {25k*r_scale}
+Cvc vc VSS {5f*c_scale}
 * gate complement: gb = not G (slvt, 1 fin each)
-Nig_n gb G VSS VSS nmos_slvt l=20n nfin=1
-Nig_p gb G VDD VDD pmos_slvt l=20n nfin=1
+Nig_n gb G VSS VSS nmos_slvt l=20n nfin=4
+Nig_p gb G VDD VDD pmos_slvt l=20n nfin=4
 * bus_hi, on OUT while G is high (the falling edge): net sink rises with the code. Gate dividers
 * of three resistors on ladder A: nmos gate 0.525 VDD at code 0 to 0.825 VDD at 127, pmos gate
 * 0.05 VDD to 0.375 VDD (its |vgs| 0.95 VDD to 0.625 VDD), with the ladder's loading
-Rgnh1 va gnh {1.5Meg*r_scale}
-Rgnh2 gnh VSS {4.0Meg*r_scale}
-Rgnh3 gnh VDD {1.1Meg*r_scale}
-Rgph1 va gph {1.5Meg*r_scale}
-Rgph2 gph VSS {1.02Meg*r_scale}
-Rgph3 gph VDD {28Meg*r_scale}
-Cgnh gnh VSS {1f*c_scale}
-Cgph gph VDD {1f*c_scale}
-Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=5
-Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=2
-Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=2
+Rgnh1 va gnh {75k*r_scale}
+Rgnh2 gnh VSS {200k*r_scale}
+Rgnh3 gnh VDD {55k*r_scale}
+Rgph1 va gph {75k*r_scale}
+Rgph2 gph VSS {51k*r_scale}
+Rgph3 gph VDD {1.4Meg*r_scale}
+Cgnh gnh VSS {40f*c_scale}
+Cgph gph VDD {40f*c_scale}
+Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=20
+Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=8
+Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=8
 * bus_lo, on OUT while G is low (the rising edge): net source rises with the code (ladder C falls
 * with it). pmos gate 0.55 VDD at code 0 to 0.175 VDD at 127 (|vgs| 0.45 VDD to 0.825 VDD), nmos
 * gate 0.875 VDD to 0.80 VDD
-Rgpl1 vc gpl {1.5Meg*r_scale}
-Rgpl2 gpl VSS {1.7Meg*r_scale}
-Rgpl3 gpl VDD {6.0Meg*r_scale}
-Rgnl1 vc gnl {1.5Meg*r_scale}
-Rgnl2 gnl VSS {1.2Meg*r_scale}
-Rgnl3 gnl VDD {180k*r_scale}
-Cgnl gnl VSS {1f*c_scale}
-Cgpl gpl VDD {1f*c_scale}
-Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=4
-Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=2
-Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=2
+Rgpl1 vc gpl {75k*r_scale}
+Rgpl2 gpl VSS {85k*r_scale}
+Rgpl3 gpl VDD {300k*r_scale}
+Rgnl1 vc gnl {75k*r_scale}
+Rgnl2 gnl VSS {60k*r_scale}
+Rgnl3 gnl VDD {9k*r_scale}
+Cgnl gnl VSS {40f*c_scale}
+Cgpl gpl VDD {40f*c_scale}
+Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=16
+Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=8
+Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=8
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
 Cw_d1b d1b VSS {c_wire*wire_k}

@@ -15,24 +15,30 @@
 * cell output held by the cell's own drive.
 *
 * Devices (all l=20n):
-*   NL1/PL1, NB1/PB1: slvt nfin=1 each, so the cell sees 2 + 2 slvt fins, the same load as the
-*     phase buffer's input that the taps T0, T2 and T4 used to drive (0.25 fF at tt, benches/buf.sp).
+*   NL1/PL1: slvt nfin=1 each (the loop side needs no more: NL2/PL2 are its only load).
+*   NB1/PB1: slvt nfin=4 each, so that midb drives NB2/PB2 (four times the fins they had) with
+*     the edge that 1 fin gave the 1-fin NB2/PB2. The cell sees 2 + 8 slvt fins. With 1 fin here
+*     and NB2/PB2 at 4 the random-jitter estimate at ss was 0.48 against 0.465 ps (design note
+*     "Random jitter: the trim DACs and the phase path's loads").
 *   NL2/PL2: lvt nfin=3, so that OUTL's edges stay near 10 ps into a kit INVx1 (the PFD's input) and
 *     the divider's clock input (4 gates of 2 fins).
-*   NB2/PB2: lvt nfin=1, the weakest stage that keeps OUTB's edges like those of a delay cell's
-*     output (about 45 ps, 10 to 90 %, at tt into kniq_buf and the earlier pair-mode duty DAC, out
-*     of the tree since commit 0a14e7e): a trim DAC on OUTB moves an edge by a share of its own
-*     current against this stage's.
+*   NB2/PB2: lvt nfin=4, a weak stage whose edge a trim DAC on OUTB moves by a share of its own
+*     current against this stage's. Everything on OUTB is four times what a 1-fin stage had (this
+*     stage, kniq_buf's input stage, the DACs' output devices and kniq_ddac's Cbi, which keeps
+*     OUTB's fixed capacitance four times the earlier one), so OUTB's waveform, and the edge moves
+*     that a code gives, are the 1-fin design's, while the white noise of every device on OUTB
+*     moves the edge half as far (design note "Random jitter: the trim DACs and the phase path's
+*     loads").
 *   {c_wire*wire_k} on midl, midb, OUTL and OUTB.
 *
-* Figures (transistors, tt, 4 GHz, band 3, VCTRL 0.40 V, with the loads of benches/line.py's
-* --skew run of that time: PFDs, divider and dummy dividers on the loop side, the earlier duty DAC
-* at code 0 and kniq_buf
-* with 8 fF on the phase side; a scratch run of this block): OUTL edges 11.1 ps rising / 9.1 ps
-* falling, OUTB edges 46.4 / 43.4 ps (10 to 90 %); the cell outputs' own edges 48 to 51 ps. A
-* kniq_buf on every unused OUTB and a kit INVx1 on every unused OUTL moved the line's delay by
-* 0.007 ps of 186.6 ps (one pulse, band 9, VCTRL 0.40 V, 1 ps step). The spacings this gives at
-* the 4 GHz lock point: kniq_line.sp and the datasheet's Line section.
+* Figures of the 1-fin phase side (transistors, tt, 4 GHz, band 3, VCTRL 0.40 V, with the loads of
+* benches/line.py's --skew run of that time: PFDs, divider and dummy dividers on the loop side, the
+* earlier duty DAC at code 0 and kniq_buf with 8 fF on the phase side; a scratch run of this
+* block): OUTL edges 11.1 ps rising / 9.1 ps falling, OUTB edges 46.4 / 43.4 ps (10 to 90 %); the
+* cell outputs' own edges 48 to 51 ps. A kniq_buf on every unused OUTB and a kit INVx1 on every
+* unused OUTL moved the line's delay by 0.007 ps of 186.6 ps (one pulse, band 9, VCTRL 0.40 V, 1 ps
+* step). The spacings this gives at the 4 GHz lock point: kniq_line.sp and the datasheet's Line
+* section.
 *
 .subckt kniq_tap IN OUTL OUTB VDD VSS
 * loop side
@@ -41,10 +47,10 @@ NL1p midl IN VDD VDD pmos_slvt l=20n nfin=1
 NL2n OUTL midl VSS VSS nmos_lvt l=20n nfin=3
 NL2p OUTL midl VDD VDD pmos_lvt l=20n nfin=3
 * phase side
-NB1n midb IN VSS VSS nmos_slvt l=20n nfin=1
-NB1p midb IN VDD VDD pmos_slvt l=20n nfin=1
-NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=1
-NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=1
+NB1n midb IN VSS VSS nmos_slvt l=20n nfin=4
+NB1p midb IN VDD VDD pmos_slvt l=20n nfin=4
+NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=4
+NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=4
 * wire loads on every local net and on the outputs
 Cw_midl midl VSS {c_wire*wire_k}
 Cw_midb midb VSS {c_wire*wire_k}
