@@ -72,6 +72,9 @@ timing. Worst over 0 and 100 C where bench line runs both.
 | flow_setup_slow / hold_slow | >= 0 | 163.40 / 70.72 ps | | | STA | met |
 | flow_setup_fast / hold_fast | >= 0 | 829.80 / 30.15 ps | | | STA | met |
 
+The bandwidth rows are bench model's block-figure loop; not compared with the transistor loop
+(model_agreement is bench loop's step model).
+
 Every figure per corner and temperature, the reported figures and the blocks' own figures are in
 the datasheet.
 
