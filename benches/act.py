@@ -431,7 +431,11 @@ def dc_deck(s, seed, path, duty=True):
     lines += driver("s_g", f"pwl({step_pwl(glev, stimes)})", "g")
     t_stop = max(nd, 2 * ns) * DC_CODE_S
     wave = path.with_suffix(".txt").name
-    lines += [".option method=gear rshunt=1e10", f".tran 10p {t_stop:.6e} 0 50p", ".control", "run",
+    # largest step 2 ps: with the DACs' 16-fin code drivers and 25 kohm legs, 50 ps and 25 ps (and
+    # 10 or 5 ps, and trap at 25 ps) collapsed at a code step at the shift DAC's driver output
+    # (xsd.d0b, tt, seed 1); 2 ps ran, by Gear and by trap (design note "Random jitter: the trim
+    # DACs and the phase path's loads")
+    lines += [".option method=gear rshunt=1e10", f".tran 10p {t_stop:.6e} 0 2p", ".control", "run",
               f"wrdata {wave} i(vod) i(vos)", f"print @n.{DC_PROBE}[delvtrand]", ".endc", ".end", ""]
     path.write_text("\n".join(lines))
     return wave

@@ -252,19 +252,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 is an estimate, printed as one (model/kniq/noise.py, at bench model's 4 GHz lock point in the band
 its band search picks, with the model's own a):
 
-1. **Sensitivities** (T): one transient of kniq_line (receiver, shaping cell, cells with their band
-   loads, dummy cell, a tap stage on every output, buffers with 8 fF, a kit INVx1 on each PFD input,
-   kniq_bias from the held VCTRL) with 0.1 fC triangular kicks of 2 ps: 20 spread over the cycle on
-   each line node, 5 on each bias node (the figure definitions ask 20 to 50). Each kick's shift of
-   the following PFD-input and phase edges over 8 lags is the node's ISF; a 10 mV VCTRL step at the
-   end gives each phase's share of a correction. Symmetry supplies the N-side twins and the later
-   cells; the receiver is left out.
+1. **Sensitivities** (T): one transient of the line and the phase path as kniq_ana has them
+   (kniq_line: receiver, shaping cell, cells with their band loads, dummy cell, a tap stage on every
+   output; on each buffer input a kniq_ddac and a kniq_sdac at the middle codes 256 and 64, each
+   code bit through a kit INVx1; kniq_buf with 8 fF and the four detector slices at SEL 1 on the
+   phases; a kit INVx1 on each PFD input; kniq_bias from the held VCTRL) with 0.1 fC triangular
+   kicks of 2 ps: 20 spread over the cycle on each line node (the receiver's two stages too), 5 on
+   each bias node (the figure definitions ask 20 to 50). Each kick's shift of the following
+   PFD-input and phase edges over 8 lags is the node's ISF; a 10 mV VCTRL step at the end gives
+   each phase's share of a correction. Symmetry supplies the N-side twins and the later cells.
 2. **Device noise** (T): `.noise` at 10 bias points of a clean cycle, every signal net held; the
    Norton current into each held node, split into white and 1/f; VBN and VBP at two points, used
-   frequency by frequency.
+   frequency by frequency. Phase 0's two DACs sit on a net of their own, held at bi0's value, so
+   that their current is measured apart, 1 MHz to 100 GHz at every bias point; the DACs and slices
+   stay subcircuits, so their gate networks' noise reaches the buffer input.
 3. **Combination** (M): each source's time-error PSD through the loop, E = H_X - c_X L(z) H_D, L(z)
-   = a / (z - 1 + a), integrated from 1 MHz to 2 GHz; the worst phase. Not in it: the reference's
-   jitter, the pump's noise on VCTRL, the trim DACs.
+   = a / (z - 1 + a), integrated from 1 MHz to 2 GHz; the worst phase. The DACs' spectrum is used
+   as measured through every alias that 20 kicks a period resolve (model/kniq/noise.py,
+   alias_psd): for a white spectrum the white formula, for a slow one the edge's sensitivity to a
+   slow current times that current (bench model prints that sensitivity,
+   rj_slow_sensitivity_<phase>_ps_per_ua). Not in it: the reference's jitter, the pump's noise on
+   VCTRL, the slices' comparators (they load only the slices' outputs).
 
 A result not finite and positive fails the bench. A check of the method (benches/noise/check.py: a
 seeded white current into t1p, VCTRL held, 81 cycles, tt, the first tap structure) gave rms edge
