@@ -3,17 +3,19 @@
 * (PH0, PH90, PH180, PH270) into 8 fF.
 *
 * What it does: two CMOS inverters in series, so OUT follows IN (non-inverting). The first is
-* small against what else IN carries (the tap stage's 4-fin phase-side inverter drives IN, with the
+* small against what else IN carries (the tap stage's 6-fin phase-side inverter drives IN, with the
 * two trim DACs and their fixed capacitance on it); the second drives the phase load with edges
 * near 12 ps. The trim DACs at IN move IN's edges, and the buffer passes the move to OUT.
 *
 * Devices and why (all slvt l=20n: the most drive a fin at 0.7 V, so the fewest fins, the least
 * input load and power for the edge):
-*   Nn1/Np1 nfin=8/8: four times the smallest inverter (2/2, input capacitance 0.25 fF at tt), as
-*     everything on the buffer input is four times the 1-fin tap stage's (kniq_tap's header): its
-*     share of the input's capacitance stays, and it drives the second inverter's 22 fins with a
-*     fan-out of about 1.4, so that mid's edge is fast and the buffer's own noise moves the edge
-*     little (design note "Random jitter: the trim DACs and the phase path's loads").
+*   Nn1/Np1 nfin=24/24: twelve times the smallest inverter (2/2, input capacitance 0.25 fF at
+*     tt), where everything else on the buffer input is six times the 1-fin tap stage's (kniq_tap's
+*     header; kniq_ddac's Cbi is smaller by the difference): it drives the second inverter's 22
+*     fins with a fan-out under 1, so that mid's edge is fast and the buffer's own noise moves the
+*     edge little (at 8/8 fins, on a four-times design, the phase buffers' part of the
+*     random-jitter estimate at ss was 0.146 ps, at 16/16 0.097 ps: design note "Random jitter: the
+*     trim DACs and the phase path's loads").
 *   Nn2/Np2 nfin=10/12: set the output edges at 8 fF plus the detector's input (about 1 fF);
 *     the PMOS has two fins more than the NMOS, which makes rise and fall equal at tt.
 *   {c_wire*wire_k} on the inner net mid and on OUT.
@@ -29,8 +31,8 @@
 *   the duty correction trims it with the rest. Four buffers draw about 0.1 mW at 4 GHz (tt),
 *   against the IP's 4 mW; the load alone (9.15 fF at 0.7 V, 4 GHz) takes 18 uW of each 23.
 .subckt kniq_buf IN OUT VDD VSS
-Nn1 mid IN VSS VSS nmos_slvt l=20n nfin=8
-Np1 mid IN VDD VDD pmos_slvt l=20n nfin=8
+Nn1 mid IN VSS VSS nmos_slvt l=20n nfin=24
+Np1 mid IN VDD VDD pmos_slvt l=20n nfin=24
 Nn2 OUT mid VSS VSS nmos_slvt l=20n nfin=10
 Np2 OUT mid VDD VDD pmos_slvt l=20n nfin=12
 * wire loads on the inner net and the output

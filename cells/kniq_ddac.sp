@@ -14,7 +14,7 @@
 *   gate dividers (ideal resistors): gn = about 0.8 v (to VSS), gp = about VDD - 0.875 (VDD - v)
 *     (to VDD), each with a 40 fF filter capacitor.
 *   the pair: one pmos_sram (gate gp, source on VDD) and one nmos_sram (gate gn, source on VSS),
-*     l=40n, 12 fins each, no degeneration, drains on OUT: the pmos sources more and the nmos sinks
+*     l=40n, 18 fins each, no degeneration, drains on OUT: the pmos sources more and the nmos sinks
 *     less as v falls.
 *   Cbi: a fixed capacitor on OUT (below).
 *
@@ -63,12 +63,13 @@
 *     values with
 *     40 fF on each gate (0.36 mV rms, an estimate), which keeps the gates' settling at twenty
 *     times the ladder's current: a code step (255 to 256, 127 to 128, 0 to 128) is within 0.1 to
-*     0.3 % of itself after 8 ns, the trim's wait, at tt and 0.8 to 1.6 % at ss, against 0.3 to
+*     0.3 % of itself after 8 ns, the trim's wait, at tt and 0.8 to 1.7 % at ss, against 0.3 to
 *     0.4 % and 2.2 to 3.9 % with the first cut's values (a scratch run, codes through kit
 *     inverters, OUT held at 0.35 V); (2) the devices' own white noise, which acts over the width of
-*     the buffer input's edge: every device on the buffer input, these pair devices too, is four
-*     times the 1-fin tap stage's design (kniq_tap's header), which halves the edge's move for
-*     the same waveform (design note "Random jitter: the trim DACs and the phase path's loads").
+*     the buffer input's edge: every device on the buffer input, these pair devices too, is six
+*     times the 1-fin tap stage's design (kniq_tap's header), which cuts the edge's move by
+*     sqrt(6) for the same waveform (design note "Random jitter: the trim DACs and the phase path's
+*     loads").
 *
 * Devices and values:
 *   drivers: slvt, 16 fins: about 0.47 kohm on (tt), against legs of 25 kohm (the ratio of the
@@ -80,19 +81,20 @@
 *     pair's gate-drain coupling of OUT's swing.
 *   dividers: nmos 25 kohm and 100 kohm, pmos 15.625 kohm and 109.375 kohm (r_scale), 40 fF
 *     (c_scale) on each gate: gate nodes of 27 kohm and 40 fF.
-*   the pair: pmos_sram 12 fins, nmos_sram 12 fins, l=40n (four times the first cut's 3: the longer
+*   the pair: pmos_sram 18 fins, nmos_sram 18 fins, l=40n (six times the first cut's 3: the longer
 *     channel rose slightly more from ss to ff than l=20n; a 4-fin nmos on the 1-fin design gave
 *     -60.6 ps at code 0 at ff with a 1.7 ps step from code 0 to 1, bench act at commit 6ff76ca).
-*     Their DC current with OUT at 0.35 V (tt, scratch run, no mismatch): +86.2 uA at code 511,
-*     -52.6 uA at code 0, four times the 3-fin pair's +21.6 / -13.2 uA.
-*   Cbi: 7.8 fF (c_scale) on OUT: with the four wire loads on the buffer input (OUT's here, the
-*     shift DAC's, the tap stage's and kniq_ana's, 0.6 fF) four times the first cut's 1.5 fF and
-*     0.6 fF, so that the buffer input's waveform is the 1-fin design's.
-*   Supply current at the middle code (tt, OUT at 0.35 V): 36.6 uA, most of it the ladder and
+*     Their DC current with OUT at 0.35 V (tt, scratch run, no mismatch): +129.3 uA at code 511,
+*     -78.9 uA at code 0, six times the 3-fin pair's +21.6 / -13.2 uA.
+*   Cbi: 10.5 fF (c_scale) on OUT: with the four wire loads on the buffer input (OUT's here, the
+*     shift DAC's, the tap stage's and kniq_ana's, 0.6 fF), six times the first cut's 1.5 fF and
+*     0.6 fF, less the part that kniq_buf's input stage takes at twelve times its smallest size
+*     (some 1.5 fF), so that the buffer input's fixed capacitance is six times the 1-fin design's.
+*   Supply current at the middle code (tt, OUT at 0.35 V): 37.5 uA, most of it the ladder and
 *     dividers (2.2 uA with the first cut's values).
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
-* Figures of the first cut (a quarter of the devices on a 1-fin tap stage, the ladder and dividers
+* Figures of the first cut (a sixth of the devices on a 1-fin tap stage, the ladder and dividers
 * twenty times these; bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim
 *   actuators (not yet in the IP)"): high time at code 511 / 0 +53.9 / -35.5 ps (tt), +74.5 / -53.3
 *   ps (ss), +53.9 / -33.1 ps (ff); LSB 0.175 / 0.250 / 0.170 ps; one-code steps 0.020 to 0.904 ps
@@ -151,10 +153,10 @@ Rgp2 gp VDD {109.375k*r_scale}
 Cgn gn VSS {40f*c_scale}
 Cgp gp VDD {40f*c_scale}
 * the pair: an undegenerated pmos_sram source and nmos_sram sink (l=40n), drains on OUT
-Np OUT gp VDD VDD pmos_sram l=40n nfin=12
-Nn OUT gn VSS VSS nmos_sram l=40n nfin=12
+Np OUT gp VDD VDD pmos_sram l=40n nfin=18
+Nn OUT gn VSS VSS nmos_sram l=40n nfin=18
 * the buffer input's fixed load (sets its edges: see the header)
-Cbi OUT VSS {7.8f*c_scale}
+Cbi OUT VSS {10.5f*c_scale}
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
 Cw_d1b d1b VSS {c_wire*wire_k}

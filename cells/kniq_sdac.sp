@@ -17,7 +17,7 @@
 *     ladder C from dKb, vc = VDD * (127 - code) / 128; a filter capacitor on each output.
 *   on each ladder output two gate dividers of three resistors each (from the ladder, to VSS, to
 *     VDD): each bus device's gate an affine function of the code, its own span and offset.
-*   gb = not G (a slvt inverter, 4 fins each).
+*   gb = not G (a slvt inverter, 6 fins each).
 *   bus_hi, joined to OUT by a pmos_slvt switch with gate gb (on while G is high): an nmos_sram sink
 *     and a pmos_sram source (l=40n, undegenerated) on ladder A's dividers: its net sink rises with
 *     the code.
@@ -60,10 +60,10 @@
 *     0.21 uA rms into the buffer input from 1 MHz to 2 GHz at ss with G low (`.noise`, OUT held,
 *     code 64), the buses' devices their own 0.06 uA: the ladders and dividers are now a twentieth
 *     of those values with 40 fF on each gate (the gates' kT/C some 0.36 mV rms at 100 C, an
-*     estimate, against some 1.9 mV), and every bus device, switch and the gb inverter four times
+*     estimate, against some 1.9 mV), and every bus device, switch and the gb inverter six times
 *     the first cut's, with all else on the buffer input (kniq_tap's header), so that the devices'
-*     white noise moves the edge half as far for the same waveform (design note "Random jitter:
-*     the trim DACs and the phase path's loads").
+*     white noise moves the edge sqrt(6) times less for the same waveform (design note "Random
+*     jitter: the trim DACs and the phase path's loads").
 *
 * Devices and values:
 *   drivers: slvt, 16 fins each; ladders as kniq_ddac's (legs 25k, series 12.7344k, termination
@@ -80,16 +80,16 @@
 *     0.35 V).
 *   bus devices: sram, l=40n, undegenerated (about 3 times more current from ss to ff at a fixed
 *     fraction of VDD, which the tap stage's sensitivity asks for: design note "Trim DACs: a bias
-*     that tracks the tap stage"); four times the first cut's fins: bus_lo: pmos 16 fins, nmos 8;
-*     bus_hi: nmos 20 fins (the falling edge moves less a microampere than the rising edge: about
-*     0.8 times about the middle code in the first cut), pmos 8.
-*   switches: slvt, l=20n, 8 fins each; the gb inverter (4 fins each) is the only load on G.
-*   Supply current at code 64 (tt, OUT at 0.35 V): 153 uA with G low, 158 uA with G high, of
-*     which the buses' standing currents four times the first cut's (25.5 / 26.7 uA in all then).
+*     that tracks the tap stage"); six times the first cut's fins: bus_lo: pmos 24 fins, nmos 12;
+*     bus_hi: nmos 30 fins (the falling edge moves less a microampere than the rising edge: about
+*     0.8 times about the middle code in the first cut), pmos 12.
+*   switches: slvt, l=20n, 12 fins each; the gb inverter (6 fins each) is the only load on G.
+*   Supply current at code 64 (tt, OUT at 0.35 V): 198 uA with G low, 205 uA with G high, most
+*     of it the buses' standing currents at six times the first cut's (25.5 / 26.7 uA in all then).
 *   wire load {c_wire*wire_k} on every local net and on OUT.
-*   kniq_ddac's Cbi (7.8 fF) on the same buffer input sets its edges (kniq_ddac's header).
+*   kniq_ddac's Cbi (10.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
-* Figures of the first cut (a quarter of the devices on a 1-fin tap stage, the ladders and dividers
+* Figures of the first cut (a sixth of the devices on a 1-fin tap stage, the ladders and dividers
 *   twenty times these: bench act, transistors, the cell at commit ebbb4e3, `--part nominal --dacs shift`: 22
 *   sampled codes, 20 periods a code; the datasheet, section "Trim actuators (not yet in the IP)"):
 *   shift at code 127 / 0 +22.53 / -27.40 ps (tt), +28.32 / -22.59 ps (ss), +16.40 / -26.95 ps
@@ -166,8 +166,8 @@ Rserc5 c5 vc {12.7344k*r_scale}
 Rlegc6 d6b vc {25k*r_scale}
 Cvc vc VSS {5f*c_scale}
 * gate complement: gb = not G (slvt, 1 fin each)
-Nig_n gb G VSS VSS nmos_slvt l=20n nfin=4
-Nig_p gb G VDD VDD pmos_slvt l=20n nfin=4
+Nig_n gb G VSS VSS nmos_slvt l=20n nfin=6
+Nig_p gb G VDD VDD pmos_slvt l=20n nfin=6
 * bus_hi, on OUT while G is high (the falling edge): net sink rises with the code. Gate dividers
 * of three resistors on ladder A: nmos gate 0.525 VDD at code 0 to 0.825 VDD at 127, pmos gate
 * 0.05 VDD to 0.375 VDD (its |vgs| 0.95 VDD to 0.625 VDD), with the ladder's loading
@@ -179,9 +179,9 @@ Rgph2 gph VSS {51k*r_scale}
 Rgph3 gph VDD {1.4Meg*r_scale}
 Cgnh gnh VSS {40f*c_scale}
 Cgph gph VDD {40f*c_scale}
-Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=20
-Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=8
-Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=8
+Nn_hi bus_hi gnh VSS VSS nmos_sram l=40n nfin=30
+Np_hi bus_hi gph VDD VDD pmos_sram l=40n nfin=12
+Ng_hi OUT gb bus_hi VDD pmos_slvt l=20n nfin=12
 * bus_lo, on OUT while G is low (the rising edge): net source rises with the code (ladder C falls
 * with it). pmos gate 0.55 VDD at code 0 to 0.175 VDD at 127 (|vgs| 0.45 VDD to 0.825 VDD), nmos
 * gate 0.875 VDD to 0.80 VDD
@@ -193,9 +193,9 @@ Rgnl2 gnl VSS {60k*r_scale}
 Rgnl3 gnl VDD {9k*r_scale}
 Cgnl gnl VSS {40f*c_scale}
 Cgpl gpl VDD {40f*c_scale}
-Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=16
-Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=8
-Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=8
+Np_lo bus_lo gpl VDD VDD pmos_sram l=40n nfin=24
+Nn_lo bus_lo gnl VSS VSS nmos_sram l=40n nfin=12
+Ng_lo OUT gb bus_lo VSS nmos_slvt l=20n nfin=12
 * wire load on every local net and on the output
 Cw_d0b d0b VSS {c_wire*wire_k}
 Cw_d1b d1b VSS {c_wire*wire_k}

@@ -16,19 +16,20 @@
 *
 * Devices (all l=20n):
 *   NL1/PL1: slvt nfin=1 each (the loop side needs no more: NL2/PL2 are its only load).
-*   NB1/PB1: slvt nfin=4 each, so that midb drives NB2/PB2 (four times the fins they had) with
-*     the edge that 1 fin gave the 1-fin NB2/PB2. The cell sees 2 + 8 slvt fins. With 1 fin here
-*     and NB2/PB2 at 4 the random-jitter estimate at ss was 0.48 against 0.465 ps (design note
-*     "Random jitter: the trim DACs and the phase path's loads").
+*   NB1/PB1: slvt nfin=6 each, so that midb drives NB2/PB2 (six times the fins they had) with
+*     the edge that 1 fin gave the 1-fin NB2/PB2. The cell sees 2 + 12 slvt fins (kniq_bandcap's
+*     fixed capacitor is smaller by that load). With NB2/PB2 at 4 fins the random-jitter estimate
+*     at ss was 0.48 ps with 3 fins here against 0.465 ps with 4 (design note "Random jitter: the
+*     trim DACs and the phase path's loads").
 *   NL2/PL2: lvt nfin=3, so that OUTL's edges stay near 10 ps into a kit INVx1 (the PFD's input) and
 *     the divider's clock input (4 gates of 2 fins).
-*   NB2/PB2: lvt nfin=4, a weak stage whose edge a trim DAC on OUTB moves by a share of its own
-*     current against this stage's. Everything on OUTB is four times what a 1-fin stage had (this
-*     stage, kniq_buf's input stage, the DACs' output devices and kniq_ddac's Cbi, which keeps
-*     OUTB's fixed capacitance four times the earlier one), so OUTB's waveform, and the edge moves
-*     that a code gives, are the 1-fin design's, while the white noise of every device on OUTB
-*     moves the edge half as far (design note "Random jitter: the trim DACs and the phase path's
-*     loads").
+*   NB2/PB2: lvt nfin=6, a weak stage whose edge a trim DAC on OUTB moves by a share of its own
+*     current against this stage's. Everything on OUTB is six times what a 1-fin stage had (this
+*     stage, the DACs' output devices and kniq_ddac's Cbi, which keeps OUTB's fixed capacitance
+*     six times the earlier one; kniq_buf's input stage at twelve times its smallest), so that
+*     OUTB's waveform, and the edge moves that a code gives, stay near the 1-fin design's, while the
+*     white noise of every device on OUTB moves the edge sqrt(6) times less (design note "Random
+*     jitter: the trim DACs and the phase path's loads").
 *   {c_wire*wire_k} on midl, midb, OUTL and OUTB.
 *
 * Figures of the 1-fin phase side (transistors, tt, 4 GHz, band 3, VCTRL 0.40 V, with the loads of
@@ -47,10 +48,10 @@ NL1p midl IN VDD VDD pmos_slvt l=20n nfin=1
 NL2n OUTL midl VSS VSS nmos_lvt l=20n nfin=3
 NL2p OUTL midl VDD VDD pmos_lvt l=20n nfin=3
 * phase side
-NB1n midb IN VSS VSS nmos_slvt l=20n nfin=4
-NB1p midb IN VDD VDD pmos_slvt l=20n nfin=4
-NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=4
-NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=4
+NB1n midb IN VSS VSS nmos_slvt l=20n nfin=6
+NB1p midb IN VDD VDD pmos_slvt l=20n nfin=6
+NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=6
+NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=6
 * wire loads on every local net and on the outputs
 Cw_midl midl VSS {c_wire*wire_k}
 Cw_midb midb VSS {c_wire*wire_k}
