@@ -75,23 +75,25 @@ def test_a_missing_table_fails(capsys, tmp_path):
 
 
 # The trim on bench act's measured tables of kniq_sdac (22 codes each at 20 periods a code, the
-# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit ebbb4e3's cell),
+# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit 86a7754's cell),
 # the chop's offset of +-7.3 ps on every slice's XOR (bench det_pp's top-pair lag at tt), the duty
 # DAC linear at the corner's measured LSB, 200 fixed-seed plants: the counts recorded in the
 # datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
 # saturate are listed misses (design note "Per-phase trim: plants that do not settle on the measured
 # shift DAC": the table's bend, with its change of high time, couples the running sums' loops).
-# The counts moved with the fourth spacing loop and the rounded means (design note "Per-phase
-# trim: a fourth spacing loop and rounded means"): the same plants, other misses (tt 0 / 2 became
-# 2 / 6, ss 5 / 11 became 5 / 4, ff 8 / 4 became 8 / 5), none saturated before or after.
+# On the tables of commit ebbb4e3's cell the misses were tt 2 / 6, ss 5 / 4, ff 8 / 5, none
+# saturated; on commit 86a7754's (the DACs' gate networks and the phase path rebuilt for the
+# random-jitter row: design note "Random jitter: the trim DACs and the phase path's loads") tt
+# 1 / 2, ss 5 / 9, ff 7 / 10, and 7 plants at ff saturate in each chop, where the shift DAC's
+# earlier end is 13.9 ps (16.4 ps before).
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE_RUNS = {
-    ("tt_0.70V_25C", 0.175, 7.3): (198, 0, (33, 177)),
-    ("tt_0.70V_25C", 0.175, -7.3): (194, 0, (44, 53, 77, 79, 160, 195)),
-    ("ff_0.735V_0C", 0.170, 7.3): (192, 0, (37, 96, 100, 102, 125, 131, 143, 195)),
-    ("ff_0.735V_0C", 0.170, -7.3): (195, 0, (31, 36, 166, 187, 196)),
-    ("ss_0.665V_100C", 0.250, 7.3): (195, 0, (6, 82, 122, 173, 185)),
-    ("ss_0.665V_100C", 0.250, -7.3): (196, 0, (3, 49, 137, 138)),
+    ("tt_0.70V_25C", 0.160, 7.3): (199, 0, (188,)),
+    ("tt_0.70V_25C", 0.160, -7.3): (198, 0, (34, 108)),
+    ("ff_0.735V_0C", 0.167, 7.3): (186, 7, (28, 30, 54, 59, 135, 142, 196)),
+    ("ff_0.735V_0C", 0.167, -7.3): (183, 7, (14, 22, 84, 94, 104, 106, 150, 166, 170, 174)),
+    ("ss_0.665V_100C", 0.209, 7.3): (195, 0, (43, 79, 125, 128, 185)),
+    ("ss_0.665V_100C", 0.209, -7.3): (191, 0, (21, 58, 80, 81, 82, 104, 146, 151, 192)),
 }
 
 
