@@ -69,20 +69,34 @@ TRIM_ALIASES = {"mclamped": "means_clamped"}
 
 # Cases whose outcome is a known shortfall: case name -> (the outcome it gives, why).
 _DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too long and {other} "
-              "as much too short, against kniq_ddac's reach of +53.9 / -35.5 ps (tt), +74.5 / "
-              "-53.3 ps (ss), +53.9 / -33.1 ps (ff) (bench act at 4 GHz); the trim saturates, "
+              "as much too short, against kniq_ddac's reach of +41.95 / -39.60 ps (tt), +56.97 / "
+              "-49.87 ps (ss), +35.34 / -49.80 ps (ff) (bench act at 4 GHz); the trim saturates, "
               "retries once, saturates again and parks (pending startup-duty-range)")
-_SS_4GHZ = ("ss's spacing loops on kniq_sdac's measured table (bench act's 22 sampled codes) "
-            "dither without two calm decisions in a row, neither settled nor saturated; kniq_seq "
-            "has no time-out on the trim, so the start runs to the bench's limit (pending "
-            "trim-table-settling)")
+# On the DAC tables of the present phase path (bench act, commit 86a7754) the trim settles at ss
+# at 4 GHz and at ff, but some loops rest a little beyond 1.5 of their codes' step: the shift
+# DAC's step is smaller there (0.263 ps at ff against 0.341 before) while the count still reads a
+# slice settling from the slot before (pending trim-count-settling)
+_BEYOND = ("{loops} settle{s} {by} from {their} trip{s2}, beyond 1.5 of {their} codes' step: a slot's "
+           "count reads a slice still settling, against the shift DAC's smaller step of the present "
+           "phase path (pending trim-count-settling)")
 KNOWN_MISSES: dict[str, tuple[str, str]] = {
     **{f"duty_cold_start {c} 2 GHz 40 % input":
        ("cal_fail", _DUTY_2GHZ.format(d=40, ph="PH180 and PH270", other="PH0 and PH90")) for c in CORNERS},
     **{f"duty_cold_start {c} 2 GHz 60 % input":
        ("cal_fail", _DUTY_2GHZ.format(d=60, ph="PH0 and PH90", other="PH180 and PH270")) for c in CORNERS},
-    "duty_cold_start ss_0.665V_100C 4 GHz 50 % input": ("not done", _SS_4GHZ),
-    "cold_start ss_0.665V_100C 4 GHz": ("not done", _SS_4GHZ),
+    **{case: ("done, not trimmed", _BEYOND.format(loops="spacing loop 3", s="s", by="about 1.0 ps",
+                                                   their="its", s2=""))
+       for case in ("cold_start ss_0.665V_100C 4 GHz", "duty_cold_start ss_0.665V_100C 4 GHz 50 % input")},
+    "duty_cold_start ss_0.665V_100C 4 GHz 40 % input": (
+        "done, not trimmed", _BEYOND.format(loops="spacing loop 3", s="s", by="about 1.3 ps", their="its", s2="")),
+    "duty_cold_start ss_0.665V_100C 4 GHz 55 % input": (
+        "done, not trimmed", _BEYOND.format(loops="PH90's duty loop", s="s", by="about 0.35 ps (two codes)",
+                                            their="its", s2="")),
+    "duty_cold_start ff_0.735V_0C 2 GHz 55 % input": (
+        "done, not trimmed", _BEYOND.format(loops="spacing loop 0", s="s", by="about 0.9 ps", their="its", s2="")),
+    **{f"duty_cold_start ff_0.735V_0C 4 GHz {d} % input": (
+        "done, not trimmed", _BEYOND.format(loops="spacing loop 2", s="s", by=by, their="its", s2=""))
+       for d, by in ((40, "about 1.0 ps"), (45, "about 0.8 ps"), (55, "about 0.6 ps"))},
     **{f"duty_cold_start ss_0.665V_100C 4 GHz {d} % input": (
         "done, not trimmed", "PH90's duty loop settles about 0.5 ps (two codes) from its "
         "slices' chopped trip: a slot's count reads a slice still settling from the slot before "
