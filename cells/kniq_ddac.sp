@@ -94,6 +94,14 @@
 *     dividers (2.2 uA with the first cut's values).
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
+* Figures (bench act `--part nominal` on the netlists of commit 86a7754, transistors, a buffer
+*   input after a tap stage, 4 GHz): high time at code 511 / 0 +41.95 / -39.60 ps (tt), +56.97 /
+*   -49.87 ps (ss), +35.34 / -49.80 ps (ff); LSB 0.160 / 0.209 / 0.167 ps; one-code steps 0.018
+*   to 1.580 ps over the corners (the largest at ff); monotonic over the sampled codes at every
+*   corner. The range moved from the first cut's (below) toward the sinking end: the gates no
+*   longer follow OUT's swing through the pair's gate-drain capacitance. The mismatch part was not
+*   run at ss or ff on this cell (signoff/pending, act-mismatch-present-cells).
+*
 * Figures of the first cut (a sixth of the devices on a 1-fin tap stage, the ladder and dividers
 * twenty times these; bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim
 *   actuators (not yet in the IP)"): high time at code 511 / 0 +53.9 / -35.5 ps (tt), +74.5 / -53.3
