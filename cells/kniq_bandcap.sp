@@ -1,6 +1,6 @@
 * kniq_bandcap: 4-bit binary capacitor load (band switch) on one delay cell's outputs.
 *
-* What it does: adds (B3 B2 B1 B0) x 1.24 fF to each of OUTP and OUTN, on top of a fixed 0.17 fF on
+* What it does: adds (B3 B2 B1 B0) x 1.24 fF to each of OUTP and OUTN, on top of a fixed 0.46 fF on
 * each; a larger code is slower. B3 is the MSB. The bit inputs come from kit cells in the users of
 * this block.
 *
@@ -18,7 +18,7 @@
 *     band, which must reach 2 GHz at the fast corner. In the first design (cells at half the
 *     fins) 0.8 fF a unit left too little overlap at the slow corner, 0.5 fF left the slowest band
 *     at 239 ps (2.09 GHz) at ff, 100 C; 0.62 fF was kept, and is doubled here with the cells.
-*   fixed capacitors (Cfix_p, Cfix_n): 0.17 fF (times c_scale) from each output to VSS: the part of
+*   fixed capacitors (Cfix_p, Cfix_n): 0.46 fF (times c_scale) from each output to VSS: the part of
 *     a cell output's load that does not grow with the cells (the tap stage's input, the wire, the
 *     switch nodes' own capacitance in series with each bit's capacitor). Without it the doubled
 *     line was faster than the first design (bench model, tt, at VMID: band 0 59.1 against 75.7 ps,
@@ -26,14 +26,14 @@
 *     design (band 4 154.9 against 146.8 ps); with 0.65 fF (about 21 ps a femtofarad at VMID) bench
 *     model at tt (commit fc829be) gave band 0 74.1, band 2 106.0, band 4 147.9, band 15
 *     386.2 ps (the earlier design 75.7, 107.6, 146.8, 381.0 ps). Range and overlap: kniq_line.sp.
-*     0.17 fF since the tap stage's phase-side input inverter has 6 fins a device in place of 1
+*     0.46 fF since the tap stage's phase-side input inverter has 3 fins a device in place of 1
 *     (kniq_tap's header), which adds that part of the load. With that inverter at 4 fins: with
 *     0.65 fF bench model at ss found no 4 GHz lock voltage in the band its search picked (band
 *     0); with 0.28 fF and 0.40 fF its 4 GHz lock at ss was band 1 at 0.251 and 0.272 V (0.268 V
 *     on the 1-fin tap with 0.65 fF), with 0.40 fF at tt band 2 at 0.254 V (0.243 V) and at ff
 *     band 5 at 0.312 V (0.297 V) (scratch runs of bench model, transistors); 0.36 fF was kept
-*     there, and 0.17 fF takes out the two fins more a device of the 6-fin inverter (some 0.048 fF
-*     a fin, from kniq_buf's measured input capacitance at tt).
+*     there; 0.46 fF takes out the 3-fin inverter's two fins more a device (some 0.048 fF a fin,
+*     from kniq_buf's measured input capacitance at tt).
 *   switches: nmos_lvt l=20n, nfin 2, 2, 4, 8 (a few ps of RC on each bit when on, and a small
 *     off capacitance that band 0 carries too).
 *
@@ -74,8 +74,8 @@ Nsw3p sw3p B3 VSS VSS nmos_lvt l=20n nfin=8
 Cb3n OUTN sw3n {9.92f*c_scale}
 Nsw3n sw3n B3 VSS VSS nmos_lvt l=20n nfin=8
 * fixed load on each output: the part of a cell output's load that does not grow with the cells
-Cfix_p OUTP VSS {0.17f*c_scale}
-Cfix_n OUTN VSS {0.17f*c_scale}
+Cfix_p OUTP VSS {0.46f*c_scale}
+Cfix_n OUTN VSS {0.46f*c_scale}
 * wire loads on every local net (OUTP and OUTN carry theirs from the delay cell that drives them)
 Cw_sw0p sw0p VSS {c_wire*wire_k}
 Cw_sw0n sw0n VSS {c_wire*wire_k}

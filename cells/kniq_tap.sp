@@ -16,11 +16,14 @@
 *
 * Devices (all l=20n):
 *   NL1/PL1: slvt nfin=1 each (the loop side needs no more: NL2/PL2 are its only load).
-*   NB1/PB1: slvt nfin=6 each, so that midb drives NB2/PB2 (six times the fins they had) with
-*     the edge that 1 fin gave the 1-fin NB2/PB2. The cell sees 2 + 12 slvt fins (kniq_bandcap's
-*     fixed capacitor is smaller by that load). With NB2/PB2 at 4 fins the random-jitter estimate
-*     at ss was 0.48 ps with 3 fins here against 0.465 ps with 4 (design note "Random jitter: the
-*     trim DACs and the phase path's loads").
+*   NB1/PB1: slvt nfin=3 each, so that midb drives NB2/PB2 (six times the fins they had) with
+*     an edge near the one that 1 fin gave the 1-fin NB2/PB2. The cell sees 2 + 6 slvt fins
+*     (kniq_bandcap's fixed capacitor is smaller by that load). Not more: through NB1/PB1's and
+*     NB2/PB2's gate-drain capacitance the phase side's swing reaches the cell output, which the
+*     loop side shares, and the loop's step response leaves the model's (bench loop at tt, model
+*     agreement 26.3 % with 6 fins here, 12.3 % with 3, 8.4 % with 1). With NB2/PB2 at 4 fins
+*     the random-jitter estimate at ss was 0.482 ps with 3 fins here against 0.465 ps with 4
+*     (design note "Random jitter: the trim DACs and the phase path's loads").
 *   NL2/PL2: lvt nfin=3, so that OUTL's edges stay near 10 ps into a kit INVx1 (the PFD's input) and
 *     the divider's clock input (4 gates of 2 fins).
 *   NB2/PB2: lvt nfin=6, a weak stage whose edge a trim DAC on OUTB moves by a share of its own
@@ -48,8 +51,8 @@ NL1p midl IN VDD VDD pmos_slvt l=20n nfin=1
 NL2n OUTL midl VSS VSS nmos_lvt l=20n nfin=3
 NL2p OUTL midl VDD VDD pmos_lvt l=20n nfin=3
 * phase side
-NB1n midb IN VSS VSS nmos_slvt l=20n nfin=6
-NB1p midb IN VDD VDD pmos_slvt l=20n nfin=6
+NB1n midb IN VSS VSS nmos_slvt l=20n nfin=3
+NB1p midb IN VDD VDD pmos_slvt l=20n nfin=3
 NB2n OUTB midb VSS VSS nmos_lvt l=20n nfin=6
 NB2p OUTB midb VDD VDD pmos_lvt l=20n nfin=6
 * wire loads on every local net and on the outputs
