@@ -106,31 +106,31 @@ DATASHEET = {
 # bench dac at tt (commit 3db3d72): the duty DAC's edge move and the quadrature DAC's centre move at
 # codes +31 / -31; max_code, the duty DAC's largest magnitude (kniq_dac's five magnitude bits)
 DAC_TT = {"duty31_ps": (11.82, 12.75), "q_centre31_ps": (6.87, 7.37), "max_code": 31}
-# tap_skew_ps: bench line's --skew runs at commit 86a7754 (the phase path at six times the 1-fin
+# tap_skew_ps: bench line's --skew runs at commit 97d63b6 (the phase path at six times the 1-fin
 # design), rising spacing errors PH0->90, 90->180, 180->270, 270->0, each less the four's mean so
-# that they close the cycle (means -0.0095 ps at tt, -0.0165 ps at ss, -0.00875 ps at ff: the
-# runs' drift). Measured: tt +0.129 / -0.151 / +0.130 / -0.146, ss -0.089 / +0.050 / -0.075 /
-# +0.048, ff +0.063 / -0.083 / +0.063 / -0.078 ps.
+# that they close the cycle (means -0.00975 ps at tt, -0.01925 ps at ss, -0.00875 ps at ff: the
+# runs' drift). Measured: tt +0.112 / -0.135 / +0.112 / -0.128, ss -0.066 / +0.016 / -0.051 /
+# +0.024, ff +0.051 / -0.072 / +0.051 / -0.065 ps.
 # buf_duty_pct: bench buf (kit-edge input, 4 GHz) on kniq_buf with its 2/2 input stage; on the
 # present 24/24 stage the bench's kit INVxp33 source no longer gives a representative input edge
 # (input duty 43.2 / 35.8 / 46.1 % at tt / ss / ff), so the present buffer's own duty offset is
 # not measured (signoff/pending, buf-duty-offset-earlier-stage).
 BLOCKS = {
     "tt_0.70V_25C": {"det": DATASHEET["tt_0.70V_25C"]["det"], "rc_scale": 1.0,
-                     "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.1385, -0.1415, 0.1395, -0.1365),
+                     "buf_duty_pct": 49.75 - 49.07, "tap_skew_ps": (0.12175, -0.12525, 0.12175, -0.11825),
                      "dac": DAC_TT, "dac_run": "bench dac at tt"},
     "ss_0.665V_100C": {"det": DATASHEET["ss_0.665V_100C"]["det"], "rc_scale": 1.2,
-                       "buf_duty_pct": 49.03 - 48.33, "tap_skew_ps": (-0.0725, 0.0665, -0.0585, 0.0645),
+                       "buf_duty_pct": 49.03 - 48.33, "tap_skew_ps": (-0.04675, 0.03525, -0.03175, 0.04325),
                        "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ss on the buffer inputs)"},
     "ff_0.735V_0C": {"det": DATASHEET["ff_0.735V_0C"]["det"], "rc_scale": 0.8,
-                     "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (0.07175, -0.07425, 0.07175, -0.06925),
+                     "buf_duty_pct": 50.05 - 49.44, "tap_skew_ps": (0.05975, -0.06325, 0.05975, -0.05625),
                      "dac": DAC_TT, "dac_run": "bench dac at tt (not run at ff on the buffer inputs)"},
 }
 
 
 # The per-phase plant's figures, typed in from the datasheet (sections Trim actuators, Trim error
 # budget) and design note "Bench det_pp on the cell with its phase-load dummies" (transistors):
-# ddac_ps: kniq_ddac (commit 86a7754; bench act `--part nominal`, 4 GHz, a buffer input) each edge's
+# ddac_ps: kniq_ddac (commit 97d63b6; bench act `--part nominal`, 4 GHz, a buffer input) each edge's
 #   move against code 256 (rise, fall; later positive) at codes 0 and 511;
 # det: bench det_pp `--part nominal --base-only --settle 12` on kniq_qdet_pp with its phase-load
 #   dummies (tt: commit 0270c22; ss, ff: commit 07665a3): gains of SEL 0 / 1 / 2 / 3 (mV/ps),
@@ -139,21 +139,21 @@ BLOCKS = {
 #   "-0.01 to -0.00": taken at -0.01), the node resistance in the duty and spacing modes (kohm,
 #   the mean of the two fitted nodes; tt from the cell before the dummies, commit 3bc8e54).
 PHASE = {
-    "tt_0.70V_25C": {"ddac_ps": {0: (27.60, -12.00), 511: (-18.96, 22.99)},
+    "tt_0.70V_25C": {"ddac_ps": {0: (27.67, -12.37), 511: (-19.30, 23.20)},
                      "gain": (5.09, -5.00, 8.58, -8.47), "duty_trips": (0.67, -0.67),
                      "spacing_trips": (7.28, -7.32), "duty_chop": (-0.00, -0.01, -0.01, -0.01),
                      "spacing_chop": (-0.02, 0.01, -0.05, -0.04), "r_node_kohm": (41.7, 35.15),
                      "r_node_run": "bench det_pp at tt on the cell before the phase-load dummies "
                                    "(commit 3bc8e54; not fitted on the cell with them at tt)",
                      "det_run": "commit 0270c22"},
-    "ss_0.665V_100C": {"ddac_ps": {0: (29.41, -20.46), 511: (-27.50, 29.47)},
+    "ss_0.665V_100C": {"ddac_ps": {0: (29.57, -21.05), 511: (-28.09, 29.85)},
                        "gain": (4.71, -4.79, 7.84, -7.85), "duty_trips": (0.90, -0.78),
                        "spacing_trips": (7.84, -7.82), "duty_chop": (0.06, 0.06, 0.07, 0.07),
                        "spacing_chop": (0.01, 0.07, 0.05, 0.05), "r_node_kohm": (49.0, 41.4),
                        "r_node_run": "bench det_pp at ss on the cell with the phase-load dummies "
                                      "(commit 07665a3)",
                        "det_run": "commit 07665a3"},
-    "ff_0.735V_0C": {"ddac_ps": {0: (40.27, -9.53), 511: (-14.79, 20.55)},
+    "ff_0.735V_0C": {"ddac_ps": {0: (40.45, -9.84), 511: (-14.95, 20.76)},
                      "gain": (5.37, -5.25, 9.10, -9.08), "duty_trips": (-0.92, 0.04),
                      "spacing_trips": (6.29, -6.31), "duty_chop": (-0.44, -0.46, -0.46, -0.46),
                      "spacing_chop": (-0.01, -0.00, -0.02, -0.02), "r_node_kohm": (31.25, 26.95),
@@ -199,10 +199,10 @@ def phase_figures(corner):
         slice_tau_filter_s=40e3 * 40 * FF * rs * rs,
         cmp_offset_v=[0.0] * 4,
         sources={
-            "duty_dac_s": f"bench act at {corner}, kniq_ddac of commit 86a7754 on a buffer input "
+            "duty_dac_s": f"bench act at {corner}, kniq_ddac of commit 97d63b6 on a buffer input "
                           "(transistors, 4 GHz; datasheet, section Trim actuators): each edge's move at "
                           "codes 0 and 511 against 256, linear between",
-            "shift_dac_s": f"bench act at {corner}, kniq_sdac of commit 86a7754, `--part nominal`, "
+            "shift_dac_s": f"bench act at {corner}, kniq_sdac of commit 97d63b6, `--part nominal`, "
                            "22 sampled codes at 20 periods a code (transistors, 4 GHz; "
                            f"tests/cases/act_sdac_sampled_{corner}.csv), linear between",
             "slices": f"bench det_pp at {corner}, `--part nominal --base-only --settle 12`, "

@@ -90,13 +90,13 @@ def test_shift_dac_moves_both_signs():
 
 
 def test_committed_duty_dac_reaches_its_measured_ends():
-    # bench act at tt: +41.95 / -39.60 ps of high time at 511 / 0 (rise -18.96 / +27.60 ps)
+    # bench act at tt: +42.50 / -40.04 ps of high time at 511 / 0 (rise -19.30 / +27.67 ps)
     plant, _ = locked_plant()
     h0, r0 = plant.phases(MID4, SMID4)
     h, r = plant.phases((511, 0, 256, 256), SMID4)
-    assert (h[0] - h0[0]) / PS == pytest.approx(41.95, abs=0.01)
-    assert (h[1] - h0[1]) / PS == pytest.approx(-39.60, abs=0.01)
-    assert (r[0] - r0[0]) / PS == pytest.approx(-18.96, abs=0.01)
+    assert (h[0] - h0[0]) / PS == pytest.approx(42.50, abs=0.01)
+    assert (h[1] - h0[1]) / PS == pytest.approx(-40.04, abs=0.01)
+    assert (r[0] - r0[0]) / PS == pytest.approx(-19.30, abs=0.01)
 
 
 def test_input_duty_and_taps():
@@ -235,8 +235,8 @@ def test_committed_figures_known_answers():
     # node 49.0 kohm x 30 fF x 1.2; filter 40 kohm x 40 fF x 1.44
     assert ss.slice_tau_node_s[0] == pytest.approx(49.0e3 * 30e-15 * 1.2)
     assert ss.slice_tau_filter_s == pytest.approx(1.6e-9 * 1.44)
-    # bench act at ss: the shift DAC's code 0 rises 28.90 ps later (sampled table)
-    assert ss.shift_rise_s[0] / PS == pytest.approx(28.90, abs=0.01)
+    # bench act at ss: the shift DAC's code 0 rises 28.99 ps later (sampled table)
+    assert ss.shift_rise_s[0] / PS == pytest.approx(28.99, abs=0.01)
 
 
 def test_generator_reproduces_the_committed_phase_sections():

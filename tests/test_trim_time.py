@@ -75,25 +75,25 @@ def test_a_missing_table_fails(capsys, tmp_path):
 
 
 # The trim on bench act's measured tables of kniq_sdac (22 codes each at 20 periods a code, the
-# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit 86a7754's cell),
+# codes between filled in linearly; tests/cases/act_sdac_sampled_*.csv, commit 97d63b6's cell),
 # the chop's offset of +-7.3 ps on every slice's XOR (bench det_pp's top-pair lag at tt), the duty
 # DAC linear at the corner's measured LSB, 200 fixed-seed plants: the counts recorded in the
 # datasheet (section "Per-phase trim: the algorithm"). The plants that neither settle nor
 # saturate are listed misses (design note "Per-phase trim: plants that do not settle on the measured
 # shift DAC": the table's bend, with its change of high time, couples the running sums' loops).
 # On the tables of commit ebbb4e3's cell the misses were tt 2 / 6, ss 5 / 4, ff 8 / 5, none
-# saturated; on commit 86a7754's (the DACs' gate networks and the phase path rebuilt for the
+# saturated; on commit 97d63b6's (the DACs' gate networks and the phase path rebuilt for the
 # random-jitter row: design note "Random jitter: the trim DACs and the phase path's loads") tt
-# 1 / 2, ss 5 / 9, ff 7 / 10, and 7 plants at ff saturate in each chop, where the shift DAC's
-# earlier end is 13.9 ps (16.4 ps before).
+# 3 / 4, ss 1 / 7, ff 8 / 7, and at ff 6 / 4 plants saturate, where the shift DAC's earlier end is
+# 14.2 ps (16.4 ps before).
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE_RUNS = {
-    ("tt_0.70V_25C", 0.160, 7.3): (199, 0, (188,)),
-    ("tt_0.70V_25C", 0.160, -7.3): (198, 0, (34, 108)),
-    ("ff_0.735V_0C", 0.167, 7.3): (186, 7, (28, 30, 54, 59, 135, 142, 196)),
-    ("ff_0.735V_0C", 0.167, -7.3): (183, 7, (14, 22, 84, 94, 104, 106, 150, 166, 170, 174)),
-    ("ss_0.665V_100C", 0.209, 7.3): (195, 0, (43, 79, 125, 128, 185)),
-    ("ss_0.665V_100C", 0.209, -7.3): (191, 0, (21, 58, 80, 81, 82, 104, 146, 151, 192)),
+    ("tt_0.70V_25C", 0.162, 7.3): (197, 0, (37, 88, 90)),
+    ("tt_0.70V_25C", 0.162, -7.3): (196, 0, (38, 91, 124, 188)),
+    ("ff_0.735V_0C", 0.168, 7.3): (186, 6, (11, 31, 34, 61, 78, 119, 169, 182)),
+    ("ff_0.735V_0C", 0.168, -7.3): (189, 4, (33, 45, 102, 107, 139, 163, 183)),
+    ("ss_0.665V_100C", 0.212, 7.3): (199, 0, (110,)),
+    ("ss_0.665V_100C", 0.212, -7.3): (193, 0, (14, 42, 104, 116, 138, 141, 186)),
 }
 
 
