@@ -94,9 +94,16 @@ KNOWN_MISSES: dict[str, tuple[str, str]] = {
                                             their="its", s2="")),
     "duty_cold_start ff_0.735V_0C 2 GHz 55 % input": (
         "done, not trimmed", _BEYOND.format(loops="spacing loop 0", s="s", by="about 0.9 ps", their="its", s2="")),
-    **{f"duty_cold_start ff_0.735V_0C 4 GHz {d} % input": (
-        "done, not trimmed", _BEYOND.format(loops="spacing loop 2", s="s", by=by, their="its", s2=""))
-       for d, by in ((40, "about 1.0 ps"), (45, "about 0.8 ps"), (55, "about 0.6 ps"))},
+    "duty_cold_start ff_0.735V_0C 4 GHz 40 % input": (
+        "done, not trimmed", _BEYOND.format(loops="spacing loop 2", s="s", by="about 1.0 ps", their="its", s2="")),
+    "duty_cold_start ff_0.735V_0C 4 GHz 60 % input": (
+        "done, not trimmed", _BEYOND.format(loops="spacing loop 0", s="s", by="about 0.7 ps", their="its", s2="")),
+    "duty_cold_start ss_0.665V_100C 4 GHz 45 % input": (
+        "done, not trimmed", _BEYOND.format(loops="PH90's duty loop", s="s", by="about 0.5 ps (two codes)",
+                                            their="its", s2="")),
+    "duty_cold_start tt_0.70V_25C 2 GHz 55 % input": (
+        "not done", "the trim neither settles nor saturates within 3 us (it dithers in Corr to the bench's "
+        "limit): the shift table's bend couples the running sums' loops (pending trim-table-settling)"),
     **{f"duty_cold_start ss_0.665V_100C 4 GHz {d} % input": (
         "done, not trimmed", "PH90's duty loop settles about 0.5 ps (two codes) from its "
         "slices' chopped trip: a slot's count reads a slice still settling from the slot before "
