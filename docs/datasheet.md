@@ -161,7 +161,7 @@ are the specification's; "reported" rows have none.
 | Setup / hold slack, fast Liberty FF 0.77 V 0 C | >= 0 | 829.80 / 30.15 ps | | | STA | CI | met |
 | Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.78 / +1.78 / -1.78 / +1.78 ps | +0.16 / -0.15 / +0.17 / -0.17 ps | -1.81 / +1.62 / -1.67 / +1.86 ps | T | CI (bench loop) | loop-tap-skew |
 | Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 47.7 / 47.5 / 47.7 / 47.5 % | 47.9 % each | 47.5 / 47.3 / 47.5 / 47.3 % | T | CI (bench loop) | |
-| Worst spacing error with the line set to half a period, no loop (reported) | | 0.08 ps | 0.07 ps | 0.02 ps | T | line --skew, fc829be | |
+| Worst spacing error with the line set to half a period, no loop (reported) | | 0.15 ps | 0.09 ps | 0.08 ps | T | line --skew, 86a7754 | |
 | Loop start from VMID (reported; the figure asks >= 20 ps) | | -17.65 ps | -4.81 ps | -37.04 ps | T | CI (bench loop) | loop-start-20ps |
 | Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 2.084 / 1.421 / 0.978 us | 1.868 / 1.304 us / not done | 1.908 / 1.677 / 1.158 us | RTL, M | CI (bench logic) | trim-table-settling |
 
@@ -175,14 +175,12 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 2c44275, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
 
-![Phase noise by source at tt, the worst phase (bench noise at commit 8c20f8a, band 4 at VCTRL 0.442 V: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
+![Phase noise by source at tt, the worst phase (bench noise on the netlists of commit 86a7754, band 2 at VCTRL 0.258 V, a = 0.065: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
 
 ![The routed kniq_ctrl (bench flow's GDS in the CI run of 2c44275: cell outlines, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
 
-The tuning curves and the noise plot are of this tree's design: of the cells in their decks
-(line, taps, bias, buffers) none has changed since commit 8c20f8a; the PFD, changed since, is in
-neither deck. The noise plot's run is in its own band 4 (0.317 ps rms at PH270); the row's
-figure (0.435 ps) is bench model's estimate in band 2, the band the band search picks at 4 GHz.
+The noise plot's run (0.407 ps rms at PH270) is bench noise with its fixed loop gain a = 0.065;
+the row's figure is bench model's estimate with its own a in the same band.
 
 ## 7. Blocks
 
@@ -194,38 +192,41 @@ UP sources into VCTRL, DN sinks.
 
 kniq_rx: two two-inverter chains (lvt 4 then 12 fins) with weak cross-coupled pairs. kniq_dcell:
 two starved inverters (lvt 12-fin inputs, l=40n 16-fin heads on VBP and feet on VBN) and a
-cross-coupled latch. kniq_bandcap: (B3..B0) x 1.24 fF switched onto each output, plus 0.65 fF
+cross-coupled latch. kniq_bandcap: (B3..B0) x 1.24 fF switched onto each output, plus 0.46 fF
 fixed. kniq_line: receiver, a shaping cell, cells 0 to 4 (t0 to t4), a dummy cell on t4, a band
 switch on each and a kniq_tap on every cell output. Bench line (CI, T): the pump's window by its
 own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / delay(bottom):
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.91 to 7.32 GHz | 66.8 % | 1.72 | 2, 0.257 V, -265 ps/V | 7, 0.280 V, -533 ps/V |
-| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.03 to 6.80 GHz | 57.5 % | 1.99 | 2, 0.199 V, -178 ps/V | 8, 0.299 V, -380 ps/V |
-| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.59 GHz | 48.7 % | 1.81 | 1, 0.312 V, -245 ps/V | 4, 0.299 V, -516 ps/V |
-| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.25 GHz | 34.0 % | 2.06 | 1, 0.273 V, -184 ps/V | 4, 0.258 V, -381 ps/V |
-| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.45 to 9.57 GHz | 77.0 % | 1.67 | 4, 0.245 V, -252 ps/V | 13, 0.282 V, -520 ps/V |
-| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.63 to 8.82 GHz | 70.2 % | 1.96 | 5, 0.254 V, -195 ps/V | 15, 0.295 V, -379 ps/V |
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.90 to 7.12 GHz | 67.4 % | 1.72 | 2, 0.269 V, -266 ps/V | 7, 0.287 V, -530 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.02 to 6.57 GHz | 58.3 % | 1.99 | 2, 0.217 V, -190 ps/V | 7, 0.243 V, -398 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.65 GHz | 48.1 % | 1.81 | 1, 0.306 V, -249 ps/V | 4, 0.298 V, -516 ps/V |
+| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.28 GHz | 33.5 % | 2.06 | 1, 0.269 V, -185 ps/V | 4, 0.259 V, -381 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.42 to 8.92 GHz | 78.8 % | 1.67 | 4, 0.269 V, -260 ps/V | 13, 0.293 V, -517 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.60 to 8.21 GHz | 71.9 % | 1.96 | 4, 0.218 V, -188 ps/V | 14, 0.280 V, -385 ps/V |
 
-Output spacings at nominal (`make line-skew`, commit fc829be, T; 4 GHz lock point, each tap with
-its real load; error = spacing - 62.5 ps over 6 cycles):
+Output spacings at nominal (`make line-skew` on the netlists of commit 86a7754, T; 4 GHz lock point,
+each tap with its real load; error = spacing - 62.5 ps over 6 cycles):
 
-| Corner | Band, VCTRL | Line delay | Rising spacing errors | Duty PH0 / 90 / 180 / 270 | Line / bias power |
-|---|---|---|---|---|---|
-| tt_0.70V_25C (25 C) | 2, 0.244 V | 125.25 ps | +0.08, -0.08, +0.08, -0.08 ps | 47.82 / 47.86 / 47.82 / 47.86 % | 293.7 / 352.1 uW |
-| ss_0.665V_100C (100 C) | 1, 0.278 V | 124.97 ps | -0.07, +0.05, -0.05, +0.03 ps | 46.42 / 46.43 / 46.42 / 46.42 % | 224.0 / 278.0 uW |
-| ff_0.735V_0C (0 C) | 4, 0.245 V | 124.94 ps | -0.02, +0.02, -0.02, +0.02 ps | 48.54 / 48.58 / 48.54 / 48.58 % | 413.4 / 501.0 uW |
+| Corner | Band, VCTRL | Rising spacing errors | Duty PH0 / 90 / 180 / 270 | Line / bias power |
+|---|---|---|---|---|
+| tt_0.70V_25C (25 C) | 2, 0.257 V | +0.13, -0.15, +0.13, -0.15 ps | 47.13 / 47.15 / 47.12 / 47.16 % | 488.3 / 359.6 uW |
+| ss_0.665V_100C (100 C) | 1, 0.269 V | -0.09, +0.05, -0.08, +0.05 ps | 46.46 / 46.46 / 46.45 / 46.47 % | 368.9 / 276.6 uW |
+| ff_0.735V_0C (0 C) | 4, 0.269 V | +0.06, -0.08, +0.06, -0.08 ps | 47.59 / 47.63 / 47.61 / 47.64 % | 684.0 / 519.2 uW |
 
 The duties below 50 % come from the receiver, line, taps and buffers; the duty loops trim them.
 
 ### 7.2 Tap stage (kniq_tap)
 
 Two independent two-inverter paths from each cell output: the loop side (slvt 1/1, lvt 3/3) to a
-PFD input and a divider, edges of 11.1 / 9.1 ps; the phase side (slvt 1/1, lvt 1/1) to a buffer
-input bi, edges of about 46 / 43 ps (10 to 90 %, tt): the slow node that the trim DACs move. A cell
-sees 0.25 fF at tt. What hangs on bi reaches the loop only through two inverters' gate-drain
-capacitance.
+PFD input and a divider, edges of 11.1 / 9.1 ps; the phase side (slvt 3/3, lvt 6/6) to a buffer
+input bi: the slow node that the trim DACs move. Everything on bi (this stage's output inverter,
+the DACs' output devices and fixed capacitance) is six times the 1-fin design's, so that bi's
+waveform stays and the devices' white noise moves the edge sqrt(6) times less (design note
+"Random jitter: the trim DACs and the phase path's loads"). A cell sees 2 + 6 slvt fins;
+kniq_bandcap's fixed capacitor is smaller by that load. What hangs on bi reaches the loop only
+through two inverters' gate-drain capacitance, which is why the input inverter stays at 3 fins.
 
 ### 7.3 Bias (kniq_bias)
 
@@ -333,8 +334,13 @@ Run: `signoff sim signoff/kniq.toml div --corner C`, T.
 
 ### 7.9 Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF + 1 fF)
 
-Two slvt inverters, 2/2 then 10 N / 12 P fins, non-inverting. Run: `signoff sim signoff/kniq.toml
-buf --corner C`, T; "slow" an input edge of about 41 ps (20 to 80 %), near a tap's.
+Two slvt inverters, 24/24 then 10 N / 12 P fins, non-inverting: the input stage drives the output
+stage with a fan-out under 1, so that the buffer's own noise moves the edge little. The table is of
+the buffer with the 2/2 input stage (`signoff sim signoff/kniq.toml buf --corner C`, T; "slow" an
+input edge of about 41 ps, 20 to 80 %, near a tap's). On the 24/24 stage the bench's kit INVxp33
+source gives a 43.2 / 35.8 / 46.1 % input at tt / ss / ff and the table's duty figures no longer
+describe the buffer (its input load 1.93 / 1.22 / 2.77 fF; signoff/pending,
+buf-duty-offset-earlier-stage).
 
 | Corner | Rise / fall | Delay | Duty in to out | Input load | Power | Delay, slow edge |
 |---|---|---|---|---|---|---|
@@ -344,22 +350,28 @@ buf --corner C`, T; "slow" an input edge of about 41 ps (20 to 80 %), near a tap
 
 ### 7.10 Trim actuators (kniq_ddac, kniq_sdac; bench act)
 
-kniq_ddac (duty; 20 transistors): an R-2R ladder of ideal resistors into gate dividers, one
-pmos_sram source and one nmos_sram sink (l=40n, 3 fins) on bi, 1.5 fF fixed there. kniq_sdac
-(shift; 36 transistors): two ladders into two buses of sram devices, joined to bi by switches gated
-by PHk, one moving the falling edge, one the rising edge. Runs: bench act, kniq_ddac at commit
-8f33fe1, kniq_sdac at ebbb4e3, on a buffer input after a tap stage, 4 GHz, T; moves against the
-middle code.
+kniq_ddac (duty; 20 transistors): an R-2R ladder of ideal resistors (12.5 / 25 kohm, 16-fin code
+drivers) into gate dividers with 40 fF on each gate, one pmos_sram source and one nmos_sram sink
+(l=40n, 18 fins) on bi, 10.5 fF fixed there. kniq_sdac (shift; 36 transistors): two ladders into
+two buses of sram devices, joined to bi by switches gated by PHk, one moving the falling edge, one
+the rising edge. The gate networks' impedance and capacitance are set by the random-jitter row:
+their thermal noise, carried by the devices into bi, moves the edges (design note "Random jitter:
+the trim DACs and the phase path's loads"). At the middle codes a duty DAC draws 37.5 uA and a
+shift DAC 198 to 205 uA at tt (scratch DC runs). Runs: bench act `--part nominal` on the netlists of
+commit 86a7754, on a buffer input after a tap stage, 4 GHz, T; moves against the middle code.
 
 | Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| Duty: high time at 511 / 0 | +53.87 / -35.50 ps | +74.53 / -53.26 ps | +53.85 / -33.05 ps |
-| Duty: LSB; one-code steps | 0.175 ps; 0.026 to 0.621 ps | 0.250 ps; 0.042 to 0.667 ps | 0.170 ps; 0.020 to 0.904 ps |
-| Duty: monotonic (high time, both edges); under mismatch (DC, 5 seeds) | yes; 5 of 5 | yes; 5 of 5 | yes; 5 of 5 |
-| Shift: at 127 / 0 (earlier positive) | +22.53 / -27.40 ps | +28.32 / -22.59 ps | +16.40 / -26.95 ps |
-| Shift: LSB; one-code steps (largest / smallest) | 0.393 ps; 0.251 to 0.607 ps (2.42) | 0.401 ps; 0.003 to 0.984 ps (302) | 0.341 ps; 0.143 to 0.505 ps (3.53) |
-| Shift: monotonic (shift; rising; falling) | yes; yes; yes | yes; yes; no | yes; yes; yes |
-| Shift: high time at 0 / 127 | -3.35 / +5.52 ps | -24.78 / +2.44 ps | -0.92 / +7.67 ps |
+| Duty: high time at 511 / 0 | +41.95 / -39.60 ps | +56.97 / -49.87 ps | +35.34 / -49.80 ps |
+| Duty: LSB; one-code steps | 0.160 ps; 0.027 to 0.755 ps | 0.209 ps; 0.080 to 0.720 ps | 0.167 ps; 0.018 to 1.580 ps |
+| Duty: monotonic (high time, both edges) | yes | yes | yes |
+| Shift: at 127 / 0 (earlier positive) | +19.50 / -21.99 ps | +25.78 / -24.32 ps | +13.86 / -19.59 ps |
+| Shift: LSB; one-code steps (largest / smallest) | 0.327 ps; 0.250 to 0.579 ps (2.31) | 0.395 ps; 0.229 to 1.098 ps (4.80) | 0.263 ps; 0.122 to 0.356 ps (2.91) |
+| Shift: monotonic (shift; rising; falling) | yes; yes; yes | yes; yes; yes | yes; yes; yes |
+| Shift: span of the high time over the codes | 3.83 ps | 9.16 ps | 5.10 ps |
+
+DC monotonicity under mismatch (`--part mismatch`, 5 seeds) is not measured on these DACs at ss or
+ff (signoff/pending, act-mismatch-present-cells).
 
 Bench stall (the whole kniq_ana at a held VCTRL, T, cells of commit fb65a4e): duty 0 or 511 with
 shift 0 stops every phase at 4 GHz at every corner and at 2 GHz at tt (margins -0.09 to -0.18 V to
