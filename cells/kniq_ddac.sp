@@ -94,13 +94,13 @@
 *     dividers (2.2 uA with the first cut's values).
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *
-* Figures (bench act `--part nominal` on the netlists of commit 86a7754, transistors, a buffer
-*   input after a tap stage, 4 GHz): high time at code 511 / 0 +41.95 / -39.60 ps (tt), +56.97 /
-*   -49.87 ps (ss), +35.34 / -49.80 ps (ff); LSB 0.160 / 0.209 / 0.167 ps; one-code steps 0.018
-*   to 1.580 ps over the corners (the largest at ff); monotonic over the sampled codes at every
+* Figures (bench act `--part nominal` on the netlists of commit 97d63b6, transistors, a buffer
+*   input after a tap stage, 4 GHz): high time at code 511 / 0 +42.50 / -40.04 ps (tt), +57.94 /
+*   -50.62 ps (ss), +35.71 / -50.30 ps (ff); LSB 0.162 / 0.212 / 0.168 ps; one-code steps 0.018
+*   to 1.623 ps over the corners (the largest at ff); monotonic over the sampled codes at every
 *   corner. The range moved from the first cut's (below) toward the sinking end: the gates no
 *   longer follow OUT's swing through the pair's gate-drain capacitance. The mismatch part was not
-*   run at ss or ff on this cell (signoff/pending, act-mismatch-present-cells).
+*   run on this cell (signoff/pending, act-mismatch-present-cells).
 *
 * Figures of the first cut (a sixth of the devices on a 1-fin tap stage, the ladder and dividers
 * twenty times these; bench act on the cells of commit 8f33fe1, transistors; the datasheet, section "Trim

@@ -89,12 +89,12 @@
 *   wire load {c_wire*wire_k} on every local net and on OUT.
 *   kniq_ddac's Cbi (10.5 fF) on the same buffer input sets its edges (kniq_ddac's header).
 *
-* Figures (bench act `--part nominal` on the netlists of commit 86a7754, transistors, 22 sampled
-*   codes, 20 periods a code): shift at code 127 / 0 +19.50 / -21.99 ps (tt), +25.78 / -24.32 ps
-*   (ss), +13.86 / -19.59 ps (ff); LSB 0.327 / 0.395 / 0.263 ps; one-code steps 0.250 to 0.579 ps
-*   (tt, ratio 2.31), 0.229 to 1.098 ps (ss, 4.80), 0.122 to 0.356 ps (ff, 2.91); the shift and
-*   each edge monotonic at every corner; the high time's span over the codes 3.83 / 9.16 /
-*   5.10 ps. The mismatch part was not run at ss or ff on this cell (signoff/pending,
+* Figures (bench act `--part nominal` on the netlists of commit 97d63b6, transistors, 22 sampled
+*   codes, 20 periods a code): shift at code 127 / 0 +19.91 / -22.11 ps (tt), +26.16 / -24.30 ps
+*   (ss), +14.17 / -19.77 ps (ff); LSB 0.331 / 0.397 / 0.267 ps; one-code steps 0.249 to 0.589 ps
+*   (tt, ratio 2.36), 0.224 to 1.105 ps (ss, 4.93), 0.131 to 0.376 ps (ff, 2.87); the shift and
+*   each edge monotonic at every corner; the high time's span over the codes 3.88 / 9.38 /
+*   5.25 ps. The mismatch part was not run on this cell (signoff/pending,
 *   act-mismatch-present-cells).
 *
 * Figures of the first cut (a sixth of the devices on a 1-fin tap stage, the ladders and dividers

@@ -69,12 +69,12 @@ TRIM_ALIASES = {"mclamped": "means_clamped"}
 
 # Cases whose outcome is a known shortfall: case name -> (the outcome it gives, why).
 _DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too long and {other} "
-              "as much too short, against kniq_ddac's reach of +41.95 / -39.60 ps (tt), +56.97 / "
-              "-49.87 ps (ss), +35.34 / -49.80 ps (ff) (bench act at 4 GHz); the trim saturates, "
+              "as much too short, against kniq_ddac's reach of +42.50 / -40.04 ps (tt), +57.94 / "
+              "-50.62 ps (ss), +35.71 / -50.30 ps (ff) (bench act at 4 GHz); the trim saturates, "
               "retries once, saturates again and parks (pending startup-duty-range)")
-# On the DAC tables of the present phase path (bench act, commit 86a7754) the trim settles at ss
+# On the DAC tables of the present phase path (bench act, commit 97d63b6) the trim settles at ss
 # at 4 GHz and at ff, but some loops rest a little beyond 1.5 of their codes' step: the shift
-# DAC's step is smaller there (0.263 ps at ff against 0.341 before) while the count still reads a
+# DAC's step is smaller there (0.267 ps at ff against 0.341 before) while the count still reads a
 # slice settling from the slot before (pending trim-count-settling)
 _BEYOND = ("{loops} settle{s} {by} from {their} trip{s2}, beyond 1.5 of {their} codes' step: a slot's "
            "count reads a slice still settling, against the shift DAC's smaller step of the present "
