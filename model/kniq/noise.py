@@ -179,7 +179,7 @@ NOISE_FREQS_MEASURED = "dec 10 1meg 100g"  # ten a decade to 100 GHz, past N_KIC
 # The trim's codes in the estimate's decks (every phase alike): the middle codes, where the trim
 # settles on a line with no duty or spacing error. The model's nominal plants at 4 GHz settle
 # within 11 duty LSB and 1 shift LSB of them at every corner (kniq.logic.cold_start on the
-# committed parameter files, RATE 3: duty 245 to 250, shift 63 to 65).
+# committed parameter files, RATE 3: duty 245 to 249, shift 63 to 65).
 DUTY_CODE = 256          # kniq_ddac, 9 bits, offset binary (TrimDutyBits)
 SHIFT_CODE = 64          # kniq_sdac, 7 bits, offset binary (TrimShiftBits)
 DUTY_BITS = 9

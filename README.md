@@ -40,30 +40,30 @@ is not a sign-off.
 
 ## Results
 
-Run: the clean-clone `bash .ci/run` on commit 2c44275 (make test: 790 passed, 30 listed misses;
+Run: the clean-clone `bash .ci/run` on commit 5112809 (make test: 801 passed, 30 listed misses;
 `signoff run`: SIGNOFF OPEN, spec 23 of 25 items, faults 4 of 4). Quadrature and duty: benches
-quad and duty, not in CI (`benches/sweeps.toml`), on the earlier three-loop trim (quad: tt, seeds 1
-to 8, tree 2a94556; duty: the CI run of 6d1f302). T transistors, M model, E estimate, STA static
-timing. Worst over 0 and 100 C where bench line runs both.
+quad and duty, not in CI (`benches/sweeps.toml`), on the earlier three-loop trim and phase path
+(quad: tt, seeds 1 to 8, tree 2a94556; duty: the CI run of 6d1f302). T transistors, M model, E
+estimate, STA static timing. Worst over 0 and 100 C where bench line runs both.
 
 | Row | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | <= 2.0 GHz | 1.03 GHz | 0.67 GHz | 1.63 GHz | T | met |
-| range_high | >= 4.0 GHz | 6.80 GHz | 5.25 GHz | 8.82 GHz | T | met |
-| band_overlap | >= 10 % | 57.5 % | 34.0 % | 70.2 % | T | met |
+| range_low | <= 2.0 GHz | 1.02 GHz | 0.67 GHz | 1.62 GHz | T | met |
+| range_high | >= 4.0 GHz | 6.72 GHz | 5.27 GHz | 8.64 GHz | T | met |
+| band_overlap | >= 10 % | 57.8 % | 33.7 % | 71.0 % | T | met |
 | quadrature_trimmed | <= 2 ps | 9.47 ps (7 seeds) | not run | not run | T | pending: quadrature_trimmed |
 | quadrature_pretrim | reported | 24.83 ps (7 seeds) | not run | not run | T | reported |
 | duty_trimmed | 49 to 51 % | 16 of 20 | 16 of 20 | 16 of 20 | T | pending: duty_trimmed |
-| bandwidth_2ghz | 20 to 100 MHz | 43.0 MHz | 45.6 MHz | 41.5 MHz | M | met |
-| bandwidth_4ghz | 20 to 100 MHz | 54.2 MHz | 35.9 MHz | 48.5 MHz | M | met |
-| deterministic_jitter | <= 4 ps | 1.87 ps | 1.85 ps | 1.52 ps | T | met |
-| random_jitter | <= 0.5 ps | 0.435 ps | 0.470 ps | 0.335 ps | E | met |
-| cold_start | <= 3 us | 2.260 us | 1.868 us | 1.908 us | M | met |
-| power | <= 4 mW | 1.23 mW | 0.97 mW | 1.70 mW | T | met |
-| lock_error | <= 10 ps | 2.08 ps | 0.52 ps | 2.29 ps | T | met |
-| lock_wander | <= 2 ps | 0.010 ps | 0.139 ps | 0.066 ps | T | met |
-| static_phase_error | reported | -2.07 ps | +0.48 ps | -2.25 ps | T | reported |
-| model_agreement | <= 20 % | 9.42 % | 10.06 % | 11.64 % | M | met |
+| bandwidth_2ghz | 20 to 100 MHz | 43.3 MHz | 45.7 MHz | 40.7 MHz | M | met |
+| bandwidth_4ghz | 20 to 100 MHz | 53.2 MHz | 36.3 MHz | 46.9 MHz | M | met |
+| deterministic_jitter | <= 4 ps | 1.58 ps | 1.33 ps | 1.25 ps | T | met |
+| random_jitter | <= 0.5 ps | 0.420 ps | 0.468 ps | 0.343 ps | E | met |
+| cold_start | <= 3 us | 1.876 us | 1.868 us | 1.476 us | M | met |
+| power | <= 4 mW | 2.14 mW | 1.66 mW | 3.05 mW | T | met |
+| lock_error | <= 10 ps | 1.93 ps | 0.39 ps | 1.88 ps | T | met |
+| lock_wander | <= 2 ps | 0.010 ps | 0.149 ps | 0.021 ps | T | met |
+| static_phase_error | reported | -1.93 ps | +0.34 ps | -1.86 ps | T | reported |
+| model_agreement | <= 20 % | 12.29 % | 9.23 % | 15.56 % | M | met |
 | logic_bench | 0 | 0 | | | RTL | met |
 | logic_reset | 0 | 0 | | | RTL | met |
 | flow_route | 0 | 0 | | | STA | met |
@@ -74,6 +74,9 @@ timing. Worst over 0 and 100 C where bench line runs both.
 
 The bandwidth rows are bench model's block-figure loop; not compared with the transistor loop
 (model_agreement is bench loop's step model).
+
+The random-jitter estimate holds the line and the phase path as kniq_ana has them: the trim DACs on
+every buffer input with their code drivers, the buffers, the detector slices and the receiver.
 
 Every figure per corner and temperature, the reported figures and the blocks' own figures are in
 the datasheet.

@@ -26,7 +26,7 @@ degrees apart at the input frequency.
   detector (stacked source-coupled pairs, self-biased common mode) and a comparator a slice.
 - Logic in SystemVerilog (kniq_ctrl): sequencer, band search, lock and loss of lock, the trim,
   registers with normal, hold and bypass modes, status flags, refused-write errors.
-- A phase-domain model and a cycle-accurate mirror of the logic in Python. 1.23 mW at 4 GHz, tt.
+- A phase-domain model and a cycle-accurate mirror of the logic in Python. 2.14 mW at 4 GHz, tt.
 
 ## 2. Block diagram
 
@@ -127,43 +127,50 @@ spread (`r_scale`, `c_scale`), every local net 0.15 fF (`c_wire`).
 
 ## 5. Electrical characteristics
 
-Runs: **CI** is the clean-clone run of `bash .ci/run` on commit 2c44275 (`signoff run
-signoff/kniq.toml`, SIGNOFF OPEN: spec 23 of 25, faults 4 of 4; then bench lock_mm). Other runs
-are named in the row: **quad F**, bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed)
-and **duty E**, bench duty in the CI run of 6d1f302, both on the earlier three-loop trim. Limits
-are the specification's; "reported" rows have none.
+Runs: **CI** is the clean-clone run of `bash .ci/run` on commit 5112809 (`signoff run
+signoff/kniq.toml`, spec 23 of 25; then bench lock_mm). Other runs are named in the row: **quad F**,
+bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed) and **duty E**, bench duty in the CI
+run of 6d1f302, both on the earlier three-loop trim and the earlier phase path. Limits are the
+specification's; "reported" rows have none.
 
 | Figure (row) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Src | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, any band (range_low), 0 / 100 C | <= 2.0 GHz | 0.91 / 1.03 GHz | 0.60 / 0.67 GHz | 1.45 / 1.63 GHz | T | CI | met |
-| Highest frequency, any band (range_high), 0 / 100 C | >= 4.0 GHz | 7.32 / 6.80 GHz | 5.59 / 5.25 GHz | 9.57 / 8.82 GHz | T | CI | met |
-| Least overlap of adjacent bands (band_overlap), 0 / 100 C | >= 10 % | 66.8 / 57.5 % | 48.7 / 34.0 % | 77.0 / 70.2 % | T | CI | met |
+| Lowest frequency, any band (range_low), 0 / 100 C | <= 2.0 GHz | 0.91 / 1.02 GHz | 0.60 / 0.67 GHz | 1.44 / 1.62 GHz | T | CI | met |
+| Highest frequency, any band (range_high), 0 / 100 C | >= 4.0 GHz | 7.26 / 6.72 GHz | 5.62 / 5.27 GHz | 9.35 / 8.64 GHz | T | CI | met |
+| Least overlap of adjacent bands (band_overlap), 0 / 100 C | >= 10 % | 67.0 / 57.8 % | 48.4 / 33.7 % | 78.0 / 71.0 % | T | CI | met |
 | Quadrature error after trim, 3 sigma (quadrature_trimmed) | <= 2 ps | 9.47 ps (7 seeds) | not run | not run | T | quad F | not met: quadrature_trimmed |
 | Quadrature error before trim (reported) | | 24.83 ps (7 seeds) | not run | not run | T | quad F | reported |
 | Duty after trim, 40 to 60 % input (duty_trimmed) | 49 to 51 % | 16 of 20 values | 16 of 20 | 16 of 20 | T | duty E | not met: duty_trimmed |
-| Loop bandwidth at 2 GHz (bandwidth_2ghz) | 20 to 100 MHz | 43.0 MHz | 45.6 MHz | 41.5 MHz | M | CI | met |
-| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 54.2 MHz | 35.9 MHz | 48.5 MHz | M | CI | met |
-| Deterministic jitter, 10 mV pp at 200 MHz on VDD (deterministic_jitter) | <= 4 ps pp | 1.87 ps | 1.85 ps | 1.52 ps | T | CI | met |
-| Added random jitter, 1 MHz to 2 GHz (random_jitter) | <= 0.5 ps rms | 0.435 ps | 0.470 ps | 0.335 ps | E | CI | met |
-| Cold start at 2 GHz, nominal plant (cold_start) | <= 3 us | 2.260 us | 1.868 us | 1.908 us | M | CI | met |
-| Cold start over 200 plants: p90 / slowest done / done | | 2.516 / 3.008 us / 200 | 2.596 / 3.364 us / 195 | 2.656 / 3.080 us / 196 | M | CI | cold-start-spread |
-| Power at 4 GHz (power) | <= 4 mW at tt | 1.23 mW | 0.97 mW | 1.70 mW | T | CI | met |
-| Lock error, last 20 cycles (lock_error) | <= 10 ps | 2.08 ps | 0.52 ps | 2.29 ps | T | CI | met |
-| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.010 ps | 0.139 ps | 0.066 ps | T | CI | met |
-| Static phase error at lock (reported) | | -2.07 ps | +0.48 ps | -2.25 ps | T | CI | loop-static-error-1ps |
-| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 9.42 % | 10.06 % | 11.64 % | M, T | CI | met |
-| Logic bench failures (logic_bench) | 0 | 0 of 462 checks, 13 listed misses | | | RTL, M | CI | met |
+| Loop bandwidth at 2 GHz (bandwidth_2ghz) | 20 to 100 MHz | 43.3 MHz | 45.7 MHz | 40.7 MHz | M | CI | met |
+| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 53.2 MHz | 36.3 MHz | 46.9 MHz | M | CI | met |
+| Deterministic jitter, 10 mV pp at 200 MHz on VDD (deterministic_jitter) | <= 4 ps pp | 1.58 ps | 1.33 ps | 1.25 ps | T | CI | met |
+| Added random jitter, 1 MHz to 2 GHz (random_jitter) | <= 0.5 ps rms | 0.420 ps | 0.468 ps | 0.343 ps | E | CI | met |
+| Cold start at 2 GHz, nominal plant (cold_start) | <= 3 us | 1.876 us | 1.868 us | 1.476 us | M | CI | met |
+| Cold start over 200 plants: p90 / slowest done / done | | 2.300 / 2.516 us / 196 | 2.232 / 2.596 us / 191 | 2.312 / 2.588 us / 190 | M | CI | cold-start-spread |
+| Power at 4 GHz (power) | <= 4 mW at tt | 2.14 mW | 1.66 mW | 3.05 mW | T | CI | met |
+| Lock error, last 20 cycles (lock_error) | <= 10 ps | 1.93 ps | 0.39 ps | 1.88 ps | T | CI | met |
+| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.010 ps | 0.149 ps | 0.021 ps | T | CI | met |
+| Static phase error at lock (reported) | | -1.93 ps | +0.34 ps | -1.86 ps | T | CI | loop-static-error-1ps |
+| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 12.29 % | 9.23 % | 15.56 % | M, T | CI | met |
+| Logic bench failures (logic_bench) | 0 | 0 of 427 checks, 20 listed misses | | | RTL, M | CI | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL | CI | met |
 | Router violations (flow_route) | 0 | 0 | | | STA | CI | met |
 | Clock period (flow_period) | <= 2.0 ns | 2.0 ns | | | STA | CI | met |
 | Derate (flow_derate) | >= 5 % | 5 % | | | STA | CI | met |
 | Setup / hold slack, slow Liberty SS 0.63 V 100 C | >= 0 | 163.40 / 70.72 ps | | | STA | CI | met |
 | Setup / hold slack, fast Liberty FF 0.77 V 0 C | >= 0 | 829.80 / 30.15 ps | | | STA | CI | met |
-| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.78 / +1.78 / -1.78 / +1.78 ps | +0.16 / -0.15 / +0.17 / -0.17 ps | -1.81 / +1.62 / -1.67 / +1.86 ps | T | CI (bench loop) | loop-tap-skew |
-| Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 47.7 / 47.5 / 47.7 / 47.5 % | 47.9 % each | 47.5 / 47.3 / 47.5 / 47.3 % | T | CI (bench loop) | |
-| Worst spacing error with the line set to half a period, no loop (reported) | | 0.15 ps | 0.09 ps | 0.08 ps | T | line --skew, 86a7754 | |
-| Loop start from VMID (reported; the figure asks >= 20 ps) | | -17.65 ps | -4.81 ps | -37.04 ps | T | CI (bench loop) | loop-start-20ps |
-| Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 2.084 / 1.421 / 0.978 us | 1.868 / 1.304 us / not done | 1.908 / 1.677 / 1.158 us | RTL, M | CI (bench logic) | trim-table-settling |
+| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.66 / +1.66 / -1.66 / +1.66 ps | +0.06 / -0.05 / +0.07 / -0.08 ps | -1.42 / +1.42 / -1.41 / +1.41 ps | T | CI (bench loop) | loop-tap-skew |
+| Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 48.6 / 48.5 / 48.6 / 48.5 % | 48.6 % each | 48.6 / 48.5 / 48.6 / 48.5 % | T | CI (bench loop) | |
+| Worst spacing error with the line set to half a period, no loop (reported) | | 0.14 ps | 0.07 ps | 0.07 ps | T | line --skew, 97d63b6 | |
+| Loop start from VMID (reported; the figure asks >= 20 ps) | | -16.67 ps | -5.32 ps | -13.61 ps | T | CI (bench loop) | loop-start-20ps |
+| Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 1.876 / 1.219 / 0.826 us | 1.868 / 1.272 / 0.954 us | 1.476 / 1.661 / 0.914 us | RTL, M | CI (bench logic) | trim-count-settling |
+
+Random jitter: the estimate holds the line and the phase path as kniq_ana has them (the trim DACs
+at their middle codes with their code drivers, the buffers, the detector slices, the receiver; a
+spectrum used as measured where it is not white plus 1/f). By source at ss (the worst corner, the
+worst phase PH270): delay cells 0.304, shaping cell 0.173, trim DACs 0.171, tap stages 0.191, bias
+VBP 0.111, phase buffers 0.079, bias VBN 0.077, receiver 0.071 ps. The buffer inputs' edges move
+0.23 / 0.47 / 0.12 ps per microampere of a slow current at tt / ss / ff (bench model, CI).
 
 Loop bandwidth rows (bandwidth_2ghz, bandwidth_4ghz): bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model).
 
@@ -171,15 +178,15 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ## 6. Typical performance
 
-![Tuning curves of the 16 bands at tt, 25 C, seven VCTRL points a band across the pump's window (bench line at commit 8c20f8a, `tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7`, transistors; scripts/plots.py)](plots/tuning_curves_tt.png)
+![Tuning curves of the 16 bands at tt, 25 C, seven VCTRL points a band across the pump's window (bench line on the netlists of commit 97d63b6, `tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7`, transistors; scripts/plots.py)](plots/tuning_curves_tt.png)
 
-![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 2c44275, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
+![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 5112809, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
 
-![Phase noise by source at tt, the worst phase (bench noise on the netlists of commit 86a7754, band 2 at VCTRL 0.258 V, a = 0.065: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
+![Phase noise by source at tt, the worst phase (bench noise on the netlists of commit 97d63b6, band 2 at VCTRL 0.249 V, a = 0.065: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
 
 ![The routed kniq_ctrl (bench flow's GDS in the CI run of 2c44275: cell outlines, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
 
-The noise plot's run (0.407 ps rms at PH270) is bench noise with its fixed loop gain a = 0.065;
+The noise plot's run (0.414 ps rms at PH270) is bench noise with its fixed loop gain a = 0.065;
 the row's figure is bench model's estimate with its own a in the same band.
 
 ## 7. Blocks
@@ -206,14 +213,14 @@ own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / de
 | ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.42 to 8.92 GHz | 78.8 % | 1.67 | 4, 0.269 V, -260 ps/V | 13, 0.293 V, -517 ps/V |
 | ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.60 to 8.21 GHz | 71.9 % | 1.96 | 4, 0.218 V, -188 ps/V | 14, 0.280 V, -385 ps/V |
 
-Output spacings at nominal (`make line-skew` on the netlists of commit 86a7754, T; 4 GHz lock point,
+Output spacings at nominal (`make line-skew` on the netlists of commit 97d63b6, T; 4 GHz lock point,
 each tap with its real load; error = spacing - 62.5 ps over 6 cycles):
 
 | Corner | Band, VCTRL | Rising spacing errors | Duty PH0 / 90 / 180 / 270 | Line / bias power |
 |---|---|---|---|---|
-| tt_0.70V_25C (25 C) | 2, 0.257 V | +0.13, -0.15, +0.13, -0.15 ps | 47.13 / 47.15 / 47.12 / 47.16 % | 488.3 / 359.6 uW |
-| ss_0.665V_100C (100 C) | 1, 0.269 V | -0.09, +0.05, -0.08, +0.05 ps | 46.46 / 46.46 / 46.45 / 46.47 % | 368.9 / 276.6 uW |
-| ff_0.735V_0C (0 C) | 4, 0.269 V | +0.06, -0.08, +0.06, -0.08 ps | 47.59 / 47.63 / 47.61 / 47.64 % | 684.0 / 519.2 uW |
+| tt_0.70V_25C (25 C) | 2, 0.248 V | +0.11, -0.14, +0.11, -0.13 ps | 47.15 / 47.17 / 47.13 / 47.18 % | 465.1 / 354.6 uW |
+| ss_0.665V_100C (100 C) | 1, 0.270 V | -0.07, +0.02, -0.05, +0.02 ps | 46.56 / 46.54 / 46.54 / 46.55 % | 353.8 / 277.1 uW |
+| ff_0.735V_0C (0 C) | 4, 0.254 V | +0.05, -0.07, +0.05, -0.07 ps | 47.56 / 47.59 / 47.58 / 47.61 % | 645.3 / 507.4 uW |
 
 The duties below 50 % come from the receiver, line, taps and buffers; the duty loops trim them.
 
@@ -298,9 +305,9 @@ picks (bench model, CI; M from T block runs; the bandwidths of section 5 are ben
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| 4 GHz: band, ICP code; Kdl, C; a; time constant | 2, 2; -242 ps/V, 123 fF; 0.048; 2.24 ns | 1, 2; -180 ps/V, 110 fF; 0.032; 3.40 ns | 5, 2; -257 ps/V, 210 fF; 0.041; 2.80 ns |
-| 2 GHz: band, ICP code; Kdl, C; a; time constant | 8, 2; -486 ps/V, 160 fF; 0.075; 2.88 ns | 5, 3; -388 ps/V, 119 fF; 0.084; 2.31 ns | 15, 2; -485 ps/V, 233 fF; 0.070; 3.23 ns |
-| Kpfd; width offset | 1.030; 0.16 ps | 1.033; 0.43 ps | 1.030; 0.17 ps |
+| 4 GHz: band, ICP code; Kdl, C; a; time constant | 2, 2; -243 ps/V, 126 fF; 0.047; 2.29 ns | 1, 2; -181 ps/V, 109 fF; 0.032; 3.35 ns | 5, 2; -254 ps/V, 216 fF; 0.039; 2.92 ns |
+| 2 GHz: band, ICP code; Kdl, C; a; time constant | 8, 2; -492 ps/V, 161 fF; 0.076; 2.86 ns | 5, 3; -388 ps/V, 119 fF; 0.084; 2.30 ns | 15, 2; -479 ps/V, 235 fF; 0.069; 3.31 ns |
+| Kpfd; width offset | 1.030; 0.17 ps | 1.033; 0.42 ps | 1.029; 0.18 ps |
 
 Bench loop (CI, T): the whole kniq_ana with kniq_ctrl in d_cosim on a short schedule, 4 GHz,
 50 % input, the pump code from the logic's table, the trim from the codes where it settles on the corner's nominal plant
@@ -358,20 +365,20 @@ the rising edge. The gate networks' impedance and capacitance are set by the ran
 their thermal noise, carried by the devices into bi, moves the edges (design note "Random jitter:
 the trim DACs and the phase path's loads"). At the middle codes a duty DAC draws 37.5 uA and a
 shift DAC 198 to 205 uA at tt (scratch DC runs). Runs: bench act `--part nominal` on the netlists of
-commit 86a7754, on a buffer input after a tap stage, 4 GHz, T; moves against the middle code.
+commit 97d63b6, on a buffer input after a tap stage, 4 GHz, T; moves against the middle code.
 
 | Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| Duty: high time at 511 / 0 | +41.95 / -39.60 ps | +56.97 / -49.87 ps | +35.34 / -49.80 ps |
-| Duty: LSB; one-code steps | 0.160 ps; 0.027 to 0.755 ps | 0.209 ps; 0.080 to 0.720 ps | 0.167 ps; 0.018 to 1.580 ps |
+| Duty: high time at 511 / 0 | +42.50 / -40.04 ps | +57.94 / -50.62 ps | +35.71 / -50.30 ps |
+| Duty: LSB; one-code steps | 0.162 ps; 0.028 to 0.776 ps | 0.212 ps; 0.080 to 0.729 ps | 0.168 ps; 0.018 to 1.623 ps |
 | Duty: monotonic (high time, both edges) | yes | yes | yes |
-| Shift: at 127 / 0 (earlier positive) | +19.50 / -21.99 ps | +25.78 / -24.32 ps | +13.86 / -19.59 ps |
-| Shift: LSB; one-code steps (largest / smallest) | 0.327 ps; 0.250 to 0.579 ps (2.31) | 0.395 ps; 0.229 to 1.098 ps (4.80) | 0.263 ps; 0.122 to 0.356 ps (2.91) |
+| Shift: at 127 / 0 (earlier positive) | +19.91 / -22.11 ps | +26.16 / -24.30 ps | +14.17 / -19.77 ps |
+| Shift: LSB; one-code steps (largest / smallest) | 0.331 ps; 0.249 to 0.589 ps (2.36) | 0.397 ps; 0.224 to 1.105 ps (4.93) | 0.267 ps; 0.131 to 0.376 ps (2.87) |
 | Shift: monotonic (shift; rising; falling) | yes; yes; yes | yes; yes; yes | yes; yes; yes |
-| Shift: span of the high time over the codes | 3.83 ps | 9.16 ps | 5.10 ps |
+| Shift: span of the high time over the codes | 3.88 ps | 9.38 ps | 5.25 ps |
 
-DC monotonicity under mismatch (`--part mismatch`, 5 seeds) is not measured on these DACs at ss or
-ff (signoff/pending, act-mismatch-present-cells).
+DC monotonicity under mismatch (`--part mismatch`, 5 seeds) is not measured on these DACs
+(signoff/pending, act-mismatch-present-cells).
 
 Bench stall (the whole kniq_ana at a held VCTRL, T, cells of commit fb65a4e): duty 0 or 511 with
 shift 0 stops every phase at 4 GHz at every corner and at 2 GHz at tt (margins -0.09 to -0.18 V to
@@ -556,13 +563,14 @@ attempts there.
 | quadrature_trimmed, quad-ci | not measured over 20 seeds (bench quad not in CI); 9.47 ps at tt over 7 seeds |
 | duty_trimmed, duty-ci | 16 of 20 values within 49 to 51 % at each corner; bench duty not in CI |
 | quad-duty-converge, trim-end-b-predicted, trim-decisions-in-python, quad-lock-* , quad-linear-range | benches quad and duty: the plant decides; end B predicted |
-| loop-static-error-1ps, loop-tap-skew | static error -2.07 / +0.48 / -2.25 ps; spacings at lock up to 1.9 ps |
+| loop-static-error-1ps, loop-tap-skew | static error -1.93 / +0.34 / -1.86 ps; spacings at lock up to 1.7 ps |
 | loop-static-mismatch | under mismatch the static error spreads by 1.7 to 6.9 ps sigma |
 | loop-start-20ps | from VMID the loop starts under 20 ps from lock at tt and ss |
 | cold-start-spread, trim-timeout, trim-*-settling, logic-noisy-start | some plants pass 3 us or never settle; no trim time-out |
-| startup-duty-range, dac-range-short | 40 and 60 % input at 2 GHz end in cal_fail |
+| startup-duty-range, dac-range-short, dac-duty-range-4ghz, shift-range-ff | 40 and 60 % input at 2 GHz end in cal_fail; at 4 GHz the duty DAC's reach at tt and ff is short of the trim budget's ask at 40 %; 6 / 4 of 200 plants saturate at ff |
 | stall-dac-margin, stall-earlier-currents, stall-corners | duty 0 or 511 with shift 0 stops a phase |
 | dac-current-steering, sdac-linearity | the DACs are ladders of ideal resistors; shift steps spread past 2x |
+| act-mismatch-present-cells, buf-duty-offset-earlier-stage | the DACs' DC monotonicity under mismatch and the 24/24 buffer's own duty offset not measured |
 | loss-of-lock-unseen, logic-power-down | a step that keeps EARLY steady is not seen once settled; no power-down |
 | bias-mismatch-share, bias-slow-start | the bias's mismatch spreads the line 5.1 ps sigma |
 | wire2x-lock | doubled wire loads recorded on the first loop only |

@@ -158,9 +158,9 @@ Quadrature, ps (mean / sigma: abs(mean) + 3 sigma):
 | Slice's chopped duty trip (sigma_d) | -0.19 / 0.63 | +0.29 / 0.67 | -0.37 / 0.54 | T: the same runs |
 | Detector at rest, a spacing, by the rule | 0.00 / 0.48 | 0.00 / 0.52 | 0.00 / 0.40 | E |
 | Detector at rest, spacings 0 to 2, measured a seed at a time (three loops) | 1.81 to 2.11 (pooled 1.81) | pooled 1.99 | pooled 1.62 | T: the same runs |
-| Loops' quantisation, spacings 0 to 2 | 0.51 to 0.64 | 0.57 to 0.72 | 0.48 to 0.61 | M: `scripts/trim_residual.py --seeds 200` at bench act's LSBs (duty / shift 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), commit 5ffb9e4 |
+| Loops' quantisation, spacings 0 to 2 | 0.51 to 0.64 | 0.57 to 0.72 | 0.48 to 0.61 | M: `scripts/trim_residual.py --seeds 200` at the earlier DACs' LSBs (duty / shift 0.175 / 0.360, 0.250 / 0.412, 0.170 / 0.344 ps), commit 5ffb9e4; not rerun at the present DACs' (0.162 / 0.331, 0.212 / 0.397, 0.168 / 0.267 ps) |
 | Loops' quantisation, fourth spacing | 0.00 / 0.19: 0.57 | +0.01 / 0.20: 0.60 | +0.01 / 0.18: 0.56 | M: the same |
-| DACs' one-code steps (the model takes the mean LSB; a larger step at a frozen code widens that loop's residual) | kniq_sdac 0.251 to 0.607, kniq_ddac 0.026 to 0.621 | 0.003 to 0.984; 0.042 to 0.667 | 0.143 to 0.505; 0.020 to 0.904 | T: bench act, 22 sampled shift codes; not in the sums |
+| DACs' one-code steps (the model takes the mean LSB; a larger step at a frozen code widens that loop's residual) | kniq_sdac 0.249 to 0.589, kniq_ddac 0.028 to 0.776 | 0.224 to 1.105; 0.080 to 0.729 | 0.131 to 0.376; 0.018 to 1.623 | T: bench act on the netlists of 97d63b6, 22 sampled shift codes; not in the sums |
 | Comparator offset: vos (1/g_a + 1/g_b) / 2 | 0.016 sigma (6.52 mV, 10 seeds x 4) | 0.03 (8.32 mV, 2 x 4) | 0.02 (7.74 mV, 2 x 4) | T: det_pp `--part cmp`; negligible |
 | Comparator noise, a decision | 0.07 (0.62 mV rms) | 0.09 | 0.06 | E: det_pp `--part cmpnoise`; not in the sums |
 | Phase loads by SEL | under 0.001 | under 0.001 | under 0.001 | T: det_pp `--part loads`, commit 0270c22 |
@@ -181,8 +181,8 @@ Duty, each phase's high time less T/2, ps (2.5 allowed):
 | Duty loop's quantisation, 50 % input; 40 and 60 % | 0.00 / 0.07; 0.14 | +0.01 / 0.10; 0.19 | 0.00 / 0.07; 0.14 | M: trim_residual.py (`--duty-lsb` 0.35 / 0.50 / 0.34 at 40 and 60 %) |
 | Comparator offset; noise (a decision) | 0.025 sigma; 0.12 | 0.05; 0.16 | 0.04; 0.11 | T; E, not in the sums |
 | Phase loads by SEL, at rest in SEL 1 | at most 0.0065 | 0.011 | 0.009 | T: det_pp `--part loads` |
-| kniq_ddac's range (about +45 / -25 asked at 40 / 60 %) | +53.87 / -35.50 | +74.53 / -53.26 | +53.85 / -33.05 | T: bench act, 4 GHz |
-| kniq_sdac's own change of high time (span over its codes) | 8.9 | 27.2 (15.0 over codes 16 to 127) | 8.8 | T: bench act; the duty loops take it back from kniq_ddac's range |
+| kniq_ddac's range (about +45 / -25 asked at 40 / 60 %) | +42.50 / -40.04 (short of +45) | +57.94 / -50.62 | +35.71 / -50.30 (short of +45) | T: bench act on the netlists of 97d63b6, 4 GHz (signoff/pending, dac-duty-range-4ghz) |
+| kniq_sdac's own change of high time (span over its codes) | 3.9 | 9.4 | 5.3 | T: bench act on the netlists of 97d63b6; the duty loops take it back from kniq_ddac's range |
 | Supply ripple on kniq_ddac's ladder | about 9 % pp of its move (2.3 pp at code 448) | about 8 % | about 9 % | E; not in the row |
 | **Sum, pooled** (50 %; 40 / 60 %) | 2.08; 2.11 | **2.33; 2.39** | 2.00; 2.04 | T and M |
 | **Worst phase** | **2.93** (PH90, 7 seeds) | **3.26** (PH0, 5 seeds) | 2.07 | T and M |
