@@ -83,13 +83,13 @@ the datasheet.
 
 ## CI's time
 
-The clean-clone CI run of 2c44275 took 4166 s (69 minutes) on 8 cores, with other simulations
-at the lowest priority beside it: make test about 2 minutes, the spec phase 2100 s (its longest
-bench loop at ff, 35.0 minutes of wall), the faults' phase 877 s (the derate fault's rerun of bench
-flow, 14.6 minutes), bench lock_mm 18.5 minutes (tt). `python3 scripts/ci_times.py
-build/signoff/kniq` (and `build/signoff/kniq-lock_mm`), which `.ci/run` prints, gives every bench
-run's wall and CPU minutes. The specification aims at 30 minutes (signoff/pending,
-bench-cpu-over-budget).
+The clean-clone CI run of 5112809 took 3299 s (55 minutes) on 8 cores, with a bench line run at the
+lowest priority beside it for part of the time: make test about 2 minutes, the spec phase 1196 s
+(its longest benches loop at ff, 19.9 minutes of wall, and model at tt, 17.9), the faults' phase
+1468 s (the loop capacitor fault's rerun of bench model at every corner, 24.5 minutes), bench
+lock_mm 9.5 minutes (tt). `python3 scripts/ci_times.py build/signoff/kniq` (and
+`build/signoff/kniq-lock_mm`), which `.ci/run` prints, gives every bench run's wall and CPU
+minutes. The specification aims at 30 minutes (signoff/pending, bench-cpu-over-budget).
 
 ## Documents
 

@@ -127,11 +127,10 @@ spread (`r_scale`, `c_scale`), every local net 0.15 fF (`c_wire`).
 
 ## 5. Electrical characteristics
 
-Runs: **CI** is the clean-clone run of `bash .ci/run` on commit 5112809 (`signoff run
-signoff/kniq.toml`, spec 23 of 25; then bench lock_mm). Other runs are named in the row: **quad F**,
-bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed) and **duty E**, bench duty in the CI
-run of 6d1f302, both on the earlier three-loop trim and the earlier phase path. Limits are the
-specification's; "reported" rows have none.
+Runs: **CI**, the clean-clone `bash .ci/run` on commit 5112809 (spec 23 of 25; then bench
+lock_mm); **quad F**, bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed) and **duty E**,
+bench duty in the CI run of 6d1f302, both on the earlier trim and phase path. Limits are the
+specification's.
 
 | Figure (row) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Src | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -165,12 +164,8 @@ specification's; "reported" rows have none.
 | Loop start from VMID (reported; the figure asks >= 20 ps) | | -16.67 ps | -5.32 ps | -13.61 ps | T | CI (bench loop) | loop-start-20ps |
 | Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 1.876 / 1.219 / 0.826 us | 1.868 / 1.272 / 0.954 us | 1.476 / 1.661 / 0.914 us | RTL, M | CI (bench logic) | trim-count-settling |
 
-Random jitter: the estimate holds the line and the phase path as kniq_ana has them (the trim DACs
-at their middle codes with their code drivers, the buffers, the detector slices, the receiver; a
-spectrum used as measured where it is not white plus 1/f). By source at ss (the worst corner, the
-worst phase PH270): delay cells 0.304, shaping cell 0.173, trim DACs 0.171, tap stages 0.191, bias
-VBP 0.111, phase buffers 0.079, bias VBN 0.077, receiver 0.071 ps. The buffer inputs' edges move
-0.23 / 0.47 / 0.12 ps per microampere of a slow current at tt / ss / ff (bench model, CI).
+Random jitter at ss by source (bench model, CI): delay cells 0.304, tap stages 0.191, shaping cell
+0.173, trim DACs 0.171, bias 0.111 / 0.077, buffers 0.079, receiver 0.071 ps.
 
 Loop bandwidth rows (bandwidth_2ghz, bandwidth_4ghz): bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model).
 
@@ -186,8 +181,7 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ![The routed kniq_ctrl (bench flow's GDS in the CI run of 2c44275: cell outlines, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
 
-The noise plot's run (0.414 ps rms at PH270) is bench noise with its fixed loop gain a = 0.065;
-the row's figure is bench model's estimate with its own a in the same band.
+The noise plot is bench noise's, at its fixed a = 0.065 (0.414 ps rms); the row, bench model's.
 
 ## 7. Blocks
 
@@ -222,18 +216,13 @@ each tap with its real load; error = spacing - 62.5 ps over 6 cycles):
 | ss_0.665V_100C (100 C) | 1, 0.270 V | -0.07, +0.02, -0.05, +0.02 ps | 46.56 / 46.54 / 46.54 / 46.55 % | 353.8 / 277.1 uW |
 | ff_0.735V_0C (0 C) | 4, 0.254 V | +0.05, -0.07, +0.05, -0.07 ps | 47.56 / 47.59 / 47.58 / 47.61 % | 645.3 / 507.4 uW |
 
-The duties below 50 % come from the receiver, line, taps and buffers; the duty loops trim them.
-
 ### 7.2 Tap stage (kniq_tap)
 
 Two independent two-inverter paths from each cell output: the loop side (slvt 1/1, lvt 3/3) to a
 PFD input and a divider, edges of 11.1 / 9.1 ps; the phase side (slvt 3/3, lvt 6/6) to a buffer
-input bi: the slow node that the trim DACs move. Everything on bi (this stage's output inverter,
-the DACs' output devices and fixed capacitance) is six times the 1-fin design's, so that bi's
-waveform stays and the devices' white noise moves the edge sqrt(6) times less (design note
-"Random jitter: the trim DACs and the phase path's loads"). A cell sees 2 + 6 slvt fins;
-kniq_bandcap's fixed capacitor is smaller by that load. What hangs on bi reaches the loop only
-through two inverters' gate-drain capacitance, which is why the input inverter stays at 3 fins.
+input bi, the slow node that the trim DACs move, with everything on it six times the 1-fin design's
+(design note "Random jitter: the trim DACs and the phase path's loads"). A cell sees 2 + 6 slvt
+fins. What hangs on bi reaches the loop only through the two inverters' gate-drain capacitance.
 
 ### 7.3 Bias (kniq_bias)
 
@@ -300,8 +289,9 @@ One nmos_slvt l=200n nfin=500, gate on VCTRL, the rest on VSS. Capacitance (benc
 ### 7.7 The loop (kniq_ana; benches loop and model)
 
 Each input cycle has two comparisons half a period apart; each moves VCTRL by Icp (Kpfd e) / C, so
-the gain a comparison is a = Kpfd Icp |Kdl| / C. The model's figures at the band the band search
-picks (bench model, CI; M from T block runs; the bandwidths of section 5 are bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model)):
+the gain a comparison is a = Kpfd Icp |Kdl| / C. Bench model's figures at the band its search
+picks (CI; M from T block runs): its block-figure loop, which gives section 5's bandwidths; not
+compared with the transistor loop (model_agreement is bench loop's step model).
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
@@ -310,23 +300,21 @@ picks (bench model, CI; M from T block runs; the bandwidths of section 5 are ben
 | Kpfd; width offset | 1.030; 0.17 ps | 1.033; 0.42 ps | 1.029; 0.18 ps |
 
 Bench loop (CI, T): the whole kniq_ana with kniq_ctrl in d_cosim on a short schedule, 4 GHz,
-50 % input, the pump code from the logic's table, the trim from the codes where it settles on the corner's nominal plant
-(it moved 2 to 4 codes in the run's 60 CKL cycles). The spacings alternate with the static
-error, since PH180 is PH0's complement.
+50 % input, the pump code from the logic's table, the trim from the codes where it settles on the
+corner's nominal plant. The spacings alternate with the static error, since PH180 is PH0's
+complement.
 
 Under threshold mismatch (bench lock_mm in CI, T: the lock deck's zero, both PFDs, both pumps and
 the bias with each seed's offsets, 20 seeds at tt, 8 at ss and ff):
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| no mismatch; mean; sigma | -1.76; -2.84; 6.92 ps | +0.42; +1.49; 2.99 ps | -2.26; -1.90; 1.70 ps |
-| worst seed; seeds beyond 5 ps | 15: -24.93 ps; 4 | 3: +5.97 ps; 2 | 5: -4.37 ps; 0 |
-| worst seed without the pumps' / slices' / amplifier's / PFDs' offsets | -1.20 / -11.98 / -6.26 / -25.63 ps | +2.28 / -2.72 / +13.60 / +3.44 ps | -2.54 / -1.44 / -3.95 / -4.12 ps |
+| no mismatch; mean; sigma | -1.75; -2.84; 6.92 ps | +0.43; +1.49; 2.98 ps | -2.13; -1.92; 1.69 ps |
+| worst seed; seeds beyond 5 ps | 15: -24.93 ps; 4 | 3: +5.96 ps; 2 | 5: -4.45 ps; 0 |
+| worst seed without the pumps' / slices' / amplifier's / PFDs' offsets | -1.20 / -11.98 / -6.26 / -25.64 ps | +2.27 / -2.76 / +13.59 / +3.43 ps | -2.55 / -1.43 / -3.94 / -4.15 ps |
 
-The pumps' current mismatch, through the PFD's reset pulse, sets the spread; the earlier PFD's
-longer pulse gave 10.10 / 4.98 / 2.79 ps (commit 1fd576a). A pump with long units and a
-low-offset buffer gives 1.44 / 1.48 / 1.01 ps, but bench loop then misses model agreement at ss
-(30.4 %): not in the IP (design note "Pump: current sources sized for matching").
+The pumps' current mismatch, through the PFD's reset pulse, sets the spread (design note "Pump:
+current sources sized for matching").
 
 ### 7.8 Divider (kniq_div8; bench div)
 
@@ -341,31 +329,20 @@ Run: `signoff sim signoff/kniq.toml div --corner C`, T.
 
 ### 7.9 Output buffer (kniq_buf; bench buf, 4 GHz, 8 fF + 1 fF)
 
-Two slvt inverters, 24/24 then 10 N / 12 P fins, non-inverting: the input stage drives the output
-stage with a fan-out under 1, so that the buffer's own noise moves the edge little. The table is of
-the buffer with the 2/2 input stage (`signoff sim signoff/kniq.toml buf --corner C`, T; "slow" an
-input edge of about 41 ps, 20 to 80 %, near a tap's). On the 24/24 stage the bench's kit INVxp33
-source gives a 43.2 / 35.8 / 46.1 % input at tt / ss / ff and the table's duty figures no longer
-describe the buffer (its input load 1.93 / 1.22 / 2.77 fF; signoff/pending,
-buf-duty-offset-earlier-stage).
-
-| Corner | Rise / fall | Delay | Duty in to out | Input load | Power | Delay, slow edge |
-|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 11.87 / 11.85 ps | 21.88 ps | 49.07 to 49.75 % | 0.247 fF | 23.2 uW | 25.19 ps |
-| ss_0.665V_100C | 17.07 / 16.14 ps | 29.41 ps | 48.33 to 49.03 % | 0.212 fF | 20.9 uW | 34.10 ps |
-| ff_0.735V_0C | 9.01 / 9.30 ps | 17.33 ps | 49.44 to 50.05 % | 0.292 fF | 26.4 uW | 19.74 ps |
+Two slvt inverters, 24/24 then 10 N / 12 P fins, non-inverting. Bench buf (`signoff sim
+signoff/kniq.toml buf --corner C`, T) on this buffer, from its kit INVxp33 source: rise / fall
+12.41 / 11.81, 18.51 / 16.34, 9.23 / 9.19 ps, input load 1.93 / 1.22 / 2.77 fF, 64 / 62 / 77 uW at
+tt / ss / ff; that source no longer gives it a fair input (43.2 / 35.8 / 46.1 % duty), so the
+buffer's own duty offset is not measured (signoff/pending, buf-duty-offset-earlier-stage).
 
 ### 7.10 Trim actuators (kniq_ddac, kniq_sdac; bench act)
 
-kniq_ddac (duty; 20 transistors): an R-2R ladder of ideal resistors (12.5 / 25 kohm, 16-fin code
-drivers) into gate dividers with 40 fF on each gate, one pmos_sram source and one nmos_sram sink
-(l=40n, 18 fins) on bi, 10.5 fF fixed there. kniq_sdac (shift; 36 transistors): two ladders into
-two buses of sram devices, joined to bi by switches gated by PHk, one moving the falling edge, one
-the rising edge. The gate networks' impedance and capacitance are set by the random-jitter row:
-their thermal noise, carried by the devices into bi, moves the edges (design note "Random jitter:
-the trim DACs and the phase path's loads"). At the middle codes a duty DAC draws 37.5 uA and a
-shift DAC 198 to 205 uA at tt (scratch DC runs). Runs: bench act `--part nominal` on the netlists of
-commit 97d63b6, on a buffer input after a tap stage, 4 GHz, T; moves against the middle code.
+kniq_ddac (duty; 20 transistors): an R-2R ladder (12.5 / 25 kohm, 16-fin drivers) into gate
+dividers with 40 fF on each gate (the random-jitter row sets them), a pmos_sram source and an
+nmos_sram sink (18 fins) on bi, 10.5 fF fixed there; 37.5 uA at the middle code (tt). kniq_sdac
+(shift; 36 transistors): two ladders into two buses of sram devices, switched onto bi by PHk; 198
+to 205 uA. Runs: bench act `--part nominal` on the netlists of 97d63b6, 4 GHz, T; moves against
+the middle code.
 
 | Figure | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
@@ -380,9 +357,8 @@ commit 97d63b6, on a buffer input after a tap stage, 4 GHz, T; moves against the
 DC monotonicity under mismatch (`--part mismatch`, 5 seeds) is not measured on these DACs
 (signoff/pending, act-mismatch-present-cells).
 
-Bench stall (the whole kniq_ana at a held VCTRL, T, cells of commit fb65a4e): duty 0 or 511 with
-shift 0 stops every phase at 4 GHz at every corner and at 2 GHz at tt (margins -0.09 to -0.18 V to
-the buffer's threshold against +0.07 V asked); (511, 127) gives false edges (section 14).
+Bench stall, on the earlier phase path (cells of commit fb65a4e) and not rerun: duty 0 or 511
+with shift 0 stopped every phase at 4 GHz; (511, 127) gave false edges (section 14).
 
 ### 7.11 Per-phase detector and comparator (kniq_qdet_pp, kniq_cmp; bench det_pp)
 
@@ -438,7 +414,7 @@ kniq_seq, on CKL (cycles at 2 GHz: 4 ns each):
 | Park | cal_fail_o; every code parked (band 8, ICP 0, duty 256, shift 64), PRESET and EN high | |
 
 Before the trim: 219 cycles, 0.88 us at 2 GHz, leaving 531 cycles within the specification's 3 us.
-Cold start, reset release to done, at 2 GHz and 50 % input: 2.260 / 1.868 / 1.908 us at tt / ss / ff
+Cold start, reset release to done, at 2 GHz and 50 % input: 1.876 / 1.868 / 1.476 us at tt / ss / ff
 (M, bench model in CI); at 2 / 3 / 4 GHz in section 5 (bench logic). CTRL.RUN low stops the
 sequence in Idle; CLEAR bit 2 restarts it from Bias.
 
@@ -528,7 +504,7 @@ read them in hold or once done.
 - Write RATE once reset is released, before the sequencer reaches Lock (RATE holds 3, 3.5 to 4.0
   GHz, through reset); the pump code follows it at once. RATE selects the pump-table entry and the
   trim's wait.
-- Wait for STATUS.done (about 2.3 us at 2 GHz, 1.0 us at 4 GHz, model); watch STATUS.lol and
+- Wait for STATUS.done (about 1.9 us at 2 GHz, 1.0 us at 4 GHz, model); watch STATUS.lol and
   STATUS.cal_fail. After a frequency change write CLEAR bit 2 (restart): once settled the trim
   judges no drift, and a step that leaves EARLY steady is not seen (section 14).
 - Read the duty codes' two bytes in hold or once done; write a bypass duty code low byte first,
@@ -555,23 +531,22 @@ not run; the parent's logic must time out on STATUS.done.
 
 ## 14. Errata and known limitations
 
-Each item is a row of `signoff/pending` (its key), with its figure and the design notes of its
-attempts there.
+Each item is a row of `signoff/pending` (its key), with its figure and attempts.
 
 | Key | Limitation |
 |---|---|
 | quadrature_trimmed, quad-ci | not measured over 20 seeds (bench quad not in CI); 9.47 ps at tt over 7 seeds |
 | duty_trimmed, duty-ci | 16 of 20 values within 49 to 51 % at each corner; bench duty not in CI |
 | quad-duty-converge, trim-end-b-predicted, trim-decisions-in-python, quad-lock-* , quad-linear-range | benches quad and duty: the plant decides; end B predicted |
-| loop-static-error-1ps, loop-tap-skew | static error -1.93 / +0.34 / -1.86 ps; spacings at lock up to 1.7 ps |
+| loop-static-error-1ps, loop-tap-skew | static error up to 1.9 ps; spacings at lock up to 1.7 ps |
 | loop-static-mismatch | under mismatch the static error spreads by 1.7 to 6.9 ps sigma |
 | loop-start-20ps | from VMID the loop starts under 20 ps from lock at tt and ss |
-| cold-start-spread, trim-timeout, trim-*-settling, logic-noisy-start | some plants pass 3 us or never settle; no trim time-out |
-| startup-duty-range, dac-range-short, dac-duty-range-4ghz, shift-range-ff | 40 and 60 % input at 2 GHz end in cal_fail; at 4 GHz the duty DAC's reach at tt and ff is short of the trim budget's ask at 40 %; 6 / 4 of 200 plants saturate at ff |
+| cold-start-spread, trim-timeout, trim-*-settling, logic-noisy-start | some plants never settle; no trim time-out |
+| startup-duty-range, dac-range-short, dac-duty-range-4ghz, shift-range-ff | 40 and 60 % input at 2 GHz end in cal_fail; thin duty and shift reach at ff |
 | stall-dac-margin, stall-earlier-currents, stall-corners | duty 0 or 511 with shift 0 stops a phase |
 | dac-current-steering, sdac-linearity | the DACs are ladders of ideal resistors; shift steps spread past 2x |
-| act-mismatch-present-cells, buf-duty-offset-earlier-stage | the DACs' DC monotonicity under mismatch and the 24/24 buffer's own duty offset not measured |
+| act-mismatch-present-cells, buf-duty-offset-earlier-stage | DACs under mismatch, buffer duty offset: not run |
 | loss-of-lock-unseen, logic-power-down | a step that keeps EARLY steady is not seen once settled; no power-down |
 | bias-mismatch-share, bias-slow-start | the bias's mismatch spreads the line 5.1 ps sigma |
 | wire2x-lock | doubled wire loads recorded on the first loop only |
-| bench-cpu-over-budget | CI takes 69 minutes against the 30 aimed at |
+| bench-cpu-over-budget | CI takes 55 minutes against the 30 aimed at |
