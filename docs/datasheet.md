@@ -200,12 +200,12 @@ own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / de
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.90 to 7.12 GHz | 67.4 % | 1.72 | 2, 0.269 V, -266 ps/V | 7, 0.287 V, -530 ps/V |
-| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.02 to 6.57 GHz | 58.3 % | 1.99 | 2, 0.217 V, -190 ps/V | 7, 0.243 V, -398 ps/V |
-| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.65 GHz | 48.1 % | 1.81 | 1, 0.306 V, -249 ps/V | 4, 0.298 V, -516 ps/V |
-| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.28 GHz | 33.5 % | 2.06 | 1, 0.269 V, -185 ps/V | 4, 0.259 V, -381 ps/V |
-| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.42 to 8.92 GHz | 78.8 % | 1.67 | 4, 0.269 V, -260 ps/V | 13, 0.293 V, -517 ps/V |
-| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.60 to 8.21 GHz | 71.9 % | 1.96 | 4, 0.218 V, -188 ps/V | 14, 0.280 V, -385 ps/V |
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.91 to 7.26 GHz | 67.0 % | 1.72 | 2, 0.260 V, -267 ps/V | 7, 0.283 V, -532 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.02 to 6.72 GHz | 57.8 % | 1.99 | 2, 0.205 V, -183 ps/V | 8, 0.303 V, -377 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.62 GHz | 48.4 % | 1.81 | 1, 0.308 V, -248 ps/V | 4, 0.298 V, -516 ps/V |
+| ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.27 GHz | 33.7 % | 2.06 | 1, 0.270 V, -185 ps/V | 4, 0.258 V, -381 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.44 to 9.35 GHz | 78.0 % | 1.67 | 4, 0.254 V, -257 ps/V | 13, 0.286 V, -518 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.62 to 8.64 GHz | 71.0 % | 1.95 | 4, 0.196 V, -174 ps/V | 15, 0.300 V, -375 ps/V |
 
 Output spacings at nominal (`make line-skew` on the netlists of commit 97d63b6, T; 4 GHz lock point,
 each tap with its real load; error = spacing - 62.5 ps over 6 cycles):
