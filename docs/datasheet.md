@@ -164,8 +164,8 @@ specification's.
 | Loop start from VMID (reported; the figure asks >= 20 ps) | | -16.67 ps | -5.32 ps | -13.61 ps | T | CI (bench loop) | loop-start-20ps |
 | Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 1.876 / 1.219 / 0.826 us | 1.868 / 1.272 / 0.954 us | 1.476 / 1.661 / 0.914 us | RTL, M | CI (bench logic) | trim-count-settling |
 
-Random jitter at ss by source (bench model, CI): delay cells 0.304, tap stages 0.191, shaping cell
-0.173, trim DACs 0.171, bias 0.111 / 0.077, buffers 0.079, receiver 0.071 ps.
+Random jitter at ss by source (bench model, CI): delay cells 0.304, taps 0.191, shaping cell 0.173,
+trim DACs 0.171, bias 0.111 / 0.077, buffers 0.079, receiver 0.071 ps.
 
 Loop bandwidth rows (bandwidth_2ghz, bandwidth_4ghz): bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model).
 
@@ -179,7 +179,7 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ![Phase noise by source at tt, the worst phase (bench noise on the netlists of commit 97d63b6, band 2 at VCTRL 0.249 V, a = 0.065: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
 
-![The routed kniq_ctrl (bench flow's GDS in the CI run of 2c44275: cell outlines, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
+![The routed kniq_ctrl (bench flow's GDS, CI run of 2c44275, rtl/ unchanged since: cells, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
 
 The noise plot is bench noise's, at its fixed a = 0.065 (0.414 ps rms); the row, bench model's.
 
