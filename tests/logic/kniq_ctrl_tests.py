@@ -76,31 +76,26 @@ _DUTY_2GHZ = ("at 2 GHz a {d} % input leaves {ph} about 50 ps of high time too l
 # at 4 GHz and at ff, but some loops rest a little beyond 1.5 of their codes' step: the shift
 # DAC's step is smaller there (0.267 ps at ff against 0.341 before) while the count still reads a
 # slice settling from the slot before (pending trim-count-settling)
-_BEYOND = ("{loops} settle{s} {by} from {their} trip{s2}, beyond 1.5 of {their} codes' step: a slot's "
-           "count reads a slice still settling, against the shift DAC's smaller step of the present "
-           "phase path (pending trim-count-settling)")
+_BEYOND = ("{loop} settles {by} from its trip, beyond 1.5 of its codes' step: a slot's count reads "
+           "a slice still settling, against the shift DAC's smaller step of the present phase path "
+           "(pending trim-count-settling)")
+_SS4, _FF = "ss_0.665V_100C 4 GHz", "ff_0.735V_0C"
+_BEYOND_CASES = (   # (case, the loop, how far from its trip)
+    (f"cold_start {_SS4}", "spacing loop 3", "about 1.0 ps"),
+    (f"duty_cold_start {_SS4} 50 % input", "spacing loop 3", "about 1.0 ps"),
+    (f"duty_cold_start {_SS4} 40 % input", "spacing loop 3", "about 1.3 ps"),
+    (f"duty_cold_start {_SS4} 45 % input", "PH90's duty loop", "about 0.5 ps (two codes)"),
+    (f"duty_cold_start {_SS4} 55 % input", "PH90's duty loop", "about 0.35 ps (two codes)"),
+    (f"duty_cold_start {_FF} 2 GHz 55 % input", "spacing loop 0", "about 0.9 ps"),
+    (f"duty_cold_start {_FF} 4 GHz 40 % input", "spacing loop 2", "about 1.0 ps"),
+    (f"duty_cold_start {_FF} 4 GHz 60 % input", "spacing loop 0", "about 0.7 ps"),
+)
 KNOWN_MISSES: dict[str, tuple[str, str]] = {
     **{f"duty_cold_start {c} 2 GHz 40 % input":
        ("cal_fail", _DUTY_2GHZ.format(d=40, ph="PH180 and PH270", other="PH0 and PH90")) for c in CORNERS},
     **{f"duty_cold_start {c} 2 GHz 60 % input":
        ("cal_fail", _DUTY_2GHZ.format(d=60, ph="PH0 and PH90", other="PH180 and PH270")) for c in CORNERS},
-    **{case: ("done, not trimmed", _BEYOND.format(loops="spacing loop 3", s="s", by="about 1.0 ps",
-                                                   their="its", s2=""))
-       for case in ("cold_start ss_0.665V_100C 4 GHz", "duty_cold_start ss_0.665V_100C 4 GHz 50 % input")},
-    "duty_cold_start ss_0.665V_100C 4 GHz 40 % input": (
-        "done, not trimmed", _BEYOND.format(loops="spacing loop 3", s="s", by="about 1.3 ps", their="its", s2="")),
-    "duty_cold_start ss_0.665V_100C 4 GHz 55 % input": (
-        "done, not trimmed", _BEYOND.format(loops="PH90's duty loop", s="s", by="about 0.35 ps (two codes)",
-                                            their="its", s2="")),
-    "duty_cold_start ff_0.735V_0C 2 GHz 55 % input": (
-        "done, not trimmed", _BEYOND.format(loops="spacing loop 0", s="s", by="about 0.9 ps", their="its", s2="")),
-    "duty_cold_start ff_0.735V_0C 4 GHz 40 % input": (
-        "done, not trimmed", _BEYOND.format(loops="spacing loop 2", s="s", by="about 1.0 ps", their="its", s2="")),
-    "duty_cold_start ff_0.735V_0C 4 GHz 60 % input": (
-        "done, not trimmed", _BEYOND.format(loops="spacing loop 0", s="s", by="about 0.7 ps", their="its", s2="")),
-    "duty_cold_start ss_0.665V_100C 4 GHz 45 % input": (
-        "done, not trimmed", _BEYOND.format(loops="PH90's duty loop", s="s", by="about 0.5 ps (two codes)",
-                                            their="its", s2="")),
+    **{case: ("done, not trimmed", _BEYOND.format(loop=loop, by=by)) for case, loop, by in _BEYOND_CASES},
     "duty_cold_start tt_0.70V_25C 2 GHz 55 % input": (
         "not done", "the trim neither settles nor saturates within 3 us (it dithers in Corr to the bench's "
         "limit): the shift table's bend couples the running sums' loops (pending trim-table-settling)"),
