@@ -104,7 +104,7 @@ xdzero 0 vdd_tb zero_b zero INVx1_ASAP7_75t_R
 
 * ---- device under test
 * Duty codes DU0..DU3, each D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB)
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n fbact det0 det1 det2 det3
 + b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en zero zero
 + du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_hi
 + du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_hi
@@ -116,7 +116,8 @@ xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
 + sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
 + vdd_ip 0 vpre kniq_ana_djit
 
-* ---- loads: 8 fF on each phase (CKL, EARLY and DET0..DET3 have no driver in the copy and no load here)
+* ---- loads: 8 fF on each phase (CKL, EARLY and DET0..DET3 have no driver in the copy, and FBACT and
+* EARLY_N no load here)
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}

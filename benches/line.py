@@ -27,7 +27,8 @@ in ngspice, and does every search and sweep here, in Python:
    point, a 4 GHz input with 50 % duty (a pulse with 15 ps edges through 50 ohm
    on each side), every tap output with its real load: kniq_pfd on (ref, fb) and on (ref_n, fb_n),
    a kit INVx1 on each of ref, fb, ref_n and fb_n (on ref the one that clocks kniq_div8, on the
-   other three a dummy loaded by another INVx1, as in kniq_ana), on each bi node the trim's two
+   other three a dummy loaded by another INVx1, as in kniq_ana, and on the dummies of fb and fb_n
+   the line-activity divider and its dummy flip-flop), on each bi node the trim's two
    DACs as in kniq_ana (a kniq_ddac at its middle code 256 and a kniq_sdac at its middle code 64,
    gated by its phase output; codes from kit TIEHI and TIELO cells, a pair a DAC) and a kniq_buf
    with 8 fF (the four detector slices that the phases drive in kniq_ana are left out, as one
@@ -323,6 +324,12 @@ def skew_deck(band, vctrl, period, bias_v, dac_v):
         "xdumld_rn 0 vdd ref_n_d ref_n_dd INVx1_ASAP7_75t_R",
         "xdumin_fn 0 vdd fb_n fb_n_d INVx1_ASAP7_75t_R",
         "xdumld_fn 0 vdd fb_n_d fb_n_dd INVx1_ASAP7_75t_R",
+        # the line-activity divider on fb's dummy chain and its dummy on fb_n's, as in kniq_ana
+        "xact0 0 vdd fb_dd act0 act0 DFFHQNx1_ASAP7_75t_R",
+        "xact1 0 vdd act0 act1 act1 DFFHQNx1_ASAP7_75t_R",
+        "xact2 0 vdd act1 act2 act2 DFFHQNx1_ASAP7_75t_R",
+        "xact3 0 vdd act2 fbact fbact DFFHQNx1_ASAP7_75t_R",
+        "xact_dum 0 vdd fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R",
     ]
     for n in ("up", "upb", "dn", "dnb", "early", "up_n", "upb_n", "dn_n", "dnb_n", "early_n"):
         loads.append(f"Cw_{n} {n} 0 {{c_wire*wire_k}}")

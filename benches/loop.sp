@@ -88,7 +88,7 @@ rckn ckn_s ckn {rsrc}
 * equal to EARLY's kit-cell input below; the logic reads it through an adc_bridge, which loads
 * nothing). Duty codes DU0..DU3, each
 * D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB).
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n fbact det0 det1 det2 det3
 + b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
 + du0_0 du0_1 du0_2 du0_3 du0_4 du0_5 du0_6 du0_7 du0_8
 + du1_0 du1_1 du1_2 du1_3 du1_4 du1_5 du1_6 du1_7 du1_8
@@ -100,13 +100,14 @@ xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
 + sh3_0 sh3_1 sh3_2 sh3_3 sh3_4 sh3_5 sh3_6
 + vdd_ip 0 kniq_ana
 
-* ---- loads: 8 fF on each phase; the logic's clock, EARLY and DET0..DET3 inputs as kit-cell inputs
+* ---- loads: 8 fF on each phase; the logic's clock, EARLY, FBACT and DET0..DET3 inputs as kit-cell inputs
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}
 cph270 ph270 0 {cload}
 xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R
 xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R
+xlfbact 0 vdd_tb fbact fbact_load INVx1_ASAP7_75t_R
 xldet0 0 vdd_tb det0 det0_load INVx1_ASAP7_75t_R
 xldet1 0 vdd_tb det1 det1_load INVx1_ASAP7_75t_R
 xldet2 0 vdd_tb det2 det2_load INVx1_ASAP7_75t_R

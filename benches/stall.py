@@ -275,13 +275,14 @@ def stall_deck(parent, header, netlist, band, vctrl, fin_hz, duty_in, duty_codes
             lines += driver(f"sh{p}_{k}", b, f"sh{p}_{k}")
             sh.append(f"sh{p}_{k}")
     lines += ["* device under test: kniq_ana with VCTRL as its last port",
-              "xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3",
+              "xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n fbact det0 det1 det2 det3",
               "+ b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1",
               "+ " + " ".join(du), "+ " + " ".join(sh), "+ vdd_ip 0 vctrl_h kniq_ana_charge",
-              "* loads: 8 fF a phase; kit-cell inputs on CKL, EARLY, EARLY_N and DET0..DET3",
+              "* loads: 8 fF a phase; kit-cell inputs on CKL, EARLY, EARLY_N, FBACT and DET0..DET3",
               "cph0 ph0 0 {cload}", "cph90 ph90 0 {cload}", "cph180 ph180 0 {cload}", "cph270 ph270 0 {cload}",
               "xlckl 0 vdd_tb ckl ckl_load INVx2_ASAP7_75t_R", "xlearly 0 vdd_tb early early_load INVx1_ASAP7_75t_R",
               "xlearlyn 0 vdd_tb early_n early_n_load INVx1_ASAP7_75t_R",
+              "xlfbact 0 vdd_tb fbact fbact_load INVx1_ASAP7_75t_R",
               "xldet0 0 vdd_tb det0 det0_load INVx1_ASAP7_75t_R", "xldet1 0 vdd_tb det1 det1_load INVx1_ASAP7_75t_R",
               "xldet2 0 vdd_tb det2 det2_load INVx1_ASAP7_75t_R", "xldet3 0 vdd_tb det3 det3_load INVx1_ASAP7_75t_R",
               "* trap integration and KLU, no operating point, as bench loop",

@@ -12,6 +12,8 @@
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pumps and the detector slices' tails (the trim DACs take no bias line); VMID, the preset level of VCTRL
 *   ref -> a kit inverter -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
+*   fb -> two dummy kit inverters -> a ripple of four kit toggle flip-flops -> FBACT (FB / 16, the
+*   line-activity bit that the band search reads: it stands still when the line passes no clock)
 *   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with the per-phase trim's two
 *   actuators on each buffer input: a kniq_ddac (duty: 9-bit code DUk, high time longer at a
 *   larger code) and a kniq_sdac (shift: 7-bit code SHk, both edges earlier at a larger code, gated
@@ -30,7 +32,7 @@
 * Every code input (B, ICP, PRESET, EN, SEL, the duty and shift codes) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
-.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N DET0 DET1 DET2 DET3
+.subckt kniq_ana CKP CKN PH0 PH90 PH180 PH270 CKL EARLY EARLY_N FBACT DET0 DET1 DET2 DET3
 + B0 B1 B2 B3 ICP0 ICP1 ICP2 ICP3 PRESET EN SEL0 SEL1
 + DU0_0 DU0_1 DU0_2 DU0_3 DU0_4 DU0_5 DU0_6 DU0_7 DU0_8 DU1_0 DU1_1 DU1_2 DU1_3 DU1_4 DU1_5 DU1_6 DU1_7 DU1_8
 + DU2_0 DU2_1 DU2_2 DU2_3 DU2_4 DU2_5 DU2_6 DU2_7 DU2_8 DU3_0 DU3_1 DU3_2 DU3_3 DU3_4 DU3_5 DU3_6 DU3_7 DU3_8
@@ -69,6 +71,18 @@ xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
 xdumld_rn VSS VDD ref_n_d ref_n_dd INVx1_ASAP7_75t_R
 xdumin_fn VSS VDD fb_n fb_n_d INVx1_ASAP7_75t_R
 xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
+* Line activity, FBACT: fb_dd (FB through the two dummy inverters above: a full-swing copy of FB
+* that nothing else loads) divided by 16 in a ripple of four kit toggle flip-flops (D = QN). FBACT
+* toggles every eighth FB rising edge, once a CKL cycle, while the line passes the input, and stands
+* still when the cells have eaten the input's narrower half-cycle and FB no longer moves. The band
+* search reads it: a trial in which the line passes no clock reads late (rtl/kniq_bandsearch.sv).
+* The flip-flops sit two inverters from fb, so fb's own load stays the INVx1 of the other taps; fb_n_dd
+* carries the same first flip-flop as a dummy, so the two dummy chains stay alike.
+xact0 VSS VDD fb_dd act0 act0 DFFHQNx1_ASAP7_75t_R
+xact1 VSS VDD act0 act1 act1 DFFHQNx1_ASAP7_75t_R
+xact2 VSS VDD act1 act2 act2 DFFHQNx1_ASAP7_75t_R
+xact3 VSS VDD act2 FBACT FBACT DFFHQNx1_ASAP7_75t_R
+xact_dum VSS VDD fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R
 * The output buffers and the per-phase trim's actuators at their inputs
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xbuf90 bi90 PH90 VDD VSS kniq_buf
@@ -101,6 +115,12 @@ cw_ref_d ref_d VSS {c_wire*wire_k}
 cw_fb_d fb_d VSS {c_wire*wire_k}
 cw_ref_n_d ref_n_d VSS {c_wire*wire_k}
 cw_fb_n_d fb_n_d VSS {c_wire*wire_k}
+cw_fb_dd fb_dd VSS {c_wire*wire_k}
+cw_fb_n_dd fb_n_dd VSS {c_wire*wire_k}
+cw_act0 act0 VSS {c_wire*wire_k}
+cw_act1 act1 VSS {c_wire*wire_k}
+cw_act2 act2 VSS {c_wire*wire_k}
+cw_act_dum act_dum VSS {c_wire*wire_k}
 cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
 cw_bi180 bi180 VSS {c_wire*wire_k}

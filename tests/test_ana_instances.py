@@ -1,6 +1,7 @@
 """Every deck and bench script that instantiates the analog top (kniq_ana, or a bench's copy of
 it that keeps its ports) passes one net for each of its ports: a port added to kniq_ana (EARLY_N
-after EARLY) must reach every instance line, or ngspice stops at the first bench that runs it."""
+after EARLY, FBACT after EARLY_N) must reach every instance line, or ngspice stops at the first
+bench that runs it."""
 
 import re
 import sys
@@ -35,9 +36,10 @@ def instances(text: str, cell: str) -> list[list[str]]:
 ANA = (ROOT / "cells" / "kniq_ana.sp").read_text()
 
 
-def test_the_analog_top_has_early_n_after_early():
+def test_the_analog_top_has_early_n_after_early_and_fbact_after_early_n():
     ports = [p.upper() for p in subckt_ports(ANA, "kniq_ana")]
     assert ports[ports.index("EARLY") + 1] == "EARLY_N"
+    assert ports[ports.index("EARLY_N") + 1] == "FBACT"
 
 
 DECKS = [("benches/loop.sp", "kniq_ana", 0), ("benches/djit.sp", "kniq_ana_djit", 1),
@@ -56,6 +58,7 @@ def test_deck_instances_pass_every_port(deck, cell, extra):
         # the EARLY_N port's net follows EARLY's
         assert nodes[ports.index("EARLY")].lower() == "early"
         assert nodes[ports.index("EARLY_N")].lower() == "early_n"
+        assert nodes[ports.index("FBACT")].lower() == "fbact"
 
 
 # Every copy of the analog top that a bench builds, by name; each one's ports are checked: the

@@ -343,7 +343,7 @@ def test_duty_tables_power_and_its_fit():
 # ---- the decks' tops, derived from kniq_ana's text
 
 ANA = """.subckt kniq_ana CKP CKN PH0 CKL DET0 ICP0 ICP1 ICP2 ICP3 PRESET EN VDD VSS
-+ EARLY EARLY_N
++ EARLY EARLY_N FBACT
 * a comment line
 xline CKP CKN ref ref_n fb fb_n bi0 VDD VSS kniq_line
 xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
@@ -363,6 +363,11 @@ xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
 xdumld_rn VSS VDD ref_n_d ref_n_dd INVx1_ASAP7_75t_R
 xdumin_fn VSS VDD fb_n fb_n_d INVx1_ASAP7_75t_R
 xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
+xact0 VSS VDD fb_dd act0 act0 DFFHQNx1_ASAP7_75t_R
+xact1 VSS VDD act0 act1 act1 DFFHQNx1_ASAP7_75t_R
+xact2 VSS VDD act1 act2 act2 DFFHQNx1_ASAP7_75t_R
+xact3 VSS VDD act2 FBACT FBACT DFFHQNx1_ASAP7_75t_R
+xact_dum VSS VDD fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xdet0 PH0 PH0 EN EN detp0 detn0 vbncp VDD VSS kniq_qdet_pp
 xcmp0 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
@@ -376,14 +381,15 @@ cw_vctrl vctrl VSS {c_wire*wire_k}
 """
 
 
-def test_phase_top_drops_the_pumps_capacitor_divider_and_comparators_and_their_ports():
+def test_phase_top_drops_the_pumps_capacitor_dividers_and_comparators_and_their_ports():
     text = pb.phase_top(ANA)
     head = text.splitlines()[0].split()
     assert head[:2] == [".subckt", pb.PHASE_TOP]
     assert head[2:] == ["CKP", "CKN", "PH0", "PRESET", "EN", "VDD", "VSS", "EARLY", "EARLY_N"]
     names = {l.split()[0] for l in text.splitlines()[1:-1]}
     # written out here, not read back from phase_top's own list
-    assert not names & {"xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3"}
+    assert not names & {"xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3", "xact0", "xact1",
+                        "xact2", "xact3", "xact_dum"}
     assert names == {"xline", "xpfd", "xpfdn", "xearly_n_load", "xbias", "xclr_inv", "xclr_nand", "xdivin",
                      "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "xbuf0",
                      "xdet0", "cw_ref", "cw_bi0", "cw_vctrl"}
@@ -401,7 +407,7 @@ def test_lock_top_keeps_the_loop_side_and_its_wires_alone():
     kept = {"xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdivin",
             "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "cw_ref", "cw_vctrl"}
     assert set(names) == kept and len(names) == len(kept)
-    for dropped in ("xline", "xlcap", "xdiv", "xbuf0", "xdet0", "xcmp0", "xcmp3", "cw_bi0"):
+    for dropped in ("xline", "xlcap", "xdiv", "xbuf0", "xdet0", "xcmp0", "xcmp3", "cw_bi0", "xact0", "xact_dum"):
         assert dropped not in names
     # the kept lines are kniq_ana's own, their connections unchanged
     ana = {l.split()[0]: l for l in ANA.splitlines() if l and l[0] in "xc"}
