@@ -48,13 +48,14 @@ SOURCE_LIST = ROOT / "rtl" / "kniq_ctrl.f"
 TEST_MODULE = "kniq_ctrl_tests"
 TESTS = ("reset_test", "cold_start_test", "duty_cold_start_test", "saturation_test",
          "out_of_range_test", "loss_of_lock_test", "hold_test", "search_hold_restart_test",
-         "bypass_hold_codes_test", "register_test", "noisy_cold_start_test")
+         "bypass_hold_codes_test", "register_test", "noisy_cold_start_test", "still_line_test")
 # The order in which the tests are started: the longest first (the duty cold starts, 30 cases,
 # the longest of all; then the cold starts, bypass and hold over every code, the saturations with
 # their retry)
 START_ORDER = ("duty_cold_start_test", "cold_start_test", "bypass_hold_codes_test",
                "saturation_test", "out_of_range_test", "loss_of_lock_test", "register_test",
-               "noisy_cold_start_test", "hold_test", "search_hold_restart_test", "reset_test")
+               "noisy_cold_start_test", "still_line_test", "hold_test", "search_hold_restart_test",
+               "reset_test")
 
 
 def fail(msg: str) -> None:

@@ -227,8 +227,9 @@ IMAGE_NAME = "kniq_ctrl_loop.vvp"      # in the run folder, reached by this lowe
 # first (DU0..DU3, SH0..SH3 and SEL from the per-phase trim). out_st_o carries the sixteen status
 # bits that the interface lists (its [13:0] in the interface's text leaves two of them out): a
 # wrapper of fourteen is refused, not guessed.
-WRAPPER_PORTS = [("in_i", 8), ("out_st_o", 16), ("out_du_hi_o", 18), ("out_du_lo_o", 18), ("out_sh_o", 28)]
-LOGIC_INPUTS = ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
+WRAPPER_PORTS = [("in_i", 9), ("out_st_o", 16), ("out_du_hi_o", 18), ("out_du_lo_o", 18), ("out_sh_o", 28)]
+# in_i = {fbact, early_n, det[3:0], early, rst_n, clk}: fbact is kniq_ana's FBACT (net fbact)
+LOGIC_INPUTS = ["fbact", "early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
 LOGIC_OUTPUTS = (["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset", "sel1", "sel0",
                   "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
                  + [f"du{k}_{b}" for k in (3, 2, 1, 0) for b in range(8, -1, -1)]
@@ -386,8 +387,8 @@ def _vector(names, suffix):
 
 def logic_lines(image):
     """The deck's logic section for the per-phase wrapper's compiled image (a lowercase file name
-    in the run folder): the reset source; CKL, RST_N, EARLY, EARLY_N and the DET bits into d_cosim
-    through an adc_bridge; each output bit through an inverting dac_bridge and one kit inverter of
+    in the run folder): the reset source; CKL, RST_N, EARLY, EARLY_N, FBACT and the DET bits into
+    d_cosim through an adc_bridge; each output bit through an inverting dac_bridge and one kit inverter of
     its own (INVx1, the code inputs of transistor blocks from a kit cell), the status bits to probe
     nets; EN from a kit inverter held high from power-up. Every XSPICE delay is set (the defaults
     are 1 ns)."""

@@ -655,7 +655,12 @@ class LineData:
 
 def band_search(line, f_hz):
     """The band that the logic's band search (model/kniq/logic.py's mirror of kniq_bandsearch)
-    picks at f_hz, with EARLY from the measured delay at VMID. Returns (band, fail, trials)."""
+    picks at f_hz, with EARLY from the measured delay at VMID as a live line gives it (a 50 %
+    input, both PFDs alike) and FBACT changing every cycle. At 50 % a band that passes no clock
+    (kniq.plant's rule: D above the pass ratio times T/2) is slower than the balance T/2, where a
+    live line reads late too unless D exceeds a period (EARLY compares modulo a period), which
+    the search's bracket does not reach where it holds: there this gives the search's band.
+    Returns (band, fail, trials)."""
     from kniq.logic import BandSearch
     from kniq.plant import early_of_delay
     from kniq.rtlparams import load
@@ -666,13 +671,15 @@ def band_search(line, f_hz):
         for k, v in n.items():
             setattr(bs, k, v)
     apply(bs.next(start=1, hold=0, early=0))
+    act = 0
     for _ in range(10000):
         early = 0
+        act ^= 1
         if bs.state == bs.COUNT:
             early = early_of_delay(line.vmid_delay(bs.band, f_hz), 1.0 / f_hz)
             if not trials or trials[-1][0] != bs.band:
                 trials.append((bs.band, early))
-        apply(bs.next(start=0, hold=0, early=early))
+        apply(bs.next(start=0, hold=0, early=early, act=act))
         if bs.done:
             return bs.band, bs.fail, trials
     raise BenchError("the band search did not end")

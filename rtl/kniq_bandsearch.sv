@@ -1,12 +1,32 @@
-// kniq_bandsearch: the line's 4-bit band code, searched on counts of both PFDs' EARLY so that
-// the band found lies within a band of the one whose delay at VMID is half a period, whatever
-// the input's duty.
+// kniq_bandsearch: the line's 4-bit band code, searched on counts of both PFDs' EARLY and of the
+// line's activity, aiming at the band whose delay at VMID is half a period.
 //
 // What it does
 //   While the sequencer holds PRESET high (VCTRL at VMID), each trial sets a band code, waits
 //   SettleCycles (the line's delay in the new band, the EARLY flip-flops and the parent's
-//   synchronizers), then counts one EARLY over WindowCycles. A trial is early when that EARLY
-//   was 1 in more than half of its window, late otherwise. A larger code is a slower line.
+//   synchronizers), then counts over WindowCycles one EARLY and the changes of act_i (FBACT, the
+//   line's activity). A trial is early when that EARLY was 1 in more than half of its window and
+//   the line was live; late otherwise. A larger code is a slower line.
+//
+// The activity test
+//   A starved line eats a pulse much shorter than its delay. At VMID in the slower bands the
+//   cells eat the input's narrower half-cycle (at 4 GHz with a 40 % or 60 % input, 100 ps): FB
+//   and FB_N then stand still at the input's wider half, and the PFD whose REF has the narrow
+//   high time reads a constant EARLY of 1 (the rising PFD's at 40 %, the falling PFD's at 60 %),
+//   while the other reads 0. A still line so reads as one between the two balances, and EARLY
+//   alone would climb into the bands that pass no clock (band 15 or beyond the slow end), leaving
+//   the mean 4 to 8 bands too slow. act_i is FB divided by 16 (kniq_ana's FBACT): it changes once
+//   a CKL cycle (CKL = REF / 8: eight FB edges) while the line passes the input and stands still
+//   while it passes nothing. The trial counts the window's cycles in which act_i differs from its
+//   value one cycle before (act_q, sampled every cycle). The first window cycle compares with
+//   the last settle cycle, so a window makes WindowCycles comparisons, as many as EARLY's
+//   samples; through kniq_ctrl's output register and synchronizer, the last settle cycle's act_i
+//   is the line's last cycle in the band before, so that first comparison may count one change
+//   from the edges still in flight. The line was live when the count is above WindowCycles / 2,
+//   the same majority form as EARLY's (5 of 8 with kniq_pkg's numbers; a live line gives 8, or 7
+//   where a change of the line's delay carries one change of FBACT across a CKL edge; a still
+//   one 0, or 1 from the edges in flight). A trial in which the line passes no clock reads late
+//   in both passes: at VMID a still line is a line too slow for the input.
 //
 // Why two searches
 //   Each PFD's EARLY samples its FB on its REF's rising edge. The rising PFD's (early_i: FB =
@@ -15,17 +35,24 @@
 //   (early_n_i: FB_N = T4P against REF_N = T0N) where D = d T. Neither balances at T/2 unless
 //   d = 1/2, and the loop, with its two pumps, locks the line at T/2: a search on one of them
 //   alone picks a band shifted by the duty (the model's tt parameters at 2 GHz: band 10 at a 40 %
-//   input, 6 at 60 %, against 8 at 50 %), which at the ends of the duty range leaves the loop to lock at the edge
-//   of its window or not at all. Their mean is T/2: with a band's delay at VMID nearly affine in
-//   its code, the mean of the bands where each balances lies within a band of the band whose
-//   delay is T/2. At 50 % the two EARLYs read alike and both searches give the same band r, the
-//   result of one search alone (the largest band still early at T/2).
+//   input, 6 at 60 %, against 8 at 50 %), which at the ends of the duty range leaves the loop to
+//   lock at the edge of its window or not at all. Their mean is T/2: with a band's delay at VMID
+//   nearly affine in its code, the mean of the bands where each balances lies within a band of
+//   the band whose delay is T/2. That holds where every band the search visits either passes
+//   the clock or is slower than both balances: then a still band reads late in both passes as a
+//   live one there would, and each pass ends at its own balance. With the model's rule that the
+//   line passes while D is at most 1.7 times the narrower half-cycle (model/kniq/plant.py's
+//   pass ratio, provisional), the bands that pass no clock lie beyond both balances for inputs
+//   of 37 to 63 % (1.7 min(d, 1 - d) >= max(d, 1 - d)); outside that a band between the two
+//   balances may be still, and the pass that should read it early reads it late. At 50 % the two
+//   EARLYs read alike and both searches give the same band r, the result of one search alone
+//   (the largest band still early at T/2).
 //
 // Algorithm of one search (a doubling search that brackets the crossing, then a binary search
-// inside it), on the EARLY of its pass
+// inside it), on the EARLY of its pass and the line's activity
 //   EARLY compares FB with REF modulo a period: a line longer than one period reads early again.
 //   A plain successive approximation starts in the middle band, which at a fast input can be
-//   that long (the model's slow-corner parameters give 369 ps at band 8 and VMID, against 250 ps
+//   that long (the model's slow-corner parameters give 341 ps at band 8 and VMID, against 250 ps
 //   at 4 GHz), and would then climb to the slowest band. So the search first brackets the
 //   crossing from the fast end, where every band it tries is shorter than a period.
 //   Bracket: trials at bands 1, 3, 7, 15 (2^(k+1) - 1, k = 0 .. BandBits-1) until one is late.
@@ -37,7 +64,7 @@
 //     the late band 2^(k+1) - 1, so below a period as long as a band's delay less than doubles
 //     from band 2^k - 1 to 2^(k+1) - 1 (the band step below the delay of band 0).
 //   Confirm: one trial at r; r = 0 and late ends beyond the fast end. The result is the largest
-//     band still early at VMID.
+//     band still early (and live) at VMID.
 //   A search's result as a count s = r + 1 (ResW bits): 1 .. 16 for band r, 0 for an end beyond
 //   the fast end (no band fast enough: band -1), 17 beyond the slow end (no band slow enough:
 //   band 16).
@@ -53,14 +80,16 @@
 //   170, and rounding down left 6 of them with no lock inside the window, rounding up none).
 //   A search that ends beyond one end of the range in one pass alone is no failure: the mean of a
 //   band beyond an end and one well inside still points inside the range, at a band the pump can
-//   pull from VMID to half a period.
+//   pull from VMID to half a period. A line that passes no clock in any band reads late in every
+//   trial: both passes end beyond the fast end, band 0 with fail_o.
 //   Trials: at most 2 x (BandBits + (BandBits - 1) + 1) = 16, of SettleCycles + WindowCycles
 //   each (176 cycles with kniq_pkg's numbers); 4 trials (44 cycles) when band 0 is the answer
-//   of both, 8 (88 cycles) when both end beyond the slow end.
+//   of both (or no band passes the clock), 8 (88 cycles) when both end beyond the slow end.
 //
 // Controls
 //   start_i (a pulse): begin a search (pass 0; band_o goes to band 1 on the next edge); a start
-//   during a search begins again. hold_i: nothing changes. done_o: a one-cycle pulse at the end
+//   during a search begins again. hold_i: nothing changes (act_q still samples act_i: it holds
+//   the previous cycle's act_i, no state of the search). done_o: a one-cycle pulse at the end
 //   of pass 1, with fail_o valid while band_o holds the result. band_o keeps the result until
 //   the next start (it shows the trial bands meanwhile); from reset it is ResetBand.
 module kniq_bandsearch #(
@@ -75,6 +104,7 @@ module kniq_bandsearch #(
   input  logic                hold_i,
   input  logic                early_i,     // the rising PFD's EARLY (pass 0)
   input  logic                early_n_i,   // the falling PFD's EARLY (pass 1)
+  input  logic                act_i,       // FBACT, the line's activity (FB / 16)
   output logic [BandBits-1:0] band_o,
   output logic                done_o,
   output logic                fail_o
@@ -110,6 +140,8 @@ module kniq_bandsearch #(
   logic [ResW-1:0]     s0_d, s0_q;       // pass 0's result, r + 1
   logic [CycW-1:0]     cyc_d, cyc_q;
   logic [OnesW-1:0]    ones_d, ones_q;
+  logic [OnesW-1:0]    tog_d, tog_q;     // the window's cycles in which act_i changed
+  logic                act_q;            // act_i one cycle before
   logic [KW-1:0]       k_d, k_q;         // bracket index: the trial at 2^(k+1) - 1
   logic [KW-1:0]       j_d, j_q;         // refine: the bit of x under trial
   logic [BandBits-1:0] x_d, x_q;         // refine: bits of x decided so far
@@ -119,7 +151,10 @@ module kniq_bandsearch #(
 
   logic                early_pass;       // the EARLY that this pass counts
   logic [OnesW-1:0]    ones_total;
-  logic                early_major;
+  logic [OnesW-1:0]    tog_total;
+  logic                early_major;      // EARLY in more than half of the window
+  logic                live_major;       // act_i changed in more than half of the window
+  logic                trial_early;      // the trial reads early: both of them
   logic [BandBits-1:0] base;             // 2^k - 1, the early band below the bracket's top
   logic [BandBits-1:0] x_next;
   logic                pass_end;         // this edge ends a pass
@@ -133,8 +168,11 @@ module kniq_bandsearch #(
     early_pass  = pass_q ? early_n_i : early_i;
     ones_total  = ones_q + OnesW'(early_pass);
     early_major = ({1'b0, ones_total, 1'b0} > (OnesW + 2)'(WindowCycles));
+    tog_total   = tog_q + OnesW'(act_i != act_q);
+    live_major  = ({1'b0, tog_total, 1'b0} > (OnesW + 2)'(WindowCycles));
+    trial_early = early_major && live_major;
     base        = (BandBits'(1) << k_q) - BandBits'(1);
-    x_next      = early_major ? (x_q | (BandBits'(1) << j_q)) : x_q;
+    x_next      = trial_early ? (x_q | (BandBits'(1) << j_q)) : x_q;
   end
 
   always_comb begin
@@ -159,6 +197,7 @@ module kniq_bandsearch #(
     s0_d     = s0_q;
     cyc_d    = cyc_q;
     ones_d   = ones_q;
+    tog_d    = tog_q;
     k_d      = k_q;
     j_d      = j_q;
     x_d      = x_q;
@@ -178,6 +217,7 @@ module kniq_bandsearch #(
           state_d = BsCount;
           cyc_d   = '0;
           ones_d  = '0;
+          tog_d   = '0;
         end else begin
           cyc_d = cyc_q + CycW'(1);
         end
@@ -189,12 +229,13 @@ module kniq_bandsearch #(
           state_d = BsSettle;
           cyc_d   = '0;
           ones_d  = '0;
+          tog_d   = '0;
           unique case (phase_q)
             PhBracket: begin
-              if (early_major && (band_q == AllOnes)) begin
+              if (trial_early && (band_q == AllOnes)) begin
                 pass_end = 1'b1;
                 pass_res = BeyondHi;
-              end else if (early_major) begin
+              end else if (trial_early) begin
                 k_d    = k_q + KW'(1);
                 band_d = (band_q << 1) | BandBits'(1);
               end else if (k_q == '0) begin
@@ -220,9 +261,9 @@ module kniq_bandsearch #(
             end
             PhConfirm: begin
               pass_end = 1'b1;
-              if ((band_q == '0) && !early_major) begin
+              if ((band_q == '0) && !trial_early) begin
                 pass_res = BeyondLo;
-              end else if ((band_q == AllOnes) && early_major) begin
+              end else if ((band_q == AllOnes) && trial_early) begin
                 pass_res = BeyondHi;
               end else begin
                 pass_res = ResW'(band_q) + ResW'(1);
@@ -235,6 +276,7 @@ module kniq_bandsearch #(
         end else begin
           cyc_d  = cyc_q + CycW'(1);
           ones_d = ones_total;
+          tog_d  = tog_total;
         end
       end
 
@@ -270,6 +312,7 @@ module kniq_bandsearch #(
       s0_d    = BeyondLo;
       cyc_d   = '0;
       ones_d  = '0;
+      tog_d   = '0;
       k_d     = '0;
       j_d     = '0;
       x_d     = '0;
@@ -285,6 +328,7 @@ module kniq_bandsearch #(
       s0_d    = s0_q;
       cyc_d   = cyc_q;
       ones_d  = ones_q;
+      tog_d   = tog_q;
       k_d     = k_q;
       j_d     = j_q;
       x_d     = x_q;
@@ -309,14 +353,18 @@ module kniq_bandsearch #(
   end
 
   // No reset: the trial's registers are read only outside BsIdle, the state after reset, and
-  // the one way out of BsIdle, start_i, sets every one of them first. A flip-flop without a
-  // reset is smaller and needs no tie cell in the layout.
+  // the one way out of BsIdle, start_i, sets every one of them first. act_q is act_i one cycle
+  // before, sampled every cycle (under hold too): after a start it has been written at least
+  // SettleCycles times before a count reads it. A flip-flop without a reset is smaller and needs
+  // no tie cell in the layout.
   always_ff @(posedge clk_i) begin
     phase_q <= phase_d;
     pass_q  <= pass_d;
     s0_q    <= s0_d;
     cyc_q   <= cyc_d;
     ones_q  <= ones_d;
+    tog_q   <= tog_d;
+    act_q   <= act_i;
     k_q     <= k_d;
     j_q     <= j_d;
     x_q     <= x_d;

@@ -1,8 +1,8 @@
 // kniq_ctrl: KNIQ's logic, the top.
 //
 // What it holds
-//   kniq_seq (start-up sequencer), kniq_bandsearch (band search on counts of both PFDs' EARLY,
-//   aiming at half a period whatever the input's duty), kniq_lockdet (lock and loss of lock),
+//   kniq_seq (start-up sequencer), kniq_bandsearch (band search on counts of both PFDs' EARLY and
+//   of the line's activity FBACT, aiming at half a period), kniq_lockdet (lock and loss of lock),
 //   kniq_trim (the per-phase trim: a duty loop a phase and the spacing loops on the four detector
 //   slices, which share SEL), kniq_regs (register port: modes, rate, the fixed pump-current
 //   table's look-up, bypass codes, status, read-back). Every constant is kniq_pkg's; the
@@ -15,14 +15,17 @@
 //   parent releases it synchronously to clk_i. Every output is a register that resets (or, for
 //   the status, a function of such registers), so no output is unknown after reset. The
 //   registers that are always written before they are read after a reset have no reset (a
-//   flip-flop without one is smaller and needs no tie cell): the EARLY synchronizers, kniq_seq's
-//   wait and retry counts, kniq_bandsearch's trial registers and kniq_lockdet's counts (each
-//   module says why at its registers).
+//   flip-flop without one is smaller and needs no tie cell): the EARLY, EARLY_N and FBACT
+//   synchronizers, kniq_seq's wait and retry counts, kniq_bandsearch's trial registers and
+//   kniq_lockdet's counts (each module says why at its registers).
 //
 // Inputs
 //   early_i from the rising PFD's EARLY flip-flop (REF domain), early_n_i from the falling PFD's
-//   (REF_N domain): EarlySyncStages flip-flops each on clk_i. The band search counts both; the
-//   lock detector counts early_i.
+//   (REF_N domain), fbact_i from kniq_ana's FBACT (FB divided by 16 in a ripple of toggle
+//   flip-flops, FB's domain: it changes once a CKL cycle while the line passes the input and
+//   stands still while the line passes no clock): EarlySyncStages flip-flops each on clk_i. The
+//   band search counts all three (a trial in which fbact_i stands still reads late); the lock
+//   detector counts early_i.
 //   det_i[3:0]: DET[k] from slice k's comparator, clocked by CKL: used as it is (the trim counts
 //   it; DET reads it back).
 //
@@ -74,6 +77,7 @@ module kniq_ctrl import kniq_pkg::*; #(
   // Analog interface
   input  logic                       early_i,
   input  logic                       early_n_i,
+  input  logic                       fbact_i,
   input  logic [3:0]                 det_i,
   output logic [BandBits-1:0]        band_o,
   output logic [IcpBits-1:0]         icp_o,
@@ -99,20 +103,22 @@ module kniq_ctrl import kniq_pkg::*; #(
   localparam logic [DuW-1:0] DuMid = {4{TrimDutyBits'(1 << (TrimDutyBits - 1))}};
   localparam logic [ShW-1:0] ShMid = {4{TrimShiftBits'(1 << (TrimShiftBits - 1))}};
 
-  // ---- EARLY synchronizers (the rising PFD's and the falling PFD's) ----
-  logic [EarlySyncStages-1:0] early_sync_q, early_n_sync_q;
-  logic                       early_s, early_n_s;
+  // ---- EARLY synchronizers (the rising PFD's and the falling PFD's) and FBACT's ----
+  logic [EarlySyncStages-1:0] early_sync_q, early_n_sync_q, fbact_sync_q;
+  logic                       early_s, early_n_s, fbact_s;
 
   // No reset: early_s is counted only by the band search (after its start pulse) and the lock
-  // detector (while enabled), early_n_s only by the band search, all at least BiasWaitCyclesP + 2
-  // edges after a reset, by which time the EarlySyncStages (2) flip-flops have been filled from
-  // early_i and early_n_i.
+  // detector (while enabled), early_n_s and fbact_s only by the band search, all at least
+  // BiasWaitCyclesP + 2 edges after a reset, by which time the EarlySyncStages (2) flip-flops
+  // have been filled from early_i, early_n_i and fbact_i.
   always_ff @(posedge clk_i) begin
     early_sync_q   <= {early_sync_q[EarlySyncStages-2:0], early_i};
     early_n_sync_q <= {early_n_sync_q[EarlySyncStages-2:0], early_n_i};
+    fbact_sync_q   <= {fbact_sync_q[EarlySyncStages-2:0], fbact_i};
   end
   assign early_s   = early_sync_q[EarlySyncStages-1];
   assign early_n_s = early_n_sync_q[EarlySyncStages-1];
+  assign fbact_s   = fbact_sync_q[EarlySyncStages-1];
 
   // ---- Registers ----
   logic [1:0]          mode;
@@ -234,6 +240,7 @@ module kniq_ctrl import kniq_pkg::*; #(
     .hold_i  (hold),
     .early_i  (early_s),
     .early_n_i(early_n_s),
+    .act_i    (fbact_s),
     .band_o  (search_band),
     .done_o  (search_done),
     .fail_o  (search_fail)

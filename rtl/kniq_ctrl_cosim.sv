@@ -19,16 +19,16 @@
 //
 // Bit order. The d_cosim interface maps the A-device's vectors onto the top module's ports in
 // declaration order, most significant bit first: the first net of the A-device's input vector is
-// in_i[7]; its output vector runs out_st_o[15] .. out_st_o[0], then out_du_hi_o[17] ..
+// in_i[8]; its output vector runs out_st_o[15] .. out_st_o[0], then out_du_hi_o[17] ..
 // out_du_hi_o[0], out_du_lo_o[17] .. out_du_lo_o[0], out_sh_o[27] .. out_sh_o[0] (80 nets).
 // No port is wider than 32 bits: with one 46-bit output port, ngspice's d_cosim (ivlng) stalled
 // at the first change of the outputs (tried here: 33 bits stall, 32 run; design note "d_cosim:
 // a port wider than 32 bits stalls the simulation").
-//   in_i[7:0]         = {early_n, det[3:0], early, rst_n, clk}
-//                       A-device inputs: [early_n det3 det2 det1 det0 early rst_n ckl]
-//   (early: the rising PFD's EARLY, early_n: the falling PFD's. An image without a band search
-//   reads early_n only once a loss of lock starts one: a deck that sees no loss of lock may tie
-//   early_n low)
+//   in_i[8:0]         = {fbact, early_n, det[3:0], early, rst_n, clk}
+//                       A-device inputs: [fbact early_n det3 det2 det1 det0 early rst_n ckl]
+//   (early: the rising PFD's EARLY, early_n: the falling PFD's, fbact: kniq_ana's FBACT, the
+//   line's activity, FB / 16. An image without a band search reads early_n and fbact only once a
+//   loss of lock starts one: a deck that sees no loss of lock may tie them low)
 //   out_st_o[15:0]    = {done, cal_fail, lol, lock, en, preset, sel[1:0], icp[3:0], band[3:0]}
 //                       (16 bits: the six status bits, SEL, ICP and the band)
 //   out_du_hi_o[17:0] = {DU3[8:0], DU2[8:0]}
@@ -69,7 +69,7 @@ module kniq_ctrl_cosim #(
   parameter bit          SkipSearch       = 1'b0,
   parameter int unsigned StartBand        = kniq_pkg::ParkBand
 ) (
-  input  wire [7:0]  in_i,
+  input  wire [8:0]  in_i,
   output wire [15:0] out_st_o,
   output wire [17:0] out_du_hi_o,
   output wire [17:0] out_du_lo_o,
@@ -81,6 +81,7 @@ module kniq_ctrl_cosim #(
   wire       early   = in_i[2];
   wire [3:0] det     = in_i[6:3];
   wire       early_n = in_i[7];
+  wire       fbact   = in_i[8];
 
   wire [3:0]  band;
   wire [3:0]  icp;
@@ -107,6 +108,7 @@ module kniq_ctrl_cosim #(
     .rst_ni      (rst_n),
     .early_i     (early),
     .early_n_i   (early_n),
+    .fbact_i     (fbact),
     .det_i       (det),
     .band_o      (band),
     .icp_o       (icp),

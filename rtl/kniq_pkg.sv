@@ -35,14 +35,15 @@ package kniq_pkg;
 
   // ---- Band search (kniq_bandsearch) -----------------------------------------------------------
   // A trial: the band code is set, VCTRL held at VMID by PRESET, BandSettleCycles of wait (the
-  // line's new delay, the EARLY flip-flops and the synchronizers), then one PFD's EARLY counted
-  // over BandWindowCycles. EARLY in more than half of the window: the line is too fast at VMID
-  // for that PFD's balance. Two searches, the first on the rising PFD's EARLY (balance at
-  // (1 - duty) x period), the second on the falling PFD's (duty x period); each brackets the
-  // crossing from the fast end with trials at bands 1, 3, 7, 15, finds the largest band still
-  // early by a binary search inside the bracket and confirms it with one trial; the result is
-  // the mean of the two bands rounded up, which aims at half a period whatever the input's duty
-  // (kniq_bandsearch's header). A mean outside bands 0 to 15 is flagged (STATUS.edge); the lock
+  // line's new delay, the EARLY flip-flops and the synchronizers), then one PFD's EARLY and the
+  // changes of FBACT (the line's activity, FB / 16) counted over BandWindowCycles. EARLY in more
+  // than half of the window and FBACT changing in more than half of it: the line is too fast at
+  // VMID for that PFD's balance; a line that passes no clock (FBACT still) reads late. Two
+  // searches, the first on the rising PFD's EARLY (balance at (1 - duty) x period), the second
+  // on the falling PFD's (duty x period); each brackets the crossing from the fast end with
+  // trials at bands 1, 3, 7, 15, finds the largest band still early by a binary search inside
+  // the bracket and confirms it with one trial; the result is the mean of the two bands rounded
+  // up, which aims at half a period (kniq_bandsearch's header says where that holds). A mean outside bands 0 to 15 is flagged (STATUS.edge); the lock
   // is tried at the end band all the same, and a loop that cannot lock there fails the
   // calibration through its corrections (kniq_seq). At most 4 * BandBits trials.
   localparam int unsigned BandSettleCycles = 3;

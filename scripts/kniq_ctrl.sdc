@@ -18,6 +18,9 @@
 #             are not phase-aligned with CKL, and two synchroniser stages each in kniq_ctrl take
 #             them. The same 800 / 20 ps bounds their paths into the first stage, so that the
 #             paths keep a bound.
+#   fbact_i   kniq_ana's FBACT, the last of a ripple of toggle flip-flops on FB (FB / 16): not
+#             phase-aligned with CKL either, and taken by two synchroniser stages likewise; the
+#             same 800 / 20 ps.
 #   rst_ni    asserted asynchronously, released by the parent's reset synchroniser on CKL: the
 #             same budget, for the recovery and removal checks.
 #   reg_*     the parent's register-port flip-flops on CKL: the same budget. reg_addr_i,

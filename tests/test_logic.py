@@ -113,23 +113,29 @@ def test_pack_and_unpack_codes():
         unpack(1 << 36, 9)
 
 
-def run_search(early_of_band, early_n_of_band=None, cycles=400):
-    """The mirror from reset with EARLY = early_of_band(band) and EARLY_N = early_n_of_band(band)
-    (None: the same as EARLY) until the search ends."""
+def run_search(early_of_band, early_n_of_band=None, cycles=400, live_of_band=None, ctrl=None):
+    """The mirror from reset with EARLY = early_of_band(band), EARLY_N = early_n_of_band(band)
+    (None: the same as EARLY) and FBACT changing every cycle while live_of_band(band) (None:
+    every band live) and still otherwise, until the search ends. Returns (band, STATUS)."""
     early_n_of_band = early_of_band if early_n_of_band is None else early_n_of_band
-    c = KniqCtrl(P)
+    live_of_band = (lambda b: True) if live_of_band is None else live_of_band
+    c = KniqCtrl(P) if ctrl is None else ctrl
+    fbact = 0
     for _ in range(cycles):
         o = c.outputs()
         if c.state >= SEQ_LOCK:
             return o.band, c.read(P.AddrStatus)
-        c.step(early_of_band(o.band), Z4, early_n=early_n_of_band(o.band))
+        if live_of_band(o.band):
+            fbact ^= 1
+        c.step(early_of_band(o.band), Z4, early_n=early_n_of_band(o.band), fbact=fbact)
     raise AssertionError("the search did not end")
 
 
 def step_on(c, plant, o):
-    """One edge of the mirror with the plant's EARLY, DET[3:0] and EARLY_N for the outputs o."""
-    early, det, early_n = plant_cycle(plant, o)
-    c.step(early, det, early_n=early_n)
+    """One edge of the mirror with the plant's EARLY, DET[3:0], EARLY_N and FBACT for the
+    outputs o."""
+    early, det, early_n, fbact = plant_cycle(plant, o)
+    c.step(early, det, early_n=early_n, fbact=fbact)
 
 
 def model_plant(corner, f_hz, duty=0.5, **kw):
@@ -190,6 +196,102 @@ def test_band_search_counts_each_pfd_in_its_own_pass():
     assert (band, status >> 5 & 1) == (8, 0)
 
 
+# ---- the line's activity (FBACT) in the band search -----------------------------------------
+
+def trial(early_bits, act_bits, act_before=0, pass_=0):
+    """One trial of the mirror's BandSearch at band 1 (the bracket's first), EARLY (of pass
+    `pass_`) and act (FBACT, synchronized) given cycle by cycle over the window (act_before: act
+    in the last settle cycle). Returns (the band of the next trial, the trial's change count
+    at the window's last cycle): band 3 when the trial read early, band 0 (the confirming
+    trial) when late."""
+    from kniq.logic import BandSearch
+    bs = BandSearch(P)
+    W, S = bs.window, bs.settle
+    assert len(early_bits) == len(act_bits) == W
+
+    def edge(**kw):
+        for k, v in bs.next(**kw).items():
+            setattr(bs, k, v)
+    edge(start=1, hold=0, early=0, act=0)
+    if pass_:
+        bs.pass_ = 1
+    for c in range(S):
+        edge(start=0, hold=0, early=0, early_n=0, act=act_before if c == S - 1 else 0)
+    assert bs.state == bs.COUNT and bs.band == 1
+    count = None
+    for e, a in zip(early_bits, act_bits):
+        e_pass = dict(early=0, early_n=e) if pass_ else dict(early=e, early_n=0)
+        count = bs.toggles + int(a != bs.act_prev)
+        edge(start=0, hold=0, act=a, **e_pass)
+    assert bs.state == bs.SETTLE
+    return bs.band, count
+
+
+ALT = (1, 0, 1, 0, 1, 0, 1, 0)          # a change every cycle, from act 0 before the window
+
+
+@pytest.mark.parametrize("pass_", [0, 1])
+def test_a_still_trial_reads_late_even_with_early_high(pass_):
+    """EARLY 1 in every cycle of the window: with FBACT changing every cycle the trial reads
+    early (band 1 -> 3), with FBACT still (either level) late (band 1 -> 0), in either pass."""
+    assert trial((1,) * 8, ALT, pass_=pass_) == (3, 8)
+    assert trial((1,) * 8, (0,) * 8, pass_=pass_) == (0, 0)
+    assert trial((1,) * 8, (1,) * 8, act_before=1, pass_=pass_) == (0, 0)
+
+
+def test_a_live_trial_reads_as_its_early_alone():
+    """FBACT changing every cycle: the trial's verdict is EARLY's majority as before (5 of 8
+    early, 4 of 8 late), so a swapped or missing activity term would show here."""
+    assert trial((1, 1, 1, 1, 1, 0, 0, 0), ALT)[0] == 3
+    assert trial((1, 1, 1, 1, 0, 0, 0, 0), ALT)[0] == 0
+    assert trial((0,) * 8, ALT)[0] == 0
+
+
+def test_the_change_count_at_its_threshold():
+    """EARLY 1 throughout; FBACT with exactly 4 changes in the 8 comparisons (WindowCycles / 2)
+    reads still (late), with 5 live (early). The first window cycle compares with the last
+    settle cycle: act 1 there and 1, 1, ... in the window is no change; act 0 there and 1 in the
+    first window cycle is one."""
+    bits = (1, 0, 1, 0, 1, 1, 1, 1)      # changes in window cycles 1 to 4, and 0 from act 0
+    band, count = trial((1,) * 8, bits)
+    assert count == 5 and band == 3       # from act 0 in the last settle cycle: five changes
+    band, count = trial((1,) * 8, bits, act_before=1)
+    assert count == 4 and band == 0       # from act 1: four, not above half
+    band, count = trial((1,) * 8, (0, 0, 1, 0, 1, 0, 1, 1))
+    assert count == 5 and band == 3
+    band, count = trial((1,) * 8, (0, 0, 0, 0, 1, 0, 1, 0))
+    assert count == 4 and band == 0
+
+
+@pytest.mark.parametrize("k,kn,ka", [(16, 3, 6), (3, 16, 6), (16, 16, 5), (12, 16, 16),
+                                     (16, 16, 0), (16, 16, 1), (9, 1, 3)])
+def test_band_search_with_still_bands_known_answer(k, kn, ka):
+    """EARLY 1 below band k, EARLY_N 1 below kn, FBACT live below band ka and still from there
+    on: each pass finds min(k, ka) and min(kn, ka) (a still band reads late whatever its EARLY);
+    the result is their mean rounded up. (16, 3, 6): s0 = 6, s1 = 3, band 4; (16, 16, 0): no
+    band passes the clock, both passes beyond the fast end, band 0 with the edge flag."""
+    band, status = run_search(lambda b: b < k, lambda b: b < kn, live_of_band=lambda b: b < ka)
+    s0, s1 = pass_result(min(k, ka)), pass_result(min(kn, ka))
+    assert band == min(max((s0 + s1 + 1) // 2 - 1, 0), 15)
+    assert (status >> 5 & 1) == int(s0 + s1 < 2 or s0 + s1 > 32)
+    if (k, kn, ka) == (16, 3, 6):
+        assert (band, status >> 5 & 1) == (4, 0)
+    if ka == 0:
+        assert (band, status >> 5 & 1) == (0, 1)
+
+
+def test_the_search_reads_fbact_through_its_synchronizer():
+    """FBACT reaches the search through EarlySyncStages flip-flops, as EARLY does: a step_on of
+    the mirror with fbact shows in the synchronizer's first stage after one edge and in the
+    search's input after EarlySyncStages."""
+    c = KniqCtrl(P)
+    c.step(0, Z4, fbact=1)
+    assert c.sync_a[0] == 1 and c.sync_a[-1] == (1 if P.EarlySyncStages == 1 else 0)
+    for _ in range(P.EarlySyncStages - 1):
+        c.step(0, Z4, fbact=0)
+    assert c.sync_a[-1] == 1
+
+
 @pytest.mark.parametrize("duty", [0.40, 0.45, 0.55, 0.60])
 def test_band_search_on_the_plant_aims_at_half_a_period(duty):
     """The model's plant at tt, 2 GHz: whatever the input's duty, the band found is within one of
@@ -213,23 +315,35 @@ def test_band_search_on_the_plant_aims_at_half_a_period(duty):
 
 
 @pytest.mark.parametrize("duty", [0.40, 0.50, 0.60])
-def test_plant_early_and_early_n_balance_at_their_edges(duty):
+@pytest.mark.parametrize("every_band_passes", [True, False])
+def test_plant_early_and_early_n_balance_at_their_edges(duty, every_band_passes):
     """Under PRESET (VCTRL at VMID) at tt, 2 GHz, band by band: EARLY reads as a line whose
     balance is (1 - duty) T and EARLY_N as one whose balance is duty x T (early_of_delay,
-    early_n_of_delay), and at 40 % and 60 % the two differ in some band."""
+    early_n_of_delay), and at 40 % and 60 % the two differ in some band. With the corner's pass
+    ratio (1.7), a band whose delay at VMID is above 1.7 x min(d, 1 - d) T passes no clock (at
+    40 % and 60 %: 340 ps, bands 13 to 15): FB and FB_N stand at the input's wider half, so
+    EARLY reads 1 and EARLY_N 0 at 40 %, the other way round at 60 %, after a live band."""
+    import math
     from kniq.dll import BlockParams
     from kniq.plant import AnalogPlant, early_n_of_delay, early_of_delay
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
     T = 0.5e-9
+    ratio = math.inf if every_band_passes else None
     got, want = [], []
     for band in range(16):
-        plant = AnalogPlant(params, 2e9, duty_in=duty)
+        plant = AnalogPlant(params, 2e9, duty_in=duty, pass_ratio=ratio)
+        plant.ckl_cycle(0, 3, 1, 1, 0, (0, 0, 0, 0))      # from a live band
         for _ in range(3):
             early, _ = plant.ckl_cycle(band, 3, 1, 1, 0, (0, 0, 0, 0))
         got.append((early, plant.early_n))
         d = params.delay_s(band, params.vmid_v)
-        want.append((early_of_delay(d, T, duty), early_n_of_delay(d, T, duty)))
+        if every_band_passes or d <= 1.7 * min(duty, 1 - duty) * T:
+            want.append((early_of_delay(d, T, duty), early_n_of_delay(d, T, duty)))
+        else:
+            want.append({0.4: (1, 0), 0.6: (0, 1), 0.5: (1, 0)}[duty])
     assert got == want
+    still = [b for b in range(16) if params.delay_s(b, params.vmid_v) > 1.7 * min(duty, 1 - duty) * T]
+    assert still == ([] if duty == 0.5 else [13, 14, 15])
     assert any(a != b for a, b in got) == (duty != 0.5)
     # the rising PFD's balance (1 - d) T, the falling one's d T: at 40 % EARLY lasts to the slower
     # band; a swapped edge would swap the two
@@ -248,6 +362,76 @@ def test_plant_early_n_reads_zero_with_en_low():
     assert plant.ckl_cycle(0, 3, 1, 0, 0, (0, 0, 0, 0)) == (0, 0) and plant.early_n == 0
 
 
+def test_plant_fbact_changes_once_a_cycle_while_the_line_passes():
+    """tt, 4 GHz, 40 % input, under PRESET (VCTRL at VMID): in band 3 (126 ps, below 1.7 x 100
+    ps) FBACT changes at every call (eight FB edges a logic cycle, FB / 16); in band 7 (213 ps)
+    the line passes no clock and FBACT holds; with EN low it holds too, and EARLY_N, EARLY read
+    0. Back in band 3 it changes again."""
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    plant = AnalogPlant(params, 4e9, duty_in=0.4)
+    assert plant.pass_ratio == 1.7
+    assert plant.passes(3, params.vmid_v) and not plant.passes(7, params.vmid_v)
+
+    def changes(band, n, en=1):
+        seen, last = 0, plant.fbact
+        for _ in range(n):
+            plant.ckl_cycle(band, 3, 1, en, 0, (0, 0, 0, 0))
+            seen += plant.fbact != last
+            last = plant.fbact
+        return seen
+    changes(3, 3)
+    assert changes(3, 16) == 16
+    changes(7, 2)                       # the edges in flight arrive
+    assert changes(7, 16) == 0
+    assert (plant._early, plant.early_n) == (1, 0)      # at the input's wider half
+    held = plant.fbact
+    assert changes(3, 4, en=0) == 0 and plant.fbact == held and plant.early_n == 0
+    changes(3, 3)
+    assert changes(3, 8) == 8
+
+
+def test_plant_pass_ratio_is_checked():
+    """A pass ratio of zero or below, or a corner without one, is refused; math.inf lets every
+    band pass (FBACT changes in band 15 at 4 GHz)."""
+    import math
+    from kniq.dll import BlockParams, ModelError
+    from kniq.plant import AnalogPlant, pass_ratio_of
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    for bad in (0, -1.0, float("nan")):
+        with pytest.raises(ModelError):
+            AnalogPlant(params, 4e9, pass_ratio=bad)
+    with pytest.raises(ModelError):
+        pass_ratio_of("xx_0.7V_25C")
+    assert pass_ratio_of("ff_0.735V_0C") == pass_ratio_of("ss_0.665V_100C") == 1.7
+    plant = AnalogPlant(params, 4e9, duty_in=0.4, pass_ratio=math.inf)
+    values = []
+    for _ in range(12):
+        plant.ckl_cycle(15, 3, 1, 1, 0, (0, 0, 0, 0))
+        values.append(plant.fbact)
+    assert sum(a != b for a, b in zip(values[4:], values[5:])) == 7
+
+
+def test_plant_still_line_pulls_the_loop_faster():
+    """tt, 4 GHz, 40 %, band 7 (213 ps at VMID, no clock passes) released from PRESET: no FB
+    closes the PFDs' UP, whose open time charges the loop capacitor all the same, so VCTRL rises
+    (a faster line) until the line passes the input again, and FBACT then changes."""
+    from kniq.dll import BlockParams
+    from kniq.plant import AnalogPlant
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    plant = AnalogPlant(params, 4e9, duty_in=0.4, pump_window_bound=True)
+    for _ in range(3):
+        plant.ckl_cycle(7, 3, 1, 1, 0, (0, 0, 0, 0))
+    assert not plant.passes() and plant.vctrl_v == params.vmid_v
+    last, moved = plant.fbact, 0
+    for _ in range(60):
+        plant.ckl_cycle(7, 3, 0, 1, 0, (0, 0, 0, 0))
+        moved += plant.fbact != last
+        last = plant.fbact
+    assert plant.vctrl_v > params.vmid_v + 0.02 and plant.passes() and moved > 0
+
+
 def test_plant_cycle_needs_the_falling_pfds_early_and_four_det_bits():
     """A plant that gives no EARLY_N cannot run the mirror (no silent 50 % input), nor one that
     gives one DET bit (the earlier shared detector's) in place of four; the plant is called with
@@ -258,17 +442,21 @@ def test_plant_cycle_needs_the_falling_pfds_early_and_four_det_bits():
             return 0, (0, 0, 0, 0)
     with pytest.raises(AttributeError):
         plant_cycle(Bare(), KniqCtrl(P).outputs())
+    no_act = Bare()
+    no_act.early_n = 1
+    with pytest.raises(AttributeError):           # no FBACT: no silent line activity
+        plant_cycle(no_act, KniqCtrl(P).outputs())
 
     class One(Bare):
-        early_n = 0
+        early_n, fbact = 0, 0
 
         def ckl_cycle(self, *args):
             return 0, 1
     with pytest.raises((ValueError, TypeError)):
         plant_cycle(One(), KniqCtrl(P).outputs())
     ok = Bare()
-    ok.early_n = 1
-    assert plant_cycle(ok, KniqCtrl(P).outputs()) == (0, (0, 0, 0, 0), 1)
+    ok.early_n, ok.fbact = 1, 1
+    assert plant_cycle(ok, KniqCtrl(P).outputs()) == (0, (0, 0, 0, 0), 1, 1)
     assert ok.args == (P.ParkBand, P.ParkIcp, 1, 1, 0, MID_DU, MID_SH)   # EN high from reset
     with pytest.raises(ValueError):
         KniqCtrl(P).step(0, (0, 1, 0))
@@ -305,11 +493,12 @@ class TrimKnownPlant:
             [linear_table(LD * ps, 9)] * 4, [linear_table(LS * ps, 7)] * 4,
             [linear_table(0.0, 7)] * 4,
             [(T / 2 - o * ps, T / 2 + o * ps, T / 4 - q * ps, T / 4 + q * ps) for o, q in zip(o_ps, q_ps)])
-        self.n, self.early_n = 0, 0
+        self.n, self.early_n, self.fbact = 0, 0, 0
 
     def ckl_cycle(self, band, icp, preset, en, sel, duty, shift):
         self.n += 1
         self.early_n = self.n & 1
+        self.fbact = self.n & 1 if en else self.fbact   # a live line: a change every cycle
         return self.n & 1, (self.trim.det(sel, duty, shift) if en else (0, 0, 0, 0))
 
 
@@ -657,3 +846,76 @@ def test_band_rule_rounded_up_lands_nearer_half_a_period():
     assert no_lock["up"] == 0 and no_lock["up"] <= no_lock["down"], no_lock
     print(f"rounded up: {hits['up']} of {n} at the nearest band, {no_lock['up']} without lock; "
           f"rounded down: {hits['down']}, {no_lock['down']}")
+
+
+def search_on_plant(params, f_hz, duty, fbact_live=False):
+    """The mirror's band search on the model's plant (the corner's pass ratio: the slower bands
+    at VMID pass no clock, FBACT still there) from reset to its end; fbact_live: FBACT forced to
+    change every cycle (a search blind to a still line). Returns (band, STATUS.edge)."""
+    from kniq.plant import AnalogPlant
+    from standins import LiveFbact
+    plant = PerPhaseStandin(AnalogPlant(params, f_hz, duty_in=duty, pump_window_bound=True))
+    if fbact_live:
+        plant = LiveFbact(plant)
+    c = KniqCtrl(P)
+    for _ in range(400):
+        o = c.outputs()
+        if c.state >= SEQ_LOCK:
+            return o.band, c.read(P.AddrStatus) >> 5 & 1
+        step_on(c, plant, o)
+    raise AssertionError("the search did not end")
+
+
+def test_still_bands_known_answer_tt_4ghz_40pct():
+    """tt, 4 GHz, 40 % input (narrower half-cycle 100 ps; bands 6 and up at VMID, 192 ps and
+    more, pass no clock at the pass ratio 1.7, where EARLY reads 1 and EARLY_N 0). Pass 0 on
+    EARLY: bands 1, 3 early, 7 still (late); band 5 (170 ps) live and late against the balance
+    150 ps, band 4 (148 ps) early: band 4. Pass 1 on EARLY_N (balance 100 ps): band 1 (90 ps)
+    early, 3 late, 2 (106 ps) late: band 1. Mean of 5 and 2 rounded up, less one: band 3, the
+    band nearest 125 ps (126 ps). Blind to the still line, pass 0 climbs through 7 and 15
+    (EARLY 1 there) beyond the slow end: ceil((17 + 2) / 2) - 1 = band 9, six bands too slow,
+    where the loop cannot lock."""
+    from kniq.dll import BlockParams
+    params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
+    assert search_on_plant(params, 4e9, 0.40) == (3, 0)
+    assert search_on_plant(params, 4e9, 0.40, fbact_live=True) == (9, 0)
+    assert params.lock_vctrl_v(3, 4e9) is not None and params.lock_vctrl_v(9, 4e9) is None
+
+
+@pytest.mark.parametrize("corner", ["tt_0.70V_25C", "ss_0.665V_100C", "ff_0.735V_0C"])
+def test_band_search_on_the_plant_with_still_bands(corner):
+    """The mirror's search on the model's plant with its still bands (the corner's pass ratio),
+    2 to 4 GHz in 50 MHz steps, 40 to 60 % inputs (205 cases a corner, 615 in all): every band
+    found is the mean rounded up of each PFD's balance band (the largest band whose delay at
+    VMID is below (1 - d) T, and below d T; -1 or 16 beyond an end), as a line that passed every
+    band would give; it lies within one of the band nearest half a period and locks inside the
+    pump's window. The same search blind to the still line (FBACT forced live) ends elsewhere in
+    some cases, at bands that cannot lock among them."""
+    from kniq.dll import BlockParams
+
+    def balance_band(params, x):
+        faster = [b for b in range(16) if params.delay_s(b, params.vmid_v) < x]
+        return -1 if not faster else (16 if len(faster) == 16 else max(faster))
+
+    params = BlockParams.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
+    n = wrong = far = no_lock = blind_moved = blind_no_lock = 0
+    for k in range(41):
+        f = 2e9 + 50e6 * k
+        T = 1 / f
+        best = min(range(16), key=lambda b: abs(params.delay_s(b, params.vmid_v) - T / 2))
+        for duty in (0.40, 0.45, 0.50, 0.55, 0.60):
+            n += 1
+            s = balance_band(params, (1 - duty) * T) + 1 + balance_band(params, duty * T) + 1
+            band, _ = search_on_plant(params, f, duty)
+            wrong += band != min(max((s + 1) // 2 - 1, 0), 15)
+            far += abs(band - best) > 1
+            no_lock += params.lock_vctrl_v(band, f) is None
+            blind, _ = search_on_plant(params, f, duty, fbact_live=True)
+            blind_moved += blind != band
+            blind_no_lock += params.lock_vctrl_v(blind, f) is None
+    print(f"{corner}: {n} cases; with FBACT: {wrong} off the balance bands' mean, {far} beyond one "
+          f"band of the nearest, {no_lock} without lock; blind to the still line: {blind_moved} "
+          f"elsewhere, {blind_no_lock} without lock")
+    assert n == 205
+    assert (wrong, far, no_lock) == (0, 0, 0)
+    assert blind_moved > 0

@@ -36,7 +36,7 @@ PER_PHASE = """module kniq_ctrl_cosim #(
   parameter logic [35:0] DutyStart = '0,
   parameter int unsigned StartBand = 8
 ) (
-  input  logic [7:0]  in_i,
+  input  logic [8:0]  in_i,
   output logic [15:0] out_st_o,
   output logic [17:0] out_du_hi_o,
   output logic [17:0] out_du_lo_o,
@@ -56,6 +56,9 @@ def test_wrapper_ports_and_parameters_from_the_source():
         loop.check_wrapper(PER_PHASE.replace("[17:0] out_du_hi_o", "[17:0] out_du_xx_o"))
     with pytest.raises(loop.LoopError):
         loop.check_wrapper(PER_PHASE.replace("[27:0] out_sh_o", "[26:0] out_sh_o"))
+    # the wrapper before FBACT (an input vector of 8) is not the one the deck knows
+    with pytest.raises(loop.LoopError):
+        loop.check_wrapper(PER_PHASE.replace("[8:0]  in_i", "[7:0]  in_i"))
     with pytest.raises(loop.LoopError):
         loop.check_wrapper("module other (input wire a);\nendmodule\n")
     # the project's own wrapper is the per-phase one
@@ -79,9 +82,9 @@ def test_the_wrapper_vectors_have_its_ports_width():
     widths = [w for _, w in loop.WRAPPER_PORTS]
     assert len(loop.LOGIC_INPUTS) == widths[0]
     assert len(loop.LOGIC_OUTPUTS) == sum(widths[1:])
-    # the contract's order: in_i = {early_n, det[3:0], early, rst_n, clk}; outputs: status MSB
-    # first, then {DU3, DU2}, {DU1, DU0}, {SH3..SH0}, each MSB first
-    assert loop.LOGIC_INPUTS == ["early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
+    # the contract's order: in_i = {fbact, early_n, det[3:0], early, rst_n, clk}; outputs:
+    # status MSB first, then {DU3, DU2}, {DU1, DU0}, {SH3..SH0}, each MSB first
+    assert loop.LOGIC_INPUTS == ["fbact", "early_n", "det3", "det2", "det1", "det0", "early", "rst_n", "ckl"]
     out = loop.LOGIC_OUTPUTS
     assert out[:6] == ["st_done", "st_cal_fail", "st_lol", "st_lock", "st_en", "preset"]
     assert out[6:16] == ["sel1", "sel0", "icp3", "icp2", "icp1", "icp0", "b3", "b2", "b1", "b0"]
@@ -136,7 +139,7 @@ def test_logic_lines_drive_every_bit_through_its_own_kit_inverter():
     for name in loop.LOGIC_OUTPUTS:
         assert inv[name] == f"{name}_b"
     assert len(set(inv.values())) == len(inv)
-    assert re.search(r"aadc \[early_n det3 det2 det1 det0 early rst_n ckl\]", joined)
+    assert re.search(r"aadc \[fbact early_n det3 det2 det1 det0 early rst_n ckl\]", joined)
     assert 'sim_args=["kniq_ctrl_loop.vvp"]' in text
     # every XSPICE delay set (no 1 ns default)
     assert "rise_delay=1p fall_delay=1p" in text and "delay=10p" in text and "t_rise=15p t_fall=15p" in text
@@ -159,6 +162,17 @@ def test_the_deck_holds_en_high_and_records_the_logics_en():
     assert "\n* LOGIC\n" not in deck
     with pytest.raises(loop.LoopError):
         loop.with_logic("* no marker\n", "kniq_ctrl_loop.vvp")
+
+
+def test_every_logic_input_is_a_net_of_the_ip_or_the_reset():
+    """Each net of the A-device's input vector is one of kniq_ana's ports in the deck's xdut line
+    (FBACT as net fbact among them) or the reset source's rst_n: none is left undriven."""
+    deck = loop.with_logic(loop.DECK.read_text(), "kniq_ctrl_loop.vvp")
+    (dut,) = re.findall(r"(?m)^xdut .*$", deck.replace("\n+ ", " "))
+    nets = set(dut.split()[1:-1])
+    assert "fbact" in nets and "early_n" in nets
+    assert [n for n in loop.LOGIC_INPUTS if n not in nets] == ["rst_n"]
+    assert re.search(r"(?m)^vrst rst_n 0 ", deck)
 
 
 def test_nominal_trim_start_settles_and_refuses_an_unknown_corner():

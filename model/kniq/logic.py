@@ -14,8 +14,9 @@ Use::
     early, det4 = plant.ckl_cycle(out.band, out.icp, out.preset, out.en, out.sel, out.duty,
                                   out.shift)
     early_n = plant.early_n            # the falling PFD's EARLY of the same cycle
-    ctrl.step(early, det4, early_n=early_n)     # the rising edge at the end of the cycle
-    ctrl.step(early, det4, write=(addr, data), early_n=early_n)   # with a register write
+    fbact = plant.fbact                # FBACT, the line's activity, of the same cycle
+    ctrl.step(early, det4, early_n=early_n, fbact=fbact)     # the rising edge ending the cycle
+    ctrl.step(early, det4, write=(addr, data), early_n=early_n, fbact=fbact)   # with a write
     ctrl.rdata                         # reg_rdata_o: the register at the last edge's address
 
 Codes: duty (DU0..DU3) offset binary, TrimDutyBits wide (middle 256); shift (SH0..SH3)
@@ -565,9 +566,13 @@ class BandSearch:
     falling PFD's (each a doubling search from the fast end that brackets the crossing, a binary
     search inside the bracket for the largest band still early, one confirming trial), and the
     mean of their two bands rounded up, which aims at the band whose delay at VMID is half a
-    period whatever the input's duty. A pass's result is s = r + 1: 0 beyond the fast end (no
-    band fast enough), 17 beyond the slow end (no band slow enough). The result is
-    ceil((s0 + s1) / 2) - 1 within 0 .. 15; fail when (s0 + s1) / 2 - 1 lies outside 0 .. 15."""
+    period. A trial is early only when its EARLY was 1 in more than half of the window's cycles
+    and the line was live: act (FBACT, synchronized) changed from the cycle before in more than
+    half of them (the first window cycle compares with the last settle cycle; ``act_prev`` is
+    act one cycle before, sampled every cycle). A still line reads late in both passes. A pass's
+    result is s = r + 1: 0 beyond the fast end (no band fast enough), 17 beyond the slow end (no
+    band slow enough). The result is ceil((s0 + s1) / 2) - 1 within 0 .. 15; fail when
+    (s0 + s1) / 2 - 1 lies outside 0 .. 15."""
 
     IDLE, SETTLE, COUNT = range(3)
     BRACKET, REFINE, CONFIRM = range(3)
@@ -582,6 +587,7 @@ class BandSearch:
 
     def reset(self):
         self.state, self.phase, self.cyc, self.ones = self.IDLE, self.BRACKET, 0, 0
+        self.toggles, self.act_prev = 0, 0
         self.k = self.j = self.x = 0
         self.pass_, self.s0 = 0, 0
         self.band, self.done, self.fail = self.reset_band, 0, 0
@@ -592,27 +598,31 @@ class BandSearch:
         band = min(max(((total + 1) >> 1) - 1, 0), (1 << self.bits) - 1)
         return band, int(total < 2 or total > 2 * (1 << self.bits))
 
-    def next(self, start: int, hold: int, early: int, early_n: int | None = None) -> dict:
+    def next(self, start: int, hold: int, early: int, early_n: int | None = None,
+             act: int = 0) -> dict:
         """Next register values. early: the rising PFD's EARLY (synchronized), early_n: the
-        falling PFD's; None takes early's value (a 50 % input, where the two read alike)."""
+        falling PFD's; None takes early's value (a 50 % input, where the two read alike). act:
+        FBACT (synchronized), the line's activity."""
         early_n = early if early_n is None else early_n
+        act = int(bool(act))
         all_ones = (1 << self.bits) - 1
         ones_total = self.ones + (early_n if self.pass_ else early)
-        early_major = 2 * ones_total > self.window
+        toggles_total = self.toggles + int(act != self.act_prev)
+        early_major = (2 * ones_total > self.window) and (2 * toggles_total > self.window)
         base = ((1 << self.k) - 1) & all_ones
         x_next = (self.x | (1 << self.j)) & all_ones if early_major else self.x
         n = dict(state=self.state, phase=self.phase, pass_=self.pass_, s0=self.s0, cyc=self.cyc,
-                 ones=self.ones, k=self.k, j=self.j, x=self.x, band=self.band, done=0,
-                 fail=self.fail)
+                 ones=self.ones, toggles=self.toggles, k=self.k, j=self.j, x=self.x,
+                 band=self.band, done=0, fail=self.fail, act_prev=act)
         res = None                       # a pass's result s at its end
         if self.state == self.SETTLE:
             if self.cyc == self.settle - 1:
-                n.update(state=self.COUNT, cyc=0, ones=0)
+                n.update(state=self.COUNT, cyc=0, ones=0, toggles=0)
             else:
                 n["cyc"] = self.cyc + 1
         elif self.state == self.COUNT:
             if self.cyc == self.window - 1:
-                n.update(state=self.SETTLE, cyc=0, ones=0)
+                n.update(state=self.SETTLE, cyc=0, ones=0, toggles=0)
                 if self.phase == self.BRACKET:
                     if early_major and self.band == all_ones:
                         res = self.beyond_hi
@@ -638,7 +648,7 @@ class BandSearch:
                     else:
                         res = self.band + 1
             else:
-                n.update(cyc=self.cyc + 1, ones=ones_total)
+                n.update(cyc=self.cyc + 1, ones=ones_total, toggles=toggles_total)
         if res is not None:
             if not self.pass_:
                 n.update(pass_=1, s0=res, state=self.SETTLE, phase=self.BRACKET, k=0, j=0, x=0,
@@ -647,12 +657,12 @@ class BandSearch:
                 band, fail = self.mean(self.s0, res)
                 n.update(state=self.IDLE, band=band, done=1, fail=fail)
         if start:
-            n.update(state=self.SETTLE, phase=self.BRACKET, pass_=0, s0=0, cyc=0, ones=0, k=0,
-                     j=0, x=0, band=1, done=0, fail=0)
+            n.update(state=self.SETTLE, phase=self.BRACKET, pass_=0, s0=0, cyc=0, ones=0,
+                     toggles=0, k=0, j=0, x=0, band=1, done=0, fail=0)
         if hold:
             n.update(state=self.state, phase=self.phase, pass_=self.pass_, s0=self.s0,
-                     cyc=self.cyc, ones=self.ones, k=self.k, j=self.j, x=self.x, band=self.band,
-                     done=0, fail=self.fail)
+                     cyc=self.cyc, ones=self.ones, toggles=self.toggles, k=self.k, j=self.j,
+                     x=self.x, band=self.band, done=0, fail=self.fail)
         return n
 
     @property
@@ -911,8 +921,8 @@ class Regs:
 # ---- kniq_ctrl ------------------------------------------------------------------------------
 
 class KniqCtrl:
-    """Mirror of kniq_ctrl: the blocks above (the per-phase trim is TrimPP), the EARLY
-    synchronizer, the output stage and the registered read port.
+    """Mirror of kniq_ctrl: the blocks above (the per-phase trim is TrimPP), the EARLY, EARLY_N
+    and FBACT synchronizers, the output stage and the registered read port.
 
     The keyword arguments are kniq_ctrl's parameters (None: kniq_pkg's value, or the trim's own
     default); the trim's are passed to TrimPP."""
@@ -943,6 +953,7 @@ class KniqCtrl:
             block.reset()
         self.sync = [0] * p.EarlySyncStages
         self.sync_n = [0] * p.EarlySyncStages
+        self.sync_a = [0] * p.EarlySyncStages
         self.out = dict(band=p.ParkBand, icp=p.ParkIcp, preset=1, en=1, sel=0,
                         duty=(self.duty_mid,) * 4, shift=(self.shift_mid,) * 4)
         self.rdata = 0
@@ -992,19 +1003,22 @@ class KniqCtrl:
         return table.get(addr, 0)
 
     def step(self, early: int, det, write: tuple[int, int] | None = None, *,
-             early_n: int | None = None, addr: int | None = None) -> None:
-        """One rising edge of CKL with early_i, det_i (DET[0..3], four bits), early_n_i and a
-        register write (addr, data) as given. early_n None: early_n_i = early_i (a 50 % input,
-        where the two PFDs' EARLY agree). addr: reg_addr_i while no write is made (None: 0, the
-        d_cosim wrapper's tie-off); with a write its address is on the port."""
+             early_n: int | None = None, addr: int | None = None, fbact: int = 0) -> None:
+        """One rising edge of CKL with early_i, det_i (DET[0..3], four bits), early_n_i, fbact_i
+        and a register write (addr, data) as given. early_n None: early_n_i = early_i (a 50 %
+        input, where the two PFDs' EARLY agree). fbact: fbact_i (default 0, an input held low: a
+        line that passes no clock, which the band search reads as late). addr: reg_addr_i while
+        no write is made (None: 0, the d_cosim wrapper's tie-off); with a write its address is on
+        the port."""
         p, r = self.p, self.regs
         early = int(bool(early))
         det = tuple(int(bool(b)) for b in det)
         if len(det) != 4:
             raise ValueError(f"DET must be four bits, one a slice: {det!r}")
         early_n = early if early_n is None else int(bool(early_n))
+        fbact = int(bool(fbact))
         port_addr = write[0] if write is not None else (0 if addr is None else addr)
-        early_s, early_n_s = self.sync[-1], self.sync_n[-1]
+        early_s, early_n_s, act_s = self.sync[-1], self.sync_n[-1], self.sync_a[-1]
         hold = int(r.mode == p.ModeHold)
         bypass = int(r.mode == p.ModeBypass)
         seq, bs, ld, trim = self.seq, self.bs, self.ld, self.trim
@@ -1013,7 +1027,7 @@ class KniqCtrl:
         n_seq = seq.next(run=int(r.run and not bypass), restart=r.restart, hold=hold,
                          search_done=bs.done, search_fail=bs.fail, lock=ld.lock, lost=ld.lost,
                          timeout=ld.timeout, settled=t.settled, sat=t.sat)
-        n_bs = bs.next(start=seq.start, hold=hold, early=early_s, early_n=early_n_s)
+        n_bs = bs.next(start=seq.start, hold=hold, early=early_s, early_n=early_n_s, act=act_s)
         n_ld = ld.next(en=seq.lockdet_en, hold=hold, early=early_s)
         n_regs = r.next(write, lol_set=seq.lol, sat=t.sat, sat_rule=t.sat_rule)
         rdata = self.read(port_addr, det)
@@ -1037,6 +1051,7 @@ class KniqCtrl:
         trim.step(det, clr=seq.clr, en=seq.trim_en, hold=hold)
         self.sync = [early] + self.sync[:-1]
         self.sync_n = [early_n] + self.sync_n[:-1]
+        self.sync_a = [fbact] + self.sync_a[:-1]
         for block, n in ((seq, n_seq), (bs, n_bs), (ld, n_ld), (r, n_regs)):
             for k, v in n.items():
                 setattr(block, k, v)
@@ -1045,22 +1060,23 @@ class KniqCtrl:
         self.cycle += 1
 
 
-def plant_cycle(plant, o: Outputs) -> tuple[int, tuple[int, int, int, int], int]:
-    """One logic cycle of the plant with the outputs o. Returns (early, det4, early_n): the
-    rising PFD's EARLY, DET[0..3] and the falling PFD's EARLY (the plant's attribute early_n
-    after the cycle)."""
+def plant_cycle(plant, o: Outputs) -> tuple[int, tuple[int, int, int, int], int, int]:
+    """One logic cycle of the plant with the outputs o. Returns (early, det4, early_n, fbact):
+    the rising PFD's EARLY, DET[0..3], the falling PFD's EARLY and FBACT, the line's activity
+    (the plant's attributes early_n and fbact after the cycle)."""
     early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.duty, o.shift)
     det = tuple(det)
     if len(det) != 4:
         raise ValueError(f"the plant gave {det!r}, not four DET bits")
-    return early, det, plant.early_n
+    return early, det, plant.early_n, plant.fbact
 
 
 def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
                rate: int | None = None) -> dict:
     """Run the logic's mirror from reset release around ``plant`` (an object with
-    ``ckl_cycle(band, icp, preset, en, sel, duty, shift) -> (early, det4)`` and the attribute
-    ``early_n``, the falling PFD's EARLY of the last cycle) until done or cal_fail.
+    ``ckl_cycle(band, icp, preset, en, sel, duty, shift) -> (early, det4)`` and the attributes
+    ``early_n``, the falling PFD's EARLY, and ``fbact``, FBACT, of the last cycle) until done or
+    cal_fail.
 
     rate: written to the RATE register at the first edge (None: the reset value).
     Returns cycles to done (None if not reached), the final outputs, and the final state."""
@@ -1074,7 +1090,7 @@ def cold_start(plant, max_cycles: int = 4000, ctrl: KniqCtrl | None = None,
             break
         if o.cal_fail:
             break
-        early, det, early_n = plant_cycle(plant, o)
+        early, det, early_n, fbact = plant_cycle(plant, o)
         write = (p.AddrRate, rate) if (cycle == 0 and rate is not None) else None
-        ctrl.step(early, det, write, early_n=early_n)
+        ctrl.step(early, det, write, early_n=early_n, fbact=fbact)
     return dict(cycles=done_at, outputs=ctrl.outputs(), state=SEQ_NAMES[ctrl.state])

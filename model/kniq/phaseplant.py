@@ -2,11 +2,11 @@
 shift DAC a phase, and four detector slices with their comparators (DET0..DET3).
 
 PhasePlant is an AnalogPlant (model/kniq/plant.py: the line, both PFDs, the pump, the loop
-capacitor, the band, EARLY and EARLY_N, unchanged) whose detector is the per-phase one. One call
+capacitor, the band, EARLY, EARLY_N and FBACT, unchanged) whose detector is the per-phase one. One call
 is one logic cycle (8 input periods):
 
     early, det4 = plant.ckl_cycle(band, icp, preset, en, sel, duty, shift)
-    early_n = plant.early_n
+    early_n, fbact = plant.early_n, plant.fbact
 
 sel 0..3 (SEL[1:0], shared by the four slices), duty four codes DU0..DU3 (9 bits, offset binary,
 256 the middle, a larger code a longer high time), shift four codes SH0..SH3 (7 bits, 64 the
@@ -229,12 +229,12 @@ class PhasePlant(AnalogPlant):
     params   BlockParams of the corner (the loop, the taps' skew, the buffers' duty offset)
     phase    PhaseParams of the same corner
     spread   a random plant's own offsets (Spread; default none)
-    f_in_hz, duty_in, vctrl_v, pump_window_bound: as AnalogPlant's."""
+    f_in_hz, duty_in, vctrl_v, pump_window_bound, pass_ratio: as AnalogPlant's."""
 
     def __init__(self, params, phase, f_in_hz, duty_in=0.5, vctrl_v=0.0, pump_window_bound=False,
-                 spread: Spread | None = None):
+                 spread: Spread | None = None, pass_ratio=None):
         super().__init__(params, f_in_hz, duty_in=duty_in, vctrl_v=vctrl_v,
-                         pump_window_bound=pump_window_bound)
+                         pump_window_bound=pump_window_bound, pass_ratio=pass_ratio)
         if not isinstance(phase, PhaseParams):
             raise PhasePlantError("PhasePlant needs PhaseParams")
         if phase.corner != params.corner:
@@ -304,7 +304,7 @@ class PhasePlant(AnalogPlant):
     # ---- one logic cycle
     def ckl_cycle(self, band, icp, preset, en, sel, duty, shift):
         """Advance one logic cycle (8 input periods) with these inputs held; returns (early,
-        (DET0, DET1, DET2, DET3)); early_n in the attribute. band 0..15, icp 0..15, preset and en
+        (DET0, DET1, DET2, DET3)); early_n and fbact in the attributes. band 0..15, icp 0..15, preset and en
         0/1, sel 0..3, duty four codes 0..511, shift four codes 0..127."""
         sel = self._int("sel", sel, 0, N_SEL - 1)
         duty = self._codes("duty", duty, DUTY_BITS)

@@ -38,14 +38,30 @@ release_delay_s after the CKL edge that drops PRESET (or raises EN); the first e
 sets how it pairs REF with FB from there on: an FB that comes after the release and before the next
 REF opens DN and stays paired with the REF after it, which is a phase error of almost a period (the
 tri-state PFD's lock range in a DLL). With EN low the bias is off: no edge crosses
-the line, the PFDs are cleared, VCTRL holds, EARLY, EARLY_N and DET read 0.
+the line, the PFDs are cleared, VCTRL holds, EARLY, EARLY_N and DET read 0, FBACT holds.
 
 VCTRL stays within 0 to VDD; with pump_window_bound (AnalogPlant) the pump cannot drive it further
 out of its control-voltage window, and the line's reach is its delay at the window's ends.
 
+Which inputs the line passes. A starved line eats a pulse much shorter than its delay: the model's
+rule is that the line passes the input while its delay D (band, VCTRL) stays at most pass_ratio
+times the input's narrower half-cycle min(d, 1 - d) T (PASS_RATIO, a value a corner). The rule is
+judged at the leading edge of each narrower pulse (the input's rise for d <= 1/2, its fall
+above), and that pulse's two edges both cross or are both eaten. While the line passes nothing,
+FB and FB_N stand still at the input's wider half: at d < 1/2 T4P low and T4N high (EARLY reads 1,
+EARLY_N 0), at d > 1/2 the other way round; at d = 1/2 they hold where they were. Each PFD whose
+REF has opened UP then keeps it open, with no FB to close it: the plant charges the loop capacitor
+for the time UP has been open at every REF edge that finds it still open while the line eats the
+input (the pulse's charge, Icp Kpfd (1 + m / 2) a second, in pieces), so that the loop pulls the
+line faster until it passes again.
+
+FBACT, the line's activity: FB (T4N) divided by 16 in a ripple of four toggle flip-flops. It
+changes at every eighth rising edge of FB, so once a logic cycle while the line passes the input,
+and it stands still while the line passes nothing (with EN low too: no edge crosses).
+
 Time advances 8 input periods a call; ckl_cycle returns (early, det) as the logic samples them on
-the CKL edge that ends the call, and leaves EARLY_N, sampled alike, in the attribute early_n.
-Units: s, V, A, F, Hz.
+the CKL edge that ends the call, and leaves EARLY_N and FBACT, sampled alike, in the attributes
+early_n and fbact. Units: s, V, A, F, Hz.
 """
 
 import heapq
@@ -61,6 +77,30 @@ Q_MAX_CODE = 31                # the quadrature DAC's code {Q_S, Q_D4..Q_D0} (da
 N_SEL = 8                      # detector modes: 0..3, and 4..7 the single-ended duty of each phase
 
 _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
+FB_EDGES_PER_TOGGLE = 8        # FBACT = FB / 16: a change at every eighth rising edge of FB
+
+# The line passes the input while D(band, VCTRL) <= PASS_RATIO x min(d, 1 - d) x T, a value a
+# corner (keyed by the corner name's first field). Provisional: 1.7 at every corner, until bench
+# bsearch's transistor runs give each corner's own value. It rests on the bench's finding at 4 GHz
+# with a 40 % input (narrower half-cycle 100 ps), VCTRL at VMID: at tt band 3 (D = 126 ps) passes
+# the input and band 7 (213 ps) does not; at ff band 7 (138 ps) passes and band 14 (232 ps) does
+# not. 1.7 (170 ps) lies inside both brackets.
+PASS_RATIO = {"tt": 1.7, "ss": 1.7, "ff": 1.7}
+
+
+def pass_ratio_of(corner):
+    """The pass ratio of a corner (PASS_RATIO, by the corner name's first field: tt_0.70V_25C ->
+    tt). Raises ModelError for a corner with no value."""
+    key = str(corner).split("_")[0].lower()
+    if key not in PASS_RATIO:
+        raise ModelError(f"no pass ratio for corner {corner!r} (PASS_RATIO: {sorted(PASS_RATIO)})")
+    return PASS_RATIO[key]
+
+
+def line_passes(delay_s, period_s, duty, pass_ratio):
+    """True when a line of delay delay_s passes an input of this period and duty: delay_s at most
+    pass_ratio times the narrower half-cycle min(d, 1 - d) T."""
+    return delay_s <= pass_ratio * min(duty, 1.0 - duty) * period_s
 
 
 def early_of_delay(delay_s, period_s, duty=0.5):
@@ -125,9 +165,13 @@ class AnalogPlant:
              line's table, extrapolated linearly from a segment near VMID, runs far faster than
              the line (at ff band 15: 145 ps at the window's top from the table, 192 ps measured
              by bench line there for one pulse; 125 ps from the table at 0.60 V).
+    pass_ratio  the line passes the input while D <= pass_ratio x min(d, 1 - d) T (the module's
+             docstring); None (default): the corner's value, pass_ratio_of(params.corner);
+             math.inf: every input passes.
     """
 
-    def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0, pump_window_bound=False):
+    def __init__(self, params, f_in_hz, duty_in=0.5, vctrl_v=0.0, pump_window_bound=False,
+                 pass_ratio=None):
         if not isinstance(params, BlockParams):
             raise ModelError("AnalogPlant needs BlockParams")
         self.p = params
@@ -139,6 +183,10 @@ class AnalogPlant:
             raise ModelError(f"duty_in must lie between 0.05 and 0.95, got {duty_in!r}")
         self.period_s = 1.0 / f
         self.duty_in = d
+        r = pass_ratio_of(params.corner) if pass_ratio is None else float(pass_ratio)
+        if not r > 0:
+            raise ModelError(f"pass_ratio must be positive, got {pass_ratio!r}")
+        self.pass_ratio = r
         self.vctrl_v = float(vctrl_v)
         self.pump_window_bound = bool(pump_window_bound)
         self.input_shift_s = 0.0       # an input phase step moves every later input edge
@@ -155,6 +203,9 @@ class AnalogPlant:
         self._t4p_high = False
         self._early = 0
         self.early_n = 0               # the falling PFD's EARLY, as sampled at the last call's end
+        self.fbact = 0                 # FBACT (FB / 16), as sampled at the last call's end
+        self._fb_edges = 0             # rising edges of FB since FBACT last changed
+        self._passing = True           # the line passes the present narrower pulse
         self._det_state = [0.0, 0.0]
         self._band = None
         self._icp_a = 0.0
@@ -191,6 +242,13 @@ class AnalogPlant:
     def delay_s(self):
         """The line's delay T0 -> T4 at the present VCTRL in the present band (s)."""
         return self.p.delay_s(self._band if self._band is not None else 0, self.vctrl_v)
+
+    def passes(self, band=None, vctrl_v=None):
+        """True when the line passes the input in `band` at `vctrl_v` (default: the present
+        ones): D at most pass_ratio times the input's narrower half-cycle."""
+        band = (self._band if self._band is not None else 0) if band is None else band
+        v = self.vctrl_v if vctrl_v is None else vctrl_v
+        return line_passes(self.p.delay_s(band, v), self.period_s, self.duty_in, self.pass_ratio)
 
     def phase_edges_s(self, codes=None):
         """Rising and falling times (s) of PH0, PH90, PH180, PH270 within one period, PH0's
@@ -256,7 +314,8 @@ class AnalogPlant:
 
     # ---- one logic cycle
     def ckl_cycle(self, band, icp, preset, en, sel, codes):
-        """Advance one logic cycle (8 input periods) with these inputs held; returns (early, det).
+        """Advance one logic cycle (8 input periods) with these inputs held; returns (early, det);
+        EARLY_N and FBACT of the same edge in the attributes early_n and fbact.
 
         band 0..15, icp 0..15, preset and en 0/1, sel 0..7, codes: four signed DAC codes
         (PH0, PH90, PH180, PH270), each within +-dac_max_code (sign-magnitude S = 1: positive),
@@ -333,16 +392,32 @@ class AnalogPlant:
             for t_cells, d_change in self._changes:
                 if t_cells > t or tau > 0:
                     arrival += d_change * (flight_share(t, d_now, t_cells, tau) - 1.0)
-            self._flight.append([arrival, t, d_now, edge])
+            leading = _REF_RISE if self.duty_in <= 0.5 else _REF_FALL
+            if kind == leading:          # the narrower pulse starts: does the line pass it?
+                self._passing = line_passes(d_now, self.period_s, self.duty_in, self.pass_ratio)
+            if self._passing:
+                self._flight.append([arrival, t, d_now, edge])
+            elif not self._flight and self.duty_in != 0.5:
+                # the line eats the narrower pulse: its output rests at the input's wider half
+                self._t4p_high = self.duty_in > 0.5
+                self._t4n_high = not self._t4p_high
             if kind == _REF_RISE:
                 self._early = 1 if self._t4n_high else 0
             else:                         # REF_N rises: the falling PFD's EARLY samples FB_N (T4P)
                 self.early_n = 1 if self._t4p_high else 0
             if self._armed(t):           # under PRESET both PFDs are held cleared
-                self._pulse(kind - _REF_RISE, self._pfd[kind - _REF_RISE].ref(t), t)
+                which = kind - _REF_RISE
+                pfd = self._pfd[which]
+                if not self._passing and pfd.state == 1:
+                    self._open_up(which, pfd, t)
+                self._pulse(which, pfd.ref(t), t)
         elif kind == _ARRIVE:
             if data == "t4n_rise":       # FB of the rising PFD; T4P falls
                 self._t4n_high, self._t4p_high = True, False
+                self._fb_edges += 1      # FBACT: FB / 16 changes at every eighth rising edge
+                if self._fb_edges == FB_EDGES_PER_TOGGLE:
+                    self._fb_edges = 0
+                    self.fbact ^= 1
                 if self._armed(t):
                     self._pulse(0, self._pfd[0].fb(t), t)
             else:                         # T4P rises: FB_N of the falling PFD; T4N falls
@@ -377,6 +452,17 @@ class AnalogPlant:
 
     def _armed(self, t):
         return not self._preset and t >= self._armed_at
+
+    def _open_up(self, which, pfd, t):
+        """A REF edge finds this PFD's UP still open while the line eats the input (no FB will
+        close it): the charge of the time it has been open lands now (Icp Kpfd (1 + m / 2) a
+        second of UP, the pulse's own slope), and UP counts on from t."""
+        if which == 1 and self.p.pfd_count == 1:
+            return
+        d = self.p.kpfd * (t - pfd.since)
+        m = self.p.mismatch_at(self.vctrl_v)
+        self._push(t + self.p.reset_pulse_s, _CHARGE, self._icp_a * d * (1 + m / 2))
+        pfd.since = t
 
     def _pulse(self, which, err, t):
         """A PFD closed a pulse of phase error err (s) at t: its charge lands a reset pulse later."""

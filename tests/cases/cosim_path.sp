@@ -13,17 +13,18 @@
 * ---- parameters
 .param vdd=0.7 tck=2n
 
-* ---- sources: EARLY, EARLY_N and DET low, reset released after two clocks, the logic clock
+* ---- sources: EARLY, EARLY_N, FBACT and DET low, reset released after two clocks, the logic clock
 vearly early 0 0
 vearlyn early_n 0 0
+vfbact fbact 0 0
 vdet det 0 0
 vrst rst_n 0 pwl(0 0 {2*tck} 0 {2*tck+20p} {vdd})
 vck ckl 0 pulse(0 {vdd} {tck/2} 20p 20p {tck/2-20p} {tck})
 
-* ---- the logic through d_cosim (inputs [early_n det3 det2 det1 det0 early rst_n ckl])
-aadc [early_n det det det det early rst_n ckl] [early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l] adc_logic
+* ---- the logic through d_cosim (inputs [fbact early_n det3 det2 det1 det0 early rst_n ckl])
+aadc [fbact early_n det det det det early rst_n ckl] [fbact_l early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l] adc_logic
 .model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acosim [early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l]
+acosim [fbact_l early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l]
 + [done_l cal_fail_l lol_l lock_l en_l preset_l sel1_l sel0_l icp3_l icp2_l icp1_l icp0_l bb3_l
 + bb2_l bb1_l bb0_l du3_8_l du3_7_l du3_6_l du3_5_l du3_4_l du3_3_l du3_2_l du3_1_l du3_0_l
 + du2_8_l du2_7_l du2_6_l du2_5_l du2_4_l du2_3_l du2_2_l du2_1_l du2_0_l du1_8_l du1_7_l

@@ -9,8 +9,8 @@ data, and the trim's registers (kniq_trim's, by the name map of TRIM_STATE) with
 Timing of a cycle: the RTL's outputs are read at the falling edge of clk_i; the plant
 (kniq.phaseplant.PhasePlant with the corner's tests/cases/params_<corner>.json, or the factory in
 $KNIQ_LOGIC_PLANT for the bench's own tests) advances one logic cycle with them and gives early,
-early_n and DET[3:0], which are driven with any register write before the next rising edge, the
-edge at which the mirror steps too.
+early_n, fbact (FBACT, the line's activity) and DET[3:0], which are driven with any register
+write before the next rising edge, the edge at which the mirror steps too.
 
 Cases: reset (every output known, asynchronous assertion); cold start at 2, 3 and 4 GHz at each
 corner; cold start at a 40, 45, 50, 55 and 60 % input at 2 and 4 GHz at each corner; a duty and a
@@ -18,7 +18,11 @@ skew that saturate a loop (cal_fail after one retry, then park at the middle cod
 no band can lock (cal_fail, parked); loss of lock by input frequency steps both ways and the
 relock; hold during the trim, hold and a restart in the band search's second pass; bypass and hold
 over every code (DU 0..511, SH 0..127, through the registers); refused and accepted writes; DET
-bits that flip at random (fixed seeds).
+bits that flip at random (fixed seeds); the band search at 4 GHz with a 40 and a 60 % input at
+each corner, whose plant passes no clock in its slower bands at VMID (the search's band against
+the band nearest half a period, the lock, and the same search blind to the still line run on the
+mirror); a line that passes no clock in any band (FBACT still: the search's edge flag, then
+cal_fail).
 
 Listed misses: a case whose outcome is a known shortfall of the design is named in KNOWN_MISSES
 with the outcome it gives and why; its check verifies that outcome (so a listed case that starts to
@@ -41,7 +45,7 @@ from cocotb.types import Logic, LogicArray
 from kniq.logic import (SEQ_BIAS, SEQ_CORR, SEQ_DONE, SEQ_IDLE, SEQ_LOCK, SEQ_NAMES, SEQ_PARK,
                         SEQ_SEARCH, KniqCtrl, pack, unpack)
 from kniq.rtlparams import load
-from standins import NoisyBits
+from standins import LiveFbact, NoisyBits
 
 ROOT = Path(__file__).resolve().parents[2]
 P = load()
@@ -150,25 +154,29 @@ def params_of(corner: str):
     return load_corner(ROOT / "tests" / "cases" / f"params_{corner}.json")
 
 
-def make_plant(figures, f_hz: float, duty_in: float = 0.5, spread=None):
+def make_plant(figures, f_hz: float, duty_in: float = 0.5, spread=None, pass_ratio=None):
     """The model's plant a phase at an input of duty duty_in, or the factory named by
-    $KNIQ_LOGIC_PLANT (module:function, called with the figures, f_hz and duty_in). The plant's
-    pump cannot drive VCTRL out of its window (pump_window_bound): the line is tuned over what the
-    transistors can be, not over the parameter table's straight extrapolation."""
+    $KNIQ_LOGIC_PLANT (module:function, called with the figures, f_hz and duty_in, and pass_ratio
+    where one is given). The plant's pump cannot drive VCTRL out of its window
+    (pump_window_bound): the line is tuned over what the transistors can be, not over the
+    parameter table's straight extrapolation. pass_ratio: the line passes the input while its
+    delay is at most this times the narrower half-cycle (None: the corner's, kniq.plant's
+    PASS_RATIO)."""
     spec = os.environ.get("KNIQ_LOGIC_PLANT")
     if spec:
         mod, fn = spec.split(":")
-        return getattr(importlib.import_module(mod), fn)(figures, f_hz, duty_in=duty_in)
+        extra = {} if pass_ratio is None else dict(pass_ratio=pass_ratio)
+        return getattr(importlib.import_module(mod), fn)(figures, f_hz, duty_in=duty_in, **extra)
     import copy
     from kniq.phaseplant import PhasePlant
     params, phase = figures
     return PhasePlant(copy.deepcopy(params), phase, f_hz, duty_in=duty_in, pump_window_bound=True,
-                      spread=spread)
+                      spread=spread, pass_ratio=pass_ratio)
 
 
 def inner_plant(plant):
     """The plant under the bench's wrappers."""
-    while isinstance(plant, NoisyBits):
+    while isinstance(plant, (NoisyBits, LiveFbact)):
         plant = plant.plant
     return plant
 
@@ -239,6 +247,7 @@ class Bench:
         self.trim_compared = 0
         self.unknown = 0
         self.last_det = (0, 0, 0, 0)
+        self.last_fbact = 0
 
     def outputs(self) -> dict:
         return {name: _value(getattr(self.dut, name)) for name in OUTPUTS}
@@ -270,6 +279,7 @@ class Bench:
     async def start(self):
         self.dut.early_i.value = 0
         self.dut.early_n_i.value = 0
+        self.dut.fbact_i.value = 0
         self.dut.det_i.value = 0
         self.dut.reg_we_i.value = 0
         self.dut.reg_addr_i.value = self.addr
@@ -317,9 +327,11 @@ class Bench:
                                      use["sel_o"], unpack(use["du_o"], DB), unpack(use["sh_o"], SB))
         det = tuple(det)
         self.last_det = det
-        early_n = plant.early_n
+        early_n, fbact = plant.early_n, plant.fbact
+        self.last_fbact = int(fbact)
         self.dut.early_i.value = int(early)
         self.dut.early_n_i.value = int(early_n)
+        self.dut.fbact_i.value = int(fbact)
         self.dut.det_i.value = det_word(det)
         if write is not None:
             addr, data = write
@@ -329,7 +341,7 @@ class Bench:
         else:
             self.dut.reg_we_i.value = 0
             self.dut.reg_addr_i.value = self.addr
-        self.mirror.step(early, det, write, early_n=early_n, addr=self.addr)
+        self.mirror.step(early, det, write, early_n=early_n, addr=self.addr, fbact=fbact)
         await RisingEdge(self.dut.clk_i)
         await FallingEdge(self.dut.clk_i)
         if write is not None:
@@ -543,9 +555,10 @@ async def reset_test(dut):
     dut.reg_addr_i.value = P.AddrStatus
     dut.reg_wdata_i.value = 0
     dut.rst_ni.value = 0
-    # early_i, early_n_i and det_i at z during reset: no output may depend on them.
+    # early_i, early_n_i, fbact_i and det_i at z during reset: no output may depend on them.
     dut.early_i.value = Logic("Z")
     dut.early_n_i.value = Logic("Z")
+    dut.fbact_i.value = Logic("Z")
     dut.det_i.value = LogicArray("ZZZZ")
     Clock(dut.clk_i, 4, unit="ns").start()
     for _ in range(3):
@@ -565,6 +578,7 @@ async def reset_test(dut):
     # Run a while, then assert reset between edges: the outputs go to their reset values at once.
     dut.early_i.value = 0
     dut.early_n_i.value = 0
+    dut.fbact_i.value = 0
     dut.det_i.value = 0
     await bench.reset(1)
     plant = make_plant(params_of("tt_0.70V_25C"), 4e9)
@@ -1019,3 +1033,117 @@ async def noisy_cold_start_test(dut):
         await judge_start(bench, case, figures, f, plant, n, last, key)
         check(case, "report: bits flipped", True, f"{plant.flips} flips in {bench.cycle} cycles")
         bench.mirror_check(case)
+
+
+# ---- the band search and a line that passes no clock ----------------------------------------------
+
+STILL_F = 4.0e9
+NO_CLOCK_RATIO = 0.3   # below the fastest band's delay at the window's top over the narrower half-cycle
+
+
+def nearest_band(params, f_hz: float) -> int:
+    """The band whose delay at VMID is nearest half the input's period (the model)."""
+    return min(range(16), key=lambda b: abs(params.delay_s(b, params.vmid_v) - 0.5 / f_hz))
+
+
+def blind_search(figures, f_hz: float, duty_in: float):
+    """(band, edge) where the search ends on a fresh plant of the same inputs when it cannot see a
+    still line: the mirror alone from reset, FBACT forced to change every cycle (LiveFbact), RATE
+    written at the first edge as the bench's cold starts do."""
+    plant = LiveFbact(make_plant(figures, f_hz, duty_in))
+    c = KniqCtrl(P)
+    for n in range(600):
+        o = c.outputs()
+        if c.state >= SEQ_LOCK:
+            return o.band, c.bs.fail
+        early, det = plant.ckl_cycle(o.band, o.icp, o.preset, o.en, o.sel, o.duty, o.shift)
+        write = (P.AddrRate, RATE_OF[f_hz]) if n == 0 else None
+        c.step(early, tuple(det), write, early_n=plant.early_n, fbact=plant.fbact)
+    raise RuntimeError("the blind search did not end")
+
+
+@cocotb.test()
+async def still_line_test(dut):
+    """The band search at 4 GHz with a 40 and a 60 % input at each corner, on plants whose slower
+    bands pass no clock at VMID (the corner's pass ratio): the search's band is the band nearest
+    half a period or its neighbour, without the edge flag, and the loop locks inside the pump's
+    window; the same search blind to the still line (the mirror, FBACT forced live) would have
+    ended more than one band away. Then a line that passes no clock in any band (FBACT still):
+    the search ends at band 0 with its edge flag, and the calibration in cal_fail."""
+    bench = Bench(dut)
+    await bench.start()
+    f = STILL_F
+    T = 1 / f
+    for corner in CORNERS:
+        figures = params_of(corner)
+        params = figures[0]
+        for duty in (0.40, 0.60):
+            case = f"still_line {corner} 4 GHz {duty * 100:.0f} % input"
+            plant = make_plant(figures, f, duty)
+            pl = inner_plant(plant)
+            narrow_ps = min(duty, 1 - duty) * T * 1e12
+            still = [b for b in range(16) if not pl.passes(b, params.vmid_v)]
+            check(case, "the plant passes no clock at VMID in its slower bands",
+                  bool(still) and still == list(range(still[0], 16)),
+                  f"bands {still} (delay at VMID above {pl.pass_ratio:g} x {narrow_ps:.0f} ps)")
+            best = nearest_band(params, f)
+            blind, blind_edge = blind_search(figures, f, duty)
+            check(case, "blind to the still line (the mirror, FBACT forced live) the search would "
+                  "end more than one band from the nearest", abs(blind - best) > 1,
+                  f"band {blind} (edge {blind_edge}), nearest {best}, lock VCTRL "
+                  f"{params.lock_vctrl_v(blind, f)}")
+            await bench.reset()
+            n, _ = await bench.run(plant, 600, until=lambda o: bench.mirror.state >= SEQ_LOCK,
+                                   write_at={0: (P.AddrRate, RATE_OF[f])})
+            band = bench.mirror.bs.band
+            status = await bench.read(plant, P.AddrStatus)
+            check(case, "the search's band is the band nearest half a period at VMID or its "
+                  "neighbour, no edge flag", abs(band - best) <= 1 and status is not None
+                  and not status >> 5 & 1,
+                  f"band {band}, nearest {best} ({params.delay_s(band, params.vmid_v) * 1e12:.0f} "
+                  f"against {T / 2 * 1e12:.0f} ps), STATUS {status}, {n} cycles")
+            check(case, "the band can lock inside the pump's window (model)", lockable(params, band, f),
+                  f"lock VCTRL {params.lock_vctrl_v(band, f)}")
+            n2, o = await bench.run(plant, 8 * (P.LockTimeoutWindows + 2),
+                                    until=lambda o: o["lock_o"] == 1 or o["cal_fail_o"] == 1)
+            v, err_ps = pl.vctrl_v, (pl.delay_s() - T / 2) * 1e12
+            inside = params.vwin_lo_v + 0.005 < v < params.vwin_hi_v - 0.005
+            check(case, "the loop locks inside the pump's window, the line at half a period",
+                  o["lock_o"] == 1 and inside and abs(err_ps) < 3.0,
+                  f"lock {o['lock_o']} after {n2} cycles, VCTRL {v:.3f} V (window {params.vwin_lo_v:.3f} "
+                  f"to {params.vwin_hi_v:.3f}), line {err_ps:+.2f} ps from T/2")
+            bench.mirror_check(case)
+
+    # No band passes the clock: the pass ratio 0.3 (30 ps against the narrower half-cycle of
+    # 100 ps) lies below every band's delay, even at the top of the pump's window.
+    figures = params_of("tt_0.70V_25C")
+    params = figures[0]
+    case = "still_line tt 4 GHz 40 % input, no band passes the clock"
+    await bench.reset()
+    plant = make_plant(figures, f, 0.40, pass_ratio=NO_CLOCK_RATIO)
+    pl = inner_plant(plant)
+    check(case, "no band passes the clock anywhere in the pump's window (model)",
+          not any(pl.passes(b, v) for b in range(16) for v in (params.vwin_lo_v, params.vmid_v, params.vwin_hi_v)),
+          f"fastest {params.delay_s(0, params.vwin_hi_v) * 1e12:.0f} ps against "
+          f"{NO_CLOCK_RATIO} x {0.4 * T * 1e12:.0f} ps")
+    seen = dict(changes=0, last=None, search_end=None)
+
+    def watch(o):
+        if seen["last"] is not None and bench.last_fbact != seen["last"]:
+            seen["changes"] += 1
+        seen["last"] = bench.last_fbact
+        if seen["search_end"] is None and bench.mirror.state >= SEQ_LOCK:
+            seen["search_end"] = (bench.mirror.bs.band, bench.mirror.bs.fail, o["band_o"])
+    plant, n, last = await cold_start(bench, figures, f, RATE_OF[f], plant=plant,
+                                      limit_s=2 * COLD_START_LIMIT_S, watch=watch)
+    check(case, "FBACT never changes", seen["changes"] == 0, f"{seen['changes']} changes in {n} cycles")
+    check(case, "the search ends at band 0 with its edge flag (both passes beyond the fast end)",
+          seen["search_end"] is not None and seen["search_end"][:2] == (0, 1),
+          f"(band, edge, band_o) at the search's end: {seen['search_end']}")
+    status = await bench.read(plant, P.AddrStatus)
+    out = outcome_of(last)
+    check(case, "the calibration ends in cal_fail, STATUS.edge and STATUS.cal_fail set",
+          out == "cal_fail" and status is not None and status >> 5 & 1 and status >> 3 & 1,
+          f"{out} after {n} cycles ({n * 8 / f * 1e6:.3f} us), state {SEQ_NAMES[bench.mirror.state]}, "
+          f"STATUS {status}, VCTRL {pl.vctrl_v:.3f} V")
+    bench.mirror_check(case)

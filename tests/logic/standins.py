@@ -1,6 +1,6 @@
-"""Stand-ins for the tests (tests only): noise for the plant's logic bits, and a plant with straight-line
-DACs and ideal slices for the mirror's known-answer tests (tests/test_logic.py; bench logic runs on the
-model's plant a phase, kniq.phaseplant.PhasePlant)."""
+"""Stand-ins for the tests (tests only): noise for the plant's logic bits, FBACT forced live or
+held, and a plant with straight-line DACs and ideal slices for the mirror's known-answer tests
+(tests/test_logic.py; bench logic runs on the model's plant a phase, kniq.phaseplant.PhasePlant)."""
 
 import random
 
@@ -8,7 +8,7 @@ import random
 class PerPhaseStandin:
     """Straight-line DACs and ideal slices on the loop's plant, for the mirror's known-answer tests
     (tests only; the model's plant a phase is kniq.phaseplant.PhasePlant): the loop's plant
-    (kniq.plant.AnalogPlant) gives the loop, EARLY and EARLY_N and the four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
+    (kniq.plant.AnalogPlant) gives the loop, EARLY, EARLY_N, FBACT and the four phases' edges with its own codes at zero (its line, taps, tap skew, input duty and
     buffers' duty offset); the duty and shift codes move them on straight lines, and four ideal
     slices with fixed offsets give DET[3:0] as model/kniq/trimplant.py's TrimPlant reads them:
 
@@ -99,3 +99,35 @@ class NoisyBits:
             out.append(b)
         self.early_n = self.plant.early_n ^ int(self.rng_n.random() < self.p)
         return early, tuple(out)
+
+
+class LiveFbact:
+    """FBACT forced live: it changes at every call whatever the line does (tests only), the input
+    of a search that cannot see a still line, as the band search was before it read FBACT."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.fbact = 0
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def ckl_cycle(self, *args):
+        out = self.plant.ckl_cycle(*args)
+        self.fbact ^= 1
+        return out
+
+
+class StuckFbact:
+    """FBACT held at a level whatever the line does (tests only): a ripple divider that never
+    changes, as a line that passes no clock leaves it."""
+
+    def __init__(self, plant, level=0):
+        self.plant = plant
+        self.fbact = int(level)
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def ckl_cycle(self, *args):
+        return self.plant.ckl_cycle(*args)

@@ -1,14 +1,20 @@
 // tb_kniq_ctrl: short self-checking bench of kniq_ctrl in plain Icarus Verilog (iverilog -g2012),
 // run by make test (tests/test_rtl.py). The closed-loop bench around the model is bench logic
 // (benches/logic.py, cocotb); this one needs no Python and checks what has a known answer:
-//   reset: every output known and at its reset value, with early_i, early_n_i and det_i at z;
+//   reset: every output known and at its reset value, with early_i, early_n_i, fbact_i and det_i
+//     at z;
 //     the reset asserts without a clock edge;
 //   band search: with EARLY = 1 exactly while the band code is below K and EARLY_N = 1 while it
 //     is below KN, each pass finds s = K (KN) for K = 0 .. 15 (its largest band still early,
 //     plus one; 0: none early) and 17 for K = 16 (all early), and the search must end at band
 //     ceil((s + sn) / 2) - 1 within 0 .. 15, with STATUS.edge exactly when (s + sn) / 2 - 1
 //     lies outside 0 .. 15: for K = KN = 0 .. 16 (band K - 1, band 0 with edge for 0, band 15
-//     with edge for 16, as one search alone) and for pairs K != KN both ways round;
+//     with edge for 16, as one search alone) and for pairs K != KN both ways round; FBACT
+//     changes every cycle (a live line) in all of these;
+//   the line's activity: FBACT changing every cycle only while the band code is below KA (the
+//     slower bands pass no clock, FBACT still there), EARLY and EARLY_N as above: a still band
+//     reads late in both passes whatever its EARLY, so each pass finds min(s, KA); KA = 0 (no
+//     band passes the clock) with EARLY and EARLY_N high everywhere ends at band 0 with edge;
 //   registers: the read data one cycle after its address (registered); refused writes set
 //     STATUS.err and change nothing (RATE 4, MODE 3, a duty high byte above bit 0, a shift code
 //     of 128, read-only and unmapped addresses); the reset values of the bypass codes (duty 256,
@@ -26,7 +32,7 @@ module tb_kniq_ctrl;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       early, early_n;
+  logic       early, early_n, fbact;
   logic [3:0] det;
   logic [5:0] addr = 6'(AddrStatus);
   logic [7:0] wdata = '0;
@@ -42,7 +48,7 @@ module tb_kniq_ctrl;
   always #2 clk = ~clk;
 
   kniq_ctrl dut (
-    .clk_i(clk), .rst_ni(rst_n), .early_i(early), .early_n_i(early_n),
+    .clk_i(clk), .rst_ni(rst_n), .early_i(early), .early_n_i(early_n), .fbact_i(fbact),
     .det_i(det),
     .band_o(band), .icp_o(icp), .preset_o(preset), .en_o(en), .sel_o(sel),
     .du_o(du), .sh_o(sh),
@@ -55,6 +61,8 @@ module tb_kniq_ctrl;
   int reset_unknown = 0;
   int k_threshold = 0;
   int kn_threshold = 0;
+  int ka_threshold = 16;          // FBACT changes every cycle while the band is below KA
+  logic fbact_q = 1'b0;
   logic drive_early = 1'b0;
   logic toggle_early = 1'b0;      // whole windows of EARLY high, then low (no lock)
   logic [3:0] det_drive = 4'b0000;
@@ -69,6 +77,9 @@ module tb_kniq_ctrl;
   always_comb early = !drive_early ? 1'bz :
                       toggle_early ? ncyc[3] : (int'(band) < k_threshold);
   always_comb early_n = drive_early ? (int'(band) < kn_threshold) : 1'bz;
+  // FBACT: FB / 16, one change a CKL cycle while the line passes the clock, still otherwise.
+  always @(posedge clk) if (int'(band) < ka_threshold) fbact_q <= #0.5 ~fbact_q;
+  always_comb fbact = drive_early ? fbact_q : 1'bz;
 
   // A pass's result s for a threshold K, and the band and edge that the search must give.
   function automatic int pass_s(input int k);
@@ -170,6 +181,10 @@ module tb_kniq_ctrl;
   int byp_du[] = '{257, 3, 511, 200};
   int byp_sh[] = '{127, 0, 65, 21};
   int pair_kn[] = '{10, 7, 1, 2, 15, 14, 16, 2, 6, 13};
+  // (K, KN, KA) with still bands: each pass finds min(s, KA) (still bands read late).
+  int act_k[]  = '{16, 16, 12, 3, 16, 9};
+  int act_kn[] = '{2, 16, 16, 10, 16, 1};
+  int act_ka[] = '{5, 5, 6, 6, 0, 1};
 
   initial begin
     int v, v2, st;
@@ -180,7 +195,7 @@ module tb_kniq_ctrl;
     // ---- Reset, inputs at z.
     repeat (3) @(negedge clk);
     count_unknown();
-    check(reset_unknown == 0, "reset: no output x or z (early_i, early_n_i, det_i at z)");
+    check(reset_unknown == 0, "reset: no output x or z (early_i, early_n_i, fbact_i, det_i at z)");
     check(band == 4'(ParkBand) && icp == 4'(ParkIcp) && preset && en && sel == 0 &&
           du == DuMid && sh == ShMid && !lock && !lol && !cal_fail && !done && rdata == 0,
           "reset: every output at its reset value (duty codes 256, shift codes 64, SEL 0, EN 1)");
@@ -221,6 +236,26 @@ module tb_kniq_ctrl;
                         want_edge(k_threshold, kn_threshold), v, st[5]));
       end
     end
+
+    // The line's activity: bands from KA on pass no clock (FBACT still), which reads late in
+    // both passes whatever EARLY and EARLY_N say there.
+    foreach (act_k[i]) begin
+      k_threshold = act_k[i];
+      kn_threshold = act_kn[i];
+      ka_threshold = act_ka[i];
+      restart();
+      wait_search_end(400);
+      read(AddrBand, v);
+      read(AddrStatus, st);
+      v2 = want_band((act_k[i] < act_ka[i]) ? act_k[i] : act_ka[i],
+                     (act_kn[i] < act_ka[i]) ? act_kn[i] : act_ka[i]);
+      check(v == v2 && st[5] == want_edge((act_k[i] < act_ka[i]) ? act_k[i] : act_ka[i],
+                                          (act_kn[i] < act_ka[i]) ? act_kn[i] : act_ka[i]),
+            $sformatf("search, early below %0d, early_n below %0d, FBACT live below %0d: band %0d (band %0d, edge %0d)",
+                      act_k[i], act_kn[i], act_ka[i], v2, v, st[5]));
+    end
+    check(want_band(0, 0) == 0 && want_edge(0, 0), "no band passes the clock: band 0 with edge");
+    ka_threshold = 16;
 
     // ---- Asynchronous reset: outputs at reset values before any clock edge.
     check(!preset, "async reset: PRESET low before it (the loop released)");

@@ -10,7 +10,7 @@
 // then every duty code reads DutyStart's and every shift code 64.
 // scripts/rtl.tcl builds it on its short schedule (StartBand 5); `rtl.tcl image NAME DIR -top
 // tb_kniq_ctrl_cosim Param=Value ...` builds it on other parameters (tests/test_rtl.py does).
-// EARLY and EARLY_N are held low and DET[k] follows SEL0, as in benches/cosim_ctrl.sp.
+// EARLY, EARLY_N and FBACT are held low and DET[k] follows SEL0.
 // Prints "band = N" (at the end), "start_band = N" (its parameter), "checks = N",
 // "failures = N"; exits through $fatal on any failure.
 `timescale 1ps / 1ps
@@ -33,7 +33,7 @@ module tb_kniq_ctrl_cosim #(
   parameter int          ExpCodeStep      = 1
 ) ();
 
-  logic [7:0]  in_i = 8'b0;  // {early_n, det[3:0], early, rst_n, clk}
+  logic [8:0]  in_i = 9'b0;  // {fbact, early_n, det[3:0], early, rst_n, clk}
   wire  [15:0] out_st;
   wire  [17:0] out_du_hi, out_du_lo;
   wire  [27:0] out_sh;
