@@ -14,7 +14,7 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): a short-schedule image of the closed-loo
 * 2 cycles of wait and 2 of count, first steps 1 code, start codes at the middles.
 * Stimulus: EARLY held low (a loop that sits just late: every window counts the same, so lock
 * comes after the first two windows), EARLY_N held low (the image has no band search to read
-* it); DET[3:0] all four the one net SEL0 through two kit inverters (a stand-in for the four
+* it), FBACT held low (read by the band search alone); DET[3:0] all four the one net SEL0 through two kit inverters (a stand-in for the four
 * comparators), so the duty searches step up in SEL 0 (DET = 0) and up in SEL 1 (DET = 1): every
 * duty code leaves 256 for 257 at the trim's first move.
 * Expected (RTL timeline, CKL rising at 1 + 2 n ns, RST_N released at 4 ns, so edge n after the
@@ -23,7 +23,7 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): a short-schedule image of the closed-loo
 * (edge 9), SEL 1 and the first duty move at the edges that tests/rtl/tb_kniq_ctrl_cosim.sv
 * checks on the same schedule; band 3.
 * Vectors (most significant bit first; see rtl/kniq_ctrl_cosim.sv):
-*   inputs  [early_n det3 det2 det1 det0 early rst_n ckl]
+*   inputs  [fbact early_n det3 det2 det1 det0 early rst_n ckl]
 *   outputs [done cal_fail lol lock en preset sel1 sel0 icp3..icp0 b3..b0 du3_8..du3_0 du2_8..du2_0
 *            du1_8..du1_0 du0_8..du0_0 sh3_6..sh3_0 sh2_6..sh2_0 sh1_6..sh1_0 sh0_6..sh0_0]
 * Figures: en_min_v (EN's lowest level from 1 ns on, at its kit inverter: vdd when EN never
@@ -33,11 +33,12 @@ KNIQ logic (kniq_ctrl, RTL in d_cosim): a short-schedule image of the closed-loo
 * end, clk_to_out_ps (CKL rising to PRESET's fall at its kit inverter).
 
 * ---- Includes: none; the kit cells come with the corner, the logic is the compiled image.
-.subckt kniq_ctrl_dc ckl rst_n early early_n det done lock en preset sel1 sel0 bb1 bb0 du0_8 du0_0 vdd vss
+.subckt kniq_ctrl_dc ckl rst_n early early_n fbact det done lock en preset sel1 sel0 bb1 bb0 du0_8 du0_0 vdd vss
 * DET[3:0]: the one det net into all four slices' inputs (every slice decides alike).
-aadc [early_n det det det det early rst_n ckl] [early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l] adc_logic
+aadc [fbact early_n det det det det early rst_n ckl] [fbact_l early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l]
++ adc_logic
 .model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acosim [early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l]
+acosim [fbact_l early_n_l det3_l det2_l det1_l det0_l early_l rst_n_l ckl_l]
 + [done_l cal_fail_l lol_l lock_l en_l preset_l sel1_l sel0_l icp3_l icp2_l icp1_l icp0_l bb3_l
 + bb2_l bb1_l bb0_l du3_8_l du3_7_l du3_6_l du3_5_l du3_4_l du3_3_l du3_2_l du3_1_l du3_0_l
 + du2_8_l du2_7_l du2_6_l du2_5_l du2_4_l du2_3_l du2_2_l du2_1_l du2_0_l du1_8_l du1_7_l
@@ -178,6 +179,9 @@ cearly early 0 {c_wire*wire_k}
 * EARLY_N held low alike.
 xean 0 vdd vdd early_n INVx1_ASAP7_75t_R
 cearly_n early_n 0 {c_wire*wire_k}
+* FBACT held low alike.
+xfba 0 vdd vdd fbact INVx1_ASAP7_75t_R
+cfbact fbact 0 {c_wire*wire_k}
 * DET[3:0]: SEL0 through two kit inverters (the comparators' stand-in), into all four inputs.
 xdt1 0 vdd sel0 det_b INVx1_ASAP7_75t_R
 xdt2 0 vdd det_b det INVx1_ASAP7_75t_R
@@ -185,7 +189,7 @@ cdet_b det_b 0 {c_wire*wire_k}
 cdet det 0 {c_wire*wire_k}
 
 * ---- DUT
-xdut ckl rst_n early early_n det done lock en preset sel1 sel0 bb1 bb0 du0_8 du0_0 vdd 0 kniq_ctrl_dc
+xdut ckl rst_n early early_n fbact det done lock en preset sel1 sel0 bb1 bb0 du0_8 du0_0 vdd 0 kniq_ctrl_dc
 
 * ---- Loads: each measured bit's next stage, one kit inverter input (sel0 drives the DET inverters).
 cl_done done 0 {c_next}
