@@ -26,9 +26,9 @@ in ngspice, and does every search and sweep here, in Python:
 4. With --skew (make line-skew; not in the sign-off's runs, for its CPU time): at the 4 GHz lock
    point, a 4 GHz input with 50 % duty (a pulse with 15 ps edges through 50 ohm
    on each side), every tap output with its real load: kniq_pfd on (ref, fb) and on (ref_n, fb_n),
-   a kit INVx1 on each of ref, fb, ref_n and fb_n (on ref the one that clocks kniq_div8, on the
-   other three a dummy loaded by another INVx1, as in kniq_ana, and on the dummies of fb and fb_n
-   the line-activity divider and its dummy flip-flop), on each bi node the trim's two
+   a kit INVx1 on each of ref, fb, ref_n and fb_n loaded by another INVx1 and a kit flip-flop (on
+   fb's the line-activity divider, on the others a dummy), kniq_div8 on the line's CKD, as in
+   kniq_ana, on each bi node the trim's two
    DACs as in kniq_ana (a kniq_ddac at its middle code 256 and a kniq_sdac at its middle code 64,
    gated by its phase output; codes from kit TIEHI and TIELO cells, a pair a DAC) and a kniq_buf
    with 8 fF (the four detector slices that the phases drive in kniq_ana are left out, as one
@@ -198,7 +198,7 @@ def light_loads():
 
 def line_instance(vdd_line="vddl"):
     return (f"xbias vctrl en vbn vbp vbncp vbpcp vmid vddb 0 kniq_bias\n"
-            f"xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 b0 b1 b2 b3 vbn vbp {vdd_line} 0 kniq_line")
+            f"xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 ckd b0 b1 b2 b3 vbn vbp {vdd_line} 0 kniq_line")
 
 
 def point_deck(band, vctrl, d_guess, step):
@@ -316,20 +316,23 @@ def skew_deck(band, vctrl, period, bias_v, dac_v):
     loads = [
         "xpfd ref fb up upb dn dnb early vdd 0 lo_clr kniq_pfd",
         "xpfd_n ref_n fb_n up_n upb_n dn_n dnb_n early_n vdd 0 lo_clr kniq_pfd",
-        "xdivin 0 vdd ref ref_d INVx1_ASAP7_75t_R",
-        "xdiv ref_d ckl vdd 0 kniq_div8",
+        "xdiv ckd ckl vdd 0 kniq_div8",
+        "xdumin_rf 0 vdd ref ref_d INVx1_ASAP7_75t_R",
+        "xdumld_rf 0 vdd ref_d ref_dd INVx1_ASAP7_75t_R",
         "xdumin_fb 0 vdd fb fb_d INVx1_ASAP7_75t_R",
         "xdumld_fb 0 vdd fb_d fb_dd INVx1_ASAP7_75t_R",
         "xdumin_rn 0 vdd ref_n ref_n_d INVx1_ASAP7_75t_R",
         "xdumld_rn 0 vdd ref_n_d ref_n_dd INVx1_ASAP7_75t_R",
         "xdumin_fn 0 vdd fb_n fb_n_d INVx1_ASAP7_75t_R",
         "xdumld_fn 0 vdd fb_n_d fb_n_dd INVx1_ASAP7_75t_R",
-        # the line-activity divider on fb's dummy chain and its dummy on fb_n's, as in kniq_ana
+        # the line-activity divider on fb's dummy chain and its dummies on the other three, as in kniq_ana
         "xact0 0 vdd fb_dd act0 act0 DFFHQNx1_ASAP7_75t_R",
         "xact1 0 vdd act0 act1 act1 DFFHQNx1_ASAP7_75t_R",
         "xact2 0 vdd act1 act2 act2 DFFHQNx1_ASAP7_75t_R",
         "xact3 0 vdd act2 fbact fbact DFFHQNx1_ASAP7_75t_R",
         "xact_dum 0 vdd fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R",
+        "xact_drf 0 vdd ref_dd act_drf act_drf DFFHQNx1_ASAP7_75t_R",
+        "xact_drn 0 vdd ref_n_dd act_drn act_drn DFFHQNx1_ASAP7_75t_R",
     ]
     for n in ("up", "upb", "dn", "dnb", "early", "up_n", "upb_n", "dn_n", "dnb_n", "early_n"):
         loads.append(f"Cw_{n} {n} 0 {{c_wire*wire_k}}")

@@ -12,8 +12,8 @@ sequencer drives PRESET, the band and the pump code (its table), the lock detect
 started where TrimPP settles on the corner's nominal plant with first steps of one code
 (nominal_trim_start); every code bit reaches kniq_ana through a kit inverter of its own. EN
 reaches kniq_ana from a kit inverter held high from power-up, not from the logic's en_o: kniq_seq
-holds EN high from reset, since CKL comes through the biased line (the IP has no power-down), and
-the logic's EN is recorded at its own kit inverter (st_en). The logic's state at the IP's inputs
+holds EN high from reset (the IP has no power-down), and the logic's EN is recorded at its own kit
+inverter (st_en). The logic's state at the IP's inputs
 goes to loop_logic.txt (measure_logic).
 
 Run alone by the sign-off command as a command bench (one run a corner) or by `make sim
@@ -241,11 +241,13 @@ SHORT_SCHEDULE = {"LockWindowCycles": 2, "LockQuietWindows": 1, "SkipSearch": 1}
 TRIM_SCHEDULE = {"TrimWaitCycles": "16'h2222", "TrimMeasCycles": 2, "DutyStepInit": 1, "ShiftStepInit": 1}
 # the wrapper's parameters of the trim's start codes ({DU3, .., DU0}, {SH3, .., SH0})
 START_PARAMS = ("DutyStart", "SpaceStart")
-# CKL cycles from the logic's EN to PRESET's release in the run's image: one, as the IP's EN is
-# high from power-up and the line runs and has settled before CKL's third edge (scratch runs with
-# PRESET held: tt's error settled within 0.05 ps by 6.1 ns, CKL's third edge at 7.55 ns; ss within
-# 0.1 ps by 9.1 ns, edge 3 at 9.84 ns)
-BIAS_WAIT_CYCLES = 1
+# CKL cycles from the logic's EN to PRESET's release in the run's image: three, as the IP's EN is
+# high from power-up and the line must run and have settled by CKL's fifth edge. Scratch runs with
+# PRESET held: tt's error settled within 0.05 ps by 6.1 ns, ss's within 0.1 ps by 9.1 ns. CKL, the
+# receiver's output divided by 8, runs from the input's first edges (a scratch deck of kniq_ana at
+# tt: its edges at 1.97 + 2 k ns), so its fifth edge comes near 10 ns (with a wait of one cycle, its
+# third edge at 6 ns, before ss had settled).
+BIAS_WAIT_CYCLES = 3
 
 
 def wrapper_ports(text):
@@ -737,7 +739,7 @@ def measure_logic(path, vdd, t_rst, t_step, t_stop):
     v = dict(zip(LOGIC_COLUMNS, columns))
     if t[-1] < 0.999 * t_stop:
         raise MeasureError(f"{path}: the logic's record stops at {t[-1]:.4g} s, short of {t_stop:.4g} s")
-    # EN is high from reset (kniq_seq: CKL comes through the biased line): it rises with the
+    # EN is high from reset (kniq_seq holds it high in every state): it rises with the
     # supplies, before or after the reset's release, and never falls after that
     en_up = edges(t, v["en"], vdd / 2, "rise", "EN")
     if en_up.size == 0:

@@ -19,14 +19,12 @@
 * of benches/loop.py's BIAS_WAIT_CYCLES. Its clock is the IP's CKL, its reset is released at t_rst,
 * and the sequencer then gives PRESET (high from reset: the pumps tie VCTRL to VMID and the PFDs
 * are cleared, UP and DN low), the band and the pump code (its table at RATE 3); it reads EARLY,
-* EARLY_N and the detector slices' decisions DET0..DET3. The IP's EN is high from power-up (a kit inverter): CKL is REF divided by 8, and
-* REF runs only once EN has started the bias (design note "Bench loop: the logic's clock needs the
-* EN that the logic gives"); the logic's own EN is recorded. The supplies ramp up in t_ramp. The
-* loop capacitor starts at vctrl0 (an initial condition near VMID), and PRESET holds VCTRL near VMID
-* until the sequencer releases it (CKL edge 2 + BIAS_WAIT_CYCLES after the reset: 7.56 ns at tt and
-* 9.85 ns at ss in the runs of `signoff sim` on an earlier wrapper, the line running and settled
-* by then; 1.09 ns at ff, where kniq_div8 gives CKL edges of its own as the IP powers up, before
-* REF runs: design note "Bench loop: the logic's clock needs the EN that the logic gives"). The band is bench model's
+* EARLY_N, FBACT and the detector slices' decisions DET0..DET3. The IP's EN is high from power-up
+* (a kit inverter); CKL is the receiver's output divided by 8 and runs from the input's first
+* edges; the logic's own EN is recorded. The supplies ramp up in t_ramp. The loop capacitor starts
+* at vctrl0 (an initial condition near VMID), and PRESET holds VCTRL near VMID until the sequencer
+* releases it (CKL edge 2 + BIAS_WAIT_CYCLES after the reset, benches/loop.py; t_release_ns prints
+* when), the line running and settled by then. The band is bench model's
 * (benches/model.py --loop, its band rule: the band search's band or a neighbour, whichever starts
 * farthest from lock with its lock well inside the pump's window), so that at release the line is
 * as far off half a period as a band with a good lock allows (design note "Closed loop: a 20 ps

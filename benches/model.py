@@ -305,6 +305,10 @@ def line_instance(i, band, ports):
     for k, b in enumerate(bits("k", band)):
         nets[f"B{k}"] = b
     loads = []
+    if "CKD" in ports:
+        # the divider's clock output (the receiver's through a kit inverter): a kit inverter's input
+        nets["CKD"] = f"ckd{i}"
+        loads.append(f"xld_ckd{i} 0 vdd ckd{i} ld_ckd{i} INVx1_ASAP7_75t_R")
     if "REF" in ports:
         for port in ("REF", "REF_N", "FB", "FB_N"):
             nets[port] = f"{port.lower()}{i}"

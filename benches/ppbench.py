@@ -732,23 +732,23 @@ class Corner:
 # The two decks' tops, derived from kniq_ana's own text, so that they follow the IP
 #
 # phase_top (kniq_ana_phase): kniq_ana less its two pumps, the loop capacitor, the divider and the
-#   four comparators, and the line-activity divider (xact0..xact3 and its dummy xact_dum). VCTRL is
+#   four comparators, and the line-activity divider (xact0..xact3 and its dummies). VCTRL is
 #   held by the bench, so the pumps and the capacitor only load a held node; the comparators decide
 #   nothing while the slices' integrating nodes and outputs are held (the decisions are the held
 #   currents' signs); the divider clocks only the comparators and the logic, and the activity
 #   divider feeds only the logic (its first flip-flops load the dummy inverters' outputs, two
-#   inverters from the taps, as the divider loads ref's inverter). Every block on the phases' path stays: the line, its bias, the PFDs as the loop-side
+#   inverters from the taps). Every block on the phases' path stays: the line, its bias, the PFDs as the loop-side
 #   taps' loads, the dummies, the buffers, the duty and shift DACs, the four detector slices.
 # lock_top (kniq_ana_lock): the loop side alone: both PFDs, both pumps, the bias, the PFDs' clear,
-#   the loop-side taps' loads (the divider's clock inverter and the three dummies) and their wire;
+#   the loop-side taps' loads (the four dummy inverter pairs) and their wire;
 #   the bench drives ref, fb, ref_n and fb_n through taps of its own and holds VCTRL.
 PHASE_TOP = "kniq_ana_phase"
 LOCK_TOP = "kniq_ana_lock"
 PHASE_DROP = ("xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3", "xact0", "xact1", "xact2",
-              "xact3", "xact_dum")
+              "xact3", "xact_dum", "xact_drf", "xact_drn")
 PHASE_PORTS_DROP = ("CKL", "DET0", "DET1", "DET2", "DET3", "ICP0", "ICP1", "ICP2", "ICP3", "FBACT")
-LOCK_KEEP = ("xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdivin",
-             "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn")
+LOCK_KEEP = ("xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdumin_rf",
+             "xdumld_rf", "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn")
 LOCK_PORTS = ("ref", "fb", "ref_n", "fb_n", "vctrl", "ICP0", "ICP1", "ICP2", "ICP3", "PRESET", "EN", "EARLY",
               "EARLY_N", "VDD", "VSS")
 

@@ -11,7 +11,8 @@
 *   CLR of both PFDs = PRESET or not EN (kit cells): cleared, UP and DN low, during the preset
 *   VCTRL -> kniq_bias -> VBN/VBP (the cells' starving biases); fixed mirrors VBNCP/VBPCP for the
 *   pumps and the detector slices' tails (the trim DACs take no bias line); VMID, the preset level of VCTRL
-*   ref -> a kit inverter -> kniq_div8 -> CKL (the logic clock, and the comparator's clock)
+*   ckd (the receiver's output through a kit inverter, ahead of every banded cell) -> kniq_div8 ->
+*   CKL (the logic clock, and the comparators' clock): it runs in every band
 *   fb -> two dummy kit inverters -> a ripple of four kit toggle flip-flops -> FBACT (FB / 16, the
 *   line-activity bit that the band search reads: it stands still when the line passes no clock)
 *   bi0, bi90, bi180, bi270 -> kniq_buf -> PH0, PH90, PH180, PH270, with the per-phase trim's two
@@ -27,8 +28,8 @@
 * Equal loads on the phases: every PHk drives its own slice's PA side, the previous slice's PB side
 * and its own shift DAC's gate inverter, and nothing else inside the IP.
 * Equal loads on the loop-side tap outputs: ref, fb, ref_n and fb_n each drive a PFD input and a
-* kit INVx1 (on ref the divider's clock inverter, on the other three a dummy INVx1 loaded by
-* another), so that the PFDs compare edges made alike.
+* kit INVx1 loaded by another and a kit flip-flop (on fb the line-activity divider's first, on the
+* other three a dummy), so that the PFDs compare edges made alike.
 * Every code input (B, ICP, PRESET, EN, SEL, the duty and shift codes) arrives from kit cells outside.
 * Nets between blocks carry {c_wire*wire_k} each, for the wire that joins the blocks, on top of
 * what the blocks put on their own outputs.
@@ -40,7 +41,7 @@
 + SH2_0 SH2_1 SH2_2 SH2_3 SH2_4 SH2_5 SH2_6 SH3_0 SH3_1 SH3_2 SH3_3 SH3_4 SH3_5 SH3_6
 + VDD VSS
 * The reference loop
-xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
+xline CKP CKN ref ref_n fb fb_n bi0 bi90 bi180 bi270 ckd B0 B1 B2 B3 vbn vbp VDD VSS kniq_line
 * rising-edge PFD (ref, fb); its EARLY is the band search's first pass and the lock detector's
 xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
 * falling-edge PFD (ref_n, fb_n); its EARLY is the port EARLY_N (the band search's second pass), and
@@ -55,16 +56,16 @@ xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
 * the PFDs' clear: pfd_clr = NAND(EN, not PRESET), high while PRESET is high or EN low
 xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
 xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
-* The logic clock: the divider clocked through a kit inverter from ref. A TSPC stage's clock
-* input is not a fixed load: its devices' channels change with the stage's state, which toggles
-* every cycle, so a divider straight on a tap gave that tap's edge a period-2 step, and the PFD
-* compared REF and FB through the states of two dividers whose relative phase the start-up
-* decides (0.63 ps pp of period-2 phase error at tt against 0.02 ps in a run that started
-* otherwise; design note "Closed loop: a period-2 phase error from the divider's clock load").
-xdivin VSS VDD ref ref_d INVx1_ASAP7_75t_R
-xdiv ref_d CKL VDD VSS kniq_div8
-* Equal loads on the loop-side taps: fb, ref_n and fb_n each drive the same kit inverter as ref,
-* itself loaded by a kit inverter (each of the four drives one PFD input and one INVx1)
+* The logic clock: the divider on ckd, kniq_line's receiver output through a kit inverter, so that
+* CKL runs in every band (kniq_line's header). A TSPC stage's clock input is not a fixed load: its
+* devices' channels change with the stage's state, which toggles every cycle; on a tap it gave
+* that tap's edge a period-2 step (0.63 ps pp of period-2 phase error at tt; design note "Closed
+* loop: a period-2 phase error from the divider's clock load"), so it hangs on no tap.
+xdiv ckd CKL VDD VSS kniq_div8
+* Equal loads on the loop-side taps: ref, fb, ref_n and fb_n each drive one PFD input and one kit
+* INVx1, itself loaded by a kit INVx1 (each of the four drives one PFD input and one INVx1)
+xdumin_rf VSS VDD ref ref_d INVx1_ASAP7_75t_R
+xdumld_rf VSS VDD ref_d ref_dd INVx1_ASAP7_75t_R
 xdumin_fb VSS VDD fb fb_d INVx1_ASAP7_75t_R
 xdumld_fb VSS VDD fb_d fb_dd INVx1_ASAP7_75t_R
 xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
@@ -76,13 +77,15 @@ xdumld_fn VSS VDD fb_n_d fb_n_dd INVx1_ASAP7_75t_R
 * toggles every eighth FB rising edge, once a CKL cycle, while the line passes the input, and stands
 * still when the cells have eaten the input's narrower half-cycle and FB no longer moves. The band
 * search reads it: a trial in which the line passes no clock reads late (rtl/kniq_bandsearch.sv).
-* The flip-flops sit two inverters from fb, so fb's own load stays the INVx1 of the other taps; fb_n_dd
-* carries the same first flip-flop as a dummy, so the two dummy chains stay alike.
+* The flip-flops sit two inverters from fb, so fb's own load stays the INVx1 of the other taps;
+* ref_dd, ref_n_dd and fb_n_dd carry the same first flip-flop as a dummy, so the four chains stay alike.
 xact0 VSS VDD fb_dd act0 act0 DFFHQNx1_ASAP7_75t_R
 xact1 VSS VDD act0 act1 act1 DFFHQNx1_ASAP7_75t_R
 xact2 VSS VDD act1 act2 act2 DFFHQNx1_ASAP7_75t_R
 xact3 VSS VDD act2 FBACT FBACT DFFHQNx1_ASAP7_75t_R
 xact_dum VSS VDD fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R
+xact_drf VSS VDD ref_dd act_drf act_drf DFFHQNx1_ASAP7_75t_R
+xact_drn VSS VDD ref_n_dd act_drn act_drn DFFHQNx1_ASAP7_75t_R
 * The output buffers and the per-phase trim's actuators at their inputs
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xbuf90 bi90 PH90 VDD VSS kniq_buf
@@ -115,12 +118,17 @@ cw_ref_d ref_d VSS {c_wire*wire_k}
 cw_fb_d fb_d VSS {c_wire*wire_k}
 cw_ref_n_d ref_n_d VSS {c_wire*wire_k}
 cw_fb_n_d fb_n_d VSS {c_wire*wire_k}
+cw_ckd ckd VSS {c_wire*wire_k}
+cw_ref_dd ref_dd VSS {c_wire*wire_k}
+cw_ref_n_dd ref_n_dd VSS {c_wire*wire_k}
 cw_fb_dd fb_dd VSS {c_wire*wire_k}
 cw_fb_n_dd fb_n_dd VSS {c_wire*wire_k}
 cw_act0 act0 VSS {c_wire*wire_k}
 cw_act1 act1 VSS {c_wire*wire_k}
 cw_act2 act2 VSS {c_wire*wire_k}
 cw_act_dum act_dum VSS {c_wire*wire_k}
+cw_act_drf act_drf VSS {c_wire*wire_k}
+cw_act_drn act_drn VSS {c_wire*wire_k}
 cw_bi0 bi0 VSS {c_wire*wire_k}
 cw_bi90 bi90 VSS {c_wire*wire_k}
 cw_bi180 bi180 VSS {c_wire*wire_k}

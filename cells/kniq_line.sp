@@ -10,7 +10,8 @@
 * cell drives the same load (next cell, band switch, tap stage) and every cell from cell 0 on sees
 * the same input edge (a cell output with that load; cell s alone is driven by the receiver). The
 * tap stages' outputs are the line's outputs; nothing else hangs on a cell output:
-*   REF  = loop side of t0p's tap (the PFD's REF, the divider's clock)
+*   REF  = loop side of t0p's tap (the PFD's REF)
+*   CKD  = the receiver's output rx_p through a kit INVx1 (the divider's clock, below)
 *   REF_N = loop side of t0n's tap, FB = loop side of t4n's tap, FB_N = loop side of t4p's tap
 *   BI0, BI90, BI180, BI270 = phase side of the taps of t0p, t2p, t0n, t2n (the phase buffers'
 *   inputs, where the correction DACs sit)
@@ -51,11 +52,24 @@
 *   design's cells): the delay's sigma is 1.65 ps (1.3 %) from every device but the bias's, 5.1 ps
 *   (4.0 %) from the bias's.
 *
-* Wire loads: every net here is an output of a child block (receiver, delay cells, tap stages),
-* which carries its {c_wire*wire_k}, so this parent adds none of its own.
+* Wire loads: every net here but the kit inverters' outputs is an output of a child block
+* (receiver, delay cells, tap stages), which carries its {c_wire*wire_k}; this parent adds the
+* inverters' own (CKD's is kniq_ana's, as for every net between blocks).
 *
-.subckt kniq_line INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 B0 B1 B2 B3 VBN VBP VDD VSS
+.subckt kniq_line INP INN REF REF_N FB FB_N BI0 BI90 BI180 BI270 CKD B0 B1 B2 B3 VBN VBP VDD VSS
 xrx INP INN rx_p rx_n VDD VSS kniq_rx
+* CKD, the logic clock's source: the receiver's output through a kit INVx1, ahead of every banded
+* cell. A starved cell eats a pulse much shorter than its delay: at VMID in the slow bands the
+* cells eat the input's narrower half-cycle, from cell s on (bench bsearch's trials at 4 GHz, 40 %
+* input, tt: FB still from band 6, REF, after cells s and 0, from band 9). The divider clocked from
+* REF stopped the logic's clock there, and a band-search trial in such a band held the logic, PRESET
+* high, for good; from CKD it runs in every band. A matching INVx1 on rx_n, loaded by another INVx1
+* (a stand-in for the divider's clock inverter), keeps the receiver's two outputs alike.
+xckd VSS VDD rx_p CKD INVx1_ASAP7_75t_R
+xckd_n VSS VDD rx_n ckd_n INVx1_ASAP7_75t_R
+xckd_nl VSS VDD ckd_n ckd_nl INVx1_ASAP7_75t_R
+cw_ckd_n ckd_n VSS {c_wire*wire_k}
+cw_ckd_nl ckd_nl VSS {c_wire*wire_k}
 * the shaping cell and cells 0 to 4, each with its band switch
 xcells rx_p rx_n tsp tsn VBN VBP VDD VSS kniq_dcell
 xbands tsp tsn B0 B1 B2 B3 VDD VSS kniq_bandcap

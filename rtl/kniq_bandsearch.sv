@@ -16,8 +16,9 @@
 //   while the other reads 0. A still line so reads as one between the two balances, and EARLY
 //   alone would climb into the bands that pass no clock (band 15 or beyond the slow end), leaving
 //   the mean 4 to 8 bands too slow. act_i is FB divided by 16 (kniq_ana's FBACT): it changes once
-//   a CKL cycle (CKL = REF / 8: eight FB edges) while the line passes the input and stands still
-//   while it passes nothing. The trial counts the window's cycles in which act_i differs from its
+//   a CKL cycle (CKL is the input divided by 8: eight FB edges) while the line passes the input and
+//   stands still while it passes nothing. CKL itself comes from the receiver, ahead of every
+//   banded cell, so the logic runs on in a band in which REF too stands still. The trial counts the window's cycles in which act_i differs from its
 //   value one cycle before (act_q, sampled every cycle). The first window cycle compares with
 //   the last settle cycle, so a window makes WindowCycles comparisons, as many as EARLY's
 //   samples; through kniq_ctrl's output register and synchronizer, the last settle cycle's act_i

@@ -43,11 +43,9 @@
 //   bypass: band, icp, duty and shift codes and SEL from the BYP_* registers, PRESET 0, EN 1;
 //           the sequencer is stopped (Idle) and starts again from Bias when bypass is left.
 //   hold: every output and every state of the sequence frozen (the register port still works).
-//   EN is high in every state and from reset on: clk_i (CKL) is REF divided by 8, and REF runs
-//   only while the bias that EN enables starves the line's shaping cell and first cell, so an EN
-//   raised on a CKL edge would never rise (design note "Logic: EN raised on the clock that EN
-//   starts"). The logic has no power-down of the IP: PRESET high in Idle parks the loop, the bias
-//   stays on.
+//   EN is high in every state and from reset on. clk_i (CKL) is the line's receiver output divided
+//   by 8: it runs while the input does, in every band, with or without the bias. The logic has no
+//   power-down of the IP: PRESET high in Idle parks the loop, the bias stays on.
 //   lock_o: the lock detector's lock. lol_o: sticky loss of lock (STATUS.lol). done_o and
 //   cal_fail_o: the sequencer's Done and Park.
 //   reg_rdata_o: registered, one cycle after its address (kniq_regs).

@@ -218,9 +218,8 @@ module kniq_seq import kniq_pkg::*; #(
     try_q <= try_d;
   end
 
-  // EN high in every state: the logic's clock (CKL, REF divided by 8) runs only while the bias is
-  // on, so a sequencer that raised EN on a CKL edge after Idle would wait for ever on a clock that
-  // EN starts (design note "Logic: EN raised on the clock that EN starts").
+  // EN high in every state: the IP has no power-down (signoff/pending, logic-power-down). The
+  // logic's clock (CKL, the receiver's output divided by 8) runs with the bias off too.
   assign en_o           = 1'b1;
   assign preset_o       = (state_q == SeqIdle) || (state_q == SeqBias) ||
                           (state_q == SeqSearch) || (state_q == SeqPark);

@@ -236,7 +236,7 @@ def test_variant_no_early_ff_changes_both_pfds_through_a_copy():
     # the PFD copy holds no EARLY flip-flop (kniq_ana's own line-activity flip-flops stay)
     pfd_v = text.split(".subckt kniq_pfd_v ", 1)[1].split(".ends", 1)[0]
     assert not [line for line in pfd_v.split("\n") if "DFFHQNx1" in line and not line.startswith("*")]
-    assert len([line for line in text.split("\n") if line.startswith("xact")]) == 5
+    assert len([line for line in text.split("\n") if line.startswith("xact")]) == 7
     assert "xearly_ck VSS VDD ref_ck early_ck_ld INVx1_ASAP7_75t_R" in text
     pfds = [line for line in text.split("\n") if line.startswith("xpfd")]
     assert len(pfds) == 2 and all(line.endswith(" kniq_pfd_v") for line in pfds)

@@ -345,7 +345,7 @@ def test_duty_tables_power_and_its_fit():
 ANA = """.subckt kniq_ana CKP CKN PH0 CKL DET0 ICP0 ICP1 ICP2 ICP3 PRESET EN VDD VSS
 + EARLY EARLY_N FBACT
 * a comment line
-xline CKP CKN ref ref_n fb fb_n bi0 VDD VSS kniq_line
+xline CKP CKN ref ref_n fb fb_n bi0 ckd VDD VSS kniq_line
 xpfd ref fb up upb dn dnb EARLY VDD VSS pfd_clr kniq_pfd
 xpfdn ref_n fb_n upn upbn dnn dnbn early_n VDD VSS pfd_clr kniq_pfd
 xearly_n_load VSS VDD early_n early_n_dummy INVx1_ASAP7_75t_R
@@ -355,8 +355,9 @@ xlcap vctrl VDD VSS kniq_lcap
 xbias vctrl EN vbn vbp vbncp vbpcp vmid VDD VSS kniq_bias
 xclr_inv VSS VDD PRESET preset_n INVx1_ASAP7_75t_R
 xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R
-xdivin VSS VDD ref ref_d INVx1_ASAP7_75t_R
-xdiv ref_d CKL VDD VSS kniq_div8
+xdumin_rf VSS VDD ref ref_d INVx1_ASAP7_75t_R
+xdumld_rf VSS VDD ref_d ref_dd INVx1_ASAP7_75t_R
+xdiv ckd CKL VDD VSS kniq_div8
 xdumin_fb VSS VDD fb fb_d INVx1_ASAP7_75t_R
 xdumld_fb VSS VDD fb_d fb_dd INVx1_ASAP7_75t_R
 xdumin_rn VSS VDD ref_n ref_n_d INVx1_ASAP7_75t_R
@@ -368,6 +369,8 @@ xact1 VSS VDD act0 act1 act1 DFFHQNx1_ASAP7_75t_R
 xact2 VSS VDD act1 act2 act2 DFFHQNx1_ASAP7_75t_R
 xact3 VSS VDD act2 FBACT FBACT DFFHQNx1_ASAP7_75t_R
 xact_dum VSS VDD fb_n_dd act_dum act_dum DFFHQNx1_ASAP7_75t_R
+xact_drf VSS VDD ref_dd act_drf act_drf DFFHQNx1_ASAP7_75t_R
+xact_drn VSS VDD ref_n_dd act_drn act_drn DFFHQNx1_ASAP7_75t_R
 xbuf0 bi0 PH0 VDD VSS kniq_buf
 xdet0 PH0 PH0 EN EN detp0 detn0 vbncp VDD VSS kniq_qdet_pp
 xcmp0 detp0 detn0 CKL DET0 VDD VSS kniq_cmp
@@ -389,8 +392,8 @@ def test_phase_top_drops_the_pumps_capacitor_dividers_and_comparators_and_their_
     names = {l.split()[0] for l in text.splitlines()[1:-1]}
     # written out here, not read back from phase_top's own list
     assert not names & {"xcp", "xcpn", "xlcap", "xdiv", "xcmp0", "xcmp1", "xcmp2", "xcmp3", "xact0", "xact1",
-                        "xact2", "xact3", "xact_dum"}
-    assert names == {"xline", "xpfd", "xpfdn", "xearly_n_load", "xbias", "xclr_inv", "xclr_nand", "xdivin",
+                        "xact2", "xact3", "xact_dum", "xact_drf", "xact_drn"}
+    assert names == {"xline", "xpfd", "xpfdn", "xearly_n_load", "xbias", "xclr_inv", "xclr_nand", "xdumin_rf", "xdumld_rf",
                      "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "xbuf0",
                      "xdet0", "cw_ref", "cw_bi0", "cw_vctrl"}
     assert "* a comment line" not in text
@@ -404,7 +407,7 @@ def test_lock_top_keeps_the_loop_side_and_its_wires_alone():
     # what lock_top itself decides, written out here (not read back from its own lists): the loop
     # side's blocks and the wires of their nets stay; the line, the loop capacitor, the divider,
     # the buffers, the detector slices, the comparators and the wire of a net only they use go
-    kept = {"xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdivin",
+    kept = {"xpfd", "xpfdn", "xearly_n_load", "xcp", "xcpn", "xbias", "xclr_inv", "xclr_nand", "xdumin_rf", "xdumld_rf",
             "xdumin_fb", "xdumld_fb", "xdumin_rn", "xdumld_rn", "xdumin_fn", "xdumld_fn", "cw_ref", "cw_vctrl"}
     assert set(names) == kept and len(names) == len(kept)
     for dropped in ("xline", "xlcap", "xdiv", "xbuf0", "xdet0", "xcmp0", "xcmp3", "cw_bi0", "xact0", "xact_dum"):
@@ -426,7 +429,7 @@ def test_lock_top_refuses_a_port_that_no_kept_block_uses():
 
 def test_a_top_that_lacks_a_block_is_refused():
     with pytest.raises(pb.BenchError):
-        pb.phase_top(ANA.replace("xdiv ref_d CKL VDD VSS kniq_div8\n", ""))
+        pb.phase_top(ANA.replace("xdiv ckd CKL VDD VSS kniq_div8\n", ""))
     with pytest.raises(pb.BenchError):
         pb.lock_top(ANA.replace("xclr_nand VSS VDD EN preset_n pfd_clr NAND2xp5_ASAP7_75t_R\n", ""))
     with pytest.raises(pb.BenchError):

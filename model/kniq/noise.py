@@ -741,7 +741,7 @@ def circuit(netlist_text, line_text, duty_code=DUTY_CODE, shift_code=SHIFT_CODE,
     library = _subckts(netlist_text)
     library.update(_subckts(line_text))
     top = ["xbias vctrl en vbn vbp vbncp vbpcp vmid vdd 0 kniq_bias",
-           "xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 b0 b1 b2 b3 vbn vbp vdd 0 kniq_line"]
+           "xdut ckp ckn ref ref_n fb fb_n bi0 bi90 bi180 bi270 ckd b0 b1 b2 b3 vbn vbp vdd 0 kniq_line"]
     for phase, bi in (("0", "bi0"), ("90", "bi90"), ("180", "bi180"), ("270", "bi270")):
         top.append(f"xbuf{phase} {bi} ph{phase} vdd 0 kniq_buf")
     # flatten every instance of these, outermost first, until none is left
