@@ -41,11 +41,12 @@
 //   nearly affine in its code, the mean of the bands where each balances lies within a band of
 //   the band whose delay is T/2. That holds where every band the search visits either passes
 //   the clock or is slower than both balances: then a still band reads late in both passes as a
-//   live one there would, and each pass ends at its own balance. With the model's rule that the
-//   line passes while D is at most 1.7 times the narrower half-cycle (model/kniq/plant.py's
-//   pass ratio, provisional), the bands that pass no clock lie beyond both balances for inputs
-//   of 37 to 63 % (1.7 min(d, 1 - d) >= max(d, 1 - d)); outside that a band between the two
-//   balances may be still, and the pass that should read it early reads it late. At 50 % the two
+//   live one there would, and each pass ends at its own balance. The line passes the input while
+//   D is at most some 1.57 (ss) to 1.85 (ff) times the narrower half-cycle (bench bsearch's
+//   trials; model/kniq/plant.py's pass ratio), so the bands that pass no clock lie beyond both
+//   balances for inputs of 39 to 61 % (r min(d, 1 - d) >= max(d, 1 - d) at the smallest ratio r);
+//   beyond that a band between the two balances may be still, and the pass that should read it
+//   early reads it late. At 50 % the two
 //   EARLYs read alike and both searches give the same band r, the result of one search alone
 //   (the largest band still early at T/2).
 //

@@ -320,8 +320,8 @@ def test_plant_early_and_early_n_balance_at_their_edges(duty, every_band_passes)
     """Under PRESET (VCTRL at VMID) at tt, 2 GHz, band by band: EARLY reads as a line whose
     balance is (1 - duty) T and EARLY_N as one whose balance is duty x T (early_of_delay,
     early_n_of_delay), and at 40 % and 60 % the two differ in some band. With the corner's pass
-    ratio (1.7), a band whose delay at VMID is above 1.7 x min(d, 1 - d) T passes no clock (at
-    40 % and 60 %: 340 ps, bands 13 to 15): FB and FB_N stand at the input's wider half, so
+    ratio (1.81), a band whose delay at VMID is above 1.81 x min(d, 1 - d) T passes no clock (at
+    40 % and 60 %: 362 ps, bands 14 and 15): FB and FB_N stand at the input's wider half, so
     EARLY reads 1 and EARLY_N 0 at 40 %, the other way round at 60 %, after a live band."""
     import math
     from kniq.dll import BlockParams
@@ -337,13 +337,13 @@ def test_plant_early_and_early_n_balance_at_their_edges(duty, every_band_passes)
             early, _ = plant.ckl_cycle(band, 3, 1, 1, 0, (0, 0, 0, 0))
         got.append((early, plant.early_n))
         d = params.delay_s(band, params.vmid_v)
-        if every_band_passes or d <= 1.7 * min(duty, 1 - duty) * T:
+        if every_band_passes or d <= 1.81 * min(duty, 1 - duty) * T:
             want.append((early_of_delay(d, T, duty), early_n_of_delay(d, T, duty)))
         else:
             want.append({0.4: (1, 0), 0.6: (0, 1), 0.5: (1, 0)}[duty])
     assert got == want
-    still = [b for b in range(16) if params.delay_s(b, params.vmid_v) > 1.7 * min(duty, 1 - duty) * T]
-    assert still == ([] if duty == 0.5 else [13, 14, 15])
+    still = [b for b in range(16) if params.delay_s(b, params.vmid_v) > 1.81 * min(duty, 1 - duty) * T]
+    assert still == ([] if duty == 0.5 else [14, 15])
     assert any(a != b for a, b in got) == (duty != 0.5)
     # the rising PFD's balance (1 - d) T, the falling one's d T: at 40 % EARLY lasts to the slower
     # band; a swapped edge would swap the two
@@ -363,7 +363,7 @@ def test_plant_early_n_reads_zero_with_en_low():
 
 
 def test_plant_fbact_changes_once_a_cycle_while_the_line_passes():
-    """tt, 4 GHz, 40 % input, under PRESET (VCTRL at VMID): in band 3 (126 ps, below 1.7 x 100
+    """tt, 4 GHz, 40 % input, under PRESET (VCTRL at VMID): in band 3 (126 ps, below 1.81 x 100
     ps) FBACT changes at every call (eight FB edges a logic cycle, FB / 16); in band 7 (213 ps)
     the line passes no clock and FBACT holds; with EN low it holds too, and EARLY_N, EARLY read
     0. Back in band 3 it changes again."""
@@ -371,7 +371,7 @@ def test_plant_fbact_changes_once_a_cycle_while_the_line_passes():
     from kniq.plant import AnalogPlant
     params = BlockParams.load(ROOT / "tests" / "cases" / "params_tt_0.70V_25C.json")
     plant = AnalogPlant(params, 4e9, duty_in=0.4)
-    assert plant.pass_ratio == 1.7
+    assert plant.pass_ratio == 1.81
     assert plant.passes(3, params.vmid_v) and not plant.passes(7, params.vmid_v)
 
     def changes(band, n, en=1):
@@ -404,7 +404,8 @@ def test_plant_pass_ratio_is_checked():
             AnalogPlant(params, 4e9, pass_ratio=bad)
     with pytest.raises(ModelError):
         pass_ratio_of("xx_0.7V_25C")
-    assert pass_ratio_of("ff_0.735V_0C") == pass_ratio_of("ss_0.665V_100C") == 1.7
+    assert (pass_ratio_of("tt_0.70V_25C"), pass_ratio_of("ss_0.665V_100C"), pass_ratio_of("ff_0.735V_0C")) == \
+        (1.81, 1.57, 1.85)
     plant = AnalogPlant(params, 4e9, duty_in=0.4, pass_ratio=math.inf)
     values = []
     for _ in range(12):

@@ -80,12 +80,14 @@ _REF_RISE, _REF_FALL, _ARRIVE, _CHARGE = range(4)
 FB_EDGES_PER_TOGGLE = 8        # FBACT = FB / 16: a change at every eighth rising edge of FB
 
 # The line passes the input while D(band, VCTRL) <= PASS_RATIO x min(d, 1 - d) x T, a value a
-# corner (keyed by the corner name's first field). Provisional: 1.7 at every corner, until bench
-# bsearch's transistor runs give each corner's own value. It rests on the bench's finding at 4 GHz
-# with a 40 % input (narrower half-cycle 100 ps), VCTRL at VMID: at tt band 3 (D = 126 ps) passes
-# the input and band 7 (213 ps) does not; at ff band 7 (138 ps) passes and band 14 (232 ps) does
-# not. 1.7 (170 ps) lies inside both brackets.
-PASS_RATIO = {"tt": 1.7, "ss": 1.7, "ff": 1.7}
+# corner (keyed by the corner name's first field): the middle of the bracket that bench bsearch's
+# transistor trials give (kniq_ana at VMID, 4 GHz, 40 % and 60 % inputs: a narrower half-cycle of
+# 100 ps; the per-band table is in the design note "Band search: trials in which the line passes
+# no clock"), D at VMID from this corner's parameter file:
+#   tt  band 5 (169.7 ps) passes, band 6 (191.5 ps) does not: 1.697 to 1.915, 1.81
+#   ss  band 2 (137.5 ps) passes, band 3 (177.0 ps) does not (40 % only): 1.375 to 1.770, 1.57
+#   ff  band 10 (178.2 ps) passes, band 11 (191.6 ps) does not: 1.782 to 1.916, 1.85
+PASS_RATIO = {"tt": 1.81, "ss": 1.57, "ff": 1.85}
 
 
 def pass_ratio_of(corner):
