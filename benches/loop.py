@@ -114,8 +114,12 @@ SETTLE_BAND_S = 1e-12
 # 0.31 ps from the 1 ps run (-2.475 against -2.166 ps), 1.5 ps within 0.05 ps of it (-2.113 ps),
 # both of these back after the step as one exponential, 1.5 ps at 0.73 times the 1 ps run's
 # Newton iterations (design note "Bench loop: the largest time step by corner, and one resting
-# state after the step").
-TMAX_S = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+# state after the step"). With the logic clocked from the receiver and the four loop-side taps'
+# equal dummy chains, 2 ps at tt rested 0.48 ps from its static error after the step again
+# (model_error_pct 33.9 %; the same with the release two cycles earlier and without the dummy
+# flip-flops), 1.5 ps 0.06 ps (5.1 %): tt runs at 1.5 ps too (design note "Band search: trials in
+# which the line passes no clock").
+TMAX_S = {"tt": 1.5e-12, "ss": 2e-12, "ff": 1.5e-12}
 TMAX_RETRY_S = (1.5e-12, 1e-12, 0.75e-12)    # the largest time steps of the runs after a "Timestep too small"
 WAVE = "loop_wave.txt"
 # v(...) columns of the deck's wrdata, in order
