@@ -2,81 +2,102 @@
 """Bench bsearch: the band search at 4 GHz with a 40 % and a 60 % input, on transistors.
 
 Run by the sign-off command as a command bench (one run a corner), or by `make sim
-BENCH=bsearch`, which gives it the same variables. For each input duty of DUTIES:
+BENCH=bsearch`, which gives it the same variables. For each input duty of DUTIES, both duties side
+by side:
 
 1. The trials (transistors). kniq_ana as it ships (benches/bsearch.sp), EN and PRESET high from
    power-up (the pumps' preset holds VCTRL at VMID, as through the search), the input at 4 GHz
-   through 50 ohm a side with 20 ps edges, every code input from a kit INVx1, 8 fF on each phase,
-   CKL, EARLY, EARLY_N and DET0..DET3 into kit BUFx2 inputs. Every band 0..15 is measured, so that
-   any path the search takes is covered: one deck a group of bands (GROUPS), in which the band
-   code steps through its bands in time. The bias starts up for BOOT_S with the group's first
-   band; each band is then read for READ_S (READ_CKL = 4 CKL cycles, 32 input cycles) after a
-   settle of SETTLE_S from its change (the band switches move the line's delay at once, VCTRL
-   stays held; the search's own trial waits BandSettleCycles = 3 CKL cycles, then counts over
-   BandWindowCycles = 8). In a band's read (measure_trials): both EARLYs at CKL's rising edges
-   (the logic's samples: its sequence) and just before each REF rising edge (every decision the
-   PFD makes); the rising edges of REF, FB, FB_N, T2P (the line's cell 2 output), PH90 and PH270;
-   REF's mean high time; VCTRL and VMID. A band passes the clock when FB and FB_N each rise once
-   for every REF rising edge of the read (one less at most, for an edge at the read's ends).
-   The decks run side by side through the bench's pool (model/kniq/pool.py, KNIQ_JOBS).
+   through 50 ohm a side with 20 ps edges (one PWL source a side, input_pwl), every code input
+   from a kit INVx1, 8 fF on each phase, CKL, EARLY, EARLY_N, FBACT and DET0..DET3 into kit BUFx2
+   inputs. A trial deck holds up to DECK_BANDS bands, its band code stepping through them in
+   time: the bias starts up for BOOT_S with the deck's first band; each band is then read for
+   READ_S (READ_CKL = 2 CKL cycles, 16 input cycles) after a settle of SETTLE_S from its change
+   (the band switches move the line's delay at once, VCTRL stays held; the search's own trial
+   waits BandSettleCycles = 3 CKL cycles, then counts over BandWindowCycles = 8). In a band's read
+   (measure_trials): EARLY, EARLY_N and FBACT at CKL's rising edges (the logic's samples: their
+   sequences), FBACT's changes, both EARLYs just before each REF rising edge (every decision the
+   PFD makes); the rising edges of REF, FB, FB_N, T2P (the line's cell 2 output), PH90, PH270 and
+   CKL; REF's mean high time; VCTRL and VMID. A band passes the clock when FB and FB_N each rise
+   once for every REF rising edge of the read (one less at most, for an edge at the read's ends);
+   it is live when its FBACT samples, read in turn, change at more than half of them (the
+   search's activity test). The bands measured are those the search can visit, in rounds
+   (Bench.search): round 1 the bracket bands BRACKET (1, 3, 7, 15), in that order in one deck;
+   round 2 the bands that either pass's refine and confirm can reach on those readings
+   (speculate: for each pass the first bracket band 2^(k+1) - 1 that reads late under the
+   shipped rule, Reading.reads_early, gives the bands 2^k .. 2^(k+1) - 2, or band 0 where band 1
+   is late), in decks side by side (split_decks). The speculation only sets what is measured
+   ahead: the shipped search (2.) decides, and where it shows a band that has no reading it
+   stops with a need, that band is measured in a round of its own and the search runs again, up
+   to MAX_ROUNDS rounds a duty (more fails the bench). The decks run side by side through the
+   bench's pool (model/kniq/pool.py, KNIQ_JOBS).
 2. The shipped search on those readings (RTL). benches/bsearch_tb.sv compiled with Icarus from
    rtl/kniq_pkg.sv and rtl/kniq_bandsearch.sv as they are, with kniq_pkg's parameters; each CKL
-   cycle it drives early_i and early_n_i from the CKL samples of the band that band_o shows (the
-   table file of write_table, one row a band and sample), until done_o. A band in which CKL does
-   not run (REF, which the divider counts, stands still) stops the logic's clock: where the search
-   reaches one it stalls there for good, PRESET high (stop_mask). The search is then run again
-   with the logic clocked in every band and the EARLY flip-flops holding their last decisions
-   where REF stands still (the "clocked" search: what the search would return were its clock
-   not the line's), for the band of the loop below. It gives the returned band and fail_o, or
-   the band of the stall, and the band of every trial.
+   cycle it drives early_i, early_n_i and act_i from the CKL samples of the band that band_o
+   shows (the table file of write_table, one row a band and sample, rows of x for a band not
+   measured, which the Measured mask leaves out), until done_o or a need. A band in which CKL
+   does not run would stop the logic's clock: where the search reaches one it stalls there for
+   good, PRESET high (stop_mask, StopMask). CKL comes from the line's receiver, ahead of every
+   banded cell, so that none is expected; the bench prints a note where one is found, and then
+   runs the search again with the logic clocked in every band and the inputs holding their last
+   values where CKL stands still (the "clocked" search), for the band of the loop below. It gives
+   the returned band and fail_o, or the band of the stall, and the band of every trial.
 3. The loop from PRESET's release in the returned band (the clocked search's band where the
    search stalls; transistors, the logic in d_cosim): benches/loop.py's deck and image (run_loop:
    the short schedule, SkipSearch = 1 and StartBand = that band, the pump code the logic's table
-   entry), at the same duty, with no phase step, to LOOP_STOP_S (some 30 ns after the release at
-   tt). Over the last LOCK_WINDOW_CYCLES input cycles (measure_lock): the line's delay error
-   against half a period, each cycle the mean of the rising PFD's error (FB rising - REF rising)
-   and the falling PFD's (FB_N rising - REF_N rising); at a duty d other than 1/2 each of these
-   alone is (d - 1/2) T off by design, their mean is 0 at lock.
+   entry, the sequencer's bias wait BIAS_WAIT_CYCLES, which releases PRESET near 10 ns), at the
+   same duty, with no phase step, to LOOP_STOP_S. Over the last LOCK_WINDOW_CYCLES input cycles
+   (measure_lock): the line's delay error against half a period, each cycle the mean of the rising
+   PFD's error (FB rising - REF rising) and the falling PFD's (FB_N rising - REF_N rising); at a
+   duty d other than 1/2 each of these alone is (d - 1/2) T off by design, their mean is 0 at
+   lock. Its drift over the window (the last quarter's mean less the first quarter's) shows a
+   loop still settling there.
 
 Figures, each duty's with the suffix _d40 or _d60:
     band_dNN, stalled_dNN            the band the search returns, or where it stalls (stalled 1)
     fail_dNN, trials_dNN             fail_o (not printed where it stalls), the trials begun
     band_clocked_dNN, fail_clocked_dNN   the clocked search's band and fail_o (the same as the
                                      search's where it does not stall)
-    dead_bands_dNN                   bands of the 16 that do not pass the clock (FB or FB_N
-                                     standing still, or fewer rising edges than REF)
-    no_clock_bands_dNN               bands of the 16 in which CKL does not run
+    rounds_dNN, bands_measured_dNN   the rounds of trial decks and the bands they read
+    dead_bands_dNN                   bands of those measured that do not pass the clock (FB or
+                                     FB_N standing still, or fewer rising edges than REF)
+    still_bands_dNN                  bands of those measured that are not live (FBACT still)
+    no_clock_bands_dNN               bands of those measured in which CKL does not run
     loop_error_dNN_ps, loop_wander_dNN_ps   the loop's largest |line delay error| over the last
                                      20 input cycles and its max - min (band_clocked_dNN)
     rising_error_dNN_ps, falling_error_dNN_ps   each PFD's mean error over them
+    loop_drift_dNN_ps                the line delay error's drift over them
     fb_rises_dNN                     FB's rising edges over those 20 input cycles (20 when it runs)
     vctrl_end_dNN_v, vctrl_in_window_dNN   VCTRL at the end of the run and whether it lies within
                                      the pump's control-voltage window (WINDOW_V)
     released_dNN                     whether the logic released PRESET in the loop run (0: the line
-                                     gave no REF in that band, so the logic had no CKL)
+                                     gave no REF in that band)
     loop_band_dNN, loop_icp_dNN, t_release_dNN_ns   the logic's band and pump code in the loop
                                      run and PRESET's release (where released)
     lock_error_dNN_ps, lock_wander_dNN_ps   the IP's: the loop's figures, or NO_LOCK_PS where
                                      the search stalls (PRESET is never released)
-    bNN_dNN_pass, bNN_dNN_ref_high_ps, bNN_dNN_early, bNN_dNN_early_n
-                                     per band: passes the clock (1) or not (0), REF's mean high
-                                     time (0 where REF has no whole high pulse in the read), and
-                                     the share of REF decisions with EARLY (EARLY_N) 1 (nan where
-                                     REF stands still)
+    bNN_dNN_pass, bNN_dNN_live, bNN_dNN_fbact_changes, bNN_dNN_ref_high_ps, bNN_dNN_early,
+    bNN_dNN_early_n                  per band measured: passes the clock (1) or not (0), live (1)
+                                     or not, FBACT's changes in the read, REF's mean high time (0
+                                     where REF has no whole high pulse in the read), and the share
+                                     of REF decisions with EARLY (EARLY_N) 1 (nan where REF stands
+                                     still)
 and over both duties:
     lock_error_ps, lock_wander_ps    the worse of the two duties (the rows' figures)
     cpu_s                            the CPU time of the bench's ngspice and Icarus runs (the
-                                     loop runs' from their logs' analysis time)
+                                     loop runs' from their logs' analysis time, attempts that
+                                     stopped at a longer time step included)
 
 A loop whose line delay error cannot be measured over the window (FB or FB_N missing an edge: a
 line that does not pass the clock), or that the logic never releases because the line gives no
 REF in its band (never_released), prints NO_LOCK_PS for its error and wander, which misses any
-lock row; fb_rises and released say why. A simulation that fails, stops short, or gives a waveform that cannot
-be read makes the bench exit non-zero after printing what it could measure.
+lock row; fb_rises and released say why. A simulation that fails, stops short, or gives a waveform
+that cannot be read, or a search that still needs a band after MAX_ROUNDS rounds, makes the bench
+exit non-zero after printing what it could measure.
 
-`python3 benches/bsearch.py --trial DUTY B,B,... [--tmax PS] [--name NAME]`, with the sign-off
-command's variables set, runs one trial deck of those bands in that order and prints its readings
-(for checking a reading at another time step or after another band; no row reads it).
+`python3 benches/bsearch.py --trial DUTY B,B,... [--tmax PS] [--name NAME] [--settle NS] [--read
+CKL] [--pulse]`, with the sign-off command's variables set, runs one trial deck of those bands in
+that order and prints its readings (for checking a reading at another time step, timing, input
+source or after another band; no row reads it).
 """
 
 import dataclasses
@@ -86,6 +107,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 
 import numpy as np
 
@@ -104,42 +126,62 @@ F_IN = 4e9
 PERIOD = 1 / F_IN
 DUTIES = (0.40, 0.60)
 BANDS = tuple(range(16))
-GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
+BRACKET = (1, 3, 7, 15)   # the search's bracket trials, 2^(k+1) - 1: round 1 of every duty
+DECK_BANDS = 4            # the most bands in one trial deck
+MAX_ROUNDS = 6            # rounds of trial decks a duty (round 1 the bracket); more fails the bench
 RATE = 3                  # the pump table's rate field at 4 GHz (3.5 to 4.0 GHz)
-# Trial timing (s). The bias and VCTRL start up with the group's first band: in the decks' first
+# Trial timing (s). The bias and VCTRL start up with the deck's first band: in the decks' first
 # runs at tt VCTRL came within 4 mV of VMID by 4 ns (REF running from 2.4 ns), held there from
-# 5 ns. The read is 4 CKL cycles against the search's 8: at a held VCTRL a band's EARLY sequence
-# is steady (all 32 REF decisions of every read alike in the bench's runs at tt and ff).
+# 5 ns. The read is 2 CKL cycles against the search's window of 8, after a settle of 2 ns from
+# the band's change: at a held VCTRL a band's EARLY, EARLY_N and FBACT sequences are steady, and
+# FBACT's alternation repeats with any even number of samples (the testbench reads the band's
+# samples in turn). At tt, 40 %, bands 3, 5, 6, 7 in one deck: a settle of 3 ns and a read of 4
+# CKL cycles with the pulse sources, against this timing with the PWL sources, gave the same
+# pass and live verdicts, the same EARLY and EARLY_N at every CKL sample (1 and 0 throughout)
+# and at every REF decision, FBACT alternating in bands 3 and 5 and still in 6 and 7 (held at 0
+# in the one deck, 1 in the other: the level at which the ripple stopped), REF's high times and
+# VCTRL alike to 0.1 ps and 0.1 mV; 452 s of CPU against 774 s.
 BOOT_S = 6e-9
-SETTLE_S = 3e-9
+SETTLE_S = 2e-9
 CKL_PERIOD = 8 * PERIOD
-READ_CKL = 4              # CKL samples a band: the logic's sequence, the table's rows a band
+READ_CKL = 2              # CKL samples a band: the logic's sequence, the table's rows a band
 READ_S = READ_CKL * CKL_PERIOD
 CODE_EDGE_S = 20e-12      # the band code's steps at the sources (each bit through a kit INVx1)
+INPUT_EDGE_S = 25e-12     # the input's ramps (20 ps 10 to 90 %), as the deck's tramp10
 # The trials' largest time step by process corner (s). The decisions read here are edge counts
 # and sampled levels, not charge figures: bench loop's 2 ps (tt, ss) and 1.5 ps (ff) are sized for
 # the pumps' net charge a cycle. At tt 4 ps stopped with "Timestep too small" at the input's first
 # edges; 3 ps ran (83 steps an input cycle), and bands 4 and 8 at 40 %, read again at 2 ps, gave
-# the same readings (design note "Band search: trials in which the line passes no clock"). At ff 3 ps stopped at the
-# input's first edges and 2 ps at 15.6 ns (an input falling edge) in every deck: ff starts at
-# 1.5 ps. At tt one deck of four (60 %, bands 0..3) stopped at 3 ps (4.1 ns, the input's node) and
-# at 2 ps (15.6 ns); 2 ps stopped at 15.6 ns in every deck tried at tt and ff, and is left out of
-# the retries. After a time step too small a deck runs again at each shorter step of TMAX_RETRY_S.
+# the same readings (design note "Band search: trials in which the line passes no clock"). At ff,
+# with the pulse sources, 3 ps stopped at the input's first edges and 2 ps at 15.6 ns (an input
+# falling edge) in every deck; with the input as PWL sources the same (a deck of bands 6, 10, 11
+# and 15 at 40 %: 3 ps at 1.51 ns, node ckp; 2 ps at 15.6 ns, in the rising PFD): ff stays at
+# 1.5 ps. At tt one deck of four (60 %, bands 0..3, pulse sources) stopped at 3 ps (4.1 ns) and
+# at 2 ps (15.6 ns), and 2 ps is left out of the retries. After a time step too small a deck runs
+# again at each shorter step of TMAX_RETRY_S.
 TMAX_S = {"tt": 3e-12, "ss": 3e-12, "ff": 1.5e-12}
 TMAX_RETRY_S = (1.5e-12, 1e-12)
 # The closed loop: benches/loop.py's deck to LOOP_STOP_S, no phase step (step 0 at LOOP_STEP_S,
-# an input rising edge near the end, where run_loop's deck wants its t_step)
-LOOP_STOP_S = 40e-9
-LOOP_STEP_S = 39e-9
+# an input rising edge near the end, where run_loop's deck wants its t_step). PRESET is released
+# near 10 ns (BIAS_WAIT_CYCLES), so that the lock window, the last 20 input cycles, begins some
+# 14 ns (4 to 7 of the loop's time constants, 2 to 3.4 ns in benches/model.py) after it.
+LOOP_STOP_S = 30e-9
+LOOP_STEP_S = 29e-9
+# The loop's largest time step by process corner (s); a corner not named would take run_loop's
+# (bench loop's). With a 40 % and a 60 % input bench loop's 2 ps at tt and ss stopped with
+# "Timestep too small" at 15.6 and 15.65 ns (an input falling edge) in every run of this bench,
+# tt with the pulse sources and with the PWL ones, each after some 330 to 380 s of CPU: the loop
+# starts at 1.5 ps, as bench loop does at ff.
+LOOP_TMAX_S = {"tt": 1.5e-12, "ss": 1.5e-12, "ff": 1.5e-12}
 NO_LOCK_PS = 1000.0
 # The pump's control-voltage window at each corner (bench djit's table, from the pump bench)
 WINDOW_V = {"tt": (0.123, 0.517), "ss": (0.144, 0.469), "ff": (0.121, 0.553)}
 # wrdata columns of the trial deck, in order
-COLUMNS = ("ref", "fb", "ref_n", "fb_n", "t2p", "ph90", "ph270", "ckl", "early", "early_n", "vctrl", "vmid",
-           "band")
-# The logic's inputs in the table, bit 0 first: one more per-band input is one more name here
-# (and its column in benches/bsearch_tb.sv)
-TABLE_COLUMNS = ("early", "early_n")
+COLUMNS = ("ref", "fb", "ref_n", "fb_n", "t2p", "ph90", "ph270", "ckl", "early", "early_n", "fbact", "vctrl",
+           "vmid", "band")
+# The logic's inputs in the table, bit 0 first (early_i, early_n_i, act_i): one more per-band
+# input is one more name here (and its port in benches/bsearch_tb.sv's `inputs`)
+TABLE_COLUMNS = ("early", "early_n", "fbact")
 CODE_TOLERANCE = 0.05
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|"
                         r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
@@ -212,6 +254,48 @@ def trial_codes(bands, icps, times):
     return "\n".join(lines) + "\n"
 
 
+# The input's two pulse sources of the deck (vckp, vckn)
+INPUT_LINES = re.compile(r"(?m)^vck(p|n) .*\bpulse\(.*\n")
+
+
+def input_points(duty, t_clk, t_stop, period=PERIOD, edge=INPUT_EDGE_S):
+    """[(t, level)] of the input's positive side, level 0 or 1 (of vdd): the pulse source's edges
+    as PWL points, a rising ramp of `edge` from t_clk plus each whole period up to t_stop, high
+    until duty periods after the ramp's start, then a falling ramp of `edge` (the 50 % points
+    duty x period apart, as the pulse source's are). The negative side is its complement."""
+    if not (0 < edge < duty * period - edge and duty * period + edge < period - edge and 0 <= t_clk < t_stop):
+        raise ValueError("the input's edges and duty do not fit in a period, or t_clk is not before t_stop")
+    points = [(0.0, 0)]
+    k = 0
+    while t_clk + k * period <= t_stop:
+        t_rise = t_clk + k * period
+        t_fall = t_rise + duty * period
+        points += [(t_rise, 0), (t_rise + edge, 1), (t_fall, 1), (t_fall + edge, 0)]
+        k += 1
+    return points
+
+
+def input_pwl(deck_text, duty, t_stop):
+    """The deck with the input's pulse sources (vckp, vckn) replaced by one PWL source a side with
+    the same edges (input_points, from the deck's t_clk): the solver meets one breakpoint at each
+    end of every edge and none between them. Values in the deck's units ({vdd})."""
+    found = INPUT_LINES.findall(deck_text)
+    if len(found) != 2:
+        raise BenchError(f"benches/bsearch.sp has {len(found)} of the input's two pulse sources")
+    match = re.search(r"(?m)^\.param\b.*?\bt_clk=([0-9.eE+-]+)n\b", deck_text)
+    if not match:
+        raise BenchError("benches/bsearch.sp has no '.param t_clk=...n'")
+    pts = input_points(duty, float(match[1]) * 1e-9, t_stop)
+    lines = []
+    for side, high in (("p", 1), ("n", 0)):
+        words = [f"{t:.9e} {'{vdd}' if level == high else '0'}" for t, level in pts]
+        rows = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+        lines.append(f"vck{side} ck{side}_s 0 pwl(" + "\n+ ".join(rows) + ")\n")
+    at = INPUT_LINES.search(deck_text).start()      # the lines removed all lie from here on
+    text = INPUT_LINES.sub("", deck_text)
+    return text[:at] + "".join(lines) + text[at:]
+
+
 def set_params(deck_text, values):
     """The deck with `.param NAME=...` values replaced, each name once and only once."""
     for name, value in values.items():
@@ -236,14 +320,18 @@ def body(deck_text):
     return "\n".join(out)
 
 
-def trial_deck(header, netlist, duty, bands, icps, tmax, title=""):
-    """The text of one trial deck: `bands` stepped in time (schedule), pump codes `icps`."""
-    sched = schedule(len(bands))
+def trial_deck(header, netlist, duty, bands, icps, tmax, title="", sched=None, pulse=False):
+    """The text of one trial deck: `bands` stepped in time (`sched`, by default schedule()), pump
+    codes `icps`, the input as PWL sources (input_pwl) or, with `pulse`, the deck's own pulse
+    sources."""
+    sched = sched or schedule(len(bands))
     text = DECK.read_text()
     if text.count("\n* CODES\n") != 1:
         raise BenchError("benches/bsearch.sp has no single '* CODES' line")
     text = text.replace("\n* CODES\n", "\n" + trial_codes(bands, icps, [s[0] for s in sched]))
     text = set_params(text, {"duty": f"{duty:g}", "t_stop": f"{sched[-1][2]:.6e}", "tmax": f"{tmax:.3e}"})
+    if not pulse:
+        text = input_pwl(text, duty, sched[-1][2])
     return (f"* KNIQ bench bsearch trial deck{title}: duty {duty:g}, bands {' '.join(map(str, bands))}\n"
             f".include {header}\n.include {netlist}\n{body(text)}\n")
 
@@ -260,8 +348,10 @@ class Reading:
     ph270_rises: int
     ref_high_s: float | None        # REF's mean high time (None: no whole high pulse in the read)
     ckl_rises: int                  # CKL's rising edges in the read (the logic's clock)
+    fbact_changes: int              # FBACT's crossings of vdd/2, rising and falling, in the read
     early_ckl: tuple                # EARLY at CKL's rising edges (the logic's samples), 0 / 1; where
     early_n_ckl: tuple              # CKL stops, at the instants of a CKL period (the held level)
+    fbact_ckl: tuple                # FBACT at the same instants
     early_ref: tuple                # EARLY just before each REF rising edge (every PFD decision)
     early_n_ref: tuple
     vctrl_v: float
@@ -269,8 +359,27 @@ class Reading:
 
     @property
     def clock_runs(self):
-        """CKL rises at least READ_CKL times in the read: the logic has its clock in this band."""
-        return self.ckl_rises >= READ_CKL
+        """CKL rises at every sample of the read: the logic has its clock in this band."""
+        return self.ckl_rises >= len(self.early_ckl)
+
+    @property
+    def live(self):
+        """The shipped search's activity test on these samples, read in turn as the testbench
+        reads them: FBACT differs from the sample before (the last one before the first) at more
+        than half of them."""
+        seq = self.fbact_ckl
+        if not seq:
+            return False
+        changes = sum(int(a != b) for a, b in zip(seq, seq[-1:] + seq[:-1]))
+        return 2 * changes > len(seq)
+
+    def reads_early(self, pass_):
+        """The shipped search's trial verdict on these samples for pass 0 (EARLY) or pass 1
+        (EARLY_N): the pass's EARLY 1 at more than half of them, and the line live."""
+        if pass_ not in (0, 1):
+            raise ValueError(f"pass {pass_!r} is neither 0 nor 1")
+        seq = self.early_ckl if pass_ == 0 else self.early_n_ckl
+        return bool(seq) and 2 * sum(seq) > len(seq) and self.live
 
     @property
     def passes(self):
@@ -299,13 +408,16 @@ def _level_at(t, v, when, vdd):
 
 def measure_trials(t, w, vdd, bands, sched, period=PERIOD, samples=READ_CKL):
     """The Reading of each band of a trial deck from its waveforms (t, {column: values}) and its
-    schedule. EARLY and EARLY_N are sampled at the read's first `samples` CKL rising edges; where
-    CKL rises fewer times (REF, and so the divider, stands still: the logic's clock stops in that
-    band), at the read's start plus (k + 1/2) CKL periods instead, the levels that the EARLY
-    flip-flops hold. Raises MeasureError where the run stops before the last read's end, or the
-    band code in a read is not the band asked for."""
+    schedule. EARLY, EARLY_N and FBACT are sampled at the read's first `samples` CKL rising edges
+    (the logic's samples); where CKL rises fewer times (the logic's clock stops in that band: with
+    CKL from the receiver not expected), at the read's start plus (k + 1/2) read / samples
+    instead, the levels that the flip-flops hold. FBACT's changes are its crossings of vdd/2 in
+    the read. Raises MeasureError where the run stops before the last read's end, a column is
+    missing, or the band code in a read is not the band asked for."""
     if len(bands) != len(sched):
         raise MeasureError("one schedule entry a band")
+    if samples < 1:
+        raise MeasureError("a read needs one CKL sample or more")
     missing = [c for c in COLUMNS if c not in w]
     if missing:
         raise MeasureError(f"the waveforms lack {', '.join(missing)}")
@@ -323,6 +435,7 @@ def measure_trials(t, w, vdd, bands, sched, period=PERIOD, samples=READ_CKL):
         if ckl.size < samples:
             ckl = t0 + (np.arange(samples) + 0.5) * (t1 - t0) / samples
         ckl = ckl[:samples]
+        act = np.concatenate([edges(t, w["fbact"], vdd / 2, d, "FBACT") for d in ("rise", "fall")])
         ref = edges(t, w["ref"], vdd / 2, "rise", "REF")
         ref_in = ref[(ref >= t0 + period / 2) & (ref < t1)]
         # EARLY just before each REF rising edge: the decision of the edge before, held a cycle
@@ -342,9 +455,11 @@ def measure_trials(t, w, vdd, bands, sched, period=PERIOD, samples=READ_CKL):
             ph90_rises=_count(t, w["ph90"], vdd / 2, t0, t1, "PH90"),
             ph270_rises=_count(t, w["ph270"], vdd / 2, t0, t1, "PH270"),
             ckl_rises=ckl_rises,
+            fbact_changes=int(np.count_nonzero((act >= t0) & (act < t1))),
             ref_high_s=float(np.mean(highs)) if highs else None,
             early_ckl=_level_at(t, w["early"], ckl, vdd),
             early_n_ckl=_level_at(t, w["early_n"], ckl, vdd),
+            fbact_ckl=_level_at(t, w["fbact"], ckl, vdd),
             early_ref=_level_at(t, w["early"], before, vdd),
             early_n_ref=_level_at(t, w["early_n"], before, vdd),
             vctrl_v=float(np.mean(w["vctrl"][inside])),
@@ -357,18 +472,28 @@ def measure_trials(t, w, vdd, bands, sched, period=PERIOD, samples=READ_CKL):
 def write_table(path, readings, columns=TABLE_COLUMNS, samples=READ_CKL, bands=BANDS):
     """The testbench's table (benches/bsearch_tb.sv): for each band of `bands`, in order, `samples`
     rows, each the logic's inputs at one CKL sample as a binary word, bit k from column k of
-    `columns` (a Reading attribute NAME_ckl). Raises ValueError for a band missing or read twice,
-    or a column with other than `samples` samples or a value other than 0 and 1."""
+    `columns` (a Reading attribute NAME_ckl); a band with no reading gets rows of x (not
+    measured). Returns the Measured mask, bit b set where band b has a reading. Raises ValueError
+    for a band read twice or outside `bands`, no reading at all, or a column with other than
+    `samples` samples or a value other than 0 and 1."""
     by_band = {}
     for r in readings:
         if r.band in by_band:
             raise ValueError(f"band {r.band} is read twice")
+        if r.band not in bands:
+            raise ValueError(f"band {r.band} lies outside the table's bands")
         by_band[r.band] = r
+    if not by_band:
+        raise ValueError("no band has a reading")
     lines = ["// written by benches/bsearch.py (write_table): one row a band and CKL sample, band-major;",
-             f"// {samples} samples a band; bit k of a row is column k of: " + ", ".join(columns)]
+             f"// {samples} samples a band; bit k of a row is column k of: " + ", ".join(columns)
+             + "; x: not measured"]
+    mask = 0
     for band in bands:
         if band not in by_band:
-            raise ValueError(f"band {band} has no reading")
+            lines += [f"{'x' * len(columns)} // band {band} sample {s}: not measured" for s in range(samples)]
+            continue
+        mask |= 1 << band
         r = by_band[band]
         cols = []
         for name in columns:
@@ -380,48 +505,107 @@ def write_table(path, readings, columns=TABLE_COLUMNS, samples=READ_CKL, bands=B
             word = "".join(str(cols[k][s]) for k in reversed(range(len(columns))))
             lines.append(f"{word} // band {band} sample {s}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return mask
 
 
 @dataclasses.dataclass
 class SearchResult:
-    """The search's end: the returned band and fail_o, or (stalled) the band in which the logic's
-    clock stopped, band and fail then None; the band of every trial begun, in order."""
+    """The search's end, one of three: the returned band and fail_o; (stalled) the band in which
+    the logic's clock stopped; (need) a band that the search shows and the table has no reading
+    of, where the testbench stopped. The other fields of the three are None. The band of every
+    trial begun, in order."""
     band: int | None
     fail: int | None
     stalled: int | None
     trials: int
     visited: tuple
+    need: int | None = None
 
 
 def parse_search(text):
     """The SearchResult of the testbench's output. Raises ValueError where it reports an error, a
-    line is missing or repeated, it gives both a result and a stall or neither, the visited list
-    does not hold `trials` bands, a stall is not at the last band visited, or a band lies outside
-    0..15."""
+    line is missing or repeated, it gives other than one of a result (band and fail), a stall
+    and a need, the visited list does not hold `trials` bands, a stall or a need is not at the
+    last band visited, or a band lies outside 0..15."""
     if re.search(r"(?m)^bsearch_tb: error", text) or not re.search(r"(?m)^bsearch_tb: done\s*$", text):
         first = re.search(r"(?m)^bsearch_tb: error.*$", text)
         raise ValueError(f"the search testbench did not end: {first[0] if first else 'no done line'}")
     got = {}
-    for key in ("band", "fail", "stalled", "trials", "visited"):
+    for key in ("band", "fail", "stalled", "need", "trials", "visited"):
         found = re.findall(rf"(?m)^bsearch_tb: {key} = (.*?)\s*$", text)
         if len(found) > 1 or (not found and key in ("trials", "visited")):
             raise ValueError(f"the search testbench printed {len(found)} '{key}' lines, not one")
         got[key] = found[0] if found else None
-    ended = got["band"] is not None and got["fail"] is not None and got["stalled"] is None
-    stalled = got["band"] is None and got["fail"] is None and got["stalled"] is not None
-    if not (ended or stalled):
-        raise ValueError(f"the search testbench gave neither a result (band, fail) nor a stall alone: {got}")
+    given = {k for k in ("band", "fail", "stalled", "need") if got[k] is not None}
+    ended, stalled, needs = given == {"band", "fail"}, given == {"stalled"}, given == {"need"}
+    if not (ended or stalled or needs):
+        raise ValueError(f"the search testbench gave not one of a result (band, fail), a stall and a need: {got}")
     try:
         number = lambda s: None if s is None else int(s)  # noqa: E731
-        band, fail_, stall, trials = (number(got[k]) for k in ("band", "fail", "stalled", "trials"))
+        band, fail_, stall, need, trials = (number(got[k]) for k in ("band", "fail", "stalled", "need", "trials"))
         visited = tuple(int(b) for b in got["visited"].split())
     except ValueError:
         raise ValueError(f"the search testbench printed a value that is not a whole number: {got}") from None
     if len(visited) != trials or trials < 1 or any(not 0 <= b < 16 for b in visited) \
             or (ended and (not 0 <= band < 16 or fail_ not in (0, 1))) \
-            or (stalled and stall != visited[-1]):
+            or (stalled and stall != visited[-1]) or (needs and need != visited[-1]):
         raise ValueError(f"the search testbench's result does not hold together: {got}")
-    return SearchResult(band, fail_, stall, trials, visited)
+    return SearchResult(band, fail_, stall, trials, visited, need)
+
+
+# ---- the rounds: which bands to measure
+
+def bracket_index(by_band, pass_):
+    """k of pass `pass_`'s bracket on the readings {band: Reading} under the shipped rule
+    (Reading.reads_early): the index of the first bracket band 2^(k+1) - 1 that reads late, or
+    len(BRACKET) where all read early (the pass ends beyond the slow end). None where a bracket
+    band it reaches has no reading."""
+    for k, band in enumerate(BRACKET):
+        if band not in by_band:
+            return None
+        if not by_band[band].reads_early(pass_):
+            return k
+    return len(BRACKET)
+
+
+def reachable(k):
+    """The bands outside the bracket that a pass's refine and confirm can try after bracket index
+    k: band 0 for k = 0 (band 1 late), bands 2^k .. 2^(k+1) - 2 for 0 < k < len(BRACKET), none
+    beyond (the pass ends beyond the slow end). Raises ValueError for another k."""
+    if not 0 <= k <= len(BRACKET):
+        raise ValueError(f"bracket index {k!r} outside 0..{len(BRACKET)}")
+    if k == 0:
+        return (0,)
+    if k == len(BRACKET):
+        return ()
+    return tuple(range(1 << k, (1 << (k + 1)) - 1))
+
+
+def speculate(by_band):
+    """The bands without a reading that either pass's refine and confirm can reach (reachable of
+    each pass's bracket_index), in order; the bracket bands themselves where one is missing. It
+    only sets what is measured ahead of the search: the shipped RTL decides, and a band it shows
+    that has no reading is measured in a round of its own."""
+    missing = [b for b in BRACKET if b not in by_band]
+    if missing:
+        return tuple(missing)
+    want = set()
+    for pass_ in (0, 1):
+        want.update(reachable(bracket_index(by_band, pass_)))
+    return tuple(sorted(want - set(by_band)))
+
+
+def split_decks(bands, size=DECK_BANDS):
+    """`bands` in order as ceil(n / size) decks of sizes as even as possible (each at most
+    `size`), so that the decks of a round run side by side and end near one another."""
+    bands = tuple(bands)
+    if size < 1:
+        raise ValueError("a deck holds one band or more")
+    if not bands:
+        return ()
+    count = -(-len(bands) // size)
+    cuts = [round(i * len(bands) / count) for i in range(count + 1)]
+    return tuple(bands[a:b] for a, b in zip(cuts, cuts[1:]))
 
 
 def stop_mask(readings):
@@ -435,22 +619,26 @@ def stop_mask(readings):
     return mask
 
 
-def run_search(folder, table, samples=READ_CKL, pool=None, mask=0, hold=False, name="bsearch_tb"):
+def run_search(folder, table, samples=READ_CKL, pool=None, mask=0, hold=False, name="bsearch_tb",
+               measured=(1 << 16) - 1):
     """Build the testbench with the shipped RTL and run it on `table`, the bands of `mask`
     stopping the logic's clock (stop_mask), or with `hold` keeping the clock and holding the
-    inputs in those bands at their values before (the EARLY flip-flops' last decisions); returns
-    (SearchResult, CPU s). Raises BenchError where a source is missing, Icarus fails, or the
-    output cannot be read."""
+    inputs in those bands at their values before (the EARLY flip-flops' last decisions); the
+    bands of `measured` (write_table's mask) have readings, and the search stops with a need
+    where it shows another. Returns (SearchResult, CPU s). Raises BenchError where a source is
+    missing, Icarus fails, or the output cannot be read."""
     folder = pathlib.Path(folder)
     image = folder / f"{name}.vvp"
-    if not 0 <= int(mask) < 1 << 16:
-        raise BenchError(f"a stop mask of 16 bits, not {mask!r}")
+    for what, value in (("stop", mask), ("measured", measured)):
+        if not 0 <= int(value) < 1 << 16:
+            raise BenchError(f"a {what} mask of 16 bits, not {value!r}")
     for s in list(RTL) + [TESTBENCH]:
         if not s.is_file():
             raise BenchError(f"{s} is missing")
     build = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "tb_bsearch_table",
              f"-Ptb_bsearch_table.Samples={samples}", f"-Ptb_bsearch_table.Columns={len(TABLE_COLUMNS)}",
              f"-Ptb_bsearch_table.StopMask=16'h{int(mask):04x}", f"-Ptb_bsearch_table.Hold={int(bool(hold))}",
+             f"-Ptb_bsearch_table.Measured=16'h{int(measured):04x}",
              "-o", str(image)] + [str(s) for s in RTL] + [str(TESTBENCH)]
     cpu = 0.0
     for cmd in (build, ["vvp", "-n", str(image), f"+table={table}"]):
@@ -480,6 +668,7 @@ class Lock:
     fb_rises: int                   # FB's rising edges over the window
     vctrl_end_v: float
     why: str = ""                   # why the error could not be measured
+    drift_s: float | None = None    # the error's mean over the window's last quarter less its first's
 
 
 def _paired(ref, fb, period):
@@ -500,7 +689,8 @@ def measure_lock(t, w, vdd, period, t_release, count=LOCK_WINDOW_CYCLES):
     The line's delay error of a cycle is the mean of the rising PFD's error (FB rising - REF rising)
     and the falling PFD's (FB_N rising - REF_N rising, REF_N's the first edge after REF's). Where
     FB or FB_N lacks a partner within half a period in the window, the error is None and `why`
-    says so. Raises MeasureError where REF has fewer than `count` edges there (a run too short
+    says so. The drift is the error's mean over the window's last quarter less its first's: a
+    loop still settling shows in it (the sign of its approach). Raises MeasureError where REF has fewer than `count` edges there (a run too short
     or a dead input: nothing to hold the loop against)."""
     for name in ("ref", "fb", "ref_n", "fb_n", "vctrl"):
         if name not in w:
@@ -526,8 +716,9 @@ def measure_lock(t, w, vdd, period, t_release, count=LOCK_WINDOW_CYCLES):
         return Lock(None, None, None, None, fb_rises, vend,
                     f"{which} has no rising edge within half a period of a reference edge in the window")
     d = (e_r + e_f) / 2
+    quarter = max(1, count // 4)
     return Lock(float(np.max(np.abs(d))), float(np.max(d) - np.min(d)), float(np.mean(e_r)), float(np.mean(e_f)),
-                fb_rises, vend)
+                fb_rises, vend, drift_s=float(np.mean(d[-quarter:]) - np.mean(d[:quarter])))
 
 
 # ---- the bench
@@ -544,6 +735,7 @@ class Bench:
             fail(f"no control-voltage window or time step for process {self.process}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.pool = pool
+        self.samples = READ_CKL       # the CKL samples of a band's read (the schedule's)
         self.cpu_s = 0.0
         self._lock = threading.Lock()
         from kniq.rtlparams import load
@@ -553,9 +745,12 @@ class Bench:
         with self._lock:
             self.cpu_s += s
 
-    def trial_group(self, duty, bands, priority=0, tmax_ladder=None, name=None):
-        """Run one trial deck and return the Readings of its bands."""
-        name = name or f"trial_{duty_tag(duty)}_b{bands[0]:02d}_{bands[-1]:02d}"
+    def trial_group(self, duty, bands, priority=0, tmax_ladder=None, name=None, sched=None, pulse=False):
+        """Run one trial deck of `bands` in that order and return their Readings (`sched` and
+        `pulse` as trial_deck's; the samples a band from the schedule's read)."""
+        name = name or f"trial_{duty_tag(duty)}_b{'_'.join(f'{b:02d}' for b in bands)}"
+        sched = sched or schedule(len(bands))
+        samples = round((sched[0][2] - sched[0][1]) / CKL_PERIOD)
         sub = self.folder / name
         sub.mkdir(exist_ok=True)
         icps = [self.icp_table[b] for b in bands]
@@ -565,7 +760,7 @@ class Bench:
             (sub / "bsearch_wave.txt").unlink(missing_ok=True)
             deck = sub / f"{name}.sp"
             deck.write_text(trial_deck(self.header, self.netlist, duty, bands, icps, tmax,
-                                       f" at {self.corner}, tmax {tmax * 1e12:g} ps"))
+                                       f" at {self.corner}, tmax {tmax * 1e12:g} ps", sched, pulse))
             done = self.pool.run(["ngspice", "-b", deck.name], cwd=sub, priority=priority)
             self.add_cpu(done.cpu_s)
             log = done.stdout + done.stderr
@@ -583,16 +778,66 @@ class Bench:
             raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {first[0] if first else 'see log'}")
         try:
             t, cols = read_wrdata(sub / "bsearch_wave.txt", len(COLUMNS))
-            return measure_trials(t, dict(zip(COLUMNS, cols)), self.vdd, bands, schedule(len(bands)))
+            return measure_trials(t, dict(zip(COLUMNS, cols)), self.vdd, bands, sched, samples=samples)
         except MeasureError as error:
             raise BenchError(f"{name}: {error}") from None
 
-    def trials(self, duty, priority=0):
-        futures = [self.pool.submit(self.trial_group, duty, g, priority) for g in GROUPS]
-        readings = []
+    def measure_round(self, duty, bands, round_, by_band, priority=0):
+        """Round `round_` of `duty`: `bands` (none of them read yet) in decks of split_decks, side
+        by side; their Readings go into by_band."""
+        tag = duty_tag(duty)
+        again = [b for b in bands if b in by_band]
+        if again or not bands:
+            raise BenchError(f"{tag}: round {round_} asks for {'bands already read ' + str(again) if again else 'no band'}")
+        decks = split_decks(bands)
+        print(f"bsearch bench: {tag}: round {round_}: bands {' '.join(map(str, bands))} in {len(decks)} "
+              f"deck(s) ({'; '.join(' '.join(map(str, d)) for d in decks)})", file=sys.stderr)
+        futures = [self.pool.submit(self.trial_group, duty, d, priority, name=f"trial_{tag}_r{round_}_b"
+                                    + "_".join(f"{b:02d}" for b in d)) for d in decks]
         for f in futures:
-            readings += f.result()
-        return sorted(readings, key=lambda r: r.band)
+            for r in f.result():
+                by_band[r.band] = r
+
+    def search(self, duty, priority=0):
+        """The search at `duty` in rounds: round 1 the bracket bands, round 2 the bands that
+        speculate() gives on them, then the shipped search (run_search) on what is read, a band it
+        needs measured in a round of its own and the search run again, up to MAX_ROUNDS rounds.
+        Where it stalls, the clocked search as well (Hold), needs and all. Returns (readings in
+        band order, stop mask, the search's SearchResult, the clocked one's, the rounds' bands)."""
+        tag = duty_tag(duty)
+        folder = self.folder / f"search_{tag}"
+        folder.mkdir(exist_ok=True)
+        by_band, rounds = {}, []
+        for bands in (BRACKET, None):
+            bands = bands or speculate(by_band)
+            if bands:
+                rounds.append(tuple(bands))
+                self.measure_round(duty, bands, len(rounds), by_band, priority)
+        while True:
+            readings = [by_band[b] for b in sorted(by_band)]
+            table = folder / f"table_r{len(rounds)}.txt"
+            measured = write_table(table, readings, samples=self.samples)
+            mask = stop_mask(readings)
+            result, cpu = run_search(folder, table, self.samples, pool=self.pool, mask=mask, measured=measured,
+                                     name=f"bsearch_tb_r{len(rounds)}")
+            self.add_cpu(cpu)
+            clocked = result
+            if result.stalled is not None:
+                # the same search with the logic clocked in every band, the inputs holding their
+                # last values in the bands where CKL stands still: the band it would return
+                clocked, cpu = run_search(folder, table, self.samples, pool=self.pool, mask=mask, hold=True,
+                                          measured=measured, name=f"bsearch_tb_clocked_r{len(rounds)}")
+                self.add_cpu(cpu)
+            needs = tuple(sorted({r.need for r in (result, clocked) if r.need is not None}))
+            if not needs:
+                return readings, mask, result, clocked, tuple(rounds)
+            print(f"bsearch bench: {tag}: the search shows band(s) {' '.join(map(str, needs))} with no reading "
+                  f"(visited {' '.join(map(str, result.visited))})", file=sys.stderr)
+            if len(rounds) >= MAX_ROUNDS:
+                raise BenchError(f"{tag}: the search still needs band(s) {' '.join(map(str, needs))} after "
+                                 f"{MAX_ROUNDS} rounds of trials")
+            rounds.append(needs)
+            self.measure_round(duty, needs, len(rounds), by_band, priority)
 
     def loop(self, duty, band):
         """The closed loop in `band` at `duty` from PRESET's release (benches/loop.py's deck)."""
@@ -600,15 +845,21 @@ class Bench:
         folder = self.folder / f"loop_{duty_tag(duty)}"
         t_clk = loopbench.param(loopbench.DECK.read_text(), "t_clk")
         t_step = t_clk + round((LOOP_STEP_S - t_clk) / PERIOD) * PERIOD
+        for old in folder.glob("loop_run_tmax*ps.log"):     # a run before this one's
+            old.unlink()
         with self.pool.slot():
             try:
                 loopbench.run_loop(self.header, self.netlist, folder, self.corner, band, vdd=self.vdd, duty=duty,
-                                   step_s=0.0, times={"t_step": t_step, "t_stop": LOOP_STOP_S},
+                                   step_s=0.0, times={"t_step": t_step, "t_stop": LOOP_STOP_S,
+                                                      **({"tmax": LOOP_TMAX_S[self.process]}
+                                                         if self.process in LOOP_TMAX_S else {})},
                                    trim_start=loopbench.nominal_trim_start(self.corner), measure_run=False)
             except loopbench.LoopError as error:
                 raise BenchError(f"the loop at {duty_tag(duty)}: {error}") from None
         try:
-            self.add_cpu(log_cpu(folder / "loop_run.log"))
+            # the run's and those of any attempts that stopped at a longer time step
+            for log in [folder / "loop_run.log"] + sorted(folder.glob("loop_run_tmax*ps.log")):
+                self.add_cpu(log_cpu(log))
             t_rst = loopbench.param(loopbench.DECK.read_text(), "t_rst")
             t, cols = read_wrdata(folder / loopbench.WAVE, len(loopbench.COLUMNS))
             if t[-1] < 0.999 * LOOP_STOP_S:
@@ -617,12 +868,11 @@ class Bench:
             t_l, cols_l = read_wrdata(folder / loopbench.LOGIC_WAVE, len(loopbench.LOGIC_COLUMNS))
             preset = dict(zip(loopbench.LOGIC_COLUMNS, cols_l))["preset"]
             if never_released(t, w["ref"], t_l, preset, self.vdd, t_rst):
-                # the line gives no REF in this band, so the logic gets no CKL and never releases
-                # PRESET: no lock, and nothing the logic did to read
+                # PRESET never falls and the line gives no REF in this band: no lock, and nothing
+                # the logic did to read
                 fb = edges(t, w["fb"], self.vdd / 2, "rise", "FB")
                 return Lock(None, None, None, None, int(np.count_nonzero(fb > t_rst)), float(w["vctrl"][-1]),
-                            "REF stands still from the logic's reset on: CKL does not run and PRESET is never "
-                            "released"), None
+                            "REF stands still from the logic's reset on and PRESET is never released"), None
             logic = loopbench.measure_logic(folder / loopbench.LOGIC_WAVE, self.vdd, t_rst, t_step, LOOP_STOP_S)
             for key in ("band", "icp"):
                 seen = {logic.start[key], logic.end[key]}
@@ -634,8 +884,10 @@ class Bench:
         return lock, logic
 
 
-# REF rising edges after the logic's reset below which its clock CKL (REF / 8) cannot have given
-# the sequencer the edges that release PRESET (BIAS_WAIT_CYCLES + 2 in the loop's image)
+# REF rising edges after the logic's reset below which a CKL of REF / 8 could not have given the
+# sequencer the edges that release PRESET (BIAS_WAIT_CYCLES + 2 in the loop's image). CKL comes
+# from the receiver, so that the logic releases PRESET whatever REF does; the check names the
+# case of a clock that stops with REF, and a PRESET that stays high while REF runs fails.
 MIN_REF_RISES = 3 * 8
 
 
@@ -679,16 +931,19 @@ def worst_lock(locks):
 
 
 def print_readings(tag, readings):
-    print(f"bsearch bench: {tag}: band pass REF FB FB_N T2P PH90 PH270 ref_high_ps EARLY@CKL EARLY_N@CKL "
-          f"early_share early_n_share vctrl vmid", file=sys.stderr)
+    print(f"bsearch bench: {tag}: band pass live REF FB FB_N T2P PH90 PH270 CKL FBACT_changes ref_high_ps "
+          f"EARLY@CKL EARLY_N@CKL FBACT@CKL early_share early_n_share vctrl vmid", file=sys.stderr)
     for r in readings:
         high = f"{r.ref_high_s * 1e12:.1f}" if r.ref_high_s is not None else "-"
-        print(f"bsearch bench: {tag}: {r.band:2d} {int(r.passes)} {r.ref_rises} {r.fb_rises} {r.fb_n_rises} "
-              f"{r.t2p_rises} {r.ph90_rises} {r.ph270_rises} {high} {''.join(map(str, r.early_ckl))} "
-              f"{''.join(map(str, r.early_n_ckl))} {r.early_share:.2f} {r.early_n_share:.2f} "
+        print(f"bsearch bench: {tag}: {r.band:2d} {int(r.passes)} {int(r.live)} {r.ref_rises} {r.fb_rises} "
+              f"{r.fb_n_rises} {r.t2p_rises} {r.ph90_rises} {r.ph270_rises} {r.ckl_rises} {r.fbact_changes} {high} "
+              f"{''.join(map(str, r.early_ckl))} {''.join(map(str, r.early_n_ckl))} "
+              f"{''.join(map(str, r.fbact_ckl))} {r.early_share:.2f} {r.early_n_share:.2f} "
               f"{r.vctrl_v:.4f} {r.vmid_v:.4f}", file=sys.stderr)
     for r in readings:
         print(f"b{r.band:02d}_{tag}_pass = {int(r.passes)}")
+        print(f"b{r.band:02d}_{tag}_live = {int(r.live)}")
+        print(f"b{r.band:02d}_{tag}_fbact_changes = {r.fbact_changes}")
         # a REF with no whole high pulse in the read: 0 ps
         print(f"b{r.band:02d}_{tag}_ref_high_ps = {(r.ref_high_s or 0.0) * 1e12:.2f}")
         print(f"b{r.band:02d}_{tag}_early = {r.early_share:.3f}")
@@ -696,24 +951,40 @@ def print_readings(tag, readings):
 
 
 def trial_only(argv):
-    """--trial DUTY B,B,.. [--tmax PS] [--name NAME]: one trial deck of these bands in this order
-    at this largest time step, its readings printed (stderr) and as figures; for checking a
-    reading against another step or another order of bands (no row reads it)."""
-    duty, bands, tmax, name = float(argv[0]), tuple(int(b) for b in argv[1].split(",")), None, None
+    """--trial DUTY B,B,.. [--tmax PS] [--name NAME] [--settle NS] [--read CKL] [--pulse]: one
+    trial deck of these bands in this order at this largest time step, each band read for CKL
+    cycles after a settle of NS, the input from the deck's pulse sources with --pulse; its
+    readings printed (stderr) and as figures; for checking a reading against another step,
+    timing, input source or order of bands (no row reads it)."""
+    try:
+        duty, bands = float(argv[0]), tuple(int(b) for b in argv[1].split(","))
+    except (ValueError, IndexError):
+        fail(trial_only.__doc__)
+    tmax, name, settle, read, pulse = None, None, SETTLE_S, READ_CKL, False
     rest = list(argv[2:])
     while rest:
         flag = rest.pop(0)
-        if flag == "--tmax" and rest:
-            tmax = float(rest.pop(0)) * 1e-12
-        elif flag == "--name" and rest:
-            name = rest.pop(0)
-        else:
+        try:
+            if flag == "--tmax" and rest:
+                tmax = float(rest.pop(0)) * 1e-12
+            elif flag == "--name" and rest:
+                name = rest.pop(0)
+            elif flag == "--settle" and rest:
+                settle = float(rest.pop(0)) * 1e-9
+            elif flag == "--read" and rest:
+                read = int(rest.pop(0))
+            elif flag == "--pulse":
+                pulse = True
+            else:
+                fail(trial_only.__doc__)
+        except ValueError:
             fail(trial_only.__doc__)
     pool = Pool()
     pool.stop_on_signals()
     bench = Bench(pool)
     try:
-        readings = bench.trial_group(duty, bands, tmax_ladder=(tmax,) if tmax else None, name=name)
+        readings = bench.trial_group(duty, bands, tmax_ladder=(tmax,) if tmax else None, name=name,
+                                     sched=schedule(len(bands), settle=settle, read=read * CKL_PERIOD), pulse=pulse)
     except (BenchError, PoolError) as error:
         fail(str(error))
     print_readings(duty_tag(duty), readings)
@@ -731,47 +1002,42 @@ def main():
     bench = Bench(pool)
     failures = []
     locks = {}
-    # the trials of both duties at once, 40 % first; each duty's search and loop as soon as its
-    # trials are in
-    trial_futures = {d: pool.submit(bench.trials, d, k) for k, d in enumerate(DUTIES)}
+    start = time.monotonic()
+    # both duties at once, 40 % first: each duty's rounds of trials and searches, then its loop
 
-    def search_and_loop(duty):
-        tag = duty_tag(duty)
-        readings = trial_futures[duty].result()
-        folder = bench.folder / f"search_{tag}"
-        folder.mkdir(exist_ok=True)
-        write_table(folder / "table.txt", readings)
-        mask = stop_mask(readings)
-        result, cpu = run_search(folder, folder / "table.txt", pool=pool, mask=mask)
-        bench.add_cpu(cpu)
-        clocked = result
-        if result.stalled is not None:
-            # the same search with the logic clocked in every band, the EARLY flip-flops holding
-            # their last decisions in the bands where REF stands still: the band it would return,
-            # and its loop
-            clocked, cpu = run_search(folder, folder / "table.txt", pool=pool, mask=mask, hold=True,
-                                      name="bsearch_tb_clocked")
-            bench.add_cpu(cpu)
+    def search_and_loop(duty, priority):
+        readings, mask, result, clocked, rounds = bench.search(duty, priority)
+        if clocked.band is None:
+            raise BenchError(f"{duty_tag(duty)}: the clocked search stalled too (visited "
+                             f"{' '.join(map(str, clocked.visited))})")
         lock, logic = bench.loop(duty, clocked.band)
-        return readings, mask, result, clocked, lock, logic
+        return readings, mask, result, clocked, rounds, lock, logic
 
-    jobs = {d: pool.submit(search_and_loop, d) for d in DUTIES}
+    jobs = {d: pool.submit(search_and_loop, d, k) for k, d in enumerate(DUTIES)}
     for duty in DUTIES:
         tag = duty_tag(duty)
         try:
-            readings, mask, result, clocked, lock, logic = jobs[duty].result()
+            readings, mask, result, clocked, rounds, lock, logic = jobs[duty].result()
         except (BenchError, PoolError, ValueError, MeasureError) as error:
             failures.append(f"{tag}: {error}")
             print(f"bsearch bench: {tag}: {error}", file=sys.stderr)
             continue
         print_readings(tag, readings)
         dead = [r.band for r in readings if not r.passes]
+        still = [r.band for r in readings if not r.live]
         stopped = [r.band for r in readings if not r.clock_runs]
         ended = (f"stalled in band {result.stalled} (CKL stops there)" if result.stalled is not None
                  else f"returned band {result.band}, fail {result.fail}")
+        print(f"bsearch bench: {tag}: {len(rounds)} round(s) of trials, bands measured "
+              f"{' '.join(map(str, sorted(r.band for r in readings)))} "
+              f"({' | '.join(' '.join(map(str, b)) for b in rounds)})", file=sys.stderr)
         print(f"bsearch bench: {tag}: search visited {' '.join(map(str, result.visited))}, {ended}; bands passing "
-              f"no clock: {' '.join(map(str, dead)) or 'none'}; bands with no CKL: "
-              f"{' '.join(map(str, stopped)) or 'none'}", file=sys.stderr)
+              f"no clock: {' '.join(map(str, dead)) or 'none'}; bands with FBACT still: "
+              f"{' '.join(map(str, still)) or 'none'}; bands with no CKL: {' '.join(map(str, stopped)) or 'none'}",
+              file=sys.stderr)
+        if stopped:
+            print(f"bsearch bench: {tag}: note: CKL does not run in band(s) {' '.join(map(str, stopped))}, although "
+                  f"it comes from the receiver", file=sys.stderr)
         if result.stalled is not None:
             print(f"bsearch bench: {tag}: clocked in every band the search visits "
                   f"{' '.join(map(str, clocked.visited))} and returns band {clocked.band}, fail {clocked.fail}",
@@ -782,7 +1048,10 @@ def main():
         if not stalled:
             print(f"fail_{tag} = {result.fail}")
         print(f"trials_{tag} = {result.trials}")
+        print(f"rounds_{tag} = {len(rounds)}")
+        print(f"bands_measured_{tag} = {len(readings)}")
         print(f"dead_bands_{tag} = {len(dead)}")
+        print(f"still_bands_{tag} = {len(still)}")
         print(f"no_clock_bands_{tag} = {len(stopped)}")
         print(f"band_clocked_{tag} = {clocked.band}")
         print(f"fail_clocked_{tag} = {clocked.fail}")
@@ -795,6 +1064,7 @@ def main():
             err_ps, wander_ps = lock.lock_error_s * 1e12, lock.wander_s * 1e12
             print(f"rising_error_{tag}_ps = {lock.rising_s * 1e12:.4f}")
             print(f"falling_error_{tag}_ps = {lock.falling_s * 1e12:.4f}")
+            print(f"loop_drift_{tag}_ps = {lock.drift_s * 1e12:.4f}")
         print(f"loop_error_{tag}_ps = {err_ps:.4f}")
         print(f"loop_wander_{tag}_ps = {wander_ps:.4f}")
         print(f"fb_rises_{tag} = {lock.fb_rises}")
@@ -819,6 +1089,7 @@ def main():
         print(f"lock_error_ps = {worst_error:.4f}")
         print(f"lock_wander_ps = {worst_wander:.4f}")
     print(f"cpu_s = {bench.cpu_s:.0f}")
+    print(f"bsearch bench: {bench.cpu_s:.0f} s of CPU, {time.monotonic() - start:.0f} s of wall", file=sys.stderr)
     pool.close()
     if failures:
         fail("; ".join(failures))

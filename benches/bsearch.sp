@@ -1,11 +1,12 @@
 * KNIQ bench bsearch, trial deck: the analog IP in the band search's trials (PRESET high, VCTRL at
-* VMID), its band code stepping through a group of bands in time, at a 4 GHz input of duty `duty`
+* VMID), its band code stepping through up to four bands in time, at a 4 GHz input of duty `duty`
 *
 * Run by benches/bsearch.py (bench bsearch of signoff/kniq.toml), which puts the corner's header
 * and the leaf blocks in front of this body, sets the parameters below, writes the band and pump
 * codes in place of the line "* CODES" (one PWL source a bit, each through a kit inverter; the
 * band's steps at the times of its schedule, the pump code the logic's table entry of each band at
-* RATE 3) and measures what wrdata writes. The deck itself only simulates.
+* RATE 3), writes the input's two pulse sources as one PWL source a side with the same edges
+* (input_pwl) and measures what wrdata writes. The deck itself only simulates.
 * What is simulated: kniq_ana as it ships (the line, both PFDs and pumps, the loop capacitor, the
 * bias, the divider, the buffers with their trim DACs at the middle codes, the detector slices and
 * their comparators), EN and PRESET high from power-up through kit inverters: the pumps' preset
@@ -13,8 +14,8 @@
 * supplies ramp up in t_ramp; the loop capacitor starts at vctrl0 (an initial condition near
 * VMID) and the bias starts up before the first band's read (t_band0).
 * The input is the link clock CKP/CKN, pulses with 20 ps edges (10 to 90 %: a 25 ps ramp) through
-* 50 ohm a side, high for duty/fin. Each phase drives 8 fF; CKL, EARLY, EARLY_N and DET0..DET3
-* each drive a kit BUFx2 input.
+* 50 ohm a side, high for duty/fin (in the run, the same edges as a PWL source a side). Each phase
+* drives 8 fF; CKL, EARLY, EARLY_N, FBACT and DET0..DET3 each drive a kit BUFx2 input.
 
 * ---- includes (the leaf blocks come with the netlist that the script puts in front)
 .include ../cells/kniq_line.sp
@@ -70,7 +71,7 @@ xsh3_lo 0 vdd_tb zero_b sh3_lo INVx1_ASAP7_75t_R
 
 * ---- device under test
 * Duty codes DU0..DU3, each D0 first (D8 the MSB), then shift codes SH0..SH3, each D0 first (D6 the MSB)
-xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
+xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n fbact det0 det1 det2 det3
 + b0 b1 b2 b3 icp0 icp1 icp2 icp3 preset en sel0 sel1
 + du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_lo du0_hi
 + du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_lo du1_hi
@@ -82,7 +83,7 @@ xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n det0 det1 det2 det3
 + sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
 + vdd_ip 0 kniq_ana
 
-* ---- loads: 8 fF on each phase; CKL, EARLY, EARLY_N and DET0..DET3 each into a kit BUFx2
+* ---- loads: 8 fF on each phase; CKL, EARLY, EARLY_N, FBACT and DET0..DET3 each into a kit BUFx2
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}
 cph180 ph180 0 {cload}
@@ -90,13 +91,14 @@ cph270 ph270 0 {cload}
 xlckl 0 vdd_tb ckl ckl_load BUFx2_ASAP7_75t_R
 xlearly 0 vdd_tb early early_load BUFx2_ASAP7_75t_R
 xlearly_n 0 vdd_tb early_n early_n_load BUFx2_ASAP7_75t_R
+xlfbact 0 vdd_tb fbact fbact_load BUFx2_ASAP7_75t_R
 xldet0 0 vdd_tb det0 det0_load BUFx2_ASAP7_75t_R
 xldet1 0 vdd_tb det1 det1_load BUFx2_ASAP7_75t_R
 xldet2 0 vdd_tb det2 det2_load BUFx2_ASAP7_75t_R
 xldet3 0 vdd_tb det3 det3_load BUFx2_ASAP7_75t_R
 
-* ---- measures: the script reads the loop-side taps, T2P, PH90, PH270, CKL, both EARLYs, VCTRL,
-* VMID and the band code from wrdata
+* ---- measures: the script reads the loop-side taps, T2P, PH90, PH270, CKL, both EARLYs, FBACT,
+* VCTRL, VMID and the band code from wrdata
 * KLU in place of Sparse 1.3, as in bench loop's deck (no .noise here).
 .option method=trap klu
 .ic v(xdut.vctrl)={vctrl0}
@@ -109,6 +111,6 @@ rusage all
 set numdgt=12
 let band_v = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)
 wrdata bsearch_wave.txt v(xdut.ref) v(xdut.fb) v(xdut.ref_n) v(xdut.fb_n) v(xdut.xline.t2p) v(ph90) v(ph270)
-+ v(ckl) v(early) v(early_n) v(xdut.vctrl) v(xdut.vmid) band_v
++ v(ckl) v(early) v(early_n) v(fbact) v(xdut.vctrl) v(xdut.vmid) band_v
 .endc
 .end
