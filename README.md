@@ -15,7 +15,8 @@ benches ngspice decks written and measured by Python (`benches/`), the phase-dom
    phase side: bi0, bi90, bi180, bi270 --> kniq_buf --> PH0..PH270 (8 fF each)
                on each bi: kniq_ddac (duty, DUk) and kniq_sdac (shift, SHk)
    PHk, PHk+1 --> kniq_qdet_pp slice k (SEL) --> kniq_cmp --> DETk
-   ref --> kniq_div8 --> CKL --> kniq_ctrl (sequencer, band search, lock detector, trim, registers)
+   receiver --> kniq_div8 --> CKL --> kniq_ctrl (sequencer, band search, lock detector, trim, registers)
+   fb --> four toggle flip-flops --> FBACT (FB / 16: the line passes the input) --> kniq_ctrl
 ```
 
 ## Commands

@@ -19,7 +19,8 @@ degrees apart at the input frequency.
   locked to half a period on both input edges by two tri-state PFDs, each with its own
   current-steering charge pump into one MOS loop capacitor: T/2 whatever the input's duty.
 - Four phases from taps every two cells; loop-side and phase-side tap outputs are separate nodes.
-- 4-bit capacitor band code found by two binary searches at VMID, one on each PFD's decision.
+- 4-bit capacitor band code found by two binary searches at VMID, one on each PFD's decision; a
+  trial in which the line passes no clock (FBACT still) reads late.
 - Pump current from a table indexed by band and rate, for about 45 MHz of loop bandwidth (model:
   bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model)).
 - Per-phase trim: a 9-bit duty DAC and a 7-bit shift DAC on each buffer input; a four-slice chopped
@@ -43,10 +44,11 @@ degrees apart at the input frequency.
  ref_n, fb_n --> kniq_pfd (falling edges) -- UP/DN --> kniq_cp --+--> VCTRL, kniq_lcap
                  CLR of both PFDs = PRESET or not EN (kit cells)  |
  EARLY (rising-edge PFD), EARLY_N (falling-edge PFD) --> logic     v
+ fb --> 2 INVx1 --> 4 kit toggle flip-flops --> FBACT (FB / 16, the line's activity) --> logic
                           kniq_bias: VBN/VBP --> cells; VBNCP/VBPCP --> pumps, detector slices;
                                      VMID --> pumps (preset level of VCTRL)
- ref --> kit INVx1 --> kniq_div8 --> CKL (input / 8): logic clock and comparator clock
-       (fb, ref_n, fb_n each drive the same INVx1, loaded by another: equal loop-side loads)
+ receiver --> kit INVx1 (CKD) --> kniq_div8 --> CKL (input / 8, in every band): logic, comparators
+ ref, fb, ref_n, fb_n each drive a kit INVx1 pair and a flip-flop (equal loop-side loads)
 
  bi0   --> kniq_buf --> PH0      on each bi node, and nothing else there:
  bi90  --> kniq_buf --> PH90       kniq_ddac (duty; a 9-bit code DUk a phase)
@@ -65,8 +67,9 @@ degrees apart at the input frequency.
 |---|---|---|---|
 | CKP, CKN | in | input clock | 2 to 4 GHz, differential, through its source impedance |
 | PH0, PH90, PH180, PH270 | out | phases | full-swing CMOS into 8 fF each; PH180 is PH0's complement |
-| CKL | out | CKL | input / 8: clock of kniq_ctrl and of the comparators |
+| CKL | out | CKL | input / 8 from the receiver, in every band: clock of kniq_ctrl and of the comparators |
 | EARLY, EARLY_N | out | CKL (resynchronised) | rising- and falling-edge PFDs' decisions (1: FB before REF) |
+| FBACT | out | CKL (resynchronised) | FB / 16: toggles once a CKL cycle while the line passes the input, still when it passes none |
 | DET0..DET3 | out | CKL | slice k's comparator bit |
 | B0..B3 | in | static | band code, B3 the MSB, a larger code slower |
 | ICP0..ICP3 | in | static | both pumps' code: Icp = (1 + code) x I_step |
@@ -87,6 +90,7 @@ Code and control inputs are driven by kit cells. Inside: the loop nodes `ref`, `
 | rst_ni | in | 1 | reset, active low |
 | early_i | in | 1 | EARLY from the rising-edge PFD (1: FB before REF, the line too fast for its balance, (1 - duty) x T); two flip-flops resynchronise it |
 | early_n_i | in | 1 | EARLY_N from the falling-edge PFD (1: FB_N before REF_N, the line too fast for its balance, duty x T); two flip-flops resynchronise it; read by the band search only |
+| fbact_i | in | 1 | FBACT; two flip-flops resynchronise it; read by the band search only |
 | det_i | in | 4 | DET[3:0], slice k's comparator bit (clocked by CKL), used as it is by the trim |
 | band_o | out | 4 | band code B[3:0] |
 | icp_o | out | 4 | pump current code ICP[3:0] |
@@ -105,9 +109,9 @@ constants) is in `rtl/kniq_pkg.sv`; `model/kniq/rtlparams.py` reads it for the P
 
 kniq_ctrl's band_o, icp_o, preset_o, en_o, sel_o, du_o and sh_o drive kniq_ana's B, ICP, PRESET,
 EN, SEL, DUk and SHk through kit cells (one kit inverter a bit in the benches); kniq_ana's CKL is
-clk_i, EARLY and EARLY_N are early_i and early_n_i, DET0..DET3 are det_i[3:0]. rst_ni and the
-register port come from the parent's logic on CKL. CKL exists only while the input runs and the
-bias is on (it is the loop-side tap of t0p divided by 8), so kniq_ctrl holds EN high from reset.
+clk_i, EARLY, EARLY_N and FBACT are early_i, early_n_i and fbact_i, DET0..DET3 are det_i[3:0]. rst_ni and the
+register port come from the parent's logic on CKL. CKL is the receiver's output divided by 8: it
+runs while the input runs, in every band. kniq_ctrl holds EN high from reset (no power-down).
 
 ## 4. Operating conditions
 
@@ -195,7 +199,7 @@ kniq_rx: two two-inverter chains (lvt 4 then 12 fins) with weak cross-coupled pa
 two starved inverters (lvt 12-fin inputs, l=40n 16-fin heads on VBP and feet on VBN) and a
 cross-coupled latch. kniq_bandcap: (B3..B0) x 1.24 fF switched onto each output, plus 0.46 fF
 fixed. kniq_line: receiver, a shaping cell, cells 0 to 4 (t0 to t4), a dummy cell on t4, a band
-switch on each and a kniq_tap on every cell output. Bench line (CI, T): the pump's window by its
+switch on each, a kniq_tap on every cell output and CKD (the receiver's output through a kit INVx1). Bench line (CI, T): the pump's window by its
 own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / delay(bottom):
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
@@ -207,14 +211,8 @@ own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / de
 | ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.44 to 9.35 GHz | 78.0 % | 1.67 | 4, 0.254 V, -257 ps/V | 13, 0.286 V, -518 ps/V |
 | ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.62 to 8.64 GHz | 71.0 % | 1.95 | 4, 0.196 V, -174 ps/V | 15, 0.300 V, -375 ps/V |
 
-Output spacings at nominal (`make line-skew` on the netlists of commit 97d63b6, T; 4 GHz lock point,
-each tap with its real load; error = spacing - 62.5 ps over 6 cycles):
-
-| Corner | Band, VCTRL | Rising spacing errors | Duty PH0 / 90 / 180 / 270 | Line / bias power |
-|---|---|---|---|---|
-| tt_0.70V_25C (25 C) | 2, 0.248 V | +0.11, -0.14, +0.11, -0.13 ps | 47.15 / 47.17 / 47.13 / 47.18 % | 465.1 / 354.6 uW |
-| ss_0.665V_100C (100 C) | 1, 0.270 V | -0.07, +0.02, -0.05, +0.02 ps | 46.56 / 46.54 / 46.54 / 46.55 % | 353.8 / 277.1 uW |
-| ff_0.735V_0C (0 C) | 4, 0.254 V | +0.05, -0.07, +0.05, -0.07 ps | 47.56 / 47.59 / 47.58 / 47.61 % | 645.3 / 507.4 uW |
+Output spacings with every tap's real load at the 4 GHz lock point, no loop: section 5 (`make
+line-skew`).
 
 ### 7.2 Tap stage (kniq_tap)
 
@@ -251,9 +249,8 @@ signoff/kniq.toml pfd --corner C` on commit 25125da's cell, T.
 | ss_0.665V_100C | 1.035 | 1.007 | 1.33 ps | 0.56 ps | 35.3 ps | none down to 0.5 ps | correct; 0.15 mV |
 | ff_0.735V_0C | 1.030 | 1.006 | 0.56 ps | 0.35 ps | 21.6 ps | none down to 0.5 ps | correct; 0.20 mV |
 
-The reset pulse multiplies every up-to-down current mismatch of the pumps into phase; it is 40 %
-shorter than the earlier cell's (design note "PFD: a shorter reset pulse"). The width offset at
-vdd/2 is not the loop's static error: the loop integrates charge (section 5).
+The reset pulse turns the pumps' up-to-down mismatch into phase. The width offset is not the
+loop's static error: the loop integrates charge (section 5).
 
 ### 7.5 Charge pump (kniq_cp; bench pump)
 
@@ -318,7 +315,7 @@ current sources sized for matching").
 
 ### 7.8 Divider (kniq_div8; bench div)
 
-Three TSPC toggle stages (lvt, 2 fins) and a kit BUFx2 on CKO; starts from any of its 8 states.
+Three TSPC toggle stages (lvt, 2 fins) on CKD and a kit BUFx2 on CKO; starts from any of its 8 states.
 Run: `signoff sim signoff/kniq.toml div --corner C`, T.
 
 | Corner | Ratio at 1.5 / 2 / 4 / 5 GHz | Duty at 4 GHz | Current at 2 / 4 GHz | CKO rise / fall |
@@ -357,8 +354,7 @@ the middle code.
 DC monotonicity under mismatch (`--part mismatch`, 5 seeds) is not measured on these DACs
 (signoff/pending, act-mismatch-present-cells).
 
-Bench stall, on the earlier phase path (cells of commit fb65a4e) and not rerun: duty 0 or 511
-with shift 0 stopped every phase at 4 GHz; (511, 127) gave false edges (section 14).
+Bench stall ran on an earlier phase path only (section 14).
 
 ### 7.11 Per-phase detector and comparator (kniq_qdet_pp, kniq_cmp; bench det_pp)
 
@@ -384,9 +380,9 @@ comparator at commit d5d96fd (tt 10 seeds, ss and ff 2, four comparators a seed)
 ### 7.12 Phase-domain model (model/kniq; bench model)
 
 `dll.py`: block parameters and the sampled loop (two comparisons a cycle, the bias path's
-dead time and lag); `plant.py`: every edge through the line and both PFDs; `phaseplant.py`: the
-four phases, both DACs a phase, four slices and their comparators; `stepmodel.py`: bench loop's
-step prediction. Bench model measures the blocks at its corner and gives the bandwidths, the cold
+dead time and lag); `plant.py`: every edge through the line and both PFDs, FBACT, and which bands
+pass the input (a pass ratio a corner from bench bsearch); `phaseplant.py`: the four phases, both
+DACs a phase, four slices and their comparators; `stepmodel.py`: bench loop's step prediction. Bench model measures the blocks at its corner and gives the bandwidths, the cold
 start (the logic's mirror around the plant) and the random-jitter estimate; the per-phase figures
 of `tests/cases/params_<corner>.json` (scripts/params.py, which names their runs) come from
 benches act, det_pp, buf and line.
@@ -407,7 +403,7 @@ kniq_seq, on CKL (cycles at 2 GHz: 4 ns each):
 |---|---|---|
 | Idle | PRESET high, EN high; left when CTRL.RUN is 1 (its reset value) | 1 |
 | Bias | EN and PRESET high: VCTRL to VMID (3.31 / 2.81 / 3.30 ns at tt / ss / ff, bench pump), both PFDs cleared | 8 |
-| Search | PRESET held; kniq_bandsearch: pass 0 on EARLY, pass 1 on EARLY_N, each bracketing from the fast end (bands 1, 3, 7, 15) then binary, 3 settle + 8 count cycles a trial; the band is the two passes' mean rounded up | at most 1 + 16 x 11 = 177 |
+| Search | PRESET held; kniq_bandsearch: pass 0 on EARLY, pass 1 on EARLY_N, each bracketing from the fast end (bands 1, 3, 7, 15) then binary, 3 settle + 8 count cycles a trial, early only if FBACT changed in more than 4 of the 8; the band is the two passes' mean rounded up | at most 1 + 16 x 11 = 177 |
 | Lock | PRESET low; kniq_lockdet counts EARLY in windows of 8; lock after the first window and 3 quiet windows; no lock within 32 windows: Park | 32 |
 | Corr | kniq_trim runs (section 9); settled: Done; saturated: Search again once (CalRetries), then Park; a loss of lock: Search again | the trim's (cold start below) |
 | Done | done_o; codes frozen at the trim's means, SEL at TrimRestSel (1) | |
@@ -474,10 +470,7 @@ bit 0). The map (kniq_pkg's Addr*; 6 address bits):
 | 40 + k | SHk | ro | [6:0] | 64 | SHk at the outputs | every write |
 | 15, 28-31, 44-63 | | | | | reads 0 | every write |
 
-A bypass duty code is written low byte first: the low byte waits in a staging register a phase
-and the 9-bit code reaches the outputs only at the high byte's write, so the DAC never passes a
-code that mixes old and new bytes. The two bytes of DUk at the outputs are read two cycles apart:
-read them in hold or once done.
+A bypass duty code reaches the outputs whole at its high byte's write (section 12).
 
 ## 11. Digital integration
 
@@ -485,7 +478,7 @@ read them in hold or once done.
   PRESET low, EN high, the sequencer idle until bypass is left).
 - **Reset.** rst_ni asserts asynchronously, releases synchronously; every output is a register with
   asynchronous reset (bench logic: no unknown output after reset in Icarus).
-- **Clocks.** One clock, clk_i = CKL (250 to 500 MHz). EARLY and EARLY_N pass two flip-flops;
+- **Clocks.** One clock, clk_i = CKL (250 to 500 MHz). EARLY, EARLY_N and FBACT pass two flip-flops;
   det_i is used as it arrives (up to 40 % into the cycle by the constraints).
 - **Constraints** (scripts/kniq_ctrl.sdc, ps and fF): CKL 2000 ps, uncertainty 20 ps setup, 5 ps
   hold; inputs arrive 20 to 800 ps after the clock edge; outputs settle within 600 ps; a kit BUFx2
@@ -493,11 +486,9 @@ read them in hold or once done.
 - **Layout** (bench flow, CI, STA): the stock OpenROAD flow (scripts/flow.tcl), synthesis at the
   slow Liberty, repairs at slow and fast; 8839 cells, 707 registers, 48.0 % of a 2136.66 um^2 core.
   The flow's `make lvs` fails as installed and is not run; its `make drc` is not run.
-- **Co-simulation images** (d_cosim, Icarus; `scripts/rtl.tcl`): the full and a short schedule;
-  `tclsh scripts/rtl.tcl image NAME OUTDIR Param=Value ...` overrides a wrapper parameter; names
-  must be lowercase (ngspice lowercases d_cosim's file names). 80 output nets through four ports of
-  at most 28 bits (d_cosim stalls on a port wider than 32 bits); the vector order is in
-  rtl/kniq_ctrl_cosim.sv.
+- **Co-simulation images** (d_cosim, Icarus; `scripts/rtl.tcl image NAME OUTDIR Param=Value`):
+  lowercase paths (ngspice lowercases them); ports of at most 28 bits (d_cosim stalls beyond 32);
+  the vector order is in rtl/kniq_ctrl_cosim.sv.
 
 ## 12. Application notes
 
@@ -510,7 +501,7 @@ read them in hold or once done.
 - Read the duty codes' two bytes in hold or once done; write a bypass duty code low byte first,
   then the high byte (the commit).
 - Drive every code input of kniq_ana through kit cells; keep the four phase loads equal (8 fF).
-- - PH180 is PH0's complement and PH270 PH90's: the loop's static error lands half on each spacing,
+- PH180 is PH0's complement and PH270 PH90's: the loop's static error lands half on each spacing,
   and the shift DACs carry it.
 
 ## 13. Status flags and fault conditions
@@ -519,15 +510,15 @@ read them in hold or once done.
 |---|---|---|---|
 | Failed calibration | cal_fail_o, STATUS.cal_fail; TRIM_STATUS.sat, sat_rule | the trim saturated again after one more band search; or no lock within 32 windows | parks every code (band 8, ICP 0, duty 256, shift 64, SEL 1, PRESET and EN high) until restart, RUN low or reset |
 | Loss of lock | lol_o, STATUS.lol (sticky; CLEAR bit 1) | in lock, a window's EARLY count differs from the lock window's by more than 3, twice in a row | lock_o falls; the band search runs again |
-| End band | STATUS.edge | the two search passes' mean lies outside 0 to 15 | the end band is tried; a rate no band reaches fails through the trim |
+| End band | STATUS.edge | the two search passes' mean lies outside 0 to 15 (also when no band passes the clock: every trial late) | the end band is tried; a rate no band reaches fails through the trim |
 | Refused write | STATUS.err (sticky; CLEAR bit 0) | a write to a read-only or unmapped address, or a value that does not fit its field | no register changes |
 
-Not seen by the lock detector: a loss of lock that leaves EARLY at its value in lock (an input
-step towards the side of the loop's static error), and a loop railed at the end of its window.
-While the trim calibrates, the second runs a spacing search to the end of its range and the trim
-saturates; once settled, neither is seen until a restart (signoff/pending, loss-of-lock-unseen).
-Missing clock: CKL comes from the input through the biased line, so with no input the logic does
-not run; the parent's logic must time out on STATUS.done.
+Not seen by the lock detector: a loss of lock that leaves EARLY at its value in lock, and a loop
+railed at its window's end; during the trim the latter saturates it, once settled neither is seen
+(signoff/pending, loss-of-lock-unseen).
+Missing clock: CKL comes from the input through the receiver, so with no input the logic does
+not run; the parent's logic must time out on STATUS.done. An input that no band passes: every
+trial reads late, STATUS.edge, then cal_fail (bench logic).
 
 ## 14. Errata and known limitations
 

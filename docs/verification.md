@@ -23,8 +23,8 @@ c_wire = 0.15 fF times the wire factor of `signoff/wire_$wire.inc`.
 
 **What CI runs.** `make test` (unit tests of the measurement code, the model and the logic, the
 cocotb bench of kniq_trim among them), then `signoff run signoff/kniq.toml`. Its spec phase runs the
-benches that a row reads at the row's corners: line (each corner at 0 and at 100 C), model, djit
-and loop (three corners each), logic and flow (once, `no_corners`). Every simulation runs with
+benches that a row reads at the row's corners: line (each corner at 0 and at 100 C), model, djit,
+loop and bsearch (three corners each), logic and flow (once, `no_corners`). Every simulation runs with
 abstol 10 pA (design note "Benches: Newton's current tolerance and the run time"). A bench prints
 `name = number` lines in the row's unit; one that exits non-zero, prints no figure for a row, or
 passes its wall-time limit (`minutes`) fails the row. The faults' phase reruns each planted fault's
@@ -308,21 +308,23 @@ starts 20 ps or more off, as the figure definitions ask (open item loop-start-20
 benches/loop.py in that band:
 
 - **Deck** (benches/loop.sp): the whole kniq_ana as transistors, 8 fF a phase, kit-cell loads on CKL,
-  EARLY and DET0..DET3; the link clock through 50 ohm with 15 ps edges, one PWL source a side;
+  EARLY, FBACT and DET0..DET3; the link clock through 50 ohm with 15 ps edges, one PWL source a side;
   supplies ramp in 100 ps; PRESET holds VCTRL near VMID until the sequencer releases it.
 - **Logic**: kniq_ctrl through its d_cosim wrapper (rtl/kniq_ctrl_cosim.sv, compiled by Icarus into
   the run folder from rtl/kniq_ctrl.f) drives EN, PRESET, band, pump code (its table), SEL and every
-  trim code DU0..DU3, SH0..SH3, each bit through its own kit inverter, and reads EARLY, EARLY_N and
-  DET0..DET3. The image's short schedule: no band search, lock windows of 2 CKL cycles, a bias wait
-  of 1, trim waits of 2 at every RATE, first steps of one code, the trim started where TrimPP
+  trim code DU0..DU3, SH0..SH3, each bit through its own kit inverter, and reads EARLY, EARLY_N,
+  FBACT and DET0..DET3. The image's short schedule: no band search, lock windows of 2 CKL cycles, a
+  bias wait of 3 (CKL, the receiver's output / 8, runs from the input's first edges), trim waits of 2 at every RATE, first steps of one code, the trim started where TrimPP
   settles on the corner's nominal plant (nominal_trim_start: the phases at the middle codes from
   bench loop's CI run of 6d1f302, bench act's duty LSB and shift table). Reset released at 0.5 ns;
   the logic's state at the IP's inputs goes to loop_logic.txt and is printed.
 - **Stimulus**: 4 GHz, 50 %; a 40 ps phase step of the input at 24.5 ns (every later edge 40 ps
   late); stop at 40 ns, 60 cycles measured after the step.
-- **Solver**: trap, KLU, largest step 2 ps (tt, ss) and 1.5 ps (ff); at 4 ps the solver's error in the
+- **Solver**: trap, KLU, largest step 1.5 ps (tt, ff) and 2 ps (ss); at 4 ps the solver's error in the
   PFDs' and pumps' net charge gave the loop a second resting state (design note "Bench loop: the
-  largest time step by corner, and one resting state after the step"); after "time step too small"
+  largest time step by corner, and one resting state after the step"), and at tt 2 ps did too on
+  the logic clocked from the receiver (design note "Band search: trials in which the line passes
+  no clock"); after "time step too small"
   again at 1.5, 1, 0.75 ps.
 
 **Measurement.** Phase error of a cycle: FB rising minus REF rising at the PFD's inputs, at vdd/2,
@@ -382,14 +384,19 @@ process from time zero, up to KNIQ_JOBS at once. The plant is PhasePlant with ea
 committed parameter file (its pump cannot drive VCTRL out of its window). Every cycle the mirror
 (KniqCtrl with TrimPP) runs on the same inputs; every port, the registered read data and the trim's
 registers (by the name map of kniq_trim's header) are compared. Outputs are read at clk_i's falling
-edge; the plant then advances a logic cycle and drives EARLY, EARLY_N and DET[3:0] before the next
-rising edge.
+edge; the plant then advances a logic cycle and drives EARLY, EARLY_N, FBACT and DET[3:0] before
+the next rising edge. The plant's line passes the input while its delay is at most the corner's pass
+ratio times the input's narrower half-cycle (model/kniq/plant.py, from bench bsearch's trials).
 
 Cases: reset (every output known; an asynchronous assertion without a clock edge, also in the trim);
 cold start at 2, 3, 4 GHz at each corner; 40 to 60 % input (five duties) at 2 and 4 GHz at each
 corner; a duty (PH0 60 ps long) and a skew (PH90 40 ps late) that saturate a loop (cal_fail after one
 retry, codes parked, TRIM_STATUS's sat); rates no band can lock; loss of lock both ways and the
-relock; hold in the trim; hold and restart in the band search's second pass; bypass and hold over
+relock; hold in the trim; hold and restart in the band search's second pass; at 4 GHz with a 40
+and a 60 % input at each corner, slow bands that pass no clock (the search's band within one of the
+band nearest half a period, no edge flag, the loop locked inside the pump's window with the line
+within 3 ps of half a period, and the same search blind to FBACT ending more than one band away);
+an input that no band passes (FBACT still: band 0 with the edge flag, then cal_fail); bypass and hold over
 every code (DU 0 to 511, SH 0 to 127, with read-back); refused and accepted writes (DU above 511, SH
 above 127, read-only addresses, TBL_DATA at all 64 indices); DET, EARLY and EARLY_N flipped in 5 % of
 cycles (fixed seeds). A cold start is checked for done within 3 us (model time, also its time-out)
@@ -512,3 +519,35 @@ row fails. The clean-clone CI run of commit b7dc21c caught all four (1654 s).
 | vbp_filter_to_vss | 4 pF from VBP to VSS beside the bias's 0.3 pF to VDD | deterministic_jitter (djit) | commit fc829be, tt: dj_pp_ps 9.04 ps, 1.89 ps without (T) | 20.8 |
 | bandsearch_compare_inverted | the band search's majority compare `>` written `<` | logic_bench (logic) | commit 75b29b4: 142 failures of 320 checks; 0 of 462 on the clean design (commit c56b92f) | 3.1 |
 | flow_derate_left_out | the derate commands of scripts/kniq_ctrl.sdc commented out | flow_derate (flow) | commit 8bbdd3f: derate_pct 0, the other flow rows met (STA) | 27.5 |
+
+## 14. The band search at a 40 and a 60 % input (band_search_duty_lock, band_search_duty_wander; bench bsearch, T and RTL)
+
+The project's own rows (signoff/kniq.toml): the specification's input duty range (40 to 60 %)
+meets its lock rows at 4 GHz, where the narrower half-cycle is shortest, from the band that the
+band search itself returns. benches/bsearch.py, at each corner and for a 40 and a 60 % input:
+
+- **Trials** (benches/bsearch.sp, T): kniq_ana as it ships, EN and PRESET high (VCTRL at VMID, as
+  through the search), 4 GHz through 50 ohm a side with 20 ps edges (PWL), every code input from a
+  kit INVx1, 8 fF a phase, CKL, EARLY, EARLY_N, FBACT and DET0..DET3 into kit BUFx2 inputs. A deck
+  steps its band code through up to four bands: 6 ns of bias start-up, then for each band a 2 ns
+  settle and a read of 2 CKL cycles. Read: EARLY, EARLY_N and FBACT at CKL's rising edges (the
+  logic's samples), the rising edges of REF, FB, FB_N, T2P, PH90, PH270 and CKL, REF's high time.
+  Largest step 3 ps (tt, ss), 1.5 ps (ff; 3 and 2 ps stop with "Timestep too small").
+- **Rounds**: the bracket bands 1, 3, 7, 15 first; then the refine bands that either pass can reach
+  on those readings; the shipped search decides, and a band it shows with no reading is measured
+  in a round of its own (at most 6 rounds, more fails the bench).
+- **Search** (RTL): rtl/kniq_pkg.sv and rtl/kniq_bandsearch.sv as shipped, in Icarus
+  (benches/bsearch_tb.sv), fed each cycle the samples of the band on band_o; the band returned,
+  fail_o and the band of every trial. A band in which CKL did not run would stop the testbench's
+  clock there (a stall, as the IP would hold PRESET for good).
+- **Loop** (T, the logic in d_cosim): bench loop's deck and short image (SkipSearch = 1, StartBand
+  the search's band, the pump code from the table), the same duty, no phase step, to 30 ns at a
+  1.5 ps step. Over the last 20 input cycles the line's delay error against half a period, each
+  cycle the mean of the rising and the falling PFD's errors (either alone is (d - 1/2) T off by
+  design): lock_error_ps its largest absolute value over both duties, lock_wander_ps its largest
+  max minus min.
+- **Fails**: a stall, a loop that the logic never releases or whose FB or FB_N lacks an edge prints
+  1000 ps (the rows miss); a failed simulation or an unreadable waveform exits non-zero; a search
+  that needs more than 6 rounds fails.
+- **Cost** (the bench's runs for commit 19b30c8, KNIQ_JOBS=3): 3713 / 3656 / 7267 s of CPU and
+  37 / 37 / 54 minutes of wall at tt / ss / ff (signoff/pending, bsearch-ci-time).

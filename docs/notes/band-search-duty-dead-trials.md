@@ -225,5 +225,83 @@ ss_0.665V_100C, 40 % input (bands 0 1 2 3 8 9 10 11 only):
 
 ## Fix
 
-Not built yet. The bench and its rows stand as the record of the miss (signoff/pending,
-band_search_duty_lock and band_search_duty_wander).
+Three parts, each against one piece of the cause.
+
+1. **The line's activity, FBACT (kniq_ana).** FB, through its dummy inverter pair (a full-swing
+   copy that nothing else loads), divided by 16 in a ripple of four kit toggle flip-flops: it
+   changes once a CKL cycle while the line passes the input (eight FB edges) and stands still
+   while it passes nothing. ref, ref_n and fb_n carry the same inverter pair and a dummy flip-flop,
+   so the four loop-side taps keep equal loads. A scratch deck of kniq_ana at VMID (tt, 4 GHz):
+   FBACT changed once a CKL cycle in band 2 at 50 % and band 3 at 40 %, and stood still in band 7
+   at 40 %, where FB passed no clock and EARLY read 1 every cycle.
+2. **The search reads it (kniq_bandsearch).** kniq_ctrl takes FBACT through two synchroniser
+   flip-flops, like EARLY. A trial counts the window's cycles in which it differs from its value
+   a cycle before (the first window cycle against the last settle cycle: eight comparisons) and is
+   early only if EARLY's majority is early and that count is above half the window (5 of 8). A
+   still trial reads late in both passes: at VMID a still line is a line too slow for the input.
+   The rest of the search is as it was. A still line always reads as one between the two balances
+   (one PFD early, the other late), which a live line there reads too, so EARLY and EARLY_N alone
+   could not tell them apart.
+3. **The logic's clock from the receiver (kniq_line, kniq_ana).** kniq_line gives CKD, the
+   receiver's output through a kit INVx1 ahead of every banded cell, and the divider runs on it
+   (before, on REF, the tap of t0 after cells s and 0). At tt REF stood still from band 9, and a
+   trial there would have stopped CKL and held the logic, PRESET high, for good; the bracket's
+   trial at band 15 would reach it whenever band 7 passes the clock. CKL now runs from the input's
+   first edges, so bench loop's short image waits three CKL cycles before PRESET's release, not
+   one.
+
+The model's plant has the rule that the line passes the input while D(band, VCTRL) is at most a
+pass ratio times min(d, 1 - d) T; the ratio a corner is the middle of the bracket of the per-band
+tables above (tt 1.81, ss 1.57, ff 1.85; model/kniq/plant.py). While the line is still, FB and
+FB_N rest at the input's wider half, each PFD's open UP charges the loop, and FBACT holds. With the
+smallest ratio a still band lies beyond both balances for inputs of 39 to 61 %, so the search
+ends at each pass's own balance there.
+
+The mirror of the logic on the plant with still bands, 615 cases (three corners, 2 to 4 GHz in
+50 MHz steps, 40 to 60 %, tests/test_logic.py): every band the mean of the two balance bands that
+a line passing every band gives, within one of the band nearest half a period, and all lock inside
+the pump's window; the same search blind to the still line (FBACT forced live) ends elsewhere in
+280 of them, 133 with no lock in the window (on the provisional ratio 1.7 at every corner). Bench
+logic (`signoff sim signoff/kniq.toml logic`, after the ratios above): 482 checks, 0 failures, 20
+listed misses; its new cases (4 GHz, 40 and 60 %, each corner) end in a band within one of the
+band nearest half a period, the loop locked inside the pump's window with the line within 3 ps
+of half a period (the checks' bounds);
+an input that no band passes ends both passes beyond the fast end, band 0 with STATUS.edge, the
+loop rails at the window's top, the trim saturates and after its retry the sequencer parks
+(cal_fail, 1.68 us at 4 GHz).
+
+## Runs after the fix
+
+Bench bsearch on the mended design (`KNIQ_JOBS=3 signoff sim signoff/kniq.toml bsearch --corner C
+--out build/signoff/bs-C`, the three corners side by side beside other runs; transistors, the
+shipped RTL in Icarus). The bench now reads FBACT as the logic does and measures only the bands
+the search can visit, in rounds: the bracket bands 1, 3, 7 and 15, then the refine bands that the
+bracket's readings leave reachable (the shipped search decides; a band it shows with no reading
+would be measured in a round of its own, none was), each band read for 2 CKL cycles after a 2 ns
+settle (tt, 40 %, bands 3, 5, 6 and 7 read alike at the earlier 3 ns and 4 cycles), the input as
+PWL, the loop to 30 ns at a 1.5 ps step:
+
+| corner | search path, 40 % (pass 0, pass 1) | band | still bands | lock error 40 / 60 % | wander 40 / 60 % | CPU, wall |
+|---|---|---|---|---|---|---|
+| tt_0.70V_25C | 1 3 7 5 6 5, 1 3 2 1 | 3 | 6, 7, 15 | 2.530 / 2.530 ps | 0.005 / 0.005 ps | 3713 s, 37 min |
+| ss_0.665V_100C | 1 3 2 2, 1 0 | 1 | 3, 7, 15 | 0.525 / 0.521 ps | 0.049 / 0.051 ps | 3656 s, 37 min |
+| ff_0.735V_0C | 1 3 7 15 11 9 8 8, 1 3 7 5 4 3 | 6 | 11 to 15 | 2.214 / 2.204 ps | 0.060 / 0.083 ps | 7267 s, 54 min |
+
+At 60 % the two passes swap and the band is the same. CKL ran in every band measured, also where
+REF stood still (tt band 15, ss bands 7 and 15). Every loop was released and VCTRL ended inside
+the pump's window. Bands 3 (tt), 1 (ss) and 6 (ff) are the bands whose delay at VMID lies
+nearest half a period (126, 119 and 126 ps). Rows band_search_duty_lock and band_search_duty_wander
+are met at every corner. At ff band 9 reads both PFDs late while 8 and 10 read the rising PFD
+early, which ends pass 0 at band 8 rather than 10; at tt EARLY reads early in every live band, so
+pass 0 ends at the last live band (5), set by the activity test and not by EARLY's balance.
+
+Bench loop, which now runs on the logic clocked from the receiver, rested 0.48 ps from its static
+error after the 40 ps step at tt at its 2 ps step (model_error_pct 33.9 %; 33.4 % with the release
+two CKL cycles earlier, 33.6 % without the dummy flip-flops) and 0.06 ps at 1.5 ps (5.1 %): the
+solver's second resting state of design note "Bench loop: the largest time step by corner, and
+one resting state after the step", so tt runs at 1.5 ps as ff does. At ss (2 ps) 9.7 %, at ff
+8.1 % (`signoff sim signoff/kniq.toml loop --corner C`, on copies of the tree of c089fdd).
+
+The bench's cost stays above what CI was aimed at (signoff/pending, bsearch-ci-time): at ff the
+trials take 5429 s of its 7267 s, 14 bands at a 1.5 ps step (3 ps and 2 ps stop with "Timestep
+too small").
