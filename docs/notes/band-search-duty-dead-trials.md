@@ -86,7 +86,7 @@ decisions; the testbench's hold never reads them (it keeps the cycle before's in
 
 ## Runs
 
-`cd /work/wt-bs && KNIQ_JOBS=3 signoff sim signoff/kniq.toml bsearch --corner ff_0.735V_0C --out
+`KNIQ_JOBS=3 signoff sim signoff/kniq.toml bsearch --corner ff_0.735V_0C --out
 build/signoff/bs-ff` and the same at tt_0.70V_25C (`--out build/signoff/bs-tt2`), beside one another
 and beside other sessions' runs on the 8 cores (load average 5 to 8). tt ran the bench of this
 note's commit. ff ran it before two changes that its run never reached: the loop's check for a
