@@ -545,3 +545,13 @@ def test_the_noise_deck_holds_the_dac_port_at_bi0_and_leaves_codes_free():
     _, plain = nz.circuit(library + netlist, nz.LINE.read_text())
     assert nz.DAC_PORT not in plain
     assert set(held) - set(plain) == {nz.DAC_PORT}
+
+
+def test_the_receivers_clock_outputs_are_not_held():
+    """kniq_line's CKD inverter and its dummy pair (ckd, ckd_n, ckd_nl) are left to their
+    inverters in the .noise decks; the receiver's own outputs and the taps stay held."""
+    from kniq.noise import NOT_HELD_NET
+    for net in ("ckd", "ckd_n", "ckd_nl"):
+        assert NOT_HELD_NET.fullmatch(net)
+    for net in ("rx_p", "rx_xn", "ref", "fb", "ckdx", "xckd"):
+        assert not NOT_HELD_NET.fullmatch(net)

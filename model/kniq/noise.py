@@ -193,8 +193,12 @@ TWINS.update({v: k for k, v in list(TWINS.items())})
 # the link clock (set through its sources)
 NOT_HELD = {"vdd", "0", "vctrl", "en", "enb", "b0", "b1", "b2", "b3", "b0n", "b1n", "b2n", "b3n",
             "vbncp", "vbpcp", "vmid", "srcp", "srcn", "ckp", "ckn"}
-# ... and the trim's code nets, SEL and their sources (c..., c..._s), the detector slices' outputs
-NOT_HELD_NET = re.compile(r"c(du\d_\d|sh\d_\d|sel\d)(_s)?|det[pn]\d")
+# ... and the trim's code nets, SEL and their sources (c..., c..._s), the detector slices' outputs,
+# and the receiver's clock outputs to the divider (kniq_line's CKD inverter and its dummy pair on
+# rx_n), which no phase passes through: held at their transient values, the .noise operating point
+# at ss's first bias point failed (source stepping, then the transient op), and it converged with
+# them left to the inverters (a rerun of bench model's deck at ss_0.665V_100C)
+NOT_HELD_NET = re.compile(r"c(du\d_\d|sh\d_\d|sel\d)(_s)?|det[pn]\d|ckd(_n|_nl)?")
 # In the .noise decks a net held at another held net's value
 HELD_LIKE = {DAC_PORT: "bi0"}
 
