@@ -145,7 +145,10 @@ def subckt_ports(text, name):
 
 # Instances of kniq_ana that the copy leaves out: the phases do not pass through them (the figure
 # names the line, the buffers, the bias, and VCTRL held by the idle pump on the loop capacitor).
-DROPPED = ("kniq_pfd", "kniq_div8", "kniq_qdet_pp", "kniq_cmp")
+# The kit flip-flops are the line-activity divider and its dummies on the loop-side taps' dummy
+# inverters: toggle flip-flops (D = QN), whose loop had no operating point with the line's DC
+# state (the search deck's .op failed, bench djit at tt on the first tree with them).
+DROPPED = ("kniq_pfd", "kniq_div8", "kniq_qdet_pp", "kniq_cmp", "dffhqnx1_asap7_75t_r")
 
 
 def bench_parent(ana_text, cp_ports):

@@ -116,7 +116,7 @@ xdut ckp ckn ph0 ph90 ph180 ph270 ckl early early_n fbact det0 det1 det2 det3
 + sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_lo sh3_hi
 + vdd_ip 0 vpre kniq_ana_djit
 
-* ---- loads: 8 fF on each phase (CKL, EARLY and DET0..DET3 have no driver in the copy, and FBACT and
+* ---- loads: 8 fF on each phase (CKL, EARLY, FBACT and DET0..DET3 have no driver in the copy, and
 * EARLY_N no load here)
 cph0 ph0 0 {cload}
 cph90 ph90 0 {cload}

@@ -302,6 +302,18 @@ solver's second resting state of design note "Bench loop: the largest time step 
 one resting state after the step", so tt runs at 1.5 ps as ff does. At ss (2 ps) 9.7 %, at ff
 8.1 % (`signoff sim signoff/kniq.toml loop --corner C`, on copies of the tree of c089fdd).
 
+The random-jitter estimate's decks hold every signal net of the line at its transient value at
+each bias point. Held too, the CKD inverter's output and its dummy pair's nets made the .noise
+operating point at ss's first bias point fail (bench model at ss_0.665V_100C: source stepping,
+then the transient op, failed); left to their inverters (model/kniq/noise.py, NOT_HELD_NET), the
+same deck converged at every point. No phase passes through them.
+
+Bench djit's copy of kniq_ana, which keeps every block but the PFDs, the divider, the detector
+slices and the comparators and starts from an operating point, had none once the activity
+divider's toggle flip-flops (D = QN) stood in it (tt: gmin and source stepping and the transient
+op failed in its search deck); the copy now leaves the kit flip-flops out as it leaves the
+divider out.
+
 The bench's cost stays above what CI was aimed at (signoff/pending, bsearch-ci-time): at ff the
 trials take 5429 s of its 7267 s, 14 bands at a 1.5 ps step (3 ps and 2 ps stop with "Timestep
 too small").
