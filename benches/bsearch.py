@@ -29,7 +29,7 @@ by side:
    ahead: the shipped search (2.) decides, and where it shows a band that has no reading it
    stops with a need, that band is measured in a round of its own and the search runs again, up
    to MAX_ROUNDS rounds a duty (more fails the bench). The decks run side by side through the
-   bench's pool (model/kniq/pool.py, KNIQ_JOBS).
+   bench's pool (model/kniq/pool.py: KNIQ_JOBS, or DEFAULT_JOBS where it is not set).
 2. The shipped search on those readings (RTL). benches/bsearch_tb.sv compiled with Icarus from
    rtl/kniq_pkg.sv and rtl/kniq_bandsearch.sv as they are, with kniq_pkg's parameters; each CKL
    cycle it drives early_i, early_n_i and act_i from the CKL samples of the band that band_o
@@ -116,7 +116,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kniq.measure import LOCK_WINDOW_CYCLES, MeasureError, edges, read_wrdata  # noqa: E402
-from kniq.pool import Pool, PoolError  # noqa: E402
+from kniq.pool import JOBS_VARIABLE, Pool, PoolError, jobs_from_env, machine_has_room  # noqa: E402
 
 DECK = ROOT / "benches" / "bsearch.sp"
 TESTBENCH = ROOT / "benches" / "bsearch_tb.sv"
@@ -992,12 +992,29 @@ def trial_only(argv):
     pool.close()
 
 
+# Runs at once where KNIQ_JOBS is not set. Bench bsearch starts after the other benches of
+# sign-off's spec phase, and its ff corner is the phase's last run: in the clean-clone CI run of
+# 312fff0 (three jobs) its eight round-2 decks ran in three waves and its second loop started 7
+# minutes after the first, and the bench took 64 minutes of wall. The pool starts a run beyond its
+# first only while a core is idle (machine_has_room), so a larger pool takes what the other
+# benches leave.
+DEFAULT_JOBS = 6
+
+
+def bench_pool(environ=None):
+    """The bench's pool: KNIQ_JOBS's size where it is set (jobs_from_env), DEFAULT_JOBS where not;
+    a run beyond the first starts only while the machine has an idle core."""
+    environ = os.environ if environ is None else environ
+    jobs = jobs_from_env(environ) if environ.get(JOBS_VARIABLE, "").strip() else DEFAULT_JOBS
+    return Pool(jobs=jobs, room=machine_has_room)
+
+
 def main():
     if sys.argv[1:2] == ["--trial"] and len(sys.argv) >= 4:
         return trial_only(sys.argv[2:])
     if sys.argv[1:]:
         fail(f"unknown arguments {sys.argv[1:]}; {trial_only.__doc__}")
-    pool = Pool()
+    pool = bench_pool()
     pool.stop_on_signals()
     bench = Bench(pool)
     failures = []

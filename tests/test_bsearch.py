@@ -716,3 +716,16 @@ def test_loop_settings_cover_every_process():
     assert set(bsearch.LOOP_TMAX_S) == set(bsearch.WINDOW_V) == set(bsearch.TMAX_S)
     assert all(0 < v <= 2e-12 for v in bsearch.LOOP_TMAX_S.values())
     assert bsearch.LOOP_STEP_S < bsearch.LOOP_STOP_S
+
+
+def test_bench_pool_takes_kniq_jobs_or_six_and_refuses_a_typo():
+    from kniq.pool import PoolError, machine_has_room
+    pool = bsearch.bench_pool({})
+    assert pool.jobs == bsearch.DEFAULT_JOBS == 6
+    pool.close()
+    pool = bsearch.bench_pool({"KNIQ_JOBS": "2"})
+    assert pool.jobs == 2
+    pool.close()
+    with pytest.raises(PoolError):
+        bsearch.bench_pool({"KNIQ_JOBS": "three"})
+    assert machine_has_room is not None
