@@ -27,7 +27,7 @@ degrees apart at the input frequency.
   detector (stacked source-coupled pairs, self-biased common mode) and a comparator a slice.
 - Logic in SystemVerilog (kniq_ctrl): sequencer, band search, lock and loss of lock, the trim,
   registers with normal, hold and bypass modes, status flags, refused-write errors.
-- A phase-domain model and a cycle-accurate mirror of the logic in Python. 2.14 mW at 4 GHz, tt.
+- A phase-domain model and a cycle-accurate mirror of the logic in Python. 2.20 mW at 4 GHz, tt.
 
 ## 2. Block diagram
 
@@ -131,45 +131,47 @@ spread (`r_scale`, `c_scale`), every local net 0.15 fF (`c_wire`).
 
 ## 5. Electrical characteristics
 
-Runs: **CI**, the clean-clone `bash .ci/run` on commit 5112809 (spec 23 of 25; then bench
-lock_mm); **quad F**, bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed) and **duty E**,
+Runs: **CI**, the clean-clone `bash .ci/run` on commit 312fff0 (spec 25 of 27, faults 4 of 4;
+then bench lock_mm); **quad F**, bench quad at tt on seeds 1 to 8 (tree 2a94556; seed 8 failed) and **duty E**,
 bench duty in the CI run of 6d1f302, both on the earlier trim and phase path. Limits are the
 specification's.
 
 | Figure (row) | Limit | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C | Src | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, any band (range_low), 0 / 100 C | <= 2.0 GHz | 0.91 / 1.02 GHz | 0.60 / 0.67 GHz | 1.44 / 1.62 GHz | T | CI | met |
-| Highest frequency, any band (range_high), 0 / 100 C | >= 4.0 GHz | 7.26 / 6.72 GHz | 5.62 / 5.27 GHz | 9.35 / 8.64 GHz | T | CI | met |
-| Least overlap of adjacent bands (band_overlap), 0 / 100 C | >= 10 % | 67.0 / 57.8 % | 48.4 / 33.7 % | 78.0 / 71.0 % | T | CI | met |
+| Lowest frequency, any band (range_low), 0 / 100 C | <= 2.0 GHz | 0.91 / 1.02 GHz | 0.60 / 0.67 GHz | 1.43 / 1.62 GHz | T | CI | met |
+| Highest frequency, any band (range_high), 0 / 100 C | >= 4.0 GHz | 7.26 / 6.72 GHz | 5.63 / 5.27 GHz | 9.35 / 8.64 GHz | T | CI | met |
+| Least overlap of adjacent bands (band_overlap), 0 / 100 C | >= 10 % | 67.2 / 58.0 % | 48.3 / 33.7 % | 77.8 / 71.3 % | T | CI | met |
 | Quadrature error after trim, 3 sigma (quadrature_trimmed) | <= 2 ps | 9.47 ps (7 seeds) | not run | not run | T | quad F | not met: quadrature_trimmed |
 | Quadrature error before trim (reported) | | 24.83 ps (7 seeds) | not run | not run | T | quad F | reported |
 | Duty after trim, 40 to 60 % input (duty_trimmed) | 49 to 51 % | 16 of 20 values | 16 of 20 | 16 of 20 | T | duty E | not met: duty_trimmed |
 | Loop bandwidth at 2 GHz (bandwidth_2ghz) | 20 to 100 MHz | 43.3 MHz | 45.7 MHz | 40.7 MHz | M | CI | met |
-| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 53.2 MHz | 36.3 MHz | 46.9 MHz | M | CI | met |
-| Deterministic jitter, 10 mV pp at 200 MHz on VDD (deterministic_jitter) | <= 4 ps pp | 1.58 ps | 1.33 ps | 1.25 ps | T | CI | met |
-| Added random jitter, 1 MHz to 2 GHz (random_jitter) | <= 0.5 ps rms | 0.420 ps | 0.468 ps | 0.343 ps | E | CI | met |
+| Loop bandwidth at 4 GHz (bandwidth_4ghz) | 20 to 100 MHz | 53.3 MHz | 36.3 MHz | 47.0 MHz | M | CI | met |
+| Deterministic jitter, 10 mV pp at 200 MHz on VDD (deterministic_jitter) | <= 4 ps pp | 1.59 ps | 1.34 ps | 1.26 ps | T | CI | met |
+| Added random jitter, 1 MHz to 2 GHz (random_jitter) | <= 0.5 ps rms | 0.419 ps | 0.468 ps | 0.337 ps | E | CI | met |
 | Cold start at 2 GHz, nominal plant (cold_start) | <= 3 us | 1.876 us | 1.868 us | 1.476 us | M | CI | met |
 | Cold start over 200 plants: p90 / slowest done / done | | 2.300 / 2.516 us / 196 | 2.232 / 2.596 us / 191 | 2.312 / 2.588 us / 190 | M | CI | cold-start-spread |
-| Power at 4 GHz (power) | <= 4 mW at tt | 2.14 mW | 1.66 mW | 3.05 mW | T | CI | met |
-| Lock error, last 20 cycles (lock_error) | <= 10 ps | 1.93 ps | 0.39 ps | 1.88 ps | T | CI | met |
-| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.010 ps | 0.149 ps | 0.021 ps | T | CI | met |
-| Static phase error at lock (reported) | | -1.93 ps | +0.34 ps | -1.86 ps | T | CI | loop-static-error-1ps |
-| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 12.29 % | 9.23 % | 15.56 % | M, T | CI | met |
-| Logic bench failures (logic_bench) | 0 | 0 of 427 checks, 20 listed misses | | | RTL, M | CI | met |
+| Power at 4 GHz (power) | <= 4 mW at tt | 2.20 mW | 1.71 mW | 3.11 mW | T | CI | met |
+| Lock error, last 20 cycles (lock_error) | <= 10 ps | 2.02 ps | 0.25 ps | 2.19 ps | T | CI | met |
+| Lock wander, last 20 cycles (lock_wander) | <= 2 ps | 0.188 ps | 0.118 ps | 0.138 ps | T | CI | met |
+| Band search's band, 4 GHz, 40 and 60 % input: lock error (band_search_duty_lock, project row) | <= 10 ps | 2.53 ps (band 3) | 0.53 ps (band 1) | 2.21 ps (band 6) | T, RTL | CI (bench bsearch) | met |
+| The same: lock wander (band_search_duty_wander, project row) | <= 2 ps | 0.005 ps | 0.051 ps | 0.083 ps | T, RTL | CI (bench bsearch) | met |
+| Static phase error at lock (reported) | | -1.89 ps | +0.21 ps | -2.07 ps | T | CI | loop-static-error-1ps |
+| Model against transistors, 40 ps step (model_agreement) | <= 20 % | 5.08 % | 9.71 % | 8.09 % | M, T | CI | met |
+| Logic bench failures (logic_bench) | 0 | 0 of 482 checks, 20 listed misses | | | RTL, M | CI | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL | CI | met |
 | Router violations (flow_route) | 0 | 0 | | | STA | CI | met |
 | Clock period (flow_period) | <= 2.0 ns | 2.0 ns | | | STA | CI | met |
 | Derate (flow_derate) | >= 5 % | 5 % | | | STA | CI | met |
-| Setup / hold slack, slow Liberty SS 0.63 V 100 C | >= 0 | 163.40 / 70.72 ps | | | STA | CI | met |
-| Setup / hold slack, fast Liberty FF 0.77 V 0 C | >= 0 | 829.80 / 30.15 ps | | | STA | CI | met |
-| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.66 / +1.66 / -1.66 / +1.66 ps | +0.06 / -0.05 / +0.07 / -0.08 ps | -1.42 / +1.42 / -1.41 / +1.41 ps | T | CI (bench loop) | loop-tap-skew |
+| Setup / hold slack, slow Liberty SS 0.63 V 100 C | >= 0 | 187.15 / 66.15 ps | | | STA | CI | met |
+| Setup / hold slack, fast Liberty FF 0.77 V 0 C | >= 0 | 818.29 / 30.16 ps | | | STA | CI | met |
+| Spacing errors at the loop's lock, PH0->90 / 90->180 / 180->270 / 270->0 (reported) | | -1.63 / +1.63 / -1.62 / +1.62 ps | +0.04 / -0.04 / +0.04 / -0.04 ps | -1.51 / +1.51 / -1.51 / +1.51 ps | T | CI (bench loop) | loop-tap-skew |
 | Duties at the loop's lock, PH0 / 90 / 180 / 270, 50 % input (reported) | | 48.6 / 48.5 / 48.6 / 48.5 % | 48.6 % each | 48.6 / 48.5 / 48.6 / 48.5 % | T | CI (bench loop) | |
 | Worst spacing error with the line set to half a period, no loop (reported) | | 0.14 ps | 0.07 ps | 0.07 ps | T | line --skew, 97d63b6 | |
-| Loop start from VMID (reported; the figure asks >= 20 ps) | | -16.67 ps | -5.32 ps | -13.61 ps | T | CI (bench loop) | loop-start-20ps |
+| Loop start from VMID (reported; the figure asks >= 20 ps) | | -16.72 ps | -5.41 ps | -19.77 ps | T | CI (bench loop) | loop-start-20ps |
 | Logic cold start at 2 / 3 / 4 GHz, 50 % input | | 1.876 / 1.219 / 0.826 us | 1.868 / 1.272 / 0.954 us | 1.476 / 1.661 / 0.914 us | RTL, M | CI (bench logic) | trim-count-settling |
 
-Random jitter at ss by source (bench model, CI): delay cells 0.304, taps 0.191, shaping cell 0.173,
-trim DACs 0.171, bias 0.111 / 0.077, buffers 0.079, receiver 0.071 ps.
+Random jitter at ss by source (bench model, CI): delay cells 0.304, taps 0.193, shaping cell 0.173,
+trim DACs 0.167, bias 0.078 / 0.104 (VBN / VBP), buffers 0.094, receiver 0.071 ps.
 
 Loop bandwidth rows (bandwidth_2ghz, bandwidth_4ghz): bench model's block-figure loop; not compared with the transistor loop (model_agreement is bench loop's step model).
 
@@ -177,13 +179,13 @@ Stretch row (quadrature error after trim <= 1 ps): not met (the row above).
 
 ## 6. Typical performance
 
-![Tuning curves of the 16 bands at tt, 25 C, seven VCTRL points a band across the pump's window (bench line on the netlists of commit 97d63b6, `tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7`, transistors; scripts/plots.py)](plots/tuning_curves_tt.png)
+![Tuning curves of the 16 bands at tt, 25 C, seven VCTRL points a band across the pump's window (bench line on the netlists of commit 312fff0, `tclsh scripts/deck.tcl line tt_0.70V_25C 1 --points 7`, transistors; scripts/plots.py)](plots/tuning_curves_tt.png)
 
-![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 5112809, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
+![Lock transient at tt, 4 GHz: the phase error at both PFDs from PRESET's release, kniq_ctrl in d_cosim, and the 40 ps input step (bench loop in the CI run of 312fff0, transistors; scripts/plots.py on its loop_trace.txt)](plots/lock_transient_tt.png)
 
 ![Phase noise by source at tt, the worst phase (bench noise on the netlists of commit 97d63b6, band 2 at VCTRL 0.249 V, a = 0.065: transistor sensitivities and .noise, the combination an estimate; scripts/phase_noise_plot.py)](plots/phase_noise_tt.png)
 
-![The routed kniq_ctrl (bench flow's GDS, CI run of 2c44275, rtl/ unchanged since: cells, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
+![The routed kniq_ctrl (bench flow's GDS, CI run of 312fff0: cells, M1 to M6; scripts/layout_plot.py)](plots/logic_layout.png)
 
 The noise plot is bench noise's, at its fixed a = 0.065 (0.414 ps rms); the row, bench model's.
 
@@ -204,12 +206,12 @@ own DC search; f = 1 / (2 x delay t0 to t4); harmonic margin 3 x delay(top) / de
 
 | Corner | Temp | Window | Range | Least overlap | Harmonic margin | 4 GHz: band, lock, gain | 2 GHz: band, lock, gain |
 |---|---|---|---|---|---|---|---|
-| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.91 to 7.26 GHz | 67.0 % | 1.72 | 2, 0.260 V, -267 ps/V | 7, 0.283 V, -532 ps/V |
-| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.02 to 6.72 GHz | 57.8 % | 1.99 | 2, 0.205 V, -183 ps/V | 8, 0.303 V, -377 ps/V |
-| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.62 GHz | 48.4 % | 1.81 | 1, 0.308 V, -248 ps/V | 4, 0.298 V, -516 ps/V |
+| tt_0.70V_25C | 0 C | 0.115 to 0.522 V | 0.91 to 7.26 GHz | 67.2 % | 1.72 | 2, 0.260 V, -267 ps/V | 7, 0.283 V, -532 ps/V |
+| tt_0.70V_25C | 100 C | 0.148 to 0.502 V | 1.02 to 6.72 GHz | 58.0 % | 1.99 | 2, 0.205 V, -183 ps/V | 8, 0.303 V, -376 ps/V |
+| ss_0.665V_100C | 0 C | 0.111 to 0.489 V | 0.60 to 5.63 GHz | 48.3 % | 1.81 | 1, 0.308 V, -247 ps/V | 4, 0.298 V, -516 ps/V |
 | ss_0.665V_100C | 100 C | 0.144 to 0.468 V | 0.67 to 5.27 GHz | 33.7 % | 2.06 | 1, 0.270 V, -185 ps/V | 4, 0.258 V, -381 ps/V |
-| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.44 to 9.35 GHz | 78.0 % | 1.67 | 4, 0.254 V, -257 ps/V | 13, 0.286 V, -518 ps/V |
-| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.62 to 8.64 GHz | 71.0 % | 1.95 | 4, 0.196 V, -174 ps/V | 15, 0.300 V, -375 ps/V |
+| ff_0.735V_0C | 0 C | 0.121 to 0.553 V | 1.43 to 9.35 GHz | 77.8 % | 1.67 | 4, 0.254 V, -257 ps/V | 13, 0.286 V, -518 ps/V |
+| ff_0.735V_0C | 100 C | 0.155 to 0.534 V | 1.62 to 8.64 GHz | 71.3 % | 1.96 | 4, 0.195 V, -174 ps/V | 15, 0.300 V, -375 ps/V |
 
 Output spacings with every tap's real load at the 4 GHz lock point, no loop: section 5 (`make
 line-skew`).
@@ -231,7 +233,7 @@ biases, come from VCTRL through a degenerated replica. Filters 0.5 pF (VBNCP to 
 to VDD), 0.2 pF (VBN to VSS). EN low turns every current off. DC at tt (block alone, T): VBNCP
 0.312 V, VBPCP 0.362 V, VMID 0.325 V; a unit sinks 4.09 uA, sources 4.12 uA; 471 / 570 / 677 uA at
 VCTRL 0.20 / 0.325 / 0.45 V. Bias path delay with the line as load (bench model, CI): dead time 42
-/ 69 / 24 ps and time constant 194 / 322 / 109 ps at tt / ss / ff.
+/ 69 / 24 ps and time constant 193 / 323 / 108 ps at tt / ss / ff.
 
 ### 7.4 PFD (kniq_pfd; bench pfd, 4 GHz, the pump as its load)
 
@@ -292,7 +294,7 @@ compared with the transistor loop (model_agreement is bench loop's step model).
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| 4 GHz: band, ICP code; Kdl, C; a; time constant | 2, 2; -243 ps/V, 126 fF; 0.047; 2.29 ns | 1, 2; -181 ps/V, 109 fF; 0.032; 3.35 ns | 5, 2; -254 ps/V, 216 fF; 0.039; 2.92 ns |
+| 4 GHz: band, ICP code; Kdl, C; a; time constant | 2, 2; -243 ps/V, 126 fF; 0.047; 2.29 ns | 1, 2; -181 ps/V, 109 fF; 0.032; 3.35 ns | 5, 2; -255 ps/V, 216 fF; 0.040; 2.91 ns |
 | 2 GHz: band, ICP code; Kdl, C; a; time constant | 8, 2; -492 ps/V, 161 fF; 0.076; 2.86 ns | 5, 3; -388 ps/V, 119 fF; 0.084; 2.30 ns | 15, 2; -479 ps/V, 235 fF; 0.069; 3.31 ns |
 | Kpfd; width offset | 1.030; 0.17 ps | 1.033; 0.42 ps | 1.029; 0.18 ps |
 
@@ -306,9 +308,9 @@ the bias with each seed's offsets, 20 seeds at tt, 8 at ss and ff):
 
 | | tt_0.70V_25C | ss_0.665V_100C | ff_0.735V_0C |
 |---|---|---|---|
-| no mismatch; mean; sigma | -1.75; -2.84; 6.92 ps | +0.43; +1.49; 2.98 ps | -2.13; -1.92; 1.69 ps |
-| worst seed; seeds beyond 5 ps | 15: -24.93 ps; 4 | 3: +5.96 ps; 2 | 5: -4.45 ps; 0 |
-| worst seed without the pumps' / slices' / amplifier's / PFDs' offsets | -1.20 / -11.98 / -6.26 / -25.64 ps | +2.27 / -2.76 / +13.59 / +3.43 ps | -2.55 / -1.43 / -3.94 / -4.15 ps |
+| no mismatch; mean; sigma | -1.92; -2.98; 6.91 ps | +0.21; +1.28; 2.97 ps | -2.30; -2.04; 1.68 ps |
+| worst seed; seeds beyond 5 ps | 15: -25.05 ps; 4 | 3: +5.71 ps; 2 | 5: -4.57 ps; 0 |
+| worst seed without the pumps' / slices' / amplifier's / PFDs' offsets | -1.33 / -12.09 / -6.39 / -25.75 ps | +2.06 / -2.99 / +13.36 / +3.21 ps | -2.63 / -1.53 / -4.01 / -4.24 ps |
 
 The pumps' current mismatch, through the PFD's reset pulse, sets the spread (design note "Pump:
 current sources sized for matching").
@@ -484,7 +486,7 @@ A bypass duty code reaches the outputs whole at its high byte's write (section 1
   hold; inputs arrive 20 to 800 ps after the clock edge; outputs settle within 600 ps; a kit BUFx2
   drives every input, 4 fF loads every output; 5 % early and late derate.
 - **Layout** (bench flow, CI, STA): the stock OpenROAD flow (scripts/flow.tcl), synthesis at the
-  slow Liberty, repairs at slow and fast; 8839 cells, 707 registers, 48.0 % of a 2136.66 um^2 core.
+  slow Liberty, repairs at slow and fast; 8642 cells, 696 registers, 48.2 % of a 2091.95 um^2 core.
   The flow's `make lvs` fails as installed and is not run; its `make drc` is not run.
 - **Co-simulation images** (d_cosim, Icarus; `scripts/rtl.tcl image NAME OUTDIR Param=Value`):
   lowercase paths (ngspice lowercases them); ports of at most 28 bits (d_cosim stalls beyond 32);
@@ -529,9 +531,9 @@ Each item is a row of `signoff/pending` (its key), with its figure and attempts.
 | quadrature_trimmed, quad-ci | not measured over 20 seeds (bench quad not in CI); 9.47 ps at tt over 7 seeds |
 | duty_trimmed, duty-ci | 16 of 20 values within 49 to 51 % at each corner; bench duty not in CI |
 | quad-duty-converge, trim-end-b-predicted, trim-decisions-in-python, quad-lock-* , quad-linear-range | benches quad and duty: the plant decides; end B predicted |
-| loop-static-error-1ps, loop-tap-skew | static error up to 1.9 ps; spacings at lock up to 1.7 ps |
+| loop-static-error-1ps, loop-tap-skew | static error up to 2.1 ps; spacings at lock up to 1.6 ps |
 | loop-static-mismatch | under mismatch the static error spreads by 1.7 to 6.9 ps sigma |
-| loop-start-20ps | from VMID the loop starts under 20 ps from lock at tt and ss |
+| loop-start-20ps | from VMID the loop starts under 20 ps from lock at every corner |
 | cold-start-spread, trim-timeout, trim-*-settling, logic-noisy-start | some plants never settle; no trim time-out |
 | startup-duty-range, dac-range-short, dac-duty-range-4ghz, shift-range-ff | 40 and 60 % input at 2 GHz end in cal_fail; thin duty and shift reach at ff |
 | stall-dac-margin, stall-earlier-currents, stall-corners | duty 0 or 511 with shift 0 stops a phase |
@@ -540,4 +542,4 @@ Each item is a row of `signoff/pending` (its key), with its figure and attempts.
 | loss-of-lock-unseen, logic-power-down | a step that keeps EARLY steady is not seen once settled; no power-down |
 | bias-mismatch-share, bias-slow-start | the bias's mismatch spreads the line 5.1 ps sigma |
 | wire2x-lock | doubled wire loads recorded on the first loop only |
-| bench-cpu-over-budget | CI takes 55 minutes against the 30 aimed at |
+| bench-cpu-over-budget, bsearch-ci-time | CI took 129 minutes (with bench lock_mm, since left out) against the 30 aimed at and 120 allowed |

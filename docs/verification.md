@@ -341,8 +341,8 @@ CPU in CI: 33.5 / 33.4 / 42.0 minutes (wall 36.8 / 36.8 / 45.5), CI's longest ch
 
 ### The static error under mismatch (bench lock_mm, T; no row reads it)
 
-`python3 benches/lock_mm.py` (signoff/kniq.toml; `.ci/run` runs it at every corner after the
-sign-off, `signoff sim signoff/kniq.toml lock_mm --corner ...`). The lock deck of benches/ppbench.py
+`python3 benches/lock_mm.py` (signoff/kniq.toml; `signoff sim signoff/kniq.toml lock_mm --corner
+...`; `.ci/run` ran it at every corner until the CI run of 312fff0, and no longer: CI's time). The lock deck of benches/ppbench.py
 (both PFDs, both pumps, the bias, the PFDs' clear and the loop-side loads as transistors; VCTRL held
 at the corner's start level; ref, fb, ref_n, fb_n through the bench's own taps, 4 GHz, 50 %; fb and
 fb_n at two offsets, 1 ps largest step) gives the error at which the two pumps' net charge is zero,
