@@ -95,6 +95,14 @@ module tb_bsearch_table #(
     end
   end
 
+  // the lines every end prints after its own: the trial count, the bands visited, done
+  task automatic finish_run();
+    $display("bsearch_tb: trials = %0d", trials);
+    $display("bsearch_tb: visited = %s", visited);
+    $display("bsearch_tb: done");
+    $finish;
+  endtask
+
   initial begin
     if (!$value$plusargs("table=%s", path)) begin
       $display("bsearch_tb: error: no +table=PATH");
@@ -133,17 +141,11 @@ module tb_bsearch_table #(
       end
       if (!Measured[band]) begin
         $display("bsearch_tb: need = %0d", band);
-        $display("bsearch_tb: trials = %0d", trials);
-        $display("bsearch_tb: visited = %s", visited);
-        $display("bsearch_tb: done");
-        $finish;
+        finish_run();
       end
       if (StopMask[band] && !Hold) begin
         $display("bsearch_tb: stalled = %0d", band);
-        $display("bsearch_tb: trials = %0d", trials);
-        $display("bsearch_tb: visited = %s", visited);
-        $display("bsearch_tb: done");
-        $finish;
+        finish_run();
       end
       @(posedge clk);
       cycle++;
@@ -152,10 +154,7 @@ module tb_bsearch_table #(
       if (done) begin
         $display("bsearch_tb: band = %0d", band);
         $display("bsearch_tb: fail = %0d", fail);
-        $display("bsearch_tb: trials = %0d", trials);
-        $display("bsearch_tb: visited = %s", visited);
-        $display("bsearch_tb: done");
-        $finish;
+        finish_run();
       end
       if (since_start > MaxCycles) begin
         $display("bsearch_tb: error: no done_o within %0d cycles", MaxCycles);
